@@ -1,0 +1,1 @@
+"""plankstack flows: sign-off, characterisation and reports around the plgen cells."""
