@@ -1,0 +1,13 @@
+// pl_fill_1: filler; no logic.
+`timescale 1ns / 1ps
+`celldefine
+module pl_fill_1 (
+`ifdef USE_POWER_PINS
+    inout VPWR,
+    inout VGND,
+    inout VPB,
+    inout VNB
+`endif
+);
+endmodule
+`endcelldefine
