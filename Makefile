@@ -1,0 +1,49 @@
+# plankstack: `make` builds the generator, draws every cell and writes every view
+# and report; `make test` runs the tests CI runs. Each view has its own target and
+# its own run folder under build/.
+SHELL := /bin/bash
+PYTHON ?= python3
+export PYTHONPATH := $(CURDIR)/flow
+export TMPDIR ?= /tmp
+BUILD := build
+PLGEN := $(BUILD)/plgen/plgen
+RULES := rules/sky130_slice.yaml
+CELLS := $(patsubst cells/%/,%,$(dir $(wildcard cells/*/*.stk)))
+KIT := $(PYTHON) -m plankstack.kit
+JOBS ?= $(shell nproc)
+
+.PHONY: all deps kit plgen cells gds drc ext lvs func lefcheck lib bench specify block sta xor reports \
+        test test-plgen update-lef update-lib update-goldens clean
+
+all: cells gds drc lvs func lefcheck lib bench block sta xor reports
+
+deps:
+	@bash flow/install_deps.sh
+
+kit: deps
+	@$(KIT)
+
+# --- the generator -------------------------------------------------------
+plgen: $(PLGEN)
+$(PLGEN): deps $(wildcard plgen/src/*.cpp plgen/include/plgen/*.hpp plgen/tools/*.cpp plgen/test/*.cpp) plgen/CMakeLists.txt
+	@cmake -S plgen -B $(BUILD)/plgen -DCMAKE_BUILD_TYPE=Release -Wno-dev >/dev/null
+	@cmake --build $(BUILD)/plgen -j $(JOBS) >/dev/null
+	@touch $(PLGEN)
+
+test-plgen: $(PLGEN)
+	@cd $(BUILD)/plgen && ctest --output-on-failure
+
+# --- layout views: .mag, LEF and cell summary from each stick source --------
+cells: kit $(PLGEN)
+	@for c in $(CELLS); do mkdir -p $(BUILD)/cells/$$c; \
+	  $(PLGEN) --rules $(RULES) --stick cells/$$c/$$c.stk --out $(BUILD)/cells/$$c || exit 1; done
+	@$(PLGEN) --rules $(RULES) --site-lef $(BUILD)/cells/plsite.lef
+	@echo "cells: $(CELLS)"
+
+# Committed LEF changes only through this target, never silently.
+update-lef: cells
+	@for c in $(CELLS); do cp $(BUILD)/cells/$$c/$$c.lef cells/$$c/$$c.lef; done
+	@cp $(BUILD)/cells/plsite.lef cells/plsite.lef
+
+clean:
+	rm -rf $(BUILD)
