@@ -1,0 +1,9 @@
+# GDS of each cell used by the block, written by Magic from the plgen .mag
+# views into the run folder. Inputs via env: BLOCK_CELL_DIRS (folders holding
+# <cell>.mag), BLOCK_CELLS.
+foreach d $env(BLOCK_CELL_DIRS) { addpath $d }
+foreach c $env(BLOCK_CELLS) {
+    load $c
+    gds write $c.gds
+}
+quit -noprompt

@@ -1,0 +1,652 @@
+"""The routed block: pl_chain8 (eight pl_inv_4 in a chain) placed and routed by
+OpenROAD on a platform made of our cell LEFs and the kit's technology LEF, then
+signed off on its merged GDS.
+
+Steps of build() (all outputs under build/block/, about 15 s on 2 threads):
+  views     LEF, GDS, CDL and Liberty of pl_inv_4, pl_tap_1, pl_fill_1; the cells'
+            GDS is written by Magic from plgen's .mag into build/block/cells/
+  pnr       flow/block/flow.tcl: floorplan of BLOCK_ROWS rows on the rule table's
+            site, tapcell at the distance derived from tap_policy.latchup_distance_um,
+            met1 followpin rails as wide as the rule table's rails, pins, placement,
+            routing (DRT violations counted), pl_fill_1 in every gap -> DEF, ODB
+  merge     KLayout reads DEF + LEF, takes each cell from its GDS, copies pin
+            shapes (datatype 16) onto drawing (20) so both checkers see the same metal
+  magic     drc(full) count on the merged GDS, and the LVS netlist extracted from it
+  klayout   the kit's sky130A_mr.drc with feol, beol and offgrid on
+  lvs       netgen: extracted block against flow/block/pl_chain8.v with each cell's
+            hand-written CDL, verdict read from netgen's report and JSON
+Results: build/block/results.json and build/block/reports/*.
+
+    PYTHONPATH=flow python3 -m plankstack.block          # exits 1 unless every check passes
+"""
+import argparse
+import json
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import yaml
+
+from . import kit, paths
+
+BLOCK_DIR = paths.ROOT / "flow" / "block"
+TOP = "pl_chain8"
+NETLIST = BLOCK_DIR / f"{TOP}.v"
+LOGIC_CELL = "pl_inv_4"
+TAP_CELL = "pl_tap_1"
+FILL_CELL = "pl_fill_1"
+CELLS_USED = (LOGIC_CELL, TAP_CELL, FILL_CELL)
+CHAIN_LENGTH = 8
+
+# Floorplan. Two rows: the second is mirrored and shares the VPWR rail with the first,
+# and OpenROAD's tapcell puts taps in every row of a two-row core (both are boundary
+# rows, tapped from the core's left edge + distance on), so no row relies on a
+# neighbour's taps. Utilisation leaves the router room around the inverters' pins.
+BLOCK_ROWS = 2
+UTILIZATION = 0.45
+MARGIN_SITES_X = 5          # die edge to core, in sites; pins sit on the die edge
+MARGIN_ROWS_Y = 1           # die edge to core, in rows (OpenROAD snaps the core origin to a row)
+ROUTE_LAYERS = ("met1", "met3")
+PIN_LAYERS = {"hor": "met3", "ver": "met2"}
+PIN_MIN_DISTANCE_UM = 1.0
+SEED = 1
+THREADS = 2
+
+# Layers whose pin shapes (datatype 16) are copied to drawing (20) in the merged GDS.
+PIN_TO_DRAWING = {"li1": 67, "met1": 68, "met2": 69, "met3": 70, "met4": 71, "met5": 72}
+
+
+def rules():
+    with open(paths.RULES) as f:
+        return yaml.safe_load(f)
+
+
+def corners():
+    with open(paths.SIGNOFF / "corners.yaml") as f:
+        return yaml.safe_load(f)
+
+
+def tap_distance_um(rule_table=None):
+    """OpenROAD tapcell -distance, derived from the rule table's latch-up distance.
+
+    The tap policy serves floor(L / column) - 1 columns on each side of a tap. OpenROAD
+    puts a row's first tap at the core edge + distance and further taps every distance
+    (boundary rows) or every 2 x distance, staggered by row (inner rows). Distance =
+    that group width keeps every diffusion of a boundary row within the group width of
+    a tap of its own row, and every diffusion of an inner row within it of a tap in the
+    neighbouring row that shares its well; both below L (LU.2, LU.3)."""
+    r = rule_table or rules()
+    latchup = float(r["tap_policy"]["latchup_distance_um"])
+    column = float(r["slice"]["column_grid_um"])
+    group_columns = math.floor(latchup / column + 1e-9) - 1
+    if group_columns < 1:
+        raise SystemExit(f"block: latch-up distance {latchup} um leaves no column between taps")
+    return round(group_columns * column, 6)
+
+
+# ----------------------------------------------------------------------------- views
+
+@dataclass
+class CellViews:
+    name: str
+    lef: Path
+    cdl: Path
+    gds: Path = None            # filled by cell_gds() unless given
+    mag_dir: Path = None        # folder holding <name>.mag (plgen's output)
+    libs: dict = field(default_factory=dict)   # libcorner -> Liberty file
+
+
+def _newest(candidates):
+    existing = [Path(p) for p in candidates if Path(p).is_file()]
+    return max(existing, key=lambda p: p.stat().st_mtime) if existing else None
+
+
+def liberty_file(cell, libcorner):
+    """The cell's Liberty at one corner: the committed cells/<cell>/<cell>__<lc>.lib,
+    or a regenerated one under build/lib/ when that is newer."""
+    name = f"{cell}__{libcorner}.lib"
+    cands = [paths.cell_src(cell) / name]
+    lib_build = paths.BUILD / "lib"
+    if lib_build.is_dir():
+        cands += sorted(lib_build.rglob(name))
+    return _newest(cands)
+
+
+def all_liberty_files():
+    """Every Liberty file of the library: {libcorner: [files]} over every cell folder."""
+    out = {}
+    for c in sorted(p.name for p in paths.CELLS.iterdir() if p.is_dir()):
+        for lc in liberty_corners():
+            f = liberty_file(c, lc)
+            if f:
+                out.setdefault(lc, []).append(f)
+    return out
+
+
+def liberty_corners():
+    cs = corners()
+    return [cs["corners"][c]["liberty"] for c in cs["liberty_corners"]]
+
+
+def project_views(cells=CELLS_USED):
+    """Views of the project's own cells: LEF from plgen's build (or the committed copy
+    when that is newer or the only one), GDS from plgen's .mag, the hand-written CDL."""
+    views = {}
+    for c in cells:
+        built = paths.BUILD / "cells" / c
+        lef = _newest([built / f"{c}.lef", paths.cell_src(c) / f"{c}.lef"])
+        if lef is None:
+            raise SystemExit(f"block: no LEF for {c} (run `make cells`)")
+        if not (built / f"{c}.mag").is_file():
+            raise SystemExit(f"block: {built / (c + '.mag')} is missing (run `make cells`)")
+        for src in (paths.cell_src(c) / f"{c}.stk", paths.RULES):
+            if src.is_file() and src.stat().st_mtime > (built / f"{c}.mag").stat().st_mtime:
+                raise SystemExit(f"block: {built / (c + '.mag')} is older than "
+                                 f"{src.relative_to(paths.ROOT)} (run `make cells`)")
+        cdl = paths.cell_src(c) / f"{c}.cdl"
+        if not cdl.is_file():
+            raise SystemExit(f"block: {cdl} is missing")
+        libs = {lc: liberty_file(c, lc) for lc in liberty_corners()}
+        views[c] = CellViews(c, lef, cdl, mag_dir=built, libs={k: v for k, v in libs.items() if v})
+    return views
+
+
+def folder_views(folder, cells=CELLS_USED):
+    """Views from one folder laid out as <folder>/<cell>/<cell>.{lef,gds,cdl} and
+    <cell>__<libcorner>.lib: stand-ins while the cells are drawn, damaged copies."""
+    folder = Path(folder).resolve()
+    views = {}
+    for c in cells:
+        d = folder / c
+        libs = {lc: d / f"{c}__{lc}.lib" for lc in liberty_corners() if (d / f"{c}__{lc}.lib").is_file()}
+        gds = d / f"{c}.gds" if (d / f"{c}.gds").is_file() else None
+        mag_dir = d if (d / f"{c}.mag").is_file() else None
+        views[c] = CellViews(c, d / f"{c}.lef", d / f"{c}.cdl", gds=gds, mag_dir=mag_dir, libs=libs)
+        for p in (views[c].lef, views[c].cdl):
+            if not p.is_file():
+                raise SystemExit(f"block: {p} is missing")
+        if gds is None and mag_dir is None:
+            raise SystemExit(f"block: neither {c}.gds nor {c}.mag in {d}")
+    return views
+
+
+def tool_env():
+    env = dict(os.environ)
+    env["HOME"] = tempfile.mkdtemp(prefix="plk_block_home_")
+    return env
+
+
+def run(cmd, cwd, log, env=None, what=None):
+    res = subprocess.run([str(c) for c in cmd], cwd=cwd, env=env or tool_env(),
+                         capture_output=True, text=True)
+    Path(log).write_text(res.stdout + res.stderr)
+    if res.returncode != 0:
+        raise SystemExit(f"block: {what or cmd[0]} failed (rc {res.returncode}), see {log}")
+    return res.stdout + res.stderr
+
+
+def magic_cmd(script):
+    return ["magic", "-dnull", "-noconsole", "-rcfile", kit.magicrc(), script]
+
+
+def cell_gds(views, out):
+    """Give every cell a GDS: Magic writes it from the .mag into out/ (never reused
+    from an earlier run, so it cannot be stale)."""
+    todo = [v for v in views.values() if v.gds is None]
+    if not todo:
+        return
+    out.mkdir(parents=True, exist_ok=True)
+    for v in todo:
+        (out / f"{v.name}.gds").unlink(missing_ok=True)
+        text = (v.mag_dir / f"{v.name}.mag").read_text()
+        for prop in ("GDS_FILE", "GDS_START", "GDS_END"):
+            if f"string {prop}" in text:   # Magic would copy a foreign GDS (toolchain.md sec. 1)
+                raise SystemExit(f"block: {v.mag_dir / (v.name + '.mag')} carries {prop}")
+    env = tool_env()
+    env["BLOCK_CELL_DIRS"] = " ".join(str(v.mag_dir) for v in todo)
+    env["BLOCK_CELLS"] = " ".join(v.name for v in todo)
+    run(magic_cmd(BLOCK_DIR / "cell_gds.tcl"), out, out / "cell_gds.log", env, "magic gds write")
+    for v in todo:
+        v.gds = out / f"{v.name}.gds"
+        if not v.gds.is_file():
+            raise SystemExit(f"block: magic wrote no {v.gds} (see {out / 'cell_gds.log'})")
+
+
+# ----------------------------------------------------------------------------- platform
+
+def tech_lef():
+    lef = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms" / "sky130hd" / "lef" / "sky130_fd_sc_hd.tlef"
+    if not lef.is_file():
+        raise SystemExit(f"block: the kit's technology LEF {lef} is missing (FLOW_HOME)")
+    return lef
+
+
+def lef_macro(lef_text, name):
+    m = re.search(rf"^MACRO\s+{re.escape(name)}\s*$(.*?)^END\s+{re.escape(name)}\s*$", lef_text, re.M | re.S)
+    if not m:
+        raise SystemExit(f"block: LEF has no MACRO {name}")
+    body = m.group(1)
+    size = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", body, re.M)
+    site = re.search(r"^\s*SITE\s+(\S+)\s*;", body, re.M)
+    cls = re.search(r"^\s*CLASS\s+([^;]+);", body, re.M)
+    return {"width": float(size.group(1)), "height": float(size.group(2)),
+            "site": site.group(1) if site else None, "class": cls.group(1).strip() if cls else None}
+
+
+def defined_sites(lef_text):
+    return set(re.findall(r"^SITE\s+(\S+)\s*$", lef_text, re.M))
+
+
+def platform(views, out, rule_table=None):
+    """The block's platform: the kit's technology LEF read in place, our cell LEFs, and
+    a site LEF written from the rule table when no LEF defines the cells' site."""
+    r = rule_table or rules()
+    tlef = tech_lef()
+    macros = {c: lef_macro(v.lef.read_text(), c) for c, v in views.items()}
+    site = macros[LOGIC_CELL]["site"] or r["slice"]["site"]
+    texts = [tlef.read_text()] + [v.lef.read_text() for v in views.values()]
+    lefs = [tlef]
+    # plgen writes the site next to the cells (build/cells/<site>.lef)
+    site_lefs = {p.parent.parent / f"{site}.lef" for p in (v.lef for v in views.values())}
+    site_lefs.add(paths.BUILD / "cells" / f"{site}.lef")
+    site_lef = next((p for p in sorted(site_lefs) if p.is_file() and site in defined_sites(p.read_text())), None)
+    if site_lef and not any(site in defined_sites(t) for t in texts):
+        lefs.append(site_lef)
+        texts.append(site_lef.read_text())
+    if not any(site in defined_sites(t) for t in texts):
+        out.mkdir(parents=True, exist_ok=True)
+        site_lef = out / f"{site}.lef"
+        site_lef.write_text(
+            "# the slice site, from rules/sky130_slice.yaml (written by plankstack.block)\n"
+            'VERSION 5.7 ;\nBUSBITCHARS "[]" ;\nDIVIDERCHAR "/" ;\n'
+            f"SITE {site}\n  SYMMETRY Y ;\n  CLASS CORE ;\n"
+            f"  SIZE {float(r['slice']['column_grid_um']):.3f} BY {float(r['slice']['bit_pitch_um']):.3f} ;\n"
+            f"END {site}\nEND LIBRARY\n")
+        lefs.append(site_lef)
+    lefs += [v.lef for v in views.values()]
+    heights = {m["height"] for m in macros.values()}
+    if len(heights) != 1:
+        raise SystemExit(f"block: cell heights differ: {macros}")
+    return {"lefs": lefs, "site": site, "macros": macros, "row_height": heights.pop()}
+
+
+def floorplan(plat, rule_table=None):
+    """Core and die boxes (um): BLOCK_ROWS rows, wide enough for the chain at
+    UTILIZATION and for a tap at the tap distance in every row."""
+    r = rule_table or rules()
+    site_w = float(r["slice"]["column_grid_um"])
+    h = plat["row_height"]
+    m = plat["macros"]
+    cell_width = CHAIN_LENGTH * m[LOGIC_CELL]["width"] + BLOCK_ROWS * m[TAP_CELL]["width"]
+    sites = math.ceil(cell_width / BLOCK_ROWS / UTILIZATION / site_w - 1e-9)
+    # tapcell places a row's first tap at core edge + distance: the row must hold it
+    dist = tap_distance_um(r)
+    sites = max(sites, math.ceil((dist + m[TAP_CELL]["width"]) / site_w - 1e-9) + 1)
+    x0, y0 = MARGIN_SITES_X * site_w, MARGIN_ROWS_Y * h
+    core = (x0, y0, x0 + sites * site_w, y0 + BLOCK_ROWS * h)
+    die = (0.0, 0.0, core[2] + x0, core[3] + y0)
+    return {"core": tuple(round(v, 4) for v in core), "die": tuple(round(v, 4) for v in die),
+            "sites_per_row": sites}
+
+
+# ----------------------------------------------------------------------------- P&R
+
+def place_and_route(views, out, rule_table=None):
+    """OpenROAD P&R (flow/block/flow.tcl) into out/. Returns a dict of what came out."""
+    r = rule_table or rules()
+    out.mkdir(parents=True, exist_ok=True)
+    for f in out.glob(f"{TOP}.*"):
+        f.unlink()
+    plat = platform(views, out, r)
+    fp = floorplan(plat, r)
+    headline = corners()["corners"][corners()["headline_corner"]]["liberty"]
+    libs = [v.libs[headline] for v in views.values() if headline in v.libs]
+    env = tool_env()
+    env.update({
+        "BLOCK_TECH_LEF": str(plat["lefs"][0]),
+        "BLOCK_CELL_LEFS": " ".join(str(p) for p in plat["lefs"][1:]),
+        "BLOCK_LIBS": " ".join(str(p) for p in libs),
+        "BLOCK_NETLIST": str(NETLIST),
+        "BLOCK_TOP": TOP,
+        "BLOCK_SITE": plat["site"],
+        "BLOCK_DIE_AREA": " ".join(f"{v:.3f}" for v in fp["die"]),
+        "BLOCK_CORE_AREA": " ".join(f"{v:.3f}" for v in fp["core"]),
+        "BLOCK_MAKE_TRACKS": str(tech_lef().parents[1] / "make_tracks.tcl"),
+        "BLOCK_TAP_CELL": TAP_CELL,
+        "BLOCK_TAP_DISTANCE": f"{tap_distance_um(r):.3f}",
+        "BLOCK_RAIL_WIDTH": f"{float(r['slice']['rails']['met1_width_um']):.3f}",
+        "BLOCK_ROUTE_BOTTOM": ROUTE_LAYERS[0],
+        "BLOCK_ROUTE_TOP": ROUTE_LAYERS[1],
+        "BLOCK_PIN_HOR": PIN_LAYERS["hor"],
+        "BLOCK_PIN_VER": PIN_LAYERS["ver"],
+        "BLOCK_PIN_MIN_DISTANCE": f"{PIN_MIN_DISTANCE_UM}",
+        "BLOCK_SEED": str(SEED),
+        "BLOCK_FILL_CELLS": FILL_CELL,
+        "BLOCK_OUT": str(out),
+    })
+    log = run(["openroad", "-exit", "-no_init", "-threads", THREADS, BLOCK_DIR / "flow.tcl"],
+              out, out / "openroad.log", env, "openroad P&R")
+    m = re.findall(r"^BLOCK_DRT_VIOLATIONS:\s*(\d+)", log, re.M)
+    if not m:
+        raise SystemExit(f"block: no DRT violation count in {out / 'openroad.log'}")
+    res = {"def": out / f"{TOP}.def", "odb": out / f"{TOP}.odb", "routed_v": out / f"{TOP}.routed.v",
+           "drt_violations": int(m[-1]), "lefs": plat["lefs"], "site": plat["site"],
+           "floorplan": fp, "tap_distance_um": tap_distance_um(r)}
+    for k in ("def", "odb", "routed_v"):
+        if not res[k].is_file():
+            raise SystemExit(f"block: openroad wrote no {res[k]}")
+    res.update(read_def(res["def"]))
+    return res
+
+
+def read_def(def_path):
+    """Rows and placed components of a DEF (distances in um)."""
+    text = Path(def_path).read_text()
+    units = float(re.search(r"UNITS DISTANCE MICRONS (\d+)", text).group(1))
+    rows = []
+    for m in re.finditer(r"^ROW\s+(\S+)\s+(\S+)\s+(-?\d+)\s+(-?\d+)\s+(\S+)\s+DO\s+(\d+)\s+BY\s+(\d+)\s+STEP\s+(\d+)",
+                         text, re.M):
+        rows.append({"name": m.group(1), "site": m.group(2), "x": int(m.group(3)) / units,
+                     "y": int(m.group(4)) / units, "orient": m.group(5),
+                     "sites": int(m.group(6)), "step": int(m.group(8)) / units})
+    comps = []
+    block = re.search(r"^COMPONENTS\s+\d+\s*;(.*?)^END COMPONENTS", text, re.M | re.S).group(1)
+    for m in re.finditer(r"-\s+(\S+)\s+(\S+)(.*?);", block, re.S):
+        pl = re.search(r"\+\s+(?:PLACED|FIXED)\s+\(\s*(-?\d+)\s+(-?\d+)\s*\)\s+(\S+)", m.group(3))
+        comps.append({"name": m.group(1), "master": m.group(2),
+                      "x": int(pl.group(1)) / units if pl else None,
+                      "y": int(pl.group(2)) / units if pl else None,
+                      "orient": pl.group(3) if pl else None})
+    die = re.search(r"DIEAREA\s+\(\s*(-?\d+)\s+(-?\d+)\s*\)\s+\(\s*(-?\d+)\s+(-?\d+)\s*\)", text)
+    return {"rows": rows, "components": comps,
+            "die_um": tuple(int(v) / units for v in die.groups())}
+
+
+def placement_summary(pnr):
+    masters = {}
+    for c in pnr["components"]:
+        masters[c["master"]] = masters.get(c["master"], 0) + 1
+    taps_per_row = {r["name"]: sum(1 for c in pnr["components"]
+                                   if c["master"] == TAP_CELL and abs(c["y"] - r["y"]) < 1e-6)
+                    for r in pnr["rows"]}
+    return {"masters": masters, "taps_per_row": taps_per_row, "rows": len(pnr["rows"])}
+
+
+# ----------------------------------------------------------------------------- merged GDS
+
+def merge_gds(pnr, views, out_gds):
+    """DEF + LEF read by KLayout with the platform's layer map (the ORFS sky130hd .lyt,
+    read in place); each cell taken from its own GDS; pin shapes copied to drawing."""
+    import klayout.db as db
+    tech = db.Technology()
+    tech.load(str(tech_lef().parents[1] / "sky130hd.lyt"))
+    opt = tech.load_layout_options
+    cfg = opt.lefdef_config
+    cfg.read_lef_with_def = False
+    cfg.lef_files = [str(p) for p in pnr["lefs"]]
+    macros = db.Layout()
+    for v in views.values():
+        macros.read(str(v.gds))
+    missing = [c for c in views if not macros.has_cell(c)]
+    if missing:
+        raise SystemExit(f"block: the cell GDS files hold no {missing}")
+    cfg.macro_layouts = [macros]
+    cfg.macro_resolution_mode = 2           # every macro from its GDS, never from LEF
+    cfg.produce_cell_outlines = False
+    opt.lefdef_config = cfg
+    ly = db.Layout()
+    ly.read(str(pnr["def"]), opt)
+    top = ly.cell(TOP)
+    if top is None:
+        raise SystemExit(f"block: {pnr['def']} has no {TOP}")
+    # Pins come in on datatype 16 only; Magic reads them as metal, the KLayout deck
+    # does not (toolchain.md): put the same shapes on drawing for both.
+    for name, layer in PIN_TO_DRAWING.items():
+        pin = ly.find_layer(layer, 16)
+        if pin is None:
+            continue
+        drawing = ly.layer(layer, 20)
+        for s in top.shapes(pin).each():
+            if not s.is_text():
+                top.shapes(drawing).insert(s.polygon if s.is_polygon() else s.box)
+    labels = {}
+    for li in ly.layer_indexes():
+        for s in top.shapes(li).each():
+            if s.is_text():
+                labels.setdefault(s.text_string, []).append(str(ly.get_info(li)))
+    opts = db.SaveLayoutOptions()
+    opts.gds2_write_timestamps = False
+    ly.write(str(out_gds), opts)
+    return {"gds": Path(out_gds), "labels": labels,
+            "children": sorted({ly.cell(i).name for i in top.each_child_cell()})}
+
+
+# ----------------------------------------------------------------------------- sign-off
+
+def locate(x, y, pnr):
+    """Names of the placed cells whose box holds the point (um), else the top."""
+    hits = []
+    for c in pnr["components"]:
+        m = pnr["macros"].get(c["master"]) if "macros" in pnr else None
+        if m is None or c["x"] is None:
+            continue
+        if c["x"] <= x <= c["x"] + m["width"] and c["y"] <= y <= c["y"] + m["height"]:
+            hits.append(f"{c['name']}({c['master']})")
+    return hits or [TOP]
+
+
+def magic_signoff(gds, out, pnr):
+    """Magic drc(full) on the merged GDS and the LVS netlist extracted from it."""
+    out.mkdir(parents=True, exist_ok=True)
+    for f in list(out.glob("*.ext")) + list(out.glob("*.spice")):
+        f.unlink()
+    env = tool_env()
+    env.update({"BLOCK_GDS": str(gds), "BLOCK_TOP": TOP})
+    log = run(magic_cmd(BLOCK_DIR / "magic_signoff.tcl"), out, out / "magic.log", env, "magic sign-off")
+    total = re.findall(r"^DRC_TOTAL:\s*(\d+)", log, re.M)
+    scale = re.findall(r"^DRC_SCALE:\s*([\d.eE+-]+)", log, re.M)
+    if not total or not scale:
+        raise SystemExit(f"block: no DRC count in {out / 'magic.log'}")
+    s = float(scale[-1])
+    boxes = []
+    for m in re.finditer(r"^DRC_BOX:\s*(-?\d+) (-?\d+) (-?\d+) (-?\d+) : (.*)$", log, re.M):
+        b = [int(v) * s for v in m.groups()[:4]]
+        boxes.append({"rule": m.group(5), "box_um": [round(v, 3) for v in b],
+                      "cells": locate((b[0] + b[2]) / 2, (b[1] + b[3]) / 2, pnr)})
+    spice = out / f"{TOP}.lvs.spice"
+    if not spice.is_file():
+        raise SystemExit(f"block: magic extracted no {spice}")
+    return {"drc_total": int(total[-1]), "drc_boxes": boxes, "lvs_spice": spice}
+
+
+def klayout_drc(gds, out, pnr=None, threads=THREADS):
+    """The kit's KLayout deck with feol, beol and offgrid on (all three are off by
+    default; seal ring and floating-metal checks are for chips, not blocks)."""
+    import klayout.rdb as rdb
+    out.mkdir(parents=True, exist_ok=True)
+    report = out / f"{Path(gds).stem}.lyrdb"
+    report.unlink(missing_ok=True)
+    run(["klayout", "-b", "-r", kit.klayout_deck(), "-rd", f"input={Path(gds).resolve()}",
+         "-rd", f"top_cell={TOP}", "-rd", f"report={report.resolve()}",
+         "-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1", "-rd", f"thr={threads}"],
+        out, out / "klayout.log", None, "klayout DRC")
+    if not report.is_file():
+        raise SystemExit(f"block: the KLayout deck wrote no {report}")
+    db = rdb.ReportDatabase("")
+    db.load(str(report))
+    by_cat, items = {}, []
+    cats = {c.rdb_id(): c.name() for c in db.each_category()}
+    for item in db.each_item():
+        cat = cats.get(item.category_id(), "?")
+        by_cat[cat] = by_cat.get(cat, 0) + 1
+        where = None
+        for v in item.each_value():
+            bb = None
+            for getter in ("box", "polygon", "edge", "edge_pair"):
+                g = getattr(v, getter)()
+                if g is not None:
+                    bb = g.bbox()
+                    break
+            if bb is not None:
+                where = [round(bb.left, 3), round(bb.bottom, 3), round(bb.right, 3), round(bb.top, 3)]
+                break
+        cells = locate((where[0] + where[2]) / 2, (where[1] + where[3]) / 2, pnr) if (where and pnr) else []
+        items.append({"rule": cat, "box_um": where, "cells": cells})
+    return {"items": len(items), "by_category": by_cat, "item_list": items, "report": report,
+            "categories": sorted(cats.values())}
+
+
+def lvs_verdict(out_txt, out_json):
+    """Pass only when netgen's report and its JSON both say match (toolchain.md sec. 3):
+    the last 'Final result:' is 'Circuits match uniquely.' and no 'Property errors were
+    found.' anywhere; every JSON element has no bad nets, bad elements or property
+    errors, and equal pin lists. The exit code is 0 either way, so it is not used."""
+    reasons = []
+    text = Path(out_txt).read_text() if Path(out_txt).is_file() else ""
+    finals = [m.end() for m in re.finditer(r"Final result:", text)]
+    if not finals:
+        reasons.append("no 'Final result:' in netgen's report")
+    else:
+        tail = text[finals[-1]:].strip()
+        if not tail.startswith("Circuits match uniquely."):
+            reasons.append("final result: " + tail.splitlines()[0] if tail else "empty final result")
+    if "Property errors were found." in text:
+        reasons.append("property errors")
+    try:
+        elements = json.loads(Path(out_json).read_text())
+    except (OSError, ValueError) as e:
+        elements = None
+        reasons.append(f"netgen JSON unreadable: {e}")
+    if elements is not None:
+        if not elements:
+            reasons.append("netgen JSON is empty")
+        for el in elements:
+            name = "/".join(el.get("name", ["?"]))
+            if el.get("badnets"):
+                reasons.append(f"{name}: bad nets {el['badnets']}")
+            if el.get("badelements"):
+                reasons.append(f"{name}: bad elements {el['badelements']}")
+            if el.get("properties"):
+                reasons.append(f"{name}: property errors {el['properties']}")
+            pins = el.get("pins")
+            if pins and (len(pins) != 2 or pins[0] != pins[1]):
+                reasons.append(f"{name}: pins differ {pins}")
+    return {"match": not reasons, "reasons": reasons}
+
+
+def lvs(layout_spice, netlist, cdls, out, name="lvs"):
+    """netgen LVS of a layout netlist against the block netlist + cell CDLs."""
+    out.mkdir(parents=True, exist_ok=True)
+    out_txt, out_json = out / f"{name}.out", out / f"{name}.json"
+    for p in (out_txt, out_json):
+        p.unlink(missing_ok=True)
+    env = tool_env()
+    env.update({"BLOCK_LAYOUT_SPICE": str(layout_spice), "BLOCK_CDLS": " ".join(str(c) for c in cdls),
+                "BLOCK_NETLIST": str(netlist), "BLOCK_TOP": TOP,
+                "BLOCK_NETGEN_SETUP": str(kit.netgen_setup()), "BLOCK_LVS_OUT": str(out_txt)})
+    run(["netgen", "-batch", "source", BLOCK_DIR / "lvs.tcl"], out, out / f"{name}.log", env, "netgen")
+    res = lvs_verdict(out_txt, out_json)
+    res.update({"report": out_txt, "json": out_json})
+    return res
+
+
+# ----------------------------------------------------------------------------- all
+
+def signoff(def_path, lefs, views, out, with_klayout=True):
+    """Merged GDS of a routed DEF, then Magic drc(full), the KLayout deck and LVS.
+    Used by build() and, on damaged DEF copies, by the tests."""
+    pnr = {"def": Path(def_path), "lefs": lefs}
+    pnr.update(read_def(def_path))
+    pnr["macros"] = {c: lef_macro(v.lef.read_text(), c) for c, v in views.items()}
+    out.mkdir(parents=True, exist_ok=True)
+    merged = merge_gds(pnr, views, out / f"{TOP}.gds")
+    mag = magic_signoff(merged["gds"], out / "magic", pnr)
+    kl = klayout_drc(merged["gds"], out / "klayout", pnr) if with_klayout else None
+    lv = lvs(mag["lvs_spice"], NETLIST, [v.cdl for v in views.values()], out / "lvs")
+    res = {
+        "gds": str(merged["gds"]),
+        "gds_labels": merged["labels"],
+        "magic_drc_total": mag["drc_total"],
+        "magic_drc_boxes": mag["drc_boxes"],
+        "lvs_match": lv["match"],
+        "lvs_reasons": lv["reasons"],
+        "lvs_spice": str(mag["lvs_spice"]),
+    }
+    if kl is not None:
+        res.update({"klayout_items": kl["items"], "klayout_by_category": kl["by_category"],
+                    "klayout_item_list": kl["item_list"], "klayout_categories": kl["categories"]})
+    return res
+
+
+def build(views_folder=None, out=None, rule_table=None):
+    """The whole block flow. views_folder: stand-in or damaged cell views (see
+    folder_views); default the project's own cells. rule_table: a (damaged) copy of
+    the rule table's contents for the P&R numbers. Returns the results dict."""
+    kit.check()
+    out = Path(out).resolve() if out else paths.run_dir("block").resolve()
+    views = folder_views(views_folder) if views_folder else project_views()
+    cell_gds(views, out / "cells")
+    pnr = place_and_route(views, out / "pnr", rule_table)
+    summary = placement_summary(pnr)
+    results = {
+        "top": TOP,
+        "site": pnr["site"],
+        "lefs": [str(p) for p in pnr["lefs"]],
+        "def": str(pnr["def"]),
+        "cell_gds": {c: str(v.gds) for c, v in views.items()},
+        "tap_distance_um": pnr["tap_distance_um"],
+        "floorplan": pnr["floorplan"],
+        "drt_violations": pnr["drt_violations"],
+        "masters": summary["masters"],
+        "rows": summary["rows"],
+        "taps_per_row": summary["taps_per_row"],
+    }
+    results.update(signoff(pnr["def"], pnr["lefs"], views, out))
+    results["passed"] = (results["drt_violations"] == 0 and results["magic_drc_total"] == 0
+                         and results["klayout_items"] == 0 and results["lvs_match"]
+                         and results["masters"].get(LOGIC_CELL) == CHAIN_LENGTH
+                         and all(n >= 1 for n in results["taps_per_row"].values())
+                         and results["masters"].get(FILL_CELL, 0) > 0)
+    (out / "results.json").write_text(json.dumps(results, indent=1, sort_keys=True) + "\n")
+    write_report(results, out / "reports" / "block.txt")
+    return results
+
+
+def write_report(res, path):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    fp = res["floorplan"]
+    lines = [f"{res['top']}: {res['masters'].get(LOGIC_CELL, 0)} x {LOGIC_CELL}, "
+             f"{res['masters'].get(TAP_CELL, 0)} x {TAP_CELL}, {res['masters'].get(FILL_CELL, 0)} x {FILL_CELL}",
+             f"site {res['site']}, {res['rows']} rows, core {fp['core']} um, die {fp['die']} um",
+             f"tap distance {res['tap_distance_um']} um; taps per row {res['taps_per_row']}",
+             f"detailed route violations: {res['drt_violations']}",
+             f"Magic drc(full): {res['magic_drc_total']}"]
+    lines += [f"  {b['rule']} at {b['box_um']} in {', '.join(b['cells'])}" for b in res["magic_drc_boxes"]]
+    lines.append(f"KLayout sky130A_mr.drc (feol beol offgrid): {res['klayout_items']} items")
+    lines += [f"  {i['rule']} at {i['box_um']} in {', '.join(i['cells'])}" for i in res["klayout_item_list"]]
+    lines.append(f"netgen LVS: {'match' if res['lvs_match'] else 'MISMATCH'}")
+    lines += [f"  {r}" for r in res["lvs_reasons"]]
+    lines.append(f"all passed: {res['passed']}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--views", help="folder of stand-in cell views <cell>/<cell>.{lef,gds,cdl}")
+    ap.add_argument("--out", help="run folder (default build/block)")
+    a = ap.parse_args(argv)
+    kit.check()
+    res = build(a.views, a.out)
+    out = Path(a.out) if a.out else paths.BUILD / "block"
+    print((out / "reports" / "block.txt").read_text(), end="")
+    return 0 if res["passed"] else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,217 @@
+"""Issue 2i: the routed block pl_chain8 (eight pl_inv_4, taps, fillers) placed and
+routed by OpenROAD on our platform, and its merged GDS signed off: Magic drc(full),
+the kit's KLayout deck (feol, beol, offgrid), netgen LVS against flow/block/pl_chain8.v
+with the cells' hand-written CDLs. Damaged copies must fail: a net swap or a dropped
+instance (LVS), a row without its tap (latch-up rules), netgen reports with property
+or pin errors (verdict)."""
+import json
+import re
+import shutil
+from pathlib import Path
+
+import pytest
+
+from plankstack import block, kit, paths
+
+
+@pytest.fixture(scope="module")
+def result():
+    # The whole flow runs every time (about 7 s): nothing stale can pass.
+    return block.build()
+
+
+@pytest.fixture(scope="module")
+def views(result):
+    v = block.project_views()
+    for c in v:
+        v[c].gds = Path(result["cell_gds"][c])
+    return v
+
+
+# ----------------------------------------------------------------------------- the block
+
+def test_detailed_route_has_no_violations(result):
+    assert result["drt_violations"] == 0
+
+
+def test_magic_drc_full_is_clean(result):
+    assert result["magic_drc_total"] == 0, result["magic_drc_boxes"][:20]
+
+
+def test_klayout_deck_is_clean_with_feol_beol_offgrid(result):
+    # Rule groups run: FEOL, BEOL and OFFGRID (all off by default in sky130A_mr.drc),
+    # none turned off. Seal-ring and floating-metal checks are chip-level and not run.
+    cats = set(result["klayout_categories"])
+    for rule in ("poly.2", "difftap.3", "nwell.2a", "li.3", "m1.2", "m2.2", "via.2", "m1_OFFGRID", "li_OFFGRID"):
+        assert rule in cats, f"{rule} was not checked: the deck ran without its rule group"
+    assert result["klayout_items"] == 0, result["klayout_item_list"][:20]
+
+
+def test_lvs_matches_block_netlist(result):
+    assert result["lvs_match"], result["lvs_reasons"]
+
+
+def test_block_holds_the_chain_taps_and_fillers(result):
+    m = result["masters"]
+    assert m.get(block.LOGIC_CELL) == block.CHAIN_LENGTH == 8
+    assert result["rows"] == block.BLOCK_ROWS
+    assert len(result["taps_per_row"]) == result["rows"]
+    for row, n in result["taps_per_row"].items():
+        assert n >= 1, f"{row} has no {block.TAP_CELL}"
+    assert m.get(block.FILL_CELL, 0) > 0
+    assert set(m) == set(block.CELLS_USED), m
+
+
+def test_rows_are_filled_end_to_end(result):
+    """Taps + inverters + fillers cover every site of every row (no gap, no overlap)."""
+    d = block.read_def(result["def"])
+    widths = {c: block.lef_macro(v.lef.read_text(), c)["width"] for c, v in block.project_views().items()}
+    for row in d["rows"]:
+        comps = sorted((c for c in d["components"] if abs(c["y"] - row["y"]) < 1e-6), key=lambda c: c["x"])
+        x = row["x"]
+        for c in comps:
+            assert abs(c["x"] - x) < 1e-6, f"{row['name']}: gap or overlap at x = {x:.3f} um before {c['name']}"
+            x += widths[c["master"]]
+        assert abs(x - (row["x"] + row["sites"] * row["step"])) < 1e-6, f"{row['name']} ends at {x:.3f} um"
+
+
+def test_rows_alternate_and_use_the_slice_site(result):
+    d = block.read_def(result["def"])
+    rules = block.rules()
+    assert [r["orient"] for r in d["rows"]] == ["N", "FS"][:len(d["rows"])]
+    assert {r["site"] for r in d["rows"]} == {rules["slice"]["site"]}
+    assert all(abs(r["step"] - rules["slice"]["column_grid_um"]) < 1e-9 for r in d["rows"])
+
+
+def test_merged_gds_labels_pins_and_rails(result):
+    for name in ("IN", "OUT", "VPWR", "VGND"):
+        assert name in result["gds_labels"], f"no label {name} in the merged GDS"
+
+
+def test_followpin_rails_have_the_rule_table_width(result):
+    text = Path(result["def"]).read_text()
+    rail_um = block.rules()["slice"]["rails"]["met1_width_um"]
+    units = float(re.search(r"UNITS DISTANCE MICRONS (\d+)", text).group(1))
+    special = re.search(r"^SPECIALNETS.*?^END SPECIALNETS", text, re.M | re.S).group(0)
+    widths = {int(w) / units for w in re.findall(r"(?:NEW|ROUTED)\s+met1\s+(\d+)", special)}
+    assert widths == {rail_um}, widths
+
+
+# ----------------------------------------------------------------------------- tap policy
+
+def test_tap_distance_is_derived_from_the_latchup_distance():
+    r = block.rules()
+    latchup = r["tap_policy"]["latchup_distance_um"]
+    col = r["slice"]["column_grid_um"]
+    d = block.tap_distance_um(r)
+    assert d < latchup
+    assert abs(d / col - round(d / col)) < 1e-9, "distance is not a whole number of columns"
+    # one more column would reach the latch-up distance
+    assert d + 2 * col > latchup
+
+
+def test_tap_distance_follows_a_changed_rule_table():
+    r = block.rules()
+    r["tap_policy"]["latchup_distance_um"] = 10.0
+    assert block.tap_distance_um(r) == pytest.approx((int(10.0 / r["slice"]["column_grid_um"]) - 1)
+                                                     * r["slice"]["column_grid_um"])
+
+
+def test_row_without_its_tap_breaks_latchup(result, views, tmp_path):
+    """Damage: the tap of the bottom row becomes a filler. Its pwell then has no p+ tap
+    (no row below shares it), so Magic's drc(full) must flag LU.2."""
+    text = Path(result["def"]).read_text()
+    d = block.read_def(result["def"])
+    bottom = min(r["y"] for r in d["rows"])
+    taps = [c["name"] for c in d["components"] if c["master"] == block.TAP_CELL and abs(c["y"] - bottom) < 1e-6]
+    assert taps
+    for t in taps:
+        text, n = re.subn(rf"(-\s+{re.escape(t)}\s+){block.TAP_CELL}\b", rf"\g<1>{block.FILL_CELL}", text)
+        assert n == 1
+    damaged = tmp_path / f"{block.TOP}.def"
+    damaged.write_text(text)
+    res = block.signoff(damaged, [Path(p) for p in result["lefs"]], views, tmp_path / "run", with_klayout=False)
+    rules_hit = {b["rule"] for b in res["magic_drc_boxes"]}
+    assert res["magic_drc_total"] > 0
+    assert any("LU.2" in r for r in rules_hit), rules_hit
+
+
+# ----------------------------------------------------------------------------- LVS damage
+
+def _cdls():
+    return [paths.cell_src(c) / f"{c}.cdl" for c in block.CELLS_USED]
+
+
+def test_lvs_fails_on_swapped_nets_in_the_netlist(result, tmp_path):
+    text = block.NETLIST.read_text()
+    # inv3 gets its input and output swapped: .A(n3) .Y(n4) -> .A(n4) .Y(n3)
+    damaged, n = re.subn(r"(pl_inv_4\s+inv3\s*\(\s*)\.A\((\w+)\),\s*\.Y\((\w+)\)", r"\1.A(\3), .Y(\2)", text)
+    assert n == 1
+    v = tmp_path / block.NETLIST.name
+    v.write_text(damaged)
+    res = block.lvs(result["lvs_spice"], v, _cdls(), tmp_path)
+    assert not res["match"]
+
+
+def test_lvs_fails_on_a_dropped_instance_in_the_layout(result, tmp_path):
+    lines = Path(result["lvs_spice"]).read_text().splitlines()
+    inst = [i for i, ln in enumerate(lines) if re.match(r"X\S*\s.*\bpl_inv_4\s*$", ln)]
+    assert len(inst) == block.CHAIN_LENGTH
+    del lines[inst[3]]
+    sp = tmp_path / "dropped.lvs.spice"
+    sp.write_text("\n".join(lines) + "\n")
+    res = block.lvs(sp, block.NETLIST, _cdls(), tmp_path)
+    assert not res["match"]
+
+
+def test_lvs_of_the_undamaged_copy_still_matches(result, tmp_path):
+    """The damage tests above differ from this only by the damage."""
+    sp = tmp_path / "copy.lvs.spice"
+    shutil.copy(result["lvs_spice"], sp)
+    v = tmp_path / block.NETLIST.name
+    shutil.copy(block.NETLIST, v)
+    assert block.lvs(sp, v, _cdls(), tmp_path)["match"]
+
+
+# ----------------------------------------------------------------------------- verdict
+
+MATCH_TXT = "Subcircuit summary:\n...\nFinal result: Circuits match uniquely.\n.\n"
+GOOD_EL = {"name": ["pl_chain8", "pl_chain8"], "badnets": [], "badelements": [],
+           "pins": [["IN", "OUT"], ["IN", "OUT"]]}
+
+
+def _verdict(tmp_path, text, elements):
+    (tmp_path / "o.out").write_text(text)
+    (tmp_path / "o.json").write_text(json.dumps(elements))
+    return block.lvs_verdict(tmp_path / "o.out", tmp_path / "o.json")
+
+
+def test_verdict_passes_a_clean_report(tmp_path):
+    assert _verdict(tmp_path, MATCH_TXT, [GOOD_EL])["match"]
+
+
+def test_verdict_fails_property_errors(tmp_path):
+    text = MATCH_TXT.replace("uniquely.\n.\n", "uniquely.\nProperty errors were found.\n")
+    assert "Property errors" in text
+    assert not _verdict(tmp_path, text, [GOOD_EL])["match"]
+    el = dict(GOOD_EL, properties=[{"w": [0.65, 0.55]}])
+    assert not _verdict(tmp_path, MATCH_TXT, [el])["match"]
+
+
+def test_verdict_fails_mismatch_pins_and_bad_nets(tmp_path):
+    assert not _verdict(tmp_path, "Final result: Netlists do not match.\n", [GOOD_EL])["match"]
+    assert not _verdict(tmp_path, MATCH_TXT, [dict(GOOD_EL, pins=[["IN", "OUT"], ["OUT", "IN"]])])["match"]
+    assert not _verdict(tmp_path, MATCH_TXT, [dict(GOOD_EL, badnets=[["n1"]])])["match"]
+    assert not _verdict(tmp_path, MATCH_TXT, [dict(GOOD_EL, badelements=[["x"]])])["match"]
+    assert not _verdict(tmp_path, "", [GOOD_EL])["match"]
+    assert not _verdict(tmp_path, MATCH_TXT, [])["match"]
+
+
+# ----------------------------------------------------------------------------- kit
+
+def test_unknown_kit_stops_the_block_flow(monkeypatch):
+    monkeypatch.setenv("PDK", "gf180mcuC")
+    with pytest.raises(SystemExit, match="nokit"):
+        block.main([])
+    with pytest.raises(SystemExit, match="nokit"):
+        block.build()
