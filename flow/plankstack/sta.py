@@ -29,6 +29,29 @@ SDC = paths.SIGNOFF / "plankstack.sdc"
 DERATE = paths.SIGNOFF / "derate.tcl"
 # Nets the SPEF does not carry on purpose: the rails are special nets (pdngen).
 RAIL_NETS = ("VPWR", "VGND")
+# The block's worst path must lie within this factor (either way) of the chain's delay
+# from the Liberty tables alone: it catches a Liberty or SPEF read wrong by a factor of
+# 2, not the few per cent that wire RC adds.
+DELAY_WINDOW_FACTOR = 2.0
+
+
+def within_factor(value, expected, factor=DELAY_WINDOW_FACTOR):
+    """expected / factor <= value <= expected * factor (both positive)."""
+    if expected <= 0 or value <= 0:
+        return False
+    return expected / factor <= value <= expected * factor
+
+
+def liberty_chain_expectation(lib, corner_input_slew=None, load=None, stages=None):
+    """The worst chain delay the Liberty tables alone predict (ns): stages of
+    pl_inv_4 at the SDC's output load, the first driven at the SDC's input transition,
+    the slower of the two input edges, times the late derate."""
+    arc = liberty_arc(lib, block.LOGIC_CELL, "A", "Y")
+    slew = sdc_value("set_input_transition") if corner_input_slew is None else corner_input_slew
+    load = sdc_value("set_load") if load is None else load
+    stages = block.CHAIN_LENGTH if stages is None else stages
+    worst = max(chain_model_delay(arc, stages, slew, load, e) for e in ("rise", "fall"))
+    return worst * late_derate()
 
 
 def rc_rule_file(rc):
@@ -134,7 +157,8 @@ def build(views_folder=None, out=None):
         sp = spef(pnr["odb"], corner, c["rc"], run_out)
         libs = corner_libs(corner, views if views_folder else None)
         res = run_corner(corner, libs, sp, block.NETLIST, out / "reports" / f"sta_{corner}.txt", run_out)
-        res.update({"rc": c["rc"], "rc_rules": cs["rc_rules"][c["rc"]], "liberty": c["liberty"]})
+        res.update({"rc": c["rc"], "rc_rules": cs["rc_rules"][c["rc"]], "liberty": c["liberty"],
+                    "rc_rule_file": str(rc_rule_file(c["rc"]))})
         results["corners"][corner] = res
     (out / "sta_results.json").write_text(json.dumps(results, indent=1, sort_keys=True) + "\n")
     write_summary(results, out / "reports" / "sta_summary.txt")
