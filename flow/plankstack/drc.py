@@ -1,0 +1,413 @@
+"""Magic DRC (style drc(full)) and the kit's KLayout deck on the abutment test structures.
+
+Magic: flow/magic/drc_magic.tcl, one session for all structures; the count is the sum
+over `drc listall why` (toolchain.md sec. 1). Magic alone has the tap and latch-up rules
+(nwell.4, LU.*).
+KLayout: $PDK_ROOT/sky130A/libs.tech/klayout/drc/sky130A_mr.drc run ONCE over the GDS that
+holds every structure side by side (its fixed cost is about 4.5 s), with the rule groups
+feol=1 beol=1 offgrid=1 (all three are off by default in the deck); seal (seal ring) and
+floating_met (met1 touching no via) are opt-in, for whole chips, not cells, and stay off;
+the deck's sram_exclude default (rules waived for cells named like sram) is left as is.
+Items are counted per category with klayout.rdb and attributed to the structures.
+
+Rule names: Magic writes metN.x where the kit's manual and the KLayout deck write mN.x;
+both are reported under the manual's name (li.3, m1.2, ...).
+
+    PYTHONPATH=flow python3 -m plankstack.drc      # builds GDS, checks all, rc 1 on any error
+"""
+import argparse
+import collections
+import os
+import re
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+from . import gds, kit, paths
+
+# The deck's rule groups: which this flow turns on, and why the others stay off.
+KLAYOUT_GROUPS_ON = {"feol": "1", "beol": "1", "offgrid": "1"}
+KLAYOUT_GROUPS_OFF = {"seal": "seal ring checks: for a whole chip, not for cells",
+                      "floating_met": "metal touching no via: a cell's rails and pins connect only when placed"}
+# The log line the deck prints when a group runs.
+KLAYOUT_GROUP_LOG = {"feol": "FEOL section", "beol": "BEOL section", "offgrid": "OFFGRID-ANGLES section"}
+KLAYOUT_THREADS = 2
+
+
+def kit_rule_name(name):
+    """Magic's metN.x is the manual's mN.x; other names are the same in both."""
+    return re.sub(r"^met(\d)\.", r"m\1.", name)
+
+
+def rule_of(message):
+    """The rule name Magic puts in parentheses at the end of its message."""
+    m = re.findall(r"\(([^()]+)\)", message)
+    return kit_rule_name(m[-1].strip()) if m else message.strip()
+
+
+def tool_env():
+    env = dict(os.environ)
+    env["HOME"] = tempfile.mkdtemp(prefix="plk_home_")
+    return env
+
+
+def magic_drc(tops, run_dir, child_dirs):
+    """Magic drc(full) on each top cell (.mag in run_dir; children found in child_dirs).
+
+    Returns {top: {'total': n, 'rules': Counter(rule -> boxes), 'messages': {rule: text},
+    'boxes': {rule: [(llx, lly, urx, ury) um]}}}."""
+    kit.check()
+    run_dir = Path(run_dir)
+    dirs = [os.path.relpath(Path(d).resolve(), run_dir.resolve()) for d in child_dirs]
+    plan = run_dir / "drc_magic_run.tcl"
+    plan.write_text(
+        "# written by plankstack.drc\n"
+        f"set plk_cell_dirs {{{' '.join(dirs)}}}\n"
+        f"set plk_tops {{{' '.join(tops)}}}\n"
+        f"source {{{gds.MAGIC_DIR / 'drc_magic.tcl'}}}\n"
+        "quit -noprompt\n")
+    cmd = ["magic", "-dnull", "-noconsole", "-rcfile", str(kit.magicrc()), plan.name]
+    res = subprocess.run(cmd, cwd=run_dir, env=tool_env(), capture_output=True, text=True)
+    (run_dir / "drc_magic.log").write_text(res.stdout + res.stderr)
+    out = {t: {"total": None, "rules": collections.Counter(), "messages": {}, "boxes": {}} for t in tops}
+    for ln in res.stdout.splitlines():
+        f = ln.split("\t")
+        if f[0] == "PLK_DRC_WHY":
+            r = rule_of(f[3])
+            out[f[1]]["rules"][r] += int(f[2])
+            out[f[1]]["messages"][r] = f[3]
+        elif f[0] == "PLK_DRC_BOX":
+            out[f[1]]["boxes"].setdefault(rule_of(f[2]), []).append(tuple(float(v) for v in f[3].split()))
+        elif f[0] == "PLK_DRC_TOTAL":
+            out[f[1]]["total"] = int(f[2])
+    for t, r in out.items():
+        if r["total"] is None:
+            raise SystemExit(f"drc: Magic gave no result for {t} (rc {res.returncode}); "
+                             f"see {run_dir / 'drc_magic.log'}")
+        if r["total"] != sum(r["rules"].values()):
+            raise SystemExit(f"drc: Magic total for {t} disagrees with its per-rule counts")
+    return out
+
+
+def structure_cells(gds_path):
+    """{cell: set of all cells in its hierarchy, itself included} for every cell of a GDS."""
+    import klayout.db as db
+    ly = db.Layout()
+    ly.read(str(gds_path))
+    under = {}
+    for c in ly.each_cell():
+        under[c.name] = {c.name} | {ly.cell(i).name for i in c.called_cells()}
+    return under
+
+
+def klayout_drc(gds_path, top, report, regions=None):
+    """The kit deck on gds_path/top with feol, beol and offgrid on.
+
+    regions: {structure: (x0, y0, x1, y1) um} placed in top, to attribute each item.
+    Returns {'groups_ran': [...], 'rules': Counter(category -> items), 'by_structure':
+    {structure: Counter}, 'items': [(rule, cell, bbox um, [structures])], 'report': path}."""
+    kit.check()
+    import klayout.rdb as rdb
+    gds_path, report = Path(gds_path).resolve(), Path(report).resolve()
+    report.unlink(missing_ok=True)
+    cmd = ["klayout", "-b", "-r", str(kit.klayout_deck()),
+           "-rd", f"input={gds_path}", "-rd", f"top_cell={top}", "-rd", f"report={report}",
+           "-rd", f"thr={KLAYOUT_THREADS}"]
+    for g, v in KLAYOUT_GROUPS_ON.items():
+        cmd += ["-rd", f"{g}={v}"]
+    res = subprocess.run(cmd, cwd=report.parent, env=tool_env(), capture_output=True, text=True)
+    log = report.with_suffix(".log")
+    log.write_text(res.stdout + res.stderr)
+    if res.returncode != 0 or not report.is_file():
+        raise SystemExit(f"drc: KLayout failed (rc {res.returncode}); see {log}")
+    groups = [g for g, line in KLAYOUT_GROUP_LOG.items() if line in res.stdout]
+    missing = sorted(set(KLAYOUT_GROUPS_ON) - set(groups))
+    if missing:
+        raise SystemExit(f"drc: the KLayout deck did not run the groups {missing}; see {log}")
+
+    db_ = rdb.ReportDatabase("")
+    db_.load(str(report))
+    regions = regions or {top: None}
+    under = structure_cells(gds_path)
+    rules = collections.Counter()
+    by_structure = {s: collections.Counter() for s in regions}
+    items = []
+    for it in db_.each_item():
+        rule = db_.category_by_id(it.category_id()).name()
+        cell = db_.cell_by_id(it.cell_id()).name()
+        boxes = [v.box() if v.is_box() else v.polygon().bbox() if v.is_polygon() else
+                 v.edge_pair().bbox() if v.is_edge_pair() else v.edge().bbox() if v.is_edge() else None
+                 for v in it.each_value()]
+        boxes = [b for b in boxes if b is not None]
+        bbox = boxes[0] if boxes else None
+        for b in boxes[1:]:
+            bbox = bbox + b
+        rules[rule] += 1
+        if cell == top:
+            # an item drawn in the top itself: the structure whose area holds it
+            hit = [s for s, r in regions.items()
+                   if r is None or (bbox is not None and r[0] - 1 <= bbox.center().x <= r[2] + 1
+                                    and r[1] - 1 <= bbox.center().y <= r[3] + 1)]
+        else:
+            # an item KLayout keeps inside a cell holds for every structure that uses it
+            hit = [s for s in regions if cell in under.get(s, {s})] or [top]
+        for s in hit:
+            by_structure.setdefault(s, collections.Counter())[rule] += 1
+        items.append((rule, cell, None if bbox is None else (bbox.left, bbox.bottom, bbox.right, bbox.top), hit))
+    categories = sum(1 for _ in db_.each_category())
+    return {"groups_ran": groups, "categories": categories, "rules": rules,
+            "by_structure": by_structure, "items": items, "report": report}
+
+
+def check_structures(built, run_dir):
+    """Magic on every structure, KLayout once on the combined GDS. Returns
+    {'magic': {structure: ...}, 'klayout': {...}} (see magic_drc and klayout_drc)."""
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    names = list(built["structures"])
+    child_dirs = [built["out_dir"]]
+    mag = magic_drc(names, run_dir, child_dirs)
+    comb = built["combined"]
+    regions = {}
+    for n, s in built["structures"].items():
+        ox, oy = comb["offsets_um"][n]
+        x0, y0, x1, y1 = s["bbox_um"]
+        regions[n] = (x0 + ox, y0 + oy, x1 + ox, y1 + oy)
+    kl = klayout_drc(comb["gds"], comb["top"], run_dir / f"{comb['top']}.lyrdb", regions)
+    return {"magic": mag, "klayout": kl}
+
+
+def errors(result):
+    """Total Magic boxes plus KLayout items."""
+    return sum(r["total"] for r in result["magic"].values()) + sum(result["klayout"]["rules"].values())
+
+
+def summary(result):
+    lines = []
+    for top, r in result["magic"].items():
+        lines.append(f"magic drc(full)  {top:14s} {r['total']:4d}")
+        for rule, n in sorted(r["rules"].items()):
+            lines.append(f"    {rule:12s} {n:4d}  {r['messages'][rule]}")
+            for b in r["boxes"].get(rule, [])[:8]:
+                lines.append(f"        at ({b[0]:.3f}, {b[1]:.3f}) - ({b[2]:.3f}, {b[3]:.3f}) um")
+    kl = result["klayout"]
+    lines.append(f"klayout sky130A_mr.drc groups ran: {', '.join(kl['groups_ran'])} "
+                 f"({kl['categories']} rule categories; off: {', '.join(KLAYOUT_GROUPS_OFF)}); "
+                 f"report {kl['report']}")
+    for s, c in kl["by_structure"].items():
+        lines.append(f"klayout          {s:14s} {sum(c.values()):4d}")
+        for rule, n in sorted(c.items()):
+            lines.append(f"    {rule:12s} {n:4d}")
+    for rule, cell, bbox, hit in kl["items"][:40]:
+        where = "" if bbox is None else f"({bbox[0]:.3f}, {bbox[1]:.3f}) - ({bbox[2]:.3f}, {bbox[3]:.3f}) um"
+        lines.append(f"    item {rule:12s} in cell {cell} {where}")
+    return "\n".join(lines)
+
+
+# ---------------------------------------------------------------------------------------
+# Damage: a spacing cut one grid step below its rule, on a copy of a cell, in a row.
+
+# Magic's layer (section name in .mag) and the GDS layer for each damageable layer, with the
+# rule-table names of its spacing and width rules.
+DAMAGE_LAYERS = {
+    "li1": {"mag": "locali", "gds": (67, 20), "space": "li.3", "width": "li.1"},
+    "met1": {"mag": "metal1", "gds": (68, 20), "space": "m1.2", "width": "m1.1"},
+}
+
+
+def rule_um(name):
+    return float(gds.rules()["rules"][name])
+
+
+def _layer_region(cell_gds, cell, gds_layer):
+    """The cell's shapes on gds_layer, merged, in grid steps."""
+    import klayout.db as db
+    ly = db.Layout()
+    ly.read(str(cell_gds))
+    li = ly.find_layer(*gds_layer)
+    if li is None:
+        return db.Region()
+    scale = ly.dbu / gds.grid_um()
+    reg = db.Region(ly.cell(cell).begin_shapes_rec(li)).merged()
+    return reg.transformed(db.ICplxTrans(scale)).merged()
+
+
+def find_spacing_cut(cell_gds, cell, layer, width_um, height_um):
+    """Where to move one edge of a shape on `layer` toward its neighbour.
+
+    Looks at every pair of facing edges of two different shapes whose gap g exceeds the
+    spacing rule s (g > s, so that even the just-inside copy moves an edge), smallest gap
+    first. The moved edge becomes a rectangle added to the shape: its base is the part of
+    the edge that faces the neighbour (at least the layer's min width long) and its depth
+    is g - s (copy 'at': gap exactly s) or g - s + 1 grid step (copy 'below').
+    A candidate is taken only if, checked on the layer alone with both Euclidean and square
+    metrics, the 'at' copy adds no width or spacing error and the 'below' copy adds spacing
+    errors only at the moved edge; and it stays one rule away from the cell's left and right
+    edges, so that no neighbour in the row is involved. Returns a dict (grid steps)."""
+    import klayout.db as db
+    spec = DAMAGE_LAYERS[layer]
+    g_um = gds.grid_um()
+    s = gds.to_grid(rule_um(spec["space"]), spec["space"])
+    w = gds.to_grid(rule_um(spec["width"]), spec["width"])
+    W = gds.to_grid(width_um, "cell width")
+    H = gds.to_grid(height_um, "cell height")
+    reg = _layer_region(cell_gds, cell, spec["gds"])
+    if reg.is_empty():
+        raise SystemExit(f"drc: {cell} has no {layer}")
+    metrics = (db.Region.Euclidian, db.Region.Square)
+
+    def spacing(r, m):
+        return r.space_check(s, False, m)
+
+    base_space = {m: spacing(reg, m) for m in metrics}
+    base_width = reg.width_check(w).count()
+    pairs = reg.isolated_check(3 * s, False, db.Region.Projection)
+    cands = []
+    for ep in pairs.each():
+        for e1, e2 in ((ep.first, ep.second), (ep.second, ep.first)):
+            if e1.dx() == 0 and e2.dx() == 0:            # vertical edges, horizontal gap
+                gap, lo, hi = abs(e2.p1.x - e1.p1.x), min(e1.p1.y, e1.p2.y), max(e1.p1.y, e1.p2.y)
+                towards = 1 if e2.p1.x > e1.p1.x else -1
+                horizontal = True
+            elif e1.dy() == 0 and e2.dy() == 0:          # horizontal edges, vertical gap
+                gap, lo, hi = abs(e2.p1.y - e1.p1.y), min(e1.p1.x, e1.p2.x), max(e1.p1.x, e1.p2.x)
+                towards = 1 if e2.p1.y > e1.p1.y else -1
+                horizontal = False
+            else:
+                continue
+            if gap <= s or hi - lo < w:
+                continue
+            at0 = e1.p1.x if horizontal else e1.p1.y
+            cands.append((gap, 0 if horizontal else 1, at0, lo, hi, towards, horizontal))
+    cands.sort()
+
+    def bump(c, depth):
+        gap, _, at0, lo, hi, towards, horizontal = c
+        a, b = sorted((at0, at0 + towards * depth))
+        return db.Box(a, lo, b, hi) if horizontal else db.Box(lo, a, hi, b)
+
+    for c in cands:
+        gap = c[0]
+        b_at, b_below = bump(c, gap - s), bump(c, gap - s + 1)
+        if b_below.left < s or b_below.right > W - s or b_below.bottom < 0 or b_below.top > H:
+            continue
+        r_at = (reg + db.Region(b_at)).merged()
+        r_below = (reg + db.Region(b_below)).merged()
+        if r_at.width_check(w).count() != base_width or r_below.width_check(w).count() != base_width:
+            continue
+        if any(spacing(r_at, m).count() != base_space[m].count() for m in metrics):
+            continue
+        below = list(spacing(r_below, db.Region.Euclidian).each())
+        grown = b_below.enlarged(1, 1)
+        near = [ep for ep in below if ep.bbox().overlaps(grown) or ep.bbox().touches(grown)]
+        if not near or len(below) - len(near) != base_space[db.Region.Euclidian].count():
+            continue
+        return {"layer": layer, "rule": spec["space"], "rule_grid": s, "gap_grid": gap,
+                "bump_at": (b_at.left, b_at.bottom, b_at.right, b_at.top),
+                "bump_below": (b_below.left, b_below.bottom, b_below.right, b_below.top),
+                "grid_um": g_um}
+    raise SystemExit(f"drc: no {layer} edge of {cell} can be moved to cut {spec['space']} cleanly")
+
+
+def _mag_unit_um(text):
+    """Length of one .mag unit: lambda (0.01 um in sky130A) scaled by `magscale n d`."""
+    m = re.search(r"^magscale (\d+) (\d+)$", text, re.M)
+    return 0.01 * (int(m.group(1)) / int(m.group(2)) if m else 1.0)
+
+
+def add_rect_to_mag(src, dst, section, box_grid):
+    """Copy a .mag with one more rectangle (grid steps) on the Magic layer `section`."""
+    text = Path(src).read_text()
+    unit = _mag_unit_um(text)
+    coords = []
+    for v in box_grid:
+        u = v * gds.grid_um() / unit
+        if abs(u - round(u)) > 1e-9:
+            raise SystemExit(f"drc: {v} grid steps is off the .mag unit of {src}")
+        coords.append(str(round(u)))
+    rect = "rect " + " ".join(coords)
+    lines = text.splitlines()
+    header = f"<< {section} >>"
+    if header in lines:
+        i = lines.index(header) + 1
+        lines[i:i] = [rect]
+    else:
+        i = next(k for k, ln in enumerate(lines) if ln in ("<< labels >>", "<< properties >>", "<< end >>"))
+        lines[i:i] = [header, rect]
+    Path(dst).write_text("\n".join(lines) + "\n")
+
+
+def spacing_damage(cell="pl_inv_4", layer="li1", tap="pl_tap_1", cells_dir=None, run_dir=None):
+    """Two copies of `cell`, each between two taps on one row: 'below' with one spacing of
+    `layer` one grid step under its rule, 'at' with the same edge moved to exactly the rule.
+    Both rows are checked by Magic drc(full) and by the KLayout deck (one run).
+    Returns {'cut': find_spacing_cut(...), 'rule': name,
+             'below'|'at': {'structure', 'magic': {...}, 'klayout': Counter, 'bump_um'}}."""
+    import shutil
+    import yaml
+    kit.check()
+    cells_dir = Path(cells_dir or gds.default_cells_dir()).resolve()
+    spec = DAMAGE_LAYERS[layer]
+    tag = spec["space"].replace(".", "")
+    run_dir = Path(run_dir or paths.run_dir("drc", f"damage_{cell}_{tag}")).resolve()
+    if run_dir.exists():
+        shutil.rmtree(run_dir)
+    run_dir.mkdir(parents=True)
+    # the cell's own GDS, fresh from its .mag
+    orig = gds.build(cells_dir, run_dir / "orig", structures={}, cells=[cell], library=None, combined_top=None)
+    info = gds.cell_info(cell, cells_dir)
+    cut = find_spacing_cut(orig["cells"][cell], cell, layer, float(info["width_um"]), float(info["height_um"]))
+
+    copies = run_dir / "cells"
+    tap_dir = copies / tap
+    tap_dir.mkdir(parents=True)
+    for ext in (".mag", ".cell.yaml"):
+        shutil.copy(cells_dir / tap / f"{tap}{ext}", tap_dir / f"{tap}{ext}")
+    structures, names = {}, {}
+    for variant in ("below", "at"):
+        name = f"{cell}_{tag}_{variant}"
+        d = copies / name
+        d.mkdir()
+        add_rect_to_mag(cells_dir / cell / f"{cell}.mag", d / f"{name}.mag", spec["mag"], cut[f"bump_{variant}"])
+        y = dict(info, name=name)
+        (d / f"{name}.cell.yaml").write_text(yaml.safe_dump(y, sort_keys=False))
+        structures[f"row_{tag}_{variant}"] = [[tap, name, tap]]
+        names[variant] = name
+    built = gds.build(copies, run_dir / "gds", structures=structures, cells=list(names.values()),
+                      library=None, combined_top="pl_drc_damage")
+    result = check_structures(built, run_dir / "drc")
+    g = gds.grid_um()
+    tap_w = float(gds.cell_info(tap, copies)["width_um"])
+    out = {"cut": cut, "rule": spec["space"], "run_dir": run_dir}
+    for variant, name in names.items():
+        st = f"row_{tag}_{variant}"
+        b = [v * g for v in cut[f"bump_{variant}"]]
+        out[variant] = {
+            "structure": st, "cell": name,
+            "magic": result["magic"][st],
+            "klayout": result["klayout"]["by_structure"][st],
+            "klayout_items": [i for i in result["klayout"]["items"] if st in i[3]],
+            # the moved edge, in the copy's own frame and in the row's frame
+            "bump_cell_um": tuple(b),
+            "bump_row_um": (b[0] + tap_w, b[1], b[2] + tap_w, b[3]),
+        }
+    return out
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description="Magic and KLayout DRC of the abutment structures")
+    ap.add_argument("--cells", help="folder holding <cell>/<cell>.mag (default build/cells)")
+    ap.add_argument("--out", help="GDS folder (default build/gds)")
+    a = ap.parse_args(argv)
+    kit.check()
+    built = gds.build(a.cells, a.out)
+    result = check_structures(built, paths.run_dir("drc", "structures"))
+    print(summary(result))
+    n = errors(result)
+    print(f"DRC errors: {n}")
+    return 1 if n else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

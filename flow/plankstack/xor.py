@@ -1,0 +1,131 @@
+"""KLayout XOR of diffusion, poly and met1 of each plankstack cell against every cell of
+the kit's sky130_fd_sc_hd library: no pl cell may equal a kit cell.
+
+A pl cell equals a kit cell when the XOR of the merged shapes is empty on all three layers
+(diff 65/20, poly 66/20, met1 68/20), compared
+  - in place (both cells' origins together), and
+  - aligned (the lower-left corners of the bounding boxes of the three layers together),
+    so that a kit cell drawn at another origin is caught as well.
+Shapes are read through the hierarchy and scaled to the kit's database unit when the
+two files' units differ.
+
+    PYTHONPATH=flow python3 -m plankstack.xor     # builds GDS, compares, rc 1 on any equal
+"""
+import argparse
+import sys
+from pathlib import Path
+
+from . import gds, kit
+
+LAYERS = {"diff": (65, 20), "poly": (66, 20), "met1": (68, 20)}
+KIT_LIBRARY = "sky130_fd_sc_hd"
+
+
+def kit_gds():
+    return kit.hd_dir() / "gds" / f"{KIT_LIBRARY}.gds"
+
+
+def read_layout(path):
+    import klayout.db as db
+    ly = db.Layout()
+    ly.read(str(path))
+    return ly
+
+
+def cell_layers(ly, cell, dbu):
+    """{layer: merged Region} of one cell, in units of dbu (um per unit)."""
+    import klayout.db as db
+    c = ly.cell(cell)
+    if c is None:
+        raise SystemExit(f"xor: no cell {cell} in the layout")
+    scale = ly.dbu / dbu
+    out = {}
+    for name, (l, d) in LAYERS.items():
+        li = ly.find_layer(l, d)
+        r = db.Region(c.begin_shapes_rec(li)) if li is not None else db.Region()
+        if abs(scale - 1.0) > 1e-12:
+            r = r.transformed(db.ICplxTrans(scale))
+        out[name] = r.merged()
+    return out
+
+
+def _aligned(layers):
+    """The same shapes moved so that the union bounding box starts at (0, 0)."""
+    import klayout.db as db
+    bb = db.Box()
+    for r in layers.values():
+        bb += r.bbox()
+    if bb.empty():
+        return layers
+    t = db.Trans(-bb.left, -bb.bottom)
+    return {k: r.transformed(t) for k, r in layers.items()}
+
+
+def xor_areas(a, b):
+    """{layer: XOR area in dbu^2}; a quick bounding-box test first (equal regions have
+    equal boxes), so only candidates pay for the XOR."""
+    out = {}
+    for k in LAYERS:
+        ra, rb = a[k], b[k]
+        if ra.bbox() != rb.bbox():
+            out[k] = None          # differ; area not computed
+        else:
+            out[k] = (ra ^ rb).area()
+    return out
+
+
+def equal(a, b):
+    return all(v == 0 for v in xor_areas(a, b).values())
+
+
+class KitLibrary:
+    """The kit's hd library, every cell's three layers read once (in place and aligned)."""
+
+    def __init__(self, path=None):
+        self.path = Path(path or kit_gds())
+        self.ly = read_layout(self.path)
+        self.dbu = self.ly.dbu
+        self.cells = {}
+        for c in self.ly.each_cell():
+            lay = cell_layers(self.ly, c.name, self.dbu)
+            self.cells[c.name] = (lay, _aligned(lay))
+
+    def matches(self, layers):
+        """Kit cells equal to these layers: {'in_place': [...], 'aligned': [...]}."""
+        al = _aligned(layers)
+        return {"in_place": sorted(n for n, (lay, _) in self.cells.items() if equal(layers, lay)),
+                "aligned": sorted(n for n, (_, a) in self.cells.items() if equal(al, a))}
+
+
+def compare_gds(path, cells=None, library=None):
+    """{cell: matches} for the given cells of a GDS (default: its top cells)."""
+    kit.check()
+    library = library or KitLibrary()
+    ly = read_layout(path)
+    names = cells or sorted(c.name for c in ly.top_cells())
+    return {n: library.matches(cell_layers(ly, n, library.dbu)) for n in names}
+
+
+def any_equal(result):
+    return {c: m for c, m in result.items() if m["in_place"] or m["aligned"]}
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description="XOR of pl cells against the kit's hd cells")
+    ap.add_argument("--cells", help="folder holding <cell>/<cell>.mag (default build/cells)")
+    ap.add_argument("--out", help="GDS folder (default build/gds)")
+    a = ap.parse_args(argv)
+    kit.check()
+    built = gds.build(a.cells, a.out)
+    lib = KitLibrary()
+    result = compare_gds(built["library"], library=lib)
+    print(f"xor of {', '.join(LAYERS)} against {len(lib.cells)} cells of {lib.path.name}")
+    for c, m in result.items():
+        eq = sorted(set(m["in_place"]) | set(m["aligned"]))
+        print(f"  {c:14s} {'EQUAL to ' + ', '.join(eq) if eq else 'equals no kit cell'}")
+    bad = any_equal(result)
+    return 1 if bad else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

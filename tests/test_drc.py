@@ -1,0 +1,176 @@
+"""Sign-off 2a and 2b: Magic DRC (style drc(full)) and the kit's KLayout deck report zero
+errors on pl_inv_4 between two pl_tap_1 (row_inv4) and on an abutment array of pl_inv_4,
+pl_tap_1 and pl_fill_1 (array_abut: three rows, the middle one mirrored in y, sharing VPWR
+with the row below and VGND with the row above). Damage: a spacing cut one grid step below
+its rule is flagged by both checkers, and the same edge at exactly the rule is clean.
+
+KLayout deck $PDK_ROOT/sky130A/libs.tech/klayout/drc/sky130A_mr.drc runs with the rule
+groups FEOL, BEOL and OFFGRID on (the deck turns all three off unless asked), threads 2.
+Not run: SEAL (seal-ring checks, for a whole chip) and FLOATING_MET (metal touching no via;
+a cell's rails and pins connect only once placed and routed): both are opt-in and not for
+cells. The deck's default SRAM_EXCLUDE (waivers for cells named like sram) stays as it is
+and touches none of ours. The deck has no tap or latch-up rules: those (nwell.4, LU.*) are
+Magic's, in drc(full) only, which is why both checkers run.
+"""
+import os
+import subprocess
+import sys
+
+import pytest
+
+from plankstack import drc, gds, paths
+
+STRUCTURES = list(gds.STRUCTURES)
+# one run folder per pytest worker (pytest-xdist sets PYTEST_XDIST_WORKER)
+WORKER = os.environ.get("PYTEST_XDIST_WORKER", "main")
+
+
+@pytest.fixture(scope="module")
+def built():
+    """GDS of every cell and structure, rebuilt from build/cells on every session."""
+    return gds.build()
+
+
+@pytest.fixture(scope="module")
+def checked(built):
+    return drc.check_structures(built, paths.run_dir("drc", f"test_structures_{WORKER}"))
+
+
+@pytest.fixture(scope="module")
+def li_cut():
+    return drc.spacing_damage(cell="pl_inv_4", layer="li1", run_dir=paths.run_dir("drc", f"test_damage_li3_{WORKER}"))
+
+
+# ---- the structures are what the issue asks for ----------------------------------------
+
+def test_array_shape(built):
+    import klayout.db as db
+    rows = gds.STRUCTURES["array_abut"]
+    assert len(rows) >= 2 and min(len(r) for r in rows) >= 3
+    used = {c for r in rows for c in r}
+    assert {"pl_inv_4", "pl_tap_1", "pl_fill_1"} <= used
+    for r in rows:   # taps at both row ends: latch-up distance is then a few um at most
+        assert r[0] == "pl_tap_1" and r[-1] == "pl_tap_1"
+    ly = db.Layout()
+    ly.read(str(built["structures"]["array_abut"]["gds"]))
+    top = ly.cell("array_abut")
+    height = float(gds.cell_info("pl_inv_4", gds.default_cells_dir())["height_um"])
+    mirrored_rows = set()
+    for inst in top.each_inst():
+        t = inst.dcplx_trans
+        row = int(round((t.disp.y - (height if t.is_mirror() else 0.0)) / height))
+        assert t.angle == 0
+        if t.is_mirror():
+            mirrored_rows.add(row)
+            # a mirrored child's origin sits on its row's top edge
+            assert t.disp.y == pytest.approx((row + 1) * height, abs=1e-6)
+    assert mirrored_rows == {1}, "the second row, and only it, is mirrored in y"
+    # rail labels in the top cell, on met1 text, on the rail centre lines
+    labels = {}
+    for s in top.shapes(ly.layer(68, 5)).each():
+        if s.is_text():
+            labels.setdefault(s.text_string, set()).add(round(s.text_dpos.y, 3))
+    assert labels.get("VGND") == {0.0, round(2 * height, 3)}
+    assert labels.get("VPWR") == {round(height, 3), round(3 * height, 3)}
+
+
+def test_cell_widths_come_from_plgen(built):
+    for name, st in built["structures"].items():
+        for row in st["rows"]:
+            w = sum(float(gds.cell_info(c, gds.default_cells_dir())["width_um"]) for c in row)
+            assert st["bbox_um"][2] == pytest.approx(w, abs=1e-9), name
+
+
+def test_gds_is_deterministic(built):
+    again = gds.build(out_dir=paths.run_dir("drc", f"test_gds_repeat_{WORKER}"))
+    for name, p in list(built["cells"].items()) + [(n, s["gds"]) for n, s in built["structures"].items()]:
+        assert p.read_bytes() == (again["out_dir"] / p.name).read_bytes(), name
+    assert built["library"].read_bytes() == again["library"].read_bytes()
+    for p in built["out_dir"].glob("*.gds"):
+        assert b"GDS_FILE" not in p.read_bytes()
+
+
+# ---- zero errors on both structures, both checkers --------------------------------------
+
+@pytest.mark.parametrize("structure", STRUCTURES)
+def test_magic_drc_full_clean(checked, structure):
+    r = checked["magic"][structure]
+    assert r["total"] == 0, drc.summary(checked)
+
+
+@pytest.mark.parametrize("structure", STRUCTURES)
+def test_klayout_deck_clean(checked, structure):
+    kl = checked["klayout"]
+    assert kl["groups_ran"] == ["feol", "beol", "offgrid"]
+    assert sum(kl["by_structure"][structure].values()) == 0, drc.summary(checked)
+
+
+def test_klayout_run_has_no_items_at_all(checked):
+    assert sum(checked["klayout"]["rules"].values()) == 0, drc.summary(checked)
+
+
+def test_magic_style_is_full():
+    """drc(full) has the tap rules; a lone pl_inv_4 (no tap) must break nwell.4 and LU.*,
+    so a clean row means the rules ran, not that they were absent."""
+    cells = gds.default_cells_dir()
+    r = drc.magic_drc(["pl_inv_4"], paths.run_dir("drc", f"test_lone_{WORKER}"), [cells / "pl_inv_4"])["pl_inv_4"]
+    assert r["rules"]["nwell.4"] >= 1
+    assert r["rules"]["LU.2"] >= 1 and r["rules"]["LU.3"] >= 1
+
+
+# ---- damage: a spacing one grid step below li.3 -----------------------------------------
+
+def test_damage_gap_is_one_grid_step_below_the_rule(li_cut):
+    cut = li_cut["cut"]
+    rule = gds.rules()["rules"]["li.3"]
+    grid = gds.rules()["grid_um"]
+    assert cut["rule"] == "li.3" and cut["rule_grid"] * grid == pytest.approx(rule)
+    at, below = cut["bump_at"], cut["bump_below"]
+    # the same edge, moved one grid step further toward its neighbour
+    assert below[:2] == at[:2] and (below[2] - at[2], below[3] - at[3]) in ((1, 0), (0, 1))
+    assert cut["gap_grid"] > cut["rule_grid"], "even the just-inside copy moves an edge"
+
+
+def _near(a, b, dist):
+    """Boxes a and b (um) closer than dist (square metric)."""
+    tol = dist + 1e-6
+    return a[0] <= b[2] + tol and b[0] <= a[2] + tol and a[1] <= b[3] + tol and b[1] <= a[3] + tol
+
+
+def _li3():
+    return gds.rules()["rules"]["li.3"]
+
+
+def test_damage_below_rule_caught_by_magic(li_cut):
+    r = li_cut["below"]["magic"]
+    assert set(r["rules"]) == {"li.3"} and r["rules"]["li.3"] >= 1, r
+    # the boxes Magic flags lie within one rule distance of the moved edge (row frame)
+    assert all(_near(b, li_cut["below"]["bump_row_um"], _li3()) for b in r["boxes"]["li.3"])
+
+
+def test_damage_below_rule_caught_by_klayout(li_cut):
+    k = li_cut["below"]["klayout"]
+    assert set(k) == {"li.3"} and k["li.3"] >= 1, k
+    for rule, cell, bbox, _ in li_cut["below"]["klayout_items"]:
+        frame = "bump_cell_um" if cell == li_cut["below"]["cell"] else "bump_row_um"
+        assert _near(bbox, li_cut["below"][frame], _li3()), (rule, cell, bbox)
+
+
+def test_damage_exactly_at_rule_is_clean(li_cut):
+    assert li_cut["at"]["magic"]["total"] == 0, li_cut["at"]["magic"]
+    assert sum(li_cut["at"]["klayout"].values()) == 0, li_cut["at"]["klayout"]
+
+
+def test_rule_names_map_between_magic_and_the_deck():
+    assert drc.rule_of("Metal1 spacing < 0.14um (met1.2)") == "m1.2"
+    assert drc.rule_of("Local interconnect spacing < 0.17um (li.3)") == "li.3"
+    assert drc.rule_of("N-diff distance to P-tap must be < 15.0um (LU.2)") == "LU.2"
+
+
+@pytest.mark.parametrize("module", ["gds", "drc", "xor"])
+def test_unknown_kit_is_nokit(module, tmp_path):
+    env = {"PATH": "/usr/bin:/bin", "PYTHONPATH": str(paths.ROOT / "flow"), "HOME": str(tmp_path),
+           "PDK_ROOT": str(tmp_path), "PDK": "gf180mcuD"}
+    res = subprocess.run([sys.executable, "-m", f"plankstack.{module}"], env=env,
+                         capture_output=True, text=True, cwd=paths.ROOT)
+    assert res.returncode != 0 and "nokit" in res.stderr + res.stdout
