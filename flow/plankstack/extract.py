@@ -1,0 +1,316 @@
+"""Magic extraction of plankstack cells into three SPICE netlists.
+
+From build/cells/<cell>/<cell>.mag this writes, in build/ext/<cell>/:
+  <cell>.lvs.spice  devices only, for netgen
+  <cell>.c.spice    devices + every coupling and substrate capacitance (cthresh 0), no R
+  <cell>.pex.spice  devices + R (extresist) + C, with Magic's double-counted coupling
+                    capacitance taken out (toolchain.md sec. 2, magic issue #550)
+
+Why the correction: in Magic 8.3's R+C netlist every coupling capacitor between two
+nets is written once, and the same amount is also added again into the net's
+capacitance to the substrate, spread over the net's R-network nodes. Measured on
+the kit's inv_4: net Y totals 1.09 fF in the C netlist and 2.09 fF in the R+C one,
+the excess being exactly Y's coupling (1.00 fF). The correction scales each net's
+substrate capacitors (all its R-network nodes alike) by (G - K) / G, where G is the
+net's substrate C and K its coupling C in the R+C netlist, so the coupling counts
+once (only the nets extresist processed, listed in its .res.ext, carry the double
+count; the others are left as they are). It is then checked against the C netlist, which Magic computes independently
+of extresist: each net's total C must agree within TOTAL_C_TOLERANCE.
+
+Run: PYTHONPATH=flow python3 -m plankstack.extract [cell ...]   (default: every cell)
+"""
+import argparse
+import fcntl
+import os
+import re
+import subprocess
+import sys
+import tempfile
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import kit, paths
+
+MAGIC_SCRIPT = paths.ROOT / "flow" / "magic" / "extract_magic.tcl"
+
+# Each net's total capacitance in the corrected .pex netlist must equal the .c
+# netlist's within this: relative 0.2 % or 1 aF absolute, whichever is larger.
+# The double count it guards against adds 25 % to 100 % on signal nets (pl_inv_4:
+# Y 0.727 fF in .c, 1.363 fF uncorrected); what remains after the correction is
+# the 5-digit rounding of Magic's capacitor values (at most 0.001 % on pl_inv_4).
+# Both netlists come from one extraction (see flow/magic/extract_magic.tcl).
+TOTAL_C_TOLERANCE = {"relative": 0.002, "absolute_fF": 0.001}
+
+_SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3,
+       "meg": 1e6, "g": 1e9, "t": 1e12, "a": 1e-18}
+_NODE_SUFFIX = re.compile(r"\.[tn]\d+$")
+
+
+def si_value(text):
+    """'0.36198f' -> 3.6198e-16; '212.081' -> 212.081; '1e+06u' -> 1.0."""
+    m = re.fullmatch(r"([-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?\d+)?)([a-zA-Z]*)", text.strip())
+    if not m:
+        raise ValueError(f"not a SPICE number: {text!r}")
+    num, unit = float(m.group(1)), m.group(2).lower()
+    if unit.startswith("meg"):
+        return num * 1e6
+    return num * _SI.get(unit[:1], 1.0) if unit else num
+
+
+def net_of(node):
+    """Magic's R-network node 'Y.t3' / 'VGND.n2' belongs to net 'Y' / 'VGND'."""
+    return _NODE_SUFFIX.sub("", node)
+
+
+def join_continuations(text):
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:].strip()
+        else:
+            lines.append(raw.rstrip())
+    return lines
+
+
+@dataclass
+class Netlist:
+    name: str
+    pins: list
+    devices: list = field(default_factory=list)    # (inst, [nodes], model, {param: value})
+    resistors: list = field(default_factory=list)  # (inst, a, b, ohms)
+    capacitors: list = field(default_factory=list)  # (inst, a, b, farads)
+
+
+def parse_subckt(text, cell=None):
+    """Parse the one .subckt (named cell if given) of a Magic-written netlist."""
+    net = None
+    for line in join_continuations(text):
+        tok = line.split()
+        if not tok or tok[0].startswith("*"):
+            continue
+        key = tok[0].lower()
+        if key == ".subckt":
+            if cell is None or tok[1] == cell:
+                net = Netlist(tok[1], tok[2:])
+            continue
+        if net is None:
+            continue
+        if key == ".ends":
+            return net
+        if key[0] == "x":
+            params = dict(t.split("=", 1) for t in tok[1:] if "=" in t)
+            plain = [t for t in tok[1:] if "=" not in t]
+            net.devices.append((tok[0], plain[:-1], plain[-1], params))
+        elif key[0] == "r":
+            net.resistors.append((tok[0], tok[1], tok[2], si_value(tok[3])))
+        elif key[0] == "c":
+            net.capacitors.append((tok[0], tok[1], tok[2], si_value(tok[3])))
+        elif key[0] in "mdq":
+            net.devices.append((tok[0], tok[1:-1], tok[-1], {}))
+    raise ValueError(f"no complete .subckt {cell or ''} in netlist")
+
+
+def net_total_capacitance(netlist):
+    """Total capacitance on each net (sum over every capacitor with one end on it
+    and the other end on another net), in farads."""
+    totals = {}
+    for _, a, b, c in netlist.capacitors:
+        na, nb = net_of(a), net_of(b)
+        if na == nb:
+            continue
+        totals[na] = totals.get(na, 0.0) + c
+        totals[nb] = totals.get(nb, 0.0) + c
+    return totals
+
+
+def substrate_of(ext_text):
+    m = re.search(r'^substrate\s+"([^"]+)"', ext_text, re.M)
+    if not m:
+        raise ValueError("no substrate line in the .ext file")
+    return m.group(1)
+
+
+def processed_nets(res_ext_text):
+    """Nets that extresist wrote out (its .res.ext 'rnode' lines). Only these carry
+    the double count; a net it leaves alone (e.g. an unlabelled net in a row of
+    cells) keeps the plain capacitors of the .ext."""
+    return {net_of(m.group(1)) for m in re.finditer(r'^rnode\s+"([^"]+)"', res_ext_text, re.M)}
+
+
+def coupling_factors(netlist, substrate, processed=None):
+    """(G - K) / G for every net with substrate capacitance that extresist processed
+    (all nets if processed is None); see the module doc."""
+    ground, coupling = {}, {}
+    for _, a, b, c in netlist.capacitors:
+        na, nb = net_of(a), net_of(b)
+        if na == nb:
+            continue
+        if nb == substrate or na == substrate:
+            other = na if nb == substrate else nb
+            ground[other] = ground.get(other, 0.0) + c
+        else:
+            coupling[na] = coupling.get(na, 0.0) + c
+            coupling[nb] = coupling.get(nb, 0.0) + c
+    factors = {}
+    for n, g in ground.items():
+        if processed is not None and n not in processed:
+            continue
+        k = coupling.get(n, 0.0)
+        if g - k < -1e-21:
+            raise ValueError(f"net {n}: coupling {k * 1e15:.5f} fF exceeds its substrate C "
+                             f"{g * 1e15:.5f} fF; Magic's R+C netlist is not the double-counted "
+                             f"form this correction assumes")
+        factors[n] = max(g - k, 0.0) / g if g > 0 else 1.0
+    return factors
+
+
+def correct_coupling(rc_text, cell, substrate, processed=None):
+    """Rewrite the R+C netlist with each net's substrate capacitors scaled so
+    that its coupling capacitance counts once."""
+    netlist = parse_subckt(rc_text, cell)
+    factors = coupling_factors(netlist, substrate, processed)
+    out = [f"* {cell}: Magic R+C extraction (extresist), coupling capacitance counted once",
+           f"* (plankstack.extract: substrate C of each net scaled by (G-K)/G, substrate node {substrate})"]
+    in_cell = False
+    for line in join_continuations(rc_text):
+        tok = line.split()
+        if tok and tok[0].lower() == ".subckt":
+            in_cell = tok[1] == cell
+        if in_cell and tok and tok[0][0] in "cC" and len(tok) >= 4:
+            na, nb = net_of(tok[1]), net_of(tok[2])
+            if (na == substrate) != (nb == substrate):
+                other = nb if na == substrate else na
+                value = si_value(tok[3]) * factors.get(other, 1.0)
+                line = f"{tok[0]} {tok[1]} {tok[2]} {value * 1e15:.6g}f"
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def compare_totals(pex_totals, c_totals, tolerance=TOTAL_C_TOLERANCE):
+    """Return a list of messages, one per net whose totals disagree (empty: agree)."""
+    bad = []
+    for n in sorted(set(pex_totals) | set(c_totals)):
+        p, c = pex_totals.get(n, 0.0), c_totals.get(n, 0.0)
+        limit = max(tolerance["relative"] * abs(c), tolerance["absolute_fF"] * 1e-15)
+        if abs(p - c) > limit:
+            bad.append(f"net {n}: total C {p * 1e15:.5f} fF in .pex vs {c * 1e15:.5f} fF in .c "
+                       f"(|diff| {abs(p - c) * 1e15:.5f} fF > {limit * 1e15:.5f} fF)")
+    return bad
+
+
+@dataclass
+class Extraction:
+    cell: str
+    folder: Path
+    lvs: Path
+    c: Path
+    pex: Path
+    rc_raw: Path
+
+
+def outputs(cell, folder=None):
+    folder = Path(folder) if folder else paths.BUILD / "ext" / cell
+    return Extraction(cell, folder, folder / f"{cell}.lvs.spice", folder / f"{cell}.c.spice",
+                      folder / f"{cell}.pex.spice", folder / f"{cell}.rc.spice")
+
+
+def source_mag(cell):
+    return paths.BUILD / "cells" / cell / f"{cell}.mag"
+
+
+def _stale(targets, sources):
+    if not all(t.is_file() for t in targets):
+        return True
+    oldest = min(t.stat().st_mtime for t in targets)
+    return any(s.stat().st_mtime > oldest for s in sources)
+
+
+def run_magic(cell, mag, folder):
+    """Run flow/magic/extract_magic.tcl on mag in folder; return the log text."""
+    mag = Path(mag).resolve()
+    env = dict(os.environ, TOP=cell, MAG=str(mag.with_suffix("")))
+    with tempfile.TemporaryDirectory(prefix="plk_home_") as home:
+        env["HOME"] = home
+        proc = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(kit.magicrc()),
+                               str(MAGIC_SCRIPT)], cwd=folder, env=env, capture_output=True,
+                              text=True, stdin=subprocess.DEVNULL)
+    log = proc.stdout + proc.stderr
+    (folder / f"{cell}.extract.log").write_text(log)
+    if proc.returncode != 0 or f"EXTRACT_DONE {cell}" not in log:
+        raise RuntimeError(f"magic extraction of {cell} failed (rc {proc.returncode}); "
+                           f"see {folder / (cell + '.extract.log')}:\n{log[-1500:]}")
+    return log
+
+
+def extract(cell, mag=None, folder=None, force=False):
+    """Extract cell (from mag, default build/cells/<cell>/<cell>.mag) into folder
+    (default build/ext/<cell>/). Rebuilds whenever the .mag, the Magic script or
+    this module is newer than any output. Returns an Extraction."""
+    kit.check()
+    mag = Path(mag) if mag else source_mag(cell)
+    if not mag.is_file():
+        raise FileNotFoundError(f"{mag} missing: run plgen (make cells) first")
+    out = outputs(cell, folder)
+    out.folder.mkdir(parents=True, exist_ok=True)
+    sources = [mag, MAGIC_SCRIPT, Path(__file__)]
+    # parallel test workers may ask for the same cell: one extracts, the others wait
+    with open(out.folder / ".extract.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if force or _stale([out.lvs, out.c, out.pex], sources):
+            _extract_into(cell, mag, out)
+    return out
+
+
+def _extract_into(cell, mag, out):
+    for p in (out.lvs, out.c, out.pex, out.rc_raw):
+        p.unlink(missing_ok=True)
+    run_magic(cell, mag, out.folder)
+    substrate = substrate_of((out.folder / f"{cell}.ext").read_text())
+    res_ext = out.folder / f"{cell}.res.ext"
+    if not res_ext.is_file():
+        raise RuntimeError(f"{cell}: extresist wrote no {res_ext.name}; cannot tell which nets "
+                           f"carry the double-counted coupling")
+    processed = processed_nets(res_ext.read_text())
+    pex_text = correct_coupling(out.rc_raw.read_text(), cell, substrate, processed)
+    c_totals = net_total_capacitance(parse_subckt(out.c.read_text(), cell))
+    pex_totals = net_total_capacitance(parse_subckt(pex_text, cell))
+    bad = compare_totals(pex_totals, c_totals)
+    if bad:
+        raise RuntimeError(f"{cell}: corrected R+C netlist disagrees with the C netlist:\n  "
+                           + "\n  ".join(bad))
+    out.pex.write_text(pex_text)
+
+
+def remove_rects(mag_text, layer, chosen):
+    """Damage for tests: a copy of a .mag's text without the rects of one layer for
+    which chosen((x1, y1, x2, y2)) is true. Returns (text, removed rects)."""
+    out, removed, current = [], [], None
+    for line in mag_text.splitlines():
+        m = re.match(r"<< (\S+) >>", line)
+        if m:
+            current = m.group(1)
+        elif current == layer and line.startswith("rect "):
+            rect = tuple(int(v) for v in line.split()[1:5])
+            if chosen(rect):
+                removed.append(rect)
+                continue
+        out.append(line)
+    return "\n".join(out) + "\n", removed
+
+
+def main(argv=None):
+    kit.check()
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("cells", nargs="*")
+    ap.add_argument("--force", action="store_true")
+    args = ap.parse_args(argv)
+    cells = args.cells or paths.cell_names()
+    for cell in cells:
+        out = extract(cell, force=args.force)
+        print(f"ext {cell}: {out.lvs.relative_to(paths.ROOT) if out.lvs.is_relative_to(paths.ROOT) else out.lvs}"
+              f" .c .pex")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

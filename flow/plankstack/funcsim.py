@@ -1,0 +1,581 @@
+"""Function check of each cell on its Magic R+C netlist (.pex.spice).
+
+Logic cells: ngspice runs the .pex netlist at every function corner of
+flow/signoff/corners.yaml (model corner, supply and temperature from there), one
+ngspice session per corner holding one instance per load (LOADS_F), driven by the
+vectors in tests/cases/funcsim/<cell>.vec. Each output is sampled at the end of
+every vector period and read as a logic level (classify()); the sequence must
+equal Icarus Verilog's run of the cell's model cells/<cell>/<cell>.v on the same
+vectors, sampled at the same instants.
+
+Cells without logic (class welltap / spacer in <cell>.cell.yaml) get DC tests
+instead (ngspice operating point, one session per deck):
+  both:    no device in the .lvs or .pex netlist; every pair of the cell's pins
+           (from its own .pex netlist) above ISOLATION_MIN_OHMS (1 V across the pair).
+  welltap: the tap's pins are only VGND and VPWR (its wells carry no label: Magic
+           8.3.629's extresist crashes on a well port shorted to a rail port), so its
+           job is tested where it is done: a row PROBE_NEIGHBOUR | tap |
+           PROBE_NEIGHBOUR, flattened and labelled only on the rails, is extracted
+           with R and C; from every device body of the neighbours (their nwell or
+           pwell, which reach a rail only through the tap) to its rail the R network
+           must measure below TAP_MAX_OHMS (1 mA forced into the body node, the rail
+           held at 0 V), and VPWR to VGND above ISOLATION_MIN_OHMS. The same row with
+           a filler in place of the tap fails (tests/test_funcsim.py).
+
+Run: PYTHONPATH=flow python3 -m plankstack.funcsim [cell ...]; exit 1 on a failure.
+"""
+import argparse
+import itertools
+import json
+import os
+import re
+import subprocess
+import sys
+import tempfile
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import yaml
+
+from . import extract, kit, paths
+
+VECTORS = paths.ROOT / "tests" / "cases" / "funcsim"
+
+# Stimulus: each vector is held for PERIOD_NS; inputs move with linear ramps of
+# RAMP_NS (0-100 %) at the start of the period; outputs are sampled at
+# SAMPLE_AT of the period, i.e. at its end, just before the next vector.
+PERIOD_NS = 2.0
+RAMP_NS = 0.1
+SAMPLE_AT = 0.95
+LOADS_F = (2e-15, 32e-15)          # output loads: one instance per load in each deck
+MAX_PARALLEL_SESSIONS = 2          # the machine's share: two ngspice runs at a time
+
+# Logic levels at a sample, as fractions of the corner's VDD. A static CMOS
+# output at the end of a period sits at a rail; anything else is 'X'.
+LEVEL_WINDOWS = {"1": (0.9, 1.1), "0": (-0.1, 0.1)}
+
+# DC tests of cells without logic.
+# A well tap must hold the wells of the cells beside it at their rails: a body
+# current of 50 uA (well above a cell's switching substrate current) may lift a
+# well by at most 0.5 V through the tap, short of forward-biasing a junction:
+# 0.5 V / 50 uA = 10 kohm from every device body of a neighbour to its rail.
+TAP_MAX_OHMS = 10.0e3
+PROBE_NEIGHBOUR = "pl_inv_4"       # logic cell placed on both sides of the tap
+ISOLATION_MIN_OHMS = 1.0e9         # between nets that must not touch
+DC_FORCE_A = 1e-3                  # current forced into a well pin
+DC_FORCE_V = 1.0                   # voltage across a pair for isolation
+RSHUNT_OHMS = 1e15                 # ngspice rshunt: keeps floating nodes solvable;
+                                   # 1e6 x above ISOLATION_MIN_OHMS, so it cannot mask a short
+
+
+# ------------------------------------------------------------------ comparators
+def classify(volts, vdd):
+    """'1', '0' or 'X' for a sampled output voltage."""
+    for level, (lo, hi) in LEVEL_WINDOWS.items():
+        if lo * vdd <= volts <= hi * vdd:
+            return level
+    return "X"
+
+
+def tap_resistance_ok(ohms):
+    return 0.0 <= ohms < TAP_MAX_OHMS
+
+
+def isolation_ok(ohms):
+    return ohms > ISOLATION_MIN_OHMS
+
+
+# ------------------------------------------------------------------ inputs
+def corners():
+    data = yaml.safe_load((paths.SIGNOFF / "corners.yaml").read_text())
+    return {name: data["corners"][name] for name in data["function_corners"]}
+
+
+def cell_info(cell, build_cells=None):
+    base = Path(build_cells) if build_cells else paths.BUILD / "cells"
+    return yaml.safe_load((base / cell / f"{cell}.cell.yaml").read_text())
+
+
+def read_vectors(path):
+    """A .vec file: '#' comments, one 'inputs A B ...' line, then one line of 0/1
+    per vector in that order. Returns (inputs, [tuple of '0'/'1', ...])."""
+    inputs, vectors = None, []
+    for n, line in enumerate(Path(path).read_text().splitlines(), 1):
+        line = line.split("#", 1)[0].strip()
+        if not line:
+            continue
+        tok = line.split()
+        if tok[0] == "inputs":
+            inputs = tok[1:]
+            continue
+        if inputs is None:
+            raise ValueError(f"{path}:{n}: vector before the 'inputs' line")
+        bits = "".join(tok)
+        if len(bits) != len(inputs) or set(bits) - {"0", "1"}:
+            raise ValueError(f"{path}:{n}: '{line}' is not {len(inputs)} bits")
+        vectors.append(tuple(bits))
+    if not inputs or not vectors:
+        raise ValueError(f"{path}: no inputs line or no vectors")
+    return inputs, vectors
+
+
+def eval_function(expr, values):
+    """The cell.yaml output function ('!A', '!(A&B)', 'A^B', 'A|B') on one input
+    vector (dict name -> '0'/'1'); returns '0' or '1'."""
+    py = re.sub(r"[A-Za-z_][A-Za-z0-9_]*", lambda m: f"v['{m.group(0)}']", expr)
+    # Python's ~ & ^ | bind in the order of Liberty's ! & ^ |; bit 0 of the
+    # two's-complement result is the logic value
+    py = py.replace("!", "~")
+    if re.search(r"[^v\[\]'A-Za-z0-9_ ()&|^~]", py):
+        raise ValueError(f"function '{expr}' uses operators other than ! & | ^ ( )")
+    return str(eval(py, {"__builtins__": {}}, {"v": {k: int(b) for k, b in values.items()}}) & 1)
+
+
+def sample_times_ns(n):
+    return [(k + SAMPLE_AT) * PERIOD_NS for k in range(n)]
+
+
+# ------------------------------------------------------------------ Icarus
+def verilog_ports(vfile, cell, folder):
+    """Ports of module cell after Icarus' preprocessor (so `ifdef'd ports count
+    only when defined)."""
+    pre = Path(folder) / f"{cell}.pre.v"
+    proc = subprocess.run(["iverilog", "-E", "-o", str(pre), str(vfile)], capture_output=True,
+                          text=True)
+    if proc.returncode:
+        raise RuntimeError(f"iverilog -E {vfile}: {proc.stderr}")
+    text = re.sub(r"//[^\n]*|/\*.*?\*/", "", pre.read_text(), flags=re.S)
+    m = re.search(rf"\bmodule\s+{re.escape(cell)}\s*(#\s*\(.*?\)\s*)?\((.*?)\)\s*;", text, re.S)
+    if not m:
+        raise ValueError(f"no module {cell} in {vfile}")
+    ports = []
+    for item in m.group(2).split(","):
+        words = re.findall(r"[A-Za-z_][A-Za-z0-9_$]*", re.sub(r"\[.*?\]", "", item))
+        if words:
+            ports.append(words[-1])
+    return ports
+
+
+def run_icarus(cell, vfile, inputs, outputs, vectors, pin_use, folder):
+    """Icarus run of the model; returns {output: 'string of 0/1/x per vector'}."""
+    folder = Path(folder)
+    ports = verilog_ports(vfile, cell, folder)
+    period_ps = round(PERIOD_NS * 1000)
+    sample_ps = round(SAMPLE_AT * PERIOD_NS * 1000)
+    conns = []
+    for p in ports:
+        if p in inputs:
+            conns.append(f".{p}(in_{p})")
+        elif p in outputs:
+            conns.append(f".{p}(out_{p})")
+        elif pin_use.get(p) == "power":
+            conns.append(f".{p}(supply_hi)")
+        elif pin_use.get(p) == "ground":
+            conns.append(f".{p}(supply_lo)")
+        else:
+            raise ValueError(f"{vfile}: port {p} is neither an input, an output nor a supply "
+                             f"in {cell}.cell.yaml")
+    missing = [p for p in inputs + outputs if p not in ports]
+    if missing:
+        raise ValueError(f"{vfile}: module {cell} lacks ports {missing}")
+    fmt = " ".join("%b" for _ in outputs)
+    lines = ["`timescale 1ps/1ps", "module plk_funcsim_tb;", "  supply1 supply_hi;",
+             "  supply0 supply_lo;"]
+    lines += [f"  reg in_{p};" for p in inputs] + [f"  wire out_{p};" for p in outputs]
+    lines.append(f"  {cell} dut ({', '.join(conns)});")
+    lines.append("  initial begin")
+    for k, vec in enumerate(vectors):
+        if k:
+            lines.append(f"    #{period_ps - sample_ps};")
+        lines += [f"    in_{p} = 1'b{b};" for p, b in zip(inputs, vec)]
+        lines.append(f"    #{sample_ps} $display(\"S {k} {fmt}\", "
+                     + ", ".join(f"out_{p}" for p in outputs) + ");")
+    lines += ["    $finish;", "  end", "endmodule"]
+    tb = folder / "tb.v"
+    tb.write_text("\n".join(lines) + "\n")
+    vvp = folder / "tb.vvp"
+    proc = subprocess.run(["iverilog", "-g2012", "-o", str(vvp), str(tb), str(vfile)],
+                          capture_output=True, text=True)
+    if proc.returncode:
+        raise RuntimeError(f"iverilog failed:\n{proc.stdout}{proc.stderr}")
+    proc = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True, cwd=folder)
+    if proc.returncode:
+        raise RuntimeError(f"vvp failed:\n{proc.stdout}{proc.stderr}")
+    got = {p: [] for p in outputs}
+    for line in proc.stdout.splitlines():
+        tok = line.split()
+        if tok and tok[0] == "S":
+            for p, v in zip(outputs, tok[2:]):
+                got[p].append(v.lower())
+    if any(len(v) != len(vectors) for v in got.values()):
+        raise RuntimeError(f"vvp printed {len(next(iter(got.values())))} samples for "
+                           f"{len(vectors)} vectors:\n{proc.stdout}")
+    return {p: "".join(v) for p, v in got.items()}
+
+
+# ------------------------------------------------------------------ ngspice
+def spiceinit(folder):
+    (Path(folder) / ".spiceinit").write_text(
+        "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+
+
+def lib_line(process):
+    # $PDK_ROOT is expanded by ngspice in .lib; ${PDK_ROOT} is fatal (toolchain.md sec. 5)
+    return f'.lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" {process}'
+
+
+def pwl(values, vdd):
+    """PWL points for one input: value k holds from k*P, ramping over RAMP_NS."""
+    pts = [(0.0, vdd if values[0] == "1" else 0.0)]
+    for k in range(1, len(values)):
+        if values[k] != values[k - 1]:
+            t = k * PERIOD_NS
+            pts.append((t, vdd if values[k - 1] == "1" else 0.0))
+            pts.append((t + RAMP_NS, vdd if values[k] == "1" else 0.0))
+    return " ".join(f"{t:.4f}n {v:.4f}" for t, v in pts)
+
+
+def run_ngspice(deck_text, folder, name):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    spiceinit(folder)
+    deck = folder / f"{name}.spice"
+    deck.write_text(deck_text)
+    with tempfile.TemporaryDirectory(prefix="plk_home_") as home:
+        proc = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
+                              text=True, env=dict(os.environ, HOME=home), stdin=subprocess.DEVNULL)
+    log = proc.stdout + proc.stderr
+    (folder / f"{name}.log").write_text(log)
+    return log
+
+
+def parse_values(log):
+    """'name = value' lines of ngspice's .measure / print output."""
+    vals = {}
+    for line in log.splitlines():
+        m = re.match(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)", line.strip().lower())
+        if m:
+            try:
+                vals[m.group(1)] = float(m.group(2))
+            except ValueError:
+                pass
+    return vals
+
+
+def instance_line(inst, pins, node_of):
+    return f"{inst} " + " ".join(node_of(p) for p in pins)
+
+
+def logic_deck(cell, netlist_path, pins, corner, inputs, outputs, vectors, pin_use):
+    vdd = corner["vdd"]
+    t_end = len(vectors) * PERIOD_NS
+    lines = [f"* plankstack.funcsim {cell} at {corner['process']} {vdd} V {corner['temp_c']} C",
+             lib_line(corner["process"]), f'.include "{netlist_path}"',
+             f".temp {corner['temp_c']}", f"Vsupply vdd 0 {vdd}"]
+    for i, p in enumerate(inputs):
+        lines.append(f"Vin_{p} in_{p} 0 PWL({pwl([v[i] for v in vectors], vdd)})")
+    for li, load in enumerate(LOADS_F):
+        def node(p, li=li):
+            if p in inputs:
+                return f"in_{p}"
+            if p in outputs:
+                return f"out{li}_{p}"
+            if pin_use.get(p) == "power":
+                return "vdd"
+            if pin_use.get(p) == "ground":
+                return "0"
+            raise ValueError(f"{cell}: pin {p} of the netlist is not in {cell}.cell.yaml")
+        lines.append(instance_line(f"Xload{li}", pins, node) + f" {cell}")
+        for p in outputs:
+            lines.append(f"Cload{li}_{p} out{li}_{p} 0 {load * 1e15:g}f")
+    lines.append(f".tran 2p {t_end:.4f}n")
+    for li in range(len(LOADS_F)):
+        for oi, p in enumerate(outputs):
+            for k, t in enumerate(sample_times_ns(len(vectors))):
+                lines.append(f".measure tran s_{li}_{oi}_{k} find v(out{li}_{p}) at={t:.4f}n")
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+@dataclass
+class FuncResult:
+    cell: str
+    ok: bool
+    failures: list = field(default_factory=list)
+    details: dict = field(default_factory=dict)
+
+    kind: str = "function"
+
+    def summary(self):
+        return "\n".join([f"{self.cell} {self.kind}: {'ok' if self.ok else 'FAIL'}"]
+                         + [f"    {f}" for f in self.failures])
+
+
+def compare_samples(expected, measured, vdd, vectors, inputs, label):
+    """Failures where classify(measured) differs from the Verilog bit."""
+    bad = []
+    for k, (e, v) in enumerate(zip(expected, measured)):
+        got = classify(v, vdd)
+        if got != e:
+            vec = " ".join(f"{p}={b}" for p, b in zip(inputs, vectors[k]))
+            bad.append(f"{label} vector {k} ({vec}): Verilog {e}, ngspice {v:.3f} V -> {got}")
+    return bad
+
+
+def check_logic(cell, vec_file=None, netlist=None, vfile=None, folder=None, build_cells=None):
+    kit.check()
+    info = cell_info(cell, build_cells)
+    pin_use = {p["name"]: p["use"] for p in info["pins"]}
+    outputs = [p["name"] for p in info["pins"] if p["direction"] == "output"]
+    inputs, vectors = read_vectors(vec_file or VECTORS / f"{cell}.vec")
+    declared_inputs = sorted(p["name"] for p in info["pins"] if p["direction"] == "input")
+    if sorted(inputs) != declared_inputs:
+        raise ValueError(f"{cell}.vec inputs {inputs} are not the cell's inputs {declared_inputs}")
+    netlist = Path(netlist) if netlist else extract.extract(cell).pex
+    vfile = Path(vfile) if vfile else paths.CELLS / cell / f"{cell}.v"
+    folder = Path(folder) if folder else paths.run_dir("func", cell)
+    folder.mkdir(parents=True, exist_ok=True)
+    pins = extract.parse_subckt(netlist.read_text(), cell).pins
+    (folder / "icarus").mkdir(exist_ok=True)
+    expected = run_icarus(cell, vfile, inputs, outputs, vectors, pin_use, folder / "icarus")
+    failures, details = [], {"verilog": expected, "spice": {}}
+    # the Verilog model must also be the function cell.yaml states
+    for pin in info["pins"]:
+        if pin["direction"] == "output" and pin.get("function"):
+            stated = "".join(eval_function(pin["function"], dict(zip(inputs, v))) for v in vectors)
+            if stated != expected[pin["name"]]:
+                failures.append(f"{pin['name']}: Verilog gives {expected[pin['name']]}, cell.yaml "
+                                f"function {pin['function']} gives {stated}")
+    decks = {cname: logic_deck(cell, netlist.resolve(), pins, corner, inputs, outputs, vectors,
+                               pin_use) for cname, corner in corners().items()}
+    # one ngspice session per corner, at most two at once (one thread each)
+    with ThreadPoolExecutor(max_workers=MAX_PARALLEL_SESSIONS) as pool:
+        logs = dict(zip(decks, pool.map(lambda c: run_ngspice(decks[c], folder / c, f"{cell}_{c}"),
+                                        decks)))
+    for cname, corner in corners().items():
+        vals = parse_values(logs[cname])
+        for li, load in enumerate(LOADS_F):
+            for oi, p in enumerate(outputs):
+                keys = [f"s_{li}_{oi}_{k}" for k in range(len(vectors))]
+                if not all(k in vals for k in keys):
+                    failures.append(f"{cname} {load * 1e15:g} fF {p}: ngspice gave no samples "
+                                    f"(see {folder / cname / (cell + '_' + cname + '.log')})")
+                    continue
+                meas = [vals[k] for k in keys]
+                details["spice"][f"{cname}/{load * 1e15:g}fF/{p}"] = meas
+                failures += compare_samples(expected[p], meas, corner["vdd"], vectors, inputs,
+                                            f"{cname} {load * 1e15:g} fF {p}")
+    (folder / "result.json").write_text(json.dumps(details, indent=1, sort_keys=True) + "\n")
+    return FuncResult(cell, not failures, failures, details)
+
+
+# ------------------------------------------------------------------ DC tests
+def dc_deck(title, netlist_path, cell, pins, measurements, flat=None):
+    """One operating-point session. Each measurement gets its own copy of the
+    circuit, so forcing one node cannot disturb another measurement.
+    measurements: [(name, kind, a, b)]: kind 'force_current' drives DC_FORCE_A into
+    node a with node b held at 0 V (R = V(a) / I); 'force_voltage' puts DC_FORCE_V
+    on a with b at 0 V (R = V / I). Nodes are pins of cell's .subckt (instanced
+    from netlist_path) or, with flat=[(name, a, b, ohms)], nodes of that bare
+    resistor network."""
+    # No device models: these decks hold only R and C (a device in a cell without
+    # logic is itself a failure, reported by check_dc, and would not load here).
+    lines = [f"* plankstack.funcsim DC test: {title}"]
+    if flat is None:
+        lines.append(f'.include "{netlist_path}"')
+    lines += [f".option rshunt={RSHUNT_OHMS:g}"]
+    prints = []
+    for i, (name, kind, a, b) in enumerate(measurements):
+        if flat is None:
+            lines.append(instance_line(f"Xm{i}", pins, lambda p, i=i: f"m{i}_{p}") + f" {cell}")
+        else:
+            lines += [f"R{r}_m{i} m{i}_{x} m{i}_{y} {ohms:.6g}" for r, x, y, ohms in flat]
+        lines.append(f"Vhold{i} m{i}_{b} 0 0")
+        if kind == "force_current":
+            lines.append(f"Iforce{i} 0 m{i}_{a} {DC_FORCE_A:g}")
+            prints.append(f"let r_{name} = v(m{i}_{a}) / {DC_FORCE_A:g}")
+        else:
+            lines.append(f"Vforce{i} m{i}_{a} 0 {DC_FORCE_V:g}")
+            prints.append(f"let r_{name} = {DC_FORCE_V:g} / abs(i(Vforce{i}) + 1e-30)")
+        prints.append(f"print r_{name}")
+    lines += [".control", "op"] + prints + [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def mag_width(mag_text):
+    m = re.search(r"^string FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)", mag_text, re.M)
+    if not m:
+        raise ValueError("no FIXED_BBOX property in the .mag")
+    return int(m.group(3)) - int(m.group(1))
+
+
+def compose_row(mags, name):
+    """A flat .mag of the given cells abutted left to right (Magic text, internal
+    units), labelled only with the met1 rails VGND and VPWR: the neighbours' well
+    and signal labels are dropped, so each well is named only by what it connects
+    to. (Magic 8.3.629's extresist crashes on a well port shorted to a rail port.)"""
+    layers, rails, x = {}, [], 0
+    for mag in mags:
+        text = Path(mag).read_text()
+        current = None
+        lines = text.splitlines()
+        for i, line in enumerate(lines):
+            m = re.match(r"<< (\S+) >>", line)
+            if m:
+                current = m.group(1)
+                continue
+            if current in ("labels", "properties", "end", None):
+                if current == "labels" and x == 0 and line.startswith(("flabel metal1", "rlabel metal1")) \
+                        and line.split()[-1] in ("VGND", "VPWR"):
+                    rails.append(line.split()[-1])
+                continue
+            if line.startswith("rect "):
+                x1, y1, x2, y2 = (int(v) for v in line.split()[1:5])
+                layers.setdefault(current, []).append((x1 + x, y1, x2 + x, y2))
+        x += mag_width(text)
+    if sorted(set(rails)) != ["VGND", "VPWR"]:
+        raise ValueError(f"{mags[0]}: no met1 VGND/VPWR rail labels to name the row's rails")
+    out = ["magic", "tech sky130A", "magscale 1 2", "timestamp 0"]
+    for layer, rects in layers.items():
+        out.append(f"<< {layer} >>")
+        out += [f"rect {a} {b} {c} {d}" for a, b, c, d in rects]
+    # rail labels on the rail centres (met1 rails centred on y = 0 and y = H)
+    first = Path(mags[0]).read_text()
+    height = int(re.search(r"^string FIXED_BBOX \S+ \S+ \S+ (-?\d+)", first, re.M).group(1))
+    out += ["<< labels >>",
+            f"flabel metal1 s 0 -10 {x} 10 0 FreeSans 200 0 0 0 VGND", "port 1 nsew ground bidirectional",
+            f"flabel metal1 s 0 {height - 10} {x} {height + 10} 0 FreeSans 200 0 0 0 VPWR",
+            "port 2 nsew power bidirectional",
+            "<< properties >>", f"string FIXED_BBOX 0 0 {x} {height}", "<< end >>"]
+    return "\n".join(out) + "\n"
+
+
+def _node_names(nodes):
+    """ngspice-safe names for Magic's node names ('VPWR.t0', 'a_75_459#')."""
+    safe = {}
+    for n in nodes:
+        if n in ("VPWR", "VGND"):
+            safe[n] = n
+        else:
+            safe[n] = "n" + re.sub(r"[^A-Za-z0-9_]", "_", n) + f"_{len(safe)}"
+    return safe
+
+
+def well_ties(mags, name, folder):
+    """Resistance from the body terminal of every device in a row of cells to its
+    rail (pfet bodies to VPWR, nfet bodies to VGND), from the R network of the
+    row's Magic R+C extraction. Returns ({'X0 body (pfet) -> VPWR': ohms}, log path)."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    row = folder / f"{name}.mag"
+    row.write_text(compose_row(mags, name))
+    ext = extract.extract(name, mag=row, folder=folder / "ext")
+    net = extract.parse_subckt(ext.pex.read_text(), name)
+    if not net.devices:
+        raise ValueError(f"{name}: no devices in the row, nothing to tie")
+    nodes = {x for _, a, b, _ in net.resistors for x in (a, b)}
+    nodes |= {"VPWR", "VGND"} | {d[1][3] for d in net.devices}
+    safe = _node_names(sorted(nodes))
+    flat = [(r, safe[a], safe[b], ohms) for r, a, b, ohms in net.resistors]
+    meas, labels = [], {}
+    for i, (inst, terms, model, _) in enumerate(net.devices):
+        rail = "VPWR" if "pfet" in model else "VGND"
+        meas.append((f"b{i}", "force_current", safe[terms[3]], rail))
+        labels[f"b{i}"] = f"{inst} body ({'pfet' if rail == 'VPWR' else 'nfet'}) -> {rail}"
+    meas.append(("rails", "force_voltage", "VPWR", "VGND"))
+    labels["rails"] = "VPWR -> VGND"
+    log = run_ngspice(dc_deck(f"well ties of {name}", None, name, None, meas, flat=flat),
+                      folder, f"{name}_dc")
+    vals = parse_values(log)
+    return {labels[k]: vals.get(f"r_{k}") for k in labels}, folder / f"{name}_dc.log"
+
+
+def check_dc(cell, netlist=None, lvs_netlist=None, folder=None, build_cells=None,
+             neighbour=PROBE_NEIGHBOUR):
+    kit.check()
+    info = cell_info(cell, build_cells)
+    kind = info["class"]
+    if netlist is None or lvs_netlist is None:
+        ext = extract.extract(cell)
+        netlist = netlist or ext.pex
+        lvs_netlist = lvs_netlist or ext.lvs
+    netlist = Path(netlist)
+    folder = Path(folder) if folder else paths.run_dir("func", cell)
+    folder.mkdir(parents=True, exist_ok=True)
+    sub = extract.parse_subckt(netlist.read_text(), cell)
+    failures, details = [], {}
+    for path in (netlist, Path(lvs_netlist)):
+        devs = extract.parse_subckt(path.read_text(), cell).devices
+        if devs:
+            failures.append(f"{path.name}: {len(devs)} device(s), expected none "
+                            f"({', '.join(d[0] for d in devs[:4])})")
+    declared = sorted(p["name"] for p in info["pins"])
+    if sorted(sub.pins) != declared:
+        failures.append(f"pins of {netlist.name} ({' '.join(sub.pins)}) are not the cell's "
+                        f"({' '.join(declared)})")
+        return FuncResult(cell, False, failures, kind="dc")
+    # no two pins of the cell itself touch
+    meas = [(f"{a.lower()}_{b.lower()}", "force_voltage", a, b)
+            for a, b in itertools.combinations(sorted(sub.pins), 2)]
+    log = run_ngspice(dc_deck(f"isolation of {cell}", netlist.resolve(), cell, sub.pins, meas),
+                      folder, f"{cell}_dc")
+    vals = parse_values(log)
+    for name, _, a, b in meas:
+        r = vals.get(f"r_{name}")
+        details[f"{a} -> {b}"] = r
+        if r is None:
+            failures.append(f"{a}-{b}: ngspice gave no value (see {folder / (cell + '_dc.log')})")
+        elif not isolation_ok(r):
+            failures.append(f"{a} to {b}: {r:.4g} ohm, must be above {ISOLATION_MIN_OHMS:g} ohm")
+    if kind == "welltap":
+        # The tap's job: tie the wells of the cells beside it to the rails.
+        base = Path(build_cells) if build_cells else paths.BUILD / "cells"
+        mags = [base / c / f"{c}.mag" for c in (neighbour, cell, neighbour)]
+        ties, log_path = well_ties(mags, f"{neighbour}_{cell}_{neighbour}", folder / "row")
+        failures += tie_failures(ties, log_path)
+        details.update(ties)
+    elif kind != "spacer":
+        raise ValueError(f"{cell}: class {kind} has logic; use check_logic")
+    (folder / "dc_result.json").write_text(json.dumps(details, indent=1, sort_keys=True) + "\n")
+    return FuncResult(cell, not failures, failures, details, "dc")
+
+
+def tie_failures(ties, log_path):
+    bad = []
+    for what, r in ties.items():
+        if r is None:
+            bad.append(f"{what}: ngspice gave no value (see {log_path})")
+        elif what == "VPWR -> VGND":
+            if not isolation_ok(r):
+                bad.append(f"{what}: {r:.4g} ohm, must be above {ISOLATION_MIN_OHMS:g} ohm")
+        elif not tap_resistance_ok(r):
+            bad.append(f"{what}: {r:.4g} ohm, must be below {TAP_MAX_OHMS:g} ohm")
+    return bad
+
+
+def check(cell, **kw):
+    info = cell_info(cell, kw.get("build_cells"))
+    if info["class"] in ("welltap", "spacer"):
+        return check_dc(cell, **{k: v for k, v in kw.items() if k in ("folder", "build_cells")})
+    return check_logic(cell, **kw)
+
+
+def main(argv=None):
+    kit.check()
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("cells", nargs="*")
+    args = ap.parse_args(argv)
+    ok = True
+    for cell in args.cells or paths.cell_names():
+        res = check(cell)
+        print(res.summary())
+        if res.details and not res.failures and "verilog" not in res.details:
+            for k, v in res.details.items():
+                print(f"    {k}: {v:.4g} ohm")
+        ok &= res.ok
+    return 0 if ok else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,213 @@
+"""netgen LVS of a Magic-extracted cell against its hand-written CDL.
+
+Two netgen comparisons, both must match:
+  kit      the kit's own sky130A_setup.tcl as it is (the sign-off run). It merges
+           parallel MOS fingers (W adds) and checks W and L within 1 %.
+  fingers  the same setup plus `parallel disable` for the MOS types, so every
+           layout finger must pair with a reference finger of the same W and L.
+           The kit run alone would pass 2 fingers of 1.3 um against 4 of 0.65 um.
+
+Pass is read only from netgen's output (its exit code is always 0), as
+toolchain.md sec. 3 says:
+  - out.txt: the last `Final result:` line says `Circuits match uniquely.` and the
+    line after it is not `Property errors were found.`;
+  - out.json (-json): the last element has empty badnets and badelements, no or
+    empty properties, and its two pin lists pair element-wise with no
+    `(no matching pin)`.
+
+Run: PYTHONPATH=flow python3 -m plankstack.lvs [cell ...]   (default: every cell
+with a CDL and devices); exit status 1 on any mismatch.
+"""
+import argparse
+import json
+import os
+import subprocess
+import sys
+import tempfile
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import extract, kit, paths
+
+MOS_TYPES = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt", "sky130_fd_pr__pfet_01v8")
+
+
+@dataclass
+class Verdict:
+    setup: str
+    match: bool
+    reasons: list = field(default_factory=list)
+    report: Path = None
+
+
+@dataclass
+class LvsResult:
+    cell: str
+    verdicts: list
+
+    @property
+    def match(self):
+        return bool(self.verdicts) and all(v.match for v in self.verdicts)
+
+    def summary(self):
+        lines = []
+        for v in self.verdicts:
+            lines.append(f"{self.cell} [{v.setup}]: {'match' if v.match else 'MISMATCH'}"
+                         + (f" ({v.report})" if v.report else ""))
+            lines += [f"    {r}" for r in v.reasons]
+        return "\n".join(lines)
+
+
+def read_text_verdict(text):
+    """Reasons the text report is not a clean match (empty list: clean)."""
+    lines = text.splitlines()
+    idx = [i for i, l in enumerate(lines) if l.strip().startswith("Final result:")]
+    if not idx:
+        return ["no 'Final result:' line in netgen's report"]
+    last = idx[-1]
+    result = lines[last].strip()[len("Final result:"):].strip()
+    reasons = []
+    if result != "Circuits match uniquely.":
+        reasons.append(f"Final result: {result}")
+    nxt = lines[last + 1].strip() if last + 1 < len(lines) else ""
+    if nxt == "Property errors were found.":
+        reasons.append("Property errors were found.")
+        reasons += [l.strip() for l in lines if "circuit1:" in l and "circuit2:" in l]
+    return reasons
+
+
+def read_json_verdict(data):
+    """Reasons the JSON report is not a clean match (empty list: clean)."""
+    if not isinstance(data, list) or not data:
+        return ["netgen JSON report is empty"]
+    top = data[-1]
+    reasons = []
+    for key in ("badnets", "badelements"):
+        if key not in top:
+            reasons.append(f"JSON: no '{key}' entry")
+        elif top[key]:
+            reasons.append(f"JSON {key}: {json.dumps(top[key])[:400]}")
+    if top.get("properties"):
+        reasons.append(f"JSON properties: {json.dumps(top['properties'])[:400]}")
+    pins = top.get("pins")
+    if not pins or len(pins) != 2:
+        reasons.append("JSON: no pin lists")
+    else:
+        a, b = pins
+        if len(a) != len(b):
+            reasons.append(f"JSON pins: {len(a)} vs {len(b)}")
+        for p, q in zip(a, b):
+            if p != q or "no matching pin" in p or "no matching pin" in q:
+                reasons.append(f"JSON pins unpaired: {p} / {q}")
+    return reasons
+
+
+def fingers_setup(folder):
+    """A setup file that sources the kit's and keeps MOS fingers apart."""
+    path = Path(folder) / "fingers_setup.tcl"
+    lines = ["# kit setup, then no parallel merging of MOS fingers (plankstack.lvs)",
+             f"source {kit.netgen_setup()}"]
+    for dev in MOS_TYPES:
+        for side in ("circuit1", "circuit2"):
+            var = "cells1" if side == "circuit1" else "cells2"
+            lines.append(f'if {{[lsearch ${var} {dev}] >= 0}} '
+                         f'{{ property "-{side} {dev}" parallel disable }}')
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def run_netgen(layout, reference, cell, setup, folder, tag):
+    """One netgen comparison; returns a Verdict."""
+    folder = Path(folder)
+    report = folder / f"{cell}.{tag}.lvs.txt"
+    jreport = report.with_suffix(".json")
+    for p in (report, jreport):
+        p.unlink(missing_ok=True)
+    with tempfile.TemporaryDirectory(prefix="plk_home_") as home:
+        proc = subprocess.run(
+            ["netgen", "-batch", "lvs", f"{Path(layout).resolve()} {cell}",
+             f"{Path(reference).resolve()} {cell}", str(setup), str(report.resolve()), "-json"],
+            cwd=folder, env=dict(os.environ, HOME=home), capture_output=True, text=True,
+            stdin=subprocess.DEVNULL)
+    (folder / f"{cell}.{tag}.netgen.log").write_text(proc.stdout + proc.stderr)
+    if not report.is_file():
+        return Verdict(tag, False, [f"netgen wrote no report (rc {proc.returncode}): "
+                                    f"{(proc.stdout + proc.stderr)[-600:]}"], report)
+    reasons = read_text_verdict(report.read_text())
+    if not jreport.is_file():
+        reasons.append("netgen wrote no JSON report")
+    else:
+        try:
+            reasons += read_json_verdict(json.loads(jreport.read_text()))
+        except json.JSONDecodeError as e:
+            reasons.append(f"netgen JSON unreadable: {e}")
+    return Verdict(tag, not reasons, reasons, report)
+
+
+def reference_copy(cdl, cell, folder, expand_m=False):
+    """netgen picks its reader from the file name and refuses a '.cdl' whose first
+    line is not a comment ("don't know type of file"); the X-card CDL is SPICE, so
+    it is compared as a .spice copy headed by a comment naming its source.
+    expand_m: write a device with m=N as N devices (N fingers in parallel, which is
+    what m means), for the fingers run, where netgen merges nothing."""
+    text = Path(cdl).read_text()
+    lines = [f"* reference netlist of {cell}: copy of cells/{cell}/{cell}.cdl"
+             + (", m=N written as N devices" if expand_m else "")]
+    for line in extract.join_continuations(text):
+        tok = line.split()
+        mult = [t for t in tok[1:] if t.lower().startswith("m=")] if tok else []
+        if expand_m and tok and tok[0][0] in "xX" and mult:
+            n = extract.si_value(mult[0].split("=", 1)[1])
+            if n != int(n) or n < 1:
+                raise ValueError(f"{cdl}: {tok[0]} has m={n}, not a whole number of devices")
+            rest = [t for t in tok[1:] if not t.lower().startswith("m=")]
+            lines += [" ".join([f"{tok[0]}_m{i}"] + rest) for i in range(int(n))]
+        else:
+            lines.append(line)
+    dst = Path(folder) / f"{cell}.ref{'_fingers' if expand_m else ''}.spice"
+    dst.write_text("\n".join(lines) + "\n")
+    return dst
+
+
+def lvs(cell, layout=None, cdl=None, folder=None):
+    """Compare layout (default: build/ext/<cell>/<cell>.lvs.spice, extracted now
+    if stale) with cdl (default: cells/<cell>/<cell>.cdl)."""
+    kit.check()
+    if layout is None:
+        layout = extract.extract(cell).lvs
+    cdl = Path(cdl) if cdl else paths.CELLS / cell / f"{cell}.cdl"
+    if not cdl.is_file():
+        raise FileNotFoundError(f"{cdl} missing")
+    folder = Path(folder) if folder else paths.run_dir("lvs", cell)
+    folder.mkdir(parents=True, exist_ok=True)
+    verdicts = [run_netgen(layout, reference_copy(cdl, cell, folder), cell, kit.netgen_setup(),
+                           folder, "kit"),
+                run_netgen(layout, reference_copy(cdl, cell, folder, expand_m=True), cell,
+                           fingers_setup(folder), folder, "fingers")]
+    return LvsResult(cell, verdicts)
+
+
+def cells_with_devices():
+    out = []
+    for cell in paths.cell_names():
+        cdl = paths.CELLS / cell / f"{cell}.cdl"
+        if cdl.is_file() and extract.parse_subckt(cdl.read_text(), cell).devices:
+            out.append(cell)
+    return out
+
+
+def main(argv=None):
+    kit.check()
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("cells", nargs="*")
+    args = ap.parse_args(argv)
+    ok = True
+    for cell in args.cells or cells_with_devices():
+        res = lvs(cell)
+        print(res.summary())
+        ok &= res.match
+    return 0 if ok else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

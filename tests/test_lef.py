@@ -1,0 +1,165 @@
+"""Sign-off 2e: LEF checks (plankstack.lefcheck) on every cell:
+  (i)   the committed cells/<cell>/<cell>.lef equals the regenerated
+        build/cells/<cell>/<cell>.lef byte for byte (a diff is printed on failure);
+  (ii)  SIZE is a whole number of site steps, 0.46 um columns by 5.44 um rows
+        (both from rules/sky130_slice.yaml);
+  (iii) every pin PORT rect lies entirely on layout shapes of that pin's net on its
+        layer (li1/met1/nwell from Magic's GDS of the cell with KLayout nets;
+        pwell from the .mag);
+  (iv)  OBS covers every li1/met1 shape that is not inside a pin of its own net.
+Damage on copies of the LEF: a pin rect moved off its shape (by 0.5 um, to an
+empty spot, by one 5 nm grid step past the shape's edge, onto another net's shape)
+fails (iii); a pin rect shrunk but still on its shape passes (iii) (and leaves li1
+outside pin and OBS, which (iv) then reports); an OBS rect removed fails (iv); a
+committed copy one character off fails (i); SIZE one grid step off fails (ii).
+"""
+import os
+import re
+
+import pytest
+
+from plankstack import lefcheck, paths
+
+CELLS = ["pl_inv_4", "pl_tap_1", "pl_fill_1"]
+WORKER = os.environ.get("PYTEST_XDIST_WORKER", "main")
+GRID = 0.005
+
+
+def work(name):
+    return paths.run_dir("lefcheck_test", f"{WORKER}/{name}")
+
+
+@pytest.fixture(scope="module")
+def reports(cells_built):
+    return {c: lefcheck.check(c, folder=work(c)) for c in CELLS}
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_lef_checks_pass(reports, cell):
+    rep = reports[cell]
+    assert set(rep.failures) == {"identical", "size", "pins_on_shapes", "obs_covers"}
+    assert rep.ok, rep.summary()
+
+
+def test_every_signal_and_rail_pin_checked(cells_built):
+    """The pins the check walks are the cell's: each has at least one PORT rect."""
+    macro = lefcheck.parse_lef((cells_built / "pl_inv_4" / "pl_inv_4.lef").read_text())["pl_inv_4"]
+    assert sorted(macro.pins) == ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
+    assert all(macro.pins[p] for p in macro.pins)
+    assert {l for p in macro.pins.values() for l, _ in p} <= {"li1", "met1", "nwell", "pwell"}
+
+
+# ------------------------------------------------------------------ damaged copies
+def edit_pin_rect(lef_text, pin, edit):
+    """Copy of the LEF with the first RECT of pin's PORT replaced by edit(x1, y1, x2, y2)."""
+    lines, inside, done = lef_text.splitlines(), False, False
+    for i, line in enumerate(lines):
+        tok = line.split()
+        if tok[:2] == ["PIN", pin]:
+            inside = True
+        elif tok[:2] == ["END", pin]:
+            inside = False
+        elif inside and not done and tok and tok[0] == "RECT":
+            new = edit(*(float(v) for v in tok[1:5]))
+            lines[i] = re.sub(r"RECT .*;", "RECT " + " ".join(f"{v:.3f}" for v in new) + " ;", line)
+            done = True
+    assert done, f"no RECT in PIN {pin}"
+    return "\n".join(lines) + "\n"
+
+
+def check_copy(cells_built, text, name, cell="pl_inv_4"):
+    folder = work(name)
+    lef = folder / f"{cell}.lef"
+    lef.write_text(text)
+    return lefcheck.check(cell, lef=lef, folder=folder)
+
+
+@pytest.fixture(scope="module")
+def inv_lef(cells_built):
+    return (cells_built / "pl_inv_4" / "pl_inv_4.lef").read_text()
+
+
+@pytest.mark.parametrize("name,edit", [
+    ("shift_0p5", lambda x1, y1, x2, y2: (x1, y1 + 0.5, x2, y2 + 0.5)),
+    ("empty_spot", lambda x1, y1, x2, y2: (1.60, 2.30, 1.77, 2.63)),
+    ("one_step_up", lambda x1, y1, x2, y2: (x1, y1 + GRID, x2, y2 + GRID)),
+    ("one_step_left", lambda x1, y1, x2, y2: (x1 - GRID, y1, x2 - GRID, y2)),
+    ("onto_net_Y", lambda x1, y1, x2, y2: (0.835, 2.30, 1.005, 2.63)),
+])
+def test_pin_moved_off_its_shape_fails(cells_built, inv_lef, name, edit):
+    rep = check_copy(cells_built, edit_pin_rect(inv_lef, "A", edit), name)
+    assert rep.failures["pins_on_shapes"], rep.summary()
+    assert any(m.startswith("pin A ") for m in rep.failures["pins_on_shapes"])
+    assert rep.failures["identical"]      # and it no longer equals the committed LEF
+
+
+def test_rail_pin_moved_fails(cells_built, inv_lef):
+    rep = check_copy(cells_built, edit_pin_rect(inv_lef, "VPWR", lambda x1, y1, x2, y2:
+                                                (x1, y1 - 0.5, x2, y2 - 0.5)), "vpwr_down")
+    assert any(m.startswith("pin VPWR ") for m in rep.failures["pins_on_shapes"]), rep.summary()
+
+
+def test_pin_shrunk_on_its_shape_passes(cells_built, inv_lef):
+    """Just inside: one grid step in from every edge is still on A's shape."""
+    rep = check_copy(cells_built, edit_pin_rect(inv_lef, "A", lambda x1, y1, x2, y2:
+                                                (x1 + GRID, y1 + GRID, x2 - GRID, y2 - GRID)),
+                     "shrunk")
+    assert rep.failures["pins_on_shapes"] == [], rep.summary()
+    assert rep.failures["obs_covers"], "the uncovered li1 rim of A is not reported"
+
+
+def test_obs_rect_removed_fails(cells_built, inv_lef):
+    lines = inv_lef.splitlines()
+    start = lines.index("  OBS")
+    idx = next(i for i in range(start, len(lines)) if lines[i].split()[:1] == ["RECT"])
+    text = "\n".join(lines[:idx] + lines[idx + 1:]) + "\n"
+    rep = check_copy(cells_built, text, "obs_removed")
+    assert rep.failures["obs_covers"] and rep.failures["pins_on_shapes"] == [], rep.summary()
+
+
+def test_committed_copy_one_character_off_fails(cells_built, inv_lef):
+    folder = work("committed")
+    committed = folder / "pl_inv_4.lef"
+    committed.write_text(inv_lef.replace("SIZE 1.840", "SIZE 1.841", 1))
+    bad = lefcheck.check_identical(committed, cells_built / "pl_inv_4" / "pl_inv_4.lef")
+    assert len(bad) == 1 and "-  SIZE 1.841 BY 5.440 ;" in bad[0] and "+  SIZE 1.840" in bad[0]
+    assert lefcheck.check_identical(folder / "missing.lef", committed)
+
+
+@pytest.mark.parametrize("size,ok", [
+    (("1.840", "5.440"), True),
+    (("0.460", "5.440"), True),
+    (("0.920", "10.880"), True),     # two rows is a whole number of steps too
+    (("1.845", "5.440"), False),     # one grid step too wide
+    (("1.835", "5.440"), False),     # one grid step too narrow
+    (("1.840", "5.445"), False),     # one grid step too tall
+    (("1.840", "5.435"), False),     # one grid step too short
+    (("0.000", "5.440"), False),
+    (("1.8401", "5.440"), False),    # off the manufacturing grid
+])
+def test_size_on_site_grid(size, ok):
+    grid, column, pitch, site = lefcheck.slice_steps()
+    assert (grid, column, pitch, site) == (0.005, 0.46, 5.44, "plsite")
+    assert (lefcheck.check_size(size, grid, column, pitch) == []) is ok
+
+
+def test_parse_lef_reads_pins_obs_and_size():
+    text = """MACRO m
+  SIZE 0.920 BY 5.440 ;
+  SITE plsite ;
+  PIN A
+    PORT
+      LAYER li1 ;
+        RECT 0.1 0.2 0.3 0.4 ;
+    END
+  END A
+  OBS
+      LAYER met1 ;
+        RECT 0 0 1 1 ;
+  END
+END m
+"""
+    m = lefcheck.parse_lef(text)["m"]
+    assert m.size == ("0.920", "5.440") and m.site == "plsite"
+    assert m.pins == {"A": [("li1", (0.1, 0.2, 0.3, 0.4))]}
+    assert m.obs == [("met1", (0.0, 0.0, 1.0, 1.0))]

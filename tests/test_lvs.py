@@ -1,0 +1,322 @@
+"""Sign-off 2c and 2d (extraction): Magic extraction of every cell into .lvs/.c/.pex
+netlists, the double-counted coupling capacitance of the R+C netlist corrected and
+checked against the C netlist, and netgen LVS of pl_inv_4 against its hand-written
+CDL (kit setup, and again with parallel fingers kept apart).
+
+Pass is read from netgen's report and JSON (plankstack.lvs), never its exit code.
+Damage on copies, each of which must fail LVS:
+  - the only contact of a node removed from the .mag: the poly contact of input A;
+    the source contacts of one nfet finger;
+  - the reference W off by just past netgen's 1 % (both sides), L off (just past on
+    both sides, and 0.15 -> 0.18), pfet_01v8_hvt swapped for pfet_01v8, and the
+    fingers merged into one wide device;
+and W or L just inside netgen's 1 % must pass.
+
+netgen does not compare cells without devices ("has no elements and/or nodes. Not
+checked."), so pl_tap_1 and pl_fill_1 get the DC tests of tests/test_funcsim.py.
+"""
+import os
+import re
+import pytest
+import yaml
+
+from plankstack import extract, lvs, paths
+
+CELL = "pl_inv_4"
+CELLS = ["pl_inv_4", "pl_tap_1", "pl_fill_1"]
+WORKER = os.environ.get("PYTEST_XDIST_WORKER", "main")
+NETGEN_TOLERANCE = 0.01     # the kit setup's `tolerance {w 0.01} {l 0.01}`
+
+
+def work(name):
+    """A run folder of this test worker."""
+    return paths.run_dir("lvs_test", f"{WORKER}/{name}")
+
+
+@pytest.fixture(scope="module")
+def extracted(cells_built):
+    return {c: extract.extract(c) for c in CELLS}
+
+
+@pytest.fixture(scope="module")
+def cdl_text():
+    return (paths.CELLS / CELL / f"{CELL}.cdl").read_text()
+
+
+def run_ref(text, name, layout):
+    """LVS of the extracted layout against a reference CDL text written to a copy."""
+    folder = work(name)
+    ref = folder / f"{CELL}.cdl"
+    ref.write_text(text)
+    return lvs.lvs(CELL, layout=layout, cdl=ref, folder=folder)
+
+
+def scale_param(text, model, param, factor):
+    """Reference copy with param (w or l) of every device of model multiplied."""
+    out, hits = [], 0
+    for line in text.splitlines():
+        tok = line.split()
+        if tok and tok[0][0] in "xX" and model in tok:
+            def repl(m):
+                return f"{param}={float(m.group(1)) * factor:.6g}"
+            line, n = re.subn(rf"\b{param}=([0-9.eE+-]+)", repl, line)
+            hits += n
+        out.append(line)
+    assert hits, f"no {param}= on a {model} card of the reference"
+    return "\n".join(out) + "\n"
+
+
+# ------------------------------------------------------------------ extraction
+@pytest.mark.parametrize("cell", CELLS)
+def test_netlists_are_the_cell(extracted, cell, cells_built):
+    """Each netlist is a .subckt named after the cell, with the cell's pins."""
+    info = yaml.safe_load((cells_built / cell / f"{cell}.cell.yaml").read_text())
+    pins = sorted(p["name"] for p in info["pins"])
+    ext = extracted[cell]
+    for path in (ext.lvs, ext.c, ext.pex):
+        net = extract.parse_subckt(path.read_text(), cell)
+        assert sorted(net.pins) == pins, f"{path.name}: pins {net.pins}, cell.yaml {pins}"
+    assert extract.parse_subckt(ext.c.read_text(), cell).capacitors, "no capacitance extracted"
+
+
+def test_pex_has_resistance_and_devices(extracted):
+    pex = extract.parse_subckt(extracted[CELL].pex.read_text(), CELL)
+    lvs_net = extract.parse_subckt(extracted[CELL].lvs.read_text(), CELL)
+    assert len(pex.resistors) >= 10, "extresist wrote (almost) no R"
+    assert sorted(d[2] for d in pex.devices) == sorted(d[2] for d in lvs_net.devices)
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_pex_total_c_equals_c_netlist(extracted, cell):
+    """The corrected R+C netlist holds, net by net, the C netlist's total capacitance
+    within extract.TOTAL_C_TOLERANCE (0.2 % or 1 aF)."""
+    ext = extracted[cell]
+    c_tot = extract.net_total_capacitance(extract.parse_subckt(ext.c.read_text(), cell))
+    p_tot = extract.net_total_capacitance(extract.parse_subckt(ext.pex.read_text(), cell))
+    assert set(c_tot) == set(p_tot)
+    assert extract.compare_totals(p_tot, c_tot) == []
+
+
+def test_uncorrected_rc_netlist_fails_the_total_c_check(extracted):
+    """Magic's raw R+C netlist does double-count coupling: the same check flags it,
+    on the output net by more than 25 %."""
+    ext = extracted[CELL]
+    c_tot = extract.net_total_capacitance(extract.parse_subckt(ext.c.read_text(), CELL))
+    raw = extract.net_total_capacitance(extract.parse_subckt(ext.rc_raw.read_text(), CELL))
+    bad = extract.compare_totals(raw, c_tot)
+    assert any(b.startswith("net Y:") for b in bad), bad
+    assert raw["Y"] > 1.25 * c_tot["Y"]
+
+
+def test_correction_on_a_synthetic_double_count():
+    """Net n: substrate C 2 fF, couplings 1 fF to m and 0.5 fF to k, written by
+    'Magic' with the 1.5 fF added again to the substrate caps of n's R nodes."""
+    rc = """.subckt t n m k SUB
+R0 n n.t0 10
+C0 n m 1f
+C1 n k 0.5f
+C2 n SUB 1.75f
+C3 n.t0 SUB 1.75f
+C4 m SUB 3f
+C5 k SUB 4f
+.ends
+"""
+    fixed = extract.parse_subckt(extract.correct_coupling(rc, "t", "SUB", {"n"}), "t")
+    sub_n = sum(c for _, a, b, c in fixed.capacitors if b == "SUB" and extract.net_of(a) == "n")
+    assert sub_n == pytest.approx(2e-15, rel=1e-9)
+    tot = extract.net_total_capacitance(fixed)
+    assert tot["n"] == pytest.approx(3.5e-15, rel=1e-9)
+    assert tot["m"] == pytest.approx(4e-15) and tot["k"] == pytest.approx(4.5e-15)
+
+
+@pytest.mark.parametrize("kind,c_fF,pex_fF,ok", [
+    ("relative", 1.0, 1.0 * (1 + 0.002) + 1e-6, False),   # just past +0.2 %
+    ("relative", 1.0, 1.0 * (1 - 0.002) - 1e-6, False),   # just past -0.2 %
+    ("relative", 1.0, 1.0 * (1 + 0.002) - 1e-6, True),
+    ("relative", 1.0, 1.0 * (1 - 0.002) + 1e-6, True),
+    ("absolute", 0.1, 0.1 + 0.001 + 1e-7, False),         # small net: 1 aF floor
+    ("absolute", 0.1, 0.1 - 0.001 - 1e-7, False),
+    ("absolute", 0.1, 0.1 + 0.001 - 1e-7, True),
+    ("absolute", 0.1, 0.1 - 0.001 + 1e-7, True),
+])
+def test_total_c_tolerance_edges(kind, c_fF, pex_fF, ok):
+    assert extract.TOTAL_C_TOLERANCE == {"relative": 0.002, "absolute_fF": 0.001}
+    bad = extract.compare_totals({"n": pex_fF * 1e-15}, {"n": c_fF * 1e-15})
+    assert (bad == []) is ok, (kind, bad)
+
+
+def test_missing_net_fails_total_c_check():
+    assert extract.compare_totals({"a": 1e-15}, {"a": 1e-15, "b": 0.5e-15})
+
+
+def test_extraction_reruns_when_mag_is_newer(cells_built):
+    folder = work("stale")
+    mag = folder / f"{CELL}.mag"
+    mag.write_text((cells_built / CELL / f"{CELL}.mag").read_text())
+    first = extract.extract(CELL, mag=mag, folder=folder / "ext")
+    t0 = first.pex.stat().st_mtime_ns
+    again = extract.extract(CELL, mag=mag, folder=folder / "ext")
+    assert again.pex.stat().st_mtime_ns == t0          # up to date: not redone
+    os.utime(mag, ns=(t0 + 10**9, t0 + 10**9))        # source newer than outputs
+    redone = extract.extract(CELL, mag=mag, folder=folder / "ext")
+    assert redone.pex.stat().st_mtime_ns > t0
+
+
+def test_extraction_is_repeatable(extracted, cells_built):
+    """A second extraction gives the same circuit. (Not the same bytes: Magic
+    8.3.629 orders coupling capacitors and numbers R-network nodes differently from
+    run to run; these netlists are build products, never committed.)"""
+    folder = work("again")
+    mag = folder / f"{CELL}.mag"
+    mag.write_text((cells_built / CELL / f"{CELL}.mag").read_text())
+    again = extract.extract(CELL, mag=mag, folder=folder / "ext", force=True)
+
+    def summary(path):
+        net = extract.parse_subckt(path.read_text(), CELL)
+        devices = sorted((d[2], tuple(extract.net_of(t) for t in d[1]), d[3]["w"], d[3]["l"])
+                         for d in net.devices)
+        caps = sorted((tuple(sorted((extract.net_of(a), extract.net_of(b)))), round(c * 1e21))
+                      for _, a, b, c in net.capacitors if "." not in a + b)
+        return net.pins, devices, sorted(round(r, 3) for *_, r in net.resistors), caps, \
+            {n: round(c * 1e21) for n, c in extract.net_total_capacitance(net).items()}
+    assert summary(extracted[CELL].lvs) == summary(again.lvs)
+    assert summary(extracted[CELL].pex) == summary(again.pex)
+
+
+# ------------------------------------------------------------------ LVS
+def test_pl_inv_4_matches(extracted):
+    res = lvs.lvs(CELL, layout=extracted[CELL].lvs, folder=work("clean"))
+    assert [v.setup for v in res.verdicts] == ["kit", "fingers"]
+    assert res.match, res.summary()
+
+
+def test_reference_is_hand_written_x_form(cdl_text):
+    """The CDL is X cards with full sky130_fd_pr__ names and the kit's pin order."""
+    net = extract.parse_subckt(cdl_text, CELL)
+    assert net.pins == ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
+    assert net.devices and all(d[0][0] in "xX" and d[2].startswith("sky130_fd_pr__")
+                               for d in net.devices)
+
+
+def damaged_layout(cells_built, name, layer, pick):
+    """Extract a copy of the cell's .mag with the rects of layer chosen by pick
+    (given all that layer's rects, returns those to remove) deleted."""
+    text = (cells_built / CELL / f"{CELL}.mag").read_text()
+    rects = [tuple(int(v) for v in line.split()[1:5]) for line in _section(text, layer)]
+    doomed = set(pick(rects))
+    assert doomed, f"nothing to remove on {layer}"
+    damaged, removed = extract.remove_rects(text, layer, lambda r: r in doomed)
+    assert len(removed) == len(doomed)
+    folder = work(name)
+    mag = folder / f"{CELL}.mag"
+    mag.write_text(damaged)
+    return extract.extract(CELL, mag=mag, folder=folder / "ext", force=True), removed
+
+
+def _section(text, layer):
+    current, out = None, []
+    for line in text.splitlines():
+        m = re.match(r"<< (\S+) >>", line)
+        if m:
+            current = m.group(1)
+        elif current == layer and line.startswith("rect "):
+            out.append(line)
+    return out
+
+
+def test_damage_input_poly_contact_removed(cells_built):
+    """pl_inv_4 has one poly contact, input A's only one: without it A opens."""
+    ext, removed = damaged_layout(cells_built, "no_polycont", "polycont", lambda rs: rs)
+    assert len(removed) == 1, f"expected the single poly contact of A, removed {removed}"
+    res = lvs.lvs(CELL, layout=ext.lvs, folder=work("no_polycont"))
+    assert not res.match, res.summary()
+
+
+def test_damage_source_contacts_of_one_finger_removed(cells_built):
+    """The leftmost n-diffusion contact column is the source of one nfet finger
+    (the finger's only contacts to VGND): without it that source node opens."""
+    def leftmost_column(rects):
+        x0 = min(r[0] for r in rects)
+        return [r for r in rects if r[0] == x0]
+    ext, removed = damaged_layout(cells_built, "no_src_contacts", "ndiffc", leftmost_column)
+    assert len(removed) >= 1
+    res = lvs.lvs(CELL, layout=ext.lvs, folder=work("no_src_contacts"))
+    assert not res.match, res.summary()
+
+
+@pytest.mark.parametrize("model", ["sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt"])
+@pytest.mark.parametrize("param", ["w", "l"])
+@pytest.mark.parametrize("factor,ok", [
+    (1 + NETGEN_TOLERANCE * 1.2, False),   # just past netgen's 1 %, too high
+    (1 - NETGEN_TOLERANCE * 1.2, False),   # just past, too low
+    (1 + NETGEN_TOLERANCE * 0.8, True),    # just inside
+    (1 - NETGEN_TOLERANCE * 0.8, True),
+])
+def test_reference_w_l_tolerance(extracted, cdl_text, model, param, factor, ok):
+    ref = scale_param(cdl_text, model, param, factor)
+    res = run_ref(ref, f"{param}_{model[-8:]}_{factor:.4f}", extracted[CELL].lvs)
+    assert res.match is ok, res.summary()
+    if not ok:
+        assert any("Property errors were found." in r for v in res.verdicts for r in v.reasons)
+
+
+def test_reference_l_changed(extracted, cdl_text):
+    ref = cdl_text.replace("l=0.15", "l=0.18")
+    assert ref != cdl_text
+    res = run_ref(ref, "l_018", extracted[CELL].lvs)
+    assert not res.match, res.summary()
+
+
+def test_reference_device_type_swapped(extracted, cdl_text):
+    ref = cdl_text.replace("sky130_fd_pr__pfet_01v8_hvt", "sky130_fd_pr__pfet_01v8")
+    assert ref != cdl_text
+    res = run_ref(ref, "pfet_svt", extracted[CELL].lvs)
+    assert not res.match, res.summary()
+
+
+def test_reference_fingers_merged(extracted, cdl_text):
+    """One nfet of twice the width instead of two fingers: same total W, so the kit
+    run (which adds parallel W) passes, and the fingers run must fail it."""
+    lines = []
+    for line in cdl_text.splitlines():
+        if "sky130_fd_pr__nfet_01v8" in line and re.search(r"\bm=2\b", line):
+            w = float(re.search(r"\bw=([0-9.]+)", line).group(1))
+            line = re.sub(r"\bm=2\b", "m=1", re.sub(r"\bw=[0-9.]+", f"w={2 * w:g}", line))
+        lines.append(line)
+    ref = "\n".join(lines) + "\n"
+    assert ref != cdl_text, "the reference nfet is not written as m=2"
+    res = run_ref(ref, "merged", extracted[CELL].lvs)
+    by = {v.setup: v for v in res.verdicts}
+    assert by["kit"].match and not by["fingers"].match, res.summary()
+    assert not res.match
+
+
+# ------------------------------------------------------------------ the verdict readers
+def test_text_verdict_needs_last_final_result_and_no_property_errors():
+    ok = "Final result: Netlists do not match.\n...\nFinal result: Circuits match uniquely.\n.\n"
+    assert lvs.read_text_verdict(ok) == []
+    prop = "Final result: Circuits match uniquely.\nProperty errors were found.\n"
+    assert lvs.read_text_verdict(prop)
+    last_bad = "Final result: Circuits match uniquely.\n\nFinal result: Netlists do not match.\n"
+    assert lvs.read_text_verdict(last_bad)
+    assert lvs.read_text_verdict("Circuits match uniquely.\n")    # no Final result line
+
+
+def test_json_verdict():
+    good = [{"badnets": [], "badelements": [], "pins": [["A", "Y"], ["A", "Y"]]}]
+    assert lvs.read_json_verdict(good) == []
+    for bad in ({"badnets": [["x"]], "badelements": [], "pins": [["A"], ["A"]]},
+                {"badnets": [], "badelements": [["x"]], "pins": [["A"], ["A"]]},
+                {"badnets": [], "badelements": [], "properties": [["w"]], "pins": [["A"], ["A"]]},
+                {"badnets": [], "badelements": [], "pins": [["A", "Y"], ["A", "(no matching pin)"]]},
+                {"badelements": [], "pins": [["A"], ["A"]]}):
+        assert lvs.read_json_verdict([bad]), bad
+    assert lvs.read_json_verdict([])
+
+
+def test_m_expansion_of_reference(tmp_path):
+    cdl = tmp_path / "x.cdl"
+    cdl.write_text(".subckt x A Y\nXM1 Y A 0 0 sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 m=3\n.ends\n")
+    net = extract.parse_subckt(lvs.reference_copy(cdl, "x", tmp_path, expand_m=True).read_text(), "x")
+    assert len(net.devices) == 3 and all("m" not in d[3] for d in net.devices)
+    assert all(d[3]["w"] == "1.3" for d in net.devices)
