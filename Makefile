@@ -47,3 +47,31 @@ update-lef: cells
 
 clean:
 	rm -rf $(BUILD)
+
+# --- sign-off views (each its own run folder under build/) --------------------
+gds: cells
+	@$(PYTHON) -m plankstack.gds
+
+drc: cells
+	@$(PYTHON) -m plankstack.drc
+
+xor: cells
+	@$(PYTHON) -m plankstack.xor
+
+ext: cells
+	@$(PYTHON) -m plankstack.extract
+
+lvs: ext
+	@$(PYTHON) -m plankstack.lvs
+
+func: ext
+	@$(PYTHON) -m plankstack.funcsim
+
+lefcheck: cells gds
+	@$(PYTHON) -m plankstack.lefcheck
+
+block: cells
+	@$(PYTHON) -m plankstack.block
+
+sta: block
+	@$(PYTHON) -m plankstack.sta
