@@ -1,0 +1,232 @@
+"""One ngspice leakage bench for plankstack cells and the kit cells they stand beside.
+
+Every cell goes through the same steps, so their figures compare fairly
+(kit_liberty.md: the hd Liberty's per-state leakage does not track ngspice):
+
+  1. Magic extraction with capacitance (plankstack.extract, <cell>.c.spice) into
+     this bench's own run folder build/leakbench/ext/<cell>/. A kit cell's .mag is
+     copied there first with its GDS_FILE/GDS_START/GDS_END properties removed
+     (toolchain.md sec. 2); nothing of the kit is committed.
+  2. One ngspice session per leakage corner of flow/signoff/corners.yaml (model
+     corner, supply and temperature from there), holding one instance per cell and
+     input state, each with its own supply source so that its current is its own.
+     VPWR and VPB are tied to that source, VGND and VNB to 0 V, every input to 0 V
+     or VDD by its own source, outputs float. Operating point with gmin lowered
+     to GMIN_S (kit_liberty.md: at ngspice's default 1e-12 S the gmin current is
+     as large as the leakage itself).
+  3. Leakage of a state = VDD x the current drawn from that instance's supply, in
+     nW (the Liberty's leakage_power unit).
+
+Run: PYTHONPATH=flow python3 -m plankstack.leakbench [--corner tt ...]
+     prints the leakage of pl_inv_4 and sky130_fd_sc_hd__inv_4 per state and corner.
+"""
+import argparse
+import concurrent.futures
+import itertools
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import yaml
+
+from . import extract, kit, paths, signoff
+
+GMIN_S = 1e-18                 # kit_liberty.md: 1e-18 S; the default 1e-12 S swamps the leakage
+PARALLEL_SESSIONS = 2          # at most 2 cores per helper; one ngspice thread each
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+POWER_PINS = ("VPWR", "VPB")   # tied to the instance's own supply source
+GROUND_PINS = ("VGND", "VNB")  # tied to 0 V
+KIT_MAG_PROPERTIES_DROPPED = ("GDS_FILE", "GDS_START", "GDS_END")
+
+
+@dataclass(frozen=True)
+class BenchCell:
+    """A cell as the bench sees it: its name, its extracted .c.spice netlist and
+    its input pins (every combination of them is one state)."""
+    name: str
+    netlist: Path
+    inputs: tuple
+
+
+def run_folder(*parts):
+    """build/leakbench/[<pytest-xdist worker>/]<parts>: one run folder per worker."""
+    worker = os.environ.get("PYTEST_XDIST_WORKER")
+    parts = ((worker,) if worker else ()) + parts
+    return paths.run_dir("leakbench", "/".join(parts)) if parts else paths.run_dir("leakbench")
+
+
+# ------------------------------------------------------------------ netlists
+def strip_gds_properties(mag_text):
+    """A kit .mag without the properties that make Magic copy the kit's GDS."""
+    keep = [line for line in mag_text.splitlines()
+            if not (line.startswith("string ") and line.split()[1:2] and
+                    line.split()[1] in KIT_MAG_PROPERTIES_DROPPED)]
+    return "\n".join(keep) + "\n"
+
+
+def extraction(name, mag):
+    """Extract mag (a plankstack cell's or a kit cell's) into this bench's run
+    folder; returns plankstack.extract's Extraction. plankstack.extract rebuilds
+    when the .mag (the copy, refreshed here only when its text changes) is newer."""
+    folder = run_folder("ext", name)
+    copy = folder / f"{name}.mag"
+    text = strip_gds_properties(Path(mag).read_text())
+    if not copy.is_file() or copy.read_text() != text:
+        copy.write_text(text)
+    return extract.extract(name, mag=copy, folder=folder)
+
+
+def extract_cell(name, mag):
+    """The .c.spice netlist (devices and capacitance) of extraction(name, mag)."""
+    return extraction(name, mag).c
+
+
+def our_mag(name):
+    return paths.BUILD / "cells" / name / f"{name}.mag"
+
+
+def our_cell(name):
+    """A plankstack cell drawn by plgen (build/cells/<name>/), inputs from its cell.yaml."""
+    mag = our_mag(name)
+    summary = paths.BUILD / "cells" / name / f"{name}.cell.yaml"
+    if not mag.is_file() or not summary.is_file():
+        raise FileNotFoundError(f"{name}: no {mag.name} / {summary.name} in build/cells; run `make cells` first")
+    pins = yaml.safe_load(summary.read_text())["pins"]
+    inputs = tuple(p["name"] for p in pins if p["direction"] == "input")
+    return BenchCell(name, extract_cell(name, mag), inputs)
+
+
+def kit_cell(name, inputs):
+    """A sky130_fd_sc_hd cell extracted from the kit's own .mag."""
+    mag = kit.hd_dir() / "mag" / f"{name}.mag"
+    if not mag.is_file():
+        raise FileNotFoundError(f"kit cell {name}: no {mag.name} in the kit's mag folder")
+    return BenchCell(name, extract_cell(name, mag), tuple(inputs))
+
+
+def subckt_pins(netlist, cell):
+    """Pin order of the .subckt line, read, never assumed."""
+    for line in extract.join_continuations(Path(netlist).read_text()):
+        tok = line.split()
+        if len(tok) >= 2 and tok[0].lower() == ".subckt" and tok[1] == cell:
+            return tok[2:]
+    raise ValueError(f"no .subckt {cell} in {netlist}")
+
+
+# ------------------------------------------------------------------ states and deck
+def states(inputs):
+    """Every input state, as a tuple of (pin, 0|1), in counting order."""
+    return [tuple(zip(inputs, bits)) for bits in itertools.product((0, 1), repeat=len(inputs))]
+
+
+def state_label(state):
+    return " ".join(f"{pin}={bit}" for pin, bit in state)
+
+
+def corner_settings(corner):
+    c = signoff.corners()
+    if corner not in c["leakage_corners"]:
+        raise ValueError(f"{corner} is not a leakage corner ({c['leakage_corners']})")
+    return c["corners"][corner]
+
+
+def deck(cells, corner):
+    """The ngspice deck for one corner: every cell in every state. Returns
+    (text, probes) where probes maps each (cell, state label) to its supply source."""
+    s = corner_settings(corner)
+    vdd = float(s["vdd"])
+    lines = [f"* plankstack.leakbench: leakage per input state, corner {corner}",
+             f'.lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" {s["process"]}']
+    for c in cells:
+        lines.append(f'.include "{Path(c.netlist).resolve()}"')
+    lines += [f".temp {s['temp_c']}", f".option gmin={GMIN_S:g}", ""]
+    probes = {}
+    n = 0
+    for c in cells:
+        pins = subckt_pins(c.netlist, c.name)
+        for st in states(c.inputs):
+            supply = f"vsup{n}"
+            node = {p: f"sup{n}" for p in POWER_PINS}
+            node.update({p: "0" for p in GROUND_PINS})
+            lines.append(f"* {c.name} {state_label(st)}")
+            lines.append(f"{supply} sup{n} 0 {vdd:g}")
+            for pin, bit in st:
+                node[pin] = f"in{n}_{pin}"
+                lines.append(f"vin{n}_{pin} in{n}_{pin} 0 {vdd * bit:g}")
+            conns = [node.get(p, f"out{n}_{p}") for p in pins]
+            lines.append(f"x{n} {' '.join(conns)} {c.name}")
+            probes[(c.name, state_label(st))] = supply
+            n += 1
+    lines += ["", ".control", "op",
+              "print " + " ".join(f"i({v})" for v in probes.values()),
+              ".endc", ".end", ""]
+    return "\n".join(lines), probes, vdd
+
+
+_PRINTED = re.compile(r"^i\((\w+)\)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
+
+
+def run_corner(cells, corner):
+    """One ngspice session: {(cell, state label): leakage nW}."""
+    folder = run_folder(corner)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    text, probes, vdd = deck(cells, corner)
+    (folder / "leak.spice").write_text(text)
+    proc = subprocess.run(["ngspice", "-b", "leak.spice"], cwd=folder, capture_output=True,
+                          text=True, stdin=subprocess.DEVNULL)
+    log = proc.stdout + proc.stderr
+    (folder / "leak.log").write_text(log)
+    currents = {m.group(1).lower(): float(m.group(2)) for m in _PRINTED.finditer(log)}
+    out = {}
+    for key, supply in probes.items():
+        if supply not in currents:
+            raise RuntimeError(f"leakbench {corner}: ngspice printed no current for {supply} "
+                               f"({key[0]} {key[1]}); see {folder / 'leak.log'}:\n{log[-1500:]}")
+        # ngspice's source current flows from + through the source to -: a
+        # source that delivers current shows it negative.
+        out[key] = -currents[supply] * vdd * 1e9
+    return out
+
+
+def run(cells, corners=None):
+    """{corner: {cell: {state label: leakage nW}}}, one ngspice session per corner,
+    at most PARALLEL_SESSIONS at a time."""
+    kit.check()
+    corners = list(corners or signoff.corners()["leakage_corners"])
+    with concurrent.futures.ThreadPoolExecutor(max_workers=PARALLEL_SESSIONS) as pool:
+        futures = {corner: pool.submit(run_corner, cells, corner) for corner in corners}
+        results = {corner: f.result() for corner, f in futures.items()}
+    out = {}
+    for corner in corners:
+        per_cell = {}
+        for (cell, label), nw in results[corner].items():
+            per_cell.setdefault(cell, {})[label] = nw
+        out[corner] = per_cell
+    return out
+
+
+def extremes(per_state):
+    """((min label, min nW), (max label, max nW)) over a cell's states."""
+    ordered = sorted(per_state.items(), key=lambda kv: kv[1])
+    return ordered[0], ordered[-1]
+
+
+def main(argv=None):
+    kit.check()
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("--corner", action="append", help="leakage corner (default: all)")
+    args = ap.parse_args(argv)
+    cells = [our_cell("pl_inv_4"), kit_cell("sky130_fd_sc_hd__inv_4", ("A",))]
+    result = run(cells, args.corner)
+    for corner, per_cell in result.items():
+        for cell, per_state in per_cell.items():
+            for label, nw in per_state.items():
+                print(f"leak {corner} {cell} {label}: {nw:.4g} nW")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
