@@ -12,7 +12,7 @@ CELLS := $(patsubst cells/%/,%,$(dir $(wildcard cells/*/*.stk)))
 KIT := $(PYTHON) -m plankstack.kit
 JOBS ?= $(shell nproc)
 
-.PHONY: all deps kit plgen cells gds drc ext lvs func lefcheck lib bench specify block sta xor reports \
+.PHONY: all deps kit plgen cells gds drc ext lvs func lefcheck lib bench specify block sta xor reports update-reports \
         test test-plgen update-lef update-lib update-goldens clean
 
 all: cells gds drc lvs func lefcheck lib bench block sta xor reports
@@ -75,3 +75,9 @@ block: cells
 
 sta: block
 	@$(PYTHON) -m plankstack.sta
+
+reports: cells
+	@$(PYTHON) -m plankstack.datasheet
+
+update-reports: cells
+	@$(PYTHON) -m plankstack.datasheet --update
