@@ -81,3 +81,7 @@ reports: cells
 
 update-reports: cells
 	@$(PYTHON) -m plankstack.datasheet --update
+
+# --- tests: plgen's unit tests, then every sign-off test --------------------------
+test: kit test-plgen cells
+	@$(PYTHON) -m pytest tests -q -p no:cacheprovider
