@@ -13,7 +13,9 @@ module pl_inv_4 (
 );
   not (Y, A);
   specify
-    (A => Y) = (0.0, 0.0);
+    // From pl_inv_4__<corner>.lib by plankstack.specify: cell_rise, cell_fall at input transition 0.1 ns, load 0.01 pF (plankstack.sdc);
+    // min:typ:max = ff:tt:ss, in units of 1 ns.
+    (A => Y) = (0.0744:0.0823:0.0995, 0.0300:0.0424:0.0593);
   endspecify
 endmodule
 `endcelldefine

@@ -1,0 +1,496 @@
+"""An independent bench for the Liberty of each core cell (issue 2h), at the headline
+corner (tt). One corner is enough for the bench: the characteriser is the same code at
+every corner, and every corner is held to its regeneration by tests/test_liberty.py.
+
+Not the characteriser re-run: another deck (flow/char/bench_deck.spice), another
+netlist and another stimulus, in ONE ngspice session per cell. Two copies of the cell's
+R+C extraction, each on its own supply and with a 0 V source in series with its input
+pin (for the pin's charge), each loaded by a real capacitor:
+
+- the arc (the spec's "one arc a cell re-simulates within 5 % or 2 ps"): the cell
+  driven by a real upstream inverter, DRIVER_COPIES x pl_inv_4 extracted, on its own
+  supply; the inverter's own input is a ramp DRIVER_SLOWDOWN times slower than the
+  wanted slew (as in a chain of lightly loaded gates, whose gain sharpens each edge),
+  and a capacitor on its output, set by secant steps (a fixed count) in the session,
+  brings the slew at the cell's pin onto the SDC's input transition (0.10 ns); the
+  load is the SDC's 0.010 pF. Both points lie between index points. Each input edge
+  is calibrated and run on its own.
+- coverage of every table value, max_capacitance and pin capacitance: an ideal-ish
+  driver, a ramp behind R_DRIVER_OHM, at one point next to EACH index node (index x
+  NEAR_NODE, the last x NEAR_LAST: between index points, but close enough to one node
+  that each table value carries ~90 % of one comparison, so a single value halved or
+  doubled is caught, and the table's own interpolation error stays small).
+
+The slew is measured at the pin (20-80 %) and the table interpolated (bilinear, as STA
+does) at it and at the load. Compared (tolerance.arc_resimulation: max(5 %, 2 ps) for
+times, 5 % for the rest):
+- cell_rise, cell_fall at the arc, and every table (cell_rise, cell_fall,
+  rise_transition, fall_transition, rise_power, fall_power) at each coverage point of
+  its output edge. Energies are supply energy minus C V^2/2 of the load, as in the
+  characteriser; they are compared unless within ENERGY_FLOOR_FRACTION (0.2 %) of the
+  table's largest magnitude from zero (fall_power changes sign; a relative comparison
+  means nothing there);
+- rise_capacitance / fall_capacitance: the charge through the pin during the edge's
+  equivalent ramp (its 20-80 % extended by 1/3 on each side) over the supply voltage,
+  at the coverage point next to the Liberty's own measurement point (0.04 ns, 0.008
+  pF); capacitance must be their mean;
+- timing_sense: the direction of the output edge that follows a rising input;
+- leakage_power per state, the real driver holding the input (gmin 1e-18 S), and
+  cell_leakage_power against the plain mean of the states;
+- max_capacitance: loaded with the Liberty's max_capacitance and driven with the
+  largest index slew, the slower output edge reaches default_max_transition.
+
+Only max_capacitance is read from the Liberty before the simulation (the load to
+try); everything else is simulated first and compared after.
+
+Run: PYTHONPATH=flow python3 -m plankstack.bench [cell ...] [--lib file.lib]
+"""
+import argparse
+import hashlib
+import json
+import sys
+from dataclasses import asdict, dataclass
+from pathlib import Path
+
+from . import characterise as C
+from . import kit, paths, signoff
+from . import liberty as L
+from . import tolerance as T
+
+DECK_TEMPLATE = paths.ROOT / "flow" / "char" / "bench_deck.spice"
+DRIVER_CELL = "pl_inv_4"
+DRIVER_COPIES = 2               # the real upstream inverter: 2 x pl_inv_4 in parallel
+DRIVER_SLOWDOWN = 3.0           # its own input ramp is 3 x slower (20-80) than the slew wanted at the pin
+R_DRIVER_OHM = 100.0            # the ideal-ish driver: a ramp behind this series resistance
+NEAR_NODE = 1.05                # coverage points: index x 1.05 (the last index x 0.97): between index points,
+NEAR_LAST = 0.97                # close to one node, so each table value carries ~90 % of one comparison
+CALIBRATION_STEPS = 3           # secant steps on the real driver's output capacitor (a count)
+FIRST_PROBE_PF_PER_NS = 0.5     # first guess of that capacitor per ns of missing slew
+ENERGY_FLOOR_FRACTION = 0.002     # energies this close to zero (x the table's largest) are not compared
+SETTLE_NS = 0.5                 # after an edge: 0.5 ns + 40 ns/pF x load (+ the driver's own time)
+SETTLE_NS_PER_PF = 40.0
+T0_NS = 0.02
+
+
+def bench_corner(conv=None):
+    conv = conv or C.conventions()
+    return C.corner(conv["headline_corner"], conv)
+
+
+def sdc_point():
+    sdc = signoff.parse_sdc((paths.SIGNOFF / "plankstack.sdc").read_text())
+    return sdc["input_transition_ns"], sdc["output_load_pf"]
+
+
+def near(index, k):
+    return index[k] * (NEAR_LAST if k == len(index) - 1 else NEAR_NODE)
+
+
+def _n(x):
+    return C.spice_num(x)
+
+
+@dataclass
+class Sample:
+    """One output edge of the cell under test, as the bench measured it."""
+    target: str             # g<i>_<j> coverage point, mc<k> max-capacitance run, arc<r|f> the arc
+    in_edge: str            # rise / fall at the cell's input
+    out_edge: str           # rise / fall at the cell's output
+    slew_ns: float          # input slew measured at the pin (20-80 %, derated like the Liberty)
+    load_pf: float
+    delay_ns: float
+    transition_ns: float
+    energy_pj: float        # internal energy in Liberty units (supply energy - C V^2 / 2)
+    pin_cap_pf: float       # charge through the input pin over the equivalent ramp / V
+
+
+@dataclass
+class BenchResult:
+    cell: str
+    corner: str
+    samples: list
+    leakage_nw: dict        # when text -> nW
+    sense: dict             # related pin -> timing_sense seen
+    fingerprint: str = ""
+
+
+def _driver_netlist():
+    from . import extract
+    return extract.extract(DRIVER_CELL).pex
+
+
+def _edge_measures(tag, e, ie, a, y, q_src, qi_src, w0, w1, vd, vl, vu):
+    """meas lines for one edge (ie = the input's edge) inside the window [w0, w1] ns."""
+    n = _n
+    td = f" td={n(w0 * 1e-9)}" if w0 > T0_NS else ""
+    lo, hi = (vl, vu) if ie == "rise" else (vu, vl)
+    return [
+        f"meas tran {tag}_e{e}_sl trig v({a}) val={n(lo)} {ie}=1{td} targ v({a}) val={n(hi)} {ie}=1{td}",
+        f"meas tran {tag}_e{e}_ta when v({a})={n(lo)} {ie}=1{td}",
+        f"meas tran {tag}_e{e}_d trig v({a}) val={n(vd)} {ie}=1{td} targ v({y}) val={n(vd)}{td} cross=1",
+        f"meas tran {tag}_e{e}_tr trig v({y}) val={n(vl)}{td} cross=1 targ v({y}) val={n(vu)}{td} cross=1",
+        f"meas tran {tag}_e{e}_l find v({y}) at={n((w1 - 1e-3 * (w1 - w0)) * 1e-9)}",
+        f"meas tran {tag}_e{e}_q integ i({q_src}) from={n(w0 * 1e-9)} to={n(w1 * 1e-9)}",
+        # the equivalent ramp of this edge: its 20-80 % stretched by 1/3 on each side
+        f"let tw0 = {tag}_e{e}_ta - abs({tag}_e{e}_sl) / 3",
+        f"let tw1 = {tag}_e{e}_ta + abs({tag}_e{e}_sl) * 4 / 3",
+        f"meas tran {tag}_e{e}_qi integ i({qi_src}) from=$&tw0 to=$&tw1",
+    ]
+
+
+def _pwl(v_first, v_second, t_edge1, ramp, t_edge2):
+    """Source text: at v_first, ramps to v_second at t_edge1, back at t_edge2 (ns)."""
+    n = _n
+    pts = [(0, v_first), (t_edge1, v_first), (t_edge1 + ramp, v_second)]
+    if t_edge2 is not None:
+        pts += [(t_edge2, v_second), (t_edge2 + ramp, v_first)]
+    return " ".join(f"{n(t * 1e-9)} {n(v)}" for t, v in pts)
+
+
+def build_deck(cell, cor, conv, maxcap_loads):
+    """The bench deck and its plan: [(kind, tag, load, windows, tmax, dut)]."""
+    lib = conv["liberty"]
+    s_idx, l_idx = lib["index_input_transition_ns"], lib["index_output_load_pf"]
+    vdd = cor.vdd
+    arc = C.arcs_of(cell)[0]            # one arc per cell: the first (input, output) pair
+    dpins = C.subckt_pins(Path(_driver_netlist()).read_text(), DRIVER_CELL)
+    # two copies of the cell under test, each on its own supply and with a 0 V source in
+    # series with its input pin: dut_r behind the real inverter, dut_i behind the ideal-ish driver
+    dmap = {"A": "src", "Y": "drv_r", "VPWR": "vdrv", "VPB": "vdrv", "VGND": "0", "VNB": "0"}
+    net = [f"Vvdrv vdrv 0 {_n(vdd)}", "Vsrc src 0 pwl(0 0 1e-9 0)"]
+    for k in range(DRIVER_COPIES):
+        net.append(f"XDRV{k} {' '.join(dmap[p] for p in dpins)} {DRIVER_CELL}")
+    net += ["Cdrv drv_r 0 1e-18", "Vramp ramp 0 pwl(0 0 1e-9 0)", f"Rdrv ramp drv_i {_n(R_DRIVER_OHM)}"]
+    for d in ("r", "i"):
+        net += [f"Vvdut_{d} vdut_{d} 0 {_n(vdd)}", f"Vpin_{d} drv_{d} {C.node(arc.related)}_{d} 0"]
+        pin_node = {}
+        for p in cell.subckt_pins:
+            if p in cell.power:
+                pin_node[p] = f"vdut_{d}"
+            elif p in cell.ground:
+                pin_node[p] = "0"
+            else:
+                pin_node[p] = f"{C.node(p)}_{d}"
+        for p, lvl in arc.side.items():
+            net.append(f"Vside_{p.lower()}_{d} {C.node(p)}_{d} 0 {_n(vdd * lvl)}")
+        net.append(f"XDUT_{d} {' '.join(pin_node[p] for p in cell.subckt_pins)} {cell.name}")
+        for o in cell.outputs:
+            net.append(f"Cload_{o.lower()}_{d} {C.node(o)}_{d} 0 1e-15")
+
+    vd = vdd * lib["delay_threshold_pct"] / 100.0
+    vl = vdd * lib["slew_lower_pct"] / 100.0
+    vu = vdd * lib["slew_upper_pct"] / 100.0
+    n = _n
+    out = arc.output.lower()
+    ctl = [f"option gmin={C.LEAKAGE_GMIN:g}"]
+    # leakage: the real driver holds the input at each state (it inverts: src = !state)
+    for lvl in (0, 1):
+        v = n(vdd * (1 - lvl))
+        ctl += [f"alter @vsrc[pwl] = [ 0 {v} 1e-9 {v} ]", "op",
+                f"let lk{lvl} = -{n(vdd)} * i(vvdut_r)", f"print lk{lvl}"]
+    ctl.append("option gmin=1e-12")
+    plan = []
+
+    # coverage and max_capacitance: the ideal-ish driver, both input edges in one run
+    runs = [(f"g{i}_{j}", near(s_idx, i), near(l_idx, j)) for i in range(len(s_idx)) for j in range(len(l_idx))]
+    runs += [(f"mc{k}", s_idx[-1], c) for k, c in enumerate(sorted(set(maxcap_loads)))]
+    a_i, y_i = f"{C.node(arc.related)}_i", f"{C.node(arc.output)}_i"
+    ctl.append("alter @vsrc[pwl] = [ 0 0 1e-9 0 ]")
+    for tag, slew, load in runs:
+        ramp = C.ramp_ns(slew, lib)
+        settle = SETTLE_NS + SETTLE_NS_PER_PF * load
+        t1 = T0_NS + ramp + settle
+        tend = t1 + ramp + settle
+        tmax = min(ramp / C.RAMP_STEPS, C.TMAX_NS + C.TMAX_NS_PER_PF * load)
+        ctl += [f"* {tag}: ideal-ish driver, ramp {slew:.4g} ns behind {R_DRIVER_OHM:g} ohm, load {load:.4g} pF",
+                f"alter cload_{out}_i = {n(load * 1e-12)}",
+                f"alter @vramp[pwl] = [ {_pwl(0.0, vdd, T0_NS, ramp, t1)} ]",
+                f"tran {n(tmax * 1e-9)} {n(tend * 1e-9)} 0 {n(tmax * 1e-9)}"]
+        ctl += _edge_measures(tag, 1, "rise", a_i, y_i, "vvdut_i", "vpin_i", T0_NS, t1, vd, vl, vu)
+        ctl += _edge_measures(tag, 2, "fall", a_i, y_i, "vvdut_i", "vpin_i", t1, tend, vd, vl, vu)
+        plan.append((tag, load, [(1, "rise", T0_NS, t1), (2, "fall", t1, tend)], tmax, "i"))
+    ctl.append("alter @vramp[pwl] = [ 0 0 1e-9 0 ]")
+
+    # the arc: the real upstream inverter, one input edge per run, its output capacitor
+    # calibrated (secant, a fixed count) so that the slew at the pin is the SDC's
+    slew, load = sdc_point()
+    a_r, y_r = f"{C.node(arc.related)}_r", f"{C.node(arc.output)}_r"
+    drv_ramp = C.ramp_ns(DRIVER_SLOWDOWN * slew, lib)
+    settle = SETTLE_NS + SETTLE_NS_PER_PF * load + 2 * drv_ramp
+    tend = T0_NS + drv_ramp + settle
+    tmax = min(C.ramp_ns(slew, lib) / C.RAMP_STEPS, C.TMAX_NS + C.TMAX_NS_PER_PF * load)
+    target_s = slew * 1e-9 / lib["slew_derate_from_library"]
+    cx_max = 4 * FIRST_PROBE_PF_PER_NS * slew
+    ctl.append(f"alter cload_{out}_r = {n(load * 1e-12)}")
+    for ie in ("rise", "fall"):
+        tag = f"arc{ie[0]}"
+        # the driver inverts: the pin rises when src falls
+        v0, v1 = (vdd, 0.0) if ie == "rise" else (0.0, vdd)
+        tran = f"tran {n(tmax * 1e-9)} {n(tend * 1e-9)} 0 {n(tmax * 1e-9)}"
+        lo, hi = (vl, vu) if ie == "rise" else (vu, vl)
+        slew_meas = f"meas tran sl trig v({a_r}) val={n(lo)} {ie}=1 targ v({a_r}) val={n(hi)} {ie}=1"
+        ctl += [f"* {tag}: real driver ({DRIVER_COPIES} x {DRIVER_CELL}, input ramp {DRIVER_SLOWDOWN:g} x slower), "
+                f"{ie} slew {slew:g} ns at the pin, load {load:g} pF",
+                f"alter @vsrc[pwl] = [ {_pwl(v0, v1, T0_NS, drv_ramp, None)} ]",
+                "alter cdrv = 1e-18", tran, slew_meas,
+                "set cx0 = 1e-18", "let tmp = sl", "set sl0 = $&tmp",
+                f"let tmp = ({n(target_s)} - sl) * {n(FIRST_PROBE_PF_PER_NS * 1e-3)}",
+                "if tmp < 1e-18", "  let tmp = 1e-18", "end",
+                "set cx1 = $&tmp", "alter cdrv = $cx1", tran, slew_meas,
+                "let tmp = sl", "set sl1 = $&tmp",
+                f"repeat {CALIBRATION_STEPS - 1}",
+                "  if abs($sl1 - $sl0) > 1e-15",
+                f"    let tmp = $cx1 + ({n(target_s)} - $sl1) * ($cx1 - $cx0) / ($sl1 - $sl0)",
+                "  else", "    let tmp = $cx1", "  end",
+                "  if tmp < 1e-18", "    let tmp = 1e-18", "  end",
+                f"  if tmp > {n(cx_max * 1e-12)}", f"    let tmp = {n(cx_max * 1e-12)}", "  end",
+                "  set cx0 = $cx1", "  set sl0 = $sl1", "  set cx1 = $&tmp",
+                "  alter cdrv = $cx1", f"  {tran}", f"  {slew_meas}", "  let tmp = sl", "  set sl1 = $&tmp",
+                "end",
+                "alter cdrv = $cx1", tran,
+                f"let {tag}_cx = $cx1", f"print {tag}_cx"]
+        ctl += _edge_measures(tag, 1, ie, a_r, y_r, "vvdut_r", "vpin_r", T0_NS, tend, vd, vl, vu)
+        plan.append((tag, load, [(1, ie, T0_NS, tend)], tmax, "r"))
+
+    template = DECK_TEMPLATE.read_text()
+    files = sorted({Path(cell.netlist).name, Path(_driver_netlist()).name})
+    deck = template.format(cell=cell.name, corner=cor.key, libcorner=cor.libcorner, process=cor.process,
+                           includes="\n".join(f'.include "{f}"' for f in files), temp_c=_n(cor.temp_c),
+                           netlist="\n".join(net), control="\n".join(ctl))
+    return deck, plan, arc
+
+
+def _fingerprint(cell, deck):
+    h = hashlib.sha256(deck.encode())
+    for p in (cell.netlist, _driver_netlist(), Path(__file__), Path(C.__file__)):
+        h.update(Path(p).read_bytes())
+    return h.hexdigest()
+
+
+def simulate(name, maxcap_loads_pf, folder=None, force=False, netlist=None, cell_yaml=None):
+    """Run the bench of cell name (one ngspice session) with the max_capacitance loads
+    to try; returns a BenchResult (cached in folder/bench.json while the deck, the
+    netlists and this code are unchanged)."""
+    kit.check()
+    conv = C.conventions()
+    cor = bench_corner(conv)
+    if netlist is None:
+        from . import extract
+        netlist = extract.extract(name).pex
+    cell = C.load_cell(name, cell_yaml, netlist)
+    deck, plan, arc = build_deck(cell, cor, conv, maxcap_loads_pf)
+    folder = Path(folder) if folder else paths.BUILD / "bench" / name
+    fp = _fingerprint(cell, deck)
+    cache = folder / "bench.json"
+    if not force and cache.is_file():
+        data = json.loads(cache.read_text())
+        if data.get("fingerprint") == fp:
+            data["samples"] = [Sample(**s) for s in data["samples"]]
+            return BenchResult(**data)
+    values, _ = C.run_ngspice(deck, folder, "bench", includes=sorted({str(cell.netlist), str(_driver_netlist())}))
+    res = read(values, plan, arc, cell, cor, conv, folder / "bench.log")
+    res.fingerprint = fp
+    cache.write_text(json.dumps(asdict(res), indent=1, sort_keys=True))
+    return res
+
+
+def read(values, plan, arc, cell, cor, conv, log_path):
+    lib = conv["liberty"]
+    units = L.Units.of_spec(lib["units"])
+    vdd = cor.vdd
+    g = lambda n: C.need(values, n, log_path)   # noqa: E731
+    derate = lib["slew_derate_from_library"]
+    samples = []
+    sense = None
+    for tag, load, edges, tmax, dut in plan:
+        for e, in_edge, w0, w1 in edges:
+            level = g(f"{tag}_e{e}_l")
+            if C.SETTLED_FRACTION * vdd < level < (1 - C.SETTLED_FRACTION) * vdd:
+                raise RuntimeError(f"bench {cell.name} {tag}: output not settled ({level:.3g} V); see {log_path}")
+            out_edge = "rise" if level > vdd / 2 else "fall"
+            s = "negative_unate" if (in_edge == "rise") == (out_edge == "fall") else "positive_unate"
+            if sense is None:
+                sense = s
+            elif sense != s:
+                raise RuntimeError(f"bench {cell.name}: the arc changed sense at {tag}")
+            tr = abs(g(f"{tag}_e{e}_tr")) * 1e9
+            if tr < C.MIN_STEPS_PER_TRANSITION * tmax:
+                raise RuntimeError(f"bench {cell.name} {tag}: transition {tr:.4g} ns spans fewer than "
+                                   f"{C.MIN_STEPS_PER_TRANSITION} time steps of {tmax:.3g} ns")
+            q = g(f"{tag}_e{e}_q")
+            qi = g(f"{tag}_e{e}_qi")
+            energy = (-vdd * q - 0.5 * load * 1e-12 * vdd * vdd) / units.energy
+            samples.append(Sample(tag, in_edge, out_edge, abs(g(f"{tag}_e{e}_sl")) * 1e9 * derate, load,
+                                  g(f"{tag}_e{e}_d") * 1e9, tr * derate, energy,
+                                  abs(qi) / vdd / units.capacitance))
+    leak = {}
+    for lvl in (0, 1):
+        st = {arc.related: lvl, **arc.side}
+        leak[C.when_text(st, cell.inputs)] = g(f"lk{lvl}") / units.leakage_power
+    return BenchResult(cell.name, cor.key, samples, leak, {arc.related: sense})
+
+
+# --- the check ------------------------------------------------------------------
+
+TABLES = {"delay": ("cell_rise", "cell_fall"), "transition": ("rise_transition", "fall_transition"),
+          "power": ("rise_power", "fall_power")}
+
+
+def _table(cell_group, output, related, kind):
+    pin = cell_group.group("pin", output)
+    for tm in pin.groups("timing"):
+        if tm.attr("related_pin") == related and kind in [g.kind for g in tm.groups()]:
+            return L.Table.of(tm.group(kind)), tm
+    for ip in pin.groups("internal_power"):
+        if ip.attr("related_pin") == related and kind in [g.kind for g in ip.groups()]:
+            return L.Table.of(ip.group(kind)), ip
+    raise KeyError(f"no {kind} for {related} -> {output}")
+
+
+@dataclass
+class Finding:
+    entry: str
+    what: str
+    ok: bool
+    detail: str
+
+
+def check(lib_group, res, conv=None):
+    """Compare a Liberty (parsed) with a bench result; returns a list of Findings,
+    each one comparison (ok or not)."""
+    conv = conv or C.conventions()
+    lib = conv["liberty"]
+    cell = lib_group.group("cell", res.cell)
+    out = []
+    related = next(iter(res.sense))
+    y = None
+    for pin in cell.groups("pin"):
+        if pin.attr("direction") == "output":
+            y = pin.name
+            break
+
+    def add(entry, what, miss, ok_detail):
+        out.append(Finding(entry, what, miss is None, str(miss) if miss else ok_detail))
+
+    # timing_sense
+    tm = _table(cell, y, related, "cell_rise")[1]
+    stated = tm.attr("timing_sense")
+    seen = res.sense[related]
+    out.append(Finding("timing_sense", f"{related} -> {y}", stated == seen, f"Liberty {stated}, bench {seen}"))
+
+    # tables: each sample against the table of its output edge
+    tol = T.tolerance("arc_resimulation")
+    for entry, kinds in TABLES.items():
+        for kind in kinds:
+            edge = "rise" if kind.startswith("cell_rise") or kind.startswith("rise") else "fall"
+            tab = _table(cell, y, related, kind)[0]
+            big = max(abs(tab.values.min()), abs(tab.values.max()))
+            for s in res.samples:
+                if s.out_edge != edge or not s.target.startswith("g"):
+                    continue
+                ref = tab.at(s.slew_ns, s.load_pf)
+                got = {"delay": s.delay_ns, "transition": s.transition_ns, "power": s.energy_pj}[entry]
+                what = f"{kind} [{s.target}] slew {s.slew_ns:.4f} ns load {s.load_pf:.5f} pF"
+                if entry == "power" and abs(ref) < ENERGY_FLOOR_FRACTION * big:
+                    continue
+                qkind = "energy" if entry == "power" else "time"
+                add(kind, what, T.compare(what, got, ref, qkind, tol), f"{got:.5g} vs {ref:.5g}")
+
+    # the arc at the SDC point (the spec's one-arc re-simulation)
+    for s in res.samples:
+        if s.target.startswith("arc"):
+            kind = "cell_rise" if s.out_edge == "rise" else "cell_fall"
+            tab = _table(cell, y, related, kind)[0]
+            ref = tab.at(s.slew_ns, s.load_pf)
+            what = f"arc {related}->{y} {kind} at slew {s.slew_ns:.4f} ns load {s.load_pf:.4f} pF"
+            add("arc", what, T.arc_resimulation(what, s.delay_ns, ref, "time"), f"{s.delay_ns:.5g} vs {ref:.5g}")
+
+    # input pin capacitance, at the bench point next to the Liberty's measurement point
+    ci, cj = C.PINCAP_POINT
+    pin = cell.group("pin", related)
+    for attr, in_edge in (("rise_capacitance", "rise"), ("fall_capacitance", "fall")):
+        s = next(s for s in res.samples if s.target == f"g{ci}_{cj}" and s.in_edge == in_edge)
+        what = f"{related} {attr} (bench slew {s.slew_ns:.4f} ns, load {s.load_pf:.4f} pF)"
+        add("pin_capacitance", what, T.arc_resimulation(what, s.pin_cap_pf, pin.number(attr), "capacitance"),
+            f"{s.pin_cap_pf:.5g} vs {pin.number(attr):.5g}")
+    cap = pin.number("capacitance")
+    mean = (pin.number("rise_capacitance") + pin.number("fall_capacitance")) / 2
+    add("pin_capacitance", f"{related} capacitance = mean of rise and fall",
+        T.committed_vs_regenerated("capacitance", cap, mean, "capacitance"), f"{cap:.5g} vs {mean:.5g}")
+
+    # leakage per state and the cell's mean
+    states = {g.attr("when"): g.number("value") for g in cell.groups("leakage_power")}
+    for when, bench_nw in sorted(res.leakage_nw.items()):
+        if when not in states:
+            out.append(Finding("leakage", when, False, "no leakage_power for this state"))
+            continue
+        what = f"leakage_power when {when}"
+        add("leakage", what, T.arc_resimulation(what, bench_nw, states[when], "leakage"),
+            f"{bench_nw:.5g} vs {states[when]:.5g}")
+    bench_mean = sum(res.leakage_nw.values()) / len(res.leakage_nw)
+    add("leakage", "cell_leakage_power",
+        T.arc_resimulation("cell_leakage_power", bench_mean, cell.number("cell_leakage_power"), "leakage"),
+        f"{bench_mean:.5g} vs {cell.number('cell_leakage_power'):.5g}")
+
+    # max_capacitance: at the stated load the slower edge reaches default_max_transition
+    mc = cell.group("pin", y).number("max_capacitance")
+    at = [s for s in res.samples if s.target.startswith("mc") and abs(s.load_pf - mc) <= 1e-9 * max(mc, 1e-9)]
+    if not at:
+        out.append(Finding("max_capacitance", f"{mc:.5g} pF", False, "the bench did not simulate this load"))
+    else:
+        slowest = max(s.transition_ns for s in at)
+        target = lib["default_max_transition_ns"]
+        what = f"transition at max_capacitance {mc:.5g} pF (input slews {', '.join(f'{s.slew_ns:.3f}' for s in at)} ns)"
+        add("max_capacitance", what, T.arc_resimulation(what, slowest, target, "time"),
+            f"{slowest:.5g} vs {target:.5g}")
+    return out
+
+
+def maxcap_of(lib_path, cell):
+    return L.read(lib_path).group("cell", cell).group(
+        "pin", next(p.name for p in L.read(lib_path).group("cell", cell).groups("pin")
+                    if p.attr("direction") == "output")).number("max_capacitance")
+
+
+def run(name, lib_path, folder=None, force=False):
+    """Bench cell name against the Liberty file lib_path; returns (result, findings)."""
+    res = simulate(name, [maxcap_of(lib_path, name)], folder, force)
+    return res, check(L.read(lib_path), res)
+
+
+def report(findings):
+    lines = []
+    for f in findings:
+        lines.append(f"{'ok  ' if f.ok else 'FAIL'} {f.entry:16s} {f.what}: {f.detail}")
+    bad = sum(not f.ok for f in findings)
+    lines.append(f"bench: {len(findings) - bad} of {len(findings)} comparisons within tolerance, {bad} outside")
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    kit.check()
+    ap = argparse.ArgumentParser(description="independent bench against the Liberty tables")
+    ap.add_argument("cells", nargs="*", help="default: every core cell")
+    ap.add_argument("--lib", help="Liberty file to check (default: the committed tt file)")
+    ap.add_argument("--force", action="store_true")
+    args = ap.parse_args(argv)
+    names = args.cells or C.core_cells()
+    cor = bench_corner()
+    failed = 0
+    for name in names:
+        lib_path = Path(args.lib) if args.lib else C.committed_path(name, cor.libcorner)
+        if not lib_path.is_file():
+            print(f"bench {name}: {lib_path} missing")
+            failed += 1
+            continue
+        _, findings = run(name, lib_path, force=args.force)
+        text = report(findings)
+        out = paths.run_dir("bench", name) / "report.txt"
+        out.write_text(text + "\n")
+        print(f"== {name} ({cor.key}) against {lib_path.name}\n{text}")
+        failed += any(not f.ok for f in findings)
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,914 @@
+"""Liberty characterisation of the plankstack core cells, one ngspice session per corner.
+
+For each cell of class core and each corner of liberty_corners (flow/signoff/corners.yaml)
+this simulates build/ext/<cell>/<cell>.pex.spice (Magic R+C, coupling counted once) and
+writes build/lib/<cell>/<cell>__<libcorner>.lib. The committed copy
+cells/<cell>/<cell>__<libcorner>.lib changes only through --update-committed.
+
+What each Liberty figure is, and how it is measured (all in one ngspice session,
+`set num_threads=1`, a .control script of alter/op/tran steps: on pl_inv_4 this ran
+~10x faster than the same points as parallel instances in one transient):
+
+- Tables (NLDM, index_1 = input transition, index_2 = output load, both from
+  corners.yaml): the input is a linear ramp whose 20-80 % time is the index value
+  (0-100 % in index/0.6, with slew_derate_from_library 1.0), the load an ideal
+  capacitor. cell_rise/cell_fall: 50 % input to 50 % output. rise_transition /
+  fall_transition: the output's 20-80 % time. Each point makes both output edges.
+- rise_power / fall_power (internal_power): supply energy over the edge (from the
+  input edge until the next one, the output settled) minus C V^2/2 of the external
+  load, as the kit counts (shared/notes/kit_liberty.md). Units: Liberty's internal
+  energy unit is the capacitance unit times the voltage unit squared, 1 pF x 1 V^2 =
+  1 pJ; verified on the kit's sky130_fd_sc_hd__tt_025C_1v80.lib inv_4 fall_power,
+  which falls by 1.615 per pF of load = V^2/2 at 1.8 V, i.e. pJ. The leakage energy
+  in the window (1e-7 pJ) is not taken out.
+- Input pin rise_capacitance / fall_capacitance: charge the input source delivers
+  during its 0-100 % ramp, divided by the supply voltage, at input transition
+  index_1[1] and load index_2[2] (0.04 ns, 0.008 pF); capacitance is their mean (as
+  in the kit). Why this window: the charge until the output has settled is a state
+  function, the same on both edges (1.03e-2 pF either way on the kit's inv_4), while
+  the kit's rise and fall values differ; over the ramp, the kit's own inv_4 run
+  through this characteriser (Magic C netlist) lands within 5 % of the kit's rise
+  and fall capacitance, rise above fall as in the kit.
+- max_capacitance: the load at which the slower output edge's transition reaches
+  default_max_transition at the largest index input transition; found by secant
+  steps (a fixed count) from the two largest index loads, each step a simulation.
+- leakage_power per input state (when "A" / "!A", ...): DC operating point with
+  gmin 1e-18 S (kit_liberty.md: at 1e-12 S the gmin current is as large as the
+  leakage), supply power V x I; cell_leakage_power is their plain mean.
+- timing_sense: derived from the simulation (DC truth table and the measured output
+  edges), never typed; the cell's declared function only chooses the side inputs
+  of each arc, and a disagreement between it and the simulation is an error.
+
+Run: PYTHONPATH=flow python3 -m plankstack.characterise [cell ...] [--update-committed]
+"""
+import argparse
+import hashlib
+import itertools
+import re
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+import yaml
+
+from . import kit, paths
+from . import liberty as L
+
+DECK_TEMPLATE = paths.ROOT / "flow" / "char" / "char_deck.spice"
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+
+# Simulation-window and time-step laws (checked after the run, never trusted blindly):
+# the output must have settled to within SETTLED_FRACTION of its rail before the next
+# input edge, and every measured output transition must span at least
+# MIN_STEPS_PER_TRANSITION maximum time steps.
+SETTLE_NS = 0.5                 # settle time after the input ramp: 0.5 ns + 40 ns/pF x load
+SETTLE_NS_PER_PF = 40.0
+TMAX_NS = 0.00025               # largest time step: min(ramp/20, 0.25 ps + 0.04 ns/pF x load)
+TMAX_NS_PER_PF = 0.04
+RAMP_STEPS = 20
+SETTLED_FRACTION = 0.02
+MIN_STEPS_PER_TRANSITION = 10
+LEAKAGE_GMIN = 1e-18            # S, kit_liberty.md
+MAXCAP_SECANT_STEPS = 5         # secant iterations for max_capacitance (a count, not a time)
+MAXCAP_CONVERGED = 0.002        # relative: the last step's transition must be this close
+PINCAP_POINT = (1, 2)           # index_1[1], index_2[2]: where pin capacitance is measured
+T0_NS = 0.02                    # first input edge
+DIGITS = 10                     # decimals in the Liberty text
+
+
+# --- conventions, cells ---------------------------------------------------------
+
+def conventions():
+    with open(paths.SIGNOFF / "corners.yaml") as f:
+        return yaml.safe_load(f)
+
+
+@dataclass
+class Corner:
+    key: str
+    process: str
+    vdd: float
+    temp_c: float
+    libcorner: str
+
+
+def corner(key, conv=None):
+    c = (conv or conventions())["corners"][key]
+    return Corner(key, c["process"], float(c["vdd"]), float(c["temp_c"]), c["liberty"])
+
+
+@dataclass
+class Cell:
+    name: str
+    cls: str
+    area: float
+    inputs: list
+    outputs: dict               # output pin -> function text
+    power: list                 # pins with use power
+    ground: list                # pins with use ground
+    subckt_pins: list = field(default_factory=list)
+    netlist: Path = None
+    yaml_path: Path = None
+
+
+def cell_yaml_path(name):
+    return paths.BUILD / "cells" / name / f"{name}.cell.yaml"
+
+
+def netlist_path(name):
+    return paths.BUILD / "ext" / name / f"{name}.pex.spice"
+
+
+def subckt_pins(text, name):
+    """Pin order of .subckt <name> in a SPICE text (read, never assumed)."""
+    joined = re.sub(r"\n\+", " ", text)
+    m = re.search(rf"^\.subckt\s+{re.escape(name)}\s+([^\n]*)$", joined, re.M | re.I)
+    if not m:
+        raise ValueError(f"no .subckt {name} in the netlist")
+    return [p for p in m.group(1).split() if "=" not in p]
+
+
+def load_cell(name, cell_yaml=None, netlist=None):
+    yp = Path(cell_yaml) if cell_yaml else cell_yaml_path(name)
+    if not yp.is_file():
+        raise FileNotFoundError(f"{yp} missing: run `make cells` first")
+    with open(yp) as f:
+        y = yaml.safe_load(f)
+    pins = y.get("pins", [])
+    inputs = [p["name"] for p in pins if p["direction"] == "input"]
+    outputs = {p["name"]: p.get("function") for p in pins if p["direction"] == "output"}
+    cell = Cell(y["name"], y["class"], float(y["area_um2"]), inputs, outputs,
+                [p["name"] for p in pins if p.get("use") == "power"],
+                [p["name"] for p in pins if p.get("use") == "ground"], yaml_path=yp)
+    if netlist:
+        cell.netlist = Path(netlist)
+        cell.subckt_pins = subckt_pins(cell.netlist.read_text(), name)
+    return cell
+
+
+def core_cells():
+    out = []
+    for name in paths.cell_names():
+        yp = cell_yaml_path(name)
+        if not yp.is_file():
+            raise FileNotFoundError(f"{yp} missing: run `make cells` first")
+        if yaml.safe_load(yp.read_text())["class"] == "core":
+            out.append(name)
+    return out
+
+
+# --- Boolean functions (Liberty syntax: ! ' & * space | + ^ ( ) 0 1) ---------------
+
+def evaluate(function, values):
+    """Value (0/1) of a Liberty function text for input values {pin: 0/1}."""
+    toks = re.findall(r"[A-Za-z_][A-Za-z_0-9\[\]]*|[01]|[!'&*|+^()]", function)
+    pos = 0
+
+    def peek():
+        return toks[pos] if pos < len(toks) else None
+
+    def take():
+        nonlocal pos
+        pos += 1
+        return toks[pos - 1]
+
+    def atom():
+        t = take()
+        if t == "(":
+            v = orx()
+            if take() != ")":
+                raise ValueError(f"unbalanced function {function!r}")
+        elif t == "!":
+            v = 1 - atom()
+        elif t in ("0", "1"):
+            v = int(t)
+        else:
+            v = int(values[t])
+        while peek() == "'":
+            take()
+            v = 1 - v
+        return v
+
+    def andx():
+        v = atom()
+        while peek() is not None and peek() not in ("|", "+", "^", ")"):
+            if peek() in ("&", "*"):
+                take()
+            v &= atom()
+        return v
+
+    def xorx():
+        v = andx()
+        while peek() == "^":
+            take()
+            v ^= andx()
+        return v
+
+    def orx():
+        v = xorx()
+        while peek() in ("|", "+"):
+            take()
+            v |= xorx()
+        return v
+
+    v = orx()
+    if pos != len(toks):
+        raise ValueError(f"cannot read function {function!r}")
+    return v
+
+
+def input_states(inputs):
+    """Every input state, in binary order of the pins as listed."""
+    return [dict(zip(inputs, bits)) for bits in itertools.product((0, 1), repeat=len(inputs))]
+
+
+def when_text(state, inputs):
+    return "&".join(p if state[p] else f"!{p}" for p in inputs)
+
+
+@dataclass
+class Arc:
+    related: str
+    output: str
+    side: dict          # levels of the other inputs while the related pin switches
+
+
+def arcs_of(cell):
+    """One arc per (input, output) the function makes depend on that input; the side
+    inputs sit at the first state (binary order) that sensitises it."""
+    arcs = []
+    for out, fn in cell.outputs.items():
+        if not fn:
+            continue
+        for pin in cell.inputs:
+            others = [p for p in cell.inputs if p != pin]
+            for side in input_states(others):
+                lo = evaluate(fn, {**side, pin: 0})
+                hi = evaluate(fn, {**side, pin: 1})
+                if lo != hi:
+                    arcs.append(Arc(pin, out, side))
+                    break
+    return arcs
+
+
+# --- the deck ---------------------------------------------------------------------
+
+def node(pin):
+    return f"n_{pin.lower()}"
+
+
+def spice_num(x):
+    return f"{x:.9g}"
+
+
+@dataclass
+class Point:
+    """One transient: arc k at index (i, j), or the max-capacitance search."""
+    tag: str
+    arc: int
+    i: int
+    j: int
+    slew_ns: float
+    load_pf: float
+    ramp_ns: float
+    t0: float
+    t1: float
+    tend: float
+    tmax: float
+
+
+def ramp_ns(slew_ns, lib):
+    """0-100 % time of a linear ramp whose lower-upper threshold time, derated, is slew_ns."""
+    frac = (lib["slew_upper_pct"] - lib["slew_lower_pct"]) / 100.0
+    return slew_ns / lib["slew_derate_from_library"] / frac
+
+
+def point(tag, k, i, j, slew, load, lib):
+    T = ramp_ns(slew, lib)
+    settle = SETTLE_NS + SETTLE_NS_PER_PF * load
+    t1 = T0_NS + T + settle
+    tend = t1 + T + settle
+    tmax = min(T / RAMP_STEPS, TMAX_NS + TMAX_NS_PER_PF * load)
+    return Point(tag, k, i, j, slew, load, T, T0_NS, t1, tend, tmax)
+
+
+def _pwl(v0, v1, p):
+    pts = [0, v0, p.t0, v0, p.t0 + p.ramp_ns, v1, p.t1, v1, p.t1 + p.ramp_ns, v0]
+    return " ".join(spice_num(x * 1e-9) if k % 2 == 0 else spice_num(x) for k, x in enumerate(pts))
+
+
+def measures(tag, related, output, p, vdd, lib, first_input_edge):
+    """ngspice meas lines for both edges of point p (names are lowercase)."""
+    a, y = node(related), node(output)
+    vd = vdd * lib["delay_threshold_pct"] / 100.0
+    vl = vdd * lib["slew_lower_pct"] / 100.0
+    vu = vdd * lib["slew_upper_pct"] / 100.0
+    e1, e2 = first_input_edge, ("fall" if first_input_edge == "rise" else "rise")
+    t0, t1, tend, T = (x * 1e-9 for x in (p.t0, p.t1, p.tend, p.ramp_ns))
+    n = spice_num
+    return [
+        f"meas tran {tag}_d1 trig v({a}) val={n(vd)} {e1}=1 targ v({y}) val={n(vd)} cross=1",
+        f"meas tran {tag}_d2 trig v({a}) val={n(vd)} {e2}=1 targ v({y}) val={n(vd)} td={n(t1)} cross=1",
+        f"meas tran {tag}_s1 trig v({y}) val={n(vl)} cross=1 targ v({y}) val={n(vu)} cross=1",
+        f"meas tran {tag}_s2 trig v({y}) val={n(vl)} td={n(t1)} cross=1 targ v({y}) val={n(vu)} td={n(t1)} cross=1",
+        f"meas tran {tag}_l0 find v({y}) at={n(t0)}",
+        f"meas tran {tag}_l1 find v({y}) at={n(t1)}",
+        f"meas tran {tag}_l2 find v({y}) at={n(tend - 1e-3 * (tend - t1))}",
+        f"meas tran {tag}_q1 integ i(vvdd) from={n(t0)} to={n(t1)}",
+        f"meas tran {tag}_q2 integ i(vvdd) from={n(t1)} to={n(tend)}",
+        f"meas tran {tag}_qi1 integ i(vin_{related.lower()}) from={n(t0)} to={n(t0 + T)}",
+        f"meas tran {tag}_qi2 integ i(vin_{related.lower()}) from={n(t1)} to={n(t1 + T)}",
+    ]
+
+
+@dataclass
+class Plan:
+    cell: Cell
+    corner: Corner
+    arcs: list
+    states: list
+    points: list
+    maxcap: dict        # output -> (arc index, tag)
+    deck: str
+
+
+def build_deck(cell, cor, conv=None):
+    conv = conv or conventions()
+    lib = conv["liberty"]
+    s_idx, l_idx = lib["index_input_transition_ns"], lib["index_output_load_pf"]
+    vdd = cor.vdd
+    arcs = arcs_of(cell)
+    states = input_states(cell.inputs)
+
+    pin_node = {}
+    for p in cell.subckt_pins:
+        if p in cell.power:
+            pin_node[p] = "vdd"
+        elif p in cell.ground:
+            pin_node[p] = "0"
+        elif p in cell.inputs or p in cell.outputs:
+            pin_node[p] = node(p)
+        else:
+            raise ValueError(f"{cell.name}: subckt pin {p} is not in the cell summary")
+    stimulus = "\n".join(f"Vin_{p.lower()} {node(p)} 0 pwl(0 0 1e-9 0)" for p in cell.inputs)
+    loads = "\n".join(f"Cload_{o.lower()} {node(o)} 0 {spice_num(l_idx[0] * 1e-12)}" for o in cell.outputs)
+
+    ctl = ["* DC states: truth table and leakage (gmin lowered for these only)",
+           f"option gmin={LEAKAGE_GMIN:g}"]
+    for s, st in enumerate(states):
+        for p in cell.inputs:
+            lvl = spice_num(vdd * st[p])
+            ctl.append(f"alter @vin_{p.lower()}[pwl] = [ 0 {lvl} 1e-9 {lvl} ]")
+        ctl += ["op", f"let st{s}_p = -{spice_num(vdd)} * i(vvdd)", f"print st{s}_p"]
+        for o in cell.outputs:
+            ctl += [f"let st{s}_{o.lower()} = v({node(o)})", f"print st{s}_{o.lower()}"]
+    ctl.append("option gmin=1e-12")
+
+    points = []
+    maxcap = {}
+    for k, arc in enumerate(arcs):
+        ctl.append(f"* arc {k}: {arc.related} -> {arc.output}, side inputs {arc.side}")
+        for p, lvl in arc.side.items():
+            v = spice_num(vdd * lvl)
+            ctl.append(f"alter @vin_{p.lower()}[pwl] = [ 0 {v} 1e-9 {v} ]")
+        for o in cell.outputs:
+            if o != arc.output:
+                ctl.append(f"alter cload_{o.lower()} = {spice_num(l_idx[len(l_idx) // 2] * 1e-12)}")
+        for i, s in enumerate(s_idx):
+            for j, c in enumerate(l_idx):
+                pt = point(f"a{k}p{i}_{j}", k, i, j, s, c, lib)
+                points.append(pt)
+                ctl += [f"alter cload_{arc.output.lower()} = {spice_num(c * 1e-12)}",
+                        f"alter @vin_{arc.related.lower()}[pwl] = [ {_pwl(0.0, vdd, pt)} ]",
+                        f"tran {spice_num(pt.tmax * 1e-9)} {spice_num(pt.tend * 1e-9)} 0 {spice_num(pt.tmax * 1e-9)}"]
+                ctl += measures(pt.tag, arc.related, arc.output, pt, vdd, lib, "rise")
+                if i == len(s_idx) - 1 and j >= len(l_idx) - 2 and arc.output not in maxcap:
+                    which = j - (len(l_idx) - 2)
+                    ctl += _keep_slower_edge(f"mc{k}_t{which}", pt.tag)
+                    ctl.append(f"set mc{k}_c{which} = {spice_num(c * 1e-12)}")
+        if arc.output not in maxcap:
+            ctl += maxcap_search(k, arc, cell, vdd, lib)
+            maxcap[arc.output] = k
+
+    template = DECK_TEMPLATE.read_text()
+    deck = template.format(cell=cell.name, corner=cor.key, libcorner=cor.libcorner, process=cor.process,
+                           netlist=cell.netlist.name, temp_c=spice_num(cor.temp_c), vdd=spice_num(vdd),
+                           stimulus=stimulus, loads=loads,
+                           dut_nodes=" ".join(pin_node[p] for p in cell.subckt_pins),
+                           control="\n".join(ctl))
+    return Plan(cell, cor, arcs, states, points, maxcap, deck)
+
+
+def _keep_slower_edge(var, tag):
+    """Control lines: set variable var to the larger |transition| of point tag's two
+    edges. Kept in a control variable because vectors live in one plot and every
+    tran starts a new plot."""
+    return [f"let tmp_tr = abs({tag}_s1)",
+            f"if abs({tag}_s2) > tmp_tr",
+            f"  let tmp_tr = abs({tag}_s2)",
+            "end",
+            f"set {var} = $&tmp_tr"]
+
+
+def maxcap_search(k, arc, cell, vdd, lib):
+    """Control-language secant on the load: transition(load) at the largest index slew
+    reaches default_max_transition. Starts from the two largest index loads (simulated
+    in the table, their transitions kept in mc<k>_t0/_t1), a fixed number of steps;
+    each step simulates both output edges."""
+    s_idx = lib["index_input_transition_ns"]
+    i = len(s_idx) - 1
+    target = lib["default_max_transition_ns"] * 1e-9
+    pt = point(f"a{k}mc", k, i, -1, s_idx[i], 0.0, lib)
+    # window for a transition near the target: the ramp plus 6 x target to settle
+    settle = 6 * lib["default_max_transition_ns"]
+    pt.t1 = T0_NS + pt.ramp_ns + settle
+    pt.tend = pt.t1 + pt.ramp_ns + settle
+    pt.tmax = lib["default_max_transition_ns"] / 200
+    n = spice_num
+    c = arc.output.lower()
+    v = lambda x: f"$mc{k}_{x}"     # noqa: E731
+    a = [f"* max_capacitance of {arc.output}: secant from the two largest index loads",
+         f"alter @vin_{arc.related.lower()}[pwl] = [ {_pwl(0.0, vdd, pt)} ]",
+         f"repeat {MAXCAP_SECANT_STEPS}",
+         f"  if abs({v('t1')} - {n(target)}) > {n(target * MAXCAP_CONVERGED / 10)}",
+         f"    let tmp_c = {v('c1')} + ({n(target)} - {v('t1')}) * ({v('c1')} - {v('c0')}) / ({v('t1')} - {v('t0')})",
+         f"    if tmp_c < {v('c1')} / 4",
+         f"      let tmp_c = {v('c1')} / 4",
+         "    end",
+         f"    if tmp_c > {v('c1')} * 4",
+         f"      let tmp_c = {v('c1')} * 4",
+         "    end",
+         f"    set mc{k}_c2 = $&tmp_c",
+         f"    alter cload_{c} = {v('c2')}",
+         f"    tran {n(pt.tmax * 1e-9)} {n(pt.tend * 1e-9)} 0 {n(pt.tmax * 1e-9)}"]
+    a += ["    " + m for m in measures(pt.tag, arc.related, arc.output, pt, vdd, lib, "rise")
+          if re.search(r"_(s1|s2) ", m)]
+    a += [f"    set mc{k}_c0 = {v('c1')}",
+          f"    set mc{k}_t0 = {v('t1')}",
+          f"    set mc{k}_c1 = {v('c2')}"]
+    a += ["    " + x for x in _keep_slower_edge(f"mc{k}_t1", pt.tag)]
+    a += ["  end",
+          "end",
+          f"let mc{k}_c = {v('c1')}",
+          f"let mc{k}_t = {v('t1')}",
+          f"print mc{k}_c",
+          f"print mc{k}_t"]
+    return a
+
+
+# --- running and reading ---------------------------------------------------------
+
+_RESULT = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?\d+)?)", re.M)
+
+
+def run_ngspice(deck, folder, name="deck", includes=()):
+    """Write deck (and a .spiceinit for one thread) into folder, run ngspice -b, return
+    ({result name: value}, log text)."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    for src in includes:
+        shutil.copyfile(src, folder / Path(src).name)
+    (folder / f"{name}.spice").write_text(deck)
+    proc = subprocess.run(["ngspice", "-b", f"{name}.spice"], cwd=folder, capture_output=True, text=True,
+                          stdin=subprocess.DEVNULL)
+    log = proc.stdout + proc.stderr
+    (folder / f"{name}.log").write_text(log)
+    if "num_threads" not in (folder / ".spiceinit").read_text():
+        raise RuntimeError("ngspice must run on one thread")
+    values = {m.group(1): float(m.group(2)) for m in _RESULT.finditer(log)}
+    return values, log
+
+
+def need(values, name, log_path):
+    if name not in values:
+        raise RuntimeError(f"ngspice gave no {name}; see {log_path}")
+    return values[name]
+
+
+@dataclass
+class EdgeResult:
+    delay: float        # ns
+    transition: float   # ns
+    energy: float       # internal energy, J
+    in_charge: float    # C delivered by the input source during its ramp (>0)
+
+
+@dataclass
+class Measured:
+    """Everything one corner's session measured, in SI units except delays/slews in ns."""
+    states: list        # [(state dict, power W, {output: level V})]
+    tables: dict        # arc k -> {"rise"/"fall" (output edge) -> {(i, j): EdgeResult}}
+    sense: dict         # arc k -> "negative_unate" / "positive_unate"
+    maxcap: dict        # output -> (load F, transition s)
+
+
+def read_results(plan, values, log_path, conv=None):
+    conv = conv or conventions()
+    lib = conv["liberty"]
+    vdd = plan.corner.vdd
+    cell = plan.cell
+    g = lambda n: need(values, n, log_path)   # noqa: E731
+
+    states = []
+    for s, st in enumerate(plan.states):
+        levels = {o: g(f"st{s}_{o.lower()}") for o in cell.outputs}
+        states.append((st, g(f"st{s}_p"), levels))
+
+    def logic(v):
+        if v > (1 - SETTLED_FRACTION) * vdd:
+            return 1
+        if v < SETTLED_FRACTION * vdd:
+            return 0
+        raise RuntimeError(f"{cell.name} {plan.corner.key}: output level {v:.4g} V is not a logic level")
+
+    # the simulated truth table must be the declared function
+    for st, _, levels in states:
+        for o, fn in cell.outputs.items():
+            if fn and logic(levels[o]) != evaluate(fn, st):
+                raise RuntimeError(f"{cell.name} {plan.corner.key}: simulated {o}={logic(levels[o])} at "
+                                   f"{when_text(st, cell.inputs)}, function {fn} says otherwise")
+
+    tables, sense = {}, {}
+    for pt in plan.points:
+        t = pt.tag
+        l0, l1, l2 = (logic(g(f"{t}_l{n}")) for n in range(3))
+        if l0 == l1 or l2 != l0:
+            raise RuntimeError(f"{cell.name} {plan.corner.key} {t}: output did not switch and settle "
+                               f"(levels {l0} {l1} {l2}); see {log_path}")
+        # input rises first (0 -> vdd); the output's first edge tells the sense
+        s = "positive_unate" if l1 == 1 else "negative_unate"
+        if sense.setdefault(pt.arc, s) != s:
+            raise RuntimeError(f"{cell.name}: arc {pt.arc} changes sense between points")
+        first_out = "rise" if l1 == 1 else "fall"
+        second_out = "fall" if first_out == "rise" else "rise"
+        q1, q2 = g(f"{t}_q1"), g(f"{t}_q2")
+        qi1, qi2 = g(f"{t}_qi1"), g(f"{t}_qi2")
+        half_cv2 = 0.5 * pt.load_pf * 1e-12 * vdd * vdd
+        derate = lib["slew_derate_from_library"]
+        for edge, d, sl, q, qi in ((first_out, "d1", "s1", q1, -qi1), (second_out, "d2", "s2", q2, qi2)):
+            slew = abs(g(f"{t}_{sl}")) * 1e9 * derate
+            if slew < MIN_STEPS_PER_TRANSITION * pt.tmax:
+                raise RuntimeError(f"{cell.name} {plan.corner.key} {t}: transition {slew:.4g} ns spans fewer than "
+                                   f"{MIN_STEPS_PER_TRANSITION} time steps of {pt.tmax:.3g} ns")
+            r = EdgeResult(g(f"{t}_{d}") * 1e9, slew, -vdd * q - half_cv2, qi)
+            tables.setdefault(pt.arc, {}).setdefault(edge, {})[(pt.i, pt.j)] = r
+
+    maxcap = {}
+    for o, k in plan.maxcap.items():
+        c, t = g(f"mc{k}_c"), g(f"mc{k}_t")
+        target = lib["default_max_transition_ns"] * 1e-9
+        if abs(t - target) > MAXCAP_CONVERGED * target:
+            raise RuntimeError(f"{cell.name} {plan.corner.key}: max_capacitance search ended at "
+                               f"{t * 1e9:.4g} ns, not {target * 1e9} ns; see {log_path}")
+        maxcap[o] = (c, t)
+    return Measured(states, tables, sense, maxcap)
+
+
+# --- the Liberty text ------------------------------------------------------------
+
+PG_TYPES = {"VPWR": ("primary_power", "VPB"), "VGND": ("primary_ground", "VNB"),
+            "VPB": ("nwell", None), "VNB": ("pwell", None)}
+DEL_TEMPLATE = "del_1_{n1}_{n2}"
+POWER_TEMPLATE = "power_outputs_1_{n1}_{n2}"
+
+
+def footprint(name):
+    return re.sub(r"_\d+$", "", name)
+
+
+def library_header(lib_name, cor, conv):
+    lib = conv["liberty"]
+    u = lib["units"]
+    s_idx, l_idx = lib["index_input_transition_ns"], lib["index_output_load_pf"]
+    top = L.Group("library", [L.quote(lib_name)])
+    A = lambda n, v: top.add(L.Attr(n, v))        # noqa: E731
+    top.add(L.Complex("technology", [L.quote("cmos")]))
+    A("delay_model", L.quote("table_lookup"))
+    A("time_unit", L.quote(u["time"]))
+    A("voltage_unit", L.quote(u["voltage"]))
+    A("current_unit", L.quote(u["current"]))
+    A("leakage_power_unit", L.quote(u["leakage_power"]))
+    cap = re.fullmatch(r"([0-9.]+)\s*([a-zA-Z]+)", u["capacitance"])
+    top.add(L.Complex("capacitive_load_unit", [L.num(float(cap.group(1)), 1), L.quote(cap.group(2))]))
+    A("pulling_resistance_unit", L.quote("1kohm"))
+    A("default_max_transition", L.num(lib["default_max_transition_ns"]))
+    A("default_cell_leakage_power", L.num(0))
+    A("default_fanout_load", L.num(1))
+    A("default_inout_pin_cap", L.num(0))
+    A("default_input_pin_cap", L.num(0))
+    A("default_output_pin_cap", L.num(0))
+    A("default_leakage_power_density", L.num(0))
+    for edge in ("rise", "fall"):
+        A(f"input_threshold_pct_{edge}", L.num(lib["delay_threshold_pct"]))
+        A(f"output_threshold_pct_{edge}", L.num(lib["delay_threshold_pct"]))
+        A(f"slew_lower_threshold_pct_{edge}", L.num(lib["slew_lower_pct"]))
+        A(f"slew_upper_threshold_pct_{edge}", L.num(lib["slew_upper_pct"]))
+    A("slew_derate_from_library", L.num(lib["slew_derate_from_library"]))
+    A("nom_process", L.num(1))
+    A("nom_temperature", L.num(cor.temp_c))
+    A("nom_voltage", L.num(cor.vdd))
+    oc = top.add(L.Group("operating_conditions", [L.quote(cor.libcorner)]))
+    oc.add(L.Attr("process", L.num(1)))
+    oc.add(L.Attr("temperature", L.num(cor.temp_c)))
+    oc.add(L.Attr("voltage", L.num(cor.vdd)))
+    oc.add(L.Attr("tree_type", L.quote("balanced_tree")))
+    A("default_operating_conditions", L.quote(cor.libcorner))
+    for pin, (kind, _) in PG_TYPES.items():
+        v = cor.vdd if kind in ("primary_power", "nwell") else 0.0
+        top.add(L.Complex("voltage_map", [L.quote(pin), L.num(v)]))
+    n1, n2 = len(s_idx), len(l_idx)
+    for name, kind, v1 in ((DEL_TEMPLATE, "lu_table_template", "input_net_transition"),
+                           (POWER_TEMPLATE, "power_lut_template", "input_transition_time")):
+        t = top.add(L.Group(kind, [L.quote(name.format(n1=n1, n2=n2))]))
+        t.add(L.Attr("variable_1", v1))
+        t.add(L.Attr("variable_2", "total_output_net_capacitance"))
+        t.add(L.Complex("index_1", [L.num_list(s_idx, DIGITS)]))
+        t.add(L.Complex("index_2", [L.num_list(l_idx, DIGITS)]))
+    return top
+
+
+def _table(kind, template, s_idx, l_idx, grid):
+    g = L.Group(kind, [L.quote(template)])
+    g.add(L.Complex("index_1", [L.num_list(s_idx, DIGITS)]))
+    g.add(L.Complex("index_2", [L.num_list(l_idx, DIGITS)]))
+    g.add(L.Complex("values", [L.num_list(row, DIGITS) for row in grid]))
+    return g
+
+
+def liberty_of(plan, m, conv=None):
+    conv = conv or conventions()
+    lib = conv["liberty"]
+    units = L.Units.of_spec(lib["units"])
+    s_idx, l_idx = lib["index_input_transition_ns"], lib["index_output_load_pf"]
+    cell, cor = plan.cell, plan.corner
+    t_ns = 1e-9 / units.time            # ns -> Liberty time units
+    top = library_header(f"{cell.name}__{cor.libcorner}", cor, conv)
+    c = top.add(L.Group("cell", [L.quote(cell.name)]))
+    c.add(L.Attr("area", L.num(cell.area)))
+    c.add(L.Attr("cell_footprint", L.quote(footprint(cell.name))))
+    leaks = [p / units.leakage_power for _, p, _ in m.states]
+    c.add(L.Attr("cell_leakage_power", L.num(sum(leaks) / len(leaks))))
+    for (st, _, _), pw in zip(m.states, leaks):
+        lp = c.add(L.Group("leakage_power", []))
+        lp.add(L.Attr("value", L.num(pw)))
+        lp.add(L.Attr("when", L.quote(when_text(st, cell.inputs))))
+    for pin in sorted(cell.power + cell.ground):
+        kind, bias = PG_TYPES[pin]
+        pg = c.add(L.Group("pg_pin", [L.quote(pin)]))
+        pg.add(L.Attr("pg_type", L.quote(kind)))
+        pg.add(L.Attr("voltage_name", L.quote(pin)))
+        if bias:
+            pg.add(L.Attr("related_bias_pin", L.quote(bias)))
+        else:
+            pg.add(L.Attr("physical_connection", L.quote("device_layer")))
+    power_pin = next(p for p in cell.power if PG_TYPES[p][0] == "primary_power")
+    ground_pin = next(p for p in cell.ground if PG_TYPES[p][0] == "primary_ground")
+    ci, cj = PINCAP_POINT
+    for pin in cell.inputs:
+        k = next(k for k, a in enumerate(plan.arcs) if a.related == pin)
+        tab = m.tables[k]
+        s = m.sense[k]
+        # the input's rising edge makes the output fall on a negative-unate arc
+        in_rise_out = "fall" if s == "negative_unate" else "rise"
+        in_fall_out = "rise" if in_rise_out == "fall" else "fall"
+        c_rise = tab[in_rise_out][(ci, cj)].in_charge / cor.vdd / units.capacitance
+        c_fall = tab[in_fall_out][(ci, cj)].in_charge / cor.vdd / units.capacitance
+        p = c.add(L.Group("pin", [L.quote(pin)]))
+        p.add(L.Attr("direction", L.quote("input")))
+        p.add(L.Attr("capacitance", L.num((c_rise + c_fall) / 2)))
+        p.add(L.Attr("rise_capacitance", L.num(c_rise)))
+        p.add(L.Attr("fall_capacitance", L.num(c_fall)))
+        p.add(L.Attr("max_transition", L.num(lib["default_max_transition_ns"])))
+        p.add(L.Attr("related_power_pin", L.quote(power_pin)))
+        p.add(L.Attr("related_ground_pin", L.quote(ground_pin)))
+    n1, n2 = len(s_idx), len(l_idx)
+    dt, pt = DEL_TEMPLATE.format(n1=n1, n2=n2), POWER_TEMPLATE.format(n1=n1, n2=n2)
+    for out in sorted(cell.outputs):
+        p = c.add(L.Group("pin", [L.quote(out)]))
+        p.add(L.Attr("direction", L.quote("output")))
+        p.add(L.Attr("function", L.quote(f"({cell.outputs[out]})")))
+        p.add(L.Attr("max_capacitance", L.num(m.maxcap[out][0] / units.capacitance)))
+        p.add(L.Attr("related_power_pin", L.quote(power_pin)))
+        p.add(L.Attr("related_ground_pin", L.quote(ground_pin)))
+        for k, arc in enumerate(plan.arcs):
+            if arc.output != out:
+                continue
+            tab = m.tables[k]
+            grid = lambda edge, f: [[f(tab[edge][(i, j)]) for j in range(n2)] for i in range(n1)]  # noqa: E731
+            tm = p.add(L.Group("timing", []))
+            tm.add(L.Attr("related_pin", L.quote(arc.related)))
+            tm.add(L.Attr("timing_sense", L.quote(m.sense[k])))
+            tm.add(L.Attr("timing_type", L.quote("combinational")))
+            if arc.side:
+                tm.add(L.Attr("when", L.quote(when_text(arc.side, list(arc.side)))))
+            tm.add(_table("cell_rise", dt, s_idx, l_idx, grid("rise", lambda r: r.delay * t_ns)))
+            tm.add(_table("cell_fall", dt, s_idx, l_idx, grid("fall", lambda r: r.delay * t_ns)))
+            tm.add(_table("rise_transition", dt, s_idx, l_idx, grid("rise", lambda r: r.transition * t_ns)))
+            tm.add(_table("fall_transition", dt, s_idx, l_idx, grid("fall", lambda r: r.transition * t_ns)))
+            ip = p.add(L.Group("internal_power", []))
+            ip.add(L.Attr("related_pin", L.quote(arc.related)))
+            if arc.side:
+                ip.add(L.Attr("when", L.quote(when_text(arc.side, list(arc.side)))))
+            ip.add(_table("rise_power", pt, s_idx, l_idx, grid("rise", lambda r: r.energy / units.energy)))
+            ip.add(_table("fall_power", pt, s_idx, l_idx, grid("fall", lambda r: r.energy / units.energy)))
+    return top
+
+
+# --- the flow -------------------------------------------------------------------
+
+def lib_path(cell, libcorner, folder=None):
+    folder = Path(folder) if folder else paths.BUILD / "lib" / cell
+    return folder / f"{cell}__{libcorner}.lib"
+
+
+def committed_path(cell, libcorner):
+    return paths.CELLS / cell / f"{cell}__{libcorner}.lib"
+
+
+def _fingerprint(cell, cor, conv):
+    h = hashlib.sha256()
+    for p in (cell.netlist, cell.yaml_path, DECK_TEMPLATE, Path(__file__), Path(L.__file__)):
+        h.update(Path(p).read_bytes())
+    h.update(repr((cor, conv["liberty"])).encode())
+    return h.hexdigest()
+
+
+def characterise_corner(cell, cor, out_dir=None, run_root=None, force=False, conv=None):
+    """Characterise cell at one corner; returns the .lib path (skips the run only when
+    the output exists and every input is byte-identical to the last run's)."""
+    conv = conv or conventions()
+    out = lib_path(cell.name, cor.libcorner, out_dir)
+    stamp = out.with_suffix(".inputs")
+    fp = _fingerprint(cell, cor, conv)
+    if not force and out.is_file() and stamp.is_file() and stamp.read_text().strip() == fp:
+        return out
+    run = Path(run_root) if run_root else paths.BUILD / "char" / cell.name
+    folder = run / cor.key
+    plan = build_deck(cell, cor, conv)
+    values, _ = run_ngspice(plan.deck, folder, "char", includes=[cell.netlist])
+    m = read_results(plan, values, folder / "char.log", conv)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(L.write(liberty_of(plan, m, conv)))
+    stamp.write_text(fp + "\n")
+    return out
+
+
+def characterise(names=None, corners=None, jobs=2, force=False, netlist=None, cell_yaml=None,
+                 out_dir=None, run_root=None):
+    """Liberty for each cell and corner; returns {(cell, corner): path}. Extraction is
+    brought up to date first (plankstack.extract) unless a netlist is given."""
+    kit.check()
+    conv = conventions()
+    names = names or core_cells()
+    keys = corners or conv["liberty_corners"]
+    tasks = []
+    for name in names:
+        if netlist:
+            nl = Path(netlist)
+        else:
+            from . import extract
+            nl = extract.extract(name).pex
+        cell = load_cell(name, cell_yaml, nl)
+        if cell.cls != "core":
+            raise ValueError(f"{name} is {cell.cls}, not a core cell: nothing to characterise")
+        for key in keys:
+            tasks.append((cell, corner(key, conv)))
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        futs = {(c.name, k.key): pool.submit(characterise_corner, c, k, out_dir, run_root, force, conv)
+                for c, k in tasks}
+        return {key: f.result() for key, f in futs.items()}
+
+
+# --- committed against regenerated ----------------------------------------------
+
+TIME_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+ENERGY_TABLES = ("rise_power", "fall_power")
+CAPACITANCE_ATTRS = ("capacitance", "rise_capacitance", "fall_capacitance", "max_capacitance")
+LEAKAGE_ATTRS = ("cell_leakage_power",)
+
+
+def _figure_kind(group_kind, name):
+    """Kind of a measured figure (tolerance.KINDS), or None for a stated value (units,
+    index, area, names...), which must be equal as text."""
+    if name in CAPACITANCE_ATTRS:
+        return "capacitance"
+    if name in LEAKAGE_ATTRS or (group_kind == "leakage_power" and name == "value"):
+        return "leakage"
+    return None
+
+
+def _key(g):
+    """How a group is matched between two files: kind, name and its selecting attributes."""
+    return (g.kind, tuple(g.args), g.attr("related_pin", ""), g.attr("when", ""))
+
+
+def liberty_differences(committed, regenerated, where=""):
+    """Every difference between a committed and a regenerated Liberty (parsed), as text:
+    measured figures beyond tolerance.committed_vs_regenerated (1 % or 0.5 ps), and any
+    other difference in structure or stated value."""
+    from . import tolerance as T
+    out = []
+    here = f"{where}/{committed.kind}({','.join(L.unquote(a) for a in committed.args)})"
+    attrs_c = [it for it in committed.items if isinstance(it, L.Attr)]
+    attrs_r = {it.name: it for it in regenerated.items if isinstance(it, L.Attr)}
+    for a in attrs_c:
+        r = attrs_r.pop(a.name, None)
+        if r is None:
+            out.append(f"{here}: {a.name} is not in the regenerated file")
+            continue
+        kind = _figure_kind(committed.kind, a.name)
+        if kind:
+            miss = T.committed_vs_regenerated(f"{here}: {a.name}", float(a.value), float(r.value), kind)
+            if miss:
+                out.append(str(miss))
+        elif a.value != r.value:
+            out.append(f"{here}: {a.name} is {a.value}, regenerated {r.value}")
+    out += [f"{here}: {n} is missing from the committed file" for n in attrs_r]
+    if committed.kind in TIME_TABLES + ENERGY_TABLES:
+        kind = "time" if committed.kind in TIME_TABLES else "energy"
+        tc, tr = L.Table.of(committed), L.Table.of(regenerated)
+        if list(tc.index_1) != list(tr.index_1) or list(tc.index_2) != list(tr.index_2):
+            out.append(f"{here}: index differs from the regenerated one")
+        elif tc.values.shape != tr.values.shape:
+            out.append(f"{here}: table shape differs")
+        else:
+            for (i, j), v in np.ndenumerate(tc.values):
+                miss = T.committed_vs_regenerated(f"{here}[{i}][{j}]", float(v), float(tr.values[i, j]), kind)
+                if miss:
+                    out.append(str(miss))
+    else:
+        cx_c = [it for it in committed.items if isinstance(it, L.Complex)]
+        cx_r = [it for it in regenerated.items if isinstance(it, L.Complex)]
+        if [(c.name, c.args) for c in cx_c] != [(c.name, c.args) for c in cx_r]:
+            out.append(f"{here}: complex attributes differ")
+    groups_r = {}
+    for g in regenerated.groups():
+        groups_r.setdefault(_key(g), []).append(g)
+    for g in committed.groups():
+        match = groups_r.get(_key(g))
+        if not match:
+            out.append(f"{here}: {g.kind} {_key(g)[1:]} is not in the regenerated file")
+            continue
+        out += liberty_differences(g, match.pop(0), here)
+    out += [f"{here}: {g.kind} {k[1:]} is missing from the committed file"
+            for k, gs in groups_r.items() for g in gs]
+    return out
+
+
+def check_committed(cell, key, committed=None, regenerated=None):
+    """Differences of the committed Liberty of cell at corner key from the regenerated
+    one (build/lib); a missing committed file is a difference."""
+    libcorner = corner(key).libcorner
+    committed = Path(committed) if committed else committed_path(cell, libcorner)
+    regenerated = Path(regenerated) if regenerated else lib_path(cell, libcorner)
+    if not committed.is_file():
+        return [f"{committed.name}: committed Liberty missing (make lib-update writes it)"]
+    if not regenerated.is_file():
+        return [f"{regenerated}: regenerated Liberty missing (make lib writes it)"]
+    return liberty_differences(L.read(committed), L.read(regenerated))
+
+
+def update_committed(results, conv=None):
+    conv = conv or conventions()
+    written = []
+    for (name, key), path in sorted(results.items()):
+        dst = committed_path(name, corner(key, conv).libcorner)
+        shutil.copyfile(path, dst)
+        written.append(dst)
+    return written
+
+
+def main(argv=None):
+    kit.check()
+    ap = argparse.ArgumentParser(description="Liberty characterisation, one ngspice session per corner")
+    ap.add_argument("cells", nargs="*", help="default: every core cell")
+    ap.add_argument("--corners", nargs="*", help="default: liberty_corners of corners.yaml")
+    ap.add_argument("--jobs", type=int, default=2, help="ngspice sessions at once (each one thread)")
+    ap.add_argument("--force", action="store_true", help="re-run even if the inputs are unchanged")
+    ap.add_argument("--update-committed", action="store_true",
+                    help="copy the regenerated Liberty over cells/<cell>/<cell>__<libcorner>.lib")
+    ap.add_argument("--netlist", help="stand-in netlist (development; one cell)")
+    ap.add_argument("--cell-yaml", help="stand-in cell summary (development; one cell)")
+    ap.add_argument("--out-dir", help="where to write the .lib (default build/lib/<cell>)")
+    args = ap.parse_args(argv)
+    if (args.netlist or args.cell_yaml) and len(args.cells) != 1:
+        ap.error("--netlist/--cell-yaml need exactly one cell")
+    if args.update_committed and (args.netlist or args.cell_yaml or args.out_dir):
+        ap.error("--update-committed writes only from the real extraction into build/lib")
+    res = characterise(args.cells or None, args.corners, args.jobs, args.force, args.netlist, args.cell_yaml,
+                       args.out_dir, Path(args.out_dir) / "run" if args.out_dir else None)
+    for (name, key), path in sorted(res.items()):
+        print(f"lib {name} {key}: {path}")
+    if args.update_committed:
+        for dst in update_committed(res):
+            print(f"committed {dst.relative_to(paths.ROOT)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,152 @@
+"""The specify block of each cell's Verilog model, written from its committed Liberty.
+
+For every timing arc (related pin -> output) of cells/<cell>/<cell>__<libcorner>.lib:
+
+    (A => Y) = (rise, fall);     each min:typ:max = ff:tt:ss
+
+rise and fall are cell_rise and cell_fall interpolated (bilinear, as STA does) at the
+SDC's input transition and output load (set_input_transition / set_load of
+flow/signoff/plankstack.sdc: 0.10 ns, 0.010 pF), in the Verilog model's time unit
+(`timescale 1ns, checked), rounded to 0.1 ps. min comes from the ff corner, typ from
+tt, max from ss (the corner keys of corners.yaml, by role).
+
+Only the lines between `specify` and `endspecify` change; the functional part of the
+model is the cell author's.
+
+Run: PYTHONPATH=flow python3 -m plankstack.specify [cell ...]          check, exit 1 on a difference
+     PYTHONPATH=flow python3 -m plankstack.specify --update [cell ...] rewrite the block
+"""
+import argparse
+import re
+import sys
+
+from . import characterise as C
+from . import kit, paths, signoff
+from . import liberty as L
+
+# min:typ:max from these corner keys of corners.yaml
+MTM_CORNERS = ("ff", "tt", "ss")
+DECIMALS = 4                    # ns -> 0.1 ps
+_BLOCK = re.compile(r"^([ \t]*)specify[ \t]*\n(.*?)^([ \t]*)endspecify[ \t]*$", re.M | re.S)
+
+
+def sdc_point():
+    sdc = signoff.parse_sdc((paths.SIGNOFF / "plankstack.sdc").read_text())
+    return sdc["input_transition_ns"], sdc["output_load_pf"]
+
+
+def verilog_path(cell):
+    return paths.CELLS / cell / f"{cell}.v"
+
+
+def time_unit_ns(vtext):
+    m = re.search(r"`timescale\s+(\d+)\s*(s|ms|us|ns|ps|fs)\s*/", vtext)
+    if not m:
+        raise ValueError("the Verilog model has no `timescale")
+    scale = {"s": 1e9, "ms": 1e6, "us": 1e3, "ns": 1.0, "ps": 1e-3, "fs": 1e-6}[m.group(2)]
+    return int(m.group(1)) * scale
+
+
+def arcs(lib_group, cell):
+    """[(related, output, cell_rise Table, cell_fall Table)] of one Liberty."""
+    out = []
+    c = lib_group.group("cell", cell)
+    for pin in c.groups("pin"):
+        for tm in pin.groups("timing"):
+            out.append((tm.attr("related_pin"), pin.name, L.Table.of(tm.group("cell_rise")),
+                        L.Table.of(tm.group("cell_fall"))))
+    return out
+
+
+def lib_time_ns(lib_group):
+    return L.unit_scale(lib_group.attr("time_unit"), "s") / 1e-9
+
+
+def expected_lines(cell, libs=None, vtext=None):
+    """The specify lines for cell from its committed Liberty files (or libs:
+    {corner key: parsed library})."""
+    conv = C.conventions()
+    if libs is None:
+        libs = {}
+        for key in MTM_CORNERS:
+            path = C.committed_path(cell, C.corner(key, conv).libcorner)
+            if not path.is_file():
+                raise FileNotFoundError(f"{path} missing: the specify block is written from it")
+            libs[key] = L.read(path)
+    vtext = vtext if vtext is not None else verilog_path(cell).read_text()
+    unit = time_unit_ns(vtext)
+    slew, load = sdc_point()
+    per_corner = {k: arcs(libs[k], cell) for k in MTM_CORNERS}
+    lines = [f"// From {cell}__<corner>.lib by plankstack.specify: cell_rise, cell_fall at "
+             f"input transition {slew:g} ns, load {load:g} pF (plankstack.sdc);",
+             f"// min:typ:max = {':'.join(MTM_CORNERS)}, in units of {unit:g} ns."]
+    keyed = {k: {(r, o): (cr, cf) for r, o, cr, cf in v} for k, v in per_corner.items()}
+    for related, output, _, _ in per_corner[MTM_CORNERS[1]]:
+        rise, fall = [], []
+        for k in MTM_CORNERS:
+            cr, cf = keyed[k][(related, output)]
+            ns = lib_time_ns(libs[k])
+            rise.append(cr.at(slew, load) * ns / unit)
+            fall.append(cf.at(slew, load) * ns / unit)
+        f = lambda xs: ":".join(f"{x:.{DECIMALS}f}" for x in xs)   # noqa: E731
+        lines.append(f"({related} => {output}) = ({f(rise)}, {f(fall)});")
+    return lines
+
+
+def current_lines(vtext):
+    m = _BLOCK.search(vtext)
+    if not m:
+        raise ValueError("the Verilog model has no specify ... endspecify block")
+    return [ln.strip() for ln in m.group(2).splitlines() if ln.strip()]
+
+
+def rewrite(vtext, lines):
+    """vtext with only the inside of its specify block replaced by lines."""
+    m = _BLOCK.search(vtext)
+    if not m:
+        raise ValueError("the Verilog model has no specify ... endspecify block")
+    inner_indent = m.group(1) + "  "
+    body = "".join(f"{inner_indent}{ln}\n" for ln in lines)
+    return vtext[:m.start(2)] + body + vtext[m.end(2):]
+
+
+def check(cell):
+    """[] when the committed Verilog's specify block is what the committed Liberty says."""
+    vtext = verilog_path(cell).read_text()
+    want, have = expected_lines(cell, vtext=vtext), current_lines(vtext)
+    if want == have:
+        return []
+    return [f"{cell}.v specify block differs from the Liberty:", "  Verilog: " + " | ".join(have),
+            "  Liberty: " + " | ".join(want)]
+
+
+def update(cell):
+    path = verilog_path(cell)
+    vtext = path.read_text()
+    new = rewrite(vtext, expected_lines(cell, vtext=vtext))
+    if new != vtext:
+        path.write_text(new)
+        return True
+    return False
+
+
+def main(argv=None):
+    kit.check()
+    ap = argparse.ArgumentParser(description="Verilog specify delays from the committed Liberty")
+    ap.add_argument("cells", nargs="*", help="default: every core cell")
+    ap.add_argument("--update", action="store_true", help="rewrite the specify block of cells/<cell>/<cell>.v")
+    args = ap.parse_args(argv)
+    names = args.cells or C.core_cells()
+    bad = 0
+    for cell in names:
+        if args.update:
+            print(f"specify {cell}: {'rewritten' if update(cell) else 'unchanged'}")
+        else:
+            msg = check(cell)
+            print("\n".join(msg) if msg else f"specify {cell}: agrees with the Liberty")
+            bad += bool(msg)
+    return 1 if bad else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,206 @@
+"""Issue 2h: an independent bench (plankstack.bench: another netlist and stimulus, one
+ngspice session per cell, at tt) against the committed Liberty.
+
+- The arc: the cell driven by a real upstream inverter (pl_inv_4 extraction), at the
+  SDC's input transition and load (0.10 ns, 0.010 pF: between index points), lies
+  within max(5 %, 2 ps) of the interpolated cell_rise / cell_fall.
+- Every Liberty entry type is compared with the bench, and each damage below, made on a
+  copy, must make the check fail while the original passes: a value x2 or /2 (every
+  single table value, whole tables, pin and max capacitance, leakage), cell_rise and
+  cell_fall swapped (and the other rise/fall pairs), timing_sense flipped,
+  max_capacitance replaced by the smallest load index, tables replaced by their min
+  or max. One corner (tt) is enough for the bench: the characteriser is the same code
+  at every corner, and tests/test_liberty.py holds all three to their regeneration."""
+import copy
+
+import numpy as np
+import pytest
+
+from plankstack import bench as B
+from plankstack import characterise as C
+from plankstack import liberty as L
+from plankstack import paths
+
+CONV = C.conventions()
+LIB = CONV["liberty"]
+TABLES = C.TIME_TABLES + C.ENERGY_TABLES
+
+
+@pytest.fixture(scope="module")
+def cell(cells_built):
+    names = C.core_cells()
+    assert names
+    return names[0]
+
+
+@pytest.fixture(scope="module")
+def committed(cell):
+    return L.read(C.committed_path(cell, B.bench_corner().libcorner))
+
+
+def _maxcap(lib, cell):
+    return lib.group("cell", cell).group("pin", "Y").number("max_capacitance")
+
+
+@pytest.fixture(scope="module")
+def result(cell, committed):
+    """One bench session, with the stated max_capacitance and the damaged ones to try."""
+    mc = _maxcap(committed, cell)
+    loads = [mc, 2 * mc, mc / 2, LIB["index_output_load_pf"][0]]
+    return B.simulate(cell, loads, folder=_folder(cell))
+
+
+def _folder(cell):
+    return paths.BUILD / "bench" / cell / "damage"
+
+
+def _failed(findings):
+    return [f for f in findings if not f.ok]
+
+
+def test_bench_passes_on_the_committed_liberty(committed, result):
+    findings = B.check(committed, result)
+    assert _failed(findings) == [], B.report(_failed(findings))
+    entries = {f.entry for f in findings}
+    for need in ("timing_sense", "arc", "pin_capacitance", "leakage", "max_capacitance") + TABLES:
+        assert need in entries, f"{need} not compared"
+    # every table value carries most of the weight of one comparison (see bench.NEAR_*)
+    for kind in TABLES:
+        n = sum(f.entry == kind for f in findings)
+        assert n >= len(LIB["index_input_transition_ns"]) * len(LIB["index_output_load_pf"]) - 2, (kind, n)
+
+
+def test_arc_is_between_index_points_and_driven_by_a_real_inverter(result):
+    s_idx, l_idx = LIB["index_input_transition_ns"], LIB["index_output_load_pf"]
+    arcs = [s for s in result.samples if s.target.startswith("arc")]
+    assert {s.in_edge for s in arcs} == {"rise", "fall"}
+    slew, load = B.sdc_point()
+    for s in arcs:
+        assert s.slew_ns not in s_idx and s.load_pf not in l_idx
+        assert s_idx[0] < s.slew_ns < s_idx[-1] and l_idx[0] < s.load_pf < l_idx[-1]
+        assert s.slew_ns == pytest.approx(slew, rel=0.05), "the driver calibration missed the SDC slew"
+        assert s.load_pf == pytest.approx(load)
+
+
+# --- damaged copies ---------------------------------------------------------------
+
+def _y(lib, cell):
+    return lib.group("cell", cell).group("pin", "Y")
+
+
+def _table_group(lib, cell, kind):
+    y = _y(lib, cell)
+    return y.group("timing" if kind in C.TIME_TABLES else "internal_power").group(kind)
+
+
+def _map_table(lib, cell, kind, fn):
+    d = copy.deepcopy(lib)
+    g = _table_group(d, cell, kind)
+    t = L.Table.of(g)
+    t.values = fn(t.values.copy())
+    t.store(g)
+    return d
+
+
+def _swap_tables(lib, cell, a, b):
+    d = copy.deepcopy(lib)
+    ga, gb = _table_group(d, cell, a), _table_group(d, cell, b)
+    ta, tb = L.Table.of(ga), L.Table.of(gb)
+    ta.store(gb)
+    tb.store(ga)
+    return d
+
+
+def _set(lib, path, attr, value):
+    d = copy.deepcopy(lib)
+    g = path(d)
+    g.set_attr(attr, L.num(value))
+    return d
+
+
+def _damages(lib, cell):
+    l_idx = LIB["index_output_load_pf"]
+    out = {}
+    for kind in TABLES:
+        out[f"{kind} x2"] = _map_table(lib, cell, kind, lambda v: v * 2)
+        out[f"{kind} /2"] = _map_table(lib, cell, kind, lambda v: v / 2)
+        out[f"{kind} all min"] = _map_table(lib, cell, kind, lambda v: np.full_like(v, v.min()))
+        out[f"{kind} all max"] = _map_table(lib, cell, kind, lambda v: np.full_like(v, v.max()))
+    for a, b in (("cell_rise", "cell_fall"), ("rise_transition", "fall_transition"), ("rise_power", "fall_power")):
+        out[f"{a} <-> {b}"] = _swap_tables(lib, cell, a, b)
+    d = copy.deepcopy(lib)
+    tm = _y(d, cell).group("timing")
+    flipped = {"negative_unate": "positive_unate", "positive_unate": "negative_unate"}
+    tm.set_attr("timing_sense", L.quote(flipped[tm.attr("timing_sense")]))
+    out["timing_sense flipped"] = d
+    pin = lambda x: x.group("cell", cell).group("pin", "A")    # noqa: E731
+    for attr in ("rise_capacitance", "fall_capacitance", "capacitance"):
+        v = pin(lib).number(attr)
+        out[f"{attr} x2"] = _set(lib, pin, attr, 2 * v)
+        out[f"{attr} /2"] = _set(lib, pin, attr, v / 2)
+    d = copy.deepcopy(lib)
+    r, f = pin(d).number("rise_capacitance"), pin(d).number("fall_capacitance")
+    pin(d).set_attr("rise_capacitance", L.num(f))
+    pin(d).set_attr("fall_capacitance", L.num(r))
+    out["rise_capacitance <-> fall_capacitance"] = d
+    mc = _maxcap(lib, cell)
+    ypin = lambda x: _y(x, cell)    # noqa: E731
+    out["max_capacitance x2"] = _set(lib, ypin, "max_capacitance", 2 * mc)
+    out["max_capacitance /2"] = _set(lib, ypin, "max_capacitance", mc / 2)
+    out["max_capacitance = smallest load index"] = _set(lib, ypin, "max_capacitance", l_idx[0])
+    c = lambda x: x.group("cell", cell)    # noqa: E731
+    states = c(lib).groups("leakage_power")
+    vals = [s.number("value") for s in states]
+    for k, s in enumerate(states):
+        for name, factor in (("x2", 2), ("/2", 0.5)):
+            d = copy.deepcopy(lib)
+            st = c(d).groups("leakage_power")[k]
+            st.set_attr("value", L.num(vals[k] * factor))
+            out[f"leakage when {s.attr('when')} {name}"] = d
+    d = copy.deepcopy(lib)
+    for k, st in enumerate(c(d).groups("leakage_power")):
+        st.set_attr("value", L.num(vals[len(vals) - 1 - k]))
+    out["leakage states swapped"] = d
+    mean = c(lib).number("cell_leakage_power")
+    out["cell_leakage_power x2"] = _set(lib, c, "cell_leakage_power", 2 * mean)
+    out["cell_leakage_power /2"] = _set(lib, c, "cell_leakage_power", mean / 2)
+    out["cell_leakage_power = min state"] = _set(lib, c, "cell_leakage_power", min(vals))
+    out["cell_leakage_power = max state"] = _set(lib, c, "cell_leakage_power", max(vals))
+    return out
+
+
+def test_each_damage_is_caught(cell, committed, result):
+    missed = []
+    damages = _damages(committed, cell)
+    assert len(damages) >= 40
+    for name, lib in damages.items():
+        if not _failed(B.check(lib, result)):
+            missed.append(name)
+    assert missed == [], f"damages the bench did not catch: {missed}"
+
+
+def test_every_single_table_value_halved_or_doubled_is_caught(cell, committed, result):
+    """'A Liberty delay halved', for any one value of any table (and doubled)."""
+    missed = []
+    for kind in TABLES:
+        shape = L.Table.of(_table_group(committed, cell, kind)).values.shape
+        for i in range(shape[0]):
+            for j in range(shape[1]):
+                for factor in (0.5, 2.0):
+                    def one(v, i=i, j=j, factor=factor):
+                        v[i, j] *= factor
+                        return v
+                    if not _failed(B.check(_map_table(committed, cell, kind, one), result)):
+                        missed.append(f"{kind}[{i}][{j}] x{factor}")
+    assert missed == [], f"single-value damages the bench did not catch: {missed}"
+
+
+def test_damaged_file_on_disk_fails_the_bench_entry_point(cell, committed, result, tmp_path):
+    """The same check through bench.run on a damaged file (cell_rise halved)."""
+    p = tmp_path / "halved.lib"
+    p.write_text(L.write(_map_table(committed, cell, "cell_rise", lambda v: v / 2)))
+    res = B.simulate(cell, [_maxcap(L.read(p), cell), 2 * _maxcap(committed, cell), _maxcap(committed, cell) / 2,
+                            LIB["index_output_load_pf"][0]], folder=_folder(cell))
+    assert res.fingerprint == result.fingerprint, "the bench session must not depend on the tables"
+    bad = _failed(B.check(L.read(p), res))
+    assert any(f.entry in ("cell_rise", "arc") for f in bad)
