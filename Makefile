@@ -13,7 +13,7 @@ KIT := $(PYTHON) -m plankstack.kit
 JOBS ?= $(shell nproc)
 
 .PHONY: all deps kit plgen cells gds drc ext lvs func lefcheck lib bench specify block sta xor reports update-reports \
-        test test-plgen update-lef update-lib update-goldens clean
+        test test-plgen update-lef update-lib clean
 
 all: cells gds drc lvs func lefcheck lib bench block sta xor reports
 
@@ -24,13 +24,13 @@ kit: deps
 	@$(KIT)
 
 # --- the generator -------------------------------------------------------
-plgen: $(PLGEN)
+plgen: kit $(PLGEN)
 $(PLGEN): deps $(wildcard plgen/src/*.cpp plgen/include/plgen/*.hpp plgen/tools/*.cpp plgen/test/*.cpp) plgen/CMakeLists.txt
 	@cmake -S plgen -B $(BUILD)/plgen -DCMAKE_BUILD_TYPE=Release -Wno-dev >/dev/null
 	@cmake --build $(BUILD)/plgen -j $(JOBS) >/dev/null
 	@touch $(PLGEN)
 
-test-plgen: $(PLGEN)
+test-plgen: kit $(PLGEN)
 	@cd $(BUILD)/plgen && ctest --output-on-failure
 
 # --- layout views: .mag, LEF and cell summary from each stick source --------
@@ -85,3 +85,18 @@ update-reports: cells
 # --- tests: plgen's unit tests, then every sign-off test --------------------------
 test: kit test-plgen cells
 	@$(PYTHON) -m pytest tests -q -p no:cacheprovider
+
+# --- Liberty, the Verilog specify block, the independent bench -------------------
+lib: cells
+	@$(PYTHON) -m plankstack.characterise
+
+specify: cells
+	@$(PYTHON) -m plankstack.specify
+
+bench: cells
+	@$(PYTHON) -m plankstack.bench
+
+# Committed Liberty and specify change only through this target.
+update-lib: cells
+	@$(PYTHON) -m plankstack.characterise --update-committed
+	@$(PYTHON) -m plankstack.specify --update

@@ -31,15 +31,34 @@ def core(cells_built):
     return names
 
 
-def test_every_core_cell_has_a_committed_liberty_per_corner(core):
-    missing = [str(C.committed_path(c, C.corner(k).libcorner).name) for c in core for k in CORNERS
+@pytest.fixture(scope="session")
+def every(core):
+    """Core cells and the tap and fill cells, whose Liberty is physical only."""
+    return core + C.physical_cells()
+
+
+def test_every_cell_has_a_committed_liberty_per_corner(every):
+    missing = [str(C.committed_path(c, C.corner(k).libcorner).name) for c in every for k in CORNERS
                if not C.committed_path(c, C.corner(k).libcorner).is_file()]
     assert missing == []
 
 
+def test_physical_cells_hold_area_and_power_pins_only(regenerated, root):
+    import re
+    for cell in C.physical_cells():
+        lef = (root / "cells" / cell / f"{cell}.lef").read_text()
+        w, h = map(float, re.search(r"SIZE\s+(\S+)\s+BY\s+(\S+)", lef).groups())
+        for key in CORNERS:
+            c = L.read(regenerated[(cell, key)]).group("cell", cell)
+            assert float(c.attr("area")) == pytest.approx(w * h, rel=1e-9)
+            assert c.attr("dont_use") == "true"
+            kinds = {g.kind for g in c.groups()}
+            assert kinds == {"pg_pin"}, kinds
+
+
 @pytest.mark.parametrize("key", CORNERS)
-def test_committed_equals_regenerated(regenerated, core, key):
-    for cell in core:
+def test_committed_equals_regenerated(regenerated, every, key):
+    for cell in every:
         assert (cell, key) in regenerated
         diffs = C.check_committed(cell, key)
         assert diffs == [], "\n".join(diffs[:20])

@@ -150,15 +150,24 @@ def load_cell(name, cell_yaml=None, netlist=None):
     return cell
 
 
-def core_cells():
+def _cells_where(keep):
     out = []
     for name in paths.cell_names():
         yp = cell_yaml_path(name)
         if not yp.is_file():
             raise FileNotFoundError(f"{yp} missing: run `make cells` first")
-        if yaml.safe_load(yp.read_text())["class"] == "core":
+        if keep(yaml.safe_load(yp.read_text())["class"]):
             out.append(name)
     return out
+
+
+def core_cells():
+    return _cells_where(lambda cls: cls == "core")
+
+
+def physical_cells():
+    """Tap and fill cells: no logic, so their Liberty holds area and power pins only."""
+    return _cells_where(lambda cls: cls != "core")
 
 
 # --- Boolean functions (Liberty syntax: ! ' & * space | + ^ ( ) 0 1) ---------------
@@ -632,6 +641,34 @@ def library_header(lib_name, cor, conv):
     return top
 
 
+def _pg_pins(c, cell):
+    pins = cell.power + cell.ground
+    for pin in sorted(pins):
+        kind, bias = PG_TYPES[pin]
+        pg = c.add(L.Group("pg_pin", [L.quote(pin)]))
+        pg.add(L.Attr("pg_type", L.quote(kind)))
+        pg.add(L.Attr("voltage_name", L.quote(pin)))
+        if bias in pins:
+            pg.add(L.Attr("related_bias_pin", L.quote(bias)))
+        elif not bias:
+            pg.add(L.Attr("physical_connection", L.quote("device_layer")))
+
+
+def physical_liberty(cell, cor, conv=None):
+    """A tap or fill cell: area, footprint and power pins; never used by synthesis.
+    It has no devices (its LVS netlist is empty), so no arc, no pin and no leakage
+    entry: the library's default_cell_leakage_power of 0 stands."""
+    conv = conv or conventions()
+    top = library_header(f"{cell.name}__{cor.libcorner}", cor, conv)
+    c = top.add(L.Group("cell", [L.quote(cell.name)]))
+    c.add(L.Attr("area", L.num(cell.area)))
+    c.add(L.Attr("cell_footprint", L.quote(footprint(cell.name))))
+    c.add(L.Attr("dont_touch", "true"))
+    c.add(L.Attr("dont_use", "true"))
+    _pg_pins(c, cell)
+    return top
+
+
 def _table(kind, template, s_idx, l_idx, grid):
     g = L.Group(kind, [L.quote(template)])
     g.add(L.Complex("index_1", [L.num_list(s_idx, DIGITS)]))
@@ -657,15 +694,7 @@ def liberty_of(plan, m, conv=None):
         lp = c.add(L.Group("leakage_power", []))
         lp.add(L.Attr("value", L.num(pw)))
         lp.add(L.Attr("when", L.quote(when_text(st, cell.inputs))))
-    for pin in sorted(cell.power + cell.ground):
-        kind, bias = PG_TYPES[pin]
-        pg = c.add(L.Group("pg_pin", [L.quote(pin)]))
-        pg.add(L.Attr("pg_type", L.quote(kind)))
-        pg.add(L.Attr("voltage_name", L.quote(pin)))
-        if bias:
-            pg.add(L.Attr("related_bias_pin", L.quote(bias)))
-        else:
-            pg.add(L.Attr("physical_connection", L.quote("device_layer")))
+    _pg_pins(c, cell)
     power_pin = next(p for p in cell.power if PG_TYPES[p][0] == "primary_power")
     ground_pin = next(p for p in cell.ground if PG_TYPES[p][0] == "primary_ground")
     ci, cj = PINCAP_POINT
@@ -761,11 +790,22 @@ def characterise_corner(cell, cor, out_dir=None, run_root=None, force=False, con
 def characterise(names=None, corners=None, jobs=2, force=False, netlist=None, cell_yaml=None,
                  out_dir=None, run_root=None):
     """Liberty for each cell and corner; returns {(cell, corner): path}. Extraction is
-    brought up to date first (plankstack.extract) unless a netlist is given."""
+    brought up to date first (plankstack.extract) unless a netlist is given. Tap and
+    fill cells get their physical-only Liberty without a simulation."""
     kit.check()
     conv = conventions()
-    names = names or core_cells()
     keys = corners or conv["liberty_corners"]
+    written = {}
+    if names is None:
+        for name in physical_cells():
+            cell = load_cell(name)
+            for key in keys:
+                cor = corner(key, conv)
+                out = lib_path(name, cor.libcorner, out_dir)
+                out.parent.mkdir(parents=True, exist_ok=True)
+                out.write_text(L.write(physical_liberty(cell, cor, conv)))
+                written[(name, key)] = out
+    names = names or core_cells()
     tasks = []
     for name in names:
         if netlist:
@@ -781,7 +821,8 @@ def characterise(names=None, corners=None, jobs=2, force=False, netlist=None, ce
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
         futs = {(c.name, k.key): pool.submit(characterise_corner, c, k, out_dir, run_root, force, conv)
                 for c, k in tasks}
-        return {key: f.result() for key, f in futs.items()}
+        written.update({key: f.result() for key, f in futs.items()})
+    return written
 
 
 # --- committed against regenerated ----------------------------------------------
