@@ -133,9 +133,7 @@ class Checker {
 
   std::string at(const Rect& r2) const {  // r2 in doubled units
     std::ostringstream o;
-    auto u = [&](Coord c) { return std::to_string(rt_.to_um(c) / 2).substr(0, 6); };
     o << "(" << fmtd(bp::xl(r2)) << "," << fmtd(bp::yl(r2)) << ")-(" << fmtd(bp::xh(r2)) << "," << fmtd(bp::yh(r2)) << ")";
-    (void)u;
     return o.str();
   }
   std::string fmtd(Coord c2) const {

@@ -49,10 +49,7 @@ bool overlap(const Rect& a, const Rect& b) {
 
 bool connected(const Shape& a, const Shape& b) {
   const Plane pa = plane(a.layer), pb = plane(b.layer);
-  if (pa != Plane::none && pa == pb) {
-    if (pa == Plane::well) return touch(a.r, b.r);
-    return touch(a.r, b.r);
-  }
+  if (pa != Plane::none && pa == pb) return touch(a.r, b.r);
   // taps reach their well through the junction-free contact of same-type diffusion
   if ((a.layer == Layer::ntap && b.layer == Layer::nwell) || (b.layer == Layer::ntap && a.layer == Layer::nwell) ||
       (a.layer == Layer::ptap && b.layer == Layer::pwell) || (b.layer == Layer::ptap && a.layer == Layer::pwell))
@@ -72,9 +69,13 @@ std::vector<Violation> check_connectivity(const Layout& l, const RuleTable& rt) 
   for (size_t i = 0; i < l.shapes.size(); ++i)
     if (!l.shapes[i].net.empty()) idx.push_back(i);
   Graph g(idx.size());
+  std::vector<std::pair<size_t, size_t>> mixed;  // touching shapes of two nets: where a short is
   for (size_t i = 0; i < idx.size(); ++i)
     for (size_t j = i + 1; j < idx.size(); ++j)
-      if (connected(l.shapes[idx[i]], l.shapes[idx[j]])) boost::add_edge(i, j, g);
+      if (connected(l.shapes[idx[i]], l.shapes[idx[j]])) {
+        boost::add_edge(i, j, g);
+        if (l.shapes[idx[i]].net != l.shapes[idx[j]].net) mixed.push_back({i, j});
+      }
   std::vector<int> comp(idx.size());
   const int n = boost::connected_components(g, comp.data());
   std::vector<std::set<std::string>> nets(n);
@@ -84,11 +85,21 @@ std::vector<Violation> check_connectivity(const Layout& l, const RuleTable& rt) 
     where[l.shapes[idx[i]].net].insert(comp[i]);
   }
   std::vector<Violation> v;
+  auto place = [&](size_t i) {
+    const Shape& sh = l.shapes[idx[i]];
+    return std::string(layer_name(sh.layer)) + " " + sh.net + " (" + fmt_um(rt, bp::xl(sh.r)) + "," +
+           fmt_um(rt, bp::yl(sh.r)) + ")-(" + fmt_um(rt, bp::xh(sh.r)) + "," + fmt_um(rt, bp::yh(sh.r)) + ")";
+  };
   for (int c = 0; c < n; ++c)
     if (nets[c].size() > 1) {
       std::string s;
       for (const auto& x : nets[c]) s += (s.empty() ? "" : ", ") + x;
-      v.push_back({"short", "nets " + s + " touch"});
+      for (const auto& [i, j] : mixed)
+        if (comp[i] == c) {
+          s += " at " + place(i) + " meeting " + place(j);
+          break;
+        }
+      v.push_back({"short", "nets " + s});
     }
   for (const auto& [net, cs] : where)
     if (cs.size() > 1) {
