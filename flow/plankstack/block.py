@@ -24,16 +24,13 @@ import json
 import math
 import os
 import re
-import shutil
-import subprocess
 import sys
-import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import yaml
 
-from . import kit, paths
+from . import kit, paths, tools
 
 BLOCK_DIR = paths.ROOT / "flow" / "block"
 TOP = "pl_chain8"
@@ -176,23 +173,13 @@ def folder_views(folder, cells=CELLS_USED):
     return views
 
 
-def tool_env():
-    env = dict(os.environ)
-    env["HOME"] = tempfile.mkdtemp(prefix="plk_block_home_")
-    return env
-
-
 def run(cmd, cwd, log, env=None, what=None):
-    res = subprocess.run([str(c) for c in cmd], cwd=cwd, env=env or tool_env(),
-                         capture_output=True, text=True)
-    Path(log).write_text(res.stdout + res.stderr)
+    """tools.run (env: variables for the tool) that stops the flow when the tool fails;
+    returns its output."""
+    res = tools.run(cmd, cwd, log, env)
     if res.returncode != 0:
         raise SystemExit(f"block: {what or cmd[0]} failed (rc {res.returncode}), see {log}")
     return res.stdout + res.stderr
-
-
-def magic_cmd(script):
-    return ["magic", "-dnull", "-noconsole", "-rcfile", kit.magicrc(), script]
 
 
 def cell_gds(views, out):
@@ -208,10 +195,9 @@ def cell_gds(views, out):
         for prop in ("GDS_FILE", "GDS_START", "GDS_END"):
             if f"string {prop}" in text:   # Magic would copy a foreign GDS (toolchain.md sec. 1)
                 raise SystemExit(f"block: {v.mag_dir / (v.name + '.mag')} carries {prop}")
-    env = tool_env()
-    env["BLOCK_CELL_DIRS"] = " ".join(str(v.mag_dir) for v in todo)
-    env["BLOCK_CELLS"] = " ".join(v.name for v in todo)
-    run(magic_cmd(BLOCK_DIR / "cell_gds.tcl"), out, out / "cell_gds.log", env, "magic gds write")
+    env = {"BLOCK_CELL_DIRS": " ".join(str(v.mag_dir) for v in todo),
+           "BLOCK_CELLS": " ".join(v.name for v in todo)}
+    run(tools.magic_cmd(BLOCK_DIR / "cell_gds.tcl"), out, out / "cell_gds.log", env, "magic gds write")
     for v in todo:
         v.gds = out / f"{v.name}.gds"
         if not v.gds.is_file():
@@ -307,8 +293,7 @@ def place_and_route(views, out, rule_table=None):
     fp = floorplan(plat, r)
     headline = corners()["corners"][corners()["headline_corner"]]["liberty"]
     libs = [v.libs[headline] for v in views.values() if headline in v.libs]
-    env = tool_env()
-    env.update({
+    env = {
         "BLOCK_TECH_LEF": str(plat["lefs"][0]),
         "BLOCK_CELL_LEFS": " ".join(str(p) for p in plat["lefs"][1:]),
         "BLOCK_LIBS": " ".join(str(p) for p in libs),
@@ -329,7 +314,7 @@ def place_and_route(views, out, rule_table=None):
         "BLOCK_SEED": str(SEED),
         "BLOCK_FILL_CELLS": FILL_CELL,
         "BLOCK_OUT": str(out),
-    })
+    }
     log = run(["openroad", "-exit", "-no_init", "-threads", THREADS, BLOCK_DIR / "flow.tcl"],
               out, out / "openroad.log", env, "openroad P&R")
     m = re.findall(r"^BLOCK_DRT_VIOLATIONS:\s*(\d+)", log, re.M)
@@ -446,9 +431,8 @@ def magic_signoff(gds, out, pnr):
     out.mkdir(parents=True, exist_ok=True)
     for f in list(out.glob("*.ext")) + list(out.glob("*.spice")):
         f.unlink()
-    env = tool_env()
-    env.update({"BLOCK_GDS": str(gds), "BLOCK_TOP": TOP})
-    log = run(magic_cmd(BLOCK_DIR / "magic_signoff.tcl"), out, out / "magic.log", env, "magic sign-off")
+    env = {"BLOCK_GDS": str(gds), "BLOCK_TOP": TOP}
+    log = run(tools.magic_cmd(BLOCK_DIR / "magic_signoff.tcl"), out, out / "magic.log", env, "magic sign-off")
     total = re.findall(r"^DRC_TOTAL:\s*(\d+)", log, re.M)
     scale = re.findall(r"^DRC_SCALE:\s*([\d.eE+-]+)", log, re.M)
     if not total or not scale:
@@ -546,10 +530,9 @@ def lvs(layout_spice, netlist, cdls, out, name="lvs"):
     out_txt, out_json = out / f"{name}.out", out / f"{name}.json"
     for p in (out_txt, out_json):
         p.unlink(missing_ok=True)
-    env = tool_env()
-    env.update({"BLOCK_LAYOUT_SPICE": str(layout_spice), "BLOCK_CDLS": " ".join(str(c) for c in cdls),
-                "BLOCK_NETLIST": str(netlist), "BLOCK_TOP": TOP,
-                "BLOCK_NETGEN_SETUP": str(kit.netgen_setup()), "BLOCK_LVS_OUT": str(out_txt)})
+    env = {"BLOCK_LAYOUT_SPICE": str(layout_spice), "BLOCK_CDLS": " ".join(str(c) for c in cdls),
+           "BLOCK_NETLIST": str(netlist), "BLOCK_TOP": TOP,
+           "BLOCK_NETGEN_SETUP": str(kit.netgen_setup()), "BLOCK_LVS_OUT": str(out_txt)}
     run(["netgen", "-batch", "source", BLOCK_DIR / "lvs.tcl"], out, out / f"{name}.log", env, "netgen")
     res = lvs_verdict(out_txt, out_json)
     res.update({"report": out_txt, "json": out_json})

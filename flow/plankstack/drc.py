@@ -19,12 +19,10 @@ import argparse
 import collections
 import os
 import re
-import subprocess
 import sys
-import tempfile
 from pathlib import Path
 
-from . import gds, kit, paths
+from . import gds, kit, paths, tools
 
 # The deck's rule groups: which this flow turns on, and why the others stay off.
 KLAYOUT_GROUPS_ON = {"feol": "1", "beol": "1", "offgrid": "1"}
@@ -46,12 +44,6 @@ def rule_of(message):
     return kit_rule_name(m[-1].strip()) if m else message.strip()
 
 
-def tool_env():
-    env = dict(os.environ)
-    env["HOME"] = tempfile.mkdtemp(prefix="plk_home_")
-    return env
-
-
 def magic_drc(tops, run_dir, child_dirs):
     """Magic drc(full) on each top cell (.mag in run_dir; children found in child_dirs).
 
@@ -67,9 +59,7 @@ def magic_drc(tops, run_dir, child_dirs):
         f"set plk_tops {{{' '.join(tops)}}}\n"
         f"source {{{gds.MAGIC_DIR / 'drc_magic.tcl'}}}\n"
         "quit -noprompt\n")
-    cmd = ["magic", "-dnull", "-noconsole", "-rcfile", str(kit.magicrc()), plan.name]
-    res = subprocess.run(cmd, cwd=run_dir, env=tool_env(), capture_output=True, text=True)
-    (run_dir / "drc_magic.log").write_text(res.stdout + res.stderr)
+    res = tools.magic(plan.name, run_dir, "drc_magic.log")
     out = {t: {"total": None, "rules": collections.Counter(), "messages": {}, "boxes": {}} for t in tops}
     for ln in res.stdout.splitlines():
         f = ln.split("\t")
@@ -116,9 +106,8 @@ def klayout_drc(gds_path, top, report, regions=None):
            "-rd", f"thr={KLAYOUT_THREADS}"]
     for g, v in KLAYOUT_GROUPS_ON.items():
         cmd += ["-rd", f"{g}={v}"]
-    res = subprocess.run(cmd, cwd=report.parent, env=tool_env(), capture_output=True, text=True)
     log = report.with_suffix(".log")
-    log.write_text(res.stdout + res.stderr)
+    res = tools.run(cmd, report.parent, log)
     if res.returncode != 0 or not report.is_file():
         raise SystemExit(f"drc: KLayout failed (rc {res.returncode}); see {log}")
     groups = [g for g, line in KLAYOUT_GROUP_LOG.items() if line in res.stdout]

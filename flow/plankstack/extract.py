@@ -21,15 +21,12 @@ Run: PYTHONPATH=flow python3 -m plankstack.extract [cell ...]   (default: every 
 """
 import argparse
 import fcntl
-import os
 import re
-import subprocess
 import sys
-import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import kit, paths
+from . import kit, paths, tools
 
 MAGIC_SCRIPT = paths.ROOT / "flow" / "magic" / "extract_magic.tcl"
 
@@ -228,14 +225,9 @@ def _stale(targets, sources):
 def run_magic(cell, mag, folder):
     """Run flow/magic/extract_magic.tcl on mag in folder; return the log text."""
     mag = Path(mag).resolve()
-    env = dict(os.environ, TOP=cell, MAG=str(mag.with_suffix("")))
-    with tempfile.TemporaryDirectory(prefix="plk_home_") as home:
-        env["HOME"] = home
-        proc = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(kit.magicrc()),
-                               str(MAGIC_SCRIPT)], cwd=folder, env=env, capture_output=True,
-                              text=True, stdin=subprocess.DEVNULL)
+    proc = tools.magic(MAGIC_SCRIPT, folder, f"{cell}.extract.log",
+                       {"TOP": cell, "MAG": str(mag.with_suffix(""))})
     log = proc.stdout + proc.stderr
-    (folder / f"{cell}.extract.log").write_text(log)
     if proc.returncode != 0 or f"EXTRACT_DONE {cell}" not in log:
         raise RuntimeError(f"magic extraction of {cell} failed (rc {proc.returncode}); "
                            f"see {folder / (cell + '.extract.log')}:\n{log[-1500:]}")
@@ -245,14 +237,15 @@ def run_magic(cell, mag, folder):
 def extract(cell, mag=None, folder=None, force=False):
     """Extract cell (from mag, default build/cells/<cell>/<cell>.mag) into folder
     (default build/ext/<cell>/). Rebuilds whenever the .mag, the Magic script or
-    this module is newer than any output. Returns an Extraction."""
+    this module or plankstack.tools (which runs Magic) is newer than any output.
+    Returns an Extraction."""
     kit.check()
     mag = Path(mag) if mag else source_mag(cell)
     if not mag.is_file():
         raise FileNotFoundError(f"{mag} missing: run plgen (make cells) first")
     out = outputs(cell, folder)
     out.folder.mkdir(parents=True, exist_ok=True)
-    sources = [mag, MAGIC_SCRIPT, Path(__file__)]
+    sources = [mag, MAGIC_SCRIPT, Path(__file__), Path(tools.__file__)]
     # parallel test workers may ask for the same cell: one extracts, the others wait
     with open(out.folder / ".extract.lock", "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)

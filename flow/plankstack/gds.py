@@ -19,7 +19,6 @@ import argparse
 import os
 import shutil
 import struct
-import subprocess
 import sys
 import tempfile
 from dataclasses import dataclass
@@ -27,7 +26,7 @@ from pathlib import Path
 
 import yaml
 
-from . import kit, paths
+from . import kit, paths, tools
 
 MAGIC_DIR = paths.ROOT / "flow" / "magic"
 LIBRARY_GDS = "plankstack_cells"
@@ -219,23 +218,6 @@ def normalise_mag(path, generated):
     Path(path).write_text("\n".join(out) + "\n")
 
 
-def magic_env():
-    env = dict(os.environ)
-    env["HOME"] = tempfile.mkdtemp(prefix="plk_home_")
-    return env
-
-
-def run_magic(script, cwd, log_name):
-    """Run Magic in batch on script (cwd = the run folder); the log goes next to it."""
-    cmd = ["magic", "-dnull", "-noconsole", "-rcfile", str(kit.magicrc()), str(script)]
-    res = subprocess.run(cmd, cwd=cwd, env=magic_env(), capture_output=True, text=True)
-    log = Path(cwd) / log_name
-    log.write_text(res.stdout + res.stderr)
-    if res.returncode != 0:
-        raise SystemExit(f"gds: magic failed (rc {res.returncode}), see {log}")
-    return res.stdout
-
-
 def build(cells_dir=None, out_dir=None, structures=None, cells=None, library=LIBRARY_GDS,
           combined_top=COMBINED_TOP):
     """Write every cell's GDS, the library GDS and the structures. Returns a dict:
@@ -302,7 +284,9 @@ def build(cells_dir=None, out_dir=None, structures=None, cells=None, library=LIB
             f"source {{{MAGIC_DIR / 'gds_write.tcl'}}}\n"
             f"source {{{MAGIC_DIR / 'array_build.tcl'}}}\n"
             "quit -noprompt\n")
-        run_magic(run_tcl.name, work, "magic_gds.log")
+        res = tools.magic(run_tcl.name, work, "magic_gds.log")
+        if res.returncode != 0:
+            raise SystemExit(f"gds: magic failed (rc {res.returncode}), see {work / 'magic_gds.log'}")
         for n in names:
             p = work / n
             if not p.is_file():

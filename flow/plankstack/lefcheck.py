@@ -20,17 +20,14 @@ Run: PYTHONPATH=flow python3 -m plankstack.lefcheck [cell ...]; exit 1 on a fail
 """
 import argparse
 import difflib
-import os
 import re
-import subprocess
 import sys
-import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import yaml
 
-from . import kit, paths
+from . import kit, paths, tools
 
 # GDS (layer, datatype) of the sky130 drawing and label layers used here.
 GDS = {
@@ -144,12 +141,8 @@ def write_gds(mag, cell, folder):
     gds = Path(folder) / f"{cell}.gds"
     script = Path(folder) / "write_gds.tcl"
     script.write_text("load $env(MAG)\nselect top cell\ngds write $env(GDSOUT)\nquit -noprompt\n")
-    with tempfile.TemporaryDirectory(prefix="plk_home_") as home:
-        env = dict(os.environ, HOME=home, MAG=str(Path(mag).resolve().with_suffix("")),
-                   GDSOUT=str(gds.resolve()))
-        proc = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(kit.magicrc()),
-                               str(script)], cwd=folder, env=env, capture_output=True, text=True,
-                              stdin=subprocess.DEVNULL)
+    proc = tools.magic(script, folder, env={"MAG": str(Path(mag).resolve().with_suffix("")),
+                                            "GDSOUT": str(gds.resolve())})
     if proc.returncode != 0 or not gds.is_file():
         raise RuntimeError(f"magic gds write of {cell} failed: {(proc.stdout + proc.stderr)[-800:]}")
     return gds

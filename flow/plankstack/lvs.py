@@ -20,14 +20,11 @@ with a CDL and devices); exit status 1 on any mismatch.
 """
 import argparse
 import json
-import os
-import subprocess
 import sys
-import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import extract, kit, paths
+from . import extract, kit, paths, tools
 
 MOS_TYPES = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt", "sky130_fd_pr__pfet_01v8")
 
@@ -123,13 +120,9 @@ def run_netgen(layout, reference, cell, setup, folder, tag):
     jreport = report.with_suffix(".json")
     for p in (report, jreport):
         p.unlink(missing_ok=True)
-    with tempfile.TemporaryDirectory(prefix="plk_home_") as home:
-        proc = subprocess.run(
-            ["netgen", "-batch", "lvs", f"{Path(layout).resolve()} {cell}",
-             f"{Path(reference).resolve()} {cell}", str(setup), str(report.resolve()), "-json"],
-            cwd=folder, env=dict(os.environ, HOME=home), capture_output=True, text=True,
-            stdin=subprocess.DEVNULL)
-    (folder / f"{cell}.{tag}.netgen.log").write_text(proc.stdout + proc.stderr)
+    proc = tools.run(["netgen", "-batch", "lvs", f"{Path(layout).resolve()} {cell}",
+                      f"{Path(reference).resolve()} {cell}", setup, report.resolve(), "-json"],
+                     folder, f"{cell}.{tag}.netgen.log")
     if not report.is_file():
         return Verdict(tag, False, [f"netgen wrote no report (rc {proc.returncode}): "
                                     f"{(proc.stdout + proc.stderr)[-600:]}"], report)

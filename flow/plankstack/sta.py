@@ -23,7 +23,7 @@ import re
 import sys
 from pathlib import Path
 
-from . import block, kit, paths
+from . import block, kit, paths, tools
 
 SDC = paths.SIGNOFF / "plankstack.sdc"
 DERATE = paths.SIGNOFF / "derate.tcl"
@@ -89,9 +89,8 @@ def spef(odb, corner, rc, out):
     out.mkdir(parents=True, exist_ok=True)
     spef_path = out / f"{block.TOP}.{corner}.spef"
     spef_path.unlink(missing_ok=True)
-    env = block.tool_env()
-    env.update({"RCX_ODB": str(odb), "RCX_CORNER": corner, "RCX_RULES": str(rc_rule_file(rc)),
-                "RCX_SPEF": str(spef_path)})
+    env = {"RCX_ODB": str(odb), "RCX_CORNER": corner, "RCX_RULES": str(rc_rule_file(rc)),
+           "RCX_SPEF": str(spef_path)}
     block.run(["openroad", "-exit", "-no_init", "-threads", block.THREADS, block.BLOCK_DIR / "rcx.tcl"],
               out, out / "rcx.log", env, f"openroad RC extraction ({corner})")
     if not spef_path.is_file():
@@ -103,10 +102,9 @@ def run_corner(corner, libs, spef_path, netlist, report, out):
     """OpenSTA at one corner. Returns the parsed summary."""
     if not libs:
         raise SystemExit(f"sta: no Liberty file for corner {corner}")
-    env = block.tool_env()
-    env.update({"STA_LIBS": " ".join(str(p) for p in libs), "STA_NETLIST": str(netlist),
-                "STA_TOP": block.TOP, "STA_SDC": str(SDC), "STA_DERATE": str(DERATE),
-                "STA_SPEF": str(spef_path), "STA_REPORT": str(report)})
+    env = {"STA_LIBS": " ".join(str(p) for p in libs), "STA_NETLIST": str(netlist),
+           "STA_TOP": block.TOP, "STA_SDC": str(SDC), "STA_DERATE": str(DERATE),
+           "STA_SPEF": str(spef_path), "STA_REPORT": str(report)}
     report.parent.mkdir(parents=True, exist_ok=True)
     report.unlink(missing_ok=True)
     log = block.run(["sta", "-no_init", "-exit", block.BLOCK_DIR / "sta.tcl"], out, out / "sta.log",
@@ -181,13 +179,12 @@ def write_summary(res, path):
 
 def liberty_read_errors(lib):
     """OpenSTA reads one Liberty file alone; returns its error lines ([] = read cleanly)."""
-    import subprocess, tempfile
+    import tempfile
     d = Path(tempfile.mkdtemp(prefix="plk_sta_lib_"))
     script = d / "read.tcl"
     script.write_text(f"read_liberty {{{Path(lib).resolve()}}}\n"
                       "puts \"STA_LIBS_READ: [llength [get_libs *]]\"\n")
-    res = subprocess.run(["sta", "-no_init", "-exit", str(script)], cwd=d, env=block.tool_env(),
-                         capture_output=True, text=True)
+    res = tools.run(["sta", "-no_init", "-exit", script], d)
     text = res.stdout + res.stderr
     errors = [ln for ln in text.splitlines() if re.match(r"\s*Error", ln)]
     if res.returncode != 0:
