@@ -35,12 +35,11 @@ import copy
 import json
 import math
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
 
-from plankstack import datasheet, kit, leakbench, paths, signoff
+from plankstack import datasheet, kit, leakbench, paths, signoff, tools
 
 FIXTURES = Path(__file__).resolve().parent / "fixtures" / "hd_inv_4"
 CELL, KIT_CELL = datasheet.CELL, datasheet.KIT_CELL
@@ -158,14 +157,8 @@ _MEAS = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)", re.M)
 
 def run_transient(netlist, cell, corner, points, folder):
     """{tag: figures in the report's units (ns, fJ, pF)}, one ngspice session."""
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(leakbench.SPICEINIT)
     text, vdd = transient_deck(netlist, cell, corner, points)
-    (folder / "tran.spice").write_text(text)
-    proc = subprocess.run(["ngspice", "-b", "tran.spice"], cwd=folder, capture_output=True,
-                          text=True, stdin=subprocess.DEVNULL)
-    log = proc.stdout + proc.stderr
-    (folder / "tran.log").write_text(log)
+    log = tools.ngspice(text, folder, "tran")
     m = {k.lower(): float(v) for k, v in _MEAS.findall(log)}
     derate = signoff.corners()["liberty"]["slew_derate_from_library"]
     out = {}

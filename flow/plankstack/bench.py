@@ -53,7 +53,7 @@ from dataclasses import asdict, dataclass
 from pathlib import Path
 
 from . import characterise as C
-from . import kit, paths, signoff
+from . import kit, paths, signoff, tools
 from . import liberty as L
 from . import tolerance as T
 
@@ -262,7 +262,7 @@ def build_deck(cell, cor, conv, maxcap_loads):
 
 def _fingerprint(cell, deck):
     h = hashlib.sha256(deck.encode())
-    for p in (cell.netlist, _driver_netlist(), Path(__file__), Path(C.__file__)):
+    for p in (cell.netlist, _driver_netlist(), Path(__file__), Path(C.__file__), Path(tools.__file__)):
         h.update(Path(p).read_bytes())
     return h.hexdigest()
 

@@ -46,7 +46,6 @@ import hashlib
 import itertools
 import re
 import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -55,11 +54,10 @@ from pathlib import Path
 import numpy as np
 import yaml
 
-from . import kit, paths
+from . import kit, paths, tools
 from . import liberty as L
 
 DECK_TEMPLATE = paths.ROOT / "flow" / "char" / "char_deck.spice"
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 # Simulation-window and time-step laws (checked after the run, never trusted blindly):
 # the output must have settled to within SETTLED_FRACTION of its rail before the next
@@ -475,18 +473,13 @@ _RESULT = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?\d+
 
 
 def run_ngspice(deck, folder, name="deck", includes=()):
-    """Write deck (and a .spiceinit for one thread) into folder, run ngspice -b, return
-    ({result name: value}, log text)."""
+    """Copy includes into folder, run deck there with tools.ngspice (which writes the
+    .spiceinit for one thread), return ({result name: value}, log text)."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
     for src in includes:
         shutil.copyfile(src, folder / Path(src).name)
-    (folder / f"{name}.spice").write_text(deck)
-    proc = subprocess.run(["ngspice", "-b", f"{name}.spice"], cwd=folder, capture_output=True, text=True,
-                          stdin=subprocess.DEVNULL)
-    log = proc.stdout + proc.stderr
-    (folder / f"{name}.log").write_text(log)
+    log = tools.ngspice(deck, folder, name)
     if "num_threads" not in (folder / ".spiceinit").read_text():
         raise RuntimeError("ngspice must run on one thread")
     values = {m.group(1): float(m.group(2)) for m in _RESULT.finditer(log)}
@@ -761,7 +754,8 @@ def committed_path(cell, libcorner):
 
 def _fingerprint(cell, cor, conv):
     h = hashlib.sha256()
-    for p in (cell.netlist, cell.yaml_path, DECK_TEMPLATE, Path(__file__), Path(L.__file__)):
+    for p in (cell.netlist, cell.yaml_path, DECK_TEMPLATE, Path(__file__), Path(L.__file__),
+              Path(tools.__file__)):
         h.update(Path(p).read_bytes())
     h.update(repr((cor, conv["liberty"])).encode())
     return h.hexdigest()

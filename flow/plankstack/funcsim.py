@@ -27,18 +27,16 @@ Run: PYTHONPATH=flow python3 -m plankstack.funcsim [cell ...]; exit 1 on a failu
 import argparse
 import itertools
 import json
-import os
 import re
 import subprocess
 import sys
-import tempfile
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import yaml
 
-from . import extract, kit, paths
+from . import extract, kit, paths, tools
 
 VECTORS = paths.ROOT / "tests" / "cases" / "funcsim"
 
@@ -215,11 +213,6 @@ def run_icarus(cell, vfile, inputs, outputs, vectors, pin_use, folder):
 
 
 # ------------------------------------------------------------------ ngspice
-def spiceinit(folder):
-    (Path(folder) / ".spiceinit").write_text(
-        "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
-
-
 def lib_line(process):
     # $PDK_ROOT is expanded by ngspice in .lib; ${PDK_ROOT} is fatal (toolchain.md sec. 5)
     return f'.lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" {process}'
@@ -234,20 +227,6 @@ def pwl(values, vdd):
             pts.append((t, vdd if values[k - 1] == "1" else 0.0))
             pts.append((t + RAMP_NS, vdd if values[k] == "1" else 0.0))
     return " ".join(f"{t:.4f}n {v:.4f}" for t, v in pts)
-
-
-def run_ngspice(deck_text, folder, name):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    spiceinit(folder)
-    deck = folder / f"{name}.spice"
-    deck.write_text(deck_text)
-    with tempfile.TemporaryDirectory(prefix="plk_home_") as home:
-        proc = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
-                              text=True, env=dict(os.environ, HOME=home), stdin=subprocess.DEVNULL)
-    log = proc.stdout + proc.stderr
-    (folder / f"{name}.log").write_text(log)
-    return log
 
 
 def parse_values(log):
@@ -351,8 +330,8 @@ def check_logic(cell, vec_file=None, netlist=None, vfile=None, folder=None, buil
                                pin_use) for cname, corner in corners().items()}
     # one ngspice session per corner, at most two at once (one thread each)
     with ThreadPoolExecutor(max_workers=MAX_PARALLEL_SESSIONS) as pool:
-        logs = dict(zip(decks, pool.map(lambda c: run_ngspice(decks[c], folder / c, f"{cell}_{c}"),
-                                        decks)))
+        logs = dict(zip(decks, pool.map(
+            lambda c: tools.ngspice(decks[c], folder / c, f"{cell}_{c}"), decks)))
     for cname, corner in corners().items():
         vals = parse_values(logs[cname])
         for li, load in enumerate(LOADS_F):
@@ -485,8 +464,8 @@ def well_ties(mags, name, folder):
         labels[f"b{i}"] = f"{inst} body ({'pfet' if rail == 'VPWR' else 'nfet'}) -> {rail}"
     meas.append(("rails", "force_voltage", "VPWR", "VGND"))
     labels["rails"] = "VPWR -> VGND"
-    log = run_ngspice(dc_deck(f"well ties of {name}", None, name, None, meas, flat=flat),
-                      folder, f"{name}_dc")
+    log = tools.ngspice(dc_deck(f"well ties of {name}", None, name, None, meas, flat=flat),
+                        folder, f"{name}_dc")
     vals = parse_values(log)
     return {labels[k]: vals.get(f"r_{k}") for k in labels}, folder / f"{name}_dc.log"
 
@@ -518,8 +497,8 @@ def check_dc(cell, netlist=None, lvs_netlist=None, folder=None, build_cells=None
     # no two pins of the cell itself touch
     meas = [(f"{a.lower()}_{b.lower()}", "force_voltage", a, b)
             for a, b in itertools.combinations(sorted(sub.pins), 2)]
-    log = run_ngspice(dc_deck(f"isolation of {cell}", netlist.resolve(), cell, sub.pins, meas),
-                      folder, f"{cell}_dc")
+    log = tools.ngspice(dc_deck(f"isolation of {cell}", netlist.resolve(), cell, sub.pins, meas),
+                        folder, f"{cell}_dc")
     vals = parse_values(log)
     for name, _, a, b in meas:
         r = vals.get(f"r_{name}")

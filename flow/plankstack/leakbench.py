@@ -25,18 +25,16 @@ import concurrent.futures
 import itertools
 import os
 import re
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import yaml
 
-from . import extract, kit, paths, signoff
+from . import extract, kit, paths, signoff, tools
 
 GMIN_S = 1e-18                 # kit_liberty.md: 1e-18 S; the default 1e-12 S swamps the leakage
 PARALLEL_SESSIONS = 2          # at most 2 cores per helper; one ngspice thread each
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 POWER_PINS = ("VPWR", "VPB")   # tied to the instance's own supply source
 GROUND_PINS = ("VGND", "VNB")  # tied to 0 V
 KIT_MAG_PROPERTIES_DROPPED = ("GDS_FILE", "GDS_START", "GDS_END")
@@ -172,13 +170,8 @@ _PRINTED = re.compile(r"^i\((\w+)\)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
 def run_corner(cells, corner):
     """One ngspice session: {(cell, state label): leakage nW}."""
     folder = run_folder(corner)
-    (folder / ".spiceinit").write_text(SPICEINIT)
     text, probes, vdd = deck(cells, corner)
-    (folder / "leak.spice").write_text(text)
-    proc = subprocess.run(["ngspice", "-b", "leak.spice"], cwd=folder, capture_output=True,
-                          text=True, stdin=subprocess.DEVNULL)
-    log = proc.stdout + proc.stderr
-    (folder / "leak.log").write_text(log)
+    log = tools.ngspice(text, folder, "leak")
     currents = {m.group(1).lower(): float(m.group(2)) for m in _PRINTED.finditer(log)}
     out = {}
     for key, supply in probes.items():

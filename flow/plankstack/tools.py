@@ -1,5 +1,5 @@
-"""What the flows share: running an external tool (Magic, netgen, KLayout, OpenROAD,
-OpenSTA) in a run folder.
+"""What the flows share: running an external tool (Magic, ngspice, netgen, KLayout,
+OpenROAD, OpenSTA) in a run folder.
 
 Every tool runs with a fresh temporary HOME (KLayout creates ~/.klayout, yosys
 ~/.local/state: toolchain.md says always) and closed stdin (a batch tool waiting for
@@ -11,6 +11,11 @@ import tempfile
 from pathlib import Path
 
 from . import kit
+
+# ngspice's start-up file, written into every ngspice run folder (toolchain.md sec. 5):
+# HSPICE compatibility mode for the kit's models, no model-parameter check, and one
+# thread per session (this build runs BSIM3/4 with OpenMP; the cores are shared).
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 
 def run(cmd, cwd, log=None, env=None):
@@ -35,3 +40,18 @@ def magic_cmd(script):
 def magic(script, cwd, log=None, env=None):
     """run() of magic_cmd(script); cwd is the run folder Magic finds cells in first."""
     return run(magic_cmd(script), cwd, log, env)
+
+
+def write_spiceinit(folder):
+    (Path(folder) / ".spiceinit").write_text(SPICEINIT)
+
+
+def ngspice(deck, folder, name):
+    """Write the .spiceinit and deck (as <name>.spice) into folder, run ngspice -b there;
+    the log goes to <name>.log. Returns the log text."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(folder)
+    (folder / f"{name}.spice").write_text(deck)
+    proc = run(["ngspice", "-b", f"{name}.spice"], folder, f"{name}.log")
+    return proc.stdout + proc.stderr
