@@ -113,10 +113,6 @@ class Cell:
     yaml_path: Path = None
 
 
-def cell_yaml_path(name):
-    return paths.BUILD / "cells" / name / f"{name}.cell.yaml"
-
-
 def netlist_path(name):
     return paths.BUILD / "ext" / name / f"{name}.pex.spice"
 
@@ -131,11 +127,8 @@ def subckt_pins(text, name):
 
 
 def load_cell(name, cell_yaml=None, netlist=None):
-    yp = Path(cell_yaml) if cell_yaml else cell_yaml_path(name)
-    if not yp.is_file():
-        raise FileNotFoundError(f"{yp} missing: run `make cells` first")
-    with open(yp) as f:
-        y = yaml.safe_load(f)
+    yp = Path(cell_yaml) if cell_yaml else tools.cell_summary_path(name)
+    y = tools.cell_summary(name, path=yp)
     pins = y.get("pins", [])
     inputs = [p["name"] for p in pins if p["direction"] == "input"]
     outputs = {p["name"]: p.get("function") for p in pins if p["direction"] == "output"}
@@ -151,10 +144,7 @@ def load_cell(name, cell_yaml=None, netlist=None):
 def _cells_where(keep):
     out = []
     for name in paths.cell_names():
-        yp = cell_yaml_path(name)
-        if not yp.is_file():
-            raise FileNotFoundError(f"{yp} missing: run `make cells` first")
-        if keep(yaml.safe_load(yp.read_text())["class"]):
+        if keep(tools.cell_summary(name)["class"]):
             out.append(name)
     return out
 

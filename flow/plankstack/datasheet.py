@@ -31,9 +31,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-import yaml
-
-from . import kit, leakbench, paths, signoff
+from . import kit, leakbench, paths, signoff, tools
 from . import liberty as L
 
 CELL = "pl_inv_4"
@@ -228,8 +226,7 @@ def kit_liberty_path(libcorner):
 
 
 def our_area(cell=CELL):
-    summary = paths.BUILD / "cells" / cell / f"{cell}.cell.yaml"
-    return float(yaml.safe_load(summary.read_text())["area_um2"])
+    return float(tools.cell_summary(cell)["area_um2"])
 
 
 def lef_size(lef_text, macro):

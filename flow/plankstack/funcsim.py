@@ -90,11 +90,6 @@ def corners():
     return {name: data["corners"][name] for name in data["function_corners"]}
 
 
-def cell_info(cell, build_cells=None):
-    base = Path(build_cells) if build_cells else paths.BUILD / "cells"
-    return yaml.safe_load((base / cell / f"{cell}.cell.yaml").read_text())
-
-
 def read_vectors(path):
     """A .vec file: '#' comments, one 'inputs A B ...' line, then one line of 0/1
     per vector in that order. Returns (inputs, [tuple of '0'/'1', ...])."""
@@ -304,7 +299,7 @@ def compare_samples(expected, measured, vdd, vectors, inputs, label):
 
 def check_logic(cell, vec_file=None, netlist=None, vfile=None, folder=None, build_cells=None):
     kit.check()
-    info = cell_info(cell, build_cells)
+    info = tools.cell_summary(cell, build_cells)
     pin_use = {p["name"]: p["use"] for p in info["pins"]}
     outputs = [p["name"] for p in info["pins"] if p["direction"] == "output"]
     inputs, vectors = read_vectors(vec_file or VECTORS / f"{cell}.vec")
@@ -473,7 +468,7 @@ def well_ties(mags, name, folder):
 def check_dc(cell, netlist=None, lvs_netlist=None, folder=None, build_cells=None,
              neighbour=PROBE_NEIGHBOUR):
     kit.check()
-    info = cell_info(cell, build_cells)
+    info = tools.cell_summary(cell, build_cells)
     kind = info["class"]
     if netlist is None or lvs_netlist is None:
         ext = extract.extract(cell)
@@ -534,7 +529,7 @@ def tie_failures(ties, log_path):
 
 
 def check(cell, **kw):
-    info = cell_info(cell, kw.get("build_cells"))
+    info = tools.cell_summary(cell, kw.get("build_cells"))
     if info["class"] in ("welltap", "spacer"):
         return check_dc(cell, **{k: v for k, v in kw.items() if k in ("folder", "build_cells")})
     return check_logic(cell, **kw)

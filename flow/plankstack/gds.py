@@ -93,11 +93,10 @@ def cells_in(cells_dir):
 
 
 def cell_info(cell, cells_dir):
-    y = Path(cells_dir) / cell / f"{cell}.cell.yaml"
+    y = tools.cell_summary_path(cell, cells_dir)
     if not y.is_file():
         raise SystemExit(f"gds: {y} is missing (plgen writes it next to the .mag; run `make cells`)")
-    with open(y) as f:
-        info = yaml.safe_load(f)
+    info = tools.cell_summary(cell, path=y)
     if info.get("name") != cell:
         raise SystemExit(f"gds: {y} names cell {info.get('name')!r}, expected {cell!r}")
     return info

@@ -29,8 +29,6 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-import yaml
-
 from . import extract, kit, paths, signoff, tools
 
 GMIN_S = 1e-18                 # kit_liberty.md: 1e-18 S; the default 1e-12 S swamps the leakage
@@ -89,10 +87,10 @@ def our_mag(name):
 def our_cell(name):
     """A plankstack cell drawn by plgen (build/cells/<name>/), inputs from its cell.yaml."""
     mag = our_mag(name)
-    summary = paths.BUILD / "cells" / name / f"{name}.cell.yaml"
+    summary = tools.cell_summary_path(name)
     if not mag.is_file() or not summary.is_file():
         raise FileNotFoundError(f"{name}: no {mag.name} / {summary.name} in build/cells; run `make cells` first")
-    pins = yaml.safe_load(summary.read_text())["pins"]
+    pins = tools.cell_summary(name, path=summary)["pins"]
     inputs = tuple(p["name"] for p in pins if p["direction"] == "input")
     return BenchCell(name, extract_cell(name, mag), inputs)
 

@@ -1,5 +1,5 @@
 """What the flows share: running an external tool (Magic, ngspice, netgen, KLayout,
-OpenROAD, OpenSTA) in a run folder.
+OpenROAD, OpenSTA) in a run folder, and reading plgen's cell summary.
 
 Every tool runs with a fresh temporary HOME (KLayout creates ~/.klayout, yosys
 ~/.local/state: toolchain.md says always) and closed stdin (a batch tool waiting for
@@ -10,7 +10,9 @@ import subprocess
 import tempfile
 from pathlib import Path
 
-from . import kit
+import yaml
+
+from . import kit, paths
 
 # ngspice's start-up file, written into every ngspice run folder (toolchain.md sec. 5):
 # HSPICE compatibility mode for the kit's models, no model-parameter check, and one
@@ -55,3 +57,17 @@ def ngspice(deck, folder, name):
     (folder / f"{name}.spice").write_text(deck)
     proc = run(["ngspice", "-b", f"{name}.spice"], folder, f"{name}.log")
     return proc.stdout + proc.stderr
+
+
+def cell_summary_path(name, cells_dir=None):
+    """plgen's <name>.cell.yaml in cells_dir (default build/cells)."""
+    return Path(cells_dir or paths.BUILD / "cells") / name / f"{name}.cell.yaml"
+
+
+def cell_summary(name, cells_dir=None, path=None):
+    """plgen's cell summary {name, class, width_um, height_um, area_um2, pins} of cell
+    name, read from path (default cell_summary_path(name, cells_dir))."""
+    path = Path(path) if path else cell_summary_path(name, cells_dir)
+    if not path.is_file():
+        raise FileNotFoundError(f"{path} missing: run `make cells` first")
+    return yaml.safe_load(path.read_text())
