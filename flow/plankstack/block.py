@@ -572,7 +572,7 @@ def build(views_folder=None, out=None, rule_table=None):
     folder_views); default the project's own cells. rule_table: a (damaged) copy of
     the rule table's contents for the P&R numbers. Returns the results dict."""
     kit.check()
-    out = Path(out).resolve() if out else paths.run_dir("block").resolve()
+    out = run_folder(out)
     views = folder_views(views_folder) if views_folder else project_views()
     cell_gds(views, out / "cells")
     pnr = place_and_route(views, out / "pnr", rule_table)
@@ -619,15 +619,24 @@ def write_report(res, path):
     path.write_text("\n".join(lines) + "\n")
 
 
-def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+def run_folder(out=None):
+    """The block's run folder (absolute): out, default build/block; shared with plankstack.sta."""
+    return Path(out).resolve() if out else paths.run_dir("block").resolve()
+
+
+def parse_args(argv, description):
+    """The command line of the block flows (this one and plankstack.sta): --views, --out."""
+    ap = argparse.ArgumentParser(description=description)
     ap.add_argument("--views", help="folder of stand-in cell views <cell>/<cell>.{lef,gds,cdl}")
     ap.add_argument("--out", help="run folder (default build/block)")
-    a = ap.parse_args(argv)
+    return ap.parse_args(argv)
+
+
+def main(argv=None):
+    a = parse_args(argv, __doc__.splitlines()[0])
     kit.check()
     res = build(a.views, a.out)
-    out = Path(a.out) if a.out else paths.BUILD / "block"
-    print((out / "reports" / "block.txt").read_text(), end="")
+    print((run_folder(a.out) / "reports" / "block.txt").read_text(), end="")
     return 0 if res["passed"] else 1
 
 

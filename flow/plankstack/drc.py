@@ -15,7 +15,6 @@ both are reported under the manual's name (li.3, m1.2, ...).
 
     PYTHONPATH=flow python3 -m plankstack.drc      # builds GDS, checks all, rc 1 on any error
 """
-import argparse
 import collections
 import os
 import re
@@ -385,10 +384,7 @@ def spacing_damage(cell="pl_inv_4", layer="li1", tap="pl_tap_1", cells_dir=None,
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description="Magic and KLayout DRC of the abutment structures")
-    ap.add_argument("--cells", help="folder holding <cell>/<cell>.mag (default build/cells)")
-    ap.add_argument("--out", help="GDS folder (default build/gds)")
-    a = ap.parse_args(argv)
+    a = gds.parse_build_args(argv, "Magic and KLayout DRC of the abutment structures")
     kit.check()
     built = gds.build(a.cells, a.out)
     result = check_structures(built, paths.run_dir("drc", "structures"))

@@ -24,7 +24,6 @@ instead (ngspice operating point, one session per deck):
 
 Run: PYTHONPATH=flow python3 -m plankstack.funcsim [cell ...]; exit 1 on a failure.
 """
-import argparse
 import itertools
 import json
 import re
@@ -535,20 +534,15 @@ def check(cell, **kw):
     return check_logic(cell, **kw)
 
 
+def print_ohms(res):
+    """A passing tap/fill DC result's resistances, under its summary line."""
+    if res.details and not res.failures and "verilog" not in res.details:
+        for k, v in res.details.items():
+            print(f"    {k}: {v:.4g} ohm")
+
+
 def main(argv=None):
-    kit.check()
-    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    ap.add_argument("cells", nargs="*")
-    args = ap.parse_args(argv)
-    ok = True
-    for cell in args.cells or paths.cell_names():
-        res = check(cell)
-        print(res.summary())
-        if res.details and not res.failures and "verilog" not in res.details:
-            for k, v in res.details.items():
-                print(f"    {k}: {v:.4g} ohm")
-        ok &= res.ok
-    return 0 if ok else 1
+    return tools.check_cells_main(argv, __doc__.split("\n")[0], check, show=print_ohms)
 
 
 if __name__ == "__main__":

@@ -344,11 +344,16 @@ def verify(out_dir, cells, library, structures, combined, widths, height):
             raise SystemExit(f"gds: {name}.gds has top cells {tops}, expected [{name}]")
 
 
-def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+def parse_build_args(argv, description):
+    """The command line of a flow that starts with build(): --cells and --out."""
+    ap = argparse.ArgumentParser(description=description)
     ap.add_argument("--cells", help="folder holding <cell>/<cell>.mag (default build/cells)")
-    ap.add_argument("--out", help="output folder (default build/gds)")
-    a = ap.parse_args(argv)
+    ap.add_argument("--out", help="GDS folder (default build/gds)")
+    return ap.parse_args(argv)
+
+
+def main(argv=None):
+    a = parse_build_args(argv, __doc__.splitlines()[0])
     kit.check()
     res = build(a.cells, a.out)
     for c, p in res["cells"].items():

@@ -18,7 +18,6 @@ no drawn pwell to GDS, so pwell shapes and the pwell label are read from the .ma
 
 Run: PYTHONPATH=flow python3 -m plankstack.lefcheck [cell ...]; exit 1 on a failure.
 """
-import argparse
 import difflib
 import re
 import sys
@@ -337,16 +336,7 @@ def check(cell, lef=None, mag=None, committed=None, folder=None):
 
 
 def main(argv=None):
-    kit.check()
-    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    ap.add_argument("cells", nargs="*")
-    args = ap.parse_args(argv)
-    ok = True
-    for cell in args.cells or paths.cell_names():
-        rep = check(cell)
-        print(rep.summary())
-        ok &= rep.ok
-    return 0 if ok else 1
+    return tools.check_cells_main(argv, __doc__.split("\n")[0], check)
 
 
 if __name__ == "__main__":

@@ -18,7 +18,6 @@ toolchain.md sec. 3 says:
 Run: PYTHONPATH=flow python3 -m plankstack.lvs [cell ...]   (default: every cell
 with a CDL and devices); exit status 1 on any mismatch.
 """
-import argparse
 import json
 import sys
 from dataclasses import dataclass, field
@@ -190,16 +189,8 @@ def cells_with_devices():
 
 
 def main(argv=None):
-    kit.check()
-    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    ap.add_argument("cells", nargs="*")
-    args = ap.parse_args(argv)
-    ok = True
-    for cell in args.cells or cells_with_devices():
-        res = lvs(cell)
-        print(res.summary())
-        ok &= res.match
-    return 0 if ok else 1
+    return tools.check_cells_main(argv, __doc__.split("\n")[0], lvs, cells_with_devices,
+                                  passed=lambda res: res.match)
 
 
 if __name__ == "__main__":

@@ -17,7 +17,6 @@ build/block/reports/sta_summary.txt.
 
     PYTHONPATH=flow python3 -m plankstack.sta
 """
-import argparse
 import json
 import re
 import sys
@@ -144,7 +143,7 @@ def corner_libs(corner, views=None):
 
 def build(views_folder=None, out=None):
     kit.check()
-    out = Path(out).resolve() if out else paths.run_dir("block").resolve()
+    out = block.run_folder(out)
     views = block.folder_views(views_folder) if views_folder else block.project_views()
     pnr = block.place_and_route(views, out / "pnr")
     cs = block.corners()
@@ -317,14 +316,10 @@ def chain_model_delay(arc, stages, input_slew, load, first_edge="rise"):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--views", help="folder of stand-in cell views (see plankstack.block)")
-    ap.add_argument("--out", help="run folder (default build/block)")
-    a = ap.parse_args(argv)
+    a = block.parse_args(argv, __doc__.splitlines()[0])
     kit.check()
-    res = build(a.views, a.out)
-    out = Path(a.out) if a.out else paths.BUILD / "block"
-    print((out / "reports" / "sta_summary.txt").read_text(), end="")
+    build(a.views, a.out)
+    print((block.run_folder(a.out) / "reports" / "sta_summary.txt").read_text(), end="")
     return 0
 
 

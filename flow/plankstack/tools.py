@@ -1,10 +1,12 @@
 """What the flows share: running an external tool (Magic, ngspice, netgen, KLayout,
-OpenROAD, OpenSTA) in a run folder, and reading plgen's cell summary.
+OpenROAD, OpenSTA) in a run folder, reading plgen's cell summary, and the main() of a
+flow that checks cells one at a time.
 
 Every tool runs with a fresh temporary HOME (KLayout creates ~/.klayout, yosys
 ~/.local/state: toolchain.md says always) and closed stdin (a batch tool waiting for
 input would hang the flow); its stdout + stderr are returned and, when the caller
 names a log, kept there next to its inputs."""
+import argparse
 import os
 import subprocess
 import tempfile
@@ -71,3 +73,23 @@ def cell_summary(name, cells_dir=None, path=None):
     if not path.is_file():
         raise FileNotFoundError(f"{path} missing: run `make cells` first")
     return yaml.safe_load(path.read_text())
+
+
+def check_cells_main(argv, description, check, default_cells=None, passed=lambda res: res.ok,
+                     show=None):
+    """main() of a flow that checks cells one at a time: the kit first, then check(cell)
+    for each cell named on the command line (default: default_cells(), else every
+    cell), printing the result's summary() and show(result); exit status 1 unless
+    passed(result) for every cell."""
+    kit.check()
+    ap = argparse.ArgumentParser(description=description)
+    ap.add_argument("cells", nargs="*")
+    args = ap.parse_args(argv)
+    ok = True
+    for cell in args.cells or (default_cells or paths.cell_names)():
+        res = check(cell)
+        print(res.summary())
+        if show:
+            show(res)
+        ok &= passed(res)
+    return 0 if ok else 1

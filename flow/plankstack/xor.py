@@ -11,7 +11,6 @@ two files' units differ.
 
     PYTHONPATH=flow python3 -m plankstack.xor     # builds GDS, compares, rc 1 on any equal
 """
-import argparse
 import sys
 from pathlib import Path
 
@@ -111,10 +110,7 @@ def any_equal(result):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description="XOR of pl cells against the kit's hd cells")
-    ap.add_argument("--cells", help="folder holding <cell>/<cell>.mag (default build/cells)")
-    ap.add_argument("--out", help="GDS folder (default build/gds)")
-    a = ap.parse_args(argv)
+    a = gds.parse_build_args(argv, "XOR of pl cells against the kit's hd cells")
     kit.check()
     built = gds.build(a.cells, a.out)
     lib = KitLibrary()
