@@ -11,7 +11,7 @@ from pathlib import Path
 
 import pytest
 
-from plankstack import block, kit, paths
+from plankstack import block, paths
 
 
 @pytest.fixture(scope="module")
@@ -99,7 +99,7 @@ def test_followpin_rails_have_the_rule_table_width(result):
 
 # ----------------------------------------------------------------------------- tap policy
 
-def test_tap_distance_is_derived_from_the_latchup_distance():
+def test_tap_distance_is_derived_from_the_latchup_distance(views):
     r = block.rules()
     latchup = r["tap_policy"]["latchup_distance_um"]
     col = r["slice"]["column_grid_um"]
@@ -110,11 +110,22 @@ def test_tap_distance_is_derived_from_the_latchup_distance():
     assert d + 2 * col > latchup
 
 
-def test_tap_distance_follows_a_changed_rule_table():
+def test_tap_distance_follows_a_changed_rule_table(views, tmp_path, root):
+    """plgen, run on a copy of the rule table with another latch-up distance, writes the
+    group size that the block flow then uses."""
+    import subprocess
+    import yaml
     r = block.rules()
     r["tap_policy"]["latchup_distance_um"] = 10.0
-    assert block.tap_distance_um(r) == pytest.approx((int(10.0 / r["slice"]["column_grid_um"]) - 1)
-                                                     * r["slice"]["column_grid_um"])
+    table = tmp_path / "rules.yaml"
+    table.write_text(yaml.safe_dump(r))
+    res = subprocess.run([str(root / "build" / "plgen" / "plgen"), "--rules", str(table), "--stick",
+                          str(root / "cells" / "pl_tap_1" / "pl_tap_1.stk"), "--out", str(tmp_path)],
+                         capture_output=True, text=True)
+    assert res.returncode == 0, res.stderr
+    summary = yaml.safe_load((tmp_path / "pl_tap_1.cell.yaml").read_text())
+    assert block.tap_distance_um(r, summary) == pytest.approx((int(10.0 / r["slice"]["column_grid_um"]) - 1)
+                                                              * r["slice"]["column_grid_um"])
 
 
 def test_row_without_its_tap_breaks_latchup(result, views, tmp_path):

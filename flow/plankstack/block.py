@@ -69,21 +69,23 @@ def corners():
         return yaml.safe_load(f)
 
 
-def tap_distance_um(rule_table=None):
-    """OpenROAD tapcell -distance, derived from the rule table's latch-up distance.
+def tap_distance_um(rule_table=None, summary=None):
+    """OpenROAD tapcell -distance: the tap policy's slice group, in um.
 
-    The tap policy serves floor(L / column) - 1 columns on each side of a tap. OpenROAD
-    puts a row's first tap at the core edge + distance and further taps every distance
-    (boundary rows) or every 2 x distance, staggered by row (inner rows). Distance =
-    that group width keeps every diffusion of a boundary row within the group width of
-    a tap of its own row, and every diffusion of an inner row within it of a tap in the
-    neighbouring row that shares its well; both below L (LU.2, LU.3)."""
+    plgen derives the group size from the rule table's latch-up distance L (it serves
+    floor(L / column) - 1 columns on each side of a tap) and writes it into every cell
+    summary; it is read here, not derived again. OpenROAD puts a row's first tap at the
+    core edge + distance and further taps every distance (boundary rows) or every
+    2 x distance, staggered by row (inner rows). Distance = that group width keeps every
+    diffusion of a boundary row within the group width of a tap of its own row, and
+    every diffusion of an inner row within it of a tap in the neighbouring row that
+    shares its well; both below L (LU.2, LU.3)."""
     r = rule_table or rules()
-    latchup = float(r["tap_policy"]["latchup_distance_um"])
     column = float(r["slice"]["column_grid_um"])
-    group_columns = math.floor(latchup / column + 1e-9) - 1
+    s = summary or tools.cell_summary(TAP_CELL)
+    group_columns = int(s["tap_group_columns"])
     if group_columns < 1:
-        raise SystemExit(f"block: latch-up distance {latchup} um leaves no column between taps")
+        raise SystemExit(f"block: the tap group of {s['name']} has no column between taps")
     return round(group_columns * column, 6)
 
 

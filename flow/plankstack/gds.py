@@ -285,7 +285,8 @@ def build(cells_dir=None, out_dir=None, structures=None, cells=None, library=LIB
             "quit -noprompt\n")
         res = tools.magic(run_tcl.name, work, "magic_gds.log")
         if res.returncode != 0:
-            raise SystemExit(f"gds: magic failed (rc {res.returncode}), see {work / 'magic_gds.log'}")
+            shutil.copy(work / "magic_gds.log", out_dir / "magic_gds.log")
+            raise SystemExit(f"gds: magic failed (rc {res.returncode}), see {out_dir / 'magic_gds.log'}")
         for n in names:
             p = work / n
             if not p.is_file():

@@ -178,10 +178,12 @@ def write_summary(res, path):
 
 def liberty_read_errors(lib):
     """OpenSTA reads one Liberty file alone; returns its error lines ([] = read cleanly)."""
-    import tempfile
-    d = Path(tempfile.mkdtemp(prefix="plk_sta_lib_"))
+    import hashlib
+    lib = Path(lib).resolve()
+    # a run folder of its own per file read (a damaged copy never shares one with the original)
+    d = paths.run_dir("sta", "libread/" + lib.stem + "-" + hashlib.sha256(str(lib).encode()).hexdigest()[:8])
     script = d / "read.tcl"
-    script.write_text(f"read_liberty {{{Path(lib).resolve()}}}\n"
+    script.write_text(f"read_liberty {{{lib}}}\n"
                       "puts \"STA_LIBS_READ: [llength [get_libs *]]\"\n")
     res = tools.run(["sta", "-no_init", "-exit", script], d)
     text = res.stdout + res.stderr
