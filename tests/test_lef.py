@@ -22,7 +22,7 @@ from plankstack import lefcheck, paths
 
 CELLS = ["pl_inv_4", "pl_tap_1", "pl_fill_1"]
 WORKER = os.environ.get("PYTEST_XDIST_WORKER", "main")
-GRID = 0.005
+GRID = lefcheck.slice_steps()[0]   # the rule table's manufacturing grid
 
 
 def work(name):
@@ -126,20 +126,26 @@ def test_committed_copy_one_character_off_fails(cells_built, inv_lef):
     assert lefcheck.check_identical(folder / "missing.lef", committed)
 
 
-@pytest.mark.parametrize("size,ok", [
-    (("1.840", "5.440"), True),
-    (("0.460", "5.440"), True),
-    (("0.920", "10.880"), True),     # two rows is a whole number of steps too
-    (("1.845", "5.440"), False),     # one grid step too wide
-    (("1.835", "5.440"), False),     # one grid step too narrow
-    (("1.840", "5.445"), False),     # one grid step too tall
-    (("1.840", "5.435"), False),     # one grid step too short
-    (("0.000", "5.440"), False),
-    (("1.8401", "5.440"), False),    # off the manufacturing grid
-])
-def test_size_on_site_grid(size, ok):
+# (columns, rows, grid steps added to the width, to the height, extra um) -> on the site grid?
+SIZE_CASES = [
+    ((4, 1, 0, 0, 0.0), True),
+    ((1, 1, 0, 0, 0.0), True),
+    ((2, 2, 0, 0, 0.0), True),       # two rows is a whole number of steps too
+    ((4, 1, +1, 0, 0.0), False),     # one grid step too wide
+    ((4, 1, -1, 0, 0.0), False),     # one grid step too narrow
+    ((4, 1, 0, +1, 0.0), False),     # one grid step too tall
+    ((4, 1, 0, -1, 0.0), False),     # one grid step too short
+    ((0, 1, 0, 0, 0.0), False),
+    ((4, 1, 0, 0, 0.0001), False),   # off the manufacturing grid
+]
+
+
+@pytest.mark.parametrize("case,ok", SIZE_CASES)
+def test_size_on_site_grid(case, ok):
+    """Cases built from the rule table's grid, column and pitch (never typed here)."""
     grid, column, pitch, site = lefcheck.slice_steps()
-    assert (grid, column, pitch, site) == (0.005, 0.46, 5.44, "plsite")
+    cols, rows, dw, dh, extra = case
+    size = (f"{cols * column + dw * grid + extra:.4f}".rstrip("0"), f"{rows * pitch + dh * grid:.3f}")
     assert (lefcheck.check_size(size, grid, column, pitch) == []) is ok
 
 
