@@ -12,10 +12,25 @@ CELLS := $(patsubst cells/%/,%,$(dir $(wildcard cells/*/*.stk)))
 KIT := $(PYTHON) -m plankstack.kit
 JOBS ?= $(shell nproc)
 
-.PHONY: all deps kit plgen cells gds drc ext lvs func lefcheck lib bench specify block sta xor reports update-reports \
-        test test-plgen update-lef update-lib clean
+# Each sign-off view and the module (flow/plankstack/<module>.py) that builds and checks it.
+module_gds      := gds          # GDS of each cell and of the DRC structures
+module_drc      := drc          # Magic drc(full) and the kit's KLayout deck
+module_xor      := xor          # no cell equals a kit cell
+module_ext      := extract      # devices, C, and R+C netlists
+module_lvs      := lvs          # netgen against the hand-written CDL
+module_func     := funcsim      # extracted netlist against the Verilog model; tap and fill DC
+module_lefcheck := lefcheck     # committed LEF, site grid, pins on shapes, OBS
+module_lib      := characterise # Liberty, one ngspice session per corner
+module_specify  := specify      # the Verilog specify block against the Liberty
+module_bench    := bench        # an independent bench against the Liberty tables
+module_block    := block        # OpenROAD place and route, DRC and LVS of the merged GDS
+module_sta      := sta          # OpenSTA of the routed block at tt and ss
+module_reports  := datasheet    # reports/<cell>.md beside the kit's cell
+VIEWS := gds drc xor ext lvs func lefcheck lib specify bench block sta reports
 
-all: cells gds drc lvs func lefcheck lib bench block sta xor reports
+.PHONY: all deps kit plgen cells $(VIEWS) test test-plgen update-lef update-lib update-reports clean
+
+all: cells $(VIEWS)
 
 deps:
 	@bash flow/install_deps.sh
@@ -23,7 +38,7 @@ deps:
 kit: deps
 	@$(KIT)
 
-# --- the generator -------------------------------------------------------
+# --- the generator -------------------------------------------------------------
 plgen: kit $(PLGEN)
 $(PLGEN): deps $(wildcard plgen/src/*.cpp plgen/include/plgen/*.hpp plgen/tools/*.cpp plgen/test/*.cpp) plgen/CMakeLists.txt
 	@cmake -S plgen -B $(BUILD)/plgen -DCMAKE_BUILD_TYPE=Release -Wno-dev >/dev/null
@@ -33,70 +48,35 @@ $(PLGEN): deps $(wildcard plgen/src/*.cpp plgen/include/plgen/*.hpp plgen/tools/
 test-plgen: kit $(PLGEN)
 	@cd $(BUILD)/plgen && ctest --output-on-failure
 
-# --- layout views: .mag, LEF and cell summary from each stick source --------
+# --- layout views: .mag, LEF and cell summary from each stick source ---------------
 cells: kit $(PLGEN)
 	@for c in $(CELLS); do mkdir -p $(BUILD)/cells/$$c; \
 	  $(PLGEN) --rules $(RULES) --stick cells/$$c/$$c.stk --out $(BUILD)/cells/$$c || exit 1; done
 	@$(PLGEN) --rules $(RULES) --site-lef $(BUILD)/cells/plsite.lef
 	@echo "cells: $(CELLS)"
 
-# Committed LEF changes only through this target, never silently.
+# --- sign-off views ----------------------------------------------------------------
+$(VIEWS): cells
+	@$(PYTHON) -m plankstack.$(strip $(module_$@))
+lvs func: ext
+lefcheck: gds
+sta: block
+
+# --- committed views change only through these targets, never silently --------------
 update-lef: cells
 	@for c in $(CELLS); do cp $(BUILD)/cells/$$c/$$c.lef cells/$$c/$$c.lef; done
 	@cp $(BUILD)/cells/plsite.lef cells/plsite.lef
 
-clean:
-	rm -rf $(BUILD)
-
-# --- sign-off views (each its own run folder under build/) --------------------
-gds: cells
-	@$(PYTHON) -m plankstack.gds
-
-drc: cells
-	@$(PYTHON) -m plankstack.drc
-
-xor: cells
-	@$(PYTHON) -m plankstack.xor
-
-ext: cells
-	@$(PYTHON) -m plankstack.extract
-
-lvs: ext
-	@$(PYTHON) -m plankstack.lvs
-
-func: ext
-	@$(PYTHON) -m plankstack.funcsim
-
-lefcheck: cells gds
-	@$(PYTHON) -m plankstack.lefcheck
-
-block: cells
-	@$(PYTHON) -m plankstack.block
-
-sta: block
-	@$(PYTHON) -m plankstack.sta
-
-reports: cells
-	@$(PYTHON) -m plankstack.datasheet
+update-lib: cells
+	@$(PYTHON) -m plankstack.characterise --update-committed
+	@$(PYTHON) -m plankstack.specify --update
 
 update-reports: cells
 	@$(PYTHON) -m plankstack.datasheet --update
 
-# --- tests: plgen's unit tests, then every sign-off test --------------------------
+# --- tests: plgen's unit tests, then every sign-off test ------------------------------
 test: kit test-plgen cells
 	@$(PYTHON) -m pytest tests -q -p no:cacheprovider
 
-# --- Liberty, the Verilog specify block, the independent bench -------------------
-lib: cells
-	@$(PYTHON) -m plankstack.characterise
-
-specify: cells
-	@$(PYTHON) -m plankstack.specify
-
-bench: cells
-	@$(PYTHON) -m plankstack.bench
-
-# Committed Liberty and specify change only through this target.
-update-lib: cells
-	@$(PYTHON) -m plankstack.characterise --update-committed
-	@$(PYTHON) -m plankstack.specify --update
+clean:
+	rm -rf $(BUILD)

@@ -20,7 +20,12 @@ BAD_KITS = [{"PDK": "sky130B"}, {"PDK": "gf180mcuD"}, {"PDK_ROOT": "/nonexistent
 def _make_targets():
     text = (ROOT / "Makefile").read_text()
     phony = re.search(r"^\.PHONY:(.*?)(?<!\\)\n", text, re.S | re.M).group(1).replace("\\", " ").split()
-    return [t for t in phony if t not in ("clean", "deps")]
+    views = re.search(r"^VIEWS\s*:=\s*(.*)$", text, re.M).group(1).split()
+    targets = []
+    for t in phony:
+        targets += views if t == "$(VIEWS)" else [t]
+    assert "drc" in targets and "lib" in targets
+    return [t for t in targets if t not in ("clean", "deps")]
 
 
 def _python_entry_points():
