@@ -36,6 +36,7 @@ under `build/`:
 | `make func` | ngspice on the R+C netlist at tt and ss against Icarus on the Verilog model; DC tests of tap and fill | build/func |
 | `make lefcheck` | committed LEF equals regenerated; pins on shapes; OBS | build/lef |
 | `make lib` | Liberty at tt, ss, ff, one ngspice session per corner | build/lib |
+| `make specify` | the Verilog specify delays agree with the Liberty | (reads only) |
 | `make bench` | an independent bench against the Liberty tables | build/bench |
 | `make block` | OpenROAD places and routes a chain of 8 `pl_inv_4`; DRC and LVS of the merged GDS | build/block |
 | `make sta` | OpenSTA on the routed block at tt and ss with the spec's SDC | build/block |
