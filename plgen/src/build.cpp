@@ -83,6 +83,8 @@ class Builder {
     L_.height = rt_.length("slice.bit_pitch_um");
     L_.width = col_ * s_.columns;
     L_.pins = s_.pins;
+    for (const auto& n : s_.nets) L_.nets.push_back(n.name);
+    L_.nearest_kit_cell = s_.nearest;
     template_shapes();
     for (const auto& st : s_.strips) strip(st);
     for (const auto& gc : s_.gate_contacts) gate_contact(gc);

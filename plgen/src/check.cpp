@@ -93,7 +93,7 @@ class Checker {
     edge(difftap, rt_.rule("difftap.3"), "difftap.3", "diff/tap");
     edge(poly, rt_.rule("poly.2"), "poly.2", "poly");
     edge(licon, rt_.rule("licon.2"), "licon.2", "licon");
-    edge(plicon, rt_.rule("npc.2") + 2 * rt_.rule("npc.grow"), "npc.2", "npc around poly licon");
+    edge(plicon, rt_.rule("npc.2") + 2 * rt_.length("drawing.npc_grow_um"), "npc.2", "npc around poly licon");
     edge(mcon, rt_.rule("ct.2"), "ct.2", "mcon");
     edge(nonrail(Layer::li1), rt_.rule("li.3"), "li.3", "li1");
     edge(nonrail(Layer::met1), rt_.rule("m1.2"), "m1.2", "met1");

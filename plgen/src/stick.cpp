@@ -1,7 +1,13 @@
 #include "plgen/stick.hpp"
 
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <filesystem>
 #include <fstream>
+#include <functional>
 #include <map>
+#include <set>
 #include <sstream>
 
 #include "plgen/rules.hpp"
@@ -21,14 +27,48 @@ std::vector<std::string> words(const std::string& s) {
   throw RuleError(path + ":" + std::to_string(line) + ": " + msg);
 }
 
-// key=value arguments after the positional ones
+// The template draws these; a signal pin or an internal net of the same name would
+// merge with a rail or a well in every extracted netlist.
+const std::set<std::string> kPowerNames = {"VGND", "VPWR", "VNB", "VPB"};
+// What a stick source may name without declaring it: the rails.
+const std::set<std::string> kRails = {"VGND", "VPWR"};
+
+// A cell name becomes a folder, a file stem and a Magic and LEF cell name.
+bool is_cell_name(const std::string& s) {
+  return !s.empty() && std::all_of(s.begin(), s.end(), [](char ch) {
+    return (ch >= 'a' && ch <= 'z') || (ch >= '0' && ch <= '9') || ch == '_';
+  });
+}
+
+bool ident_start(char ch) { return (ch >= 'A' && ch <= 'Z') || (ch >= 'a' && ch <= 'z') || ch == '_'; }
+bool ident_char(char ch) { return ident_start(ch) || (ch >= '0' && ch <= '9'); }
+
+// Pin and net names stand in Liberty functions, labels and netlists.
+bool is_identifier(const std::string& s) {
+  return !s.empty() && ident_start(s[0]) && std::all_of(s.begin(), s.end(), ident_char);
+}
+
+std::string fmt(const char* f, double v) {
+  char b[48];
+  std::snprintf(b, sizeof b, f, v);
+  return b;
+}
+
+// key=value arguments after the positional ones; a keyword takes only its own keys, each once
 std::map<std::string, std::string> kv(const std::vector<std::string>& w, size_t from,
-                                      const std::string& path, int line) {
+                                      const std::vector<std::string>& keys, const std::string& path, int line) {
   std::map<std::string, std::string> m;
   for (size_t i = from; i < w.size(); ++i) {
     auto eq = w[i].find('=');
     if (eq == std::string::npos) bad(path, line, "expected key=value, got '" + w[i] + "'");
-    m[w[i].substr(0, eq)] = w[i].substr(eq + 1);
+    const std::string k = w[i].substr(0, eq);
+    if (std::find(keys.begin(), keys.end(), k) == keys.end()) {
+      std::string takes;
+      for (const auto& x : keys) takes += " " + x + "=";
+      bad(path, line, "unknown key '" + k + "=' for " + w[0] + " (it takes" + takes + ")");
+    }
+    if (m.count(k)) bad(path, line, "key " + k + "= given twice");
+    m[k] = w[i].substr(eq + 1);
   }
   return m;
 }
@@ -39,6 +79,8 @@ int to_int(const std::string& v, const std::string& path, int line) {
     int i = std::stoi(v, &used);
     if (used != v.size()) throw std::invalid_argument(v);
     return i;
+  } catch (const std::out_of_range&) {
+    bad(path, line, "integer out of range: '" + v + "'");
   } catch (const std::exception&) {
     bad(path, line, "not an integer: '" + v + "'");
   }
@@ -61,14 +103,269 @@ std::string need(const std::map<std::string, std::string>& m, const std::string&
   if (it == m.end()) bad(path, line, "missing " + k + "=");
   return it->second;
 }
+
+// A device length of the stick source in um, checked before it becomes grid units: 1e300
+// or nan would overflow the conversion into a nonsense Coord. It must be finite, a whole
+// number of `steps` grid steps, positive, and at most `most` grid steps (the limit the
+// rule table entry `most_rule` sets; the builder and the rule checker see the finer ones).
+double length_um(const std::string& key, const std::string& v, int steps, const std::string& why_steps,
+                 Coord most, const std::string& most_rule, const std::string& most_what, const RuleTable& rt,
+                 const std::string& path, int line) {
+  const double um = to_num(v, path, line);
+  if (!std::isfinite(um)) bad(path, line, key + "=" + v + " is not a finite length");
+  const double g = steps * rt.grid_um();
+  const double n = um / g;
+  if (std::fabs(n - std::round(n)) > 1e-6)
+    bad(path, line, key + "=" + v + " um is off the " + fmt("%g", g) + " um grid" + why_steps);
+  if (std::round(n) < 1) bad(path, line, key + "=" + v + " is not a positive length");
+  // compared in whole grid steps, so that a value equal to the limit passes exactly
+  if (std::round(n) * steps > static_cast<double>(most))
+    bad(path, line, "rule " + most_rule + ": " + key + "=" + v + " um is larger than " + most_what + " (" +
+                        fmt("%.3f", rt.to_um(most)) + " um)");
+  return um;
+}
+
+// Liberty function syntax: ! and ' invert, ^ is xor, & * and a space are and, | + are or,
+// ( ) group, 0 and 1 are constants. Only whether it parses and what it names matters here.
+class FunctionParser {
+ public:
+  FunctionParser(const std::string& text, std::function<void(const std::string&)> name,
+                 std::function<void(const std::string&)> fail)
+      : t_(text), name_(std::move(name)), fail_(std::move(fail)) {}
+
+  void run() {
+    skip();
+    if (end()) fail_("is empty");
+    any_or();
+    skip();
+    if (!end()) {
+      if (t_[i_] == ')') fail_("unbalanced parentheses: ')' without '('");
+      fail_(std::string("unexpected '") + t_[i_] + "'");
+    }
+  }
+
+ private:
+  bool end() const { return i_ >= t_.size(); }
+  void skip() {
+    while (!end() && t_[i_] == ' ') ++i_;
+  }
+  bool starts_operand() const {
+    return !end() && (t_[i_] == '(' || t_[i_] == '!' || t_[i_] == '0' || t_[i_] == '1' || ident_start(t_[i_]));
+  }
+  void any_or() {
+    any_and();
+    for (skip(); !end() && (t_[i_] == '|' || t_[i_] == '+'); skip()) {
+      ++i_;
+      any_and();
+    }
+  }
+  void any_and() {  // an operand after a space is an implicit and
+    any_xor();
+    for (skip();; skip()) {
+      if (!end() && (t_[i_] == '&' || t_[i_] == '*')) {
+        ++i_;
+        any_xor();
+      } else if (starts_operand()) {
+        any_xor();
+      } else {
+        break;
+      }
+    }
+  }
+  void any_xor() {
+    unary();
+    for (skip(); !end() && t_[i_] == '^'; skip()) {
+      ++i_;
+      unary();
+    }
+  }
+  void unary() {
+    skip();
+    if (!end() && t_[i_] == '!') {
+      ++i_;
+      unary();
+      return;
+    }
+    primary();
+    for (skip(); !end() && t_[i_] == '\''; skip()) ++i_;
+  }
+  void primary() {
+    if (end()) fail_("ends where an operand is expected");
+    const char ch = t_[i_];
+    if (ch == '(') {
+      ++i_;
+      any_or();
+      skip();
+      if (end() || t_[i_] != ')') fail_("unbalanced parentheses: '(' not closed");
+      ++i_;
+    } else if (ch == '0' || ch == '1') {
+      ++i_;
+      if (!end() && ident_char(t_[i_])) fail_(std::string("unexpected '") + t_[i_] + "' after a constant");
+    } else if (ident_start(ch)) {
+      const size_t b = i_;
+      while (!end() && ident_char(t_[i_])) ++i_;
+      name_(t_.substr(b, i_ - b));
+    } else {
+      fail_(std::string("expected an operand, got '") + ch + "'");
+    }
+  }
+
+  const std::string& t_;
+  std::function<void(const std::string&)> name_, fail_;
+  size_t i_ = 0;
+};
+
+// What needs the whole file: lines may come in any order.
+class Checker {
+ public:
+  Checker(const StickCell& c, int last_line) : c_(c), last_(last_line) {}
+
+  void run() {
+    if (c_.name.empty()) fail(last_, "no 'cell' line");
+    if (c_.cls.empty()) fail(last_, "no 'class' line");
+    if (c_.columns == 0) fail(last_, "no 'columns' line");
+    place();
+    cls();
+    for (const auto& p : c_.pins) pins_[p.name] = &p;
+    nets();
+    for (const auto& p : c_.pins)
+      if (!p.function.empty()) function(p);
+    ranges();
+    overlaps();
+  }
+
+ private:
+  [[noreturn]] void fail(int line, const std::string& msg) const { bad(c_.path, line, msg); }
+
+  // The cell name names the output files: it must be the file's stem and its folder's
+  // name (cells/<name>/<name>.stk), so that a cell line cannot write elsewhere.
+  void place() const {
+    namespace fs = std::filesystem;
+    std::error_code ec;
+    fs::path p = fs::absolute(fs::path(c_.path), ec);
+    if (ec) p = fs::path(c_.path);
+    p = p.lexically_normal();
+    const std::string file = p.filename().string(), folder = p.parent_path().filename().string();
+    if (file != c_.name + ".stk" || folder != c_.name)
+      fail(c_.name_line, "cell " + c_.name + " must be drawn from " + c_.name + "/" + c_.name + ".stk, not from " +
+                             folder + "/" + file);
+  }
+
+  void cls() const {
+    const std::string of = " (class " + c_.cls + " on line " + std::to_string(c_.cls_line) + ")";
+    if (c_.cls != "core") {
+      std::vector<int> lines;
+      for (const auto& s : c_.strips) lines.push_back(s.line);
+      for (const auto& g : c_.gate_contacts) lines.push_back(g.line);
+      if (!lines.empty()) fail(*std::min_element(lines.begin(), lines.end()), "a " + c_.cls + " cell carries no transistor" + of);
+    }
+    if (c_.cls == "spacer" && !c_.taps.empty()) fail(c_.taps.front().line, "a spacer cell carries no tap" + of);
+    if (c_.cls == "welltap" && c_.taps.empty()) fail(c_.cls_line, "a welltap cell needs at least one tap");
+    if (c_.cls == "core") {
+      if (c_.strips.empty()) fail(c_.cls_line, "a core cell needs at least one strip");
+      if (std::none_of(c_.pins.begin(), c_.pins.end(), [](const StickPin& p) { return p.direction == "output"; }))
+        fail(c_.cls_line, "a core cell needs at least one output pin");
+    }
+  }
+
+  // Every net used, a gate's included, is a pin, a rail or a declared net (a rail may
+  // drive a gate: decap and tie cells tie theirs so); every declared net is used.
+  void nets() const {
+    std::map<std::string, int> declared;
+    for (const auto& n : c_.nets) {
+      auto p = pins_.find(n.name);
+      if (p != pins_.end()) fail(n.line, "net " + n.name + " is also a pin (line " + std::to_string(p->second->line) + ")");
+      declared[n.name] = n.line;
+    }
+    struct Use {
+      int line;
+      std::string net;
+      bool gate;
+    };
+    std::vector<Use> uses;
+    for (const auto& s : c_.strips)
+      for (size_t i = 0; i < s.seq.size(); ++i) uses.push_back({s.line, s.seq[i], i % 2 == 1});
+    for (const auto& g : c_.gate_contacts) uses.push_back({g.line, g.net, true});
+    for (const auto& t : c_.taps) uses.push_back({t.line, t.net, false});
+    for (const auto& k : c_.connects) uses.push_back({k.line, k.net, false});
+    std::stable_sort(uses.begin(), uses.end(), [](const Use& a, const Use& b) { return a.line < b.line; });
+    std::set<std::string> used;
+    for (const auto& u : uses) {
+      const bool own = pins_.count(u.net) || declared.count(u.net);
+      if (!own && !kRails.count(u.net))
+        fail(u.line, std::string(u.gate ? "gate net " : "net ") + u.net +
+                         " is not a pin, a rail (VGND VPWR) or a declared net (net NAME ...)");
+      used.insert(u.net);
+    }
+    for (const auto& n : c_.nets)
+      if (!used.count(n.name)) fail(n.line, "net " + n.name + " is declared but never used");
+  }
+
+  void function(const StickPin& p) const {
+    const std::string what = "function '" + p.function + "'";
+    FunctionParser(
+        p.function,
+        [&](const std::string& n) {
+          auto it = pins_.find(n);
+          if (it == pins_.end()) fail(p.line, what + " names " + n + ", which is not a pin");
+          if (it->second->direction != "input")
+            fail(p.line, what + " names " + n + ", an output pin: a function names input pins only");
+        },
+        [&](const std::string& m) { fail(p.line, what + ": " + m); })
+        .run();
+  }
+
+  // Same messages as the builder's, which keeps its own checks.
+  void ranges() const {
+    for (const auto& s : c_.strips) {
+      const long long last = static_cast<long long>(s.first_line) + static_cast<long long>(s.seq.size() / 2);
+      if (s.first_line < 0 || last > c_.columns) fail(s.line, "rule slice: strip runs outside the cell's column lines");
+    }
+    for (const auto& g : c_.gate_contacts)
+      if (g.at_line < 0 || g.at_line > c_.columns) fail(g.line, "rule slice: gate contact outside the cell");
+    for (const auto& t : c_.taps)
+      if (t.column < 0 || t.column >= c_.columns) fail(t.line, "rule slice: tap outside the cell");
+  }
+
+  // Two strips of a kind on shared column lines would draw one diffusion while the cell
+  // summary lists the devices of both.
+  void overlaps() const {
+    auto span = [](const StickStrip& s) {
+      return std::to_string(s.first_line) + "-" + std::to_string(s.first_line + static_cast<int>(s.seq.size() / 2));
+    };
+    for (size_t j = 0; j < c_.strips.size(); ++j)
+      for (size_t i = 0; i < j; ++i) {
+        const StickStrip &a = c_.strips[i], &b = c_.strips[j];
+        const int al = a.first_line + static_cast<int>(a.seq.size() / 2);
+        const int bl = b.first_line + static_cast<int>(b.seq.size() / 2);
+        if (a.kind == b.kind && a.first_line <= bl && b.first_line <= al)
+          fail(b.line, std::string(1, b.kind) + " strip on column lines " + span(b) + " overlaps the " +
+                           std::string(1, a.kind) + " strip of line " + std::to_string(a.line) + " (column lines " +
+                           span(a) + ")");
+      }
+  }
+
+  const StickCell& c_;
+  const int last_;
+  std::map<std::string, const StickPin*> pins_;
+};
 }  // namespace
 
-StickCell parse_stick_text(const std::string& text, const std::string& path) {
+StickCell parse_stick_text(const std::string& text, const std::string& path, const RuleTable& rt) {
   StickCell c;
   c.path = path;
+  // Wider than two tap groups, a diffusion in the middle stands farther than the
+  // latch-up distance from the tap columns on either side.
+  const int most_columns = 2 * rt.tap_group_columns();
+  const Coord col = rt.length("slice.column_grid_um");
+  std::map<std::string, int> pin_at, net_at;
   std::istringstream in(text);
   std::string raw;
   int ln = 0;
+  auto once = [&](int& first, const std::string& k) {
+    if (first) bad(path, ln, "a second '" + k + "' line (the first is line " + std::to_string(first) + ")");
+    first = ln;
+  };
   while (std::getline(in, raw)) {
     ++ln;
     const auto hash = raw.find('#');
@@ -79,19 +376,34 @@ StickCell parse_stick_text(const std::string& text, const std::string& path) {
     const std::vector<std::string> tail =
         colon == std::string::npos ? std::vector<std::string>{} : words(body.substr(colon + 1));
     const auto w = words(head);
-    if (w.empty()) continue;
-    const std::string& k = w[0];
+    if (w.empty() && colon == std::string::npos) continue;
+    const std::string k = w.empty() ? "" : w[0];
+    if (colon != std::string::npos && k != "strip" && k != "connect")
+      bad(path, ln, "':' belongs to strip and connect lines only");
     if (k == "cell") {
       if (w.size() != 2) bad(path, ln, "cell NAME");
+      once(c.name_line, k);
+      if (!is_cell_name(w[1])) bad(path, ln, "cell name '" + w[1] + "' must match [a-z0-9_]+");
       c.name = w[1];
     } else if (k == "class") {
       if (w.size() != 2 || (w[1] != "core" && w[1] != "welltap" && w[1] != "spacer"))
         bad(path, ln, "class core|welltap|spacer");
+      once(c.cls_line, k);
       c.cls = w[1];
     } else if (k == "columns") {
       if (w.size() != 2) bad(path, ln, "columns N");
+      once(c.columns_line, k);
       c.columns = to_int(w[1], path, ln);
       if (c.columns < 1) bad(path, ln, "columns must be at least 1");
+      if (c.columns > most_columns)
+        bad(path, ln, "rule tap_policy.latchup_distance_um: columns " + w[1] + " is more than " +
+                          std::to_string(most_columns) + ", two tap groups: diffusion would stand farther than the "
+                          "latch-up distance from any tap column");
+    } else if (k == "nearest") {
+      if (w.size() != 2) bad(path, ln, "nearest KITCELL");
+      once(c.nearest_line, k);
+      if (!is_cell_name(w[1])) bad(path, ln, "nearest kit cell '" + w[1] + "' must match [a-z0-9_]+");
+      c.nearest = w[1];
     } else if (k == "pin") {
       if (w.size() < 3 || (w[2] != "input" && w[2] != "output")) bad(path, ln, "pin NAME input|output [function EXPR]");
       StickPin p{w[1], w[2], "", ln};
@@ -100,17 +412,39 @@ StickCell parse_stick_text(const std::string& text, const std::string& path) {
       } else if (w.size() != 3) {
         bad(path, ln, "pin NAME input|output [function EXPR]");
       }
+      if (!is_identifier(p.name)) bad(path, ln, "pin name '" + p.name + "' must match [A-Za-z_][A-Za-z0-9_]*");
+      if (kPowerNames.count(p.name))
+        bad(path, ln, "pin " + p.name + ": VGND VPWR VNB VPB are the template's power pins, not signal pins");
+      if (pin_at.count(p.name))
+        bad(path, ln, "pin " + p.name + " declared twice (first on line " + std::to_string(pin_at[p.name]) + ")");
       if (p.direction == "output" && p.function.empty()) bad(path, ln, "an output pin needs a function");
+      if (p.direction == "input" && !p.function.empty()) bad(path, ln, "an input pin has no function");
+      pin_at[p.name] = ln;
       c.pins.push_back(p);
+    } else if (k == "net") {
+      if (w.size() < 2) bad(path, ln, "net NAME [NAME ...]");
+      for (size_t i = 1; i < w.size(); ++i) {
+        if (!is_identifier(w[i])) bad(path, ln, "net name '" + w[i] + "' must match [A-Za-z_][A-Za-z0-9_]*");
+        if (kPowerNames.count(w[i]))
+          bad(path, ln, "net " + w[i] + ": VGND VPWR VNB VPB are the template's power nets, not internal nets");
+        if (net_at.count(w[i]))
+          bad(path, ln, "net " + w[i] + " declared twice (first on line " + std::to_string(net_at[w[i]]) + ")");
+        net_at[w[i]] = ln;
+        c.nets.push_back({w[i], ln});
+      }
     } else if (k == "strip") {
       // strip n|p MODEL w=.. l=.. line=L : term gate term ...
       if (w.size() < 3 || (w[1] != "n" && w[1] != "p")) bad(path, ln, "strip n|p MODEL w= l= line= : seq");
-      auto m = kv(w, 3, path, ln);
+      auto m = kv(w, 3, {"w", "l", "line"}, path, ln);
       StickStrip s;
       s.kind = w[1][0];
       s.model = w[2];
-      s.w_um = to_num(need(m, "w", path, ln), path, ln);
-      s.l_um = to_num(need(m, "l", path, ln), path, ln);
+      const std::string region = s.kind == 'n' ? "slice.nmos_region_um" : "slice.pmos_region_um";
+      const auto r = rt.range(region);
+      s.w_um = length_um("w", need(m, "w", path, ln), 1, "", r.second - r.first, region,
+                         std::string("the ") + (s.kind == 'n' ? "nmos" : "pmos") + " region's height", rt, path, ln);
+      s.l_um = length_um("l", need(m, "l", path, ln), 2, " (a gate is centred on its column centre)", col,
+                         "slice.column_grid_um", "the column pitch", rt, path, ln);
       s.first_line = to_int(need(m, "line", path, ln), path, ln);
       s.seq = tail;
       s.line = ln;
@@ -118,11 +452,11 @@ StickCell parse_stick_text(const std::string& text, const std::string& path) {
       c.strips.push_back(s);
     } else if (k == "gatecontact") {
       if (w.size() != 3) bad(path, ln, "gatecontact NET line=L");
-      auto m = kv(w, 2, path, ln);
+      auto m = kv(w, 2, {"line"}, path, ln);
       c.gate_contacts.push_back({w[1], to_int(need(m, "line", path, ln), path, ln), ln});
     } else if (k == "tap") {
       if (w.size() != 4 || (w[1] != "ptap" && w[1] != "ntap")) bad(path, ln, "tap ptap|ntap NET column=C");
-      auto m = kv(w, 3, path, ln);
+      auto m = kv(w, 3, {"column"}, path, ln);
       c.taps.push_back({w[1], w[2], to_int(need(m, "column", path, ln), path, ln), ln});
     } else if (k == "connect") {
       if (w.size() != 3) bad(path, ln, "connect NET LAYER : anchor anchor ...");
@@ -132,18 +466,16 @@ StickCell parse_stick_text(const std::string& text, const std::string& path) {
       bad(path, ln, "unknown keyword '" + k + "'");
     }
   }
-  if (c.name.empty()) bad(path, ln, "no 'cell' line");
-  if (c.cls.empty()) bad(path, ln, "no 'class' line");
-  if (c.columns == 0) bad(path, ln, "no 'columns' line");
+  Checker(c, ln).run();
   return c;
 }
 
-StickCell parse_stick(const std::string& path) {
+StickCell parse_stick(const std::string& path, const RuleTable& rt) {
   std::ifstream f(path);
   if (!f) throw RuleError("cannot read stick source " + path);
   std::stringstream ss;
   ss << f.rdbuf();
-  return parse_stick_text(ss.str(), path);
+  return parse_stick_text(ss.str(), path, rt);
 }
 
 }  // namespace plgen

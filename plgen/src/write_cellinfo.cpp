@@ -12,6 +12,12 @@ void write_cellinfo(const Layout& l, const RuleTable& rt, std::ostream& os) {
   os << "name: " << l.name << "\nclass: " << l.cls << "\nsite: " << rt.text("slice.site") << "\n";
   os << "width_um: " << fmt_um(rt, l.width) << "\nheight_um: " << fmt_um(rt, l.height) << "\narea_um2: " << area << "\n";
   os << "tap_group_columns: " << rt.tap_group_columns() << "\n";
+  if (!l.nearest_kit_cell.empty()) os << "nearest_kit_cell: " << l.nearest_kit_cell << "\n";
+  if (!l.nets.empty()) {
+    os << "nets: [";
+    for (size_t i = 0; i < l.nets.size(); ++i) os << (i ? ", " : "") << l.nets[i];
+    os << "]\n";
+  }
   std::map<std::string, std::string> pins;
   for (const auto& p : l.pins)
     pins[p.name] = "{name: " + p.name + ", direction: " + p.direction + ", use: signal" +

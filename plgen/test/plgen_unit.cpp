@@ -1,6 +1,8 @@
 // Unit tests of plgen: rule checks at and one grid step past each limit, the
-// refusal messages of broken stick sources (goldens in cases/*.ok, compared
-// line by line), connectivity, and determinism of the writers.
+// refusal messages of broken stick sources (goldens in cases/<case>/<case>.ok,
+// compared line by line), connectivity, and determinism of the writers.
+#include <algorithm>
+#include <filesystem>
 #include <fstream>
 #include <iostream>
 #include <sstream>
@@ -55,20 +57,31 @@ static void test_spacing_and_width(const RuleTable& rt) {
 
 static std::string refusal(const std::string& stick, const RuleTable& rt) {
   try {
-    build_layout(parse_stick(stick), rt);
+    build_layout(parse_stick(stick, rt), rt);
   } catch (const RuleError& e) {
     return e.what();
   }
   return "accepted";
 }
 
-// cases/<name>.stk must be refused with the lines of cases/<name>.ok, each found in the message
+// Every folder cases/<case>/ holds <case>.stk, which must be refused with each line of
+// <case>.ok found in the message. A folder without its .ok, or with an empty one, fails:
+// a golden that expects nothing would pass anything.
 static void test_goldens(const RuleTable& rt, const std::string& dir) {
-  for (const char* name : {"w_below_difftap2", "gate_contact_on_output", "strip_outside_cell",
-                           "unknown_keyword", "router_path", "gate_without_contact"}) {
-    const std::string base = dir + "/cases/" + name;
+  namespace fs = std::filesystem;
+  std::vector<std::string> cases;
+  for (const auto& e : fs::directory_iterator(dir + "/cases"))
+    if (e.is_directory()) cases.push_back(e.path().filename().string());
+  std::sort(cases.begin(), cases.end());
+  CHECK(!cases.empty());
+  for (const auto& name : cases) {
+    const std::string base = dir + "/cases/" + name + "/" + name;
+    if (!fs::is_regular_file(base + ".stk") || !fs::is_regular_file(base + ".ok")) {
+      std::cerr << name << ": a case folder holds " << name << ".stk and " << name << ".ok\n";
+      ++failures;
+      continue;
+    }
     std::ifstream ok(base + ".ok");
-    CHECK(ok.good());  // a missing golden fails
     std::string msg = refusal(base + ".stk", rt);
     // the message names the case file; strip the directory so goldens hold no paths
     for (size_t p; (p = msg.find(dir + "/cases/")) != std::string::npos;) msg.erase(p, dir.size() + 7);
@@ -82,19 +95,139 @@ static void test_goldens(const RuleTable& rt, const std::string& dir) {
         ++failures;
       }
     }
-    CHECK(n > 0);
+    if (n == 0) {
+      std::cerr << name << ": " << name << ".ok expects nothing\n";
+      ++failures;
+    }
+  }
+}
+
+static std::string text_refusal(const std::string& text, const std::string& path, const RuleTable& rt) {
+  try {
+    parse_stick_text(text, path, rt);
+  } catch (const RuleError& e) {
+    return e.what();
+  }
+  return "accepted";
+}
+
+static bool refused_with(const std::string& text, const std::string& path, const RuleTable& rt,
+                         const std::string& part) {
+  const std::string m = text_refusal(text, path, rt);
+  if (m.find(part) != std::string::npos) return true;
+  std::cerr << "expected '" << part << "' in: " << m << "\n";
+  return false;
+}
+
+static void replace(std::string& s, const std::string& a, const std::string& b) {
+  const auto p = s.find(a);
+  if (p == std::string::npos) throw std::logic_error("no '" + a + "' in the test's text");
+  s.replace(p, a.size(), b);
+}
+
+// A series stack with an internal node: the net keyword, and what the summary says.
+static const char* kStack =
+    "cell pl_t\nclass core\ncolumns 4\nnearest sky130_fd_sc_hd__inv_1\n"
+    "pin A input\npin Y output function !A\nnet n1\n"
+    "strip n sky130_fd_pr__nfet_01v8     w=1.30 l=0.15 line=1 : Y A n1 A VGND\n"
+    "strip p sky130_fd_pr__pfet_01v8_hvt w=2.00 l=0.15 line=1 : Y A VPWR\n"
+    "gatecontact A line=2\nconnect A li1 : gc@2\nconnect Y li1 : n@1 p@1\n"
+    "connect VGND li1 : n@3 rail\nconnect VPWR li1 : p@2 rail\n";
+
+static void test_stick_checks(const RuleTable& rt) {
+  const std::string at = "pl_t/pl_t.stk";
+  const std::string stack = kStack;
+  const StickCell sc = parse_stick_text(stack, at, rt);
+  CHECK(sc.nearest == "sky130_fd_sc_hd__inv_1");
+  CHECK(sc.nets.size() == 1 && sc.nets[0].name == "n1" && sc.nets[0].line == 7);
+  const Layout l = build_layout(sc, rt);
+  std::ostringstream info;
+  write_cellinfo(l, rt, info);
+  CHECK(info.str().find("\nnearest_kit_cell: sky130_fd_sc_hd__inv_1\n") != std::string::npos);
+  CHECK(info.str().find("\nnets: [n1]\n") != std::string::npos);
+  CHECK(l.devices.size() == 3);
+  {  // without its declaration the internal node is a misspelt net
+    std::string t = stack;
+    replace(t, "net n1\n", "");
+    CHECK(refused_with(t, at, rt, "pl_t/pl_t.stk:7: net n1 is not a pin, a rail (VGND VPWR) or a declared net"));
+  }
+  {  // no nets, no nearest: no such keys in the summary
+    std::ostringstream plain;
+    Layout m = l;
+    m.nets.clear();
+    m.nearest_kit_cell.clear();
+    write_cellinfo(m, rt, plain);
+    CHECK(plain.str().find("nets:") == std::string::npos && plain.str().find("nearest_kit_cell") == std::string::npos);
+  }
+
+  // the cell name is the file's stem and its folder's name
+  CHECK(refused_with(stack, "other/pl_t.stk", rt, "other/pl_t.stk:1: cell pl_t must be drawn from pl_t/pl_t.stk"));
+  CHECK(refused_with(stack, "pl_t/other.stk", rt, "pl_t/other.stk:1: cell pl_t must be drawn from pl_t/pl_t.stk"));
+  CHECK(refused_with(stack, "pl_t/pl_t.txt", rt, "must be drawn from pl_t/pl_t.stk"));
+
+  // Liberty functions that parse, and ones that do not
+  const std::string four = "pin B input\npin C input\npin D input\npin Y output function !A\n";
+  for (const char* f : {"!A", "A'", "(A&B)|C", "A B", "A*B+C^D", "!(A | 0) 1", "(A+B)' C", "A ^ !B", "((A))", "A!B"}) {
+    std::string t = stack;
+    replace(t, "pin Y output function !A\n", four);
+    replace(t, "function !A", std::string("function ") + f);
+    const std::string m = text_refusal(t, at, rt);
+    if (m != "accepted") std::cerr << "function " << f << ": " << m << "\n";
+    CHECK(m == "accepted");
+  }
+  for (const char* f : {"A B)", "(A", "A &", "A + + B", "A 2", "Y", "E", "A | ()", "10", "A''(", "A,B", "A\"B"}) {
+    std::string t = stack;
+    replace(t, "pin Y output function !A\n", four);
+    replace(t, "function !A", std::string("function ") + f);
+    const std::string m = text_refusal(t, at, rt);
+    if (m.find("function '") == std::string::npos) std::cerr << "function " << f << ": " << m << "\n";
+    CHECK(m.find("pl_t/pl_t.stk:9: function '") != std::string::npos);
+  }
+
+  // columns: two tap groups fit, one column more does not (the limit comes from the rule table)
+  const int most = 2 * rt.tap_group_columns();
+  const std::string fill = "cell pl_t\nclass spacer\ncolumns ";
+  CHECK(text_refusal(fill + std::to_string(most) + "\n", at, rt) == "accepted");
+  CHECK(build_layout(parse_stick_text(fill + std::to_string(most) + "\n", at, rt), rt).width ==
+        most * rt.length("slice.column_grid_um"));
+  CHECK(refused_with(fill + std::to_string(most + 1) + "\n", at, rt,
+                     "pl_t/pl_t.stk:3: rule tap_policy.latchup_distance_um: columns " + std::to_string(most + 1)));
+
+  // w up to its device region's height, l up to the column pitch; one step more is refused
+  for (const char kind : {'n', 'p'}) {
+    const std::string region = kind == 'n' ? "slice.nmos_region_um" : "slice.pmos_region_um";
+    const auto r = rt.range(region);
+    const std::string was = kind == 'n' ? "w=1.30" : "w=2.00";
+    std::string t = stack;
+    replace(t, was, "w=" + fmt_um(rt, r.second - r.first));
+    CHECK(text_refusal(t, at, rt) == "accepted");
+    t = stack;
+    replace(t, was, "w=" + fmt_um(rt, r.second - r.first + 1));
+    CHECK(refused_with(t, at, rt, "rule " + region + ": w="));
+  }
+  const Coord col = rt.length("slice.column_grid_um");
+  std::string t = stack;
+  replace(t, "l=0.15", "l=" + fmt_um(rt, col));
+  CHECK(text_refusal(t, at, rt) == "accepted");
+  t = stack;
+  replace(t, "l=0.15", "l=" + fmt_um(rt, col + 2));
+  CHECK(refused_with(t, at, rt, "pl_t/pl_t.stk:8: rule slice.column_grid_um: l="));
+  for (const char* v : {"inf", "-inf", "nan", "1e400", "0", "-0.15", "1e-300"}) {
+    t = stack;
+    replace(t, "l=0.15", std::string("l=") + v);
+    CHECK(refused_with(t, at, rt, "pl_t/pl_t.stk:8: "));
   }
 }
 
 static void test_cells(const RuleTable& rt, const std::string& dir) {
   const std::string inv = dir + "/../../cells/pl_inv_4/pl_inv_4.stk";
-  const Layout l = build_layout(parse_stick(inv), rt);
+  const Layout l = build_layout(parse_stick(inv, rt), rt);
   CHECK(check_rules(l, rt).empty());
   CHECK(check_connectivity(l, rt).empty());
   // two writes are byte-identical
   std::ostringstream a, b, c, d;
   write_mag(l, rt, a);
-  write_mag(build_layout(parse_stick(inv), rt), rt, b);
+  write_mag(build_layout(parse_stick(inv, rt), rt), rt, b);
   CHECK(a.str() == b.str());
   write_lef(l, rt, c);
   write_lef(l, rt, d);
@@ -133,6 +266,7 @@ int main(int argc, char** argv) {
   const std::string dir = argv[2];
   test_spacing_and_width(rt);
   test_goldens(rt, dir);
+  test_stick_checks(rt);
   test_cells(rt, dir);
   test_connectivity(rt);
   bool offgrid = false;

@@ -3,8 +3,10 @@
 // writes DIR/<cell>.mag, DIR/<cell>.lef and DIR/<cell>.cell.yaml;
 //   plgen --rules ... --site-lef FILE   writes the site definition.
 #include <cstdlib>
+#include <filesystem>
 #include <fstream>
 #include <iostream>
+#include <sstream>
 #include <string>
 
 #include "plgen/layout.hpp"
@@ -15,11 +17,27 @@ int usage() {
   return 2;
 }
 
-template <class F>
-void write(const std::string& path, F f) {
+void write(const std::string& path, const std::string& text) {
   std::ofstream o(path, std::ios::binary);
   if (!o) throw plgen::RuleError("cannot write " + path);
-  f(o);
+  o << text;
+  if (!o.flush()) throw plgen::RuleError("cannot write " + path);
+}
+
+// Why the kit plgen draws for is not the one at hand, or "" when it is. The rule table
+// is the kit's: the kit must be installed (its Magic tech file under $PDK_ROOT), and a
+// flow set up for another kit ($PDK) stops here.
+std::string nokit(const plgen::RuleTable& rt) {
+  const std::string kit = rt.kit();
+  if (kit != "sky130A") return "rule table for '" + kit + "'";
+  const char* pdk = std::getenv("PDK");
+  if (pdk && kit != pdk) return "PDK is '" + std::string(pdk) + "', the rule table's kit is '" + kit + "'";
+  const char* root = std::getenv("PDK_ROOT");
+  if (!root || !*root) return "PDK_ROOT is not set or empty";
+  const std::string tech = std::string(root) + "/" + kit + "/libs.tech/magic/" + kit + ".tech";
+  std::error_code ec;
+  if (!std::filesystem::is_regular_file(tech, ec)) return "no " + kit + " under PDK_ROOT (" + kit + ".tech missing)";
+  return "";
 }
 }  // namespace
 
@@ -37,22 +55,30 @@ int main(int argc, char** argv) {
   if (rules.empty() || (site.empty() && (stick.empty() || out.empty()))) return usage();
   try {
     const auto rt = plgen::RuleTable::load(rules);
-    // The rule table is the kit's; a flow set up for another kit stops here.
-    const char* pdk = std::getenv("PDK");
-    if (rt.kit() != "sky130A" || (pdk && *pdk && rt.kit() != pdk)) {
-      std::cerr << "plgen: nokit: rule table for '" << rt.kit() << "', kit '" << (pdk ? pdk : "") << "'; plgen knows sky130A only\n";
+    if (const std::string why = nokit(rt); !why.empty()) {
+      std::cerr << "plgen: nokit: " << why << "; plgen knows sky130A only\n";
       return 3;
     }
     if (!site.empty()) {
-      write(site, [&](std::ostream& o) { plgen::write_site_lef(rt, o); });
+      std::ostringstream o;
+      plgen::write_site_lef(rt, o);
+      write(site, o.str());
       return 0;
     }
-    const auto sc = plgen::parse_stick(stick);
+    const auto sc = plgen::parse_stick(stick, rt);
     const auto l = plgen::build_layout(sc, rt);
-    write(out + "/" + l.name + ".mag", [&](std::ostream& o) { plgen::write_mag(l, rt, o); });
-    write(out + "/" + l.name + ".lef", [&](std::ostream& o) { plgen::write_lef(l, rt, o); });
-    write(out + "/" + l.name + ".cell.yaml", [&](std::ostream& o) { plgen::write_cellinfo(l, rt, o); });
+    // every view is made before the first file is opened: a refusal writes nothing
+    std::ostringstream mag, lef, info;
+    plgen::write_mag(l, rt, mag);
+    plgen::write_lef(l, rt, lef);
+    plgen::write_cellinfo(l, rt, info);
+    write(out + "/" + l.name + ".mag", mag.str());
+    write(out + "/" + l.name + ".lef", lef.str());
+    write(out + "/" + l.name + ".cell.yaml", info.str());
   } catch (const plgen::RuleError& e) {
+    std::cerr << "plgen: " << e.what() << "\n";
+    return 1;
+  } catch (const std::exception& e) {  // a refusal all the same: exit 1, nothing written
     std::cerr << "plgen: " << e.what() << "\n";
     return 1;
   }

@@ -29,6 +29,8 @@ struct Layout {
   std::vector<Label> labels;
   std::vector<Device> devices;
   std::vector<StickPin> pins;       // signal pins
+  std::vector<std::string> nets;    // declared internal nets, in the order of the source
+  std::string nearest_kit_cell;     // empty when the source names none
   std::vector<std::string> power;   // power/body pins present: VGND VNB VPB VPWR
   Rect nsdm_hint, psdm_hint, hvtp_hint;
   bool has_nsdm = false, has_psdm = false, has_hvtp = false;

@@ -1,10 +1,15 @@
 // Symbolic stick source of one cell: devices on the column grid, nets and the
-// layer of each connection. See cells/pl_inv_4/pl_inv_4.stk for the format.
+// layer of each connection. See cells/pl_inv_4/pl_inv_4.stk for the format. One line
+// each: cell NAME, class core|welltap|spacer, columns N, and at most one
+// nearest KITCELL (the kit cell its datasheet stands beside); then any number of
+// pin, net NAME [NAME ...] (internal nets), strip, gatecontact, tap and connect lines.
 #pragma once
 #include <string>
 #include <vector>
 
 namespace plgen {
+
+class RuleTable;
 
 struct StickPin {
   std::string name;
@@ -46,19 +51,31 @@ struct StickConnect {
   int line = 0;
 };
 
+// An internal net, declared with `net NAME ...`: every net a cell uses is a pin, a
+// rail or one of these, so that a misspelt name is refused rather than drawn.
+struct StickNet {
+  std::string name;
+  int line = 0;
+};
+
 struct StickCell {
   std::string name;
   std::string cls;                 // core | welltap | spacer
   int columns = 0;
+  std::string nearest;             // the kit cell its datasheet stands beside; may be empty
   std::vector<StickPin> pins;
+  std::vector<StickNet> nets;
   std::vector<StickStrip> strips;
   std::vector<StickGateContact> gate_contacts;
   std::vector<StickTap> taps;
   std::vector<StickConnect> connects;
   std::string path;
+  int name_line = 0, cls_line = 0, columns_line = 0, nearest_line = 0;
 };
 
-StickCell parse_stick(const std::string& path);
-StickCell parse_stick_text(const std::string& text, const std::string& path);
+// Parses and checks a stick source against the rule table; throws RuleError naming
+// the file and line of the first thing refused. The path must be <name>/<name>.stk.
+StickCell parse_stick(const std::string& path, const RuleTable& rt);
+StickCell parse_stick_text(const std::string& text, const std::string& path, const RuleTable& rt);
 
 }  // namespace plgen
