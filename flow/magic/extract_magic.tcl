@@ -20,6 +20,41 @@ extract path [pwd]
 # resistance is requested.
 extract do resistance
 extract all
+# Magic writes the coupling `cap` lines of a .ext in the order of a hash table keyed
+# by memory addresses, which changes from run to run, and extresist adds up each
+# net's coupling C in the order it reads them, in single-precision floats: the last
+# digit of an R-network node's C could follow the order. Sort them (their order means
+# nothing) and run extresist again on the sorted file. Plain `extresist` (not
+# `extresist all`) picks the nets the run inside `extract all` picked (`all` also
+# takes the unlabelled nets of a row of cells), with that run's options, which stay
+# set; it may number the R-network nodes differently, and ext2spice still writes the
+# capacitors in hash order: plankstack.extract puts each netlist in canonical form.
+proc sort_cap_lines {path} {
+    set f [open $path r]
+    set lines [split [read -nonewline $f] "\n"]
+    close $f
+    set out {}
+    set caps {}
+    foreach line [concat $lines [list {}]] {
+        if {[string match "cap *" $line]} {
+            lappend caps $line
+            continue
+        }
+        if {[llength $caps]} {
+            lappend out {*}[lsort $caps]
+            set caps {}
+        }
+        lappend out $line
+    }
+    set f [open $path w]
+    puts -nonewline $f [join [lrange $out 0 end-1] "\n"]
+    puts $f ""
+    close $f
+}
+foreach ext [lsort [glob -nocomplain *.ext]] {
+    if {![string match *.res.ext $ext]} { sort_cap_lines $ext }
+}
+extresist
 ext2spice lvs
 ext2spice -o $top.lvs.spice
 # ext2spice lvs turns hierarchy on and thresholds off; reset before the sim netlists.

@@ -17,10 +17,22 @@ once (only the nets extresist processed, listed in its .res.ext, carry the doubl
 count; the others are left as they are). It is then checked against the C netlist, which Magic computes independently
 of extresist: each net's total C must agree within TOTAL_C_TOLERANCE.
 
+Every netlist (and the raw R+C one kept beside them) is written in a canonical form,
+so that two extractions of one layout are byte-identical and the caches keyed on a
+netlist's bytes (characterise, bench) hit when nothing changed. Magic 8.3.629 writes
+the capacitor cards in the order of a hash table keyed by memory addresses, which
+changes from run to run; and extresist's numbering of the R-network nodes (Y.t3,
+VGND.n2) depends on its internal state (a second extresist in one session numbers
+them differently). canonical_netlist() sorts the R and C cards and numbers them
+R0.., C0..; renames R-network nodes from the circuit (see canonical_node_names); and
+keeps the .subckt line, the device cards and their order as Magic wrote them.
+
 Run: PYTHONPATH=flow python3 -m plankstack.extract [cell ...]   (default: every cell)
 """
 import argparse
 import fcntl
+import hashlib
+import os
 import re
 import sys
 from dataclasses import dataclass, field
@@ -195,6 +207,168 @@ def compare_totals(pex_totals, c_totals, tolerance=TOTAL_C_TOLERANCE):
     return bad
 
 
+def _natural(name):
+    """Sort key of a node name with its numbers compared as numbers (VPWR.n2 < VPWR.n10)."""
+    return tuple(int(p) if i % 2 else p for i, p in enumerate(re.split(r"(\d+)", name)))
+
+
+def _card_kind(tok):
+    """'R' or 'C' for a resistor or capacitor card of Magic's (name a b value ...);
+    None for anything else (devices, comments, control lines)."""
+    if len(tok) >= 4 and tok[0][:1] in ("r", "R", "c", "C"):
+        try:
+            si_value(tok[3])
+        except ValueError:
+            return None     # a model name, not a value: a device card
+        return tok[0][0].upper()
+    return None
+
+
+def _is_device(tok, kind):
+    """A device card (X, M, D, Q ...: name, nodes, model, params)."""
+    return kind is None and len(tok) >= 3 and tok[0][:1].isalpha()
+
+
+def canonical_node_names(devices, elements):
+    """Canonical names for Magic's R-network nodes ('<net>.t<k>' device terminals,
+    '<net>.n<k>' inner nodes), from the circuit alone, never from the numbers Magic
+    gave them. devices: the device cards' node lists, in card order; elements:
+    (kind, a, b, value) of every R and C card. Returns {old name: new name}.
+
+    A node's colour starts from what does not depend on Magic's numbering: a plain
+    net name is itself; a suffixed node is its net, its letter, and the device
+    terminals (card index, terminal index) it is on. Colours are then refined by the
+    multiset of (element kind, value, neighbour's colour) until they stop splitting
+    (colour refinement). Nodes still alike are told apart one at a time (the lowest
+    old name of the first such class gets a colour of its own, then the refinement
+    runs again) until every suffixed node has its own colour; in a tree (extresist's
+    networks mostly are) nodes left alike are symmetric, so which one goes first does
+    not change the netlist written. Within each net and letter the nodes are
+    numbered in colour order."""
+    nodes = set()
+    anchors = {}
+    for i, terms in enumerate(devices):
+        for j, n in enumerate(terms):
+            nodes.add(n)
+            anchors.setdefault(n, []).append((i, j))
+    adj = {}
+    for kind, a, b, value in elements:
+        nodes.update((a, b))
+        adj.setdefault(a, []).append((kind, value, b))
+        adj.setdefault(b, []).append((kind, value, a))
+    suffixed = sorted((n for n in nodes if _NODE_SUFFIX.search(n)), key=_natural)
+    if not suffixed:
+        return {}
+
+    def initial(n):
+        m = _NODE_SUFFIX.search(n)
+        if not m:
+            return (0, _natural(n))
+        return (1, _natural(n[:m.start()]), m.group(0)[1], tuple(sorted(anchors.get(n, ()))))
+
+    def ranks(sig):
+        order = {s: r for r, s in enumerate(sorted(set(sig.values())))}
+        return {n: order[s] for n, s in sig.items()}
+
+    def refine(colour):
+        while True:
+            sig = {n: (colour[n], tuple(sorted((k, v, colour[m]) for k, v, m in adj.get(n, ()))))
+                   for n in nodes}
+            new = ranks(sig)
+            if len(set(new.values())) == len(set(colour.values())):
+                return new
+            colour = new
+
+    colour = refine(ranks({n: initial(n) for n in nodes}))
+    while True:
+        classes = {}
+        for n in suffixed:
+            classes.setdefault(colour[n], []).append(n)
+        tied = [members for c, members in sorted(classes.items()) if len(members) > 1]
+        if not tied:
+            break
+        chosen = tied[0][0]     # lowest old name of the first tied class
+        colour = refine(ranks({n: (colour[n], n != chosen) for n in nodes}))
+    groups = {}
+    for n in suffixed:
+        m = _NODE_SUFFIX.search(n)
+        groups.setdefault((n[:m.start()], m.group(0)[1]), []).append(n)
+    names = {}
+    for (net, letter), members in groups.items():
+        for k, n in enumerate(sorted(members, key=lambda x: colour[x])):
+            names[n] = f"{net}.{letter}{k}"
+    return names
+
+
+def _canonical_block(lines):
+    """Canonical form of the cards of one .subckt body (or of the lines outside any)."""
+    toks = [line.split() for line in lines]
+    kinds = [_card_kind(t) for t in toks]
+    devices = []
+    for t, k in zip(toks, kinds):
+        if _is_device(t, k):
+            plain = [x for x in t[1:] if "=" not in x]
+            devices.append(plain[:-1])
+    elements = [(k, t[1], t[2], si_value(t[3])) for t, k in zip(toks, kinds) if k]
+    names = canonical_node_names(devices, elements)
+    ren = lambda n: names.get(n, n)    # noqa: E731
+    out = []
+    for line, t, k in zip(lines, toks, kinds):
+        if names and _is_device(t, k):
+            plain = [i for i, x in enumerate(t) if i > 0 and "=" not in x][:-1]
+            t = [ren(x) if i in plain else x for i, x in enumerate(t)]
+            line = " ".join(t)
+        out.append(line)
+    cards = {"R": [], "C": []}
+    for t, k in zip(toks, kinds):
+        if k:
+            a, b = sorted((ren(t[1]), ren(t[2])), key=_natural)
+            cards[k].append(((_natural(a), _natural(b)), si_value(t[3]), t[3], t[4:], t[0][0], a, b))
+    for k in cards:
+        cards[k].sort(key=lambda c: c[:4])
+    slots = {"R": iter(cards["R"]), "C": iter(cards["C"])}
+    count = {"R": 0, "C": 0}
+    for i, k in enumerate(kinds):
+        if k:
+            _, _, value, rest, letter, a, b = next(slots[k])
+            out[i] = " ".join([f"{letter}{count[k]}", a, b, value] + rest)
+            count[k] += 1
+    return out
+
+
+def canonical_netlist(text):
+    """A Magic-written SPICE netlist in canonical form: in each .subckt the R and C
+    cards sorted (by their node pair, each pair in name order, then value) and numbered
+    R0.., C0.. in the places Magic wrote them; R-network nodes renamed by
+    canonical_node_names; the .subckt line, comments, the device cards and their order
+    kept (continuation lines joined). The circuit is unchanged: the same devices on
+    the same nodes, the same resistors and capacitors between the same nodes. Two
+    netlists that differ only in card order, node order within R/C cards or Magic's
+    numbering of R-network nodes come out byte-identical; applied twice, the same."""
+    lines = join_continuations(text)
+    out, block = [], []
+    for line in lines:
+        tok = line.split()
+        key = tok[0].lower() if tok else ""
+        if key in (".subckt", ".ends"):
+            out += _canonical_block(block)
+            block = []
+            out.append(line)
+        else:
+            block.append(line)
+    out += _canonical_block(block)
+    return "\n".join(out) + "\n"
+
+
+def canonicalise_file(path):
+    """Rewrite a netlist file in canonical_netlist form (only if that changes it)."""
+    path = Path(path)
+    text = path.read_text()
+    canon = canonical_netlist(text)
+    if canon != text:
+        path.write_text(canon)
+
+
 @dataclass
 class Extraction:
     cell: str
@@ -222,6 +396,31 @@ def _stale(targets, sources):
     return any(s.stat().st_mtime > oldest for s in sources)
 
 
+def input_fingerprint(cell, mag):
+    """sha256 of everything the extraction of a flat cell reads: the cell's name and
+    its .mag, the Magic script, this module and plankstack.tools (which runs Magic),
+    and the kit's Magic set-up (every file beside its magicrc: the magicrc, the tech
+    file, the Tcl start-up). None for a .mag that places other cells (their .mag files
+    would be inputs too). The Magic program itself is not in it, as no tool program is
+    in the flows' other caches."""
+    mag_bytes = Path(mag).read_bytes()
+    if re.search(rb"^use ", mag_bytes, re.M):
+        return None
+    h = hashlib.sha256()
+
+    def add(label, data):
+        h.update(f"{label} {len(data)}\n".encode())
+        h.update(data)
+    add("cell", cell.encode())
+    add("mag", mag_bytes)
+    for label, path in (("script", MAGIC_SCRIPT), ("extract", Path(__file__)),
+                        ("tools", Path(tools.__file__))):
+        add(label, path.read_bytes())
+    for path in sorted(p for p in kit.magicrc().parent.iterdir() if p.is_file()):
+        add(f"kit/{path.name}", path.read_bytes())
+    return h.hexdigest()
+
+
 def run_magic(cell, mag, folder):
     """Run flow/magic/extract_magic.tcl on mag in folder; return the log text."""
     mag = Path(mag).resolve()
@@ -236,21 +435,44 @@ def run_magic(cell, mag, folder):
 
 def extract(cell, mag=None, folder=None, force=False):
     """Extract cell (from mag, default build/cells/<cell>/<cell>.mag) into folder
-    (default build/ext/<cell>/). Rebuilds whenever the .mag, the Magic script or
-    this module or plankstack.tools (which runs Magic) is newer than any output.
-    Returns an Extraction."""
+    (default build/ext/<cell>/). Returns an Extraction.
+
+    A flat .mag is extracted again unless every input is byte-identical to the last
+    extraction's (input_fingerprint, kept in <cell>.inputs beside the outputs): the
+    outputs, which Magic would write again byte for byte, are then kept, their times
+    brought up to now if an input is newer. `make cells` rewrites every .mag, so
+    without this each `make` ran Magic again for nothing. Without that record (or for
+    a .mag that places other cells) it is extracted again whenever the .mag, the
+    Magic script, this module or plankstack.tools (which runs Magic) is newer than
+    an output. force: extract in any case. The library's own .mag (mag None) must be
+    fresh (tools.require_fresh_cell)."""
     kit.check()
+    if mag is None:
+        tools.require_fresh_cell(cell)
     mag = Path(mag) if mag else source_mag(cell)
     if not mag.is_file():
         raise FileNotFoundError(f"{mag} missing: run plgen (make cells) first")
     out = outputs(cell, folder)
     out.folder.mkdir(parents=True, exist_ok=True)
     sources = [mag, MAGIC_SCRIPT, Path(__file__), Path(tools.__file__)]
+    targets = [out.lvs, out.c, out.pex, out.rc_raw]
+    stamp = out.folder / f"{cell}.inputs"
     # parallel test workers may ask for the same cell: one extracts, the others wait
     with open(out.folder / ".extract.lock", "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
-        if force or _stale([out.lvs, out.c, out.pex], sources):
+        fp = input_fingerprint(cell, mag)
+        if not force and fp is not None and stamp.is_file() and all(t.is_file() for t in targets):
+            redo = stamp.read_text().strip() != fp
+            if not redo and _stale(targets, sources):
+                for t in targets:
+                    os.utime(t)
+        else:
+            redo = force or _stale(targets, sources)
+        if redo:
+            stamp.unlink(missing_ok=True)
             _extract_into(cell, mag, out)
+            if fp is not None:
+                stamp.write_text(fp + "\n")
     return out
 
 
@@ -258,13 +480,16 @@ def _extract_into(cell, mag, out):
     for p in (out.lvs, out.c, out.pex, out.rc_raw):
         p.unlink(missing_ok=True)
     run_magic(cell, mag, out.folder)
+    # canonical before anything reads them (the .pex, written last, marks them done)
+    for p in (out.lvs, out.c, out.rc_raw):
+        canonicalise_file(p)
     substrate = substrate_of((out.folder / f"{cell}.ext").read_text())
     res_ext = out.folder / f"{cell}.res.ext"
     if not res_ext.is_file():
         raise RuntimeError(f"{cell}: extresist wrote no {res_ext.name}; cannot tell which nets "
                            f"carry the double-counted coupling")
     processed = processed_nets(res_ext.read_text())
-    pex_text = correct_coupling(out.rc_raw.read_text(), cell, substrate, processed)
+    pex_text = canonical_netlist(correct_coupling(out.rc_raw.read_text(), cell, substrate, processed))
     c_totals = net_total_capacitance(parse_subckt(out.c.read_text(), cell))
     pex_totals = net_total_capacitance(parse_subckt(pex_text, cell))
     bad = compare_totals(pex_totals, c_totals)
@@ -297,9 +522,11 @@ def main(argv=None):
     ap.add_argument("cells", nargs="*")
     ap.add_argument("--force", action="store_true")
     args = ap.parse_args(argv)
-    cells = args.cells or paths.cell_names()
+    cells = args.cells or tools.fresh_cells()
+    progress = tools.Progress("ext", len(cells))
     for cell in cells:
-        out = extract(cell, force=args.force)
+        with progress.step(cell):
+            out = extract(cell, force=args.force)
         print(f"ext {cell}: {out.lvs.relative_to(paths.ROOT) if out.lvs.is_relative_to(paths.ROOT) else out.lvs}"
               f" .c .pex")
     return 0
