@@ -1,6 +1,10 @@
 """Issue 2h: an independent bench (plankstack.bench: another netlist and stimulus, one
 ngspice session per cell, at tt) against the committed Liberty.
 
+- Every core cell's bench passes on its committed Liberty, with exactly one comparison
+  per entry of each table (cell_rise, cell_fall, rise_transition, fall_transition,
+  rise_power, fall_power): none is left out. An energy near zero is compared through
+  the per-cycle sum rise_power + fall_power at its point (bench.energy_finding).
 - The arc: the cell driven by a real upstream inverter (pl_inv_4 extraction), at the
   SDC's input transition and load (0.10 ns, 0.010 pF: between index points), lies
   within max(5 %, 2 ps) of the interpolated cell_rise / cell_fall.
@@ -9,9 +13,10 @@ ngspice session per cell, at tt) against the committed Liberty.
   single table value, whole tables, pin and max capacitance, leakage), cell_rise and
   cell_fall swapped (and the other rise/fall pairs), timing_sense flipped,
   max_capacitance replaced by the smallest load index, tables replaced by their min
-  or max. One corner (tt) is enough for the bench: the characteriser is the same code
+  or max (on the first core cell). One corner (tt) is enough for the bench: the characteriser is the same code
   at every corner, and tests/test_liberty.py holds all three to their regeneration."""
 import copy
+import subprocess
 
 import numpy as np
 import pytest
@@ -20,34 +25,68 @@ from plankstack import bench as B
 from plankstack import characterise as C
 from plankstack import liberty as L
 from plankstack import paths
+from plankstack import tolerance as T
 
 CONV = C.conventions()
 LIB = CONV["liberty"]
 TABLES = C.TIME_TABLES + C.ENERGY_TABLES
+S_IDX, L_IDX = LIB["index_input_transition_ns"], LIB["index_output_load_pf"]
+COVERAGE = {f"g{i}_{j}" for i in range(len(S_IDX)) for j in range(len(L_IDX))}
+
+
+def _core_cells():
+    """The library's core cells, for parametrising at collection (plgen's cell
+    summaries; the cells are drawn first when they are missing, as cells_built does)."""
+    try:
+        return C.core_cells()
+    except FileNotFoundError:
+        r = subprocess.run(["make", "-s", "cells"], cwd=paths.ROOT, capture_output=True, text=True)
+        assert r.returncode == 0, r.stdout + r.stderr
+        return C.core_cells()
+
+
+CORE = _core_cells()
 
 
 @pytest.fixture(scope="module")
 def cell(cells_built):
-    names = C.core_cells()
-    assert names
-    return names[0]
+    assert CORE
+    return CORE[0]
+
+
+def _committed(cell):
+    return L.read(C.committed_path(cell, B.bench_corner().libcorner))
 
 
 @pytest.fixture(scope="module")
 def committed(cell):
-    return L.read(C.committed_path(cell, B.bench_corner().libcorner))
+    return _committed(cell)
+
+
+def _out_pin(lib, cell):
+    return next(p.name for p in lib.group("cell", cell).groups("pin") if p.attr("direction") == "output")
 
 
 def _maxcap(lib, cell):
-    return lib.group("cell", cell).group("pin", "Y").number("max_capacitance")
+    return lib.group("cell", cell).group("pin", _out_pin(lib, cell)).number("max_capacitance")
+
+
+_SESSIONS = {}
+
+
+def _session(cell):
+    """One bench session per cell, with the stated max_capacitance and the damaged
+    ones to try (the pass test and the damage tests share it)."""
+    if cell not in _SESSIONS:
+        mc = _maxcap(_committed(cell), cell)
+        loads = [mc, 2 * mc, mc / 2, L_IDX[0]]
+        _SESSIONS[cell] = B.simulate(cell, loads, folder=_folder(cell))
+    return _SESSIONS[cell]
 
 
 @pytest.fixture(scope="module")
 def result(cell, committed):
-    """One bench session, with the stated max_capacitance and the damaged ones to try."""
-    mc = _maxcap(committed, cell)
-    loads = [mc, 2 * mc, mc / 2, LIB["index_output_load_pf"][0]]
-    return B.simulate(cell, loads, folder=_folder(cell))
+    return _session(cell)
 
 
 def _folder(cell):
@@ -58,16 +97,83 @@ def _failed(findings):
     return [f for f in findings if not f.ok]
 
 
-def test_bench_passes_on_the_committed_liberty(committed, result):
-    findings = B.check(committed, result)
+@pytest.mark.parametrize("name", CORE)
+def test_bench_passes_on_the_committed_liberty(cells_built, name):
+    findings = B.check(_committed(name), _session(name))
     assert _failed(findings) == [], B.report(_failed(findings))
     entries = {f.entry for f in findings}
     for need in ("timing_sense", "arc", "pin_capacitance", "leakage", "max_capacitance") + TABLES:
         assert need in entries, f"{need} not compared"
-    # every table value carries most of the weight of one comparison (see bench.NEAR_*)
+    # exactly one comparison per table entry: each value carries most of the weight of
+    # the comparison at its coverage point (see bench.NEAR_*), none is left out
     for kind in TABLES:
-        n = sum(f.entry == kind for f in findings)
-        assert n >= len(LIB["index_input_transition_ns"]) * len(LIB["index_output_load_pf"]) - 2, (kind, n)
+        fs = [f for f in findings if f.entry == kind]
+        assert len(fs) == len(S_IDX) * len(L_IDX), (kind, len(fs))
+        assert {f.what.split("[")[1].split("]")[0] for f in fs} == COVERAGE, kind
+
+
+# --- energies near zero: the per-cycle sum -----------------------------------------
+
+TOL = T.tolerance("arc_resimulation")
+REL = TOL["relative"]
+EPS = 1e-3      # relative: just past, just inside the tolerance
+
+
+def _flat(value):
+    return L.Table(np.array([0.1, 0.2]), np.array([0.01, 0.02]), np.full((2, 2), value))
+
+
+def _sample(edge, energy):
+    return B.Sample("g0_0", "fall" if edge == "rise" else "rise", edge, 0.15, 0.015, 0.05, 0.05, energy, 0.001)
+
+
+FALL_NEAR_ZERO, RISE = 1e-4, 0.02        # pJ; the floor below is 1e-3
+CYCLE = FALL_NEAR_ZERO + RISE
+
+
+@pytest.mark.parametrize("factor, ok", [(1 + REL + EPS, False), (1 + REL - EPS, True), (1.0, True),
+                                        (1 - REL + EPS, True), (1 - REL - EPS, False), (2.0, False), (0.5, False)])
+def test_near_zero_energy_is_compared_through_the_cycle_sum(factor, ok):
+    """A fall_power entry near zero: the bench's rise + fall energy at the point
+    against the tables' sum, within 5 % of the sum, just past it failing either way."""
+    e_fall = -2e-5                          # 120 % off the entry: a relative comparison means nothing
+    e_rise = CYCLE * factor - e_fall
+    f = B.energy_finding("fall_power", _sample("fall", e_fall), _flat(FALL_NEAR_ZERO),
+                         _sample("rise", e_rise), _flat(RISE), 1e-3, TOL)
+    assert f.entry == "fall_power" and "per-cycle" in f.what
+    assert f.ok is ok, f.detail
+
+
+@pytest.mark.parametrize("factor, ok", [(1 + REL + EPS, False), (1 + REL - EPS, True),
+                                        (1 - REL + EPS, True), (1 - REL - EPS, False), (2.0, False), (0.5, False)])
+def test_energy_away_from_zero_is_compared_directly(factor, ok):
+    ref = -0.05
+    f = B.energy_finding("fall_power", _sample("fall", ref * factor), _flat(ref),
+                         _sample("rise", RISE), _flat(RISE), 1e-3, TOL)
+    assert "per-cycle" not in f.what
+    assert f.ok is ok, f.detail
+
+
+def test_near_zero_energy_without_the_other_edge_fails():
+    f = B.energy_finding("fall_power", _sample("fall", 0.0), _flat(FALL_NEAR_ZERO), None, _flat(RISE), 1e-3, TOL)
+    assert f.ok is False
+
+
+def test_cycle_sum_holds_on_the_bench_with_every_energy_taken_as_near_zero(committed, result, monkeypatch):
+    """The cycle-sum comparison on real data: with the floor raised above every table
+    value, each energy entry is compared through it, once, and all pass; an energy
+    table doubled or halved is still caught. (A rise/fall swap leaves the sum alone:
+    it is caught by the direct comparison of every entry away from zero.)"""
+    monkeypatch.setattr(B, "ENERGY_FLOOR_FRACTION", 1.01)
+    findings = B.check(committed, result)
+    assert _failed(findings) == [], B.report(_failed(findings))
+    for kind in C.ENERGY_TABLES:
+        fs = [f for f in findings if f.entry == kind]
+        assert len(fs) == len(S_IDX) * len(L_IDX) and all("per-cycle" in f.what for f in fs), kind
+    cell = result.cell
+    for name, lib in (("fall_power x2", _map_table(committed, cell, "fall_power", lambda v: v * 2)),
+                      ("rise_power /2", _map_table(committed, cell, "rise_power", lambda v: v / 2))):
+        assert _failed(B.check(lib, result)), name
 
 
 def test_arc_is_between_index_points_and_driven_by_a_real_inverter(result):
@@ -85,7 +191,7 @@ def test_arc_is_between_index_points_and_driven_by_a_real_inverter(result):
 # --- damaged copies ---------------------------------------------------------------
 
 def _y(lib, cell):
-    return lib.group("cell", cell).group("pin", "Y")
+    return lib.group("cell", cell).group("pin", _out_pin(lib, cell))
 
 
 def _table_group(lib, cell, kind):

@@ -1,13 +1,19 @@
 """Issue 2i/2k (STA part): OpenSTA reads every Liberty file of the library, and times
-the routed block pl_chain8 at the function corners with the project SDC, derates and a
-SPEF per corner extracted with the corner's RC rule set. The worst path must agree with
-the Liberty tables within a factor of 2, and ss must be slower than tt."""
+the routed block at the function corners with the project SDC, derates and a SPEF per
+corner extracted with the corner's RC rule set. The worst max path must agree, within
+sta.PATH_DELAY_TOLERANCE, with an independent figure computed in Python (not by
+OpenSTA): the Liberty arcs along the path OpenSTA reports, at the SPEF's loads, times
+the late derate; and ss must be slower than tt. Nothing here assumes which cells the
+block holds: the path's cells come from OpenSTA's report."""
+import copy
 import re
 from pathlib import Path
 
 import pytest
 
 from plankstack import block, kit, paths, sta
+from plankstack import characterise as C
+from plankstack import liberty as L
 
 
 @pytest.fixture(scope="module")
@@ -22,12 +28,14 @@ def corner_list():
 
 # ----------------------------------------------------------------------------- Liberty
 
-def test_every_liberty_file_reads_in_sta():
+def test_every_liberty_file_reads_in_sta(cells_built):
     files = block.all_liberty_files()
     lcs = block.liberty_corners()
-    # the library has Liberty files, and the block's logic cell has one per corner
+    # the library has Liberty files, and every core cell has one per corner
+    assert C.core_cells()
     for lc in lcs:
-        assert block.liberty_file(block.LOGIC_CELL, lc) is not None, f"no {block.LOGIC_CELL} Liberty at {lc}"
+        for cell in C.core_cells():
+            assert block.liberty_file(cell, lc) is not None, f"no {cell} Liberty at {lc}"
     every = [f for lc in lcs for f in files.get(lc, [])]
     committed = sorted(paths.CELLS.glob("*/*__*.lib"))
     for f in committed:
@@ -36,9 +44,9 @@ def test_every_liberty_file_reads_in_sta():
         assert sta.liberty_read_errors(f) == [], f
 
 
-def test_broken_liberty_is_refused(tmp_path):
+def test_broken_liberty_is_refused(cells_built, tmp_path):
     """Damage: a Liberty file cut off in the middle must not read cleanly."""
-    lib = block.liberty_file(block.LOGIC_CELL, block.liberty_corners()[0])
+    lib = block.liberty_file(C.core_cells()[0], block.liberty_corners()[0])
     assert lib is not None
     text = lib.read_text()
     cut = tmp_path / lib.name
@@ -95,14 +103,119 @@ def test_clock_is_the_sdc_clock(result):
         assert r["clocks"] == {sta.sdc_clock_name(): sta.sdc_value("create_clock")}
 
 
-def test_worst_path_agrees_with_the_liberty_tables(result):
-    """Worst IN->OUT delay within a factor of 2 of eight pl_inv_4 delays from the
-    Liberty tables at the SDC's load and input transition, times the late derate."""
+def test_worst_path_agrees_with_the_liberty_arcs_at_the_spef_loads(result):
+    """Worst max path delay at tt and ss within sta.PATH_DELAY_TOLERANCE of the
+    independent figure (recomputed here from the corner's Liberty files and SPEF)."""
+    assert {"tt", "ss"} <= set(result["corners"])
     for corner, r in result["corners"].items():
-        lc = block.corners()["corners"][corner]["liberty"]
-        expected = sta.liberty_chain_expectation(block.liberty_file(block.LOGIC_CELL, lc))
+        ind = sta.corner_independent_delay(r)
         got = r["paths"]["max"]["path_delay_ns"]
-        assert sta.within_factor(got, expected), f"{corner}: STA {got:.4f} ns, tables {expected:.4f} ns"
+        assert ind["delay_ns"] == pytest.approx(r["independent"]["delay_ns"], rel=1e-12)
+        assert r["independent"]["agrees"] is True
+        assert sta.path_delay_agrees(got, ind["delay_ns"]), \
+            f"{corner}: STA {got:.4f} ns, Liberty arcs at the SPEF loads {ind['delay_ns']:.4f} ns"
+
+
+@pytest.mark.parametrize("cell", C.core_cells())
+def test_worst_path_passes_through_every_core_cell(result, cell):
+    """The block is a chain through every core cell: the worst max path, timed by
+    OpenSTA and by the independent figure, goes through each of them."""
+    for corner, r in result["corners"].items():
+        on_path = {p["cell"] for p in r["paths"]["max"]["path_points"] if p["kind"] == "cell"}
+        assert cell in on_path, (corner, sorted(on_path))
+        assert cell in {s["cell"] for s in r["independent"]["stages"]}, corner
+
+
+def test_independent_figure_follows_the_path_opensta_reports(result):
+    """Every cell on the reported path is one stage, in path order, with the path's
+    edges; the first is driven at the SDC's input transition, each next one at the
+    transition the tables give its driver; each load holds the net's SPEF total."""
+    for corner, r in result["corners"].items():
+        pts = r["paths"]["max"]["path_points"]
+        assert pts[0]["pin"] == r["paths"]["max"]["startpoint"] and pts[-1]["pin"] == r["paths"]["max"]["endpoint"]
+        ind = sta.corner_independent_delay(r)
+        st = ind["stages"]
+        on_path = [p for p in pts if p["kind"] == "cell" and p["direction"] == "output"]
+        assert [s["instance"] for s in st] == [p["instance"] for p in on_path] and st
+        assert [s["cell"] for s in st] == [p["cell"] for p in on_path]
+        assert [s["out_edge"] for s in st] == [p["edge"] for p in on_path]
+        wire = sta.spef_net_caps(r["spef"])
+        assert st[0]["slew_ns"] == sta.sdc_value("set_input_transition")
+        for prev, s in zip(st, st[1:]):
+            assert s["slew_ns"] == prev["transition_ns"]
+        for s in st:
+            assert s["wire_pf"] == wire[s["net"].replace("\\", "")] > 0
+            assert s["pin_pf"] > 0 and s["load_pf"] == pytest.approx(s["wire_pf"] + s["pin_pf"])
+        assert ind["derate"] == sta.late_derate()
+        assert ind["delay_ns"] == pytest.approx(sum(s["delay_ns"] for s in st) * ind["derate"])
+
+
+def test_sta_figure_off_by_two_fails(result):
+    for corner, r in result["corners"].items():
+        ind = sta.corner_independent_delay(r)["delay_ns"]
+        got = r["paths"]["max"]["path_delay_ns"]
+        for factor in (2.0, 0.5):
+            assert not sta.path_delay_agrees(got * factor, ind), (corner, factor)
+
+
+def _scaled_spef(src, dst, factor):
+    """A damaged copy of a SPEF: every capacitance (*D_NET totals, *CAP entries) x factor."""
+    out, in_cap = [], False
+    for ln in Path(src).read_text().splitlines():
+        m = re.match(r"^(\*D_NET\s+\S+\s+)([\d.eE+-]+)(.*)$", ln)
+        if m:
+            ln = f"{m.group(1)}{float(m.group(2)) * factor!r}{m.group(3)}"
+        elif ln.startswith("*CAP"):
+            in_cap = True
+        elif ln.startswith("*"):
+            in_cap = False
+        elif in_cap and ln.split():
+            f = ln.split()
+            f[-1] = repr(float(f[-1]) * factor)
+            ln = " ".join(f)
+        out.append(ln)
+    Path(dst).write_text("\n".join(out) + "\n")
+    return Path(dst)
+
+
+def test_spef_capacitances_scaled_change_the_independent_figure(result, tmp_path):
+    """Damage: the corner's SPEF with every capacitance x3 raises each stage's load by
+    twice its net's capacitance and the figure with it; x10 fails the comparison."""
+    for corner, r in result["corners"].items():
+        good = sta.corner_independent_delay(r)
+        bad = sta.corner_independent_delay(r, _scaled_spef(r["spef"], tmp_path / f"{corner}_x3.spef", 3.0))
+        for g, b in zip(good["stages"], bad["stages"]):
+            assert b["wire_pf"] == pytest.approx(3 * g["wire_pf"], rel=1e-9)
+            assert b["load_pf"] == pytest.approx(g["load_pf"] + 2 * g["wire_pf"], rel=1e-9)
+            assert b["delay_ns"] > g["delay_ns"]
+        assert bad["delay_ns"] > good["delay_ns"]
+        x10 = sta.corner_independent_delay(r, _scaled_spef(r["spef"], tmp_path / f"{corner}_x10.spef", 10.0))
+        assert not sta.path_delay_agrees(r["paths"]["max"]["path_delay_ns"], x10["delay_ns"]), corner
+
+
+def test_liberty_delays_doubled_fail_the_comparison(result, tmp_path):
+    """Damage: the corner's Liberty files with every cell_rise and cell_fall x2."""
+    for corner, r in result["corners"].items():
+        damaged = []
+        for f in r["liberty_files"]:
+            lib = copy.deepcopy(L.read(f))
+            for cell in lib.groups("cell"):
+                for pin in cell.groups("pin"):
+                    for tm in pin.groups("timing"):
+                        for g in tm.groups():
+                            if g.kind in ("cell_rise", "cell_fall"):
+                                t = L.Table.of(g)
+                                t.values = t.values * 2
+                                t.store(g)
+            out = tmp_path / corner / Path(f).name
+            out.parent.mkdir(exist_ok=True)
+            out.write_text(L.write(lib))
+            damaged.append(out)
+        p = r["paths"]["max"]
+        good = sta.corner_independent_delay(r)["delay_ns"]
+        bad = sta.independent_path_delay(p["path_points"], p["net_loads"], damaged, r["spef"])["delay_ns"]
+        assert bad == pytest.approx(2 * good, rel=1e-9)
+        assert not sta.path_delay_agrees(p["path_delay_ns"], bad), corner
 
 
 def test_ss_is_slower_than_tt(result):
@@ -118,25 +231,38 @@ def test_min_path_is_not_longer_than_max_path(result):
 
 # ----------------------------------------------------------------------------- the gate
 
-@pytest.mark.parametrize("ratio, ok", [(2.01, False), (1.99, True), (1.0, True),
-                                       (0.51, True), (0.49, False), (0.0, False), (-1.0, False)])
-def test_factor_of_two_window(ratio, ok):
-    assert sta.within_factor(0.3 * ratio, 0.3) is ok
+TOL = sta.PATH_DELAY_TOLERANCE
+EPS = 1e-3      # relative: just past, just inside the tolerance
+
+
+@pytest.mark.parametrize("ratio, ok", [(1 + TOL + EPS, False), (1 + TOL - EPS, True), (1.0, True),
+                                       (1 - TOL + EPS, True), (1 - TOL - EPS, False),
+                                       (2.0, False), (0.5, False), (1.99, False), (0.51, False),
+                                       (0.0, False), (-1.0, False)])
+def test_path_delay_tolerance(ratio, ok):
+    assert sta.path_delay_agrees(0.3 * ratio, 0.3) is ok
+
+
+def test_tolerance_is_far_inside_a_factor_of_two():
+    assert 0 < TOL <= 0.15
 
 
 # ----------------------------------------------------------------------------- Liberty reader
 
 TABLE_LIB = """
 library (t) {
+  time_unit : "1ns";
+  capacitive_load_unit (1, pf);
   lu_table_template (tmpl) { variable_1 : input_net_transition; variable_2 : total_output_net_capacitance;
     index_1 ("0.1, 0.3"); index_2 ("0.01, 0.03"); }
-  cell (pl_inv_4) {
+  cell (t_inv) {
+    pin (A) { direction : input; capacitance : 0.004; rise_capacitance : 0.005; fall_capacitance : 0.003; }
     pin (Y) { direction : output;
       timing () { related_pin : "A"; timing_sense : negative_unate;
         cell_rise (tmpl) { values ("1.0, 3.0", \\
                                    "2.0, 4.0"); }
         cell_fall (tmpl) { index_1 ("0.1, 0.2"); values ("10.0, 30.0", "20.0, 40.0"); }
-        rise_transition (tmpl) { values ("0.1, 0.1", "0.1, 0.1"); }
+        rise_transition (tmpl) { values ("0.2, 0.2", "0.2, 0.2"); }
         fall_transition (tmpl) { values ("0.1, 0.1", "0.1, 0.1"); }
       }
     }
@@ -144,21 +270,86 @@ library (t) {
 }
 """
 
+TABLE_SPEF = """*SPEF "ieee 1481-1999"
+*DESIGN "t"
+*DIVIDER /
+*DELIMITER :
+*T_UNIT 1 NS
+*C_UNIT 1 FF
+*R_UNIT 1 OHM
+
+*NAME_MAP
+*1 IN
+*2 OUT
+*3 n1
+
+*PORTS
+IN I
+OUT O
+
+*D_NET *1 2.0
+*END
+
+*D_NET *3 5.0
+*END
+
+*D_NET *2 10.0
+*END
+"""
+
+
+def _point(pin, edge, direction, net=None):
+    if "/" in pin:
+        inst, lib_pin = pin.split("/")
+        return {"pin": pin, "edge": edge, "kind": "cell", "instance": inst, "cell": "t_inv", "lib_pin": lib_pin,
+                "direction": direction, "net": net}
+    return {"pin": pin, "edge": edge, "kind": "port", "instance": None, "cell": None, "lib_pin": pin,
+            "direction": direction, "net": None}
+
 
 def test_liberty_table_reader_and_interpolation(tmp_path):
     f = tmp_path / "t.lib"
     f.write_text(TABLE_LIB)
-    arc = sta.liberty_arc(f, "pl_inv_4", "A", "Y")
+    arc = sta.liberty_arc(f, "t_inv", "A", "Y")
     rise, fall = arc["cell_rise"], arc["cell_fall"]
     assert sta.table_value(rise, 0.1, 0.01) == pytest.approx(1.0)
     assert sta.table_value(rise, 0.3, 0.03) == pytest.approx(4.0)
     assert sta.table_value(rise, 0.2, 0.02) == pytest.approx(2.5)
+    assert sta.table_value(rise, 0.1, 0.008) == pytest.approx(0.8)      # extrapolated
     assert sta.table_value(fall, 0.15, 0.01) == pytest.approx(15.0)     # own index_1
-    # chain: rise-input -> fall output first, alternating, slew 0.1 after stage one
-    assert sta.chain_model_delay(arc, 2, 0.1, 0.01, "rise") == pytest.approx(10.0 + 1.0)
-    assert sta.chain_model_delay(arc, 2, 0.1, 0.01, "fall") == pytest.approx(1.0 + 10.0)
     with pytest.raises(SystemExit):
-        sta.liberty_arc(f, "pl_inv_4", "B", "Y")
+        sta.liberty_arc(f, "t_inv", "B", "Y")
+
+
+def test_independent_figure_by_hand(tmp_path):
+    """IN falls -> u1 (A fall, Y rise) -> n1 -> u2 (A rise, Y fall) -> OUT.
+    u1: slew 0.1, load 5 fF (SPEF, in FF) + u2/A rise_capacitance 0.005 = 0.010 pF:
+    cell_rise 1.0, rise_transition 0.2. u2: slew 0.2, load 10 fF + set_load 0.010 =
+    0.020 pF: cell_fall 30.0. Sum 31 x the late derate."""
+    lib, spef = tmp_path / "t.lib", tmp_path / "t.spef"
+    lib.write_text(TABLE_LIB)
+    spef.write_text(TABLE_SPEF)
+    assert sta.spef_net_caps(spef) == pytest.approx({"IN": 0.002, "n1": 0.005, "OUT": 0.010})
+    points = [_point("IN", "fall", "input"), _point("u1/A", "fall", "input", "IN"),
+              _point("u1/Y", "rise", "output", "n1"), _point("u2/A", "rise", "input", "n1"),
+              _point("u2/Y", "fall", "output", "OUT"), _point("OUT", "fall", "output")]
+    loads = {"n1": [{"kind": "cell", "pin": "u2/A", "cell": "t_inv", "lib_pin": "A"}],
+             "OUT": [{"kind": "port", "pin": "OUT", "cell": None, "lib_pin": None}]}
+    ind = sta.independent_path_delay(points, loads, [lib], spef, input_slew_ns=0.1, output_load_pf=0.010)
+    assert [s["instance"] for s in ind["stages"]] == ["u1", "u2"]
+    assert [s["load_pf"] for s in ind["stages"]] == pytest.approx([0.010, 0.020])
+    assert [s["delay_ns"] for s in ind["stages"]] == pytest.approx([1.0, 30.0])
+    assert ind["delay_ns"] == pytest.approx(31.0 * sta.late_derate())
+    # the edges pick the table: a negative-unate arc cannot carry rise -> rise
+    bad = copy.deepcopy(points)
+    bad[2]["edge"] = "fall"
+    with pytest.raises(SystemExit, match="no arc"):
+        sta.independent_path_delay(bad, loads, [lib], spef, input_slew_ns=0.1, output_load_pf=0.010)
+    # a net the SPEF does not hold is refused, not taken as zero
+    with pytest.raises(SystemExit, match="not in"):
+        sta.independent_path_delay([dict(p, net="n2") if p["net"] == "n1" else p for p in points],
+                                   {"n2": loads["n1"], "OUT": loads["OUT"]}, [lib], spef,
+                                   input_slew_ns=0.1, output_load_pf=0.010)
 
 
 # ----------------------------------------------------------------------------- kit

@@ -11,7 +11,19 @@ report_parasitic_annotation -report_unannotated
 foreach clock [all_clocks] { puts "STA_CLOCK: [get_property $clock name] [get_property $clock period]" }
 report_checks -path_delay max -fields {slew cap input_pins} -digits 4 > $::env(STA_REPORT)
 report_checks -path_delay min -fields {slew cap input_pins} -digits 4 >> $::env(STA_REPORT)
-# The worst path of each kind: its end points, arrivals and slack, for plankstack.sta.
+# The worst path of each kind: its end points, arrivals and slack, then every point
+# of it (pin, edge, instance, lib cell and pin, direction, net) and the loads of every net a cell on it
+# drives, for plankstack.sta's independent figure from the Liberty tables and SPEF.
+proc sta_edge {point} {
+    set e [$point edge]
+    if {$e in {^ rise r}} { return rise }
+    if {$e in {v fall f}} { return fall }
+    error "sta.tcl: unknown transition '$e' at [get_full_name [get_property $point pin]]"
+}
+proc sta_net {pin} {
+    if {[get_property $pin is_port]} { return "" }
+    return [get_nets -quiet -of_objects $pin]
+}
 foreach kind {max min} {
     set path_end [lindex [find_timing_paths -path_delay $kind] 0]
     set points [get_property $path_end points]
@@ -20,4 +32,35 @@ foreach kind {max min} {
     puts "STA_PATH: $kind [get_full_name [get_property $first pin]] [get_property $first arrival]\
           [get_full_name [get_property $last pin]] [get_property $last arrival]\
           [get_property $path_end slack] [llength $points]"
+    set k 0
+    set nets {}
+    foreach point $points {
+        set pin [get_property $point pin]
+        set net [sta_net $pin]
+        set net_name [expr {$net eq "" ? "-" : [get_full_name $net]}]
+        if {[get_property $pin is_port]} {
+            set what "port - - [get_full_name $pin]"
+        } else {
+            set inst [$pin instance]
+            set what "cell [get_full_name $inst] [get_property $inst ref_name] [get_property $pin lib_pin_name]"
+        }
+        puts "STA_POINT: $kind $k [get_full_name $pin] [sta_edge $point] $what\
+              [get_property $pin direction] $net_name"
+        if {$net ne "" && [get_property $pin direction] eq "output"} { lappend nets $net }
+        incr k
+    }
+    foreach net $nets {
+        set net_name [get_full_name $net]
+        foreach pin [get_pins -quiet -of_objects $net] {
+            if {[get_property $pin direction] eq "input"} {
+                puts "STA_LOAD: $kind $net_name cell [get_full_name $pin] [get_property [$pin instance] ref_name]\
+                      [get_property $pin lib_pin_name]"
+            }
+        }
+        foreach port [get_ports -quiet -of_objects $net] {
+            if {[get_property $port direction] eq "output"} {
+                puts "STA_LOAD: $kind $net_name port [get_full_name $port] - -"
+            }
+        }
+    }
 }

@@ -26,10 +26,19 @@ does) at it and at the load. Compared (tolerance.arc_resimulation: max(5 %, 2 ps
 times, 5 % for the rest):
 - cell_rise, cell_fall at the arc, and every table (cell_rise, cell_fall,
   rise_transition, fall_transition, rise_power, fall_power) at each coverage point of
-  its output edge. Energies are supply energy minus C V^2/2 of the load, as in the
-  characteriser; they are compared unless within ENERGY_FLOOR_FRACTION (0.2 %) of the
-  table's largest magnitude from zero (fall_power changes sign; a relative comparison
-  means nothing there);
+  its output edge: one comparison per table entry, none left out. Energies are supply
+  energy minus C V^2/2 of the load, as in the characteriser, each compared within 5 %
+  of the table's value. Where that value is near zero (within ENERGY_FLOOR_FRACTION,
+  0.2 %, of the table's largest magnitude: fall_power changes sign, and 5 % of almost
+  nothing is below what any bench resolves), the entry is compared through the
+  per-cycle internal energy at the same coverage point instead: rise_power +
+  fall_power as the bench measured them (both output edges are measured at every
+  coverage point, in one run) against the same sum from the two tables, each
+  interpolated at its own edge's measured slew, within 5 % of that sum. The C V^2/2
+  terms of the two edges cancel in the sum, which leaves the energy the cell
+  dissipates in a full cycle of its output: positive and far from zero, so 5 % of it
+  is a real test, and an error in the near-zero entry moves it by the same absolute
+  amount (energy_finding);
 - rise_capacitance / fall_capacitance: the charge through the pin during the edge's
   equivalent ramp (its 20-80 % extended by 1/3 on each side) over the supply voltage,
   at the coverage point next to the Liberty's own measurement point (0.04 ns, 0.008
@@ -44,6 +53,8 @@ Only max_capacitance is read from the Liberty before the simulation (the load to
 try); everything else is simulated first and compared after.
 
 Run: PYTHONPATH=flow python3 -m plankstack.bench [cell ...] [--lib file.lib]
+It prints, per cell, one line per entry type and every failing comparison in full;
+every comparison is in build/bench/<cell>/report.txt.
 """
 import argparse
 import hashlib
@@ -66,7 +77,7 @@ NEAR_NODE = 1.05                # coverage points: index x 1.05 (the last index 
 NEAR_LAST = 0.97                # close to one node, so each table value carries ~90 % of one comparison
 CALIBRATION_STEPS = 3           # secant steps on the real driver's output capacitor (a count)
 FIRST_PROBE_PF_PER_NS = 0.5     # first guess of that capacitor per ns of missing slew
-ENERGY_FLOOR_FRACTION = 0.002     # energies this close to zero (x the table's largest) are not compared
+ENERGY_FLOOR_FRACTION = 0.002   # energies this close to zero (x the table's largest): compared by the cycle sum
 SETTLE_NS = 0.5                 # after an edge: 0.5 ns + 40 ns/pF x load (+ the driver's own time)
 SETTLE_NS_PER_PF = 40.0
 T0_NS = 0.02
@@ -353,6 +364,35 @@ class Finding:
     what: str
     ok: bool
     detail: str
+    ratio: float = None     # |bench - Liberty| / allowed (numeric comparisons); > 1 fails
+
+
+def _finding(entry, what, measured, reference, kind, tol):
+    """One numeric comparison as a Finding (tolerance.compare's verdict and Miss text)."""
+    miss = T.compare(what, measured, reference, kind, tol)
+    allowed = T.allowance(reference, kind, tol)
+    ratio = abs(measured - reference) / allowed if allowed > 0 else float("inf")
+    return Finding(entry, what, miss is None, str(miss) if miss else f"{measured:.5g} vs {reference:.5g}", ratio)
+
+
+def energy_finding(kind, s, tab, other, other_tab, floor, tol):
+    """The comparison of energy table `kind` (tab) at coverage sample s. Directly, the
+    bench's energy against the table within tol, unless the table's value there is
+    within `floor` of zero: then the per-cycle sum at the same point, s.energy_pj +
+    other.energy_pj (other: the sample of the other output edge at the same coverage
+    point) against tab + other_tab, each table at its own sample's slew and load,
+    within tol of that sum."""
+    ref = tab.at(s.slew_ns, s.load_pf)
+    where = f"[{s.target}] slew {s.slew_ns:.4f} ns load {s.load_pf:.5f} pF"
+    if abs(ref) >= floor:
+        return _finding(kind, f"{kind} {where}", s.energy_pj, ref, "energy", tol)
+    if other is None:
+        return Finding(kind, f"{kind} {where}", False,
+                       f"{ref:.5g} is near zero and the bench has no other edge at {s.target} for the cycle sum")
+    other_ref = other_tab.at(other.slew_ns, other.load_pf)
+    what = (f"{kind} {where}: near zero ({ref:.3g}), per-cycle rise_power + fall_power "
+            f"(other edge slew {other.slew_ns:.4f} ns)")
+    return _finding(kind, what, s.energy_pj + other.energy_pj, ref + other_ref, "energy", tol)
 
 
 def check(lib_group, res, conv=None):
@@ -369,8 +409,8 @@ def check(lib_group, res, conv=None):
             y = pin.name
             break
 
-    def add(entry, what, miss, ok_detail):
-        out.append(Finding(entry, what, miss is None, str(miss) if miss else ok_detail))
+    def add(entry, what, measured, reference, kind, tolerance="arc_resimulation"):
+        out.append(_finding(entry, what, measured, reference, kind, T.tolerance(tolerance)))
 
     # timing_sense
     tm = _table(cell, y, related, "cell_rise")[1]
@@ -378,23 +418,27 @@ def check(lib_group, res, conv=None):
     seen = res.sense[related]
     out.append(Finding("timing_sense", f"{related} -> {y}", stated == seen, f"Liberty {stated}, bench {seen}"))
 
-    # tables: each sample against the table of its output edge
+    # tables: each coverage sample against the table of its output edge, one comparison per entry
     tol = T.tolerance("arc_resimulation")
     for entry, kinds in TABLES.items():
         for kind in kinds:
             edge = "rise" if kind.startswith("cell_rise") or kind.startswith("rise") else "fall"
             tab = _table(cell, y, related, kind)[0]
-            big = max(abs(tab.values.min()), abs(tab.values.max()))
+            if entry == "power":
+                other_kind = next(k for k in kinds if k != kind)
+                other_tab = _table(cell, y, related, other_kind)[0]
+                floor = ENERGY_FLOOR_FRACTION * max(abs(tab.values.min()), abs(tab.values.max()))
             for s in res.samples:
                 if s.out_edge != edge or not s.target.startswith("g"):
                     continue
-                ref = tab.at(s.slew_ns, s.load_pf)
-                got = {"delay": s.delay_ns, "transition": s.transition_ns, "power": s.energy_pj}[entry]
-                what = f"{kind} [{s.target}] slew {s.slew_ns:.4f} ns load {s.load_pf:.5f} pF"
-                if entry == "power" and abs(ref) < ENERGY_FLOOR_FRACTION * big:
+                if entry == "power":
+                    other = next((o for o in res.samples if o.target == s.target and o.out_edge != edge), None)
+                    out.append(energy_finding(kind, s, tab, other, other_tab, floor, tol))
                     continue
-                qkind = "energy" if entry == "power" else "time"
-                add(kind, what, T.compare(what, got, ref, qkind, tol), f"{got:.5g} vs {ref:.5g}")
+                ref = tab.at(s.slew_ns, s.load_pf)
+                got = {"delay": s.delay_ns, "transition": s.transition_ns}[entry]
+                what = f"{kind} [{s.target}] slew {s.slew_ns:.4f} ns load {s.load_pf:.5f} pF"
+                out.append(_finding(kind, what, got, ref, "time", tol))
 
     # the arc at the SDC point (the spec's one-arc re-simulation)
     for s in res.samples:
@@ -403,7 +447,7 @@ def check(lib_group, res, conv=None):
             tab = _table(cell, y, related, kind)[0]
             ref = tab.at(s.slew_ns, s.load_pf)
             what = f"arc {related}->{y} {kind} at slew {s.slew_ns:.4f} ns load {s.load_pf:.4f} pF"
-            add("arc", what, T.arc_resimulation(what, s.delay_ns, ref, "time"), f"{s.delay_ns:.5g} vs {ref:.5g}")
+            add("arc", what, s.delay_ns, ref, "time")
 
     # input pin capacitance, at the bench point next to the Liberty's measurement point
     ci, cj = C.PINCAP_POINT
@@ -411,12 +455,11 @@ def check(lib_group, res, conv=None):
     for attr, in_edge in (("rise_capacitance", "rise"), ("fall_capacitance", "fall")):
         s = next(s for s in res.samples if s.target == f"g{ci}_{cj}" and s.in_edge == in_edge)
         what = f"{related} {attr} (bench slew {s.slew_ns:.4f} ns, load {s.load_pf:.4f} pF)"
-        add("pin_capacitance", what, T.arc_resimulation(what, s.pin_cap_pf, pin.number(attr), "capacitance"),
-            f"{s.pin_cap_pf:.5g} vs {pin.number(attr):.5g}")
+        add("pin_capacitance", what, s.pin_cap_pf, pin.number(attr), "capacitance")
     cap = pin.number("capacitance")
     mean = (pin.number("rise_capacitance") + pin.number("fall_capacitance")) / 2
-    add("pin_capacitance", f"{related} capacitance = mean of rise and fall",
-        T.committed_vs_regenerated("capacitance", cap, mean, "capacitance"), f"{cap:.5g} vs {mean:.5g}")
+    add("pin_capacitance", f"{related} capacitance = mean of rise and fall", cap, mean, "capacitance",
+        "committed_vs_regenerated_liberty")
 
     # leakage per state and the cell's mean
     states = {g.attr("when"): g.number("value") for g in cell.groups("leakage_power")}
@@ -425,12 +468,9 @@ def check(lib_group, res, conv=None):
             out.append(Finding("leakage", when, False, "no leakage_power for this state"))
             continue
         what = f"leakage_power when {when}"
-        add("leakage", what, T.arc_resimulation(what, bench_nw, states[when], "leakage"),
-            f"{bench_nw:.5g} vs {states[when]:.5g}")
+        add("leakage", what, bench_nw, states[when], "leakage")
     bench_mean = sum(res.leakage_nw.values()) / len(res.leakage_nw)
-    add("leakage", "cell_leakage_power",
-        T.arc_resimulation("cell_leakage_power", bench_mean, cell.number("cell_leakage_power"), "leakage"),
-        f"{bench_mean:.5g} vs {cell.number('cell_leakage_power'):.5g}")
+    add("leakage", "cell_leakage_power", bench_mean, cell.number("cell_leakage_power"), "leakage")
 
     # max_capacitance: at the stated load the slower edge reaches default_max_transition
     mc = cell.group("pin", y).number("max_capacitance")
@@ -441,8 +481,7 @@ def check(lib_group, res, conv=None):
         slowest = max(s.transition_ns for s in at)
         target = lib["default_max_transition_ns"]
         what = f"transition at max_capacitance {mc:.5g} pF (input slews {', '.join(f'{s.slew_ns:.3f}' for s in at)} ns)"
-        add("max_capacitance", what, T.arc_resimulation(what, slowest, target, "time"),
-            f"{slowest:.5g} vs {target:.5g}")
+        add("max_capacitance", what, slowest, target, "time")
     return out
 
 
@@ -458,10 +497,37 @@ def run(name, lib_path, folder=None, force=False):
     return res, check(L.read(lib_path), res)
 
 
+def _line(f):
+    """One comparison in full (a miss's text already names what was compared)."""
+    text = f.detail if f.detail.startswith(f.what) else f"{f.what}: {f.detail}"
+    return f"{'ok  ' if f.ok else 'FAIL'} {f.entry:16s} {text}"
+
+
+def full_report(findings):
+    """Every comparison, one line each (build/bench/<cell>/report.txt)."""
+    lines = [_line(f) for f in findings]
+    bad = sum(not f.ok for f in findings)
+    lines.append(f"bench: {len(findings) - bad} of {len(findings)} comparisons within tolerance, {bad} outside")
+    return "\n".join(lines)
+
+
 def report(findings):
-    lines = []
+    """Short: one line per entry type (how many comparisons, how many outside, the closest one
+    to its limit), then every failing comparison in full, then the total."""
+    lines, entries = [], []
     for f in findings:
-        lines.append(f"{'ok  ' if f.ok else 'FAIL'} {f.entry:16s} {f.what}: {f.detail}")
+        if f.entry not in entries:
+            entries.append(f.entry)
+    for e in entries:
+        fs = [f for f in findings if f.entry == e]
+        bad = sum(not f.ok for f in fs)
+        rated = [f for f in fs if f.ratio is not None]
+        worst = ""
+        if rated:
+            w = max(rated, key=lambda f: f.ratio)
+            worst = f"; nearest its limit {100 * w.ratio:.0f} % of the allowance: {w.what}"
+        lines.append(f"{'ok  ' if not bad else 'FAIL'} {e:16s} {len(fs) - bad} of {len(fs)} within tolerance{worst}")
+    lines += [_line(f) for f in findings if not f.ok]
     bad = sum(not f.ok for f in findings)
     lines.append(f"bench: {len(findings) - bad} of {len(findings)} comparisons within tolerance, {bad} outside")
     return "\n".join(lines)
@@ -474,22 +540,30 @@ def main(argv=None):
     ap.add_argument("--lib", help="Liberty file to check (default: the committed tt file)")
     ap.add_argument("--force", action="store_true")
     args = ap.parse_args(argv)
-    names = args.cells or C.core_cells()
-    cor = bench_corner()
-    failed = 0
+    names = args.cells or tools.fresh_cells("core")
     for name in names:
+        tools.require_fresh_cell(name)
+    cor = bench_corner()
+    progress = tools.Progress("bench", len(names))
+
+    def one(name):
+        """(failed, text) of one cell's bench; the cells' sessions share tools.jobs()."""
         lib_path = Path(args.lib) if args.lib else C.committed_path(name, cor.libcorner)
         if not lib_path.is_file():
-            print(f"bench {name}: {lib_path} missing")
-            failed += 1
-            continue
-        _, findings = run(name, lib_path, force=args.force)
-        text = report(findings)
+            return True, f"bench {name}: {lib_path} missing"
+        with progress.step(f"{name} {cor.key}"):
+            _, findings = run(name, lib_path, force=args.force)
         out = paths.run_dir("bench", name) / "report.txt"
-        out.write_text(text + "\n")
-        print(f"== {name} ({cor.key}) against {lib_path.name}\n{text}")
-        failed += any(not f.ok for f in findings)
-    return 1 if failed else 0
+        out.write_text(full_report(findings) + "\n")
+        return (any(not f.ok for f in findings),
+                f"== {name} ({cor.key}) against {lib_path.name} (every comparison: {out})\n{report(findings)}")
+
+    from concurrent.futures import ThreadPoolExecutor
+    with ThreadPoolExecutor(max_workers=max(1, len(names))) as pool:
+        results = list(pool.map(one, names))
+    for _, text in results:
+        print(text)
+    return 1 if any(bad for bad, _ in results) else 0
 
 
 if __name__ == "__main__":

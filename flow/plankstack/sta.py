@@ -6,6 +6,15 @@ ss -> max) into a SPEF; OpenSTA reads every Liberty file of the corner, the bloc
 netlist, flow/signoff/plankstack.sdc and derate.tcl as they are, and the SPEF, and
 reports the worst max and min paths.
 
+The worst max path delay at each corner is held to an independent figure computed here
+in Python, not by OpenSTA (independent_path_delay): the sum of the Liberty arcs along
+the path OpenSTA reports (sta.tcl prints each point: pin, edge, instance, lib cell and
+pin, net, and the load pins of every net a cell on the path drives), each looked up at
+its input slew (propagated through the tables from the SDC's set_input_transition) and
+at its net's load (the SPEF's *D_NET total plus the Liberty capacitance of every load
+pin, or the SDC's set_load for an output port), times derate.tcl's late derate; within
+PATH_DELAY_TOLERANCE (5 %, see there why). main() exits 1 when a corner misses it.
+
 The block has no CLK port: the SDC's `create_clock -name clk ... [get_ports CLK]`
 then gets an empty port list, which OpenSTA takes as a virtual clock of the same
 name and period (three warnings 'port CLK not found'). run_corner() checks that the
@@ -28,29 +37,28 @@ SDC = paths.SIGNOFF / "plankstack.sdc"
 DERATE = paths.SIGNOFF / "derate.tcl"
 # Nets the SPEF does not carry on purpose: the rails are special nets (pdngen).
 RAIL_NETS = ("VPWR", "VGND")
-# The block's worst path must lie within this factor (either way) of the chain's delay
-# from the Liberty tables alone: it catches a Liberty or SPEF read wrong by a factor of
-# 2, not the few per cent that wire RC adds.
-DELAY_WINDOW_FACTOR = 2.0
+# The block's worst max path delay from OpenSTA against the independent figure of
+# independent_path_delay() (the Liberty arcs along the path at the SPEF's loads, times
+# the late derate): |STA - independent| <= PATH_DELAY_TOLERANCE x independent.
+# The two differ only by what the independent figure leaves out on purpose: the wire
+# delay of each net (0.2-0.4 ps a net here, STA adds it), the slew degradation along
+# the wires, and OpenSTA's effective capacitance (a resistive net shields part of its
+# capacitance from the driver, so the cell sees less than the total: STA is faster).
+# Measured on the routed block: STA is 0.25 % (tt, RC nom) and 0.34 % (ss, RC max)
+# below the independent figure (build/block/reports/sta_summary.txt). 5 % is 15 times
+# that, room for the longer nets of a larger block, and the spec's own tolerance for
+# an independent re-simulation of a Liberty arc (arc_resimulation). A figure off by a
+# factor of 2 is 20 (x2) and 10 (x0.5) times the tolerance away; with the SPEF's
+# capacitances tripled the independent figure puts STA 8.5 % (tt) and 9.8 % (ss)
+# below it, also outside.
+PATH_DELAY_TOLERANCE = 0.05
 
 
-def within_factor(value, expected, factor=DELAY_WINDOW_FACTOR):
-    """expected / factor <= value <= expected * factor (both positive)."""
-    if expected <= 0 or value <= 0:
+def path_delay_agrees(sta_ns, independent_ns, tolerance=PATH_DELAY_TOLERANCE):
+    """|sta_ns - independent_ns| <= tolerance x independent_ns (both positive)."""
+    if independent_ns <= 0 or sta_ns <= 0:
         return False
-    return expected / factor <= value <= expected * factor
-
-
-def liberty_chain_expectation(lib, corner_input_slew=None, load=None, stages=None):
-    """The worst chain delay the Liberty tables alone predict (ns): stages of
-    pl_inv_4 at the SDC's output load, the first driven at the SDC's input transition,
-    the slower of the two input edges, times the late derate."""
-    arc = liberty_arc(lib, block.LOGIC_CELL, "A", "Y")
-    slew = sdc_value("set_input_transition") if corner_input_slew is None else corner_input_slew
-    load = sdc_value("set_load") if load is None else load
-    stages = block.CHAIN_LENGTH if stages is None else stages
-    worst = max(chain_model_delay(arc, stages, slew, load, e) for e in ("rise", "fall"))
-    return worst * late_derate()
+    return abs(sta_ns - independent_ns) <= tolerance * independent_ns
 
 
 def rc_rule_file(rc):
@@ -117,6 +125,11 @@ def run_corner(corner, libs, spef_path, netlist, report, out):
         paths_[kind] = {"startpoint": start, "endpoint": end, "start_arrival_ns": float(t0),
                         "arrival_ns": float(t1), "path_delay_ns": round(float(t1) - float(t0), 6),
                         "slack_ns": float(slack), "points": int(npts)}
+    for kind, p in paths_.items():
+        p["path_points"], p["net_loads"] = path_points(log, kind)
+        if len(p["path_points"]) != p["points"]:
+            raise SystemExit(f"sta: {corner}: {p['points']} points on the {kind} path, "
+                             f"{len(p['path_points'])} reported (see {out / 'sta.log'})")
     clocks = {m.group(1): float(m.group(2)) for m in re.finditer(r"^STA_CLOCK:\s*(\S+)\s+(\S+)", log, re.M)}
     if set(paths_) != {"max", "min"}:
         raise SystemExit(f"sta: {corner}: no worst paths reported (see {out / 'sta.log'})")
@@ -134,6 +147,26 @@ def run_corner(corner, libs, spef_path, netlist, report, out):
             "warnings": sorted({ln.strip() for ln in log.splitlines() if ln.startswith("Warning")})}
 
 
+def path_points(log, kind):
+    """The points of the worst path of `kind` and the loads of the nets its cells drive,
+    as sta.tcl prints them (STA_POINT, STA_LOAD lines)."""
+    points = []
+    for m in re.finditer(rf"^STA_POINT:\s*{kind}\s+(\d+)\s+(\S+)\s+(rise|fall)\s+(cell|port)\s+(\S+)\s+(\S+)"
+                         rf"\s+(\S+)\s+(\S+)\s+(\S+)\s*$", log, re.M):
+        k, pin, edge, what, inst, cell, lib_pin, direction, net = m.groups()
+        if int(k) != len(points):
+            raise SystemExit(f"sta: path point {k} out of order")
+        points.append({"pin": pin, "edge": edge, "kind": what, "cell": None if cell == "-" else cell,
+                       "lib_pin": lib_pin, "direction": direction, "net": None if net == "-" else net,
+                       "instance": None if inst == "-" else inst})
+    loads = {}
+    for m in re.finditer(rf"^STA_LOAD:\s*{kind}\s+(\S+)\s+(cell|port)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", log, re.M):
+        net, what, pin, cell, lib_pin = m.groups()
+        loads.setdefault(net, []).append({"kind": what, "pin": pin, "cell": None if cell == "-" else cell,
+                                          "lib_pin": None if lib_pin == "-" else lib_pin})
+    return points, loads
+
+
 def corner_libs(corner, views=None):
     lc = block.corners()["corners"][corner]["liberty"]
     if views is not None:
@@ -145,17 +178,27 @@ def build(views_folder=None, out=None):
     kit.check()
     out = block.run_folder(out)
     views = block.folder_views(views_folder) if views_folder else block.project_views()
-    pnr = block.place_and_route(views, out / "pnr")
     cs = block.corners()
+    progress = tools.Progress("sta", 1 + len(cs["function_corners"]))
+    with progress.step(f"place and route {block.TOP} (openroad)"):
+        pnr = block.place_and_route(views, out / "pnr")
+    netlist = pnr["netlist"]          # the netlist the P&R placed (generated by plankstack.block)
     results = {"top": block.TOP, "drt_violations": pnr["drt_violations"], "corners": {}}
     for corner in cs["function_corners"]:
         c = cs["corners"][corner]
         run_out = out / "sta" / corner
-        sp = spef(pnr["odb"], corner, c["rc"], run_out)
-        libs = corner_libs(corner, views if views_folder else None)
-        res = run_corner(corner, libs, sp, block.NETLIST, out / "reports" / f"sta_{corner}.txt", run_out)
+        with progress.step(f"{corner}: OpenRCX ({c['rc']}) and OpenSTA"):
+            sp = spef(pnr["odb"], corner, c["rc"], run_out)
+            libs = corner_libs(corner, views if views_folder else None)
+            res = run_corner(corner, libs, sp, netlist, out / "reports" / f"sta_{corner}.txt", run_out)
         res.update({"rc": c["rc"], "rc_rules": cs["rc_rules"][c["rc"]], "liberty": c["liberty"],
                     "rc_rule_file": str(rc_rule_file(c["rc"]))})
+        ind = corner_independent_delay(res)
+        got = res["paths"]["max"]["path_delay_ns"]
+        res["independent"] = {"delay_ns": ind["delay_ns"], "stages": ind["stages"], "derate": ind["derate"],
+                              "sta_minus_independent": (got - ind["delay_ns"]) / ind["delay_ns"],
+                              "tolerance": PATH_DELAY_TOLERANCE,
+                              "agrees": path_delay_agrees(got, ind["delay_ns"])}
         results["corners"][corner] = res
     (out / "sta_results.json").write_text(json.dumps(results, indent=1, sort_keys=True) + "\n")
     write_summary(results, out / "reports" / "sta_summary.txt")
@@ -170,6 +213,12 @@ def write_summary(res, path):
                      f"max {mx['startpoint']} -> {mx['endpoint']} path {mx['path_delay_ns']:.4f} ns, "
                      f"arrival {mx['arrival_ns']:.4f} ns, slack {mx['slack_ns']:.4f} ns; "
                      f"min path {mn['path_delay_ns']:.4f} ns, slack {mn['slack_ns']:.4f} ns")
+        ind = r.get("independent")
+        if ind:
+            lines.append(f"  max path from the Liberty arcs at the SPEF loads ({len(ind['stages'])} cells, "
+                         f"x {ind['derate']:g} late derate): {ind['delay_ns']:.4f} ns; STA "
+                         f"{100 * ind['sta_minus_independent']:+.2f} % "
+                         f"({'within' if ind['agrees'] else 'OUTSIDE'} {100 * ind['tolerance']:g} %)")
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")
 
@@ -304,25 +353,215 @@ def liberty_arc(lib, cell, related_pin, out_pin):
     raise SystemExit(f"sta: {lib} has no arc {cell} {related_pin} -> {out_pin}")
 
 
-def chain_model_delay(arc, stages, input_slew, load, first_edge="rise"):
-    """Delay of a chain of inverters by table look-up alone: each stage at `load`,
-    its input slew the previous stage's output transition (the first stage gets
-    input_slew), edges alternating. first_edge is the input edge of the first stage."""
-    total, slew, edge = 0.0, input_slew, first_edge
-    for _ in range(stages):
-        out_edge = "fall" if edge == "rise" else "rise"   # negative unate
-        total += table_value(arc[f"cell_{out_edge}"], slew, load)
-        slew = table_value(arc[f"{out_edge}_transition"], slew, load)
-        edge = out_edge
-    return total
+# ----------------------------------------------------------------------------- the independent figure
+
+def liberty_units(g):
+    """(ns per Liberty time unit, pF per Liberty capacitance unit) of a parsed Liberty."""
+    from .liberty import unit_scale
+    t = unit_scale(g["attrs"].get("time_unit", "1ns"), "s") / 1e-9
+    cu = g["attrs"].get("capacitive_load_unit", ["1", "pf"])
+    c = float(cu[0]) * unit_scale("1" + cu[1].strip('"'), "f") / 1e-12
+    return t, c
+
+
+def spef_net_caps(spef_path):
+    """{net name: total capacitance in pF} from the *D_NET lines of a SPEF (its *C_UNIT
+    and *NAME_MAP applied; backslash escapes dropped)."""
+    from .liberty import unit_scale
+    text = Path(spef_path).read_text()
+    unit = re.search(r"^\*C_UNIT\s+([\d.eE+-]+)\s+(\w+)", text, re.M)
+    if not unit:
+        raise SystemExit(f"sta: {spef_path} has no *C_UNIT")
+    scale = float(unit.group(1)) * unit_scale("1" + unit.group(2), "f") / 1e-12
+    names, in_map = {}, False
+    for ln in text.splitlines():
+        if ln.startswith("*NAME_MAP"):
+            in_map = True
+        elif in_map and re.match(r"\*\d+\s+\S+\s*$", ln):
+            ref, name = ln.split()
+            names[ref] = name
+        elif in_map and ln.startswith("*"):
+            in_map = False
+    caps = {}
+    for ref, total in re.findall(r"^\*D_NET\s+(\S+)\s+([\d.eE+-]+)", text, re.M):
+        caps[names.get(ref, ref).replace("\\", "")] = float(total) * scale
+    return caps
+
+
+def _timing_groups(cell_group, related_pin, out_pin):
+    for p in cell_group["groups"]:
+        if p["type"] == "pin" and p["args"] and p["args"][0] == out_pin:
+            for tg in p["groups"]:
+                if tg["type"] == "timing" and tg["attrs"].get("related_pin") == related_pin:
+                    yield tg
+
+
+def _arc_follows_edges(tg, in_edge, out_edge):
+    """Whether a timing group can carry the path's edges (in_edge at the related pin,
+    out_edge at the output): its sense (unate arcs) or its clock edge (edge arcs)."""
+    ttype = tg["attrs"].get("timing_type", "combinational")
+    if ttype in ("rising_edge", "falling_edge"):
+        return in_edge == ttype.split("_")[0]
+    if not (ttype.startswith("combinational") or ttype.startswith("three_state")):
+        return False        # setup, hold and the other checks are no arcs a path runs through
+    sense = tg["attrs"].get("timing_sense", "non_unate")
+    if sense == "positive_unate":
+        return in_edge == out_edge
+    if sense == "negative_unate":
+        return in_edge != out_edge
+    return True
+
+
+class _LibertySet:
+    """The Liberty files of one corner, parsed once; a cell is looked up in the one
+    file that defines it."""
+
+    def __init__(self, files):
+        self.files = [Path(f) for f in files]
+        self._parsed = {}
+
+    def _lib(self, f):
+        if f not in self._parsed:
+            g = parse_liberty(f.read_text())
+            templates = {t["args"][0]: {k: (_floats(t["attrs"][k][0]) if k.startswith("index") else t["attrs"][k])
+                                        for k in t["attrs"]}
+                         for t in g["groups"] if t["type"] == "lu_table_template"}
+            cells = {c["args"][0]: c for c in g["groups"] if c["type"] == "cell" and c["args"]}
+            self._parsed[f] = (g, templates, cells)
+        return self._parsed[f]
+
+    def first_units(self):
+        """(ns, pF) per time and capacitance unit of the first file."""
+        if not self.files:
+            raise SystemExit("sta: no Liberty file")
+        return liberty_units(self._lib(self.files[0])[0])
+
+    def cell(self, name):
+        """(cell group, templates, ns per time unit, pF per capacitance unit)."""
+        found = []
+        for f in self.files:
+            g, templates, cells = self._lib(f)
+            if name in cells:
+                found.append((cells[name], templates) + liberty_units(g) + (f,))
+        if len(found) != 1:
+            raise SystemExit(f"sta: {len(found)} of the corner's Liberty files define {name} "
+                             f"({[str(x[-1]) for x in found]})")
+        return found[0][:4]
+
+    def pin_cap_pf(self, cell, pin, edge):
+        """Input pin capacitance (pF) for an edge: rise_/fall_capacitance, else capacitance."""
+        c, _, _, c_unit = self.cell(cell)
+        for p in c["groups"]:
+            if p["type"] == "pin" and p["args"] and p["args"][0] == pin:
+                v = p["attrs"].get(f"{edge}_capacitance", p["attrs"].get("capacitance"))
+                if v is None:
+                    raise SystemExit(f"sta: {cell}/{pin} has no capacitance in its Liberty")
+                return float(v) * c_unit
+        raise SystemExit(f"sta: the Liberty of {cell} has no pin {pin}")
+
+    def arc_tables(self, cell, related_pin, out_pin, in_edge, out_edge):
+        """[(delay table, transition table)] of every timing group of the arc that can
+        carry the edges; tables in the Liberty's units."""
+        c, templates, _, _ = self.cell(cell)
+        out = []
+        for tg in _timing_groups(c, related_pin, out_pin):
+            if not _arc_follows_edges(tg, in_edge, out_edge):
+                continue
+            tabs = {s["type"]: _table(s, templates) for s in tg["groups"]}
+            if f"cell_{out_edge}" in tabs and f"{out_edge}_transition" in tabs:
+                out.append((tabs[f"cell_{out_edge}"], tabs[f"{out_edge}_transition"]))
+        if not out:
+            raise SystemExit(f"sta: the Liberty of {cell} has no arc {related_pin} ({in_edge}) -> "
+                             f"{out_pin} ({out_edge})")
+        return out
+
+
+def path_stages(points):
+    """The cells a path goes through, from OpenSTA's points: each input pin of an
+    instance followed by an output pin of the same instance is one arc."""
+    stages = []
+    for a, b in zip(points, points[1:]):
+        if a["kind"] != "cell" or b["kind"] != "cell" or a["instance"] != b["instance"]:
+            continue
+        if a["direction"] != "input" or b["direction"] != "output":
+            continue
+        stages.append({"instance": a["instance"], "cell": a["cell"], "from_pin": a["lib_pin"],
+                       "to_pin": b["lib_pin"], "in_edge": a["edge"], "out_edge": b["edge"], "net": b["net"]})
+    return stages
+
+
+def independent_path_delay(points, loads, liberty_files, spef_path, input_slew_ns=None, output_load_pf=None,
+                           derate=None):
+    """The path's delay (ns) from the Liberty tables alone, not by OpenSTA: for each cell
+    on the path (path_stages), its arc for the path's edges is looked up (bilinear, with
+    extrapolation: table_value) at its input slew and at the load of the net its output
+    drives; the output transition found there is the next cell's input slew (the first
+    cell gets the SDC's set_input_transition). A net's load is its total capacitance in
+    the SPEF (*D_NET) plus the Liberty capacitance (for the net's edge) of every input
+    pin on it, plus the SDC's set_load for every output port on it (SDC numbers in the
+    units of the first Liberty file, as OpenSTA reads them). Wires add no delay
+    and no slew here. The sum of the arcs is multiplied by the late derate (derate.tcl).
+    When a timing group cannot be told apart (two groups for one arc), the larger delay
+    and transition are taken (a max path).
+
+    points: [{'pin', 'edge', 'kind' (cell|port), 'cell', 'lib_pin', 'direction', 'net',
+    'instance'}] in path order; loads: {net: [{'kind', 'pin', 'cell', 'lib_pin'}]}.
+    Returns {'delay_ns', 'sum_ns', 'derate', 'stages': [... with 'slew_ns', 'wire_pf',
+    'pin_pf', 'load_pf', 'delay_ns', 'transition_ns']}."""
+    if not points or points[0]["kind"] != "port" or points[0]["direction"] != "input":
+        raise SystemExit(f"sta: the path does not start at an input port ({points[:1]}); "
+                         "no input transition for its first cell")
+    libs = _LibertySet(liberty_files)
+    wire = spef_net_caps(spef_path)
+    # OpenSTA reads the SDC's numbers in the units of the first Liberty file it reads
+    sdc_t, sdc_c = libs.first_units()
+    slew_ns = sdc_value("set_input_transition") * sdc_t if input_slew_ns is None else input_slew_ns
+    port_load = sdc_value("set_load") * sdc_c if output_load_pf is None else output_load_pf
+    derate = late_derate() if derate is None else derate
+    stages = path_stages(points)
+    if not stages:
+        raise SystemExit("sta: the path goes through no cell")
+    total = 0.0
+    for st in stages:
+        net = st["net"]
+        if not net or not loads.get(net):
+            raise SystemExit(f"sta: no net or no load reported at {st['instance']}/{st['to_pin']}")
+        key = net.replace("\\", "")
+        if key not in wire:
+            raise SystemExit(f"sta: net {net} is not in {spef_path}")
+        pin_pf = 0.0
+        for ld in loads[net]:
+            if ld["kind"] == "port":
+                pin_pf += port_load
+            else:
+                pin_pf += libs.pin_cap_pf(ld["cell"], ld["lib_pin"], st["out_edge"])
+        load_pf = wire[key] + pin_pf
+        _, _, t_unit, c_unit = libs.cell(st["cell"])
+        arcs = libs.arc_tables(st["cell"], st["from_pin"], st["to_pin"], st["in_edge"], st["out_edge"])
+        x, y = slew_ns / t_unit, load_pf / c_unit
+        delay = max(table_value(d, x, y) for d, _ in arcs) * t_unit
+        trans = max(table_value(t, x, y) for _, t in arcs) * t_unit
+        st.update({"slew_ns": slew_ns, "wire_pf": wire[key], "pin_pf": pin_pf, "load_pf": load_pf,
+                   "delay_ns": delay, "transition_ns": trans})
+        total += delay
+        slew_ns = trans
+    return {"delay_ns": total * derate, "sum_ns": total, "derate": derate, "stages": stages}
+
+
+def corner_independent_delay(r, spef_path=None):
+    """independent_path_delay() of one corner's result (run_corner) for its worst max
+    path, from the Liberty files and SPEF that corner read (or another SPEF)."""
+    p = r["paths"]["max"]
+    return independent_path_delay(p["path_points"], p["net_loads"], r["liberty_files"],
+                                  spef_path or r["spef"])
 
 
 def main(argv=None):
     a = block.parse_args(argv, __doc__.splitlines()[0])
     kit.check()
-    build(a.views, a.out)
+    res = build(a.views, a.out)
     print((block.run_folder(a.out) / "reports" / "sta_summary.txt").read_text(), end="")
-    return 0
+    return 0 if all(r["independent"]["agrees"] for r in res["corners"].values()) else 1
 
 
 if __name__ == "__main__":
