@@ -11,6 +11,8 @@ RULES := rules/sky130_slice.yaml
 CELLS := $(patsubst cells/%/,%,$(dir $(wildcard cells/*/*.stk)))
 KIT := $(PYTHON) -m plankstack.kit
 JOBS ?= $(shell nproc)
+# Simulator sessions and tool threads at once, for every flow (plankstack.tools.jobs).
+export PLANKSTACK_JOBS := $(JOBS)
 
 # Each sign-off view and the module (flow/plankstack/<module>.py) that builds and checks it.
 module_gds      := gds          # GDS of each cell and of the DRC structures
@@ -28,7 +30,7 @@ module_sta      := sta          # OpenSTA of the routed block at tt and ss
 module_reports  := datasheet    # reports/<cell>.md beside the kit's cell
 VIEWS := gds drc xor ext lvs func lefcheck lib specify bench block sta reports
 
-.PHONY: all deps kit plgen cells $(VIEWS) test test-plgen update-lef update-lib update-reports clean
+.PHONY: all deps kit rulecheck plgen cells $(VIEWS) test test-plgen update-lef update-lib update-reports clean
 
 all: cells $(VIEWS)
 
@@ -48,8 +50,13 @@ $(PLGEN): deps $(wildcard plgen/src/*.cpp plgen/include/plgen/*.hpp plgen/tools/
 test-plgen: kit $(PLGEN)
 	@cd $(BUILD)/plgen && ctest --output-on-failure
 
+# The rule table, never less strict than the kit's own rules (Magic's tech file, the
+# KLayout decks): a looser table stops here, before anything is drawn with it.
+rulecheck: kit
+	@$(PYTHON) -m plankstack.kitrules --quiet --rules $(RULES)
+
 # --- layout views: .mag, LEF and cell summary from each stick source ---------------
-cells: kit $(PLGEN)
+cells: rulecheck $(PLGEN)
 	@for c in $(CELLS); do mkdir -p $(BUILD)/cells/$$c; \
 	  $(PLGEN) --rules $(RULES) --stick cells/$$c/$$c.stk --out $(BUILD)/cells/$$c || exit 1; done
 	@$(PLGEN) --rules $(RULES) --site-lef $(BUILD)/cells/plsite.lef
@@ -76,7 +83,7 @@ update-reports: cells
 
 # --- tests: plgen's unit tests, then every sign-off test ------------------------------
 test: kit test-plgen cells
-	@$(PYTHON) -m pytest tests -q -p no:cacheprovider
+	@$(PYTHON) -m pytest tests -v --tb=short -p no:cacheprovider
 
 clean:
 	rm -rf $(BUILD)

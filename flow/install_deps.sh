@@ -14,15 +14,17 @@ if [ ${#missing[@]} -gt 0 ]; then
   apt-get install -y -qq "${missing[@]}" >/dev/null
 fi
 py=${PYTHON:-python3}
-pip_pkgs=()
-$py -c 'import pytest' 2>/dev/null || pip_pkgs+=(pytest)
-$py -c 'import yaml' 2>/dev/null || pip_pkgs+=(PyYAML)
-$py -c 'import klayout.db' 2>/dev/null || pip_pkgs+=(klayout)
-$py -c 'import numpy' 2>/dev/null || pip_pkgs+=(numpy)
+# module -> pip package; one interpreter start checks them all
+read -r -a pip_pkgs <<< "$($py - <<'PY'
+import importlib.util
+need = {"pytest": "pytest", "yaml": "PyYAML", "klayout": "klayout", "numpy": "numpy"}
+print(" ".join(pkg for mod, pkg in need.items() if importlib.util.find_spec(mod) is None))
+PY
+)"
 if [ ${#pip_pkgs[@]} -gt 0 ]; then
   echo "install_deps: pip install ${pip_pkgs[*]}"
   $py -m pip install -q "${pip_pkgs[@]}"
 fi
-for t in magic netgen klayout ngspice openroad sta iverilog; do
+for t in magic netgen klayout ngspice openroad sta iverilog vvp yosys cmake; do
   command -v "$t" >/dev/null || { echo "install_deps: $t is not on PATH (it comes with the chip machine image)"; exit 1; }
 done

@@ -1,9 +1,10 @@
-"""Issue 2i: the routed block pl_chain8 (eight pl_inv_4, taps, fillers) placed and
-routed by OpenROAD on our platform, and its merged GDS signed off: Magic drc(full),
-the kit's KLayout deck (feol, beol, offgrid), netgen LVS against flow/block/pl_chain8.v
-with the cells' hand-written CDLs. Damaged copies must fail: a net swap or a dropped
-instance (LVS), a row without its tap (latch-up rules), netgen reports with property
-or pin errors (verdict)."""
+"""Issue 2i: the routed block pl_block (a chain through every core cell of the library,
+block.STAGES_PER_CELL instances of each, with taps and fillers) placed and routed by
+OpenROAD on our platform, and its merged GDS signed off: Magic drc(full), the kit's
+KLayout deck (feol, beol, offgrid), netgen LVS against the generated netlist with the
+cells' hand-written CDLs. Damaged copies must fail: a net swap or a dropped instance
+(LVS), a row without its tap (latch-up rules), netgen reports with property or pin
+errors (verdict)."""
 import json
 import re
 import shutil
@@ -11,7 +12,7 @@ from pathlib import Path
 
 import pytest
 
-from plankstack import block, paths
+from plankstack import block, paths, tools
 
 
 @pytest.fixture(scope="module")
@@ -51,15 +52,23 @@ def test_lvs_matches_block_netlist(result):
     assert result["lvs_match"], result["lvs_reasons"]
 
 
+@pytest.mark.parametrize("cell", tools.core_cells())
+def test_block_places_every_core_cell(result, cell):
+    assert result["masters"].get(cell) == block.STAGES_PER_CELL, result["masters"]
+    assert f" {cell} " in Path(result["netlist"]).read_text()
+
+
 def test_block_holds_the_chain_taps_and_fillers(result):
     m = result["masters"]
-    assert m.get(block.LOGIC_CELL) == block.CHAIN_LENGTH == 8
+    des = result["design"]
+    assert des["core"] == tools.core_cells() and des["tap"] in tools.cells("welltap")
+    assert des["fill"] == tools.cells("spacer")
     assert result["rows"] == block.BLOCK_ROWS
     assert len(result["taps_per_row"]) == result["rows"]
     for row, n in result["taps_per_row"].items():
-        assert n >= 1, f"{row} has no {block.TAP_CELL}"
-    assert m.get(block.FILL_CELL, 0) > 0
-    assert set(m) == set(block.CELLS_USED), m
+        assert n >= 1, f"{row} has no {des['tap']}"
+    assert sum(m.get(f, 0) for f in des["fill"]) > 0
+    assert set(m) <= set(tools.cells()), m
 
 
 def test_rows_are_filled_end_to_end(result):
@@ -134,14 +143,16 @@ def test_row_without_its_tap_breaks_latchup(result, views, tmp_path):
     text = Path(result["def"]).read_text()
     d = block.read_def(result["def"])
     bottom = min(r["y"] for r in d["rows"])
-    taps = [c["name"] for c in d["components"] if c["master"] == block.TAP_CELL and abs(c["y"] - bottom) < 1e-6]
+    tap, fill = result["design"]["tap"], result["design"]["fill"][0]
+    taps = [c["name"] for c in d["components"] if c["master"] == tap and abs(c["y"] - bottom) < 1e-6]
     assert taps
     for t in taps:
-        text, n = re.subn(rf"(-\s+{re.escape(t)}\s+){block.TAP_CELL}\b", rf"\g<1>{block.FILL_CELL}", text)
+        text, n = re.subn(rf"(-\s+{re.escape(t)}\s+){tap}\b", rf"\g<1>{fill}", text)
         assert n == 1
     damaged = tmp_path / f"{block.TOP}.def"
     damaged.write_text(text)
-    res = block.signoff(damaged, [Path(p) for p in result["lefs"]], views, tmp_path / "run", with_klayout=False)
+    res = block.signoff(damaged, [Path(p) for p in result["lefs"]], views, tmp_path / "run",
+                        Path(result["netlist"]), with_klayout=False)
     rules_hit = {b["rule"] for b in res["magic_drc_boxes"]}
     assert res["magic_drc_total"] > 0
     assert any("LU.2" in r for r in rules_hit), rules_hit
@@ -150,28 +161,37 @@ def test_row_without_its_tap_breaks_latchup(result, views, tmp_path):
 # ----------------------------------------------------------------------------- LVS damage
 
 def _cdls():
-    return [paths.cell_src(c) / f"{c}.cdl" for c in block.CELLS_USED]
+    return [paths.cell_src(c) / f"{c}.cdl" for c in tools.cells()]
 
 
 def test_lvs_fails_on_swapped_nets_in_the_netlist(result, tmp_path):
-    text = block.NETLIST.read_text()
-    # inv3 gets its input and output swapped: .A(n3) .Y(n4) -> .A(n4) .Y(n3)
-    damaged, n = re.subn(r"(pl_inv_4\s+inv3\s*\(\s*)\.A\((\w+)\),\s*\.Y\((\w+)\)", r"\1.A(\3), .Y(\2)", text)
-    assert n == 1
-    v = tmp_path / block.NETLIST.name
-    v.write_text(damaged)
+    netlist = Path(result["netlist"])
+    text = netlist.read_text()
+    # the chain's second instance gets its input and output nets swapped
+    inst = re.findall(r"^  (\w+) (\w+) \((.*)\);$", text, re.M)[1]
+    conns = dict(re.findall(r"\.(\w+)\((\w+)\)", inst[2]))
+    pins = block.lef_pins(block.project_views([inst[0]])[inst[0]].lef.read_text(), inst[0])
+    a = next(p for p, d, u in pins if d == "INPUT" and u == "SIGNAL")
+    y = next(p for p, d, u in pins if d == "OUTPUT" and u == "SIGNAL")
+    line = next(ln for ln in text.splitlines() if f" {inst[1]} (" in ln)
+    swapped = line.replace(f".{a}({conns[a]})", f".{a}(TMP)").replace(f".{y}({conns[y]})", f".{y}({conns[a]})") \
+        .replace(f".{a}(TMP)", f".{a}({conns[y]})")
+    assert swapped != line
+    v = tmp_path / netlist.name
+    v.write_text(text.replace(line, swapped))
     res = block.lvs(result["lvs_spice"], v, _cdls(), tmp_path)
     assert not res["match"]
 
 
 def test_lvs_fails_on_a_dropped_instance_in_the_layout(result, tmp_path):
     lines = Path(result["lvs_spice"]).read_text().splitlines()
-    inst = [i for i, ln in enumerate(lines) if re.match(r"X\S*\s.*\bpl_inv_4\s*$", ln)]
-    assert len(inst) == block.CHAIN_LENGTH
-    del lines[inst[3]]
+    core = tools.core_cells()
+    inst = [i for i, ln in enumerate(lines) if re.match(rf"X\S*\s.*\b({'|'.join(core)})\s*$", ln)]
+    assert len(inst) == block.STAGES_PER_CELL * len(core)
+    del lines[inst[len(inst) // 2]]
     sp = tmp_path / "dropped.lvs.spice"
     sp.write_text("\n".join(lines) + "\n")
-    res = block.lvs(sp, block.NETLIST, _cdls(), tmp_path)
+    res = block.lvs(sp, Path(result["netlist"]), _cdls(), tmp_path)
     assert not res["match"]
 
 
@@ -179,15 +199,24 @@ def test_lvs_of_the_undamaged_copy_still_matches(result, tmp_path):
     """The damage tests above differ from this only by the damage."""
     sp = tmp_path / "copy.lvs.spice"
     shutil.copy(result["lvs_spice"], sp)
-    v = tmp_path / block.NETLIST.name
-    shutil.copy(block.NETLIST, v)
+    v = tmp_path / Path(result["netlist"]).name
+    shutil.copy(result["netlist"], v)
     assert block.lvs(sp, v, _cdls(), tmp_path)["match"]
+
+
+def test_netlist_is_generated_from_the_library(result):
+    """The block's netlist is written from the cells found in cells/*/: each core cell's
+    instances in a chain from IN to OUT."""
+    text = Path(result["netlist"]).read_text()
+    assert text == block.netlist_text(block.project_views())
+    inst = re.findall(r"^  (\w+) (\w+) \(", text, re.M)
+    assert [c for c, _ in inst] == [c for c in tools.core_cells() for _ in range(block.STAGES_PER_CELL)]
 
 
 # ----------------------------------------------------------------------------- verdict
 
 MATCH_TXT = "Subcircuit summary:\n...\nFinal result: Circuits match uniquely.\n.\n"
-GOOD_EL = {"name": ["pl_chain8", "pl_chain8"], "badnets": [], "badelements": [],
+GOOD_EL = {"name": ["pl_block", "pl_block"], "badnets": [], "badelements": [],
            "pins": [["IN", "OUT"], ["IN", "OUT"]]}
 
 

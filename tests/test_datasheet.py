@@ -1,4 +1,6 @@
-"""reports/pl_inv_4.md: the datasheet of pl_inv_4 beside sky130_fd_sc_hd__inv_4.
+"""reports/<cell>.md: the datasheet of each core cell beside its nearest kit cell (the
+cells whose stick source names one, found in cells/*/; pl_inv_4 beside
+sky130_fd_sc_hd__inv_4 today). Each test below runs for every such cell.
 
 1. The committed report equals the one regenerated now (plankstack.datasheet: the
    committed Liberty, the leakbench run now) within the spec's committed-vs-
@@ -25,7 +27,7 @@
    Damaged copies of the report's figures (x2, /2, rise/fall swapped, leakage min and
    max swapped) must fail; the undamaged must pass.
 3. The kit column equals the numbers of the kit's own files: the committed fixtures
-   tests/fixtures/hd_inv_4/ (copies of just those numbers) equal the kit's files, and
+   tests/fixtures/<kit cell>/ (copies of just those numbers) equal the kit's files, and
    the report's kit figures are the fixtures interpolated at the stated point.
 4. Each tolerance has cases just past its limit on each side and per kind of
    quantity (must fail) and just inside (must pass).
@@ -39,10 +41,13 @@ from pathlib import Path
 
 import pytest
 
-from plankstack import datasheet, kit, leakbench, paths, signoff, tools
+from plankstack import characterise, datasheet, kit, leakbench, paths, signoff, tools
 
-FIXTURES = Path(__file__).resolve().parent / "fixtures" / "hd_inv_4"
-CELL, KIT_CELL = datasheet.CELL, datasheet.KIT_CELL
+FIXTURES = Path(__file__).resolve().parent / "fixtures"
+# Every core cell whose stick source names its nearest kit cell (read from the source,
+# so the list is known before anything is built).
+CELLS = [c for c in tools.core_cells() if tools.stick_line(c, "nearest")]
+KIT_CELLS = sorted({tools.stick_line(c, "nearest") for c in CELLS})
 
 
 def _arc_tolerance():
@@ -107,10 +112,26 @@ def bench_points(slew, load):
     return {"p": (slew, load), "g00": (s0, l0), "g01": (s0, l1), "g10": (s1, l0), "g11": (s1, l1)}
 
 
-def transient_deck(netlist, cell, corner, points):
-    """One instance of cell per point (slew ns, load pF), each with its own supply,
-    input and load: an input rise, then an input fall, each a linear ramp whose
-    Liberty-threshold (20-80 %) time is the point's slew."""
+def stimulus(sh):
+    """(side input levels, negative_unate?) of the sheet's arc, from the cell's function:
+    the side inputs at the first state (binary order) in which the arc's input changes
+    the output, and whether the output then falls when that input rises."""
+    others = [p for p in sh.inputs if p != sh.related]
+    for bits in characterise.input_states(others):
+        lo = characterise.evaluate(sh.function, {**bits, sh.related: 0})
+        hi = characterise.evaluate(sh.function, {**bits, sh.related: 1})
+        if lo != hi:
+            return bits, hi < lo
+    raise AssertionError(f"{sh.cell}: {sh.related} never changes {sh.output}")
+
+
+def transient_deck(netlist, sh, corner, points):
+    """One instance of the sheet's cell per point (slew ns, load pF), each with its own
+    supply, input and load: an input rise, then an input fall, each a linear ramp whose
+    Liberty-threshold (20-80 %) time is the point's slew; side inputs held."""
+    cell = sh.cell
+    side, negative = stimulus(sh)
+    first, second = ("fall", "rise") if negative else ("rise", "fall")
     c = signoff.corners()
     s = c["corners"][corner]
     lib = c["liberty"]
@@ -122,29 +143,31 @@ def transient_deck(netlist, cell, corner, points):
     mid = vdd * lib["delay_threshold_pct"] / 100.0
     lo, hi = vdd * lib["slew_lower_pct"] / 100.0, vdd * lib["slew_upper_pct"] / 100.0
     pins = leakbench.subckt_pins(netlist, cell)
-    lines = [f"* test_datasheet transient bench: {cell} at {corner}",
+    lines = [f"* test_datasheet transient bench: {cell} {sh.related} -> {sh.output} at {corner}",
              f'.lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" {s["process"]}',
              f'.include "{Path(netlist).resolve()}"',
              f".temp {s['temp_c']}"]
     meas = []
     for tag, (slew, load) in points.items():
         ramp = slew * lib["slew_derate_from_library"] / frac          # 0-100 % time, ns
-        node = {"A": f"a_{tag}", "Y": f"y_{tag}", "VPWR": f"s_{tag}", "VPB": f"s_{tag}",
-                "VGND": "0", "VNB": "0"}
-        a, y = node["A"], node["Y"]
+        node = {"VPWR": f"s_{tag}", "VPB": f"s_{tag}", "VGND": "0", "VNB": "0"}
+        node.update({p: f"{p.lower()}_{tag}" for p in sh.inputs})
+        node[sh.output] = f"y_{tag}"
+        a, y = node[sh.related], node[sh.output]
         lines += [f"vsup_{tag} s_{tag} 0 {vdd:g}",
                   f"vin_{tag} {a} 0 pwl(0 0 {t0:g}n 0 {t0 + ramp:.6g}n {vdd:g} {t1:g}n {vdd:g} "
                   f"{t1 + ramp:.6g}n 0)",
-                  f"x_{tag} {' '.join(node[p] for p in pins)} {cell}",
+                  f"x_{tag} {' '.join(node.get(p, f'open_{p.lower()}_{tag}') for p in pins)} {cell}",
                   f"c_{tag} {y} 0 {load:g}p"]
+        lines += [f"vside_{p.lower()}_{tag} {node[p]} 0 {vdd * b:g}" for p, b in side.items()]
         meas += [
-            f".meas tran cell_fall_{tag} trig v({a}) val={mid:g} rise=1 targ v({y}) val={mid:g} fall=1",
-            f".meas tran cell_rise_{tag} trig v({a}) val={mid:g} fall=1 targ v({y}) val={mid:g} rise=1",
+            f".meas tran cell_{first}_{tag} trig v({a}) val={mid:g} rise=1 targ v({y}) val={mid:g} {first}=1",
+            f".meas tran cell_{second}_{tag} trig v({a}) val={mid:g} fall=1 targ v({y}) val={mid:g} {second}=1",
             f".meas tran fall_slew_{tag} trig v({y}) val={hi:g} fall=1 targ v({y}) val={lo:g} fall=1",
             f".meas tran rise_slew_{tag} trig v({y}) val={lo:g} rise=1 targ v({y}) val={hi:g} rise=1",
             # supply charge from one input edge until the next (the output settled)
-            f".meas tran q_sup_fall_{tag} integ i(vsup_{tag}) from={t0:g}n to={t1:g}n",
-            f".meas tran q_sup_rise_{tag} integ i(vsup_{tag}) from={t1:g}n to={tend:g}n",
+            f".meas tran q_sup_{first}_{tag} integ i(vsup_{tag}) from={t0:g}n to={t1:g}n",
+            f".meas tran q_sup_{second}_{tag} integ i(vsup_{tag}) from={t1:g}n to={tend:g}n",
             # input charge during each input ramp
             f".meas tran q_in_rise_{tag} integ i(vin_{tag}) from={t0:g}n to={t0 + ramp:.6g}n",
             f".meas tran q_in_fall_{tag} integ i(vin_{tag}) from={t1:g}n to={t1 + ramp:.6g}n"]
@@ -155,9 +178,9 @@ def transient_deck(netlist, cell, corner, points):
 _MEAS = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)", re.M)
 
 
-def run_transient(netlist, cell, corner, points, folder):
+def run_transient(netlist, sh, corner, points, folder):
     """{tag: figures in the report's units (ns, fJ, pF)}, one ngspice session."""
-    text, vdd = transient_deck(netlist, cell, corner, points)
+    text, vdd = transient_deck(netlist, sh, corner, points)
     log = tools.ngspice(text, folder, "tran")
     m = {k.lower(): float(v) for k, v in _MEAS.findall(log)}
     derate = signoff.corners()["liberty"]["slew_derate_from_library"]
@@ -197,48 +220,74 @@ def grid_interpolated(results, points, key):
 
 # ------------------------------------------------------------------ fixtures
 @pytest.fixture(scope="module")
-def built(cells_built):
-    """Regenerated report (text) and the leakbench result it used."""
-    kit.check()
-    leakage = leakbench.run(datasheet.bench_cells(), signoff.corners()["leakage_corners"])
-    data = datasheet.build(leakage=leakage)
-    text = datasheet.render(data)
-    path, _ = datasheet.report_paths()
-    path.write_text(text)
-    return {"text": text, "data": data, "leakage": leakage}
+def sheets(cells_built):
+    return {c: datasheet.sheet(c) for c in CELLS}
 
 
 @pytest.fixture(scope="module")
-def committed():
-    _, path = datasheet.report_paths()
+def leakage(sheets):
+    """One leakbench run for every sheet's cells."""
+    kit.check()
+    return leakbench.run(datasheet.bench_cells(list(sheets.values())), datasheet.leakage_corners())
+
+
+@pytest.fixture(scope="module", params=CELLS)
+def cell(request):
+    return request.param
+
+
+@pytest.fixture(scope="module")
+def sh(sheets, cell):
+    return sheets[cell]
+
+
+@pytest.fixture(scope="module")
+def built(sh, leakage):
+    """Regenerated report (text) of the cell and the leakbench result it used."""
+    data = datasheet.build(sh, leakage=leakage)
+    text = datasheet.render(data)
+    path, _ = datasheet.report_paths(sh.cell)
+    path.write_text(text)
+    return {"text": text, "data": data, "leakage": leakage, "sheet": sh}
+
+
+@pytest.fixture(scope="module")
+def committed(cell):
+    _, path = datasheet.report_paths(cell)
     return datasheet.load_report(path)      # a missing report fails here
 
 
 @pytest.fixture(scope="module")
-def transient(cells_built):
+def transient(sh):
     """{corner: (points, {tag: figures})} of the transient bench on our .pex netlist."""
-    ext = leakbench.extraction(CELL, leakbench.our_mag(CELL))
+    ext = leakbench.extraction(sh.cell, leakbench.our_mag(sh.cell))
     points = bench_points(*datasheet.operating_point())
     corners = signoff.corners()["liberty_corners"]
-    with concurrent.futures.ThreadPoolExecutor(max_workers=leakbench.PARALLEL_SESSIONS) as pool:
-        futures = {c: pool.submit(run_transient, ext.pex, CELL, c, points,
-                                  leakbench.run_folder("tran", c)) for c in corners}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(corners)) as pool:
+        futures = {c: pool.submit(run_transient, ext.pex, sh, c, points,
+                                  leakbench.run_folder("tran", sh.cell, c)) for c in corners}
         return {c: (points, f.result()) for c, f in futures.items()}
 
 
-def independent_figures(transient, leakage):
+def test_every_datasheet_cell_is_tested():
+    """The sheets this file tests are the ones plankstack.datasheet writes."""
+    assert CELLS and [s.cell for s in datasheet.sheets()] == CELLS
+
+
+def independent_figures(transient, leakage, sh):
     """{corner: {report key: [(value, state or None, check)]}} from benches that did
     not make the report's figure."""
     out = {}
     c = signoff.corners()
-    lef_w, lef_h = datasheet.lef_size((paths.CELLS / CELL / f"{CELL}.lef").read_text(), CELL)
+    cell = sh.cell
+    lef_w, lef_h = datasheet.lef_size((paths.CELLS / cell / f"{cell}.lef").read_text(), cell)
     slew, load = datasheet.operating_point()
     for corner in c["liberty_corners"]:
-        lib = datasheet.read_liberty(datasheet.our_liberty_path(c["corners"][corner]["liberty"]), CELL)
-        lf = datasheet.liberty_figures(lib, slew, load)
+        lib = datasheet.read_liberty(datasheet.our_liberty_path(cell, c["corners"][corner]["liberty"]), cell)
+        lf = datasheet.liberty_figures(lib, slew, load, sh.inputs, sh.output, sh.related)
         points, res = transient[corner]
         (lo_state, lo), (hi_state, hi) = leakbench.extremes(lf["liberty_states"])
-        bench_states = leakage[corner][CELL]
+        bench_states = leakage[corner][cell]
         fig = {key: [(res["p"][key], None, "point"), (grid_interpolated(res, points, key), None, "grid")]
                for key in TRANSIENT_KEYS}
         fig["area"] = [(lef_w * lef_h, None, "point")]
@@ -285,9 +334,17 @@ def _floats(text):
     return [float(x) for x in re.findall(r"[-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?\d+)?", text)]
 
 
-def kit_numbers(libcorner):
-    """The numbers of sky130_fd_sc_hd__inv_4 the datasheet reads from the kit's files,
-    read with plain regular expressions (not the datasheet's Liberty parser)."""
+def _kit_arc_pins(kit_cell):
+    """The kit cell's arc of the sheets that stand beside it (read from the sheets)."""
+    pins = {(s.kit_related, s.kit_output) for s in map(datasheet.sheet, CELLS) if s.kit_cell == kit_cell}
+    assert len(pins) == 1, pins
+    return pins.pop()
+
+
+def kit_numbers(libcorner, kit_cell, pin, output):
+    """The numbers of kit_cell (arc pin -> output) the datasheet reads from the kit's
+    files, read with plain regular expressions (not the datasheet's Liberty parser)."""
+    KIT_CELL = kit_cell
     lib_path = datasheet.kit_liberty_path(libcorner)
     text = lib_path.read_text()
     start = text.index(f'cell ("{KIT_CELL}")')
@@ -298,16 +355,21 @@ def kit_numbers(libcorner):
             break
         i += 1
     body = text[start:i + 1]
+    arc = re.search(rf'pin\s*\(\s*"{output}"\s*\)\s*\{{(.*)', body, re.S).group(1)
+    # plain expressions find a table by its name: one arc per output pin only (a kit
+    # cell with more arcs needs a reader that tells its timing groups apart)
+    related = set(re.findall(r'related_pin\s*:\s*"(\w+)"', arc))
+    assert related == {pin}, f"{kit_cell} {output}: arcs from {sorted(related)}, this reader takes one"
     tables = {}
     for name in KIT_TABLES:
-        m = re.search(rf"\b{name}\s*\(\s*\"[^\"]*\"\s*\)\s*\{{(.*?)\}}", body, re.S)
+        m = re.search(rf"\b{name}\s*\(\s*\"[^\"]*\"\s*\)\s*\{{(.*?)\}}", arc, re.S)
         tab = m.group(1)
         tables[name] = {
             "index_1": _floats(re.search(r"index_1\s*\(\s*\"([^\"]*)\"", tab).group(1)),
             "index_2": _floats(re.search(r"index_2\s*\(\s*\"([^\"]*)\"", tab).group(1)),
             "values": [_floats(row) for row in re.findall(r"\"([^\"]*)\"", re.search(r"values\s*\((.*?)\)\s*;", tab, re.S).group(1))],
         }
-    pin_a = re.search(r'pin\s*\(\s*"A"\s*\)\s*\{(.*?)\}', body, re.S).group(1)
+    pin_a = re.search(rf'pin\s*\(\s*"{pin}"\s*\)\s*\{{(.*?)\}}', body, re.S).group(1)
     leak = {w: float(v) for v, w in re.findall(r'leakage_power\s*\(\s*\)\s*\{\s*value\s*:\s*([-+0-9.eE ]+);\s*when\s*:\s*"([^"]*)"', body)}
     lef = datasheet.kit_lef_path().read_text()
     size = re.search(rf"MACRO {KIT_CELL}\n(?:.*\n)*?\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)", lef)
@@ -315,27 +377,28 @@ def kit_numbers(libcorner):
         "source": {"liberty": f"sky130A/libs.ref/sky130_fd_sc_hd/lib/{lib_path.name}, cell {KIT_CELL}",
                    "lef": f"sky130A/libs.ref/sky130_fd_sc_hd/lef/{datasheet.kit_lef_path().name}, MACRO {KIT_CELL} SIZE"},
         "tables": tables,
-        "pin_A_capacitance": float(re.search(r"\bcapacitance\s*:\s*([-+0-9.eE]+)", pin_a).group(1)),
+        f"pin_{pin}_capacitance": float(re.search(r"\bcapacitance\s*:\s*([-+0-9.eE]+)", pin_a).group(1)),
         "cell_leakage_power": float(re.search(r"cell_leakage_power\s*:\s*([-+0-9.eE]+)", body).group(1)),
         "leakage_power_when": leak,
         "lef_size_um": [float(size.group(1)), float(size.group(2))],
     }
 
 
-def fixture_path(libcorner):
-    return FIXTURES / f"{KIT_CELL}__{libcorner}.json"
+def fixture_path(libcorner, kit_cell):
+    return FIXTURES / kit_cell / f"{kit_cell}__{libcorner}.json"
 
 
-def write_kit_fixtures():
-    """Used once to copy the kit's numbers into tests/fixtures/hd_inv_4/ (see README)."""
-    FIXTURES.mkdir(parents=True, exist_ok=True)
+def write_kit_fixtures(kit_cell):
+    """Used once per kit cell to copy the kit's numbers into tests/fixtures/<kit cell>/
+    (see the README there)."""
+    (FIXTURES / kit_cell).mkdir(parents=True, exist_ok=True)
     for corner, s in signoff.corners()["corners"].items():
         if datasheet.kit_liberty_path(s["liberty"]).is_file():
-            text = json.dumps(kit_numbers(s["liberty"]), indent=1)
+            text = json.dumps(kit_numbers(s["liberty"], kit_cell, *_kit_arc_pins(kit_cell)), indent=1)
             # one line per list of numbers (a table row, an index)
             text = re.sub(r"\[\s*([-+0-9.eE,\s]+?)\s*\]",
                           lambda m: "[" + ", ".join(m.group(1).replace(",", " ").split()) + "]", text)
-            fixture_path(s["liberty"]).write_text(text + "\n")
+            fixture_path(s["liberty"], kit_cell).write_text(text + "\n")
 
 
 def _bilinear(ix, iy, values, x, y):
@@ -350,7 +413,7 @@ def _bilinear(ix, iy, values, x, y):
             + (1 - u) * w * values[i][j + 1] + u * w * values[i + 1][j + 1])
 
 
-def kit_expected(numbers, slew, load):
+def kit_expected(numbers, slew, load, pin):
     """The report's kit figures, computed from the fixture's numbers."""
     t = numbers["tables"]
     at = {k: _bilinear(t[k]["index_1"], t[k]["index_2"], t[k]["values"], slew, load) for k in KIT_TABLES}
@@ -359,10 +422,10 @@ def kit_expected(numbers, slew, load):
             "rise_transition": at["rise_transition"], "fall_transition": at["fall_transition"],
             "rise_energy": at["rise_power"] * 1e3, "fall_energy": at["fall_power"] * 1e3,
             "liberty_leakage": numbers["cell_leakage_power"],
-            "input_capacitance": numbers["pin_A_capacitance"]}
+            "input_capacitance": numbers[f"pin_{pin}_capacitance"]}
 
 
-def kit_problems(report, slew, load):
+def kit_problems(report, slew, load, sh):
     """Messages for each kit-column figure that is not the fixture's number (within
     the Liberty tolerance, which covers the report's 4 significant digits)."""
     bad = []
@@ -370,11 +433,11 @@ def kit_problems(report, slew, load):
     for corner, s in signoff.corners()["corners"].items():
         if corner not in signoff.corners()["liberty_corners"]:
             continue
-        fx = fixture_path(s["liberty"])
+        fx = fixture_path(s["liberty"], sh.kit_cell)
         if not fx.is_file():
             bad.append(f"{corner}: no fixture {fx.name}")
             continue
-        expected = kit_expected(json.loads(fx.read_text()), slew, load)
+        expected = kit_expected(json.loads(fx.read_text()), slew, load, sh.kit_related)
         for key, ref in expected.items():
             value, _ = report[corner][key]["kit"]
             if value is None or not datasheet.within(datasheet.ROW_KIND[key], value, ref, tol):
@@ -427,9 +490,9 @@ def test_committed_report_equals_regenerated(committed, built):
     assert datasheet.compare_reports(committed, datasheet.parse_report(built["text"])) == []
 
 
-def test_missing_report_fails(tmp_path):
+def test_missing_report_fails(tmp_path, cell):
     with pytest.raises(FileNotFoundError, match="missing"):
-        datasheet.load_report(tmp_path / f"{CELL}.md")
+        datasheet.load_report(tmp_path / f"{cell}.md")
 
 
 def test_damaged_committed_report_fails_regeneration_check(committed, built):
@@ -454,25 +517,25 @@ def test_damaged_committed_report_fails_regeneration_check(committed, built):
 
 # ------------------------------------------------------------------ 2. our column = independent sims
 def test_our_figures_match_independent_simulations(committed, transient, built):
-    ind = independent_figures(transient, built["leakage"])
+    ind = independent_figures(transient, built["leakage"], built["sheet"])
     assert independent_problems(committed, ind) == []
 
 
 def test_regenerated_figures_match_independent_simulations(built, transient):
-    ind = independent_figures(transient, built["leakage"])
+    ind = independent_figures(transient, built["leakage"], built["sheet"])
     assert independent_problems(datasheet.parse_report(built["text"]), ind) == []
 
 
 @pytest.mark.parametrize("factor", [2.0, 0.5])
 def test_factor_of_two_in_our_column_is_caught(committed, transient, built, factor):
-    ind = independent_figures(transient, built["leakage"])
+    ind = independent_figures(transient, built["leakage"], built["sheet"])
     missed = [(corner, key) for corner in ind for key in ind[corner]
               if not independent_problems(damaged(committed, corner, key, factor=factor), ind)]
     assert missed == []
 
 
 def test_rise_fall_swap_in_our_column_is_caught(committed, transient, built):
-    ind = independent_figures(transient, built["leakage"])
+    ind = independent_figures(transient, built["leakage"], built["sheet"])
     missed = [(corner, a) for corner in ind for a, b in RISE_FALL_PAIRS
               if not independent_problems(swapped(committed, corner, a, b), ind)]
     assert missed == []
@@ -480,7 +543,7 @@ def test_rise_fall_swap_in_our_column_is_caught(committed, transient, built):
 
 @pytest.mark.parametrize("keep_states", [False, True], ids=["with_states", "values_only"])
 def test_leakage_min_max_swap_is_caught(committed, transient, built, keep_states):
-    ind = independent_figures(transient, built["leakage"])
+    ind = independent_figures(transient, built["leakage"], built["sheet"])
     missed = [corner for corner in ind
               if not independent_problems(swapped(committed, corner, *datasheet.LEAKAGE_KEYS,
                                                   keep_states=keep_states), ind)]
@@ -489,28 +552,31 @@ def test_leakage_min_max_swap_is_caught(committed, transient, built, keep_states
 
 # ------------------------------------------------------------------ 3. kit column = kit files
 @pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
-def test_kit_fixtures_are_the_kit_numbers(corner):
+@pytest.mark.parametrize("kit_cell", KIT_CELLS)
+def test_kit_fixtures_are_the_kit_numbers(cells_built, corner, kit_cell):
     libcorner = signoff.corners()["corners"][corner]["liberty"]
     if not datasheet.kit_liberty_path(libcorner).is_file():
-        assert not fixture_path(libcorner).is_file()
+        assert not fixture_path(libcorner, kit_cell).is_file()
         return
-    assert json.loads(fixture_path(libcorner).read_text()) == kit_numbers(libcorner)
+    assert json.loads(fixture_path(libcorner, kit_cell).read_text()) == \
+        kit_numbers(libcorner, kit_cell, *_kit_arc_pins(kit_cell))
 
 
 def test_kit_column_is_the_kit_numbers(committed, built):
     slew, load = datasheet.operating_point()
-    assert kit_problems(committed, slew, load) == []
-    assert kit_problems(datasheet.parse_report(built["text"]), slew, load) == []
+    assert kit_problems(committed, slew, load, built["sheet"]) == []
+    assert kit_problems(datasheet.parse_report(built["text"]), slew, load, built["sheet"]) == []
 
 
-def test_damaged_kit_column_is_caught(committed):
+def test_damaged_kit_column_is_caught(committed, built):
     slew, load = datasheet.operating_point()
     keys = ("area", "cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_energy",
             "fall_energy", "liberty_leakage", "input_capacitance")
+    sh = built["sheet"]
     missed = [(corner, key, f) for corner in committed for key in keys for f in (2.0, 0.5)
-              if not kit_problems(damaged(committed, corner, key, "kit", f), slew, load)]
+              if not kit_problems(damaged(committed, corner, key, "kit", f), slew, load, sh)]
     missed += [(corner, a) for corner in committed for a, b in RISE_FALL_PAIRS
-               if not kit_problems(swapped(committed, corner, a, b, "kit"), slew, load)]
+               if not kit_problems(swapped(committed, corner, a, b, "kit"), slew, load, sh)]
     assert missed == []
 
 

@@ -1,8 +1,11 @@
 """Sign-off 2a and 2b: Magic DRC (style drc(full)) and the kit's KLayout deck report zero
-errors on pl_inv_4 between two pl_tap_1 (row_inv4) and on an abutment array of pl_inv_4,
-pl_tap_1 and pl_fill_1 (array_abut: three rows, the middle one mirrored in y, sharing VPWR
-with the row below and VGND with the row above). Damage: a spacing cut one grid step below
-its rule is flagged by both checkers, and the same edge at exactly the rule is clean.
+errors on every core and spacer cell of the library between two taps (row_<cell>) and on
+an abutment array of the library's cells (array_abut: every ordered pair of core and
+spacer cells side by side, three or more rows between taps, the odd rows mirrored in y,
+sharing VPWR with the row below and VGND with the row above). The structures are made
+from the cells found in cells/*/ (plankstack.gds.library_structures). Damage: a spacing
+cut one grid step below its rule (on a copy of pl_inv_4) is flagged by both checkers,
+and the same edge at exactly the rule is clean.
 
 KLayout deck $PDK_ROOT/sky130A/libs.tech/klayout/drc/sky130A_mr.drc runs with the rule
 groups FEOL, BEOL and OFFGRID on (the deck turns all three off unless asked), threads 2.
@@ -18,9 +21,10 @@ import sys
 
 import pytest
 
-from plankstack import drc, gds, paths
+from plankstack import drc, gds, paths, tools
 
-STRUCTURES = list(gds.STRUCTURES)
+BETWEEN_TAPS = tools.cells("core", "spacer")
+STRUCTURES = [f"row_{c}" for c in BETWEEN_TAPS] + [gds.ARRAY]
 # one run folder per pytest worker (pytest-xdist sets PYTEST_XDIST_WORKER)
 WORKER = os.environ.get("PYTEST_XDIST_WORKER", "main")
 
@@ -43,18 +47,34 @@ def li_cut():
 
 # ---- the structures are what the issue asks for ----------------------------------------
 
+def test_structures_are_the_library_cells(built):
+    assert sorted(built["structures"]) == sorted(STRUCTURES)
+    tap = tools.cells("welltap")[0]
+    for c in BETWEEN_TAPS:
+        assert built["structures"][f"row_{c}"]["rows"] == [[tap, c, tap]]
+
+
 def test_array_shape(built):
     import klayout.db as db
-    rows = gds.STRUCTURES["array_abut"]
-    assert len(rows) >= 2 and min(len(r) for r in rows) >= 3
-    used = {c for r in rows for c in r}
-    assert {"pl_inv_4", "pl_tap_1", "pl_fill_1"} <= used
+    rows = built["structures"][gds.ARRAY]["rows"]
+    taps = set(tools.cells("welltap"))
+    assert len(rows) >= 3 and min(len(r) for r in rows) >= 3
     for r in rows:   # taps at both row ends: latch-up distance is then a few um at most
-        assert r[0] == "pl_tap_1" and r[-1] == "pl_tap_1"
+        assert r[0] in taps and r[-1] in taps
+    pairs = {(a, b) for r in rows for a, b in zip(r, r[1:])}
+    missing = [(a, b) for a in BETWEEN_TAPS for b in BETWEEN_TAPS if (a, b) not in pairs]
+    assert missing == [], f"pairs never abutted in the array: {missing}"
+    group = int(gds.cell_info(rows[0][0], gds.default_cells_dir())["tap_group_columns"])
+    column = gds.rules()["slice"]["column_grid_um"]
+    for r in rows:   # no run of cells between two taps is longer than the tap group
+        run = 0
+        for c in r:
+            run = 0 if c in taps else run + round(float(gds.cell_info(c, gds.default_cells_dir())["width_um"]) / column)
+            assert run <= group, r
     ly = db.Layout()
-    ly.read(str(built["structures"]["array_abut"]["gds"]))
-    top = ly.cell("array_abut")
-    height = float(gds.cell_info("pl_inv_4", gds.default_cells_dir())["height_um"])
+    ly.read(str(built["structures"][gds.ARRAY]["gds"]))
+    top = ly.cell(gds.ARRAY)
+    height = float(gds.cell_info(rows[0][0], gds.default_cells_dir())["height_um"])
     mirrored_rows = set()
     for inst in top.each_inst():
         t = inst.dcplx_trans
@@ -64,21 +84,47 @@ def test_array_shape(built):
             mirrored_rows.add(row)
             # a mirrored child's origin sits on its row's top edge
             assert t.disp.y == pytest.approx((row + 1) * height, abs=1e-6)
-    assert mirrored_rows == {1}, "the second row, and only it, is mirrored in y"
+    assert mirrored_rows == {r for r in range(len(rows)) if r % 2 == 1}, "the odd rows, and only they, are mirrored"
     # rail labels in the top cell, on met1 text, on the rail centre lines
     labels = {}
     for s in top.shapes(ly.layer(68, 5)).each():
         if s.is_text():
             labels.setdefault(s.text_string, set()).add(round(s.text_dpos.y, 3))
-    assert labels.get("VGND") == {0.0, round(2 * height, 3)}
-    assert labels.get("VPWR") == {round(height, 3), round(3 * height, 3)}
+    assert labels.get("VGND") == {round(k * height, 3) for k in range(0, len(rows) + 1, 2)}
+    assert labels.get("VPWR") == {round(k * height, 3) for k in range(1, len(rows) + 1, 2)}
+
+
+def test_pair_sequence_holds_every_ordered_pair_once():
+    for n in range(1, 6):
+        names = [f"c{k}" for k in range(n)]
+        seq = gds.pair_sequence(names)
+        pairs = list(zip(seq, seq[1:]))
+        assert len(seq) == n * n + 1 and sorted(pairs) == sorted((a, b) for a in names for b in names)
+
+
+def test_array_rows_tap_before_the_group_is_passed():
+    """A cell that would take the run since the last tap past the group starts a new
+    group, and the cell before the break is repeated so the pair across it stays."""
+    widths = {"t": 1.0, "a": 3.0, "b": 3.0}
+    rows = gds.array_rows(["a", "b", "a", "b", "a"], "t", widths, group_columns=6, column_grid=1.0)
+    flat = [c for r in rows for c in r]
+    for r in rows:
+        run = 0
+        for c in r:
+            run = 0 if c == "t" else run + widths[c]
+            assert run <= 6
+    pairs = {(x, y) for r in rows for x, y in zip(r, r[1:])}
+    assert {("a", "b"), ("b", "a")} <= pairs and flat.count("t") >= 2 * len(rows)
+    with pytest.raises(SystemExit, match="tap group"):
+        gds.array_rows(["a"], "t", widths, group_columns=2, column_grid=1.0)
 
 
 def test_cell_widths_come_from_plgen(built):
+    """A structure is as wide as its widest row, each row the sum of plgen's widths."""
     for name, st in built["structures"].items():
-        for row in st["rows"]:
-            w = sum(float(gds.cell_info(c, gds.default_cells_dir())["width_um"]) for c in row)
-            assert st["bbox_um"][2] == pytest.approx(w, abs=1e-9), name
+        w = max(sum(float(gds.cell_info(c, gds.default_cells_dir())["width_um"]) for c in row)
+                for row in st["rows"])
+        assert st["bbox_um"][2] == pytest.approx(w, abs=1e-9), name
 
 
 def test_gds_is_deterministic(built):
@@ -109,7 +155,7 @@ def test_klayout_run_has_no_items_at_all(checked):
     assert sum(checked["klayout"]["rules"].values()) == 0, drc.summary(checked)
 
 
-def test_magic_style_is_full():
+def test_magic_style_is_full(cells_built):
     """drc(full) has the tap rules; a lone pl_inv_4 (no tap) must break nwell.4 and LU.*,
     so a clean row means the rules ran, not that they were absent."""
     cells = gds.default_cells_dir()

@@ -6,12 +6,15 @@ output loads (2 fF and 32 fF), for both edges. Outputs are sampled at the end of
 each vector period: '1' within [0.9, 1.1] x VDD, '0' within [-0.1, 0.1] x VDD,
 anything else is 'X' and fails.
 
-Cells without logic get stated DC tests (plankstack.funcsim):
-  pl_tap_1: every device body of a pl_inv_4 on either side of the tap reaches its
-            rail (pfet -> VPWR, nfet -> VGND) through less than 10 kohm of the row's
+Every core cell of the library (found in cells/*/) gets the check; its vectors are
+tests/cases/funcsim/<cell>.vec. Cells without logic get stated DC tests
+(plankstack.funcsim), each welltap and spacer cell of the library:
+  welltap: every device body of the first core cell on either side of the tap reaches
+            its rail (pfet -> VPWR, nfet -> VGND) through less than 10 kohm of the row's
             extracted R network; VPWR-VGND above 1 Gohm; no device. With a filler in
             place of the tap the same row fails.
-  pl_fill_1: every pair of its pins above 1 Gohm; no device.
+  spacer:  every pair of its pins above 1 Gohm; no device.
+The damaged copies are of pl_inv_4 and pl_fill_1.
 
 Every threshold has just-past cases on each side that fail and just-inside cases
 that pass (comparator units on synthetic numbers, and end-to-end through ngspice
@@ -23,9 +26,15 @@ from pathlib import Path
 
 import pytest
 
-from plankstack import extract, funcsim, paths
+from concurrent.futures import ThreadPoolExecutor
 
-LOGIC = "pl_inv_4"
+from plankstack import extract, funcsim, paths, tools
+
+LOGIC = "pl_inv_4"          # the damaged copies' cell
+FILL = "pl_fill_1"
+CORE = tools.core_cells()
+TAPS = tools.cells("welltap")
+SPACERS = tools.cells("spacer")
 WORKER = os.environ.get("PYTEST_XDIST_WORKER", "main")
 
 
@@ -34,18 +43,41 @@ def work(name):
 
 
 @pytest.fixture(scope="module")
-def inv_result(cells_built):
-    return funcsim.check_logic(LOGIC, folder=work(LOGIC))
+def results(cells_built):
+    """check_logic of every core cell, the cells' corners spread over tools.jobs()."""
+    with ThreadPoolExecutor(max_workers=max(1, len(CORE))) as pool:
+        return dict(zip(CORE, pool.map(lambda c: funcsim.check_logic(c, folder=work(c)), CORE)))
+
+
+@pytest.fixture(scope="module")
+def inv_result(results):
+    return results[LOGIC]
 
 
 # ------------------------------------------------------------------ logic cells
-def test_vectors_cover_both_edges_and_holds():
-    inputs, vectors = funcsim.read_vectors(funcsim.VECTORS / f"{LOGIC}.vec")
-    assert inputs == ["A"]
-    seq = "".join(v[0] for v in vectors)
-    rises, falls = seq.count("01"), seq.count("10")
-    assert rises >= 3 and falls >= 3, seq
-    assert "00" in seq and "11" in seq, "no held vector"
+@pytest.mark.parametrize("cell", CORE)
+def test_vectors_cover_both_edges_and_holds(cell, cells_built):
+    """Each input of the cell rises and falls at least three times and is held."""
+    inputs, vectors = funcsim.read_vectors(funcsim.VECTORS / f"{cell}.vec")
+    assert sorted(inputs) == sorted(p["name"] for p in tools.cell_summary(cell)["pins"]
+                                    if p["direction"] == "input")
+    for k, pin in enumerate(inputs):
+        seq = "".join(v[k] for v in vectors)
+        rises, falls = seq.count("01"), seq.count("10")
+        assert rises >= 3 and falls >= 3, (pin, seq)
+        assert "00" in seq and "11" in seq, f"{pin}: no held vector"
+
+
+@pytest.mark.parametrize("cell", CORE)
+def test_follows_verilog(results, cell, cells_built):
+    res = results[cell]
+    assert res.ok, res.summary()
+    _, vectors = funcsim.read_vectors(funcsim.VECTORS / f"{cell}.vec")
+    outputs = [p["name"] for p in tools.cell_summary(cell)["pins"] if p["direction"] == "output"]
+    spice = res.details["spice"]
+    assert sorted(spice) == sorted(f"{c}/{load * 1e15:g}fF/{o}" for c in funcsim.corners()
+                                   for load in funcsim.LOADS_F for o in outputs)
+    assert all(len(v) == len(vectors) for v in spice.values())
 
 
 def test_corners_are_the_spec_function_corners():
@@ -56,23 +88,20 @@ def test_corners_are_the_spec_function_corners():
     assert funcsim.LOADS_F == (2e-15, 32e-15)
 
 
-def test_pl_inv_4_follows_verilog(inv_result):
-    assert inv_result.ok, inv_result.summary()
+def test_pl_inv_4_verilog_is_an_inverter(inv_result):
     _, vectors = funcsim.read_vectors(funcsim.VECTORS / f"{LOGIC}.vec")
-    spice = inv_result.details["spice"]
-    assert sorted(spice) == ["ss/2fF/Y", "ss/32fF/Y", "tt/2fF/Y", "tt/32fF/Y"]
-    assert all(len(v) == len(vectors) for v in spice.values())
     assert inv_result.details["verilog"]["Y"] == "".join("1" if v[0] == "0" else "0"
                                                         for v in vectors)
 
 
-def test_decks_use_pex_netlist_and_corner(inv_result):
+@pytest.mark.parametrize("cell", CORE)
+def test_decks_use_pex_netlist_and_corner(results, cell):
     """Each corner's deck includes the .pex netlist, the corner's model section,
     temperature and supply, and ngspice ran single-threaded."""
     for cname, corner in funcsim.corners().items():
-        folder = work(LOGIC) / cname
-        deck = (folder / f"{LOGIC}_{cname}.spice").read_text()
-        assert re.search(r'\.include ".*/pl_inv_4\.pex\.spice"', deck)
+        folder = work(cell) / cname
+        deck = (folder / f"{cell}_{cname}.spice").read_text()
+        assert re.search(rf'\.include ".*/{cell}\.pex\.spice"', deck)
         assert f'sky130.lib.spice" {corner["process"]}' in deck
         assert f".temp {corner['temp_c']}" in deck and f"Vsupply vdd 0 {corner['vdd']}" in deck
         assert "set num_threads=1" in (folder / ".spiceinit").read_text()
@@ -137,33 +166,43 @@ def test_vector_file_errors(tmp_path):
 
 
 # ------------------------------------------------------------------ tap and fill
-@pytest.fixture(scope="module")
-def tap_result(cells_built):
-    return funcsim.check_dc("pl_tap_1", folder=work("pl_tap_1"))
+def _devices(cell):
+    """(pfet, nfet) fingers of a cell's hand-written CDL (m=N counts N)."""
+    net = extract.parse_subckt((paths.CELLS / cell / f"{cell}.cdl").read_text(), cell)
+    m = [int(float(d[3].get("m", "1"))) for d in net.devices]
+    p = sum(k for d, k in zip(net.devices, m) if "pfet" in d[2])
+    return p, sum(k for d, k in zip(net.devices, m) if "nfet" in d[2])
 
 
-def test_tap_ties_neighbour_wells(tap_result):
-    assert tap_result.ok, tap_result.summary()
-    bodies = {k: v for k, v in tap_result.details.items() if "body" in k}
-    assert sum("(pfet)" in k for k in bodies) == 4 and sum("(nfet)" in k for k in bodies) == 4
+@pytest.mark.parametrize("cell", TAPS)
+def test_tap_ties_neighbour_wells(cells_built, cell):
+    res = funcsim.check_dc(cell, folder=work(cell))
+    assert res.ok, res.summary()
+    bodies = {k: v for k, v in res.details.items() if "body" in k}
+    pfets, nfets = _devices(funcsim.probe_neighbour())
+    # every body of both neighbours measured (a finger each: m counts its fingers)
+    assert sum("(pfet)" in k for k in bodies) == 2 * pfets and sum("(nfet)" in k for k in bodies) == 2 * nfets
     assert all(0 <= r < funcsim.TAP_MAX_OHMS for r in bodies.values())
-    assert tap_result.details["VPWR -> VGND"] > funcsim.ISOLATION_MIN_OHMS
-    assert tap_result.details["VGND -> VPWR"] > funcsim.ISOLATION_MIN_OHMS
+    assert res.details["VPWR -> VGND"] > funcsim.ISOLATION_MIN_OHMS
+    assert res.details["VGND -> VPWR"] > funcsim.ISOLATION_MIN_OHMS
 
 
 def test_row_without_tap_fails(cells_built):
     """Negative control: pl_inv_4 | pl_fill_1 | pl_inv_4 has no tap, so no body
     reaches a rail and every body measurement fails."""
-    mags = [cells_built / c / f"{c}.mag" for c in (LOGIC, "pl_fill_1", LOGIC)]
+    mags = [cells_built / c / f"{c}.mag" for c in (LOGIC, FILL, LOGIC)]
     ties, log = funcsim.well_ties(mags, "row_no_tap", work("row_no_tap"))
     bad = funcsim.tie_failures(ties, log)
-    assert len([b for b in bad if "body" in b]) == 8, bad
+    pfets, nfets = _devices(LOGIC)
+    assert len([b for b in bad if "body" in b]) == 2 * (pfets + nfets), bad
 
 
-def test_fill_isolated(cells_built):
-    res = funcsim.check_dc("pl_fill_1", folder=work("pl_fill_1"))
+@pytest.mark.parametrize("cell", SPACERS)
+def test_fill_isolated(cells_built, cell):
+    res = funcsim.check_dc(cell, folder=work(cell))
     assert res.ok, res.summary()
-    assert len(res.details) == 6      # every pair of VGND VNB VPB VPWR
+    n = len(tools.cell_summary(cell)["pins"])
+    assert len(res.details) == n * (n - 1) // 2      # every pair of its pins
     assert all(r > funcsim.ISOLATION_MIN_OHMS for r in res.details.values())
 
 
@@ -174,24 +213,24 @@ def test_fill_isolated(cells_built):
 def test_fill_isolation_end_to_end(cells_built, ohms, ok):
     """A resistor put between VPWR and VGND of the fill's .pex copy is measured
     through ngspice and judged against ISOLATION_MIN_OHMS."""
-    ext = extract.extract("pl_fill_1")
+    ext = extract.extract(FILL)
     folder = work(f"fill_leak_{ohms:.3g}")
     text = ext.pex.read_text().replace(".ends", f"Rleak VPWR VGND {ohms:.6g}\n.ends")
-    pex = folder / "pl_fill_1.pex.spice"
+    pex = folder / f"{FILL}.pex.spice"
     pex.write_text(text)
-    res = funcsim.check_dc("pl_fill_1", netlist=pex, lvs_netlist=ext.lvs, folder=folder)
+    res = funcsim.check_dc(FILL, netlist=pex, lvs_netlist=ext.lvs, folder=folder)
     assert res.ok is ok, res.summary()
     measured = res.details["VGND -> VPWR"]
     assert measured == pytest.approx(ohms, rel=1e-3)
 
 
 def test_fill_with_a_device_fails(cells_built):
-    ext = extract.extract("pl_fill_1")
+    ext = extract.extract(FILL)
     folder = work("fill_device")
-    pex = folder / "pl_fill_1.pex.spice"
+    pex = folder / f"{FILL}.pex.spice"
     pex.write_text(ext.pex.read_text().replace(
         ".ends", "X9 VPWR VGND VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n.ends"))
-    res = funcsim.check_dc("pl_fill_1", netlist=pex, lvs_netlist=ext.lvs, folder=folder)
+    res = funcsim.check_dc(FILL, netlist=pex, lvs_netlist=ext.lvs, folder=folder)
     assert not res.ok and any("device" in f for f in res.failures), res.summary()
 
 

@@ -1,4 +1,5 @@
-"""Sign-off 2e: LEF checks (plankstack.lefcheck) on every cell:
+"""Sign-off 2e: LEF checks (plankstack.lefcheck) on every cell of the library (found in
+cells/*/), on the regenerated LEF and on the committed one:
   (i)   the committed cells/<cell>/<cell>.lef equals the regenerated
         build/cells/<cell>/<cell>.lef byte for byte (a diff is printed on failure);
   (ii)  SIZE is a whole number of site steps, 0.46 um columns by 5.44 um rows
@@ -11,16 +12,21 @@ Damage on copies of the LEF: a pin rect moved off its shape (by 0.5 um, to an
 empty spot, by one 5 nm grid step past the shape's edge, onto another net's shape)
 fails (iii); a pin rect shrunk but still on its shape passes (iii) (and leaves li1
 outside pin and OBS, which (iv) then reports); an OBS rect removed fails (iv); a
-committed copy one character off fails (i); SIZE one grid step off fails (ii).
+committed copy one character off fails (i); SIZE one grid step off fails (ii); a
+committed LEF with its pin moved off its shape fails (iii) on the committed LEF even
+when the regenerated one is clean.
 """
 import os
 import re
 
 import pytest
 
-from plankstack import lefcheck, paths
+from plankstack import lefcheck, paths, tools
 
-CELLS = ["pl_inv_4", "pl_tap_1", "pl_fill_1"]
+CELLS = tools.cells()
+# The damaged copies are of one cell, whose coordinates (an empty spot, net Y's shape)
+# they name; every cell of the library gets the checks themselves.
+DAMAGED = "pl_inv_4"
 WORKER = os.environ.get("PYTEST_XDIST_WORKER", "main")
 GRID = lefcheck.slice_steps()[0]   # the rule table's manufacturing grid
 
@@ -37,14 +43,17 @@ def reports(cells_built):
 @pytest.mark.parametrize("cell", CELLS)
 def test_lef_checks_pass(reports, cell):
     rep = reports[cell]
-    assert set(rep.failures) == {"identical", "size", "pins_on_shapes", "obs_covers"}
+    assert set(rep.failures) == {"identical"} | set(lefcheck.LEF_CHECKS) | {
+        f"committed_{k}" for k in lefcheck.LEF_CHECKS}
     assert rep.ok, rep.summary()
 
 
-def test_every_signal_and_rail_pin_checked(cells_built):
-    """The pins the check walks are the cell's: each has at least one PORT rect."""
-    macro = lefcheck.parse_lef((cells_built / "pl_inv_4" / "pl_inv_4.lef").read_text())["pl_inv_4"]
-    assert sorted(macro.pins) == ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
+@pytest.mark.parametrize("cell", CELLS)
+def test_every_signal_and_rail_pin_checked(cells_built, cell):
+    """The pins the check walks are the cell's (its cell summary's): each has at least
+    one PORT rect."""
+    macro = lefcheck.parse_lef((cells_built / cell / f"{cell}.lef").read_text())[cell]
+    assert sorted(macro.pins) == sorted(p["name"] for p in tools.cell_summary(cell)["pins"])
     assert all(macro.pins[p] for p in macro.pins)
     assert {l for p in macro.pins.values() for l, _ in p} <= {"li1", "met1", "nwell", "pwell"}
 
@@ -67,16 +76,16 @@ def edit_pin_rect(lef_text, pin, edit):
     return "\n".join(lines) + "\n"
 
 
-def check_copy(cells_built, text, name, cell="pl_inv_4"):
+def check_copy(cells_built, text, name, cell=DAMAGED):
     folder = work(name)
     lef = folder / f"{cell}.lef"
     lef.write_text(text)
-    return lefcheck.check(cell, lef=lef, folder=folder)
+    return lefcheck.check(cell, lef=lef, mag=cells_built / cell / f"{cell}.mag", folder=folder)
 
 
 @pytest.fixture(scope="module")
 def inv_lef(cells_built):
-    return (cells_built / "pl_inv_4" / "pl_inv_4.lef").read_text()
+    return (cells_built / DAMAGED / f"{DAMAGED}.lef").read_text()
 
 
 @pytest.mark.parametrize("name,edit", [
@@ -119,11 +128,42 @@ def test_obs_rect_removed_fails(cells_built, inv_lef):
 
 def test_committed_copy_one_character_off_fails(cells_built, inv_lef):
     folder = work("committed")
-    committed = folder / "pl_inv_4.lef"
-    committed.write_text(inv_lef.replace("SIZE 1.840", "SIZE 1.841", 1))
-    bad = lefcheck.check_identical(committed, cells_built / "pl_inv_4" / "pl_inv_4.lef")
-    assert len(bad) == 1 and "-  SIZE 1.841 BY 5.440 ;" in bad[0] and "+  SIZE 1.840" in bad[0]
+    committed = folder / f"{DAMAGED}.lef"
+    size = re.search(r"SIZE (\S+) BY (\S+) ;", inv_lef)
+    off = f"{float(size.group(1)) + GRID:.3f}"
+    committed.write_text(inv_lef.replace(f"SIZE {size.group(1)}", f"SIZE {off}", 1))
+    bad = lefcheck.check_identical(committed, cells_built / DAMAGED / f"{DAMAGED}.lef")
+    assert len(bad) == 1 and f"-  SIZE {off} BY {size.group(2)} ;" in bad[0] and f"+  SIZE {size.group(1)}" in bad[0]
     assert lefcheck.check_identical(folder / "missing.lef", committed)
+
+
+def test_committed_pin_moved_off_its_shape_fails_on_the_committed_lef(cells_built, inv_lef):
+    """(iii) runs on the committed LEF as well: a committed copy with pin A moved off its
+    shape fails it there, while the regenerated LEF passes."""
+    folder = work("committed_pin")
+    committed = folder / f"{DAMAGED}.lef"
+    committed.write_text(edit_pin_rect(inv_lef, "A", lambda x1, y1, x2, y2: (x1, y1 + 0.5, x2, y2 + 0.5)))
+    rep = lefcheck.check(DAMAGED, committed=committed, folder=folder)
+    assert rep.failures["pins_on_shapes"] == [], rep.summary()
+    assert any(m.startswith("pin A ") for m in rep.failures["committed_pins_on_shapes"]), rep.summary()
+    assert rep.failures["identical"] and not rep.ok
+
+
+def test_committed_lef_checks_run_on_the_committed_file(cells_built, inv_lef):
+    """SIZE and OBS of the committed LEF are checked too: a committed copy one grid step
+    too wide fails committed_size, and one without an OBS rect fails committed_obs_covers."""
+    folder = work("committed_size")
+    size = re.search(r"SIZE (\S+) BY", inv_lef).group(1)
+    committed = folder / f"{DAMAGED}.lef"
+    committed.write_text(inv_lef.replace(f"SIZE {size}", f"SIZE {float(size) + GRID:.3f}", 1))
+    rep = lefcheck.check(DAMAGED, committed=committed, folder=folder)
+    assert rep.failures["committed_size"] and rep.failures["size"] == [], rep.summary()
+    lines = inv_lef.splitlines()
+    start = lines.index("  OBS")
+    idx = next(i for i in range(start, len(lines)) if lines[i].split()[:1] == ["RECT"])
+    committed.write_text("\n".join(lines[:idx] + lines[idx + 1:]) + "\n")
+    rep = lefcheck.check(DAMAGED, committed=committed, folder=folder)
+    assert rep.failures["committed_obs_covers"] and rep.failures["obs_covers"] == [], rep.summary()
 
 
 # (columns, rows, grid steps added to the width, to the height, extra um) -> on the site grid?

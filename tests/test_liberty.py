@@ -12,6 +12,7 @@ import pytest
 
 from plankstack import characterise as C
 from plankstack import liberty as L
+from plankstack import tools
 
 CONV = C.conventions()
 CORNERS = CONV["liberty_corners"]
@@ -57,11 +58,11 @@ def test_physical_cells_hold_area_and_power_pins_only(regenerated, root):
 
 
 @pytest.mark.parametrize("key", CORNERS)
-def test_committed_equals_regenerated(regenerated, every, key):
-    for cell in every:
-        assert (cell, key) in regenerated
-        diffs = C.check_committed(cell, key)
-        assert diffs == [], "\n".join(diffs[:20])
+@pytest.mark.parametrize("cell", tools.cells())
+def test_committed_equals_regenerated(regenerated, cell, key):
+    assert (cell, key) in regenerated
+    diffs = C.check_committed(cell, key)
+    assert diffs == [], "\n".join(diffs[:20])
 
 
 def test_regenerated_has_every_entry(regenerated, core):

@@ -1,7 +1,8 @@
 """Sign-off 2c and 2d (extraction): Magic extraction of every cell into .lvs/.c/.pex
 netlists, the double-counted coupling capacitance of the R+C netlist corrected and
-checked against the C netlist, and netgen LVS of pl_inv_4 against its hand-written
-CDL (kit setup, and again with parallel fingers kept apart).
+checked against the C netlist, and netgen LVS of every cell with devices (every core
+cell, found in cells/*/) against its hand-written CDL (kit setup, and again with
+parallel fingers kept apart). The damaged copies are of pl_inv_4.
 
 Pass is read from netgen's report and JSON (plankstack.lvs), never its exit code.
 Damage on copies, each of which must fail LVS:
@@ -13,17 +14,18 @@ Damage on copies, each of which must fail LVS:
 and W or L just inside netgen's 1 % must pass.
 
 netgen does not compare cells without devices ("has no elements and/or nodes. Not
-checked."), so pl_tap_1 and pl_fill_1 get the DC tests of tests/test_funcsim.py.
+checked."), so the tap and fill cells get the DC tests of tests/test_funcsim.py.
 """
 import os
 import re
 import pytest
 import yaml
 
-from plankstack import extract, lvs, paths
+from plankstack import extract, lvs, paths, tools
 
-CELL = "pl_inv_4"
-CELLS = ["pl_inv_4", "pl_tap_1", "pl_fill_1"]
+CELL = "pl_inv_4"               # the damaged copies' cell (their rects are its own)
+CELLS = tools.cells()
+LVS_CELLS = lvs.cells_with_devices(fresh=False)   # known before anything is built
 WORKER = os.environ.get("PYTEST_XDIST_WORKER", "main")
 NETGEN_TOLERANCE = 0.01     # the kit setup's `tolerance {w 0.01} {l 0.01}`
 
@@ -79,9 +81,10 @@ def test_netlists_are_the_cell(extracted, cell, cells_built):
     assert extract.parse_subckt(ext.c.read_text(), cell).capacitors, "no capacitance extracted"
 
 
-def test_pex_has_resistance_and_devices(extracted):
-    pex = extract.parse_subckt(extracted[CELL].pex.read_text(), CELL)
-    lvs_net = extract.parse_subckt(extracted[CELL].lvs.read_text(), CELL)
+@pytest.mark.parametrize("cell", LVS_CELLS)
+def test_pex_has_resistance_and_devices(extracted, cell):
+    pex = extract.parse_subckt(extracted[cell].pex.read_text(), cell)
+    lvs_net = extract.parse_subckt(extracted[cell].lvs.read_text(), cell)
     assert len(pex.resistors) >= 10, "extresist wrote (almost) no R"
     assert sorted(d[2] for d in pex.devices) == sorted(d[2] for d in lvs_net.devices)
 
@@ -163,37 +166,35 @@ def test_extraction_reruns_when_mag_is_newer(cells_built):
 
 
 def test_extraction_is_repeatable(extracted, cells_built):
-    """A second extraction gives the same circuit. (Not the same bytes: Magic
-    8.3.629 orders coupling capacitors and numbers R-network nodes differently from
-    run to run; these netlists are build products, never committed.)"""
+    """A second extraction gives the same bytes: plankstack.extract writes every netlist
+    in a canonical order (Magic 8.3.629 orders coupling capacitors differently from run
+    to run), so the caches keyed on them hold."""
     folder = work("again")
     mag = folder / f"{CELL}.mag"
     mag.write_text((cells_built / CELL / f"{CELL}.mag").read_text())
     again = extract.extract(CELL, mag=mag, folder=folder / "ext", force=True)
-
-    def summary(path):
-        net = extract.parse_subckt(path.read_text(), CELL)
-        devices = sorted((d[2], tuple(extract.net_of(t) for t in d[1]), d[3]["w"], d[3]["l"])
-                         for d in net.devices)
-        caps = sorted((tuple(sorted((extract.net_of(a), extract.net_of(b)))), round(c * 1e21))
-                      for _, a, b, c in net.capacitors if "." not in a + b)
-        return net.pins, devices, sorted(round(r, 3) for *_, r in net.resistors), caps, \
-            {n: round(c * 1e21) for n, c in extract.net_total_capacitance(net).items()}
-    assert summary(extracted[CELL].lvs) == summary(again.lvs)
-    assert summary(extracted[CELL].pex) == summary(again.pex)
+    for kind in ("lvs", "c", "pex", "rc_raw"):
+        assert getattr(again, kind).read_bytes() == getattr(extracted[CELL], kind).read_bytes(), kind
 
 
 # ------------------------------------------------------------------ LVS
-def test_pl_inv_4_matches(extracted):
-    res = lvs.lvs(CELL, layout=extracted[CELL].lvs, folder=work("clean"))
+@pytest.mark.parametrize("cell", LVS_CELLS)
+def test_lvs_matches(extracted, cell):
+    res = lvs.lvs(cell, layout=extracted[cell].lvs, folder=work(f"clean_{cell}"))
     assert [v.setup for v in res.verdicts] == ["kit", "fingers"]
     assert res.match, res.summary()
 
 
-def test_reference_is_hand_written_x_form(cdl_text):
-    """The CDL is X cards with full sky130_fd_pr__ names and the kit's pin order."""
-    net = extract.parse_subckt(cdl_text, CELL)
-    assert net.pins == ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
+def test_every_core_cell_gets_lvs():
+    assert set(tools.core_cells()) <= set(LVS_CELLS)
+
+
+@pytest.mark.parametrize("cell", LVS_CELLS)
+def test_reference_is_hand_written_x_form(cell, cells_built):
+    """The CDL is X cards with full sky130_fd_pr__ names and the kit's pin order (sorted,
+    as the cell summary lists the cell's pins)."""
+    net = extract.parse_subckt((paths.CELLS / cell / f"{cell}.cdl").read_text(), cell)
+    assert net.pins == sorted(p["name"] for p in tools.cell_summary(cell)["pins"])
     assert net.devices and all(d[0][0] in "xX" and d[2].startswith("sky130_fd_pr__")
                                for d in net.devices)
 

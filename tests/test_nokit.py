@@ -1,4 +1,8 @@
-"""Given a kit it does not know (or none), every entry point stops with 'nokit'."""
+"""Given a kit it does not know, or none, every entry point stops with a message that
+says 'nokit' and a non-zero exit: every make target, every `python3 -m plankstack.*`
+tool and plgen. Unknown here means: PDK_ROOT unset, PDK_ROOT empty, PDK_ROOT pointing
+at a folder that holds another kit (the made-up `nokit`) with PDK naming it or not, and
+PDK_ROOT pointing at no folder at all."""
 import os
 import re
 import subprocess
@@ -7,14 +11,36 @@ import pytest
 
 from conftest import ROOT
 
+UNSET = None
+OTHER_ROOT = "<a PDK_ROOT holding only the kit nokit>"
+BAD_KITS = {
+    "PDK_ROOT-unset": {"PDK_ROOT": UNSET, "PDK": UNSET},
+    "PDK_ROOT-empty": {"PDK_ROOT": "", "PDK": UNSET},
+    "PDK=nokit": {"PDK_ROOT": OTHER_ROOT, "PDK": "nokit"},
+    "PDK_ROOT-holds-only-nokit": {"PDK_ROOT": OTHER_ROOT, "PDK": UNSET},
+    "PDK_ROOT-missing": {"PDK_ROOT": "/nonexistent-kit-root", "PDK": UNSET},
+}
 
-def _env(**kw):
+
+@pytest.fixture(scope="session")
+def other_root(tmp_path_factory):
+    """A kit root with one made-up kit, nokit, laid out as sky130A is."""
+    root = tmp_path_factory.mktemp("pdk")
+    magic = root / "nokit" / "libs.tech" / "magic"
+    magic.mkdir(parents=True)
+    (magic / "nokit.tech").write_text("tech\n  format 35\n  nokit\nend\n")
+    return root
+
+
+def _env(bad, other_root, **kw):
     e = dict(os.environ)
+    for k, v in bad.items():
+        if v is UNSET:
+            e.pop(k, None)
+        else:
+            e[k] = str(other_root) if v == OTHER_ROOT else v
     e.update(kw)
     return e
-
-
-BAD_KITS = [{"PDK": "sky130B"}, {"PDK": "gf180mcuD"}, {"PDK_ROOT": "/nonexistent-kit-root"}]
 
 
 def _make_targets():
@@ -24,7 +50,7 @@ def _make_targets():
     targets = []
     for t in phony:
         targets += views if t == "$(VIEWS)" else [t]
-    assert "drc" in targets and "lib" in targets
+    assert "drc" in targets and "lib" in targets and "cells" in targets
     return [t for t in targets if t not in ("clean", "deps")]
 
 
@@ -36,31 +62,47 @@ def _python_entry_points():
     return mods
 
 
+def test_the_lists_are_complete():
+    assert {"all", "cells", "test", "lib", "bench", "block", "sta", "reports"} <= set(_make_targets())
+    assert {"kit", "gds", "drc", "characterise", "bench", "datasheet", "kitrules"} <= set(_python_entry_points())
+
+
 @pytest.mark.parametrize("target", _make_targets())
-@pytest.mark.parametrize("bad", BAD_KITS, ids=lambda b: "-".join(f"{k}={v}" for k, v in b.items()))
-def test_make_target_says_nokit(target, bad):
-    r = subprocess.run(["make", "-s", target], cwd=ROOT, env=_env(**bad), capture_output=True, text=True)
+@pytest.mark.parametrize("bad", list(BAD_KITS), ids=list(BAD_KITS))
+def test_make_target_says_nokit(target, bad, other_root):
+    r = subprocess.run(["make", "-s", target], cwd=ROOT, env=_env(BAD_KITS[bad], other_root),
+                       capture_output=True, text=True)
     assert r.returncode != 0
     assert "nokit" in r.stdout + r.stderr
 
 
 @pytest.mark.parametrize("mod", _python_entry_points())
-@pytest.mark.parametrize("bad", BAD_KITS, ids=lambda b: "-".join(f"{k}={v}" for k, v in b.items()))
-def test_python_entry_point_says_nokit(mod, bad):
-    env = _env(PYTHONPATH=str(ROOT / "flow"), **bad)
+@pytest.mark.parametrize("bad", list(BAD_KITS), ids=list(BAD_KITS))
+def test_python_entry_point_says_nokit(mod, bad, other_root):
+    env = _env(BAD_KITS[bad], other_root, PYTHONPATH=str(ROOT / "flow"))
     r = subprocess.run(["python3", "-m", f"plankstack.{mod}"], cwd=ROOT, env=env, capture_output=True, text=True)
     assert r.returncode != 0
     assert "nokit" in r.stdout + r.stderr
 
 
-def test_plgen_says_nokit(cells_built):
-    r = subprocess.run([str(ROOT / "build" / "plgen" / "plgen"), "--rules", str(ROOT / "rules" / "sky130_slice.yaml"),
-                        "--stick", str(ROOT / "cells" / "pl_inv_4" / "pl_inv_4.stk"), "--out", "/tmp"],
-                       env=_env(PDK="sky130B"), capture_output=True, text=True)
+@pytest.mark.parametrize("args", ["stick", "site-lef"])
+@pytest.mark.parametrize("bad", list(BAD_KITS), ids=list(BAD_KITS))
+def test_plgen_says_nokit_and_writes_nothing(cells_built, bad, args, other_root, tmp_path):
+    plgen = ROOT / "build" / "plgen" / "plgen"
+    cmd = [str(plgen), "--rules", str(ROOT / "rules" / "sky130_slice.yaml")]
+    cmd += (["--stick", str(ROOT / "cells" / "pl_inv_4" / "pl_inv_4.stk"), "--out", str(tmp_path)]
+            if args == "stick" else ["--site-lef", str(tmp_path / "site.lef")])
+    r = subprocess.run(cmd, env=_env(BAD_KITS[bad], other_root), capture_output=True, text=True)
     assert r.returncode != 0 and "nokit" in r.stderr
+    assert list(tmp_path.iterdir()) == []
 
 
-def test_known_kit_passes():
-    r = subprocess.run(["python3", "-m", "plankstack.kit"], cwd=ROOT, env=_env(PYTHONPATH=str(ROOT / "flow")),
+def test_known_kit_passes(cells_built, tmp_path):
+    r = subprocess.run(["python3", "-m", "plankstack.kit"], cwd=ROOT, env=dict(os.environ, PYTHONPATH=str(ROOT / "flow")),
                        capture_output=True, text=True)
     assert r.returncode == 0, r.stderr
+    r = subprocess.run([str(ROOT / "build" / "plgen" / "plgen"), "--rules", str(ROOT / "rules" / "sky130_slice.yaml"),
+                        "--stick", str(ROOT / "cells" / "pl_inv_4" / "pl_inv_4.stk"), "--out", str(tmp_path)],
+                       capture_output=True, text=True)
+    assert r.returncode == 0, r.stderr
+    assert sorted(p.name for p in tmp_path.iterdir()) == ["pl_inv_4.cell.yaml", "pl_inv_4.lef", "pl_inv_4.mag"]

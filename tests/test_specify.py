@@ -10,6 +10,7 @@ import pytest
 from plankstack import characterise as C
 from plankstack import liberty as L
 from plankstack import specify as S
+from plankstack import tools
 
 
 @pytest.fixture(scope="module")
@@ -31,9 +32,9 @@ def _numbers(lines):
     return out
 
 
-def test_specify_block_agrees_with_the_liberty(core):
-    for cell in core:
-        assert S.check(cell) == []
+@pytest.mark.parametrize("cell", tools.core_cells())
+def test_specify_block_agrees_with_the_liberty(cells_built, cell):
+    assert S.check(cell) == []
 
 
 def test_specify_numbers_are_the_tables_at_the_sdc_point(core):

@@ -12,7 +12,7 @@ import os
 
 import pytest
 
-from plankstack import gds, paths, xor
+from plankstack import gds, paths, tools, xor
 
 CONTROL = "sky130_fd_sc_hd__inv_4"
 # one run folder per pytest worker (pytest-xdist sets PYTEST_XDIST_WORKER)
@@ -71,11 +71,19 @@ def _grid_square(library, layer, inside):
     raise AssertionError(f"no grid square found for {layer}")
 
 
-def test_no_pl_cell_equals_a_kit_cell(built, library):
-    result = xor.compare_gds(built["library"], library=library)
-    assert sorted(result) == sorted(built["cells"]), "every pl cell was compared"
+@pytest.fixture(scope="module")
+def compared(built, library):
+    return xor.compare_gds(built["library"], library=library)
+
+
+def test_every_pl_cell_compared_with_the_whole_kit_library(built, library, compared):
+    assert sorted(compared) == sorted(built["cells"]) == tools.cells(), "every pl cell was compared"
     assert len(library.cells) > 400, "the whole hd library was read"
-    assert xor.any_equal(result) == {}, xor.any_equal(result)
+
+
+@pytest.mark.parametrize("cell", tools.cells())
+def test_no_pl_cell_equals_a_kit_cell(compared, cell):
+    assert compared[cell] == {"in_place": [], "aligned": []}, compared[cell]
 
 
 def test_control_kit_cell_equals_itself(library):

@@ -1,10 +1,19 @@
-"""The routed block: pl_chain8 (eight pl_inv_4 in a chain) placed and routed by
-OpenROAD on a platform made of our cell LEFs and the kit's technology LEF, then
-signed off on its merged GDS.
+"""The routed block: pl_block, a chain through every core cell of the library
+(STAGES_PER_CELL instances of each, in name order), placed and routed by OpenROAD on
+a platform made of our cell LEFs and the kit's technology LEF, then signed off on its
+merged GDS. The block's netlist is generated from the cells found in cells/*/ (never
+a typed list), so a new cell is in the block by being in the library.
 
-Steps of build() (all outputs under build/block/, about 15 s on 2 threads):
-  views     LEF, GDS, CDL and Liberty of pl_inv_4, pl_tap_1, pl_fill_1; the cells'
-            GDS is written by Magic from plgen's .mag into build/block/cells/
+The netlist (build/block/pl_block.v, also the LVS reference): IN drives the first
+input pin (in the cell's LEF order) of the first instance; each instance's first
+output drives the first input of the next; the last output is OUT. Every other input
+pin of a cell is driven by a port of its own, <cell>_<pin>, shared by that cell's
+instances; every other output is a port <instance>_<pin>. Power pins go to VPWR
+(USE POWER) and VGND (USE GROUND), the wells tied as the tap cells tie them.
+
+Steps of build() (all outputs under build/block/):
+  views     LEF, GDS, CDL and Liberty of every cell; the cells' GDS is written by
+            Magic from plgen's .mag into build/block/cells/
   pnr       flow/block/flow.tcl: floorplan of BLOCK_ROWS rows on the rule table's
             site, tapcell at the distance derived from tap_policy.latchup_distance_um,
             met1 followpin rails as wide as the rule table's rails, pins, placement,
@@ -13,7 +22,7 @@ Steps of build() (all outputs under build/block/, about 15 s on 2 threads):
             shapes (datatype 16) onto drawing (20) so both checkers see the same metal
   magic     drc(full) count on the merged GDS, and the LVS netlist extracted from it
   klayout   the kit's sky130A_mr.drc with feol, beol and offgrid on
-  lvs       netgen: extracted block against flow/block/pl_chain8.v with each cell's
+  lvs       netgen: extracted block against the generated pl_block.v with each cell's
             hand-written CDL, verdict read from netgen's report and JSON
 Results: build/block/results.json and build/block/reports/*.
 
@@ -33,18 +42,15 @@ import yaml
 from . import kit, paths, tools
 
 BLOCK_DIR = paths.ROOT / "flow" / "block"
-TOP = "pl_chain8"
-NETLIST = BLOCK_DIR / f"{TOP}.v"
-LOGIC_CELL = "pl_inv_4"
-TAP_CELL = "pl_tap_1"
-FILL_CELL = "pl_fill_1"
-CELLS_USED = (LOGIC_CELL, TAP_CELL, FILL_CELL)
-CHAIN_LENGTH = 8
+TOP = "pl_block"
+STAGES_PER_CELL = 4         # instances of each core cell in the chain
+# The LEF CLASS of each cell class of the stick format.
+LEF_CLASSES = {"CORE": "core", "CORE WELLTAP": "welltap", "CORE SPACER": "spacer"}
 
 # Floorplan. Two rows: the second is mirrored and shares the VPWR rail with the first,
 # and OpenROAD's tapcell puts taps in every row of a two-row core (both are boundary
 # rows, tapped from the core's left edge + distance on), so no row relies on a
-# neighbour's taps. Utilisation leaves the router room around the inverters' pins.
+# neighbour's taps. Utilisation leaves the router room around the cells' pins.
 BLOCK_ROWS = 2
 UTILIZATION = 0.45
 MARGIN_SITES_X = 5          # die edge to core, in sites; pins sit on the die edge
@@ -53,7 +59,7 @@ ROUTE_LAYERS = ("met1", "met3")
 PIN_LAYERS = {"hor": "met3", "ver": "met2"}
 PIN_MIN_DISTANCE_UM = 1.0
 SEED = 1
-THREADS = 2
+THREADS = tools.jobs()      # OpenROAD and KLayout threads: make's JOBS, else nproc
 
 # Layers whose pin shapes (datatype 16) are copied to drawing (20) in the merged GDS.
 PIN_TO_DRAWING = {"li1": 67, "met1": 68, "met2": 69, "met3": 70, "met4": 71, "met5": 72}
@@ -82,7 +88,12 @@ def tap_distance_um(rule_table=None, summary=None):
     shares its well; both below L (LU.2, LU.3)."""
     r = rule_table or rules()
     column = float(r["slice"]["column_grid_um"])
-    s = summary or tools.cell_summary(TAP_CELL)
+    if summary is None:
+        taps = tools.cells("welltap")
+        if not taps:
+            raise SystemExit("block: the library has no welltap cell")
+        summary = tools.cell_summary(taps[0])
+    s = summary
     group_columns = int(s["tap_group_columns"])
     if group_columns < 1:
         raise SystemExit(f"block: the tap group of {s['name']} has no column between taps")
@@ -99,6 +110,22 @@ class CellViews:
     gds: Path = None            # filled by cell_gds() unless given
     mag_dir: Path = None        # folder holding <name>.mag (plgen's output)
     libs: dict = field(default_factory=dict)   # libcorner -> Liberty file
+
+    @property
+    def macro(self):
+        return lef_macro(self.lef.read_text(), self.name)
+
+    @property
+    def cls(self):
+        """core, welltap or spacer, from the LEF's CLASS."""
+        c = self.macro["class"]
+        if c not in LEF_CLASSES:
+            raise SystemExit(f"block: {self.lef.name}: CLASS {c} is none of {sorted(LEF_CLASSES)}")
+        return LEF_CLASSES[c]
+
+
+def by_class(views, cls):
+    return sorted(c for c, v in views.items() if v.cls == cls)
 
 
 def _newest(candidates):
@@ -133,21 +160,14 @@ def liberty_corners():
     return [cs["corners"][c]["liberty"] for c in cs["liberty_corners"]]
 
 
-def project_views(cells=CELLS_USED):
-    """Views of the project's own cells: LEF from plgen's build (or the committed copy
-    when that is newer or the only one), GDS from plgen's .mag, the hand-written CDL."""
+def project_views(cells=None):
+    """Views of the library's cells (default: every cell found in cells/*/): LEF and
+    GDS from plgen's build (which must be fresh), the hand-written CDL, the Liberty."""
     views = {}
-    for c in cells:
+    for c in cells or paths.cell_names():
         built = paths.BUILD / "cells" / c
-        lef = _newest([built / f"{c}.lef", paths.cell_src(c) / f"{c}.lef"])
-        if lef is None:
-            raise SystemExit(f"block: no LEF for {c} (run `make cells`)")
-        if not (built / f"{c}.mag").is_file():
-            raise SystemExit(f"block: {built / (c + '.mag')} is missing (run `make cells`)")
-        for src in (paths.cell_src(c) / f"{c}.stk", paths.RULES):
-            if src.is_file() and src.stat().st_mtime > (built / f"{c}.mag").stat().st_mtime:
-                raise SystemExit(f"block: {built / (c + '.mag')} is older than "
-                                 f"{src.relative_to(paths.ROOT)} (run `make cells`)")
+        tools.require_fresh_cell(c)
+        lef = built / f"{c}.lef"
         cdl = paths.cell_src(c) / f"{c}.cdl"
         if not cdl.is_file():
             raise SystemExit(f"block: {cdl} is missing")
@@ -156,12 +176,13 @@ def project_views(cells=CELLS_USED):
     return views
 
 
-def folder_views(folder, cells=CELLS_USED):
+def folder_views(folder, cells=None):
     """Views from one folder laid out as <folder>/<cell>/<cell>.{lef,gds,cdl} and
-    <cell>__<libcorner>.lib: stand-ins while the cells are drawn, damaged copies."""
+    <cell>__<libcorner>.lib (default: every <cell> folder there): stand-ins, damaged
+    copies."""
     folder = Path(folder).resolve()
     views = {}
-    for c in cells:
+    for c in cells or sorted(p.name for p in folder.iterdir() if (p / f"{p.name}.lef").is_file()):
         d = folder / c
         libs = {lc: d / f"{c}__{lc}.lib" for lc in liberty_corners() if (d / f"{c}__{lc}.lib").is_file()}
         gds = d / f"{c}.gds" if (d / f"{c}.gds").is_file() else None
@@ -186,7 +207,10 @@ def run(cmd, cwd, log, env=None, what=None):
 
 def cell_gds(views, out):
     """Give every cell a GDS: Magic writes it from the .mag into out/ (never reused
-    from an earlier run, so it cannot be stale)."""
+    from an earlier run, so it cannot be stale), without dates (flow/block/cell_gds.tcl
+    sets `gds nodatestamp yes`; plankstack.gds.normalise_gds_dates zeroes the
+    modification date Magic still stamps), so two builds are byte-identical."""
+    from .gds import normalise_gds_dates
     todo = [v for v in views.values() if v.gds is None]
     if not todo:
         return
@@ -204,6 +228,7 @@ def cell_gds(views, out):
         v.gds = out / f"{v.name}.gds"
         if not v.gds.is_file():
             raise SystemExit(f"block: magic wrote no {v.gds} (see {out / 'cell_gds.log'})")
+        normalise_gds_dates(v.gds)
 
 
 # ----------------------------------------------------------------------------- platform
@@ -231,13 +256,94 @@ def defined_sites(lef_text):
     return set(re.findall(r"^SITE\s+(\S+)\s*$", lef_text, re.M))
 
 
+def lef_pins(lef_text, name):
+    """[(pin, DIRECTION, USE)] of a MACRO, in the LEF's order."""
+    m = re.search(rf"^MACRO\s+{re.escape(name)}\s*$(.*?)^END\s+{re.escape(name)}\s*$", lef_text, re.M | re.S)
+    if not m:
+        raise SystemExit(f"block: LEF has no MACRO {name}")
+    pins = []
+    for pm in re.finditer(r"^\s*PIN\s+(\S+)\s*$(.*?)^\s*END\s+\1\s*$", m.group(1), re.M | re.S):
+        d = re.search(r"^\s*DIRECTION\s+(\w+)", pm.group(2), re.M)
+        u = re.search(r"^\s*USE\s+(\w+)", pm.group(2), re.M)
+        pins.append((pm.group(1), d.group(1).upper() if d else "INOUT", u.group(1).upper() if u else "SIGNAL"))
+    return pins
+
+
+# ----------------------------------------------------------------------------- the design
+
+def design(views):
+    """What the block is made of, from the views by class: {'core': [...], 'tap': name,
+    'fill': [...], 'instances': [(instance, cell)]} (the chain in order)."""
+    core, taps, fills = by_class(views, "core"), by_class(views, "welltap"), by_class(views, "spacer")
+    if not core:
+        raise SystemExit("block: the library has no core cell to place")
+    if not taps:
+        raise SystemExit("block: the library has no welltap cell")
+    if not fills:
+        raise SystemExit("block: the library has no spacer cell to fill the rows")
+    inst = [(f"{c}_{k}", c) for c in core for k in range(STAGES_PER_CELL)]
+    return {"core": core, "tap": taps[0], "fill": fills, "instances": inst}
+
+
+def netlist_text(views, des=None):
+    """The Verilog of the block (see the module doc): a chain through every core cell."""
+    des = des or design(views)
+    pins = {c: lef_pins(views[c].lef.read_text(), c) for c in des["core"]}
+    ports = [("IN", "input"), ("OUT", "output")]
+    body, wires, prev = [], [], "IN"
+    chain = des["instances"]
+    for k, (inst, cell) in enumerate(chain):
+        ins = [p for p, d, u in pins[cell] if u == "SIGNAL" and d == "INPUT"]
+        outs = [p for p, d, u in pins[cell] if u == "SIGNAL" and d == "OUTPUT"]
+        if not ins or not outs:
+            raise SystemExit(f"block: core cell {cell} has no signal input or no signal output in its LEF")
+        nxt = "OUT" if k == len(chain) - 1 else f"n{k + 1}"
+        if nxt != "OUT":
+            wires.append(nxt)
+        conn = {ins[0]: prev, outs[0]: nxt}
+        for p in ins[1:]:
+            conn[p] = f"{cell}_{p}"
+            if (conn[p], "input") not in ports:
+                ports.append((conn[p], "input"))
+        for p in outs[1:]:
+            conn[p] = f"{inst}_{p}"
+            ports.append((conn[p], "output"))
+        for p, d, u in pins[cell]:
+            if u in ("POWER", "GROUND"):
+                conn[p] = "VPWR" if u == "POWER" else "VGND"
+            elif p not in conn:
+                raise SystemExit(f"block: {cell} pin {p} ({d} {u}) has no place in the chain")
+        body.append(f"  {cell} {inst} (" + ", ".join(f".{p}({conn[p]})" for p, _, _ in pins[cell]) + ");")
+        prev = nxt
+    ports += [("VPWR", "inout"), ("VGND", "inout")]
+    lines = [f"// {TOP}: generated by plankstack.block from the library's cells (do not edit).",
+             f"// A chain through every core cell, {STAGES_PER_CELL} instances of each; taps and",
+             "// fillers are physical only and are added by the P&R script.",
+             f"module {TOP} ({', '.join(p for p, _ in ports)});"]
+    lines += [f"  {d} {p};" for p, d in ports]
+    if wires:
+        lines.append(f"  wire {', '.join(wires)};")
+    lines += body + ["endmodule"]
+    return "\n".join(lines) + "\n"
+
+
+def write_netlist(views, out, des=None):
+    out.mkdir(parents=True, exist_ok=True)
+    path = out / f"{TOP}.v"
+    path.write_text(netlist_text(views, des))
+    return path
+
+
 def platform(views, out, rule_table=None):
     """The block's platform: the kit's technology LEF read in place, our cell LEFs, and
     a site LEF written from the rule table when no LEF defines the cells' site."""
     r = rule_table or rules()
     tlef = tech_lef()
     macros = {c: lef_macro(v.lef.read_text(), c) for c, v in views.items()}
-    site = macros[LOGIC_CELL]["site"] or r["slice"]["site"]
+    sites = {m["site"] for m in macros.values() if m["site"]}
+    if len(sites) > 1:
+        raise SystemExit(f"block: cells on different sites {sorted(sites)}")
+    site = sites.pop() if sites else r["slice"]["site"]
     texts = [tlef.read_text()] + [v.lef.read_text() for v in views.values()]
     lefs = [tlef]
     # plgen writes the site next to the cells (build/cells/<site>.lef)
@@ -264,18 +370,19 @@ def platform(views, out, rule_table=None):
     return {"lefs": lefs, "site": site, "macros": macros, "row_height": heights.pop()}
 
 
-def floorplan(plat, rule_table=None):
+def floorplan(plat, des, rule_table=None):
     """Core and die boxes (um): BLOCK_ROWS rows, wide enough for the chain at
     UTILIZATION and for a tap at the tap distance in every row."""
     r = rule_table or rules()
     site_w = float(r["slice"]["column_grid_um"])
     h = plat["row_height"]
     m = plat["macros"]
-    cell_width = CHAIN_LENGTH * m[LOGIC_CELL]["width"] + BLOCK_ROWS * m[TAP_CELL]["width"]
+    tap = des["tap"]
+    cell_width = sum(m[c]["width"] for _, c in des["instances"]) + BLOCK_ROWS * m[tap]["width"]
     sites = math.ceil(cell_width / BLOCK_ROWS / UTILIZATION / site_w - 1e-9)
     # tapcell places a row's first tap at core edge + distance: the row must hold it
     dist = tap_distance_um(r)
-    sites = max(sites, math.ceil((dist + m[TAP_CELL]["width"]) / site_w - 1e-9) + 1)
+    sites = max(sites, math.ceil((dist + m[tap]["width"]) / site_w - 1e-9) + 1)
     x0, y0 = MARGIN_SITES_X * site_w, MARGIN_ROWS_Y * h
     core = (x0, y0, x0 + sites * site_w, y0 + BLOCK_ROWS * h)
     die = (0.0, 0.0, core[2] + x0, core[3] + y0)
@@ -286,26 +393,29 @@ def floorplan(plat, rule_table=None):
 # ----------------------------------------------------------------------------- P&R
 
 def place_and_route(views, out, rule_table=None):
-    """OpenROAD P&R (flow/block/flow.tcl) into out/. Returns a dict of what came out."""
+    """OpenROAD P&R (flow/block/flow.tcl) of the generated netlist (written into out/)
+    into out/. Returns a dict of what came out, 'netlist' and 'design' among it."""
     r = rule_table or rules()
     out.mkdir(parents=True, exist_ok=True)
     for f in out.glob(f"{TOP}.*"):
         f.unlink()
+    des = design(views)
+    netlist = write_netlist(views, out, des)
     plat = platform(views, out, r)
-    fp = floorplan(plat, r)
+    fp = floorplan(plat, des, r)
     headline = corners()["corners"][corners()["headline_corner"]]["liberty"]
     libs = [v.libs[headline] for v in views.values() if headline in v.libs]
     env = {
         "BLOCK_TECH_LEF": str(plat["lefs"][0]),
         "BLOCK_CELL_LEFS": " ".join(str(p) for p in plat["lefs"][1:]),
         "BLOCK_LIBS": " ".join(str(p) for p in libs),
-        "BLOCK_NETLIST": str(NETLIST),
+        "BLOCK_NETLIST": str(netlist),
         "BLOCK_TOP": TOP,
         "BLOCK_SITE": plat["site"],
         "BLOCK_DIE_AREA": " ".join(f"{v:.3f}" for v in fp["die"]),
         "BLOCK_CORE_AREA": " ".join(f"{v:.3f}" for v in fp["core"]),
         "BLOCK_MAKE_TRACKS": str(tech_lef().parents[1] / "make_tracks.tcl"),
-        "BLOCK_TAP_CELL": TAP_CELL,
+        "BLOCK_TAP_CELL": des["tap"],
         "BLOCK_TAP_DISTANCE": f"{tap_distance_um(r):.3f}",
         "BLOCK_RAIL_WIDTH": f"{float(r['slice']['rails']['met1_width_um']):.3f}",
         "BLOCK_ROUTE_BOTTOM": ROUTE_LAYERS[0],
@@ -314,7 +424,7 @@ def place_and_route(views, out, rule_table=None):
         "BLOCK_PIN_VER": PIN_LAYERS["ver"],
         "BLOCK_PIN_MIN_DISTANCE": f"{PIN_MIN_DISTANCE_UM}",
         "BLOCK_SEED": str(SEED),
-        "BLOCK_FILL_CELLS": FILL_CELL,
+        "BLOCK_FILL_CELLS": " ".join(des["fill"]),
         "BLOCK_OUT": str(out),
     }
     log = run(["openroad", "-exit", "-no_init", "-threads", THREADS, BLOCK_DIR / "flow.tcl"],
@@ -324,7 +434,7 @@ def place_and_route(views, out, rule_table=None):
         raise SystemExit(f"block: no DRT violation count in {out / 'openroad.log'}")
     res = {"def": out / f"{TOP}.def", "odb": out / f"{TOP}.odb", "routed_v": out / f"{TOP}.routed.v",
            "drt_violations": int(m[-1]), "lefs": plat["lefs"], "site": plat["site"],
-           "floorplan": fp, "tap_distance_um": tap_distance_um(r)}
+           "floorplan": fp, "tap_distance_um": tap_distance_um(r), "netlist": netlist, "design": des}
     for k in ("def", "odb", "routed_v"):
         if not res[k].is_file():
             raise SystemExit(f"block: openroad wrote no {res[k]}")
@@ -359,8 +469,9 @@ def placement_summary(pnr):
     masters = {}
     for c in pnr["components"]:
         masters[c["master"]] = masters.get(c["master"], 0) + 1
+    tap = pnr["design"]["tap"]
     taps_per_row = {r["name"]: sum(1 for c in pnr["components"]
-                                   if c["master"] == TAP_CELL and abs(c["y"] - r["y"]) < 1e-6)
+                                   if c["master"] == tap and abs(c["y"] - r["y"]) < 1e-6)
                     for r in pnr["rows"]}
     return {"masters": masters, "taps_per_row": taps_per_row, "rows": len(pnr["rows"])}
 
@@ -543,9 +654,9 @@ def lvs(layout_spice, netlist, cdls, out, name="lvs"):
 
 # ----------------------------------------------------------------------------- all
 
-def signoff(def_path, lefs, views, out, with_klayout=True):
-    """Merged GDS of a routed DEF, then Magic drc(full), the KLayout deck and LVS.
-    Used by build() and, on damaged DEF copies, by the tests."""
+def signoff(def_path, lefs, views, out, netlist, with_klayout=True):
+    """Merged GDS of a routed DEF, then Magic drc(full), the KLayout deck and LVS against
+    netlist. Used by build() and, on damaged DEF copies, by the tests."""
     pnr = {"def": Path(def_path), "lefs": lefs}
     pnr.update(read_def(def_path))
     pnr["macros"] = {c: lef_macro(v.lef.read_text(), c) for c, v in views.items()}
@@ -553,7 +664,7 @@ def signoff(def_path, lefs, views, out, with_klayout=True):
     merged = merge_gds(pnr, views, out / f"{TOP}.gds")
     mag = magic_signoff(merged["gds"], out / "magic", pnr)
     kl = klayout_drc(merged["gds"], out / "klayout", pnr) if with_klayout else None
-    lv = lvs(mag["lvs_spice"], NETLIST, [v.cdl for v in views.values()], out / "lvs")
+    lv = lvs(mag["lvs_spice"], netlist, [v.cdl for v in views.values()], out / "lvs")
     res = {
         "gds": str(merged["gds"]),
         "gds_labels": merged["labels"],
@@ -576,11 +687,18 @@ def build(views_folder=None, out=None, rule_table=None):
     kit.check()
     out = run_folder(out)
     views = folder_views(views_folder) if views_folder else project_views()
-    cell_gds(views, out / "cells")
-    pnr = place_and_route(views, out / "pnr", rule_table)
+    progress = tools.Progress("block", 3)
+    with progress.step("cell GDS (magic)"):
+        cell_gds(views, out / "cells")
+    with progress.step(f"place and route {TOP} (openroad)"):
+        pnr = place_and_route(views, out / "pnr", rule_table)
     summary = placement_summary(pnr)
+    des = pnr["design"]
     results = {
         "top": TOP,
+        "netlist": str(pnr["netlist"]),
+        "design": {"core": des["core"], "tap": des["tap"], "fill": des["fill"],
+                   "stages_per_cell": STAGES_PER_CELL},
         "site": pnr["site"],
         "lefs": [str(p) for p in pnr["lefs"]],
         "def": str(pnr["def"]),
@@ -592,12 +710,13 @@ def build(views_folder=None, out=None, rule_table=None):
         "rows": summary["rows"],
         "taps_per_row": summary["taps_per_row"],
     }
-    results.update(signoff(pnr["def"], pnr["lefs"], views, out))
+    with progress.step("sign-off: merged GDS, magic drc(full), klayout deck, netgen lvs"):
+        results.update(signoff(pnr["def"], pnr["lefs"], views, out, pnr["netlist"]))
     results["passed"] = (results["drt_violations"] == 0 and results["magic_drc_total"] == 0
                          and results["klayout_items"] == 0 and results["lvs_match"]
-                         and results["masters"].get(LOGIC_CELL) == CHAIN_LENGTH
+                         and all(results["masters"].get(c) == STAGES_PER_CELL for c in des["core"])
                          and all(n >= 1 for n in results["taps_per_row"].values())
-                         and results["masters"].get(FILL_CELL, 0) > 0)
+                         and sum(results["masters"].get(f, 0) for f in des["fill"]) > 0)
     (out / "results.json").write_text(json.dumps(results, indent=1, sort_keys=True) + "\n")
     write_report(results, out / "reports" / "block.txt")
     return results
@@ -606,8 +725,7 @@ def build(views_folder=None, out=None, rule_table=None):
 def write_report(res, path):
     path.parent.mkdir(parents=True, exist_ok=True)
     fp = res["floorplan"]
-    lines = [f"{res['top']}: {res['masters'].get(LOGIC_CELL, 0)} x {LOGIC_CELL}, "
-             f"{res['masters'].get(TAP_CELL, 0)} x {TAP_CELL}, {res['masters'].get(FILL_CELL, 0)} x {FILL_CELL}",
+    lines = [f"{res['top']}: " + ", ".join(f"{n} x {c}" for c, n in sorted(res["masters"].items())),
              f"site {res['site']}, {res['rows']} rows, core {fp['core']} um, die {fp['die']} um",
              f"tap distance {res['tap_distance_um']} um; taps per row {res['taps_per_row']}",
              f"detailed route violations: {res['drt_violations']}",

@@ -141,21 +141,9 @@ def load_cell(name, cell_yaml=None, netlist=None):
     return cell
 
 
-def _cells_where(keep):
-    out = []
-    for name in paths.cell_names():
-        if keep(tools.cell_summary(name)["class"]):
-            out.append(name)
-    return out
-
-
-def core_cells():
-    return _cells_where(lambda cls: cls == "core")
-
-
-def physical_cells():
-    """Tap and fill cells: no logic, so their Liberty holds area and power pins only."""
-    return _cells_where(lambda cls: cls != "core")
+# The library's cells by class (tools.cells: found in cells/*/, never typed).
+core_cells = tools.core_cells
+physical_cells = tools.physical_cells
 
 
 # --- Boolean functions (Liberty syntax: ! ' & * space | + ^ ( ) 0 1) ---------------
@@ -771,11 +759,13 @@ def characterise_corner(cell, cor, out_dir=None, run_root=None, force=False, con
     return out
 
 
-def characterise(names=None, corners=None, jobs=2, force=False, netlist=None, cell_yaml=None,
+def characterise(names=None, corners=None, jobs=None, force=False, netlist=None, cell_yaml=None,
                  out_dir=None, run_root=None):
     """Liberty for each cell and corner; returns {(cell, corner): path}. Extraction is
     brought up to date first (plankstack.extract) unless a netlist is given. Tap and
-    fill cells get their physical-only Liberty without a simulation."""
+    fill cells get their physical-only Liberty without a simulation. The (cell, corner)
+    sessions run jobs at a time (default tools.jobs(): make's JOBS, else every core),
+    one ngspice thread each."""
     kit.check()
     conv = conventions()
     keys = corners or conv["liberty_corners"]
@@ -802,9 +792,14 @@ def characterise(names=None, corners=None, jobs=2, force=False, netlist=None, ce
             raise ValueError(f"{name} is {cell.cls}, not a core cell: nothing to characterise")
         for key in keys:
             tasks.append((cell, corner(key, conv)))
-    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        futs = {(c.name, k.key): pool.submit(characterise_corner, c, k, out_dir, run_root, force, conv)
-                for c, k in tasks}
+    progress = tools.Progress("lib", len(tasks))
+
+    def one(c, k):
+        with progress.step(f"{c.name} {k.key}"):
+            return characterise_corner(c, k, out_dir, run_root, force, conv)
+
+    with ThreadPoolExecutor(max_workers=max(1, jobs or tools.jobs())) as pool:
+        futs = {(c.name, k.key): pool.submit(one, c, k) for c, k in tasks}
         written.update({key: f.result() for key, f in futs.items()})
     return written
 
@@ -913,7 +908,8 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description="Liberty characterisation, one ngspice session per corner")
     ap.add_argument("cells", nargs="*", help="default: every core cell")
     ap.add_argument("--corners", nargs="*", help="default: liberty_corners of corners.yaml")
-    ap.add_argument("--jobs", type=int, default=2, help="ngspice sessions at once (each one thread)")
+    ap.add_argument("--jobs", type=int, default=None,
+                    help="ngspice sessions at once, each one thread (default: make's JOBS, else nproc)")
     ap.add_argument("--force", action="store_true", help="re-run even if the inputs are unchanged")
     ap.add_argument("--update-committed", action="store_true",
                     help="copy the regenerated Liberty over cells/<cell>/<cell>__<libcorner>.lib")

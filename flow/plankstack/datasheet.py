@@ -1,4 +1,11 @@
-"""Datasheet of pl_inv_4 beside sky130_fd_sc_hd__inv_4, at every Liberty corner.
+"""Datasheet of each core cell beside its nearest kit cell, at every Liberty corner.
+
+The cells are the library's core cells (found in cells/*/) whose stick source names
+their nearest sky130_fd_sc_hd cell (`nearest sky130_fd_sc_hd__inv_4`, written into the
+cell summary as nearest_kit_cell); each gets reports/<cell>.md. The arc reported is
+the cell's first input pin to its first output pin (the cell summary's order); the
+kit cell's arc is the same pin names where the kit cell has them, else its first
+input and output (read from the kit's Liberty).
 
 Figures, per corner of flow/signoff/corners.yaml (liberty_corners):
   area                 ours: <cell>.cell.yaml area_um2 (plgen); kit: SIZE in the kit's LEF
@@ -21,8 +28,8 @@ kit's from its own files sky130_fd_sc_hd__<libcorner>.lib. A corner for which th
 kit has no Liberty file is said so in the report and its kit figures are n/a.
 
 Run: PYTHONPATH=flow python3 -m plankstack.datasheet [--update]
-     writes build/reports/<cell>.md; --update also writes the committed
-     reports/<cell>.md (explicit only). The text holds no date and no path.
+     writes build/reports/<cell>.md for every such cell; --update also writes the
+     committed reports/<cell>.md (explicit only). The text holds no date and no path.
 """
 import argparse
 import math
@@ -34,24 +41,20 @@ from pathlib import Path
 from . import kit, leakbench, paths, signoff, tools
 from . import liberty as L
 
-CELL = "pl_inv_4"
-KIT_CELL = "sky130_fd_sc_hd__inv_4"
-INPUT_PIN = "A"
-OUTPUT_PIN = "Y"
-
-# The report's rows: key, label, unit, kind. The kind picks the tolerance.
+# The report's rows: key, label ({a}: the arc's input pin, {y}: its output), unit, kind.
+# The kind picks the tolerance.
 ROWS = (
     ("area", "area", "um2", "area"),
-    ("cell_rise", "delay, A falling to Y rising", "ns", "time"),
-    ("cell_fall", "delay, A rising to Y falling", "ns", "time"),
-    ("rise_transition", "transition of Y rising, 20-80 %", "ns", "time"),
-    ("fall_transition", "transition of Y falling, 20-80 %", "ns", "time"),
-    ("rise_energy", "internal energy per Y rising edge (rise_power)", "fJ", "energy"),
-    ("fall_energy", "internal energy per Y falling edge (fall_power)", "fJ", "energy"),
+    ("cell_rise", "delay, {a} to {y} rising", "ns", "time"),
+    ("cell_fall", "delay, {a} to {y} falling", "ns", "time"),
+    ("rise_transition", "transition of {y} rising, 20-80 %", "ns", "time"),
+    ("fall_transition", "transition of {y} falling, 20-80 %", "ns", "time"),
+    ("rise_energy", "internal energy per {y} rising edge (rise_power)", "fJ", "energy"),
+    ("fall_energy", "internal energy per {y} falling edge (fall_power)", "fJ", "energy"),
     ("leakage_min", "leakage, min over input states (ngspice leakbench)", "nW", "leakage"),
     ("leakage_max", "leakage, max over input states (ngspice leakbench)", "nW", "leakage"),
     ("liberty_leakage", "cell_leakage_power of the Liberty, for reference only", "nW", "leakage"),
-    ("input_capacitance", "input capacitance of A (Liberty pin capacitance)", "pF", "capacitance"),
+    ("input_capacitance", "input capacitance of {a} (Liberty pin capacitance)", "pF", "capacitance"),
 )
 ROW_KIND = {key: kind for key, _, _, kind in ROWS}
 ROW_UNIT = {key: unit for key, _, unit, _ in ROWS}
@@ -168,7 +171,7 @@ def operating_point():
     return sdc["input_transition_ns"], sdc["output_load_pf"]
 
 
-def liberty_figures(lib, slew, load, inputs=(INPUT_PIN,), output=OUTPUT_PIN, related=INPUT_PIN):
+def liberty_figures(lib, slew, load, inputs, output, related):
     """The datasheet's Liberty figures of one cell at (slew ns, load pF)."""
     out_pin = lib.pin(output)
     timing = [g for g in out_pin.groups("timing") if g.attr("related_pin", None) == related]
@@ -216,16 +219,66 @@ def _input_energy(group, lib, slew):
     return (1 - u) * values[k] + u * values[k + 1]
 
 
-def our_liberty_path(libcorner, folder=None):
-    folder = Path(folder) if folder else paths.CELLS / CELL
-    return folder / f"{CELL}__{libcorner}.lib"
+@dataclass(frozen=True)
+class Sheet:
+    """One datasheet: our cell, its arc, and the kit cell beside it with its arc."""
+    cell: str
+    inputs: tuple
+    related: str
+    output: str
+    function: str
+    kit_cell: str
+    kit_inputs: tuple
+    kit_related: str
+    kit_output: str
+
+
+def kit_pins(kit_cell):
+    """(input pins, output pins) of a kit cell, from the kit's Liberty at the headline
+    corner (pin groups with their direction)."""
+    c = signoff.corners()
+    lc = c["corners"][c["headline_corner"]]["liberty"]
+    body = group_text(kit_liberty_path(lc).read_text(), "cell", kit_cell)
+    if body is None:
+        raise KeyError(f"the kit's {lc} Liberty has no cell {kit_cell}")
+    cell = L.parse(body)
+    ins = tuple(p.name for p in cell.groups("pin") if p.attr("direction") == "input")
+    outs = tuple(p.name for p in cell.groups("pin") if p.attr("direction") == "output")
+    return ins, outs
+
+
+def sheet(cell):
+    s = tools.cell_summary(cell)
+    kit_cell = s.get("nearest_kit_cell")
+    if not kit_cell:
+        raise KeyError(f"{cell}: its stick source names no nearest kit cell (`nearest ...`)")
+    ins = tuple(p["name"] for p in s["pins"] if p["direction"] == "input")
+    outs = [p for p in s["pins"] if p["direction"] == "output"]
+    if not ins or not outs:
+        raise ValueError(f"{cell}: a datasheet needs an input and an output pin")
+    k_ins, k_outs = kit_pins(kit_cell)
+    if not k_ins or not k_outs:
+        raise ValueError(f"{kit_cell}: no input or output pin in the kit's Liberty")
+    related, output = ins[0], outs[0]["name"]
+    return Sheet(cell, ins, related, output, outs[0].get("function", ""), kit_cell, k_ins,
+                 related if related in k_ins else k_ins[0], output if output in k_outs else k_outs[0])
+
+
+def sheets():
+    """A Sheet for every core cell whose stick source names its nearest kit cell."""
+    return [sheet(c) for c in tools.core_cells() if tools.cell_summary(c).get("nearest_kit_cell")]
+
+
+def our_liberty_path(cell, libcorner, folder=None):
+    folder = Path(folder) if folder else paths.CELLS / cell
+    return folder / f"{cell}__{libcorner}.lib"
 
 
 def kit_liberty_path(libcorner):
     return kit.hd_dir() / "lib" / f"sky130_fd_sc_hd__{libcorner}.lib"
 
 
-def our_area(cell=CELL):
+def our_area(cell):
     return float(tools.cell_summary(cell)["area_um2"])
 
 
@@ -243,7 +296,7 @@ def kit_lef_path():
     return kit.hd_dir() / "lef" / "sky130_fd_sc_hd.lef"
 
 
-def kit_area(cell=KIT_CELL):
+def kit_area(cell):
     w, h = lef_size(kit_lef_path().read_text(), cell)
     return w * h
 
@@ -263,46 +316,58 @@ def leak_figures(per_state):
             "leakage_max": hi, "leakage_max_state": hi_label}
 
 
-def bench_cells():
-    """Both cells as leakbench sees them (extracted in its run folder)."""
-    kit_inputs = (INPUT_PIN,)
-    return [leakbench.our_cell(CELL), leakbench.kit_cell(KIT_CELL, kit_inputs)]
+def bench_cells(sheets_):
+    """Our cells and their kit cells as leakbench sees them (extracted in its run folder),
+    each once."""
+    out, seen = [], set()
+    for s in sheets_:
+        for name, make in ((s.cell, lambda s=s: leakbench.our_cell(s.cell)),
+                           (s.kit_cell, lambda s=s: leakbench.kit_cell(s.kit_cell, s.kit_inputs))):
+            if name not in seen:
+                seen.add(name)
+                out.append(make())
+    return out
 
 
-def build(our_lib_folder=None, leakage=None):
-    """Every figure of the datasheet: {"operating_point": (slew, load), "corners":
+def leakage_corners():
+    c = signoff.corners()
+    return [k for k in c["liberty_corners"] if k in c["leakage_corners"]]
+
+
+def build(sh, our_lib_folder=None, leakage=None):
+    """Every figure of sheet sh: {"sheet": sh, "operating_point": (slew, load), "corners":
     {corner: {"settings", "ours": {...}, "kit": {...}}}}. our_lib_folder: where our
     Liberty files are (default: the committed cells/<cell>/); leakage: a
-    leakbench.run() result to reuse, run here if None."""
+    leakbench.run() result holding both cells, run here if None."""
     kit.check()
     c = signoff.corners()
     corners = list(c["liberty_corners"])
     slew, load = operating_point()
     if leakage is None:
-        leakage = leakbench.run(bench_cells(), [k for k in corners if k in c["leakage_corners"]])
-    data = {"operating_point": (slew, load), "corners": {}}
-    area_ours, area_kit = our_area(), kit_area()
+        leakage = leakbench.run(bench_cells([sh]), leakage_corners())
+    data = {"sheet": sh, "operating_point": (slew, load), "corners": {}}
+    area_ours, area_kit = our_area(sh.cell), kit_area(sh.kit_cell)
     for corner in corners:
         libcorner = c["corners"][corner]["liberty"]
-        ours_path = our_liberty_path(libcorner, our_lib_folder)
+        ours_path = our_liberty_path(sh.cell, libcorner, our_lib_folder)
         if not ours_path.is_file():
-            raise FileNotFoundError(f"{ours_path.name} missing: characterise {CELL} first "
-                                    f"(plankstack.characterise) and commit its Liberty")
-        lib = read_liberty(ours_path, CELL)
+            raise FileNotFoundError(f"{ours_path.name} missing: characterise {sh.cell} first "
+                                    f"(make lib, make update-lib)")
+        lib = read_liberty(ours_path, sh.cell)
         check_corner(lib, corner)
-        ours = liberty_figures(lib, slew, load)
+        ours = liberty_figures(lib, slew, load, sh.inputs, sh.output, sh.related)
         ours["area"] = area_ours
         ours["liberty_file"] = ours_path.name
         kit_path = kit_liberty_path(libcorner)
         kit_fig = {"area": area_kit, "liberty_file": None, "lef_file": kit_lef_path().name}
         if kit_path.is_file():
-            klib = read_liberty(kit_path, KIT_CELL)
+            klib = read_liberty(kit_path, sh.kit_cell)
             check_corner(klib, corner)
-            kit_fig.update(liberty_figures(klib, slew, load))
+            kit_fig.update(liberty_figures(klib, slew, load, sh.kit_inputs, sh.kit_output, sh.kit_related))
             kit_fig["liberty_file"] = kit_path.name
         if corner in leakage:
-            ours.update(leak_figures(leakage[corner][CELL]))
-            kit_fig.update(leak_figures(leakage[corner][KIT_CELL]))
+            ours.update(leak_figures(leakage[corner][sh.cell]))
+            kit_fig.update(leak_figures(leakage[corner][sh.kit_cell]))
         data["corners"][corner] = {"settings": c["corners"][corner], "ours": ours, "kit": kit_fig}
     return data
 
@@ -321,14 +386,19 @@ def fmt(key, fig):
 
 
 def render(data):
+    sh = data["sheet"]
     slew, load = data["operating_point"]
     lib_units = signoff.corners()["liberty"]
+    kit_arc = ("" if (sh.kit_related, sh.kit_output) == (sh.related, sh.output)
+               else f" The kit cell's arc is {sh.kit_related} to {sh.kit_output}.")
     lines = [
-        f"# {CELL} beside {KIT_CELL}",
+        f"# {sh.cell} beside {sh.kit_cell}",
         "",
-        "Generated by `python3 -m plankstack.datasheet`; `--update` refreshes this committed copy.",
+        "Generated by `make reports` (`python3 -m plankstack.datasheet`); `make update-reports` "
+        "refreshes this committed copy.",
         "",
-        f"Function Y = !A. Columns: **{CELL}** (this library) and **{KIT_CELL}** (kit column, "
+        f"Function {sh.output} = {sh.function}. Arc: {sh.related} to {sh.output}.{kit_arc} Columns: "
+        f"**{sh.cell}** (this library) and **{sh.kit_cell}** (kit column, "
         "from the kit's own files, named in each table).",
         "",
         f"- Operating point of delay, transition and energy: input transition {slew:.3f} ns and output "
@@ -358,10 +428,11 @@ def render(data):
                       f"{s['temp_c']} C)", ""]
         if kit_src is None:
             lines += [f"The kit has no Liberty file for {s['liberty']}: its Liberty figures are n/a here.", ""]
-        lines += [f"| figure | key | unit | {CELL}: Liberty {ours['liberty_file']} | "
-                  f"{KIT_CELL}, kit: Liberty {kit_src or 'none'}, LEF {kitf['lef_file']} |",
+        lines += [f"| figure | key | unit | {sh.cell}: Liberty {ours['liberty_file']} | "
+                  f"{sh.kit_cell}, kit: Liberty {kit_src or 'none'}, LEF {kitf['lef_file']} |",
                   "|---|---|---|---:|---:|"]
         for key, label, unit, _ in ROWS:
+            label = label.format(a=sh.related, y=sh.output)
             lines.append(f"| {label} | `{key}` | {unit} | {fmt(key, ours)} | {fmt(key, kitf)} |")
     return "\n".join(lines) + "\n"
 
@@ -449,24 +520,33 @@ def load_report(path):
     return parse_report(path.read_text())
 
 
-def report_paths():
-    return paths.run_dir("reports") / f"{CELL}.md", paths.ROOT / "reports" / f"{CELL}.md"
+def report_paths(cell):
+    """(regenerated build/reports/<cell>.md, committed reports/<cell>.md)."""
+    return paths.run_dir("reports") / f"{cell}.md", paths.ROOT / "reports" / f"{cell}.md"
 
 
 def main(argv=None):
     kit.check()
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("cells", nargs="*", help="default: every core cell that names its nearest kit cell")
     ap.add_argument("--update", action="store_true",
-                    help=f"also write the committed reports/{CELL}.md")
+                    help="also write the committed reports/<cell>.md")
     args = ap.parse_args(argv)
-    text = render(build())
-    built, committed = report_paths()
-    built.write_text(text)
-    print(f"datasheet: {built.relative_to(paths.ROOT) if built.is_relative_to(paths.ROOT) else built}")
-    if args.update:
-        committed.parent.mkdir(parents=True, exist_ok=True)
-        committed.write_text(text)
-        print(f"datasheet: reports/{CELL}.md updated")
+    todo = [sheet(c) for c in args.cells] if args.cells else sheets()
+    corners = leakage_corners()
+    progress = tools.Progress("reports", 1 + len(todo))
+    with progress.step(f"leakbench of {len(todo)} cell(s) and their kit cells at {', '.join(corners)}"):
+        leakage = leakbench.run(bench_cells(todo), corners)
+    for sh in todo:
+        with progress.step(f"{sh.cell} beside {sh.kit_cell}"):
+            text = render(build(sh, leakage=leakage))
+        built, committed = report_paths(sh.cell)
+        built.write_text(text)
+        print(f"datasheet: {built.relative_to(paths.ROOT) if built.is_relative_to(paths.ROOT) else built}")
+        if args.update:
+            committed.parent.mkdir(parents=True, exist_ok=True)
+            committed.write_text(text)
+            print(f"datasheet: reports/{sh.cell}.md updated")
     return 0
 
 

@@ -386,8 +386,11 @@ def spacing_damage(cell="pl_inv_4", layer="li1", tap="pl_tap_1", cells_dir=None,
 def main(argv=None):
     a = gds.parse_build_args(argv, "Magic and KLayout DRC of the abutment structures")
     kit.check()
-    built = gds.build(a.cells, a.out)
-    result = check_structures(built, paths.run_dir("drc", "structures"))
+    progress = tools.Progress("drc", 2)
+    with progress.step("GDS of every cell and structure (magic)"):
+        built = gds.build(a.cells, a.out)
+    with progress.step(f"magic drc(full) and the KLayout deck on {len(built['structures'])} structures"):
+        result = check_structures(built, paths.run_dir("drc", "structures"))
     print(summary(result))
     n = errors(result)
     print(f"DRC errors: {n}")

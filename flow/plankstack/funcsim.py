@@ -14,8 +14,8 @@ instead (ngspice operating point, one session per deck):
            (from its own .pex netlist) above ISOLATION_MIN_OHMS (1 V across the pair).
   welltap: the tap's pins are only VGND and VPWR (its wells carry no label: Magic
            8.3.629's extresist crashes on a well port shorted to a rail port), so its
-           job is tested where it is done: a row PROBE_NEIGHBOUR | tap |
-           PROBE_NEIGHBOUR, flattened and labelled only on the rails, is extracted
+           job is tested where it is done: a row N | tap | N, N the library's first
+           core cell (by name), flattened and labelled only on the rails, is extracted
            with R and C; from every device body of the neighbours (their nwell or
            pwell, which reach a rail only through the tap) to its rail the R network
            must measure below TAP_MAX_OHMS (1 mA forced into the body node, the rail
@@ -46,7 +46,6 @@ PERIOD_NS = 2.0
 RAMP_NS = 0.1
 SAMPLE_AT = 0.95
 LOADS_F = (2e-15, 32e-15)          # output loads: one instance per load in each deck
-MAX_PARALLEL_SESSIONS = 2          # the machine's share: two ngspice runs at a time
 
 # Logic levels at a sample, as fractions of the corner's VDD. A static CMOS
 # output at the end of a period sits at a rail; anything else is 'X'.
@@ -58,7 +57,6 @@ LEVEL_WINDOWS = {"1": (0.9, 1.1), "0": (-0.1, 0.1)}
 # well by at most 0.5 V through the tap, short of forward-biasing a junction:
 # 0.5 V / 50 uA = 10 kohm from every device body of a neighbour to its rail.
 TAP_MAX_OHMS = 10.0e3
-PROBE_NEIGHBOUR = "pl_inv_4"       # logic cell placed on both sides of the tap
 ISOLATION_MIN_OHMS = 1.0e9         # between nets that must not touch
 DC_FORCE_A = 1e-3                  # current forced into a well pin
 DC_FORCE_V = 1.0                   # voltage across a pair for isolation
@@ -296,7 +294,8 @@ def compare_samples(expected, measured, vdd, vectors, inputs, label):
     return bad
 
 
-def check_logic(cell, vec_file=None, netlist=None, vfile=None, folder=None, build_cells=None):
+def check_logic(cell, vec_file=None, netlist=None, vfile=None, folder=None, build_cells=None,
+                progress=None):
     kit.check()
     info = tools.cell_summary(cell, build_cells)
     pin_use = {p["name"]: p["use"] for p in info["pins"]}
@@ -322,10 +321,16 @@ def check_logic(cell, vec_file=None, netlist=None, vfile=None, folder=None, buil
                                 f"function {pin['function']} gives {stated}")
     decks = {cname: logic_deck(cell, netlist.resolve(), pins, corner, inputs, outputs, vectors,
                                pin_use) for cname, corner in corners().items()}
-    # one ngspice session per corner, at most two at once (one thread each)
-    with ThreadPoolExecutor(max_workers=MAX_PARALLEL_SESSIONS) as pool:
-        logs = dict(zip(decks, pool.map(
-            lambda c: tools.ngspice(decks[c], folder / c, f"{cell}_{c}"), decks)))
+    # one ngspice session per corner, tools.jobs() sessions at once over every cell
+    # and corner (tools.ngspice waits for a slot), one thread each
+    progress = progress or tools.Progress("func", len(decks))
+
+    def session(c):
+        with progress.step(f"{cell} {c}"):
+            return tools.ngspice(decks[c], folder / c, f"{cell}_{c}")
+
+    with ThreadPoolExecutor(max_workers=len(decks)) as pool:
+        logs = dict(zip(decks, pool.map(session, decks)))
     for cname, corner in corners().items():
         vals = parse_values(logs[cname])
         for li, load in enumerate(LOADS_F):
@@ -464,8 +469,16 @@ def well_ties(mags, name, folder):
     return {labels[k]: vals.get(f"r_{k}") for k in labels}, folder / f"{name}_dc.log"
 
 
+def probe_neighbour():
+    """The logic cell placed on both sides of a tap: the library's first core cell."""
+    core = tools.core_cells()
+    if not core:
+        raise SystemExit("func: the library has no core cell to place beside the tap")
+    return core[0]
+
+
 def check_dc(cell, netlist=None, lvs_netlist=None, folder=None, build_cells=None,
-             neighbour=PROBE_NEIGHBOUR):
+             neighbour=None):
     kit.check()
     info = tools.cell_summary(cell, build_cells)
     kind = info["class"]
@@ -504,6 +517,7 @@ def check_dc(cell, netlist=None, lvs_netlist=None, folder=None, build_cells=None
     if kind == "welltap":
         # The tap's job: tie the wells of the cells beside it to the rails.
         base = Path(build_cells) if build_cells else paths.BUILD / "cells"
+        neighbour = neighbour or probe_neighbour()
         mags = [base / c / f"{c}.mag" for c in (neighbour, cell, neighbour)]
         ties, log_path = well_ties(mags, f"{neighbour}_{cell}_{neighbour}", folder / "row")
         failures += tie_failures(ties, log_path)
@@ -534,6 +548,11 @@ def check(cell, **kw):
     return check_logic(cell, **kw)
 
 
+def sessions(cell):
+    """ngspice sessions the check of cell runs: one per corner, or the DC tests' one."""
+    return 1 if tools.cell_class(cell) in ("welltap", "spacer") else len(corners())
+
+
 def print_ohms(res):
     """A passing tap/fill DC result's resistances, under its summary line."""
     if res.details and not res.failures and "verilog" not in res.details:
@@ -542,7 +561,28 @@ def print_ohms(res):
 
 
 def main(argv=None):
-    return tools.check_cells_main(argv, __doc__.split("\n")[0], check, show=print_ohms)
+    """Every cell (or those named), the cells' sessions spread over tools.jobs() workers."""
+    import argparse
+    kit.check()
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("cells", nargs="*")
+    names = ap.parse_args(argv).cells or tools.fresh_cells()
+    for n in names:
+        tools.require_fresh_cell(n)
+    progress = tools.Progress("func", sum(sessions(c) for c in names))
+
+    def one(cell):
+        if tools.cell_class(cell) in ("welltap", "spacer"):
+            with progress.step(f"{cell} DC tests"):
+                return check(cell)
+        return check(cell, progress=progress)
+
+    with ThreadPoolExecutor(max_workers=max(1, len(names))) as pool:
+        results = list(pool.map(one, names))
+    for res in results:
+        print(res.summary())
+        print_ohms(res)
+    return 0 if all(r.ok for r in results) else 1
 
 
 if __name__ == "__main__":

@@ -4,10 +4,11 @@ Inputs: build/cells/<cell>/<cell>.mag and <cell>.cell.yaml (plgen's output).
 Outputs, in build/gds/:
   <cell>.gds               one per cell
   plankstack_cells.gds     every cell as its own structure, no top (for the block merge)
-  row_inv4.mag/.gds        pl_tap_1 | pl_inv_4 | pl_tap_1 on one row
-  array_abut.mag/.gds      three rows of pl_inv_4, pl_tap_1 and pl_fill_1, the middle row
-                           mirrored in y so that it shares VPWR with the row below and
-                           VGND with the row above; rails labelled VPWR/VGND on top
+  row_<cell>.mag/.gds      tap | cell | tap on one row, for every core and spacer cell
+  array_abut.mag/.gds      every ordered pair of core and spacer cells side by side, in
+                           three or more rows between taps, odd rows mirrored in y so
+                           that rows share VPWR and VGND; rails labelled VPWR/VGND on top
+                           (library_structures(): from the cells found in cells/*/)
   pl_drc_all.mag/.gds      every structure side by side, so the KLayout deck runs once
 
 Every output is rebuilt on each call (one Magic session, about 1.5 s), so nothing here
@@ -36,21 +37,102 @@ COMBINED_TOP = "pl_drc_all"
 # cannot interact, and every KLayout item falls inside exactly one structure.
 COMBINED_GAP_UM = 20.0
 
-# Abutment test structures: rows listed bottom-up, each row left to right.
-# Odd rows are mirrored in y (rules: slice.rows_flip) and share a rail with the row below.
-STRUCTURES = {
-    "row_inv4": [
-        ["pl_tap_1", "pl_inv_4", "pl_tap_1"],
-    ],
-    # Every pair the library abuts on a row appears here: tap|inv, inv|fill, fill|inv,
-    # inv|inv, inv|tap, tap|fill, fill|tap; rows share VPWR (rows 0/1) and VGND (rows 1/2).
-    # A tap at both ends of every row keeps each diffusion well inside the latch-up distance.
-    "array_abut": [
-        ["pl_tap_1", "pl_inv_4", "pl_fill_1", "pl_inv_4", "pl_tap_1"],
-        ["pl_tap_1", "pl_fill_1", "pl_inv_4", "pl_inv_4", "pl_tap_1"],
-        ["pl_tap_1", "pl_inv_4", "pl_inv_4", "pl_fill_1", "pl_tap_1"],
-    ],
-}
+# Abutment test structures, made from the library's cells by class (never a typed list):
+#   row_<cell>   tap | cell | tap, for every core and spacer cell;
+#   array_abut   every ordered pair of the cells that sit between taps (core and spacer
+#                cells, a cell beside itself included) abutted at least once, in at least
+#                ARRAY_MIN_ROWS rows bottom-up, each row starting and ending with a tap
+#                and tapped again wherever the cells since the last tap would pass the
+#                tap group of the rule table (plgen's tap_group_columns, from the
+#                latch-up distance). Odd rows are mirrored in y (rules: slice.rows_flip) and
+#                share a rail with the row below: rows 0/1 share VPWR, rows 1/2 VGND.
+ARRAY = "array_abut"
+ARRAY_MIN_ROWS = 3
+ARRAY_MAX_GROUPS_PER_ROW = 4      # tap groups in one row before the next row starts
+
+
+def pair_sequence(names):
+    """A sequence of names in which every ordered pair (a, b), a == b included, stands
+    side by side exactly once: an Euler circuit of the complete digraph with self-loops
+    (Hierholzer, deterministic: each node leaves by its successors in name order)."""
+    names = sorted(names)
+    if not names:
+        return []
+    todo = {n: list(names) for n in names}
+    stack, circuit = [names[0]], []
+    while stack:
+        v = stack[-1]
+        if todo[v]:
+            stack.append(todo[v].pop(0))
+        else:
+            circuit.append(stack.pop())
+    return circuit[::-1]
+
+
+def array_rows(sequence, tap, widths, group_columns, column_grid):
+    """Rows (bottom-up) holding sequence in order, each row tap ... tap, with a tap
+    before any cell that would take the cells since the last tap past group_columns;
+    a break repeats the cell before it, so no adjacent pair of sequence is lost. The
+    rows are balanced to at least ARRAY_MIN_ROWS."""
+    def cols(c):
+        return round(widths[c] / column_grid)
+
+    for c in sequence:
+        if cols(c) > group_columns:
+            raise SystemExit(f"gds: {c} is {cols(c)} columns wide, more than a tap group "
+                             f"({group_columns}); it cannot stand between two taps of the array")
+    # segments between taps, each at most group_columns wide
+    segments, seg, run, prev = [], [], 0, None
+    for c in sequence:
+        if seg and run + cols(c) > group_columns:
+            segments.append(seg)
+            seg, run = [prev], cols(prev)
+        seg.append(c)
+        run += cols(c)
+        prev = c
+    if seg:
+        segments.append(seg)
+    # too few segments for the rows wanted: split the longest (repeating its break cell)
+    while len(segments) < ARRAY_MIN_ROWS:
+        k = max(range(len(segments)), key=lambda i: len(segments[i]))
+        s = segments[k]
+        if len(s) < 3:
+            break
+        h = len(s) // 2
+        segments[k:k + 1] = [s[:h], s[h - 1:]]
+    n_rows = max(ARRAY_MIN_ROWS, -(-len(segments) // ARRAY_MAX_GROUPS_PER_ROW))
+    per_row = -(-len(segments) // n_rows)
+    rows = []
+    for r in range(n_rows):
+        part = segments[r * per_row:(r + 1) * per_row]
+        if not part:
+            break
+        row = [tap]
+        for s in part:
+            row += s + [tap]
+        rows.append(row)
+    return rows
+
+
+def library_structures(cells_dir=None):
+    """The abutment structures of the library's cells (see ARRAY above); of the cells in
+    cells_dir when that is not the library's build/cells."""
+    cells_dir = cells_dir or default_cells_dir()
+    names = paths.cell_names() if is_library_dir(cells_dir) else cells_in(cells_dir)
+    summaries = {c: tools.cell_summary(c, cells_dir) for c in names}
+    by_class = {k: sorted(c for c, s in summaries.items() if s["class"] == k)
+                for k in tools.CELL_CLASSES}
+    if not by_class["welltap"]:
+        raise SystemExit("gds: the library has no welltap cell to tap the structures")
+    tap = by_class["welltap"][0]
+    widths = {c: float(s["width_um"]) for c, s in summaries.items()}
+    column = float(rules()["slice"]["column_grid_um"])
+    group = int(summaries[tap]["tap_group_columns"])
+    between = by_class["core"] + by_class["spacer"]
+    out = {f"row_{c}": [[tap, c, tap]] for c in between}
+    if between:
+        out[ARRAY] = array_rows(pair_sequence(between), tap, widths, group, column)
+    return out
 
 
 def rules():
@@ -113,16 +195,17 @@ def check_mag(cell, cells_dir):
     return mag
 
 
+def is_library_dir(cells_dir):
+    """True for build/cells, the library's own views (stand-ins and damaged copies live
+    elsewhere and have no stick source to be fresh against)."""
+    return Path(cells_dir).resolve() == default_cells_dir().resolve()
+
+
 def check_fresh(cells, cells_dir):
-    """A .mag older than its stick source or the rule table is stale: stop, do not use it."""
-    if Path(cells_dir).resolve() != default_cells_dir().resolve():
-        return  # stand-ins and damaged copies have no stick source
-    for cell in cells:
-        mag = Path(cells_dir) / cell / f"{cell}.mag"
-        for src in (paths.cell_src(cell) / f"{cell}.stk", paths.RULES):
-            if src.is_file() and src.stat().st_mtime > mag.stat().st_mtime:
-                raise SystemExit(f"gds: {mag} is older than {src.relative_to(paths.ROOT)}; "
-                                 "run `make cells` first")
+    """A view older than what it is made from is stale: stop, do not use it."""
+    if is_library_dir(cells_dir):
+        for cell in cells:
+            tools.require_fresh_cell(cell)
 
 
 @dataclass
@@ -226,13 +309,9 @@ def build(cells_dir=None, out_dir=None, structures=None, cells=None, library=LIB
     cells_dir = Path(cells_dir or default_cells_dir()).resolve()
     out_dir = Path(out_dir or default_out_dir()).resolve()
     out_dir.mkdir(parents=True, exist_ok=True)
-    structures = STRUCTURES if structures is None else structures
+    structures = library_structures(cells_dir) if structures is None else structures
     if cells is None:
-        cells = cells_in(cells_dir)
-        if cells_dir == default_cells_dir().resolve():
-            missing = [c for c in paths.cell_names() if c not in cells]
-            if missing:
-                raise SystemExit(f"gds: no .mag for {', '.join(missing)} in {cells_dir}; run `make cells`")
+        cells = paths.cell_names() if is_library_dir(cells_dir) else cells_in(cells_dir)
     needed = sorted(set(cells) | {c for rows in structures.values() for row in rows for c in row})
     if not needed:
         raise SystemExit(f"gds: no cells in {cells_dir}; run `make cells`")

@@ -18,7 +18,8 @@ Every cell goes through the same steps, so their figures compare fairly
      nW (the Liberty's leakage_power unit).
 
 Run: PYTHONPATH=flow python3 -m plankstack.leakbench [--corner tt ...]
-     prints the leakage of pl_inv_4 and sky130_fd_sc_hd__inv_4 per state and corner.
+     prints the leakage per state and corner of every core cell that names its
+     nearest kit cell, and of that kit cell (the cells of plankstack.datasheet).
 """
 import argparse
 import concurrent.futures
@@ -32,7 +33,6 @@ from pathlib import Path
 from . import extract, kit, paths, signoff, tools
 
 GMIN_S = 1e-18                 # kit_liberty.md: 1e-18 S; the default 1e-12 S swamps the leakage
-PARALLEL_SESSIONS = 2          # at most 2 cores per helper; one ngspice thread each
 POWER_PINS = ("VPWR", "VPB")   # tied to the instance's own supply source
 GROUND_PINS = ("VGND", "VNB")  # tied to 0 V
 KIT_MAG_PROPERTIES_DROPPED = ("GDS_FILE", "GDS_START", "GDS_END")
@@ -184,10 +184,10 @@ def run_corner(cells, corner):
 
 def run(cells, corners=None):
     """{corner: {cell: {state label: leakage nW}}}, one ngspice session per corner,
-    at most PARALLEL_SESSIONS at a time."""
+    tools.jobs() at a time (make's JOBS, else nproc), one thread each."""
     kit.check()
     corners = list(corners or signoff.corners()["leakage_corners"])
-    with concurrent.futures.ThreadPoolExecutor(max_workers=PARALLEL_SESSIONS) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=tools.jobs()) as pool:
         futures = {corner: pool.submit(run_corner, cells, corner) for corner in corners}
         results = {corner: f.result() for corner, f in futures.items()}
     out = {}
@@ -210,7 +210,8 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--corner", action="append", help="leakage corner (default: all)")
     args = ap.parse_args(argv)
-    cells = [our_cell("pl_inv_4"), kit_cell("sky130_fd_sc_hd__inv_4", ("A",))]
+    from . import datasheet
+    cells = datasheet.bench_cells(datasheet.sheets())
     result = run(cells, args.corner)
     for corner, per_cell in result.items():
         for cell, per_state in per_cell.items():

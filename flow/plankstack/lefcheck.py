@@ -2,6 +2,8 @@
 
   (i)   the committed cells/<cell>/<cell>.lef equals the regenerated
         build/cells/<cell>/<cell>.lef byte for byte (a unified diff on failure);
+  (ii)-(iv) run on both LEFs, the regenerated and the committed one (its results
+        are reported as committed_size, committed_pins_on_shapes, committed_obs_covers):
   (ii)  SIZE is a whole number of site steps: width a multiple of the column grid,
         height a multiple of the bit pitch (both from rules/sky130_slice.yaml),
         compared in manufacturing-grid units so no float rounding decides it;
@@ -136,14 +138,20 @@ def check_size(size, grid_um, column_um, pitch_um):
 
 # ---------------------------------------------------------------- layout nets
 def write_gds(mag, cell, folder):
-    """Magic writes the cell's GDS into folder (its own run folder)."""
+    """Magic writes the cell's GDS into folder (its own run folder), without dates
+    (`gds nodatestamp yes`; plankstack.gds.normalise_gds_dates zeroes the modification
+    date Magic still stamps), so two writes of one .mag are byte-identical."""
+    from .gds import normalise_gds_dates
     gds = Path(folder) / f"{cell}.gds"
+    gds.unlink(missing_ok=True)     # a failed write must not leave the last one in place
     script = Path(folder) / "write_gds.tcl"
-    script.write_text("load $env(MAG)\nselect top cell\ngds write $env(GDSOUT)\nquit -noprompt\n")
+    script.write_text("load $env(MAG)\nselect top cell\ngds nodatestamp yes\n"
+                      "gds write $env(GDSOUT)\nquit -noprompt\n")
     proc = tools.magic(script, folder, env={"MAG": str(Path(mag).resolve().with_suffix("")),
                                             "GDSOUT": str(gds.resolve())})
     if proc.returncode != 0 or not gds.is_file():
         raise RuntimeError(f"magic gds write of {cell} failed: {(proc.stdout + proc.stderr)[-800:]}")
+    normalise_gds_dates(gds)
     return gds
 
 
@@ -311,32 +319,47 @@ class LefReport:
         return "\n".join(out)
 
 
+# The checks run on each LEF, the regenerated and the committed one; the committed
+# LEF's are reported under "committed_<check>".
+LEF_CHECKS = ("size", "pins_on_shapes", "obs_covers")
+
+
+def _lef_checks(cell, lef, nets):
+    """(ii)-(iv) on one LEF file: {check: [messages]}."""
+    macros = parse_lef(Path(lef).read_text())
+    if cell not in macros:
+        return {"size": [f"no MACRO {cell} in {Path(lef).name}"], "pins_on_shapes": [], "obs_covers": []}
+    macro = macros[cell]
+    grid, column, pitch, _site = slice_steps()
+    return {"size": check_size(macro.size, grid, column, pitch) if macro.size else ["no SIZE"],
+            "pins_on_shapes": check_pins_on_shapes(macro, nets),
+            "obs_covers": check_obs_covers(macro, nets)}
+
+
 def check(cell, lef=None, mag=None, committed=None, folder=None):
-    """All four checks. lef: the LEF whose pins/OBS/SIZE are checked (default the
-    regenerated build/cells/<cell>/<cell>.lef); committed: cells/<cell>/<cell>.lef."""
+    """(i), and (ii)-(iv) on the regenerated LEF and on the committed one. lef: the
+    regenerated LEF (default build/cells/<cell>/<cell>.lef, which must be fresh);
+    committed: default cells/<cell>/<cell>.lef."""
     kit.check()
+    if lef is None or mag is None:
+        tools.require_fresh_cell(cell)
     lef = Path(lef) if lef else paths.BUILD / "cells" / cell / f"{cell}.lef"
     mag = Path(mag) if mag else paths.BUILD / "cells" / cell / f"{cell}.mag"
     committed = Path(committed) if committed else paths.CELLS / cell / f"{cell}.lef"
     folder = Path(folder) if folder else paths.run_dir("lefcheck", cell)
     folder.mkdir(parents=True, exist_ok=True)
     failures = {"identical": check_identical(committed, lef)}
-    macros = parse_lef(lef.read_text())
-    if cell not in macros:
-        failures["size"] = [f"no MACRO {cell} in {lef.name}"]
-        return LefReport(cell, failures)
-    macro = macros[cell]
-    grid, column, pitch, _site = slice_steps()
-    failures["size"] = (check_size(macro.size, grid, column, pitch) if macro.size
-                        else ["no SIZE"])
     nets = LayoutNets(write_gds(mag, cell, folder), mag.read_text())
-    failures["pins_on_shapes"] = check_pins_on_shapes(macro, nets)
-    failures["obs_covers"] = check_obs_covers(macro, nets)
+    failures.update(_lef_checks(cell, lef, nets))
+    if committed.is_file():
+        failures.update({f"committed_{k}": v for k, v in _lef_checks(cell, committed, nets).items()})
+    else:
+        failures.update({f"committed_{k}": [f"committed LEF {committed} missing"] for k in LEF_CHECKS})
     return LefReport(cell, failures)
 
 
 def main(argv=None):
-    return tools.check_cells_main(argv, __doc__.split("\n")[0], check)
+    return tools.check_cells_main(argv, __doc__.split("\n")[0], check, view="lefcheck")
 
 
 if __name__ == "__main__":

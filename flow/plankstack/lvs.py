@@ -179,18 +179,23 @@ def lvs(cell, layout=None, cdl=None, folder=None):
     return LvsResult(cell, verdicts)
 
 
-def cells_with_devices():
+def cells_with_devices(fresh=True):
+    """Every core cell, and any other cell whose hand-written CDL holds devices (a tap or
+    fill cell has none: its DC tests are in plankstack.funcsim). A cell without a CDL
+    stops the flow rather than go unchecked."""
     out = []
-    for cell in paths.cell_names():
+    for cell in (tools.fresh_cells() if fresh else tools.cells()):
         cdl = paths.CELLS / cell / f"{cell}.cdl"
-        if cdl.is_file() and extract.parse_subckt(cdl.read_text(), cell).devices:
+        if not cdl.is_file():
+            raise SystemExit(f"lvs: {cdl.relative_to(paths.ROOT)} is missing: every cell has a hand-written CDL")
+        if tools.cell_class(cell) == "core" or extract.parse_subckt(cdl.read_text(), cell).devices:
             out.append(cell)
     return out
 
 
 def main(argv=None):
     return tools.check_cells_main(argv, __doc__.split("\n")[0], lvs, cells_with_devices,
-                                  passed=lambda res: res.match)
+                                  passed=lambda res: res.match, view="lvs")
 
 
 if __name__ == "__main__":

@@ -21,7 +21,7 @@ import re
 import sys
 
 from . import characterise as C
-from . import kit, paths, signoff
+from . import kit, paths, signoff, tools
 from . import liberty as L
 
 # min:typ:max from these corner keys of corners.yaml
@@ -136,7 +136,11 @@ def main(argv=None):
     ap.add_argument("cells", nargs="*", help="default: every core cell")
     ap.add_argument("--update", action="store_true", help="rewrite the specify block of cells/<cell>/<cell>.v")
     args = ap.parse_args(argv)
-    names = args.cells or C.core_cells()
+    # the cells' views must be fresh: a Verilog model whose layout was refused is not
+    # checked against the Liberty of the layout before it
+    names = args.cells or tools.fresh_cells("core")
+    for cell in names:
+        tools.require_fresh_cell(cell)
     bad = 0
     for cell in names:
         if args.update:

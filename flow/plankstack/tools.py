@@ -9,7 +9,11 @@ names a log, kept there next to its inputs."""
 import argparse
 import os
 import subprocess
+import sys
 import tempfile
+import threading
+import time
+from contextlib import contextmanager
 from pathlib import Path
 
 import yaml
@@ -20,6 +24,63 @@ from . import kit, paths
 # HSPICE compatibility mode for the kit's models, no model-parameter check, and one
 # thread per session (this build runs BSIM3/4 with OpenMP; the cores are shared).
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+
+# Cell classes of the stick format (plgen's cell summary `class:`).
+CELL_CLASSES = ("core", "welltap", "spacer")
+
+
+def jobs():
+    """Simulator sessions (and other tool runs) at once: make's JOBS, passed through
+    PLANKSTACK_JOBS, else every core of the machine. Each session runs one thread."""
+    value = os.environ.get("PLANKSTACK_JOBS", "").strip()
+    n = int(value) if value else (os.cpu_count() or 1)
+    if n < 1:
+        raise SystemExit(f"PLANKSTACK_JOBS={value}: at least one job")
+    return n
+
+
+# Every ngspice session of the process takes a slot: flows may queue cells and corners
+# in pools of any size, and still no more than jobs() sessions run at once.
+_SESSION_SLOTS = None
+_SLOTS_LOCK = threading.Lock()
+
+
+def _session_slots():
+    global _SESSION_SLOTS
+    with _SLOTS_LOCK:
+        if _SESSION_SLOTS is None:
+            _SESSION_SLOTS = threading.BoundedSemaphore(jobs())
+        return _SESSION_SLOTS
+
+
+class Progress:
+    """One line as each long step starts and one as it ends, with the count done of the
+    total: `lib: start pl_inv_4 tt [0/6 done]`, `lib: done pl_inv_4 tt (12.3 s) [1/6 done]`.
+    Shared by the threads of a flow; lines are whole even when steps overlap."""
+
+    def __init__(self, view, total, stream=None):
+        self.view, self.total, self.done = view, total, 0
+        self.stream = stream or sys.stdout
+        self._lock = threading.Lock()
+
+    def _say(self, text):
+        with self._lock:
+            print(f"{self.view}: {text}", file=self.stream, flush=True)
+
+    @contextmanager
+    def step(self, what):
+        self._say(f"start {what} [{self.done}/{self.total} done]")
+        t0 = time.monotonic()
+        ok = False
+        try:
+            yield
+            ok = True
+        finally:
+            with self._lock:
+                self.done += 1
+                n = self.done
+            self._say(f"{'done' if ok else 'FAILED'} {what} ({time.monotonic() - t0:.1f} s) "
+                      f"[{n}/{self.total} done]")
 
 
 def run(cmd, cwd, log=None, env=None):
@@ -51,13 +112,15 @@ def write_spiceinit(folder):
 
 
 def ngspice(deck, folder, name):
-    """Write the .spiceinit and deck (as <name>.spice) into folder, run ngspice -b there;
-    the log goes to <name>.log. Returns the log text."""
+    """Write the .spiceinit and deck (as <name>.spice) into folder, run ngspice -b there
+    (waiting for one of the jobs() session slots); the log goes to <name>.log. Returns
+    the log text."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     write_spiceinit(folder)
     (folder / f"{name}.spice").write_text(deck)
-    proc = run(["ngspice", "-b", f"{name}.spice"], folder, f"{name}.log")
+    with _session_slots():
+        proc = run(["ngspice", "-b", f"{name}.spice"], folder, f"{name}.log")
     return proc.stdout + proc.stderr
 
 
@@ -66,17 +129,109 @@ def cell_summary_path(name, cells_dir=None):
     return Path(cells_dir or paths.BUILD / "cells") / name / f"{name}.cell.yaml"
 
 
+# What plgen writes for each cell into build/cells/<cell>/, and what it is made from.
+CELL_VIEWS = (".mag", ".lef", ".cell.yaml")
+
+
+def view_sources(cell):
+    """The files build/cells/<cell>/* are made from: the stick source, the rule table
+    and the generator itself."""
+    return [paths.cell_src(cell) / f"{cell}.stk", paths.RULES, paths.PLGEN]
+
+
+class StaleView(SystemExit):
+    """A view missing or older than a source it is made from: the flow stops and names
+    the make target that rebuilds it (a SystemExit, so an entry point exits 1 with it)."""
+
+
+def _rel(p):
+    p = Path(p)
+    return p.relative_to(paths.ROOT) if p.is_relative_to(paths.ROOT) else p
+
+
+def require_fresh(view, sources, target):
+    """Stop unless view exists and no existing source is newer than it."""
+    view = Path(view)
+    if not view.is_file():
+        raise StaleView(f"stale: {_rel(view)} is missing; run `make {target}`")
+    t = view.stat().st_mtime_ns
+    for s in sources:
+        s = Path(s)
+        if s.is_file() and s.stat().st_mtime_ns > t:
+            raise StaleView(f"stale: {_rel(view)} is older than {_rel(s)}; run `make {target}`")
+
+
+def require_fresh_cell(cell):
+    """build/cells/<cell>/ holds every view plgen writes, none older than its sources."""
+    built = paths.BUILD / "cells" / cell
+    for ext in CELL_VIEWS:
+        require_fresh(built / f"{cell}{ext}", view_sources(cell), "cells")
+
+
 def cell_summary(name, cells_dir=None, path=None):
-    """plgen's cell summary {name, class, width_um, height_um, area_um2, pins} of cell
-    name, read from path (default cell_summary_path(name, cells_dir))."""
+    """plgen's cell summary {name, class, width_um, height_um, area_um2, pins, ...} of
+    cell name, read from path (default cell_summary_path(name, cells_dir)). A cell of the
+    library read from build/cells must be fresh (require_fresh_cell); stand-ins and
+    damaged copies elsewhere have no stick source to be fresh against."""
     path = Path(path) if path else cell_summary_path(name, cells_dir)
+    if path.resolve() == cell_summary_path(name).resolve() and (paths.cell_src(name) / f"{name}.stk").is_file():
+        require_fresh_cell(name)
     if not path.is_file():
         raise FileNotFoundError(f"{path} missing: run `make cells` first")
     return yaml.safe_load(path.read_text())
 
 
+def stick_line(name, keyword):
+    """The value of a one-word line `keyword VALUE` of a cell's stick source (None when
+    there is none): read from the source so that it is known before anything is built
+    (test collection). plgen refuses a source where such a line is repeated or malformed."""
+    src = paths.cell_src(name) / f"{name}.stk"
+    for line in src.read_text().splitlines():
+        tok = line.split("#", 1)[0].split()
+        if len(tok) == 2 and tok[0] == keyword:
+            return tok[1]
+    return None
+
+
+def cell_class(name):
+    """core, welltap or spacer: the class line of the cell's stick source."""
+    cls = stick_line(name, "class")
+    if cls is None:
+        raise SystemExit(f"cells/{name}/{name}.stk: no class line")
+    return cls
+
+
+def cells(*classes):
+    """The library's cells found in cells/*/ (each folder with its stick source), in name
+    order, of the given classes (default: every class). Never a typed list: a new cell
+    folder is picked up by being there."""
+    for c in classes:
+        if c not in CELL_CLASSES:
+            raise ValueError(f"unknown cell class {c!r}; one of {CELL_CLASSES}")
+    want = set(classes or CELL_CLASSES)
+    return [n for n in paths.cell_names() if cell_class(n) in want]
+
+
+def fresh_cells(*classes):
+    """cells(*classes), each with its views in build/cells fresh (require_fresh_cell):
+    what a flow's main() works on."""
+    names = cells(*classes)
+    for n in names:
+        require_fresh_cell(n)
+    return names
+
+
+def core_cells():
+    return cells("core")
+
+
+def physical_cells():
+    """Cells with no logic (welltap, spacer)."""
+    return cells("welltap", "spacer")
+
+
 def check_cells_main(argv, description, check, default_cells=None, passed=lambda res: res.ok,
-                     show=None):
+                     show=None, view=None):
     """main() of a flow that checks cells one at a time: the kit first, then check(cell)
     for each cell named on the command line (default: default_cells(), else every
     cell), printing the result's summary() and show(result); exit status 1 unless
@@ -86,8 +241,13 @@ def check_cells_main(argv, description, check, default_cells=None, passed=lambda
     ap.add_argument("cells", nargs="*")
     args = ap.parse_args(argv)
     ok = True
-    for cell in args.cells or (default_cells or paths.cell_names)():
-        res = check(cell)
+    names = args.cells or (default_cells or fresh_cells)()
+    for n in names:
+        require_fresh_cell(n)
+    progress = Progress(view or description.split()[0], len(names))
+    for cell in names:
+        with progress.step(cell):
+            res = check(cell)
         print(res.summary())
         if show:
             show(res)

@@ -14,7 +14,7 @@ two files' units differ.
 import sys
 from pathlib import Path
 
-from . import gds, kit
+from . import gds, kit, tools
 
 LAYERS = {"diff": (65, 20), "poly": (66, 20), "met1": (68, 20)}
 KIT_LIBRARY = "sky130_fd_sc_hd"
@@ -112,9 +112,12 @@ def any_equal(result):
 def main(argv=None):
     a = gds.parse_build_args(argv, "XOR of pl cells against the kit's hd cells")
     kit.check()
-    built = gds.build(a.cells, a.out)
-    lib = KitLibrary()
-    result = compare_gds(built["library"], library=lib)
+    progress = tools.Progress("xor", 2)
+    with progress.step("GDS of every cell (magic)"):
+        built = gds.build(a.cells, a.out)
+    with progress.step(f"XOR of {len(built['cells'])} cells against the kit's hd library"):
+        lib = KitLibrary()
+        result = compare_gds(built["library"], library=lib)
     print(f"xor of {', '.join(LAYERS)} against {len(lib.cells)} cells of {lib.path.name}")
     for c, m in result.items():
         eq = sorted(set(m["in_place"]) | set(m["aligned"]))

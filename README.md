@@ -8,55 +8,89 @@ against the same RTL built on the kit's `sky130_fd_sc_hd`.
 
 This release holds the spine: one logic cell, `pl_inv_4`, with the tap and fill
 it needs (`pl_tap_1`, `pl_fill_1`), taken from stick source through every
-sign-off step, each a test that fails CI on a miss.
+sign-off step, each a test that fails CI on a miss. Every flow and test is generic
+over `cells/*/`, so the next cells get every check by being added (see "Adding a
+cell"); `UNMET.md` lists everything of the request not yet built.
 
 ## Set-up and use
 
-On a fresh machine of the `chip` kind (Magic, netgen, KLayout, ngspice,
-OpenROAD, OpenSTA, Icarus and the sky130A kit under `$PDK_ROOT`), two commands
-do everything; both install what is missing first (Debian and pip packages, see
-`flow/install_deps.sh`), idempotently:
+On a fresh machine of the `chip` kind (Magic, netgen, KLayout, ngspice, OpenROAD,
+OpenSTA, Yosys, Icarus and the sky130A kit under `$PDK_ROOT`), two commands do
+everything; both install what is missing first, idempotently (`flow/install_deps.sh`:
+Debian `cmake g++ make libboost-dev libboost-graph-dev libyaml-cpp-dev` after one
+`apt-get update`; pip `pytest PyYAML klayout numpy`; it checks that `magic netgen
+klayout ngspice openroad sta iverilog vvp yosys cmake` are on PATH and stops if one is
+not, as they come with the machine image):
 
     make        # builds plgen, draws every cell, writes every view and report
-    make test   # the tests CI runs (plgen's unit tests, then pytest)
+    make test   # the tests CI runs (plgen's unit tests, then pytest -v)
 
-CI runs `.ci/run`, which calls `make test` and prints `UNMET.md`.
+CI runs `.ci/run`, which calls `make test` under a 60-minute bound and prints `UNMET.md`.
 
-One view is rebuilt alone by its target, each writing into its own run folder
-under `build/`:
+`make JOBS=N` sets how many simulator sessions and tool threads run at once (default
+`nproc`; each ngspice session runs one thread); the flows read it as `PLANKSTACK_JOBS`.
+Every long step prints one line as it starts and one as it ends, with the view, the
+cell and corner, and the count done of the total (`lib: done pl_inv_4 tt (7.5 s) [1/3 done]`).
+
+One view is rebuilt alone by its target, each writing into its own run folder under
+`build/`. Every flow takes its cells from `cells/*/` by class (core, welltap, spacer),
+never from a list, and refuses a view older than what it is made from (stick source,
+rule table, plgen binary), naming the target that rebuilds it; make rebuilds first.
 
 | target | what | run folder |
 |---|---|---|
 | `make plgen` | the generator (CMake) | build/plgen |
+| `make rulecheck` | the rule table against the kit's own rules (`plankstack.kitrules`: Magic's tech file, the KLayout decks); `make cells` runs it first | (reads only) |
 | `make cells` | .mag, LEF and cell summary of every cell, from `cells/<name>/<name>.stk` | build/cells |
 | `make gds` | GDS of every cell and of the DRC test structures (Magic) | build/gds |
-| `make drc` | Magic `drc(full)` and the kit's KLayout deck on a tap-inv-tap row and a two-row abutment array | build/drc |
-| `make ext` | Magic extraction: devices, C, and R+C | build/ext |
+| `make drc` | Magic `drc(full)` and the kit's KLayout deck on each core and spacer cell between taps and on the abutment array (every ordered pair of cells side by side) | build/drc, build/gds |
+| `make ext` | Magic extraction: devices, C, and R+C, written in a canonical order | build/ext |
 | `make lvs` | netgen with the kit's `sky130A_setup.tcl`, against the hand-written CDL | build/lvs |
 | `make func` | ngspice on the R+C netlist at tt and ss against Icarus on the Verilog model; DC tests of tap and fill | build/func |
-| `make lefcheck` | committed LEF equals regenerated; pins on shapes; OBS | build/lef |
-| `make lib` | Liberty at tt, ss, ff, one ngspice session per corner | build/lib |
-| `make specify` | the Verilog specify delays agree with the Liberty | (reads only) |
+| `make lefcheck` | committed LEF equals regenerated; SIZE, pins on shapes and OBS on both | build/lefcheck |
+| `make lib` | Liberty at tt, ss, ff, one ngspice session per cell and corner | build/lib (Liberty), build/char (decks, logs) |
+| `make specify` | the Verilog specify delays agree with the committed Liberty | (reads only) |
 | `make bench` | an independent bench against the Liberty tables | build/bench |
-| `make block` | OpenROAD places and routes a chain of 8 `pl_inv_4`; DRC and LVS of the merged GDS | build/block |
+| `make block` | OpenROAD places and routes `pl_block`, a chain through every core cell (netlist generated); DRC and LVS of the merged GDS | build/block |
 | `make sta` | OpenSTA on the routed block at tt and ss with the spec's SDC | build/block |
-| `make xor` | KLayout XOR of diff, poly and met1 against every hd cell | build/xor |
-| `make reports` | `reports/pl_inv_4.md`, beside `sky130_fd_sc_hd__inv_4` | build/reports |
+| `make xor` | KLayout XOR of diff, poly and met1 against every hd cell | build/gds |
+| `make reports` | `reports/<cell>.md` of every core cell beside its nearest hd cell | build/reports, build/leakbench |
 
 Committed views change only through explicit targets: `make update-lef`,
 `make update-lib` (Liberty and the Verilog specify block), `make update-reports`.
+Outputs are deterministic (no date, no absolute path; netlists in a canonical order),
+so the caches of `lib` and `bench`, keyed on their inputs' bytes, hold when nothing
+changed; `flow/bench_make.sh` times a first and a second `make` in a fresh clone.
+
+## Adding a cell
+
+A new folder `cells/<name>/` is picked up by every flow and test by being there. Write:
+
+1. `cells/<name>/<name>.stk`, the stick source (see below), with its `class`;
+2. `cells/<name>/<name>.cdl`, the hand-written schematic (X cards with the kit's full
+   device names, pins in name order);
+3. `cells/<name>/<name>.v`, the Verilog model with an empty `specify ... endspecify`
+   block (`timescale 1ns/...`);
+4. a core cell also: `tests/cases/funcsim/<name>.vec`, its function-check vectors
+   (every input rising and falling at least three times, and held), and a
+   `nearest sky130_fd_sc_hd__...` line in its stick source for its datasheet (the
+   kit cell's numbers then go to `tests/fixtures/<kit cell>/`, see the README there).
+
+Then `make update-lef update-lib update-reports` writes the committed LEF, Liberty,
+specify block and datasheet, and `make test` checks them. Nothing else names a cell.
 
 ## Layout of the repository
 
 - `rules/sky130_slice.yaml`: the rule table, the one place for every number the
   generator uses: the slice template (pitch, columns, rails, nwell and implant
   edges, device regions), the tap policy, the device list, layer use and each
-  design rule by its name in the kit's manual.
+  design rule by its name in the kit's manual (`rules:`, each compared with the kit's
+  own value by `make rulecheck`), and the project's own drawing choices (`drawing:`).
 - `plgen/`: the generator, a library (`include/plgen`, `src`) with a thin
   command-line tool (`tools/plgen_main.cpp`). Boost.Polygon checks widths,
   spacings, enclosures and areas of what it draws; Boost Graph finds opens and
   shorts. A stick source that breaks a rule is refused with the rule's name and
-  the place. Unit tests and refusal goldens (`test/cases/*.ok`) in `plgen/test`.
+  the place. Unit tests and refusal goldens (`test/cases/<case>/<case>.ok`) in `plgen/test`.
 - `cells/<name>/`: one folder per cell with the stick source (`.stk`), the
   hand-written CDL, the Verilog model with its specify block, and the committed
   LEF and Liberty (one per corner). `cells/plsite.lef` defines the site.
@@ -65,14 +99,19 @@ Committed views change only through explicit targets: `make update-lef`,
   use (`flow/signoff`: corners, RC pairs, Liberty conventions, SDC, derates),
   which a test compares with the customer's `signoff.yaml`.
 - `tests/`: pytest; inputs the project writes itself in `tests/cases/`, files
-  taken from elsewhere in `tests/fixtures/`.
-- `reports/`: datasheets. `UNMET.md`: the one list of figures not yet met.
+  taken from elsewhere in `tests/fixtures/`. `tests/brief_status.yaml` maps each key of
+  the customer's brief (`../shared/spec/brief.yaml`) that is built to the tests that
+  prove it.
+- `reports/`: datasheets. `UNMET.md`: the one list: every key of the brief not yet
+  built and proven, and every figure not yet met (`tests/test_brief_status.py` holds
+  the two lists to the brief).
 
 ## Stick sources
 
-    cell pl_inv_4
+    cell pl_inv_4              # [a-z0-9_]+, the name of its folder and file
     class core                 # core | welltap | spacer
     columns 4                  # width in 0.46 um columns
+    nearest sky130_fd_sc_hd__inv_4   # the kit cell its datasheet stands beside
     pin A input
     pin Y output function !A
     strip n sky130_fd_pr__nfet_01v8     w=1.30 l=0.15 line=1 : VGND A Y A VGND
@@ -84,18 +123,29 @@ Committed views change only through explicit targets: `make update-lef`,
 Terms sit on column lines, gates on the column centres between them; n strips
 hug the VGND side of the nmos region and p strips the VPWR side of the pmos
 region, with the gate-contact row between. `tap ptap|ntap NET column=C` draws a
-tap. Rails, wells, implant bands and the pwell come from the template.
+tap. `net NAME ...` declares internal nets; every net a source uses is a pin, a
+rail (VGND, VPWR) or a declared net. Rails, wells, implant bands and the pwell come
+from the template.
+
+plgen refuses, with `file:line:` and the rule or reason, a non-zero exit and
+nothing written: a repeated `cell`, `class`, `columns`, `nearest` or `pin` line, a
+repeated or unknown key, a function that does not parse or names anything but input
+pins, a net that is not a pin, rail or declared net, overlapping strips, transistors
+in a welltap or spacer cell, a core cell without a strip or an output, a number that is
+not finite, does not fit the cell or is off the grid, and a cell name that is not
+[a-z0-9_] or not its folder's. Each refusal is a golden in `plgen/test/cases/<case>/`.
 
 ## Packages
 
 Everything the request names is served here: Boost Graph and Boost.Polygon
 (Debian `libboost-graph-dev`, `libboost-dev`), Magic, netgen, KLayout, ngspice,
-OpenROAD, OpenSTA, Yosys and Icarus (on the machine image). plgen also reads the
+OpenROAD, OpenSTA, Yosys and Icarus (on the machine image; install_deps checks each). plgen also reads the
 rule table with `yaml-cpp` (Debian `libyaml-cpp-dev`); the flows use Python 3
 with PyYAML, NumPy, the `klayout` module and pytest.
 
 ## Kits
 
-Only sky130A under `$PDK_ROOT`. Any other kit, or none, stops every entry point
-(each make target, each `python3 -m plankstack.*` tool and `plgen`) with a
-message that says `nokit`.
+Only sky130A under `$PDK_ROOT`. Any other kit, or none (PDK_ROOT unset, empty, or
+holding another kit; PDK naming another kit), stops every entry point (each make
+target, each `python3 -m plankstack.*` tool and `plgen`) with a message that says
+`nokit`.

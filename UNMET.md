@@ -1,7 +1,63 @@
 # Figures not yet met
 
-The one list. Each row is a figure plankstack does not meet yet; CI prints this
-file, and no release is cut while it holds a row. Nothing else is skipped.
+The one list. Each row is a key of ../shared/spec/brief.yaml (a row, cell or fault of
+the customer's request) that is not yet built and proven, or a figure plankstack does
+not meet yet. CI prints this file, and no release is cut while it holds a row. A key
+that is built and proven is mapped to its tests in tests/brief_status.yaml instead;
+tests/test_brief_status.py holds the two lists to the brief. Nothing else is skipped.
 
-| figure | target | now | where |
-|---|---|---|---|
+| key | section | figure | now | where |
+|---|---|---|---|---|
+| `stick_format` | template | symbolic stick format, read by the generator | plgen reads stick sources with straight li1 connections only; format not final until the router lands | issue 6 |
+| `router` | template | Lee/A* maze router on the track grid, C++ with Boost Graph, Boost Polygon spacing checks, writes .mag and LEF | not built | issue 6 |
+| `slice_2bit` | template | central cells tile into a 2-bit slice that clears every check | not built: central cells missing | after issue 7 |
+| `pl_tgmux2_2` | cells | cell: every view and check of a cell (brief cells.views, cells.checks) | not built | issue 7 |
+| `pl_nand4_4` | cells | cell: every view and check of a cell (brief cells.views, cells.checks) | not built | issue 6 |
+| `pl_pgen_1` | cells | cell: every view and check of a cell (brief cells.views, cells.checks) | not built | issue 7 |
+| `pl_plat_2` | cells | cell: every view and check of a cell (brief cells.views, cells.checks) | not built | issue 7 |
+| `pl_inv_8` | cells | cell: every view and check of a cell (brief cells.views, cells.checks) | not built | not yet filed |
+| `pl_buf_8` | cells | cell: every view and check of a cell (brief cells.views, cells.checks) | not built | not yet filed |
+| `pl_clkbuf_16` | cells | cell: every view and check of a cell (brief cells.views, cells.checks) | not built | not yet filed |
+| `pl_nand2_2` | cells | cell: every view and check of a cell (brief cells.views, cells.checks) | not built | not yet filed |
+| `pl_nor2_2` | cells | cell: every view and check of a cell (brief cells.views, cells.checks) | not built | not yet filed |
+| `pl_nor4_2` | cells | cell: every view and check of a cell (brief cells.views, cells.checks) | not built | not yet filed |
+| `pl_mux2i_2` | cells | cell: every view and check of a cell (brief cells.views, cells.checks) | not built | not yet filed |
+| `pl_xor2_2` | cells | cell: every view and check of a cell (brief cells.views, cells.checks) | not built | not yet filed |
+| `pl_xnor2_2` | cells | cell: every view and check of a cell (brief cells.views, cells.checks) | not built | not yet filed |
+| `pl_xor3_2` | cells | cell: every view and check of a cell (brief cells.views, cells.checks) | not built | not yet filed |
+| `pl_plat_rb_2` | cells | cell: every view and check of a cell (brief cells.views, cells.checks) | not built | not yet filed |
+| `pl_tspc_1` | cells | cell: every view and check of a cell (brief cells.views, cells.checks) | not built | not yet filed |
+| `pl_tspc_rb_1` | cells | cell: every view and check of a cell (brief cells.views, cells.checks) | not built | not yet filed |
+| `pl_conb_1` | cells | cell: every view and check of a cell (brief cells.views, cells.checks) | not built | not yet filed |
+| `pl_tap_1` | cells | cell: every view and check of a cell (brief cells.views, cells.checks) | every check passes; no datasheet beside sky130_fd_sc_hd__tapvpwrvgnd_1 yet | not yet filed |
+| `pl_fill_1` | cells | cell: every view and check of a cell (brief cells.views, cells.checks) | every check passes; no datasheet beside sky130_fd_sc_hd__fill_1 yet | not yet filed |
+| `pl_fill_4` | cells | cell: every view and check of a cell (brief cells.views, cells.checks) | not built | not yet filed |
+| `pl_decap_8` | cells | cell: every view and check of a cell (brief cells.views, cells.checks) | not built | not yet filed |
+| `pulser_latch_setup_hold_vs_clk` | sequential | pl_pgen_1 + pl_plat_2 characterised with setup and hold against CLK | not built | issue 7 |
+| `elmore_forms` | stack_study | worst-case tPHL and tPLH, Elmore, exponential sizing alpha^i (W/L) | not built | not yet filed |
+| `alpha_sweep_nand4_4` | stack_study | alpha swept for pl_nand4_4 on extracted netlists | not built | not yet filed |
+| `alpha_sweep_nor4_2` | stack_study | alpha swept for pl_nor4_2 on extracted netlists | not built | not yet filed |
+| `fom` | stack_study | FOM = 1/(A P tp) and its weighted-exponent form | not built | not yet filed |
+| `alpha_picked` | stack_study | alpha picked per cell from the FOM | not built | not yet filed |
+| `elmore_vs_extracted` | stack_study | Elmore predictions against extracted delays, reported | not built | not yet filed |
+| `tiler` | macro | a tiler assembles pl_bshift8 from the cells | not built | not yet filed |
+| `sleep_vector_search` | macro | ngspice leakage for each of the 256 states; minimum parked in the static latches | not built | not yet filed |
+| `extracted_vs_icarus` | macro | extracted macro in ngspice against Icarus on the RTL, generated vectors in tests/cases, tt and ss | not built | issue 8 (RTL, vectors), tiler |
+| `hd_build` | macro | same RTL through Yosys and OpenROAD on sky130hd, same OpenSTA and ngspice leakage bench | not built (RTL not written) | issue 8 |
+| `side_by_side` | macro | area, worst path and sleep leakage of both builds side by side | not built | not yet filed |
+| `pulse_vs_write_ss` | margin | pulse width against latch write time at the slow corner | not built | issue 7 |
+| `keeper_overpowered` | margin | keeper overpowered on write | not built | issue 7 |
+| `tspc_retention` | margin | TSPC dynamic-node retention with the clock stopped, reported | not built | not yet filed |
+| `nand4_4_stack_reversed` | planted_faults | caught by LVS on widths | not built | issue 6 |
+| `plat_2_keeper_cut` | planted_faults | keeper feedback node cut, caught | not built | issue 7 |
+| `tgmux2_2_data_select_swap` | planted_faults | data and select swapped, caught | not built | issue 7 |
+| `router_met1_spacing_minus_step` | planted_faults | router met1 spacing one grid step below the rule, caught | not built | issue 6 |
+| `inputs_swapped_or_inner_cut` | ci_damage | two inputs of an asymmetric cell swapped, or an inner node cut | no asymmetric cell in the library yet (pl_inv_4 has one input) | issue 6 |
+| `order_central_block_sequential_then_more` | ci | central cells and the routed block first, sequential cells with their arcs, more cells after | no sequential cell yet; CI order not set up | not yet filed |
+| `width_16` | next_release | 16-bit width | not built | next release |
+| `width_32` | next_release | 32-bit width | not built | next release |
+| `rotate` | next_release | rotate option | not built | next release |
+| `arith_shift` | next_release | arithmetic-shift option | not built | next release |
+| `scan_plat` | next_release | scan pulsed latch | not built | next release |
+| `funnel_shifter` | next_release | funnel shifter | not built | next release |
+| `corners_all` | next_release | the full set of corners and -40 to 125 C by make target | not built | next release |
