@@ -44,6 +44,16 @@ def fresh_after(scratch_tree):
     assert r.returncode == 0, r.stdout + r.stderr
 
 
+def _tools_not_refusing(scratch):
+    """Every tool of TOOLS that does not refuse, with the end of what it said."""
+    out = []
+    for tool in TOOLS:
+        res = scratch.run(["python3", "-m", f"plankstack.{tool}"])
+        if not _refuses(res):
+            out.append(f"{tool}: rc {res.returncode}: {(res.stdout + res.stderr)[-300:]}")
+    return out
+
+
 def _newer_than_views(scratch, rel):
     """touch: the source's mtime becomes now, after every view of build/cells was made
     (one nanosecond past the newest view, should the clock's tick not have moved on)."""
@@ -64,12 +74,7 @@ def test_refused_source_leaves_no_tool_reporting_on_the_old_layout(fresh_after):
         r = s.run(["make", "-s", "cells"])
         assert r.returncode != 0 and f"{NEW_CELL}.stk:" in r.stderr, r.stdout + r.stderr
         assert {f: f.read_bytes() for f in views} == views, "a refused source wrote views"
-        took_it = []
-        for tool in TOOLS:
-            res = s.run(["python3", "-m", f"plankstack.{tool}"])
-            if not _refuses(res):
-                took_it.append(f"{tool}: rc {res.returncode}: {(res.stdout + res.stderr)[-300:]}")
-        assert took_it == []
+        assert _tools_not_refusing(s) == []
     finally:
         stk.write_text(text)
 
@@ -77,14 +82,8 @@ def test_refused_source_leaves_no_tool_reporting_on_the_old_layout(fresh_after):
 @pytest.mark.parametrize("source", list(TOUCHED))
 def test_every_tool_refuses_a_view_older_than_its_source(fresh_after, source):
     s = fresh_after
-    rel = TOUCHED[source]
-    _newer_than_views(s, rel)
-    took_it = []
-    for tool in TOOLS:
-        res = s.run(["python3", "-m", f"plankstack.{tool}"])
-        if not _refuses(res):
-            took_it.append(f"{tool}: rc {res.returncode}: {(res.stdout + res.stderr)[-300:]}")
-    assert took_it == []
+    _newer_than_views(s, TOUCHED[source])
+    assert _tools_not_refusing(s) == []
 
 
 def test_make_rebuilds_first(fresh_after):
