@@ -16,7 +16,6 @@ ngspice session per cell, at tt) against the committed Liberty.
   or max (on the first core cell). One corner (tt) is enough for the bench: the characteriser is the same code
   at every corner, and tests/test_liberty.py holds all three to their regeneration."""
 import copy
-import subprocess
 
 import numpy as np
 import pytest
@@ -34,18 +33,7 @@ S_IDX, L_IDX = LIB["index_input_transition_ns"], LIB["index_output_load_pf"]
 COVERAGE = {f"g{i}_{j}" for i in range(len(S_IDX)) for j in range(len(L_IDX))}
 
 
-def _core_cells():
-    """The library's core cells, for parametrising at collection (plgen's cell
-    summaries; the cells are drawn first when they are missing, as cells_built does)."""
-    try:
-        return C.core_cells()
-    except FileNotFoundError:
-        r = subprocess.run(["make", "-s", "cells"], cwd=paths.ROOT, capture_output=True, text=True)
-        assert r.returncode == 0, r.stdout + r.stderr
-        return C.core_cells()
-
-
-CORE = _core_cells()
+CORE = C.core_cells()          # from the stick sources: known before anything is built
 
 
 @pytest.fixture(scope="module")
