@@ -68,7 +68,8 @@ def test_block_holds_the_chain_taps_and_fillers(result):
     for row, n in result["taps_per_row"].items():
         assert n >= 1, f"{row} has no {des['tap']}"
     assert sum(m.get(f, 0) for f in des["fill"]) > 0
-    assert set(m) <= set(tools.cells()), m
+    # the block holds its chain, its tap and fillers, and nothing else
+    assert set(m) - set(des["fill"]) == set(des["core"]) | {des["tap"]}, m
 
 
 def test_rows_are_filled_end_to_end(result):
@@ -176,7 +177,7 @@ def test_lvs_fails_on_swapped_nets_in_the_netlist(result, tmp_path):
     line = next(ln for ln in text.splitlines() if f" {inst[1]} (" in ln)
     swapped = line.replace(f".{a}({conns[a]})", f".{a}(TMP)").replace(f".{y}({conns[y]})", f".{y}({conns[a]})") \
         .replace(f".{a}(TMP)", f".{a}({conns[y]})")
-    assert swapped != line
+    assert swapped != line and text.count(line) == 1
     v = tmp_path / netlist.name
     v.write_text(text.replace(line, swapped))
     res = block.lvs(result["lvs_spice"], v, _cdls(), tmp_path)
