@@ -46,6 +46,9 @@ MACRO pl_fill_1
       LAYER li1 ;
         RECT 0.000 -0.085 0.460 0.085 ;
         RECT 0.000 5.355 0.460 5.525 ;
+      LAYER mcon ;
+        RECT 0.145 -0.085 0.315 0.085 ;
+        RECT 0.145 5.355 0.315 5.525 ;
   END
 END pl_fill_1
 END LIBRARY

@@ -57,7 +57,12 @@ MACRO pl_inv_4
     ANTENNADIFFAREA 1.023000 ;
     PORT
       LAYER li1 ;
-        RECT 0.835 0.335 1.005 5.075 ;
+        RECT 0.835 0.335 1.005 1.765 ;
+        RECT 0.835 2.995 1.005 5.075 ;
+      LAYER met1 ;
+        RECT 0.775 1.565 1.065 1.795 ;
+        RECT 0.850 1.795 0.990 2.965 ;
+        RECT 0.775 2.965 1.065 3.195 ;
     END
   END Y
   OBS
@@ -68,6 +73,17 @@ MACRO pl_inv_4
         RECT 0.375 3.045 0.545 5.355 ;
         RECT 1.295 3.045 1.465 5.355 ;
         RECT 0.000 5.355 1.840 5.525 ;
+      LAYER mcon ;
+        RECT 0.145 -0.085 0.315 0.085 ;
+        RECT 0.605 -0.085 0.775 0.085 ;
+        RECT 1.065 -0.085 1.235 0.085 ;
+        RECT 1.525 -0.085 1.695 0.085 ;
+        RECT 0.835 1.595 1.005 1.765 ;
+        RECT 0.835 2.995 1.005 3.165 ;
+        RECT 0.145 5.355 0.315 5.525 ;
+        RECT 0.605 5.355 0.775 5.525 ;
+        RECT 1.065 5.355 1.235 5.525 ;
+        RECT 1.525 5.355 1.695 5.525 ;
   END
 END pl_inv_4
 END LIBRARY

@@ -83,9 +83,9 @@ library ("pl_inv_4__ff_n40C_1v95") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0079553590;
-            rise_capacitance : 0.0084816923;
-            fall_capacitance : 0.0074290256;
+            capacitance : 0.0079172564;
+            rise_capacitance : 0.0084341026;
+            fall_capacitance : 0.0074004103;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -93,7 +93,7 @@ library ("pl_inv_4__ff_n40C_1v95") {
         pin ("Y") {
             direction : "output";
             function : "(!A)";
-            max_capacitance : 0.5182220000;
+            max_capacitance : 0.5305780000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             timing () {
@@ -103,38 +103,38 @@ library ("pl_inv_4__ff_n40C_1v95") {
                 cell_rise ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0198980500, 0.0234031400, 0.0362878800, 0.0837649200, 0.2678187000",  \
-                        "0.0319449400, 0.0356542300, 0.0479186800, 0.0951404300, 0.2799345000",  \
-                        "0.0594858300, 0.0667519200, 0.0886622700, 0.1426899000, 0.3268378000",  \
-                        "0.1214182000, 0.1330363000, 0.1705690000, 0.2676086000, 0.4811826000",  \
-                        "0.2729988000, 0.2897943000, 0.3454503000, 0.5010481000, 0.8616782000");
+                    values ("0.0198064500, 0.0232573300, 0.0359792700, 0.0829408500, 0.2651069000",  \
+                        "0.0318454700, 0.0355224100, 0.0476491600, 0.0943687100, 0.2772606000",  \
+                        "0.0594746500, 0.0666808700, 0.0884422000, 0.1420462000, 0.3242920000",  \
+                        "0.1214958000, 0.1330485000, 0.1704028000, 0.2670172000, 0.4790105000",  \
+                        "0.2730971000, 0.2898243000, 0.3452902000, 0.5004061000, 0.8596612000");
                 }
                 cell_fall ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0109940600, 0.0123218700, 0.0168437100, 0.0330724600, 0.0965782700",  \
-                        "0.0146039300, 0.0170530800, 0.0243605700, 0.0425623100, 0.1060927000",  \
-                        "0.0111633400, 0.0159236500, 0.0304584500, 0.0660067800, 0.1425004000",  \
-                        "-0.0218110400, -0.0131775900, 0.0132473300, 0.0790124400, 0.2197565000",  \
-                        "-0.1446859000, -0.1302700000, -0.0852847700, 0.0278132600, 0.2737353000");
+                    values ("0.0110252000, 0.0123471800, 0.0168634100, 0.0330961800, 0.0966044000",  \
+                        "0.0146548400, 0.0170897800, 0.0243814200, 0.0425831300, 0.1061251000",  \
+                        "0.0112642800, 0.0160088700, 0.0305061200, 0.0660269300, 0.1425225000",  \
+                        "-0.0215796900, -0.0129778900, 0.0133788100, 0.0790735300, 0.2197826000",  \
+                        "-0.1442352000, -0.1298598000, -0.0849597400, 0.0280168500, 0.2738187000");
                 }
                 rise_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0119821100, 0.0161723500, 0.0331398900, 0.1010667000, 0.3724719000",  \
-                        "0.0157061600, 0.0188191100, 0.0335643700, 0.1010783000, 0.3724856000",  \
-                        "0.0319171000, 0.0372722000, 0.0538962100, 0.1073889000, 0.3724963000",  \
-                        "0.0610041400, 0.0701771500, 0.0997714600, 0.1730821000, 0.3907548000",  \
-                        "0.1264945000, 0.1381582000, 0.1803868000, 0.3040978000, 0.5768140000");
+                    values ("0.0119188200, 0.0160123500, 0.0325987100, 0.0990299300, 0.3644537000",  \
+                        "0.0156591900, 0.0186828200, 0.0330404500, 0.0990394200, 0.3644716000",  \
+                        "0.0319340900, 0.0371989600, 0.0534618400, 0.1054350000, 0.3644824000",  \
+                        "0.0611208700, 0.0702232200, 0.0995537300, 0.1716624000, 0.3830484000",  \
+                        "0.1266455000, 0.1382600000, 0.1802798000, 0.3031199000, 0.5711180000");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0043320450, 0.0055804790, 0.0107612600, 0.0318840900, 0.1164675000",  \
-                        "0.0092770300, 0.0107974500, 0.0158420400, 0.0332213900, 0.1164943000",  \
-                        "0.0215960100, 0.0246505500, 0.0339019200, 0.0572833600, 0.1241154000",  \
-                        "0.0493088200, 0.0546517600, 0.0712036900, 0.1129602000, 0.2048526000",  \
-                        "0.1150837000, 0.1233132000, 0.1500589000, 0.2193366000, 0.3749353000");
+                    values ("0.0043249400, 0.0055800850, 0.0107730600, 0.0319050100, 0.1164912000",  \
+                        "0.0092769550, 0.0108022200, 0.0158457900, 0.0332325000, 0.1165183000",  \
+                        "0.0216269300, 0.0246762000, 0.0339243900, 0.0572946000, 0.1241227000",  \
+                        "0.0493227700, 0.0546577400, 0.0712115900, 0.1129738000, 0.2048548000",  \
+                        "0.1150218000, 0.1232321000, 0.1499439000, 0.2192489000, 0.3749147000");
                 }
             }
             internal_power () {
@@ -142,20 +142,20 @@ library ("pl_inv_4__ff_n40C_1v95") {
                 rise_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0264174300, 0.0297587550, 0.0424181550, 0.0896649000, 0.2730195000",  \
-                        "0.0258983400, 0.0289151850, 0.0408955950, 0.0880007700, 0.2722278000",  \
-                        "0.0268750950, 0.0296493600, 0.0409745700, 0.0868939500, 0.2707555500",  \
-                        "0.0320611200, 0.0344334900, 0.0448139250, 0.0890896500, 0.2707575000",  \
-                        "0.0502437000, 0.0518341200, 0.0600016950, 0.1007079450, 0.2777931000");
+                    values ("0.0264455100, 0.0297751350, 0.0424109400, 0.0896264850, 0.2729649000",  \
+                        "0.0259156950, 0.0289296150, 0.0409012500, 0.0879849750, 0.2721868500",  \
+                        "0.0268914750, 0.0296665200, 0.0409915350, 0.0868968750, 0.2707360500",  \
+                        "0.0320765250, 0.0344510400, 0.0448316700, 0.0891040800, 0.2707575000",  \
+                        "0.0502645650, 0.0518594700, 0.0600328950, 0.1007366100, 0.2778106500");
                 }
                 fall_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("-0.0081891420, -0.0105767025, -0.0211487835, -0.0661898835, -0.2484952080",  \
-                        "-0.0095503590, -0.0120711045, -0.0225014985, -0.0668446350, -0.2487225390",  \
-                        "-0.0094189485, -0.0122965245, -0.0234965445, -0.0680220645, -0.2492244690",  \
-                        "-0.0046075575, -0.0080093910, -0.0206732955, -0.0674484720, -0.2495828010",  \
-                        "0.0135952245, 0.0094786380, -0.0055746990, -0.0577334355, -0.2456216295");
+                    values ("-0.0080714400, -0.0104581815, -0.0210010125, -0.0660016305, -0.2482922130",  \
+                        "-0.0094402815, -0.0119627235, -0.0223852785, -0.0666744000, -0.2485064790",  \
+                        "-0.0093135315, -0.0121889235, -0.0233902110, -0.0679060395, -0.2490446595",  \
+                        "-0.0045021795, -0.0078983970, -0.0205534095, -0.0673298340, -0.2494507470",  \
+                        "0.0137070570, 0.0095978610, -0.0054361320, -0.0575700645, -0.2454669945");
                 }
             }
         }

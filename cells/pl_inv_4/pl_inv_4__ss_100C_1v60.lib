@@ -52,9 +52,9 @@ library ("pl_inv_4__ss_100C_1v60") {
     cell ("pl_inv_4") {
         area : 10.0096000000;
         cell_footprint : "pl_inv";
-        cell_leakage_power : 0.0109355601;
+        cell_leakage_power : 0.0109356108;
         leakage_power () {
-            value : 0.0177466181;
+            value : 0.0177467194;
             when : "!A";
         }
         leakage_power () {
@@ -83,9 +83,9 @@ library ("pl_inv_4__ss_100C_1v60") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0072784062;
-            rise_capacitance : 0.0075453125;
-            fall_capacitance : 0.0070115000;
+            capacitance : 0.0072524687;
+            rise_capacitance : 0.0075157500;
+            fall_capacitance : 0.0069891875;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -93,7 +93,7 @@ library ("pl_inv_4__ss_100C_1v60") {
         pin ("Y") {
             direction : "output";
             function : "(!A)";
-            max_capacitance : 0.3671690000;
+            max_capacitance : 0.3726510000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             timing () {
@@ -103,38 +103,38 @@ library ("pl_inv_4__ss_100C_1v60") {
                 cell_rise ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0290929300, 0.0342335500, 0.0527241800, 0.1209491000, 0.3884715000",  \
-                        "0.0422114700, 0.0469994800, 0.0651879100, 0.1341424000, 0.4024771000",  \
-                        "0.0838604700, 0.0923915500, 0.1174392000, 0.1867361000, 0.4557974000",  \
-                        "0.1624166000, 0.1802870000, 0.2326222000, 0.3511675000, 0.6282345000",  \
-                        "0.3085382000, 0.3414121000, 0.4410231000, 0.6725349000, 1.1145270000");
+                    values ("0.0289826600, 0.0340597200, 0.0523898400, 0.1201716000, 0.3860992000",  \
+                        "0.0421064100, 0.0468478200, 0.0648936700, 0.1334007000, 0.4001280000",  \
+                        "0.0838137500, 0.0922888100, 0.1172007000, 0.1860835000, 0.4535257000",  \
+                        "0.1625509000, 0.1803339000, 0.2324818000, 0.3506669000, 0.6261833000",  \
+                        "0.3089734000, 0.3417188000, 0.4410496000, 0.6721043000, 1.1129680000");
                 }
                 cell_fall ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0173398800, 0.0196069700, 0.0276690200, 0.0576966800, 0.1760565000",  \
-                        "0.0274848800, 0.0304873500, 0.0393681900, 0.0697417600, 0.1882512000",  \
-                        "0.0447781600, 0.0511607500, 0.0701739500, 0.1147933000, 0.2343539000",  \
-                        "0.0592990100, 0.0726243200, 0.1117805000, 0.2017535000, 0.3804207000",  \
-                        "0.0358337300, 0.0618127900, 0.1386823000, 0.3137929000, 0.6505236000");
+                    values ("0.0173716600, 0.0196301700, 0.0276843600, 0.0577117200, 0.1760709000",  \
+                        "0.0275230800, 0.0305121600, 0.0393788900, 0.0697613000, 0.1882794000",  \
+                        "0.0448784200, 0.0512292200, 0.0701955700, 0.1147987000, 0.2343755000",  \
+                        "0.0595441400, 0.0728212300, 0.1118802000, 0.2017754000, 0.3804263000",  \
+                        "0.0363600500, 0.0622530800, 0.1389606000, 0.3139006000, 0.6505453000");
                 }
                 rise_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0188959300, 0.0248773600, 0.0489819700, 0.1454581000, 0.5312115000",  \
-                        "0.0191398000, 0.0249434500, 0.0489743900, 0.1454742000, 0.5312226000",  \
-                        "0.0387713200, 0.0442024900, 0.0610662500, 0.1457363000, 0.5312338000",  \
-                        "0.0849735000, 0.0952881100, 0.1252775000, 0.1991863000, 0.5322945000",  \
-                        "0.1717503000, 0.1927355000, 0.2531734000, 0.3845166000, 0.6684332000");
+                    values ("0.0188676000, 0.0247620300, 0.0485141400, 0.1436082000, 0.5238523000",  \
+                        "0.0191237400, 0.0248293900, 0.0485058500, 0.1436222000, 0.5238642000",  \
+                        "0.0388028700, 0.0441426800, 0.0606585600, 0.1439012000, 0.5238661000",  \
+                        "0.0851585600, 0.0953921300, 0.1250958000, 0.1976847000, 0.5249758000",  \
+                        "0.1721501000, 0.1930306000, 0.2531987000, 0.3836346000, 0.6620446000");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0080842700, 0.0105302300, 0.0204612300, 0.0602282700, 0.2190452000",  \
-                        "0.0116707500, 0.0134263600, 0.0214707800, 0.0602303000, 0.2190643000",  \
-                        "0.0275173400, 0.0311391100, 0.0422893000, 0.0726267800, 0.2190663000",  \
-                        "0.0647004600, 0.0718887700, 0.0927387100, 0.1426657000, 0.2623195000",  \
-                        "0.1432381000, 0.1577825000, 0.1987360000, 0.2884389000, 0.4737841000");
+                    values ("0.0080832070, 0.0105424600, 0.0204926800, 0.0602719100, 0.2190912000",  \
+                        "0.0116789800, 0.0134467300, 0.0215039500, 0.0602718800, 0.2191098000",  \
+                        "0.0275826500, 0.0312065100, 0.0423418600, 0.0726602000, 0.2191128000",  \
+                        "0.0648321200, 0.0720019000, 0.0928343300, 0.1427326000, 0.2623526000",  \
+                        "0.1434750000, 0.1579725000, 0.1988528000, 0.2885238000, 0.4738391000");
                 }
             }
             internal_power () {
@@ -142,20 +142,20 @@ library ("pl_inv_4__ss_100C_1v60") {
                 rise_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0189401600, 0.0212420800, 0.0296580800, 0.0609854400, 0.1841024000",  \
-                        "0.0181771200, 0.0203088000, 0.0286033600, 0.0603292800, 0.1838672000",  \
-                        "0.0179540800, 0.0199363200, 0.0278670400, 0.0592864000, 0.1832368000",  \
-                        "0.0185657600, 0.0204457600, 0.0280619200, 0.0588742400, 0.1823824000",  \
-                        "0.0213052800, 0.0230201600, 0.0302067200, 0.0601798400, 0.1825072000");
+                    values ("0.0189499200, 0.0212408000, 0.0296384000, 0.0609521600, 0.1840640000",  \
+                        "0.0181846400, 0.0203121600, 0.0285955200, 0.0603049600, 0.1838320000",  \
+                        "0.0179606400, 0.0199419200, 0.0278672000, 0.0592760000, 0.1832112000",  \
+                        "0.0185699200, 0.0204497600, 0.0280644800, 0.0588728000, 0.1823696000",  \
+                        "0.0213073600, 0.0230230400, 0.0302102400, 0.0601824000, 0.1825040000");
                 }
                 fall_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("-0.0043814080, -0.0060120960, -0.0132426880, -0.0436934560, -0.1664813920",  \
-                        "-0.0054593600, -0.0070796480, -0.0140257600, -0.0440148480, -0.1665896000",  \
-                        "-0.0061492320, -0.0079344000, -0.0151277440, -0.0448073760, -0.1668776800",  \
-                        "-0.0057635520, -0.0077050560, -0.0153539840, -0.0456266880, -0.1674709280",  \
-                        "-0.0030686080, -0.0052057760, -0.0134216480, -0.0448288320, -0.1677395200");
+                    values ("-0.0043121440, -0.0059433760, -0.0131624960, -0.0436007680, -0.1663844320",  \
+                        "-0.0053904480, -0.0070118080, -0.0139542080, -0.0439220160, -0.1664836640",  \
+                        "-0.0060796320, -0.0078664960, -0.0150651040, -0.0447345280, -0.1667800160",  \
+                        "-0.0056947360, -0.0076357920, -0.0152860480, -0.0455640000, -0.1673945760",  \
+                        "-0.0030020000, -0.0051374880, -0.0133503200, -0.0447580800, -0.1676747200");
                 }
             }
         }

@@ -83,9 +83,9 @@ library ("pl_inv_4__tt_025C_1v80") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0076121389;
-            rise_capacitance : 0.0079812222;
-            fall_capacitance : 0.0072430556;
+            capacitance : 0.0075793889;
+            rise_capacitance : 0.0079419444;
+            fall_capacitance : 0.0072168333;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -93,7 +93,7 @@ library ("pl_inv_4__tt_025C_1v80") {
         pin ("Y") {
             direction : "output";
             function : "(!A)";
-            max_capacitance : 0.4712300000;
+            max_capacitance : 0.4811220000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             timing () {
@@ -103,38 +103,38 @@ library ("pl_inv_4__tt_025C_1v80") {
                 cell_rise ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0225508600, 0.0264799900, 0.0407457700, 0.0930872600, 0.2969272000",  \
-                        "0.0354501200, 0.0391269100, 0.0528308500, 0.1053649000, 0.3099835000",  \
-                        "0.0679666600, 0.0756964400, 0.0985594700, 0.1553330000, 0.3599802000",  \
-                        "0.1327711000, 0.1472284000, 0.1913054000, 0.2961751000, 0.5228049000",  \
-                        "0.2731697000, 0.2962954000, 0.3698903000, 0.5578056000, 0.9473342000");
+                    values ("0.0224509100, 0.0263205000, 0.0404259900, 0.0922786400, 0.2943363000",  \
+                        "0.0353511100, 0.0389872500, 0.0525498500, 0.1046000000, 0.3074239000",  \
+                        "0.0679415400, 0.0756152200, 0.0983376100, 0.1546814000, 0.3575261000",  \
+                        "0.1328906000, 0.1472701000, 0.1911624000, 0.2956429000, 0.5206719000",  \
+                        "0.2734394000, 0.2964730000, 0.3698417000, 0.5572899000, 0.9455792000");
                 }
                 cell_fall ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0133024600, 0.0149603900, 0.0207146100, 0.0417567800, 0.1243440000",  \
-                        "0.0199719100, 0.0226709000, 0.0306892800, 0.0524309400, 0.1351209000",  \
-                        "0.0251455100, 0.0306717200, 0.0472663500, 0.0868376000, 0.1760676000",  \
-                        "0.0112470200, 0.0219926000, 0.0542868200, 0.1312353000, 0.2886196000",  \
-                        "-0.0705551400, -0.0514651900, 0.0067312580, 0.1473740000, 0.4347971000");
+                    values ("0.0133381700, 0.0149863500, 0.0207348600, 0.0417786700, 0.1243684000",  \
+                        "0.0200178200, 0.0227038700, 0.0307040400, 0.0524534800, 0.1351537000",  \
+                        "0.0252467200, 0.0307514600, 0.0473019600, 0.0868530800, 0.1760920000",  \
+                        "0.0114841900, 0.0221906300, 0.0544049800, 0.1312777000, 0.2886370000",  \
+                        "-0.0700907700, -0.0510586800, 0.0070244770, 0.1475231000, 0.4348444000");
                 }
                 rise_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0139573500, 0.0185986700, 0.0373456900, 0.1123522000, 0.4121362000",  \
-                        "0.0161892200, 0.0199436000, 0.0374366600, 0.1123646000, 0.4121457000",  \
-                        "0.0344912800, 0.0396296100, 0.0559554800, 0.1159577000, 0.4121622000",  \
-                        "0.0702060200, 0.0801879700, 0.1096259000, 0.1804309000, 0.4228238000",  \
-                        "0.1375172000, 0.1539513000, 0.2066522000, 0.3344682000, 0.5989838000");
+                    values ("0.0138998300, 0.0184455600, 0.0368167300, 0.1103444000, 0.4042111000",  \
+                        "0.0161546600, 0.0198168500, 0.0369089500, 0.1103541000, 0.4042258000",  \
+                        "0.0345114100, 0.0395569200, 0.0555137700, 0.1140082000, 0.4042254000",  \
+                        "0.0703500600, 0.0802542400, 0.1094256000, 0.1789740000, 0.4150899000",  \
+                        "0.1377883000, 0.1541464000, 0.2066037000, 0.3335546000, 0.5930680000");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0055619100, 0.0072342570, 0.0140937900, 0.0417497600, 0.1521913000",  \
-                        "0.0102419300, 0.0119411000, 0.0174562900, 0.0419507700, 0.1522098000",  \
-                        "0.0242830100, 0.0275891400, 0.0375488400, 0.0632008900, 0.1545606000",  \
-                        "0.0550788300, 0.0615343300, 0.0806147000, 0.1259049000, 0.2260264000",  \
-                        "0.1212280000, 0.1327407000, 0.1673752000, 0.2489382000, 0.4173156000");
+                    values ("0.0055559280, 0.0072369420, 0.0141117600, 0.0417772100, 0.1522223000",  \
+                        "0.0102469500, 0.0119524900, 0.0174704700, 0.0419763500, 0.1522404000",  \
+                        "0.0243316500, 0.0276332400, 0.0375823500, 0.0632163000, 0.1545845000",  \
+                        "0.0551521000, 0.0615953000, 0.0806649400, 0.1259444000, 0.2260377000",  \
+                        "0.1213150000, 0.1327966000, 0.1673812000, 0.2489465000, 0.4173379000");
                 }
             }
             internal_power () {
@@ -142,20 +142,20 @@ library ("pl_inv_4__tt_025C_1v80") {
                 rise_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0232140600, 0.0261108000, 0.0368845200, 0.0768682800, 0.2328822000",  \
-                        "0.0224820000, 0.0251096400, 0.0354771000, 0.0756993600, 0.2323998000",  \
-                        "0.0226737000, 0.0251127000, 0.0349466400, 0.0744314400, 0.2313090000",  \
-                        "0.0247811400, 0.0270288000, 0.0363571200, 0.0748053000, 0.2304972000",  \
-                        "0.0327423600, 0.0345708000, 0.0428405400, 0.0795218400, 0.2327310000");
+                    values ("0.0232340400, 0.0261171000, 0.0368697600, 0.0768306600, 0.2328354000",  \
+                        "0.0224944200, 0.0251190000, 0.0354753000, 0.0756772200, 0.2323602000",  \
+                        "0.0226839600, 0.0251229600, 0.0349543800, 0.0744267600, 0.2312838000",  \
+                        "0.0247890600, 0.0270372600, 0.0363650400, 0.0748090800, 0.2304900000",  \
+                        "0.0327468600, 0.0345781800, 0.0428509800, 0.0795321000, 0.2327346000");
                 }
                 fall_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("-0.0064013760, -0.0084333780, -0.0174711960, -0.0559000620, -0.2112645780",  \
-                        "-0.0076971960, -0.0098001180, -0.0186105060, -0.0564181920, -0.2114401140",  \
-                        "-0.0081275580, -0.0104753340, -0.0197934480, -0.0575095140, -0.2118811500",  \
-                        "-0.0063307620, -0.0089557380, -0.0190499580, -0.0579828060, -0.2125537020",  \
-                        "0.0016076160, -0.0014541660, -0.0128449215, -0.0543069900, -0.2115555660");
+                    values ("-0.0063074700, -0.0083373300, -0.0173540160, -0.0557576460, -0.2111107860",  \
+                        "-0.0076071240, -0.0097105140, -0.0185147280, -0.0562826700, -0.2112762420",  \
+                        "-0.0080395740, -0.0103872060, -0.0197103240, -0.0574140780, -0.2117386260",  \
+                        "-0.0062436060, -0.0088661340, -0.0189578880, -0.0578952360, -0.2124504900",  \
+                        "0.0016914780, -0.0013656780, -0.0127458990, -0.0541997820, -0.2114567460");
                 }
             }
         }

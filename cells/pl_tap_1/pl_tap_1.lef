@@ -32,6 +32,9 @@ MACRO pl_tap_1
         RECT 0.145 0.085 0.315 1.115 ;
         RECT 0.145 4.325 0.315 5.355 ;
         RECT 0.000 5.355 0.460 5.525 ;
+      LAYER mcon ;
+        RECT 0.145 -0.085 0.315 0.085 ;
+        RECT 0.145 5.355 0.315 5.525 ;
   END
 END pl_tap_1
 END LIBRARY

@@ -193,7 +193,7 @@ def build_deck(cell, cor, conv, maxcap_loads):
     vu = vdd * lib["slew_upper_pct"] / 100.0
     n = _n
     out = arc.output.lower()
-    ctl = [f"option gmin={C.LEAKAGE_GMIN:g}"]
+    ctl = [f"option {tools.LEAKAGE_OPTIONS}"]
     # leakage: the real driver holds the input at each state (it inverts: src = !state)
     for lvl in (0, 1):
         v = n(vdd * (1 - lvl))

@@ -70,7 +70,7 @@ TMAX_NS_PER_PF = 0.04
 RAMP_STEPS = 20
 SETTLED_FRACTION = 0.02
 MIN_STEPS_PER_TRANSITION = 10
-LEAKAGE_GMIN = 1e-18            # S, kit_liberty.md
+LEAKAGE_GMIN = tools.LEAKAGE_GMIN   # S, kit_liberty.md
 MAXCAP_SECANT_STEPS = 5         # secant iterations for max_capacitance (a count, not a time)
 MAXCAP_CONVERGED = 0.002        # relative: the last step's transition must be this close
 PINCAP_POINT = (1, 2)           # index_1[1], index_2[2]: where pin capacitance is measured
@@ -343,7 +343,7 @@ def build_deck(cell, cor, conv=None):
     loads = "\n".join(f"Cload_{o.lower()} {node(o)} 0 {spice_num(l_idx[0] * 1e-12)}" for o in cell.outputs)
 
     ctl = ["* DC states: truth table and leakage (gmin lowered for these only)",
-           f"option gmin={LEAKAGE_GMIN:g}"]
+           f"option {tools.LEAKAGE_OPTIONS}"]
     for s, st in enumerate(states):
         for p in cell.inputs:
             lvl = spice_num(vdd * st[p])
@@ -460,6 +460,9 @@ def run_ngspice(deck, folder, name="deck", includes=()):
     log = tools.ngspice(deck, folder, name)
     if "num_threads" not in (folder / ".spiceinit").read_text():
         raise RuntimeError("ngspice must run on one thread")
+    gave_up = tools.op_gave_up(log)
+    if gave_up:
+        raise RuntimeError(f"an operating point did not converge ('{gave_up}'); see {folder / (name + '.log')}")
     values = {m.group(1): float(m.group(2)) for m in _RESULT.finditer(log)}
     return values, log
 

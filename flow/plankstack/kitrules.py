@@ -397,10 +397,30 @@ def _args(text, start):
     return None
 
 
+def _arg_span(text, start):
+    """End (exclusive) of the argument list of the call whose '(' is at text[start-1]."""
+    depth = 0
+    for i, ch in enumerate(text[start:], start):
+        if ch == "(":
+            depth += 1
+        elif ch == ")":
+            if depth == 0:
+                return i
+            depth -= 1
+    return len(text)
+
+
 def deck_checks(expr):
-    """(kind, value um, detail) of every check with a plain numeric argument in expr."""
+    """(kind, value um, detail) of every check with a plain numeric argument in expr. A
+    check inside another check's arguments selects the shapes checked, it is not the
+    check: in m1.enclosing(via.not_interacting(via.edges.without_length(0.15)), 0.055)
+    the rule is the enclosure 0.055 of 0.15 um vias, not an exact length of 0.15."""
     out = []
-    for m in _CHECK.finditer(expr):
+    matches = list(_CHECK.finditer(expr))
+    spans = [(m.end(), _arg_span(expr, m.end())) for m in matches]
+    for m in matches:
+        if any(a <= m.start() < b for a, b in spans):
+            continue
         fn, args = m.group(1), _args(expr, m.end())
         if not args:
             continue

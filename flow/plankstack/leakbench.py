@@ -7,9 +7,13 @@ Every cell goes through the same steps, so their figures compare fairly
      this bench's own run folder build/leakbench/ext/<cell>/. A kit cell's .mag is
      copied there first with its GDS_FILE/GDS_START/GDS_END properties removed
      (toolchain.md sec. 2); nothing of the kit is committed.
-  2. One ngspice session per leakage corner of flow/signoff/corners.yaml (model
-     corner, supply and temperature from there), holding one instance per cell and
+  2. One ngspice session per cell and leakage corner of flow/signoff/corners.yaml
+     (model corner, supply and temperature from there), holding one instance per
      input state, each with its own supply source so that its current is its own.
+     (A session holding every cell did not converge at ff once pl_nand4_4 joined
+     pl_inv_4 and the kit's cells: gmin and source stepping failed, ngspice fell back
+     to a transient operating point and printed microamps for every state. A run
+     whose log shows such a fallback is refused.)
      VPWR and VPB are tied to that source, VGND and VNB to 0 V, every input to 0 V
      or VDD by its own source, outputs float. Operating point with gmin lowered
      to GMIN_S (kit_liberty.md: at ngspice's default 1e-12 S the gmin current is
@@ -32,7 +36,7 @@ from pathlib import Path
 
 from . import extract, kit, paths, signoff, tools
 
-GMIN_S = 1e-18                 # kit_liberty.md: 1e-18 S; the default 1e-12 S swamps the leakage
+GMIN_S = tools.LEAKAGE_GMIN    # kit_liberty.md: 1e-18 S; the default 1e-12 S swamps the leakage
 POWER_PINS = ("VPWR", "VPB")   # tied to the instance's own supply source
 GROUND_PINS = ("VGND", "VNB")  # tied to 0 V
 KIT_MAG_PROPERTIES_DROPPED = ("GDS_FILE", "GDS_START", "GDS_END")
@@ -129,47 +133,56 @@ def corner_settings(corner):
     return c["corners"][corner]
 
 
-def deck(cells, corner):
-    """The ngspice deck for one corner: every cell in every state. Returns
-    (text, probes) where probes maps each (cell, state label) to its supply source."""
+def deck(cell, corner):
+    """The ngspice deck for one cell at one corner: one instance, each input driven by
+    its own source, every state an operating point of its own (the sources altered
+    between them). Returns (text, probes, vdd) where probes maps each (cell, state
+    label) to the name its leakage current is printed under."""
     s = corner_settings(corner)
     vdd = float(s["vdd"])
-    lines = [f"* plankstack.leakbench: leakage per input state, corner {corner}",
-             f'.lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" {s["process"]}']
-    for c in cells:
-        lines.append(f'.include "{Path(c.netlist).resolve()}"')
-    lines += [f".temp {s['temp_c']}", f".option gmin={GMIN_S:g}", ""]
+    lines = [f"* plankstack.leakbench: leakage per input state of {cell.name}, corner {corner}",
+             f'.lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" {s["process"]}',
+             f'.include "{Path(cell.netlist).resolve()}"',
+             f".temp {s['temp_c']}", f".option {tools.LEAKAGE_OPTIONS}", "",
+             f"vsup sup 0 {vdd:g}"]
+    node = {p: "sup" for p in POWER_PINS}
+    node.update({p: "0" for p in GROUND_PINS})
+    for pin in cell.inputs:
+        node[pin] = f"in_{pin}"
+        lines.append(f"vin_{pin} in_{pin} 0 0")
+    pins = subckt_pins(cell.netlist, cell.name)
+    lines.append(f"xdut {' '.join(node.get(p, f'out_{p}') for p in pins)} {cell.name}")
     probes = {}
-    n = 0
-    for c in cells:
-        pins = subckt_pins(c.netlist, c.name)
-        for st in states(c.inputs):
-            supply = f"vsup{n}"
-            node = {p: f"sup{n}" for p in POWER_PINS}
-            node.update({p: "0" for p in GROUND_PINS})
-            lines.append(f"* {c.name} {state_label(st)}")
-            lines.append(f"{supply} sup{n} 0 {vdd:g}")
-            for pin, bit in st:
-                node[pin] = f"in{n}_{pin}"
-                lines.append(f"vin{n}_{pin} in{n}_{pin} 0 {vdd * bit:g}")
-            conns = [node.get(p, f"out{n}_{p}") for p in pins]
-            lines.append(f"x{n} {' '.join(conns)} {c.name}")
-            probes[(c.name, state_label(st))] = supply
-            n += 1
-    lines += ["", ".control", "op",
-              "print " + " ".join(f"i({v})" for v in probes.values()),
-              ".endc", ".end", ""]
+    ctl = []
+    for n, st in enumerate(states(cell.inputs)):
+        ctl.append(f"* {state_label(st)}")
+        ctl += [f"alter vin_{pin} dc {vdd * bit:g}" for pin, bit in st]
+        ctl += ["op", f"let i{n} = i(vsup)", f"print i{n}"]
+        probes[(cell.name, state_label(st))] = f"i{n}"
+    lines += ["", ".control"] + ctl + [".endc", ".end", ""]
     return "\n".join(lines), probes, vdd
 
 
-_PRINTED = re.compile(r"^i\((\w+)\)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
+_PRINTED = re.compile(r"^(i\d+)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
 
 
 def run_corner(cells, corner):
-    """One ngspice session: {(cell, state label): leakage nW}."""
-    folder = run_folder(corner)
-    text, probes, vdd = deck(cells, corner)
+    """One ngspice session per cell: {(cell, state label): leakage nW}."""
+    out = {}
+    for c in cells:
+        out.update(run_cell_corner(c, corner))
+    return out
+
+
+def run_cell_corner(cell, corner):
+    """One ngspice session, every state of one cell: {(cell, state label): leakage nW}."""
+    folder = run_folder(corner, cell.name)
+    text, probes, vdd = deck(cell, corner)
     log = tools.ngspice(text, folder, "leak")
+    gave_up = tools.op_gave_up(log)
+    if gave_up:
+        raise RuntimeError(f"leakbench {corner} {cell.name}: the operating point did not converge "
+                           f"('{gave_up}'); see {folder / 'leak.log'}")
     currents = {m.group(1).lower(): float(m.group(2)) for m in _PRINTED.finditer(log)}
     out = {}
     for key, supply in probes.items():
@@ -183,13 +196,15 @@ def run_corner(cells, corner):
 
 
 def run(cells, corners=None):
-    """{corner: {cell: {state label: leakage nW}}}, one ngspice session per corner,
-    tools.jobs() at a time (make's JOBS, else nproc), one thread each."""
+    """{corner: {cell: {state label: leakage nW}}}, one ngspice session per cell and
+    corner, tools.jobs() at a time (make's JOBS, else nproc), one thread each."""
     kit.check()
     corners = list(corners or signoff.corners()["leakage_corners"])
     with concurrent.futures.ThreadPoolExecutor(max_workers=tools.jobs()) as pool:
-        futures = {corner: pool.submit(run_corner, cells, corner) for corner in corners}
-        results = {corner: f.result() for corner, f in futures.items()}
+        futures = {(corner, c.name): pool.submit(run_cell_corner, c, corner) for corner in corners for c in cells}
+        results = {corner: {} for corner in corners}
+        for (corner, _), f in futures.items():
+            results[corner].update(f.result())
     out = {}
     for corner in corners:
         per_cell = {}

@@ -25,6 +25,25 @@ from . import kit, paths
 # thread per session (this build runs BSIM3/4 with OpenMP; the cores are shared).
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
+# Leakage operating points. gmin 1e-18 S (kit_liberty.md: at ngspice's default 1e-12 S
+# the gmin current is as large as the leakage itself). At that gmin the inner nodes of a
+# stack whose devices are all off hang on attoamps, and with ngspice's default iteration
+# limits pl_nand4_4 in state 0000 at ff (-40 C) did not converge: gmin and source
+# stepping failed, ngspice fell back to a transient operating point and printed 0.6 uA
+# where the cell leaks 0.1 fA (and the characteriser wrote a negative leakage). With
+# these limits and step counts the same state converges (to within 5 % of what KLU and
+# a tighter vntol each give); op_gave_up() refuses a log that shows a fallback anyway.
+LEAKAGE_GMIN = 1e-18
+LEAKAGE_OPTIONS = f"gmin={LEAKAGE_GMIN:g} itl1=1000 gminsteps=100 srcsteps=100"
+_OP_GAVE_UP = ("source stepping failed", "Transient op started")
+
+
+def op_gave_up(log):
+    """The words of ngspice's log that show an operating point it did not converge by
+    Newton iteration (and then took another way to), or None."""
+    return next((w for w in _OP_GAVE_UP if w in log), None)
+
+
 # Cell classes of the stick format (plgen's cell summary `class:`).
 CELL_CLASSES = ("core", "welltap", "spacer")
 

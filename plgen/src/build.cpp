@@ -5,6 +5,7 @@
 #include <sstream>
 
 #include "plgen/layout.hpp"
+#include "plgen/router.hpp"
 
 namespace plgen {
 
@@ -29,6 +30,8 @@ const char* layer_name(Layer l) {
     case Layer::li1: return "li1";
     case Layer::mcon: return "mcon";
     case Layer::met1: return "met1";
+    case Layer::via1: return "via";
+    case Layer::met2: return "met2";
   }
   return "?";
 }
@@ -90,7 +93,7 @@ class Builder {
     for (const auto& gc : s_.gate_contacts) gate_contact(gc);
     join_gates();
     for (const auto& t : s_.taps) tap(t);
-    for (const auto& c : s_.connects) connect(c);
+    route_connects();
     labels();
     return L_;
   }
@@ -154,54 +157,114 @@ class Builder {
     if (st.model != want && !(st.kind == 'p' && st.model == rt_.text("devices.clock_pmos")))
       fail(st.line, "devices", "model " + st.model + " is not allowed in a " + std::string(1, st.kind) + " strip");
     rt_.magic_device(st.model);
-    const Coord w = rt_.to_units(st.w_um, "w"), l = rt_.to_units(st.l_um, "l");
-    if (w < rt_.rule("difftap.2")) fail(st.line, "difftap.2", "w " + fmt_um(rt_, w) + " < " + fmt_um(rt_, rt_.rule("difftap.2")));
-    const auto region = rt_.range(st.kind == 'n' ? "slice.nmos_region_um" : "slice.pmos_region_um");
-    if (w > region.second - region.first)
-      fail(st.line, st.kind == 'n' ? "slice.nmos_region_um" : "slice.pmos_region_um",
-           "w " + fmt_um(rt_, w) + " does not fit the device region");
-    // n devices sit on the rail side of the region, p devices on theirs: the gap between
-    // them keeps the gate-contact row.
-    const Coord y0 = st.kind == 'n' ? region.first : region.second - w;
-    const Coord y1 = y0 + w;
+    const Coord l = rt_.to_units(st.l_um, "l");
     const Coord lh = half(l, "l");
+    const std::string region_key = st.kind == 'n' ? "slice.nmos_region_um" : "slice.pmos_region_um";
+    const auto region = rt_.range(region_key);
+    const int f = static_cast<int>(std::llround(strip_number(s_, st.fingers, st.line)));
+
+    // The sequence as drawn: f copies, each mirrored against the last and sharing its
+    // end term; a copy's uncontacted inner nets are its own (net_f2, net_f3, ...).
+    const std::vector<std::string>& base = st.seq;
+    std::vector<std::string> seq = base;
+    for (int c = 1; c < f; ++c) {
+      std::vector<std::string> copy = c % 2 ? std::vector<std::string>(base.rbegin(), base.rend()) : base;
+      for (size_t i = 0; i < copy.size(); i += 2)
+        if (uncontacted(copy[i])) copy[i] += "_f" + std::to_string(c + 1);
+      seq.insert(seq.end(), copy.begin() + 1, copy.end());
+    }
+    const int nbase = static_cast<int>(base.size() / 2);
+    const int ngate = static_cast<int>(seq.size() / 2);
+    const int nterm = ngate + 1;
+
+    // Width of each gate of the base sequence: w, or w * taper^i with i counted in gates
+    // from the nearest term of the taper's net; then split into the fingers.
+    std::vector<Coord> wbase(nbase);
+    for (int k = 0; k < nbase; ++k) {
+      double um = st.w_um;
+      if (!st.taper.empty()) {
+        int i = nbase;
+        for (int t = 0; t <= nbase; ++t)
+          if (term_net(base[2 * t]) == st.taper_from) i = std::min(i, t > k ? t - k - 1 : k - t);
+        um *= std::pow(strip_number(s_, st.taper, st.line), i);
+      }
+      wbase[k] = static_cast<Coord>(std::llround(um / f / rt_.grid_um()));
+      const std::string what = "w " + fmt_um(rt_, wbase[k]) + " of gate " + base[2 * k + 1] +
+                               (f > 1 ? " (one of " + std::to_string(f) + " fingers)" : "");
+      if (wbase[k] < rt_.rule("difftap.2")) fail(st.line, "difftap.2", what + " < " + fmt_um(rt_, rt_.rule("difftap.2")));
+      if (wbase[k] > region.second - region.first)
+        fail(st.line, region_key, what + " does not fit the device region (" +
+                                      fmt_um(rt_, region.second - region.first) + " um): more fingers");
+    }
+    std::vector<Coord> wg(ngate);
+    for (int g = 0; g < ngate; ++g) {
+      const int c = g / nbase, k = g % nbase;
+      wg[g] = wbase[c % 2 ? nbase - 1 - k : k];
+    }
+    // n devices sit on the rail side of their region, p devices on theirs: the gap
+    // between them keeps the gate-contact row.
+    auto ys = [&](Coord h) {
+      return st.kind == 'n' ? std::make_pair(region.first, region.first + h)
+                            : std::make_pair(region.second - h, region.second);
+    };
     const Coord ch = half(rt_.rule("licon.1"), "licon.1");
     const Coord ext = ch + rt_.rule("licon.5c");
-    const int nterm = static_cast<int>(st.seq.size() / 2 + 1);
-    const int last = st.first_line + nterm - 1;
+    const int last = st.first_line + (nterm - 1) * st.pitch;
     if (st.first_line < 0 || last > s_.columns) fail(st.line, "slice", "strip runs outside the cell's column lines");
-    const Coord xl = st.first_line * col_ - ext, xr = last * col_ + ext;
-    Coord prev = xl;
+    auto line_of = [&](int t) { return st.first_line + t * st.pitch; };
+    // a gate stands halfway between its terms: on a column centre (odd pitch) or line
+    auto gate_x = [&](int g) { return (col_ * (2 * line_of(g) + st.pitch)) / 2; };
     const Layer dl = st.kind == 'n' ? Layer::ndiff : Layer::pdiff;
     const Layer cl = st.kind == 'n' ? Layer::nchan : Layer::pchan;
     const Layer kl = st.kind == 'n' ? Layer::licon_ndiff : Layer::licon_pdiff;
+    const Coord step = rt_.rule("poly.7") + rt_.rule("poly.4");
     for (int t = 0; t < nterm; ++t) {
-      const int line = st.first_line + t;
-      const std::string& net = st.seq[2 * t];
-      const Coord next = t + 1 < nterm ? (line * col_ + col_ / 2 - lh) : xr;
-      add(dl, rect(prev, y0, next, y1), net);
-      // contact stack on the column line
-      const Coord cs = rt_.rule("licon.1"), sp = rt_.rule("licon.2"), enc = rt_.rule("licon.5a");
-      const Coord n = (w - 2 * enc + sp) / (cs + sp);
-      if (n < 1) fail(st.line, "licon.5a", "no room for a contact in w " + fmt_um(rt_, w));
-      const Coord span = n * cs + (n - 1) * sp;
-      const Coord cy0 = y0 + (w - span) / 2;
-      const Coord x = line * col_;
-      for (Coord i = 0; i < n; ++i) add(kl, rect(x - ch, cy0 + i * (cs + sp), x + ch, cy0 + i * (cs + sp) + cs), net);
-      const Coord lie = rt_.rule("li.5");
-      Rect li = rect(x - ch, cy0 - lie, x + ch, cy0 + span + lie);
-      add(Layer::li1, li, net);
-      terms_.push_back(Term{st.kind, line, net, li});
+      const std::string net = term_net(seq[2 * t]);
+      const Coord x = line_of(t) * col_;
+      const Coord xl = t == 0 ? x - ext : gate_x(t - 1) + lh;
+      const Coord xr = t + 1 == nterm ? x + ext : gate_x(t) - lh;
+      const Coord hl = t > 0 ? wg[t - 1] : wg[t];
+      const Coord hr = t + 1 < nterm ? wg[t] : wg[t - 1];
+      // A term between gates of two widths steps down poly.7 beyond the wider gate and
+      // stands poly.4 clear of the narrower gate's poly.
+      if (hl != hr && xr - xl < step)
+        fail(st.line, "poly.7", "the step from w " + fmt_um(rt_, std::max(hl, hr)) + " to " +
+                                    fmt_um(rt_, std::min(hl, hr)) + " at column line " + std::to_string(line_of(t)) +
+                                    " needs " + fmt_um(rt_, step) + " um of diffusion (poly.7 + poly.4) between the gates, " +
+                                    "the term has " + fmt_um(rt_, xr - xl) + ": a larger pitch");
+      const auto narrow = ys(std::min(hl, hr));
+      add(dl, rect(xl, narrow.first, xr, narrow.second), net);
+      if (hl > hr) {
+        const auto wide = ys(hl);
+        add(dl, rect(xl, wide.first, xl + rt_.rule("poly.7"), wide.second), net);
+      } else if (hr > hl) {
+        const auto wide = ys(hr);
+        add(dl, rect(xr - rt_.rule("poly.7"), wide.first, xr, wide.second), net);
+      }
+      if (!uncontacted(seq[2 * t])) {
+        // contact stack on the column line, inside the narrower height
+        const Coord w = narrow.second - narrow.first;
+        const Coord cs = rt_.rule("licon.1"), sp = rt_.rule("licon.2"), enc = rt_.rule("licon.5a");
+        const Coord n = (w - 2 * enc + sp) / (cs + sp);
+        if (n < 1) fail(st.line, "licon.5a", "no room for a contact in w " + fmt_um(rt_, w));
+        const Coord span = n * cs + (n - 1) * sp;
+        const Coord cy0 = narrow.first + (w - span) / 2;
+        for (Coord i = 0; i < n; ++i)
+          add(kl, rect(x - ch, cy0 + i * (cs + sp), x + ch, cy0 + i * (cs + sp) + cs), net);
+        const Coord lie = rt_.rule("li.5");
+        Rect li = rect(x - ch, cy0 - lie, x + ch, cy0 + span + lie);
+        add(Layer::li1, li, net);
+        terms_.push_back(Term{st.kind, line_of(t), net, li});
+      }
       if (t + 1 < nterm) {
-        const std::string& g = st.seq[2 * t + 1];
-        const Coord xg = line * col_ + col_ / 2;
-        add(cl, rect(xg - lh, y0, xg + lh, y1), "", Shape::Role::plain, st.model);
+        const std::string& g = seq[2 * t + 1];
+        const Coord xg = gate_x(t);
+        const auto gy = ys(wg[t]);
+        add(cl, rect(xg - lh, gy.first, xg + lh, gy.second), "", Shape::Role::plain, st.model);
         const Coord pe = rt_.rule("poly.8");
-        add(Layer::poly, rect(xg - lh, y0 - pe, xg + lh, y1 + pe), g, Shape::Role::gate);
-        gates_.push_back({st.kind, xg, lh, y0 - pe, y1 + pe, g, st.line});
-        Device d{st.model, st.seq[2 * t + 2], g, net, w, l};
-        L_.devices.push_back(d);
-        prev = xg + lh;
+        add(Layer::poly, rect(xg - lh, gy.first - pe, xg + lh, gy.second + pe), g, Shape::Role::gate);
+        gates_.push_back({st.kind, xg, lh, gy.first - pe, gy.second + pe, g, st.line});
+        L_.devices.push_back(Device{st.model, term_net(seq[2 * t + 2]), g, net, wg[t], l});
       }
     }
   }
@@ -227,9 +290,10 @@ class Builder {
 
   void join_gates() {
     for (const auto& g : gates_) {
-      const Contact* c = nullptr;
+      const Contact* c = nullptr;  // the net's contact nearest the gate, the first of a tie
+      auto dx = [&](const Contact& k) { return std::llabs((bp::xl(k.pad) + bp::xh(k.pad)) / 2 - g.x); };
       for (const auto& k : contacts_)
-        if (k.net == g.net) c = &k;
+        if (k.net == g.net && (!c || dx(k) < dx(*c))) c = &k;
       if (!c) fail(g.line, "connect", "gate net " + g.net + " has no gate contact");
       const Rect& pad = c->pad;
       // run the gate line to the contact row, then a bar along the row to the pad
@@ -266,25 +330,24 @@ class Builder {
       add(Layer::li1, rect(cx - ch, cy0 - lie, cx + ch, L_.height + lih), t.net);
   }
 
-  struct Anchor {
-    Coord x;
-    Coord y0, y1;
-    bool has_x;
-  };
-
-  Anchor anchor(const StickConnect& c, const std::string& a) {
+  // The shapes a connection's anchor names, for the router.
+  RouteTerminal anchor(const StickConnect& c, const std::string& a) {
     if (a == "rail") {
-      const Coord lih = half(rt_.length("slice.rails.li1_width_um"), "slice.rails.li1_width_um");
-      if (c.net == "VGND") return {0, -lih, lih, false};
-      if (c.net == "VPWR") return {0, L_.height - lih, L_.height + lih, false};
-      fail(c.line, "connect", "net " + c.net + " has no rail");
+      if (c.net != "VGND" && c.net != "VPWR") fail(c.line, "connect", "net " + c.net + " has no rail");
+      RouteTerminal t{a, {}};
+      for (const auto& sh : L_.shapes)
+        if (sh.role == Shape::Role::rail && sh.net == c.net && (sh.layer == Layer::li1 || sh.layer == Layer::met1))
+          t.shapes.push_back({sh.layer, sh.r});
+      return t;
     }
     const auto at = a.find('@');
     if (at == std::string::npos) fail(c.line, "connect", "anchor '" + a + "' is not n@L, p@L, gc@L or rail");
     const std::string kind = a.substr(0, at);
     int line = 0;
     try {
-      line = std::stoi(a.substr(at + 1));
+      size_t used = 0;
+      line = std::stoi(a.substr(at + 1), &used);
+      if (used != a.size() - at - 1) throw std::invalid_argument(a);
     } catch (const std::exception&) {
       fail(c.line, "connect", "anchor '" + a + "' has no column line");
     }
@@ -292,7 +355,7 @@ class Builder {
       for (const auto& k : contacts_)
         if (k.line == line) {
           if (k.net != c.net) fail(c.line, "connect", "anchor " + a + " is net " + k.net + ", not " + c.net);
-          return {line * col_, bp::yl(k.li), bp::yh(k.li), true};
+          return RouteTerminal{a, {{Layer::li1, k.li}}};
         }
       fail(c.line, "connect", "no gate contact on line " + std::to_string(line));
     }
@@ -300,37 +363,77 @@ class Builder {
       for (const auto& t : terms_)
         if (t.kind == kind[0] && t.line == line) {
           if (t.net != c.net) fail(c.line, "connect", "anchor " + a + " is net " + t.net + ", not " + c.net);
-          return {line * col_, bp::yl(t.li), bp::yh(t.li), true};
+          return RouteTerminal{a, {{Layer::li1, t.li}}};
         }
-      fail(c.line, "connect", "no " + kind + " term on line " + std::to_string(line));
+      fail(c.line, "connect", "no " + kind + " term with a contact on line " + std::to_string(line));
     }
     fail(c.line, "connect", "anchor '" + a + "' is not n@L, p@L, gc@L or rail");
   }
 
-  void connect(const StickConnect& c) {
-    if (c.layer != "li1")
-      fail(c.line, "connect", "layer " + c.layer + ": only li1 connections are drawn here; others go to the router");
-    std::vector<Anchor> as;
-    for (const auto& a : c.anchors) as.push_back(anchor(c, a));
-    std::set<Coord> xs;
-    Coord y0 = 0, y1 = 0;
-    bool first = true;
-    for (const auto& a : as) {
-      if (a.has_x) xs.insert(a.x);
-      y0 = first ? a.y0 : std::min(y0, a.y0);
-      y1 = first ? a.y1 : std::max(y1, a.y1);
-      first = false;
+  // Every connection goes through the maze router, straight ones included. Shapes stay
+  // half a spacing inside the left and right edges (cells abut there) and within the
+  // rails' outer edges.
+  void route_connects() {
+    if (s_.connects.empty()) return;
+    const Router router(rt_);
+    RouteProblem p;
+    Coord margin = 0;
+    for (auto l : {RouteLayer::poly, RouteLayer::li1, RouteLayer::met1})
+      margin = std::max(margin, (router.spacing(l) + 1) / 2);
+    const Coord m1h = half(rt_.length("slice.rails.met1_width_um"), "slice.rails.met1_width_um");
+    p.area = rect(margin, -m1h, L_.width - margin, L_.height + m1h);
+    p.obstacles = L_.shapes;
+    // Keep met1 free above each pin's gate-contact pad: the block's router drops its
+    // mcon there (an mcon and its met1 enclosure, m1.5 along x), and a met1 wire of
+    // another net over the pad leaves the pin no access point.
+    for (const auto& k : contacts_) {
+      if (std::none_of(s_.pins.begin(), s_.pins.end(), [&](const StickPin& pin) { return pin.name == k.net; }))
+        continue;
+      const Coord cx = (bp::xl(k.li) + bp::xh(k.li)) / 2;
+      const Coord hw = rt_.rule("ct.1") / 2 + rt_.rule("m1.5");
+      p.obstacles.push_back(Shape{Layer::met1, rect(cx - hw, bp::yl(k.li), cx + hw, bp::yh(k.li)), k.net, "",
+                                  Shape::Role::plain});
     }
-    if (xs.size() != 1)
-      fail(c.line, "connect", "anchors of " + c.net + " are not on one column line: a path for the maze router");
-    const Coord x = *xs.begin();
-    const Coord liw = rt_.rule("li.1");
-    add(Layer::li1, rect(x - liw / 2, y0, x + liw / 2, y1), c.net);
+    for (const auto& c : s_.connects) {
+      RouteNet n;
+      n.net = c.net;
+      n.origin = s_.path + ":" + std::to_string(c.line);
+      const std::vector<std::string> names = c.layers.empty() ? rt_.list("routing.data_layers") : c.layers;
+      for (const auto& name : names) {
+        RouteLayer l;
+        if (!parse_route_layer(name, l)) fail(c.line, "connect", "layer " + name + " is not a routing layer");
+        n.layers.push_back(l);
+      }
+      for (const auto& a : c.anchors) n.terminals.push_back(anchor(c, a));
+      for (const auto& [layer, r] : n.terminals.front().shapes)
+        if (layer == Layer::li1 && !first_anchor_.count(c.net)) first_anchor_[c.net] = r;
+      p.nets.push_back(n);
+    }
+    RouteResult r;
+    try {
+      r = router.route(p);
+    } catch (const RouteError& e) {
+      throw RuleError(e.what());
+    }
+    if (!r.violations.empty()) {
+      std::ostringstream m;
+      m << s_.path << ": the router drew " << r.violations.size() << " rule violation(s):";
+      for (const auto& x : r.violations) m << "\n  rule " << x.rule << ": " << x.where;
+      throw RuleError(m.str());
+    }
+    L_.shapes.insert(L_.shapes.end(), r.shapes.begin(), r.shapes.end());
   }
 
   void labels() {
     for (const auto& p : L_.pins) {
-      // the largest li1 rectangle of the net carries the label
+      // The label stands where the source's first connection of the pin starts (its
+      // first anchor's li1: where the extracted netlist's port is, and so where a load
+      // hangs when the cell is characterised); a pin without one labels its largest li1.
+      auto first = first_anchor_.find(p.name);
+      if (first != first_anchor_.end()) {
+        L_.labels.push_back({Layer::li1, first->second, p.name});
+        continue;
+      }
       const Shape* best = nullptr;
       for (const auto& sh : L_.shapes)
         if (sh.layer == Layer::li1 && sh.net == p.name &&
@@ -366,6 +469,7 @@ class Builder {
   std::vector<Term> terms_;
   std::vector<Gate> gates_;
   std::vector<Contact> contacts_;
+  std::map<std::string, Rect> first_anchor_;  // net -> li1 of the first anchor of its first connection
 };
 
 }  // namespace

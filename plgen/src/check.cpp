@@ -4,6 +4,7 @@
 #include <sstream>
 
 #include "plgen/layout.hpp"
+#include "plgen/router.hpp"
 
 namespace plgen {
 
@@ -52,27 +53,15 @@ class Checker {
 
     width(difftap, rt_.rule("difftap.1"), "difftap.1", "diff/tap");
     spacing(difftap, rt_.rule("difftap.3"), "difftap.3", "diff/tap");
-    width(poly, rt_.rule("poly.1a"), "poly.1a", "poly");
-    spacing(poly, rt_.rule("poly.2"), "poly.2", "poly");
     width(nwell, rt_.rule("nwell.1"), "nwell.1", "nwell");
     spacing(nwell, rt_.rule("nwell.2a"), "nwell.2a", "nwell");
     exact_size(licon, rt_.rule("licon.1"), "licon.1", "licon");
     spacing(licon, rt_.rule("licon.2"), "licon.2", "licon");
-    width(li, rt_.rule("li.1"), "li.1", "li1");
-    spacing(li, rt_.rule("li.3"), "li.3", "li1");
-    area(li, rt_.area_rule("li.6"), "li.6", "li1");
-    exact_size(mcon, rt_.rule("ct.1"), "ct.1", "mcon");
-    spacing(mcon, rt_.rule("ct.2"), "ct.2", "mcon");
-    width(m1, rt_.rule("m1.1"), "m1.1", "met1");
-    spacing(m1, rt_.rule("m1.2"), "m1.2", "met1");
-    area(m1, rt_.area_rule("m1.6"), "m1.6", "met1");
+    routing_layers();
 
     enclosure(dlicon, diff, rt_.rule("licon.5a"), rt_.rule("licon.5c"), "licon.5a", "licon.5c", "diff");
     enclosure(tlicon, tap, 0, rt_.rule("licon.7"), "licon.7", "licon.7", "tap");
-    enclosure(plicon, poly, rt_.rule("licon.8"), rt_.rule("licon.8a"), "licon.8", "licon.8a", "poly");
     enclosure(licon, li, 0, rt_.rule("li.5"), "li.5", "li.5", "li1");
-    enclosure(mcon, li, rt_.rule("ct.4"), rt_.rule("ct.4"), "ct.4", "ct.4", "li1");
-    enclosure(mcon, m1, rt_.rule("m1.4"), rt_.rule("m1.5"), "m1.4", "m1.5", "met1");
 
     between(dlicon, chan, rt_.rule("licon.11"), "licon.11", "diff licon", "gate");
     between(plicon, difftap, rt_.rule("licon.14"), "licon.14", "poly licon", "diff/tap");
@@ -82,6 +71,7 @@ class Checker {
     inside(set(Layer::pdiff) + set(Layer::pchan), nwell, rt_.rule("difftap.8"), "difftap.8", "p+ diff", "nwell");
     inside(set(Layer::ntap), nwell, rt_.rule("difftap.10"), "difftap.10", "n+ tap", "nwell");
     gate_extensions(diff, poly);
+    poly_beside_diff(difftap, chan);
 
     if (L_.has_nsdm) implant(L_.nsdm_hint, set(Layer::ndiff) + set(Layer::nchan) + set(Layer::ntap), "nsd.5a", "nsd.1", "nsdm");
     if (L_.has_psdm) implant(L_.psdm_hint, set(Layer::pdiff) + set(Layer::pchan) + set(Layer::ptap), "psd.5a", "psd.1", "psdm");
@@ -97,10 +87,40 @@ class Checker {
     edge(mcon, rt_.rule("ct.2"), "ct.2", "mcon");
     edge(nonrail(Layer::li1), rt_.rule("li.3"), "li.3", "li1");
     edge(nonrail(Layer::met1), rt_.rule("m1.2"), "m1.2", "met1");
+    edge(set(Layer::via1), rt_.rule("via.2"), "via.2", "via");
+    edge(nonrail(Layer::met2), rt_.rule("m2.2"), "m2.2", "met2");
     // ... and to the top and bottom edges, where rows mirror and share a rail.
     vedge(difftap, rt_.rule("difftap.3"), "difftap.3", "diff/tap");
     vedge(poly, rt_.rule("poly.2"), "poly.2", "poly");
     return v_;
+  }
+
+  // The layers a router draws on: poly, li1, mcon, met1, via, met2 (their widths,
+  // spacings, areas and the enclosures of their cuts).
+  void routing_layers() {
+    const PolySet poly = set(Layer::poly), plicon = set(Layer::licon_poly);
+    const PolySet li = set(Layer::li1), mcon = set(Layer::mcon), m1 = set(Layer::met1);
+    const PolySet via = set(Layer::via1), m2 = set(Layer::met2);
+    width(poly, rt_.rule("poly.1a"), "poly.1a", "poly");
+    spacing(poly, rt_.rule("poly.2"), "poly.2", "poly");
+    enclosure(plicon, poly, rt_.rule("licon.8"), rt_.rule("licon.8a"), "licon.8", "licon.8a", "poly");
+    width(li, rt_.rule("li.1"), "li.1", "li1");
+    spacing(li, rt_.rule("li.3"), "li.3", "li1");
+    area(li, rt_.area_rule("li.6"), "li.6", "li1");
+    exact_size(mcon, rt_.rule("ct.1"), "ct.1", "mcon");
+    spacing(mcon, rt_.rule("ct.2"), "ct.2", "mcon");
+    enclosure(mcon, li, rt_.rule("ct.4"), rt_.rule("ct.4"), "ct.4", "ct.4", "li1");
+    enclosure(mcon, m1, rt_.rule("m1.4"), rt_.rule("m1.5"), "m1.4", "m1.5", "met1");
+    width(m1, rt_.rule("m1.1"), "m1.1", "met1");
+    spacing(m1, rt_.rule("m1.2"), "m1.2", "met1");
+    area(m1, rt_.area_rule("m1.6"), "m1.6", "met1");
+    exact_size(via, rt_.rule("via.1a"), "via.1a", "via");
+    spacing(via, rt_.rule("via.2"), "via.2", "via");
+    enclosure(via, m1, rt_.rule("via.4a"), rt_.rule("via.5a"), "via.4a", "via.5a", "met1");
+    enclosure(via, m2, rt_.rule("m2.4"), rt_.rule("m2.5"), "m2.4", "m2.5", "met2");
+    width(m2, rt_.rule("m2.1"), "m2.1", "met2");
+    spacing(m2, rt_.rule("m2.2"), "m2.2", "met2");
+    area(m2, rt_.area_rule("m2.6"), "m2.6", "met2");
   }
 
  private:
@@ -238,6 +258,30 @@ class Checker {
     }
   }
 
+  // Poly off the gates (a gate's endcap and its run to the contact) beside diffusion off
+  // the gates: poly.4 measured along x and along y (facing edges), so that a gate's own
+  // source and drain, which meet its endcap only at a corner, pass, and a taller
+  // neighbouring diffusion (a tapered stack's step) beside the endcap does not.
+  void poly_beside_diff(const PolySet& difftap, const PolySet& chan) {
+    const Coord sp = rt_.rule("poly.4");
+    const PolySet p = doubled(set(Layer::poly) - chan), d = doubled(difftap - chan);
+    for (const auto& pg : polys(p))
+      for (int dir = 0; dir < 2; ++dir) {
+        PolySet g;
+        g.insert(pg);
+        if (dir == 0)
+          g.bloat(2 * sp - 1, 2 * sp - 1, 0, 0);
+        else
+          g.bloat(0, 0, 2 * sp - 1, 2 * sp - 1);
+        PolySet hit = g & d;
+        if (!empty(hit)) {
+          add("poly.4", std::string("poly facing diff ") + (dir == 0 ? "across x" : "across y") + " below " + rt_fmt(sp),
+              box(hit));
+          break;
+        }
+      }
+  }
+
   void implant(const Rect& hint, const PolySet& diff, const std::string& r_enc, const std::string& r_w,
                const std::string& what) {
     if (bp::delta(hint, bp::HORIZONTAL) < rt_.rule(r_w) || bp::delta(hint, bp::VERTICAL) < rt_.rule(r_w))
@@ -298,6 +342,11 @@ class Checker {
 
   std::string rt_fmt(Coord u) const { return fmt_um(rt_, u) + " um"; }
 
+ public:
+  const std::vector<Violation>& violations() const { return v_; }
+
+ private:
+
   const Layout& L_;
   const RuleTable& rt_;
   std::vector<Violation> v_;
@@ -306,5 +355,13 @@ class Checker {
 }  // namespace
 
 std::vector<Violation> check_rules(const Layout& l, const RuleTable& rt) { return Checker(l, rt).run(); }
+
+std::vector<Violation> check_route_layers(const std::vector<Shape>& shapes, const RuleTable& rt) {
+  Layout l;
+  l.shapes = shapes;
+  Checker c(l, rt);
+  c.routing_layers();
+  return c.violations();
+}
 
 }  // namespace plgen

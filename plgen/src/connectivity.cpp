@@ -11,7 +11,7 @@ namespace plgen {
 
 namespace {
 
-enum class Plane { well, diff, poly, li, met1, none };
+enum class Plane { well, diff, poly, li, met1, met2, none };
 
 Plane plane(Layer l) {
   switch (l) {
@@ -20,6 +20,7 @@ Plane plane(Layer l) {
     case Layer::poly: return Plane::poly;
     case Layer::li1: return Plane::li;
     case Layer::met1: return Plane::met1;
+    case Layer::met2: return Plane::met2;
     default: return Plane::none;
   }
 }
@@ -31,6 +32,7 @@ std::vector<Plane> joins(Layer l) {
       return {Plane::diff, Plane::li};
     case Layer::licon_poly: return {Plane::poly, Plane::li};
     case Layer::mcon: return {Plane::li, Plane::met1};
+    case Layer::via1: return {Plane::met1, Plane::met2};
     default: return {};
   }
 }

@@ -50,6 +50,12 @@ std::string RuleTable::text(const std::string& p) const {
   return it->second;
 }
 
+std::vector<std::string> RuleTable::list(const std::string& p) const {
+  auto it = lists_.find(p);
+  if (it == lists_.end()) throw RuleError("rule table " + source_ + " has no list '" + p + "'");
+  return it->second;
+}
+
 double RuleTable::value(const std::string& p) const {
   const std::string t = text(p);
   try {

@@ -1,6 +1,7 @@
 #include "plgen/stick.hpp"
 
 #include <algorithm>
+#include <cctype>
 #include <cmath>
 #include <cstdio>
 #include <filesystem>
@@ -284,7 +285,7 @@ class Checker {
     };
     std::vector<Use> uses;
     for (const auto& s : c_.strips)
-      for (size_t i = 0; i < s.seq.size(); ++i) uses.push_back({s.line, s.seq[i], i % 2 == 1});
+      for (size_t i = 0; i < s.seq.size(); ++i) uses.push_back({s.line, term_net(s.seq[i]), i % 2 == 1});
     for (const auto& g : c_.gate_contacts) uses.push_back({g.line, g.net, true});
     for (const auto& t : c_.taps) uses.push_back({t.line, t.net, false});
     for (const auto& k : c_.connects) uses.push_back({k.line, k.net, false});
@@ -318,7 +319,17 @@ class Checker {
   // Same messages as the builder's, which keeps its own checks.
   void ranges() const {
     for (const auto& s : c_.strips) {
-      const long long last = static_cast<long long>(s.first_line) + static_cast<long long>(s.seq.size() / 2);
+      strip_number(c_, s.fingers, s.line);
+      if (!s.taper.empty()) {
+        strip_number(c_, s.taper, s.line);
+        bool has = false;
+        for (size_t i = 0; i < s.seq.size(); i += 2) has |= term_net(s.seq[i]) == s.taper_from;
+        if (!has) fail(s.line, "from=" + s.taper_from + ": the taper counts from a term of the strip, and none is " +
+                                   s.taper_from);
+      }
+      const double f = strip_number(c_, s.fingers, s.line);
+      if (f != std::floor(f) || f < 1 || f > 64) fail(s.line, "fingers=" + s.fingers + ": a whole number from 1 to 64");
+      const long long last = strip_last_line(s, c_);
       if (s.first_line < 0 || last > c_.columns) fail(s.line, "rule slice: strip runs outside the cell's column lines");
     }
     for (const auto& g : c_.gate_contacts)
@@ -330,14 +341,14 @@ class Checker {
   // Two strips of a kind on shared column lines would draw one diffusion while the cell
   // summary lists the devices of both.
   void overlaps() const {
-    auto span = [](const StickStrip& s) {
-      return std::to_string(s.first_line) + "-" + std::to_string(s.first_line + static_cast<int>(s.seq.size() / 2));
+    auto span = [&](const StickStrip& s) {
+      return std::to_string(s.first_line) + "-" + std::to_string(strip_last_line(s, c_));
     };
     for (size_t j = 0; j < c_.strips.size(); ++j)
       for (size_t i = 0; i < j; ++i) {
         const StickStrip &a = c_.strips[i], &b = c_.strips[j];
-        const int al = a.first_line + static_cast<int>(a.seq.size() / 2);
-        const int bl = b.first_line + static_cast<int>(b.seq.size() / 2);
+        const int al = strip_last_line(a, c_);
+        const int bl = strip_last_line(b, c_);
         if (a.kind == b.kind && a.first_line <= bl && b.first_line <= al)
           fail(b.line, std::string(1, b.kind) + " strip on column lines " + span(b) + " overlaps the " +
                            std::string(1, a.kind) + " strip of line " + std::to_string(a.line) + " (column lines " +
@@ -351,14 +362,17 @@ class Checker {
 };
 }  // namespace
 
-StickCell parse_stick_text(const std::string& text, const std::string& path, const RuleTable& rt) {
+StickCell parse_stick_text(const std::string& text, const std::string& path, const RuleTable& rt,
+                           const std::map<std::string, double>& overrides) {
   StickCell c;
   c.path = path;
   // Wider than two tap groups, a diffusion in the middle stands farther than the
   // latch-up distance from the tap columns on either side.
   const int most_columns = 2 * rt.tap_group_columns();
   const Coord col = rt.length("slice.column_grid_um");
-  std::map<std::string, int> pin_at, net_at;
+  std::map<std::string, int> pin_at, net_at, param_at;
+  // a tapered or fingered strip whose fingers are a param: widths are checked when drawn
+  const int most_fingers = 64;
   std::istringstream in(text);
   std::string raw;
   int ln = 0;
@@ -433,22 +447,50 @@ StickCell parse_stick_text(const std::string& text, const std::string& path, con
         c.nets.push_back({w[i], ln});
       }
     } else if (k == "strip") {
-      // strip n|p MODEL w=.. l=.. line=L : term gate term ...
+      // strip n|p MODEL w=.. l=.. line=L [pitch=P] [taper=ALPHA from=NET] [fingers=N] : term gate term ...
       if (w.size() < 3 || (w[1] != "n" && w[1] != "p")) bad(path, ln, "strip n|p MODEL w= l= line= : seq");
-      auto m = kv(w, 3, {"w", "l", "line"}, path, ln);
+      auto m = kv(w, 3, {"w", "l", "line", "pitch", "taper", "from", "fingers"}, path, ln);
       StickStrip s;
       s.kind = w[1][0];
       s.model = w[2];
+      s.fingers = m.count("fingers") ? m["fingers"] : "1";
+      int fingers_literal = 0;  // a number of fingers known here (not a param)
+      if (!s.fingers.empty() && std::isdigit(static_cast<unsigned char>(s.fingers[0]))) {
+        fingers_literal = to_int(s.fingers, path, ln);
+        if (fingers_literal < 1) bad(path, ln, "fingers=" + s.fingers + ": at least one finger");
+      } else if (!is_identifier(s.fingers)) {
+        bad(path, ln, "fingers=" + s.fingers + " is not a number or a param name");
+      }
       const std::string region = s.kind == 'n' ? "slice.nmos_region_um" : "slice.pmos_region_um";
       const auto r = rt.range(region);
-      s.w_um = length_um("w", need(m, "w", path, ln), 1, "", r.second - r.first, region,
-                         std::string("the ") + (s.kind == 'n' ? "nmos" : "pmos") + " region's height", rt, path, ln);
+      // the total width: each finger must fit the region (checked again per device, tapered)
+      const Coord most = (r.second - r.first) * std::max(1, fingers_literal ? fingers_literal : most_fingers);
+      s.w_um = length_um("w", need(m, "w", path, ln), 1, "", most, region,
+                         std::string("the ") + (s.kind == 'n' ? "nmos" : "pmos") + " region's height" +
+                             (fingers_literal > 1 ? " times its fingers" : ""),
+                         rt, path, ln);
       s.l_um = length_um("l", need(m, "l", path, ln), 2, " (a gate is centred on its column centre)", col,
                          "slice.column_grid_um", "the column pitch", rt, path, ln);
       s.first_line = to_int(need(m, "line", path, ln), path, ln);
+      if (m.count("pitch")) {
+        s.pitch = to_int(m["pitch"], path, ln);
+        if (s.pitch < 1 || s.pitch > 4) bad(path, ln, "pitch=" + m["pitch"] + ": 1 to 4 columns from term to term");
+      }
+      if (m.count("taper") != m.count("from")) bad(path, ln, "taper= and from= go together");
+      if (m.count("taper")) {
+        s.taper = m["taper"];
+        s.taper_from = m["from"];
+        if (!is_identifier(s.taper)) to_num(s.taper, path, ln);
+      }
       s.seq = tail;
       s.line = ln;
       if (s.seq.size() < 3 || s.seq.size() % 2 == 0) bad(path, ln, "a strip is term gate term [gate term ...]");
+      for (size_t i = 0; i < s.seq.size(); ++i) {
+        if (!uncontacted(s.seq[i])) continue;
+        if (i % 2 == 1) bad(path, ln, "gate " + s.seq[i] + ": only a term is written ~net (no contact)");
+        if (i == 0 || i + 1 == s.seq.size())
+          bad(path, ln, "term " + s.seq[i] + " ends the strip: an end term has its contact");
+      }
       c.strips.push_back(s);
     } else if (k == "gatecontact") {
       if (w.size() != 3) bad(path, ln, "gatecontact NET line=L");
@@ -459,23 +501,69 @@ StickCell parse_stick_text(const std::string& text, const std::string& path, con
       auto m = kv(w, 3, {"column"}, path, ln);
       c.taps.push_back({w[1], w[2], to_int(need(m, "column", path, ln), path, ln), ln});
     } else if (k == "connect") {
-      if (w.size() != 3) bad(path, ln, "connect NET LAYER : anchor anchor ...");
+      if (w.size() < 2) bad(path, ln, "connect NET [LAYER ...] : anchor anchor ...");
       if (tail.size() < 1) bad(path, ln, "connect needs anchors after ':'");
-      c.connects.push_back({w[1], w[2], tail, ln});
+      StickConnect sc{w[1], {}, tail, ln};
+      for (size_t i = 2; i < w.size(); ++i) {
+        if (w[i] == "met2")
+          bad(path, ln, "layer met2 is kept for the select and clock lines that cross slices (rule table layers.cross)");
+        if (w[i] != "poly" && w[i] != "li1" && w[i] != "met1")
+          bad(path, ln, "layer '" + w[i] + "': a connection may use poly, li1 and met1");
+        if (std::find(sc.layers.begin(), sc.layers.end(), w[i]) != sc.layers.end())
+          bad(path, ln, "layer " + w[i] + " named twice");
+        sc.layers.push_back(w[i]);
+      }
+      c.connects.push_back(sc);
+    } else if (k == "param") {
+      if (w.size() != 3) bad(path, ln, "param NAME VALUE");
+      if (!is_identifier(w[1])) bad(path, ln, "param name '" + w[1] + "' must match [A-Za-z_][A-Za-z0-9_]*");
+      if (param_at.count(w[1]))
+        bad(path, ln, "param " + w[1] + " declared twice (first on line " + std::to_string(param_at[w[1]]) + ")");
+      const double v = to_num(w[2], path, ln);
+      if (!std::isfinite(v) || v <= 0) bad(path, ln, "param " + w[1] + "=" + w[2] + " is not a positive number");
+      param_at[w[1]] = ln;
+      c.params.push_back({w[1], v, ln});
     } else {
       bad(path, ln, "unknown keyword '" + k + "'");
     }
+  }
+  for (const auto& [name, v] : overrides) {
+    auto it = std::find_if(c.params.begin(), c.params.end(), [&](const StickParam& p) { return p.name == name; });
+    if (it == c.params.end()) throw RuleError(path + ": --param " + name + ": the source declares no param " + name);
+    if (!std::isfinite(v) || v <= 0) throw RuleError(path + ": --param " + name + " must be a positive number");
+    it->value = v;
   }
   Checker(c, ln).run();
   return c;
 }
 
-StickCell parse_stick(const std::string& path, const RuleTable& rt) {
+StickCell parse_stick(const std::string& path, const RuleTable& rt, const std::map<std::string, double>& overrides) {
   std::ifstream f(path);
   if (!f) throw RuleError("cannot read stick source " + path);
   std::stringstream ss;
   ss << f.rdbuf();
-  return parse_stick_text(ss.str(), path, rt);
+  return parse_stick_text(ss.str(), path, rt, overrides);
+}
+
+bool uncontacted(const std::string& term) { return !term.empty() && term[0] == '~'; }
+std::string term_net(const std::string& term) { return uncontacted(term) ? term.substr(1) : term; }
+
+double strip_number(const StickCell& c, const std::string& text, int line) {
+  for (const auto& p : c.params)
+    if (p.name == text) return p.value;
+  if (!text.empty() && (std::isdigit(static_cast<unsigned char>(text[0])) || text[0] == '.')) {
+    const double v = to_num(text, c.path, line);
+    if (!std::isfinite(v) || v <= 0) bad(c.path, line, "'" + text + "' is not a positive number");
+    return v;
+  }
+  bad(c.path, line, "'" + text + "' is not a number or a param of the source (param NAME VALUE)");
+}
+
+int strip_last_line(const StickStrip& s, const StickCell& c) {
+  const long long f = static_cast<long long>(std::llround(strip_number(c, s.fingers, s.line)));
+  const long long gates = static_cast<long long>(s.seq.size() / 2) * f;
+  const long long last = s.first_line + gates * s.pitch;
+  return static_cast<int>(std::max<long long>(std::min<long long>(last, 1LL << 30), -(1LL << 30)));
 }
 
 }  // namespace plgen

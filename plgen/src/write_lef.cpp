@@ -59,10 +59,16 @@ void write_lef(const Layout& l, const RuleTable& rt, std::ostream& os) {
           diffa += rt.to_um(bp::delta(sh.r, bp::HORIZONTAL)) * rt.to_um(bp::delta(sh.r, bp::VERTICAL));
       if (gate > 0) os << "    ANTENNAGATEAREA " << area6(gate) << " ;\n";
       if (diffa > 0) os << "    ANTENNADIFFAREA " << area6(diffa) << " ;\n";
-      const PolySet s = net_on(l, Layer::li1, name);
+      // the pin is every li1 and met1 shape of its net
+      const PolySet s = net_on(l, Layer::li1, name), m = net_on(l, Layer::met1, name);
       pin_li += s;
+      pin_m1 += m;
       os << "    PORT\n      LAYER li1 ;\n";
       rects(os, rt, s, "        ");
+      if (!m.empty()) {
+        os << "      LAYER met1 ;\n";
+        rects(os, rt, m, "        ");
+      }
       os << "    END\n";
     } else {
       const bool ground = name == "VGND" || name == "VNB";
@@ -94,6 +100,18 @@ void write_lef(const Layout& l, const RuleTable& rt, std::ostream& os) {
   if (!obs_m1.empty()) {
     os << "      LAYER met1 ;\n";
     rects(os, rt, obs_m1, "        ");
+  }
+  // The cell's mcons, so that the block's router sets none of its own on or beside them
+  // (an mcon of its access via half over one of ours is a cut longer than ct.1).
+  const PolySet obs_mcon = set_of(l.shapes, Layer::mcon);
+  if (!obs_mcon.empty()) {
+    os << "      LAYER mcon ;\n";
+    rects(os, rt, obs_mcon, "        ");
+  }
+  const PolySet obs_m2 = set_of(l.shapes, Layer::met2);
+  if (!obs_m2.empty()) {
+    os << "      LAYER met2 ;\n";
+    rects(os, rt, obs_m2, "        ");
   }
   os << "  END\nEND " << l.name << "\nEND LIBRARY\n";
 }

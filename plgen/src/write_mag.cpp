@@ -23,6 +23,7 @@ const char* magic_layer(Layer l) {
     case Layer::pwell: return "pwell";
     case Layer::li1: return "locali";
     case Layer::met1: return "metal1";
+    case Layer::met2: return "metal2";
     default: return "?";
   }
 }
@@ -62,7 +63,9 @@ void write_mag(const Layout& l, const RuleTable& rt, std::ostream& os) {
                        S(Layer::licon_poly) + S(Layer::mcon);
   section(os, "locali", S(Layer::li1) - cuts);
   section(os, "viali", S(Layer::mcon));
-  section(os, "metal1", S(Layer::met1) - S(Layer::mcon));
+  section(os, "metal1", S(Layer::met1) - S(Layer::mcon) - S(Layer::via1));
+  section(os, "via1", S(Layer::via1));
+  section(os, "metal2", S(Layer::met2) - S(Layer::via1));
 
   // ports numbered in alphabetical order of their names, as the kit's cells do
   std::map<std::string, std::string> kinds;  // name -> "signal input" ...

@@ -1,19 +1,23 @@
 // plgen: draws one cell from its stick source on the slice template.
 //   plgen --rules rules/sky130_slice.yaml --stick cells/pl_inv_4/pl_inv_4.stk --out DIR
-// writes DIR/<cell>.mag, DIR/<cell>.lef and DIR/<cell>.cell.yaml;
+//         [--param NAME=VALUE ...]
+// writes DIR/<cell>.mag, DIR/<cell>.lef and DIR/<cell>.cell.yaml; --param sets a param
+// the source declares (param NAME VALUE), e.g. a stack's taper for the stack study;
 //   plgen --rules ... --site-lef FILE   writes the site definition.
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
 #include <iostream>
+#include <map>
 #include <sstream>
 #include <string>
+#include <vector>
 
 #include "plgen/layout.hpp"
 
 namespace {
 int usage() {
-  std::cerr << "usage: plgen --rules TABLE (--stick SRC --out DIR | --site-lef FILE)\n";
+  std::cerr << "usage: plgen --rules TABLE (--stick SRC --out DIR [--param NAME=VALUE ...] | --site-lef FILE)\n";
   return 2;
 }
 
@@ -43,6 +47,7 @@ std::string nokit(const plgen::RuleTable& rt) {
 
 int main(int argc, char** argv) {
   std::string rules, stick, out, site;
+  std::vector<std::string> params;
   for (int i = 1; i < argc; ++i) {
     const std::string a = argv[i];
     if (i + 1 >= argc) return usage();
@@ -50,6 +55,7 @@ int main(int argc, char** argv) {
     else if (a == "--stick") stick = argv[++i];
     else if (a == "--out") out = argv[++i];
     else if (a == "--site-lef") site = argv[++i];
+    else if (a == "--param") params.push_back(argv[++i]);
     else return usage();
   }
   if (rules.empty() || (site.empty() && (stick.empty() || out.empty()))) return usage();
@@ -65,7 +71,23 @@ int main(int argc, char** argv) {
       write(site, o.str());
       return 0;
     }
-    const auto sc = plgen::parse_stick(stick, rt);
+    std::map<std::string, double> overrides;
+    for (const auto& p : params) {
+      const auto eq = p.find('=');
+      if (eq == std::string::npos || eq == 0) throw plgen::RuleError("--param " + p + ": NAME=VALUE");
+      const std::string name = p.substr(0, eq), v = p.substr(eq + 1);
+      size_t used = 0;
+      double d = 0;
+      try {
+        d = std::stod(v, &used);
+      } catch (const std::exception&) {
+        used = 0;
+      }
+      if (used != v.size() || v.empty()) throw plgen::RuleError("--param " + p + ": " + v + " is not a number");
+      if (overrides.count(name)) throw plgen::RuleError("--param " + name + " given twice");
+      overrides[name] = d;
+    }
+    const auto sc = plgen::parse_stick(stick, rt, overrides);
     const auto l = plgen::build_layout(sc, rt);
     // every view is made before the first file is opened: a refusal writes nothing
     std::ostringstream mag, lef, info;

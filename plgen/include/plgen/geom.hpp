@@ -21,6 +21,7 @@ enum class Layer {
   poly,
   licon_ndiff, licon_pdiff, licon_ptap, licon_ntap, licon_poly,
   li1, mcon, met1,
+  via1, met2,         // via between met1 and met2; met2 (kept for lines across slices)
 };
 
 const char* layer_name(Layer l);
@@ -36,6 +37,12 @@ struct Shape {
 inline Rect rect(Coord x0, Coord y0, Coord x1, Coord y1) {
   return Rect(std::min(x0, x1), std::min(y0, y1), std::max(x0, x1), std::max(y0, y1));
 }
+
+// A rule broken, and where.
+struct Violation {
+  std::string rule;
+  std::string where;   // layer and coordinates in um
+};
 
 PolySet set_of(const std::vector<Shape>& shapes, Layer l);
 std::vector<Rect> rects_of(const PolySet& s);  // deterministic order

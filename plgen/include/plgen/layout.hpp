@@ -40,11 +40,6 @@ struct Layout {
 // Draws the cell; throws RuleError naming the rule and the place on any violation.
 Layout build_layout(const StickCell& s, const RuleTable& rt);
 
-struct Violation {
-  std::string rule;
-  std::string where;   // layer and coordinates in um
-};
-
 // Width, spacing, enclosure, extension, area and cell-edge checks of what was drawn.
 std::vector<Violation> check_rules(const Layout& l, const RuleTable& rt);
 // Opens and shorts, from the shapes' intended nets (Boost Graph components).

@@ -23,6 +23,7 @@ class RuleTable {
   std::pair<Coord, Coord> range(const std::string& path) const;
   double value(const std::string& path) const;
   std::string text(const std::string& path) const;
+  std::vector<std::string> list(const std::string& path) const;
   bool has(const std::string& path) const;
 
   Coord to_units(double um, const std::string& what) const;

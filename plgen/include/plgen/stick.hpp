@@ -4,6 +4,7 @@
 // nearest KITCELL (the kit cell its datasheet stands beside); then any number of
 // pin, net NAME [NAME ...] (internal nets), strip, gatecontact, tap and connect lines.
 #pragma once
+#include <map>
 #include <string>
 #include <vector>
 
@@ -18,13 +19,35 @@ struct StickPin {
   int line = 0;
 };
 
-// One diffusion strip: terms on column lines, gates on the centres between them.
+// One diffusion strip: terms on column lines `pitch` apart (pitch=1: gates on the column
+// centres between them; pitch=2: gates on the column lines between, which leaves room
+// for a longer gate or a step in the diffusion). A term written ~net has no contact: the
+// shared diffusion of a series stack.
+//
+// Widths: w is each device's total width. taper=ALPHA from=NET sizes a series stack
+// exponentially: the device at position i from the nearest term of NET (the output)
+// gets w * ALPHA^i, i.e. alpha^i (W/L) at one L; ALPHA is a number or a param name.
+// fingers=N draws the sequence N times, each copy mirrored against the last and sharing
+// its end term, every device as N fingers of w/N (a width that does not fit the device
+// region takes more fingers). Widths are rounded to the grid.
 struct StickStrip {
   char kind = 'n';                 // n | p
   std::string model;
   double w_um = 0, l_um = 0;
   int first_line = 0;              // column line of the first term
+  int pitch = 1;                   // columns from one term to the next
+  std::string taper;               // empty: no taper; a number or a param name
+  std::string taper_from;          // the net the taper counts from
+  std::string fingers = "1";       // a number or a param name
   std::vector<std::string> seq;    // term gate term gate ... term
+  int line = 0;
+};
+
+// A named number of the source (param NAME VALUE), which plgen --param NAME=VALUE may
+// change: how the stack study regenerates a cell at another taper.
+struct StickParam {
+  std::string name;
+  double value = 0;
   int line = 0;
 };
 
@@ -41,12 +64,14 @@ struct StickTap {
   int line = 0;
 };
 
-// A named connection: anchors joined on one layer. Anchors: n@L, p@L (the
-// contact stack of a term on column line L), gc@L (a gate contact), rail.
-// A connection whose anchors do not share a column line is left to the router.
+// A named connection, routed by the maze router (plgen/router.hpp), straight or not:
+// connect NET [LAYER ...] : ANCHOR ANCHOR ... Anchors: n@L, p@L (the contact stack of a
+// term on column line L), gc@L (a gate contact), rail (the net's rail). The layers are
+// those the router may use (poly li1 met1); none given, the rule table's
+// routing.data_layers.
 struct StickConnect {
   std::string net;
-  std::string layer;
+  std::vector<std::string> layers;
   std::vector<std::string> anchors;
   int line = 0;
 };
@@ -69,13 +94,25 @@ struct StickCell {
   std::vector<StickGateContact> gate_contacts;
   std::vector<StickTap> taps;
   std::vector<StickConnect> connects;
+  std::vector<StickParam> params;
   std::string path;
   int name_line = 0, cls_line = 0, columns_line = 0, nearest_line = 0;
 };
 
 // Parses and checks a stick source against the rule table; throws RuleError naming
 // the file and line of the first thing refused. The path must be <name>/<name>.stk.
-StickCell parse_stick(const std::string& path, const RuleTable& rt);
-StickCell parse_stick_text(const std::string& text, const std::string& path, const RuleTable& rt);
+// overrides: NAME -> value, each naming a param of the source (plgen --param).
+StickCell parse_stick(const std::string& path, const RuleTable& rt,
+                      const std::map<std::string, double>& overrides = {});
+StickCell parse_stick_text(const std::string& text, const std::string& path, const RuleTable& rt,
+                           const std::map<std::string, double>& overrides = {});
+
+// A strip's number that may name a param (taper, fingers): its value.
+double strip_number(const StickCell& c, const std::string& text, int line);
+// Column lines of a strip's terms, all fingers drawn, first to last.
+int strip_last_line(const StickStrip& s, const StickCell& c);
+// A term with no contact is written ~net.
+bool uncontacted(const std::string& term);
+std::string term_net(const std::string& term);
 
 }  // namespace plgen

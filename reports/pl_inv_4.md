@@ -16,45 +16,45 @@ Function Y = !A. Arc: A to Y. Columns: **pl_inv_4** (this library) and **sky130_
 | figure | key | unit | pl_inv_4: Liberty pl_inv_4__tt_025C_1v80.lib | sky130_fd_sc_hd__inv_4, kit: Liberty sky130_fd_sc_hd__tt_025C_1v80.lib, LEF sky130_fd_sc_hd.lef |
 |---|---|---|---:|---:|
 | area | `area` | um2 | 10.0096 | 6.2560 |
-| delay, A to Y rising | `cell_rise` | ns | 0.08234 | 0.07509 |
-| delay, A to Y falling | `cell_fall` | ns | 0.04235 | 0.042 |
-| transition of Y rising, 20-80 % | `rise_transition` | ns | 0.0531 | 0.04652 |
-| transition of Y falling, 20-80 % | `fall_transition` | ns | 0.03051 | 0.03045 |
+| delay, A to Y rising | `cell_rise` | ns | 0.08206 | 0.07509 |
+| delay, A to Y falling | `cell_fall` | ns | 0.04238 | 0.042 |
+| transition of Y rising, 20-80 % | `rise_transition` | ns | 0.0525 | 0.04652 |
+| transition of Y falling, 20-80 % | `fall_transition` | ns | 0.03053 | 0.03045 |
 | internal energy per Y rising edge (rise_power) | `rise_energy` | fJ | 38.51 | 40.68 |
-| internal energy per Y falling edge (fall_power) | `fall_energy` | fJ | -22.4 | -24.69 |
-| leakage, min over input states (ngspice leakbench) | `leakage_min` | nW | 0.001397 (A=0) | 0.0008166 (A=0) |
+| internal energy per Y falling edge (fall_power) | `fall_energy` | fJ | -22.31 | -24.69 |
+| leakage, min over input states (ngspice leakbench) | `leakage_min` | nW | 0.001397 (A=0) | 0.0008165 (A=0) |
 | leakage, max over input states (ngspice leakbench) | `leakage_max` | nW | 0.004486 (A=1) | 0.01083 (A=1) |
 | cell_leakage_power of the Liberty, for reference only | `liberty_leakage` | nW | 0.002942 | 0.004463 |
-| input capacitance of A (Liberty pin capacitance) | `input_capacitance` | pF | 0.007612 | 0.009004 |
+| input capacitance of A (Liberty pin capacitance) | `input_capacitance` | pF | 0.007579 | 0.009004 |
 
 ## ss: ss_100C_1v60 (models ss, 1.60 V, 100 C)
 
 | figure | key | unit | pl_inv_4: Liberty pl_inv_4__ss_100C_1v60.lib | sky130_fd_sc_hd__inv_4, kit: Liberty sky130_fd_sc_hd__ss_100C_1v60.lib, LEF sky130_fd_sc_hd.lef |
 |---|---|---|---:|---:|
 | area | `area` | um2 | 10.0096 | 6.2560 |
-| delay, A to Y rising | `cell_rise` | ns | 0.09945 | 0.09958 |
-| delay, A to Y falling | `cell_fall` | ns | 0.05935 | 0.07292 |
-| transition of Y rising, 20-80 % | `rise_transition` | ns | 0.06307 | 0.06216 |
-| transition of Y falling, 20-80 % | `fall_transition` | ns | 0.03567 | 0.03766 |
+| delay, A to Y rising | `cell_rise` | ns | 0.09915 | 0.09958 |
+| delay, A to Y falling | `cell_fall` | ns | 0.05937 | 0.07292 |
+| transition of Y rising, 20-80 % | `rise_transition` | ns | 0.06252 | 0.06216 |
+| transition of Y falling, 20-80 % | `fall_transition` | ns | 0.03572 | 0.03766 |
 | internal energy per Y rising edge (rise_power) | `rise_energy` | fJ | 30.83 | 33.57 |
-| internal energy per Y falling edge (fall_power) | `fall_energy` | fJ | -17.11 | -19.47 |
+| internal energy per Y falling edge (fall_power) | `fall_energy` | fJ | -17.04 | -19.47 |
 | leakage, min over input states (ngspice leakbench) | `leakage_min` | nW | 0.004124 (A=1) | 0.00629 (A=1) |
 | leakage, max over input states (ngspice leakbench) | `leakage_max` | nW | 0.01775 (A=0) | 0.02086 (A=0) |
 | cell_leakage_power of the Liberty, for reference only | `liberty_leakage` | nW | 0.01094 | 6.1 |
-| input capacitance of A (Liberty pin capacitance) | `input_capacitance` | pF | 0.007278 | 0.008973 |
+| input capacitance of A (Liberty pin capacitance) | `input_capacitance` | pF | 0.007252 | 0.008973 |
 
 ## ff: ff_n40C_1v95 (models ff, 1.95 V, -40 C)
 
 | figure | key | unit | pl_inv_4: Liberty pl_inv_4__ff_n40C_1v95.lib | sky130_fd_sc_hd__inv_4, kit: Liberty sky130_fd_sc_hd__ff_n40C_1v95.lib, LEF sky130_fd_sc_hd.lef |
 |---|---|---|---:|---:|
 | area | `area` | um2 | 10.0096 | 6.2560 |
-| delay, A to Y rising | `cell_rise` | ns | 0.07439 | 0.06127 |
-| delay, A to Y falling | `cell_fall` | ns | 0.02999 | 0.02086 |
-| transition of Y rising, 20-80 % | `rise_transition` | ns | 0.04964 | 0.04013 |
-| transition of Y falling, 20-80 % | `fall_transition` | ns | 0.02741 | 0.02759 |
-| internal energy per Y rising edge (rise_power) | `rise_energy` | fJ | 44.81 | 47.14 |
-| internal energy per Y falling edge (fall_power) | `fall_energy` | fJ | -26.75 | -27.55 |
-| leakage, min over input states (ngspice leakbench) | `leakage_min` | nW | 6.196e-05 (A=0) | 2.475e-05 (A=0) |
+| delay, A to Y rising | `cell_rise` | ns | 0.07411 | 0.06127 |
+| delay, A to Y falling | `cell_fall` | ns | 0.03003 | 0.02086 |
+| transition of Y rising, 20-80 % | `rise_transition` | ns | 0.04904 | 0.04013 |
+| transition of Y falling, 20-80 % | `fall_transition` | ns | 0.02743 | 0.02759 |
+| internal energy per Y rising edge (rise_power) | `rise_energy` | fJ | 44.82 | 47.14 |
+| internal energy per Y falling edge (fall_power) | `fall_energy` | fJ | -26.63 | -27.55 |
+| leakage, min over input states (ngspice leakbench) | `leakage_min` | nW | 6.198e-05 (A=0) | 2.47e-05 (A=0) |
 | leakage, max over input states (ngspice leakbench) | `leakage_max` | nW | 0.01331 (A=1) | 0.03778 (A=1) |
 | cell_leakage_power of the Liberty, for reference only | `liberty_leakage` | nW | 0.006686 | 0.01246 |
-| input capacitance of A (Liberty pin capacitance) | `input_capacitance` | pF | 0.007955 | 0.009036 |
+| input capacitance of A (Liberty pin capacitance) | `input_capacitance` | pF | 0.007917 | 0.009036 |
