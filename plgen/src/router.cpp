@@ -131,6 +131,10 @@ class Session {
   RouteResult run() {
     grid();
     graph();
+    // every terminal is drawn already, as part of its net: other nets keep clear of it
+    for (const auto& n : P_.nets)
+      for (const auto& term : n.terminals)
+        for (const auto& [layer, r] : term.shapes) terminal_shapes_.push_back(Shape{layer, r, n.net, "", Shape::Role::plain});
     std::vector<std::vector<Shape>> routed(P_.nets.size());
     std::vector<char> done(P_.nets.size(), 0);
     std::vector<size_t> queue;
@@ -178,6 +182,7 @@ class Session {
     for (size_t k = 0; k < P_.nets.size(); ++k)
       for (const auto& s : routed[k]) res.shapes.push_back(s);
     std::vector<Shape> all = P_.obstacles;
+    all.insert(all.end(), terminal_shapes_.begin(), terminal_shapes_.end());
     all.insert(all.end(), res.shapes.begin(), res.shapes.end());
     res.violations = check_route_layers(all, R_.rules());
     return res;
@@ -397,6 +402,7 @@ class Session {
     ohm = 0;
     std::vector<const Shape*> shapes;
     for (const auto& s : P_.obstacles) shapes.push_back(&s);
+    for (const auto& s : terminal_shapes_) shapes.push_back(&s);
     if (with_routed)
       for (size_t j = 0; j < routed.size(); ++j)
         if (done[j] && j != k)
@@ -652,6 +658,7 @@ class Session {
   Rect pad_below_[kRouteLayers - 1], pad_above_[kRouteLayers - 1], cut_[kRouteLayers - 1];
   double ohm_per_unit_min_ = 0;
   std::map<size_t, double> cost_;
+  std::vector<Shape> terminal_shapes_;
 };
 
 }  // namespace
