@@ -135,6 +135,7 @@ class Session {
     for (const auto& n : P_.nets)
       for (const auto& term : n.terminals)
         for (const auto& [layer, r] : term.shapes) terminal_shapes_.push_back(Shape{layer, r, n.net, "", Shape::Role::plain});
+    reserve_pin_access();
     std::vector<std::vector<Shape>> routed(P_.nets.size());
     std::vector<char> done(P_.nets.size(), 0);
     std::vector<size_t> queue;
@@ -218,6 +219,8 @@ class Session {
     }
   }
 
+  // the grid vertex an edge starts from (a wire's lower-left end, a cut's place below)
+  Vertex vertex_slot(const EdgeInfo& ei) const { return vid(ei.layer, ei.ix, ei.iy); }
   Vertex vid(int l, int ix, int iy) const { return static_cast<Vertex>((static_cast<size_t>(l) * ny_ + iy) * nx_ + ix); }
   int layer_of(Vertex v) const { return static_cast<int>(v / (static_cast<size_t>(nx_) * ny_)); }
   int ix_of(Vertex v) const { return static_cast<int>(v % nx_); }
@@ -237,6 +240,7 @@ class Session {
     size_t nterm = 0;
     for (const auto& n : P_.nets) nterm += n.terminals.size();
     g_ = Graph(n_grid_ + nterm);
+    cut_edge_.assign(n_grid_, kNone);
     for (int l = 0; l < kRouteLayers; ++l) {
       const double ohm_per_unit = R_.sheet_ohms(static_cast<RouteLayer>(l)) / R_.wire_width(static_cast<RouteLayer>(l));
       for (int iy = 0; iy < ny_; ++iy)
@@ -247,9 +251,11 @@ class Session {
           if (iy + 1 < ny_)
             add_edge(vid(l, ix, iy), vid(l, ix, iy + 1), ohm_per_unit * (ys_[iy + 1] - ys_[iy]),
                      {EdgeKind::wire_y, l, ix, iy, 0, 0});
-          if (l + 1 < kRouteLayers)
+          if (l + 1 < kRouteLayers) {
+            cut_edge_[vid(l, ix, iy)] = einfo_.size();
             add_edge(vid(l, ix, iy), vid(l + 1, ix, iy), R_.cut_ohms(static_cast<RouteLayer>(l)),
                      {EdgeKind::cut, l, ix, iy, 0, 0});
+          }
         }
     }
     size_t t = 0;
@@ -346,6 +352,24 @@ class Session {
       for (const auto& r : b.bad[l + 1]) mark_nodes(r, pad_above_[l], l, cut_bad);
       for (const auto& r : b.bad_cut[l]) mark_nodes(r, cut_[l], l, cut_bad);
     }
+    // wires between neighbours: [0] along x from (ix, iy), [1] along y; a bad rect B
+    // blocks the edge from x_i to x_i + pitch where x_i + w.xl < B.xh and x_i + pitch +
+    // w.xh > B.xl (and its y band meets B's)
+    std::vector<char> wire_bad[2] = {std::vector<char>(n_grid_, 0), std::vector<char>(n_grid_, 0)};
+    for (int l = 0; l < kRouteLayers; ++l) {
+      if (!allowed[l]) continue;
+      const Rect& w = wire_[l];
+      for (const auto& r : b.bad[l]) {
+        auto xr = open_range(xs_, bp::xl(r) - bp::xh(w) - R_.pitch_x(), bp::xh(r) - bp::xl(w));
+        auto yr = open_range(ys_, bp::yl(r) - bp::yh(w), bp::yh(r) - bp::yl(w));
+        for (size_t iy = yr.first; iy < yr.second; ++iy)
+          for (size_t ix = xr.first; ix < xr.second; ++ix) wire_bad[0][vid(l, static_cast<int>(ix), static_cast<int>(iy))] = 1;
+        xr = open_range(xs_, bp::xl(r) - bp::xh(w), bp::xh(r) - bp::xl(w));
+        yr = open_range(ys_, bp::yl(r) - bp::yh(w) - R_.pitch_y(), bp::yh(r) - bp::yl(w));
+        for (size_t iy = yr.first; iy < yr.second; ++iy)
+          for (size_t ix = xr.first; ix < xr.second; ++ix) wire_bad[1][vid(l, static_cast<int>(ix), static_cast<int>(iy))] = 1;
+      }
+    }
     vok.assign(num_vertices(g_), 0);
     for (int l = 0; l < kRouteLayers; ++l) {
       if (!allowed[l]) continue;
@@ -370,24 +394,11 @@ class Session {
           break;
         }
         case EdgeKind::wire_x:
-        case EdgeKind::wire_y: {
-          if (!vok[ei.a] || !vok[ei.b]) break;
-          // the stretch between the two end squares
-          const Rect w = wire_[ei.layer];
-          const Rect body = ei.kind == EdgeKind::wire_x
-                                ? rect(xs_[ei.ix] + bp::xl(w), ys_[ei.iy] + bp::yl(w), xs_[ei.ix + 1] + bp::xh(w),
-                                       ys_[ei.iy] + bp::yh(w))
-                                : rect(xs_[ei.ix] + bp::xl(w), ys_[ei.iy] + bp::yl(w), xs_[ei.ix] + bp::xh(w),
-                                       ys_[ei.iy + 1] + bp::yh(w));
-          bool ok = true;
-          for (const auto& r : b.bad[ei.layer])
-            if (overlap(body, r)) {
-              ok = false;
-              break;
-            }
-          eok[e] = ok;
+          eok[e] = vok[ei.a] && vok[ei.b] && !wire_bad[0][vertex_slot(ei)];
           break;
-        }
+        case EdgeKind::wire_y:
+          eok[e] = vok[ei.a] && vok[ei.b] && !wire_bad[1][vertex_slot(ei)];
+          break;
       }
     }
   }
@@ -403,6 +414,7 @@ class Session {
     std::vector<const Shape*> shapes;
     for (const auto& s : P_.obstacles) shapes.push_back(&s);
     for (const auto& s : terminal_shapes_) shapes.push_back(&s);
+    for (const auto& s : reserved_) shapes.push_back(&s);
     if (with_routed)
       for (size_t j = 0; j < routed.size(); ++j)
         if (done[j] && j != k)
@@ -486,12 +498,6 @@ class Session {
       // only this terminal's source is live
       for (size_t s = n_grid_; s < vok2.size(); ++s) vok2[s] = 0;
       vok2[src] = 1;
-      View view(g_, Usable{&eok, &g_}, UsableVertex{&vok2});
-      std::vector<Vertex> pred(num_vertices(g_));
-      std::vector<double> dist(num_vertices(g_), std::numeric_limits<double>::max());
-      const Rect goal = box;
-      Vertex nearest = src;
-      Coord nearest_gap = std::numeric_limits<Coord>::max();
       struct Heuristic : boost::astar_heuristic<View, double> {
         const Session* s;
         Rect goal;
@@ -522,48 +528,77 @@ class Session {
           }
         }
       };
-      Heuristic h;
-      h.s = this;
-      h.goal = goal;
-      h.unit = unit;
-      Visitor vis;
-      vis.tree = &in_tree;
-      vis.s = this;
-      vis.goal = goal;
-      vis.nearest = &nearest;
-      vis.nearest_gap = &nearest_gap;
-      bool found = false;
-      Vertex end = src;
-      try {
-        boost::astar_search(view, src, h,
-                            boost::visitor(vis)
-                                .predecessor_map(boost::make_iterator_property_map(
-                                    pred.begin(), boost::get(boost::vertex_index, g_)))
-                                .distance_map(boost::make_iterator_property_map(dist.begin(),
-                                                                                boost::get(boost::vertex_index, g_)))
-                                .weight_map(boost::get(&EdgeProp::ohm, g_)));
-      } catch (const Found& f) {
-        found = true;
-        end = f.v;
-      }
-      if (!found) {
-        std::string where = "no path from " + n.terminals[t].name + " to the tree of ";
-        std::string tree;
-        for (size_t c = 0; c < n.terminals.size(); ++c)
-          if (joined[c]) tree += (tree.empty() ? "" : " ") + n.terminals[c].name;
-        where += tree;
-        if (grid_vertex(nearest))
-          where += "; stuck at " + std::string(route_layer_name(static_cast<RouteLayer>(layer_of(nearest)))) + " (" +
-                   fmt_um(R_.rules(), xs_[ix_of(nearest)]) + ", " + fmt_um(R_.rules(), ys_[iy_of(nearest)]) +
-                   ") um, " + fmt_um(R_.rules(), nearest_gap) + " um from the tree";
-        else
-          where += "; stuck at the terminal itself";
-        return fail(where);
-      }
-      ohm += dist[end];
       std::vector<Vertex> path;
-      for (Vertex v = end; v != src; v = pred[v]) path.push_back(v);
-      std::reverse(path.begin(), path.end());
+      // A path may go up and come down again a step further on, two cuts closer than
+      // their spacing: the later cut is forbidden and the search runs again (a count).
+      for (int attempt = 0;; ++attempt) {
+        View view(g_, Usable{&eok, &g_}, UsableVertex{&vok2});
+        std::vector<Vertex> pred(num_vertices(g_));
+        std::vector<double> dist(num_vertices(g_), std::numeric_limits<double>::max());
+        Vertex nearest = src;
+        Coord nearest_gap = std::numeric_limits<Coord>::max();
+        Heuristic h;
+        h.s = this;
+        h.goal = box;
+        h.unit = unit;
+        Visitor vis;
+        vis.tree = &in_tree;
+        vis.s = this;
+        vis.goal = box;
+        vis.nearest = &nearest;
+        vis.nearest_gap = &nearest_gap;
+        bool found = false;
+        Vertex end = src;
+        try {
+          boost::astar_search(view, src, h,
+                              boost::visitor(vis)
+                                  .predecessor_map(boost::make_iterator_property_map(
+                                      pred.begin(), boost::get(boost::vertex_index, g_)))
+                                  .distance_map(boost::make_iterator_property_map(
+                                      dist.begin(), boost::get(boost::vertex_index, g_)))
+                                  .weight_map(boost::get(&EdgeProp::ohm, g_)));
+        } catch (const Found& f) {
+          found = true;
+          end = f.v;
+        }
+        if (!found) {
+          std::string where = "no path from " + n.terminals[t].name + " to the tree of ";
+          std::string tree;
+          for (size_t c = 0; c < n.terminals.size(); ++c)
+            if (joined[c]) tree += (tree.empty() ? "" : " ") + n.terminals[c].name;
+          where += tree;
+          if (grid_vertex(nearest))
+            where += "; stuck at " + std::string(route_layer_name(static_cast<RouteLayer>(layer_of(nearest)))) +
+                     " (" + fmt_um(R_.rules(), xs_[ix_of(nearest)]) + ", " + fmt_um(R_.rules(), ys_[iy_of(nearest)]) +
+                     ") um, " + fmt_um(R_.rules(), nearest_gap) + " um from the tree";
+          else
+            where += "; stuck at the terminal itself";
+          return fail(where);
+        }
+        path.clear();
+        for (Vertex v = end; v != src; v = pred[v]) path.push_back(v);
+        std::reverse(path.begin(), path.end());
+        const size_t late = crowded_cut(path);
+        if (late == kNone) {
+          ohm += dist[end];
+          break;
+        }
+        if (attempt >= kCutRetries)
+          return fail("no path from " + n.terminals[t].name + " whose cuts keep their spacing after " +
+                      std::to_string(kCutRetries) + " tries");
+        eok[cut_edge_[std::min(path[late], path[late + 1])]] = 0;
+      }
+      // the path's cuts keep the next paths' cuts of the net at their spacing too
+      for (size_t i = 0; i + 1 < path.size(); ++i) {
+        if (layer_of(path[i]) == layer_of(path[i + 1])) continue;
+        const int below = std::min(layer_of(path[i]), layer_of(path[i + 1]));
+        const Rect bad = bloated(at(cut_[below], xs_[ix_of(path[i])], ys_[iy_of(path[i])]),
+                                 R_.cut_spacing(static_cast<RouteLayer>(below)));
+        std::vector<char> near(n_grid_, 0);
+        mark_nodes(bad, cut_[below], below, near);
+        for (Vertex v = 0; v < n_grid_; ++v)
+          if (near[v] && cut_edge_[v] != kNone) eok[cut_edge_[v]] = 0;
+      }
       for (Vertex v : path) add_tree(v);
       for (Vertex v : access[t]) add_tree(v);
       joined[t] = 1;
@@ -572,6 +607,48 @@ class Session {
     out = draw(k, paths, shapes);
     cost_[k] = ohm;
     return true;
+  }
+
+  // Pin access: above each terminal on a layer whose net may go up, the pad of a cut at
+  // the grid point nearest the terminal's centre is kept for that net. Other nets keep
+  // their spacing from it, so that no terminal is walled in from above by a net routed
+  // before its own (in the generated benchmark cases that was what stalled most nets).
+  // Only an obstacle: nothing is drawn there unless the net's path goes that way.
+  void reserve_pin_access() {
+    for (const auto& n : P_.nets) {
+      bool allowed[kRouteLayers] = {};
+      for (auto l : n.layers) allowed[static_cast<int>(l)] = true;
+      for (const auto& term : n.terminals)
+        for (const auto& [layer, r] : term.shapes)
+          for (int b = 0; b + 1 < kRouteLayers; ++b) {
+            if (layer != drawn_layer(static_cast<RouteLayer>(b)) || !allowed[b] || !allowed[b + 1]) continue;
+            const Coord cx = (bp::xl(r) + bp::xh(r)) / 2, cy = (bp::yl(r) + bp::yh(r)) / 2;
+            auto nearest = [](const std::vector<Coord>& v, Coord c) {
+              auto it = std::lower_bound(v.begin(), v.end(), c);
+              if (it == v.end()) return v.back();
+              if (it != v.begin() && c - *(it - 1) <= *it - c) return *(it - 1);
+              return *it;
+            };
+            const Coord x = nearest(xs_, cx), y = nearest(ys_, cy);
+            reserved_.push_back(Shape{drawn_layer(static_cast<RouteLayer>(b + 1)), at(pad_above_[b], x, y), n.net, "",
+                                      Shape::Role::plain});
+          }
+    }
+  }
+
+  // The first cut of a path (index i: path[i] to path[i+1]) that stands closer than its
+  // spacing to an earlier cut of the same kind on the path; kNone if there is none.
+  size_t crowded_cut(const std::vector<Vertex>& path) const {
+    std::vector<std::pair<int, Rect>> cuts;
+    for (size_t i = 0; i + 1 < path.size(); ++i) {
+      if (!grid_vertex(path[i]) || !grid_vertex(path[i + 1]) || layer_of(path[i]) == layer_of(path[i + 1])) continue;
+      const int below = std::min(layer_of(path[i]), layer_of(path[i + 1]));
+      const Rect c = at(cut_[below], xs_[ix_of(path[i])], ys_[iy_of(path[i])]);
+      for (const auto& [b, r] : cuts)
+        if (b == below && !(r == c) && overlap(bloated(r, R_.cut_spacing(static_cast<RouteLayer>(b))), c)) return i;
+      cuts.push_back({below, c});
+    }
+    return kNone;
   }
 
   // Shapes of the paths of net k, with the net's notches closed.
@@ -659,6 +736,10 @@ class Session {
   double ohm_per_unit_min_ = 0;
   std::map<size_t, double> cost_;
   std::vector<Shape> terminal_shapes_;
+  std::vector<Shape> reserved_;  // pin access, see reserve_pin_access
+  static constexpr size_t kNone = static_cast<size_t>(-1);
+  static constexpr int kCutRetries = 64;
+  std::vector<size_t> cut_edge_;  // grid vertex -> the cut edge above it
 };
 
 }  // namespace
