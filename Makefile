@@ -30,7 +30,7 @@ module_sta      := sta          # OpenSTA of the routed block at tt and ss
 module_reports  := datasheet    # reports/<cell>.md beside the kit's cell
 VIEWS := gds drc xor ext lvs func lefcheck lib specify bench block sta reports
 
-.PHONY: all deps kit rulecheck plgen cells $(VIEWS) test test-plgen update-lef update-lib update-reports clean
+.PHONY: all deps kit rulecheck plgen cells $(VIEWS) test test-plgen route-bench update-lef update-lib update-reports clean
 
 all: cells $(VIEWS)
 
@@ -49,6 +49,10 @@ $(PLGEN): deps $(wildcard plgen/src/*.cpp plgen/include/plgen/*.hpp plgen/tools/
 
 test-plgen: kit $(PLGEN)
 	@cd $(BUILD)/plgen && ctest --output-on-failure
+
+# How the maze router's time grows with the problem (a benchmark, not a test).
+route-bench: kit $(PLGEN)
+	@$(BUILD)/plgen/route_bench $(RULES)
 
 # The rule table, never less strict than the kit's own rules (Magic's tech file, the
 # KLayout decks): a looser table stops here, before anything is drawn with it.

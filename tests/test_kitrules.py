@@ -154,3 +154,59 @@ def test_contexts_other_than_logic_cells_are_left_out(committed):
         assert left_out and all(s.why_not for s in left_out), name
         assert any(s.value != res[name].kit for s in left_out), name
         assert any(s.applies and s.value == res[name].kit for s in res[name].statements), name
+
+
+# --------------------------------------------------------------------------------------
+# The router's costs: the kit's extraction resistances (sky130A.tech, extract style
+# ngspice, nominal variants), equal to them, read at run time.
+def _costs_copy(tmp_path, group, name, value):
+    t = _table()
+    if value is None:
+        del t["routing"][group][name]
+    else:
+        t["routing"][group][name] = value
+    p = tmp_path / "rules_costs.yaml"
+    p.write_text(yaml.safe_dump(t, sort_keys=False))
+    return p
+
+
+def test_router_costs_are_the_kits():
+    costs = kitrules.check_routing_costs()
+    assert len(costs) == len(kitrules.ROUTING_TECH_NAMES) == 7
+    for entry, ours, kv, where, ok in costs:
+        assert ok and ours == kv and where.startswith("sky130A.tech:"), (entry, ours, kv, where)
+
+
+def test_router_costs_read_the_nominal_block():
+    """li1 is 12.8 ohm per square in the nominal block; the high-R corner block says 17."""
+    kv = kitrules.tech_resistances(kitrules.kit_files()[kitrules.MAGIC])
+    assert kv[("resist", "(allli)/locali")][0] == Decimal("12.8")
+    assert kv[("contact", "mcon")][0] == Decimal("9.3")
+
+
+@pytest.mark.parametrize("group,name", [("sheet_ohm_sq", "li1"), ("contact_ohm", "mcon")])
+@pytest.mark.parametrize("factor", ["0.999", "1.001", "2", "0.5"])
+def test_router_cost_not_the_kits_fails(tmp_path, group, name, factor):
+    ours = Decimal(str(_table()["routing"][group][name]))
+    p = _costs_copy(tmp_path, group, name, float(ours * Decimal(factor)))
+    bad = [c for c in kitrules.check_routing_costs(p) if not c[4]]
+    assert [c[0] for c in bad] == [f"routing.{group}.{name}"]
+    r = _run(p)
+    assert r.returncode == 1 and f"routing.{group}.{name} (not the kit's)" in r.stdout, r.stdout
+
+
+def test_router_cost_missing_fails(tmp_path):
+    p = _costs_copy(tmp_path, "contact_ohm", "via", None)
+    bad = [c for c in kitrules.check_routing_costs(p) if not c[4]]
+    assert [c[0] for c in bad] == ["routing.contact_ohm.via"]
+
+
+def test_a_selector_inside_a_check_is_not_the_check():
+    """m1.enclosing(via.not_interacting(via.edges.without_length(0.15)), 0.055) is an
+    enclosure of 0.055, not an exact length of 0.15; a plain without_length is exact."""
+    nested = "m1.enclosing(via.not_interacting(via.edges.without_length(0.15)), 0.055, euclidian)"
+    assert kitrules.deck_checks(nested) == [("enclosure", Decimal("0.055"), "enclosing")]
+    plain = "via.not(areaid_mt).edges.without_length(0.15)"
+    assert [c[:2] for c in kitrules.deck_checks(plain)] == [("exact", Decimal("0.15"))]
+    both = "(huge_m2.separation(non_huge_m2, 0.28, euclidian) + huge_m2.space(0.28, euclidian))"
+    assert [c[:2] for c in kitrules.deck_checks(both)] == [("spacing", Decimal("0.28"))] * 2

@@ -634,6 +634,69 @@ def check(rules_file=None):
     return out
 
 
+# --------------------------------------------------------------------------------------
+# The router's costs
+# --------------------------------------------------------------------------------------
+# The rule table's routing.sheet_ohm_sq and routing.contact_ohm are the kit's own
+# extraction resistances, equal to them: sky130A.tech, section `extract`, style ngspice,
+# the block of its nominal variants "(),(orig),(si)" (its comment: "Device values come
+# from trtc.cor (typical corner)"), `resist TYPES/PLANE MILLIOHMS` per square and
+# `contact TYPES MILLIOHMS` per cut. Each entry of the table and the Magic types it is.
+ROUTING_TECH_NAMES = {
+    ("sheet_ohm_sq", "poly"): ("resist", "(allpolynonres)/active"),
+    ("sheet_ohm_sq", "li1"): ("resist", "(allli)/locali"),
+    ("sheet_ohm_sq", "met1"): ("resist", "(allm1)/metal1"),
+    ("sheet_ohm_sq", "met2"): ("resist", "(allm2)/metal2"),
+    ("contact_ohm", "licon_poly"): ("contact", "pc,xpc"),
+    ("contact_ohm", "mcon"): ("contact", "mcon"),
+    ("contact_ohm", "via"): ("contact", "m2c"),
+}
+NOMINAL_VARIANTS = "(),(orig),(si)"
+
+
+def tech_resistances(tech):
+    """{(resist|contact, types): (ohms Decimal, 'sky130A.tech:line')} of the extract
+    section's nominal variants block."""
+    out, section, block = {}, False, False
+    for n, raw in enumerate(Path(tech).read_text().splitlines(), 1):
+        line = raw.split("#", 1)[0].strip()
+        if not line:
+            continue
+        words = line.split()
+        if words[0] in ("extract", "drc", "wiring", "router", "plowing", "plot", "cifinput", "cifoutput",
+                        "connect", "compose", "styles", "contact", "types", "planes", "tech", "mzrouter",
+                        "lef", "end") and len(words) == 1:
+            section = words[0] == "extract"
+            block = False
+            continue
+        if not section:
+            continue
+        if words[0] == "variants":
+            block = words[1] == NOMINAL_VARIANTS
+            continue
+        if block and words[0] in ("resist", "contact") and len(words) >= 3:
+            out[(words[0], words[1])] = (Decimal(words[2]) / 1000, f"{Path(tech).name}:{n}")
+    if not out:
+        raise KitParseError(f"{Path(tech).name}: no resist/contact lines in the extract section's "
+                            f"variants {NOMINAL_VARIANTS} block")
+    return out
+
+
+def check_routing_costs(rules_file=None, tech=None):
+    """[(entry, ours, kit, where, ok)] for every router cost the table must state."""
+    table = load_table(rules_file)
+    kitvals = tech_resistances(tech or kit_files()[MAGIC])
+    routing = table.get("routing") or {}
+    out = []
+    for (group, name), key in ROUTING_TECH_NAMES.items():
+        ours = (routing.get(group) or {}).get(name)
+        kv = kitvals.get(key)
+        ok = ours is not None and kv is not None and Decimal(str(ours)) == kv[0]
+        out.append((f"routing.{group}.{name}", None if ours is None else Decimal(str(ours)),
+                    None if kv is None else kv[0], kv[1] if kv else "-", ok))
+    return out
+
+
 def report(results, verbose=False):
     lines = [f"{'rule':<11} {'kind':<10} {'ours':>9} {'kit':>9}  {'source':<22} status"]
     for r in results:
@@ -673,14 +736,25 @@ def main(argv=None):
     bad = failures(results)
     if bad or not a.quiet:
         print(report(bad if a.quiet else results, a.verbose))
+    try:
+        costs = check_routing_costs(a.rules)
+    except KitParseError as e:
+        print(f"kitrules: cannot read the kit: {e}", file=sys.stderr)
+        return 1
+    for entry, ours, kv, where, ok in costs:
+        if not ok or not a.quiet:
+            print(f"{entry:<28} ours {_fmt(ours):>8} ohm  kit {_fmt(kv):>8} ohm  {where:<18} "
+                  f"{'ok' if ok else 'NOT THE KIT' + chr(39) + 'S'}")
     counts = {}
     for r in results:
         counts[r.status] = counts.get(r.status, 0) + 1
     print(f"kitrules: {len(results)} rules of {Path(a.rules).name}: "
           + ", ".join(f"{n} {s}" for s, n in sorted(counts.items(), key=lambda x: x[0] != "ok"))
           + f" ({time.monotonic() - t0:.2f} s)")
-    if bad:
-        print("kitrules: FAIL: " + ", ".join(f"{r.name} ({r.status})" for r in bad))
+    print(f"kitrules: {len(costs)} router costs: {sum(c[4] for c in costs)} equal to the kit's extraction resistances")
+    wrong = [c[0] for c in costs if not c[4]]
+    if bad or wrong:
+        print("kitrules: FAIL: " + ", ".join([f"{r.name} ({r.status})" for r in bad] + [f"{w} (not the kit's)" for w in wrong]))
         return 1
     return 0
 

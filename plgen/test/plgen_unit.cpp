@@ -2,6 +2,8 @@
 // refusal messages of broken stick sources (goldens in cases/<case>/<case>.ok,
 // compared line by line), connectivity, and determinism of the writers.
 #include <algorithm>
+#include <cmath>
+#include <map>
 #include <filesystem>
 #include <fstream>
 #include <iostream>
@@ -247,6 +249,101 @@ static void test_cells(const RuleTable& rt, const std::string& dir) {
                                                    rt.length("slice.column_grid_um")) - 1);
 }
 
+// The stack features of the stick format on pl_nand4_4's source: the taper's widths
+// (alpha^i from the output, rounded to the grid) at the source's alpha and at another
+// one given as a param, gates on column lines at pitch=2, the step of a tapered
+// diffusion poly.7 beyond the wider gate, terms without contacts, and fingers.
+static void test_stack_features(const RuleTable& rt, const std::string& dir) {
+  const std::string src = dir + "/../../cells/pl_nand4_4/pl_nand4_4.stk";
+  const StickCell sc = parse_stick(src, rt);
+  double alpha = 0;
+  for (const auto& p : sc.params)
+    if (p.name == "alpha") alpha = p.value;
+  CHECK(alpha > 1);
+  auto nmos = [&](const Layout& l) {
+    std::map<std::string, Coord> w;
+    for (const auto& d : l.devices)
+      if (d.model == rt.text("devices.logic_nmos")) w[d.g] = d.w;
+    return w;
+  };
+  auto expect = [&](double a, const StickStrip& s, int i) {
+    return static_cast<Coord>(std::llround(s.w_um * std::pow(a, i) / rt.grid_um()));
+  };
+  const StickStrip* ns = nullptr;
+  for (const auto& s : sc.strips)
+    if (s.kind == 'n') ns = &s;
+  CHECK(ns != nullptr && ns->taper == "alpha" && ns->taper_from == "Y");
+  const Layout l = build_layout(sc, rt);
+  CHECK(check_rules(l, rt).empty());
+  CHECK(check_connectivity(l, rt).empty());
+  auto w = nmos(l);
+  // D is next to Y (i = 0), A next to VGND (i = 3)
+  CHECK(w["D"] == expect(alpha, *ns, 0) && w["C"] == expect(alpha, *ns, 1) && w["B"] == expect(alpha, *ns, 2) &&
+        w["A"] == expect(alpha, *ns, 3));
+  // another alpha through --param: widths follow, the layout stays clean
+  const StickCell sc2 = parse_stick(src, rt, {{"alpha", 1.1}});
+  const Layout l2 = build_layout(sc2, rt);
+  CHECK(check_rules(l2, rt).empty());
+  w = nmos(l2);
+  CHECK(w["D"] == expect(1.1, *ns, 0) && w["A"] == expect(1.1, *ns, 3));
+  // an unknown param is refused
+  bool refused = false;
+  try {
+    parse_stick(src, rt, {{"beta", 1.1}});
+  } catch (const RuleError& e) {
+    refused = std::string(e.what()).find("--param beta: the source declares no param beta") != std::string::npos;
+  }
+  CHECK(refused);
+  // pitch=2: gates on column lines; the step stands poly.7 beyond the wider gate
+  const Coord col = rt.length("slice.column_grid_um");
+  std::vector<Coord> gx;
+  for (const auto& sh : l.shapes)
+    if (sh.layer == Layer::nchan) gx.push_back((bp::xl(sh.r) + bp::xh(sh.r)) / 2);
+  std::sort(gx.begin(), gx.end());
+  CHECK(gx.size() == 4);
+  for (size_t i = 0; i < gx.size(); ++i) CHECK(gx[i] == static_cast<Coord>(2 + 2 * i) * col);
+  // the n1 term (between A and B) is two rects: A's height for poly.7, then B's
+  std::vector<Rect> n1;
+  for (const auto& sh : l.shapes)
+    if (sh.layer == Layer::ndiff && sh.net == "n1") n1.push_back(sh.r);
+  CHECK(n1.size() == 2);
+  if (n1.size() == 2) {
+    const Rect& tall = bp::delta(n1[0], bp::VERTICAL) > bp::delta(n1[1], bp::VERTICAL) ? n1[0] : n1[1];
+    CHECK(bp::delta(tall, bp::HORIZONTAL) == rt.rule("poly.7") && bp::delta(tall, bp::VERTICAL) == expect(alpha, *ns, 3));
+  }
+  // ~n1 has no contact and no li1
+  for (const auto& sh : l.shapes) CHECK(!(sh.net == "n1" && (sh.layer == Layer::licon_ndiff || sh.layer == Layer::li1)));
+  // fingers=2 in a cell twice as wide: eight nmos of half the widths, the copy mirrored
+  // (D next to the shared Y term again) and its inner nets its own
+  const std::string text =
+      "cell pl_nand4_4\nclass core\ncolumns 18\npin A input\npin B input\npin C input\npin D input\n"
+      "pin Y output function !(A&B&C&D)\nnet n1 n2 n3\nparam alpha " + std::to_string(alpha) + "\n"
+      "strip n sky130_fd_pr__nfet_01v8 w=" + fmt_um(rt, rt.to_units(ns->w_um, "w")) +
+      " l=0.18 line=1 pitch=2 taper=alpha from=Y fingers=2 : VGND A ~n1 B ~n2 C ~n3 D Y\n"
+      "strip p sky130_fd_pr__pfet_01v8_hvt w=2.00 l=0.25 line=1 pitch=2 : "
+      "VPWR A Y B VPWR C Y D VPWR D Y C VPWR B Y A VPWR\n";
+  std::string more;
+  for (int g = 2; g <= 16; g += 2) {
+    const char* net[] = {"A", "B", "C", "D", "D", "C", "B", "A"};
+    more += "gatecontact " + std::string(net[g / 2 - 1]) + " line=" + std::to_string(g) + "\n";
+  }
+  more += "connect A : gc@2 gc@16\nconnect B : gc@4 gc@14\nconnect C : gc@6 gc@12\nconnect D : gc@8 gc@10\n";
+  more += "connect Y : n@9 p@3 p@7 p@11 p@15\nconnect VGND li1 : n@1 rail\nconnect VGND li1 : n@17 rail\n";
+  for (int v : {1, 5, 9, 13, 17}) more += "connect VPWR li1 : p@" + std::to_string(v) + " rail\n";
+  const Layout lf = build_layout(parse_stick_text(text + more, "pl_nand4_4/pl_nand4_4.stk", rt), rt);
+  CHECK(check_rules(lf, rt).empty());
+  CHECK(check_connectivity(lf, rt).empty());
+  int n = 0;
+  bool renamed = false;
+  for (const auto& d : lf.devices)
+    if (d.model == rt.text("devices.logic_nmos")) {
+      ++n;
+      if (d.g == "A") CHECK(d.w == static_cast<Coord>(std::llround(ns->w_um * std::pow(alpha, 3) / 2 / rt.grid_um())));
+      renamed |= d.s == "n1_f2" || d.d == "n1_f2";
+    }
+  CHECK(n == 8 && renamed);
+}
+
 static void test_connectivity(const RuleTable& rt) {
   Layout l = pair_layout(rt, Layer::li1, rt.rule("li.1"), 0);  // touching: nets a and b short
   CHECK(has_rule(check_connectivity(l, rt), "short"));
@@ -269,6 +366,7 @@ int main(int argc, char** argv) {
   test_stick_checks(rt);
   test_cells(rt, dir);
   test_connectivity(rt);
+  test_stack_features(rt, dir);
   bool offgrid = false;
   try {
     rt.to_units(0.0025, "half a grid step");
