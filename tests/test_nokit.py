@@ -106,3 +106,14 @@ def test_known_kit_passes(cells_built, tmp_path):
                        capture_output=True, text=True)
     assert r.returncode == 0, r.stderr
     assert sorted(p.name for p in tmp_path.iterdir()) == ["pl_inv_4.cell.yaml", "pl_inv_4.lef", "pl_inv_4.mag"]
+
+
+@pytest.mark.parametrize("tool", ["route_bench", "route_case"])
+@pytest.mark.parametrize("bad", list(BAD_KITS), ids=list(BAD_KITS))
+def test_router_tools_say_nokit_and_write_nothing(cells_built, tool, bad, other_root, tmp_path):
+    """The router's benchmark and its test tool stop like plgen (exit 3, nokit)."""
+    exe = ROOT / "build" / "plgen" / tool
+    cmd = [str(exe), str(ROOT / "rules" / "sky130_slice.yaml")] + ([str(tmp_path)] if tool == "route_case" else ["1"])
+    r = subprocess.run(cmd, env=_env(BAD_KITS[bad], other_root), capture_output=True, text=True)
+    assert r.returncode == 3 and "nokit" in r.stderr, r.stdout + r.stderr
+    assert list(tmp_path.iterdir()) == []

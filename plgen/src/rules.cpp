@@ -3,6 +3,8 @@
 #include <yaml-cpp/yaml.h>
 
 #include <cmath>
+#include <cstdlib>
+#include <filesystem>
 #include <sstream>
 
 namespace plgen {
@@ -101,6 +103,19 @@ std::string RuleTable::magic_device(const std::string& model) const {
   const std::string p = "devices.magic_type." + model;
   if (!flat_.count(p)) throw RuleError("device model '" + model + "' is not in the rule table's device list");
   return text(p);
+}
+
+std::string nokit_reason(const RuleTable& rt) {
+  const std::string kit = rt.kit();
+  if (kit != "sky130A") return "rule table for '" + kit + "'";
+  const char* pdk = std::getenv("PDK");
+  if (pdk && kit != pdk) return "PDK is '" + std::string(pdk) + "', the rule table's kit is '" + kit + "'";
+  const char* root = std::getenv("PDK_ROOT");
+  if (!root || !*root) return "PDK_ROOT is not set or empty";
+  const std::string tech = std::string(root) + "/" + kit + "/libs.tech/magic/" + kit + ".tech";
+  std::error_code ec;
+  if (!std::filesystem::is_regular_file(tech, ec)) return "no " + kit + " under PDK_ROOT (" + kit + ".tech missing)";
+  return "";
 }
 
 int RuleTable::tap_group_columns() const {

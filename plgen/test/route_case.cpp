@@ -20,6 +20,10 @@ int main(int argc, char** argv) {
   }
   try {
     const auto rt = RuleTable::load(argv[1]);
+    if (const std::string why = nokit_reason(rt); !why.empty()) {
+      std::cerr << "route_case: nokit: " << why << "; plgen knows sky130A only\n";
+      return 3;
+    }
     RouterOptions opt;
     if (argc == 4) opt.met1_spacing_fault_steps = 1;
     const Router r(rt, opt);

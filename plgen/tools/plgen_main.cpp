@@ -5,7 +5,6 @@
 // the source declares (param NAME VALUE), e.g. a stack's taper for the stack study;
 //   plgen --rules ... --site-lef FILE   writes the site definition.
 #include <cstdlib>
-#include <filesystem>
 #include <fstream>
 #include <iostream>
 #include <map>
@@ -28,21 +27,6 @@ void write(const std::string& path, const std::string& text) {
   if (!o.flush()) throw plgen::RuleError("cannot write " + path);
 }
 
-// Why the kit plgen draws for is not the one at hand, or "" when it is. The rule table
-// is the kit's: the kit must be installed (its Magic tech file under $PDK_ROOT), and a
-// flow set up for another kit ($PDK) stops here.
-std::string nokit(const plgen::RuleTable& rt) {
-  const std::string kit = rt.kit();
-  if (kit != "sky130A") return "rule table for '" + kit + "'";
-  const char* pdk = std::getenv("PDK");
-  if (pdk && kit != pdk) return "PDK is '" + std::string(pdk) + "', the rule table's kit is '" + kit + "'";
-  const char* root = std::getenv("PDK_ROOT");
-  if (!root || !*root) return "PDK_ROOT is not set or empty";
-  const std::string tech = std::string(root) + "/" + kit + "/libs.tech/magic/" + kit + ".tech";
-  std::error_code ec;
-  if (!std::filesystem::is_regular_file(tech, ec)) return "no " + kit + " under PDK_ROOT (" + kit + ".tech missing)";
-  return "";
-}
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -61,7 +45,7 @@ int main(int argc, char** argv) {
   if (rules.empty() || (site.empty() && (stick.empty() || out.empty()))) return usage();
   try {
     const auto rt = plgen::RuleTable::load(rules);
-    if (const std::string why = nokit(rt); !why.empty()) {
+    if (const std::string why = plgen::nokit_reason(rt); !why.empty()) {
       std::cerr << "plgen: nokit: " << why << "; plgen knows sky130A only\n";
       return 3;
     }

@@ -75,6 +75,10 @@ int main(int argc, char** argv) {
     return 2;
   }
   const auto rt = RuleTable::load(argv[1]);
+  if (const std::string why = nokit_reason(rt); !why.empty()) {
+    std::cerr << "route_bench: nokit: " << why << "; plgen knows sky130A only\n";
+    return 3;
+  }
   const int cases = argc == 3 ? std::stoi(argv[2]) : 6;
   const Router r(rt);
   Lcg g{20261217};

@@ -45,6 +45,11 @@ class RuleTable {
   std::string source_;
 };
 
+// Why the kit a rule table draws for is not the one at hand, or "" when it is: the
+// table's kit must be sky130A, installed (its Magic tech file under $PDK_ROOT), and a
+// flow set up for another kit ($PDK) stops. Every plgen tool says nokit and stops then.
+std::string nokit_reason(const RuleTable& rt);
+
 struct RuleError : std::runtime_error {
   using std::runtime_error::runtime_error;
 };
