@@ -57,12 +57,12 @@ MACRO pl_inv_4
     ANTENNADIFFAREA 1.023000 ;
     PORT
       LAYER li1 ;
-        RECT 0.835 0.335 1.005 1.765 ;
-        RECT 0.835 2.995 1.005 5.075 ;
+        RECT 0.835 0.335 1.005 1.685 ;
+        RECT 0.835 3.045 1.005 5.075 ;
       LAYER met1 ;
-        RECT 0.775 1.565 1.065 1.795 ;
-        RECT 0.850 1.795 0.990 2.965 ;
-        RECT 0.775 2.965 1.065 3.195 ;
+        RECT 0.775 1.005 1.065 1.235 ;
+        RECT 0.850 1.235 0.990 3.805 ;
+        RECT 0.775 3.805 1.065 4.035 ;
     END
   END Y
   OBS
@@ -78,8 +78,8 @@ MACRO pl_inv_4
         RECT 0.605 -0.085 0.775 0.085 ;
         RECT 1.065 -0.085 1.235 0.085 ;
         RECT 1.525 -0.085 1.695 0.085 ;
-        RECT 0.835 1.595 1.005 1.765 ;
-        RECT 0.835 2.995 1.005 3.165 ;
+        RECT 0.835 1.035 1.005 1.205 ;
+        RECT 0.835 3.835 1.005 4.005 ;
         RECT 0.145 5.355 0.315 5.525 ;
         RECT 0.605 5.355 0.775 5.525 ;
         RECT 1.065 5.355 1.235 5.525 ;

@@ -15,7 +15,7 @@ module pl_inv_4 (
   specify
     // From pl_inv_4__<corner>.lib by plankstack.specify: cell_rise, cell_fall at input transition 0.1 ns, load 0.01 pF (plankstack.sdc);
     // min:typ:max = ff:tt:ss, in units of 1 ns.
-    (A => Y) = (0.0741:0.0821:0.0992, 0.0300:0.0424:0.0594);
+    (A => Y) = (0.0740:0.0820:0.0991, 0.0301:0.0425:0.0595);
   endspecify
 endmodule
 `endcelldefine

@@ -83,9 +83,9 @@ library ("pl_inv_4__ff_n40C_1v95") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0079172564;
-            rise_capacitance : 0.0084341026;
-            fall_capacitance : 0.0074004103;
+            capacitance : 0.0079253846;
+            rise_capacitance : 0.0084436923;
+            fall_capacitance : 0.0074070769;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -93,7 +93,7 @@ library ("pl_inv_4__ff_n40C_1v95") {
         pin ("Y") {
             direction : "output";
             function : "(!A)";
-            max_capacitance : 0.5305780000;
+            max_capacitance : 0.5450550000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             timing () {
@@ -103,38 +103,38 @@ library ("pl_inv_4__ff_n40C_1v95") {
                 cell_rise ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0198064500, 0.0232573300, 0.0359792700, 0.0829408500, 0.2651069000",  \
-                        "0.0318454700, 0.0355224100, 0.0476491600, 0.0943687100, 0.2772606000",  \
-                        "0.0594746500, 0.0666808700, 0.0884422000, 0.1420462000, 0.3242920000",  \
-                        "0.1214958000, 0.1330485000, 0.1704028000, 0.2670172000, 0.4790105000",  \
-                        "0.2730971000, 0.2898243000, 0.3452902000, 0.5004061000, 0.8596612000");
+                    values ("0.0198804600, 0.0232587200, 0.0358107500, 0.0822729500, 0.2623226000",  \
+                        "0.0319864000, 0.0355520100, 0.0474841700, 0.0936592300, 0.2744565000",  \
+                        "0.0599058600, 0.0669653100, 0.0884123900, 0.1414098000, 0.3214761000",  \
+                        "0.1222528000, 0.1336404000, 0.1705989000, 0.2664766000, 0.4765081000",  \
+                        "0.2741675000, 0.2906990000, 0.3456839000, 0.4998855000, 0.8571774000");
                 }
                 cell_fall ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0110252000, 0.0123471800, 0.0168634100, 0.0330961800, 0.0966044000",  \
-                        "0.0146548400, 0.0170897800, 0.0243814200, 0.0425831300, 0.1061251000",  \
-                        "0.0112642800, 0.0160088700, 0.0305061200, 0.0660269300, 0.1425225000",  \
-                        "-0.0215796900, -0.0129778900, 0.0133788100, 0.0790735300, 0.2197826000",  \
-                        "-0.1442352000, -0.1298598000, -0.0849597400, 0.0280168500, 0.2738187000");
+                    values ("0.0110861100, 0.0123712100, 0.0168355500, 0.0329999900, 0.0962608600",  \
+                        "0.0148016700, 0.0171814500, 0.0243868900, 0.0424943100, 0.1058043000",  \
+                        "0.0116046800, 0.0162631500, 0.0306019200, 0.0659514300, 0.1422133000",  \
+                        "-0.0208874700, -0.0124181000, 0.0136714300, 0.0790448300, 0.2194010000",  \
+                        "-0.1429754000, -0.1287854000, -0.0842842700, 0.0281476100, 0.2733197000");
                 }
                 rise_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0119188200, 0.0160123500, 0.0325987100, 0.0990299300, 0.3644537000",  \
-                        "0.0156591900, 0.0186828200, 0.0330404500, 0.0990394200, 0.3644716000",  \
-                        "0.0319340900, 0.0371989600, 0.0534618400, 0.1054350000, 0.3644824000",  \
-                        "0.0611208700, 0.0702232200, 0.0995537300, 0.1716624000, 0.3830484000",  \
-                        "0.1266455000, 0.1382600000, 0.1802798000, 0.3031199000, 0.5711180000");
+                    values ("0.0121155500, 0.0161090600, 0.0322694000, 0.0969959800, 0.3556105000",  \
+                        "0.0157921100, 0.0187334500, 0.0326939100, 0.0969998300, 0.3556289000",  \
+                        "0.0323258400, 0.0374521100, 0.0532040300, 0.1034726000, 0.3556366000",  \
+                        "0.0618547600, 0.0708381000, 0.0997536400, 0.1703792000, 0.3746198000",  \
+                        "0.1275649000, 0.1391106000, 0.1808288000, 0.3025539000, 0.5651525000");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0043249400, 0.0055800850, 0.0107730600, 0.0319050100, 0.1164912000",  \
-                        "0.0092769550, 0.0108022200, 0.0158457900, 0.0332325000, 0.1165183000",  \
-                        "0.0216269300, 0.0246762000, 0.0339243900, 0.0572946000, 0.1241227000",  \
-                        "0.0493227700, 0.0546577400, 0.0712115900, 0.1129738000, 0.2048548000",  \
-                        "0.1150218000, 0.1232321000, 0.1499439000, 0.2192489000, 0.3749147000");
+                    values ("0.0043916360, 0.0056418050, 0.0107976900, 0.0317129800, 0.1153392000",  \
+                        "0.0093811780, 0.0108938500, 0.0158740300, 0.0330256000, 0.1153588000",  \
+                        "0.0218505500, 0.0248715300, 0.0340437000, 0.0571955600, 0.1229803000",  \
+                        "0.0496921000, 0.0549718000, 0.0714232400, 0.1130081000, 0.2041963000",  \
+                        "0.1155216000, 0.1236632000, 0.1502002000, 0.2193115000, 0.3745574000");
                 }
             }
             internal_power () {
@@ -142,20 +142,20 @@ library ("pl_inv_4__ff_n40C_1v95") {
                 rise_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0264455100, 0.0297751350, 0.0424109400, 0.0896264850, 0.2729649000",  \
-                        "0.0259156950, 0.0289296150, 0.0409012500, 0.0879849750, 0.2721868500",  \
-                        "0.0268914750, 0.0296665200, 0.0409915350, 0.0868968750, 0.2707360500",  \
-                        "0.0320765250, 0.0344510400, 0.0448316700, 0.0891040800, 0.2707575000",  \
-                        "0.0502645650, 0.0518594700, 0.0600328950, 0.1007366100, 0.2778106500");
+                    values ("0.0268649550, 0.0301941900, 0.0428533950, 0.0901648800, 0.2735850000",  \
+                        "0.0263080350, 0.0293190300, 0.0412953450, 0.0884149500, 0.2727270000",  \
+                        "0.0272643150, 0.0300346800, 0.0413442900, 0.0872574300, 0.2711221500",  \
+                        "0.0324134850, 0.0347997000, 0.0451871550, 0.0894270000, 0.2710149000",  \
+                        "0.0505422450, 0.0521572350, 0.0603616650, 0.1010458800, 0.2779725000");
                 }
                 fall_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("-0.0080714400, -0.0104581815, -0.0210010125, -0.0660016305, -0.2482922130",  \
-                        "-0.0094402815, -0.0119627235, -0.0223852785, -0.0666744000, -0.2485064790",  \
-                        "-0.0093135315, -0.0121889235, -0.0233902110, -0.0679060395, -0.2490446595",  \
-                        "-0.0045021795, -0.0078983970, -0.0205534095, -0.0673298340, -0.2494507470",  \
-                        "0.0137070570, 0.0095978610, -0.0054361320, -0.0575700645, -0.2454669945");
+                    values ("-0.0079133730, -0.0102941865, -0.0207795510, -0.0656967675, -0.2479518600",  \
+                        "-0.0093102165, -0.0118321905, -0.0222380340, -0.0664291875, -0.2481771630",  \
+                        "-0.0092174550, -0.0120876795, -0.0232864905, -0.0677801280, -0.2488102110",  \
+                        "-0.0044497245, -0.0078328575, -0.0204698520, -0.0672576645, -0.2493818340",  \
+                        "0.0137122050, 0.0096204030, -0.0053800110, -0.0575071965, -0.2454995790");
                 }
             }
         }

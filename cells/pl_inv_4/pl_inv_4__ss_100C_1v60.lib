@@ -52,9 +52,9 @@ library ("pl_inv_4__ss_100C_1v60") {
     cell ("pl_inv_4") {
         area : 10.0096000000;
         cell_footprint : "pl_inv";
-        cell_leakage_power : 0.0109356108;
+        cell_leakage_power : 0.0109356073;
         leakage_power () {
-            value : 0.0177467194;
+            value : 0.0177467124;
             when : "!A";
         }
         leakage_power () {
@@ -83,9 +83,9 @@ library ("pl_inv_4__ss_100C_1v60") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0072524687;
-            rise_capacitance : 0.0075157500;
-            fall_capacitance : 0.0069891875;
+            capacitance : 0.0072605000;
+            rise_capacitance : 0.0075238750;
+            fall_capacitance : 0.0069971250;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -93,7 +93,7 @@ library ("pl_inv_4__ss_100C_1v60") {
         pin ("Y") {
             direction : "output";
             function : "(!A)";
-            max_capacitance : 0.3726510000;
+            max_capacitance : 0.3790620000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             timing () {
@@ -103,38 +103,38 @@ library ("pl_inv_4__ss_100C_1v60") {
                 cell_rise ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0289826600, 0.0340597200, 0.0523898400, 0.1201716000, 0.3860992000",  \
-                        "0.0421064100, 0.0468478200, 0.0648936700, 0.1334007000, 0.4001280000",  \
-                        "0.0838137500, 0.0922888100, 0.1172007000, 0.1860835000, 0.4535257000",  \
-                        "0.1625509000, 0.1803339000, 0.2324818000, 0.3506669000, 0.6261833000",  \
-                        "0.3089734000, 0.3417188000, 0.4410496000, 0.6721043000, 1.1129680000");
+                    values ("0.0291854400, 0.0341830600, 0.0523476300, 0.1196752000, 0.3837673000",  \
+                        "0.0423052800, 0.0469775400, 0.0648563700, 0.1329030000, 0.3978182000",  \
+                        "0.0843826600, 0.0926884300, 0.1172639000, 0.1856085000, 0.4512336000",  \
+                        "0.1639496000, 0.1814330000, 0.2329963000, 0.3504163000, 0.6240500000",  \
+                        "0.3116616000, 0.3439546000, 0.4423535000, 0.6722257000, 1.1113820000");
                 }
                 cell_fall ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0173716600, 0.0196301700, 0.0276843600, 0.0577117200, 0.1760709000",  \
-                        "0.0275230800, 0.0305121600, 0.0393788900, 0.0697613000, 0.1882794000",  \
-                        "0.0448784200, 0.0512292200, 0.0701955700, 0.1147987000, 0.2343755000",  \
-                        "0.0595441400, 0.0728212300, 0.1118802000, 0.2017754000, 0.3804263000",  \
-                        "0.0363600500, 0.0622530800, 0.1389606000, 0.3139006000, 0.6505453000");
+                    values ("0.0175096400, 0.0197363600, 0.0277439500, 0.0576999500, 0.1758147000",  \
+                        "0.0277396000, 0.0306693600, 0.0394385600, 0.0697677000, 0.1880603000",  \
+                        "0.0453795700, 0.0516269900, 0.0703931000, 0.1148103000, 0.2341605000",  \
+                        "0.0606788800, 0.0737418100, 0.1124036000, 0.2019102000, 0.3802326000",  \
+                        "0.0386286300, 0.0641461600, 0.1401358000, 0.3143219000, 0.6503914000");
                 }
                 rise_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0188676000, 0.0247620300, 0.0485141400, 0.1436082000, 0.5238523000",  \
-                        "0.0191237400, 0.0248293900, 0.0485058500, 0.1436222000, 0.5238642000",  \
-                        "0.0388028700, 0.0441426800, 0.0606585600, 0.1439012000, 0.5238661000",  \
-                        "0.0851585600, 0.0953921300, 0.1250958000, 0.1976847000, 0.5249758000",  \
-                        "0.1721501000, 0.1930306000, 0.2531987000, 0.3836346000, 0.6620446000");
+                    values ("0.0192243100, 0.0250254200, 0.0483783500, 0.1418813000, 0.5157702000",  \
+                        "0.0194442500, 0.0250763300, 0.0483681800, 0.1418874000, 0.5157804000",  \
+                        "0.0391729500, 0.0443458200, 0.0604358100, 0.1421648000, 0.5157932000",  \
+                        "0.0860206900, 0.0960512800, 0.1252510000, 0.1961907000, 0.5169319000",  \
+                        "0.1739715000, 0.1945199000, 0.2539687000, 0.3830137000, 0.6549730000");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0080832070, 0.0105424600, 0.0204926800, 0.0602719100, 0.2190912000",  \
-                        "0.0116789800, 0.0134467300, 0.0215039500, 0.0602718800, 0.2191098000",  \
-                        "0.0275826500, 0.0312065100, 0.0423418600, 0.0726602000, 0.2191128000",  \
-                        "0.0648321200, 0.0720019000, 0.0928343300, 0.1427326000, 0.2623526000",  \
-                        "0.1434750000, 0.1579725000, 0.1988528000, 0.2885238000, 0.4738391000");
+                    values ("0.0082423230, 0.0107056100, 0.0206220900, 0.0601586800, 0.2179660000",  \
+                        "0.0118204900, 0.0135578400, 0.0215953100, 0.0601610900, 0.2179854000",  \
+                        "0.0278795200, 0.0314536000, 0.0424852100, 0.0724964200, 0.2179913000",  \
+                        "0.0654193600, 0.0724878200, 0.0931426300, 0.1427568000, 0.2612369000",  \
+                        "0.1446811000, 0.1589535000, 0.1994387000, 0.2887380000, 0.4732634000");
                 }
             }
             internal_power () {
@@ -142,20 +142,20 @@ library ("pl_inv_4__ss_100C_1v60") {
                 rise_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0189499200, 0.0212408000, 0.0296384000, 0.0609521600, 0.1840640000",  \
-                        "0.0181846400, 0.0203121600, 0.0285955200, 0.0603049600, 0.1838320000",  \
-                        "0.0179606400, 0.0199419200, 0.0278672000, 0.0592760000, 0.1832112000",  \
-                        "0.0185699200, 0.0204497600, 0.0280644800, 0.0588728000, 0.1823696000",  \
-                        "0.0213073600, 0.0230230400, 0.0302102400, 0.0601824000, 0.1825040000");
+                    values ("0.0192420800, 0.0215272000, 0.0299305600, 0.0612697600, 0.1843968000",  \
+                        "0.0184588800, 0.0205846400, 0.0288692800, 0.0605992000, 0.1841552000",  \
+                        "0.0182214400, 0.0202000000, 0.0281294400, 0.0595427200, 0.1835056000",  \
+                        "0.0188224000, 0.0207033600, 0.0283188800, 0.0591267200, 0.1826272000",  \
+                        "0.0215444800, 0.0232646400, 0.0304572800, 0.0604284800, 0.1827392000");
                 }
                 fall_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("-0.0043121440, -0.0059433760, -0.0131624960, -0.0436007680, -0.1663844320",  \
-                        "-0.0053904480, -0.0070118080, -0.0139542080, -0.0439220160, -0.1664836640",  \
-                        "-0.0060796320, -0.0078664960, -0.0150651040, -0.0447345280, -0.1667800160",  \
-                        "-0.0056947360, -0.0076357920, -0.0152860480, -0.0455640000, -0.1673945760",  \
-                        "-0.0030020000, -0.0051374880, -0.0133503200, -0.0447580800, -0.1676747200");
+                    values ("-0.0042093280, -0.0058397280, -0.0130335840, -0.0434411360, -0.1662136640",  \
+                        "-0.0052997920, -0.0069199040, -0.0138504800, -0.0437750080, -0.1663103040",  \
+                        "-0.0060049600, -0.0077908320, -0.0149897760, -0.0446326880, -0.1666285280",  \
+                        "-0.0056324960, -0.0075716320, -0.0152199040, -0.0454964640, -0.1672937440",  \
+                        "-0.0029569760, -0.0050875680, -0.0132922880, -0.0446987200, -0.1676204800");
                 }
             }
         }

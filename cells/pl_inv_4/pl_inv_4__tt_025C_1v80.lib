@@ -52,13 +52,13 @@ library ("pl_inv_4__tt_025C_1v80") {
     cell ("pl_inv_4") {
         area : 10.0096000000;
         cell_footprint : "pl_inv";
-        cell_leakage_power : 0.0029421528;
+        cell_leakage_power : 0.0029421536;
         leakage_power () {
             value : 0.0013978756;
             when : "!A";
         }
         leakage_power () {
-            value : 0.0044864300;
+            value : 0.0044864315;
             when : "A";
         }
         pg_pin ("VGND") {
@@ -83,9 +83,9 @@ library ("pl_inv_4__tt_025C_1v80") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0075793889;
-            rise_capacitance : 0.0079419444;
-            fall_capacitance : 0.0072168333;
+            capacitance : 0.0075866667;
+            rise_capacitance : 0.0079494444;
+            fall_capacitance : 0.0072238889;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -93,7 +93,7 @@ library ("pl_inv_4__tt_025C_1v80") {
         pin ("Y") {
             direction : "output";
             function : "(!A)";
-            max_capacitance : 0.4811220000;
+            max_capacitance : 0.4928110000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             timing () {
@@ -103,38 +103,38 @@ library ("pl_inv_4__tt_025C_1v80") {
                 cell_rise ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0224509100, 0.0263205000, 0.0404259900, 0.0922786400, 0.2943363000",  \
-                        "0.0353511100, 0.0389872500, 0.0525498500, 0.1046000000, 0.3074239000",  \
-                        "0.0679415400, 0.0756152200, 0.0983376100, 0.1546814000, 0.3575261000",  \
-                        "0.1328906000, 0.1472701000, 0.1911624000, 0.2956429000, 0.5206719000",  \
-                        "0.2734394000, 0.2964730000, 0.3698417000, 0.5572899000, 0.9455792000");
+                    values ("0.0225529100, 0.0263499100, 0.0402860800, 0.0916502300, 0.2916888000",  \
+                        "0.0354772700, 0.0390305100, 0.0524149700, 0.1039553000, 0.3047852000",  \
+                        "0.0684266600, 0.0759431800, 0.0983468100, 0.1540946000, 0.3549068000",  \
+                        "0.1339430000, 0.1480970000, 0.1915051000, 0.2952501000, 0.5183221000",  \
+                        "0.2751723000, 0.2979172000, 0.3706477000, 0.5570918000, 0.9435945000");
                 }
                 cell_fall ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0133381700, 0.0149863500, 0.0207348600, 0.0417786700, 0.1243684000",  \
-                        "0.0200178200, 0.0227038700, 0.0307040400, 0.0524534800, 0.1351537000",  \
-                        "0.0252467200, 0.0307514600, 0.0473019600, 0.0868530800, 0.1760920000",  \
-                        "0.0114841900, 0.0221906300, 0.0544049800, 0.1312777000, 0.2886370000",  \
-                        "-0.0700907700, -0.0510586800, 0.0070244770, 0.1475231000, 0.4348444000");
+                    values ("0.0134252100, 0.0150379300, 0.0207394100, 0.0417143700, 0.1240634000",  \
+                        "0.0201982100, 0.0228253200, 0.0307312700, 0.0524017900, 0.1348793000",  \
+                        "0.0256644000, 0.0310746900, 0.0474434100, 0.0868211600, 0.1758220000",  \
+                        "0.0123674400, 0.0229094600, 0.0548044400, 0.1313284000, 0.2883598000",  \
+                        "-0.0684473000, -0.0496721600, 0.0078998470, 0.1477857000, 0.4345240000");
                 }
                 rise_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0138998300, 0.0184455600, 0.0368167300, 0.1103444000, 0.4042111000",  \
-                        "0.0161546600, 0.0198168500, 0.0369089500, 0.1103541000, 0.4042258000",  \
-                        "0.0345114100, 0.0395569200, 0.0555137700, 0.1140082000, 0.4042254000",  \
-                        "0.0703500600, 0.0802542400, 0.1094256000, 0.1789740000, 0.4150899000",  \
-                        "0.1377883000, 0.1541464000, 0.2066037000, 0.3335546000, 0.5930680000");
+                    values ("0.0141351600, 0.0185846300, 0.0365321600, 0.1083659000, 0.3954657000",  \
+                        "0.0163272500, 0.0199100300, 0.0366104300, 0.1083699000, 0.3954807000",  \
+                        "0.0348752100, 0.0397756200, 0.0552352700, 0.1120465000, 0.3954883000",  \
+                        "0.0711762000, 0.0809025200, 0.1095997000, 0.1775843000, 0.4065773000",  \
+                        "0.1391565000, 0.1553342000, 0.2072885000, 0.3329841000, 0.5866834000");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0055559280, 0.0072369420, 0.0141117600, 0.0417772100, 0.1522223000",  \
-                        "0.0102469500, 0.0119524900, 0.0174704700, 0.0419763500, 0.1522404000",  \
-                        "0.0243316500, 0.0276332400, 0.0375823500, 0.0632163000, 0.1545845000",  \
-                        "0.0551521000, 0.0615953000, 0.0806649400, 0.1259444000, 0.2260377000",  \
-                        "0.1213150000, 0.1327966000, 0.1673812000, 0.2489465000, 0.4173379000");
+                    values ("0.0056523380, 0.0073343620, 0.0141732900, 0.0416087700, 0.1510569000",  \
+                        "0.0103704100, 0.0120608000, 0.0174986000, 0.0417953400, 0.1510809000",  \
+                        "0.0245916700, 0.0278517000, 0.0377128200, 0.0630694100, 0.1533980000",  \
+                        "0.0556531600, 0.0620141100, 0.0809344800, 0.1259851000, 0.2251395000",  \
+                        "0.1221754000, 0.1335178000, 0.1678297000, 0.2491128000, 0.4169310000");
                 }
             }
             internal_power () {
@@ -142,20 +142,20 @@ library ("pl_inv_4__tt_025C_1v80") {
                 rise_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0232340400, 0.0261171000, 0.0368697600, 0.0768306600, 0.2328354000",  \
-                        "0.0224944200, 0.0251190000, 0.0354753000, 0.0756772200, 0.2323602000",  \
-                        "0.0226839600, 0.0251229600, 0.0349543800, 0.0744267600, 0.2312838000",  \
-                        "0.0247890600, 0.0270372600, 0.0363650400, 0.0748090800, 0.2304900000",  \
-                        "0.0327468600, 0.0345781800, 0.0428509800, 0.0795321000, 0.2327346000");
+                    values ("0.0235978200, 0.0264776400, 0.0372461400, 0.0772630200, 0.2333070000",  \
+                        "0.0228344400, 0.0254570400, 0.0358178400, 0.0760512600, 0.2327994000",  \
+                        "0.0230079600, 0.0254433600, 0.0352760400, 0.0747534600, 0.2316456000",  \
+                        "0.0250963200, 0.0273488400, 0.0366789600, 0.0751141800, 0.2307798000",  \
+                        "0.0330168600, 0.0348604200, 0.0431494200, 0.0798231600, 0.2329722000");
                 }
                 fall_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("-0.0063074700, -0.0083373300, -0.0173540160, -0.0557576460, -0.2111107860",  \
-                        "-0.0076071240, -0.0097105140, -0.0185147280, -0.0562826700, -0.2112762420",  \
-                        "-0.0080395740, -0.0103872060, -0.0197103240, -0.0574140780, -0.2117386260",  \
-                        "-0.0062436060, -0.0088661340, -0.0189578880, -0.0578952360, -0.2124504900",  \
-                        "0.0016914780, -0.0013656780, -0.0127458990, -0.0541997820, -0.2114567460");
+                    values ("-0.0061739280, -0.0082006560, -0.0171720540, -0.0555188400, -0.2108468520",  \
+                        "-0.0074934540, -0.0095970600, -0.0183845340, -0.0560781180, -0.2110128660",  \
+                        "-0.0079504920, -0.0102959820, -0.0196192620, -0.0572934240, -0.2115307620",  \
+                        "-0.0061782840, -0.0087943320, -0.0188786520, -0.0578201400, -0.2123475840",  \
+                        "0.0017207640, -0.0013245480, -0.0126834192, -0.0541325880, -0.2114264160");
                 }
             }
         }

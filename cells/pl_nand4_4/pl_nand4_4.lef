@@ -84,23 +84,28 @@ MACRO pl_nand4_4
     ANTENNADIFFAREA 3.195000 ;
     PORT
       LAYER li1 ;
-        RECT 4.055 0.355 4.225 1.485 ;
-        RECT 1.295 2.995 1.465 5.075 ;
-        RECT 3.135 2.995 3.305 5.075 ;
+        RECT 4.055 0.355 4.225 1.365 ;
+        RECT 1.295 3.045 1.465 5.075 ;
+        RECT 3.135 3.045 3.305 5.075 ;
       LAYER met1 ;
-        RECT 3.995 1.285 4.285 1.515 ;
-        RECT 4.070 1.515 4.210 3.010 ;
-        RECT 1.235 2.965 1.525 3.010 ;
-        RECT 3.075 2.965 3.365 3.010 ;
-        RECT 1.235 3.010 4.210 3.150 ;
-        RECT 1.235 3.150 1.525 3.195 ;
-        RECT 3.075 3.150 3.365 3.195 ;
+        RECT 3.995 0.725 4.285 0.955 ;
+        RECT 4.070 0.955 4.210 3.290 ;
+        RECT 3.840 3.290 4.210 3.430 ;
+        RECT 3.840 3.430 3.980 3.570 ;
+        RECT 3.150 3.570 3.980 3.710 ;
+        RECT 3.150 3.710 3.365 3.805 ;
+        RECT 1.235 3.805 1.525 3.850 ;
+        RECT 3.075 3.805 3.365 3.850 ;
+        RECT 1.235 3.850 3.365 3.990 ;
+        RECT 1.235 3.990 1.525 4.035 ;
+        RECT 3.075 3.990 3.365 4.035 ;
     END
   END Y
   OBS
       LAYER li1 ;
         RECT 0.000 -0.085 4.600 0.085 ;
-        RECT 0.375 0.085 0.545 2.070 ;
+        RECT 0.375 0.085 1.005 0.645 ;
+        RECT 0.375 0.645 0.545 2.070 ;
         RECT 0.375 3.045 0.545 5.355 ;
         RECT 2.215 3.045 2.385 5.355 ;
         RECT 4.055 3.045 4.225 5.355 ;
@@ -116,9 +121,9 @@ MACRO pl_nand4_4
         RECT 3.365 -0.085 3.535 0.085 ;
         RECT 3.825 -0.085 3.995 0.085 ;
         RECT 4.285 -0.085 4.455 0.085 ;
-        RECT 4.055 1.315 4.225 1.485 ;
-        RECT 1.295 2.995 1.465 3.165 ;
-        RECT 3.135 2.995 3.305 3.165 ;
+        RECT 4.055 0.755 4.225 0.925 ;
+        RECT 1.295 3.835 1.465 4.005 ;
+        RECT 3.135 3.835 3.305 4.005 ;
         RECT 0.145 5.355 0.315 5.525 ;
         RECT 0.605 5.355 0.775 5.525 ;
         RECT 1.065 5.355 1.235 5.525 ;

@@ -52,9 +52,9 @@ library ("pl_nand4_4__ff_n40C_1v95") {
     cell ("pl_nand4_4") {
         area : 25.0240000000;
         cell_footprint : "pl_nand4";
-        cell_leakage_power : 0.0001959267;
+        cell_leakage_power : 0.0001959271;
         leakage_power () {
-            value : -0.0000003095;
+            value : -0.0000003078;
             when : "!A&!B&!C&!D";
         }
         leakage_power () {
@@ -62,7 +62,7 @@ library ("pl_nand4_4__ff_n40C_1v95") {
             when : "!A&!B&!C&D";
         }
         leakage_power () {
-            value : -0.0000003095;
+            value : -0.0000003078;
             when : "!A&!B&C&!D";
         }
         leakage_power () {
@@ -70,7 +70,7 @@ library ("pl_nand4_4__ff_n40C_1v95") {
             when : "!A&!B&C&D";
         }
         leakage_power () {
-            value : -0.0000003095;
+            value : -0.0000003078;
             when : "!A&B&!C&!D";
         }
         leakage_power () {
@@ -110,7 +110,7 @@ library ("pl_nand4_4__ff_n40C_1v95") {
             when : "A&B&!C&D";
         }
         leakage_power () {
-            value : -0.0000003095;
+            value : -0.0000003078;
             when : "A&B&C&!D";
         }
         leakage_power () {
@@ -139,36 +139,36 @@ library ("pl_nand4_4__ff_n40C_1v95") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0054752051;
-            rise_capacitance : 0.0057945128;
-            fall_capacitance : 0.0051558974;
+            capacitance : 0.0054941026;
+            rise_capacitance : 0.0058241026;
+            fall_capacitance : 0.0051641026;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("B") {
             direction : "input";
-            capacitance : 0.0050228385;
-            rise_capacitance : 0.0052617949;
-            fall_capacitance : 0.0047838821;
+            capacitance : 0.0050291590;
+            rise_capacitance : 0.0052739487;
+            fall_capacitance : 0.0047843692;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("C") {
             direction : "input";
-            capacitance : 0.0046542103;
-            rise_capacitance : 0.0048346308;
-            fall_capacitance : 0.0044737897;
+            capacitance : 0.0046585462;
+            rise_capacitance : 0.0048417590;
+            fall_capacitance : 0.0044753333;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("D") {
             direction : "input";
-            capacitance : 0.0043212513;
-            rise_capacitance : 0.0044223846;
-            fall_capacitance : 0.0042201179;
+            capacitance : 0.0043265179;
+            rise_capacitance : 0.0044286000;
+            fall_capacitance : 0.0042244359;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -176,7 +176,7 @@ library ("pl_nand4_4__ff_n40C_1v95") {
         pin ("Y") {
             direction : "output";
             function : "(!(A&B&C&D))";
-            max_capacitance : 0.2119120000;
+            max_capacitance : 0.2135250000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             timing () {
@@ -187,38 +187,38 @@ library ("pl_nand4_4__ff_n40C_1v95") {
                 cell_rise ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0862431100, 0.0950652100, 0.1282971000, 0.2511217000, 0.7234421000",  \
-                        "0.0994316000, 0.1083342000, 0.1418218000, 0.2650505000, 0.7375811000",  \
-                        "0.1547024000, 0.1634769000, 0.1968590000, 0.3205139000, 0.7937157000",  \
-                        "0.3234670000, 0.3352177000, 0.3758984000, 0.5009448000, 0.9743152000",  \
-                        "0.6680793000, 0.6891447000, 0.7630779000, 0.9766184000, 1.4935640000");
+                    values ("0.0862197700, 0.0949688000, 0.1280069000, 0.2504003000, 0.7214319000",  \
+                        "0.0994947300, 0.1083199000, 0.1416029000, 0.2643865000, 0.7356241000",  \
+                        "0.1548646000, 0.1635658000, 0.1967431000, 0.3199307000, 0.7918152000",  \
+                        "0.3239149000, 0.3355638000, 0.3759663000, 0.5004874000, 0.9725146000",  \
+                        "0.6691841000, 0.6901135000, 0.7636671000, 0.9764861000, 1.4920070000");
                 }
                 cell_fall ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0559904400, 0.0623113300, 0.0859721600, 0.1757149000, 0.5305453000",  \
-                        "0.0615082700, 0.0680358400, 0.0921876500, 0.1824291000, 0.5375110000",  \
-                        "0.0720135300, 0.0791449600, 0.1050861000, 0.1970951000, 0.5528481000",  \
-                        "0.0731613100, 0.0833476500, 0.1174662000, 0.2232812000, 0.5871224000",  \
-                        "-0.0105483400, 0.0084222430, 0.0707249600, 0.2364705000, 0.6604500000");
+                    values ("0.0556187200, 0.0618173400, 0.0851123100, 0.1736494000, 0.5238202000",  \
+                        "0.0610874900, 0.0674756700, 0.0912531000, 0.1802952000, 0.5307313000",  \
+                        "0.0714338600, 0.0784177600, 0.1039302000, 0.1947224000, 0.5458426000",  \
+                        "0.0722955300, 0.0822614800, 0.1157741000, 0.2201798000, 0.5794578000",  \
+                        "-0.0114958200, 0.0071066370, 0.0683425700, 0.2316667000, 0.6504612000");
                 }
                 rise_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0836631000, 0.0939061400, 0.1341598000, 0.2937522000, 0.9364379000",  \
-                        "0.0833634900, 0.0936747400, 0.1340572000, 0.2937648000, 0.9364633000",  \
-                        "0.0821568700, 0.0921067500, 0.1326038000, 0.2936665000, 0.9364787000",  \
-                        "0.1291190000, 0.1381216000, 0.1685869000, 0.3017239000, 0.9364766000",  \
-                        "0.2423684000, 0.2585004000, 0.3119511000, 0.4577268000, 0.9663631000");
+                    values ("0.0841485000, 0.0943202300, 0.1343031000, 0.2927276000, 0.9303265000",  \
+                        "0.0838498700, 0.0940890200, 0.1341999000, 0.2927383000, 0.9303531000",  \
+                        "0.0826308700, 0.0925103300, 0.1327279000, 0.2926369000, 0.9303631000",  \
+                        "0.1297051000, 0.1385858000, 0.1686711000, 0.3006677000, 0.9303664000",  \
+                        "0.2435348000, 0.2595193000, 0.3125754000, 0.4570643000, 0.9603524000");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0359728200, 0.0434101400, 0.0730909800, 0.1922165000, 0.6703057000",  \
-                        "0.0360763600, 0.0434938000, 0.0731270600, 0.1922194000, 0.6703136000",  \
-                        "0.0407469100, 0.0479650900, 0.0763909500, 0.1928953000, 0.6703167000",  \
-                        "0.0647353800, 0.0716847600, 0.0992056100, 0.2108860000, 0.6735116000",  \
-                        "0.1392983000, 0.1487619000, 0.1831293000, 0.2953022000, 0.7287952000");
+                    values ("0.0358170000, 0.0431741200, 0.0724485100, 0.1897742000, 0.6605893000",  \
+                        "0.0359157600, 0.0432549900, 0.0724838400, 0.1897747000, 0.6605940000",  \
+                        "0.0405133000, 0.0476524300, 0.0757140000, 0.1904552000, 0.6606023000",  \
+                        "0.0642271200, 0.0711021400, 0.0982669000, 0.2083764000, 0.6638891000",  \
+                        "0.1382350000, 0.1475612000, 0.1813773000, 0.2918374000, 0.7192405000");
                 }
             }
             internal_power () {
@@ -227,20 +227,20 @@ library ("pl_nand4_4__ff_n40C_1v95") {
                 rise_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0462479550, 0.0492300900, 0.0609913200, 0.1072252350, 0.2904193500",  \
-                        "0.0453995100, 0.0484185000, 0.0602760600, 0.1066751400, 0.2899513500",  \
-                        "0.0446532450, 0.0476435700, 0.0594880650, 0.1060456800, 0.2895945000",  \
-                        "0.0446142450, 0.0475326150, 0.0591840600, 0.1054868100, 0.2891343000",  \
-                        "0.0461001450, 0.0489272550, 0.0602764500, 0.1059298500, 0.2889217500");
+                    values ("0.0463335600, 0.0493141350, 0.0610751700, 0.1073106450, 0.2905071000",  \
+                        "0.0455128050, 0.0485278950, 0.0603798000, 0.1067749800, 0.2900488500",  \
+                        "0.0447998850, 0.0477872850, 0.0596247600, 0.1061687250, 0.2897076000",  \
+                        "0.0447753150, 0.0476934900, 0.0593418150, 0.1056354000, 0.2892610500",  \
+                        "0.0462658950, 0.0490932000, 0.0604422000, 0.1060895550, 0.2890621500");
                 }
                 fall_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0048076665, 0.0020388615, -0.0092331915, -0.0547780545, -0.2372711640",  \
-                        "0.0040282710, 0.0013530465, -0.0096733260, -0.0549548805, -0.2373247305",  \
-                        "0.0029273985, 0.0002484690, -0.0106518555, -0.0554896095, -0.2375021805",  \
-                        "0.0022549215, -0.0005097105, -0.0116134590, -0.0564540600, -0.2379762840",  \
-                        "0.0024139440, -0.0004289220, -0.0117713505, -0.0570756030, -0.2387098155");
+                    values ("0.0050404575, 0.0022746360, -0.0089850930, -0.0545136150, -0.2369998215",  \
+                        "0.0042618420, 0.0015878070, -0.0094304340, -0.0546936585, -0.2370480840",  \
+                        "0.0031535985, 0.0004743960, -0.0104233935, -0.0552424470, -0.2372278545",  \
+                        "0.0024752325, -0.0002899845, -0.0113937915, -0.0562286400, -0.2377218480",  \
+                        "0.0026355615, -0.0002073630, -0.0115506885, -0.0568572810, -0.2384834985");
                 }
             }
             timing () {
@@ -251,38 +251,38 @@ library ("pl_nand4_4__ff_n40C_1v95") {
                 cell_rise ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0731846100, 0.0816248800, 0.1136069000, 0.2340009000, 0.7041490000",  \
-                        "0.0864372800, 0.0949773000, 0.1273406000, 0.2483819000, 0.7189033000",  \
-                        "0.1417412000, 0.1500170000, 0.1820749000, 0.3036167000, 0.7750995000",  \
-                        "0.2986866000, 0.3117372000, 0.3560611000, 0.4836527000, 0.9553266000",  \
-                        "0.6147325000, 0.6385812000, 0.7205958000, 0.9482745000, 1.4740600000");
+                    values ("0.0733198300, 0.0816904800, 0.1134916000, 0.2334841000, 0.7023642000",  \
+                        "0.0865939400, 0.0950603100, 0.1272336000, 0.2478674000, 0.7171193000",  \
+                        "0.1419429000, 0.1501531000, 0.1820244000, 0.3031343000, 0.7733417000",  \
+                        "0.2992599000, 0.3121954000, 0.3562166000, 0.4832724000, 0.9536344000",  \
+                        "0.6160537000, 0.6397398000, 0.7213153000, 0.9482245000, 1.4726000000");
                 }
                 cell_fall ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0506679400, 0.0569223200, 0.0804656400, 0.1701635000, 0.5249980000",  \
-                        "0.0568225300, 0.0632559100, 0.0872708600, 0.1774711000, 0.5325547000",  \
-                        "0.0707674100, 0.0782069900, 0.1048593000, 0.1972544000, 0.5530459000",  \
-                        "0.0778712400, 0.0901744300, 0.1306874000, 0.2455561000, 0.6116002000",  \
-                        "0.0044177920, 0.0274382600, 0.1024179000, 0.2985911000, 0.7570500000");
+                    values ("0.0505218500, 0.0566543700, 0.0798343500, 0.1683279000, 0.5185021000",  \
+                        "0.0566757500, 0.0629838400, 0.0866240800, 0.1756221000, 0.5260597000",  \
+                        "0.0705730200, 0.0778645000, 0.1040917000, 0.1952838000, 0.5464395000",  \
+                        "0.0776104800, 0.0896871800, 0.1295615000, 0.2430425000, 0.6045813000",  \
+                        "0.0042924370, 0.0269349500, 0.1008574000, 0.2947673000, 0.7483177000");
                 }
                 rise_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0677403600, 0.0778755600, 0.1180162000, 0.2781374000, 0.9214847000",  \
-                        "0.0675080700, 0.0777017400, 0.1179438000, 0.2781431000, 0.9215016000",  \
-                        "0.0695225100, 0.0787002100, 0.1171075000, 0.2780824000, 0.9215113000",  \
-                        "0.1213160000, 0.1306955000, 0.1622572000, 0.2895665000, 0.9215125000",  \
-                        "0.2310095000, 0.2482376000, 0.3043380000, 0.4530001000, 0.9546593000");
+                    values ("0.0682585700, 0.0783211600, 0.1181750000, 0.2770769000, 0.9152924000",  \
+                        "0.0680281900, 0.0781474300, 0.1181023000, 0.2770830000, 0.9153098000",  \
+                        "0.0700031600, 0.0791157600, 0.1172540000, 0.2770179000, 0.9153176000",  \
+                        "0.1219410000, 0.1311983000, 0.1623481000, 0.2884804000, 0.9153178000",  \
+                        "0.2322203000, 0.2492896000, 0.3049756000, 0.4523340000, 0.9485848000");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0353764100, 0.0428762800, 0.0727531700, 0.1921581000, 0.6703057000",  \
-                        "0.0354186100, 0.0429054300, 0.0727660700, 0.1921617000, 0.6703140000",  \
-                        "0.0428852000, 0.0499656600, 0.0777018500, 0.1930723000, 0.6703175000",  \
-                        "0.0770826800, 0.0847795100, 0.1133173000, 0.2198948000, 0.6737958000",  \
-                        "0.1617260000, 0.1734211000, 0.2142035000, 0.3367187000, 0.7514657000");
+                    values ("0.0352331400, 0.0426498700, 0.0721145800, 0.1897150000, 0.6605894000",  \
+                        "0.0352747300, 0.0426788100, 0.0721276300, 0.1897153000, 0.6605962000",  \
+                        "0.0427020600, 0.0496978000, 0.0770628400, 0.1906506000, 0.6606002000",  \
+                        "0.0767791700, 0.0843797200, 0.1125249000, 0.2174930000, 0.6642026000",  \
+                        "0.1611820000, 0.1727224000, 0.2129454000, 0.3337485000, 0.7422772000");
                 }
             }
             internal_power () {
@@ -291,20 +291,20 @@ library ("pl_nand4_4__ff_n40C_1v95") {
                 rise_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0374312250, 0.0403907400, 0.0520665600, 0.0980736900, 0.2809579500",  \
-                        "0.0365422200, 0.0395577000, 0.0513942000, 0.0976760850, 0.2807142000",  \
-                        "0.0356668650, 0.0386335950, 0.0504324600, 0.0969323550, 0.2803729500",  \
-                        "0.0355397250, 0.0384313800, 0.0499972200, 0.0961663950, 0.2797509000",  \
-                        "0.0368337450, 0.0396384300, 0.0509209350, 0.0964411500, 0.2793024000");
+                    values ("0.0375573900, 0.0405141750, 0.0521901900, 0.0982008300, 0.2810886000",  \
+                        "0.0366711150, 0.0396819150, 0.0515131500, 0.0977967900, 0.2808370500",  \
+                        "0.0358084350, 0.0387730200, 0.0505660350, 0.0970555950, 0.2804958000",  \
+                        "0.0356883150, 0.0385795800, 0.0501438600, 0.0963038700, 0.2798718000",  \
+                        "0.0369840900, 0.0397887750, 0.0510722550, 0.0965881800, 0.2794291500");
                 }
                 fall_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0048060675, 0.0020412600, -0.0092246310, -0.0547651065, -0.2372558565",  \
-                        "0.0040231425, 0.0013457145, -0.0096724290, -0.0549454230, -0.2373071610",  \
-                        "0.0029119740, 0.0002348190, -0.0106615665, -0.0554848515, -0.2374910070",  \
-                        "0.0022527765, -0.0005118360, -0.0116174760, -0.0564531240, -0.2379669045",  \
-                        "0.0025044630, -0.0003475095, -0.0117111540, -0.0570504090, -0.2386974135");
+                    values ("0.0050461710, 0.0022842495, -0.0089688690, -0.0544931400, -0.2369772015",  \
+                        "0.0042638700, 0.0015863835, -0.0094222830, -0.0546776100, -0.2370206670",  \
+                        "0.0031468320, 0.0004692480, -0.0104259090, -0.0552298305, -0.2372113380",  \
+                        "0.0024824865, -0.0002823600, -0.0113903205, -0.0562194360, -0.2377057605",  \
+                        "0.0027326130, -0.0001192035, -0.0114834915, -0.0568256520, -0.2384646030");
                 }
             }
             timing () {
@@ -315,38 +315,38 @@ library ("pl_nand4_4__ff_n40C_1v95") {
                 cell_rise ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0598848900, 0.0680516500, 0.0991179800, 0.2179481000, 0.6868997000",  \
-                        "0.0732789000, 0.0815326900, 0.1130702000, 0.2327952000, 0.7022786000",  \
-                        "0.1288990000, 0.1367295000, 0.1677337000, 0.2879225000, 0.7585873000",  \
-                        "0.2706720000, 0.2857269000, 0.3352027000, 0.4677363000, 0.9385628000",  \
-                        "0.5567278000, 0.5846402000, 0.6774827000, 0.9214980000, 1.4569020000");
+                    values ("0.0601316900, 0.0682267900, 0.0991263500, 0.2175834000, 0.6852892000",  \
+                        "0.0735285300, 0.0817128500, 0.1130760000, 0.2324224000, 0.7006651000",  \
+                        "0.1291591000, 0.1369284000, 0.1677651000, 0.2875568000, 0.7569769000",  \
+                        "0.2714513000, 0.2863615000, 0.3354833000, 0.4674522000, 0.9370012000",  \
+                        "0.5583997000, 0.5860953000, 0.6783913000, 0.9215584000, 1.4555580000");
                 }
                 cell_fall ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0428209000, 0.0488940000, 0.0721043900, 0.1616542000, 0.5165014000",  \
-                        "0.0499279700, 0.0561419700, 0.0797705600, 0.1698073000, 0.5248849000",  \
-                        "0.0690142300, 0.0770944600, 0.1047817000, 0.1972892000, 0.5531894000",  \
-                        "0.0814788700, 0.0962464800, 0.1443364000, 0.2730691000, 0.6416328000",  \
-                        "0.0205777200, 0.0478080600, 0.1358614000, 0.3639683000, 0.8708425000");
+                    values ("0.0428949900, 0.0488541300, 0.0717153800, 0.1600647000, 0.5102529000",  \
+                        "0.0500254000, 0.0561201600, 0.0793904200, 0.1682291000, 0.5186606000",  \
+                        "0.0691177000, 0.0770434100, 0.1043425000, 0.1956723000, 0.5469405000",  \
+                        "0.0816779700, 0.0962059600, 0.1436656000, 0.2710981000, 0.6352611000",  \
+                        "0.0211266800, 0.0479627100, 0.1349548000, 0.3609252000, 0.8634101000");
                 }
                 rise_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0538301900, 0.0639278900, 0.1041733000, 0.2649094000, 0.9084771000",  \
-                        "0.0536708000, 0.0638176400, 0.1041337000, 0.2649088000, 0.9084880000",  \
-                        "0.0599099600, 0.0682080700, 0.1045513000, 0.2648766000, 0.9084928000",  \
-                        "0.1144074000, 0.1242956000, 0.1571676000, 0.2797572000, 0.9084902000",  \
-                        "0.2206251000, 0.2392014000, 0.2981565000, 0.4491965000, 0.9445629000");
+                    values ("0.0543687300, 0.0643927600, 0.1043402000, 0.2638133000, 0.9022217000",  \
+                        "0.0542118200, 0.0642837100, 0.1043009000, 0.2638069000, 0.9022322000",  \
+                        "0.0603519700, 0.0685995700, 0.1046937000, 0.2637738000, 0.9022372000",  \
+                        "0.1150619000, 0.1248241000, 0.1572949000, 0.2786296000, 0.9022375000",  \
+                        "0.2219015000, 0.2402976000, 0.2987947000, 0.4485190000, 0.9384253000");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0339997900, 0.0416212200, 0.0719270300, 0.1920086000, 0.6703054000",  \
-                        "0.0339012900, 0.0414940900, 0.0718551500, 0.1920048000, 0.6703111000",  \
-                        "0.0460241800, 0.0529253600, 0.0791746100, 0.1927882000, 0.6703174000",  \
-                        "0.0876238500, 0.0966542000, 0.1282356000, 0.2327162000, 0.6732659000",  \
-                        "0.1762256000, 0.1909940000, 0.2404804000, 0.3791617000, 0.7849197000");
+                    values ("0.0339041700, 0.0414355900, 0.0713114600, 0.1895672000, 0.6605891000",  \
+                        "0.0338200000, 0.0413197200, 0.0712425300, 0.1895601000, 0.6605955000",  \
+                        "0.0459559100, 0.0527640700, 0.0786197000, 0.1903852000, 0.6605972000",  \
+                        "0.0875972600, 0.0965140600, 0.1276647000, 0.2305409000, 0.6637250000",  \
+                        "0.1761929000, 0.1907745000, 0.2396685000, 0.3767196000, 0.7764746000");
                 }
             }
             internal_power () {
@@ -355,20 +355,20 @@ library ("pl_nand4_4__ff_n40C_1v95") {
                 rise_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0293964450, 0.0323904750, 0.0440879400, 0.0900086850, 0.2727192000",  \
-                        "0.0285070500, 0.0315580200, 0.0434660850, 0.0897664950, 0.2727016500",  \
-                        "0.0276820050, 0.0306450300, 0.0424372650, 0.0889623150, 0.2723955000",  \
-                        "0.0275767050, 0.0304506150, 0.0419764800, 0.0880760400, 0.2716642500",  \
-                        "0.0287808300, 0.0315623100, 0.0427876800, 0.0882269700, 0.2710363500");
+                    values ("0.0295526400, 0.0325435500, 0.0442404300, 0.0901683900, 0.2728830000",  \
+                        "0.0286583700, 0.0317062200, 0.0436113600, 0.0899137200, 0.2728557000",  \
+                        "0.0278343000, 0.0307957650, 0.0425841000, 0.0891019350, 0.2725398000",  \
+                        "0.0277295850, 0.0306031050, 0.0421313100, 0.0882197550, 0.2718007500",  \
+                        "0.0289323450, 0.0317142150, 0.0429425100, 0.0883749750, 0.2711689500");
                 }
                 fall_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0047877180, 0.0020251335, -0.0092375400, -0.0547742520, -0.2372629545",  \
-                        "0.0039931320, 0.0013274625, -0.0096861180, -0.0549545295, -0.2373166185",  \
-                        "0.0028990650, 0.0002179905, -0.0106773030, -0.0554935290, -0.2374958235",  \
-                        "0.0022907430, -0.0004804605, -0.0116028120, -0.0564496140, -0.2379691665",  \
-                        "0.0027284400, -0.0001433445, -0.0115571820, -0.0569717265, -0.2386755150");
+                    values ("0.0050275680, 0.0022681425, -0.0089816805, -0.0545016810, -0.2369836755",  \
+                        "0.0042322995, 0.0015663960, -0.0094367910, -0.0546864630, -0.2370324255",  \
+                        "0.0031302960, 0.0004465695, -0.0104428155, -0.0552398925, -0.2372141265",  \
+                        "0.0025158900, -0.0002556840, -0.0113789325, -0.0562186755, -0.2377095825",  \
+                        "0.0029506815, 0.0000795015, -0.0113342580, -0.0567506550, -0.2384458830");
                 }
             }
             timing () {
@@ -379,38 +379,38 @@ library ("pl_nand4_4__ff_n40C_1v95") {
                 cell_rise ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0459763600, 0.0543214900, 0.0854422700, 0.2039441000, 0.6727661000",  \
-                        "0.0593696200, 0.0676477500, 0.0991806700, 0.2188112000, 0.6883080000",  \
-                        "0.1136479000, 0.1229248000, 0.1538109000, 0.2737451000, 0.7445837000",  \
-                        "0.2377003000, 0.2561968000, 0.3133408000, 0.4533632000, 0.9243305000",  \
-                        "0.4913041000, 0.5257550000, 0.6337967000, 0.8966761000, 1.4423000000");
+                    values ("0.0463629700, 0.0546231400, 0.0855748400, 0.2037336000, 0.6713290000",  \
+                        "0.0597454300, 0.0679492800, 0.0993114100, 0.2185888000, 0.6868689000",  \
+                        "0.1141387000, 0.1232762000, 0.1539482000, 0.2735109000, 0.7431410000",  \
+                        "0.2388617000, 0.2571340000, 0.3138049000, 0.4531993000, 0.9229180000",  \
+                        "0.4936258000, 0.5277257000, 0.6349977000, 0.8968897000, 1.4410920000");
                 }
                 cell_fall ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0330289800, 0.0387690100, 0.0612586800, 0.1504738000, 0.5053569000",  \
-                        "0.0417118200, 0.0474210700, 0.0701528300, 0.1598383000, 0.5149682000",  \
-                        "0.0651565500, 0.0743396200, 0.1041154000, 0.1947551000, 0.5504471000",  \
-                        "0.0785842300, 0.0956539600, 0.1507524000, 0.2949202000, 0.6633215000",  \
-                        "0.0237180000, 0.0539520800, 0.1519204000, 0.4066102000, 0.9658129000");
+                    values ("0.0332675400, 0.0389103400, 0.0610882500, 0.1491210000, 0.4993444000",  \
+                        "0.0419593600, 0.0475799000, 0.0699991500, 0.1585072000, 0.5089900000",  \
+                        "0.0655143800, 0.0745385100, 0.1039395000, 0.1934614000, 0.5445199000",  \
+                        "0.0791830100, 0.0960019700, 0.1504677000, 0.2933707000, 0.6575683000",  \
+                        "0.0247727900, 0.0546119500, 0.1515205000, 0.4041455000, 0.9593843000");
                 }
                 rise_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0419879400, 0.0521097000, 0.0924915700, 0.2535198000, 0.8972918000",  \
-                        "0.0418666600, 0.0520398900, 0.0924724500, 0.2535336000, 0.8972988000",  \
-                        "0.0538881400, 0.0609438000, 0.0946225400, 0.2535212000, 0.8973017000",  \
-                        "0.1087927000, 0.1191612000, 0.1529977000, 0.2716204000, 0.8973008000",  \
-                        "0.2113197000, 0.2312920000, 0.2929127000, 0.4457908000, 0.9358978000");
+                    values ("0.0425480900, 0.0525969400, 0.0926578100, 0.2523966000, 0.8909964000",  \
+                        "0.0424280900, 0.0525275700, 0.0926380500, 0.2524065000, 0.8910029000",  \
+                        "0.0542404400, 0.0612746700, 0.0947380800, 0.2523921000, 0.8910064000",  \
+                        "0.1094733000, 0.1197134000, 0.1531326000, 0.2704569000, 0.8910074000",  \
+                        "0.2126946000, 0.2324583000, 0.2935639000, 0.4451071000, 0.9297229000");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0313368600, 0.0390990200, 0.0701080700, 0.1916410000, 0.6703047000",  \
-                        "0.0310615500, 0.0384450800, 0.0696959300, 0.1915941000, 0.6703103000",  \
-                        "0.0496577800, 0.0569486400, 0.0822075100, 0.1913559000, 0.6703165000",  \
-                        "0.0971545700, 0.1083263000, 0.1448781000, 0.2520183000, 0.6726033000",  \
-                        "0.1873845000, 0.2074540000, 0.2706038000, 0.4323922000, 0.8404647000");
+                    values ("0.0313436000, 0.0390096800, 0.0695556200, 0.1892066000, 0.6605886000",  \
+                        "0.0310795300, 0.0383746100, 0.0691621200, 0.1891593000, 0.6605953000",  \
+                        "0.0497740700, 0.0569504200, 0.0817835200, 0.1890050000, 0.6606005000",  \
+                        "0.0974443300, 0.1084644000, 0.1445544000, 0.2501702000, 0.6631601000",  \
+                        "0.1880144000, 0.2078055000, 0.2702514000, 0.4304805000, 0.8329400000");
                 }
             }
             internal_power () {
@@ -419,20 +419,20 @@ library ("pl_nand4_4__ff_n40C_1v95") {
                 rise_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0221705250, 0.0253076850, 0.0372038550, 0.0831951900, 0.2658513000",  \
-                        "0.0212372550, 0.0243636900, 0.0364585650, 0.0829331100, 0.2658747000",  \
-                        "0.0205806900, 0.0235575600, 0.0353960100, 0.0820402050, 0.2655510000",  \
-                        "0.0205828350, 0.0234464100, 0.0349488750, 0.0810554550, 0.2647242000",  \
-                        "0.0217694100, 0.0245237850, 0.0357011850, 0.0811022550, 0.2639364000");
+                    values ("0.0223684500, 0.0254997600, 0.0373935900, 0.0833954550, 0.2660580000",  \
+                        "0.0214264050, 0.0245497200, 0.0366387450, 0.0831208950, 0.2660716500",  \
+                        "0.0207606750, 0.0237350100, 0.0355699500, 0.0822133650, 0.2657362500",  \
+                        "0.0207575550, 0.0236213250, 0.0351239850, 0.0812241300, 0.2648899500",  \
+                        "0.0219394500, 0.0246951900, 0.0358741500, 0.0812728800, 0.2640943500");
                 }
                 fall_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0046809165, 0.0019403280, -0.0092943045, -0.0548036775, -0.2372831370",  \
-                        "0.0038093445, 0.0011561355, -0.0098019285, -0.0550078815, -0.2373426705",  \
-                        "0.0026933010, 0.0000116415, -0.0108663750, -0.0556010910, -0.2375402835",  \
-                        "0.0023060310, -0.0004974840, -0.0116874225, -0.0565734780, -0.2380421355",  \
-                        "0.0033767370, 0.0004417920, -0.0111500025, -0.0568487205, -0.2387118825");
+                    values ("0.0049168860, 0.0021782280, -0.0090410970, -0.0545309895, -0.2370028830",  \
+                        "0.0040398930, 0.0013903890, -0.0095568720, -0.0547395810, -0.2370576780",  \
+                        "0.0029187210, 0.0002348580, -0.0106382835, -0.0553526025, -0.2372627010",  \
+                        "0.0025226175, -0.0002802735, -0.0114697830, -0.0563497935, -0.2377883040",  \
+                        "0.0035869860, 0.0006538545, -0.0109356780, -0.0566351760, -0.2384911620");
                 }
             }
         }

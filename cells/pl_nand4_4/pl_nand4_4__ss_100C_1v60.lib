@@ -52,17 +52,17 @@ library ("pl_nand4_4__ss_100C_1v60") {
     cell ("pl_nand4_4") {
         area : 25.0240000000;
         cell_footprint : "pl_nand4";
-        cell_leakage_power : 0.0101199962;
+        cell_leakage_power : 0.0101203450;
         leakage_power () {
             value : 0.0054192567;
             when : "!A&!B&!C&!D";
         }
         leakage_power () {
-            value : 0.0114560667;
+            value : 0.0114503823;
             when : "!A&!B&!C&D";
         }
         leakage_power () {
-            value : 0.0054931601;
+            value : 0.0054988444;
             when : "!A&!B&C&!D";
         }
         leakage_power () {
@@ -70,7 +70,7 @@ library ("pl_nand4_4__ss_100C_1v60") {
             when : "!A&!B&C&D";
         }
         leakage_power () {
-            value : 0.0054135779;
+            value : 0.0054192623;
             when : "!A&B&!C&!D";
         }
         leakage_power () {
@@ -82,7 +82,7 @@ library ("pl_nand4_4__ss_100C_1v60") {
             when : "!A&B&C&!D";
         }
         leakage_power () {
-            value : 0.0286113799;
+            value : 0.0286113813;
             when : "!A&B&C&D";
         }
         leakage_power () {
@@ -110,7 +110,7 @@ library ("pl_nand4_4__ss_100C_1v60") {
             when : "A&B&!C&D";
         }
         leakage_power () {
-            value : 0.0055841679;
+            value : 0.0055840624;
             when : "A&B&C&!D";
         }
         leakage_power () {
@@ -139,36 +139,36 @@ library ("pl_nand4_4__ss_100C_1v60") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0051547344;
-            rise_capacitance : 0.0053989188;
-            fall_capacitance : 0.0049105500;
+            capacitance : 0.0051705031;
+            rise_capacitance : 0.0054219125;
+            fall_capacitance : 0.0049190937;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("B") {
             direction : "input";
-            capacitance : 0.0047169750;
-            rise_capacitance : 0.0048794187;
-            fall_capacitance : 0.0045545312;
+            capacitance : 0.0047203156;
+            rise_capacitance : 0.0048851500;
+            fall_capacitance : 0.0045554812;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("C") {
             direction : "input";
-            capacitance : 0.0044026813;
-            rise_capacitance : 0.0045469375;
-            fall_capacitance : 0.0042584250;
+            capacitance : 0.0044050969;
+            rise_capacitance : 0.0045495500;
+            fall_capacitance : 0.0042606438;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("D") {
             direction : "input";
-            capacitance : 0.0040932719;
-            rise_capacitance : 0.0041687687;
-            fall_capacitance : 0.0040177750;
+            capacitance : 0.0040977594;
+            rise_capacitance : 0.0041728063;
+            fall_capacitance : 0.0040227125;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -176,7 +176,7 @@ library ("pl_nand4_4__ss_100C_1v60") {
         pin ("Y") {
             direction : "output";
             function : "(!(A&B&C&D))";
-            max_capacitance : 0.1055570000;
+            max_capacitance : 0.1058290000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             timing () {
@@ -187,38 +187,38 @@ library ("pl_nand4_4__ss_100C_1v60") {
                 cell_rise ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.1705935000, 0.1879665000, 0.2533762000, 0.4941848000, 1.4143550000",  \
-                        "0.1838546000, 0.2012712000, 0.2668876000, 0.5079680000, 1.4282770000",  \
-                        "0.2412255000, 0.2587518000, 0.3247244000, 0.5667286000, 1.4878840000",  \
-                        "0.4342503000, 0.4506896000, 0.5153827000, 0.7579746000, 1.6813670000",  \
-                        "0.9196648000, 0.9470945000, 1.0418280000, 1.3099880000, 2.2339910000");
+                    values ("0.1711914000, 0.1884742000, 0.2536656000, 0.4941008000, 1.4134250000",  \
+                        "0.1844945000, 0.2018217000, 0.2672145000, 0.5079173000, 1.4273760000",  \
+                        "0.2419447000, 0.2593778000, 0.3251162000, 0.5667151000, 1.4869930000",  \
+                        "0.4349846000, 0.4513638000, 0.5158563000, 0.7580166000, 1.6804390000",  \
+                        "0.9212278000, 0.9484804000, 1.0427470000, 1.3101480000, 2.2330840000");
                 }
                 cell_fall ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.1443371000, 0.1588494000, 0.2148373000, 0.4328947000, 1.2999420000",  \
-                        "0.1543905000, 0.1691594000, 0.2257551000, 0.4444183000, 1.3117220000",  \
-                        "0.1818344000, 0.1969621000, 0.2546116000, 0.4747527000, 1.3429220000",  \
-                        "0.2375722000, 0.2543674000, 0.3169837000, 0.5426661000, 1.4127260000",  \
-                        "0.3078804000, 0.3304562000, 0.4100548000, 0.6737567000, 1.5722610000");
+                    values ("0.1441307000, 0.1584942000, 0.2140204000, 0.4305513000, 1.2917150000",  \
+                        "0.1542037000, 0.1688181000, 0.2249437000, 0.4420890000, 1.3035120000",  \
+                        "0.1815873000, 0.1965489000, 0.2537034000, 0.4723172000, 1.3346190000",  \
+                        "0.2371971000, 0.2538062000, 0.3158737000, 0.5399879000, 1.4041860000",  \
+                        "0.3073802000, 0.3296724000, 0.4085015000, 0.6703890000, 1.5631860000");
                 }
                 rise_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.1681275000, 0.1875436000, 0.2640725000, 0.5673556000, 1.7849480000",  \
-                        "0.1679388000, 0.1873810000, 0.2639715000, 0.5673773000, 1.7849790000",  \
-                        "0.1661468000, 0.1860472000, 0.2634631000, 0.5673359000, 1.7849930000",  \
-                        "0.1726127000, 0.1900675000, 0.2619535000, 0.5668381000, 1.7849910000",  \
-                        "0.3101018000, 0.3294042000, 0.3937294000, 0.6186146000, 1.7849730000");
+                    values ("0.1692940000, 0.1886396000, 0.2649207000, 0.5672110000, 1.7804980000",  \
+                        "0.1691053000, 0.1884771000, 0.2648197000, 0.5672251000, 1.7805290000",  \
+                        "0.1673266000, 0.1871515000, 0.2643119000, 0.5671851000, 1.7805440000",  \
+                        "0.1736554000, 0.1910578000, 0.2627399000, 0.5666780000, 1.7805410000",  \
+                        "0.3114796000, 0.3306045000, 0.3944211000, 0.6182969000, 1.7805220000");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0946032500, 0.1124745000, 0.1842105000, 0.4723640000, 1.6247810000",  \
-                        "0.0947390900, 0.1125707000, 0.1842369000, 0.4723771000, 1.6247860000",  \
-                        "0.0952600500, 0.1129791000, 0.1843985000, 0.4723841000, 1.6247960000",  \
-                        "0.1090930000, 0.1268536000, 0.1967774000, 0.4759446000, 1.6247940000",  \
-                        "0.1576020000, 0.1763505000, 0.2497448000, 0.5321660000, 1.6385550000");
+                    values ("0.0949759700, 0.1127476000, 0.1840055000, 0.4700663000, 1.6140120000",  \
+                        "0.0951083100, 0.1128417000, 0.1840318000, 0.4700792000, 1.6140160000",  \
+                        "0.0956170200, 0.1132411000, 0.1841907000, 0.4700866000, 1.6140240000",  \
+                        "0.1094239000, 0.1270846000, 0.1965515000, 0.4736695000, 1.6140250000",  \
+                        "0.1576799000, 0.1763306000, 0.2492920000, 0.5298833000, 1.6279940000");
                 }
             }
             internal_power () {
@@ -227,20 +227,20 @@ library ("pl_nand4_4__ss_100C_1v60") {
                 rise_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0311408000, 0.0332272000, 0.0413688000, 0.0727737600, 0.1958000000",  \
-                        "0.0307577600, 0.0328488000, 0.0410118400, 0.0724417600, 0.1954800000",  \
-                        "0.0304262400, 0.0325132800, 0.0406795200, 0.0722044800, 0.1953504000",  \
-                        "0.0303292800, 0.0323699200, 0.0404414400, 0.0719819200, 0.1954144000",  \
-                        "0.0308998400, 0.0328587200, 0.0406934400, 0.0719140800, 0.1954960000");
+                    values ("0.0312246400, 0.0333113600, 0.0414561600, 0.0728763200, 0.1959696000",  \
+                        "0.0308459200, 0.0329371200, 0.0411024000, 0.0725451200, 0.1956496000",  \
+                        "0.0305238400, 0.0326108800, 0.0407772800, 0.0723105600, 0.1955184000",  \
+                        "0.0304360000, 0.0324768000, 0.0405483200, 0.0720904000, 0.1955680000",  \
+                        "0.0310097600, 0.0329688000, 0.0408040000, 0.0720256000, 0.1956288000");
                 }
                 fall_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0053861120, 0.0034903840, -0.0041517920, -0.0348506720, -0.1577260800",  \
-                        "0.0051188320, 0.0032640320, -0.0042887840, -0.0349003200, -0.1577377920",  \
-                        "0.0045580640, 0.0027393920, -0.0046804000, -0.0350790720, -0.1577931200",  \
-                        "0.0039571840, 0.0021179840, -0.0053019360, -0.0355028320, -0.1579544480",  \
-                        "0.0036192800, 0.0017445760, -0.0057813600, -0.0360838080, -0.1583134240");
+                    values ("0.0055355200, 0.0036406400, -0.0039980640, -0.0346921120, -0.1575653280",  \
+                        "0.0052704320, 0.0034154400, -0.0041346560, -0.0347397920, -0.1575736640",  \
+                        "0.0047096480, 0.0028903520, -0.0045288000, -0.0349209920, -0.1576293440",  \
+                        "0.0041058240, 0.0022662560, -0.0051541920, -0.0353513920, -0.1577940480",  \
+                        "0.0037654240, 0.0018905280, -0.0056358720, -0.0359376160, -0.1581597760");
                 }
             }
             timing () {
@@ -251,38 +251,38 @@ library ("pl_nand4_4__ss_100C_1v60") {
                 cell_rise ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.1471117000, 0.1634195000, 0.2255406000, 0.4600610000, 1.3742190000",  \
-                        "0.1610910000, 0.1775516000, 0.2400639000, 0.4750793000, 1.3894810000",  \
-                        "0.2180094000, 0.2345821000, 0.2976707000, 0.5341051000, 1.4497400000",  \
-                        "0.4102887000, 0.4260344000, 0.4875389000, 0.7246358000, 1.6429980000",  \
-                        "0.8591576000, 0.8897035000, 0.9934501000, 1.2756860000, 2.1948350000");
+                    values ("0.1478065000, 0.1640341000, 0.2259606000, 0.4601456000, 1.3734740000",  \
+                        "0.1617860000, 0.1781640000, 0.2404733000, 0.4751481000, 1.3887180000",  \
+                        "0.2187297000, 0.2352178000, 0.2980976000, 0.5341646000, 1.4489440000",  \
+                        "0.4110635000, 0.4266774000, 0.4880173000, 0.7247242000, 1.6421460000",  \
+                        "0.8609365000, 0.8912757000, 0.9944900000, 1.2758830000, 2.1939890000");
                 }
                 cell_fall ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.1320821000, 0.1465856000, 0.2025717000, 0.4206553000, 1.2877300000",  \
-                        "0.1421205000, 0.1568975000, 0.2134872000, 0.4321845000, 1.2994980000",  \
-                        "0.1717136000, 0.1868184000, 0.2444747000, 0.4646452000, 1.3328390000",  \
-                        "0.2356115000, 0.2534367000, 0.3187222000, 0.5463674000, 1.4165500000",  \
-                        "0.3215240000, 0.3499943000, 0.4461968000, 0.7329691000, 1.6385350000");
+                    values ("0.1321754000, 0.1465278000, 0.2020542000, 0.4186097000, 1.2797940000",  \
+                        "0.1422664000, 0.1568795000, 0.2130036000, 0.4301805000, 1.2916160000",  \
+                        "0.1718756000, 0.1868119000, 0.2439766000, 0.4626156000, 1.3249380000",  \
+                        "0.2358107000, 0.2534382000, 0.3181577000, 0.5442297000, 1.4085540000",  \
+                        "0.3220394000, 0.3501762000, 0.4454729000, 0.7303446000, 1.6302630000");
                 }
                 rise_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.1392396000, 0.1583449000, 0.2342735000, 0.5377640000, 1.7559010000",  \
-                        "0.1391832000, 0.1582999000, 0.2342471000, 0.5377913000, 1.7559230000",  \
-                        "0.1380005000, 0.1574407000, 0.2339516000, 0.5377773000, 1.7559300000",  \
-                        "0.1568673000, 0.1723030000, 0.2386693000, 0.5375462000, 1.7559320000",  \
-                        "0.3019835000, 0.3219058000, 0.3877015000, 0.6029921000, 1.7559260000");
+                    values ("0.1404016000, 0.1594392000, 0.2351172000, 0.5375723000, 1.7513540000",  \
+                        "0.1403454000, 0.1593943000, 0.2350905000, 0.5375937000, 1.7513770000",  \
+                        "0.1391732000, 0.1585408000, 0.2347954000, 0.5375811000, 1.7513830000",  \
+                        "0.1578085000, 0.1732117000, 0.2394139000, 0.5373460000, 1.7513850000",  \
+                        "0.3033972000, 0.3231365000, 0.3884163000, 0.6026150000, 1.7513800000");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0942858100, 0.1122107000, 0.1840816000, 0.4723551000, 1.6247810000",  \
-                        "0.0943816300, 0.1122750000, 0.1840956000, 0.4723674000, 1.6247860000",  \
-                        "0.0948304800, 0.1126248000, 0.1842474000, 0.4723750000, 1.6247950000",  \
-                        "0.1163154000, 0.1340193000, 0.2029339000, 0.4774303000, 1.6247960000",  \
-                        "0.1970127000, 0.2167991000, 0.2898636000, 0.5576487000, 1.6401680000");
+                    values ("0.0946640900, 0.1124882000, 0.1838790000, 0.4700575000, 1.6140120000",  \
+                        "0.0947569300, 0.1125506000, 0.1838927000, 0.4700694000, 1.6140170000",  \
+                        "0.0952033800, 0.1128986000, 0.1840438000, 0.4700776000, 1.6140240000",  \
+                        "0.1166854000, 0.1342831000, 0.2027288000, 0.4751708000, 1.6140230000",  \
+                        "0.1973097000, 0.2169488000, 0.2894865000, 0.5554421000, 1.6296670000");
                 }
             }
             internal_power () {
@@ -291,20 +291,20 @@ library ("pl_nand4_4__ss_100C_1v60") {
                 rise_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0256852800, 0.0276849600, 0.0355652800, 0.0665284800, 0.1891088000",  \
-                        "0.0253569600, 0.0273790400, 0.0353198400, 0.0663497600, 0.1889632000",  \
-                        "0.0248672000, 0.0268984000, 0.0349065600, 0.0661272000, 0.1889152000",  \
-                        "0.0245112000, 0.0265065600, 0.0344443200, 0.0657531200, 0.1889344000",  \
-                        "0.0247206400, 0.0266612800, 0.0344305600, 0.0654809600, 0.1888688000");
+                    values ("0.0257812800, 0.0277801600, 0.0356630400, 0.0666388800, 0.1892832000",  \
+                        "0.0254507200, 0.0274728000, 0.0354132800, 0.0664545600, 0.1891312000",  \
+                        "0.0249632000, 0.0269937600, 0.0350009600, 0.0662281600, 0.1890768000",  \
+                        "0.0246112000, 0.0266064000, 0.0345435200, 0.0658528000, 0.1890784000",  \
+                        "0.0248217600, 0.0267625600, 0.0345316800, 0.0655819200, 0.1889920000");
                 }
                 fall_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0053918720, 0.0034974400, -0.0041424160, -0.0348404160, -0.1577157280",  \
-                        "0.0051215040, 0.0032666720, -0.0042831680, -0.0348920480, -0.1577289600",  \
-                        "0.0045516000, 0.0027346400, -0.0046805920, -0.0350733920, -0.1577831840",  \
-                        "0.0039482720, 0.0021099360, -0.0053072960, -0.0355033280, -0.1579462560",  \
-                        "0.0036163520, 0.0017414080, -0.0057850240, -0.0360860320, -0.1583092480");
+                    values ("0.0055455840, 0.0036518880, -0.0039839680, -0.0346772000, -0.1575499680",  \
+                        "0.0052776000, 0.0034226400, -0.0041245120, -0.0347269120, -0.1575599520",  \
+                        "0.0047085440, 0.0028905600, -0.0045245760, -0.0349106080, -0.1576151840",  \
+                        "0.0041026560, 0.0022638560, -0.0051543200, -0.0353481760, -0.1577820320",  \
+                        "0.0037686080, 0.0018933760, -0.0056337760, -0.0359347360, -0.1581508160");
                 }
             }
             timing () {
@@ -315,38 +315,38 @@ library ("pl_nand4_4__ss_100C_1v60") {
                 cell_rise ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.1211031000, 0.1365338000, 0.1961083000, 0.4264799000, 1.3371260000",  \
-                        "0.1357097000, 0.1514038000, 0.2116834000, 0.4428807000, 1.3539170000",  \
-                        "0.1926418000, 0.2084200000, 0.2693420000, 0.5023640000, 1.4149700000",  \
-                        "0.3800832000, 0.3979797000, 0.4590114000, 0.6925411000, 1.6081560000",  \
-                        "0.7885850000, 0.8240597000, 0.9409084000, 1.2428300000, 2.1594700000");
+                    values ("0.1218517000, 0.1372062000, 0.1966116000, 0.4266818000, 1.3365110000",  \
+                        "0.1364745000, 0.1520910000, 0.2121928000, 0.4430793000, 1.3533010000",  \
+                        "0.1934093000, 0.2091118000, 0.2698509000, 0.5025424000, 1.4143170000",  \
+                        "0.3810643000, 0.3987973000, 0.4595455000, 0.6927250000, 1.6074370000",  \
+                        "0.7907758000, 0.8259796000, 0.9421666000, 1.2431280000, 2.1587370000");
                 }
                 cell_fall ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.1106652000, 0.1250498000, 0.1808800000, 0.3989701000, 1.2660550000",  \
-                        "0.1206370000, 0.1352692000, 0.1916741000, 0.4103605000, 1.2776900000",  \
-                        "0.1533237000, 0.1681981000, 0.2254995000, 0.4456355000, 1.3138400000",  \
-                        "0.2313814000, 0.2511862000, 0.3206278000, 0.5498158000, 1.4202720000",  \
-                        "0.3311785000, 0.3674023000, 0.4867289000, 0.8103552000, 1.7225620000");
+                    values ("0.1111151000, 0.1253533000, 0.1807329000, 0.3972995000, 1.2584990000",  \
+                        "0.1211347000, 0.1356270000, 0.1915574000, 0.4087258000, 1.2701800000",  \
+                        "0.1538508000, 0.1685699000, 0.2253941000, 0.4440081000, 1.3063440000",  \
+                        "0.2320890000, 0.2516800000, 0.3205391000, 0.5481825000, 1.4127830000",  \
+                        "0.3326544000, 0.3684846000, 0.4867916000, 0.8084546000, 1.7151090000");
                 }
                 rise_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.1133837000, 0.1323881000, 0.2083745000, 0.5125547000, 1.7305280000",  \
-                        "0.1133501000, 0.1323619000, 0.2083581000, 0.5125745000, 1.7305400000",  \
-                        "0.1126049000, 0.1318723000, 0.2082109000, 0.5125677000, 1.7305440000",  \
-                        "0.1470428000, 0.1602051000, 0.2204862000, 0.5124674000, 1.7305420000",  \
-                        "0.2970350000, 0.3175447000, 0.3844133000, 0.5912625000, 1.7305410000");
+                    values ("0.1145368000, 0.1334774000, 0.2092083000, 0.5123155000, 1.7259030000",  \
+                        "0.1145047000, 0.1334526000, 0.2091928000, 0.5123307000, 1.7259140000",  \
+                        "0.1137749000, 0.1329707000, 0.2090463000, 0.5123239000, 1.7259190000",  \
+                        "0.1478261000, 0.1609823000, 0.2211581000, 0.5122233000, 1.7259180000",  \
+                        "0.2984593000, 0.3187773000, 0.3851193000, 0.5908062000, 1.7259160000");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0929046400, 0.1110561000, 0.1835128000, 0.4723154000, 1.6247810000",  \
-                        "0.0928508000, 0.1110081000, 0.1834833000, 0.4723247000, 1.6247850000",  \
-                        "0.0936309200, 0.1111543000, 0.1832948000, 0.4723158000, 1.6247950000",  \
-                        "0.1289302000, 0.1459933000, 0.2110797000, 0.4779685000, 1.6247960000",  \
-                        "0.2410061000, 0.2632065000, 0.3404804000, 0.5942067000, 1.6389950000");
+                    values ("0.0933141100, 0.1113594000, 0.1833226000, 0.4700182000, 1.6140120000",  \
+                        "0.0932632000, 0.1113138000, 0.1832943000, 0.4700279000, 1.6140160000",  \
+                        "0.0940428200, 0.1114657000, 0.1831159000, 0.4700196000, 1.6140260000",  \
+                        "0.1293945000, 0.1463358000, 0.2109339000, 0.4757459000, 1.6140250000",  \
+                        "0.2416779000, 0.2636856000, 0.3403422000, 0.5922017000, 1.6285400000");
                 }
             }
             internal_power () {
@@ -355,20 +355,20 @@ library ("pl_nand4_4__ss_100C_1v60") {
                 rise_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0203307200, 0.0222990400, 0.0300697600, 0.0608121600, 0.1831328000",  \
-                        "0.0200558400, 0.0220632000, 0.0299480000, 0.0608092800, 0.1831872000",  \
-                        "0.0195174400, 0.0215377600, 0.0295099200, 0.0606355200, 0.1832432000",  \
-                        "0.0190886400, 0.0210673600, 0.0289550400, 0.0601784000, 0.1832400000",  \
-                        "0.0191358400, 0.0210680000, 0.0288064000, 0.0597780800, 0.1830768000");
+                    values ("0.0204369600, 0.0224044800, 0.0301758400, 0.0609297600, 0.1833136000",  \
+                        "0.0201620800, 0.0221688000, 0.0300528000, 0.0609240000, 0.1833648000",  \
+                        "0.0196228800, 0.0216424000, 0.0296129600, 0.0607449600, 0.1834128000",  \
+                        "0.0191936000, 0.0211721600, 0.0290588800, 0.0602833600, 0.1833920000",  \
+                        "0.0192396800, 0.0211718400, 0.0289102400, 0.0598819200, 0.1832032000");
                 }
                 fall_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0053839520, 0.0034907520, -0.0041475360, -0.0348445120, -0.1577195680",  \
-                        "0.0051118560, 0.0032582880, -0.0042894560, -0.0348966560, -0.1577327520",  \
-                        "0.0045427520, 0.0027255840, -0.0046887520, -0.0350787200, -0.1577868000",  \
-                        "0.0039408640, 0.0021024000, -0.0053144160, -0.0355110560, -0.1579514880",  \
-                        "0.0036348480, 0.0017574240, -0.0057753280, -0.0360840000, -0.1583110400");
+                    values ("0.0055378720, 0.0036455520, -0.0039889280, -0.0346807680, -0.1575532640",  \
+                        "0.0052671200, 0.0034130240, -0.0041308960, -0.0347318560, -0.1575636640",  \
+                        "0.0046979680, 0.0028799200, -0.0045339680, -0.0349164320, -0.1576185920",  \
+                        "0.0040928160, 0.0022540320, -0.0051633280, -0.0353556000, -0.1577868480",  \
+                        "0.0037847520, 0.0019070720, -0.0056262400, -0.0359351360, -0.1581535040");
                 }
             }
             timing () {
@@ -379,38 +379,38 @@ library ("pl_nand4_4__ss_100C_1v60") {
                 cell_rise ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0931904400, 0.1084621000, 0.1671863000, 0.3960682000, 1.3057260000",  \
-                        "0.1072544000, 0.1229038000, 0.1827534000, 0.4129067000, 1.3231700000",  \
-                        "0.1641731000, 0.1797029000, 0.2399943000, 0.4722347000, 1.3843330000",  \
-                        "0.3401143000, 0.3619127000, 0.4296725000, 0.6620590000, 1.5773010000",  \
-                        "0.7016184000, 0.7459111000, 0.8831812000, 1.2103000000, 2.1281760000");
+                    values ("0.0940792200, 0.1092590000, 0.1678221000, 0.3964255000, 1.3052880000",  \
+                        "0.1081634000, 0.1237269000, 0.1834011000, 0.4132645000, 1.3227320000",  \
+                        "0.1650595000, 0.1805140000, 0.2406373000, 0.4725716000, 1.3838600000",  \
+                        "0.3415213000, 0.3630741000, 0.4303162000, 0.6623863000, 1.5767610000",  \
+                        "0.7046616000, 0.7485045000, 0.8848095000, 1.2107730000, 2.1276090000");
                 }
                 cell_fall ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0818143900, 0.0956706000, 0.1506979000, 0.3686741000, 1.2358160000",  \
-                        "0.0912163200, 0.1053150000, 0.1609260000, 0.3795723000, 1.2469980000",  \
-                        "0.1314380000, 0.1449388000, 0.2004654000, 0.4204748000, 1.2888600000",  \
-                        "0.2219495000, 0.2456077000, 0.3233331000, 0.5501158000, 1.4200750000",  \
-                        "0.3218497000, 0.3658659000, 0.5086272000, 0.8803050000, 1.7952560000");
+                    values ("0.0825543900, 0.0962932600, 0.1509048000, 0.3673769000, 1.2286340000",  \
+                        "0.0919894100, 0.1059646000, 0.1611572000, 0.3783004000, 1.2398550000",  \
+                        "0.1321729000, 0.1455906000, 0.2007204000, 0.4192252000, 1.2817480000",  \
+                        "0.2232422000, 0.2466321000, 0.3236849000, 0.5489695000, 1.4130770000",  \
+                        "0.3242552000, 0.3678106000, 0.5094155000, 0.8790643000, 1.7886470000");
                 }
                 rise_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0907342200, 0.1096802000, 0.1857071000, 0.4900871000, 1.7077700000",  \
-                        "0.0907164000, 0.1096680000, 0.1856976000, 0.4901093000, 1.7077700000",  \
-                        "0.0902207100, 0.1093268000, 0.1856458000, 0.4901059000, 1.7077680000",  \
-                        "0.1434102000, 0.1544521000, 0.2068476000, 0.4900775000, 1.7077700000",  \
-                        "0.2957725000, 0.3162241000, 0.3827257000, 0.5815047000, 1.7077670000");
+                    values ("0.0918986300, 0.1107873000, 0.1865537000, 0.4898249000, 1.7031070000",  \
+                        "0.0918812100, 0.1107751000, 0.1865444000, 0.4898478000, 1.7031090000",  \
+                        "0.0913642600, 0.1104438000, 0.1864942000, 0.4898443000, 1.7031050000",  \
+                        "0.1441462000, 0.1550304000, 0.2074287000, 0.4898161000, 1.7031080000",  \
+                        "0.2971633000, 0.3174276000, 0.3834099000, 0.5809749000, 1.7031040000");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0875373600, 0.1064068000, 0.1810115000, 0.4721249000, 1.6247810000",  \
-                        "0.0870649300, 0.1060472000, 0.1808621000, 0.4721286000, 1.6247860000",  \
-                        "0.0888015500, 0.1059028000, 0.1783684000, 0.4719767000, 1.6247960000",  \
-                        "0.1484060000, 0.1655669000, 0.2261582000, 0.4762317000, 1.6247950000",  \
-                        "0.2883019000, 0.3146787000, 0.4015389000, 0.6537095000, 1.6375950000");
+                    values ("0.0880943000, 0.1068414000, 0.1808938000, 0.4698324000, 1.6140120000",  \
+                        "0.0876422900, 0.1064967000, 0.1807505000, 0.4698370000, 1.6140170000",  \
+                        "0.0893215700, 0.1063380000, 0.1783013000, 0.4696879000, 1.6140240000",  \
+                        "0.1490711000, 0.1660746000, 0.2261050000, 0.4740940000, 1.6140240000",  \
+                        "0.2894781000, 0.3155864000, 0.4017378000, 0.6520622000, 1.6272660000");
                 }
             }
             internal_power () {
@@ -419,20 +419,20 @@ library ("pl_nand4_4__ss_100C_1v60") {
                 rise_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0153769600, 0.0173804800, 0.0251798400, 0.0558641600, 0.1780688000",  \
-                        "0.0149992800, 0.0170584000, 0.0250310400, 0.0559073600, 0.1782000000",  \
-                        "0.0144366240, 0.0164814400, 0.0245164800, 0.0557024000, 0.1782672000",  \
-                        "0.0140607360, 0.0160401600, 0.0239328000, 0.0551769600, 0.1782272000",  \
-                        "0.0140914560, 0.0160164800, 0.0237387200, 0.0546904000, 0.1779840000");
+                    values ("0.0155062400, 0.0175067200, 0.0253040000, 0.0560003200, 0.1782656000",  \
+                        "0.0151297440, 0.0171864000, 0.0251564800, 0.0560411200, 0.1783952000",  \
+                        "0.0145628160, 0.0166065600, 0.0246406400, 0.0558307200, 0.1784528000",  \
+                        "0.0141824480, 0.0161616000, 0.0240536000, 0.0552988800, 0.1783952000",  \
+                        "0.0142098720, 0.0161350400, 0.0238574400, 0.0548092800, 0.1781280000");
                 }
                 fall_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0053507200, 0.0034627840, -0.0041657600, -0.0348568800, -0.1577299840",  \
-                        "0.0050330880, 0.0031910240, -0.0043291520, -0.0349186240, -0.1577462880",  \
-                        "0.0043939520, 0.0025912800, -0.0047862240, -0.0351266720, -0.1578082080",  \
-                        "0.0037813280, 0.0019437120, -0.0054618720, -0.0356038400, -0.1579916800",  \
-                        "0.0036576000, 0.0017588160, -0.0058243840, -0.0361760000, -0.1583732480");
+                    values ("0.0055024960, 0.0036157120, -0.0040100640, -0.0346946880, -0.1575647840",  \
+                        "0.0051864800, 0.0033444000, -0.0041737120, -0.0347552480, -0.1575784160",  \
+                        "0.0045463360, 0.0027428800, -0.0046343200, -0.0349662560, -0.1576412640",  \
+                        "0.0039298400, 0.0020919520, -0.0053142560, -0.0354516320, -0.1578287520",  \
+                        "0.0038013920, 0.0019028640, -0.0056800800, -0.0360309280, -0.1582194240");
                 }
             }
         }

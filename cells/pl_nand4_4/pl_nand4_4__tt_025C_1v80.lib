@@ -82,7 +82,7 @@ library ("pl_nand4_4__tt_025C_1v80") {
             when : "!A&B&C&!D";
         }
         leakage_power () {
-            value : 0.0001111158;
+            value : 0.0001111174;
             when : "!A&B&C&D";
         }
         leakage_power () {
@@ -110,11 +110,11 @@ library ("pl_nand4_4__tt_025C_1v80") {
             when : "A&B&!C&D";
         }
         leakage_power () {
-            value : 0.0000154517;
+            value : 0.0000154501;
             when : "A&B&C&!D";
         }
         leakage_power () {
-            value : 0.0010461023;
+            value : 0.0010461007;
             when : "A&B&C&D";
         }
         pg_pin ("VGND") {
@@ -139,36 +139,36 @@ library ("pl_nand4_4__tt_025C_1v80") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0053334750;
-            rise_capacitance : 0.0056195000;
-            fall_capacitance : 0.0050474500;
+            capacitance : 0.0053510750;
+            rise_capacitance : 0.0056463333;
+            fall_capacitance : 0.0050558167;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("B") {
             direction : "input";
-            capacitance : 0.0048888944;
-            rise_capacitance : 0.0050963222;
-            fall_capacitance : 0.0046814667;
+            capacitance : 0.0048934722;
+            rise_capacitance : 0.0051046944;
+            fall_capacitance : 0.0046822500;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("C") {
             direction : "input";
-            capacitance : 0.0045437083;
-            rise_capacitance : 0.0047090222;
-            fall_capacitance : 0.0043783944;
+            capacitance : 0.0045469194;
+            rise_capacitance : 0.0047134056;
+            fall_capacitance : 0.0043804333;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("D") {
             direction : "input";
-            capacitance : 0.0042135722;
-            rise_capacitance : 0.0042963722;
-            fall_capacitance : 0.0041307722;
+            capacitance : 0.0042182278;
+            rise_capacitance : 0.0043011333;
+            fall_capacitance : 0.0041353222;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -176,7 +176,7 @@ library ("pl_nand4_4__tt_025C_1v80") {
         pin ("Y") {
             direction : "output";
             function : "(!(A&B&C&D))";
-            max_capacitance : 0.1576010000;
+            max_capacitance : 0.1583800000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             timing () {
@@ -187,38 +187,38 @@ library ("pl_nand4_4__tt_025C_1v80") {
                 cell_rise ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.1166099000, 0.1284979000, 0.1732663000, 0.3383105000, 0.9706627000",  \
-                        "0.1298643000, 0.1418565000, 0.1868795000, 0.3522643000, 0.9847735000",  \
-                        "0.1861610000, 0.1981382000, 0.2433230000, 0.4093679000, 1.0425510000",  \
-                        "0.3725973000, 0.3856089000, 0.4303755000, 0.5951566000, 1.2290810000",  \
-                        "0.7783763000, 0.8021643000, 0.8850027000, 1.1211170000, 1.7647280000");
+                    values ("0.1168072000, 0.1286165000, 0.1731826000, 0.3378145000, 0.9690224000",  \
+                        "0.1301332000, 0.1420386000, 0.1868527000, 0.3518185000, 0.9831814000",  \
+                        "0.1865194000, 0.1984156000, 0.2433782000, 0.4089880000, 1.0410090000",  \
+                        "0.3731414000, 0.3860410000, 0.4305238000, 0.5948763000, 1.2276100000",  \
+                        "0.7796747000, 0.8033102000, 0.8857358000, 1.1211050000, 1.7634210000");
                 }
                 cell_fall ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0864861000, 0.0956952700, 0.1306511000, 0.2647857000, 0.7966275000",  \
-                        "0.0942173300, 0.1036822000, 0.1392001000, 0.2739008000, 0.8060012000",  \
-                        "0.1131243000, 0.1231041000, 0.1595744000, 0.2955170000, 0.8283858000",  \
-                        "0.1393157000, 0.1511437000, 0.1937037000, 0.3408011000, 0.8770010000",  \
-                        "0.1268623000, 0.1471428000, 0.2147137000, 0.4062707000, 0.9922902000");
+                    values ("0.0861500500, 0.0952237400, 0.1297701000, 0.2625633000, 0.7892170000",  \
+                        "0.0938733300, 0.1031893000, 0.1382827000, 0.2716311000, 0.7985656000",  \
+                        "0.1126579000, 0.1224716000, 0.1585043000, 0.2930903000, 0.8207979000",  \
+                        "0.1386195000, 0.1502562000, 0.1922846000, 0.3379448000, 0.8690221000",  \
+                        "0.1261300000, 0.1460729000, 0.2126844000, 0.4021682000, 0.9830159000");
                 }
                 rise_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.1145251000, 0.1280364000, 0.1812156000, 0.3917936000, 1.2385760000",  \
-                        "0.1142885000, 0.1278502000, 0.1811223000, 0.3918053000, 1.2386040000",  \
-                        "0.1109218000, 0.1253454000, 0.1802053000, 0.3917414000, 1.2386180000",  \
-                        "0.1438102000, 0.1536112000, 0.1960292000, 0.3911403000, 1.2386160000",  \
-                        "0.2731228000, 0.2904297000, 0.3479402000, 0.5075803000, 1.2418870000");
+                    values ("0.1152520000, 0.1287036000, 0.1816181000, 0.3911158000, 1.2332040000",  \
+                        "0.1150168000, 0.1285177000, 0.1815247000, 0.3911255000, 1.2332320000",  \
+                        "0.1116592000, 0.1260193000, 0.1806034000, 0.3910609000, 1.2332480000",  \
+                        "0.1443885000, 0.1541451000, 0.1963297000, 0.3904225000, 1.2332430000",  \
+                        "0.2743776000, 0.2915244000, 0.3485850000, 0.5068615000, 1.2365160000");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0565498000, 0.0675788700, 0.1117885000, 0.2897304000, 1.0029660000",  \
-                        "0.0566761600, 0.0676737500, 0.1118178000, 0.2897388000, 1.0029720000",  \
-                        "0.0592742000, 0.0698695300, 0.1129127000, 0.2898124000, 1.0029790000",  \
-                        "0.0758973900, 0.0867929000, 0.1303112000, 0.3011718000, 1.0030830000",  \
-                        "0.1430869000, 0.1552295000, 0.2005806000, 0.3681735000, 1.0403920000");
+                    values ("0.0565595200, 0.0675000700, 0.1112723000, 0.2872848000, 0.9927192000",  \
+                        "0.0566825100, 0.0675923900, 0.1113008000, 0.2872894000, 0.9927264000",  \
+                        "0.0592443200, 0.0697608200, 0.1123892000, 0.2873624000, 0.9927304000",  \
+                        "0.0757522400, 0.0865736100, 0.1296978000, 0.2987628000, 0.9928405000",  \
+                        "0.1424563000, 0.1544741000, 0.1993292000, 0.3653111000, 1.0305310000");
                 }
             }
             internal_power () {
@@ -227,20 +227,20 @@ library ("pl_nand4_4__tt_025C_1v80") {
                 rise_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0400125600, 0.0425872800, 0.0527189400, 0.0923063400, 0.2485782000",  \
-                        "0.0393753600, 0.0419830200, 0.0521713800, 0.0918374400, 0.2481444000",  \
-                        "0.0387808200, 0.0413703000, 0.0515761200, 0.0913811400, 0.2478510000",  \
-                        "0.0386226000, 0.0411517800, 0.0512085600, 0.0909001800, 0.2475324000",  \
-                        "0.0394702200, 0.0419153400, 0.0517084200, 0.0909138600, 0.2472372000");
+                    values ("0.0401038200, 0.0426789000, 0.0528107400, 0.0924006600, 0.2486790000",  \
+                        "0.0394812000, 0.0420858000, 0.0522725400, 0.0919389600, 0.2482506000",  \
+                        "0.0389050200, 0.0414941400, 0.0516924000, 0.0914949000, 0.2479662000",  \
+                        "0.0387595800, 0.0412891200, 0.0513441000, 0.0910294200, 0.2476530000",  \
+                        "0.0396104400, 0.0420555600, 0.0518486400, 0.0910515600, 0.2473668000");
                 }
                 fall_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0054421740, 0.0030601080, -0.0065825460, -0.0454137660, -0.2009189700",  \
-                        "0.0049359420, 0.0026250840, -0.0068532660, -0.0455139360, -0.2009459160",  \
-                        "0.0040627260, 0.0017781660, -0.0075384000, -0.0458603460, -0.2010593520",  \
-                        "0.0033643260, 0.0010246680, -0.0083939580, -0.0465730200, -0.2013659100",  \
-                        "0.0031137480, 0.0007245360, -0.0088493040, -0.0472938660, -0.2019578040");
+                    values ("0.0056355300, 0.0032551380, -0.0063800100, -0.0452023740, -0.2007033660",  \
+                        "0.0051317820, 0.0028205640, -0.0066520080, -0.0453069720, -0.2007252360",  \
+                        "0.0042555060, 0.0019703160, -0.0073444140, -0.0456563700, -0.2008403460",  \
+                        "0.0035517960, 0.0012117960, -0.0082069920, -0.0463817520, -0.2011553820",  \
+                        "0.0032989140, 0.0009095580, -0.0086647320, -0.0471091860, -0.2017627560");
                 }
             }
             timing () {
@@ -251,38 +251,38 @@ library ("pl_nand4_4__tt_025C_1v80") {
                 cell_rise ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0997451500, 0.1110057000, 0.1537793000, 0.3149650000, 0.9437518000",  \
-                        "0.1132793000, 0.1246997000, 0.1679144000, 0.3296941000, 0.9587699000",  \
-                        "0.1693111000, 0.1806425000, 0.2239814000, 0.3867139000, 1.0168190000",  \
-                        "0.3476751000, 0.3619358000, 0.4102152000, 0.5719144000, 1.2030210000",  \
-                        "0.7207139000, 0.7475117000, 0.8390506000, 1.0903700000, 1.7379950000");
+                    values ("0.1000823000, 0.1112680000, 0.1538573000, 0.3146634000, 0.9423240000",  \
+                        "0.1136269000, 0.1249712000, 0.1679911000, 0.3293864000, 0.9573386000",  \
+                        "0.1696964000, 0.1809539000, 0.2240974000, 0.3864267000, 1.0154060000",  \
+                        "0.3483341000, 0.3624706000, 0.4104300000, 0.5716983000, 1.2016490000",  \
+                        "0.7222328000, 0.7488495000, 0.8399124000, 1.0904340000, 1.7367680000");
                 }
                 cell_fall ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0784013300, 0.0875672500, 0.1224472000, 0.2565774000, 0.7884287000",  \
-                        "0.0864856000, 0.0958973600, 0.1313489000, 0.2660379000, 0.7981401000",  \
-                        "0.1081138000, 0.1183031000, 0.1549830000, 0.2909599000, 0.8238468000",  \
-                        "0.1424670000, 0.1561692000, 0.2032856000, 0.3556434000, 0.8923701000",  \
-                        "0.1377877000, 0.1634460000, 0.2478293000, 0.4736251000, 1.0793870000");
+                    values ("0.0783213800, 0.0873532000, 0.1218268000, 0.2546084000, 0.7812682000",  \
+                        "0.0864402800, 0.0957053900, 0.1307386000, 0.2640712000, 0.7910053000",  \
+                        "0.1080549000, 0.1180840000, 0.1543182000, 0.2889394000, 0.8166620000",  \
+                        "0.1423829000, 0.1558662000, 0.2024072000, 0.3533411000, 0.8849644000",  \
+                        "0.1380000000, 0.1632980000, 0.2466860000, 0.4704061000, 1.0711450000");
                 }
                 rise_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0936494300, 0.1069996000, 0.1598663000, 0.3708517000, 1.2182610000",  \
-                        "0.0935039000, 0.1068911000, 0.1598203000, 0.3708663000, 1.2182810000",  \
-                        "0.0915730500, 0.1050816000, 0.1591956000, 0.3708321000, 1.2182880000",  \
-                        "0.1359333000, 0.1460096000, 0.1840579000, 0.3718852000, 1.2182900000",  \
-                        "0.2633715000, 0.2815333000, 0.3410828000, 0.5017132000, 1.2230490000");
+                    values ("0.0944012400, 0.1076804000, 0.1602782000, 0.3701356000, 1.2128030000",  \
+                        "0.0942568500, 0.1075731000, 0.1602309000, 0.3701489000, 1.2128230000",  \
+                        "0.0923197000, 0.1057656000, 0.1596046000, 0.3701130000, 1.2128300000",  \
+                        "0.1365911000, 0.1465064000, 0.1843299000, 0.3711386000, 1.2128310000",  \
+                        "0.2646637000, 0.2826572000, 0.3417435000, 0.5009827000, 1.2176020000");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0560099000, 0.0671102100, 0.1115235000, 0.2896978000, 1.0029650000",  \
-                        "0.0560553700, 0.0671431300, 0.1115278000, 0.2897046000, 1.0029730000",  \
-                        "0.0602728800, 0.0706631600, 0.1133199000, 0.2897930000, 1.0029800000",  \
-                        "0.0880088300, 0.0988173400, 0.1409315000, 0.3056295000, 1.0030500000",  \
-                        "0.1773438000, 0.1917934000, 0.2426295000, 0.4085850000, 1.0492240000");
+                    values ("0.0560266600, 0.0670370000, 0.1110093000, 0.2872521000, 0.9927192000",  \
+                        "0.0560711100, 0.0670697700, 0.1110138000, 0.2872544000, 0.9927270000",  \
+                        "0.0602657500, 0.0705736900, 0.1128092000, 0.2873430000, 0.9927266000",  \
+                        "0.0879416700, 0.0986627600, 0.1403655000, 0.3032822000, 0.9928017000",  \
+                        "0.1771549000, 0.1914489000, 0.2417287000, 0.4059425000, 1.0395190000");
                 }
             }
             internal_power () {
@@ -291,20 +291,20 @@ library ("pl_nand4_4__tt_025C_1v80") {
                 rise_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0325362600, 0.0350555400, 0.0450027000, 0.0842468400, 0.2401398000",  \
-                        "0.0319172400, 0.0344883600, 0.0445537800, 0.0839550600, 0.2399220000",  \
-                        "0.0311562000, 0.0337102200, 0.0438210000, 0.0834580800, 0.2396898000",  \
-                        "0.0308268000, 0.0333196200, 0.0432685800, 0.0827834400, 0.2392776000",  \
-                        "0.0314037000, 0.0338304600, 0.0435618000, 0.0826169400, 0.2387844000");
+                    values ("0.0326525400, 0.0351707400, 0.0451171800, 0.0843651000, 0.2402622000",  \
+                        "0.0320320800, 0.0346015800, 0.0446637600, 0.0840663000, 0.2400390000",  \
+                        "0.0312775200, 0.0338301000, 0.0439369200, 0.0835696800, 0.2398068000",  \
+                        "0.0309538800, 0.0334461600, 0.0433936800, 0.0829024200, 0.2393928000",  \
+                        "0.0315316800, 0.0339584400, 0.0436896000, 0.0827422200, 0.2389014000");
                 }
                 fall_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0054433260, 0.0030640860, -0.0065740500, -0.0454026600, -0.2009063880",  \
-                        "0.0049346640, 0.0026239680, -0.0068498460, -0.0455053140, -0.2009350980",  \
-                        "0.0040509540, 0.0017685360, -0.0075429540, -0.0458553600, -0.2010471660",  \
-                        "0.0033540300, 0.0010148580, -0.0084022380, -0.0465736860, -0.2013582960",  \
-                        "0.0031408740, 0.0007487460, -0.0088322220, -0.0472873140, -0.2019497580");
+                    values ("0.0056427660, 0.0032650920, -0.0063656100, -0.0451843920, -0.2006842140",  \
+                        "0.0051363360, 0.0028256040, -0.0066426840, -0.0452926620, -0.2007076680",  \
+                        "0.0042511140, 0.0019684260, -0.0073421820, -0.0456447960, -0.2008204020",  \
+                        "0.0035495280, 0.0012096180, -0.0082087560, -0.0463754340, -0.2011419540",  \
+                        "0.0033336000, 0.0009412920, -0.0086404140, -0.0470961180, -0.2017488600");
                 }
             }
             timing () {
@@ -315,38 +315,38 @@ library ("pl_nand4_4__tt_025C_1v80") {
                 cell_rise ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0818675300, 0.0926252500, 0.1338620000, 0.2924969000, 0.9192481000",  \
-                        "0.0956956600, 0.1066655000, 0.1485499000, 0.3080834000, 0.9352810000",  \
-                        "0.1518709000, 0.1626508000, 0.2045222000, 0.3651690000, 0.9936782000",  \
-                        "0.3181681000, 0.3344509000, 0.3880030000, 0.5500501000, 1.1796960000",  \
-                        "0.6559798000, 0.6873465000, 0.7909946000, 1.0605280000, 1.7141870000");
+                    values ("0.0822950500, 0.0929786200, 0.1340474000, 0.2923332000, 0.9179795000",  \
+                        "0.0961300400, 0.1070278000, 0.1487353000, 0.3079164000, 0.9340142000",  \
+                        "0.1523090000, 0.1630227000, 0.2047198000, 0.3650006000, 0.9924102000",  \
+                        "0.3190333000, 0.3351641000, 0.3883452000, 0.5499274000, 1.1784540000",  \
+                        "0.6578827000, 0.6890078000, 0.7920592000, 1.0607040000, 1.7130700000");
                 }
                 cell_fall ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0656430100, 0.0746353400, 0.1092187000, 0.2432643000, 0.7751296000",  \
-                        "0.0741005700, 0.0833040600, 0.1183873000, 0.2529690000, 0.7850803000",  \
-                        "0.1004953000, 0.1107998000, 0.1474975000, 0.2833251000, 0.8162460000",  \
-                        "0.1436413000, 0.1603588000, 0.2156168000, 0.3756727000, 0.9125470000",  \
-                        "0.1478816000, 0.1795035000, 0.2820951000, 0.5490540000, 1.1841890000");
+                    values ("0.0658416900, 0.0747080100, 0.1088954000, 0.2415952000, 0.7682704000",  \
+                        "0.0743335200, 0.0834046300, 0.1180848000, 0.2513182000, 0.7782597000",  \
+                        "0.1007641000, 0.1109147000, 0.1471824000, 0.2816682000, 0.8094271000",  \
+                        "0.1440724000, 0.1605592000, 0.2152042000, 0.3739022000, 0.9056886000",  \
+                        "0.1489085000, 0.1801291000, 0.2816743000, 0.5466037000, 1.1770890000");
                 }
                 rise_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0751963800, 0.0884581000, 0.1413909000, 0.3530343000, 1.2005640000",  \
-                        "0.0751068100, 0.0883964300, 0.1413642000, 0.3530442000, 1.2005760000",  \
-                        "0.0757518700, 0.0881803800, 0.1410164000, 0.3530268000, 1.2005770000",  \
-                        "0.1289748000, 0.1395250000, 0.1756842000, 0.3560038000, 1.2005800000",  \
-                        "0.2552462000, 0.2744224000, 0.3360166000, 0.4978080000, 1.2068000000");
+                    values ("0.0759554000, 0.0891489800, 0.1418000000, 0.3522765000, 1.1950360000",  \
+                        "0.0758682400, 0.0890891700, 0.1417748000, 0.3522850000, 1.1950480000",  \
+                        "0.0764570200, 0.0888393300, 0.1414279000, 0.3522661000, 1.1950500000",  \
+                        "0.1296614000, 0.1400803000, 0.1759004000, 0.3552109000, 1.1950510000",  \
+                        "0.2565806000, 0.2755721000, 0.3366780000, 0.4970565000, 1.2012860000");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0543947900, 0.0656918300, 0.1106970000, 0.2895932000, 1.0029650000",  \
-                        "0.0542417500, 0.0655770100, 0.1106440000, 0.2895957000, 1.0029730000",  \
-                        "0.0612234400, 0.0710420800, 0.1130436000, 0.2895848000, 1.0029760000",  \
-                        "0.1028370000, 0.1143724000, 0.1564005000, 0.3107507000, 1.0029920000",  \
-                        "0.2062334000, 0.2236738000, 0.2825308000, 0.4575065000, 1.0608370000");
+                    values ("0.0544539100, 0.0656551100, 0.1102011000, 0.2871487000, 0.9927192000",  \
+                        "0.0543101400, 0.0655465500, 0.1101509000, 0.2871450000, 0.9927267000",  \
+                        "0.0612750000, 0.0710195300, 0.1125765000, 0.2871365000, 0.9927313000",  \
+                        "0.1029869000, 0.1144022000, 0.1559745000, 0.3085164000, 0.9927419000",  \
+                        "0.2064989000, 0.2237521000, 0.2820127000, 0.4552551000, 1.0514050000");
                 }
             }
             internal_power () {
@@ -355,20 +355,20 @@ library ("pl_nand4_4__tt_025C_1v80") {
                 rise_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0255540600, 0.0280769400, 0.0379670400, 0.0770439600, 0.2327130000",  \
-                        "0.0249696000, 0.0275533200, 0.0376345800, 0.0769512600, 0.2327382000",  \
-                        "0.0241979400, 0.0267433200, 0.0368418600, 0.0764575200, 0.2325888000",  \
-                        "0.0238496400, 0.0263260800, 0.0362284200, 0.0756721800, 0.2321226000",  \
-                        "0.0243059400, 0.0267188400, 0.0364100400, 0.0753861600, 0.2314872000");
+                    values ("0.0256890600, 0.0282099600, 0.0380997000, 0.0771805800, 0.2328570000",  \
+                        "0.0251026200, 0.0276850800, 0.0377631000, 0.0770823000, 0.2328768000",  \
+                        "0.0243289800, 0.0268738200, 0.0369689400, 0.0765835200, 0.2327220000",  \
+                        "0.0239812200, 0.0264573000, 0.0363583800, 0.0757981800, 0.2322504000",  \
+                        "0.0244360800, 0.0268491600, 0.0365403600, 0.0755148600, 0.2316114000");
                 }
                 fall_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0054281340, 0.0030507840, -0.0065841840, -0.0454107420, -0.2009129040",  \
-                        "0.0049172400, 0.0026081460, -0.0068605740, -0.0455147640, -0.2009407500",  \
-                        "0.0040377600, 0.0017563860, -0.0075579120, -0.0458627220, -0.2010514140",  \
-                        "0.0033557040, 0.0010145520, -0.0084066300, -0.0465791220, -0.2013625800",  \
-                        "0.0032369580, 0.0008362440, -0.0087674580, -0.0472566240, -0.2019419460");
+                    values ("0.0056274480, 0.0032518800, -0.0063752940, -0.0451913760, -0.2006897400",  \
+                        "0.0051171480, 0.0028086660, -0.0066539520, -0.0452996820, -0.2007135540",  \
+                        "0.0042358500, 0.0019528560, -0.0073630440, -0.0456531660, -0.2008261440",  \
+                        "0.0035477460, 0.0012061800, -0.0082160280, -0.0463817340, -0.2011471560",  \
+                        "0.0034263180, 0.0010255320, -0.0085786020, -0.0470679300, -0.2017427760");
                 }
             }
             timing () {
@@ -379,38 +379,38 @@ library ("pl_nand4_4__tt_025C_1v80") {
                 cell_rise ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0628832100, 0.0737234100, 0.1146929000, 0.2725615000, 0.8988835000",  \
-                        "0.0764216200, 0.0874177800, 0.1291883000, 0.2882890000, 0.9152343000",  \
-                        "0.1330696000, 0.1435905000, 0.1849814000, 0.3452038000, 0.9736699000",  \
-                        "0.2815661000, 0.3015575000, 0.3635167000, 0.5298251000, 1.1595000000",  \
-                        "0.5798574000, 0.6189632000, 0.7404824000, 1.0319950000, 1.6935720000");
+                    values ("0.0634521800, 0.0742028300, 0.1150053000, 0.2725536000, 0.8977922000",  \
+                        "0.0769914300, 0.0879073000, 0.1295050000, 0.2882784000, 0.9141466000",  \
+                        "0.1336058000, 0.1440644000, 0.1852946000, 0.3451808000, 0.9725760000",  \
+                        "0.2828379000, 0.3025950000, 0.3640557000, 0.5298294000, 1.1584180000",  \
+                        "0.5825149000, 0.6212199000, 0.7418769000, 1.0323360000, 1.6926000000");
                 }
                 cell_fall ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0494199300, 0.0579477700, 0.0916414100, 0.2253898000, 0.7572987000",  \
-                        "0.0583576500, 0.0670067200, 0.1011531000, 0.2354895000, 0.7676714000",  \
-                        "0.0927426300, 0.1033475000, 0.1384029000, 0.2730069000, 0.8059852000",  \
-                        "0.1376768000, 0.1576134000, 0.2223694000, 0.3937166000, 0.9268900000",  \
-                        "0.1439134000, 0.1804728000, 0.2985066000, 0.6033907000, 1.2751010000");
+                    values ("0.0498309300, 0.0582508300, 0.0915869400, 0.2240135000, 0.7507355000",  \
+                        "0.0587934000, 0.0673349800, 0.1011259000, 0.2341396000, 0.7611446000",  \
+                        "0.0932715700, 0.1037199000, 0.1383854000, 0.2716878000, 0.7995041000",  \
+                        "0.1385970000, 0.1582761000, 0.2223760000, 0.3924818000, 0.9205603000",  \
+                        "0.1456199000, 0.1817513000, 0.2986897000, 0.6015403000, 1.2692980000");
                 }
                 rise_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0592734600, 0.0725155100, 0.1255243000, 0.3374663000, 1.1850860000",  \
-                        "0.0592137100, 0.0724835300, 0.1255156000, 0.3374766000, 1.1850910000",  \
-                        "0.0642283800, 0.0753162900, 0.1253319000, 0.3374715000, 1.1850920000",  \
-                        "0.1238619000, 0.1347213000, 0.1703294000, 0.3425232000, 1.1850880000",  \
-                        "0.2490494000, 0.2690517000, 0.3320470000, 0.4948230000, 1.1926750000");
+                    values ("0.0600495300, 0.0732263900, 0.1259427000, 0.3366864000, 1.1795170000",  \
+                        "0.0599905100, 0.0731944500, 0.1259340000, 0.3366944000, 1.1795220000",  \
+                        "0.0648417800, 0.0759138200, 0.1257475000, 0.3366887000, 1.1795230000",  \
+                        "0.1245572000, 0.1352887000, 0.1704828000, 0.3416948000, 1.1795210000",  \
+                        "0.2504324000, 0.2702323000, 0.3327111000, 0.4940536000, 1.1871170000");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0503521600, 0.0620014400, 0.1083343000, 0.2892588000, 1.0029650000",  \
-                        "0.0495436200, 0.0613972800, 0.1080867000, 0.2892436000, 1.0029730000",  \
-                        "0.0640237500, 0.0724726900, 0.1112555000, 0.2886695000, 1.0029770000",  \
-                        "0.1180320000, 0.1312355000, 0.1762651000, 0.3213355000, 1.0029160000",  \
-                        "0.2321462000, 0.2546836000, 0.3265075000, 0.5201466000, 1.0899810000");
+                    values ("0.0505364500, 0.0620788000, 0.1079097000, 0.2868218000, 0.9927190000",  \
+                        "0.0497656400, 0.0615027400, 0.1076737000, 0.2868007000, 0.9927268000",  \
+                        "0.0642099300, 0.0725422900, 0.1108903000, 0.2862402000, 0.9927296000",  \
+                        "0.1184666000, 0.1315176000, 0.1760472000, 0.3193052000, 0.9926705000",  \
+                        "0.2330110000, 0.2552732000, 0.3263949000, 0.5183765000, 1.0811260000");
                 }
             }
             internal_power () {
@@ -419,20 +419,20 @@ library ("pl_nand4_4__tt_025C_1v80") {
                 rise_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0192499200, 0.0218604600, 0.0318587400, 0.0709322400, 0.2265066000",  \
-                        "0.0185549400, 0.0212131800, 0.0314490600, 0.0708539400, 0.2265930000",  \
-                        "0.0178651800, 0.0204310800, 0.0305920800, 0.0703067400, 0.2264508000",  \
-                        "0.0176130000, 0.0200847600, 0.0299791800, 0.0694396800, 0.2259324000",  \
-                        "0.0180649800, 0.0204624000, 0.0301206600, 0.0690649200, 0.2251836000");
+                    values ("0.0194171400, 0.0220228200, 0.0320191200, 0.0710987400, 0.2266812000",  \
+                        "0.0187194600, 0.0213742800, 0.0316058400, 0.0710159400, 0.2267640000",  \
+                        "0.0180216000, 0.0205864200, 0.0307440000, 0.0704604600, 0.2266146000",  \
+                        "0.0177642000, 0.0202359600, 0.0301300200, 0.0695880000, 0.2260854000",  \
+                        "0.0182122200, 0.0206101800, 0.0302691600, 0.0692132400, 0.2253276000");
                 }
                 fall_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0053610660, 0.0029970360, -0.0066135420, -0.0454314420, -0.2009288160",  \
-                        "0.0047759400, 0.0024890760, -0.0069362820, -0.0455537160, -0.2009618280",  \
-                        "0.0038331360, 0.0015616260, -0.0077105160, -0.0459418500, -0.2010845340",  \
-                        "0.0032502960, 0.0008941680, -0.0085509720, -0.0467037360, -0.2014220520",  \
-                        "0.0035495460, 0.0011037420, -0.0086196240, -0.0472700520, -0.2020030200");
+                    values ("0.0055580040, 0.0031947660, -0.0064123740, -0.0452134260, -0.2007061740",  \
+                        "0.0049735080, 0.0026861940, -0.0067326480, -0.0453370860, -0.2007354420",  \
+                        "0.0040266180, 0.0017535060, -0.0075184740, -0.0457346700, -0.2008611900",  \
+                        "0.0034362360, 0.0010801080, -0.0083661660, -0.0465111180, -0.2012102640",  \
+                        "0.0037295640, 0.0012845700, -0.0084375900, -0.0470873340, -0.2018099340");
                 }
             }
         }

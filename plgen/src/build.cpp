@@ -431,7 +431,10 @@ class Builder {
       // hangs when the cell is characterised); a pin without one labels its largest li1.
       auto first = first_anchor_.find(p.name);
       if (first != first_anchor_.end()) {
-        L_.labels.push_back({Layer::li1, first->second, p.name});
+        // at the middle of that li1, a li.1 square: the devices' current meets there
+        const Rect& r = first->second;
+        const Coord cx = (bp::xl(r) + bp::xh(r)) / 2, cy = (bp::yl(r) + bp::yh(r)) / 2, h = rt_.rule("li.1") / 2;
+        L_.labels.push_back({Layer::li1, rect(cx - h, cy - h, cx + h, cy + h), p.name});
         continue;
       }
       const Shape* best = nullptr;

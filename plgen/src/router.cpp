@@ -264,12 +264,33 @@ class Session {
       for (const auto& term : n.terminals) {
         const Vertex src = static_cast<Vertex>(n_grid_ + t);
         mine.push_back(t);
-        for (Vertex v : touching(term)) add_edge(src, v, 0.0, {EdgeKind::access, layer_of(v), ix_of(v), iy_of(v), 0, 0});
+        for (Vertex v : touching(term))
+          add_edge(src, v, access_ohms(term, v), {EdgeKind::access, layer_of(v), ix_of(v), iy_of(v), 0, 0});
         ++t;
       }
       term_index_.push_back(mine);
     }
     ohm_per_unit_min_ = std::numeric_limits<double>::max();
+  }
+
+  // What reaching a terminal at grid vertex v costs: nothing at the centre of its shape
+  // on v's layer, and the shape's own resistance from there (its sheet resistance over
+  // its narrower side) elsewhere. A term's contact stack is a long li1 strip: taken at
+  // an end, the current runs its length (pl_inv_4's output landed its mcons at the ends
+  // of two stacks, leaving 185 ohm of their li1 in series).
+  double access_ohms(const RouteTerminal& term, Vertex v) const {
+    const int l = layer_of(v);
+    const Coord x = xs_[ix_of(v)], y = ys_[iy_of(v)];
+    double best = std::numeric_limits<double>::max();
+    for (const auto& [layer, r] : term.shapes) {
+      if (layer != drawn_layer(static_cast<RouteLayer>(l))) continue;
+      const Coord cx = (bp::xl(r) + bp::xh(r)) / 2, cy = (bp::yl(r) + bp::yh(r)) / 2;
+      const Coord px = std::clamp(x, bp::xl(r), bp::xh(r)), py = std::clamp(y, bp::yl(r), bp::yh(r));
+      const Coord narrow = std::min(bp::delta(r, bp::HORIZONTAL), bp::delta(r, bp::VERTICAL));
+      const double d = static_cast<double>(std::llabs(px - cx) + std::llabs(py - cy));
+      best = std::min(best, narrow > 0 ? R_.sheet_ohms(static_cast<RouteLayer>(l)) * d / narrow : 0.0);
+    }
+    return best == std::numeric_limits<double>::max() ? 0.0 : best;
   }
 
   // Grid vertices whose wire square touches a shape of the terminal on the same layer.
@@ -452,13 +473,14 @@ class Session {
       return true;
     }
 
+    // The tree: the grid vertices of the paths so far, and the virtual vertex of each
+    // terminal joined (reached through its access edges, so that a path ending at a
+    // terminal pays that terminal's access cost as a path starting from one does).
     std::vector<char> in_tree(num_vertices(g_), 0);
     std::vector<char> joined(n.terminals.size(), 0);
     Rect box;
     bool has_box = false;
-    auto add_tree = [&](Vertex v) {
-      if (in_tree[v]) return;
-      in_tree[v] = 1;
+    auto add_box = [&](Vertex v) {
       const Rect p = rect(xs_[ix_of(v)], ys_[iy_of(v)], xs_[ix_of(v)], ys_[iy_of(v)]);
       if (!has_box) {
         box = p;
@@ -468,8 +490,17 @@ class Session {
                    std::max(bp::xh(box), bp::xh(p)), std::max(bp::yh(box), bp::yh(p)));
       }
     };
-    for (Vertex v : access[0]) add_tree(v);
-    joined[0] = 1;
+    auto add_tree = [&](Vertex v) {
+      if (in_tree[v]) return;
+      in_tree[v] = 1;
+      add_box(v);
+    };
+    auto join = [&](size_t t) {
+      joined[t] = 1;
+      in_tree[n_grid_ + term_index_[k][t]] = 1;
+      for (Vertex v : access[t]) add_box(v);
+    };
+    join(0);
     std::vector<std::vector<Vertex>> paths;
 
     auto term_box = [&](size_t t) {
@@ -495,9 +526,11 @@ class Session {
         }
       const Vertex src = static_cast<Vertex>(n_grid_ + term_index_[k][t]);
       std::vector<char> vok2 = vok;
-      // only this terminal's source is live
+      // live virtual vertices: this terminal's (the source) and the joined ones' (goals)
       for (size_t s = n_grid_; s < vok2.size(); ++s) vok2[s] = 0;
       vok2[src] = 1;
+      for (size_t c = 0; c < n.terminals.size(); ++c)
+        if (joined[c]) vok2[n_grid_ + term_index_[k][c]] = 1;
       struct Heuristic : boost::astar_heuristic<View, double> {
         const Session* s;
         Rect goal;
@@ -576,7 +609,8 @@ class Session {
           return fail(where);
         }
         path.clear();
-        for (Vertex v = end; v != src; v = pred[v]) path.push_back(v);
+        for (Vertex v = end; v != src; v = pred[v])
+          if (grid_vertex(v)) path.push_back(v);
         std::reverse(path.begin(), path.end());
         const size_t late = crowded_cut(path);
         if (late == kNone) {
@@ -600,8 +634,7 @@ class Session {
           if (near[v] && cut_edge_[v] != kNone) eok[cut_edge_[v]] = 0;
       }
       for (Vertex v : path) add_tree(v);
-      for (Vertex v : access[t]) add_tree(v);
-      joined[t] = 1;
+      join(t);
       paths.push_back(path);
     }
     out = draw(k, paths, shapes);
