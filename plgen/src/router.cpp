@@ -192,19 +192,11 @@ class Session {
  private:
   // --- grid and graph ---
   void grid() {
+    // grid lines at the multiples of the pitches that fall inside the area
     const Rect& a = P_.area;
-    for (Coord x = ((bp::xl(a) + R_.pitch_x() - 1) / R_.pitch_x()) * R_.pitch_x(); x <= bp::xh(a); x += R_.pitch_x())
-      xs_.push_back(x);
-    for (Coord y = ((bp::yl(a) + R_.pitch_y() - 1) / R_.pitch_y()) * R_.pitch_y(); y <= bp::yh(a); y += R_.pitch_y())
-      ys_.push_back(y);
-    // grid coordinates may be negative (area below 0): start from the floor
-    if (bp::xl(a) < 0 || bp::yl(a) < 0) {
-      xs_.clear();
-      ys_.clear();
-      auto first = [](Coord lo, Coord p) { return lo >= 0 ? ((lo + p - 1) / p) * p : -((-lo) / p) * p; };
-      for (Coord x = first(bp::xl(a), R_.pitch_x()); x <= bp::xh(a); x += R_.pitch_x()) xs_.push_back(x);
-      for (Coord y = first(bp::yl(a), R_.pitch_y()); y <= bp::yh(a); y += R_.pitch_y()) ys_.push_back(y);
-    }
+    auto first = [](Coord lo, Coord p) { return lo >= 0 ? ((lo + p - 1) / p) * p : -((-lo) / p) * p; };
+    for (Coord x = first(bp::xl(a), R_.pitch_x()); x <= bp::xh(a); x += R_.pitch_x()) xs_.push_back(x);
+    for (Coord y = first(bp::yl(a), R_.pitch_y()); y <= bp::yh(a); y += R_.pitch_y()) ys_.push_back(y);
     nx_ = static_cast<int>(xs_.size());
     ny_ = static_cast<int>(ys_.size());
     if (nx_ == 0 || ny_ == 0) throw RouteError("route: the routing area holds no grid point");
@@ -270,7 +262,6 @@ class Session {
       }
       term_index_.push_back(mine);
     }
-    ohm_per_unit_min_ = std::numeric_limits<double>::max();
   }
 
   // What reaching a terminal at grid vertex v costs: nothing at the centre of its shape
@@ -766,7 +757,6 @@ class Session {
   std::vector<std::vector<size_t>> term_index_;
   Rect wire_[kRouteLayers];
   Rect pad_below_[kRouteLayers - 1], pad_above_[kRouteLayers - 1], cut_[kRouteLayers - 1];
-  double ohm_per_unit_min_ = 0;
   std::map<size_t, double> cost_;
   std::vector<Shape> terminal_shapes_;
   std::vector<Shape> reserved_;  // pin access, see reserve_pin_access

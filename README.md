@@ -40,6 +40,8 @@ rule table, plgen binary), naming the target that rebuilds it; make rebuilds fir
 | target | what | run folder |
 |---|---|---|
 | `make plgen` | the generator (CMake) | build/plgen |
+| `make test-plgen` | plgen's unit tests, refusal goldens and the router's unit tests (CTest) | build/plgen |
+| `make route-bench` | the router on generated cases of growing size: nets routed, rip-ups, time | (prints only) |
 | `make rulecheck` | the rule table against the kit's own rules (`plankstack.kitrules`: Magic's tech file, the KLayout decks); `make cells` runs it first | (reads only) |
 | `make cells` | .mag, LEF and cell summary of every cell, from `cells/<name>/<name>.stk` | build/cells |
 | `make gds` | GDS of every cell and of the DRC test structures (Magic) | build/gds |
@@ -117,23 +119,85 @@ specify block and datasheet, and `make test` checks them. Nothing else names a c
     strip n sky130_fd_pr__nfet_01v8     w=1.30 l=0.15 line=1 : VGND A Y A VGND
     strip p sky130_fd_pr__pfet_01v8_hvt w=2.00 l=0.15 line=1 : VPWR A Y A VPWR
     gatecontact A line=1
-    connect Y li1 : n@2 p@2    # named connection; a bent one is left to the router
+    connect A    li1 : gc@1    # a connection: a net, the layers it may use, its anchors
+    connect Y        : n@2 p@2 # no layers named: the rule table's routing.data_layers
     connect VGND li1 : n@1 rail
 
-Terms sit on column lines, gates on the column centres between them; n strips
-hug the VGND side of the nmos region and p strips the VPWR side of the pmos
-region, with the gate-contact row between. `tap ptap|ntap NET column=C` draws a
-tap. `net NAME ...` declares internal nets; every net a source uses is a pin, a
-rail (VGND, VPWR) or a declared net. Rails, wells, implant bands and the pwell come
-from the template.
+Terms sit on column lines, gates halfway between them; n strips hug the VGND side
+of the nmos region and p strips the VPWR side of the pmos region, with the
+gate-contact row between. `tap ptap|ntap NET column=C` draws a tap. `net NAME ...`
+declares internal nets; every net a source uses is a pin, a rail (VGND, VPWR) or a
+declared net. Rails, wells, implant bands and the pwell come from the template.
+
+A series stack (pl_nand4_4):
+
+    param alpha 1.2            # a named number; plgen --param alpha=1.3 redraws at another
+    strip n sky130_fd_pr__nfet_01v8 w=1.00 l=0.18 line=1 pitch=2 taper=alpha from=Y : VGND A ~n1 B ~n2 C ~n3 D Y
+
+- `pitch=P`: terms P columns apart (default 1: gates on column centres; 2: gates on
+  column lines, room for a longer gate or a step in the diffusion).
+- `~net`: a term without a contact, the shared diffusion of a stack (inner terms only).
+- `taper=ALPHA from=NET`: the device at position i from the nearest term of NET gets
+  `w * ALPHA^i` (alpha^i (W/L) at one L), rounded to the grid; ALPHA is a number or a
+  param. A term between gates of two widths steps poly.7 beyond the wider gate and
+  stands poly.4 clear of the narrower one, so a taper needs pitch=2.
+- `fingers=N` (a number or a param): the sequence drawn N times, each copy mirrored
+  against the last and sharing its end term, each device as N fingers of w/N; the
+  copies' uncontacted nets get their own names (n1_f2, ...).
+
+Every `connect` is routed by plgen's maze router (below), straight ones included;
+anchors are `n@L`, `p@L` (a term's contact stack on column line L), `gc@L` (a gate
+contact) and `rail`; layers are `poly`, `li1`, `met1` (`met2` is kept for the lines
+that cross slices). A pin's label, the extracted port, stands at the middle of the
+first anchor of its first connection.
 
 plgen refuses, with `file:line:` and the rule or reason, a non-zero exit and
-nothing written: a repeated `cell`, `class`, `columns`, `nearest` or `pin` line, a
-repeated or unknown key, a function that does not parse or names anything but input
-pins, a net that is not a pin, rail or declared net, overlapping strips, transistors
-in a welltap or spacer cell, a core cell without a strip or an output, a number that is
-not finite, does not fit the cell or is off the grid, and a cell name that is not
+nothing written: a repeated `cell`, `class`, `columns`, `nearest`, `pin` or `param`
+line, a repeated or unknown key, a function that does not parse or names anything but
+input pins, a net that is not a pin, rail or declared net, overlapping strips,
+transistors in a welltap or spacer cell, a core cell without a strip or an output, a
+number that is not finite, does not fit the cell or is off the grid, a width below
+difftap.2 or above its region, a taper's step with no room, an uncontacted end term or
+gate, a `--param` the source does not declare, a connection that cannot be routed (with
+the net, its anchors and where the search got stuck), and a cell name that is not
 [a-z0-9_] or not its folder's. Each refusal is a golden in `plgen/test/cases/<case>/`.
+
+## The maze router
+
+`plgen/include/plgen/router.hpp`, a library component of its own (it takes a grid,
+obstacles and nets, not a cell), used by the cell builder now and by the tiler later.
+
+- Graph: a vertex per routing layer (poly, li1, met1, met2) and grid point, an edge
+  between neighbours on a layer and a cut (licon, mcon, via) between layers at a
+  point; `boost::adjacency_list`, searched per connection with `boost::astar_search`
+  on a `boost::filtered_graph` that leaves out what the net may not use.
+- Grid (rule table `routing:`): x on half columns (every column line and centre), y at
+  m1.1 + m1.2, the densest met1 rows the rules allow, so that neighbouring met1 wires
+  stand exactly at m1.2. Wires are drawn at each layer's minimum width.
+- Costs: resistances, as the kit states them (sky130A.tech, extract style ngspice,
+  nominal variants: li1 12.8, met1 and met2 0.125, poly 48.2 ohm per square; mcon 9.3,
+  via 4.5, poly contact 152 ohm per cut). `make rulecheck` checks them against the
+  kit's file. A wire step costs sheet x length / width; a terminal is reached for free
+  at its middle and at its own resistance elsewhere. The heuristic is the Manhattan
+  distance at the cheapest ohms per um (admissible).
+- Blocking: a grid point or edge is blocked where its shape would stand closer than
+  the rule to a shape of another net (cuts: to any cut of their kind), with
+  Boost.Polygon's rectangles rasterised onto the grid; above each terminal a cut's pad
+  is kept for its net. A path whose own cuts crowd each other is searched again
+  without the later one.
+- Nets: in source order; a multi-terminal net grows a tree (nearest terminal next);
+  a net blocked by nets routed before it rips them up and they are routed again, up to
+  `routing.max_ripups` nets. The same input gives byte-identical output.
+- Check: width, spacing, enclosure and area of everything it adds, with Boost.Polygon
+  against the rule table (`check_route_layers`); gaps of a net's own shapes closer
+  than the rule are closed.
+- Tests: `plgen/test/router_unit.cpp` (shortest paths, detour, layer change, poly
+  strap, an unroutable net, rip-up and its bound, determinism, the congested case at
+  exactly m1.2) and `tests/test_router.py` (the planted fault: the router's met1
+  spacing one grid step below m1.2, a switch of the test tool `route_case` only,
+  caught by plgen's rule check, Magic drc(full) and the KLayout deck).
+- `make route-bench` routes generated cases of growing size (fixed seed) and prints
+  nets routed, rip-ups and time per case.
 
 ## Packages
 
