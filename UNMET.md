@@ -8,8 +8,6 @@ tests/test_brief_status.py holds the two lists to the brief. Nothing else is ski
 
 | key | section | figure | now | where |
 |---|---|---|---|---|
-| `stick_format` | template | symbolic stick format, read by the generator | plgen reads stick sources with straight li1 connections only; format not final until the router lands | issue 6 |
-| `router` | template | Lee/A* maze router on the track grid, C++ with Boost Graph, Boost Polygon spacing checks, writes .mag and LEF | not built | issue 6 |
 | `slice_2bit` | template | central cells tile into a 2-bit slice that clears every check | not built: central cells missing | after issue 7 |
 | `pl_tgmux2_2` | cells | cell: every view and check of a cell (brief cells.views, cells.checks) | not built | issue 7 |
 | `pl_nand4_4` | cells | cell: every view and check of a cell (brief cells.views, cells.checks) | not built | issue 6 |
@@ -51,7 +49,6 @@ tests/test_brief_status.py holds the two lists to the brief. Nothing else is ski
 | `nand4_4_stack_reversed` | planted_faults | caught by LVS on widths | not built | issue 6 |
 | `plat_2_keeper_cut` | planted_faults | keeper feedback node cut, caught | not built | issue 7 |
 | `tgmux2_2_data_select_swap` | planted_faults | data and select swapped, caught | not built | issue 7 |
-| `router_met1_spacing_minus_step` | planted_faults | router met1 spacing one grid step below the rule, caught | not built | issue 6 |
 | `inputs_swapped_or_inner_cut` | ci_damage | two inputs of an asymmetric cell swapped, or an inner node cut | no asymmetric cell in the library yet (pl_inv_4 has one input) | issue 6 |
 | `order_central_block_sequential_then_more` | ci | central cells and the routed block first, sequential cells with their arcs, more cells after | no sequential cell yet; CI order not set up | not yet filed |
 | `width_16` | next_release | 16-bit width | not built | next release |
