@@ -30,7 +30,7 @@ module_sta      := sta          # OpenSTA of the routed block at tt and ss
 module_reports  := datasheet    # reports/<cell>.md beside the kit's cell
 VIEWS := gds drc xor ext lvs func lefcheck lib specify bench block sta reports
 
-.PHONY: all deps kit rulecheck plgen cells $(VIEWS) test test-plgen update-lef update-lib update-reports clean
+.PHONY: all deps kit rulecheck plgen cells $(VIEWS) test test-plgen update-lef update-lib update-reports update-vectors clean
 
 all: cells $(VIEWS)
 
@@ -80,6 +80,10 @@ update-lib: cells
 
 update-reports: cells
 	@$(PYTHON) -m plankstack.datasheet --update
+
+# the function check's vectors, tests/cases/funcsim/<cell>.vec, from plankstack.funcsim's generator
+update-vectors: cells
+	@$(PYTHON) -m plankstack.funcsim --write-vectors
 
 # --- tests: plgen's unit tests, then every sign-off test ------------------------------
 test: kit test-plgen cells

@@ -88,3 +88,108 @@ def scratch_tree(tmp_path_factory):
     assert r.returncode == 0, r.stdout + r.stderr
     assert NEW_CELL in r.stdout
     return s
+
+
+# --------------------------------------------------------------------------------------
+# Faults made from a cell's stick source or its drawn .mag, each on a copy (a scratch
+# folder under build/), never on the library's own files. Used by tests/test_lvs.py and
+# tests/test_funcsim.py (brief keys nand4_4_stack_reversed, inputs_swapped_or_inner_cut).
+STACK_CELL = "pl_nand4_4"      # the tapered NMOS stack VGND-A-B-C-D-Y
+SWAPPED = ("A", "D")           # the two inputs swapped: the two ends of the stack
+CUT_NET = "n2"                 # the inner stack node cut: between B and C
+
+
+def _strip_terms(line):
+    """(head, [term gate term ...]) of a stick `strip` line (comment dropped)."""
+    head, seq = line.split("#", 1)[0].split(":", 1)
+    return head, seq.split()
+
+
+def swap_inputs(stick, a, b):
+    """The stick text with inputs a and b exchanged on the devices: in the strips, the
+    gate contacts and their connections (a gate contact sits on the gate it drives, so
+    it moves with the gate). The pin lines keep their names and order: the pins stay
+    where they were, each now driving the other's devices."""
+    out, changed = [], 0
+    for line in stick.splitlines():
+        tok = line.split()
+        if tok and tok[0] in ("strip", "gatecontact", "connect"):
+            new = re.sub(rf"(?<![A-Za-z0-9_~]){a}(?![A-Za-z0-9_])|(?<![A-Za-z0-9_~]){b}(?![A-Za-z0-9_])",
+                         lambda m: b if m.group(0) == a else a, line)
+            changed += new != line
+            line = new
+        out.append(line)
+    assert changed, f"no strip, gate contact or connection names {a} or {b}"
+    return "\n".join(out) + "\n"
+
+
+def reverse_taper(stick):
+    """The stick text with every tapered strip counting its taper from the other end of
+    its sequence (from=Y -> from=VGND): the widest device moves to the other end, the
+    gates stay in place."""
+    out, changed = [], 0
+    for line in stick.splitlines():
+        tok = line.split()
+        m = re.search(r"\bfrom=(\S+)", line)
+        if tok and tok[0] == "strip" and m:
+            _, seq = _strip_terms(line)
+            ends = [t.lstrip("~") for t in (seq[0], seq[-1])]
+            assert m.group(1) in ends, f"taper from {m.group(1)}, not an end of {seq}"
+            other = ends[1] if m.group(1) == ends[0] else ends[0]
+            line = line[:m.start(1)] + other + line[m.end(1):]
+            changed += 1
+        out.append(line)
+    assert changed, "no tapered strip"
+    return "\n".join(out) + "\n"
+
+
+def inner_node_rects(mag, stick, net, layer="ndiff"):
+    """The rects of layer in a cell's .mag text that form the diffusion of the
+    uncontacted stack node ~net: those lying wholly between the two gates beside the
+    node (the gates of the n strip, in the .mag's nmos rects, sorted left to right as
+    the strip is drawn)."""
+    strip = next(l for l in stick.splitlines() if l.split()[:2] == ["strip", "n"])
+    _, seq = _strip_terms(strip)
+    terms = seq[0::2]
+    k = terms.index(f"~{net}")            # between gate k-1 and gate k
+    gates, section = [], None
+    rects = []
+    for line in mag.splitlines():
+        m = re.match(r"<< (\S+) >>", line)
+        if m:
+            section = m.group(1)
+        elif line.startswith("rect ") and section in ("nmos", layer):
+            r = tuple(int(v) for v in line.split()[1:5])
+            (gates if section == "nmos" else rects).append(r)
+    gates.sort()
+    assert len(gates) == len(seq) // 2, f"{len(gates)} nmos rects for the strip's {len(seq) // 2} gates"
+    left, right = gates[k - 1], gates[k]
+    return [r for r in rects if r[0] >= left[2] and r[2] <= right[0]]
+
+
+@dataclass
+class Variant:
+    name: str
+    stick: str          # the stick text drawn
+    mag: Path
+    ext: object         # plankstack.extract.Extraction
+
+
+@pytest.fixture(scope="session")
+def stack_variants(cells_built):
+    """pl_nand4_4 drawn by plgen from three copies of its stick source, each extracted:
+    twin (unchanged: the route a variant takes, which must give the library's own
+    layout), reversed (taper from the other end of the stack) and swapped (inputs A
+    and D exchanged on the devices)."""
+    from plankstack import extract, paths, tools
+    worker = os.environ.get("PYTEST_XDIST_WORKER", "main")
+    src = (paths.CELLS / STACK_CELL / f"{STACK_CELL}.stk").read_text()
+    texts = {"twin": src, "reversed": reverse_taper(src), "swapped": swap_inputs(src, *SWAPPED)}
+    out = {}
+    for name, text in texts.items():
+        folder = paths.run_dir("variants", f"{worker}/{name}")
+        views = tools.draw_stick(text, STACK_CELL, folder)
+        mag = views / f"{STACK_CELL}.mag"
+        out[name] = Variant(name, text, mag, extract.extract(STACK_CELL, mag=mag, folder=folder / "ext",
+                                                             force=True))
+    return out

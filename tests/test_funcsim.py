@@ -4,7 +4,17 @@ follows the cell's Verilog model run in Icarus on the same vectors
 (model corner, supply and temperature from flow/signoff/corners.yaml), at two
 output loads (2 fF and 32 fF), for both edges. Outputs are sampled at the end of
 each vector period: '1' within [0.9, 1.1] x VDD, '0' within [-0.1, 0.1] x VDD,
-anything else is 'X' and fails.
+anything else is 'X' and fails. The inputs ramp at the SDC's input transition; a
+third instance at the SDC's load times every edge an input makes alone, in its
+Liberty arc's side state, while the output follows, and each delay must be the
+Verilog model's specify delay of that arc (typ at tt, max at ss) within 10 % or 2 ps
+(funcsim.DELAY_TOLERANCE; why 10 %: plankstack.funcsim's doc): a level-only check
+cannot tell the inputs of a NAND4 apart.
+
+The vectors come from funcsim.generate_vectors (`make update-vectors`): every input
+state, every input rising and falling three times alone while the output follows,
+holds. The committed files are what it writes; the coverage is proved per cell, and
+vector sets with a state, an edge or a hold missing are refused.
 
 Every core cell of the library (found in cells/*/) gets the check; its vectors are
 tests/cases/funcsim/<cell>.vec. Cells without logic get stated DC tests
@@ -14,12 +24,18 @@ tests/cases/funcsim/<cell>.vec. Cells without logic get stated DC tests
             extracted R network; VPWR-VGND above 1 Gohm; no device. With a filler in
             place of the tap the same row fails.
   spacer:  every pair of its pins above 1 Gohm; no device.
-The damaged copies are of pl_inv_4 and pl_fill_1.
+The damaged copies are of pl_inv_4, pl_nand4_4 and pl_fill_1:
+  - pl_inv_4 without its only poly contact (the cut only): Y does not follow A;
+  - pl_nand4_4 (CI damage inputs_swapped_or_inner_cut) with inputs A and D swapped on
+    the devices (drawn by plgen from a stick copy): every level right, the A and D
+    arcs off their specify delays; with the diffusion of inner node n2 cut: Y never
+    falls. Each unfaulted twin is byte-identical to the library's cell, which passes.
 
 Every threshold has just-past cases on each side that fail and just-inside cases
 that pass (comparator units on synthetic numbers, and end-to-end through ngspice
 for the isolation limit).
 """
+import itertools
 import os
 import re
 from pathlib import Path
@@ -28,7 +44,8 @@ import pytest
 
 from concurrent.futures import ThreadPoolExecutor
 
-from plankstack import extract, funcsim, paths, tools
+from conftest import CUT_NET, STACK_CELL, SWAPPED, inner_node_rects
+from plankstack import extract, funcsim, paths, specify, tools
 
 LOGIC = "pl_inv_4"          # the damaged copies' cell
 FILL = "pl_fill_1"
@@ -55,17 +72,121 @@ def inv_result(results):
 
 
 # ------------------------------------------------------------------ logic cells
+def _model_run(cell, vectors_path=None):
+    """(inputs, vectors, {output: model's 0/1 per vector}, arcs) of a cell's vectors,
+    the outputs from Icarus on its Verilog model."""
+    info = tools.cell_summary(cell)
+    inputs, vectors = funcsim.read_vectors(vectors_path or funcsim.VECTORS / f"{cell}.vec")
+    declared, functions = funcsim.cell_io(info)
+    folder = work(f"icarus_{cell}")
+    expected = funcsim.run_icarus(cell, paths.CELLS / cell / f"{cell}.v", inputs, list(functions),
+                                  vectors, {p["name"]: p["use"] for p in info["pins"]}, folder)
+    return inputs, vectors, expected, funcsim.liberty_arcs(declared, functions)
+
+
 @pytest.mark.parametrize("cell", CORE)
 def test_vectors_cover_both_edges_and_holds(cell, cells_built):
-    """Each input of the cell rises and falls at least three times and is held."""
-    inputs, vectors = funcsim.read_vectors(funcsim.VECTORS / f"{cell}.vec")
+    """For every core cell, on its committed vectors and the model's outputs: every
+    input state is applied; every input rises and falls at least three times alone,
+    in a state where an output follows it (sensitised); every arc's output rises and
+    falls at least three times with the arc's input, in the Liberty's side state of
+    that arc (the edges timed against the specify delays); every input and output is
+    held (a vector repeated) at 0 and at 1. funcsim.vector_coverage, which the
+    function check applies, finds nothing missing."""
+    inputs, vectors, expected, arcs = _model_run(cell)
     assert sorted(inputs) == sorted(p["name"] for p in tools.cell_summary(cell)["pins"]
                                     if p["direction"] == "input")
-    for k, pin in enumerate(inputs):
-        seq = "".join(v[k] for v in vectors)
-        rises, falls = seq.count("01"), seq.count("10")
-        assert rises >= 3 and falls >= 3, (pin, seq)
-        assert "00" in seq and "11" in seq, f"{pin}: no held vector"
+    n = len(inputs)
+    assert set(vectors) == set(itertools.product("01", repeat=n)), "an input state is never applied"
+    held = [k for k in range(1, len(vectors)) if vectors[k] == vectors[k - 1]]
+    for i, pin in enumerate(inputs):
+        for edge, (a, b) in (("rise", "01"), ("fall", "10")):
+            alone = [k for k in range(1, len(vectors)) if vectors[k - 1][i] == a and vectors[k][i] == b
+                     and all(vectors[k - 1][j] == vectors[k][j] for j in range(n) if j != i)]
+            sensitised = [k for k in alone if any(e[k - 1] != e[k] for e in expected.values())]
+            assert len(sensitised) >= 3, (pin, edge, alone)
+        assert any(vectors[k][i] == "0" for k in held) and any(vectors[k][i] == "1" for k in held), \
+            f"{pin}: not held at both levels"
+    for out, seq in expected.items():
+        assert set(seq) == {"0", "1"}, (out, seq)
+        assert any(seq[k] == "0" for k in held) and any(seq[k] == "1" for k in held), out
+    assert {(p, o) for p, o, _ in arcs} == {(p, o) for p in inputs for o in expected}
+    edges = funcsim.timed_edges(inputs, vectors, expected, arcs)
+    for pin, out, side in arcs:
+        for edge in ("rise", "fall"):
+            timed = [e for e in edges if (e.pin, e.out, e.out_edge) == (pin, out, edge)]
+            assert len(timed) >= 3, (pin, out, edge)
+            for e in timed:     # each one: only pin moved, the others in the side state
+                prev, cur = dict(zip(inputs, vectors[e.k - 1])), dict(zip(inputs, vectors[e.k]))
+                assert prev[pin] != cur[pin] and all(prev[q] == cur[q] == v for q, v in side.items())
+                assert expected[out][e.k - 1] != expected[out][e.k] == ("1" if edge == "rise" else "0")
+    assert funcsim.vector_coverage(inputs, vectors, expected, arcs) == []
+
+
+@pytest.mark.parametrize("cell", CORE)
+def test_committed_vectors_are_the_generators(cell, cells_built):
+    """tests/cases/funcsim/<cell>.vec is byte for byte what funcsim.generate_vectors
+    writes for the cell (rewritten only by `make update-vectors`)."""
+    assert (funcsim.VECTORS / f"{cell}.vec").read_text() == funcsim.generate_vectors(cell)
+
+
+def test_write_vectors_rewrites_explicitly(cells_built, tmp_path, monkeypatch):
+    """write_vectors rewrites a stale file and says so; a second call leaves it and says
+    so. check_logic reads the vectors and never writes them."""
+    monkeypatch.setattr(funcsim, "VECTORS", tmp_path)
+    stale = tmp_path / f"{STACK_CELL}.vec"
+    stale.write_text("inputs A B C D\n0 0 0 0\n")
+    assert funcsim.write_vectors(STACK_CELL) is True
+    assert stale.read_text() == funcsim.generate_vectors(STACK_CELL)
+    assert funcsim.write_vectors(STACK_CELL) is False
+
+
+def _without_holds(vectors):
+    return [v for k, v in enumerate(vectors) if k == 0 or v != vectors[k - 1]]
+
+
+def _drop_state(vectors, state):
+    return [v for v in vectors if v != state]
+
+
+def _first_input_toggles_with(vectors, inputs, other):
+    """The generated block of the first input (right after the Gray sweep: its start
+    vector and EDGE_LEVELS) done with input other at 0, where a NAND's output no
+    longer follows it."""
+    start = 2 ** len(inputs) * funcsim.GRAY_HOLD
+    block = range(start, start + 1 + len(funcsim.EDGE_LEVELS))
+    j = inputs.index(other)
+    return [tuple("0" if c == j else b for c, b in enumerate(v)) if k in block else v
+            for k, v in enumerate(vectors)]
+
+
+@pytest.mark.parametrize("damage,expect", [
+    ("none", None),
+    ("state 0110 dropped", "input states never applied"),
+    ("holds removed", "never held"),
+    ("A toggled with B=0", "A: 0 sensitised"),
+])
+def test_vector_coverage_refuses_weak_vectors(cells_built, damage, expect):
+    """The coverage funcsim.check_logic applies, on pl_nand4_4's committed vectors
+    (none: nothing missing) and on copies each missing one thing it demands."""
+    inputs, vectors, expected, arcs = _model_run(STACK_CELL)
+    if damage == "state 0110 dropped":
+        vectors = _drop_state(vectors, tuple("0110"))
+    elif damage == "holds removed":
+        vectors = _without_holds(vectors)
+    elif damage == "A toggled with B=0":
+        assert inputs[0] == "A"
+        vectors = _first_input_toggles_with(vectors, inputs, "B")
+    fn = dict(funcsim.cell_io(tools.cell_summary(STACK_CELL))[1])
+    expected = {o: "".join(funcsim.eval_function(f, dict(zip(inputs, v))) for v in vectors)
+                for o, f in fn.items()}
+    problems = funcsim.vector_coverage(inputs, vectors, expected, arcs)
+    if expect is None:
+        assert problems == []
+    else:
+        assert any(expect in p for p in problems), problems
+    if damage == "A toggled with B=0":      # the timed edges of A -> Y are gone too
+        assert any(p.startswith("arc A -> Y: 0 timed") for p in problems), problems
 
 
 @pytest.mark.parametrize("cell", CORE)
@@ -78,6 +199,40 @@ def test_follows_verilog(results, cell, cells_built):
     assert sorted(spice) == sorted(f"{c}/{load * 1e15:g}fF/{o}" for c in funcsim.corners()
                                    for load in funcsim.LOADS_F for o in outputs)
     assert all(len(v) == len(vectors) for v in spice.values())
+
+
+@pytest.mark.parametrize("cell", CORE)
+def test_edges_meet_the_specify_delays(results, cell, cells_built):
+    """Brief checks function_tt and function_ss, timing part: at each function corner
+    every arc of the specify block (the Liberty's arcs) is timed on both output edges,
+    and every timed delay is the specify delay of its arc (typ at tt, max at ss)
+    within 10 % or 2 ps, recomputed here from the committed Verilog model."""
+    res = results[cell]
+    spec = funcsim.specify_delays((paths.CELLS / cell / f"{cell}.v").read_text())
+    assert funcsim.DELAY_TOLERANCE == {"relative": 0.10, "absolute_ps": 2.0}
+    assert list(res.details["delays"]) == list(funcsim.corners())
+    for cname, rows in res.details["delays"].items():
+        idx = ["ff", "tt", "ss"].index(cname)
+        assert {(r["arc"], r["edge"]) for r in rows} == \
+            {(f"{i}->{o}", e) for i, o in spec for e in ("rise", "fall")}
+        for r in rows:
+            pin, out = r["arc"].split("->")
+            ref = spec[(pin, out)][r["edge"]][idx]
+            assert r["specify_ns"] == ref
+            assert abs(r["measured_ns"] - ref) <= max(0.10 * ref, 0.002), (cname, r)
+
+
+def test_timed_instance_is_at_the_sdc_point(results):
+    """The inputs ramp 0-100 % in the SDC's input transition / 0.6 (its 20-80 % time is
+    0.10 ns), and the timed instance carries the SDC's load, 0.010 pF."""
+    assert funcsim.sdc_point() == (0.1, 0.01)
+    assert funcsim.ramp_ns() == pytest.approx(0.1 / 0.6)
+    deck = (work(STACK_CELL) / "tt" / f"{STACK_CELL}_tt.spice").read_text()
+    assert re.search(r"^CXtimed_Y outt_Y 0 10f$", deck, re.M)
+    ramp = re.search(r"^Vin_A in_A 0 PWL\(\S+ \S+ (\S+)n \S+ (\S+)n ", deck, re.M)
+    assert float(ramp.group(2)) - float(ramp.group(1)) == pytest.approx(0.1 / 0.6, abs=1e-4)
+    assert len(re.findall(r"^\.measure tran t_\d+ trig v\(in_\w+\) .* targ v\(outt_Y\)", deck, re.M)) == \
+        len(results[STACK_CELL].details["delays"]["tt"])
 
 
 def test_corners_are_the_spec_function_corners():
@@ -107,22 +262,34 @@ def test_decks_use_pex_netlist_and_corner(results, cell):
         assert "set num_threads=1" in (folder / ".spiceinit").read_text()
 
 
-def test_wrong_model_is_caught(inv_result, tmp_path):
-    """A buffer model against the inverter's simulated samples: every vector differs."""
-    buf = tmp_path / "pl_inv_4.v"
-    buf.write_text("module pl_inv_4 (input A, output Y);\n  buf (Y, A);\nendmodule\n")
-    inputs, vectors = funcsim.read_vectors(funcsim.VECTORS / f"{LOGIC}.vec")
-    wrong = funcsim.run_icarus(LOGIC, buf, inputs, ["Y"], vectors, {}, tmp_path)
-    for key, samples in inv_result.details["spice"].items():
+@pytest.mark.parametrize("cell", CORE)
+def test_wrong_model_is_caught(results, cell, tmp_path):
+    """A model of the complement of each output's function against the cell's simulated
+    samples: every vector differs, at every corner and load."""
+    info = tools.cell_summary(cell)
+    inputs_decl, functions = funcsim.cell_io(info)
+    wrong = tmp_path / f"{cell}.v"
+    body = "\n".join(f"  assign {o} = ~({fn.replace('!', '~')});" for o, fn in functions.items())
+    wrong.write_text(f"module {cell} ({', '.join(f'input {p}' for p in inputs_decl)}, "
+                     f"{', '.join(f'output {o}' for o in functions)});\n{body}\nendmodule\n")
+    inputs, vectors = funcsim.read_vectors(funcsim.VECTORS / f"{cell}.vec")
+    model = funcsim.run_icarus(cell, wrong, inputs, list(functions), vectors, {}, tmp_path)
+    spice = results[cell].details["spice"]
+    assert len(spice) == len(funcsim.corners()) * len(funcsim.LOADS_F) * len(functions)
+    for key, samples in spice.items():
         vdd = funcsim.corners()[key.split("/")[0]]["vdd"]
-        assert len(funcsim.compare_samples(wrong["Y"], samples, vdd, vectors, inputs, key)) \
+        out = key.split("/")[-1]
+        assert len(funcsim.compare_samples(model[out], samples, vdd, vectors, inputs, key)) \
             == len(vectors)
 
 
-def test_damaged_netlist_is_caught(cells_built):
-    """pl_inv_4 without its only poly contact: A drives no gate, Y does not follow."""
+def test_damaged_netlist_is_caught(results, cells_built):
+    """pl_inv_4 without its only poly contact (the cut only, extract.remove_contacts:
+    the poly and A's li1 pad stay drawn): A drives no gate, and Y does not follow A. The
+    failures are the levels (ngspice ran and sampled every vector), at every corner and
+    load. The unfaulted twin is the library's pl_inv_4, which passes."""
     text = (cells_built / LOGIC / f"{LOGIC}.mag").read_text()
-    damaged, removed = extract.remove_rects(text, "polycont", lambda r: True)
+    damaged, removed = extract.remove_contacts(text, "polycont", lambda r: True)
     assert len(removed) == 1
     folder = work("no_polycont")
     mag = folder / f"{LOGIC}.mag"
@@ -130,6 +297,162 @@ def test_damaged_netlist_is_caught(cells_built):
     ext = extract.extract(LOGIC, mag=mag, folder=folder / "ext", force=True)
     res = funcsim.check_logic(LOGIC, netlist=ext.pex, folder=folder / "sim")
     assert not res.ok and res.failures
+    assert not any("gave no samples" in f for f in res.failures), res.summary()
+    level = [f for f in res.failures if ": Verilog " in f]
+    for cname in funcsim.corners():
+        for load in funcsim.LOADS_F:
+            assert any(f.startswith(f"{cname} {load * 1e15:g} fF Y vector") for f in level), res.summary()
+    assert results[LOGIC].ok, results[LOGIC].summary()
+
+
+def _stack_check(variant_mag, name):
+    folder = work(name)
+    ext = extract.extract(STACK_CELL, mag=variant_mag, folder=folder / "ext", force=True)
+    return ext, funcsim.check_logic(STACK_CELL, netlist=ext.pex, folder=folder / "sim")
+
+
+def test_nand4_4_inputs_swapped_caught_by_arc_delays(results, stack_variants):
+    """CI damage inputs_swapped_or_inner_cut, the swap, through the function check: with
+    A and D exchanged on the devices the cell is still a NAND4, every sampled level is
+    right; but A now drives the device at the Y end of the stack and D the one at VGND,
+    so at both corners the A and D arcs are off their specify delays (both output
+    edges), while B and C stay within tolerance. The unfaulted twin (the same route on
+    the unchanged stick) gives the library's netlist byte for byte, which passes."""
+    twin = stack_variants["twin"]
+    assert twin.ext.pex.read_bytes() == extract.extract(STACK_CELL).pex.read_bytes()
+    assert results[STACK_CELL].ok, results[STACK_CELL].summary()
+    res = funcsim.check_logic(STACK_CELL, netlist=stack_variants["swapped"].ext.pex,
+                              folder=work("swapped") / "sim")
+    assert not res.ok
+    assert all(" delay, vector " in f for f in res.failures), res.summary()
+    for cname in funcsim.corners():
+        for pin in SWAPPED:
+            for edge in ("rise", "fall"):
+                assert any(f.startswith(f"{cname} {pin} -> Y {edge} delay") for f in res.failures), \
+                    (cname, pin, edge, res.summary())
+    assert {f.split()[1] for f in res.failures} == set(SWAPPED), res.summary()   # not B, not C
+
+
+def test_nand4_4_inner_node_cut_caught(results, cells_built):
+    """CI damage inputs_swapped_or_inner_cut, the cut, through the function check: a
+    copy of pl_nand4_4's .mag without the diffusion of inner node n2 (between B and C).
+    The stack is open: Y never falls. Every vector where the model says 0 fails at every
+    corner and load, none of them reads 0, and no falling edge is measured. The unfaulted
+    twin is the library's pl_nand4_4, which passes."""
+    text = (cells_built / STACK_CELL / f"{STACK_CELL}.mag").read_text()
+    stick = (paths.CELLS / STACK_CELL / f"{STACK_CELL}.stk").read_text()
+    doomed = set(inner_node_rects(text, stick, CUT_NET))
+    damaged, removed = extract.remove_rects(text, "ndiff", lambda r: r in doomed)
+    assert removed and len(removed) == len(doomed)
+    folder = work("inner_cut")
+    mag = folder / f"{STACK_CELL}.mag"
+    mag.write_text(damaged)
+    _, res = _stack_check(mag, "inner_cut")
+    assert not res.ok
+    _, vectors = funcsim.read_vectors(funcsim.VECTORS / f"{STACK_CELL}.vec")
+    zeros = [k for k, v in enumerate(vectors) if v == tuple("1111")]
+    assert res.details["verilog"]["Y"] == "".join("0" if k in zeros else "1" for k in range(len(vectors)))
+    for key, samples in res.details["spice"].items():
+        vdd = funcsim.corners()[key.split("/")[0]]["vdd"]
+        assert all(funcsim.classify(samples[k], vdd) != "0" for k in zeros), key
+        cname, load = key.split("/")[:2]
+        bad = [f for f in res.failures if f.startswith(f"{cname} {load[:-2]} fF Y vector")]
+        assert len(bad) == len(zeros), (key, bad)
+    falls = [f for f in res.failures if "-> Y fall delay" in f]
+    assert falls and all("measured no delay" in f for f in falls), res.summary()
+    n_falls = sum(1 for r in results[STACK_CELL].details["delays"]["tt"] if r["edge"] == "fall")
+    assert len(falls) == n_falls * len(funcsim.corners())
+    assert results[STACK_CELL].ok, results[STACK_CELL].summary()
+
+
+# ------------------------------------------------------------------ the delay tolerance
+def _specify_with(vtext, pin, out, edge, corner, value_ns):
+    """The model's text with one number of its specify block replaced (full precision):
+    arc pin => out, the edge's (rise/fall) value at the corner's place in min:typ:max."""
+    spec = funcsim.specify_delays(vtext)
+    idx = specify.MTM_CORNERS.index(corner)
+    lines = [ln for ln in specify.current_lines(vtext) if ln.startswith("//")]
+    for (p, o), d in spec.items():
+        vals = {e: list(d[e]) for e in ("rise", "fall")}
+        if (p, o) == (pin, out):
+            vals[edge][idx] = value_ns
+        f = lambda xs: ":".join(f"{x:.9f}" for x in xs)    # noqa: E731
+        lines.append(f"({p} => {o}) = ({f(vals['rise'])}, {f(vals['fall'])});")
+    return specify.rewrite(vtext, lines)
+
+
+@pytest.mark.parametrize("cell", CORE)
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+@pytest.mark.parametrize("side,past,ok", [
+    ("too slow", 1 + 1e-4, False),     # measured more than 10 % above the specify delay
+    ("too slow", 1 - 1e-4, True),
+    ("too fast", 1 + 1e-4, False),     # measured more than 10 % below
+    ("too fast", 1 - 1e-4, True),
+])
+def test_delay_tolerance_edges(results, cell, corner, edge, side, past, ok):
+    """The delay check on a measured edge of the cell (the first timed one of each output
+    edge at each corner) against a copy of the Verilog model whose specify number for
+    that arc is moved so that the measurement sits just past (fails) or just inside
+    (passes) 10 % of it, on the slow and the fast side: through specify_delays'
+    reading of the copy and compare_delays."""
+    rel = funcsim.DELAY_TOLERANCE["relative"]
+    row = next(r for r in results[cell].details["delays"][corner] if r["edge"] == edge)
+    m = row["measured_ns"]
+    pin, out = row["arc"].split("->")
+    s = m / (1 + rel * past) if side == "too slow" else m / (1 - rel * past)
+    assert rel * s > funcsim.DELAY_TOLERANCE["absolute_ps"] * 1e-3    # the relative part decides
+    vtext = _specify_with((paths.CELLS / cell / f"{cell}.v").read_text(), pin, out, edge, corner, s)
+    spec = funcsim.specify_delays(vtext)
+    assert spec[(pin, out)][edge][specify.MTM_CORNERS.index(corner)] == pytest.approx(s, rel=1e-8)
+    e = funcsim.Edge(row["vector"], pin, out, "fall" if edge == "rise" else "rise", edge)
+    bad = funcsim.compare_delays([e], [m], spec, corner)
+    assert (bad == []) is ok, bad
+    # the same through the library's own specify numbers passes
+    own = funcsim.specify_delays((paths.CELLS / cell / f"{cell}.v").read_text())
+    assert funcsim.compare_delays([e], [m], own, corner) == []
+
+
+@pytest.mark.parametrize("measured_ps,ok", [
+    (17.0 + 1e-3, False), (17.0 - 1e-3, True),     # 15 ps specify: the 2 ps floor, slow side
+    (13.0 - 1e-3, False), (13.0 + 1e-3, True),     # fast side
+])
+def test_delay_tolerance_absolute_floor(measured_ps, ok):
+    """Below 20 ps, 10 % is less than 2 ps: the floor decides, just past it on each side
+    fails."""
+    spec = {("A", "Y"): {"rise": (0.0, 0.015, 0.0), "fall": (0.0, 0.015, 0.0)}}
+    e = funcsim.Edge(1, "A", "Y", "fall", "rise")
+    assert (funcsim.compare_delays([e], [measured_ps * 1e-3], spec, "tt") == []) is ok
+
+
+def test_delay_check_refuses_missing_figures():
+    e = funcsim.Edge(3, "A", "Y", "rise", "fall")
+    spec = {("A", "Y"): {"rise": (0.1, 0.1, 0.1), "fall": (0.1, 0.1, 0.1)}}
+    assert "measured no delay" in funcsim.compare_delays([e], [None], spec, "tt")[0]
+    assert "has no arc A => Y" in funcsim.compare_delays([e], [0.1], {}, "ss")[0]
+    with pytest.raises(ValueError):
+        funcsim.compare_delays([e], [0.1], spec, "fast")
+
+
+def test_specify_reader():
+    v = """`timescale 1ns / 1ps
+module m (input A, input B, output Y);
+  specify
+    // comment
+    (A => Y) = (0.1:0.2:0.3, 0.4:0.5:0.6);
+    (B *> Y) = (0.25);
+  endspecify
+endmodule
+"""
+    d = funcsim.specify_delays(v)
+    assert d[("A", "Y")] == {"rise": (0.1, 0.2, 0.3), "fall": (0.4, 0.5, 0.6)}
+    assert d[("B", "Y")] == {"rise": (0.25,) * 3, "fall": (0.25,) * 3}
+    ps = funcsim.specify_delays(v.replace("1ns / 1ps", "1ps / 1ps"))
+    assert ps[("A", "Y")]["rise"] == pytest.approx((1e-4, 2e-4, 3e-4))
+    with pytest.raises(ValueError):
+        funcsim.specify_delays(v.replace("(0.25)", "(0.1, 0.2, 0.3)"))
+    with pytest.raises(ValueError):
+        funcsim.specify_delays(v.replace("(B *> Y)", "(A => Y)"))
 
 
 @pytest.mark.parametrize("vdd", [1.8, 1.6])

@@ -11,16 +11,29 @@ Damage on copies, each of which must fail LVS:
   - the reference W off by just past netgen's 1 % (both sides), L off (just past on
     both sides, and 0.15 -> 0.18), pfet_01v8_hvt swapped for pfet_01v8, and the
     fingers merged into one wide device;
-and W or L just inside netgen's 1 % must pass.
+and W or L just inside netgen's 1 % must pass. pl_inv_4's poly contact is removed as a cut
+(extract.remove_contacts: the poly and A's li1 pad, which carries the pin label, stay).
+
+pl_nand4_4 (its tapered NMOS stack VGND-A-B-C-D-Y), each fault on a copy, each with its
+unfaulted twin passing:
+  - nand4_4_stack_reversed (planted fault): the stick copy with the taper counted from
+    VGND, drawn by plgen: netgen matches the topology, and its property report names
+    the w of every stack device, the reversed taper (conftest.stack_variants);
+  - inputs_swapped_or_inner_cut (CI damage): the stick copy with inputs A and D swapped
+    on the devices fails pin matching on A and D; the .mag copy without the diffusion
+    of inner node n2 does not match.
 
 netgen does not compare cells without devices ("has no elements and/or nodes. Not
 checked."), so the tap and fill cells get the DC tests of tests/test_funcsim.py.
 """
+import json
 import os
 import re
+
 import pytest
 import yaml
 
+from conftest import CUT_NET, STACK_CELL, SWAPPED, inner_node_rects
 from plankstack import extract, lvs, paths, tools
 
 CELL = "pl_inv_4"               # the damaged copies' cell (their rects are its own)
@@ -225,12 +238,48 @@ def _section(text, layer):
     return out
 
 
-def test_damage_input_poly_contact_removed(cells_built):
-    """pl_inv_4 has one poly contact, input A's only one: without it A opens."""
-    ext, removed = damaged_layout(cells_built, "no_polycont", "polycont", lambda rs: rs)
-    assert len(removed) == 1, f"expected the single poly contact of A, removed {removed}"
-    res = lvs.lvs(CELL, layout=ext.lvs, folder=work("no_polycont"))
+def _unpaired(verdict):
+    """The pins netgen left without a partner (from the JSON pin lists' reasons)."""
+    out = []
+    for r in verdict.reasons:
+        if r.startswith("JSON pins unpaired:"):
+            out += [x.strip() for x in r.split(":", 1)[1].split(" / ") if "no matching pin" not in x]
+    return out
+
+
+def contact_removed_layout(cells_built, name, chosen):
+    """Extract a copy of the cell's .mag without the poly contacts chosen picks: the cut
+    only (extract.remove_contacts), the poly and the li1 pad it joined stay drawn. (A
+    polycont rect in a .mag is the cut and both layers: deleting the rect also cut a hole
+    through input A's li1 pad, which carries the pin label, and split it into two
+    floating islands.)"""
+    text = (cells_built / CELL / f"{CELL}.mag").read_text()
+    damaged, removed = extract.remove_contacts(text, "polycont", chosen)
+    folder = work(name)
+    mag = folder / f"{CELL}.mag"
+    mag.write_text(damaged)
+    return extract.extract(CELL, mag=mag, folder=folder / "ext", force=True), removed
+
+
+@pytest.mark.parametrize("damaged", [True, False])
+def test_damage_input_poly_contact_removed(cells_built, damaged):
+    """pl_inv_4 has one poly contact, input A's only one: without it A opens, and netgen
+    finds the layout's A pin tied to nothing (pin matching fails on A). The unfaulted
+    twin (the same copy, nothing removed) matches."""
+    name = "no_polycont" if damaged else "no_polycont_twin"
+    ext, removed = contact_removed_layout(cells_built, name, lambda r: damaged)
+    assert len(removed) == (1 if damaged else 0), f"expected the single poly contact of A, removed {removed}"
+    res = lvs.lvs(CELL, layout=ext.lvs, folder=work(name))
+    if not damaged:
+        assert res.match, res.summary()
+        return
     assert not res.match, res.summary()
+    for v in res.verdicts:
+        assert v.result == "Top level cell failed pin matching.", res.summary()
+        assert _unpaired(v) == ["A"], res.summary()
+    # A's label is still on its pad: the pin is there, its gates are not on it
+    gates = {d[1][1] for d in extract.parse_subckt(ext.lvs.read_text(), CELL).devices}
+    assert "A" not in gates and len(gates) == 1, gates
 
 
 def test_damage_source_contacts_of_one_finger_removed(cells_built):
@@ -321,3 +370,143 @@ def test_m_expansion_of_reference(tmp_path):
     net = extract.parse_subckt(lvs.reference_copy(cdl, "x", tmp_path, expand_m=True).read_text(), "x")
     assert len(net.devices) == 3 and all("m" not in d[3] for d in net.devices)
     assert all(d[3]["w"] == "1.3" for d in net.devices)
+
+
+# ------------------------------------------------------------------ pl_nand4_4's stack
+def _stack_from_vgnd(cdl_net):
+    """The reference's NMOS series stack from VGND to Y: [(name, gate, w)], walking the
+    chain by shared source/drain nodes."""
+    nfets = [d for d in cdl_net.devices if "nfet" in d[2]]
+    chain, node = [], "VGND"
+    while len(chain) < len(nfets):
+        step = [d for d in nfets if d not in chain and node in (d[1][0], d[1][2])]
+        assert len(step) == 1, f"no single device on from {node}: {step}"
+        d = step[0]
+        chain.append(d)
+        node = d[1][2] if d[1][0] == node else d[1][0]
+    assert node == "Y", f"the stack ends at {node}, not Y"
+    return [(d[0], d[1][1], float(d[3]["w"])) for d in chain]
+
+
+def _taper(stick, count):
+    """Widths w * alpha^i, i = 0 .. count-1, of the stick's tapered n strip (the
+    stick's own w and alpha), rounded as netgen prints them (to 0.01 um)."""
+    strip = next(l for l in stick.splitlines() if l.split()[:2] == ["strip", "n"])
+    w = float(re.search(r"\bw=([0-9.]+)", strip).group(1))
+    alpha_name = re.search(r"\btaper=(\S+)", strip).group(1)
+    alpha = float(next(l.split()[2] for l in stick.splitlines() if l.split()[:2] == ["param", alpha_name]))
+    return [round(w * alpha ** i, 2) for i in range(count)]
+
+
+def test_stack_twin_is_the_library_layout_and_matches(stack_variants, cells_built):
+    """The route every stack variant takes (its stick copy drawn by plgen in a scratch
+    folder, extracted there), on the unchanged source: the library's own .mag and
+    netlists, byte for byte, and a clean LVS match with no property error."""
+    twin = stack_variants["twin"]
+    assert twin.mag.read_bytes() == (cells_built / STACK_CELL / f"{STACK_CELL}.mag").read_bytes()
+    lib = extract.extract(STACK_CELL)
+    for kind in ("lvs", "pex"):
+        assert getattr(twin.ext, kind).read_bytes() == getattr(lib, kind).read_bytes(), kind
+    res = lvs.lvs(STACK_CELL, layout=twin.ext.lvs, folder=work("stack_twin"))
+    assert res.match, res.summary()
+    assert all(v.result == "Circuits match uniquely." and v.properties == [] for v in res.verdicts)
+
+
+def test_nand4_4_stack_reversed_fails_on_widths(stack_variants):
+    """Planted fault nand4_4_stack_reversed: the stick copy with its taper counted from
+    VGND instead of Y (the widest device at the other end of the stack, every gate in
+    place). netgen matches the topology (`Circuits match uniquely.` in both runs) and
+    its property report names a width error on every stack device: the layout's w of
+    the device at position i from VGND is the reference's w of the device at position
+    i from Y (the reversed taper, 1.00 1.20 1.44 1.73 from VGND), nothing else."""
+    rev = stack_variants["reversed"]
+    assert "from=VGND" in rev.stick and "from=Y" not in rev.stick
+    res = lvs.lvs(STACK_CELL, layout=rev.ext.lvs, folder=work("stack_reversed"))
+    assert not res.match, res.summary()
+    ref = extract.parse_subckt((paths.CELLS / STACK_CELL / f"{STACK_CELL}.cdl").read_text(), STACK_CELL)
+    stack = _stack_from_vgnd(ref)                       # [(name, gate, w)] VGND -> Y
+    assert [g for _, g, _ in stack] == ["A", "B", "C", "D"]
+    n = len(stack)
+    # the reference is the taper from Y; the fault is the same taper from VGND
+    assert [w for _, _, w in stack] == pytest.approx(list(reversed(_taper(rev.stick, n))))
+    reversed_w = _taper(rev.stick, n)
+    for v in res.verdicts:
+        assert v.result == "Circuits match uniquely.", res.summary()
+        assert "Property errors were found." in v.reasons, res.summary()
+        assert not any(r.startswith(("JSON badnets", "JSON badelements", "JSON pins")) for r in v.reasons)
+        errs = {e.reference_device.split(":")[-1]: e for e in v.properties}
+        assert {e.param for e in v.properties} == {"w"}, v.properties
+        assert all("nfet_01v8" in e.reference_device and "nfet_01v8" in e.layout_device
+                   for e in v.properties), v.properties
+        assert sorted(errs) == sorted(name.lstrip("Xx") for name, _, _ in stack), v.properties
+        for i, (name, gate, w) in enumerate(stack):
+            e = errs[name.lstrip("Xx")]
+            assert e.reference_value == pytest.approx(w)
+            assert e.layout_value == pytest.approx(stack[n - 1 - i][2]), (gate, e)
+            assert e.layout_value == pytest.approx(reversed_w[i]), (gate, e)
+        # the text report and the JSON report say the same
+        data = json.loads(v.report.with_suffix(".json").read_text())
+        assert lvs.json_property_errors(data) == v.properties
+
+
+def test_nand4_4_inputs_swapped_fail_pin_matching(stack_variants):
+    """CI damage inputs_swapped_or_inner_cut, the swap: the stick copy with inputs A and
+    D exchanged on the devices (A now at the Y end of the stack, D at VGND; pins keep
+    their names). Same devices, same widths by position: netgen can pair the circuits
+    only with A and D exchanged, so pin matching fails on exactly A and D."""
+    sw = stack_variants["swapped"]
+    res = lvs.lvs(STACK_CELL, layout=sw.ext.lvs, folder=work("stack_swapped"))
+    assert not res.match, res.summary()
+    for v in res.verdicts:
+        assert v.result == "Top level cell failed pin matching.", res.summary()
+        assert sorted(_unpaired(v)) == sorted(SWAPPED), res.summary()
+
+
+@pytest.mark.parametrize("cut", [True, False])
+def test_nand4_4_inner_node_cut(cells_built, cut):
+    """CI damage inputs_swapped_or_inner_cut, the cut: a copy of pl_nand4_4's .mag
+    without the diffusion of inner stack node n2 (between B and C): the stack opens,
+    netlists do not match. The unfaulted twin (the same copy, nothing removed)
+    matches."""
+    text = (cells_built / STACK_CELL / f"{STACK_CELL}.mag").read_text()
+    stick = (paths.CELLS / STACK_CELL / f"{STACK_CELL}.stk").read_text()
+    doomed = set(inner_node_rects(text, stick, CUT_NET)) if cut else set()
+    damaged, removed = extract.remove_rects(text, "ndiff", lambda r: r in doomed)
+    assert len(removed) == len(doomed) and (removed if cut else not removed)
+    folder = work(f"inner_cut_{cut}")
+    mag = folder / f"{STACK_CELL}.mag"
+    mag.write_text(damaged)
+    ext = extract.extract(STACK_CELL, mag=mag, folder=folder / "ext", force=True)
+    res = lvs.lvs(STACK_CELL, layout=ext.lvs, folder=folder)
+    if not cut:
+        assert res.match, res.summary()
+        return
+    assert not res.match, res.summary()
+    assert all(v.result == "Netlists do not match." for v in res.verdicts), res.summary()
+    # n2 is gone: no layout net joins B's device to C's any more
+    devs = {d[1][1]: d[1] for d in extract.parse_subckt(ext.lvs.read_text(), STACK_CELL).devices
+            if "nfet" in d[2]}
+    assert not ({devs["B"][0], devs["B"][2]} & {devs["C"][0], devs["C"][2]}), devs
+
+
+# ------------------------------------------------------------------ property report
+def test_property_report_reader():
+    text = """Netlists match uniquely with property errors.
+sky130_fd_pr__nfet_01v8:6 vs. sky130_fd_pr__nfet_01v8:MN0:
+ w circuit1: 1   circuit2: 1.73   (delta=53.5%, cutoff=1%)
+ l circuit1: 0.15   circuit2: 0.18   (delta=18.2%, cutoff=1%)
+sky130_fd_pr__pfet_01v8_hvt:2 vs. sky130_fd_pr__pfet_01v8_hvt:MP1:
+ w circuit1: 2   circuit2: 1.9   (delta=5.1%, cutoff=1%)
+
+Final result: Circuits match uniquely.
+Property errors were found.
+sky130_fd_pr__nfet_01v8:6 vs. sky130_fd_pr__nfet_01v8:MN0:
+ w circuit1: 1   circuit2: 1.73   (delta=53.5%, cutoff=1%)
+"""
+    errs = lvs.property_errors(text)
+    assert [(e.layout_device.split(":")[1], e.reference_device.split(":")[1], e.param, e.layout_value,
+             e.reference_value) for e in errs] == [
+        ("6", "MN0", "w", 1.0, 1.73), ("6", "MN0", "l", 0.15, 0.18), ("2", "MP1", "w", 2.0, 1.9)]
+    assert lvs.final_result(text) == "Circuits match uniquely."
+    assert lvs.property_errors("Final result: Circuits match uniquely.\n") == []
+    assert lvs.final_result("no result here\n") is None

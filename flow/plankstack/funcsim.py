@@ -2,11 +2,36 @@
 
 Logic cells: ngspice runs the .pex netlist at every function corner of
 flow/signoff/corners.yaml (model corner, supply and temperature from there), one
-ngspice session per corner holding one instance per load (LOADS_F), driven by the
-vectors in tests/cases/funcsim/<cell>.vec. Each output is sampled at the end of
-every vector period and read as a logic level (classify()); the sequence must
-equal Icarus Verilog's run of the cell's model cells/<cell>/<cell>.v on the same
-vectors, sampled at the same instants.
+ngspice session per corner holding one instance per load (LOADS_F) and one timed
+instance at the SDC's load, driven by the vectors in tests/cases/funcsim/<cell>.vec
+(every input a linear ramp whose 20-80 % time is the SDC's input transition). Each
+output is sampled at the end of every vector period and read as a logic level
+(classify()); the sequence must equal Icarus Verilog's run of the cell's model
+cells/<cell>/<cell>.v on the same vectors, sampled at the same instants.
+
+Levels alone cannot tell two inputs of a symmetric function apart (A and D of a
+NAND4 swapped). So every timed edge (timed_edges(): one input moves, the others
+sit where the Liberty's arc of that input puts them, characterise.arcs_of, and the
+output follows) is also timed at the timed instance, 50 % in to 50 % out, and held
+to the Verilog model's specify delay of that arc (plankstack.specify writes it from
+the Liberty at the same point: SDC input transition 0.10 ns, load 0.010 pF; typ
+from tt, max from ss) within DELAY_TOLERANCE, 10 % or 2 ps, whichever is larger.
+Why 10 % and not the spec's 5 % for re-simulating an arc: the specify delay is the
+Liberty table interpolated (bilinear, as STA does) between the index points 0.04 and
+0.15 ns, 0.008 and 0.032 pF, and at the SDC point that interpolation itself is off by
+up to 7.5 % (pl_inv_4 tt cell_fall: 42.4 ps from the table, 45.6 ps simulated at the
+point, while the same measurement at the index point 0.15 ns / 0.008 pF gives
+47.29 ps against the table's 47.30 ps); and the inner nodes of a stack, held here 1
+to 3 periods before an edge where the characteriser starts from the DC operating
+point, move the falling edges of pl_nand4_4 by -1 to -4 %. The worst of the
+library's edges is 7.5 % off (tt) and 5.9 % (ss); an input moved to another position of
+pl_nand4_4's stack moves its arc by 17 % to 34 %. 10 % sits between the two.
+
+The vectors are written by write_vectors() (`make update-vectors`, or
+python3 -m plankstack.funcsim --write-vectors), never silently: every input state
+in Gray order, then each input falling and rising three times in its arc's side
+state, with holds (generate_vectors()). check_logic() refuses vectors that do not
+cover (vector_coverage()).
 
 Cells without logic (class welltap / spacer in <cell>.cell.yaml) get DC tests
 instead (ngspice operating point, one session per deck):
@@ -23,29 +48,42 @@ instead (ngspice operating point, one session per deck):
            a filler in place of the tap fails (tests/test_funcsim.py).
 
 Run: PYTHONPATH=flow python3 -m plankstack.funcsim [cell ...]; exit 1 on a failure.
+     PYTHONPATH=flow python3 -m plankstack.funcsim --write-vectors [cell ...]  rewrite the
+     cells' tests/cases/funcsim/<cell>.vec from generate_vectors()
 """
 import itertools
 import json
 import re
 import subprocess
 import sys
+import types
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import yaml
 
-from . import extract, kit, paths, tools
+from . import characterise, extract, kit, paths, specify, tolerance, tools
 
 VECTORS = paths.ROOT / "tests" / "cases" / "funcsim"
 
-# Stimulus: each vector is held for PERIOD_NS; inputs move with linear ramps of
-# RAMP_NS (0-100 %) at the start of the period; outputs are sampled at
-# SAMPLE_AT of the period, i.e. at its end, just before the next vector.
+# Stimulus: each vector is held for PERIOD_NS; inputs move with linear ramps at the
+# start of the period, 20-80 % in the SDC's input transition (ramp_ns()); outputs are
+# sampled at SAMPLE_AT of the period, i.e. at its end, just before the next vector.
 PERIOD_NS = 2.0
-RAMP_NS = 0.1
 SAMPLE_AT = 0.95
 LOADS_F = (2e-15, 32e-15)          # output loads: one instance per load in each deck
+# The timed instance is loaded with the SDC's set_load; its edges are held to the
+# specify delays within this (plankstack.tolerance's form: max(relative x specify,
+# absolute_ps)); why 10 %, see the module doc.
+DELAY_TOLERANCE = {"relative": 0.10, "absolute_ps": 2.0}
+
+# Generated vectors (generate_vectors): the Gray sweep holds each state this many
+# periods; each input then starts at 1 in its arc's side state and takes these levels,
+# one per period: three falls and three rises, held 1, 2, 2, 3, 3 and 1 periods.
+GRAY_HOLD = 2
+EDGE_LEVELS = "011001110001"
+MIN_EDGES = 3                      # sensitised and timed edges of each kind, at least
 
 # Logic levels at a sample, as fractions of the corner's VDD. A static CMOS
 # output at the end of a period sits at a rail; anything else is 'X'.
@@ -124,6 +162,222 @@ def eval_function(expr, values):
 
 def sample_times_ns(n):
     return [(k + SAMPLE_AT) * PERIOD_NS for k in range(n)]
+
+
+def sdc_point():
+    """(input transition in ns, output load in pF) of flow/signoff/plankstack.sdc."""
+    return specify.sdc_point()
+
+
+def ramp_ns():
+    """0-100 % time of the inputs' linear ramps: the SDC's input transition as the
+    Liberty measures it (20-80 %, derated), as the characteriser drives its tables."""
+    return characterise.ramp_ns(sdc_point()[0], characterise.conventions()["liberty"])
+
+
+def delay_threshold(vdd):
+    """The Liberty's delay threshold (50 % of VDD) in volts."""
+    return vdd * characterise.conventions()["liberty"]["delay_threshold_pct"] / 100.0
+
+
+# ------------------------------------------------------------------ arcs and vectors
+def cell_io(info):
+    """(inputs in the cell summary's order, {output: function or None}) of a cell summary."""
+    inputs = [p["name"] for p in info["pins"] if p["direction"] == "input"]
+    outputs = {p["name"]: p.get("function") for p in info["pins"] if p["direction"] == "output"}
+    return inputs, outputs
+
+
+def liberty_arcs(inputs, functions):
+    """[(input, output, {other input: '0'/'1'})]: every arc, its side inputs where the
+    characteriser puts them (characterise.arcs_of: the first sensitising state in
+    binary order), so that the edges timed here are the Liberty's."""
+    missing = [o for o, fn in functions.items() if not fn]
+    if missing:
+        raise ValueError(f"outputs {missing} have no function: their arcs are not known")
+    cell = types.SimpleNamespace(inputs=list(inputs), outputs=dict(functions))
+    return [(a.related, a.output, {p: str(v) for p, v in a.side.items()})
+            for a in characterise.arcs_of(cell)]
+
+
+def gray_states(n):
+    """Every state of n inputs, in reflected Gray order (one input moves at a time)."""
+    return [tuple(str(((k ^ (k >> 1)) >> (n - 1 - i)) & 1) for i in range(n)) for k in range(2 ** n)]
+
+
+def generate_vectors(cell, build_cells=None):
+    """The text of tests/cases/funcsim/<cell>.vec, from the cell summary's inputs and
+    output functions: (1) every input state in Gray order, each held GRAY_HOLD periods;
+    (2) for each input, the others in its Liberty arc's side state (liberty_arcs): the
+    input at 1 for a period, then EDGE_LEVELS, three falls and three rises that the
+    output follows (timed edges), held 1 to 3 periods."""
+    inputs, functions = cell_io(tools.cell_summary(cell, build_cells))
+    if not inputs:
+        raise ValueError(f"{cell}: no inputs, no vectors")
+    arcs = liberty_arcs(inputs, functions)
+    fn_text = ", ".join(f"{o} = {fn}" for o, fn in functions.items())
+    lines = [f"# Function vectors of {cell} ({fn_text}), one vector per period (plankstack.funcsim).",
+             "# Written by plankstack.funcsim.generate_vectors (make update-vectors); do not edit:",
+             "# tests/test_funcsim.py holds this file to what the generator writes.",
+             f"# 1. every input state in Gray order, each held {GRAY_HOLD} periods;",
+             "# 2. each input in turn with the others where its Liberty arc puts them: at 1 for a",
+             f"#    period, then {' '.join(EDGE_LEVELS)}: three falls and three rises the output",
+             "#    follows (timed against the specify delays), held 1 to 3 periods.",
+             "inputs " + " ".join(inputs)]
+    lines += [" ".join(v) for v in gray_states(len(inputs)) for _ in range(GRAY_HOLD)]
+    for i, pin in enumerate(inputs):
+        side = next((sd for p, _, sd in arcs if p == pin), None)
+        if side is None:
+            raise ValueError(f"{cell}: input {pin} sensitises no output")
+        outs = sorted({o for p, o, sd in arcs if p == pin and sd == side})
+        lines.append(f"# {pin} -> {' '.join(outs)}, side inputs "
+                     + (" ".join(f"{q}={side[q]}" for q in inputs if q != pin) or "none"))
+        for level in "1" + EDGE_LEVELS:
+            lines.append(" ".join(level if q == pin else side[q] for q in inputs))
+    return "\n".join(lines) + "\n"
+
+
+def write_vectors(cell, build_cells=None):
+    """Rewrite tests/cases/funcsim/<cell>.vec from generate_vectors(); True if it changed."""
+    path = VECTORS / f"{cell}.vec"
+    text = generate_vectors(cell, build_cells)
+    if path.is_file() and path.read_text() == text:
+        return False
+    path.write_text(text)
+    return True
+
+
+@dataclass(frozen=True)
+class Edge:
+    """A timed edge: vector k moves only input pin, from the arc's side state, and
+    output out follows; in_edge / out_edge are 'rise' or 'fall'."""
+    k: int
+    pin: str
+    out: str
+    in_edge: str
+    out_edge: str
+
+
+def _only_change(prev, cur):
+    diff = [i for i, (a, b) in enumerate(zip(prev, cur)) if a != b]
+    return diff[0] if len(diff) == 1 else None
+
+
+def timed_edges(inputs, vectors, expected, arcs):
+    """Every Edge of the vectors (expected: {output: model's 0/1 string per vector})."""
+    edges = []
+    for k in range(1, len(vectors)):
+        i = _only_change(vectors[k - 1], vectors[k])
+        if i is None:
+            continue
+        pin = inputs[i]
+        state = dict(zip(inputs, vectors[k]))
+        for p, out, side in arcs:
+            if p != pin or any(state[q] != v for q, v in side.items()):
+                continue
+            a, b = expected[out][k - 1], expected[out][k]
+            if a in "01" and b in "01" and a != b:
+                edges.append(Edge(k, pin, out, "rise" if vectors[k][i] == "1" else "fall",
+                                  "rise" if b == "1" else "fall"))
+    return edges
+
+
+def vector_coverage(inputs, vectors, expected, arcs):
+    """What the vectors fail to cover (empty: they cover): every input state applied;
+    every input rising and falling MIN_EDGES times alone while an output follows it
+    (sensitised); every arc's output rising and falling MIN_EDGES times in its side
+    state (timed_edges); every input and every output held (a vector repeated) at 0
+    and at 1."""
+    problems = []
+    n = len(inputs)
+    missing = sorted(set(itertools.product("01", repeat=n)) - set(vectors))
+    if missing:
+        problems.append(f"input states never applied ({' '.join(inputs)}): "
+                        + ", ".join("".join(m) for m in missing))
+    held = [k for k in range(1, len(vectors)) if vectors[k] == vectors[k - 1]]
+    for i, pin in enumerate(inputs):
+        for edge, (a, b) in (("rise", "01"), ("fall", "10")):
+            count = 0
+            for k in range(1, len(vectors)):
+                if _only_change(vectors[k - 1], vectors[k]) == i and vectors[k][i] == b and \
+                        any(s[k - 1] in "01" and s[k] in "01" and s[k - 1] != s[k]
+                            for s in expected.values()):
+                    count += 1
+            if count < MIN_EDGES:
+                problems.append(f"{pin}: {count} sensitised {edge} edge(s), fewer than {MIN_EDGES}")
+        for level in "01":
+            if not any(vectors[k][i] == level for k in held):
+                problems.append(f"{pin}: never held at {level}")
+    for out, seq in expected.items():
+        for level in "01":
+            if not any(seq[k] == level and seq[k - 1] == level for k in held):
+                problems.append(f"{out}: never held at {level}")
+    edges = timed_edges(inputs, vectors, expected, arcs)
+    for pin, out, side in arcs:
+        for edge in ("rise", "fall"):
+            count = sum(1 for e in edges if e.pin == pin and e.out == out and e.out_edge == edge)
+            if count < MIN_EDGES:
+                where = " ".join(f"{q}={v}" for q, v in side.items()) or "no side inputs"
+                problems.append(f"arc {pin} -> {out}: {count} timed {out} {edge} edge(s) at "
+                                f"{where}, fewer than {MIN_EDGES}")
+    return problems
+
+
+# ------------------------------------------------------------------ specify delays
+_PATH = re.compile(r"^\(\s*([A-Za-z_]\w*)\s*[=*]>\s*([A-Za-z_]\w*)\s*\)\s*=\s*\((.*)\)\s*;$")
+
+
+def specify_delays(vtext):
+    """{(input, output): {'rise': (min, typ, max), 'fall': (...)}} in ns, from the
+    simple module paths `(A => Y) = (rise, fall);` of the model's specify block (each
+    value min:typ:max or one number for all three; one value for both edges).
+    Other specify lines (edge-sensitive paths, timing checks) are not arcs here."""
+    unit = specify.time_unit_ns(vtext)
+    out = {}
+    for line in specify.current_lines(vtext):
+        line = line.split("//", 1)[0].strip()
+        m = _PATH.match(line)
+        if not m:
+            continue
+        values = [v.strip() for v in m.group(3).split(",")]
+        if len(values) not in (1, 2):
+            raise ValueError(f"specify line '{line}': only (rise, fall) delays are read")
+        mtm = []
+        for v in values:
+            parts = [float(x) * unit for x in v.split(":")]
+            if len(parts) == 1:
+                parts *= 3
+            if len(parts) != 3:
+                raise ValueError(f"specify line '{line}': '{v}' is not min:typ:max")
+            mtm.append(tuple(parts))
+        key = (m.group(1), m.group(2))
+        if key in out:
+            raise ValueError(f"specify: arc {key[0]} => {key[1]} given twice")
+        out[key] = {"rise": mtm[0], "fall": mtm[-1]}
+    return out
+
+
+def compare_delays(edges, measured_ns, spec, corner_key):
+    """Failures where a measured edge delay (ns; None: not measured) is not the specify
+    delay of its arc at the corner (specify.MTM_CORNERS: typ from tt, max from ss)
+    within DELAY_TOLERANCE."""
+    if corner_key not in specify.MTM_CORNERS:
+        raise ValueError(f"corner {corner_key} has no place in min:typ:max "
+                         f"({':'.join(specify.MTM_CORNERS)})")
+    idx = specify.MTM_CORNERS.index(corner_key)
+    bad = []
+    for e, m in zip(edges, measured_ns):
+        what = f"{corner_key} {e.pin} -> {e.out} {e.out_edge} delay, vector {e.k}"
+        arc = spec.get((e.pin, e.out))
+        if arc is None:
+            bad.append(f"{what}: the specify block has no arc {e.pin} => {e.out}")
+        elif m is None:
+            bad.append(f"{what}: ngspice measured no delay ({e.out} never crossed 50 %)")
+        else:
+            miss = tolerance.compare(what, m, arc[e.out_edge][idx], "time", DELAY_TOLERANCE)
+            if miss:
+                bad.append(f"{miss}, specify {['min', 'typ', 'max'][idx]}")
+    return bad
 
 
 # ------------------------------------------------------------------ Icarus
@@ -210,14 +464,14 @@ def lib_line(process):
     return f'.lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" {process}'
 
 
-def pwl(values, vdd):
-    """PWL points for one input: value k holds from k*P, ramping over RAMP_NS."""
+def pwl(values, vdd, ramp):
+    """PWL points for one input: value k holds from k*P, ramping over ramp (ns)."""
     pts = [(0.0, vdd if values[0] == "1" else 0.0)]
     for k in range(1, len(values)):
         if values[k] != values[k - 1]:
             t = k * PERIOD_NS
             pts.append((t, vdd if values[k - 1] == "1" else 0.0))
-            pts.append((t + RAMP_NS, vdd if values[k] == "1" else 0.0))
+            pts.append((t + ramp, vdd if values[k] == "1" else 0.0))
     return " ".join(f"{t:.4f}n {v:.4f}" for t, v in pts)
 
 
@@ -238,33 +492,45 @@ def instance_line(inst, pins, node_of):
     return f"{inst} " + " ".join(node_of(p) for p in pins)
 
 
-def logic_deck(cell, netlist_path, pins, corner, inputs, outputs, vectors, pin_use):
+def logic_deck(cell, netlist_path, pins, corner, inputs, outputs, vectors, pin_use, edges=()):
+    """One corner's deck: an instance per load of LOADS_F, sampled at the end of every
+    period (s_<load>_<output>_<vector>), and the timed instance at the SDC's load with
+    one delay measurement per timed Edge (t_<j>: 50 % of the input to 50 % of the
+    output, both searched from the start of the edge's period)."""
     vdd = corner["vdd"]
     t_end = len(vectors) * PERIOD_NS
     lines = [f"* plankstack.funcsim {cell} at {corner['process']} {vdd} V {corner['temp_c']} C",
              lib_line(corner["process"]), f'.include "{netlist_path}"',
              f".temp {corner['temp_c']}", f"Vsupply vdd 0 {vdd}"]
+    ramp = ramp_ns()
     for i, p in enumerate(inputs):
-        lines.append(f"Vin_{p} in_{p} 0 PWL({pwl([v[i] for v in vectors], vdd)})")
-    for li, load in enumerate(LOADS_F):
-        def node(p, li=li):
+        lines.append(f"Vin_{p} in_{p} 0 PWL({pwl([v[i] for v in vectors], vdd, ramp)})")
+    instances = [(f"Xload{li}", f"out{li}", load) for li, load in enumerate(LOADS_F)]
+    instances.append(("Xtimed", "outt", sdc_point()[1] * 1e-12))
+    for inst, prefix, load in instances:
+        def node(p, prefix=prefix):
             if p in inputs:
                 return f"in_{p}"
             if p in outputs:
-                return f"out{li}_{p}"
+                return f"{prefix}_{p}"
             if pin_use.get(p) == "power":
                 return "vdd"
             if pin_use.get(p) == "ground":
                 return "0"
             raise ValueError(f"{cell}: pin {p} of the netlist is not in {cell}.cell.yaml")
-        lines.append(instance_line(f"Xload{li}", pins, node) + f" {cell}")
+        lines.append(instance_line(inst, pins, node) + f" {cell}")
         for p in outputs:
-            lines.append(f"Cload{li}_{p} out{li}_{p} 0 {load * 1e15:g}f")
+            lines.append(f"C{inst}_{p} {prefix}_{p} 0 {load * 1e15:g}f")
     lines.append(f".tran 2p {t_end:.4f}n")
     for li in range(len(LOADS_F)):
         for oi, p in enumerate(outputs):
             for k, t in enumerate(sample_times_ns(len(vectors))):
                 lines.append(f".measure tran s_{li}_{oi}_{k} find v(out{li}_{p}) at={t:.4f}n")
+    vth = delay_threshold(vdd)
+    for j, e in enumerate(edges):
+        t0 = e.k * PERIOD_NS
+        lines.append(f".measure tran t_{j} trig v(in_{e.pin}) val={vth:.6g} td={t0:.4f}n {e.in_edge}=1"
+                     f" targ v(outt_{e.out}) val={vth:.6g} td={t0:.4f}n {e.out_edge}=1")
     lines.append(".end")
     return "\n".join(lines) + "\n"
 
@@ -296,14 +562,17 @@ def compare_samples(expected, measured, vdd, vectors, inputs, label):
 
 def check_logic(cell, vec_file=None, netlist=None, vfile=None, folder=None, build_cells=None,
                 progress=None):
+    """The function check of a logic cell (module doc): levels at every load and corner
+    against the Verilog model, the vectors' coverage, and the timed edges against the
+    model's specify delays."""
     kit.check()
     info = tools.cell_summary(cell, build_cells)
     pin_use = {p["name"]: p["use"] for p in info["pins"]}
-    outputs = [p["name"] for p in info["pins"] if p["direction"] == "output"]
+    declared, functions = cell_io(info)
+    outputs = list(functions)
     inputs, vectors = read_vectors(vec_file or VECTORS / f"{cell}.vec")
-    declared_inputs = sorted(p["name"] for p in info["pins"] if p["direction"] == "input")
-    if sorted(inputs) != declared_inputs:
-        raise ValueError(f"{cell}.vec inputs {inputs} are not the cell's inputs {declared_inputs}")
+    if sorted(inputs) != sorted(declared):
+        raise ValueError(f"{cell}.vec inputs {inputs} are not the cell's inputs {sorted(declared)}")
     netlist = Path(netlist) if netlist else extract.extract(cell).pex
     vfile = Path(vfile) if vfile else paths.CELLS / cell / f"{cell}.v"
     folder = Path(folder) if folder else paths.run_dir("func", cell)
@@ -311,16 +580,21 @@ def check_logic(cell, vec_file=None, netlist=None, vfile=None, folder=None, buil
     pins = extract.parse_subckt(netlist.read_text(), cell).pins
     (folder / "icarus").mkdir(exist_ok=True)
     expected = run_icarus(cell, vfile, inputs, outputs, vectors, pin_use, folder / "icarus")
-    failures, details = [], {"verilog": expected, "spice": {}}
+    failures, details = [], {"verilog": expected, "spice": {}, "delays": {}}
     # the Verilog model must also be the function cell.yaml states
-    for pin in info["pins"]:
-        if pin["direction"] == "output" and pin.get("function"):
-            stated = "".join(eval_function(pin["function"], dict(zip(inputs, v))) for v in vectors)
-            if stated != expected[pin["name"]]:
-                failures.append(f"{pin['name']}: Verilog gives {expected[pin['name']]}, cell.yaml "
-                                f"function {pin['function']} gives {stated}")
+    for out, fn in functions.items():
+        if fn:
+            stated = "".join(eval_function(fn, dict(zip(inputs, v))) for v in vectors)
+            if stated != expected[out]:
+                failures.append(f"{out}: Verilog gives {expected[out]}, cell.yaml "
+                                f"function {fn} gives {stated}")
+    # the arcs in the Liberty's order of inputs, their side states as it chose them
+    arcs = liberty_arcs(declared, functions)
+    failures += [f"vectors: {p}" for p in vector_coverage(inputs, vectors, expected, arcs)]
+    edges = timed_edges(inputs, vectors, expected, arcs)
+    spec = specify_delays(vfile.read_text())
     decks = {cname: logic_deck(cell, netlist.resolve(), pins, corner, inputs, outputs, vectors,
-                               pin_use) for cname, corner in corners().items()}
+                               pin_use, edges) for cname, corner in corners().items()}
     # one ngspice session per corner, tools.jobs() sessions at once over every cell
     # and corner (tools.ngspice waits for a slot), one thread each
     progress = progress or tools.Progress("func", len(decks))
@@ -344,6 +618,13 @@ def check_logic(cell, vec_file=None, netlist=None, vfile=None, folder=None, buil
                 details["spice"][f"{cname}/{load * 1e15:g}fF/{p}"] = meas
                 failures += compare_samples(expected[p], meas, corner["vdd"], vectors, inputs,
                                             f"{cname} {load * 1e15:g} fF {p}")
+        measured = [vals[f"t_{j}"] * 1e9 if f"t_{j}" in vals else None for j in range(len(edges))]
+        details["delays"][cname] = [
+            {"vector": e.k, "arc": f"{e.pin}->{e.out}", "edge": e.out_edge, "measured_ns": m,
+             "specify_ns": spec[(e.pin, e.out)][e.out_edge][specify.MTM_CORNERS.index(cname)]
+             if (e.pin, e.out) in spec else None}
+            for e, m in zip(edges, measured)]
+        failures += compare_delays(edges, measured, spec, cname)
     (folder / "result.json").write_text(json.dumps(details, indent=1, sort_keys=True) + "\n")
     return FuncResult(cell, not failures, failures, details)
 
@@ -561,12 +842,25 @@ def print_ohms(res):
 
 
 def main(argv=None):
-    """Every cell (or those named), the cells' sessions spread over tools.jobs() workers."""
+    """Every cell (or those named), the cells' sessions spread over tools.jobs() workers;
+    or, with --write-vectors, rewrite the named core cells' vectors (default: every core
+    cell) from generate_vectors()."""
     import argparse
     kit.check()
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("cells", nargs="*")
-    names = ap.parse_args(argv).cells or tools.fresh_cells()
+    ap.add_argument("--write-vectors", action="store_true",
+                    help="rewrite tests/cases/funcsim/<cell>.vec from the generator")
+    args = ap.parse_args(argv)
+    if args.write_vectors:
+        names = args.cells or tools.fresh_cells("core")
+        for n in names:
+            tools.require_fresh_cell(n)
+            changed = write_vectors(n)
+            print(f"vectors {n}: {'rewritten' if changed else 'unchanged'} "
+                  f"({(VECTORS / (n + '.vec')).relative_to(paths.ROOT)})")
+        return 0
+    names = args.cells or tools.fresh_cells()
     for n in names:
         tools.require_fresh_cell(n)
     progress = tools.Progress("func", sum(sessions(c) for c in names))

@@ -14,11 +14,18 @@ toolchain.md sec. 3 says:
   - out.json (-json): the last element has empty badnets and badelements, no or
     empty properties, and its two pin lists pair element-wise with no
     `(no matching pin)`.
+Each Verdict also keeps what the report says beyond pass or fail: the last
+`Final result:` (result: `Circuits match uniquely.` is a topology match, property
+errors or not) and the property errors it lists (properties: PropertyError, the
+layout and reference device netgen paired, the parameter and both values), so a
+fault can be shown to fail for the reason it should (a reversed taper: topology
+matched, w wrong on exactly the stack's devices).
 
 Run: PYTHONPATH=flow python3 -m plankstack.lvs [cell ...]   (default: every cell
 with a CDL and devices); exit status 1 on any mismatch.
 """
 import json
+import re
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -34,6 +41,20 @@ class Verdict:
     match: bool
     reasons: list = field(default_factory=list)
     report: Path = None
+    result: str = None          # the last `Final result:` of the report (topology)
+    properties: list = field(default_factory=list)   # PropertyError of the report
+
+
+@dataclass(frozen=True)
+class PropertyError:
+    """One line of netgen's property report: a device pair netgen matched in topology
+    (circuit1 = the layout, circuit2 = the reference) whose parameter differs by more
+    than the setup's tolerance."""
+    layout_device: str          # e.g. sky130_fd_pr__nfet_01v8:6
+    reference_device: str       # e.g. sky130_fd_pr__nfet_01v8:MN0
+    param: str                  # w, l, ...
+    layout_value: float
+    reference_value: float
 
 
 @dataclass
@@ -70,6 +91,52 @@ def read_text_verdict(text):
         reasons.append("Property errors were found.")
         reasons += [l.strip() for l in lines if "circuit1:" in l and "circuit2:" in l]
     return reasons
+
+
+def final_result(text):
+    """The text after the last `Final result:` of a netgen report (None: there is none)."""
+    found = [l.strip()[len("Final result:"):].strip() for l in text.splitlines()
+             if l.strip().startswith("Final result:")]
+    return found[-1] if found else None
+
+
+_PAIR = re.compile(r"^(\S+) vs\. (\S+):$")
+_PROP = re.compile(r"^(\w+) circuit1: (\S+)\s+circuit2: (\S+)\s+\(delta=")
+
+
+def property_errors(text):
+    """The property errors of a netgen report, in its order, each once (netgen writes
+    the list after every comparison of the cell, so it may appear more than once):
+    `<layout dev> vs. <reference dev>:` followed by lines
+    ` w circuit1: 1   circuit2: 1.73   (delta=53.5%, cutoff=1%)`."""
+    out, pair = [], None
+    for line in text.splitlines():
+        m = _PAIR.match(line.strip())
+        if m:
+            pair = (m.group(1), m.group(2))
+            continue
+        m = _PROP.match(line.strip())
+        if m and pair:
+            err = PropertyError(pair[0], pair[1], m.group(1), float(m.group(2)), float(m.group(3)))
+            if err not in out:
+                out.append(err)
+            continue
+        pair = None
+    return out
+
+
+def json_property_errors(data):
+    """The same errors from netgen's JSON report (last element's `properties`):
+    [[[layout dev, [[param, value], ...]], [reference dev, [[param, value], ...]]], ...]."""
+    out = []
+    for pair in (data[-1].get("properties") or []) if data else []:
+        (dev1, props1), (dev2, props2) = pair
+        ref = dict(props2)
+        for param, value in props1:
+            err = PropertyError(dev1, dev2, param, float(value), float(ref[param]))
+            if err not in out:
+                out.append(err)
+    return out
 
 
 def read_json_verdict(data):
@@ -125,7 +192,8 @@ def run_netgen(layout, reference, cell, setup, folder, tag):
     if not report.is_file():
         return Verdict(tag, False, [f"netgen wrote no report (rc {proc.returncode}): "
                                     f"{(proc.stdout + proc.stderr)[-600:]}"], report)
-    reasons = read_text_verdict(report.read_text())
+    text = report.read_text()
+    reasons = read_text_verdict(text)
     if not jreport.is_file():
         reasons.append("netgen wrote no JSON report")
     else:
@@ -133,7 +201,7 @@ def run_netgen(layout, reference, cell, setup, folder, tag):
             reasons += read_json_verdict(json.loads(jreport.read_text()))
         except json.JSONDecodeError as e:
             reasons.append(f"netgen JSON unreadable: {e}")
-    return Verdict(tag, not reasons, reasons, report)
+    return Verdict(tag, not reasons, reasons, report, final_result(text), property_errors(text))
 
 
 def reference_copy(cdl, cell, folder, expand_m=False):

@@ -143,6 +143,27 @@ def ngspice(deck, folder, name):
     return proc.stdout + proc.stderr
 
 
+def draw_stick(text, cell, folder, params=None):
+    """Draw a stick source text (a copy, an edited variant) of cell with plgen into
+    folder: the source goes to folder/src/<cell>/<cell>.stk (plgen wants it in a folder
+    named like the cell), the views (.mag, .lef, .cell.yaml) to folder/<cell>/.
+    params: {NAME: value} passed as --param NAME=VALUE. Returns the views' folder;
+    raises RuntimeError with plgen's words if it refuses the source."""
+    folder = Path(folder)
+    src = folder / "src" / cell / f"{cell}.stk"
+    out = folder / cell
+    src.parent.mkdir(parents=True, exist_ok=True)
+    out.mkdir(parents=True, exist_ok=True)
+    src.write_text(text)
+    cmd = [paths.PLGEN, "--rules", paths.RULES, "--stick", src, "--out", out]
+    for name, value in (params or {}).items():
+        cmd += ["--param", f"{name}={value}"]
+    proc = run(cmd, folder, f"{cell}.plgen.log")
+    if proc.returncode:
+        raise RuntimeError(f"plgen refused {src}:\n{proc.stdout}{proc.stderr}")
+    return out
+
+
 def cell_summary_path(name, cells_dir=None):
     """plgen's <name>.cell.yaml in cells_dir (default build/cells)."""
     return Path(cells_dir or paths.BUILD / "cells") / name / f"{name}.cell.yaml"
