@@ -131,8 +131,8 @@ def test_committed_vectors_are_the_generators(cell, cells_built):
 
 
 def test_write_vectors_rewrites_explicitly(cells_built, tmp_path, monkeypatch):
-    """write_vectors rewrites a stale file and says so; a second call leaves it and says
-    so. check_logic reads the vectors and never writes them."""
+    """write_vectors (what `make update-vectors` runs) rewrites a stale file with the
+    generator's text and returns True; called again it leaves the file and returns False."""
     monkeypatch.setattr(funcsim, "VECTORS", tmp_path)
     stale = tmp_path / f"{STACK_CELL}.vec"
     stale.write_text("inputs A B C D\n0 0 0 0\n")
