@@ -25,7 +25,7 @@ point, while the same measurement at the index point 0.15 ns / 0.008 pF gives
 to 3 periods before an edge where the characteriser starts from the DC operating
 point, move the falling edges of pl_nand4_4 by -1 to -4 %. The worst of the
 library's edges is 7.5 % off (tt) and 5.9 % (ss); an input moved to another position of
-pl_nand4_4's stack moves its arc by 17 % to 34 %. 10 % sits between the two.
+pl_nand4_4's stack moves its arc by 16.6 % to 36.9 %. 10 % sits between the two.
 
 The vectors are written by write_vectors() (`make update-vectors`, or
 python3 -m plankstack.funcsim --write-vectors), never silently: every input state
