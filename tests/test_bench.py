@@ -8,14 +8,25 @@ ngspice session per cell, at tt) against the committed Liberty.
 - The arc: the cell driven by a real upstream inverter (pl_inv_4 extraction), at the
   SDC's input transition and load (0.10 ns, 0.010 pF: between index points), lies
   within max(5 %, 2 ps) of the interpolated cell_rise / cell_fall.
+- Every arc of a multi-input cell: its `when` holds at the side levels the bench
+  sensitised it with (bench.side_state, the bench's own), its sense, its pin
+  capacitance and its tables at one point; leakage of every input state (2^n) and
+  their mean.
 - Every Liberty entry type is compared with the bench, and each damage below, made on a
-  copy, must make the check fail while the original passes: a value x2 or /2 (every
-  single table value, whole tables, pin and max capacitance, leakage), cell_rise and
-  cell_fall swapped (and the other rise/fall pairs), timing_sense flipped,
-  max_capacitance replaced by the smallest load index, tables replaced by their min
-  or max (on the first core cell). One corner (tt) is enough for the bench: the characteriser is the same code
-  at every corner, and tests/test_liberty.py holds all three to their regeneration."""
+  copy, must make the check fail while the original passes, on every core cell (any
+  number of inputs): a value x2 or /2 (every single table value of the timed arc,
+  whole tables of every arc, every input's pin capacitances, max capacitance, every
+  leakage state and the mean), cell_rise and cell_fall swapped (and the other
+  rise/fall pairs) on every arc, two arcs' tables swapped, timing_sense flipped on
+  every arc, an arc's `when` (timing or internal_power) made false at its side
+  levels, rise and fall capacitance swapped (where they differ by more than the
+  tolerance) and two pins' capacitances swapped (likewise), leakage states reversed
+  and two states' `when` swapped or made the same, max_capacitance replaced by the
+  smallest load index, tables replaced by their min or max. One corner (tt) is enough
+  for the bench: the characteriser is the same code at every corner, and
+  tests/test_liberty.py holds all three to their regeneration."""
 import copy
+import re
 
 import numpy as np
 import pytest
@@ -36,10 +47,10 @@ COVERAGE = {f"g{i}_{j}" for i in range(len(S_IDX)) for j in range(len(L_IDX))}
 CORE = C.core_cells()          # from the stick sources: known before anything is built
 
 
-@pytest.fixture(scope="module")
-def cell(cells_built):
-    assert CORE
-    return CORE[0]
+@pytest.fixture(scope="module", params=CORE)
+def cell(cells_built, request):
+    """Every core cell in turn: the damage tests hold for any cell, any number of inputs."""
+    return request.param
 
 
 def _committed(cell):
@@ -87,17 +98,30 @@ def _failed(findings):
 
 @pytest.mark.parametrize("name", CORE)
 def test_bench_passes_on_the_committed_liberty(cells_built, name):
-    findings = B.check(_committed(name), _session(name))
+    res = _session(name)
+    lib = _committed(name)
+    findings = B.check(lib, res)
     assert _failed(findings) == [], B.report(_failed(findings))
     entries = {f.entry for f in findings}
-    for need in ("timing_sense", "arc", "pin_capacitance", "leakage", "max_capacitance") + TABLES:
+    for need in ("when", "timing_sense", "arc", "pin_capacitance", "leakage", "max_capacitance") + TABLES:
         assert need in entries, f"{need} not compared"
-    # exactly one comparison per table entry: each value carries most of the weight of
-    # the comparison at its coverage point (see bench.NEAR_*), none is left out
+    # exactly one comparison per table entry of the timed arc: each value carries most
+    # of the weight of the comparison at its coverage point (see bench.NEAR_*), none is
+    # left out
     for kind in TABLES:
         fs = [f for f in findings if f.entry == kind]
         assert len(fs) == len(S_IDX) * len(L_IDX), (kind, len(fs))
         assert {f.what.split("[")[1].split("]")[0] for f in fs} == COVERAGE, kind
+    # every arc, every input pin, every leakage state
+    c = lib.group("cell", name)
+    inputs = [p.name for p in c.groups("pin") if p.attr("direction") == "input"]
+    assert sorted(res.sides) == sorted(inputs) == sorted(res.sense), "the bench did not drive every input"
+    count = lambda e: sum(f.entry == e for f in findings)    # noqa: E731
+    assert count("when") == count("timing_sense") == len(inputs)
+    assert count("pin_capacitance") == 3 * len(inputs)
+    assert count("arcs") == 6 * (len(inputs) - 1), "each other arc's six tables at its point"
+    assert len(res.leakage_nw) == len(c.groups("leakage_power")) == 2 ** len(inputs)
+    assert count("leakage") == 2 ** len(inputs) + 1
 
 
 # --- energies near zero: the per-cycle sum -----------------------------------------
@@ -142,6 +166,19 @@ def test_energy_away_from_zero_is_compared_directly(factor, ok):
     assert f.ok is ok, f.detail
 
 
+@pytest.mark.parametrize("bench, ok", [(1e-3 * (1 + EPS), False), (1e-3 * (1 - EPS), True),
+                                       (-1e-3 * (1 + EPS), False), (-1e-3 * (1 - EPS), True)])
+def test_near_zero_entry_is_compared_directly_where_the_bench_is_not_near_zero(bench, ok):
+    """The table's entry is near zero (1e-4 pJ, floor 1e-3) but the bench's value is
+    just past the floor (either sign): compared directly, and 10 x off, it fails; just
+    inside the floor, through the cycle sum (which holds here: the sum is within 5 %)."""
+    e_rise = CYCLE - bench
+    f = B.energy_finding("fall_power", _sample("fall", bench), _flat(FALL_NEAR_ZERO),
+                         _sample("rise", e_rise), _flat(RISE), 1e-3, TOL)
+    assert ("per-cycle" in f.what) is ok
+    assert f.ok is ok, f.detail
+
+
 def test_near_zero_energy_without_the_other_edge_fails():
     f = B.energy_finding("fall_power", _sample("fall", 0.0), _flat(FALL_NEAR_ZERO), None, _flat(RISE), 1e-3, TOL)
     assert f.ok is False
@@ -149,18 +186,18 @@ def test_near_zero_energy_without_the_other_edge_fails():
 
 def test_cycle_sum_holds_on_the_bench_with_every_energy_taken_as_near_zero(committed, result, monkeypatch):
     """The cycle-sum comparison on real data: with the floor raised above every table
-    value, each energy entry is compared through it, once, and all pass; an energy
-    table doubled or halved is still caught. (A rise/fall swap leaves the sum alone:
-    it is caught by the direct comparison of every entry away from zero.)"""
-    monkeypatch.setattr(B, "ENERGY_FLOOR_FRACTION", 1.01)
+    value and every bench value (1.5 x the table's largest magnitude; the bench is
+    within 5 % of each), each energy entry is compared through it, once, and all pass;
+    an energy table doubled or halved is still caught. (A rise/fall swap leaves the sum
+    alone: it is caught by the direct comparison of every entry away from zero.)"""
+    monkeypatch.setattr(B, "ENERGY_FLOOR_FRACTION", 1.5)
     findings = B.check(committed, result)
     assert _failed(findings) == [], B.report(_failed(findings))
     for kind in C.ENERGY_TABLES:
         fs = [f for f in findings if f.entry == kind]
         assert len(fs) == len(S_IDX) * len(L_IDX) and all("per-cycle" in f.what for f in fs), kind
-    cell = result.cell
-    for name, lib in (("fall_power x2", _map_table(committed, cell, "fall_power", lambda v: v * 2)),
-                      ("rise_power /2", _map_table(committed, cell, "rise_power", lambda v: v / 2))):
+    for name, lib in (("fall_power x2", _map_table(committed, result, "fall_power", lambda v: v * 2)),
+                      ("rise_power /2", _map_table(committed, result, "rise_power", lambda v: v / 2))):
         assert _failed(B.check(lib, result)), name
 
 
@@ -182,26 +219,49 @@ def _y(lib, cell):
     return lib.group("cell", cell).group("pin", _out_pin(lib, cell))
 
 
-def _table_group(lib, cell, kind):
-    y = _y(lib, cell)
-    return y.group("timing" if kind in C.TIME_TABLES else "internal_power").group(kind)
+def _arc_group(lib, res, which, related=None):
+    """The timing or internal_power group of the arc from related (default: the arc the
+    bench times in full) that holds at the bench's side levels, as bench.check picks it."""
+    related = related or res.arc
+    tms, ips = B.arc_groups(lib.group("cell", res.cell), _out_pin(lib, res.cell), related, res.sides[related])
+    gs = tms if which == "timing" else ips
+    assert len(gs) == 1, (related, which, len(gs))
+    return gs[0]
 
 
-def _map_table(lib, cell, kind, fn):
+def _table_group(lib, res, kind, related=None):
+    return _arc_group(lib, res, "timing" if kind in C.TIME_TABLES else "internal_power", related).group(kind)
+
+
+def _map_table(lib, res, kind, fn, related=None):
     d = copy.deepcopy(lib)
-    g = _table_group(d, cell, kind)
+    g = _table_group(d, res, kind, related)
     t = L.Table.of(g)
     t.values = fn(t.values.copy())
     t.store(g)
     return d
 
 
-def _swap_tables(lib, cell, a, b):
+def _swap_tables(lib, res, a, b, related=None):
     d = copy.deepcopy(lib)
-    ga, gb = _table_group(d, cell, a), _table_group(d, cell, b)
+    ga, gb = _table_group(d, res, a, related), _table_group(d, res, b, related)
     ta, tb = L.Table.of(ga), L.Table.of(gb)
     ta.store(gb)
     tb.store(ga)
+    return d
+
+
+def _swap_arcs(lib, res, p, q):
+    """Two arcs' tables swapped: each timing and internal_power group keeps its
+    related_pin and when, and takes the other arc's tables."""
+    d = copy.deepcopy(lib)
+    for which in ("timing", "internal_power"):
+        gp, gq = _arc_group(d, res, which, p), _arc_group(d, res, which, q)
+        kinds = C.TIME_TABLES if which == "timing" else C.ENERGY_TABLES
+        for kind in kinds:
+            tp, tq = L.Table.of(gp.group(kind)), L.Table.of(gq.group(kind))
+            tp.store(gq.group(kind))
+            tq.store(gp.group(kind))
     return d
 
 
@@ -212,31 +272,68 @@ def _set(lib, path, attr, value):
     return d
 
 
-def _damages(lib, cell):
+def _negate_first(when):
+    """A `when` text with its first literal negated: false where the original is true."""
+    m = re.match(r"\s*(!?)([A-Za-z_]\w*)", when)
+    assert m, when
+    return ("" if m.group(1) else "!") + m.group(2) + when[m.end():]
+
+
+def _differ(a, b):
+    """Two Liberty values further apart than the bench's relative tolerance: a swap of
+    them is a damage the tolerance can see."""
+    return abs(a - b) > REL * max(abs(a), abs(b))
+
+
+def _damages(lib, res):
+    cell = res.cell
     l_idx = LIB["index_output_load_pf"]
     out = {}
-    for kind in TABLES:
-        out[f"{kind} x2"] = _map_table(lib, cell, kind, lambda v: v * 2)
-        out[f"{kind} /2"] = _map_table(lib, cell, kind, lambda v: v / 2)
-        out[f"{kind} all min"] = _map_table(lib, cell, kind, lambda v: np.full_like(v, v.min()))
-        out[f"{kind} all max"] = _map_table(lib, cell, kind, lambda v: np.full_like(v, v.max()))
-    for a, b in (("cell_rise", "cell_fall"), ("rise_transition", "fall_transition"), ("rise_power", "fall_power")):
-        out[f"{a} <-> {b}"] = _swap_tables(lib, cell, a, b)
-    d = copy.deepcopy(lib)
-    tm = _y(d, cell).group("timing")
-    flipped = {"negative_unate": "positive_unate", "positive_unate": "negative_unate"}
-    tm.set_attr("timing_sense", L.quote(flipped[tm.attr("timing_sense")]))
-    out["timing_sense flipped"] = d
-    pin = lambda x: x.group("cell", cell).group("pin", "A")    # noqa: E731
-    for attr in ("rise_capacitance", "fall_capacitance", "capacitance"):
-        v = pin(lib).number(attr)
-        out[f"{attr} x2"] = _set(lib, pin, attr, 2 * v)
-        out[f"{attr} /2"] = _set(lib, pin, attr, v / 2)
-    d = copy.deepcopy(lib)
-    r, f = pin(d).number("rise_capacitance"), pin(d).number("fall_capacitance")
-    pin(d).set_attr("rise_capacitance", L.num(f))
-    pin(d).set_attr("fall_capacitance", L.num(r))
-    out["rise_capacitance <-> fall_capacitance"] = d
+    arcs = sorted(res.sides, key=lambda p: p != res.arc)      # the timed arc first
+    for r in arcs:
+        for kind in TABLES:
+            out[f"{r}: {kind} x2"] = _map_table(lib, res, kind, lambda v: v * 2, r)
+            out[f"{r}: {kind} /2"] = _map_table(lib, res, kind, lambda v: v / 2, r)
+            out[f"{r}: {kind} all min"] = _map_table(lib, res, kind, lambda v: np.full_like(v, v.min()), r)
+            out[f"{r}: {kind} all max"] = _map_table(lib, res, kind, lambda v: np.full_like(v, v.max()), r)
+        for a, b in (("cell_rise", "cell_fall"), ("rise_transition", "fall_transition"), ("rise_power", "fall_power")):
+            out[f"{r}: {a} <-> {b}"] = _swap_tables(lib, res, a, b, r)
+        d = copy.deepcopy(lib)
+        tm = _arc_group(d, res, "timing", r)
+        flipped = {"negative_unate": "positive_unate", "positive_unate": "negative_unate"}
+        tm.set_attr("timing_sense", L.quote(flipped[tm.attr("timing_sense")]))
+        out[f"{r}: timing_sense flipped"] = d
+        for which in ("timing", "internal_power"):
+            if _arc_group(lib, res, which, r).attr("when", None) is not None:
+                d = copy.deepcopy(lib)
+                g = _arc_group(d, res, which, r)
+                g.set_attr("when", L.quote(_negate_first(g.attr("when"))))
+                out[f"{r}: {which} when {g.attr('when')}"] = d
+    for k, p in enumerate(arcs):
+        for q in arcs[k + 1:]:
+            out[f"arcs {p} <-> {q}"] = _swap_arcs(lib, res, p, q)
+    inputs = [p.name for p in lib.group("cell", cell).groups("pin") if p.attr("direction") == "input"]
+    pin = lambda name: (lambda x: x.group("cell", cell).group("pin", name))    # noqa: E731
+    for p in inputs:
+        for attr in ("rise_capacitance", "fall_capacitance", "capacitance"):
+            v = pin(p)(lib).number(attr)
+            out[f"{p} {attr} x2"] = _set(lib, pin(p), attr, 2 * v)
+            out[f"{p} {attr} /2"] = _set(lib, pin(p), attr, v / 2)
+        r, f = pin(p)(lib).number("rise_capacitance"), pin(p)(lib).number("fall_capacitance")
+        if _differ(r, f):
+            d = copy.deepcopy(lib)
+            pin(p)(d).set_attr("rise_capacitance", L.num(f))
+            pin(p)(d).set_attr("fall_capacitance", L.num(r))
+            out[f"{p} rise_capacitance <-> fall_capacitance"] = d
+    for k, p in enumerate(inputs):
+        for q in inputs[k + 1:]:
+            d = copy.deepcopy(lib)
+            for attr in ("capacitance", "rise_capacitance", "fall_capacitance"):
+                vp, vq = pin(p)(lib).number(attr), pin(q)(lib).number(attr)
+                pin(p)(d).set_attr(attr, L.num(vq))
+                pin(q)(d).set_attr(attr, L.num(vp))
+            if _differ(pin(p)(lib).number("capacitance"), pin(q)(lib).number("capacitance")):
+                out[f"pin capacitances {p} <-> {q}"] = d
     mc = _maxcap(lib, cell)
     ypin = lambda x: _y(x, cell)    # noqa: E731
     out["max_capacitance x2"] = _set(lib, ypin, "max_capacitance", 2 * mc)
@@ -245,6 +342,7 @@ def _damages(lib, cell):
     c = lambda x: x.group("cell", cell)    # noqa: E731
     states = c(lib).groups("leakage_power")
     vals = [s.number("value") for s in states]
+    whens = [s.attr("when") for s in states]
     for k, s in enumerate(states):
         for name, factor in (("x2", 2), ("/2", 0.5)):
             d = copy.deepcopy(lib)
@@ -254,7 +352,15 @@ def _damages(lib, cell):
     d = copy.deepcopy(lib)
     for k, st in enumerate(c(d).groups("leakage_power")):
         st.set_attr("value", L.num(vals[len(vals) - 1 - k]))
-    out["leakage states swapped"] = d
+    out["leakage states reversed"] = d
+    lo, hi = vals.index(min(vals)), vals.index(max(vals))
+    d = copy.deepcopy(lib)
+    c(d).groups("leakage_power")[lo].set_attr("when", L.quote(whens[hi]))
+    c(d).groups("leakage_power")[hi].set_attr("when", L.quote(whens[lo]))
+    out[f"leakage when {whens[lo]} <-> {whens[hi]}"] = d
+    d = copy.deepcopy(lib)
+    c(d).groups("leakage_power")[lo].set_attr("when", L.quote(whens[hi]))
+    out[f"leakage when {whens[lo]} named {whens[hi]} (twice, {whens[lo]} never)"] = d
     mean = c(lib).number("cell_leakage_power")
     out["cell_leakage_power x2"] = _set(lib, c, "cell_leakage_power", 2 * mean)
     out["cell_leakage_power /2"] = _set(lib, c, "cell_leakage_power", mean / 2)
@@ -265,8 +371,11 @@ def _damages(lib, cell):
 
 def test_each_damage_is_caught(cell, committed, result):
     missed = []
-    damages = _damages(committed, cell)
-    assert len(damages) >= 40
+    damages = _damages(committed, result)
+    n_in = len(result.sides)
+    # per arc 27 table damages and a flipped sense; per pin 6 values; 3 max_capacitance,
+    # 2 per leakage state, 4 of the mean, the states reversed
+    assert len(damages) >= 28 * n_in + 6 * n_in + 3 + 2 * 2 ** n_in + 4 + 1
     for name, lib in damages.items():
         if not _failed(B.check(lib, result)):
             missed.append(name)
@@ -274,17 +383,17 @@ def test_each_damage_is_caught(cell, committed, result):
 
 
 def test_every_single_table_value_halved_or_doubled_is_caught(cell, committed, result):
-    """'A Liberty delay halved', for any one value of any table (and doubled)."""
+    """'A Liberty delay halved', for any one value of any table of the timed arc (and doubled)."""
     missed = []
     for kind in TABLES:
-        shape = L.Table.of(_table_group(committed, cell, kind)).values.shape
+        shape = L.Table.of(_table_group(committed, result, kind)).values.shape
         for i in range(shape[0]):
             for j in range(shape[1]):
                 for factor in (0.5, 2.0):
                     def one(v, i=i, j=j, factor=factor):
                         v[i, j] *= factor
                         return v
-                    if not _failed(B.check(_map_table(committed, cell, kind, one), result)):
+                    if not _failed(B.check(_map_table(committed, result, kind, one), result)):
                         missed.append(f"{kind}[{i}][{j}] x{factor}")
     assert missed == [], f"single-value damages the bench did not catch: {missed}"
 
@@ -292,9 +401,45 @@ def test_every_single_table_value_halved_or_doubled_is_caught(cell, committed, r
 def test_damaged_file_on_disk_fails_the_bench_entry_point(cell, committed, result, tmp_path):
     """The same check through bench.run on a damaged file (cell_rise halved)."""
     p = tmp_path / "halved.lib"
-    p.write_text(L.write(_map_table(committed, cell, "cell_rise", lambda v: v / 2)))
+    p.write_text(L.write(_map_table(committed, result, "cell_rise", lambda v: v / 2)))
     res = B.simulate(cell, [_maxcap(L.read(p), cell), 2 * _maxcap(committed, cell), _maxcap(committed, cell) / 2,
                             LIB["index_output_load_pf"][0]], folder=_folder(cell))
     assert res.fingerprint == result.fingerprint, "the bench session must not depend on the tables"
     bad = _failed(B.check(L.read(p), res))
     assert any(f.entry in ("cell_rise", "arc") for f in bad)
+
+
+# --- the bench's own arcs and states ------------------------------------------------
+
+@pytest.mark.parametrize("function, related, inputs, side", [
+    ("!(A&B&C&D)", "A", ["A", "B", "C", "D"], {"B": 1, "C": 1, "D": 1}),
+    ("!(A&B&C&D)", "C", ["A", "B", "C", "D"], {"A": 1, "B": 1, "D": 1}),
+    ("!(A|B)", "B", ["A", "B"], {"A": 0}),
+    ("(A&!S)|(B&S)", "A", ["A", "B", "S"], {"B": 0, "S": 0}),
+    ("(A&!S)|(B&S)", "S", ["A", "B", "S"], {"A": 0, "B": 1}),
+    ("!A", "A", ["A"], {}),
+    ("A&B", "C", ["A", "B", "C"], None),
+])
+def test_side_state_is_the_first_sensitising_state(function, related, inputs, side):
+    assert B.side_state(function, related, inputs) == side
+
+
+@pytest.mark.parametrize("when, state, ok", [
+    (None, {"B": 0}, True), ("B&C&D", {"B": 1, "C": 1, "D": 1}, True), ("B&C&D", {"B": 1, "C": 0, "D": 1}, False),
+    ("!B&C", {"B": 0, "C": 1}, True), ("B&E", {"B": 1}, False)])
+def test_when_holds(when, state, ok):
+    assert B.holds(when, state) is ok
+
+
+def test_a_when_that_names_no_bench_state_fails_and_one_that_does_passes(committed, result):
+    """The leakage check matches the Liberty's states by their `when` (evaluated), not by
+    text: the same states written in another order of their literals still pass; a
+    state named by no group fails."""
+    d = copy.deepcopy(committed)
+    c = d.group("cell", result.cell)
+    for st in c.groups("leakage_power"):
+        st.set_attr("when", L.quote("&".join(reversed(st.attr("when").split("&")))))
+    assert _failed(B.check(d, result)) == []
+    del c.items[c.items.index(c.groups("leakage_power")[0])]
+    bad = _failed(B.check(d, result))
+    assert any(f.entry == "leakage" and "not one" in f.detail for f in bad), B.report(bad)

@@ -4,8 +4,11 @@ every corner, and every corner is held to its regeneration by tests/test_liberty
 
 Not the characteriser re-run: another deck (flow/char/bench_deck.spice), another
 netlist and another stimulus, in ONE ngspice session per cell. Two copies of the cell's
-R+C extraction, each on its own supply and with a 0 V source in series with its input
-pin (for the pin's charge), each loaded by a real capacitor:
+R+C extraction, each on its own supply and with a 0 V source in series with each
+driven input pin (for the pin's charge), each loaded by a real capacitor. The arcs are
+the bench's own (bench_arcs): for each input the function depends on, the side levels
+of the other inputs are the first state, in binary order, under which the output
+follows it (side_state); the first such input's arc is timed in full ("the arc"):
 
 - the arc (the spec's "one arc a cell re-simulates within 5 % or 2 ps"): the cell
   driven by a real upstream inverter, DRIVER_COPIES x pl_inv_4 extracted, on its own
@@ -14,12 +17,18 @@ pin (for the pin's charge), each loaded by a real capacitor:
   and a capacitor on its output, set by secant steps (a fixed count) in the session,
   brings the slew at the cell's pin onto the SDC's input transition (0.10 ns); the
   load is the SDC's 0.010 pF. Both points lie between index points. Each input edge
-  is calibrated and run on its own.
-- coverage of every table value, max_capacitance and pin capacitance: an ideal-ish
-  driver, a ramp behind R_DRIVER_OHM, at one point next to EACH index node (index x
-  NEAR_NODE, the last x NEAR_LAST: between index points, but close enough to one node
-  that each table value carries ~90 % of one comparison, so a single value halved or
-  doubled is caught, and the table's own interpolation error stays small).
+  is calibrated and run on its own. The other inputs sit at the side levels, each
+  from an ideal source.
+- coverage of every table value of the arc, max_capacitance and pin capacitance: an
+  ideal-ish driver on every input, a source behind R_DRIVER_OHM (a ramp on the
+  switching pin, a level on the others), at one point next to EACH index node (index
+  x NEAR_NODE, the last x NEAR_LAST: between index points, but close enough to one
+  node that each table value carries ~90 % of one comparison, so a single value halved
+  or doubled is caught, and the table's own interpolation error stays small).
+- every other arc (a multi-input cell): the same ideal-ish drivers, its pin switched
+  at its side levels, at the one coverage point next to the Liberty's pin-capacitance
+  point (0.04 ns, 0.008 pF): that pin's capacitance, the arc's sense, and its six
+  tables there.
 
 The slew is measured at the pin (20-80 %) and the table interpolated (bilinear, as STA
 does) at it and at the load. Compared (tolerance.arc_resimulation: max(5 %, 2 ps) for
@@ -30,7 +39,8 @@ times, 5 % for the rest):
   energy minus C V^2/2 of the load, as in the characteriser, each compared within 5 %
   of the table's value. Where that value is near zero (within ENERGY_FLOOR_FRACTION,
   0.2 %, of the table's largest magnitude: fall_power changes sign, and 5 % of almost
-  nothing is below what any bench resolves), the entry is compared through the
+  nothing is below what any bench resolves), and so is the bench's own value (else a
+  table value pulled near zero would escape), the entry is compared through the
   per-cycle internal energy at the same coverage point instead: rise_power +
   fall_power as the bench measured them (both output edges are measured at every
   coverage point, in one run) against the same sum from the two tables, each
@@ -42,10 +52,18 @@ times, 5 % for the rest):
 - rise_capacitance / fall_capacitance: the charge through the pin during the edge's
   equivalent ramp (its 20-80 % extended by 1/3 on each side) over the supply voltage,
   at the coverage point next to the Liberty's own measurement point (0.04 ns, 0.008
-  pF); capacitance must be their mean;
-- timing_sense: the direction of the output edge that follows a rising input;
-- leakage_power per state, the real driver holding the input (gmin 1e-18 S), and
-  cell_leakage_power against the plain mean of the states;
+  pF), for every input pin (each on its own arc); capacitance must be their mean;
+- timing_sense of every arc: the direction of the output edge that follows a rising
+  input;
+- when: for every arc, exactly one timing group and one internal_power group of the
+  Liberty (related_pin the arc's pin) hold at the side levels the bench sensitised it
+  with; those are the groups compared;
+- every other arc: cell_rise, cell_fall, rise_transition, fall_transition,
+  rise_power, fall_power at its point (entry "arcs", the energies as above);
+- leakage_power of every input state (2^n, in one operating point each on the copy
+  behind the real driver, which holds the arc's pin; gmin 1e-18 S): each Liberty
+  group against the one bench state its `when` names (every state named by exactly
+  one group), and cell_leakage_power against the plain mean of the bench's states;
 - max_capacitance: loaded with the Liberty's max_capacitance and driven with the
   largest index slew, the slower output edge reaches default_max_transition.
 
@@ -58,6 +76,7 @@ every comparison is in build/bench/<cell>/report.txt.
 """
 import argparse
 import hashlib
+import itertools
 import json
 import sys
 from dataclasses import asdict, dataclass
@@ -113,6 +132,7 @@ class Sample:
     transition_ns: float
     energy_pj: float        # internal energy in Liberty units (supply energy - C V^2 / 2)
     pin_cap_pf: float       # charge through the input pin over the equivalent ramp / V
+    related: str = ""       # the input pin that switched
 
 
 @dataclass
@@ -120,8 +140,11 @@ class BenchResult:
     cell: str
     corner: str
     samples: list
-    leakage_nw: dict        # when text -> nW
-    sense: dict             # related pin -> timing_sense seen
+    leakage_nw: dict        # state_key -> nW, every input state
+    sense: dict             # related pin -> timing_sense seen, every arc
+    states: dict = None     # state_key -> {pin: 0/1}
+    sides: dict = None      # related pin -> the side levels the bench held, every arc
+    arc: str = ""           # the related pin of the arc timed in full
     fingerprint: str = ""
 
 
@@ -158,22 +181,80 @@ def _pwl(v_first, v_second, t_edge1, ramp, t_edge2):
     return " ".join(f"{n(t * 1e-9)} {n(v)}" for t, v in pts)
 
 
+@dataclass
+class BenchArc:
+    """An arc as the bench sees it: the related pin switches, the other inputs sit at
+    side levels under which the output follows it. Found by the bench itself from the
+    cell's declared function (side_state), never taken from the characteriser or the
+    Liberty; the Liberty's `when` of the arc is then checked against it."""
+    related: str
+    output: str
+    side: dict          # other input -> 0 / 1
+
+
+def side_state(function, related, inputs):
+    """The side levels under which `related` drives the output: the other inputs'
+    states in binary order (pins as listed, the last one fastest), the first under which
+    the function changes with `related`; None if it never does. This is the Liberty's
+    convention for the one arc of a pin (the characteriser follows it too, in its own
+    code); check() then requires the Liberty's `when` of the arc to hold there."""
+    others = [p for p in inputs if p != related]
+    for bits in itertools.product((0, 1), repeat=len(others)):
+        side = dict(zip(others, bits))
+        if C.evaluate(function, {**side, related: 0}) != C.evaluate(function, {**side, related: 1}):
+            return side
+    return None
+
+
+def bench_arcs(cell):
+    """One BenchArc per input that the (first) output's function depends on, in pin order."""
+    out = next((o for o, fn in cell.outputs.items() if fn), None)
+    if out is None:
+        return []
+    arcs = []
+    for pin in cell.inputs:
+        side = side_state(cell.outputs[out], pin, cell.inputs)
+        if side is not None:
+            arcs.append(BenchArc(pin, out, side))
+    return arcs
+
+
+def state_key(state, inputs):
+    """The bench's name of an input state: the levels in pin order, e.g. 'A=1 B=0'."""
+    return " ".join(f"{p}={state[p]}" for p in inputs)
+
+
 def build_deck(cell, cor, conv, maxcap_loads):
-    """The bench deck and its plan: [(kind, tag, load, windows, tmax, dut)]."""
+    """The bench deck and its plan: [(tag, load, edges, tmax, dut, related)], the arc it
+    times (the first of bench_arcs) and every arc it sees."""
     lib = conv["liberty"]
     s_idx, l_idx = lib["index_input_transition_ns"], lib["index_output_load_pf"]
     vdd = cor.vdd
-    arc = C.arcs_of(cell)[0]            # one arc per cell: the first (input, output) pair
+    arcs = bench_arcs(cell)
+    if not arcs:
+        raise ValueError(f"bench {cell.name}: no output follows any input")
+    arc = arcs[0]                       # the arc the bench times in full
     dpins = C.subckt_pins(Path(_driver_netlist()).read_text(), DRIVER_CELL)
-    # two copies of the cell under test, each on its own supply and with a 0 V source in
-    # series with its input pin: dut_r behind the real inverter, dut_i behind the ideal-ish driver
+    n = _n
+    # dut_r: the cell behind the real upstream inverter (its related pin only; the other
+    # inputs from ideal DC sources). dut_i: every input pin behind its own ideal-ish
+    # driver, a source (ramp or level) behind R_DRIVER_OHM. Each copy on its own supply,
+    # each driven pin through a 0 V source (for the pin's charge).
     dmap = {"A": "src", "Y": "drv_r", "VPWR": "vdrv", "VPB": "vdrv", "VGND": "0", "VNB": "0"}
-    net = [f"Vvdrv vdrv 0 {_n(vdd)}", "Vsrc src 0 pwl(0 0 1e-9 0)"]
+    net = [f"Vvdrv vdrv 0 {n(vdd)}", "Vsrc src 0 pwl(0 0 1e-9 0)"]
     for k in range(DRIVER_COPIES):
         net.append(f"XDRV{k} {' '.join(dmap[p] for p in dpins)} {DRIVER_CELL}")
-    net += ["Cdrv drv_r 0 1e-18", "Vramp ramp 0 pwl(0 0 1e-9 0)", f"Rdrv ramp drv_i {_n(R_DRIVER_OHM)}"]
+    net.append("Cdrv drv_r 0 1e-18")
+    for p in cell.inputs:
+        q = p.lower()
+        net += [f"Vramp_{q} ramp_{q} 0 pwl(0 0 1e-9 0)", f"Rdrv_{q} ramp_{q} drv_i_{q} {n(R_DRIVER_OHM)}",
+                f"Vpin_i_{q} drv_i_{q} {C.node(p)}_i 0"]
     for d in ("r", "i"):
-        net += [f"Vvdut_{d} vdut_{d} 0 {_n(vdd)}", f"Vpin_{d} drv_{d} {C.node(arc.related)}_{d} 0"]
+        net.append(f"Vvdut_{d} vdut_{d} 0 {n(vdd)}")
+        if d == "r":
+            net.append(f"Vpin_r drv_r {C.node(arc.related)}_r 0")
+            for p, lvl in arc.side.items():
+                net.append(f"Vside_{p.lower()}_r {C.node(p)}_r 0 {n(vdd * lvl)}")
         pin_node = {}
         for p in cell.subckt_pins:
             if p in cell.power:
@@ -182,8 +263,6 @@ def build_deck(cell, cor, conv, maxcap_loads):
                 pin_node[p] = "0"
             else:
                 pin_node[p] = f"{C.node(p)}_{d}"
-        for p, lvl in arc.side.items():
-            net.append(f"Vside_{p.lower()}_{d} {C.node(p)}_{d} 0 {_n(vdd * lvl)}")
         net.append(f"XDUT_{d} {' '.join(pin_node[p] for p in cell.subckt_pins)} {cell.name}")
         for o in cell.outputs:
             net.append(f"Cload_{o.lower()}_{d} {C.node(o)}_{d} 0 1e-15")
@@ -191,36 +270,58 @@ def build_deck(cell, cor, conv, maxcap_loads):
     vd = vdd * lib["delay_threshold_pct"] / 100.0
     vl = vdd * lib["slew_lower_pct"] / 100.0
     vu = vdd * lib["slew_upper_pct"] / 100.0
-    n = _n
     out = arc.output.lower()
+
+    def level(src, v):
+        return f"alter @{src}[pwl] = [ 0 {n(v)} 1e-9 {n(v)} ]"
+
+    def hold_i(side):
+        """dut_i's other inputs at their side levels."""
+        return [level(f"vramp_{p.lower()}", vdd * lvl) for p, lvl in side.items()]
+
     ctl = [f"option {tools.LEAKAGE_OPTIONS}"]
-    # leakage: the real driver holds the input at each state (it inverts: src = !state)
-    for lvl in (0, 1):
-        v = n(vdd * (1 - lvl))
-        ctl += [f"alter @vsrc[pwl] = [ 0 {v} 1e-9 {v} ]", "op",
-                f"let lk{lvl} = -{n(vdd)} * i(vvdut_r)", f"print lk{lvl}"]
+    # leakage: every input state of dut_r, the real driver holding the related pin (it
+    # inverts: src = !level), the other inputs from their sources
+    states = list(itertools.product((0, 1), repeat=len(cell.inputs)))
+    for s, bits in enumerate(states):
+        st = dict(zip(cell.inputs, bits))
+        ctl.append(level("vsrc", vdd * (1 - st[arc.related])))
+        ctl += [f"alter @vside_{p.lower()}_r[dc] = {n(vdd * st[p])}" for p in arc.side]
+        ctl += ["op", f"let lk{s} = -{n(vdd)} * i(vvdut_r)", f"print lk{s}"]
+    ctl += [f"alter @vside_{p.lower()}_r[dc] = {n(vdd * lvl)}" for p, lvl in arc.side.items()]
     ctl.append("option gmin=1e-12")
     plan = []
 
     # coverage and max_capacitance: the ideal-ish driver, both input edges in one run
     runs = [(f"g{i}_{j}", near(s_idx, i), near(l_idx, j)) for i in range(len(s_idx)) for j in range(len(l_idx))]
     runs += [(f"mc{k}", s_idx[-1], c) for k, c in enumerate(sorted(set(maxcap_loads)))]
-    a_i, y_i = f"{C.node(arc.related)}_i", f"{C.node(arc.output)}_i"
-    ctl.append("alter @vsrc[pwl] = [ 0 0 1e-9 0 ]")
-    for tag, slew, load in runs:
+    runs = [(tag, arc, slew, load) for tag, slew, load in runs]
+    # each other arc once, at the point next to the Liberty's pin-capacitance point:
+    # its pin capacitance, its sense and its tables there
+    ci, cj = C.PINCAP_POINT
+    runs += [(f"p_{a.related.lower()}", a, near(s_idx, ci), near(l_idx, cj)) for a in arcs[1:]]
+    ctl.append(level("vsrc", 0.0))
+    held = None
+    for tag, a, slew, load in runs:
+        if held is not a:
+            ctl += hold_i(a.side)
+            held = a
+        r = a.related.lower()
         ramp = C.ramp_ns(slew, lib)
         settle = SETTLE_NS + SETTLE_NS_PER_PF * load
         t1 = T0_NS + ramp + settle
         tend = t1 + ramp + settle
         tmax = min(ramp / C.RAMP_STEPS, C.TMAX_NS + C.TMAX_NS_PER_PF * load)
-        ctl += [f"* {tag}: ideal-ish driver, ramp {slew:.4g} ns behind {R_DRIVER_OHM:g} ohm, load {load:.4g} pF",
-                f"alter cload_{out}_i = {n(load * 1e-12)}",
-                f"alter @vramp[pwl] = [ {_pwl(0.0, vdd, T0_NS, ramp, t1)} ]",
+        ctl += [f"* {tag}: {a.related} -> {a.output}, ideal-ish driver, ramp {slew:.4g} ns behind "
+                f"{R_DRIVER_OHM:g} ohm, load {load:.4g} pF, side {a.side}",
+                f"alter cload_{a.output.lower()}_i = {n(load * 1e-12)}",
+                f"alter @vramp_{r}[pwl] = [ {_pwl(0.0, vdd, T0_NS, ramp, t1)} ]",
                 f"tran {n(tmax * 1e-9)} {n(tend * 1e-9)} 0 {n(tmax * 1e-9)}"]
-        ctl += _edge_measures(tag, 1, "rise", a_i, y_i, "vvdut_i", "vpin_i", T0_NS, t1, vd, vl, vu)
-        ctl += _edge_measures(tag, 2, "fall", a_i, y_i, "vvdut_i", "vpin_i", t1, tend, vd, vl, vu)
-        plan.append((tag, load, [(1, "rise", T0_NS, t1), (2, "fall", t1, tend)], tmax, "i"))
-    ctl.append("alter @vramp[pwl] = [ 0 0 1e-9 0 ]")
+        a_i, y_i = f"{C.node(a.related)}_i", f"{C.node(a.output)}_i"
+        ctl += _edge_measures(tag, 1, "rise", a_i, y_i, "vvdut_i", f"vpin_i_{r}", T0_NS, t1, vd, vl, vu)
+        ctl += _edge_measures(tag, 2, "fall", a_i, y_i, "vvdut_i", f"vpin_i_{r}", t1, tend, vd, vl, vu)
+        ctl.append(level(f"vramp_{r}", 0.0))
+        plan.append((tag, load, [(1, "rise", T0_NS, t1), (2, "fall", t1, tend)], tmax, "i", a.related))
 
     # the arc: the real upstream inverter, one input edge per run, its output capacitor
     # calibrated (secant, a fixed count) so that the slew at the pin is the SDC's
@@ -261,14 +362,14 @@ def build_deck(cell, cor, conv, maxcap_loads):
                 "alter cdrv = $cx1", tran,
                 f"let {tag}_cx = $cx1", f"print {tag}_cx"]
         ctl += _edge_measures(tag, 1, ie, a_r, y_r, "vvdut_r", "vpin_r", T0_NS, tend, vd, vl, vu)
-        plan.append((tag, load, [(1, ie, T0_NS, tend)], tmax, "r"))
+        plan.append((tag, load, [(1, ie, T0_NS, tend)], tmax, "r", arc.related))
 
     template = DECK_TEMPLATE.read_text()
     files = sorted({Path(cell.netlist).name, Path(_driver_netlist()).name})
     deck = template.format(cell=cell.name, corner=cor.key, libcorner=cor.libcorner, process=cor.process,
                            includes="\n".join(f'.include "{f}"' for f in files), temp_c=_n(cor.temp_c),
                            netlist="\n".join(net), control="\n".join(ctl))
-    return deck, plan, arc
+    return deck, plan, arcs
 
 
 def _fingerprint(cell, deck):
@@ -289,7 +390,7 @@ def simulate(name, maxcap_loads_pf, folder=None, force=False, netlist=None, cell
         from . import extract
         netlist = extract.extract(name).pex
     cell = C.load_cell(name, cell_yaml, netlist)
-    deck, plan, arc = build_deck(cell, cor, conv, maxcap_loads_pf)
+    deck, plan, arcs = build_deck(cell, cor, conv, maxcap_loads_pf)
     folder = Path(folder) if folder else paths.BUILD / "bench" / name
     fp = _fingerprint(cell, deck)
     cache = folder / "bench.json"
@@ -299,31 +400,29 @@ def simulate(name, maxcap_loads_pf, folder=None, force=False, netlist=None, cell
             data["samples"] = [Sample(**s) for s in data["samples"]]
             return BenchResult(**data)
     values, _ = C.run_ngspice(deck, folder, "bench", includes=sorted({str(cell.netlist), str(_driver_netlist())}))
-    res = read(values, plan, arc, cell, cor, conv, folder / "bench.log")
+    res = read(values, plan, arcs, cell, cor, conv, folder / "bench.log")
     res.fingerprint = fp
     cache.write_text(json.dumps(asdict(res), indent=1, sort_keys=True))
     return res
 
 
-def read(values, plan, arc, cell, cor, conv, log_path):
+def read(values, plan, arcs, cell, cor, conv, log_path):
     lib = conv["liberty"]
     units = L.Units.of_spec(lib["units"])
     vdd = cor.vdd
     g = lambda n: C.need(values, n, log_path)   # noqa: E731
     derate = lib["slew_derate_from_library"]
     samples = []
-    sense = None
-    for tag, load, edges, tmax, dut in plan:
+    sense = {}
+    for tag, load, edges, tmax, dut, related in plan:
         for e, in_edge, w0, w1 in edges:
             level = g(f"{tag}_e{e}_l")
             if C.SETTLED_FRACTION * vdd < level < (1 - C.SETTLED_FRACTION) * vdd:
                 raise RuntimeError(f"bench {cell.name} {tag}: output not settled ({level:.3g} V); see {log_path}")
             out_edge = "rise" if level > vdd / 2 else "fall"
             s = "negative_unate" if (in_edge == "rise") == (out_edge == "fall") else "positive_unate"
-            if sense is None:
-                sense = s
-            elif sense != s:
-                raise RuntimeError(f"bench {cell.name}: the arc changed sense at {tag}")
+            if sense.setdefault(related, s) != s:
+                raise RuntimeError(f"bench {cell.name}: the arc from {related} changed sense at {tag}")
             tr = abs(g(f"{tag}_e{e}_tr")) * 1e9
             if tr < C.MIN_STEPS_PER_TRANSITION * tmax:
                 raise RuntimeError(f"bench {cell.name} {tag}: transition {tr:.4g} ns spans fewer than "
@@ -333,12 +432,15 @@ def read(values, plan, arc, cell, cor, conv, log_path):
             energy = (-vdd * q - 0.5 * load * 1e-12 * vdd * vdd) / units.energy
             samples.append(Sample(tag, in_edge, out_edge, abs(g(f"{tag}_e{e}_sl")) * 1e9 * derate, load,
                                   g(f"{tag}_e{e}_d") * 1e9, tr * derate, energy,
-                                  abs(qi) / vdd / units.capacitance))
-    leak = {}
-    for lvl in (0, 1):
-        st = {arc.related: lvl, **arc.side}
-        leak[C.when_text(st, cell.inputs)] = g(f"lk{lvl}") / units.leakage_power
-    return BenchResult(cell.name, cor.key, samples, leak, {arc.related: sense})
+                                  abs(qi) / vdd / units.capacitance, related))
+    leak, states = {}, {}
+    for k, bits in enumerate(itertools.product((0, 1), repeat=len(cell.inputs))):
+        st = dict(zip(cell.inputs, bits))
+        key = state_key(st, cell.inputs)
+        states[key] = st
+        leak[key] = g(f"lk{k}") / units.leakage_power
+    return BenchResult(cell.name, cor.key, samples, leak, sense, states,
+                       {a.related: dict(a.side) for a in arcs}, arcs[0].related)
 
 
 # --- the check ------------------------------------------------------------------
@@ -347,15 +449,30 @@ TABLES = {"delay": ("cell_rise", "cell_fall"), "transition": ("rise_transition",
           "power": ("rise_power", "fall_power")}
 
 
-def _table(cell_group, output, related, kind):
+def holds(when, state):
+    """Whether a Liberty `when` text (None: no condition) is true at state {pin: 0/1};
+    a `when` that names a pin the state does not hold is not true there."""
+    if when is None:
+        return True
+    try:
+        return bool(C.evaluate(when, state))
+    except KeyError:
+        return False
+
+
+def arc_groups(cell_group, output, related, side):
+    """The timing and internal_power groups of the Liberty's arc related -> output
+    whose `when` holds at the side levels: ([timing], [internal_power])."""
     pin = cell_group.group("pin", output)
-    for tm in pin.groups("timing"):
-        if tm.attr("related_pin") == related and kind in [g.kind for g in tm.groups()]:
-            return L.Table.of(tm.group(kind)), tm
-    for ip in pin.groups("internal_power"):
-        if ip.attr("related_pin") == related and kind in [g.kind for g in ip.groups()]:
-            return L.Table.of(ip.group(kind)), ip
-    raise KeyError(f"no {kind} for {related} -> {output}")
+    pick = lambda kind: [g for g in pin.groups(kind)                                # noqa: E731
+                         if g.attr("related_pin", None) == related and holds(g.attr("when", None), side)]
+    return pick("timing"), pick("internal_power")
+
+
+def _table(groups, kind):
+    tm, ip = groups
+    g = tm if kind in TABLES["delay"] + TABLES["transition"] else ip
+    return L.Table.of(g.group(kind))
 
 
 @dataclass
@@ -377,14 +494,16 @@ def _finding(entry, what, measured, reference, kind, tol):
 
 def energy_finding(kind, s, tab, other, other_tab, floor, tol):
     """The comparison of energy table `kind` (tab) at coverage sample s. Directly, the
-    bench's energy against the table within tol, unless the table's value there is
-    within `floor` of zero: then the per-cycle sum at the same point, s.energy_pj +
-    other.energy_pj (other: the sample of the other output edge at the same coverage
-    point) against tab + other_tab, each table at its own sample's slew and load,
-    within tol of that sum."""
+    bench's energy against the table within tol, unless both the table's value there
+    and the bench's are within `floor` of zero: then the per-cycle sum at the same
+    point, s.energy_pj + other.energy_pj (other: the sample of the other output edge at
+    the same coverage point) against tab + other_tab, each table at its own sample's
+    slew and load, within tol of that sum. (Both: a table value pulled near zero where
+    the cell's energy is not, e.g. a small entry halved, is compared directly and
+    caught; in the cycle sum its change would be a fraction of the tolerance.)"""
     ref = tab.at(s.slew_ns, s.load_pf)
     where = f"[{s.target}] slew {s.slew_ns:.4f} ns load {s.load_pf:.5f} pF"
-    if abs(ref) >= floor:
+    if abs(ref) >= floor or abs(s.energy_pj) >= floor:
         return _finding(kind, f"{kind} {where}", s.energy_pj, ref, "energy", tol)
     if other is None:
         return Finding(kind, f"{kind} {where}", False,
@@ -395,6 +514,10 @@ def energy_finding(kind, s, tab, other, other_tab, floor, tol):
     return _finding(kind, what, s.energy_pj + other.energy_pj, ref + other_ref, "energy", tol)
 
 
+def _side_text(side):
+    return "&".join(p if v else f"!{p}" for p, v in side.items()) or "no side input"
+
+
 def check(lib_group, res, conv=None):
     """Compare a Liberty (parsed) with a bench result; returns a list of Findings,
     each one comparison (ok or not)."""
@@ -402,75 +525,119 @@ def check(lib_group, res, conv=None):
     lib = conv["liberty"]
     cell = lib_group.group("cell", res.cell)
     out = []
-    related = next(iter(res.sense))
-    y = None
-    for pin in cell.groups("pin"):
-        if pin.attr("direction") == "output":
-            y = pin.name
-            break
+    y = next(pin.name for pin in cell.groups("pin") if pin.attr("direction") == "output")
+    tols = {name: T.tolerance(name) for name in ("arc_resimulation", "committed_vs_regenerated_liberty")}
+    tol = tols["arc_resimulation"]
 
     def add(entry, what, measured, reference, kind, tolerance="arc_resimulation"):
-        out.append(_finding(entry, what, measured, reference, kind, T.tolerance(tolerance)))
+        out.append(_finding(entry, what, measured, reference, kind, tols[tolerance]))
 
-    # timing_sense
-    tm = _table(cell, y, related, "cell_rise")[1]
-    stated = tm.attr("timing_sense")
-    seen = res.sense[related]
-    out.append(Finding("timing_sense", f"{related} -> {y}", stated == seen, f"Liberty {stated}, bench {seen}"))
+    # when: for every arc the bench drove, exactly one timing and one internal_power
+    # group of the Liberty hold at the side levels the bench sensitised it with
+    groups = {}
+    for related, side in res.sides.items():
+        tms, ips = arc_groups(cell, y, related, side)
+        ok = len(tms) == 1 and len(ips) == 1
+        out.append(Finding("when", f"{related} -> {y} at {_side_text(side)}", ok,
+                           f"{len(tms)} timing and {len(ips)} internal_power groups hold there (one of each wanted)"))
+        if ok:
+            groups[related] = (tms[0], ips[0])
 
-    # tables: each coverage sample against the table of its output edge, one comparison per entry
-    tol = T.tolerance("arc_resimulation")
-    for entry, kinds in TABLES.items():
-        for kind in kinds:
-            edge = "rise" if kind.startswith("cell_rise") or kind.startswith("rise") else "fall"
-            tab = _table(cell, y, related, kind)[0]
-            if entry == "power":
-                other_kind = next(k for k in kinds if k != kind)
-                other_tab = _table(cell, y, related, other_kind)[0]
-                floor = ENERGY_FLOOR_FRACTION * max(abs(tab.values.min()), abs(tab.values.max()))
-            for s in res.samples:
-                if s.out_edge != edge or not s.target.startswith("g"):
-                    continue
-                if entry == "power":
-                    other = next((o for o in res.samples if o.target == s.target and o.out_edge != edge), None)
-                    out.append(energy_finding(kind, s, tab, other, other_tab, floor, tol))
-                    continue
-                ref = tab.at(s.slew_ns, s.load_pf)
-                got = {"delay": s.delay_ns, "transition": s.transition_ns}[entry]
-                what = f"{kind} [{s.target}] slew {s.slew_ns:.4f} ns load {s.load_pf:.5f} pF"
-                out.append(_finding(kind, what, got, ref, "time", tol))
+    # timing_sense of every arc
+    for related, seen in res.sense.items():
+        if related in groups:
+            stated = groups[related][0].attr("timing_sense", None)
+            out.append(Finding("timing_sense", f"{related} -> {y}", stated == seen, f"Liberty {stated}, bench {seen}"))
 
-    # the arc at the SDC point (the spec's one-arc re-simulation)
-    for s in res.samples:
-        if s.target.startswith("arc"):
-            kind = "cell_rise" if s.out_edge == "rise" else "cell_fall"
-            tab = _table(cell, y, related, kind)[0]
-            ref = tab.at(s.slew_ns, s.load_pf)
-            what = f"arc {related}->{y} {kind} at slew {s.slew_ns:.4f} ns load {s.load_pf:.4f} pF"
-            add("arc", what, s.delay_ns, ref, "time")
+    def energy(kind, s, samples, g, entry=None):
+        other_kind = next(k for k in TABLES["power"] if k != kind)
+        tab, other_tab = _table(g, kind), _table(g, other_kind)
+        floor = ENERGY_FLOOR_FRACTION * max(abs(tab.values.min()), abs(tab.values.max()))
+        other = next((o for o in samples if o.target == s.target and o.out_edge != s.out_edge), None)
+        f = energy_finding(kind, s, tab, other, other_tab, floor, tol)
+        if entry:
+            f.entry = entry
+        return f
 
-    # input pin capacitance, at the bench point next to the Liberty's measurement point
-    ci, cj = C.PINCAP_POINT
-    pin = cell.group("pin", related)
-    for attr, in_edge in (("rise_capacitance", "rise"), ("fall_capacitance", "fall")):
-        s = next(s for s in res.samples if s.target == f"g{ci}_{cj}" and s.in_edge == in_edge)
-        what = f"{related} {attr} (bench slew {s.slew_ns:.4f} ns, load {s.load_pf:.4f} pF)"
-        add("pin_capacitance", what, s.pin_cap_pf, pin.number(attr), "capacitance")
-    cap = pin.number("capacitance")
-    mean = (pin.number("rise_capacitance") + pin.number("fall_capacitance")) / 2
-    add("pin_capacitance", f"{related} capacitance = mean of rise and fall", cap, mean, "capacitance",
-        "committed_vs_regenerated_liberty")
+    arc = res.arc
+    if arc in groups:
+        g = groups[arc]
+        mine = [s for s in res.samples if s.related == arc]
+        # tables: each coverage sample against the table of its output edge, one comparison per entry
+        for entry, kinds in TABLES.items():
+            for kind in kinds:
+                edge = "rise" if kind.startswith("cell_rise") or kind.startswith("rise") else "fall"
+                tab = _table(g, kind)
+                for s in mine:
+                    if s.out_edge != edge or not s.target.startswith("g"):
+                        continue
+                    if entry == "power":
+                        out.append(energy(kind, s, mine, g))
+                        continue
+                    ref = tab.at(s.slew_ns, s.load_pf)
+                    got = {"delay": s.delay_ns, "transition": s.transition_ns}[entry]
+                    what = f"{kind} [{s.target}] slew {s.slew_ns:.4f} ns load {s.load_pf:.5f} pF"
+                    out.append(_finding(kind, what, got, ref, "time", tol))
+        # the arc at the SDC point (the spec's one-arc re-simulation)
+        for s in mine:
+            if s.target.startswith("arc"):
+                kind = "cell_rise" if s.out_edge == "rise" else "cell_fall"
+                ref = _table(g, kind).at(s.slew_ns, s.load_pf)
+                what = f"arc {arc}->{y} {kind} at slew {s.slew_ns:.4f} ns load {s.load_pf:.4f} pF"
+                add("arc", what, s.delay_ns, ref, "time")
 
-    # leakage per state and the cell's mean
-    states = {g.attr("when"): g.number("value") for g in cell.groups("leakage_power")}
-    for when, bench_nw in sorted(res.leakage_nw.items()):
-        if when not in states:
-            out.append(Finding("leakage", when, False, "no leakage_power for this state"))
+    # every other arc at its one point (next to the pin-capacitance point): each table
+    for related, g in groups.items():
+        if related == arc:
             continue
-        what = f"leakage_power when {when}"
-        add("leakage", what, bench_nw, states[when], "leakage")
+        mine = [s for s in res.samples if s.related == related and s.target == f"p_{related.lower()}"]
+        if not mine:
+            out.append(Finding("arcs", f"{related} -> {y}", False, "the bench did not switch this input"))
+        for s in mine:
+            where = f"{related}->{y} [{s.target}] slew {s.slew_ns:.4f} ns load {s.load_pf:.5f} pF"
+            for kind, got in ((f"cell_{s.out_edge}", s.delay_ns), (f"{s.out_edge}_transition", s.transition_ns)):
+                add("arcs", f"{kind} {where}", got, _table(g, kind).at(s.slew_ns, s.load_pf), "time")
+            f = energy(f"{s.out_edge}_power", s, mine, g, "arcs")
+            f.what = f.what.replace(f"[{s.target}]", f"{related}->{y} [{s.target}]")
+            out.append(f)
+
+    # input pin capacitance of every input, at the bench point next to the Liberty's measurement point
+    ci, cj = C.PINCAP_POINT
+    for pin in cell.groups("pin"):
+        if pin.attr("direction") != "input":
+            continue
+        p = pin.name
+        target = f"g{ci}_{cj}" if p == arc else f"p_{p.lower()}"
+        for attr, in_edge in (("rise_capacitance", "rise"), ("fall_capacitance", "fall")):
+            s = next((s for s in res.samples if s.related == p and s.target == target and s.in_edge == in_edge), None)
+            if s is None:
+                out.append(Finding("pin_capacitance", f"{p} {attr}", False, "the bench did not switch this input"))
+                continue
+            what = f"{p} {attr} (bench slew {s.slew_ns:.4f} ns, load {s.load_pf:.4f} pF)"
+            add("pin_capacitance", what, s.pin_cap_pf, pin.number(attr), "capacitance")
+        mean = (pin.number("rise_capacitance") + pin.number("fall_capacitance")) / 2
+        add("pin_capacitance", f"{p} capacitance = mean of rise and fall", pin.number("capacitance"), mean,
+            "capacitance", "committed_vs_regenerated_liberty")
+
+    # leakage: each leakage_power group against the one bench state its `when` names,
+    # every bench state named by exactly one group, and the cell's mean
+    lk = cell.groups("leakage_power")
+    for grp in lk:
+        when = grp.attr("when", None)
+        at = [k for k, st in res.states.items() if holds(when, st)]
+        if len(at) != 1:
+            out.append(Finding("leakage", f"leakage_power when {when}", False,
+                               f"names {len(at)} input states of the bench, not one"))
+            continue
+        add("leakage", f"leakage_power when {when} (bench {at[0]})", res.leakage_nw[at[0]], grp.number("value"),
+            "leakage")
+    for k, st in res.states.items():
+        n = sum(holds(grp.attr("when", None), st) for grp in lk)
+        if n != 1:
+            out.append(Finding("leakage", f"state {k}", False, f"in {n} leakage_power groups, not one"))
     bench_mean = sum(res.leakage_nw.values()) / len(res.leakage_nw)
-    add("leakage", "cell_leakage_power", bench_mean, cell.number("cell_leakage_power"), "leakage")
+    add("leakage", f"cell_leakage_power (mean of the bench's {len(res.leakage_nw)} states)", bench_mean,
+        cell.number("cell_leakage_power"), "leakage")
 
     # max_capacitance: at the stated load the slower edge reaches default_max_transition
     mc = cell.group("pin", y).number("max_capacitance")
