@@ -7,6 +7,7 @@ rise_transition, fall_transition); energies (rise_power, fall_power), capacitanc
 (units, index, senses, functions, states) must be equal. A missing committed file
 fails. Damage: a copy with one cell_rise value halved fails."""
 import copy
+import itertools
 
 import pytest
 
@@ -65,8 +66,31 @@ def test_committed_equals_regenerated(regenerated, cell, key):
     assert diffs == [], "\n".join(diffs[:20])
 
 
+def _sensitises(function, related, when, inputs):
+    """Whether, at every state of the other inputs where `when` holds (every state if
+    there is no `when`), the output follows `related`; and the sense it follows with
+    there ('negative_unate', 'positive_unate', or None if it differs between states)."""
+    others = [p for p in inputs if p != related]
+    senses = set()
+    for bits in itertools.product((0, 1), repeat=len(others)):
+        side = dict(zip(others, bits))
+        if when is not None and not C.evaluate(when, side):
+            continue
+        lo, hi = C.evaluate(function, {**side, related: 0}), C.evaluate(function, {**side, related: 1})
+        if lo == hi:
+            return False, None
+        senses.add("positive_unate" if hi > lo else "negative_unate")
+    return bool(senses), (senses.pop() if len(senses) == 1 else None)
+
+
 def test_regenerated_has_every_entry(regenerated, core):
-    """The entry types of issue 2f are all there, with the spec's units and index."""
+    """The entry types of issue 2f are all there, with the spec's units and index, for
+    a cell of any number of inputs: a leakage state per input state (2^n, each state
+    named once) and their mean; capacitances of every input; for every output
+    max_capacitance and one arc per input its function depends on (a timing group and
+    an internal_power group with that related_pin and the same `when`), whose `when`
+    (any cell with side inputs has one) names states at which the output follows the
+    pin, with the sense the function gives there; every table on the spec's index."""
     lib = CONV["liberty"]
     for cell in core:
         for key in CORNERS:
@@ -78,25 +102,57 @@ def test_regenerated_has_every_entry(regenerated, core):
             assert float(top.attr("input_threshold_pct_rise")) == lib["delay_threshold_pct"]
             assert float(top.attr("slew_derate_from_library")) == lib["slew_derate_from_library"]
             c = top.group("cell", cell)
+            inputs = [p.name for p in c.groups("pin") if p.attr("direction") == "input"]
+            assert inputs, cell
             states = c.groups("leakage_power")
-            assert len(states) == 2 ** sum(p.attr("direction") == "input" for p in c.groups("pin"))
+            assert len(states) == 2 ** len(inputs)
+            for bits in itertools.product((0, 1), repeat=len(inputs)):
+                st = dict(zip(inputs, bits))
+                assert sum(C.evaluate(s.attr("when"), st) for s in states) == 1, (cell, key, st)
             mean = sum(s.number("value") for s in states) / len(states)
             assert c.number("cell_leakage_power") == pytest.approx(mean, rel=1e-6)
+            outputs = [p for p in c.groups("pin") if p.attr("direction") == "output"]
+            assert outputs, cell
             for pin in c.groups("pin"):
                 if pin.attr("direction") == "input":
                     for a in ("capacitance", "rise_capacitance", "fall_capacitance"):
                         assert pin.number(a) > 0
                     continue
                 assert pin.number("max_capacitance") > 0
-                tm = pin.group("timing")
-                assert tm.attr("timing_sense") in ("negative_unate", "positive_unate")
-                for t in C.TIME_TABLES:
-                    tab = L.Table.of(tm.group(t))
-                    assert list(tab.index_1) == lib["index_input_transition_ns"]
-                    assert list(tab.index_2) == lib["index_output_load_pf"]
-                ip = pin.group("internal_power")
-                for t in C.ENERGY_TABLES:
-                    L.Table.of(ip.group(t))
+                function = pin.attr("function")
+                timings, powers = pin.groups("timing"), pin.groups("internal_power")
+                related = sorted(tm.attr("related_pin") for tm in timings)
+                assert related == sorted(set(related)), f"{cell} {key}: two arcs from one pin: {related}"
+                assert set(related) <= set(inputs)
+                assert sorted(ip.attr("related_pin") for ip in powers) == related
+                for tm in timings:
+                    r = tm.attr("related_pin")
+                    when = tm.attr("when", None)
+                    if len(inputs) > 1:
+                        assert when is not None, f"{cell} {key}: arc {r} has side inputs but no when"
+                    ok, sense = _sensitises(function, r, when, inputs)
+                    assert ok, f"{cell} {key}: the output does not follow {r} where {when} holds"
+                    assert tm.attr("timing_sense") == sense, (cell, key, r, when)
+                    ip = next(ip for ip in powers if ip.attr("related_pin") == r)
+                    assert ip.attr("when", None) == when, (cell, key, r)
+                    for t in C.TIME_TABLES:
+                        tab = L.Table.of(tm.group(t))
+                        assert list(tab.index_1) == lib["index_input_transition_ns"]
+                        assert list(tab.index_2) == lib["index_output_load_pf"]
+                    for t in C.ENERGY_TABLES:
+                        tab = L.Table.of(ip.group(t))
+                        assert list(tab.index_1) == lib["index_input_transition_ns"]
+                        assert list(tab.index_2) == lib["index_output_load_pf"]
+                # every input the function depends on has its arc
+                depends = [p for p in inputs if _depends(function, p, inputs)]
+                assert sorted(related) == sorted(depends), (cell, key, related, depends)
+
+
+def _depends(function, pin, inputs):
+    others = [p for p in inputs if p != pin]
+    return any(C.evaluate(function, {**dict(zip(others, bits)), pin: 0})
+               != C.evaluate(function, {**dict(zip(others, bits)), pin: 1})
+               for bits in itertools.product((0, 1), repeat=len(others)))
 
 
 def test_regeneration_is_deterministic(regenerated, tmp_path):
@@ -113,9 +169,18 @@ def _tt(cell):
     return C.committed_path(cell, C.corner("tt").libcorner)
 
 
-def _scaled_cell_rise(lib, cell, i, j, factor):
+def _out(lib, cell):
+    return next(p for p in lib.group("cell", cell).groups("pin") if p.attr("direction") == "output")
+
+
+def _timings(lib, cell):
+    """The timing groups (arcs) of the cell's output, in file order."""
+    return _out(lib, cell).groups("timing")
+
+
+def _scaled_cell_rise(lib, cell, i, j, factor, arc=0):
     d = copy.deepcopy(lib)
-    g = d.group("cell", cell).group("pin", "Y").group("timing").group("cell_rise")
+    g = _timings(d, cell)[arc].group("cell_rise")
     t = L.Table.of(g)
     t.values[i, j] *= factor
     t.store(g)
@@ -127,14 +192,20 @@ def test_missing_committed_file_fails(regenerated, core, tmp_path):
     assert diffs and "missing" in diffs[0]
 
 
-def test_one_cell_rise_value_halved_fails(regenerated, core, tmp_path):
-    cell = core[0]
+@pytest.mark.parametrize("cell", C.core_cells())
+def test_one_cell_rise_value_halved_fails(regenerated, cell, tmp_path):
+    """One value of one arc's cell_rise halved: exactly one difference, naming that
+    table, that value and (a cell of several arcs) that arc; the points are spread over
+    the arcs, so each arc of a four-input cell gets one."""
     lib = L.read(_tt(cell))
-    for i, j in ((0, 0), (2, 2), (4, 4), (1, 3)):
+    arcs = _timings(lib, cell)
+    for k, (i, j) in enumerate(((0, 0), (2, 2), (4, 4), (1, 3))):
+        arc = k % len(arcs)
         damaged = tmp_path / f"halved_{i}{j}.lib"
-        damaged.write_text(L.write(_scaled_cell_rise(lib, cell, i, j, 0.5)))
+        damaged.write_text(L.write(_scaled_cell_rise(lib, cell, i, j, 0.5, arc)))
         diffs = C.check_committed(cell, "tt", committed=damaged)
         assert len(diffs) == 1 and "cell_rise" in diffs[0] and f"[{i}][{j}]" in diffs[0], diffs
+        assert f"timing()[related_pin {arcs[arc].attr('related_pin')}" in diffs[0], diffs
 
 
 def test_committed_figures_near_the_limit(regenerated, core, tmp_path):
@@ -142,7 +213,7 @@ def test_committed_figures_near_the_limit(regenerated, core, tmp_path):
     a non-time figure (leakage) the same, with no floor."""
     cell = core[0]
     lib = L.read(_tt(cell))
-    g = lib.group("cell", cell).group("pin", "Y").group("timing").group("cell_rise")
+    g = _timings(lib, cell)[0].group("cell_rise")
     i, j = 4, 4                     # the largest delay: 1 % of it is well above 0.5 ps
     assert L.Table.of(g).values[i, j] * 0.01 > 0.0005
     for factor, ok in ((1.009, True), (0.991, True), (1.011, False), (0.989, False)):
@@ -162,12 +233,41 @@ def test_a_changed_sense_or_function_fails(regenerated, core, tmp_path):
     cell = core[0]
     lib = L.read(_tt(cell))
     d = copy.deepcopy(lib)
-    tm = d.group("cell", cell).group("pin", "Y").group("timing")
+    tm = _timings(d, cell)[0]
     tm.set_attr("timing_sense", L.quote("positive_unate"))
     p = tmp_path / "sense.lib"
     p.write_text(L.write(d))
     assert any("timing_sense" in x for x in C.check_committed(cell, "tt", committed=p))
     d = copy.deepcopy(lib)
-    d.group("cell", cell).group("pin", "Y").set_attr("function", L.quote("(A)"))
+    _out(d, cell).set_attr("function", L.quote("(A)"))
     p.write_text(L.write(d))
     assert any("function" in x for x in C.check_committed(cell, "tt", committed=p))
+
+
+MULTI_ARC = [c for c in C.core_cells() if len(_timings(L.read(_tt(c)), c)) > 1]
+
+
+@pytest.mark.parametrize("cell", MULTI_ARC)
+def test_a_changed_when_or_two_arcs_swapped_fail(regenerated, cell, tmp_path):
+    """A cell of several arcs: one arc's `when` changed (timing or internal_power), or
+    two arcs' related pins swapped (each arc's tables now stand under the other pin),
+    differs from the regenerated file."""
+    lib = L.read(_tt(cell))
+    p = tmp_path / "damaged.lib"
+    for which in ("timing", "internal_power"):
+        d = copy.deepcopy(lib)
+        g = _out(d, cell).groups(which)[-1]
+        when = g.attr("when")
+        g.set_attr("when", L.quote(when.replace("&", "|", 1)))
+        p.write_text(L.write(d))
+        diffs = C.check_committed(cell, "tt", committed=p)
+        assert diffs and any(which in x and "not in the regenerated" in x for x in diffs), (which, diffs)
+    d = copy.deepcopy(lib)
+    a, b = _timings(d, cell)[0], _timings(d, cell)[-1]
+    for name in ("related_pin", "when"):
+        va, vb = a.attr(name), b.attr(name)
+        a.set_attr(name, L.quote(vb))
+        b.set_attr(name, L.quote(va))
+    p.write_text(L.write(d))
+    diffs = C.check_committed(cell, "tt", committed=p)
+    assert any("cell_rise" in x for x in diffs), diffs[:5]

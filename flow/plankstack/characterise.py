@@ -837,6 +837,10 @@ def liberty_differences(committed, regenerated, where=""):
     from . import tolerance as T
     out = []
     here = f"{where}/{committed.kind}({','.join(L.unquote(a) for a in committed.args)})"
+    # a group told apart by its selecting attributes (an arc: related_pin, when) names them
+    sel = [f"{n} {committed.attr(n)}" for n in ("related_pin", "when") if committed.attr(n, None) is not None]
+    if sel:
+        here += "[" + ", ".join(sel) + "]"
     attrs_c = [it for it in committed.items if isinstance(it, L.Attr)]
     attrs_r = {it.name: it for it in regenerated.items if isinstance(it, L.Attr)}
     for a in attrs_c:
