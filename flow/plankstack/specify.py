@@ -1,8 +1,17 @@
 """The specify block of each cell's Verilog model, written from its committed Liberty.
 
-For every timing arc (related pin -> output) of cells/<cell>/<cell>__<libcorner>.lib:
+For every timing arc (related pin -> output) of cells/<cell>/<cell>__<libcorner>.lib,
+in the order of the tt file (one per input of a multi-input cell, e.g. (A => Y) ...
+(D => Y) for pl_nand4_4):
 
     (A => Y) = (rise, fall);     each min:typ:max = ff:tt:ss
+
+Where several arcs share one pin pair (told apart by their `when`), each is a
+state-dependent path, `if (B & !C) (A => Y) = (...);`, its condition the `when` in
+Verilog syntax. An arc with a `when` that alone joins its pin pair is written plainly:
+the `when` of a multi-input cell's one arc per pin only names the side inputs'
+sensitising levels, under which alone the path exists anyway. Every corner's file
+must hold the same arcs.
 
 rise and fall are cell_rise and cell_fall interpolated (bilinear, as STA does) at the
 SDC's input transition and output load (set_input_transition / set_load of
@@ -48,14 +57,24 @@ def time_unit_ns(vtext):
 
 
 def arcs(lib_group, cell):
-    """[(related, output, cell_rise Table, cell_fall Table)] of one Liberty."""
+    """[(related, output, when or None, cell_rise Table, cell_fall Table)] of one Liberty,
+    in file order."""
     out = []
     c = lib_group.group("cell", cell)
     for pin in c.groups("pin"):
         for tm in pin.groups("timing"):
-            out.append((tm.attr("related_pin"), pin.name, L.Table.of(tm.group("cell_rise")),
+            out.append((tm.attr("related_pin"), pin.name, tm.attr("when", None), L.Table.of(tm.group("cell_rise")),
                         L.Table.of(tm.group("cell_fall"))))
     return out
+
+
+def verilog_condition(when):
+    """A Liberty `when` as a Verilog expression: & | ^ ! and parentheses as they are,
+    * and + as & and |; a postfix ' (Liberty's other negation) is refused."""
+    if "'" in when:
+        raise ValueError(f"when {when!r}: postfix ' is not written as a Verilog condition")
+    text = when.replace("*", "&").replace("+", "|")
+    return re.sub(r"\s*([&|^])\s*", r" \1 ", text).strip()
 
 
 def lib_time_ns(lib_group):
@@ -77,19 +96,38 @@ def expected_lines(cell, libs=None, vtext=None):
     unit = time_unit_ns(vtext)
     slew, load = sdc_point()
     per_corner = {k: arcs(libs[k], cell) for k in MTM_CORNERS}
+    keyed = {}
+    for k, v in per_corner.items():
+        keyed[k] = {}
+        for r, o, w, cr, cf in v:
+            if (r, o, w) in keyed[k]:
+                raise ValueError(f"{cell} {k}: two arcs {r} -> {o} when {w}")
+            keyed[k][(r, o, w)] = (cr, cf)
+    typ = MTM_CORNERS[1]
+    for k in MTM_CORNERS:
+        if set(keyed[k]) != set(keyed[typ]):
+            raise ValueError(f"{cell}: the {k} Liberty's arcs differ from the {typ} one's: "
+                             f"{sorted(map(str, set(keyed[k]) ^ set(keyed[typ])))}")
+    pairs = {}
+    for r, o, w, _, _ in per_corner[typ]:
+        pairs[(r, o)] = pairs.get((r, o), 0) + 1
     lines = [f"// From {cell}__<corner>.lib by plankstack.specify: cell_rise, cell_fall at "
              f"input transition {slew:g} ns, load {load:g} pF (plankstack.sdc);",
              f"// min:typ:max = {':'.join(MTM_CORNERS)}, in units of {unit:g} ns."]
-    keyed = {k: {(r, o): (cr, cf) for r, o, cr, cf in v} for k, v in per_corner.items()}
-    for related, output, _, _ in per_corner[MTM_CORNERS[1]]:
+    for related, output, when, _, _ in per_corner[typ]:
         rise, fall = [], []
         for k in MTM_CORNERS:
-            cr, cf = keyed[k][(related, output)]
+            cr, cf = keyed[k][(related, output, when)]
             ns = lib_time_ns(libs[k])
             rise.append(cr.at(slew, load) * ns / unit)
             fall.append(cf.at(slew, load) * ns / unit)
         f = lambda xs: ":".join(f"{x:.{DECIMALS}f}" for x in xs)   # noqa: E731
-        lines.append(f"({related} => {output}) = ({f(rise)}, {f(fall)});")
+        cond = ""
+        if pairs[(related, output)] > 1:
+            if when is None:
+                raise ValueError(f"{cell}: several arcs {related} -> {output}, one without a when")
+            cond = f"if ({verilog_condition(when)}) "
+        lines.append(f"{cond}({related} => {output}) = ({f(rise)}, {f(fall)});")
     return lines
 
 
@@ -110,10 +148,11 @@ def rewrite(vtext, lines):
     return vtext[:m.start(2)] + body + vtext[m.end(2):]
 
 
-def check(cell):
-    """[] when the committed Verilog's specify block is what the committed Liberty says."""
-    vtext = verilog_path(cell).read_text()
-    want, have = expected_lines(cell, vtext=vtext), current_lines(vtext)
+def check(cell, vtext=None, libs=None):
+    """[] when the Verilog's specify block (the committed model, or vtext) is what the
+    committed Liberty (or libs: {corner key: parsed library}) says."""
+    vtext = vtext if vtext is not None else verilog_path(cell).read_text()
+    want, have = expected_lines(cell, libs, vtext=vtext), current_lines(vtext)
     if want == have:
         return []
     return [f"{cell}.v specify block differs from the Liberty:", "  Verilog: " + " | ".join(have),
