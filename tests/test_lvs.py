@@ -91,13 +91,165 @@ def test_pex_has_resistance_and_devices(extracted, cell):
 
 @pytest.mark.parametrize("cell", CELLS)
 def test_pex_total_c_equals_c_netlist(extracted, cell):
-    """The corrected R+C netlist holds, net by net, the C netlist's total capacitance
-    within extract.TOTAL_C_TOLERANCE (0.2 % or 1 aF)."""
+    """The corrected R+C netlist holds every net of the C netlist (pins, device
+    terminals, capacitor ends: a stack's inner nodes included) and no other, and, net by
+    net and pair of nets by pair, the C netlist's capacitance within
+    extract.TOTAL_C_TOLERANCE (0.2 % or 1 aF)."""
     ext = extracted[cell]
-    c_tot = extract.net_total_capacitance(extract.parse_subckt(ext.c.read_text(), cell))
-    p_tot = extract.net_total_capacitance(extract.parse_subckt(ext.pex.read_text(), cell))
-    assert set(c_tot) == set(p_tot)
-    assert extract.compare_totals(p_tot, c_tot) == []
+    c = extract.parse_subckt(ext.c.read_text(), cell)
+    pex = extract.parse_subckt(ext.pex.read_text(), cell)
+    nets = extract.circuit_nets(c)
+    assert nets == extract.circuit_nets(pex)
+    for _, terms, _, _ in c.devices:
+        assert {extract.net_of(t) for t in terms} <= nets
+    sub = extract.substrate_of((ext.folder / f"{cell}.ext").read_text())
+    assert extract.compare_with_c_netlist(pex, c, sub) == []
+    c_tot, p_tot = extract.net_total_capacitance(c), extract.net_total_capacitance(pex)
+    assert extract.compare_totals(p_tot, c_tot, nets=nets) == []
+
+
+def _inner_nodes(ext, cell):
+    """Nets of the cell that are no pin: a stack's inner nodes (diffusion between two
+    series devices)."""
+    net = extract.parse_subckt(ext.lvs.read_text(), cell)
+    return sorted(extract.circuit_nets(net) - set(net.pins))
+
+
+def test_stack_inner_nodes_keep_their_coupling(extracted):
+    """The library has cells with inner nodes (pl_nand4_4's n1..n3). Each is a net of
+    the corrected R+C netlist with the C netlist's coupling to each neighbour, none
+    lost; extresist (plain, as the flow runs it) kills none of them, so nothing is
+    restored, and the raw R+C netlist keeps every coupling pair of the C netlist (only
+    the substrate C is double-counted)."""
+    seen = 0
+    for cell in LVS_CELLS:
+        ext = extracted[cell]
+        inner = _inner_nodes(ext, cell)
+        seen += len(inner)
+        c = extract.parse_subckt(ext.c.read_text(), cell)
+        raw = extract.parse_subckt(ext.rc_raw.read_text(), cell)
+        pex = extract.parse_subckt(ext.pex.read_text(), cell)
+        pc, pr, pp = (extract.capacitance_pairs(n) for n in (c, raw, pex))
+        sub = extract.substrate_of((ext.folder / f"{cell}.ext").read_text())
+        res_ext = (ext.folder / f"{cell}.res.ext").read_text()
+        assert extract.killed_nets(res_ext) == set()
+        _, restored = extract.restore_coupling(ext.rc_raw.read_text(), cell,
+                                               (ext.folder / f"{cell}.ext").read_text(), res_ext, sub)
+        assert restored == []
+        for key, v in pc.items():
+            if sub not in key:
+                assert pr.get(key, 0.0) == pytest.approx(v, rel=1e-9, abs=1e-24), (cell, key)
+        for n in inner:
+            mine = {k: v for k, v in pc.items() if n in k}
+            assert sum(mine.values()) > 0, (cell, n)
+            for k, v in mine.items():
+                assert pp.get(k, 0.0) == pytest.approx(v, rel=1e-9, abs=1e-24), (cell, k)
+    assert seen >= 3, "no cell with a stack's inner nodes"
+
+
+def _drop_cards(text, chosen):
+    """A copy of a netlist text without the capacitor cards for which
+    chosen(net a, net b) is true; returns (text, cards dropped)."""
+    out, dropped = [], []
+    for line in text.splitlines():
+        t = line.split()
+        if len(t) >= 4 and t[0][:1] in "cC" and chosen(extract.net_of(t[1]), extract.net_of(t[2])):
+            dropped.append(line)
+            continue
+        out.append(line)
+    return "\n".join(out) + "\n", dropped
+
+
+def _inner_cases(extracted):
+    cases = []
+    for cell in LVS_CELLS:
+        for n in _inner_nodes(extracted[cell], cell):
+            cases.append((cell, n))
+    assert cases
+    return cases
+
+
+def test_an_inner_node_losing_its_coupling_fails(extracted):
+    """Damaged copies of each inner node's netlists, each must fail the check while the
+    undamaged one passes: in the corrected .pex, its largest coupling card dropped, all
+    of its coupling dropped, that card moved to another neighbour (its total unchanged),
+    the node renamed on its devices (a net of the C netlist missing); in the raw R+C
+    text (then restored and corrected as the flow does), its largest coupling card
+    dropped (extresist did not kill the node: nothing brings it back)."""
+    for cell, n in _inner_cases(extracted):
+        ext = extracted[cell]
+        c = extract.parse_subckt(ext.c.read_text(), cell)
+        pex_text = ext.pex.read_text()
+        sub = extract.substrate_of((ext.folder / f"{cell}.ext").read_text())
+        assert extract.compare_with_c_netlist(extract.parse_subckt(pex_text, cell), c, sub) == []
+        pairs = {k: v for k, v in extract.capacitance_pairs(c).items() if n in k and sub not in k}
+        big = max(pairs, key=pairs.get)
+        other = next(x for x in big if x != n)
+        damaged = {}
+        damaged["largest coupling dropped"] = _drop_cards(pex_text, lambda a, b: {a, b} == set(big))
+        damaged["all coupling dropped"] = _drop_cards(pex_text, lambda a, b: n in (a, b) and sub not in (a, b))
+        t, d = _drop_cards(pex_text, lambda a, b: {a, b} == set(big))
+        third = next(k for k in sorted(extract.circuit_nets(c)) if k not in (n, other, sub))
+        moved = "\n".join(f"Cmoved {n} {third} {d[0].split()[3]}" if ln == ".ends" else ln
+                          for ln in t.splitlines()) + "\n.ends\n"
+        damaged["coupling moved to another neighbour"] = (moved, d)
+        renamed = "\n".join(" ".join(f"{n}_renamed" if extract.net_of(t) == n else t for t in ln.split())
+                            for ln in pex_text.splitlines()) + "\n"
+        damaged["renamed"] = (renamed, [n])
+        for what, (text, dropped) in damaged.items():
+            assert dropped, (cell, n, what)
+            bad = extract.compare_with_c_netlist(extract.parse_subckt(text, cell), c, sub)
+            assert any(n in b for b in bad), (cell, n, what, bad)
+        raw, dropped = _drop_cards(ext.rc_raw.read_text(), lambda a, b: {a, b} == set(big))
+        assert dropped
+        _, restored, bad = extract.corrected_pex(cell, ext.folder, rc_text=raw)
+        assert restored == [] and any(n in b for b in bad), (cell, n, bad)
+
+
+def test_coupling_extresist_drops_with_a_killed_node_is_restored(cells_built):
+    """extresist does drop the coupling of a node it kills: run on every net (`extresist
+    all`, as in a row of cells, which networks the unlabelled stack nodes too), it kills
+    pl_nand4_4's inner nodes and writes none of their coupling; each side's substrate C
+    keeps it. The netlist corrected without the restoration fails the check on those
+    pairs (while each net's total C still agrees: only the pairs show it); with it
+    (the flow's corrected_pex), every net and pair of the C netlist is held again. A
+    coupling card between two nets extresist did not kill, dropped from that raw
+    text, is not brought back and fails."""
+    cell = max(LVS_CELLS, key=lambda c: len(_inner_nodes(extract.outputs(c), c)))
+    folder = work("extresist_all")
+    script = folder / "extract_all.tcl"
+    text = extract.MAGIC_SCRIPT.read_text()
+    assert re.search(r"^extresist$", text, re.M)
+    script.write_text(re.sub(r"^extresist$", "extresist all", text, flags=re.M))
+    proc = tools.magic(script, folder, f"{cell}.extract.log",
+                       {"TOP": cell, "MAG": str((cells_built / cell / cell).resolve())})
+    assert f"EXTRACT_DONE {cell}" in proc.stdout + proc.stderr
+    inner = set(_inner_nodes(extract.outputs(cell), cell))
+    res_ext = (folder / f"{cell}.res.ext").read_text()
+    assert extract.killed_nets(res_ext) >= inner and inner
+    c = extract.parse_subckt((folder / f"{cell}.c.spice").read_text(), cell)
+    raw_text = (folder / f"{cell}.rc.spice").read_text()
+    raw = extract.capacitance_pairs(extract.parse_subckt(raw_text, cell))
+    sub = extract.substrate_of((folder / f"{cell}.ext").read_text())
+    lost = [k for k, v in extract.capacitance_pairs(c).items()
+            if sub not in k and set(k) & inner and v > 1e-18 and raw.get(k, 0.0) == 0.0]
+    assert lost, "extresist kept the killed nodes' coupling"
+    plain = extract.parse_subckt(extract.correct_coupling(raw_text, cell, sub, extract.processed_nets(res_ext)), cell)
+    bad = extract.compare_with_c_netlist(plain, c, sub)
+    assert all(any(f"{a}-{b}:" in x for x in bad) for a, b in lost), bad
+    assert not [x for x in extract.compare_totals(extract.net_total_capacitance(plain),
+                                                  extract.net_total_capacitance(c))
+                if any(f"net {n}:" in x for n in inner)], "the totals of the inner nodes still agree"
+    pex, restored, bad = extract.corrected_pex(cell, folder)
+    assert bad == [], bad
+    assert {(a, b) for a, b, _ in restored} >= set(lost)
+    assert all(set((a, b)) & inner for a, b, _ in restored)
+    k = next(k for k, v in sorted(extract.capacitance_pairs(c).items(), key=lambda kv: -kv[1])
+             if sub not in k and not set(k) & inner)
+    damaged, dropped = _drop_cards(raw_text, lambda a, b: (a, b) == k or (b, a) == k)
+    assert dropped
+    _, _, bad = extract.corrected_pex(cell, folder, rc_text=damaged)
+    assert any(f"{k[0]}-{k[1]}:" in x for x in bad), bad
 
 
 def test_uncorrected_rc_netlist_fails_the_total_c_check(extracted):

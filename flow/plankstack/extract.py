@@ -12,10 +12,29 @@ capacitance to the substrate, spread over the net's R-network nodes. Measured on
 the kit's inv_4: net Y totals 1.09 fF in the C netlist and 2.09 fF in the R+C one,
 the excess being exactly Y's coupling (1.00 fF). The correction scales each net's
 substrate capacitors (all its R-network nodes alike) by (G - K) / G, where G is the
-net's substrate C and K its coupling C in the R+C netlist, so the coupling counts
+net's substrate C in the R+C netlist and K its coupling C as the .ext lists it (full
+values: ext2spice writes a coupling below about 1 aF as 0, and several such, as a cut
+layout leaves them, summed past the tolerance), so the coupling counts
 once (only the nets extresist processed, listed in its .res.ext, carry the double
-count; the others are left as they are). It is then checked against the C netlist, which Magic computes independently
-of extresist: each net's total C must agree within TOTAL_C_TOLERANCE.
+count; the others are left as they are). It is then checked against the C netlist,
+which Magic computes independently of extresist (compare_with_c_netlist): every net
+of the C netlist, a stack's inner nodes included, must be in the R+C netlist with its
+total C, and with its coupling to each other net, within TOTAL_C_TOLERANCE.
+
+A stack's inner nodes (pl_nand4_4's n1..n3, Magic's a_202_72#, a_386_72#, a_570_72#:
+diffusion between two series devices, no contact, no label) are not R networks in
+the flow's extraction: plain `extresist` networks the labelled nets only
+(flow/magic/extract_magic.tcl), so the R+C netlist keeps them as plain nets, with
+exactly the C netlist's coupling capacitors (to VGND, VPWR, Y: 0.0660, 0.0518,
+0.0492 fF in all) and no substrate capacitance (their junction capacitance is in the
+devices' ad/as/pd/ps), which the correction leaves alone. Nor does extresist drop the
+coupling of the labelled nets it networks: every coupling pair of the raw R+C netlist
+equals the C netlist's, only the substrate C is double-counted. It does drop the
+coupling of a node it kills and networks under a new name: under `extresist all` the
+inner nodes become a_202_72.t0 ... and all their coupling is gone from both sides,
+each side's substrate C keeping the amount (totals agree, the pairs do not).
+restore_coupling puts such coupling back from the .ext before the correction; in the
+flow's extraction it finds nothing to restore (tests/test_lvs.py runs both).
 
 Every netlist (and the raw R+C one kept beside them) is written in a canonical form,
 so that two extractions of one layout are byte-identical and the caches keyed on a
@@ -67,8 +86,10 @@ def si_value(text):
 
 
 def net_of(node):
-    """Magic's R-network node 'Y.t3' / 'VGND.n2' belongs to net 'Y' / 'VGND'."""
-    return _NODE_SUFFIX.sub("", node)
+    """Magic's R-network node 'Y.t3' / 'VGND.n2' belongs to net 'Y' / 'VGND'. A net
+    Magic named itself ('a_202_72#', no label) loses its '#' when extresist makes it an
+    R network ('a_202_72.t0'): the net is 'a_202_72' either way."""
+    return _NODE_SUFFIX.sub("", node).rstrip("#")
 
 
 def join_continuations(text):
@@ -146,9 +167,12 @@ def processed_nets(res_ext_text):
     return {net_of(m.group(1)) for m in re.finditer(r'^rnode\s+"([^"]+)"', res_ext_text, re.M)}
 
 
-def coupling_factors(netlist, substrate, processed=None):
+def coupling_factors(netlist, substrate, processed=None, coupling_of=None):
     """(G - K) / G for every net with substrate capacitance that extresist processed
-    (all nets if processed is None); see the module doc."""
+    (all nets if processed is None); see the module doc. K is the net's coupling as
+    the netlist writes it, or coupling_of[net] where given (the .ext's full values:
+    ext2spice writes a coupling below about 1 aF as 0, while Magic's double count
+    added its full value to the substrate C)."""
     ground, coupling = {}, {}
     for _, a, b, c in netlist.capacitors:
         na, nb = net_of(a), net_of(b)
@@ -164,8 +188,10 @@ def coupling_factors(netlist, substrate, processed=None):
     for n, g in ground.items():
         if processed is not None and n not in processed:
             continue
-        k = coupling.get(n, 0.0)
-        if g - k < -1e-21:
+        k = coupling_of.get(n, 0.0) if coupling_of is not None else coupling.get(n, 0.0)
+        # Magic writes 5 significant digits: a net whose substrate C is all double count
+        # (g = k) may come out a rounding step below
+        if g - k < -TOTAL_C_TOLERANCE["absolute_fF"] * 1e-15:
             raise ValueError(f"net {n}: coupling {k * 1e15:.5f} fF exceeds its substrate C "
                              f"{g * 1e15:.5f} fF; Magic's R+C netlist is not the double-counted "
                              f"form this correction assumes")
@@ -173,11 +199,105 @@ def coupling_factors(netlist, substrate, processed=None):
     return factors
 
 
-def correct_coupling(rc_text, cell, substrate, processed=None):
+RESTORE_MIN_F = 5e-21      # half of Magic's last written digit (0.00001 fF): a deficit below it is rounding
+
+
+def killed_nets(res_ext_text):
+    """Nets whose node extresist replaced by an R network under a new name: its
+    'killnode' lines (an unlabelled node such as a stack's inner a_202_72#, networked
+    as a_202_72.t0 ...)."""
+    return {net_of(m.group(1)) for m in re.finditer(r'^killnode\s+"([^"]+)"', res_ext_text, re.M)}
+
+
+def ext_couplings(ext_text):
+    """Coupling capacitance between each pair of nets of a Magic .ext file ('cap' lines,
+    attofarads times the file's capacitance scale) {(net, net) in name order: F}."""
+    m = re.search(r"^scale\s+\S+\s+(\S+)", ext_text, re.M)
+    cscale = float(m.group(1)) if m else 1.0
+    pairs = {}
+    for a, b, v in re.findall(r'^cap\s+"([^"]+)"\s+"([^"]+)"\s+(\S+)', ext_text, re.M):
+        na, nb = net_of(a), net_of(b)
+        if na != nb:
+            key = tuple(sorted((na, nb)))
+            pairs[key] = pairs.get(key, 0.0) + float(v) * cscale * 1e-18
+    return pairs
+
+
+def restore_coupling(rc_text, cell, ext_text, res_ext_text, substrate):
+    """The R+C netlist text with the coupling capacitance extresist dropped put back,
+    and the list of what was restored [(net, net, F)].
+
+    What extresist drops: the coupling capacitors of a net whose node it kills and
+    replaces by an R network under a new name ('killnode' in the .res.ext: an
+    unlabelled node, e.g. a stack's inner node a_202_72#, under `extresist all` or once
+    such a node is networked). They go on both sides, while each side's substrate C
+    keeps the amount, as for every coupling (magic issue #550): each net's total C
+    still agrees with the C netlist, but coupling to a switching neighbour has become
+    capacitance to ground. How it is restored: for each pair of nets with a killed net
+    in it, the coupling the extraction's own .ext lists ('cap' lines) and the R+C
+    netlist lacks (by more than RESTORE_MIN_F, a rounding step) is added as one
+    capacitor between the two nets, at each net's node of largest substrate C (its R
+    network's bulk; the plain net node where the net has one). correct_coupling, run
+    after this, counts it in K and takes it out of both nets' substrate C, where Magic
+    had left it. Nothing else is restored: coupling missing between nets extresist did
+    not kill is a fault for compare_with_c_netlist to report. With plain `extresist`
+    (our script) no node of the library's cells is killed (the stack nodes stay plain
+    nets with their coupling; the labelled nets keep theirs) and the text comes back
+    unchanged."""
+    killed = killed_nets(res_ext_text)
+    if not killed:
+        return rc_text, []
+    rc = parse_subckt(rc_text, cell)
+    have, want = capacitance_pairs(rc), ext_couplings(ext_text)
+    nodes, ground = {}, {}
+    for _, terms, _, _ in rc.devices:
+        for n in terms:
+            nodes.setdefault(net_of(n), set()).add(n)
+    for _, a, b, c in rc.resistors + rc.capacitors:
+        for n in (a, b):
+            nodes.setdefault(net_of(n), set()).add(n)
+    for _, a, b, c in rc.capacitors:
+        na, nb = net_of(a), net_of(b)
+        if (na == substrate) != (nb == substrate):
+            node = b if na == substrate else a
+            ground[node] = ground.get(node, 0.0) + c
+
+    def anchor(net):
+        cands = nodes[net]
+        plain = [n for n in cands if not _NODE_SUFFIX.search(n)]
+        if plain:
+            return sorted(plain)[0]
+        return max(sorted(cands, key=_natural), key=lambda n: ground.get(n, 0.0))
+
+    restored, cards = [], []
+    for (a, b), v in sorted(want.items()):
+        if substrate in (a, b) or not ({a, b} & killed) or a not in nodes or b not in nodes:
+            continue
+        missing = v - have.get((a, b), 0.0)
+        if missing <= RESTORE_MIN_F:
+            continue
+        restored.append((a, b, missing))
+        cards.append(f"Crestored{len(cards)} {anchor(a)} {anchor(b)} {missing * 1e15:.6g}f")
+    if not cards:
+        return rc_text, []
+    out, in_cell = [], False
+    for line in join_continuations(rc_text):
+        tok = line.split()
+        if tok and tok[0].lower() == ".subckt":
+            in_cell = tok[1] == cell
+        if in_cell and tok and tok[0].lower() == ".ends":
+            out.append(f"* plankstack.extract: coupling of killed nets restored ({len(cards)} pairs)")
+            out += cards
+            in_cell = False
+        out.append(line)
+    return "\n".join(out) + "\n", restored
+
+
+def correct_coupling(rc_text, cell, substrate, processed=None, coupling_of=None):
     """Rewrite the R+C netlist with each net's substrate capacitors scaled so
-    that its coupling capacitance counts once."""
+    that its coupling capacitance counts once (coupling_of: see coupling_factors)."""
     netlist = parse_subckt(rc_text, cell)
-    factors = coupling_factors(netlist, substrate, processed)
+    factors = coupling_factors(netlist, substrate, processed, coupling_of)
     out = [f"* {cell}: Magic R+C extraction (extresist), coupling capacitance counted once",
            f"* (plankstack.extract: substrate C of each net scaled by (G-K)/G, substrate node {substrate})"]
     in_cell = False
@@ -195,15 +315,78 @@ def correct_coupling(rc_text, cell, substrate, processed=None):
     return "\n".join(out) + "\n"
 
 
-def compare_totals(pex_totals, c_totals, tolerance=TOTAL_C_TOLERANCE):
-    """Return a list of messages, one per net whose totals disagree (empty: agree)."""
+def compare_totals(pex_totals, c_totals, tolerance=TOTAL_C_TOLERANCE, nets=()):
+    """Return a list of messages, one per net whose totals disagree (empty: agree).
+    Every net of nets is compared too (one that carries no capacitor in either netlist
+    has 0 in both), as is every net of either totals; a net absent from one side
+    counts 0 there."""
     bad = []
-    for n in sorted(set(pex_totals) | set(c_totals)):
+    for n in sorted(set(pex_totals) | set(c_totals) | set(nets)):
         p, c = pex_totals.get(n, 0.0), c_totals.get(n, 0.0)
         limit = max(tolerance["relative"] * abs(c), tolerance["absolute_fF"] * 1e-15)
         if abs(p - c) > limit:
             bad.append(f"net {n}: total C {p * 1e15:.5f} fF in .pex vs {c * 1e15:.5f} fF in .c "
                        f"(|diff| {abs(p - c) * 1e15:.5f} fF > {limit * 1e15:.5f} fF)")
+    return bad
+
+
+def circuit_nets(netlist):
+    """Every net of a netlist: its pins, every device terminal and every R and C end,
+    R-network nodes folded into their net (net_of). A stack's inner nodes (diffusion
+    between two series devices, no pin, often no capacitor of their own) are nets here
+    through their device terminals."""
+    nets = set(netlist.pins)
+    for _, nodes, _, _ in netlist.devices:
+        nets.update(net_of(n) for n in nodes)
+    for _, a, b, _ in netlist.resistors + netlist.capacitors:
+        nets.update((net_of(a), net_of(b)))
+    return nets
+
+
+def capacitance_pairs(netlist):
+    """Capacitance between each pair of nets {(net, net) in name order: F}, R-network
+    nodes folded into their net; the pair with the substrate net is the net's
+    capacitance to the substrate."""
+    pairs = {}
+    for _, a, b, c in netlist.capacitors:
+        na, nb = net_of(a), net_of(b)
+        if na == nb:
+            continue
+        key = tuple(sorted((na, nb)))
+        pairs[key] = pairs.get(key, 0.0) + c
+    return pairs
+
+
+def compare_with_c_netlist(pex, c, substrate, tolerance=TOTAL_C_TOLERANCE):
+    """Every difference of an R+C netlist (parsed, as corrected) from the C netlist of
+    the same extraction (substrate: its substrate net, substrate_of the .ext), as
+    messages (empty: agree). Covered explicitly, every net of
+    the C netlist (circuit_nets: pins, device terminals, capacitor ends; a stack's
+    inner nodes included):
+    - it is a net of the R+C netlist (a net missing there fails), and the R+C netlist
+      has no net the C netlist lacks;
+    - its total capacitance agrees within tolerance (a net that lost its coupling, or
+      any C, fails; one that gained some likewise);
+    - so does its coupling to every other net (substrate excepted): a coupling dropped
+      where each side's substrate C kept the amount, or moved from one neighbour to
+      another, fails even where the totals do not show it. (A net's C to the
+      substrate is its total less its coupling, both held here. Its own comparison
+      would hold the rounding of Magic's written values to the 1 aF floor of a single
+      pair: ext2spice writes couplings below about 1 aF as 0, in both netlists, while
+      the double count, and so the correction, is of the full values.)"""
+    nets_c, nets_p = circuit_nets(c), circuit_nets(pex)
+    bad = [f"net {n} of the C netlist is missing from the R+C netlist" for n in sorted(nets_c - nets_p)]
+    bad += [f"net {n} of the R+C netlist is not in the C netlist" for n in sorted(nets_p - nets_c)]
+    bad += compare_totals(net_total_capacitance(pex), net_total_capacitance(c), tolerance, nets_c)
+    pp, pc = capacitance_pairs(pex), capacitance_pairs(c)
+    for key in sorted(set(pp) | set(pc)):
+        if substrate in key:
+            continue
+        p, v = pp.get(key, 0.0), pc.get(key, 0.0)
+        limit = max(tolerance["relative"] * abs(v), tolerance["absolute_fF"] * 1e-15)
+        if abs(p - v) > limit:
+            bad.append(f"nets {key[0]}-{key[1]}: C {p * 1e15:.5f} fF in .pex vs {v * 1e15:.5f} fF in .c "
+                       f"(|diff| {abs(p - v) * 1e15:.5f} fF > {limit * 1e15:.5f} fF)")
     return bad
 
 
@@ -476,6 +659,34 @@ def extract(cell, mag=None, folder=None, force=False):
     return out
 
 
+def corrected_pex(cell, folder, rc_text=None, c_text=None):
+    """The corrected R+C netlist of the extraction in folder (Magic's .ext, .res.ext,
+    .c and raw .rc netlists of cell, or the given texts in their place): coupling
+    that extresist dropped with the nodes it killed restored (restore_coupling), the
+    double count taken out (correct_coupling, each net's K its coupling in the .ext,
+    at full precision), canonical. Returns (text, restored pairs, differences from the
+    C netlist (compare_with_c_netlist; empty: agrees))."""
+    folder = Path(folder)
+    substrate = substrate_of((folder / f"{cell}.ext").read_text())
+    res_ext = folder / f"{cell}.res.ext"
+    if not res_ext.is_file():
+        raise RuntimeError(f"{cell}: extresist wrote no {res_ext.name}; cannot tell which nets "
+                           f"carry the double-counted coupling")
+    res_text = res_ext.read_text()
+    processed = processed_nets(res_text)
+    rc_text = rc_text if rc_text is not None else (folder / f"{cell}.rc.spice").read_text()
+    c_net = parse_subckt(c_text if c_text is not None else (folder / f"{cell}.c.spice").read_text(), cell)
+    ext_text = (folder / f"{cell}.ext").read_text()
+    text, restored = restore_coupling(rc_text, cell, ext_text, res_text, substrate)
+    coupling_of = {}
+    for (a, b), v in ext_couplings(ext_text).items():
+        if substrate not in (a, b):
+            coupling_of[a] = coupling_of.get(a, 0.0) + v
+            coupling_of[b] = coupling_of.get(b, 0.0) + v
+    pex_text = canonical_netlist(correct_coupling(text, cell, substrate, processed, coupling_of))
+    return pex_text, restored, compare_with_c_netlist(parse_subckt(pex_text, cell), c_net, substrate)
+
+
 def _extract_into(cell, mag, out):
     for p in (out.lvs, out.c, out.pex, out.rc_raw):
         p.unlink(missing_ok=True)
@@ -483,16 +694,7 @@ def _extract_into(cell, mag, out):
     # canonical before anything reads them (the .pex, written last, marks them done)
     for p in (out.lvs, out.c, out.rc_raw):
         canonicalise_file(p)
-    substrate = substrate_of((out.folder / f"{cell}.ext").read_text())
-    res_ext = out.folder / f"{cell}.res.ext"
-    if not res_ext.is_file():
-        raise RuntimeError(f"{cell}: extresist wrote no {res_ext.name}; cannot tell which nets "
-                           f"carry the double-counted coupling")
-    processed = processed_nets(res_ext.read_text())
-    pex_text = canonical_netlist(correct_coupling(out.rc_raw.read_text(), cell, substrate, processed))
-    c_totals = net_total_capacitance(parse_subckt(out.c.read_text(), cell))
-    pex_totals = net_total_capacitance(parse_subckt(pex_text, cell))
-    bad = compare_totals(pex_totals, c_totals)
+    pex_text, _, bad = corrected_pex(cell, out.folder)
     if bad:
         raise RuntimeError(f"{cell}: corrected R+C netlist disagrees with the C netlist:\n  "
                            + "\n  ".join(bad))
