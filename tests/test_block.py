@@ -2,9 +2,9 @@
 block.STAGES_PER_CELL instances of each, with taps and fillers) placed and routed by
 OpenROAD on our platform, and its merged GDS signed off: Magic drc(full), the kit's
 KLayout deck (feol, beol, offgrid), netgen LVS against the generated netlist with the
-cells' hand-written CDLs. Damaged copies must fail: a net swap or a dropped instance
-(LVS), a row without its tap (latch-up rules), netgen reports with property or pin
-errors (verdict)."""
+cells' hand-written CDLs. Damaged copies must fail: a net swap, two side inputs of a
+multi-input cell swapped, or a dropped instance of each core cell (LVS), a row without
+its tap (latch-up rules), netgen reports with property or pin errors (verdict)."""
 import json
 import re
 import shutil
@@ -184,15 +184,60 @@ def test_lvs_fails_on_swapped_nets_in_the_netlist(result, tmp_path):
     assert not res["match"]
 
 
-def test_lvs_fails_on_a_dropped_instance_in_the_layout(result, tmp_path):
-    lines = Path(result["lvs_spice"]).read_text().splitlines()
+def _cards(text):
+    """The cards of a SPICE text, each with its '+' continuation lines: [[line, ...]]."""
+    cards = []
+    for ln in text.splitlines():
+        if ln.startswith("+") and cards:
+            cards[-1].append(ln)
+        else:
+            cards.append([ln])
+    return cards
+
+
+@pytest.mark.parametrize("cell", tools.core_cells())
+def test_lvs_fails_on_a_dropped_instance_in_the_layout(result, tmp_path, cell):
+    """Damage: one instance of each core cell dropped from the layout's netlist (the
+    whole card: Magic continues a long instance line, as a four-input cell's is, on a
+    '+' line)."""
+    cards = _cards(Path(result["lvs_spice"]).read_text())
     core = tools.core_cells()
-    inst = [i for i, ln in enumerate(lines) if re.match(rf"X\S*\s.*\b({'|'.join(core)})\s*$", ln)]
+    inst = [i for i, c in enumerate(cards)
+            if re.match(rf"X\S*\s.*\b({'|'.join(core)})\s*$", " ".join(x.lstrip("+") for x in c))]
     assert len(inst) == block.STAGES_PER_CELL * len(core)
-    del lines[inst[len(inst) // 2]]
+    mine = [i for i in inst if " ".join(cards[i]).split()[-1] == cell]
+    assert len(mine) == block.STAGES_PER_CELL
+    del cards[mine[len(mine) // 2]]
     sp = tmp_path / "dropped.lvs.spice"
-    sp.write_text("\n".join(lines) + "\n")
+    sp.write_text("\n".join(ln for c in cards for ln in c) + "\n")
+    assert len(_cards(sp.read_text())) == len(_cards(Path(result["lvs_spice"]).read_text())) - 1
     res = block.lvs(sp, Path(result["netlist"]), _cdls(), tmp_path)
+    assert not res["match"]
+
+
+def test_lvs_fails_on_two_side_inputs_swapped_in_the_netlist(result, tmp_path):
+    """Damage: on one instance of a multi-input cell, two side inputs' nets exchanged
+    (B and C of pl_nand4_4: an asymmetric stack, so another circuit)."""
+    netlist = Path(result["netlist"])
+    text = netlist.read_text()
+    lines = re.findall(r"^  (\w+) (\w+) \((.*)\);$", text, re.M)
+    swapped = None
+    for cell, name, conns in lines:
+        pins = block.lef_pins(block.project_views([cell])[cell].lef.read_text(), cell)
+        ins = [p for p, d, u in pins if d == "INPUT" and u == "SIGNAL"]
+        if len(ins) >= 3:
+            c = dict(re.findall(r"\.(\w+)\((\w+)\)", conns))
+            a, b = ins[1], ins[2]
+            line = next(ln for ln in text.splitlines() if f" {name} (" in ln)
+            swapped = (line, line.replace(f".{a}({c[a]})", f".{a}(TMP)").replace(f".{b}({c[b]})", f".{b}({c[a]})")
+                       .replace(f".{a}(TMP)", f".{a}({c[b]})"))
+            break
+    assert swapped, "the block holds no cell with two side inputs"
+    line, new = swapped
+    assert new != line and text.count(line) == 1
+    v = tmp_path / netlist.name
+    v.write_text(text.replace(line, new))
+    res = block.lvs(result["lvs_spice"], v, _cdls(), tmp_path)
     assert not res["match"]
 
 

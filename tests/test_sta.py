@@ -3,8 +3,13 @@ the routed block at the function corners with the project SDC, derates and a SPE
 corner extracted with the corner's RC rule set. The worst max path must agree, within
 sta.PATH_DELAY_TOLERANCE, with an independent figure computed in Python (not by
 OpenSTA): the Liberty arcs along the path OpenSTA reports, at the SPEF's loads, times
-the late derate; and ss must be slower than tt. Nothing here assumes which cells the
-block holds: the path's cells come from OpenSTA's report."""
+the late derate (early on the min path), each arc chosen by its related pin and, where
+several arcs share a pin pair, by the `when` that can hold at the cell's input values;
+and ss must be slower than tt. The same holds for the min path and for the worst path
+from each input port: the block's multi-input cells have side inputs that are ports,
+and the worst path may start at any of them; the start and end points are read from
+OpenSTA's report, never assumed. Nothing here assumes which cells the block holds: the
+path's cells come from OpenSTA's report."""
 import copy
 import re
 from pathlib import Path
@@ -56,14 +61,38 @@ def test_broken_liberty_is_refused(cells_built, tmp_path):
 
 # ----------------------------------------------------------------------------- block STA
 
+def _ports(result):
+    """(input ports, output ports) of the block netlist the STA read."""
+    text = Path(result["netlist"]).read_text()
+    ins = re.findall(r"^\s*input\s+(\w+)\s*;", text, re.M)
+    outs = re.findall(r"^\s*output\s+(\w+)\s*;", text, re.M)
+    return ins, outs
+
+
 def test_reports_exist_for_tt_and_ss(result):
+    """Each corner's report holds the worst max and min paths, their start and end
+    points as OpenSTA reports them (an input port and an output port of the block,
+    whichever), and a worst max path from every input port is reported too."""
     assert set(result["corners"]) == set(corner_list()) >= {"tt", "ss"}
+    ins, outs = _ports(result)
+    assert len(ins) > 1, "the block has side inputs (multi-input cells)"
     for corner, r in result["corners"].items():
         rep = Path(r["report"])
         assert rep == paths.BUILD / "block" / "reports" / f"sta_{corner}.txt"
         text = rep.read_text()
-        assert "data arrival time" in text and "Startpoint: IN" in text and "Endpoint: OUT" in text
-        assert r["paths"]["max"]["startpoint"] == "IN" and r["paths"]["max"]["endpoint"] == "OUT"
+        assert "data arrival time" in text
+        for kind in ("max", "min"):
+            p = r["paths"][kind]
+            assert re.search(rf"^Startpoint: {re.escape(p['startpoint'])}\b", text, re.M), (corner, kind)
+            assert re.search(rf"^Endpoint: {re.escape(p['endpoint'])}\b", text, re.M), (corner, kind)
+        for kind, p in r["paths"].items():
+            assert p["startpoint"] in ins and p["endpoint"] in outs, (corner, kind)
+            assert p["path_points"][0]["pin"] == p["startpoint"] and p["path_points"][-1]["pin"] == p["endpoint"]
+        froms = {k.split(":", 1)[1]: p for k, p in r["paths"].items() if k.startswith("from:")}
+        assert set(froms) == set(ins), corner
+        assert all(p["startpoint"] == port for port, p in froms.items())
+        worst = max(froms.values(), key=lambda p: p["arrival_ns"])
+        assert r["paths"]["max"]["arrival_ns"] == pytest.approx(worst["arrival_ns"], abs=1e-6)
     assert (paths.BUILD / "block" / "reports" / "sta_summary.txt").is_file()
 
 
@@ -104,58 +133,87 @@ def test_clock_is_the_sdc_clock(result):
 
 
 def test_worst_path_agrees_with_the_liberty_arcs_at_the_spef_loads(result):
-    """Worst max path delay at tt and ss within sta.PATH_DELAY_TOLERANCE of the
-    independent figure (recomputed here from the corner's Liberty files and SPEF)."""
+    """Every reported path at tt and ss (the worst max path, the min path, the worst
+    path from each input port: starts at the chain's input and at side inputs) within
+    sta.PATH_DELAY_TOLERANCE of the independent figure (recomputed here from the
+    corner's Liberty files and SPEF), whatever port it starts at."""
     assert {"tt", "ss"} <= set(result["corners"])
     for corner, r in result["corners"].items():
-        ind = sta.corner_independent_delay(r)
-        got = r["paths"]["max"]["path_delay_ns"]
-        assert ind["delay_ns"] == pytest.approx(r["independent"]["delay_ns"], rel=1e-12)
-        assert r["independent"]["agrees"] is True
-        assert sta.path_delay_agrees(got, ind["delay_ns"]), \
-            f"{corner}: STA {got:.4f} ns, Liberty arcs at the SPEF loads {ind['delay_ns']:.4f} ns"
+        starts = set()
+        for kind, p in r["paths"].items():
+            ind = sta.corner_independent_delay(r, kind=kind)
+            got = p["path_delay_ns"]
+            assert ind["startpoint"] == p["startpoint"] and ind["endpoint"] == p["endpoint"]
+            assert ind["delay_ns"] == pytest.approx(r["independent_paths"][kind]["delay_ns"], rel=1e-12)
+            assert r["independent_paths"][kind]["agrees"] is True
+            assert sta.path_delay_agrees(got, ind["delay_ns"]), \
+                f"{corner} {kind}: STA {got:.4f} ns, Liberty arcs at the SPEF loads {ind['delay_ns']:.4f} ns"
+            starts.add(p["startpoint"])
+        assert starts == set(_ports(result)[0]), corner
+        assert r["independent"] == r["independent_paths"]["max"]
+
+
+def _longest_from_a_port(r):
+    froms = [k for k in r["paths"] if k.startswith("from:")]
+    return max(froms, key=lambda k: len(sta.path_stages(r["paths"][k]["path_points"])))
 
 
 @pytest.mark.parametrize("cell", C.core_cells())
 def test_worst_path_passes_through_every_core_cell(result, cell):
-    """The block is a chain through every core cell: the worst max path, timed by
-    OpenSTA and by the independent figure, goes through each of them."""
+    """The block is a chain through every core cell: the longest of the worst paths
+    from each input port (the chain's input), timed by OpenSTA and by the independent
+    figure, goes through each of them."""
     for corner, r in result["corners"].items():
-        on_path = {p["cell"] for p in r["paths"]["max"]["path_points"] if p["kind"] == "cell"}
-        assert cell in on_path, (corner, sorted(on_path))
-        assert cell in {s["cell"] for s in r["independent"]["stages"]}, corner
+        kind = _longest_from_a_port(r)
+        on_path = {p["cell"] for p in r["paths"][kind]["path_points"] if p["kind"] == "cell"}
+        assert cell in on_path, (corner, kind, sorted(on_path))
+        assert cell in {s["cell"] for s in r["independent_paths"][kind]["stages"]}, corner
 
 
 def test_independent_figure_follows_the_path_opensta_reports(result):
-    """Every cell on the reported path is one stage, in path order, with the path's
-    edges; the first is driven at the SDC's input transition, each next one at the
-    transition the tables give its driver; each load holds the net's SPEF total."""
+    """For every reported path: every cell on it is one stage, in path order, with the
+    path's edges; its arc is the one from the path's input pin of the cell, its `when`
+    one that can hold at the cell's input values as OpenSTA holds them; the first stage
+    is driven at the SDC's input transition, each next one at the transition the tables
+    give its driver; each load holds the net's SPEF total; the derate is the late one,
+    the early one on the min path."""
+    whens = 0
     for corner, r in result["corners"].items():
-        pts = r["paths"]["max"]["path_points"]
-        assert pts[0]["pin"] == r["paths"]["max"]["startpoint"] and pts[-1]["pin"] == r["paths"]["max"]["endpoint"]
-        ind = sta.corner_independent_delay(r)
-        st = ind["stages"]
-        on_path = [p for p in pts if p["kind"] == "cell" and p["direction"] == "output"]
-        assert [s["instance"] for s in st] == [p["instance"] for p in on_path] and st
-        assert [s["cell"] for s in st] == [p["cell"] for p in on_path]
-        assert [s["out_edge"] for s in st] == [p["edge"] for p in on_path]
-        wire = sta.spef_net_caps(r["spef"])
-        assert st[0]["slew_ns"] == sta.sdc_value("set_input_transition")
-        for prev, s in zip(st, st[1:]):
-            assert s["slew_ns"] == prev["transition_ns"]
-        for s in st:
-            assert s["wire_pf"] == wire[s["net"].replace("\\", "")] > 0
-            assert s["pin_pf"] > 0 and s["load_pf"] == pytest.approx(s["wire_pf"] + s["pin_pf"])
-        assert ind["derate"] == sta.late_derate()
-        assert ind["delay_ns"] == pytest.approx(sum(s["delay_ns"] for s in st) * ind["derate"])
+        for kind, p in r["paths"].items():
+            pts = p["path_points"]
+            ind = sta.corner_independent_delay(r, kind=kind)
+            st = ind["stages"]
+            on_path = [x for x in pts if x["kind"] == "cell" and x["direction"] == "output"]
+            assert [s["instance"] for s in st] == [x["instance"] for x in on_path] and st
+            assert [s["cell"] for s in st] == [x["cell"] for x in on_path]
+            assert [s["out_edge"] for s in st] == [x["edge"] for x in on_path]
+            ins = [x for x in pts if x["kind"] == "cell" and x["direction"] == "input"]
+            assert [s["arc"]["related_pin"] for s in st] == [x["lib_pin"] for x in ins]
+            for s in st:
+                values = p["pin_values"][s["instance"]]
+                assert s["from_pin"] in values, (kind, s["instance"])
+                if s["arc"]["when"] is not None:
+                    whens += 1
+                    assert sta.when_can_hold(s["arc"]["when"], values, s["from_pin"])
+            wire = sta.spef_net_caps(r["spef"])
+            assert st[0]["slew_ns"] == sta.sdc_value("set_input_transition")
+            for prev, s in zip(st, st[1:]):
+                assert s["slew_ns"] == prev["transition_ns"]
+            for s in st:
+                assert s["wire_pf"] == wire[s["net"].replace("\\", "")] > 0
+                assert s["pin_pf"] > 0 and s["load_pf"] == pytest.approx(s["wire_pf"] + s["pin_pf"])
+            assert ind["derate"] == (sta.early_derate() if kind == "min" else sta.late_derate())
+            assert ind["delay_ns"] == pytest.approx(sum(s["delay_ns"] for s in st) * ind["derate"])
+    assert whens, "no arc on any path has a when (the block holds a multi-input cell)"
 
 
 def test_sta_figure_off_by_two_fails(result):
     for corner, r in result["corners"].items():
-        ind = sta.corner_independent_delay(r)["delay_ns"]
-        got = r["paths"]["max"]["path_delay_ns"]
-        for factor in (2.0, 0.5):
-            assert not sta.path_delay_agrees(got * factor, ind), (corner, factor)
+        for kind, p in r["paths"].items():
+            ind = sta.corner_independent_delay(r, kind=kind)["delay_ns"]
+            got = p["path_delay_ns"]
+            for factor in (2.0, 0.5):
+                assert not sta.path_delay_agrees(got * factor, ind), (corner, kind, factor)
 
 
 def _scaled_spef(src, dst, factor):
@@ -194,7 +252,9 @@ def test_spef_capacitances_scaled_change_the_independent_figure(result, tmp_path
 
 
 def test_liberty_delays_doubled_fail_the_comparison(result, tmp_path):
-    """Damage: the corner's Liberty files with every cell_rise and cell_fall x2."""
+    """Damage: the corner's Liberty files with every cell_rise and cell_fall x2, on
+    every reported path; and one arc's delays x2 (the related pin of a stage of the
+    worst path from a side input) moves only the paths through that arc."""
     for corner, r in result["corners"].items():
         damaged = []
         for f in r["liberty_files"]:
@@ -211,11 +271,49 @@ def test_liberty_delays_doubled_fail_the_comparison(result, tmp_path):
             out.parent.mkdir(exist_ok=True)
             out.write_text(L.write(lib))
             damaged.append(out)
-        p = r["paths"]["max"]
-        good = sta.corner_independent_delay(r)["delay_ns"]
-        bad = sta.independent_path_delay(p["path_points"], p["net_loads"], damaged, r["spef"])["delay_ns"]
-        assert bad == pytest.approx(2 * good, rel=1e-9)
-        assert not sta.path_delay_agrees(p["path_delay_ns"], bad), corner
+        for kind, p in r["paths"].items():
+            good = sta.corner_independent_delay(r, kind=kind)["delay_ns"]
+            bad = sta.independent_path_delay(p["path_points"], p["net_loads"], damaged, r["spef"], kind=kind,
+                                             pin_values=p["pin_values"])["delay_ns"]
+            assert bad == pytest.approx(2 * good, rel=1e-9)
+            assert not sta.path_delay_agrees(p["path_delay_ns"], bad), (corner, kind)
+
+
+def test_one_side_input_arc_doubled_is_caught(result, tmp_path):
+    """Damage: in each corner's Liberty, the delays of the arc from the first side input
+    a path starts at (e.g. B -> Y of pl_nand4_4, when A&C&D) x2: the path from that
+    port fails the comparison; the path from the chain's input, which does not use
+    that arc, does not move."""
+    for corner, r in result["corners"].items():
+        kind = next(k for k in sorted(r["paths"]) if k.startswith("from:")
+                    and k != _longest_from_a_port(r))
+        first = sta.corner_independent_delay(r, kind=kind)["stages"][0]
+        damaged = []
+        for f in r["liberty_files"]:
+            lib = copy.deepcopy(L.read(f))
+            for cell in lib.groups("cell"):
+                if cell.name != first["cell"]:
+                    continue
+                for pin in cell.groups("pin"):
+                    for tm in pin.groups("timing"):
+                        if tm.attr("related_pin") == first["from_pin"]:
+                            for g in tm.groups():
+                                if g.kind in ("cell_rise", "cell_fall"):
+                                    t = L.Table.of(g)
+                                    t.values = t.values * 2
+                                    t.store(g)
+            out = tmp_path / f"{corner}_side" / Path(f).name
+            out.parent.mkdir(exist_ok=True)
+            out.write_text(L.write(lib))
+            damaged.append(out)
+
+        def ind(k, libs):
+            p = r["paths"][k]
+            return sta.independent_path_delay(p["path_points"], p["net_loads"], libs, r["spef"], kind=k,
+                                              pin_values=p["pin_values"])["delay_ns"]
+        assert not sta.path_delay_agrees(r["paths"][kind]["path_delay_ns"], ind(kind, damaged)), (corner, kind)
+        chain = _longest_from_a_port(r)
+        assert ind(chain, damaged) == pytest.approx(ind(chain, r["liberty_files"]), rel=1e-12)
 
 
 def test_ss_is_slower_than_tt(result):
@@ -319,6 +417,88 @@ def test_liberty_table_reader_and_interpolation(tmp_path):
     assert sta.table_value(fall, 0.15, 0.01) == pytest.approx(15.0)     # own index_1
     with pytest.raises(SystemExit):
         sta.liberty_arc(f, "t_inv", "B", "Y")
+
+
+WHEN_LIB = """
+library (w) {
+  time_unit : "1ns";
+  capacitive_load_unit (1, pf);
+  lu_table_template (tmpl) { variable_1 : input_net_transition; variable_2 : total_output_net_capacitance;
+    index_1 ("0.1, 0.3"); index_2 ("0.01, 0.03"); }
+  cell (t_and) {
+    pin (A) { direction : input; capacitance : 0.004; }
+    pin (B) { direction : input; capacitance : 0.004; }
+    pin (Y) { direction : output;
+      timing () { related_pin : "A"; timing_sense : positive_unate; when : "B";
+        cell_rise (tmpl) { values ("5.0, 5.0", "5.0, 5.0"); }
+        cell_fall (tmpl) { values ("5.0, 5.0", "5.0, 5.0"); }
+        rise_transition (tmpl) { values ("0.3, 0.3", "0.3, 0.3"); }
+        fall_transition (tmpl) { values ("0.3, 0.3", "0.3, 0.3"); }
+      }
+      timing () { related_pin : "A"; timing_sense : positive_unate; when : "!B";
+        cell_rise (tmpl) { values ("2.0, 2.0", "2.0, 2.0"); }
+        cell_fall (tmpl) { values ("2.0, 2.0", "2.0, 2.0"); }
+        rise_transition (tmpl) { values ("0.1, 0.1", "0.1, 0.1"); }
+        fall_transition (tmpl) { values ("0.1, 0.1", "0.1, 0.1"); }
+      }
+      timing () { related_pin : "B"; timing_sense : positive_unate; when : "A";
+        cell_rise (tmpl) { values ("7.0, 7.0", "7.0, 7.0"); }
+        cell_fall (tmpl) { values ("7.0, 7.0", "7.0, 7.0"); }
+        rise_transition (tmpl) { values ("0.2, 0.2", "0.2, 0.2"); }
+        fall_transition (tmpl) { values ("0.2, 0.2", "0.2, 0.2"); }
+      }
+    }
+  }
+}
+"""
+
+
+@pytest.mark.parametrize("kind, b, delay, when", [
+    ("max", "X", 5.0, "B"), ("min", "X", 2.0, "!B"),        # B free: the slowest / fastest arc
+    ("max", "0", 2.0, "!B"), ("min", "0", 2.0, "!B"),       # B held low: only the !B arc
+    ("max", "1", 5.0, "B"), ("min", "1", 5.0, "B")])
+def test_arc_chosen_by_related_pin_and_when(tmp_path, kind, b, delay, when):
+    """A cell with two arcs A -> Y told apart by `when` and one B -> Y: the arc is the
+    one from the path's input pin (never B's, the slowest), and of the two A arcs those
+    whose `when` can hold at B's value; the slowest on a max path, the fastest on a min
+    path; the derate the late or early one."""
+    lib, spef = tmp_path / "w.lib", tmp_path / "t.spef"
+    lib.write_text(WHEN_LIB)
+    spef.write_text(TABLE_SPEF)
+    points = [_point("IN", "rise", "input"), dict(_point("u1/A", "rise", "input", "IN"), cell="t_and"),
+              dict(_point("u1/Y", "rise", "output", "OUT"), cell="t_and"), _point("OUT", "rise", "output")]
+    loads = {"OUT": [{"kind": "port", "pin": "OUT", "cell": None, "lib_pin": None}]}
+    ind = sta.independent_path_delay(points, loads, [lib], spef, input_slew_ns=0.1, output_load_pf=0.010,
+                                     kind=kind, pin_values={"u1": {"A": "X", "B": b}})
+    (st,) = ind["stages"]
+    assert st["arc"] == {"related_pin": "A", "when": when, "kept": 2 if b == "X" else 1}
+    assert st["delay_ns"] == pytest.approx(delay)
+    derate = sta.early_derate() if kind == "min" else sta.late_derate()
+    assert ind["derate"] == derate and ind["delay_ns"] == pytest.approx(delay * derate)
+
+
+def test_no_arc_whose_when_can_hold_is_refused(tmp_path):
+    lib, spef = tmp_path / "w.lib", tmp_path / "t.spef"
+    lib.write_text(WHEN_LIB)
+    spef.write_text(TABLE_SPEF)
+    points = [_point("IN", "rise", "input"), dict(_point("u1/B", "rise", "input", "IN"), cell="t_and"),
+              dict(_point("u1/Y", "rise", "output", "OUT"), cell="t_and"), _point("OUT", "rise", "output")]
+    loads = {"OUT": [{"kind": "port", "pin": "OUT", "cell": None, "lib_pin": None}]}
+    with pytest.raises(SystemExit, match="no arc"):
+        sta.independent_path_delay(points, loads, [lib], spef, input_slew_ns=0.1, output_load_pf=0.010,
+                                   pin_values={"u1": {"A": "0", "B": "X"}})
+
+
+@pytest.mark.parametrize("when, values, related, ok", [
+    ("B&C&D", {"B": "X", "C": "X", "D": "X"}, "A", True),
+    ("B&C&D", {"B": "1", "C": "0", "D": "X"}, "A", False),
+    ("B&C&D", {"B": "1", "C": "1", "D": "1"}, "A", True),
+    ("!B", {"B": "1"}, "A", False),
+    ("!A&B", {"A": "1", "B": "1"}, "A", True),       # the related pin switches: either level
+    ("B|C", {"B": "0", "C": "0"}, "A", False),
+    ("B|C", {"B": "0"}, "A", True)])                  # a pin not reported: either level
+def test_when_can_hold(when, values, related, ok):
+    assert sta.when_can_hold(when, values, related) is ok
 
 
 def test_independent_figure_by_hand(tmp_path):

@@ -24,8 +24,11 @@ proc sta_net {pin} {
     if {[get_property $pin is_port]} { return "" }
     return [get_nets -quiet -of_objects $pin]
 }
-foreach kind {max min} {
-    set path_end [lindex [find_timing_paths -path_delay $kind] 0]
+# One path: its end points, arrivals and slack, every point, the loads of every net a
+# cell on it drives, and the logic value OpenSTA holds on every input pin of each cell
+# on it (0, 1, or X: no constant; the independent figure picks a cell's arc by its
+# related pin and, where several arcs share a pin pair, by the `when` these allow).
+proc sta_report_path {kind path_end} {
     set points [get_property $path_end points]
     set first [lindex $points 0]
     set last [lindex $points end]
@@ -34,6 +37,7 @@ foreach kind {max min} {
           [get_property $path_end slack] [llength $points]"
     set k 0
     set nets {}
+    set insts {}
     foreach point $points {
         set pin [get_property $point pin]
         set net [sta_net $pin]
@@ -43,6 +47,7 @@ foreach kind {max min} {
         } else {
             set inst [$pin instance]
             set what "cell [get_full_name $inst] [get_property $inst ref_name] [get_property $pin lib_pin_name]"
+            if {[lsearch -exact $insts [get_full_name $inst]] < 0} { lappend insts [get_full_name $inst] }
         }
         puts "STA_POINT: $kind $k [get_full_name $pin] [sta_edge $point] $what\
               [get_property $pin direction] $net_name"
@@ -63,4 +68,22 @@ foreach kind {max min} {
             }
         }
     }
+    foreach inst $insts {
+        foreach pin [get_pins -quiet -of_objects [get_cells $inst]] {
+            if {[get_property $pin direction] eq "input"} {
+                puts "STA_PIN_VALUE: $kind $inst [get_property $pin lib_pin_name] [sta::pin_sim_logic_value $pin]"
+            }
+        }
+    }
+}
+# The worst max and min paths of the block, and the worst max path from each input
+# port (kind from:<port>): whatever port the worst path starts at, each is checked.
+foreach kind {max min} {
+    sta_report_path $kind [lindex [find_timing_paths -path_delay $kind] 0]
+}
+set input_names {}
+foreach port [all_inputs] { lappend input_names [get_full_name $port] }
+foreach port [lsort $input_names] {
+    set ends [find_timing_paths -path_delay max -from [get_ports $port]]
+    if {[llength $ends]} { sta_report_path "from:$port" [lindex $ends 0] }
 }

@@ -4,16 +4,22 @@ For each corner (tt, ss): OpenRCX extracts the routed block (plankstack.block's 
 with the kit's rule file named by the corner's RC set (rc_rules: tt -> nom,
 ss -> max) into a SPEF; OpenSTA reads every Liberty file of the corner, the block
 netlist, flow/signoff/plankstack.sdc and derate.tcl as they are, and the SPEF, and
-reports the worst max and min paths.
+reports the worst max and min paths, and the worst max path from each input port
+(path kinds max, min, from:<port>): the block's multi-input cells have side inputs
+that are ports of their own, and the worst path may start at any of them.
 
-The worst max path delay at each corner is held to an independent figure computed here
-in Python, not by OpenSTA (independent_path_delay): the sum of the Liberty arcs along
-the path OpenSTA reports (sta.tcl prints each point: pin, edge, instance, lib cell and
-pin, net, and the load pins of every net a cell on the path drives), each looked up at
-its input slew (propagated through the tables from the SDC's set_input_transition) and
-at its net's load (the SPEF's *D_NET total plus the Liberty capacitance of every load
-pin, or the SDC's set_load for an output port), times derate.tcl's late derate; within
-PATH_DELAY_TOLERANCE (5 %, see there why). main() exits 1 when a corner misses it.
+Each of these paths' delay at each corner is held to an independent figure computed
+here in Python, not by OpenSTA (independent_path_delay), whatever port it starts at:
+the sum of the Liberty arcs along the path OpenSTA reports (sta.tcl prints each
+point: pin, edge, instance, lib cell and pin, net; the load pins of every net a cell
+on the path drives; and the logic value OpenSTA holds on each input pin of those
+cells), each arc chosen by its related pin and, where several arcs share a pin pair,
+by the `when` that can hold there (the slowest on a max path, the fastest on a min
+path), looked up at its input slew (propagated through the tables from the SDC's
+set_input_transition) and at its net's load (the SPEF's *D_NET total plus the Liberty
+capacitance of every load pin, or the SDC's set_load for an output port), times
+derate.tcl's late derate (early on the min path); within PATH_DELAY_TOLERANCE (5 %,
+see there why). main() exits 1 when a path misses it.
 
 The block has no CLK port: the SDC's `create_clock -name clk ... [get_ports CLK]`
 then gets an empty port list, which OpenSTA takes as a virtual clock of the same
@@ -26,6 +32,7 @@ build/block/reports/sta_summary.txt.
 
     PYTHONPATH=flow python3 -m plankstack.sta
 """
+import itertools
 import json
 import re
 import sys
@@ -37,15 +44,17 @@ SDC = paths.SIGNOFF / "plankstack.sdc"
 DERATE = paths.SIGNOFF / "derate.tcl"
 # Nets the SPEF does not carry on purpose: the rails are special nets (pdngen).
 RAIL_NETS = ("VPWR", "VGND")
-# The block's worst max path delay from OpenSTA against the independent figure of
+# Each reported path's delay from OpenSTA against the independent figure of
 # independent_path_delay() (the Liberty arcs along the path at the SPEF's loads, times
-# the late derate): |STA - independent| <= PATH_DELAY_TOLERANCE x independent.
+# the derate): |STA - independent| <= PATH_DELAY_TOLERANCE x independent.
 # The two differ only by what the independent figure leaves out on purpose: the wire
 # delay of each net (0.2-0.4 ps a net here, STA adds it), the slew degradation along
 # the wires, and OpenSTA's effective capacitance (a resistive net shields part of its
 # capacitance from the driver, so the cell sees less than the total: STA is faster).
-# Measured on the routed block: STA is 0.25 % (tt, RC nom) and 0.34 % (ss, RC max)
-# below the independent figure (build/block/reports/sta_summary.txt). 5 % is 15 times
+# Measured on the routed block (inverters and pl_nand4_4, side inputs as ports): STA
+# is 0.20 % (tt, RC nom) and 0.35 % (ss, RC max) below the independent figure on the
+# worst path, within 0.35 % on every path from each input port and on the min path
+# (build/block/reports/sta_summary.txt). 5 % is 14 times
 # that, room for the longer nets of a larger block, and the spec's own tolerance for
 # an independent re-simulation of a Liberty arc (arc_resimulation). A figure off by a
 # factor of 2 is 20 (x2) and 10 (x0.5) times the tolerance away; with the SPEF's
@@ -91,6 +100,16 @@ def late_derate():
     return float(m.group(1))
 
 
+def early_derate():
+    m = re.search(r"set_timing_derate\s+-early\s+([\d.]+)", DERATE.read_text())
+    return float(m.group(1))
+
+
+def is_min(kind):
+    """Whether a path kind (max, min, from:<port>) is timed early (min)."""
+    return kind == "min"
+
+
 def spef(odb, corner, rc, out):
     """OpenRCX at one RC corner -> out/<top>.<corner>.spef."""
     out.mkdir(parents=True, exist_ok=True)
@@ -120,19 +139,23 @@ def run_corner(corner, libs, spef_path, netlist, report, out):
     if errors:
         raise SystemExit(f"sta: {corner}: {errors[0]} (see {out / 'sta.log'})")
     paths_ = {}
-    for m in re.finditer(r"^STA_PATH:\s*(max|min)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\d+)", log, re.M):
+    for m in re.finditer(r"^STA_PATH:\s*(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\d+)", log, re.M):
         kind, start, t0, end, t1, slack, npts = m.groups()
         paths_[kind] = {"startpoint": start, "endpoint": end, "start_arrival_ns": float(t0),
                         "arrival_ns": float(t1), "path_delay_ns": round(float(t1) - float(t0), 6),
                         "slack_ns": float(slack), "points": int(npts)}
     for kind, p in paths_.items():
         p["path_points"], p["net_loads"] = path_points(log, kind)
+        p["pin_values"] = pin_values(log, kind)
         if len(p["path_points"]) != p["points"]:
             raise SystemExit(f"sta: {corner}: {p['points']} points on the {kind} path, "
                              f"{len(p['path_points'])} reported (see {out / 'sta.log'})")
     clocks = {m.group(1): float(m.group(2)) for m in re.finditer(r"^STA_CLOCK:\s*(\S+)\s+(\S+)", log, re.M)}
-    if set(paths_) != {"max", "min"}:
+    if not {"max", "min"} <= set(paths_):
         raise SystemExit(f"sta: {corner}: no worst paths reported (see {out / 'sta.log'})")
+    starts = {k.split(":", 1)[1] for k in paths_ if k.startswith("from:")}
+    if paths_["max"]["startpoint"] not in starts:
+        raise SystemExit(f"sta: {corner}: no path reported from each input port (see {out / 'sta.log'})")
     want = sdc_clock_name()
     if clocks.get(want) is None or abs(clocks[want] - sdc_value("create_clock")) > 1e-9:
         raise SystemExit(f"sta: {corner}: clock {want} with the SDC's period is missing: {clocks}")
@@ -151,7 +174,7 @@ def path_points(log, kind):
     """The points of the worst path of `kind` and the loads of the nets its cells drive,
     as sta.tcl prints them (STA_POINT, STA_LOAD lines)."""
     points = []
-    for m in re.finditer(rf"^STA_POINT:\s*{kind}\s+(\d+)\s+(\S+)\s+(rise|fall)\s+(cell|port)\s+(\S+)\s+(\S+)"
+    for m in re.finditer(rf"^STA_POINT:\s*{re.escape(kind)}\s+(\d+)\s+(\S+)\s+(rise|fall)\s+(cell|port)\s+(\S+)\s+(\S+)"
                          rf"\s+(\S+)\s+(\S+)\s+(\S+)\s*$", log, re.M):
         k, pin, edge, what, inst, cell, lib_pin, direction, net = m.groups()
         if int(k) != len(points):
@@ -160,11 +183,21 @@ def path_points(log, kind):
                        "lib_pin": lib_pin, "direction": direction, "net": None if net == "-" else net,
                        "instance": None if inst == "-" else inst})
     loads = {}
-    for m in re.finditer(rf"^STA_LOAD:\s*{kind}\s+(\S+)\s+(cell|port)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", log, re.M):
+    for m in re.finditer(rf"^STA_LOAD:\s*{re.escape(kind)}\s+(\S+)\s+(cell|port)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", log, re.M):
         net, what, pin, cell, lib_pin = m.groups()
         loads.setdefault(net, []).append({"kind": what, "pin": pin, "cell": None if cell == "-" else cell,
                                           "lib_pin": None if lib_pin == "-" else lib_pin})
     return points, loads
+
+
+def pin_values(log, kind):
+    """{instance: {lib pin: '0' | '1' | 'X'}}: the logic value OpenSTA holds on each input
+    pin of each cell on the path of `kind` (STA_PIN_VALUE lines; X: no constant)."""
+    out = {}
+    for m in re.finditer(rf"^STA_PIN_VALUE:\s*{re.escape(kind)}\s+(\S+)\s+(\S+)\s+(\S+)\s*$", log, re.M):
+        inst, pin, value = m.groups()
+        out.setdefault(inst, {})[pin] = value if value in ("0", "1") else "X"
+    return out
 
 
 def corner_libs(corner, views=None):
@@ -183,7 +216,7 @@ def build(views_folder=None, out=None):
     with progress.step(f"place and route {block.TOP} (openroad)"):
         pnr = block.place_and_route(views, out / "pnr")
     netlist = pnr["netlist"]          # the netlist the P&R placed (generated by plankstack.block)
-    results = {"top": block.TOP, "drt_violations": pnr["drt_violations"], "corners": {}}
+    results = {"top": block.TOP, "netlist": str(netlist), "drt_violations": pnr["drt_violations"], "corners": {}}
     for corner in cs["function_corners"]:
         c = cs["corners"][corner]
         run_out = out / "sta" / corner
@@ -193,12 +226,16 @@ def build(views_folder=None, out=None):
             res = run_corner(corner, libs, sp, netlist, out / "reports" / f"sta_{corner}.txt", run_out)
         res.update({"rc": c["rc"], "rc_rules": cs["rc_rules"][c["rc"]], "liberty": c["liberty"],
                     "rc_rule_file": str(rc_rule_file(c["rc"]))})
-        ind = corner_independent_delay(res)
-        got = res["paths"]["max"]["path_delay_ns"]
-        res["independent"] = {"delay_ns": ind["delay_ns"], "stages": ind["stages"], "derate": ind["derate"],
-                              "sta_minus_independent": (got - ind["delay_ns"]) / ind["delay_ns"],
-                              "tolerance": PATH_DELAY_TOLERANCE,
-                              "agrees": path_delay_agrees(got, ind["delay_ns"])}
+        res["independent_paths"] = {}
+        for kind in res["paths"]:
+            ind = corner_independent_delay(res, kind=kind)
+            got = res["paths"][kind]["path_delay_ns"]
+            res["independent_paths"][kind] = {
+                "delay_ns": ind["delay_ns"], "stages": ind["stages"], "derate": ind["derate"],
+                "startpoint": ind["startpoint"], "endpoint": ind["endpoint"],
+                "sta_minus_independent": (got - ind["delay_ns"]) / ind["delay_ns"],
+                "tolerance": PATH_DELAY_TOLERANCE, "agrees": path_delay_agrees(got, ind["delay_ns"])}
+        res["independent"] = res["independent_paths"]["max"]
         results["corners"][corner] = res
     (out / "sta_results.json").write_text(json.dumps(results, indent=1, sort_keys=True) + "\n")
     write_summary(results, out / "reports" / "sta_summary.txt")
@@ -213,11 +250,12 @@ def write_summary(res, path):
                      f"max {mx['startpoint']} -> {mx['endpoint']} path {mx['path_delay_ns']:.4f} ns, "
                      f"arrival {mx['arrival_ns']:.4f} ns, slack {mx['slack_ns']:.4f} ns; "
                      f"min path {mn['path_delay_ns']:.4f} ns, slack {mn['slack_ns']:.4f} ns")
-        ind = r.get("independent")
-        if ind:
-            lines.append(f"  max path from the Liberty arcs at the SPEF loads ({len(ind['stages'])} cells, "
-                         f"x {ind['derate']:g} late derate): {ind['delay_ns']:.4f} ns; STA "
-                         f"{100 * ind['sta_minus_independent']:+.2f} % "
+        for kind, ind in r.get("independent_paths", {}).items():
+            p = r["paths"][kind]
+            lines.append(f"  {kind} path {p['startpoint']} -> {p['endpoint']} {p['path_delay_ns']:.4f} ns; "
+                         f"from the Liberty arcs at the SPEF loads ({len(ind['stages'])} cells, "
+                         f"x {ind['derate']:g} {'early' if is_min(kind) else 'late'} derate): "
+                         f"{ind['delay_ns']:.4f} ns; STA {100 * ind['sta_minus_independent']:+.2f} % "
                          f"({'within' if ind['agrees'] else 'OUTSIDE'} {100 * ind['tolerance']:g} %)")
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")
@@ -459,21 +497,41 @@ class _LibertySet:
                 return float(v) * c_unit
         raise SystemExit(f"sta: the Liberty of {cell} has no pin {pin}")
 
-    def arc_tables(self, cell, related_pin, out_pin, in_edge, out_edge):
-        """[(delay table, transition table)] of every timing group of the arc that can
-        carry the edges; tables in the Liberty's units."""
+    def arc_tables(self, cell, related_pin, out_pin, in_edge, out_edge, values=None):
+        """[(when or None, delay table, transition table)] of every timing group of the
+        arc related_pin -> out_pin that can carry the edges and whose `when` can hold
+        at the cell's input values (values: {pin: '0' | '1' | 'X'}; X or absent: either
+        level); tables in the Liberty's units. Several groups of one pin pair differ by
+        their `when`; the caller picks among those left."""
         c, templates, _, _ = self.cell(cell)
         out = []
         for tg in _timing_groups(c, related_pin, out_pin):
             if not _arc_follows_edges(tg, in_edge, out_edge):
                 continue
+            when = tg["attrs"].get("when")
+            if when is not None and not when_can_hold(when, values or {}, related_pin):
+                continue
             tabs = {s["type"]: _table(s, templates) for s in tg["groups"]}
             if f"cell_{out_edge}" in tabs and f"{out_edge}_transition" in tabs:
-                out.append((tabs[f"cell_{out_edge}"], tabs[f"{out_edge}_transition"]))
+                out.append((when, tabs[f"cell_{out_edge}"], tabs[f"{out_edge}_transition"]))
         if not out:
             raise SystemExit(f"sta: the Liberty of {cell} has no arc {related_pin} ({in_edge}) -> "
-                             f"{out_pin} ({out_edge})")
+                             f"{out_pin} ({out_edge}) whose when can hold at {values or {}}")
         return out
+
+
+def when_can_hold(when, values, related_pin=None):
+    """Whether a Liberty `when` can be true with the pins at values ({pin: '0'|'1'|'X'}):
+    the pins at X (or not given) take either level; the related pin, which switches,
+    takes either level too."""
+    from .characterise import evaluate
+    names = sorted(set(re.findall(r"[A-Za-z_][A-Za-z_0-9\[\]]*", when)))
+    free = [n for n in names if values.get(n, "X") == "X" or n == related_pin]
+    fixed = {n: int(values[n]) for n in names if n not in free}
+    for bits in itertools.product((0, 1), repeat=len(free)):
+        if evaluate(when, {**fixed, **dict(zip(free, bits))}):
+            return True
+    return False
 
 
 def path_stages(points):
@@ -491,23 +549,29 @@ def path_stages(points):
 
 
 def independent_path_delay(points, loads, liberty_files, spef_path, input_slew_ns=None, output_load_pf=None,
-                           derate=None):
-    """The path's delay (ns) from the Liberty tables alone, not by OpenSTA: for each cell
-    on the path (path_stages), its arc for the path's edges is looked up (bilinear, with
+                           derate=None, kind="max", pin_values=None):
+    """The path's delay (ns) from the Liberty tables alone, not by OpenSTA, whatever
+    input port it starts at: for each cell on the path (path_stages), its arc is chosen
+    by its related pin (the path's input pin of the cell) and the path's edges and,
+    where several arcs share that pin pair, by their `when`: those that can hold at the
+    cell's input values (pin_values: {instance: {pin: '0'|'1'|'X'}} as OpenSTA holds
+    them; X takes either level) are kept, and of those the slowest on a max path, the
+    fastest on a min path, as OpenSTA takes them. Each is looked up (bilinear, with
     extrapolation: table_value) at its input slew and at the load of the net its output
-    drives; the output transition found there is the next cell's input slew (the first
-    cell gets the SDC's set_input_transition). A net's load is its total capacitance in
-    the SPEF (*D_NET) plus the Liberty capacitance (for the net's edge) of every input
-    pin on it, plus the SDC's set_load for every output port on it (SDC numbers in the
-    units of the first Liberty file, as OpenSTA reads them). Wires add no delay
-    and no slew here. The sum of the arcs is multiplied by the late derate (derate.tcl).
-    When a timing group cannot be told apart (two groups for one arc), the larger delay
-    and transition are taken (a max path).
+    drives; the output transition found there (the largest of the arcs kept on a max
+    path, the smallest on a min path) is the next cell's input slew (the first cell
+    gets the SDC's set_input_transition). A net's load is its total capacitance in the
+    SPEF (*D_NET) plus the Liberty capacitance (for the net's edge) of every input pin
+    on it, plus the SDC's set_load for every output port on it (SDC numbers in the
+    units of the first Liberty file, as OpenSTA reads them). Wires add no delay and no
+    slew here. The sum of the arcs is multiplied by derate.tcl's late derate (a max
+    path) or early derate (kind 'min').
 
     points: [{'pin', 'edge', 'kind' (cell|port), 'cell', 'lib_pin', 'direction', 'net',
     'instance'}] in path order; loads: {net: [{'kind', 'pin', 'cell', 'lib_pin'}]}.
-    Returns {'delay_ns', 'sum_ns', 'derate', 'stages': [... with 'slew_ns', 'wire_pf',
-    'pin_pf', 'load_pf', 'delay_ns', 'transition_ns']}."""
+    Returns {'delay_ns', 'sum_ns', 'derate', 'kind', 'startpoint', 'endpoint', 'stages':
+    [... with 'arc' ({'related_pin', 'when', 'kept'}), 'slew_ns', 'wire_pf', 'pin_pf',
+    'load_pf', 'delay_ns', 'transition_ns']}."""
     if not points or points[0]["kind"] != "port" or points[0]["direction"] != "input":
         raise SystemExit(f"sta: the path does not start at an input port ({points[:1]}); "
                          "no input transition for its first cell")
@@ -517,7 +581,10 @@ def independent_path_delay(points, loads, liberty_files, spef_path, input_slew_n
     sdc_t, sdc_c = libs.first_units()
     slew_ns = sdc_value("set_input_transition") * sdc_t if input_slew_ns is None else input_slew_ns
     port_load = sdc_value("set_load") * sdc_c if output_load_pf is None else output_load_pf
-    derate = late_derate() if derate is None else derate
+    early = is_min(kind)
+    if derate is None:
+        derate = early_derate() if early else late_derate()
+    pick = min if early else max
     stages = path_stages(points)
     if not stages:
         raise SystemExit("sta: the path goes through no cell")
@@ -537,23 +604,29 @@ def independent_path_delay(points, loads, liberty_files, spef_path, input_slew_n
                 pin_pf += libs.pin_cap_pf(ld["cell"], ld["lib_pin"], st["out_edge"])
         load_pf = wire[key] + pin_pf
         _, _, t_unit, c_unit = libs.cell(st["cell"])
-        arcs = libs.arc_tables(st["cell"], st["from_pin"], st["to_pin"], st["in_edge"], st["out_edge"])
+        values = (pin_values or {}).get(st["instance"], {})
+        arcs = libs.arc_tables(st["cell"], st["from_pin"], st["to_pin"], st["in_edge"], st["out_edge"], values)
         x, y = slew_ns / t_unit, load_pf / c_unit
-        delay = max(table_value(d, x, y) for d, _ in arcs) * t_unit
-        trans = max(table_value(t, x, y) for _, t in arcs) * t_unit
-        st.update({"slew_ns": slew_ns, "wire_pf": wire[key], "pin_pf": pin_pf, "load_pf": load_pf,
+        delays = [table_value(d, x, y) for _, d, _ in arcs]
+        chosen = delays.index(pick(delays))
+        delay = delays[chosen] * t_unit
+        trans = pick(table_value(t, x, y) for _, _, t in arcs) * t_unit
+        st.update({"arc": {"related_pin": st["from_pin"], "when": arcs[chosen][0], "kept": len(arcs)},
+                   "slew_ns": slew_ns, "wire_pf": wire[key], "pin_pf": pin_pf, "load_pf": load_pf,
                    "delay_ns": delay, "transition_ns": trans})
         total += delay
         slew_ns = trans
-    return {"delay_ns": total * derate, "sum_ns": total, "derate": derate, "stages": stages}
+    return {"delay_ns": total * derate, "sum_ns": total, "derate": derate, "kind": kind,
+            "startpoint": points[0]["pin"], "endpoint": points[-1]["pin"], "stages": stages}
 
 
-def corner_independent_delay(r, spef_path=None):
-    """independent_path_delay() of one corner's result (run_corner) for its worst max
-    path, from the Liberty files and SPEF that corner read (or another SPEF)."""
-    p = r["paths"]["max"]
+def corner_independent_delay(r, spef_path=None, kind="max"):
+    """independent_path_delay() of one corner's result (run_corner) for its path of
+    `kind` (max, min, from:<port>), from the Liberty files and SPEF that corner read
+    (or another SPEF)."""
+    p = r["paths"][kind]
     return independent_path_delay(p["path_points"], p["net_loads"], r["liberty_files"],
-                                  spef_path or r["spef"])
+                                  spef_path or r["spef"], kind=kind, pin_values=p.get("pin_values"))
 
 
 def main(argv=None):
@@ -561,7 +634,7 @@ def main(argv=None):
     kit.check()
     res = build(a.views, a.out)
     print((block.run_folder(a.out) / "reports" / "sta_summary.txt").read_text(), end="")
-    return 0 if all(r["independent"]["agrees"] for r in res["corners"].values()) else 1
+    return 0 if all(i["agrees"] for r in res["corners"].values() for i in r["independent_paths"].values()) else 1
 
 
 if __name__ == "__main__":
