@@ -157,7 +157,7 @@ def substrate_of(ext_text):
     m = re.search(r'^substrate\s+"([^"]+)"', ext_text, re.M)
     if not m:
         raise ValueError("no substrate line in the .ext file")
-    return m.group(1)
+    return net_of(m.group(1))     # as every net is named here: an unlabelled 'w_n38_n48#' is 'w_n38_n48'
 
 
 def processed_nets(res_ext_text):
