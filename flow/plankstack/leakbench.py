@@ -8,18 +8,35 @@ Every cell goes through the same steps, so their figures compare fairly
      copied there first with its GDS_FILE/GDS_START/GDS_END properties removed
      (toolchain.md sec. 2); nothing of the kit is committed.
   2. One ngspice session per cell and leakage corner of flow/signoff/corners.yaml
-     (model corner, supply and temperature from there), holding one instance per
-     input state, each with its own supply source so that its current is its own.
-     (A session holding every cell did not converge at ff once pl_nand4_4 joined
-     pl_inv_4 and the kit's cells: gmin and source stepping failed, ngspice fell back
-     to a transient operating point and printed microamps for every state. A run
-     whose log shows such a fallback is refused.)
-     VPWR and VPB are tied to that source, VGND and VNB to 0 V, every input to 0 V
-     or VDD by its own source, outputs float. Operating point with gmin lowered
-     to GMIN_S (kit_liberty.md: at ngspice's default 1e-12 S the gmin current is
-     as large as the leakage itself).
-  3. Leakage of a state = VDD x the current drawn from that instance's supply, in
-     nW (the Liberty's leakage_power unit).
+     (model corner, supply and temperature from there), one instance, each input
+     driven by its own source, every state an operating point of its own (the
+     sources altered between them). (A session holding every cell did not converge
+     at ff once pl_nand4_4 joined pl_inv_4 and the kit's cells: gmin and source
+     stepping failed, ngspice fell back to a transient operating point and printed
+     microamps for every state. A run whose log shows such a fallback is refused.)
+     VPWR and VPB are tied to the supply source, VGND and VNB each to 0 V through
+     a 0 V source of its own, outputs float.
+  3. Leakage of a state = VDD x the current the cell returns through VGND and VNB,
+     in nW (the Liberty's leakage_power unit): the static power that the supply and
+     the input drivers together deliver to the cell.
+
+Why the ground side and why gmin GMIN_S (1e-21 S), both measured on pl_nand4_4:
+  - The supply-side current of a stack that leaks femtoamps is below what ngspice
+    resolves at a 1.8 V node: in the R+C netlist the current through VPWR's
+    resistors came out 0 A (tt, all inputs 0) where the ground side read 3.78 fA,
+    and +0.14 fA (flowing backwards) at ff; in the C netlist it moved in steps of
+    about 3.5e-18 A, and on the kit's nand4_4 (eight PMOS on the supply) it was off
+    the ground side by up to 2 fA in states that leak 0.4 fA. The ground pins sit at
+    0 V, where the device currents are resolved: the C and the R+C netlist then
+    agree to 4 digits in every state.
+  - gmin is put across every junction: at 1e-18 S (kit_liberty.md's value) the gmin
+    current of the drain junctions doubled pl_nand4_4's ff leakage in state 0000
+    (3.9e-18 A against 1.85e-18 A at 1e-21 S and 1e-24 S, which agree within 0.4 %).
+    At tt and ss the states leak 1000x more and the two gmin values agree.
+  - The supply side is kept as a check: the current delivered by the supply and the
+    input sources must equal the current returned within KCL_RELATIVE or KCL_FLOOR_A
+    (the supply side's resolution), else the run is refused (a pin not returned
+    through its source, a state that did not settle).
 
 Run: PYTHONPATH=flow python3 -m plankstack.leakbench [--corner tt ...]
      prints the leakage per state and corner of every core cell that names its
@@ -36,9 +53,13 @@ from pathlib import Path
 
 from . import extract, kit, paths, signoff, tools
 
-GMIN_S = tools.LEAKAGE_GMIN    # kit_liberty.md: 1e-18 S; the default 1e-12 S swamps the leakage
-POWER_PINS = ("VPWR", "VPB")   # tied to the instance's own supply source
-GROUND_PINS = ("VGND", "VNB")  # tied to 0 V
+GMIN_S = 1e-21                 # see the module text; the characteriser keeps tools.LEAKAGE_GMIN
+# tools.LEAKAGE_OPTIONS' iteration limits and step counts (convergence at ff), this gmin
+OPTIONS = f"gmin={GMIN_S:g} itl1=1000 gminsteps=100 srcsteps=100"
+KCL_RELATIVE = 0.01            # supply side against ground side: 1 %, or
+KCL_FLOOR_A = 1e-14            # this much (the supply side's resolution), whichever is larger
+POWER_PINS = ("VPWR", "VPB")   # tied to the supply source
+GROUND_PINS = ("VGND", "VNB")  # each to 0 V through its own 0 V source: the current returned
 KIT_MAG_PROPERTIES_DROPPED = ("GDS_FILE", "GDS_START", "GDS_END")
 
 
@@ -137,16 +158,19 @@ def deck(cell, corner):
     """The ngspice deck for one cell at one corner: one instance, each input driven by
     its own source, every state an operating point of its own (the sources altered
     between them). Returns (text, probes, vdd) where probes maps each (cell, state
-    label) to the name its leakage current is printed under."""
+    label) to the name the current returned through the ground pins is printed under
+    (i<n>; s<n> is the current the supply and input sources deliver)."""
     s = corner_settings(corner)
     vdd = float(s["vdd"])
     lines = [f"* plankstack.leakbench: leakage per input state of {cell.name}, corner {corner}",
              f'.lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" {s["process"]}',
              f'.include "{Path(cell.netlist).resolve()}"',
-             f".temp {s['temp_c']}", f".option {tools.LEAKAGE_OPTIONS}", "",
+             f".temp {s['temp_c']}", f".option {OPTIONS}", "",
              f"vsup sup 0 {vdd:g}"]
     node = {p: "sup" for p in POWER_PINS}
-    node.update({p: "0" for p in GROUND_PINS})
+    for p in GROUND_PINS:
+        node[p] = f"ret_{p.lower()}"
+        lines.append(f"vret_{p.lower()} ret_{p.lower()} 0 0")
     for pin in cell.inputs:
         node[pin] = f"in_{pin}"
         lines.append(f"vin_{pin} in_{pin} 0 0")
@@ -157,13 +181,15 @@ def deck(cell, corner):
     for n, st in enumerate(states(cell.inputs)):
         ctl.append(f"* {state_label(st)}")
         ctl += [f"alter vin_{pin} dc {vdd * bit:g}" for pin, bit in st]
-        ctl += ["op", f"let i{n} = i(vsup)", f"print i{n}"]
+        ret = " + ".join(f"i(vret_{p.lower()})" for p in GROUND_PINS)
+        sup = " + ".join(["i(vsup)"] + [f"i(vin_{p})" for p in cell.inputs])
+        ctl += ["op", f"let i{n} = {ret}", f"print i{n}", f"let s{n} = -({sup})", f"print s{n}"]
         probes[(cell.name, state_label(st))] = f"i{n}"
     lines += ["", ".control"] + ctl + [".endc", ".end", ""]
     return "\n".join(lines), probes, vdd
 
 
-_PRINTED = re.compile(r"^(i\d+)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
+_PRINTED = re.compile(r"^([is]\d+)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
 
 
 def run_corner(cells, corner):
@@ -189,9 +215,14 @@ def run_cell_corner(cell, corner):
         if supply not in currents:
             raise RuntimeError(f"leakbench {corner}: ngspice printed no current for {supply} "
                                f"({key[0]} {key[1]}); see {folder / 'leak.log'}:\n{log[-1500:]}")
-        # ngspice's source current flows from + through the source to -: a
-        # source that delivers current shows it negative.
-        out[key] = -currents[supply] * vdd * 1e9
+        # ngspice's source current flows from + through the source to -: a 0 V
+        # source the cell returns current through shows it positive.
+        returned = currents[supply]
+        delivered = currents.get("s" + supply[1:])
+        if delivered is None or abs(delivered - returned) > max(KCL_RELATIVE * abs(returned), KCL_FLOOR_A):
+            raise RuntimeError(f"leakbench {corner} {key[0]} {key[1]}: the sources deliver {delivered} A, "
+                               f"the ground pins return {returned} A; see {folder / 'leak.log'}")
+        out[key] = returned * vdd * 1e9
     return out
 
 
