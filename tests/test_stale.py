@@ -23,7 +23,7 @@ from conftest import NEW_CELL
 # The entry points that use a cell's views (plankstack.kit, .signoff and .kitrules read
 # none). Each runs with no arguments: every cell.
 TOOLS = ["gds", "drc", "xor", "extract", "lvs", "funcsim", "lefcheck", "characterise", "specify",
-         "bench", "block", "sta", "datasheet", "leakbench"]
+         "bench", "block", "sta", "datasheet", "leakbench", "kitchar"]
 TOUCHED = {
     "stick source": f"cells/{NEW_CELL}/{NEW_CELL}.stk",
     "rule table": "rules/sky130_slice.yaml",
