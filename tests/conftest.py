@@ -27,9 +27,10 @@ def cells_built():
 
 # --------------------------------------------------------------------------------------
 # A scratch copy of the tree with one more cell: COPIED_CELL's folder copied under the
-# name NEW_CELL (every file renamed, the name inside each file too), its vectors and
-# its datasheet likewise. Tests that show a new cell folder gets every check by being
-# there, and that a stale view is refused, work in it, never in the real tree.
+# name NEW_CELL (every file renamed, the name inside each file too), its vectors, its
+# datasheet and its datasheet's history (reports/changes) likewise. Tests that show a
+# new cell folder gets every check by being there, and that a stale view is refused,
+# work in it, never in the real tree.
 NEW_CELL = "pl_newcell_4"
 COPIED_CELL = "pl_inv_4"
 
@@ -75,7 +76,7 @@ def scratch_tree(tmp_path_factory):
     dst.mkdir()
     for f in sorted(src.iterdir()):
         (dst / renamed(f.name)).write_text(renamed(f.read_text()))
-    for d, ext in (("tests/cases/funcsim", ".vec"), ("reports", ".md")):
+    for d, ext in (("tests/cases/funcsim", ".vec"), ("reports", ".md"), ("reports/changes", ".yaml")):
         f = root / d / f"{COPIED_CELL}{ext}"
         if f.is_file():
             (root / d / f"{NEW_CELL}{ext}").write_text(renamed(f.read_text()))

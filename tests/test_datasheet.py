@@ -1,22 +1,39 @@
 """reports/<cell>.md: the datasheet of each core cell beside its nearest kit cell (the
 cells whose stick source names one, found in cells/*/; pl_inv_4 beside
-sky130_fd_sc_hd__inv_4 today). Each test below runs for every such cell.
+sky130_fd_sc_hd__inv_4 and pl_nand4_4 beside sky130_fd_sc_hd__nand4_4 today). Each
+test below runs for every such cell, and for every arc, input pin and input state
+the cell has: nothing here names a pin, an arc or a state.
+
+A report has three columns: ours (our Liberty, leakbench), flow (the kit cell through
+this same flow: its .mag extracted and characterised as ours are, plankstack.kitchar;
+the same leakbench) and kit (the kit's own Liberty, reference only).
 
 1. The committed report equals the one regenerated now (plankstack.datasheet: the
-   committed Liberty, the leakbench run now) within the spec's committed-vs-
-   regenerated Liberty tolerance, figure by figure; a missing report fails.
-2. Every figure of OUR column agrees with an independent simulation, one that
-   shares no bench with the figure it checks:
-     delay, transition, energy, input capacitance  <- the transient bench of this file
-        on the R+C extraction (.pex); the Liberty comes from the characteriser's;
-     leakage min / max (and their states)          <- the characteriser's per-state
-        leakage_power in our Liberty; the report's come from plankstack.leakbench;
-     Liberty cell_leakage_power                    <- the mean over states of leakbench;
-     area                                          <- SIZE of the committed LEF and the
-        Liberty's area.
-   The transient bench runs, in one ngspice session per corner, one instance at the
-   report's point (the SDC's input transition and load) and one at each of the four
-   index points of corners.yaml around it:
+   committed Liberty, the kit cell through this flow, the leakbench run now) within
+   the spec's committed-vs-regenerated Liberty tolerance, figure by figure, in every
+   column, the "What changed" table included; a missing report fails.
+2. Every figure of the OURS and the FLOW column agrees with an independent
+   simulation, one that shares no bench with the figure it checks, each on that
+   column's own cell (ours: our R+C extraction; flow: the kit's .mag extracted):
+     sense, delay, transition, energy,   <- the transient bench of this file on the
+     input capacitance                      R+C extraction (.pex), one instance per
+                                            arc and point, the side inputs set from
+                                            the arc's `when` in the report; the
+                                            Liberty figures come from the characteriser
+     leakage per state, min and max       <- the DC bench of this file on the R+C
+     (with their state), mean               extraction (.pex), one instance per state,
+                                            all in one operating point; the report's
+                                            come from plankstack.leakbench (C netlist,
+                                            one instance, the states one after another)
+     area                                 <- SIZE of the committed LEF (ours) or of the
+                                            kit's LEF (flow), read here, and the
+                                            Liberty's area
+   Each `when` must set every other input and sensitise its arc (the function then
+   follows the pin).
+   The transient bench runs, in one ngspice session per cell and corner, for every
+   arc one instance at the report's point (the SDC's input transition and load), one
+   at each of the four index points of corners.yaml around it, and one at the
+   characteriser's pin-capacitance point (index_1[1], index_2[2]):
      "point": the report's figure against the simulation AT the point. The Liberty
         figure is a bilinear interpolation on the 5 x 5 index, which itself is off the
         true value by up to 8.6 % there (measured: ff cell_fall 2.8 ps), so POINT
@@ -24,51 +41,66 @@ sky130_fd_sc_hd__inv_4 today). Each test below runs for every such cell.
      "grid": the report's figure against this bench's own four index-point results
         interpolated by this file's own bilinear code: same interpolation, different
         benches; the spec's arc re-simulation tolerance (5 % or 2 ps) for times.
-   Damaged copies of the report's figures (x2, /2, rise/fall swapped, leakage min and
-   max swapped) must fail; the undamaged must pass.
+     "pincap": the report's input capacitance against this bench's charge at the
+        characteriser's own point (the same quantity, another bench).
+   Damaged copies of the report's figures (x2, /2, rise/fall swapped, unate sense
+   flipped, leakage min and max swapped, one input pin's rows swapped with another's)
+   must fail; the undamaged must pass.
 3. The kit column equals the numbers of the kit's own files: the committed fixtures
-   tests/fixtures/<kit cell>/ (copies of just those numbers) equal the kit's files, and
-   the report's kit figures are the fixtures interpolated at the stated point.
-4. Each tolerance has cases just past its limit on each side and per kind of
+   tests/fixtures/<kit cell>/ (copies of just those numbers) equal the kit's files
+   (read with plain regular expressions, one timing group per arc), and the report's
+   kit figures are the fixtures interpolated at the stated point.
+4. The headline section is the headline corner's figures (area, the largest delay
+   over every arc and edge with its arc and edge, mean leakage).
+5. A cell with reports/changes/<cell>.yaml (pl_inv_4): the report's What changed
+   table holds every recorded figure before and now, and the worst edge of each arc
+   at the headline corner is no slower than it was (a damaged copy must fail).
+6. Each tolerance has cases just past its limit on each side and per kind of
    quantity (must fail) and just inside (must pass).
 """
 import concurrent.futures
 import copy
+import itertools
 import json
 import math
 import re
 from pathlib import Path
 
 import pytest
+import yaml
 
-from plankstack import characterise, datasheet, kit, leakbench, paths, signoff, tools
+from plankstack import characterise, datasheet, kit, kitchar, leakbench, paths, signoff, tools
 
 FIXTURES = Path(__file__).resolve().parent / "fixtures"
 # Every core cell whose stick source names its nearest kit cell (read from the source,
 # so the list is known before anything is built).
 CELLS = [c for c in tools.core_cells() if tools.stick_line(c, "nearest")]
 KIT_CELLS = sorted({tools.stick_line(c, "nearest") for c in CELLS})
-
-
-def _arc_tolerance():
-    arc = signoff.corners()["tolerances"]["arc_resimulation"]
-    return {"relative": arc["relative"], "absolute": arc["absolute_ps"] * 1e-3}  # ns
+CHECKED = ("ours", "flow")          # the columns checked against this file's benches
 
 
 # Tolerances of the independent comparisons, by check and kind of figure: the
 # report's figure must lie within max(relative x |independent|, absolute) of the
-# independent one. What each must still catch, with the margins measured on pl_inv_4
-# at tt, ss and ff (0.10 ns, 0.010 pF):
+# independent one. What each must still catch, with the margins measured on pl_inv_4,
+# pl_nand4_4 and their kit cells through this flow at tt, ss and ff (0.10 ns, 0.010 pF):
 # - a factor of 2 is +100 % or -50 % of a figure;
-# - rise and fall swapped: delays and transitions differ by 43 % or more of the larger
-#   (ss transitions 0.063 / 0.036 ns), energies have opposite signs;
-# - leakage min and max swapped: the two states differ by 3.5x or more.
+# - rise and fall swapped: delays and transitions differ by 21 % or more of the larger,
+#   energies have opposite signs;
+# - leakage min and max swapped: the two states differ by 3.5x or more;
+# - one pin's rows swapped with another's: see test_pin_swap_is_caught.
 # point: bench at the report's point; the Liberty's interpolation error there is up
 #   to 8.6 % (time) and the scalar pin capacitance is a ramp-window charge taken at one
 #   index point, 7.6-9.5 % under the one at the report's point.
-# grid: bench at the four index points, same interpolation: agreed within 0.1 %.
-# energy: supply charge integrated by two benches: within 1.1 % at the point.
-# leakage: two DC benches on the same models and gmin: within 0.1 %.
+# grid: bench at the four index points, same interpolation: times agreed within
+#   0.19 % and 0.06 ps, so the grid holds times to 0.5 % or 0.25 ps (tighter than the
+#   spec's arc re-simulation tolerance, 5 % or 2 ps, which could not tell apart the
+#   rise and fall of a pl_nand4_4 arc or of the kit cell's: they differ by 0.7-3 %).
+# pincap: the charge at the characteriser's own point: agreed within 0.13 %.
+# energy: supply charge integrated by two benches: within 3.2 % (pl_nand4_4's rise
+#   energy at ss, the same at the point and on the grid: the windows differ).
+# leakage: two DC benches on the same models, one on the C and one on the R+C
+#   netlist: within 0.01 % where a state leaks 1e-5 nW or more, within 2.3 % in the
+#   ff stack states of pl_nand4_4 (5e-9 nW, attowatts).
 # area: the LEF SIZE and the cell summary are both exact on the 0.005 um grid.
 INDEPENDENT_TOLERANCE = {
     "point": {
@@ -79,21 +111,91 @@ INDEPENDENT_TOLERANCE = {
         "area": {"relative": 0.001, "absolute": 0.0},            # um2
     },
     "grid": {
-        "time": _arc_tolerance(),
+        "time": {"relative": 0.005, "absolute": 0.00025},        # ns
         "energy": {"relative": 0.05, "absolute": 0.5},
+    },
+    "pincap": {
+        "capacitance": {"relative": 0.015, "absolute": 0.0},
     },
 }
 
 
 def independent_within(check, kind, value, reference, tol=None):
+    if kind == "text":
+        return value == reference
     t = (tol or INDEPENDENT_TOLERANCE)[check][kind]
     return abs(value - reference) <= max(t["relative"] * abs(reference), t["absolute"])
 
 
+def independent_limit(kind, ref):
+    """The strictest independent check's limit for a figure of this kind near ref."""
+    return min(max(t[kind]["relative"] * abs(ref), t[kind]["absolute"])
+               for t in INDEPENDENT_TOLERANCE.values() if kind in t)
+
+
+# The kit column is the fixtures' numbers interpolated, printed to 4 significant digits:
+# the printing rounds by at most 0.05 %.
+KIT_TOLERANCE = {"relative": 0.0006}
+
+
+def kit_within(kind, value, reference):
+    if kind == "text" or isinstance(value, str) or isinstance(reference, str):
+        return value == reference
+    return abs(value - reference) <= KIT_TOLERANCE["relative"] * abs(reference)
+
+
+def kit_limit(kind, ref):
+    return KIT_TOLERANCE["relative"] * abs(ref)
+
+
+def regeneration_limit(kind, ref):
+    """The spec's committed-vs-regenerated limit (datasheet.within) near ref."""
+    tol = datasheet.liberty_tolerance()
+    limit = tol["relative"] * abs(ref)
+    return max(limit, tol["absolute_ps"] * 1e-3) if kind == "time" else limit
+
+
+def distinct(kind, a, b, limit):
+    """Two figures a check must tell apart: text that differs, or numbers further apart
+    than twice the check's limit (then a swap moves each beyond it, however the check's
+    own reference lies within its limit). Figures closer than that are the same figure
+    to that check, and swapping them is no error it can see."""
+    if a is None or b is None:
+        return False
+    if kind == "text" or isinstance(a, str):
+        return a != b
+    return abs(a - b) > 2 * limit(kind, max(abs(a), abs(b)))
+
+
+def swap_matters(report, section, column, key_pairs, limit):
+    """Does swapping these rows (pairs of keys) in a column move any figure by more than
+    twice the check's limit?"""
+    return any(distinct(datasheet.kind_of(a), report[section][a][column][0], report[section][b][column][0], limit)
+               for a, b in key_pairs)
+
+
+# ------------------------------------------------------------------ the column's cell
+def column_cell(sh, column):
+    """(subckt name, its input pins in OUR pin order, our pin -> its pin) of a column."""
+    if column == "ours":
+        return sh.cell, sh.inputs, {p: p for p, _ in sh.pin_map}
+    return sh.kit_cell, tuple(sh.kit_pin(p) for p in sh.inputs), dict(sh.pin_map)
+
+
+def column_netlist(sh, column):
+    """The R+C extraction (.pex) of a column's cell, extracted by leakbench's step."""
+    if column == "ours":
+        return leakbench.extraction(sh.cell, leakbench.our_mag(sh.cell)).pex
+    return kitchar.extraction(sh.kit_cell).pex
+
+
 # ------------------------------------------------------------------ transient bench
 TRANSIENT_HALF_PERIOD_NS = 3.0      # each edge settles well within this at every corner
+TRANSIENT_SETTLED = 0.02            # checked: the output within 2 % of a rail before the next edge
 TRANSIENT_START_NS = 0.2
-TRANSIENT_STEP_PS = 0.5             # max time step
+# max time step: at 2 ps the figures moved by at most 0.05 % from those at 0.5 ps
+# (pl_nand4_4, tt, every arc and point), in a third of the time
+TRANSIENT_STEP_PS = 2.0
 TRANSIENT_KEYS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
                   "rise_energy", "fall_energy")
 
@@ -105,33 +207,32 @@ def bracket(index, v):
 
 
 def bench_points(slew, load):
-    """The report's point and the four index points around it: {tag: (slew, load)}."""
+    """The report's point, the four index points around it and the characteriser's
+    pin-capacitance point: {tag: (slew, load)}."""
     lib = signoff.corners()["liberty"]
-    s0, s1 = bracket(lib["index_input_transition_ns"], slew)
-    l0, l1 = bracket(lib["index_output_load_pf"], load)
-    return {"p": (slew, load), "g00": (s0, l0), "g01": (s0, l1), "g10": (s1, l0), "g11": (s1, l1)}
+    s_idx, l_idx = lib["index_input_transition_ns"], lib["index_output_load_pf"]
+    s0, s1 = bracket(s_idx, slew)
+    l0, l1 = bracket(l_idx, load)
+    ci, cj = characterise.PINCAP_POINT
+    return {"p": (slew, load), "g00": (s0, l0), "g01": (s0, l1), "g10": (s1, l0), "g11": (s1, l1),
+            "c": (s_idx[ci], l_idx[cj])}
 
 
-def stimulus(sh):
-    """(side input levels, negative_unate?) of the sheet's arc, from the cell's function:
-    the side inputs at the first state (binary order) in which the arc's input changes
-    the output, and whether the output then falls when that input rises."""
-    others = [p for p in sh.inputs if p != sh.related]
-    for bits in characterise.input_states(others):
-        lo = characterise.evaluate(sh.function, {**bits, sh.related: 0})
-        hi = characterise.evaluate(sh.function, {**bits, sh.related: 1})
-        if lo != hi:
-            return bits, hi < lo
-    raise AssertionError(f"{sh.cell}: {sh.related} never changes {sh.output}")
+def side_inputs(when, related, inputs):
+    """{pin: 0|1} of the other inputs from an arc's `when` (our pin names); every other
+    input must be set and the arc's pin must not be."""
+    bits = datasheet.when_bits(when, list(inputs)) if when != datasheet.ANY else {}
+    others = [p for p in inputs if p != related]
+    if sorted(bits) != sorted(others):
+        raise AssertionError(f"`when` {when!r} of the arc from {related} sets {sorted(bits)}, not {others}")
+    return bits
 
 
-def transient_deck(netlist, sh, corner, points):
-    """One instance of the sheet's cell per point (slew ns, load pF), each with its own
-    supply, input and load: an input rise, then an input fall, each a linear ramp whose
-    Liberty-threshold (20-80 %) time is the point's slew; side inputs held."""
-    cell = sh.cell
-    side, negative = stimulus(sh)
-    first, second = ("fall", "rise") if negative else ("rise", "fall")
+def transient_deck(netlist, subckt, arcs, pins, corner, points):
+    """One instance per arc and point (slew ns, load pF), each with its own supply,
+    inputs and load: an input rise, then an input fall, each a linear ramp whose
+    Liberty-threshold (20-80 %) time is the point's slew; side inputs held. arcs:
+    [(k, related, output, side {pin: 0|1})] in the instance's pin names."""
     c = signoff.corners()
     s = c["corners"][corner]
     lib = c["liberty"]
@@ -142,35 +243,41 @@ def transient_deck(netlist, sh, corner, points):
     tend = t1 + TRANSIENT_HALF_PERIOD_NS
     mid = vdd * lib["delay_threshold_pct"] / 100.0
     lo, hi = vdd * lib["slew_lower_pct"] / 100.0, vdd * lib["slew_upper_pct"] / 100.0
-    pins = leakbench.subckt_pins(netlist, cell)
-    lines = [f"* test_datasheet transient bench: {cell} {sh.related} -> {sh.output} at {corner}",
+    order = leakbench.subckt_pins(netlist, subckt)
+    lines = [f"* test_datasheet transient bench: {subckt} at {corner}",
              f'.lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" {s["process"]}',
              f'.include "{Path(netlist).resolve()}"',
              f".temp {s['temp_c']}"]
     meas = []
-    for tag, (slew, load) in points.items():
-        ramp = slew * lib["slew_derate_from_library"] / frac          # 0-100 % time, ns
-        node = {"VPWR": f"s_{tag}", "VPB": f"s_{tag}", "VGND": "0", "VNB": "0"}
-        node.update({p: f"{p.lower()}_{tag}" for p in sh.inputs})
-        node[sh.output] = f"y_{tag}"
-        a, y = node[sh.related], node[sh.output]
-        lines += [f"vsup_{tag} s_{tag} 0 {vdd:g}",
-                  f"vin_{tag} {a} 0 pwl(0 0 {t0:g}n 0 {t0 + ramp:.6g}n {vdd:g} {t1:g}n {vdd:g} "
-                  f"{t1 + ramp:.6g}n 0)",
-                  f"x_{tag} {' '.join(node.get(p, f'open_{p.lower()}_{tag}') for p in pins)} {cell}",
-                  f"c_{tag} {y} 0 {load:g}p"]
-        lines += [f"vside_{p.lower()}_{tag} {node[p]} 0 {vdd * b:g}" for p, b in side.items()]
-        meas += [
-            f".meas tran cell_{first}_{tag} trig v({a}) val={mid:g} rise=1 targ v({y}) val={mid:g} {first}=1",
-            f".meas tran cell_{second}_{tag} trig v({a}) val={mid:g} fall=1 targ v({y}) val={mid:g} {second}=1",
-            f".meas tran fall_slew_{tag} trig v({y}) val={hi:g} fall=1 targ v({y}) val={lo:g} fall=1",
-            f".meas tran rise_slew_{tag} trig v({y}) val={lo:g} rise=1 targ v({y}) val={hi:g} rise=1",
-            # supply charge from one input edge until the next (the output settled)
-            f".meas tran q_sup_{first}_{tag} integ i(vsup_{tag}) from={t0:g}n to={t1:g}n",
-            f".meas tran q_sup_{second}_{tag} integ i(vsup_{tag}) from={t1:g}n to={tend:g}n",
-            # input charge during each input ramp
-            f".meas tran q_in_rise_{tag} integ i(vin_{tag}) from={t0:g}n to={t0 + ramp:.6g}n",
-            f".meas tran q_in_fall_{tag} integ i(vin_{tag}) from={t1:g}n to={t1 + ramp:.6g}n"]
+    for k, related, output, side in arcs:
+        for tag, (slew, load) in points.items():
+            t = f"{k}_{tag}"
+            ramp = slew * lib["slew_derate_from_library"] / frac          # 0-100 % time, ns
+            node = {"VPWR": f"s_{t}", "VPB": f"s_{t}", "VGND": "0", "VNB": "0"}
+            node.update({p: f"{p.lower()}_{t}" for p in pins})
+            node[output] = f"y_{t}"
+            a, y = node[related], node[output]
+            lines += [f"vsup_{t} s_{t} 0 {vdd:g}",
+                      f"vin_{t} {a} 0 pwl(0 0 {t0:g}n 0 {t0 + ramp:.6g}n {vdd:g} {t1:g}n {vdd:g} "
+                      f"{t1 + ramp:.6g}n 0)",
+                      f"x_{t} {' '.join(node.get(p, f'open_{p.lower()}_{t}') for p in order)} {subckt}",
+                      f"c_{t} {y} 0 {load:g}p"]
+            lines += [f"vside_{p.lower()}_{t} {node[p]} 0 {vdd * b:g}" for p, b in side.items()]
+            meas += [
+                # the output level after the input rose and settled: the arc's sense
+                f".meas tran level_{t} find v({y}) at={t1 - 0.01:g}n",
+                f".meas tran level2_{t} find v({y}) at={tend - 0.01:g}n",
+                f".meas tran d_in_rise_{t} trig v({a}) val={mid:g} rise=1 targ v({y}) val={mid:g} cross=1",
+                f".meas tran d_in_fall_{t} trig v({a}) val={mid:g} fall=1 targ v({y}) val={mid:g} "
+                f"td={t1:g}n cross=1",
+                f".meas tran fall_slew_{t} trig v({y}) val={hi:g} fall=1 targ v({y}) val={lo:g} fall=1",
+                f".meas tran rise_slew_{t} trig v({y}) val={lo:g} rise=1 targ v({y}) val={hi:g} rise=1",
+                # supply charge from one input edge until the next (the output settled)
+                f".meas tran q_sup_1_{t} integ i(vsup_{t}) from={t0:g}n to={t1:g}n",
+                f".meas tran q_sup_2_{t} integ i(vsup_{t}) from={t1:g}n to={tend:g}n",
+                # input charge during each input ramp
+                f".meas tran q_in_rise_{t} integ i(vin_{t}) from={t0:g}n to={t0 + ramp:.6g}n",
+                f".meas tran q_in_fall_{t} integ i(vin_{t}) from={t1:g}n to={t1 + ramp:.6g}n"]
     lines += [f".tran {TRANSIENT_STEP_PS:g}p {tend:g}n 0 {TRANSIENT_STEP_PS:g}p"] + meas + [".end", ""]
     return "\n".join(lines), vdd
 
@@ -178,30 +285,44 @@ def transient_deck(netlist, sh, corner, points):
 _MEAS = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)", re.M)
 
 
-def run_transient(netlist, sh, corner, points, folder):
-    """{tag: figures in the report's units (ns, fJ, pF)}, one ngspice session."""
-    text, vdd = transient_deck(netlist, sh, corner, points)
+def run_transient(netlist, subckt, arcs, pins, corner, points, folder):
+    """{k: {tag: figures in the report's units (ns, fJ, pF) and "sense"}}, one session."""
+    text, vdd = transient_deck(netlist, subckt, arcs, pins, corner, points)
     log = tools.ngspice(text, folder, "tran")
     m = {k.lower(): float(v) for k, v in _MEAS.findall(log)}
     derate = signoff.corners()["liberty"]["slew_derate_from_library"]
     out = {}
-    for tag, (slew, load) in points.items():
-        need = [f"{k}_{tag}" for k in ("cell_fall", "cell_rise", "fall_slew", "rise_slew", "q_sup_fall",
-                                       "q_sup_rise", "q_in_rise", "q_in_fall")]
-        missing = [k for k in need if k not in m]
-        assert not missing, f"{corner}: transient bench measured no {missing}; see {folder / 'tran.log'}"
-        half_cv2 = 0.5 * load * 1e-12 * vdd * vdd
-        # A delivering source shows a negative current (it flows from + through the source).
-        out[tag] = {
-            "cell_rise": m[f"cell_rise_{tag}"] * 1e9,
-            "cell_fall": m[f"cell_fall_{tag}"] * 1e9,
-            "rise_transition": m[f"rise_slew_{tag}"] * 1e9 / derate,
-            "fall_transition": m[f"fall_slew_{tag}"] * 1e9 / derate,
-            "rise_energy": (-m[f"q_sup_rise_{tag}"] * vdd - half_cv2) * 1e15,
-            "fall_energy": (-m[f"q_sup_fall_{tag}"] * vdd - half_cv2) * 1e15,
-            "input_capacitance_rise": -m[f"q_in_rise_{tag}"] / vdd * 1e12,
-            "input_capacitance_fall": m[f"q_in_fall_{tag}"] / vdd * 1e12,
-        }
+    for k, *_ in arcs:
+        out[k] = {}
+        for tag, (slew, load) in points.items():
+            t = f"{k}_{tag}"
+            need = [f"{n}_{t}" for n in ("level", "level2", "d_in_rise", "d_in_fall", "fall_slew", "rise_slew",
+                                         "q_sup_1", "q_sup_2", "q_in_rise", "q_in_fall")]
+            missing = [n for n in need if n not in m]
+            assert not missing, f"{corner}: transient bench measured no {missing}; see {folder / 'tran.log'}"
+            # both edges settled before the next one and the end (the energy windows hold
+            # each edge whole), and to opposite rails
+            lv1, lv2 = m[f"level_{t}"], m[f"level2_{t}"]
+            for lv in (lv1, lv2):
+                assert min(lv, vdd - lv) <= TRANSIENT_SETTLED * vdd, \
+                    f"{corner} {subckt} arc {k} {tag}: output at {lv:.4g} V, not settled; see {folder / 'tran.log'}"
+            assert (lv1 < vdd / 2) != (lv2 < vdd / 2), f"{corner} {subckt} arc {k} {tag}: the output did not switch"
+            # the output after the input rose: low means the output fell (negative unate)
+            negative = lv1 < vdd / 2
+            first, second = ("fall", "rise") if negative else ("rise", "fall")
+            half_cv2 = 0.5 * load * 1e-12 * vdd * vdd
+            # A delivering source shows a negative current (it flows from + through the source).
+            out[k][tag] = {
+                "sense": "negative_unate" if negative else "positive_unate",
+                f"cell_{first}": m[f"d_in_rise_{t}"] * 1e9,
+                f"cell_{second}": m[f"d_in_fall_{t}"] * 1e9,
+                "rise_transition": m[f"rise_slew_{t}"] * 1e9 / derate,
+                "fall_transition": m[f"fall_slew_{t}"] * 1e9 / derate,
+                f"{first}_energy": (-m[f"q_sup_1_{t}"] * vdd - half_cv2) * 1e15,
+                f"{second}_energy": (-m[f"q_sup_2_{t}"] * vdd - half_cv2) * 1e15,
+                "input_capacitance_rise": -m[f"q_in_rise_{t}"] / vdd * 1e12,
+                "input_capacitance_fall": m[f"q_in_fall_{t}"] / vdd * 1e12,
+            }
     return out
 
 
@@ -218,6 +339,56 @@ def grid_interpolated(results, points, key):
             + (1 - u) * w * r["g01"] + u * w * r["g11"])
 
 
+# ------------------------------------------------------------------ DC leakage bench
+# The same physics as plankstack.leakbench (its gmin and iteration limits: at ngspice's
+# default gmin the gmin current swamps the leakage; the ground side, where ngspice
+# resolves the currents), another bench: the R+C netlist instead of the C netlist, and
+# the states in Gray-code order (one input changes from one operating point to the
+# next) instead of counting order. (Every state as its own instance in one operating
+# point did not converge at ff: source stepping failed on pl_nand4_4.)
+LEAK_OPTIONS = "gmin=1e-21 itl1=1000 gminsteps=100 srcsteps=100"
+
+
+def gray_states(n):
+    """Every state of n inputs, one bit changing at each step (reflected Gray code)."""
+    return [tuple((g >> (n - 1 - i)) & 1 for i in range(n)) for g in (k ^ (k >> 1) for k in range(2 ** n))]
+
+
+def leakage_deck(netlist, subckt, pins, corner):
+    """One instance, its inputs (the instance's pin names, in OUR order) each on its own
+    source, VGND and VNB each through its own 0 V source; one operating point per state."""
+    s = signoff.corners()["corners"][corner]
+    vdd = float(s["vdd"])
+    order = leakbench.subckt_pins(netlist, subckt)
+    node = {"VPWR": "s", "VPB": "s", "VGND": "g", "VNB": "b"}
+    node.update({p: f"i_{p.lower()}" for p in pins})
+    lines = [f"* test_datasheet leakage bench: {subckt} at {corner}",
+             f'.lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" {s["process"]}',
+             f'.include "{Path(netlist).resolve()}"',
+             f".temp {s['temp_c']}", f".option {LEAK_OPTIONS}",
+             f"vs s 0 {vdd:g}", "vg g 0 0", "vb b 0 0"]
+    lines += [f"vi_{p.lower()} i_{p.lower()} 0 0" for p in pins]
+    lines.append(f"x1 {' '.join(node.get(p, f'o_{p.lower()}') for p in order)} {subckt}")
+    lines += [".control"]
+    probes = {}
+    for n, bits in enumerate(gray_states(len(pins))):
+        lines += [f"alter vi_{p.lower()} dc {vdd * b:g}" for p, b in zip(pins, bits)]
+        lines += ["op", f"let g{n} = i(vg) + i(vb)", f"print g{n}"]
+        probes[n] = bits
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines), probes, vdd
+
+
+def run_leakage(netlist, subckt, pins, our_pins, corner, folder):
+    """{state label in our pin names: nW} of the DC bench."""
+    text, probes, vdd = leakage_deck(netlist, subckt, pins, corner)
+    log = tools.ngspice(text, folder, "leak")
+    assert not tools.op_gave_up(log), f"{corner}: the DC bench did not converge; see {folder / 'leak.log'}"
+    values = {int(n): float(v) for n, v in re.findall(r"^g(\d+)\s*=\s*([-+0-9.eE]+)", log, re.M)}
+    assert sorted(values) == sorted(probes), f"{corner}: DC bench printed {len(values)} of {len(probes)} states"
+    return {" ".join(f"{p}={b}" for p, b in zip(our_pins, probes[n])): values[n] * vdd * 1e9 for n in probes}
+
+
 # ------------------------------------------------------------------ fixtures
 @pytest.fixture(scope="module")
 def sheets(cells_built):
@@ -231,6 +402,12 @@ def leakage(sheets):
     return leakbench.run(datasheet.bench_cells(list(sheets.values())), datasheet.leakage_corners())
 
 
+@pytest.fixture(scope="module")
+def flow_libs(sheets):
+    """The kit cells through this flow (plankstack.kitchar; cached by their inputs)."""
+    return datasheet.flow_liberties(list(sheets.values()))
+
+
 @pytest.fixture(scope="module", params=CELLS)
 def cell(request):
     return request.param
@@ -242,31 +419,58 @@ def sh(sheets, cell):
 
 
 @pytest.fixture(scope="module")
-def built(sh, leakage):
-    """Regenerated report (text) of the cell and the leakbench result it used."""
-    data = datasheet.build(sh, leakage=leakage)
+def built(sh, leakage, flow_libs):
+    """Regenerated report (text) of the cell and what it was made from."""
+    data = datasheet.build(sh, leakage=leakage, flow_libs=flow_libs[sh.kit_cell])
     text = datasheet.render(data)
     path, _ = datasheet.report_paths(sh.cell)
     path.write_text(text)
-    return {"text": text, "data": data, "leakage": leakage, "sheet": sh}
+    return {"text": text, "data": data, "parsed": datasheet.parse_report(text), "sheet": sh}
 
 
 @pytest.fixture(scope="module")
-def committed(cell):
+def committed_text(cell):
     _, path = datasheet.report_paths(cell)
     return datasheet.load_report(path)      # a missing report fails here
 
 
 @pytest.fixture(scope="module")
-def transient(sh):
-    """{corner: (points, {tag: figures})} of the transient bench on our .pex netlist."""
-    ext = leakbench.extraction(sh.cell, leakbench.our_mag(sh.cell))
+def committed(committed_text):
+    return datasheet.parse_report(committed_text)
+
+
+def run_benches(sh, data):
+    """{column: {corner: {"points", "transient": {k: {tag: figures}}, "leakage": {label:
+    nW}}}} of this file's benches on each checked column's R+C extraction; the side
+    inputs of arc k are the `when` the report (data: datasheet.build) states for that
+    column."""
     points = bench_points(*datasheet.operating_point())
     corners = signoff.corners()["liberty_corners"]
-    with concurrent.futures.ThreadPoolExecutor(max_workers=len(corners)) as pool:
-        futures = {c: pool.submit(run_transient, ext.pex, sh, c, points,
-                                  leakbench.run_folder("tran", sh.cell, c)) for c in corners}
-        return {c: (points, f.result()) for c, f in futures.items()}
+    jobs = {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=tools.jobs()) as pool:
+        for column in CHECKED:
+            subckt, pins, to_theirs = column_cell(sh, column)
+            netlist = column_netlist(sh, column)
+            for corner in corners:
+                fig = data["corners"][corner][column]
+                arcs = []
+                for k, (a, y) in enumerate(sh.arcs):
+                    side = side_inputs(fig[f"when[{datasheet.arc_name(a, y)}]"], a, sh.inputs)
+                    arcs.append((k, to_theirs[a], to_theirs[y], {to_theirs[p]: b for p, b in side.items()}))
+                folder = leakbench.run_folder("independent", column, sh.cell, corner)
+                jobs[(column, corner, "transient")] = pool.submit(run_transient, netlist, subckt, arcs, pins,
+                                                                   corner, points, folder / "tran")
+                jobs[(column, corner, "leakage")] = pool.submit(run_leakage, netlist, subckt, pins, sh.inputs,
+                                                                 corner, folder / "leak")
+        out = {col: {c: {"points": points} for c in corners} for col in CHECKED}
+        for (column, corner, what), f in jobs.items():
+            out[column][corner][what] = f.result()
+    return out
+
+
+@pytest.fixture(scope="module")
+def benches(sh, built):
+    return run_benches(sh, built["data"])
 
 
 def test_every_datasheet_cell_is_tested():
@@ -274,55 +478,73 @@ def test_every_datasheet_cell_is_tested():
     assert CELLS and [s.cell for s in datasheet.sheets()] == CELLS
 
 
-def independent_figures(transient, leakage, sh):
-    """{corner: {report key: [(value, state or None, check)]}} from benches that did
-    not make the report's figure."""
+# ------------------------------------------------------------------ independent figures
+def lef_area(cell, column):
+    """SIZE of the cell's MACRO in the committed LEF (ours) or the kit's LEF (flow),
+    read here with a plain expression."""
+    lef = (paths.CELLS / cell / f"{cell}.lef" if column == "ours" else datasheet.kit_lef_path()).read_text()
+    m = re.search(rf"MACRO {re.escape(cell)}\n(?:.*\n)*?\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)", lef)
+    return float(m.group(1)) * float(m.group(2))
+
+
+def independent_figures(benches, sh, column):
+    """{corner: {report key: [(value, note or None, check)]}} of one column, from benches
+    that did not make the report's figure."""
     out = {}
     c = signoff.corners()
-    cell = sh.cell
-    lef_w, lef_h = datasheet.lef_size((paths.CELLS / cell / f"{cell}.lef").read_text(), cell)
-    slew, load = datasheet.operating_point()
+    cell = sh.cell if column == "ours" else sh.kit_cell
     for corner in c["liberty_corners"]:
-        lib = datasheet.read_liberty(datasheet.our_liberty_path(cell, c["corners"][corner]["liberty"]), cell)
-        lf = datasheet.liberty_figures(lib, slew, load, sh.inputs, sh.output, sh.related)
-        points, res = transient[corner]
-        (lo_state, lo), (hi_state, hi) = leakbench.extremes(lf["liberty_states"])
-        bench_states = leakage[corner][cell]
-        fig = {key: [(res["p"][key], None, "point"), (grid_interpolated(res, points, key), None, "grid")]
-               for key in TRANSIENT_KEYS}
-        fig["area"] = [(lef_w * lef_h, None, "point")]
-        if not math.isnan(lf["liberty_area"]):
-            fig["area"].append((lf["liberty_area"], None, "point"))
+        b = benches[column][corner]
+        points, tran, leak = b["points"], b["transient"], b["leakage"]
+        fig = {"area": [(lef_area(cell, column), None, "point")]}
+        for k, (a, y) in enumerate(sh.arcs):
+            arc = datasheet.arc_name(a, y)
+            res = tran[k]
+            fig[f"sense[{arc}]"] = [(res[tag]["sense"], None, "point") for tag in points]
+            for key in TRANSIENT_KEYS:
+                fig[f"{key}[{arc}]"] = [(res["p"][key], None, "point"),
+                                        (grid_interpolated(res, points, key), None, "grid")]
+        for a in sh.inputs:
+            # the pin's charge on the first arc it drives
+            k = next(k for k, (p, _) in enumerate(sh.arcs) if p == a)
+            res = tran[k]
+            fig[f"input_capacitance[{a}]"] = [
+                (0.5 * (res[tag]["input_capacitance_rise"] + res[tag]["input_capacitance_fall"]), None,
+                 {"p": "point", "c": "pincap"}[tag]) for tag in ("p", "c")]
+        for label, nw in leak.items():
+            fig[f"leakage[{label}]"] = [(nw, None, "point")]
+        (lo_state, lo), (hi_state, hi) = leakbench.extremes(leak)
         fig["leakage_min"] = [(lo, lo_state, "point")]
         fig["leakage_max"] = [(hi, hi_state, "point")]
-        fig["liberty_leakage"] = [(sum(bench_states.values()) / len(bench_states), None, "point")]
-        fig["input_capacitance"] = [(0.5 * (res["p"]["input_capacitance_rise"]
-                                            + res["p"]["input_capacitance_fall"]), None, "point")]
+        fig["leakage_mean"] = [(sum(leak.values()) / len(leak), None, "point")]
         out[corner] = fig
     return out
 
 
-def independent_problems(report, independent, tol=None):
-    """Messages for each figure of our column (parsed report) that is not its
-    independent value within INDEPENDENT_TOLERANCE (or whose state differs)."""
+def independent_problems(report, independent, column, tol=None):
+    """Messages for each figure of a column (parsed report) that is not its independent
+    value within INDEPENDENT_TOLERANCE (or whose note differs), and for each figure of
+    the report's tables that has no independent value."""
     bad = []
     for corner, refs in independent.items():
         if corner not in report:
             bad.append(f"{corner}: not in the report")
             continue
+        unchecked = [k for k in report[corner] if datasheet.base(k) != "when" and k not in refs]
+        bad += [f"{corner} {k}: no independent value" for k in unchecked]
         for key, triples in refs.items():
             if key not in report[corner]:
                 bad.append(f"{corner} {key}: not in the report")
                 continue
-            value, state = report[corner][key]["ours"]
+            value, note = report[corner][key][column]
             if value is None:
-                bad.append(f"{corner} {key}: n/a in our column")
+                bad.append(f"{corner} {key}: n/a in the {column} column")
                 continue
-            for ref, ref_state, check in triples:
-                if not independent_within(check, datasheet.ROW_KIND[key], value, ref, tol):
-                    bad.append(f"{corner} {key}: report {value:g}, independent ({check}) {ref:g}")
-                if ref_state is not None and state != ref_state:
-                    bad.append(f"{corner} {key}: report state {state}, independent {ref_state}")
+            for ref, ref_note, check in triples:
+                if not independent_within(check, datasheet.kind_of(key), value, ref, tol):
+                    bad.append(f"{corner} {key} {column}: report {value}, independent ({check}) {ref}")
+                if ref_note is not None and note != ref_note:
+                    bad.append(f"{corner} {key} {column}: report state {note}, independent {ref_note}")
     return bad
 
 
@@ -334,51 +556,81 @@ def _floats(text):
     return [float(x) for x in re.findall(r"[-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?\d+)?", text)]
 
 
-def _kit_arc_pins(kit_cell):
-    """The kit cell's arc of the sheets that stand beside it (read from the sheets)."""
-    pins = {(s.kit_related, s.kit_output) for s in map(datasheet.sheet, CELLS) if s.kit_cell == kit_cell}
-    assert len(pins) == 1, pins
-    return pins.pop()
+def _blocks(text, head):
+    """The bodies of every `head { ... }` in text (head a regular expression), braces
+    counted: plain text work, not the datasheet's Liberty parser."""
+    out = []
+    for m in re.finditer(head + r"\s*\{", text):
+        depth, i = 0, m.end() - 1
+        while True:
+            depth += {"{": 1, "}": -1}.get(text[i], 0)
+            if depth == 0:
+                break
+            i += 1
+        out.append(text[m.end():i])
+    return out
 
 
-def kit_numbers(libcorner, kit_cell, pin, output):
-    """The numbers of kit_cell (arc pin -> output) the datasheet reads from the kit's
-    files, read with plain regular expressions (not the datasheet's Liberty parser)."""
-    KIT_CELL = kit_cell
+def _table(body, name, two_d=True):
+    tab = _blocks(body, rf"\b{name}\s*\(\s*\"[^\"]*\"\s*\)")
+    assert len(tab) == 1, f"{len(tab)} {name} tables"
+    tab = tab[0]
+    out = {"index_1": _floats(re.search(r"index_1\s*\(\s*\"([^\"]*)\"", tab).group(1))}
+    if two_d:
+        out["index_2"] = _floats(re.search(r"index_2\s*\(\s*\"([^\"]*)\"", tab).group(1))
+    rows = [_floats(r) for r in re.findall(r"\"([^\"]*)\"", re.search(r"values\s*\((.*?)\)\s*;", tab, re.S).group(1))]
+    out["values"] = rows if two_d else rows[0]
+    return out
+
+
+def _attr(body, name):
+    m = re.search(rf"\b{name}\s*:\s*\"?([^\";]*)\"?\s*;", body)
+    return m.group(1).strip() if m else None
+
+
+def kit_numbers(libcorner, kit_cell):
+    """The numbers of kit_cell the datasheet's kit column reads from the kit's files,
+    read with plain regular expressions (not the datasheet's Liberty parser): every
+    timing and internal_power group of every output pin (one per related pin), every
+    input pin's capacitance and internal_power, the leakage per state, the area and
+    the LEF SIZE."""
     lib_path = datasheet.kit_liberty_path(libcorner)
-    text = lib_path.read_text()
-    start = text.index(f'cell ("{KIT_CELL}")')
-    depth, i = 0, text.index("{", start)
-    while True:
-        depth += {"{": 1, "}": -1}.get(text[i], 0)
-        if depth == 0:
-            break
-        i += 1
-    body = text[start:i + 1]
-    arc = re.search(rf'pin\s*\(\s*"{output}"\s*\)\s*\{{(.*)', body, re.S).group(1)
-    # plain expressions find a table by its name: one arc per output pin only (a kit
-    # cell with more arcs needs a reader that tells its timing groups apart)
-    related = set(re.findall(r'related_pin\s*:\s*"(\w+)"', arc))
-    assert related == {pin}, f"{kit_cell} {output}: arcs from {sorted(related)}, this reader takes one"
-    tables = {}
-    for name in KIT_TABLES:
-        m = re.search(rf"\b{name}\s*\(\s*\"[^\"]*\"\s*\)\s*\{{(.*?)\}}", arc, re.S)
-        tab = m.group(1)
-        tables[name] = {
-            "index_1": _floats(re.search(r"index_1\s*\(\s*\"([^\"]*)\"", tab).group(1)),
-            "index_2": _floats(re.search(r"index_2\s*\(\s*\"([^\"]*)\"", tab).group(1)),
-            "values": [_floats(row) for row in re.findall(r"\"([^\"]*)\"", re.search(r"values\s*\((.*?)\)\s*;", tab, re.S).group(1))],
-        }
-    pin_a = re.search(rf'pin\s*\(\s*"{pin}"\s*\)\s*\{{(.*?)\}}', body, re.S).group(1)
-    leak = {w: float(v) for v, w in re.findall(r'leakage_power\s*\(\s*\)\s*\{\s*value\s*:\s*([-+0-9.eE ]+);\s*when\s*:\s*"([^"]*)"', body)}
+    body = _blocks(lib_path.read_text(), rf'cell\s*\(\s*"{re.escape(kit_cell)}"\s*\)')[0]
+    pins = {}
+    # pin groups (\b: not the pg_pin groups)
+    for name, pin in zip(re.findall(r'\bpin\s*\(\s*"(\w+)"\s*\)\s*\{', body),
+                         _blocks(body, r'\bpin\s*\(\s*"\w+"\s*\)')):
+        d = {"direction": _attr(pin, "direction")}
+        if d["direction"] == "input":
+            d["capacitance"] = float(_attr(pin, "capacitance"))
+            d["internal_power"] = {}
+            for ip in _blocks(pin, r"internal_power\s*\(\s*\)"):
+                for edge in ("rise_power", "fall_power"):
+                    if re.search(rf"\b{edge}\s*\(", ip):
+                        d["internal_power"][edge] = _table(ip, edge, two_d=False)
+        else:
+            arcs = {}
+            for tm in _blocks(pin, r"timing\s*\(\s*\)"):
+                rel = _attr(tm, "related_pin")
+                assert rel not in arcs, f"{kit_cell} {name}: two timing groups from {rel}"
+                arcs[rel] = {"timing_sense": _attr(tm, "timing_sense"), "when": _attr(tm, "when"),
+                             "tables": {t: _table(tm, t) for t in KIT_TABLES[:4]}}
+            for ip in _blocks(pin, r"internal_power\s*\(\s*\)"):
+                rel = _attr(ip, "related_pin")
+                arcs[rel]["tables"].update({t: _table(ip, t) for t in KIT_TABLES[4:]})
+            d["arcs"] = arcs
+        pins[name] = d
+    leak = {w: float(v) for v, w in re.findall(
+        r'leakage_power\s*\(\s*\)\s*\{\s*value\s*:\s*([-+0-9.eE ]+);\s*when\s*:\s*"([^"]*)"', body)}
     lef = datasheet.kit_lef_path().read_text()
-    size = re.search(rf"MACRO {KIT_CELL}\n(?:.*\n)*?\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)", lef)
+    size = re.search(rf"MACRO {re.escape(kit_cell)}\n(?:.*\n)*?\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)", lef)
     return {
-        "source": {"liberty": f"sky130A/libs.ref/sky130_fd_sc_hd/lib/{lib_path.name}, cell {KIT_CELL}",
-                   "lef": f"sky130A/libs.ref/sky130_fd_sc_hd/lef/{datasheet.kit_lef_path().name}, MACRO {KIT_CELL} SIZE"},
-        "tables": tables,
-        f"pin_{pin}_capacitance": float(re.search(r"\bcapacitance\s*:\s*([-+0-9.eE]+)", pin_a).group(1)),
-        "cell_leakage_power": float(re.search(r"cell_leakage_power\s*:\s*([-+0-9.eE]+)", body).group(1)),
+        "source": {"liberty": f"sky130A/libs.ref/sky130_fd_sc_hd/lib/{lib_path.name}, cell {kit_cell}",
+                   "lef": f"sky130A/libs.ref/sky130_fd_sc_hd/lef/{datasheet.kit_lef_path().name}, "
+                          f"MACRO {kit_cell} SIZE"},
+        "pins": pins,
+        "area": float(_attr(body, "area")),
+        "cell_leakage_power": float(_attr(body, "cell_leakage_power")),
         "leakage_power_when": leak,
         "lef_size_um": [float(size.group(1)), float(size.group(2))],
     }
@@ -394,42 +646,80 @@ def write_kit_fixtures(kit_cell):
     (FIXTURES / kit_cell).mkdir(parents=True, exist_ok=True)
     for corner, s in signoff.corners()["corners"].items():
         if datasheet.kit_liberty_path(s["liberty"]).is_file():
-            text = json.dumps(kit_numbers(s["liberty"], kit_cell, *_kit_arc_pins(kit_cell)), indent=1)
+            text = json.dumps(kit_numbers(s["liberty"], kit_cell), indent=1)
             # one line per list of numbers (a table row, an index)
             text = re.sub(r"\[\s*([-+0-9.eE,\s]+?)\s*\]",
                           lambda m: "[" + ", ".join(m.group(1).replace(",", " ").split()) + "]", text)
             fixture_path(s["liberty"], kit_cell).write_text(text + "\n")
 
 
+def _segment(index, v):
+    k = max(0, min(len(index) - 2, sum(1 for p in index[1:-1] if v > p)))
+    return k, (v - index[k]) / (index[k + 1] - index[k])
+
+
 def _bilinear(ix, iy, values, x, y):
     """Plain bilinear interpolation (linear beyond the ends), written apart from the
     datasheet's so that the kit column is checked by other code."""
-    def seg(index, v):
-        k = max(0, min(len(index) - 2, sum(1 for p in index[1:-1] if v > p)))
-        return k, (v - index[k]) / (index[k + 1] - index[k])
-    i, u = seg(ix, x)
-    j, w = seg(iy, y)
+    i, u = _segment(ix, x)
+    j, w = _segment(iy, y)
     return ((1 - u) * (1 - w) * values[i][j] + u * (1 - w) * values[i + 1][j]
             + (1 - u) * w * values[i][j + 1] + u * w * values[i + 1][j + 1])
 
 
-def kit_expected(numbers, slew, load, pin):
-    """The report's kit figures, computed from the fixture's numbers."""
-    t = numbers["tables"]
-    at = {k: _bilinear(t[k]["index_1"], t[k]["index_2"], t[k]["values"], slew, load) for k in KIT_TABLES}
-    w, h = numbers["lef_size_um"]
-    return {"area": w * h, "cell_rise": at["cell_rise"], "cell_fall": at["cell_fall"],
-            "rise_transition": at["rise_transition"], "fall_transition": at["fall_transition"],
-            "rise_energy": at["rise_power"] * 1e3, "fall_energy": at["fall_power"] * 1e3,
-            "liberty_leakage": numbers["cell_leakage_power"],
-            "input_capacitance": numbers[f"pin_{pin}_capacitance"]}
+def _linear(ix, values, x):
+    i, u = _segment(ix, x)
+    return (1 - u) * values[i] + u * values[i + 1]
+
+
+def _label(bits, pins):
+    return " ".join(f"{p}={bits[p]}" for p in pins)
+
+
+def kit_expected(numbers, slew, load, sh):
+    """The report's kit figures (our pin names), computed from the fixture's numbers."""
+    ours = {k: o for o, k in sh.pin_map}
+    pins = numbers["pins"]
+    out = {"area": numbers["area"]}
+    for a, y in sh.arcs:
+        arc = datasheet.arc_name(a, y)
+        d = pins[sh.kit_pin(y)]["arcs"][sh.kit_pin(a)]
+        t = d["tables"]
+        at = {k: _bilinear(t[k]["index_1"], t[k]["index_2"], t[k]["values"], slew, load) for k in KIT_TABLES}
+        out.update({f"{k}[{arc}]": at[k] for k in KIT_TABLES[:4]})
+        # the input pin's own energy for the input edge that causes each output edge
+        cause = ({"rise": "fall", "fall": "rise"} if d["timing_sense"] == "negative_unate"
+                 else {"rise": "rise", "fall": "fall"})
+        for edge in ("rise", "fall"):
+            e = at[f"{edge}_power"]
+            ip = pins[sh.kit_pin(a)]["internal_power"].get(f"{cause[edge]}_power")
+            if ip:
+                e += _linear(ip["index_1"], ip["values"], slew)
+            out[f"{edge}_energy[{arc}]"] = e * 1e3
+        out[f"sense[{arc}]"] = d["timing_sense"]
+        out[f"when[{arc}]"] = (re.sub(r"\w+", lambda m: ours.get(m.group(0), m.group(0)), d["when"])
+                               if d["when"] else datasheet.ANY)
+    for a in sh.inputs:
+        out[f"input_capacitance[{a}]"] = pins[sh.kit_pin(a)]["capacitance"]
+    states = {}
+    for when, nw in numbers["leakage_power_when"].items():
+        bits = {ours[t.lstrip("!")]: 0 if t.startswith("!") else 1 for t in when.split("&")}
+        states[_label(bits, sh.inputs)] = nw
+    for label, nw in states.items():
+        out[f"leakage[{label}]"] = nw
+    lo = min(states, key=states.get)
+    hi = max(states, key=states.get)
+    out["leakage_min"], out["leakage_min#"] = states[lo], lo
+    out["leakage_max"], out["leakage_max#"] = states[hi], hi
+    out["leakage_mean"] = numbers["cell_leakage_power"]
+    return out
 
 
 def kit_problems(report, slew, load, sh):
     """Messages for each kit-column figure that is not the fixture's number (within
-    the Liberty tolerance, which covers the report's 4 significant digits)."""
+    KIT_TOLERANCE, the report's 4 significant digits), and for each row of the kit
+    column the fixtures do not give."""
     bad = []
-    tol = datasheet.liberty_tolerance()
     for corner, s in signoff.corners()["corners"].items():
         if corner not in signoff.corners()["liberty_corners"]:
             continue
@@ -437,46 +727,93 @@ def kit_problems(report, slew, load, sh):
         if not fx.is_file():
             bad.append(f"{corner}: no fixture {fx.name}")
             continue
-        expected = kit_expected(json.loads(fx.read_text()), slew, load, sh.kit_related)
+        expected = kit_expected(json.loads(fx.read_text()), slew, load, sh)
+        bad += [f"{corner} {key}: no kit number" for key in report[corner] if key not in expected]
         for key, ref in expected.items():
-            value, _ = report[corner][key]["kit"]
-            if value is None or not datasheet.within(datasheet.ROW_KIND[key], value, ref, tol):
-                bad.append(f"{corner} {key} kit: report {value}, kit's files {ref:g}")
+            if key.endswith("#"):
+                continue
+            value, note = report[corner][key]["kit"]
+            if value is None or not kit_within(datasheet.kind_of(key), value, ref):
+                bad.append(f"{corner} {key} kit: report {value}, kit's files {ref}")
+            if f"{key}#" in expected and note != expected[f"{key}#"]:
+                bad.append(f"{corner} {key} kit: report state {note}, kit's files {expected[key + '#']}")
     return bad
 
 
 # ------------------------------------------------------------------ damage helpers
-def damaged(report, corner, key, column="ours", factor=None, value=None):
+def damaged(report, section, key, column="ours", factor=None, value=None):
     out = copy.deepcopy(report)
-    v, state = out[corner][key][column]
-    out[corner][key][column] = (v * factor if factor is not None else value, state)
+    v, note = out[section][key][column]
+    out[section][key][column] = (v * factor if factor is not None else value, note)
     return out
 
 
-def swapped(report, corner, key_a, key_b, column="ours", keep_states=False):
+def swapped(report, section, key_a, key_b, column="ours", keep_notes=False):
     out = copy.deepcopy(report)
-    a, b = out[corner][key_a][column], out[corner][key_b][column]
-    if keep_states:
-        out[corner][key_a][column], out[corner][key_b][column] = (b[0], a[1]), (a[0], b[1])
+    a, b = out[section][key_a][column], out[section][key_b][column]
+    if keep_notes:
+        out[section][key_a][column], out[section][key_b][column] = (b[0], a[1]), (a[0], b[1])
     else:
-        out[corner][key_a][column], out[corner][key_b][column] = b, a
+        out[section][key_a][column], out[section][key_b][column] = b, a
     return out
 
 
-RISE_FALL_PAIRS = (("cell_rise", "cell_fall"), ("rise_transition", "fall_transition"),
-                   ("rise_energy", "fall_energy"))
+def rise_fall_pairs(sh):
+    out = []
+    for a, y in sh.arcs:
+        arc = datasheet.arc_name(a, y)
+        out += [(f"cell_rise[{arc}]", f"cell_fall[{arc}]"), (f"rise_transition[{arc}]", f"fall_transition[{arc}]"),
+                (f"rise_energy[{arc}]", f"fall_energy[{arc}]")]
+    return out
+
+
+def pin_rows(sh, pin):
+    """The report keys that belong to one input pin: its arcs' rows and its capacitance."""
+    return [f"{key}[{datasheet.arc_name(a, y)}]" for a, y in sh.arcs if a == pin
+            for key in ("sense",) + TRANSIENT_KEYS] + [f"input_capacitance[{pin}]"]
+
+
+def pin_swapped(report, section, sh, p, q, column):
+    """Every row of input pin p swapped with the same row of pin q, in one column."""
+    out = copy.deepcopy(report)
+    for kp, kq in zip(pin_rows(sh, p), pin_rows(sh, q)):
+        out[section][kp][column], out[section][kq][column] = report[section][kq][column], report[section][kp][column]
+    return out
+
+
+def flipped_sense(report, section, key, column):
+    out = copy.deepcopy(report)
+    v, note = out[section][key][column]
+    out[section][key][column] = ({"negative_unate": "positive_unate"}.get(v, "negative_unate"), note)
+    return out
+
+
+def numeric_keys(report, section, column):
+    return [k for k, row in report[section].items() if isinstance(row[column][0], float)]
 
 
 # ------------------------------------------------------------------ 1. committed = regenerated
-def test_report_has_every_corner_and_figure(built):
-    parsed = datasheet.parse_report(built["text"])
-    assert list(parsed) == list(signoff.corners()["liberty_corners"])
-    for corner, rows in parsed.items():
-        assert list(rows) == [key for key, _, _, _ in datasheet.ROWS], corner
+def test_report_has_every_section_and_figure(built):
+    parsed = built["parsed"]
+    sh = built["sheet"]
+    c = signoff.corners()
+    assert list(parsed) == [datasheet.HEADLINE] + list(c["liberty_corners"])
+    assert list(parsed[datasheet.HEADLINE]) == [k for k, _ in datasheet.HEADLINE_ROWS]
+    want = [k for k, _ in datasheet.rows(sh)]
+    assert len([k for k in want if k.startswith("leakage[")]) == 2 ** len(sh.inputs)
+    assert len([k for k in want if k.startswith("cell_rise[")]) == len(sh.arcs) >= len(sh.inputs)
+    for corner in c["liberty_corners"]:
+        rows = parsed[corner]
+        assert list(rows) == want, corner
+        has_kit = datasheet.kit_liberty_path(c["corners"][corner]["liberty"]).is_file()
         for key, row in rows.items():
-            assert row["unit"] == datasheet.ROW_UNIT[key]
-            assert row["ours"][0] is not None, f"{corner} {key}: our column is n/a"
-            assert math.isfinite(row["ours"][0]), f"{corner} {key}"
+            assert row["unit"] == datasheet.UNIT[datasheet.kind_of(key)]
+            for col in datasheet.COLUMNS:
+                if col == "kit" and not has_kit:
+                    continue
+                v = row[col][0]
+                assert v is not None, f"{corner} {key}: the {col} column is n/a"
+                assert isinstance(v, str) or math.isfinite(v), f"{corner} {key} {col}"
 
 
 def test_report_text_is_deterministic_and_pathless(built):
@@ -486,8 +823,10 @@ def test_report_text_is_deterministic_and_pathless(built):
     assert not re.search(r"\b20\d\d-\d\d-\d\d\b", text), "a date in the report"
 
 
-def test_committed_report_equals_regenerated(committed, built):
-    assert datasheet.compare_reports(committed, datasheet.parse_report(built["text"])) == []
+def test_committed_report_equals_regenerated(committed_text, committed, built):
+    assert datasheet.compare_reports(committed, built["parsed"]) == []
+    assert datasheet.compare_changes(datasheet.parse_changes(committed_text),
+                                     datasheet.parse_changes(built["text"])) == []
 
 
 def test_missing_report_fails(tmp_path, cell):
@@ -495,58 +834,146 @@ def test_missing_report_fails(tmp_path, cell):
         datasheet.load_report(tmp_path / f"{cell}.md")
 
 
+def swap_damages(report, sh, section, column, limit):
+    """{name: damaged copy} of every swap a check must catch in one column: each
+    rise/fall pair, leakage min/max (values only), every pair of input pins (all their
+    rows), where the swap matters to that check (swap_matters)."""
+    out = {}
+    for a, b in rise_fall_pairs(sh):
+        if swap_matters(report, section, column, [(a, b)], limit):
+            out[f"{a}/{b}"] = swapped(report, section, a, b, column)
+    if swap_matters(report, section, column, [("leakage_min", "leakage_max")], limit):
+        out["leakage min/max"] = swapped(report, section, "leakage_min", "leakage_max", column, keep_notes=True)
+    for p, q in itertools.combinations(sh.inputs, 2):
+        if swap_matters(report, section, column, list(zip(pin_rows(sh, p), pin_rows(sh, q))), limit):
+            out[f"pins {p}/{q}"] = pin_swapped(report, section, sh, p, q, column)
+    return out
+
+
+def test_swap_damages_cover_the_swaps(committed, built):
+    """The swaps the damage tests must see are not few: at the limits of the
+    independent checks (the tightest of them: the grid's 0.5 % or 0.25 ps for times) in
+    the ours and flow columns, and at the kit column's rounding tolerance, every pin
+    pair, leakage min/max and at least half of the rise/fall pairs of each corner
+    matter."""
+    sh = built["sheet"]
+    for corner in signoff.corners()["liberty_corners"]:
+        for column, limit in [(c, independent_limit) for c in CHECKED] + [("kit", kit_limit)]:
+            names = swap_damages(committed, sh, corner, column, limit)
+            pins = [n for n in names if n.startswith("pins ")]
+            rf = [n for n in names if "/" in n and not n.startswith(("pins ", "leakage"))]
+            assert len(pins) == len(list(itertools.combinations(sh.inputs, 2))), (corner, column, pins)
+            assert 2 * len(rf) >= len(rise_fall_pairs(sh)), (corner, column, rf)
+            assert "leakage min/max" in names, (corner, column)
+
+
+def test_distinct_is_twice_the_limit():
+    lim = lambda kind, ref: 0.01 * ref      # noqa: E731
+    # the limit is taken at the larger figure: 2 x 1 % x 1.021 = 0.02042
+    assert distinct("time", 1.0, 1.0 + 0.021, lim)
+    assert not distinct("time", 1.0, 1.0 + 0.0199, lim)
+    assert distinct("text", "negative_unate", "positive_unate", lim)
+    assert not distinct("text", "negative_unate", "negative_unate", lim)
+
+
 def test_damaged_committed_report_fails_regeneration_check(committed, built):
-    regenerated = datasheet.parse_report(built["text"])
+    regenerated = built["parsed"]
+    sh = built["sheet"]
     missed = []
-    for corner, rows in committed.items():
-        for key in rows:
-            for column in ("ours", "kit"):
-                if rows[key][column][0] is None:
-                    continue
+    for section, rows in committed.items():
+        for column in datasheet.COLUMNS:
+            for key in numeric_keys(committed, section, column):
                 for factor in (2.0, 0.5):
-                    if not datasheet.compare_reports(damaged(committed, corner, key, column, factor), regenerated):
-                        missed.append((corner, key, column, factor))
-        for a, b in RISE_FALL_PAIRS:
-            if not datasheet.compare_reports(swapped(committed, corner, a, b), regenerated):
-                missed.append((corner, a, b))
-        if not datasheet.compare_reports(swapped(committed, corner, *datasheet.LEAKAGE_KEYS, keep_states=True),
-                                         regenerated):
-            missed.append((corner, "leakage min/max"))
+                    if not datasheet.compare_reports(damaged(committed, section, key, column, factor), regenerated):
+                        missed.append((section, key, column, factor))
+            for key in [k for k in rows if datasheet.base(k) == "sense"]:
+                if not datasheet.compare_reports(flipped_sense(committed, section, key, column), regenerated):
+                    missed.append((section, key, column, "sense"))
+            if section == datasheet.HEADLINE:
+                continue
+            for name, copy_ in swap_damages(committed, sh, section, column, regeneration_limit).items():
+                if not datasheet.compare_reports(copy_, regenerated):
+                    missed.append((section, column, name))
     assert missed == []
 
 
-# ------------------------------------------------------------------ 2. our column = independent sims
-def test_our_figures_match_independent_simulations(committed, transient, built):
-    ind = independent_figures(transient, built["leakage"], built["sheet"])
-    assert independent_problems(committed, ind) == []
+# ------------------------------------------------------------------ 2. ours and flow = independent sims
+@pytest.mark.parametrize("column", CHECKED)
+def test_committed_figures_match_independent_simulations(committed, benches, built, column):
+    ind = independent_figures(benches, built["sheet"], column)
+    assert independent_problems(committed, ind, column) == []
 
 
-def test_regenerated_figures_match_independent_simulations(built, transient):
-    ind = independent_figures(transient, built["leakage"], built["sheet"])
-    assert independent_problems(datasheet.parse_report(built["text"]), ind) == []
+@pytest.mark.parametrize("column", CHECKED)
+def test_regenerated_figures_match_independent_simulations(built, benches, column):
+    ind = independent_figures(benches, built["sheet"], column)
+    assert independent_problems(built["parsed"], ind, column) == []
 
 
+@pytest.mark.parametrize("column", CHECKED)
+def test_when_sets_the_side_inputs_that_sensitise_the_arc(built, column):
+    """Each arc's `when` sets every other input, and in that state the output follows
+    the arc's pin (the function of the cell the column is about)."""
+    sh = built["sheet"]
+    bad = []
+    for corner, entry in built["data"]["corners"].items():
+        for a, y in sh.arcs:
+            when = entry[column][f"when[{datasheet.arc_name(a, y)}]"]
+            try:
+                side = side_inputs(when, a, sh.inputs)
+            except AssertionError as e:
+                bad.append(f"{corner} {column}: {e}")
+                continue
+            fn = sh.function(y)
+            if characterise.evaluate(fn, {**side, a: 0}) == characterise.evaluate(fn, {**side, a: 1}):
+                bad.append(f"{corner} {column} {a}>{y}: `when` {when} does not sensitise the arc")
+    assert bad == []
+
+
+def test_when_check_refuses_a_wrong_state():
+    """side_inputs refuses a `when` that leaves an input unset or sets the arc's own
+    pin; the sensitisation check sees a state in which the pin does not matter."""
+    with pytest.raises(AssertionError):
+        side_inputs("B&C", "A", ("A", "B", "C", "D"))
+    with pytest.raises(AssertionError):
+        side_inputs("A&B&C&D", "A", ("A", "B", "C", "D"))
+    side = side_inputs("B&!C&D", "A", ("A", "B", "C", "D"))
+    fn = "!(A&B&C&D)"
+    assert characterise.evaluate(fn, {**side, "A": 0}) == characterise.evaluate(fn, {**side, "A": 1})
+
+
+@pytest.mark.parametrize("column", CHECKED)
 @pytest.mark.parametrize("factor", [2.0, 0.5])
-def test_factor_of_two_in_our_column_is_caught(committed, transient, built, factor):
-    ind = independent_figures(transient, built["leakage"], built["sheet"])
-    missed = [(corner, key) for corner in ind for key in ind[corner]
-              if not independent_problems(damaged(committed, corner, key, factor=factor), ind)]
+def test_factor_of_two_is_caught(committed, benches, built, column, factor):
+    ind = independent_figures(benches, built["sheet"], column)
+    missed = [(corner, key) for corner in ind for key in numeric_keys(committed, corner, column)
+              if not independent_problems(damaged(committed, corner, key, column, factor), ind, column)]
     assert missed == []
 
 
-def test_rise_fall_swap_in_our_column_is_caught(committed, transient, built):
-    ind = independent_figures(transient, built["leakage"], built["sheet"])
-    missed = [(corner, a) for corner in ind for a, b in RISE_FALL_PAIRS
-              if not independent_problems(swapped(committed, corner, a, b), ind)]
+@pytest.mark.parametrize("column", CHECKED)
+def test_unate_sense_flip_is_caught(committed, benches, built, column):
+    ind = independent_figures(benches, built["sheet"], column)
+    missed = [(corner, key) for corner in ind for key in committed[corner] if datasheet.base(key) == "sense"
+              if not independent_problems(flipped_sense(committed, corner, key, column), ind, column)]
     assert missed == []
 
 
-@pytest.mark.parametrize("keep_states", [False, True], ids=["with_states", "values_only"])
-def test_leakage_min_max_swap_is_caught(committed, transient, built, keep_states):
-    ind = independent_figures(transient, built["leakage"], built["sheet"])
-    missed = [corner for corner in ind
-              if not independent_problems(swapped(committed, corner, *datasheet.LEAKAGE_KEYS,
-                                                  keep_states=keep_states), ind)]
+@pytest.mark.parametrize("column", CHECKED)
+def test_swaps_are_caught(committed, benches, built, column):
+    """Rise and fall swapped (each pair of each arc), leakage min and max swapped (the
+    values, and with their states), every row of one input pin swapped with another
+    pin's (every pair of pins): each is caught at every corner, where the swap matters
+    to the tightest check (swap_matters; test_swap_damages_cover_the_swaps shows that
+    is nearly every swap)."""
+    sh = built["sheet"]
+    ind = independent_figures(benches, sh, column)
+    missed = []
+    for corner in ind:
+        damages = swap_damages(committed, sh, corner, column, independent_limit)
+        damages["leakage min/max with states"] = swapped(committed, corner, "leakage_min", "leakage_max", column)
+        missed += [(corner, name) for name, copy_ in damages.items()
+                   if not independent_problems(copy_, ind, column)]
     assert missed == []
 
 
@@ -558,29 +985,179 @@ def test_kit_fixtures_are_the_kit_numbers(cells_built, corner, kit_cell):
     if not datasheet.kit_liberty_path(libcorner).is_file():
         assert not fixture_path(libcorner, kit_cell).is_file()
         return
-    assert json.loads(fixture_path(libcorner, kit_cell).read_text()) == \
-        kit_numbers(libcorner, kit_cell, *_kit_arc_pins(kit_cell))
+    assert json.loads(fixture_path(libcorner, kit_cell).read_text()) == kit_numbers(libcorner, kit_cell)
 
 
 def test_kit_column_is_the_kit_numbers(committed, built):
     slew, load = datasheet.operating_point()
     assert kit_problems(committed, slew, load, built["sheet"]) == []
-    assert kit_problems(datasheet.parse_report(built["text"]), slew, load, built["sheet"]) == []
+    assert kit_problems(built["parsed"], slew, load, built["sheet"]) == []
 
 
 def test_damaged_kit_column_is_caught(committed, built):
     slew, load = datasheet.operating_point()
-    keys = ("area", "cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_energy",
-            "fall_energy", "liberty_leakage", "input_capacitance")
     sh = built["sheet"]
-    missed = [(corner, key, f) for corner in committed for key in keys for f in (2.0, 0.5)
-              if not kit_problems(damaged(committed, corner, key, "kit", f), slew, load, sh)]
-    missed += [(corner, a) for corner in committed for a, b in RISE_FALL_PAIRS
-               if not kit_problems(swapped(committed, corner, a, b, "kit"), slew, load, sh)]
+    corners = [c for c in committed if c != datasheet.HEADLINE]
+    missed = [(corner, key, f) for corner in corners for key in numeric_keys(committed, corner, "kit")
+              for f in (2.0, 0.5) if not kit_problems(damaged(committed, corner, key, "kit", f), slew, load, sh)]
+    missed += [(corner, key) for corner in corners for key in committed[corner] if datasheet.base(key) == "sense"
+               if not kit_problems(flipped_sense(committed, corner, key, "kit"), slew, load, sh)]
+    for corner in corners:
+        damages = swap_damages(committed, sh, corner, "kit", kit_limit)
+        damages["leakage min/max with states"] = swapped(committed, corner, "leakage_min", "leakage_max", "kit")
+        missed += [(corner, name) for name, copy_ in damages.items() if not kit_problems(copy_, slew, load, sh)]
     assert missed == []
 
 
-# ------------------------------------------------------------------ 4. tolerance limits
+# ------------------------------------------------------------------ 4. headline
+def headline_problems(report, sh):
+    """The headline section against the headline corner's own rows, in every column."""
+    head = signoff.corners()["headline_corner"]
+    h, t = report[datasheet.HEADLINE], report[head]
+    bad = []
+    delays = [f"cell_{e}[{datasheet.arc_name(a, y)}]" for a, y in sh.arcs for e in ("rise", "fall")]
+    for col in datasheet.COLUMNS:
+        if t["area"][col][0] is None:
+            continue
+        worst = max(delays, key=lambda k: t[k][col][0])
+        edge, arc = worst[len("cell_"):].rstrip("]").split("[")
+        want = {"area": (t["area"][col][0], None), "leakage_mean": (t["leakage_mean"][col][0], None),
+                "worst_delay": (t[worst][col][0], f"{arc} {edge}")}
+        for key, (value, note) in want.items():
+            if h[key][col][0] != value:
+                bad.append(f"headline {key} {col}: {h[key][col][0]}, the {head} table says {value}")
+            if note and h[key][col][1] != note:
+                bad.append(f"headline {key} {col}: at {h[key][col][1]}, the {head} table's worst is {note}")
+    return bad
+
+
+def test_headline_is_the_headline_corner(committed, built):
+    assert headline_problems(committed, built["sheet"]) == []
+    assert headline_problems(built["parsed"], built["sheet"]) == []
+
+
+def test_damaged_headline_is_caught(committed, built):
+    sh = built["sheet"]
+    missed = [(key, col, f) for key, _ in datasheet.HEADLINE_ROWS for col in datasheet.COLUMNS for f in (2.0, 0.5)
+              if not headline_problems(damaged(committed, datasheet.HEADLINE, key, col, f), sh)]
+    for col in datasheet.COLUMNS:
+        other = copy.deepcopy(committed)
+        v, note = other[datasheet.HEADLINE]["worst_delay"][col]
+        other[datasheet.HEADLINE]["worst_delay"][col] = (v, note.replace("rise", "fall") if "rise" in note
+                                                         else note.replace("fall", "rise"))
+        if not headline_problems(other, sh):
+            missed.append(("worst_delay note", col))
+    assert missed == []
+
+
+# ------------------------------------------------------------------ 5. what changed
+CHANGES = {c: yaml.safe_load(datasheet.changes_path(c).read_text()) for c in CELLS
+           if datasheet.changes_path(c).is_file()}
+
+
+def change_problems(report_text, changes, sh):
+    """The What changed table of a report against the history file (every figure it
+    records, before) and the report's own corner tables (now), and the worst edge of
+    each arc at the headline corner no slower than before."""
+    table = datasheet.parse_changes(report_text)
+    report = datasheet.parse_report(report_text)
+    tol = datasheet.liberty_tolerance()
+    bad = []
+    for corner, before in changes["before"].items():
+        rows = table.get(corner, {})
+        want = dict(before)
+        for a, y in sh.arcs:
+            arc = datasheet.arc_name(a, y)
+            if f"cell_rise[{arc}]" in before and f"cell_fall[{arc}]" in before:
+                want[f"worst_delay[{arc}]"] = max(before[f"cell_rise[{arc}]"], before[f"cell_fall[{arc}]"])
+        for key, value in want.items():
+            if key not in rows:
+                bad.append(f"changes {corner} {key}: not in the What changed table")
+                continue
+            if rows[key]["before"] != value:
+                bad.append(f"changes {corner} {key}: before {rows[key]['before']}, the history says {value}")
+            if datasheet.base(key) == "worst_delay":
+                arc = key[len("worst_delay["):-1]
+                now = max(report[corner][f"cell_{e}[{arc}]"]["ours"][0] for e in ("rise", "fall"))
+            else:
+                now = report[corner][key]["ours"][0]
+            if not datasheet.within(datasheet.kind_of(key), rows[key]["after"], now, tol):
+                bad.append(f"changes {corner} {key}: now {rows[key]['after']}, the {corner} table says {now}")
+    head = signoff.corners()["headline_corner"]
+    for a, y in sh.arcs:
+        arc = datasheet.arc_name(a, y)
+        before = changes["before"].get(head, {})
+        if f"cell_rise[{arc}]" not in before:
+            continue
+        was = max(before[f"cell_rise[{arc}]"], before[f"cell_fall[{arc}]"])
+        now = max(report[head][f"cell_{e}[{arc}]"]["ours"][0] for e in ("rise", "fall"))
+        if now > was:
+            bad.append(f"{head} {arc}: worst-edge delay {now} ns, slower than before ({was} ns)")
+    return bad
+
+
+@pytest.mark.parametrize("changed", sorted(CHANGES))
+def test_what_changed_is_reported_and_no_slower(changed, sheets, leakage, flow_libs):
+    sh = sheets[changed]
+    _, path = datasheet.report_paths(changed)
+    assert change_problems(datasheet.load_report(path), CHANGES[changed], sh) == []
+    regenerated = datasheet.render(datasheet.build(sh, leakage=leakage, flow_libs=flow_libs[sh.kit_cell]))
+    assert change_problems(regenerated, CHANGES[changed], sh) == []
+
+
+def _with_figure(text, corner, key, value):
+    """The report text with one figure of our column in one corner's table replaced."""
+    out, section = [], None
+    for line in text.splitlines():
+        if line.startswith("## "):
+            m = re.match(r"^##\s+(\w+):", line)
+            section = m.group(1) if m else None
+        if section == corner and f"| `{key}` |" in line:
+            cells = line.split("|")
+            cells[4] = f" {value:.4g} "
+            line = "|".join(cells)
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
+@pytest.mark.parametrize("changed", sorted(CHANGES))
+def test_slower_worst_edge_or_wrong_history_is_caught(changed, sheets):
+    """A copy of the report whose worst edge at the headline corner got 0.1 ps slower
+    than before fails, and so does one whose What changed table misstates a figure."""
+    sh = sheets[changed]
+    _, path = datasheet.report_paths(changed)
+    text = datasheet.load_report(path)
+    head = signoff.corners()["headline_corner"]
+    before = CHANGES[changed]["before"][head]
+    missed = []
+    for a, y in sh.arcs:
+        arc = datasheet.arc_name(a, y)
+        if f"cell_rise[{arc}]" not in before:
+            continue
+        was = max(before[f"cell_rise[{arc}]"], before[f"cell_fall[{arc}]"])
+        for edge in ("rise", "fall"):
+            slower = _with_figure(text, head, f"cell_{edge}[{arc}]", was + 0.0001)
+            if not any("slower than before" in m for m in change_problems(slower, CHANGES[changed], sh)):
+                missed.append((arc, edge))
+    history = copy.deepcopy(CHANGES[changed])
+    key = next(iter(history["before"][head]))
+    history["before"][head][key] *= 2
+    if not change_problems(text, history, sh):
+        missed.append(("history", key))
+    assert missed == []
+
+
+def test_changes_history_names_report_figures(sheets):
+    """Each history file records figures the report has, at its corners."""
+    for cell, changes in CHANGES.items():
+        keys = {k for k, _ in datasheet.rows(sheets[cell])}
+        assert set(changes["before"]) <= set(signoff.corners()["liberty_corners"]), cell
+        for corner, before in changes["before"].items():
+            assert set(before) <= keys, (cell, corner, set(before) - keys)
+            assert before, (cell, corner)
+
+
+# ------------------------------------------------------------------ 6. tolerance limits
 # One reference per kind (and, for times, one where the relative part rules and one
 # where the absolute floor rules). Just past the limit on either side must fail, just
 # inside must pass.
@@ -611,29 +1188,36 @@ def test_liberty_tolerance_absolute_floor_is_time_only():
     assert not datasheet.within("energy", 0.01 + floor * 0.99, 0.01, tol)
 
 
-@pytest.mark.parametrize("key", [key for key, _, _, _ in datasheet.ROWS])
+def test_text_figures_must_be_equal():
+    tol = datasheet.liberty_tolerance()
+    assert datasheet.within("text", "negative_unate", "negative_unate", tol)
+    assert not datasheet.within("text", "positive_unate", "negative_unate", tol)
+    assert not independent_within("point", "text", "positive_unate", "negative_unate")
+
+
+@pytest.mark.parametrize("key", ["area", "cell_rise[A>Y]", "rise_energy[A>Y]", "input_capacitance[A]",
+                                 "leakage[A=0]", "leakage_min", "leakage_mean", "worst_delay"])
 def test_compare_reports_limits_per_figure(key):
     """compare_reports applies the limit figure by figure, in each column."""
-    kind = datasheet.ROW_KIND[key]
+    kind = datasheet.kind_of(key)
     ref = {"time": 0.05, "energy": 30.0, "leakage": 0.01, "capacitance": 0.009, "area": 10.0}[kind]
-    state = "A=0" if key in datasheet.LEAKAGE_KEYS else None
-    base = {"tt": {key: {"unit": datasheet.ROW_UNIT[key], "ours": (ref, state), "kit": (ref, state)}}}
+    note = "A=0" if key in datasheet.NOTED else None
+    base = {"tt": {key: {"unit": datasheet.UNIT[kind], **{c: (ref, note) for c in datasheet.COLUMNS}}}}
     limit = _liberty_limit(kind, ref)
-    for column in ("ours", "kit"):
+    for column in datasheet.COLUMNS:
         for sign in (+1, -1):
             past = damaged(base, "tt", key, column, value=ref + sign * limit * 1.01)
             inside = damaged(base, "tt", key, column, value=ref + sign * limit * 0.99)
             assert datasheet.compare_reports(past, base), (column, sign)
             assert datasheet.compare_reports(inside, base) == [], (column, sign)
-    if state:
-        assert datasheet.compare_reports(copy.deepcopy(base), base) == []
+    if note:
         other = copy.deepcopy(base)
         other["tt"][key]["ours"] = (ref, "A=1")
         assert datasheet.compare_reports(other, base)
 
 
 INDEPENDENT_CASES = [(check, kind, ref) for check, kinds in INDEPENDENT_TOLERANCE.items() for kind in kinds
-                     for ref in {"time": (0.08, 0.02), "energy": (38.0, -22.0, 5.0), "leakage": (0.0045,),
+                     for ref in {"time": (0.08, 0.02), "energy": (38.0, -22.0, 5.0), "leakage": (0.0045, 5e-9),
                                  "capacitance": (0.009,), "area": (10.0096,)}[kind]]
 
 
@@ -646,8 +1230,11 @@ def test_independent_tolerance_limits(check, kind, ref):
         assert independent_within(check, kind, ref + sign * limit * 0.99, ref), (sign, "inside")
 
 
-def test_independent_problems_checks_states():
-    report = {"tt": {"leakage_min": {"unit": "nW", "ours": (0.0014, "A=0"), "kit": (None, None)}}}
-    assert independent_problems(report, {"tt": {"leakage_min": [(0.0014, "A=0", "point")]}}) == []
-    assert independent_problems(report, {"tt": {"leakage_min": [(0.0014, "A=1", "point")]}})
-    assert independent_problems(report, {"tt": {"leakage_min": [(0.0014, None, "point")]}}) == []
+def test_independent_problems_checks_states_and_coverage():
+    report = {"tt": {"leakage_min": {"unit": "nW", "ours": (0.0014, "A=0"), "flow": (0.001, "A=0"),
+                                     "kit": (None, None)}}}
+    assert independent_problems(report, {"tt": {"leakage_min": [(0.0014, "A=0", "point")]}}, "ours") == []
+    assert independent_problems(report, {"tt": {"leakage_min": [(0.0014, "A=1", "point")]}}, "ours")
+    assert independent_problems(report, {"tt": {"leakage_min": [(0.0014, None, "point")]}}, "ours") == []
+    # a figure of the report with no independent value is a problem
+    assert independent_problems(report, {"tt": {}}, "ours")

@@ -9,9 +9,9 @@ function, LEF, Liberty, specify, bench, XOR, the block and its STA, the datashee
 The flows' own discovery is shown too: each make target of a view names the new
 cell in its output.
 
-The pl_inv_4 caches of this tree (build/lib, build/bench, keyed on the bytes of the
-canonical netlists) are copied into the scratch tree first, so only the new cell is
-simulated there."""
+The pl_inv_4 caches of this tree (build/lib, build/bench, and build/kitchar for the
+kit cells through this flow; keyed on the bytes of the canonical netlists) are copied
+into the scratch tree first, so only the new cell is simulated there."""
 import re
 import shutil
 
@@ -37,7 +37,7 @@ CHECKS = {
     "block STA": ("test_sta.py", "test_worst_path_passes_through_every_core_cell"),
     "datasheet": ("test_datasheet.py", "test_committed_report_equals_regenerated"),
 }
-SEEDED_CACHES = ("lib", "bench")
+SEEDED_CACHES = ("lib", "bench", "kitchar")
 
 
 @pytest.fixture(scope="module")

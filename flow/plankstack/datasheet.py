@@ -1,33 +1,48 @@
 """Datasheet of each core cell beside its nearest kit cell, at every Liberty corner.
 
 The cells are the library's core cells (found in cells/*/) whose stick source names
-their nearest sky130_fd_sc_hd cell (`nearest sky130_fd_sc_hd__inv_4`, written into the
-cell summary as nearest_kit_cell); each gets reports/<cell>.md. The arc reported is
-the cell's first input pin to its first output pin (the cell summary's order); the
-kit cell's arc is the same pin names where the kit cell has them, else its first
-input and output (read from the kit's Liberty).
+their nearest sky130_fd_sc_hd cell (`nearest sky130_fd_sc_hd__nand4_4`, written into
+the cell summary as nearest_kit_cell); each gets reports/<cell>.md. Nothing here names
+a cell: every input pin, arc and input state is read from the cell summary, the
+Liberty files and the kit's own files.
 
-Figures, per corner of flow/signoff/corners.yaml (liberty_corners):
-  area                 ours: <cell>.cell.yaml area_um2 (plgen); kit: SIZE in the kit's LEF
-  delay, transition    cell_rise, cell_fall, rise_transition, fall_transition of the arc
-                       A -> Y, bilinear on each Liberty's NLDM table at ONE operating
-                       point: the SDC's input transition and output load
-                       (flow/signoff/plankstack.sdc: set_input_transition, set_load)
-  energy               internal energy per output edge as the Liberty counts it
-                       (kit_liberty.md): the output arc's rise_power / fall_power at the
-                       same point, i.e. supply energy minus C V^2/2 of the load on each
-                       edge, plus the input pin's own internal_power for the input edge
-                       that causes it where the Liberty has one; reported in fJ
-  leakage              min and max over input states from plankstack.leakbench, one
-                       ngspice bench for both cells (each on its Magic extraction);
-                       the Liberty's cell_leakage_power beside it, for reference only
-  input capacitance    the input pin's capacitance in each Liberty
+Three columns per corner of flow/signoff/corners.yaml (liberty_corners):
+  ours       our Liberty cells/<cell>/<cell>__<libcorner>.lib (plankstack.characterise
+             on our cell's Magic R+C extraction); leakage from plankstack.leakbench
+  flow       the kit cell through this same flow (plankstack.kitchar): the kit's .mag
+             extracted the same way (Magic R+C) and characterised by the same
+             characteriser; leakage from the same leakbench
+  kit        the kit's own Liberty sky130_fd_sc_hd__<libcorner>.lib (and LEF), for
+             reference only: it reads 7 to 30 % faster than the kit cell's Magic R+C
+             extraction, and its per-state leakage does not track ngspice
+             (shared/notes/kit_liberty.md). A corner for which the kit has no Liberty
+             file is said so in the report and its kit figures are n/a.
 
-Sources: ours from the committed Liberty cells/<cell>/<cell>__<libcorner>.lib; the
-kit's from its own files sky130_fd_sc_hd__<libcorner>.lib. A corner for which the
-kit has no Liberty file is said so in the report and its kit figures are n/a.
+Rows (the same in every column; the kit cell's pins are ours by name, else by position):
+  area                 ours: <cell>.cell.yaml area_um2 (plgen); flow: SIZE in the kit's
+                       LEF (the summary kitchar writes); kit: the Liberty's area
+  per arc (every input pin to every output it drives, the cell summary's order):
+    sense, when        the arc's timing_sense and its Liberty `when` (the side inputs
+                       while the pin switches; "any" where the Liberty states none)
+    delay, transition  cell_rise, cell_fall, rise_transition, fall_transition, bilinear
+                       on the arc's NLDM tables at ONE operating point: the SDC's input
+                       transition and output load (flow/signoff/plankstack.sdc)
+    energy             internal energy per output edge as the hd Liberty counts it
+                       (kit_liberty.md): the arc's rise_power / fall_power at the same
+                       point (supply energy minus C V^2/2 of the load on each edge) plus
+                       the input pin's own internal_power for the input edge that causes
+                       it, where the Liberty has one; in fJ
+  per input pin        its capacitance in the Liberty
+  per input state      leakage (every one of the 2^n states), min and max with their
+                       state, mean over the states: ours and flow from one ngspice bench
+                       (plankstack.leakbench) on each cell's Magic extraction; kit: the
+                       Liberty's leakage_power per `when` and its cell_leakage_power
+A headline section (the headline corner: area, worst delay over every arc and edge,
+mean leakage) comes first; a cell with reports/changes/<cell>.yaml (our own history:
+the figures of an earlier committed report and why they moved) gets a "What changed"
+section, before against now.
 
-Run: PYTHONPATH=flow python3 -m plankstack.datasheet [--update]
+Run: PYTHONPATH=flow python3 -m plankstack.datasheet [cell ...] [--update]
      writes build/reports/<cell>.md for every such cell; --update also writes the
      committed reports/<cell>.md (explicit only). The text holds no date and no path.
 """
@@ -38,28 +53,62 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import kit, leakbench, paths, signoff, tools
+import yaml
+
+from . import characterise, kit, kitchar, leakbench, paths, signoff, tools
 from . import liberty as L
 
-# The report's rows: key, label ({a}: the arc's input pin, {y}: its output), unit, kind.
-# The kind picks the tolerance.
-ROWS = (
-    ("area", "area", "um2", "area"),
-    ("cell_rise", "delay, {a} to {y} rising", "ns", "time"),
-    ("cell_fall", "delay, {a} to {y} falling", "ns", "time"),
-    ("rise_transition", "transition of {y} rising, 20-80 %", "ns", "time"),
-    ("fall_transition", "transition of {y} falling, 20-80 %", "ns", "time"),
-    ("rise_energy", "internal energy per {y} rising edge (rise_power)", "fJ", "energy"),
-    ("fall_energy", "internal energy per {y} falling edge (fall_power)", "fJ", "energy"),
-    ("leakage_min", "leakage, min over input states (ngspice leakbench)", "nW", "leakage"),
-    ("leakage_max", "leakage, max over input states (ngspice leakbench)", "nW", "leakage"),
-    ("liberty_leakage", "cell_leakage_power of the Liberty, for reference only", "nW", "leakage"),
-    ("input_capacitance", "input capacitance of {a} (Liberty pin capacitance)", "pF", "capacitance"),
-)
-ROW_KIND = {key: kind for key, _, _, kind in ROWS}
-ROW_UNIT = {key: unit for key, _, unit, _ in ROWS}
-LEAKAGE_KEYS = ("leakage_min", "leakage_max")
+COLUMNS = ("ours", "flow", "kit")
 NA = "n/a"
+ANY = "any"              # the `when` of an arc that holds in every state
+TIME_KEYS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+ENERGY_KEYS = ("rise_energy", "fall_energy")
+# kind of each row by its base key (the key without [...]); the kind picks the tolerance
+KIND = {"area": "area", "sense": "text", "when": "text", "cell_rise": "time", "cell_fall": "time",
+        "rise_transition": "time", "fall_transition": "time", "rise_energy": "energy",
+        "fall_energy": "energy", "input_capacitance": "capacitance", "leakage": "leakage",
+        "leakage_min": "leakage", "leakage_max": "leakage", "leakage_mean": "leakage",
+        "worst_delay": "time"}
+UNIT = {"area": "um2", "time": "ns", "energy": "fJ", "capacitance": "pF", "leakage": "nW", "text": "-"}
+NOTED = ("leakage_min", "leakage_max", "worst_delay")   # figures printed with a note (state, arc)
+HEADLINE = "headline"
+CHANGES_DIR = paths.ROOT / "reports" / "changes"
+
+
+def base(key):
+    return key.split("[", 1)[0]
+
+
+def kind_of(key):
+    return KIND[base(key)]
+
+
+def arc_name(related, output):
+    return f"{related}>{output}"
+
+
+def rows(sh):
+    """[(key, label)] of a corner's table, in order."""
+    out = [("area", "area")]
+    for a, y in sh.arcs:
+        arc = arc_name(a, y)
+        out += [(f"sense[{arc}]", f"{a} to {y}: timing sense"),
+                (f"when[{arc}]", f"{a} to {y}: side inputs (the arc's Liberty when)"),
+                (f"cell_rise[{arc}]", f"{a} to {y}: delay, {y} rising"),
+                (f"cell_fall[{arc}]", f"{a} to {y}: delay, {y} falling"),
+                (f"rise_transition[{arc}]", f"{a} to {y}: transition of {y} rising, 20-80 %"),
+                (f"fall_transition[{arc}]", f"{a} to {y}: transition of {y} falling, 20-80 %"),
+                (f"rise_energy[{arc}]", f"{a} to {y}: internal energy per {y} rising edge"),
+                (f"fall_energy[{arc}]", f"{a} to {y}: internal energy per {y} falling edge")]
+    out += [(f"input_capacitance[{a}]", f"input capacitance of {a}") for a in sh.inputs]
+    out += [(f"leakage[{label}]", f"leakage, {label}") for label in sh.states]
+    out += [("leakage_min", "leakage, min over the states"), ("leakage_max", "leakage, max over the states"),
+            ("leakage_mean", "leakage, mean over the states")]
+    return out
+
+
+HEADLINE_ROWS = (("area", "area"), ("worst_delay", "worst delay over every arc and edge"),
+                 ("leakage_mean", "leakage, mean over the states"))
 
 
 # ------------------------------------------------------------------ Liberty
@@ -151,17 +200,109 @@ def read_liberty(path, cell):
     return LibertyCell(path.name, L.parse(body), templates, voltage, temperature)
 
 
-def when_to_state(when, inputs):
-    """Liberty `when` ('A', '!A', 'A&!B', '!A !B') to the leakbench state label."""
+def when_bits(when, inputs):
+    """Liberty `when` ('A', '!A', 'A&!B', '!A !B') to {pin: 0|1}."""
     bits = {}
     for term in re.split(r"[&*\s]+", when.replace("(", " ").replace(")", " ").strip()):
         if not term:
             continue
-        neg = term.startswith("!")
-        bits[term.lstrip("!")] = 0 if neg else 1
+        pin = term.lstrip("!")
+        if pin not in inputs:
+            raise ValueError(f"`when` {when!r} names {pin}, not an input of {inputs}")
+        bits[pin] = 0 if term.startswith("!") else 1
+    return bits
+
+
+def when_to_state(when, inputs):
+    """A leakage `when` (setting every input) to the leakbench state label."""
+    bits = when_bits(when, inputs)
     if sorted(bits) != sorted(inputs):
         raise ValueError(f"leakage `when` {when!r} does not set exactly the inputs {inputs}")
     return leakbench.state_label(tuple((p, bits[p]) for p in inputs))
+
+
+def rename_when(when, pin_map):
+    """A `when` text with its pin names mapped (kit pin -> our pin)."""
+    return re.sub(r"[A-Za-z_]\w*", lambda m: pin_map.get(m.group(0), m.group(0)), when)
+
+
+# ------------------------------------------------------------------ the sheet
+@dataclass(frozen=True)
+class Sheet:
+    """One datasheet: our cell, its arcs and states, and the kit cell beside it with
+    its pins paired to ours (by name where the kit cell has the name, else by position)."""
+    cell: str
+    inputs: tuple       # input pins, the cell summary's order
+    outputs: tuple      # ((output pin, function), ...)
+    arcs: tuple         # ((related input, output), ...): every input each output depends on
+    kit_cell: str
+    kit_inputs: tuple
+    kit_outputs: tuple
+    pin_map: tuple      # ((our pin, kit pin), ...), inputs then outputs
+
+    @property
+    def states(self):
+        """Leakbench labels of every input state, counting order."""
+        return [leakbench.state_label(s) for s in leakbench.states(self.inputs)]
+
+    def kit_pin(self, pin):
+        return dict(self.pin_map)[pin]
+
+    def our_pin(self, kit_pin):
+        return {k: o for o, k in self.pin_map}[kit_pin]
+
+    def function(self, output):
+        return dict(self.outputs)[output]
+
+
+def depends(function, inputs, pin):
+    """Does the function's value change with pin for some state of the other inputs?"""
+    others = [p for p in inputs if p != pin]
+    return any(characterise.evaluate(function, {**bits, pin: 0}) != characterise.evaluate(function, {**bits, pin: 1})
+               for bits in characterise.input_states(others))
+
+
+def kit_pins(kit_cell):
+    """(input pins, output pins) of a kit cell, from the kit's Liberty at the headline
+    corner (pin groups with their direction)."""
+    cell = kitchar.liberty_cell(kit_cell)
+    ins = tuple(p.name for p in cell.groups("pin") if p.attr("direction") == "input")
+    outs = tuple(p.name for p in cell.groups("pin") if p.attr("direction") == "output")
+    return ins, outs
+
+
+def _pair(ours, theirs, what, cell, kit_cell):
+    if len(ours) != len(theirs):
+        raise ValueError(f"{cell} has {len(ours)} {what} pins, {kit_cell} {len(theirs)}: no pairing")
+    out = [(p, p if p in theirs else None) for p in ours]
+    free = [k for k in theirs if k not in ours]
+    out = [(p, k if k else free.pop(0)) for p, k in out]
+    return out
+
+
+def sheet(cell):
+    s = tools.cell_summary(cell)
+    kit_cell = s.get("nearest_kit_cell")
+    if not kit_cell:
+        raise KeyError(f"{cell}: its stick source names no nearest kit cell (`nearest ...`)")
+    ins = tuple(p["name"] for p in s["pins"] if p["direction"] == "input")
+    outs = tuple((p["name"], p.get("function", "")) for p in s["pins"] if p["direction"] == "output")
+    if not ins or not outs:
+        raise ValueError(f"{cell}: a datasheet needs an input and an output pin")
+    arcs = tuple((a, y) for y, fn in outs for a in ins if fn and depends(fn, ins, a))
+    if not arcs:
+        raise ValueError(f"{cell}: no output depends on an input")
+    k_ins, k_outs = kit_pins(kit_cell)
+    if not k_ins or not k_outs:
+        raise ValueError(f"{kit_cell}: no input or output pin in the kit's Liberty")
+    pin_map = tuple(_pair(ins, k_ins, "input", cell, kit_cell) + _pair([y for y, _ in outs], k_outs, "output",
+                                                                        cell, kit_cell))
+    return Sheet(cell, ins, outs, arcs, kit_cell, k_ins, k_outs, pin_map)
+
+
+def sheets():
+    """A Sheet for every core cell whose stick source names its nearest kit cell."""
+    return [sheet(c) for c in tools.core_cells() if tools.cell_summary(c).get("nearest_kit_cell")]
 
 
 # ------------------------------------------------------------------ figures
@@ -171,36 +312,34 @@ def operating_point():
     return sdc["input_transition_ns"], sdc["output_load_pf"]
 
 
-def liberty_figures(lib, slew, load, inputs, output, related):
-    """The datasheet's Liberty figures of one cell at (slew ns, load pF)."""
+def arc_figures(lib, slew, load, related, output):
+    """{cell_rise, cell_fall, rise_transition, fall_transition, rise_energy, fall_energy,
+    sense, when} of one arc of a Liberty cell at (slew ns, load pF); energies in fJ."""
     out_pin = lib.pin(output)
     timing = [g for g in out_pin.groups("timing") if g.attr("related_pin", None) == related]
     if len(timing) != 1:
         raise KeyError(f"{lib.file_name}: {len(timing)} timing groups {related} -> {output}")
     timing = timing[0]
-    fig = {key: lib.at(timing.group(key), slew, load)
-           for key in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+    fig = {key: lib.at(timing.group(key), slew, load) for key in TIME_KEYS}
     power = [g for g in out_pin.groups("internal_power") if g.attr("related_pin", None) == related]
     if len(power) != 1:
         raise KeyError(f"{lib.file_name}: {len(power)} internal_power groups {related} -> {output}")
     energy = {edge: lib.at(power[0].group(f"{edge}_power"), slew, load) for edge in ("rise", "fall")}
     # An input pin's own internal_power was taken out of the output arc
     # (kit_liberty.md); add back the input edge that causes each output edge.
-    in_pin = lib.pin(related)
-    sense = timing.attr("timing_sense", "positive_unate")
+    sense = timing.attr("timing_sense", None)
+    if sense not in ("negative_unate", "positive_unate"):
+        raise ValueError(f"{lib.file_name}: arc {related} -> {output} has timing_sense {sense}")
     cause = {"rise": "fall", "fall": "rise"} if sense == "negative_unate" else {"rise": "rise", "fall": "fall"}
-    for g in in_pin.groups("internal_power"):
+    for g in lib.pin(related).groups("internal_power"):
         for out_edge in ("rise", "fall"):
             tabs = g.groups(f"{cause[out_edge]}_power")
             if tabs:
                 energy[out_edge] += _input_energy(tabs[0], lib, slew)
     fig["rise_energy"] = energy["rise"] * 1e3      # pJ (pF x V^2) -> fJ
     fig["fall_energy"] = energy["fall"] * 1e3
-    fig["input_capacitance"] = in_pin.number("capacitance")
-    fig["liberty_leakage"] = lib.cell.number("cell_leakage_power")
-    fig["liberty_states"] = {when_to_state(g.attr("when"), list(inputs)): g.number("value")
-                             for g in lib.cell.groups("leakage_power") if g.attr("when", None)}
-    fig["liberty_area"] = float(lib.cell.attr("area", "nan"))
+    fig["sense"] = sense
+    fig["when"] = timing.attr("when", None) or ANY
     return fig
 
 
@@ -219,54 +358,65 @@ def _input_energy(group, lib, slew):
     return (1 - u) * values[k] + u * values[k + 1]
 
 
-@dataclass(frozen=True)
-class Sheet:
-    """One datasheet: our cell, its arc, and the kit cell beside it with its arc."""
-    cell: str
-    inputs: tuple
-    related: str
-    output: str
-    function: str
-    kit_cell: str
-    kit_inputs: tuple
-    kit_related: str
-    kit_output: str
+def liberty_figures(lib, slew, load, sh, kit_side=False):
+    """The datasheet's Liberty figures of a cell (ours, or with kit_side the kit cell's
+    through the sheet's pin pairing), keyed by the report's keys in OUR pin names."""
+    pin = sh.kit_pin if kit_side else (lambda p: p)
+    fig = {}
+    for a, y in sh.arcs:
+        arc = arc_name(a, y)
+        f = arc_figures(lib, slew, load, pin(a), pin(y))
+        if kit_side and f["when"] != ANY:
+            f["when"] = rename_when(f["when"], {k: o for o, k in sh.pin_map})
+        for key, value in f.items():
+            fig[f"{key}[{arc}]"] = value
+    for a in sh.inputs:
+        fig[f"input_capacitance[{a}]"] = lib.pin(pin(a)).number("capacitance")
+    fig["area"] = float(lib.cell.attr("area", "nan"))
+    return fig
 
 
-def kit_pins(kit_cell):
-    """(input pins, output pins) of a kit cell, from the kit's Liberty at the headline
-    corner (pin groups with their direction)."""
-    c = signoff.corners()
-    lc = c["corners"][c["headline_corner"]]["liberty"]
-    body = group_text(kit_liberty_path(lc).read_text(), "cell", kit_cell)
-    if body is None:
-        raise KeyError(f"the kit's {lc} Liberty has no cell {kit_cell}")
-    cell = L.parse(body)
-    ins = tuple(p.name for p in cell.groups("pin") if p.attr("direction") == "input")
-    outs = tuple(p.name for p in cell.groups("pin") if p.attr("direction") == "output")
-    return ins, outs
+def liberty_leakage(lib, sh, kit_side=False):
+    """{state label in our pin names: nW} of a Liberty's leakage_power groups."""
+    inputs = sh.kit_inputs if kit_side else sh.inputs
+    out = {}
+    for g in lib.cell.groups("leakage_power"):
+        if not g.attr("when", None):
+            continue
+        bits = when_bits(g.attr("when"), list(inputs))
+        if sorted(bits) != sorted(inputs):
+            raise ValueError(f"{lib.file_name}: leakage `when` {g.attr('when')!r} does not set every input")
+        if kit_side:
+            bits = {sh.our_pin(k): v for k, v in bits.items()}
+        out[leakbench.state_label(tuple((p, bits[p]) for p in sh.inputs))] = g.number("value")
+    return out
 
 
-def sheet(cell):
-    s = tools.cell_summary(cell)
-    kit_cell = s.get("nearest_kit_cell")
-    if not kit_cell:
-        raise KeyError(f"{cell}: its stick source names no nearest kit cell (`nearest ...`)")
-    ins = tuple(p["name"] for p in s["pins"] if p["direction"] == "input")
-    outs = [p for p in s["pins"] if p["direction"] == "output"]
-    if not ins or not outs:
-        raise ValueError(f"{cell}: a datasheet needs an input and an output pin")
-    k_ins, k_outs = kit_pins(kit_cell)
-    if not k_ins or not k_outs:
-        raise ValueError(f"{kit_cell}: no input or output pin in the kit's Liberty")
-    related, output = ins[0], outs[0]["name"]
-    return Sheet(cell, ins, related, output, outs[0].get("function", ""), kit_cell, k_ins,
-                 related if related in k_ins else k_ins[0], output if output in k_outs else k_outs[0])
+def kit_states(per_state, sh):
+    """A kit cell's leakbench result (labels in its pin names) in our pin names."""
+    out = {}
+    for label, nw in per_state.items():
+        bits = dict(t.split("=") for t in label.split())
+        out[leakbench.state_label(tuple((p, int(bits[sh.kit_pin(p)])) for p in sh.inputs))] = nw
+    return out
 
 
-def sheets():
-    """A Sheet for every core cell whose stick source names its nearest kit cell."""
-    return [sheet(c) for c in tools.core_cells() if tools.cell_summary(c).get("nearest_kit_cell")]
+def leak_figures(per_state, states):
+    """Per-state, min, max (with their states) and mean rows of a {label: nW}."""
+    if sorted(per_state) != sorted(states):
+        raise ValueError(f"leakage of {len(per_state)} states, the cell has {len(states)}")
+    fig = {f"leakage[{label}]": per_state[label] for label in states}
+    (lo_label, lo), (hi_label, hi) = leakbench.extremes(per_state)
+    fig.update({"leakage_min": lo, "leakage_min#": lo_label, "leakage_max": hi, "leakage_max#": hi_label,
+                "leakage_mean": sum(per_state.values()) / len(per_state)})
+    return fig
+
+
+def worst_delay(fig, sh):
+    """(delay ns, 'A>Y rise') of the largest cell_rise / cell_fall of a column."""
+    cands = [(fig[f"cell_{e}[{arc_name(a, y)}]"], f"{arc_name(a, y)} {e}")
+             for a, y in sh.arcs for e in ("rise", "fall") if fig.get(f"cell_{e}[{arc_name(a, y)}]") is not None]
+    return max(cands) if cands else (None, None)
 
 
 def our_liberty_path(cell, libcorner, folder=None):
@@ -274,8 +424,8 @@ def our_liberty_path(cell, libcorner, folder=None):
     return folder / f"{cell}__{libcorner}.lib"
 
 
-def kit_liberty_path(libcorner):
-    return kit.hd_dir() / "lib" / f"sky130_fd_sc_hd__{libcorner}.lib"
+kit_liberty_path = kitchar.kit_liberty_path
+kit_lef_path = kitchar.kit_lef_path
 
 
 def our_area(cell):
@@ -284,21 +434,7 @@ def our_area(cell):
 
 def lef_size(lef_text, macro):
     """(width, height) um of a MACRO's SIZE in LEF text."""
-    m = re.search(rf"^\s*MACRO\s+{re.escape(macro)}\s*$(.*?)^\s*END\s+{re.escape(macro)}\s*$",
-                  lef_text, re.M | re.S)
-    if not m:
-        raise KeyError(f"no MACRO {macro} in LEF")
-    s = re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", m.group(1), re.M)
-    return float(s.group(1)), float(s.group(2))
-
-
-def kit_lef_path():
-    return kit.hd_dir() / "lef" / "sky130_fd_sc_hd.lef"
-
-
-def kit_area(cell):
-    w, h = lef_size(kit_lef_path().read_text(), cell)
-    return w * h
+    return kitchar.lef_size(kitchar.lef_macro(lef_text, macro))
 
 
 def check_corner(lib, corner):
@@ -308,12 +444,6 @@ def check_corner(lib, corner):
         raise ValueError(f"{lib.file_name}: voltage {lib.voltage} V, corner {corner} is {s['vdd']} V")
     if not math.isnan(lib.temperature) and abs(lib.temperature - float(s["temp_c"])) > 1e-6:
         raise ValueError(f"{lib.file_name}: temperature {lib.temperature} C, corner {corner} is {s['temp_c']} C")
-
-
-def leak_figures(per_state):
-    (lo_label, lo), (hi_label, hi) = leakbench.extremes(per_state)
-    return {"leakage_min": lo, "leakage_min_state": lo_label,
-            "leakage_max": hi, "leakage_max_state": hi_label}
 
 
 def bench_cells(sheets_):
@@ -334,20 +464,46 @@ def leakage_corners():
     return [k for k in c["liberty_corners"] if k in c["leakage_corners"]]
 
 
-def build(sh, our_lib_folder=None, leakage=None):
-    """Every figure of sheet sh: {"sheet": sh, "operating_point": (slew, load), "corners":
-    {corner: {"settings", "ours": {...}, "kit": {...}}}}. our_lib_folder: where our
-    Liberty files are (default: the committed cells/<cell>/); leakage: a
-    leakbench.run() result holding both cells, run here if None."""
+def flow_liberties(sheets_):
+    """{kit cell: {corner: Liberty through this flow}} for the sheets' kit cells."""
+    return {k: kitchar.liberty(k) for k in sorted({s.kit_cell for s in sheets_})}
+
+
+def changes_path(cell):
+    return CHANGES_DIR / f"{cell}.yaml"
+
+
+def read_changes(cell):
+    """reports/changes/<cell>.yaml (our own history: what an earlier committed report
+    said and why the figures moved), or None."""
+    path = changes_path(cell)
+    if not path.is_file():
+        return None
+    c = yaml.safe_load(path.read_text())
+    for need in ("title", "text", "before"):
+        if need not in c:
+            raise ValueError(f"{path.name}: no {need}")
+    return c
+
+
+def build(sh, our_lib_folder=None, leakage=None, flow_libs=None):
+    """Every figure of sheet sh: {"sheet", "operating_point": (slew, load), "corners":
+    {corner: {"settings", "files": {column: text}, "ours"|"flow"|"kit": {key: value,
+    key#: note}}}, "changes": reports/changes/<cell>.yaml or None}. our_lib_folder:
+    where our Liberty files are (default: the committed cells/<cell>/); leakage: a
+    leakbench.run() result holding both cells, run here if None; flow_libs: {corner:
+    the kit cell's Liberty through this flow}, from plankstack.kitchar if None."""
     kit.check()
     c = signoff.corners()
-    corners = list(c["liberty_corners"])
     slew, load = operating_point()
     if leakage is None:
         leakage = leakbench.run(bench_cells([sh]), leakage_corners())
-    data = {"sheet": sh, "operating_point": (slew, load), "corners": {}}
-    area_ours, area_kit = our_area(sh.cell), kit_area(sh.kit_cell)
-    for corner in corners:
+    if flow_libs is None:
+        flow_libs = kitchar.liberty(sh.kit_cell)
+    data = {"sheet": sh, "operating_point": (slew, load), "corners": {}, "changes": read_changes(sh.cell)}
+    area_ours = our_area(sh.cell)
+    area_flow = kitchar.summary(sh.kit_cell)["area_um2"]
+    for corner in c["liberty_corners"]:
         libcorner = c["corners"][corner]["liberty"]
         ours_path = our_liberty_path(sh.cell, libcorner, our_lib_folder)
         if not ours_path.is_file():
@@ -355,118 +511,243 @@ def build(sh, our_lib_folder=None, leakage=None):
                                     f"(make lib, make update-lib)")
         lib = read_liberty(ours_path, sh.cell)
         check_corner(lib, corner)
-        ours = liberty_figures(lib, slew, load, sh.inputs, sh.output, sh.related)
+        ours = liberty_figures(lib, slew, load, sh)
         ours["area"] = area_ours
-        ours["liberty_file"] = ours_path.name
+        flib = read_liberty(flow_libs[corner], sh.kit_cell)
+        check_corner(flib, corner)
+        flow = liberty_figures(flib, slew, load, sh, kit_side=True)
+        flow["area"] = area_flow
+        files = {"ours": ours_path.name, "flow": Path(flow_libs[corner]).name, "kit": None}
         kit_path = kit_liberty_path(libcorner)
-        kit_fig = {"area": area_kit, "liberty_file": None, "lef_file": kit_lef_path().name}
+        kitf = {}
         if kit_path.is_file():
             klib = read_liberty(kit_path, sh.kit_cell)
             check_corner(klib, corner)
-            kit_fig.update(liberty_figures(klib, slew, load, sh.kit_inputs, sh.kit_output, sh.kit_related))
-            kit_fig["liberty_file"] = kit_path.name
+            kitf = liberty_figures(klib, slew, load, sh, kit_side=True)
+            kitf.update(leak_figures(liberty_leakage(klib, sh, kit_side=True), sh.states))
+            kitf["leakage_mean"] = klib.cell.number("cell_leakage_power")
+            files["kit"] = kit_path.name
         if corner in leakage:
-            ours.update(leak_figures(leakage[corner][sh.cell]))
-            kit_fig.update(leak_figures(leakage[corner][sh.kit_cell]))
-        data["corners"][corner] = {"settings": c["corners"][corner], "ours": ours, "kit": kit_fig}
+            ours.update(leak_figures(leakage[corner][sh.cell], sh.states))
+            flow.update(leak_figures(kit_states(leakage[corner][sh.kit_cell], sh), sh.states))
+        data["corners"][corner] = {"settings": c["corners"][corner], "files": files,
+                                   "ours": ours, "flow": flow, "kit": kitf}
     return data
 
 
 # ------------------------------------------------------------------ report text
 def fmt(key, fig):
-    if key not in fig or fig[key] is None or (isinstance(fig[key], float) and math.isnan(fig[key])):
+    v = fig.get(key)
+    if v is None or (isinstance(v, float) and math.isnan(v)):
         return NA
-    v = fig[key]
-    if key == "area":
-        return f"{v:.4f}"
-    text = f"{v:.4g}"
-    if key in LEAKAGE_KEYS:
-        text += f" ({fig[key + '_state']})"
+    if isinstance(v, str):
+        return v
+    text = f"{v:.4f}" if key == "area" else f"{v:.4g}"
+    if f"{key}#" in fig:
+        text += f" ({fig[key + '#']})"
     return text
+
+
+def _change(kind, before, after):
+    """'-0.28 ps (-0.34 %)': the change in a readable unit and in per cent."""
+    diff = after - before
+    text = {"time": f"{diff * 1e3:+.2f} ps", "capacitance": f"{diff * 1e3:+.4f} fF"}.get(kind, f"{diff:+.4g}")
+    return text + (f" ({100 * diff / before:+.2f} %)" if before else "")
+
+
+def headline_figures(entry, sh):
+    """{column: {area, worst_delay (+ note), leakage_mean}} of one corner's figures."""
+    out = {}
+    for col in COLUMNS:
+        fig = entry[col]
+        d, note = worst_delay(fig, sh)
+        h = {"area": fig.get("area"), "worst_delay": d, "leakage_mean": fig.get("leakage_mean")}
+        if note:
+            h["worst_delay#"] = note
+        out[col] = h
+    return out
+
+
+def change_rows(changes, data):
+    """[(corner, key, before, after)] of a changes file against the report's figures:
+    each figure the file records, then the worst delay of each arc (the larger of
+    cell_rise and cell_fall, before and after)."""
+    sh = data["sheet"]
+    out = []
+    for corner, before in changes["before"].items():
+        if corner not in data["corners"]:
+            raise ValueError(f"{changes_path(sh.cell).name}: corner {corner} is not a Liberty corner")
+        now = data["corners"][corner]["ours"]
+        for key, value in before.items():
+            if key not in now:
+                raise ValueError(f"{changes_path(sh.cell).name}: {key} is not a figure of the report")
+            out.append((corner, key, float(value), now[key]))
+        for a, y in sh.arcs:
+            arc = arc_name(a, y)
+            keys = [f"cell_rise[{arc}]", f"cell_fall[{arc}]"]
+            if all(k in before for k in keys):
+                out.append((corner, f"worst_delay[{arc}]", max(float(before[k]) for k in keys),
+                            max(now[k] for k in keys)))
+    return out
 
 
 def render(data):
     sh = data["sheet"]
     slew, load = data["operating_point"]
-    lib_units = signoff.corners()["liberty"]
-    kit_arc = ("" if (sh.kit_related, sh.kit_output) == (sh.related, sh.output)
-               else f" The kit cell's arc is {sh.kit_related} to {sh.kit_output}.")
+    c = signoff.corners()
+    lib_units = c["liberty"]
+    pairing = ", ".join(f"{o} = {k}" for o, k in sh.pin_map if o != k)
+    arcs = ", ".join(f"{a} to {y}" for a, y in sh.arcs)
+    functions = "; ".join(f"{y} = {fn}" for y, fn in sh.outputs)
     lines = [
         f"# {sh.cell} beside {sh.kit_cell}",
         "",
         "Generated by `make reports` (`python3 -m plankstack.datasheet`); `make update-reports` "
         "refreshes this committed copy.",
         "",
-        f"Function {sh.output} = {sh.function}. Arc: {sh.related} to {sh.output}.{kit_arc} Columns: "
-        f"**{sh.cell}** (this library) and **{sh.kit_cell}** (kit column, "
-        "from the kit's own files, named in each table).",
+        f"Function {functions}. Arcs: {arcs}. Input states: {len(sh.states)}."
+        + (f" The kit cell's pins paired with ours: {pairing}." if pairing else ""),
+        "",
+        "Columns:",
+        "",
+        f"- **{sh.cell}**: this library. Liberty from plankstack.characterise on the cell's Magic R+C "
+        "extraction; leakage from plankstack.leakbench.",
+        f"- **{sh.kit_cell} through this flow**: the kit's own layout (.mag) extracted the same way (Magic "
+        "R+C) and characterised by the same characteriser (plankstack.kitchar); leakage from the same "
+        "bench. This is the column to compare with.",
+        f"- **{sh.kit_cell}, kit Liberty**: the kit's own Liberty, for reference only. It reads 7 to 30 % "
+        "faster than the kit cell's Magic R+C extraction, and its per-state leakage does not track ngspice "
+        "(shared/notes/kit_liberty.md).",
+        "",
+        "How each figure is taken:",
         "",
         f"- Operating point of delay, transition and energy: input transition {slew:.3f} ns and output "
         f"load {load:.4f} pF (the SDC's set_input_transition and set_load), bilinear interpolation on each "
         "Liberty's NLDM tables.",
-        f"- Delay from {lib_units['delay_threshold_pct']} % of A to {lib_units['delay_threshold_pct']} % of Y; "
-        f"transition {lib_units['slew_lower_pct']}-{lib_units['slew_upper_pct']} % "
+        "- Arcs: every input to the output. The side inputs while an input switches are the arc's `when` "
+        f"in that Liberty (\"{ANY}\": the Liberty states none, the arc holds in any state).",
+        f"- Delay from {lib_units['delay_threshold_pct']} % of the input to {lib_units['delay_threshold_pct']} % "
+        f"of the output; transition {lib_units['slew_lower_pct']}-{lib_units['slew_upper_pct']} % "
         f"(slew derate {lib_units['slew_derate_from_library']}).",
         "- Internal energy in fJ per output edge, counted as the hd Liberty counts it: supply energy minus "
-        "C V^2/2 of the load on each edge (so a falling edge can be negative), i.e. the output arc's "
-        "rise_power/fall_power (pJ in the Liberty) plus an input pin's own internal_power where there is one.",
-        "- Area: ours from the generator's cell summary, the kit's from the SIZE in its LEF (um2).",
-        "- Leakage: VDD x supply current per input state in nW, ngspice at the corner's model, supply and "
-        "temperature, gmin 1e-18 S, both cells through the same bench (plankstack.leakbench) on their "
-        "Magic extractions; the state of each extreme in brackets. The Liberty's cell_leakage_power "
-        "(mean over states) is printed beside it for reference only: the hd Liberty's leakage does not "
-        "track ngspice.",
-        "- Input capacitance: the input pin's `capacitance` in each Liberty (pF). The input's Miller charge "
-        "varies with slew and load, and each Liberty takes it at its own point (ours: see "
-        "plankstack.characterise; the hd Liberty does not say), so this row compares methods as well as cells.",
+        "C V^2/2 of the load on each edge (so a falling edge can be negative), i.e. the arc's "
+        "rise_power/fall_power (pJ in the Liberty) plus the input pin's own internal_power where there is one.",
+        "- Input capacitance: the pin's `capacitance` in each Liberty (pF; the characteriser takes it at "
+        "0.04 ns and 0.008 pF, the hd Liberty does not say where).",
+        f"- Leakage: VDD x the current the cell returns through VGND and VNB in each input state, in nW (the "
+        "static power its supply and input drivers deliver), ngspice at the corner's model, supply and "
+        f"temperature, gmin {leakbench.GMIN_S:g} S, both cells through the same bench (plankstack.leakbench) "
+        "on their Magic extractions; every state, then min and max with their state and the plain mean. The "
+        "kit Liberty column shows its leakage_power per state and its cell_leakage_power as the mean.",
+        "- Area: ours from the generator's cell summary, the kit cell's from the SIZE in the kit's LEF, the "
+        "kit Liberty's from its `area` (um2).",
     ]
+    head = c["headline_corner"]
+    if head in data["corners"]:
+        h = headline_figures(data["corners"][head], sh)
+        lines += ["", f"## {HEADLINE}: {head}, the headline corner", "",
+                  _header(sh, data["corners"][head]), _rule()]
+        for key, label in HEADLINE_ROWS:
+            lines.append(_row(label, key, UNIT[kind_of(key)], [fmt(key, h[col]) for col in COLUMNS]))
+    if data["changes"]:
+        lines += render_changes(data)
     for corner, entry in data["corners"].items():
         s = entry["settings"]
-        ours, kitf = entry["ours"], entry["kit"]
-        kit_src = kitf.get("liberty_file")
         lines += ["", f"## {corner}: {s['liberty']} (models {s['process']}, {float(s['vdd']):.2f} V, "
                       f"{s['temp_c']} C)", ""]
-        if kit_src is None:
+        if entry["files"]["kit"] is None:
             lines += [f"The kit has no Liberty file for {s['liberty']}: its Liberty figures are n/a here.", ""]
-        lines += [f"| figure | key | unit | {sh.cell}: Liberty {ours['liberty_file']} | "
-                  f"{sh.kit_cell}, kit: Liberty {kit_src or 'none'}, LEF {kitf['lef_file']} |",
-                  "|---|---|---|---:|---:|"]
-        for key, label, unit, _ in ROWS:
-            label = label.format(a=sh.related, y=sh.output)
-            lines.append(f"| {label} | `{key}` | {unit} | {fmt(key, ours)} | {fmt(key, kitf)} |")
+        lines += [_header(sh, entry), _rule()]
+        for key, label in rows(sh):
+            lines.append(_row(label, key, UNIT[kind_of(key)], [fmt(key, entry[col]) for col in COLUMNS]))
     return "\n".join(lines) + "\n"
 
 
-_ROW = re.compile(r"^\|\s*(?P<label>[^|]*)\|\s*`(?P<key>\w+)`\s*\|\s*(?P<unit>[^|]*)\|"
-                  r"\s*(?P<ours>[^|]*)\|\s*(?P<kit>[^|]*)\|\s*$")
-_VALUE = re.compile(r"^\s*(?P<v>[-+0-9.eE]+)\s*(?:\((?P<state>[^)]*)\))?\s*$")
+def _header(sh, entry):
+    f = entry["files"]
+    return (f"| figure | key | unit | {sh.cell}: Liberty {f['ours']}, leakbench "
+            f"| {sh.kit_cell} through this flow: Liberty {f['flow']}, leakbench "
+            f"| {sh.kit_cell}, kit Liberty {f['kit'] or 'none'} (reference) |")
+
+
+def _rule():
+    return "|---|---|---|---:|---:|---:|"
+
+
+def _row(label, key, unit, values):
+    return f"| {label} | `{key}` | {unit} | " + " | ".join(values) + " |"
+
+
+def render_changes(data):
+    ch = data["changes"]
+    sh = data["sheet"]
+    labels = dict(rows(sh))
+    labels.update({f"worst_delay[{arc_name(a, y)}]": f"{a} to {y}: worst delay (the larger of rise and fall)"
+                   for a, y in sh.arcs})
+    lines = ["", f"## What changed: {ch['title']}", "", " ".join(str(ch["text"]).split()), "",
+             "| corner | figure | key | unit | before | now | change |", "|---|---|---|---|---:|---:|---:|"]
+    for corner, key, before, after in change_rows(ch, data):
+        unit = UNIT[kind_of(key)]
+        change = _change(kind_of(key), before, after)
+        lines.append(f"| {corner} | {labels[key]} | `{key}` | {unit} | {before:.4g} | {after:.4g} | {change} |")
+    return lines
+
+
+_ROW = re.compile(r"^\|\s*(?P<label>[^|]*)\|\s*`(?P<key>[^`]+)`\s*\|\s*(?P<unit>[^|]*)\|"
+                  r"(?P<values>(?:[^|]*\|){3})\s*$")
+_CHANGE = re.compile(r"^\|\s*(?P<corner>\w+)\s*\|[^|]*\|\s*`(?P<key>[^`]+)`\s*\|\s*(?P<unit>[^|]*)\|"
+                     r"\s*(?P<before>[^|]*)\|\s*(?P<after>[^|]*)\|\s*(?P<change>[^|]*)\|\s*$")
+_NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+_VALUE = re.compile(rf"^\s*(?P<v>{_NUMBER})\s*(?:\((?P<note>[^)]*)\))?\s*$")
 
 
 def parse_value(text):
-    """'0.0123 (A=0)' -> (0.0123, 'A=0'); 'n/a' -> (None, None)."""
+    """'0.0123 (A=0)' -> (0.0123, 'A=0'); 'negative_unate' -> ('negative_unate', None);
+    'n/a' -> (None, None)."""
     text = text.strip()
     if text == NA:
         return None, None
     m = _VALUE.match(text)
-    if not m:
+    if m:
+        return float(m.group("v")), m.group("note")
+    if not text or "|" in text:
         raise ValueError(f"not a datasheet figure: {text!r}")
-    return float(m.group("v")), m.group("state")
+    return text, None
 
 
 def parse_report(text):
-    """{corner: {key: {"unit": u, "ours": (v, state), "kit": (v, state)}}}."""
-    out, corner = {}, None
+    """{section: {key: {"unit": u, "ours"|"flow"|"kit": (value, note)}}} of the tables of
+    the corner sections and the headline section ("## <name>: ..."); other sections (the
+    changes) are not read here."""
+    out, section = {}, None
     for line in text.splitlines():
-        m = re.match(r"^##\s+(\w+):", line)
-        if m:
-            corner = m.group(1)
-            out[corner] = {}
+        if line.startswith("## "):
+            m = re.match(r"^##\s+(\w+):", line)
+            section = m.group(1) if m and m.group(1) != "What" else None
+            if section:
+                out[section] = {}
             continue
         m = _ROW.match(line)
-        if m and corner:
-            out[corner][m.group("key")] = {"unit": m.group("unit").strip(),
-                                           "ours": parse_value(m.group("ours")),
-                                           "kit": parse_value(m.group("kit"))}
+        if m and section:
+            values = [v for v in m.group("values").split("|")[:3]]
+            row = {"unit": m.group("unit").strip()}
+            row.update({col: parse_value(v) for col, v in zip(COLUMNS, values)})
+            out[section][m.group("key")] = row
+    return out
+
+
+def parse_changes(text):
+    """{corner: {key: {"unit", "before", "after", "change"}}} of the What changed table."""
+    out, inside = {}, False
+    for line in text.splitlines():
+        if line.startswith("## "):
+            inside = line.startswith("## What changed")
+            continue
+        m = _CHANGE.match(line) if inside else None
+        if m and m.group("corner") != "corner":
+            out.setdefault(m.group("corner"), {})[m.group("key")] = {
+                "unit": m.group("unit").strip(), "before": float(m.group("before")),
+                "after": float(m.group("after")), "change": m.group("change").strip()}
     return out
 
 
@@ -476,7 +757,10 @@ def liberty_tolerance():
 
 
 def within(kind, value, reference, tol):
-    """value within tol of reference: relative, with an absolute floor in ps for times."""
+    """value within tol of reference: relative, with an absolute floor in ps for times;
+    text equal."""
+    if kind == "text" or isinstance(value, str) or isinstance(reference, str):
+        return value == reference
     limit = tol["relative"] * abs(reference)
     if kind == "time":
         limit = max(limit, tol["absolute_ps"] * 1e-3)     # figures are in ns
@@ -490,34 +774,52 @@ def compare_reports(committed, regenerated, tol=None):
     bad = []
     if not regenerated:
         return ["the regenerated report holds no table"]
-    for corner in sorted(set(committed) | set(regenerated)):
-        if corner not in committed or corner not in regenerated:
-            bad.append(f"{corner}: in only one report")
+    for section in sorted(set(committed) | set(regenerated)):
+        if section not in committed or section not in regenerated:
+            bad.append(f"{section}: in only one report")
             continue
-        a, b = committed[corner], regenerated[corner]
+        a, b = committed[section], regenerated[section]
+        if list(a) != list(b):
+            bad.append(f"{section}: rows {list(a)} vs {list(b)}")
         for key in sorted(set(a) | set(b)):
             if key not in a or key not in b:
-                bad.append(f"{corner} {key}: in only one report")
+                bad.append(f"{section} {key}: in only one report")
                 continue
             if a[key]["unit"] != b[key]["unit"]:
-                bad.append(f"{corner} {key}: unit {a[key]['unit']} vs {b[key]['unit']}")
-            for col in ("ours", "kit"):
+                bad.append(f"{section} {key}: unit {a[key]['unit']} vs {b[key]['unit']}")
+            for col in COLUMNS:
                 (va, sa), (vb, sb) = a[key][col], b[key][col]
                 if (va is None) != (vb is None):
-                    bad.append(f"{corner} {key} {col}: {va} vs {vb}")
-                elif va is not None and not within(ROW_KIND[key], va, vb, tol):
-                    bad.append(f"{corner} {key} {col}: committed {va:g}, regenerated {vb:g}")
+                    bad.append(f"{section} {key} {col}: {va} vs {vb}")
+                elif va is not None and not within(kind_of(key), va, vb, tol):
+                    bad.append(f"{section} {key} {col}: committed {va}, regenerated {vb}")
                 if sa != sb:
-                    bad.append(f"{corner} {key} {col}: state {sa} vs {sb}")
+                    bad.append(f"{section} {key} {col}: note {sa} vs {sb}")
+    return bad
+
+
+def compare_changes(committed, regenerated, tol=None):
+    """The What changed tables of two reports (parse_changes), figure by figure."""
+    tol = tol or liberty_tolerance()
+    bad = []
+    for corner in sorted(set(committed) | set(regenerated)):
+        a, b = committed.get(corner, {}), regenerated.get(corner, {})
+        for key in sorted(set(a) | set(b)):
+            if key not in a or key not in b:
+                bad.append(f"changes {corner} {key}: in only one report")
+                continue
+            for what in ("before", "after"):
+                if not within(kind_of(key), a[key][what], b[key][what], tol):
+                    bad.append(f"changes {corner} {key} {what}: {a[key][what]} vs {b[key][what]}")
     return bad
 
 
 def load_report(path):
-    """The parsed figures of a report file; a missing report is an error."""
+    """The text of a report file; a missing report is an error."""
     path = Path(path)
     if not path.is_file():
         raise FileNotFoundError(f"report {path.name} is missing: run `python3 -m plankstack.datasheet --update`")
-    return parse_report(path.read_text())
+    return path.read_text()
 
 
 def report_paths(cell):
@@ -534,12 +836,15 @@ def main(argv=None):
     args = ap.parse_args(argv)
     todo = [sheet(c) for c in args.cells] if args.cells else sheets()
     corners = leakage_corners()
-    progress = tools.Progress("reports", 1 + len(todo))
+    kit_cells = sorted({s.kit_cell for s in todo})
+    progress = tools.Progress("reports", 2 + len(todo))
     with progress.step(f"leakbench of {len(todo)} cell(s) and their kit cells at {', '.join(corners)}"):
         leakage = leakbench.run(bench_cells(todo), corners)
+    with progress.step(f"{', '.join(kit_cells)} through this flow (plankstack.kitchar)"):
+        flow = flow_liberties(todo)
     for sh in todo:
         with progress.step(f"{sh.cell} beside {sh.kit_cell}"):
-            text = render(build(sh, leakage=leakage))
+            text = render(build(sh, leakage=leakage, flow_libs=flow[sh.kit_cell]))
         built, committed = report_paths(sh.cell)
         built.write_text(text)
         print(f"datasheet: {built.relative_to(paths.ROOT) if built.is_relative_to(paths.ROOT) else built}")
