@@ -12,11 +12,11 @@ Three columns per corner of flow/signoff/corners.yaml (liberty_corners):
   flow       the kit cell through this same flow (plankstack.kitchar): the kit's .mag
              extracted the same way (Magic R+C) and characterised by the same
              characteriser; leakage from the same leakbench
-  kit        the kit's own Liberty sky130_fd_sc_hd__<libcorner>.lib (and LEF), for
-             reference only: it reads 7 to 30 % faster than the kit cell's Magic R+C
-             extraction, and its per-state leakage does not track ngspice
-             (shared/notes/kit_liberty.md). A corner for which the kit has no Liberty
-             file is said so in the report and its kit figures are n/a.
+  kit        the kit's own Liberty sky130_fd_sc_hd__<libcorner>.lib, for reference
+             only: another characterisation (ngspice on Magic extractions of hd cells
+             ran 0.71 to 1.07 times its delays), and its per-state leakage does not
+             track ngspice (shared/notes/kit_liberty.md). A corner for which the kit
+             has no Liberty file is said so in the report and its kit figures are n/a.
 
 Rows (the same in every column; the kit cell's pins are ours by name, else by position):
   area                 ours: <cell>.cell.yaml area_um2 (plgen); flow: SIZE in the kit's
@@ -614,10 +614,11 @@ def render(data):
         "extraction; leakage from plankstack.leakbench.",
         f"- **{sh.kit_cell} through this flow**: the kit's own layout (.mag) extracted the same way (Magic "
         "R+C) and characterised by the same characteriser (plankstack.kitchar); leakage from the same "
-        "bench. This is the column to compare with.",
-        f"- **{sh.kit_cell}, kit Liberty**: the kit's own Liberty, for reference only. It reads 7 to 30 % "
-        "faster than the kit cell's Magic R+C extraction, and its per-state leakage does not track ngspice "
-        "(shared/notes/kit_liberty.md).",
+        "bench.",
+        f"- **{sh.kit_cell}, kit Liberty**: the kit's own Liberty, for reference only: it comes from "
+        "another characterisation (shared/notes/kit_liberty.md: ngspice on Magic extractions of hd cells ran "
+        "0.71 to 1.07 times its delays, and its per-state leakage does not track ngspice), so the cell through "
+        "this flow is the one to compare with.",
         "",
         "How each figure is taken:",
         "",

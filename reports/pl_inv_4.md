@@ -7,8 +7,8 @@ Function Y = !A. Arcs: A to Y. Input states: 2.
 Columns:
 
 - **pl_inv_4**: this library. Liberty from plankstack.characterise on the cell's Magic R+C extraction; leakage from plankstack.leakbench.
-- **sky130_fd_sc_hd__inv_4 through this flow**: the kit's own layout (.mag) extracted the same way (Magic R+C) and characterised by the same characteriser (plankstack.kitchar); leakage from the same bench. This is the column to compare with.
-- **sky130_fd_sc_hd__inv_4, kit Liberty**: the kit's own Liberty, for reference only. It reads 7 to 30 % faster than the kit cell's Magic R+C extraction, and its per-state leakage does not track ngspice (shared/notes/kit_liberty.md).
+- **sky130_fd_sc_hd__inv_4 through this flow**: the kit's own layout (.mag) extracted the same way (Magic R+C) and characterised by the same characteriser (plankstack.kitchar); leakage from the same bench.
+- **sky130_fd_sc_hd__inv_4, kit Liberty**: the kit's own Liberty, for reference only: it comes from another characterisation (shared/notes/kit_liberty.md: ngspice on Magic extractions of hd cells ran 0.71 to 1.07 times its delays, and its per-state leakage does not track ngspice), so the cell through this flow is the one to compare with.
 
 How each figure is taken:
 
