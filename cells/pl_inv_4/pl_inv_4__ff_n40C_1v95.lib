@@ -52,13 +52,13 @@ library ("pl_inv_4__ff_n40C_1v95") {
     cell ("pl_inv_4") {
         area : 10.0096000000;
         cell_footprint : "pl_inv";
-        cell_leakage_power : 0.0066857697;
+        cell_leakage_power : 6.68590e-03;
         leakage_power () {
-            value : 0.0000615264;
+            value : 6.18235e-05;
             when : "!A";
         }
         leakage_power () {
-            value : 0.0133100130;
+            value : 1.33100e-02;
             when : "A";
         }
         pg_pin ("VGND") {
@@ -93,7 +93,7 @@ library ("pl_inv_4__ff_n40C_1v95") {
         pin ("Y") {
             direction : "output";
             function : "(!A)";
-            max_capacitance : 0.5450550000;
+            max_capacitance : 0.5450540000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             timing () {
@@ -104,10 +104,10 @@ library ("pl_inv_4__ff_n40C_1v95") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
                     values ("0.0198804600, 0.0232587200, 0.0358107500, 0.0822729500, 0.2623226000",  \
-                        "0.0319864000, 0.0355520100, 0.0474841700, 0.0936592300, 0.2744565000",  \
-                        "0.0599058600, 0.0669653100, 0.0884123900, 0.1414098000, 0.3214761000",  \
-                        "0.1222528000, 0.1336404000, 0.1705989000, 0.2664766000, 0.4765081000",  \
-                        "0.2741675000, 0.2906990000, 0.3456839000, 0.4998855000, 0.8571774000");
+                        "0.0319864100, 0.0355520100, 0.0474841700, 0.0936592300, 0.2744580000",  \
+                        "0.0599033100, 0.0669605300, 0.0884083200, 0.1414099000, 0.3214761000",  \
+                        "0.1222528000, 0.1336404000, 0.1705989000, 0.2664748000, 0.4765082000",  \
+                        "0.2741675000, 0.2906990000, 0.3456839000, 0.4998855000, 0.8571728000");
                 }
                 cell_fall ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
@@ -115,25 +115,25 @@ library ("pl_inv_4__ff_n40C_1v95") {
                     values ("0.0110861100, 0.0123712100, 0.0168355500, 0.0329999900, 0.0962608600",  \
                         "0.0148016700, 0.0171814500, 0.0243868900, 0.0424943100, 0.1058043000",  \
                         "0.0116046800, 0.0162631500, 0.0306019200, 0.0659514300, 0.1422133000",  \
-                        "-0.0208874700, -0.0124181000, 0.0136714300, 0.0790448300, 0.2194010000",  \
-                        "-0.1429754000, -0.1287854000, -0.0842842700, 0.0281476100, 0.2733197000");
+                        "-0.0208874600, -0.0124180900, 0.0136714400, 0.0790446600, 0.2194010000",  \
+                        "-0.1429754000, -0.1287854000, -0.0842842700, 0.0281476100, 0.2733198000");
                 }
                 rise_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
                     values ("0.0121155500, 0.0161090600, 0.0322694000, 0.0969959800, 0.3556105000",  \
-                        "0.0157921100, 0.0187334500, 0.0326939100, 0.0969998300, 0.3556289000",  \
-                        "0.0323258400, 0.0374521100, 0.0532040300, 0.1034726000, 0.3556366000",  \
-                        "0.0618547600, 0.0708381000, 0.0997536400, 0.1703792000, 0.3746198000",  \
-                        "0.1275649000, 0.1391106000, 0.1808288000, 0.3025539000, 0.5651525000");
+                        "0.0157921100, 0.0187334500, 0.0326939200, 0.0969998300, 0.3556307000",  \
+                        "0.0323283600, 0.0374573100, 0.0532183100, 0.1034726000, 0.3556366000",  \
+                        "0.0618547600, 0.0708381100, 0.0997536400, 0.1703810000, 0.3746199000",  \
+                        "0.1275649000, 0.1391106000, 0.1808288000, 0.3025539000, 0.5651569000");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
                     values ("0.0043916360, 0.0056418050, 0.0107976900, 0.0317129800, 0.1153392000",  \
-                        "0.0093811780, 0.0108938500, 0.0158740300, 0.0330256000, 0.1153588000",  \
-                        "0.0218505500, 0.0248715300, 0.0340437000, 0.0571955600, 0.1229803000",  \
-                        "0.0496921000, 0.0549718000, 0.0714232400, 0.1130081000, 0.2041963000",  \
+                        "0.0093811790, 0.0108938500, 0.0158740300, 0.0330256000, 0.1153588000",  \
+                        "0.0218505500, 0.0248715400, 0.0340437000, 0.0571955600, 0.1229803000",  \
+                        "0.0496921000, 0.0549718000, 0.0714232400, 0.1130083000, 0.2041963000",  \
                         "0.1155216000, 0.1236632000, 0.1502002000, 0.2193115000, 0.3745574000");
                 }
             }
@@ -144,9 +144,9 @@ library ("pl_inv_4__ff_n40C_1v95") {
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
                     values ("0.0268649550, 0.0301941900, 0.0428533950, 0.0901648800, 0.2735850000",  \
                         "0.0263080350, 0.0293190300, 0.0412953450, 0.0884149500, 0.2727270000",  \
-                        "0.0272643150, 0.0300346800, 0.0413442900, 0.0872574300, 0.2711221500",  \
-                        "0.0324134850, 0.0347997000, 0.0451871550, 0.0894270000, 0.2710149000",  \
-                        "0.0505422450, 0.0521572350, 0.0603616650, 0.1010458800, 0.2779725000");
+                        "0.0272727000, 0.0300448200, 0.0413548200, 0.0872574300, 0.2711221500",  \
+                        "0.0324187500, 0.0347998950, 0.0452013900, 0.0894309000, 0.2710149000",  \
+                        "0.0505422450, 0.0521572350, 0.0603618600, 0.1010501700, 0.2779744500");
                 }
                 fall_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
@@ -155,7 +155,7 @@ library ("pl_inv_4__ff_n40C_1v95") {
                         "-0.0093102165, -0.0118321905, -0.0222380340, -0.0664291875, -0.2481771630",  \
                         "-0.0092174550, -0.0120876795, -0.0232864905, -0.0677801280, -0.2488102110",  \
                         "-0.0044497245, -0.0078328575, -0.0204698520, -0.0672576645, -0.2493818340",  \
-                        "0.0137122050, 0.0096204030, -0.0053800110, -0.0575071965, -0.2454995790");
+                        "0.0137122050, 0.0096204030, -0.0053800110, -0.0575071965, -0.2454996570");
                 }
             }
         }

@@ -52,13 +52,13 @@ library ("pl_inv_4__ss_100C_1v60") {
     cell ("pl_inv_4") {
         area : 10.0096000000;
         cell_footprint : "pl_inv";
-        cell_leakage_power : 0.0109356073;
+        cell_leakage_power : 1.09354e-02;
         leakage_power () {
-            value : 0.0177467124;
+            value : 1.77465e-02;
             when : "!A";
         }
         leakage_power () {
-            value : 0.0041245021;
+            value : 4.12425e-03;
             when : "A";
         }
         pg_pin ("VGND") {
@@ -93,7 +93,7 @@ library ("pl_inv_4__ss_100C_1v60") {
         pin ("Y") {
             direction : "output";
             function : "(!A)";
-            max_capacitance : 0.3790620000;
+            max_capacitance : 0.3790630000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             timing () {
@@ -103,38 +103,38 @@ library ("pl_inv_4__ss_100C_1v60") {
                 cell_rise ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0291854400, 0.0341830600, 0.0523476300, 0.1196752000, 0.3837673000",  \
-                        "0.0423052800, 0.0469775400, 0.0648563700, 0.1329030000, 0.3978182000",  \
-                        "0.0843826600, 0.0926884300, 0.1172639000, 0.1856085000, 0.4512336000",  \
-                        "0.1639496000, 0.1814330000, 0.2329963000, 0.3504163000, 0.6240500000",  \
-                        "0.3116616000, 0.3439546000, 0.4423535000, 0.6722257000, 1.1113820000");
+                    values ("0.0291854400, 0.0341830600, 0.0523476400, 0.1196752000, 0.3837671000",  \
+                        "0.0423052800, 0.0469775200, 0.0648563700, 0.1329030000, 0.3978167000",  \
+                        "0.0843682800, 0.0926820000, 0.1172597000, 0.1856085000, 0.4512336000",  \
+                        "0.1639496000, 0.1814327000, 0.2329824000, 0.3504126000, 0.6240500000",  \
+                        "0.3116616000, 0.3439546000, 0.4423535000, 0.6722222000, 1.1113820000");
                 }
                 cell_fall ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
                     values ("0.0175096400, 0.0197363600, 0.0277439500, 0.0576999500, 0.1758147000",  \
                         "0.0277396000, 0.0306693600, 0.0394385600, 0.0697677000, 0.1880603000",  \
-                        "0.0453795700, 0.0516269900, 0.0703931000, 0.1148103000, 0.2341605000",  \
-                        "0.0606788800, 0.0737418100, 0.1124036000, 0.2019102000, 0.3802326000",  \
-                        "0.0386286300, 0.0641461600, 0.1401358000, 0.3143219000, 0.6503914000");
+                        "0.0453795800, 0.0516270000, 0.0703931000, 0.1148103000, 0.2341605000",  \
+                        "0.0606788900, 0.0737418100, 0.1124036000, 0.2019102000, 0.3802326000",  \
+                        "0.0386286400, 0.0641461700, 0.1401358000, 0.3143219000, 0.6503879000");
                 }
                 rise_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
                     values ("0.0192243100, 0.0250254200, 0.0483783500, 0.1418813000, 0.5157702000",  \
-                        "0.0194442500, 0.0250763300, 0.0483681800, 0.1418874000, 0.5157804000",  \
-                        "0.0391729500, 0.0443458200, 0.0604358100, 0.1421648000, 0.5157932000",  \
-                        "0.0860206900, 0.0960512800, 0.1252510000, 0.1961907000, 0.5169319000",  \
-                        "0.1739715000, 0.1945199000, 0.2539687000, 0.3830137000, 0.6549730000");
+                        "0.0194442500, 0.0250763300, 0.0483681800, 0.1418874000, 0.5157808000",  \
+                        "0.0391885000, 0.0443613100, 0.0604383000, 0.1421648000, 0.5157932000",  \
+                        "0.0860206900, 0.0960515500, 0.1252668000, 0.1962049000, 0.5169319000",  \
+                        "0.1739715000, 0.1945199000, 0.2539687000, 0.3830179000, 0.6549730000");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0082423230, 0.0107056100, 0.0206220900, 0.0601586800, 0.2179660000",  \
-                        "0.0118204900, 0.0135578400, 0.0215953100, 0.0601610900, 0.2179854000",  \
+                    values ("0.0082423240, 0.0107056100, 0.0206220900, 0.0601586800, 0.2179660000",  \
+                        "0.0118205000, 0.0135578500, 0.0215953100, 0.0601610900, 0.2179854000",  \
                         "0.0278795200, 0.0314536000, 0.0424852100, 0.0724964200, 0.2179913000",  \
                         "0.0654193600, 0.0724878200, 0.0931426300, 0.1427568000, 0.2612369000",  \
-                        "0.1446811000, 0.1589535000, 0.1994387000, 0.2887380000, 0.4732634000");
+                        "0.1446811000, 0.1589535000, 0.1994387000, 0.2887380000, 0.4732671000");
                 }
             }
             internal_power () {
@@ -143,9 +143,9 @@ library ("pl_inv_4__ss_100C_1v60") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
                     values ("0.0192420800, 0.0215272000, 0.0299305600, 0.0612697600, 0.1843968000",  \
-                        "0.0184588800, 0.0205846400, 0.0288692800, 0.0605992000, 0.1841552000",  \
-                        "0.0182214400, 0.0202000000, 0.0281294400, 0.0595427200, 0.1835056000",  \
-                        "0.0188224000, 0.0207033600, 0.0283188800, 0.0591267200, 0.1826272000",  \
+                        "0.0184588800, 0.0205846400, 0.0288692800, 0.0605992000, 0.1841520000",  \
+                        "0.0182259200, 0.0202009600, 0.0281273600, 0.0595427200, 0.1835056000",  \
+                        "0.0188224000, 0.0207033600, 0.0283163200, 0.0591240000, 0.1826272000",  \
                         "0.0215444800, 0.0232646400, 0.0304572800, 0.0604284800, 0.1827392000");
                 }
                 fall_power ("power_outputs_1_5_5") {
@@ -155,7 +155,7 @@ library ("pl_inv_4__ss_100C_1v60") {
                         "-0.0052997920, -0.0069199040, -0.0138504800, -0.0437750080, -0.1663103040",  \
                         "-0.0060049600, -0.0077908320, -0.0149897760, -0.0446326880, -0.1666285280",  \
                         "-0.0056324960, -0.0075716320, -0.0152199040, -0.0454964640, -0.1672937440",  \
-                        "-0.0029569760, -0.0050875680, -0.0132922880, -0.0446987200, -0.1676204800");
+                        "-0.0029569760, -0.0050875680, -0.0132922880, -0.0446987200, -0.1676191360");
                 }
             }
         }

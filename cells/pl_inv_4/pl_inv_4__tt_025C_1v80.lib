@@ -52,13 +52,13 @@ library ("pl_inv_4__tt_025C_1v80") {
     cell ("pl_inv_4") {
         area : 10.0096000000;
         cell_footprint : "pl_inv";
-        cell_leakage_power : 0.0029421536;
+        cell_leakage_power : 2.94156e-03;
         leakage_power () {
-            value : 0.0013978756;
+            value : 1.39728e-03;
             when : "!A";
         }
         leakage_power () {
-            value : 0.0044864315;
+            value : 4.48583e-03;
             when : "A";
         }
         pg_pin ("VGND") {
@@ -83,8 +83,8 @@ library ("pl_inv_4__tt_025C_1v80") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0075866667;
-            rise_capacitance : 0.0079494444;
+            capacitance : 0.0075866389;
+            rise_capacitance : 0.0079493889;
             fall_capacitance : 0.0072238889;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
@@ -93,7 +93,7 @@ library ("pl_inv_4__tt_025C_1v80") {
         pin ("Y") {
             direction : "output";
             function : "(!A)";
-            max_capacitance : 0.4928110000;
+            max_capacitance : 0.4928080000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             timing () {
@@ -103,38 +103,38 @@ library ("pl_inv_4__tt_025C_1v80") {
                 cell_rise ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0225529100, 0.0263499100, 0.0402860800, 0.0916502300, 0.2916888000",  \
-                        "0.0354772700, 0.0390305100, 0.0524149700, 0.1039553000, 0.3047852000",  \
-                        "0.0684266600, 0.0759431800, 0.0983468100, 0.1540946000, 0.3549068000",  \
-                        "0.1339430000, 0.1480970000, 0.1915051000, 0.2952501000, 0.5183221000",  \
-                        "0.2751723000, 0.2979172000, 0.3706477000, 0.5570918000, 0.9435945000");
+                    values ("0.0225529100, 0.0263499100, 0.0402860800, 0.0916503200, 0.2916885000",  \
+                        "0.0354772700, 0.0390305100, 0.0524149600, 0.1039553000, 0.3047875000",  \
+                        "0.0684164300, 0.0759369500, 0.0983422600, 0.1540946000, 0.3549069000",  \
+                        "0.1339430000, 0.1480970000, 0.1914941000, 0.2952455000, 0.5183221000",  \
+                        "0.2751723000, 0.2979172000, 0.3706477000, 0.5570918000, 0.9435907000");
                 }
                 cell_fall ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
                     values ("0.0134252100, 0.0150379300, 0.0207394100, 0.0417143700, 0.1240634000",  \
-                        "0.0201982100, 0.0228253200, 0.0307312700, 0.0524017900, 0.1348793000",  \
-                        "0.0256644000, 0.0310746900, 0.0474434100, 0.0868211600, 0.1758220000",  \
-                        "0.0123674400, 0.0229094600, 0.0548044400, 0.1313284000, 0.2883598000",  \
-                        "-0.0684473000, -0.0496721600, 0.0078998470, 0.1477857000, 0.4345240000");
+                        "0.0201982200, 0.0228253200, 0.0307312700, 0.0524017900, 0.1348793000",  \
+                        "0.0256644100, 0.0310746900, 0.0474434100, 0.0868211600, 0.1758220000",  \
+                        "0.0123674400, 0.0229094600, 0.0548044500, 0.1313282000, 0.2883598000",  \
+                        "-0.0684472900, -0.0496721500, 0.0078998520, 0.1477857000, 0.4345197000");
                 }
                 rise_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
                     values ("0.0141351600, 0.0185846300, 0.0365321600, 0.1083659000, 0.3954657000",  \
-                        "0.0163272500, 0.0199100300, 0.0366104300, 0.1083699000, 0.3954807000",  \
-                        "0.0348752100, 0.0397756200, 0.0552352700, 0.1120465000, 0.3954883000",  \
-                        "0.0711762000, 0.0809025200, 0.1095997000, 0.1775843000, 0.4065773000",  \
-                        "0.1391565000, 0.1553342000, 0.2072885000, 0.3329841000, 0.5866834000");
+                        "0.0163272500, 0.0199100300, 0.0366104300, 0.1083699000, 0.3954840000",  \
+                        "0.0348854600, 0.0397890900, 0.0552659300, 0.1120465000, 0.3954883000",  \
+                        "0.0711762000, 0.0809025300, 0.1096120000, 0.1775974000, 0.4065773000",  \
+                        "0.1391565000, 0.1553342000, 0.2072885000, 0.3329841000, 0.5866874000");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0056523380, 0.0073343620, 0.0141732900, 0.0416087700, 0.1510569000",  \
+                    values ("0.0056523390, 0.0073343620, 0.0141732900, 0.0416087700, 0.1510569000",  \
                         "0.0103704100, 0.0120608000, 0.0174986000, 0.0417953400, 0.1510809000",  \
                         "0.0245916700, 0.0278517000, 0.0377128200, 0.0630694100, 0.1533980000",  \
-                        "0.0556531600, 0.0620141100, 0.0809344800, 0.1259851000, 0.2251395000",  \
-                        "0.1221754000, 0.1335178000, 0.1678297000, 0.2491128000, 0.4169310000");
+                        "0.0556531600, 0.0620141100, 0.0809344800, 0.1259853000, 0.2251395000",  \
+                        "0.1221754000, 0.1335178000, 0.1678297000, 0.2491128000, 0.4169357000");
                 }
             }
             internal_power () {
@@ -142,11 +142,11 @@ library ("pl_inv_4__tt_025C_1v80") {
                 rise_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0235978200, 0.0264776400, 0.0372461400, 0.0772630200, 0.2333070000",  \
-                        "0.0228344400, 0.0254570400, 0.0358178400, 0.0760512600, 0.2327994000",  \
-                        "0.0230079600, 0.0254433600, 0.0352760400, 0.0747534600, 0.2316456000",  \
-                        "0.0250963200, 0.0273488400, 0.0366789600, 0.0751141800, 0.2307798000",  \
-                        "0.0330168600, 0.0348604200, 0.0431494200, 0.0798231600, 0.2329722000");
+                    values ("0.0235978200, 0.0264776400, 0.0372461400, 0.0772628400, 0.2333070000",  \
+                        "0.0228344400, 0.0254570400, 0.0358178400, 0.0760512600, 0.2327976000",  \
+                        "0.0230130000, 0.0254475000, 0.0352825200, 0.0747534600, 0.2316456000",  \
+                        "0.0250990200, 0.0273490200, 0.0366762600, 0.0751138200, 0.2307798000",  \
+                        "0.0330168600, 0.0348604200, 0.0431494200, 0.0798269400, 0.2329722000");
                 }
                 fall_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
@@ -154,8 +154,8 @@ library ("pl_inv_4__tt_025C_1v80") {
                     values ("-0.0061739280, -0.0082006560, -0.0171720540, -0.0555188400, -0.2108468520",  \
                         "-0.0074934540, -0.0095970600, -0.0183845340, -0.0560781180, -0.2110128660",  \
                         "-0.0079504920, -0.0102959820, -0.0196192620, -0.0572934240, -0.2115307620",  \
-                        "-0.0061782840, -0.0087943320, -0.0188786520, -0.0578201400, -0.2123475840",  \
-                        "0.0017207640, -0.0013245480, -0.0126834192, -0.0541325880, -0.2114264160");
+                        "-0.0061782840, -0.0087943320, -0.0188786520, -0.0578198160, -0.2123475840",  \
+                        "0.0017207640, -0.0013245480, -0.0126834192, -0.0541325880, -0.2114247420");
                 }
             }
         }

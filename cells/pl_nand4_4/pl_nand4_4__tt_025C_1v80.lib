@@ -52,69 +52,69 @@ library ("pl_nand4_4__tt_025C_1v80") {
     cell ("pl_nand4_4") {
         area : 25.0240000000;
         cell_footprint : "pl_nand4";
-        cell_leakage_power : 0.0000860365;
+        cell_leakage_power : 8.76264e-05;
         leakage_power () {
-            value : 0.0000024043;
+            value : 6.80188e-06;
             when : "!A&!B&!C&!D";
         }
         leakage_power () {
-            value : 0.0000151941;
+            value : 1.27012e-05;
             when : "!A&!B&!C&D";
         }
         leakage_power () {
-            value : 0.0000024043;
+            value : 9.28615e-06;
             when : "!A&!B&C&!D";
         }
         leakage_power () {
-            value : 0.0000215890;
+            value : 2.39058e-05;
             when : "!A&!B&C&D";
         }
         leakage_power () {
-            value : 0.0000024043;
+            value : 7.24410e-06;
             when : "!A&B&!C&!D";
         }
         leakage_power () {
-            value : 0.0000215890;
+            value : 1.83383e-05;
             when : "!A&B&!C&D";
         }
         leakage_power () {
-            value : 0.0000087992;
+            value : 1.22601e-05;
             when : "!A&B&C&!D";
         }
         leakage_power () {
-            value : 0.0001111174;
+            value : 1.08993e-04;
             when : "!A&B&C&D";
         }
         leakage_power () {
-            value : 0.0000024043;
+            value : 6.96862e-06;
             when : "A&!B&!C&!D";
         }
         leakage_power () {
-            value : 0.0000151941;
+            value : 1.44341e-05;
             when : "A&!B&!C&D";
         }
         leakage_power () {
-            value : 0.0000024043;
+            value : 1.02417e-05;
             when : "A&!B&C&!D";
         }
         leakage_power () {
-            value : 0.0000727481;
+            value : 6.49912e-05;
             when : "A&!B&C&D";
         }
         leakage_power () {
-            value : 0.0000024028;
+            value : 7.72055e-06;
             when : "A&B&!C&!D";
         }
         leakage_power () {
-            value : 0.0000343772;
+            value : 3.53345e-05;
             when : "A&B&!C&D";
         }
         leakage_power () {
-            value : 0.0000154501;
+            value : 1.91613e-05;
             when : "A&B&C&!D";
         }
         leakage_power () {
-            value : 0.0010461007;
+            value : 1.04364e-03;
             when : "A&B&C&D";
         }
         pg_pin ("VGND") {
@@ -148,27 +148,27 @@ library ("pl_nand4_4__tt_025C_1v80") {
         }
         pin ("B") {
             direction : "input";
-            capacitance : 0.0048934722;
-            rise_capacitance : 0.0051046944;
-            fall_capacitance : 0.0046822500;
+            capacitance : 0.0048934639;
+            rise_capacitance : 0.0051046889;
+            fall_capacitance : 0.0046822389;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("C") {
             direction : "input";
-            capacitance : 0.0045469194;
-            rise_capacitance : 0.0047134056;
-            fall_capacitance : 0.0043804333;
+            capacitance : 0.0045469111;
+            rise_capacitance : 0.0047134000;
+            fall_capacitance : 0.0043804222;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("D") {
             direction : "input";
-            capacitance : 0.0042182278;
-            rise_capacitance : 0.0043011333;
-            fall_capacitance : 0.0041353222;
+            capacitance : 0.0042182333;
+            rise_capacitance : 0.0043011389;
+            fall_capacitance : 0.0041353278;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -187,38 +187,38 @@ library ("pl_nand4_4__tt_025C_1v80") {
                 cell_rise ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.1168072000, 0.1286165000, 0.1731826000, 0.3378145000, 0.9690224000",  \
-                        "0.1301332000, 0.1420386000, 0.1868527000, 0.3518185000, 0.9831814000",  \
-                        "0.1865194000, 0.1984156000, 0.2433782000, 0.4089880000, 1.0410090000",  \
-                        "0.3731414000, 0.3860410000, 0.4305238000, 0.5948763000, 1.2276100000",  \
-                        "0.7796747000, 0.8033102000, 0.8857358000, 1.1211050000, 1.7634210000");
+                    values ("0.1168074000, 0.1286167000, 0.1731828000, 0.3378146000, 0.9690224000",  \
+                        "0.1301333000, 0.1420395000, 0.1868529000, 0.3518186000, 0.9831813000",  \
+                        "0.1865171000, 0.1984122000, 0.2433751000, 0.4089867000, 1.0410090000",  \
+                        "0.3731414000, 0.3860408000, 0.4305222000, 0.5948755000, 1.2276010000",  \
+                        "0.7796751000, 0.8033105000, 0.8857361000, 1.1211040000, 1.7634200000");
                 }
                 cell_fall ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0861500500, 0.0952237400, 0.1297701000, 0.2625633000, 0.7892170000",  \
-                        "0.0938733300, 0.1031893000, 0.1382827000, 0.2716311000, 0.7985656000",  \
-                        "0.1126579000, 0.1224716000, 0.1585043000, 0.2930903000, 0.8207979000",  \
-                        "0.1386195000, 0.1502562000, 0.1922846000, 0.3379448000, 0.8690221000",  \
-                        "0.1261300000, 0.1460729000, 0.2126844000, 0.4021682000, 0.9830159000");
+                    values ("0.0861502000, 0.0952238800, 0.1297702000, 0.2625635000, 0.7892171000",  \
+                        "0.0938734800, 0.1031895000, 0.1382828000, 0.2716312000, 0.7985658000",  \
+                        "0.1126580000, 0.1224717000, 0.1585044000, 0.2930904000, 0.8207980000",  \
+                        "0.1386196000, 0.1502563000, 0.1922848000, 0.3379449000, 0.8690222000",  \
+                        "0.1261303000, 0.1460732000, 0.2126847000, 0.4021684000, 0.9830160000");
                 }
                 rise_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.1152520000, 0.1287036000, 0.1816181000, 0.3911158000, 1.2332040000",  \
-                        "0.1150168000, 0.1285177000, 0.1815247000, 0.3911255000, 1.2332320000",  \
-                        "0.1116592000, 0.1260193000, 0.1806034000, 0.3910609000, 1.2332480000",  \
-                        "0.1443885000, 0.1541451000, 0.1963297000, 0.3904225000, 1.2332430000",  \
-                        "0.2743776000, 0.2915244000, 0.3485850000, 0.5068615000, 1.2365160000");
+                    values ("0.1152522000, 0.1287038000, 0.1816183000, 0.3911160000, 1.2332040000",  \
+                        "0.1150171000, 0.1285179000, 0.1815249000, 0.3911257000, 1.2332320000",  \
+                        "0.1116588000, 0.1260188000, 0.1806032000, 0.3910610000, 1.2332480000",  \
+                        "0.1443888000, 0.1541456000, 0.1963309000, 0.3904227000, 1.2332440000",  \
+                        "0.2743779000, 0.2915247000, 0.3485852000, 0.5068628000, 1.2365160000");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0565595200, 0.0675000700, 0.1112723000, 0.2872848000, 0.9927192000",  \
-                        "0.0566825100, 0.0675923900, 0.1113008000, 0.2872894000, 0.9927264000",  \
-                        "0.0592443200, 0.0697608200, 0.1123892000, 0.2873624000, 0.9927304000",  \
-                        "0.0757522400, 0.0865736100, 0.1296978000, 0.2987628000, 0.9928405000",  \
-                        "0.1424563000, 0.1544741000, 0.1993292000, 0.3653111000, 1.0305310000");
+                    values ("0.0565597000, 0.0675002400, 0.1112725000, 0.2872850000, 0.9927194000",  \
+                        "0.0566826800, 0.0675925600, 0.1113010000, 0.2872896000, 0.9927265000",  \
+                        "0.0592444900, 0.0697609900, 0.1123894000, 0.2873626000, 0.9927305000",  \
+                        "0.0757524100, 0.0865737800, 0.1296980000, 0.2987630000, 0.9928407000",  \
+                        "0.1424565000, 0.1544743000, 0.1993293000, 0.3653113000, 1.0305310000");
                 }
             }
             internal_power () {
@@ -227,20 +227,20 @@ library ("pl_nand4_4__tt_025C_1v80") {
                 rise_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0401038200, 0.0426789000, 0.0528107400, 0.0924006600, 0.2486790000",  \
-                        "0.0394812000, 0.0420858000, 0.0522725400, 0.0919389600, 0.2482506000",  \
-                        "0.0389050200, 0.0414941400, 0.0516924000, 0.0914949000, 0.2479662000",  \
-                        "0.0387595800, 0.0412891200, 0.0513441000, 0.0910294200, 0.2476530000",  \
-                        "0.0396104400, 0.0420555600, 0.0518486400, 0.0910515600, 0.2473668000");
+                    values ("0.0401038200, 0.0426790800, 0.0528107400, 0.0924006600, 0.2486790000",  \
+                        "0.0394813800, 0.0420861600, 0.0522725400, 0.0919389600, 0.2482506000",  \
+                        "0.0389046600, 0.0414932400, 0.0516916800, 0.0914947200, 0.2479662000",  \
+                        "0.0387595800, 0.0412893000, 0.0513437400, 0.0910292400, 0.2476512000",  \
+                        "0.0396104400, 0.0420557400, 0.0518486400, 0.0910515600, 0.2473668000");
                 }
                 fall_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0056355300, 0.0032551380, -0.0063800100, -0.0452023740, -0.2007033660",  \
+                    values ("0.0056355300, 0.0032551380, -0.0063799920, -0.0452023740, -0.2007033660",  \
                         "0.0051317820, 0.0028205640, -0.0066520080, -0.0453069720, -0.2007252360",  \
                         "0.0042555060, 0.0019703160, -0.0073444140, -0.0456563700, -0.2008403460",  \
                         "0.0035517960, 0.0012117960, -0.0082069920, -0.0463817520, -0.2011553820",  \
-                        "0.0032989140, 0.0009095580, -0.0086647320, -0.0471091860, -0.2017627560");
+                        "0.0032989320, 0.0009095580, -0.0086647320, -0.0471091860, -0.2017627560");
                 }
             }
             timing () {
@@ -251,38 +251,38 @@ library ("pl_nand4_4__tt_025C_1v80") {
                 cell_rise ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.1000823000, 0.1112680000, 0.1538573000, 0.3146634000, 0.9423240000",  \
-                        "0.1136269000, 0.1249712000, 0.1679911000, 0.3293864000, 0.9573386000",  \
-                        "0.1696964000, 0.1809539000, 0.2240974000, 0.3864267000, 1.0154060000",  \
-                        "0.3483341000, 0.3624706000, 0.4104300000, 0.5716983000, 1.2016490000",  \
-                        "0.7222328000, 0.7488495000, 0.8399124000, 1.0904340000, 1.7367680000");
+                    values ("0.1000825000, 0.1112682000, 0.1538575000, 0.3146635000, 0.9423241000",  \
+                        "0.1136271000, 0.1249713000, 0.1679912000, 0.3293866000, 0.9573386000",  \
+                        "0.1696942000, 0.1809540000, 0.2240975000, 0.3864262000, 1.0154060000",  \
+                        "0.3483342000, 0.3624706000, 0.4104302000, 0.5716985000, 1.2016480000",  \
+                        "0.7222332000, 0.7488499000, 0.8399127000, 1.0904350000, 1.7367680000");
                 }
                 cell_fall ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0783213800, 0.0873532000, 0.1218268000, 0.2546084000, 0.7812682000",  \
-                        "0.0864402800, 0.0957053900, 0.1307386000, 0.2640712000, 0.7910053000",  \
-                        "0.1080549000, 0.1180840000, 0.1543182000, 0.2889394000, 0.8166620000",  \
-                        "0.1423829000, 0.1558662000, 0.2024072000, 0.3533411000, 0.8849644000",  \
-                        "0.1380000000, 0.1632980000, 0.2466860000, 0.4704061000, 1.0711450000");
+                    values ("0.0783215200, 0.0873533400, 0.1218270000, 0.2546086000, 0.7812683000",  \
+                        "0.0864404300, 0.0957055300, 0.1307387000, 0.2640714000, 0.7910054000",  \
+                        "0.1080550000, 0.1180842000, 0.1543183000, 0.2889395000, 0.8166622000",  \
+                        "0.1423831000, 0.1558664000, 0.2024074000, 0.3533412000, 0.8849646000",  \
+                        "0.1380005000, 0.1632984000, 0.2466863000, 0.4704062000, 1.0711460000");
                 }
                 rise_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0944012400, 0.1076804000, 0.1602782000, 0.3701356000, 1.2128030000",  \
-                        "0.0942568500, 0.1075731000, 0.1602309000, 0.3701489000, 1.2128230000",  \
-                        "0.0923197000, 0.1057656000, 0.1596046000, 0.3701130000, 1.2128300000",  \
-                        "0.1365911000, 0.1465064000, 0.1843299000, 0.3711386000, 1.2128310000",  \
-                        "0.2646637000, 0.2826572000, 0.3417435000, 0.5009827000, 1.2176020000");
+                    values ("0.0944014300, 0.1076806000, 0.1602784000, 0.3701358000, 1.2128030000",  \
+                        "0.0942570600, 0.1075733000, 0.1602311000, 0.3701491000, 1.2128230000",  \
+                        "0.0923198000, 0.1057658000, 0.1596048000, 0.3701131000, 1.2128300000",  \
+                        "0.1365913000, 0.1465068000, 0.1843301000, 0.3711388000, 1.2128320000",  \
+                        "0.2646640000, 0.2826575000, 0.3417437000, 0.5009828000, 1.2176020000");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0560266600, 0.0670370000, 0.1110093000, 0.2872521000, 0.9927192000",  \
-                        "0.0560711100, 0.0670697700, 0.1110138000, 0.2872544000, 0.9927270000",  \
-                        "0.0602657500, 0.0705736900, 0.1128092000, 0.2873430000, 0.9927266000",  \
-                        "0.0879416700, 0.0986627600, 0.1403655000, 0.3032822000, 0.9928017000",  \
-                        "0.1771549000, 0.1914489000, 0.2417287000, 0.4059425000, 1.0395190000");
+                    values ("0.0560268400, 0.0670371700, 0.1110095000, 0.2872523000, 0.9927193000",  \
+                        "0.0560712900, 0.0670699500, 0.1110140000, 0.2872546000, 0.9927272000",  \
+                        "0.0602659100, 0.0705738500, 0.1128093000, 0.2873431000, 0.9927267000",  \
+                        "0.0879418400, 0.0986629300, 0.1403657000, 0.3032823000, 0.9928018000",  \
+                        "0.1771551000, 0.1914491000, 0.2417289000, 0.4059426000, 1.0395190000");
                 }
             }
             internal_power () {
@@ -292,15 +292,15 @@ library ("pl_nand4_4__tt_025C_1v80") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
                     values ("0.0326525400, 0.0351707400, 0.0451171800, 0.0843651000, 0.2402622000",  \
-                        "0.0320320800, 0.0346015800, 0.0446637600, 0.0840663000, 0.2400390000",  \
-                        "0.0312775200, 0.0338301000, 0.0439369200, 0.0835696800, 0.2398068000",  \
-                        "0.0309538800, 0.0334461600, 0.0433936800, 0.0829024200, 0.2393928000",  \
+                        "0.0320320800, 0.0346017600, 0.0446637600, 0.0840663000, 0.2400390000",  \
+                        "0.0312769800, 0.0338301000, 0.0439369200, 0.0835696800, 0.2398086000",  \
+                        "0.0309538800, 0.0334461600, 0.0433936800, 0.0829026000, 0.2393928000",  \
                         "0.0315316800, 0.0339584400, 0.0436896000, 0.0827422200, 0.2389014000");
                 }
                 fall_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0056427660, 0.0032650920, -0.0063656100, -0.0451843920, -0.2006842140",  \
+                    values ("0.0056427660, 0.0032650920, -0.0063656100, -0.0451844280, -0.2006842140",  \
                         "0.0051363360, 0.0028256040, -0.0066426840, -0.0452926620, -0.2007076680",  \
                         "0.0042511140, 0.0019684260, -0.0073421820, -0.0456447960, -0.2008204020",  \
                         "0.0035495280, 0.0012096180, -0.0082087560, -0.0463754340, -0.2011419540",  \
@@ -315,38 +315,38 @@ library ("pl_nand4_4__tt_025C_1v80") {
                 cell_rise ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0822950500, 0.0929786200, 0.1340474000, 0.2923332000, 0.9179795000",  \
-                        "0.0961300400, 0.1070278000, 0.1487353000, 0.3079164000, 0.9340142000",  \
-                        "0.1523090000, 0.1630227000, 0.2047198000, 0.3650006000, 0.9924102000",  \
-                        "0.3190333000, 0.3351641000, 0.3883452000, 0.5499274000, 1.1784540000",  \
-                        "0.6578827000, 0.6890078000, 0.7920592000, 1.0607040000, 1.7130700000");
+                    values ("0.0822952500, 0.0929788000, 0.1340476000, 0.2923334000, 0.9179796000",  \
+                        "0.0961302100, 0.1070280000, 0.1487355000, 0.3079165000, 0.9340144000",  \
+                        "0.1523074000, 0.1630228000, 0.2047199000, 0.3650008000, 0.9924104000",  \
+                        "0.3190335000, 0.3351641000, 0.3883453000, 0.5499275000, 1.1784550000",  \
+                        "0.6578832000, 0.6890082000, 0.7920595000, 1.0607050000, 1.7130710000");
                 }
                 cell_fall ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0658416900, 0.0747080100, 0.1088954000, 0.2415952000, 0.7682704000",  \
-                        "0.0743335200, 0.0834046300, 0.1180848000, 0.2513182000, 0.7782597000",  \
-                        "0.1007641000, 0.1109147000, 0.1471824000, 0.2816682000, 0.8094271000",  \
-                        "0.1440724000, 0.1605592000, 0.2152042000, 0.3739022000, 0.9056886000",  \
-                        "0.1489085000, 0.1801291000, 0.2816743000, 0.5466037000, 1.1770890000");
+                    values ("0.0658418300, 0.0747081400, 0.1088956000, 0.2415953000, 0.7682705000",  \
+                        "0.0743336600, 0.0834047700, 0.1180849000, 0.2513183000, 0.7782598000",  \
+                        "0.1007642000, 0.1109149000, 0.1471826000, 0.2816683000, 0.8094273000",  \
+                        "0.1440727000, 0.1605593000, 0.2152044000, 0.3739024000, 0.9056888000",  \
+                        "0.1489090000, 0.1801295000, 0.2816747000, 0.5466039000, 1.1770900000");
                 }
                 rise_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0759554000, 0.0891489800, 0.1418000000, 0.3522765000, 1.1950360000",  \
-                        "0.0758682400, 0.0890891700, 0.1417748000, 0.3522850000, 1.1950480000",  \
-                        "0.0764570200, 0.0888393300, 0.1414279000, 0.3522661000, 1.1950500000",  \
-                        "0.1296614000, 0.1400803000, 0.1759004000, 0.3552109000, 1.1950510000",  \
-                        "0.2565806000, 0.2755721000, 0.3366780000, 0.4970565000, 1.2012860000");
+                    values ("0.0759555800, 0.0891491800, 0.1418002000, 0.3522767000, 1.1950360000",  \
+                        "0.0758684300, 0.0890893800, 0.1417750000, 0.3522852000, 1.1950480000",  \
+                        "0.0764575200, 0.0888395200, 0.1414281000, 0.3522663000, 1.1950500000",  \
+                        "0.1296617000, 0.1400807000, 0.1759005000, 0.3552111000, 1.1950510000",  \
+                        "0.2565810000, 0.2755724000, 0.3366782000, 0.4970566000, 1.2012870000");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0544539100, 0.0656551100, 0.1102011000, 0.2871487000, 0.9927192000",  \
-                        "0.0543101400, 0.0655465500, 0.1101509000, 0.2871450000, 0.9927267000",  \
-                        "0.0612750000, 0.0710195300, 0.1125765000, 0.2871365000, 0.9927313000",  \
-                        "0.1029869000, 0.1144022000, 0.1559745000, 0.3085164000, 0.9927419000",  \
-                        "0.2064989000, 0.2237521000, 0.2820127000, 0.4552551000, 1.0514050000");
+                    values ("0.0544540900, 0.0656552900, 0.1102013000, 0.2871489000, 0.9927194000",  \
+                        "0.0543103200, 0.0655467300, 0.1101511000, 0.2871451000, 0.9927269000",  \
+                        "0.0612751500, 0.0710196900, 0.1125766000, 0.2871367000, 0.9927315000",  \
+                        "0.1029871000, 0.1144024000, 0.1559746000, 0.3085166000, 0.9927421000",  \
+                        "0.2064992000, 0.2237524000, 0.2820129000, 0.4552552000, 1.0514050000");
                 }
             }
             internal_power () {
@@ -355,10 +355,10 @@ library ("pl_nand4_4__tt_025C_1v80") {
                 rise_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0256890600, 0.0282099600, 0.0380997000, 0.0771805800, 0.2328570000",  \
-                        "0.0251026200, 0.0276850800, 0.0377631000, 0.0770823000, 0.2328768000",  \
-                        "0.0243289800, 0.0268738200, 0.0369689400, 0.0765835200, 0.2327220000",  \
-                        "0.0239812200, 0.0264573000, 0.0363583800, 0.0757981800, 0.2322504000",  \
+                    values ("0.0256890600, 0.0282101400, 0.0380997000, 0.0771807600, 0.2328570000",  \
+                        "0.0251026200, 0.0276852600, 0.0377632800, 0.0770824800, 0.2328768000",  \
+                        "0.0243288000, 0.0268738200, 0.0369689400, 0.0765835200, 0.2327220000",  \
+                        "0.0239812200, 0.0264574800, 0.0363583800, 0.0757983600, 0.2322504000",  \
                         "0.0244360800, 0.0268491600, 0.0365403600, 0.0755148600, 0.2316114000");
                 }
                 fall_power ("power_outputs_1_5_5") {
@@ -367,7 +367,7 @@ library ("pl_nand4_4__tt_025C_1v80") {
                     values ("0.0056274480, 0.0032518800, -0.0063752940, -0.0451913760, -0.2006897400",  \
                         "0.0051171480, 0.0028086660, -0.0066539520, -0.0452996820, -0.2007135540",  \
                         "0.0042358500, 0.0019528560, -0.0073630440, -0.0456531660, -0.2008261440",  \
-                        "0.0035477460, 0.0012061800, -0.0082160280, -0.0463817340, -0.2011471560",  \
+                        "0.0035477460, 0.0012061620, -0.0082160280, -0.0463817340, -0.2011471560",  \
                         "0.0034263180, 0.0010255320, -0.0085786020, -0.0470679300, -0.2017427760");
                 }
             }
@@ -379,38 +379,38 @@ library ("pl_nand4_4__tt_025C_1v80") {
                 cell_rise ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0634521800, 0.0742028300, 0.1150053000, 0.2725536000, 0.8977922000",  \
-                        "0.0769914300, 0.0879073000, 0.1295050000, 0.2882784000, 0.9141466000",  \
-                        "0.1336058000, 0.1440644000, 0.1852946000, 0.3451808000, 0.9725760000",  \
-                        "0.2828379000, 0.3025950000, 0.3640557000, 0.5298294000, 1.1584180000",  \
-                        "0.5825149000, 0.6212199000, 0.7418769000, 1.0323360000, 1.6926000000");
+                    values ("0.0634538100, 0.0742119500, 0.1150055000, 0.2725537000, 0.8977924000",  \
+                        "0.0769916000, 0.0879074700, 0.1295051000, 0.2882785000, 0.9141467000",  \
+                        "0.1336044000, 0.1440645000, 0.1852948000, 0.3451810000, 0.9725762000",  \
+                        "0.2828379000, 0.3025952000, 0.3640555000, 0.5298295000, 1.1584190000",  \
+                        "0.5825156000, 0.6212205000, 0.7418773000, 1.0323360000, 1.6925990000");
                 }
                 cell_fall ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0498309300, 0.0582508300, 0.0915869400, 0.2240135000, 0.7507355000",  \
-                        "0.0587934000, 0.0673349800, 0.1011259000, 0.2341396000, 0.7611446000",  \
-                        "0.0932715700, 0.1037199000, 0.1383854000, 0.2716878000, 0.7995041000",  \
-                        "0.1385970000, 0.1582761000, 0.2223760000, 0.3924818000, 0.9205603000",  \
-                        "0.1456199000, 0.1817513000, 0.2986897000, 0.6015403000, 1.2692980000");
+                    values ("0.0498310700, 0.0582509600, 0.0915870800, 0.2240136000, 0.7507356000",  \
+                        "0.0587935400, 0.0673351100, 0.1011260000, 0.2341398000, 0.7611448000",  \
+                        "0.0932717400, 0.1037201000, 0.1383855000, 0.2716879000, 0.7995042000",  \
+                        "0.1385973000, 0.1582764000, 0.2223762000, 0.3924820000, 0.9205604000",  \
+                        "0.1456205000, 0.1817518000, 0.2986901000, 0.6015405000, 1.2692980000");
                 }
                 rise_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0600495300, 0.0732263900, 0.1259427000, 0.3366864000, 1.1795170000",  \
-                        "0.0599905100, 0.0731944500, 0.1259340000, 0.3366944000, 1.1795220000",  \
-                        "0.0648417800, 0.0759138200, 0.1257475000, 0.3366887000, 1.1795230000",  \
-                        "0.1245572000, 0.1352887000, 0.1704828000, 0.3416948000, 1.1795210000",  \
-                        "0.2504324000, 0.2702323000, 0.3327111000, 0.4940536000, 1.1871170000");
+                    values ("0.0600497600, 0.0732267000, 0.1259429000, 0.3366866000, 1.1795170000",  \
+                        "0.0599907200, 0.0731946600, 0.1259342000, 0.3366946000, 1.1795220000",  \
+                        "0.0648428400, 0.0759140200, 0.1257477000, 0.3366889000, 1.1795230000",  \
+                        "0.1245577000, 0.1352889000, 0.1704834000, 0.3416950000, 1.1795210000",  \
+                        "0.2504328000, 0.2702326000, 0.3327114000, 0.4940537000, 1.1871170000");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0505364500, 0.0620788000, 0.1079097000, 0.2868218000, 0.9927190000",  \
-                        "0.0497656400, 0.0615027400, 0.1076737000, 0.2868007000, 0.9927268000",  \
-                        "0.0642099300, 0.0725422900, 0.1108903000, 0.2862402000, 0.9927296000",  \
-                        "0.1184666000, 0.1315176000, 0.1760472000, 0.3193052000, 0.9926705000",  \
-                        "0.2330110000, 0.2552732000, 0.3263949000, 0.5183765000, 1.0811260000");
+                    values ("0.0505366300, 0.0620789800, 0.1079099000, 0.2868220000, 0.9927192000",  \
+                        "0.0497658300, 0.0615029200, 0.1076739000, 0.2868009000, 0.9927270000",  \
+                        "0.0642100700, 0.0725424300, 0.1108904000, 0.2862404000, 0.9927297000",  \
+                        "0.1184668000, 0.1315178000, 0.1760473000, 0.3193054000, 0.9926706000",  \
+                        "0.2330113000, 0.2552735000, 0.3263952000, 0.5183766000, 1.0811260000");
                 }
             }
             internal_power () {
@@ -419,20 +419,20 @@ library ("pl_nand4_4__tt_025C_1v80") {
                 rise_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0194171400, 0.0220228200, 0.0320191200, 0.0710987400, 0.2266812000",  \
+                    values ("0.0194169600, 0.0220150800, 0.0320191200, 0.0710987400, 0.2266812000",  \
                         "0.0187194600, 0.0213742800, 0.0316058400, 0.0710159400, 0.2267640000",  \
-                        "0.0180216000, 0.0205864200, 0.0307440000, 0.0704604600, 0.2266146000",  \
+                        "0.0180212400, 0.0205866000, 0.0307440000, 0.0704604600, 0.2266146000",  \
                         "0.0177642000, 0.0202359600, 0.0301300200, 0.0695880000, 0.2260854000",  \
-                        "0.0182122200, 0.0206101800, 0.0302691600, 0.0692132400, 0.2253276000");
+                        "0.0182124000, 0.0206101800, 0.0302693400, 0.0692132400, 0.2253276000");
                 }
                 fall_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0055580040, 0.0031947660, -0.0064123740, -0.0452134260, -0.2007061740",  \
+                    values ("0.0055580220, 0.0031947660, -0.0064123740, -0.0452134260, -0.2007061740",  \
                         "0.0049735080, 0.0026861940, -0.0067326480, -0.0453370860, -0.2007354420",  \
                         "0.0040266180, 0.0017535060, -0.0075184740, -0.0457346700, -0.2008611900",  \
-                        "0.0034362360, 0.0010801080, -0.0083661660, -0.0465111180, -0.2012102640",  \
-                        "0.0037295640, 0.0012845700, -0.0084375900, -0.0470873340, -0.2018099340");
+                        "0.0034362540, 0.0010801080, -0.0083661660, -0.0465111180, -0.2012102640",  \
+                        "0.0037295640, 0.0012845700, -0.0084375900, -0.0470873160, -0.2018099340");
                 }
             }
         }

@@ -61,7 +61,8 @@ times, 5 % for the rest):
 - every other arc: cell_rise, cell_fall, rise_transition, fall_transition,
   rise_power, fall_power at its point (entry "arcs", the energies as above);
 - leakage_power of every input state (2^n, in one operating point each on the copy
-  behind the real driver, which holds the arc's pin; gmin 1e-18 S): each Liberty
+  behind the real driver, which holds the arc's pin; plankstack.tools' leakage
+  convention: gmin 1e-21 S, VDD x the current its ground pins return): each Liberty
   group against the one bench state its `when` names (every state named by exactly
   one group), and cell_leakage_power against the plain mean of the bench's states;
 - max_capacitance: loaded with the Liberty's max_capacitance and driven with the
@@ -255,12 +256,14 @@ def build_deck(cell, cor, conv, maxcap_loads):
             net.append(f"Vpin_r drv_r {C.node(arc.related)}_r 0")
             for p, lvl in arc.side.items():
                 net.append(f"Vside_{p.lower()}_r {C.node(p)}_r 0 {n(vdd * lvl)}")
+        # ground pins returned through their own 0 V source (tools' leakage convention)
+        net.append(f"Vgdut_{d} gdut_{d} 0 0")
         pin_node = {}
         for p in cell.subckt_pins:
             if p in cell.power:
                 pin_node[p] = f"vdut_{d}"
             elif p in cell.ground:
-                pin_node[p] = "0"
+                pin_node[p] = f"gdut_{d}"
             else:
                 pin_node[p] = f"{C.node(p)}_{d}"
         net.append(f"XDUT_{d} {' '.join(pin_node[p] for p in cell.subckt_pins)} {cell.name}")
@@ -287,7 +290,7 @@ def build_deck(cell, cor, conv, maxcap_loads):
         st = dict(zip(cell.inputs, bits))
         ctl.append(level("vsrc", vdd * (1 - st[arc.related])))
         ctl += [f"alter @vside_{p.lower()}_r[dc] = {n(vdd * st[p])}" for p in arc.side]
-        ctl += ["op", f"let lk{s} = -{n(vdd)} * i(vvdut_r)", f"print lk{s}"]
+        ctl += ["op", f"let lk{s} = {n(vdd)} * i(vgdut_r)", f"print lk{s}"]
     ctl += [f"alter @vside_{p.lower()}_r[dc] = {n(vdd * lvl)}" for p, lvl in arc.side.items()]
     ctl.append("option gmin=1e-12")
     plan = []

@@ -32,9 +32,10 @@ What each Liberty figure is, and how it is measured (all in one ngspice session,
 - max_capacitance: the load at which the slower output edge's transition reaches
   default_max_transition at the largest index input transition; found by secant
   steps (a fixed count) from the two largest index loads, each step a simulation.
-- leakage_power per input state (when "A" / "!A", ...): DC operating point with
-  gmin 1e-18 S (kit_liberty.md: at 1e-12 S the gmin current is as large as the
-  leakage), supply power V x I; cell_leakage_power is their plain mean.
+- leakage_power per input state (when "A" / "!A", ...): DC operating point under
+  plankstack.tools' leakage convention (gmin 1e-21 S; VDD x the current the cell
+  returns through its ground pins, which share the 0 V source Vgnd);
+  cell_leakage_power is their plain mean.
 - timing_sense: derived from the simulation (DC truth table and the measured output
   edges), never typed; the cell's declared function only chooses the side inputs
   of each arc, and a disagreement between it and the simulation is an error.
@@ -70,7 +71,7 @@ TMAX_NS_PER_PF = 0.04
 RAMP_STEPS = 20
 SETTLED_FRACTION = 0.02
 MIN_STEPS_PER_TRANSITION = 10
-LEAKAGE_GMIN = tools.LEAKAGE_GMIN   # S, kit_liberty.md
+LEAKAGE_GMIN = tools.LEAKAGE_GMIN   # S, plankstack.tools' leakage convention
 MAXCAP_SECANT_STEPS = 5         # secant iterations for max_capacitance (a count, not a time)
 MAXCAP_CONVERGED = 0.002        # relative: the last step's transition must be this close
 PINCAP_POINT = (1, 2)           # index_1[1], index_2[2]: where pin capacitance is measured
@@ -334,12 +335,12 @@ def build_deck(cell, cor, conv=None):
         if p in cell.power:
             pin_node[p] = "vdd"
         elif p in cell.ground:
-            pin_node[p] = "0"
+            pin_node[p] = "gret"        # returned through Vgnd (tools' leakage convention; "gnd" is node 0 to ngspice)
         elif p in cell.inputs or p in cell.outputs:
             pin_node[p] = node(p)
         else:
             raise ValueError(f"{cell.name}: subckt pin {p} is not in the cell summary")
-    stimulus = "\n".join(f"Vin_{p.lower()} {node(p)} 0 pwl(0 0 1e-9 0)" for p in cell.inputs)
+    stimulus = "\n".join(["Vgnd gret 0 0"] + [f"Vin_{p.lower()} {node(p)} 0 pwl(0 0 1e-9 0)" for p in cell.inputs])
     loads = "\n".join(f"Cload_{o.lower()} {node(o)} 0 {spice_num(l_idx[0] * 1e-12)}" for o in cell.outputs)
 
     ctl = ["* DC states: truth table and leakage (gmin lowered for these only)",
@@ -348,7 +349,7 @@ def build_deck(cell, cor, conv=None):
         for p in cell.inputs:
             lvl = spice_num(vdd * st[p])
             ctl.append(f"alter @vin_{p.lower()}[pwl] = [ 0 {lvl} 1e-9 {lvl} ]")
-        ctl += ["op", f"let st{s}_p = -{spice_num(vdd)} * i(vvdd)", f"print st{s}_p"]
+        ctl += ["op", f"let st{s}_p = {spice_num(vdd)} * i(vgnd)", f"print st{s}_p"]
         for o in cell.outputs:
             ctl += [f"let st{s}_{o.lower()} = v({node(o)})", f"print st{s}_{o.lower()}"]
     ctl.append("option gmin=1e-12")
@@ -663,10 +664,10 @@ def liberty_of(plan, m, conv=None):
     c.add(L.Attr("area", L.num(cell.area)))
     c.add(L.Attr("cell_footprint", L.quote(footprint(cell.name))))
     leaks = [p / units.leakage_power for _, p, _ in m.states]
-    c.add(L.Attr("cell_leakage_power", L.num(sum(leaks) / len(leaks))))
+    c.add(L.Attr("cell_leakage_power", L.sig(sum(leaks) / len(leaks))))
     for (st, _, _), pw in zip(m.states, leaks):
         lp = c.add(L.Group("leakage_power", []))
-        lp.add(L.Attr("value", L.num(pw)))
+        lp.add(L.Attr("value", L.sig(pw)))
         lp.add(L.Attr("when", L.quote(when_text(st, cell.inputs))))
     _pg_pins(c, cell)
     power_pin = next(p for p in cell.power if PG_TYPES[p][0] == "primary_power")

@@ -53,9 +53,8 @@ from pathlib import Path
 
 from . import extract, kit, paths, signoff, tools
 
-GMIN_S = 1e-21                 # see the module text; the characteriser keeps tools.LEAKAGE_GMIN
-# tools.LEAKAGE_OPTIONS' iteration limits and step counts (convergence at ff), this gmin
-OPTIONS = f"gmin={GMIN_S:g} itl1=1000 gminsteps=100 srcsteps=100"
+GMIN_S = tools.LEAKAGE_GMIN    # the project's leakage convention (plankstack.tools)
+OPTIONS = tools.LEAKAGE_OPTIONS
 KCL_RELATIVE = 0.01            # supply side against ground side: 1 %, or
 KCL_FLOOR_A = 1e-14            # this much (the supply side's resolution), whichever is larger
 POWER_PINS = ("VPWR", "VPB")   # tied to the supply source

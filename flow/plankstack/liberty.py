@@ -185,6 +185,15 @@ def num(x, digits=10):
     return s
 
 
+def sig(x, digits=6):
+    """Number text with `digits` significant digits (leakage spans many decades: at ff a
+    stack state leaks 1e-9 nW, which fixed point would keep to one or two digits)."""
+    s = f"{x:.{digits - 1}e}"
+    if s.startswith("-") and float(s) == 0.0:
+        s = s[1:]
+    return s
+
+
 def num_list(xs, digits=10):
     return quote(", ".join(num(x, digits) for x in xs))
 

@@ -25,15 +25,24 @@ from . import kit, paths
 # thread per session (this build runs BSIM3/4 with OpenMP; the cores are shared).
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
-# Leakage operating points. gmin 1e-18 S (kit_liberty.md: at ngspice's default 1e-12 S
-# the gmin current is as large as the leakage itself). At that gmin the inner nodes of a
-# stack whose devices are all off hang on attoamps, and with ngspice's default iteration
-# limits pl_nand4_4 in state 0000 at ff (-40 C) did not converge: gmin and source
-# stepping failed, ngspice fell back to a transient operating point and printed 0.6 uA
-# where the cell leaks 0.1 fA (and the characteriser wrote a negative leakage). With
-# these limits and step counts the same state converges (to within 5 % of what KLU and
-# a tighter vntol each give); op_gave_up() refuses a log that shows a fallback anyway.
-LEAKAGE_GMIN = 1e-18
+# Leakage operating points, one convention for every flow that measures leakage (the
+# characteriser, the independent bench, the leakage bench of the datasheets):
+#  - The leakage of a state is VDD x the current the cell returns through its ground
+#    pins (VGND, VNB), each on a 0 V source: the static power the supply and the input
+#    drivers together deliver. The supply side of a stack that leaks femtoamps is below
+#    what ngspice resolves at a 1.8 V node (pl_nand4_4, tt, all inputs 0: 0 A through
+#    VPWR where the ground side read 3.78 fA; it moved in steps of about 3.5e-18 A);
+#    the ground pins sit at 0 V, where the device currents are resolved.
+#  - gmin 1e-21 S. ngspice's default 1e-12 S puts a current as large as the leakage
+#    across every junction (kit_liberty.md, which used 1e-18 S); at 1e-18 S the gmin
+#    current of the drain junctions still doubled pl_nand4_4's ff leakage in state 0000
+#    (3.9e-18 A against 1.85e-18 A at 1e-21 S and at 1e-24 S, which agree within 0.4 %).
+#  - At such a gmin the inner nodes of a stack whose devices are all off hang on
+#    attoamps, and with ngspice's default iteration limits pl_nand4_4 in state 0000 at
+#    ff (-40 C) did not converge: gmin and source stepping failed, ngspice fell back to a
+#    transient operating point and printed 0.6 uA. These limits and step counts converge
+#    it; op_gave_up() refuses a log that shows a fallback anyway.
+LEAKAGE_GMIN = 1e-21
 LEAKAGE_OPTIONS = f"gmin={LEAKAGE_GMIN:g} itl1=1000 gminsteps=100 srcsteps=100"
 _OP_GAVE_UP = ("source stepping failed", "Transient op started")
 
