@@ -52,13 +52,13 @@ library ("pl_inv_4__ff_n40C_1v95") {
     cell ("pl_inv_4") {
         area : 10.0096000000;
         cell_footprint : "pl_inv";
-        cell_leakage_power : 6.68590e-03;
+        cell_leakage_power : 6.6858950e-03;
         leakage_power () {
-            value : 6.18235e-05;
+            value : 6.1823494e-05;
             when : "!A";
         }
         leakage_power () {
-            value : 1.33100e-02;
+            value : 1.3309967e-02;
             when : "A";
         }
         pg_pin ("VGND") {

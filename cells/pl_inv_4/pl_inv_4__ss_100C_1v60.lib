@@ -52,13 +52,13 @@ library ("pl_inv_4__ss_100C_1v60") {
     cell ("pl_inv_4") {
         area : 10.0096000000;
         cell_footprint : "pl_inv";
-        cell_leakage_power : 1.09354e-02;
+        cell_leakage_power : 1.0935352e-02;
         leakage_power () {
-            value : 1.77465e-02;
+            value : 1.7746452e-02;
             when : "!A";
         }
         leakage_power () {
-            value : 4.12425e-03;
+            value : 4.1242513e-03;
             when : "A";
         }
         pg_pin ("VGND") {

@@ -52,13 +52,13 @@ library ("pl_inv_4__tt_025C_1v80") {
     cell ("pl_inv_4") {
         area : 10.0096000000;
         cell_footprint : "pl_inv";
-        cell_leakage_power : 2.94156e-03;
+        cell_leakage_power : 2.9415564e-03;
         leakage_power () {
-            value : 1.39728e-03;
+            value : 1.3972818e-03;
             when : "!A";
         }
         leakage_power () {
-            value : 4.48583e-03;
+            value : 4.4858311e-03;
             when : "A";
         }
         pg_pin ("VGND") {

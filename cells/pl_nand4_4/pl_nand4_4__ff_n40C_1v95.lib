@@ -52,69 +52,69 @@ library ("pl_nand4_4__ff_n40C_1v95") {
     cell ("pl_nand4_4") {
         area : 25.0240000000;
         cell_footprint : "pl_nand4";
-        cell_leakage_power : 1.96296e-04;
+        cell_leakage_power : 1.9629563e-04;
         leakage_power () {
-            value : 3.52033e-09;
+            value : 3.5203306e-09;
             when : "!A&!B&!C&!D";
         }
         leakage_power () {
-            value : 8.34548e-09;
+            value : 8.3454785e-09;
             when : "!A&!B&!C&D";
         }
         leakage_power () {
-            value : 7.43270e-09;
+            value : 7.4327006e-09;
             when : "!A&!B&C&!D";
         }
         leakage_power () {
-            value : 2.44177e-08;
+            value : 2.4417717e-08;
             when : "!A&!B&C&D";
         }
         leakage_power () {
-            value : 4.86101e-09;
+            value : 4.8610074e-09;
             when : "!A&B&!C&!D";
         }
         leakage_power () {
-            value : 2.07572e-08;
+            value : 2.0757216e-08;
             when : "!A&B&!C&D";
         }
         leakage_power () {
-            value : 1.65594e-08;
+            value : 1.6559380e-08;
             when : "!A&B&C&!D";
         }
         leakage_power () {
-            value : 4.64750e-07;
+            value : 4.6475036e-07;
             when : "!A&B&C&D";
         }
         leakage_power () {
-            value : 4.20776e-09;
+            value : 4.2077622e-09;
             when : "A&!B&!C&!D";
         }
         leakage_power () {
-            value : 1.28791e-08;
+            value : 1.2879128e-08;
             when : "A&!B&!C&D";
         }
         leakage_power () {
-            value : 1.09110e-08;
+            value : 1.0911023e-08;
             when : "A&!B&C&!D";
         }
         leakage_power () {
-            value : 2.34828e-07;
+            value : 2.3482777e-07;
             when : "A&!B&C&D";
         }
         leakage_power () {
-            value : 6.25380e-09;
+            value : 6.2538020e-09;
             when : "A&B&!C&!D";
         }
         leakage_power () {
-            value : 1.07041e-07;
+            value : 1.0704139e-07;
             when : "A&B&!C&D";
         }
         leakage_power () {
-            value : 5.31202e-08;
+            value : 5.3120236e-08;
             when : "A&B&C&!D";
         }
         leakage_power () {
-            value : 3.13975e-03;
+            value : 3.1397501e-03;
             when : "A&B&C&D";
         }
         pg_pin ("VGND") {

@@ -52,69 +52,69 @@ library ("pl_nand4_4__ss_100C_1v60") {
     cell ("pl_nand4_4") {
         area : 25.0240000000;
         cell_footprint : "pl_nand4";
-        cell_leakage_power : 1.01159e-02;
+        cell_leakage_power : 1.0115933e-02;
         leakage_power () {
-            value : 5.41328e-03;
+            value : 5.4132802e-03;
             when : "!A&!B&!C&!D";
         }
         leakage_power () {
-            value : 1.14458e-02;
+            value : 1.1445847e-02;
             when : "!A&!B&!C&D";
         }
         leakage_power () {
-            value : 5.49165e-03;
+            value : 5.4916539e-03;
             when : "!A&!B&C&!D";
         }
         leakage_power () {
-            value : 1.86318e-02;
+            value : 1.8631766e-02;
             when : "!A&!B&C&D";
         }
         leakage_power () {
-            value : 5.41381e-03;
+            value : 5.4138113e-03;
             when : "!A&B&!C&!D";
         }
         leakage_power () {
-            value : 1.16069e-02;
+            value : 1.1606885e-02;
             when : "!A&B&!C&D";
         }
         leakage_power () {
-            value : 5.52334e-03;
+            value : 5.5233356e-03;
             when : "!A&B&C&!D";
         }
         leakage_power () {
-            value : 2.86083e-02;
+            value : 2.8608319e-02;
             when : "!A&B&C&D";
         }
         leakage_power () {
-            value : 5.41330e-03;
+            value : 5.4132950e-03;
             when : "A&!B&!C&!D";
         }
         leakage_power () {
-            value : 1.14502e-02;
+            value : 1.1450242e-02;
             when : "A&!B&!C&D";
         }
         leakage_power () {
-            value : 5.49236e-03;
+            value : 5.4923605e-03;
             when : "A&!B&C&!D";
         }
         leakage_power () {
-            value : 1.94359e-02;
+            value : 1.9435908e-02;
             when : "A&!B&C&D";
         }
         leakage_power () {
-            value : 5.41433e-03;
+            value : 5.4143292e-03;
             when : "A&B&!C&!D";
         }
         leakage_power () {
-            value : 1.17973e-02;
+            value : 1.1797280e-02;
             when : "A&B&!C&D";
         }
         leakage_power () {
-            value : 5.57920e-03;
+            value : 5.5792009e-03;
             when : "A&B&C&!D";
         }
         leakage_power () {
-            value : 5.13741e-03;
+            value : 5.1374081e-03;
             when : "A&B&C&D";
         }
         pg_pin ("VGND") {

@@ -52,69 +52,69 @@ library ("pl_nand4_4__tt_025C_1v80") {
     cell ("pl_nand4_4") {
         area : 25.0240000000;
         cell_footprint : "pl_nand4";
-        cell_leakage_power : 8.76264e-05;
+        cell_leakage_power : 8.7626418e-05;
         leakage_power () {
-            value : 6.80188e-06;
+            value : 6.8018813e-06;
             when : "!A&!B&!C&!D";
         }
         leakage_power () {
-            value : 1.27012e-05;
+            value : 1.2701177e-05;
             when : "!A&!B&!C&D";
         }
         leakage_power () {
-            value : 9.28615e-06;
+            value : 9.2861476e-06;
             when : "!A&!B&C&!D";
         }
         leakage_power () {
-            value : 2.39058e-05;
+            value : 2.3905799e-05;
             when : "!A&!B&C&D";
         }
         leakage_power () {
-            value : 7.24410e-06;
+            value : 7.2441005e-06;
             when : "!A&B&!C&!D";
         }
         leakage_power () {
-            value : 1.83383e-05;
+            value : 1.8338321e-05;
             when : "!A&B&!C&D";
         }
         leakage_power () {
-            value : 1.22601e-05;
+            value : 1.2260061e-05;
             when : "!A&B&C&!D";
         }
         leakage_power () {
-            value : 1.08993e-04;
+            value : 1.0899299e-04;
             when : "!A&B&C&D";
         }
         leakage_power () {
-            value : 6.96862e-06;
+            value : 6.9686222e-06;
             when : "A&!B&!C&!D";
         }
         leakage_power () {
-            value : 1.44341e-05;
+            value : 1.4434061e-05;
             when : "A&!B&!C&D";
         }
         leakage_power () {
-            value : 1.02417e-05;
+            value : 1.0241692e-05;
             when : "A&!B&C&!D";
         }
         leakage_power () {
-            value : 6.49912e-05;
+            value : 6.4991188e-05;
             when : "A&!B&C&D";
         }
         leakage_power () {
-            value : 7.72055e-06;
+            value : 7.7205473e-06;
             when : "A&B&!C&!D";
         }
         leakage_power () {
-            value : 3.53345e-05;
+            value : 3.5334519e-05;
             when : "A&B&!C&D";
         }
         leakage_power () {
-            value : 1.91613e-05;
+            value : 1.9161273e-05;
             when : "A&B&C&!D";
         }
         leakage_power () {
-            value : 1.04364e-03;
+            value : 1.0436403e-03;
             when : "A&B&C&D";
         }
         pg_pin ("VGND") {

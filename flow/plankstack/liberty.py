@@ -185,7 +185,7 @@ def num(x, digits=10):
     return s
 
 
-def sig(x, digits=6):
+def sig(x, digits=8):
     """Number text with `digits` significant digits (leakage spans many decades: at ff a
     stack state leaks 1e-9 nW, which fixed point would keep to one or two digits)."""
     s = f"{x:.{digits - 1}e}"

@@ -10,7 +10,6 @@ tests/test_brief_status.py holds the two lists to the brief. Nothing else is ski
 |---|---|---|---|---|
 | `slice_2bit` | template | central cells tile into a 2-bit slice that clears every check | not built: central cells missing | after issue 7 |
 | `pl_tgmux2_2` | cells | cell: every view and check of a cell (brief cells.views, cells.checks) | not built | issue 7 |
-| `pl_nand4_4` | cells | cell: every view and check of a cell (brief cells.views, cells.checks) | not built | issue 6 |
 | `pl_pgen_1` | cells | cell: every view and check of a cell (brief cells.views, cells.checks) | not built | issue 7 |
 | `pl_plat_2` | cells | cell: every view and check of a cell (brief cells.views, cells.checks) | not built | issue 7 |
 | `pl_inv_8` | cells | cell: every view and check of a cell (brief cells.views, cells.checks) | not built | not yet filed |
@@ -46,10 +45,8 @@ tests/test_brief_status.py holds the two lists to the brief. Nothing else is ski
 | `pulse_vs_write_ss` | margin | pulse width against latch write time at the slow corner | not built | issue 7 |
 | `keeper_overpowered` | margin | keeper overpowered on write | not built | issue 7 |
 | `tspc_retention` | margin | TSPC dynamic-node retention with the clock stopped, reported | not built | not yet filed |
-| `nand4_4_stack_reversed` | planted_faults | caught by LVS on widths | not built | issue 6 |
 | `plat_2_keeper_cut` | planted_faults | keeper feedback node cut, caught | not built | issue 7 |
 | `tgmux2_2_data_select_swap` | planted_faults | data and select swapped, caught | not built | issue 7 |
-| `inputs_swapped_or_inner_cut` | ci_damage | two inputs of an asymmetric cell swapped, or an inner node cut | no asymmetric cell in the library yet (pl_inv_4 has one input) | issue 6 |
 | `order_central_block_sequential_then_more` | ci | central cells and the routed block first, sequential cells with their arcs, more cells after | no sequential cell yet; CI order not set up | not yet filed |
 | `width_16` | next_release | 16-bit width | not built | next release |
 | `width_32` | next_release | 32-bit width | not built | next release |

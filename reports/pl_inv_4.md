@@ -25,33 +25,33 @@ How each figure is taken:
 | figure | key | unit | pl_inv_4: Liberty pl_inv_4__tt_025C_1v80.lib, leakbench | sky130_fd_sc_hd__inv_4 through this flow: Liberty sky130_fd_sc_hd__inv_4__tt_025C_1v80.lib, leakbench | sky130_fd_sc_hd__inv_4, kit Liberty sky130_fd_sc_hd__tt_025C_1v80.lib (reference) |
 |---|---|---|---:|---:|---:|
 | area | `area` | um2 | 10.0096 | 6.2560 | 6.2560 |
-| worst delay over every arc and edge | `worst_delay` | ns | 0.08206 (A>Y rise) | 0.08076 (A>Y rise) | 0.07509 (A>Y rise) |
+| worst delay over every arc and edge | `worst_delay` | ns | 0.08195 (A>Y rise) | 0.08076 (A>Y rise) | 0.07509 (A>Y rise) |
 | leakage, mean over the states | `leakage_mean` | nW | 0.002942 | 0.005822 | 0.004463 |
 
 ## What changed: pl_inv_4 redrawn through the maze router
 
-The maze router redrew the connection of output Y between the NMOS and the PMOS drains: it was a li1 strap (about 290 ohm in the extraction) and is now met1 with two mcons (about 20 ohm). Delay, transition and input capacitance moved with it. The rising edge got faster at every corner (the PMOS drive no longer reaches the pin through the li1 resistance). The falling edge moved by a few hundredths of a picosecond (+0.03 ps at tt): the low-resistance met1 strap no longer hides the PMOS drain capacitance from the falling edge, so the NMOS now discharges it with the pin. The arc's worst edge (the rise) improved at every corner. The input capacitance of A fell by 0.4 to 0.5 %.
+The maze router redrew the connection of output Y between the NMOS and the PMOS drains. It was a li1 strap, 291 ohm between the two drains' nodes in the extraction; it is now met1 with two mcons, each landed at the middle of a term's contact stack, and what remains between the drains in the extraction (about 130 to 150 ohm) is the li1 of the contact stacks themselves, which the strips draw and the router does not. Y's label, the extracted port, stands at the middle of the NMOS stack. The poly to each gate (470 ohm) is the gates' own and did not change. Delay, transition and input capacitance moved with it. The rising edge got faster at every corner (the PMOS drive no longer reaches the pin through the strap). The falling edge moved by about a tenth of a picosecond (+0.11 ps at tt): the met1 strap no longer hides the PMOS drain capacitance from the falling edge, so the NMOS now discharges it with the pin. The arc's worst edge, the rise, improved at every corner (-0.39 ps at tt).
 
 | corner | figure | key | unit | before | now | change |
 |---|---|---|---|---:|---:|---:|
-| tt | A to Y: delay, Y rising | `cell_rise[A>Y]` | ns | 0.08234 | 0.08206 | -0.28 ps (-0.34 %) |
-| tt | A to Y: delay, Y falling | `cell_fall[A>Y]` | ns | 0.04235 | 0.04238 | +0.03 ps (+0.07 %) |
-| tt | A to Y: transition of Y rising, 20-80 % | `rise_transition[A>Y]` | ns | 0.0531 | 0.0525 | -0.60 ps (-1.13 %) |
-| tt | A to Y: transition of Y falling, 20-80 % | `fall_transition[A>Y]` | ns | 0.03051 | 0.03053 | +0.02 ps (+0.08 %) |
-| tt | input capacitance of A | `input_capacitance[A]` | pF | 0.007612 | 0.007579 | -0.0326 fF (-0.43 %) |
-| tt | A to Y: worst delay (the larger of rise and fall) | `worst_delay[A>Y]` | ns | 0.08234 | 0.08206 | -0.28 ps (-0.34 %) |
-| ss | A to Y: delay, Y rising | `cell_rise[A>Y]` | ns | 0.09945 | 0.09915 | -0.30 ps (-0.30 %) |
-| ss | A to Y: delay, Y falling | `cell_fall[A>Y]` | ns | 0.05935 | 0.05937 | +0.02 ps (+0.03 %) |
-| ss | A to Y: transition of Y rising, 20-80 % | `rise_transition[A>Y]` | ns | 0.06307 | 0.06252 | -0.55 ps (-0.87 %) |
-| ss | A to Y: transition of Y falling, 20-80 % | `fall_transition[A>Y]` | ns | 0.03567 | 0.03572 | +0.05 ps (+0.13 %) |
-| ss | input capacitance of A | `input_capacitance[A]` | pF | 0.007278 | 0.007252 | -0.0255 fF (-0.35 %) |
-| ss | A to Y: worst delay (the larger of rise and fall) | `worst_delay[A>Y]` | ns | 0.09945 | 0.09915 | -0.30 ps (-0.30 %) |
-| ff | A to Y: delay, Y rising | `cell_rise[A>Y]` | ns | 0.07439 | 0.07411 | -0.28 ps (-0.38 %) |
-| ff | A to Y: delay, Y falling | `cell_fall[A>Y]` | ns | 0.02999 | 0.03003 | +0.04 ps (+0.12 %) |
-| ff | A to Y: transition of Y rising, 20-80 % | `rise_transition[A>Y]` | ns | 0.04964 | 0.04904 | -0.60 ps (-1.21 %) |
-| ff | A to Y: transition of Y falling, 20-80 % | `fall_transition[A>Y]` | ns | 0.02741 | 0.02743 | +0.02 ps (+0.06 %) |
-| ff | input capacitance of A | `input_capacitance[A]` | pF | 0.007955 | 0.007917 | -0.0377 fF (-0.47 %) |
-| ff | A to Y: worst delay (the larger of rise and fall) | `worst_delay[A>Y]` | ns | 0.07439 | 0.07411 | -0.28 ps (-0.38 %) |
+| tt | A to Y: delay, Y rising | `cell_rise[A>Y]` | ns | 0.08234 | 0.08195 | -0.39 ps (-0.47 %) |
+| tt | A to Y: delay, Y falling | `cell_fall[A>Y]` | ns | 0.04235 | 0.04246 | +0.11 ps (+0.25 %) |
+| tt | A to Y: transition of Y rising, 20-80 % | `rise_transition[A>Y]` | ns | 0.0531 | 0.05209 | -1.01 ps (-1.91 %) |
+| tt | A to Y: transition of Y falling, 20-80 % | `fall_transition[A>Y]` | ns | 0.03051 | 0.0306 | +0.09 ps (+0.29 %) |
+| tt | input capacitance of A | `input_capacitance[A]` | pF | 0.007612 | 0.007587 | -0.0254 fF (-0.33 %) |
+| tt | A to Y: worst delay (the larger of rise and fall) | `worst_delay[A>Y]` | ns | 0.08234 | 0.08195 | -0.39 ps (-0.47 %) |
+| ss | A to Y: delay, Y rising | `cell_rise[A>Y]` | ns | 0.09945 | 0.09912 | -0.33 ps (-0.33 %) |
+| ss | A to Y: delay, Y falling | `cell_fall[A>Y]` | ns | 0.05935 | 0.05949 | +0.14 ps (+0.24 %) |
+| ss | A to Y: transition of Y rising, 20-80 % | `rise_transition[A>Y]` | ns | 0.06307 | 0.06221 | -0.86 ps (-1.36 %) |
+| ss | A to Y: transition of Y falling, 20-80 % | `fall_transition[A>Y]` | ns | 0.03567 | 0.03581 | +0.14 ps (+0.41 %) |
+| ss | input capacitance of A | `input_capacitance[A]` | pF | 0.007278 | 0.00726 | -0.0175 fF (-0.24 %) |
+| ss | A to Y: worst delay (the larger of rise and fall) | `worst_delay[A>Y]` | ns | 0.09945 | 0.09912 | -0.33 ps (-0.33 %) |
+| ff | A to Y: delay, Y rising | `cell_rise[A>Y]` | ns | 0.07439 | 0.07396 | -0.43 ps (-0.57 %) |
+| ff | A to Y: delay, Y falling | `cell_fall[A>Y]` | ns | 0.02999 | 0.03007 | +0.08 ps (+0.27 %) |
+| ff | A to Y: transition of Y rising, 20-80 % | `rise_transition[A>Y]` | ns | 0.04964 | 0.04861 | -1.03 ps (-2.08 %) |
+| ff | A to Y: transition of Y falling, 20-80 % | `fall_transition[A>Y]` | ns | 0.02741 | 0.02749 | +0.08 ps (+0.28 %) |
+| ff | input capacitance of A | `input_capacitance[A]` | pF | 0.007955 | 0.007925 | -0.0296 fF (-0.37 %) |
+| ff | A to Y: worst delay (the larger of rise and fall) | `worst_delay[A>Y]` | ns | 0.07439 | 0.07396 | -0.43 ps (-0.57 %) |
 
 ## tt: tt_025C_1v80 (models tt, 1.80 V, 25 C)
 
@@ -60,13 +60,13 @@ The maze router redrew the connection of output Y between the NMOS and the PMOS 
 | area | `area` | um2 | 10.0096 | 6.2560 | 6.2560 |
 | A to Y: timing sense | `sense[A>Y]` | - | negative_unate | negative_unate | negative_unate |
 | A to Y: side inputs (the arc's Liberty when) | `when[A>Y]` | - | any | any | any |
-| A to Y: delay, Y rising | `cell_rise[A>Y]` | ns | 0.08206 | 0.08076 | 0.07509 |
-| A to Y: delay, Y falling | `cell_fall[A>Y]` | ns | 0.04238 | 0.04394 | 0.042 |
-| A to Y: transition of Y rising, 20-80 % | `rise_transition[A>Y]` | ns | 0.0525 | 0.05329 | 0.04652 |
-| A to Y: transition of Y falling, 20-80 % | `fall_transition[A>Y]` | ns | 0.03053 | 0.03219 | 0.03045 |
-| A to Y: internal energy per Y rising edge | `rise_energy[A>Y]` | fJ | 38.51 | 40.13 | 40.68 |
-| A to Y: internal energy per Y falling edge | `fall_energy[A>Y]` | fJ | -22.31 | -22.54 | -24.69 |
-| input capacitance of A | `input_capacitance[A]` | pF | 0.007579 | 0.008238 | 0.009004 |
+| A to Y: delay, Y rising | `cell_rise[A>Y]` | ns | 0.08195 | 0.08076 | 0.07509 |
+| A to Y: delay, Y falling | `cell_fall[A>Y]` | ns | 0.04246 | 0.04394 | 0.042 |
+| A to Y: transition of Y rising, 20-80 % | `rise_transition[A>Y]` | ns | 0.05209 | 0.05329 | 0.04652 |
+| A to Y: transition of Y falling, 20-80 % | `fall_transition[A>Y]` | ns | 0.0306 | 0.03219 | 0.03045 |
+| A to Y: internal energy per Y rising edge | `rise_energy[A>Y]` | fJ | 38.84 | 40.13 | 40.68 |
+| A to Y: internal energy per Y falling edge | `fall_energy[A>Y]` | fJ | -22.2 | -22.54 | -24.69 |
+| input capacitance of A | `input_capacitance[A]` | pF | 0.007587 | 0.008238 | 0.009004 |
 | leakage, A=0 | `leakage[A=0]` | nW | 0.001397 | 0.0008165 | 0.001516 |
 | leakage, A=1 | `leakage[A=1]` | nW | 0.004486 | 0.01083 | 0.007409 |
 | leakage, min over the states | `leakage_min` | nW | 0.001397 (A=0) | 0.0008165 (A=0) | 0.001516 (A=0) |
@@ -80,13 +80,13 @@ The maze router redrew the connection of output Y between the NMOS and the PMOS 
 | area | `area` | um2 | 10.0096 | 6.2560 | 6.2560 |
 | A to Y: timing sense | `sense[A>Y]` | - | negative_unate | negative_unate | negative_unate |
 | A to Y: side inputs (the arc's Liberty when) | `when[A>Y]` | - | any | any | any |
-| A to Y: delay, Y rising | `cell_rise[A>Y]` | ns | 0.09915 | 0.1005 | 0.09958 |
-| A to Y: delay, Y falling | `cell_fall[A>Y]` | ns | 0.05937 | 0.0625 | 0.07292 |
-| A to Y: transition of Y rising, 20-80 % | `rise_transition[A>Y]` | ns | 0.06252 | 0.06441 | 0.06216 |
-| A to Y: transition of Y falling, 20-80 % | `fall_transition[A>Y]` | ns | 0.03572 | 0.03843 | 0.03766 |
-| A to Y: internal energy per Y rising edge | `rise_energy[A>Y]` | fJ | 30.83 | 32.18 | 33.57 |
-| A to Y: internal energy per Y falling edge | `fall_energy[A>Y]` | fJ | -17.04 | -17.2 | -19.47 |
-| input capacitance of A | `input_capacitance[A]` | pF | 0.007252 | 0.007822 | 0.008973 |
+| A to Y: delay, Y rising | `cell_rise[A>Y]` | ns | 0.09912 | 0.1005 | 0.09958 |
+| A to Y: delay, Y falling | `cell_fall[A>Y]` | ns | 0.05949 | 0.0625 | 0.07292 |
+| A to Y: transition of Y rising, 20-80 % | `rise_transition[A>Y]` | ns | 0.06221 | 0.06442 | 0.06216 |
+| A to Y: transition of Y falling, 20-80 % | `fall_transition[A>Y]` | ns | 0.03581 | 0.03843 | 0.03766 |
+| A to Y: internal energy per Y rising edge | `rise_energy[A>Y]` | fJ | 31.09 | 32.18 | 33.57 |
+| A to Y: internal energy per Y falling edge | `fall_energy[A>Y]` | fJ | -16.95 | -17.2 | -19.47 |
+| input capacitance of A | `input_capacitance[A]` | pF | 0.00726 | 0.007822 | 0.008973 |
 | leakage, A=0 | `leakage[A=0]` | nW | 0.01775 | 0.02086 | 2.876 |
 | leakage, A=1 | `leakage[A=1]` | nW | 0.004124 | 0.006289 | 9.325 |
 | leakage, min over the states | `leakage_min` | nW | 0.004124 (A=1) | 0.006289 (A=1) | 2.876 (A=0) |
@@ -100,13 +100,13 @@ The maze router redrew the connection of output Y between the NMOS and the PMOS 
 | area | `area` | um2 | 10.0096 | 6.2560 | 6.2560 |
 | A to Y: timing sense | `sense[A>Y]` | - | negative_unate | negative_unate | negative_unate |
 | A to Y: side inputs (the arc's Liberty when) | `when[A>Y]` | - | any | any | any |
-| A to Y: delay, Y rising | `cell_rise[A>Y]` | ns | 0.07411 | 0.06917 | 0.06127 |
-| A to Y: delay, Y falling | `cell_fall[A>Y]` | ns | 0.03003 | 0.0291 | 0.02086 |
-| A to Y: transition of Y rising, 20-80 % | `rise_transition[A>Y]` | ns | 0.04904 | 0.04984 | 0.04013 |
-| A to Y: transition of Y falling, 20-80 % | `fall_transition[A>Y]` | ns | 0.02743 | 0.0288 | 0.02759 |
-| A to Y: internal energy per Y rising edge | `rise_energy[A>Y]` | fJ | 44.82 | 46.86 | 47.14 |
-| A to Y: internal energy per Y falling edge | `fall_energy[A>Y]` | fJ | -26.63 | -26.87 | -27.55 |
-| input capacitance of A | `input_capacitance[A]` | pF | 0.007917 | 0.008724 | 0.009036 |
+| A to Y: delay, Y rising | `cell_rise[A>Y]` | ns | 0.07396 | 0.06917 | 0.06127 |
+| A to Y: delay, Y falling | `cell_fall[A>Y]` | ns | 0.03007 | 0.0291 | 0.02086 |
+| A to Y: transition of Y rising, 20-80 % | `rise_transition[A>Y]` | ns | 0.04861 | 0.04984 | 0.04013 |
+| A to Y: transition of Y falling, 20-80 % | `fall_transition[A>Y]` | ns | 0.02749 | 0.0288 | 0.02759 |
+| A to Y: internal energy per Y rising edge | `rise_energy[A>Y]` | fJ | 45.2 | 46.86 | 47.14 |
+| A to Y: internal energy per Y falling edge | `fall_energy[A>Y]` | fJ | -26.51 | -26.87 | -27.55 |
+| input capacitance of A | `input_capacitance[A]` | pF | 0.007925 | 0.008724 | 0.009036 |
 | leakage, A=0 | `leakage[A=0]` | nW | 6.182e-05 | 2.446e-05 | 0.00011 |
 | leakage, A=1 | `leakage[A=1]` | nW | 0.01331 | 0.03778 | 0.02481 |
 | leakage, min over the states | `leakage_min` | nW | 6.182e-05 (A=0) | 2.446e-05 (A=0) | 0.00011 (A=0) |

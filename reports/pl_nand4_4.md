@@ -36,39 +36,39 @@ How each figure is taken:
 | A to Y: timing sense | `sense[A>Y]` | - | negative_unate | negative_unate | negative_unate |
 | A to Y: side inputs (the arc's Liberty when) | `when[A>Y]` | - | B&C&D | B&C&D | any |
 | A to Y: delay, Y rising | `cell_rise[A>Y]` | ns | 0.2315 | 0.094 | 0.09187 |
-| A to Y: delay, Y falling | `cell_fall[A>Y]` | ns | 0.1616 | 0.08586 | 0.09085 |
-| A to Y: transition of Y rising, 20-80 % | `rise_transition[A>Y]` | ns | 0.1982 | 0.06682 | 0.05884 |
-| A to Y: transition of Y falling, 20-80 % | `fall_transition[A>Y]` | ns | 0.1272 | 0.08021 | 0.08763 |
-| A to Y: internal energy per Y rising edge | `rise_energy[A>Y]` | fJ | 55.16 | 45.77 | 46.57 |
-| A to Y: internal energy per Y falling edge | `fall_energy[A>Y]` | fJ | -10.43 | -7.395 | -11.41 |
+| A to Y: delay, Y falling | `cell_fall[A>Y]` | ns | 0.1605 | 0.08586 | 0.09085 |
+| A to Y: transition of Y rising, 20-80 % | `rise_transition[A>Y]` | ns | 0.1985 | 0.06682 | 0.05884 |
+| A to Y: transition of Y falling, 20-80 % | `fall_transition[A>Y]` | ns | 0.1265 | 0.08021 | 0.08763 |
+| A to Y: internal energy per Y rising edge | `rise_energy[A>Y]` | fJ | 55.27 | 45.77 | 46.57 |
+| A to Y: internal energy per Y falling edge | `fall_energy[A>Y]` | fJ | -10.24 | -7.395 | -11.41 |
 | B to Y: timing sense | `sense[B>Y]` | - | negative_unate | negative_unate | negative_unate |
 | B to Y: side inputs (the arc's Liberty when) | `when[B>Y]` | - | A&C&D | A&C&D | any |
-| B to Y: delay, Y rising | `cell_rise[B>Y]` | ns | 0.212 | 0.1056 | 0.1112 |
-| B to Y: delay, Y falling | `cell_fall[B>Y]` | ns | 0.1555 | 0.1027 | 0.1074 |
-| B to Y: transition of Y rising, 20-80 % | `rise_transition[B>Y]` | ns | 0.1771 | 0.07541 | 0.07208 |
-| B to Y: transition of Y falling, 20-80 % | `fall_transition[B>Y]` | ns | 0.1273 | 0.08313 | 0.08739 |
-| B to Y: internal energy per Y rising edge | `rise_energy[B>Y]` | fJ | 47.45 | 58.61 | 59.02 |
-| B to Y: internal energy per Y falling edge | `fall_energy[B>Y]` | fJ | -10.43 | -6.951 | -10.74 |
+| B to Y: delay, Y rising | `cell_rise[B>Y]` | ns | 0.2121 | 0.1056 | 0.1112 |
+| B to Y: delay, Y falling | `cell_fall[B>Y]` | ns | 0.1548 | 0.1027 | 0.1074 |
+| B to Y: transition of Y rising, 20-80 % | `rise_transition[B>Y]` | ns | 0.1774 | 0.07541 | 0.07208 |
+| B to Y: transition of Y falling, 20-80 % | `fall_transition[B>Y]` | ns | 0.1266 | 0.08313 | 0.08739 |
+| B to Y: internal energy per Y rising edge | `rise_energy[B>Y]` | fJ | 47.56 | 58.61 | 59.02 |
+| B to Y: internal energy per Y falling edge | `fall_energy[B>Y]` | fJ | -10.23 | -6.951 | -10.74 |
 | C to Y: timing sense | `sense[C>Y]` | - | negative_unate | negative_unate | negative_unate |
 | C to Y: side inputs (the arc's Liberty when) | `when[C>Y]` | - | A&B&D | A&B&D | any |
-| C to Y: delay, Y rising | `cell_rise[C>Y]` | ns | 0.1924 | 0.1136 | 0.1219 |
-| C to Y: delay, Y falling | `cell_fall[C>Y]` | ns | 0.1455 | 0.1118 | 0.1135 |
-| C to Y: transition of Y rising, 20-80 % | `rise_transition[C>Y]` | ns | 0.1588 | 0.08473 | 0.08235 |
-| C to Y: transition of Y falling, 20-80 % | `fall_transition[C>Y]` | ns | 0.1268 | 0.08536 | 0.08666 |
-| C to Y: internal energy per Y rising edge | `rise_energy[C>Y]` | fJ | 40.49 | 69.77 | 69.46 |
-| C to Y: internal energy per Y falling edge | `fall_energy[C>Y]` | fJ | -10.45 | -6.845 | -10.76 |
+| C to Y: delay, Y rising | `cell_rise[C>Y]` | ns | 0.1926 | 0.1136 | 0.1219 |
+| C to Y: delay, Y falling | `cell_fall[C>Y]` | ns | 0.1451 | 0.1118 | 0.1135 |
+| C to Y: transition of Y rising, 20-80 % | `rise_transition[C>Y]` | ns | 0.1591 | 0.08473 | 0.08235 |
+| C to Y: transition of Y falling, 20-80 % | `fall_transition[C>Y]` | ns | 0.1261 | 0.08536 | 0.08666 |
+| C to Y: internal energy per Y rising edge | `rise_energy[C>Y]` | fJ | 40.62 | 69.77 | 69.46 |
+| C to Y: internal energy per Y falling edge | `fall_energy[C>Y]` | fJ | -10.25 | -6.845 | -10.76 |
 | D to Y: timing sense | `sense[D>Y]` | - | negative_unate | negative_unate | negative_unate |
 | D to Y: side inputs (the arc's Liberty when) | `when[D>Y]` | - | A&B&C | A&B&C | any |
-| D to Y: delay, Y rising | `cell_rise[D>Y]` | ns | 0.1729 | 0.1203 | 0.1211 |
-| D to Y: delay, Y falling | `cell_fall[D>Y]` | ns | 0.1327 | 0.1173 | 0.1167 |
-| D to Y: transition of Y rising, 20-80 % | `rise_transition[D>Y]` | ns | 0.1431 | 0.09526 | 0.08601 |
-| D to Y: transition of Y falling, 20-80 % | `fall_transition[D>Y]` | ns | 0.1247 | 0.08625 | 0.08578 |
-| D to Y: internal energy per Y rising edge | `rise_energy[D>Y]` | fJ | 34.28 | 81.04 | 79.79 |
-| D to Y: internal energy per Y falling edge | `fall_energy[D>Y]` | fJ | -10.56 | -6.941 | -11.09 |
-| input capacitance of A | `input_capacitance[A]` | pF | 0.005333 | 0.007453 | 0.008459 |
-| input capacitance of B | `input_capacitance[B]` | pF | 0.004889 | 0.00777 | 0.008472 |
-| input capacitance of C | `input_capacitance[C]` | pF | 0.004544 | 0.007839 | 0.008533 |
-| input capacitance of D | `input_capacitance[D]` | pF | 0.004214 | 0.008103 | 0.008739 |
+| D to Y: delay, Y rising | `cell_rise[D>Y]` | ns | 0.1732 | 0.1203 | 0.1211 |
+| D to Y: delay, Y falling | `cell_fall[D>Y]` | ns | 0.1325 | 0.1173 | 0.1167 |
+| D to Y: transition of Y rising, 20-80 % | `rise_transition[D>Y]` | ns | 0.1434 | 0.09526 | 0.08601 |
+| D to Y: transition of Y falling, 20-80 % | `fall_transition[D>Y]` | ns | 0.1242 | 0.08625 | 0.08578 |
+| D to Y: internal energy per Y rising edge | `rise_energy[D>Y]` | fJ | 34.43 | 81.04 | 79.79 |
+| D to Y: internal energy per Y falling edge | `fall_energy[D>Y]` | fJ | -10.36 | -6.941 | -11.09 |
+| input capacitance of A | `input_capacitance[A]` | pF | 0.005351 | 0.007453 | 0.008459 |
+| input capacitance of B | `input_capacitance[B]` | pF | 0.004893 | 0.00777 | 0.008472 |
+| input capacitance of C | `input_capacitance[C]` | pF | 0.004547 | 0.007839 | 0.008533 |
+| input capacitance of D | `input_capacitance[D]` | pF | 0.004218 | 0.008103 | 0.008739 |
 | leakage, A=0 B=0 C=0 D=0 | `leakage[A=0 B=0 C=0 D=0]` | nW | 6.802e-06 | 2.81e-05 | 0.0168 |
 | leakage, A=0 B=0 C=0 D=1 | `leakage[A=0 B=0 C=0 D=1]` | nW | 1.27e-05 | 3.772e-05 | 0.0168 |
 | leakage, A=0 B=0 C=1 D=0 | `leakage[A=0 B=0 C=1 D=0]` | nW | 9.286e-06 | 3.864e-05 | 0.0001012 |
@@ -96,40 +96,40 @@ How each figure is taken:
 | area | `area` | um2 | 25.0240 | 21.2704 | 21.2704 |
 | A to Y: timing sense | `sense[A>Y]` | - | negative_unate | negative_unate | negative_unate |
 | A to Y: side inputs (the arc's Liberty when) | `when[A>Y]` | - | B&C&D | B&C&D | any |
-| A to Y: delay, Y rising | `cell_rise[A>Y]` | ns | 0.3186 | 0.1174 | 0.125 |
-| A to Y: delay, Y falling | `cell_fall[A>Y]` | ns | 0.2598 | 0.1301 | 0.1744 |
-| A to Y: transition of Y rising, 20-80 % | `rise_transition[A>Y]` | ns | 0.289 | 0.08585 | 0.08902 |
-| A to Y: transition of Y falling, 20-80 % | `fall_transition[A>Y]` | ns | 0.2083 | 0.1253 | 0.1759 |
-| A to Y: internal energy per Y rising edge | `rise_energy[A>Y]` | fJ | 43.45 | 36.71 | 38.51 |
-| A to Y: internal energy per Y falling edge | `fall_energy[A>Y]` | fJ | -7.044 | -4.303 | -7.972 |
+| A to Y: delay, Y rising | `cell_rise[A>Y]` | ns | 0.3189 | 0.1174 | 0.125 |
+| A to Y: delay, Y falling | `cell_fall[A>Y]` | ns | 0.2588 | 0.1301 | 0.1744 |
+| A to Y: transition of Y rising, 20-80 % | `rise_transition[A>Y]` | ns | 0.2898 | 0.08585 | 0.08902 |
+| A to Y: transition of Y falling, 20-80 % | `fall_transition[A>Y]` | ns | 0.2079 | 0.1253 | 0.1759 |
+| A to Y: internal energy per Y rising edge | `rise_energy[A>Y]` | fJ | 43.55 | 36.71 | 38.51 |
+| A to Y: internal energy per Y falling edge | `fall_energy[A>Y]` | fJ | -6.89 | -4.303 | -7.972 |
 | B to Y: timing sense | `sense[B>Y]` | - | negative_unate | negative_unate | negative_unate |
 | B to Y: side inputs (the arc's Liberty when) | `when[B>Y]` | - | A&C&D | A&C&D | any |
-| B to Y: delay, Y rising | `cell_rise[B>Y]` | ns | 0.2911 | 0.1317 | 0.1546 |
-| B to Y: delay, Y falling | `cell_fall[B>Y]` | ns | 0.2487 | 0.1637 | 0.216 |
-| B to Y: transition of Y rising, 20-80 % | `rise_transition[B>Y]` | ns | 0.2594 | 0.09781 | 0.1113 |
-| B to Y: transition of Y falling, 20-80 % | `fall_transition[B>Y]` | ns | 0.2082 | 0.1369 | 0.1768 |
-| B to Y: internal energy per Y rising edge | `rise_energy[B>Y]` | fJ | 37.69 | 46.68 | 47.72 |
-| B to Y: internal energy per Y falling edge | `fall_energy[B>Y]` | fJ | -7.041 | -3.943 | -7.412 |
+| B to Y: delay, Y rising | `cell_rise[B>Y]` | ns | 0.2915 | 0.1317 | 0.1546 |
+| B to Y: delay, Y falling | `cell_fall[B>Y]` | ns | 0.2481 | 0.1637 | 0.216 |
+| B to Y: transition of Y rising, 20-80 % | `rise_transition[B>Y]` | ns | 0.2602 | 0.09781 | 0.1113 |
+| B to Y: transition of Y falling, 20-80 % | `fall_transition[B>Y]` | ns | 0.2078 | 0.1369 | 0.1768 |
+| B to Y: internal energy per Y rising edge | `rise_energy[B>Y]` | fJ | 37.78 | 46.68 | 47.72 |
+| B to Y: internal energy per Y falling edge | `fall_energy[B>Y]` | fJ | -6.883 | -3.943 | -7.412 |
 | C to Y: timing sense | `sense[C>Y]` | - | negative_unate | negative_unate | negative_unate |
 | C to Y: side inputs (the arc's Liberty when) | `when[C>Y]` | - | A&B&D | A&B&D | any |
-| C to Y: delay, Y rising | `cell_rise[C>Y]` | ns | 0.2625 | 0.1413 | 0.1692 |
-| C to Y: delay, Y falling | `cell_fall[C>Y]` | ns | 0.2284 | 0.1845 | 0.2366 |
-| C to Y: transition of Y rising, 20-80 % | `rise_transition[C>Y]` | ns | 0.2336 | 0.1096 | 0.1259 |
-| C to Y: transition of Y falling, 20-80 % | `fall_transition[C>Y]` | ns | 0.2075 | 0.1426 | 0.1766 |
-| C to Y: internal energy per Y rising edge | `rise_energy[C>Y]` | fJ | 32.29 | 55.05 | 55.29 |
-| C to Y: internal energy per Y falling edge | `fall_energy[C>Y]` | fJ | -7.048 | -3.858 | -7.419 |
+| C to Y: delay, Y rising | `cell_rise[C>Y]` | ns | 0.263 | 0.1413 | 0.1692 |
+| C to Y: delay, Y falling | `cell_fall[C>Y]` | ns | 0.2282 | 0.1845 | 0.2366 |
+| C to Y: transition of Y rising, 20-80 % | `rise_transition[C>Y]` | ns | 0.2344 | 0.1096 | 0.1259 |
+| C to Y: transition of Y falling, 20-80 % | `fall_transition[C>Y]` | ns | 0.2071 | 0.1426 | 0.1766 |
+| C to Y: internal energy per Y rising edge | `rise_energy[C>Y]` | fJ | 32.4 | 55.05 | 55.29 |
+| C to Y: internal energy per Y falling edge | `fall_energy[C>Y]` | fJ | -6.891 | -3.858 | -7.419 |
 | D to Y: timing sense | `sense[D>Y]` | - | negative_unate | negative_unate | negative_unate |
 | D to Y: side inputs (the arc's Liberty when) | `when[D>Y]` | - | A&B&C | A&B&C | any |
-| D to Y: delay, Y rising | `cell_rise[D>Y]` | ns | 0.2333 | 0.1488 | 0.1649 |
-| D to Y: delay, Y falling | `cell_fall[D>Y]` | ns | 0.2008 | 0.1968 | 0.2462 |
-| D to Y: transition of Y rising, 20-80 % | `rise_transition[D>Y]` | ns | 0.211 | 0.1228 | 0.1291 |
-| D to Y: transition of Y falling, 20-80 % | `fall_transition[D>Y]` | ns | 0.2039 | 0.1453 | 0.1765 |
-| D to Y: internal energy per Y rising edge | `rise_energy[D>Y]` | fJ | 27.34 | 63.35 | 62.61 |
-| D to Y: internal energy per Y falling edge | `fall_energy[D>Y]` | fJ | -7.116 | -3.94 | -7.691 |
-| input capacitance of A | `input_capacitance[A]` | pF | 0.005155 | 0.007176 | 0.008561 |
-| input capacitance of B | `input_capacitance[B]` | pF | 0.004717 | 0.007504 | 0.008571 |
-| input capacitance of C | `input_capacitance[C]` | pF | 0.004403 | 0.007569 | 0.008594 |
-| input capacitance of D | `input_capacitance[D]` | pF | 0.004093 | 0.007866 | 0.00879 |
+| D to Y: delay, Y rising | `cell_rise[D>Y]` | ns | 0.2339 | 0.1488 | 0.1649 |
+| D to Y: delay, Y falling | `cell_fall[D>Y]` | ns | 0.2009 | 0.1968 | 0.2462 |
+| D to Y: transition of Y rising, 20-80 % | `rise_transition[D>Y]` | ns | 0.2118 | 0.1228 | 0.1291 |
+| D to Y: transition of Y falling, 20-80 % | `fall_transition[D>Y]` | ns | 0.2036 | 0.1453 | 0.1765 |
+| D to Y: internal energy per Y rising edge | `rise_energy[D>Y]` | fJ | 27.46 | 63.35 | 62.61 |
+| D to Y: internal energy per Y falling edge | `fall_energy[D>Y]` | fJ | -6.962 | -3.94 | -7.691 |
+| input capacitance of A | `input_capacitance[A]` | pF | 0.005171 | 0.007176 | 0.008561 |
+| input capacitance of B | `input_capacitance[B]` | pF | 0.00472 | 0.007504 | 0.008571 |
+| input capacitance of C | `input_capacitance[C]` | pF | 0.004405 | 0.007569 | 0.008594 |
+| input capacitance of D | `input_capacitance[D]` | pF | 0.004098 | 0.007866 | 0.00879 |
 | leakage, A=0 B=0 C=0 D=0 | `leakage[A=0 B=0 C=0 D=0]` | nW | 0.005413 | 0.009172 | 0.08976 |
 | leakage, A=0 B=0 C=0 D=1 | `leakage[A=0 B=0 C=0 D=1]` | nW | 0.01145 | 0.009188 | 0.1292 |
 | leakage, A=0 B=0 C=1 D=0 | `leakage[A=0 B=0 C=1 D=0]` | nW | 0.005492 | 0.00931 | 0.1311 |
@@ -157,40 +157,40 @@ How each figure is taken:
 | area | `area` | um2 | 25.0240 | 21.2704 | 21.2704 |
 | A to Y: timing sense | `sense[A>Y]` | - | negative_unate | negative_unate | negative_unate |
 | A to Y: side inputs (the arc's Liberty when) | `when[A>Y]` | - | B&C&D | B&C&D | any |
-| A to Y: delay, Y rising | `cell_rise[A>Y]` | ns | 0.1821 | 0.08079 | 0.07456 |
-| A to Y: delay, Y falling | `cell_fall[A>Y]` | ns | 0.1068 | 0.05888 | 0.05749 |
-| A to Y: transition of Y rising, 20-80 % | `rise_transition[A>Y]` | ns | 0.1466 | 0.06166 | 0.04947 |
-| A to Y: transition of Y falling, 20-80 % | `fall_transition[A>Y]` | ns | 0.08471 | 0.0585 | 0.06309 |
-| A to Y: internal energy per Y rising edge | `rise_energy[A>Y]` | fJ | 63.72 | 53.24 | 53.37 |
-| A to Y: internal energy per Y falling edge | `fall_energy[A>Y]` | fJ | -13.96 | -10.53 | -13.92 |
+| A to Y: delay, Y rising | `cell_rise[A>Y]` | ns | 0.1819 | 0.0808 | 0.07456 |
+| A to Y: delay, Y falling | `cell_fall[A>Y]` | ns | 0.1057 | 0.05888 | 0.05749 |
+| A to Y: transition of Y rising, 20-80 % | `rise_transition[A>Y]` | ns | 0.1467 | 0.06167 | 0.04947 |
+| A to Y: transition of Y falling, 20-80 % | `fall_transition[A>Y]` | ns | 0.0839 | 0.0585 | 0.06309 |
+| A to Y: internal energy per Y rising edge | `rise_energy[A>Y]` | fJ | 63.84 | 53.24 | 53.37 |
+| A to Y: internal energy per Y falling edge | `fall_energy[A>Y]` | fJ | -13.72 | -10.53 | -13.92 |
 | B to Y: timing sense | `sense[B>Y]` | - | negative_unate | negative_unate | negative_unate |
 | B to Y: side inputs (the arc's Liberty when) | `when[B>Y]` | - | A&C&D | A&C&D | any |
-| B to Y: delay, Y rising | `cell_rise[B>Y]` | ns | 0.1673 | 0.09199 | 0.09031 |
-| B to Y: delay, Y falling | `cell_fall[B>Y]` | ns | 0.1045 | 0.06962 | 0.06639 |
+| B to Y: delay, Y rising | `cell_rise[B>Y]` | ns | 0.1672 | 0.09199 | 0.09031 |
+| B to Y: delay, Y falling | `cell_fall[B>Y]` | ns | 0.1037 | 0.06962 | 0.06639 |
 | B to Y: transition of Y rising, 20-80 % | `rise_transition[B>Y]` | ns | 0.1309 | 0.06929 | 0.05869 |
-| B to Y: transition of Y falling, 20-80 % | `fall_transition[B>Y]` | ns | 0.08522 | 0.0589 | 0.06246 |
-| B to Y: internal energy per Y rising edge | `rise_energy[B>Y]` | fJ | 54.74 | 68.12 | 67.91 |
-| B to Y: internal energy per Y falling edge | `fall_energy[B>Y]` | fJ | -13.96 | -10.18 | -13.7 |
+| B to Y: transition of Y falling, 20-80 % | `fall_transition[B>Y]` | ns | 0.08444 | 0.0589 | 0.06246 |
+| B to Y: internal energy per Y rising edge | `rise_energy[B>Y]` | fJ | 54.86 | 68.12 | 67.91 |
+| B to Y: internal energy per Y falling edge | `fall_energy[B>Y]` | fJ | -13.72 | -10.18 | -13.7 |
 | C to Y: timing sense | `sense[C>Y]` | - | negative_unate | negative_unate | negative_unate |
 | C to Y: side inputs (the arc's Liberty when) | `when[C>Y]` | - | A&B&D | A&B&D | any |
 | C to Y: delay, Y rising | `cell_rise[C>Y]` | ns | 0.1529 | 0.1005 | 0.09896 |
-| C to Y: delay, Y falling | `cell_fall[C>Y]` | ns | 0.101 | 0.0737 | 0.06651 |
-| C to Y: transition of Y rising, 20-80 % | `rise_transition[C>Y]` | ns | 0.1177 | 0.07789 | 0.06655 |
-| C to Y: transition of Y falling, 20-80 % | `fall_transition[C>Y]` | ns | 0.08556 | 0.05849 | 0.05997 |
-| C to Y: internal energy per Y rising edge | `rise_energy[C>Y]` | fJ | 46.77 | 81.32 | 80.61 |
-| C to Y: internal energy per Y falling edge | `fall_energy[C>Y]` | fJ | -13.98 | -10.08 | -13.74 |
+| C to Y: delay, Y falling | `cell_fall[C>Y]` | ns | 0.1005 | 0.0737 | 0.06651 |
+| C to Y: transition of Y rising, 20-80 % | `rise_transition[C>Y]` | ns | 0.1178 | 0.07789 | 0.06655 |
+| C to Y: transition of Y falling, 20-80 % | `fall_transition[C>Y]` | ns | 0.08483 | 0.05849 | 0.05997 |
+| C to Y: internal energy per Y rising edge | `rise_energy[C>Y]` | fJ | 46.92 | 81.32 | 80.61 |
+| C to Y: internal energy per Y falling edge | `fall_energy[C>Y]` | fJ | -13.74 | -10.08 | -13.74 |
 | D to Y: timing sense | `sense[D>Y]` | - | negative_unate | negative_unate | negative_unate |
 | D to Y: side inputs (the arc's Liberty when) | `when[D>Y]` | - | A&B&C | A&B&C | any |
-| D to Y: delay, Y rising | `cell_rise[D>Y]` | ns | 0.139 | 0.108 | 0.09948 |
-| D to Y: delay, Y falling | `cell_fall[D>Y]` | ns | 0.0962 | 0.0757 | 0.06698 |
+| D to Y: delay, Y rising | `cell_rise[D>Y]` | ns | 0.1391 | 0.108 | 0.09948 |
+| D to Y: delay, Y falling | `cell_fall[D>Y]` | ns | 0.09593 | 0.0757 | 0.06698 |
 | D to Y: transition of Y rising, 20-80 % | `rise_transition[D>Y]` | ns | 0.107 | 0.08757 | 0.07052 |
-| D to Y: transition of Y falling, 20-80 % | `fall_transition[D>Y]` | ns | 0.0861 | 0.05754 | 0.05779 |
-| D to Y: internal energy per Y rising edge | `rise_energy[D>Y]` | fJ | 39.76 | 94.79 | 93.56 |
-| D to Y: internal energy per Y falling edge | `fall_energy[D>Y]` | fJ | -14.13 | -10.2 | -14.12 |
-| input capacitance of A | `input_capacitance[A]` | pF | 0.005475 | 0.007766 | 0.008442 |
-| input capacitance of B | `input_capacitance[B]` | pF | 0.005023 | 0.008013 | 0.008456 |
-| input capacitance of C | `input_capacitance[C]` | pF | 0.004654 | 0.008089 | 0.008544 |
-| input capacitance of D | `input_capacitance[D]` | pF | 0.004321 | 0.008329 | 0.008756 |
+| D to Y: transition of Y falling, 20-80 % | `fall_transition[D>Y]` | ns | 0.08547 | 0.05754 | 0.05779 |
+| D to Y: internal energy per Y rising edge | `rise_energy[D>Y]` | fJ | 39.94 | 94.79 | 93.56 |
+| D to Y: internal energy per Y falling edge | `fall_energy[D>Y]` | fJ | -13.89 | -10.2 | -14.12 |
+| input capacitance of A | `input_capacitance[A]` | pF | 0.005494 | 0.007766 | 0.008442 |
+| input capacitance of B | `input_capacitance[B]` | pF | 0.005029 | 0.008013 | 0.008456 |
+| input capacitance of C | `input_capacitance[C]` | pF | 0.004659 | 0.008089 | 0.008544 |
+| input capacitance of D | `input_capacitance[D]` | pF | 0.004327 | 0.008329 | 0.008756 |
 | leakage, A=0 B=0 C=0 D=0 | `leakage[A=0 B=0 C=0 D=0]` | nW | 3.603e-09 | 2.337e-07 | 0.01911 |
 | leakage, A=0 B=0 C=0 D=1 | `leakage[A=0 B=0 C=0 D=1]` | nW | 8.393e-09 | 3.686e-07 | 0.01911 |
 | leakage, A=0 B=0 C=1 D=0 | `leakage[A=0 B=0 C=1 D=0]` | nW | 7.482e-09 | 3.688e-07 | 2.27e-05 |
