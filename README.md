@@ -6,11 +6,14 @@ symbolic stick sources on a 5.44 um slice template (16 met1 tracks of 0.34 um,
 shifter with a parity tree and a pulsed-latch pipeline register, measured
 against the same RTL built on the kit's `sky130_fd_sc_hd`.
 
-This release holds the spine: one logic cell, `pl_inv_4`, with the tap and fill
-it needs (`pl_tap_1`, `pl_fill_1`), taken from stick source through every
-sign-off step, each a test that fails CI on a miss. Every flow and test is generic
-over `cells/*/`, so the next cells get every check by being added (see "Adding a
-cell"); `UNMET.md` lists everything of the request not yet built.
+This release holds two logic cells taken from stick source through every sign-off
+step, each a test that fails CI on a miss: `pl_inv_4`, and `pl_nand4_4`, a four-input
+NAND whose NMOS stack is tapered (alpha^i (W/L) from the output, alpha a param of its
+source) and sized for sleep leakage; with the tap and fill they need (`pl_tap_1`,
+`pl_fill_1`). Every connection of a cell is drawn by plgen's maze router (Lee/A* on
+the track grid, Boost Graph and Boost.Polygon). Every flow and test is generic over
+`cells/*/`, so the next cells get every check by being added (see "Adding a cell");
+`UNMET.md` lists everything of the request not yet built.
 
 ## Set-up and use
 
@@ -48,7 +51,7 @@ rule table, plgen binary), naming the target that rebuilds it; make rebuilds fir
 | `make drc` | Magic `drc(full)` and the kit's KLayout deck on each core and spacer cell between taps and on the abutment array (every ordered pair of cells side by side) | build/drc, build/gds |
 | `make ext` | Magic extraction: devices, C, and R+C, written in a canonical order | build/ext |
 | `make lvs` | netgen with the kit's `sky130A_setup.tcl`, against the hand-written CDL | build/lvs |
-| `make func` | ngspice on the R+C netlist at tt and ss against Icarus on the Verilog model; DC tests of tap and fill | build/func |
+| `make func` | ngspice on the R+C netlist at tt and ss against Icarus on the Verilog model, every input state and three sensitised edges of each input, each edge's delay at the SDC point against the specify block within 10 % or 2 ps (the Liberty's bilinear interpolation between its index points is up to 7.5 % off a simulation at that point); DC tests of tap and fill | build/func |
 | `make lefcheck` | committed LEF equals regenerated; SIZE, pins on shapes and OBS on both | build/lefcheck |
 | `make lib` | Liberty at tt, ss, ff, one ngspice session per cell and corner | build/lib (Liberty), build/char (decks, logs) |
 | `make specify` | the Verilog specify delays agree with the committed Liberty | (reads only) |
@@ -56,9 +59,17 @@ rule table, plgen binary), naming the target that rebuilds it; make rebuilds fir
 | `make block` | OpenROAD places and routes `pl_block`, a chain through every core cell (netlist generated); DRC and LVS of the merged GDS | build/block |
 | `make sta` | OpenSTA on the routed block at tt and ss with the spec's SDC | build/block |
 | `make xor` | KLayout XOR of diff, poly and met1 against every hd cell | build/gds |
-| `make reports` | `reports/<cell>.md` of every core cell beside its nearest hd cell | build/reports, build/leakbench |
+| `make reports` | `reports/<cell>.md` of every core cell beside its nearest hd cell: ours, the hd cell's own layout extracted and characterised through the same flow (`plankstack.kitchar`), and the kit's Liberty for reference; every arc, pin and input state; a "What changed" section from `reports/changes/<cell>.yaml` | build/reports, build/kitchar, build/leakbench |
 
-Committed views change only through explicit targets: `make update-lef`,
+Leakage, wherever it is measured (the characteriser, the independent bench, the
+leakage bench of the datasheets), is VDD times the current the cell returns through
+its ground pins at an operating point with gmin 1e-21 S (`plankstack.tools`, which
+says why: the supply side of a stack that leaks femtoamps is below what ngspice
+resolves, and 1e-18 S still doubled a stack's leakage at ff); a run whose operating
+point did not converge is refused.
+
+Committed views change only through explicit targets: `make update-vectors` (the
+function-check vectors, `tests/cases/funcsim/`), `make update-lef`,
 `make update-lib` (Liberty and the Verilog specify block), `make update-reports`.
 Outputs are deterministic (no date, no absolute path; netlists in a canonical order),
 so the caches of `lib` and `bench`, keyed on their inputs' bytes, hold when nothing
@@ -74,7 +85,8 @@ A new folder `cells/<name>/` is picked up by every flow and test by being there.
 3. `cells/<name>/<name>.v`, the Verilog model with an empty `specify ... endspecify`
    block (`timescale 1ns/...`);
 4. a core cell also: `tests/cases/funcsim/<name>.vec`, its function-check vectors
-   (every input rising and falling at least three times, and held), and a
+   (`make update-vectors` writes them from the cell's function: every input state,
+   three sensitised edges of each input, holds), and a
    `nearest sky130_fd_sc_hd__...` line in its stick source for its datasheet (the
    kit cell's numbers then go to `tests/fixtures/<kit cell>/`, see the README there).
 
