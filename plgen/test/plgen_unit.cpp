@@ -10,17 +10,10 @@
 #include <sstream>
 
 #include "plgen/layout.hpp"
+#include "unit_check.hpp"
 
 using namespace plgen;
 
-static int failures = 0;
-#define CHECK(c)                                                              \
-  do {                                                                        \
-    if (!(c)) {                                                               \
-      std::cerr << __FILE__ << ":" << __LINE__ << ": CHECK failed: " #c "\n"; \
-      ++failures;                                                             \
-    }                                                                         \
-  } while (0)
 
 static bool has_rule(const std::vector<Violation>& v, const std::string& rule) {
   for (const auto& x : v)

@@ -8,18 +8,11 @@
 #include <sstream>
 
 #include "router_cases.hpp"
+#include "unit_check.hpp"
 
 using namespace plgen;
 using namespace plgen::test;
 
-static int failures = 0;
-#define CHECK(c)                                                              \
-  do {                                                                        \
-    if (!(c)) {                                                               \
-      std::cerr << __FILE__ << ":" << __LINE__ << ": CHECK failed: " #c "\n"; \
-      ++failures;                                                             \
-    }                                                                         \
-  } while (0)
 
 static bool near(double a, double b) { return std::fabs(a - b) <= 1e-9 * std::max(1.0, std::fabs(b)); }
 
