@@ -47,6 +47,11 @@ COVERAGE = {f"g{i}_{j}" for i in range(len(S_IDX)) for j in range(len(L_IDX))}
 CORE = C.core_cells()          # from the stick sources: known before anything is built
 
 
+def test_the_library_has_core_cells():
+    """The tests below run once per core cell: with none they would run for nothing."""
+    assert CORE and all((paths.cell_src(c) / f"{c}.stk").is_file() for c in CORE), CORE
+
+
 @pytest.fixture(scope="module", params=CORE)
 def cell(cells_built, request):
     """Every core cell in turn: the damage tests hold for any cell, any number of inputs."""
