@@ -272,8 +272,21 @@ class Builder {
   void gate_contact(const StickGateContact& gc) {
     const Coord ch = half(rt_.rule("licon.1"), "licon.1");
     const Coord x = gc.at_line * col_;
-    const Coord y = rt_.length("slice.gate_contact_y_um");
     if (gc.at_line < 0 || gc.at_line > s_.columns) fail(gc.line, "slice", "gate contact outside the cell");
+    Coord y = rt_.length("slice.gate_contact_y_um");
+    if (gc.side != 'c') {
+      // just above the end of the n gate on this column line: the contact stands
+      // licon.14 from the gate's diffusion
+      const Gate* g = nullptr;
+      for (const auto& k : gates_)
+        if (k.kind == gc.side && k.x == x) g = &k;
+      if (!g) fail(gc.line, "connect", std::string("no ") + gc.side + " gate on column line " + std::to_string(gc.at_line));
+      if (g->net != gc.net)
+        fail(gc.line, "connect", "the " + std::string(1, gc.side) + " gate on column line " + std::to_string(gc.at_line) +
+                                     " is net " + g->net + ", not " + gc.net);
+      const Coord pe = rt_.rule("poly.8"), sp = rt_.rule("licon.14");
+      y = g->y1 - pe + sp + ch;
+    }
     add(Layer::licon_poly, rect(x - ch, y - ch, x + ch, y + ch), gc.net);
     const Rect pad = rect(x - ch - rt_.rule("licon.8a"), y - ch - rt_.rule("licon.8"),
                           x + ch + rt_.rule("licon.8a"), y + ch + rt_.rule("licon.8"));
@@ -285,15 +298,27 @@ class Builder {
     h += h % 2;
     const Rect li = rect(x - liw / 2, y - h / 2, x + liw / 2, y + h / 2);
     add(Layer::li1, li, gc.net);
-    contacts_.push_back({gc.net, gc.at_line, pad, li});
+    contacts_.push_back({gc.net, gc.at_line, pad, li, gc.side});
   }
 
   void join_gates() {
     for (const auto& g : gates_) {
-      const Contact* c = nullptr;  // the net's contact nearest the gate, the first of a tie
+      // a contact of the gate's own side on its column line takes it alone
+      const Contact* own = nullptr;
+      for (const auto& k : contacts_)
+        if (k.side == g.kind && k.line * col_ == g.x) own = &k;
+      if (own) {
+        if (own->net != g.net) fail(g.line, "connect", "gate " + g.net + " meets the side contact of net " + own->net);
+        if (g.kind == 'n')
+          add(Layer::poly, rect(g.x - g.lh, g.y0, g.x + g.lh, bp::yh(own->pad)), g.net, Shape::Role::gate);
+        else
+          add(Layer::poly, rect(g.x - g.lh, bp::yl(own->pad), g.x + g.lh, g.y1), g.net, Shape::Role::gate);
+        continue;
+      }
+      const Contact* c = nullptr;  // the net's row contact nearest the gate, the first of a tie
       auto dx = [&](const Contact& k) { return std::llabs((bp::xl(k.pad) + bp::xh(k.pad)) / 2 - g.x); };
       for (const auto& k : contacts_)
-        if (k.net == g.net && (!c || dx(k) < dx(*c))) c = &k;
+        if (k.side == 'c' && k.net == g.net && (!c || dx(k) < dx(*c))) c = &k;
       if (!c) fail(g.line, "connect", "gate net " + g.net + " has no gate contact");
       const Rect& pad = c->pad;
       // run the gate line to the contact row, then a bar along the row to the pad
@@ -341,7 +366,7 @@ class Builder {
       return t;
     }
     const auto at = a.find('@');
-    if (at == std::string::npos) fail(c.line, "connect", "anchor '" + a + "' is not n@L, p@L, gc@L or rail");
+    if (at == std::string::npos) fail(c.line, "connect", "anchor '" + a + "' is not n@L, p@L, gc@L, gcn@L or rail");
     const std::string kind = a.substr(0, at);
     int line = 0;
     try {
@@ -351,13 +376,15 @@ class Builder {
     } catch (const std::exception&) {
       fail(c.line, "connect", "anchor '" + a + "' has no column line");
     }
-    if (kind == "gc") {
+    if (kind == "gc" || kind == "gcn") {
+      const char side = kind == "gc" ? 'c' : kind[2];
       for (const auto& k : contacts_)
-        if (k.line == line) {
+        if (k.line == line && k.side == side) {
           if (k.net != c.net) fail(c.line, "connect", "anchor " + a + " is net " + k.net + ", not " + c.net);
           return RouteTerminal{a, {{Layer::li1, k.li}}};
         }
-      fail(c.line, "connect", "no gate contact on line " + std::to_string(line));
+      fail(c.line, "connect", "no " + std::string(side == 'c' ? "row" : "n-side") +
+                                  " gate contact on line " + std::to_string(line));
     }
     if (kind == "n" || kind == "p") {
       for (const auto& t : terms_)
@@ -367,7 +394,7 @@ class Builder {
         }
       fail(c.line, "connect", "no " + kind + " term with a contact on line " + std::to_string(line));
     }
-    fail(c.line, "connect", "anchor '" + a + "' is not n@L, p@L, gc@L or rail");
+    fail(c.line, "connect", "anchor '" + a + "' is not n@L, p@L, gc@L, gcn@L or rail");
   }
 
   // Every connection goes through the maze router, straight ones included. Shapes stay
@@ -392,7 +419,7 @@ class Builder {
       const Coord cx = (bp::xl(k.li) + bp::xh(k.li)) / 2;
       const Coord hw = rt_.rule("ct.1") / 2 + rt_.rule("m1.5");
       p.obstacles.push_back(Shape{Layer::met1, rect(cx - hw, bp::yl(k.li), cx + hw, bp::yh(k.li)), k.net, "",
-                                  Shape::Role::plain});
+                                  Shape::Role::reserved});
     }
     for (const auto& c : s_.connects) {
       RouteNet n;
@@ -463,6 +490,7 @@ class Builder {
     std::string net;
     int line;
     Rect pad, li;
+    char side;  // c (the row) | n | p
   };
 
   const StickCell& s_;

@@ -707,8 +707,10 @@ class Session {
     for (int l = 0; l < kRouteLayers; ++l) {
       if (drawn[l].empty()) continue;
       PolySet own = drawn[l];
+      // (not the room reserved for the net: it is not drawn, and a gap beside it stays)
       for (const Shape* s : shapes)
-        if (s->net == net && s->layer == drawn_layer(static_cast<RouteLayer>(l))) own.insert(s->r);
+        if (s->net == net && s->role != Shape::Role::reserved && s->layer == drawn_layer(static_cast<RouteLayer>(l)))
+          own.insert(s->r);
       PolySet d;
       for (const auto& r : rects_of(own)) d.insert(rect(2 * bp::xl(r), 2 * bp::yl(r), 2 * bp::xh(r), 2 * bp::yh(r)));
       const Coord s2 = 2 * R_.spacing(static_cast<RouteLayer>(l)) - 1;

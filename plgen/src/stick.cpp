@@ -231,6 +231,7 @@ class Checker {
     nets();
     for (const auto& p : c_.pins)
       if (!p.function.empty()) function(p);
+    for (const auto& p : c_.pins) sequential(p);
     ranges();
     overlaps();
   }
@@ -316,6 +317,22 @@ class Checker {
         .run();
   }
 
+  // A pulse's clock and a latch's enable are clock inputs; a latch's data an input.
+  void sequential(const StickPin& p) const {
+    auto input = [&](const std::string& n, bool clock, const std::string& role) {
+      auto it = pins_.find(n);
+      if (it == pins_.end()) fail(p.line, "pin " + p.name + ": its " + role + " " + n + " is not a pin");
+      if (it->second->direction != "input") fail(p.line, "pin " + p.name + ": its " + role + " " + n + " is an output");
+      if (clock && !it->second->clock)
+        fail(p.line, "pin " + p.name + ": its " + role + " " + n + " is not a clock input (pin " + n + " input clock)");
+    };
+    if (!p.pulse_of.empty()) input(p.pulse_of, true, "clock");
+    if (!p.latch_enable.empty()) {
+      input(p.latch_data, false, "data");
+      input(p.latch_enable, true, "enable");
+    }
+  }
+
   // Same messages as the builder's, which keeps its own checks.
   void ranges() const {
     for (const auto& s : c_.strips) {
@@ -361,6 +378,42 @@ class Checker {
   std::map<std::string, const StickPin*> pins_;
 };
 }  // namespace
+
+// The rule table's devices.clock_pmos stands on the clock path only: every gate of a
+// strip of that model is a clock input or a net driven by a device whose gate is on the
+// clock path (its channel's non-rail terms). A cell holding one draws no hvtp (the
+// builder's template), so no devices.logic_pmos may stand beside it.
+void check_clock_path(const StickCell& c, const RuleTable& rt) {
+  const std::string clock_pmos = rt.text("devices.clock_pmos"), logic_pmos = rt.text("devices.logic_pmos");
+  std::set<std::string> cone;
+  for (const auto& p : c.pins)
+    if (p.clock) cone.insert(p.name);
+  for (bool grew = true; grew;) {
+    grew = false;
+    for (const auto& s : c.strips)
+      for (size_t i = 1; i + 1 < s.seq.size(); i += 2) {
+        if (!cone.count(s.seq[i])) continue;
+        for (const auto& t : {term_net(s.seq[i - 1]), term_net(s.seq[i + 1])})
+          if (!kRails.count(t) && cone.insert(t).second) grew = true;
+      }
+  }
+  const StickStrip* clocked = nullptr;
+  for (const auto& s : c.strips) {
+    if (s.model != clock_pmos) continue;
+    if (!clocked) clocked = &s;
+    for (size_t i = 1; i < s.seq.size(); i += 2)
+      if (!cone.count(s.seq[i]))
+        bad(c.path, s.line, "rule devices.clock_pmos: " + clock_pmos + " stands on the clock path only, and gate " +
+                                s.seq[i] + " is not on it (" +
+                                (cone.empty() ? std::string("the cell has no clock input: pin NAME input clock")
+                                              : "nets reached from the clock inputs through gates and channels") + ")");
+  }
+  if (clocked)
+    for (const auto& s : c.strips)
+      if (s.model == logic_pmos)
+        bad(c.path, s.line, "rule devices: " + logic_pmos + " needs hvtp, which a cell with " + clock_pmos +
+                                " (line " + std::to_string(clocked->line) + ") does not draw");
+}
 
 StickCell parse_stick_text(const std::string& text, const std::string& path, const RuleTable& rt,
                            const std::map<std::string, double>& overrides) {
@@ -419,20 +472,37 @@ StickCell parse_stick_text(const std::string& text, const std::string& path, con
       if (!is_cell_name(w[1])) bad(path, ln, "nearest kit cell '" + w[1] + "' must match [a-z0-9_]+");
       c.nearest = w[1];
     } else if (k == "pin") {
-      if (w.size() < 3 || (w[2] != "input" && w[2] != "output")) bad(path, ln, "pin NAME input|output [function EXPR]");
-      StickPin p{w[1], w[2], "", ln};
-      if (w.size() >= 5 && w[3] == "function") {
+      const std::string form =
+          "pin NAME input [clock] | pin NAME output (function EXPR | pulse CLOCK | latch DATA enable ENABLE)";
+      if (w.size() < 3 || (w[2] != "input" && w[2] != "output")) bad(path, ln, form);
+      StickPin p;
+      p.name = w[1];
+      p.direction = w[2];
+      p.line = ln;
+      if (p.direction == "input") {
+        if (w.size() == 4 && w[3] == "clock")
+          p.clock = true;
+        else if (w.size() >= 4 && w[3] == "function")
+          bad(path, ln, "an input pin has no function");
+        else if (w.size() != 3)
+          bad(path, ln, form);
+      } else if (w.size() >= 5 && w[3] == "function") {
         for (size_t i = 4; i < w.size(); ++i) p.function += (i > 4 ? " " : "") + w[i];
-      } else if (w.size() != 3) {
-        bad(path, ln, "pin NAME input|output [function EXPR]");
+      } else if (w.size() == 5 && w[3] == "pulse") {
+        p.pulse_of = w[4];
+      } else if (w.size() == 7 && w[3] == "latch" && w[5] == "enable") {
+        p.latch_data = w[4];
+        p.latch_enable = w[6];
+      } else if (w.size() == 3) {
+        bad(path, ln, "an output pin needs a function, a pulse or a latch");
+      } else {
+        bad(path, ln, form);
       }
       if (!is_identifier(p.name)) bad(path, ln, "pin name '" + p.name + "' must match [A-Za-z_][A-Za-z0-9_]*");
       if (kPowerNames.count(p.name))
         bad(path, ln, "pin " + p.name + ": VGND VPWR VNB VPB are the template's power pins, not signal pins");
       if (pin_at.count(p.name))
         bad(path, ln, "pin " + p.name + " declared twice (first on line " + std::to_string(pin_at[p.name]) + ")");
-      if (p.direction == "output" && p.function.empty()) bad(path, ln, "an output pin needs a function");
-      if (p.direction == "input" && !p.function.empty()) bad(path, ln, "an input pin has no function");
       pin_at[p.name] = ln;
       c.pins.push_back(p);
     } else if (k == "net") {
@@ -469,13 +539,17 @@ StickCell parse_stick_text(const std::string& text, const std::string& path, con
                          std::string("the ") + (s.kind == 'n' ? "nmos" : "pmos") + " region's height" +
                              (fingers_literal > 1 ? " times its fingers" : ""),
                          rt, path, ln);
-      s.l_um = length_um("l", need(m, "l", path, ln), 2, " (a gate is centred on its column centre)", col,
-                         "slice.column_grid_um", "the column pitch", rt, path, ln);
-      s.first_line = to_int(need(m, "line", path, ln), path, ln);
       if (m.count("pitch")) {
         s.pitch = to_int(m["pitch"], path, ln);
         if (s.pitch < 1 || s.pitch > 4) bad(path, ln, "pitch=" + m["pitch"] + ": 1 to 4 columns from term to term");
       }
+      // a gate stands between two terms pitch columns apart
+      s.l_um = length_um("l", need(m, "l", path, ln), 2, " (a gate is centred on its column centre)", col * s.pitch,
+                         "slice.column_grid_um",
+                         s.pitch == 1 ? std::string("the column pitch")
+                                      : "the term pitch (pitch=" + std::to_string(s.pitch) + " columns)",
+                         rt, path, ln);
+      s.first_line = to_int(need(m, "line", path, ln), path, ln);
       if (m.count("taper") != m.count("from")) bad(path, ln, "taper= and from= go together");
       if (m.count("taper")) {
         s.taper = m["taper"];
@@ -493,9 +567,14 @@ StickCell parse_stick_text(const std::string& text, const std::string& path, con
       }
       c.strips.push_back(s);
     } else if (k == "gatecontact") {
-      if (w.size() != 3) bad(path, ln, "gatecontact NET line=L");
-      auto m = kv(w, 2, {"line"}, path, ln);
-      c.gate_contacts.push_back({w[1], to_int(need(m, "line", path, ln), path, ln), ln});
+      if (w.size() != 3 && w.size() != 4) bad(path, ln, "gatecontact NET line=L [side=c|n]");
+      auto m = kv(w, 2, {"line", "side"}, path, ln);
+      StickGateContact g{w[1], to_int(need(m, "line", path, ln), path, ln), ln};
+      if (m.count("side")) {
+        if (m["side"] != "c" && m["side"] != "n") bad(path, ln, "side=" + m["side"] + ": c or n");
+        g.side = m["side"][0];
+      }
+      c.gate_contacts.push_back(g);
     } else if (k == "tap") {
       if (w.size() != 4 || (w[1] != "ptap" && w[1] != "ntap")) bad(path, ln, "tap ptap|ntap NET column=C");
       auto m = kv(w, 3, {"column"}, path, ln);
@@ -534,6 +613,7 @@ StickCell parse_stick_text(const std::string& text, const std::string& path, con
     it->value = v;
   }
   Checker(c, ln).run();
+  check_clock_path(c, rt);
   return c;
 }
 

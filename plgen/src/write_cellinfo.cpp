@@ -21,7 +21,10 @@ void write_cellinfo(const Layout& l, const RuleTable& rt, std::ostream& os) {
   std::map<std::string, std::string> pins;
   for (const auto& p : l.pins)
     pins[p.name] = "{name: " + p.name + ", direction: " + p.direction + ", use: signal" +
-                   (p.function.empty() ? "" : ", function: \"" + p.function + "\"") + "}";
+                   (p.function.empty() ? "" : ", function: \"" + p.function + "\"") +
+                   (p.clock ? ", clock: true" : "") + (p.pulse_of.empty() ? "" : ", pulse: " + p.pulse_of) +
+                   (p.latch_enable.empty() ? "" : ", latch: {data: " + p.latch_data + ", enable: " + p.latch_enable + "}") +
+                   "}";
   for (const auto& p : l.power)
     pins[p] = "{name: " + p + ", direction: inout, use: " + ((p == "VGND" || p == "VNB") ? "ground" : "power") + "}";
   os << "pins:\n";

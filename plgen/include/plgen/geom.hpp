@@ -31,7 +31,8 @@ struct Shape {
   Rect r;
   std::string net;     // empty: no net of its own (a gate channel)
   std::string model;   // device model for channels
-  enum class Role { plain, rail, gate, polyroute } role = Role::plain;
+  // reserved: room kept for a net (an obstacle to the router's other nets), never drawn
+  enum class Role { plain, rail, gate, polyroute, reserved } role = Role::plain;
 };
 
 inline Rect rect(Coord x0, Coord y0, Coord x1, Coord y1) {

@@ -12,11 +12,20 @@ namespace plgen {
 
 class RuleTable;
 
+// A pin: pin NAME input [clock] | pin NAME output (function EXPR | pulse CLOCK |
+// latch DATA enable ENABLE). A clock input starts the clock path, the only place a
+// devices.clock_pmos may stand. An output is combinational (function, Liberty syntax),
+// a pulse (high for a while after each rising edge of the clock input CLOCK), or the
+// output of a latch (follows the input DATA while the clock input ENABLE is high, and
+// holds while it is low).
 struct StickPin {
   std::string name;
   std::string direction;  // input | output
-  std::string function;   // outputs only, Liberty syntax
+  std::string function;   // combinational outputs only, Liberty syntax
   int line = 0;
+  bool clock = false;     // inputs only
+  std::string pulse_of;   // a pulse output: its clock input
+  std::string latch_data, latch_enable;  // a latch output: its data and enable inputs
 };
 
 // One diffusion strip: terms on column lines `pitch` apart (pitch=1: gates on the column
@@ -51,10 +60,17 @@ struct StickParam {
   int line = 0;
 };
 
+// A poly contact. side=c (the default): on the gate-contact row between the regions,
+// joined to every gate of its net that has no contact of its own on its column line;
+// side=n: just above the end of the n gate on its column line (licon.14 from its
+// diffusion), joined to that gate only, so that the n and p gates of one column line
+// may carry different nets (a transmission gate's), the p gate taking the row. (No
+// p side: the poly contact would stand in the psdm band, which licon.9 forbids.)
 struct StickGateContact {
   std::string net;
   int at_line = 0;                 // column line of the poly contact
   int line = 0;
+  char side = 'c';                 // c | n
 };
 
 struct StickTap {
