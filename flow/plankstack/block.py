@@ -285,40 +285,101 @@ def design(views):
     return {"core": core, "tap": taps[0], "fill": fills, "instances": inst}
 
 
+def pin_roles(pins):
+    """A cell's signal pins by role, from its LEF (in LEF order): data inputs and outputs
+    (USE SIGNAL), clock inputs and clock outputs (USE CLOCK: a clocked cell's enable, a
+    pulse generator's clock and pulse)."""
+    role = {(d, u): [p for p, dd, uu in pins if dd == d and uu == u]
+            for d in ("INPUT", "OUTPUT") for u in ("SIGNAL", "CLOCK")}
+    return {"in": role[("INPUT", "SIGNAL")], "out": role[("OUTPUT", "SIGNAL")],
+            "clk_in": role[("INPUT", "CLOCK")], "clk_out": role[("OUTPUT", "CLOCK")]}
+
+
+def cell_kind(cell, roles):
+    """chain (combinational: data in, data out), clocked (a clock input and a data
+    output: a latch), or clock_source (clock outputs only: a pulse generator)."""
+    if roles["clk_out"] and not roles["out"]:
+        if not roles["clk_in"]:
+            raise SystemExit(f"block: clock cell {cell} has no clock input")
+        return "clock_source"
+    if not roles["in"] or not roles["out"]:
+        raise SystemExit(f"block: core cell {cell} has no signal input or no signal output in its LEF")
+    return "clocked" if roles["clk_in"] else "chain"
+
+
 def netlist_text(views, des=None):
-    """The Verilog of the block (see the module doc): a chain through every core cell."""
+    """The Verilog of the block (see the module doc): a chain through every
+    combinational core cell, and every clocked cell capturing the chain's end."""
     des = des or design(views)
     pins = {c: lef_pins(views[c].lef.read_text(), c) for c in des["core"]}
+    roles = {c: pin_roles(pins[c]) for c in des["core"]}
+    kind = {c: cell_kind(c, roles[c]) for c in des["core"]}
     ports = [("IN", "input"), ("OUT", "output")]
+    if any(roles[c]["clk_in"] for c in des["core"]):
+        ports.append(("CLK", "input"))
     body, wires, prev = [], [], "IN"
-    chain = des["instances"]
-    for k, (inst, cell) in enumerate(chain):
-        ins = [p for p, d, u in pins[cell] if u == "SIGNAL" and d == "INPUT"]
-        outs = [p for p, d, u in pins[cell] if u == "SIGNAL" and d == "OUTPUT"]
-        if not ins or not outs:
-            raise SystemExit(f"block: core cell {cell} has no signal input or no signal output in its LEF")
-        nxt = "OUT" if k == len(chain) - 1 else f"n{k + 1}"
-        if nxt != "OUT":
-            wires.append(nxt)
-        conn = {ins[0]: prev, outs[0]: nxt}
-        for p in ins[1:]:
-            conn[p] = f"{cell}_{p}"
-            if (conn[p], "input") not in ports:
-                ports.append((conn[p], "input"))
-        for p in outs[1:]:
-            conn[p] = f"{inst}_{p}"
-            ports.append((conn[p], "output"))
+
+    def add_port(name, direction):
+        if (name, direction) not in ports:
+            ports.append((name, direction))
+
+    def instance(inst, cell, conn):
         for p, d, u in pins[cell]:
             if u in ("POWER", "GROUND"):
                 conn[p] = "VPWR" if u == "POWER" else "VGND"
             elif p not in conn:
-                raise SystemExit(f"block: {cell} pin {p} ({d} {u}) has no place in the chain")
+                raise SystemExit(f"block: {cell} pin {p} ({d} {u}) has no place in the block")
         body.append(f"  {cell} {inst} (" + ", ".join(f".{p}({conn[p]})" for p, _, _ in pins[cell]) + ");")
+
+    chain = [(i, c) for i, c in des["instances"] if kind[c] == "chain"]
+    if not chain:
+        raise SystemExit("block: the library has no combinational core cell for the chain")
+    for k, (inst, cell) in enumerate(chain):
+        r = roles[cell]
+        nxt = "OUT" if k == len(chain) - 1 else f"n{k + 1}"
+        if nxt != "OUT":
+            wires.append(nxt)
+        conn = {r["in"][0]: prev, r["out"][0]: nxt}
+        for p in r["in"][1:]:
+            conn[p] = f"{cell}_{p}"
+            add_port(conn[p], "input")
+        for p in r["out"][1:]:
+            conn[p] = f"{inst}_{p}"
+            add_port(conn[p], "output")
+        instance(inst, cell, conn)
         prev = nxt
+    # Clock sources (pulse generators) take CLK; their k-th instance clocks the k-th
+    # instance of each clocked cell (a latch), which captures the chain's end (OUT) and
+    # drives a port of its own.
+    sources = [(i, c) for i, c in des["instances"] if kind[c] == "clock_source"]
+    source_net = []
+    for inst, cell in sources:
+        r = roles[cell]
+        conn = {p: "CLK" for p in r["clk_in"]}
+        for j, p in enumerate(r["clk_out"]):
+            conn[p] = f"{inst}_{p}"
+            wires.append(conn[p])
+        source_net.append(conn[r["clk_out"][0]])
+        instance(inst, cell, conn)
+    for cell in des["core"]:
+        if kind[cell] != "clocked":
+            continue
+        for k, inst in enumerate(i for i, c in des["instances"] if c == cell):
+            r = roles[cell]
+            conn = {p: source_net[k % len(source_net)] if source_net else "CLK" for p in r["clk_in"]}
+            conn[r["in"][0]] = "OUT"
+            for p in r["in"][1:]:
+                conn[p] = f"{cell}_{p}"
+                add_port(conn[p], "input")
+            for p in r["out"]:
+                conn[p] = f"{inst}_{p}"
+                add_port(conn[p], "output")
+            instance(inst, cell, conn)
     ports += [("VPWR", "inout"), ("VGND", "inout")]
     lines = [f"// {TOP}: generated by plankstack.block from the library's cells (do not edit).",
-             f"// A chain through every core cell, {STAGES_PER_CELL} instances of each; taps and",
-             "// fillers are physical only and are added by the P&R script.",
+             f"// A chain through every combinational core cell, {STAGES_PER_CELL} instances of each;",
+             "// pulse generators on CLK clock the latches, which capture the chain's end (OUT);",
+             "// taps and fillers are physical only and are added by the P&R script.",
              f"module {TOP} ({', '.join(p for p, _ in ports)});"]
     lines += [f"  {d} {p};" for p, d in ports]
     if wires:

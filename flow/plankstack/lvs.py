@@ -247,6 +247,36 @@ def lvs(cell, layout=None, cdl=None, folder=None):
     return LvsResult(cell, verdicts)
 
 
+RAILS = ("VPWR", "VGND", "VPB", "VNB")
+
+
+def clock_path(netlist, clock_pins):
+    """The nets of a cell's clock path: its clock input pins, and every net a device
+    whose gate is on the clock path reaches through its channel (rails excluded)."""
+    cone = set(clock_pins)
+    grew = True
+    while grew:
+        grew = False
+        for _, nodes, _, _ in netlist.devices:
+            d, g, s = nodes[0], nodes[1], nodes[2]
+            if g in cone:
+                for n in (d, s):
+                    if n not in RAILS and n not in cone:
+                        cone.add(n)
+                        grew = True
+    return cone
+
+
+def clock_pmos_off_the_clock_path(netlist_text, cell, clock_pins, clock_model):
+    """Devices of the rule table's devices.clock_pmos whose gate is not on the cell's
+    clock path (request: pfet_01v8 only on the clock path), as (device, gate)."""
+    from .extract import parse_subckt
+    net = parse_subckt(netlist_text, cell)
+    cone = clock_path(net, clock_pins)
+    return [(name, nodes[1]) for name, nodes, model, _ in net.devices
+            if model == clock_model and nodes[1] not in cone]
+
+
 def cells_with_devices(fresh=True):
     """Every core cell, and any other cell whose hand-written CDL holds devices (a tap or
     fill cell has none: its DC tests are in plankstack.funcsim). A cell without a CDL

@@ -44,13 +44,18 @@ void write_lef(const Layout& l, const RuleTable& rt, std::ostream& os) {
   os << "  SYMMETRY X Y ;\n  SITE " << rt.text("slice.site") << " ;\n";
 
   std::map<std::string, std::string> pins;  // alphabetical, as the kit writes them
-  for (const auto& p : l.pins) pins[p.name] = p.direction;
+  std::map<std::string, bool> clock;         // a clock input or a pulse output: USE CLOCK
+  for (const auto& p : l.pins) {
+    pins[p.name] = p.direction;
+    clock[p.name] = p.clock || !p.pulse_of.empty();
+  }
   for (const auto& p : l.power) pins[p] = "";
   PolySet pin_li, pin_m1;
   for (const auto& [name, dir] : pins) {
     os << "  PIN " << name << "\n";
     if (!dir.empty()) {
-      os << "    DIRECTION " << (dir == "input" ? "INPUT" : "OUTPUT") << " ;\n    USE SIGNAL ;\n";
+      os << "    DIRECTION " << (dir == "input" ? "INPUT" : "OUTPUT") << " ;\n    USE " << (clock[name] ? "CLOCK" : "SIGNAL")
+         << " ;\n";
       double gate = 0, diffa = 0;
       for (const auto& d : l.devices)
         if (d.g == name) gate += rt.to_um(d.w) * rt.to_um(d.l);
