@@ -10,7 +10,7 @@ MACRO pl_pgen_1
   SITE plsite ;
   PIN CLK
     DIRECTION INPUT ;
-    USE SIGNAL ;
+    USE CLOCK ;
     ANTENNAGATEAREA 0.850000 ;
     PORT
       LAYER li1 ;
@@ -26,7 +26,7 @@ MACRO pl_pgen_1
   END CLK
   PIN P
     DIRECTION OUTPUT ;
-    USE SIGNAL ;
+    USE CLOCK ;
     ANTENNADIFFAREA 2.405000 ;
     PORT
       LAYER li1 ;

@@ -30,7 +30,7 @@ MACRO pl_plat_2
   END D
   PIN P
     DIRECTION INPUT ;
-    USE SIGNAL ;
+    USE CLOCK ;
     ANTENNAGATEAREA 0.581200 ;
     PORT
       LAYER li1 ;
