@@ -540,3 +540,133 @@ def test_unknown_kit_stops_sta(monkeypatch):
         sta.main([])
     with pytest.raises(SystemExit, match="nokit"):
         sta.build()
+
+
+# ----------------------------------------------------------------------------- latches
+
+def _clocked_cells():
+    """Core cells with a clock input (their LEF's USE CLOCK input pins)."""
+    out = []
+    for c in C.core_cells():
+        roles = block.pin_roles(block.lef_pins((paths.ROOT / "cells" / c / f"{c}.lef").read_text(), c))
+        if roles["clk_in"] and roles["out"]:
+            out.append(c)
+    return out
+
+
+def test_block_clocks_every_clocked_cell_through_a_pulse_generator(result):
+    """The block has a clock: CLK drives the pulse generators, each of which drives a
+    latch's enable; every clocked cell of the library is in it."""
+    netlist = Path(result["netlist"]).read_text()
+    insts = sta.block_instances(netlist)
+    clocked = _clocked_cells()
+    assert clocked, "the library has no clocked cell"
+    for cell in clocked:
+        mine = [i for i, (c, _) in insts.items() if c == cell]
+        assert len(mine) == block.STAGES_PER_CELL
+    assert re.search(r"^\s*input CLK;", netlist, re.M)
+
+
+@pytest.mark.parametrize("kind", ["setup", "hold"])
+def test_sta_reports_the_latch_check(result, kind):
+    """At tt and ss, OpenSTA reports the worst setup and hold checks at a latch's data
+    pin, clocked at that latch's enable on its closing (falling) edge, with a clock
+    arrival that comes through the pulse generator (not an ideal clock)."""
+    netlist = Path(result["netlist"]).read_text()
+    insts = sta.block_instances(netlist)
+    assert set(result["corners"]) == set(corner_list())
+    for corner, r in result["corners"].items():
+        p = r["paths"][kind]
+        chk = p["check"]
+        inst, pin = chk["pin"].split("/")
+        assert insts[inst][0] in _clocked_cells(), chk
+        assert chk["clock_pin"].split("/")[0] == inst and chk["clock_edge"] == "fall", chk
+        assert kind in chk["role"], chk
+        assert chk["clock_delay_ns"] > 0.05, chk
+        ind = r["independent_checks"][kind]
+        print(f"{corner} {kind}: {chk['pin']} required {chk['required_ns']:.4f} slack {p['slack_ns']:.4f}; "
+              f"clock {chk['clock_delay_ns']:.4f} (independent {ind['clock_delay_ns']:.4f} via {ind['clock_source']}), "
+              f"{kind} {chk['margin_ns']:.4f} (independent {ind['margin_ns']:.4f})")
+        assert p["slack_ns"] >= 0, (corner, kind, p["slack_ns"])
+
+
+@pytest.mark.parametrize("kind", ["setup", "hold"])
+def test_latch_check_agrees_with_the_pulser_and_latch_liberty(result, kind):
+    """STA's clock arrival at the latch's enable and its setup/hold value equal the
+    independent composition from the pulse generator's CLK -> P arc and the latch's
+    constraint table (sta.independent_check)."""
+    for corner, r in result["corners"].items():
+        assert r["independent_checks"][kind]["agrees"], (corner, r["independent_checks"][kind])
+
+
+def _damaged_libs(r, tmp_path, tag, edit):
+    out = []
+    for f in r["liberty_files"]:
+        lib = copy.deepcopy(L.read(f))
+        for cell in lib.groups("cell"):
+            edit(cell)
+        o = tmp_path / tag / Path(f).name
+        o.parent.mkdir(parents=True, exist_ok=True)
+        o.write_text(L.write(lib))
+        out.append(o)
+    return out
+
+
+def _scale_tables(cell, pred, factor):
+    for pin in cell.groups("pin"):
+        for tm in pin.groups("timing"):
+            for g in tm.groups():
+                if pred(tm, g):
+                    t = L.Table.of(g)
+                    t.values = t.values * factor
+                    t.store(g)
+
+
+@pytest.mark.parametrize("kind", ["setup", "hold"])
+def test_pulser_fall_arc_doubled_is_caught(result, tmp_path, kind):
+    """Damage: the pulse generator's CLK -> P fall delays x2: the independent clock
+    arrival moves far outside the tolerance of STA's."""
+    for corner, r in result["corners"].items():
+        src = r["independent_checks"][kind]["clock_source"].split("/")[0]
+        src_cell = sta.block_instances(Path(result["netlist"]).read_text())[src][0]
+
+        def edit(cell):
+            if cell.name == src_cell:
+                _scale_tables(cell, lambda tm, g: g.kind == "cell_fall", 2.0)
+        bad = dict(r, liberty_files=[str(p) for p in _damaged_libs(r, tmp_path, f"{corner}_{kind}", edit)])
+        ind = sta.independent_check(bad, kind, Path(result["netlist"]).read_text())
+        assert not sta.check_agrees(r["paths"][kind]["check"]["clock_delay_ns"], ind["clock_delay_ns"]), corner
+
+
+def test_latch_setup_and_hold_swapped_are_caught(result, tmp_path):
+    """Damage: the latch's setup and hold tables swapped (timing_type renamed): the
+    independent setup or hold value no longer agrees with STA's."""
+    netlist = Path(result["netlist"]).read_text()
+    for corner, r in result["corners"].items():
+        latch = sta.block_instances(netlist)[r["paths"]["setup"]["check"]["pin"].split("/")[0]][0]
+
+        def edit(cell):
+            if cell.name != latch:
+                return
+            for pin in cell.groups("pin"):
+                for tm in pin.groups("timing"):
+                    t = tm.attr("timing_type", "")
+                    if t.startswith("setup_") or t.startswith("hold_"):
+                        kind, edge = t.split("_")
+                        tm.set_attr("timing_type", L.quote(("hold_" if kind == "setup" else "setup_") + edge))
+        bad = dict(r, liberty_files=[str(p) for p in _damaged_libs(r, tmp_path, f"{corner}_swap", edit)])
+        caught = [not sta.check_agrees(r["paths"][k]["check"]["margin_ns"],
+                                       sta.independent_check(bad, k, netlist)["margin_ns"]) for k in ("setup", "hold")]
+        assert all(caught), (corner, caught)
+
+
+@pytest.mark.parametrize("ratio, ok", [(1 + TOL + EPS, False), (1 + TOL - EPS, True), (1 - TOL + EPS, True),
+                                       (1 - TOL - EPS, False), (2.0, False), (0.5, False)])
+def test_check_tolerance_on_a_large_value(ratio, ok):
+    assert sta.check_agrees(0.3 * ratio, 0.3) is ok
+
+
+@pytest.mark.parametrize("delta_ns, ok", [(sta.CHECK_FLOOR_NS * 1.001, False), (sta.CHECK_FLOOR_NS * 0.999, True),
+                                          (-sta.CHECK_FLOOR_NS * 0.999, True), (-sta.CHECK_FLOOR_NS * 1.001, False)])
+def test_check_floor_on_a_value_near_zero(delta_ns, ok):
+    assert sta.check_agrees(0.001 + delta_ns, 0.001) is ok

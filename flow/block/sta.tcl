@@ -87,3 +87,19 @@ foreach port [lsort $input_names] {
     set ends [find_timing_paths -path_delay max -from [get_ports $port]]
     if {[llength $ends]} { sta_report_path "from:$port" [lindex $ends 0] }
 }
+# The worst setup and hold checks at the clocked cells' data pins (the latches): the
+# data path, then the check: the required time, the library's setup or hold value
+# (margin) and the clock's arrival at the check pin (through the pulse generator).
+set data_pins [all_registers -data_pins]
+foreach {kind delay} {setup max hold min} {
+    if {![llength $data_pins]} { break }
+    set ends [find_timing_paths -path_delay $delay -to $data_pins]
+    if {![llength $ends]} { continue }
+    set pe [lindex $ends 0]
+    sta_report_path $kind $pe
+    set clk_path [$pe target_clk_path]
+    puts "STA_CHECK: $kind [get_full_name [$pe pin]] [sta::format_time [$pe data_required_time] 6]\
+          [sta::format_time [$pe margin] 6] [sta::format_time [$pe target_clk_delay] 6]\
+          [$pe is_latch_check] [$pe check_role]\
+          [get_full_name [get_property $clk_path pin]] [sta_edge $clk_path]"
+}

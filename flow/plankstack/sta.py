@@ -21,10 +21,15 @@ capacitance of every load pin, or the SDC's set_load for an output port), times
 derate.tcl's late derate (early on the min path); within PATH_DELAY_TOLERANCE (5 %,
 see there why). main() exits 1 when a path misses it.
 
-The block has no CLK port: the SDC's `create_clock -name clk ... [get_ports CLK]`
-then gets an empty port list, which OpenSTA takes as a virtual clock of the same
-name and period (three warnings 'port CLK not found'). run_corner() checks that the
-clock exists with the SDC's period, so a changed SDC cannot pass silently.
+The block's CLK port carries the SDC's clock, propagated (the SDC's
+set_propagated_clock: the pulse generators are the clock network); run_corner() checks
+that the clock exists with the SDC's period, so a changed SDC cannot pass silently.
+The worst setup and hold checks at the latches' data pins (path kinds setup, hold)
+are reported with their check: the required time, the latch's setup or hold value
+and the clock's arrival at the latch's enable (STA_CHECK lines of sta.tcl). Each is
+held to an independent composition (independent_check): the pulse generator's
+CLK -> P arc to the enable's closing edge at the SPEF load of the enable net, and the
+latch's constraint table at the enable's and the data's transitions.
 
 Outputs: build/block/reports/sta_<corner>.txt (full path reports),
 build/block/sta/<corner>/ (SPEF, logs), build/block/sta_results.json,
@@ -63,6 +68,11 @@ RAIL_NETS = ("VPWR", "VGND")
 PATH_DELAY_TOLERANCE = 0.05
 
 
+# A check's clock arrival and setup/hold value against the independent figures: the
+# path tolerance, or 2 ps where the value is near zero (the spec's arc_resimulation floor).
+CHECK_FLOOR_NS = 0.002
+
+
 def path_delay_agrees(sta_ns, independent_ns, tolerance=PATH_DELAY_TOLERANCE):
     """|sta_ns - independent_ns| <= tolerance x independent_ns (both positive)."""
     if independent_ns <= 0 or sta_ns <= 0:
@@ -95,6 +105,12 @@ def sdc_clock_name():
     return m.group(1)
 
 
+def sdc_clock_port():
+    """The port the SDC's create_clock names (get_ports [-quiet] PORT)."""
+    m = re.search(r"^create_clock\b.*\[get_ports(?:\s+-quiet)?\s+(\S+)\]", SDC.read_text(), re.M)
+    return m.group(1)
+
+
 def late_derate():
     m = re.search(r"set_timing_derate\s+-late\s+([\d.]+)", DERATE.read_text())
     return float(m.group(1))
@@ -106,8 +122,8 @@ def early_derate():
 
 
 def is_min(kind):
-    """Whether a path kind (max, min, from:<port>) is timed early (min)."""
-    return kind == "min"
+    """Whether a path kind (max, min, from:<port>, setup, hold) is timed early (min)."""
+    return kind in ("min", "hold")
 
 
 def spef(odb, corner, rc, out):
@@ -150,6 +166,14 @@ def run_corner(corner, libs, spef_path, netlist, report, out):
         if len(p["path_points"]) != p["points"]:
             raise SystemExit(f"sta: {corner}: {p['points']} points on the {kind} path, "
                              f"{len(p['path_points'])} reported (see {out / 'sta.log'})")
+    for m in re.finditer(r"^STA_CHECK:\s*(setup|hold)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\d)\s+(\S+(?: \S+)?)\s+(\S+)\s+(rise|fall)\s*$",
+                         log, re.M):
+        kind, pin, req, margin, clk_delay, latch, role, clk_pin, clk_edge = m.groups()
+        if kind not in paths_:
+            raise SystemExit(f"sta: {corner}: a {kind} check without its path (see {out / 'sta.log'})")
+        paths_[kind]["check"] = {"pin": pin, "required_ns": float(req), "margin_ns": float(margin),
+                                 "clock_delay_ns": float(clk_delay), "latch_check": latch == "1", "role": role,
+                                 "clock_pin": clk_pin, "clock_edge": clk_edge}
     clocks = {m.group(1): float(m.group(2)) for m in re.finditer(r"^STA_CLOCK:\s*(\S+)\s+(\S+)", log, re.M)}
     if not {"max", "min"} <= set(paths_):
         raise SystemExit(f"sta: {corner}: no worst paths reported (see {out / 'sta.log'})")
@@ -235,6 +259,15 @@ def build(views_folder=None, out=None):
                 "startpoint": ind["startpoint"], "endpoint": ind["endpoint"],
                 "sta_minus_independent": (got - ind["delay_ns"]) / ind["delay_ns"],
                 "tolerance": PATH_DELAY_TOLERANCE, "agrees": path_delay_agrees(got, ind["delay_ns"])}
+        res["independent_checks"] = {}
+        for kind, p in res["paths"].items():
+            if "check" not in p:
+                continue
+            ind = independent_check(res, kind, Path(netlist).read_text())
+            chk = p["check"]
+            ind["agrees"] = (check_agrees(chk["clock_delay_ns"], ind["clock_delay_ns"])
+                             and check_agrees(chk["margin_ns"], ind["margin_ns"]))
+            res["independent_checks"][kind] = ind
         res["independent"] = res["independent_paths"]["max"]
         results["corners"][corner] = res
     (out / "sta_results.json").write_text(json.dumps(results, indent=1, sort_keys=True) + "\n")
@@ -257,6 +290,15 @@ def write_summary(res, path):
                          f"x {ind['derate']:g} {'early' if is_min(kind) else 'late'} derate): "
                          f"{ind['delay_ns']:.4f} ns; STA {100 * ind['sta_minus_independent']:+.2f} % "
                          f"({'within' if ind['agrees'] else 'OUTSIDE'} {100 * ind['tolerance']:g} %)")
+        for kind, ind in r.get("independent_checks", {}).items():
+            chk = r["paths"][kind]["check"]
+            lines.append(f"  {kind} check at {chk['pin']} ({chk['role']}, clock {chk['clock_pin']} {chk['clock_edge']}): "
+                         f"required {chk['required_ns']:.4f} ns, slack {r['paths'][kind]['slack_ns']:.4f} ns; "
+                         f"clock arrival {chk['clock_delay_ns']:.4f} ns (independent {ind['clock_delay_ns']:.4f} ns "
+                         f"through {ind['clock_source']}), {kind} {chk['margin_ns']:.4f} ns (independent "
+                         f"{ind['margin_ns']:.4f} ns, {ind['timing_type']}) "
+                         f"({'within' if ind['agrees'] else 'OUTSIDE'} {100 * PATH_DELAY_TOLERANCE:g} % or "
+                         f"{1000 * CHECK_FLOOR_NS:g} ps)")
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")
 
@@ -579,7 +621,12 @@ def independent_path_delay(points, loads, liberty_files, spef_path, input_slew_n
     wire = spef_net_caps(spef_path)
     # OpenSTA reads the SDC's numbers in the units of the first Liberty file it reads
     sdc_t, sdc_c = libs.first_units()
-    slew_ns = sdc_value("set_input_transition") * sdc_t if input_slew_ns is None else input_slew_ns
+    if input_slew_ns is not None:
+        slew_ns = input_slew_ns
+    elif points[0]["pin"] == sdc_clock_port():
+        slew_ns = 0.0       # the SDC sets no transition on the clock port: an ideal edge
+    else:
+        slew_ns = sdc_value("set_input_transition") * sdc_t
     port_load = sdc_value("set_load") * sdc_c if output_load_pf is None else output_load_pf
     early = is_min(kind)
     if derate is None:
@@ -620,6 +667,104 @@ def independent_path_delay(points, loads, liberty_files, spef_path, input_slew_n
             "startpoint": points[0]["pin"], "endpoint": points[-1]["pin"], "stages": stages}
 
 
+def _constraint_table(g, templates):
+    """A setup/hold constraint table as {'related', 'constrained', 'values'[related][constrained]}:
+    related_pin_transition and constrained_pin_transition, in whichever order the
+    template names them."""
+    tmpl = templates.get(g["args"][0] if g["args"] else "", {})
+    axes = {}
+    for k in ("1", "2"):
+        var = tmpl.get(f"variable_{k}")
+        idx = _floats(g["attrs"][f"index_{k}"][0]) if f"index_{k}" in g["attrs"] else tmpl.get(f"index_{k}")
+        if var not in ("related_pin_transition", "constrained_pin_transition") or idx is None:
+            raise SystemExit(f"sta: constraint table {g['type']} has variable_{k} {var!r}")
+        axes[var] = idx
+    rows = [_floats(r) for r in g["attrs"]["values"]]
+    if tmpl.get("variable_1") != "related_pin_transition":
+        rows = [list(col) for col in zip(*rows)]
+    return {"slew": axes["related_pin_transition"], "load": axes["constrained_pin_transition"], "values": rows}
+
+
+def block_instances(netlist_text):
+    """{instance: (cell, {pin: net})} of the generated block netlist."""
+    out = {}
+    for m in re.finditer(r"^\s*(\w+)\s+(\w+)\s*\((.*)\);\s*$", netlist_text, re.M):
+        if m.group(1) in ("module", "input", "output", "inout", "wire"):
+            continue
+        out[m.group(2)] = (m.group(1), dict(re.findall(r"\.(\w+)\((\w+)\)", m.group(3))))
+    return out
+
+
+def independent_check(r, kind, netlist_text):
+    """The setup or hold check of the worst path of `kind` at a clocked cell (a
+    latch), from the Liberty tables and SPEF alone, as STA composes it: the clock's
+    arrival at the latch's enable, the pulse generator's arc from an ideal CLK rising
+    edge (the SDC gives the clock port no transition) to the enable's checked edge at
+    the enable net's load (SPEF total + the Liberty capacitance of every pin on it),
+    times the derate of the capture clock (early for setup, late for hold); and the
+    latch's setup or hold value (its <kind>_<edge> constraint table) at the enable's
+    transition there and the data's transition at D (the last arc of the independent
+    data path). Returns {'clock_delay_ns', 'margin_ns', ...}."""
+    p = r["paths"][kind]
+    chk = p["check"]
+    latch_inst, data_pin = chk["pin"].split("/")
+    clk_inst, enable_pin = chk["clock_pin"].split("/")
+    if clk_inst != latch_inst:
+        raise SystemExit(f"sta: the {kind} check at {chk['pin']} is clocked at another instance's pin {chk['clock_pin']}")
+    insts = block_instances(netlist_text)
+    latch_cell, latch_conn = insts[latch_inst]
+    enable_net = latch_conn[enable_pin]
+    libs = _LibertySet(r["liberty_files"])
+    drivers, load_pins = [], []
+    for inst, (cell, conn) in insts.items():
+        for pin, net in conn.items():
+            if net != enable_net:
+                continue
+            c, _, _, _ = libs.cell(cell)
+            direction = next((pg["attrs"].get("direction") for pg in c["groups"]
+                              if pg["type"] == "pin" and pg["args"] and pg["args"][0] == pin), None)
+            (drivers if direction == "output" else load_pins).append((inst, cell, pin))
+    if len(drivers) != 1:
+        raise SystemExit(f"sta: enable net {enable_net} of {latch_inst} has {len(drivers)} drivers")
+    src_inst, src_cell, src_pin = drivers[0]
+    src_conn = insts[src_inst][1]
+    clock_port = sdc_clock_port()
+    src_in = [pin for pin, net in src_conn.items() if net == clock_port]
+    if len(src_in) != 1:
+        raise SystemExit(f"sta: {src_inst} ({src_cell}) does not take the clock port {clock_port} on one pin")
+    edge = chk["clock_edge"]
+    wire = spef_net_caps(r["spef"])
+    load_pf = wire[enable_net] + sum(libs.pin_cap_pf(cell, pin, edge) for _, cell, pin in load_pins)
+    _, _, t_unit, c_unit = libs.cell(src_cell)
+    arcs = libs.arc_tables(src_cell, src_in[0], src_pin, "rise", edge)
+    if len(arcs) != 1:
+        raise SystemExit(f"sta: {src_cell} has {len(arcs)} arcs {src_in[0]} rise -> {src_pin} {edge}")
+    _, dtab, ttab = arcs[0]
+    derate = early_derate() if kind == "setup" else late_derate()
+    clock_delay = table_value(dtab, 0.0, load_pf / c_unit) * t_unit * derate
+    enable_slew = table_value(ttab, 0.0, load_pf / c_unit) * t_unit
+    data = corner_independent_delay(r, kind=kind)
+    data_slew = data["stages"][-1]["transition_ns"]
+    c, templates, lt_unit, _ = libs.cell(latch_cell)
+    ttype = f"{kind}_{'falling' if edge == 'fall' else 'rising'}"
+    groups = [tg for tg in _timing_groups(c, enable_pin, data_pin) if tg["attrs"].get("timing_type") == ttype]
+    if len(groups) != 1:
+        raise SystemExit(f"sta: {latch_cell} has {len(groups)} {ttype} checks of {data_pin} against {enable_pin}")
+    tabs = {s["type"]: s for s in groups[0]["groups"]}
+    data_edge = p["path_points"][-1]["edge"]
+    tab = _constraint_table(tabs[f"{data_edge}_constraint"], templates)
+    margin = table_value(tab, enable_slew / lt_unit, data_slew / lt_unit) * lt_unit
+    return {"clock_delay_ns": clock_delay, "margin_ns": margin, "enable_net": enable_net, "enable_load_pf": load_pf,
+            "enable_slew_ns": enable_slew, "data_slew_ns": data_slew, "data_edge": data_edge,
+            "clock_source": f"{src_inst}/{src_pin}", "derate": derate, "timing_type": ttype}
+
+
+def check_agrees(sta_ns, independent_ns, tolerance=PATH_DELAY_TOLERANCE, floor_ns=CHECK_FLOOR_NS):
+    """STA's figure of a check against the independent one: within tolerance x |it|, or
+    floor_ns (a setup or hold value may be near zero)."""
+    return abs(sta_ns - independent_ns) <= max(tolerance * abs(independent_ns), floor_ns)
+
+
 def corner_independent_delay(r, spef_path=None, kind="max"):
     """independent_path_delay() of one corner's result (run_corner) for its path of
     `kind` (max, min, from:<port>), from the Liberty files and SPEF that corner read
@@ -634,7 +779,9 @@ def main(argv=None):
     kit.check()
     res = build(a.views, a.out)
     print((block.run_folder(a.out) / "reports" / "sta_summary.txt").read_text(), end="")
-    return 0 if all(i["agrees"] for r in res["corners"].values() for i in r["independent_paths"].values()) else 1
+    ok = all(i["agrees"] for r in res["corners"].values() for i in r["independent_paths"].values())
+    ok &= all(i["agrees"] for r in res["corners"].values() for i in r.get("independent_checks", {}).values())
+    return 0 if ok else 1
 
 
 if __name__ == "__main__":
