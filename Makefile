@@ -89,9 +89,14 @@ update-reports: cells
 update-vectors: cells
 	@$(PYTHON) -m plankstack.funcsim --write-vectors
 
-# --- tests: plgen's unit tests, then every sign-off test ------------------------------
+# --- tests: plgen's unit tests, then every sign-off test, in the CI order -------------
+# (tests/conftest.py ci_stage): the central cells and the routed block, then the
+# sequential cells with their Liberty arcs, then every other cell; each stage only
+# after the one before passed.
+CI_STAGES := central sequential more
 test: kit test-plgen cells
-	@$(PYTHON) -m pytest tests -v --tb=short -p no:cacheprovider
+	@for stage in $(CI_STAGES); do echo "=== tests, stage $$stage ==="; \
+	  $(PYTHON) -m pytest tests -v --tb=short -p no:cacheprovider --ci-stage $$stage || exit 1; done
 
 clean:
 	rm -rf $(BUILD)

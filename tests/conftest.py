@@ -12,6 +12,54 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "flow"))
 
 
+# --------------------------------------------------------------------------------------
+# CI order (brief key order_central_block_sequential_then_more): `make test` runs the
+# tests in three stages, each only after the one before passed: the central cells'
+# checks and the routed block, then the sequential cells with their Liberty arcs and
+# the pulser+latch pair, then every other cell. A test's stage: by the cell it is
+# parametrized with (a central cell of ../shared/spec/brief.yaml: central, or
+# sequential when it has a clock input; any other cell: more), else by its module.
+CI_STAGES = ("central", "sequential", "more")
+SEQUENTIAL_MODULES = ("test_pair", "test_margin", "test_seqlib")
+
+
+def central_cells():
+    from plankstack import paths
+    import yaml
+    with open(paths.SPEC.parent / "brief.yaml") as f:
+        return yaml.safe_load(f)["cells"]["central"]
+
+
+def ci_stage(module, cell, central=None):
+    """The stage of a test of `module` (its file's stem) parametrized with `cell` (or None)."""
+    from plankstack import tools
+    if cell is not None:
+        if cell not in (central if central is not None else central_cells()):
+            return "more"
+        return "sequential" if tools.is_clocked(cell) else "central"
+    return "sequential" if module in SEQUENTIAL_MODULES else "central"
+
+
+def pytest_addoption(parser):
+    parser.addoption("--ci-stage", choices=CI_STAGES, default=None,
+                     help="run only the tests of one CI stage (conftest.ci_stage)")
+
+
+def pytest_collection_modifyitems(config, items):
+    stage = config.getoption("--ci-stage")
+    if not stage:
+        return
+    central = central_cells()
+    keep, drop = [], []
+    for item in items:
+        cs = getattr(item, "callspec", None)
+        cell = cs.params.get("cell") if cs else None
+        (keep if ci_stage(item.module.__name__.split(".")[-1], cell, central) == stage else drop).append(item)
+    if drop:
+        config.hook.pytest_deselected(items=drop)
+    items[:] = keep
+
+
 @pytest.fixture(scope="session")
 def root():
     return ROOT

@@ -250,6 +250,17 @@ def cell_class(name):
     return cls
 
 
+def is_clocked(name):
+    """Whether a cell has a clock input (a stick line `pin NAME input clock`): a
+    sequential cell (a latch, a pulse generator). Read from the source, like cell_class."""
+    src = paths.cell_src(name) / f"{name}.stk"
+    for line in src.read_text().splitlines():
+        tok = line.split("#", 1)[0].split()
+        if len(tok) == 4 and tok[0] == "pin" and tok[2] == "input" and tok[3] == "clock":
+            return True
+    return False
+
+
 def cells(*classes):
     """The library's cells found in cells/*/ (each folder with its stick source), in name
     order, of the given classes (default: every class). Never a typed list: a new cell

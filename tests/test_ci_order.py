@@ -1,0 +1,83 @@
+"""CI order (brief key order_central_block_sequential_then_more): "the central cells
+and, for row cells, the routed block come first, sequential cells with their Liberty
+arcs, and more cells only after these pass". `make test` runs pytest once per stage of
+conftest.CI_STAGES, in that order, stopping at the first that fails; conftest.ci_stage
+puts each test in one stage. This checks the stages partition the tests, hold what
+they should, and that the Makefile runs them in order."""
+import re
+import subprocess
+import sys
+
+import pytest
+
+import conftest
+from conftest import ROOT
+from plankstack import tools
+
+
+def collected(*args):
+    r = subprocess.run([sys.executable, "-m", "pytest", "tests", "--collect-only", "-q", "-p", "no:cacheprovider",
+                        *args], cwd=ROOT, capture_output=True, text=True)
+    assert r.returncode == 0, r.stdout[-2000:] + r.stderr[-2000:]
+    return {ln.strip() for ln in r.stdout.splitlines() if "::" in ln}
+
+
+@pytest.fixture(scope="module")
+def stages():
+    return {s: collected("--ci-stage", s) for s in conftest.CI_STAGES}
+
+
+def test_stages_partition_the_tests(stages):
+    every = collected()
+    union = set().union(*stages.values())
+    assert union == every, sorted(every ^ union)[:10]
+    names = list(stages)
+    for i, a in enumerate(names):
+        for b in names[i + 1:]:
+            assert not stages[a] & stages[b], (a, b, sorted(stages[a] & stages[b])[:5])
+
+
+def test_each_stage_holds_its_cells(stages):
+    central = conftest.central_cells()
+    for cell in tools.cells():
+        want = conftest.ci_stage("any", cell, central)
+        mine = {t for s, ts in stages.items() for t in ts if f"[{cell}]" in t or f"-{cell}]" in t or f"[{cell}-" in t}
+        assert mine, cell
+        assert all(t in stages[want] for t in mine), (cell, want)
+    assert any("test_block.py" in t for t in stages["central"])
+    assert any("test_sta.py" in t for t in stages["central"])
+
+
+def test_sequential_cells_come_after_the_central_ones():
+    central = conftest.central_cells()
+    seq = [c for c in central if tools.is_clocked(c)]
+    assert seq and all(conftest.ci_stage("any", c, central) == "sequential" for c in seq)
+    comb = [c for c in central if not tools.is_clocked(c)]
+    assert comb and all(conftest.ci_stage("any", c, central) == "central" for c in comb)
+    assert conftest.ci_stage("any", "pl_tap_1", central) == "more"
+    assert conftest.ci_stage("test_pair", None, central) == "sequential"
+
+
+def make_test_stages(makefile_text):
+    """The stages `make test` runs, in order, and whether a failing stage stops it."""
+    stages = re.search(r"^CI_STAGES\s*:=\s*(.+)$", makefile_text, re.M).group(1).split()
+    rule = re.search(r"^test:.*\n((?:\t.*\n)+)", makefile_text, re.M).group(1)
+    stops = "--ci-stage $$stage || exit 1" in rule and "for stage in $(CI_STAGES)" in rule
+    return stages, stops
+
+
+def test_make_test_runs_the_stages_in_order_and_stops():
+    stages, stops = make_test_stages((ROOT / "Makefile").read_text())
+    assert stages == list(conftest.CI_STAGES) == ["central", "sequential", "more"]
+    assert stops
+
+
+@pytest.mark.parametrize("damage", ["order", "no_stop"])
+def test_damaged_makefile_is_caught(damage):
+    text = (ROOT / "Makefile").read_text()
+    if damage == "order":
+        text = text.replace("CI_STAGES := central sequential more", "CI_STAGES := central more sequential")
+    else:
+        text = text.replace("--ci-stage $$stage || exit 1", "--ci-stage $$stage")
+    stages, stops = make_test_stages(text)
+    assert stages != ["central", "sequential", "more"] or not stops
