@@ -29,6 +29,10 @@ not, as they come with the machine image):
     make test   # the tests CI runs (plgen's unit tests, then pytest -v)
 
 CI runs `.ci/run`, which calls `make test` under a 60-minute bound and prints `UNMET.md`.
+`make test` runs pytest in the CI order, one stage after another and only while they
+pass (`tests/conftest.py` `ci_stage`): the central cells' checks and the routed block,
+then the sequential cells with their Liberty arcs and the pulser and latch pair, then
+every other cell (`pytest tests --ci-stage central|sequential|more` runs one).
 
 `make JOBS=N` sets how many simulator sessions and tool threads run at once (default
 `nproc`; each ngspice session runs one thread); the flows read it as `PLANKSTACK_JOBS`.
@@ -56,8 +60,8 @@ rule table, plgen binary), naming the target that rebuilds it; make rebuilds fir
 | `make lib` | Liberty at tt, ss, ff, one ngspice session per cell and corner | build/lib (Liberty), build/char (decks, logs) |
 | `make specify` | the Verilog specify delays agree with the committed Liberty | (reads only) |
 | `make bench` | an independent bench against the Liberty tables | build/bench |
-| `make block` | OpenROAD places and routes `pl_block`, a chain through every core cell (netlist generated); DRC and LVS of the merged GDS | build/block |
-| `make sta` | OpenSTA on the routed block at tt and ss with the spec's SDC | build/block |
+| `make block` | OpenROAD places and routes `pl_block` (netlist generated from the cells' LEFs): a chain through every combinational core cell, and on a clock port CLK the pulse generators (USE CLOCK outputs), each clocking one latch that captures the chain's end; DRC and LVS of the merged GDS | build/block |
+| `make sta` | OpenSTA on the routed block at tt and ss with the spec's SDC (the clock propagated through the pulse generators): worst paths, and the worst setup and hold checks at the latches, each held to an independent figure from the Liberty tables | build/block |
 | `make xor` | KLayout XOR of diff, poly and met1 against every hd cell | build/gds |
 | `make reports` | `reports/<cell>.md` of every core cell beside its nearest hd cell: ours, the hd cell's own layout extracted and characterised through the same flow (`plankstack.kitchar`), and the kit's Liberty for reference; every arc, pin and input state; a "What changed" section from `reports/changes/<cell>.yaml` | build/reports, build/kitchar, build/leakbench |
 
@@ -137,7 +141,22 @@ specify block and datasheet, and `make test` checks them. Nothing else names a c
 
 Terms sit on column lines, gates halfway between them; n strips hug the VGND side
 of the nmos region and p strips the VPWR side of the pmos region, with the
-gate-contact row between. `tap ptap|ntap NET column=C` draws a tap. `net NAME ...`
+gate-contact row between. A gate joins its net's nearest contact on that row; where
+the n and p gates of one column line carry different nets (a transmission gate's),
+`gatecontact NET line=L side=n` puts a contact just above the n gate (licon.14 from its
+diffusion), which that gate alone joins, and the p gate takes the row (a poly contact
+on the p side would stand in the psdm band, which licon.9 forbids); its anchor is
+`gcn@L`.
+
+Pins: `pin NAME input [clock]`, and an output is combinational (`function EXPR`), a
+pulse (`pulse CLOCK`: high for a while after each rising edge of the clock input CLOCK)
+or a latch's (`latch DATA enable ENABLE`: follows DATA while the clock input ENABLE is
+high). Clock pins and pulse outputs are `USE CLOCK` in the LEF. The rule table's
+`devices.clock_pmos` (sky130_fd_pr__pfet_01v8) may stand only on the clock path: every
+gate of such a strip is a clock input or a net a device gated from the clock path
+drives through its channel; and a cell holding one draws no hvtp, so no hvt pfet may
+stand beside it (`tests/test_clock_path.py` checks the same on every extracted
+netlist). `tap ptap|ntap NET column=C` draws a tap. `net NAME ...`
 declares internal nets; every net a source uses is a pin, a rail (VGND, VPWR) or a
 declared net. Rails, wells, implant bands and the pwell come from the template.
 
@@ -147,7 +166,8 @@ A series stack (pl_nand4_4):
     strip n sky130_fd_pr__nfet_01v8 w=1.00 l=0.18 line=1 pitch=2 taper=alpha from=Y : VGND A ~n1 B ~n2 C ~n3 D Y
 
 - `pitch=P`: terms P columns apart (default 1: gates on column centres; 2: gates on
-  column lines, room for a longer gate or a step in the diffusion).
+  column lines, room for a longer gate or a step in the diffusion); a gate is at most
+  P columns long.
 - `~net`: a term without a contact, the shared diffusion of a stack (inner terms only).
 - `taper=ALPHA from=NET`: the device at position i from the nearest term of NET gets
   `w * ALPHA^i` (alpha^i (W/L) at one L), rounded to the grid; ALPHA is a number or a
@@ -159,14 +179,16 @@ A series stack (pl_nand4_4):
 
 Every `connect` is routed by plgen's maze router (below), straight ones included;
 anchors are `n@L`, `p@L` (a term's contact stack on column line L), `gc@L` (a gate
-contact) and `rail`; layers are `poly`, `li1`, `met1` (`met2` is kept for the lines
+contact on the row), `gcn@L` (an n-side gate contact) and `rail`; layers are `poly`, `li1`, `met1` (`met2` is kept for the lines
 that cross slices). A pin's label, the extracted port, stands at the middle of the
 first anchor of its first connection.
 
 plgen refuses, with `file:line:` and the rule or reason, a non-zero exit and
 nothing written: a repeated `cell`, `class`, `columns`, `nearest`, `pin` or `param`
 line, a repeated or unknown key, a function that does not parse or names anything but
-input pins, a net that is not a pin, rail or declared net, overlapping strips,
+input pins, a pulse's clock or a latch's enable that is not a clock input, a
+`devices.clock_pmos` off the clock path or beside an hvt pfet, a side contact with no n
+gate of its net on its line, a net that is not a pin, rail or declared net, overlapping strips,
 transistors in a welltap or spacer cell, a core cell without a strip or an output, a
 number that is not finite, does not fit the cell or is off the grid, a width below
 difftap.2 or above its region, a taper's step with no room, an uncontacted end term or
