@@ -176,6 +176,17 @@ class Checker {
 
   void spacing(const PolySet& s, Coord sp, const std::string& rule, const std::string& what) {
     auto ps = polys(doubled(s));
+    // A notch of one shape narrower than the rule is a spacing violation too (Magic and
+    // the KLayout deck flag it): what closing the shape by the rule fills.
+    for (const auto& p : ps) {
+      PolySet one;
+      one.insert(p);
+      PolySet closed = one;
+      closed.bloat(sp - 1, sp - 1, sp - 1, sp - 1);
+      closed.shrink(sp - 1, sp - 1, sp - 1, sp - 1);
+      PolySet notch = closed - one;
+      if (!empty(notch)) add(rule, what + " notch narrower than " + rt_fmt(sp), box(notch));
+    }
     for (size_t i = 0; i < ps.size(); ++i) {
       PolySet grown;
       grown.insert(ps[i]);
