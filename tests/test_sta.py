@@ -62,17 +62,31 @@ def test_broken_liberty_is_refused(cells_built, tmp_path):
 # ----------------------------------------------------------------------------- block STA
 
 def _ports(result):
-    """(input ports, output ports) of the block netlist the STA read."""
+    """(input ports, output ports) of the block netlist the STA read; the SDC's clock
+    port is no data input (the paths it starts are clock paths)."""
     text = Path(result["netlist"]).read_text()
-    ins = re.findall(r"^\s*input\s+(\w+)\s*;", text, re.M)
+    ins = [p for p in re.findall(r"^\s*input\s+(\w+)\s*;", text, re.M) if p != sta.sdc_clock_port()]
     outs = re.findall(r"^\s*output\s+(\w+)\s*;", text, re.M)
     return ins, outs
 
 
+def _data_pins(result):
+    """The data pins of the block's clocked cells (inst/pin): where setup and hold
+    paths end."""
+    insts = sta.block_instances(Path(result["netlist"]).read_text())
+    out = set()
+    for inst, (cell, conn) in insts.items():
+        if cell in _clocked_cells():
+            roles = block.pin_roles(block.lef_pins((paths.ROOT / "cells" / cell / f"{cell}.lef").read_text(), cell))
+            out |= {f"{inst}/{p}" for p in roles["in"]}
+    return out
+
+
 def test_reports_exist_for_tt_and_ss(result):
     """Each corner's report holds the worst max and min paths, their start and end
-    points as OpenSTA reports them (an input port and an output port of the block,
-    whichever), and a worst max path from every input port is reported too."""
+    points as OpenSTA reports them (an input port, and an output port of the block or a
+    latch's data pin, whichever), and a worst max path from every input port is
+    reported too."""
     assert set(result["corners"]) == set(corner_list()) >= {"tt", "ss"}
     ins, outs = _ports(result)
     assert len(ins) > 1, "the block has side inputs (multi-input cells)"
@@ -84,9 +98,15 @@ def test_reports_exist_for_tt_and_ss(result):
         for kind in ("max", "min"):
             p = r["paths"][kind]
             assert re.search(rf"^Startpoint: {re.escape(p['startpoint'])}\b", text, re.M), (corner, kind)
-            assert re.search(rf"^Endpoint: {re.escape(p['endpoint'])}\b", text, re.M), (corner, kind)
+            # OpenSTA names a register endpoint by its instance
+            end = p["endpoint"].split("/")[0]
+            assert re.search(rf"^Endpoint: {re.escape(end)}\b", text, re.M), (corner, kind)
+        data_pins = _data_pins(result)
         for kind, p in r["paths"].items():
-            assert p["startpoint"] in ins and p["endpoint"] in outs, (corner, kind)
+            assert p["startpoint"] in ins, (corner, kind)
+            assert p["endpoint"] in outs or p["endpoint"] in data_pins, (corner, kind)
+            if kind in ("setup", "hold"):
+                assert p["endpoint"] in data_pins, (corner, kind)
             assert p["path_points"][0]["pin"] == p["startpoint"] and p["path_points"][-1]["pin"] == p["endpoint"]
         froms = {k.split(":", 1)[1]: p for k, p in r["paths"].items() if k.startswith("from:")}
         assert set(froms) == set(ins), corner
@@ -160,10 +180,19 @@ def _longest_from_a_port(r):
 
 @pytest.mark.parametrize("cell", C.core_cells())
 def test_worst_path_passes_through_every_core_cell(result, cell):
-    """The block is a chain through every core cell: the longest of the worst paths
-    from each input port (the chain's input), timed by OpenSTA and by the independent
-    figure, goes through each of them."""
+    """The block is a chain through every combinational core cell: the longest of the
+    worst paths from each input port (the chain's input), timed by OpenSTA and by the
+    independent figure, goes through each of them. A clocked cell (a latch) is where
+    the worst setup check ends, and a pulse generator is that check's clock source."""
+    netlist = Path(result["netlist"]).read_text()
+    insts = sta.block_instances(netlist)
     for corner, r in result["corners"].items():
+        if cell in _clocked_cells():
+            assert insts[r["paths"]["setup"]["check"]["pin"].split("/")[0]][0] == cell, corner
+            continue
+        if cell in _clock_sources():
+            assert insts[r["independent_checks"]["setup"]["clock_source"].split("/")[0]][0] == cell, corner
+            continue
         kind = _longest_from_a_port(r)
         on_path = {p["cell"] for p in r["paths"][kind]["path_points"] if p["kind"] == "cell"}
         assert cell in on_path, (corner, kind, sorted(on_path))
@@ -187,7 +216,8 @@ def test_independent_figure_follows_the_path_opensta_reports(result):
             assert [s["instance"] for s in st] == [x["instance"] for x in on_path] and st
             assert [s["cell"] for s in st] == [x["cell"] for x in on_path]
             assert [s["out_edge"] for s in st] == [x["edge"] for x in on_path]
-            ins = [x for x in pts if x["kind"] == "cell" and x["direction"] == "input"]
+            # (the last point is the endpoint: an output port or a latch's data pin)
+            ins = [x for x in pts[:-1] if x["kind"] == "cell" and x["direction"] == "input"]
             assert [s["arc"]["related_pin"] for s in st] == [x["lib_pin"] for x in ins]
             for s in st:
                 values = p["pin_values"][s["instance"]]
@@ -202,7 +232,7 @@ def test_independent_figure_follows_the_path_opensta_reports(result):
             for s in st:
                 assert s["wire_pf"] == wire[s["net"].replace("\\", "")] > 0
                 assert s["pin_pf"] > 0 and s["load_pf"] == pytest.approx(s["wire_pf"] + s["pin_pf"])
-            assert ind["derate"] == (sta.early_derate() if kind == "min" else sta.late_derate())
+            assert ind["derate"] == (sta.early_derate() if sta.is_min(kind) else sta.late_derate())
             assert ind["delay_ns"] == pytest.approx(sum(s["delay_ns"] for s in st) * ind["derate"])
     assert whens, "no arc on any path has a when (the block holds a multi-input cell)"
 
@@ -554,6 +584,16 @@ def _clocked_cells():
     return out
 
 
+def _clock_sources():
+    """Core cells whose every output is a clock (USE CLOCK): the pulse generators."""
+    out = []
+    for c in C.core_cells():
+        roles = block.pin_roles(block.lef_pins((paths.ROOT / "cells" / c / f"{c}.lef").read_text(), c))
+        if roles["clk_out"] and not roles["out"]:
+            out.append(c)
+    return out
+
+
 def test_block_clocks_every_clocked_cell_through_a_pulse_generator(result):
     """The block has a clock: CLK drives the pulse generators, each of which drives a
     latch's enable; every clocked cell of the library is in it."""
@@ -570,8 +610,10 @@ def test_block_clocks_every_clocked_cell_through_a_pulse_generator(result):
 @pytest.mark.parametrize("kind", ["setup", "hold"])
 def test_sta_reports_the_latch_check(result, kind):
     """At tt and ss, OpenSTA reports the worst setup and hold checks at a latch's data
-    pin, clocked at that latch's enable on its closing (falling) edge, with a clock
-    arrival that comes through the pulse generator (not an ideal clock)."""
+    pin, clocked at that latch's enable: a latch check for setup (at the opening, rising
+    edge; the data may borrow up to the closing edge less the setup time) and the hold
+    check at the closing (falling) edge, with a clock arrival that comes through the
+    pulse generator (not an ideal clock)."""
     netlist = Path(result["netlist"]).read_text()
     insts = sta.block_instances(netlist)
     assert set(result["corners"]) == set(corner_list())
@@ -580,7 +622,9 @@ def test_sta_reports_the_latch_check(result, kind):
         chk = p["check"]
         inst, pin = chk["pin"].split("/")
         assert insts[inst][0] in _clocked_cells(), chk
-        assert chk["clock_pin"].split("/")[0] == inst and chk["clock_edge"] == "fall", chk
+        assert chk["clock_pin"].split("/")[0] == inst, chk
+        assert chk["clock_edge"] == ("rise" if kind == "setup" else "fall"), chk
+        assert chk["latch_check"] is (kind == "setup"), chk
         assert kind in chk["role"], chk
         assert chk["clock_delay_ns"] > 0.05, chk
         ind = r["independent_checks"][kind]
@@ -623,16 +667,17 @@ def _scale_tables(cell, pred, factor):
 
 
 @pytest.mark.parametrize("kind", ["setup", "hold"])
-def test_pulser_fall_arc_doubled_is_caught(result, tmp_path, kind):
-    """Damage: the pulse generator's CLK -> P fall delays x2: the independent clock
-    arrival moves far outside the tolerance of STA's."""
+def test_pulser_arcs_doubled_are_caught(result, tmp_path, kind):
+    """Damage: the pulse generator's CLK -> P delays x2: the independent clock arrival
+    (P rising for the latch's setup check, P falling for its hold check) moves far
+    outside the tolerance of STA's."""
     for corner, r in result["corners"].items():
         src = r["independent_checks"][kind]["clock_source"].split("/")[0]
         src_cell = sta.block_instances(Path(result["netlist"]).read_text())[src][0]
 
         def edit(cell):
             if cell.name == src_cell:
-                _scale_tables(cell, lambda tm, g: g.kind == "cell_fall", 2.0)
+                _scale_tables(cell, lambda tm, g: g.kind in ("cell_rise", "cell_fall"), 2.0)
         bad = dict(r, liberty_files=[str(p) for p in _damaged_libs(r, tmp_path, f"{corner}_{kind}", edit)])
         ind = sta.independent_check(bad, kind, Path(result["netlist"]).read_text())
         assert not sta.check_agrees(r["paths"][kind]["check"]["clock_delay_ns"], ind["clock_delay_ns"]), corner

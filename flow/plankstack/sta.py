@@ -732,21 +732,38 @@ def independent_check(r, kind, netlist_text):
     src_in = [pin for pin, net in src_conn.items() if net == clock_port]
     if len(src_in) != 1:
         raise SystemExit(f"sta: {src_inst} ({src_cell}) does not take the clock port {clock_port} on one pin")
+    # The latch's checks are against its closing edge (falling for an enable that is
+    # high while transparent); OpenSTA reports a latch's setup check at the opening
+    # edge (the data may borrow up to the closing edge less the setup time) and its
+    # hold check at the closing edge. The clock arrival is the edge it reports; the
+    # setup or hold value is looked up at the closing edge's transition.
+    c, templates, lt_unit, _ = libs.cell(latch_cell)
+    latch = [g for g in c["groups"] if g["type"] == "latch"]
+    if len(latch) != 1:
+        raise SystemExit(f"sta: {latch_cell} has {len(latch)} latch groups")
+    enable = latch[0]["attrs"].get("enable", "").strip().strip('"').replace(" ", "")
+    if enable.lstrip("!") != enable_pin:
+        raise SystemExit(f"sta: {latch_cell}'s latch enable is {enable!r}, the check's clock pin {enable_pin}")
+    closing = "rise" if enable.startswith("!") else "fall"
     edge = chk["clock_edge"]
     wire = spef_net_caps(r["spef"])
-    load_pf = wire[enable_net] + sum(libs.pin_cap_pf(cell, pin, edge) for _, cell, pin in load_pins)
     _, _, t_unit, c_unit = libs.cell(src_cell)
-    arcs = libs.arc_tables(src_cell, src_in[0], src_pin, "rise", edge)
-    if len(arcs) != 1:
-        raise SystemExit(f"sta: {src_cell} has {len(arcs)} arcs {src_in[0]} rise -> {src_pin} {edge}")
-    _, dtab, ttab = arcs[0]
+
+    def pulser_arc(out_edge):
+        load = wire[enable_net] + sum(libs.pin_cap_pf(cell, pin, out_edge) for _, cell, pin in load_pins)
+        arcs = libs.arc_tables(src_cell, src_in[0], src_pin, "rise", out_edge)
+        if len(arcs) != 1:
+            raise SystemExit(f"sta: {src_cell} has {len(arcs)} arcs {src_in[0]} rise -> {src_pin} {out_edge}")
+        _, dtab, ttab = arcs[0]
+        return (table_value(dtab, 0.0, load / c_unit) * t_unit, table_value(ttab, 0.0, load / c_unit) * t_unit,
+                load)
     derate = early_derate() if kind == "setup" else late_derate()
-    clock_delay = table_value(dtab, 0.0, load_pf / c_unit) * t_unit * derate
-    enable_slew = table_value(ttab, 0.0, load_pf / c_unit) * t_unit
+    delay, _, load_pf = pulser_arc(edge)
+    clock_delay = delay * derate
+    _, enable_slew, _ = pulser_arc(closing)
     data = corner_independent_delay(r, kind=kind)
     data_slew = data["stages"][-1]["transition_ns"]
-    c, templates, lt_unit, _ = libs.cell(latch_cell)
-    ttype = f"{kind}_{'falling' if edge == 'fall' else 'rising'}"
+    ttype = f"{kind}_{'falling' if closing == 'fall' else 'rising'}"
     groups = [tg for tg in _timing_groups(c, enable_pin, data_pin) if tg["attrs"].get("timing_type") == ttype]
     if len(groups) != 1:
         raise SystemExit(f"sta: {latch_cell} has {len(groups)} {ttype} checks of {data_pin} against {enable_pin}")
