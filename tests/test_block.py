@@ -251,12 +251,26 @@ def test_lvs_of_the_undamaged_copy_still_matches(result, tmp_path):
 
 
 def test_netlist_is_generated_from_the_library(result):
-    """The block's netlist is written from the cells found in cells/*/: each core cell's
-    instances in a chain from IN to OUT."""
+    """The block's netlist is written from the cells found in cells/*/: each
+    combinational core cell's instances in a chain from IN to OUT; then each pulse
+    generator's on CLK, each clocking one latch instance that captures OUT."""
     text = Path(result["netlist"]).read_text()
     assert text == block.netlist_text(block.project_views())
-    inst = re.findall(r"^  (\w+) (\w+) \(", text, re.M)
-    assert [c for c, _ in inst] == [c for c in tools.core_cells() for _ in range(block.STAGES_PER_CELL)]
+    inst = re.findall(r"^  (\w+) (\w+) \((.*)\);", text, re.M)
+    views = block.project_views()
+    kind = {c: block.cell_kind(c, block.pin_roles(block.lef_pins(views[c].lef.read_text(), c)))
+            for c in tools.core_cells()}
+    order = [k for k in ("chain", "clock_source", "clocked") for c in tools.core_cells()
+             if kind[c] == k for _ in range(block.STAGES_PER_CELL)]
+    assert [kind[c] for c, _, _ in inst] == order
+    assert sorted(c for c, _, _ in inst) == sorted(c for c in tools.core_cells() for _ in range(block.STAGES_PER_CELL))
+    assert set(kind.values()) == {"chain", "clock_source", "clocked"}, kind
+    sources = [name for c, name, _ in inst if kind[c] == "clock_source"]
+    for c, name, conn in inst:
+        if kind[c] == "clock_source":
+            assert "(CLK)" in conn, name
+        if kind[c] == "clocked":
+            assert "(OUT)" in conn and any(f"({s}_" in conn for s in sources), name
 
 
 # ----------------------------------------------------------------------------- verdict
