@@ -83,14 +83,37 @@ def _sensitises(function, related, when, inputs):
     return bool(senses), (senses.pop() if len(senses) == 1 else None)
 
 
+def _function_senses(function, related, inputs):
+    """The senses in which the output follows `related` over the states of the other
+    inputs: one for a unate input, both for a non-unate one (a mux's select), none if the
+    function does not depend on it."""
+    others = [p for p in inputs if p != related]
+    senses = set()
+    for bits in itertools.product((0, 1), repeat=len(others)):
+        side = dict(zip(others, bits))
+        lo, hi = C.evaluate(function, {**side, related: 0}), C.evaluate(function, {**side, related: 1})
+        if lo != hi:
+            senses.add("positive_unate" if hi > lo else "negative_unate")
+    return senses
+
+
+def test_function_senses():
+    mux = "!((A0&!S)|(A1&S))"
+    assert _function_senses(mux, "S", ["A0", "A1", "S"]) == {"positive_unate", "negative_unate"}
+    assert _function_senses(mux, "A1", ["A0", "A1", "S"]) == {"negative_unate"}
+    assert _function_senses("A&B", "C", ["A", "B", "C"]) == set()
+
+
 def test_regenerated_has_every_entry(regenerated, core):
     """The entry types of issue 2f are all there, with the spec's units and index, for
     a cell of any number of inputs: a leakage state per input state (2^n, each state
     named once) and their mean; capacitances of every input; for every output
-    max_capacitance and one arc per input its function depends on (a timing group and
-    an internal_power group with that related_pin and the same `when`), whose `when`
-    (any cell with side inputs has one) names states at which the output follows the
-    pin, with the sense the function gives there; every table on the spec's index."""
+    max_capacitance and one arc per input its function depends on and per sense it
+    follows it with (a unate input one, a non-unate input such as a mux's select one of
+    each sense; each a timing group and an internal_power group with that related_pin
+    and the same `when`, no two with the same pin and `when`), whose `when` (any cell
+    with side inputs has one) names states at which the output follows the pin, with the
+    sense the function gives there; every table on the spec's index."""
     lib = CONV["liberty"]
     for cell in core:
         for key in CORNERS:
@@ -121,10 +144,15 @@ def test_regenerated_has_every_entry(regenerated, core):
                 assert pin.number("max_capacitance") > 0
                 function = pin.attr("function")
                 timings, powers = pin.groups("timing"), pin.groups("internal_power")
-                related = sorted(tm.attr("related_pin") for tm in timings)
-                assert related == sorted(set(related)), f"{cell} {key}: two arcs from one pin: {related}"
-                assert set(related) <= set(inputs)
-                assert sorted(ip.attr("related_pin") for ip in powers) == related
+                arcs = [(tm.attr("related_pin"), tm.attr("when", None)) for tm in timings]
+                assert len(arcs) == len(set(arcs)), f"{cell} {key}: two arcs with one pin and when: {arcs}"
+                assert {r for r, _ in arcs} <= set(inputs)
+                assert sorted([(ip.attr("related_pin"), ip.attr("when", None)) for ip in powers],
+                              key=str) == sorted(arcs, key=str)
+                # one arc per input and sense the function follows it with
+                for r in inputs:
+                    senses = sorted(tm.attr("timing_sense") for tm in timings if tm.attr("related_pin") == r)
+                    assert senses == sorted(_function_senses(function, r, inputs)), (cell, key, r, senses)
                 for tm in timings:
                     r = tm.attr("related_pin")
                     when = tm.attr("when", None)
@@ -133,8 +161,7 @@ def test_regenerated_has_every_entry(regenerated, core):
                     ok, sense = _sensitises(function, r, when, inputs)
                     assert ok, f"{cell} {key}: the output does not follow {r} where {when} holds"
                     assert tm.attr("timing_sense") == sense, (cell, key, r, when)
-                    ip = next(ip for ip in powers if ip.attr("related_pin") == r)
-                    assert ip.attr("when", None) == when, (cell, key, r)
+                    ip = next(ip for ip in powers if ip.attr("related_pin") == r and ip.attr("when", None) == when)
                     for t in C.TIME_TABLES:
                         tab = L.Table.of(tm.group(t))
                         assert list(tab.index_1) == lib["index_input_transition_ns"]
@@ -145,7 +172,7 @@ def test_regenerated_has_every_entry(regenerated, core):
                         assert list(tab.index_2) == lib["index_output_load_pf"]
                 # every input the function depends on has its arc
                 depends = [p for p in inputs if _depends(function, p, inputs)]
-                assert sorted(related) == sorted(depends), (cell, key, related, depends)
+                assert sorted({r for r, _ in arcs}) == sorted(depends), (cell, key, arcs, depends)
 
 
 def _depends(function, pin, inputs):

@@ -36,9 +36,18 @@ What each Liberty figure is, and how it is measured (all in one ngspice session,
   plankstack.tools' leakage convention (gmin 1e-21 S; VDD x the current the cell
   returns through its ground pins, which share the 0 V source Vgnd);
   cell_leakage_power is their plain mean.
+- Arcs (arcs_of): one per input and sense. A unate input (an inverter's, a NAND's)
+  has one arc; a non-unate input (a mux's select) one arc per sense, each a timing
+  and an internal_power group of its own with the `when` of the side inputs that make
+  it (pl_tgmux2_2: S -> Y at !A0&A1 and at A0&!A1). Every arc's side inputs sit at the
+  first state, in binary order of the other inputs, that sensitises it; its `when`
+  names them. Groups are told apart by related_pin and when.
 - timing_sense: derived from the simulation (DC truth table and the measured output
   edges), never typed; the cell's declared function only chooses the side inputs
-  of each arc, and a disagreement between it and the simulation is an error.
+  of each arc (and which of a non-unate pin's arcs is which), and a disagreement
+  between it and the simulation is an error.
+- Input pin capacitance is measured on the pin's first arc (a non-unate pin's first
+  sensitising state).
 
 Run: PYTHONPATH=flow python3 -m plankstack.characterise [cell ...] [--update-committed]
 """
@@ -64,7 +73,10 @@ DECK_TEMPLATE = paths.ROOT / "flow" / "char" / "char_deck.spice"
 # the output must have settled to within SETTLED_FRACTION of its rail before the next
 # input edge, and every measured output transition must span at least
 # MIN_STEPS_PER_TRANSITION maximum time steps.
-SETTLE_NS = 0.5                 # settle time after the input ramp: 0.5 ns + 40 ns/pF x load
+SETTLE_NS = 1.0                 # settle time after the input ramp: 1.0 ns + 40 ns/pF x load
+                                # (0.5 ns was too short for pl_tgmux2_2's S -> Y rise at ss: the
+                                # select inverter, then the pass gate, then the output inverter;
+                                # Y crosses 50 % 0.47 ns after S at 0.5 fF and settles to 2 % ~0.6 ns)
 SETTLE_NS_PER_PF = 40.0
 TMAX_NS = 0.00025               # largest time step: min(ramp/20, 0.25 ps + 0.04 ns/pF x load)
 TMAX_NS_PER_PF = 0.04
@@ -221,23 +233,46 @@ class Arc:
     related: str
     output: str
     side: dict          # levels of the other inputs while the related pin switches
+    sense: str = ""     # the function's sense here (positive_unate / negative_unate); only
+                        # tells a non-unate pin's arcs apart: the Liberty's timing_sense is
+                        # the simulation's (read_results), checked against this
+
+    @property
+    def when(self):
+        """The Liberty `when` of the arc: the side inputs at their levels (None: no side input)."""
+        return when_text(self.side, list(self.side)) if self.side else None
+
+
+def function_sense(fn, pin, side):
+    """The sense of output function fn in input pin at the side levels: positive_unate
+    (the output follows the pin), negative_unate (it inverts it), or None (it does not
+    depend on the pin there)."""
+    lo = evaluate(fn, {**side, pin: 0})
+    hi = evaluate(fn, {**side, pin: 1})
+    if lo == hi:
+        return None
+    return "positive_unate" if hi > lo else "negative_unate"
 
 
 def arcs_of(cell):
-    """One arc per (input, output) the function makes depend on that input; the side
-    inputs sit at the first state (binary order) that sensitises it."""
+    """The arcs of each (input, output) the function makes depend on that input, one per
+    sense: a unate input one arc, a non-unate input (a mux's select) one arc per sense
+    (the output following it and inverting it). Each arc's side inputs sit at the first
+    state (binary order of the other inputs) that sensitises it with that sense, and
+    the arc's `when` names them. Arcs in pin order, a pin's arcs in the order their
+    first states come."""
     arcs = []
     for out, fn in cell.outputs.items():
         if not fn:
             continue
         for pin in cell.inputs:
             others = [p for p in cell.inputs if p != pin]
+            seen = set()
             for side in input_states(others):
-                lo = evaluate(fn, {**side, pin: 0})
-                hi = evaluate(fn, {**side, pin: 1})
-                if lo != hi:
-                    arcs.append(Arc(pin, out, side))
-                    break
+                s = function_sense(fn, pin, side)
+                if s is not None and s not in seen:
+                    seen.add(s)
+                    arcs.append(Arc(pin, out, side, s))
     return arcs
 
 
@@ -528,6 +563,10 @@ def read_results(plan, values, log_path, conv=None):
         s = "positive_unate" if l1 == 1 else "negative_unate"
         if sense.setdefault(pt.arc, s) != s:
             raise RuntimeError(f"{cell.name}: arc {pt.arc} changes sense between points")
+        arc = plan.arcs[pt.arc]
+        if arc.sense and s != arc.sense:
+            raise RuntimeError(f"{cell.name} {plan.corner.key} {t}: {arc.related} -> {arc.output} at "
+                               f"{arc.when or 'no side input'} simulates {s}, its function says {arc.sense}")
         first_out = "rise" if l1 == 1 else "fall"
         second_out = "fall" if first_out == "rise" else "rise"
         q1, q2 = g(f"{t}_q1"), g(f"{t}_q2")
@@ -674,6 +713,8 @@ def liberty_of(plan, m, conv=None):
     ground_pin = next(p for p in cell.ground if PG_TYPES[p][0] == "primary_ground")
     ci, cj = PINCAP_POINT
     for pin in cell.inputs:
+        # measured on the pin's first arc (its first sensitising state in binary order;
+        # a unate pin has only that one)
         k = next(k for k, a in enumerate(plan.arcs) if a.related == pin)
         tab = m.tables[k]
         s = m.sense[k]
@@ -708,16 +749,16 @@ def liberty_of(plan, m, conv=None):
             tm.add(L.Attr("related_pin", L.quote(arc.related)))
             tm.add(L.Attr("timing_sense", L.quote(m.sense[k])))
             tm.add(L.Attr("timing_type", L.quote("combinational")))
-            if arc.side:
-                tm.add(L.Attr("when", L.quote(when_text(arc.side, list(arc.side)))))
+            if arc.when:
+                tm.add(L.Attr("when", L.quote(arc.when)))
             tm.add(_table("cell_rise", dt, s_idx, l_idx, grid("rise", lambda r: r.delay * t_ns)))
             tm.add(_table("cell_fall", dt, s_idx, l_idx, grid("fall", lambda r: r.delay * t_ns)))
             tm.add(_table("rise_transition", dt, s_idx, l_idx, grid("rise", lambda r: r.transition * t_ns)))
             tm.add(_table("fall_transition", dt, s_idx, l_idx, grid("fall", lambda r: r.transition * t_ns)))
             ip = p.add(L.Group("internal_power", []))
             ip.add(L.Attr("related_pin", L.quote(arc.related)))
-            if arc.side:
-                ip.add(L.Attr("when", L.quote(when_text(arc.side, list(arc.side)))))
+            if arc.when:
+                ip.add(L.Attr("when", L.quote(arc.when)))
             ip.add(_table("rise_power", pt, s_idx, l_idx, grid("rise", lambda r: r.energy / units.energy)))
             ip.add(_table("fall_power", pt, s_idx, l_idx, grid("fall", lambda r: r.energy / units.energy)))
     return top
