@@ -176,21 +176,47 @@ class Variant:
     ext: object         # plankstack.extract.Extraction
 
 
+def draw_variants(cell, texts, tag):
+    """{name: Variant} of cell drawn by plgen from each stick text of texts ({name:
+    text}) in a scratch folder (build/variants/<worker>/<tag><name>), each extracted."""
+    from plankstack import extract, paths, tools
+    worker = os.environ.get("PYTEST_XDIST_WORKER", "main")
+    out = {}
+    for name, text in texts.items():
+        folder = paths.run_dir("variants", f"{worker}/{tag}{name}")
+        views = tools.draw_stick(text, cell, folder)
+        mag = views / f"{cell}.mag"
+        out[name] = Variant(name, text, mag, extract.extract(cell, mag=mag, folder=folder / "ext", force=True))
+    return out
+
+
 @pytest.fixture(scope="session")
 def stack_variants(cells_built):
     """pl_nand4_4 drawn by plgen from three copies of its stick source, each extracted:
     twin (unchanged: the route a variant takes, which must give the library's own
     layout), reversed (taper from the other end of the stack) and swapped (inputs A
     and D exchanged on the devices)."""
-    from plankstack import extract, paths, tools
-    worker = os.environ.get("PYTEST_XDIST_WORKER", "main")
+    from plankstack import paths
     src = (paths.CELLS / STACK_CELL / f"{STACK_CELL}.stk").read_text()
     texts = {"twin": src, "reversed": reverse_taper(src), "swapped": swap_inputs(src, *SWAPPED)}
-    out = {}
-    for name, text in texts.items():
-        folder = paths.run_dir("variants", f"{worker}/{name}")
-        views = tools.draw_stick(text, STACK_CELL, folder)
-        mag = views / f"{STACK_CELL}.mag"
-        out[name] = Variant(name, text, mag, extract.extract(STACK_CELL, mag=mag, folder=folder / "ext",
-                                                             force=True))
-    return out
+    return draw_variants(STACK_CELL, texts, "")
+
+
+# The planted fault tgmux2_2_data_select_swap (tests/test_lvs.py, tests/test_funcsim.py):
+# pl_tgmux2_2 (Y = !((A0&!S)|(A1&S))) with a data input and the select exchanged on the
+# devices (swap_inputs: strips, gate contacts, connections; the pins keep their names).
+MUX_CELL = "pl_tgmux2_2"
+MUX_SELECT = "S"
+MUX_DATA = ("A0", "A1")
+
+
+@pytest.fixture(scope="session")
+def mux_variants(cells_built):
+    """pl_tgmux2_2 drawn by plgen from copies of its stick source, each extracted: twin
+    (unchanged: must give the library's own layout) and swap_<data> (that data input and
+    the select exchanged on the devices), one per data input."""
+    from plankstack import paths
+    src = (paths.CELLS / MUX_CELL / f"{MUX_CELL}.stk").read_text()
+    texts = {"twin": src}
+    texts.update({f"swap_{d}": swap_inputs(src, d, MUX_SELECT) for d in MUX_DATA})
+    return draw_variants(MUX_CELL, texts, "mux_")

@@ -24,12 +24,17 @@ tests/cases/funcsim/<cell>.vec. Cells without logic get stated DC tests
             extracted R network; VPWR-VGND above 1 Gohm; no device. With a filler in
             place of the tap the same row fails.
   spacer:  every pair of its pins above 1 Gohm; no device.
-The damaged copies are of pl_inv_4, pl_nand4_4 and pl_fill_1:
+The damaged copies are of pl_inv_4, pl_nand4_4, pl_tgmux2_2 and pl_fill_1:
   - pl_inv_4 without its only poly contact (the cut only): Y does not follow A;
   - pl_nand4_4 (CI damage inputs_swapped_or_inner_cut) with inputs A and D swapped on
     the devices (drawn by plgen from a stick copy): every level right, the A and D
     arcs off their specify delays; with the diffusion of inner node n2 cut: Y never
-    falls. Each unfaulted twin is byte-identical to the library's cell, which passes.
+    falls;
+  - pl_tgmux2_2 (planted fault tgmux2_2_data_select_swap) with data input A0 and the
+    select S swapped on the devices (drawn by plgen from a stick copy): the layout
+    computes !(A0 ? A1 : S), and every vector where that differs from the model fails,
+    at every corner and load.
+Each unfaulted twin is byte-identical to the library's cell, which passes.
 
 Every threshold has just-past cases on each side that fail and just-inside cases
 that pass (comparator units on synthetic numbers, and end-to-end through ngspice
@@ -44,7 +49,7 @@ import pytest
 
 from concurrent.futures import ThreadPoolExecutor
 
-from conftest import CUT_NET, STACK_CELL, SWAPPED, inner_node_rects
+from conftest import CUT_NET, MUX_CELL, STACK_CELL, SWAPPED, inner_node_rects
 from plankstack import extract, funcsim, paths, specify, tools
 
 LOGIC = "pl_inv_4"          # the damaged copies' cell
@@ -113,9 +118,11 @@ def test_vectors_cover_both_edges_and_holds(cell, cells_built):
     assert {(p, o) for p, o, _ in arcs} == {(p, o) for p in inputs for o in expected}
     edges = funcsim.timed_edges(inputs, vectors, expected, arcs)
     for pin, out, side in arcs:
+        when = funcsim.side_when(side, inputs)
         for edge in ("rise", "fall"):
-            timed = [e for e in edges if (e.pin, e.out, e.out_edge) == (pin, out, edge)]
-            assert len(timed) >= 3, (pin, out, edge)
+            # a non-unate input's arcs (one per sense) are told apart by their when
+            timed = [e for e in edges if (e.pin, e.out, e.out_edge, e.when) == (pin, out, edge, when)]
+            assert len(timed) >= 3, (pin, out, edge, when)
             for e in timed:     # each one: only pin moved, the others in the side state
                 prev, cur = dict(zip(inputs, vectors[e.k - 1])), dict(zip(inputs, vectors[e.k]))
                 assert prev[pin] != cur[pin] and all(prev[q] == cur[q] == v for q, v in side.items())
@@ -213,13 +220,23 @@ def test_edges_meet_the_specify_delays(results, cell, cells_built):
     assert list(res.details["delays"]) == list(funcsim.corners())
     for cname, rows in res.details["delays"].items():
         idx = ["ff", "tt", "ss"].index(cname)
-        assert {(r["arc"], r["edge"]) for r in rows} == \
-            {(f"{i}->{o}", e) for i, o in spec for e in ("rise", "fall")}
+        assert {(_spec_key(spec, r), r["edge"]) for r in rows} == {(k, e) for k in spec for e in ("rise", "fall")}
         for r in rows:
-            pin, out = r["arc"].split("->")
-            ref = spec[(pin, out)][r["edge"]][idx]
+            ref = spec[_spec_key(spec, r)][r["edge"]][idx]
             assert r["specify_ns"] == ref
             assert abs(r["measured_ns"] - ref) <= max(0.10 * ref, 0.002), (cname, r)
+
+
+def _spec_key(spec, row):
+    """The key of specify_delays that a timed edge's row (details["delays"]) is held to:
+    the pin pair under the condition of the row's `when` where the block has it (a pin
+    pair with several arcs, a mux's select), else the plain path of the pin pair."""
+    pin, out = row["arc"].split("->")
+    if row["when"] is not None:
+        key = (pin, out, funcsim.condition_key(specify.verilog_condition(row["when"])))
+        if key in spec:
+            return key
+    return (pin, out, None)
 
 
 def test_timed_instance_is_at_the_sdc_point(results):
@@ -365,19 +382,53 @@ def test_nand4_4_inner_node_cut_caught(results, cells_built):
     assert results[STACK_CELL].ok, results[STACK_CELL].summary()
 
 
+def test_tgmux2_2_data_select_swap_caught_by_function_check(results, mux_variants):
+    """Planted fault tgmux2_2_data_select_swap, through the function check after
+    extraction: the stick copy of pl_tgmux2_2 with data input A0 and the select S
+    exchanged on the devices (drawn by plgen, extracted with R and C,
+    conftest.mux_variants). The layout now computes Y = !(A0 ? A1 : S) with the pins
+    named as before; at every corner and load ngspice reads exactly that function's
+    level at every vector, so every vector where it differs from the model's
+    !(S ? A1 : A0) fails, and no other. The unfaulted twin (the same route on the
+    unchanged stick) gives the library's netlist byte for byte, which passes (positive
+    control)."""
+    data = "A0"
+    twin = mux_variants["twin"]
+    assert twin.ext.pex.read_bytes() == extract.extract(MUX_CELL).pex.read_bytes()
+    assert results[MUX_CELL].ok, results[MUX_CELL].summary()
+    res = funcsim.check_logic(MUX_CELL, netlist=mux_variants[f"swap_{data}"].ext.pex,
+                              folder=work(f"mux_swap_{data}") / "sim")
+    assert not res.ok
+    inputs, vectors = funcsim.read_vectors(funcsim.VECTORS / f"{MUX_CELL}.vec")
+    swapped_fn = "!((S&!A0)|(A1&A0))"           # the layout's function: the pins' roles exchanged
+    model = res.details["verilog"]["Y"]
+    layout = "".join(funcsim.eval_function(swapped_fn, dict(zip(inputs, v))) for v in vectors)
+    differ = [k for k in range(len(vectors)) if layout[k] != model[k]]
+    assert differ, "the swap must change the function somewhere in the vectors"
+    assert len(res.details["spice"]) == len(funcsim.corners()) * len(funcsim.LOADS_F)
+    for key, samples in res.details["spice"].items():
+        vdd = funcsim.corners()[key.split("/")[0]]["vdd"]
+        assert "".join(funcsim.classify(v, vdd) for v in samples) == layout, key
+        cname, load = key.split("/")[:2]
+        bad = [f for f in res.failures if f.startswith(f"{cname} {load[:-2]} fF Y vector")]
+        assert sorted(int(f.split(" vector ")[1].split()[0]) for f in bad) == differ, (key, bad)
+    assert {f.split()[0] for f in res.failures if " fF Y vector " in f} == set(funcsim.corners())
+
+
 # ------------------------------------------------------------------ the delay tolerance
-def _specify_with(vtext, pin, out, edge, corner, value_ns):
+def _specify_with(vtext, key, edge, corner, value_ns):
     """The model's text with one number of its specify block replaced (full precision):
-    arc pin => out, the edge's (rise/fall) value at the corner's place in min:typ:max."""
+    arc key (pin, out, condition) of specify_delays, the edge's (rise/fall) value at the
+    corner's place in min:typ:max."""
     spec = funcsim.specify_delays(vtext)
     idx = specify.MTM_CORNERS.index(corner)
     lines = [ln for ln in specify.current_lines(vtext) if ln.startswith("//")]
-    for (p, o), d in spec.items():
+    for (p, o, cond), d in spec.items():
         vals = {e: list(d[e]) for e in ("rise", "fall")}
-        if (p, o) == (pin, out):
+        if (p, o, cond) == key:
             vals[edge][idx] = value_ns
         f = lambda xs: ":".join(f"{x:.9f}" for x in xs)    # noqa: E731
-        lines.append(f"({p} => {o}) = ({f(vals['rise'])}, {f(vals['fall'])});")
+        lines.append((f"if ({cond}) " if cond else "") + f"({p} => {o}) = ({f(vals['rise'])}, {f(vals['fall'])});")
     return specify.rewrite(vtext, lines)
 
 
@@ -402,10 +453,12 @@ def test_delay_tolerance_edges(results, cell, corner, edge, side, past, ok):
     pin, out = row["arc"].split("->")
     s = m / (1 + rel * past) if side == "too slow" else m / (1 - rel * past)
     assert rel * s > funcsim.DELAY_TOLERANCE["absolute_ps"] * 1e-3    # the relative part decides
-    vtext = _specify_with((paths.CELLS / cell / f"{cell}.v").read_text(), pin, out, edge, corner, s)
+    own_text = (paths.CELLS / cell / f"{cell}.v").read_text()
+    key = _spec_key(funcsim.specify_delays(own_text), row)
+    vtext = _specify_with(own_text, key, edge, corner, s)
     spec = funcsim.specify_delays(vtext)
-    assert spec[(pin, out)][edge][specify.MTM_CORNERS.index(corner)] == pytest.approx(s, rel=1e-8)
-    e = funcsim.Edge(row["vector"], pin, out, "fall" if edge == "rise" else "rise", edge)
+    assert spec[key][edge][specify.MTM_CORNERS.index(corner)] == pytest.approx(s, rel=1e-8)
+    e = funcsim.Edge(row["vector"], pin, out, "fall" if edge == "rise" else "rise", edge, row["when"])
     bad = funcsim.compare_delays([e], [m], spec, corner)
     assert (bad == []) is ok, bad
     # the same through the library's own specify numbers passes
@@ -420,14 +473,14 @@ def test_delay_tolerance_edges(results, cell, corner, edge, side, past, ok):
 def test_delay_tolerance_absolute_floor(measured_ps, ok):
     """Below 20 ps, 10 % is less than 2 ps: the floor decides, just past it on each side
     fails."""
-    spec = {("A", "Y"): {"rise": (0.0, 0.015, 0.0), "fall": (0.0, 0.015, 0.0)}}
+    spec = {("A", "Y", None): {"rise": (0.0, 0.015, 0.0), "fall": (0.0, 0.015, 0.0)}}
     e = funcsim.Edge(1, "A", "Y", "fall", "rise")
     assert (funcsim.compare_delays([e], [measured_ps * 1e-3], spec, "tt") == []) is ok
 
 
 def test_delay_check_refuses_missing_figures():
     e = funcsim.Edge(3, "A", "Y", "rise", "fall")
-    spec = {("A", "Y"): {"rise": (0.1, 0.1, 0.1), "fall": (0.1, 0.1, 0.1)}}
+    spec = {("A", "Y", None): {"rise": (0.1, 0.1, 0.1), "fall": (0.1, 0.1, 0.1)}}
     assert "measured no delay" in funcsim.compare_delays([e], [None], spec, "tt")[0]
     assert "has no arc A => Y" in funcsim.compare_delays([e], [0.1], {}, "ss")[0]
     with pytest.raises(ValueError):
@@ -445,14 +498,52 @@ module m (input A, input B, output Y);
 endmodule
 """
     d = funcsim.specify_delays(v)
-    assert d[("A", "Y")] == {"rise": (0.1, 0.2, 0.3), "fall": (0.4, 0.5, 0.6)}
-    assert d[("B", "Y")] == {"rise": (0.25,) * 3, "fall": (0.25,) * 3}
+    assert d[("A", "Y", None)] == {"rise": (0.1, 0.2, 0.3), "fall": (0.4, 0.5, 0.6)}
+    assert d[("B", "Y", None)] == {"rise": (0.25,) * 3, "fall": (0.25,) * 3}
     ps = funcsim.specify_delays(v.replace("1ns / 1ps", "1ps / 1ps"))
-    assert ps[("A", "Y")]["rise"] == pytest.approx((1e-4, 2e-4, 3e-4))
+    assert ps[("A", "Y", None)]["rise"] == pytest.approx((1e-4, 2e-4, 3e-4))
     with pytest.raises(ValueError):
         funcsim.specify_delays(v.replace("(0.25)", "(0.1, 0.2, 0.3)"))
     with pytest.raises(ValueError):
         funcsim.specify_delays(v.replace("(B *> Y)", "(A => Y)"))
+
+
+MUX_SPECIFY = """`timescale 1ns / 1ps
+module m (input A0, input A1, input S, output Y);
+  specify
+    (A0 => Y) = (0.1, 0.2);
+    if (!A0 & A1) (S => Y) = (0.3, 0.4);
+    if (A0 & !A1) (S => Y) = (0.5, 0.6);
+  endspecify
+endmodule
+"""
+
+
+def test_specify_reader_state_dependent_paths():
+    """A non-unate input's arcs (a mux's select, one per sense): state-dependent paths
+    `if (cond) (S => Y)`, each its own key (pin, out, condition without spaces); each
+    timed edge is held to the path whose condition is its arc's when, a plain path holds
+    in every state; a pin pair under one condition twice, or both plainly and under a
+    condition, is refused."""
+    d = funcsim.specify_delays(MUX_SPECIFY)
+    assert sorted(d, key=str) == sorted([("A0", "Y", None), ("S", "Y", "!A0&A1"), ("S", "Y", "A0&!A1")], key=str)
+    assert d[("S", "Y", "A0&!A1")]["fall"] == (0.6,) * 3
+    neg = funcsim.Edge(1, "S", "Y", "rise", "fall", "!A0&A1")
+    pos = funcsim.Edge(2, "S", "Y", "rise", "rise", "A0&!A1")
+    plain = funcsim.Edge(3, "A0", "Y", "rise", "fall", "!A1&!S")
+    assert funcsim.specify_arc(d, neg)["fall"] == (0.4,) * 3
+    assert funcsim.specify_arc(d, pos)["rise"] == (0.5,) * 3
+    assert funcsim.specify_arc(d, plain)["fall"] == (0.2,) * 3
+    assert funcsim.compare_delays([neg, pos, plain], [0.4, 0.5, 0.2], d, "tt") == []
+    # each S edge against the other arc's delay: caught
+    assert len(funcsim.compare_delays([neg, pos], [0.6, 0.3], d, "tt")) == 2
+    # an edge whose when names no path of a pin pair that has only conditional ones
+    lost = funcsim.Edge(4, "S", "Y", "rise", "fall", "A0&A1")
+    assert "has no arc S => Y that holds at A0&A1" in funcsim.compare_delays([lost], [0.4], d, "tt")[0]
+    with pytest.raises(ValueError):
+        funcsim.specify_delays(MUX_SPECIFY.replace("if (A0 & !A1) ", "if (!A0&A1) "))
+    with pytest.raises(ValueError):
+        funcsim.specify_delays(MUX_SPECIFY.replace("if (A0 & !A1) ", ""))
 
 
 @pytest.mark.parametrize("vdd", [1.8, 1.6])

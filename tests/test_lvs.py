@@ -23,6 +23,12 @@ unfaulted twin passing:
     on the devices fails pin matching on A and D; the .mag copy without the diffusion
     of inner node n2 does not match.
 
+pl_tgmux2_2 (Y = !((A0&!S)|(A1&S)), transmission gates), planted fault
+tgmux2_2_data_select_swap: the stick copy with a data input and the select exchanged on
+the devices (each data input in turn, drawn by plgen, conftest.mux_variants) fails pin
+matching on exactly that data input and S; its unfaulted twin is the library's layout
+and matches.
+
 netgen does not compare cells without devices ("has no elements and/or nodes. Not
 checked."), so the tap and fill cells get the DC tests of tests/test_funcsim.py.
 """
@@ -33,7 +39,7 @@ import re
 import pytest
 import yaml
 
-from conftest import CUT_NET, STACK_CELL, SWAPPED, inner_node_rects
+from conftest import CUT_NET, MUX_CELL, MUX_DATA, MUX_SELECT, STACK_CELL, SWAPPED, inner_node_rects
 from plankstack import extract, lvs, paths, tools
 
 CELL = "pl_inv_4"               # the damaged copies' cell (their rects are its own)
@@ -639,6 +645,42 @@ def test_nand4_4_inner_node_cut(cells_built, cut):
     devs = {d[1][1]: d[1] for d in extract.parse_subckt(ext.lvs.read_text(), STACK_CELL).devices
             if "nfet" in d[2]}
     assert not ({devs["B"][0], devs["B"][2]} & {devs["C"][0], devs["C"][2]}), devs
+
+
+# ------------------------------------------------------------------ tgmux2_2_data_select_swap
+def test_mux_twin_is_the_library_layout_and_matches(mux_variants, cells_built):
+    """The route the mux's faulted copies take (stick copy drawn by plgen in a scratch
+    folder, extracted there), on the unchanged source: the library's own .mag and
+    netlists byte for byte, and a clean match with no property error (positive control
+    of tgmux2_2_data_select_swap)."""
+    twin = mux_variants["twin"]
+    assert twin.mag.read_bytes() == (cells_built / MUX_CELL / f"{MUX_CELL}.mag").read_bytes()
+    lib = extract.extract(MUX_CELL)
+    for kind in ("lvs", "pex"):
+        assert getattr(twin.ext, kind).read_bytes() == getattr(lib, kind).read_bytes(), kind
+    res = lvs.lvs(MUX_CELL, layout=twin.ext.lvs, folder=work("mux_twin"))
+    assert res.match, res.summary()
+    assert all(v.result == "Circuits match uniquely." and v.properties == [] for v in res.verdicts)
+
+
+@pytest.mark.parametrize("data", MUX_DATA)
+def test_tgmux2_2_data_select_swap_fails_pin_matching(mux_variants, data):
+    """Planted fault tgmux2_2_data_select_swap, by LVS: the stick copy with data input
+    `data` and the select S exchanged on the devices (the select inverter's and the
+    transmission gates' gates now driven by `data`, S on the pass diffusion; the pins
+    keep their names and places). Same devices, same sizes: netgen pairs the circuits
+    only with the two pins exchanged, so pin matching fails on exactly `data` and S, in
+    both runs (kit setup and fingers kept apart)."""
+    sw = mux_variants[f"swap_{data}"]
+    # the fault is the swap on the devices only: the pins are declared as before
+    assert [l for l in sw.stick.splitlines() if l.startswith("pin ")] == \
+        [l for l in mux_variants["twin"].stick.splitlines() if l.startswith("pin ")]
+    res = lvs.lvs(MUX_CELL, layout=sw.ext.lvs, folder=work(f"mux_swap_{data}"))
+    assert not res.match, res.summary()
+    assert len(res.verdicts) == 2
+    for v in res.verdicts:
+        assert v.result == "Top level cell failed pin matching.", res.summary()
+        assert sorted(_unpaired(v)) == sorted((data, MUX_SELECT)), res.summary()
 
 
 # ------------------------------------------------------------------ property report

@@ -83,9 +83,9 @@ library ("pl_inv_4__ff_n40C_1v95") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0079253846;
+            capacitance : 0.0079253077;
             rise_capacitance : 0.0084436923;
-            fall_capacitance : 0.0074070769;
+            fall_capacitance : 0.0074069231;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -103,8 +103,8 @@ library ("pl_inv_4__ff_n40C_1v95") {
                 cell_rise ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0198804600, 0.0232587200, 0.0358107500, 0.0822729500, 0.2623226000",  \
-                        "0.0319864100, 0.0355520100, 0.0474841700, 0.0936592300, 0.2744580000",  \
+                    values ("0.0198804600, 0.0232587000, 0.0358107500, 0.0822729500, 0.2623226000",  \
+                        "0.0319864000, 0.0355520100, 0.0474841700, 0.0936592300, 0.2744580000",  \
                         "0.0599033100, 0.0669605300, 0.0884083200, 0.1414099000, 0.3214761000",  \
                         "0.1222528000, 0.1336404000, 0.1705989000, 0.2664748000, 0.4765082000",  \
                         "0.2741675000, 0.2906990000, 0.3456839000, 0.4998855000, 0.8571728000");
@@ -142,20 +142,20 @@ library ("pl_inv_4__ff_n40C_1v95") {
                 rise_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0268649550, 0.0301941900, 0.0428533950, 0.0901648800, 0.2735850000",  \
-                        "0.0263080350, 0.0293190300, 0.0412953450, 0.0884149500, 0.2727270000",  \
-                        "0.0272727000, 0.0300448200, 0.0413548200, 0.0872574300, 0.2711221500",  \
-                        "0.0324187500, 0.0347998950, 0.0452013900, 0.0894309000, 0.2710149000",  \
+                    values ("0.0268651500, 0.0301941900, 0.0428533950, 0.0901650750, 0.2735850000",  \
+                        "0.0263080350, 0.0293190300, 0.0412955400, 0.0884149500, 0.2727270000",  \
+                        "0.0272725050, 0.0300448200, 0.0413548200, 0.0872570400, 0.2711221500",  \
+                        "0.0324187500, 0.0347998950, 0.0452013900, 0.0894310950, 0.2710149000",  \
                         "0.0505422450, 0.0521572350, 0.0603618600, 0.1010501700, 0.2779744500");
                 }
                 fall_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("-0.0079133730, -0.0102941865, -0.0207795510, -0.0656967675, -0.2479518600",  \
-                        "-0.0093102165, -0.0118321905, -0.0222380340, -0.0664291875, -0.2481771630",  \
-                        "-0.0092174550, -0.0120876795, -0.0232864905, -0.0677801280, -0.2488102110",  \
-                        "-0.0044497245, -0.0078328575, -0.0204698520, -0.0672576645, -0.2493818340",  \
-                        "0.0137122050, 0.0096204030, -0.0053800110, -0.0575071965, -0.2454996570");
+                    values ("-0.0079133535, -0.0102941670, -0.0207795315, -0.0656967480, -0.2479518405",  \
+                        "-0.0093101970, -0.0118321710, -0.0222380340, -0.0664291875, -0.2481771630",  \
+                        "-0.0092174355, -0.0120876795, -0.0232864905, -0.0677801085, -0.2488101915",  \
+                        "-0.0044497245, -0.0078328380, -0.0204698520, -0.0672576645, -0.2493818340",  \
+                        "0.0137122245, 0.0096204030, -0.0053800110, -0.0575071770, -0.2454996375");
                 }
             }
         }

@@ -103,8 +103,8 @@ library ("pl_inv_4__ss_100C_1v60") {
                 cell_rise ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0291854400, 0.0341830600, 0.0523476400, 0.1196752000, 0.3837671000",  \
-                        "0.0423052800, 0.0469775200, 0.0648563700, 0.1329030000, 0.3978167000",  \
+                    values ("0.0291854400, 0.0341830500, 0.0523476300, 0.1196752000, 0.3837671000",  \
+                        "0.0423052800, 0.0469775100, 0.0648563700, 0.1329030000, 0.3978167000",  \
                         "0.0843682800, 0.0926820000, 0.1172597000, 0.1856085000, 0.4512336000",  \
                         "0.1639496000, 0.1814327000, 0.2329824000, 0.3504126000, 0.6240500000",  \
                         "0.3116616000, 0.3439546000, 0.4423535000, 0.6722222000, 1.1113820000");
@@ -121,7 +121,7 @@ library ("pl_inv_4__ss_100C_1v60") {
                 rise_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0192243100, 0.0250254200, 0.0483783500, 0.1418813000, 0.5157702000",  \
+                    values ("0.0192243100, 0.0250254000, 0.0483783500, 0.1418813000, 0.5157702000",  \
                         "0.0194442500, 0.0250763300, 0.0483681800, 0.1418874000, 0.5157808000",  \
                         "0.0391885000, 0.0443613100, 0.0604383000, 0.1421648000, 0.5157932000",  \
                         "0.0860206900, 0.0960515500, 0.1252668000, 0.1962049000, 0.5169319000",  \
@@ -144,18 +144,18 @@ library ("pl_inv_4__ss_100C_1v60") {
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
                     values ("0.0192420800, 0.0215272000, 0.0299305600, 0.0612697600, 0.1843968000",  \
                         "0.0184588800, 0.0205846400, 0.0288692800, 0.0605992000, 0.1841520000",  \
-                        "0.0182259200, 0.0202009600, 0.0281273600, 0.0595427200, 0.1835056000",  \
+                        "0.0182257600, 0.0202009600, 0.0281273600, 0.0595424000, 0.1835056000",  \
                         "0.0188224000, 0.0207033600, 0.0283163200, 0.0591240000, 0.1826272000",  \
                         "0.0215444800, 0.0232646400, 0.0304572800, 0.0604284800, 0.1827392000");
                 }
                 fall_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("-0.0042093280, -0.0058397280, -0.0130335840, -0.0434411360, -0.1662136640",  \
-                        "-0.0052997920, -0.0069199040, -0.0138504800, -0.0437750080, -0.1663103040",  \
-                        "-0.0060049600, -0.0077908320, -0.0149897760, -0.0446326880, -0.1666285280",  \
-                        "-0.0056324960, -0.0075716320, -0.0152199040, -0.0454964640, -0.1672937440",  \
-                        "-0.0029569760, -0.0050875680, -0.0132922880, -0.0446987200, -0.1676191360");
+                    values ("-0.0042093280, -0.0058397120, -0.0130335840, -0.0434411360, -0.1662136640",  \
+                        "-0.0052997920, -0.0069198880, -0.0138504640, -0.0437750080, -0.1663103040",  \
+                        "-0.0060049440, -0.0077908320, -0.0149897760, -0.0446326880, -0.1666285280",  \
+                        "-0.0056324960, -0.0075716160, -0.0152199040, -0.0454964640, -0.1672937440",  \
+                        "-0.0029569760, -0.0050875680, -0.0132922720, -0.0446987040, -0.1676191200");
                 }
             }
         }

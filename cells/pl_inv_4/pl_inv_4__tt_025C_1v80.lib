@@ -103,7 +103,7 @@ library ("pl_inv_4__tt_025C_1v80") {
                 cell_rise ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0225529100, 0.0263499100, 0.0402860800, 0.0916503200, 0.2916885000",  \
+                    values ("0.0225529100, 0.0263499000, 0.0402860800, 0.0916503200, 0.2916885000",  \
                         "0.0354772700, 0.0390305100, 0.0524149600, 0.1039553000, 0.3047875000",  \
                         "0.0684164300, 0.0759369500, 0.0983422600, 0.1540946000, 0.3549069000",  \
                         "0.1339430000, 0.1480970000, 0.1914941000, 0.2952455000, 0.5183221000",  \
@@ -121,7 +121,7 @@ library ("pl_inv_4__tt_025C_1v80") {
                 rise_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0141351600, 0.0185846300, 0.0365321600, 0.1083659000, 0.3954657000",  \
+                    values ("0.0141351600, 0.0185846400, 0.0365321600, 0.1083659000, 0.3954657000",  \
                         "0.0163272500, 0.0199100300, 0.0366104300, 0.1083699000, 0.3954840000",  \
                         "0.0348854600, 0.0397890900, 0.0552659300, 0.1120465000, 0.3954883000",  \
                         "0.0711762000, 0.0809025300, 0.1096120000, 0.1775974000, 0.4065773000",  \
@@ -143,19 +143,19 @@ library ("pl_inv_4__tt_025C_1v80") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
                     values ("0.0235978200, 0.0264776400, 0.0372461400, 0.0772628400, 0.2333070000",  \
-                        "0.0228344400, 0.0254570400, 0.0358178400, 0.0760512600, 0.2327976000",  \
-                        "0.0230130000, 0.0254475000, 0.0352825200, 0.0747534600, 0.2316456000",  \
+                        "0.0228344400, 0.0254570400, 0.0358176600, 0.0760514400, 0.2327976000",  \
+                        "0.0230128200, 0.0254475000, 0.0352825200, 0.0747529200, 0.2316456000",  \
                         "0.0250990200, 0.0273490200, 0.0366762600, 0.0751138200, 0.2307798000",  \
                         "0.0330168600, 0.0348604200, 0.0431494200, 0.0798269400, 0.2329722000");
                 }
                 fall_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("-0.0061739280, -0.0082006560, -0.0171720540, -0.0555188400, -0.2108468520",  \
-                        "-0.0074934540, -0.0095970600, -0.0183845340, -0.0560781180, -0.2110128660",  \
-                        "-0.0079504920, -0.0102959820, -0.0196192620, -0.0572934240, -0.2115307620",  \
-                        "-0.0061782840, -0.0087943320, -0.0188786520, -0.0578198160, -0.2123475840",  \
-                        "0.0017207640, -0.0013245480, -0.0126834192, -0.0541325880, -0.2114247420");
+                    values ("-0.0061739280, -0.0082006380, -0.0171720540, -0.0555188400, -0.2108468340",  \
+                        "-0.0074934540, -0.0095970420, -0.0183845340, -0.0560781180, -0.2110128480",  \
+                        "-0.0079504740, -0.0102959640, -0.0196192440, -0.0572934240, -0.2115307440",  \
+                        "-0.0061782840, -0.0087943320, -0.0188786340, -0.0578198160, -0.2123475840",  \
+                        "0.0017207640, -0.0013245480, -0.0126834138, -0.0541325880, -0.2114247240");
                 }
             }
         }

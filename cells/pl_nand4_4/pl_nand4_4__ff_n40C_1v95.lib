@@ -139,36 +139,36 @@ library ("pl_nand4_4__ff_n40C_1v95") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0054941026;
+            capacitance : 0.0054940769;
             rise_capacitance : 0.0058241026;
-            fall_capacitance : 0.0051641026;
+            fall_capacitance : 0.0051640513;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("B") {
             direction : "input";
-            capacitance : 0.0050291538;
+            capacitance : 0.0050291436;
             rise_capacitance : 0.0052739487;
-            fall_capacitance : 0.0047843590;
+            fall_capacitance : 0.0047843385;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("C") {
             direction : "input";
-            capacitance : 0.0046585410;
+            capacitance : 0.0046585282;
             rise_capacitance : 0.0048417538;
-            fall_capacitance : 0.0044753282;
+            fall_capacitance : 0.0044753026;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("D") {
             direction : "input";
-            capacitance : 0.0043265231;
+            capacitance : 0.0043265128;
             rise_capacitance : 0.0044286051;
-            fall_capacitance : 0.0042244410;
+            fall_capacitance : 0.0042244205;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -187,11 +187,11 @@ library ("pl_nand4_4__ff_n40C_1v95") {
                 cell_rise ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0862199400, 0.0949689700, 0.1280071000, 0.2504004000, 0.7214319000",  \
-                        "0.0994948900, 0.1083200000, 0.1416031000, 0.2643867000, 0.7356242000",  \
-                        "0.1548601000, 0.1635616000, 0.1967417000, 0.3199278000, 0.7918153000",  \
-                        "0.3239150000, 0.3355638000, 0.3759646000, 0.5004857000, 0.9725046000",  \
-                        "0.6691844000, 0.6901139000, 0.7636673000, 0.9764862000, 1.4920060000");
+                    values ("0.0862199700, 0.0949702100, 0.1280071000, 0.2504004000, 0.7214319000",  \
+                        "0.0994949000, 0.1083200000, 0.1416033000, 0.2643867000, 0.7356242000",  \
+                        "0.1548601000, 0.1635617000, 0.1967417000, 0.3199278000, 0.7918153000",  \
+                        "0.3239150000, 0.3355638000, 0.3759646000, 0.5004858000, 0.9725046000",  \
+                        "0.6691844000, 0.6901139000, 0.7636673000, 0.9764863000, 1.4920060000");
                 }
                 cell_fall ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
@@ -205,11 +205,11 @@ library ("pl_nand4_4__ff_n40C_1v95") {
                 rise_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0841486500, 0.0943203800, 0.1343033000, 0.2927278000, 0.9303266000",  \
-                        "0.0838500100, 0.0940891500, 0.1342000000, 0.2927384000, 0.9303533000",  \
-                        "0.0826314200, 0.0925106800, 0.1327279000, 0.2926366000, 0.9303633000",  \
-                        "0.1297054000, 0.1385861000, 0.1686727000, 0.3006685000, 0.9303665000",  \
-                        "0.2435351000, 0.2595196000, 0.3125756000, 0.4570645000, 0.9603530000");
+                    values ("0.0841486600, 0.0943206700, 0.1343038000, 0.2927278000, 0.9303266000",  \
+                        "0.0838500100, 0.0940891500, 0.1342006000, 0.2927384000, 0.9303533000",  \
+                        "0.0826313800, 0.0925105400, 0.1327279000, 0.2926366000, 0.9303633000",  \
+                        "0.1297054000, 0.1385861000, 0.1686727000, 0.3006673000, 0.9303665000",  \
+                        "0.2435351000, 0.2595196000, 0.3125756000, 0.4570640000, 0.9603530000");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
@@ -227,20 +227,20 @@ library ("pl_nand4_4__ff_n40C_1v95") {
                 rise_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0463335600, 0.0493141350, 0.0610751700, 0.1073106450, 0.2905071000",  \
-                        "0.0455128050, 0.0485278950, 0.0603799950, 0.1067749800, 0.2900508000",  \
-                        "0.0447981300, 0.0477857250, 0.0596243700, 0.1061675550, 0.2897076000",  \
-                        "0.0447755100, 0.0476934900, 0.0593414250, 0.1056348150, 0.2892571500",  \
-                        "0.0462660900, 0.0490933950, 0.0604423950, 0.1060895550, 0.2890621500");
+                    values ("0.0469737450, 0.0498948450, 0.0614946150, 0.1075044750, 0.2905636500",  \
+                        "0.0461370000, 0.0490943700, 0.0607926150, 0.1069672500, 0.2901054000",  \
+                        "0.0453765000, 0.0483141750, 0.0600159300, 0.1063545600, 0.2897622000",  \
+                        "0.0452368800, 0.0481238550, 0.0596779950, 0.1058077800, 0.2893117500",  \
+                        "0.0465539100, 0.0493683450, 0.0606752250, 0.1062299550, 0.2891109000");
                 }
                 fall_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0050404575, 0.0022746360, -0.0089850930, -0.0545136150, -0.2369998215",  \
-                        "0.0042618420, 0.0015878265, -0.0094304340, -0.0546936585, -0.2370480840",  \
-                        "0.0031535985, 0.0004743960, -0.0104233935, -0.0552424470, -0.2372278545",  \
-                        "0.0024752325, -0.0002899845, -0.0113937915, -0.0562286400, -0.2377218480",  \
-                        "0.0026355615, -0.0002073630, -0.0115506885, -0.0568572810, -0.2384834985");
+                    values ("0.0050404770, 0.0022746555, -0.0089850735, -0.0545135955, -0.2369998215",  \
+                        "0.0042618615, 0.0015878265, -0.0094304340, -0.0546936585, -0.2370480840",  \
+                        "0.0031536180, 0.0004744155, -0.0104233935, -0.0552424275, -0.2372278350",  \
+                        "0.0024752520, -0.0002899845, -0.0113937915, -0.0562286400, -0.2377218480",  \
+                        "0.0026355810, -0.0002073630, -0.0115506885, -0.0568572810, -0.2384834985");
                 }
             }
             timing () {
@@ -251,11 +251,11 @@ library ("pl_nand4_4__ff_n40C_1v95") {
                 cell_rise ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0733200600, 0.0816907100, 0.1134918000, 0.2334842000, 0.7023643000",  \
-                        "0.0865940700, 0.0950604400, 0.1272338000, 0.2478675000, 0.7171194000",  \
+                    values ("0.0733200800, 0.0816906900, 0.1134918000, 0.2334842000, 0.7023643000",  \
+                        "0.0865940700, 0.0950604400, 0.1272340000, 0.2478675000, 0.7171194000",  \
                         "0.1419418000, 0.1501522000, 0.1820245000, 0.3031338000, 0.7733418000",  \
                         "0.2992600000, 0.3121954000, 0.3562168000, 0.4832726000, 0.9536340000",  \
-                        "0.6160541000, 0.6397402000, 0.7213156000, 0.9482247000, 1.4726000000");
+                        "0.6160541000, 0.6397402000, 0.7213156000, 0.9482245000, 1.4726000000");
                 }
                 cell_fall ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
@@ -269,11 +269,11 @@ library ("pl_nand4_4__ff_n40C_1v95") {
                 rise_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0682587000, 0.0783212900, 0.1181751000, 0.2770770000, 0.9152926000",  \
+                    values ("0.0682587000, 0.0783220700, 0.1181751000, 0.2770770000, 0.9152926000",  \
                         "0.0680283500, 0.0781475900, 0.1181024000, 0.2770831000, 0.9153100000",  \
-                        "0.0700036400, 0.0791161200, 0.1172541000, 0.2770180000, 0.9153177000",  \
+                        "0.0700036100, 0.0791161700, 0.1172541000, 0.2770180000, 0.9153177000",  \
                         "0.1219412000, 0.1311985000, 0.1623482000, 0.2884805000, 0.9153179000",  \
-                        "0.2322206000, 0.2492898000, 0.3049758000, 0.4523341000, 0.9485849000");
+                        "0.2322206000, 0.2492898000, 0.3049758000, 0.4523340000, 0.9485849000");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
@@ -291,20 +291,20 @@ library ("pl_nand4_4__ff_n40C_1v95") {
                 rise_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0375573900, 0.0405141750, 0.0521901900, 0.0982010250, 0.2810886000",  \
-                        "0.0366713100, 0.0396819150, 0.0515131500, 0.0977967900, 0.2808370500",  \
-                        "0.0358080450, 0.0387726300, 0.0505660350, 0.0970555950, 0.2804958000",  \
-                        "0.0356885100, 0.0385795800, 0.0501440550, 0.0963040650, 0.2798718000",  \
-                        "0.0369840900, 0.0397887750, 0.0510724500, 0.0965881800, 0.2794291500");
+                    values ("0.0378668550, 0.0407982900, 0.0523970850, 0.0982983300, 0.2811159000",  \
+                        "0.0369731700, 0.0399574500, 0.0517169250, 0.0978933150, 0.2808643500",  \
+                        "0.0360882600, 0.0390302250, 0.0507594750, 0.0971491950, 0.2805231000",  \
+                        "0.0359139300, 0.0387903750, 0.0503103900, 0.0963906450, 0.2798991000",  \
+                        "0.0371367750, 0.0399338550, 0.0511929600, 0.0966587700, 0.2794545000");
                 }
                 fall_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0050461710, 0.0022842495, -0.0089688690, -0.0544931400, -0.2369772015",  \
-                        "0.0042638700, 0.0015863835, -0.0094222830, -0.0546776100, -0.2370206670",  \
-                        "0.0031468320, 0.0004692480, -0.0104259090, -0.0552298305, -0.2372113380",  \
-                        "0.0024824865, -0.0002823600, -0.0113903205, -0.0562194360, -0.2377057605",  \
-                        "0.0027326130, -0.0001192035, -0.0114834915, -0.0568256520, -0.2384646030");
+                    values ("0.0050461905, 0.0022842495, -0.0089688690, -0.0544931400, -0.2369771820",  \
+                        "0.0042638700, 0.0015864030, -0.0094222830, -0.0546775905, -0.2370206670",  \
+                        "0.0031468515, 0.0004692675, -0.0104259090, -0.0552298305, -0.2372113185",  \
+                        "0.0024824865, -0.0002823600, -0.0113903010, -0.0562194165, -0.2377057410",  \
+                        "0.0027326130, -0.0001192035, -0.0114834720, -0.0568256325, -0.2384645835");
                 }
             }
             timing () {
@@ -315,11 +315,11 @@ library ("pl_nand4_4__ff_n40C_1v95") {
                 cell_rise ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0601319000, 0.0682269700, 0.0991264700, 0.2175835000, 0.6852893000",  \
-                        "0.0735286600, 0.0817129800, 0.1130762000, 0.2324225000, 0.7006652000",  \
-                        "0.1291576000, 0.1369268000, 0.1677652000, 0.2875569000, 0.7569770000",  \
+                    values ("0.0601319100, 0.0682261700, 0.0991264700, 0.2175835000, 0.6852894000",  \
+                        "0.0735286600, 0.0817129800, 0.1130763000, 0.2324225000, 0.7006653000",  \
+                        "0.1291576000, 0.1369269000, 0.1677652000, 0.2875569000, 0.7569770000",  \
                         "0.2714515000, 0.2863616000, 0.3354826000, 0.4674523000, 0.9370014000",  \
-                        "0.5584002000, 0.5860957000, 0.6783916000, 0.9215586000, 1.4555580000");
+                        "0.5584002000, 0.5860957000, 0.6783916000, 0.9215587000, 1.4555580000");
                 }
                 cell_fall ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
@@ -333,11 +333,11 @@ library ("pl_nand4_4__ff_n40C_1v95") {
                 rise_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0543688600, 0.0643929000, 0.1043404000, 0.2638135000, 0.9022219000",  \
-                        "0.0542118000, 0.0642838700, 0.1043010000, 0.2638071000, 0.9022323000",  \
-                        "0.0603530600, 0.0686004600, 0.1046938000, 0.2637740000, 0.9022374000",  \
-                        "0.1150621000, 0.1248243000, 0.1572958000, 0.2786298000, 0.9022377000",  \
-                        "0.2219018000, 0.2402979000, 0.2987949000, 0.4485191000, 0.9384255000");
+                    values ("0.0543688600, 0.0643932700, 0.1043404000, 0.2638135000, 0.9022219000",  \
+                        "0.0542118000, 0.0642838700, 0.1043012000, 0.2638071000, 0.9022323000",  \
+                        "0.0603531600, 0.0686004800, 0.1046938000, 0.2637740000, 0.9022374000",  \
+                        "0.1150621000, 0.1248243000, 0.1572958000, 0.2786305000, 0.9022377000",  \
+                        "0.2219018000, 0.2402979000, 0.2987949000, 0.4485188000, 0.9384255000");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
@@ -355,20 +355,20 @@ library ("pl_nand4_4__ff_n40C_1v95") {
                 rise_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0295526400, 0.0325435500, 0.0442404300, 0.0901683900, 0.2728830000",  \
-                        "0.0286583700, 0.0317062200, 0.0436113600, 0.0899139150, 0.2728557000",  \
-                        "0.0278337150, 0.0307951800, 0.0425842950, 0.0891021300, 0.2725417500",  \
-                        "0.0277297800, 0.0306033000, 0.0421311150, 0.0882197550, 0.2718007500",  \
-                        "0.0289323450, 0.0317142150, 0.0429425100, 0.0883751700, 0.2711689500");
+                    values ("0.0296569650, 0.0326385150, 0.0443114100, 0.0902025150, 0.2728927500",  \
+                        "0.0287601600, 0.0317996250, 0.0436811700, 0.0899476500, 0.2728674000",  \
+                        "0.0279282900, 0.0308823450, 0.0426504000, 0.0891346950, 0.2725515000",  \
+                        "0.0278073900, 0.0306756450, 0.0421882500, 0.0882501750, 0.2718105000",  \
+                        "0.0289910400, 0.0317695950, 0.0429871650, 0.0884001300, 0.2711787000");
                 }
                 fall_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0050275680, 0.0022681425, -0.0089816805, -0.0545016810, -0.2369836755",  \
-                        "0.0042322995, 0.0015663960, -0.0094367910, -0.0546864630, -0.2370324255",  \
-                        "0.0031302960, 0.0004465695, -0.0104428155, -0.0552398925, -0.2372141265",  \
-                        "0.0025158900, -0.0002556840, -0.0113789325, -0.0562186755, -0.2377095825",  \
-                        "0.0029506815, 0.0000795015, -0.0113342580, -0.0567506355, -0.2384458830");
+                    values ("0.0050275875, 0.0022681620, -0.0089816805, -0.0545016810, -0.2369836560",  \
+                        "0.0042323190, 0.0015663960, -0.0094367715, -0.0546864630, -0.2370324060",  \
+                        "0.0031303155, 0.0004465695, -0.0104427960, -0.0552398925, -0.2372141070",  \
+                        "0.0025159095, -0.0002556840, -0.0113789130, -0.0562186560, -0.2377095825",  \
+                        "0.0029506815, 0.0000795210, -0.0113342385, -0.0567506355, -0.2384458635");
                 }
             }
             timing () {
@@ -379,11 +379,11 @@ library ("pl_nand4_4__ff_n40C_1v95") {
                 cell_rise ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0463631400, 0.0546285400, 0.0855749600, 0.2037337000, 0.6713291000",  \
-                        "0.0597455900, 0.0679494100, 0.0993115300, 0.2185890000, 0.6868690000",  \
-                        "0.1141377000, 0.1232759000, 0.1539483000, 0.2735111000, 0.7431411000",  \
+                    values ("0.0463631500, 0.0546288100, 0.0855749600, 0.2037337000, 0.6713291000",  \
+                        "0.0597455900, 0.0679494100, 0.0993114000, 0.2185890000, 0.6868690000",  \
+                        "0.1141376000, 0.1232762000, 0.1539483000, 0.2735111000, 0.7431412000",  \
                         "0.2388620000, 0.2571342000, 0.3138021000, 0.4531994000, 0.9229181000",  \
-                        "0.4936264000, 0.5277262000, 0.6349981000, 0.8968899000, 1.4410910000");
+                        "0.4936264000, 0.5277262000, 0.6349981000, 0.8968900000, 1.4410910000");
                 }
                 cell_fall ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
@@ -397,11 +397,11 @@ library ("pl_nand4_4__ff_n40C_1v95") {
                 rise_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0425482500, 0.0525972900, 0.0926579700, 0.2523967000, 0.8909965000",  \
-                        "0.0424282400, 0.0525277200, 0.0926382000, 0.2524067000, 0.8910031000",  \
-                        "0.0542415700, 0.0612751000, 0.0947382200, 0.2523922000, 0.8910066000",  \
-                        "0.1094735000, 0.1197136000, 0.1531357000, 0.2704571000, 0.8910076000",  \
-                        "0.2126949000, 0.2324586000, 0.2935641000, 0.4451072000, 0.9297233000");
+                    values ("0.0425482500, 0.0525976200, 0.0926570300, 0.2523967000, 0.8909965000",  \
+                        "0.0424282400, 0.0525277200, 0.0926377400, 0.2524067000, 0.8910031000",  \
+                        "0.0542409500, 0.0612748000, 0.0947382200, 0.2523922000, 0.8910066000",  \
+                        "0.1094735000, 0.1197136000, 0.1531357000, 0.2704561000, 0.8910076000",  \
+                        "0.2126949000, 0.2324586000, 0.2935641000, 0.4451069000, 0.9297233000");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
@@ -419,20 +419,20 @@ library ("pl_nand4_4__ff_n40C_1v95") {
                 rise_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0223684500, 0.0254915700, 0.0373937850, 0.0833954550, 0.2660580000",  \
-                        "0.0214264050, 0.0245499150, 0.0366389400, 0.0831208950, 0.2660716500",  \
-                        "0.0207604800, 0.0237350100, 0.0355699500, 0.0822133650, 0.2657362500",  \
+                    values ("0.0223684500, 0.0254917650, 0.0373935900, 0.0833956500, 0.2660580000",  \
+                        "0.0214264050, 0.0245499150, 0.0366389400, 0.0831210900, 0.2660716500",  \
+                        "0.0207602850, 0.0237350100, 0.0355699500, 0.0822131700, 0.2657362500",  \
                         "0.0207577500, 0.0236213250, 0.0351234000, 0.0812243250, 0.2648919000",  \
                         "0.0219394500, 0.0246953850, 0.0358741500, 0.0812728800, 0.2640943500");
                 }
                 fall_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0049168860, 0.0021782475, -0.0090410970, -0.0545309895, -0.2370028830",  \
+                    values ("0.0049169055, 0.0021782475, -0.0090410775, -0.0545309700, -0.2370028635",  \
                         "0.0040398930, 0.0013904085, -0.0095568720, -0.0547395810, -0.2370576780",  \
-                        "0.0029187210, 0.0002348580, -0.0106382835, -0.0553526025, -0.2372627010",  \
-                        "0.0025226175, -0.0002802735, -0.0114697830, -0.0563497935, -0.2377883040",  \
-                        "0.0035869860, 0.0006538350, -0.0109356780, -0.0566351760, -0.2384911620");
+                        "0.0029187405, 0.0002348580, -0.0106382835, -0.0553525830, -0.2372627010",  \
+                        "0.0025226175, -0.0002802735, -0.0114697635, -0.0563497740, -0.2377882845",  \
+                        "0.0035870055, 0.0006538545, -0.0109356585, -0.0566351565, -0.2384911425");
                 }
             }
         }

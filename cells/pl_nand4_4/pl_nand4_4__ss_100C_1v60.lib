@@ -139,36 +139,36 @@ library ("pl_nand4_4__ss_100C_1v60") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0051705031;
+            capacitance : 0.0051705687;
             rise_capacitance : 0.0054219125;
-            fall_capacitance : 0.0049190937;
+            fall_capacitance : 0.0049192250;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("B") {
             direction : "input";
-            capacitance : 0.0047203094;
+            capacitance : 0.0047205156;
             rise_capacitance : 0.0048851437;
-            fall_capacitance : 0.0045554750;
+            fall_capacitance : 0.0045558875;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("C") {
             direction : "input";
-            capacitance : 0.0044050906;
+            capacitance : 0.0044053625;
             rise_capacitance : 0.0045495438;
-            fall_capacitance : 0.0042606375;
+            fall_capacitance : 0.0042611813;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("D") {
             direction : "input";
-            capacitance : 0.0040977656;
+            capacitance : 0.0040980125;
             rise_capacitance : 0.0041728125;
-            fall_capacitance : 0.0040227187;
+            fall_capacitance : 0.0040232125;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -187,11 +187,11 @@ library ("pl_nand4_4__ss_100C_1v60") {
                 cell_rise ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.1711917000, 0.1884745000, 0.2536658000, 0.4941007000, 1.4134240000",  \
-                        "0.1844948000, 0.2018220000, 0.2672148000, 0.5079171000, 1.4273770000",  \
-                        "0.2419444000, 0.2593771000, 0.3251142000, 0.5667154000, 1.4869930000",  \
-                        "0.4349847000, 0.4513638000, 0.5158552000, 0.7580164000, 1.6804360000",  \
-                        "0.9212283000, 0.9484808000, 1.0427470000, 1.3101470000, 2.2330850000");
+                    values ("0.1716048000, 0.1888617000, 0.2540618000, 0.4948941000, 1.4151750000",  \
+                        "0.1847343000, 0.2020548000, 0.2674837000, 0.5085841000, 1.4290370000",  \
+                        "0.2419716000, 0.2594079000, 0.3251726000, 0.5670425000, 1.4883280000",  \
+                        "0.4349847000, 0.4513639000, 0.5158555000, 0.7580454000, 1.6810680000",  \
+                        "0.9212283000, 0.9484808000, 1.0427470000, 1.3101470000, 2.2331550000");
                 }
                 cell_fall ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
@@ -205,10 +205,10 @@ library ("pl_nand4_4__ss_100C_1v60") {
                 rise_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.1692943000, 0.1886399000, 0.2649209000, 0.5672113000, 1.7804980000",  \
-                        "0.1691056000, 0.1884774000, 0.2648200000, 0.5672254000, 1.7805290000",  \
-                        "0.1673267000, 0.1871516000, 0.2643120000, 0.5671854000, 1.7805440000",  \
-                        "0.1736557000, 0.1910582000, 0.2627403000, 0.5666783000, 1.7805410000",  \
+                    values ("0.1693293000, 0.1886664000, 0.2649327000, 0.5672124000, 1.7804980000",  \
+                        "0.1691275000, 0.1884947000, 0.2648294000, 0.5672276000, 1.7805300000",  \
+                        "0.1673309000, 0.1871553000, 0.2643147000, 0.5671864000, 1.7805450000",  \
+                        "0.1736557000, 0.1910582000, 0.2627403000, 0.5666787000, 1.7805430000",  \
                         "0.3114799000, 0.3306048000, 0.3944214000, 0.6182983000, 1.7805220000");
                 }
                 fall_transition ("del_1_5_5") {
@@ -227,20 +227,20 @@ library ("pl_nand4_4__ss_100C_1v60") {
                 rise_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0312246400, 0.0333113600, 0.0414561600, 0.0728763200, 0.1959696000",  \
-                        "0.0308460800, 0.0329372800, 0.0411024000, 0.0725451200, 0.1956496000",  \
-                        "0.0305238400, 0.0326107200, 0.0407772800, 0.0723105600, 0.1955184000",  \
-                        "0.0304360000, 0.0324768000, 0.0405483200, 0.0720904000, 0.1955680000",  \
-                        "0.0310099200, 0.0329688000, 0.0408040000, 0.0720256000, 0.1956288000");
+                    values ("0.0324532800, 0.0344267200, 0.0422862400, 0.0734219200, 0.1965632000",  \
+                        "0.0320124800, 0.0339982400, 0.0418955200, 0.0730638400, 0.1962272000",  \
+                        "0.0315636800, 0.0335611200, 0.0414899200, 0.0727569600, 0.1960352000",  \
+                        "0.0312497600, 0.0332320000, 0.0411334400, 0.0724353600, 0.1959504000",  \
+                        "0.0314635200, 0.0334060800, 0.0411822400, 0.0722688000, 0.1958528000");
                 }
                 fall_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0055355200, 0.0036406560, -0.0039980640, -0.0346921120, -0.1575653280",  \
-                        "0.0052704480, 0.0034154400, -0.0041346560, -0.0347397920, -0.1575736640",  \
-                        "0.0047096480, 0.0028903520, -0.0045288000, -0.0349209920, -0.1576293440",  \
-                        "0.0041058240, 0.0022662560, -0.0051541760, -0.0353513920, -0.1577940480",  \
-                        "0.0037654400, 0.0018905280, -0.0056358720, -0.0359376160, -0.1581597760");
+                    values ("0.0055473280, 0.0036512640, -0.0039890560, -0.0346830560, -0.1575590400",  \
+                        "0.0052799360, 0.0034241280, -0.0041268800, -0.0347312960, -0.1575675040",  \
+                        "0.0047133760, 0.0028939840, -0.0045247680, -0.0349147200, -0.1576237120",  \
+                        "0.0041059840, 0.0022664320, -0.0051537920, -0.0353492960, -0.1577900320",  \
+                        "0.0037654400, 0.0018905440, -0.0056358560, -0.0359375360, -0.1581583200");
                 }
             }
             timing () {
@@ -251,11 +251,11 @@ library ("pl_nand4_4__ss_100C_1v60") {
                 cell_rise ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.1478068000, 0.1640343000, 0.2259608000, 0.4601455000, 1.3734740000",  \
-                        "0.1617862000, 0.1781643000, 0.2404735000, 0.4751482000, 1.3887180000",  \
-                        "0.2187293000, 0.2352171000, 0.2980978000, 0.5341646000, 1.4489440000",  \
-                        "0.4110637000, 0.4266775000, 0.4880175000, 0.7247244000, 1.6421450000",  \
-                        "0.8609370000, 0.8912762000, 0.9944904000, 1.2758830000, 2.1939890000");
+                    values ("0.1480970000, 0.1643148000, 0.2262775000, 0.4608671000, 1.3751750000",  \
+                        "0.1619508000, 0.1783305000, 0.2406876000, 0.4757528000, 1.3903320000",  \
+                        "0.2187477000, 0.2352388000, 0.2981440000, 0.5344638000, 1.4502480000",  \
+                        "0.4110637000, 0.4266775000, 0.4880178000, 0.7247532000, 1.6427810000",  \
+                        "0.8609370000, 0.8912762000, 0.9944904000, 1.2758830000, 2.1940690000");
                 }
                 cell_fall ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
@@ -269,11 +269,11 @@ library ("pl_nand4_4__ss_100C_1v60") {
                 rise_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.1404019000, 0.1594395000, 0.2351175000, 0.5375726000, 1.7513550000",  \
-                        "0.1403457000, 0.1593946000, 0.2350908000, 0.5375940000, 1.7513770000",  \
-                        "0.1391734000, 0.1585410000, 0.2347957000, 0.5375813000, 1.7513830000",  \
-                        "0.1578088000, 0.1732120000, 0.2394141000, 0.5373463000, 1.7513860000",  \
-                        "0.3033975000, 0.3231368000, 0.3884165000, 0.6026152000, 1.7513800000");
+                    values ("0.1404237000, 0.1594556000, 0.2351236000, 0.5375731000, 1.7513550000",  \
+                        "0.1403575000, 0.1594037000, 0.2350954000, 0.5375954000, 1.7513770000",  \
+                        "0.1391755000, 0.1585428000, 0.2347971000, 0.5375812000, 1.7513850000",  \
+                        "0.1578088000, 0.1732120000, 0.2394141000, 0.5373465000, 1.7513850000",  \
+                        "0.3033975000, 0.3231368000, 0.3884165000, 0.6026157000, 1.7513800000");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
@@ -291,20 +291,20 @@ library ("pl_nand4_4__ss_100C_1v60") {
                 rise_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0257812800, 0.0277801600, 0.0356630400, 0.0666388800, 0.1892832000",  \
-                        "0.0254507200, 0.0274728000, 0.0354132800, 0.0664545600, 0.1891312000",  \
-                        "0.0249632000, 0.0269937600, 0.0350009600, 0.0662281600, 0.1890768000",  \
-                        "0.0246113600, 0.0266065600, 0.0345435200, 0.0658529600, 0.1890784000",  \
-                        "0.0248219200, 0.0267627200, 0.0345316800, 0.0655820800, 0.1889920000");
+                    values ("0.0263315200, 0.0282873600, 0.0360646400, 0.0669833600, 0.1898064000",  \
+                        "0.0259692800, 0.0279512000, 0.0357923200, 0.0667771200, 0.1896400000",  \
+                        "0.0254225600, 0.0274184000, 0.0353337600, 0.0664916800, 0.1895296000",  \
+                        "0.0249760000, 0.0269481600, 0.0348164800, 0.0660400000, 0.1894048000",  \
+                        "0.0250350400, 0.0269689600, 0.0347126400, 0.0657067200, 0.1891680000");
                 }
                 fall_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0055455840, 0.0036518880, -0.0039839680, -0.0346772000, -0.1575499680",  \
-                        "0.0052776000, 0.0034226400, -0.0041245120, -0.0347269120, -0.1575599520",  \
-                        "0.0047085440, 0.0028905600, -0.0045245760, -0.0349106080, -0.1576151840",  \
-                        "0.0041026560, 0.0022638560, -0.0051543200, -0.0353481760, -0.1577820320",  \
-                        "0.0037686080, 0.0018933760, -0.0056337760, -0.0359347360, -0.1581508160");
+                    values ("0.0055554880, 0.0036608960, -0.0039760160, -0.0346686400, -0.1575438080",  \
+                        "0.0052855680, 0.0034300000, -0.0041176480, -0.0347189120, -0.1575539040",  \
+                        "0.0047117600, 0.0028937280, -0.0045209280, -0.0349046080, -0.1576096480",  \
+                        "0.0041028160, 0.0022640480, -0.0051539040, -0.0353460320, -0.1577779840",  \
+                        "0.0037686240, 0.0018933920, -0.0056337600, -0.0359346240, -0.1581492000");
                 }
             }
             timing () {
@@ -315,11 +315,11 @@ library ("pl_nand4_4__ss_100C_1v60") {
                 cell_rise ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.1218519000, 0.1372065000, 0.1966118000, 0.4266821000, 1.3365120000",  \
-                        "0.1364747000, 0.1520912000, 0.2121930000, 0.4430795000, 1.3533010000",  \
-                        "0.1934088000, 0.2091111000, 0.2698511000, 0.5025426000, 1.4143170000",  \
-                        "0.3810645000, 0.3987974000, 0.4595457000, 0.6927252000, 1.6074370000",  \
-                        "0.7907764000, 0.8259802000, 0.9421669000, 1.2431280000, 2.1587370000");
+                    values ("0.1220099000, 0.1373680000, 0.1968291000, 0.4272949000, 1.3381360000",  \
+                        "0.1365618000, 0.1521851000, 0.2123388000, 0.4435962000, 1.3548430000",  \
+                        "0.1934183000, 0.2091235000, 0.2698830000, 0.5028029000, 1.4155730000",  \
+                        "0.3810645000, 0.3987974000, 0.4595460000, 0.6927537000, 1.6080790000",  \
+                        "0.7907764000, 0.8259802000, 0.9421669000, 1.2431280000, 2.1588320000");
                 }
                 cell_fall ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
@@ -333,11 +333,11 @@ library ("pl_nand4_4__ss_100C_1v60") {
                 rise_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.1145371000, 0.1334777000, 0.2092086000, 0.5123158000, 1.7259030000",  \
-                        "0.1145050000, 0.1334528000, 0.2091931000, 0.5123310000, 1.7259150000",  \
-                        "0.1137751000, 0.1329709000, 0.2090465000, 0.5123241000, 1.7259190000",  \
-                        "0.1478264000, 0.1609826000, 0.2211584000, 0.5122235000, 1.7259180000",  \
-                        "0.2984597000, 0.3187776000, 0.3851195000, 0.5908065000, 1.7259160000");
+                    values ("0.1145471000, 0.1334855000, 0.2092123000, 0.5123163000, 1.7259030000",  \
+                        "0.1145099000, 0.1334565000, 0.2091950000, 0.5123320000, 1.7259150000",  \
+                        "0.1137758000, 0.1329715000, 0.2090472000, 0.5123247000, 1.7259180000",  \
+                        "0.1478264000, 0.1609826000, 0.2211583000, 0.5122236000, 1.7259190000",  \
+                        "0.2984597000, 0.3187776000, 0.3851195000, 0.5908063000, 1.7259160000");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
@@ -355,20 +355,20 @@ library ("pl_nand4_4__ss_100C_1v60") {
                 rise_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0204369600, 0.0224044800, 0.0301758400, 0.0609297600, 0.1833136000",  \
-                        "0.0201620800, 0.0221688000, 0.0300528000, 0.0609240000, 0.1833648000",  \
-                        "0.0196228800, 0.0216424000, 0.0296129600, 0.0607451200, 0.1834128000",  \
-                        "0.0191937600, 0.0211721600, 0.0290588800, 0.0602835200, 0.1833920000",  \
-                        "0.0192398400, 0.0211718400, 0.0289104000, 0.0598820800, 0.1832032000");
+                    values ("0.0206172800, 0.0225755200, 0.0303273600, 0.0611376000, 0.1837792000",  \
+                        "0.0203292800, 0.0223264000, 0.0301915200, 0.0611147200, 0.1838160000",  \
+                        "0.0197692800, 0.0217795200, 0.0297281600, 0.0608891200, 0.1838128000",  \
+                        "0.0193120000, 0.0212840000, 0.0291516800, 0.0603702400, 0.1836768000",  \
+                        "0.0193155200, 0.0212449600, 0.0289742400, 0.0599312000, 0.1833472000");
                 }
                 fall_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0055378720, 0.0036455520, -0.0039889280, -0.0346807680, -0.1575532640",  \
-                        "0.0052671200, 0.0034130240, -0.0041308960, -0.0347318560, -0.1575636640",  \
-                        "0.0046979680, 0.0028799200, -0.0045339680, -0.0349164320, -0.1576185920",  \
-                        "0.0040928160, 0.0022540320, -0.0051633280, -0.0353556000, -0.1577868480",  \
-                        "0.0037847520, 0.0019070880, -0.0056262400, -0.0359351360, -0.1581535040");
+                    values ("0.0055451040, 0.0036522720, -0.0039825760, -0.0346730560, -0.1575472960",  \
+                        "0.0052729280, 0.0034185120, -0.0041254240, -0.0347246400, -0.1575577920",  \
+                        "0.0047004160, 0.0028823840, -0.0045309920, -0.0349109600, -0.1576132000",  \
+                        "0.0040929920, 0.0022542240, -0.0051629120, -0.0353534080, -0.1577827680",  \
+                        "0.0037847680, 0.0019070880, -0.0056262240, -0.0359349760, -0.1581516800");
                 }
             }
             timing () {
@@ -379,11 +379,11 @@ library ("pl_nand4_4__ss_100C_1v60") {
                 cell_rise ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0940833300, 0.1092723000, 0.1678248000, 0.3964257000, 1.3052880000",  \
-                        "0.1081637000, 0.1237271000, 0.1834014000, 0.4132647000, 1.3227320000",  \
-                        "0.1650584000, 0.1805140000, 0.2406375000, 0.4725718000, 1.3838610000",  \
-                        "0.3415214000, 0.3630744000, 0.4303162000, 0.6623865000, 1.5767610000",  \
-                        "0.7046623000, 0.7485051000, 0.8848099000, 1.2107730000, 2.1276070000");
+                    values ("0.0941449100, 0.1093447000, 0.1679519000, 0.3969213000, 1.3068140000",  \
+                        "0.1081949000, 0.1237659000, 0.1834857000, 0.4136820000, 1.3241830000",  \
+                        "0.1650617000, 0.1805193000, 0.2406567000, 0.4727907000, 1.3850590000",  \
+                        "0.3415214000, 0.3630744000, 0.4303164000, 0.6624143000, 1.5774080000",  \
+                        "0.7046623000, 0.7485051000, 0.8848099000, 1.2107730000, 2.1277180000");
                 }
                 cell_fall ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
@@ -397,11 +397,11 @@ library ("pl_nand4_4__ss_100C_1v60") {
                 rise_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0918989400, 0.1107876000, 0.1865540000, 0.4898252000, 1.7031080000",  \
-                        "0.0918815000, 0.1107754000, 0.1865447000, 0.4898481000, 1.7031090000",  \
-                        "0.0913645300, 0.1104441000, 0.1864945000, 0.4898446000, 1.7031060000",  \
-                        "0.1441467000, 0.1550306000, 0.2074290000, 0.4898164000, 1.7031080000",  \
-                        "0.2971636000, 0.3174279000, 0.3834101000, 0.5809752000, 1.7031040000");
+                    values ("0.0919015700, 0.1107898000, 0.1865554000, 0.4898255000, 1.7031080000",  \
+                        "0.0918827900, 0.1107764000, 0.1865453000, 0.4898479000, 1.7031080000",  \
+                        "0.0913645300, 0.1104443000, 0.1864946000, 0.4898447000, 1.7031070000",  \
+                        "0.1441467000, 0.1550306000, 0.2074289000, 0.4898164000, 1.7031080000",  \
+                        "0.2971636000, 0.3174279000, 0.3834101000, 0.5809749000, 1.7031040000");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
@@ -419,20 +419,20 @@ library ("pl_nand4_4__ss_100C_1v60") {
                 rise_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0155060800, 0.0175038400, 0.0253009600, 0.0560003200, 0.1782672000",  \
-                        "0.0151297920, 0.0171865600, 0.0251564800, 0.0560411200, 0.1783952000",  \
-                        "0.0145627040, 0.0166065600, 0.0246406400, 0.0558307200, 0.1784528000",  \
-                        "0.0141824960, 0.0161616000, 0.0240536000, 0.0552988800, 0.1783952000",  \
-                        "0.0142099200, 0.0161352000, 0.0238576000, 0.0548092800, 0.1781280000");
+                    values ("0.0155115200, 0.0175121600, 0.0253225600, 0.0561217600, 0.1786880000",  \
+                        "0.0151315840, 0.0171902400, 0.0251718400, 0.0561494400, 0.1788032000",  \
+                        "0.0145619520, 0.0166065600, 0.0246459200, 0.0559035200, 0.1788160000",  \
+                        "0.0141824320, 0.0161616000, 0.0240547200, 0.0553280000, 0.1786528000",  \
+                        "0.0142099200, 0.0161352000, 0.0238576000, 0.0548153600, 0.1782496000");
                 }
                 fall_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0055024960, 0.0036157120, -0.0040108480, -0.0346946880, -0.1575647840",  \
-                        "0.0051864800, 0.0033444000, -0.0041737120, -0.0347552480, -0.1575784160",  \
-                        "0.0045463360, 0.0027428800, -0.0046343200, -0.0349662560, -0.1576412640",  \
-                        "0.0039298400, 0.0020919520, -0.0053142400, -0.0354516320, -0.1578287520",  \
-                        "0.0038013920, 0.0019028640, -0.0056800800, -0.0360309280, -0.1582194240");
+                    values ("0.0055071040, 0.0036201440, -0.0040062080, -0.0346880320, -0.1575590560",  \
+                        "0.0051901440, 0.0033480000, -0.0041697440, -0.0347490400, -0.1575728160",  \
+                        "0.0045480000, 0.0027446080, -0.0046320160, -0.0349614240, -0.1576360640",  \
+                        "0.0039299840, 0.0020921280, -0.0053138400, -0.0354494400, -0.1578246720",  \
+                        "0.0038014080, 0.0019028800, -0.0056800640, -0.0360307040, -0.1582173760");
                 }
             }
         }

@@ -139,36 +139,36 @@ library ("pl_nand4_4__tt_025C_1v80") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0053510750;
+            capacitance : 0.0053510639;
             rise_capacitance : 0.0056463333;
-            fall_capacitance : 0.0050558167;
+            fall_capacitance : 0.0050557944;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("B") {
             direction : "input";
-            capacitance : 0.0048934639;
+            capacitance : 0.0048934556;
             rise_capacitance : 0.0051046889;
-            fall_capacitance : 0.0046822389;
+            fall_capacitance : 0.0046822222;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("C") {
             direction : "input";
-            capacitance : 0.0045469111;
+            capacitance : 0.0045469028;
             rise_capacitance : 0.0047134000;
-            fall_capacitance : 0.0043804222;
+            fall_capacitance : 0.0043804056;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("D") {
             direction : "input";
-            capacitance : 0.0042182333;
+            capacitance : 0.0042182250;
             rise_capacitance : 0.0043011389;
-            fall_capacitance : 0.0041353278;
+            fall_capacitance : 0.0041353111;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -187,11 +187,11 @@ library ("pl_nand4_4__tt_025C_1v80") {
                 cell_rise ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.1168074000, 0.1286167000, 0.1731828000, 0.3378146000, 0.9690224000",  \
-                        "0.1301333000, 0.1420395000, 0.1868529000, 0.3518186000, 0.9831813000",  \
-                        "0.1865171000, 0.1984122000, 0.2433751000, 0.4089867000, 1.0410090000",  \
-                        "0.3731414000, 0.3860408000, 0.4305222000, 0.5948755000, 1.2276010000",  \
-                        "0.7796751000, 0.8033105000, 0.8857361000, 1.1211040000, 1.7634200000");
+                    values ("0.1168123000, 0.1286215000, 0.1731848000, 0.3378181000, 0.9690349000",  \
+                        "0.1301356000, 0.1420409000, 0.1868539000, 0.3518212000, 0.9831926000",  \
+                        "0.1865173000, 0.1984124000, 0.2433752000, 0.4089875000, 1.0410170000",  \
+                        "0.3731414000, 0.3860408000, 0.4305222000, 0.5948754000, 1.2276030000",  \
+                        "0.7796751000, 0.8033105000, 0.8857361000, 1.1211030000, 1.7634200000");
                 }
                 cell_fall ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
@@ -205,11 +205,11 @@ library ("pl_nand4_4__tt_025C_1v80") {
                 rise_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.1152522000, 0.1287038000, 0.1816183000, 0.3911160000, 1.2332040000",  \
-                        "0.1150171000, 0.1285179000, 0.1815249000, 0.3911257000, 1.2332320000",  \
+                    values ("0.1152528000, 0.1287038000, 0.1816184000, 0.3911160000, 1.2332040000",  \
+                        "0.1150173000, 0.1285181000, 0.1815247000, 0.3911257000, 1.2332320000",  \
                         "0.1116588000, 0.1260188000, 0.1806032000, 0.3910610000, 1.2332480000",  \
-                        "0.1443888000, 0.1541456000, 0.1963309000, 0.3904227000, 1.2332440000",  \
-                        "0.2743779000, 0.2915247000, 0.3485852000, 0.5068628000, 1.2365160000");
+                        "0.1443888000, 0.1541456000, 0.1963309000, 0.3904233000, 1.2332430000",  \
+                        "0.2743779000, 0.2915247000, 0.3485852000, 0.5068625000, 1.2365160000");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
@@ -227,20 +227,20 @@ library ("pl_nand4_4__tt_025C_1v80") {
                 rise_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0401038200, 0.0426790800, 0.0528107400, 0.0924006600, 0.2486790000",  \
-                        "0.0394813800, 0.0420861600, 0.0522725400, 0.0919389600, 0.2482506000",  \
-                        "0.0389046600, 0.0414932400, 0.0516916800, 0.0914947200, 0.2479662000",  \
-                        "0.0387595800, 0.0412893000, 0.0513437400, 0.0910292400, 0.2476512000",  \
-                        "0.0396104400, 0.0420557400, 0.0518486400, 0.0910515600, 0.2473668000");
+                    values ("0.0409764600, 0.0434651400, 0.0533682000, 0.0926514000, 0.2487600000",  \
+                        "0.0403284600, 0.0428508000, 0.0528190200, 0.0921870000, 0.2483316000",  \
+                        "0.0396835200, 0.0422013600, 0.0522073800, 0.0917344800, 0.2480454000",  \
+                        "0.0393757200, 0.0418609800, 0.0517831200, 0.0912483000, 0.2477250000",  \
+                        "0.0399645000, 0.0423954000, 0.0521391600, 0.0912268800, 0.2474316000");
                 }
                 fall_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0056355300, 0.0032551380, -0.0063799920, -0.0452023740, -0.2007033660",  \
-                        "0.0051317820, 0.0028205640, -0.0066520080, -0.0453069720, -0.2007252360",  \
-                        "0.0042555060, 0.0019703160, -0.0073444140, -0.0456563700, -0.2008403460",  \
-                        "0.0035517960, 0.0012117960, -0.0082069920, -0.0463817520, -0.2011553820",  \
-                        "0.0032989320, 0.0009095580, -0.0086647320, -0.0471091860, -0.2017627560");
+                    values ("0.0056357820, 0.0032553000, -0.0063799200, -0.0452022840, -0.2007032940",  \
+                        "0.0051319620, 0.0028206900, -0.0066519540, -0.0453069000, -0.2007251640",  \
+                        "0.0042555600, 0.0019703520, -0.0073443960, -0.0456563340, -0.2008402740",  \
+                        "0.0035518140, 0.0012118140, -0.0082069920, -0.0463817340, -0.2011553280",  \
+                        "0.0032989320, 0.0009095760, -0.0086647320, -0.0471091680, -0.2017627560");
                 }
             }
             timing () {
@@ -251,11 +251,11 @@ library ("pl_nand4_4__tt_025C_1v80") {
                 cell_rise ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.1000825000, 0.1112682000, 0.1538575000, 0.3146635000, 0.9423241000",  \
-                        "0.1136271000, 0.1249713000, 0.1679912000, 0.3293866000, 0.9573386000",  \
-                        "0.1696942000, 0.1809540000, 0.2240975000, 0.3864262000, 1.0154060000",  \
-                        "0.3483342000, 0.3624706000, 0.4104302000, 0.5716985000, 1.2016480000",  \
-                        "0.7222332000, 0.7488499000, 0.8399127000, 1.0904350000, 1.7367680000");
+                    values ("0.1000859000, 0.1112718000, 0.1538591000, 0.3146667000, 0.9423361000",  \
+                        "0.1136285000, 0.1249724000, 0.1679921000, 0.3293889000, 0.9573497000",  \
+                        "0.1696943000, 0.1809540000, 0.2240976000, 0.3864270000, 1.0154140000",  \
+                        "0.3483342000, 0.3624706000, 0.4104302000, 0.5716985000, 1.2016500000",  \
+                        "0.7222332000, 0.7488499000, 0.8399127000, 1.0904340000, 1.7367680000");
                 }
                 cell_fall ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
@@ -269,11 +269,11 @@ library ("pl_nand4_4__tt_025C_1v80") {
                 rise_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0944014300, 0.1076806000, 0.1602784000, 0.3701358000, 1.2128030000",  \
-                        "0.0942570600, 0.1075733000, 0.1602311000, 0.3701491000, 1.2128230000",  \
-                        "0.0923198000, 0.1057658000, 0.1596048000, 0.3701131000, 1.2128300000",  \
-                        "0.1365913000, 0.1465068000, 0.1843301000, 0.3711388000, 1.2128320000",  \
-                        "0.2646640000, 0.2826575000, 0.3417437000, 0.5009828000, 1.2176020000");
+                    values ("0.0944018400, 0.1076814000, 0.1602784000, 0.3701358000, 1.2128030000",  \
+                        "0.0942572100, 0.1075734000, 0.1602316000, 0.3701491000, 1.2128230000",  \
+                        "0.0923198800, 0.1057658000, 0.1596048000, 0.3701131000, 1.2128300000",  \
+                        "0.1365913000, 0.1465068000, 0.1843301000, 0.3711387000, 1.2128320000",  \
+                        "0.2646640000, 0.2826575000, 0.3417437000, 0.5009831000, 1.2176020000");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
@@ -291,20 +291,20 @@ library ("pl_nand4_4__tt_025C_1v80") {
                 rise_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0326525400, 0.0351707400, 0.0451171800, 0.0843651000, 0.2402622000",  \
-                        "0.0320320800, 0.0346017600, 0.0446637600, 0.0840663000, 0.2400390000",  \
-                        "0.0312769800, 0.0338301000, 0.0439369200, 0.0835696800, 0.2398086000",  \
-                        "0.0309538800, 0.0334461600, 0.0433936800, 0.0829026000, 0.2393928000",  \
-                        "0.0315316800, 0.0339584400, 0.0436896000, 0.0827422200, 0.2389014000");
+                    values ("0.0330492600, 0.0355302000, 0.0453796200, 0.0844898400, 0.2403108000",  \
+                        "0.0324178200, 0.0349527600, 0.0449213400, 0.0841896000, 0.2400858000",  \
+                        "0.0316328400, 0.0341562600, 0.0441801000, 0.0836884800, 0.2398536000",  \
+                        "0.0312377400, 0.0337114800, 0.0436019400, 0.0830109600, 0.2394342000",  \
+                        "0.0317057400, 0.0341253000, 0.0438319800, 0.0828293400, 0.2389374000");
                 }
                 fall_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0056427660, 0.0032650920, -0.0063656100, -0.0451844280, -0.2006842140",  \
-                        "0.0051363360, 0.0028256040, -0.0066426840, -0.0452926620, -0.2007076680",  \
-                        "0.0042511140, 0.0019684260, -0.0073421820, -0.0456447960, -0.2008204020",  \
-                        "0.0035495280, 0.0012096180, -0.0082087560, -0.0463754340, -0.2011419540",  \
-                        "0.0033336000, 0.0009412920, -0.0086404140, -0.0470961180, -0.2017488600");
+                    values ("0.0056429820, 0.0032652540, -0.0063655380, -0.0451843560, -0.2006841240",  \
+                        "0.0051364800, 0.0028257120, -0.0066426300, -0.0452925900, -0.2007075780",  \
+                        "0.0042511500, 0.0019684620, -0.0073421640, -0.0456447420, -0.2008203300",  \
+                        "0.0035495280, 0.0012096180, -0.0082087380, -0.0463754160, -0.2011419180",  \
+                        "0.0033336180, 0.0009412920, -0.0086403960, -0.0470961180, -0.2017488600");
                 }
             }
             timing () {
@@ -315,10 +315,10 @@ library ("pl_nand4_4__tt_025C_1v80") {
                 cell_rise ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0822952500, 0.0929788000, 0.1340476000, 0.2923334000, 0.9179796000",  \
-                        "0.0961302100, 0.1070280000, 0.1487355000, 0.3079165000, 0.9340144000",  \
-                        "0.1523074000, 0.1630228000, 0.2047199000, 0.3650008000, 0.9924104000",  \
-                        "0.3190335000, 0.3351641000, 0.3883453000, 0.5499275000, 1.1784550000",  \
+                    values ("0.0822970600, 0.0929812600, 0.1340486000, 0.2923361000, 0.9179912000",  \
+                        "0.0961309200, 0.1070285000, 0.1487361000, 0.3079186000, 0.9340249000",  \
+                        "0.1523074000, 0.1630230000, 0.2047200000, 0.3650015000, 0.9924179000",  \
+                        "0.3190335000, 0.3351641000, 0.3883453000, 0.5499276000, 1.1784570000",  \
                         "0.6578832000, 0.6890082000, 0.7920595000, 1.0607050000, 1.7130710000");
                 }
                 cell_fall ("del_1_5_5") {
@@ -333,11 +333,11 @@ library ("pl_nand4_4__tt_025C_1v80") {
                 rise_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0759555800, 0.0891491800, 0.1418002000, 0.3522767000, 1.1950360000",  \
-                        "0.0758684300, 0.0890893800, 0.1417750000, 0.3522852000, 1.1950480000",  \
-                        "0.0764575200, 0.0888395200, 0.1414281000, 0.3522663000, 1.1950500000",  \
-                        "0.1296617000, 0.1400807000, 0.1759005000, 0.3552111000, 1.1950510000",  \
-                        "0.2565810000, 0.2755724000, 0.3366782000, 0.4970566000, 1.2012870000");
+                    values ("0.0759557700, 0.0891496800, 0.1417999000, 0.3522767000, 1.1950360000",  \
+                        "0.0758685000, 0.0890894200, 0.1417749000, 0.3522852000, 1.1950480000",  \
+                        "0.0764574500, 0.0888396800, 0.1414281000, 0.3522663000, 1.1950500000",  \
+                        "0.1296617000, 0.1400807000, 0.1759005000, 0.3552120000, 1.1950510000",  \
+                        "0.2565810000, 0.2755724000, 0.3366782000, 0.4970564000, 1.2012870000");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
@@ -355,20 +355,20 @@ library ("pl_nand4_4__tt_025C_1v80") {
                 rise_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0256890600, 0.0282101400, 0.0380997000, 0.0771807600, 0.2328570000",  \
-                        "0.0251026200, 0.0276852600, 0.0377632800, 0.0770824800, 0.2328768000",  \
-                        "0.0243288000, 0.0268738200, 0.0369689400, 0.0765835200, 0.2327220000",  \
-                        "0.0239812200, 0.0264574800, 0.0363583800, 0.0757983600, 0.2322504000",  \
-                        "0.0244360800, 0.0268491600, 0.0365403600, 0.0755148600, 0.2316114000");
+                    values ("0.0258170400, 0.0283278600, 0.0381871800, 0.0772259400, 0.2328822000",  \
+                        "0.0252271800, 0.0277995600, 0.0378491400, 0.0771271200, 0.2329020000",  \
+                        "0.0244440000, 0.0269803800, 0.0370503000, 0.0766261800, 0.2327454000",  \
+                        "0.0240744600, 0.0265449600, 0.0364285800, 0.0758370600, 0.2322702000",  \
+                        "0.0245007000, 0.0269105400, 0.0365916600, 0.0755461800, 0.2316258000");
                 }
                 fall_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0056274480, 0.0032518800, -0.0063752940, -0.0451913760, -0.2006897400",  \
-                        "0.0051171480, 0.0028086660, -0.0066539520, -0.0452996820, -0.2007135540",  \
-                        "0.0042358500, 0.0019528560, -0.0073630440, -0.0456531660, -0.2008261440",  \
-                        "0.0035477460, 0.0012061620, -0.0082160280, -0.0463817340, -0.2011471560",  \
-                        "0.0034263180, 0.0010255320, -0.0085786020, -0.0470679300, -0.2017427760");
+                    values ("0.0056276100, 0.0032519880, -0.0063752400, -0.0451913040, -0.2006896680",  \
+                        "0.0051172740, 0.0028087560, -0.0066538980, -0.0452996100, -0.2007134820",  \
+                        "0.0042358860, 0.0019528920, -0.0073630260, -0.0456531300, -0.2008260720",  \
+                        "0.0035477640, 0.0012061800, -0.0082160100, -0.0463817160, -0.2011471020",  \
+                        "0.0034263360, 0.0010255320, -0.0085785840, -0.0470679300, -0.2017427580");
                 }
             }
             timing () {
@@ -379,10 +379,10 @@ library ("pl_nand4_4__tt_025C_1v80") {
                 cell_rise ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0634538100, 0.0742119500, 0.1150055000, 0.2725537000, 0.8977924000",  \
-                        "0.0769916000, 0.0879074700, 0.1295051000, 0.2882785000, 0.9141467000",  \
-                        "0.1336044000, 0.1440645000, 0.1852948000, 0.3451810000, 0.9725762000",  \
-                        "0.2828379000, 0.3025952000, 0.3640555000, 0.5298295000, 1.1584190000",  \
+                    values ("0.0634545100, 0.0742122700, 0.1150061000, 0.2725560000, 0.8978033000",  \
+                        "0.0769918500, 0.0879077000, 0.1295054000, 0.2882802000, 0.9141567000",  \
+                        "0.1336044000, 0.1440646000, 0.1852948000, 0.3451815000, 0.9725835000",  \
+                        "0.2828379000, 0.3025952000, 0.3640555000, 0.5298295000, 1.1584210000",  \
                         "0.5825156000, 0.6212205000, 0.7418773000, 1.0323360000, 1.6925990000");
                 }
                 cell_fall ("del_1_5_5") {
@@ -397,11 +397,11 @@ library ("pl_nand4_4__tt_025C_1v80") {
                 rise_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0600497600, 0.0732267000, 0.1259429000, 0.3366866000, 1.1795170000",  \
-                        "0.0599907200, 0.0731946600, 0.1259342000, 0.3366946000, 1.1795220000",  \
-                        "0.0648428400, 0.0759140200, 0.1257477000, 0.3366889000, 1.1795230000",  \
-                        "0.1245577000, 0.1352889000, 0.1704834000, 0.3416950000, 1.1795210000",  \
-                        "0.2504328000, 0.2702326000, 0.3327114000, 0.4940537000, 1.1871170000");
+                    values ("0.0600498200, 0.0732259500, 0.1259427000, 0.3366866000, 1.1795170000",  \
+                        "0.0599907300, 0.0731946700, 0.1259345000, 0.3366946000, 1.1795220000",  \
+                        "0.0648427500, 0.0759138900, 0.1257477000, 0.3366889000, 1.1795230000",  \
+                        "0.1245577000, 0.1352889000, 0.1704834000, 0.3416939000, 1.1795210000",  \
+                        "0.2504328000, 0.2702326000, 0.3327114000, 0.4940533000, 1.1871170000");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
@@ -419,20 +419,20 @@ library ("pl_nand4_4__tt_025C_1v80") {
                 rise_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0194169600, 0.0220150800, 0.0320191200, 0.0710987400, 0.2266812000",  \
-                        "0.0187194600, 0.0213742800, 0.0316058400, 0.0710159400, 0.2267640000",  \
-                        "0.0180212400, 0.0205866000, 0.0307440000, 0.0704604600, 0.2266146000",  \
-                        "0.0177642000, 0.0202359600, 0.0301300200, 0.0695880000, 0.2260854000",  \
-                        "0.0182124000, 0.0206101800, 0.0302693400, 0.0692132400, 0.2253276000");
+                    values ("0.0194171400, 0.0220154400, 0.0320193000, 0.0711009000, 0.2266920000",  \
+                        "0.0187196400, 0.0213744600, 0.0316060200, 0.0710177400, 0.2267748000",  \
+                        "0.0180212400, 0.0205866000, 0.0307440000, 0.0704615400, 0.2266236000",  \
+                        "0.0177642000, 0.0202359600, 0.0301300200, 0.0695885400, 0.2260926000",  \
+                        "0.0182124000, 0.0206101800, 0.0302693400, 0.0692132400, 0.2253312000");
                 }
                 fall_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0055580220, 0.0031947660, -0.0064123740, -0.0452134260, -0.2007061740",  \
-                        "0.0049735080, 0.0026861940, -0.0067326480, -0.0453370860, -0.2007354420",  \
-                        "0.0040266180, 0.0017535060, -0.0075184740, -0.0457346700, -0.2008611900",  \
-                        "0.0034362540, 0.0010801080, -0.0083661660, -0.0465111180, -0.2012102640",  \
-                        "0.0037295640, 0.0012845700, -0.0084375900, -0.0470873160, -0.2018099340");
+                    values ("0.0055581300, 0.0031948560, -0.0064123200, -0.0452133720, -0.2007060840",  \
+                        "0.0049735800, 0.0026862660, -0.0067325940, -0.0453370320, -0.2007353520",  \
+                        "0.0040266540, 0.0017535420, -0.0075184560, -0.0457346160, -0.2008611360",  \
+                        "0.0034362540, 0.0010801260, -0.0083661660, -0.0465111000, -0.2012102100",  \
+                        "0.0037295820, 0.0012845700, -0.0084375900, -0.0470873160, -0.2018099160");
                 }
             }
         }

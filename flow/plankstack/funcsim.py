@@ -190,8 +190,9 @@ def cell_io(info):
 
 def liberty_arcs(inputs, functions):
     """[(input, output, {other input: '0'/'1'})]: every arc, its side inputs where the
-    characteriser puts them (characterise.arcs_of: the first sensitising state in
-    binary order), so that the edges timed here are the Liberty's."""
+    characteriser puts them (characterise.arcs_of: one arc per input and sense, each at
+    its first sensitising state in binary order; a non-unate input, a mux's select, has
+    one arc per sense), so that the edges timed here are the Liberty's."""
     missing = [o for o, fn in functions.items() if not fn]
     if missing:
         raise ValueError(f"outputs {missing} have no function: their arcs are not known")
@@ -208,9 +209,10 @@ def gray_states(n):
 def generate_vectors(cell, build_cells=None):
     """The text of tests/cases/funcsim/<cell>.vec, from the cell summary's inputs and
     output functions: (1) every input state in Gray order, each held GRAY_HOLD periods;
-    (2) for each input, the others in its Liberty arc's side state (liberty_arcs): the
-    input at 1 for a period, then EDGE_LEVELS, three falls and three rises that the
-    output follows (timed edges), held 1 to 3 periods."""
+    (2) for each Liberty arc (liberty_arcs; in pin order, a non-unate pin once per
+    sense), the other inputs in the arc's side state: the input at 1 for a period, then
+    EDGE_LEVELS, three falls and three rises that the output follows (timed edges),
+    held 1 to 3 periods."""
     inputs, functions = cell_io(tools.cell_summary(cell, build_cells))
     if not inputs:
         raise ValueError(f"{cell}: no inputs, no vectors")
@@ -220,20 +222,25 @@ def generate_vectors(cell, build_cells=None):
              "# Written by plankstack.funcsim.generate_vectors (make update-vectors); do not edit:",
              "# tests/test_funcsim.py holds this file to what the generator writes.",
              f"# 1. every input state in Gray order, each held {GRAY_HOLD} periods;",
-             "# 2. each input in turn with the others where its Liberty arc puts them: at 1 for a",
-             f"#    period, then {' '.join(EDGE_LEVELS)}: three falls and three rises the output",
-             "#    follows (timed against the specify delays), held 1 to 3 periods.",
+             "# 2. each Liberty arc in turn (a non-unate input has one per sense), the other",
+             "#    inputs where the arc puts them: its input at 1 for a period, then",
+             f"#    {' '.join(EDGE_LEVELS)}: three falls and three rises the output follows",
+             "#    (timed against the specify delays), held 1 to 3 periods.",
              "inputs " + " ".join(inputs)]
     lines += [" ".join(v) for v in gray_states(len(inputs)) for _ in range(GRAY_HOLD)]
-    for i, pin in enumerate(inputs):
-        side = next((sd for p, _, sd in arcs if p == pin), None)
-        if side is None:
+    for pin in inputs:
+        sides = []          # the pin's side states, one per arc (shared by its outputs)
+        for p, _, sd in arcs:
+            if p == pin and sd not in sides:
+                sides.append(sd)
+        if not sides:
             raise ValueError(f"{cell}: input {pin} sensitises no output")
-        outs = sorted({o for p, o, sd in arcs if p == pin and sd == side})
-        lines.append(f"# {pin} -> {' '.join(outs)}, side inputs "
-                     + (" ".join(f"{q}={side[q]}" for q in inputs if q != pin) or "none"))
-        for level in "1" + EDGE_LEVELS:
-            lines.append(" ".join(level if q == pin else side[q] for q in inputs))
+        for side in sides:
+            outs = sorted({o for p, o, sd in arcs if p == pin and sd == side})
+            lines.append(f"# {pin} -> {' '.join(outs)}, side inputs "
+                         + (" ".join(f"{q}={side[q]}" for q in inputs if q != pin) or "none"))
+            for level in "1" + EDGE_LEVELS:
+                lines.append(" ".join(level if q == pin else side[q] for q in inputs))
     return "\n".join(lines) + "\n"
 
 
@@ -250,12 +257,23 @@ def write_vectors(cell, build_cells=None):
 @dataclass(frozen=True)
 class Edge:
     """A timed edge: vector k moves only input pin, from the arc's side state, and
-    output out follows; in_edge / out_edge are 'rise' or 'fall'."""
+    output out follows; in_edge / out_edge are 'rise' or 'fall'; when is the arc's
+    Liberty `when` (its side state; None: no side input), which picks the arc among
+    several of one pin pair (a non-unate input's)."""
     k: int
     pin: str
     out: str
     in_edge: str
     out_edge: str
+    when: str = None
+
+
+def side_when(side, inputs):
+    """The Liberty `when` of an arc's side state ({pin: '0'/'1'}), pins in the cell's
+    order (characterise.when_text's form); None without side inputs."""
+    if not side:
+        return None
+    return characterise.when_text({p: int(v) for p, v in side.items()}, [p for p in inputs if p in side])
 
 
 def _only_change(prev, cur):
@@ -278,7 +296,7 @@ def timed_edges(inputs, vectors, expected, arcs):
             a, b = expected[out][k - 1], expected[out][k]
             if a in "01" and b in "01" and a != b:
                 edges.append(Edge(k, pin, out, "rise" if vectors[k][i] == "1" else "fall",
-                                  "rise" if b == "1" else "fall"))
+                                  "rise" if b == "1" else "fall", side_when(side, inputs)))
     return edges
 
 
@@ -314,8 +332,10 @@ def vector_coverage(inputs, vectors, expected, arcs):
                 problems.append(f"{out}: never held at {level}")
     edges = timed_edges(inputs, vectors, expected, arcs)
     for pin, out, side in arcs:
+        when = side_when(side, inputs)
         for edge in ("rise", "fall"):
-            count = sum(1 for e in edges if e.pin == pin and e.out == out and e.out_edge == edge)
+            count = sum(1 for e in edges if e.pin == pin and e.out == out and e.out_edge == edge
+                        and e.when == when)
             if count < MIN_EDGES:
                 where = " ".join(f"{q}={v}" for q, v in side.items()) or "no side inputs"
                 problems.append(f"arc {pin} -> {out}: {count} timed {out} {edge} edge(s) at "
@@ -324,14 +344,24 @@ def vector_coverage(inputs, vectors, expected, arcs):
 
 
 # ------------------------------------------------------------------ specify delays
-_PATH = re.compile(r"^\(\s*([A-Za-z_]\w*)\s*[=*]>\s*([A-Za-z_]\w*)\s*\)\s*=\s*\((.*)\)\s*;$")
+_PATH = re.compile(r"^(?:if\s*\(([^()]*)\)\s*)?"
+                   r"\(\s*([A-Za-z_]\w*)\s*[=*]>\s*([A-Za-z_]\w*)\s*\)\s*=\s*\((.*)\)\s*;$")
+
+
+def condition_key(cond):
+    """A state-dependent path's condition as a key: its text without spaces (None: none)."""
+    return None if cond is None else re.sub(r"\s+", "", cond)
 
 
 def specify_delays(vtext):
-    """{(input, output): {'rise': (min, typ, max), 'fall': (...)}} in ns, from the
-    simple module paths `(A => Y) = (rise, fall);` of the model's specify block (each
-    value min:typ:max or one number for all three; one value for both edges).
-    Other specify lines (edge-sensitive paths, timing checks) are not arcs here."""
+    """{(input, output, condition): {'rise': (min, typ, max), 'fall': (...)}} in ns,
+    from the simple module paths `(A => Y) = (rise, fall);` (condition None) and the
+    state-dependent ones `if (A0 & !A1) (S => Y) = (rise, fall);` (condition
+    condition_key('A0 & !A1') = 'A0&!A1') of the model's specify block (each value
+    min:typ:max or one number for all three; one value for both edges). A pin pair
+    given twice under one condition, or both plainly and under a condition, is
+    refused. Other specify lines (edge-sensitive paths, timing checks) are not arcs
+    here."""
     unit = specify.time_unit_ns(vtext)
     out = {}
     for line in specify.current_lines(vtext):
@@ -339,7 +369,7 @@ def specify_delays(vtext):
         m = _PATH.match(line)
         if not m:
             continue
-        values = [v.strip() for v in m.group(3).split(",")]
+        values = [v.strip() for v in m.group(4).split(",")]
         if len(values) not in (1, 2):
             raise ValueError(f"specify line '{line}': only (rise, fall) delays are read")
         mtm = []
@@ -350,11 +380,27 @@ def specify_delays(vtext):
             if len(parts) != 3:
                 raise ValueError(f"specify line '{line}': '{v}' is not min:typ:max")
             mtm.append(tuple(parts))
-        key = (m.group(1), m.group(2))
+        key = (m.group(2), m.group(3), condition_key(m.group(1)))
         if key in out:
-            raise ValueError(f"specify: arc {key[0]} => {key[1]} given twice")
+            raise ValueError(f"specify: arc {key[0]} => {key[1]}"
+                             + (f" if ({key[2]})" if key[2] else "") + " given twice")
+        conds = {k[2] for k in out if k[:2] == key[:2]}
+        if conds and (key[2] is None or None in conds):
+            raise ValueError(f"specify: arc {key[0]} => {key[1]} given both plainly and under a condition")
         out[key] = {"rise": mtm[0], "fall": mtm[-1]}
     return out
+
+
+def specify_arc(spec, e):
+    """The specify delays of edge e's arc ((pin, out, condition) key of specify_delays),
+    or None: the path under the condition of the edge's `when` (specify.verilog_condition,
+    as plankstack.specify writes a pin pair's several arcs), else the plain path of the
+    pin pair (written where the pair has one arc, which holds in every state)."""
+    if e.when is not None:
+        arc = spec.get((e.pin, e.out, condition_key(specify.verilog_condition(e.when))))
+        if arc is not None:
+            return arc
+    return spec.get((e.pin, e.out, None))
 
 
 def compare_delays(edges, measured_ns, spec, corner_key):
@@ -367,10 +413,12 @@ def compare_delays(edges, measured_ns, spec, corner_key):
     idx = specify.MTM_CORNERS.index(corner_key)
     bad = []
     for e, m in zip(edges, measured_ns):
-        what = f"{corner_key} {e.pin} -> {e.out} {e.out_edge} delay, vector {e.k}"
-        arc = spec.get((e.pin, e.out))
+        what = (f"{corner_key} {e.pin} -> {e.out}" + (f" when {e.when}" if e.when else "")
+                + f" {e.out_edge} delay, vector {e.k}")
+        arc = specify_arc(spec, e)
         if arc is None:
-            bad.append(f"{what}: the specify block has no arc {e.pin} => {e.out}")
+            bad.append(f"{what}: the specify block has no arc {e.pin} => {e.out}"
+                       + (f" that holds at {e.when}" if e.when else ""))
         elif m is None:
             bad.append(f"{what}: ngspice measured no delay ({e.out} never crossed 50 %)")
         else:
@@ -620,9 +668,9 @@ def check_logic(cell, vec_file=None, netlist=None, vfile=None, folder=None, buil
                                             f"{cname} {load * 1e15:g} fF {p}")
         measured = [vals[f"t_{j}"] * 1e9 if f"t_{j}" in vals else None for j in range(len(edges))]
         details["delays"][cname] = [
-            {"vector": e.k, "arc": f"{e.pin}->{e.out}", "edge": e.out_edge, "measured_ns": m,
-             "specify_ns": spec[(e.pin, e.out)][e.out_edge][specify.MTM_CORNERS.index(cname)]
-             if (e.pin, e.out) in spec else None}
+            {"vector": e.k, "arc": f"{e.pin}->{e.out}", "when": e.when, "edge": e.out_edge, "measured_ns": m,
+             "specify_ns": specify_arc(spec, e)[e.out_edge][specify.MTM_CORNERS.index(cname)]
+             if specify_arc(spec, e) is not None else None}
             for e, m in zip(edges, measured)]
         failures += compare_delays(edges, measured, spec, cname)
     (folder / "result.json").write_text(json.dumps(details, indent=1, sort_keys=True) + "\n")

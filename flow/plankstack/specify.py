@@ -6,9 +6,10 @@ in the order of the tt file (one per input of a multi-input cell, e.g. (A => Y) 
 
     (A => Y) = (rise, fall);     each min:typ:max = ff:tt:ss
 
-Where several arcs share one pin pair (told apart by their `when`), each is a
-state-dependent path, `if (B & !C) (A => Y) = (...);`, its condition the `when` in
-Verilog syntax. An arc with a `when` that alone joins its pin pair is written plainly:
+Where several arcs share one pin pair (told apart by their `when`: a non-unate input's
+arcs, one per sense, e.g. pl_tgmux2_2's `if (!A0 & A1) (S => Y)` and
+`if (A0 & !A1) (S => Y)`), each is a state-dependent path, `if (B & !C) (A => Y) = (...);`,
+its condition the `when` in Verilog syntax. An arc with a `when` that alone joins its pin pair is written plainly:
 the `when` of a multi-input cell's one arc per pin only names the side inputs'
 sensitising levels, under which alone the path exists anyway. Every corner's file
 must hold the same arcs.
