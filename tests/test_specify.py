@@ -120,7 +120,11 @@ def test_a_changed_verilog_delay_is_caught(core, cell):
         ln[a], ln[b] = ln[b], ln[a]
         damaged[f"paths {a} <-> {b}"] = ln
         ln = list(lines)
-        pa, pb = (re.search(r"\((\w+) =>", lines[x]).group(1) for x in (a, b))
+        pin = lambda x: re.search(r"\((\w+) =>", lines[x]).group(1)     # noqa: E731
+        # another input: the next path's, or where that is the same pin (a non-unate
+        # input's two paths), the first path's from another pin
+        pa = pin(a)
+        pb = next(pin(x) for x in [b] + idx if pin(x) != pa)
         ln[a] = ln[a].replace(f"({pa} =>", f"({pb} =>")
         damaged[f"path {a} from {pb}"] = ln
     if len(idx) > 1:
