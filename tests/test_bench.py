@@ -8,10 +8,11 @@ ngspice session per cell, at tt) against the committed Liberty.
 - The arc: the cell driven by a real upstream inverter (pl_inv_4 extraction), at the
   SDC's input transition and load (0.10 ns, 0.010 pF: between index points), lies
   within max(5 %, 2 ps) of the interpolated cell_rise / cell_fall.
-- Every arc of a multi-input cell: its `when` holds at the side levels the bench
-  sensitised it with (bench.side_state, the bench's own), its sense, its pin
-  capacitance and its tables at one point; leakage of every input state (2^n) and
-  their mean.
+- Every arc of a multi-input cell (one per input and sense: a mux's select has two,
+  each its own timing group told apart by `when`): its `when` holds at the side levels
+  the bench sensitised it with (bench.side_states, the bench's own), its sense, its pin
+  capacitance and its tables at one point; every timing group of the Liberty is one
+  of the bench's arcs; leakage of every input state (2^n) and their mean.
 - Every Liberty entry type is compared with the bench, and each damage below, made on a
   copy, must make the check fail while the original passes, on every core cell (any
   number of inputs): a value x2 or /2 (every single table value of the timed arc,
@@ -120,11 +121,15 @@ def test_bench_passes_on_the_committed_liberty(cells_built, name):
     # every arc, every input pin, every leakage state
     c = lib.group("cell", name)
     inputs = [p.name for p in c.groups("pin") if p.attr("direction") == "input"]
-    assert sorted(res.sides) == sorted(inputs) == sorted(res.sense), "the bench did not drive every input"
+    assert sorted({B.arc_pin(k) for k in res.sides}) == sorted(inputs), "the bench did not drive every input"
+    assert sorted(res.sides) == sorted(res.sense)
+    # every arc of the Liberty (a non-unate input has one per sense) is one of the bench's
+    timings = c.group("pin", _out_pin(lib, name)).groups("timing")
+    assert len(res.sides) == len(timings), (sorted(res.sides), len(timings))
     count = lambda e: sum(f.entry == e for f in findings)    # noqa: E731
-    assert count("when") == count("timing_sense") == len(inputs)
+    assert count("when") == count("timing_sense") == len(res.sides)
     assert count("pin_capacitance") == 3 * len(inputs)
-    assert count("arcs") == 6 * (len(inputs) - 1), "each other arc's six tables at its point"
+    assert count("arcs") == 6 * (len(res.sides) - 1), "each other arc's six tables at its point"
     assert len(res.leakage_nw) == len(c.groups("leakage_power")) == 2 ** len(inputs)
     assert count("leakage") == 2 ** len(inputs) + 1
 
@@ -377,10 +382,11 @@ def _damages(lib, res):
 def test_each_damage_is_caught(cell, committed, result):
     missed = []
     damages = _damages(committed, result)
-    n_in = len(result.sides)
+    n_arcs = len(result.sides)
+    n_in = len({B.arc_pin(k) for k in result.sides})
     # per arc 27 table damages and a flipped sense; per pin 6 values; 3 max_capacitance,
     # 2 per leakage state, 4 of the mean, the states reversed
-    assert len(damages) >= 28 * n_in + 6 * n_in + 3 + 2 * 2 ** n_in + 4 + 1
+    assert len(damages) >= 28 * n_arcs + 6 * n_in + 3 + 2 * 2 ** n_in + 4 + 1
     for name, lib in damages.items():
         if not _failed(B.check(lib, result)):
             missed.append(name)
@@ -427,6 +433,28 @@ def test_damaged_file_on_disk_fails_the_bench_entry_point(cell, committed, resul
 ])
 def test_side_state_is_the_first_sensitising_state(function, related, inputs, side):
     assert B.side_state(function, related, inputs) == side
+
+
+@pytest.mark.parametrize("function, related, inputs, found", [
+    # a mux's select is non-unate: one arc per sense, each at its first state
+    ("!((A0&!S)|(A1&S))", "S", ["A0", "A1", "S"],
+     [({"A0": 0, "A1": 1}, "negative"), ({"A0": 1, "A1": 0}, "positive")]),
+    ("!((A0&!S)|(A1&S))", "A0", ["A0", "A1", "S"], [({"A1": 0, "S": 0}, "negative")]),
+    ("A^B", "A", ["A", "B"], [({"B": 0}, "positive"), ({"B": 1}, "negative")]),
+    ("!(A&B&C&D)", "D", ["A", "B", "C", "D"], [({"A": 1, "B": 1, "C": 1}, "negative")]),
+    ("A&B", "C", ["A", "B", "C"], []),
+])
+def test_side_states_one_per_sense(function, related, inputs, found):
+    assert B.side_states(function, related, inputs) == found
+
+
+def test_arc_keys_name_a_non_unate_pins_arcs_apart():
+    cell = C.Cell("m", "core", 1.0, ["A0", "A1", "S"], {"Y": "!((A0&!S)|(A1&S))"}, [], [])
+    arcs = B.bench_arcs(cell)
+    assert [a.key for a in arcs] == ["A0", "A1", "S when !A0&A1", "S when A0&!A1"]
+    assert [B.arc_pin(a.key) for a in arcs] == ["A0", "A1", "S", "S"]
+    assert len({B.arc_tag(a.key) for a in arcs}) == 4
+    assert all(re.fullmatch(r"p_[a-z0-9_]+", B.arc_tag(a.key)) for a in arcs)
 
 
 @pytest.mark.parametrize("when, state, ok", [

@@ -454,9 +454,10 @@ def run_benches(sh, data):
             for corner in corners:
                 fig = data["corners"][corner][column]
                 arcs = []
-                for k, (a, y) in enumerate(sh.arcs):
-                    side = side_inputs(fig[f"when[{datasheet.arc_name(a, y)}]"], a, sh.inputs)
-                    arcs.append((k, to_theirs[a], to_theirs[y], {to_theirs[p]: b for p, b in side.items()}))
+                for k, x in enumerate(sh.arcs):
+                    side = side_inputs(fig[f"when[{x.name}]"], x.related, sh.inputs)
+                    arcs.append((k, to_theirs[x.related], to_theirs[x.output],
+                                 {to_theirs[p]: b for p, b in side.items()}))
                 folder = leakbench.run_folder("independent", column, sh.cell, corner)
                 jobs[(column, corner, "transient")] = pool.submit(run_transient, netlist, subckt, arcs, pins,
                                                                    corner, points, folder / "tran")
@@ -497,16 +498,16 @@ def independent_figures(benches, sh, column):
         b = benches[column][corner]
         points, tran, leak = b["points"], b["transient"], b["leakage"]
         fig = {"area": [(lef_area(cell, column), None, "point")]}
-        for k, (a, y) in enumerate(sh.arcs):
-            arc = datasheet.arc_name(a, y)
+        for k, x in enumerate(sh.arcs):
+            arc = x.name
             res = tran[k]
             fig[f"sense[{arc}]"] = [(res[tag]["sense"], None, "point") for tag in points]
             for key in TRANSIENT_KEYS:
                 fig[f"{key}[{arc}]"] = [(res["p"][key], None, "point"),
                                         (grid_interpolated(res, points, key), None, "grid")]
         for a in sh.inputs:
-            # the pin's charge on the first arc it drives
-            k = next(k for k, (p, _) in enumerate(sh.arcs) if p == a)
+            # the pin's charge on the first arc it drives (a non-unate pin's first sense)
+            k = next(k for k, x in enumerate(sh.arcs) if x.related == a)
             res = tran[k]
             fig[f"input_capacitance[{a}]"] = [
                 (0.5 * (res[tag]["input_capacitance_rise"] + res[tag]["input_capacitance_fall"]), None,
@@ -591,9 +592,11 @@ def _attr(body, name):
 def kit_numbers(libcorner, kit_cell):
     """The numbers of kit_cell the datasheet's kit column reads from the kit's files,
     read with plain regular expressions (not the datasheet's Liberty parser): every
-    timing and internal_power group of every output pin (one per related pin), every
-    input pin's capacitance and internal_power, the leakage per state, the area and
-    the LEF SIZE."""
+    timing and internal_power group of every output pin (keyed by related pin; where a
+    pin has several timing groups, a non-unate pin's, by related pin and timing_sense,
+    'S negative_unate', each with the tables of the internal_power group of its related
+    pin and when), every input pin's capacitance and internal_power, the leakage per
+    state, the area and the LEF SIZE."""
     lib_path = datasheet.kit_liberty_path(libcorner)
     body = _blocks(lib_path.read_text(), rf'cell\s*\(\s*"{re.escape(kit_cell)}"\s*\)')[0]
     pins = {}
@@ -609,15 +612,20 @@ def kit_numbers(libcorner, kit_cell):
                     if re.search(rf"\b{edge}\s*\(", ip):
                         d["internal_power"][edge] = _table(ip, edge, two_d=False)
         else:
-            arcs = {}
-            for tm in _blocks(pin, r"timing\s*\(\s*\)"):
-                rel = _attr(tm, "related_pin")
-                assert rel not in arcs, f"{kit_cell} {name}: two timing groups from {rel}"
-                arcs[rel] = {"timing_sense": _attr(tm, "timing_sense"), "when": _attr(tm, "when"),
+            arcs, timings = {}, _blocks(pin, r"timing\s*\(\s*\)")
+            rels = [_attr(tm, "related_pin") for tm in timings]
+            for rel, tm in zip(rels, timings):
+                key = rel if rels.count(rel) == 1 else f"{rel} {_attr(tm, 'timing_sense')}"
+                assert key not in arcs, f"{kit_cell} {name}: two timing groups {key}"
+                arcs[key] = {"timing_sense": _attr(tm, "timing_sense"), "when": _attr(tm, "when"),
                              "tables": {t: _table(tm, t) for t in KIT_TABLES[:4]}}
             for ip in _blocks(pin, r"internal_power\s*\(\s*\)"):
-                rel = _attr(ip, "related_pin")
-                arcs[rel]["tables"].update({t: _table(ip, t) for t in KIT_TABLES[4:]})
+                rel, when = _attr(ip, "related_pin"), _attr(ip, "when")
+                takers = [k for k, a in arcs.items() if k.split()[0] == rel and a["when"] == when]
+                assert takers, f"{kit_cell} {name}: internal_power from {rel} when {when} has no timing group"
+                for k in takers:
+                    arcs[k]["tables"].update({t: _table(ip, t) for t in KIT_TABLES[4:]})
+            assert all(len(a["tables"]) == len(KIT_TABLES) for a in arcs.values()), f"{kit_cell} {name}"
             d["arcs"] = arcs
         pins[name] = d
     leak = {w: float(v) for v, w in re.findall(
@@ -676,14 +684,37 @@ def _label(bits, pins):
     return " ".join(f"{p}={bits[p]}" for p in pins)
 
 
+def _fixture_holds(when, side):
+    """A fixture `when` (None: none; & of literals) at side ({kit pin: 0|1})."""
+    if not when:
+        return True
+    for t in when.split("&"):
+        pin = t.strip().lstrip("!")
+        if pin not in side or side[pin] != (0 if t.strip().startswith("!") else 1):
+            return False
+    return True
+
+
+def kit_arc(numbers, sh, x):
+    """The fixture's arc for the sheet's arc x: of the output's arcs from x's pin, those
+    whose `when` holds at x's side inputs, and of several, the one of x's sense."""
+    side = {sh.kit_pin(p): b for p, b in x.side}
+    found = [d for k, d in numbers["pins"][sh.kit_pin(x.output)]["arcs"].items()
+             if k.split()[0] == sh.kit_pin(x.related) and _fixture_holds(d["when"], side)]
+    if len(found) > 1:
+        found = [d for d in found if d["timing_sense"] == x.sense]
+    assert len(found) == 1, (x, len(found))
+    return found[0]
+
+
 def kit_expected(numbers, slew, load, sh):
     """The report's kit figures (our pin names), computed from the fixture's numbers."""
     ours = {k: o for o, k in sh.pin_map}
     pins = numbers["pins"]
     out = {"area": numbers["area"]}
-    for a, y in sh.arcs:
-        arc = datasheet.arc_name(a, y)
-        d = pins[sh.kit_pin(y)]["arcs"][sh.kit_pin(a)]
+    for x in sh.arcs:
+        a, arc = x.related, x.name
+        d = kit_arc(numbers, sh, x)
         t = d["tables"]
         at = {k: _bilinear(t[k]["index_1"], t[k]["index_2"], t[k]["values"], slew, load) for k in KIT_TABLES}
         out.update({f"{k}[{arc}]": at[k] for k in KIT_TABLES[:4]})
@@ -760,23 +791,30 @@ def swapped(report, section, key_a, key_b, column="ours", keep_notes=False):
 
 def rise_fall_pairs(sh):
     out = []
-    for a, y in sh.arcs:
-        arc = datasheet.arc_name(a, y)
+    for x in sh.arcs:
+        arc = x.name
         out += [(f"cell_rise[{arc}]", f"cell_fall[{arc}]"), (f"rise_transition[{arc}]", f"fall_transition[{arc}]"),
                 (f"rise_energy[{arc}]", f"fall_energy[{arc}]")]
     return out
 
 
 def pin_rows(sh, pin):
-    """The report keys that belong to one input pin: its arcs' rows and its capacitance."""
-    return [f"{key}[{datasheet.arc_name(a, y)}]" for a, y in sh.arcs if a == pin
-            for key in ("sense",) + TRANSIENT_KEYS] + [f"input_capacitance[{pin}]"]
+    """The report keys that belong to one input pin: its arcs' rows (arc by arc) and its
+    capacitance."""
+    return [[f"{key}[{x.name}]" for key in ("sense",) + TRANSIENT_KEYS] for x in sh.arcs if x.related == pin]
+
+
+def pin_pairs(sh, p, q):
+    """The rows of input pins p and q paired: their arcs in order (a pin with more arcs,
+    a non-unate one, pairs its first ones), row by row, and their capacitances."""
+    pairs = [(a, b) for ra, rb in zip(pin_rows(sh, p), pin_rows(sh, q)) for a, b in zip(ra, rb)]
+    return pairs + [(f"input_capacitance[{p}]", f"input_capacitance[{q}]")]
 
 
 def pin_swapped(report, section, sh, p, q, column):
     """Every row of input pin p swapped with the same row of pin q, in one column."""
     out = copy.deepcopy(report)
-    for kp, kq in zip(pin_rows(sh, p), pin_rows(sh, q)):
+    for kp, kq in pin_pairs(sh, p, q):
         out[section][kp][column], out[section][kq][column] = report[section][kq][column], report[section][kp][column]
     return out
 
@@ -845,7 +883,7 @@ def swap_damages(report, sh, section, column, limit):
     if swap_matters(report, section, column, [("leakage_min", "leakage_max")], limit):
         out["leakage min/max"] = swapped(report, section, "leakage_min", "leakage_max", column, keep_notes=True)
     for p, q in itertools.combinations(sh.inputs, 2):
-        if swap_matters(report, section, column, list(zip(pin_rows(sh, p), pin_rows(sh, q))), limit):
+        if swap_matters(report, section, column, pin_pairs(sh, p, q), limit):
             out[f"pins {p}/{q}"] = pin_swapped(report, section, sh, p, q, column)
     return out
 
@@ -917,16 +955,21 @@ def test_when_sets_the_side_inputs_that_sensitise_the_arc(built, column):
     sh = built["sheet"]
     bad = []
     for corner, entry in built["data"]["corners"].items():
-        for a, y in sh.arcs:
-            when = entry[column][f"when[{datasheet.arc_name(a, y)}]"]
+        for x in sh.arcs:
+            a, y = x.related, x.output
+            when = entry[column][f"when[{x.name}]"]
             try:
                 side = side_inputs(when, a, sh.inputs)
             except AssertionError as e:
                 bad.append(f"{corner} {column}: {e}")
                 continue
             fn = sh.function(y)
-            if characterise.evaluate(fn, {**side, a: 0}) == characterise.evaluate(fn, {**side, a: 1}):
-                bad.append(f"{corner} {column} {a}>{y}: `when` {when} does not sensitise the arc")
+            lo, hi = characterise.evaluate(fn, {**side, a: 0}), characterise.evaluate(fn, {**side, a: 1})
+            if lo == hi:
+                bad.append(f"{corner} {column} {x.name}: `when` {when} does not sensitise the arc")
+            # a non-unate pin's arcs: each `when` sensitises its own sense
+            elif ("positive_unate" if hi > lo else "negative_unate") != x.sense:
+                bad.append(f"{corner} {column} {x.name}: `when` {when} sensitises the other sense")
     assert bad == []
 
 
@@ -1015,7 +1058,7 @@ def headline_problems(report, sh):
     head = signoff.corners()["headline_corner"]
     h, t = report[datasheet.HEADLINE], report[head]
     bad = []
-    delays = [f"cell_{e}[{datasheet.arc_name(a, y)}]" for a, y in sh.arcs for e in ("rise", "fall")]
+    delays = [f"cell_{e}[{x.name}]" for x in sh.arcs for e in ("rise", "fall")]
     for col in datasheet.COLUMNS:
         if t["area"][col][0] is None:
             continue
@@ -1066,8 +1109,8 @@ def change_problems(report_text, changes, sh):
     for corner, before in changes["before"].items():
         rows = table.get(corner, {})
         want = dict(before)
-        for a, y in sh.arcs:
-            arc = datasheet.arc_name(a, y)
+        for x in sh.arcs:
+            arc = x.name
             if f"cell_rise[{arc}]" in before and f"cell_fall[{arc}]" in before:
                 want[f"worst_delay[{arc}]"] = max(before[f"cell_rise[{arc}]"], before[f"cell_fall[{arc}]"])
         for key, value in want.items():
@@ -1084,8 +1127,8 @@ def change_problems(report_text, changes, sh):
             if not datasheet.within(datasheet.kind_of(key), rows[key]["after"], now, tol):
                 bad.append(f"changes {corner} {key}: now {rows[key]['after']}, the {corner} table says {now}")
     head = signoff.corners()["headline_corner"]
-    for a, y in sh.arcs:
-        arc = datasheet.arc_name(a, y)
+    for x in sh.arcs:
+        arc = x.name
         before = changes["before"].get(head, {})
         if f"cell_rise[{arc}]" not in before:
             continue
@@ -1130,8 +1173,8 @@ def test_slower_worst_edge_or_wrong_history_is_caught(changed, sheets):
     head = signoff.corners()["headline_corner"]
     before = CHANGES[changed]["before"][head]
     missed = []
-    for a, y in sh.arcs:
-        arc = datasheet.arc_name(a, y)
+    for x in sh.arcs:
+        arc = x.name
         if f"cell_rise[{arc}]" not in before:
             continue
         was = max(before[f"cell_rise[{arc}]"], before[f"cell_fall[{arc}]"])

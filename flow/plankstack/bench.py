@@ -6,9 +6,13 @@ Not the characteriser re-run: another deck (flow/char/bench_deck.spice), another
 netlist and another stimulus, in ONE ngspice session per cell. Two copies of the cell's
 R+C extraction, each on its own supply and with a 0 V source in series with each
 driven input pin (for the pin's charge), each loaded by a real capacitor. The arcs are
-the bench's own (bench_arcs): for each input the function depends on, the side levels
-of the other inputs are the first state, in binary order, under which the output
-follows it (side_state); the first such input's arc is timed in full ("the arc"):
+the bench's own (bench_arcs): for each input the function depends on, one arc per
+sense in which the output follows it (a unate input one, a non-unate input such as a
+mux's select two: the output following it and inverting it), its side levels the first
+state of the other inputs, in binary order, that sensitises it with that sense
+(side_states; side_state is the first of them); an arc is named by its pin, and where
+its pin has several arcs by its pin and side levels (arc_key: 'S when A0&!A1'). The
+first arc is timed in full ("the arc"):
 
 - the arc (the spec's "one arc a cell re-simulates within 5 % or 2 ps"): the cell
   driven by a real upstream inverter, DRIVER_COPIES x pl_inv_4 extracted, on its own
@@ -52,12 +56,13 @@ times, 5 % for the rest):
 - rise_capacitance / fall_capacitance: the charge through the pin during the edge's
   equivalent ramp (its 20-80 % extended by 1/3 on each side) over the supply voltage,
   at the coverage point next to the Liberty's own measurement point (0.04 ns, 0.008
-  pF), for every input pin (each on its own arc); capacitance must be their mean;
+  pF), for every input pin (on its first arc, pin_arc); capacitance must be their mean;
 - timing_sense of every arc: the direction of the output edge that follows a rising
   input;
 - when: for every arc, exactly one timing group and one internal_power group of the
   Liberty (related_pin the arc's pin) hold at the side levels the bench sensitised it
-  with; those are the groups compared;
+  with; those are the groups compared (a non-unate pin's two arcs are two groups of
+  one related_pin, told apart by their when);
 - every other arc: cell_rise, cell_fall, rise_transition, fall_transition,
   rise_power, fall_power at its point (entry "arcs", the energies as above);
 - leakage_power of every input state (2^n, in one operating point each on the copy
@@ -133,7 +138,7 @@ class Sample:
     transition_ns: float
     energy_pj: float        # internal energy in Liberty units (supply energy - C V^2 / 2)
     pin_cap_pf: float       # charge through the input pin over the equivalent ramp / V
-    related: str = ""       # the input pin that switched
+    related: str = ""       # the arc whose input switched (arc_key: its pin, or pin and side levels)
 
 
 @dataclass
@@ -142,11 +147,12 @@ class BenchResult:
     corner: str
     samples: list
     leakage_nw: dict        # state_key -> nW, every input state
-    sense: dict             # related pin -> timing_sense seen, every arc
+    sense: dict             # arc key (arc_key) -> timing_sense seen, every arc
     states: dict = None     # state_key -> {pin: 0/1}
-    sides: dict = None      # related pin -> the side levels the bench held, every arc
-    arc: str = ""           # the related pin of the arc timed in full
+    sides: dict = None      # arc key -> the side levels the bench held, every arc
+    arc: str = ""           # the key of the arc timed in full
     fingerprint: str = ""
+    pin_arc: dict = None    # input pin -> the key of the arc its capacitance is measured on
 
 
 def _driver_netlist():
@@ -185,38 +191,71 @@ def _pwl(v_first, v_second, t_edge1, ramp, t_edge2):
 @dataclass
 class BenchArc:
     """An arc as the bench sees it: the related pin switches, the other inputs sit at
-    side levels under which the output follows it. Found by the bench itself from the
-    cell's declared function (side_state), never taken from the characteriser or the
-    Liberty; the Liberty's `when` of the arc is then checked against it."""
+    side levels under which the output follows it (sense: positive) or inverts it
+    (negative). Found by the bench itself from the cell's declared function
+    (side_states), never taken from the characteriser or the Liberty; the Liberty's
+    `when` of the arc is then checked against it. key names it (arc_key)."""
     related: str
     output: str
     side: dict          # other input -> 0 / 1
+    key: str = ""
+
+
+def side_states(function, related, inputs):
+    """[(side levels, 'positive' | 'negative')]: for each sense in which `related`
+    drives the output, the first state of the other inputs in binary order (pins as
+    listed, the last one fastest) under which it does so; in the order they come. A
+    unate input gives one, a non-unate input (a mux's select) two, an input the
+    function does not depend on none."""
+    others = [p for p in inputs if p != related]
+    out, seen = [], set()
+    for bits in itertools.product((0, 1), repeat=len(others)):
+        side = dict(zip(others, bits))
+        lo, hi = C.evaluate(function, {**side, related: 0}), C.evaluate(function, {**side, related: 1})
+        sense = None if lo == hi else ("positive" if hi > lo else "negative")
+        if sense and sense not in seen:
+            seen.add(sense)
+            out.append((side, sense))
+    return out
 
 
 def side_state(function, related, inputs):
-    """The side levels under which `related` drives the output: the other inputs'
-    states in binary order (pins as listed, the last one fastest), the first under which
-    the function changes with `related`; None if it never does. This is the Liberty's
-    convention for the one arc of a pin (the characteriser follows it too, in its own
-    code); check() then requires the Liberty's `when` of the arc to hold there."""
-    others = [p for p in inputs if p != related]
-    for bits in itertools.product((0, 1), repeat=len(others)):
-        side = dict(zip(others, bits))
-        if C.evaluate(function, {**side, related: 0}) != C.evaluate(function, {**side, related: 1}):
-            return side
-    return None
+    """The side levels under which `related` first drives the output (side_states' first;
+    None if it never does). This is the Liberty's convention for the one arc of a unate
+    pin (the characteriser follows it too, in its own code); check() then requires the
+    Liberty's `when` of the arc to hold there."""
+    found = side_states(function, related, inputs)
+    return found[0][0] if found else None
+
+
+def arc_key(related, side, several):
+    """The bench's name of an arc: its pin, or where the pin has several arcs (several)
+    its pin and side levels, 'S when A0&!A1'."""
+    if not several:
+        return related
+    return f"{related} when " + ("&".join(p if v else f"!{p}" for p, v in side.items()) or "-")
+
+
+def arc_pin(key):
+    """The related pin of an arc key."""
+    return key.split(" ", 1)[0]
+
+
+def arc_tag(key):
+    """ngspice's name of the run of an arc other than the timed one: p_<pin> (p_s_when_a0_na1)."""
+    return "p_" + "".join("n" if ch == "!" else ch if ch.isalnum() else "_" for ch in key.lower())
 
 
 def bench_arcs(cell):
-    """One BenchArc per input that the (first) output's function depends on, in pin order."""
+    """The BenchArcs of the (first) output: each input the function depends on, in pin
+    order, once per sense (side_states)."""
     out = next((o for o, fn in cell.outputs.items() if fn), None)
     if out is None:
         return []
     arcs = []
     for pin in cell.inputs:
-        side = side_state(cell.outputs[out], pin, cell.inputs)
-        if side is not None:
-            arcs.append(BenchArc(pin, out, side))
+        found = side_states(cell.outputs[out], pin, cell.inputs)
+        arcs += [BenchArc(pin, out, side, arc_key(pin, side, len(found) > 1)) for side, _ in found]
     return arcs
 
 
@@ -302,7 +341,7 @@ def build_deck(cell, cor, conv, maxcap_loads):
     # each other arc once, at the point next to the Liberty's pin-capacitance point:
     # its pin capacitance, its sense and its tables there
     ci, cj = C.PINCAP_POINT
-    runs += [(f"p_{a.related.lower()}", a, near(s_idx, ci), near(l_idx, cj)) for a in arcs[1:]]
+    runs += [(arc_tag(a.key), a, near(s_idx, ci), near(l_idx, cj)) for a in arcs[1:]]
     ctl.append(level("vsrc", 0.0))
     held = None
     for tag, a, slew, load in runs:
@@ -324,7 +363,7 @@ def build_deck(cell, cor, conv, maxcap_loads):
         ctl += _edge_measures(tag, 1, "rise", a_i, y_i, "vvdut_i", f"vpin_i_{r}", T0_NS, t1, vd, vl, vu)
         ctl += _edge_measures(tag, 2, "fall", a_i, y_i, "vvdut_i", f"vpin_i_{r}", t1, tend, vd, vl, vu)
         ctl.append(level(f"vramp_{r}", 0.0))
-        plan.append((tag, load, [(1, "rise", T0_NS, t1), (2, "fall", t1, tend)], tmax, "i", a.related))
+        plan.append((tag, load, [(1, "rise", T0_NS, t1), (2, "fall", t1, tend)], tmax, "i", a.key))
 
     # the arc: the real upstream inverter, one input edge per run, its output capacitor
     # calibrated (secant, a fixed count) so that the slew at the pin is the SDC's
@@ -365,7 +404,7 @@ def build_deck(cell, cor, conv, maxcap_loads):
                 "alter cdrv = $cx1", tran,
                 f"let {tag}_cx = $cx1", f"print {tag}_cx"]
         ctl += _edge_measures(tag, 1, ie, a_r, y_r, "vvdut_r", "vpin_r", T0_NS, tend, vd, vl, vu)
-        plan.append((tag, load, [(1, ie, T0_NS, tend)], tmax, "r", arc.related))
+        plan.append((tag, load, [(1, ie, T0_NS, tend)], tmax, "r", arc.key))
 
     template = DECK_TEMPLATE.read_text()
     files = sorted({Path(cell.netlist).name, Path(_driver_netlist()).name})
@@ -442,8 +481,11 @@ def read(values, plan, arcs, cell, cor, conv, log_path):
         key = state_key(st, cell.inputs)
         states[key] = st
         leak[key] = g(f"lk{k}") / units.leakage_power
+    pin_arc = {}
+    for a in arcs:
+        pin_arc.setdefault(a.related, a.key)
     return BenchResult(cell.name, cor.key, samples, leak, sense, states,
-                       {a.related: dict(a.side) for a in arcs}, arcs[0].related)
+                       {a.key: dict(a.side) for a in arcs}, arcs[0].key, pin_arc=pin_arc)
 
 
 # --- the check ------------------------------------------------------------------
@@ -465,7 +507,9 @@ def holds(when, state):
 
 def arc_groups(cell_group, output, related, side):
     """The timing and internal_power groups of the Liberty's arc related -> output
-    whose `when` holds at the side levels: ([timing], [internal_power])."""
+    (related: a pin or an arc key, arc_pin) whose `when` holds at the side levels:
+    ([timing], [internal_power])."""
+    related = arc_pin(related)
     pin = cell_group.group("pin", output)
     pick = lambda kind: [g for g in pin.groups(kind)                                # noqa: E731
                          if g.attr("related_pin", None) == related and holds(g.attr("when", None), side)]
@@ -593,7 +637,7 @@ def check(lib_group, res, conv=None):
     for related, g in groups.items():
         if related == arc:
             continue
-        mine = [s for s in res.samples if s.related == related and s.target == f"p_{related.lower()}"]
+        mine = [s for s in res.samples if s.related == related and s.target == arc_tag(related)]
         if not mine:
             out.append(Finding("arcs", f"{related} -> {y}", False, "the bench did not switch this input"))
         for s in mine:
@@ -610,9 +654,10 @@ def check(lib_group, res, conv=None):
         if pin.attr("direction") != "input":
             continue
         p = pin.name
-        target = f"g{ci}_{cj}" if p == arc else f"p_{p.lower()}"
+        key = (res.pin_arc or {}).get(p, p)
+        target = f"g{ci}_{cj}" if key == arc else arc_tag(key)
         for attr, in_edge in (("rise_capacitance", "rise"), ("fall_capacitance", "fall")):
-            s = next((s for s in res.samples if s.related == p and s.target == target and s.in_edge == in_edge), None)
+            s = next((s for s in res.samples if s.related == key and s.target == target and s.in_edge == in_edge), None)
             if s is None:
                 out.append(Finding("pin_capacitance", f"{p} {attr}", False, "the bench did not switch this input"))
                 continue

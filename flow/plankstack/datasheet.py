@@ -21,9 +21,15 @@ Three columns per corner of flow/signoff/corners.yaml (liberty_corners):
 Rows (the same in every column; the kit cell's pins are ours by name, else by position):
   area                 ours: <cell>.cell.yaml area_um2 (plgen); flow: SIZE in the kit's
                        LEF (the summary kitchar writes); kit: the Liberty's area
-  per arc (every input pin to every output it drives, the cell summary's order):
+  per arc (every input pin to every output it drives, the cell summary's order; an
+  input the output is non-unate in, a mux's select, has one arc per sense, named
+  <pin>><output>@<side inputs>, e.g. S>Y@!A0&A1; characterise.arcs_of's arcs):
     sense, when        the arc's timing_sense and its Liberty `when` (the side inputs
-                       while the pin switches; "any" where the Liberty states none)
+                       while the pin switches; "any" where the Liberty states none).
+                       Each Liberty's group of an arc is the one of its related pin
+                       whose `when` (if any) holds at the arc's side inputs; where
+                       several such groups remain (the kit's Liberty gives a select's
+                       two arcs no `when`), the one whose timing_sense is the arc's
     delay, transition  cell_rise, cell_fall, rise_transition, fall_transition, bilinear
                        on the arc's NLDM tables at ONE operating point: the SDC's input
                        transition and output load (flow/signoff/plankstack.sdc)
@@ -50,6 +56,7 @@ import argparse
 import math
 import re
 import sys
+import types
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -83,23 +90,54 @@ def kind_of(key):
     return KIND[base(key)]
 
 
-def arc_name(related, output):
-    return f"{related}>{output}"
+def arc_name(related, output, side=None):
+    """The report's name of an arc: A>Y, or where the pin has several arcs to the output
+    (side: its side inputs, ((pin, 0|1), ...)) S>Y@!A0&A1."""
+    name = f"{related}>{output}"
+    if side is not None:
+        name += "@" + side_text(side)
+    return name
+
+
+def side_text(side):
+    """((pin, 0|1), ...) as a Liberty `when`: A0&!A1."""
+    return "&".join(p if b else f"!{p}" for p, b in side) or ANY
+
+
+@dataclass(frozen=True)
+class SheetArc:
+    """One arc of a datasheet: related -> output with the side inputs at side
+    (((pin, 0|1), ...), our pin names) and the function's sense there; several: the pin
+    has more than one arc to the output (a non-unate input, one arc per sense)."""
+    related: str
+    output: str
+    side: tuple
+    sense: str
+    several: bool = False
+
+    @property
+    def name(self):
+        return arc_name(self.related, self.output, self.side if self.several else None)
+
+    @property
+    def label(self):
+        text = f"{self.related} to {self.output}"
+        return text + (f" at {side_text(self.side)}" if self.several else "")
 
 
 def rows(sh):
     """[(key, label)] of a corner's table, in order."""
     out = [("area", "area")]
-    for a, y in sh.arcs:
-        arc = arc_name(a, y)
-        out += [(f"sense[{arc}]", f"{a} to {y}: timing sense"),
-                (f"when[{arc}]", f"{a} to {y}: side inputs (the arc's Liberty when)"),
-                (f"cell_rise[{arc}]", f"{a} to {y}: delay, {y} rising"),
-                (f"cell_fall[{arc}]", f"{a} to {y}: delay, {y} falling"),
-                (f"rise_transition[{arc}]", f"{a} to {y}: transition of {y} rising, 20-80 %"),
-                (f"fall_transition[{arc}]", f"{a} to {y}: transition of {y} falling, 20-80 %"),
-                (f"rise_energy[{arc}]", f"{a} to {y}: internal energy per {y} rising edge"),
-                (f"fall_energy[{arc}]", f"{a} to {y}: internal energy per {y} falling edge")]
+    for arc in sh.arcs:
+        n, t, y = arc.name, arc.label, arc.output
+        out += [(f"sense[{n}]", f"{t}: timing sense"),
+                (f"when[{n}]", f"{t}: side inputs (the arc's Liberty when)"),
+                (f"cell_rise[{n}]", f"{t}: delay, {y} rising"),
+                (f"cell_fall[{n}]", f"{t}: delay, {y} falling"),
+                (f"rise_transition[{n}]", f"{t}: transition of {y} rising, 20-80 %"),
+                (f"fall_transition[{n}]", f"{t}: transition of {y} falling, 20-80 %"),
+                (f"rise_energy[{n}]", f"{t}: internal energy per {y} rising edge"),
+                (f"fall_energy[{n}]", f"{t}: internal energy per {y} falling edge")]
     out += [(f"input_capacitance[{a}]", f"input capacitance of {a}") for a in sh.inputs]
     out += [(f"leakage[{label}]", f"leakage, {label}") for label in sh.states]
     out += [("leakage_min", "leakage, min over the states"), ("leakage_max", "leakage, max over the states"),
@@ -234,7 +272,7 @@ class Sheet:
     cell: str
     inputs: tuple       # input pins, the cell summary's order
     outputs: tuple      # ((output pin, function), ...)
-    arcs: tuple         # ((related input, output), ...): every input each output depends on
+    arcs: tuple         # (SheetArc, ...): every input each output depends on, one per sense
     kit_cell: str
     kit_inputs: tuple
     kit_outputs: tuple
@@ -289,7 +327,12 @@ def sheet(cell):
     outs = tuple((p["name"], p.get("function", "")) for p in s["pins"] if p["direction"] == "output")
     if not ins or not outs:
         raise ValueError(f"{cell}: a datasheet needs an input and an output pin")
-    arcs = tuple((a, y) for y, fn in outs for a in ins if fn and depends(fn, ins, a))
+    found = characterise.arcs_of(types.SimpleNamespace(inputs=list(ins), outputs=dict(outs)))
+    count = {}
+    for a in found:
+        count[(a.related, a.output)] = count.get((a.related, a.output), 0) + 1
+    arcs = tuple(SheetArc(a.related, a.output, tuple(a.side.items()), a.sense, count[(a.related, a.output)] > 1)
+                 for a in found)
     if not arcs:
         raise ValueError(f"{cell}: no output depends on an input")
     k_ins, k_outs = kit_pins(kit_cell)
@@ -312,18 +355,45 @@ def operating_point():
     return sdc["input_transition_ns"], sdc["output_load_pf"]
 
 
-def arc_figures(lib, slew, load, related, output):
+def when_holds(when, side):
+    """Whether a Liberty `when` (None: none) holds at side ({pin: 0|1}); a `when` that
+    names a pin side does not set does not hold."""
+    if not when:
+        return True
+    try:
+        return bool(characterise.evaluate(when, side))
+    except KeyError:
+        return False
+
+
+def arc_groups(out_pin, kind, related, side, sense=None):
+    """The groups of kind (timing, internal_power) of an output pin for the arc from
+    related whose `when` holds at side ({pin: 0|1}, the Liberty's pin names); where
+    several hold and sense is given, those whose timing_sense is it (a Liberty that
+    tells a non-unate pin's arcs apart by sense only, as the kit's does)."""
+    groups = [g for g in out_pin.groups(kind)
+              if g.attr("related_pin", None) == related and when_holds(g.attr("when", None), side)]
+    if len(groups) > 1 and sense is not None:
+        groups = [g for g in groups if g.attr("timing_sense", None) == sense]
+    return groups
+
+
+def arc_figures(lib, slew, load, related, output, side=None, sense=None):
     """{cell_rise, cell_fall, rise_transition, fall_transition, rise_energy, fall_energy,
-    sense, when} of one arc of a Liberty cell at (slew ns, load pF); energies in fJ."""
+    sense, when} of one arc of a Liberty cell at (slew ns, load pF); energies in fJ. The
+    arc's groups: arc_groups at the side inputs side ({pin: 0|1}, the Liberty's pin
+    names) and the function's sense there."""
+    side = side or {}
     out_pin = lib.pin(output)
-    timing = [g for g in out_pin.groups("timing") if g.attr("related_pin", None) == related]
+    timing = arc_groups(out_pin, "timing", related, side, sense)
+    where = f"{related} -> {output} at {side_text(tuple(side.items()))}"
     if len(timing) != 1:
-        raise KeyError(f"{lib.file_name}: {len(timing)} timing groups {related} -> {output}")
+        raise KeyError(f"{lib.file_name}: {len(timing)} timing groups {where}")
     timing = timing[0]
     fig = {key: lib.at(timing.group(key), slew, load) for key in TIME_KEYS}
-    power = [g for g in out_pin.groups("internal_power") if g.attr("related_pin", None) == related]
+    power = arc_groups(out_pin, "internal_power", related, side)
     if len(power) != 1:
-        raise KeyError(f"{lib.file_name}: {len(power)} internal_power groups {related} -> {output}")
+        raise KeyError(f"{lib.file_name}: {len(power)} internal_power groups {where}")
     energy = {edge: lib.at(power[0].group(f"{edge}_power"), slew, load) for edge in ("rise", "fall")}
     # An input pin's own internal_power was taken out of the output arc
     # (kit_liberty.md); add back the input edge that causes each output edge.
@@ -363,9 +433,9 @@ def liberty_figures(lib, slew, load, sh, kit_side=False):
     through the sheet's pin pairing), keyed by the report's keys in OUR pin names."""
     pin = sh.kit_pin if kit_side else (lambda p: p)
     fig = {}
-    for a, y in sh.arcs:
-        arc = arc_name(a, y)
-        f = arc_figures(lib, slew, load, pin(a), pin(y))
+    for x in sh.arcs:
+        arc = x.name
+        f = arc_figures(lib, slew, load, pin(x.related), pin(x.output), {pin(p): b for p, b in x.side}, x.sense)
         if kit_side and f["when"] != ANY:
             f["when"] = rename_when(f["when"], {k: o for o, k in sh.pin_map})
         for key, value in f.items():
@@ -414,8 +484,8 @@ def leak_figures(per_state, states):
 
 def worst_delay(fig, sh):
     """(delay ns, 'A>Y rise') of the largest cell_rise / cell_fall of a column."""
-    cands = [(fig[f"cell_{e}[{arc_name(a, y)}]"], f"{arc_name(a, y)} {e}")
-             for a, y in sh.arcs for e in ("rise", "fall") if fig.get(f"cell_{e}[{arc_name(a, y)}]") is not None]
+    cands = [(fig[f"cell_{e}[{x.name}]"], f"{x.name} {e}")
+             for x in sh.arcs for e in ("rise", "fall") if fig.get(f"cell_{e}[{x.name}]") is not None]
     return max(cands) if cands else (None, None)
 
 
@@ -582,8 +652,8 @@ def change_rows(changes, data):
             if key not in now:
                 raise ValueError(f"{changes_path(sh.cell).name}: {key} is not a figure of the report")
             out.append((corner, key, float(value), now[key]))
-        for a, y in sh.arcs:
-            arc = arc_name(a, y)
+        for x in sh.arcs:
+            arc = x.name
             keys = [f"cell_rise[{arc}]", f"cell_fall[{arc}]"]
             if all(k in before for k in keys):
                 out.append((corner, f"worst_delay[{arc}]", max(float(before[k]) for k in keys),
@@ -597,7 +667,7 @@ def render(data):
     c = signoff.corners()
     lib_units = c["liberty"]
     pairing = ", ".join(f"{o} = {k}" for o, k in sh.pin_map if o != k)
-    arcs = ", ".join(f"{a} to {y}" for a, y in sh.arcs)
+    arcs = ", ".join(x.label for x in sh.arcs)
     functions = "; ".join(f"{y} = {fn}" for y, fn in sh.outputs)
     lines = [
         f"# {sh.cell} beside {sh.kit_cell}",
@@ -625,8 +695,11 @@ def render(data):
         f"- Operating point of delay, transition and energy: input transition {slew:.3f} ns and output "
         f"load {load:.4f} pF (the SDC's set_input_transition and set_load), bilinear interpolation on each "
         "Liberty's NLDM tables.",
-        "- Arcs: every input to the output. The side inputs while an input switches are the arc's `when` "
-        f"in that Liberty (\"{ANY}\": the Liberty states none, the arc holds in any state).",
+        "- Arcs: every input to the output; an input the output follows in one state and inverts in "
+        "another (a mux's select) has one arc per sense, named by its side inputs (S>Y@!A0&A1). The side "
+        "inputs while an input switches are the arc's `when` in that Liberty (\"any\": the Liberty "
+        "states none, the arc holds in any state); a Liberty's group of an arc is the one whose `when` "
+        "holds at the arc's side inputs, and where several do, the one of the arc's sense.",
         f"- Delay from {lib_units['delay_threshold_pct']} % of the input to {lib_units['delay_threshold_pct']} % "
         f"of the output; transition {lib_units['slew_lower_pct']}-{lib_units['slew_upper_pct']} % "
         f"(slew derate {lib_units['slew_derate_from_library']}).",
@@ -683,8 +756,8 @@ def render_changes(data):
     ch = data["changes"]
     sh = data["sheet"]
     labels = dict(rows(sh))
-    labels.update({f"worst_delay[{arc_name(a, y)}]": f"{a} to {y}: worst delay (the larger of rise and fall)"
-                   for a, y in sh.arcs})
+    labels.update({f"worst_delay[{x.name}]": f"{x.label}: worst delay (the larger of rise and fall)"
+                   for x in sh.arcs})
     lines = ["", f"## What changed: {ch['title']}", "", " ".join(str(ch["text"]).split()), "",
              "| corner | figure | key | unit | before | now | change |", "|---|---|---|---|---:|---:|---:|"]
     for corner, key, before, after in change_rows(ch, data):

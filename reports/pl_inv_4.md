@@ -13,7 +13,7 @@ Columns:
 How each figure is taken:
 
 - Operating point of delay, transition and energy: input transition 0.100 ns and output load 0.0100 pF (the SDC's set_input_transition and set_load), bilinear interpolation on each Liberty's NLDM tables.
-- Arcs: every input to the output. The side inputs while an input switches are the arc's `when` in that Liberty ("any": the Liberty states none, the arc holds in any state).
+- Arcs: every input to the output; an input the output follows in one state and inverts in another (a mux's select) has one arc per sense, named by its side inputs (S>Y@!A0&A1). The side inputs while an input switches are the arc's `when` in that Liberty ("any": the Liberty states none, the arc holds in any state); a Liberty's group of an arc is the one whose `when` holds at the arc's side inputs, and where several do, the one of the arc's sense.
 - Delay from 50 % of the input to 50 % of the output; transition 20-80 % (slew derate 1.0).
 - Internal energy in fJ per output edge, counted as the hd Liberty counts it: supply energy minus C V^2/2 of the load on each edge (so a falling edge can be negative), i.e. the arc's rise_power/fall_power (pJ in the Liberty) plus the input pin's own internal_power where there is one.
 - Input capacitance: the pin's `capacitance` in each Liberty (pF; the characteriser takes it at 0.04 ns and 0.008 pF, the hd Liberty does not say where).
@@ -50,7 +50,7 @@ The maze router redrew the connection of output Y between the NMOS and the PMOS 
 | ff | A to Y: delay, Y falling | `cell_fall[A>Y]` | ns | 0.02999 | 0.03007 | +0.08 ps (+0.27 %) |
 | ff | A to Y: transition of Y rising, 20-80 % | `rise_transition[A>Y]` | ns | 0.04964 | 0.04861 | -1.03 ps (-2.08 %) |
 | ff | A to Y: transition of Y falling, 20-80 % | `fall_transition[A>Y]` | ns | 0.02741 | 0.02749 | +0.08 ps (+0.28 %) |
-| ff | input capacitance of A | `input_capacitance[A]` | pF | 0.007955 | 0.007925 | -0.0296 fF (-0.37 %) |
+| ff | input capacitance of A | `input_capacitance[A]` | pF | 0.007955 | 0.007925 | -0.0297 fF (-0.37 %) |
 | ff | A to Y: worst delay (the larger of rise and fall) | `worst_delay[A>Y]` | ns | 0.07439 | 0.07396 | -0.43 ps (-0.57 %) |
 
 ## tt: tt_025C_1v80 (models tt, 1.80 V, 25 C)

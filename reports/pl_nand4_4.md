@@ -13,7 +13,7 @@ Columns:
 How each figure is taken:
 
 - Operating point of delay, transition and energy: input transition 0.100 ns and output load 0.0100 pF (the SDC's set_input_transition and set_load), bilinear interpolation on each Liberty's NLDM tables.
-- Arcs: every input to the output. The side inputs while an input switches are the arc's `when` in that Liberty ("any": the Liberty states none, the arc holds in any state).
+- Arcs: every input to the output; an input the output follows in one state and inverts in another (a mux's select) has one arc per sense, named by its side inputs (S>Y@!A0&A1). The side inputs while an input switches are the arc's `when` in that Liberty ("any": the Liberty states none, the arc holds in any state); a Liberty's group of an arc is the one whose `when` holds at the arc's side inputs, and where several do, the one of the arc's sense.
 - Delay from 50 % of the input to 50 % of the output; transition 20-80 % (slew derate 1.0).
 - Internal energy in fJ per output edge, counted as the hd Liberty counts it: supply energy minus C V^2/2 of the load on each edge (so a falling edge can be negative), i.e. the arc's rise_power/fall_power (pJ in the Liberty) plus the input pin's own internal_power where there is one.
 - Input capacitance: the pin's `capacitance` in each Liberty (pF; the characteriser takes it at 0.04 ns and 0.008 pF, the hd Liberty does not say where).
@@ -25,7 +25,7 @@ How each figure is taken:
 | figure | key | unit | pl_nand4_4: Liberty pl_nand4_4__tt_025C_1v80.lib, leakbench | sky130_fd_sc_hd__nand4_4 through this flow: Liberty sky130_fd_sc_hd__nand4_4__tt_025C_1v80.lib, leakbench | sky130_fd_sc_hd__nand4_4, kit Liberty sky130_fd_sc_hd__tt_025C_1v80.lib (reference) |
 |---|---|---|---:|---:|---:|
 | area | `area` | um2 | 25.0240 | 21.2704 | 21.2704 |
-| worst delay over every arc and edge | `worst_delay` | ns | 0.2315 (A>Y rise) | 0.1203 (D>Y rise) | 0.1219 (C>Y rise) |
+| worst delay over every arc and edge | `worst_delay` | ns | 0.2315 (A>Y rise) | 0.1204 (D>Y rise) | 0.1219 (C>Y rise) |
 | leakage, mean over the states | `leakage_mean` | nW | 8.763e-05 | 0.002911 | 0.003248 |
 
 ## tt: tt_025C_1v80 (models tt, 1.80 V, 25 C)
@@ -39,32 +39,32 @@ How each figure is taken:
 | A to Y: delay, Y falling | `cell_fall[A>Y]` | ns | 0.1605 | 0.08586 | 0.09085 |
 | A to Y: transition of Y rising, 20-80 % | `rise_transition[A>Y]` | ns | 0.1985 | 0.06682 | 0.05884 |
 | A to Y: transition of Y falling, 20-80 % | `fall_transition[A>Y]` | ns | 0.1265 | 0.08021 | 0.08763 |
-| A to Y: internal energy per Y rising edge | `rise_energy[A>Y]` | fJ | 55.27 | 45.77 | 46.57 |
-| A to Y: internal energy per Y falling edge | `fall_energy[A>Y]` | fJ | -10.24 | -7.395 | -11.41 |
+| A to Y: internal energy per Y rising edge | `rise_energy[A>Y]` | fJ | 55.77 | 45.77 | 46.57 |
+| A to Y: internal energy per Y falling edge | `fall_energy[A>Y]` | fJ | -10.24 | -7.394 | -11.41 |
 | B to Y: timing sense | `sense[B>Y]` | - | negative_unate | negative_unate | negative_unate |
 | B to Y: side inputs (the arc's Liberty when) | `when[B>Y]` | - | A&C&D | A&C&D | any |
 | B to Y: delay, Y rising | `cell_rise[B>Y]` | ns | 0.2121 | 0.1056 | 0.1112 |
 | B to Y: delay, Y falling | `cell_fall[B>Y]` | ns | 0.1548 | 0.1027 | 0.1074 |
 | B to Y: transition of Y rising, 20-80 % | `rise_transition[B>Y]` | ns | 0.1774 | 0.07541 | 0.07208 |
 | B to Y: transition of Y falling, 20-80 % | `fall_transition[B>Y]` | ns | 0.1266 | 0.08313 | 0.08739 |
-| B to Y: internal energy per Y rising edge | `rise_energy[B>Y]` | fJ | 47.56 | 58.61 | 59.02 |
-| B to Y: internal energy per Y falling edge | `fall_energy[B>Y]` | fJ | -10.23 | -6.951 | -10.74 |
+| B to Y: internal energy per Y rising edge | `rise_energy[B>Y]` | fJ | 47.8 | 58.79 | 59.02 |
+| B to Y: internal energy per Y falling edge | `fall_energy[B>Y]` | fJ | -10.23 | -6.95 | -10.74 |
 | C to Y: timing sense | `sense[C>Y]` | - | negative_unate | negative_unate | negative_unate |
 | C to Y: side inputs (the arc's Liberty when) | `when[C>Y]` | - | A&B&D | A&B&D | any |
 | C to Y: delay, Y rising | `cell_rise[C>Y]` | ns | 0.1926 | 0.1136 | 0.1219 |
 | C to Y: delay, Y falling | `cell_fall[C>Y]` | ns | 0.1451 | 0.1118 | 0.1135 |
 | C to Y: transition of Y rising, 20-80 % | `rise_transition[C>Y]` | ns | 0.1591 | 0.08473 | 0.08235 |
 | C to Y: transition of Y falling, 20-80 % | `fall_transition[C>Y]` | ns | 0.1261 | 0.08536 | 0.08666 |
-| C to Y: internal energy per Y rising edge | `rise_energy[C>Y]` | fJ | 40.62 | 69.77 | 69.46 |
-| C to Y: internal energy per Y falling edge | `fall_energy[C>Y]` | fJ | -10.25 | -6.845 | -10.76 |
+| C to Y: internal energy per Y rising edge | `rise_energy[C>Y]` | fJ | 40.7 | 70.17 | 69.46 |
+| C to Y: internal energy per Y falling edge | `fall_energy[C>Y]` | fJ | -10.25 | -6.844 | -10.76 |
 | D to Y: timing sense | `sense[D>Y]` | - | negative_unate | negative_unate | negative_unate |
 | D to Y: side inputs (the arc's Liberty when) | `when[D>Y]` | - | A&B&C | A&B&C | any |
-| D to Y: delay, Y rising | `cell_rise[D>Y]` | ns | 0.1732 | 0.1203 | 0.1211 |
+| D to Y: delay, Y rising | `cell_rise[D>Y]` | ns | 0.1732 | 0.1204 | 0.1211 |
 | D to Y: delay, Y falling | `cell_fall[D>Y]` | ns | 0.1325 | 0.1173 | 0.1167 |
-| D to Y: transition of Y rising, 20-80 % | `rise_transition[D>Y]` | ns | 0.1434 | 0.09526 | 0.08601 |
+| D to Y: transition of Y rising, 20-80 % | `rise_transition[D>Y]` | ns | 0.1434 | 0.09527 | 0.08601 |
 | D to Y: transition of Y falling, 20-80 % | `fall_transition[D>Y]` | ns | 0.1242 | 0.08625 | 0.08578 |
-| D to Y: internal energy per Y rising edge | `rise_energy[D>Y]` | fJ | 34.43 | 81.04 | 79.79 |
-| D to Y: internal energy per Y falling edge | `fall_energy[D>Y]` | fJ | -10.36 | -6.941 | -11.09 |
+| D to Y: internal energy per Y rising edge | `rise_energy[D>Y]` | fJ | 34.43 | 81.73 | 79.79 |
+| D to Y: internal energy per Y falling edge | `fall_energy[D>Y]` | fJ | -10.36 | -6.94 | -11.09 |
 | input capacitance of A | `input_capacitance[A]` | pF | 0.005351 | 0.007453 | 0.008459 |
 | input capacitance of B | `input_capacitance[B]` | pF | 0.004893 | 0.00777 | 0.008472 |
 | input capacitance of C | `input_capacitance[C]` | pF | 0.004547 | 0.007839 | 0.008533 |
@@ -96,39 +96,39 @@ How each figure is taken:
 | area | `area` | um2 | 25.0240 | 21.2704 | 21.2704 |
 | A to Y: timing sense | `sense[A>Y]` | - | negative_unate | negative_unate | negative_unate |
 | A to Y: side inputs (the arc's Liberty when) | `when[A>Y]` | - | B&C&D | B&C&D | any |
-| A to Y: delay, Y rising | `cell_rise[A>Y]` | ns | 0.3189 | 0.1174 | 0.125 |
+| A to Y: delay, Y rising | `cell_rise[A>Y]` | ns | 0.3191 | 0.1175 | 0.125 |
 | A to Y: delay, Y falling | `cell_fall[A>Y]` | ns | 0.2588 | 0.1301 | 0.1744 |
-| A to Y: transition of Y rising, 20-80 % | `rise_transition[A>Y]` | ns | 0.2898 | 0.08585 | 0.08902 |
+| A to Y: transition of Y rising, 20-80 % | `rise_transition[A>Y]` | ns | 0.2898 | 0.08586 | 0.08902 |
 | A to Y: transition of Y falling, 20-80 % | `fall_transition[A>Y]` | ns | 0.2079 | 0.1253 | 0.1759 |
-| A to Y: internal energy per Y rising edge | `rise_energy[A>Y]` | fJ | 43.55 | 36.71 | 38.51 |
-| A to Y: internal energy per Y falling edge | `fall_energy[A>Y]` | fJ | -6.89 | -4.303 | -7.972 |
+| A to Y: internal energy per Y rising edge | `rise_energy[A>Y]` | fJ | 44.28 | 36.72 | 38.51 |
+| A to Y: internal energy per Y falling edge | `fall_energy[A>Y]` | fJ | -6.885 | -4.298 | -7.972 |
 | B to Y: timing sense | `sense[B>Y]` | - | negative_unate | negative_unate | negative_unate |
 | B to Y: side inputs (the arc's Liberty when) | `when[B>Y]` | - | A&C&D | A&C&D | any |
-| B to Y: delay, Y rising | `cell_rise[B>Y]` | ns | 0.2915 | 0.1317 | 0.1546 |
+| B to Y: delay, Y rising | `cell_rise[B>Y]` | ns | 0.2917 | 0.1318 | 0.1546 |
 | B to Y: delay, Y falling | `cell_fall[B>Y]` | ns | 0.2481 | 0.1637 | 0.216 |
-| B to Y: transition of Y rising, 20-80 % | `rise_transition[B>Y]` | ns | 0.2602 | 0.09781 | 0.1113 |
+| B to Y: transition of Y rising, 20-80 % | `rise_transition[B>Y]` | ns | 0.2602 | 0.09783 | 0.1113 |
 | B to Y: transition of Y falling, 20-80 % | `fall_transition[B>Y]` | ns | 0.2078 | 0.1369 | 0.1768 |
-| B to Y: internal energy per Y rising edge | `rise_energy[B>Y]` | fJ | 37.78 | 46.68 | 47.72 |
-| B to Y: internal energy per Y falling edge | `fall_energy[B>Y]` | fJ | -6.883 | -3.943 | -7.412 |
+| B to Y: internal energy per Y rising edge | `rise_energy[B>Y]` | fJ | 38.13 | 46.93 | 47.72 |
+| B to Y: internal energy per Y falling edge | `fall_energy[B>Y]` | fJ | -6.878 | -3.935 | -7.412 |
 | C to Y: timing sense | `sense[C>Y]` | - | negative_unate | negative_unate | negative_unate |
 | C to Y: side inputs (the arc's Liberty when) | `when[C>Y]` | - | A&B&D | A&B&D | any |
-| C to Y: delay, Y rising | `cell_rise[C>Y]` | ns | 0.263 | 0.1413 | 0.1692 |
+| C to Y: delay, Y rising | `cell_rise[C>Y]` | ns | 0.2631 | 0.1414 | 0.1692 |
 | C to Y: delay, Y falling | `cell_fall[C>Y]` | ns | 0.2282 | 0.1845 | 0.2366 |
-| C to Y: transition of Y rising, 20-80 % | `rise_transition[C>Y]` | ns | 0.2344 | 0.1096 | 0.1259 |
+| C to Y: transition of Y rising, 20-80 % | `rise_transition[C>Y]` | ns | 0.2344 | 0.1097 | 0.1259 |
 | C to Y: transition of Y falling, 20-80 % | `fall_transition[C>Y]` | ns | 0.2071 | 0.1426 | 0.1766 |
-| C to Y: internal energy per Y rising edge | `rise_energy[C>Y]` | fJ | 32.4 | 55.05 | 55.29 |
-| C to Y: internal energy per Y falling edge | `fall_energy[C>Y]` | fJ | -6.891 | -3.858 | -7.419 |
+| C to Y: internal energy per Y rising edge | `rise_energy[C>Y]` | fJ | 32.53 | 55.59 | 55.29 |
+| C to Y: internal energy per Y falling edge | `fall_energy[C>Y]` | fJ | -6.887 | -3.848 | -7.419 |
 | D to Y: timing sense | `sense[D>Y]` | - | negative_unate | negative_unate | negative_unate |
 | D to Y: side inputs (the arc's Liberty when) | `when[D>Y]` | - | A&B&C | A&B&C | any |
-| D to Y: delay, Y rising | `cell_rise[D>Y]` | ns | 0.2339 | 0.1488 | 0.1649 |
+| D to Y: delay, Y rising | `cell_rise[D>Y]` | ns | 0.2339 | 0.149 | 0.1649 |
 | D to Y: delay, Y falling | `cell_fall[D>Y]` | ns | 0.2009 | 0.1968 | 0.2462 |
-| D to Y: transition of Y rising, 20-80 % | `rise_transition[D>Y]` | ns | 0.2118 | 0.1228 | 0.1291 |
+| D to Y: transition of Y rising, 20-80 % | `rise_transition[D>Y]` | ns | 0.2118 | 0.1229 | 0.1291 |
 | D to Y: transition of Y falling, 20-80 % | `fall_transition[D>Y]` | ns | 0.2036 | 0.1453 | 0.1765 |
-| D to Y: internal energy per Y rising edge | `rise_energy[D>Y]` | fJ | 27.46 | 63.35 | 62.61 |
-| D to Y: internal energy per Y falling edge | `fall_energy[D>Y]` | fJ | -6.962 | -3.94 | -7.691 |
-| input capacitance of A | `input_capacitance[A]` | pF | 0.005171 | 0.007176 | 0.008561 |
-| input capacitance of B | `input_capacitance[B]` | pF | 0.00472 | 0.007504 | 0.008571 |
-| input capacitance of C | `input_capacitance[C]` | pF | 0.004405 | 0.007569 | 0.008594 |
+| D to Y: internal energy per Y rising edge | `rise_energy[D>Y]` | fJ | 27.48 | 64.26 | 62.61 |
+| D to Y: internal energy per Y falling edge | `fall_energy[D>Y]` | fJ | -6.959 | -3.929 | -7.691 |
+| input capacitance of A | `input_capacitance[A]` | pF | 0.005171 | 0.007177 | 0.008561 |
+| input capacitance of B | `input_capacitance[B]` | pF | 0.004721 | 0.007505 | 0.008571 |
+| input capacitance of C | `input_capacitance[C]` | pF | 0.004405 | 0.00757 | 0.008594 |
 | input capacitance of D | `input_capacitance[D]` | pF | 0.004098 | 0.007866 | 0.00879 |
 | leakage, A=0 B=0 C=0 D=0 | `leakage[A=0 B=0 C=0 D=0]` | nW | 0.005413 | 0.009172 | 0.08976 |
 | leakage, A=0 B=0 C=0 D=1 | `leakage[A=0 B=0 C=0 D=1]` | nW | 0.01145 | 0.009188 | 0.1292 |
@@ -161,7 +161,7 @@ How each figure is taken:
 | A to Y: delay, Y falling | `cell_fall[A>Y]` | ns | 0.1057 | 0.05888 | 0.05749 |
 | A to Y: transition of Y rising, 20-80 % | `rise_transition[A>Y]` | ns | 0.1467 | 0.06167 | 0.04947 |
 | A to Y: transition of Y falling, 20-80 % | `fall_transition[A>Y]` | ns | 0.0839 | 0.0585 | 0.06309 |
-| A to Y: internal energy per Y rising edge | `rise_energy[A>Y]` | fJ | 63.84 | 53.24 | 53.37 |
+| A to Y: internal energy per Y rising edge | `rise_energy[A>Y]` | fJ | 64.22 | 53.24 | 53.37 |
 | A to Y: internal energy per Y falling edge | `fall_energy[A>Y]` | fJ | -13.72 | -10.53 | -13.92 |
 | B to Y: timing sense | `sense[B>Y]` | - | negative_unate | negative_unate | negative_unate |
 | B to Y: side inputs (the arc's Liberty when) | `when[B>Y]` | - | A&C&D | A&C&D | any |
@@ -169,7 +169,7 @@ How each figure is taken:
 | B to Y: delay, Y falling | `cell_fall[B>Y]` | ns | 0.1037 | 0.06962 | 0.06639 |
 | B to Y: transition of Y rising, 20-80 % | `rise_transition[B>Y]` | ns | 0.1309 | 0.06929 | 0.05869 |
 | B to Y: transition of Y falling, 20-80 % | `fall_transition[B>Y]` | ns | 0.08444 | 0.0589 | 0.06246 |
-| B to Y: internal energy per Y rising edge | `rise_energy[B>Y]` | fJ | 54.86 | 68.12 | 67.91 |
+| B to Y: internal energy per Y rising edge | `rise_energy[B>Y]` | fJ | 55.05 | 68.25 | 67.91 |
 | B to Y: internal energy per Y falling edge | `fall_energy[B>Y]` | fJ | -13.72 | -10.18 | -13.7 |
 | C to Y: timing sense | `sense[C>Y]` | - | negative_unate | negative_unate | negative_unate |
 | C to Y: side inputs (the arc's Liberty when) | `when[C>Y]` | - | A&B&D | A&B&D | any |
@@ -177,7 +177,7 @@ How each figure is taken:
 | C to Y: delay, Y falling | `cell_fall[C>Y]` | ns | 0.1005 | 0.0737 | 0.06651 |
 | C to Y: transition of Y rising, 20-80 % | `rise_transition[C>Y]` | ns | 0.1178 | 0.07789 | 0.06655 |
 | C to Y: transition of Y falling, 20-80 % | `fall_transition[C>Y]` | ns | 0.08483 | 0.05849 | 0.05997 |
-| C to Y: internal energy per Y rising edge | `rise_energy[C>Y]` | fJ | 46.92 | 81.32 | 80.61 |
+| C to Y: internal energy per Y rising edge | `rise_energy[C>Y]` | fJ | 46.98 | 81.64 | 80.61 |
 | C to Y: internal energy per Y falling edge | `fall_energy[C>Y]` | fJ | -13.74 | -10.08 | -13.74 |
 | D to Y: timing sense | `sense[D>Y]` | - | negative_unate | negative_unate | negative_unate |
 | D to Y: side inputs (the arc's Liberty when) | `when[D>Y]` | - | A&B&C | A&B&C | any |
@@ -185,7 +185,7 @@ How each figure is taken:
 | D to Y: delay, Y falling | `cell_fall[D>Y]` | ns | 0.09593 | 0.0757 | 0.06698 |
 | D to Y: transition of Y rising, 20-80 % | `rise_transition[D>Y]` | ns | 0.107 | 0.08757 | 0.07052 |
 | D to Y: transition of Y falling, 20-80 % | `fall_transition[D>Y]` | ns | 0.08547 | 0.05754 | 0.05779 |
-| D to Y: internal energy per Y rising edge | `rise_energy[D>Y]` | fJ | 39.94 | 94.79 | 93.56 |
+| D to Y: internal energy per Y rising edge | `rise_energy[D>Y]` | fJ | 39.94 | 95.35 | 93.56 |
 | D to Y: internal energy per Y falling edge | `fall_energy[D>Y]` | fJ | -13.89 | -10.2 | -14.12 |
 | input capacitance of A | `input_capacitance[A]` | pF | 0.005494 | 0.007766 | 0.008442 |
 | input capacitance of B | `input_capacitance[B]` | pF | 0.005029 | 0.008013 | 0.008456 |
