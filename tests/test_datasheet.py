@@ -32,8 +32,14 @@ the same leakbench) and kit (the kit's own Liberty, reference only).
    follows the pin).
    The transient bench runs, in one ngspice session per cell and corner, for every
    arc one instance at the report's point (the SDC's input transition and load), one
-   at each of the four index points of corners.yaml around it, and one at the
-   characteriser's pin-capacitance point (index_1[1], index_2[2]):
+   at each of the four index points of corners.yaml around it, and one at each of the
+   characteriser's two pin-capacitance points (characterise.pincap_points). Each
+   instance's input falls as long after it rose as the characteriser's edges are
+   apart (transient_spacing_ns): a cell with a floating inner node (the kit's
+   mux2i_2, its disabled tristate branch) has a rise transition that depends on the
+   time since the last edge (ss, 0.04 ns, 0.008 pF: 0.2564 ns 1.39 ns after it,
+   0.2584 ns after 3 ns, 0.2614 ns after 12 ns), so a figure is the same figure only
+   under the same stimulus:
      "point": the report's figure against the simulation AT the point. The Liberty
         figure is a bilinear interpolation on the 5 x 5 index, which itself is off the
         true value by up to 8.6 % there (measured: ff cell_fall 2.8 ps), so POINT
@@ -41,8 +47,10 @@ the same leakbench) and kit (the kit's own Liberty, reference only).
      "grid": the report's figure against this bench's own four index-point results
         interpolated by this file's own bilinear code: same interpolation, different
         benches; the spec's arc re-simulation tolerance (5 % or 2 ps) for times.
-     "pincap": the report's input capacitance against this bench's charge at the
-        characteriser's own point (the same quantity, another bench).
+     "pincap": the report's input capacitance against this bench's charges at the
+        characteriser's own two points (0.04 and 0.15 ns, 0.008 pF), interpolated by
+        this file's own code at the report's input transition (the same quantity,
+        another bench).
    Damaged copies of the report's figures (x2, /2, rise/fall swapped, unate sense
    flipped, leakage min and max swapped, one input pin's rows swapped with another's)
    must fail; the undamaged must pass.
@@ -190,7 +198,6 @@ def column_netlist(sh, column):
 
 
 # ------------------------------------------------------------------ transient bench
-TRANSIENT_HALF_PERIOD_NS = 3.0      # each edge settles well within this at every corner
 TRANSIENT_SETTLED = 0.02            # checked: the output within 2 % of a rail before the next edge
 TRANSIENT_START_NS = 0.2
 # max time step: at 2 ps the figures moved by at most 0.05 % from those at 0.5 ps
@@ -206,16 +213,32 @@ def bracket(index, v):
     return index[k], index[k + 1]
 
 
+def transient_spacing_ns(ramp_ns, load_pf):
+    """Time from the start of one input ramp to the next: the ramp and the settling time
+    after it, as the characteriser spaces the two edges of a point (its SETTLE_NS +
+    SETTLE_NS_PER_PF x load; the output's settling is checked here too)."""
+    return ramp_ns + characterise.SETTLE_NS + characterise.SETTLE_NS_PER_PF * load_pf
+
+
 def bench_points(slew, load):
-    """The report's point, the four index points around it and the characteriser's
-    pin-capacitance point: {tag: (slew, load)}."""
+    """The report's point, the four index points around it and the characteriser's two
+    pin-capacitance points (characterise.pincap_points: the index transitions around
+    the SDC's, at one index load), "c0" and "c1": {tag: (slew, load)}."""
     lib = signoff.corners()["liberty"]
     s_idx, l_idx = lib["index_input_transition_ns"], lib["index_output_load_pf"]
     s0, s1 = bracket(s_idx, slew)
     l0, l1 = bracket(l_idx, load)
-    ci, cj = characterise.PINCAP_POINT
+    (i0, i1), _, cj = characterise.pincap_points()
     return {"p": (slew, load), "g00": (s0, l0), "g01": (s0, l1), "g10": (s1, l0), "g11": (s1, l1),
-            "c": (s_idx[ci], l_idx[cj])}
+            "c0": (s_idx[i0], l_idx[cj]), "c1": (s_idx[i1], l_idx[cj])}
+
+
+def pincap_interpolated(results, points, slew):
+    """This file's own linear interpolation, at the input transition slew, of the pin
+    charges (mean of rise and fall) at the two pin-capacitance points c0 and c1."""
+    c = {t: 0.5 * (results[t]["input_capacitance_rise"] + results[t]["input_capacitance_fall"]) for t in ("c0", "c1")}
+    s0, s1 = points["c0"][0], points["c1"][0]
+    return c["c0"] + (slew - s0) / (s1 - s0) * (c["c1"] - c["c0"])
 
 
 def side_inputs(when, related, inputs):
@@ -239,8 +262,7 @@ def transient_deck(netlist, subckt, arcs, pins, corner, points):
     vdd = float(s["vdd"])
     frac = (lib["slew_upper_pct"] - lib["slew_lower_pct"]) / 100.0
     t0 = TRANSIENT_START_NS
-    t1 = t0 + TRANSIENT_HALF_PERIOD_NS
-    tend = t1 + TRANSIENT_HALF_PERIOD_NS
+    t_stop = t0
     mid = vdd * lib["delay_threshold_pct"] / 100.0
     lo, hi = vdd * lib["slew_lower_pct"] / 100.0, vdd * lib["slew_upper_pct"] / 100.0
     order = leakbench.subckt_pins(netlist, subckt)
@@ -253,11 +275,17 @@ def transient_deck(netlist, subckt, arcs, pins, corner, points):
         for tag, (slew, load) in points.items():
             t = f"{k}_{tag}"
             ramp = slew * lib["slew_derate_from_library"] / frac          # 0-100 % time, ns
-            node = {"VPWR": f"s_{t}", "VPB": f"s_{t}", "VGND": "0", "VNB": "0"}
-            node.update({p: f"{p.lower()}_{t}" for p in pins})
+            t1 = t0 + transient_spacing_ns(ramp, load)
+            tend = t1 + transient_spacing_ns(ramp, load)
+            t_stop = max(t_stop, tend)
+            # pins on n_<pin>_<t>: apart from the supply's node whatever the pins are
+            # called (a pin S on s_<t> was the supply node itself)
+            node = {"VPWR": f"vdd_{t}", "VPB": f"vdd_{t}", "VGND": "0", "VNB": "0"}
+            node.update({p: f"n_{p.lower()}_{t}" for p in pins})
             node[output] = f"y_{t}"
             a, y = node[related], node[output]
-            lines += [f"vsup_{t} s_{t} 0 {vdd:g}",
+            assert len({node[p] for p in pins} | {f"vdd_{t}", node[output]}) == len(pins) + 2, node
+            lines += [f"vsup_{t} vdd_{t} 0 {vdd:g}",
                       f"vin_{t} {a} 0 pwl(0 0 {t0:g}n 0 {t0 + ramp:.6g}n {vdd:g} {t1:g}n {vdd:g} "
                       f"{t1 + ramp:.6g}n 0)",
                       f"x_{t} {' '.join(node.get(p, f'open_{p.lower()}_{t}') for p in order)} {subckt}",
@@ -278,7 +306,7 @@ def transient_deck(netlist, subckt, arcs, pins, corner, points):
                 # input charge during each input ramp
                 f".meas tran q_in_rise_{t} integ i(vin_{t}) from={t0:g}n to={t0 + ramp:.6g}n",
                 f".meas tran q_in_fall_{t} integ i(vin_{t}) from={t1:g}n to={t1 + ramp:.6g}n"]
-    lines += [f".tran {TRANSIENT_STEP_PS:g}p {tend:g}n 0 {TRANSIENT_STEP_PS:g}p"] + meas + [".end", ""]
+    lines += [f".tran {TRANSIENT_STEP_PS:g}p {t_stop:g}n 0 {TRANSIENT_STEP_PS:g}p"] + meas + [".end", ""]
     return "\n".join(lines), vdd
 
 
@@ -510,8 +538,8 @@ def independent_figures(benches, sh, column):
             k = next(k for k, x in enumerate(sh.arcs) if x.related == a)
             res = tran[k]
             fig[f"input_capacitance[{a}]"] = [
-                (0.5 * (res[tag]["input_capacitance_rise"] + res[tag]["input_capacitance_fall"]), None,
-                 {"p": "point", "c": "pincap"}[tag]) for tag in ("p", "c")]
+                (0.5 * (res["p"]["input_capacitance_rise"] + res["p"]["input_capacitance_fall"]), None, "point"),
+                (pincap_interpolated(res, points, points["p"][0]), None, "pincap")]
         for label, nw in leak.items():
             fig[f"leakage[{label}]"] = [(nw, None, "point")]
         (lo_state, lo), (hi_state, hi) = leakbench.extremes(leak)

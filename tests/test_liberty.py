@@ -104,6 +104,25 @@ def test_function_senses():
     assert _function_senses("A&B", "C", ["A", "B", "C"]) == set()
 
 
+@pytest.mark.parametrize("inputs, function, want", [
+    (["A0", "A1", "S"], "!((A0&!S)|(A1&S))",
+     [("A0", "!A1&!S", "negative_unate"), ("A1", "!A0&S", "negative_unate"),
+      ("S", "!A0&A1", "negative_unate"), ("S", "A0&!A1", "positive_unate")]),
+    (["A", "B", "C", "D"], "!(A&B&C&D)",
+     [("A", "B&C&D", "negative_unate"), ("B", "A&C&D", "negative_unate"),
+      ("C", "A&B&D", "negative_unate"), ("D", "A&B&C", "negative_unate")]),
+    (["A"], "!A", [("A", None, "negative_unate")]),
+])
+def test_arcs_of_one_per_input_and_sense(inputs, function, want):
+    """characterise.arcs_of: a unate input one arc, a non-unate input (a mux's select)
+    one per sense, each at the first state of the other inputs (binary order) that
+    sensitises it with that sense, its `when` naming them."""
+    import types
+    arcs = C.arcs_of(types.SimpleNamespace(inputs=inputs, outputs={"Y": function}))
+    assert [(a.related, a.when, a.sense) for a in arcs] == want
+    assert all(a.output == "Y" for a in arcs)
+
+
 def test_regenerated_has_every_entry(regenerated, core):
     """The entry types of issue 2f are all there, with the spec's units and index, for
     a cell of any number of inputs: a leakage state per input state (2^n, each state

@@ -83,9 +83,9 @@ library ("pl_inv_4__ff_n40C_1v95") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0079253077;
-            rise_capacitance : 0.0084436923;
-            fall_capacitance : 0.0074069231;
+            capacitance : 0.0084228042;
+            rise_capacitance : 0.0087840000;
+            fall_capacitance : 0.0080616084;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";

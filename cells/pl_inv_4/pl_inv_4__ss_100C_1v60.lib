@@ -83,9 +83,9 @@ library ("pl_inv_4__ss_100C_1v60") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0072605000;
-            rise_capacitance : 0.0075238750;
-            fall_capacitance : 0.0069971250;
+            capacitance : 0.0077810852;
+            rise_capacitance : 0.0081531250;
+            fall_capacitance : 0.0074090455;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";

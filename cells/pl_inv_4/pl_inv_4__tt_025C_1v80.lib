@@ -83,9 +83,9 @@ library ("pl_inv_4__tt_025C_1v80") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0075866389;
-            rise_capacitance : 0.0079493889;
-            fall_capacitance : 0.0072238889;
+            capacitance : 0.0081243207;
+            rise_capacitance : 0.0084699646;
+            fall_capacitance : 0.0077786768;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";

@@ -139,36 +139,36 @@ library ("pl_nand4_4__ff_n40C_1v95") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0054940769;
-            rise_capacitance : 0.0058241026;
-            fall_capacitance : 0.0051640513;
+            capacitance : 0.0056331538;
+            rise_capacitance : 0.0059803543;
+            fall_capacitance : 0.0052859534;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("B") {
             direction : "input";
-            capacitance : 0.0050291436;
-            rise_capacitance : 0.0052739487;
-            fall_capacitance : 0.0047843385;
+            capacitance : 0.0051784974;
+            rise_capacitance : 0.0054426760;
+            fall_capacitance : 0.0049143189;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("C") {
             direction : "input";
-            capacitance : 0.0046585282;
-            rise_capacitance : 0.0048417538;
-            fall_capacitance : 0.0044753026;
+            capacitance : 0.0048036359;
+            rise_capacitance : 0.0050014406;
+            fall_capacitance : 0.0046058312;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("D") {
             direction : "input";
-            capacitance : 0.0043265128;
-            rise_capacitance : 0.0044286051;
-            fall_capacitance : 0.0042244205;
+            capacitance : 0.0045040555;
+            rise_capacitance : 0.0046502695;
+            fall_capacitance : 0.0043578415;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";

@@ -139,36 +139,36 @@ library ("pl_nand4_4__ss_100C_1v60") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0051705687;
-            rise_capacitance : 0.0054219125;
-            fall_capacitance : 0.0049192250;
+            capacitance : 0.0052853699;
+            rise_capacitance : 0.0055649409;
+            fall_capacitance : 0.0050057989;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("B") {
             direction : "input";
-            capacitance : 0.0047205156;
-            rise_capacitance : 0.0048851437;
-            fall_capacitance : 0.0045558875;
+            capacitance : 0.0048390088;
+            rise_capacitance : 0.0050318028;
+            fall_capacitance : 0.0046462148;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("C") {
             direction : "input";
-            capacitance : 0.0044053625;
-            rise_capacitance : 0.0045495438;
-            fall_capacitance : 0.0042611813;
+            capacitance : 0.0044981222;
+            rise_capacitance : 0.0046455574;
+            fall_capacitance : 0.0043506869;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("D") {
             direction : "input";
-            capacitance : 0.0040980125;
-            rise_capacitance : 0.0041728125;
-            fall_capacitance : 0.0040232125;
+            capacitance : 0.0041822000;
+            rise_capacitance : 0.0042518455;
+            fall_capacitance : 0.0041125545;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";

@@ -139,36 +139,36 @@ library ("pl_nand4_4__tt_025C_1v80") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0053510639;
-            rise_capacitance : 0.0056463333;
-            fall_capacitance : 0.0050557944;
+            capacitance : 0.0054716927;
+            rise_capacitance : 0.0057861818;
+            fall_capacitance : 0.0051572035;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("B") {
             direction : "input";
-            capacitance : 0.0048934556;
-            rise_capacitance : 0.0051046889;
-            fall_capacitance : 0.0046822222;
+            capacitance : 0.0050182556;
+            rise_capacitance : 0.0052460040;
+            fall_capacitance : 0.0047905071;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("C") {
             direction : "input";
-            capacitance : 0.0045469028;
-            rise_capacitance : 0.0047134000;
-            fall_capacitance : 0.0043804056;
+            capacitance : 0.0046548543;
+            rise_capacitance : 0.0048218909;
+            fall_capacitance : 0.0044878177;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("D") {
             direction : "input";
-            capacitance : 0.0042182250;
-            rise_capacitance : 0.0043011389;
-            fall_capacitance : 0.0041353111;
+            capacitance : 0.0043365174;
+            rise_capacitance : 0.0044292146;
+            fall_capacitance : 0.0042438202;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";

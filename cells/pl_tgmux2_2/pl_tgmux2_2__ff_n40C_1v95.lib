@@ -107,27 +107,27 @@ library ("pl_tgmux2_2__ff_n40C_1v95") {
         }
         pin ("A0") {
             direction : "input";
-            capacitance : 0.0068020769;
-            rise_capacitance : 0.0073749231;
-            fall_capacitance : 0.0062292308;
+            capacitance : 0.0086550559;
+            rise_capacitance : 0.0086938322;
+            fall_capacitance : 0.0086162797;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("A1") {
             direction : "input";
-            capacitance : 0.0055821795;
-            rise_capacitance : 0.0057659487;
-            fall_capacitance : 0.0053984103;
+            capacitance : 0.0074058858;
+            rise_capacitance : 0.0071371096;
+            fall_capacitance : 0.0076746620;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("S") {
             direction : "input";
-            capacitance : 0.0063419487;
-            rise_capacitance : 0.0063962564;
-            fall_capacitance : 0.0062876410;
+            capacitance : 0.0064340606;
+            rise_capacitance : 0.0064706340;
+            fall_capacitance : 0.0063974872;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";

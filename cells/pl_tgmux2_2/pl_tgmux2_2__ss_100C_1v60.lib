@@ -107,27 +107,27 @@ library ("pl_tgmux2_2__ss_100C_1v60") {
         }
         pin ("A0") {
             direction : "input";
-            capacitance : 0.0053501094;
-            rise_capacitance : 0.0058360125;
-            fall_capacitance : 0.0048642063;
+            capacitance : 0.0066020384;
+            rise_capacitance : 0.0069789375;
+            fall_capacitance : 0.0062251392;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("A1") {
             direction : "input";
-            capacitance : 0.0040808125;
-            rise_capacitance : 0.0042817812;
-            fall_capacitance : 0.0038798437;
+            capacitance : 0.0053716648;
+            rise_capacitance : 0.0054199574;
+            fall_capacitance : 0.0053233722;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("S") {
             direction : "input";
-            capacitance : 0.0060150687;
-            rise_capacitance : 0.0059782500;
-            fall_capacitance : 0.0060518875;
+            capacitance : 0.0061894267;
+            rise_capacitance : 0.0062371705;
+            fall_capacitance : 0.0061416830;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";

@@ -107,27 +107,27 @@ library ("pl_tgmux2_2__tt_025C_1v80") {
         }
         pin ("A0") {
             direction : "input";
-            capacitance : 0.0060717333;
-            rise_capacitance : 0.0066452778;
-            fall_capacitance : 0.0054981889;
+            capacitance : 0.0076630909;
+            rise_capacitance : 0.0078763081;
+            fall_capacitance : 0.0074498737;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("A1") {
             direction : "input";
-            capacitance : 0.0048257167;
-            rise_capacitance : 0.0050529111;
-            fall_capacitance : 0.0045985222;
+            capacitance : 0.0064680379;
+            rise_capacitance : 0.0063182020;
+            fall_capacitance : 0.0066178737;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("S") {
             direction : "input";
-            capacitance : 0.0061858056;
-            rise_capacitance : 0.0061905000;
-            fall_capacitance : 0.0061811111;
+            capacitance : 0.0063332904;
+            rise_capacitance : 0.0063871061;
+            fall_capacitance : 0.0062794747;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";

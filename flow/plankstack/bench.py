@@ -30,9 +30,11 @@ first arc is timed in full ("the arc"):
   node that each table value carries ~90 % of one comparison, so a single value halved
   or doubled is caught, and the table's own interpolation error stays small).
 - every other arc (a multi-input cell): the same ideal-ish drivers, its pin switched
-  at its side levels, at the one coverage point next to the Liberty's pin-capacitance
-  point (0.04 ns, 0.008 pF): that pin's capacitance, the arc's sense, and its six
-  tables there.
+  at its side levels, at the one coverage point next to OTHER_ARC_POINT (index_1[1],
+  index_2[2]: 0.04 ns, 0.008 pF): the arc's sense and its six tables there; and, for
+  the first arc of each other input pin, at the coverage points next to the two
+  index points of the Liberty's pin capacitance (characterise.pincap_points: 0.04
+  and 0.15 ns, 0.008 pF), that pin's capacitance.
 
 The slew is measured at the pin (20-80 %) and the table interpolated (bilinear, as STA
 does) at it and at the load. Compared (tolerance.arc_resimulation: max(5 %, 2 ps) for
@@ -55,8 +57,10 @@ times, 5 % for the rest):
   amount (energy_finding);
 - rise_capacitance / fall_capacitance: the charge through the pin during the edge's
   equivalent ramp (its 20-80 % extended by 1/3 on each side) over the supply voltage,
-  at the coverage point next to the Liberty's own measurement point (0.04 ns, 0.008
-  pF), for every input pin (on its first arc, pin_arc); capacitance must be their mean;
+  at the coverage points next to the Liberty's own two measurement points (0.04 and
+  0.15 ns, 0.008 pF), interpolated linearly in the slew measured at the pin at the
+  SDC's input transition (as the Liberty's figure is), for every input pin (on its
+  first arc, pin_arc); capacitance must be their mean;
 - timing_sense of every arc: the direction of the output edge that follows a rising
   input;
 - when: for every arc, exactly one timing group and one internal_power group of the
@@ -103,6 +107,7 @@ NEAR_LAST = 0.97                # close to one node, so each table value carries
 CALIBRATION_STEPS = 3           # secant steps on the real driver's output capacitor (a count)
 FIRST_PROBE_PF_PER_NS = 0.5     # first guess of that capacitor per ns of missing slew
 ENERGY_FLOOR_FRACTION = 0.002   # energies this close to zero (x the table's largest): compared by the cycle sum
+OTHER_ARC_POINT = (1, 2)        # index_1[1], index_2[2]: where every other arc's tables are compared
 SETTLE_NS = 0.5                 # after an edge: 0.5 ns + 40 ns/pF x load (+ the driver's own time)
 SETTLE_NS_PER_PF = 40.0
 T0_NS = 0.02
@@ -241,6 +246,11 @@ def arc_pin(key):
     return key.split(" ", 1)[0]
 
 
+def pincap_tag(key, i):
+    """ngspice's name of a pin-capacitance run of an arc at index_1[i]: p_<pin>_c<i>."""
+    return f"{arc_tag(key)}_c{i}"
+
+
 def arc_tag(key):
     """ngspice's name of the run of an arc other than the timed one: p_<pin> (p_s_when_a0_na1)."""
     return "p_" + "".join("n" if ch == "!" else ch if ch.isalnum() else "_" for ch in key.lower())
@@ -338,10 +348,16 @@ def build_deck(cell, cor, conv, maxcap_loads):
     runs = [(f"g{i}_{j}", near(s_idx, i), near(l_idx, j)) for i in range(len(s_idx)) for j in range(len(l_idx))]
     runs += [(f"mc{k}", s_idx[-1], c) for k, c in enumerate(sorted(set(maxcap_loads)))]
     runs = [(tag, arc, slew, load) for tag, slew, load in runs]
-    # each other arc once, at the point next to the Liberty's pin-capacitance point:
-    # its pin capacitance, its sense and its tables there
-    ci, cj = C.PINCAP_POINT
-    runs += [(arc_tag(a.key), a, near(s_idx, ci), near(l_idx, cj)) for a in arcs[1:]]
+    # each other arc once, next to OTHER_ARC_POINT: its sense and its tables there
+    oi, oj = OTHER_ARC_POINT
+    runs += [(arc_tag(a.key), a, near(s_idx, oi), near(l_idx, oj)) for a in arcs[1:]]
+    # each other pin's first arc next to the Liberty's two pin-capacitance points
+    (i0, i1), _, cj = C.pincap_points(conv)
+    firsts = []
+    for a in arcs[1:]:
+        if a.related != arc.related and a.related not in [f.related for f in firsts]:
+            firsts.append(a)
+    runs += [(pincap_tag(a.key, i), a, near(s_idx, i), near(l_idx, cj)) for a in firsts for i in (i0, i1)]
     ctl.append(level("vsrc", 0.0))
     held = None
     for tag, a, slew, load in runs:
@@ -648,21 +664,27 @@ def check(lib_group, res, conv=None):
             f.what = f.what.replace(f"[{s.target}]", f"{related}->{y} [{s.target}]")
             out.append(f)
 
-    # input pin capacitance of every input, at the bench point next to the Liberty's measurement point
-    ci, cj = C.PINCAP_POINT
+    # input pin capacitance of every input: the bench's charges next to the Liberty's two
+    # measurement points, interpolated at the SDC's input transition by their measured slews
+    (i0, i1), _, cj = C.pincap_points(conv)
+    sdc_slew = sdc_point()[0]
     for pin in cell.groups("pin"):
         if pin.attr("direction") != "input":
             continue
         p = pin.name
         key = (res.pin_arc or {}).get(p, p)
-        target = f"g{ci}_{cj}" if key == arc else arc_tag(key)
+        targets = [f"g{i}_{cj}" if key == arc else pincap_tag(key, i) for i in (i0, i1)]
         for attr, in_edge in (("rise_capacitance", "rise"), ("fall_capacitance", "fall")):
-            s = next((s for s in res.samples if s.related == key and s.target == target and s.in_edge == in_edge), None)
-            if s is None:
+            ss = [next((s for s in res.samples if s.related == key and s.target == t and s.in_edge == in_edge), None)
+                  for t in targets]
+            if None in ss:
                 out.append(Finding("pin_capacitance", f"{p} {attr}", False, "the bench did not switch this input"))
                 continue
-            what = f"{p} {attr} (bench slew {s.slew_ns:.4f} ns, load {s.load_pf:.4f} pF)"
-            add("pin_capacitance", what, s.pin_cap_pf, pin.number(attr), "capacitance")
+            s0, s1 = ss
+            cap = s0.pin_cap_pf + (sdc_slew - s0.slew_ns) / (s1.slew_ns - s0.slew_ns) * (s1.pin_cap_pf - s0.pin_cap_pf)
+            what = (f"{p} {attr} (bench at slews {s0.slew_ns:.4f} and {s1.slew_ns:.4f} ns, load {s0.load_pf:.4f} pF, "
+                    f"at {sdc_slew:g} ns)")
+            add("pin_capacitance", what, cap, pin.number(attr), "capacitance")
         mean = (pin.number("rise_capacitance") + pin.number("fall_capacitance")) / 2
         add("pin_capacitance", f"{p} capacitance = mean of rise and fall", pin.number("capacitance"), mean,
             "capacitance", "committed_vs_regenerated_liberty")

@@ -22,13 +22,22 @@ What each Liberty figure is, and how it is measured (all in one ngspice session,
   which falls by 1.615 per pF of load = V^2/2 at 1.8 V, i.e. pJ. The leakage energy
   in the window (1e-7 pJ) is not taken out.
 - Input pin rise_capacitance / fall_capacitance: charge the input source delivers
-  during its 0-100 % ramp, divided by the supply voltage, at input transition
-  index_1[1] and load index_2[2] (0.04 ns, 0.008 pF); capacitance is their mean (as
-  in the kit). Why this window: the charge until the output has settled is a state
-  function, the same on both edges (1.03e-2 pF either way on the kit's inv_4), while
-  the kit's rise and fall values differ; over the ramp, the kit's own inv_4 run
-  through this characteriser (Magic C netlist) lands within 5 % of the kit's rise
-  and fall capacitance, rise above fall as in the kit.
+  during its 0-100 % ramp, divided by the supply voltage, at load index_2[2]
+  (0.008 pF), interpolated linearly in the input transition at the SDC's
+  set_input_transition (0.10 ns) between the two index points around it (0.04 and
+  0.15 ns; pincap_points); capacitance is their mean (as in the kit). Why this
+  window: the charge until the output has settled is a state function, the same on
+  both edges (1.03e-2 pF either way on the kit's inv_4), while the kit's rise and
+  fall values differ; over the ramp, the kit's own inv_4 run through this
+  characteriser (Magic C netlist) landed within 5 % of the kit's rise and fall
+  capacitance at 0.04 ns, rise above fall as in the kit. Why at the SDC's input
+  transition: the ramp-window charge grows with the input transition, little for an
+  input that drives gates only (pl_inv_4 +9 % from 0.04 to 0.10 ns, pl_nand4_4
+  +3 %) and much for a data input of a transmission gate, which charges the gate's
+  far node through it while it ramps (pl_tgmux2_2 A0, A1: +28 to +42 %); taken at
+  one index point the data inputs' figure was 22 to 29 % under the charge at
+  0.10 ns (0.04 ns) or up to 16 % over it (0.15 ns), interpolated it is 2 to 5 %
+  under it for every input of the library.
 - max_capacitance: the load at which the slower output edge's transition reaches
   default_max_transition at the largest index input transition; found by secant
   steps (a fixed count) from the two largest index loads, each step a simulation.
@@ -64,7 +73,7 @@ from pathlib import Path
 import numpy as np
 import yaml
 
-from . import kit, paths, tools
+from . import kit, paths, signoff, tools
 from . import liberty as L
 
 DECK_TEMPLATE = paths.ROOT / "flow" / "char" / "char_deck.spice"
@@ -86,16 +95,29 @@ MIN_STEPS_PER_TRANSITION = 10
 LEAKAGE_GMIN = tools.LEAKAGE_GMIN   # S, plankstack.tools' leakage convention
 MAXCAP_SECANT_STEPS = 5         # secant iterations for max_capacitance (a count, not a time)
 MAXCAP_CONVERGED = 0.002        # relative: the last step's transition must be this close
-PINCAP_POINT = (1, 2)           # index_1[1], index_2[2]: where pin capacitance is measured
+PINCAP_LOAD = 2                 # index_2[2]: the load at which pin capacitance is measured
 T0_NS = 0.02                    # first input edge
 DIGITS = 10                     # decimals in the Liberty text
 
 
 # --- conventions, cells ---------------------------------------------------------
 
+SDC = paths.SIGNOFF / "plankstack.sdc"
+
 def conventions():
     with open(paths.SIGNOFF / "corners.yaml") as f:
         return yaml.safe_load(f)
+
+
+def pincap_points(conv=None):
+    """Where input pin capacitance is taken: ((i0, i1), u, j): the ramp-window charges
+    at index_1[i0] and index_1[i1] (the index points around the SDC's
+    set_input_transition, the end pair beyond the ends) and load index_2[j]
+    (PINCAP_LOAD), weighted (1 - u) and u (linear at the SDC's input transition)."""
+    s_idx = (conv or conventions())["liberty"]["index_input_transition_ns"]
+    slew = signoff.parse_sdc(SDC.read_text())["input_transition_ns"]
+    i0 = min(max(sum(1 for x in s_idx[1:-1] if slew > x), 0), len(s_idx) - 2)
+    return (i0, i0 + 1), (slew - s_idx[i0]) / (s_idx[i0 + 1] - s_idx[i0]), PINCAP_LOAD
 
 
 @dataclass
@@ -711,7 +733,7 @@ def liberty_of(plan, m, conv=None):
     _pg_pins(c, cell)
     power_pin = next(p for p in cell.power if PG_TYPES[p][0] == "primary_power")
     ground_pin = next(p for p in cell.ground if PG_TYPES[p][0] == "primary_ground")
-    ci, cj = PINCAP_POINT
+    (i0, i1), u, cj = pincap_points(conv)
     for pin in cell.inputs:
         # measured on the pin's first arc (its first sensitising state in binary order;
         # a unate pin has only that one)
@@ -721,8 +743,9 @@ def liberty_of(plan, m, conv=None):
         # the input's rising edge makes the output fall on a negative-unate arc
         in_rise_out = "fall" if s == "negative_unate" else "rise"
         in_fall_out = "rise" if in_rise_out == "fall" else "fall"
-        c_rise = tab[in_rise_out][(ci, cj)].in_charge / cor.vdd / units.capacitance
-        c_fall = tab[in_fall_out][(ci, cj)].in_charge / cor.vdd / units.capacitance
+        charge = lambda edge: (1 - u) * tab[edge][(i0, cj)].in_charge + u * tab[edge][(i1, cj)].in_charge  # noqa: E731
+        c_rise = charge(in_rise_out) / cor.vdd / units.capacitance
+        c_fall = charge(in_fall_out) / cor.vdd / units.capacitance
         p = c.add(L.Group("pin", [L.quote(pin)]))
         p.add(L.Attr("direction", L.quote("input")))
         p.add(L.Attr("capacitance", L.num((c_rise + c_fall) / 2)))
@@ -778,7 +801,7 @@ def committed_path(cell, libcorner):
 def _fingerprint(cell, cor, conv):
     h = hashlib.sha256()
     for p in (cell.netlist, cell.yaml_path, DECK_TEMPLATE, Path(__file__), Path(L.__file__),
-              Path(tools.__file__)):
+              Path(tools.__file__), SDC):
         h.update(Path(p).read_bytes())
     h.update(repr((cor, conv["liberty"])).encode())
     return h.hexdigest()

@@ -667,6 +667,9 @@ def render(data):
     c = signoff.corners()
     lib_units = c["liberty"]
     pairing = ", ".join(f"{o} = {k}" for o, k in sh.pin_map if o != k)
+    (i0, i1), _, cj = characterise.pincap_points()
+    cap_slews = (lib_units["index_input_transition_ns"][i0], lib_units["index_input_transition_ns"][i1])
+    cap_load = lib_units["index_output_load_pf"][cj]
     arcs = ", ".join(x.label for x in sh.arcs)
     functions = "; ".join(f"{y} = {fn}" for y, fn in sh.outputs)
     lines = [
@@ -706,8 +709,9 @@ def render(data):
         "- Internal energy in fJ per output edge, counted as the hd Liberty counts it: supply energy minus "
         "C V^2/2 of the load on each edge (so a falling edge can be negative), i.e. the arc's "
         "rise_power/fall_power (pJ in the Liberty) plus the input pin's own internal_power where there is one.",
-        "- Input capacitance: the pin's `capacitance` in each Liberty (pF; the characteriser takes it at "
-        "0.04 ns and 0.008 pF, the hd Liberty does not say where).",
+        "- Input capacitance: the pin's `capacitance` in each Liberty (pF; the characteriser takes the "
+        f"charge over the input ramp at {cap_slews[0]:g} and {cap_slews[1]:g} ns, {cap_load:g} pF, "
+        f"interpolated at the SDC's input transition, {slew:g} ns; the hd Liberty does not say where).",
         f"- Leakage: VDD x the current the cell returns through VGND and VNB in each input state, in nW (the "
         "static power its supply and input drivers deliver), ngspice at the corner's model, supply and "
         f"temperature, gmin {leakbench.GMIN_S:g} S, both cells through the same bench (plankstack.leakbench) "

@@ -11,11 +11,14 @@ cells/<cell>/<cell>.v on the same vectors, sampled at the same instants.
 
 Levels alone cannot tell two inputs of a symmetric function apart (A and D of a
 NAND4 swapped). So every timed edge (timed_edges(): one input moves, the others
-sit where the Liberty's arc of that input puts them, characterise.arcs_of, and the
-output follows) is also timed at the timed instance, 50 % in to 50 % out, and held
-to the Verilog model's specify delay of that arc (plankstack.specify writes it from
-the Liberty at the same point: SDC input transition 0.10 ns, load 0.010 pF; typ
-from tt, max from ss) within DELAY_TOLERANCE, 10 % or 2 ps, whichever is larger.
+sit where a Liberty arc of that input puts them, characterise.arcs_of, and the
+output follows; a non-unate input, a mux's select, has one arc per sense, each its
+own `when`) is also timed at the timed instance, 50 % in to 50 % out, and held
+to the Verilog model's specify delay of that arc (the state-dependent path
+`if (<when>) (S => Y)` where the pin pair has several, else the plain path;
+plankstack.specify writes it from the Liberty at the same point: SDC input
+transition 0.10 ns, load 0.010 pF; typ from tt, max from ss) within
+DELAY_TOLERANCE, 10 % or 2 ps, whichever is larger.
 Why 10 % and not the spec's 5 % for re-simulating an arc: the specify delay is the
 Liberty table interpolated (bilinear, as STA does) between the index points 0.04 and
 0.15 ns, 0.008 and 0.032 pF, and at the SDC point that interpolation itself is off by
@@ -413,8 +416,8 @@ def compare_delays(edges, measured_ns, spec, corner_key):
     idx = specify.MTM_CORNERS.index(corner_key)
     bad = []
     for e, m in zip(edges, measured_ns):
-        what = (f"{corner_key} {e.pin} -> {e.out}" + (f" when {e.when}" if e.when else "")
-                + f" {e.out_edge} delay, vector {e.k}")
+        what = (f"{corner_key} {e.pin} -> {e.out} {e.out_edge} delay, vector {e.k}"
+                + (f" at {e.when}" if e.when else ""))
         arc = specify_arc(spec, e)
         if arc is None:
             bad.append(f"{what}: the specify block has no arc {e.pin} => {e.out}"

@@ -16,7 +16,7 @@ How each figure is taken:
 - Arcs: every input to the output; an input the output follows in one state and inverts in another (a mux's select) has one arc per sense, named by its side inputs (S>Y@!A0&A1). The side inputs while an input switches are the arc's `when` in that Liberty ("any": the Liberty states none, the arc holds in any state); a Liberty's group of an arc is the one whose `when` holds at the arc's side inputs, and where several do, the one of the arc's sense.
 - Delay from 50 % of the input to 50 % of the output; transition 20-80 % (slew derate 1.0).
 - Internal energy in fJ per output edge, counted as the hd Liberty counts it: supply energy minus C V^2/2 of the load on each edge (so a falling edge can be negative), i.e. the arc's rise_power/fall_power (pJ in the Liberty) plus the input pin's own internal_power where there is one.
-- Input capacitance: the pin's `capacitance` in each Liberty (pF; the characteriser takes it at 0.04 ns and 0.008 pF, the hd Liberty does not say where).
+- Input capacitance: the pin's `capacitance` in each Liberty (pF; the characteriser takes the charge over the input ramp at 0.04 and 0.15 ns, 0.008 pF, interpolated at the SDC's input transition, 0.1 ns; the hd Liberty does not say where).
 - Leakage: VDD x the current the cell returns through VGND and VNB in each input state, in nW (the static power its supply and input drivers deliver), ngspice at the corner's model, supply and temperature, gmin 1e-21 S, both cells through the same bench (plankstack.leakbench) on their Magic extractions; every state, then min and max with their state and the plain mean. The kit Liberty column shows its leakage_power per state and its cell_leakage_power as the mean.
 - Area: ours from the generator's cell summary, the kit cell's from the SIZE in the kit's LEF, the kit Liberty's from its `area` (um2).
 
@@ -30,7 +30,7 @@ How each figure is taken:
 
 ## What changed: pl_inv_4 redrawn through the maze router
 
-The maze router redrew the connection of output Y between the NMOS and the PMOS drains. It was a li1 strap, 291 ohm between the two drains' nodes in the extraction; it is now met1 with two mcons, each landed at the middle of a term's contact stack, and what remains between the drains in the extraction (about 130 to 150 ohm) is the li1 of the contact stacks themselves, which the strips draw and the router does not. Y's label, the extracted port, stands at the middle of the NMOS stack. The poly to each gate (470 ohm) is the gates' own and did not change. Delay, transition and input capacitance moved with it. The rising edge got faster at every corner (the PMOS drive no longer reaches the pin through the strap). The falling edge moved by about a tenth of a picosecond (+0.11 ps at tt): the met1 strap no longer hides the PMOS drain capacitance from the falling edge, so the NMOS now discharges it with the pin. The arc's worst edge, the rise, improved at every corner (-0.39 ps at tt).
+The maze router redrew the connection of output Y between the NMOS and the PMOS drains. It was a li1 strap, 291 ohm between the two drains' nodes in the extraction; it is now met1 with two mcons, each landed at the middle of a term's contact stack, and what remains between the drains in the extraction (about 130 to 150 ohm) is the li1 of the contact stacks themselves, which the strips draw and the router does not. Y's label, the extracted port, stands at the middle of the NMOS stack. The poly to each gate (470 ohm) is the gates' own and did not change. Delay, transition and input capacitance moved with it. The rising edge got faster at every corner (the PMOS drive no longer reaches the pin through the strap). The falling edge moved by about a tenth of a picosecond (+0.11 ps at tt): the met1 strap no longer hides the PMOS drain capacitance from the falling edge, so the NMOS now discharges it with the pin. The arc's worst edge, the rise, improved at every corner (-0.39 ps at tt). Since then the characteriser takes input capacitance at the SDC's input transition (0.10 ns, interpolated between the index points 0.04 and 0.15 ns) instead of at 0.04 ns, where "before" was taken: A's capacitance reads about 7 % higher for that alone (at 0.04 ns it is 0.00759 pF at tt, -0.3 % from before).
 
 | corner | figure | key | unit | before | now | change |
 |---|---|---|---|---:|---:|---:|
@@ -38,19 +38,19 @@ The maze router redrew the connection of output Y between the NMOS and the PMOS 
 | tt | A to Y: delay, Y falling | `cell_fall[A>Y]` | ns | 0.04235 | 0.04246 | +0.11 ps (+0.25 %) |
 | tt | A to Y: transition of Y rising, 20-80 % | `rise_transition[A>Y]` | ns | 0.0531 | 0.05209 | -1.01 ps (-1.91 %) |
 | tt | A to Y: transition of Y falling, 20-80 % | `fall_transition[A>Y]` | ns | 0.03051 | 0.0306 | +0.09 ps (+0.29 %) |
-| tt | input capacitance of A | `input_capacitance[A]` | pF | 0.007612 | 0.007587 | -0.0254 fF (-0.33 %) |
+| tt | input capacitance of A | `input_capacitance[A]` | pF | 0.007612 | 0.008124 | +0.5123 fF (+6.73 %) |
 | tt | A to Y: worst delay (the larger of rise and fall) | `worst_delay[A>Y]` | ns | 0.08234 | 0.08195 | -0.39 ps (-0.47 %) |
 | ss | A to Y: delay, Y rising | `cell_rise[A>Y]` | ns | 0.09945 | 0.09912 | -0.33 ps (-0.33 %) |
 | ss | A to Y: delay, Y falling | `cell_fall[A>Y]` | ns | 0.05935 | 0.05949 | +0.14 ps (+0.24 %) |
 | ss | A to Y: transition of Y rising, 20-80 % | `rise_transition[A>Y]` | ns | 0.06307 | 0.06221 | -0.86 ps (-1.36 %) |
 | ss | A to Y: transition of Y falling, 20-80 % | `fall_transition[A>Y]` | ns | 0.03567 | 0.03581 | +0.14 ps (+0.41 %) |
-| ss | input capacitance of A | `input_capacitance[A]` | pF | 0.007278 | 0.00726 | -0.0175 fF (-0.24 %) |
+| ss | input capacitance of A | `input_capacitance[A]` | pF | 0.007278 | 0.007781 | +0.5031 fF (+6.91 %) |
 | ss | A to Y: worst delay (the larger of rise and fall) | `worst_delay[A>Y]` | ns | 0.09945 | 0.09912 | -0.33 ps (-0.33 %) |
 | ff | A to Y: delay, Y rising | `cell_rise[A>Y]` | ns | 0.07439 | 0.07396 | -0.43 ps (-0.57 %) |
 | ff | A to Y: delay, Y falling | `cell_fall[A>Y]` | ns | 0.02999 | 0.03007 | +0.08 ps (+0.27 %) |
 | ff | A to Y: transition of Y rising, 20-80 % | `rise_transition[A>Y]` | ns | 0.04964 | 0.04861 | -1.03 ps (-2.08 %) |
 | ff | A to Y: transition of Y falling, 20-80 % | `fall_transition[A>Y]` | ns | 0.02741 | 0.02749 | +0.08 ps (+0.28 %) |
-| ff | input capacitance of A | `input_capacitance[A]` | pF | 0.007955 | 0.007925 | -0.0297 fF (-0.37 %) |
+| ff | input capacitance of A | `input_capacitance[A]` | pF | 0.007955 | 0.008423 | +0.4678 fF (+5.88 %) |
 | ff | A to Y: worst delay (the larger of rise and fall) | `worst_delay[A>Y]` | ns | 0.07439 | 0.07396 | -0.43 ps (-0.57 %) |
 
 ## tt: tt_025C_1v80 (models tt, 1.80 V, 25 C)
@@ -66,7 +66,7 @@ The maze router redrew the connection of output Y between the NMOS and the PMOS 
 | A to Y: transition of Y falling, 20-80 % | `fall_transition[A>Y]` | ns | 0.0306 | 0.03219 | 0.03045 |
 | A to Y: internal energy per Y rising edge | `rise_energy[A>Y]` | fJ | 38.84 | 40.13 | 40.68 |
 | A to Y: internal energy per Y falling edge | `fall_energy[A>Y]` | fJ | -22.2 | -22.54 | -24.69 |
-| input capacitance of A | `input_capacitance[A]` | pF | 0.007587 | 0.008238 | 0.009004 |
+| input capacitance of A | `input_capacitance[A]` | pF | 0.008124 | 0.008788 | 0.009004 |
 | leakage, A=0 | `leakage[A=0]` | nW | 0.001397 | 0.0008165 | 0.001516 |
 | leakage, A=1 | `leakage[A=1]` | nW | 0.004486 | 0.01083 | 0.007409 |
 | leakage, min over the states | `leakage_min` | nW | 0.001397 (A=0) | 0.0008165 (A=0) | 0.001516 (A=0) |
@@ -86,7 +86,7 @@ The maze router redrew the connection of output Y between the NMOS and the PMOS 
 | A to Y: transition of Y falling, 20-80 % | `fall_transition[A>Y]` | ns | 0.03581 | 0.03843 | 0.03766 |
 | A to Y: internal energy per Y rising edge | `rise_energy[A>Y]` | fJ | 31.09 | 32.18 | 33.57 |
 | A to Y: internal energy per Y falling edge | `fall_energy[A>Y]` | fJ | -16.95 | -17.2 | -19.47 |
-| input capacitance of A | `input_capacitance[A]` | pF | 0.00726 | 0.007822 | 0.008973 |
+| input capacitance of A | `input_capacitance[A]` | pF | 0.007781 | 0.008361 | 0.008973 |
 | leakage, A=0 | `leakage[A=0]` | nW | 0.01775 | 0.02086 | 2.876 |
 | leakage, A=1 | `leakage[A=1]` | nW | 0.004124 | 0.006289 | 9.325 |
 | leakage, min over the states | `leakage_min` | nW | 0.004124 (A=1) | 0.006289 (A=1) | 2.876 (A=0) |
@@ -106,7 +106,7 @@ The maze router redrew the connection of output Y between the NMOS and the PMOS 
 | A to Y: transition of Y falling, 20-80 % | `fall_transition[A>Y]` | ns | 0.02749 | 0.0288 | 0.02759 |
 | A to Y: internal energy per Y rising edge | `rise_energy[A>Y]` | fJ | 45.2 | 46.86 | 47.14 |
 | A to Y: internal energy per Y falling edge | `fall_energy[A>Y]` | fJ | -26.51 | -26.87 | -27.55 |
-| input capacitance of A | `input_capacitance[A]` | pF | 0.007925 | 0.008724 | 0.009036 |
+| input capacitance of A | `input_capacitance[A]` | pF | 0.008423 | 0.009181 | 0.009036 |
 | leakage, A=0 | `leakage[A=0]` | nW | 6.182e-05 | 2.446e-05 | 0.00011 |
 | leakage, A=1 | `leakage[A=1]` | nW | 0.01331 | 0.03778 | 0.02481 |
 | leakage, min over the states | `leakage_min` | nW | 6.182e-05 (A=0) | 2.446e-05 (A=0) | 0.00011 (A=0) |

@@ -16,7 +16,7 @@ How each figure is taken:
 - Arcs: every input to the output; an input the output follows in one state and inverts in another (a mux's select) has one arc per sense, named by its side inputs (S>Y@!A0&A1). The side inputs while an input switches are the arc's `when` in that Liberty ("any": the Liberty states none, the arc holds in any state); a Liberty's group of an arc is the one whose `when` holds at the arc's side inputs, and where several do, the one of the arc's sense.
 - Delay from 50 % of the input to 50 % of the output; transition 20-80 % (slew derate 1.0).
 - Internal energy in fJ per output edge, counted as the hd Liberty counts it: supply energy minus C V^2/2 of the load on each edge (so a falling edge can be negative), i.e. the arc's rise_power/fall_power (pJ in the Liberty) plus the input pin's own internal_power where there is one.
-- Input capacitance: the pin's `capacitance` in each Liberty (pF; the characteriser takes it at 0.04 ns and 0.008 pF, the hd Liberty does not say where).
+- Input capacitance: the pin's `capacitance` in each Liberty (pF; the characteriser takes the charge over the input ramp at 0.04 and 0.15 ns, 0.008 pF, interpolated at the SDC's input transition, 0.1 ns; the hd Liberty does not say where).
 - Leakage: VDD x the current the cell returns through VGND and VNB in each input state, in nW (the static power its supply and input drivers deliver), ngspice at the corner's model, supply and temperature, gmin 1e-21 S, both cells through the same bench (plankstack.leakbench) on their Magic extractions; every state, then min and max with their state and the plain mean. The kit Liberty column shows its leakage_power per state and its cell_leakage_power as the mean.
 - Area: ours from the generator's cell summary, the kit cell's from the SIZE in the kit's LEF, the kit Liberty's from its `area` (um2).
 
@@ -65,10 +65,10 @@ How each figure is taken:
 | D to Y: transition of Y falling, 20-80 % | `fall_transition[D>Y]` | ns | 0.1242 | 0.08625 | 0.08578 |
 | D to Y: internal energy per Y rising edge | `rise_energy[D>Y]` | fJ | 34.43 | 81.73 | 79.79 |
 | D to Y: internal energy per Y falling edge | `fall_energy[D>Y]` | fJ | -10.36 | -6.94 | -11.09 |
-| input capacitance of A | `input_capacitance[A]` | pF | 0.005351 | 0.007453 | 0.008459 |
-| input capacitance of B | `input_capacitance[B]` | pF | 0.004893 | 0.00777 | 0.008472 |
-| input capacitance of C | `input_capacitance[C]` | pF | 0.004547 | 0.007839 | 0.008533 |
-| input capacitance of D | `input_capacitance[D]` | pF | 0.004218 | 0.008103 | 0.008739 |
+| input capacitance of A | `input_capacitance[A]` | pF | 0.005472 | 0.008048 | 0.008459 |
+| input capacitance of B | `input_capacitance[B]` | pF | 0.005018 | 0.008174 | 0.008472 |
+| input capacitance of C | `input_capacitance[C]` | pF | 0.004655 | 0.008195 | 0.008533 |
+| input capacitance of D | `input_capacitance[D]` | pF | 0.004337 | 0.008375 | 0.008739 |
 | leakage, A=0 B=0 C=0 D=0 | `leakage[A=0 B=0 C=0 D=0]` | nW | 6.802e-06 | 2.81e-05 | 0.0168 |
 | leakage, A=0 B=0 C=0 D=1 | `leakage[A=0 B=0 C=0 D=1]` | nW | 1.27e-05 | 3.772e-05 | 0.0168 |
 | leakage, A=0 B=0 C=1 D=0 | `leakage[A=0 B=0 C=1 D=0]` | nW | 9.286e-06 | 3.864e-05 | 0.0001012 |
@@ -126,10 +126,10 @@ How each figure is taken:
 | D to Y: transition of Y falling, 20-80 % | `fall_transition[D>Y]` | ns | 0.2036 | 0.1453 | 0.1765 |
 | D to Y: internal energy per Y rising edge | `rise_energy[D>Y]` | fJ | 27.48 | 64.26 | 62.61 |
 | D to Y: internal energy per Y falling edge | `fall_energy[D>Y]` | fJ | -6.959 | -3.929 | -7.691 |
-| input capacitance of A | `input_capacitance[A]` | pF | 0.005171 | 0.007177 | 0.008561 |
-| input capacitance of B | `input_capacitance[B]` | pF | 0.004721 | 0.007505 | 0.008571 |
-| input capacitance of C | `input_capacitance[C]` | pF | 0.004405 | 0.00757 | 0.008594 |
-| input capacitance of D | `input_capacitance[D]` | pF | 0.004098 | 0.007866 | 0.00879 |
+| input capacitance of A | `input_capacitance[A]` | pF | 0.005285 | 0.007549 | 0.008561 |
+| input capacitance of B | `input_capacitance[B]` | pF | 0.004839 | 0.007801 | 0.008571 |
+| input capacitance of C | `input_capacitance[C]` | pF | 0.004498 | 0.007847 | 0.008594 |
+| input capacitance of D | `input_capacitance[D]` | pF | 0.004182 | 0.008069 | 0.00879 |
 | leakage, A=0 B=0 C=0 D=0 | `leakage[A=0 B=0 C=0 D=0]` | nW | 0.005413 | 0.009172 | 0.08976 |
 | leakage, A=0 B=0 C=0 D=1 | `leakage[A=0 B=0 C=0 D=1]` | nW | 0.01145 | 0.009188 | 0.1292 |
 | leakage, A=0 B=0 C=1 D=0 | `leakage[A=0 B=0 C=1 D=0]` | nW | 0.005492 | 0.00931 | 0.1311 |
@@ -187,10 +187,10 @@ How each figure is taken:
 | D to Y: transition of Y falling, 20-80 % | `fall_transition[D>Y]` | ns | 0.08547 | 0.05754 | 0.05779 |
 | D to Y: internal energy per Y rising edge | `rise_energy[D>Y]` | fJ | 39.94 | 95.35 | 93.56 |
 | D to Y: internal energy per Y falling edge | `fall_energy[D>Y]` | fJ | -13.89 | -10.2 | -14.12 |
-| input capacitance of A | `input_capacitance[A]` | pF | 0.005494 | 0.007766 | 0.008442 |
-| input capacitance of B | `input_capacitance[B]` | pF | 0.005029 | 0.008013 | 0.008456 |
-| input capacitance of C | `input_capacitance[C]` | pF | 0.004659 | 0.008089 | 0.008544 |
-| input capacitance of D | `input_capacitance[D]` | pF | 0.004327 | 0.008329 | 0.008756 |
+| input capacitance of A | `input_capacitance[A]` | pF | 0.005633 | 0.008534 | 0.008442 |
+| input capacitance of B | `input_capacitance[B]` | pF | 0.005178 | 0.008589 | 0.008456 |
+| input capacitance of C | `input_capacitance[C]` | pF | 0.004804 | 0.008565 | 0.008544 |
+| input capacitance of D | `input_capacitance[D]` | pF | 0.004504 | 0.008679 | 0.008756 |
 | leakage, A=0 B=0 C=0 D=0 | `leakage[A=0 B=0 C=0 D=0]` | nW | 3.603e-09 | 2.337e-07 | 0.01911 |
 | leakage, A=0 B=0 C=0 D=1 | `leakage[A=0 B=0 C=0 D=1]` | nW | 8.393e-09 | 3.686e-07 | 0.01911 |
 | leakage, A=0 B=0 C=1 D=0 | `leakage[A=0 B=0 C=1 D=0]` | nW | 7.482e-09 | 3.688e-07 | 2.27e-05 |

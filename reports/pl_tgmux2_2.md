@@ -16,7 +16,7 @@ How each figure is taken:
 - Arcs: every input to the output; an input the output follows in one state and inverts in another (a mux's select) has one arc per sense, named by its side inputs (S>Y@!A0&A1). The side inputs while an input switches are the arc's `when` in that Liberty ("any": the Liberty states none, the arc holds in any state); a Liberty's group of an arc is the one whose `when` holds at the arc's side inputs, and where several do, the one of the arc's sense.
 - Delay from 50 % of the input to 50 % of the output; transition 20-80 % (slew derate 1.0).
 - Internal energy in fJ per output edge, counted as the hd Liberty counts it: supply energy minus C V^2/2 of the load on each edge (so a falling edge can be negative), i.e. the arc's rise_power/fall_power (pJ in the Liberty) plus the input pin's own internal_power where there is one.
-- Input capacitance: the pin's `capacitance` in each Liberty (pF; the characteriser takes it at 0.04 ns and 0.008 pF, the hd Liberty does not say where).
+- Input capacitance: the pin's `capacitance` in each Liberty (pF; the characteriser takes the charge over the input ramp at 0.04 and 0.15 ns, 0.008 pF, interpolated at the SDC's input transition, 0.1 ns; the hd Liberty does not say where).
 - Leakage: VDD x the current the cell returns through VGND and VNB in each input state, in nW (the static power its supply and input drivers deliver), ngspice at the corner's model, supply and temperature, gmin 1e-21 S, both cells through the same bench (plankstack.leakbench) on their Magic extractions; every state, then min and max with their state and the plain mean. The kit Liberty column shows its leakage_power per state and its cell_leakage_power as the mean.
 - Area: ours from the generator's cell summary, the kit cell's from the SIZE in the kit's LEF, the kit Liberty's from its `area` (um2).
 
@@ -65,9 +65,9 @@ How each figure is taken:
 | S to Y at A0&!A1: transition of Y falling, 20-80 % | `fall_transition[S>Y@A0&!A1]` | ns | 0.06565 | 0.07355 | 0.07373 |
 | S to Y at A0&!A1: internal energy per Y rising edge | `rise_energy[S>Y@A0&!A1]` | fJ | 38.4 | 37.09 | 35.6 |
 | S to Y at A0&!A1: internal energy per Y falling edge | `fall_energy[S>Y@A0&!A1]` | fJ | -2.386 | 17.01 | 17.66 |
-| input capacitance of A0 | `input_capacitance[A0]` | pF | 0.006072 | 0.003869 | 0.004332 |
-| input capacitance of A1 | `input_capacitance[A1]` | pF | 0.004826 | 0.003708 | 0.004186 |
-| input capacitance of S | `input_capacitance[S]` | pF | 0.006186 | 0.005904 | 0.006411 |
+| input capacitance of A0 | `input_capacitance[A0]` | pF | 0.007663 | 0.004026 | 0.004332 |
+| input capacitance of A1 | `input_capacitance[A1]` | pF | 0.006468 | 0.003887 | 0.004186 |
+| input capacitance of S | `input_capacitance[S]` | pF | 0.006333 | 0.00617 | 0.006411 |
 | leakage, A0=0 A1=0 S=0 | `leakage[A0=0 A1=0 S=0]` | nW | 3.832e-05 | 0.000649 | 0.001194 |
 | leakage, A0=0 A1=0 S=1 | `leakage[A0=0 A1=0 S=1]` | nW | 5.855e-05 | 0.003152 | 0.003367 |
 | leakage, A0=0 A1=1 S=0 | `leakage[A0=0 A1=1 S=0]` | nW | 3.974e-05 | 0.000928 | 0.001843 |
@@ -117,9 +117,9 @@ How each figure is taken:
 | S to Y at A0&!A1: transition of Y falling, 20-80 % | `fall_transition[S>Y@A0&!A1]` | ns | 0.09891 | 0.1175 | 0.148 |
 | S to Y at A0&!A1: internal energy per Y rising edge | `rise_energy[S>Y@A0&!A1]` | fJ | 31.26 | 29.99 | 28.89 |
 | S to Y at A0&!A1: internal energy per Y falling edge | `fall_energy[S>Y@A0&!A1]` | fJ | -1.192 | 13.99 | 15.78 |
-| input capacitance of A0 | `input_capacitance[A0]` | pF | 0.00535 | 0.003765 | 0.004385 |
-| input capacitance of A1 | `input_capacitance[A1]` | pF | 0.004081 | 0.003601 | 0.004231 |
-| input capacitance of S | `input_capacitance[S]` | pF | 0.006015 | 0.00572 | 0.006457 |
+| input capacitance of A0 | `input_capacitance[A0]` | pF | 0.006602 | 0.003853 | 0.004385 |
+| input capacitance of A1 | `input_capacitance[A1]` | pF | 0.005372 | 0.003706 | 0.004231 |
+| input capacitance of S | `input_capacitance[S]` | pF | 0.006189 | 0.005947 | 0.006457 |
 | leakage, A0=0 A1=0 S=0 | `leakage[A0=0 A1=0 S=0]` | nW | 0.01116 | 0.02505 | 2.241 |
 | leakage, A0=0 A1=0 S=1 | `leakage[A0=0 A1=0 S=1]` | nW | 0.009107 | 0.02228 | 4.605 |
 | leakage, A0=0 A1=1 S=0 | `leakage[A0=0 A1=1 S=0]` | nW | 0.01373 | 0.0319 | 3.471 |
@@ -169,9 +169,9 @@ How each figure is taken:
 | S to Y at A0&!A1: transition of Y falling, 20-80 % | `fall_transition[S>Y@A0&!A1]` | ns | 0.04745 | 0.05154 | 0.04894 |
 | S to Y at A0&!A1: internal energy per Y rising edge | `rise_energy[S>Y@A0&!A1]` | fJ | 43.73 | 42.49 | 40.96 |
 | S to Y at A0&!A1: internal energy per Y falling edge | `fall_energy[S>Y@A0&!A1]` | fJ | -3.689 | 19.09 | 19.77 |
-| input capacitance of A0 | `input_capacitance[A0]` | pF | 0.006802 | 0.003983 | 0.004331 |
-| input capacitance of A1 | `input_capacitance[A1]` | pF | 0.005582 | 0.003827 | 0.004198 |
-| input capacitance of S | `input_capacitance[S]` | pF | 0.006342 | 0.006071 | 0.006445 |
+| input capacitance of A0 | `input_capacitance[A0]` | pF | 0.008655 | 0.004215 | 0.004331 |
+| input capacitance of A1 | `input_capacitance[A1]` | pF | 0.007406 | 0.004087 | 0.004198 |
+| input capacitance of S | `input_capacitance[S]` | pF | 0.006434 | 0.006361 | 0.006445 |
 | leakage, A0=0 A1=0 S=0 | `leakage[A0=0 A1=0 S=0]` | nW | 1.062e-07 | 1.875e-05 | 0.02292 |
 | leakage, A0=0 A1=0 S=1 | `leakage[A0=0 A1=0 S=1]` | nW | 0.000107 | 0.009456 | 0.02911 |
 | leakage, A0=0 A1=1 S=0 | `leakage[A0=0 A1=1 S=0]` | nW | 1.067e-07 | 2.732e-05 | 0.000462 |
