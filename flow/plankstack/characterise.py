@@ -22,13 +22,22 @@ What each Liberty figure is, and how it is measured (all in one ngspice session,
   which falls by 1.615 per pF of load = V^2/2 at 1.8 V, i.e. pJ. The leakage energy
   in the window (1e-7 pJ) is not taken out.
 - Input pin rise_capacitance / fall_capacitance: charge the input source delivers
-  during its 0-100 % ramp, divided by the supply voltage, at input transition
-  index_1[1] and load index_2[2] (0.04 ns, 0.008 pF); capacitance is their mean (as
-  in the kit). Why this window: the charge until the output has settled is a state
-  function, the same on both edges (1.03e-2 pF either way on the kit's inv_4), while
-  the kit's rise and fall values differ; over the ramp, the kit's own inv_4 run
-  through this characteriser (Magic C netlist) lands within 5 % of the kit's rise
-  and fall capacitance, rise above fall as in the kit.
+  during its 0-100 % ramp, divided by the supply voltage, at load index_2[2]
+  (0.008 pF), interpolated linearly in the input transition at the SDC's
+  set_input_transition (0.10 ns) between the two index points around it (0.04 and
+  0.15 ns; pincap_points); capacitance is their mean (as in the kit). Why this
+  window: the charge until the output has settled is a state function, the same on
+  both edges (1.03e-2 pF either way on the kit's inv_4), while the kit's rise and
+  fall values differ; over the ramp, the kit's own inv_4 run through this
+  characteriser (Magic C netlist) landed within 5 % of the kit's rise and fall
+  capacitance at 0.04 ns, rise above fall as in the kit. Why at the SDC's input
+  transition: the ramp-window charge grows with the input transition, little for an
+  input that drives gates only (pl_inv_4 +9 % from 0.04 to 0.10 ns, pl_nand4_4
+  +3 %) and much for a data input of a transmission gate, which charges the gate's
+  far node through it while it ramps (pl_tgmux2_2 A0, A1: +28 to +42 %); taken at
+  one index point the data inputs' figure was 22 to 29 % under the charge at
+  0.10 ns (0.04 ns) or up to 16 % over it (0.15 ns), interpolated it is 2 to 5 %
+  under it for every input of the library.
 - max_capacitance: the load at which the slower output edge's transition reaches
   default_max_transition at the largest index input transition; found by secant
   steps (a fixed count) from the two largest index loads, each step a simulation.
@@ -36,9 +45,18 @@ What each Liberty figure is, and how it is measured (all in one ngspice session,
   plankstack.tools' leakage convention (gmin 1e-21 S; VDD x the current the cell
   returns through its ground pins, which share the 0 V source Vgnd);
   cell_leakage_power is their plain mean.
+- Arcs (arcs_of): one per input and sense. A unate input (an inverter's, a NAND's)
+  has one arc; a non-unate input (a mux's select) one arc per sense, each a timing
+  and an internal_power group of its own with the `when` of the side inputs that make
+  it (pl_tgmux2_2: S -> Y at !A0&A1 and at A0&!A1). Every arc's side inputs sit at the
+  first state, in binary order of the other inputs, that sensitises it; its `when`
+  names them. Groups are told apart by related_pin and when.
 - timing_sense: derived from the simulation (DC truth table and the measured output
   edges), never typed; the cell's declared function only chooses the side inputs
-  of each arc, and a disagreement between it and the simulation is an error.
+  of each arc (and which of a non-unate pin's arcs is which), and a disagreement
+  between it and the simulation is an error.
+- Input pin capacitance is measured on the pin's first arc (a non-unate pin's first
+  sensitising state).
 
 Run: PYTHONPATH=flow python3 -m plankstack.characterise [cell ...] [--update-committed]
 """
@@ -55,7 +73,7 @@ from pathlib import Path
 import numpy as np
 import yaml
 
-from . import kit, paths, tools
+from . import kit, paths, signoff, tools
 from . import liberty as L
 
 DECK_TEMPLATE = paths.ROOT / "flow" / "char" / "char_deck.spice"
@@ -64,7 +82,10 @@ DECK_TEMPLATE = paths.ROOT / "flow" / "char" / "char_deck.spice"
 # the output must have settled to within SETTLED_FRACTION of its rail before the next
 # input edge, and every measured output transition must span at least
 # MIN_STEPS_PER_TRANSITION maximum time steps.
-SETTLE_NS = 0.5                 # settle time after the input ramp: 0.5 ns + 40 ns/pF x load
+SETTLE_NS = 1.0                 # settle time after the input ramp: 1.0 ns + 40 ns/pF x load
+                                # (0.5 ns was too short for pl_tgmux2_2's S -> Y rise at ss: the
+                                # select inverter, then the pass gate, then the output inverter;
+                                # Y crosses 50 % 0.47 ns after S at 0.5 fF and settles to 2 % ~0.6 ns)
 SETTLE_NS_PER_PF = 40.0
 TMAX_NS = 0.00025               # largest time step: min(ramp/20, 0.25 ps + 0.04 ns/pF x load)
 TMAX_NS_PER_PF = 0.04
@@ -74,16 +95,29 @@ MIN_STEPS_PER_TRANSITION = 10
 LEAKAGE_GMIN = tools.LEAKAGE_GMIN   # S, plankstack.tools' leakage convention
 MAXCAP_SECANT_STEPS = 5         # secant iterations for max_capacitance (a count, not a time)
 MAXCAP_CONVERGED = 0.002        # relative: the last step's transition must be this close
-PINCAP_POINT = (1, 2)           # index_1[1], index_2[2]: where pin capacitance is measured
+PINCAP_LOAD = 2                 # index_2[2]: the load at which pin capacitance is measured
 T0_NS = 0.02                    # first input edge
 DIGITS = 10                     # decimals in the Liberty text
 
 
 # --- conventions, cells ---------------------------------------------------------
 
+SDC = paths.SIGNOFF / "plankstack.sdc"
+
 def conventions():
     with open(paths.SIGNOFF / "corners.yaml") as f:
         return yaml.safe_load(f)
+
+
+def pincap_points(conv=None):
+    """Where input pin capacitance is taken: ((i0, i1), u, j): the ramp-window charges
+    at index_1[i0] and index_1[i1] (the index points around the SDC's
+    set_input_transition, the end pair beyond the ends) and load index_2[j]
+    (PINCAP_LOAD), weighted (1 - u) and u (linear at the SDC's input transition)."""
+    s_idx = (conv or conventions())["liberty"]["index_input_transition_ns"]
+    slew = signoff.parse_sdc(SDC.read_text())["input_transition_ns"]
+    i0 = min(max(sum(1 for x in s_idx[1:-1] if slew > x), 0), len(s_idx) - 2)
+    return (i0, i0 + 1), (slew - s_idx[i0]) / (s_idx[i0 + 1] - s_idx[i0]), PINCAP_LOAD
 
 
 @dataclass
@@ -221,23 +255,46 @@ class Arc:
     related: str
     output: str
     side: dict          # levels of the other inputs while the related pin switches
+    sense: str = ""     # the function's sense here (positive_unate / negative_unate); only
+                        # tells a non-unate pin's arcs apart: the Liberty's timing_sense is
+                        # the simulation's (read_results), checked against this
+
+    @property
+    def when(self):
+        """The Liberty `when` of the arc: the side inputs at their levels (None: no side input)."""
+        return when_text(self.side, list(self.side)) if self.side else None
+
+
+def function_sense(fn, pin, side):
+    """The sense of output function fn in input pin at the side levels: positive_unate
+    (the output follows the pin), negative_unate (it inverts it), or None (it does not
+    depend on the pin there)."""
+    lo = evaluate(fn, {**side, pin: 0})
+    hi = evaluate(fn, {**side, pin: 1})
+    if lo == hi:
+        return None
+    return "positive_unate" if hi > lo else "negative_unate"
 
 
 def arcs_of(cell):
-    """One arc per (input, output) the function makes depend on that input; the side
-    inputs sit at the first state (binary order) that sensitises it."""
+    """The arcs of each (input, output) the function makes depend on that input, one per
+    sense: a unate input one arc, a non-unate input (a mux's select) one arc per sense
+    (the output following it and inverting it). Each arc's side inputs sit at the first
+    state (binary order of the other inputs) that sensitises it with that sense, and
+    the arc's `when` names them. Arcs in pin order, a pin's arcs in the order their
+    first states come."""
     arcs = []
     for out, fn in cell.outputs.items():
         if not fn:
             continue
         for pin in cell.inputs:
             others = [p for p in cell.inputs if p != pin]
+            seen = set()
             for side in input_states(others):
-                lo = evaluate(fn, {**side, pin: 0})
-                hi = evaluate(fn, {**side, pin: 1})
-                if lo != hi:
-                    arcs.append(Arc(pin, out, side))
-                    break
+                s = function_sense(fn, pin, side)
+                if s is not None and s not in seen:
+                    seen.add(s)
+                    arcs.append(Arc(pin, out, side, s))
     return arcs
 
 
@@ -528,6 +585,10 @@ def read_results(plan, values, log_path, conv=None):
         s = "positive_unate" if l1 == 1 else "negative_unate"
         if sense.setdefault(pt.arc, s) != s:
             raise RuntimeError(f"{cell.name}: arc {pt.arc} changes sense between points")
+        arc = plan.arcs[pt.arc]
+        if arc.sense and s != arc.sense:
+            raise RuntimeError(f"{cell.name} {plan.corner.key} {t}: {arc.related} -> {arc.output} at "
+                               f"{arc.when or 'no side input'} simulates {s}, its function says {arc.sense}")
         first_out = "rise" if l1 == 1 else "fall"
         second_out = "fall" if first_out == "rise" else "rise"
         q1, q2 = g(f"{t}_q1"), g(f"{t}_q2")
@@ -672,16 +733,19 @@ def liberty_of(plan, m, conv=None):
     _pg_pins(c, cell)
     power_pin = next(p for p in cell.power if PG_TYPES[p][0] == "primary_power")
     ground_pin = next(p for p in cell.ground if PG_TYPES[p][0] == "primary_ground")
-    ci, cj = PINCAP_POINT
+    (i0, i1), u, cj = pincap_points(conv)
     for pin in cell.inputs:
+        # measured on the pin's first arc (its first sensitising state in binary order;
+        # a unate pin has only that one)
         k = next(k for k, a in enumerate(plan.arcs) if a.related == pin)
         tab = m.tables[k]
         s = m.sense[k]
         # the input's rising edge makes the output fall on a negative-unate arc
         in_rise_out = "fall" if s == "negative_unate" else "rise"
         in_fall_out = "rise" if in_rise_out == "fall" else "fall"
-        c_rise = tab[in_rise_out][(ci, cj)].in_charge / cor.vdd / units.capacitance
-        c_fall = tab[in_fall_out][(ci, cj)].in_charge / cor.vdd / units.capacitance
+        charge = lambda edge: (1 - u) * tab[edge][(i0, cj)].in_charge + u * tab[edge][(i1, cj)].in_charge  # noqa: E731
+        c_rise = charge(in_rise_out) / cor.vdd / units.capacitance
+        c_fall = charge(in_fall_out) / cor.vdd / units.capacitance
         p = c.add(L.Group("pin", [L.quote(pin)]))
         p.add(L.Attr("direction", L.quote("input")))
         p.add(L.Attr("capacitance", L.num((c_rise + c_fall) / 2)))
@@ -708,16 +772,16 @@ def liberty_of(plan, m, conv=None):
             tm.add(L.Attr("related_pin", L.quote(arc.related)))
             tm.add(L.Attr("timing_sense", L.quote(m.sense[k])))
             tm.add(L.Attr("timing_type", L.quote("combinational")))
-            if arc.side:
-                tm.add(L.Attr("when", L.quote(when_text(arc.side, list(arc.side)))))
+            if arc.when:
+                tm.add(L.Attr("when", L.quote(arc.when)))
             tm.add(_table("cell_rise", dt, s_idx, l_idx, grid("rise", lambda r: r.delay * t_ns)))
             tm.add(_table("cell_fall", dt, s_idx, l_idx, grid("fall", lambda r: r.delay * t_ns)))
             tm.add(_table("rise_transition", dt, s_idx, l_idx, grid("rise", lambda r: r.transition * t_ns)))
             tm.add(_table("fall_transition", dt, s_idx, l_idx, grid("fall", lambda r: r.transition * t_ns)))
             ip = p.add(L.Group("internal_power", []))
             ip.add(L.Attr("related_pin", L.quote(arc.related)))
-            if arc.side:
-                ip.add(L.Attr("when", L.quote(when_text(arc.side, list(arc.side)))))
+            if arc.when:
+                ip.add(L.Attr("when", L.quote(arc.when)))
             ip.add(_table("rise_power", pt, s_idx, l_idx, grid("rise", lambda r: r.energy / units.energy)))
             ip.add(_table("fall_power", pt, s_idx, l_idx, grid("fall", lambda r: r.energy / units.energy)))
     return top
@@ -737,7 +801,7 @@ def committed_path(cell, libcorner):
 def _fingerprint(cell, cor, conv):
     h = hashlib.sha256()
     for p in (cell.netlist, cell.yaml_path, DECK_TEMPLATE, Path(__file__), Path(L.__file__),
-              Path(tools.__file__)):
+              Path(tools.__file__), SDC):
         h.update(Path(p).read_bytes())
     h.update(repr((cor, conv["liberty"])).encode())
     return h.hexdigest()
