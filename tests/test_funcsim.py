@@ -92,7 +92,12 @@ def test_vectors_cover_both_edges_and_holds(cell, cells_built):
     falls at least three times with the arc's input, in the Liberty's side state of
     that arc (the edges timed against the specify delays); every input and output is
     held (a vector repeated) at 0 and at 1. funcsim.vector_coverage, which the
-    function check applies, finds nothing missing."""
+    function check applies, finds nothing missing. A latch or a pulser: the same in
+    its own terms (_sequential_cover)."""
+    kind, roles = funcsim.sequential_kind(tools.cell_summary(cell))
+    if kind:
+        _sequential_cover(cell)
+        return
     inputs, vectors, expected, arcs = _model_run(cell)
     assert sorted(inputs) == sorted(p["name"] for p in tools.cell_summary(cell)["pins"]
                                     if p["direction"] == "input")
@@ -235,6 +240,211 @@ def test_timed_instance_is_at_the_sdc_point(results):
         len(results[STACK_CELL].details["delays"]["tt"])
 
 
+# ------------------------------------------------------------------ sequential cells
+LATCH = "pl_plat_2"         # the damaged copies' latch and pulser
+PULSER = "pl_pgen_1"
+
+
+def _seq_model_run(cell, vectors=None, vfile=None, folder=None):
+    """(kind, roles, inputs, vectors, {output: model symbols}, {output: quiet flags})
+    of a sequential cell's vectors (default: its committed ones), from Icarus on its
+    Verilog model (or vfile)."""
+    info = tools.cell_summary(cell)
+    kind, roles = funcsim.sequential_kind(info)
+    inputs, vecs = funcsim.read_vectors(funcsim.VECTORS / f"{cell}.vec")
+    vectors = vectors or vecs
+    outputs = [p["name"] for p in info["pins"] if p["direction"] == "output"]
+    levels, events = funcsim.run_icarus(cell, vfile or paths.CELLS / cell / f"{cell}.v", inputs, outputs,
+                                        vectors, {p["name"]: p["use"] for p in info["pins"]},
+                                        folder or work(f"icarus_{cell}"),
+                                        pulse_ns=min(funcsim.PULSE_NS.values()), events=True)
+    exp, quiet = {}, {}
+    for o in outputs:
+        exp[o], quiet[o] = funcsim.model_symbols(levels[o], events[o], kind == "pulser" and o == roles["out"])
+    return kind, roles, inputs, vectors, exp, quiet
+
+
+def _alone(vectors, k, i, a, b):
+    """Vector k moves only input i, from a to b."""
+    return vectors[k - 1][i] == a and vectors[k][i] == b and \
+        all(vectors[k - 1][j] == vectors[k][j] for j in range(len(vectors[k])) if j != i)
+
+
+def _sequential_cover(cell):
+    """The coverage of a latch's or a pulser's committed vectors, on the model's outputs,
+    which are also what cell.yaml states (funcsim.stated_sequence).
+    Latch: every level state of D and P; at least three pulse writes that change Q to 0
+    and three to 1, and a write of each level onto itself; D rising and falling at
+    least three times while P is low, the model quiet, with Q held at 0 and at 1 (must
+    not pass); every D edge while P is high changes Q to D (passes); D -> Q and P -> Q
+    timed at least three times each way, P -> Q only from P rising.
+    Pulser: CLK rising at least three times, each with a pulse, and falling at least
+    three times with P quiet (no pulse); CLK -> P timed on both edges of P after each
+    rise. funcsim.sequential_coverage finds nothing missing."""
+    kind, roles, inputs, vectors, exp, quiet = _seq_model_run(cell)
+    out = roles["out"]
+    seq, q = exp[out], quiet[out]
+    col = {p: i for i, p in enumerate(inputs)}
+    n = len(vectors)
+    assert seq == funcsim.stated_sequence(kind, roles, inputs, vectors)
+    edges = funcsim.sequential_edges(kind, roles, inputs, vectors, exp)
+    if kind == "latch":
+        d, e = col[roles["data"]], col[roles["enable"]]
+        assert {v for v in vectors if funcsim.PULSE not in v} == set(itertools.product("01", repeat=2))
+        writes = [k for k in range(1, n) if vectors[k][e] == funcsim.PULSE]
+        for w in "01":
+            assert sum(seq[k] == w != seq[k - 1] for k in writes) >= 3, w
+            assert any(seq[k] == w == seq[k - 1] for k in writes), w
+            assert all(seq[k] == vectors[k][d] for k in writes)
+        for a, b in ("01", "10"):
+            closed = [k for k in range(1, n) if _alone(vectors, k, d, a, b) and vectors[k][e] == "0"]
+            assert len(closed) >= 3 and all(q[k] for k in closed), (a, b, closed)
+            assert {seq[k] for k in closed} == {"0", "1"}
+            assert all(seq[k] == seq[k - 1] for k in closed)
+            opened = [k for k in range(1, n) if _alone(vectors, k, d, a, b) and vectors[k][e] == "1"]
+            assert len(opened) >= 3 and all(seq[k] == b != seq[k - 1] for k in opened), (a, b, opened)
+        for pin in (roles["data"], roles["enable"]):
+            for edge in ("rise", "fall"):
+                timed = [x for x in edges if x.pin == pin and x.out_edge == edge]
+                assert len(timed) >= 3, (pin, edge)
+                if pin == roles["enable"]:
+                    assert all(x.in_edge == "rise" for x in timed)
+    else:
+        c = col[roles["clock"]]
+        rises = [k for k in range(1, n) if _alone(vectors, k, c, "0", "1")]
+        falls = [k for k in range(1, n) if _alone(vectors, k, c, "1", "0")]
+        assert len(rises) >= 3 and all(seq[k] == funcsim.PULSE for k in rises)
+        assert len(falls) >= 3 and all(seq[k] == "0" and q[k] for k in falls)
+        assert {(x.k, x.out_edge) for x in edges} == {(k, e) for k in rises for e in ("rise", "fall")}
+    assert funcsim.sequential_coverage(kind, roles, inputs, vectors, exp, quiet) == []
+
+
+@pytest.mark.parametrize("damage,expect", [
+    ("none", None),
+    ("a write of 1 dropped", "pulse write(s) changing Q to 1"),
+    ("no rewrite of 0", "no pulse write of 0 onto Q = 0"),
+    ("D toggles while closed dropped", "while P is low and Q holds"),
+    ("P opening dropped", "arc P -> Q"),
+    ("state D=0 P=0 dropped", "input states never applied"),
+])
+def test_latch_vector_coverage_refuses_weak_vectors(cells_built, damage, expect):
+    """funcsim.sequential_coverage, which the function check applies, on the latch's
+    committed vectors (nothing missing) and on copies each missing one thing it demands."""
+    kind, roles, inputs, vectors, _, _ = _seq_model_run(LATCH)
+    col = {p: i for i, p in enumerate(inputs)}
+    d, e = col[roles["data"]], col[roles["enable"]]
+    vecs = list(vectors)
+    if damage == "a write of 1 dropped":        # every write of 1 that changes Q, but two, made P=0
+        _, _, _, _, exp, _ = _seq_model_run(LATCH)
+        ks = [k for k in range(1, len(vecs)) if vecs[k][e] == funcsim.PULSE and exp["Q"][k] == "1" != exp["Q"][k - 1]]
+        for k in ks[2:]:
+            vecs[k] = tuple("0" if j == e else b for j, b in enumerate(vecs[k]))
+    elif damage == "no rewrite of 0":           # each write of 0 onto 0 preceded by a write of 1
+        _, _, _, _, exp, _ = _seq_model_run(LATCH)
+        out = []
+        for k, v in enumerate(vecs):
+            if v[e] == funcsim.PULSE and exp["Q"][k] == "0" == exp["Q"][k - 1]:
+                out.append(tuple("1" if j == d else b for j, b in enumerate(v)))
+                out.append(tuple("0" if j == d else b for j, b in enumerate(vecs[k - 1])))
+            out.append(v)
+        vecs = out
+    elif damage == "D toggles while closed dropped":
+        vecs = [v for k, v in enumerate(vecs) if k == 0 or not (v[e] == "0" and vecs[k - 1][e] == "0"
+                                                                and v[d] != vecs[k - 1][d])]
+    elif damage == "P opening dropped":
+        vecs = [v for k, v in enumerate(vecs) if not (k and v[e] == "1" and vecs[k - 1][e] == "0")]
+    elif damage == "state D=0 P=0 dropped":
+        vecs = [v for v in vecs if v != ("0", "0")]
+    _, _, _, vecs, exp, quiet = _seq_model_run(LATCH, vectors=vecs, folder=work(f"cover_{damage[:12]}"))
+    problems = funcsim.sequential_coverage(kind, roles, inputs, vecs, exp, quiet)
+    if expect is None:
+        assert problems == []
+    else:
+        assert any(expect in p for p in problems), problems
+
+
+@pytest.mark.parametrize("damage,expect", [
+    ("none", None),
+    ("CLK falls removed", "fall(s) with P quiet"),
+    ("CLK held only once", "never held"),
+])
+def test_pulser_vector_coverage_refuses_weak_vectors(cells_built, damage, expect):
+    kind, roles, inputs, vectors, _, _ = _seq_model_run(PULSER)
+    vecs = list(vectors)
+    if damage == "CLK falls removed":          # after the first two falls CLK stays at 1
+        falls = [k for k in range(1, len(vecs)) if vecs[k] == ("0",) and vecs[k - 1] == ("1",)]
+        vecs = vecs[:falls[2]]
+    elif damage == "CLK held only once":
+        vecs = [v for k, v in enumerate(vecs) if k == 0 or v != vecs[k - 1]]
+    _, _, _, vecs, exp, quiet = _seq_model_run(PULSER, vectors=vecs, folder=work(f"cover_{damage[:12]}"))
+    problems = funcsim.sequential_coverage(kind, roles, inputs, vecs, exp, quiet)
+    if expect is None:
+        assert problems == []
+    else:
+        assert any(expect in p for p in problems), problems
+
+
+def _stated_pulse_width(results, corner):
+    """The pulser's pulse at the SDC load, as its function check measured it: the mean
+    CLK -> P fall delay minus the mean rise delay (50 % to 50 %)."""
+    rows = results[PULSER].details["delays"][corner]
+    mean = lambda e: sum(r["measured_ns"] for r in rows if r["edge"] == e) / sum(r["edge"] == e for r in rows)  # noqa: E731
+    return mean("fall") - mean("rise")
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_latch_pulse_is_narrower_than_the_pulsers(results, corner):
+    """The pulse the latch's function check writes with (funcsim.PULSE_NS) is narrower
+    than pl_pgen_1's own pulse at that corner (measured by the pulser's function check,
+    50 % to 50 %), so a write that passes here passes behind the pulser."""
+    width = _stated_pulse_width(results, corner)
+    assert 0 < funcsim.PULSE_NS[corner] < width, (corner, funcsim.PULSE_NS[corner], width)
+    assert funcsim.PULSE_AT_NS + funcsim.PULSE_NS[corner] + funcsim.ramp_ns() < \
+        funcsim.SAMPLE_AT * funcsim.PERIOD_NS, "the pulse must be over before the sample"
+
+
+def test_latch_writes_hold_and_follow(results, cells_built):
+    """Brief checks function_tt and function_ss of the latch, by what it does: at every
+    corner and load, after each pulse write Q is the value written; D moving while P is
+    low leaves Q inside its level's window for the whole period (never passes); D moving
+    while P is high brings Q to D (passes)."""
+    res = results[LATCH]
+    assert res.ok, res.summary()
+    _, roles, inputs, vectors, exp, quiet = _seq_model_run(LATCH)
+    col = {p: i for i, p in enumerate(inputs)}
+    d, e = col[roles["data"]], col[roles["enable"]]
+    for key, ends in res.details["spice"].items():
+        vdd = funcsim.corners()[key.split("/")[0]]["vdd"]
+        highs, lows = res.details["windows"][key]
+        for k, v in enumerate(vectors):
+            if v[e] == funcsim.PULSE:
+                assert funcsim.classify(ends[k], vdd) == v[d], (key, k)
+            if k and v[e] == "0" == vectors[k - 1][e] and v[d] != vectors[k - 1][d]:
+                lvl = exp["Q"][k]
+                lo, hi = (f * vdd for f in funcsim.LEVEL_WINDOWS[lvl])
+                assert lo <= lows[k] and highs[k] <= hi and quiet["Q"][k], (key, k)
+            if k and v[e] == "1" == vectors[k - 1][e] and v[d] != vectors[k - 1][d]:
+                assert funcsim.classify(ends[k], vdd) == v[d], (key, k)
+
+
+def test_pulser_pulses_after_each_rise_only(results, cells_built):
+    """Brief checks function_tt and function_ss of the pulser: at every corner and load,
+    after each CLK rise P reaches 0.9 VDD and is back below 0.1 VDD by the sample; after
+    each CLK fall and while CLK holds, P stays below 0.1 VDD the whole period."""
+    res = results[PULSER]
+    assert res.ok, res.summary()
+    _, roles, inputs, vectors, exp, _ = _seq_model_run(PULSER)
+    for key, ends in res.details["spice"].items():
+        vdd = funcsim.corners()[key.split("/")[0]]["vdd"]
+        highs, _ = res.details["windows"][key]
+        for k, v in enumerate(vectors):
+            rose = k and vectors[k - 1] == ("0",) and v == ("1",)
+            if rose:
+                assert highs[k] >= 0.9 * vdd and ends[k] <= 0.1 * vdd, (key, k)
+            else:
+                assert highs[k] <= 0.1 * vdd, (key, k)
+
+
 def test_corners_are_the_spec_function_corners():
     c = funcsim.corners()
     assert list(c) == ["tt", "ss"]
@@ -265,8 +475,12 @@ def test_decks_use_pex_netlist_and_corner(results, cell):
 @pytest.mark.parametrize("cell", CORE)
 def test_wrong_model_is_caught(results, cell, tmp_path):
     """A model of the complement of each output's function against the cell's simulated
-    samples: every vector differs, at every corner and load."""
+    samples: every vector differs, at every corner and load. A latch or a pulser: a
+    wrong model of its own kind (_wrong_sequential_model_is_caught)."""
     info = tools.cell_summary(cell)
+    if funcsim.sequential_kind(info)[0]:
+        _wrong_sequential_model_is_caught(results, cell, tmp_path)
+        return
     inputs_decl, functions = funcsim.cell_io(info)
     wrong = tmp_path / f"{cell}.v"
     body = "\n".join(f"  assign {o} = ~({fn.replace('!', '~')});" for o, fn in functions.items())
@@ -281,6 +495,50 @@ def test_wrong_model_is_caught(results, cell, tmp_path):
         out = key.split("/")[-1]
         assert len(funcsim.compare_samples(model[out], samples, vdd, vectors, inputs, key)) \
             == len(vectors)
+
+
+WRONG_MODELS = {
+    # transparent while P is low: D moving behind the closed latch passes, writes do not
+    "latch": ("module {cell} (input D, input P, output Q);\n  reg q;\n  assign Q = q;\n"
+              "  always @(D or P) if (P === 1'b0) q = D;\nendmodule\n"),
+    # a pulse after each CLK fall instead of each rise
+    "pulser": ("module {cell} (input CLK, output P);\n  reg p = 1'b0;\n  assign P = p;\n"
+               "  always @(negedge CLK) begin p = 1'b1; p <= #300 1'b0; end\nendmodule\n"),
+}
+
+
+def _wrong_sequential_model_is_caught(results, cell, tmp_path):
+    """A latch model transparent while P is low, a pulser pulsing after CLK falls:
+    against the cell's simulated samples and windows (funcsim.compare_windows), every
+    corner and load fails: the latch at every vector where D moves while P is low onto
+    a Q it does not hold, and at every pulse write that changes Q; the pulser after
+    every CLK rise and every CLK fall."""
+    kind, roles = funcsim.sequential_kind(tools.cell_summary(cell))
+    wrong = tmp_path / f"{cell}.v"
+    wrong.write_text("`timescale 1ps/1ps\n" + WRONG_MODELS[kind].format(cell=cell))
+    _, _, inputs, vectors, exp, quiet = _seq_model_run(cell, vfile=wrong, folder=tmp_path)
+    _, _, _, _, good, _ = _seq_model_run(cell)
+    out = roles["out"]
+    col = {p: i for i, p in enumerate(inputs)}
+    if kind == "latch":
+        d, e = col[roles["data"]], col[roles["enable"]]
+        must = [k for k, v in enumerate(vectors) if k and v[e] == "0" and v[d] != good[out][k]]
+        must += [k for k, v in enumerate(vectors) if v[e] == funcsim.PULSE and good[out][k] != good[out][k - 1]]
+    else:
+        c = col[roles["clock"]]
+        must = [k for k in range(1, len(vectors)) if vectors[k][c] != vectors[k - 1][c]]
+    assert len(must) >= 6
+    res = results[cell]
+    for key, ends in res.details["spice"].items():
+        vdd = funcsim.corners()[key.split("/")[0]]["vdd"]
+        highs, lows = res.details["windows"][key]
+        bad = funcsim.compare_windows(exp[out], quiet[out], kind == "pulser", ends, highs, lows, vdd, vectors,
+                                      inputs, key)
+        failed = {int(f.split(" vector ")[1].split()[0]) for f in bad}
+        assert set(must) <= failed, (key, sorted(set(must) - failed))
+        # the cell's own model passes on the same samples
+        assert funcsim.compare_windows(good[out], _seq_model_run(cell)[5][out], kind == "pulser", ends, highs,
+                                       lows, vdd, vectors, inputs, key) == []
 
 
 def test_damaged_netlist_is_caught(results, cells_built):
@@ -303,6 +561,85 @@ def test_damaged_netlist_is_caught(results, cells_built):
         for load in funcsim.LOADS_F:
             assert any(f.startswith(f"{cname} {load * 1e15:g} fF Y vector") for f in level), res.summary()
     assert results[LOGIC].ok, results[LOGIC].summary()
+
+
+
+def _contact_rects(mag_text, stick, contact, line):
+    """The rects of contact type `contact` in a cell's .mag centred on column line
+    `line` of its stick source (the .mag's width over the source's columns)."""
+    cols = int(re.search(r"^columns\s+(\d+)", stick, re.M).group(1))
+    unit = funcsim.mag_width(mag_text) / cols
+    _, rects = extract.remove_rects(mag_text, contact, lambda r: (r[0] + r[2]) / 2 == line * unit)
+    return rects
+
+
+def _stick_line(stick, pattern):
+    """The column line of the first stick line matching pattern (group 1)."""
+    return int(re.search(pattern, stick, re.M).group(1))
+
+
+def _damaged_check(cell, name, contacts):
+    """The function check on a copy of cell's .mag without the given contact cuts
+    ({contact type: column line}; extract.remove_contacts: the layers stay drawn)."""
+    text = (paths.BUILD / "cells" / cell / f"{cell}.mag").read_text()
+    stick = (paths.CELLS / cell / f"{cell}.stk").read_text()
+    removed = []
+    for contact, line in contacts:
+        doomed = set(_contact_rects(text, stick, contact, line))
+        assert doomed, (contact, line)
+        text, gone = extract.remove_contacts(text, contact, lambda r: r in doomed)
+        removed += gone
+    folder = work(name)
+    mag = folder / f"{cell}.mag"
+    mag.write_text(text)
+    ext = extract.extract(cell, mag=mag, folder=folder / "ext", force=True)
+    return removed, funcsim.check_logic(cell, netlist=ext.pex, folder=folder / "sim")
+
+
+@pytest.mark.parametrize("cell,net", [(LATCH, "x"), (PULSER, "c3")])
+def test_sequential_damaged_netlist_is_caught(results, cells_built, cell, net):
+    """A damaged extraction of each sequential cell fails its function check by levels at
+    every corner and load (ngspice ran and sampled every vector): pl_plat_2 without the
+    poly contact of its storage node x (the gate of the inverter after x: Q no longer
+    follows the latch), pl_pgen_1 without that of c3 (the delay chain's end into the
+    NAND: the pulse never ends, or never starts). The unfaulted cells pass."""
+    stick = (paths.CELLS / cell / f"{cell}.stk").read_text()
+    line = _stick_line(stick, rf"^gatecontact\s+{net}\s+line=(\d+)")
+    removed, res = _damaged_check(cell, f"{cell}_no_{net}_polycont", [("polycont", line)])
+    assert len(removed) == 1
+    assert not res.ok
+    assert not any("gave no samples" in f for f in res.failures), res.summary()
+    out = [p["name"] for p in tools.cell_summary(cell)["pins"] if p["direction"] == "output"][0]
+    for cname in funcsim.corners():
+        for load in funcsim.LOADS_F:
+            assert any(f.startswith(f"{cname} {load * 1e15:g} fF {out} vector") for f in res.failures), \
+                (cname, load, res.summary())
+    assert results[cell].ok, results[cell].summary()
+
+
+def test_plat_2_keeper_cut_caught(results, cells_built):
+    """Planted fault plat_2_keeper_cut: the keeper's feedback node cut, i.e. a copy of
+    pl_plat_2's .mag without the diffusion contacts of the keeper's output terminals on
+    the storage node x (the `connect x` anchors n@L p@L of the keeper's strip). Every
+    level still follows the model (x keeps its charge through a 2 ns hold), but without
+    the keeper's fight the write of a 1 is faster: at both corners the D -> Q and P -> Q
+    rising edges come in more than 10 % below their specify delays. The unfaulted cell
+    passes."""
+    stick = (paths.CELLS / LATCH / f"{LATCH}.stk").read_text()
+    keeper = _stick_line(stick, r"^strip n .* l=0\.50 line=(\d+) ")
+    x_anchor = re.search(r"^connect x\b.*$", stick, re.M).group(0)
+    assert f"n@{keeper}" in x_anchor and f"p@{keeper}" in x_anchor, x_anchor
+    removed, res = _damaged_check(LATCH, "plat_keeper_cut", [("ndiffc", keeper), ("pdiffc", keeper)])
+    assert removed
+    assert not res.ok
+    assert all(" delay, vector " in f for f in res.failures), res.summary()
+    for cname in funcsim.corners():
+        for pin in ("D", "P"):
+            rows = [f for f in res.failures if f.startswith(f"{cname} {pin} -> Q rise delay")]
+            assert rows, (cname, pin, res.summary())
+        fast = [r for r in res.details["delays"][cname] if r["edge"] == "rise"]
+        assert all(r["measured_ns"] < r["specify_ns"] for r in fast)
+    assert results[LATCH].ok, results[LATCH].summary()
 
 
 def _stack_check(variant_mag, name):
@@ -405,7 +742,7 @@ def test_delay_tolerance_edges(results, cell, corner, edge, side, past, ok):
     vtext = _specify_with((paths.CELLS / cell / f"{cell}.v").read_text(), pin, out, edge, corner, s)
     spec = funcsim.specify_delays(vtext)
     assert spec[(pin, out)][edge][specify.MTM_CORNERS.index(corner)] == pytest.approx(s, rel=1e-8)
-    e = funcsim.Edge(row["vector"], pin, out, "fall" if edge == "rise" else "rise", edge)
+    e = funcsim.Edge(row["vector"], pin, out, row["in_edge"], edge)
     bad = funcsim.compare_delays([e], [m], spec, corner)
     assert (bad == []) is ok, bad
     # the same through the library's own specify numbers passes
@@ -453,6 +790,80 @@ endmodule
         funcsim.specify_delays(v.replace("(0.25)", "(0.1, 0.2, 0.3)"))
     with pytest.raises(ValueError):
         funcsim.specify_delays(v.replace("(B *> Y)", "(A => Y)"))
+
+
+def test_specify_reader_edge_sensitive_paths():
+    """The sequential cells' paths: `(posedge P => (Q +: D))` is the arc P -> Q on P's
+    rising edge; timing checks and specparams are not arcs. A timed edge on the other
+    input edge than the path's fails."""
+    v = """`timescale 1ns / 1ps
+module m (input D, input P, output Q);
+  specify
+    specparam PW = 0.2:0.3:0.4;
+    (D => Q) = (0.1:0.2:0.3, 0.4:0.5:0.6);
+    (posedge P => (Q +: D)) = (0.11:0.21:0.31, 0.41:0.51:0.61);
+    $setuphold(negedge P, D, 0.1:0.1:0.2, 0.0:0.0:0.0, notifier);
+    $width(posedge P, 0.1:0.2:0.3);
+  endspecify
+endmodule
+"""
+    d = funcsim.specify_delays(v)
+    assert d == {("D", "Q"): {"rise": (0.1, 0.2, 0.3), "fall": (0.4, 0.5, 0.6)},
+                 ("P", "Q"): {"rise": (0.11, 0.21, 0.31), "fall": (0.41, 0.51, 0.61), "edge": "posedge"}}
+    p = funcsim.specify_delays(v.replace("(posedge P => (Q +: D))", "(posedge CLK => (Q +: 1'b1))"))
+    assert p[("CLK", "Q")]["edge"] == "posedge"
+    on_rise = funcsim.Edge(3, "P", "Q", "rise", "fall")
+    assert funcsim.compare_delays([on_rise], [0.51], d, "tt") == []
+    on_fall = funcsim.Edge(3, "P", "Q", "fall", "fall")
+    assert "is on posedge" in funcsim.compare_delays([on_fall], [0.51], d, "tt")[0]
+    neg = funcsim.specify_delays(v.replace("posedge P =>", "negedge P =>"))
+    assert "is on negedge" in funcsim.compare_delays([on_rise], [0.51], neg, "tt")[0]
+
+
+@pytest.mark.parametrize("vdd", [1.8, 1.6])
+@pytest.mark.parametrize("case,value", [
+    # a quiet period at 0: its highest voltage just inside / just past 0.1 VDD, its lowest -0.1 VDD
+    ("quiet0 high", 0.1), ("quiet0 low", -0.1),
+    # a quiet period at 1: its lowest just inside / past 0.9 VDD, its highest 1.1 VDD
+    ("quiet1 low", 0.9), ("quiet1 high", 1.1),
+    # a pulse: its peak just above / below 0.9 VDD
+    ("pulse peak", 0.9),
+])
+@pytest.mark.parametrize("side", ["inside", "past"])
+def test_window_limits(vdd, case, value, side):
+    """compare_windows' limits (sequential cells), each just inside (passes) and just
+    past (fails): the window a quiet output must stay in for the whole period, on each
+    side of each level, and the height a pulse must reach."""
+    eps = 1e-6
+    inward = {"quiet0 high": -1, "quiet0 low": 1, "quiet1 low": 1, "quiet1 high": -1, "pulse peak": 1}[case]
+    v = value * vdd + (inward if side == "inside" else -inward) * eps
+    vectors, inputs = [("1",)], ["CLK"]
+    if case.startswith("quiet0"):
+        hi, lo = (v, 0.0) if case.endswith("high") else (0.0, v)
+        bad = funcsim.compare_windows("0", [True], False, [0.0], [hi], [lo], vdd, vectors, inputs, "t")
+    elif case.startswith("quiet1"):
+        hi, lo = (v, vdd) if case.endswith("high") else (vdd, v)
+        bad = funcsim.compare_windows("1", [True], False, [vdd], [hi], [lo], vdd, vectors, inputs, "t")
+    else:
+        bad = funcsim.compare_windows("p", [False], True, [0.0], [v], [0.0], vdd, vectors, inputs, "t")
+    assert (bad == []) is (side == "inside"), bad
+    # a period the model does not keep quiet is not held to the window
+    if case.startswith("quiet") and side == "past":
+        assert funcsim.compare_windows(case[5], [False], False, [0.0 if case[5] == "0" else vdd], [hi], [lo],
+                                       vdd, vectors, inputs, "t") == []
+
+
+@pytest.mark.parametrize("kind,vectors,stated", [
+    ("latch", ["00", "01", "11", "10", "0p", "00", "1p", "0p"], "x0110010"),
+    ("pulser", ["0", "1", "1", "0", "1", "0"], "0p00p0"),
+])
+def test_stated_sequence(kind, vectors, stated):
+    """What cell.yaml states a latch (Q = D while P is 1 or pulsed, held while P is 0;
+    unknown before the first write) and a pulser (a pulse in each period whose clock
+    rose) do, on hand-made vectors."""
+    roles = {"latch": {"data": "D", "enable": "P", "out": "Q"}, "pulser": {"clock": "CLK", "out": "P"}}[kind]
+    inputs = ["D", "P"] if kind == "latch" else ["CLK"]
+    assert funcsim.stated_sequence(kind, roles, inputs, [tuple(v) for v in vectors]) == stated.replace(" ", "")
 
 
 @pytest.mark.parametrize("vdd", [1.8, 1.6])

@@ -85,6 +85,20 @@ GRAY_HOLD = 2
 EDGE_LEVELS = "011001110001"
 MIN_EDGES = 3                      # sensitised and timed edges of each kind, at least
 
+# Sequential cells (an output with `latch: {data, enable}` or `pulse: CLK` in its
+# <cell>.cell.yaml; see sequential_kind). A pulse on a latch's enable, 'p' in the
+# vectors, rises PULSE_AT_NS into its period (the data set a period before) and is
+# PULSE_NS wide (50 % to 50 %, the inputs' ramps) at each function corner: about half
+# of pl_pgen_1's own pulse there (0.78 ns at tt and 1.20 ns at ss into the SDC load;
+# tests/test_funcsim.py holds PULSE_NS below the pulser's as this check measures it),
+# so a write that passes here passes with the pulser's pulse.
+PULSE = "p"
+PULSE_AT_NS = 0.5
+PULSE_NS = {"tt": 0.40, "ss": 0.60}
+# The latch's pulse writes (generate_vectors): the values written in turn, from Q = 1:
+# three writes that change Q to each level and one that rewrites each level.
+WRITES = "01100101"
+
 # Logic levels at a sample, as fractions of the corner's VDD. A static CMOS
 # output at the end of a period sits at a rail; anything else is 'X'.
 LEVEL_WINDOWS = {"1": (0.9, 1.1), "0": (-0.1, 0.1)}
@@ -127,7 +141,8 @@ def corners():
 
 def read_vectors(path):
     """A .vec file: '#' comments, one 'inputs A B ...' line, then one line of 0/1
-    per vector in that order. Returns (inputs, [tuple of '0'/'1', ...])."""
+    per vector in that order ('p' on a latch's enable: a pulse, see PULSE). Returns
+    (inputs, [tuple of '0'/'1'/'p', ...])."""
     inputs, vectors = None, []
     for n, line in enumerate(Path(path).read_text().splitlines(), 1):
         line = line.split("#", 1)[0].strip()
@@ -140,8 +155,8 @@ def read_vectors(path):
         if inputs is None:
             raise ValueError(f"{path}:{n}: vector before the 'inputs' line")
         bits = "".join(tok)
-        if len(bits) != len(inputs) or set(bits) - {"0", "1"}:
-            raise ValueError(f"{path}:{n}: '{line}' is not {len(inputs)} bits")
+        if len(bits) != len(inputs) or set(bits) - {"0", "1", PULSE}:
+            raise ValueError(f"{path}:{n}: '{line}' is not {len(inputs)} bits (0, 1 or {PULSE})")
         vectors.append(tuple(bits))
     if not inputs or not vectors:
         raise ValueError(f"{path}: no inputs line or no vectors")
@@ -210,10 +225,21 @@ def generate_vectors(cell, build_cells=None):
     output functions: (1) every input state in Gray order, each held GRAY_HOLD periods;
     (2) for each input, the others in its Liberty arc's side state (liberty_arcs): the
     input at 1 for a period, then EDGE_LEVELS, three falls and three rises that the
-    output follows (timed edges), held 1 to 3 periods."""
-    inputs, functions = cell_io(tools.cell_summary(cell, build_cells))
+    output follows (timed edges), held 1 to 3 periods. A latch or a pulser
+    (sequential_kind): generate_sequential()."""
+    info = tools.cell_summary(cell, build_cells)
+    inputs, functions = cell_io(info)
     if not inputs:
         raise ValueError(f"{cell}: no inputs, no vectors")
+    kind, roles = sequential_kind(info)
+    if kind:
+        what = (f"{roles['out']} latches {roles['data']} while {roles['enable']} is 1" if kind == "latch"
+                else f"{roles['out']} pulses after each rise of {roles['clock']}")
+        lines = [f"# Function vectors of {cell} ({kind}: {what}), one vector per period (plankstack.funcsim).",
+                 "# Written by plankstack.funcsim.generate_vectors (make update-vectors); do not edit:",
+                 "# tests/test_funcsim.py holds this file to what the generator writes.",
+                 "inputs " + " ".join(inputs)]
+        return "\n".join(lines + generate_sequential(cell, kind, roles, inputs)) + "\n"
     arcs = liberty_arcs(inputs, functions)
     fn_text = ", ".join(f"{o} = {fn}" for o, fn in functions.items())
     lines = [f"# Function vectors of {cell} ({fn_text}), one vector per period (plankstack.funcsim).",
@@ -324,14 +350,18 @@ def vector_coverage(inputs, vectors, expected, arcs):
 
 
 # ------------------------------------------------------------------ specify delays
-_PATH = re.compile(r"^\(\s*([A-Za-z_]\w*)\s*[=*]>\s*([A-Za-z_]\w*)\s*\)\s*=\s*\((.*)\)\s*;$")
+_PATH = re.compile(r"^\(\s*(?:(posedge|negedge)\s+)?([A-Za-z_]\w*)\s*[=*]>\s*"
+                   r"(?:\(\s*([A-Za-z_]\w*)\s*[-+]?:[^()]*\)|([A-Za-z_]\w*))\s*\)\s*=\s*\((.*)\)\s*;$")
 
 
 def specify_delays(vtext):
     """{(input, output): {'rise': (min, typ, max), 'fall': (...)}} in ns, from the
     simple module paths `(A => Y) = (rise, fall);` of the model's specify block (each
-    value min:typ:max or one number for all three; one value for both edges).
-    Other specify lines (edge-sensitive paths, timing checks) are not arcs here."""
+    value min:typ:max or one number for all three; one value for both edges), and from
+    the edge-sensitive ones of the sequential cells, `(posedge P => (Q +: D)) = (...);`,
+    which also get 'edge': 'posedge' or 'negedge' (the input edge the path is for).
+    Other specify lines (state-dependent paths, timing checks, specparams) are not
+    arcs here."""
     unit = specify.time_unit_ns(vtext)
     out = {}
     for line in specify.current_lines(vtext):
@@ -339,7 +369,7 @@ def specify_delays(vtext):
         m = _PATH.match(line)
         if not m:
             continue
-        values = [v.strip() for v in m.group(3).split(",")]
+        values = [v.strip() for v in m.group(5).split(",")]
         if len(values) not in (1, 2):
             raise ValueError(f"specify line '{line}': only (rise, fall) delays are read")
         mtm = []
@@ -350,11 +380,16 @@ def specify_delays(vtext):
             if len(parts) != 3:
                 raise ValueError(f"specify line '{line}': '{v}' is not min:typ:max")
             mtm.append(tuple(parts))
-        key = (m.group(1), m.group(2))
+        key = (m.group(2), m.group(3) or m.group(4))
         if key in out:
             raise ValueError(f"specify: arc {key[0]} => {key[1]} given twice")
         out[key] = {"rise": mtm[0], "fall": mtm[-1]}
+        if m.group(1):
+            out[key]["edge"] = m.group(1)
     return out
+
+
+EDGE_OF = {"rise": "posedge", "fall": "negedge"}
 
 
 def compare_delays(edges, measured_ns, spec, corner_key):
@@ -371,6 +406,9 @@ def compare_delays(edges, measured_ns, spec, corner_key):
         arc = spec.get((e.pin, e.out))
         if arc is None:
             bad.append(f"{what}: the specify block has no arc {e.pin} => {e.out}")
+        elif arc.get("edge", EDGE_OF[e.in_edge]) != EDGE_OF[e.in_edge]:
+            bad.append(f"{what}: the specify block's arc {e.pin} => {e.out} is on {arc['edge']} "
+                       f"{e.pin}, this edge is on {EDGE_OF[e.in_edge]}")
         elif m is None:
             bad.append(f"{what}: ngspice measured no delay ({e.out} never crossed 50 %)")
         else:
@@ -401,8 +439,11 @@ def verilog_ports(vfile, cell, folder):
     return ports
 
 
-def run_icarus(cell, vfile, inputs, outputs, vectors, pin_use, folder):
-    """Icarus run of the model; returns {output: 'string of 0/1/x per vector'}."""
+def run_icarus(cell, vfile, inputs, outputs, vectors, pin_use, folder, pulse_ns=None, events=False):
+    """Icarus run of the model; returns {output: 'string of 0/1/x per vector'}. A pulse
+    ('p') on an input rises PULSE_AT_NS into its period and falls pulse_ns later. With
+    events, also {output: [(changed, rose) per vector]}: whether the output changed at
+    all, and whether it rose, from the start of the period to its sample."""
     folder = Path(folder)
     ports = verilog_ports(vfile, cell, folder)
     period_ps = round(PERIOD_NS * 1000)
@@ -427,14 +468,33 @@ def run_icarus(cell, vfile, inputs, outputs, vectors, pin_use, folder):
     lines = ["`timescale 1ps/1ps", "module plk_funcsim_tb;", "  supply1 supply_hi;",
              "  supply0 supply_lo;"]
     lines += [f"  reg in_{p};" for p in inputs] + [f"  wire out_{p};" for p in outputs]
+    if events:
+        fmt += " " + " ".join("%b%b" for _ in outputs)
+        for p in outputs:
+            lines += [f"  reg ch_{p}, up_{p};", f"  always @(out_{p}) ch_{p} = 1'b1;",
+                      f"  always @(posedge out_{p}) up_{p} = 1'b1;"]
+    shown = ", ".join(f"out_{p}" for p in outputs)
+    if events:
+        shown += ", " + ", ".join(f"ch_{p}, up_{p}" for p in outputs)
     lines.append(f"  {cell} dut ({', '.join(conns)});")
     lines.append("  initial begin")
+    pulse_at_ps = round(PULSE_AT_NS * 1000)
+    width_ps = round(pulse_ns * 1000) if pulse_ns else 0
     for k, vec in enumerate(vectors):
         if k:
             lines.append(f"    #{period_ps - sample_ps};")
-        lines += [f"    in_{p} = 1'b{b};" for p, b in zip(inputs, vec)]
-        lines.append(f"    #{sample_ps} $display(\"S {k} {fmt}\", "
-                     + ", ".join(f"out_{p}" for p in outputs) + ");")
+        if events:
+            lines += [f"    ch_{p} = 1'b0; up_{p} = 1'b0;" for p in outputs]
+        lines += [f"    in_{p} = 1'b{'0' if b == PULSE else b};" for p, b in zip(inputs, vec)]
+        pulsed = [p for p, b in zip(inputs, vec) if b == PULSE]
+        wait = sample_ps
+        if pulsed:
+            if not 0 < width_ps < sample_ps - pulse_at_ps:
+                raise ValueError(f"pulse width {pulse_ns} ns does not fit its period")
+            lines += [f"    #{pulse_at_ps};"] + [f"    in_{p} = 1'b1;" for p in pulsed]
+            lines += [f"    #{width_ps};"] + [f"    in_{p} = 1'b0;" for p in pulsed]
+            wait = sample_ps - pulse_at_ps - width_ps
+        lines.append(f"    #{wait} $display(\"S {k} {fmt}\", {shown});")
     lines += ["    $finish;", "  end", "endmodule"]
     tb = folder / "tb.v"
     tb.write_text("\n".join(lines) + "\n")
@@ -447,15 +507,20 @@ def run_icarus(cell, vfile, inputs, outputs, vectors, pin_use, folder):
     if proc.returncode:
         raise RuntimeError(f"vvp failed:\n{proc.stdout}{proc.stderr}")
     got = {p: [] for p in outputs}
+    ev = {p: [] for p in outputs}
     for line in proc.stdout.splitlines():
         tok = line.split()
         if tok and tok[0] == "S":
             for p, v in zip(outputs, tok[2:]):
                 got[p].append(v.lower())
+            if events:
+                for p, v in zip(outputs, tok[2 + len(outputs):]):
+                    ev[p].append((v[0] == "1", v[1] == "1"))
     if any(len(v) != len(vectors) for v in got.values()):
         raise RuntimeError(f"vvp printed {len(next(iter(got.values())))} samples for "
                            f"{len(vectors)} vectors:\n{proc.stdout}")
-    return {p: "".join(v) for p, v in got.items()}
+    levels = {p: "".join(v) for p, v in got.items()}
+    return (levels, ev) if events else levels
 
 
 # ------------------------------------------------------------------ ngspice
@@ -464,14 +529,23 @@ def lib_line(process):
     return f'.lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" {process}'
 
 
-def pwl(values, vdd, ramp):
-    """PWL points for one input: value k holds from k*P, ramping over ramp (ns)."""
-    pts = [(0.0, vdd if values[0] == "1" else 0.0)]
-    for k in range(1, len(values)):
-        if values[k] != values[k - 1]:
-            t = k * PERIOD_NS
-            pts.append((t, vdd if values[k - 1] == "1" else 0.0))
-            pts.append((t + ramp, vdd if values[k] == "1" else 0.0))
+def pwl(values, vdd, ramp, pulse_ns=None):
+    """PWL points for one input: value k holds from k*P, ramping over ramp (ns); a
+    PULSE value starts the period at 0 and rises at PULSE_AT_NS into it for pulse_ns
+    (50 % to 50 %)."""
+    level = lambda b: vdd if b == "1" else 0.0     # noqa: E731  ('p' starts at 0)
+    pts = [(0.0, level(values[0]))]
+    cur = pts[0][1]
+    for k, b in enumerate(values):
+        t = k * PERIOD_NS
+        if k and level(b) != cur:
+            pts += [(t, cur), (t + ramp, level(b))]
+            cur = level(b)
+        if b == PULSE:
+            if not pulse_ns:
+                raise ValueError("a pulse in the vectors, but no pulse width")
+            a = t + PULSE_AT_NS
+            pts += [(a, 0.0), (a + ramp, vdd), (a + pulse_ns, vdd), (a + pulse_ns + ramp, 0.0)]
     return " ".join(f"{t:.4f}n {v:.4f}" for t, v in pts)
 
 
@@ -492,11 +566,14 @@ def instance_line(inst, pins, node_of):
     return f"{inst} " + " ".join(node_of(p) for p in pins)
 
 
-def logic_deck(cell, netlist_path, pins, corner, inputs, outputs, vectors, pin_use, edges=()):
+def logic_deck(cell, netlist_path, pins, corner, inputs, outputs, vectors, pin_use, edges=(),
+               pulse_ns=None, windows=False):
     """One corner's deck: an instance per load of LOADS_F, sampled at the end of every
     period (s_<load>_<output>_<vector>), and the timed instance at the SDC's load with
     one delay measurement per timed Edge (t_<j>: 50 % of the input to 50 % of the
-    output, both searched from the start of the edge's period)."""
+    output, both searched from the start of the edge's period). Pulses ('p') on an
+    input are pulse_ns wide; with windows, each output's highest and lowest voltage
+    from the start of every period to its sample (mx_ / mn_<load>_<output>_<vector>)."""
     vdd = corner["vdd"]
     t_end = len(vectors) * PERIOD_NS
     lines = [f"* plankstack.funcsim {cell} at {corner['process']} {vdd} V {corner['temp_c']} C",
@@ -504,7 +581,7 @@ def logic_deck(cell, netlist_path, pins, corner, inputs, outputs, vectors, pin_u
              f".temp {corner['temp_c']}", f"Vsupply vdd 0 {vdd}"]
     ramp = ramp_ns()
     for i, p in enumerate(inputs):
-        lines.append(f"Vin_{p} in_{p} 0 PWL({pwl([v[i] for v in vectors], vdd, ramp)})")
+        lines.append(f"Vin_{p} in_{p} 0 PWL({pwl([v[i] for v in vectors], vdd, ramp, pulse_ns)})")
     instances = [(f"Xload{li}", f"out{li}", load) for li, load in enumerate(LOADS_F)]
     instances.append(("Xtimed", "outt", sdc_point()[1] * 1e-12))
     for inst, prefix, load in instances:
@@ -526,6 +603,10 @@ def logic_deck(cell, netlist_path, pins, corner, inputs, outputs, vectors, pin_u
         for oi, p in enumerate(outputs):
             for k, t in enumerate(sample_times_ns(len(vectors))):
                 lines.append(f".measure tran s_{li}_{oi}_{k} find v(out{li}_{p}) at={t:.4f}n")
+                if windows:
+                    for m, fn in (("mx", "max"), ("mn", "min")):
+                        lines.append(f".measure tran {m}_{li}_{oi}_{k} {fn} v(out{li}_{p}) "
+                                     f"from={k * PERIOD_NS:.4f}n to={t:.4f}n")
     vth = delay_threshold(vdd)
     for j, e in enumerate(edges):
         t0 = e.k * PERIOD_NS
@@ -567,6 +648,9 @@ def check_logic(cell, vec_file=None, netlist=None, vfile=None, folder=None, buil
     model's specify delays."""
     kit.check()
     info = tools.cell_summary(cell, build_cells)
+    kind, roles = sequential_kind(info)
+    if kind:
+        return check_sequential(cell, info, kind, roles, vec_file, netlist, vfile, folder, progress)
     pin_use = {p["name"]: p["use"] for p in info["pins"]}
     declared, functions = cell_io(info)
     outputs = list(functions)
@@ -620,7 +704,311 @@ def check_logic(cell, vec_file=None, netlist=None, vfile=None, folder=None, buil
                                             f"{cname} {load * 1e15:g} fF {p}")
         measured = [vals[f"t_{j}"] * 1e9 if f"t_{j}" in vals else None for j in range(len(edges))]
         details["delays"][cname] = [
-            {"vector": e.k, "arc": f"{e.pin}->{e.out}", "edge": e.out_edge, "measured_ns": m,
+            {"vector": e.k, "arc": f"{e.pin}->{e.out}", "in_edge": e.in_edge, "edge": e.out_edge,
+             "measured_ns": m,
+             "specify_ns": spec[(e.pin, e.out)][e.out_edge][specify.MTM_CORNERS.index(cname)]
+             if (e.pin, e.out) in spec else None}
+            for e, m in zip(edges, measured)]
+        failures += compare_delays(edges, measured, spec, cname)
+    (folder / "result.json").write_text(json.dumps(details, indent=1, sort_keys=True) + "\n")
+    return FuncResult(cell, not failures, failures, details)
+
+
+
+# ------------------------------------------------------------------ sequential cells
+def sequential_kind(info):
+    """(kind, roles) of a cell summary: ('latch', {data, enable, out}) for an output
+    with `latch: {data: D, enable: P}` (transparent while enable is 1, holding while
+    it is 0), ('pulser', {clock, out}) for an output with `pulse: CLK` (a pulse after
+    each rising clock edge), or (None, {}) for a combinational cell."""
+    for p in info["pins"]:
+        if p["direction"] != "output":
+            continue
+        if p.get("latch"):
+            return "latch", {"data": p["latch"]["data"], "enable": p["latch"]["enable"], "out": p["name"]}
+        if p.get("pulse"):
+            return "pulser", {"clock": p["pulse"], "out": p["name"]}
+    return None, {}
+
+
+def stated_sequence(kind, roles, inputs, vectors):
+    """What cell.yaml states the output does, per vector (the model must agree): the
+    latch's Q ('x' until the first write; a pulse writes), or the pulser's 'p' (a pulse
+    in a period whose clock rose) and '0'."""
+    col = {p: i for i, p in enumerate(inputs)}
+    out = []
+    if kind == "latch":
+        q = "x"
+        for v in vectors:
+            if v[col[roles["enable"]]] in ("1", PULSE):
+                q = v[col[roles["data"]]]
+            out.append(q)
+    else:
+        prev = "x"
+        for v in vectors:
+            c = v[col[roles["clock"]]]
+            out.append(PULSE if c == "1" and prev != "1" else "0")
+            prev = c
+    return "".join(out)
+
+
+def model_symbols(levels, events, pulse_output):
+    """The model's output per vector as the check compares it: its level at the sample,
+    or 'p' for a pulse output that rose in the period and is back at 0; and whether it
+    stayed quiet (no change at all) from the start of the period to the sample."""
+    sym = "".join(PULSE if pulse_output and up and lv == "0" else lv
+                  for lv, (_, up) in zip(levels, events))
+    quiet = [not ch for ch, _ in events]
+    return sym, quiet
+
+
+def _level_vec(inputs, **levels):
+    return tuple(levels[p] for p in inputs)
+
+
+def generate_sequential(cell, kind, roles, inputs):
+    """The vector lines of a sequential cell (after the header): see the comments they
+    carry. Latch: every level state; transparent, D toggling (D -> Q timed); P rising
+    onto a Q it changes (P -> Q timed), D set while closed; pulse writes of 0 and 1
+    (WRITES), D toggling between them while P is low. Pulser: every level state, then
+    CLK rising and falling three times (CLK -> P rise and fall timed after each rise)."""
+    lines = []
+    if kind == "pulser":
+        clk = roles["clock"]
+        if inputs != [clk]:
+            raise ValueError(f"{cell}: a pulser with inputs {inputs}, not only its clock {clk}")
+        lines.append(f"# 1. {clk} at 0 and at 1, each held {GRAY_HOLD} periods (a pulse after the rise)")
+        lines += [b for b in "01" for _ in range(GRAY_HOLD)]
+        lines.append(f"# 2. {clk} held at 1 a period, then {' '.join(EDGE_LEVELS)}: after each rise one "
+                     f"pulse on {roles['out']} (both edges timed), none after a fall")
+        lines += list("1" + EDGE_LEVELS)
+        return lines
+    d, e = roles["data"], roles["enable"]
+    if sorted(inputs) != sorted([d, e]):
+        raise ValueError(f"{cell}: a latch with inputs {inputs}, not only {d} and {e}")
+    v = lambda dv, ev: " ".join(_level_vec(inputs, **{d: dv, e: ev}))   # noqa: E731
+    lines.append(f"# 1. every level state, the first a write of 0 ({e}=1), each held {GRAY_HOLD} periods")
+    for dv, ev in (("0", "1"), ("1", "1"), ("1", "0"), ("0", "0")):
+        lines += [v(dv, ev)] * GRAY_HOLD
+    lines.append(f"# 2. transparent ({e}=1): {d} at 1 a period, then {' '.join(EDGE_LEVELS)}: "
+                 f"{roles['out']} follows (timed)")
+    lines.append(v("0", "1"))
+    lines += [v(b, "1") for b in "1" + EDGE_LEVELS]
+    dv = ("1" + EDGE_LEVELS)[-1]
+    lines.append(f"# 3. {e} opening onto a {d} that changes {roles['out']} (timed), three times each "
+                 f"way: {e} falls, {d} moves while closed, {e} rises")
+    for w in "010101":
+        lines += [v(dv, "0"), v(w, "0"), v(w, "1")]
+        dv = w
+    lines.append(f"# 4. pulse writes ({PULSE} on {e}, {PULSE_AT_NS:g} ns into the period) of "
+                 f"{' '.join(WRITES)}; {d} set a period before each, toggled twice while {e} is low after")
+    lines.append(v(dv, "0"))
+    for w in WRITES:
+        if dv != w:
+            lines.append(v(w, "0"))
+        lines.append(v(w, PULSE))
+        nw = "1" if w == "0" else "0"
+        lines += [v(nw, "0"), v(w, "0")]
+        dv = w
+    return lines
+
+
+def sequential_edges(kind, roles, inputs, vectors, expected):
+    """The timed edges of a sequential cell (expected: {output: model symbols}). Latch:
+    D moving alone while P is 1 and Q following (D -> Q); P rising alone and Q changing
+    (P -> Q, the edge-sensitive path). Pulser: CLK rising alone, and the pulse's rise and
+    fall (both CLK -> P, from the CLK edge). Pulses ('p') on a latch's enable are
+    checked by their levels, not timed."""
+    edges = []
+    col = {p: i for i, p in enumerate(inputs)}
+    out = roles["out"]
+    seq = expected[out]
+    for k in range(1, len(vectors)):
+        i = _only_change(vectors[k - 1], vectors[k])
+        if i is None or PULSE in (vectors[k - 1][i], vectors[k][i]):
+            continue
+        pin, b = inputs[i], vectors[k][i]
+        in_edge = "rise" if b == "1" else "fall"
+        if kind == "pulser":
+            if pin == roles["clock"] and in_edge == "rise" and seq[k] == PULSE:
+                edges += [Edge(k, pin, out, "rise", "rise"), Edge(k, pin, out, "rise", "fall")]
+            continue
+        a, c = seq[k - 1], seq[k]
+        if a not in "01" or c not in "01" or a == c:
+            continue
+        out_edge = "rise" if c == "1" else "fall"
+        if pin == roles["data"] and vectors[k][col[roles["enable"]]] == "1":
+            edges.append(Edge(k, pin, out, in_edge, out_edge))
+        elif pin == roles["enable"] and in_edge == "rise":
+            edges.append(Edge(k, pin, out, in_edge, out_edge))
+    return edges
+
+
+def sequential_coverage(kind, roles, inputs, vectors, expected, quiet):
+    """What a sequential cell's vectors fail to cover (empty: they cover); expected and
+    quiet: the model's symbols and quiet flags per output (model_symbols).
+    Latch: every level state of D and P; at least MIN_EDGES pulse writes that change Q
+    to 0 and to 1, and one that rewrites each level; D rising and falling MIN_EDGES
+    times while P is low with Q held at each level (quiet: the model holds); MIN_EDGES
+    timed edges of D -> Q and P -> Q each way; D, P and Q held at 0 and 1.
+    Pulser: CLK rising MIN_EDGES times with a pulse and falling MIN_EDGES times with P
+    quiet; CLK held at 0 and 1 with P quiet; MIN_EDGES timed CLK -> P rises and falls."""
+    problems = []
+    col = {p: i for i, p in enumerate(inputs)}
+    out = roles["out"]
+    seq, q = expected[out], quiet[out]
+    n = len(vectors)
+    held = [k for k in range(1, n) if vectors[k] == vectors[k - 1]]
+    edges = sequential_edges(kind, roles, inputs, vectors, expected)
+
+    def timed(pin, edge):
+        c = sum(1 for e in edges if e.pin == pin and e.out_edge == edge)
+        if c < MIN_EDGES:
+            problems.append(f"arc {pin} -> {out}: {c} timed {out} {edge} edge(s), fewer than {MIN_EDGES}")
+
+    def alone(k, pin, a, b):
+        return _only_change(vectors[k - 1], vectors[k]) == col[pin] and vectors[k - 1][col[pin]] == a \
+            and vectors[k][col[pin]] == b
+
+    if kind == "pulser":
+        clk = roles["clock"]
+        rises = sum(1 for k in range(1, n) if alone(k, clk, "0", "1") and seq[k] == PULSE)
+        falls = sum(1 for k in range(1, n) if alone(k, clk, "1", "0") and q[k] and seq[k] == "0")
+        if rises < MIN_EDGES:
+            problems.append(f"{clk}: {rises} rise(s) with a pulse on {out}, fewer than {MIN_EDGES}")
+        if falls < MIN_EDGES:
+            problems.append(f"{clk}: {falls} fall(s) with {out} quiet, fewer than {MIN_EDGES}")
+        for level in "01":
+            if not any(vectors[k][0] == level and q[k] and seq[k] == "0" for k in held):
+                problems.append(f"{clk}: never held at {level} with {out} quiet")
+        for edge in ("rise", "fall"):
+            timed(clk, edge)
+        return problems
+    d, e = roles["data"], roles["enable"]
+    levels = {tuple(v) for v in vectors if PULSE not in v}
+    missing = sorted(set(itertools.product("01", repeat=len(inputs))) - levels)
+    if missing:
+        problems.append(f"input states never applied ({' '.join(inputs)}): "
+                        + ", ".join("".join(m) for m in missing))
+    for w in "01":
+        writes = [k for k in range(1, n) if vectors[k][col[e]] == PULSE and seq[k] == w]
+        changed = sum(1 for k in writes if seq[k - 1] != w)
+        if changed < MIN_EDGES:
+            problems.append(f"{e}: {changed} pulse write(s) changing {out} to {w}, fewer than {MIN_EDGES}")
+        if changed == len(writes):
+            problems.append(f"{e}: no pulse write of {w} onto {out} = {w}")
+    for a, b, edge in (("0", "1", "rise"), ("1", "0", "fall")):
+        closed = [k for k in range(1, n) if alone(k, d, a, b) and vectors[k][col[e]] == "0" and q[k]]
+        if len(closed) < MIN_EDGES:
+            problems.append(f"{d}: {len(closed)} {edge}(s) while {e} is low and {out} holds, "
+                            f"fewer than {MIN_EDGES}")
+        for level in "01":
+            if not any(seq[k] == level for k in closed):
+                problems.append(f"{d}: no {edge} while {e} is low and {out} holds {level}")
+    for pin in (d, e):
+        for edge in ("rise", "fall"):
+            timed(pin, edge)
+        for level in "01":
+            if not any(vectors[k][col[pin]] == level for k in held):
+                problems.append(f"{pin}: never held at {level}")
+    for level in "01":
+        if not any(seq[k] == level and seq[k - 1] == level for k in held):
+            problems.append(f"{out}: never held at {level}")
+    return problems
+
+
+def compare_windows(expected, quiet, pulse_output, ends, highs, lows, vdd, vectors, inputs, label):
+    """Failures of one output of a sequential cell at one corner and load: its level at
+    each sample (classify) against the model's; a pulse the model makes ('p') must
+    reach the '1' window and end in the '0' one; and wherever the model keeps the output
+    quiet for the period (a hold, D moving behind a closed latch, CLK falling at the
+    pulser), it must stay inside its level's window from the start of the period to
+    the sample."""
+    bad = []
+    for k, (e, end, hi, lo) in enumerate(zip(expected, ends, highs, lows)):
+        vec = " ".join(f"{p}={b}" for p, b in zip(inputs, vectors[k]))
+        where = f"{label} vector {k} ({vec})"
+        level = "0" if e == PULSE else e
+        got = classify(end, vdd)
+        if got != level:
+            bad.append(f"{where}: Verilog {e}, ngspice {end:.3f} V -> {got}")
+        if pulse_output and e == PULSE and hi < LEVEL_WINDOWS["1"][0] * vdd:
+            bad.append(f"{where}: Verilog pulses, ngspice peaks at {hi:.3f} V, below "
+                       f"{LEVEL_WINDOWS['1'][0]:g} x VDD")
+        if quiet[k] and level in LEVEL_WINDOWS:
+            w0, w1 = (f * vdd for f in LEVEL_WINDOWS[level])
+            if lo < w0 or hi > w1:
+                bad.append(f"{where}: Verilog holds {level}, ngspice moves from {lo:.3f} to {hi:.3f} V "
+                           f"in the period, outside [{w0:.3f}, {w1:.3f}] V")
+    return bad
+
+
+def check_sequential(cell, info, kind, roles, vec_file=None, netlist=None, vfile=None, folder=None,
+                     progress=None):
+    """The function check of a latch or a pulser (module doc): per corner and load, the
+    levels, pulses and quiet periods against the Verilog model, which must also be what
+    cell.yaml states; the vectors' coverage; the timed edges against the specify block."""
+    pin_use = {p["name"]: p["use"] for p in info["pins"]}
+    declared, functions = cell_io(info)
+    outputs = list(functions)
+    inputs, vectors = read_vectors(vec_file or VECTORS / f"{cell}.vec")
+    if sorted(inputs) != sorted(declared):
+        raise ValueError(f"{cell}.vec inputs {inputs} are not the cell's inputs {sorted(declared)}")
+    netlist = Path(netlist) if netlist else extract.extract(cell).pex
+    vfile = Path(vfile) if vfile else paths.CELLS / cell / f"{cell}.v"
+    folder = Path(folder) if folder else paths.run_dir("func", cell)
+    folder.mkdir(parents=True, exist_ok=True)
+    pins = extract.parse_subckt(netlist.read_text(), cell).pins
+    failures = []
+    col = {p: i for i, p in enumerate(inputs)}
+    pulsed = [p for p in inputs if any(v[col[p]] == PULSE for v in vectors)]
+    if pulsed and (kind != "latch" or pulsed != [roles["enable"]]):
+        raise ValueError(f"{cell}.vec: pulses on {pulsed}; only a latch's enable takes pulses")
+    (folder / "icarus").mkdir(exist_ok=True)
+    levels, events = run_icarus(cell, vfile, inputs, outputs, vectors, pin_use, folder / "icarus",
+                                pulse_ns=min(PULSE_NS.values()), events=True)
+    expected, quiet = {}, {}
+    for o in outputs:
+        expected[o], quiet[o] = model_symbols(levels[o], events[o], kind == "pulser" and o == roles["out"])
+    details = {"verilog": expected, "quiet": {o: "".join("q" if x else "-" for x in quiet[o]) for o in outputs},
+               "spice": {}, "delays": {}, "kind": kind, "pulse_ns": dict(PULSE_NS)}
+    stated = stated_sequence(kind, roles, inputs, vectors)
+    if stated != expected[roles["out"]]:
+        failures.append(f"{roles['out']}: Verilog gives {expected[roles['out']]}, cell.yaml "
+                        f"({kind} {roles}) gives {stated}")
+    failures += [f"vectors: {p}" for p in sequential_coverage(kind, roles, inputs, vectors, expected, quiet)]
+    edges = sequential_edges(kind, roles, inputs, vectors, expected)
+    spec = specify_delays(vfile.read_text())
+    decks = {cname: logic_deck(cell, netlist.resolve(), pins, corner, inputs, outputs, vectors, pin_use, edges,
+                               pulse_ns=PULSE_NS[cname], windows=True)
+             for cname, corner in corners().items()}
+    progress = progress or tools.Progress("func", len(decks))
+
+    def session(c):
+        with progress.step(f"{cell} {c}"):
+            return tools.ngspice(decks[c], folder / c, f"{cell}_{c}")
+
+    with ThreadPoolExecutor(max_workers=len(decks)) as pool:
+        logs = dict(zip(decks, pool.map(session, decks)))
+    for cname, corner in corners().items():
+        vals = parse_values(logs[cname])
+        for li, load in enumerate(LOADS_F):
+            for oi, p in enumerate(outputs):
+                keys = {m: [f"{m}_{li}_{oi}_{k}" for k in range(len(vectors))] for m in ("s", "mx", "mn")}
+                label = f"{cname} {load * 1e15:g} fF {p}"
+                if not all(k in vals for ks in keys.values() for k in ks):
+                    failures.append(f"{label}: ngspice gave no samples "
+                                    f"(see {folder / cname / (cell + '_' + cname + '.log')})")
+                    continue
+                ends, highs, lows = ([vals[k] for k in keys[m]] for m in ("s", "mx", "mn"))
+                details["spice"][f"{cname}/{load * 1e15:g}fF/{p}"] = ends
+                details.setdefault("windows", {})[f"{cname}/{load * 1e15:g}fF/{p}"] = [highs, lows]
+                failures += compare_windows(expected[p], quiet[p], kind == "pulser" and p == roles["out"],
+                                            ends, highs, lows, corner["vdd"], vectors, inputs, label)
+        measured = [vals[f"t_{j}"] * 1e9 if f"t_{j}" in vals else None for j in range(len(edges))]
+        details["delays"][cname] = [
+            {"vector": e.k, "arc": f"{e.pin}->{e.out}", "in_edge": e.in_edge, "edge": e.out_edge,
+             "measured_ns": m,
              "specify_ns": spec[(e.pin, e.out)][e.out_edge][specify.MTM_CORNERS.index(cname)]
              if (e.pin, e.out) in spec else None}
             for e, m in zip(edges, measured)]
