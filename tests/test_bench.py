@@ -35,6 +35,7 @@ from plankstack import bench as B
 from plankstack import characterise as C
 from plankstack import liberty as L
 from plankstack import paths
+from plankstack import seqbench as S
 from plankstack import tolerance as T
 
 CONV = C.conventions()
@@ -78,9 +79,22 @@ def _maxcap(lib, cell):
 _SESSIONS = {}
 
 
+def _is_seq(cell):
+    """A latch or a pulse generator: plankstack.seqbench's bench."""
+    return S.kind_of(cell)[0] is not None
+
+
+def _check(lib, res):
+    return S.check(lib, res) if isinstance(res, S.SeqResult) else B.check(lib, res)
+
+
 def _session(cell):
     """One bench session per cell, with the stated max_capacitance and the damaged
-    ones to try (the pass test and the damage tests share it)."""
+    ones to try (the pass test and the damage tests share it). A sequential cell's
+    (plankstack.seqbench) runs around the committed max_capacitance; its figures are
+    the bench's own measurements (bisections), never the Liberty's."""
+    if cell not in _SESSIONS and _is_seq(cell):
+        _SESSIONS[cell] = S.simulate(cell, _committed(cell), folder=_folder(cell))
     if cell not in _SESSIONS:
         mc = _maxcap(_committed(cell), cell)
         loads = [mc, 2 * mc, mc / 2, L_IDX[0]]
@@ -105,6 +119,9 @@ def _failed(findings):
 def test_bench_passes_on_the_committed_liberty(cells_built, name):
     res = _session(name)
     lib = _committed(name)
+    if _is_seq(name):
+        _seq_passes(name, lib, res)
+        return
     findings = B.check(lib, res)
     assert _failed(findings) == [], B.report(_failed(findings))
     entries = {f.entry for f in findings}
@@ -196,6 +213,9 @@ def test_cycle_sum_holds_on_the_bench_with_every_energy_taken_as_near_zero(commi
     an energy table doubled or halved is still caught. (A rise/fall swap leaves the sum
     alone: it is caught by the direct comparison of every entry away from zero.)"""
     monkeypatch.setattr(B, "ENERGY_FLOOR_FRACTION", 1.5)
+    if isinstance(result, S.SeqResult):
+        _seq_cycle_sum(committed, result)
+        return
     findings = B.check(committed, result)
     assert _failed(findings) == [], B.report(_failed(findings))
     for kind in C.ENERGY_TABLES:
@@ -208,6 +228,15 @@ def test_cycle_sum_holds_on_the_bench_with_every_energy_taken_as_near_zero(commi
 
 def test_arc_is_between_index_points_and_driven_by_a_real_inverter(result):
     s_idx, l_idx = LIB["index_input_transition_ns"], LIB["index_output_load_pf"]
+    if isinstance(result, S.SeqResult):
+        slew, load = B.sdc_point()
+        arcs = [t for t, r in result.runs.items() if r.get("what") == "arc"]
+        assert arcs
+        for t in arcs:
+            s = abs(result.values[f"{t}_sl"]) * 1e9
+            assert s not in s_idx and s_idx[0] < s < s_idx[-1] and result.runs[t]["load"] == pytest.approx(load)
+            assert s == pytest.approx(slew, rel=0.05), "the driver calibration missed the SDC slew"
+        return
     arcs = [s for s in result.samples if s.target.startswith("arc")]
     assert {s.in_edge for s in arcs} == {"rise", "fall"}
     slew, load = B.sdc_point()
@@ -376,6 +405,14 @@ def _damages(lib, res):
 
 def test_each_damage_is_caught(cell, committed, result):
     missed = []
+    if isinstance(result, S.SeqResult):
+        damages = _seq_damages(committed, result)
+        assert len(damages) >= 60, len(damages)
+        for name, lib in damages.items():
+            if not _failed(_check(lib, result)):
+                missed.append(name)
+        assert missed == [], f"damages the bench did not catch: {missed}"
+        return
     damages = _damages(committed, result)
     n_in = len(result.sides)
     # per arc 27 table damages and a flipped sense; per pin 6 values; 3 max_capacitance,
@@ -388,8 +425,25 @@ def test_each_damage_is_caught(cell, committed, result):
 
 
 def test_every_single_table_value_halved_or_doubled_is_caught(cell, committed, result):
-    """'A Liberty delay halved', for any one value of any table of the timed arc (and doubled)."""
+    """'A Liberty delay halved', for any one value of any table of the timed arc (and doubled).
+    A sequential cell: every value of every table of its output's arcs (the latch's D -> Q
+    and P -> Q, the pulser's CLK -> P rise and fall)."""
     missed = []
+    if isinstance(result, S.SeqResult):
+        for path, shape in _seq_tables(committed, result):
+            for i in range(shape[0]):
+                for j in range(shape[1]):
+                    for factor in (0.5, 2.0):
+                        d = copy.deepcopy(committed)
+                        g = _seq_group(d, result, path)
+                        t = L.Table.of(g)
+                        t.values = t.values.copy()
+                        t.values[i, j] *= factor
+                        t.store(g)
+                        if not _failed(_check(d, result)):
+                            missed.append(f"{path}[{i}][{j}] x{factor}")
+        assert missed == [], f"single-value damages the bench did not catch: {missed}"
+        return
     for kind in TABLES:
         shape = L.Table.of(_table_group(committed, result, kind)).values.shape
         for i in range(shape[0]):
@@ -406,6 +460,18 @@ def test_every_single_table_value_halved_or_doubled_is_caught(cell, committed, r
 def test_damaged_file_on_disk_fails_the_bench_entry_point(cell, committed, result, tmp_path):
     """The same check through bench.run on a damaged file (cell_rise halved)."""
     p = tmp_path / "halved.lib"
+    if isinstance(result, S.SeqResult):
+        path = _seq_tables(committed, result)[0][0]
+        d = copy.deepcopy(committed)
+        g = _seq_group(d, result, path)
+        t = L.Table.of(g)
+        t.values = t.values / 2
+        t.store(g)
+        p.write_text(L.write(d))
+        res = S.simulate(cell, L.read(p), folder=_folder(cell))
+        assert res.fingerprint == result.fingerprint, "the bench session must not depend on the tables"
+        assert any(f.entry in ("cell_rise", "arc") for f in _failed(S.check(L.read(p), res)))
+        return
     p.write_text(L.write(_map_table(committed, result, "cell_rise", lambda v: v / 2)))
     res = B.simulate(cell, [_maxcap(L.read(p), cell), 2 * _maxcap(committed, cell), _maxcap(committed, cell) / 2,
                             LIB["index_output_load_pf"][0]], folder=_folder(cell))
@@ -444,7 +510,198 @@ def test_a_when_that_names_no_bench_state_fails_and_one_that_does_passes(committ
     c = d.group("cell", result.cell)
     for st in c.groups("leakage_power"):
         st.set_attr("when", L.quote("&".join(reversed(st.attr("when").split("&")))))
-    assert _failed(B.check(d, result)) == []
+    assert _failed(_check(d, result)) == []
     del c.items[c.items.index(c.groups("leakage_power")[0])]
-    bad = _failed(B.check(d, result))
+    bad = _failed(_check(d, result))
     assert any(f.entry == "leakage" and "not one" in f.detail for f in bad), B.report(bad)
+
+
+
+# --- the sequential cells (plankstack.seqbench) -----------------------------------------
+
+def _seq_passes(name, lib, res):
+    """A latch's or a pulser's bench on its committed Liberty: nothing outside tolerance,
+    and every entry type compared: the output's arcs (one comparison per entry of the
+    timed arc's tables), their sense and type, the constraints (latch: setup_falling and
+    hold_falling at every checked point, both D edges), min_pulse_width, the pins' own
+    energies, pin capacitances, leakage of every state and the mean, max_capacitance,
+    the arc through the real driver."""
+    findings = S.check(lib, res)
+    assert _failed(findings) == [], B.report(_failed(findings))
+    entries = {f.entry for f in findings}
+    count = lambda e: sum(f.entry == e for f in findings)    # noqa: E731
+    need = ["timing_sense", "arc", "pin_capacitance", "leakage", "max_capacitance", "min_pulse_width",
+            "cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power", "pin_power"]
+    if res.kind == "latch":
+        need += ["setup", "hold", "timing_type", "latch", "clock"]
+        for kind in C.TIME_TABLES + C.ENERGY_TABLES:
+            # D -> Q: one comparison per entry; P -> Q the same, under its own entry name
+            assert count(kind) == len(S_IDX) * len(L_IDX), kind
+            assert count(f"P->Q {kind}") == len(S_IDX) * len(L_IDX), kind
+        for k in ("setup", "hold"):
+            assert count(k) == 2 * len(S.CONSTRAINT_POINTS), k
+        assert count("min_pulse_width") == len(S.MPW_POINTS)
+        assert len(res.runs["leakage"]["states"]) == 6 and count("leakage") == 2 * 6 + 1
+    else:
+        need += ["pulse", "clock", "timing_type"]
+        for kind in C.TIME_TABLES + C.ENERGY_TABLES:
+            # one comparison per entry: with the bench's pulse, or (beyond max_capacitance,
+            # where the pulse collapses) with the extrapolation of the two loads below
+            assert count(kind) == len(S_IDX) * len(L_IDX), kind
+        assert count("min_pulse_width") == 2 * len(S.MPW_POINTS)
+        assert len(res.runs["leakage"]["states"]) == 2 and count("leakage") == 2 * 2 + 1
+    missing = [e for e in need if e not in entries]
+    assert missing == [], f"entries not compared: {missing}"
+
+
+def _seq_cycle_sum(lib, res):
+    """With every energy taken as near zero, each output arc energy is compared through
+    the per-cycle sum and passes; a doubled energy table is still caught."""
+    findings = S.check(lib, res)
+    assert _failed(findings) == [], B.report(_failed(findings))
+    per = [f for f in findings if f.entry in C.ENERGY_TABLES]
+    assert per and all("per-cycle" in f.what or "beyond max_capacitance" in f.what for f in per)
+    path = next(p for p, _ in _seq_tables(lib, res) if p[-1] == "fall_power")
+    d = copy.deepcopy(lib)
+    g = _seq_group(d, res, path)
+    t = L.Table.of(g)
+    t.values = t.values * 2
+    t.store(g)
+    assert _failed(S.check(d, res))
+
+
+def _seq_out(lib, res):
+    return lib.group("cell", res.cell).group("pin", res.roles["out"])
+
+
+def _seq_tables(lib, res):
+    """[((group kind, index among the output pin's groups of that kind, table kind),
+    shape)] of every two-dimensional table of the output pin's timing and
+    internal_power groups."""
+    out = []
+    pin = _seq_out(lib, res)
+    for which in ("timing", "internal_power"):
+        for k, g in enumerate(pin.groups(which)):
+            for t in g.groups():
+                try:
+                    out.append(((which, k, t.kind), L.Table.of(t).values.shape))
+                except KeyError:
+                    pass
+    return out
+
+
+def _seq_group(lib, res, path):
+    which, k, kind = path
+    return _seq_out(lib, res).groups(which)[k].group(kind)
+
+
+def _seq_map(lib, group_of, kind, fn):
+    """A copy with table `kind` of the group group_of(copy) mapped by fn (any shape)."""
+    d = copy.deepcopy(lib)
+    g = group_of(d).group(kind)
+    vals = np.array([L._floats(a) for a in g.complex("values").args])
+    new = fn(vals.copy())
+    for it in g.items:
+        if isinstance(it, L.Complex) and it.name == "values":
+            it.args = [L.num_list(row, 10) for row in new]
+    return d
+
+
+def _seq_damages(lib, res):
+    """Every damage kind on a copy of a sequential cell's Liberty: each table of each
+    timing and internal_power group (the output's arcs, the latch's setup / hold and
+    pins' energies, min_pulse_width) x2, /2, all its min, all its max; rise <-> fall
+    within a group; setup <-> hold; timing_sense flipped; timing_type on the other edge
+    (rising_edge -> falling_edge, setup_falling -> setup_rising, combinational_rise <->
+    combinational_fall); pin capacitances x2, /2; max_capacitance x2, /2 and the
+    smallest load index; every leakage state x2, /2, the states reversed, two states'
+    `when` swapped; cell_leakage_power x2, /2, the min and the max state."""
+    cell = res.cell
+    c = lambda x: x.group("cell", cell)      # noqa: E731
+    out = {}
+    groups = []
+    for pin in c(lib).groups("pin"):
+        for which in ("timing", "internal_power"):
+            for k, g in enumerate(pin.groups(which)):
+                groups.append((pin.name, which, k, g))
+    for pname, which, k, g in groups:
+        def at(x, pname=pname, which=which, k=k):
+            return c(x).group("pin", pname).groups(which)[k]
+        label = f"{pname} {which}[{k}] {g.attr('related_pin', '')} {g.attr('timing_type', '')}".strip()
+        kinds = [t.kind for t in g.groups()]
+        for kind in kinds:
+            out[f"{label} {kind} x2"] = _seq_map(lib, at, kind, lambda v: v * 2)
+            out[f"{label} {kind} /2"] = _seq_map(lib, at, kind, lambda v: v / 2)
+            out[f"{label} {kind} all min"] = _seq_map(lib, at, kind, lambda v: np.full_like(v, v.min()))
+            out[f"{label} {kind} all max"] = _seq_map(lib, at, kind, lambda v: np.full_like(v, v.max()))
+        for a, b in (("cell_rise", "cell_fall"), ("rise_transition", "fall_transition"), ("rise_power", "fall_power"),
+                     ("rise_constraint", "fall_constraint")):
+            if a in kinds and b in kinds:
+                va = np.array([L._floats(x) for x in g.group(a).complex("values").args])
+                vb = np.array([L._floats(x) for x in g.group(b).complex("values").args])
+                if a == "rise_constraint":      # the bench checks constraints at its points
+                    pts = S.CONSTRAINT_POINTS if va.shape[0] > 1 else [(0, j) for j in S.MPW_POINTS]
+                    va, vb = (np.array([v[i][j] for i, j in pts]) for v in (va, vb))
+                gap = np.abs(va - vb) - np.maximum(REL * np.maximum(np.abs(va), np.abs(vb)), 2e-3)
+                if np.max(gap) <= 2e-3:
+                    continue        # rise and fall alike: a swap the tolerance cannot see
+                d = copy.deepcopy(lib)
+                cv = [next(it for it in at(d).group(k).items if isinstance(it, L.Complex) and it.name == "values")
+                      for k in (a, b)]
+                cv[0].args, cv[1].args = cv[1].args, cv[0].args
+                out[f"{label} {a} <-> {b}"] = d
+        if which == "timing" and g.attr("timing_sense", None):
+            d = copy.deepcopy(lib)
+            flip = {"positive_unate": "negative_unate", "negative_unate": "positive_unate",
+                    "non_unate": "positive_unate"}
+            at(d).set_attr("timing_sense", L.quote(flip[g.attr("timing_sense")]))
+            out[f"{label} timing_sense flipped"] = d
+        other = {"rising_edge": "falling_edge", "setup_falling": "setup_rising", "hold_falling": "hold_rising"}
+        if which == "timing" and g.attr("timing_type", None) in other:
+            d = copy.deepcopy(lib)
+            at(d).set_attr("timing_type", L.quote(other[g.attr("timing_type")]))
+            out[f"{label} timing_type {other[g.attr('timing_type')]}"] = d
+    # setup <-> hold, combinational_rise <-> combinational_fall: the two groups' types swapped
+    for a, b in (("setup_falling", "hold_falling"), ("combinational_rise", "combinational_fall")):
+        pair = [(pn, k) for pn, w, k, g in groups if w == "timing" and g.attr("timing_type", None) in (a, b)]
+        if len(pair) == 2:
+            d = copy.deepcopy(lib)
+            ga, gb = (c(d).group("pin", pn).groups("timing")[k] for pn, k in pair)
+            ta, tb = ga.attr("timing_type"), gb.attr("timing_type")
+            ga.set_attr("timing_type", L.quote(tb))
+            gb.set_attr("timing_type", L.quote(ta))
+            out[f"{a} <-> {b}"] = d
+    pins = [p.name for p in c(lib).groups("pin") if p.attr("direction") == "input"]
+    for p in pins:
+        for attr in ("rise_capacitance", "fall_capacitance", "capacitance"):
+            v = c(lib).group("pin", p).number(attr)
+            out[f"{p} {attr} x2"] = _set(lib, lambda x, p=p: c(x).group("pin", p), attr, 2 * v)
+            out[f"{p} {attr} /2"] = _set(lib, lambda x, p=p: c(x).group("pin", p), attr, v / 2)
+    mc = _seq_out(lib, res).number("max_capacitance")
+    yp = lambda x: _seq_out(x, res)    # noqa: E731
+    out["max_capacitance x2"] = _set(lib, yp, "max_capacitance", 2 * mc)
+    out["max_capacitance /2"] = _set(lib, yp, "max_capacitance", mc / 2)
+    out["max_capacitance = smallest load index"] = _set(lib, yp, "max_capacitance", LIB["index_output_load_pf"][0])
+    states = c(lib).groups("leakage_power")
+    vals = [s.number("value") for s in states]
+    whens = [s.attr("when") for s in states]
+    for k, st in enumerate(states):
+        for nm, factor in (("x2", 2), ("/2", 0.5)):
+            d = copy.deepcopy(lib)
+            c(d).groups("leakage_power")[k].set_attr("value", L.num(vals[k] * factor))
+            out[f"leakage when {st.attr('when')} {nm}"] = d
+    d = copy.deepcopy(lib)
+    for k, st in enumerate(c(d).groups("leakage_power")):
+        st.set_attr("value", L.num(vals[len(vals) - 1 - k]))
+    out["leakage states reversed"] = d
+    lo, hi = vals.index(min(vals)), vals.index(max(vals))
+    d = copy.deepcopy(lib)
+    c(d).groups("leakage_power")[lo].set_attr("when", L.quote(whens[hi]))
+    c(d).groups("leakage_power")[hi].set_attr("when", L.quote(whens[lo]))
+    out[f"leakage when {whens[lo]} <-> {whens[hi]}"] = d
+    mean = c(lib).number("cell_leakage_power")
+    out["cell_leakage_power x2"] = _set(lib, c, "cell_leakage_power", 2 * mean)
+    out["cell_leakage_power /2"] = _set(lib, c, "cell_leakage_power", mean / 2)
+    out["cell_leakage_power = min state"] = _set(lib, c, "cell_leakage_power", min(vals))
+    out["cell_leakage_power = max state"] = _set(lib, c, "cell_leakage_power", max(vals))
+    return out

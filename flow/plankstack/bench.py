@@ -662,7 +662,13 @@ def maxcap_of(lib_path, cell):
 
 
 def run(name, lib_path, folder=None, force=False):
-    """Bench cell name against the Liberty file lib_path; returns (result, findings)."""
+    """Bench cell name against the Liberty file lib_path; returns (result, findings). A
+    latch or a pulse generator goes to plankstack.seqbench."""
+    from . import seqbench
+    if seqbench.kind_of(name)[0]:
+        lib = L.read(lib_path)
+        res = seqbench.simulate(name, lib, folder, force)
+        return res, seqbench.check(lib, res)
     res = simulate(name, [maxcap_of(lib_path, name)], folder, force)
     return res, check(L.read(lib_path), res)
 
