@@ -13,7 +13,7 @@ import pytest
 
 from plankstack import characterise as C
 from plankstack import liberty as L
-from plankstack import tools
+from plankstack import seqchar, tools
 
 CONV = C.conventions()
 CORNERS = CONV["liberty_corners"]
@@ -31,6 +31,19 @@ def core(cells_built):
     names = C.core_cells()
     assert names, "no core cell to characterise"
     return names
+
+
+def _sequential(cell):
+    """The seqchar kind (latch, pulser) of a core cell, or None for a combinational one."""
+    s = seqchar.kind_of(C.load_cell(cell))
+    return s.kind if s else None
+
+
+@pytest.fixture(scope="session")
+def combinational(core):
+    """The core cells of Boolean functions; the latch and the pulse generator have their
+    own entry checks (tests/test_seqlib.py)."""
+    return [c for c in core if _sequential(c) is None]
 
 
 @pytest.fixture(scope="session")
@@ -83,7 +96,7 @@ def _sensitises(function, related, when, inputs):
     return bool(senses), (senses.pop() if len(senses) == 1 else None)
 
 
-def test_regenerated_has_every_entry(regenerated, core):
+def test_regenerated_has_every_entry(regenerated, combinational):
     """The entry types of issue 2f are all there, with the spec's units and index, for
     a cell of any number of inputs: a leakage state per input state (2^n, each state
     named once) and their mean; capacitances of every input; for every output
@@ -92,7 +105,8 @@ def test_regenerated_has_every_entry(regenerated, core):
     (any cell with side inputs has one) names states at which the output follows the
     pin, with the sense the function gives there; every table on the spec's index."""
     lib = CONV["liberty"]
-    for cell in core:
+    assert combinational, "no combinational core cell"
+    for cell in combinational:
         for key in CORNERS:
             top = L.read(regenerated[(cell, key)])
             assert top.attr("time_unit") == lib["units"]["time"]
@@ -174,8 +188,9 @@ def _out(lib, cell):
 
 
 def _timings(lib, cell):
-    """The timing groups (arcs) of the cell's output, in file order."""
-    return _out(lib, cell).groups("timing")
+    """The timing groups (arcs) of the cell's output that hold a cell_rise, in file order
+    (a pulse generator's combinational_fall arc holds cell_fall only)."""
+    return [tm for tm in _out(lib, cell).groups("timing") if tm.groups("cell_rise")]
 
 
 def _scaled_cell_rise(lib, cell, i, j, factor, arc=0):
@@ -244,7 +259,17 @@ def test_a_changed_sense_or_function_fails(regenerated, core, tmp_path):
     assert any("function" in x for x in C.check_committed(cell, "tt", committed=p))
 
 
-MULTI_ARC = [c for c in C.core_cells() if len(_timings(L.read(_tt(c)), c)) > 1]
+def _state_dependent(cell):
+    """Several arcs on the output, each selected by a `when` (a multi-input Boolean cell).
+    A cell without a committed file is not one here (its missing file fails
+    test_every_cell_has_a_committed_liberty_per_corner), so collection goes on."""
+    if not _tt(cell).is_file():
+        return False
+    tms = _out(L.read(_tt(cell)), cell).groups("timing")
+    return len(tms) > 1 and all(tm.attr("when", None) is not None for tm in tms)
+
+
+MULTI_ARC = [c for c in C.core_cells() if _state_dependent(c)]
 
 
 @pytest.mark.parametrize("cell", MULTI_ARC)

@@ -737,7 +737,7 @@ def committed_path(cell, libcorner):
 def _fingerprint(cell, cor, conv):
     h = hashlib.sha256()
     for p in (cell.netlist, cell.yaml_path, DECK_TEMPLATE, Path(__file__), Path(L.__file__),
-              Path(tools.__file__)):
+              Path(tools.__file__), Path(__file__).with_name("seqchar.py")):
         h.update(Path(p).read_bytes())
     h.update(repr((cor, conv["liberty"])).encode())
     return h.hexdigest()
@@ -754,11 +754,17 @@ def characterise_corner(cell, cor, out_dir=None, run_root=None, force=False, con
         return out
     run = Path(run_root) if run_root else paths.BUILD / "char" / cell.name
     folder = run / cor.key
-    plan = build_deck(cell, cor, conv)
-    values, _ = run_ngspice(plan.deck, folder, "char", includes=[cell.netlist])
-    m = read_results(plan, values, folder / "char.log", conv)
+    from . import seqchar       # a latch or pulse generator: its own measurements (seqchar)
+    seq = seqchar.kind_of(cell)
+    if seq:
+        top = seqchar.characterise(cell, cor, folder, conv, seq)
+    else:
+        plan = build_deck(cell, cor, conv)
+        values, _ = run_ngspice(plan.deck, folder, "char", includes=[cell.netlist])
+        m = read_results(plan, values, folder / "char.log", conv)
+        top = liberty_of(plan, m, conv)
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(L.write(liberty_of(plan, m, conv)))
+    out.write_text(L.write(top))
     stamp.write_text(fp + "\n")
     return out
 
@@ -811,6 +817,7 @@ def characterise(names=None, corners=None, jobs=None, force=False, netlist=None,
 # --- committed against regenerated ----------------------------------------------
 
 TIME_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")     # setup, hold, min_pulse_width (times)
 ENERGY_TABLES = ("rise_power", "fall_power")
 CAPACITANCE_ATTRS = ("capacitance", "rise_capacitance", "fall_capacitance", "max_capacitance")
 LEAKAGE_ATTRS = ("cell_leakage_power",)
@@ -828,7 +835,7 @@ def _figure_kind(group_kind, name):
 
 def _key(g):
     """How a group is matched between two files: kind, name and its selecting attributes."""
-    return (g.kind, tuple(g.args), g.attr("related_pin", ""), g.attr("when", ""))
+    return (g.kind, tuple(g.args), g.attr("related_pin", ""), g.attr("when", ""), g.attr("timing_type", ""))
 
 
 def liberty_differences(committed, regenerated, where=""):
@@ -839,7 +846,8 @@ def liberty_differences(committed, regenerated, where=""):
     out = []
     here = f"{where}/{committed.kind}({','.join(L.unquote(a) for a in committed.args)})"
     # a group told apart by its selecting attributes (an arc: related_pin, when) names them
-    sel = [f"{n} {committed.attr(n)}" for n in ("related_pin", "when") if committed.attr(n, None) is not None]
+    sel = [f"{n} {committed.attr(n)}" for n in ("related_pin", "when", "timing_type")
+           if committed.attr(n, None) is not None]
     if sel:
         here += "[" + ", ".join(sel) + "]"
     attrs_c = [it for it in committed.items if isinstance(it, L.Attr)]
@@ -857,10 +865,11 @@ def liberty_differences(committed, regenerated, where=""):
         elif a.value != r.value:
             out.append(f"{here}: {a.name} is {a.value}, regenerated {r.value}")
     out += [f"{here}: {n} is missing from the committed file" for n in attrs_r]
-    if committed.kind in TIME_TABLES + ENERGY_TABLES:
-        kind = "time" if committed.kind in TIME_TABLES else "energy"
+    if committed.kind in TIME_TABLES + CONSTRAINT_TABLES + ENERGY_TABLES:
+        kind = "energy" if committed.kind in ENERGY_TABLES else "time"
         tc, tr = L.Table.of(committed), L.Table.of(regenerated)
-        if list(tc.index_1) != list(tr.index_1) or list(tc.index_2) != list(tr.index_2):
+        index = lambda x: None if x is None else list(x)    # noqa: E731
+        if index(tc.index_1) != index(tr.index_1) or index(tc.index_2) != index(tr.index_2):
             out.append(f"{here}: index differs from the regenerated one")
         elif tc.values.shape != tr.values.shape:
             out.append(f"{here}: table shape differs")

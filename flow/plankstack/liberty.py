@@ -206,7 +206,9 @@ def _floats(tok):
 
 @dataclass
 class Table:
-    """An NLDM table: index_1 (input transition), index_2 (output load), values[i][j]."""
+    """An NLDM table: index_1 (input transition), index_2 (output load), values[i][j];
+    a one-dimensional table (a constraint over one transition, an input pin's power) has
+    index_2 None and values[i][0]."""
     index_1: np.ndarray
     index_2: np.ndarray
     values: np.ndarray
@@ -221,23 +223,35 @@ class Table:
                     raise
                 tmpl = templates[unquote(group.args[0])]
                 return np.array(_floats(tmpl.complex(f"index_{n}").args[0]))
-        i1, i2 = index(1), index(2)
+        i1 = index(1)
+        try:
+            i2 = index(2)
+        except KeyError:
+            i2 = None           # a one-dimensional table (index_1 only): values is one row
         vals = np.array([_floats(a) for a in group.complex("values").args])
+        if i2 is None:
+            if vals.shape != (1, len(i1)):
+                raise ValueError(f"{group.kind}: values {vals.shape} do not match index {len(i1)}")
+            return cls(i1, None, vals.reshape(len(i1), 1))
         if vals.shape != (len(i1), len(i2)):
             raise ValueError(f"{group.kind}: values {vals.shape} do not match index {len(i1)} x {len(i2)}")
         return cls(i1, i2, vals)
 
-    def at(self, x1, x2):
+    def at(self, x1, x2=None):
+        if self.index_2 is None:
+            return interp1(self.index_1, self.values[:, 0], x1)
         return interp2(self.index_1, self.index_2, self.values, x1, x2)
 
     def store(self, group, digits=10):
         """Write the values (and indices) back into a Liberty group."""
         for it in group.items:
-            if isinstance(it, Complex) and it.name == "values":
+            if isinstance(it, Complex) and it.name == "values" and self.index_2 is None:
+                it.args = [num_list(self.values[:, 0], digits)]
+            elif isinstance(it, Complex) and it.name == "values":
                 it.args = [num_list(row, digits) for row in self.values]
             elif isinstance(it, Complex) and it.name == "index_1":
                 it.args = [num_list(self.index_1, digits)]
-            elif isinstance(it, Complex) and it.name == "index_2":
+            elif isinstance(it, Complex) and it.name == "index_2" and self.index_2 is not None:
                 it.args = [num_list(self.index_2, digits)]
 
 
@@ -245,6 +259,13 @@ def _bracket(index, x):
     """Lower index k of the interval used for x (end intervals extrapolate linearly)."""
     k = int(np.searchsorted(index, x, side="right")) - 1
     return min(max(k, 0), len(index) - 2)
+
+
+def interp1(index, values, x):
+    """Linear interpolation on a one-dimensional table (linear extrapolation outside)."""
+    k = _bracket(index, x)
+    u = (x - index[k]) / (index[k + 1] - index[k])
+    return float((1 - u) * values[k] + u * values[k + 1])
 
 
 def interp2(index_1, index_2, values, x1, x2):

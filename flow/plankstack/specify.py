@@ -95,6 +95,8 @@ def expected_lines(cell, libs=None, vtext=None):
     vtext = vtext if vtext is not None else verilog_path(cell).read_text()
     unit = time_unit_ns(vtext)
     slew, load = sdc_point()
+    if any(is_sequential(libs[k], cell) for k in MTM_CORNERS):
+        return sequential_lines(cell, libs, unit, slew, load)
     per_corner = {k: arcs(libs[k], cell) for k in MTM_CORNERS}
     keyed = {}
     for k, v in per_corner.items():
@@ -128,6 +130,114 @@ def expected_lines(cell, libs=None, vtext=None):
                 raise ValueError(f"{cell}: several arcs {related} -> {output}, one without a when")
             cond = f"if ({verilog_condition(when)}) "
         lines.append(f"{cond}({related} => {output}) = ({f(rise)}, {f(fall)});")
+    return lines
+
+
+# --- sequential cells: a latch (pl_plat_2), a pulse generator (pl_pgen_1) -----------------
+
+def is_sequential(lib_group, cell):
+    """A cell with a latch or ff group, or any timing group that is not combinational."""
+    c = lib_group.group("cell", cell)
+    if c.groups("latch") or c.groups("ff"):
+        return True
+    return any(tm.attr("timing_type", "combinational") != "combinational"
+               for pin in c.groups("pin") for tm in pin.groups("timing"))
+
+
+_EDGE = {"rising": "posedge", "falling": "negedge"}
+
+
+def sequential_entries(lib_group, cell, slew, load):
+    """{key: (line template, [numbers in ns])} of one corner's Liberty, in file order
+    (the pulse width first), numbers at the SDC point:
+    - combinational D -> Q: (D => Q) = (cell_rise, cell_fall);
+    - rising_edge P -> Q of a latch: (posedge P => (Q +: D)) = (cell_rise, cell_fall),
+      D the latch's data_in;
+    - combinational_rise and combinational_fall CLK -> P (a pulse generator): one path
+      (posedge CLK => (P +: 1'b1)) = (the rise arc's cell_rise, the fall arc's
+      cell_fall), when both edges of P follow the same CLK edge (positive_unate rise,
+      negative_unate fall: CLK rising), and specparam PW = cell_fall - cell_rise, the
+      pulse width the model's functional part uses; edges of P from different CLK edges
+      are refused (not a pulse);
+    - setup_<edge> and hold_<edge> of D against P: $setuphold(<edge> P, D, setup, hold,
+      notifier), each the larger of its rise_constraint and fall_constraint at both
+      transitions = the SDC's input transition;
+    - min_pulse_width of P: $width(posedge P, rise_constraint) and $width(negedge P,
+      fall_constraint), at P's transition = the SDC's input transition."""
+    c = lib_group.group("cell", cell)
+    ns = lib_time_ns(lib_group)
+    latch = c.groups("latch")
+    data = latch[0].attr("data_in") if latch else None
+    paths_, checks, pulse = {}, {}, {}
+    for pin in c.groups("pin"):
+        setuphold = {}
+        for tm in pin.groups("timing"):
+            tt, rel = tm.attr("timing_type", "combinational"), tm.attr("related_pin")
+            if tm.attr("when", None) is not None:
+                raise ValueError(f"{cell}: a sequential cell's arc {rel} -> {pin.name} with a when")
+            at = lambda kind: L.Table.of(tm.group(kind)).at(slew, load) * ns   # noqa: E731
+            if tt == "combinational":
+                paths_[("path", rel, pin.name)] = (f"({rel} => {pin.name}) = ({{}}, {{}});",
+                                                   [at("cell_rise"), at("cell_fall")])
+            elif tt in ("rising_edge", "falling_edge"):
+                if data is None:
+                    raise ValueError(f"{cell}: an edge arc {rel} -> {pin.name} without a latch's data_in")
+                e = _EDGE[tt.split("_")[0]]
+                paths_[("edge", rel, pin.name)] = (f"({e} {rel} => ({pin.name} +: {data})) = ({{}}, {{}});",
+                                                   [at("cell_rise"), at("cell_fall")])
+            elif tt in ("combinational_rise", "combinational_fall"):
+                out_edge = tt.split("_")[1]
+                sense = tm.attr("timing_sense")
+                if sense not in ("positive_unate", "negative_unate"):
+                    raise ValueError(f"{cell}: {tt} arc {rel} -> {pin.name} is {sense}")
+                rel_rises = (sense == "positive_unate") == (out_edge == "rise")
+                pulse.setdefault((rel, pin.name), {})[out_edge] = (rel_rises, at(f"cell_{out_edge}"))
+            elif tt.startswith("setup_") or tt.startswith("hold_"):
+                kind, edge = tt.split("_")
+                t = [L.Table.of(tm.group(g)) for g in ("rise_constraint", "fall_constraint") if tm.groups(g)]
+                setuphold.setdefault((rel, edge), {})[kind] = max(x.at(slew, slew) for x in t) * ns
+            elif tt == "min_pulse_width":
+                for g, e in (("rise_constraint", "posedge"), ("fall_constraint", "negedge")):
+                    if tm.groups(g):
+                        checks[("width", e, pin.name)] = (f"$width({e} {pin.name}, {{}});",
+                                                          [L.Table.of(tm.group(g)).at(slew) * ns])
+            else:
+                raise ValueError(f"{cell}: timing_type {tt} is not written into a specify block")
+        for (rel, edge), v in setuphold.items():
+            if set(v) != {"setup", "hold"}:
+                raise ValueError(f"{cell}: {pin.name} has {sorted(v)} against {rel} {edge}, not both setup and hold")
+            checks[("setuphold", rel, pin.name)] = (f"$setuphold({_EDGE[edge]} {rel}, {pin.name}, {{}}, {{}}, notifier);",
+                                                    [v["setup"], v["hold"]])
+    out = {}
+    for (rel, pin), edges in pulse.items():
+        if set(edges) != {"rise", "fall"}:
+            raise ValueError(f"{cell}: {pin} has only a combinational_{list(edges)[0]} arc from {rel}")
+        (r_up, rise), (f_up, fall) = edges["rise"], edges["fall"]
+        if r_up != f_up:
+            raise ValueError(f"{cell}: the rise and fall of {pin} follow different edges of {rel}: not a pulse")
+        e = "posedge" if r_up else "negedge"
+        out[("pulsewidth", rel, pin)] = ("specparam PW = {};", [fall - rise])
+        out[("pulse", rel, pin)] = (f"({e} {rel} => ({pin} +: 1'b1)) = ({{}}, {{}});", [rise, fall])
+    out.update(paths_)
+    out.update(checks)
+    return out
+
+
+def sequential_lines(cell, libs, unit, slew, load):
+    per = {k: sequential_entries(libs[k], cell, slew, load) for k in MTM_CORNERS}
+    typ = MTM_CORNERS[1]
+    for k in MTM_CORNERS:
+        if list(per[k]) != list(per[typ]):
+            raise ValueError(f"{cell}: the {k} Liberty's arcs and checks differ from the {typ} one's")
+    lines = [f"// From {cell}__<corner>.lib by plankstack.specify at input transition {slew:g} ns, load {load:g} pF "
+             f"(plankstack.sdc): paths cell_rise, cell_fall;",
+             "// $setuphold the larger of rise_constraint and fall_constraint; $width min_pulse_width;",
+             f"// min:typ:max = {':'.join(MTM_CORNERS)}, in units of {unit:g} ns."]
+    for key, (template, _) in per[typ].items():
+        nums = []
+        for x in range(len(per[typ][key][1])):
+            nums.append(":".join(f"{per[k][key][1][x] / unit:.{DECIMALS}f}" for k in MTM_CORNERS))
+        lines.append(template.format(*nums))
     return lines
 
 
