@@ -56,8 +56,11 @@ function IQ, pin P `clock : true`.
   and P-to-Q runs.
 
 A pulse generator (pins CLK clock, P output pulse), as the kit describes a clock
-cell: pin CLK `clock : true`; pin P has no function and two timing groups related
-to CLK: `timing_sense : positive_unate; timing_type : combinational_rise` (CLK rise
+cell: pin CLK `clock : true`; pin P has no function, `pulse_clock :
+"rise_triggered_high_pulse"` (measured: P is low before CLK rises, makes one full
+pulse after it and stays low when CLK falls; OpenSTA then takes a latch's opening
+and closing edges both from that CLK edge, without which it finds no setup check of a
+latch on P), and two timing groups related to CLK: `timing_sense : positive_unate; timing_type : combinational_rise` (CLK rise
 to P rise: cell_rise, rise_transition) and `timing_sense : negative_unate;
 timing_type : combinational_fall` (CLK rise to P fall, after the pulse: cell_fall,
 fall_transition), so that OpenSTA derives both pulse edges from the CLK rising edge.
@@ -107,7 +110,6 @@ SETTLE_PER_PF = 40.0
 PULSE_WAIT = 3.0            # ns after CLK rises before it falls (the pulse is done)
 RESET_WAIT = 4.0            # ns after CLK falls (the delay chain is reset)
 CONSTRAINT_TMAX_PS = 2.0    # largest time step of constraint runs (also ramp/20)
-DREF_MAX_NS = 1.0           # the brackets leave room for a D-to-Q delay up to this (checked)
 
 VIO = "vio_{n}_{n}"
 MPW = "mpw_{n}"
@@ -180,15 +182,25 @@ def bisect(tag, lo, hi, body):
     first (printed tag_oklo, tag_okhi), then BISECT_STEPS halvings; prints tag_hi (the
     passing end) and tag_lo. body: control lines that use the vector bis_x and set the
     vector ok (1 = passes)."""
+    lo, hi = (v if isinstance(v, str) else n(v) for v in (lo, hi))
     lines = [f"* bisection {tag}"]
     for end, v in (("hi", hi), ("lo", lo)):
-        lines += [f"let bis_x = {n(v)}"] + body + [f"echo {tag}_ok{end} = $&ok", "destroy all"]
-    lines += [f"set bis_lo = {n(lo)}", f"set bis_hi = {n(hi)}", f"repeat {BISECT_STEPS}",
+        lines += [f"let bis_x = {v}"] + body + [f"echo {tag}_ok{end} = $&ok", "destroy all"]
+    lines += [f"set bis_lo = {lo}", f"set bis_hi = {hi}", f"repeat {BISECT_STEPS}",
               "  let bis_x = ($bis_lo + $bis_hi) / 2"]
     lines += ["  " + b for b in body]
     lines += ["  if ok > 0.5", '    set bis_hi = "$&bis_x"', "  else", '    set bis_lo = "$&bis_x"', "  end",
               "  destroy all", "end", f"echo {tag}_hi = $bis_hi", f"echo {tag}_lo = $bis_lo"]
     return lines
+
+
+def _control_vars(pairs):
+    """Control lines: each (name, expression) evaluated and kept as a variable $name (a
+    variable outlives `destroy all`, a vector does not)."""
+    out = []
+    for name, expr in pairs:
+        out += [f"let bx = {expr}", f'set {name} = "$&bx"']
+    return out
 
 
 def t_expr(var, expr):
@@ -355,47 +367,52 @@ def latch_deck(cell, cor, seq, conv):
             for edge in ("rise", "fall"):
                 new = 1 if edge == "rise" else 0
                 old = 1 - new
-                # the D-to-Q delay with D well ahead: the D-to-Q table at this slew and load
-                dref = f"dq{i}_{CONSTRAINT_LOAD}_{'d1' if edge == 'rise' else 'd2'}"
-                ctl.append(f"* reference {dref}")
+                # the D-to-Q delay with D well ahead (the D-to-Q table at this slew and this
+                # load, ns): the brackets and windows leave room for twice it
+                ref = f"$ref_{edge}{i}"
+                qend = f"v({node(Q)})"
                 # setup: s = t(P 50 % fall) - t(D 50 %)
                 lo = -(rd + rp) / 2 - 0.3
-                hi = (rd + rp) / 2 + 0.5 + 2 * DREF_MAX_NS
-                tp = T0 + rd / 2 + hi
-                tend = tp - lo + rd + rp + 2 * DREF_MAX_NS + 0.5
                 tag = f"su{edge[0]}{i}_{j}"
-                plan.brackets[tag] = (lo, hi)
-                qend = f"v({node(Q)})"
+                plan.brackets[tag] = (n(lo), f"{n((rd + rp) / 2 + 0.5)} + 2 x {ref}")
+                pre = _control_vars([("bx_hi", f"{n((rd + rp) / 2 + 0.5)} + 2 * {ref}"),
+                                     ("bx_tp", f"{n(T0 + rd / 2)} + $bx_hi"),
+                                     ("bx_tend", f"($bx_tp + {n(-lo + rd + rp + 0.5)} + 2 * {ref}) * 1e-9"),
+                                     ("bx_tq", "$bx_tend * 0.9999"),
+                                     ("bx_pa", f"($bx_tp - {n(rp / 2)}) * 1e-9"),
+                                     ("bx_pb", f"($bx_tp + {n(rp / 2)}) * 1e-9")])
                 ok_end = (f"(qe gt {n(vdd * (1 - SETTLED_PCT / 100))})" if new else
                           f"(qe lt {n(vdd * SETTLED_PCT / 100)})")
                 ok_chk = f"(qc gt {n(vdd / 2)})" if new else f"(qc lt {n(vdd / 2)})"
-                body = [t_expr("t_a", f"{n(tp)} - bis_x - {n(rd / 2)}"), t_expr("t_b", f"{n(tp)} - bis_x + {n(rd / 2)}"),
-                        t_expr("t_c", f"{n(tp)} - bis_x + {PUSHOUT} * $ref_{edge}{i}"),
+                body = [t_expr("t_a", f"$bx_tp - bis_x - {n(rd / 2)}"), t_expr("t_b", f"$bx_tp - bis_x + {n(rd / 2)}"),
+                        t_expr("t_c", f"$bx_tp - bis_x + {PUSHOUT} * {ref}"),
                         set_input(D, [(0, vdd * old), ("$&t_a", vdd * old), ("$&t_b", vdd * new)]),
-                        set_input(P, [(0, vdd), (tp - rp / 2, vdd), (tp + rp / 2, 0)]),
-                        tran(tmax, tend),
+                        set_input(P, [(0, vdd), ("$bx_pa", vdd), ("$bx_pb", 0)]),
+                        f"tran {n(tmax * 1e-9)} $bx_tend 0 {n(tmax * 1e-9)}",
                         f"meas tran qc find {qend} at=$&t_c",
-                        f"meas tran qe find {qend} at={n(tend * 1e-9 * 0.9999)}",
+                        f"meas tran qe find {qend} at=$bx_tq",
                         f"let ok = {ok_chk} and {ok_end}"]
-                ctl += bisect(tag, lo, hi, body)
+                ctl += pre + bisect(tag, n(lo), "$bx_hi", body)
                 # hold: h = t(D 50 %) - t(P 50 % fall); Q must keep the old value
-                lo = -(rd + rp) / 2 - 0.5 - 2 * DREF_MAX_NS
                 hi = (rd + rp) / 2 + 0.5
-                tp = T0 + rd / 2 - lo + rp / 2
-                tend = tp + hi + rd + 2 * DREF_MAX_NS + 0.5
                 tag = f"ho{edge[0]}{i}_{j}"
-                plan.brackets[tag] = (lo, hi)
+                plan.brackets[tag] = (f"{n(-(rd + rp) / 2 - 0.5)} - 2 x {ref}", n(hi))
+                pre = _control_vars([("bx_lo", f"{n(-(rd + rp) / 2 - 0.5)} - 2 * {ref}"),
+                                     ("bx_tp", f"{n(T0 + rd / 2 + rp / 2)} - ($bx_lo)"),
+                                     ("bx_tend", f"($bx_tp + {n(hi + rd + 0.5)} + 2 * {ref}) * 1e-9"),
+                                     ("bx_pa", f"($bx_tp - {n(rp / 2)}) * 1e-9"),
+                                     ("bx_pb", f"($bx_tp + {n(rp / 2)}) * 1e-9")])
                 if old:
                     ok = f"(qx gt {n(vdd * (1 - SETTLED_PCT / 100))})"
-                    meas = f"meas tran qx min {qend} from=0 to={n(tend * 1e-9)}"
+                    meas = f"meas tran qx min {qend} from=0 to=$bx_tend"
                 else:
                     ok = f"(qx lt {n(vdd * SETTLED_PCT / 100)})"
-                    meas = f"meas tran qx max {qend} from=0 to={n(tend * 1e-9)}"
-                body = [t_expr("t_a", f"{n(tp)} + bis_x - {n(rd / 2)}"), t_expr("t_b", f"{n(tp)} + bis_x + {n(rd / 2)}"),
+                    meas = f"meas tran qx max {qend} from=0 to=$bx_tend"
+                body = [t_expr("t_a", f"$bx_tp + bis_x - {n(rd / 2)}"), t_expr("t_b", f"$bx_tp + bis_x + {n(rd / 2)}"),
                         set_input(D, [(0, vdd * old), ("$&t_a", vdd * old), ("$&t_b", vdd * new)]),
-                        set_input(P, [(0, vdd), (tp - rp / 2, vdd), (tp + rp / 2, 0)]),
-                        tran(tmax, tend), meas, f"let ok = {ok}"]
-                ctl += bisect(tag, lo, hi, body)
+                        set_input(P, [(0, vdd), ("$bx_pa", vdd), ("$bx_pb", 0)]),
+                        f"tran {n(tmax * 1e-9)} $bx_tend 0 {n(tmax * 1e-9)}", meas, f"let ok = {ok}"]
+                ctl += pre + bisect(tag, "$bx_lo", n(hi), body)
 
     # min_pulse_width of P: the narrowest pulse that writes a new D (1 and 0)
     ctl.append("* min_pulse_width of P")
@@ -631,10 +648,6 @@ def read_latch(plan, values, log_path, conv):
                 e = -vdd * R(f"{t}_{q}") - half - pin_e["P"]["rise"][i]
                 pq[edge][i][j] = Edge(R(f"{t}_{d}") * 1e9, R.slew(t, s, tmax), e, qi)
     m["dq"], m["pq"] = dq, pq
-    for i in range(n1):
-        for edge in ("rise", "fall"):
-            R.expect(dq[edge][i][CONSTRAINT_LOAD].delay < DREF_MAX_NS,
-                     f"the D-to-Q delay {dq[edge][i][CONSTRAINT_LOAD].delay:.4g} ns exceeds the brackets' room")
     c, t = R("mcq_c"), R("mcq_t")
     target = lib["default_max_transition_ns"] * 1e-9
     R.expect(abs(t - target) <= C.MAXCAP_CONVERGED * target,
@@ -705,6 +718,9 @@ def read_pulser(plan, values, log_path, conv):
                                          for k in ("delay", "transition", "energy", "in_charge")))
             extrapolated.append((i, j))
     m["tables"], m["extrapolated"], m["clk_fall_energy"] = tab, extrapolated, clk_fall_e
+    # every run above: P low before CLK rises, one full pulse after it, nothing when CLK
+    # falls: a high pulse triggered by CLK's rising edge
+    m["pulse_clock"] = "rise_triggered_high_pulse"
     m["mpw_high"] = [R.bisection(f"mph{i}", need_fail=False)[0] for i in range(n1)]
     m["mpw_low"] = [R.bisection(f"mpl{i}", need_fail=False)[0] for i in range(n1)]
     ci, cj = C.PINCAP_POINT
@@ -867,6 +883,9 @@ def pulser_liberty(plan, m, conv):
     tm.add(_table1("rise_constraint", MPW.format(n=n1), s_idx, [w * t_ns for w in m["mpw_high"]]))
     tm.add(_table1("fall_constraint", MPW.format(n=n1), s_idx, [w * t_ns for w in m["mpw_low"]]))
     p = _output_pin(c, P, m["maxcap"], units, vpwr, vgnd)
+    # P is a pulse clock: both its edges follow one CLK edge (OpenSTA then takes the
+    # latch's opening and closing edges from that one clock edge)
+    p.items.insert(1, L.Attr("pulse_clock", L.quote(m["pulse_clock"])))
     dt, pt = C.DEL_TEMPLATE.format(n1=n1, n2=n2), C.POWER_TEMPLATE.format(n1=n1, n2=n2)
     tab = m["tables"]
     grid = lambda edge, f: [[f(tab[edge][i][j]) for j in range(n2)] for i in range(n1)]  # noqa: E731
