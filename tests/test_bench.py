@@ -571,7 +571,7 @@ def _seq_passes(name, lib, res):
         assert count("min_pulse_width") == len(S.MPW_POINTS)
         assert len(res.runs["leakage"]["states"]) == 6 and count("leakage") == 2 * 6 + 1
     else:
-        need += ["pulse", "clock", "timing_type"]
+        need += ["pulse", "clock", "timing_type", "pulse_clock"]
         for kind in C.TIME_TABLES + C.ENERGY_TABLES:
             # one comparison per entry: with the bench's pulse, or (beyond max_capacitance,
             # where the pulse collapses) with the extrapolation of the two loads below
@@ -699,6 +699,10 @@ def _seq_damages(lib, res):
             ga.set_attr("timing_type", L.quote(tb))
             gb.set_attr("timing_type", L.quote(ta))
             out[f"{a} <-> {b}"] = d
+    if _seq_out(lib, res).attr("pulse_clock", None):
+        out["pulse_clock fall_triggered_high_pulse"] = _set(lib, lambda x: _seq_out(x, res), "pulse_clock", 0)
+        _seq_out(out["pulse_clock fall_triggered_high_pulse"], res).set_attr(
+            "pulse_clock", L.quote("fall_triggered_high_pulse"))
     pins = [p.name for p in c(lib).groups("pin") if p.attr("direction") == "input"]
     for p in pins:
         for attr in ("rise_capacitance", "fall_capacitance", "capacitance"):

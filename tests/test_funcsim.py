@@ -36,6 +36,17 @@ The damaged copies are of pl_inv_4, pl_nand4_4, pl_tgmux2_2 and pl_fill_1:
     at every corner and load.
 Each unfaulted twin is byte-identical to the library's cell, which passes.
 
+The sequential cells (an output with `latch:` or `pulse:` in the cell summary) are
+checked in their own terms (funcsim.check_sequential): the latch with pulse writes of 0
+and 1 (PULSE_NS wide, narrower than the pulser's own pulse at that corner), D moving
+behind the closed latch (Q must stay inside its level's window the whole period) and
+D moving while P is high (Q follows); the pulser with a pulse after each CLK rise
+(reaching 0.9 VDD, back at 0 by the sample) and none after a fall; D -> Q, P -> Q
+(posedge path) and CLK -> P rise and fall timed against the specify block. Damaged
+copies: the latch without the poly contact of its storage node, the pulser without that
+of its delay chain's end (levels fail at every corner and load), and planted fault
+plat_2_keeper_cut (the keeper's feedback contacts removed: its rising delays fail).
+
 Every threshold has just-past cases on each side that fail and just-inside cases
 that pass (comparator units on synthetic numbers, and end-to-end through ngspice
 for the isolation limit).

@@ -445,6 +445,9 @@ def pulser_runs(dk, mc_pf):
             f"  meas tran {tag}_ta when v({k_i})={lo} rise=1",
             f"  let tw0 = {tag}_ta - abs({tag}_sl) / 3", f"  let tw1 = {tag}_ta + abs({tag}_sl) * 4 / 3",
             f"  meas tran {tag}_qi integ i(vpin_i_{K.lower()}) from=$&tw0 to=$&tw1",
+            f"  meas tran {tag}_ta3 when v({k_i})={hi} fall=1",
+            f"  let tw0 = {tag}_ta3 - abs({tag}_sl3) / 3", f"  let tw1 = {tag}_ta3 + abs({tag}_sl3) * 4 / 3",
+            f"  meas tran {tag}_qi3 integ i(vpin_i_{K.lower()}) from=$&tw0 to=$&tw1",
             "end"]
         if tag.startswith("area"):
             dk.ctl += [f"let tmp = {tag}_area", f'set {tag} = "$&tmp"']
@@ -953,11 +956,9 @@ def _maxcap_latch(ck, qpin):
 
 
 def _arc(ck, out_pin, rel, ttype, edges):
-    """The arc through the real driver at the SDC point: its cell_rise / cell_fall."""
-    tms = _timing(out_pin, rel, ttype)
-    if len(tms) != 1:
-        ck.fail("arc", f"{rel} -> {out_pin.name} {ttype}", f"{len(tms)} groups")
-        return
+    """The arc through the real driver at the SDC point: its cell_rise / cell_fall (the
+    latch's D -> Q on both D edges; the pulser's CLK rising to P rising, timing_type
+    combinational_rise, and to P falling, combinational_fall)."""
     for ie in edges:
         tag = f"arc{ie[0]}"
         if not ck.has(f"{tag}_sl", f"{tag}_d"):
@@ -965,11 +966,19 @@ def _arc(ck, out_pin, rel, ttype, edges):
             continue
         slew = abs(ck.v[f"{tag}_sl"]) * 1e9 * ck.lib["slew_derate_from_library"]
         load = ck.res.runs[tag]["load"]
-        out_edge = "rise" if ck.v[f"{tag}_l"] > ck.vdd / 2 else "fall"
-        t = ck.tab(tms[0], f"cell_{out_edge}", "arc", f"{rel} cell_{out_edge}")
-        if t is not None:
-            ck.add("arc", f"arc {rel}->{out_pin.name} cell_{out_edge} at slew {slew:.4f} ns load {load:.4f} pF",
-                   ck.v[f"{tag}_d"] * 1e9, t.at(slew, load), "time")
+        if ck.res.kind == "latch":
+            outs = [("rise" if ck.v[f"{tag}_l"] > ck.vdd / 2 else "fall", ttype, f"{tag}_d")]
+        else:
+            outs = [("rise", "combinational_rise", f"{tag}_d"), ("fall", "combinational_fall", f"{tag}_df")]
+        for out_edge, tt, key in outs:
+            tms = _timing(out_pin, rel, tt)
+            if len(tms) != 1 or key not in ck.v:
+                ck.fail("arc", f"{rel} -> {out_pin.name} {tt}", f"{len(tms)} groups, measured: {key in ck.v}")
+                continue
+            t = ck.tab(tms[0], f"cell_{out_edge}", "arc", f"{rel} cell_{out_edge}")
+            if t is not None:
+                ck.add("arc", f"arc {rel}->{out_pin.name} cell_{out_edge} at slew {slew:.4f} ns load {load:.4f} pF",
+                       ck.v[key] * 1e9, t.at(slew, load), "time")
 
 
 def check_pulser(ck):
@@ -981,6 +990,10 @@ def check_pulser(ck):
         ck.fail("pins", f"{K} {P}", "a pin is missing from the Liberty")
         return
     ck.ok("clock", f"{K} clock", kpin.attr("clock", None) == "true", f"clock {kpin.attr('clock', None)}")
+    # what the bench sees at every point (the "pulse" entries): P low before CLK rises,
+    # one high pulse after it, nothing when CLK falls
+    ck.ok("pulse_clock", f"{P} pulse_clock", ppin.attr("pulse_clock", None) == "rise_triggered_high_pulse",
+          f"Liberty {ppin.attr('pulse_clock', None)}, bench rise_triggered_high_pulse")
     mc = ppin.number("max_capacitance")
     groups = {}
     for edge, sense in (("rise", "positive_unate"), ("fall", "negative_unate")):
@@ -1038,10 +1051,14 @@ def check_pulser(ck):
             for k in e:
                 ck.energy(f"{k}_power", f"{k}_power", s[k], s[_o(k)], ptabs[k], ptabs[_o(k)])
         if (i, j) == C.PINCAP_POINT:
-            cap = abs(ck.v[f"{tag}_qi"]) / ck.vdd / units.capacitance
-            for attr in ("rise_capacitance", "capacitance"):
-                ck.add("pin_capacitance", f"{K} {attr} (bench: {K} rising, slew {slew:.4f} ns)", cap,
+            for attr, q in (("rise_capacitance", "qi"), ("fall_capacitance", "qi3")):
+                cap = abs(ck.v[f"{tag}_{q}"]) / ck.vdd / units.capacitance
+                ck.add("pin_capacitance", f"{K} {attr} (bench {tag}, slew {slew:.4f} ns)", cap,
                        kpin.number(attr), "capacitance")
+            mean = (kpin.number("rise_capacitance") + kpin.number("fall_capacitance")) / 2
+            ck.out.append(B._finding("pin_capacitance", f"{K} capacitance = mean of rise and fall",
+                                     kpin.number("capacitance"), mean, "capacitance",
+                                     T.tolerance("committed_vs_regenerated_liberty")))
     ck.ok("pulse", "points compared", compared >= len(s_idx) * (len(l_idx) - 1), f"{compared} full pulses")
     # CLK's own fall energy
     kip = ck.one(kpin.groups("internal_power"), "pin_power", f"{K} internal_power")
