@@ -260,10 +260,12 @@ def latch_runs(dk, mc_pf):
                 dk.drive(D, [(0, 0), (B.T0_NS + 0.01, 0), (B.T0_NS + 0.01 + r, vdd), (t1 + 0.01, vdd),
                              (t1 + 0.01 + r, 0)])
                 w = (B.T0_NS + 0.01, t1 + 0.01, tend + 0.01)
-            else:          # D = Q = 0, P rises and falls
+            else:          # D = Q = 0 (P high first: one operating point), P rises and falls
                 dk.level(D, 0.0)
-                dk.drive(P, [(0, 0), (B.T0_NS, 0), (B.T0_NS + r, vdd), (t1, vdd), (t1 + r, 0)])
-                w = (B.T0_NS, t1, tend)
+                t0 = B.T0_NS + dk.ramp(FAST_NS) + GAP_NS
+                dk.drive(P, [(0, vdd), (B.T0_NS, vdd), (B.T0_NS + dk.ramp(FAST_NS), 0), (t0, 0), (t0 + r, vdd),
+                             (t1 + t0, vdd), (t1 + t0 + r, 0)])
+                w = (t0, t1 + t0, tend + t0)
             dk.tran(dk.tmax(r, c), w[2])
             for e, (ie, w0, w1) in enumerate((("rise", w[0], w[1]), ("fall", w[1], w[2])), 1):
                 dk.ctl += B._edge_measures(tag, e, ie, dk.node(pin), dk.node(pin), "vvdut_i",
@@ -739,7 +741,8 @@ class Checker:
             def at(self, x1, x2):
                 return self.a.at(x1, x2) + (self.b.at(x1) if self.b is not None else 0.0)
         t, ot = Sum(tab, extra), Sum(other_tab, other_extra)
-        floor = B.ENERGY_FLOOR_FRACTION * max(abs(tab.values.min()), abs(tab.values.max()))
+        big = lambda x: float(np.max(np.abs(x.values))) if x is not None else 0.0     # noqa: E731
+        floor = B.ENERGY_FLOOR_FRACTION * (big(tab) + big(extra))
         f = B.energy_finding(kind, s, t, other, ot, floor, self.tol)
         f.entry = entry
         self.out.append(f)
@@ -767,7 +770,7 @@ def _leakage(ck, states):
         ck.add("leakage", f"leakage_power when {when} (bench {at[0]})", bench[at[0]], grp.number("value"), "leakage")
     for tag, st in states:
         n = sum(B.holds(g.attr("when", None), st) for g in lk)
-        ck.ok("leakage", f"state {tag}", n == 1, f"in {n} leakage_power groups, one wanted")
+        ck.ok("leakage", f"state {tag}", n == 1, f"in {n} leakage_power groups, not one")
     mean = sum(bench.values()) / len(bench)
     ck.add("leakage", f"cell_leakage_power (mean of the bench's {len(bench)} states)", mean,
            ck.cell.number("cell_leakage_power"), "leakage")
@@ -1001,6 +1004,9 @@ def check_pulser(ck):
         if tm is None:
             continue
         groups[edge] = tm
+        seen = sum(f"{t}_d{edge[0]}" in ck.v for t in ck.res.runs if t.startswith("cp"))
+        ck.ok("timing_type", f"{K} -> {P} combinational_{edge}: the bench times P {edge} from {K} rising", seen > 0,
+              f"at {seen} points")
         # the bench: P rises after CLK rises (positive), and falls after it (negative)
         ck.ok("timing_sense", f"{K} -> {P} combinational_{edge}", tm.attr("timing_sense", None) == sense,
               f"Liberty {tm.attr('timing_sense', None)}, bench {sense} (P {edge}s after {K} rises)")
