@@ -76,6 +76,11 @@ times, 5 % for the rest):
 Only max_capacitance is read from the Liberty before the simulation (the load to
 try); everything else is simulated first and compared after.
 
+A latch or a pulse generator (an output marked `latch:` or `pulse:` in its cell
+summary) is benched by plankstack.seqbench instead: its arcs, setup_falling /
+hold_falling, min_pulse_width, the pins' own energies, leakage per state over its
+stored value, max_capacitance and the arc behind the real inverter (see there).
+
 Run: PYTHONPATH=flow python3 -m plankstack.bench [cell ...] [--lib file.lib]
 It prints, per cell, one line per entry type and every failing comparison in full;
 every comparison is in build/bench/<cell>/report.txt.
