@@ -26,11 +26,13 @@ module pl_pgen_1 (
     pulse <= #(PW) 1'b0;
   end
   specify
-    // provisional: rewritten from the committed Liberty by make update-lib (plankstack.specify)
-    specparam PW = 0.25:0.36:0.58;
-    (posedge CLK => (P +: 1'b1)) = (0.10:0.15:0.25, 0.35:0.51:0.83);
-    $width(posedge CLK, 0.30:0.45:0.70);
-    $width(negedge CLK, 0.30:0.45:0.70);
+    // From pl_pgen_1__<corner>.lib by plankstack.specify at input transition 0.1 ns, load 0.01 pF (plankstack.sdc): paths cell_rise, cell_fall;
+    // $setuphold the larger of rise_constraint and fall_constraint; $width min_pulse_width;
+    // min:typ:max = ff:tt:ss, in units of 1 ns.
+    specparam PW = 0.5340:0.7746:1.1962;
+    (posedge CLK => (P +: 1'b1)) = (0.1541:0.2079:0.2981, 0.6881:0.9825:1.4943);
+    $width(posedge CLK, 0.5111:0.7493:1.1690);
+    $width(negedge CLK, 0.6888:0.9543:1.4168);
   endspecify
 endmodule
 `endcelldefine
