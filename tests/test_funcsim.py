@@ -431,6 +431,20 @@ def test_latch_pulse_is_narrower_than_the_pulsers(results, corner):
         funcsim.SAMPLE_AT * funcsim.PERIOD_NS, "the pulse must be over before the sample"
 
 
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_latch_pulse_is_no_narrower_than_its_min_pulse_width(corner):
+    """The same pulse is no narrower than the latch's own min_pulse_width at that corner
+    (its committed Liberty, P's rise_constraint at the SDC's input transition, which is
+    the pulse's ramp here): the function check writes with a pulse the Liberty allows."""
+    from plankstack import characterise, liberty as L
+    from plankstack.seqbench import Table1
+    lib = L.read(characterise.committed_path(LATCH, characterise.corner(corner).libcorner))
+    p = lib.group("cell", LATCH).group("pin", "P")
+    tm = next(g for g in p.groups("timing") if g.attr("timing_type", None) == "min_pulse_width")
+    mpw = Table1.of(tm.group("rise_constraint")).at(funcsim.sdc_point()[0])
+    assert mpw < funcsim.PULSE_NS[corner], (corner, mpw, funcsim.PULSE_NS[corner])
+
+
 def test_latch_writes_hold_and_follow(results, cells_built):
     """Brief checks function_tt and function_ss of the latch, by what it does: at every
     corner and load, after each pulse write Q is the value written; D moving while P is
