@@ -23,7 +23,7 @@ import pytest
 
 from plankstack import characterise as C
 from plankstack import liberty as L
-from plankstack import seqchar, tools
+from plankstack import paths, seqchar, tools
 
 CONV = C.conventions()
 LIB = CONV["liberty"]
@@ -267,3 +267,108 @@ def test_one_dimensional_tables(tmp_path):
     t.store(g)
     assert L.Table.of(g).at(0.1) == pytest.approx(2.0)
     assert 'values ("2.0000000000, 4.0000000000, 8.0000000000")' in L.write(g)
+
+
+# --- OpenSTA: the latch's checks against the P fall that CLK's rising edge makes ------------
+
+def _sta(folder, pulser_lib, latch_lib, input_delay):
+    """OpenSTA on CLK -> pulse generator -> P of the latch, D from a port: the max and
+    the min report of the checks at the latch's D."""
+    from plankstack import specify
+    pg, lt = PULSERS[0], LATCHES[0]
+    ps = seqchar.kind_of(C.load_cell(pg))
+    ls = seqchar.kind_of(C.load_cell(lt))
+    slew, _ = specify.sdc_point()
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "top.v").write_text(
+        "module seqtop (CLK, D, Q);\n  input CLK, D;\n  output Q;\n  wire p;\n"
+        f"  {pg} gen (.{ps.enable}(CLK), .{ps.output}(p));\n"
+        f"  {lt} lat (.{ls.data}(D), .{ls.enable}(p), .{ls.output}(Q));\nendmodule\n")
+    period = CONV_SDC["period"]
+    (folder / "run.tcl").write_text("\n".join([
+        f"read_liberty {pulser_lib}", f"read_liberty {latch_lib}", "read_verilog top.v", "link_design seqtop",
+        f"create_clock -name clk -period {period} [get_ports CLK]", "set_propagated_clock [all_clocks]",
+        f"set_input_delay {input_delay} -clock clk [get_ports D]",
+        f"set_input_transition {slew} [get_ports {{CLK D}}]",
+        f"report_checks -path_delay max -to [get_pins lat/{ls.data}] -digits 4 -format full_clock_expanded", "puts \"=====\"",
+        f"report_checks -path_delay min -to [get_pins lat/{ls.data}] -digits 4 -format full_clock_expanded", ""]))
+    proc = tools.run(["sta", "-no_init", "-exit", "run.tcl"], folder)
+    assert proc.returncode == 0, proc.stdout + proc.stderr
+    assert "Error" not in proc.stdout + proc.stderr, proc.stdout + proc.stderr
+    mx, mn = proc.stdout.split("=====")
+    return mx, mn
+
+
+def _sdc():
+    text = (paths.SIGNOFF / "plankstack.sdc").read_text()
+    return {"period": float(re.search(r"create_clock .*-period\s+([0-9.]+)", text).group(1))}
+
+
+CONV_SDC = _sdc()
+_LINE = re.compile(r"^\s*(-?[0-9.]+)\s+(-?[0-9.]+)\s+([v^])\s+(\S+)\s+\((\S+)\)", re.M)
+
+
+def _clock_pins(report):
+    """{pin: (transition, time)} of the points after the data arrival time (the clock path)."""
+    tail = report.split("data arrival time", 1)[1].split("data required time", 1)[0]
+    return {m.group(4): (m.group(3), float(m.group(2))) for m in _LINE.finditer(tail)}
+
+
+def _value(report, label):
+    m = re.search(rf"{re.escape(label)}\s+(-?[0-9.]+)", report)
+    return float(m.group(1)) if m else None
+
+
+@pytest.mark.parametrize("key", CONV["function_corners"])
+def test_sta_checks_d_against_the_pulse_fall_from_clk_rise(regenerated, key, tmp_path):
+    """Max: the latch opens at the P rise and closes at the P fall, both from the same CLK
+    rising edge (the borrowing window is the pulse, P fall - P rise, less the setup);
+    min: the hold check of D is against the P fall made by CLK rising (through the
+    pulse generator's combinational_fall arc), not by CLK falling. D arriving inside
+    the window borrows exactly its lateness; later than the window less the setup, it
+    violates."""
+    pg, lt = PULSERS[0], LATCHES[0]
+    libs = (_committed(pg, key), _committed(lt, key))
+    period = CONV_SDC["period"]
+    mx, mn = _sta(tmp_path / "ok", *libs, input_delay=1.0)
+    assert "positive level-sensitive latch" in mx and "Time Borrowing Information" in mx, mx
+    cmax, cmin = _clock_pins(mx), _clock_pins(mn)
+    assert cmax["CLK"][0] == "^" and cmax["gen/P"][0] == "^", mx
+    assert cmin["CLK"][0] == "^" and cmin["gen/P"][0] == "v", mn
+    assert cmin["CLK"][1] == 0.0 and "library hold time" in mn, mn
+    p_rise = cmax["gen/P"][1] - period          # the opening edge, one period on
+    p_fall = cmin["gen/P"][1]                   # the closing edge of the same CLK edge
+    assert _value(mx, "clock latency difference") == pytest.approx(p_fall - p_rise, abs=2e-4), mx
+    setup = -_value(mx, "library setup time")
+    assert _value(mx, "max time borrow") == pytest.approx(p_fall - p_rise - setup, abs=2e-4), mx
+    # D 0.2 ns after the latch opens: borrowed; 0.05 ns after the window closes: violated
+    mx2, _ = _sta(tmp_path / "borrow", *libs, input_delay=period + p_rise + 0.2)
+    assert _value(mx2, "actual time borrow") == pytest.approx(0.2, abs=2e-4), mx2
+    assert "(MET)" in mx2
+    mx3, _ = _sta(tmp_path / "late", *libs, input_delay=period + p_fall - setup + 0.05)
+    setup3 = -_value(mx3, "library setup time")     # the worse of D's edges, at this arrival
+    required = float(re.search(r"(-?[0-9.]+)\s+data required time", mx3).group(1))
+    assert "(VIOLATED)" in mx3 and required == pytest.approx(period + p_fall - setup3, abs=2e-4), mx3
+
+
+def test_sta_sees_a_wrong_pulse_generator_arc(regenerated, tmp_path):
+    """The pulse generator's fall arc made positive_unate (P falls after CLK falls): the
+    hold check moves to CLK's falling edge and the setup check is lost. Without
+    pulse_clock on P, OpenSTA finds no setup check of the latch either."""
+    pg, lt = PULSERS[0], LATCHES[0]
+    lib = L.read(_committed(pg))
+    d = copy.deepcopy(lib)
+    _timing(_pins(d.group("cell", pg))[seqchar.kind_of(C.load_cell(pg)).output],
+            "combinational_fall").set_attr("timing_sense", L.quote("positive_unate"))
+    bad = tmp_path / "bad.lib"
+    bad.write_text(L.write(d))
+    mx, mn = _sta(tmp_path / "bad", bad, _committed(lt), input_delay=1.0)
+    assert "No paths found" in mx or "Time Borrowing Information" not in mx, mx
+    assert _clock_pins(mn)["CLK"][0] == "v", mn
+    d = copy.deepcopy(lib)
+    out = _pins(d.group("cell", pg))[seqchar.kind_of(C.load_cell(pg)).output]
+    out.items = [it for it in out.items if not (isinstance(it, L.Attr) and it.name == "pulse_clock")]
+    nopc = tmp_path / "nopc.lib"
+    nopc.write_text(L.write(d))
+    mx, _ = _sta(tmp_path / "nopc", nopc, _committed(lt), input_delay=1.0)
+    assert "No paths found" in mx, mx

@@ -107,6 +107,7 @@ T0 = 0.05                   # ns, first edge
 GAP = 0.2                   # ns between one input's edge ending and the next one's start
 SETTLE = 0.5                # ns, plus SETTLE_PER_PF x load, after an output edge
 SETTLE_PER_PF = 40.0
+LATCH_SETTLE = 1.5          # ns, the latch's (its D-to-Q fall is 0.52 ns at ss into 0.5 fF)
 PULSE_WAIT = 3.0            # ns after CLK rises before it falls (the pulse is done)
 RESET_WAIT = 4.0            # ns after CLK falls (the delay chain is reset)
 CONSTRAINT_TMAX_PS = 2.0    # largest time step of constraint runs (also ramp/20)
@@ -281,6 +282,10 @@ def latch_deck(cell, cor, seq, conv):
     for i, s in enumerate(s_idx):
         for j, c in enumerate(l_idx):
             pt = C.point(f"dq{i}_{j}", "q", i, j, s, c, lib)
+            # characterise's window, with the latch's longer settling time
+            settle = LATCH_SETTLE + SETTLE_PER_PF * c
+            pt.t1 = pt.t0 + pt.ramp_ns + settle
+            pt.tend = pt.t1 + pt.ramp_ns + settle
             ctl += [f"alter cload_{Q.lower()} = {n(c * 1e-12)}",
                     f"alter @vin_{D.lower()}[pwl] = [ {C._pwl(0.0, vdd, pt)} ]", tran(pt.tmax, pt.tend)]
             ctl += C.measures(pt.tag, D, Q, pt, vdd, lib, "rise")
@@ -302,7 +307,7 @@ def latch_deck(cell, cor, seq, conv):
     for i, s in enumerate(s_idx):
         for j, c in enumerate(l_idx):
             r = ramp(s, lib)
-            settle = SETTLE + SETTLE_PER_PF * c
+            settle = LATCH_SETTLE + SETTLE_PER_PF * c
             ta = T0
             tb = ta + r + GAP
             tc = tb + r1 + GAP
@@ -339,8 +344,8 @@ def latch_deck(cell, cor, seq, conv):
     for i, s in enumerate(s_idx):
         r = ramp(s, lib)
         tmax = min(r / C.RAMP_STEPS, C.TMAX_NS + C.TMAX_NS_PER_PF * c)
-        ta, tb = T0, T0 + r + SETTLE
-        te = tb + r + SETTLE
+        ta, tb = T0, T0 + r + LATCH_SETTLE
+        te = tb + r + LATCH_SETTLE
         t = f"pp{i}"
         ctl += [hold(D, 0), set_input(P, [(0, vdd), (ta, vdd), (ta + r, 0), (tb, 0), (tb + r, vdd)]), tran(tmax, te),
                 f"meas tran {t}_qf integ i(vvdd) from={n(ta * 1e-9)} to={n(tb * 1e-9)}",
@@ -349,8 +354,8 @@ def latch_deck(cell, cor, seq, conv):
         t = f"dp{i}"
         tp = T0
         ta = tp + r1 + GAP
-        tb = ta + r + SETTLE
-        te = tb + r + SETTLE
+        tb = ta + r + LATCH_SETTLE
+        te = tb + r + LATCH_SETTLE
         ctl += [set_input(P, [(0, vdd), (tp, vdd), (tp + r1, 0)]),
                 set_input(D, [(0, 0), (ta, 0), (ta + r, vdd), (tb, vdd), (tb + r, 0)]), tran(tmax, te),
                 f"meas tran {t}_qr integ i(vvdd) from={n(ta * 1e-9)} to={n(tb * 1e-9)}",

@@ -19,6 +19,16 @@ flow/signoff/plankstack.sdc: 0.10 ns, 0.010 pF), in the Verilog model's time uni
 (`timescale 1ns, checked), rounded to 0.1 ps. min comes from the ff corner, typ from
 tt, max from ss (the corner keys of corners.yaml, by role).
 
+A sequential cell (a Liberty with a latch group or a timing group that is not
+combinational: pl_plat_2, pl_pgen_1) gets, at the same SDC point and ff:tt:ss
+(sequential_entries): its combinational paths as above; a latch's rising_edge arc as
+(posedge P => (Q +: D)) = (rise, fall); a pulse generator's combinational_rise and
+combinational_fall arcs from CLK as one path (posedge CLK => (P +: 1'b1)) = (rise,
+fall) and `specparam PW` = fall - rise, the pulse width its functional part uses;
+setup_falling / hold_falling as $setuphold(negedge P, D, setup, hold, notifier), each
+the larger of its rise and fall constraint; min_pulse_width as $width(posedge P, ...)
+and $width(negedge P, ...).
+
 Only the lines between `specify` and `endspecify` change; the functional part of the
 model is the cell author's.
 
