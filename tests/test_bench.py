@@ -660,8 +660,13 @@ def _seq_damages(lib, res):
         for kind in kinds:
             out[f"{label} {kind} x2"] = _seq_map(lib, at, kind, lambda v: v * 2)
             out[f"{label} {kind} /2"] = _seq_map(lib, at, kind, lambda v: v / 2)
-            out[f"{label} {kind} all min"] = _seq_map(lib, at, kind, lambda v: np.full_like(v, v.min()))
-            out[f"{label} {kind} all max"] = _seq_map(lib, at, kind, lambda v: np.full_like(v, v.max()))
+            vals = np.array([L._floats(x) for x in g.group(kind).complex("values").args])
+            for name, pick in (("min", np.min), ("max", np.max)):
+                # a table flat within the tolerance (a pin's energy over its slew) is its own min
+                # and max: that is no damage
+                if np.max(np.abs(vals - pick(vals))) > REL * np.max(np.abs(vals)) + 2e-3 * (kind.startswith(
+                        ("cell_", "rise_t", "fall_t", "rise_c", "fall_c"))):
+                    out[f"{label} {kind} all {name}"] = _seq_map(lib, at, kind, lambda v, f=pick: np.full_like(v, f(v)))
         for a, b in (("cell_rise", "cell_fall"), ("rise_transition", "fall_transition"), ("rise_power", "fall_power"),
                      ("rise_constraint", "fall_constraint")):
             if a in kinds and b in kinds:
