@@ -742,3 +742,38 @@ def _seq_damages(lib, res):
     out["cell_leakage_power = min state"] = _set(lib, c, "cell_leakage_power", min(vals))
     out["cell_leakage_power = max state"] = _set(lib, c, "cell_leakage_power", max(vals))
     return out
+
+
+BOUNDARY = 0.1          # ns: a bisected boundary of the bench; its allowance max(5 %, 2 ps) = 5 ps
+
+
+def _boundary_findings(value, okhi=1.0, oklo=0.0, floor=None, bench=BOUNDARY):
+    lib = L.parse('library (x) { time_unit : "1ns"; cell (c) { } }')
+    res = S.SeqResult("c", "tt", "latch", {}, {"b_hi": bench, "b_okhi": okhi, "b_oklo": oklo},
+                      {"b": {"lo": -1.0, "hi": 1.0}})
+    ck = S.Checker(lib, res)
+    S._boundary(ck, "setup", "b", "b", value, floor)
+    return ck.out
+
+
+@pytest.mark.parametrize("bench", [BOUNDARY, 0.02, -0.1])
+@pytest.mark.parametrize("factor, ok", [(1 + EPS, False), (1 - EPS, True)])
+@pytest.mark.parametrize("side", [1, -1])
+def test_seq_boundary_limits(bench, factor, ok, side):
+    """A constraint or pulse width of the Liberty against the bench's bisected boundary
+    (seqbench._boundary): just inside max(5 %, 2 ps) of it passes, just past fails, on
+    each side; at 2 ps the absolute floor decides (a boundary of 20 ps), and a negative
+    boundary (a hold) is held by its magnitude."""
+    allowed = T.allowance(bench, "time", TOL)
+    fs = _boundary_findings(bench + side * allowed * factor, bench=bench)
+    assert len(fs) == 1 and fs[0].ok is ok, fs
+
+
+def test_seq_boundary_refuses_a_bracket_that_does_not_bracket():
+    """The bench's bracket must pass at its passing end and fail at its failing end;
+    where even the failing end (the pulse's own ramp) passes, the value is compared with
+    that floor, and without a floor it fails."""
+    assert not _boundary_findings(BOUNDARY, okhi=0.0)[0].ok
+    assert not _boundary_findings(BOUNDARY, oklo=1.0)[0].ok
+    assert _boundary_findings(0.25, oklo=1.0, floor=0.25)[0].ok
+    assert not _boundary_findings(0.50, oklo=1.0, floor=0.25)[0].ok
