@@ -58,7 +58,6 @@ from pathlib import Path
 
 import pytest
 
-from concurrent.futures import ThreadPoolExecutor
 
 from conftest import CUT_NET, MUX_CELL, STACK_CELL, SWAPPED, inner_node_rects
 from plankstack import extract, funcsim, paths, specify, tools
@@ -77,9 +76,16 @@ def work(name):
 
 @pytest.fixture(scope="module")
 def results(cells_built):
-    """check_logic of every core cell, the cells' corners spread over tools.jobs()."""
-    with ThreadPoolExecutor(max_workers=max(1, len(CORE))) as pool:
-        return dict(zip(CORE, pool.map(lambda c: funcsim.check_logic(c, folder=work(c)), CORE)))
+    """check_logic of each core cell, run when a test first asks for it (a run of the
+    tests selected for one cell, -k <cell>, checks that cell only), each cell's corners
+    spread over tools.jobs()."""
+    class Lazy(dict):
+        def __missing__(self, cell):
+            if cell not in CORE:
+                raise KeyError(cell)
+            self[cell] = funcsim.check_logic(cell, folder=work(cell))
+            return self[cell]
+    return Lazy()
 
 
 @pytest.fixture(scope="module")
@@ -260,6 +266,7 @@ def test_timed_instance_is_at_the_sdc_point(results):
     0.10 ns), and the timed instance carries the SDC's load, 0.010 pF."""
     assert funcsim.sdc_point() == (0.1, 0.01)
     assert funcsim.ramp_ns() == pytest.approx(0.1 / 0.6)
+    assert results[STACK_CELL].details["delays"]["tt"]          # the check ran (its deck is there)
     deck = (work(STACK_CELL) / "tt" / f"{STACK_CELL}_tt.spice").read_text()
     assert re.search(r"^CXtimed_Y outt_Y 0 10f$", deck, re.M)
     ramp = re.search(r"^Vin_A in_A 0 PWL\(\S+ \S+ (\S+)n \S+ (\S+)n ", deck, re.M)
