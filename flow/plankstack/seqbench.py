@@ -928,7 +928,7 @@ def check_latch(ck):
             pe = pin_e[rel][s.in_edge]
             oe = pin_e[rel][other.in_edge]
             entry = f"{e}_power" if rel == D else f"{P}->{Q} {e}_power"
-            ck.energy(entry, f"{e}_power {rel}->{Q} [{s.target}]", s, other, tabs[e], tabs[_o(e)], pe, oe)
+            ck.energy(entry, f"{e}_power {rel}->{Q}", s, other, tabs[e], tabs[_o(e)], pe, oe)
     # pin capacitances at the coverage point next to the Liberty's point: D on its D -> Q
     # run (both edges), P on its P -> Q run (rising onto Q switching, and falling)
     ci, cj = C.PINCAP_POINT
