@@ -4,9 +4,9 @@
 // pulse, its $width). Both edges of P are timed from the CLK rising edge, as in the
 // Liberty (timing_type combinational_rise and combinational_fall, related pin CLK):
 // the functional part makes a pulse PW wide from CLK rising (PW = the CLK-to-P fall
-// delay minus the rise delay), and the specify path, (CLK => P) = (rise, fall), moves
-// its rising edge to CLK + rise and its falling edge to CLK + fall. Without specify
-// delays (no -gspecify) P is the pulse PW wide from CLK rising.
+// delay minus the rise delay), and the specify path (posedge CLK => (P +: 1'b1)) =
+// (rise, fall) moves its rising edge to CLK + rise and its falling edge to CLK + fall.
+// Without specify delays (no -gspecify) P is the pulse PW wide from CLK rising.
 `timescale 1ns / 1ps
 `celldefine
 module pl_pgen_1 (
@@ -26,11 +26,13 @@ module pl_pgen_1 (
     pulse <= #(PW) 1'b0;
   end
   specify
-    // provisional: rewritten from the committed Liberty by make update-lib (plankstack.specify)
-    specparam PW = 0.25:0.36:0.58;
-    (posedge CLK => (P +: 1'b1)) = (0.10:0.15:0.25, 0.35:0.51:0.83);
-    $width(posedge CLK, 0.30:0.45:0.70);
-    $width(negedge CLK, 0.30:0.45:0.70);
+    // From pl_pgen_1__<corner>.lib by plankstack.specify at input transition 0.1 ns, load 0.01 pF (plankstack.sdc): paths cell_rise, cell_fall;
+    // $setuphold the larger of rise_constraint and fall_constraint; $width min_pulse_width;
+    // min:typ:max = ff:tt:ss, in units of 1 ns.
+    specparam PW = 0.5340:0.7746:1.1962;
+    (posedge CLK => (P +: 1'b1)) = (0.1541:0.2079:0.2981, 0.6881:0.9825:1.4943);
+    $width(posedge CLK, 0.5111:0.7493:1.1690);
+    $width(negedge CLK, 0.6888:0.9543:1.4168);
   endspecify
 endmodule
 `endcelldefine

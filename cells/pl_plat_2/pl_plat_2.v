@@ -26,11 +26,13 @@ module pl_plat_2 (
   always @(notifier)
     q = 1'bx;
   specify
-    // provisional: rewritten from the committed Liberty by make update-lib (plankstack.specify)
-    (D => Q) = (0.2:0.3:0.5, 0.2:0.3:0.5);
-    (posedge P => (Q +: D)) = (0.2:0.3:0.5, 0.2:0.3:0.5);
-    $setuphold(negedge P, D, 0.1:0.1:0.2, 0.0:0.0:0.0, notifier);
-    $width(posedge P, 0.1:0.2:0.3);
+    // From pl_plat_2__<corner>.lib by plankstack.specify at input transition 0.1 ns, load 0.01 pF (plankstack.sdc): paths cell_rise, cell_fall;
+    // $setuphold the larger of rise_constraint and fall_constraint; $width min_pulse_width;
+    // min:typ:max = ff:tt:ss, in units of 1 ns.
+    (D => Q) = (0.2641:0.3574:0.5204, 0.2996:0.4182:0.6328);
+    (posedge P => (Q +: D)) = (0.2750:0.3767:0.5566, 0.2932:0.4179:0.6404);
+    $setuphold(negedge P, D, 0.1571:0.2069:0.3028, -0.0983:-0.1091:-0.1297, notifier);
+    $width(posedge P, 0.1754:0.1910:0.2220);
   endspecify
 endmodule
 `endcelldefine
