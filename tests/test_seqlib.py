@@ -209,15 +209,15 @@ def test_damaged_latch_entries_are_caught(regenerated, cell, tmp_path):
     assert C.check_committed(cell, "tt") == []
     cases = {
         "setup halved": (lambda c: _scale(_timing(_pins(c)[D], "setup_falling").group("rise_constraint"), 0.5, 2, 2),
-                         ["setup_falling", "rise_constraint[2][2]"]),
+                         ["setup_falling", "rise_constraint(", "[2][2]"]),
         "hold doubled": (lambda c: _scale(_timing(_pins(c)[D], "hold_falling").group("fall_constraint"), 2.0, 4, 0),
-                         ["hold_falling", "fall_constraint[4][0]"]),
+                         ["hold_falling", "fall_constraint(", "[4][0]"]),
         "min_pulse_width halved": (lambda c: _scale(_timing(_pins(c)[P], "min_pulse_width").group("rise_constraint"),
-                                                    0.5, 1, 0), ["min_pulse_width", "rise_constraint[1][0]"]),
+                                                    0.5, 1, 0), ["min_pulse_width", "rise_constraint(", "[1][0]"]),
         "P->Q cell_fall halved": (lambda c: _scale(_timing(_pins(c)[Q], "rising_edge").group("cell_fall"), 0.5, 3, 3),
-                                  ["rising_edge", "cell_fall[3][3]"]),
+                                  ["rising_edge", "cell_fall(", "[3][3]"]),
         "D pin rise_power halved": (lambda c: _scale(_pins(c)[D].group("internal_power").group("rise_power"), 0.5, 2),
-                                    ["internal_power", "rise_power[2][0]"]),
+                                    ["internal_power", "rise_power(", "[2][0]"]),
         "setup made setup_rising": (lambda c: _timing(_pins(c)[D], "setup_falling").set_attr(
                                     "timing_type", L.quote("setup_rising")), ["setup_falling"]),
         "latch data_in": (lambda c: c.group("latch").set_attr("data_in", L.quote(P)), ["data_in"]),
@@ -242,14 +242,14 @@ def test_damaged_pulse_generator_entries_are_caught(regenerated, cell, tmp_path)
         "fall arc combinational": (lambda c: _timing(_pins(c)[P], "combinational_fall").set_attr(
                                    "timing_type", L.quote("combinational")), ["combinational_fall"]),
         "CLK->P fall halved": (lambda c: _scale(_timing(_pins(c)[P], "combinational_fall").group("cell_fall"),
-                                                0.5, 1, 2), ["cell_fall[1][2]"]),
+                                                0.5, 1, 2), ["cell_fall(", "[1][2]"]),
         "min pulse width low halved": (lambda c: _scale(_timing(_pins(c)[K], "min_pulse_width").group(
-                                       "fall_constraint"), 0.5, 2), ["fall_constraint[2][0]"]),
+                                       "fall_constraint"), 0.5, 2), ["fall_constraint(", "[2][0]"]),
         "max_capacitance +2 %": (lambda c: _pins(c)[P].set_attr(
                                  "max_capacitance", L.num(_pins(c)[P].number("max_capacitance") * 1.02)),
                                  ["max_capacitance"]),
         "CLK fall_power halved": (lambda c: _scale(_pins(c)[K].group("internal_power").group("fall_power"), 0.5, 0),
-                                  ["fall_power[0][0]"]),
+                                  ["fall_power(", "[0][0]"]),
     }
     for name, (edit, words) in cases.items():
         diffs = _damage(cell, edit, tmp_path)

@@ -146,7 +146,7 @@ def test_arcs_sharing_a_pin_pair_are_state_dependent_paths(core):
     """A Liberty with two arcs A -> Y (the cell's own and a copy under another `when`,
     its tables x2) at every corner: two `if (...)` paths, each from its own tables; the
     other arcs stay plain."""
-    cell = max(core, key=lambda c: len(_timings(_libs(c)["tt"], c)))
+    cell = max(COMB, key=lambda c: len(_timings(_libs(c)["tt"], c)))
     libs = _libs(cell)
     assert len(_timings(libs["tt"], cell)) > 1, "the library has a cell of several arcs (pl_nand4_4)"
     d = copy.deepcopy(libs)
@@ -257,7 +257,7 @@ def test_sequential_specify_is_the_liberty_at_the_sdc_point(core, cell):
                 got = [_mtm(g[4:7])[x], _mtm(g[7:10])[x]]
                 seen |= {("combinational_rise", out), ("combinational_fall", out)}
             elif kind == "edge":
-                edge, rel, out, data = g
+                edge, rel, out, data = g[:4]
                 tm = _seq_timing(lib, cell, out, "rising_edge" if edge == "posedge" else "falling_edge")
                 assert lib.group("cell", cell).group("latch").attr("data_in") == data
                 want = [at(tm, "cell_rise"), at(tm, "cell_fall")]
