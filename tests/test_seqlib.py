@@ -31,11 +31,15 @@ CORNERS = CONV["liberty_corners"]
 
 
 def _kinds():
+    """{latch|pulser: [cells]} from the stick sources' output pins (`latch ...`, `pulse
+    ...`), read at collection, before plgen's summaries exist; the fixture below holds
+    them to seqchar.kind_of (the summaries)."""
     out = {}
     for cell in C.core_cells():
-        s = seqchar.kind_of(C.load_cell(cell))
-        if s:
-            out.setdefault(s.kind, []).append(cell)
+        text = (paths.CELLS / cell / f"{cell}.stk").read_text()
+        m = re.search(r"^pin\s+\w+\s+output\s+(latch|pulse)\b", text, re.M)
+        if m:
+            out.setdefault({"latch": "latch", "pulse": "pulser"}[m.group(1)], []).append(cell)
     return out
 
 
@@ -49,6 +53,8 @@ SEQ = LATCHES + PULSERS
 def regenerated(cells_built):
     """The sequential cells at every Liberty corner, regenerated into build/lib (re-run
     only when an input differs from the last run's)."""
+    for kind, cells in KINDS.items():
+        assert all(seqchar.kind_of(C.load_cell(c)).kind == kind for c in cells), (kind, cells)
     return C.characterise(SEQ)
 
 
