@@ -4,9 +4,9 @@
 // pulse, its $width). Both edges of P are timed from the CLK rising edge, as in the
 // Liberty (timing_type combinational_rise and combinational_fall, related pin CLK):
 // the functional part makes a pulse PW wide from CLK rising (PW = the CLK-to-P fall
-// delay minus the rise delay), and the specify path, (CLK => P) = (rise, fall), moves
-// its rising edge to CLK + rise and its falling edge to CLK + fall. Without specify
-// delays (no -gspecify) P is the pulse PW wide from CLK rising.
+// delay minus the rise delay), and the specify path (posedge CLK => (P +: 1'b1)) =
+// (rise, fall) moves its rising edge to CLK + rise and its falling edge to CLK + fall.
+// Without specify delays (no -gspecify) P is the pulse PW wide from CLK rising.
 `timescale 1ns / 1ps
 `celldefine
 module pl_pgen_1 (
