@@ -714,8 +714,7 @@ def test_nand4_4_inputs_swapped_caught_by_arc_delays(results, stack_variants):
     for cname in funcsim.corners():
         for pin in SWAPPED:
             for edge in ("rise", "fall"):
-                # the arc as compare_delays names it: pin, output, the arc's when (side inputs)
-                assert any(re.match(rf"{cname} {pin} -> Y( when \S+)? {edge} delay", f) for f in res.failures), \
+                assert any(f.startswith(f"{cname} {pin} -> Y {edge} delay") for f in res.failures), \
                     (cname, pin, edge, res.summary())
     assert {f.split()[1] for f in res.failures} == set(SWAPPED), res.summary()   # not B, not C
 
@@ -745,7 +744,7 @@ def test_nand4_4_inner_node_cut_caught(results, cells_built):
         cname, load = key.split("/")[:2]
         bad = [f for f in res.failures if f.startswith(f"{cname} {load[:-2]} fF Y vector")]
         assert len(bad) == len(zeros), (key, bad)
-    falls = [f for f in res.failures if re.search(r"-> Y( when \S+)? fall delay", f)]
+    falls = [f for f in res.failures if "-> Y fall delay" in f]
     assert falls and all("measured no delay" in f for f in falls), res.summary()
     n_falls = sum(1 for r in results[STACK_CELL].details["delays"]["tt"] if r["edge"] == "fall")
     assert len(falls) == n_falls * len(funcsim.corners())
