@@ -78,6 +78,8 @@ SETTLED_PCT = 10.0
 MPW_AREA = 0.90
 FULL_SWING = 0.98
 CONSTRAINT_LOAD = 2             # index_2 of the load index: the output's load in constraint runs
+PINCAP_POINT = (1, 2)           # (index_1, index_2) of the table run the pins' capacitances are read at
+                                # (plankstack.seqchar: the D -> Q, P -> Q and CLK -> P runs there)
 # the bench's own choices
 CONSTRAINT_POINTS = ((0, 0), (2, 2), (4, 4))   # (data slew, enable slew) index nodes
 MPW_POINTS = (0, 2, 4)          # enable / clock slew index nodes of the pulse-width checks
@@ -931,7 +933,7 @@ def check_latch(ck):
             ck.energy(entry, f"{e}_power {rel}->{Q}", s, other, tabs[e], tabs[_o(e)], pe, oe)
     # pin capacitances at the coverage point next to the Liberty's point: D on its D -> Q
     # run (both edges), P on its P -> Q run (rising onto Q switching, and falling)
-    ci, cj = C.PINCAP_POINT
+    ci, cj = PINCAP_POINT
     for pin, pg, tag, edges in ((D, dpin, f"dq{ci}_{cj}", ((1, "rise"), (2, "fall"))),
                                 (P, ppin, f"pq{ci}_{cj}", ((1, "rise"), (3, "fall")))):
         for e, ie in edges:
@@ -1090,7 +1092,7 @@ def check_pulser(ck):
             s = {k: B.Sample(tag, "rise", k, slew, c, 0, 0, e[k], 0, K) for k in e}
             for k in e:
                 ck.energy(f"{k}_power", f"{k}_power", s[k], s[_o(k)], ptabs[k], ptabs[_o(k)])
-        if (i, j) == C.PINCAP_POINT:
+        if (i, j) == PINCAP_POINT:
             for attr, q in (("rise_capacitance", "qi"), ("fall_capacitance", "qi3")):
                 cap = abs(ck.v[f"{tag}_{q}"]) / ck.vdd / units.capacitance
                 ck.add("pin_capacitance", f"{K} {attr} (bench {tag}, slew {slew:.4f} ns)", cap,
@@ -1106,7 +1108,7 @@ def check_pulser(ck):
         t = ck.tab(kip, "fall_power", "pin_power", f"{K} fall_power")
         if t is not None:
             for i in range(len(s_idx)):
-                tag = f"cp{i}_{C.PINCAP_POINT[1]}"
+                tag = f"cp{i}_{PINCAP_POINT[1]}"
                 slew = abs(ck.v[f"{tag}_sl3"]) * 1e9 * lib["slew_derate_from_library"]
                 got = -ck.vdd * ck.v[f"{tag}_q3"] / units.energy
                 ck.add("pin_power", f"{K} fall_power [{tag}] slew {slew:.4f} ns", got, t.at(slew), "energy")
