@@ -31,8 +31,8 @@ module pl_pgen_1 (
     // min:typ:max = ff:tt:ss, in units of 1 ns.
     specparam PW = 0.5340:0.7746:1.1962;
     (posedge CLK => (P +: 1'b1)) = (0.1541:0.2079:0.2981, 0.6881:0.9825:1.4943);
-    $width(posedge CLK, 0.5111:0.7493:1.1690);
-    $width(negedge CLK, 0.6888:0.9543:1.4168);
+    $width(posedge CLK, 0.5112:0.7499:1.1692);
+    $width(negedge CLK, 0.6887:0.9541:1.4155);
   endspecify
 endmodule
 `endcelldefine

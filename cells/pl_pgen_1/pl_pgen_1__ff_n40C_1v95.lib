@@ -98,16 +98,16 @@ library ("pl_pgen_1__ff_n40C_1v95") {
         pin ("CLK") {
             direction : "input";
             clock : "true";
-            capacitance : 0.0065822308;
-            rise_capacitance : 0.0069256410;
-            fall_capacitance : 0.0062388205;
+            capacitance : 0.0069301608;
+            rise_capacitance : 0.0074746760;
+            fall_capacitance : 0.0063856457;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             internal_power () {
                 fall_power ("power_inputs_1_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
-                    values ("0.0522034500, 0.0513202950, 0.0503807850, 0.0497852550, 0.0494783250");
+                    values ("0.0523050450, 0.0514057050, 0.0504777000, 0.0498819750, 0.0495688050");
                 }
             }
             timing () {
@@ -115,11 +115,11 @@ library ("pl_pgen_1__ff_n40C_1v95") {
                 timing_type : "min_pulse_width";
                 rise_constraint ("mpw_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
-                    values ("0.5206730000, 0.5164910000, 0.5065290000, 0.8350650000, 2.5017300000");
+                    values ("0.5203460000, 0.5166610000, 0.5067310000, 0.8353090000, 2.5019700000");
                 }
                 fall_constraint ("mpw_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
-                    values ("0.6952330000, 0.6847020000, 0.6922950000, 0.8938880000, 2.5019700000");
+                    values ("0.6960390000, 0.6845470000, 0.6921850000, 0.8938730000, 2.5019700000");
                 }
             }
         }
@@ -189,11 +189,11 @@ library ("pl_pgen_1__ff_n40C_1v95") {
                 fall_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0228307950, 0.0192544950, 0.0057675150, -0.0441190035, -0.2436650775",  \
-                        "0.0228313800, 0.0192550800, 0.0057679050, -0.0441209730, -0.2436764850",  \
-                        "0.0228331350, 0.0192568350, 0.0057696600, -0.0441193740, -0.2436755100",  \
-                        "0.0228384000, 0.0192624900, 0.0057737550, -0.0441226890, -0.2437084650",  \
-                        "0.0213782400, 0.0178912500, 0.0046023900, -0.0450304140, -0.2435616300");
+                    values ("0.0227888700, 0.0192139350, 0.0057316350, -0.0441433785, -0.2436434325",  \
+                        "0.0227898450, 0.0192149100, 0.0057322200, -0.0441452310, -0.2436550350",  \
+                        "0.0227927700, 0.0192178350, 0.0057349500, -0.0441431640, -0.2436556200",  \
+                        "0.0228021300, 0.0192273900, 0.0057423600, -0.0441449190, -0.2436940350",  \
+                        "0.0213489900, 0.0178627800, 0.0045762600, -0.0450498750, -0.2435544150");
                 }
             }
         }

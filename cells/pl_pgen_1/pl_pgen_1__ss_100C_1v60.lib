@@ -98,16 +98,16 @@ library ("pl_pgen_1__ss_100C_1v60") {
         pin ("CLK") {
             direction : "input";
             clock : "true";
-            capacitance : 0.0063066219;
-            rise_capacitance : 0.0065713125;
-            fall_capacitance : 0.0060419313;
+            capacitance : 0.0064857259;
+            rise_capacitance : 0.0067881648;
+            fall_capacitance : 0.0061832869;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             internal_power () {
                 fall_power ("power_inputs_1_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
-                    values ("0.0354852800, 0.0352051200, 0.0346560000, 0.0341331200, 0.0337200000");
+                    values ("0.0352824000, 0.0350315200, 0.0345584000, 0.0341275200, 0.0337921600");
                 }
             }
             timing () {
@@ -115,11 +115,11 @@ library ("pl_pgen_1__ss_100C_1v60") {
                 timing_type : "min_pulse_width";
                 rise_constraint ("mpw_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
-                    values ("1.1767100000, 1.1739900000, 1.1647600000, 1.1740700000, 2.5017300000");
+                    values ("1.1772400000, 1.1735600000, 1.1655800000, 1.1740200000, 2.5019700000");
                 }
                 fall_constraint ("mpw_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
-                    values ("1.4313800000, 1.4228000000, 1.4118500000, 1.4816400000, 2.5019700000");
+                    values ("1.4300500000, 1.4214900000, 1.4105800000, 1.4804900000, 2.5019700000");
                 }
             }
         }
@@ -189,11 +189,11 @@ library ("pl_pgen_1__ss_100C_1v60") {
                 fall_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0133978400, 0.0110780320, 0.0022192480, -0.0309247520, -0.1635007520",  \
-                        "0.0133990880, 0.0110788000, 0.0022201760, -0.0309235680, -0.1634985440",  \
-                        "0.0134018240, 0.0110814080, 0.0022228320, -0.0309222880, -0.1635027680",  \
-                        "0.0134112000, 0.0110908000, 0.0022309760, -0.0309170720, -0.1635092640",  \
-                        "0.0134411680, 0.0111199520, 0.0022569920, -0.0308991040, -0.1635234880");
+                    values ("0.0133038560, 0.0109892160, 0.0021456160, -0.0309693760, -0.1634293440",  \
+                        "0.0133062400, 0.0109909600, 0.0021471840, -0.0309679520, -0.1634284960",  \
+                        "0.0133129760, 0.0109970560, 0.0021521440, -0.0309658080, -0.1634376160",  \
+                        "0.0133329440, 0.0110159200, 0.0021668640, -0.0309580000, -0.1634574560",  \
+                        "0.0133855680, 0.0110660480, 0.0022088640, -0.0309327840, -0.1634993760");
                 }
             }
         }

@@ -98,16 +98,16 @@ library ("pl_pgen_1__tt_025C_1v80") {
         pin ("CLK") {
             direction : "input";
             clock : "true";
-            capacitance : 0.0064441667;
-            rise_capacitance : 0.0067440000;
-            fall_capacitance : 0.0061443333;
+            capacitance : 0.0066823005;
+            rise_capacitance : 0.0070727879;
+            fall_capacitance : 0.0062918131;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             internal_power () {
                 fall_power ("power_inputs_1_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
-                    values ("0.0447553800, 0.0441912600, 0.0433717200, 0.0427847400, 0.0423487800");
+                    values ("0.0448536600, 0.0442868400, 0.0434840400, 0.0428914800, 0.0424463400");
                 }
             }
             timing () {
@@ -115,11 +115,11 @@ library ("pl_pgen_1__tt_025C_1v80") {
                 timing_type : "min_pulse_width";
                 rise_constraint ("mpw_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
-                    values ("0.7586320000, 0.7551810000, 0.7444860000, 0.8350650000, 2.5017300000");
+                    values ("0.7585090000, 0.7558010000, 0.7448930000, 0.8353090000, 2.5019700000");
                 }
                 fall_constraint ("mpw_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
-                    values ("0.9666510000, 0.9570970000, 0.9519940000, 1.0930600000, 2.5019700000");
+                    values ("0.9673890000, 0.9568730000, 0.9518170000, 1.0930000000, 2.5019700000");
                 }
             }
         }
@@ -189,11 +189,11 @@ library ("pl_pgen_1__tt_025C_1v80") {
                 fall_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0182950200, 0.0153073800, 0.0039598020, -0.0382804560, -0.2072414880",  \
-                        "0.0182964600, 0.0153070200, 0.0039611520, -0.0382817520, -0.2072533680",  \
-                        "0.0182986200, 0.0153104400, 0.0039623580, -0.0382797540, -0.2072482020",  \
-                        "0.0183043800, 0.0153169200, 0.0039688560, -0.0382784220, -0.2072675340",  \
-                        "0.0182518200, 0.0152892000, 0.0040091580, -0.0381932820, -0.2070030420");
+                    values ("0.0182381400, 0.0152526600, 0.0039120300, -0.0383120460, -0.2072083500",  \
+                        "0.0182401200, 0.0152526600, 0.0039137400, -0.0383131800, -0.2072208600",  \
+                        "0.0182439000, 0.0152577000, 0.0039161700, -0.0383106240, -0.2072178000",  \
+                        "0.0182550600, 0.0152692200, 0.0039265920, -0.0383074380, -0.2072435580",  \
+                        "0.0182160000, 0.0152542800, 0.0039771900, -0.0382169340, -0.2069934300");
                 }
             }
         }

@@ -31,8 +31,8 @@ module pl_plat_2 (
     // min:typ:max = ff:tt:ss, in units of 1 ns.
     (D => Q) = (0.2641:0.3574:0.5204, 0.2996:0.4182:0.6328);
     (posedge P => (Q +: D)) = (0.2750:0.3767:0.5566, 0.2932:0.4179:0.6404);
-    $setuphold(negedge P, D, 0.1571:0.2069:0.3028, -0.0983:-0.1091:-0.1297, notifier);
-    $width(posedge P, 0.1754:0.1910:0.2220);
+    $setuphold(negedge P, D, 0.1573:0.2071:0.3028, -0.0982:-0.1088:-0.1298, notifier);
+    $width(posedge P, 0.1757:0.1912:0.2241);
   endspecify
 endmodule
 `endcelldefine

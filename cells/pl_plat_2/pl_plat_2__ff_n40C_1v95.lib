@@ -117,20 +117,20 @@ library ("pl_plat_2__ff_n40C_1v95") {
         }
         pin ("D") {
             direction : "input";
-            capacitance : 0.0102188205;
-            rise_capacitance : 0.0104345128;
-            fall_capacitance : 0.0100031282;
+            capacitance : 0.0154453380;
+            rise_capacitance : 0.0166877716;
+            fall_capacitance : 0.0142029044;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             internal_power () {
                 rise_power ("power_inputs_1_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
-                    values ("-0.0067254135, -0.0067155660, -0.0067278510, -0.0067312830, -0.0067322385");
+                    values ("-0.0067254135, -0.0067155855, -0.0067278705, -0.0067313025, -0.0067322580");
                 }
                 fall_power ("power_inputs_1_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
-                    values ("0.0068844360, 0.0069006015, 0.0068885310, 0.0068856645, 0.0068848845");
+                    values ("0.0068845530, 0.0069005820, 0.0068885115, 0.0068856450, 0.0068848650");
                 }
             }
             timing () {
@@ -139,20 +139,20 @@ library ("pl_plat_2__ff_n40C_1v95") {
                 rise_constraint ("vio_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
-                    values ("0.0633390000, 0.0649313000, 0.1304380000, 0.3748500000, 1.0611300000",  \
-                        "0.0718791000, 0.0738895000, 0.1380310000, 0.3796620000, 1.0598700000",  \
-                        "0.1320430000, 0.1354560000, 0.1932100000, 0.4274940000, 1.0882000000",  \
-                        "0.3460660000, 0.3479110000, 0.3934940000, 0.6378250000, 1.3350200000",  \
-                        "0.8552700000, 0.8594360000, 0.9107090000, 1.1617200000, 1.9104600000");
+                    values ("0.0634725000, 0.0647953000, 0.1304400000, 0.3740160000, 1.0585000000",  \
+                        "0.0716488000, 0.0736335000, 0.1377500000, 0.3794490000, 1.0586600000",  \
+                        "0.1323830000, 0.1357650000, 0.1936230000, 0.4274940000, 1.0880100000",  \
+                        "0.3458010000, 0.3480950000, 0.3931180000, 0.6376630000, 1.3340400000",  \
+                        "0.8540150000, 0.8588310000, 0.9097800000, 1.1612100000, 1.9095800000");
                 }
                 fall_constraint ("vio_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
-                    values ("0.1062290000, 0.1139830000, 0.1329780000, 0.2794450000, 0.7374470000",  \
-                        "0.1138320000, 0.1210230000, 0.1410480000, 0.2951460000, 0.7669030000",  \
-                        "0.1599670000, 0.1673720000, 0.1870450000, 0.3635440000, 0.8942840000",  \
-                        "0.3457720000, 0.3561360000, 0.3768820000, 0.5094780000, 1.0787800000",  \
-                        "0.7299570000, 0.7461810000, 0.7888650000, 0.9245470000, 1.4843200000");
+                    values ("0.1059620000, 0.1135160000, 0.1326920000, 0.2786660000, 0.7352990000",  \
+                        "0.1133960000, 0.1215020000, 0.1417090000, 0.2950120000, 0.7660650000",  \
+                        "0.1596840000, 0.1672490000, 0.1867960000, 0.3635840000, 0.8938330000",  \
+                        "0.3453340000, 0.3555880000, 0.3770760000, 0.5098490000, 1.0785500000",  \
+                        "0.7289430000, 0.7456600000, 0.7886390000, 0.9238610000, 1.4844600000");
                 }
             }
             timing () {
@@ -161,40 +161,40 @@ library ("pl_plat_2__ff_n40C_1v95") {
                 rise_constraint ("vio_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
-                    values ("-0.0509213000, -0.0542044000, -0.0534775000, -0.0228191000, 0.0647511000",  \
-                        "-0.0598589000, -0.0634072000, -0.0638842000, -0.0309302000, 0.0609053000",  \
-                        "-0.1229590000, -0.1264180000, -0.1278760000, -0.0888174000, 0.0223080000",  \
-                        "-0.3374600000, -0.3410290000, -0.3612480000, -0.3232570000, -0.1849230000",  \
-                        "-0.8471120000, -0.8538050000, -0.9035740000, -1.0275800000, -0.8862050000");
+                    values ("-0.0506706000, -0.0541685000, -0.0530272000, -0.0226905000, 0.0641622000",  \
+                        "-0.0592827000, -0.0634800000, -0.0641815000, -0.0309056000, 0.0608938000",  \
+                        "-0.1225200000, -0.1260740000, -0.1275200000, -0.0882261000, 0.0215600000",  \
+                        "-0.3372320000, -0.3408650000, -0.3609760000, -0.3232280000, -0.1849600000",  \
+                        "-0.8474660000, -0.8531450000, -0.9038250000, -1.0278700000, -0.8866330000");
                 }
                 fall_constraint ("vio_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
-                    values ("-0.0669451000, -0.0740412000, -0.1077400000, -0.1812810000, -0.2816510000",  \
-                        "-0.0748702000, -0.0823587000, -0.1176100000, -0.1916270000, -0.2907700000",  \
-                        "-0.1271740000, -0.1345690000, -0.1684940000, -0.2580160000, -0.3602400000",  \
-                        "-0.3066020000, -0.3187850000, -0.3509840000, -0.4767640000, -0.6172230000",  \
-                        "-0.6944010000, -0.7107310000, -0.7579200000, -0.9010690000, -1.3455900000");
+                    values ("-0.0664057000, -0.0734877000, -0.1077020000, -0.1808160000, -0.2815340000",  \
+                        "-0.0744595000, -0.0816494000, -0.1171520000, -0.1915130000, -0.2907470000",  \
+                        "-0.1270650000, -0.1343170000, -0.1683740000, -0.2576420000, -0.3608060000",  \
+                        "-0.3062710000, -0.3185270000, -0.3511130000, -0.4768080000, -0.6169630000",  \
+                        "-0.6940790000, -0.7112620000, -0.7584310000, -0.9009660000, -1.3450300000");
                 }
             }
         }
         pin ("P") {
             direction : "input";
             clock : "true";
-            capacitance : 0.0050662000;
-            rise_capacitance : 0.0053567692;
-            fall_capacitance : 0.0047756308;
+            capacitance : 0.0051574070;
+            rise_capacitance : 0.0054201538;
+            fall_capacitance : 0.0048946601;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             internal_power () {
                 rise_power ("power_inputs_1_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
-                    values ("0.0037099530, 0.0032689995, 0.0025908090, 0.0023499060, 0.0033707115");
+                    values ("0.0037099335, 0.0032689800, 0.0025909650, 0.0023498865, 0.0033706920");
                 }
                 fall_power ("power_inputs_1_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
-                    values ("0.0184262130, 0.0176619495, 0.0173220060, 0.0174489510, 0.0185027115");
+                    values ("0.0184261935, 0.0176619300, 0.0173219865, 0.0174489315, 0.0185026920");
                 }
             }
             timing () {
@@ -202,7 +202,7 @@ library ("pl_plat_2__ff_n40C_1v95") {
                 timing_type : "min_pulse_width";
                 rise_constraint ("mpw_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
-                    values ("0.0670720000, 0.0841350000, 0.2513660000, 0.8346990000, 2.5013600000");
+                    values ("0.0663972000, 0.0842351000, 0.2519740000, 0.8353080000, 2.5019700000");
                 }
             }
         }
@@ -229,7 +229,7 @@ library ("pl_plat_2__ff_n40C_1v95") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
                     values ("0.2249737000, 0.2342058000, 0.2599681000, 0.3239162000, 0.5094435000",  \
-                        "0.2328914000, 0.2421158000, 0.2677351000, 0.3314494000, 0.5169071000",  \
+                        "0.2328914000, 0.2421158000, 0.2677351000, 0.3314494000, 0.5169070000",  \
                         "0.2815572000, 0.2907666000, 0.3163724000, 0.3799968000, 0.5653871000",  \
                         "0.4655989000, 0.4747001000, 0.5000383000, 0.5635168000, 0.7491447000",  \
                         "0.9013940000, 0.9136944000, 0.9466755000, 1.0202200000, 1.2130120000");
@@ -246,7 +246,7 @@ library ("pl_plat_2__ff_n40C_1v95") {
                 fall_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0303583100, 0.0354511500, 0.0514264600, 0.1052748000, 0.3185980000",  \
+                    values ("0.0303583100, 0.0354512500, 0.0514264600, 0.1052748000, 0.3185980000",  \
                         "0.0303555700, 0.0354485400, 0.0514297800, 0.1052950000, 0.3186114000",  \
                         "0.0303470500, 0.0354414800, 0.0514421000, 0.1053230000, 0.3186336000",  \
                         "0.0303499800, 0.0354693200, 0.0515778800, 0.1054129000, 0.3186236000",  \
@@ -260,10 +260,10 @@ library ("pl_plat_2__ff_n40C_1v95") {
                 cell_rise ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.1892807000, 0.1980707000, 0.2285435000, 0.3395193000, 0.7718824000",  \
+                    values ("0.1892824000, 0.1980727000, 0.2285453000, 0.3395210000, 0.7718843000",  \
                         "0.2001887000, 0.2089733000, 0.2394573000, 0.3504032000, 0.7826817000",  \
-                        "0.2484618000, 0.2572671000, 0.2877613000, 0.3986880000, 0.8309441000",  \
-                        "0.3045144000, 0.3133431000, 0.3439135000, 0.4549174000, 0.8872160000",  \
+                        "0.2484615000, 0.2572668000, 0.2877610000, 0.3986876000, 0.8309437000",  \
+                        "0.3045143000, 0.3133431000, 0.3439135000, 0.4549174000, 0.8872159000",  \
                         "0.2769318000, 0.2857343000, 0.3161953000, 0.4272240000, 0.8597381000");
                 }
                 cell_fall ("del_1_5_5") {
@@ -278,9 +278,9 @@ library ("pl_plat_2__ff_n40C_1v95") {
                 rise_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0247350800, 0.0337876100, 0.0701672300, 0.2178439000, 0.8142545000",  \
+                    values ("0.0247351000, 0.0337876100, 0.0701672400, 0.2178439000, 0.8142545000",  \
                         "0.0247353300, 0.0337879000, 0.0701679900, 0.2178463000, 0.8142570000",  \
-                        "0.0247371200, 0.0337891800, 0.0701694300, 0.2178456000, 0.8142630000",  \
+                        "0.0247371100, 0.0337891800, 0.0701694300, 0.2178456000, 0.8142630000",  \
                         "0.0247661000, 0.0338247700, 0.0702557000, 0.2179710000, 0.8142627000",  \
                         "0.0247477100, 0.0338011300, 0.0701954200, 0.2179634000, 0.8146383000");
                 }
@@ -299,20 +299,20 @@ library ("pl_plat_2__ff_n40C_1v95") {
                 rise_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0203473140, 0.0234140985, 0.0353562885, 0.0819183885, 0.2650731135",  \
-                        "0.0198870555, 0.0229485360, 0.0348940410, 0.0814378110, 0.2646011160",  \
-                        "0.0188503380, 0.0219133200, 0.0338517660, 0.0803413260, 0.2634902010",  \
-                        "0.0186768075, 0.0217183590, 0.0335880480, 0.0799344780, 0.2630626830",  \
-                        "0.0266442735, 0.0296435685, 0.0414410685, 0.0877272435, 0.2708909385");
+                    values ("0.0203472945, 0.0234140985, 0.0353562885, 0.0819183885, 0.2650731135",  \
+                        "0.0198870750, 0.0229485555, 0.0348940605, 0.0814378305, 0.2646011355",  \
+                        "0.0188503380, 0.0219133395, 0.0338517855, 0.0803413455, 0.2634902205",  \
+                        "0.0186768270, 0.0217183590, 0.0335880675, 0.0799344975, 0.2630627025",  \
+                        "0.0266442930, 0.0296435880, 0.0414410880, 0.0877272630, 0.2708909580");
                 }
                 fall_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0599777490, 0.0573413490, 0.0467269140, 0.0025580490, -0.1792864710",  \
-                        "0.0607103835, 0.0580673535, 0.0474129435, 0.0031325385, -0.1787394765",  \
-                        "0.0691341690, 0.0664835340, 0.0558086490, 0.0114800790, -0.1704036360",  \
-                        "0.1006453305, 0.0979459455, 0.0870852255, 0.0425973405, -0.1390416495",  \
-                        "0.1818322155, 0.1790154405, 0.1678672905, 0.1231005555, -0.0583225695");
+                    values ("0.0599774370, 0.0573447420, 0.0467266020, 0.0025579320, -0.1792865880",  \
+                        "0.0607104030, 0.0580673730, 0.0474129630, 0.0031323630, -0.1787394570",  \
+                        "0.0691339935, 0.0664835535, 0.0558080835, 0.0114789285, -0.1704088815",  \
+                        "0.1006451550, 0.0979459650, 0.0870852450, 0.0425973600, -0.1390416300",  \
+                        "0.1818320400, 0.1790152650, 0.1678673100, 0.1231007700, -0.0583225500");
                 }
             }
             internal_power () {
@@ -320,20 +320,20 @@ library ("pl_plat_2__ff_n40C_1v95") {
                 rise_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0188991270, 0.0219592620, 0.0338928720, 0.0804224070, 0.2635531470",  \
-                        "0.0188176755, 0.0218803455, 0.0338237055, 0.0803487555, 0.2634559005",  \
-                        "0.0185468010, 0.0216079110, 0.0335428860, 0.0800579910, 0.2631766410",  \
-                        "0.0182992290, 0.0213634590, 0.0333013590, 0.0797833140, 0.2628968940",  \
-                        "0.0181978485, 0.0212612985, 0.0331986135, 0.0796842735, 0.2627945385");
+                    values ("0.0188989515, 0.0219590865, 0.0338926965, 0.0804222315, 0.2635531665",  \
+                        "0.0188176950, 0.0218803650, 0.0338237250, 0.0803487750, 0.2634559200",  \
+                        "0.0185474250, 0.0216083400, 0.0335433150, 0.0800578350, 0.2631725850",  \
+                        "0.0183013935, 0.0213654285, 0.0333035235, 0.0797850885, 0.2629066635",  \
+                        "0.0182000130, 0.0212634630, 0.0332007780, 0.0796860480, 0.2628023580");
                 }
                 fall_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0589909320, 0.0564015270, 0.0458541720, 0.0016012620, -0.1802767980",  \
-                        "0.0587868255, 0.0561638805, 0.0455767455, 0.0013090155, -0.1805914695",  \
-                        "0.0607596210, 0.0581031360, 0.0474130410, 0.0030686760, -0.1787824740",  \
-                        "0.0688988040, 0.0662358840, 0.0554991840, 0.0110692140, -0.1707632160",  \
-                        "0.0885281085, 0.0858552435, 0.0750775935, 0.0306035535, -0.1511807115");
+                    values ("0.0589909515, 0.0564015465, 0.0458541915, 0.0016012815, -0.1802767785",  \
+                        "0.0587866500, 0.0561639000, 0.0455767650, 0.0013090350, -0.1805910600",  \
+                        "0.0607594650, 0.0581027850, 0.0474132750, 0.0030693000, -0.1787826300",  \
+                        "0.0688990185, 0.0662359035, 0.0554993985, 0.0110694285, -0.1707618315",  \
+                        "0.0885281280, 0.0858552630, 0.0750776130, 0.0306035730, -0.1511806920");
                 }
             }
         }

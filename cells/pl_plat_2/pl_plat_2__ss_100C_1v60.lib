@@ -117,20 +117,20 @@ library ("pl_plat_2__ss_100C_1v60") {
         }
         pin ("D") {
             direction : "input";
-            capacitance : 0.0075976875;
-            rise_capacitance : 0.0076787500;
-            fall_capacitance : 0.0075166250;
+            capacitance : 0.0105148466;
+            rise_capacitance : 0.0104405568;
+            fall_capacitance : 0.0105891364;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             internal_power () {
                 rise_power ("power_inputs_1_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
-                    values ("-0.0037206240, -0.0037121280, -0.0037219520, -0.0037249440, -0.0037257120");
+                    values ("-0.0037210560, -0.0037124800, -0.0037221120, -0.0037249920, -0.0037257440");
                 }
                 fall_power ("power_inputs_1_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
-                    values ("0.0052811040, 0.0052949760, 0.0052847520, 0.0052822080, 0.0052815360");
+                    values ("0.0052817600, 0.0052954240, 0.0052849440, 0.0052822560, 0.0052815360");
                 }
             }
             timing () {
@@ -139,20 +139,20 @@ library ("pl_plat_2__ss_100C_1v60") {
                 rise_constraint ("vio_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
-                    values ("0.1358370000, 0.1249400000, 0.1213520000, 0.2678530000, 0.7843590000",  \
-                        "0.1399740000, 0.1290510000, 0.1265300000, 0.2799980000, 0.8082000000",  \
-                        "0.1893470000, 0.1795970000, 0.1786440000, 0.3149040000, 0.8283990000",  \
-                        "0.4142130000, 0.4080730000, 0.3976120000, 0.4377390000, 0.7870870000",  \
-                        "1.0864200000, 1.0782800000, 1.0524600000, 1.0380500000, 1.0477200000");
+                    values ("0.1358740000, 0.1245960000, 0.1208590000, 0.2665320000, 0.7822060000",  \
+                        "0.1402160000, 0.1294080000, 0.1266270000, 0.2801340000, 0.8069060000",  \
+                        "0.1894330000, 0.1793580000, 0.1785490000, 0.3154890000, 0.8280700000",  \
+                        "0.4136160000, 0.4079980000, 0.3977660000, 0.4376720000, 0.7867420000",  \
+                        "1.0869100000, 1.0777000000, 1.0513600000, 1.0375500000, 1.0467800000");
                 }
                 fall_constraint ("vio_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
-                    values ("0.2432890000, 0.2594100000, 0.2858820000, 0.4034230000, 0.9217120000",  \
-                        "0.2504470000, 0.2656820000, 0.2922630000, 0.4112220000, 0.9300760000",  \
-                        "0.2920670000, 0.3071130000, 0.3338310000, 0.4566580000, 0.9957300000",  \
-                        "0.4741890000, 0.4886360000, 0.5164320000, 0.6306240000, 1.1968600000",  \
-                        "1.0355300000, 1.0528200000, 1.0891200000, 1.1884200000, 1.6718700000");
+                    values ("0.2431150000, 0.2594450000, 0.2852720000, 0.4031140000, 0.9201970000",  \
+                        "0.2500160000, 0.2661490000, 0.2923750000, 0.4115040000, 0.9294400000",  \
+                        "0.2912480000, 0.3071200000, 0.3331870000, 0.4570410000, 0.9949030000",  \
+                        "0.4740130000, 0.4891900000, 0.5156700000, 0.6302170000, 1.1968100000",  \
+                        "1.0355500000, 1.0518100000, 1.0895300000, 1.1885100000, 1.6713100000");
                 }
             }
             timing () {
@@ -161,40 +161,40 @@ library ("pl_plat_2__ss_100C_1v60") {
                 rise_constraint ("vio_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
-                    values ("-0.1000480000, -0.0936469000, -0.0956602000, -0.0948620000, -0.0722940000",  \
-                        "-0.1046210000, -0.0985860000, -0.1020250000, -0.1001450000, -0.0733743000",  \
-                        "-0.1567430000, -0.1528510000, -0.1551720000, -0.1464070000, -0.0976850000",  \
-                        "-0.3904190000, -0.3858790000, -0.3758540000, -0.3515330000, -0.2575400000",  \
-                        "-1.0654700000, -1.0579000000, -1.0343800000, -1.0047700000, -0.8738510000");
+                    values ("-0.1000060000, -0.0933632000, -0.0949423000, -0.0944601000, -0.0726389000",  \
+                        "-0.1040970000, -0.0985499000, -0.1018070000, -0.1004950000, -0.0733492000",  \
+                        "-0.1568340000, -0.1532040000, -0.1554870000, -0.1465810000, -0.0979772000",  \
+                        "-0.3907230000, -0.3863750000, -0.3766590000, -0.3509160000, -0.2583930000",  \
+                        "-1.0659700000, -1.0575700000, -1.0342400000, -1.0057500000, -0.8739860000");
                 }
                 fall_constraint ("vio_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
-                    values ("-0.1524020000, -0.1646260000, -0.1964790000, -0.3282650000, -0.6059730000",  \
-                        "-0.1597070000, -0.1722720000, -0.2044040000, -0.3367590000, -0.6134620000",  \
-                        "-0.2048480000, -0.2172320000, -0.2504960000, -0.3887870000, -0.6690330000",  \
-                        "-0.4066130000, -0.4179620000, -0.4497210000, -0.5836970000, -0.9039230000",  \
-                        "-0.9449910000, -0.9615990000, -1.0081300000, -1.1334000000, -1.5693600000");
+                    values ("-0.1525230000, -0.1646370000, -0.1963850000, -0.3275700000, -0.6062010000",  \
+                        "-0.1599110000, -0.1722270000, -0.2046070000, -0.3368160000, -0.6133770000",  \
+                        "-0.2047710000, -0.2169590000, -0.2507940000, -0.3890390000, -0.6690900000",  \
+                        "-0.4068370000, -0.4183380000, -0.4501810000, -0.5840300000, -0.9051770000",  \
+                        "-0.9461370000, -0.9629230000, -1.0089300000, -1.1340000000, -1.5708800000");
                 }
             }
         }
         pin ("P") {
             direction : "input";
             clock : "true";
-            capacitance : 0.0047670844;
-            rise_capacitance : 0.0049665125;
-            fall_capacitance : 0.0045676562;
+            capacitance : 0.0049095366;
+            rise_capacitance : 0.0051768568;
+            fall_capacitance : 0.0046422165;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             internal_power () {
                 rise_power ("power_inputs_1_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
-                    values ("0.0029385760, 0.0027759040, 0.0024098720, 0.0020174880, 0.0019465760");
+                    values ("0.0029395680, 0.0027768480, 0.0024107840, 0.0020178400, 0.0019465760");
                 }
                 fall_power ("power_inputs_1_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
-                    values ("0.0132205600, 0.0127070720, 0.0122893280, 0.0121090400, 0.0121843840");
+                    values ("0.0132194560, 0.0127060160, 0.0122884640, 0.0121086240, 0.0121843360");
                 }
             }
             timing () {
@@ -202,7 +202,7 @@ library ("pl_plat_2__ss_100C_1v60") {
                 timing_type : "min_pulse_width";
                 rise_constraint ("mpw_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
-                    values ("0.1567340000, 0.1811160000, 0.2561230000, 0.8346990000, 2.5013600000");
+                    values ("0.1580100000, 0.1836460000, 0.2578210000, 0.8353080000, 2.5019700000");
                 }
             }
         }
@@ -228,11 +228,11 @@ library ("pl_plat_2__ss_100C_1v60") {
                 cell_fall ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.5210810000, 0.5393038000, 0.5910579000, 0.7197461000, 1.0885800000",  \
-                        "0.5284514000, 0.5466385000, 0.5983435000, 0.7266110000, 1.0953640000",  \
-                        "0.5722904000, 0.5904668000, 0.6419963000, 0.7700373000, 1.1385880000",  \
-                        "0.7625749000, 0.7807238000, 0.8321794000, 0.9600741000, 1.3288500000",  \
-                        "1.3324940000, 1.3505570000, 1.4017180000, 1.5296420000, 1.8990060000");
+                    values ("0.5210808000, 0.5393052000, 0.5910578000, 0.7197280000, 1.0882470000",  \
+                        "0.5284514000, 0.5466384000, 0.5983434000, 0.7265976000, 1.0950580000",  \
+                        "0.5722904000, 0.5904668000, 0.6419963000, 0.7700321000, 1.1383540000",  \
+                        "0.7625749000, 0.7807238000, 0.8321794000, 0.9600738000, 1.3287490000",  \
+                        "1.3324940000, 1.3505570000, 1.4017180000, 1.5296420000, 1.8989960000");
                 }
                 rise_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
@@ -246,11 +246,11 @@ library ("pl_plat_2__ss_100C_1v60") {
                 fall_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0655023700, 0.0755130400, 0.1080052000, 0.2164492000, 0.6463167000",  \
-                        "0.0655015600, 0.0755120100, 0.1080070000, 0.2164691000, 0.6463150000",  \
-                        "0.0654981400, 0.0755085400, 0.1080147000, 0.2164993000, 0.6463185000",  \
-                        "0.0654834700, 0.0754970200, 0.1080415000, 0.2165577000, 0.6463148000",  \
-                        "0.0664684200, 0.0763962900, 0.1088522000, 0.2169876000, 0.6463462000");
+                    values ("0.0655023700, 0.0755131200, 0.1080052000, 0.2164524000, 0.6463492000",  \
+                        "0.0655015600, 0.0755120100, 0.1080070000, 0.2164714000, 0.6463459000",  \
+                        "0.0654981400, 0.0755085400, 0.1080147000, 0.2165001000, 0.6463415000",  \
+                        "0.0654834700, 0.0754970200, 0.1080415000, 0.2165577000, 0.6463243000",  \
+                        "0.0664684200, 0.0763962900, 0.1088522000, 0.2169876000, 0.6463471000");
                 }
             }
             timing () {
@@ -260,37 +260,37 @@ library ("pl_plat_2__ss_100C_1v60") {
                 cell_rise ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.4161635000, 0.4344486000, 0.4980371000, 0.7309042000, 1.6420070000",  \
+                    values ("0.4161813000, 0.4344661000, 0.4980544000, 0.7309217000, 1.6420230000",  \
                         "0.4285308000, 0.4468156000, 0.5103909000, 0.7431999000, 1.6542350000",  \
-                        "0.4776934000, 0.4959766000, 0.5595717000, 0.7923616000, 1.7033020000",  \
-                        "0.6151008000, 0.6333602000, 0.6969479000, 0.9298504000, 1.8406940000",  \
-                        "0.7543550000, 0.7726152000, 0.8362163000, 1.0693240000, 1.9804190000");
+                        "0.4776672000, 0.4959500000, 0.5595453000, 0.7923351000, 1.7032760000",  \
+                        "0.6150928000, 0.6333523000, 0.6969401000, 0.9298424000, 1.8406860000",  \
+                        "0.7543549000, 0.7726151000, 0.8362162000, 1.0693240000, 1.9804190000");
                 }
                 cell_fall ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.5245142000, 0.5429246000, 0.5949826000, 0.7234996000, 1.0923120000",  \
-                        "0.5367221000, 0.5551096000, 0.6071755000, 0.7356975000, 1.1045250000",  \
-                        "0.5786262000, 0.5968364000, 0.6484747000, 0.7766826000, 1.1455900000",  \
-                        "0.7096578000, 0.7278010000, 0.7792283000, 0.9071382000, 1.2760180000",  \
+                    values ("0.5245142000, 0.5429246000, 0.5949826000, 0.7234982000, 1.0921500000",  \
+                        "0.5367221000, 0.5551096000, 0.6071755000, 0.7356967000, 1.1043860000",  \
+                        "0.5786262000, 0.5968364000, 0.6484747000, 0.7766825000, 1.1455090000",  \
+                        "0.7096578000, 0.7278010000, 0.7792283000, 0.9071382000, 1.2760050000",  \
                         "0.9866344000, 1.0048090000, 1.0562580000, 1.1839020000, 1.5527160000");
                 }
                 rise_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0563578100, 0.0745895400, 0.1480094000, 0.4495374000, 1.6686960000",  \
+                    values ("0.0563578200, 0.0745895700, 0.1480094000, 0.4495374000, 1.6686960000",  \
                         "0.0563582900, 0.0745898000, 0.1480097000, 0.4495384000, 1.6686970000",  \
-                        "0.0563591000, 0.0745906500, 0.1480103000, 0.4495389000, 1.6686950000",  \
-                        "0.0563616600, 0.0745933500, 0.1480118000, 0.4495398000, 1.6687000000",  \
+                        "0.0563591000, 0.0745905300, 0.1480103000, 0.4495388000, 1.6686950000",  \
+                        "0.0563616800, 0.0745933500, 0.1480117000, 0.4495398000, 1.6687000000",  \
                         "0.0563631900, 0.0745913600, 0.1481110000, 0.4499031000, 1.6687500000");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0655050000, 0.0755162300, 0.1080130000, 0.2164745000, 0.6463061000",  \
-                        "0.0655044300, 0.0755155900, 0.1080125000, 0.2164852000, 0.6463057000",  \
-                        "0.0655008200, 0.0755117000, 0.1080151000, 0.2165065000, 0.6463145000",  \
-                        "0.0654945400, 0.0755090900, 0.1080426000, 0.2165453000, 0.6463122000",  \
+                    values ("0.0655050000, 0.0755162300, 0.1080130000, 0.2164747000, 0.6463220000",  \
+                        "0.0655044300, 0.0755155900, 0.1080125000, 0.2164853000, 0.6463197000",  \
+                        "0.0655008200, 0.0755117000, 0.1080151000, 0.2165065000, 0.6463223000",  \
+                        "0.0654945400, 0.0755090900, 0.1080426000, 0.2165453000, 0.6463135000",  \
                         "0.0657018600, 0.0757176500, 0.1082473000, 0.2164898000, 0.6462388000");
                 }
             }
@@ -299,20 +299,20 @@ library ("pl_plat_2__ss_100C_1v60") {
                 rise_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0120338560, 0.0141015360, 0.0221287840, 0.0534147040, 0.1765030240",  \
-                        "0.0119250400, 0.0139935680, 0.0220231680, 0.0532991680, 0.1763921280",  \
-                        "0.0114640640, 0.0135309760, 0.0215621120, 0.0528213120, 0.1759203520",  \
-                        "0.0108079840, 0.0128734560, 0.0208988640, 0.0521255840, 0.1752113440",  \
-                        "0.0107148160, 0.0127690240, 0.0207586720, 0.0519234720, 0.1750377120");
+                    values ("0.0120342720, 0.0141019520, 0.0221290560, 0.0534029760, 0.1763306560",  \
+                        "0.0119253760, 0.0139939200, 0.0220233600, 0.0532886400, 0.1762260800",  \
+                        "0.0114642080, 0.0135311360, 0.0215621120, 0.0528128320, 0.1757637120",  \
+                        "0.0108080320, 0.0128734880, 0.0208989120, 0.0521197120, 0.1750689920",  \
+                        "0.0107148320, 0.0127690400, 0.0207587040, 0.0519209440, 0.1749257440");
                 }
                 fall_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0429076960, 0.0411462560, 0.0339836960, 0.0042089760, -0.1181750240",  \
-                        "0.0429658240, 0.0412013440, 0.0340424640, 0.0042027840, -0.1181936960",  \
-                        "0.0448536480, 0.0430869280, 0.0359011680, 0.0060349280, -0.1163881120",  \
-                        "0.0558963520, 0.0541253120, 0.0469240320, 0.0170142720, -0.1053388480",  \
-                        "0.0874821440, 0.0856763840, 0.0783605440, 0.0483645440, -0.0738480960");
+                    values ("0.0427566400, 0.0410550400, 0.0339692800, 0.0042172800, -0.1181140800",  \
+                        "0.0428354560, 0.0411208960, 0.0340303360, 0.0042106560, -0.1181291840",  \
+                        "0.0447659360, 0.0430328160, 0.0358928160, 0.0060416160, -0.1163127840",  \
+                        "0.0558583840, 0.0541020640, 0.0469206240, 0.0170201440, -0.1052313760",  \
+                        "0.0874778240, 0.0856736640, 0.0783600640, 0.0483671040, -0.0737399360");
                 }
             }
             internal_power () {
@@ -320,20 +320,20 @@ library ("pl_plat_2__ss_100C_1v60") {
                 rise_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0124860640, 0.0145489440, 0.0225723040, 0.0538303840, 0.1768966240",  \
-                        "0.0124577280, 0.0145215360, 0.0225480960, 0.0538048960, 0.1768688960",  \
-                        "0.0124007680, 0.0144659680, 0.0224933280, 0.0537483680, 0.1768173280",  \
-                        "0.0122652960, 0.0143325920, 0.0223647520, 0.0536137120, 0.1766993120",  \
-                        "0.0122160480, 0.0142815840, 0.0223179040, 0.0535683040, 0.1767222240");
+                    values ("0.0124881120, 0.0145508320, 0.0225741920, 0.0538180320, 0.1767180320",  \
+                        "0.0124567680, 0.0145205920, 0.0225471520, 0.0537906720, 0.1766919520",  \
+                        "0.0124108640, 0.0144760960, 0.0225034560, 0.0537472960, 0.1766660160",  \
+                        "0.0123096800, 0.0143770400, 0.0224092000, 0.0536533600, 0.1766125600",  \
+                        "0.0122809280, 0.0143463840, 0.0223827040, 0.0536323040, 0.1767414240");
                 }
                 fall_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0430633440, 0.0413271840, 0.0342022240, 0.0043743840, -0.1180547360",  \
-                        "0.0429983360, 0.0412581760, 0.0341373760, 0.0043144960, -0.1181178240",  \
-                        "0.0428227680, 0.0410602080, 0.0338782880, 0.0040061280, -0.1184223520",  \
-                        "0.0455325920, 0.0437597920, 0.0365487520, 0.0066265120, -0.1158139680",  \
-                        "0.0539204640, 0.0521425440, 0.0449060640, 0.0149350240, -0.1074864160");
+                    values ("0.0429077920, 0.0412306720, 0.0341873120, 0.0043740320, -0.1180250080",  \
+                        "0.0428581920, 0.0411713120, 0.0341239520, 0.0043140320, -0.1180880480",  \
+                        "0.0427295360, 0.0410026560, 0.0338693760, 0.0040058560, -0.1183957440",  \
+                        "0.0455079200, 0.0437444000, 0.0365463200, 0.0066263200, -0.1158000800",  \
+                        "0.0539201440, 0.0521423840, 0.0449060640, 0.0149350240, -0.1074859360");
                 }
             }
         }

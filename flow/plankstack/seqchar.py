@@ -9,6 +9,14 @@ pl_pgen_1). Everything else of the flow is characterise's: the extracted R+C net
 (corners.yaml liberty:), the library header, and the leakage convention of
 plankstack.tools (VDD x the current returned through the ground pins, gmin 1e-21 S).
 
+Time per corner (one ngspice session, one thread; measured with six sessions at once
+on an 8-core machine that was also running other work): pl_plat_2 190-200 s (tt 195,
+ss 200, ff 190; 1.5 M time points), pl_pgen_1 64-69 s (0.4 M); before the constraint
+runs got windows of their own (below), 5 ps steps and a bisection count set by
+RESOLUTION_PS, 800-880 s (7.9 M points) and ~240 s (1.4 M). Most of the latch's time
+is now its delay tables (characterise's time steps, 0.27 ps at the smallest load) and
+its 100 setup / hold bisections (about 1300 runs of 0.5 to 6 ns).
+
 Stimuli are linear ramps whose 20-80 % time is the index value; delays are 50 % to
 50 %, transitions the output's 20-80 % time, as for the combinational cells. Times of
 the control script's bisections are in ns.
@@ -25,20 +33,38 @@ function IQ, pin P `clock : true`.
 - D setup_falling and hold_falling against P's falling edge: tables
   index_1 = D's transition, index_2 = P's transition (template vio_5_5);
   rise_constraint for D rising, fall_constraint for D falling; Q loaded with
-  index_2[CONSTRAINT_LOAD] of the delay index (0.008 pF). Each point is a bisection of
-  BISECT_STEPS halvings of a bracket whose ends are checked (the passing end passes,
-  the failing end fails), the result the passing end; the resolution is the bracket
-  over 2^BISECT_STEPS (0.4 to 2 ps).
+  index_2[CONSTRAINT_LOAD] of the delay index (0.008 pF). Each point is a bisection
+  (bisect) of a bracket whose ends are checked (the passing end passes, the failing
+  end fails), the result the passing end; it halves the bracket
+  ceil(log2(width / RESOLUTION_PS)) times (a count, fixed by the bracket before the
+  first halving: 10 to 13 here), so every result is within RESOLUTION_PS = 1 ps above
+  the boundary (checked after the run: each bracket ends at most 1 ps wide).
+  Each run is a window of its own (constraint_body): from the operating point with
+  P = 1 and D at the old value (Q = old), the earlier of the D and P edges begins at
+  T0 and the run ends a tail after the later of the edges' ends (and, for setup, Q's
+  deadline): HOLD_TAIL = 2 ns for hold, SETUP_TAIL = 1 ns for setup; time steps of at
+  most CONSTRAINT_TMAX_PS = 5 ps (ngspice's breakpoint rule steps a ramp in at least
+  ten). All measured at ss, where the latch resolves slowest: a hold_falling result
+  moved 0.8 ps between a 2 and a 3 ns tail and not at all between 3 and 5 ns (a 1 ns
+  tail moved it 6 ps: Q droops past SETTLED_PCT late); every one of the 50 setup
+  results is the same with a 1, 2 or 3 ns tail; 5 ps steps against 2 ps steps with
+  ramp / 20 on the fastest ramp (the earlier characterisation): within 2.2 ps over
+  all 100 setup / hold points (20 ps steps: 20 ps off).
   setup: D's 50 % crossing s before P's falling 50 % crossing; passes when Q crosses
   50 % no later than PUSHOUT x the D-to-Q delay (D well ahead, the same slew and load:
   the D-to-Q table) after D's 50 % crossing, and Q ends within SETTLED_PCT of the new
-  value (the stored node kept it).
+  value (the stored node kept it). Bracket: fails where D's edge begins SETUP_MARGIN
+  (0.1 ns) after P's ends; passes where D's edge ends PUSHOUT x the D-to-Q delay +
+  SETUP_MARGIN before P's begins.
   hold: D's new value arrives h after P's falling 50 % crossing; passes when Q never
-  leaves the held value by more than SETTLED_PCT of VDD and ends there.
+  leaves the held value by more than SETTLED_PCT of VDD, to the run's end. Bracket:
+  the setup bracket's ends mirrored (passes where D's edge begins SETUP_MARGIN after
+  P's ends).
 - P min_pulse_width (rise_constraint of a timing group of P itself, related_pin P,
   template mpw_5 over P's transition): the narrowest P pulse (50 % to 50 %) that
-  writes a new D into the latch so that Q ends within SETTLED_PCT of it, the larger
-  of writing 1 and writing 0; a bisection like the above. Its floor is the narrowest
+  writes a new D into the latch so that Q ends (HOLD_TAIL after the pulse)
+  within SETTLED_PCT of it, the larger of writing 1 and writing 0; a bisection like
+  the above between P's ramp and P's ramp + MPW_SPAN. Its floor is the narrowest
   full-swing pulse of that ramp (20-80 % ramps each side, no flat top).
 - Internal power: pin D (D toggling while P = 0, Q unchanged) and pin P (P toggling
   with D = Q), each rise_power / fall_power over input transition (power_inputs_1_5);
@@ -52,8 +78,10 @@ function IQ, pin P `clock : true`.
   that its last point is the operating point on that side; its current must agree
   within LEAK_STEADY with the point LEAK_STEADY_POINTS before it, and Q must be at
   the held level. cell_leakage_power is the plain mean.
-- Capacitances as characterise: D and P at (index_1[1], index_2[2]) of the D-to-Q
-  and P-to-Q runs.
+- Capacitances as characterise (pincap_points): the ramp-window charge of D and P in
+  the D-to-Q and P-to-Q runs at load index_2[2], interpolated at the SDC's input
+  transition between the index slews around it, over VDD; CLK's likewise from its
+  rise (CLK-rise runs) and its fall (CLK-fall runs).
 
 A pulse generator (pins CLK clock, P output pulse), as the kit describes a clock
 cell: pin CLK `clock : true`; pin P has no function, `pulse_clock :
@@ -75,10 +103,17 @@ The pulse width is cell_fall - cell_rise.
 - CLK min_pulse_width (rise_constraint: high, fall_constraint: low, over CLK's
   transition): high, the shortest CLK high time after which P's pulse (its integral
   of v(P)) is still at least MPW_AREA of the pulse with CLK held high; low, the
-  shortest CLK low time after which the next pulse is at least MPW_AREA of it.
+  shortest CLK low time after which the next pulse is at least MPW_AREA of it. Runs,
+  time steps and resolution as the latch's constraints; each run ends PULSE_WAIT
+  after CLK's last edge.
+- The CLK-rise runs (the delay tables) end PULSE_WAIT (2 ns) + SETTLE after CLK's
+  ramp, P checked low there within SETTLED_FRACTION; CLK's fall is a run of its own,
+  from the operating point with CLK = 1 (the pulse done, the chain settled: the cell
+  is combinational, its operating point unique), RESET_WAIT (2 ns) long, where P must
+  stay low.
 - Internal power: P related CLK, rise_power the supply energy from CLK's rise to P's
-  falling 50 % crossing, fall_power from there until CLK falls, each minus C V^2 / 2;
-  pin CLK fall_power, the energy of CLK falling (P stays low).
+  falling 50 % crossing, fall_power from there until the end of the CLK-rise run,
+  each minus C V^2 / 2; pin CLK fall_power, the energy of CLK falling (P stays low).
 - Leakage per state: CLK = 0 and CLK = 1, operating points.
 """
 import itertools
@@ -92,7 +127,6 @@ from . import characterise as C
 from . import liberty as L
 from . import tools
 
-BISECT_STEPS = 12           # halvings of each constraint bisection (a count)
 MAXCAP_STEPS = 8            # halvings of the pulse generator's max_capacitance search
 PUSHOUT = 1.10              # setup: D-to-Q delay allowed 10 % above the delay with D well ahead
 SETTLED_PCT = 10.0          # a stored / reached level: within 10 % of VDD
@@ -107,10 +141,16 @@ T0 = 0.05                   # ns, first edge
 GAP = 0.2                   # ns between one input's edge ending and the next one's start
 SETTLE = 0.5                # ns, plus SETTLE_PER_PF x load, after an output edge
 SETTLE_PER_PF = 40.0
-LATCH_SETTLE = 1.5          # ns, the latch's (its D-to-Q fall is 0.52 ns at ss into 0.5 fF)
-PULSE_WAIT = 3.0            # ns after CLK rises before it falls (the pulse is done)
-RESET_WAIT = 4.0            # ns after CLK falls (the delay chain is reset)
-CONSTRAINT_TMAX_PS = 2.0    # largest time step of constraint runs (also ramp/20)
+LATCH_SETTLE = 1.0          # ns, the latch's (its D-to-Q fall is 0.52 ns at ss into 0.5 fF; Q's
+                            # levels before each edge are checked within SETTLED_FRACTION)
+PULSE_WAIT = 2.0            # ns after CLK rises before it falls (the pulse is done: checked)
+RESET_WAIT = 2.0            # ns after CLK falls (the delay chain is reset)
+CONSTRAINT_TMAX_PS = 5.0    # largest time step of constraint runs (constraint_tmax)
+RESOLUTION_PS = 1.0         # every bisection ends with its bracket at most this wide
+SETUP_MARGIN = 0.1          # ns: the setup / hold brackets' ends (constraint_body)
+SETUP_TAIL = 1.0            # ns a setup run goes on after its last edge or deadline
+HOLD_TAIL = 2.0             # ns a hold or min_pulse_width run goes on after its last edge
+MPW_SPAN = 0.5              # ns: the latch's min_pulse_width bracket, P's ramp + this
 
 VIO = "vio_{n}_{n}"
 MPW = "mpw_{n}"
@@ -179,20 +219,31 @@ def tran(tmax_ns, tend_ns):
 
 
 def bisect(tag, lo, hi, body):
-    """Bisection of `bis_x` (ns) between lo (fails) and hi (passes): the bracket's ends
-    first (printed tag_oklo, tag_okhi), then BISECT_STEPS halvings; prints tag_hi (the
-    passing end) and tag_lo. body: control lines that use the vector bis_x and set the
-    vector ok (1 = passes)."""
+    """Bisection of `bis_x` (ns) between lo (fails) and hi (passes), each a number or a
+    control expression (may use $variables): the bracket's ends first (printed tag_oklo,
+    tag_okhi), then as many halvings as take the bracket to RESOLUTION_PS or less,
+    ceil(log2(width / RESOLUTION_PS)) (a count, computed once from the bracket; at
+    least one); prints tag_hi (the passing end), tag_lo and tag_n (the count). body:
+    control lines that use the vector bis_x and set the vector ok (1 = passes)."""
     lo, hi = (v if isinstance(v, str) else n(v) for v in (lo, hi))
-    lines = [f"* bisection {tag}"]
-    for end, v in (("hi", hi), ("lo", lo)):
+    lines = [f"* bisection {tag}"] + _control_vars([("bis_lo", lo), ("bis_hi", hi)])
+    for end, v in (("hi", "$bis_hi"), ("lo", "$bis_lo")):
         lines += [f"let bis_x = {v}"] + body + [f"echo {tag}_ok{end} = $&ok", "destroy all"]
-    lines += [f"set bis_lo = {lo}", f"set bis_hi = {hi}", f"repeat {BISECT_STEPS}",
+    lines += [f"let bis_n = ceil(log(($bis_hi - $bis_lo) / {n(RESOLUTION_PS / 1000)}) / log(2))",
+              "if bis_n < 1", "  let bis_n = 1", "end", f"echo {tag}_n = $&bis_n", "repeat $&bis_n",
               "  let bis_x = ($bis_lo + $bis_hi) / 2"]
     lines += ["  " + b for b in body]
     lines += ["  if ok > 0.5", '    set bis_hi = "$&bis_x"', "  else", '    set bis_lo = "$&bis_x"', "  end",
               "  destroy all", "end", f"echo {tag}_hi = $bis_hi", f"echo {tag}_lo = $bis_lo"]
     return lines
+
+
+def vmax(*xs):
+    """Control expression: the largest of the expressions xs."""
+    out = xs[0]
+    for x in xs[1:]:
+        out = f"(({out}) + ({x}) + abs(({out}) - ({x}))) / 2"
+    return out
 
 
 def _control_vars(pairs):
@@ -247,6 +298,66 @@ def _op_state(tag, state, vdd, out):
     ctl = [hold(p, vdd * v) for p, v in state.items()]
     return ctl + ["op", f"let {tag}_p = {n(vdd)} * i(vgnd)", f"print {tag}_p",
                   f"let {tag}_q = v({node(out)})", f"print {tag}_q", "destroy all"]
+
+
+def constraint_tmax(ramp_ns, ramp_rule=False):
+    """Largest time step (ns) of a constraint run: CONSTRAINT_TMAX_PS (ngspice's own
+    breakpoint rule steps each input ramp in at least ten: its first step after a
+    breakpoint is at most a tenth of the time to the next); with ramp_rule, no more than
+    ramp / RAMP_STEPS either."""
+    if ramp_rule:
+        return min(ramp_ns / C.RAMP_STEPS, CONSTRAINT_TMAX_PS / 1000)
+    return CONSTRAINT_TMAX_PS / 1000
+
+
+def constraint_body(kind, new, rd, rp, ref, tmax, vdd, D, P, Q):
+    """A setup (kind "su") or hold ("ho") run of D changing to `new` against P falling,
+    as a bisection body in bis_x (ns): (failing end, passing end, control lines). rd, rp:
+    the D and P ramps (ns); ref: the control expression of the D-to-Q delay with D well
+    ahead at D's slew and this load (ns). The window starts with the earlier of the two
+    edges at T0 (P high before: Q = old at the operating point) and ends
+    SETUP_TAIL (setup) or HOLD_TAIL (hold) after the later of the edges' ends and, for
+    setup, Q's deadline.
+
+    setup: bis_x = t(P 50 % fall) - t(D 50 %); passes when Q has crossed 50 % by
+      PUSHOUT x ref after D's 50 % crossing and ends within SETTLED_PCT of VDD of the new
+      value. Bracket: fails where D's edge begins SETUP_MARGIN after P's ends, passes
+      where D's edge ends PUSHOUT x ref + SETUP_MARGIN before P's begins.
+    hold: bis_x = t(D 50 %) - t(P 50 % fall); passes when Q never leaves the old value
+      by more than SETTLED_PCT of VDD. Bracket: passes where D's edge begins
+      SETUP_MARGIN after P's ends, fails where D's edge ends PUSHOUT x ref +
+      SETUP_MARGIN before P's begins."""
+    old = 1 - new
+    half = (rd + rp) / 2
+    q = f"v({node(Q)})"
+    far = f"{n(half + SETUP_MARGIN)} + {PUSHOUT} * {ref}"
+    tran_line = f"tran {n(tmax * 1e-9)} $&t_e 0 {n(tmax * 1e-9)}"
+    d_pwl = set_input(D, [(0, vdd * old), ("$&t_da", vdd * old), ("$&t_db", vdd * new)])
+    p_pwl = set_input(P, [(0, vdd), ("$&t_pa", vdd), ("$&t_pb", 0)])
+    edges = [t_expr("t_da", f"b_td - {n(rd / 2)}"), t_expr("t_db", f"b_td + {n(rd / 2)}"),
+             t_expr("t_pa", f"b_tp - {n(rp / 2)}"), t_expr("t_pb", f"b_tp + {n(rp / 2)}")]
+    if kind == "su":
+        lo, hi = f"-{n(half + SETUP_MARGIN)}", far
+        body = [f"let b_td = {n(T0 + rd / 2)} + {vmax('0', f'{n((rp - rd) / 2)} - bis_x')}",
+                "let b_tp = b_td + bis_x", f"let b_tc = b_td + {PUSHOUT} * {ref}",
+                t_expr("t_c", "b_tc"),
+                t_expr("t_e", f"{vmax(f'b_td + {n(rd / 2)}', f'b_tp + {n(rp / 2)}', 'b_tc')} + {n(SETUP_TAIL)}")]
+        ok_c = f"(qc gt {n(vdd / 2)})" if new else f"(qc lt {n(vdd / 2)})"
+        ok_e = (f"(qe gt {n(vdd * (1 - SETTLED_PCT / 100))})" if new else
+                f"(qe lt {n(vdd * SETTLED_PCT / 100)})")
+        body += edges + [d_pwl, p_pwl, tran_line, f"meas tran qc find {q} at=$&t_c",
+                         f"let qe = {q}[length({q}) - 1]", f"let ok = {ok_c} and {ok_e}"]
+    else:
+        lo, hi = f"-({far})", n(half + SETUP_MARGIN)
+        body = [f"let b_tp = {n(T0 + rp / 2)} + {vmax('0', f'{n((rd - rp) / 2)} - bis_x')}",
+                "let b_td = b_tp + bis_x",
+                t_expr("t_e", f"{vmax(f'b_td + {n(rd / 2)}', f'b_tp + {n(rp / 2)}')} + {n(HOLD_TAIL)}")]
+        if old:
+            meas, ok = f"meas tran qx min {q} from=0 to=$&t_e", f"(qx gt {n(vdd * (1 - SETTLED_PCT / 100))})"
+        else:
+            meas, ok = f"meas tran qx max {q} from=0 to=$&t_e", f"(qx lt {n(vdd * SETTLED_PCT / 100)})"
+        body += edges + [d_pwl, p_pwl, tran_line, meas, f"let ok = {ok}"]
+    return lo, hi, body
 
 
 def latch_deck(cell, cor, seq, conv):
@@ -308,8 +419,8 @@ def latch_deck(cell, cor, seq, conv):
         for j, c in enumerate(l_idx):
             r = ramp(s, lib)
             settle = LATCH_SETTLE + SETTLE_PER_PF * c
-            ta = T0
-            tb = ta + r + GAP
+            ta = T0                 # P's first fall (not measured) with the ramp r1
+            tb = ta + r1 + GAP
             tc = tb + r1 + GAP
             td = tc + r + settle
             te = td + r + GAP
@@ -320,7 +431,7 @@ def latch_deck(cell, cor, seq, conv):
             plan.windows[t] = (r, c, tmax)
             vd, vl, vu = (vdd * lib[k] / 100 for k in ("delay_threshold_pct", "slew_lower_pct", "slew_upper_pct"))
             ctl += [f"alter cload_{Q.lower()} = {n(c * 1e-12)}",
-                    set_input(P, [(0, vdd), (ta, vdd), (ta + r, 0), (tc, 0), (tc + r, vdd), (td, vdd), (td + r, 0),
+                    set_input(P, [(0, vdd), (ta, vdd), (ta + r1, 0), (tc, 0), (tc + r, vdd), (td, vdd), (td + r, 0),
                                   (tf, 0), (tf + r, vdd)]),
                     set_input(D, [(0, 0), (tb, 0), (tb + r1, vdd), (te, vdd), (te + r1, 0)]),
                     tran(tmax, tg),
@@ -368,79 +479,39 @@ def latch_deck(cell, cor, seq, conv):
     for i, sd in enumerate(s_idx):
         for j, sp in enumerate(s_idx):
             rd, rp = ramp(sd, lib), ramp(sp, lib)
-            tmax = min(min(rd, rp) / C.RAMP_STEPS, CONSTRAINT_TMAX_PS / 1000)
+            tmax = constraint_tmax(min(rd, rp))
             for edge in ("rise", "fall"):
                 new = 1 if edge == "rise" else 0
-                old = 1 - new
-                # the D-to-Q delay with D well ahead (the D-to-Q table at this slew and this
-                # load, ns): the brackets and windows leave room for twice it
-                ref = f"$ref_{edge}{i}"
-                qend = f"v({node(Q)})"
-                # setup: s = t(P 50 % fall) - t(D 50 %)
-                lo = -(rd + rp) / 2 - 0.3
-                tag = f"su{edge[0]}{i}_{j}"
-                plan.brackets[tag] = (n(lo), f"{n((rd + rp) / 2 + 0.5)} + 2 x {ref}")
-                pre = _control_vars([("bx_hi", f"{n((rd + rp) / 2 + 0.5)} + 2 * {ref}"),
-                                     ("bx_tp", f"{n(T0 + rd / 2)} + $bx_hi"),
-                                     ("bx_tend", f"($bx_tp + {n(-lo + rd + rp + 0.5)} + 2 * {ref}) * 1e-9"),
-                                     ("bx_tq", "$bx_tend * 0.9999"),
-                                     ("bx_pa", f"($bx_tp - {n(rp / 2)}) * 1e-9"),
-                                     ("bx_pb", f"($bx_tp + {n(rp / 2)}) * 1e-9")])
-                ok_end = (f"(qe gt {n(vdd * (1 - SETTLED_PCT / 100))})" if new else
-                          f"(qe lt {n(vdd * SETTLED_PCT / 100)})")
-                ok_chk = f"(qc gt {n(vdd / 2)})" if new else f"(qc lt {n(vdd / 2)})"
-                body = [t_expr("t_a", f"$bx_tp - bis_x - {n(rd / 2)}"), t_expr("t_b", f"$bx_tp - bis_x + {n(rd / 2)}"),
-                        t_expr("t_c", f"$bx_tp - bis_x + {PUSHOUT} * {ref}"),
-                        set_input(D, [(0, vdd * old), ("$&t_a", vdd * old), ("$&t_b", vdd * new)]),
-                        set_input(P, [(0, vdd), ("$bx_pa", vdd), ("$bx_pb", 0)]),
-                        f"tran {n(tmax * 1e-9)} $bx_tend 0 {n(tmax * 1e-9)}",
-                        f"meas tran qc find {qend} at=$&t_c",
-                        f"meas tran qe find {qend} at=$bx_tq",
-                        f"let ok = {ok_chk} and {ok_end}"]
-                ctl += pre + bisect(tag, n(lo), "$bx_hi", body)
-                # hold: h = t(D 50 %) - t(P 50 % fall); Q must keep the old value
-                hi = (rd + rp) / 2 + 0.5
-                tag = f"ho{edge[0]}{i}_{j}"
-                plan.brackets[tag] = (f"{n(-(rd + rp) / 2 - 0.5)} - 2 x {ref}", n(hi))
-                pre = _control_vars([("bx_lo", f"{n(-(rd + rp) / 2 - 0.5)} - 2 * {ref}"),
-                                     ("bx_tp", f"{n(T0 + rd / 2 + rp / 2)} - ($bx_lo)"),
-                                     ("bx_tend", f"($bx_tp + {n(hi + rd + 0.5)} + 2 * {ref}) * 1e-9"),
-                                     ("bx_pa", f"($bx_tp - {n(rp / 2)}) * 1e-9"),
-                                     ("bx_pb", f"($bx_tp + {n(rp / 2)}) * 1e-9")])
-                if old:
-                    ok = f"(qx gt {n(vdd * (1 - SETTLED_PCT / 100))})"
-                    meas = f"meas tran qx min {qend} from=0 to=$bx_tend"
-                else:
-                    ok = f"(qx lt {n(vdd * SETTLED_PCT / 100)})"
-                    meas = f"meas tran qx max {qend} from=0 to=$bx_tend"
-                body = [t_expr("t_a", f"$bx_tp + bis_x - {n(rd / 2)}"), t_expr("t_b", f"$bx_tp + bis_x + {n(rd / 2)}"),
-                        set_input(D, [(0, vdd * old), ("$&t_a", vdd * old), ("$&t_b", vdd * new)]),
-                        set_input(P, [(0, vdd), ("$bx_pa", vdd), ("$bx_pb", 0)]),
-                        f"tran {n(tmax * 1e-9)} $bx_tend 0 {n(tmax * 1e-9)}", meas, f"let ok = {ok}"]
-                ctl += pre + bisect(tag, "$bx_lo", n(hi), body)
+                ref = f"$ref_{edge}{i}"     # the D-to-Q delay, D well ahead (ns)
+                for kind in ("su", "ho"):
+                    tag = f"{kind}{edge[0]}{i}_{j}"
+                    lo, hi, body = constraint_body(kind, new, rd, rp, ref, tmax, vdd, D, P, Q)
+                    plan.brackets[tag] = (lo.replace("$", ""), hi.replace("$", ""))
+                    ctl += bisect(tag, lo, hi, body)
 
     # min_pulse_width of P: the narrowest pulse that writes a new D (1 and 0)
     ctl.append("* min_pulse_width of P")
     for j, sp in enumerate(s_idx):
         rp = ramp(sp, lib)
-        tmax = min(rp / C.RAMP_STEPS, CONSTRAINT_TMAX_PS / 1000)
+        tmax = constraint_tmax(rp)
         for new in (1, 0):
             old = 1 - new
+            # P falls (latch holds D = old), D takes the new value, then the pulse
             ta = T0
-            tb = ta + rp + GAP
-            tc = tb + r1 + GAP + rp / 2
-            lo, hi = rp + 0.001, rp + 1.5
-            tend = tc + hi + rp + 1.5
+            tb = ta + r1 + GAP
+            tc = tb + r1 + GAP + rp / 2          # the pulse's rising 50 % crossing
+            lo, hi = rp + 0.001, rp + MPW_SPAN
             tag = f"mpw{new}_{j}"
-            plan.brackets[tag] = (lo, hi)
+            plan.brackets[tag] = (n(lo), n(hi))
             ok = (f"(qe gt {n(vdd * (1 - SETTLED_PCT / 100))})" if new else f"(qe lt {n(vdd * SETTLED_PCT / 100)})")
             body = [t_expr("t_a", f"{n(tc + rp / 2)}"), t_expr("t_b", f"{n(tc - rp / 2)} + bis_x"),
                     t_expr("t_c", f"{n(tc + rp / 2)} + bis_x"),
+                    t_expr("t_e", f"{n(tc + rp / 2 + HOLD_TAIL)} + bis_x"),
                     set_input(D, [(0, vdd * old), (tb, vdd * old), (tb + r1, vdd * new)]),
-                    set_input(P, [(0, vdd), (ta, vdd), (ta + rp, 0), (tc - rp / 2, 0), ("$&t_a", vdd),
+                    set_input(P, [(0, vdd), (ta, vdd), (ta + r1, 0), (tc - rp / 2, 0), ("$&t_a", vdd),
                                   ("$&t_b", vdd), ("$&t_c", 0)]),
-                    tran(tmax, tend),
-                    f"meas tran qe find v({node(Q)}) at={n(tend * 1e-9 * 0.9999)}", f"let ok = {ok}"]
+                    f"tran {n(tmax * 1e-9)} $&t_e 0 {n(tmax * 1e-9)}",
+                    f"let qe = v({node(Q)})[length(v({node(Q)})) - 1]", f"let ok = {ok}"]
             ctl += bisect(tag, lo, hi, body)
     plan.deck = _deck(cell, cor, ctl)
     return plan
@@ -466,24 +537,21 @@ def pulser_deck(cell, cor, seq, conv):
             settle = SETTLE + SETTLE_PER_PF * c
             ta = T0
             tb = ta + r + PULSE_WAIT + settle
-            te = tb + r + RESET_WAIT
             tmax = min(r / C.RAMP_STEPS, C.TMAX_NS + C.TMAX_NS_PER_PF * c)
             t = f"pg{i}_{j}"
             plan.windows[t] = (r, c, tmax)
+            # CLK rises (from CLK = 0, an operating point) and stays high until P's pulse is done
             ctl += [f"alter cload_{P.lower()} = {n(c * 1e-12)}",
-                    set_input(K, [(0, 0), (ta, 0), (ta + r, vdd), (tb, vdd), (tb + r, 0)]), tran(tmax, te),
+                    set_input(K, [(0, 0), (ta, 0), (ta + r, vdd)]), tran(tmax, tb),
                     f"meas tran {t}_pk max v({node(P)}) from={n(ta * 1e-9)} to={n(tb * 1e-9)}",
-                    f"meas tran {t}_pz max v({node(P)}) from={n(tb * 1e-9)} to={n(te * 1e-9)}",
                     f"meas tran {t}_l0 find v({node(P)}) at={n(ta * 1e-9)}",
-                    f"meas tran {t}_l1 find v({node(P)}) at={n(tb * 1e-9)}",
+                    f"let {t}_l1 = v({node(P)})[length(v({node(P)})) - 1]", f"print {t}_l1",
                     f"meas tran {t}_d1 trig v({node(K)}) val={n(vd)} rise=1 targ v({node(P)}) val={n(vd)} rise=1",
                     f"meas tran {t}_d2 trig v({node(K)}) val={n(vd)} rise=1 targ v({node(P)}) val={n(vd)} fall=1",
                     f"meas tran {t}_tf when v({node(P)})={n(vd)} fall=1",
                     f"meas tran {t}_q1 integ i(vvdd) from={n(ta * 1e-9)} to=$&{t}_tf",
                     f"meas tran {t}_q2 integ i(vvdd) from=$&{t}_tf to={n(tb * 1e-9)}",
-                    f"meas tran {t}_q3 integ i(vvdd) from={n(tb * 1e-9)} to={n(te * 1e-9)}",
                     f"meas tran {t}_qi1 integ i(vin_{K.lower()}) from={n(ta * 1e-9)} to={n((ta + r) * 1e-9)}",
-                    f"meas tran {t}_qi2 integ i(vin_{K.lower()}) from={n(tb * 1e-9)} to={n((tb + r) * 1e-9)}",
                     f"meas tran {t}_area integ v({node(P)}) from={n(ta * 1e-9)} to={n(tb * 1e-9)}"]
             if j == CONSTRAINT_LOAD:
                 ctl.append(f"set area{i} = \"$&{t}_area\"")
@@ -491,6 +559,14 @@ def pulser_deck(cell, cor, seq, conv):
                     f"  meas tran {t}_s1 trig v({node(P)}) val={n(vl)} rise=1 targ v({node(P)}) val={n(vu)} rise=1",
                     f"  meas tran {t}_s2 trig v({node(P)}) val={n(vu)} fall=1 targ v({node(P)}) val={n(vl)} fall=1",
                     "end", "destroy all"]
+            # CLK falls from CLK = 1 (an operating point: the pulse done, the delay chain
+            # settled) and the chain resets: P must stay low
+            te = T0 + r + RESET_WAIT
+            ctl += [set_input(K, [(0, vdd), (T0, vdd), (T0 + r, 0)]), tran(constraint_tmax(r, ramp_rule=True), te),
+                    f"meas tran {t}_pz max v({node(P)}) from=0 to={n(te * 1e-9)}",
+                    f"meas tran {t}_q3 integ i(vvdd) from={n(T0 * 1e-9)} to={n(te * 1e-9)}",
+                    f"meas tran {t}_qi2 integ i(vin_{K.lower()}) from={n(T0 * 1e-9)} to={n((T0 + r) * 1e-9)}",
+                    "destroy all"]
 
     # max_capacitance: the largest load whose pulse still reaches FULL_SWING, at every index slew
     ctl.append("* max_capacitance of P: the pulse's full swing")
@@ -508,33 +584,38 @@ def pulser_deck(cell, cor, seq, conv):
         plan.brackets[tag] = (l_idx[-2], l_idx[-1])
         ctl += _load_search(tag, body, l_idx)
 
-    # CLK min pulse widths, Q loaded with index_2[CONSTRAINT_LOAD]
+    # CLK min pulse widths, P loaded with index_2[CONSTRAINT_LOAD]; each run starts from
+    # CLK = 0 (an operating point) with CLK's first edge at T0 and ends PULSE_WAIT after
+    # CLK's last edge (the pulse is done)
     c = l_idx[CONSTRAINT_LOAD]
     ctl += ["* CLK min_pulse_width", f"alter cload_{P.lower()} = {n(c * 1e-12)}"]
     for i, s in enumerate(s_idx):
         r = ramp(s, lib)
-        tmax = min(r / C.RAMP_STEPS, CONSTRAINT_TMAX_PS / 1000)
+        tmax = constraint_tmax(r)
         tc = T0 + r / 2
-        # high: CLK 50 % rise at tc, 50 % fall at tc + w
+        # high: CLK 50 % rise at tc, 50 % fall at tc + w; P's whole pulse counts
         lo, hi = r + 0.001, r + PULSE_WAIT
-        tend = tc + hi + r + RESET_WAIT
         tag = f"mph{i}"
-        plan.brackets[tag] = (lo, hi)
+        plan.brackets[tag] = (n(lo), n(hi))
         body = [t_expr("t_a", f"{n(tc - r / 2)} + bis_x"), t_expr("t_b", f"{n(tc + r / 2)} + bis_x"),
+                t_expr("t_e", f"{n(tc + r / 2 + PULSE_WAIT)} + bis_x"),
                 set_input(K, [(0, 0), (tc - r / 2, 0), (tc + r / 2, vdd), ("$&t_a", vdd), ("$&t_b", 0)]),
-                tran(tmax, tend), f"meas tran ar integ v({node(P)}) from=0 to={n(tend * 1e-9)}",
+                f"tran {n(tmax * 1e-9)} $&t_e 0 {n(tmax * 1e-9)}",
+                f"meas tran ar integ v({node(P)}) from=0 to=$&t_e",
                 f"let ok = (ar ge {MPW_AREA} * $area{i})"]
         ctl += bisect(tag, lo, hi, body)
-        # low: CLK high for PULSE_WAIT, low for w, high again; the second pulse counts
+        # low: CLK high for PULSE_WAIT (the first pulse done), low for w, high again; the
+        # second pulse counts
         tf = tc + r + PULSE_WAIT
         lo, hi = r + 0.001, r + RESET_WAIT
-        tend = tf + hi + r + PULSE_WAIT
         tag = f"mpl{i}"
-        plan.brackets[tag] = (lo, hi)
+        plan.brackets[tag] = (n(lo), n(hi))
         body = [t_expr("t_a", f"{n(tf - r / 2)} + bis_x"), t_expr("t_b", f"{n(tf + r / 2)} + bis_x"),
+                t_expr("t_e", f"{n(tf + r / 2 + PULSE_WAIT)} + bis_x"),
                 set_input(K, [(0, 0), (tc - r / 2, 0), (tc + r / 2, vdd), (tf - r / 2, vdd), (tf + r / 2, 0),
                               ("$&t_a", 0), ("$&t_b", vdd)]),
-                tran(tmax, tend), f"meas tran ar integ v({node(P)}) from={n((tf + r / 2) * 1e-9)} to={n(tend * 1e-9)}",
+                f"tran {n(tmax * 1e-9)} $&t_e 0 {n(tmax * 1e-9)}",
+                f"meas tran ar integ v({node(P)}) from={n((tf + r / 2) * 1e-9)} to=$&t_e",
                 f"let ok = (ar ge {MPW_AREA} * $area{i})"]
         ctl += bisect(tag, lo, hi, body)
     plan.deck = _deck(cell, cor, ctl)
@@ -605,12 +686,28 @@ class Reader:
                     f"{tag}: transition {s:.4g} ns spans fewer than {C.MIN_STEPS_PER_TRANSITION} steps of {tmax:.3g} ns")
         return s
 
-    def bisection(self, tag, need_fail=True):
+    def bisection(self, tag, need_fail=True, resolution=True):
         okhi, oklo = self(f"{tag}_okhi"), self(f"{tag}_oklo")
         self.expect(okhi > 0.5, f"bisection {tag}: the bracket's passing end {self.plan.brackets[tag][1]} fails")
         if need_fail:
             self.expect(oklo < 0.5, f"bisection {tag}: the bracket's failing end {self.plan.brackets[tag][0]} passes")
-        return self(f"{tag}_hi"), oklo > 0.5
+        hi, lo = self(f"{tag}_hi"), self(f"{tag}_lo")
+        if resolution and not oklo > 0.5:
+            # the bracket's failing end failed: the halvings must have left it at most
+            # RESOLUTION_PS wide (a floor that passes leaves it at its floor)
+            self.expect(0 <= hi - lo <= RESOLUTION_PS / 1000 * (1 + 1e-6),
+                        f"bisection {tag}: the bracket ended {(hi - lo) * 1000:.4g} ps wide after "
+                        f"{self(f'{tag}_n'):.0f} halvings, not {RESOLUTION_PS} ps or less")
+        return hi, oklo > 0.5
+
+
+def _pin_cap(tab, vdd, conv):
+    """(rise, fall) capacitance (F) of the input whose ramps made the edges of tab
+    ({"rise"/"fall": grid of Edge}, its rising edge making "rise"): characterise's
+    convention, the ramp-window charge at the SDC's input transition, interpolated
+    between the index points around it (characterise.pincap_points), over VDD."""
+    (i0, i1), u, j = C.pincap_points(conv)
+    return tuple(((1 - u) * tab[e][i0][j].in_charge + u * tab[e][i1][j].in_charge) / vdd for e in ("rise", "fall"))
 
 
 def _grid(n1, n2):
@@ -668,9 +765,7 @@ def read_latch(plan, values, log_path, conv):
             cons[(kind, edge)] = g
     m["constraints"] = cons
     m["mpw"] = [max(R.bisection(f"mpw{new}_{j}", need_fail=False)[0] for new in (1, 0)) for j in range(n1)]
-    ci, cj = C.PINCAP_POINT
-    m["cap"] = {"D": (dq["rise"][ci][cj].in_charge / vdd, dq["fall"][ci][cj].in_charge / vdd),
-                "P": (pq["rise"][ci][cj].in_charge / vdd, pq["fall"][ci][cj].in_charge / vdd)}
+    m["cap"] = {"D": _pin_cap(dq, vdd, conv), "P": _pin_cap(pq, vdd, conv)}
     return m
 
 
@@ -706,7 +801,7 @@ def read_pulser(plan, values, log_path, conv):
     # max_capacitance: the pulse's full swing, the smaller of the two slews searched
     caps = []
     for i in (0, n1 - 1):
-        hi, _ = R.bisection(f"mc{i}")
+        hi, _ = R.bisection(f"mc{i}", resolution=False)      # MAXCAP_STEPS halvings
         caps.append(R(f"mc{i}_lo"))
     m["maxcap"] = min(caps) * 1e-12
     extrapolated = []
@@ -728,8 +823,7 @@ def read_pulser(plan, values, log_path, conv):
     m["pulse_clock"] = "rise_triggered_high_pulse"
     m["mpw_high"] = [R.bisection(f"mph{i}", need_fail=False)[0] for i in range(n1)]
     m["mpw_low"] = [R.bisection(f"mpl{i}", need_fail=False)[0] for i in range(n1)]
-    ci, cj = C.PINCAP_POINT
-    m["cap"] = {plan.seq.enable: (tab["rise"][ci][cj].in_charge / vdd, tab["fall"][ci][cj].in_charge / vdd)}
+    m["cap"] = {plan.seq.enable: _pin_cap(tab, vdd, conv)}
     return m
 
 
