@@ -81,8 +81,9 @@ from plankstack import characterise, datasheet, kit, kitchar, leakbench, paths, 
 
 FIXTURES = Path(__file__).resolve().parent / "fixtures"
 # Every core cell whose stick source names its nearest kit cell (read from the source,
-# so the list is known before anything is built).
-CELLS = [c for c in tools.core_cells() if tools.stick_line(c, "nearest")]
+# so the list is known before anything is built), less those whose report another
+# module owns (a latch's: plankstack.pair; test_report_owners below).
+CELLS = [c for c in tools.core_cells() if tools.stick_line(c, "nearest") and not datasheet.report_owner(c)]
 KIT_CELLS = sorted({tools.stick_line(c, "nearest") for c in CELLS})
 CHECKED = ("ours", "flow")          # the columns checked against this file's benches
 
@@ -500,6 +501,30 @@ def run_benches(sh, data):
 @pytest.fixture(scope="module")
 def benches(sh, built):
     return run_benches(sh, built["data"])
+
+
+def test_report_owners(tmp_path, monkeypatch):
+    """A cell whose output is a latch is left to plankstack.pair (no report here, and
+    asked for by name, refused); a pulse generator and a Boolean cell are this module's.
+    Read from the stick source: a copy whose output line says `latch` is left out, the
+    same copy saying `pulse` or nothing is not."""
+    assert datasheet.REPORT_OWNERS == {"latch": "plankstack.pair"}
+    kinds = {c: datasheet.output_kind(c) for c in tools.core_cells()}
+    assert "latch" in kinds.values() and "pulse" in kinds.values() and None in kinds.values(), kinds
+    for c, k in kinds.items():
+        assert (datasheet.report_owner(c) == "plankstack.pair") == (k == "latch"), (c, k)
+        if tools.stick_line(c, "nearest"):
+            assert (c in datasheet.datasheet_cells()) == (k != "latch"), (c, k)
+    latch = next(c for c, k in kinds.items() if k == "latch")
+    with pytest.raises(SystemExit):
+        datasheet.main([latch])
+    src = tmp_path / "src"
+    for line, owner in (("pin Q output latch D P", "plankstack.pair"), ("pin Q output pulse CLK", None),
+                        ("pin Q output function !A", None), ("pin Q output latchy", None)):
+        (src / "x").mkdir(parents=True, exist_ok=True)
+        (src / "x" / "x.stk").write_text(f"cell x\nclass core\n{line}\n")
+        monkeypatch.setattr(paths, "cell_src", lambda name: src / name)
+        assert datasheet.report_owner("x") == owner, line
 
 
 def test_every_datasheet_cell_is_tested():

@@ -2,7 +2,8 @@
 
 The cells are the library's core cells (found in cells/*/) whose stick source names
 their nearest sky130_fd_sc_hd cell (`nearest sky130_fd_sc_hd__nand4_4`, written into
-the cell summary as nearest_kit_cell); each gets reports/<cell>.md. Nothing here names
+the cell summary as nearest_kit_cell), less those whose report another module owns
+(REPORT_OWNERS: a latch's is plankstack.pair's); each gets reports/<cell>.md. Nothing here names
 a cell: every input pin, arc and input state is read from the cell summary, the
 Liberty files and the kit's own files.
 
@@ -343,9 +344,36 @@ def sheet(cell):
     return Sheet(cell, ins, outs, arcs, kit_cell, k_ins, k_outs, pin_map)
 
 
+# Reports another module writes, by the kind of the cell's output (its stick source's
+# `pin NAME output latch ...` or `pin NAME output pulse ...`, which plgen's summary marks
+# as latch / pulse): a latch is reported with the pulse generator that drives it, as a
+# pulsed-latch pair beside the kit's flip-flop, by plankstack.pair; this module writes
+# no report of such a cell, whatever its `nearest` line says.
+REPORT_OWNERS = {"latch": "plankstack.pair"}
+_OUTPUT_KIND = re.compile(r"^pin\s+\S+\s+output\s+(latch|pulse)\b", re.M)
+
+
+def output_kind(cell):
+    """latch, pulse or None (a Boolean function) of the cell's outputs, read from its
+    stick source (known before anything is built)."""
+    m = _OUTPUT_KIND.search((paths.cell_src(cell) / f"{cell}.stk").read_text())
+    return m.group(1) if m else None
+
+
+def report_owner(cell):
+    """The module that writes the cell's report, if not this one (REPORT_OWNERS)."""
+    return REPORT_OWNERS.get(output_kind(cell))
+
+
+def datasheet_cells():
+    """The core cells this module writes a report of: those whose stick source names
+    their nearest kit cell and whose report no other module owns (report_owner)."""
+    return [c for c in tools.core_cells() if tools.stick_line(c, "nearest") and report_owner(c) is None]
+
+
 def sheets():
-    """A Sheet for every core cell whose stick source names its nearest kit cell."""
-    return [sheet(c) for c in tools.core_cells() if tools.cell_summary(c).get("nearest_kit_cell")]
+    """A Sheet for every cell of datasheet_cells()."""
+    return [sheet(c) for c in datasheet_cells()]
 
 
 # ------------------------------------------------------------------ figures
@@ -912,6 +940,9 @@ def main(argv=None):
     ap.add_argument("--update", action="store_true",
                     help="also write the committed reports/<cell>.md")
     args = ap.parse_args(argv)
+    for c in args.cells:
+        if report_owner(c):
+            ap.error(f"{c}: its report is written by {report_owner(c)}, not here")
     todo = [sheet(c) for c in args.cells] if args.cells else sheets()
     corners = leakage_corners()
     kit_cells = sorted({s.kit_cell for s in todo})
