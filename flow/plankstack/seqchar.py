@@ -11,7 +11,8 @@ plankstack.tools (VDD x the current returned through the ground pins, gmin 1e-21
 
 Time per corner (one ngspice session, one thread; measured with six sessions at once
 on an 8-core machine that was also running other work): pl_plat_2 190-200 s (tt 195,
-ss 200, ff 190; 1.5 M time points), pl_pgen_1 64-69 s (0.4 M); before the constraint
+ss 200, ff 190; 1.5 M time points; 209-223 s with two sessions at once beside other
+helpers' simulations), pl_pgen_1 63-69 s (0.4 M); before the constraint
 runs got windows of their own (below), 5 ps steps and a bisection count set by
 RESOLUTION_PS, 800-880 s (7.9 M points) and ~240 s (1.4 M). Most of the latch's time
 is now its delay tables (characterise's time steps, 0.27 ps at the smallest load) and
@@ -47,9 +48,10 @@ function IQ, pin P `clock : true`.
   ten). All measured at ss, where the latch resolves slowest: a hold_falling result
   moved 0.8 ps between a 2 and a 3 ns tail and not at all between 3 and 5 ns (a 1 ns
   tail moved it 6 ps: Q droops past SETTLED_PCT late); every one of the 50 setup
-  results is the same with a 1, 2 or 3 ns tail; 5 ps steps against 2 ps steps with
-  ramp / 20 on the fastest ramp (the earlier characterisation): within 2.2 ps over
-  all 100 setup / hold points (20 ps steps: 20 ps off).
+  results is the same with a 1, 2 or 3 ns tail. Against a reference of 1 ps steps
+  (and ramp / 20 of the fastest ramp) with 4 ns tails, the committed ss tables are
+  within 1.8 ps at all 100 setup / hold points (mean 0.25 ps below), the earlier 2 ps
+  characterisation was within 1.5 ps; with 20 ps steps it was 20 ps off.
   setup: D's 50 % crossing s before P's falling 50 % crossing; passes when Q crosses
   50 % no later than PUSHOUT x the D-to-Q delay (D well ahead, the same slew and load:
   the D-to-Q table) after D's 50 % crossing, and Q ends within SETTLED_PCT of the new
