@@ -9,10 +9,11 @@ pl_pgen_1). Everything else of the flow is characterise's: the extracted R+C net
 (corners.yaml liberty:), the library header, and the leakage convention of
 plankstack.tools (VDD x the current returned through the ground pins, gmin 1e-21 S).
 
-Time per corner (one ngspice session, one thread; measured with six sessions at once
-on an 8-core machine that was also running other work): pl_plat_2 190-200 s (tt 195,
-ss 200, ff 190; 1.5 M time points; 209-223 s with two sessions at once beside other
-helpers' simulations), pl_pgen_1 63-69 s (0.4 M); before the constraint
+Time per corner (one ngspice session, one thread, on an 8-core machine shared with
+other work): pl_plat_2 181 s at tt alone (load ~2), 207 s at ss beside pl_pgen_1's ss
+session (two at once, as CI's JOBS=2), 190-242 s with six sessions at once and other
+simulations running (1.5 M time points); pl_pgen_1 75 s at ss beside it, 63-114 s
+loaded (0.4 M points); before the constraint
 runs got windows of their own (below), 5 ps steps and a bisection count set by
 RESOLUTION_PS, 800-880 s (7.9 M points) and ~240 s (1.4 M). Most of the latch's time
 is now its delay tables (characterise's time steps, 0.27 ps at the smallest load) and
