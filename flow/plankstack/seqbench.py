@@ -78,8 +78,10 @@ SETTLED_PCT = 10.0
 MPW_AREA = 0.90
 FULL_SWING = 0.98
 CONSTRAINT_LOAD = 2             # index_2 of the load index: the output's load in constraint runs
-PINCAP_POINT = (1, 2)           # (index_1, index_2) of the table run the pins' capacitances are read at
-                                # (plankstack.seqchar: the D -> Q, P -> Q and CLK -> P runs there)
+# Pin capacitance: the Liberty's convention (characterise.pincap_points, which seqchar
+# follows): the charge at the SDC's input transition, linear between the two index
+# points around it, at load index_2[PINCAP_LOAD]; the bench reads its own runs next to
+# those two index points and weighs them alike.
 # the bench's own choices
 CONSTRAINT_POINTS = ((0, 0), (2, 2), (4, 4))   # (data slew, enable slew) index nodes
 MPW_POINTS = (0, 2, 4)          # enable / clock slew index nodes of the pulse-width checks
@@ -931,20 +933,23 @@ def check_latch(ck):
             oe = pin_e[rel][other.in_edge]
             entry = f"{e}_power" if rel == D else f"{P}->{Q} {e}_power"
             ck.energy(entry, f"{e}_power {rel}->{Q}", s, other, tabs[e], tabs[_o(e)], pe, oe)
-    # pin capacitances at the coverage point next to the Liberty's point: D on its D -> Q
-    # run (both edges), P on its P -> Q run (rising onto Q switching, and falling)
-    ci, cj = PINCAP_POINT
-    for pin, pg, tag, edges in ((D, dpin, f"dq{ci}_{cj}", ((1, "rise"), (2, "fall"))),
-                                (P, ppin, f"pq{ci}_{cj}", ((1, "rise"), (3, "fall")))):
+    # pin capacitances at the coverage points next to the Liberty's two points, weighed as
+    # the Liberty weighs them: D on its D -> Q runs (both edges), P on its P -> Q runs
+    # (rising onto Q switching, and falling)
+    (i0, i1), u, cj = C.pincap_points()
+    for pin, pg, pre, edges in ((D, dpin, "dq", ((1, "rise"), (2, "fall"))),
+                                (P, ppin, "pq", ((1, "rise"), (3, "fall")))):
         for e, ie in edges:
             attr = f"{ie}_capacitance"
-            if not ck.has(f"{tag}_e{e}_qi", f"{tag}_e{e}_sl"):
-                ck.fail("pin_capacitance", f"{pin} {attr}", f"the bench measured no charge in {tag}")
+            tags = [f"{pre}{i}_{cj}" for i in (i0, i1)]
+            if not all(ck.has(f"{t}_e{e}_qi", f"{t}_e{e}_sl") for t in tags):
+                ck.fail("pin_capacitance", f"{pin} {attr}", f"the bench measured no charge in {' or '.join(tags)}")
                 continue
-            cap = abs(ck.v[f"{tag}_e{e}_qi"]) / ck.vdd / ck.units.capacitance
-            slew = abs(ck.v[f"{tag}_e{e}_sl"]) * 1e9
-            ck.add("pin_capacitance", f"{pin} {attr} (bench {tag}, slew {slew:.4f} ns)", cap, pg.number(attr),
-                   "capacitance")
+            caps = [abs(ck.v[f"{t}_e{e}_qi"]) / ck.vdd / ck.units.capacitance for t in tags]
+            slews = [abs(ck.v[f"{t}_e{e}_sl"]) * 1e9 for t in tags]
+            cap = (1 - u) * caps[0] + u * caps[1]
+            ck.add("pin_capacitance", f"{pin} {attr} (bench {tags[0]}, {tags[1]} at slews {slews[0]:.4f}, "
+                   f"{slews[1]:.4f} ns, weights {1 - u:.3f}, {u:.3f})", cap, pg.number(attr), "capacitance")
         mean = (pg.number("rise_capacitance") + pg.number("fall_capacitance")) / 2
         ck.out.append(B._finding("pin_capacitance", f"{pin} capacitance = mean of rise and fall", pg.number("capacitance"),
                                  mean, "capacitance", T.tolerance("committed_vs_regenerated_liberty")))
@@ -1092,15 +1097,21 @@ def check_pulser(ck):
             s = {k: B.Sample(tag, "rise", k, slew, c, 0, 0, e[k], 0, K) for k in e}
             for k in e:
                 ck.energy(f"{k}_power", f"{k}_power", s[k], s[_o(k)], ptabs[k], ptabs[_o(k)])
-        if (i, j) == PINCAP_POINT:
-            for attr, q in (("rise_capacitance", "qi"), ("fall_capacitance", "qi3")):
-                cap = abs(ck.v[f"{tag}_{q}"]) / ck.vdd / units.capacitance
-                ck.add("pin_capacitance", f"{K} {attr} (bench {tag}, slew {slew:.4f} ns)", cap,
-                       kpin.number(attr), "capacitance")
-            mean = (kpin.number("rise_capacitance") + kpin.number("fall_capacitance")) / 2
-            ck.out.append(B._finding("pin_capacitance", f"{K} capacitance = mean of rise and fall",
-                                     kpin.number("capacitance"), mean, "capacitance",
-                                     T.tolerance("committed_vs_regenerated_liberty")))
+
+    # CLK's capacitances at the two runs next to the Liberty's points, weighed as it weighs them
+    (i0, i1), u, cj = C.pincap_points()
+    tags = [f"cp{i}_{cj}" for i in (i0, i1)]
+    for attr, q in (("rise_capacitance", "qi"), ("fall_capacitance", "qi3")):
+        if not all(ck.has(f"{t}_{q}") for t in tags):
+            ck.fail("pin_capacitance", f"{K} {attr}", f"the bench measured no charge in {' or '.join(tags)}")
+            continue
+        caps = [abs(ck.v[f"{t}_{q}"]) / ck.vdd / units.capacitance for t in tags]
+        ck.add("pin_capacitance", f"{K} {attr} (bench {tags[0]}, {tags[1]}, weights {1 - u:.3f}, {u:.3f})",
+               (1 - u) * caps[0] + u * caps[1], kpin.number(attr), "capacitance")
+    mean = (kpin.number("rise_capacitance") + kpin.number("fall_capacitance")) / 2
+    ck.out.append(B._finding("pin_capacitance", f"{K} capacitance = mean of rise and fall",
+                             kpin.number("capacitance"), mean, "capacitance",
+                             T.tolerance("committed_vs_regenerated_liberty")))
     ck.ok("pulse", "points compared", compared >= len(s_idx) * (len(l_idx) - 1), f"{compared} full pulses")
     # CLK's own fall energy
     kip = ck.one(kpin.groups("internal_power"), "pin_power", f"{K} internal_power")
@@ -1108,7 +1119,7 @@ def check_pulser(ck):
         t = ck.tab(kip, "fall_power", "pin_power", f"{K} fall_power")
         if t is not None:
             for i in range(len(s_idx)):
-                tag = f"cp{i}_{PINCAP_POINT[1]}"
+                tag = f"cp{i}_{C.PINCAP_LOAD}"
                 slew = abs(ck.v[f"{tag}_sl3"]) * 1e9 * lib["slew_derate_from_library"]
                 got = -ck.vdd * ck.v[f"{tag}_q3"] / units.energy
                 ck.add("pin_power", f"{K} fall_power [{tag}] slew {slew:.4f} ns", got, t.at(slew), "energy")
