@@ -504,22 +504,23 @@ def benches(sh, built):
 
 
 def test_report_owners(tmp_path, monkeypatch):
-    """A cell whose output is a latch is left to plankstack.pair (no report here, and
-    asked for by name, refused); a pulse generator and a Boolean cell are this module's.
-    Read from the stick source: a copy whose output line says `latch` is left out, the
-    same copy saying `pulse` or nothing is not."""
-    assert datasheet.REPORT_OWNERS == {"latch": "plankstack.pair"}
+    """A cell whose output is a latch or a pulse is left to plankstack.pair (the pair's
+    report holds both; no report here, and asked for by name, refused); a Boolean cell
+    is this module's. Read from the stick source: a copy whose output line says `latch`
+    or `pulse` is left out, the same copy saying a function or `latchy` is not."""
+    assert datasheet.REPORT_OWNERS == {"latch": "plankstack.pair", "pulse": "plankstack.pair"}
     kinds = {c: datasheet.output_kind(c) for c in tools.core_cells()}
     assert "latch" in kinds.values() and "pulse" in kinds.values() and None in kinds.values(), kinds
     for c, k in kinds.items():
-        assert (datasheet.report_owner(c) == "plankstack.pair") == (k == "latch"), (c, k)
+        assert (datasheet.report_owner(c) == "plankstack.pair") == (k in ("latch", "pulse")), (c, k)
         if tools.stick_line(c, "nearest"):
-            assert (c in datasheet.datasheet_cells()) == (k != "latch"), (c, k)
-    latch = next(c for c, k in kinds.items() if k == "latch")
-    with pytest.raises(SystemExit):
-        datasheet.main([latch])
+            assert (c in datasheet.datasheet_cells()) == (k is None), (c, k)
+    for kind in ("latch", "pulse"):
+        cell = next(c for c, k in kinds.items() if k == kind)
+        with pytest.raises(SystemExit):
+            datasheet.main([cell])
     src = tmp_path / "src"
-    for line, owner in (("pin Q output latch D P", "plankstack.pair"), ("pin Q output pulse CLK", None),
+    for line, owner in (("pin Q output latch D P", "plankstack.pair"), ("pin Q output pulse CLK", "plankstack.pair"),
                         ("pin Q output function !A", None), ("pin Q output latchy", None)):
         (src / "x").mkdir(parents=True, exist_ok=True)
         (src / "x" / "x.stk").write_text(f"cell x\nclass core\n{line}\n")

@@ -3,7 +3,8 @@
 The cells are the library's core cells (found in cells/*/) whose stick source names
 their nearest sky130_fd_sc_hd cell (`nearest sky130_fd_sc_hd__nand4_4`, written into
 the cell summary as nearest_kit_cell), less those whose report another module owns
-(REPORT_OWNERS: a latch's is plankstack.pair's); each gets reports/<cell>.md. Nothing here names
+(REPORT_OWNERS: a latch's and a pulse generator's are plankstack.pair's); each gets
+reports/<cell>.md. Nothing here names
 a cell: every input pin, arc and input state is read from the cell summary, the
 Liberty files and the kit's own files.
 
@@ -346,10 +347,13 @@ def sheet(cell):
 
 # Reports another module writes, by the kind of the cell's output (its stick source's
 # `pin NAME output latch ...` or `pin NAME output pulse ...`, which plgen's summary marks
-# as latch / pulse): a latch is reported with the pulse generator that drives it, as a
-# pulsed-latch pair beside the kit's flip-flop, by plankstack.pair; this module writes
-# no report of such a cell, whatever its `nearest` line says.
-REPORT_OWNERS = {"latch": "plankstack.pair"}
+# as latch / pulse): a latch is reported with the pulse generator that drives it, and
+# the pulse generator with the latches it drives (its share of each bit: its pulse at
+# the farthest latch, its clock energy, its leakage per state, its area), as the
+# pulsed-latch pair beside the kit's latch and flip-flop, by plankstack.pair (the
+# issue: pl_plat_2 with pl_pgen_1's share beside dlxtp_1 and dfxtp_1); this module
+# writes no report of such a cell, whatever its `nearest` line says.
+REPORT_OWNERS = {"latch": "plankstack.pair", "pulse": "plankstack.pair"}
 _OUTPUT_KIND = re.compile(r"^pin\s+\S+\s+output\s+(latch|pulse)\b", re.M)
 
 
