@@ -8,10 +8,7 @@ tests/test_brief_status.py holds the two lists to the brief. Nothing else is ski
 
 | key | section | figure | now | where |
 |---|---|---|---|---|
-| `slice_2bit` | template | central cells tile into a 2-bit slice that clears every check | not built: central cells missing | after issue 7 |
-| `pl_tgmux2_2` | cells | cell: every view and check of a cell (brief cells.views, cells.checks) | not built | issue 7 |
-| `pl_pgen_1` | cells | cell: every view and check of a cell (brief cells.views, cells.checks) | not built | issue 7 |
-| `pl_plat_2` | cells | cell: every view and check of a cell (brief cells.views, cells.checks) | not built | issue 7 |
+| `slice_2bit` | template | central cells tile into a 2-bit slice that clears every check | the five central cells are drawn and clear every check alone and in the abutment array and block; no 2-bit slice tiled yet | not yet filed |
 | `pl_inv_8` | cells | cell: every view and check of a cell (brief cells.views, cells.checks) | not built | not yet filed |
 | `pl_buf_8` | cells | cell: every view and check of a cell (brief cells.views, cells.checks) | not built | not yet filed |
 | `pl_clkbuf_16` | cells | cell: every view and check of a cell (brief cells.views, cells.checks) | not built | not yet filed |
@@ -30,7 +27,6 @@ tests/test_brief_status.py holds the two lists to the brief. Nothing else is ski
 | `pl_fill_1` | cells | cell: every view and check of a cell (brief cells.views, cells.checks) | every check passes; no datasheet beside sky130_fd_sc_hd__fill_1 yet | not yet filed |
 | `pl_fill_4` | cells | cell: every view and check of a cell (brief cells.views, cells.checks) | not built | not yet filed |
 | `pl_decap_8` | cells | cell: every view and check of a cell (brief cells.views, cells.checks) | not built | not yet filed |
-| `pulser_latch_setup_hold_vs_clk` | sequential | pl_pgen_1 + pl_plat_2 characterised with setup and hold against CLK | not built | issue 7 |
 | `elmore_forms` | stack_study | worst-case tPHL and tPLH, Elmore, exponential sizing alpha^i (W/L) | not built | not yet filed |
 | `alpha_sweep_nand4_4` | stack_study | alpha swept for pl_nand4_4 on extracted netlists | not built | not yet filed |
 | `alpha_sweep_nor4_2` | stack_study | alpha swept for pl_nor4_2 on extracted netlists | not built | not yet filed |
@@ -42,12 +38,7 @@ tests/test_brief_status.py holds the two lists to the brief. Nothing else is ski
 | `extracted_vs_icarus` | macro | extracted macro in ngspice against Icarus on the RTL, generated vectors in tests/cases, tt and ss | not built | issue 8 (RTL, vectors), tiler |
 | `hd_build` | macro | same RTL through Yosys and OpenROAD on sky130hd, same OpenSTA and ngspice leakage bench | not built (RTL not written) | issue 8 |
 | `side_by_side` | macro | area, worst path and sleep leakage of both builds side by side | not built | not yet filed |
-| `pulse_vs_write_ss` | margin | pulse width against latch write time at the slow corner | not built | issue 7 |
-| `keeper_overpowered` | margin | keeper overpowered on write | not built | issue 7 |
 | `tspc_retention` | margin | TSPC dynamic-node retention with the clock stopped, reported | not built | not yet filed |
-| `plat_2_keeper_cut` | planted_faults | keeper feedback node cut, caught | not built | issue 7 |
-| `tgmux2_2_data_select_swap` | planted_faults | data and select swapped, caught | not built | issue 7 |
-| `order_central_block_sequential_then_more` | ci | central cells and the routed block first, sequential cells with their arcs, more cells after | no sequential cell yet; CI order not set up | not yet filed |
 | `width_16` | next_release | 16-bit width | not built | next release |
 | `width_32` | next_release | 32-bit width | not built | next release |
 | `rotate` | next_release | rotate option | not built | next release |
