@@ -1,0 +1,676 @@
+"""The pulser and latch pair against CLK (brief key pulser_latch_setup_hold_vs_clk).
+
+One bench for every clocked storage element the datasheet of pl_plat_2 compares, each
+an extracted netlist (Magic R+C, plankstack.extract, coupling counted once) driven the
+same way and judged by the same criterion:
+
+  pair    pl_pgen_1 driving eight pl_plat_2 on a met2 line (the macro's pulse line,
+          LINE_SLICES slices of the bit pitch, each slice a latch); the latch under test
+          is the farthest one, the seven others are loads with D tied to VGND.
+  pulsed  the same pulser and line driving eight sky130_fd_sc_hd__dlxtp_1 on their GATE:
+          the kit's latch used the way the macro uses pl_plat_2 (its nearest kit cell).
+  flop    sky130_fd_sc_hd__dfxtp_1 on CLK.
+The kit cells are their own layouts extracted the same way (plankstack.leakbench's
+extraction of the kit's .mag, as plankstack.kitchar uses; the kit's Liberty reads 7-30 %
+faster than such netlists, kit_liberty.md: the kit Liberty is a reference column only).
+
+The wire: met2 at the rule table's minimum width (m2.1), LINE_SLICES segments of the bit
+pitch, each a resistor (the kit's met2 sheet resistance, sky130A.tech extract style
+ngspice) and a capacitor to ground at its far end (met2 over met1 area and fringe
+capacitance from the same file: the pulse line crosses the slices over their met1), the
+tech file's variant for the corner's RC rule set (nom: the nominal block; max: hrhc;
+min: lrlc). A latch's enable pin sits at the end of each segment.
+
+Stimulus (one transient per trial; CLK and D linear ramps whose 20-80 % time is the slew,
+slew_derate_from_library 1.0): CLK rises (edge 1: writes the old value of D into the
+element, whatever state the operating point left), stays high CLK_HIGH_NS after its
+ramp, falls, stays low CLK_LOW_NS + the D ramp, rises again (edge 2, the edge under test,
+t_clk its 50 % point), and falls CLK_HIGH_NS after that ramp. D moves from the old to the
+new value with its 50 % point at t_clk - setup, and (hold trials) back with its 50 % point
+at t_clk + hold. Q carries the output load Q_LOAD_PF (the SDC's set_load).
+
+Criterion (one for setup, hold and the boundary; the Liberty's pushout convention):
+with tcq0 the CLK to Q delay (50 % of CLK to 50 % of Q) when D arrives early and stays,
+a trial passes when Q is on the new side of VDD/2 throughout [t_clk + (1 + PUSHOUT) x
+tcq0, t_end] (CLK to Q pushed out by at most 10 % and no glitch back across the middle
+afterwards) and Q(t_end) is within SETTLED of VDD of the new rail. t_end = t_clk + the CLK
+ramp / 2 + the hold bracket's top + the D ramp + 2 x tcq0.
+
+Search (a fixed count of steps, never a time limit): bisection between a trial that must
+fail and one that must pass (both simulated first; a bracket that does not hold is an
+error): setup between -(1.1 tcq0 + D ramp) (D arrives after Q should have switched) and
+S_HI (D settled CLK_SETTLED_NS before CLK starts to rise); hold between -S_HI (D back
+where it started: never new) and H_HI (two tcq0 after the CLK ramp). BISECTION_STEPS
+halvings: the resolution is the bracket / 2^steps, reported with each figure; the figure
+is the passing end. Setup and hold each alone (the other side far away); the boundary:
+setup at holds BOUNDARY_HOLDS_NS past the hold alone, the D edge whose hold is larger.
+
+Clock energy per bit: the energy the supply and the CLK source deliver over one clock
+cycle (from just before edge 2 to just before where edge 3 would be), D held, mean of D =
+0 and D = 1, divided by the bits the clock serves (eight for a pulser's line, one for a
+flop).
+
+Runs: one ngspice session per element and corner (`set num_threads=1`), tools.jobs() at a
+time; results cached in build/pair/<element>/<corner>/ keyed on the deck and netlist
+bytes.
+
+Run: PYTHONPATH=flow python3 -m plankstack.pair [--corner tt ...] [--index]
+     prints every figure; --index adds the pair at the Liberty's index slews.
+"""
+import argparse
+import concurrent.futures
+import hashlib
+import json
+import os
+import re
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import yaml
+
+from . import extract, kit, kitchar, leakbench, paths, signoff, tools
+
+PULSER = "pl_pgen_1"
+LATCH = "pl_plat_2"
+KIT_LATCH = "sky130_fd_sc_hd__dlxtp_1"
+KIT_FLOP = "sky130_fd_sc_hd__dfxtp_1"
+LINE_SLICES = 8              # latches on one pulser's line (the macro's 8 bits)
+BISECTION_STEPS = 10         # halvings of each bracket (a count)
+PUSHOUT = 0.10               # CLK to Q pushed out by 10 % fails
+SETTLED = 0.10               # Q within 10 % of VDD of the new rail at t_end
+CLK_HIGH_NS = 1.5            # CLK flat high after its ramp (longer than any pulse)
+CLK_LOW_NS = 1.5             # CLK flat low between the edges (the pulser recovers)
+CLK_SETTLED_NS = 1.0         # S_HI: D at its new value this long before CLK starts to rise
+T_START_NS = 0.05            # CLK edge 1 starts here
+REF_WINDOW_NS = 4.0          # reference trial: observed this long after the CLK ramp
+BOUNDARY_HOLDS_NS = (0.005, 0.01, 0.02, 0.05, 0.2)  # boundary: holds this far past the hold alone
+TMAX_NS = 0.02               # largest time step
+TSTEP_NS = 0.01              # print step of the transient (ngspice's own step control is finer)
+TAIL_NS = 0.005              # each transient runs this far past its last measurement
+RESULT = re.compile(r"^PAIR\s+(\S+)\s+(.*)$", re.M)
+
+
+# ------------------------------------------------------------------ conventions
+def conventions():
+    return signoff.corners()
+
+
+def liberty_conv():
+    return conventions()["liberty"]
+
+
+def ramp_ns(slew_ns):
+    """0-100 % time of a linear ramp whose 20-80 % time (derated) is slew_ns."""
+    lib = liberty_conv()
+    frac = (lib["slew_upper_pct"] - lib["slew_lower_pct"]) / 100.0
+    return slew_ns / lib["slew_derate_from_library"] / frac
+
+
+def index_slews():
+    return list(liberty_conv()["index_input_transition_ns"])
+
+
+def datasheet_slew():
+    """The index slew nearest the SDC's input transition: the datasheet's point for D and
+    CLK (an index point, so that the Liberty composition needs no slew interpolation)."""
+    sdc = signoff.parse_sdc((paths.SIGNOFF / "plankstack.sdc").read_text())
+    want = sdc["input_transition_ns"]
+    return min(index_slews(), key=lambda s: (abs(s - want), s))
+
+
+def q_load_pf():
+    return signoff.parse_sdc((paths.SIGNOFF / "plankstack.sdc").read_text())["output_load_pf"]
+
+
+def corner_settings(corner):
+    return conventions()["corners"][corner]
+
+
+# ------------------------------------------------------------------ the wire
+TECH_VARIANT = {"nom": "(),(orig),(si)", "max": "(hrhc),(hrlc)", "min": "(lrhc),(lrlc)"}
+TECH_CAP_VARIANT = {"nom": "(),(orig),(si)", "max": "(hrhc),(lrhc)", "min": "(hrlc),(lrlc)"}
+
+
+def tech_path():
+    return kit.kit_dir() / "libs.tech" / "magic" / "sky130A.tech"
+
+
+def _tech_blocks(text):
+    """{variants text: [lines]} of the tech file's extract section (style ngspice)."""
+    blocks, current, inside = {}, None, False
+    for raw in text.splitlines():
+        line = raw.split("#", 1)[0].strip()
+        if not line:
+            continue
+        words = line.split()
+        if len(words) == 1 and words[0] in ("extract", "end"):
+            inside = words[0] == "extract"
+            current = None
+            continue
+        if not inside:
+            continue
+        if words[0] == "variants":
+            current = words[1]
+            continue
+        if current is not None:
+            blocks.setdefault(current, []).append(words)
+    return blocks
+
+
+def wire_model(rc_rule):
+    """met2 per um of the pulse line at the RC rule set's variant of sky130A.tech:
+    {ohm_per_um, f_per_um, sheet, area_af_um2, fringe_af_um, width_um, source}."""
+    blocks = _tech_blocks(tech_path().read_text())
+    rblock = blocks.get(TECH_VARIANT[rc_rule], [])
+    cblock = blocks.get(TECH_CAP_VARIANT[rc_rule], [])
+    sheet = next((float(w[2]) / 1000 for w in rblock if w[:2] == ["resist", "(allm2)/metal2"]), None)
+    area = next((float(w[5]) for w in cblock
+                 if w[:5] == ["defaultoverlap", "allm2", "metal2", "allm1", "metal1"]), None)
+    fringe = next((float(w[5]) for w in cblock
+                   if w[:5] == ["defaultsideoverlap", "allm2", "metal2", "allm1", "metal1"]), None)
+    if None in (sheet, area, fringe):
+        raise ValueError(f"sky130A.tech: no met2 resist / overlap / sideoverlap on met1 in the variants "
+                         f"{TECH_VARIANT[rc_rule]} / {TECH_CAP_VARIANT[rc_rule]}")
+    width = float(signoff.rules()["rules"]["m2.1"])
+    return {"sheet_ohm_sq": sheet, "area_af_um2": area, "fringe_af_um": fringe, "width_um": width,
+            "ohm_per_um": sheet / width, "f_per_um": (area * width + 2 * fringe) * 1e-18,
+            "variants": (TECH_VARIANT[rc_rule], TECH_CAP_VARIANT[rc_rule])}
+
+
+def segment_um():
+    return float(signoff.rules()["slice"]["bit_pitch_um"])
+
+
+def wire_lines(corner, first="p0", prefix="p"):
+    """The line's R and C cards (segment k from node p<k-1> to p<k>) at the corner's RC set."""
+    w = wire_model(corner_settings(corner)["rc"])
+    L = segment_um()
+    out = [f"* pulse line: {LINE_SLICES} x {L} um met2, w {w['width_um']} um: "
+           f"{w['ohm_per_um'] * L:.6g} ohm and {w['f_per_um'] * L * 1e15:.6g} fF per segment"]
+    prev = first
+    for k in range(1, LINE_SLICES + 1):
+        out.append(f"rw{k} {prev} {prefix}{k} {w['ohm_per_um'] * L:.9g}")
+        out.append(f"cw{k} {prefix}{k} 0 {w['f_per_um'] * L:.9g}")
+        prev = f"{prefix}{k}"
+    return out
+
+
+# ------------------------------------------------------------------ elements
+@dataclass(frozen=True)
+class Element:
+    """A clocked storage element as the bench sees it: a subcircuit `dut_<name>` with
+    ports clk d q vdd vss, the netlists it includes, the bits its clock serves, the
+    nodes the margin benches watch."""
+    name: str               # pair | pulsed_dlxtp | dfxtp
+    label: str
+    netlists: tuple         # Paths
+    body: str               # the .subckt text
+    bits: int
+    cells: tuple            # (cell, count) in it
+
+
+def subckt_pins(netlist, cell):
+    return leakbench.subckt_pins(netlist, cell)
+
+
+def _instance(name, cell, netlist, nodes):
+    """An X card with nodes by pin name; power pins vdd, ground pins vss."""
+    pins = subckt_pins(netlist, cell)
+    power = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
+    want = []
+    for p in pins:
+        if p in nodes:
+            want.append(nodes[p])
+        elif p in power:
+            want.append(power[p])
+        else:
+            raise ValueError(f"{cell}: pin {p} of its netlist is not wired by the bench")
+    return f"{name} {' '.join(want)} {cell}"
+
+
+def our_netlist(cell, view="pex"):
+    """Our cell's extracted netlist: view pex (R+C) or c (C only)."""
+    return getattr(extract.extract(cell), view)
+
+
+def kit_netlist(cell, view="pex"):
+    """The kit cell's own layout extracted the same way (kitchar's extraction)."""
+    return getattr(kitchar.extraction(cell), view)
+
+
+def kit_clock_pin(cell):
+    """The kit cell's clock (or enable) pin: the input its Liberty marks `clock : true`."""
+    c = kitchar.liberty_cell(cell)
+    pins = [p.name for p in c.groups("pin") if str(p.attr("clock", "false")).strip('"') == "true"]
+    if len(pins) != 1:
+        raise ValueError(f"{cell}: {len(pins)} clock pins in the kit's Liberty")
+    return pins[0]
+
+
+def pin_of(cell, kit_side, role):
+    """A cell's D/Q/clock pin by role, read from its summary (ours) or Liberty (kit)."""
+    if kit_side:
+        c = kitchar.liberty_cell(cell)
+        if role == "clock":
+            return kit_clock_pin(cell)
+        ins = [p.name for p in c.groups("pin") if p.attr("direction") == "input"]
+        outs = [p.name for p in c.groups("pin") if p.attr("direction") == "output"]
+        clk = kit_clock_pin(cell)
+        pick = {"d": [p for p in ins if p != clk], "q": outs}[role]
+    else:
+        s = tools.cell_summary(cell)
+        pins = s["pins"]
+        if role == "clock":
+            pick = [p["name"] for p in pins if p["direction"] == "input" and p.get("clock")]
+        elif role == "d":
+            pick = [p["name"] for p in pins if p["direction"] == "input" and not p.get("clock")]
+        else:
+            pick = [p["name"] for p in pins if p["direction"] == "output"]
+    if len(pick) != 1:
+        raise ValueError(f"{cell}: {len(pick)} {role} pins ({pick})")
+    return pick[0]
+
+
+def pulsed(name, label, latch, latch_netlist, kit_side, corner, pulser_netlist=None, load_netlist=None,
+           wire=None):
+    """pl_pgen_1 on CLK driving LINE_SLICES latches on the line; the farthest is under test
+    (latch_netlist, R+C), the others loads (load_netlist: the latch's C netlist, a
+    subcircuit renamed <latch>_load, unless given)."""
+    pulser_netlist = pulser_netlist or our_netlist(PULSER)
+    load_netlist = load_netlist or load_copy(latch, Path(latch_netlist).with_suffix("").with_suffix(".c.spice"))
+    pulser_netlist = Path(pulser_netlist)
+    pclk, pout = pin_of(PULSER, False, "clock"), pin_of(PULSER, False, "q")
+    en, d, q = (pin_of(latch, kit_side, r) for r in ("clock", "d", "q"))
+    lines = [f".subckt dut_{name} clk d q vdd vss",
+             _instance("xpg", PULSER, pulser_netlist, {pclk: "clk", pout: "p0"})]
+    lines += (wire or wire_lines)(corner)
+    for k in range(1, LINE_SLICES + 1):
+        last = k == LINE_SLICES
+        lines.append(_instance(f"xl{k}", latch if last else f"{latch}_load", latch_netlist if last else load_netlist,
+                               {en: f"p{k}", d: "d" if last else "vss", q: "q" if last else f"qn{k}"}))
+    lines.append(f".ends dut_{name}")
+    return Element(name, label, (Path(pulser_netlist), Path(latch_netlist), Path(load_netlist)),
+                   "\n".join(lines), LINE_SLICES, ((PULSER, 1), (latch, LINE_SLICES)))
+
+
+def load_copy(cell, netlist):
+    """A copy of the cell's netlist as subcircuit <cell>_load, for the latches on the line
+    that are only its load (written into build/pair/netlists when its text changes)."""
+    text = Path(netlist).read_text()
+    out = re.sub(rf"^(\.subckt\s+){re.escape(cell)}(\s)", rf"\g<1>{cell}_load\g<2>", text, flags=re.M | re.I)
+    out = re.sub(rf"^(\.ends\s+){re.escape(cell)}\s*$", rf"\g<1>{cell}_load", out, flags=re.M | re.I)
+    if out == text:
+        raise ValueError(f"{netlist}: no .subckt {cell}")
+    path = run_folder("netlists") / f"{cell}_load.{Path(netlist).name.split('.', 1)[1]}"
+    if not path.is_file() or path.read_text() != out:
+        path.write_text(out)
+    return path
+
+
+def flop(name, label, cell, netlist):
+    clk, d, q = (pin_of(cell, True, r) for r in ("clock", "d", "q"))
+    lines = [f".subckt dut_{name} clk d q vdd vss",
+             _instance("xff", cell, netlist, {clk: "clk", d: "d", q: "q"}),
+             f".ends dut_{name}"]
+    return Element(name, label, (Path(netlist),), "\n".join(lines), 1, ((cell, 1),))
+
+
+ELEMENTS = ("pair", "pulsed_dlxtp", "dfxtp")
+
+
+def elements(corner, view="pex", wire=None):
+    """The three elements of the datasheet, at a corner (the wire differs by corner).
+    view pex: the R+C netlists (the line's loads C only); view full: every latch on the
+    line R+C too (the independent bench); wire: the line's cards (default wire_lines)."""
+    if view == "pex":
+        ours = dict(latch_netlist=our_netlist(LATCH))
+        kits = dict(latch_netlist=kit_netlist(KIT_LATCH))
+    elif view == "full":
+        ours = dict(latch_netlist=our_netlist(LATCH), load_netlist=load_copy(LATCH, our_netlist(LATCH)))
+        kits = dict(latch_netlist=kit_netlist(KIT_LATCH), load_netlist=load_copy(KIT_LATCH, kit_netlist(KIT_LATCH)))
+        view = "pex"
+    else:
+        raise ValueError(f"view {view}: pex or full")
+    return [pulsed("pair", f"{PULSER} + {LINE_SLICES} x {LATCH}", LATCH, kit_side=False, corner=corner,
+                   wire=wire, **ours),
+            pulsed("pulsed_dlxtp", f"{PULSER} + {LINE_SLICES} x {KIT_LATCH}", KIT_LATCH, kit_side=True,
+                   corner=corner, wire=wire, **kits),
+            flop("dfxtp", KIT_FLOP, KIT_FLOP, kit_netlist(KIT_FLOP, view))]
+
+
+def element(name, corner, view="pex", wire=None):
+    return next(e for e in elements(corner, view, wire) if e.name == name)
+
+
+# ------------------------------------------------------------------ the deck
+def n(x):
+    return f"{x:.9g}"
+
+
+@dataclass
+class Point:
+    """One (D slew, CLK slew) point: its timing plan (ns)."""
+    d_slew: float
+    clk_slew: float
+    rd: float = 0.0
+    rc: float = 0.0
+    t1: float = 0.0          # 50 % of CLK edge 1
+    t2: float = 0.0          # 50 % of CLK edge 2 (t_clk)
+    s_hi: float = 0.0
+
+    def __post_init__(self):
+        self.rd, self.rc = ramp_ns(self.d_slew), ramp_ns(self.clk_slew)
+        self.t1 = T_START_NS + self.rc / 2
+        self.s_hi = self.rc / 2 + self.rd / 2 + CLK_SETTLED_NS
+        # edge 2 late enough that D's earliest edge (t2 - s_hi - rd/2) comes after edge 1's
+        # capture has settled (CLK_LOW_NS + CLK_HIGH_NS after edge 1's ramp)
+        self.t2 = self.t1 + 2 * self.rc + CLK_HIGH_NS + CLK_LOW_NS + self.rd
+
+    def clk_pwl(self, vdd):
+        r, a = self.rc, T_START_NS
+        up1, dn1 = a, a + r + CLK_HIGH_NS
+        up2 = self.t2 - r / 2
+        dn2 = up2 + r + CLK_HIGH_NS
+        pts = [(0, 0), (up1, 0), (up1 + r, vdd), (dn1, vdd), (dn1 + r, 0), (up2, 0), (up2 + r, vdd),
+               (dn2, vdd), (dn2 + r, 0)]
+        return " ".join(f"{n(t * 1e-9)} {n(v)}" for t, v in pts)
+
+    def period(self):
+        return 2 * self.rc + CLK_HIGH_NS + CLK_LOW_NS + self.rd
+
+
+def point_tag(p):
+    return f"d{p.d_slew:g}_c{p.clk_slew:g}"
+
+
+def trial_lines(p, vdd, new, setup_var, hold_var, tend_var):
+    """Control lines of one trial: D's PWL from setup (and hold, None: D stays) given in
+    control variables (seconds), the transient, the pass flag in variable `ok`."""
+    v0, v1 = (0.0, vdd) if new else (vdd, 0.0)
+    rd = p.rd * 1e-9
+    t2 = p.t2 * 1e-9
+    lines = [f"let ta = {n(t2)} - ({setup_var}) - {n(rd / 2)}",
+             "let tb = ta + " + n(rd),
+             "set ta = $&ta", "set tb = $&tb"]
+    pwl = f"0 {n(v0)} $ta {n(v0)} $tb {n(v1)}"
+    if hold_var is not None:
+        lines += [f"let tc = {n(t2)} + ({hold_var}) - {n(rd / 2)}",
+                  "let tcx = tc", "if tcx lt tb", "let tcx = tb", "end",
+                  "let td = tcx + " + n(rd), "set tc = $&tcx", "set td = $&td"]
+        pwl += f" $tc {n(v1)} $td {n(v0)}"
+    lines += [f"alter @vd[pwl] = [ {pwl} ]",
+              f"tran {n(TSTEP_NS * 1e-9)} $tstop 0 {n(TMAX_NS * 1e-9)}"]
+    ext = "min" if new else "max"
+    lines += [f"meas tran qx {ext} v(q) from=$tobs to={tend_var}",
+              f"meas tran qe find v(q) at={tend_var}"]
+    if new:
+        lines.append(f"let okv = (qx gt {n(vdd / 2)}) and (qe gt {n(vdd * (1 - SETTLED))})")
+    else:
+        lines.append(f"let okv = (qx lt {n(vdd / 2)}) and (qe lt {n(vdd * SETTLED)})")
+    lines += ["set ok = $&okv", "destroy all"]
+    return lines
+
+
+def bisection_lines(tag, p, vdd, new, what, lo, hi, hold_fixed=None):
+    """Bisection of setup (what='setup', hold fixed or None) or hold (what='hold', setup at
+    S_HI). lo, hi: control expressions (seconds) of the failing and the passing end.
+    Prints `PAIR <tag> lo hi okhi oklo` (okhi must be 1, oklo 0)."""
+    out = [f"* {tag}: {what} bisection, D {'rising' if new else 'falling'}",
+           f"let lo = {lo}", f"let hi = {hi}", "set lo = $&lo", "set hi = $&hi"]
+
+    def trial(var):
+        if what == "setup":
+            return trial_lines(p, vdd, new, var, hold_fixed, "$tend")
+        return trial_lines(p, vdd, new, n(p.s_hi * 1e-9), var, "$tend")
+    out += trial("$hi") + ["set okhi = $ok"]
+    out += trial("$lo") + ["set oklo = $ok"]
+    out.append(f"repeat {BISECTION_STEPS}")
+    out += ["let mid = ($lo + $hi) / 2", "set mid = $&mid"]
+    out += trial("$mid")
+    out += ["if $ok", "set hi = $mid", "else", "set lo = $mid", "end", "end"]
+    out.append(f"echo PAIR {tag} $lo $hi $okhi $oklo")
+    return out
+
+
+def reference_lines(tag, p, vdd, new):
+    """The reference trial: D at its new value S_HI before t_clk and staying. Prints
+    `PAIR <tag> tcq qold qnew` and sets tcq0 (seconds), tobs, tend, hhi (control variables)."""
+    t2 = p.t2 * 1e-9
+    tref = t2 + (p.rc / 2 + REF_WINDOW_NS) * 1e-9
+    v0, v1 = (0.0, vdd) if new else (vdd, 0.0)
+    ta = t2 - p.s_hi * 1e-9 - p.rd * 1e-9 / 2
+    edge = "rise" if new else "fall"
+    return [f"* {tag}: reference, D {'rising' if new else 'falling'} early and staying",
+            f"alter @vd[pwl] = [ 0 {n(v0)} {n(ta)} {n(v0)} {n(ta + p.rd * 1e-9)} {n(v1)} ]",
+            f"tran {n(TSTEP_NS * 1e-9)} {n(tref + TAIL_NS * 1e-9)} 0 {n(TMAX_NS * 1e-9)}",
+            "let tq = -1",
+            f"meas tran tq when v(q)={n(vdd / 2)} {edge}=last",
+            f"meas tran qold find v(q) at={n(ta - 1e-12)}",
+            f"meas tran qnew find v(q) at={n(tref)}",
+            f"let tcq0 = tq - {n(t2)}",
+            "set tcq0 = $&tcq0",
+            "set qold = $&qold", "set qnew = $&qnew",
+            f"echo PAIR {tag} $tcq0 $qold $qnew",
+            "destroy all",
+            # observation from t_clk + 1.1 tcq0; hold bracket top: the CLK ramp / 2 + 2 tcq0
+            f"let tobs = {n(t2)} + {n(1 + PUSHOUT)} * $tcq0",
+            f"let hhi = {n(p.rc / 2 * 1e-9)} + 2 * $tcq0",
+            f"let tend = {n(t2)} + {n(p.rc / 2 * 1e-9)} + hhi + {n(p.rd * 1e-9)} + 2 * $tcq0",
+            f"let tstop = tend + {n(TAIL_NS * 1e-9)}",
+            "set tobs = $&tobs", "set hhi = $&hhi", "set tend = $&tend", "set tstop = $&tstop"]
+
+
+def energy_lines(tag, p, vdd, level):
+    """Supply + CLK source energy over one clock cycle, D held at level: `PAIR <tag> E`."""
+    start = (p.t2 - p.rc / 2 - 0.01) * 1e-9
+    stop = start + p.period() * 1e-9
+    return [f"* {tag}: energy over one clock cycle, D = {level}",
+            f"alter @vd[pwl] = [ 0 {n(vdd * level)} 1e-9 {n(vdd * level)} ]",
+            f"tran {n(TSTEP_NS * 1e-9)} {n(stop + TAIL_NS * 1e-9)} 0 {n(TMAX_NS * 1e-9)}",
+            f"let pw = -{n(vdd)} * i(vvdd) - v(clk) * i(vclk)",
+            f"meas tran e integ pw from={n(start)} to={n(stop)}",
+            "set e = $&e", f"echo PAIR {tag} $e", "destroy all"]
+
+
+@dataclass
+class Plan:
+    element: Element
+    corner: str
+    points: list
+    boundary: bool
+    energy: bool
+    deck: str = ""
+    tags: list = field(default_factory=list)
+
+
+EDGES = (("rise", True), ("fall", False))
+
+
+def build_deck(el, corner, points, boundary=False, energy=False):
+    """One ngspice session: every point's references, setup and hold for both D edges, the
+    boundary (if asked) and the clock energy (if asked, at the first point)."""
+    s = corner_settings(corner)
+    vdd = float(s["vdd"])
+    incl = [f'.include "{Path(x).resolve()}"' for x in el.netlists]
+    lines = [f"* plankstack.pair: {el.label} at {corner}",
+             f'.lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" {s["process"]}',
+             *incl, f".temp {s['temp_c']}", "", el.body, "",
+             f"vvdd vdd 0 {n(vdd)}", "vgnd vss 0 0",
+             f"vclk clk 0 pwl(0 0 1e-9 0)", f"vd d 0 pwl(0 0 1e-9 0)",
+             f"xdut clk d q vdd vss dut_{el.name}",
+             f"cq q 0 {n(q_load_pf() * 1e-12)}", "",
+             ".control", "set numdgt=12", "option noinit", "save clk d q vvdd#branch vclk#branch"]
+    tags = []
+    for p in points:
+        pt = point_tag(p)
+        lines.append(f"alter @vclk[pwl] = [ {p.clk_pwl(vdd)} ]")
+        for edge, new in EDGES:
+            base = f"{pt}_{edge}"
+            lines += reference_lines(f"{base}_ref", p, vdd, new)
+            lines += bisection_lines(f"{base}_setup", p, vdd, new, "setup",
+                                     f"-(1.1 * $tcq0 + {n(p.rd * 1e-9)})", n(p.s_hi * 1e-9))
+            lines += bisection_lines(f"{base}_hold", p, vdd, new, "hold", n(-p.s_hi * 1e-9), "$hhi")
+            lines += ["set hold_" + edge + " = $hi", "set tcq0_" + edge + " = $tcq0",
+                      "set tobs_" + edge + " = $tobs", "set tend_" + edge + " = $tend"]
+            tags += [f"{base}_ref", f"{base}_setup", f"{base}_hold"]
+        if boundary:
+            # the D edge whose hold alone is larger
+            lines += ["let hr = $hold_rise", "let hf = $hold_fall", "if hr ge hf", "set bedge = 1", "else",
+                      "set bedge = 0", "end", f"echo PAIR {pt}_boundary_edge $bedge"]
+            tags.append(f"{pt}_boundary_edge")
+            for k, dh in enumerate(BOUNDARY_HOLDS_NS):
+                for edge, new in EDGES:
+                    # run for the chosen edge only: both are written, the other skipped
+                    tag = f"{pt}_{edge}_boundary{k}"
+                    flag = 1 if new else 0
+                    body = ([f"set tcq0 = $tcq0_{edge}", f"set tobs = $tobs_{edge}", f"set tend = $tend_{edge}",
+                             f"let hb = $hold_{edge} + {n(dh * 1e-9)}", "set hb = $&hb",
+                             f"echo PAIR {tag}_hold $hb"]
+                            + bisection_lines(tag, p, vdd, new, "setup", "-($hb)", n(p.s_hi * 1e-9),
+                                              hold_fixed="$hb"))
+                    lines += [f"if $bedge eq {flag}"] + body + ["end"]
+        if energy:
+            for level in (0, 1):
+                lines += energy_lines(f"{pt}_energy{level}", p, vdd, level)
+                tags.append(f"{pt}_energy{level}")
+            energy = False
+    lines += [".endc", ".end", ""]
+    return Plan(el, corner, points, boundary, energy, "\n".join(lines), tags)
+
+
+# ------------------------------------------------------------------ running
+def run_folder(*parts):
+    """build/pair/[<pytest-xdist worker>/]<parts>."""
+    worker = os.environ.get("PYTEST_XDIST_WORKER")
+    parts = ((worker,) if worker else ()) + parts
+    return paths.run_dir("pair", "/".join(parts))
+
+
+def fingerprint(text, netlists):
+    h = hashlib.sha256()
+    for label, data in [("deck", text.encode())] + [(str(p.name), Path(p).read_bytes()) for p in netlists] \
+            + [("pair", Path(__file__).read_bytes()), ("tools", Path(tools.__file__).read_bytes())]:
+        h.update(f"{label} {len(data)}\n".encode())
+        h.update(data)
+    return h.hexdigest()
+
+
+def run_deck(text, netlists, folder, name):
+    """Run a deck (cached: its results are kept beside it, keyed on the deck's and the
+    netlists' bytes and this module's); returns {tag: [words]} of its PAIR lines."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    fp = fingerprint(text, netlists)
+    cache = folder / f"{name}.results.json"
+    if cache.is_file():
+        data = json.loads(cache.read_text())
+        if data.get("inputs") == fp:
+            return data["results"]
+    log = tools.ngspice(text, folder, name)
+    results = {}
+    for m in RESULT.finditer(log):
+        results[m.group(1)] = m.group(2).split()
+    if not results:
+        raise RuntimeError(f"pair: ngspice printed no results; see {folder / (name + '.log')}:\n{log[-2000:]}")
+    cache.write_text(json.dumps({"inputs": fp, "results": results}, sort_keys=True, indent=0))
+    return results
+
+
+# ------------------------------------------------------------------ figures
+def _f(words, k):
+    try:
+        return float(words[k])
+    except (IndexError, ValueError):
+        raise RuntimeError(f"pair: result {words} has no number at {k}")
+
+
+def figures(plan, results):
+    """{point tag: {"d_slew", "clk_slew", "rise"|"fall": {tcq, setup, setup_res, hold,
+    hold_res}, "boundary": {"edge", "pairs": [(hold, setup, res)]}, "energy": [E0, E1]}}
+    in ns and fJ. A bracket whose passing end failed or whose failing end passed, or a
+    reference whose Q did not start at the old value and end at the new, is an error."""
+    vdd = float(corner_settings(plan.corner)["vdd"])
+    out = {}
+    for p in plan.points:
+        pt = point_tag(p)
+        fig = {"d_slew": p.d_slew, "clk_slew": p.clk_slew}
+        for edge, new in EDGES:
+            base = f"{pt}_{edge}"
+            ref = results[f"{base}_ref"]
+            qold, qnew = _f(ref, 1), _f(ref, 2)
+            want_old, want_new = (0.0, vdd) if new else (vdd, 0.0)
+            if abs(qold - want_old) > SETTLED * vdd or abs(qnew - want_new) > SETTLED * vdd:
+                raise RuntimeError(f"pair {plan.element.name} {plan.corner} {base}: reference Q went "
+                                   f"{qold:.3g} -> {qnew:.3g} V, not {want_old:g} -> {want_new:g}")
+            e = {"tcq": _f(ref, 0) * 1e9}
+            for what in ("setup", "hold"):
+                lo, hi, okhi, oklo = results[f"{base}_{what}"]
+                if okhi != "1" or oklo != "0":
+                    raise RuntimeError(f"pair {plan.element.name} {plan.corner} {base} {what}: bracket "
+                                       f"does not hold (passing end {okhi}, failing end {oklo})")
+                e[what] = float(hi) * 1e9
+                e[f"{what}_res"] = abs(float(hi) - float(lo)) * 1e9
+            fig[edge] = e
+        if plan.boundary:
+            edge = "rise" if results[f"{pt}_boundary_edge"][0] == "1" else "fall"
+            pairs = []
+            for k in range(len(BOUNDARY_HOLDS_NS)):
+                tag = f"{pt}_{edge}_boundary{k}"
+                lo, hi, okhi, oklo = results[tag]
+                if okhi != "1" or oklo != "0":
+                    raise RuntimeError(f"pair {plan.element.name} {plan.corner} {tag}: bracket does not hold")
+                pairs.append((_f(results[f"{tag}_hold"], 0) * 1e9, float(hi) * 1e9, abs(float(hi) - float(lo)) * 1e9))
+            fig["boundary"] = {"edge": edge, "pairs": pairs}
+        if f"{pt}_energy0" in results:
+            fig["energy"] = [_f(results[f"{pt}_energy{lv}"], 0) * 1e15 for lv in (0, 1)]
+        out[pt] = fig
+    return out
+
+
+def characterise(el, corner, points, boundary=False, energy=False, folder=None, name="pair"):
+    plan = build_deck(el, corner, points, boundary, energy)
+    folder = folder or run_folder(el.name, corner)
+    return figures(plan, run_deck(plan.deck, el.netlists, folder, name))
+
+
+def datasheet_point():
+    s = datasheet_slew()
+    return Point(s, s)
+
+
+def index_points():
+    """The Liberty's index slews: D at every index slew with CLK at the datasheet's, and
+    CLK at every index slew with D at the datasheet's."""
+    mid = datasheet_slew()
+    pts = [(d, mid) for d in index_slews()] + [(mid, c) for c in index_slews() if c != mid]
+    return [Point(d, c) for d, c in pts]
+
+
+def run(corners=None, names=None, index=False):
+    """{element name: {corner: figures}} of the datasheet point (pair with its boundary,
+    every element with its clock energy), and with index the pair at index_points();
+    one ngspice session per element and corner (and per index corner), tools.jobs() at once."""
+    kit.check()
+    corners = list(corners or conventions()["liberty_corners"])
+    tasks = []
+    for corner in corners:
+        for el in elements(corner):
+            if names and el.name not in names:
+                continue
+            tasks.append((el, corner, [datasheet_point()], el.name == "pair", True, "pair"))
+            if index and el.name == "pair":
+                tasks.append((el, corner, index_points(), False, False, "index"))
+    progress = tools.Progress("pair", len(tasks))
+
+    def one(task):
+        el, corner, pts, bnd, en, name = task
+        with progress.step(f"{el.name} {corner} {name}"):
+            return characterise(el, corner, pts, bnd, en, name=name)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=tools.jobs()) as pool:
+        futs = [(t, pool.submit(one, t)) for t in tasks]
+        out = {}
+        for (el, corner, _, _, _, name), f in futs:
+            key = el.name if name == "pair" else f"{el.name}_index"
+            out.setdefault(key, {})[corner] = f.result()
+    return out

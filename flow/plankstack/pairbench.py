@@ -1,0 +1,313 @@
+"""An independent bench for the sequential figures of plankstack.pair (issue 4).
+
+Not plankstack.pair re-run: another deck around the same extractions, another sequence,
+another way to decide.
+
+- Netlist: every latch on the pulse line is the full R+C extraction (plankstack.pair
+  loads the line with the seven other latches' C netlists), and the line is pi sections
+  (half of each segment's capacitance at each end, where plankstack.pair puts all of it
+  at the segment's far end). The elements' own extractions are the same: a C-only
+  netlist of the pulser and latch ran 7 % faster CLK to Q (tt), and the kit's cells'
+  setup moved by tens of ps under an RC-shaped edge in place of the Liberty's linear
+  ramp, both more than the tolerance this bench must hold to catch a swapped edge.
+- Stimulus: CLK and D are linear ramps with the Liberty's 20-80 % time, each on the pin
+  through an ideal VCVS (the CLK source's energy read through it), on another timeline:
+  CLK_GAP_NS flat after each CLK ramp (plankstack.pair: 1.5 ns), the edge under test one
+  full period after the edge that writes the old value, Q watched TAIL_NS after D's
+  last edge.
+- Decision: no bisection and no control-language logic. Each trial prints the 50 %
+  crossings of CLK (edge 2), of D (its new edge and its return) and the LAST 50 %
+  crossing of Q, and Q at the end; Python decides. Setup and hold are the measured
+  distances of D's crossings from CLK's; the pass criterion is plankstack.pair's (Q's
+  last crossing of VDD/2 no later than 1.1 x this bench's own CLK to Q, and Q within
+  10 % of VDD of the new rail at the end), taken from those numbers.
+- Each figure is checked by a bracket at its tolerance: setup (and hold) figure v must
+  fail at v - tol and pass at v + tol; CLK to Q within tol of this bench's own reference;
+  the clock energy within its tolerance of this bench's own cycle energy.
+
+TOLERANCE: round figures above what the undamaged figures need at every corner (the
+bisection's resolution, 2-3 ps, and the netlist's and sequence's differences), tight
+enough that a figure doubled or halved, setup put for hold, a rise figure for a fall
+one, the larger of the two edges for the smaller, is caught wherever that moves it past
+the tolerance (tests/test_pair.py counts those).
+
+Run: PYTHONPATH=flow python3 -m plankstack.pairbench [--corner tt ...]
+"""
+import argparse
+import concurrent.futures
+import json
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import kit, pair, tools
+
+# The checks' tolerances: (relative, absolute ns) for times, relative for energy.
+TOLERANCE = {"setup": (0.05, 0.010), "hold": (0.05, 0.010), "tcq": (0.03, 0.005), "energy": (0.05, 0.0)}
+CLK_GAP_NS = 2.5          # CLK flat after each of its ramps
+TAIL_NS = 3.0             # observed this long after the last D crossing a trial can have
+RESULT = re.compile(r"^IND\s+(\S+)\s+(.*)$", re.M)
+
+
+def tolerance(kind, value):
+    rel, ab = TOLERANCE[kind]
+    return max(rel * abs(value), ab)
+
+
+def wire_pi(corner):
+    """The line as pi sections: each segment's R between its ends, half its C at each."""
+    w = pair.wire_model(pair.corner_settings(corner)["rc"])
+    L = pair.segment_um()
+    r, c = w["ohm_per_um"] * L, w["f_per_um"] * L
+    out = [f"* pulse line as pi sections: {pair.LINE_SLICES} x {L} um met2"]
+    prev = "p0"
+    for k in range(1, pair.LINE_SLICES + 1):
+        out += [f"ra{k} {prev} p{k} {r:.9g}", f"cb{k}a {prev} 0 {c / 2:.9g}", f"cb{k}b p{k} 0 {c / 2:.9g}"]
+        prev = f"p{k}"
+    return out
+
+
+def elements(corner):
+    return pair.elements(corner, view="full", wire=wire_pi)
+
+
+@dataclass
+class Trial:
+    tag: str
+    new: bool                 # D's new value is 1
+    setup: float = None       # ns, D's 50 % this far before CLK's (None: the reference's early edge)
+    hold: float = None        # ns, D back this far after CLK's (None: D stays)
+    energy_level: int = None  # an energy trial: D held at this level
+
+
+def plan_times(d_slew, clk_slew):
+    """(t_clk: CLK edge 2's 50 %, (edge 1 start, fall 1 start, edge 2 start, fall 2 start)) ns."""
+    rc, rd = pair.ramp_ns(clk_slew), pair.ramp_ns(d_slew)
+    s1 = 0.1
+    f1 = s1 + rc + CLK_GAP_NS
+    s2 = f1 + rc + CLK_GAP_NS + rd
+    f2 = s2 + rc + CLK_GAP_NS
+    return s2 + rc / 2, (s1, f1, s2, f2)
+
+
+def early_setup(d_slew, clk_slew):
+    """The reference's setup: D's ramp ends CLK_GAP_NS / 2 before CLK's starts."""
+    return pair.ramp_ns(d_slew) / 2 + pair.ramp_ns(clk_slew) / 2 + CLK_GAP_NS / 2
+
+
+def _ramp_pwl(points, ramp, vdd):
+    """A PWL: [(ramp start ns, level 0|1)], starting at points[0]'s level."""
+    out = [f"0 {vdd * points[0][1]:.9g}"]
+    for t, lv in points[1:]:
+        prev = out[-1].split()[1]
+        out += [f"{t * 1e-9:.9g} {prev}", f"{(t + ramp) * 1e-9:.9g} {vdd * lv:.9g}"]
+    return " ".join(out)
+
+
+def deck(el, corner, d_slew, clk_slew, trials):
+    s = pair.corner_settings(corner)
+    vdd = float(s["vdd"])
+    tcl, (s1, f1, s2, f2) = plan_times(d_slew, clk_slew)
+    rc, rd = pair.ramp_ns(clk_slew), pair.ramp_ns(d_slew)
+    clk = _ramp_pwl([(0, 0), (s1, 1), (f1, 0), (s2, 1), (f2, 0)], rc, vdd)
+    lines = [f"* plankstack.pairbench: {el.label} at {corner} (independent bench)",
+             f'.lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" {s["process"]}',
+             *[f'.include "{Path(x).resolve()}"' for x in el.netlists], f".temp {s['temp_c']}", "", el.body, "",
+             f"vvdd vdd 0 {vdd:.9g}", "vgnd vss 0 0",
+             f"vclks clks 0 pwl({clk})", "eclk clk 0 clks 0 1",
+             "vds ds 0 pwl(0 0 1e-9 0)", "ed d 0 ds 0 1",
+             f"xdut clk d q vdd vss dut_{el.name}", f"cq q 0 {pair.q_load_pf() * 1e-12:.9g}", "",
+             ".control", "set numdgt=12", "option noinit", "save clk d q vvdd#branch eclk#branch"]
+    vh = vdd / 2
+    for t in trials:
+        lv0, lv1 = (0, 1) if t.new else (1, 0)
+        if t.energy_level is not None:
+            start = s2 - 0.05
+            stop = start + (s2 - s1)
+            lines += [f"alter @vds[pwl] = [ 0 {vdd * t.energy_level:.9g} 1e-9 {vdd * t.energy_level:.9g} ]",
+                      f"tran 10p {stop * 1e-9 + 5e-12:.9g} 0 20p",
+                      f"let pw = -{vdd:.9g} * i(vvdd) - v(clk) * i(eclk)",
+                      f"meas tran e integ pw from={start * 1e-9:.9g} to={stop * 1e-9:.9g}",
+                      f"echo IND {t.tag} $&e", "destroy all"]
+            continue
+        setup = t.setup if t.setup is not None else early_setup(d_slew, clk_slew)
+        on = tcl - setup - rd / 2
+        pts = [(0, lv0), (on, lv1)]
+        last_d = on
+        if t.hold is not None:
+            off = max(tcl + t.hold - rd / 2, on + rd)
+            pts.append((off, lv0))
+            last_d = off
+        tend = max(last_d, tcl) + rd + TAIL_NS
+        lines += [f"alter @vds[pwl] = [ {_ramp_pwl(pts, rd, vdd)} ]",
+                  f"tran 10p {tend * 1e-9 + 5e-12:.9g} 0 20p",
+                  "let tck = -1", "let tdn = -1", "let tdb = -1", "let tql = -1",
+                  f"meas tran tck when v(clk)={vh:.9g} rise=2",
+                  f"meas tran tdn when v(d)={vh:.9g} cross=1",
+                  *( [f"meas tran tdb when v(d)={vh:.9g} cross=2"] if t.hold is not None else []),
+                  f"meas tran tql when v(q)={vh:.9g} cross=last",
+                  f"meas tran qend find v(q) at={tend * 1e-9:.9g}",
+                  f"echo IND {t.tag} $&tck $&tdn $&tdb $&tql $&qend", "destroy all"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+@dataclass
+class Outcome:
+    tag: str
+    setup: float       # measured, ns
+    hold: float        # measured, ns (None: D stays)
+    tcq: float         # Q's last crossing after CLK, ns (None: Q never crossed)
+    qend: float
+    passed: bool
+
+
+def outcomes(el, corner, d_slew, clk_slew, trials, folder=None, name=None):
+    """Run the trials (one session; cached on the deck and netlists) and decide each."""
+    vdd = float(pair.corner_settings(corner)["vdd"])
+    text = deck(el, corner, d_slew, clk_slew, trials)
+    name = name or f"ind_{pair.point_tag(pair.Point(d_slew, clk_slew))}"
+    folder = folder or pair.run_folder("independent", el.name, corner)
+    raw = run_deck(text, el.netlists, folder, name)
+    out, ref = {}, {}
+    for t in trials:
+        if t.energy_level is not None:
+            out[t.tag] = float(raw[t.tag][0]) * 1e15
+            continue
+        tck, tdn, tdb, tql, qend = (float(x) for x in raw[t.tag])
+        tcq = (tql - tck) * 1e9 if tql > 0 else None
+        o = Outcome(t.tag, (tck - tdn) * 1e9, (tdb - tck) * 1e9 if t.hold is not None else None, tcq, qend, False)
+        out[t.tag] = o
+    for t in trials:
+        if t.energy_level is None and t.setup is None and t.hold is None:
+            ref[t.new] = out[t.tag]
+    for t in trials:
+        if t.energy_level is not None or (t.setup is None and t.hold is None):
+            continue
+        o, r = out[t.tag], ref[t.new]
+        rail = vdd if t.new else 0.0
+        o.passed = (o.tcq is not None and r.tcq is not None and abs(o.qend - rail) <= pair.SETTLED * vdd
+                    and o.tcq <= (1 + pair.PUSHOUT) * r.tcq)
+    for new, r in ref.items():
+        rail = vdd if new else 0.0
+        r.passed = r.tcq is not None and abs(r.qend - rail) <= pair.SETTLED * vdd
+    return out
+
+
+def run_deck(text, netlists, folder, name):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    fp = pair.fingerprint(text, netlists) + ":" + pair.fingerprint(Path(__file__).read_text(), [])
+    cache = folder / f"{name}.results.json"
+    if cache.is_file():
+        data = json.loads(cache.read_text())
+        if data.get("inputs") == fp:
+            return data["results"]
+    log = tools.ngspice(text, folder, name)
+    results = {m.group(1): m.group(2).split() for m in RESULT.finditer(log)}
+    if not results:
+        raise RuntimeError(f"pairbench: ngspice printed no results; see {folder / (name + '.log')}:\n{log[-2000:]}")
+    cache.write_text(json.dumps({"inputs": fp, "results": results}, sort_keys=True, indent=0))
+    return results
+
+
+# ------------------------------------------------------------------ the checks
+def figure_rows(fig):
+    """[(key, kind, edge, value, hold for a boundary point)] of one point's figures."""
+    rows = []
+    for edge in ("rise", "fall"):
+        e = fig[edge]
+        rows += [(f"tcq_{edge}", "tcq", edge, e["tcq"], None), (f"setup_{edge}", "setup", edge, e["setup"], None),
+                 (f"hold_{edge}", "hold", edge, e["hold"], None)]
+    if "boundary" in fig:
+        b = fig["boundary"]
+        for k, (h, s, _) in enumerate(b["pairs"]):
+            rows.append((f"boundary{k}", "setup", b["edge"], s, h))
+    if "energy" in fig:
+        rows.append(("energy", "energy", None, sum(fig["energy"]) / 2, None))
+    return rows
+
+
+def trials_for(rows):
+    """The trials that check rows: a reference per edge, each setup/hold at v -/+ tol."""
+    trials = [Trial("ref_rise", True), Trial("ref_fall", False)]
+    for key, kind, edge, v, h in rows:
+        new = edge == "rise"
+        if kind in ("setup", "hold"):
+            tol = tolerance(kind, v)
+            for side, dv in (("lo", -tol), ("hi", +tol)):
+                if kind == "setup":
+                    trials.append(Trial(f"{key}_{side}", new, setup=v + dv, hold=h))
+                else:
+                    trials.append(Trial(f"{key}_{side}", new, setup=None, hold=v + dv))
+        elif kind == "energy":
+            trials += [Trial("energy0", False, energy_level=0), Trial("energy1", True, energy_level=1)]
+    # each trial once (a damaged copy may ask for the same trial as another row)
+    seen, out = set(), []
+    for t in trials:
+        if t.tag not in seen:
+            seen.add(t.tag)
+            out.append(t)
+    return out
+
+
+def problems(fig, ind):
+    """Every figure of one point (pair.figures' shape) against the bench's outcomes ind
+    (from check_trials): a list of what disagrees (empty: all agree)."""
+    bad = []
+    for key, kind, edge, v, h in figure_rows(fig):
+        if kind == "tcq":
+            r = ind[f"ref_{edge}"]
+            if r.tcq is None or not r.passed:
+                bad.append(f"{key}: the independent reference did not switch Q")
+            elif abs(r.tcq - v) > tolerance("tcq", v):
+                bad.append(f"{key}: {v:.4f} ns, the independent bench {r.tcq:.4f} ns")
+        elif kind == "energy":
+            e = (ind["energy0"] + ind["energy1"]) / 2
+            if abs(e - v) > tolerance("energy", v):
+                bad.append(f"{key}: {v:.4g} fJ, the independent bench {e:.4g} fJ")
+        else:
+            lo, hi = ind.get(f"{key}_lo"), ind.get(f"{key}_hi")
+            if lo is None or hi is None:
+                bad.append(f"{key}: not checked by the independent bench")
+                continue
+            if lo.passed:
+                bad.append(f"{key}: {kind} {v:.4f} ns - tolerance passes in the independent bench")
+            if not hi.passed:
+                bad.append(f"{key}: {kind} {v:.4f} ns + tolerance fails in the independent bench")
+    return bad
+
+
+def check_trials(el, corner, fig, extra_rows=()):
+    """The outcomes of every trial that checks fig (and extra rows, e.g. damaged copies')."""
+    rows = figure_rows(fig) + list(extra_rows)
+    return outcomes(el, corner, fig["d_slew"], fig["clk_slew"], trials_for(rows))
+
+
+def main(argv=None):
+    kit.check()
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("--corner", action="append")
+    args = ap.parse_args(argv)
+    corners = args.corner or pair.conventions()["liberty_corners"]
+    figs = pair.run(corners)
+    ok = True
+    jobs = [(name, corner) for name in figs for corner in figs[name]]
+
+    def one(job):
+        name, corner = job
+        el = next(e for e in elements(corner) if e.name == name)
+        fig = next(iter(figs[name][corner].values()))
+        return problems(fig, check_trials(el, corner, fig))
+    with concurrent.futures.ThreadPoolExecutor(max_workers=tools.jobs()) as pool:
+        for job, bad in zip(jobs, pool.map(one, jobs)):
+            print(f"pairbench {job[0]} {job[1]}: {'agrees' if not bad else 'DISAGREES'}")
+            for b in bad:
+                print(f"    {b}")
+            ok &= not bad
+    return 0 if ok else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
