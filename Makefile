@@ -28,9 +28,10 @@ module_bench    := bench        # an independent bench against the Liberty table
 module_block    := block        # OpenROAD place and route, DRC and LVS of the merged GDS
 module_sta      := sta          # OpenSTA of the routed block at tt and ss
 module_reports  := datasheet    # reports/<cell>.md beside the kit's cell
-VIEWS := gds drc xor ext lvs func lefcheck lib specify bench block sta reports
+module_pair     := pair         # the pulser and latch pair against CLK beside the kit's latch and flop
+VIEWS := gds drc xor ext lvs func lefcheck lib specify bench block sta reports pair
 
-.PHONY: all deps kit rulecheck plgen cells $(VIEWS) test test-plgen route-bench update-lef update-lib update-reports update-vectors clean
+.PHONY: all deps kit rulecheck plgen cells $(VIEWS) test test-plgen route-bench update-lef update-lib update-reports update-pair update-vectors clean
 
 all: cells $(VIEWS)
 
@@ -69,7 +70,7 @@ cells: rulecheck $(PLGEN)
 # --- sign-off views ----------------------------------------------------------------
 $(VIEWS): cells
 	@$(PYTHON) -m plankstack.$(strip $(module_$@))
-lvs func: ext
+lvs func pair: ext
 lefcheck: gds
 sta: block
 
@@ -84,6 +85,10 @@ update-lib: cells
 
 update-reports: cells
 	@$(PYTHON) -m plankstack.datasheet --update
+
+# reports/pl_plat_2.md: the pulsed latch and its pulser against CLK (plankstack.pair)
+update-pair: ext
+	@$(PYTHON) -m plankstack.pair --update
 
 # the function check's vectors, tests/cases/funcsim/<cell>.vec, from plankstack.funcsim's generator
 update-vectors: cells

@@ -300,9 +300,17 @@ def sheet(cell):
     return Sheet(cell, ins, outs, arcs, kit_cell, k_ins, k_outs, pin_map)
 
 
+def sequential(cell):
+    """A cell with a latch or pulse output: its datasheet is plankstack.pair's (the pulsed
+    latch with its pulser, against CLK), not a combinational one."""
+    return any(p.get("latch") or p.get("pulse") for p in tools.cell_summary(cell)["pins"])
+
+
 def sheets():
-    """A Sheet for every core cell whose stick source names its nearest kit cell."""
-    return [sheet(c) for c in tools.core_cells() if tools.cell_summary(c).get("nearest_kit_cell")]
+    """A Sheet for every combinational core cell whose stick source names its nearest kit
+    cell (sequential cells: plankstack.pair)."""
+    return [sheet(c) for c in tools.core_cells()
+            if tools.cell_summary(c).get("nearest_kit_cell") and not sequential(c)]
 
 
 # ------------------------------------------------------------------ figures

@@ -549,8 +549,9 @@ def run_folder(*parts):
 
 def fingerprint(text, netlists):
     h = hashlib.sha256()
-    for label, data in [("deck", text.encode())] + [(str(p.name), Path(p).read_bytes()) for p in netlists] \
-            + [("pair", Path(__file__).read_bytes()), ("tools", Path(tools.__file__).read_bytes())]:
+    # the deck, every netlist it includes and ngspice's start-up file say all the run does
+    for label, data in [("deck", text.encode()), ("spiceinit", tools.SPICEINIT.encode())] \
+            + [(str(Path(p).name), Path(p).read_bytes()) for p in netlists]:
         h.update(f"{label} {len(data)}\n".encode())
         h.update(data)
     return h.hexdigest()
@@ -674,3 +675,339 @@ def run(corners=None, names=None, index=False):
             key = el.name if name == "pair" else f"{el.name}_index"
             out.setdefault(key, {})[corner] = f.result()
     return out
+
+
+# ------------------------------------------------------------------ Liberty: STA's view
+# How the macro's timing reads the pair: OpenSTA sees pl_pgen_1's arcs CLK -> P (a
+# positive_unate combinational_rise, the pulse's start, and a negative_unate
+# combinational_fall, its end) into the line's load, and pl_plat_2's checks of D against
+# P falling (setup_falling, hold_falling) and its P -> Q arc (rising_edge). D against CLK:
+#   setup_clk = setup_falling(D slew, P's fall transition) - CLK->P fall delay
+#   hold_clk  = hold_falling(D slew, P's fall transition)  + CLK->P fall delay
+#   clk_to_q  = CLK->P rise delay + P->Q delay (at P's rise transition, Q's load)
+# each CLK->P arc at the datasheet's CLK slew into the line: LINE_SLICES x the latch's P
+# pin capacitance + the wire's capacitance (the line's RC delay, about 1 ps, is not in
+# STA's view and is inside the tolerance). STA_TOLERANCE: each composed figure against
+# the pair bench's.
+STA_TOLERANCE = (0.10, 0.020)     # relative, absolute ns: the larger
+
+
+def constraint_at(lc, group, constrained_slew, related_slew):
+    """A constraint table of a LibertyCell at (constrained pin slew, related pin slew),
+    bilinear, on whichever axis order its template states."""
+    from . import liberty as L
+    tab = L.Table.of(group, lc.templates)
+    tmpl = lc.templates.get(L.unquote(group.args[0])) if group.args else None
+    var_1 = tmpl.attr("variable_1", "constrained_pin_transition") if tmpl is not None else "constrained_pin_transition"
+    if var_1 == "related_pin_transition":
+        return tab.at(related_slew, constrained_slew)
+    if var_1 != "constrained_pin_transition":
+        raise ValueError(f"{lc.file_name}: constraint template variable_1 {var_1}")
+    return tab.at(constrained_slew, related_slew)
+
+
+def _timing(lc, pin, related, timing_type):
+    found = [g for g in lc.pin(pin).groups("timing")
+             if g.attr("related_pin", None) == related and g.attr("timing_type", None) == timing_type]
+    if len(found) != 1:
+        raise KeyError(f"{lc.file_name}: {len(found)} timing groups {related} -> {pin} {timing_type}")
+    return found[0]
+
+
+def sta_figures(latch_lib, pulser_lib, corner, d_slew=None, clk_slew=None, latch=LATCH, pulser=PULSER):
+    """{rise|fall: {setup, hold, tcq}} of D against CLK composed from the two Liberty
+    files as STA composes them (see above), ns, and the intermediate figures."""
+    from . import datasheet
+    d_slew = datasheet_slew() if d_slew is None else d_slew
+    clk_slew = datasheet_slew() if clk_slew is None else clk_slew
+    lat = datasheet.read_liberty(latch_lib, latch)
+    pul = datasheet.read_liberty(pulser_lib, pulser)
+    en, d, q = (pin_of(latch, False, r) for r in ("clock", "d", "q"))
+    pclk, pout = pin_of(pulser, False, "clock"), pin_of(pulser, False, "q")
+    w = wire_model(corner_settings(corner)["rc"])
+    load = LINE_SLICES * lat.pin(en).number("capacitance") + w["f_per_um"] * segment_um() * LINE_SLICES * 1e12
+    up = _timing(pul, pout, pclk, "combinational_rise")
+    dn = _timing(pul, pout, pclk, "combinational_fall")
+    if up.attr("timing_sense", None) != "positive_unate" or dn.attr("timing_sense", None) != "negative_unate":
+        raise ValueError(f"{pul.file_name}: CLK -> P arcs not positive_unate rise + negative_unate fall")
+    p_rise = pul.at(up.group("cell_rise"), clk_slew, load)
+    p_rise_tr = pul.at(up.group("rise_transition"), clk_slew, load)
+    p_fall = pul.at(dn.group("cell_fall"), clk_slew, load)
+    p_fall_tr = pul.at(dn.group("fall_transition"), clk_slew, load)
+    su = _timing(lat, d, en, "setup_falling")
+    ho = _timing(lat, d, en, "hold_falling")
+    pq = _timing(lat, q, en, "rising_edge")
+    out = {"p_rise": p_rise, "p_fall": p_fall, "p_rise_transition": p_rise_tr, "p_fall_transition": p_fall_tr,
+           "line_load_pf": load}
+    for edge in ("rise", "fall"):
+        s = constraint_at(lat, su.group(f"{edge}_constraint"), d_slew, p_fall_tr)
+        h = constraint_at(lat, ho.group(f"{edge}_constraint"), d_slew, p_fall_tr)
+        tq = pul_q = lat.at(pq.group(f"cell_{edge}"), p_rise_tr, q_load_pf())
+        out[edge] = {"setup": s - p_fall, "hold": h + p_fall, "tcq": p_rise + pul_q,
+                     "latch_setup": s, "latch_hold": h, "p_to_q": tq}
+    return out
+
+
+def sta_within(value, bench):
+    rel, ab = STA_TOLERANCE
+    return abs(value - bench) <= max(rel * abs(bench), ab)
+
+
+def sta_problems(sta, fig):
+    """The composed figures against one point of the pair bench: what differs."""
+    bad = []
+    for edge in ("rise", "fall"):
+        for key in ("setup", "hold", "tcq"):
+            if not sta_within(sta[edge][key], fig[edge][key]):
+                bad.append(f"{key} D {edge}: STA {sta[edge][key]:.4f} ns, the pair bench {fig[edge][key]:.4f} ns")
+    return bad
+
+
+def liberty_path(cell, corner, folder=None):
+    lc = corner_settings(corner)["liberty"]
+    return Path(folder or paths.CELLS / cell) / f"{cell}__{lc}.lib"
+
+
+def kit_liberty_figures(corner, d_slew=None, clk_slew=None):
+    """The kit Liberty's own figures for reference: dfxtp_1 D against CLK rising
+    (setup_rising, hold_rising, CLK -> Q), dlxtp_1 D against GATE falling (its own enable,
+    not against CLK: the kit has no pulser), each at the datasheet's slews and Q load.
+    {cell: {rise|fall: {setup, hold, tcq}}} or {} where the kit has no Liberty file."""
+    from . import datasheet
+    d_slew = datasheet_slew() if d_slew is None else d_slew
+    clk_slew = datasheet_slew() if clk_slew is None else clk_slew
+    path = kitchar.kit_liberty_path(corner_settings(corner)["liberty"])
+    if not path.is_file():
+        return {}
+    out = {}
+    for cell, check in ((KIT_FLOP, "rising"), (KIT_LATCH, "falling")):
+        lc = datasheet.read_liberty(path, cell)
+        clk, d, q = (pin_of(cell, True, r) for r in ("clock", "d", "q"))
+        su = _timing(lc, d, clk, f"setup_{check}")
+        ho = _timing(lc, d, clk, f"hold_{check}")
+        arc = _timing(lc, q, clk, "rising_edge")
+        out[cell] = {edge: {"setup": constraint_at(lc, su.group(f"{edge}_constraint"), d_slew, clk_slew),
+                            "hold": constraint_at(lc, ho.group(f"{edge}_constraint"), d_slew, clk_slew),
+                            "tcq": lc.at(arc.group(f"cell_{edge}"), clk_slew, q_load_pf())}
+                     for edge in ("rise", "fall")}
+        out[cell]["area"] = float(lc.cell.attr("area"))
+    return out
+
+
+# ------------------------------------------------------------------ the datasheet
+REPORT = paths.ROOT / "reports" / f"{LATCH}.md"
+
+
+def areas():
+    """Area per bit (um2): the latch with 1/LINE_SLICES of the pulser; the kit's latch the
+    same way; the flop alone. Ours from plgen's summaries, the kit's from its LEF."""
+    ours_l = float(tools.cell_summary(LATCH)["area_um2"])
+    ours_p = float(tools.cell_summary(PULSER)["area_um2"])
+    kit_l = kitchar.summary(KIT_LATCH)["area_um2"]
+    kit_f = kitchar.summary(KIT_FLOP)["area_um2"]
+    return {"pair": ours_l + ours_p / LINE_SLICES, "pulsed_dlxtp": kit_l + ours_p / LINE_SLICES, "dfxtp": kit_f}
+
+
+def summary_rows(figs, el_name, corner):
+    """{key: value} of one element at one corner (the datasheet point)."""
+    fig = next(iter(figs[el_name][corner].values()))
+    el_bits = LINE_SLICES if el_name != "dfxtp" else 1
+    out = {}
+    for edge in ("rise", "fall"):
+        for key in ("setup", "hold", "tcq"):
+            out[f"{key}_{edge}"] = fig[edge][key]
+    for key in ("setup", "hold", "tcq"):
+        out[f"{key}_worst"] = max(fig["rise"][key], fig["fall"][key])
+    out["resolution"] = max(fig[e][f"{k}_res"] for e in ("rise", "fall") for k in ("setup", "hold"))
+    out["energy_per_bit"] = sum(fig["energy"]) / 2 / el_bits
+    return out
+
+
+ROWS = [("area_per_bit", "area per bit", "um2"),
+        ("energy_per_bit", "clock energy per bit per cycle (D held)", "fJ"),
+        ("setup_rise", "setup, D rising", "ns"), ("setup_fall", "setup, D falling", "ns"),
+        ("setup_worst", "setup, the larger", "ns"),
+        ("hold_rise", "hold, D rising", "ns"), ("hold_fall", "hold, D falling", "ns"),
+        ("hold_worst", "hold, the larger", "ns"),
+        ("tcq_rise", "CLK to Q, Q rising", "ns"), ("tcq_fall", "CLK to Q, Q falling", "ns"),
+        ("tcq_worst", "CLK to Q, the larger", "ns"),
+        ("resolution", "bisection resolution (the widest last bracket)", "ns")]
+
+
+def build_report(figs, margins=None):
+    """{corner: {column: {key: value}}, "boundary": {corner: [(hold, setup)]}, ...}."""
+    conv = conventions()
+    data = {"corners": {}, "boundary": {}, "areas": areas(), "margins": margins}
+    for corner in conv["liberty_corners"]:
+        cols = {}
+        for name in ELEMENTS:
+            r = summary_rows(figs, name, corner)
+            r["area_per_bit"] = data["areas"][name]
+            cols[name] = r
+        kitf = kit_liberty_figures(corner)
+        for cell, col in ((KIT_LATCH, "kit_dlxtp"), (KIT_FLOP, "kit_dfxtp")):
+            r = {}
+            if cell in kitf:
+                for edge in ("rise", "fall"):
+                    for key in ("setup", "hold", "tcq"):
+                        r[f"{key}_{edge}"] = kitf[cell][edge][key]
+                for key in ("setup", "hold", "tcq"):
+                    r[f"{key}_worst"] = max(r[f"{key}_rise"], r[f"{key}_fall"])
+                r["area_per_bit"] = kitf[cell]["area"] + (data["areas"]["pair"] - float(
+                    tools.cell_summary(LATCH)["area_um2"]) if cell == KIT_LATCH else 0.0)
+            cols[col] = r
+        data["corners"][corner] = cols
+        fig = next(iter(figs["pair"][corner].values()))
+        data["boundary"][corner] = fig["boundary"]
+    return data
+
+
+COLUMNS = [("pair", f"{LATCH} + 1/{LINE_SLICES} {PULSER} (bench)"),
+           ("pulsed_dlxtp", f"{KIT_LATCH} + 1/{LINE_SLICES} {PULSER} (bench)"),
+           ("dfxtp", f"{KIT_FLOP} (bench)"),
+           ("kit_dlxtp", f"{KIT_LATCH}, kit Liberty, against GATE falling (reference)"),
+           ("kit_dfxtp", f"{KIT_FLOP}, kit Liberty (reference)")]
+
+
+def _fmt(v):
+    return "n/a" if v is None else f"{v:.4g}"
+
+
+def render(data):
+    conv = conventions()
+    s = datasheet_slew()
+    w = {c: wire_model(corner_settings(c)["rc"]) for c in conv["liberty_corners"]}
+    L = segment_um()
+    lines = [f"# {LATCH} with {PULSER}: the pulsed latch against CLK, beside {KIT_LATCH} and {KIT_FLOP}", "",
+             "Generated by `make pair` (`python3 -m plankstack.pair`, into build/pair/); `make update-pair` "
+             "refreshes this committed copy.", "",
+             "What is measured (plankstack.pair; every element through the same bench, from Magic R+C "
+             "extractions: ours from plgen's layouts, the kit's cells from the kit's own .mag, as "
+             "plankstack.kitchar extracts them):", "",
+             f"- **{LATCH} + 1/{LINE_SLICES} {PULSER}**: {PULSER} on CLK driving {LINE_SLICES} {LATCH} on the "
+             f"macro's pulse line ({LINE_SLICES} x {L} um of met2, {w[conv['headline_corner']]['width_um']} um wide, "
+             "R and C from sky130A.tech's extract style for the corner's RC set); the farthest latch is the one "
+             "measured, the others are loads (their C netlists, D at VGND).",
+             f"- **{KIT_LATCH} + 1/{LINE_SLICES} {PULSER}**: the kit's latch used the way the macro uses ours: "
+             f"{LINE_SLICES} of them on the same pulser and line, on GATE.",
+             f"- **{KIT_FLOP}**: the kit's flop on CLK.",
+             f"- **kit Liberty** columns: the kit's own Liberty at the same slews and Q load, for reference only "
+             f"(another characterisation; {KIT_LATCH}'s checks there are against its GATE falling, not against a "
+             "CLK through a pulser).", "",
+             f"- D and CLK: linear ramps of 20-80 % time {s} ns (the index slew nearest the SDC's input "
+             f"transition); Q loaded with {q_load_pf()} pF (the SDC's set_load).",
+             f"- Criterion: CLK to Q (50 % to 50 %) pushed out by at most {PUSHOUT:.0%} of its value with D early, "
+             f"Q never back across VDD/2 afterwards, and Q within {SETTLED:.0%} of VDD of the new rail at the end. "
+             f"Setup and hold by bisection, {BISECTION_STEPS} halvings of a bracket whose ends are simulated first "
+             "(the resolution row: the widest last bracket); the figure is the passing end.",
+             f"- Boundary: setup when D also returns at a hold just past the hold alone "
+             f"({', '.join(f'+{h * 1e3:g} ps' for h in BOUNDARY_HOLDS_NS)}), for the D edge with the larger hold.",
+             "- Clock energy per bit: the energy the supply and the CLK source deliver over one clock cycle with D "
+             f"held (mean of D = 0 and 1), over the bits the clock serves ({LINE_SLICES} for a pulser's line, 1 "
+             "for the flop).",
+             f"- Area per bit: the latch's area plus 1/{LINE_SLICES} of {PULSER}'s (plgen's summary; the kit's "
+             "cells from the kit's LEF).",
+             "- Every figure is checked by an independent bench (plankstack.pairbench) in tests/test_pair.py.", ""]
+    for corner, cols in data["corners"].items():
+        st = corner_settings(corner)
+        lines += [f"## {corner}: models {st['process']}, {float(st['vdd']):.2f} V, {st['temp_c']} C, wire "
+                  f"{w[corner]['ohm_per_um'] * L:.4g} ohm and {w[corner]['f_per_um'] * L * 1e15:.4g} fF per slice", "",
+                  "| figure | key | unit | " + " | ".join(lbl for _, lbl in COLUMNS) + " |",
+                  "|---|---|---|" + "---:|" * len(COLUMNS)]
+        for key, label, unit in ROWS:
+            lines.append(f"| {label} | `{key}` | {unit} | "
+                         + " | ".join(_fmt(cols[c].get(key)) for c, _ in COLUMNS) + " |")
+        b = data["boundary"][corner]
+        lines += ["", f"Boundary of {LATCH} + {PULSER} at {corner}, D {'rising' if b['edge'] == 'rise' else 'falling'}: "
+                  "setup at each hold (the hold alone, setup alone in the table above):", "",
+                  "| hold (ns) | setup (ns) | resolution (ns) |", "|---:|---:|---:|"]
+        for h, su, res in b["pairs"]:
+            lines.append(f"| {h:.4g} | {su:.4g} | {res:.2g} |")
+        lines.append("")
+    m = data.get("margins")
+    if m:
+        lines += ["## Margins", "",
+                  f"- pulse_vs_write_ss: the pulse at the farthest latch is {m['pulse']['width_ns']:.4g} ns wide at "
+                  f"ss; the latch's write time (P high, D's 50 % to x within 10 %, the slower edge) is "
+                  f"{m['pulse']['write_ns']:.4g} ns: {m['pulse']['ratio']:.3g} x (gate: at least "
+                  f"{1 + m['pulse']['required']:.3g} x).",
+                  *[f"- keeper_overpowered {c}: with the keeper at full strength against the write, x settles "
+                    f"{k['margin0']:.3g} VDD below (writing 0) and {k['margin1']:.3g} VDD above (writing 1) the "
+                    f"keeper's switching point ({k['switch']:.4g} V) (gate: at least {k['required']:.3g} VDD)."
+                    for c, k in m["keeper"].items()], ""]
+    return "\n".join(lines)
+
+
+_NUM = re.compile(r"-?\d+(?:\.\d+)?(?:e[-+]?\d+)?")
+
+
+def report_differences(committed, regenerated, rel=None, abs_ns=None):
+    """Lines of two reports that differ: in their words, or in a number by more than the
+    spec's committed-vs-regenerated tolerance (1 % or 0.5 ps; the absolute part for ns
+    figures and every number alike)."""
+    tol = conventions()["tolerances"]["committed_vs_regenerated_liberty"]
+    rel = tol["relative"] if rel is None else rel
+    ab = tol["absolute_ps"] * 1e-3 if abs_ns is None else abs_ns
+    a, b = committed.splitlines(), regenerated.splitlines()
+    if len(a) != len(b):
+        return [f"{len(a)} lines committed, {len(b)} regenerated"]
+    bad = []
+    for k, (x, y) in enumerate(zip(a, b)):
+        if _NUM.sub("#", x) != _NUM.sub("#", y):
+            bad.append(f"line {k + 1}: {x!r} / {y!r}")
+            continue
+        for u, v in zip(_NUM.findall(x), _NUM.findall(y)):
+            fu, fv = float(u), float(v)
+            if abs(fu - fv) > max(rel * abs(fu), ab):
+                bad.append(f"line {k + 1}: {u} committed, {v} regenerated: {x!r}")
+    return bad
+
+
+def margins():
+    """The margin figures the datasheet prints (plankstack.margin)."""
+    from . import margin
+    p = margin.pulse_vs_write()
+    out = {"pulse": {"width_ns": p.width_ns, "write_ns": p.write_ns, "ratio": p.ratio,
+                     "required": margin.PULSE_MARGIN}, "keeper": {}}
+    for c in margin.KEEPER_CORNERS:
+        k = margin.keeper_overpowered(c)
+        out["keeper"][c] = {"margin0": k.margin0, "margin1": k.margin1, "switch": k.switch,
+                            "required": margin.KEEPER_MARGIN}
+    return out
+
+
+def report_text(figs=None):
+    figs = figs or run()
+    return render(build_report(figs, margins()))
+
+
+def main(argv=None):
+    kit.check()
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("--index", action="store_true", help="also the pair at the Liberty's index slews")
+    ap.add_argument("--update", action="store_true", help=f"also write the committed {REPORT.relative_to(paths.ROOT)}")
+    args = ap.parse_args(argv)
+    figs = run(index=args.index)
+    text = report_text(figs)
+    out = run_folder() / REPORT.name
+    out.write_text(text)
+    print(f"pair: wrote {out.relative_to(paths.ROOT) if out.is_relative_to(paths.ROOT) else out}")
+    if args.index:
+        for corner, pts in figs.get("pair_index", {}).items():
+            for pt, fig in pts.items():
+                print(f"pair index {corner} {pt}: " + "; ".join(
+                    f"{e}: setup {fig[e]['setup']:.4f} hold {fig[e]['hold']:.4f} tcq {fig[e]['tcq']:.4f}"
+                    for e in ("rise", "fall")))
+    if args.update:
+        REPORT.write_text(text)
+        print(f"pair: wrote {REPORT.relative_to(paths.ROOT)}")
+    elif REPORT.is_file():
+        bad = report_differences(REPORT.read_text(), text)
+        print(f"pair: {REPORT.relative_to(paths.ROOT)} {'agrees with' if not bad else 'DIFFERS from'} the regenerated copy")
+        for b in bad[:20]:
+            print(f"    {b}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -156,6 +156,7 @@ def deck(el, corner, d_slew, clk_slew, trials):
 @dataclass
 class Outcome:
     tag: str
+    at: float          # the trial's setup (setup rows) or hold (hold rows), as asked, ns
     setup: float       # measured, ns
     hold: float        # measured, ns (None: D stays)
     tcq: float         # Q's last crossing after CLK, ns (None: Q never crossed)
@@ -177,7 +178,14 @@ def outcomes(el, corner, d_slew, clk_slew, trials, folder=None, name=None):
             continue
         tck, tdn, tdb, tql, qend = (float(x) for x in raw[t.tag])
         tcq = (tql - tck) * 1e9 if tql > 0 else None
-        o = Outcome(t.tag, (tck - tdn) * 1e9, (tdb - tck) * 1e9 if t.hold is not None else None, tcq, qend, False)
+        at = t.setup if t.setup is not None else t.hold
+        o = Outcome(t.tag, at, (tck - tdn) * 1e9, (tdb - tck) * 1e9 if t.hold is not None else None, tcq, qend,
+                    False)
+        # the D crossings as asked (a trial that did not place D where it meant is no evidence)
+        if t.setup is not None and abs(o.setup - t.setup) > 0.001:
+            raise RuntimeError(f"pairbench {t.tag}: D's crossing {o.setup:.4f} ns before CLK's, asked {t.setup:.4f}")
+        if t.hold is not None and t.hold > -o.setup and abs(o.hold - t.hold) > 0.001:
+            raise RuntimeError(f"pairbench {t.tag}: D back {o.hold:.4f} ns after CLK's, asked {t.hold:.4f}")
         out[t.tag] = o
     for t in trials:
         if t.energy_level is None and t.setup is None and t.hold is None:
@@ -198,7 +206,7 @@ def outcomes(el, corner, d_slew, clk_slew, trials, folder=None, name=None):
 def run_deck(text, netlists, folder, name):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    fp = pair.fingerprint(text, netlists) + ":" + pair.fingerprint(Path(__file__).read_text(), [])
+    fp = pair.fingerprint(text, netlists)
     cache = folder / f"{name}.results.json"
     if cache.is_file():
         data = json.loads(cache.read_text())
@@ -268,15 +276,33 @@ def problems(fig, ind):
             if abs(e - v) > tolerance("energy", v):
                 bad.append(f"{key}: {v:.4g} fJ, the independent bench {e:.4g} fJ")
         else:
-            lo, hi = ind.get(f"{key}_lo"), ind.get(f"{key}_hi")
-            if lo is None or hi is None:
+            tol = tolerance(kind, v)
+            known = [o for tag, o in ind.items() if tag.startswith(f"{key}_") and isinstance(o, Outcome)]
+            if not known:
                 bad.append(f"{key}: not checked by the independent bench")
                 continue
-            if lo.passed:
-                bad.append(f"{key}: {kind} {v:.4f} ns - tolerance passes in the independent bench")
-            if not hi.passed:
-                bad.append(f"{key}: {kind} {v:.4f} ns + tolerance fails in the independent bench")
+            lo, hi = decided(known, v - tol), decided(known, v + tol)
+            if lo is not False:
+                bad.append(f"{key}: {kind} {v:.4f} ns - tolerance "
+                           + ("passes" if lo else "is not shown to fail") + " in the independent bench")
+            if hi is not True:
+                bad.append(f"{key}: {kind} {v:.4f} ns + tolerance "
+                           + ("fails" if hi is False else "is not shown to pass") + " in the independent bench")
     return bad
+
+
+def decided(known, at):
+    """Pass (True), fail (False) or not decided (None) of a trial at `at` from the trials
+    run (known Outcomes of one figure): a setup or hold at or below one that failed fails,
+    at or above one that passed passes (the criterion is monotonic in each: D earlier, or
+    back later, never makes it worse). A report figure is checked at its own v -/+ tol,
+    where the bench ran; a damaged copy's figure is decided wherever the bench's trials
+    decide it, and a figure they do not decide is not shown right."""
+    if any(not o.passed and o.at >= at for o in known):
+        return False
+    if any(o.passed and o.at <= at for o in known):
+        return True
+    return None
 
 
 def check_trials(el, corner, fig, extra_rows=()):

@@ -1,0 +1,286 @@
+"""The pulser and latch pair against CLK (brief key pulser_latch_setup_hold_vs_clk) and
+its datasheet, reports/pl_plat_2.md, beside the kit's dlxtp_1 (on the same pulser) and
+dfxtp_1, all through plankstack.pair's one bench:
+
+- each figure (setup, hold, CLK to Q per D edge, the boundary's setup at several holds,
+  clock energy) of each element at tt, ss and ff is printed and checked by an
+  independent bench (plankstack.pairbench: another deck, sequence and decision);
+- damaged copies (each figure doubled and halved, setup swapped with hold, rise with
+  fall, the larger edge's figure replaced by the smaller's, the ss figures given for ff)
+  are caught wherever the damage moves a figure past the check's reach;
+- the committed report equals the regenerated one (the spec's 1 % or 0.5 ps);
+- STA's view (the latch's Liberty against P falling plus the pulser's CLK -> P arcs)
+  gives the pair bench's setup, hold and CLK to Q within pair.STA_TOLERANCE.
+"""
+import concurrent.futures
+import copy
+
+import pytest
+
+from plankstack import pair, pairbench, signoff, tools
+
+CORNERS = signoff.corners()["liberty_corners"]
+ELEMENTS = pair.ELEMENTS
+CASE_LIB = pair.paths.ROOT / "tests" / "cases" / "pair_sta" / "pair_sta.lib"
+
+
+@pytest.fixture(scope="module")
+def figs(cells_built):
+    return pair.run(CORNERS)
+
+
+def point(figs, name, corner):
+    return next(iter(figs[name][corner].values()))
+
+
+@pytest.fixture(scope="module")
+def independent(figs):
+    """{(element, corner): the independent bench's outcomes for its figures}."""
+    jobs = [(n, c) for n in ELEMENTS for c in CORNERS]
+
+    def one(job):
+        name, corner = job
+        el = next(e for e in pairbench.elements(corner) if e.name == name)
+        return pairbench.check_trials(el, corner, point(figs, name, corner))
+    with concurrent.futures.ThreadPoolExecutor(max_workers=tools.jobs()) as pool:
+        return dict(zip(jobs, pool.map(one, jobs)))
+
+
+# ------------------------------------------------------------------ 1. the figures
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("name", ELEMENTS)
+def test_independent_bench_agrees(figs, independent, name, corner):
+    fig = point(figs, name, corner)
+    ind = independent[(name, corner)]
+    for key, kind, edge, v, h in pairbench.figure_rows(fig):
+        extra = f" at hold {h:.4f} ns" if h is not None else ""
+        print(f"{name} {corner} {key}{extra}: {v:.4f} {'fJ' if kind == 'energy' else 'ns'} "
+              f"(tolerance {pairbench.tolerance(kind, v):.4f})")
+    for edge in ("rise", "fall"):
+        r = ind[f"ref_{edge}"]
+        print(f"{name} {corner} independent CLK to Q, Q {edge}: {r.tcq:.4f} ns")
+    assert pairbench.problems(fig, ind) == []
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_pair_boundary_setup_rises_towards_the_hold_alone(figs, corner):
+    """Setup and hold depend on each other: the setup at a hold just past the hold alone is
+    no better than at the farthest hold, and the pairs are reported in order of hold."""
+    b = point(figs, "pair", corner)["boundary"]
+    holds = [h for h, _, _ in b["pairs"]]
+    setups = [s for _, s, _ in b["pairs"]]
+    for h, s, res in b["pairs"]:
+        print(f"pair {corner} boundary D {b['edge']}: hold {h:.4f} ns, setup {s:.4f} ns (resolution {res:.4f})")
+    assert holds == sorted(holds)
+    assert setups[0] >= setups[-1] - pairbench.tolerance("setup", setups[-1])
+    alone = point(figs, "pair", corner)[b["edge"]]["hold"]
+    assert holds[0] > alone
+
+
+def test_resolution_is_the_stated_count(figs):
+    """Every bisection ran BISECTION_STEPS halvings: its last bracket is the first one over
+    2^steps (the first bracket is at most a few ns)."""
+    for name in ELEMENTS:
+        for corner in CORNERS:
+            fig = point(figs, name, corner)
+            for edge in ("rise", "fall"):
+                for what in ("setup", "hold"):
+                    res = fig[edge][f"{what}_res"]
+                    assert 0 < res < 6.0 / 2 ** pair.BISECTION_STEPS, (name, corner, edge, what, res)
+
+
+# ------------------------------------------------------------------ 2. damaged copies
+def _rows(fig):
+    return {key: (kind, v) for key, kind, _, v, _ in pairbench.figure_rows(fig)}
+
+
+def _matters(damaged, fig):
+    """A damage the independent bench can show wrong: a setup or hold moved by at least
+    twice its tolerance (the bench's own trials then decide it, by monotonicity), a CLK to Q
+    or energy by more than its tolerance."""
+    a, b = _rows(fig), _rows(damaged)
+    for key, (kind, v) in a.items():
+        dv = abs(b[key][1] - v)
+        reach = pairbench.tolerance(kind, v) * (2 if kind in ("setup", "hold") else 1)
+        if dv > reach * 1.001:
+            return True
+    return False
+
+
+def damages(fig, other_corner_fig):
+    out = {}
+    for key, kind, edge, v, h in pairbench.figure_rows(fig):
+        for f in (2.0, 0.5):
+            d = copy.deepcopy(fig)
+            if key.startswith("boundary"):
+                k = int(key[len("boundary"):])
+                hh, s, r = d["boundary"]["pairs"][k]
+                d["boundary"]["pairs"][k] = (hh, s * f, r)
+            elif key == "energy":
+                d["energy"] = [e * f for e in d["energy"]]
+            else:
+                what, e = key.rsplit("_", 1)
+                d[e][what] *= f
+            out[f"factor {f:g} {key}"] = ("factor", d)
+    for e in ("rise", "fall"):
+        d = copy.deepcopy(fig)
+        d[e]["setup"], d[e]["hold"] = fig[e]["hold"], fig[e]["setup"]
+        out[f"setup<->hold D {e}"] = ("setup_hold", d)
+    for what in ("setup", "hold", "tcq"):
+        d = copy.deepcopy(fig)
+        d["rise"][what], d["fall"][what] = fig["fall"][what], fig["rise"][what]
+        out[f"rise<->fall {what}"] = ("rise_fall", d)
+        d = copy.deepcopy(fig)
+        lo = min(fig["rise"][what], fig["fall"][what])
+        d["rise"][what] = d["fall"][what] = lo
+        out[f"min for max {what}"] = ("min_max", d)
+    d = copy.deepcopy(other_corner_fig)
+    d.pop("boundary", None)
+    if "boundary" in fig:
+        d["boundary"] = copy.deepcopy(fig["boundary"])
+    out["the other corner's figures"] = ("min_max", d)
+    return out
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("name", ELEMENTS)
+def test_damaged_copies_are_caught(figs, independent, name, corner):
+    fig = point(figs, name, corner)
+    other = point(figs, name, "ff" if corner == "ss" else "ss")
+    ind = independent[(name, corner)]
+    missed, shown = [], {}
+    for label, (kind, d) in damages(fig, other).items():
+        if not _matters(d, fig):
+            print(f"{name} {corner} {label}: within the check's reach, not a damage it can show")
+            continue
+        shown[kind] = shown.get(kind, 0) + 1
+        bad = pairbench.problems(d, ind)
+        print(f"{name} {corner} {label}: {'caught' if bad else 'MISSED'}")
+        if not bad:
+            missed.append(label)
+    assert missed == []
+    print(f"{name} {corner}: damages shown {shown}")
+    assert shown.get("factor", 0) >= 10
+
+
+def test_every_kind_of_damage_is_shown_somewhere(figs, independent):
+    """Across the elements and corners, each kind of damage moves some figure past the
+    check's reach (and the test above catches every such copy)."""
+    kinds = set()
+    for name in ELEMENTS:
+        for corner in CORNERS:
+            fig = point(figs, name, corner)
+            other = point(figs, name, "ff" if corner == "ss" else "ss")
+            for label, (kind, d) in damages(fig, other).items():
+                if _matters(d, fig):
+                    kinds.add(kind)
+    print(sorted(kinds))
+    assert kinds == {"factor", "setup_hold", "rise_fall", "min_max"}
+
+
+# ------------------------------------------------------------------ 3. the check's limits
+@pytest.mark.parametrize("kind,ref", [("setup", -0.5), ("setup", 0.07), ("hold", 0.9), ("hold", -0.05),
+                                      ("tcq", 0.85), ("tcq", 0.1), ("energy", 57.0)])
+def test_independent_tolerance_limits(kind, ref):
+    tol = pairbench.tolerance(kind, ref)
+    rel, ab = pairbench.TOLERANCE[kind]
+    assert tol == max(rel * abs(ref), ab)
+
+
+def _bracket_ok(boundary, v, kind="setup"):
+    """The bracket check of figure v against a bench whose own boundary is `boundary` (a
+    trial passes at or above it): its trials at v -/+ tol, then decided as problems() does."""
+    tol = pairbench.tolerance(kind, v)
+    known = [pairbench.Outcome(s, at, at, None, 0.1, 1.8, at >= boundary)
+             for s, at in (("lo", v - tol), ("hi", v + tol))]
+    return pairbench.decided(known, v - tol) is False and pairbench.decided(known, v + tol) is True
+
+
+@pytest.mark.parametrize("kind,v", [("setup", -0.5), ("setup", 0.07), ("hold", 0.9), ("hold", -0.05)])
+def test_bracket_check_just_past_its_limit_fails(kind, v):
+    """A bench whose boundary lies just past v + tol, or at or just below v - tol, fails the
+    figure v; just inside either end passes."""
+    tol = pairbench.tolerance(kind, v)
+    eps = 1e-4
+    assert _bracket_ok(v + tol - eps, v, kind)
+    assert _bracket_ok(v - tol + eps, v, kind)
+    assert not _bracket_ok(v + tol + eps, v, kind)
+    assert not _bracket_ok(v - tol - eps, v, kind)
+
+
+def test_tcq_check_just_past_its_limit_fails():
+    v = 0.85
+    tol = pairbench.tolerance("tcq", v)
+    fig = {"rise": {"tcq": v, "setup": 0.0, "hold": 0.0}, "fall": {"tcq": v, "setup": 0.0, "hold": 0.0}}
+    for sign in (+1, -1):
+        for k, ok in ((0.99, True), (1.01, False)):
+            ind = {f"ref_{e}": pairbench.Outcome(f"ref_{e}", None, 1.0, None, v + sign * tol * k, 1.8, True)
+                   for e in ("rise", "fall")}
+            bad = [b for b in pairbench.problems(fig, ind) if b.startswith("tcq")]
+            assert (bad == []) == ok, (sign, k, bad)
+
+
+# ------------------------------------------------------------------ 4. the datasheet
+def test_report_is_the_regenerated_one(figs):
+    text = pair.report_text(figs)
+    print(text)
+    assert pair.REPORT.is_file(), "reports/pl_plat_2.md missing: make update-pair"
+    assert pair.report_differences(pair.REPORT.read_text(), text) == []
+
+
+def test_report_difference_just_past_the_limit_is_caught():
+    tol = signoff.corners()["tolerances"]["committed_vs_regenerated_liberty"]
+    base = "| setup | `setup_rise` | ns | 0.5 | -0.3 |\n"
+    for v in (0.5, -0.3):
+        lim = max(tol["relative"] * abs(v), tol["absolute_ps"] * 1e-3)
+        for sign in (+1, -1):
+            past = base.replace(f"| {v} |", f"| {v + sign * lim * 1.01:.6f} |")
+            inside = base.replace(f"| {v} |", f"| {v + sign * lim * 0.99:.6f} |")
+            assert pair.report_differences(base, past), (v, sign)
+            assert pair.report_differences(base, inside) == [], (v, sign)
+    assert pair.report_differences(base, base.replace("setup_rise", "setup_fall"))
+
+
+# ------------------------------------------------------------------ 5. STA's view
+def test_sta_composition_on_a_known_case():
+    """tests/cases/pair_sta/pair_sta.lib: constant tables, so that setup = 0.35 - 0.90,
+    hold = -0.05 + 0.90, CLK to Q = 0.25 + 0.45 (D rising); and damaged copies of it
+    (a table doubled, the pulser's fall arc taken for its rise) change the composition."""
+    s = pair.sta_figures(CASE_LIB, CASE_LIB, "tt")
+    print(s)
+    assert s["rise"]["setup"] == pytest.approx(-0.55)
+    assert s["rise"]["hold"] == pytest.approx(0.85)
+    assert s["rise"]["tcq"] == pytest.approx(0.70)
+    assert s["fall"]["setup"] == pytest.approx(-0.60)
+    assert s["fall"]["hold"] == pytest.approx(0.88)
+    assert s["fall"]["tcq"] == pytest.approx(0.65)
+    fig = {e: {k: s[e][k] for k in ("setup", "hold", "tcq")} for e in ("rise", "fall")}
+    assert pair.sta_problems(s, fig) == []
+    for e in ("rise", "fall"):
+        for k in ("setup", "hold", "tcq"):
+            v = fig[e][k]
+            lim = max(pair.STA_TOLERANCE[0] * abs(v), pair.STA_TOLERANCE[1])
+            for sign in (+1, -1):
+                d = copy.deepcopy(fig)
+                d[e][k] = v + sign * lim * 1.02          # the bench just past the tolerance
+                assert pair.sta_problems(s, d), (e, k, sign)
+                d[e][k] = v + sign * lim * 0.98
+                assert pair.sta_problems(s, d) == [], (e, k, sign)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_sta_reads_the_pair_as_the_bench_does(figs, corner):
+    """The latch's Liberty (setup_falling, hold_falling, rising_edge against P) and the
+    pulser's (CLK -> P combinational_rise and _fall), composed as STA composes them, give
+    the pair bench's setup, hold and CLK to Q within pair.STA_TOLERANCE, at the datasheet's
+    slews (an index point of both tables)."""
+    latch = pair.liberty_path(pair.LATCH, corner)
+    pulser = pair.liberty_path(pair.PULSER, corner)
+    assert latch.is_file(), f"{latch.name} missing: the latch's Liberty (make lib, make update-lib)"
+    assert pulser.is_file(), f"{pulser.name} missing: the pulser's Liberty (make lib, make update-lib)"
+    s = pair.sta_figures(latch, pulser, corner)
+    fig = point(figs, "pair", corner)
+    for e in ("rise", "fall"):
+        for k in ("setup", "hold", "tcq"):
+            print(f"{corner} D {e} {k}: STA {s[e][k]:.4f} ns, pair bench {fig[e][k]:.4f} ns")
+    assert pair.sta_problems(s, fig) == []
