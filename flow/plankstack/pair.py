@@ -84,8 +84,9 @@ CLK_LOW_NS = 1.5             # CLK flat low between the edges (the pulser recove
 CLK_SETTLED_NS = 1.0         # S_HI: D at its new value this long before CLK starts to rise
 T_START_NS = 0.05            # CLK edge 1 starts here
 REF_WINDOW_NS = 4.0          # reference trial: observed this long after the CLK ramp
-BOUNDARY_HOLDS_NS = (0.005, 0.01, 0.02, 0.05, 0.2)  # boundary: holds this far past the hold alone
-TMAX_NS = 0.02               # largest time step
+BOUNDARY_HOLDS_NS = (0.005, 0.02, 0.05, 0.2)  # boundary: holds this far past the hold alone
+TMAX_NS = 0.02               # largest time step: at ff, tcq 0.4572 ns against 0.4545 at 2 ps (2.7 ps,
+                             # the figures' step error); 5 ps took four times as long
 TSTEP_NS = 0.01              # print step of the transient (ngspice's own step control is finer)
 TAIL_NS = 0.005              # each transient runs this far past its last measurement
 RESULT = re.compile(r"^PAIR\s+(\S+)\s+(.*)$", re.M)
@@ -402,12 +403,15 @@ def trial_lines(p, vdd, new, setup_var, hold_var, tend_var):
     lines += [f"alter @vd[pwl] = [ {pwl} ]",
               f"tran {n(TSTEP_NS * 1e-9)} $tstop 0 {n(TMAX_NS * 1e-9)}"]
     ext = "min" if new else "max"
+    # the window's extreme over its samples and Q at its start, interpolated (ngspice's
+    # min/max looks at the samples inside the window only)
     lines += [f"meas tran qx {ext} v(q) from=$tobs to={tend_var}",
+              "meas tran q0 find v(q) at=$tobs",
               f"meas tran qe find v(q) at={tend_var}"]
     if new:
-        lines.append(f"let okv = (qx gt {n(vdd / 2)}) and (qe gt {n(vdd * (1 - SETTLED))})")
+        lines.append(f"let okv = (qx gt {n(vdd / 2)}) and (q0 gt {n(vdd / 2)}) and (qe gt {n(vdd * (1 - SETTLED))})")
     else:
-        lines.append(f"let okv = (qx lt {n(vdd / 2)}) and (qe lt {n(vdd * SETTLED)})")
+        lines.append(f"let okv = (qx lt {n(vdd / 2)}) and (q0 lt {n(vdd / 2)}) and (qe lt {n(vdd * SETTLED)})")
     lines += ["set ok = $&okv", "destroy all"]
     return lines
 
@@ -791,6 +795,7 @@ def kit_liberty_figures(corner, d_slew=None, clk_slew=None):
                             "tcq": lc.at(arc.group(f"cell_{edge}"), clk_slew, q_load_pf())}
                      for edge in ("rise", "fall")}
         out[cell]["area"] = float(lc.cell.attr("area"))
+        out[cell]["leakage"] = lc.cell.number("cell_leakage_power")
     return out
 
 
@@ -831,18 +836,41 @@ ROWS = [("area_per_bit", "area per bit", "um2"),
         ("hold_worst", "hold, the larger", "ns"),
         ("tcq_rise", "CLK to Q, Q rising", "ns"), ("tcq_fall", "CLK to Q, Q falling", "ns"),
         ("tcq_worst", "CLK to Q, the larger", "ns"),
-        ("resolution", "bisection resolution (the widest last bracket)", "ns")]
+        ("resolution", "bisection resolution (the widest last bracket)", "ns"),
+        ("leakage_per_bit", "leakage per bit in sleep (CLK low)", "nW")]
 
 
-def build_report(figs, margins=None):
+def sleep_leakage(leak):
+    """Leakage per bit in sleep (CLK low): the latch's states with its enable low (mean over
+    D and Q) plus 1/LINE_SLICES of the pulser at CLK = 0; the flop's states with CLK low."""
+    def mean(d, pred):
+        vals = [v for k, v in d.items() if pred(k)]
+        return sum(vals) / len(vals)
+    pul = leak["pulser"]["CLK=0"] / LINE_SLICES
+    return {"pair": mean(leak["latch"], lambda k: "EN=0" in k) + pul,
+            "pulsed_dlxtp": mean(leak["kit_latch"], lambda k: "EN=0" in k) + pul,
+            "dfxtp": mean(leak["kit_flop"], lambda k: "CLK=0" in k)}
+
+
+def leakage(corners):
+    """{corner: plankstack.seqleak.run(corner)}, the corners at once (tools.jobs())."""
+    from . import seqleak
+    with concurrent.futures.ThreadPoolExecutor(max_workers=tools.jobs()) as pool:
+        return dict(zip(corners, pool.map(seqleak.run, corners)))
+
+
+def build_report(figs, margins=None, leak=None):
     """{corner: {column: {key: value}}, "boundary": {corner: [(hold, setup)]}, ...}."""
     conv = conventions()
-    data = {"corners": {}, "boundary": {}, "areas": areas(), "margins": margins}
+    leak = leak if leak is not None else leakage([c for c in conv["liberty_corners"] if c in conv["leakage_corners"]])
+    data = {"corners": {}, "boundary": {}, "areas": areas(), "margins": margins, "leakage": leak}
     for corner in conv["liberty_corners"]:
         cols = {}
+        sl = sleep_leakage(leak[corner]) if corner in leak else {}
         for name in ELEMENTS:
             r = summary_rows(figs, name, corner)
             r["area_per_bit"] = data["areas"][name]
+            r["leakage_per_bit"] = sl.get(name)
             cols[name] = r
         kitf = kit_liberty_figures(corner)
         for cell, col in ((KIT_LATCH, "kit_dlxtp"), (KIT_FLOP, "kit_dfxtp")):
@@ -855,6 +883,7 @@ def build_report(figs, margins=None):
                     r[f"{key}_worst"] = max(r[f"{key}_rise"], r[f"{key}_fall"])
                 r["area_per_bit"] = kitf[cell]["area"] + (data["areas"]["pair"] - float(
                     tools.cell_summary(LATCH)["area_um2"]) if cell == KIT_LATCH else 0.0)
+                r["leakage_per_bit"] = kitf[cell]["leakage"]
             cols[col] = r
         data["corners"][corner] = cols
         fig = next(iter(figs["pair"][corner].values()))
@@ -907,6 +936,10 @@ def render(data):
              "for the flop).",
              f"- Area per bit: the latch's area plus 1/{LINE_SLICES} of {PULSER}'s (plgen's summary; the kit's "
              "cells from the kit's LEF).",
+             "- Leakage (nW): plankstack.seqleak, the project's one leakage convention (VDD x the current "
+             "returned through VGND and VNB, gmin 1e-21 S), per state of inputs and value held, on each cell's "
+             f"Magic C netlist; per bit in sleep: the latch's states with its enable low (mean over D and Q) plus "
+             f"1/{LINE_SLICES} of {PULSER} at CLK = 0, the flop's states with CLK low.",
              "- Every figure is checked by an independent bench (plankstack.pairbench) in tests/test_pair.py.", ""]
     for corner, cols in data["corners"].items():
         st = corner_settings(corner)
@@ -924,6 +957,19 @@ def render(data):
         for h, su, res in b["pairs"]:
             lines.append(f"| {h:.4g} | {su:.4g} | {res:.2g} |")
         lines.append("")
+        if corner in data["leakage"]:
+            lk = data["leakage"][corner]
+            lines += [f"Leakage per state at {corner} (plankstack.seqleak; the kit Liberty columns above: its "
+                      "cell_leakage_power, the plain mean of its states, without the pulser's share):", "",
+                      f"| state | {LATCH} | {KIT_LATCH} |", "|---|---:|---:|"]
+            from .seqleak import states
+            for label, _ in states("latch"):
+                lines.append(f"| {label} | {lk['latch'][label]:.4g} | {lk['kit_latch'][label]:.4g} |")
+            lines += ["", f"| state | {KIT_FLOP} |", "|---|---:|"]
+            lines += [f"| {label} | {lk['kit_flop'][label]:.4g} |" for label, _ in states("flop")]
+            lines += ["", f"| state | {PULSER} |", "|---|---:|"]
+            lines += [f"| {label} | {lk['pulser'][label]:.4g} |" for label in sorted(lk["pulser"])]
+            lines.append("")
     m = data.get("margins")
     if m:
         lines += ["## Margins", "",

@@ -10,6 +10,7 @@ another way to decide.
   netlist of the pulser and latch ran 7 % faster CLK to Q (tt), and the kit's cells'
   setup moved by tens of ps under an RC-shaped edge in place of the Liberty's linear
   ramp, both more than the tolerance this bench must hold to catch a swapped edge.
+- Time step: at most TMAX_PS (plankstack.pair: 20 ps).
 - Stimulus: CLK and D are linear ramps with the Liberty's 20-80 % time, each on the pin
   through an ideal VCVS (the CLK source's energy read through it), on another timeline:
   CLK_GAP_NS flat after each CLK ramp (plankstack.pair: 1.5 ns), the edge under test one
@@ -47,6 +48,7 @@ from . import kit, pair, tools
 TOLERANCE = {"setup": (0.05, 0.010), "hold": (0.05, 0.010), "tcq": (0.03, 0.005), "energy": (0.05, 0.0)}
 CLK_GAP_NS = 2.5          # CLK flat after each of its ramps
 TAIL_NS = 3.0             # observed this long after the last D crossing a trial can have
+TMAX_PS = 10              # largest time step (plankstack.pair: 20 ps)
 RESULT = re.compile(r"^IND\s+(\S+)\s+(.*)$", re.M)
 
 
@@ -126,7 +128,7 @@ def deck(el, corner, d_slew, clk_slew, trials):
             start = s2 - 0.05
             stop = start + (s2 - s1)
             lines += [f"alter @vds[pwl] = [ 0 {vdd * t.energy_level:.9g} 1e-9 {vdd * t.energy_level:.9g} ]",
-                      f"tran 10p {stop * 1e-9 + 5e-12:.9g} 0 20p",
+                      f"tran 10p {stop * 1e-9 + 5e-12:.9g} 0 {TMAX_PS}p",
                       f"let pw = -{vdd:.9g} * i(vvdd) - v(clk) * i(eclk)",
                       f"meas tran e integ pw from={start * 1e-9:.9g} to={stop * 1e-9:.9g}",
                       f"echo IND {t.tag} $&e", "destroy all"]
@@ -141,7 +143,7 @@ def deck(el, corner, d_slew, clk_slew, trials):
             last_d = off
         tend = max(last_d, tcl) + rd + TAIL_NS
         lines += [f"alter @vds[pwl] = [ {_ramp_pwl(pts, rd, vdd)} ]",
-                  f"tran 10p {tend * 1e-9 + 5e-12:.9g} 0 20p",
+                  f"tran 10p {tend * 1e-9 + 5e-12:.9g} 0 {TMAX_PS}p",
                   "let tck = -1", "let tdn = -1", "let tdb = -1", "let tql = -1",
                   f"meas tran tck when v(clk)={vh:.9g} rise=2",
                   f"meas tran tdn when v(d)={vh:.9g} cross=1",

@@ -11,9 +11,10 @@ What is measured (plankstack.pair; every element through the same bench, from Ma
 
 - D and CLK: linear ramps of 20-80 % time 0.15 ns (the index slew nearest the SDC's input transition); Q loaded with 0.01 pF (the SDC's set_load).
 - Criterion: CLK to Q (50 % to 50 %) pushed out by at most 10% of its value with D early, Q never back across VDD/2 afterwards, and Q within 10% of VDD of the new rail at the end. Setup and hold by bisection, 10 halvings of a bracket whose ends are simulated first (the resolution row: the widest last bracket); the figure is the passing end.
-- Boundary: setup when D also returns at a hold just past the hold alone (+5 ps, +10 ps, +20 ps, +50 ps, +200 ps), for the D edge with the larger hold.
+- Boundary: setup when D also returns at a hold just past the hold alone (+5 ps, +20 ps, +50 ps, +200 ps), for the D edge with the larger hold.
 - Clock energy per bit: the energy the supply and the CLK source deliver over one clock cycle with D held (mean of D = 0 and 1), over the bits the clock serves (8 for a pulser's line, 1 for the flop).
 - Area per bit: the latch's area plus 1/8 of pl_pgen_1's (plgen's summary; the kit's cells from the kit's LEF).
+- Leakage (nW): plankstack.seqleak, the project's one leakage convention (VDD x the current returned through VGND and VNB, gmin 1e-21 S), per state of inputs and value held, on each cell's Magic C netlist; per bit in sleep: the latch's states with its enable low (mean over D and Q) plus 1/8 of pl_pgen_1 at CLK = 0, the flop's states with CLK low.
 - Every figure is checked by an independent bench (plankstack.pairbench) in tests/test_pair.py.
 
 ## tt: models tt, 1.80 V, 25 C, wire 4.857 ohm and 0.8315 fF per slice
@@ -22,26 +23,53 @@ What is measured (plankstack.pair; every element through the same bench, from Ma
 |---|---|---|---:|---:|---:|---:|---:|
 | area per bit | `area_per_bit` | um2 | 61.93 | 21.9 | 20.02 | 21.9 | 20.02 |
 | clock energy per bit per cycle (D held) | `energy_per_bit` | fJ | 57.43 | 54.34 | 42.02 | n/a | n/a |
-| setup, D rising | `setup_rise` | ns | -0.5279 | -0.3484 | 0.07118 | 0.1937 | 0.06274 |
-| setup, D falling | `setup_fall` | ns | -0.5047 | -0.3898 | 0.1344 | 0.03322 | 0.1319 |
-| setup, the larger | `setup_worst` | ns | -0.5047 | -0.3484 | 0.1344 | 0.1937 | 0.1319 |
-| hold, D rising | `hold_rise` | ns | 0.8659 | 0.9659 | -0.0679 | -0.18 | -0.03908 |
+| setup, D rising | `setup_rise` | ns | -0.5231 | -0.3462 | 0.07691 | 0.1937 | 0.06274 |
+| setup, D falling | `setup_fall` | ns | -0.4999 | -0.3769 | 0.1363 | 0.03322 | 0.1319 |
+| setup, the larger | `setup_worst` | ns | -0.4999 | -0.3462 | 0.1363 | 0.1937 | 0.1319 |
+| hold, D rising | `hold_rise` | ns | 0.8659 | 0.9659 | -0.06144 | -0.18 | -0.03908 |
 | hold, D falling | `hold_fall` | ns | 0.9442 | 0.8097 | -0.04719 | -0.02224 | -0.07368 |
 | hold, the larger | `hold_worst` | ns | 0.9442 | 0.9659 | -0.04719 | -0.02224 | -0.03908 |
 | CLK to Q, Q rising | `tcq_rise` | ns | 0.8579 | 0.6944 | 0.4149 | 0.3846 | 0.3844 |
 | CLK to Q, Q falling | `tcq_fall` | ns | 0.8926 | 0.6423 | 0.4025 | 0.3293 | 0.3571 |
 | CLK to Q, the larger | `tcq_worst` | ns | 0.8926 | 0.6944 | 0.4149 | 0.3846 | 0.3844 |
 | bisection resolution (the widest last bracket) | `resolution` | ns | 0.003086 | 0.002699 | 0.002153 | n/a | n/a |
+| leakage per bit in sleep (CLK low) | `leakage_per_bit` | nW | 0.0006402 | 0.009169 | 0.01522 | 0.007928 | 0.008439 |
 
 Boundary of pl_plat_2 + pl_pgen_1 at tt, D falling: setup at each hold (the hold alone, setup alone in the table above):
 
 | hold (ns) | setup (ns) | resolution (ns) |
 |---:|---:|---:|
 | 0.9492 | -0.3479 | 0.0021 |
-| 0.9542 | -0.3967 | 0.0022 |
 | 0.9642 | -0.4604 | 0.0022 |
-| 0.9942 | -0.5121 | 0.0022 |
-| 1.144 | -0.5059 | 0.0023 |
+| 0.9942 | -0.4967 | 0.0022 |
+| 1.144 | -0.5012 | 0.0023 |
+
+Leakage per state at tt (plankstack.seqleak; the kit Liberty columns above: its cell_leakage_power, the plain mean of its states, without the pulser's share):
+
+| state | pl_plat_2 | sky130_fd_sc_hd__dlxtp_1 |
+|---|---:|---:|
+| D=0 EN=1 (Q=D) | 0.000225 | 0.009763 |
+| D=1 EN=1 (Q=D) | 0.0002757 | 0.008182 |
+| D=0 EN=0 Q=0 | 0.0007003 | 0.009803 |
+| D=0 EN=0 Q=1 | 0.0002533 | 0.005736 |
+| D=1 EN=0 Q=0 | 0.000741 | 0.01233 |
+| D=1 EN=0 Q=1 | 0.0002555 | 0.008194 |
+
+| state | sky130_fd_sc_hd__dfxtp_1 |
+|---|---:|
+| D=0 CLK=0 Q=0 | 0.01647 |
+| D=0 CLK=0 Q=1 | 0.0124 |
+| D=1 CLK=0 Q=0 | 0.01812 |
+| D=1 CLK=0 Q=1 | 0.01389 |
+| D=0 CLK=1 Q=0 | 0.01232 |
+| D=0 CLK=1 Q=1 | 0.01008 |
+| D=1 CLK=1 Q=0 | 0.02044 |
+| D=1 CLK=1 Q=1 | 0.01805 |
+
+| state | pl_pgen_1 |
+|---|---:|
+| CLK=0 | 0.001222 |
+| CLK=1 | 0.001783 |
 
 ## ss: models ss, 1.60 V, 100 C, wire 5.634 ohm and 1.352 fF per slice
 
@@ -49,26 +77,53 @@ Boundary of pl_plat_2 + pl_pgen_1 at tt, D falling: setup at each hold (the hold
 |---|---|---|---:|---:|---:|---:|---:|
 | area per bit | `area_per_bit` | um2 | 61.93 | 21.9 | 20.02 | 21.9 | 20.02 |
 | clock energy per bit per cycle (D held) | `energy_per_bit` | fJ | 47.35 | 44.66 | 33.6 | n/a | n/a |
-| setup, D rising | `setup_rise` | ns | -0.8121 | -0.5537 | 0.1386 | 0.4427 | 0.1356 |
-| setup, D falling | `setup_fall` | ns | -0.8084 | -0.6448 | 0.2181 | 0.07822 | 0.2806 |
-| setup, the larger | `setup_worst` | ns | -0.8084 | -0.5537 | 0.2181 | 0.4427 | 0.2806 |
-| hold, D rising | `hold_rise` | ns | 1.336 | 1.478 | -0.0794 | -0.4082 | -0.07789 |
+| setup, D rising | `setup_rise` | ns | -0.8065 | -0.5511 | 0.1429 | 0.4427 | 0.1356 |
+| setup, D falling | `setup_fall` | ns | -0.788 | -0.6319 | 0.2224 | 0.07822 | 0.2806 |
+| setup, the larger | `setup_worst` | ns | -0.788 | -0.5511 | 0.2224 | 0.4427 | 0.2806 |
+| hold, D rising | `hold_rise` | ns | 1.336 | 1.478 | -0.07162 | -0.4082 | -0.07789 |
 | hold, D falling | `hold_fall` | ns | 1.461 | 1.221 | -0.08537 | -0.0542 | -0.1162 |
-| hold, the larger | `hold_worst` | ns | 1.461 | 1.478 | -0.0794 | -0.0542 | -0.07789 |
+| hold, the larger | `hold_worst` | ns | 1.461 | 1.478 | -0.07162 | -0.0542 | -0.07789 |
 | CLK to Q, Q rising | `tcq_rise` | ns | 1.262 | 1.098 | 0.6414 | 0.7499 | 0.7386 |
 | CLK to Q, Q falling | `tcq_fall` | ns | 1.351 | 1.036 | 0.6376 | 0.6213 | 0.6633 |
 | CLK to Q, the larger | `tcq_worst` | ns | 1.351 | 1.098 | 0.6414 | 0.7499 | 0.7386 |
-| bisection resolution (the widest last bracket) | `resolution` | ns | 0.00398 | 0.00349 | 0.002596 | n/a | n/a |
+| bisection resolution (the widest last bracket) | `resolution` | ns | 0.00398 | 0.00349 | 0.002595 | n/a | n/a |
+| leakage per bit in sleep (CLK low) | `leakage_per_bit` | nW | 0.02911 | 0.02511 | 0.02807 | 12.66 | 14.65 |
 
 Boundary of pl_plat_2 + pl_pgen_1 at ss, D falling: setup at each hold (the hold alone, setup alone in the table above):
 
 | hold (ns) | setup (ns) | resolution (ns) |
 |---:|---:|---:|
 | 1.466 | -0.6118 | 0.0027 |
-| 1.471 | -0.6843 | 0.0027 |
 | 1.481 | -0.7634 | 0.0027 |
-| 1.511 | -0.8071 | 0.0027 |
+| 1.511 | -0.7936 | 0.0027 |
 | 1.661 | -0.7881 | 0.0028 |
+
+Leakage per state at ss (plankstack.seqleak; the kit Liberty columns above: its cell_leakage_power, the plain mean of its states, without the pulser's share):
+
+| state | pl_plat_2 | sky130_fd_sc_hd__dlxtp_1 |
+|---|---:|---:|
+| D=0 EN=1 (Q=D) | 0.01248 | 0.02107 |
+| D=1 EN=1 (Q=D) | 0.02799 | 0.02192 |
+| D=0 EN=0 Q=0 | 0.01923 | 0.02035 |
+| D=0 EN=0 Q=1 | 0.02599 | 0.0205 |
+| D=1 EN=0 Q=0 | 0.02547 | 0.02193 |
+| D=1 EN=0 Q=1 | 0.03004 | 0.02192 |
+
+| state | sky130_fd_sc_hd__dfxtp_1 |
+|---|---:|
+| D=0 CLK=0 Q=0 | 0.02632 |
+| D=0 CLK=0 Q=1 | 0.02656 |
+| D=1 CLK=0 Q=0 | 0.03019 |
+| D=1 CLK=0 Q=1 | 0.02918 |
+| D=0 CLK=1 Q=0 | 0.02512 |
+| D=0 CLK=1 Q=1 | 0.02981 |
+| D=1 CLK=1 Q=0 | 0.02682 |
+| D=1 CLK=1 Q=1 | 0.03026 |
+
+| state | pl_pgen_1 |
+|---|---:|
+| CLK=0 | 0.03147 |
+| CLK=1 | 0.03132 |
 
 ## ff: models ff, 1.95 V, -40 C, wire 4.08 ohm and 0.6471 fF per slice
 
@@ -76,26 +131,53 @@ Boundary of pl_plat_2 + pl_pgen_1 at ss, D falling: setup at each hold (the hold
 |---|---|---|---:|---:|---:|---:|---:|
 | area per bit | `area_per_bit` | um2 | 61.93 | 21.9 | 20.02 | 21.9 | 20.02 |
 | clock energy per bit per cycle (D held) | `energy_per_bit` | fJ | 65.2 | 62.31 | 48.64 | n/a | n/a |
-| setup, D rising | `setup_rise` | ns | -0.3788 | -0.2544 | 0.04197 | 0.1008 | 0.03566 |
-| setup, D falling | `setup_fall` | ns | -0.3449 | -0.2678 | 0.1056 | 0.02011 | 0.1006 |
-| setup, the larger | `setup_worst` | ns | -0.3449 | -0.2544 | 0.1056 | 0.1008 | 0.1006 |
-| hold, D rising | `hold_rise` | ns | 0.6074 | 0.6699 | -0.06863 | -0.09356 | -0.02274 |
-| hold, D falling | `hold_fall` | ns | 0.6623 | 0.5721 | -0.0306 | -0.0128 | -0.06835 |
-| hold, the larger | `hold_worst` | ns | 0.6623 | 0.6699 | -0.0306 | -0.0128 | -0.02274 |
+| setup, D rising | `setup_rise` | ns | -0.3638 | -0.2524 | 0.05095 | 0.1008 | 0.03566 |
+| setup, D falling | `setup_fall` | ns | -0.3407 | -0.2541 | 0.1092 | 0.02011 | 0.1006 |
+| setup, the larger | `setup_worst` | ns | -0.3407 | -0.2524 | 0.1092 | 0.1008 | 0.1006 |
+| hold, D rising | `hold_rise` | ns | 0.6074 | 0.6699 | -0.06086 | -0.09356 | -0.02274 |
+| hold, D falling | `hold_fall` | ns | 0.6623 | 0.5721 | -0.02869 | -0.0128 | -0.06835 |
+| hold, the larger | `hold_worst` | ns | 0.6623 | 0.6699 | -0.02869 | -0.0128 | -0.02274 |
 | CLK to Q, Q rising | `tcq_rise` | ns | 0.6315 | 0.5011 | 0.3073 | 0.242 | 0.2478 |
 | CLK to Q, Q falling | `tcq_fall` | ns | 0.6374 | 0.4572 | 0.288 | 0.2092 | 0.2325 |
 | CLK to Q, the larger | `tcq_worst` | ns | 0.6374 | 0.5011 | 0.3073 | 0.242 | 0.2478 |
 | bisection resolution (the widest last bracket) | `resolution` | ns | 0.002588 | 0.002322 | 0.001943 | n/a | n/a |
+| leakage per bit in sleep (CLK low) | `leakage_per_bit` | nW | 0.001093 | 0.02552 | 0.03958 | 0.0184 | 0.01452 |
 
 Boundary of pl_plat_2 + pl_pgen_1 at ff, D falling: setup at each hold (the hold alone, setup alone in the table above):
 
 | hold (ns) | setup (ns) | resolution (ns) |
 |---:|---:|---:|
 | 0.6673 | -0.2292 | 0.0019 |
-| 0.6723 | -0.2668 | 0.0019 |
-| 0.6823 | -0.2954 | 0.0019 |
-| 0.7123 | -0.3329 | 0.0019 |
-| 0.8623 | -0.3445 | 0.0021 |
+| 0.6823 | -0.2898 | 0.0019 |
+| 0.7123 | -0.3194 | 0.0019 |
+| 0.8623 | -0.3404 | 0.0021 |
+
+Leakage per state at ff (plankstack.seqleak; the kit Liberty columns above: its cell_leakage_power, the plain mean of its states, without the pulser's share):
+
+| state | pl_plat_2 | sky130_fd_sc_hd__dlxtp_1 |
+|---|---:|---:|
+| D=0 EN=1 (Q=D) | 0.0005397 | 0.02631 |
+| D=1 EN=1 (Q=D) | 0.0002156 | 0.02414 |
+| D=0 EN=0 Q=0 | 0.001573 | 0.02636 |
+| D=0 EN=0 Q=1 | 0.0001087 | 0.01686 |
+| D=1 EN=0 Q=0 | 0.001573 | 0.0337 |
+| D=1 EN=0 Q=1 | 0.0001087 | 0.02417 |
+
+| state | sky130_fd_sc_hd__dfxtp_1 |
+|---|---:|
+| D=0 CLK=0 Q=0 | 0.04376 |
+| D=0 CLK=0 Q=1 | 0.03424 |
+| D=1 CLK=0 Q=0 | 0.04496 |
+| D=1 CLK=0 Q=1 | 0.03537 |
+| D=0 CLK=1 Q=0 | 0.03421 |
+| D=0 CLK=1 Q=1 | 0.0264 |
+| D=1 CLK=1 Q=0 | 0.05281 |
+| D=1 CLK=1 Q=1 | 0.04493 |
+
+| state | pl_pgen_1 |
+|---|---:|
+| CLK=0 | 0.002018 |
+| CLK=1 | 0.003526 |
 
 ## Margins
 
