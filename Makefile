@@ -88,7 +88,7 @@ update-reports: cells
 
 # reports/pl_plat_2.md: the pulsed latch and its pulser against CLK (plankstack.pair)
 update-pair: ext
-	@$(PYTHON) -m plankstack.pair --update
+	@$(PYTHON) -m plankstack.pair --update --no-index
 
 # the function check's vectors, tests/cases/funcsim/<cell>.vec, from plankstack.funcsim's generator
 update-vectors: cells

@@ -301,9 +301,16 @@ def sheet(cell):
 
 
 def sequential(cell):
-    """A cell with a latch or pulse output: its datasheet is plankstack.pair's (the pulsed
-    latch with its pulser, against CLK), not a combinational one."""
-    return any(p.get("latch") or p.get("pulse") for p in tools.cell_summary(cell)["pins"])
+    """A cell with a latch or pulse output (`pin Q output latch ...`, `pin P output pulse
+    ...` in its stick source, read from the source so that it is known before anything is
+    built): its datasheet is plankstack.pair's (reports/pl_plat_2.md, the pulsed latch with
+    its pulser against CLK), not a combinational one."""
+    src = paths.cell_src(cell) / f"{cell}.stk"
+    for line in src.read_text().splitlines():
+        tok = line.split("#", 1)[0].split()
+        if tok[:1] == ["pin"] and len(tok) >= 4 and tok[2] == "output" and tok[3] in ("latch", "pulse"):
+            return True
+    return False
 
 
 def sheets():

@@ -84,7 +84,10 @@ CLK_LOW_NS = 1.5             # CLK flat low between the edges (the pulser recove
 CLK_SETTLED_NS = 1.0         # S_HI: D at its new value this long before CLK starts to rise
 T_START_NS = 0.05            # CLK edge 1 starts here
 REF_WINDOW_NS = 4.0          # reference trial: observed this long after the CLK ramp
-BOUNDARY_HOLDS_NS = (0.005, 0.02, 0.05, 0.2)  # boundary: holds this far past the hold alone
+# boundary: holds this far past the hold alone. Closer than 20 ps the setup sits on the
+# knee, where a ps of hold moves it by tens of ps (ss, D falling: -0.61 ns at +5 ps, -0.76 at
+# +20 ps), which no second bench reproduces within a tolerance that still catches a swap.
+BOUNDARY_HOLDS_NS = (0.02, 0.05, 0.1, 0.2)
 TMAX_NS = 0.02               # largest time step: at ff, tcq 0.4572 ns against 0.4545 at 2 ps (2.7 ps,
                              # the figures' step error); 5 ps took four times as long
 TSTEP_NS = 0.01              # print step of the transient (ngspice's own step control is finer)
@@ -753,8 +756,9 @@ def sta_figures(latch_lib, pulser_lib, corner, d_slew=None, clk_slew=None, latch
 
 
 def sta_within(value, bench):
+    """STA's composed figure against the bench's: within STA_TOLERANCE of the composed one."""
     rel, ab = STA_TOLERANCE
-    return abs(value - bench) <= max(rel * abs(bench), ab)
+    return abs(value - bench) <= max(rel * abs(value), ab)
 
 
 def sta_problems(sta, fig):
@@ -940,7 +944,17 @@ def render(data):
              "returned through VGND and VNB, gmin 1e-21 S), per state of inputs and value held, on each cell's "
              f"Magic C netlist; per bit in sleep: the latch's states with its enable low (mean over D and Q) plus "
              f"1/{LINE_SLICES} of {PULSER} at CLK = 0, the flop's states with CLK low.",
-             "- Every figure is checked by an independent bench (plankstack.pairbench) in tests/test_pair.py.", ""]
+             "- Every figure is checked by an independent bench (plankstack.pairbench) in tests/test_pair.py.",
+             "- `make pair` also writes the pair at the Liberty's index slews (D at each with CLK at the datasheet's "
+             "slew, and CLK at each with D at it) into build/pair/pair_index.md.", "",
+             "How the macro's timing reads the pair: OpenSTA sees the pulser's arcs CLK -> P (positive_unate "
+             "combinational_rise: the pulse's start; negative_unate combinational_fall: its end) into the line's "
+             f"load ({LINE_SLICES} x the latch's P pin capacitance and the wire's), and the latch's checks of D "
+             "against P falling (setup_falling, hold_falling) and its P -> Q arc. So D against CLK is setup = "
+             "setup_falling(D slew, P's fall transition) - CLK->P fall delay, hold = hold_falling + CLK->P fall "
+             "delay, CLK to Q = CLK->P rise delay + P->Q delay; tests/test_pair.py holds that composition from the "
+             f"committed Liberty files to this bench within {STA_TOLERANCE[0]:.0%} or {STA_TOLERANCE[1] * 1e3:g} ps "
+             "(plankstack.pair.sta_figures).", ""]
     for corner, cols in data["corners"].items():
         st = corner_settings(corner)
         lines += [f"## {corner}: models {st['process']}, {float(st['vdd']):.2f} V, {st['temp_c']} C, wire "
@@ -1009,6 +1023,24 @@ def report_differences(committed, regenerated, rel=None, abs_ns=None):
     return bad
 
 
+def render_index(index_figs):
+    """The pair at the Liberty's index slews (index_points()), each corner a table."""
+    lines = [f"# {LATCH} + {PULSER}: setup, hold and CLK to Q against CLK at the Liberty's index slews", "",
+             f"Written by `make pair` (plankstack.pair, the datasheet's bench and criterion): D at each index "
+             f"slew with CLK at {datasheet_slew()} ns, and CLK at each index slew with D at {datasheet_slew()} ns.", ""]
+    for corner, pts in index_figs.items():
+        lines += [f"## {corner}", "",
+                  "| D slew | CLK slew | setup D rise | setup D fall | hold D rise | hold D fall | CLK to Q rise "
+                  "| CLK to Q fall | resolution |", "|---:|---:|---:|---:|---:|---:|---:|---:|---:|"]
+        for pt, f in pts.items():
+            res = max(f[e][f"{k}_res"] for e in ("rise", "fall") for k in ("setup", "hold"))
+            lines.append(f"| {f['d_slew']:g} | {f['clk_slew']:g} | " + " | ".join(
+                f"{f[e][k]:.4g}" for k in ("setup", "hold") for e in ("rise", "fall"))
+                + f" | {f['rise']['tcq']:.4g} | {f['fall']['tcq']:.4g} | {res:.2g} |")
+        lines.append("")
+    return "\n".join(lines)
+
+
 def margins():
     """The margin figures the datasheet prints (plankstack.margin)."""
     from . import margin
@@ -1030,20 +1062,19 @@ def report_text(figs=None):
 def main(argv=None):
     kit.check()
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    ap.add_argument("--index", action="store_true", help="also the pair at the Liberty's index slews")
+    ap.add_argument("--no-index", action="store_true",
+                    help="leave out the pair at the Liberty's index slews (build/pair/pair_index.md)")
     ap.add_argument("--update", action="store_true", help=f"also write the committed {REPORT.relative_to(paths.ROOT)}")
     args = ap.parse_args(argv)
-    figs = run(index=args.index)
+    figs = run(index=not args.no_index)
     text = report_text(figs)
     out = run_folder() / REPORT.name
     out.write_text(text)
     print(f"pair: wrote {out.relative_to(paths.ROOT) if out.is_relative_to(paths.ROOT) else out}")
-    if args.index:
-        for corner, pts in figs.get("pair_index", {}).items():
-            for pt, fig in pts.items():
-                print(f"pair index {corner} {pt}: " + "; ".join(
-                    f"{e}: setup {fig[e]['setup']:.4f} hold {fig[e]['hold']:.4f} tcq {fig[e]['tcq']:.4f}"
-                    for e in ("rise", "fall")))
+    if "pair_index" in figs:
+        idx = run_folder() / "pair_index.md"
+        idx.write_text(render_index(figs["pair_index"]))
+        print(f"pair: wrote {idx.relative_to(paths.ROOT) if idx.is_relative_to(paths.ROOT) else idx}")
     if args.update:
         REPORT.write_text(text)
         print(f"pair: wrote {REPORT.relative_to(paths.ROOT)}")

@@ -3,13 +3,14 @@
 Not plankstack.pair re-run: another deck around the same extractions, another sequence,
 another way to decide.
 
-- Netlist: every latch on the pulse line is the full R+C extraction (plankstack.pair
-  loads the line with the seven other latches' C netlists), and the line is pi sections
-  (half of each segment's capacitance at each end, where plankstack.pair puts all of it
-  at the segment's far end). The elements' own extractions are the same: a C-only
-  netlist of the pulser and latch ran 7 % faster CLK to Q (tt), and the kit's cells'
-  setup moved by tens of ps under an RC-shaped edge in place of the Liberty's linear
-  ramp, both more than the tolerance this bench must hold to catch a swapped edge.
+- Netlist: the line is pi sections (half of each segment's capacitance at each end, where
+  plankstack.pair puts all of it at the segment's far end); the elements' own
+  extractions are the same (R+C for the pulser and the latch under test, C for the
+  seven loads): a C-only netlist of the pulser and latch ran 7 % faster CLK to Q (tt),
+  and the kit's cells' setup moved by tens of ps under an RC-shaped edge in place of the
+  Liberty's linear ramp, both more than the tolerance this bench must hold to catch a
+  swapped edge. (With the loads R+C too, CLK to Q of the kit latch on the line at ff moved
+  by under 1 ps, at twice the time.)
 - Time step: at most TMAX_PS (plankstack.pair: 20 ps).
 - Stimulus: CLK and D are linear ramps with the Liberty's 20-80 % time, each on the pin
   through an ideal VCVS (the CLK source's energy read through it), on another timeline:
@@ -71,7 +72,7 @@ def wire_pi(corner):
 
 
 def elements(corner):
-    return pair.elements(corner, view="full", wire=wire_pi)
+    return pair.elements(corner, wire=wire_pi)
 
 
 @dataclass

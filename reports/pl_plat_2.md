@@ -11,11 +11,14 @@ What is measured (plankstack.pair; every element through the same bench, from Ma
 
 - D and CLK: linear ramps of 20-80 % time 0.15 ns (the index slew nearest the SDC's input transition); Q loaded with 0.01 pF (the SDC's set_load).
 - Criterion: CLK to Q (50 % to 50 %) pushed out by at most 10% of its value with D early, Q never back across VDD/2 afterwards, and Q within 10% of VDD of the new rail at the end. Setup and hold by bisection, 10 halvings of a bracket whose ends are simulated first (the resolution row: the widest last bracket); the figure is the passing end.
-- Boundary: setup when D also returns at a hold just past the hold alone (+5 ps, +20 ps, +50 ps, +200 ps), for the D edge with the larger hold.
+- Boundary: setup when D also returns at a hold just past the hold alone (+20 ps, +50 ps, +100 ps, +200 ps), for the D edge with the larger hold.
 - Clock energy per bit: the energy the supply and the CLK source deliver over one clock cycle with D held (mean of D = 0 and 1), over the bits the clock serves (8 for a pulser's line, 1 for the flop).
 - Area per bit: the latch's area plus 1/8 of pl_pgen_1's (plgen's summary; the kit's cells from the kit's LEF).
 - Leakage (nW): plankstack.seqleak, the project's one leakage convention (VDD x the current returned through VGND and VNB, gmin 1e-21 S), per state of inputs and value held, on each cell's Magic C netlist; per bit in sleep: the latch's states with its enable low (mean over D and Q) plus 1/8 of pl_pgen_1 at CLK = 0, the flop's states with CLK low.
 - Every figure is checked by an independent bench (plankstack.pairbench) in tests/test_pair.py.
+- `make pair` also writes the pair at the Liberty's index slews (D at each with CLK at the datasheet's slew, and CLK at each with D at it) into build/pair/pair_index.md.
+
+How the macro's timing reads the pair: OpenSTA sees the pulser's arcs CLK -> P (positive_unate combinational_rise: the pulse's start; negative_unate combinational_fall: its end) into the line's load (8 x the latch's P pin capacitance and the wire's), and the latch's checks of D against P falling (setup_falling, hold_falling) and its P -> Q arc. So D against CLK is setup = setup_falling(D slew, P's fall transition) - CLK->P fall delay, hold = hold_falling + CLK->P fall delay, CLK to Q = CLK->P rise delay + P->Q delay; tests/test_pair.py holds that composition from the committed Liberty files to this bench within 10% or 20 ps (plankstack.pair.sta_figures).
 
 ## tt: models tt, 1.80 V, 25 C, wire 4.857 ohm and 0.8315 fF per slice
 
@@ -39,9 +42,9 @@ Boundary of pl_plat_2 + pl_pgen_1 at tt, D falling: setup at each hold (the hold
 
 | hold (ns) | setup (ns) | resolution (ns) |
 |---:|---:|---:|
-| 0.9492 | -0.3479 | 0.0021 |
 | 0.9642 | -0.4604 | 0.0022 |
 | 0.9942 | -0.4967 | 0.0022 |
+| 1.044 | -0.5043 | 0.0022 |
 | 1.144 | -0.5012 | 0.0023 |
 
 Leakage per state at tt (plankstack.seqleak; the kit Liberty columns above: its cell_leakage_power, the plain mean of its states, without the pulser's share):
@@ -93,9 +96,9 @@ Boundary of pl_plat_2 + pl_pgen_1 at ss, D falling: setup at each hold (the hold
 
 | hold (ns) | setup (ns) | resolution (ns) |
 |---:|---:|---:|
-| 1.466 | -0.6118 | 0.0027 |
 | 1.481 | -0.7634 | 0.0027 |
 | 1.511 | -0.7936 | 0.0027 |
+| 1.561 | -0.7894 | 0.0027 |
 | 1.661 | -0.7881 | 0.0028 |
 
 Leakage per state at ss (plankstack.seqleak; the kit Liberty columns above: its cell_leakage_power, the plain mean of its states, without the pulser's share):
@@ -147,9 +150,9 @@ Boundary of pl_plat_2 + pl_pgen_1 at ff, D falling: setup at each hold (the hold
 
 | hold (ns) | setup (ns) | resolution (ns) |
 |---:|---:|---:|
-| 0.6673 | -0.2292 | 0.0019 |
 | 0.6823 | -0.2898 | 0.0019 |
 | 0.7123 | -0.3194 | 0.0019 |
+| 0.7623 | -0.3417 | 0.002 |
 | 0.8623 | -0.3404 | 0.0021 |
 
 Leakage per state at ff (plankstack.seqleak; the kit Liberty columns above: its cell_leakage_power, the plain mean of its states, without the pulser's share):
