@@ -101,7 +101,7 @@ def _matters(damaged, fig):
     a, b = _rows(fig), _rows(damaged)
     for key, (kind, v) in a.items():
         dv = abs(b[key][1] - v)
-        reach = pairbench.tolerance(kind, v) * (2 if kind in ("setup", "hold") else 1)
+        reach = pairbench.tolerance(kind, v) * (2 if kind in ("setup", "hold", "capture") else 1)
         if dv > reach * 1.001:
             return True
     return False
@@ -284,3 +284,31 @@ def test_sta_reads_the_pair_as_the_bench_does(figs, corner):
         for k in ("setup", "hold", "tcq"):
             print(f"{corner} D {e} {k}: STA {s[e][k]:.4f} ns, pair bench {fig[e][k]:.4f} ns")
     assert pair.sta_problems(s, fig) == []
+
+
+# ------------------------------------------------------------------ 6. at the index slews
+INDEX_ENDS = [(max(pair.index_slews()), pair.datasheet_slew()), (pair.datasheet_slew(), max(pair.index_slews()))]
+
+
+@pytest.fixture(scope="module")
+def index_ends(cells_built):
+    """The pair at tt at the far ends of the index slews (D at the largest with CLK at the
+    datasheet's, and CLK at the largest with D at the datasheet's): `make pair` runs every
+    index slew of both axes at every corner (build/pair/pair_index.md); CI runs these two."""
+    el = pair.element("pair", "tt")
+
+    def one(ds):
+        d, c = ds
+        p = pair.Point(d, c)
+        return pair.characterise(el, "tt", [p], name=f"index_{pair.point_tag(p)}")[pair.point_tag(p)]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=tools.jobs()) as pool:
+        return list(pool.map(one, INDEX_ENDS))
+
+
+def test_index_slew_ends_agree(index_ends):
+    ind_el = next(e for e in pairbench.elements("tt") if e.name == "pair")
+    for fig in index_ends:
+        for key, kind, edge, v, h in pairbench.figure_rows(fig):
+            print(f"pair tt D slew {fig['d_slew']} CLK slew {fig['clk_slew']} {key}: {v:.4f} ns")
+        ind = pairbench.check_trials(ind_el, "tt", fig)
+        assert pairbench.problems(fig, ind) == [], (fig["d_slew"], fig["clk_slew"])

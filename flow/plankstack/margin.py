@@ -38,7 +38,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import extract, kit, pair, paths, signoff, tools
+from . import extract, kit, pair, paths, tools
 
 PULSE_MARGIN = 0.5        # the pulse at the farthest latch at least 1.5 x the write time (ss)
 KEEPER_MARGIN = 0.2       # x at least 0.2 VDD past the keeper's switching point
@@ -477,3 +477,35 @@ def retention(netlists, corner=RETENTION_CORNER, name="retention"):
         for tag in netlists:
             out[tag][value] = Retention(value, vdd, float(r[tag][0]), float(r[tag][1]))
     return out
+
+
+def main(argv=None):
+    """Print every margin figure and its gate, the failing cases beside them."""
+    import tempfile
+    kit.check()
+    argparse.ArgumentParser(description=__doc__.split("\n")[0]).parse_args(argv)
+    ok = True
+    p = pulse_vs_write()
+    print(f"pulse_vs_write {p.corner}: pulse {p.width_ns:.4f} ns at the farthest latch, write "
+          f"{p.write_ns:.4f} ns: {p.ratio:.3f} x (gate {1 + PULSE_MARGIN:.2f} x) "
+          f"{'ok' if pulse_gate(p.width_ns, p.write_ns) else 'FAILS'}")
+    ok &= pulse_gate(p.width_ns, p.write_ns)
+    for c in KEEPER_CORNERS:
+        for f in (1, KEEPER_FACTOR):
+            k = keeper_overpowered(c, f)
+            good = keeper_gate(k.margin)
+            print(f"keeper_overpowered {c} (keeper x {f}): {k.margin0:.3f} / {k.margin1:.3f} VDD past "
+                  f"{k.switch:.4f} V (gate {KEEPER_MARGIN}) {'ok' if good else 'FAILS'}")
+            if f == 1:
+                ok &= good
+    with tempfile.TemporaryDirectory(prefix="plk_keeper_cut_") as tmp:
+        cut = keeper_cut(tmp)
+        print(f"keeper cut: LVS {'matches' if cut.lvs.match else 'fails'}")
+        r = retention({"intact": pair.our_netlist(pair.LATCH), "cut": cut.netlist})
+        for tag, per in r.items():
+            print(f"retention {tag}: " + ", ".join(f"{v} {'kept' if x.kept else 'LOST'}" for v, x in per.items()))
+    return 0 if ok else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

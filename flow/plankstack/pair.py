@@ -40,19 +40,31 @@ Search (a fixed count of steps, never a time limit): bisection between a trial t
 fail and one that must pass (both simulated first; a bracket that does not hold is an
 error): setup between -(1.1 tcq0 + D ramp) (D arrives after Q should have switched) and
 S_HI (D settled CLK_SETTLED_NS before CLK starts to rise); hold between -S_HI (D back
-where it started: never new) and H_HI (two tcq0 after the CLK ramp). BISECTION_STEPS
+where it started: never new) and H_HI ((CLK ramp + D ramp) / 2 + 2 tcq0). BISECTION_STEPS
 halvings: the resolution is the bracket / 2^steps, reported with each figure; the figure
 is the passing end. Setup and hold each alone (the other side far away); the boundary:
 setup at holds BOUNDARY_HOLDS_NS past the hold alone, the D edge whose hold is larger.
+
+The capture criterion (the pair's datasheet point only): setup again, a trial passing when
+Q is on the new side of VDD/2 over the last CAPTURE_WINDOW_NS before t_end and within
+SETTLED of VDD of the new rail at t_end, however late it got there (failing
+end: D after the hold bracket's top). That is the latch's own view, the one STA composes
+(a latch is transparent: a D later than the pushout allows still passes the closing edge
+and goes on through D -> Q), so the Liberty composition (sta_figures) is held to it; the
+pushout setup is the flop-like figure the datasheet sets beside dfxtp_1's.
 
 Clock energy per bit: the energy the supply and the CLK source deliver over one clock
 cycle (from just before edge 2 to just before where edge 3 would be), D held, mean of D =
 0 and D = 1, divided by the bits the clock serves (eight for a pulser's line, one for a
 flop).
 
+Leakage per state (the latch, the kit's latch and flop, with the value held; the pulser):
+plankstack.seqleak. The margins the datasheet prints: plankstack.margin. How STA reads the
+pair (the latch's Liberty against P plus the pulser's CLK -> P arcs): sta_figures below.
+
 Runs: one ngspice session per element and corner (`set num_threads=1`), tools.jobs() at a
-time; results cached in build/pair/<element>/<corner>/ keyed on the deck and netlist
-bytes.
+time; results cached in build/pair/<element>/<corner>/ keyed on the deck's, the netlists'
+and ngspice's start-up file's bytes (the deck names everything a run does).
 
 Run: PYTHONPATH=flow python3 -m plankstack.pair [--corner tt ...] [--index]
      prints every figure; --index adds the pair at the Liberty's index slews.
@@ -66,8 +78,6 @@ import re
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
-
-import yaml
 
 from . import extract, kit, kitchar, leakbench, paths, signoff, tools
 
@@ -92,6 +102,8 @@ TMAX_NS = 0.02               # largest time step: at ff, tcq 0.4572 ns against 0
                              # the figures' step error); 5 ps took four times as long
 TSTEP_NS = 0.01              # print step of the transient (ngspice's own step control is finer)
 TAIL_NS = 0.005              # each transient runs this far past its last measurement
+CAPTURE_WINDOW_NS = 0.1      # the capture criterion watches Q over the window's last 0.1 ns
+                             # (five time steps: ngspice's min and max see samples only)
 RESULT = re.compile(r"^PAIR\s+(\S+)\s+(.*)$", re.M)
 
 
@@ -388,9 +400,10 @@ def point_tag(p):
     return f"d{p.d_slew:g}_c{p.clk_slew:g}"
 
 
-def trial_lines(p, vdd, new, setup_var, hold_var, tend_var):
+def trial_lines(p, vdd, new, setup_var, hold_var, tend_var, tobs_var="$tobs"):
     """Control lines of one trial: D's PWL from setup (and hold, None: D stays) given in
-    control variables (seconds), the transient, the pass flag in variable `ok`."""
+    control variables (seconds), the transient, the pass flag in variable `ok`. tobs_var:
+    where Q's window starts (the capture criterion: at the end)."""
     v0, v1 = (0.0, vdd) if new else (vdd, 0.0)
     rd = p.rd * 1e-9
     t2 = p.t2 * 1e-9
@@ -408,8 +421,8 @@ def trial_lines(p, vdd, new, setup_var, hold_var, tend_var):
     ext = "min" if new else "max"
     # the window's extreme over its samples and Q at its start, interpolated (ngspice's
     # min/max looks at the samples inside the window only)
-    lines += [f"meas tran qx {ext} v(q) from=$tobs to={tend_var}",
-              "meas tran q0 find v(q) at=$tobs",
+    lines += [f"meas tran qx {ext} v(q) from={tobs_var} to={tend_var}",
+              f"meas tran q0 find v(q) at={tobs_var}",
               f"meas tran qe find v(q) at={tend_var}"]
     if new:
         lines.append(f"let okv = (qx gt {n(vdd / 2)}) and (q0 gt {n(vdd / 2)}) and (qe gt {n(vdd * (1 - SETTLED))})")
@@ -429,6 +442,8 @@ def bisection_lines(tag, p, vdd, new, what, lo, hi, hold_fixed=None):
     def trial(var):
         if what == "setup":
             return trial_lines(p, vdd, new, var, hold_fixed, "$tend")
+        if what == "capture":
+            return trial_lines(p, vdd, new, var, hold_fixed, "$tend", "$tcap")
         return trial_lines(p, vdd, new, n(p.s_hi * 1e-9), var, "$tend")
     out += trial("$hi") + ["set okhi = $ok"]
     out += trial("$lo") + ["set oklo = $ok"]
@@ -460,9 +475,11 @@ def reference_lines(tag, p, vdd, new):
             "set qold = $&qold", "set qnew = $&qnew",
             f"echo PAIR {tag} $tcq0 $qold $qnew",
             "destroy all",
-            # observation from t_clk + 1.1 tcq0; hold bracket top: the CLK ramp / 2 + 2 tcq0
+            # observation from t_clk + 1.1 tcq0; hold bracket top: (the CLK ramp + the D ramp) / 2
+            # + 2 tcq0 (D's return starts 2 tcq0 after the CLK ramp's middle; without the D ramp
+            # a 1.5 ns D slew at ff started back before the pulse had closed)
             f"let tobs = {n(t2)} + {n(1 + PUSHOUT)} * $tcq0",
-            f"let hhi = {n(p.rc / 2 * 1e-9)} + 2 * $tcq0",
+            f"let hhi = {n((p.rc + p.rd) / 2 * 1e-9)} + 2 * $tcq0",
             f"let tend = {n(t2)} + {n(p.rc / 2 * 1e-9)} + hhi + {n(p.rd * 1e-9)} + 2 * $tcq0",
             f"let tstop = tend + {n(TAIL_NS * 1e-9)}",
             "set tobs = $&tobs", "set hhi = $&hhi", "set tend = $&tend", "set tstop = $&tstop"]
@@ -520,6 +537,13 @@ def build_deck(el, corner, points, boundary=False, energy=False):
             lines += bisection_lines(f"{base}_hold", p, vdd, new, "hold", n(-p.s_hi * 1e-9), "$hhi")
             lines += ["set hold_" + edge + " = $hi", "set tcq0_" + edge + " = $tcq0",
                       "set tobs_" + edge + " = $tobs", "set tend_" + edge + " = $tend"]
+            if boundary:
+                # the capture criterion (STA's view of a latch): Q at the new value over the
+                # last CAPTURE_WINDOW_NS, whenever it got there; failing end: D after the
+                # hold bracket's top
+                lines += [f"let tcap = $tend - {n(CAPTURE_WINDOW_NS * 1e-9)}", "set tcap = $&tcap"]
+                lines += bisection_lines(f"{base}_capture", p, vdd, new, "capture", "-($hhi)", n(p.s_hi * 1e-9))
+                tags.append(f"{base}_capture")
             tags += [f"{base}_ref", f"{base}_setup", f"{base}_hold"]
         if boundary:
             # the D edge whose hold alone is larger
@@ -612,7 +636,9 @@ def figures(plan, results):
                 raise RuntimeError(f"pair {plan.element.name} {plan.corner} {base}: reference Q went "
                                    f"{qold:.3g} -> {qnew:.3g} V, not {want_old:g} -> {want_new:g}")
             e = {"tcq": _f(ref, 0) * 1e9}
-            for what in ("setup", "hold"):
+            for what in ("setup", "hold", "capture"):
+                if f"{base}_{what}" not in results and what == "capture":
+                    continue
                 lo, hi, okhi, oklo = results[f"{base}_{what}"]
                 if okhi != "1" or oklo != "0":
                     raise RuntimeError(f"pair {plan.element.name} {plan.corner} {base} {what}: bracket "
@@ -749,9 +775,9 @@ def sta_figures(latch_lib, pulser_lib, corner, d_slew=None, clk_slew=None, latch
     for edge in ("rise", "fall"):
         s = constraint_at(lat, su.group(f"{edge}_constraint"), d_slew, p_fall_tr)
         h = constraint_at(lat, ho.group(f"{edge}_constraint"), d_slew, p_fall_tr)
-        tq = pul_q = lat.at(pq.group(f"cell_{edge}"), p_rise_tr, q_load_pf())
-        out[edge] = {"setup": s - p_fall, "hold": h + p_fall, "tcq": p_rise + pul_q,
-                     "latch_setup": s, "latch_hold": h, "p_to_q": tq}
+        p_to_q = lat.at(pq.group(f"cell_{edge}"), p_rise_tr, q_load_pf())
+        out[edge] = {"setup": s - p_fall, "hold": h + p_fall, "tcq": p_rise + p_to_q,
+                     "latch_setup": s, "latch_hold": h, "p_to_q": p_to_q}
     return out
 
 
@@ -765,9 +791,10 @@ def sta_problems(sta, fig):
     """The composed figures against one point of the pair bench: what differs."""
     bad = []
     for edge in ("rise", "fall"):
-        for key in ("setup", "hold", "tcq"):
-            if not sta_within(sta[edge][key], fig[edge][key]):
-                bad.append(f"{key} D {edge}: STA {sta[edge][key]:.4f} ns, the pair bench {fig[edge][key]:.4f} ns")
+        for key, bench in (("setup", "capture"), ("hold", "hold"), ("tcq", "tcq")):
+            if not sta_within(sta[edge][key], fig[edge][bench]):
+                bad.append(f"{key} D {edge}: STA {sta[edge][key]:.4f} ns, the pair bench's {bench} "
+                           f"{fig[edge][bench]:.4f} ns")
     return bad
 
 
@@ -827,6 +854,9 @@ def summary_rows(figs, el_name, corner):
             out[f"{key}_{edge}"] = fig[edge][key]
     for key in ("setup", "hold", "tcq"):
         out[f"{key}_worst"] = max(fig["rise"][key], fig["fall"][key])
+    for edge in ("rise", "fall"):
+        if "capture" in fig[edge]:
+            out[f"capture_{edge}"] = fig[edge]["capture"]
     out["resolution"] = max(fig[e][f"{k}_res"] for e in ("rise", "fall") for k in ("setup", "hold"))
     out["energy_per_bit"] = sum(fig["energy"]) / 2 / el_bits
     return out
@@ -836,6 +866,8 @@ ROWS = [("area_per_bit", "area per bit", "um2"),
         ("energy_per_bit", "clock energy per bit per cycle (D held)", "fJ"),
         ("setup_rise", "setup, D rising", "ns"), ("setup_fall", "setup, D falling", "ns"),
         ("setup_worst", "setup, the larger", "ns"),
+        ("capture_rise", "setup, D rising, Q captured (STA's latch view)", "ns"),
+        ("capture_fall", "setup, D falling, Q captured (STA's latch view)", "ns"),
         ("hold_rise", "hold, D rising", "ns"), ("hold_fall", "hold, D falling", "ns"),
         ("hold_worst", "hold, the larger", "ns"),
         ("tcq_rise", "CLK to Q, Q rising", "ns"), ("tcq_fall", "CLK to Q, Q falling", "ns"),
@@ -933,6 +965,9 @@ def render(data):
              f"Q never back across VDD/2 afterwards, and Q within {SETTLED:.0%} of VDD of the new rail at the end. "
              f"Setup and hold by bisection, {BISECTION_STEPS} halvings of a bracket whose ends are simulated first "
              "(the resolution row: the widest last bracket); the figure is the passing end.",
+             "- Setup with Q captured (the pair only): the capture criterion, Q within 10% of VDD of the new rail "
+             "at the end however late it got there: the latch's own view, which STA's latch model composes "
+             "(a D later than the pushout allows still passes the closing edge and goes on through D -> Q).",
              f"- Boundary: setup when D also returns at a hold just past the hold alone "
              f"({', '.join(f'+{h * 1e3:g} ps' for h in BOUNDARY_HOLDS_NS)}), for the D edge with the larger hold.",
              "- Clock energy per bit: the energy the supply and the CLK source deliver over one clock cycle with D "
@@ -953,7 +988,8 @@ def render(data):
              "against P falling (setup_falling, hold_falling) and its P -> Q arc. So D against CLK is setup = "
              "setup_falling(D slew, P's fall transition) - CLK->P fall delay, hold = hold_falling + CLK->P fall "
              "delay, CLK to Q = CLK->P rise delay + P->Q delay; tests/test_pair.py holds that composition from the "
-             f"committed Liberty files to this bench within {STA_TOLERANCE[0]:.0%} or {STA_TOLERANCE[1] * 1e3:g} ps "
+             "committed Liberty files to this bench (setup: the capture criterion's) "
+             f"within {STA_TOLERANCE[0]:.0%} or {STA_TOLERANCE[1] * 1e3:g} ps "
              "(plankstack.pair.sta_figures).", ""]
     for corner, cols in data["corners"].items():
         st = corner_settings(corner)

@@ -23,6 +23,8 @@ another way to decide.
   distances of D's crossings from CLK's; the pass criterion is plankstack.pair's (Q's
   last crossing of VDD/2 no later than 1.1 x this bench's own CLK to Q, and Q within
   10 % of VDD of the new rail at the end), taken from those numbers.
+- The capture criterion (the pair's setup with Q captured): Q within 10 % of VDD of the new
+  rail at the end, however late.
 - Each figure is checked by a bracket at its tolerance: setup (and hold) figure v must
   fail at v - tol and pass at v + tol; CLK to Q within tol of this bench's own reference;
   the clock energy within its tolerance of this bench's own cycle energy.
@@ -46,7 +48,8 @@ from pathlib import Path
 from . import kit, pair, tools
 
 # The checks' tolerances: (relative, absolute ns) for times, relative for energy.
-TOLERANCE = {"setup": (0.05, 0.010), "hold": (0.05, 0.010), "tcq": (0.03, 0.005), "energy": (0.05, 0.0)}
+TOLERANCE = {"setup": (0.05, 0.010), "hold": (0.05, 0.010), "capture": (0.05, 0.010), "tcq": (0.03, 0.005),
+             "energy": (0.05, 0.0)}
 CLK_GAP_NS = 2.5          # CLK flat after each of its ramps
 TAIL_NS = 3.0             # observed this long after the last D crossing a trial can have
 TMAX_PS = 10              # largest time step (plankstack.pair: 20 ps)
@@ -82,6 +85,7 @@ class Trial:
     setup: float = None       # ns, D's 50 % this far before CLK's (None: the reference's early edge)
     hold: float = None        # ns, D back this far after CLK's (None: D stays)
     energy_level: int = None  # an energy trial: D held at this level
+    capture: bool = False     # the capture criterion: Q at the new value at the end, however late
 
 
 def plan_times(d_slew, clk_slew):
@@ -198,8 +202,8 @@ def outcomes(el, corner, d_slew, clk_slew, trials, folder=None, name=None):
             continue
         o, r = out[t.tag], ref[t.new]
         rail = vdd if t.new else 0.0
-        o.passed = (o.tcq is not None and r.tcq is not None and abs(o.qend - rail) <= pair.SETTLED * vdd
-                    and o.tcq <= (1 + pair.PUSHOUT) * r.tcq)
+        settled = o.tcq is not None and abs(o.qend - rail) <= pair.SETTLED * vdd
+        o.passed = settled if t.capture else (settled and r.tcq is not None and o.tcq <= (1 + pair.PUSHOUT) * r.tcq)
     for new, r in ref.items():
         rail = vdd if new else 0.0
         r.passed = r.tcq is not None and abs(r.qend - rail) <= pair.SETTLED * vdd
@@ -231,6 +235,8 @@ def figure_rows(fig):
         e = fig[edge]
         rows += [(f"tcq_{edge}", "tcq", edge, e["tcq"], None), (f"setup_{edge}", "setup", edge, e["setup"], None),
                  (f"hold_{edge}", "hold", edge, e["hold"], None)]
+        if "capture" in e:
+            rows.append((f"capture_{edge}", "capture", edge, e["capture"], None))
     if "boundary" in fig:
         b = fig["boundary"]
         for k, (h, s, _) in enumerate(b["pairs"]):
@@ -245,13 +251,13 @@ def trials_for(rows):
     trials = [Trial("ref_rise", True), Trial("ref_fall", False)]
     for key, kind, edge, v, h in rows:
         new = edge == "rise"
-        if kind in ("setup", "hold"):
+        if kind in ("setup", "hold", "capture"):
             tol = tolerance(kind, v)
             for side, dv in (("lo", -tol), ("hi", +tol)):
-                if kind == "setup":
-                    trials.append(Trial(f"{key}_{side}", new, setup=v + dv, hold=h))
-                else:
+                if kind == "hold":
                     trials.append(Trial(f"{key}_{side}", new, setup=None, hold=v + dv))
+                else:
+                    trials.append(Trial(f"{key}_{side}", new, setup=v + dv, hold=h, capture=kind == "capture"))
         elif kind == "energy":
             trials += [Trial("energy0", False, energy_level=0), Trial("energy1", True, energy_level=1)]
     # each trial once (a damaged copy may ask for the same trial as another row)

@@ -25,46 +25,9 @@ supply and input sources' current must equal it (leakbench.KCL_RELATIVE or KCL_F
 import re
 from pathlib import Path
 
-from . import extract, kitchar, leakbench, pair, tools
+from . import kitchar, leakbench, pair, tools
 
 _PRINTED = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
-
-
-def storage_values(netlist, cell, q_pin, q_value):   # kept: what the write replaced
-    """{net: 0|1} of Q and every net tied to it through the cell's inverters."""
-    net = extract.parse_subckt(Path(netlist).read_text(), cell)
-    rails = {"VGND", "VPWR"}
-    by_gate = {}
-    for _, terms, model, _ in net.devices:
-        d, g, s = (extract.net_of(t) for t in terms[:3])
-        if (d in rails) == (s in rails):
-            continue
-        out = s if d in rails else d
-        rail = d if d in rails else s
-        kind = "n" if "nfet" in model else "p"
-        if (kind, rail) in (("n", "VGND"), ("p", "VPWR")):
-            by_gate.setdefault((g, out), set()).add(kind)
-    pairs = [(a, y, 1) for (a, y), kinds in by_gate.items() if kinds == {"n", "p"}]
-    # transmission gates (an nfet and a pfet across the same two nets): the same value on
-    # both sides (a flop's master holds what its slave shows while CLK is high)
-    tg = {}
-    for _, terms, model, _ in net.devices:
-        d, g, s = (extract.net_of(t) for t in terms[:3])
-        if d not in rails and s not in rails and d != s:
-            tg.setdefault(tuple(sorted((d, s))), set()).add("n" if "nfet" in model else "p")
-    pairs += [(a, b, 0) for (a, b), kinds in tg.items() if kinds == {"n", "p"}]
-    values = {q_pin: q_value}
-    changed = True
-    while changed:
-        changed = False
-        for a, y, inv in pairs:
-            if y in values and a not in values:
-                values[a] = values[y] ^ inv
-                changed = True
-            elif a in values and y not in values:
-                values[y] = values[a] ^ inv
-                changed = True
-    return values
 
 
 def states(kind):
@@ -82,10 +45,6 @@ def states(kind):
                 for q in (0, 1):
                     out.append((f"D={d} CLK={c} Q={q}", {"d": d, "en": c, "q": q}))
     return out
-
-
-def _root(text, net):
-    return f"{net}#" if re.search(rf"(?<![\w.#]){re.escape(net)}#", text) else net
 
 
 def _nodes(cards):
@@ -120,11 +79,10 @@ def deck(cell, netlist, kit_side, kind, corner, final=None):
     writes each copy's value and sets its inputs, its last point written to a raw file;
     final {node: V}: session B, the operating point with .nodeset on every node at A's last
     values. Returns (text, [(label, k, state)], vdd, nodes)."""
-    from .margin import flatten, node_name
+    from .margin import flatten
     s = pair.corner_settings(corner)
     vdd = float(s["vdd"])
     d_pin, en_pin, q_pin = (pair.pin_of(cell, kit_side, r) for r in ("d", "clock", "q"))
-    text = Path(netlist).read_text()
     lines = [f"* plankstack.seqleak: leakage per state of {cell} at {corner} "
              f"({'the write' if final is None else 'the operating point'})",
              f'.lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" {s["process"]}',
