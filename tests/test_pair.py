@@ -254,10 +254,11 @@ def test_sta_composition_on_a_known_case():
     assert s["fall"]["setup"] == pytest.approx(-0.60)
     assert s["fall"]["hold"] == pytest.approx(0.88)
     assert s["fall"]["tcq"] == pytest.approx(0.65)
-    fig = {e: {k: s[e][k] for k in ("setup", "hold", "tcq")} for e in ("rise", "fall")}
+    # the bench's figures STA is held to: setup with Q captured, hold, CLK to Q
+    fig = {e: {"capture": s[e]["setup"], "hold": s[e]["hold"], "tcq": s[e]["tcq"]} for e in ("rise", "fall")}
     assert pair.sta_problems(s, fig) == []
     for e in ("rise", "fall"):
-        for k in ("setup", "hold", "tcq"):
+        for k in ("capture", "hold", "tcq"):
             v = fig[e][k]
             lim = max(pair.STA_TOLERANCE[0] * abs(v), pair.STA_TOLERANCE[1])
             for sign in (+1, -1):
@@ -287,14 +288,14 @@ def test_sta_reads_the_pair_as_the_bench_does(figs, corner):
 
 
 # ------------------------------------------------------------------ 6. at the index slews
-INDEX_ENDS = [(max(pair.index_slews()), pair.datasheet_slew()), (pair.datasheet_slew(), max(pair.index_slews()))]
+INDEX_ENDS = [(pair.datasheet_slew(), max(pair.index_slews()))]
 
 
 @pytest.fixture(scope="module")
 def index_ends(cells_built):
-    """The pair at tt at the far ends of the index slews (D at the largest with CLK at the
-    datasheet's, and CLK at the largest with D at the datasheet's): `make pair` runs every
-    index slew of both axes at every corner (build/pair/pair_index.md); CI runs these two."""
+    """The pair at tt at the far end of the index slews of CLK (the largest, D at the
+    datasheet's: the pulser at its slowest clock): `make pair` runs every index slew of both
+    axes at every corner (build/pair/pair_index.md); CI runs this one (time)."""
     el = pair.element("pair", "tt")
 
     def one(ds):

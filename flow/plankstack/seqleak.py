@@ -17,7 +17,9 @@ then CLK and D set) and keeps every node's last value; the operating point (the 
 options) then starts Newton there (.nodeset on every node). Nodesets from the cell's
 inverters alone (Q and the nets its inverters tie to Q) held the kit's dlxtp_1 at tt but
 not at ff, where ngspice fell back to gmin stepping and lost them. After the operating
-point Q must be the value asked (within 10 % of VDD), else the state is refused. The pulser is combinational: plankstack.leakbench's own bench (CLK 0 and 1).
+point Q must be the value asked (within 10 % of VDD), else the state is refused. The
+pulser (combinational: CLK 0 and 1, nothing held) is in the same circuit, and every cell of
+a corner in the same two sessions.
 
 Leakage of a state: VDD x the current its copy returns through VGND and VNB, in nW; the
 supply and input sources' current must equal it (leakbench.KCL_RELATIVE or KCL_FLOOR_A).
@@ -31,8 +33,11 @@ _PRINTED = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
 
 
 def states(kind):
-    """[(label, {d, en, q}: 0|1)]: latch or flop states (see the module doc)."""
+    """[(label, {d, en, q}: 0|1)]: latch or flop states (see the module doc); comb: the
+    clock pin 0 and 1 (labelled as plankstack.leakbench labels the pulser's states)."""
     out = []
+    if kind == "comb":
+        return [(f"CLK={c}", {"en": c}) for c in (0, 1)]
     if kind == "latch":
         for d in (0, 1):
             out.append((f"D={d} EN=1 (Q=D)", {"d": d, "en": 1, "q": d}))
@@ -74,50 +79,60 @@ def _pwl(points, vdd):
     return "pwl(" + " ".join(out) + ")"
 
 
-def deck(cell, netlist, kit_side, kind, corner, final=None):
-    """One circuit, one flattened copy per state. final None: session A, a transient that
-    writes each copy's value and sets its inputs, its last point written to a raw file;
-    final {node: V}: session B, the operating point with .nodeset on every node at A's last
-    values. Returns (text, [(label, k, state)], vdd, nodes)."""
+def deck(cells, corner, final=None):
+    """One circuit, one flattened copy per state of each cell; cells: [(tag, cell, netlist,
+    kit_side, kind)], kind latch, flop or comb (the pulser: its clock 0 and 1, nothing
+    held). final None: session A, a transient that writes each copy's value and sets its
+    inputs, its last point written to a raw file; final {node: V}: session B, the operating
+    point with .nodeset on every node at A's last values. Returns (text, [(tag, label, k,
+    state, kind)], vdd)."""
     from .margin import flatten
     s = pair.corner_settings(corner)
     vdd = float(s["vdd"])
-    d_pin, en_pin, q_pin = (pair.pin_of(cell, kit_side, r) for r in ("d", "clock", "q"))
-    lines = [f"* plankstack.seqleak: leakage per state of {cell} at {corner} "
+    lines = [f"* plankstack.seqleak: leakage per state at {corner} "
              f"({'the write' if final is None else 'the operating point'})",
              f'.lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" {s["process"]}',
              f".temp {s['temp_c']}", f".option {tools.LEAKAGE_OPTIONS}"]
-    labels, nodes = [], []
-    for k, (label, st) in enumerate(states(kind)):
-        p = f"s{k}"
-        pins = {"VPWR": f"sup{k}", "VPB": f"sup{k}", "VGND": f"ret{k}", "VNB": f"ret{k}",
-                d_pin: f"d{k}", en_pin: f"en{k}", q_pin: f"q{k}"}
-        cards = flatten(netlist, cell, p, pins)
-        lines += cards
-        nodes += [x for x in _nodes(cards) if x not in nodes]
-        if final is None:
-            w = WRITE[kind]
-            if kind == "latch":
+    labels, nodes, k = [], [], 0
+    for tag, cell, netlist, kit_side, kind in cells:
+        roles = ("clock", "q") if kind == "comb" else ("d", "clock", "q")
+        pin = {r: pair.pin_of(cell, kit_side, r) for r in roles}
+        for label, st in states(kind):
+            p = f"s{k}"
+            pins = {"VPWR": f"sup{k}", "VPB": f"sup{k}", "VGND": f"ret{k}", "VNB": f"ret{k}",
+                    pin["clock"]: f"en{k}", pin["q"]: f"q{k}"}
+            if "d" in pin:
+                pins[pin["d"]] = f"d{k}"
+            cards = flatten(netlist, cell, p, pins)
+            lines += cards
+            nodes += [x for x in _nodes(cards) if x not in nodes]
+            w = WRITE.get(kind)
+            if final is not None or kind == "comb":
+                d, en = f"{vdd * st.get('d', 0):g}", f"{vdd * st['en']:g}"
+            elif kind == "latch":
                 d = _pwl([(0, st["q"]), (w["d_set"], st["d"])], vdd)
                 en = _pwl([(0, 1), (w["en_close"], st["en"])], vdd)
             else:
                 d = _pwl([(0, st["q"]), (w["d_set"], st["d"])], vdd)
                 en = _pwl([(0, 0), (w["clk_up"], 1), (w["clk_down"], 0), (w["clk_final"], st["en"])], vdd)
-        else:
-            d, en = f"{vdd * st['d']:g}", f"{vdd * st['en']:g}"
-        lines += [f"vsup{k} sup{k} 0 {vdd:g}", f"vret{k} ret{k} 0 0", f"vd{k} d{k} 0 {d}", f"ven{k} en{k} 0 {en}"]
-        labels.append((label, k, st))
+            lines += [f"vsup{k} sup{k} 0 {vdd:g}", f"vret{k} ret{k} 0 0", f"ven{k} en{k} 0 {en}"]
+            if "d" in pin:
+                lines.append(f"vd{k} d{k} 0 {d}")
+            labels.append((tag, label, k, st, kind))
+            k += 1
     if final is None:
-        lines += [".control", "set filetype=ascii", f"tran 10p {WRITE[kind]['end']:g}n",
+        end = max(w["end"] for w in WRITE.values())
+        lines += [".control", "set filetype=ascii", f"tran 10p {end:g}n",
                   "linearize", "write final.raw " + " ".join(f"v({x})" for x in nodes), ".endc", ".end", ""]
     else:
         lines += [f".nodeset v({x})={final[x]:.9g}" for x in nodes if x in final]
         ctl = ["op"]
-        for label, k, _ in labels:
-            ctl += [f"let r{k} = i(vret{k})", f"let s{k} = -(i(vsup{k}) + i(vd{k}) + i(ven{k}))",
+        for tag, label, k, st, kind in labels:
+            inputs = f"i(ven{k})" + ("" if kind == "comb" else f" + i(vd{k})")
+            ctl += [f"let r{k} = i(vret{k})", f"let s{k} = -(i(vsup{k}) + {inputs})",
                     f"let q{k} = v(q{k})", f"print r{k}", f"print s{k}", f"print q{k}"]
         lines += [".control", *ctl, ".endc", ".end", ""]
-    return "\n".join(lines), labels, vdd, nodes
+    return "\n".join(lines), labels, vdd
 
 
 def read_raw_last(path):
@@ -136,12 +151,19 @@ def read_raw_last(path):
     return out
 
 
-def run_cell(cell, netlist, kit_side, kind, corner):
-    """{state label: nW} of one cell at one corner (two ngspice sessions: the write, the
-    operating point)."""
+def run(corner):
+    """{column: {state label: nW}} at a corner: our latch (latch), the pulser (pulser), the
+    kit's latch (kit_latch) and flop (kit_flop), each cell's C netlist of leakbench's
+    extraction folder; two ngspice sessions for all (the write, the operating point)."""
     import json
-    folder = pair.run_folder("leak", corner, cell)
-    text_a, labels, vdd, nodes = deck(cell, netlist, kit_side, kind, corner)
+    cells = [("latch", pair.LATCH, leakbench.extraction(pair.LATCH, leakbench.our_mag(pair.LATCH)).c, False, "latch"),
+             ("pulser", pair.PULSER, leakbench.extraction(pair.PULSER, leakbench.our_mag(pair.PULSER)).c, False, "comb"),
+             ("kit_latch", pair.KIT_LATCH,
+              leakbench.extraction(pair.KIT_LATCH, kitchar.kit_mag(pair.KIT_LATCH)).c, True, "latch"),
+             ("kit_flop", pair.KIT_FLOP,
+              leakbench.extraction(pair.KIT_FLOP, kitchar.kit_mag(pair.KIT_FLOP)).c, True, "flop")]
+    folder = pair.run_folder("leak", corner)
+    text_a, labels, vdd = deck(cells, corner)
     fp = pair.fingerprint(text_a, [])
     cache = folder / "results.json"
     if cache.is_file() and json.loads(cache.read_text()).get("inputs") == fp:
@@ -149,38 +171,24 @@ def run_cell(cell, netlist, kit_side, kind, corner):
     (folder / "final.raw").unlink(missing_ok=True)
     tools.ngspice(text_a, folder, "write")
     if not (folder / "final.raw").is_file():
-        raise RuntimeError(f"seqleak {cell} {corner}: the write wrote no final.raw; see {folder / 'write.log'}")
+        raise RuntimeError(f"seqleak {corner}: the write wrote no final.raw; see {folder / 'write.log'}")
     final = read_raw_last(folder / "final.raw")
-    text, labels, vdd, _ = deck(cell, netlist, kit_side, kind, corner, final=final)
+    text, labels, vdd = deck(cells, corner, final=final)
     log = tools.ngspice(text, folder, "leak")
     gave_up = tools.op_gave_up(log)
     if gave_up:
-        raise RuntimeError(f"seqleak {cell} {corner}: operating point not converged ('{gave_up}'); "
-                           f"see {folder / 'leak.log'}")
+        raise RuntimeError(f"seqleak {corner}: operating point not converged ('{gave_up}'); see {folder / 'leak.log'}")
     vals = {m.group(1).lower(): float(m.group(2)) for m in _PRINTED.finditer(log)}
-    out = {}
-    for label, k, st in labels:
+    out = {tag: {} for tag, *_ in cells}
+    for tag, label, k, st, kind in labels:
         for key in (f"r{k}", f"s{k}", f"q{k}"):
             if key not in vals:
-                raise RuntimeError(f"seqleak {cell} {corner}: no {key} printed; see {folder / 'leak.log'}")
+                raise RuntimeError(f"seqleak {corner}: no {key} printed; see {folder / 'leak.log'}")
         r, s_, q = vals[f"r{k}"], vals[f"s{k}"], vals[f"q{k}"]
-        if abs(q - vdd * st["q"]) > pair.SETTLED * vdd:
-            raise RuntimeError(f"seqleak {cell} {corner} {label}: Q settled at {q:.3g} V, not the value held")
+        if kind != "comb" and abs(q - vdd * st["q"]) > pair.SETTLED * vdd:
+            raise RuntimeError(f"seqleak {corner} {tag} {label}: Q settled at {q:.3g} V, not the value held")
         if abs(s_ - r) > max(leakbench.KCL_RELATIVE * abs(r), leakbench.KCL_FLOOR_A):
-            raise RuntimeError(f"seqleak {cell} {corner} {label}: sources deliver {s_} A, ground pins return {r} A")
-        out[label] = r * vdd * 1e9
+            raise RuntimeError(f"seqleak {corner} {tag} {label}: sources deliver {s_} A, ground pins return {r} A")
+        out[tag][label] = r * vdd * 1e9
     cache.write_text(json.dumps({"inputs": fp, "results": out}, sort_keys=True, indent=0))
     return out
-
-
-def run(corner):
-    """{element column: {state label: nW}} at a corner: our latch, the pulser (leakbench),
-    the kit's latch and flop; all C netlists of leakbench's extraction folder."""
-    ours = leakbench.extraction(pair.LATCH, leakbench.our_mag(pair.LATCH)).c
-    kl = leakbench.extraction(pair.KIT_LATCH, kitchar.kit_mag(pair.KIT_LATCH)).c
-    kf = leakbench.extraction(pair.KIT_FLOP, kitchar.kit_mag(pair.KIT_FLOP)).c
-    pulser = leakbench.our_cell(pair.PULSER)
-    pul = {label: nw for (_, label), nw in leakbench.run_cell_corner(pulser, corner).items()}
-    return {"latch": run_cell(pair.LATCH, ours, False, "latch", corner), "pulser": pul,
-            "kit_latch": run_cell(pair.KIT_LATCH, kl, True, "latch", corner),
-            "kit_flop": run_cell(pair.KIT_FLOP, kf, True, "flop", corner)}
