@@ -93,11 +93,11 @@ CLK_HIGH_NS = 1.5            # CLK flat high after its ramp (longer than any pul
 CLK_LOW_NS = 1.5             # CLK flat low between the edges (the pulser recovers)
 CLK_SETTLED_NS = 1.0         # S_HI: D at its new value this long before CLK starts to rise
 T_START_NS = 0.05            # CLK edge 1 starts here
-REF_WINDOW_NS = 4.0          # reference trial: observed this long after the CLK ramp
+REF_WINDOW_NS = 3.0          # reference trial: observed this long after the CLK ramp
 # boundary: holds this far past the hold alone. Closer than 20 ps the setup sits on the
 # knee, where a ps of hold moves it by tens of ps (ss, D falling: -0.61 ns at +5 ps, -0.76 at
 # +20 ps), which no second bench reproduces within a tolerance that still catches a swap.
-BOUNDARY_HOLDS_NS = (0.02, 0.05, 0.1, 0.2)
+BOUNDARY_HOLDS_NS = (0.02, 0.05, 0.2)
 TMAX_NS = 0.02               # largest time step: at ff, tcq 0.4572 ns against 0.4545 at 2 ps (2.7 ps,
                              # the figures' step error); 5 ps took four times as long
 TSTEP_NS = 0.01              # print step of the transient (ngspice's own step control is finer)

@@ -48,7 +48,7 @@ from pathlib import Path
 from . import kit, pair, tools
 
 # The checks' tolerances: (relative, absolute ns) for times, relative for energy.
-TOLERANCE = {"setup": (0.05, 0.010), "hold": (0.05, 0.010), "capture": (0.05, 0.010), "tcq": (0.03, 0.005),
+TOLERANCE = {"setup": (0.03, 0.010), "hold": (0.03, 0.010), "capture": (0.03, 0.010), "tcq": (0.02, 0.005),
              "energy": (0.05, 0.0)}
 CLK_GAP_NS = 2.5          # CLK flat after each of its ramps
 TAIL_NS = 3.0             # observed this long after the last D crossing a trial can have

@@ -12,7 +12,7 @@ What is measured (plankstack.pair; every element through the same bench, from Ma
 - D and CLK: linear ramps of 20-80 % time 0.15 ns (the index slew nearest the SDC's input transition); Q loaded with 0.01 pF (the SDC's set_load).
 - Criterion: CLK to Q (50 % to 50 %) pushed out by at most 10% of its value with D early, Q never back across VDD/2 afterwards, and Q within 10% of VDD of the new rail at the end. Setup and hold by bisection, 10 halvings of a bracket whose ends are simulated first (the resolution row: the widest last bracket); the figure is the passing end.
 - Setup with Q captured (the pair only): the capture criterion, Q within 10% of VDD of the new rail at the end however late it got there: the latch's own view, which STA's latch model composes (a D later than the pushout allows still passes the closing edge and goes on through D -> Q).
-- Boundary: setup when D also returns at a hold just past the hold alone (+20 ps, +50 ps, +100 ps, +200 ps), for the D edge with the larger hold.
+- Boundary: setup when D also returns at a hold just past the hold alone (+20 ps, +50 ps, +200 ps), for the D edge with the larger hold.
 - Clock energy per bit: the energy the supply and the CLK source deliver over one clock cycle with D held (mean of D = 0 and 1), over the bits the clock serves (8 for a pulser's line, 1 for the flop).
 - Area per bit: the latch's area plus 1/8 of pl_pgen_1's (plgen's summary; the kit's cells from the kit's LEF).
 - Leakage (nW): plankstack.seqleak, the project's one leakage convention (VDD x the current returned through VGND and VNB, gmin 1e-21 S), per state of inputs and value held, on each cell's Magic C netlist; per bit in sleep: the latch's states with its enable low (mean over D and Q) plus 1/8 of pl_pgen_1 at CLK = 0, the flop's states with CLK low.
@@ -47,7 +47,6 @@ Boundary of pl_plat_2 + pl_pgen_1 at tt, D falling: setup at each hold (the hold
 |---:|---:|---:|
 | 0.9644 | -0.4605 | 0.0022 |
 | 0.9944 | -0.4969 | 0.0022 |
-| 1.044 | -0.5044 | 0.0022 |
 | 1.144 | -0.499 | 0.0023 |
 
 Leakage per state at tt (plankstack.seqleak; the kit Liberty columns above: its cell_leakage_power, the plain mean of its states, without the pulser's share):
@@ -103,7 +102,6 @@ Boundary of pl_plat_2 + pl_pgen_1 at ss, D falling: setup at each hold (the hold
 |---:|---:|---:|
 | 1.482 | -0.7695 | 0.0027 |
 | 1.512 | -0.7944 | 0.0027 |
-| 1.562 | -0.7902 | 0.0027 |
 | 1.662 | -0.786 | 0.0028 |
 
 Leakage per state at ss (plankstack.seqleak; the kit Liberty columns above: its cell_leakage_power, the plain mean of its states, without the pulser's share):
@@ -159,7 +157,6 @@ Boundary of pl_plat_2 + pl_pgen_1 at ff, D falling: setup at each hold (the hold
 |---:|---:|---:|
 | 0.6831 | -0.2904 | 0.0019 |
 | 0.7131 | -0.3201 | 0.0019 |
-| 0.7631 | -0.3404 | 0.002 |
 | 0.8631 | -0.3389 | 0.0021 |
 
 Leakage per state at ff (plankstack.seqleak; the kit Liberty columns above: its cell_leakage_power, the plain mean of its states, without the pulser's share):
