@@ -13,7 +13,7 @@ import pytest
 
 from plankstack import characterise as C
 from plankstack import liberty as L
-from plankstack import tools
+from plankstack import seqchar, tools
 
 CONV = C.conventions()
 CORNERS = CONV["liberty_corners"]
@@ -31,6 +31,19 @@ def core(cells_built):
     names = C.core_cells()
     assert names, "no core cell to characterise"
     return names
+
+
+def _sequential(cell):
+    """The seqchar kind (latch, pulser) of a core cell, or None for a combinational one."""
+    s = seqchar.kind_of(C.load_cell(cell))
+    return s.kind if s else None
+
+
+@pytest.fixture(scope="session")
+def combinational(core):
+    """The core cells of Boolean functions; the latch and the pulse generator have their
+    own entry checks (tests/test_seqlib.py)."""
+    return [c for c in core if _sequential(c) is None]
 
 
 @pytest.fixture(scope="session")
@@ -83,16 +96,59 @@ def _sensitises(function, related, when, inputs):
     return bool(senses), (senses.pop() if len(senses) == 1 else None)
 
 
-def test_regenerated_has_every_entry(regenerated, core):
+def _function_senses(function, related, inputs):
+    """The senses in which the output follows `related` over the states of the other
+    inputs: one for a unate input, both for a non-unate one (a mux's select), none if the
+    function does not depend on it."""
+    others = [p for p in inputs if p != related]
+    senses = set()
+    for bits in itertools.product((0, 1), repeat=len(others)):
+        side = dict(zip(others, bits))
+        lo, hi = C.evaluate(function, {**side, related: 0}), C.evaluate(function, {**side, related: 1})
+        if lo != hi:
+            senses.add("positive_unate" if hi > lo else "negative_unate")
+    return senses
+
+
+def test_function_senses():
+    mux = "!((A0&!S)|(A1&S))"
+    assert _function_senses(mux, "S", ["A0", "A1", "S"]) == {"positive_unate", "negative_unate"}
+    assert _function_senses(mux, "A1", ["A0", "A1", "S"]) == {"negative_unate"}
+    assert _function_senses("A&B", "C", ["A", "B", "C"]) == set()
+
+
+@pytest.mark.parametrize("inputs, function, want", [
+    (["A0", "A1", "S"], "!((A0&!S)|(A1&S))",
+     [("A0", "!A1&!S", "negative_unate"), ("A1", "!A0&S", "negative_unate"),
+      ("S", "!A0&A1", "negative_unate"), ("S", "A0&!A1", "positive_unate")]),
+    (["A", "B", "C", "D"], "!(A&B&C&D)",
+     [("A", "B&C&D", "negative_unate"), ("B", "A&C&D", "negative_unate"),
+      ("C", "A&B&D", "negative_unate"), ("D", "A&B&C", "negative_unate")]),
+    (["A"], "!A", [("A", None, "negative_unate")]),
+])
+def test_arcs_of_one_per_input_and_sense(inputs, function, want):
+    """characterise.arcs_of: a unate input one arc, a non-unate input (a mux's select)
+    one per sense, each at the first state of the other inputs (binary order) that
+    sensitises it with that sense, its `when` naming them."""
+    import types
+    arcs = C.arcs_of(types.SimpleNamespace(inputs=inputs, outputs={"Y": function}))
+    assert [(a.related, a.when, a.sense) for a in arcs] == want
+    assert all(a.output == "Y" for a in arcs)
+
+
+def test_regenerated_has_every_entry(regenerated, combinational):
     """The entry types of issue 2f are all there, with the spec's units and index, for
     a cell of any number of inputs: a leakage state per input state (2^n, each state
     named once) and their mean; capacitances of every input; for every output
-    max_capacitance and one arc per input its function depends on (a timing group and
-    an internal_power group with that related_pin and the same `when`), whose `when`
-    (any cell with side inputs has one) names states at which the output follows the
-    pin, with the sense the function gives there; every table on the spec's index."""
+    max_capacitance and one arc per input its function depends on and per sense it
+    follows it with (a unate input one, a non-unate input such as a mux's select one of
+    each sense; each a timing group and an internal_power group with that related_pin
+    and the same `when`, no two with the same pin and `when`), whose `when` (any cell
+    with side inputs has one) names states at which the output follows the pin, with the
+    sense the function gives there; every table on the spec's index."""
     lib = CONV["liberty"]
-    for cell in core:
+    assert combinational, "no combinational core cell"
+    for cell in combinational:
         for key in CORNERS:
             top = L.read(regenerated[(cell, key)])
             assert top.attr("time_unit") == lib["units"]["time"]
@@ -121,10 +177,15 @@ def test_regenerated_has_every_entry(regenerated, core):
                 assert pin.number("max_capacitance") > 0
                 function = pin.attr("function")
                 timings, powers = pin.groups("timing"), pin.groups("internal_power")
-                related = sorted(tm.attr("related_pin") for tm in timings)
-                assert related == sorted(set(related)), f"{cell} {key}: two arcs from one pin: {related}"
-                assert set(related) <= set(inputs)
-                assert sorted(ip.attr("related_pin") for ip in powers) == related
+                arcs = [(tm.attr("related_pin"), tm.attr("when", None)) for tm in timings]
+                assert len(arcs) == len(set(arcs)), f"{cell} {key}: two arcs with one pin and when: {arcs}"
+                assert {r for r, _ in arcs} <= set(inputs)
+                assert sorted([(ip.attr("related_pin"), ip.attr("when", None)) for ip in powers],
+                              key=str) == sorted(arcs, key=str)
+                # one arc per input and sense the function follows it with
+                for r in inputs:
+                    senses = sorted(tm.attr("timing_sense") for tm in timings if tm.attr("related_pin") == r)
+                    assert senses == sorted(_function_senses(function, r, inputs)), (cell, key, r, senses)
                 for tm in timings:
                     r = tm.attr("related_pin")
                     when = tm.attr("when", None)
@@ -133,8 +194,7 @@ def test_regenerated_has_every_entry(regenerated, core):
                     ok, sense = _sensitises(function, r, when, inputs)
                     assert ok, f"{cell} {key}: the output does not follow {r} where {when} holds"
                     assert tm.attr("timing_sense") == sense, (cell, key, r, when)
-                    ip = next(ip for ip in powers if ip.attr("related_pin") == r)
-                    assert ip.attr("when", None) == when, (cell, key, r)
+                    ip = next(ip for ip in powers if ip.attr("related_pin") == r and ip.attr("when", None) == when)
                     for t in C.TIME_TABLES:
                         tab = L.Table.of(tm.group(t))
                         assert list(tab.index_1) == lib["index_input_transition_ns"]
@@ -145,7 +205,7 @@ def test_regenerated_has_every_entry(regenerated, core):
                         assert list(tab.index_2) == lib["index_output_load_pf"]
                 # every input the function depends on has its arc
                 depends = [p for p in inputs if _depends(function, p, inputs)]
-                assert sorted(related) == sorted(depends), (cell, key, related, depends)
+                assert sorted({r for r, _ in arcs}) == sorted(depends), (cell, key, arcs, depends)
 
 
 def _depends(function, pin, inputs):
@@ -174,8 +234,9 @@ def _out(lib, cell):
 
 
 def _timings(lib, cell):
-    """The timing groups (arcs) of the cell's output, in file order."""
-    return _out(lib, cell).groups("timing")
+    """The timing groups (arcs) of the cell's output that hold a cell_rise, in file order
+    (a pulse generator's combinational_fall arc holds cell_fall only)."""
+    return [tm for tm in _out(lib, cell).groups("timing") if tm.groups("cell_rise")]
 
 
 def _scaled_cell_rise(lib, cell, i, j, factor, arc=0):
@@ -244,7 +305,17 @@ def test_a_changed_sense_or_function_fails(regenerated, core, tmp_path):
     assert any("function" in x for x in C.check_committed(cell, "tt", committed=p))
 
 
-MULTI_ARC = [c for c in C.core_cells() if len(_timings(L.read(_tt(c)), c)) > 1]
+def _state_dependent(cell):
+    """Several arcs on the output, each selected by a `when` (a multi-input Boolean cell).
+    A cell without a committed file is not one here (its missing file fails
+    test_every_cell_has_a_committed_liberty_per_corner), so collection goes on."""
+    if not _tt(cell).is_file():
+        return False
+    tms = _out(L.read(_tt(cell)), cell).groups("timing")
+    return len(tms) > 1 and all(tm.attr("when", None) is not None for tm in tms)
+
+
+MULTI_ARC = [c for c in C.core_cells() if _state_dependent(c)]
 
 
 @pytest.mark.parametrize("cell", MULTI_ARC)
