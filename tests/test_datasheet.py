@@ -83,7 +83,7 @@ FIXTURES = Path(__file__).resolve().parent / "fixtures"
 # Every combinational core cell whose stick source names its nearest kit cell (read from
 # the source, so the list is known before anything is built); a latch and its pulser have
 # theirs from plankstack.pair (tests/test_pair.py).
-CELLS = [c for c in tools.core_cells() if tools.stick_line(c, "nearest") and not datasheet.sequential(c)]
+CELLS = [c for c in tools.core_cells() if tools.stick_line(c, "nearest") and not datasheet.latch_cell(c)]
 KIT_CELLS = sorted({tools.stick_line(c, "nearest") for c in CELLS})
 CHECKED = ("ours", "flow")          # the columns checked against this file's benches
 

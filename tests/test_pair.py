@@ -10,7 +10,8 @@ dfxtp_1, all through plankstack.pair's one bench:
   are caught wherever the damage moves a figure past the check's reach;
 - the committed report equals the regenerated one (the spec's 1 % or 0.5 ps);
 - STA's view (the latch's Liberty against P falling plus the pulser's CLK -> P arcs)
-  gives the pair bench's setup, hold and CLK to Q within pair.STA_TOLERANCE.
+  gives the pair bench's STA-read setup and hold (seqchar's criterion against CLK) and CLK
+  to Q within pair.STA_TOLERANCE.
 """
 import concurrent.futures
 import copy
@@ -73,7 +74,8 @@ def test_pair_boundary_setup_rises_towards_the_hold_alone(figs, corner):
         print(f"pair {corner} boundary D {b['edge']}: hold {h:.4f} ns, setup {s:.4f} ns (resolution {res:.4f})")
     assert holds == sorted(holds)
     assert setups[0] >= setups[-1] - pairbench.tolerance("setup", setups[-1])
-    alone = point(figs, "pair", corner)[b["edge"]]["hold"]
+    # the boundary's D moves on edge b["edge"] and back: its hold is named by the return
+    alone = point(figs, "pair", corner)["fall" if b["edge"] == "rise" else "rise"]["hold"]
     assert holds[0] > alone
 
 
@@ -84,7 +86,9 @@ def test_resolution_is_the_stated_count(figs):
         for corner in CORNERS:
             fig = point(figs, name, corner)
             for edge in ("rise", "fall"):
-                for what in ("setup", "hold"):
+                for what in ("setup", "hold", "sta_setup", "sta_hold"):
+                    if what not in ("setup", "hold") and name != "pair":
+                        continue
                     res = fig[edge][f"{what}_res"]
                     assert 0 < res < 6.0 / 2 ** pair.BISECTION_STEPS, (name, corner, edge, what, res)
 
@@ -101,7 +105,8 @@ def _matters(damaged, fig):
     a, b = _rows(fig), _rows(damaged)
     for key, (kind, v) in a.items():
         dv = abs(b[key][1] - v)
-        reach = pairbench.tolerance(kind, v) * (2 if kind in ("setup", "hold", "capture") else 1)
+        reach = pairbench.tolerance(kind, v) * (2 if kind in ("setup", "hold", "capture", "sta_setup", "sta_hold")
+                                                else 1)
         if dv > reach * 1.001:
             return True
     return False
@@ -254,11 +259,12 @@ def test_sta_composition_on_a_known_case():
     assert s["fall"]["setup"] == pytest.approx(-0.60)
     assert s["fall"]["hold"] == pytest.approx(0.88)
     assert s["fall"]["tcq"] == pytest.approx(0.65)
-    # the bench's figures STA is held to: setup with Q captured, hold, CLK to Q
-    fig = {e: {"capture": s[e]["setup"], "hold": s[e]["hold"], "tcq": s[e]["tcq"]} for e in ("rise", "fall")}
+    # the bench's figures STA is held to: the STA-read setup and hold (seqchar's criterion
+    # against CLK), CLK to Q
+    fig = {e: {"sta_setup": s[e]["setup"], "sta_hold": s[e]["hold"], "tcq": s[e]["tcq"]} for e in ("rise", "fall")}
     assert pair.sta_problems(s, fig) == []
     for e in ("rise", "fall"):
-        for k in ("capture", "hold", "tcq"):
+        for k in ("sta_setup", "sta_hold", "tcq"):
             v = fig[e][k]
             lim = max(pair.STA_TOLERANCE[0] * abs(v), pair.STA_TOLERANCE[1])
             for sign in (+1, -1):
@@ -282,8 +288,9 @@ def test_sta_reads_the_pair_as_the_bench_does(figs, corner):
     s = pair.sta_figures(latch, pulser, corner)
     fig = point(figs, "pair", corner)
     for e in ("rise", "fall"):
-        for k in ("setup", "hold", "tcq"):
-            print(f"{corner} D {e} {k}: STA {s[e][k]:.4f} ns, pair bench {fig[e][k]:.4f} ns")
+        for k, b in (("setup", "sta_setup"), ("hold", "sta_hold"), ("tcq", "tcq")):
+            print(f"{corner} D {e} {k}: STA {s[e][k]:.4f} ns, pair bench (STA-read criterion) {fig[e][b]:.4f} ns; "
+                  f"flop-like (pushout) {fig[e][k]:.4f} ns")
     assert pair.sta_problems(s, fig) == []
 
 

@@ -343,24 +343,25 @@ def sheet(cell):
     return Sheet(cell, ins, outs, arcs, kit_cell, k_ins, k_outs, pin_map)
 
 
-def sequential(cell):
-    """A cell with a latch or pulse output (`pin Q output latch ...`, `pin P output pulse
-    ...` in its stick source, read from the source so that it is known before anything is
-    built): its datasheet is plankstack.pair's (reports/pl_plat_2.md, the pulsed latch with
-    its pulser against CLK), not a combinational one."""
+def latch_cell(cell):
+    """A cell with a latch output (`pin Q output latch ...` in its stick source, read from
+    the source so that it is known before anything is built): its datasheet is
+    plankstack.pair's (reports/pl_plat_2.md, the pulsed latch with its pulser against
+    CLK), not a combinational one. (Pulse cells are not skipped here: their datasheet is
+    this module's own handling.)"""
     src = paths.cell_src(cell) / f"{cell}.stk"
     for line in src.read_text().splitlines():
         tok = line.split("#", 1)[0].split()
-        if tok[:1] == ["pin"] and len(tok) >= 4 and tok[2] == "output" and tok[3] in ("latch", "pulse"):
+        if tok[:1] == ["pin"] and len(tok) >= 4 and tok[2] == "output" and tok[3] == "latch":
             return True
     return False
 
 
 def sheets():
-    """A Sheet for every combinational core cell whose stick source names its nearest kit
-    cell (sequential cells: plankstack.pair)."""
+    """A Sheet for every core cell whose stick source names its nearest kit cell, but a
+    latch (its datasheet: plankstack.pair)."""
     return [sheet(c) for c in tools.core_cells()
-            if tools.cell_summary(c).get("nearest_kit_cell") and not sequential(c)]
+            if tools.cell_summary(c).get("nearest_kit_cell") and not latch_cell(c)]
 
 
 # ------------------------------------------------------------------ figures

@@ -45,7 +45,8 @@ KEEPER_MARGIN = 0.2       # x at least 0.2 VDD past the keeper's switching point
 KEEPER_FACTOR = 4         # the stronger keeper of the failing case: m = 4
 RETENTION_US = 10000.0    # hold time of the retention bench (10 ms)
 TOGGLE_NS = 100000.0      # D toggles every 100 us while held
-TMAX_RETENTION_NS = 1000.0  # largest time step of the hold (each D ramp is a breakpoint)
+TMAX_RETENTION_NS = 10000.0  # largest time step of the hold, a tenth of D's toggle period (each D ramp is a
+                              # breakpoint, so each edge is still stepped through; Q moves only by leakage between)
 RETENTION_CORNER = "ss"
 KEEPER_CORNERS = ("ss", "ff")
 PULSE_CORNER = "ss"
@@ -136,7 +137,7 @@ def node_name(prefix, net):
 def _deck_head(corner, title):
     s = pair.corner_settings(corner)
     return float(s["vdd"]), [f"* plankstack.margin: {title} at {corner}",
-                             f'.lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" {s["process"]}',
+                             pair.lib_line(corner),
                              f".temp {s['temp_c']}"]
 
 

@@ -44,14 +44,25 @@ where it started: never new) and H_HI ((CLK ramp + D ramp) / 2 + 2 tcq0). BISECT
 halvings: the resolution is the bracket / 2^steps, reported with each figure; the figure
 is the passing end. Setup and hold each alone (the other side far away); the boundary:
 setup at holds BOUNDARY_HOLDS_NS past the hold alone, the D edge whose hold is larger.
+(A setup with Q captured however late was run before the STA-read one: it is not what STA
+reads, and CI's time went to the STA-read figures.)
 
-The capture criterion (the pair's datasheet point only): setup again, a trial passing when
-Q is on the new side of VDD/2 over the last CAPTURE_WINDOW_NS before t_end and within
-SETTLED of VDD of the new rail at t_end, however late it got there (failing
-end: D after the hold bracket's top). That is the latch's own view, the one STA composes
-(a latch is transparent: a D later than the pushout allows still passes the closing edge
-and goes on through D -> Q), so the Liberty composition (sta_figures) is held to it; the
-pushout setup is the flop-like figure the datasheet sets beside dfxtp_1's.
+The STA-read criterion (the pair's datasheet point only): plankstack.seqchar's criterion of
+the latch's setup_falling and hold_falling, its constants (LATCH_PUSHOUT, LATCH_SETTLED_PCT)
+imported, applied against CLK. Setup: D moves to the new value and stays; a trial passes
+when Q is on the new side of VDD/2 at LATCH_PUSHOUT x dq after D's 50 % (dq: the latch's D
+to Q delay, the latch alone held transparent, D at the same slew, Q at the same load;
+transparent()), no earlier than LATCH_PUSHOUT x tcq0 after t_clk (a D that arrives before
+the latch opens goes through with the opening edge, as STA carries it), and within
+LATCH_SETTLED_PCT of VDD of the new value at t_end. Hold: D keeps the value edge 1 wrote
+through edge 2 and moves to the new value with its 50 % at t_clk + hold; a trial passes
+when Q never leaves the held value by more than LATCH_SETTLED_PCT of VDD from the start of
+CLK's edge 2 to t_end. That is what OpenSTA reads: a pulsed latch as a transparent latch,
+data arriving up to P's fall minus setup_falling (time borrowing), Q then following at D
+to Q, the hold check at P's fall plus hold_falling; so the Liberty composition
+(sta_figures) is held to these. The pushout setup and hold are the flop-like figures the
+datasheet sets beside dfxtp_1's. A hold is named by D's edge after CLK (the pushout hold
+trial's return), as a Liberty's hold rise_constraint is D rising after the clock.
 
 Clock energy per bit: the energy the supply and the CLK source deliver over one clock
 cycle (from just before edge 2 to just before where edge 3 would be), D held, mean of D =
@@ -80,6 +91,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import extract, kit, kitchar, leakbench, paths, signoff, tools
+# seqchar's setup_falling / hold_falling criterion (the Liberty STA reads): its constants
+from .seqchar import PUSHOUT as LATCH_PUSHOUT, SETTLED_PCT as LATCH_SETTLED_PCT
 
 PULSER = "pl_pgen_1"
 LATCH = "pl_plat_2"
@@ -97,13 +110,12 @@ REF_WINDOW_NS = 3.0          # reference trial: observed this long after the CLK
 # boundary: holds this far past the hold alone. Closer than 20 ps the setup sits on the
 # knee, where a ps of hold moves it by tens of ps (ss, D falling: -0.61 ns at +5 ps, -0.76 at
 # +20 ps), which no second bench reproduces within a tolerance that still catches a swap.
-BOUNDARY_HOLDS_NS = (0.02, 0.05, 0.2)
+BOUNDARY_HOLDS_NS = (0.02, 0.2)
 TMAX_NS = 0.02               # largest time step: at ff, tcq 0.4572 ns against 0.4545 at 2 ps (2.7 ps,
                              # the figures' step error); 5 ps took four times as long
 TSTEP_NS = 0.01              # print step of the transient (ngspice's own step control is finer)
 TAIL_NS = 0.005              # each transient runs this far past its last measurement
-CAPTURE_WINDOW_NS = 0.1      # the capture criterion watches Q over the window's last 0.1 ns
-                             # (five time steps: ngspice's min and max see samples only)
+DQ_SETTLE_NS = 2.0           # the transparent D -> Q reference: each D edge this long after the last
 RESULT = re.compile(r"^PAIR\s+(\S+)\s+(.*)$", re.M)
 
 
@@ -141,6 +153,65 @@ def q_load_pf():
 
 def corner_settings(corner):
     return conventions()["corners"][corner]
+
+
+# ------------------------------------------------------------------ the models
+# The kit's combined library loads every device family of the corner (bipolars, diodes,
+# resistors, capacitors, the legacy discrete models): about 4.5 s of each ngspice session.
+# Every netlist these benches include has only MOSFETs, plain R and C, and all of the kit's
+# MOSFET models are in continuous/models_fet.spice with the corner's parameter files, so
+# each bench loads a copy of the corner's .lib section with those includes only, and from
+# the corner's legacy file (corners/<process>.spice) its special FETs (the kit's
+# dlxtp_1 and dfxtp_1 draw sky130_fd_pr__special_nfet_01v8): the same model cards (the
+# pair's reference trial at tt gave the same CLK to Q and supply charge to the last
+# printed digit with either library).
+MODEL_INCLUDES = re.compile(r"continuous/(parameters_\w+|models_global|models_fet)\.spice$")
+SPECIAL_FETS = re.compile(r"sky130_fd_pr__special_[np]fet_[\w.]+\.spice$")
+
+
+def model_lib(corner):
+    """Path of the corner's MOSFET-only .lib (build/pair/models/<process>.lib): the
+    combined library's section for the corner's process, its .param lines and the
+    includes MODEL_INCLUDES names, with absolute paths."""
+    process = corner_settings(corner)["process"]
+    combined = kit.kit_dir() / "libs.tech" / "combined" / "sky130.lib.spice"
+    out, inside, found = [], False, False
+    for raw in combined.read_text().splitlines():
+        tok = raw.split()
+        if tok[:2] == [".lib", process]:
+            inside, found = True, True
+            out.append(raw)
+            continue
+        if not inside:
+            continue
+        if tok[:1] == [".endl"]:
+            out.append(raw)
+            break
+        if tok[:1] == [".param"]:
+            out.append(raw)
+        elif tok[:1] == [".include"]:
+            inc = tok[1].strip('"')
+            if MODEL_INCLUDES.search(inc):
+                out.append(f'.include "{(combined.parent / inc).resolve()}"')
+            elif inc == f"corners/{process}.spice":
+                legacy = combined.parent / inc
+                for line in legacy.read_text().splitlines():
+                    t = line.split()
+                    if t[:1] == [".include"] and SPECIAL_FETS.search(t[1].strip('"')):
+                        out.append(f'.include "{(legacy.parent / t[1].strip(chr(34))).resolve()}"')
+    if not found or not any("models_fet" in x for x in out) or not any("special_nfet" in x for x in out):
+        raise ValueError(f"{combined}: no .lib {process} section with continuous/models_fet.spice and "
+                         f"corners/{process}.spice's special FETs")
+    text = "\n".join(out) + "\n"
+    path = run_folder("models") / f"{process}.lib"
+    if not path.is_file() or path.read_text() != text:
+        path.write_text(text)
+    return path
+
+
+def lib_line(corner):
+    """The deck's .lib card of the corner (model_lib)."""
+    return f'.lib "{model_lib(corner)}" {corner_settings(corner)["process"]}'
 
 
 # ------------------------------------------------------------------ the wire
@@ -264,8 +335,22 @@ def kit_clock_pin(cell):
     return pins[0]
 
 
+_PINS = {}
+
+
 def pin_of(cell, kit_side, role):
-    """A cell's D/Q/clock pin by role, read from its summary (ours) or Liberty (kit)."""
+    """A cell's D/Q/clock pin by role, read from its summary (ours) or Liberty (kit);
+    kept for the process, keyed on the summary file's size and time (ours)."""
+    key = (cell, kit_side, role)
+    if not kit_side:
+        st = tools.cell_summary_path(cell).stat()
+        key += (st.st_size, st.st_mtime_ns)
+    if key not in _PINS:
+        _PINS[key] = _pin_of(cell, kit_side, role)
+    return _PINS[key]
+
+
+def _pin_of(cell, kit_side, role):
     if kit_side:
         c = kitchar.liberty_cell(cell)
         if role == "clock":
@@ -403,7 +488,7 @@ def point_tag(p):
 def trial_lines(p, vdd, new, setup_var, hold_var, tend_var, tobs_var="$tobs"):
     """Control lines of one trial: D's PWL from setup (and hold, None: D stays) given in
     control variables (seconds), the transient, the pass flag in variable `ok`. tobs_var:
-    where Q's window starts (the capture criterion: at the end)."""
+    where Q's window starts."""
     v0, v1 = (0.0, vdd) if new else (vdd, 0.0)
     rd = p.rd * 1e-9
     t2 = p.t2 * 1e-9
@@ -432,7 +517,58 @@ def trial_lines(p, vdd, new, setup_var, hold_var, tend_var, tobs_var="$tobs"):
     return lines
 
 
-def bisection_lines(tag, p, vdd, new, what, lo, hi, hold_fixed=None):
+def sta_setup_lines(p, vdd, new, setup_var, dq_s):
+    """One trial of the STA-read setup (seqchar's setup_falling criterion against CLK): D
+    moves to the new value with its 50 % at t_clk - setup and stays; passes when Q is on
+    the new side of VDD/2 at LATCH_PUSHOUT x the latch's D -> Q delay (dq_s, seconds: the
+    latch held transparent, D well ahead) after D's 50 %, but no earlier than LATCH_PUSHOUT
+    x tcq0 after t_clk (a D that arrives before the latch opens is carried by the opening
+    edge, as STA's latch model carries it), and within LATCH_SETTLED_PCT of VDD of the new
+    value at t_end."""
+    v0, v1 = (0.0, vdd) if new else (vdd, 0.0)
+    rd = p.rd * 1e-9
+    t2 = p.t2 * 1e-9
+    lines = [f"let ta = {n(t2)} - ({setup_var}) - {n(rd / 2)}", "let tb = ta + " + n(rd),
+             "set ta = $&ta", "set tb = $&tb",
+             f"let tcd = {n(t2)} - ({setup_var}) + {n(LATCH_PUSHOUT * dq_s)}",
+             f"let tcc = {n(t2)} + {n(LATCH_PUSHOUT)} * $tcq0",
+             "if tcd lt tcc", "let tcd = tcc", "end", "set tcd = $&tcd",
+             f"alter @vd[pwl] = [ 0 {n(v0)} $ta {n(v0)} $tb {n(v1)} ]",
+             f"tran {n(TSTEP_NS * 1e-9)} $tstop 0 {n(TMAX_NS * 1e-9)}",
+             "meas tran qc find v(q) at=$tcd", "meas tran qe find v(q) at=$tend"]
+    band = vdd * LATCH_SETTLED_PCT / 100
+    if new:
+        lines.append(f"let okv = (qc gt {n(vdd / 2)}) and (qe gt {n(vdd - band)})")
+    else:
+        lines.append(f"let okv = (qc lt {n(vdd / 2)}) and (qe lt {n(band)})")
+    return lines + ["set ok = $&okv", "destroy all"]
+
+
+def sta_hold_lines(p, vdd, new, hold_var):
+    """One trial of the STA-read hold (seqchar's hold_falling criterion against CLK): D
+    stays at the value edge 1 wrote (old) through edge 2 and moves to the new value with
+    its 50 % at t_clk + hold; passes when Q never leaves the old value by more than
+    LATCH_SETTLED_PCT of VDD from the start of CLK's edge 2 to t_end (and is there at
+    t_end)."""
+    v0, v1 = (0.0, vdd) if new else (vdd, 0.0)
+    rd = p.rd * 1e-9
+    t2 = p.t2 * 1e-9
+    lines = [f"let ta = {n(t2)} + ({hold_var}) - {n(rd / 2)}", "let tb = ta + " + n(rd),
+             "set ta = $&ta", "set tb = $&tb",
+             f"alter @vd[pwl] = [ 0 {n(v0)} $ta {n(v0)} $tb {n(v1)} ]",
+             f"tran {n(TSTEP_NS * 1e-9)} $tstop 0 {n(TMAX_NS * 1e-9)}",
+             f"meas tran qx max v(q) from={n(t2 - p.rc * 1e-9 / 2)} to=$tend",
+             f"meas tran qn min v(q) from={n(t2 - p.rc * 1e-9 / 2)} to=$tend",
+             "meas tran qe find v(q) at=$tend"]
+    band = vdd * LATCH_SETTLED_PCT / 100
+    if new:      # old value 0
+        lines.append(f"let okv = (qx lt {n(band)}) and (qe lt {n(band)})")
+    else:        # old value VDD
+        lines.append(f"let okv = (qn gt {n(vdd - band)}) and (qe gt {n(vdd - band)})")
+    return lines + ["set ok = $&okv", "destroy all"]
+
+
+def bisection_lines(tag, p, vdd, new, what, lo, hi, hold_fixed=None, dq_s=None):
     """Bisection of setup (what='setup', hold fixed or None) or hold (what='hold', setup at
     S_HI). lo, hi: control expressions (seconds) of the failing and the passing end.
     Prints `PAIR <tag> lo hi okhi oklo` (okhi must be 1, oklo 0)."""
@@ -442,8 +578,10 @@ def bisection_lines(tag, p, vdd, new, what, lo, hi, hold_fixed=None):
     def trial(var):
         if what == "setup":
             return trial_lines(p, vdd, new, var, hold_fixed, "$tend")
-        if what == "capture":
-            return trial_lines(p, vdd, new, var, hold_fixed, "$tend", "$tcap")
+        if what == "sta_setup":
+            return sta_setup_lines(p, vdd, new, var, dq_s)
+        if what == "sta_hold":
+            return sta_hold_lines(p, vdd, new, var)
         return trial_lines(p, vdd, new, n(p.s_hi * 1e-9), var, "$tend")
     out += trial("$hi") + ["set okhi = $ok"]
     out += trial("$lo") + ["set oklo = $ok"]
@@ -511,15 +649,16 @@ class Plan:
 EDGES = (("rise", True), ("fall", False))
 
 
-def build_deck(el, corner, points, boundary=False, energy=False):
+def build_deck(el, corner, points, boundary=False, energy=False, dq=None):
     """One ngspice session: every point's references, setup and hold for both D edges, the
-    boundary (if asked) and the clock energy (if asked, at the first point)."""
+    boundary (if asked) and the clock energy (if asked, at the first point). dq: {point
+    tag: {rise, fall: the latch's transparent D -> Q, ns}} (transparent()): the STA-read
+    setup and hold for both D edges too."""
     s = corner_settings(corner)
     vdd = float(s["vdd"])
     incl = [f'.include "{Path(x).resolve()}"' for x in el.netlists]
     lines = [f"* plankstack.pair: {el.label} at {corner}",
-             f'.lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" {s["process"]}',
-             *incl, f".temp {s['temp_c']}", "", el.body, "",
+             lib_line(corner), *incl, f".temp {s['temp_c']}", "", el.body, "",
              f"vvdd vdd 0 {n(vdd)}", "vgnd vss 0 0",
              f"vclk clk 0 pwl(0 0 1e-9 0)", f"vd d 0 pwl(0 0 1e-9 0)",
              f"xdut clk d q vdd vss dut_{el.name}",
@@ -537,13 +676,13 @@ def build_deck(el, corner, points, boundary=False, energy=False):
             lines += bisection_lines(f"{base}_hold", p, vdd, new, "hold", n(-p.s_hi * 1e-9), "$hhi")
             lines += ["set hold_" + edge + " = $hi", "set tcq0_" + edge + " = $tcq0",
                       "set tobs_" + edge + " = $tobs", "set tend_" + edge + " = $tend"]
-            if boundary:
-                # the capture criterion (STA's view of a latch): Q at the new value over the
-                # last CAPTURE_WINDOW_NS, whenever it got there; failing end: D after the
-                # hold bracket's top
-                lines += [f"let tcap = $tend - {n(CAPTURE_WINDOW_NS * 1e-9)}", "set tcap = $&tcap"]
-                lines += bisection_lines(f"{base}_capture", p, vdd, new, "capture", "-($hhi)", n(p.s_hi * 1e-9))
-                tags.append(f"{base}_capture")
+            if dq is not None:
+                # the STA-read setup and hold (seqchar's criterion against CLK): failing ends D
+                # after the hold bracket's top (setup) and D new S_HI before CLK (hold)
+                lines += bisection_lines(f"{base}_sta_setup", p, vdd, new, "sta_setup", "-($hhi)",
+                                         n(p.s_hi * 1e-9), dq_s=dq[pt][edge] * 1e-9)
+                lines += bisection_lines(f"{base}_sta_hold", p, vdd, new, "sta_hold", n(-p.s_hi * 1e-9), "$hhi")
+                tags += [f"{base}_sta_setup", f"{base}_sta_hold"]
             tags += [f"{base}_ref", f"{base}_setup", f"{base}_hold"]
         if boundary:
             # the D edge whose hold alone is larger
@@ -580,9 +719,12 @@ def run_folder(*parts):
 
 def fingerprint(text, netlists):
     h = hashlib.sha256()
-    # the deck, every netlist it includes and ngspice's start-up file say all the run does
+    # the deck, every netlist it includes, the model library it names (and that library's
+    # includes) and ngspice's start-up file say all the run does
+    libs = [Path(m) for m in re.findall(r'^\.lib "([^"$]+)"', text, re.M)]
+    libs += [Path(m) for lib in libs for m in re.findall(r'^\.include "([^"]+)"', lib.read_text(), re.M)]
     for label, data in [("deck", text.encode()), ("spiceinit", tools.SPICEINIT.encode())] \
-            + [(str(Path(p).name), Path(p).read_bytes()) for p in netlists]:
+            + [(str(Path(p).name), Path(p).read_bytes()) for p in list(netlists) + libs]:
         h.update(f"{label} {len(data)}\n".encode())
         h.update(data)
     return h.hexdigest()
@@ -636,8 +778,8 @@ def figures(plan, results):
                 raise RuntimeError(f"pair {plan.element.name} {plan.corner} {base}: reference Q went "
                                    f"{qold:.3g} -> {qnew:.3g} V, not {want_old:g} -> {want_new:g}")
             e = {"tcq": _f(ref, 0) * 1e9}
-            for what in ("setup", "hold", "capture"):
-                if f"{base}_{what}" not in results and what == "capture":
+            for what in ("setup", "hold", "capture", "sta_setup", "sta_hold"):
+                if f"{base}_{what}" not in results and what not in ("setup", "hold"):
                     continue
                 lo, hi, okhi, oklo = results[f"{base}_{what}"]
                 if okhi != "1" or oklo != "0":
@@ -646,6 +788,11 @@ def figures(plan, results):
                 e[what] = float(hi) * 1e9
                 e[f"{what}_res"] = abs(float(hi) - float(lo)) * 1e9
             fig[edge] = e
+        # the pushout hold is named by the edge D makes at the hold, its return (as a
+        # Liberty's hold rise_constraint is D rising after the clock): the trial whose D rose
+        # first and fell back gives the hold of D falling
+        for k in ("hold", "hold_res"):
+            fig["rise"][k], fig["fall"][k] = fig["fall"][k], fig["rise"][k]
         if plan.boundary:
             edge = "rise" if results[f"{pt}_boundary_edge"][0] == "1" else "fall"
             pairs = []
@@ -662,10 +809,52 @@ def figures(plan, results):
     return out
 
 
-def characterise(el, corner, points, boundary=False, energy=False, folder=None, name="pair"):
-    plan = build_deck(el, corner, points, boundary, energy)
+def transparent_deck(el, corner, points):
+    """The latch under test of a pulsed element alone, its enable at VDD (transparent), D
+    a ramp up and, after DQ_SETTLE_NS, down at each point's D slew, Q loaded as in the
+    pair: `PAIR <point>_dq rise fall` (seconds, D's 50 % to Q's 50 %). seqchar's reference
+    of its setup criterion (the D-to-Q delay, D well ahead)."""
+    cell = next(c for c, k in el.cells if k == LINE_SLICES)
+    netlist = el.netlists[1]
+    s = corner_settings(corner)
+    vdd = float(s["vdd"])
+    en, d, q = (pin_of(cell, cell != LATCH, r) for r in ("clock", "d", "q"))
+    lines = [f"* plankstack.pair: {cell} held transparent at {corner} (the D -> Q reference)",
+             lib_line(corner), f'.include "{Path(netlist).resolve()}"', f".temp {s['temp_c']}",
+             _instance("xl", cell, netlist, {en: "vdd", d: "d", q: "q"}),
+             f"vvdd vdd 0 {n(vdd)}", "vgnd vss 0 0", "vd d 0 pwl(0 0 1e-9 0)",
+             f"cq q 0 {n(q_load_pf() * 1e-12)}", ".control", "set numdgt=12", "option noinit", "save d q"]
+    for p in points:
+        a, b = T_START_NS, T_START_NS + p.rd + DQ_SETTLE_NS
+        end = b + p.rd + DQ_SETTLE_NS
+        lines += [f"alter @vd[pwl] = [ 0 0 {n(a * 1e-9)} 0 {n((a + p.rd) * 1e-9)} {n(vdd)} {n(b * 1e-9)} {n(vdd)} "
+                  f"{n((b + p.rd) * 1e-9)} 0 ]",
+                  f"tran {n(TSTEP_NS * 1e-9)} {n(end * 1e-9)} 0 {n(TMAX_NS * 1e-9)}",
+                  f"meas tran dqr trig v(d) val={n(vdd / 2)} rise=1 targ v(q) val={n(vdd / 2)} rise=1",
+                  f"meas tran dqf trig v(d) val={n(vdd / 2)} fall=1 targ v(q) val={n(vdd / 2)} fall=1",
+                  f"echo PAIR {point_tag(p)}_dq $&dqr $&dqf", "destroy all"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines), (Path(netlist),)
+
+
+def transparent(el, corner, points, folder=None):
+    """{point tag: {rise, fall}} of the latch's transparent D -> Q (ns) (transparent_deck)."""
+    text, nl = transparent_deck(el, corner, points)
+    res = run_deck(text, nl, folder or run_folder(el.name, corner), "transparent")
+    return {point_tag(p): {"rise": _f(res[f"{point_tag(p)}_dq"], 0) * 1e9,
+                           "fall": _f(res[f"{point_tag(p)}_dq"], 1) * 1e9} for p in points}
+
+
+def characterise(el, corner, points, boundary=False, energy=False, folder=None, name="pair", sta=False):
+    """Figures of el at the points (figures()); sta: the STA-read setup and hold too, and
+    each point's transparent D -> Q ("dq")."""
     folder = folder or run_folder(el.name, corner)
-    return figures(plan, run_deck(plan.deck, el.netlists, folder, name))
+    dq = transparent(el, corner, points, folder) if sta else None
+    plan = build_deck(el, corner, points, boundary, energy, dq)
+    out = figures(plan, run_deck(plan.deck, el.netlists, folder, name))
+    for pt, v in (dq or {}).items():
+        out[pt]["dq"] = v
+    return out
 
 
 def datasheet_point():
@@ -700,7 +889,7 @@ def run(corners=None, names=None, index=False):
     def one(task):
         el, corner, pts, bnd, en, name = task
         with progress.step(f"{el.name} {corner} {name}"):
-            return characterise(el, corner, pts, bnd, en, name=name)
+            return characterise(el, corner, pts, bnd, en, name=name, sta=bnd)
     with concurrent.futures.ThreadPoolExecutor(max_workers=tools.jobs()) as pool:
         futs = [(t, pool.submit(one, t)) for t in tasks]
         out = {}
@@ -791,7 +980,7 @@ def sta_problems(sta, fig):
     """The composed figures against one point of the pair bench: what differs."""
     bad = []
     for edge in ("rise", "fall"):
-        for key, bench in (("setup", "capture"), ("hold", "hold"), ("tcq", "tcq")):
+        for key, bench in (("setup", "sta_setup"), ("hold", "sta_hold"), ("tcq", "tcq")):
             if not sta_within(sta[edge][key], fig[edge][bench]):
                 bad.append(f"{key} D {edge}: STA {sta[edge][key]:.4f} ns, the pair bench's {bench} "
                            f"{fig[edge][bench]:.4f} ns")
@@ -855,8 +1044,11 @@ def summary_rows(figs, el_name, corner):
     for key in ("setup", "hold", "tcq"):
         out[f"{key}_worst"] = max(fig["rise"][key], fig["fall"][key])
     for edge in ("rise", "fall"):
-        if "capture" in fig[edge]:
-            out[f"capture_{edge}"] = fig[edge]["capture"]
+        for k in ("capture", "sta_setup", "sta_hold"):
+            if k in fig[edge]:
+                out[f"{k}_{edge}"] = fig[edge][k]
+        if "dq" in fig:
+            out[f"dq_{edge}"] = fig["dq"][edge]
     out["resolution"] = max(fig[e][f"{k}_res"] for e in ("rise", "fall") for k in ("setup", "hold"))
     out["energy_per_bit"] = sum(fig["energy"]) / 2 / el_bits
     return out
@@ -866,10 +1058,14 @@ ROWS = [("area_per_bit", "area per bit", "um2"),
         ("energy_per_bit", "clock energy per bit per cycle (D held)", "fJ"),
         ("setup_rise", "setup, D rising", "ns"), ("setup_fall", "setup, D falling", "ns"),
         ("setup_worst", "setup, the larger", "ns"),
-        ("capture_rise", "setup, D rising, Q captured (STA's latch view)", "ns"),
-        ("capture_fall", "setup, D falling, Q captured (STA's latch view)", "ns"),
-        ("hold_rise", "hold, D rising", "ns"), ("hold_fall", "hold, D falling", "ns"),
+        ("sta_setup_rise", "setup, D rising, STA-read (seqchar's criterion against CLK)", "ns"),
+        ("sta_setup_fall", "setup, D falling, STA-read (seqchar's criterion against CLK)", "ns"),
+        ("hold_rise", "hold, D rising after CLK", "ns"), ("hold_fall", "hold, D falling after CLK", "ns"),
         ("hold_worst", "hold, the larger", "ns"),
+        ("sta_hold_rise", "hold, D rising after CLK, STA-read (seqchar's criterion against CLK)", "ns"),
+        ("sta_hold_fall", "hold, D falling after CLK, STA-read (seqchar's criterion against CLK)", "ns"),
+        ("dq_rise", "D to Q, latch held transparent, Q rising", "ns"),
+        ("dq_fall", "D to Q, latch held transparent, Q falling", "ns"),
         ("tcq_rise", "CLK to Q, Q rising", "ns"), ("tcq_fall", "CLK to Q, Q falling", "ns"),
         ("tcq_worst", "CLK to Q, the larger", "ns"),
         ("resolution", "bisection resolution (the widest last bracket)", "ns"),
@@ -961,13 +1157,26 @@ def render(data):
              "CLK through a pulser).", "",
              f"- D and CLK: linear ramps of 20-80 % time {s} ns (the index slew nearest the SDC's input "
              f"transition); Q loaded with {q_load_pf()} pF (the SDC's set_load).",
-             f"- Criterion: CLK to Q (50 % to 50 %) pushed out by at most {PUSHOUT:.0%} of its value with D early, "
-             f"Q never back across VDD/2 afterwards, and Q within {SETTLED:.0%} of VDD of the new rail at the end. "
+             f"- Criterion (setup, hold, the flop-like figures): CLK to Q (50 % to 50 %) pushed out by at most "
+             f"{PUSHOUT:.0%} of its value with D early, Q never back across VDD/2 afterwards, and Q within "
+             f"{SETTLED:.0%} of VDD of the new rail at the end; the hold trial moves D to the new value early and "
+             "back after CLK, and a hold is named by D's edge after CLK (as a Liberty's hold rise_constraint is). "
              f"Setup and hold by bisection, {BISECTION_STEPS} halvings of a bracket whose ends are simulated first "
-             "(the resolution row: the widest last bracket); the figure is the passing end.",
-             "- Setup with Q captured (the pair only): the capture criterion, Q within 10% of VDD of the new rail "
-             "at the end however late it got there: the latch's own view, which STA's latch model composes "
-             "(a D later than the pushout allows still passes the closing edge and goes on through D -> Q).",
+             "(the resolution row: the widest last bracket); the figure is the passing end. These are the figures "
+             f"to set beside {KIT_FLOP}'s: a flop's setup and hold, CLK to Q pushed out 10 %.",
+             f"- STA-read setup and hold (the pair only): plankstack.seqchar's criterion of the latch's "
+             f"setup_falling and hold_falling (its constants imported), against CLK. Setup: Q on the new side of "
+             f"VDD/2 at {LATCH_PUSHOUT:g} x the latch's D to Q delay (the latch alone held transparent, D at the "
+             f"same slew, Q at the same load: the D to Q rows) after D's 50 %, but not before {LATCH_PUSHOUT:g} x "
+             f"CLK to Q after CLK's 50 % (a D that arrives before the latch opens goes through with the opening "
+             f"edge), and within {LATCH_SETTLED_PCT:g}% of VDD of the new value at the end. Hold: D keeps the value "
+             f"edge 1 wrote through edge 2 and moves at the hold; Q never more than {LATCH_SETTLED_PCT:g}% of VDD "
+             "from the value held. These are the figures OpenSTA reads (below): it takes a pulsed latch as a "
+             "transparent latch, data may arrive up to P's fall minus setup_falling (time borrowing) and Q then "
+             "follows at D to Q, and the hold check is at P's fall plus hold_falling.",
+             "- (The setup with Q captured however late, Q within 10% of VDD of the new rail at the end whenever it "
+             "got there, is no longer run: it is not what STA reads (STA bounds Q's arrival through D to Q), and CI's "
+             "time went to the STA-read figures.)",
              f"- Boundary: setup when D also returns at a hold just past the hold alone "
              f"({', '.join(f'+{h * 1e3:g} ps' for h in BOUNDARY_HOLDS_NS)}), for the D edge with the larger hold.",
              "- Clock energy per bit: the energy the supply and the CLK source deliver over one clock cycle with D "
@@ -988,7 +1197,8 @@ def render(data):
              "against P falling (setup_falling, hold_falling) and its P -> Q arc. So D against CLK is setup = "
              "setup_falling(D slew, P's fall transition) - CLK->P fall delay, hold = hold_falling + CLK->P fall "
              "delay, CLK to Q = CLK->P rise delay + P->Q delay; tests/test_pair.py holds that composition from the "
-             "committed Liberty files to this bench (setup: the capture criterion's) "
+             "committed Liberty files (the latch's checks at the D slew and at the P fall transition the pulser's "
+             "Liberty gives into the line's load) to this bench's STA-read setup and hold and its CLK to Q "
              f"within {STA_TOLERANCE[0]:.0%} or {STA_TOLERANCE[1] * 1e3:g} ps "
              "(plankstack.pair.sta_figures).", ""]
     for corner, cols in data["corners"].items():
@@ -1001,7 +1211,7 @@ def render(data):
             lines.append(f"| {label} | `{key}` | {unit} | "
                          + " | ".join(_fmt(cols[c].get(key)) for c, _ in COLUMNS) + " |")
         b = data["boundary"][corner]
-        lines += ["", f"Boundary of {LATCH} + {PULSER} at {corner}, D {'rising' if b['edge'] == 'rise' else 'falling'}: "
+        lines += ["", f"Boundary of {LATCH} + {PULSER} at {corner}, D {'rising' if b['edge'] == 'rise' else 'falling'} and back at each hold: "
                   "setup at each hold (the hold alone, setup alone in the table above):", "",
                   "| hold (ns) | setup (ns) | resolution (ns) |", "|---:|---:|---:|"]
         for h, su, res in b["pairs"]:

@@ -23,8 +23,15 @@ another way to decide.
   distances of D's crossings from CLK's; the pass criterion is plankstack.pair's (Q's
   last crossing of VDD/2 no later than 1.1 x this bench's own CLK to Q, and Q within
   10 % of VDD of the new rail at the end), taken from those numbers.
-- The capture criterion (the pair's setup with Q captured): Q within 10 % of VDD of the new
-  rail at the end, however late.
+- The STA-read criterion (plankstack.pair's, seqchar's constants): setup, Q's last crossing
+  of VDD/2 no later than LATCH_PUSHOUT x this bench's own transparent D -> Q (the latch
+  alone, enable on VDD, transparent()) after D's crossing, nor than LATCH_PUSHOUT x its CLK
+  to Q after CLK's, and Q in the LATCH_SETTLED_PCT band at the end; hold, D old through
+  CLK and new from the hold on, Q's highest and lowest from edge 2 on and its end within
+  the band of the old value.
+- A hold figure is named by D's edge after CLK (its return), as plankstack.pair names it.
+- (The capture criterion, Q within 10 % of VDD of the new rail at the end however late, is
+  still decided here for a figure that has one.)
 - Each figure is checked by a bracket at its tolerance: setup (and hold) figure v must
   fail at v - tol and pass at v + tol; CLK to Q within tol of this bench's own reference;
   the clock energy within its tolerance of this bench's own cycle energy.
@@ -49,7 +56,7 @@ from . import kit, pair, tools
 
 # The checks' tolerances: (relative, absolute ns) for times, relative for energy.
 TOLERANCE = {"setup": (0.03, 0.010), "hold": (0.03, 0.010), "capture": (0.03, 0.010), "tcq": (0.02, 0.005),
-             "energy": (0.05, 0.0)}
+             "energy": (0.05, 0.0), "sta_setup": (0.03, 0.010), "sta_hold": (0.03, 0.010)}
 CLK_GAP_NS = 2.5          # CLK flat after each of its ramps
 TAIL_NS = 3.0             # observed this long after the last D crossing a trial can have
 TMAX_PS = 10              # largest time step (plankstack.pair: 20 ps)
@@ -86,6 +93,8 @@ class Trial:
     hold: float = None        # ns, D back this far after CLK's (None: D stays)
     energy_level: int = None  # an energy trial: D held at this level
     capture: bool = False     # the capture criterion: Q at the new value at the end, however late
+    sta: bool = False         # the STA-read criterion (seqchar's): setup (setup given) or hold (hold given,
+                              # D old through CLK and new from the hold on)
 
 
 def plan_times(d_slew, clk_slew):
@@ -119,7 +128,7 @@ def deck(el, corner, d_slew, clk_slew, trials):
     rc, rd = pair.ramp_ns(clk_slew), pair.ramp_ns(d_slew)
     clk = _ramp_pwl([(0, 0), (s1, 1), (f1, 0), (s2, 1), (f2, 0)], rc, vdd)
     lines = [f"* plankstack.pairbench: {el.label} at {corner} (independent bench)",
-             f'.lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" {s["process"]}',
+             pair.lib_line(corner),
              *[f'.include "{Path(x).resolve()}"' for x in el.netlists], f".temp {s['temp_c']}", "", el.body, "",
              f"vvdd vdd 0 {vdd:.9g}", "vgnd vss 0 0",
              f"vclks clks 0 pwl({clk})", "eclk clk 0 clks 0 1",
@@ -138,11 +147,16 @@ def deck(el, corner, d_slew, clk_slew, trials):
                       f"meas tran e integ pw from={start * 1e-9:.9g} to={stop * 1e-9:.9g}",
                       f"echo IND {t.tag} $&e", "destroy all"]
             continue
-        setup = t.setup if t.setup is not None else early_setup(d_slew, clk_slew)
-        on = tcl - setup - rd / 2
-        pts = [(0, lv0), (on, lv1)]
-        last_d = on
-        if t.hold is not None:
+        if t.sta and t.hold is not None:
+            # D old through CLK, new from the hold on (one D edge)
+            on = tcl + t.hold - rd / 2
+            pts, last_d = [(0, lv0), (on, lv1)], on
+        else:
+            setup = t.setup if t.setup is not None else early_setup(d_slew, clk_slew)
+            on = tcl - setup - rd / 2
+            pts = [(0, lv0), (on, lv1)]
+            last_d = on
+        if t.hold is not None and not t.sta:
             off = max(tcl + t.hold - rd / 2, on + rd)
             pts.append((off, lv0))
             last_d = off
@@ -155,7 +169,9 @@ def deck(el, corner, d_slew, clk_slew, trials):
                   *( [f"meas tran tdb when v(d)={vh:.9g} cross=2"] if t.hold is not None else []),
                   f"meas tran tql when v(q)={vh:.9g} cross=last",
                   f"meas tran qend find v(q) at={tend * 1e-9:.9g}",
-                  f"echo IND {t.tag} $&tck $&tdn $&tdb $&tql $&qend", "destroy all"]
+                  f"meas tran qhi max v(q) from={s2 * 1e-9:.9g} to={tend * 1e-9:.9g}",
+                  f"meas tran qlo min v(q) from={s2 * 1e-9:.9g} to={tend * 1e-9:.9g}",
+                  f"echo IND {t.tag} $&tck $&tdn $&tdb $&tql $&qend $&qhi $&qlo", "destroy all"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -169,6 +185,8 @@ class Outcome:
     tcq: float         # Q's last crossing after CLK, ns (None: Q never crossed)
     qend: float
     passed: bool
+    qhi: float = None  # Q's highest and lowest from CLK's edge 2 on
+    qlo: float = None
 
 
 def outcomes(el, corner, d_slew, clk_slew, trials, folder=None, name=None):
@@ -178,16 +196,24 @@ def outcomes(el, corner, d_slew, clk_slew, trials, folder=None, name=None):
     name = name or f"ind_{pair.point_tag(pair.Point(d_slew, clk_slew))}"
     folder = folder or pair.run_folder("independent", el.name, corner)
     raw = run_deck(text, el.netlists, folder, name)
+    dq_ref = transparent(el, corner, d_slew, folder) if any(t.sta for t in trials) else {}
     out, ref = {}, {}
     for t in trials:
         if t.energy_level is not None:
             out[t.tag] = float(raw[t.tag][0]) * 1e15
             continue
-        tck, tdn, tdb, tql, qend = (float(x) for x in raw[t.tag])
+        tck, tdn, tdb, tql, qend, qhi, qlo = (float(x) for x in raw[t.tag])
         tcq = (tql - tck) * 1e9 if tql > 0 else None
         at = t.setup if t.setup is not None else t.hold
+        if t.sta and t.hold is not None:
+            # the STA-read hold: D's one crossing is the hold's; Q's extremes from edge 2 on
+            o = Outcome(t.tag, at, None, (tdn - tck) * 1e9, tcq, qend, False, qhi, qlo)
+            if abs(o.hold - t.hold) > 0.001:
+                raise RuntimeError(f"pairbench {t.tag}: D {o.hold:.4f} ns after CLK's, asked {t.hold:.4f}")
+            out[t.tag] = o
+            continue
         o = Outcome(t.tag, at, (tck - tdn) * 1e9, (tdb - tck) * 1e9 if t.hold is not None else None, tcq, qend,
-                    False)
+                    False, qhi, qlo)
         # the D crossings as asked (a trial that did not place D where it meant is no evidence)
         if t.setup is not None and abs(o.setup - t.setup) > 0.001:
             raise RuntimeError(f"pairbench {t.tag}: D's crossing {o.setup:.4f} ns before CLK's, asked {t.setup:.4f}")
@@ -202,12 +228,51 @@ def outcomes(el, corner, d_slew, clk_slew, trials, folder=None, name=None):
             continue
         o, r = out[t.tag], ref[t.new]
         rail = vdd if t.new else 0.0
+        band = pair.LATCH_SETTLED_PCT / 100 * vdd
+        if t.sta and t.hold is not None:
+            # Q never leaves the old value by more than the band (seqchar's hold criterion)
+            old = vdd - rail
+            o.passed = max(abs(o.qhi - old), abs(o.qlo - old), abs(o.qend - old)) <= band
+            continue
+        if t.sta:
+            # Q's last crossing of VDD/2 by LATCH_PUSHOUT x the transparent D -> Q after D's
+            # crossing, no earlier than LATCH_PUSHOUT x this bench's CLK to Q; settled in the band
+            dq = dq_ref[t.new]
+            due = max(-o.setup + pair.LATCH_PUSHOUT * dq, pair.LATCH_PUSHOUT * r.tcq)
+            o.passed = (o.tcq is not None and o.tcq <= due and abs(o.qend - rail) <= band)
+            continue
         settled = o.tcq is not None and abs(o.qend - rail) <= pair.SETTLED * vdd
         o.passed = settled if t.capture else (settled and r.tcq is not None and o.tcq <= (1 + pair.PUSHOUT) * r.tcq)
     for new, r in ref.items():
         rail = vdd if new else 0.0
         r.passed = r.tcq is not None and abs(r.qend - rail) <= pair.SETTLED * vdd
     return out
+
+
+def transparent(el, corner, d_slew, folder):
+    """{True: D rising, False: D falling}: this bench's own D -> Q of the element's latch
+    under test held transparent (enable on VDD, D through an ideal VCVS, one pulse of D
+    CLK_GAP_NS long each way, Q at the pair's load), ns, from the measured crossings."""
+    cell = next(c for c, k in el.cells if k == pair.LINE_SLICES)
+    netlist = el.netlists[1]
+    s = pair.corner_settings(corner)
+    vdd = float(s["vdd"])
+    rd = pair.ramp_ns(d_slew)
+    en, d, q = (pair.pin_of(cell, cell != pair.LATCH, r) for r in ("clock", "d", "q"))
+    up, dn = 0.2, 0.2 + rd + CLK_GAP_NS
+    end = dn + rd + CLK_GAP_NS
+    text = "\n".join([
+        f"* plankstack.pairbench: {cell} transparent at {corner} (independent D -> Q)", pair.lib_line(corner),
+        f'.include "{Path(netlist).resolve()}"', f".temp {s['temp_c']}",
+        pair._instance("xt", cell, netlist, {en: "vdd", d: "d", q: "q"}),
+        f"vvdd vdd 0 {vdd:.9g}", "vgnd vss 0 0", f"vds ds 0 pwl({_ramp_pwl([(0, 0), (up, 1), (dn, 0)], rd, vdd)})",
+        "ed d 0 ds 0 1", f"cq q 0 {pair.q_load_pf() * 1e-12:.9g}", ".control", "set numdgt=12", "option noinit",
+        f"tran 10p {end * 1e-9:.9g} 0 {TMAX_PS}p",
+        *[f"meas tran {v} when v({w})={vdd / 2:.9g} cross={k}" for v, w, k in
+          (("d1", "d", 1), ("d2", "d", 2), ("q1", "q", 1), ("q2", "q", 2))],
+        "echo IND dq $&d1 $&d2 $&q1 $&q2", ".endc", ".end", ""])
+    d1, d2, q1, q2 = (float(x) for x in run_deck(text, [netlist], folder, f"transparent_d{d_slew:g}")["dq"])
+    return {True: (q1 - d1) * 1e9, False: (q2 - d2) * 1e9}
 
 
 def run_deck(text, netlists, folder, name):
@@ -237,6 +302,9 @@ def figure_rows(fig):
                  (f"hold_{edge}", "hold", edge, e["hold"], None)]
         if "capture" in e:
             rows.append((f"capture_{edge}", "capture", edge, e["capture"], None))
+        for k in ("sta_setup", "sta_hold"):
+            if k in e:
+                rows.append((f"{k}_{edge}", k, edge, e[k], None))
     if "boundary" in fig:
         b = fig["boundary"]
         for k, (h, s, _) in enumerate(b["pairs"]):
@@ -251,11 +319,16 @@ def trials_for(rows):
     trials = [Trial("ref_rise", True), Trial("ref_fall", False)]
     for key, kind, edge, v, h in rows:
         new = edge == "rise"
-        if kind in ("setup", "hold", "capture"):
+        if kind in ("setup", "hold", "capture", "sta_setup", "sta_hold"):
             tol = tolerance(kind, v)
             for side, dv in (("lo", -tol), ("hi", +tol)):
                 if kind == "hold":
-                    trials.append(Trial(f"{key}_{side}", new, setup=None, hold=v + dv))
+                    # named by D's return: the trial whose D first moves the other way
+                    trials.append(Trial(f"{key}_{side}", not new, setup=None, hold=v + dv))
+                elif kind == "sta_hold":
+                    trials.append(Trial(f"{key}_{side}", new, setup=None, hold=v + dv, sta=True))
+                elif kind == "sta_setup":
+                    trials.append(Trial(f"{key}_{side}", new, setup=v + dv, sta=True))
                 else:
                     trials.append(Trial(f"{key}_{side}", new, setup=v + dv, hold=h, capture=kind == "capture"))
         elif kind == "energy":

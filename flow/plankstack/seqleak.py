@@ -63,8 +63,9 @@ def _nodes(cards):
 
 
 # the write sequence of session A (ns): the value is written, then the inputs set
-WRITE = {"latch": {"en_close": 5.0, "d_set": 8.0, "end": 15.0},
-         "flop": {"clk_up": 2.0, "clk_down": 5.0, "clk_final": 8.0, "d_set": 11.0, "end": 15.0}}
+# (each step 1.5 ns or more: the kit's flop at ss clocks Q in about 0.6 ns)
+WRITE = {"latch": {"en_close": 2.5, "d_set": 4.0, "end": 6.0},
+         "flop": {"clk_up": 1.0, "clk_down": 2.5, "clk_final": 4.0, "d_set": 5.5, "end": 7.0}}
 EDGE_NS = 0.05
 
 
@@ -91,7 +92,7 @@ def deck(cells, corner, final=None):
     vdd = float(s["vdd"])
     lines = [f"* plankstack.seqleak: leakage per state at {corner} "
              f"({'the write' if final is None else 'the operating point'})",
-             f'.lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" {s["process"]}',
+             pair.lib_line(corner),
              f".temp {s['temp_c']}", f".option {tools.LEAKAGE_OPTIONS}"]
     labels, nodes, k = [], [], 0
     for tag, cell, netlist, kit_side, kind in cells:

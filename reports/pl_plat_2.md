@@ -10,16 +10,17 @@ What is measured (plankstack.pair; every element through the same bench, from Ma
 - **kit Liberty** columns: the kit's own Liberty at the same slews and Q load, for reference only (another characterisation; sky130_fd_sc_hd__dlxtp_1's checks there are against its GATE falling, not against a CLK through a pulser).
 
 - D and CLK: linear ramps of 20-80 % time 0.15 ns (the index slew nearest the SDC's input transition); Q loaded with 0.01 pF (the SDC's set_load).
-- Criterion: CLK to Q (50 % to 50 %) pushed out by at most 10% of its value with D early, Q never back across VDD/2 afterwards, and Q within 10% of VDD of the new rail at the end. Setup and hold by bisection, 10 halvings of a bracket whose ends are simulated first (the resolution row: the widest last bracket); the figure is the passing end.
-- Setup with Q captured (the pair only): the capture criterion, Q within 10% of VDD of the new rail at the end however late it got there: the latch's own view, which STA's latch model composes (a D later than the pushout allows still passes the closing edge and goes on through D -> Q).
-- Boundary: setup when D also returns at a hold just past the hold alone (+20 ps, +50 ps, +200 ps), for the D edge with the larger hold.
+- Criterion (setup, hold, the flop-like figures): CLK to Q (50 % to 50 %) pushed out by at most 10% of its value with D early, Q never back across VDD/2 afterwards, and Q within 10% of VDD of the new rail at the end; the hold trial moves D to the new value early and back after CLK, and a hold is named by D's edge after CLK (as a Liberty's hold rise_constraint is). Setup and hold by bisection, 10 halvings of a bracket whose ends are simulated first (the resolution row: the widest last bracket); the figure is the passing end. These are the figures to set beside sky130_fd_sc_hd__dfxtp_1's: a flop's setup and hold, CLK to Q pushed out 10 %.
+- STA-read setup and hold (the pair only): plankstack.seqchar's criterion of the latch's setup_falling and hold_falling (its constants imported), against CLK. Setup: Q on the new side of VDD/2 at 1.1 x the latch's D to Q delay (the latch alone held transparent, D at the same slew, Q at the same load: the D to Q rows) after D's 50 %, but not before 1.1 x CLK to Q after CLK's 50 % (a D that arrives before the latch opens goes through with the opening edge), and within 10% of VDD of the new value at the end. Hold: D keeps the value edge 1 wrote through edge 2 and moves at the hold; Q never more than 10% of VDD from the value held. These are the figures OpenSTA reads (below): it takes a pulsed latch as a transparent latch, data may arrive up to P's fall minus setup_falling (time borrowing) and Q then follows at D to Q, and the hold check is at P's fall plus hold_falling.
+- (The setup with Q captured however late, Q within 10% of VDD of the new rail at the end whenever it got there, is no longer run: it is not what STA reads (STA bounds Q's arrival through D to Q), and CI's time went to the STA-read figures.)
+- Boundary: setup when D also returns at a hold just past the hold alone (+20 ps, +200 ps), for the D edge with the larger hold.
 - Clock energy per bit: the energy the supply and the CLK source deliver over one clock cycle with D held (mean of D = 0 and 1), over the bits the clock serves (8 for a pulser's line, 1 for the flop).
 - Area per bit: the latch's area plus 1/8 of pl_pgen_1's (plgen's summary; the kit's cells from the kit's LEF).
 - Leakage (nW): plankstack.seqleak, the project's one leakage convention (VDD x the current returned through VGND and VNB, gmin 1e-21 S), per state of inputs and value held, on each cell's Magic C netlist; per bit in sleep: the latch's states with its enable low (mean over D and Q) plus 1/8 of pl_pgen_1 at CLK = 0, the flop's states with CLK low.
 - Every figure is checked by an independent bench (plankstack.pairbench) in tests/test_pair.py.
 - `make pair` also writes the pair at the Liberty's index slews (D at each with CLK at the datasheet's slew, and CLK at each with D at it) into build/pair/pair_index.md.
 
-How the macro's timing reads the pair: OpenSTA sees the pulser's arcs CLK -> P (positive_unate combinational_rise: the pulse's start; negative_unate combinational_fall: its end) into the line's load (8 x the latch's P pin capacitance and the wire's), and the latch's checks of D against P falling (setup_falling, hold_falling) and its P -> Q arc. So D against CLK is setup = setup_falling(D slew, P's fall transition) - CLK->P fall delay, hold = hold_falling + CLK->P fall delay, CLK to Q = CLK->P rise delay + P->Q delay; tests/test_pair.py holds that composition from the committed Liberty files to this bench (setup: the capture criterion's) within 10% or 20 ps (plankstack.pair.sta_figures).
+How the macro's timing reads the pair: OpenSTA sees the pulser's arcs CLK -> P (positive_unate combinational_rise: the pulse's start; negative_unate combinational_fall: its end) into the line's load (8 x the latch's P pin capacitance and the wire's), and the latch's checks of D against P falling (setup_falling, hold_falling) and its P -> Q arc. So D against CLK is setup = setup_falling(D slew, P's fall transition) - CLK->P fall delay, hold = hold_falling + CLK->P fall delay, CLK to Q = CLK->P rise delay + P->Q delay; tests/test_pair.py holds that composition from the committed Liberty files (the latch's checks at the D slew and at the P fall transition the pulser's Liberty gives into the line's load) to this bench's STA-read setup and hold and its CLK to Q within 10% or 20 ps (plankstack.pair.sta_figures).
 
 ## tt: models tt, 1.80 V, 25 C, wire 4.857 ohm and 0.8315 fF per slice
 
@@ -30,23 +31,26 @@ How the macro's timing reads the pair: OpenSTA sees the pulser's arcs CLK -> P (
 | setup, D rising | `setup_rise` | ns | -0.5231 | -0.3462 | 0.07691 | 0.1937 | 0.06274 |
 | setup, D falling | `setup_fall` | ns | -0.4999 | -0.3769 | 0.1363 | 0.03322 | 0.1319 |
 | setup, the larger | `setup_worst` | ns | -0.4999 | -0.3462 | 0.1363 | 0.1937 | 0.1319 |
-| setup, D rising, Q captured (STA's latch view) | `capture_rise` | ns | -0.9106 | n/a | n/a | n/a | n/a |
-| setup, D falling, Q captured (STA's latch view) | `capture_fall` | ns | -0.8578 | n/a | n/a | n/a | n/a |
-| hold, D rising | `hold_rise` | ns | 0.8666 | 0.9646 | -0.06004 | -0.18 | -0.03908 |
-| hold, D falling | `hold_fall` | ns | 0.9444 | 0.8086 | -0.04575 | -0.02224 | -0.07368 |
+| setup, D rising, STA-read (seqchar's criterion against CLK) | `sta_setup_rise` | ns | -0.8886 | n/a | n/a | n/a | n/a |
+| setup, D falling, STA-read (seqchar's criterion against CLK) | `sta_setup_fall` | ns | -0.8097 | n/a | n/a | n/a | n/a |
+| hold, D rising after CLK | `hold_rise` | ns | 0.9444 | 0.8086 | -0.04575 | -0.18 | -0.03908 |
+| hold, D falling after CLK | `hold_fall` | ns | 0.8666 | 0.9646 | -0.06004 | -0.02224 | -0.07368 |
 | hold, the larger | `hold_worst` | ns | 0.9444 | 0.9646 | -0.04575 | -0.02224 | -0.03908 |
+| hold, D rising after CLK, STA-read (seqchar's criterion against CLK) | `sta_hold_rise` | ns | 0.9137 | n/a | n/a | n/a | n/a |
+| hold, D falling after CLK, STA-read (seqchar's criterion against CLK) | `sta_hold_fall` | ns | 0.861 | n/a | n/a | n/a | n/a |
+| D to Q, latch held transparent, Q rising | `dq_rise` | ns | 0.3833 | n/a | n/a | n/a | n/a |
+| D to Q, latch held transparent, Q falling | `dq_fall` | ns | 0.4407 | n/a | n/a | n/a | n/a |
 | CLK to Q, Q rising | `tcq_rise` | ns | 0.8579 | 0.6944 | 0.4149 | 0.3846 | 0.3844 |
 | CLK to Q, Q falling | `tcq_fall` | ns | 0.8926 | 0.6423 | 0.4025 | 0.3293 | 0.3571 |
 | CLK to Q, the larger | `tcq_worst` | ns | 0.8926 | 0.6944 | 0.4149 | 0.3846 | 0.3844 |
 | bisection resolution (the widest last bracket) | `resolution` | ns | 0.003208 | 0.002821 | 0.002275 | n/a | n/a |
 | leakage per bit in sleep (CLK low) | `leakage_per_bit` | nW | 0.0006402 | 0.009169 | 0.01522 | 0.007928 | 0.008439 |
 
-Boundary of pl_plat_2 + pl_pgen_1 at tt, D falling: setup at each hold (the hold alone, setup alone in the table above):
+Boundary of pl_plat_2 + pl_pgen_1 at tt, D falling and back at each hold: setup at each hold (the hold alone, setup alone in the table above):
 
 | hold (ns) | setup (ns) | resolution (ns) |
 |---:|---:|---:|
 | 0.9644 | -0.4605 | 0.0022 |
-| 0.9944 | -0.4969 | 0.0022 |
 | 1.144 | -0.499 | 0.0023 |
 
 Leakage per state at tt (plankstack.seqleak; the kit Liberty columns above: its cell_leakage_power, the plain mean of its states, without the pulser's share):
@@ -85,23 +89,26 @@ Leakage per state at tt (plankstack.seqleak; the kit Liberty columns above: its 
 | setup, D rising | `setup_rise` | ns | -0.8065 | -0.5511 | 0.1429 | 0.4427 | 0.1356 |
 | setup, D falling | `setup_fall` | ns | -0.788 | -0.6319 | 0.2224 | 0.07822 | 0.2806 |
 | setup, the larger | `setup_worst` | ns | -0.788 | -0.5511 | 0.2224 | 0.4427 | 0.2806 |
-| setup, D rising, Q captured (STA's latch view) | `capture_rise` | ns | -1.438 | n/a | n/a | n/a | n/a |
-| setup, D falling, Q captured (STA's latch view) | `capture_fall` | ns | -1.326 | n/a | n/a | n/a | n/a |
-| hold, D rising | `hold_rise` | ns | 1.336 | 1.479 | -0.07327 | -0.4082 | -0.07789 |
-| hold, D falling | `hold_fall` | ns | 1.462 | 1.223 | -0.08464 | -0.0542 | -0.1162 |
+| setup, D rising, STA-read (seqchar's criterion against CLK) | `sta_setup_rise` | ns | -1.411 | n/a | n/a | n/a | n/a |
+| setup, D falling, STA-read (seqchar's criterion against CLK) | `sta_setup_fall` | ns | -1.248 | n/a | n/a | n/a | n/a |
+| hold, D rising after CLK | `hold_rise` | ns | 1.462 | 1.223 | -0.08464 | -0.4082 | -0.07789 |
+| hold, D falling after CLK | `hold_fall` | ns | 1.336 | 1.479 | -0.07327 | -0.0542 | -0.1162 |
 | hold, the larger | `hold_worst` | ns | 1.462 | 1.479 | -0.07327 | -0.0542 | -0.07789 |
+| hold, D rising after CLK, STA-read (seqchar's criterion against CLK) | `sta_hold_rise` | ns | 1.442 | n/a | n/a | n/a | n/a |
+| hold, D falling after CLK, STA-read (seqchar's criterion against CLK) | `sta_hold_fall` | ns | 1.331 | n/a | n/a | n/a | n/a |
+| D to Q, latch held transparent, Q rising | `dq_rise` | ns | 0.5436 | n/a | n/a | n/a | n/a |
+| D to Q, latch held transparent, Q falling | `dq_fall` | ns | 0.6552 | n/a | n/a | n/a | n/a |
 | CLK to Q, Q rising | `tcq_rise` | ns | 1.262 | 1.098 | 0.6414 | 0.7499 | 0.7386 |
 | CLK to Q, Q falling | `tcq_fall` | ns | 1.351 | 1.036 | 0.6376 | 0.6213 | 0.6633 |
 | CLK to Q, the larger | `tcq_worst` | ns | 1.351 | 1.098 | 0.6414 | 0.7499 | 0.7386 |
 | bisection resolution (the widest last bracket) | `resolution` | ns | 0.00411 | 0.00361 | 0.002718 | n/a | n/a |
 | leakage per bit in sleep (CLK low) | `leakage_per_bit` | nW | 0.02911 | 0.02511 | 0.02807 | 12.66 | 14.65 |
 
-Boundary of pl_plat_2 + pl_pgen_1 at ss, D falling: setup at each hold (the hold alone, setup alone in the table above):
+Boundary of pl_plat_2 + pl_pgen_1 at ss, D falling and back at each hold: setup at each hold (the hold alone, setup alone in the table above):
 
 | hold (ns) | setup (ns) | resolution (ns) |
 |---:|---:|---:|
 | 1.482 | -0.7695 | 0.0027 |
-| 1.512 | -0.7944 | 0.0027 |
 | 1.662 | -0.786 | 0.0028 |
 
 Leakage per state at ss (plankstack.seqleak; the kit Liberty columns above: its cell_leakage_power, the plain mean of its states, without the pulser's share):
@@ -140,23 +147,26 @@ Leakage per state at ss (plankstack.seqleak; the kit Liberty columns above: its 
 | setup, D rising | `setup_rise` | ns | -0.3638 | -0.2524 | 0.05095 | 0.1008 | 0.03566 |
 | setup, D falling | `setup_fall` | ns | -0.3407 | -0.2541 | 0.1092 | 0.02011 | 0.1006 |
 | setup, the larger | `setup_worst` | ns | -0.3407 | -0.2524 | 0.1092 | 0.1008 | 0.1006 |
-| setup, D rising, Q captured (STA's latch view) | `capture_rise` | ns | -0.6036 | n/a | n/a | n/a | n/a |
-| setup, D falling, Q captured (STA's latch view) | `capture_fall` | ns | -0.5845 | n/a | n/a | n/a | n/a |
-| hold, D rising | `hold_rise` | ns | 0.609 | 0.6707 | -0.06256 | -0.09356 | -0.02274 |
-| hold, D falling | `hold_fall` | ns | 0.6631 | 0.5726 | -0.02951 | -0.0128 | -0.06835 |
+| setup, D rising, STA-read (seqchar's criterion against CLK) | `sta_setup_rise` | ns | -0.5767 | n/a | n/a | n/a | n/a |
+| setup, D falling, STA-read (seqchar's criterion against CLK) | `sta_setup_fall` | ns | -0.5547 | n/a | n/a | n/a | n/a |
+| hold, D rising after CLK | `hold_rise` | ns | 0.6631 | 0.5726 | -0.02951 | -0.09356 | -0.02274 |
+| hold, D falling after CLK | `hold_fall` | ns | 0.609 | 0.6707 | -0.06256 | -0.0128 | -0.06835 |
 | hold, the larger | `hold_worst` | ns | 0.6631 | 0.6707 | -0.02951 | -0.0128 | -0.02274 |
+| hold, D rising after CLK, STA-read (seqchar's criterion against CLK) | `sta_hold_rise` | ns | 0.6063 | n/a | n/a | n/a | n/a |
+| hold, D falling after CLK, STA-read (seqchar's criterion against CLK) | `sta_hold_fall` | ns | 0.5872 | n/a | n/a | n/a | n/a |
+| D to Q, latch held transparent, Q rising | `dq_rise` | ns | 0.2912 | n/a | n/a | n/a | n/a |
+| D to Q, latch held transparent, Q falling | `dq_fall` | ns | 0.3226 | n/a | n/a | n/a | n/a |
 | CLK to Q, Q rising | `tcq_rise` | ns | 0.6315 | 0.5011 | 0.3073 | 0.242 | 0.2478 |
 | CLK to Q, Q falling | `tcq_fall` | ns | 0.6374 | 0.4572 | 0.288 | 0.2092 | 0.2325 |
 | CLK to Q, the larger | `tcq_worst` | ns | 0.6374 | 0.5011 | 0.3073 | 0.242 | 0.2478 |
 | bisection resolution (the widest last bracket) | `resolution` | ns | 0.00271 | 0.002444 | 0.002065 | n/a | n/a |
 | leakage per bit in sleep (CLK low) | `leakage_per_bit` | nW | 0.001093 | 0.02552 | 0.03958 | 0.0184 | 0.01452 |
 
-Boundary of pl_plat_2 + pl_pgen_1 at ff, D falling: setup at each hold (the hold alone, setup alone in the table above):
+Boundary of pl_plat_2 + pl_pgen_1 at ff, D falling and back at each hold: setup at each hold (the hold alone, setup alone in the table above):
 
 | hold (ns) | setup (ns) | resolution (ns) |
 |---:|---:|---:|
 | 0.6831 | -0.2904 | 0.0019 |
-| 0.7131 | -0.3201 | 0.0019 |
 | 0.8631 | -0.3389 | 0.0021 |
 
 Leakage per state at ff (plankstack.seqleak; the kit Liberty columns above: its cell_leakage_power, the plain mean of its states, without the pulser's share):
