@@ -6,14 +6,18 @@ symbolic stick sources on a 5.44 um slice template (16 met1 tracks of 0.34 um,
 shifter with a parity tree and a pulsed-latch pipeline register, measured
 against the same RTL built on the kit's `sky130_fd_sc_hd`.
 
-This release holds two logic cells taken from stick source through every sign-off
-step, each a test that fails CI on a miss: `pl_inv_4`, and `pl_nand4_4`, a four-input
-NAND whose NMOS stack is tapered (alpha^i (W/L) from the output, alpha a param of its
-source) and sized for sleep leakage; with the tap and fill they need (`pl_tap_1`,
-`pl_fill_1`). Every connection of a cell is drawn by plgen's maze router (Lee/A* on
-the track grid, Boost Graph and Boost.Polygon). Every flow and test is generic over
-`cells/*/`, so the next cells get every check by being added (see "Adding a cell");
-`UNMET.md` lists everything of the request not yet built.
+This release holds the five central cells of the request, each taken from stick
+source through every sign-off step, each a test that fails CI on a miss: `pl_inv_4`;
+`pl_nand4_4`, a four-input NAND whose NMOS stack is tapered (alpha^i (W/L) from the
+output, alpha a param of its source); `pl_tgmux2_2`, an inverting two-input mux of
+transmission gates; `pl_pgen_1`, the shared pulse generator; and `pl_plat_2`, a static
+pulsed latch with a weak keeper; all sized for sleep leakage; with the tap and fill
+they need (`pl_tap_1`, `pl_fill_1`). The pulse generator and latch are also
+characterised as a pair against CLK (`make pair`, `reports/pl_plat_2.md`). Every
+connection of a cell is drawn by plgen's maze router (Lee/A* on the track grid, Boost
+Graph and Boost.Polygon). Every flow and test is generic over `cells/*/`, so the next
+cells get every check by being added (see "Adding a cell"); `UNMET.md` lists
+everything of the request not yet built.
 
 ## Set-up and use
 
@@ -55,15 +59,16 @@ rule table, plgen binary), naming the target that rebuilds it; make rebuilds fir
 | `make drc` | Magic `drc(full)` and the kit's KLayout deck on each core and spacer cell between taps and on the abutment array (every ordered pair of cells side by side) | build/drc, build/gds |
 | `make ext` | Magic extraction: devices, C, and R+C, written in a canonical order | build/ext |
 | `make lvs` | netgen with the kit's `sky130A_setup.tcl`, against the hand-written CDL | build/lvs |
-| `make func` | ngspice on the R+C netlist at tt and ss against Icarus on the Verilog model, every input state and three sensitised edges of each input, each edge's delay at the SDC point against the specify block within 10 % or 2 ps (the Liberty's bilinear interpolation between its index points is up to 7.5 % off a simulation at that point); DC tests of tap and fill | build/func |
+| `make func` | ngspice on the R+C netlist at tt and ss against Icarus on the Verilog model, every input state and three sensitised edges of each input (a non-unate input's edges held to their own state-dependent specify paths), each edge's delay at the SDC point against the specify block within 10 % or 2 ps (the Liberty's bilinear interpolation between its index points is up to 7.5 % off a simulation at that point); the latch: pulse writes of 0 and 1, holds with D moving behind the closed latch, transparency, D -> Q and P -> Q timed; the pulse generator: a pulse after each CLK rise and none after a fall, CLK -> P timed; DC tests of tap and fill | build/func |
 | `make lefcheck` | committed LEF equals regenerated; SIZE, pins on shapes and OBS on both | build/lefcheck |
-| `make lib` | Liberty at tt, ss, ff, one ngspice session per cell and corner | build/lib (Liberty), build/char (decks, logs) |
+| `make lib` | Liberty at tt, ss, ff, one ngspice session per cell and corner; the latch and the pulse generator by `plankstack.seqchar` (a `latch` group; D -> Q, P -> Q; setup and hold of D against P falling by bisection to 1 ps; min pulse widths; the pulse generator's P a `pulse_clock` with CLK -> P `combinational_rise` and `combinational_fall` arcs; leakage per state, held states reached by a transient) | build/lib (Liberty), build/char (decks, logs) |
 | `make specify` | the Verilog specify delays agree with the committed Liberty | (reads only) |
-| `make bench` | an independent bench against the Liberty tables | build/bench |
+| `make bench` | an independent bench against the Liberty tables (the sequential cells' by `plankstack.seqbench`: its own bisections, real drivers, every entry type) | build/bench |
 | `make block` | OpenROAD places and routes `pl_block` (netlist generated from the cells' LEFs): a chain through every combinational core cell, and on a clock port CLK the pulse generators (USE CLOCK outputs), each clocking one latch that captures the chain's end; DRC and LVS of the merged GDS | build/block |
 | `make sta` | OpenSTA on the routed block at tt and ss with the spec's SDC (the clock propagated through the pulse generators): worst paths, and the worst setup and hold checks at the latches, each held to an independent figure from the Liberty tables | build/block |
 | `make xor` | KLayout XOR of diff, poly and met1 against every hd cell | build/gds |
-| `make reports` | `reports/<cell>.md` of every core cell beside its nearest hd cell: ours, the hd cell's own layout extracted and characterised through the same flow (`plankstack.kitchar`), and the kit's Liberty for reference; every arc, pin and input state; a "What changed" section from `reports/changes/<cell>.yaml` | build/reports, build/kitchar, build/leakbench |
+| `make pair` | `plankstack.pair`: pl_pgen_1 driving pl_plat_2 and seven more latches on a met2 line (8 x 5.44 um), from the extracted netlists, beside the kit's dlxtp_1 on the same pulser and dfxtp_1 clocked directly (their own layouts extracted the same way): setup and hold of D against CLK by bisection (a stated count of steps), with the criterion STA reads (seqchar's, against the D -> Q delay) and the flop-like one (CLK -> Q pushed out 10 %), the boundary pairs, CLK -> Q, clock energy, leakage per state (`plankstack.seqleak`), area per bit with an eighth of the pulser, at tt, ss and ff; an independent deck (`plankstack.pairbench`); STA's composition of the latch's and pulser's Liberty held to the bench; the margins (`plankstack.margin`: pulse against write time at ss, keeper overpowered at ss and ff, the keeper-cut copy's retention); `make update-pair` writes `reports/pl_plat_2.md` | build/pair |
+| `make reports` | `reports/<cell>.md` of every core cell beside its nearest hd cell (the latch's and pulse generator's: the pair's report): ours, the hd cell's own layout extracted and characterised through the same flow (`plankstack.kitchar`), and the kit's Liberty for reference; every arc, pin and input state; a "What changed" section from `reports/changes/<cell>.yaml` | build/reports, build/kitchar, build/leakbench |
 
 Leakage, wherever it is measured (the characteriser, the independent bench, the
 leakage bench of the datasheets), is VDD times the current the cell returns through
@@ -74,7 +79,8 @@ point did not converge is refused.
 
 Committed views change only through explicit targets: `make update-vectors` (the
 function-check vectors, `tests/cases/funcsim/`), `make update-lef`,
-`make update-lib` (Liberty and the Verilog specify block), `make update-reports`.
+`make update-lib` (Liberty and the Verilog specify block), `make update-reports`,
+`make update-pair`.
 Outputs are deterministic (no date, no absolute path; netlists in a canonical order),
 so the caches of `lib` and `bench`, keyed on their inputs' bytes, hold when nothing
 changed; `flow/bench_make.sh` times a first and a second `make` in a fresh clone.
