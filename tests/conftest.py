@@ -17,10 +17,10 @@ sys.path.insert(0, str(ROOT / "flow"))
 # tests in three stages, each only after the one before passed: the central cells'
 # checks and the routed block, then the sequential cells with their Liberty arcs and
 # the pulser+latch pair, then every other cell. A test's stage: by the cell it is
-# parametrized with (a central cell of ../shared/spec/brief.yaml: central, or
+# parametrized with (item_cell; a central cell of ../shared/spec/brief.yaml: central, or
 # sequential when it has a clock input; any other cell: more), else by its module.
 CI_STAGES = ("central", "sequential", "more")
-SEQUENTIAL_MODULES = ("test_pair", "test_margin", "test_seqlib")
+SEQUENTIAL_MODULES = ("test_pair", "test_margin", "test_seqlib", "test_keeper_cut")
 
 
 def central_cells():
@@ -45,15 +45,27 @@ def pytest_addoption(parser):
                      help="run only the tests of one CI stage (conftest.ci_stage)")
 
 
+def item_cell(item, cells):
+    """The library cell a test item is parametrized with: a parameter that is a cell's
+    name, or ends with _<cell> (a DRC structure row_<cell>); None if none is."""
+    cs = getattr(item, "callspec", None)
+    for v in (cs.params.values() if cs else ()):
+        if isinstance(v, str):
+            for c in cells:
+                if v == c or v.endswith("_" + c):
+                    return c
+    return None
+
+
 def pytest_collection_modifyitems(config, items):
     stage = config.getoption("--ci-stage")
     if not stage:
         return
-    central = central_cells()
+    from plankstack import tools
+    central, cells = central_cells(), tools.cells()
     keep, drop = [], []
     for item in items:
-        cs = getattr(item, "callspec", None)
-        cell = cs.params.get("cell") if cs else None
+        cell = item_cell(item, cells)
         (keep if ci_stage(item.module.__name__.split(".")[-1], cell, central) == stage else drop).append(item)
     if drop:
         config.hook.pytest_deselected(items=drop)

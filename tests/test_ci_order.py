@@ -41,7 +41,8 @@ def test_each_stage_holds_its_cells(stages):
     central = conftest.central_cells()
     for cell in tools.cells():
         want = conftest.ci_stage("any", cell, central)
-        mine = {t for s, ts in stages.items() for t in ts if f"[{cell}]" in t or f"-{cell}]" in t or f"[{cell}-" in t}
+        pat = re.compile(rf"[\[\-_]{re.escape(cell)}[\]\-]")
+        mine = {t for s, ts in stages.items() for t in ts if pat.search(t)}
         assert mine, cell
         assert all(t in stages[want] for t in mine), (cell, want)
     assert any("test_block.py" in t for t in stages["central"])
