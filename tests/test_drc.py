@@ -66,11 +66,11 @@ def test_array_shape(built):
     assert missing == [], f"pairs never abutted in the array: {missing}"
     group = int(gds.cell_info(rows[0][0], gds.default_cells_dir())["tap_group_columns"])
     column = gds.rules()["slice"]["column_grid_um"]
-    for r in rows:   # no run of cells between two taps is longer than the tap group
-        run = 0
+    for r in rows:   # every column within a tap group of a tap (the tap policy): no run
+        run = 0      # of cells between two taps longer than two groups
         for c in r:
             run = 0 if c in taps else run + round(float(gds.cell_info(c, gds.default_cells_dir())["width_um"]) / column)
-            assert run <= group, r
+            assert run <= 2 * group, r
     ly = db.Layout()
     ly.read(str(built["structures"][gds.ARRAY]["gds"]))
     top = ly.cell(gds.ARRAY)
@@ -103,20 +103,24 @@ def test_pair_sequence_holds_every_ordered_pair_once():
 
 
 def test_array_rows_tap_before_the_group_is_passed():
-    """A cell that would take the run since the last tap past the group starts a new
-    group, and the cell before the break is repeated so the pair across it stays."""
+    """A cell that would take the run since the last tap past two tap groups (a tap
+    serves a group on each side) starts a new run, and the cell before the break is
+    repeated so the pair across it stays; a cell wider than two groups is refused, one
+    exactly two groups wide is not."""
     widths = {"t": 1.0, "a": 3.0, "b": 3.0}
-    rows = gds.array_rows(["a", "b", "a", "b", "a"], "t", widths, group_columns=6, column_grid=1.0)
+    rows = gds.array_rows(["a", "b", "a", "b", "a"], "t", widths, group_columns=3, column_grid=1.0)
     flat = [c for r in rows for c in r]
     for r in rows:
         run = 0
         for c in r:
             run = 0 if c == "t" else run + widths[c]
             assert run <= 6
+    assert max(len(r) for r in rows) > 3, rows     # two cells stand between two taps
     pairs = {(x, y) for r in rows for x, y in zip(r, r[1:])}
     assert {("a", "b"), ("b", "a")} <= pairs and flat.count("t") >= 2 * len(rows)
-    with pytest.raises(SystemExit, match="tap group"):
-        gds.array_rows(["a"], "t", widths, group_columns=2, column_grid=1.0)
+    with pytest.raises(SystemExit, match="two tap groups"):
+        gds.array_rows(["a"], "t", widths, group_columns=1, column_grid=1.0)
+    assert gds.array_rows(["a"], "t", {"t": 1.0, "a": 2.0}, group_columns=1, column_grid=1.0)
 
 
 def test_cell_widths_come_from_plgen(built):

@@ -42,9 +42,9 @@ COMBINED_GAP_UM = 20.0
 #   array_abut   every ordered pair of the cells that sit between taps (core and spacer
 #                cells, a cell beside itself included) abutted at least once, in at least
 #                ARRAY_MIN_ROWS rows bottom-up, each row starting and ending with a tap
-#                and tapped again wherever the cells since the last tap would pass the
-#                tap group of the rule table (plgen's tap_group_columns, from the
-#                latch-up distance). Odd rows are mirrored in y (rules: slice.rows_flip) and
+#                and tapped again wherever the cells since the last tap would pass two
+#                tap groups of the rule table (plgen's tap_group_columns, from the
+#                latch-up distance: a tap serves a group on each side). Odd rows are mirrored in y (rules: slice.rows_flip) and
 #                share a rail with the row below: rows 0/1 share VPWR, rows 1/2 VGND.
 ARRAY = "array_abut"
 ARRAY_MIN_ROWS = 3
@@ -71,20 +71,26 @@ def pair_sequence(names):
 
 def array_rows(sequence, tap, widths, group_columns, column_grid):
     """Rows (bottom-up) holding sequence in order, each row tap ... tap, with a tap
-    before any cell that would take the cells since the last tap past group_columns;
+    before any cell that would take the cells since the last tap past two tap groups;
     a break repeats the cell before it, so no adjacent pair of sequence is lost. The
-    rows are balanced to at least ARRAY_MIN_ROWS."""
+    rows are balanced to at least ARRAY_MIN_ROWS.
+
+    The limit is the tap policy's (rule table tap_policy): a tap serves group_columns
+    on each side, so a run between two taps may be 2 x group_columns wide, every column
+    of it then within group_columns of one of its taps. (Two of the 22-column sequential
+    cells side by side are 44 columns, more than one group.)"""
     def cols(c):
         return round(widths[c] / column_grid)
 
+    most = 2 * group_columns
     for c in sequence:
-        if cols(c) > group_columns:
-            raise SystemExit(f"gds: {c} is {cols(c)} columns wide, more than a tap group "
-                             f"({group_columns}); it cannot stand between two taps of the array")
-    # segments between taps, each at most group_columns wide
+        if cols(c) > most:
+            raise SystemExit(f"gds: {c} is {cols(c)} columns wide, more than two tap groups "
+                             f"({most}); it cannot stand between two taps of the array")
+    # segments between taps, each at most two groups wide
     segments, seg, run, prev = [], [], 0, None
     for c in sequence:
-        if seg and run + cols(c) > group_columns:
+        if seg and run + cols(c) > most:
             segments.append(seg)
             seg, run = [prev], cols(prev)
         seg.append(c)
