@@ -128,10 +128,18 @@ def test_pex_total_c_equals_c_netlist(extracted, cell):
 
 
 def _inner_nodes(ext, cell):
-    """Nets of the cell that are no pin: a stack's inner nodes (diffusion between two
-    series devices)."""
+    """Nets of the cell that are no pin: its internal nets (a stack's inner nodes among
+    them, _stack_nodes)."""
     net = extract.parse_subckt(ext.lvs.read_text(), cell)
     return sorted(extract.circuit_nets(net) - set(net.pins))
+
+
+def _stack_nodes(ext, cell):
+    """The cell's nets between two series devices: no pin and no device's gate (the
+    shared diffusion of a stack, which extresist turns into R networks)."""
+    net = extract.parse_subckt(ext.lvs.read_text(), cell)
+    gates = {extract.net_of(nodes[1]) for _, nodes, _, _ in net.devices}
+    return sorted(set(_inner_nodes(ext, cell)) - gates)
 
 
 def test_stack_inner_nodes_keep_their_coupling(extracted):
@@ -234,7 +242,7 @@ def test_coupling_extresist_drops_with_a_killed_node_is_restored(cells_built):
     (the flow's corrected_pex), every net and pair of the C netlist is held again. A
     coupling card between two nets extresist did not kill, dropped from that raw
     text, is not brought back and fails."""
-    cell = max(LVS_CELLS, key=lambda c: len(_inner_nodes(extract.outputs(c), c)))
+    cell = max(LVS_CELLS, key=lambda c: len(_stack_nodes(extract.outputs(c), c)))
     folder = work("extresist_all")
     script = folder / "extract_all.tcl"
     text = extract.MAGIC_SCRIPT.read_text()
@@ -243,7 +251,7 @@ def test_coupling_extresist_drops_with_a_killed_node_is_restored(cells_built):
     proc = tools.magic(script, folder, f"{cell}.extract.log",
                        {"TOP": cell, "MAG": str((cells_built / cell / cell).resolve())})
     assert f"EXTRACT_DONE {cell}" in proc.stdout + proc.stderr
-    inner = set(_inner_nodes(extract.outputs(cell), cell))
+    inner = set(_stack_nodes(extract.outputs(cell), cell))
     res_ext = (folder / f"{cell}.res.ext").read_text()
     assert extract.killed_nets(res_ext) >= inner and inner
     c = extract.parse_subckt((folder / f"{cell}.c.spice").read_text(), cell)
