@@ -170,6 +170,30 @@ def _driver_netlist():
     return extract.extract(DRIVER_CELL).pex
 
 
+def calibrate_driver(target_s, cx_max, tran, slew_meas):
+    """The .control lines that size the driver's load capacitor cdrv until the pin's
+    slew (slew_meas into `sl`) is target_s (s): a first probe at FIRST_PROBE_PF_PER_NS,
+    then CALIBRATION_STEPS - 1 secant steps within [1e-18 F, cx_max pF]; the last run
+    (tran) is at the calibrated cdrv, which stays in $cx1."""
+    n = _n
+    return ["alter cdrv = 1e-18", tran, slew_meas,
+            "set cx0 = 1e-18", "let tmp = sl", "set sl0 = $&tmp",
+            f"let tmp = ({n(target_s)} - sl) * {n(FIRST_PROBE_PF_PER_NS * 1e-3)}",
+            "if tmp < 1e-18", "  let tmp = 1e-18", "end",
+            "set cx1 = $&tmp", "alter cdrv = $cx1", tran, slew_meas,
+            "let tmp = sl", "set sl1 = $&tmp",
+            f"repeat {CALIBRATION_STEPS - 1}",
+            "  if abs($sl1 - $sl0) > 1e-15",
+            f"    let tmp = $cx1 + ({n(target_s)} - $sl1) * ($cx1 - $cx0) / ($sl1 - $sl0)",
+            "  else", "    let tmp = $cx1", "  end",
+            "  if tmp < 1e-18", "    let tmp = 1e-18", "  end",
+            f"  if tmp > {n(cx_max * 1e-12)}", f"    let tmp = {n(cx_max * 1e-12)}", "  end",
+            "  set cx0 = $cx1", "  set sl0 = $sl1", "  set cx1 = $&tmp",
+            "  alter cdrv = $cx1", f"  {tran}", f"  {slew_meas}", "  let tmp = sl", "  set sl1 = $&tmp",
+            "end",
+            "alter cdrv = $cx1", tran]
+
+
 def _edge_measures(tag, e, ie, a, y, q_src, qi_src, w0, w1, vd, vl, vu):
     """meas lines for one edge (ie = the input's edge) inside the window [w0, w1] ns."""
     n = _n
@@ -407,22 +431,7 @@ def build_deck(cell, cor, conv, maxcap_loads):
         ctl += [f"* {tag}: real driver ({DRIVER_COPIES} x {DRIVER_CELL}, input ramp {DRIVER_SLOWDOWN:g} x slower), "
                 f"{ie} slew {slew:g} ns at the pin, load {load:g} pF",
                 f"alter @vsrc[pwl] = [ {_pwl(v0, v1, T0_NS, drv_ramp, None)} ]",
-                "alter cdrv = 1e-18", tran, slew_meas,
-                "set cx0 = 1e-18", "let tmp = sl", "set sl0 = $&tmp",
-                f"let tmp = ({n(target_s)} - sl) * {n(FIRST_PROBE_PF_PER_NS * 1e-3)}",
-                "if tmp < 1e-18", "  let tmp = 1e-18", "end",
-                "set cx1 = $&tmp", "alter cdrv = $cx1", tran, slew_meas,
-                "let tmp = sl", "set sl1 = $&tmp",
-                f"repeat {CALIBRATION_STEPS - 1}",
-                "  if abs($sl1 - $sl0) > 1e-15",
-                f"    let tmp = $cx1 + ({n(target_s)} - $sl1) * ($cx1 - $cx0) / ($sl1 - $sl0)",
-                "  else", "    let tmp = $cx1", "  end",
-                "  if tmp < 1e-18", "    let tmp = 1e-18", "  end",
-                f"  if tmp > {n(cx_max * 1e-12)}", f"    let tmp = {n(cx_max * 1e-12)}", "  end",
-                "  set cx0 = $cx1", "  set sl0 = $sl1", "  set cx1 = $&tmp",
-                "  alter cdrv = $cx1", f"  {tran}", f"  {slew_meas}", "  let tmp = sl", "  set sl1 = $&tmp",
-                "end",
-                "alter cdrv = $cx1", tran,
+                *calibrate_driver(target_s, cx_max, tran, slew_meas),
                 f"let {tag}_cx = $cx1", f"print {tag}_cx"]
         ctl += _edge_measures(tag, 1, ie, a_r, y_r, "vvdut_r", "vpin_r", T0_NS, tend, vd, vl, vu)
         plan.append((tag, load, [(1, ie, T0_NS, tend)], tmax, "r", arc.key))

@@ -558,20 +558,7 @@ def real_arc(dk, edges):
         lo, hi = (dk.vl, dk.vu) if ie == "rise" else (dk.vu, dk.vl)
         slew_meas = f"meas tran sl trig v({a_r}) val={n(lo)} {ie}=1 targ v({a_r}) val={n(hi)} {ie}=1"
         dk.ctl += [f"* {tag}: real driver, {ie} at the pin"] + src + [
-                   "alter cdrv = 1e-18", tran, slew_meas,
-                   "set cx0 = 1e-18", "let tmp = sl", "set sl0 = $&tmp",
-                   f"let tmp = ({n(target_s)} - sl) * {n(B.FIRST_PROBE_PF_PER_NS * 1e-3)}",
-                   "if tmp < 1e-18", "  let tmp = 1e-18", "end",
-                   "set cx1 = $&tmp", "alter cdrv = $cx1", tran, slew_meas, "let tmp = sl", "set sl1 = $&tmp",
-                   f"repeat {B.CALIBRATION_STEPS - 1}",
-                   "  if abs($sl1 - $sl0) > 1e-15",
-                   f"    let tmp = $cx1 + ({n(target_s)} - $sl1) * ($cx1 - $cx0) / ($sl1 - $sl0)",
-                   "  else", "    let tmp = $cx1", "  end",
-                   "  if tmp < 1e-18", "    let tmp = 1e-18", "  end",
-                   f"  if tmp > {n(cx_max * 1e-12)}", f"    let tmp = {n(cx_max * 1e-12)}", "  end",
-                   "  set cx0 = $cx1", "  set sl0 = $sl1", "  set cx1 = $&tmp",
-                   "  alter cdrv = $cx1", f"  {tran}", f"  {slew_meas}", "  let tmp = sl", "  set sl1 = $&tmp",
-                   "end", "alter cdrv = $cx1", tran]
+                   *B.calibrate_driver(target_s, cx_max, tran, slew_meas)]
         a, y = a_r, y_r
         dk.ctl += [f"meas tran {tag}_sl trig v({a}) val={n(lo)} {ie}=1 targ v({a}) val={n(hi)} {ie}=1"]
         if dk.kind == "latch":

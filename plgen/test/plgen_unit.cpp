@@ -34,22 +34,6 @@ static Layout pair_layout(const RuleTable& rt, Layer layer, Coord width, Coord g
   return l;
 }
 
-static void test_spacing_and_width(const RuleTable& rt) {
-  struct Case {
-    Layer layer;
-    const char* width_rule;
-    const char* space_rule;
-  };
-  for (const Case c : {Case{Layer::li1, "li.1", "li.3"}, Case{Layer::met1, "m1.1", "m1.2"}, Case{Layer::poly, "poly.1a", "poly.2"}}) {
-    const Coord w = rt.rule(c.width_rule) + 20, s = rt.rule(c.space_rule);
-    CHECK(!has_rule(check_rules(pair_layout(rt, c.layer, w, s), rt), c.space_rule));       // at the rule: clean
-    CHECK(has_rule(check_rules(pair_layout(rt, c.layer, w, s - 1), rt), c.space_rule));    // one step below: caught
-    const Coord ww = rt.rule(c.width_rule);
-    CHECK(!has_rule(check_rules(pair_layout(rt, c.layer, ww, 2 * s), rt), c.width_rule));  // at the rule: clean
-    CHECK(has_rule(check_rules(pair_layout(rt, c.layer, ww - 1, 2 * s), rt), c.width_rule));
-  }
-}
-
 // One shape with a notch: the pair of pair_layout joined by a bridge of the layer's
 // width at their bottom, the gap above it a notch of one net (what the router once drew
 // beside the room it reserves over a pin's gate contact, and Magic flagged).
@@ -62,7 +46,7 @@ static Layout notch_layout(const RuleTable& rt, Layer layer, Coord width, Coord 
   return l;
 }
 
-static void test_notch(const RuleTable& rt) {
+static void test_spacing_and_width(const RuleTable& rt) {
   struct Case {
     Layer layer;
     const char* width_rule;
@@ -70,8 +54,13 @@ static void test_notch(const RuleTable& rt) {
   };
   for (const Case c : {Case{Layer::li1, "li.1", "li.3"}, Case{Layer::met1, "m1.1", "m1.2"}, Case{Layer::poly, "poly.1a", "poly.2"}}) {
     const Coord w = rt.rule(c.width_rule) + 20, s = rt.rule(c.space_rule);
-    CHECK(!has_rule(check_rules(notch_layout(rt, c.layer, w, s), rt), c.space_rule));     // at the rule: clean
-    CHECK(has_rule(check_rules(notch_layout(rt, c.layer, w, s - 1), rt), c.space_rule));  // one step below: caught
+    CHECK(!has_rule(check_rules(pair_layout(rt, c.layer, w, s), rt), c.space_rule));       // at the rule: clean
+    CHECK(has_rule(check_rules(pair_layout(rt, c.layer, w, s - 1), rt), c.space_rule));    // one step below: caught
+    CHECK(!has_rule(check_rules(notch_layout(rt, c.layer, w, s), rt), c.space_rule));      // a notch at the rule: clean
+    CHECK(has_rule(check_rules(notch_layout(rt, c.layer, w, s - 1), rt), c.space_rule));   // one step below: caught
+    const Coord ww = rt.rule(c.width_rule);
+    CHECK(!has_rule(check_rules(pair_layout(rt, c.layer, ww, 2 * s), rt), c.width_rule));  // at the rule: clean
+    CHECK(has_rule(check_rules(pair_layout(rt, c.layer, ww - 1, 2 * s), rt), c.width_rule));
   }
 }
 
@@ -380,7 +369,6 @@ int main(int argc, char** argv) {
   const auto rt = RuleTable::load(argv[1]);
   const std::string dir = argv[2];
   test_spacing_and_width(rt);
-  test_notch(rt);
   test_goldens(rt, dir);
   test_stick_checks(rt);
   test_cells(rt, dir);
