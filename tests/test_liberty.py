@@ -342,3 +342,69 @@ def test_a_changed_when_or_two_arcs_swapped_fail(regenerated, cell, tmp_path):
     p.write_text(L.write(d))
     diffs = C.check_committed(cell, "tt", committed=p)
     assert any("cell_rise" in x for x in diffs), diffs[:5]
+
+
+# --- the operating window (a datasheet's kit cell is characterised in it) -------------
+
+def _window_reading(lib, cell, window_conv):
+    """{(arc group, table): value at the SDC point} of a combinational cell's Liberty
+    with each table cut to window_conv's index points (and pin capacitances taken at
+    window_conv's pincap_points), to be compared with the full tables' reading."""
+    import numpy as np
+    slew, load = C.sdc_point()
+    full = CONV["liberty"]
+    w = window_conv["liberty"]
+    rows = [full["index_input_transition_ns"].index(x) for x in w["index_input_transition_ns"]]
+    cols = [full["index_output_load_pf"].index(x) for x in w["index_output_load_pf"]]
+    out = {}
+    for pin in lib.group("cell", cell).groups("pin"):
+        for g in pin.groups("timing") + pin.groups("internal_power"):
+            for t in g.groups():
+                tab = L.Table.of(t)
+                cut = L.Table(np.array(w["index_input_transition_ns"]), np.array(w["index_output_load_pf"]),
+                              tab.values[np.ix_(rows, cols)])
+                out[(pin.args[0], g.kind, g.attr("related_pin"), g.attr("when", ""), t.kind)] = (
+                    tab.at(slew, load), cut.at(slew, load))
+    return out
+
+
+def test_operating_window_reads_as_the_full_tables(combinational):
+    """characterise.operating_window: the index points around the SDC's input transition
+    and load, and the pin-capacitance points; every table of every combinational cell,
+    cut to them, reads the same at the SDC point as the full table. A window one index
+    point off reads otherwise (the case that must fail)."""
+    win = C.operating_window()
+    w = win["liberty"]
+    slew, load = C.sdc_point()
+    assert w["window"] is True
+    s, l_ = w["index_input_transition_ns"], w["index_output_load_pf"]
+    assert len(s) == 2 and s[0] < slew < s[1]
+    assert min(l_) < load < max(l_) and len(l_) <= 3
+    (i0, i1), u, j = C.pincap_points(win)
+    (f0, f1), fu, fj = C.pincap_points()
+    full = CONV["liberty"]
+    assert (s[i0], s[i1], l_[j], u) == (full["index_input_transition_ns"][f0], full["index_input_transition_ns"][f1],
+                                        full["index_output_load_pf"][fj], fu)
+    shifted = copy.deepcopy(win)
+    k = full["index_output_load_pf"].index(max(l_))
+    shifted["liberty"]["index_output_load_pf"] = full["index_output_load_pf"][k:k + 2]
+    for cell in combinational:
+        lib = L.read(C.committed_path(cell, C.corner("tt").libcorner))
+        for key, (a, b) in _window_reading(lib, cell, win).items():
+            assert b == pytest.approx(a, rel=1e-9, abs=1e-15), (cell, key)
+        off = _window_reading(lib, cell, shifted)
+        assert any(b != pytest.approx(a, rel=1e-6) for a, b in off.values()), cell
+
+
+def test_operating_window_has_no_max_capacitance_search(regenerated, combinational):
+    """A deck built in the window holds the window's points only (one transient per arc
+    and point) and no max_capacitance search; the full deck holds both."""
+    cell = C.load_cell(combinational[0], None, C.netlist_path(combinational[0]))
+    cor = C.corner("tt")
+    w, f = C.operating_window()["liberty"], CONV["liberty"]
+    win = C.build_deck(cell, cor, C.operating_window())
+    full = C.build_deck(cell, cor)
+    assert len(win.points) == len(win.arcs) * len(w["index_input_transition_ns"]) * len(w["index_output_load_pf"])
+    assert not win.maxcap and "max_capacitance" not in win.deck
+    assert full.maxcap and "max_capacitance" in full.deck
+    assert len(full.points) == len(full.arcs) * len(f["index_input_transition_ns"]) * len(f["index_output_load_pf"])

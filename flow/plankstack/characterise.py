@@ -85,7 +85,10 @@ DECK_TEMPLATE = paths.ROOT / "flow" / "char" / "char_deck.spice"
 SETTLE_NS = 1.0                 # settle time after the input ramp: 1.0 ns + 40 ns/pF x load
                                 # (0.5 ns was too short for pl_tgmux2_2's S -> Y rise at ss: the
                                 # select inverter, then the pass gate, then the output inverter;
-                                # Y crosses 50 % 0.47 ns after S at 0.5 fF and settles to 2 % ~0.6 ns)
+                                # Y crosses 50 % 0.47 ns after S at 0.5 fF and settles to 2 % ~0.6 ns;
+                                # and an edge's supply charge is integrated over this window: at
+                                # 0.5 ns pl_nand4_4's rise_power read 1-4 % under 1.0 ns, its
+                                # stack nodes still charging)
 SETTLE_NS_PER_PF = 40.0
 TMAX_NS = 0.00025               # largest time step: min(ramp/20, 0.25 ps + 0.04 ns/pF x load)
 TMAX_NS_PER_PF = 0.04
@@ -109,15 +112,50 @@ def conventions():
         return yaml.safe_load(f)
 
 
+def _bracket(index, x):
+    """i0: index[i0] and index[i0 + 1] are the index points around x (the end pair
+    beyond the ends)."""
+    return min(max(sum(1 for v in index[1:-1] if x > v), 0), len(index) - 2)
+
+
+def sdc_point():
+    """(input transition ns, load pF) of the SDC: the one operating point of a datasheet."""
+    sdc = signoff.parse_sdc(SDC.read_text())
+    return sdc["input_transition_ns"], sdc["output_load_pf"]
+
+
 def pincap_points(conv=None):
     """Where input pin capacitance is taken: ((i0, i1), u, j): the ramp-window charges
     at index_1[i0] and index_1[i1] (the index points around the SDC's
-    set_input_transition, the end pair beyond the ends) and load index_2[j]
-    (PINCAP_LOAD), weighted (1 - u) and u (linear at the SDC's input transition)."""
-    s_idx = (conv or conventions())["liberty"]["index_input_transition_ns"]
-    slew = signoff.parse_sdc(SDC.read_text())["input_transition_ns"]
-    i0 = min(max(sum(1 for x in s_idx[1:-1] if slew > x), 0), len(s_idx) - 2)
-    return (i0, i0 + 1), (slew - s_idx[i0]) / (s_idx[i0 + 1] - s_idx[i0]), PINCAP_LOAD
+    set_input_transition, the end pair beyond the ends) and load index_2[j] (the
+    load of the full index's index_2[PINCAP_LOAD], also in a window's index),
+    weighted (1 - u) and u (linear at the SDC's input transition)."""
+    lib = (conv or conventions())["liberty"]
+    s_idx = lib["index_input_transition_ns"]
+    slew = sdc_point()[0]
+    i0 = _bracket(s_idx, slew)
+    j = lib["index_output_load_pf"].index(conventions()["liberty"]["index_output_load_pf"][PINCAP_LOAD])
+    return (i0, i0 + 1), (slew - s_idx[i0]) / (s_idx[i0 + 1] - s_idx[i0]), j
+
+
+def operating_window(conv=None):
+    """The conventions with each Liberty index cut to what a datasheet reads of it: the
+    two index_1 points around the SDC's input transition, the two index_2 points around
+    its load and the pin-capacitance load (pincap_points), and no max_capacitance
+    search (liberty["window"] true). Bilinear interpolation at the SDC point reads the
+    same four table entries in the full and in the window table, so the kit cell a
+    datasheet stands beside (plankstack.kitchar) is simulated at those points only."""
+    import copy
+    conv = copy.deepcopy(conv or conventions())
+    lib = conv["liberty"]
+    s_idx, l_idx = lib["index_input_transition_ns"], lib["index_output_load_pf"]
+    slew, load = sdc_point()
+    i0, j0 = _bracket(s_idx, slew), _bracket(l_idx, load)
+    js = sorted({j0, j0 + 1, PINCAP_LOAD})
+    lib["index_input_transition_ns"] = s_idx[i0:i0 + 2]
+    lib["index_output_load_pf"] = [l_idx[j] for j in js]
+    lib["window"] = True
+    return conv
 
 
 @dataclass
@@ -429,11 +467,13 @@ def build_deck(cell, cor, conv=None):
                         f"alter @vin_{arc.related.lower()}[pwl] = [ {_pwl(0.0, vdd, pt)} ]",
                         f"tran {spice_num(pt.tmax * 1e-9)} {spice_num(pt.tend * 1e-9)} 0 {spice_num(pt.tmax * 1e-9)}"]
                 ctl += measures(pt.tag, arc.related, arc.output, pt, vdd, lib, "rise")
+                if lib.get("window"):
+                    continue
                 if i == len(s_idx) - 1 and j >= len(l_idx) - 2 and arc.output not in maxcap:
                     which = j - (len(l_idx) - 2)
                     ctl += _keep_slower_edge(f"mc{k}_t{which}", pt.tag)
                     ctl.append(f"set mc{k}_c{which} = {spice_num(c * 1e-12)}")
-        if arc.output not in maxcap:
+        if arc.output not in maxcap and not lib.get("window"):
             ctl += maxcap_search(k, arc, cell, vdd, lib)
             maxcap[arc.output] = k
 
@@ -760,7 +800,8 @@ def liberty_of(plan, m, conv=None):
         p = c.add(L.Group("pin", [L.quote(out)]))
         p.add(L.Attr("direction", L.quote("output")))
         p.add(L.Attr("function", L.quote(f"({cell.outputs[out]})")))
-        p.add(L.Attr("max_capacitance", L.num(m.maxcap[out][0] / units.capacitance)))
+        if out in m.maxcap:         # none in an operating window (operating_window)
+            p.add(L.Attr("max_capacitance", L.num(m.maxcap[out][0] / units.capacitance)))
         p.add(L.Attr("related_power_pin", L.quote(power_pin)))
         p.add(L.Attr("related_ground_pin", L.quote(ground_pin)))
         for k, arc in enumerate(plan.arcs):
@@ -816,10 +857,11 @@ def characterise_corner(cell, cor, out_dir=None, run_root=None, force=False, con
     fp = _fingerprint(cell, cor, conv)
     if not force and out.is_file() and stamp.is_file() and stamp.read_text().strip() == fp:
         return out
-    run = Path(run_root) if run_root else paths.BUILD / "char" / cell.name
-    folder = run / cor.key
+    folder = (Path(run_root) if run_root else paths.BUILD / "char") / cell.name / cor.key
     from . import seqchar       # a latch or pulse generator: its own measurements (seqchar)
     seq = seqchar.kind_of(cell)
+    if seq and conv["liberty"].get("window"):
+        raise ValueError(f"{cell.name}: a sequential cell has no operating window (seqchar's tables are full)")
     if seq:
         top = seqchar.characterise(cell, cor, folder, conv, seq)
     else:
@@ -834,14 +876,15 @@ def characterise_corner(cell, cor, out_dir=None, run_root=None, force=False, con
 
 
 def characterise(names=None, corners=None, jobs=None, force=False, netlist=None, cell_yaml=None,
-                 out_dir=None, run_root=None):
+                 out_dir=None, run_root=None, window=False):
     """Liberty for each cell and corner; returns {(cell, corner): path}. Extraction is
     brought up to date first (plankstack.extract) unless a netlist is given. Tap and
     fill cells get their physical-only Liberty without a simulation. The (cell, corner)
     sessions run jobs at a time (default tools.jobs(): make's JOBS, else every core),
-    one ngspice thread each."""
+    one ngspice thread each. window: only the operating window's points
+    (operating_window), for a cell that stands beside ours in a datasheet."""
     kit.check()
-    conv = conventions()
+    conv = operating_window() if window else conventions()
     keys = corners or conv["liberty_corners"]
     written = {}
     if names is None:

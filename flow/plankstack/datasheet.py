@@ -13,7 +13,9 @@ Three columns per corner of flow/signoff/corners.yaml (liberty_corners):
              on our cell's Magic R+C extraction); leakage from plankstack.leakbench
   flow       the kit cell through this same flow (plankstack.kitchar): the kit's .mag
              extracted the same way (Magic R+C) and characterised by the same
-             characteriser; leakage from the same leakbench
+             characteriser at the table points around the operating point (its
+             operating window, the same figures the full tables give there);
+             leakage from the same leakbench
   kit        the kit's own Liberty sky130_fd_sc_hd__<libcorner>.lib, for reference
              only: another characterisation (ngspice on Magic extractions of hd cells
              ran 0.71 to 1.07 times its delays), and its per-state leakage does not
@@ -381,10 +383,7 @@ def sheets():
 
 
 # ------------------------------------------------------------------ figures
-def operating_point():
-    """(input transition ns, output load pF) of the project's SDC."""
-    sdc = signoff.parse_sdc((paths.SIGNOFF / "plankstack.sdc").read_text())
-    return sdc["input_transition_ns"], sdc["output_load_pf"]
+operating_point = characterise.sdc_point
 
 
 def when_holds(when, side):

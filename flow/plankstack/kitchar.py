@@ -16,7 +16,10 @@ through the same steps as ours:
      from the kit's Liberty at the headline corner. Nothing of it is committed. It is
      rewritten only when its text changes, so the characteriser's cache stays valid.
   3. plankstack.characterise on that netlist and summary at every Liberty corner
-     (the same decks, measurements and Liberty writer as our cells), into
+     (the same decks, measurements and Liberty writer as our cells) in its operating
+     window (characterise.operating_window): the four table points around the SDC's
+     input transition and load, which are all a datasheet's bilinear reading of a
+     table uses, and the pin-capacitance points; no max_capacitance. Into
      build/kitchar/<kit cell>/lib/<kit cell>__<libcorner>.lib; each corner is run
      again only when one of its inputs changed (characterise_corner's fingerprint of
      the netlist, the summary, the deck template and the characteriser's code).
@@ -149,7 +152,8 @@ def liberty(kit_cell, corners=None, jobs=None):
     netlist = extraction(kit_cell).pex
     yml = write_summary(kit_cell)
     res = characterise.characterise([kit_cell], corners, jobs=jobs, netlist=netlist, cell_yaml=yml,
-                                    out_dir=lib_folder(kit_cell), run_root=folder(kit_cell) / "run")
+                                    out_dir=lib_folder(kit_cell), run_root=folder(kit_cell) / "run",
+                                    window=True)
     return {key: res[(kit_cell, key)] for key in corners}
 
 

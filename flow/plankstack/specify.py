@@ -50,9 +50,7 @@ DECIMALS = 4                    # ns -> 0.1 ps
 _BLOCK = re.compile(r"^([ \t]*)specify[ \t]*\n(.*?)^([ \t]*)endspecify[ \t]*$", re.M | re.S)
 
 
-def sdc_point():
-    sdc = signoff.parse_sdc((paths.SIGNOFF / "plankstack.sdc").read_text())
-    return sdc["input_transition_ns"], sdc["output_load_pf"]
+sdc_point = C.sdc_point
 
 
 def verilog_path(cell):
