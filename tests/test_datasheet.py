@@ -315,8 +315,13 @@ _MEAS = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)", re.M)
 
 
 def run_transient(netlist, subckt, arcs, pins, corner, points, folder):
-    """{k: {tag: figures in the report's units (ns, fJ, pF) and "sense"}}, one session."""
-    text, vdd = transient_deck(netlist, subckt, arcs, pins, corner, points)
+    """{k: {tag: figures in the report's units (ns, fJ, pF) and "sense"}}, one session;
+    tags at the same (slew, load) (the pin-capacitance points are grid points) share
+    one instance."""
+    instance = {}
+    for tag, pt in points.items():
+        instance.setdefault(pt, tag)
+    text, vdd = transient_deck(netlist, subckt, arcs, pins, corner, {t: pt for pt, t in instance.items()})
     log = tools.ngspice(text, folder, "tran")
     m = {k.lower(): float(v) for k, v in _MEAS.findall(log)}
     derate = signoff.corners()["liberty"]["slew_derate_from_library"]
@@ -324,7 +329,7 @@ def run_transient(netlist, subckt, arcs, pins, corner, points, folder):
     for k, *_ in arcs:
         out[k] = {}
         for tag, (slew, load) in points.items():
-            t = f"{k}_{tag}"
+            t = f"{k}_{instance[(slew, load)]}"
             need = [f"{n}_{t}" for n in ("level", "level2", "d_in_rise", "d_in_fall", "fall_slew", "rise_slew",
                                          "q_sup_1", "q_sup_2", "q_in_rise", "q_in_fall")]
             missing = [n for n in need if n not in m]
