@@ -21,6 +21,10 @@ sys.path.insert(0, str(ROOT / "flow"))
 # sequential when it has a clock input; any other cell: more), else by its module.
 CI_STAGES = ("central", "sequential", "more")
 SEQUENTIAL_MODULES = ("test_pair", "test_margin", "test_seqlib", "test_keeper_cut")
+# A cell that is not in the library (test_new_cell's copy, NEW_CELL): with the other
+# cells, after the library's own; its scratch tree is seeded with the caches the two
+# stages before filled, so only the new cell is simulated there.
+MORE_MODULES = ("test_new_cell",)
 
 
 def central_cells():
@@ -37,6 +41,8 @@ def ci_stage(module, cell, central=None):
         if cell not in (central if central is not None else central_cells()):
             return "more"
         return "sequential" if tools.is_clocked(cell) else "central"
+    if module in MORE_MODULES:
+        return "more"
     return "sequential" if module in SEQUENTIAL_MODULES else "central"
 
 

@@ -57,6 +57,7 @@ def test_sequential_cells_come_after_the_central_ones():
     assert comb and all(conftest.ci_stage("any", c, central) == "central" for c in comb)
     assert conftest.ci_stage("any", "pl_tap_1", central) == "more"
     assert conftest.ci_stage("test_pair", None, central) == "sequential"
+    assert conftest.ci_stage("test_new_cell", None, central) == "more"
 
 
 def make_test_stages(makefile_text):

@@ -9,9 +9,11 @@ function, LEF, Liberty, specify, bench, XOR, the block and its STA, the datashee
 The flows' own discovery is shown too: each make target of a view names the new
 cell in its output.
 
-The pl_inv_4 caches of this tree (build/lib, build/bench, and build/kitchar for the
-kit cells through this flow; keyed on the bytes of the canonical netlists) are copied
-into the scratch tree first, so only the new cell is simulated there."""
+The caches of this tree (build/lib, build/bench with the sequential cells' benches, and
+build/kitchar for the kit cells through this flow; keyed on the bytes of the canonical
+netlists) are copied into the scratch tree first, so only the new cell is simulated
+there; these tests run in the last CI stage (conftest.MORE_MODULES), when the stages
+before have filled them."""
 import re
 import shutil
 
