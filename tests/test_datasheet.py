@@ -493,13 +493,19 @@ def run_benches(sh, data):
                     arcs.append((k, to_theirs[x.related], to_theirs[x.output],
                                  {to_theirs[p]: b for p, b in side.items()}))
                 folder = leakbench.run_folder("independent", column, sh.cell, corner)
-                jobs[(column, corner, "transient")] = pool.submit(run_transient, netlist, subckt, arcs, pins,
-                                                                   corner, points, folder / "tran")
-                jobs[(column, corner, "leakage")] = pool.submit(run_leakage, netlist, subckt, pins, sh.inputs,
-                                                                 corner, folder / "leak")
-        out = {col: {c: {"points": points} for c in corners} for col in CHECKED}
-        for (column, corner, what), f in jobs.items():
-            out[column][corner][what] = f.result()
+                # one session per arc: the kit's pl_nand4_4 R+C netlist took 8.7 s for one
+                # arc's five instances and 44 s for two arcs' ten in one session
+                for arc in arcs:
+                    jobs[(column, corner, "transient", arc[0])] = pool.submit(
+                        run_transient, netlist, subckt, [arc], pins, corner, points, folder / f"tran{arc[0]}")
+                jobs[(column, corner, "leakage", None)] = pool.submit(run_leakage, netlist, subckt, pins, sh.inputs,
+                                                                       corner, folder / "leak")
+        out = {col: {c: {"points": points, "transient": {}} for c in corners} for col in CHECKED}
+        for (column, corner, what, k), f in jobs.items():
+            if what == "transient":
+                out[column][corner][what].update(f.result())
+            else:
+                out[column][corner][what] = f.result()
     return out
 
 

@@ -9,9 +9,9 @@ function, LEF, Liberty, specify, bench, XOR, the block and its STA, the datashee
 The flows' own discovery is shown too: each make target of a view names the new
 cell in its output.
 
-The caches of this tree (build/lib, build/bench with the sequential cells' benches, and
-build/kitchar for the kit cells through this flow; keyed on the bytes of the canonical
-netlists) are copied into the scratch tree first, so only the new cell is simulated
+The caches of this tree (build/lib, build/bench with the sequential cells' benches,
+build/kitchar for the kit cells through this flow and build/leakbench; keyed on the bytes
+of the canonical netlists) are copied into the scratch tree first, so only the new cell is simulated
 there; these tests run in the last CI stage (conftest.MORE_MODULES), when the stages
 before have filled them."""
 import re
@@ -39,7 +39,7 @@ CHECKS = {
     "block STA": ("test_sta.py", "test_worst_path_passes_through_every_core_cell"),
     "datasheet": ("test_datasheet.py", "test_committed_report_equals_regenerated"),
 }
-SEEDED_CACHES = ("lib", "bench", "kitchar")
+SEEDED_CACHES = ("lib", "bench", "kitchar", "leakbench")
 
 
 @pytest.fixture(scope="module")

@@ -44,7 +44,9 @@ Run: PYTHONPATH=flow python3 -m plankstack.leakbench [--corner tt ...]
 """
 import argparse
 import concurrent.futures
+import hashlib
 import itertools
+import json
 import os
 import re
 import sys
@@ -199,10 +201,26 @@ def run_corner(cells, corner):
     return out
 
 
+def _fingerprint(cell, text):
+    """The session's inputs: the deck (its netlist named by content, not by path, so a
+    copy of the tree with the same netlist hits), the netlist and this code."""
+    h = hashlib.sha256(text.replace(str(Path(cell.netlist).resolve()), "<netlist>").encode())
+    for f in (cell.netlist, Path(__file__), Path(tools.__file__)):
+        h.update(Path(f).read_bytes())
+    return h.hexdigest()
+
+
 def run_cell_corner(cell, corner):
-    """One ngspice session, every state of one cell: {(cell, state label): leakage nW}."""
+    """One ngspice session, every state of one cell: {(cell, state label): leakage nW};
+    kept in the run folder (leak.json) while its inputs (_fingerprint) are unchanged."""
     folder = run_folder(corner, cell.name)
     text, probes, vdd = deck(cell, corner)
+    fp = _fingerprint(cell, text)
+    cache = folder / "leak.json"
+    if cache.is_file():
+        kept = json.loads(cache.read_text())
+        if kept["fingerprint"] == fp:
+            return {(cell.name, label): nw for label, nw in kept["leakage_nw"]}
     log = tools.ngspice(text, folder, "leak")
     gave_up = tools.op_gave_up(log)
     if gave_up:
@@ -222,6 +240,8 @@ def run_cell_corner(cell, corner):
             raise RuntimeError(f"leakbench {corner} {key[0]} {key[1]}: the sources deliver {delivered} A, "
                                f"the ground pins return {returned} A; see {folder / 'leak.log'}")
         out[key] = returned * vdd * 1e9
+    cache.write_text(json.dumps({"fingerprint": fp, "leakage_nw": [[label, nw] for (_, label), nw in out.items()]},
+                                indent=1, sort_keys=True))
     return out
 
 
