@@ -268,7 +268,7 @@ def transient_deck(netlist, subckt, arcs, pins, corner, points):
     lo, hi = vdd * lib["slew_lower_pct"] / 100.0, vdd * lib["slew_upper_pct"] / 100.0
     order = leakbench.subckt_pins(netlist, subckt)
     lines = [f"* test_datasheet transient bench: {subckt} at {corner}",
-             f'.lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" {s["process"]}',
+             tools.lib_line(s["process"]),
              f'.include "{Path(netlist).resolve()}"',
              f".temp {s['temp_c']}"]
     meas = []
@@ -397,7 +397,7 @@ def leakage_deck(netlist, subckt, pins, corner):
     node = {"VPWR": "s", "VPB": "s", "VGND": "g", "VNB": "b"}
     node.update({p: f"i_{p.lower()}" for p in pins})
     lines = [f"* test_datasheet leakage bench: {subckt} at {corner}",
-             f'.lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" {s["process"]}',
+             tools.lib_line(s["process"]),
              f'.include "{Path(netlist).resolve()}"',
              f".temp {s['temp_c']}", f".option {LEAK_OPTIONS}",
              f"vs s 0 {vdd:g}", "vg g 0 0", "vb b 0 0"]

@@ -516,7 +516,8 @@ def test_decks_use_pex_netlist_and_corner(results, cell):
         folder = work(cell) / cname
         deck = (folder / f"{cell}_{cname}.spice").read_text()
         assert re.search(rf'\.include ".*/{cell}\.pex\.spice"', deck)
-        assert f'sky130.lib.spice" {corner["process"]}' in deck
+        assert tools.lib_line(corner["process"]) in deck
+        assert (folder / tools.MODEL_LIB).read_text() == tools.model_lib_text()
         assert f".temp {corner['temp_c']}" in deck and f"Vsupply vdd 0 {corner['vdd']}" in deck
         assert "set num_threads=1" in (folder / ".spiceinit").read_text()
 

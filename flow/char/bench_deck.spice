@@ -2,7 +2,7 @@
 * Written by plankstack.bench from flow/char/bench_deck.spice. Not the characteriser's
 * stimulus: the cell under test driven by a real upstream inverter (the arc) or by a
 * ramp behind a resistor (coverage); the slew is measured at the pin, between index points.
-.lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" {process}
+{models}
 {includes}
 .temp {temp_c}
 

@@ -1,7 +1,7 @@
 * plankstack characterisation deck: {cell} at corner {corner} ({libcorner})
 * Written by plankstack.characterise from flow/char/char_deck.spice; one ngspice
 * session runs every measurement of the corner (model loading is most of the time).
-.lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" {process}
+{models}
 .include "{netlist}"
 .temp {temp_c}
 

@@ -438,7 +438,7 @@ def build_deck(cell, cor, conv, maxcap_loads):
 
     template = DECK_TEMPLATE.read_text()
     files = sorted({Path(cell.netlist).name, Path(_driver_netlist()).name})
-    deck = template.format(cell=cell.name, corner=cor.key, libcorner=cor.libcorner, process=cor.process,
+    deck = template.format(cell=cell.name, corner=cor.key, libcorner=cor.libcorner, models=tools.lib_line(cor.process),
                            includes="\n".join(f'.include "{f}"' for f in files), temp_c=_n(cor.temp_c),
                            netlist="\n".join(net), control="\n".join(ctl))
     return deck, plan, arcs

@@ -478,7 +478,7 @@ def build_deck(cell, cor, conv=None):
             maxcap[arc.output] = k
 
     template = DECK_TEMPLATE.read_text()
-    deck = template.format(cell=cell.name, corner=cor.key, libcorner=cor.libcorner, process=cor.process,
+    deck = template.format(cell=cell.name, corner=cor.key, libcorner=cor.libcorner, models=tools.lib_line(cor.process),
                            netlist=cell.netlist.name, temp_c=spice_num(cor.temp_c), vdd=spice_num(vdd),
                            stimulus=stimulus, loads=loads,
                            dut_nodes=" ".join(pin_node[p] for p in cell.subckt_pins),

@@ -575,7 +575,7 @@ def run_icarus(cell, vfile, inputs, outputs, vectors, pin_use, folder, pulse_ns=
 # ------------------------------------------------------------------ ngspice
 def lib_line(process):
     # $PDK_ROOT is expanded by ngspice in .lib; ${PDK_ROOT} is fatal (toolchain.md sec. 5)
-    return f'.lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" {process}'
+    return tools.lib_line(process)
 
 
 def pwl(values, vdd, ramp, pulse_ns=None):

@@ -164,7 +164,7 @@ def deck(cell, corner):
     s = corner_settings(corner)
     vdd = float(s["vdd"])
     lines = [f"* plankstack.leakbench: leakage per input state of {cell.name}, corner {corner}",
-             f'.lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" {s["process"]}',
+             tools.lib_line(s["process"]),
              f'.include "{Path(cell.netlist).resolve()}"',
              f".temp {s['temp_c']}", f".option {OPTIONS}", "",
              f"vsup sup 0 {vdd:g}"]

@@ -156,62 +156,9 @@ def corner_settings(corner):
 
 
 # ------------------------------------------------------------------ the models
-# The kit's combined library loads every device family of the corner (bipolars, diodes,
-# resistors, capacitors, the legacy discrete models): about 4.5 s of each ngspice session.
-# Every netlist these benches include has only MOSFETs, plain R and C, and all of the kit's
-# MOSFET models are in continuous/models_fet.spice with the corner's parameter files, so
-# each bench loads a copy of the corner's .lib section with those includes only, and from
-# the corner's legacy file (corners/<process>.spice) its special FETs (the kit's
-# dlxtp_1 and dfxtp_1 draw sky130_fd_pr__special_nfet_01v8): the same model cards (the
-# pair's reference trial at tt gave the same CLK to Q and supply charge to the last
-# printed digit with either library).
-MODEL_INCLUDES = re.compile(r"continuous/(parameters_\w+|models_global|models_fet)\.spice$")
-SPECIAL_FETS = re.compile(r"sky130_fd_pr__special_[np]fet_[\w.]+\.spice$")
-
-
-def model_lib(corner):
-    """Path of the corner's MOSFET-only .lib (build/pair/models/<process>.lib): the
-    combined library's section for the corner's process, its .param lines and the
-    includes MODEL_INCLUDES names, with absolute paths."""
-    process = corner_settings(corner)["process"]
-    combined = kit.kit_dir() / "libs.tech" / "combined" / "sky130.lib.spice"
-    out, inside, found = [], False, False
-    for raw in combined.read_text().splitlines():
-        tok = raw.split()
-        if tok[:2] == [".lib", process]:
-            inside, found = True, True
-            out.append(raw)
-            continue
-        if not inside:
-            continue
-        if tok[:1] == [".endl"]:
-            out.append(raw)
-            break
-        if tok[:1] == [".param"]:
-            out.append(raw)
-        elif tok[:1] == [".include"]:
-            inc = tok[1].strip('"')
-            if MODEL_INCLUDES.search(inc):
-                out.append(f'.include "{(combined.parent / inc).resolve()}"')
-            elif inc == f"corners/{process}.spice":
-                legacy = combined.parent / inc
-                for line in legacy.read_text().splitlines():
-                    t = line.split()
-                    if t[:1] == [".include"] and SPECIAL_FETS.search(t[1].strip('"')):
-                        out.append(f'.include "{(legacy.parent / t[1].strip(chr(34))).resolve()}"')
-    if not found or not any("models_fet" in x for x in out) or not any("special_nfet" in x for x in out):
-        raise ValueError(f"{combined}: no .lib {process} section with continuous/models_fet.spice and "
-                         f"corners/{process}.spice's special FETs")
-    text = "\n".join(out) + "\n"
-    path = run_folder("models") / f"{process}.lib"
-    if not path.is_file() or path.read_text() != text:
-        path.write_text(text)
-    return path
-
-
 def lib_line(corner):
-    """The deck's .lib card of the corner (model_lib)."""
-    return f'.lib "{model_lib(corner)}" {corner_settings(corner)["process"]}'
+    """The deck's .lib card of the corner (plankstack.tools' MOSFET-only model library)."""
+    return tools.lib_line(corner_settings(corner)["process"])
 
 
 # ------------------------------------------------------------------ the wire
@@ -719,11 +666,12 @@ def run_folder(*parts):
 
 def fingerprint(text, netlists):
     h = hashlib.sha256()
-    # the deck, every netlist it includes, the model library it names (and that library's
-    # includes) and ngspice's start-up file say all the run does
-    libs = [Path(m) for m in re.findall(r'^\.lib "([^"$]+)"', text, re.M)]
-    libs += [Path(m) for lib in libs for m in re.findall(r'^\.include "([^"]+)"', lib.read_text(), re.M)]
-    for label, data in [("deck", text.encode()), ("spiceinit", tools.SPICEINIT.encode())] \
+    # the deck, every netlist it includes, the model library written beside it (and that
+    # library's includes) and ngspice's start-up file say all the run does
+    models = tools.model_lib_text()
+    libs = [Path(m) for m in re.findall(r'^\.include "([^"]+)"', models, re.M)]
+    for label, data in [("deck", text.encode()), ("spiceinit", tools.SPICEINIT.encode()),
+                        ("models", models.encode())] \
             + [(str(Path(p).name), Path(p).read_bytes()) for p in list(netlists) + libs]:
         h.update(f"{label} {len(data)}\n".encode())
         h.update(data)

@@ -615,7 +615,7 @@ def build(name, cell, kind, roles, cor, conv, mc_pf):
     template = B.DECK_TEMPLATE.read_text()
     decks = []
     for files, nl, k in (([cell.netlist], net, dk), ([cell.netlist, B._driver_netlist()], arc_net, ak)):
-        decks.append(template.format(cell=cell.name, corner=cor.key, libcorner=cor.libcorner, process=cor.process,
+        decks.append(template.format(cell=cell.name, corner=cor.key, libcorner=cor.libcorner, models=tools.lib_line(cor.process),
                                      includes="\n".join(f'.include "{Path(f).name}"' for f in sorted(set(map(str, files)))),
                                      temp_c=_n(cor.temp_c), netlist="\n".join(nl), control="\n".join(k.ctl)))
     return decks, {**dk.runs, **ak.runs}

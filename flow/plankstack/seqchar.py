@@ -292,7 +292,7 @@ def _deck(cell, cor, ctl):
     l_idx = conv["liberty"]["index_output_load_pf"]
     loads = "\n".join(f"Cload_{o.lower()} {node(o)} 0 {n(l_idx[0] * 1e-12)}" for o in cell.outputs)
     return C.DECK_TEMPLATE.read_text().format(
-        cell=cell.name, corner=cor.key, libcorner=cor.libcorner, process=cor.process,
+        cell=cell.name, corner=cor.key, libcorner=cor.libcorner, models=tools.lib_line(cor.process),
         netlist=cell.netlist.name, temp_c=n(cor.temp_c), vdd=n(cor.vdd), stimulus=stimulus, loads=loads,
         dut_nodes=" ".join(pin_node[p] for p in cell.subckt_pins), control="\n".join(ctl))
 

@@ -8,6 +8,7 @@ input would hang the flow); its stdout + stderr are returned and, when the calle
 names a log, kept there next to its inputs."""
 import argparse
 import os
+import re
 import subprocess
 import sys
 import tempfile
@@ -139,13 +140,72 @@ def write_spiceinit(folder):
     (Path(folder) / ".spiceinit").write_text(SPICEINIT)
 
 
+# The models every deck loads (lib_line). The kit's combined library loads every device
+# family of a corner (bipolars, diodes, resistors, capacitors, the legacy discrete
+# models): 5 to 9 s of each ngspice session here, most of a small one's time (a datasheet
+# bench's arc: 10.4 s with it, 1.3 s without, the same figures to the last digit). Every
+# netlist of these flows holds only MOSFETs and plain R and C, and all of the kit's
+# MOSFET models are in continuous/models_fet.spice with the corner's parameter files;
+# so each deck loads MODEL_LIB, written beside it (by ngspice()): every .lib section of
+# the combined library with its .param lines and those includes only, by absolute path
+# into the kit, and from the section's legacy file (corners/<process>.spice) its special
+# FETs (the kit's dlxtp_1 and dfxtp_1 draw sky130_fd_pr__special_nfet_01v8). A netlist
+# with any other device fails loudly (an unknown model), never silently.
+MODEL_LIB = "sky130_models.lib"
+MODEL_INCLUDES = re.compile(r"continuous/(parameters_\w+|models_global|models_fet)\.spice$")
+SPECIAL_FETS = re.compile(r"sky130_fd_pr__special_[np]fet_[\w.]+\.spice$")
+_model_lib_text = None
+
+
+def lib_line(process):
+    """A deck's .lib card of a model corner (tt, ss, ff ...): MODEL_LIB's section."""
+    return f'.lib "{MODEL_LIB}" {process}'
+
+
+def model_lib_text():
+    """MODEL_LIB's text (above), from the kit's combined library."""
+    global _model_lib_text
+    if _model_lib_text is None:
+        combined = kit.spice_lib()
+        out, section = [], None
+        for raw in combined.read_text().splitlines():
+            tok = raw.split()
+            if tok[:1] == [".lib"] and len(tok) == 2:
+                section = tok[1]
+                out.append(raw)
+            elif section is None:
+                continue
+            elif tok[:1] == [".endl"]:
+                out.append(raw)
+                section = None
+            elif tok[:1] == [".param"]:
+                out.append(raw)
+            elif tok[:1] == [".include"]:
+                inc = tok[1].strip('"')
+                if MODEL_INCLUDES.search(inc):
+                    out.append(f'.include "{(combined.parent / inc).resolve()}"')
+                elif inc == f"corners/{section}.spice":
+                    legacy = combined.parent / inc
+                    for line in legacy.read_text().splitlines():
+                        t = line.split()
+                        if t[:1] == [".include"] and SPECIAL_FETS.search(t[1].strip('"')):
+                            out.append(f'.include "{(legacy.parent / t[1].strip(chr(34))).resolve()}"')
+        text = "\n".join(out) + "\n"
+        if "models_fet" not in text or "special_nfet" not in text:
+            raise ValueError(f"{combined}: no .lib section with continuous/models_fet.spice and its legacy "
+                             "file's special FETs")
+        _model_lib_text = text
+    return _model_lib_text
+
+
 def ngspice(deck, folder, name):
-    """Write the .spiceinit and deck (as <name>.spice) into folder, run ngspice -b there
-    (waiting for one of the jobs() session slots); the log goes to <name>.log. Returns
-    the log text."""
+    """Write the .spiceinit, MODEL_LIB and deck (as <name>.spice) into folder, run
+    ngspice -b there (waiting for one of the jobs() session slots); the log goes to
+    <name>.log. Returns the log text."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     write_spiceinit(folder)
+    (folder / MODEL_LIB).write_text(model_lib_text())
     (folder / f"{name}.spice").write_text(deck)
     with _session_slots():
         proc = run(["ngspice", "-b", f"{name}.spice"], folder, f"{name}.log")

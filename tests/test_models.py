@@ -1,0 +1,77 @@
+"""The model library every deck loads (plankstack.tools.MODEL_LIB, lib_line): the kit's
+combined library's sections with their MOSFET models only (models_fet.spice, the
+parameter files and the legacy file's special FETs), which loads in a fraction of the
+time. Checked here: each corner's section is there and points into the kit; a cell's
+deck gives the same figures, to the last printed digit, with it as with the kit's whole
+combined library; and a device it leaves out fails loudly, never silently."""
+import re
+
+import pytest
+
+from plankstack import kit, paths, signoff, tools
+
+CELL = "pl_inv_4"
+
+
+def _corners():
+    c = signoff.corners()
+    return {k: c["corners"][k] for k in c["function_corners"]}
+
+
+def test_every_corner_has_a_section_of_mosfet_models():
+    text = tools.model_lib_text()
+    sections = dict(re.findall(r"^\.lib (\S+)\n(.*?)^\.endl \1$", text, re.M | re.S))
+    combined = kit.spice_lib().parent.resolve()
+    for key, s in signoff.corners()["corners"].items():
+        body = sections[s["process"]]
+        incs = re.findall(r'^\.include "([^"]+)"', body, re.M)
+        assert f"{combined}/continuous/models_fet.spice" in incs, key
+        assert f"{combined}/continuous/parameters_fet_{s['process']}.spice" in incs, key
+        assert all(i.startswith(str(kit.kit_dir().resolve())) for i in incs), key
+        assert not any("/corners/" in i or "models_bjt" in i or "models_diodes" in i for i in incs), key
+
+
+def _deck(lib, corner):
+    netlist = paths.BUILD / "ext" / CELL / f"{CELL}.pex.spice"
+    assert netlist.is_file(), f"{netlist} missing: make ext"
+    vdd = corner["vdd"]
+    return "\n".join([
+        f"* {CELL}: the model library against the kit's combined one", lib,
+        f'.include "{netlist.resolve()}"', f".temp {corner['temp_c']}",
+        f"vdd vpwr 0 {vdd}", f"va a 0 pwl(0 0 0.1n 0 0.2n {vdd} 1n {vdd} 1.1n 0)",
+        f"x1 a vgnd vgnd vpwr vpwr y {CELL}", "vg vgnd 0 0", "cl y 0 5f",
+        ".control", "set numdgt=12", "op", "print i(vg) v(y)",
+        "tran 1p 2n", "meas tran tf trig v(a) val=0.9 rise=1 targ v(y) val=0.9 fall=1",
+        "meas tran tr trig v(a) val=0.9 fall=1 targ v(y) val=0.9 rise=1", ".endc", ".end", ""])
+
+
+def _printed(log):
+    return re.findall(r"^(\S+)\s*=\s*(\S+)", log, re.M)
+
+
+@pytest.mark.parametrize("key", list(_corners()))
+def test_same_figures_as_the_kits_whole_library(cells_built, key, tmp_path):
+    corner = _corners()[key]
+    subckt = (paths.BUILD / "ext" / CELL / f"{CELL}.pex.spice")
+    if not subckt.is_file():
+        from plankstack import extract
+        extract.extract(CELL)
+    pins = re.search(rf"^\.subckt {CELL} (.*)$", subckt.read_text(), re.M).group(1).split()
+    assert pins == ["A", "VGND", "VNB", "VPB", "VPWR", "Y"], pins
+    ours = tools.ngspice(_deck(tools.lib_line(corner["process"]), corner), tmp_path / "ours", "deck")
+    whole = tools.ngspice(_deck(f'.lib "{kit.spice_lib()}" {corner["process"]}', corner), tmp_path / "whole", "deck")
+    got, ref = _printed(ours), _printed(whole)
+    assert len(ref) >= 4 and {k for k, _ in ref} >= {"tf", "tr"}, whole[-1500:]
+    assert got == ref
+
+
+def test_a_device_left_out_fails_loudly(tmp_path):
+    """A resistor of the kit's (models_resistors.spice, not in the library): the deck
+    fails to load with it, and loads with the kit's whole library."""
+    deck = lambda lib: "\n".join(["* a device the model library leaves out", lib, "v1 a 0 1",  # noqa: E731
+                                  "x1 a 0 0 sky130_fd_pr__res_high_po w=0.35 l=2", ".control", "op",
+                                  "print i(v1)", ".endc", ".end", ""])
+    bad = tools.ngspice(deck(tools.lib_line("tt")), tmp_path / "ours", "deck")
+    good = tools.ngspice(deck(f'.lib "{kit.spice_lib()}" tt'), tmp_path / "whole", "deck")
+    assert re.search(r"^i\(v1\)\s*=", good, re.M), good[-1500:]
+    assert not re.search(r"^i\(v1\)\s*=", bad, re.M) and re.search(r"unknown subckt|error", bad, re.I), bad[-1500:]
