@@ -3,8 +3,9 @@ corner (tt). One corner is enough for the bench: the characteriser is the same c
 every corner, and every corner is held to its regeneration by tests/test_liberty.py.
 
 Not the characteriser re-run: another deck (flow/char/bench_deck.spice), another
-netlist and another stimulus, in ONE ngspice session per cell. Two copies of the cell's
-R+C extraction, each on its own supply and with a 0 V source in series with each
+netlist and another stimulus, in two ngspice sessions per cell, side by side, one per
+copy of the cell's R+C extraction (each copy alone in its session; the two copies
+were once one session, where every transient solved both). Each copy on its own supply and with a 0 V source in series with each
 driven input pin (for the pin's charge), each loaded by a real capacitor. The arcs are
 the bench's own (bench_arcs): for each input the function depends on, one arc per
 sense in which the output follows it (a unate input one, a non-unate input such as a
@@ -304,8 +305,12 @@ def state_key(state, inputs):
 
 
 def build_deck(cell, cor, conv, maxcap_loads):
-    """The bench deck and its plan: [(tag, load, edges, tmax, dut, related)], the arc it
-    times (the first of bench_arcs) and every arc it sees."""
+    """The bench's two decks, {"r": the copy behind the real driver (leakage and the
+    arc), "i": the copy behind the ideal-ish drivers (coverage, max_capacitance, the
+    other arcs)}, and its plan: [(tag, load, edges, tmax, dut, related)], the arc it
+    times (the first of bench_arcs) and every arc it sees. The copies share nothing, so
+    each is a session of its own, run side by side (in one session every transient
+    solved both)."""
     lib = conv["liberty"]
     s_idx, l_idx = lib["index_input_transition_ns"], lib["index_output_load_pf"]
     vdd = cor.vdd
@@ -320,15 +325,15 @@ def build_deck(cell, cor, conv, maxcap_loads):
     # driver, a source (ramp or level) behind R_DRIVER_OHM. Each copy on its own supply,
     # each driven pin through a 0 V source (for the pin's charge).
     dmap = {"A": "src", "Y": "drv_r", "VPWR": "vdrv", "VPB": "vdrv", "VGND": "0", "VNB": "0"}
-    net = [f"Vvdrv vdrv 0 {n(vdd)}", "Vsrc src 0 pwl(0 0 1e-9 0)"]
+    nets = {"r": [f"Vvdrv vdrv 0 {n(vdd)}", "Vsrc src 0 pwl(0 0 1e-9 0)"], "i": []}
     for k in range(DRIVER_COPIES):
-        net.append(f"XDRV{k} {' '.join(dmap[p] for p in dpins)} {DRIVER_CELL}")
-    net.append("Cdrv drv_r 0 1e-18")
+        nets["r"].append(f"XDRV{k} {' '.join(dmap[p] for p in dpins)} {DRIVER_CELL}")
+    nets["r"].append("Cdrv drv_r 0 1e-18")
     for p in cell.inputs:
         q = p.lower()
-        net += [f"Vramp_{q} ramp_{q} 0 pwl(0 0 1e-9 0)", f"Rdrv_{q} ramp_{q} drv_i_{q} {n(R_DRIVER_OHM)}",
-                f"Vpin_i_{q} drv_i_{q} {C.node(p)}_i 0"]
-    for d in ("r", "i"):
+        nets["i"] += [f"Vramp_{q} ramp_{q} 0 pwl(0 0 1e-9 0)", f"Rdrv_{q} ramp_{q} drv_i_{q} {n(R_DRIVER_OHM)}",
+                      f"Vpin_i_{q} drv_i_{q} {C.node(p)}_i 0"]
+    for d, net in nets.items():
         net.append(f"Vvdut_{d} vdut_{d} 0 {n(vdd)}")
         if d == "r":
             net.append(f"Vpin_r drv_r {C.node(arc.related)}_r 0")
@@ -360,7 +365,8 @@ def build_deck(cell, cor, conv, maxcap_loads):
         """dut_i's other inputs at their side levels."""
         return [level(f"vramp_{p.lower()}", vdd * lvl) for p, lvl in side.items()]
 
-    ctl = [f"option {tools.LEAKAGE_OPTIONS}"]
+    ctls = {"r": [f"option {tools.LEAKAGE_OPTIONS}"], "i": ["option gmin=1e-12"]}
+    ctl = ctls["r"]
     # leakage: every input state of dut_r, the real driver holding the related pin (it
     # inverts: src = !level), the other inputs from their sources
     states = list(itertools.product((0, 1), repeat=len(cell.inputs)))
@@ -388,6 +394,7 @@ def build_deck(cell, cor, conv, maxcap_loads):
             firsts.append(a)
     runs += [(pincap_tag(a.key, i), a, near(s_idx, i), near(l_idx, cj)) for a in firsts for i in (i0, i1)]
     ctl.append(level("vsrc", 0.0))
+    ctl = ctls["i"]
     held = None
     for tag, a, slew, load in runs:
         if held is not a:
@@ -420,6 +427,7 @@ def build_deck(cell, cor, conv, maxcap_loads):
     tmax = min(C.ramp_ns(slew, lib) / C.RAMP_STEPS, C.TMAX_NS + C.TMAX_NS_PER_PF * load)
     target_s = slew * 1e-9 / lib["slew_derate_from_library"]
     cx_max = 4 * FIRST_PROBE_PF_PER_NS * slew
+    ctl = ctls["r"]
     ctl.append(f"alter cload_{out}_r = {n(load * 1e-12)}")
     for ie in ("rise", "fall"):
         tag = f"arc{ie[0]}"
@@ -437,24 +445,26 @@ def build_deck(cell, cor, conv, maxcap_loads):
         plan.append((tag, load, [(1, ie, T0_NS, tend)], tmax, "r", arc.key))
 
     template = DECK_TEMPLATE.read_text()
-    files = sorted({Path(cell.netlist).name, Path(_driver_netlist()).name})
-    deck = template.format(cell=cell.name, corner=cor.key, libcorner=cor.libcorner, models=tools.lib_line(cor.process),
-                           includes="\n".join(f'.include "{f}"' for f in files), temp_c=_n(cor.temp_c),
-                           netlist="\n".join(net), control="\n".join(ctl))
-    return deck, plan, arcs
+    files = {"r": sorted({Path(cell.netlist).name, Path(_driver_netlist()).name}), "i": [Path(cell.netlist).name]}
+    decks = {d: template.format(cell=cell.name, corner=cor.key, libcorner=cor.libcorner,
+                                models=tools.lib_line(cor.process),
+                                includes="\n".join(f'.include "{f}"' for f in files[d]), temp_c=_n(cor.temp_c),
+                                netlist="\n".join(nets[d]), control="\n".join(ctls[d]))
+             for d in ("r", "i")}
+    return decks, plan, arcs
 
 
-def _fingerprint(cell, deck):
-    h = hashlib.sha256(deck.encode())
+def _fingerprint(cell, decks):
+    h = hashlib.sha256("".join(decks[d] for d in sorted(decks)).encode())
     for p in (cell.netlist, _driver_netlist(), Path(__file__), Path(C.__file__), Path(tools.__file__)):
         h.update(Path(p).read_bytes())
     return h.hexdigest()
 
 
 def simulate(name, maxcap_loads_pf, folder=None, force=False, netlist=None, cell_yaml=None):
-    """Run the bench of cell name (one ngspice session) with the max_capacitance loads
-    to try; returns a BenchResult (cached in folder/bench.json while the deck, the
-    netlists and this code are unchanged)."""
+    """Run the bench of cell name (its two sessions side by side) with the
+    max_capacitance loads to try; returns a BenchResult (cached in folder/bench.json
+    while the decks, the netlists and this code are unchanged)."""
     kit.check()
     conv = C.conventions()
     cor = bench_corner(conv)
@@ -462,17 +472,21 @@ def simulate(name, maxcap_loads_pf, folder=None, force=False, netlist=None, cell
         from . import extract
         netlist = extract.extract(name).pex
     cell = C.load_cell(name, cell_yaml, netlist)
-    deck, plan, arcs = build_deck(cell, cor, conv, maxcap_loads_pf)
+    decks, plan, arcs = build_deck(cell, cor, conv, maxcap_loads_pf)
     folder = Path(folder) if folder else paths.BUILD / "bench" / name
-    fp = _fingerprint(cell, deck)
+    fp = _fingerprint(cell, decks)
     cache = folder / "bench.json"
     if not force and cache.is_file():
         data = json.loads(cache.read_text())
         if data.get("fingerprint") == fp:
             data["samples"] = [Sample(**s) for s in data["samples"]]
             return BenchResult(**data)
-    values, _ = C.run_ngspice(deck, folder, "bench", includes=sorted({str(cell.netlist), str(_driver_netlist())}))
-    res = read(values, plan, arcs, cell, cor, conv, folder / "bench.log")
+    from concurrent.futures import ThreadPoolExecutor
+    incl = sorted({str(cell.netlist), str(_driver_netlist())})
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        got = dict(zip(decks, pool.map(lambda d: C.run_ngspice(decks[d], folder / d, "bench", includes=incl)[0],
+                                       decks)))
+    res = read({**got["r"], **got["i"]}, plan, arcs, cell, cor, conv, folder / "{r,i}" / "bench.log")
     res.fingerprint = fp
     cache.write_text(json.dumps(asdict(res), indent=1, sort_keys=True))
     return res
