@@ -28,6 +28,7 @@ ngspice session per cell, at tt) against the committed Liberty.
   tests/test_liberty.py holds all three to their regeneration."""
 import copy
 import re
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 import pytest
@@ -89,18 +90,41 @@ def _check(lib, res):
     return S.check(lib, res) if isinstance(res, S.SeqResult) else B.check(lib, res)
 
 
+_STARTED = {}
+
+
+@pytest.fixture(scope="module", autouse=True)
+def _benches_side_by_side(request):
+    """Start the bench of every cell this run's tests of this file ask for, side by side
+    (plankstack.tools' session slots keep the ngspice sessions to the jobs): a cell's
+    bench alone leaves a core idle while its longest session runs."""
+    cells = sorted({v for it in request.session.items if it.module is request.module and hasattr(it, "callspec")
+                    for v in it.callspec.params.values() if isinstance(v, str) and v in CORE})
+    with ThreadPoolExecutor(max_workers=max(1, len(cells))) as pool:
+        for c in cells:
+            _STARTED[c] = pool.submit(_simulate, c)
+        yield
+    _STARTED.clear()
+
+
 def _session(cell):
     """One bench session per cell, with the stated max_capacitance and the damaged
-    ones to try (the pass test and the damage tests share it). A sequential cell's
-    (plankstack.seqbench) runs around the committed max_capacitance; its figures are
-    the bench's own measurements (bisections), never the Liberty's."""
-    if cell not in _SESSIONS and _is_seq(cell):
-        _SESSIONS[cell] = S.simulate(cell, _committed(cell), folder=_folder(cell))
+    ones to try (the pass test and the damage tests share it); started for every cell
+    at once (_benches_side_by_side)."""
     if cell not in _SESSIONS:
-        mc = _maxcap(_committed(cell), cell)
-        loads = [mc, 2 * mc, mc / 2, L_IDX[0]]
-        _SESSIONS[cell] = B.simulate(cell, loads, folder=_folder(cell))
+        _SESSIONS[cell] = _STARTED[cell].result() if cell in _STARTED else _simulate(cell)
     return _SESSIONS[cell]
+
+
+def _simulate(cell):
+    """A sequential cell's bench (plankstack.seqbench) runs around the committed
+    max_capacitance; its figures are the bench's own measurements (bisections), never
+    the Liberty's."""
+    if cell not in _SESSIONS and _is_seq(cell):
+        return S.simulate(cell, _committed(cell), folder=_folder(cell))
+    mc = _maxcap(_committed(cell), cell)
+    loads = [mc, 2 * mc, mc / 2, L_IDX[0]]
+    return B.simulate(cell, loads, folder=_folder(cell))
 
 
 @pytest.fixture(scope="module")
