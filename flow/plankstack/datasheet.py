@@ -566,8 +566,12 @@ def leakage_corners():
 
 
 def flow_liberties(sheets_):
-    """{kit cell: {corner: Liberty through this flow}} for the sheets' kit cells."""
-    return {k: kitchar.liberty(k) for k in sorted({s.kit_cell for s in sheets_})}
+    """{kit cell: {corner: Liberty through this flow}} for the sheets' kit cells, side by
+    side (plankstack.tools' session slots keep the ngspice sessions to the jobs)."""
+    from concurrent.futures import ThreadPoolExecutor
+    kits = sorted({s.kit_cell for s in sheets_})
+    with ThreadPoolExecutor(max_workers=max(1, len(kits))) as pool:
+        return dict(zip(kits, pool.map(kitchar.liberty, kits)))
 
 
 def changes_path(cell):
