@@ -94,10 +94,11 @@ _STARTED = {}
 
 
 @pytest.fixture(scope="module", autouse=True)
-def _benches_side_by_side(request):
+def _benches_side_by_side(request, cells_built):
     """Start the bench of every cell this run's tests of this file ask for, side by side
     (plankstack.tools' session slots keep the ngspice sessions to the jobs): a cell's
-    bench alone leaves a core idle while its longest session runs."""
+    bench alone leaves a core idle while its longest session runs. After the cells are
+    drawn (cells_built), never while `make cells` redraws them."""
     cells = sorted({v for it in request.session.items if it.module is request.module and hasattr(it, "callspec")
                     for v in it.callspec.params.values() if isinstance(v, str) and v in CORE})
     with ThreadPoolExecutor(max_workers=max(1, len(cells))) as pool:
@@ -122,9 +123,7 @@ def _simulate(cell):
     the Liberty's."""
     if cell not in _SESSIONS and _is_seq(cell):
         return S.simulate(cell, _committed(cell), folder=_folder(cell))
-    mc = _maxcap(_committed(cell), cell)
-    loads = [mc, 2 * mc, mc / 2, L_IDX[0]]
-    return B.simulate(cell, loads, folder=_folder(cell))
+    return B.simulate(cell, B.trial_loads(_maxcap(_committed(cell), cell)), folder=_folder(cell))
 
 
 @pytest.fixture(scope="module")
@@ -133,7 +132,8 @@ def result(cell, committed):
 
 
 def _folder(cell):
-    return paths.BUILD / "bench" / cell / "damage"
+    """`make bench`'s folder: the same session (B.trial_loads), one cache."""
+    return paths.BUILD / "bench" / cell
 
 
 def _failed(findings):

@@ -756,6 +756,14 @@ def maxcap_of(lib_path, cell):
                     if p.attr("direction") == "output")).number("max_capacitance")
 
 
+def trial_loads(maxcap_pf):
+    """The max_capacitance loads a bench session tries: the Liberty's, twice and half of
+    it (a max_capacitance doubled or halved must fail, tests/test_bench.py) and the
+    first index load; `make bench` and the tests run the same session, one cache."""
+    l_idx = C.conventions()["liberty"]["index_output_load_pf"]
+    return [maxcap_pf, 2 * maxcap_pf, maxcap_pf / 2, l_idx[0]]
+
+
 def run(name, lib_path, folder=None, force=False):
     """Bench cell name against the Liberty file lib_path; returns (result, findings). A
     latch or a pulse generator goes to plankstack.seqbench."""
@@ -764,7 +772,7 @@ def run(name, lib_path, folder=None, force=False):
         lib = L.read(lib_path)
         res = seqbench.simulate(name, lib, folder, force)
         return res, seqbench.check(lib, res)
-    res = simulate(name, [maxcap_of(lib_path, name)], folder, force)
+    res = simulate(name, trial_loads(maxcap_of(lib_path, name)), folder, force)
     return res, check(L.read(lib_path), res)
 
 
