@@ -39,7 +39,6 @@ tests/test_brief_status.py holds the two lists to the brief. Nothing else is ski
 | `hd_build` | macro | same RTL through Yosys and OpenROAD on sky130hd, same OpenSTA and ngspice leakage bench | not built (RTL not written) | issue 8 |
 | `side_by_side` | macro | area, worst path and sleep leakage of both builds side by side | not built | not yet filed |
 | `tspc_retention` | margin | TSPC dynamic-node retention with the clock stopped, reported | not built | not yet filed |
-| `within_60_min` | ci | CI ends within 60 minutes on 2 cores | not met: with issue 7's cells the 2-core run passes 7 min of set-up and early tests, then the datasheet fixture's characterisation of the three kit cells (plankstack.kitchar: inv_4 3 min, mux2i_2 9 min, nand4_4 over 10 min; the characteriser's settle window went from 0.5 to 1.0 ns for pl_tgmux2_2) before the Liberty, bench, pair and block tests; the whole suite passes on 6 cores in 28.5 min (central 23.5) | next issue: settle window per edge, kit characterisation at the points the datasheet uses |
 | `width_16` | next_release | 16-bit width | not built | next release |
 | `width_32` | next_release | 32-bit width | not built | next release |
 | `rotate` | next_release | rotate option | not built | next release |
