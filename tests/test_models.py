@@ -8,7 +8,7 @@ import re
 
 import pytest
 
-from plankstack import kit, paths, signoff, tools
+from plankstack import extract, kit, signoff, tools
 
 CELL = "pl_inv_4"
 
@@ -31,9 +31,7 @@ def test_every_corner_has_a_section_of_mosfet_models():
         assert not any("/corners/" in i or "models_bjt" in i or "models_diodes" in i for i in incs), key
 
 
-def _deck(lib, corner):
-    netlist = paths.BUILD / "ext" / CELL / f"{CELL}.pex.spice"
-    assert netlist.is_file(), f"{netlist} missing: make ext"
+def _deck(lib, corner, netlist):
     vdd = corner["vdd"]
     return "\n".join([
         f"* {CELL}: the model library against the kit's combined one", lib,
@@ -52,14 +50,11 @@ def _printed(log):
 @pytest.mark.parametrize("key", list(_corners()))
 def test_same_figures_as_the_kits_whole_library(cells_built, key, tmp_path):
     corner = _corners()[key]
-    subckt = (paths.BUILD / "ext" / CELL / f"{CELL}.pex.spice")
-    if not subckt.is_file():
-        from plankstack import extract
-        extract.extract(CELL)
-    pins = re.search(rf"^\.subckt {CELL} (.*)$", subckt.read_text(), re.M).group(1).split()
-    assert pins == ["A", "VGND", "VNB", "VPB", "VPWR", "Y"], pins
-    ours = tools.ngspice(_deck(tools.lib_line(corner["process"]), corner), tmp_path / "ours", "deck")
-    whole = tools.ngspice(_deck(f'.lib "{kit.spice_lib()}" {corner["process"]}', corner), tmp_path / "whole", "deck")
+    netlist = extract.extract(CELL).pex
+    assert extract.parse_subckt(netlist.read_text(), CELL).pins == ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
+    ours = tools.ngspice(_deck(tools.lib_line(corner["process"]), corner, netlist), tmp_path / "ours", "deck")
+    whole = tools.ngspice(_deck(f'.lib "{kit.spice_lib()}" {corner["process"]}', corner, netlist),
+                          tmp_path / "whole", "deck")
     got, ref = _printed(ours), _printed(whole)
     assert len(ref) >= 4 and {k for k, _ in ref} >= {"tf", "tr"}, whole[-1500:]
     assert got == ref

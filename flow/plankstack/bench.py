@@ -486,7 +486,7 @@ def simulate(name, maxcap_loads_pf, folder=None, force=False, netlist=None, cell
     with ThreadPoolExecutor(max_workers=2) as pool:
         got = dict(zip(decks, pool.map(lambda d: C.run_ngspice(decks[d], folder / d, "bench", includes=incl)[0],
                                        decks)))
-    res = read({**got["r"], **got["i"]}, plan, arcs, cell, cor, conv, folder / "{r,i}" / "bench.log")
+    res = read({**got["r"], **got["i"]}, plan, arcs, cell, cor, conv, folder)
     res.fingerprint = fp
     cache.write_text(json.dumps(asdict(res), indent=1, sort_keys=True))
     return res
