@@ -31,7 +31,7 @@ module_reports  := datasheet    # reports/<cell>.md beside the kit's cell
 module_pair     := pair         # the pulser and latch pair against CLK beside the kit's latch and flop
 VIEWS := gds drc xor ext lvs func lefcheck lib specify bench block sta reports pair
 
-.PHONY: all deps kit rulecheck plgen cells $(VIEWS) test test-plgen route-bench update-lef update-lib update-reports update-pair update-vectors clean
+.PHONY: all deps kit rulecheck plgen cells $(VIEWS) test test-plgen route-bench update-lef update-lib update-reports update-pair update-vectors rtl update-rtl-vectors clean
 
 all: cells $(VIEWS)
 
@@ -93,6 +93,14 @@ update-pair: ext
 # the function check's vectors, tests/cases/funcsim/<cell>.vec, from plankstack.funcsim's generator
 update-vectors: cells
 	@$(PYTHON) -m plankstack.funcsim --write-vectors
+
+# --- pl_bshift8: the RTL on the committed vectors (plankstack.rtlsim), run folder build/rtl
+rtl: kit
+	@$(PYTHON) -m plankstack.rtlsim
+
+# its vectors, tests/cases/bshift8/*.hex, from plankstack.bshift_model's model and generator
+update-rtl-vectors: kit
+	@$(PYTHON) -m plankstack.bshift_model --write
 
 # --- tests: plgen's unit tests, then every sign-off test, in the CI order -------------
 # (tests/conftest.py ci_stage): the central cells and the routed block, then the
