@@ -31,7 +31,7 @@ module_reports  := datasheet    # reports/<cell>.md beside the kit's cell
 module_pair     := pair         # the pulser and latch pair against CLK beside the kit's latch and flop
 VIEWS := gds drc xor ext lvs func lefcheck lib specify bench block sta reports pair
 
-.PHONY: all deps kit rulecheck plgen cells $(VIEWS) test test-plgen route-bench update-lef update-lib update-reports update-pair update-vectors rtl update-rtl-vectors clean
+.PHONY: all deps kit rulecheck plgen cells $(VIEWS) test test-plgen route-bench update-lef update-lib update-reports update-pair update-vectors rtl update-rtl-vectors hd clean
 
 all: cells $(VIEWS)
 
@@ -101,6 +101,11 @@ rtl: kit
 # its vectors, tests/cases/bshift8/*.hex, from plankstack.bshift_model's model and generator
 update-rtl-vectors: kit
 	@$(PYTHON) -m plankstack.bshift_model --write
+
+# --- pl_bshift8 on sky130_fd_sc_hd: ORFS (Yosys, OpenROAD) on the sky130hd platform, then
+# the project's sign-off (plankstack.hdbuild); run folder build/hd
+hd: kit
+	@$(PYTHON) -m plankstack.hdbuild
 
 # --- tests: plgen's unit tests, then every sign-off test, in the CI order -------------
 # (tests/conftest.py ci_stage): the central cells and the routed block, then the

@@ -1,7 +1,7 @@
 # Magic sign-off of the merged block GDS: DRC in the full style (the only one
 # with the latch-up and well-tap rules) and extraction of the LVS netlist.
 # Run with the kit's magicrc in the run folder; inputs via env
-# (BLOCK_GDS, BLOCK_TOP). plankstack.block parses the DRC_* lines.
+# (BLOCK_GDS, BLOCK_TOP, BLOCK_EXTRACT_NO_C). plankstack.block parses the DRC_* lines.
 gds read $env(BLOCK_GDS)
 load $env(BLOCK_TOP)
 select top cell
@@ -17,6 +17,11 @@ foreach {msg boxes} [drc listall why] {
 }
 puts "DRC_TOTAL: $n"
 extract path [pwd]
+# BLOCK_EXTRACT_NO_C=1: devices and connectivity only, no parasitic C (LVS reads none)
+if {[info exists env(BLOCK_EXTRACT_NO_C)] && $env(BLOCK_EXTRACT_NO_C)} {
+    extract no capacitance
+    extract no coupling
+}
 extract all
 ext2spice lvs
 ext2spice -o $env(BLOCK_TOP).lvs.spice

@@ -78,14 +78,19 @@ proc sta_report_path {kind path_end} {
 }
 # The worst max and min paths of the block, and the worst max path from each input
 # port (kind from:<port>): whatever port the worst path starts at, each is checked.
+# find_timing_paths gives the worst path of each path group (the clock's, and e.g. the
+# asynchronous recovery/removal checks of a reset pin); sorted by slack, the first is
+# the worst of them all. STA_FROM_PORTS=0 leaves out the paths from each input port.
 foreach kind {max min} {
-    sta_report_path $kind [lindex [find_timing_paths -path_delay $kind] 0]
+    sta_report_path $kind [lindex [find_timing_paths -path_delay $kind -sort_by_slack] 0]
 }
-set input_names {}
-foreach port [all_inputs] { lappend input_names [get_full_name $port] }
-foreach port [lsort $input_names] {
-    set ends [find_timing_paths -path_delay max -from [get_ports $port]]
-    if {[llength $ends]} { sta_report_path "from:$port" [lindex $ends 0] }
+if {![info exists ::env(STA_FROM_PORTS)] || $::env(STA_FROM_PORTS)} {
+    set input_names {}
+    foreach port [all_inputs] { lappend input_names [get_full_name $port] }
+    foreach port [lsort $input_names] {
+        set ends [find_timing_paths -path_delay max -from [get_ports $port] -sort_by_slack]
+        if {[llength $ends]} { sta_report_path "from:$port" [lindex $ends 0] }
+    }
 }
 # The worst setup and hold checks at the clocked cells' data pins (the latches): the
 # data path, then the check: the required time, the library's setup or hold value
@@ -93,7 +98,7 @@ foreach port [lsort $input_names] {
 set data_pins [all_registers -data_pins]
 foreach {kind delay} {setup max hold min} {
     if {![llength $data_pins]} { break }
-    set ends [find_timing_paths -path_delay $delay -to $data_pins]
+    set ends [find_timing_paths -path_delay $delay -to $data_pins -sort_by_slack]
     if {![llength $ends]} { continue }
     set pe [lindex $ends 0]
     sta_report_path $kind $pe
@@ -103,3 +108,14 @@ foreach {kind delay} {setup max hold min} {
           [$pe is_latch_check] [$pe check_role]\
           [get_full_name [get_property $clk_path pin]] [sta_edge $clk_path]"
 }
+# Design-rule checks (the SDC's set_max_transition and set_max_fanout, the Liberty's
+# max_capacitance): violations, worst slack and its limit of each (a slack below 0 is
+# a violation; a limit of 1e30 or more: none set).
+puts "STA_DRV: slew [sta::max_slew_violation_count] [sta::max_slew_check_slack] [sta::max_slew_check_limit]"
+puts "STA_DRV: capacitance [sta::max_capacitance_violation_count] [sta::max_capacitance_check_slack]\
+      [sta::max_capacitance_check_limit]"
+# (sta::max_fanout_violation_count crashes OpenSTA 3.1: the fanout violators are
+# counted in report_check_types' list instead.)
+with_output_to_variable fanout_violators { report_check_types -max_fanout -violators }
+puts "STA_DRV: fanout [regexp -all {VIOLATED} $fanout_violators] [sta::max_fanout_check_slack]\
+      [sta::max_fanout_check_limit]"

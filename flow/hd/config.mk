@@ -41,3 +41,10 @@ export DONT_USE_CELLS += sky130_fd_sc_hd__dlygate* sky130_fd_sc_hd__dlymetal*
 export OR_SEED          = 1
 export NUM_CORES       ?= 2
 export SYNTH_REPEATABLE_BUILD = 1
+
+# Supply nets named as the macro's power pins (VPWR, VGND; the platform's PDN says VDD,
+# VSS): flow/hd/pdn.tcl is the platform's grid with those names only; the IR-drop
+# report of the final stage follows the names.
+export PDN_TCL           = $(HD_CONFIG_DIR)/pdn.tcl
+export PWR_NETS_VOLTAGES = VPWR 1.8
+export GND_NETS_VOLTAGES = VGND 0.0

@@ -539,10 +539,14 @@ def placement_summary(pnr):
 
 # ----------------------------------------------------------------------------- merged GDS
 
-def merge_gds(pnr, views, out_gds):
+def merge_gds(pnr, views, out_gds, top=None, gds_files=None):
     """DEF + LEF read by KLayout with the platform's layer map (the ORFS sky130hd .lyt,
-    read in place); each cell taken from its own GDS; pin shapes copied to drawing."""
+    read in place); each cell taken from its own GDS; pin shapes copied to drawing.
+    top: the DEF's design (default the block's); gds_files: GDS files holding the
+    cells (e.g. a whole library), instead of each view's own (views then unused), every
+    master the DEF places must be among them."""
     import klayout.db as db
+    top = top or TOP
     tech = db.Technology()
     tech.load(str(tech_lef().parents[1] / "sky130hd.lyt"))
     opt = tech.load_layout_options
@@ -550,9 +554,10 @@ def merge_gds(pnr, views, out_gds):
     cfg.read_lef_with_def = False
     cfg.lef_files = [str(p) for p in pnr["lefs"]]
     macros = db.Layout()
-    for v in views.values():
-        macros.read(str(v.gds))
-    missing = [c for c in views if not macros.has_cell(c)]
+    for g in (gds_files if gds_files is not None else [v.gds for v in views.values()]):
+        macros.read(str(g))
+    needed = views if gds_files is None else sorted({c["master"] for c in pnr["components"]})
+    missing = [c for c in needed if not macros.has_cell(c)]
     if missing:
         raise SystemExit(f"block: the cell GDS files hold no {missing}")
     cfg.macro_layouts = [macros]
@@ -561,9 +566,9 @@ def merge_gds(pnr, views, out_gds):
     opt.lefdef_config = cfg
     ly = db.Layout()
     ly.read(str(pnr["def"]), opt)
-    top = ly.cell(TOP)
+    top_name, top = top, ly.cell(top)
     if top is None:
-        raise SystemExit(f"block: {pnr['def']} has no {TOP}")
+        raise SystemExit(f"block: {pnr['def']} has no {top_name}")
     # Pins come in on datatype 16 only; Magic reads them as metal, the KLayout deck
     # does not (toolchain.md): put the same shapes on drawing for both.
     for name, layer in PIN_TO_DRAWING.items():
@@ -588,7 +593,7 @@ def merge_gds(pnr, views, out_gds):
 
 # ----------------------------------------------------------------------------- sign-off
 
-def locate(x, y, pnr):
+def locate(x, y, pnr, top=None):
     """Names of the placed cells whose box holds the point (um), else the top."""
     hits = []
     for c in pnr["components"]:
@@ -597,15 +602,19 @@ def locate(x, y, pnr):
             continue
         if c["x"] <= x <= c["x"] + m["width"] and c["y"] <= y <= c["y"] + m["height"]:
             hits.append(f"{c['name']}({c['master']})")
-    return hits or [TOP]
+    return hits or [top or TOP]
 
 
-def magic_signoff(gds, out, pnr):
-    """Magic drc(full) on the merged GDS and the LVS netlist extracted from it."""
+def magic_signoff(gds, out, pnr, top=None, no_c=False):
+    """Magic drc(full) on the merged GDS and the LVS netlist extracted from it. top: the
+    GDS's top cell (default the block's); no_c: extract devices and connectivity only
+    (no parasitic capacitance, which LVS does not read; a routed design extracts much
+    faster)."""
+    top = top or TOP
     out.mkdir(parents=True, exist_ok=True)
     for f in list(out.glob("*.ext")) + list(out.glob("*.spice")):
         f.unlink()
-    env = {"BLOCK_GDS": str(gds), "BLOCK_TOP": TOP}
+    env = {"BLOCK_GDS": str(gds), "BLOCK_TOP": top, "BLOCK_EXTRACT_NO_C": "1" if no_c else "0"}
     log = run(tools.magic_cmd(BLOCK_DIR / "magic_signoff.tcl"), out, out / "magic.log", env, "magic sign-off")
     total = re.findall(r"^DRC_TOTAL:\s*(\d+)", log, re.M)
     scale = re.findall(r"^DRC_SCALE:\s*([\d.eE+-]+)", log, re.M)
@@ -616,22 +625,24 @@ def magic_signoff(gds, out, pnr):
     for m in re.finditer(r"^DRC_BOX:\s*(-?\d+) (-?\d+) (-?\d+) (-?\d+) : (.*)$", log, re.M):
         b = [int(v) * s for v in m.groups()[:4]]
         boxes.append({"rule": m.group(5), "box_um": [round(v, 3) for v in b],
-                      "cells": locate((b[0] + b[2]) / 2, (b[1] + b[3]) / 2, pnr)})
-    spice = out / f"{TOP}.lvs.spice"
+                      "cells": locate((b[0] + b[2]) / 2, (b[1] + b[3]) / 2, pnr, top)})
+    spice = out / f"{top}.lvs.spice"
     if not spice.is_file():
         raise SystemExit(f"block: magic extracted no {spice}")
     return {"drc_total": int(total[-1]), "drc_boxes": boxes, "lvs_spice": spice}
 
 
-def klayout_drc(gds, out, pnr=None, threads=THREADS):
+def klayout_drc(gds, out, pnr=None, threads=THREADS, top=None):
     """The kit's KLayout deck with feol, beol and offgrid on (all three are off by
-    default; seal ring and floating-metal checks are for chips, not blocks)."""
+    default; seal ring and floating-metal checks are for chips, not blocks). top: the
+    GDS's top cell (default the block's)."""
     import klayout.rdb as rdb
+    top = top or TOP
     out.mkdir(parents=True, exist_ok=True)
     report = out / f"{Path(gds).stem}.lyrdb"
     report.unlink(missing_ok=True)
     run(["klayout", "-b", "-r", kit.klayout_deck(), "-rd", f"input={Path(gds).resolve()}",
-         "-rd", f"top_cell={TOP}", "-rd", f"report={report.resolve()}",
+         "-rd", f"top_cell={top}", "-rd", f"report={report.resolve()}",
          "-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1", "-rd", f"thr={threads}"],
         out, out / "klayout.log", None, "klayout DRC")
     if not report.is_file():
@@ -654,7 +665,7 @@ def klayout_drc(gds, out, pnr=None, threads=THREADS):
             if bb is not None:
                 where = [round(bb.left, 3), round(bb.bottom, 3), round(bb.right, 3), round(bb.top, 3)]
                 break
-        cells = locate((where[0] + where[2]) / 2, (where[1] + where[3]) / 2, pnr) if (where and pnr) else []
+        cells = locate((where[0] + where[2]) / 2, (where[1] + where[3]) / 2, pnr, top) if (where and pnr) else []
         items.append({"rule": cat, "box_um": where, "cells": cells})
     return {"items": len(items), "by_category": by_cat, "item_list": items, "report": report,
             "categories": sorted(cats.values())}
@@ -698,14 +709,15 @@ def lvs_verdict(out_txt, out_json):
     return {"match": not reasons, "reasons": reasons}
 
 
-def lvs(layout_spice, netlist, cdls, out, name="lvs"):
-    """netgen LVS of a layout netlist against the block netlist + cell CDLs."""
+def lvs(layout_spice, netlist, cdls, out, name="lvs", top=None):
+    """netgen LVS of a layout netlist against the block netlist + cell CDLs (top: the
+    design in both, default the block's)."""
     out.mkdir(parents=True, exist_ok=True)
     out_txt, out_json = out / f"{name}.out", out / f"{name}.json"
     for p in (out_txt, out_json):
         p.unlink(missing_ok=True)
     env = {"BLOCK_LAYOUT_SPICE": str(layout_spice), "BLOCK_CDLS": " ".join(str(c) for c in cdls),
-           "BLOCK_NETLIST": str(netlist), "BLOCK_TOP": TOP,
+           "BLOCK_NETLIST": str(netlist), "BLOCK_TOP": top or TOP,
            "BLOCK_NETGEN_SETUP": str(kit.netgen_setup()), "BLOCK_LVS_OUT": str(out_txt)}
     run(["netgen", "-batch", "source", BLOCK_DIR / "lvs.tcl"], out, out / f"{name}.log", env, "netgen")
     res = lvs_verdict(out_txt, out_json)

@@ -88,20 +88,22 @@ def rc_rule_file(rc):
     return f
 
 
-def sdc_value(command):
-    """A number the SDC sets, e.g. sdc_value('set_load') -> 0.01 (read, never retyped)."""
-    text = SDC.read_text()
+def sdc_value(command, sdc=None):
+    """A number the SDC (default SDC) sets, e.g. sdc_value('set_load') -> 0.01 (read,
+    never retyped)."""
+    sdc = Path(sdc) if sdc else SDC
+    text = sdc.read_text()
     if command == "create_clock":
         m = re.search(r"^create_clock\b.*?-period\s+([\d.eE+-]+)", text, re.M)
     else:
         m = re.search(rf"^{command}\s+([\d.eE+-]+)", text, re.M)
     if not m:
-        raise SystemExit(f"sta: {SDC.name} has no {command}")
+        raise SystemExit(f"sta: {sdc.name} has no {command}")
     return float(m.group(1))
 
 
-def sdc_clock_name():
-    m = re.search(r"^create_clock\b.*?-name\s+(\S+)", SDC.read_text(), re.M)
+def sdc_clock_name(sdc=None):
+    m = re.search(r"^create_clock\b.*?-name\s+(\S+)", (Path(sdc) if sdc else SDC).read_text(), re.M)
     return m.group(1)
 
 
@@ -126,10 +128,10 @@ def is_min(kind):
     return kind in ("min", "hold")
 
 
-def spef(odb, corner, rc, out):
-    """OpenRCX at one RC corner -> out/<top>.<corner>.spef."""
+def spef(odb, corner, rc, out, top=None):
+    """OpenRCX at one RC corner -> out/<top>.<corner>.spef (top: default the block's)."""
     out.mkdir(parents=True, exist_ok=True)
-    spef_path = out / f"{block.TOP}.{corner}.spef"
+    spef_path = out / f"{top or block.TOP}.{corner}.spef"
     spef_path.unlink(missing_ok=True)
     env = {"RCX_ODB": str(odb), "RCX_CORNER": corner, "RCX_RULES": str(rc_rule_file(rc)),
            "RCX_SPEF": str(spef_path)}
@@ -140,13 +142,18 @@ def spef(odb, corner, rc, out):
     return spef_path
 
 
-def run_corner(corner, libs, spef_path, netlist, report, out):
-    """OpenSTA at one corner. Returns the parsed summary."""
+def run_corner(corner, libs, spef_path, netlist, report, out, top=None, sdc=None, derate=None,
+               from_ports=True):
+    """OpenSTA at one corner. Returns the parsed summary. top, sdc, derate: default the
+    block's top, SDC and DERATE; from_ports: also the worst path from each input port
+    (the block's), which the worst path must be among. 'drv': the design-rule checks
+    (slew, capacitance, fanout), each {'violations', 'slack', 'limit'}."""
     if not libs:
         raise SystemExit(f"sta: no Liberty file for corner {corner}")
+    sdc = Path(sdc) if sdc else SDC
     env = {"STA_LIBS": " ".join(str(p) for p in libs), "STA_NETLIST": str(netlist),
-           "STA_TOP": block.TOP, "STA_SDC": str(SDC), "STA_DERATE": str(DERATE),
-           "STA_SPEF": str(spef_path), "STA_REPORT": str(report)}
+           "STA_TOP": top or block.TOP, "STA_SDC": str(sdc), "STA_DERATE": str(derate or DERATE),
+           "STA_SPEF": str(spef_path), "STA_REPORT": str(report), "STA_FROM_PORTS": "1" if from_ports else "0"}
     report.parent.mkdir(parents=True, exist_ok=True)
     report.unlink(missing_ok=True)
     log = block.run(["sta", "-no_init", "-exit", block.BLOCK_DIR / "sta.tcl"], out, out / "sta.log",
@@ -178,10 +185,10 @@ def run_corner(corner, libs, spef_path, netlist, report, out):
     if not {"max", "min"} <= set(paths_):
         raise SystemExit(f"sta: {corner}: no worst paths reported (see {out / 'sta.log'})")
     starts = {k.split(":", 1)[1] for k in paths_ if k.startswith("from:")}
-    if paths_["max"]["startpoint"] not in starts:
+    if from_ports and paths_["max"]["startpoint"] not in starts:
         raise SystemExit(f"sta: {corner}: no path reported from each input port (see {out / 'sta.log'})")
-    want = sdc_clock_name()
-    if clocks.get(want) is None or abs(clocks[want] - sdc_value("create_clock")) > 1e-9:
+    want = sdc_clock_name(sdc)
+    if clocks.get(want) is None or abs(clocks[want] - sdc_value("create_clock", sdc)) > 1e-9:
         raise SystemExit(f"sta: {corner}: clock {want} with the SDC's period is missing: {clocks}")
     unannotated = []
     m = re.search(r"Found \d+ unannotated drivers\.\n((?:\s+\S+\n)*)", log)
@@ -189,7 +196,11 @@ def run_corner(corner, libs, spef_path, netlist, report, out):
         unannotated = m.group(1).split()
     if not report.is_file():
         raise SystemExit(f"sta: {corner}: no report written")
-    return {"paths": paths_, "clocks": clocks, "unannotated_drivers": unannotated,
+    drv = {m.group(1): {"violations": int(m.group(2)), "slack": float(m.group(3)), "limit": float(m.group(4))}
+           for m in re.finditer(r"^STA_DRV:\s*(slew|capacitance|fanout)\s+(\d+)\s+(\S+)\s+(\S+)\s*$", log, re.M)}
+    if set(drv) != {"slew", "capacitance", "fanout"}:
+        raise SystemExit(f"sta: {corner}: no design-rule check counts (see {out / 'sta.log'})")
+    return {"paths": paths_, "clocks": clocks, "unannotated_drivers": unannotated, "drv": drv,
             "liberty_files": [str(p) for p in libs], "spef": str(spef_path), "report": str(report),
             "warnings": sorted({ln.strip() for ln in log.splitlines() if ln.startswith("Warning")})}
 
