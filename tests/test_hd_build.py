@@ -63,9 +63,16 @@ def test_powered_netlist_has_power_pins_on_every_instance(fin):
     insts = re.findall(r"^\s*(sky130_fd_sc_hd__\w+)\s+(\S+)\s*\((.*?)\);", text, re.M | re.S)
     assert insts
     assert any("tapvpwrvgnd" in c or "fill" in c for c, _, _ in insts), "physical cells are missing"
+    lef = hdbuild.platform_lefs()[1].read_text()
+    supply = {}
     for cell, name, conns in insts:
+        if cell not in supply:   # the cell's USE POWER / USE GROUND pins, from its LEF
+            supply[cell] = {p for p, _, u in block.lef_pins(lef, cell) if u in ("POWER", "GROUND")}
+            assert supply[cell], cell
         pins = set(re.findall(r"\.(\w+)\s*\(", conns))
-        assert {"VPWR", "VGND", "VPB", "VNB"} <= pins, (cell, name, pins)
+        assert supply[cell] <= pins, (cell, name, pins)
+        if not hdbuild.PHYSICAL.search(cell):
+            assert {"VPWR", "VGND", "VPB", "VNB"} <= pins, (cell, name, pins)
     assert re.search(r"^\s*inout\s+VPWR\s*;", text, re.M) and re.search(r"^\s*inout\s+VGND\s*;", text, re.M)
     nopwr = (fin / "pl_bshift8.nopwr.v").read_text()
     assert "VPWR" not in nopwr and "VNB" not in nopwr
@@ -123,7 +130,13 @@ def test_setup_and_hold_met_on_the_spef(hd, fin, corner):
         assert _named(p["startpoint"], insts, ports), p
         assert _named(p["endpoint"], insts, ports), p
         assert p["arrival_ns"] >= p["start_arrival_ns"]
-    assert c["unannotated_drivers"] == []
+    # every driven net has its parasitics; an output pin without a net (CTS's dummy
+    # clock loads) is the only driver that may have none
+    text = (fin / "pl_bshift8.nopwr.v").read_text()
+    for drv in c["unannotated_drivers"]:
+        inst, pin = drv.rsplit("/", 1)
+        m = re.search(rf"^\s*sky130_fd_sc_hd__\w+\s+{re.escape(inst)}\s*\((.*?)\);", text, re.M | re.S)
+        assert m and not re.search(rf"\.{pin}\s*\(\s*\S", m.group(1)), f"{drv} drives a net without parasitics"
     assert Path(c["spef"]).is_file() and Path(c["spef"]).stat().st_size > 0
 
 
@@ -181,7 +194,7 @@ def test_sdc_and_derates_are_the_projects_files(hd):
     out = hdbuild.run_folder()
     assert (out / "pl_bshift8.sdc").read_bytes() == want
     # ORFS's synthesis copies the SDC it read unchanged: the same bytes
-    assert (out / "results" / "sky130hd" / "pl_bshift8" / "base" / "1_synth.sdc").read_bytes() == want
+    assert (out / "results" / "sky130hd" / "pl_bshift8" / "base" / "1_2_yosys.sdc").read_bytes() == want
     assert hd["sdc_sources"] == ["flow/signoff/plankstack.sdc", "flow/signoff/derate.tcl"]
     # the clock the STA saw is the SDC's
     for corner in ("tt", "ss", "ff"):

@@ -36,6 +36,21 @@ export ABC_AREA         = 1
 # dont-use list is kept (+=).
 export DONT_USE_CELLS += sky130_fd_sc_hd__dlygate* sky130_fd_sc_hd__dlymetal*
 
+# Timing at ss (5 ns, 1.6 V, 100 C; the worst path runs from the DIR register through the
+# shifter and the parity tree to P) is met only with these three, measured (sign-off
+# slack at ss: -0.245 ns with ORFS's defaults, +0.021 ns with them):
+# - no port buffers (ORFS puts a buffer behind every input and before every output; the
+#   outputs' 10 fF load needs none, and each cost 0.2 ns at ss on the path to P);
+# - one clock buffer level of clkbuf_16 for the 12 registers (ORFS's default tree has
+#   two levels of clkbuf_4: 0.5 ns of clock insertion at ss, all of it lost on the
+#   register-to-output paths);
+# - repair_timing aims 0.3 ns past zero (SETUP_SLACK_MARGIN; a stricter target, not a
+#   relaxed check) so the placement-stage repair leaves room for the routed parasitics.
+export DONT_BUFFER_PORTS  = 1
+export CTS_BUF_LIST       = sky130_fd_sc_hd__clkbuf_16
+export CTS_CLUSTER_SIZE   = 20
+export SETUP_SLACK_MARGIN = 0.3
+
 # Repeatable: fixed detailed-route seed, and the threads plankstack.hdbuild gives
 # (PLANKSTACK_JOBS, NUM_CORES on the command line; 2 by default).
 export OR_SEED          = 1

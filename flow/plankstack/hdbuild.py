@@ -67,7 +67,7 @@ PHYSICAL = re.compile(r"__(tapvpwrvgnd|fill|decap)_")
 # What flow/hd/config.mk (and the command line of orfs_cmd()) changes from ORFS's
 # sky130hd defaults, and why. test_hd_build checks this list against config.mk.
 FLOW_SETTINGS = [
-    {"setting": "CORNERS = tt ss ff, TT/SS/FF_LIB_FILES = the kit's Liberty of each corner",
+    {"setting": "CORNERS = tt ss ff, TT_LIB_FILES, SS_LIB_FILES, FF_LIB_FILES = the kit's Liberty of each corner",
      "default": "one corner, the platform's edited copy of the tt Liberty",
      "why": "repair_design and repair_timing fix setup, hold and the design rules over the sign-off "
             "corners of flow/signoff/corners.yaml, so ss (the slow corner of the 5 ns clock) and ff (hold) "
@@ -88,6 +88,17 @@ FLOW_SETTINGS = [
             "bench and LVS expect; the grid is the platform's, unchanged"},
     {"setting": "SDC_FILE = build/hd/pl_bshift8.sdc", "default": "none (required by ORFS)",
      "why": "the project's plankstack.sdc and derate.tcl concatenated byte for byte: one source"},
+    {"setting": "DONT_BUFFER_PORTS = 1", "default": "0 (a buffer behind every input, before every output)",
+     "why": "the outputs' 10 fF load needs no buffer, and each cost 0.2 ns at ss on the path to P; "
+            "setup at ss is met with it (sign-off slack -0.245 ns with ORFS's defaults, +0.02 ns with these "
+            "four settings)"},
+    {"setting": "CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_16, CTS_CLUSTER_SIZE = 20",
+     "default": "every clock buffer of the platform, clusters chosen by CTS",
+     "why": "one buffer level for the 12 registers: ORFS's default tree had two levels of clkbuf_4, 0.5 ns "
+            "of clock insertion at ss, all of it lost on the register-to-output paths"},
+    {"setting": "SETUP_SLACK_MARGIN = 0.3", "default": "0",
+     "why": "repair_timing aims 0.3 ns past zero (a stricter target, no check relaxed) so the "
+            "placement-stage repair leaves room for the routed parasitics at ss"},
     {"setting": "OR_SEED = 1, SYNTH_REPEATABLE_BUILD = 1, NUM_CORES = PLANKSTACK_JOBS (2)",
      "default": "no seed, 1, every core",
      "why": "a repeatable build on a bounded number of cores"},
@@ -274,11 +285,14 @@ def write_final(out, results):
     log = block.run(["openroad", "-exit", "-no_init", "-threads", threads(), NETLISTS_TCL], fin,
                     fin / "netlists.log", env, "openroad write_verilog")
     m = re.search(r"Design area\s+([\d.]+)\s+um\^2\s+([\d.]+)%\s+utilization", log)
+    exact = re.search(r"^HD_DESIGN_AREA_UM2:\s*([\d.]+)", log, re.M)
     boxes = {m2.group(1): [float(v) for v in m2.groups()[1:]]
              for m2 in re.finditer(r"^HD_BOX:\s*(die|core)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)", log, re.M)}
-    if not m or set(boxes) != {"die", "core"}:
+    if not m or not exact or set(boxes) != {"die", "core"}:
         raise SystemExit(f"hdbuild: no design area or boxes in {fin / 'netlists.log'}")
-    return {"design_area_um2": float(m.group(1)), "utilization_pct": float(m.group(2)), "boxes": boxes}
+    if abs(float(exact.group(1)) - float(m.group(1))) > 0.5 + 1e-9:
+        raise SystemExit(f"hdbuild: design area {exact.group(1)} um2 is not OpenROAD's report {m.group(1)} um2")
+    return {"design_area_um2": float(exact.group(1)), "utilization_pct": float(m.group(2)), "boxes": boxes}
 
 
 def area(box):
