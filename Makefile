@@ -31,7 +31,7 @@ module_reports  := datasheet    # reports/<cell>.md beside the kit's cell
 module_pair     := pair         # the pulser and latch pair against CLK beside the kit's latch and flop
 VIEWS := gds drc xor ext lvs func lefcheck lib specify bench block sta reports pair
 
-.PHONY: all deps kit rulecheck plgen cells $(VIEWS) test test-plgen route-bench update-lef update-lib update-reports update-pair update-vectors clean
+.PHONY: all deps kit rulecheck plgen cells $(VIEWS) sleepleak test test-plgen route-bench update-lef update-lib update-reports update-pair update-vectors clean
 
 all: cells $(VIEWS)
 
@@ -73,6 +73,13 @@ $(VIEWS): cells
 lvs func pair: ext
 lefcheck: gds
 sta: block
+
+# --- the sleep-leakage bench of pl_bshift8 (plankstack.sleepleak): 256 parked states at
+# tt, ss, ff, the kit Liberty's figure beside, into build/sleepleak/summary.json.
+# It will depend on the hd build (`hd`, build/hd/final/pl_bshift8.v); until that target
+# exists it benches our own Yosys netlist (--synth) when the routed one is not there.
+sleepleak: kit
+	@$(PYTHON) -m plankstack.sleepleak $(if $(wildcard $(BUILD)/hd/final/pl_bshift8.v),,--synth)
 
 # --- committed views change only through these targets, never silently --------------
 update-lef: cells

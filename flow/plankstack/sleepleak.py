@@ -13,19 +13,30 @@ its SET_B or RESET_B (both active low) on the net it had. Dq[i] is found by trac
 flop's D pin back through buffers to port D[i]; the substitution is checked against a
 real re-synthesis at PARK 00, ff and b2 (tests/test_sleepleak.py).
 
-The bench (bench_group): many states in one ngspice deck, each its own copy of the
-whole circuit (nets prefixed) on its own supply, return and input sources, one .op for
-all. Leakage of a state = VDD x the current its copy returns through its ground pins
-(VGND, VNB, on a 0 V source), the project's convention (plankstack.tools: gmin
-LEAKAGE_GMIN, LEAKAGE_OPTIONS; a run whose operating point was not reached by Newton
-iteration is refused); the current its supply and input sources deliver must equal it
+The bench (bench, switched_deck): one copy of the circuit per ngspice session, every
+state an operating point of its own, the states changed by `alter` between them. Each
+Dq flop is in the circuit as both its set and its reset flop, each returning through a
+0 V source of its own, each output joined to the Dq net by a switch (a resistor of
+R_ON or R_OFF); state v closes the set flop's switches where bit i of v is 1, the
+reset flop's elsewhere, and counts the return of the flops it closes (the other hangs
+on its open switch, its output floating, its current not counted): electrically the
+build with PARK = v. (Many states as copies of the circuit in one deck, each on its own
+sources with one .op, was far slower: 8 copies took 111 s where one took 5.5 s, the
+subcircuit expansion and the Newton iterations growing faster than the circuit; a
+session per state spends 5 s of its 5.5 s loading.) Leakage of a state = VDD x the
+current the circuit returns through its ground pins (VGND, VNB, on 0 V sources), the
+project's convention (plankstack.tools: gmin LEAKAGE_GMIN, LEAKAGE_OPTIONS; a run whose
+operating point was not reached by Newton iteration is refused); the current the supply
+and input sources deliver must equal the current every ground source returns
 (plankstack.leakbench.KCL_RELATIVE or KCL_FLOOR_A). Every net's voltage at the operating
-point must be its logic value (within SETTLED x VDD) as the evaluator (below) gives it,
-and the Dq read from the Dq flops' Q must be the state asked; else the run is refused.
-STATES_PER_DECK copies per deck (memory bounded), the decks spread over tools.jobs()
-sessions of one thread each. Each deck's result is cached under build/sleepleak/cache/
-by the sha256 of its inputs (the deck's text, which holds the cells' subcircuits, the
-model library's text and this code), so a re-run with unchanged inputs is immediate.
+point must be its logic value (within SETTLED x VDD) as the evaluator (below) gives it
+for the build with PARK = v, and the Dq read from the Dq flops' Q must be v; else the run
+is refused. The states are split evenly over tools.jobs() sessions of one thread each, at
+most STATES_PER_DECK in one. Each session's result is cached under
+build/sleepleak/cache/ by the sha256 of its inputs (the deck's text, which holds the
+cells' subcircuits, the model library's text and this code), so a re-run with unchanged
+inputs is immediate. plain() simulates a netlist as it is (no switch), the reference the
+switched bench is held to (a re-synthesis at PARK = v, tests/test_sleepleak.py).
 
 Beside it, for reference only, the kit's Liberty leakage of the same states: the sum
 over instances of the cell's leakage_power whose `when` holds in the state, the cell's
@@ -40,8 +51,9 @@ evaluator. It agrees with the bench within CHECK_RELATIVE per state (see there w
 
 The kit's models have a bad point at ss (kit_liberty.md): sky130_fd_pr__pfet_01v8_hvt with
 W = 0.42 um and L = 0.45 to 0.5 um leaks microamps at 100 C. bad_point_devices() lists the
-build's cells whose SPICE has such a device; where there are any, the summary gives every
-corner's figures also without those instances.
+build's cells whose SPICE has such a device; where there are any, those instances return
+through a 0 V source of their own, and the summary gives every corner's figures also
+without their current (the same operating points).
 
 Run: PYTHONPATH=flow python3 -m plankstack.sleepleak [--netlist N] [--spice S]
      [--corner tt ...] [--states N] [--synth]
@@ -53,10 +65,9 @@ import json
 import os
 import random
 import re
-import shutil
 import sys
 import time
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field  # noqa: F401
 from pathlib import Path
 
 from . import kit, leakbench, paths, signoff, tools
@@ -79,17 +90,22 @@ PARK_SWAP = {"dfrtp": ("dfstp", "RESET_B", "SET_B"), "dfstp": ("dfrtp", "SET_B",
              "dfrbp": ("dfsbp", "RESET_B", "SET_B"), "dfsbp": ("dfrbp", "SET_B", "RESET_B")}
 # The independent check: bench and cell sum agree per state within this. Both are the same
 # devices at the same bias (every net at a rail: a cell's output is held by an on device
-# against femtoamps of leakage, microvolts off its rail), so they differ only by the
+# against picoamps of leakage, microvolts off its rail), so they differ only by the
 # currents a cell draws through its input pins, which the cell sum's input sources supply
-# and the bench's driving cells return (gate and junction currents of the gate, orders
-# below the channel's), and by the solver's tolerances (reltol 1e-3 on each copy's sum).
-# Measured: tests/test_sleepleak.py. A factor of 2 and a dropped instance that carries
-# more than this share of the state's leakage exceed it.
-CHECK_RELATIVE = 0.01
-# gmin 1e-18 S (kit_liberty.md's, the issue's) against the project's 1e-21 S: the gmin
-# current, VDD x gmin across each junction, is 1e-18 A per node at 1e-18 S, against
-# picoamps per cell here; tests/test_sleepleak.py holds the two within this.
-GMIN_RELATIVE = 0.01
+# and the bench's driving cells return (junction and gate currents of a gate, orders
+# below the channel's), and by the solver's tolerances. Measured on the Yosys netlist at
+# tt, 24 states: 3.4e-7 at most. 0.1 % leaves that margin for the other corners and a
+# routed netlist; a factor of 2, a wrong state and a dropped instance that carries more
+# than 0.1 % of the state's leakage exceed it.
+CHECK_RELATIVE = 1e-3
+# The substitution (the switched bench at v) against a re-synthesis at PARK = v simulated
+# as it is (plain): the same cells in the same states, so the same figure to the solver's
+# tolerance (measured 3e-7 at PARK 00, tt).
+RESYNTH_RELATIVE = 1e-4
+# gmin 1e-18 S (kit_liberty.md's, the issue's) against the project's 1e-21 S at tt: the
+# gmin current, VDD x gmin across each junction, is about 1e-18 A per node at 1e-18 S,
+# against picoamps per cell here. Measured 3.6e-6 at most on 4 states; held within this.
+GMIN_RELATIVE = 1e-4
 # The kit's bad point (kit_liberty.md): pfet_01v8_hvt, W 0.42 um, L 0.45 to 0.5 um.
 BAD_POINT = {"model": "sky130_fd_pr__pfet_01v8_hvt", "w_um": 0.42, "l_um": (0.45, 0.50)}
 
@@ -1100,11 +1116,27 @@ def cell_sum(design, corner, states, out=None, nets=None):
         per_state[v] = keys
         for cell, ins in keys:
             need.setdefault(cell, set()).add(ins)
+    single = _single_cells(design, need, corner, out)
+    return {v: sum(single[c][ins] for c, ins in keys) for v, keys in per_state.items()}
+
+
+def instance_leakage(design, corner, net, out=None):
+    """{instance: nW} of net in its sleep state, each from its cell's single-cell deck (the
+    cell sum's, cached)."""
+    val = design.evaluate(net)
+    keys = {i.name: cell_state_key(design, i, val) for i in net.insts}
+    need = {}
+    for c, ins in keys.values():
+        need.setdefault(c, set()).add(ins)
+    single = _single_cells(design, need, corner, out)
+    return {n: single[c][ins] for n, (c, ins) in keys.items()}
+
+
+def _single_cells(design, need, corner, out):
     folder = run_folder(corner, "cellsum", out=out)
     with concurrent.futures.ThreadPoolExecutor(max_workers=tools.jobs()) as pool:
         futs = {c: pool.submit(_one_cell, design, c, sorted(ins), corner, folder, out) for c, ins in need.items()}
-        single = {c: f.result() for c, f in futs.items()}
-    return {v: sum(single[c][ins] for c, ins in keys) for v, keys in per_state.items()}
+        return {c: f.result() for c, f in futs.items()}
 
 
 def _one_cell(design, cell, input_states, corner, folder, out):

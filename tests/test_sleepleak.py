@@ -1,0 +1,184 @@
+"""The sleep-leakage bench (plankstack.sleepleak) on the hd build's routed netlist when it
+is there (build/hd/final/pl_bshift8.v), else on our own Yosys netlist (built here by
+sleepleak.synth): a fixed-seed sample of STATES states at tt (0x00, 0xff and the RTL's
+default PARK among them) held to the independent cell sum within CHECK_RELATIVE; gmin
+1e-18 S against the project's 1e-21 S; the switched substitution against a real
+re-synthesis at PARK 00, ff and b2; the bad-point detector; the kit Liberty's reference;
+and damaged cases that must fail (the bench's figure doubled, one instance dropped, a Dq
+flop switched the wrong way, a netlist in the wrong state)."""
+import collections
+import json
+import re
+
+import pytest
+
+from plankstack import sleepleak, tools
+
+STATES = 32                 # states of the sample (a count, fixed seed)
+DEFAULT_PARK = 0xB2         # the RTL's default
+GMIN_STATES = (0x00, 0xFF, DEFAULT_PARK, 0x5A)
+RESYNTH_PARKS = (0x00, 0xFF, DEFAULT_PARK)
+
+
+@pytest.fixture(scope="module")
+def netlist():
+    return sleepleak.netlist_for_tests()
+
+
+@pytest.fixture(scope="module")
+def design(netlist):
+    return sleepleak.Design(netlist)
+
+
+@pytest.fixture(scope="module")
+def states():
+    return sleepleak.sample_states(STATES, always=(0x00, 0xFF, DEFAULT_PARK))
+
+
+@pytest.fixture(scope="module")
+def summary(netlist, states):
+    return sleepleak.sweep(netlist, ["tt"], states)
+
+
+@pytest.fixture(scope="module")
+def cellsum(design, states):
+    return sleepleak.cell_sum(design, "tt", states)
+
+
+def _bench_nw(summary):
+    return {int(k, 16): s["nw"] for k, s in summary["corners"]["tt"]["states"].items()}
+
+
+def test_the_sample(states):
+    assert len(states) == STATES and {0x00, 0xFF, DEFAULT_PARK} <= set(states)
+    assert states == sleepleak.sample_states(STATES, always=(0x00, 0xFF, DEFAULT_PARK))
+
+
+def test_summary_and_kit_liberty_reference(summary, states):
+    c = summary["corners"]["tt"]
+    assert sorted(int(k, 16) for k in c["states"]) == states
+    per = _bench_nw(summary)
+    assert all(v > 0 for v in per.values())
+    assert c["min"]["nw"] == min(per.values()) and c["max"]["nw"] == max(per.values())
+    assert per[int(c["min"]["park"], 16)] == c["min"]["nw"]
+    assert c["min"]["nw"] <= c["mean_nw"] <= c["max"]["nw"]
+    assert abs(c["mean_nw"] - sum(per.values()) / len(per)) < 1e-12
+    lib = {int(k, 16): s["liberty_nw"] for k, s in c["states"].items()}
+    assert all(v > 0 for v in lib.values())
+    assert 0 < c["liberty"]["min"]["nw"] <= c["liberty"]["mean_nw"] <= c["liberty"]["max"]["nw"]
+    written = json.loads((sleepleak.run_folder() / "summary.json").read_text())
+    assert written["corners"]["tt"]["states"] == json.loads(json.dumps(c["states"]))
+    assert summary["bad_point"]["cells"] == []
+
+
+def test_bench_against_the_cell_sum(summary, cellsum):
+    got = sleepleak.check(_bench_nw(summary), cellsum)
+    print(f"bench against cell sum: worst {got.worst:.3g} (tolerance {sleepleak.CHECK_RELATIVE:g})")
+    assert got.ok, "\n".join(got.lines)
+    assert got.worst <= sleepleak.CHECK_RELATIVE
+
+
+def test_damaged_doubled_fails(summary, cellsum):
+    doubled = {v: 2 * nw for v, nw in _bench_nw(summary).items()}
+    got = sleepleak.check(doubled, cellsum)
+    assert not got.ok and len(got.lines) == len(cellsum)
+
+
+def test_damaged_instance_dropped_fails(design, cellsum, tmp_path):
+    """The netlist without the instance that leaks most of those whose outputs nothing
+    reads (an output port's driver): the bench on it against the cell sum of the whole."""
+    v = DEFAULT_PARK
+    per_inst = sleepleak.instance_leakage(design, "tt", design.parked(v))
+    read = {n for i in design.net.insts for p, n in i.pins.items()
+            if design.pin_dir(i.cell, p) == "input"}
+    leaves = [i for i in design.net.insts if i.name not in design.dq and not any(
+        n in read for p, n in i.pins.items() if design.pin_dir(i.cell, p) == "output")
+        and any(design.pin_dir(i.cell, p) == "output" for p in i.pins)]
+    drop = max(leaves, key=lambda i: per_inst[i.name])
+    assert per_inst[drop.name] / cellsum[v] > sleepleak.CHECK_RELATIVE
+    damaged = sleepleak.write_netlist(design.net.copy([i for i in design.net.insts if i is not drop]),
+                                      tmp_path / "dropped.v")
+    dd = sleepleak.Design(damaged)
+    assert len(dd.net.insts) == len(design.net.insts) - 1
+    got_b = sleepleak.bench(dd, "tt", [v])
+    got = sleepleak.check({v: got_b[v]["nw"]}, {v: cellsum[v]})
+    assert not got.ok, f"dropping {drop.name} ({drop.cell}) went unnoticed"
+
+
+def test_damaged_dq_flop_switched_wrong_fails(design):
+    """State b2 with Dq[0]'s flop switched the other way: the circuit holds b3, refused."""
+    wrong = lambda v, bit: ("set" if (v >> bit) & 1 else "reset") if bit else "set"  # noqa: E731
+    with pytest.raises(RuntimeError, match=r"logic value|read Dq"):
+        sleepleak.bench(design, "tt", [DEFAULT_PARK], choose=wrong)
+
+
+def test_damaged_wrong_state_fails(design, cellsum):
+    """A netlist left unsubstituted (the build as it is, Dq = its own PARK) given for state
+    0x00: the Dq it holds is not the state, and the check says so."""
+    if design.dq_value(design.evaluate(design.net)) == 0x00:
+        pytest.fail("the build's own PARK is 00: pick another state for this case")
+    got_p = sleepleak.plain(design, {"00": design.net}, "tt", tag="damaged")["00"]
+    got = sleepleak.check({0: got_p["nw"]}, {0: cellsum[0]}, {0: got_p["dq_read"]})
+    assert not got.ok and any("holds Dq" in line for line in got.lines)
+
+
+def test_gmin_1e18_against_1e21(design):
+    ours = sleepleak.bench(design, "tt", GMIN_STATES)
+    kits = sleepleak.bench(design, "tt", GMIN_STATES, gmin=1e-18)
+    for v in GMIN_STATES:
+        dev = abs(kits[v]["nw"] / ours[v]["nw"] - 1)
+        print(f"gmin 1e-18 against 1e-21, state {v:02x}: {dev:.3g}")
+        assert dev <= sleepleak.GMIN_RELATIVE
+
+
+def test_substitution_against_resynthesis():
+    """Our own netlist (default PARK) switched to v against Yosys's netlist built with
+    PARK = v, simulated as it is: the same cells and the same figure."""
+    own = sleepleak.Design(sleepleak.synth())
+    sw = sleepleak.bench(own, "tt", RESYNTH_PARKS)
+    for v in RESYNTH_PARKS:
+        re_net = sleepleak.Design(sleepleak.synth(park=v))
+        assert collections.Counter(i.cell for i in re_net.net.insts) == \
+            collections.Counter(i.cell for i in own.parked(v).insts)
+        got = sleepleak.plain(re_net, {f"{v:02x}": re_net.net}, "tt", tag=f"resynth{v:02x}")[f"{v:02x}"]
+        assert got["dq_read"] == v
+        dev = abs(sw[v]["nw"] / got["nw"] - 1)
+        print(f"switched against re-synthesis, PARK {v:02x}: {dev:.3g}")
+        assert dev <= sleepleak.RESYNTH_RELATIVE
+
+
+def test_bad_point_detector(design, tmp_path):
+    spice = sleepleak.default_spice()
+    kit_cells = sleepleak.read_spice(spice, {"sky130_fd_sc_hd__dlygate4sd3_1", "sky130_fd_sc_hd__inv_1"})
+    found = sleepleak.bad_point_devices({"sky130_fd_sc_hd__dlygate4sd3_1": kit_cells["sky130_fd_sc_hd__dlygate4sd3_1"]})
+    assert found and all("pfet_01v8_hvt" in d for _, d in found)
+    # a copy of inv_1 with its PMOS made 0.42 / 0.45 um
+    inv = kit_cells["sky130_fd_sc_hd__inv_1"]
+    assert sleepleak.bad_point_devices({"inv": inv}) == []
+    text = "\n".join(inv.lines).replace("sky130_fd_sc_hd__inv_1", "inv_bad")
+    text = re.sub(r"(pfet_01v8_hvt w=)\S+ l=\S+", r"\g<1>420000u l=450000u", text)
+    (tmp_path / "bad.spice").write_text(text + "\n")
+    found = sleepleak.bad_point_devices(sleepleak.read_spice(tmp_path / "bad.spice"))
+    assert [c for c, _ in found] == ["inv_bad"]
+    assert design.bad == []
+
+
+def test_bad_point_figure_with_and_without(design, tmp_path):
+    """The build with one kit dlygate4sd3_1 added (input on SLEEP, output read by nothing):
+    at ss its bad-point PMOS leaks; the summary gives the figure with and without it."""
+    net = design.net.copy()
+    pins = {"A": "SLEEP", "X": "dly_x", "VPWR": design.supply, "VPB": design.supply,
+            "VGND": design.ground, "VNB": design.ground}
+    net.insts.append(sleepleak.Inst("dly_bad", "sky130_fd_sc_hd__dlygate4sd3_1", pins))
+    path = sleepleak.write_netlist(net, tmp_path / "with_dlygate.v")
+    s = sleepleak.sweep(path, ["ss"], [0x00, DEFAULT_PARK], out=tmp_path / "out")
+    assert s["bad_point"]["cells"] == ["sky130_fd_sc_hd__dlygate4sd3_1"]
+    assert s["bad_point"]["instances"] == ["dly_bad"]
+    c = s["corners"]["ss"]
+    w = c["without_bad_point"]
+    plain = sleepleak.sweep(design.path, ["ss"], [0x00, DEFAULT_PARK], out=tmp_path / "out")["corners"]["ss"]
+    for k in ("00", f"{DEFAULT_PARK:02x}"):
+        print(f"ss {k}: with {c['states'][k]['nw']:.4g} nW, without {w['states'][k]:.4g} nW, "
+              f"build alone {plain['states'][k]['nw']:.4g} nW")
+        assert c["states"][k]["nw"] > 10 * w["states"][k]
+        assert abs(w["states"][k] / plain["states"][k]["nw"] - 1) <= sleepleak.CHECK_RELATIVE
