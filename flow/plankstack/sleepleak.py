@@ -1062,7 +1062,9 @@ def bench(design, corner, states, out=None, gmin=None, tag=None, choose=None):
     suffix = "" if gmin is None else f"_gmin{gmin:g}"
     results = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=tools.jobs()) as pool:
-        futs = [pool.submit(run_switched, design, g, corner, folder, f"deck{gi}{suffix}", out, gmin, choose)
+        # a folder per session: tools.ngspice writes the model library and .spiceinit beside
+        # each deck, and a session must not read them while another rewrites them
+        futs = [pool.submit(run_switched, design, g, corner, folder / f"deck{gi}{suffix}", "deck", out, gmin, choose)
                 for gi, g in enumerate(groups)]
         for f in futs:
             results.update(f.result())
@@ -1081,7 +1083,7 @@ def plain(design, netlists, corner, out=None, gmin=None, tag="plain"):
     reference the switched bench is held to (a re-synthesis at PARK = v)."""
     folder = run_folder(corner, tag, out=out)
     with concurrent.futures.ThreadPoolExecutor(max_workers=tools.jobs()) as pool:
-        futs = [pool.submit(run_deck, design, [(label, net)], corner, folder, f"plain_{label}", out, gmin)
+        futs = [pool.submit(run_deck, design, [(label, net)], corner, folder / f"plain_{label}", "plain", out, gmin)
                 for label, net in netlists.items()]
         res = {}
         for f in futs:
@@ -1166,6 +1168,7 @@ def _one_cell(design, cell, input_states, corner, folder, out):
         kept = json.loads(cache.read_text())["cells"]
         return {tuple(tuple(x) for x in st): nw for st, nw in kept}
     name = re.sub(r"^sky130_fd_sc_hd__", "", cell)
+    folder = Path(folder) / name          # a folder per session (see bench)
     log = tools.ngspice(text, folder, name)
     gave_up = tools.op_gave_up(log)
     if gave_up:
