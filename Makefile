@@ -31,9 +31,9 @@ module_reports  := datasheet    # reports/<cell>.md beside the kit's cell
 module_pair     := pair         # the pulser and latch pair against CLK beside the kit's latch and flop
 VIEWS := gds drc xor ext lvs func lefcheck lib specify bench block sta reports pair
 
-.PHONY: all deps kit rulecheck plgen cells $(VIEWS) test test-plgen route-bench update-lef update-lib update-reports update-pair update-vectors rtl update-rtl-vectors hd clean
+.PHONY: all deps kit rulecheck plgen cells $(VIEWS) test test-plgen route-bench update-lef update-lib update-reports update-pair update-vectors rtl update-rtl-vectors hd sleepleak hd-report update-hd-report clean
 
-all: cells $(VIEWS)
+all: cells $(VIEWS) rtl hd-report
 
 deps:
 	@bash flow/install_deps.sh
@@ -90,6 +90,10 @@ update-reports: cells
 update-pair: ext
 	@$(PYTHON) -m plankstack.pair --update --no-index
 
+# reports/pl_bshift8_hd.md, the hd baseline (plankstack.hdreport)
+update-hd-report: sleepleak
+	@$(PYTHON) -m plankstack.hdreport --update
+
 # the function check's vectors, tests/cases/funcsim/<cell>.vec, from plankstack.funcsim's generator
 update-vectors: cells
 	@$(PYTHON) -m plankstack.funcsim --write-vectors
@@ -106,6 +110,16 @@ update-rtl-vectors: kit
 # the project's sign-off (plankstack.hdbuild); run folder build/hd
 hd: kit
 	@$(PYTHON) -m plankstack.hdbuild
+
+# the sleep-leakage bench (plankstack.sleepleak) on the hd build's routed netlist: the
+# 256 parked states at tt, ss and ff, the kit Liberty's figure beside; build/sleepleak
+sleepleak: hd
+	@$(PYTHON) -m plankstack.sleepleak
+
+# reports/pl_bshift8_hd.md regenerated into build/hd/report and held to the committed one
+# (plankstack.hdreport: areas exactly, paths and leakage within 1 %)
+hd-report: sleepleak
+	@$(PYTHON) -m plankstack.hdreport
 
 # --- tests: plgen's unit tests, then every sign-off test, in the CI order -------------
 # (tests/conftest.py ci_stage): the central cells and the routed block, then the

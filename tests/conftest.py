@@ -84,6 +84,15 @@ def root():
 
 
 @pytest.fixture(scope="session")
+def hd():
+    """pl_bshift8 built on sky130_fd_sc_hd and signed off (plankstack.hdbuild), once per
+    session for tests/test_hd_build.py and tests/test_hd_report.py: the whole ORFS flow
+    runs every session, so nothing stale can pass."""
+    from plankstack import hdbuild
+    return hdbuild.build()
+
+
+@pytest.fixture(scope="session")
 def cells_built():
     """The generator built and every cell drawn into build/cells (idempotent)."""
     r = subprocess.run(["make", "-s", "cells"], cwd=ROOT, capture_output=True, text=True)

@@ -34,12 +34,6 @@ EPS = 1e-6
 
 
 @pytest.fixture(scope="session")
-def hd():
-    # The whole ORFS flow and the sign-off run every session: nothing stale can pass.
-    return hdbuild.build()
-
-
-@pytest.fixture(scope="session")
 def fin(hd):
     return hdbuild.final_dir()
 
