@@ -92,6 +92,21 @@ def hd():
     return hdbuild.build()
 
 
+# The sleep-leakage sweep the tests make (its own run folder and cache: a full `make
+# sleepleak` summary in build/sleepleak is left as it is).
+HD_LEAK_OUT = ROOT / "build" / "sleepleak" / "tests"
+
+
+@pytest.fixture(scope="session")
+def hd_leak(hd):
+    """The sleep-leakage bench on the hd build's routed netlist: the states CI
+    re-simulates (plankstack.hdreport.ci_states) at its corners (CI_CORNERS), the summary
+    of sleepleak.sweep; for tests/test_sleepleak.py and tests/test_hd_report.py."""
+    from plankstack import hdbuild, hdreport, sleepleak
+    return sleepleak.sweep(hdbuild.final_dir() / f"{hdbuild.TOP}.v", list(hdreport.CI_CORNERS),
+                           states=hdreport.ci_states(), out=HD_LEAK_OUT)
+
+
 @pytest.fixture(scope="session")
 def cells_built():
     """The generator built and every cell drawn into build/cells (idempotent)."""

@@ -1,28 +1,31 @@
-"""The sleep-leakage bench (plankstack.sleepleak) on the hd build's routed netlist when it
-is there (build/hd/final/pl_bshift8.v), else on our own Yosys netlist (built here by
-sleepleak.synth): a fixed-seed sample of STATES states at tt (0x00, 0xff and the RTL's
-default PARK among them) held to the independent cell sum within CHECK_RELATIVE; gmin
-1e-18 S against the project's 1e-21 S; the switched substitution against a real
-re-synthesis at PARK 00, ff and b2; the bad-point detector; the kit Liberty's reference;
-and damaged cases that must fail (the bench's figure doubled, one instance dropped, a Dq
-flop switched the wrong way, a netlist in the wrong state)."""
+"""The sleep-leakage bench (plankstack.sleepleak) on the hd build's routed netlist
+(conftest's hd fixture, build/hd/final/pl_bshift8.v): the states CI re-simulates
+(hdreport.ci_states: a count drawn with a fixed seed, 0x00, 0xff and the RTL's PARK among
+them) at its corner (conftest's hd_leak, shared with tests/test_hd_report.py), the kit
+Liberty's reference beside, held to the independent cell sum within CHECK_RELATIVE; gmin 1e-18 S against
+the project's 1e-21 S; the switched substitution against a real re-synthesis at PARK 00,
+ff and the RTL's; the bad-point detector; and damaged cases that must fail (the bench's
+figure doubled, one instance dropped, a Dq flop switched the wrong way, a netlist in the
+wrong state)."""
 import collections
 import json
 import re
 
 import pytest
 
-from plankstack import sleepleak, tools
+from plankstack import bshift_model, hdbuild, hdreport, sleepleak, tools
 
-STATES = 32                 # states of the sample (a count, fixed seed)
-DEFAULT_PARK = 0xB2         # the RTL's default
+from conftest import HD_LEAK_OUT
+
+DEFAULT_PARK = bshift_model.rtl_park()
 GMIN_STATES = (0x00, 0xFF, DEFAULT_PARK, 0x5A)
 RESYNTH_PARKS = (0x00, 0xFF, DEFAULT_PARK)
+CORNER = hdreport.CI_CORNERS[0]
 
 
 @pytest.fixture(scope="module")
-def netlist():
-    return sleepleak.netlist_for_tests()
+def netlist(hd):
+    return hdbuild.final_dir() / f"{hdbuild.TOP}.v"
 
 
 @pytest.fixture(scope="module")
@@ -32,30 +35,31 @@ def design(netlist):
 
 @pytest.fixture(scope="module")
 def states():
-    return sleepleak.sample_states(STATES, always=(0x00, 0xFF, DEFAULT_PARK))
+    return hdreport.ci_states()
 
 
 @pytest.fixture(scope="module")
-def summary(netlist, states):
-    return sleepleak.sweep(netlist, ["tt"], states)
+def summary(hd_leak):
+    return hd_leak
 
 
 @pytest.fixture(scope="module")
 def cellsum(design, states):
-    return sleepleak.cell_sum(design, "tt", states)
+    return sleepleak.cell_sum(design, CORNER, states)
 
 
-def _bench_nw(summary):
-    return {int(k, 16): s["nw"] for k, s in summary["corners"]["tt"]["states"].items()}
+def _bench_nw(summary, states=None):
+    per = {int(k, 16): s["nw"] for k, s in summary["corners"][CORNER]["states"].items()}
+    return per if states is None else {v: per[v] for v in states}
 
 
 def test_the_sample(states):
-    assert len(states) == STATES and {0x00, 0xFF, DEFAULT_PARK} <= set(states)
-    assert states == sleepleak.sample_states(STATES, always=(0x00, 0xFF, DEFAULT_PARK))
+    assert len(states) == hdreport.CI_STATES and {0x00, 0xFF, DEFAULT_PARK} <= set(states)
+    assert states == hdreport.ci_states()
 
 
 def test_summary_and_kit_liberty_reference(summary, states):
-    c = summary["corners"]["tt"]
+    c = summary["corners"][CORNER]
     assert sorted(int(k, 16) for k in c["states"]) == states
     per = _bench_nw(summary)
     assert all(v > 0 for v in per.values())
@@ -66,20 +70,20 @@ def test_summary_and_kit_liberty_reference(summary, states):
     lib = {int(k, 16): s["liberty_nw"] for k, s in c["states"].items()}
     assert all(v > 0 for v in lib.values())
     assert 0 < c["liberty"]["min"]["nw"] <= c["liberty"]["mean_nw"] <= c["liberty"]["max"]["nw"]
-    written = json.loads((sleepleak.run_folder() / "summary.json").read_text())
-    assert written["corners"]["tt"]["states"] == json.loads(json.dumps(c["states"]))
+    written = json.loads((sleepleak.run_folder(out=HD_LEAK_OUT) / "summary.json").read_text())
+    assert written["corners"][CORNER]["states"] == json.loads(json.dumps(c["states"]))
     assert summary["bad_point"]["cells"] == []
 
 
-def test_bench_against_the_cell_sum(summary, cellsum):
-    got = sleepleak.check(_bench_nw(summary), cellsum)
+def test_bench_against_the_cell_sum(summary, states, cellsum):
+    got = sleepleak.check(_bench_nw(summary, states), cellsum)
     print(f"bench against cell sum: worst {got.worst:.3g} (tolerance {sleepleak.CHECK_RELATIVE:g})")
     assert got.ok, "\n".join(got.lines)
     assert got.worst <= sleepleak.CHECK_RELATIVE
 
 
-def test_damaged_doubled_fails(summary, cellsum):
-    doubled = {v: 2 * nw for v, nw in _bench_nw(summary).items()}
+def test_damaged_doubled_fails(summary, states, cellsum):
+    doubled = {v: 2 * nw for v, nw in _bench_nw(summary, states).items()}
     got = sleepleak.check(doubled, cellsum)
     assert not got.ok and len(got.lines) == len(cellsum)
 

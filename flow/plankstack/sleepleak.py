@@ -80,6 +80,16 @@ NSTATES = 256                  # every value of the 8-bit Dq
 DQ_PORT = "D"                  # Dq[i] is the flop whose D traces back to port D[i]
 INPUTS = {"SLEEP": 1}          # the sleep state; every other input port (CLK, D, SH, DIR) at 0
 DEFAULT_INPUT = 0
+# A whole block's operating point, on the project's leakage options (tools) with three
+# changes, measured on the routed hd build at tt: ngspice's default abstol (1e-12 A) let
+# Newton stop at points whose leakage differed by 1.8 % (state 00: 6.121e-10 A by dynamic
+# gmin stepping, 6.014e-10 A by spice3 gmin stepping), a current step as large as a
+# gate's leakage; at 1e-18 A every way gives the same figure to seven digits. noopiter
+# goes to gmin stepping without the first Newton from ngspice's initial guess, which did
+# not converge on state 00 (nor did source stepping: ngspice fell back to a transient
+# operating point, 55 uA) and took 20 s on the states it did. Ten gmin steps instead of
+# a hundred reach the same points (16 states: equal to the last digit) in half the time.
+BLOCK_OPTIONS = {"gminsteps": "10", "abstol": "1e-18", "noopiter": None}
 STATES_PER_DECK = 128          # operating points per ngspice session at most (the session holds one copy of the circuit)
 SETTLED = 0.10                 # a net's voltage within this fraction of VDD of its logic value
 POWER_PINS = ("VPWR", "VPB")   # of the cells: to the copy's supply
@@ -861,7 +871,8 @@ def deck_options(gmin=None):
     the KCL check refuses; ngspice's default, Sparse 1.3, is used.)"""
     opts = tools.LEAKAGE_OPTIONS if gmin is None else tools.LEAKAGE_OPTIONS.replace(
         f"gmin={tools.LEAKAGE_GMIN:g}", f"gmin={gmin:g}")
-    return opts
+    words = [w for w in opts.split() if w.split("=")[0] not in BLOCK_OPTIONS]
+    return " ".join(words + [k if v is None else f"{k}={v}" for k, v in BLOCK_OPTIONS.items()])
 
 
 def _fingerprint(text):

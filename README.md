@@ -13,7 +13,11 @@ output, alpha a param of its source); `pl_tgmux2_2`, an inverting two-input mux 
 transmission gates; `pl_pgen_1`, the shared pulse generator; and `pl_plat_2`, a static
 pulsed latch with a weak keeper; all sized for sleep leakage; with the tap and fill
 they need (`pl_tap_1`, `pl_fill_1`). The pulse generator and latch are also
-characterised as a pair against CLK (`make pair`, `reports/pl_plat_2.md`). Every
+characterised as a pair against CLK (`make pair`, `reports/pl_plat_2.md`). The macro
+itself, `pl_bshift8`, is written in RTL (`rtl/pl_bshift8.v`) with a reference model and
+committed vectors, and built on the kit's sky130_fd_sc_hd through the same sign-off as
+the baseline the tiled macro will be measured against (`make hd`, `make sleepleak`,
+`reports/pl_bshift8_hd.md`). Every
 connection of a cell is drawn by plgen's maze router (Lee/A* on the track grid, Boost
 Graph and Boost.Polygon). Every flow and test is generic over `cells/*/`, so the next
 cells get every check by being added (see "Adding a cell"); `UNMET.md` lists
@@ -69,6 +73,10 @@ rule table, plgen binary), naming the target that rebuilds it; make rebuilds fir
 | `make xor` | KLayout XOR of diff, poly and met1 against every hd cell | build/gds |
 | `make pair` | `plankstack.pair`: pl_pgen_1 driving pl_plat_2 and seven more latches on a met2 line (8 x 5.44 um), from the extracted netlists, beside the kit's dlxtp_1 on the same pulser and dfxtp_1 clocked directly (their own layouts extracted the same way): setup and hold of D against CLK by bisection (a stated count of steps), with the criterion STA reads (seqchar's, against the D -> Q delay) and the flop-like one (CLK -> Q pushed out 10 %), the boundary pairs, CLK -> Q, clock energy, leakage per state (`plankstack.seqleak`), area per bit with an eighth of the pulser, at tt, ss and ff; an independent deck (`plankstack.pairbench`); STA's composition of the latch's and pulser's Liberty held to the bench; the margins (`plankstack.margin`: pulse against write time at ss, keeper overpowered at ss and ff, the keeper-cut copy's retention); `make update-pair` writes `reports/pl_plat_2.md` | build/pair |
 | `make reports` | `reports/<cell>.md` of every core cell beside its nearest hd cell (the latch's and pulse generator's: the pair's report): ours, the hd cell's own layout extracted and characterised through the same flow (`plankstack.kitchar`), and the kit's Liberty for reference; every arc, pin and input state; a "What changed" section from `reports/changes/<cell>.yaml` | build/reports, build/kitchar, build/leakbench |
+| `make rtl` | `rtl/pl_bshift8.v` (the macro of `../shared/spec/macro.md`, PARK a parameter) in Icarus (`plankstack.rtlsim`, `tests/cases/bshift8/tb_pl_bshift8.v`) on the committed vectors `tests/cases/bshift8/*.hex`: directed (every SH and DIR for 21 values of D), random (seed 8, 511) and the sleep protocol with CLK held low, written by the bit-by-bit reference model `plankstack.bshift_model` | build/rtl |
+| `make hd` | the same RTL on the kit's sky130_fd_sc_hd: Yosys and OpenROAD (OpenROAD-flow-scripts, platform sky130hd, `flow/hd/config.mk`: the settings changed from its defaults each say why) with the project's SDC and derates, then the project's sign-off (`plankstack.hdbuild`): OpenRCX and OpenSTA at tt, ss, ff (setup, hold, max transition, capacitance, fanout), Magic drc(full) and the KLayout deck on the final GDS, Magic extraction and netgen, Icarus on the routed netlist on the same vectors | build/hd |
+| `make sleepleak` | the sleep-leakage bench (`plankstack.sleepleak`) on the hd build's routed netlist and the kit's cell SPICE: supply power with SLEEP = 1, CLK = 0, D = SH = DIR = 0 for each of the 256 parked values of Dq at tt, ss, ff (the Dq flops set or reset per bit, states switched in one ngspice session by `alter`), the kit's Liberty for the same states beside it, cells at the kit model's bad point named; held to the sum of single-cell ngspice leakages | build/sleepleak |
+| `make hd-report` | `reports/pl_bshift8_hd.md` regenerated (`plankstack.hdreport`: areas, worst setup and hold paths, sleep leakage min with its PARK, mean and max per corner, the flow settings) and held to the committed one: areas exactly, path times and leakage within 1 % | build/hd/report |
 
 Leakage, wherever it is measured (the characteriser, the independent bench, the
 leakage bench of the datasheets), is VDD times the current the cell returns through
@@ -80,7 +88,8 @@ point did not converge is refused.
 Committed views change only through explicit targets: `make update-vectors` (the
 function-check vectors, `tests/cases/funcsim/`), `make update-lef`,
 `make update-lib` (Liberty and the Verilog specify block), `make update-reports`,
-`make update-pair`.
+`make update-pair`, `make update-rtl-vectors` (`tests/cases/bshift8/`), `make
+update-hd-report` (`reports/pl_bshift8_hd.md`).
 Outputs are deterministic (no date, no absolute path; netlists in a canonical order),
 so the caches of `lib` and `bench`, keyed on their inputs' bytes, hold when nothing
 changed; `flow/bench_make.sh` times a first and a second `make` in a fresh clone.
@@ -126,7 +135,8 @@ specify block and datasheet, and `make test` checks them. Nothing else names a c
   taken from elsewhere in `tests/fixtures/`. `tests/brief_status.yaml` maps each key of
   the customer's brief (`../shared/spec/brief.yaml`) that is built to the tests that
   prove it.
-- `reports/`: datasheets. `UNMET.md`: the one list: every key of the brief not yet
+- `rtl/`: the macro's RTL. `flow/hd/`: the hd build's ORFS design configuration.
+- `reports/`: datasheets, and the hd baseline `pl_bshift8_hd.md`. `UNMET.md`: the one list: every key of the brief not yet
   built and proven, and every figure not yet met (`tests/test_brief_status.py` holds
   the two lists to the brief).
 

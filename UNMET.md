@@ -34,10 +34,9 @@ tests/test_brief_status.py holds the two lists to the brief. Nothing else is ski
 | `alpha_picked` | stack_study | alpha picked per cell from the FOM | not built | not yet filed |
 | `elmore_vs_extracted` | stack_study | Elmore predictions against extracted delays, reported | not built | not yet filed |
 | `tiler` | macro | a tiler assembles pl_bshift8 from the cells | not built | not yet filed |
-| `sleep_vector_search` | macro | ngspice leakage for each of the 256 states; minimum parked in the static latches | not built | not yet filed |
-| `extracted_vs_icarus` | macro | extracted macro in ngspice against Icarus on the RTL, generated vectors in tests/cases, tt and ss | not built | issue 8 (RTL, vectors), tiler |
-| `hd_build` | macro | same RTL through Yosys and OpenROAD on sky130hd, same OpenSTA and ngspice leakage bench | not built (RTL not written) | issue 8 |
-| `side_by_side` | macro | area, worst path and sleep leakage of both builds side by side | not built | not yet filed |
+| `sleep_vector_search` | macro | ngspice leakage for each of the 256 states; minimum parked in the static latches | the 256-state bench exists and runs on the hd build (`plankstack.sleepleak`); no tiled macro to search | tiler |
+| `extracted_vs_icarus` | macro | extracted macro in ngspice against Icarus on the RTL, generated vectors in tests/cases, tt and ss | the RTL, its reference model and the vectors exist (`make rtl`, tests/cases/bshift8); no tiled macro to extract | tiler |
+| `side_by_side` | macro | area, worst path and sleep leakage of both builds side by side | the hd side is built and reported (reports/pl_bshift8_hd.md); the tiled macro is not | tiler |
 | `tspc_retention` | margin | TSPC dynamic-node retention with the clock stopped, reported | not built | not yet filed |
 | `width_16` | next_release | 16-bit width | not built | next release |
 | `width_32` | next_release | 32-bit width | not built | next release |
