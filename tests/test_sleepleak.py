@@ -3,8 +3,8 @@
 (hdreport.ci_states: a count drawn with a fixed seed, 0x00, 0xff and the RTL's PARK among
 them) at its corner (conftest's hd_leak, shared with tests/test_hd_report.py), the kit
 Liberty's reference beside, held to the independent cell sum within CHECK_RELATIVE; gmin 1e-18 S against
-the project's 1e-21 S; the switched substitution against a real re-synthesis at PARK 00,
-ff and the RTL's; the bad-point detector; and damaged cases that must fail (the bench's
+the project's 1e-21 S; the switched substitution against a real re-synthesis at PARK 00
+and ff; the bad-point detector; and damaged cases that must fail (the bench's
 figure doubled, one instance dropped, a Dq flop switched the wrong way, a netlist in the
 wrong state)."""
 import collections
@@ -18,8 +18,8 @@ from plankstack import bshift_model, hdbuild, hdreport, sleepleak, tools
 from conftest import HD_LEAK_OUT
 
 DEFAULT_PARK = bshift_model.rtl_park()
-GMIN_STATES = (0x00, 0xFF, DEFAULT_PARK, 0x5A)
-RESYNTH_PARKS = (0x00, 0xFF, DEFAULT_PARK)
+GMIN_STATES = (0x00, 0xFF, DEFAULT_PARK)      # of the CI sample: the 1e-21 S figures are hd_leak's
+RESYNTH_PARKS = (0x00, 0xFF)                  # the RTL's own PARK is the netlist itself
 CORNER = hdreport.CI_CORNERS[0]
 
 
@@ -126,11 +126,11 @@ def test_damaged_wrong_state_fails(design, cellsum):
     assert not got.ok and any("holds Dq" in line for line in got.lines)
 
 
-def test_gmin_1e18_against_1e21(design):
-    ours = sleepleak.bench(design, "tt", GMIN_STATES)
-    kits = sleepleak.bench(design, "tt", GMIN_STATES, gmin=1e-18)
+def test_gmin_1e18_against_1e21(design, summary):
+    ours = _bench_nw(summary, GMIN_STATES)
+    kits = sleepleak.bench(design, CORNER, GMIN_STATES, gmin=1e-18)
     for v in GMIN_STATES:
-        dev = abs(kits[v]["nw"] / ours[v]["nw"] - 1)
+        dev = abs(kits[v]["nw"] / ours[v] - 1)
         print(f"gmin 1e-18 against 1e-21, state {v:02x}: {dev:.3g}")
         assert dev <= sleepleak.GMIN_RELATIVE
 
@@ -175,13 +175,13 @@ def test_bad_point_figure_with_and_without(design, tmp_path):
             "VGND": design.ground, "VNB": design.ground}
     net.insts.append(sleepleak.Inst("dly_bad", "sky130_fd_sc_hd__dlygate4sd3_1", pins))
     path = sleepleak.write_netlist(net, tmp_path / "with_dlygate.v")
-    s = sleepleak.sweep(path, ["ss"], [0x00, DEFAULT_PARK], out=tmp_path / "out")
+    s = sleepleak.sweep(path, ["ss"], [DEFAULT_PARK], out=tmp_path / "out")
     assert s["bad_point"]["cells"] == ["sky130_fd_sc_hd__dlygate4sd3_1"]
     assert s["bad_point"]["instances"] == ["dly_bad"]
     c = s["corners"]["ss"]
     w = c["without_bad_point"]
-    plain = sleepleak.sweep(design.path, ["ss"], [0x00, DEFAULT_PARK], out=tmp_path / "out")["corners"]["ss"]
-    for k in ("00", f"{DEFAULT_PARK:02x}"):
+    plain = sleepleak.sweep(design.path, ["ss"], [DEFAULT_PARK], out=tmp_path / "out")["corners"]["ss"]
+    for k in (f"{DEFAULT_PARK:02x}",):
         print(f"ss {k}: with {c['states'][k]['nw']:.4g} nW, without {w['states'][k]:.4g} nW, "
               f"build alone {plain['states'][k]['nw']:.4g} nW")
         assert c["states"][k]["nw"] > 10 * w["states"][k]

@@ -57,9 +57,6 @@ DEFAULT_THREADS = 2
 # hd library only dlygate4sd3_1 holds the kit model's bad point (bad_point_cells()),
 # the others are delay cells of the same kind that hold repair would reach for.
 KIT_DELAY_CELL_PATTERNS = ("sky130_fd_sc_hd__dlygate*", "sky130_fd_sc_hd__dlymetal*")
-# The kit model's known bad point (issue 8 part 3, ../shared/notes/kit_leakage.md):
-# sky130_fd_pr__pfet_01v8_hvt, W = 0.42 um, L from 0.45 to 0.5 um.
-BAD_POINT = {"model": "sky130_fd_pr__pfet_01v8_hvt", "w_um": 0.42, "l_um": (0.45, 0.5)}
 # Cells that are not logic (OpenROAD's report_design_area counts them or not, see
 # cell_areas()): taps, fill, decaps.
 PHYSICAL = re.compile(r"__(tapvpwrvgnd|fill|decap)_")
@@ -133,7 +130,7 @@ def corner_names():
 
 def kit_liberty(corner):
     c = block.corners()["corners"][corner]
-    f = kit.hd_dir() / "lib" / f"sky130_fd_sc_hd__{c['liberty']}.lib"
+    f = kit.hd_liberty(c["liberty"])
     if not f.is_file():
         raise SystemExit(f"hdbuild: the kit's Liberty {f} is missing")
     return f
@@ -144,7 +141,7 @@ def kit_gds():
 
 
 def kit_spice():
-    return kit.hd_dir() / "spice" / "sky130_fd_sc_hd.spice"
+    return kit.hd_spice()
 
 
 def platform_lefs():
@@ -214,24 +211,10 @@ def netlist_masters(netlist):
 
 def bad_point_cells(spice=None, cells=None):
     """The hd cells (of `cells`, default all) whose SPICE holds a device at the kit
-    model's bad point (BAD_POINT)."""
-    text = Path(spice or kit_spice()).read_text()
-    lo, hi = BAD_POINT["l_um"]
-
-    def um(s):
-        return float(s[:-1]) * 1e-6 if s.endswith("u") else float(s)
-    hits, cell = set(), None
-    for ln in text.splitlines():
-        t = ln.split()
-        if t[:1] == [".subckt"]:
-            cell = t[1]
-        elif ln.startswith("X") and BAD_POINT["model"] in t:
-            w = re.search(r"\bw=(\S+)", ln)
-            ell = re.search(r"\bl=(\S+)", ln)
-            if w and ell and abs(um(w.group(1)) - BAD_POINT["w_um"]) < 1e-6 \
-                    and lo - 1e-6 <= um(ell.group(1)) <= hi + 1e-6:
-                hits.add(cell)
-    return sorted(h for h in hits if cells is None or h in cells)
+    model's bad point (sleepleak.BAD_POINT, found by sleepleak.bad_point_devices)."""
+    from . import sleepleak
+    subckts = sleepleak.read_spice(spice or kit_spice(), set(cells) if cells is not None else None)
+    return sorted({c for c, _ in sleepleak.bad_point_devices(subckts)})
 
 
 def drv_clean(drv):

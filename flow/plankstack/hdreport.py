@@ -78,6 +78,11 @@ def figures(hd, leak):
             paths_[(corner, check)] = {"start": p["startpoint"], "end": p["endpoint"],
                                        "arrival_ns": p["arrival_ns"], "delay_ns": p["path_delay_ns"],
                                        "slack_ns": p["slack_ns"], "rc": hd["sta"][corner]["rc"]}
+    if hd["bad_point_cells"]:
+        # hdbuild refuses such a build (its delay cells are kept out for this reason)
+        raise SystemExit(f"hdreport: the hd build holds cells at the kit model's bad point: {hd['bad_point_cells']}")
+    # each state as the per-state table prints it, so the summary rows are the table's
+    leak = {c: tuple({v: float(_nw(x)) for v, x in d.items()} for d in leak[c]) for c in leak}
     return {"area": area, "area_counts": hd["cell_area_counts"], "paths": paths_,
             "leakage": {c: leak_figures(*leak[c]) for c in leak}, "per_state": leak, "park": hd["park"],
             "settings": hd["flow_settings"]}
@@ -120,7 +125,9 @@ def text(fig):
             "Supply power (VDD x the current the cells return through VGND and VNB) with SLEEP = 1, CLK = 0,",
             "D = SH = DIR = 0, for each of the 256 parked values of Dq (the build with PARK = that value),",
             "ngspice on the kit's cell SPICE (`plankstack.sleepleak`). The kit's Liberty leakage of the",
-            "same states beside it, for reference only. nW.", "",
+            "same states beside it, for reference only. No cell of the build holds the kit model's bad point",
+            "(sky130_fd_pr__pfet_01v8_hvt, W = 0.42 um, L = 0.45 to 0.5 um, which leaks microamps at ss):",
+            "the kit's delay cells, where it is, are kept out of the build. nW.", "",
             "| corner | states | min | at PARK | mean | max | at Dq | kit Liberty min | mean | max |",
             "|---|---|---|---|---|---|---|---|---|---|"]
     for corner, s in fig["leakage"].items():

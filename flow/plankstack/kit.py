@@ -59,6 +59,16 @@ def hd_dir():
     return kit_dir() / "libs.ref" / "sky130_fd_sc_hd"
 
 
+def hd_liberty(libcorner):
+    """The kit's hd Liberty of a corner, by its name (tt_025C_1v80, ...)."""
+    return hd_dir() / "lib" / f"sky130_fd_sc_hd__{libcorner}.lib"
+
+
+def hd_spice():
+    """The kit's SPICE of every hd cell."""
+    return hd_dir() / "spice" / "sky130_fd_sc_hd.spice"
+
+
 if __name__ == "__main__":
     r, k = check()
     print(f"kit {k}")

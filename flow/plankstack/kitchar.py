@@ -57,7 +57,7 @@ def kit_lef_path():
 
 
 def kit_liberty_path(libcorner):
-    return kit.hd_dir() / "lib" / f"sky130_fd_sc_hd__{libcorner}.lib"
+    return kit.hd_liberty(libcorner)
 
 
 def lef_macro(lef_text, macro):

@@ -138,11 +138,11 @@ def corner_settings(corner):
 
 
 def default_spice():
-    return kit.hd_dir() / "spice" / f"{HD}.spice"
+    return kit.hd_spice()
 
 
 def liberty_path(corner):
-    return kit.hd_dir() / "lib" / f"{HD}__{corner_settings(corner)['liberty']}.lib"
+    return kit.hd_liberty(corner_settings(corner)["liberty"])
 
 
 # ------------------------------------------------------------------ Verilog netlist
@@ -883,49 +883,66 @@ def _fingerprint(text):
     return h.hexdigest()
 
 
-def run_deck(design, copies, corner, folder, name, out=None, gmin=None):
-    """Run one group deck (cached by content): {label: {"nw", "dq_read", "q_v"}}."""
-    text, meta, vdd = group_deck(design, copies, corner, gmin)
-    fp = _fingerprint(text)
-    cache = run_folder("cache", out=out) / f"{fp}.json"
+def _session(text, corner, folder, name, out):
+    """(log, where) of one deck's ngspice session, or (None, cache file) when a result
+    is cached by the deck's content; a session whose operating point was not reached by
+    Newton iteration is refused."""
+    cache = run_folder("cache", out=out) / f"{_fingerprint(text)}.json"
     if cache.is_file():
-        return {k: v for k, v in json.loads(cache.read_text())["states"]}
+        return None, cache
     log = tools.ngspice(text, folder, name)
-    gave_up = tools.op_gave_up(log)
     where = Path(folder) / f"{name}.log"
+    gave_up = tools.op_gave_up(log)
     if gave_up:
-        raise RuntimeError(f"sleepleak {corner}: the operating point did not converge ('{gave_up}'); see {where}")
+        raise RuntimeError(f"sleepleak {corner}: an operating point did not converge ('{gave_up}'); see {where}")
+    return log, cache
+
+
+def _cached(cache):
+    return {k: v for k, v in json.loads(cache.read_text())["states"]}
+
+
+def _state_figures(design, corner, label, where, printed, counted, returned, delivered, bad, checked, val, vdd):
+    """One state's figures from the currents and voltages printed for it: the sources
+    must deliver what the ground pins return (KCL), every checked net must sit at its
+    logic value, and Dq is read from the Dq flops' Q. counted: the ground-side current
+    of the state (A), bad: the bad-point instances' part of it."""
+    if abs(delivered - returned) > max(leakbench.KCL_RELATIVE * abs(returned), leakbench.KCL_FLOOR_A):
+        raise RuntimeError(f"sleepleak {corner} {label}: the sources deliver {delivered} A, the ground pins "
+                           f"return {returned} A; see {where}")
+    volts = {}
+    for n, node in checked.items():
+        u = printed.get(f"v({node})")
+        if u is None:
+            raise RuntimeError(f"sleepleak {corner} {label}: no voltage printed for net {n}; see {where}")
+        if abs(u - vdd * val[n]) > SETTLED * vdd:
+            raise RuntimeError(f"sleepleak {corner} {label}: net {n} at {u:.3g} V, its logic value is {val[n]}")
+        volts[n] = u
+    by = {i.name: i for i in design.net.insts}
+    q_nets = [by[name].pins["Q"] for name in design.dq]
+    return {"nw": counted * vdd * 1e9, "bad_nw": bad * vdd * 1e9,
+            "dq_read": sum((volts[q] > vdd / 2) << b for b, q in enumerate(q_nets)),
+            "q_v": [round(volts[q], 4) for q in q_nets]}
+
+
+def run_deck(design, copies, corner, folder, name, out=None, gmin=None):
+    """Run one group deck (cached by content): {label: {"nw", "bad_nw", "dq_read", "q_v"}}."""
+    text, meta, vdd = group_deck(design, copies, corner, gmin)
+    log, cache = _session(text, corner, folder, name, out)
+    if log is None:
+        return _cached(cache)
+    where = Path(folder) / f"{name}.log"
     printed = {m.group(1).lower(): float(m.group(2)) for m in _PRINTED.finditer(log)}
     res = {}
-    by = {i.name: i for i in design.net.insts}
     for label, k, checked, val in meta:
         cur = {n: printed.get(f"i({n}{k})") for n in ("vret", "vretx", "vsup", "vhi", "vlo")}
         if None in cur.values():
             raise RuntimeError(f"sleepleak {corner}: no current printed for {label}; see {where}:\n{log[-1500:]}")
-        r, x = cur["vret"] + cur["vretx"], cur["vretx"]
-        s_ = -(cur["vsup"] + cur["vhi"] + cur["vlo"])
-        if r is None or s_ is None or x is None:
-            raise RuntimeError(f"sleepleak {corner}: no current printed for {label}; see {where}:\n{log[-1500:]}")
-        if abs(s_ - r) > max(leakbench.KCL_RELATIVE * abs(r), leakbench.KCL_FLOOR_A):
-            raise RuntimeError(f"sleepleak {corner} {label}: the sources deliver {s_} A, the ground pins "
-                               f"return {r} A; see {where}")
-        volts = {}
-        for n, node in checked.items():
-            v = printed.get(f"v({node})")
-            if v is None:
-                raise RuntimeError(f"sleepleak {corner} {label}: no voltage printed for net {n}; see {where}")
-            if abs(v - vdd * val[n]) > SETTLED * vdd:
-                raise RuntimeError(f"sleepleak {corner} {label}: net {n} at {v:.3g} V, its logic value is {val[n]}")
-            volts[n] = v
-        q_nets = [by[name].pins["Q"] for name in design.dq]
-        dq_read = sum((volts[q] > vdd / 2) << b for b, q in enumerate(q_nets))
-        res[label] = {"nw": r * vdd * 1e9, "bad_nw": x * vdd * 1e9, "dq_read": dq_read,
-                      "q_v": [round(volts[q], 4) for q in q_nets]}
+        r = cur["vret"] + cur["vretx"]
+        res[label] = _state_figures(design, corner, label, where, printed, r, r,
+                                    -(cur["vsup"] + cur["vhi"] + cur["vlo"]), cur["vretx"], checked, val, vdd)
     cache.write_text(json.dumps({"states": sorted(res.items())}, indent=0))
     return res
-
-
-R_ON, R_OFF = 1e-3, 1e18     # the switches of the Dq flops' variants (ohm)
 
 
 def _variants(design, inst):
@@ -1014,15 +1031,10 @@ def switched_deck(design, states, corner, gmin=None, choose=None):
 def run_switched(design, states, corner, folder, name, out=None, gmin=None, choose=None):
     """Run one switched deck (cached by content): {label: {"nw", "bad_nw", "dq_read", "q_v"}}."""
     text, meta, vdd, srcs = switched_deck(design, states, corner, gmin, choose)
-    fp = _fingerprint(text)
-    cache = run_folder("cache", out=out) / f"{fp}.json"
-    if cache.is_file():
-        return {k: v for k, v in json.loads(cache.read_text())["states"]}
-    log = tools.ngspice(text, folder, name)
-    gave_up = tools.op_gave_up(log)
+    log, cache = _session(text, corner, folder, name, out)
+    if log is None:
+        return _cached(cache)
     where = Path(folder) / f"{name}.log"
-    if gave_up:
-        raise RuntimeError(f"sleepleak {corner}: an operating point did not converge ('{gave_up}'); see {where}")
     # each state's prints follow its `state <k>` line
     by_k = {}
     for blk in re.split(r"^(?=state \d+\s*$)", log, flags=re.M):
@@ -1030,31 +1042,16 @@ def run_switched(design, states, corner, folder, name, out=None, gmin=None, choo
         if m:
             by_k[int(m.group(1))] = {x.group(1).lower(): float(x.group(2)) for x in _PRINTED.finditer(blk)}
     res = {}
-    by = {i.name: i for i in design.net.insts}
     for k, (label, v, checked, val, active) in enumerate(meta):
         printed = by_k.get(k, {})
         cur = {x: printed.get(f"i({x})") for x in srcs}
         if None in cur.values():
             raise RuntimeError(f"sleepleak {corner}: no current printed for {label}; see {where}:\n{log[-1500:]}")
         x = cur["vretx0"]
-        r = cur["vret0"] + x + sum(cur[a] for a in active)
-        t = cur["vret0"] + x + sum(cur[a] for a in srcs[5:])
-        s_ = -(cur["vsup0"] + cur["vhi0"] + cur["vlo0"])
-        if abs(s_ - t) > max(leakbench.KCL_RELATIVE * abs(t), leakbench.KCL_FLOOR_A):
-            raise RuntimeError(f"sleepleak {corner} {label}: the sources deliver {s_} A, the ground pins "
-                               f"return {t} A; see {where}")
-        volts = {}
-        for n, node in checked.items():
-            u = printed.get(f"v({node})")
-            if u is None:
-                raise RuntimeError(f"sleepleak {corner} {label}: no voltage printed for net {n}; see {where}")
-            if abs(u - vdd * val[n]) > SETTLED * vdd:
-                raise RuntimeError(f"sleepleak {corner} {label}: net {n} at {u:.3g} V, its logic value is {val[n]}")
-            volts[n] = u
-        q_nets = [by[name].pins["Q"] for name in design.dq]
-        res[label] = {"nw": r * vdd * 1e9, "bad_nw": x * vdd * 1e9,
-                      "dq_read": sum((volts[q] > vdd / 2) << b for b, q in enumerate(q_nets)),
-                      "q_v": [round(volts[q], 4) for q in q_nets]}
+        counted = cur["vret0"] + x + sum(cur[a] for a in active)
+        returned = cur["vret0"] + x + sum(cur[a] for a in srcs[5:])
+        res[label] = _state_figures(design, corner, label, where, printed, counted, returned,
+                                    -(cur["vsup0"] + cur["vhi0"] + cur["vlo0"]), x, checked, val, vdd)
     cache.write_text(json.dumps({"states": sorted(res.items())}, indent=0))
     return res
 
@@ -1297,7 +1294,7 @@ def synth(folder=None, park=None, lib_corner="tt", spice=None):
     out = folder / f"{TOP}{suffix}.v"
     if out.is_file() and all(out.stat().st_mtime_ns >= Path(s).stat().st_mtime_ns for s in (RTL, __file__)):
         return out
-    lib = kit.hd_dir() / "lib" / f"{HD}__{corner_settings(lib_corner)['liberty']}.lib"
+    lib = liberty_path(lib_corner)
     raw = folder / f"{TOP}{suffix}.unpowered.v"
     dont = " ".join(f"-dont_use {p}" for p in ("*lpflow*", "*probe*", "*dlygate*", "*dlymetal*"))
     script = [f"read_verilog {RTL}"]
