@@ -392,7 +392,7 @@ def stamps_in(text):
 def scanned_files(cells_built):
     files = sorted(cells_built.glob("*/*.lef")) + sorted(cells_built.glob("*.lef"))
     files += sorted(paths.CELLS.glob("*/*.lef")) + sorted(paths.CELLS.glob("*/*.lib"))
-    files += sorted((paths.ROOT / "reports").glob("*.md"))
+    files += sorted((paths.ROOT / "reports").glob("*.md")) + sorted((paths.ROOT / "reports").glob("*.csv"))
     return files
 
 

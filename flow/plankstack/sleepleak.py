@@ -945,6 +945,9 @@ def run_deck(design, copies, corner, folder, name, out=None, gmin=None):
     return res
 
 
+R_ON, R_OFF = 1e-3, 1e18     # the switches of the Dq flops' variants (ohm)
+
+
 def _variants(design, inst):
     """The set and the reset flop of a Dq flop: {"set": (cell, pins), "reset": (cell, pins)}."""
     m = re.search(r"__(\w+?)_\d+$", inst.cell)
