@@ -329,10 +329,14 @@ def build(corners=HOLD_CORNERS, hd=None, leak=None):
     return fig, text(fig)
 
 
+def _rel(p):
+    return p.relative_to(paths.ROOT) if p.is_relative_to(paths.ROOT) else p
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--update", action="store_true",
-                    help=f"write {REPORT.relative_to(paths.ROOT)} and {LEAKAGE_CSV.relative_to(paths.ROOT)}")
+                    help=f"write {_rel(REPORT)} and {_rel(LEAKAGE_CSV)}")
     ap.add_argument("--corner", nargs="+", default=list(HOLD_CORNERS))
     a = ap.parse_args(argv)
     kit.check()
@@ -346,18 +350,18 @@ def main(argv=None):
     if a.update:
         REPORT.write_text(txt)
         LEAKAGE_CSV.write_text(csv_text(fig["per_state"]))
-        print(f"hdreport: wrote {REPORT.relative_to(paths.ROOT)} and {LEAKAGE_CSV.relative_to(paths.ROOT)}")
+        print(f"hdreport: wrote {_rel(REPORT)} and {_rel(LEAKAGE_CSV)}")
         return 0
     c = committed()
     if c is None:
-        print(f"hdreport: no {REPORT.relative_to(paths.ROOT)} or {LEAKAGE_CSV.name}: make update-hd-report")
+        print(f"hdreport: no {_rel(REPORT)} or {LEAKAGE_CSV.name}: make update-hd-report")
         return 1
     miss = summary_misses(c) + compare(c, fig)
     if frame(REPORT.read_text()) != frame(txt):
         miss.append("the report's prose or flow settings differ from the rebuild's")
     for m in miss:
         print(f"hdreport: {m}")
-    print(f"hdreport: {out / REPORT.name} against {REPORT.relative_to(paths.ROOT)}: "
+    print(f"hdreport: {out / REPORT.name} against {_rel(REPORT)}: "
           f"{'agrees' if not miss else f'{len(miss)} misses'}")
     return 1 if miss else 0
 
