@@ -63,6 +63,7 @@ def item_cell(item, cells):
     return None
 
 
+@pytest.hookimpl(trylast=True)     # after -k and -m have deselected theirs
 def pytest_collection_modifyitems(config, items):
     stage = config.getoption("--ci-stage")
     if not stage:
@@ -76,6 +77,8 @@ def pytest_collection_modifyitems(config, items):
     if drop:
         config.hook.pytest_deselected(items=drop)
     items[:] = keep
+    if not config.option.collectonly and any(f in item.fixturenames for item in keep for f in HD_FIXTURES):
+        hd_runs()
 
 
 @pytest.fixture(scope="session")
@@ -83,18 +86,43 @@ def root():
     return ROOT
 
 
+# The hd build of pl_bshift8 (plankstack.hdbuild: ORFS, then the whole sign-off) and the
+# sleep-leakage sweep CI makes on it (its own run folder and cache, HD_LEAK_OUT: a full
+# `make sleepleak` summary in build/sleepleak is left as it is) run once per session, in
+# a thread of their own started as soon as the session's tests are known to need them
+# (pytest_collection_modifyitems): ORFS runs on one core for most of its steps, and the
+# tests before tests/test_hd_build.py leave a core idle for much of their time.
+HD_LEAK_OUT = ROOT / "build" / "sleepleak" / "tests"
+HD_FIXTURES = ("hd", "hd_leak")
+_HD_RUNS = {}
+
+
+def _hd_sweep(build):
+    from plankstack import hdbuild, hdreport, sleepleak
+    build.result()      # the sweep runs on this build's netlist, never on an older one
+    return sleepleak.sweep(hdbuild.final_dir() / f"{hdbuild.TOP}.v", list(hdreport.CI_CORNERS),
+                           states=hdreport.ci_states(), out=HD_LEAK_OUT)
+
+
+def hd_runs():
+    """{"hd": future of hdbuild.build(), "hd_leak": future of the CI sweep}, started on
+    the first call."""
+    if not _HD_RUNS:
+        import concurrent.futures
+        from plankstack import hdbuild
+        pool = concurrent.futures.ThreadPoolExecutor(max_workers=1, thread_name_prefix="hd")
+        _HD_RUNS["hd"] = pool.submit(hdbuild.build)
+        _HD_RUNS["hd_leak"] = pool.submit(_hd_sweep, _HD_RUNS["hd"])
+        pool.shutdown(wait=False)
+    return _HD_RUNS
+
+
 @pytest.fixture(scope="session")
 def hd():
-    """pl_bshift8 built on sky130_fd_sc_hd and signed off (plankstack.hdbuild), once per
-    session for tests/test_hd_build.py and tests/test_hd_report.py: the whole ORFS flow
-    runs every session, so nothing stale can pass."""
-    from plankstack import hdbuild
-    return hdbuild.build()
-
-
-# The sleep-leakage sweep the tests make (its own run folder and cache: a full `make
-# sleepleak` summary in build/sleepleak is left as it is).
-HD_LEAK_OUT = ROOT / "build" / "sleepleak" / "tests"
+    """pl_bshift8 built on sky130_fd_sc_hd and signed off (hdbuild.build()'s results),
+    for tests/test_hd_build.py, test_hd_report.py and test_sleepleak.py: the whole ORFS
+    flow runs every session, so nothing stale can pass."""
+    return hd_runs()["hd"].result()
 
 
 @pytest.fixture(scope="session")
@@ -102,9 +130,7 @@ def hd_leak(hd):
     """The sleep-leakage bench on the hd build's routed netlist: the states CI
     re-simulates (plankstack.hdreport.ci_states) at its corners (CI_CORNERS), the summary
     of sleepleak.sweep; for tests/test_sleepleak.py and tests/test_hd_report.py."""
-    from plankstack import hdbuild, hdreport, sleepleak
-    return sleepleak.sweep(hdbuild.final_dir() / f"{hdbuild.TOP}.v", list(hdreport.CI_CORNERS),
-                           states=hdreport.ci_states(), out=HD_LEAK_OUT)
+    return hd_runs()["hd_leak"].result()
 
 
 @pytest.fixture(scope="session")
