@@ -43,9 +43,75 @@ def summary(hd_leak):
     return hd_leak
 
 
+def _wrong_flop(v, bit):
+    """Dq[0]'s flop switched the other way (set), every other bit as v says."""
+    return ("set" if (v >> bit) & 1 else "reset") if bit else "set"
+
+
+def _dropped(design, v, folder):
+    """The netlist without the instance that leaks most of those whose outputs nothing
+    reads (an output port's driver), and the bench on it at v."""
+    per_inst = sleepleak.instance_leakage(design, CORNER, design.parked(v))
+    read = {n for i in design.net.insts for p, n in i.pins.items() if design.pin_dir(i.cell, p) == "input"}
+    leaves = [i for i in design.net.insts if i.name not in design.dq and not any(
+        n in read for p, n in i.pins.items() if design.pin_dir(i.cell, p) == "output")
+        and any(design.pin_dir(i.cell, p) == "output" for p in i.pins)]
+    drop = max(leaves, key=lambda i: per_inst[i.name])
+    dd = sleepleak.Design(sleepleak.write_netlist(design.net.copy([i for i in design.net.insts if i is not drop]),
+                                                  folder / "dropped.v"))
+    return drop, per_inst[drop.name], len(dd.net.insts), sleepleak.bench(dd, CORNER, [v])
+
+
+def _resynth():
+    """Our own netlist (default PARK) switched to each of RESYNTH_PARKS, and Yosys's
+    netlist built with that PARK simulated as it is."""
+    own = sleepleak.Design(sleepleak.synth())
+    sw = sleepleak.bench(own, CORNER, RESYNTH_PARKS)
+    out = {}
+    for v in RESYNTH_PARKS:
+        re_net = sleepleak.Design(sleepleak.synth(park=v))
+        got = sleepleak.plain(re_net, {f"{v:02x}": re_net.net}, CORNER, tag=f"resynth{v:02x}")[f"{v:02x}"]
+        out[v] = (collections.Counter(i.cell for i in re_net.net.insts),
+                  collections.Counter(i.cell for i in own.parked(v).insts), sw[v], got)
+    return out
+
+
+def _with_dlygate(design, folder):
+    """The build with one kit dlygate4sd3_1 added (input on SLEEP, output read by
+    nothing), at ss, state DEFAULT_PARK."""
+    net = design.net.copy()
+    pins = {"A": "SLEEP", "X": "dly_x", "VPWR": design.supply, "VPB": design.supply,
+            "VGND": design.ground, "VNB": design.ground}
+    net.insts.append(sleepleak.Inst("dly_bad", "sky130_fd_sc_hd__dlygate4sd3_1", pins))
+    path = sleepleak.write_netlist(net, folder / "with_dlygate.v")
+    return sleepleak.sweep(path, ["ss"], [DEFAULT_PARK], out=folder / "out")
+
+
 @pytest.fixture(scope="module")
-def cellsum(design, states):
-    return sleepleak.cell_sum(design, CORNER, states)
+def runs(design, states, tmp_path_factory):
+    """Every simulation of this module, started side by side (tools' session slots
+    keep the ngspice sessions to JOBS at once): {name: future}."""
+    import concurrent.futures
+    t = {n: tmp_path_factory.mktemp(n) for n in ("dropped", "with", "alone")}
+    todo = {
+        "cellsum": lambda: sleepleak.cell_sum(design, CORNER, states),
+        "dropped": lambda: _dropped(design, DEFAULT_PARK, t["dropped"]),
+        "wrong_flop": lambda: sleepleak.bench(design, CORNER, [DEFAULT_PARK], choose=_wrong_flop),
+        "wrong_state": lambda: sleepleak.plain(design, {"00": design.net}, CORNER, tag="damaged")["00"],
+        "gmin": lambda: sleepleak.bench(design, CORNER, GMIN_STATES, gmin=1e-18),
+        "resynth": _resynth,
+        "with_dlygate": lambda: _with_dlygate(design, t["with"]),
+        "alone_ss": lambda: sleepleak.sweep(design.path, ["ss"], [DEFAULT_PARK], out=t["alone"] / "out"),
+    }
+    pool = concurrent.futures.ThreadPoolExecutor(max_workers=len(todo), thread_name_prefix="sleepleak")
+    futs = {n: pool.submit(f) for n, f in todo.items()}
+    yield futs
+    pool.shutdown(wait=True)
+
+
+@pytest.fixture(scope="module")
+def cellsum(runs):
+    return runs["cellsum"].result()
 
 
 def _bench_nw(summary, states=None):
@@ -88,65 +154,51 @@ def test_damaged_doubled_fails(summary, states, cellsum):
     assert not got.ok and len(got.lines) == len(cellsum)
 
 
-def test_damaged_instance_dropped_fails(design, cellsum, tmp_path):
+def test_damaged_instance_dropped_fails(design, cellsum, runs):
     """The netlist without the instance that leaks most of those whose outputs nothing
     reads (an output port's driver): the bench on it against the cell sum of the whole."""
     v = DEFAULT_PARK
-    per_inst = sleepleak.instance_leakage(design, "tt", design.parked(v))
-    read = {n for i in design.net.insts for p, n in i.pins.items()
-            if design.pin_dir(i.cell, p) == "input"}
-    leaves = [i for i in design.net.insts if i.name not in design.dq and not any(
-        n in read for p, n in i.pins.items() if design.pin_dir(i.cell, p) == "output")
-        and any(design.pin_dir(i.cell, p) == "output" for p in i.pins)]
-    drop = max(leaves, key=lambda i: per_inst[i.name])
-    assert per_inst[drop.name] / cellsum[v] > sleepleak.CHECK_RELATIVE
-    damaged = sleepleak.write_netlist(design.net.copy([i for i in design.net.insts if i is not drop]),
-                                      tmp_path / "dropped.v")
-    dd = sleepleak.Design(damaged)
-    assert len(dd.net.insts) == len(design.net.insts) - 1
-    got_b = sleepleak.bench(dd, "tt", [v])
+    drop, leak, count, got_b = runs["dropped"].result()
+    assert leak / cellsum[v] > sleepleak.CHECK_RELATIVE
+    assert count == len(design.net.insts) - 1
     got = sleepleak.check({v: got_b[v]["nw"]}, {v: cellsum[v]})
     assert not got.ok, f"dropping {drop.name} ({drop.cell}) went unnoticed"
 
 
-def test_damaged_dq_flop_switched_wrong_fails(design):
+def test_damaged_dq_flop_switched_wrong_fails(runs):
     """State b2 with Dq[0]'s flop switched the other way: the circuit holds b3, refused."""
-    wrong = lambda v, bit: ("set" if (v >> bit) & 1 else "reset") if bit else "set"  # noqa: E731
     with pytest.raises(RuntimeError, match=r"logic value|read Dq"):
-        sleepleak.bench(design, "tt", [DEFAULT_PARK], choose=wrong)
+        runs["wrong_flop"].result()
 
 
-def test_damaged_wrong_state_fails(design, cellsum):
+def test_damaged_wrong_state_fails(design, cellsum, runs):
     """A netlist left unsubstituted (the build as it is, Dq = its own PARK) given for state
     0x00: the Dq it holds is not the state, and the check says so."""
     if design.dq_value(design.evaluate(design.net)) == 0x00:
         pytest.fail("the build's own PARK is 00: pick another state for this case")
-    got_p = sleepleak.plain(design, {"00": design.net}, "tt", tag="damaged")["00"]
+    got_p = runs["wrong_state"].result()
     got = sleepleak.check({0: got_p["nw"]}, {0: cellsum[0]}, {0: got_p["dq_read"]})
     assert not got.ok and any("holds Dq" in line for line in got.lines)
 
 
-def test_gmin_1e18_against_1e21(design, summary):
+def test_gmin_1e18_against_1e21(summary, runs):
     ours = _bench_nw(summary, GMIN_STATES)
-    kits = sleepleak.bench(design, CORNER, GMIN_STATES, gmin=1e-18)
+    kits = runs["gmin"].result()
     for v in GMIN_STATES:
         dev = abs(kits[v]["nw"] / ours[v] - 1)
         print(f"gmin 1e-18 against 1e-21, state {v:02x}: {dev:.3g}")
         assert dev <= sleepleak.GMIN_RELATIVE
 
 
-def test_substitution_against_resynthesis():
+def test_substitution_against_resynthesis(runs):
     """Our own netlist (default PARK) switched to v against Yosys's netlist built with
     PARK = v, simulated as it is: the same cells and the same figure."""
-    own = sleepleak.Design(sleepleak.synth())
-    sw = sleepleak.bench(own, "tt", RESYNTH_PARKS)
-    for v in RESYNTH_PARKS:
-        re_net = sleepleak.Design(sleepleak.synth(park=v))
-        assert collections.Counter(i.cell for i in re_net.net.insts) == \
-            collections.Counter(i.cell for i in own.parked(v).insts)
-        got = sleepleak.plain(re_net, {f"{v:02x}": re_net.net}, "tt", tag=f"resynth{v:02x}")[f"{v:02x}"]
+    res = runs["resynth"].result()
+    assert sorted(res) == sorted(RESYNTH_PARKS)
+    for v, (re_cells, own_cells, sw, got) in res.items():
+        assert re_cells == own_cells
         assert got["dq_read"] == v
-        dev = abs(sw[v]["nw"] / got["nw"] - 1)
+        dev = abs(sw["nw"] / got["nw"] - 1)
         print(f"switched against re-synthesis, PARK {v:02x}: {dev:.3g}")
         assert dev <= sleepleak.RESYNTH_RELATIVE
 
@@ -167,22 +219,17 @@ def test_bad_point_detector(design, tmp_path):
     assert design.bad == []
 
 
-def test_bad_point_figure_with_and_without(design, tmp_path):
+def test_bad_point_figure_with_and_without(runs):
     """The build with one kit dlygate4sd3_1 added (input on SLEEP, output read by nothing):
     at ss its bad-point PMOS leaks; the summary gives the figure with and without it."""
-    net = design.net.copy()
-    pins = {"A": "SLEEP", "X": "dly_x", "VPWR": design.supply, "VPB": design.supply,
-            "VGND": design.ground, "VNB": design.ground}
-    net.insts.append(sleepleak.Inst("dly_bad", "sky130_fd_sc_hd__dlygate4sd3_1", pins))
-    path = sleepleak.write_netlist(net, tmp_path / "with_dlygate.v")
-    s = sleepleak.sweep(path, ["ss"], [DEFAULT_PARK], out=tmp_path / "out")
+    s = runs["with_dlygate"].result()
     assert s["bad_point"]["cells"] == ["sky130_fd_sc_hd__dlygate4sd3_1"]
     assert s["bad_point"]["instances"] == ["dly_bad"]
     c = s["corners"]["ss"]
     w = c["without_bad_point"]
-    plain = sleepleak.sweep(design.path, ["ss"], [DEFAULT_PARK], out=tmp_path / "out")["corners"]["ss"]
-    for k in (f"{DEFAULT_PARK:02x}",):
-        print(f"ss {k}: with {c['states'][k]['nw']:.4g} nW, without {w['states'][k]:.4g} nW, "
-              f"build alone {plain['states'][k]['nw']:.4g} nW")
-        assert c["states"][k]["nw"] > 10 * w["states"][k]
-        assert abs(w["states"][k] / plain["states"][k]["nw"] - 1) <= sleepleak.CHECK_RELATIVE
+    plain = runs["alone_ss"].result()["corners"]["ss"]
+    k = f"{DEFAULT_PARK:02x}"
+    print(f"ss {k}: with {c['states'][k]['nw']:.4g} nW, without {w['states'][k]:.4g} nW, "
+          f"build alone {plain['states'][k]['nw']:.4g} nW")
+    assert c["states"][k]["nw"] > 10 * w["states"][k]
+    assert abs(w["states"][k] / plain["states"][k]["nw"] - 1) <= sleepleak.CHECK_RELATIVE
