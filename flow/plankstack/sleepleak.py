@@ -1278,8 +1278,12 @@ def sweep(netlist=None, corners=None, states=None, out=None, spice=None):
     return summary
 
 
-def sample_states(count, seed=8, always=(0x00, 0xFF, 0xB2)):
-    """count states: always's, then a fixed-seed random draw of the rest, sorted."""
+def sample_states(count, seed=8, always=None):
+    """count states: always's (default 00, ff and the RTL's PARK), then a fixed-seed
+    random draw of the rest, sorted."""
+    if always is None:
+        from . import bshift_model
+        always = (0x00, 0xFF, bshift_model.rtl_park())
     rest = [v for v in range(NSTATES) if v not in always]
     return sorted(set(always) | set(random.Random(seed).sample(rest, count - len(set(always)))))
 
@@ -1322,11 +1326,6 @@ def synth(folder=None, park=None, lib_corner="tt", spice=None):
     net.ports["VGND"] = "inout"
     write_netlist(net, out)
     return out
-
-
-def netlist_for_tests(folder=None):
-    """h8b's routed netlist when it is there, else ours (synth)."""
-    return DEFAULT_NETLIST if DEFAULT_NETLIST.is_file() else synth(folder)
 
 
 def report_lines(summary):
