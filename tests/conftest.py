@@ -13,11 +13,11 @@ sys.path.insert(0, str(ROOT / "flow"))
 
 
 # --------------------------------------------------------------------------------------
-# CI order (brief key order_central_block_sequential_then_more): `make test` runs the
+# CI order (scope key order_central_block_sequential_then_more): `make test` runs the
 # tests in three stages, each only after the one before passed: the central cells'
 # checks and the routed block, then the sequential cells with their Liberty arcs and
 # the pulser+latch pair, then every other cell. A test's stage: by the cell it is
-# parametrized with (item_cell; a central cell of ../shared/spec/brief.yaml: central, or
+# parametrized with (item_cell; a central cell of ../shared/spec/scope.yaml: central, or
 # sequential when it has a clock input; any other cell: more), else by its module.
 CI_STAGES = ("central", "sequential", "more")
 SEQUENTIAL_MODULES = ("test_pair", "test_margin", "test_seqlib", "test_keeper_cut")
@@ -30,7 +30,7 @@ MORE_MODULES = ("test_new_cell",)
 def central_cells():
     from plankstack import paths
     import yaml
-    with open(paths.SPEC.parent / "brief.yaml") as f:
+    with open(paths.SCOPE) as f:
         return yaml.safe_load(f)["cells"]["central"]
 
 
@@ -210,7 +210,7 @@ def scratch_tree(tmp_path_factory):
 # --------------------------------------------------------------------------------------
 # Faults made from a cell's stick source or its drawn .mag, each on a copy (a scratch
 # folder under build/), never on the library's own files. Used by tests/test_lvs.py and
-# tests/test_funcsim.py (brief keys nand4_4_stack_reversed, inputs_swapped_or_inner_cut).
+# tests/test_funcsim.py (scope keys nand4_4_stack_reversed, inputs_swapped_or_inner_cut).
 STACK_CELL = "pl_nand4_4"      # the tapered NMOS stack VGND-A-B-C-D-Y
 SWAPPED = ("A", "D")           # the two inputs swapped: the two ends of the stack
 CUT_NET = "n2"                 # the inner stack node cut: between B and C

@@ -1,4 +1,4 @@
-"""CI order (brief key order_central_block_sequential_then_more): "the central cells
+"""CI order (scope key order_central_block_sequential_then_more): "the central cells
 and, for row cells, the routed block come first, sequential cells with their Liberty
 arcs, and more cells only after these pass". `make test` runs pytest once per stage of
 conftest.CI_STAGES, in that order, stopping at the first that fails; conftest.ci_stage

@@ -1,4 +1,4 @@
-"""Margin tests of the pulsed latch (brief keys pulse_vs_write_ss, keeper_overpowered):
+"""Margin tests of the pulsed latch (scope keys pulse_vs_write_ss, keeper_overpowered):
 each figure printed, its gate, a case just past the gate's limit on each side, and the
 physical case that must fail (plankstack.margin says how each is measured)."""
 import pytest

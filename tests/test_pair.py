@@ -1,4 +1,4 @@
-"""The pulser and latch pair against CLK (brief key pulser_latch_setup_hold_vs_clk) and
+"""The pulser and latch pair against CLK (scope key pulser_latch_setup_hold_vs_clk) and
 its datasheet, reports/pl_plat_2.md, beside the kit's dlxtp_1 (on the same pulser) and
 dfxtp_1, all through plankstack.pair's one bench:
 

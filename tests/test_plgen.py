@@ -1,4 +1,4 @@
-"""The generator and its stick format (brief keys stick_format and router): plgen's own
+"""The generator and its stick format (scope keys stick_format and router): plgen's own
 unit tests (refusal goldens in plgen/test/cases, the stack features, the router's
 shortest paths, detour, layer change, unroutable net, rip-up, determinism, congested
 case) run as part of the suite, and the stick format's taper is checked here from the

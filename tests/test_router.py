@@ -1,4 +1,4 @@
-"""The maze router's planted fault (brief key router_met1_spacing_minus_step), end to end.
+"""The maze router's planted fault (scope key router_met1_spacing_minus_step), end to end.
 
 plgen's route_case tool (plgen/test/route_case.cpp) routes the router's congested case
 (four nets through a channel exactly four met1 rows high, plgen/test/router_cases.hpp)

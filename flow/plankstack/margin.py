@@ -1,4 +1,4 @@
-"""Margin benches of the pulsed latch (brief keys pulse_vs_write_ss, keeper_overpowered)
+"""Margin benches of the pulsed latch (scope keys pulse_vs_write_ss, keeper_overpowered)
 and its planted fault (plat_2_keeper_cut): each figure and its gate.
 
 Nothing here names a net of the layout: the latch's storage node x and its inverse xb

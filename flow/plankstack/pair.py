@@ -1,4 +1,4 @@
-"""The pulser and latch pair against CLK (brief key pulser_latch_setup_hold_vs_clk).
+"""The pulser and latch pair against CLK (scope key pulser_latch_setup_hold_vs_clk).
 
 One bench for every clocked storage element the datasheet of pl_plat_2 compares, each
 an extracted netlist (Magic R+C, plankstack.extract, coupling counted once) driven the

@@ -9,6 +9,8 @@ SIGNOFF = ROOT / "flow" / "signoff"
 BUILD = Path(os.environ.get("PLANKSTACK_BUILD", ROOT / "build"))
 PLGEN = BUILD / "plgen" / "plgen"
 SPEC = Path(os.environ.get("PLANKSTACK_SPEC", ROOT.parent / "shared" / "spec" / "signoff.yaml"))
+# every row, cell and fault of the request, one key each, beside the sign-off spec
+SCOPE = SPEC.parent / "scope.yaml"
 
 
 def cell_src(cell):

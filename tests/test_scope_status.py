@@ -1,8 +1,8 @@
-"""The one list (issue 5, scope 10): every key of ../shared/spec/brief.yaml (each row,
+"""The one list (issue 5, scope 10): every key of ../shared/spec/scope.yaml (each row,
 cell and fault of the request) is either built and proven, mapped in
-tests/brief_status.yaml to the tests that prove it, or stands as a row of UNMET.md
+tests/scope_status.yaml to the tests that prove it, or stands as a row of UNMET.md
 naming it; never both, never neither. A mapped test must exist, and a cell must map
-every view and check the brief asks of a cell. Damaged copies of the two lists (a key
+every view and check the scope asks of a cell. Damaged copies of the two lists (a key
 dropped, a key in both, a test that does not exist, a cell's check left out) fail."""
 import ast
 import copy
@@ -15,18 +15,18 @@ import yaml
 from conftest import ROOT
 from plankstack import paths
 
-BRIEF = paths.SPEC.parent / "brief.yaml"
-STATUS = ROOT / "tests" / "brief_status.yaml"
+SCOPE = paths.SCOPE
+STATUS = ROOT / "tests" / "scope_status.yaml"
 UNMET = ROOT / "UNMET.md"
 
 
-def brief_keys(brief):
+def scope_keys(scope):
     """{key: section} of every row, cell and fault."""
     keys = {}
-    for sec, v in brief.items():
+    for sec, v in scope.items():
         names = v["central"] + v["remaining"] if sec == "cells" else list(v)
         for k in names:
-            assert k not in keys, f"brief key {k} twice"
+            assert k not in keys, f"scope key {k} twice"
             keys[k] = sec
     return keys
 
@@ -42,9 +42,9 @@ def functions_of(path):
     return {n.name for n in tree.body if isinstance(n, ast.FunctionDef) and n.name.startswith("test_")}
 
 
-def problems(brief, status, unmet_text, root=ROOT):
-    """Every way the two lists fail the brief, as messages (empty: they hold)."""
-    keys = brief_keys(brief)
+def problems(scope, status, unmet_text, root=ROOT):
+    """Every way the two lists fail the scope, as messages (empty: they hold)."""
+    keys = scope_keys(scope)
     unmet = unmet_keys(unmet_text)
     status = status or {}
     bad = []
@@ -52,12 +52,12 @@ def problems(brief, status, unmet_text, root=ROOT):
         if unmet.count(k) > 1:
             bad.append(f"{k}: {unmet.count(k)} rows in UNMET.md")
     for k in sorted(set(keys) - set(status) - set(unmet)):
-        bad.append(f"{k}: neither in UNMET.md nor in tests/brief_status.yaml")
+        bad.append(f"{k}: neither in UNMET.md nor in tests/scope_status.yaml")
     for k in sorted(set(status) & set(unmet)):
-        bad.append(f"{k}: both in UNMET.md and in tests/brief_status.yaml")
+        bad.append(f"{k}: both in UNMET.md and in tests/scope_status.yaml")
     for k in sorted((set(status) | set(unmet)) - set(keys)):
-        bad.append(f"{k}: not a key of {BRIEF.name}")
-    cell_items = brief["cells"]["views"] + brief["cells"]["checks"]
+        bad.append(f"{k}: not a key of {SCOPE.name}")
+    cell_items = scope["cells"]["views"] + scope["cells"]["checks"]
     for k, tests in status.items():
         if keys.get(k) == "cells":
             if not isinstance(tests, dict) or sorted(tests) != sorted(cell_items):
@@ -79,7 +79,7 @@ def problems(brief, status, unmet_text, root=ROOT):
 
 @pytest.fixture(scope="module")
 def lists():
-    return yaml.safe_load(BRIEF.read_text()), yaml.safe_load(STATUS.read_text()), UNMET.read_text()
+    return yaml.safe_load(SCOPE.read_text()), yaml.safe_load(STATUS.read_text()), UNMET.read_text()
 
 
 def test_every_key_is_in_exactly_one_list(lists):
@@ -87,30 +87,30 @@ def test_every_key_is_in_exactly_one_list(lists):
 
 
 def test_unmet_names_every_key_not_built(lists):
-    brief, status, unmet = lists
-    assert set(unmet_keys(unmet)) == set(brief_keys(brief)) - set(status)
+    scope, status, unmet = lists
+    assert set(unmet_keys(unmet)) == set(scope_keys(scope)) - set(status)
 
 
 @pytest.mark.parametrize("damage", ["drop_unmet_row", "key_in_both", "missing_test", "cell_check_left_out",
                                     "unknown_key", "row_twice"])
 def test_damaged_lists_fail(lists, damage):
-    brief, status, unmet = copy.deepcopy(lists)
+    scope, status, unmet = copy.deepcopy(lists)
     rows = [ln for ln in unmet.splitlines() if re.match(r"^\|\s*`", ln)]
     if damage == "drop_unmet_row":
         unmet = unmet.replace(rows[0] + "\n", "")
     elif damage == "key_in_both":
-        status[unmet_keys(rows[0])[0]] = ["tests/test_brief_status.py::test_every_key_is_in_exactly_one_list"]
+        status[unmet_keys(rows[0])[0]] = ["tests/test_scope_status.py::test_every_key_is_in_exactly_one_list"]
     elif damage == "missing_test":
         k = next(iter(status))
-        status[k] = ["tests/test_brief_status.py::test_that_does_not_exist"]
+        status[k] = ["tests/test_scope_status.py::test_that_does_not_exist"]
     elif damage == "cell_check_left_out":
-        cell = next(k for k in status if k in brief["cells"]["central"] + brief["cells"]["remaining"])
-        del status[cell][brief["cells"]["checks"][0]]
+        cell = next(k for k in status if k in scope["cells"]["central"] + scope["cells"]["remaining"])
+        del status[cell][scope["cells"]["checks"][0]]
     elif damage == "unknown_key":
-        status["no_such_key"] = ["tests/test_brief_status.py::test_every_key_is_in_exactly_one_list"]
+        status["no_such_key"] = ["tests/test_scope_status.py::test_every_key_is_in_exactly_one_list"]
     elif damage == "row_twice":
         unmet = unmet + rows[0] + "\n"
-    assert problems(brief, status, unmet), damage
+    assert problems(scope, status, unmet), damage
 
 
 def test_ci_ends_within_60_minutes():

@@ -132,13 +132,13 @@ specify block and datasheet, and `make test` checks them. Nothing else names a c
   use (`flow/signoff`: corners, RC pairs, Liberty conventions, SDC, derates),
   which a test compares with the customer's `signoff.yaml`.
 - `tests/`: pytest; inputs the project writes itself in `tests/cases/`, files
-  taken from elsewhere in `tests/fixtures/`. `tests/brief_status.yaml` maps each key of
-  the customer's brief (`../shared/spec/brief.yaml`) that is built to the tests that
+  taken from elsewhere in `tests/fixtures/`. `tests/scope_status.yaml` maps each key of
+  the request's scope (`../shared/spec/scope.yaml`) that is built to the tests that
   prove it.
 - `rtl/`: the macro's RTL. `flow/hd/`: the hd build's ORFS design configuration.
-- `reports/`: datasheets, and the hd baseline `pl_bshift8_hd.md`. `UNMET.md`: the one list: every key of the brief not yet
-  built and proven, and every figure not yet met (`tests/test_brief_status.py` holds
-  the two lists to the brief).
+- `reports/`: datasheets, and the hd baseline `pl_bshift8_hd.md`. `UNMET.md`: the one list: every key of the scope not yet
+  built and proven, and every figure not yet met (`tests/test_scope_status.py` holds
+  the two lists to the scope).
 
 ## Stick sources
 
