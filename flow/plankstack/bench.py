@@ -117,6 +117,10 @@ OTHER_ARC_POINT = (1, 2)        # index_1[1], index_2[2]: where every other arc'
 SETTLE_NS = 0.5                 # after an edge: 0.5 ns + 40 ns/pF x load (+ the driver's own time)
 SETTLE_NS_PER_PF = 40.0
 T0_NS = 0.02
+TMAX_NS = 0.00025               # largest time step: min(ramp / 20, 0.25 ps + 0.04 ns/pF x load)
+TMAX_NS_PER_PF = 0.04
+RAMP_STEPS = 20
+MIN_STEPS_PER_TRANSITION = 10   # a measured transition spans at least this many largest steps
 
 
 def bench_corner(conv=None):
@@ -405,7 +409,7 @@ def build_deck(cell, cor, conv, maxcap_loads):
         settle = SETTLE_NS + SETTLE_NS_PER_PF * load
         t1 = T0_NS + ramp + settle
         tend = t1 + ramp + settle
-        tmax = min(ramp / C.RAMP_STEPS, C.TMAX_NS + C.TMAX_NS_PER_PF * load)
+        tmax = min(ramp / RAMP_STEPS, TMAX_NS + TMAX_NS_PER_PF * load)
         ctl += [f"* {tag}: {a.related} -> {a.output}, ideal-ish driver, ramp {slew:.4g} ns behind "
                 f"{R_DRIVER_OHM:g} ohm, load {load:.4g} pF, side {a.side}",
                 f"alter cload_{a.output.lower()}_i = {n(load * 1e-12)}",
@@ -424,7 +428,7 @@ def build_deck(cell, cor, conv, maxcap_loads):
     drv_ramp = C.ramp_ns(DRIVER_SLOWDOWN * slew, lib)
     settle = SETTLE_NS + SETTLE_NS_PER_PF * load + 2 * drv_ramp
     tend = T0_NS + drv_ramp + settle
-    tmax = min(C.ramp_ns(slew, lib) / C.RAMP_STEPS, C.TMAX_NS + C.TMAX_NS_PER_PF * load)
+    tmax = min(C.ramp_ns(slew, lib) / RAMP_STEPS, TMAX_NS + TMAX_NS_PER_PF * load)
     target_s = slew * 1e-9 / lib["slew_derate_from_library"]
     cx_max = 4 * FIRST_PROBE_PF_PER_NS * slew
     ctl = ctls["r"]
@@ -510,9 +514,9 @@ def read(values, plan, arcs, cell, cor, conv, log_path):
             if sense.setdefault(related, s) != s:
                 raise RuntimeError(f"bench {cell.name}: the arc from {related} changed sense at {tag}")
             tr = abs(g(f"{tag}_e{e}_tr")) * 1e9
-            if tr < C.MIN_STEPS_PER_TRANSITION * tmax:
+            if tr < MIN_STEPS_PER_TRANSITION * tmax:
                 raise RuntimeError(f"bench {cell.name} {tag}: transition {tr:.4g} ns spans fewer than "
-                                   f"{C.MIN_STEPS_PER_TRANSITION} time steps of {tmax:.3g} ns")
+                                   f"{MIN_STEPS_PER_TRANSITION} time steps of {tmax:.3g} ns")
             q = g(f"{tag}_e{e}_q")
             qi = g(f"{tag}_e{e}_qi")
             energy = (-vdd * q - 0.5 * load * 1e-12 * vdd * vdd) / units.energy

@@ -81,7 +81,8 @@ DECK_TEMPLATE = paths.ROOT / "flow" / "char" / "char_deck.spice"
 # Simulation-window and time-step laws (checked after the run, never trusted blindly):
 # the output must have settled to within SETTLED_FRACTION of its rail before the next
 # input edge, and every measured output transition must span at least
-# MIN_STEPS_PER_TRANSITION maximum time steps.
+# MIN_STEPS_PER_TRANSITION accepted time points (counted in the run, between its 20 % and
+# 80 % crossings).
 SETTLE_NS = 1.0                 # settle time after the input ramp: 1.0 ns + 40 ns/pF x load
                                 # (0.5 ns was too short for pl_tgmux2_2's S -> Y rise at ss: the
                                 # select inverter, then the pass gate, then the output inverter;
@@ -90,11 +91,48 @@ SETTLE_NS = 1.0                 # settle time after the input ramp: 1.0 ns + 40 
                                 # 0.5 ns pl_nand4_4's rise_power read 1-4 % under 1.0 ns, its
                                 # stack nodes still charging)
 SETTLE_NS_PER_PF = 40.0
-TMAX_NS = 0.00025               # largest time step: min(ramp/20, 0.25 ps + 0.04 ns/pF x load)
-TMAX_NS_PER_PF = 0.04
-RAMP_STEPS = 20
 SETTLED_FRACTION = 0.02
 MIN_STEPS_PER_TRANSITION = 10
+
+
+@dataclass(frozen=True)
+class StepLaw:
+    """The time steps of a table run: `tran tmax tend 0 tmax` with the largest step
+    tmax = min(ramp / ramp_steps, tmax_ns + tmax_ns_per_pf x load), under ngspice's
+    .options `options` (its truncation-error control picks the steps below tmax); the
+    sequential cells' constraint runs take constraint_scale x their own fixed steps
+    (plankstack.seqchar.constraint_tmax)."""
+    tmax_ns: float
+    tmax_ns_per_pf: float
+    ramp_steps: float
+    options: str
+    constraint_scale: float = 1.0
+
+    def tmax(self, ramp_ns, load_pf):
+        return min(ramp_ns / self.ramp_steps, self.tmax_ns + self.tmax_ns_per_pf * load_pf)
+
+
+# Every table run (delay, transition, energy, pin charge; the max_capacitance search):
+# error-controlled steps under tight tolerances, at most 20 times the fixed steps used
+# before (min(ramp / 20, 0.25 ps + 0.04 ns/pF x load)). reltol 1e-6 because ngspice's
+# default 1e-3 is also its Newton tolerance, and at 1e-3 the fixed-step runs moved by up
+# to 0.3 % of an edge's supply charge between a quarter and a sixteenth of that step
+# (pl_inv_4, tt); chgtol 1e-16 C because the default 1e-14 C leaves the truncation error
+# of a charge below 1e-14 C unchecked, which held near-zero energies (0.1 fJ) of
+# pl_tgmux2_2 and pl_nand4_4 only to about 0.3 %. Against REFERENCE_LAW on every table
+# point of pl_inv_4, pl_nand4_4 (tt, ss, ff) and pl_tgmux2_2 (tt) this law kept every
+# time within 0.1 % or 0.1 ps and every energy and capacitance within 0.1 % with 3.1 to
+# 3.4 times fewer time points than the fixed steps (tests/test_steps.py holds it).
+STEP_LAW = StepLaw(tmax_ns=0.005, tmax_ns_per_pf=0.8, ramp_steps=1,
+                   options="reltol=1e-6 trtol=0.1 chgtol=1e-16")
+# The fine-step reference it is held to: a quarter of the fixed steps used before, the
+# same window and tolerances; a quarter of the constraint runs' steps (only ever run by
+# the accuracy test).
+REFERENCE_LAW = StepLaw(tmax_ns=0.0000625, tmax_ns_per_pf=0.01, ramp_steps=80, options=STEP_LAW.options,
+                        constraint_scale=0.25)
+# ngspice's own tolerances, which the sequential cells' constraint runs keep (their fixed
+# 5 ps steps were set against a 1 ps reference under these; plankstack.seqchar)
+NGSPICE_DEFAULT_OPTIONS = "reltol=1e-3 trtol=7 chgtol=1e-14"
 LEAKAGE_GMIN = tools.LEAKAGE_GMIN   # S, plankstack.tools' leakage convention
 MAXCAP_SECANT_STEPS = 5         # secant iterations for max_capacitance (a count, not a time)
 MAXCAP_CONVERGED = 0.002        # relative: the last step's transition must be this close
@@ -154,6 +192,22 @@ def operating_window(conv=None):
     js = sorted({j0, j0 + 1, PINCAP_LOAD})
     lib["index_input_transition_ns"] = s_idx[i0:i0 + 2]
     lib["index_output_load_pf"] = [l_idx[j] for j in js]
+    lib["window"] = True
+    return conv
+
+
+def reference_conventions(conv=None):
+    """The conventions with each index cut to the points the accuracy test runs at the
+    fine-step reference (REFERENCE_LAW): the fastest and slowest index slews, and the
+    smallest and largest index loads with index_2[PINCAP_LOAD] between (the load the
+    sequential cells' constraint and pin-energy runs use; plankstack.seqchar finds it
+    there by value); no max_capacitance search (liberty["window"] true)."""
+    import copy
+    conv = copy.deepcopy(conv or conventions())
+    lib = conv["liberty"]
+    s_idx, l_idx = lib["index_input_transition_ns"], lib["index_output_load_pf"]
+    lib["index_input_transition_ns"] = [s_idx[0], s_idx[-1]]
+    lib["index_output_load_pf"] = [l_idx[0], l_idx[PINCAP_LOAD], l_idx[-1]]
     lib["window"] = True
     return conv
 
@@ -368,12 +422,12 @@ def ramp_ns(slew_ns, lib):
     return slew_ns / lib["slew_derate_from_library"] / frac
 
 
-def point(tag, k, i, j, slew, load, lib):
+def point(tag, k, i, j, slew, load, lib, law=STEP_LAW):
     T = ramp_ns(slew, lib)
     settle = SETTLE_NS + SETTLE_NS_PER_PF * load
     t1 = T0_NS + T + settle
     tend = t1 + T + settle
-    tmax = min(T / RAMP_STEPS, TMAX_NS + TMAX_NS_PER_PF * load)
+    tmax = law.tmax(T, load)
     return Point(tag, k, i, j, slew, load, T, T0_NS, t1, tend, tmax)
 
 
@@ -403,7 +457,19 @@ def measures(tag, related, output, p, vdd, lib, first_input_edge):
         f"meas tran {tag}_q2 integ i(vvdd) from={n(t1)} to={n(tend)}",
         f"meas tran {tag}_qi1 integ i(vin_{related.lower()}) from={n(t0)} to={n(t0 + T)}",
         f"meas tran {tag}_qi2 integ i(vin_{related.lower()}) from={n(t1)} to={n(t1 + T)}",
-    ]
+    ] + count_points(f"{tag}_n1", y, vl, vu) + count_points(f"{tag}_n2", y, vl, vu, f"td={n(t1)} cross=1")
+
+
+def count_points(name, y, vl, vu, which="cross=1"):
+    """Control lines: print `name`, the number of accepted time points of the last run
+    between v(y)'s crossings of vl and of vu (either order), each the crossing `which`
+    names (a meas qualifier: "cross=1", "rise=1", "td=... cross=1"): how finely the run
+    resolved that edge."""
+    a, b = f"{name}_a", f"{name}_b"
+    inside = lambda lo, hi: f"mean((time ge {lo}) and (time le {hi}))"   # noqa: E731
+    return [f"meas tran {a} when v({y})={spice_num(vl)} {which}",
+            f"meas tran {b} when v({y})={spice_num(vu)} {which}",
+            f"let {name} = length(time) * ({inside(a, b)} + {inside(b, a)})", f"print {name}"]
 
 
 @dataclass
@@ -417,7 +483,10 @@ class Plan:
     deck: str
 
 
-def build_deck(cell, cor, conv=None):
+def build_deck(cell, cor, conv=None, law=STEP_LAW):
+    """The deck of one cell and corner: the DC states and every arc's table points under
+    the time steps of law, and the max_capacitance search (none on a cut index, where
+    liberty["window"] is set: operating_window, reference_conventions)."""
     conv = conv or conventions()
     lib = conv["liberty"]
     s_idx, l_idx = lib["index_input_transition_ns"], lib["index_output_load_pf"]
@@ -447,7 +516,7 @@ def build_deck(cell, cor, conv=None):
         ctl += ["op", f"let st{s}_p = {spice_num(vdd)} * i(vgnd)", f"print st{s}_p"]
         for o in cell.outputs:
             ctl += [f"let st{s}_{o.lower()} = v({node(o)})", f"print st{s}_{o.lower()}"]
-    ctl.append("option gmin=1e-12")
+    ctl.append(f"option gmin=1e-12 {law.options}")
 
     points = []
     maxcap = {}
@@ -461,7 +530,7 @@ def build_deck(cell, cor, conv=None):
                 ctl.append(f"alter cload_{o.lower()} = {spice_num(l_idx[len(l_idx) // 2] * 1e-12)}")
         for i, s in enumerate(s_idx):
             for j, c in enumerate(l_idx):
-                pt = point(f"a{k}p{i}_{j}", k, i, j, s, c, lib)
+                pt = point(f"a{k}p{i}_{j}", k, i, j, s, c, lib, law)
                 points.append(pt)
                 ctl += [f"alter cload_{arc.output.lower()} = {spice_num(c * 1e-12)}",
                         f"alter @vin_{arc.related.lower()}[pwl] = [ {_pwl(0.0, vdd, pt)} ]",
@@ -637,9 +706,10 @@ def read_results(plan, values, log_path, conv=None):
         derate = lib["slew_derate_from_library"]
         for edge, d, sl, q, qi in ((first_out, "d1", "s1", q1, -qi1), (second_out, "d2", "s2", q2, qi2)):
             slew = abs(g(f"{t}_{sl}")) * 1e9 * derate
-            if slew < MIN_STEPS_PER_TRANSITION * pt.tmax:
-                raise RuntimeError(f"{cell.name} {plan.corner.key} {t}: transition {slew:.4g} ns spans fewer than "
-                                   f"{MIN_STEPS_PER_TRANSITION} time steps of {pt.tmax:.3g} ns")
+            steps = g(f"{t}_n{sl[1]}")
+            if steps < MIN_STEPS_PER_TRANSITION:
+                raise RuntimeError(f"{cell.name} {plan.corner.key} {t}: transition {slew:.4g} ns spans {steps:.0f} "
+                                   f"time points, fewer than {MIN_STEPS_PER_TRANSITION}; see {log_path}")
             r = EdgeResult(g(f"{t}_{d}") * 1e9, slew, -vdd * q - half_cv2, qi)
             tables.setdefault(pt.arc, {}).setdefault(edge, {})[(pt.i, pt.j)] = r
 
@@ -839,33 +909,36 @@ def committed_path(cell, libcorner):
     return paths.CELLS / cell / f"{cell}__{libcorner}.lib"
 
 
-def _fingerprint(cell, cor, conv):
+def _fingerprint(cell, cor, conv, guesses=None, law=STEP_LAW):
     h = hashlib.sha256()
     for p in (cell.netlist, cell.yaml_path, DECK_TEMPLATE, Path(__file__), Path(L.__file__),
               Path(tools.__file__), SDC, Path(__file__).with_name("seqchar.py")):
         h.update(Path(p).read_bytes())
-    h.update(repr((cor, conv["liberty"])).encode())
+    h.update(repr((cor, conv["liberty"], law)).encode())
+    # a sequential cell's bisections start from the committed figures (seqchar.bisect):
+    # the runs they make, though not their results, follow those
+    h.update(repr(sorted((guesses or {}).items())).encode())
     return h.hexdigest()
 
 
-def characterise_corner(cell, cor, out_dir=None, run_root=None, force=False, conv=None):
-    """Characterise cell at one corner; returns the .lib path (skips the run only when
-    the output exists and every input is byte-identical to the last run's)."""
+def characterise_corner(cell, cor, out_dir=None, run_root=None, force=False, conv=None, law=STEP_LAW):
+    """Characterise cell at one corner under the time steps of law; returns the .lib path
+    (skips the run only when the output exists and every input is byte-identical to the
+    last run's)."""
     conv = conv or conventions()
     out = lib_path(cell.name, cor.libcorner, out_dir)
     stamp = out.with_suffix(".inputs")
-    fp = _fingerprint(cell, cor, conv)
+    from . import seqchar       # a latch or pulse generator: its own measurements (seqchar)
+    seq = seqchar.kind_of(cell)
+    guesses = seqchar.guesses_of(committed_path(cell.name, cor.libcorner), cell, seq, conv) if seq else None
+    fp = _fingerprint(cell, cor, conv, guesses, law)
     if not force and out.is_file() and stamp.is_file() and stamp.read_text().strip() == fp:
         return out
     folder = (Path(run_root) if run_root else paths.BUILD / "char") / cell.name / cor.key
-    from . import seqchar       # a latch or pulse generator: its own measurements (seqchar)
-    seq = seqchar.kind_of(cell)
-    if seq and conv["liberty"].get("window"):
-        raise ValueError(f"{cell.name}: a sequential cell has no operating window (seqchar's tables are full)")
     if seq:
-        top = seqchar.characterise(cell, cor, folder, conv, seq)
+        top = seqchar.characterise(cell, cor, folder, conv, seq, guesses, law)
     else:
-        plan = build_deck(cell, cor, conv)
+        plan = build_deck(cell, cor, conv, law)
         values, _ = run_ngspice(plan.deck, folder, "char", includes=[cell.netlist])
         m = read_results(plan, values, folder / "char.log", conv)
         top = liberty_of(plan, m, conv)

@@ -94,6 +94,8 @@ RESET_WAIT_NS = 1.5             # and low this long after falling (the chain has
 DREF_MAX_NS = 1.0               # room for a data-to-output delay in the constraint runs (checked)
 CONSTRAINT_TMAX_NS = 0.005      # largest time step of the bisection runs (edges: breakpoints)
 TMAX_NS = 0.002                 # largest time step of the table runs: min(ramp / 20, 2 ps + 0.04 ns/pF x load)
+TMAX_NS_PER_PF = 0.04
+RAMP_STEPS = 20
 LEAK_HOLD_NS = 200.0            # a held latch state: transient length before its current is read
 LEAK_STEADY = 1e-3              # relative: the held state's current at the end and 10 % earlier
 DIRECT_OHM = 1e-3               # the constraint and pulse-width runs: the sources direct
@@ -196,7 +198,7 @@ class Deck:
         self.ctl.append(f"meas tran {line}")
 
     def tmax(self, ramp, load):
-        return min(ramp / C.RAMP_STEPS, TMAX_NS + C.TMAX_NS_PER_PF * load)
+        return min(ramp / RAMP_STEPS, TMAX_NS + TMAX_NS_PER_PF * load)
 
     def settle(self, load):
         return B.SETTLE_NS + B.SETTLE_NS_PER_PF * load
@@ -336,7 +338,7 @@ def constraint_bisect(dk, tag, kind, edge, i, j):
     old, new = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
     q = dk.node(Q)
     settled = vdd * SETTLED_PCT / 100
-    tmax = min(rd / C.RAMP_STEPS, rp / C.RAMP_STEPS, CONSTRAINT_TMAX_NS)
+    tmax = min(rd / RAMP_STEPS, rp / RAMP_STEPS, CONSTRAINT_TMAX_NS)
     if kind == "setup":
         lo, hi = -(rp / 2 + 0.3), rd / 2 + DREF_MAX_NS + 0.5
         tp = B.T0_NS + 0.1 + max(rp / 2, rd / 2 + hi)
@@ -387,8 +389,8 @@ def latch_mpw_bisect(dk, tag, j):
                  f"alter @vramp_{D.lower()}[pwl] = [ {_pwl([(0, vdd * old), (tb, vdd * old), (tb + rf, vdd * new)])} ]",
                  f"alter @vramp_{P.lower()}[pwl] = [ {_pwl([(0, vdd), (ta, vdd), (ta + rp, 0), (tc - rp / 2, 0), (tc + rp / 2, vdd)])} "
                  f"$&t_c {_n(vdd)} $&t_d 0 ]",
-                 f"tran {_n(min(rp / C.RAMP_STEPS, CONSTRAINT_TMAX_NS) * 1e-9)} {_n(tend * 1e-9)} 0 "
-                 f"{_n(min(rp / C.RAMP_STEPS, CONSTRAINT_TMAX_NS) * 1e-9)}",
+                 f"tran {_n(min(rp / RAMP_STEPS, CONSTRAINT_TMAX_NS) * 1e-9)} {_n(tend * 1e-9)} 0 "
+                 f"{_n(min(rp / RAMP_STEPS, CONSTRAINT_TMAX_NS) * 1e-9)}",
                  f"meas tran bq_e{new} find v({dk.node(Q)}) at={_n(tend * 0.9999e-9)}"]
         if new == 1:
             body += [f"let tmp = (bq_e1 gt {_n(vdd - settled)})", 'set ok1 = "$&tmp"',
@@ -498,7 +500,7 @@ def pulser_mpw_bisect(dk, tag, which, i):
     K, P = dk.roles["clock"], dk.out
     r = dk.ramp(s_idx[i])
     tc = B.T0_NS + r / 2
-    tmax = min(r / C.RAMP_STEPS, CONSTRAINT_TMAX_NS)
+    tmax = min(r / RAMP_STEPS, CONSTRAINT_TMAX_NS)
     if which == "high":
         lo, hi = r + 0.001, r + PULSE_WAIT_NS
         tend = tc + hi + r + RESET_WAIT_NS
@@ -537,7 +539,7 @@ def real_arc(dk, edges):
         tb = B.T0_NS + drv_ramp + 0.5
         tc = tb + rf + 0.3
         tend = tc + drv_ramp + settle
-    tmax = min(C.ramp_ns(slew, lib) / C.RAMP_STEPS, TMAX_NS + C.TMAX_NS_PER_PF * load)
+    tmax = min(C.ramp_ns(slew, lib) / RAMP_STEPS, TMAX_NS + TMAX_NS_PER_PF * load)
     target_s = slew * 1e-9 / lib["slew_derate_from_library"]
     cx_max = 4 * B.FIRST_PROBE_PF_PER_NS * slew
     dk.load(load, "r")

@@ -122,6 +122,7 @@ The pulse width is cell_fall - cell_rise.
 import itertools
 import math
 import re
+from pathlib import Path
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -150,6 +151,7 @@ PULSE_WAIT = 2.0            # ns after CLK rises before it falls (the pulse is d
 RESET_WAIT = 2.0            # ns after CLK falls (the delay chain is reset)
 CONSTRAINT_TMAX_PS = 5.0    # largest time step of constraint runs (constraint_tmax)
 RESOLUTION_PS = 1.0         # every bisection ends with its bracket at most this wide
+CONSTRAINT_RAMP_STEPS = 20  # constraint runs with the ramp rule: steps of at most ramp / this
 SETUP_MARGIN = 0.1          # ns: the setup / hold brackets' ends (constraint_body)
 SETUP_TAIL = 1.0            # ns a setup run goes on after its last edge or deadline
 HOLD_TAIL = 2.0             # ns a hold or min_pulse_width run goes on after its last edge
@@ -221,23 +223,64 @@ def tran(tmax_ns, tend_ns):
     return f"tran {n(tmax_ns * 1e-9)} {n(tend_ns * 1e-9)} 0 {n(tmax_ns * 1e-9)}"
 
 
-def bisect(tag, lo, hi, body):
+def bisect(tag, lo, hi, body, guess=None):
     """Bisection of `bis_x` (ns) between lo (fails) and hi (passes), each a number or a
     control expression (may use $variables): the bracket's ends first (printed tag_oklo,
     tag_okhi), then as many halvings as take the bracket to RESOLUTION_PS or less,
     ceil(log2(width / RESOLUTION_PS)) (a count, computed once from the bracket; at
     least one); prints tag_hi (the passing end), tag_lo and tag_n (the count). body:
-    control lines that use the vector bis_x and set the vector ok (1 = passes)."""
+    control lines that use the vector bis_x and set the vector ok (1 = passes).
+
+    guess (ns, or None): where a bisection of this bracket ended before (the committed
+    Liberty's figure). The halvings can only end on a cell of the bracket's grid, its
+    width over 2^count; with a guess, the cell whose upper end is nearest the guess is
+    run first (its upper end and its lower end) and, when the boundary is not in it, the
+    next cell toward the boundary. A cell whose upper end passes and lower end fails is
+    the one the halvings end on (the verdict is monotone in bis_x: what the bracket
+    checks assume), so the result is the halvings' own; a cell at the bracket's failing
+    end that passes is the floor they end on. Where neither cell holds it (a stale
+    guess), the halvings run as without a guess. tag_w tells which: 1 the guessed cell,
+    2 its neighbour, 0 the halvings."""
     lo, hi = (v if isinstance(v, str) else n(v) for v in (lo, hi))
     lines = [f"* bisection {tag}"] + _control_vars([("bis_lo", lo), ("bis_hi", hi)])
     for end, v in (("hi", "$bis_hi"), ("lo", "$bis_lo")):
         lines += [f"let bis_x = {v}"] + body + [f"echo {tag}_ok{end} = $&ok", "destroy all"]
     lines += [f"let bis_n = ceil(log(($bis_hi - $bis_lo) / {n(RESOLUTION_PS / 1000)}) / log(2))",
-              "if bis_n < 1", "  let bis_n = 1", "end", f"echo {tag}_n = $&bis_n", "repeat $&bis_n",
-              "  let bis_x = ($bis_lo + $bis_hi) / 2"]
-    lines += ["  " + b for b in body]
-    lines += ["  if ok > 0.5", '    set bis_hi = "$&bis_x"', "  else", '    set bis_lo = "$&bis_x"', "  end",
-              "  destroy all", "end", f"echo {tag}_hi = $bis_hi", f"echo {tag}_lo = $bis_lo"]
+              "if bis_n < 1", "  let bis_n = 1", "end", f"echo {tag}_n = $&bis_n"]
+    lines += _control_vars([("bis_count", "bis_n")]) + ['set bis_w = "0"']
+    if guess is not None:
+        def run(k, var):
+            """body at grid point k (a control expression), its verdict kept in $var"""
+            return ([f"let bis_x = $bis_lo + ({k}) * $bis_s"] + ["  " + b for b in body]
+                    + [f'set {var} = "$&ok"', "destroy all"])
+
+        def take(k_hi):
+            """the cell (k_hi - 1, k_hi) as the result"""
+            return ["  " + x for x in _control_vars([("bis_wlo", f"$bis_lo + ({k_hi} - 1) * $bis_s"),
+                                                      ("bis_whi", f"$bis_lo + ({k_hi}) * $bis_s")])]
+        lines += _control_vars([("bis_s", "($bis_hi - $bis_lo) / 2^$bis_count"),
+                                ("bis_k", f"floor(({n(guess)} - $bis_lo) / $bis_s + 0.5)")])
+        lines += ["if ($bis_k >= 1) and ($bis_k <= 2^$bis_count)"]
+        lines += ["  " + x for x in run("$bis_k", "bis_up") + run("$bis_k - 1", "bis_dn")]
+        lines += ["  if ($bis_up > 0.5) and ($bis_dn < 0.5)", *take("$bis_k"), '    set bis_w = "1"',
+                  "  end",
+                  "  if ($bis_up > 0.5) and ($bis_dn > 0.5) and ($bis_k eq 1)", *take("1"), '    set bis_w = "1"',
+                  "  end",
+                  "  if ($bis_up < 0.5) and ($bis_k < 2^$bis_count)"]
+        lines += ["    " + x for x in run("$bis_k + 1", "bis_nb")]
+        lines += ["    if $bis_nb > 0.5", *["  " + x for x in take("$bis_k + 1")], '      set bis_w = "2"', "    end",
+                  "  end",
+                  "  if ($bis_dn > 0.5) and ($bis_k >= 2)"]
+        lines += ["    " + x for x in run("$bis_k - 2", "bis_nb")]
+        lines += ["    if $bis_nb < 0.5", *["  " + x for x in take("$bis_k - 1")], '      set bis_w = "2"', "    end",
+                  "  end",
+                  "end",
+                  "if $bis_w > 0.5", '  set bis_lo = "$bis_wlo"', '  set bis_hi = "$bis_whi"', "end"]
+    lines += [f"echo {tag}_w = $bis_w", "if $bis_w < 0.5", "  repeat $bis_count",
+              "    let bis_x = ($bis_lo + $bis_hi) / 2"]
+    lines += ["    " + b for b in body]
+    lines += ["    if ok > 0.5", '      set bis_hi = "$&bis_x"', "    else", '      set bis_lo = "$&bis_x"', "    end",
+              "    destroy all", "  end", "end", f"echo {tag}_hi = $bis_hi", f"echo {tag}_lo = $bis_lo"]
     return lines
 
 
@@ -297,20 +340,30 @@ def _deck(cell, cor, ctl):
         dut_nodes=" ".join(pin_node[p] for p in cell.subckt_pins), control="\n".join(ctl))
 
 
+def load_position(l_idx, k):
+    """Where the full index's load index_2[k] (CONSTRAINT_LOAD, PINPOWER_LOAD) stands in
+    l_idx, the index a deck is built on: the full one, or a cut one that keeps it
+    (characterise.reference_conventions)."""
+    full = C.conventions()["liberty"]["index_output_load_pf"]
+    if full[k] not in l_idx:
+        raise ValueError(f"load {full[k]} pF (index_2[{k}]) is not in the index {l_idx}")
+    return l_idx.index(full[k])
+
+
 def _op_state(tag, state, vdd, out):
     ctl = [hold(p, vdd * v) for p, v in state.items()]
     return ctl + ["op", f"let {tag}_p = {n(vdd)} * i(vgnd)", f"print {tag}_p",
                   f"let {tag}_q = v({node(out)})", f"print {tag}_q", "destroy all"]
 
 
-def constraint_tmax(ramp_ns, ramp_rule=False):
+def constraint_tmax(ramp_ns, ramp_rule=False, law=C.STEP_LAW):
     """Largest time step (ns) of a constraint run: CONSTRAINT_TMAX_PS (ngspice's own
     breakpoint rule steps each input ramp in at least ten: its first step after a
     breakpoint is at most a tenth of the time to the next); with ramp_rule, no more than
-    ramp / RAMP_STEPS either."""
+    ramp / CONSTRAINT_RAMP_STEPS either."""
     if ramp_rule:
-        return min(ramp_ns / C.RAMP_STEPS, CONSTRAINT_TMAX_PS / 1000)
-    return CONSTRAINT_TMAX_PS / 1000
+        return min(ramp_ns / CONSTRAINT_RAMP_STEPS, CONSTRAINT_TMAX_PS / 1000) * law.constraint_scale
+    return CONSTRAINT_TMAX_PS / 1000 * law.constraint_scale
 
 
 def constraint_body(kind, new, rd, rp, ref, tmax, vdd, D, P, Q):
@@ -363,7 +416,7 @@ def constraint_body(kind, new, rd, rp, ref, tmax, vdd, D, P, Q):
     return lo, hi, body
 
 
-def latch_deck(cell, cor, seq, conv):
+def latch_deck(cell, cor, seq, conv, law=C.STEP_LAW, guesses=None):
     lib = conv["liberty"]
     s_idx, l_idx = lib["index_input_transition_ns"], lib["index_output_load_pf"]
     vdd = cor.vdd
@@ -387,7 +440,9 @@ def latch_deck(cell, cor, seq, conv):
                 f"let {tag}_p0 = {n(vdd)} * i(vgnd)[lk_n - {LEAK_STEADY_POINTS}]",
                 f"let {tag}_q = v({node(Q)})[lk_n]",
                 f"print {tag}_p {tag}_p0 {tag}_q", "destroy all"]
-    ctl += ["option gmin=1e-12 method=trap",
+    # the table runs under the step law's tolerances; the constraint runs below under
+    # ngspice's own, as their fixed steps were set (CONSTRAINT_TMAX_PS)
+    ctl += [f"option gmin=1e-12 method=trap {law.options}",
             f"save v({node(D)}) v({node(P)}) v({node(Q)}) i(vvdd) i(vin_{D.lower()}) i(vin_{P.lower()})"]
 
     # D -> Q with P = 1: characterise's points and measures, and its max_capacitance secant
@@ -395,7 +450,7 @@ def latch_deck(cell, cor, seq, conv):
     ctl += ["* D -> Q, P = 1", hold(P, vdd)]
     for i, s in enumerate(s_idx):
         for j, c in enumerate(l_idx):
-            pt = C.point(f"dq{i}_{j}", "q", i, j, s, c, lib)
+            pt = C.point(f"dq{i}_{j}", "q", i, j, s, c, lib, law)
             # characterise's window, with the latch's longer settling time
             settle = LATCH_SETTLE + SETTLE_PER_PF * c
             pt.t1 = pt.t0 + pt.ramp_ns + settle
@@ -403,20 +458,23 @@ def latch_deck(cell, cor, seq, conv):
             ctl += [f"alter cload_{Q.lower()} = {n(c * 1e-12)}",
                     f"alter @vin_{D.lower()}[pwl] = [ {C._pwl(0.0, vdd, pt)} ]", tran(pt.tmax, pt.tend)]
             ctl += C.measures(pt.tag, D, Q, pt, vdd, lib, "rise")
-            if j == CONSTRAINT_LOAD:
+            if j == load_position(l_idx, CONSTRAINT_LOAD):
                 # the reference D-to-Q delays of the setup bisections, in ns
                 for edge, d in (("rise", "d1"), ("fall", "d2")):
                     ctl += [f"let tmp_ref = {pt.tag}_{d} * 1e9", f'set ref_{edge}{i} = "$&tmp_ref"']
             plan.windows[pt.tag] = (pt.ramp_ns, c, pt.tmax)
-            if i == len(s_idx) - 1 and j >= len(l_idx) - 2:
+            if i == len(s_idx) - 1 and j >= len(l_idx) - 2 and not lib.get("window"):
                 which = j - (len(l_idx) - 2)
                 ctl += C._keep_slower_edge(f"mcq_t{which}", pt.tag)
                 ctl.append(f"set mcq_c{which} = {n(c * 1e-12)}")
             ctl.append("destroy all")
-    ctl += C.maxcap_search("q", arc, cell, vdd, lib) + ["destroy all"]
+    if not lib.get("window"):       # a cut index (the accuracy test's reference) has no search
+        ctl += C.maxcap_search("q", arc, cell, vdd, lib) + ["destroy all"]
 
     # P -> Q (rising_edge): P falls, D changes, P rises (Q rises); again for Q falling
-    r1 = ramp(s_idx[1], lib)
+    # the edges that only set a state (P's first fall, D before a pulse): the ramp of the
+    # full index's index_1[1], on a cut index too
+    r1 = ramp(C.conventions()["liberty"]["index_input_transition_ns"][1], lib)
     ctl.append("* P -> Q")
     for i, s in enumerate(s_idx):
         for j, c in enumerate(l_idx):
@@ -429,7 +487,7 @@ def latch_deck(cell, cor, seq, conv):
             te = td + r + GAP
             tf = te + r1 + GAP
             tg = tf + r + settle
-            tmax = min(r / C.RAMP_STEPS, C.TMAX_NS + C.TMAX_NS_PER_PF * c)
+            tmax = law.tmax(r, c)
             t = f"pq{i}_{j}"
             plan.windows[t] = (r, c, tmax)
             vd, vl, vu = (vdd * lib[k] / 100 for k in ("delay_threshold_pct", "slew_lower_pct", "slew_upper_pct"))
@@ -442,6 +500,8 @@ def latch_deck(cell, cor, seq, conv):
                     f"meas tran {t}_d2 trig v({node(P)}) val={n(vd)} rise=2 targ v({node(Q)}) val={n(vd)} fall=1",
                     f"meas tran {t}_s1 trig v({node(Q)}) val={n(vl)} rise=1 targ v({node(Q)}) val={n(vu)} rise=1",
                     f"meas tran {t}_s2 trig v({node(Q)}) val={n(vu)} fall=1 targ v({node(Q)}) val={n(vl)} fall=1",
+                    *C.count_points(f"{t}_n1", node(Q), vl, vu, "rise=1"),
+                    *C.count_points(f"{t}_n2", node(Q), vl, vu, "fall=1"),
                     f"meas tran {t}_l0 find v({node(Q)}) at={n(tc * 1e-9)}",
                     f"meas tran {t}_l1 find v({node(Q)}) at={n(td * 1e-9)}",
                     f"meas tran {t}_l2 find v({node(Q)}) at={n(tf * 1e-9)}",
@@ -453,11 +513,11 @@ def latch_deck(cell, cor, seq, conv):
                     "destroy all"]
 
     # input-pin energies: P toggling with D = Q = 0; D toggling while P = 0 (Q held 0)
-    c = l_idx[PINPOWER_LOAD]
+    c = l_idx[load_position(l_idx, PINPOWER_LOAD)]
     ctl += ["* pin energies", f"alter cload_{Q.lower()} = {n(c * 1e-12)}"]
     for i, s in enumerate(s_idx):
         r = ramp(s, lib)
-        tmax = min(r / C.RAMP_STEPS, C.TMAX_NS + C.TMAX_NS_PER_PF * c)
+        tmax = law.tmax(r, c)
         ta, tb = T0, T0 + r + LATCH_SETTLE
         te = tb + r + LATCH_SETTLE
         t = f"pp{i}"
@@ -477,12 +537,12 @@ def latch_deck(cell, cor, seq, conv):
                 f"meas tran {t}_qmax max v({node(Q)}) from=0 to={n(te * 1e-9)}", "destroy all"]
 
     # setup and hold against P falling; Q loaded with index_2[CONSTRAINT_LOAD]
-    c = l_idx[CONSTRAINT_LOAD]
-    ctl += ["* setup and hold", f"alter cload_{Q.lower()} = {n(c * 1e-12)}"]
+    c = l_idx[load_position(l_idx, CONSTRAINT_LOAD)]
+    ctl += ["* setup and hold", f"option {C.NGSPICE_DEFAULT_OPTIONS}", f"alter cload_{Q.lower()} = {n(c * 1e-12)}"]
     for i, sd in enumerate(s_idx):
         for j, sp in enumerate(s_idx):
             rd, rp = ramp(sd, lib), ramp(sp, lib)
-            tmax = constraint_tmax(min(rd, rp))
+            tmax = constraint_tmax(min(rd, rp), law=law)
             for edge in ("rise", "fall"):
                 new = 1 if edge == "rise" else 0
                 ref = f"$ref_{edge}{i}"     # the D-to-Q delay, D well ahead (ns)
@@ -490,13 +550,13 @@ def latch_deck(cell, cor, seq, conv):
                     tag = f"{kind}{edge[0]}{i}_{j}"
                     lo, hi, body = constraint_body(kind, new, rd, rp, ref, tmax, vdd, D, P, Q)
                     plan.brackets[tag] = (lo.replace("$", ""), hi.replace("$", ""))
-                    ctl += bisect(tag, lo, hi, body)
+                    ctl += bisect(tag, lo, hi, body, (guesses or {}).get(tag))
 
     # min_pulse_width of P: the narrowest pulse that writes a new D (1 and 0)
     ctl.append("* min_pulse_width of P")
     for j, sp in enumerate(s_idx):
         rp = ramp(sp, lib)
-        tmax = constraint_tmax(rp)
+        tmax = constraint_tmax(rp, law=law)
         for new in (1, 0):
             old = 1 - new
             # P falls (latch holds D = old), D takes the new value, then the pulse
@@ -515,12 +575,12 @@ def latch_deck(cell, cor, seq, conv):
                                   ("$&t_b", vdd), ("$&t_c", 0)]),
                     f"tran {n(tmax * 1e-9)} $&t_e 0 {n(tmax * 1e-9)}",
                     f"let qe = v({node(Q)})[length(v({node(Q)})) - 1]", f"let ok = {ok}"]
-            ctl += bisect(tag, lo, hi, body)
+            ctl += bisect(tag, lo, hi, body, (guesses or {}).get(tag))
     plan.deck = _deck(cell, cor, ctl)
     return plan
 
 
-def pulser_deck(cell, cor, seq, conv):
+def pulser_deck(cell, cor, seq, conv, law=C.STEP_LAW, guesses=None):
     lib = conv["liberty"]
     s_idx, l_idx = lib["index_input_transition_ns"], lib["index_output_load_pf"]
     vdd = cor.vdd
@@ -532,7 +592,7 @@ def pulser_deck(cell, cor, seq, conv):
         tag = f"lk_c{k}"
         plan.states.append((tag, {K: k}, 0, "op"))
         ctl += _op_state(tag, {K: k}, vdd, P)
-    ctl += ["option gmin=1e-12",
+    ctl += [f"option gmin=1e-12 {law.options}",
             f"save v({node(K)}) v({node(P)}) i(vvdd) i(vin_{K.lower()})", "* CLK rise -> P pulse"]
     for i, s in enumerate(s_idx):
         for j, c in enumerate(l_idx):
@@ -540,7 +600,7 @@ def pulser_deck(cell, cor, seq, conv):
             settle = SETTLE + SETTLE_PER_PF * c
             ta = T0
             tb = ta + r + PULSE_WAIT + settle
-            tmax = min(r / C.RAMP_STEPS, C.TMAX_NS + C.TMAX_NS_PER_PF * c)
+            tmax = law.tmax(r, c)
             t = f"pg{i}_{j}"
             plan.windows[t] = (r, c, tmax)
             # CLK rises (from CLK = 0, an operating point) and stays high until P's pulse is done
@@ -556,30 +616,32 @@ def pulser_deck(cell, cor, seq, conv):
                     f"meas tran {t}_q2 integ i(vvdd) from=$&{t}_tf to={n(tb * 1e-9)}",
                     f"meas tran {t}_qi1 integ i(vin_{K.lower()}) from={n(ta * 1e-9)} to={n((ta + r) * 1e-9)}",
                     f"meas tran {t}_area integ v({node(P)}) from={n(ta * 1e-9)} to={n(tb * 1e-9)}"]
-            if j == CONSTRAINT_LOAD:
+            if j == load_position(l_idx, CONSTRAINT_LOAD):
                 ctl.append(f"set area{i} = \"$&{t}_area\"")
             ctl += [f"if {t}_pk > {n(FULL_SWING * vdd)}",
                     f"  meas tran {t}_s1 trig v({node(P)}) val={n(vl)} rise=1 targ v({node(P)}) val={n(vu)} rise=1",
                     f"  meas tran {t}_s2 trig v({node(P)}) val={n(vu)} fall=1 targ v({node(P)}) val={n(vl)} fall=1",
+                    *("  " + x for x in C.count_points(f"{t}_n1", node(P), vl, vu, "rise=1")),
+                    *("  " + x for x in C.count_points(f"{t}_n2", node(P), vl, vu, "fall=1")),
                     "end", "destroy all"]
             # CLK falls from CLK = 1 (an operating point: the pulse done, the delay chain
             # settled) and the chain resets: P must stay low
             te = T0 + r + RESET_WAIT
-            ctl += [set_input(K, [(0, vdd), (T0, vdd), (T0 + r, 0)]), tran(constraint_tmax(r, ramp_rule=True), te),
+            ctl += [set_input(K, [(0, vdd), (T0, vdd), (T0 + r, 0)]), tran(constraint_tmax(r, ramp_rule=True, law=law), te),
                     f"meas tran {t}_pz max v({node(P)}) from=0 to={n(te * 1e-9)}",
                     f"meas tran {t}_q3 integ i(vvdd) from={n(T0 * 1e-9)} to={n(te * 1e-9)}",
                     f"meas tran {t}_qi2 integ i(vin_{K.lower()}) from={n(T0 * 1e-9)} to={n((T0 + r) * 1e-9)}",
                     "destroy all"]
 
     # max_capacitance: the largest load whose pulse still reaches FULL_SWING, at every index slew
-    ctl.append("* max_capacitance of P: the pulse's full swing")
-    for i in (0, len(s_idx) - 1):
+    ctl += ["* max_capacitance of P: the pulse's full swing", f"option {C.NGSPICE_DEFAULT_OPTIONS}"]
+    for i in ((0, len(s_idx) - 1) if not lib.get("window") else ()):     # a cut index: no search
         r = ramp(s_idx[i], lib)
         ta = T0
         tb = ta + r + PULSE_WAIT
         tag = f"mc{i}"
         body = [f"alter cload_{P.lower()} = $&bis_c",
-                set_input(K, [(0, 0), (ta, 0), (ta + r, vdd)]), tran(min(r / C.RAMP_STEPS, 0.002), tb),
+                set_input(K, [(0, 0), (ta, 0), (ta + r, vdd)]), tran(min(r / CONSTRAINT_RAMP_STEPS, 0.002) * law.constraint_scale, tb),
                 f"meas tran pk max v({node(P)}) from=0 to={n(tb * 1e-9)}",
                 f"let ok = (pk lt {n(FULL_SWING * vdd)})"]
         # in pF x 1e-12 via bis_c; the search is on the load: passes = the pulse collapses
@@ -590,11 +652,11 @@ def pulser_deck(cell, cor, seq, conv):
     # CLK min pulse widths, P loaded with index_2[CONSTRAINT_LOAD]; each run starts from
     # CLK = 0 (an operating point) with CLK's first edge at T0 and ends PULSE_WAIT after
     # CLK's last edge (the pulse is done)
-    c = l_idx[CONSTRAINT_LOAD]
+    c = l_idx[load_position(l_idx, CONSTRAINT_LOAD)]
     ctl += ["* CLK min_pulse_width", f"alter cload_{P.lower()} = {n(c * 1e-12)}"]
     for i, s in enumerate(s_idx):
         r = ramp(s, lib)
-        tmax = constraint_tmax(r)
+        tmax = constraint_tmax(r, law=law)
         tc = T0 + r / 2
         # high: CLK 50 % rise at tc, 50 % fall at tc + w; P's whole pulse counts
         lo, hi = r + 0.001, r + PULSE_WAIT
@@ -606,7 +668,7 @@ def pulser_deck(cell, cor, seq, conv):
                 f"tran {n(tmax * 1e-9)} $&t_e 0 {n(tmax * 1e-9)}",
                 f"meas tran ar integ v({node(P)}) from=0 to=$&t_e",
                 f"let ok = (ar ge {MPW_AREA} * $area{i})"]
-        ctl += bisect(tag, lo, hi, body)
+        ctl += bisect(tag, lo, hi, body, (guesses or {}).get(tag))
         # low: CLK high for PULSE_WAIT (the first pulse done), low for w, high again; the
         # second pulse counts
         tf = tc + r + PULSE_WAIT
@@ -620,7 +682,7 @@ def pulser_deck(cell, cor, seq, conv):
                 f"tran {n(tmax * 1e-9)} $&t_e 0 {n(tmax * 1e-9)}",
                 f"meas tran ar integ v({node(P)}) from={n((tf + r / 2) * 1e-9)} to=$&t_e",
                 f"let ok = (ar ge {MPW_AREA} * $area{i})"]
-        ctl += bisect(tag, lo, hi, body)
+        ctl += bisect(tag, lo, hi, body, (guesses or {}).get(tag))
     plan.deck = _deck(cell, cor, ctl)
     return plan
 
@@ -683,10 +745,11 @@ class Reader:
             out.append((st, p))
         return out
 
-    def slew(self, tag, name, tmax):
+    def slew(self, tag, name):
         s = abs(self(f"{tag}_{name}")) * 1e9 * self.lib["slew_derate_from_library"]
-        self.expect(s >= C.MIN_STEPS_PER_TRANSITION * tmax,
-                    f"{tag}: transition {s:.4g} ns spans fewer than {C.MIN_STEPS_PER_TRANSITION} steps of {tmax:.3g} ns")
+        steps = self(f"{tag}_n{name[1]}")
+        self.expect(steps >= C.MIN_STEPS_PER_TRANSITION,
+                    f"{tag}: transition {s:.4g} ns spans {steps:.0f} time points, fewer than {C.MIN_STEPS_PER_TRANSITION}")
         return s
 
     def bisection(self, tag, need_fail=True, resolution=True):
@@ -739,25 +802,26 @@ def read_latch(plan, values, log_path, conv):
             c = l_idx[j]
             half = 0.5 * c * 1e-12 * vdd * vdd
             t = f"dq{i}_{j}"
-            _, _, tmax = plan.windows[t]
             lv = [R.logic(R(f"{t}_l{k}"), t) for k in range(3)]
             R.expect(lv == [0, 1, 0], f"{t}: Q did not follow D (levels {lv}): not positive unate with P = 1")
             for edge, d, s, q, qi in (("rise", "d1", "s1", "q1", -R(f"{t}_qi1")), ("fall", "d2", "s2", "q2", R(f"{t}_qi2"))):
                 e = -vdd * R(f"{t}_{q}") - half - pin_e["D"][edge][i]
-                dq[edge][i][j] = Edge(R(f"{t}_{d}") * 1e9, R.slew(t, s, tmax), e, qi)
+                dq[edge][i][j] = Edge(R(f"{t}_{d}") * 1e9, R.slew(t, s), e, qi)
             t = f"pq{i}_{j}"
-            _, _, tmax = plan.windows[t]
             lv = [R.logic(R(f"{t}_l{k}"), t) for k in range(4)]
             R.expect(lv == [0, 1, 1, 0], f"{t}: Q levels {lv} around the P edges, not 0 1 1 0")
             for edge, d, s, q, qi in (("rise", "d1", "s1", "q1", -R(f"{t}_qi1")), ("fall", "d2", "s2", "q2", R(f"{t}_qi2"))):
                 e = -vdd * R(f"{t}_{q}") - half - pin_e["P"]["rise"][i]
-                pq[edge][i][j] = Edge(R(f"{t}_{d}") * 1e9, R.slew(t, s, tmax), e, qi)
+                pq[edge][i][j] = Edge(R(f"{t}_{d}") * 1e9, R.slew(t, s), e, qi)
     m["dq"], m["pq"] = dq, pq
-    c, t = R("mcq_c"), R("mcq_t")
-    target = lib["default_max_transition_ns"] * 1e-9
-    R.expect(abs(t - target) <= C.MAXCAP_CONVERGED * target,
-             f"max_capacitance search ended at {t * 1e9:.4g} ns, not {target * 1e9} ns")
-    m["maxcap"] = c
+    if lib.get("window"):
+        m["maxcap"] = float("nan")      # a cut index: no search (latch_deck)
+    else:
+        c, t = R("mcq_c"), R("mcq_t")
+        target = lib["default_max_transition_ns"] * 1e-9
+        R.expect(abs(t - target) <= C.MAXCAP_CONVERGED * target,
+                 f"max_capacitance search ended at {t * 1e9:.4g} ns, not {target * 1e9} ns")
+        m["maxcap"] = c
     cons = {}
     for kind in ("su", "ho"):
         for edge in ("rise", "fall"):
@@ -787,30 +851,33 @@ def read_pulser(plan, values, log_path, conv):
             c = l_idx[j]
             half = 0.5 * c * 1e-12 * vdd * vdd
             t = f"pg{i}_{j}"
-            _, _, tmax = plan.windows[t]
             R.expect(R.logic(R(f"{t}_l0"), t) == 0 and R.logic(R(f"{t}_l1"), t) == 0,
                      f"{t}: P is not low before CLK rises and after its pulse")
             R.expect(R(f"{t}_pz") < SETTLED_PCT / 100 * vdd, f"{t}: P moved when CLK fell")
             full[i][j] = R(f"{t}_pk") > FULL_SWING * vdd
             if not full[i][j]:
                 continue
-            tab["rise"][i][j] = Edge(R(f"{t}_d1") * 1e9, R.slew(t, "s1", tmax), -vdd * R(f"{t}_q1") - half,
+            tab["rise"][i][j] = Edge(R(f"{t}_d1") * 1e9, R.slew(t, "s1"), -vdd * R(f"{t}_q1") - half,
                                      -R(f"{t}_qi1"))
-            tab["fall"][i][j] = Edge(R(f"{t}_d2") * 1e9, R.slew(t, "s2", tmax), -vdd * R(f"{t}_q2") - half,
+            tab["fall"][i][j] = Edge(R(f"{t}_d2") * 1e9, R.slew(t, "s2"), -vdd * R(f"{t}_q2") - half,
                                      R(f"{t}_qi2"))
-            if j == PINPOWER_LOAD:
+            if j == load_position(l_idx, PINPOWER_LOAD):
                 clk_fall_e.append(-vdd * R(f"{t}_q3"))
     R.expect(len(clk_fall_e) == n1, "a pulse at the pin-energy load is not full swing")
     # max_capacitance: the pulse's full swing, the smaller of the two slews searched
     caps = []
-    for i in (0, n1 - 1):
+    for i in ((0, n1 - 1) if not lib.get("window") else ()):
         hi, _ = R.bisection(f"mc{i}", resolution=False)      # MAXCAP_STEPS halvings
         caps.append(R(f"mc{i}_lo"))
-    m["maxcap"] = min(caps) * 1e-12
+    m["maxcap"] = min(caps) * 1e-12 if caps else float("nan")
     extrapolated = []
     for i in range(n1):
         for j in range(n2):
             if full[i][j]:
+                continue
+            if lib.get("window"):       # a cut index: a collapsed pulse is left out (nan)
+                for edge in ("rise", "fall"):
+                    tab[edge][i][j] = Edge(*[float("nan")] * 4)
                 continue
             R.expect(j >= 2 and full[i][j - 1] and full[i][j - 2] and l_idx[j] * 1e-12 > m["maxcap"],
                      f"pg{i}_{j}: a collapsed pulse below max_capacitance or without two full-swing loads below")
@@ -1007,13 +1074,61 @@ def pulser_liberty(plan, m, conv):
 
 # --- the flow ---------------------------------------------------------------------------
 
-def characterise(cell, cor, folder, conv, seq=None):
+def guesses_of(liberty_path, cell, seq, conv):
+    """{bisection tag: its figure in ns} from a Liberty file of the cell (the committed
+    one): where each bisection of setup, hold and min_pulse_width ended before, the
+    warm start of bisect(). {} when the file is missing or its index is not the
+    conventions' (nothing to start from). A latch's min_pulse_width is the larger of its
+    two bisections (writing 1 and 0), so both start from it and the smaller one, its
+    guess stale, runs its halvings."""
+    path = Path(liberty_path)
+    if not path.is_file():
+        return {}
+    top = L.read(path)
+    units = L.Units.of_spec(conv["liberty"]["units"])
+    s_idx = conv["liberty"]["index_input_transition_ns"]
+    ns = units.time / 1e-9
+    c = top.group("cell", cell.name)
+    out = {}
+
+    def table(g, kind):
+        tab = L.Table.of(g.group(kind))
+        if list(tab.index_1) != list(s_idx) or (tab.index_2 is not None and list(tab.index_2) != list(s_idx)):
+            raise KeyError(kind)
+        return np.asarray(tab.values, dtype=float) * ns
+
+    def timing(pin, ttype):
+        return next(g for g in c.group("pin", pin).groups("timing") if g.attr("timing_type", None) == ttype)
+    try:
+        if seq.kind == "latch":
+            for kind, ttype in (("su", "setup_falling"), ("ho", "hold_falling")):
+                g = timing(seq.data, ttype)
+                for edge in ("rise", "fall"):
+                    v = table(g, f"{edge}_constraint")
+                    for (i, j), x in np.ndenumerate(v):
+                        out[f"{kind}{edge[0]}{i}_{j}"] = float(x)
+            v = table(timing(seq.enable, "min_pulse_width"), "rise_constraint")
+            for j, x in enumerate(v.ravel()):
+                for new in (1, 0):
+                    out[f"mpw{new}_{j}"] = float(x)
+        else:
+            g = timing(seq.enable, "min_pulse_width")
+            for edge, tag in (("rise", "mph"), ("fall", "mpl")):
+                for i, x in enumerate(table(g, f"{edge}_constraint").ravel()):
+                    out[f"{tag}{i}"] = float(x)
+    except (KeyError, StopIteration, ValueError):
+        return {}
+    return out
+
+
+def characterise(cell, cor, folder, conv, seq=None, guesses=None, law=C.STEP_LAW):
     """The Liberty (a parsed library group) of a sequential cell at one corner, from one
-    ngspice session in folder."""
+    ngspice session in folder under the time steps of law; guesses: bisect()'s warm
+    starts ({tag: ns})."""
     seq = seq or kind_of(cell)
     build, read, write = {"latch": (latch_deck, read_latch, latch_liberty),
                           "pulser": (pulser_deck, read_pulser, pulser_liberty)}[seq.kind]
-    plan = build(cell, cor, seq, conv)
+    plan = build(cell, cor, seq, conv, law=law, guesses=guesses)
     values, _ = C.run_ngspice(plan.deck, folder, "char", includes=[cell.netlist])
     m = read(plan, values, folder / "char.log", conv)
     return write(plan, m, conv)

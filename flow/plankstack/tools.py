@@ -68,18 +68,51 @@ def jobs():
     return n
 
 
-# Every ngspice session of the process takes a slot: flows may queue cells and corners
-# in pools of any size, and still no more than jobs() sessions run at once.
-_SESSION_SLOTS = None
-_SLOTS_LOCK = threading.Lock()
+# Every ngspice session takes a slot: flows may queue cells and corners in pools of any
+# size, and make may run several flows at once (make -j), each with its pools, and still
+# no more than jobs() sessions run at once on the machine. A slot is an exclusive lock
+# (flock) on one of jobs() files in the build tree, shared by every process of the run.
+_SLOT_WAIT_S = 0.05         # between tries while every slot is taken
 
 
-def _session_slots():
-    global _SESSION_SLOTS
-    with _SLOTS_LOCK:
-        if _SESSION_SLOTS is None:
-            _SESSION_SLOTS = threading.BoundedSemaphore(jobs())
-        return _SESSION_SLOTS
+@contextmanager
+def _session_slot():
+    import fcntl
+    folder = paths.BUILD / ".slots"
+    folder.mkdir(parents=True, exist_ok=True)
+    n = jobs()
+    while True:
+        for k in range(n):
+            f = open(folder / f"slot{k}", "a")
+            try:
+                fcntl.flock(f, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                f.close()
+                continue
+            try:
+                yield k
+            finally:
+                fcntl.flock(f, fcntl.LOCK_UN)
+                f.close()
+            return
+        time.sleep(_SLOT_WAIT_S)
+
+
+def write_atomic(path, text):
+    """Write text to path through a temporary file in the same folder and a rename, so
+    that a reader (another process, a later run after a stop) sees the old file or the
+    whole new one, never a part."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    fd, tmp = tempfile.mkstemp(prefix=f".{path.name}.", dir=path.parent)
+    try:
+        with os.fdopen(fd, "w") as f:
+            f.write(text)
+        os.replace(tmp, path)
+    except BaseException:
+        if os.path.exists(tmp):
+            os.unlink(tmp)
+        raise
 
 
 class Progress:
@@ -207,7 +240,7 @@ def ngspice(deck, folder, name):
     write_spiceinit(folder)
     (folder / MODEL_LIB).write_text(model_lib_text())
     (folder / f"{name}.spice").write_text(deck)
-    with _session_slots():
+    with _session_slot():
         proc = run(["ngspice", "-b", f"{name}.spice"], folder, f"{name}.log")
     return proc.stdout + proc.stderr
 
