@@ -145,9 +145,18 @@ DIGITS = 10                     # decimals in the Liberty text
 
 SDC = paths.SIGNOFF / "plankstack.sdc"
 
+_CONVENTIONS = {}
+
+
 def conventions():
-    with open(paths.SIGNOFF / "corners.yaml") as f:
-        return yaml.safe_load(f)
+    """corners.yaml (a fresh copy each call: callers cut and change it), read once per
+    file content: the benches' checks call this for every figure they judge."""
+    import copy
+    text = (paths.SIGNOFF / "corners.yaml").read_bytes()
+    if text not in _CONVENTIONS:
+        _CONVENTIONS.clear()
+        _CONVENTIONS[text] = yaml.safe_load(text)
+    return copy.deepcopy(_CONVENTIONS[text])
 
 
 def _bracket(index, x):

@@ -98,6 +98,22 @@ def _session_slot():
         time.sleep(_SLOT_WAIT_S)
 
 
+@contextmanager
+def locked(folder):
+    """Hold an exclusive lock on a run folder (its .lock file) across processes: the
+    second of two workers asking for one cached result waits for the first, then reads
+    its cache instead of simulating again in the same folder."""
+    import fcntl
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    with open(folder / ".lock", "a") as f:
+        fcntl.flock(f, fcntl.LOCK_EX)
+        try:
+            yield folder
+        finally:
+            fcntl.flock(f, fcntl.LOCK_UN)
+
+
 def write_atomic(path, text):
     """Write text to path through a temporary file in the same folder and a rename, so
     that a reader (another process, a later run after a stop) sees the old file or the
