@@ -30,10 +30,13 @@ module_sta      := sta          # OpenSTA of the routed block at tt and ss
 module_reports  := datasheet    # reports/<cell>.md beside the kit's cell
 module_pair     := pair         # the pulser and latch pair against CLK beside the kit's latch and flop
 VIEWS := gds drc xor ext lvs func lefcheck lib specify bench block sta reports pair
+CI_STAGES := central sequential more
 
-.PHONY: all deps kit rulecheck plgen cells $(VIEWS) test test-plgen route-bench update-lef update-lib update-reports update-pair update-vectors rtl update-rtl-vectors hd sleepleak hd-report update-hd-report clean
+.PHONY: all deps kit rulecheck plgen cells $(VIEWS) views-central views-sequential views-more hd-ci-leak test test-plgen route-bench update-lef update-lib update-reports update-pair update-vectors rtl update-rtl-vectors hd sleepleak hd-report update-hd-report clean
 
-all: cells $(VIEWS) rtl hd-report
+# every cell, view and report, JOBS at once (the views' ngspice sessions share JOBS slots)
+all: cells
+	@$(MAKE) -s --no-print-directory -j$(JOBS) $(VIEWS) rtl hd-report
 
 deps:
 	@bash flow/install_deps.sh
@@ -43,7 +46,8 @@ kit: deps
 
 # --- the generator -------------------------------------------------------------
 plgen: kit $(PLGEN)
-$(PLGEN): deps $(wildcard plgen/src/*.cpp plgen/include/plgen/*.hpp plgen/tools/*.cpp plgen/test/*.cpp) plgen/CMakeLists.txt
+# deps only in order: it runs first, but its always-new target must not force a rebuild
+$(PLGEN): $(wildcard plgen/src/*.cpp plgen/include/plgen/*.hpp plgen/tools/*.cpp plgen/test/*.cpp) plgen/CMakeLists.txt | deps
 	@cmake -S plgen -B $(BUILD)/plgen -DCMAKE_BUILD_TYPE=Release -Wno-dev >/dev/null
 	@cmake --build $(BUILD)/plgen -j $(JOBS) >/dev/null
 	@touch $(PLGEN)
@@ -73,6 +77,19 @@ $(VIEWS): cells
 lvs func pair: ext
 lefcheck: gds
 sta: block
+
+# A view of one CI stage's cells: `make lib@central` characterises the central stage's
+# cells (plankstack.stages lists them; nothing to do when the stage has none for it).
+STAGED_VIEWS := lib bench func specify reports lvs lefcheck
+STAGED := $(foreach s,$(CI_STAGES),$(addsuffix @$(s),$(STAGED_VIEWS)))
+.PHONY: $(STAGED)
+view_of = $(firstword $(subst @, ,$(1)))
+stage_of = $(lastword $(subst @, ,$(1)))
+$(STAGED): cells
+	@names="$$($(PYTHON) -m plankstack.stages $(call stage_of,$@) $(call view_of,$@))" || exit 1; \
+	  [ -z "$$names" ] || $(PYTHON) -m plankstack.$(strip $(module_$(call view_of,$@))) $$names
+$(addprefix lvs@,$(CI_STAGES)) $(addprefix func@,$(CI_STAGES)): ext
+$(addprefix lefcheck@,$(CI_STAGES)): gds
 
 # --- committed views change only through these targets, never silently --------------
 update-lef: cells
@@ -111,6 +128,11 @@ update-rtl-vectors: kit
 hd: kit
 	@$(PYTHON) -m plankstack.hdbuild
 
+# CI's sample of the sleep-leakage bench on the hd build (plankstack.hdreport.ci_sweep:
+# hdreport.CI_STATES states at hdreport.CI_CORNERS, run folder build/sleepleak/tests)
+hd-ci-leak: hd
+	@$(PYTHON) -m plankstack.hdreport --ci-sweep
+
 # the sleep-leakage bench (plankstack.sleepleak) on the hd build's routed netlist: the
 # 256 parked states at tt, ss and ff, the kit Liberty's figure beside; build/sleepleak
 sleepleak: hd
@@ -122,13 +144,32 @@ hd-report: sleepleak
 	@$(PYTHON) -m plankstack.hdreport
 
 # --- tests: plgen's unit tests, then every sign-off test, in the CI order -------------
-# (tests/conftest.py ci_stage): the central cells and the routed block, then the
-# sequential cells with their Liberty arcs, then every other cell; each stage only
-# after the one before passed.
-CI_STAGES := central sequential more
+# (plankstack.stages): the central cells and the routed block, then the sequential cells
+# with their Liberty arcs, then every other cell; each stage only after the one before
+# passed. A stage first builds its views with every core busy (make -j, views-<stage>;
+# ngspice sessions are held to JOBS across the processes by plankstack.tools), then its
+# tests read them, spread over JOBS pytest workers (pytest-xdist).
+views-central: rulecheck
+	@$(MAKE) -s --no-print-directory -j$(JOBS) ext gds drc xor block sta rtl hd hd-ci-leak \
+	  $(addsuffix @central,$(STAGED_VIEWS))
+views-sequential: rulecheck
+	@$(MAKE) -s --no-print-directory -j$(JOBS) pair $(addsuffix @sequential,$(STAGED_VIEWS))
+views-more: rulecheck
+	@$(MAKE) -s --no-print-directory -j$(JOBS) $(addsuffix @more,$(STAGED_VIEWS))
+
+# Each tool run and test is timed into $(CI_TIME) (plankstack.tools.TIME_LOG, conftest);
+# stages.tsv holds each stage's start, views-built and end times; `python3 -m
+# plankstack.citime` prints the table (.ci/run does at its end).
+CI_TIME := $(BUILD)/ci_time
 test: kit test-plgen cells
-	@for stage in $(CI_STAGES); do echo "=== tests, stage $$stage ==="; \
-	  $(PYTHON) -m pytest tests -v --tb=short -p no:cacheprovider --ci-stage $$stage || exit 1; done
+	@rm -rf $(CI_TIME); mkdir -p $(CI_TIME); \
+	for stage in $(CI_STAGES); do t0=$$(date +%s.%N); echo "=== views, stage $$stage ==="; \
+	  PLANKSTACK_TIME_LOG=$(abspath $(CI_TIME))/runs.jsonl $(MAKE) -s --no-print-directory views-$$stage || exit 1; \
+	  t1=$$(date +%s.%N); echo "=== tests, stage $$stage ==="; \
+	  PLANKSTACK_TIME_LOG=$(abspath $(CI_TIME))/runs.jsonl PLANKSTACK_CI_STAGE=$$stage \
+	    $(PYTHON) -m pytest tests -v --tb=short -p no:cacheprovider -n $(JOBS) --ci-stage $$stage; rc=$$?; \
+	  echo "$$stage $$t0 $$t1 $$(date +%s.%N)" >> $(CI_TIME)/stages.tsv; \
+	  [ $$rc -eq 0 ] || exit 1; done
 
 clean:
 	rm -rf $(BUILD)

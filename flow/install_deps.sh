@@ -17,7 +17,7 @@ py=${PYTHON:-python3}
 # module -> pip package; one interpreter start checks them all
 read -r -a pip_pkgs <<< "$($py - <<'PY'
 import importlib.util
-need = {"pytest": "pytest", "yaml": "PyYAML", "klayout": "klayout", "numpy": "numpy"}
+need = {"pytest": "pytest", "xdist": "pytest-xdist", "yaml": "PyYAML", "klayout": "klayout", "numpy": "numpy"}
 print(" ".join(pkg for mod, pkg in need.items() if importlib.util.find_spec(mod) is None))
 PY
 )"

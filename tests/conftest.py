@@ -13,37 +13,27 @@ sys.path.insert(0, str(ROOT / "flow"))
 
 
 # --------------------------------------------------------------------------------------
-# CI order (scope key order_central_block_sequential_then_more): `make test` runs the
-# tests in three stages, each only after the one before passed: the central cells'
-# checks and the routed block, then the sequential cells with their Liberty arcs and
-# the pulser+latch pair, then every other cell. A test's stage: by the cell it is
-# parametrized with (item_cell; a central cell of ../shared/spec/scope.yaml: central, or
-# sequential when it has a clock input; any other cell: more), else by its module.
-CI_STAGES = ("central", "sequential", "more")
-SEQUENTIAL_MODULES = ("test_pair", "test_margin", "test_seqlib", "test_keeper_cut")
+# CI order (scope key order_central_block_sequential_then_more, plankstack.stages): `make
+# test` builds each stage's views, then runs its tests (--ci-stage), stage after stage and
+# only while they pass: the central cells' checks and the routed block, then the
+# sequential cells with their Liberty arcs and the pulser+latch pair, then every other
+# cell. A test's stage: by the cell it is parametrized with (item_cell), else by its
+# module (stages.module_stage). Under pytest-xdist the tests of one module and cell stay
+# on one worker (xdist_group), so a module's fixtures of a cell are made once.
+from plankstack import stages as _stages      # noqa: E402
+
+CI_STAGES = _stages.STAGES
+SEQUENTIAL_MODULES = _stages.SEQUENTIAL_MODULES
 # A cell that is not in the library (test_new_cell's copy, NEW_CELL): with the other
 # cells, after the library's own; its scratch tree is seeded with the caches the two
 # stages before filled, so only the new cell is simulated there.
-MORE_MODULES = ("test_new_cell",)
-
-
-def central_cells():
-    from plankstack import paths
-    import yaml
-    with open(paths.SCOPE) as f:
-        return yaml.safe_load(f)["cells"]["central"]
+MORE_MODULES = _stages.MORE_MODULES
+central_cells = _stages.central_cells
 
 
 def ci_stage(module, cell, central=None):
     """The stage of a test of `module` (its file's stem) parametrized with `cell` (or None)."""
-    from plankstack import tools
-    if cell is not None:
-        if cell not in (central if central is not None else central_cells()):
-            return "more"
-        return "sequential" if tools.is_clocked(cell) else "central"
-    if module in MORE_MODULES:
-        return "more"
-    return "sequential" if module in SEQUENTIAL_MODULES else "central"
+    return _stages.stage_of(cell, central) if cell is not None else _stages.module_stage(module)
 
 
 def pytest_addoption(parser):
@@ -65,20 +55,35 @@ def item_cell(item, cells):
 
 @pytest.hookimpl(trylast=True)     # after -k and -m have deselected theirs
 def pytest_collection_modifyitems(config, items):
-    stage = config.getoption("--ci-stage")
-    if not stage:
-        return
     from plankstack import tools
+    stage = config.getoption("--ci-stage")
     central, cells = central_cells(), tools.cells()
     keep, drop = [], []
     for item in items:
+        module = item.module.__name__.split(".")[-1]
         cell = item_cell(item, cells)
-        (keep if ci_stage(item.module.__name__.split(".")[-1], cell, central) == stage else drop).append(item)
+        if stage and ci_stage(module, cell, central) != stage:
+            drop.append(item)
+            continue
+        item.add_marker(pytest.mark.xdist_group(f"{module}:{cell or ''}"))
+        keep.append(item)
     if drop:
         config.hook.pytest_deselected(items=drop)
     items[:] = keep
-    if not config.option.collectonly and any(f in item.fixturenames for item in keep for f in HD_FIXTURES):
-        hd_runs()
+
+
+def pytest_runtest_logreport(report):
+    """Each test's setup, call and teardown time, one JSON line in tests.jsonl beside
+    make test's tool log (plankstack.tools.TIME_LOG), for plankstack.citime's table; in
+    the process that reports (pytest-xdist's controller, not its workers)."""
+    import json
+    log = os.environ.get("PLANKSTACK_TIME_LOG")
+    if not log or os.environ.get("PYTEST_XDIST_WORKER"):
+        return
+    line = json.dumps({"stage": os.environ.get("PLANKSTACK_CI_STAGE", ""), "nodeid": report.nodeid,
+                       "when": report.when, "s": round(report.duration, 3), "outcome": report.outcome}) + "\n"
+    with open(Path(log).with_name("tests.jsonl"), "a") as f:
+        f.write(line)
 
 
 @pytest.fixture(scope="session")
@@ -86,51 +91,31 @@ def root():
     return ROOT
 
 
-# The hd build of pl_bshift8 (plankstack.hdbuild: ORFS, then the whole sign-off) and the
-# sleep-leakage sweep CI makes on it (its own run folder and cache, HD_LEAK_OUT: a full
-# `make sleepleak` summary in build/sleepleak is left as it is) run once per session, in
-# a thread of their own started as soon as the session's tests are known to need them
-# (pytest_collection_modifyitems): ORFS runs on one core for most of its steps, and the
-# tests before tests/test_hd_build.py leave a core idle for much of their time.
-HD_LEAK_OUT = ROOT / "build" / "sleepleak" / "tests"
-HD_FIXTURES = ("hd", "hd_leak")
-_HD_RUNS = {}
+# The hd build of pl_bshift8 (plankstack.hdbuild: ORFS, then the whole sign-off) and CI's
+# sample of the sleep-leakage bench on it (plankstack.hdreport.ci_sweep, its own run
+# folder and cache, HD_LEAK_OUT) are made by `make hd hd-ci-leak` (views-central); the
+# tests read them, refused unless made from today's inputs.
+from plankstack import hdreport as _hdreport    # noqa: E402
 
-
-def _hd_sweep(build):
-    from plankstack import hdbuild, hdreport, sleepleak
-    build.result()      # the sweep runs on this build's netlist, never on an older one
-    return sleepleak.sweep(hdbuild.final_dir() / f"{hdbuild.TOP}.v", list(hdreport.CI_CORNERS),
-                           states=hdreport.ci_states(), out=HD_LEAK_OUT)
-
-
-def hd_runs():
-    """{"hd": future of hdbuild.build(), "hd_leak": future of the CI sweep}, started on
-    the first call."""
-    if not _HD_RUNS:
-        import concurrent.futures
-        from plankstack import hdbuild
-        pool = concurrent.futures.ThreadPoolExecutor(max_workers=1, thread_name_prefix="hd")
-        _HD_RUNS["hd"] = pool.submit(hdbuild.build)
-        _HD_RUNS["hd_leak"] = pool.submit(_hd_sweep, _HD_RUNS["hd"])
-        pool.shutdown(wait=False)
-    return _HD_RUNS
+HD_LEAK_OUT = _hdreport.CI_LEAK_OUT
 
 
 @pytest.fixture(scope="session")
 def hd():
-    """pl_bshift8 built on sky130_fd_sc_hd and signed off (hdbuild.build()'s results),
-    for tests/test_hd_build.py, test_hd_report.py and test_sleepleak.py: the whole ORFS
-    flow runs every session, so nothing stale can pass."""
-    return hd_runs()["hd"].result()
+    """pl_bshift8 built on sky130_fd_sc_hd and signed off (hdbuild.results(): the build
+    `make hd` made from today's inputs), for tests/test_hd_build.py, test_hd_report.py
+    and test_sleepleak.py."""
+    from plankstack import hdbuild
+    return hdbuild.results()
 
 
 @pytest.fixture(scope="session")
 def hd_leak(hd):
     """The sleep-leakage bench on the hd build's routed netlist: the states CI
     re-simulates (plankstack.hdreport.ci_states) at its corners (CI_CORNERS), the summary
-    of sleepleak.sweep; for tests/test_sleepleak.py and tests/test_hd_report.py."""
-    return hd_runs()["hd_leak"].result()
+    of sleepleak.sweep that `make hd-ci-leak` made (its cache); for
+    tests/test_sleepleak.py and tests/test_hd_report.py."""
+    return _hdreport.ci_sweep()
 
 
 @pytest.fixture(scope="session")
@@ -196,6 +181,11 @@ def scratch_tree(tmp_path_factory):
         f = root / d / f"{COPIED_CELL}{ext}"
         if f.is_file():
             (root / d / f"{NEW_CELL}{ext}").write_text(renamed(f.read_text()))
+    # the generator built from these same sources (make test builds it first), copied
+    # with its time: make finds it newer than its sources and does not compile it again
+    built = ROOT / "build" / "plgen" / "plgen"
+    (root / "build" / "plgen").mkdir(parents=True)
+    shutil.copy2(built, root / "build" / "plgen" / "plgen")
     home = base / "home"
     home.mkdir()
     env = dict(os.environ, PLANKSTACK_SPEC=str(paths.SPEC), HOME=str(home), PYTHONPATH=str(root / "flow"))

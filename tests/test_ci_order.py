@@ -1,8 +1,8 @@
 """CI order (scope key order_central_block_sequential_then_more): "the central cells
 and, for row cells, the routed block come first, sequential cells with their Liberty
-arcs, and more cells only after these pass". `make test` runs pytest once per stage of
-conftest.CI_STAGES, in that order, stopping at the first that fails; conftest.ci_stage
-puts each test in one stage. This checks the stages partition the tests, hold what
+arcs, and more cells only after these pass". `make test` builds each stage's views
+(make views-<stage>) and runs pytest once per stage of conftest.CI_STAGES, in that
+order, stopping at the first that fails; conftest.ci_stage puts each test in one stage. This checks the stages partition the tests, hold what
 they should, and that the Makefile runs them in order."""
 import re
 import subprocess
@@ -61,10 +61,15 @@ def test_sequential_cells_come_after_the_central_ones():
 
 
 def make_test_stages(makefile_text):
-    """The stages `make test` runs, in order, and whether a failing stage stops it."""
+    """The stages `make test` runs, in order, and whether each builds its views first and
+    a failing stage (its views or its tests) stops it."""
     stages = re.search(r"^CI_STAGES\s*:=\s*(.+)$", makefile_text, re.M).group(1).split()
     rule = re.search(r"^test:.*\n((?:\t.*\n)+)", makefile_text, re.M).group(1)
-    stops = "--ci-stage $$stage || exit 1" in rule and "for stage in $(CI_STAGES)" in rule
+    loop = "for stage in $(CI_STAGES)" in rule
+    views = re.search(r"views-\$\$stage \|\| exit 1", rule)
+    tests = re.search(r"--ci-stage \$\$stage; rc=\$\$\?", rule)
+    stops = bool(loop and views and tests and views.start() < tests.start()
+                 and "[ $$rc -eq 0 ] || exit 1" in rule[tests.end():])
     return stages, stops
 
 
@@ -74,12 +79,14 @@ def test_make_test_runs_the_stages_in_order_and_stops():
     assert stops
 
 
-@pytest.mark.parametrize("damage", ["order", "no_stop"])
+@pytest.mark.parametrize("damage", ["order", "no_stop", "views_not_stopping"])
 def test_damaged_makefile_is_caught(damage):
     text = (ROOT / "Makefile").read_text()
     if damage == "order":
         text = text.replace("CI_STAGES := central sequential more", "CI_STAGES := central more sequential")
+    elif damage == "no_stop":
+        text = text.replace("[ $$rc -eq 0 ] || exit 1", "true")
     else:
-        text = text.replace("--ci-stage $$stage || exit 1", "--ci-stage $$stage")
+        text = text.replace("views-$$stage || exit 1", "views-$$stage")
     stages, stops = make_test_stages(text)
     assert stages != ["central", "sequential", "more"] or not stops

@@ -1,11 +1,13 @@
-"""Issue 2f: the committed Liberty of each core cell, at tt, ss and ff, against a
-regenerated one (plankstack.characterise, one ngspice session per corner, into
-build/lib). Each committed figure lies within 1 % or 0.5 ps of the regenerated one,
-whichever is larger: the 0.5 ps floor applies to times (cell_rise, cell_fall,
-rise_transition, fall_transition); energies (rise_power, fall_power), capacitances
-(pin, max_capacitance) and leakage are held to the 1 % alone. Every other entry
-(units, index, senses, functions, states) must be equal. A missing committed file
-fails. Damage: a copy with one cell_rise value halved fails."""
+"""The committed Liberty of every cell, at tt, ss and ff, against the one `make lib`
+regenerated (plankstack.characterise, one ngspice session per corner, into build/lib;
+characterise.built reads it, refused unless made from today's inputs). Each committed
+figure lies within 1 % or 0.5 ps of the regenerated one, whichever is larger: the 0.5 ps
+floor applies to times (cell_rise, cell_fall, rise_transition, fall_transition);
+energies (rise_power, fall_power), capacitances (pin, max_capacitance) and leakage are
+held to the 1 % alone. Every other entry (units, index, senses, functions, states) must
+be equal. A missing committed file fails. Damage: a copy with one cell_rise value halved
+fails. That two characterisations of one layout give the same bytes is held by
+tests/test_new_cell.py (the new cell, a renamed copy, against the copied cell)."""
 import copy
 import itertools
 
@@ -19,11 +21,21 @@ CONV = C.conventions()
 CORNERS = CONV["liberty_corners"]
 
 
+class Built:
+    """The Liberty `make lib` regenerated of each (cell, corner), read when asked
+    (characterise.built: refused unless made from today's inputs; a test never
+    characterises again what make did)."""
+
+    def __getitem__(self, key):
+        return C.built(*key)
+
+    def __contains__(self, key):
+        return C.built(*key).is_file()
+
+
 @pytest.fixture(scope="session")
 def regenerated(cells_built):
-    """Every core cell at every Liberty corner, regenerated into build/lib (re-run
-    whenever an input differs from the last run's)."""
-    return C.characterise()
+    return Built()
 
 
 @pytest.fixture(scope="session")
@@ -213,14 +225,6 @@ def _depends(function, pin, inputs):
     return any(C.evaluate(function, {**dict(zip(others, bits)), pin: 0})
                != C.evaluate(function, {**dict(zip(others, bits)), pin: 1})
                for bits in itertools.product((0, 1), repeat=len(others)))
-
-
-def test_regeneration_is_deterministic(regenerated, tmp_path):
-    """Same inputs, same text: the tt file regenerated again is byte-identical."""
-    cell = C.core_cells()[0]
-    c = C.load_cell(cell, None, C.netlist_path(cell))
-    again = C.characterise_corner(c, C.corner("tt"), out_dir=tmp_path, run_root=tmp_path / "run", force=True)
-    assert again.read_text() == regenerated[(cell, "tt")].read_text()
 
 
 # --- the checker itself catches what it must ---------------------------------

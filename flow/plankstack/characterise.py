@@ -205,19 +205,22 @@ def operating_window(conv=None):
     return conv
 
 
-def reference_conventions(conv=None):
-    """The conventions with each index cut to the points the accuracy test runs at the
-    fine-step reference (REFERENCE_LAW): the fastest and slowest index slews, and the
-    smallest and largest index loads with index_2[PINCAP_LOAD] between (the load the
-    sequential cells' constraint and pin-energy runs use; plankstack.seqchar finds it
-    there by value); no max_capacitance search (liberty["window"] true)."""
+def reference_conventions(conv=None, largest_load=None):
+    """The conventions cut to what the accuracy test runs at the fine-step reference
+    (REFERENCE_LAW; tests/test_steps.py): the fastest and slowest index slews at the
+    smallest and largest index loads (largest_load: a smaller index load, where a
+    cell's tables above it are not simulated), the first arc of each sense of every output
+    (arcs_of), no max_capacitance search (liberty["window"]), no pin capacitance and,
+    for a sequential cell, no constraint bisection (liberty["reference"]: those runs keep
+    their own fixed steps, plankstack.seqchar)."""
     import copy
     conv = copy.deepcopy(conv or conventions())
     lib = conv["liberty"]
     s_idx, l_idx = lib["index_input_transition_ns"], lib["index_output_load_pf"]
     lib["index_input_transition_ns"] = [s_idx[0], s_idx[-1]]
-    lib["index_output_load_pf"] = [l_idx[0], l_idx[PINCAP_LOAD], l_idx[-1]]
+    lib["index_output_load_pf"] = [l_idx[0], largest_load if largest_load is not None else l_idx[-1]]
     lib["window"] = True
+    lib["reference"] = True
     return conv
 
 
@@ -501,6 +504,9 @@ def build_deck(cell, cor, conv=None, law=STEP_LAW):
     s_idx, l_idx = lib["index_input_transition_ns"], lib["index_output_load_pf"]
     vdd = cor.vdd
     arcs = arcs_of(cell)
+    if lib.get("reference"):        # the first arc of each sense of every output
+        arcs = [a for k, a in enumerate(arcs)
+                if not any((b.output, b.sense) == (a.output, a.sense) for b in arcs[:k])]
     states = input_states(cell.inputs)
 
     pin_node = {}
@@ -852,8 +858,10 @@ def liberty_of(plan, m, conv=None):
     _pg_pins(c, cell)
     power_pin = next(p for p in cell.power if PG_TYPES[p][0] == "primary_power")
     ground_pin = next(p for p in cell.ground if PG_TYPES[p][0] == "primary_ground")
-    (i0, i1), u, cj = pincap_points(conv)
+    (i0, i1), u, cj = pincap_points(conv) if not lib.get("reference") else ((None, None), None, None)
     for pin in cell.inputs:
+        if lib.get("reference"):    # a reference run has no pin capacitance (reference_conventions)
+            continue
         # measured on the pin's first arc (its first sensitising state in binary order;
         # a unate pin has only that one)
         k = next(k for k, a in enumerate(plan.arcs) if a.related == pin)
@@ -937,23 +945,65 @@ def characterise_corner(cell, cor, out_dir=None, run_root=None, force=False, con
     conv = conv or conventions()
     out = lib_path(cell.name, cor.libcorner, out_dir)
     stamp = out.with_suffix(".inputs")
-    from . import seqchar       # a latch or pulse generator: its own measurements (seqchar)
-    seq = seqchar.kind_of(cell)
-    guesses = seqchar.guesses_of(committed_path(cell.name, cor.libcorner), cell, seq, conv) if seq else None
-    fp = _fingerprint(cell, cor, conv, guesses, law)
+    seq, guesses, fp = _inputs(cell, cor, conv, law)
     if not force and out.is_file() and stamp.is_file() and stamp.read_text().strip() == fp:
         return out
     folder = (Path(run_root) if run_root else paths.BUILD / "char") / cell.name / cor.key
     if seq:
+        from . import seqchar
         top = seqchar.characterise(cell, cor, folder, conv, seq, guesses, law)
     else:
         plan = build_deck(cell, cor, conv, law)
         values, _ = run_ngspice(plan.deck, folder, "char", includes=[cell.netlist])
         m = read_results(plan, values, folder / "char.log", conv)
         top = liberty_of(plan, m, conv)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(L.write(top))
-    stamp.write_text(fp + "\n")
+    # the Liberty first, its stamp after: a stop between leaves a stamp that does not
+    # match, never a stamp that vouches for a part
+    if stamp.is_file():
+        stamp.unlink()
+    tools.write_atomic(out, L.write(top))
+    tools.write_atomic(stamp, fp + "\n")
+    return out
+
+
+def _physical_fingerprint(cell, cor, conv):
+    """What a tap or fill cell's Liberty is made from: its summary, this writer, the
+    corner and conventions."""
+    h = hashlib.sha256()
+    for p in (cell.yaml_path, Path(__file__), Path(L.__file__)):
+        h.update(Path(p).read_bytes())
+    h.update(repr((cor, conv["liberty"])).encode())
+    return h.hexdigest()
+
+
+def _inputs(cell, cor, conv, law=STEP_LAW):
+    """(seqchar kind or None, the bisections' warm starts or None, the fingerprint) of a
+    characterisation of cell at corner cor: a sequential cell's bisections start from
+    its committed Liberty (seqchar.guesses_of)."""
+    from . import seqchar       # a latch or pulse generator: its own measurements (seqchar)
+    seq = seqchar.kind_of(cell)
+    guesses = seqchar.guesses_of(committed_path(cell.name, cor.libcorner), cell, seq, conv) if seq else None
+    return seq, guesses, _fingerprint(cell, cor, conv, guesses, law)
+
+
+def built(name, key, folder=None):
+    """The Liberty `make lib` built of cell name at corner key (build/lib, or folder),
+    refused (tools.StaleView, naming the target) unless its stamp says it was made from
+    today's inputs: what every check compares the committed view with, never a new run."""
+    from . import extract
+    conv = conventions()
+    cor = corner(key, conv)
+    out = lib_path(name, cor.libcorner, folder)
+    stamp = out.with_suffix(".inputs")
+    fresh = out.is_file() and stamp.is_file()
+    if fresh and tools.cell_class(name) != "core":
+        fresh = stamp.read_text().strip() == _physical_fingerprint(load_cell(name), cor, conv)
+    elif fresh:
+        cell = load_cell(name, None, extract.extract(name).pex)
+        fresh = stamp.read_text().strip() == _inputs(cell, cor, conv)[2]
+    if not fresh:
+        raise tools.StaleView(f"stale: {out.relative_to(paths.ROOT) if out.is_relative_to(paths.ROOT) else out} "
+                              "is missing or not made from today's inputs; run `make lib`")
     return out
 
 
@@ -969,16 +1019,19 @@ def characterise(names=None, corners=None, jobs=None, force=False, netlist=None,
     conv = operating_window() if window else conventions()
     keys = corners or conv["liberty_corners"]
     written = {}
+    # the library's tap and fill cells among names (default: every cell), by their source
+    library = set(tools.cells()) if netlist is None else set()
     if names is None:
-        for name in physical_cells():
-            cell = load_cell(name)
-            for key in keys:
-                cor = corner(key, conv)
-                out = lib_path(name, cor.libcorner, out_dir)
-                out.parent.mkdir(parents=True, exist_ok=True)
-                out.write_text(L.write(physical_liberty(cell, cor, conv)))
-                written[(name, key)] = out
-    names = names or core_cells()
+        names = tools.cells()
+    for name in [n for n in names if n in library and tools.cell_class(n) != "core"]:
+        cell = load_cell(name)
+        for key in keys:
+            cor = corner(key, conv)
+            out = lib_path(name, cor.libcorner, out_dir)
+            tools.write_atomic(out, L.write(physical_liberty(cell, cor, conv)))
+            tools.write_atomic(out.with_suffix(".inputs"), _physical_fingerprint(cell, cor, conv) + "\n")
+            written[(name, key)] = out
+    names = [n for n in names if not (n in library and tools.cell_class(n) != "core")]
     tasks = []
     for name in names:
         if netlist:
@@ -1097,6 +1150,98 @@ def check_committed(cell, key, committed=None, regenerated=None):
     if not regenerated.is_file():
         return [f"{regenerated}: regenerated Liberty missing (make lib writes it)"]
     return liberty_differences(L.read(committed), L.read(regenerated))
+
+
+# --- the step law against its fine-step reference ------------------------------
+
+# The accuracy STEP_LAW is held to against REFERENCE_LAW, point by point: a time within
+# 0.1 % or 0.1 ps, whichever is larger; any other figure (an energy) within 0.1 %.
+STEP_LAW_TOLERANCE = {"relative": 0.001, "absolute_ps": 0.1}
+REFERENCE_TABLES = TIME_TABLES + ENERGY_TABLES
+
+
+def reference_path(cell, libcorner):
+    return paths.BUILD / "steps" / cell / f"{cell}__{libcorner}.lib"
+
+
+def reference_load(production):
+    """The largest index load at or below every output's max_capacitance in a production
+    Liberty (parsed): a pulse generator's tables above it are extrapolated from the loads
+    below, where its pulse collapses (plankstack.seqchar), so its reference runs there."""
+    l_idx = conventions()["liberty"]["index_output_load_pf"]
+    caps = [float(p.attr("max_capacitance")) for c in production.groups("cell") for p in c.groups("pin")
+            if p.attr("max_capacitance", None) is not None]
+    if not caps:
+        raise ValueError("the production Liberty has no max_capacitance")
+    fits = [c for c in l_idx if c <= min(caps) * L.Units.of_spec(conventions()["liberty"]["units"]).capacitance / 1e-12]
+    if not fits:
+        raise ValueError(f"no index load at or below max_capacitance {min(caps)}")
+    return fits[-1]
+
+
+def characterise_reference(name, key, production=None):
+    """The Liberty of cell name at corner key on the cut index of reference_conventions
+    under REFERENCE_LAW (cached like every characterisation, in build/steps/<cell>);
+    its path. production: the production Liberty (parsed), which sets a pulse
+    generator's largest load (reference_load)."""
+    from . import seqchar
+    cell = load_cell(name, None, netlist_path(name))
+    seq = seqchar.kind_of(cell)
+    largest = reference_load(production) if seq and seq.kind == "pulser" else None
+    conv = reference_conventions(largest_load=largest)
+    folder = paths.BUILD / "steps" / name
+    return characterise_corner(cell, corner(key, conv), out_dir=folder, run_root=folder / "run", conv=conv,
+                               law=REFERENCE_LAW)
+
+
+def step_law_differences(reference, production):
+    """(misses, counts): every delay, transition and energy table figure of a reference
+    Liberty (parsed; a cut index, nan where the reference runs none) against the figure
+    of the production Liberty at the same index point of the group with the same
+    selecting attributes (_key), beyond STEP_LAW_TOLERANCE, as text; counts: how many
+    figures of each kind (time, energy) were compared. A reference group or index point
+    the production lacks is a miss."""
+    from . import tolerance as T
+    misses, counts = [], {"time": 0, "energy": 0}
+
+    def walk(ref, prod, here):
+        for g in ref.groups():
+            if g.kind not in ("cell", "pin", "timing", "internal_power") + REFERENCE_TABLES:
+                continue        # templates (their index is the cut one), leakage, pg pins
+            where = f"{here}/{g.kind}({','.join(L.unquote(a) for a in g.args)})"
+            sel = [f"{n} {g.attr(n)}" for n in ("related_pin", "when", "timing_type") if g.attr(n, None) is not None]
+            if sel:
+                where += "[" + ", ".join(sel) + "]"
+            # a table by its kind (its template is named after the index), any other
+            # group by its name and selecting attributes
+            same = (lambda h: h.kind == g.kind) if g.kind in REFERENCE_TABLES else (lambda h: _key(h) == _key(g))
+            match = [h for h in prod.groups() if same(h)]
+            if len(match) != 1:
+                misses.append(f"{where}: {len(match)} such groups in the production Liberty")
+                continue
+            if g.kind not in REFERENCE_TABLES:
+                walk(g, match[0], where)
+                continue
+            kind = "energy" if g.kind in ENERGY_TABLES else "time"
+            tr, tp = L.Table.of(g), L.Table.of(match[0])
+            for (i, j), x in np.ndenumerate(tr.values):
+                if np.isnan(x):
+                    continue
+                try:
+                    ip = list(tp.index_1).index(tr.index_1[i])
+                    jp = 0 if tr.index_2 is None else list(tp.index_2).index(tr.index_2[j])
+                except ValueError:
+                    misses.append(f"{where}[{i}][{j}]: index point not in the production table")
+                    continue
+                y = float(tp.values[ip, jp])
+                miss = T.compare(f"{where} at {tr.index_1[i]:g} ns" +
+                                 ("" if tr.index_2 is None else f", {tr.index_2[j]:g} pF"),
+                                 y, float(x), kind, STEP_LAW_TOLERANCE)
+                counts[kind] += 1
+                if miss or np.isnan(y):
+                    misses.append(str(miss) if miss else f"{where}[{ip}][{jp}]: production figure is nan")
+    walk(reference, production, "")
+    return misses, counts
 
 
 def update_committed(results, conv=None):

@@ -323,22 +323,55 @@ def sta_corner(corner, fin, out):
             "report": r["report"]}
 
 
-def build(out=None, park=None):
+def inputs_fingerprint(park=None):
+    """What a build is made from: the RTL, its vectors and bench, the design config and
+    Tcl, the sign-off SDC, derates and conventions, the project code that builds and
+    signs it off, and the kit files it reads (by path and size: the kit is installed,
+    not edited), at PARK park."""
+    import hashlib
+    from . import bshift_model, rtlsim
+    h = hashlib.sha256()
+    files = [RTL, *sorted(HD_DIR.iterdir()), *sorted(paths.SIGNOFF.iterdir()), *sorted((paths.ROOT / "flow" / "block").iterdir()),
+             *rtlsim.committed_vectors(), *(Path(m.__file__) for m in (block, kit, paths, sta, tools, rtlsim, bshift_model)),
+             Path(__file__)]
+    tb = paths.ROOT / "tests" / "cases" / "bshift8"
+    files += sorted(p for p in tb.iterdir() if p.suffix == ".v")
+    for f in files:
+        h.update(str(Path(f).relative_to(paths.ROOT)).encode() + b"\0" + Path(f).read_bytes())
+    for f in [*(kit_liberty(c) for c in corner_names()), kit_gds(), kit_spice(), *platform_lefs()]:
+        h.update(f"{f}:{Path(f).stat().st_size}".encode())
+    h.update(repr(park if park is not None else default_park()).encode())
+    h.update(str(flow_home()).encode())
+    return h.hexdigest()
+
+
+def build(out=None, park=None, force=False):
     """The whole hd build (see the module doc) into out (default build/hd), at PARK park
-    (default the RTL's). Returns results()."""
+    (default the RTL's). Returns results(). A build whose results were made from the same
+    inputs (inputs_fingerprint) is kept, unless force."""
     kit.check()
     out = run_folder(out)
+    fp = inputs_fingerprint(park)
+    kept = final_dir(out) / "hd_results.json"
+    if not force and kept.is_file():
+        try:
+            res = json.loads(kept.read_text())
+        except ValueError:
+            res = {}
+        if res.get("inputs") == fp:
+            return res
     flow_home()
     t0 = time.monotonic()
     cs = corner_names()
     progress = tools.Progress("hd", 5 + len(cs))
     with progress.step(f"ORFS {PLATFORM}: synthesis, place and route of {TOP}"):
         results_dir = run_orfs(out, park)
-    return signoff_run(out, results_dir, park, progress, t0)
+    return signoff_run(out, results_dir, park, progress, t0, inputs=fp)
 
 
-def signoff_run(out, results_dir, park=None, progress=None, t0=None):
-    """Everything of build() after ORFS, on ORFS's results folder."""
+def signoff_run(out, results_dir, park=None, progress=None, t0=None, inputs=None):
+    """Everything of build() after ORFS, on ORFS's results folder; inputs: the build's
+    inputs_fingerprint, kept in the results."""
     t0 = time.monotonic() if t0 is None else t0
     cs = corner_names()
     progress = progress or tools.Progress("hd", 4 + len(cs))
@@ -411,18 +444,23 @@ def signoff_run(out, results_dir, park=None, progress=None, t0=None):
             break
     res["build_seconds"] = round(time.monotonic() - t0, 1)
     res["passed"] = passed(res)
-    (fin / "hd_results.json").write_text(json.dumps(res, indent=1, sort_keys=True) + "\n")
+    res["inputs"] = inputs
+    tools.write_atomic(fin / "hd_results.json", json.dumps(res, indent=1, sort_keys=True) + "\n")
     write_summary(res, out / "reports" / "hd_summary.txt")
     return res
 
 
-def results(out=None):
-    """The results of the last build in out (default build/hd): hd_results.json."""
+def results(out=None, park=None):
+    """The results of the last build in out (default build/hd): hd_results.json, refused
+    (tools.StaleView) unless made from today's inputs (inputs_fingerprint) at park."""
     kit.check()
     f = final_dir(out) / "hd_results.json"
     if not f.is_file():
-        raise SystemExit(f"hdbuild: no {f}: run `make hd` (plankstack.hdbuild) first")
-    return json.loads(f.read_text())
+        raise tools.StaleView(f"hdbuild: no {f}: run `make hd` (plankstack.hdbuild) first")
+    res = json.loads(f.read_text())
+    if res.get("inputs") != inputs_fingerprint(park):
+        raise tools.StaleView(f"hdbuild: {f} is not made from today's inputs: run `make hd`")
+    return res
 
 
 def write_summary(res, path):
@@ -450,9 +488,10 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--out", help="run folder (default build/hd)")
     ap.add_argument("--park", help="PARK in hex (default the RTL's)")
+    ap.add_argument("--force", action="store_true", help="build even if the inputs are unchanged")
     a = ap.parse_args(argv)
     kit.check()
-    res = build(a.out, int(a.park, 16) if a.park else None)
+    res = build(a.out, int(a.park, 16) if a.park else None, force=a.force)
     print((run_folder(a.out) / "reports" / "hd_summary.txt").read_text(), end="")
     return 0 if res["passed"] else 1
 

@@ -333,13 +333,34 @@ def _rel(p):
     return p.relative_to(paths.ROOT) if p.is_relative_to(paths.ROOT) else p
 
 
+# CI's sample of the sleep-leakage bench (make hd-ci-leak), in a run folder of its own
+# (a full `make sleepleak` summary in build/sleepleak is left as it is).
+CI_LEAK_OUT = paths.BUILD / "sleepleak" / "tests"
+
+
+def ci_sweep():
+    """The sleep-leakage bench on the hd build's routed netlist at the states CI
+    re-simulates (ci_states) and CI_CORNERS: sleepleak.sweep's summary (cached by its
+    inputs: the tests read what make hd-ci-leak ran)."""
+    from . import hdbuild, sleepleak
+    hdbuild.results()       # the sweep runs on today's build, never on an older one
+    return sleepleak.sweep(hdbuild.final_dir() / f"{hdbuild.TOP}.v", list(CI_CORNERS), states=ci_states(),
+                           out=CI_LEAK_OUT)
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--update", action="store_true",
                     help=f"write {_rel(REPORT)} and {_rel(LEAKAGE_CSV)}")
     ap.add_argument("--corner", nargs="+", default=list(HOLD_CORNERS))
+    ap.add_argument("--ci-sweep", action="store_true",
+                    help="only run CI's sample of the sleep-leakage bench (ci_sweep)")
     a = ap.parse_args(argv)
     kit.check()
+    if a.ci_sweep:
+        ci_sweep()
+        print(f"hdreport: CI's sleep-leakage sample in {_rel(CI_LEAK_OUT)}")
+        return 0
     if a.update and tuple(a.corner) != HOLD_CORNERS:
         sys.exit("hdreport: --update writes every corner; give no --corner")
     fig, txt = build(tuple(a.corner))

@@ -157,6 +157,7 @@ SETUP_TAIL = 1.0            # ns a setup run goes on after its last edge or dead
 HOLD_TAIL = 2.0             # ns a hold or min_pulse_width run goes on after its last edge
 MPW_SPAN = 0.5              # ns: the latch's min_pulse_width bracket, P's ramp + this
 
+NAN = float("nan")              # a figure a reference run leaves out (characterise.reference_conventions)
 VIO = "vio_{n}_{n}"
 MPW = "mpw_{n}"
 PIN_POWER = "power_inputs_1_{n}"
@@ -340,14 +341,18 @@ def _deck(cell, cor, ctl):
         dut_nodes=" ".join(pin_node[p] for p in cell.subckt_pins), control="\n".join(ctl))
 
 
-def load_position(l_idx, k):
-    """Where the full index's load index_2[k] (CONSTRAINT_LOAD, PINPOWER_LOAD) stands in
-    l_idx, the index a deck is built on: the full one, or a cut one that keeps it
+def full_load(k):
+    """The full index's load index_2[k] (pF): CONSTRAINT_LOAD and PINPOWER_LOAD name a
+    load of the spec's index, also when a deck is built on a cut index
     (characterise.reference_conventions)."""
-    full = C.conventions()["liberty"]["index_output_load_pf"]
-    if full[k] not in l_idx:
-        raise ValueError(f"load {full[k]} pF (index_2[{k}]) is not in the index {l_idx}")
-    return l_idx.index(full[k])
+    return C.conventions()["liberty"]["index_output_load_pf"][k]
+
+
+def load_position(l_idx, k):
+    """Where full_load(k) stands in l_idx, the index a deck is built on."""
+    if full_load(k) not in l_idx:
+        raise ValueError(f"load {full_load(k)} pF (index_2[{k}]) is not in the index {l_idx}")
+    return l_idx.index(full_load(k))
 
 
 def _op_state(tag, state, vdd, out):
@@ -458,7 +463,7 @@ def latch_deck(cell, cor, seq, conv, law=C.STEP_LAW, guesses=None):
             ctl += [f"alter cload_{Q.lower()} = {n(c * 1e-12)}",
                     f"alter @vin_{D.lower()}[pwl] = [ {C._pwl(0.0, vdd, pt)} ]", tran(pt.tmax, pt.tend)]
             ctl += C.measures(pt.tag, D, Q, pt, vdd, lib, "rise")
-            if j == load_position(l_idx, CONSTRAINT_LOAD):
+            if not lib.get("reference") and j == load_position(l_idx, CONSTRAINT_LOAD):
                 # the reference D-to-Q delays of the setup bisections, in ns
                 for edge, d in (("rise", "d1"), ("fall", "d2")):
                     ctl += [f"let tmp_ref = {pt.tag}_{d} * 1e9", f'set ref_{edge}{i} = "$&tmp_ref"']
@@ -513,7 +518,7 @@ def latch_deck(cell, cor, seq, conv, law=C.STEP_LAW, guesses=None):
                     "destroy all"]
 
     # input-pin energies: P toggling with D = Q = 0; D toggling while P = 0 (Q held 0)
-    c = l_idx[load_position(l_idx, PINPOWER_LOAD)]
+    c = full_load(PINPOWER_LOAD)
     ctl += ["* pin energies", f"alter cload_{Q.lower()} = {n(c * 1e-12)}"]
     for i, s in enumerate(s_idx):
         r = ramp(s, lib)
@@ -536,8 +541,13 @@ def latch_deck(cell, cor, seq, conv, law=C.STEP_LAW, guesses=None):
                 f"meas tran {t}_qf integ i(vvdd) from={n(tb * 1e-9)} to={n(te * 1e-9)}",
                 f"meas tran {t}_qmax max v({node(Q)}) from=0 to={n(te * 1e-9)}", "destroy all"]
 
+    if lib.get("reference"):
+        # the accuracy test's reference: the table runs only (the constraint runs keep
+        # their own fixed steps, CONSTRAINT_TMAX_PS; characterise.reference_conventions)
+        plan.deck = _deck(cell, cor, ctl)
+        return plan
     # setup and hold against P falling; Q loaded with index_2[CONSTRAINT_LOAD]
-    c = l_idx[load_position(l_idx, CONSTRAINT_LOAD)]
+    c = full_load(CONSTRAINT_LOAD)
     ctl += ["* setup and hold", f"option {C.NGSPICE_DEFAULT_OPTIONS}", f"alter cload_{Q.lower()} = {n(c * 1e-12)}"]
     for i, sd in enumerate(s_idx):
         for j, sp in enumerate(s_idx):
@@ -616,7 +626,7 @@ def pulser_deck(cell, cor, seq, conv, law=C.STEP_LAW, guesses=None):
                     f"meas tran {t}_q2 integ i(vvdd) from=$&{t}_tf to={n(tb * 1e-9)}",
                     f"meas tran {t}_qi1 integ i(vin_{K.lower()}) from={n(ta * 1e-9)} to={n((ta + r) * 1e-9)}",
                     f"meas tran {t}_area integ v({node(P)}) from={n(ta * 1e-9)} to={n(tb * 1e-9)}"]
-            if j == load_position(l_idx, CONSTRAINT_LOAD):
+            if not lib.get("reference") and j == load_position(l_idx, CONSTRAINT_LOAD):
                 ctl.append(f"set area{i} = \"$&{t}_area\"")
             ctl += [f"if {t}_pk > {n(FULL_SWING * vdd)}",
                     f"  meas tran {t}_s1 trig v({node(P)}) val={n(vl)} rise=1 targ v({node(P)}) val={n(vu)} rise=1",
@@ -633,6 +643,18 @@ def pulser_deck(cell, cor, seq, conv, law=C.STEP_LAW, guesses=None):
                     f"meas tran {t}_qi2 integ i(vin_{K.lower()}) from={n(T0 * 1e-9)} to={n((T0 + r) * 1e-9)}",
                     "destroy all"]
 
+    if lib.get("reference"):
+        # the accuracy test's reference: CLK's fall energy at the pin-energy load (not on
+        # the cut index), and no constraint runs (characterise.reference_conventions)
+        c = full_load(PINPOWER_LOAD)
+        for i, s in enumerate(s_idx):
+            r = ramp(s, lib)
+            te = T0 + r + RESET_WAIT
+            ctl += [f"alter cload_{P.lower()} = {n(c * 1e-12)}",
+                    set_input(K, [(0, vdd), (T0, vdd), (T0 + r, 0)]), tran(constraint_tmax(r, ramp_rule=True, law=law), te),
+                    f"meas tran pf{i}_q3 integ i(vvdd) from={n(T0 * 1e-9)} to={n(te * 1e-9)}", "destroy all"]
+        plan.deck = _deck(cell, cor, ctl)
+        return plan
     # max_capacitance: the largest load whose pulse still reaches FULL_SWING, at every index slew
     ctl += ["* max_capacitance of P: the pulse's full swing", f"option {C.NGSPICE_DEFAULT_OPTIONS}"]
     for i in ((0, len(s_idx) - 1) if not lib.get("window") else ()):     # a cut index: no search
@@ -652,7 +674,7 @@ def pulser_deck(cell, cor, seq, conv, law=C.STEP_LAW, guesses=None):
     # CLK min pulse widths, P loaded with index_2[CONSTRAINT_LOAD]; each run starts from
     # CLK = 0 (an operating point) with CLK's first edge at T0 and ends PULSE_WAIT after
     # CLK's last edge (the pulse is done)
-    c = l_idx[load_position(l_idx, CONSTRAINT_LOAD)]
+    c = full_load(CONSTRAINT_LOAD)
     ctl += ["* CLK min_pulse_width", f"alter cload_{P.lower()} = {n(c * 1e-12)}"]
     for i, s in enumerate(s_idx):
         r = ramp(s, lib)
@@ -815,13 +837,19 @@ def read_latch(plan, values, log_path, conv):
                 pq[edge][i][j] = Edge(R(f"{t}_{d}") * 1e9, R.slew(t, s), e, qi)
     m["dq"], m["pq"] = dq, pq
     if lib.get("window"):
-        m["maxcap"] = float("nan")      # a cut index: no search (latch_deck)
+        m["maxcap"] = NAN               # a cut index: no search (latch_deck)
     else:
         c, t = R("mcq_c"), R("mcq_t")
         target = lib["default_max_transition_ns"] * 1e-9
         R.expect(abs(t - target) <= C.MAXCAP_CONVERGED * target,
                  f"max_capacitance search ended at {t * 1e9:.4g} ns, not {target * 1e9} ns")
         m["maxcap"] = c
+    if lib.get("reference"):        # table runs only (latch_deck)
+        m["constraints"] = {(kind, edge): [[NAN] * n1 for _ in range(n1)] for kind in ("su", "ho")
+                            for edge in ("rise", "fall")}
+        m["mpw"] = [NAN] * n1
+        m["cap"] = {"D": (NAN, NAN), "P": (NAN, NAN)}
+        return m
     cons = {}
     for kind in ("su", "ho"):
         for edge in ("rise", "fall"):
@@ -861,8 +889,10 @@ def read_pulser(plan, values, log_path, conv):
                                      -R(f"{t}_qi1"))
             tab["fall"][i][j] = Edge(R(f"{t}_d2") * 1e9, R.slew(t, "s2"), -vdd * R(f"{t}_q2") - half,
                                      R(f"{t}_qi2"))
-            if j == load_position(l_idx, PINPOWER_LOAD):
+            if not lib.get("reference") and j == load_position(l_idx, PINPOWER_LOAD):
                 clk_fall_e.append(-vdd * R(f"{t}_q3"))
+    if lib.get("reference"):        # CLK's fall at the pin-energy load: runs of their own
+        clk_fall_e = [-vdd * R(f"pf{i}_q3") for i in range(n1)]
     R.expect(len(clk_fall_e) == n1, "a pulse at the pin-energy load is not full swing")
     # max_capacitance: the pulse's full swing, the smaller of the two slews searched
     caps = []
@@ -891,6 +921,10 @@ def read_pulser(plan, values, log_path, conv):
     # every run above: P low before CLK rises, one full pulse after it, nothing when CLK
     # falls: a high pulse triggered by CLK's rising edge
     m["pulse_clock"] = "rise_triggered_high_pulse"
+    if lib.get("reference"):        # table runs only (pulser_deck)
+        m["mpw_high"] = m["mpw_low"] = [NAN] * n1
+        m["cap"] = {plan.seq.enable: (NAN, NAN)}
+        return m
     m["mpw_high"] = [R.bisection(f"mph{i}", need_fail=False)[0] for i in range(n1)]
     m["mpw_low"] = [R.bisection(f"mpl{i}", need_fail=False)[0] for i in range(n1)]
     m["cap"] = {plan.seq.enable: _pin_cap(tab, vdd, conv)}

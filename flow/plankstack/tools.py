@@ -161,15 +161,37 @@ class Progress:
                       f"[{n}/{self.total} done]")
 
 
+# Where every tool run is logged, when set (make test sets it): one JSON line per run,
+# its tool, run folder and wall seconds (plankstack.citime tabulates them by flow).
+TIME_LOG = "PLANKSTACK_TIME_LOG"
+
+
+def _log_time(cmd, cwd, seconds):
+    target = os.environ.get(TIME_LOG)
+    if not target:
+        return
+    import json
+    line = json.dumps({"tool": Path(str(cmd[0])).name, "folder": str(Path(cwd).resolve()),
+                       "s": round(seconds, 3)}) + "\n"
+    # one short write in append mode: whole lines from every process and thread
+    fd = os.open(target, os.O_WRONLY | os.O_APPEND | os.O_CREAT, 0o644)
+    try:
+        os.write(fd, line.encode())
+    finally:
+        os.close(fd)
+
+
 def run(cmd, cwd, log=None, env=None):
     """Run cmd (a list; Paths allowed) in the folder cwd with a fresh temporary HOME and
     env's variables added to this process's environment. log: file (relative to cwd
     unless absolute) that gets stdout + stderr. Returns the CompletedProcess (text)."""
     full = dict(os.environ, **(env or {}))
+    t0 = time.monotonic()
     with tempfile.TemporaryDirectory(prefix="plk_home_") as home:
         full["HOME"] = home
         proc = subprocess.run([str(c) for c in cmd], cwd=cwd, env=full, capture_output=True,
                               text=True, stdin=subprocess.DEVNULL)
+    _log_time(cmd, cwd, time.monotonic() - t0)
     if log is not None:
         Path(cwd, log).write_text(proc.stdout + proc.stderr)
     return proc

@@ -1,0 +1,131 @@
+"""The time table of a `make test` run, from what the run itself logged in build/ci_time:
+
+  stages.tsv   each CI stage: start, views built (make views-<stage>), end (date +%s.%N)
+  runs.jsonl   every external tool run (plankstack.tools.run: ngspice, Magic, netgen,
+               KLayout, OpenROAD, ...): tool, run folder, wall seconds
+  tests.jsonl  every test's setup, call and teardown (tests/conftest.py)
+
+Three tables: per stage (its views' make and its tests, wall seconds); per test module
+(the sum of its tests' setup, call and teardown seconds, as pytest measured them: with
+two workers these overlap); per flow (the wall seconds of the tool runs in the flow's run
+folders, summed: runs side by side on two cores overlap, so a flow's figure is its tool
+time, not its share of the wall time). `.ci/run` prints them after the tests.
+
+    python3 -m plankstack.citime [--folder build/ci_time] [--markdown]
+"""
+import argparse
+import json
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+from . import paths
+
+# A tool run's flow, by its run folder under build/ (the first folder that matches, in
+# order); a run outside build/ (a test's scratch copy of the tree) is the scratch trees'.
+FLOWS = [
+    ("steps", "characterisation reference (accuracy test)"),
+    ("char", "characterisation"),
+    ("lib", "characterisation"),
+    ("bench", "bench"),
+    ("kitchar", "kit cells (datasheets)"),
+    ("leakbench/independent", "datasheets' independent bench"),
+    ("leakbench", "datasheets' leakage bench"),
+    ("ext", "extraction"),
+    ("variants", "extraction"),
+    ("gds", "DRC"),
+    ("drc", "DRC"),
+    ("lvs", "LVS"),
+    ("func", "function check"),
+    ("func_test", "function check"),
+    ("block", "block and STA"),
+    ("pair", "pair and margins"),
+    ("hd", "hd build"),
+    ("sleepleak", "sleepleak"),
+    ("rtl", "RTL simulation"),
+]
+SCRATCH = "scratch trees (new cell, stale views)"
+
+
+def flow_of(folder, build=None):
+    """The flow of a tool run in folder."""
+    build = Path(build or paths.BUILD).resolve()
+    folder = Path(folder)
+    if not folder.is_relative_to(build):
+        return SCRATCH
+    rel = folder.relative_to(build).as_posix()
+    for prefix, name in FLOWS:
+        if rel == prefix or rel.startswith(prefix + "/"):
+            return name
+    return f"other ({rel.split('/')[0]})"
+
+
+def _lines(path):
+    if not path.is_file():
+        return []
+    out = []
+    for n, line in enumerate(path.read_text().splitlines(), 1):
+        try:
+            out.append(json.loads(line))
+        except ValueError:
+            raise SystemExit(f"citime: {path}:{n}: not a JSON line")
+    return out
+
+
+def tables(folder):
+    """(stages, modules, flows): [(stage, views s, tests s, total s)],
+    [(module, stage, tests, seconds)], [(flow, runs, seconds)], each sorted."""
+    folder = Path(folder)
+    stages = []
+    tsv = folder / "stages.tsv"
+    for n, line in enumerate(tsv.read_text().splitlines() if tsv.is_file() else [], 1):
+        tok = line.split()
+        if len(tok) != 4:
+            raise SystemExit(f"citime: {tsv}:{n}: not 'stage start views_done end'")
+        s, t0, t1, t2 = tok[0], *map(float, tok[1:])
+        stages.append((s, t1 - t0, t2 - t1, t2 - t0))
+    mods = defaultdict(lambda: [set(), 0.0, ""])
+    for r in _lines(folder / "tests.jsonl"):
+        m = r["nodeid"].split("::")[0]
+        mods[m][0].add(r["nodeid"])
+        mods[m][1] += r["s"]
+        mods[m][2] = r.get("stage", "")
+    modules = sorted(((m, v[2], len(v[0]), v[1]) for m, v in mods.items()), key=lambda x: -x[3])
+    fl = defaultdict(lambda: [0, 0.0])
+    for r in _lines(folder / "runs.jsonl"):
+        f = flow_of(r["folder"], folder.parent)
+        fl[f][0] += 1
+        fl[f][1] += r["s"]
+    flows = sorted(((f, v[0], v[1]) for f, v in fl.items()), key=lambda x: -x[2])
+    return stages, modules, flows
+
+
+def render(folder):
+    stages, modules, flows = tables(folder)
+    out = ["CI time of this run (plankstack.citime, from build/ci_time)", "",
+           "| stage | views (make) s | tests s | stage s |", "|---|---:|---:|---:|"]
+    out += [f"| {s} | {v:.0f} | {t:.0f} | {a:.0f} |" for s, v, t, a in stages]
+    if stages:
+        out.append(f"| all | {sum(x[1] for x in stages):.0f} | {sum(x[2] for x in stages):.0f} | "
+                   f"{sum(x[3] for x in stages):.0f} |")
+    out += ["", "| test module | stage | tests | setup + call + teardown s |", "|---|---|---:|---:|"]
+    out += [f"| {m} | {s} | {n} | {sec:.1f} |" for m, s, n, sec in modules]
+    out += ["", "| flow (tool runs by run folder) | runs | tool s |", "|---|---:|---:|"]
+    out += [f"| {f} | {n} | {sec:.0f} |" for f, n, sec in flows]
+    return "\n".join(out) + "\n"
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--folder", default=str(paths.BUILD / "ci_time"))
+    a = ap.parse_args(argv)
+    folder = Path(a.folder)
+    if not (folder / "stages.tsv").is_file():
+        print(f"citime: no {folder / 'stages.tsv'}: no stage of make test ended")
+        return 1
+    print(render(folder), end="")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
