@@ -1,6 +1,5 @@
 import os
 import re
-import shutil
 import subprocess
 import sys
 from dataclasses import dataclass
@@ -137,22 +136,9 @@ COPIED_CELL = "pl_inv_4"
 
 
 def renamed(text, old=COPIED_CELL, new=NEW_CELL):
-    """text with the cell name old replaced by new wherever it stands as a name (also
-    inside pl_inv_4__tt_025C_1v80, the Liberty's library name), and the Liberty's
-    cell_footprint (made from the name) likewise."""
-    from plankstack.characterise import footprint
-    text = re.sub(rf"(?<![A-Za-z0-9]){re.escape(old)}(?![A-Za-z0-9])", new, text)
-    return re.sub(rf'(cell_footprint\s*:\s*"){re.escape(footprint(old))}"', rf'\g<1>{footprint(new)}"', text)
-
-
-def tracked_files(root):
-    """The files of the tree as a fresh clone has them."""
-    if (root / ".git").exists():
-        out = subprocess.run(["git", "ls-files", "-z"], cwd=root, capture_output=True, check=True).stdout
-        return [Path(p) for p in out.decode().split("\0") if p and (root / p).is_file()]
-    skip = {"build", "__pycache__", ".pytest_cache"}
-    return [p.relative_to(root) for p in root.rglob("*")
-            if p.is_file() and not skip & set(p.relative_to(root).parts)]
+    """text with the copied cell's name replaced by the new cell's (plankstack.scratch)."""
+    from plankstack import scratch
+    return scratch.renamed(text, old, new)
 
 
 @dataclass
@@ -166,26 +152,10 @@ class Scratch:
 
 @pytest.fixture(scope="session")
 def scratch_tree(tmp_path_factory):
-    from plankstack import paths
+    from plankstack import paths, scratch
     base = tmp_path_factory.mktemp("scratch")
-    root = base / "main"
-    for rel in tracked_files(ROOT):
-        dst = root / rel
-        dst.parent.mkdir(parents=True, exist_ok=True)
-        shutil.copy2(ROOT / rel, dst)
-    src, dst = root / "cells" / COPIED_CELL, root / "cells" / NEW_CELL
-    dst.mkdir()
-    for f in sorted(src.iterdir()):
-        (dst / renamed(f.name)).write_text(renamed(f.read_text()))
-    for d, ext in (("tests/cases/funcsim", ".vec"), ("reports", ".md"), ("reports/changes", ".yaml")):
-        f = root / d / f"{COPIED_CELL}{ext}"
-        if f.is_file():
-            (root / d / f"{NEW_CELL}{ext}").write_text(renamed(f.read_text()))
-    # the generator built from these same sources (make test builds it first), copied
-    # with its time: make finds it newer than its sources and does not compile it again
-    built = ROOT / "build" / "plgen" / "plgen"
-    (root / "build" / "plgen").mkdir(parents=True)
-    shutil.copy2(built, root / "build" / "plgen" / "plgen")
+    root = scratch.copy_tree(base / "main", ROOT)
+    scratch.add_cell(root, COPIED_CELL, NEW_CELL)
     home = base / "home"
     home.mkdir()
     env = dict(os.environ, PLANKSTACK_SPEC=str(paths.SPEC), HOME=str(home), PYTHONPATH=str(root / "flow"))

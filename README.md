@@ -29,21 +29,31 @@ On a fresh machine of the `chip` kind (Magic, netgen, KLayout, ngspice, OpenROAD
 OpenSTA, Yosys, Icarus and the sky130A kit under `$PDK_ROOT`), two commands do
 everything; both install what is missing first, idempotently (`flow/install_deps.sh`:
 Debian `cmake g++ make libboost-dev libboost-graph-dev libyaml-cpp-dev` after one
-`apt-get update`; pip `pytest PyYAML klayout numpy`; it checks that `magic netgen
-klayout ngspice openroad sta iverilog vvp yosys cmake` are on PATH and stops if one is
-not, as they come with the machine image):
+`apt-get update`; pip `pytest pytest-xdist PyYAML klayout numpy`; it checks that `magic
+netgen klayout ngspice openroad sta iverilog vvp yosys cmake` are on PATH and stops if one
+is not, as they come with the machine image):
 
-    make        # builds plgen, draws every cell, writes every view and report
-    make test   # the tests CI runs (plgen's unit tests, then pytest -v)
+    make        # builds plgen, draws every cell, writes every view and report (JOBS at once)
+    make test   # the tests CI runs (plgen's unit tests, then each CI stage's views and tests)
 
-CI runs `.ci/run`, which calls `make test` under a 60-minute bound and prints `UNMET.md`.
-`make test` runs pytest in the CI order, one stage after another and only while they
-pass (`tests/conftest.py` `ci_stage`): the central cells' checks and the routed block,
-then the sequential cells with their Liberty arcs and the pulser and latch pair, then
-every other cell (`pytest tests --ci-stage central|sequential|more` runs one).
+CI runs `.ci/run`, which calls `make test` under a 60-minute bound, prints the run's time
+table (`plankstack.citime`: per stage, per test module, per flow) and `UNMET.md`.
+`make test` works in the CI order (`plankstack.stages`), one stage after another and
+only while they pass: the central cells' checks and the routed block, then the
+sequential cells with their Liberty arcs and the pulser and latch pair, then every other
+cell. Each stage first builds its views (`make views-central|views-sequential|views-more`,
+`make -j`, every core busy) and then runs its tests over `JOBS` pytest-xdist workers
+(`pytest tests -n 2 --ci-stage central` runs one). The tests read what make built: every
+flow keeps its results with a fingerprint of the bytes of its inputs (a cache in its run
+folder, written atomically, computed under a lock), and a test that finds a view missing
+or made from other inputs fails, naming the target that rebuilds it; only the damaged
+copies a test plants are simulated in the tests. `make lib@central` (any view of
+`STAGED_VIEWS`, any stage) builds one view of one stage's cells.
 
 `make JOBS=N` sets how many simulator sessions and tool threads run at once (default
-`nproc`; each ngspice session runs one thread); the flows read it as `PLANKSTACK_JOBS`.
+`nproc`; each ngspice session runs one thread); the flows read it as `PLANKSTACK_JOBS`,
+and the ngspice sessions of every process of a run share `JOBS` slots (lock files in
+`build/.slots`), so views built side by side by `make -j` stay within it.
 Every long step prints one line as it starts and one as it ends, with the view, the
 cell and corner, and the count done of the total (`lib: done pl_inv_4 tt (7.5 s) [1/3 done]`).
 
@@ -65,7 +75,7 @@ rule table, plgen binary), naming the target that rebuilds it; make rebuilds fir
 | `make lvs` | netgen with the kit's `sky130A_setup.tcl`, against the hand-written CDL | build/lvs |
 | `make func` | ngspice on the R+C netlist at tt and ss against Icarus on the Verilog model, every input state and three sensitised edges of each input (a non-unate input's edges held to their own state-dependent specify paths), each edge's delay at the SDC point against the specify block within 10 % or 2 ps (the Liberty's bilinear interpolation between its index points is up to 7.5 % off a simulation at that point); the latch: pulse writes of 0 and 1, holds with D moving behind the closed latch, transparency, D -> Q and P -> Q timed; the pulse generator: a pulse after each CLK rise and none after a fall, CLK -> P timed; DC tests of tap and fill | build/func |
 | `make lefcheck` | committed LEF equals regenerated; SIZE, pins on shapes and OBS on both | build/lefcheck |
-| `make lib` | Liberty at tt, ss, ff, one ngspice session per cell and corner; the latch and the pulse generator by `plankstack.seqchar` (a `latch` group; D -> Q, P -> Q; setup and hold of D against P falling by bisection to 1 ps; min pulse widths; the pulse generator's P a `pulse_clock` with CLK -> P `combinational_rise` and `combinational_fall` arcs; leakage per state, held states reached by a transient) | build/lib (Liberty), build/char (decks, logs) |
+| `make lib` | Liberty at tt, ss, ff, one ngspice session per cell and corner; every table run under error-controlled time steps with tight tolerances (`characterise.STEP_LAW`: largest step 20 times the fixed steps used before, `reltol=1e-6 trtol=0.1 chgtol=1e-16`, each measured transition at least 10 accepted time points), held by `tests/test_steps.py` to a fine-step reference (a quarter of those fixed steps) within 0.1 % or 0.1 ps; the latch and the pulse generator by `plankstack.seqchar` (a `latch` group; D -> Q, P -> Q; setup and hold of D against P falling by bisection to 1 ps, each bisection started at the committed figure's grid cell and ending where the full halvings would; min pulse widths; the pulse generator's P a `pulse_clock` with CLK -> P `combinational_rise` and `combinational_fall` arcs; leakage per state, held states reached by a transient) | build/lib (Liberty), build/char (decks, logs), build/steps (the reference) |
 | `make specify` | the Verilog specify delays agree with the committed Liberty | (reads only) |
 | `make bench` | an independent bench against the Liberty tables (the sequential cells' by `plankstack.seqbench`: its own bisections, real drivers, every entry type) | build/bench |
 | `make block` | OpenROAD places and routes `pl_block` (netlist generated from the cells' LEFs): a chain through every combinational core cell, and on a clock port CLK the pulse generators (USE CLOCK outputs), each clocking one latch that captures the chain's end; DRC and LVS of the merged GDS | build/block |
