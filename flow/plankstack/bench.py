@@ -91,6 +91,7 @@ It prints, per cell, one line per entry type and every failing comparison in ful
 every comparison is in build/bench/<cell>/report.txt.
 """
 import argparse
+import functools
 import hashlib
 import itertools
 import json
@@ -547,8 +548,15 @@ def holds(when, state):
     a `when` that names a pin the state does not hold is not true there."""
     if when is None:
         return True
+    return _holds(when, tuple(sorted(state.items())))
+
+
+@functools.lru_cache(maxsize=65536)
+def _holds(when, state):
+    """holds() of a state as sorted (pin, level) pairs: a check asks the same few
+    questions of every damaged copy."""
     try:
-        return bool(C.evaluate(when, state))
+        return bool(C.evaluate(when, dict(state)))
     except KeyError:
         return False
 

@@ -21,9 +21,19 @@ KINDS = ("time", "energy", "capacitance", "leakage")
 NS_PER_PS = 1e-3
 
 
+_TOLERANCES = {}
+
+
 def tolerances():
-    with open(paths.SIGNOFF / "corners.yaml") as f:
-        return yaml.safe_load(f)["tolerances"]
+    """corners.yaml's tolerances (a fresh copy each call), parsed once per content of the
+    file: the checks ask for a tolerance per figure they judge, and a damage test judges
+    thousands (the file is still read each time, so an edit is seen at once)."""
+    import copy
+    text = (paths.SIGNOFF / "corners.yaml").read_bytes()
+    if text not in _TOLERANCES:
+        _TOLERANCES.clear()
+        _TOLERANCES[text] = yaml.safe_load(text)["tolerances"]
+    return copy.deepcopy(_TOLERANCES[text])
 
 
 def tolerance(name):
