@@ -469,7 +469,10 @@ def _fingerprint(cell, decks):
 def simulate(name, maxcap_loads_pf, folder=None, force=False, netlist=None, cell_yaml=None):
     """Run the bench of cell name (its two sessions side by side) with the
     max_capacitance loads to try; returns a BenchResult (cached in folder/bench.json
-    while the decks, the netlists and this code are unchanged)."""
+    while the decks, the netlists and this code are unchanged). The folder is held
+    (tools.locked) from the cache's read to its write: a second process asking for the
+    same bench (a test worker beside `make bench`, two workers) waits, then reads the
+    first one's cache; the cache is written whole or not at all (tools.write_atomic)."""
     kit.check()
     conv = C.conventions()
     cor = bench_corner(conv)
@@ -481,19 +484,20 @@ def simulate(name, maxcap_loads_pf, folder=None, force=False, netlist=None, cell
     folder = Path(folder) if folder else paths.BUILD / "bench" / name
     fp = _fingerprint(cell, decks)
     cache = folder / "bench.json"
-    if not force and cache.is_file():
-        data = json.loads(cache.read_text())
-        if data.get("fingerprint") == fp:
-            data["samples"] = [Sample(**s) for s in data["samples"]]
-            return BenchResult(**data)
-    from concurrent.futures import ThreadPoolExecutor
-    incl = sorted({str(cell.netlist), str(_driver_netlist())})
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        got = dict(zip(decks, pool.map(lambda d: C.run_ngspice(decks[d], folder / d, "bench", includes=incl)[0],
-                                       decks)))
-    res = read({**got["r"], **got["i"]}, plan, arcs, cell, cor, conv, folder)
-    res.fingerprint = fp
-    cache.write_text(json.dumps(asdict(res), indent=1, sort_keys=True))
+    with tools.locked(folder):
+        if not force and cache.is_file():
+            data = json.loads(cache.read_text())
+            if data.get("fingerprint") == fp:
+                data["samples"] = [Sample(**s) for s in data["samples"]]
+                return BenchResult(**data)
+        from concurrent.futures import ThreadPoolExecutor
+        incl = sorted({str(cell.netlist), str(_driver_netlist())})
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            got = dict(zip(decks, pool.map(
+                lambda d: C.run_ngspice(decks[d], folder / d, "bench", includes=incl)[0], decks)))
+        res = read({**got["r"], **got["i"]}, plan, arcs, cell, cor, conv, folder)
+        res.fingerprint = fp
+        tools.write_atomic(cache, json.dumps(asdict(res), indent=1, sort_keys=True))
     return res
 
 
@@ -845,7 +849,7 @@ def main(argv=None):
         with progress.step(f"{name} {cor.key}"):
             _, findings = run(name, lib_path, force=args.force)
         out = paths.run_dir("bench", name) / "report.txt"
-        out.write_text(full_report(findings) + "\n")
+        tools.write_atomic(out, full_report(findings) + "\n")
         return (any(not f.ok for f in findings),
                 f"== {name} ({cor.key}) against {lib_path.name} (every comparison: {out})\n{report(findings)}")
 

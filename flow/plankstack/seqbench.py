@@ -634,8 +634,11 @@ def maxcap_loads(lib_group, name, kind):
 
 def simulate(name, lib_group, folder=None, force=False, netlist=None, cell_yaml=None):
     """Run the bench of sequential cell name around the figures of lib_group (the file
-    under test); returns a SeqResult (cached in folder/seqbench.json while the deck, the
-    netlists and this code are unchanged)."""
+    under test: its max_capacitance); returns a SeqResult, cached in
+    folder/seqbench_<fingerprint>.json while the decks, the netlists, the model library
+    (plankstack.tools) and this code are unchanged. The folder is held (tools.locked)
+    from the cache's read to its write, and the cache written whole
+    (tools.write_atomic): two processes never simulate in one folder."""
     kit.check()
     conv = C.conventions()
     cor = B.bench_corner(conv)
@@ -647,20 +650,22 @@ def simulate(name, lib_group, folder=None, force=False, netlist=None, cell_yaml=
     decks, runs = build(name, cell, kind, roles, cor, conv, maxcap_loads(lib_group, name, kind))
     folder = Path(folder) if folder else paths.BUILD / "bench" / name
     h = hashlib.sha256("".join(decks).encode())
-    for p in (cell.netlist, B._driver_netlist(), Path(__file__), Path(B.__file__), Path(C.__file__)):
+    for p in (cell.netlist, B._driver_netlist(), Path(__file__), Path(B.__file__), Path(C.__file__),
+              Path(tools.__file__)):
         h.update(Path(p).read_bytes())
     fp = h.hexdigest()
     cache = folder / f"seqbench_{fp[:16]}.json"
-    if not force and cache.is_file():
-        return SeqResult(**json.loads(cache.read_text()))
-    from concurrent.futures import ThreadPoolExecutor
-    incl = sorted({str(cell.netlist), str(B._driver_netlist())})
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        got = list(pool.map(lambda kd: C.run_ngspice(kd[1], folder / kd[0], "seqbench", includes=incl),
-                            (("main", decks[0]), ("arc", decks[1]))))
-    values = {**got[0][0], **got[1][0]}
-    res = SeqResult(name, cor.key, kind, roles, values, runs, fp)
-    cache.write_text(json.dumps(asdict(res), indent=1, sort_keys=True))
+    with tools.locked(folder):
+        if not force and cache.is_file():
+            return SeqResult(**json.loads(cache.read_text()))
+        from concurrent.futures import ThreadPoolExecutor
+        incl = sorted({str(cell.netlist), str(B._driver_netlist())})
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            got = list(pool.map(lambda kd: C.run_ngspice(kd[1], folder / kd[0], "seqbench", includes=incl),
+                                (("main", decks[0]), ("arc", decks[1]))))
+        values = {**got[0][0], **got[1][0]}
+        res = SeqResult(name, cor.key, kind, roles, values, runs, fp)
+        tools.write_atomic(cache, json.dumps(asdict(res), indent=1, sort_keys=True))
     return res
 
 
