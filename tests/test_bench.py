@@ -801,3 +801,51 @@ def test_seq_boundary_refuses_a_bracket_that_does_not_bracket():
     assert not _boundary_findings(BOUNDARY, oklo=1.0)[0].ok
     assert _boundary_findings(0.25, oklo=1.0, floor=0.25)[0].ok
     assert not _boundary_findings(0.50, oklo=1.0, floor=0.25)[0].ok
+
+
+# --- the bisections' warm start (seqbench.bisect) ------------------------------------------
+
+BIS_LO, BIS_HI, BIS_AT = -0.4, 1.6, 0.1234       # ns: a bracket and a monotone verdict's boundary in it
+BIS_CELL = (BIS_HI - BIS_LO) / 2 ** S.BISECT_STEPS
+
+
+class _BisectDeck:
+    def __init__(self, guesses):
+        self.ctl, self.runs, self.guesses = [], {}, guesses
+
+
+def test_warm_started_bisection_ends_where_the_halvings_end(tmp_path):
+    """seqbench.bisect in ngspice on a verdict without a circuit (passes above BIS_AT):
+    from any guess (on the boundary, a cell or a few off either way, far off, at the
+    bracket's ends) it ends on the grid cell the plain halvings end on, in 3 runs or
+    fewer where the guess is within a cell, 5 within 3 cells, 7 within 7, and at most
+    GALLOP_STEPS + 1 runs more than the halvings where it is stale; with a bracket whose
+    failing end passes (a pulse's floor) no halving runs."""
+    from plankstack import tools
+    guesses = {"none": None, "exact": BIS_AT, "up1": BIS_AT + BIS_CELL, "dn1": BIS_AT - BIS_CELL,
+               "up2": BIS_AT + 2 * BIS_CELL, "dn2": BIS_AT - 2 * BIS_CELL, "up5": BIS_AT + 5 * BIS_CELL,
+               "dn5": BIS_AT - 5 * BIS_CELL, "far": BIS_AT + 0.3, "atlo": BIS_LO, "athi": BIS_HI}
+    ctl = []
+    for tag, g in guesses.items():
+        dk = _BisectDeck({} if g is None else {tag: g})
+        S.bisect(dk, tag, BIS_LO, BIS_HI, [f"let ok = bis_x gt {BIS_AT}"])
+        ctl += dk.ctl
+    dk = _BisectDeck({"floor": 0.5})
+    S.bisect(dk, "floor", BIS_LO, BIS_HI, ["let ok = bis_x gt -1"])
+    ctl += dk.ctl
+    deck = "* seqbench.bisect\nR1 a 0 1\nV1 a 0 1\n.control\nset numdgt=12\n" + "\n".join(ctl) + "\n.endc\n.end\n"
+    log = tools.ngspice(deck, tmp_path, "bisect")
+    v = {m.group(1): float(m.group(2)) for m in re.finditer(r"^(\w+) = (\S+)$", log, re.M)}
+    k_hi = int(np.ceil((BIS_AT - BIS_LO) / BIS_CELL))       # the first grid point that passes
+    for tag, g in guesses.items():
+        assert v[f"{tag}_hi"] == pytest.approx(BIS_LO + k_hi * BIS_CELL, abs=1e-6), (tag, v[f"{tag}_hi"])
+        assert v[f"{tag}_lo"] == pytest.approx(BIS_LO + (k_hi - 1) * BIS_CELL, abs=1e-6), (tag, v[f"{tag}_lo"])
+    assert v["none_runs"] == S.BISECT_STEPS
+    for tag in ("exact", "up1", "dn1"):
+        assert v[f"{tag}_runs"] <= 3, (tag, v[f"{tag}_runs"])
+    for tag in ("up2", "dn2"):
+        assert v[f"{tag}_runs"] <= 5, (tag, v[f"{tag}_runs"])
+    for tag in ("up5", "dn5"):
+        assert v[f"{tag}_runs"] <= 7, (tag, v[f"{tag}_runs"])
+    assert max(v[f"{t}_runs"] for t in guesses) <= S.BISECT_STEPS + S.GALLOP_STEPS + 1
+    assert v["floor_oklo"] == 1 and v["floor_runs"] == 0

@@ -56,6 +56,11 @@ criteria below are this bench's own code):
   LEAK_HOLD_NS with its current steady (LEAK_STEADY), under plankstack.tools' leakage
   convention; the pulser's CLK = 0 and CLK = 1 by operating points.
 
+Each boundary is bisected on a fixed grid (BISECT_STEPS halvings of its bracket, both
+ends checked first). The search starts at the committed Liberty's figure (guesses_of,
+bisect()): that only chooses which runs to make; where the verdict is monotone the
+boundary is the one the plain halvings find, and a stale guess falls back to them.
+
 Run through plankstack.bench (make bench), which sends a sequential cell here.
 """
 import hashlib
@@ -100,6 +105,7 @@ LEAK_HOLD_NS = 200.0            # a held latch state: transient length before it
 LEAK_STEADY = 1e-3              # relative: the held state's current at the end and 10 % earlier
 DIRECT_OHM = 1e-3               # the constraint and pulse-width runs: the sources direct
 BISECT_STEPS = 12               # halvings of each boundary's bracket (a count): 0.3 to 1.1 ps
+GALLOP_STEPS = 4                # warm start: probes stepping away from the guess (1, 2, 4, 8 grid cells)
 
 
 def kind_of(name, cell_yaml=None):
@@ -144,6 +150,7 @@ class Deck:
         # transmission gate, module doc), the pulser's CLK -> P
         self.arc_pin = roles["enable"] if kind == "latch" else roles["clock"]
         self.ctl, self.runs = [], {}
+        self.guesses = {}       # bisection tag -> where its boundary is expected (ns): bisect()'s warm start
 
     def ramp(self, slew):
         return C.ramp_ns(slew, self.lib)
@@ -310,21 +317,79 @@ def latch_runs(dk, mc_pf):
     return dk
 
 
+def _vars(pairs):
+    """Control lines: each (name, expression) evaluated and kept as the variable $name (a
+    variable outlives `destroy all`, a vector does not). An expression compares with gt,
+    lt, eq: in a `let` line > and < would redirect the output."""
+    out = []
+    for name, expr in pairs:
+        out += [f"let bx = {expr}", f'set {name} = "$&bx"']
+    return out
+
+
 def bisect(dk, tag, lo, hi, body):
     """Bisection of the vector bis_x (ns) between lo (fails) and hi (passes): both ends
-    first (tag_oklo, tag_okhi printed), then BISECT_STEPS halvings; prints tag_hi (the
-    passing end) and tag_lo. body: control lines that use bis_x and set the vector ok
-    (1: passes)."""
+    first (tag_oklo, tag_okhi printed), then the boundary on the grid of BISECT_STEPS
+    halvings of the bracket (its points lo + k (hi - lo) / 2^BISECT_STEPS); prints tag_hi
+    (the passing end of the last cell), tag_lo and tag_runs (the runs after the two
+    ends). body: control lines that use bis_x and set the vector ok (1: passes).
+
+    The grid cell is found between integers ka (fails) and kb (passes), at first the
+    bracket's ends (0, 2^BISECT_STEPS), by probing k = floor((ka + kb) / 2) until kb =
+    ka + 1: from the bracket's ends these are the halvings themselves. With a guess
+    (dk.guesses[tag], ns: the committed Liberty's value of the figure; the bench's own
+    boundary lies near it when the Liberty passes), the grid point nearest it is probed
+    first, then points stepping away from it toward the boundary, 1, 2, 4, 8 cells
+    (GALLOP_STEPS probes at most), each narrowing (ka, kb), until one verdict turns; the
+    probes by halves then finish what is left. Where the verdict is monotone in bis_x
+    (what the bracket's two ends assume) one cell of the grid has a failing lower and a
+    passing upper end, and every order of probes that narrows (ka, kb) ends on it: the
+    result equals the halvings' without a guess; a guess only chooses which runs are
+    made (instead of BISECT_STEPS: 2 or 3 where the guess is within a cell of the
+    boundary, at most 5 within 3 cells, 7 within 7), and a stale one costs at most
+    GALLOP_STEPS + 1 runs more. When the bracket's failing end passes
+    or its passing end fails, no probe runs: the check then takes the pulse's floor or
+    refuses the bracket (_boundary), and the halvings' result would be thrown away."""
+    count = 2 ** BISECT_STEPS
+    step = (hi - lo) / count
+    x = lambda k: f"{float(lo):.17g} + ({k}) * {float(step):.17g}"     # noqa: E731
+
+    def probe(indent):
+        """body at grid point $bis_k; its verdict narrows (ka, kb), kept in $bis_ok"""
+        lines = [f"let bis_x = {x('$bis_k')}"] + body + ['set bis_ok = "$&ok"', "destroy all"]
+        lines += _vars([("bis_runs", "$bis_runs + 1")])
+        lines += ["if $bis_ok > 0.5", '  set bis_kb = "$bis_k"', "else", '  set bis_ka = "$bis_k"', "end"]
+        return [indent + ln for ln in lines]
+
     lines = [f"* bisection {tag}"]
     for end, v in (("hi", hi), ("lo", lo)):
-        lines += [f"let bis_x = {_n(v)}"] + body + [f"echo {tag}_ok{end} = $&ok", "destroy all"]
-    lines += [f"set bis_lo = {_n(lo)}", f"set bis_hi = {_n(hi)}", f"repeat {BISECT_STEPS}",
-              "  let bis_x = ($bis_lo + $bis_hi) / 2"]
-    lines += ["  " + b for b in body]
-    lines += ["  if ok > 0.5", '    set bis_hi = "$&bis_x"', "  else", '    set bis_lo = "$&bis_x"', "  end",
-              "  destroy all", "end", f"echo {tag}_hi = $bis_hi", f"echo {tag}_lo = $bis_lo"]
+        lines += [f"let bis_x = {_n(v)}"] + body + [f"echo {tag}_ok{end} = $&ok", f'set bis_ok{end} = "$&ok"',
+                                                     "destroy all"]
+    lines += ['set bis_ka = "0"', f'set bis_kb = "{count}"', 'set bis_runs = "0"']
+    lines += _vars([("bis_go", "($bis_oklo lt 0.5) and ($bis_okhi gt 0.5)")])
+    guess = getattr(dk, "guesses", {}).get(tag)
+    if guess is not None:
+        k0 = min(max(round((guess - lo) / step), 1), count - 1)
+        lines += ["if $bis_go > 0.5", f'  set bis_k = "{k0}"'] + probe("  ")
+        lines += ["  " + ln for ln in _vars([("bis_dir", "1 - 2 * ($bis_ok gt 0.5)")])]
+        lines += ['  set bis_d = "1"', '  set bis_gal = "1"', f"  repeat {GALLOP_STEPS}", "    if $bis_gal > 0.5"]
+        lines += ["      " + ln for ln in _vars([
+            ("bis_k", f"{k0} + $bis_dir * $bis_d"),
+            ("bis_gal", "($bis_k gt $bis_ka) and ($bis_k lt $bis_kb)")])]
+        lines += ["      if $bis_gal > 0.5"] + probe("        ")
+        # on while the verdict stays the guess's (passing stepping down, failing stepping up)
+        lines += ["        " + ln for ln in _vars([("bis_gal", "($bis_dir lt 0) eq ($bis_ok gt 0.5)"),
+                                                    ("bis_d", "2 * $bis_d")])]
+        lines += ["      end", "    end", "  end", "end"]
+    lines += [f"repeat {BISECT_STEPS}"]
+    lines += ["  " + ln for ln in _vars([("bis_more", "($bis_go gt 0.5) and (($bis_kb - $bis_ka) gt 1.5)")])]
+    lines += ["  if $bis_more > 0.5"]
+    lines += ["    " + ln for ln in _vars([("bis_k", "floor(($bis_ka + $bis_kb) / 2)")])] + probe("    ")
+    lines += ["  end", "end"]
+    lines += [f"let bx = {x('$bis_kb')}", f"echo {tag}_hi = $&bx", f"let bx = {x('$bis_ka')}",
+              f"echo {tag}_lo = $&bx", f"echo {tag}_runs = $bis_runs"]
     dk.ctl += lines
-    dk.runs[tag] = {"what": "bisection", "lo": lo, "hi": hi}
+    dk.runs[tag] = {"what": "bisection", "lo": lo, "hi": hi, "guess": guess}
 
 
 def constraint_bisect(dk, tag, kind, edge, i, j):
@@ -574,9 +639,11 @@ def real_arc(dk, edges):
 
 # --- building and running -----------------------------------------------------------
 
-def build(name, cell, kind, roles, cor, conv, mc_pf):
-    """The deck text and its runs; mc_pf: the loads of the max_capacitance runs."""
+def build(name, cell, kind, roles, cor, conv, mc_pf, guesses=None):
+    """The deck text and its runs; mc_pf: the loads of the max_capacitance runs;
+    guesses: the bisections' warm starts ({tag: ns}, bisect())."""
     dk = Deck(cell, kind, roles, cor, conv)
+    dk.guesses = dict(guesses or {})
     dpins = C.subckt_pins(Path(B._driver_netlist()).read_text(), B.DRIVER_CELL)
     net = dk.netlist(dpins, "i")
     ak = Deck(cell, kind, roles, cor, conv)
@@ -632,12 +699,57 @@ def maxcap_loads(lib_group, name, kind):
     return [mc] if kind == "latch" else [mc * (1 - MAXCAP_MARGIN), mc * (1 + MAXCAP_MARGIN)]
 
 
+def guesses_of(lib_path, name, kind, roles, conv):
+    """{bisection tag: ns}: the figure each of the bench's bisections checks, as the
+    Liberty file lib_path states it (the committed one), where bisect() starts looking:
+    setup_falling / hold_falling of the data pin at CONSTRAINT_POINTS, the enable's or
+    the clock's min_pulse_width at MPW_POINTS. Only a choice of which runs to make: the
+    verdicts and the boundary are the bench's own (bisect()). {} when the file is
+    missing or its index is not the conventions' (nothing to start from)."""
+    path = Path(lib_path)
+    if not path.is_file():
+        return {}
+    top = L.read(path)
+    s_idx = list(conv["liberty"]["index_input_transition_ns"])
+    ns = L.unit_scale(top.attr("time_unit"), "s") / 1e-9
+    out = {}
+    try:
+        c = top.group("cell", name)
+
+        def values(pin, related, ttype, kind):
+            tm = _timing(c.group("pin", pin), related, ttype)
+            t = L.Table.of(tm[0].group(kind))
+            if list(t.index_1) != s_idx or (t.index_2 is not None and list(t.index_2) != s_idx):
+                raise ValueError(kind)
+            return np.asarray(t.values, dtype=float) * ns
+        if kind == "latch":
+            D, P = roles["data"], roles["enable"]
+            for kname, ttype in (("setup", "setup_falling"), ("hold", "hold_falling")):
+                for edge in ("rise", "fall"):
+                    v = values(D, P, ttype, f"{edge}_constraint")
+                    for i, j in CONSTRAINT_POINTS:
+                        out[f"{kname[:2]}{edge[0]}{i}_{j}"] = float(v[i][j])
+            v = values(P, P, "min_pulse_width", "rise_constraint").ravel()
+            out.update({f"mpw{j}": float(v[j]) for j in MPW_POINTS})
+        else:
+            K = roles["clock"]
+            for which, kname in (("high", "rise_constraint"), ("low", "fall_constraint")):
+                v = values(K, K, "min_pulse_width", kname).ravel()
+                out.update({f"mp{which[0]}{i}": float(v[i]) for i in MPW_POINTS})
+    except (KeyError, IndexError, ValueError):
+        return {}
+    return out
+
+
 def simulate(name, lib_group, folder=None, force=False, netlist=None, cell_yaml=None):
     """Run the bench of sequential cell name around the figures of lib_group (the file
     under test: its max_capacitance); returns a SeqResult, cached in
     folder/seqbench_<fingerprint>.json while the decks, the netlists, the model library
-    (plankstack.tools) and this code are unchanged. The folder is held (tools.locked)
-    from the cache's read to its write, and the cache written whole
+    (plankstack.tools) and this code are unchanged. The bisections start from the
+    committed Liberty's figures (guesses_of: which runs to make, never the verdicts),
+    written into the deck, so the committed Liberty is in the key through them; the
+    file under test is not (a damaged copy reads the same session). The folder is held
+    (tools.locked) from the cache's read to its write, and the cache written whole
     (tools.write_atomic): two processes never simulate in one folder."""
     kit.check()
     conv = C.conventions()
@@ -647,7 +759,8 @@ def simulate(name, lib_group, folder=None, force=False, netlist=None, cell_yaml=
         netlist = extract.extract(name).pex
     cell = C.load_cell(name, cell_yaml, netlist)
     kind, roles = kind_of(name, cell_yaml)
-    decks, runs = build(name, cell, kind, roles, cor, conv, maxcap_loads(lib_group, name, kind))
+    guesses = guesses_of(C.committed_path(name, cor.libcorner), name, kind, roles, conv)
+    decks, runs = build(name, cell, kind, roles, cor, conv, maxcap_loads(lib_group, name, kind), guesses)
     folder = Path(folder) if folder else paths.BUILD / "bench" / name
     h = hashlib.sha256("".join(decks).encode())
     for p in (cell.netlist, B._driver_netlist(), Path(__file__), Path(B.__file__), Path(C.__file__),
