@@ -118,10 +118,47 @@ OTHER_ARC_POINT = (1, 2)        # index_1[1], index_2[2]: where every other arc'
 SETTLE_NS = 0.5                 # after an edge: 0.5 ns + 40 ns/pF x load (+ the driver's own time)
 SETTLE_NS_PER_PF = 40.0
 T0_NS = 0.02
-TMAX_NS = 0.00025               # largest time step: min(ramp / 20, 0.25 ps + 0.04 ns/pF x load)
-TMAX_NS_PER_PF = 0.04
-RAMP_STEPS = 20
-MIN_STEPS_PER_TRANSITION = 10   # a measured transition spans at least this many largest steps
+MIN_STEPS_PER_TRANSITION = 10   # a measured transition spans at least this many accepted time points
+
+
+@dataclass(frozen=True)
+class Steps:
+    """The time steps of the bench's transients: `tran tmax tend 0 tmax` with the largest
+    step tmax = min(ramp / ramp_steps, tmax_ns + tmax_ns_per_pf x load), under ngspice's
+    options `options` (its truncation-error control picks the steps below tmax)."""
+    tmax_ns: float
+    tmax_ns_per_pf: float
+    ramp_steps: float
+    options: str = ""
+
+    def tmax(self, ramp_ns, load_pf):
+        return min(ramp_ns / self.ramp_steps, self.tmax_ns + self.tmax_ns_per_pf * load_pf)
+
+
+# The bench's steps: error-controlled under tight tolerances, the largest step 20 x the
+# fixed step it used before (FIXED_STEPS). trtol 0.1 (ngspice's default 7) tightens the
+# truncation-error estimate that picks the steps; reltol 1e-6 because ngspice's default
+# 1e-3 is also its Newton tolerance, chgtol 1e-16 C because the default 1e-14 C leaves the
+# truncation error of a smaller charge unchecked (the characteriser's values and
+# reasons; these constants are the bench's own). Each measured transition must span
+# MIN_STEPS_PER_TRANSITION accepted time points, counted in the run (68 or more in
+# every transition of the run below). Against REFERENCE_STEPS, every figure the bench
+# reports of pl_inv_4, pl_nand4_4 and pl_tgmux2_2 at tt (`python -m plankstack.bench
+# --accuracy`, accuracy()): every delay, transition and slew at the pin within 8e-5 of
+# the reference's value (0.11 % of the allowance max(5 %, 2 ps)), every energy within
+# 2.7e-4 (0.35 % of its allowance), every pin charge within 1e-5, leakage the same
+# (operating points, untouched). The fixed steps of before were further off in the
+# same run: delays to 3.8e-3, pin charges to 1.2e-3, energies to 3.5e-2 (a near-zero
+# one of pl_tgmux2_2, 26 % of its allowance). CPU seconds of a cell's two sessions
+# (forced, one cell at a time): pl_inv_4 9.5 -> 5.3, pl_nand4_4 19.0 -> 11.9,
+# pl_tgmux2_2 21.0 -> 12.1.
+STEPS = Steps(tmax_ns=0.005, tmax_ns_per_pf=0.8, ramp_steps=1, options="reltol=1e-6 trtol=0.1 chgtol=1e-16")
+# The fixed steps of before, ngspice's default tolerances: min(ramp / 20, 0.25 ps +
+# 0.04 ns/pF x load).
+FIXED_STEPS = Steps(tmax_ns=0.00025, tmax_ns_per_pf=0.04, ramp_steps=20)
+# The fine reference both are held to: a quarter of the fixed steps, under STEPS'
+# tolerances.
+REFERENCE_STEPS = Steps(tmax_ns=0.0000625, tmax_ns_per_pf=0.01, ramp_steps=80, options=STEPS.options)
 
 
 def bench_corner(conv=None):
@@ -309,13 +346,13 @@ def state_key(state, inputs):
     return " ".join(f"{p}={state[p]}" for p in inputs)
 
 
-def build_deck(cell, cor, conv, maxcap_loads):
+def build_deck(cell, cor, conv, maxcap_loads, steps=STEPS):
     """The bench's two decks, {"r": the copy behind the real driver (leakage and the
     arc), "i": the copy behind the ideal-ish drivers (coverage, max_capacitance, the
     other arcs)}, and its plan: [(tag, load, edges, tmax, dut, related)], the arc it
     times (the first of bench_arcs) and every arc it sees. The copies share nothing, so
     each is a session of its own, run side by side (in one session every transient
-    solved both)."""
+    solved both). steps: the time steps of every transient (Steps)."""
     lib = conv["liberty"]
     s_idx, l_idx = lib["index_input_transition_ns"], lib["index_output_load_pf"]
     vdd = cor.vdd
@@ -370,7 +407,8 @@ def build_deck(cell, cor, conv, maxcap_loads):
         """dut_i's other inputs at their side levels."""
         return [level(f"vramp_{p.lower()}", vdd * lvl) for p, lvl in side.items()]
 
-    ctls = {"r": [f"option {tools.LEAKAGE_OPTIONS}"], "i": ["option gmin=1e-12"]}
+    step_opts = f" {steps.options}" if steps.options else ""
+    ctls = {"r": [f"option {tools.LEAKAGE_OPTIONS}"], "i": [f"option gmin=1e-12{step_opts}"]}
     ctl = ctls["r"]
     # leakage: every input state of dut_r, the real driver holding the related pin (it
     # inverts: src = !level), the other inputs from their sources
@@ -381,8 +419,14 @@ def build_deck(cell, cor, conv, maxcap_loads):
         ctl += [f"alter @vside_{p.lower()}_r[dc] = {n(vdd * st[p])}" for p in arc.side]
         ctl += ["op", f"let lk{s} = {n(vdd)} * i(vgdut_r)", f"print lk{s}"]
     ctl += [f"alter @vside_{p.lower()}_r[dc] = {n(vdd * lvl)}" for p, lvl in arc.side.items()]
-    ctl.append("option gmin=1e-12")
+    ctl.append(f"option gmin=1e-12{step_opts}")
     plan = []
+
+    def counted(tag, e, y, w0):
+        """The accepted time points of edge e's output transition (its 20-80 %, the
+        crossings _edge_measures times it by), printed as tag_e<e>_n."""
+        which = (f"td={n(w0 * 1e-9)} " if w0 > T0_NS else "") + "cross=1"
+        return C.count_points(f"{tag}_e{e}_n", y, vl, vu, which)
 
     # coverage and max_capacitance: the ideal-ish driver, both input edges in one run
     runs = [(f"g{i}_{j}", near(s_idx, i), near(l_idx, j)) for i in range(len(s_idx)) for j in range(len(l_idx))]
@@ -410,7 +454,7 @@ def build_deck(cell, cor, conv, maxcap_loads):
         settle = SETTLE_NS + SETTLE_NS_PER_PF * load
         t1 = T0_NS + ramp + settle
         tend = t1 + ramp + settle
-        tmax = min(ramp / RAMP_STEPS, TMAX_NS + TMAX_NS_PER_PF * load)
+        tmax = steps.tmax(ramp, load)
         ctl += [f"* {tag}: {a.related} -> {a.output}, ideal-ish driver, ramp {slew:.4g} ns behind "
                 f"{R_DRIVER_OHM:g} ohm, load {load:.4g} pF, side {a.side}",
                 f"alter cload_{a.output.lower()}_i = {n(load * 1e-12)}",
@@ -419,6 +463,7 @@ def build_deck(cell, cor, conv, maxcap_loads):
         a_i, y_i = f"{C.node(a.related)}_i", f"{C.node(a.output)}_i"
         ctl += _edge_measures(tag, 1, "rise", a_i, y_i, "vvdut_i", f"vpin_i_{r}", T0_NS, t1, vd, vl, vu)
         ctl += _edge_measures(tag, 2, "fall", a_i, y_i, "vvdut_i", f"vpin_i_{r}", t1, tend, vd, vl, vu)
+        ctl += counted(tag, 1, y_i, T0_NS) + counted(tag, 2, y_i, t1)
         ctl.append(level(f"vramp_{r}", 0.0))
         plan.append((tag, load, [(1, "rise", T0_NS, t1), (2, "fall", t1, tend)], tmax, "i", a.key))
 
@@ -429,7 +474,7 @@ def build_deck(cell, cor, conv, maxcap_loads):
     drv_ramp = C.ramp_ns(DRIVER_SLOWDOWN * slew, lib)
     settle = SETTLE_NS + SETTLE_NS_PER_PF * load + 2 * drv_ramp
     tend = T0_NS + drv_ramp + settle
-    tmax = min(C.ramp_ns(slew, lib) / RAMP_STEPS, TMAX_NS + TMAX_NS_PER_PF * load)
+    tmax = steps.tmax(C.ramp_ns(slew, lib), load)
     target_s = slew * 1e-9 / lib["slew_derate_from_library"]
     cx_max = 4 * FIRST_PROBE_PF_PER_NS * slew
     ctl = ctls["r"]
@@ -447,6 +492,7 @@ def build_deck(cell, cor, conv, maxcap_loads):
                 *calibrate_driver(target_s, cx_max, tran, slew_meas),
                 f"let {tag}_cx = $cx1", f"print {tag}_cx"]
         ctl += _edge_measures(tag, 1, ie, a_r, y_r, "vvdut_r", "vpin_r", T0_NS, tend, vd, vl, vu)
+        ctl += counted(tag, 1, y_r, T0_NS)
         plan.append((tag, load, [(1, ie, T0_NS, tend)], tmax, "r", arc.key))
 
     template = DECK_TEMPLATE.read_text()
@@ -466,7 +512,7 @@ def _fingerprint(cell, decks):
     return h.hexdigest()
 
 
-def simulate(name, maxcap_loads_pf, folder=None, force=False, netlist=None, cell_yaml=None):
+def simulate(name, maxcap_loads_pf, folder=None, force=False, netlist=None, cell_yaml=None, steps=STEPS):
     """Run the bench of cell name (its two sessions side by side) with the
     max_capacitance loads to try; returns a BenchResult (cached in folder/bench.json
     while the decks, the netlists and this code are unchanged). The folder is held
@@ -480,7 +526,7 @@ def simulate(name, maxcap_loads_pf, folder=None, force=False, netlist=None, cell
         from . import extract
         netlist = extract.extract(name).pex
     cell = C.load_cell(name, cell_yaml, netlist)
-    decks, plan, arcs = build_deck(cell, cor, conv, maxcap_loads_pf)
+    decks, plan, arcs = build_deck(cell, cor, conv, maxcap_loads_pf, steps)
     folder = Path(folder) if folder else paths.BUILD / "bench" / name
     fp = _fingerprint(cell, decks)
     cache = folder / "bench.json"
@@ -519,9 +565,10 @@ def read(values, plan, arcs, cell, cor, conv, log_path):
             if sense.setdefault(related, s) != s:
                 raise RuntimeError(f"bench {cell.name}: the arc from {related} changed sense at {tag}")
             tr = abs(g(f"{tag}_e{e}_tr")) * 1e9
-            if tr < MIN_STEPS_PER_TRANSITION * tmax:
-                raise RuntimeError(f"bench {cell.name} {tag}: transition {tr:.4g} ns spans fewer than "
-                                   f"{MIN_STEPS_PER_TRANSITION} time steps of {tmax:.3g} ns")
+            points = g(f"{tag}_e{e}_n")
+            if points < MIN_STEPS_PER_TRANSITION:
+                raise RuntimeError(f"bench {cell.name} {tag}: transition {tr:.4g} ns spans {points:.0f} accepted "
+                                   f"time points, fewer than {MIN_STEPS_PER_TRANSITION}; see {log_path}")
             q = g(f"{tag}_e{e}_q")
             qi = g(f"{tag}_e{e}_qi")
             energy = (-vdd * q - 0.5 * load * 1e-12 * vdd * vdd) / units.energy
@@ -828,16 +875,68 @@ def report(findings):
     return "\n".join(lines)
 
 
+ACCURACY_FIGURES = (("slew_ns", "time"), ("delay_ns", "time"), ("transition_ns", "time"),
+                    ("energy_pj", "energy"), ("pin_cap_pf", "capacitance"))
+
+
+def accuracy(names, root=None, laws=(("STEPS", STEPS), ("FIXED_STEPS", FIXED_STEPS))):
+    """Every figure the bench reports (each sample's slew at the pin, delay, transition,
+    energy and pin charge, every leakage state) of each combinational cell of names
+    under each (label, Steps) of laws against REFERENCE_STEPS, each law's sessions in
+    root/<label>/<cell> (cached there like the bench's own). Returns the report's lines:
+    per cell, law and figure the largest deviation relative to the reference's value and
+    the largest as a share of the bench's allowance there (tolerance arc_resimulation:
+    times max(5 %, 2 ps); energies 5 % of the value, or of ENERGY_FLOOR_FRACTION x the
+    cell's largest energy where the value is below that; the rest 5 %)."""
+    root = Path(root or paths.BUILD / "bench_accuracy")
+    tol = T.tolerance("arc_resimulation")
+    cor = bench_corner()
+    lines = []
+    for name in names:
+        loads = trial_loads(maxcap_of(C.committed_path(name, cor.libcorner), name))
+        ref = simulate(name, loads, root / "REFERENCE_STEPS" / name, steps=REFERENCE_STEPS)
+        key = lambda s: (s.target, s.in_edge, s.related)     # noqa: E731
+        rs = {key(s): s for s in ref.samples}
+        emax = max(abs(s.energy_pj) for s in ref.samples)
+        for label, steps in laws:
+            got = simulate(name, loads, root / label / name, steps=steps)
+            gs = {key(s): s for s in got.samples}
+            if gs.keys() != rs.keys():
+                raise RuntimeError(f"bench {name}: {label} and REFERENCE_STEPS measured other samples")
+            lines.append(f"{name} {label} against REFERENCE_STEPS: {len(rs)} samples, {len(ref.leakage_nw)} "
+                         "leakage states")
+            for attr, kind in ACCURACY_FIGURES:
+                def dev(k):
+                    r, d = getattr(rs[k], attr), abs(getattr(gs[k], attr) - getattr(rs[k], attr))
+                    base = max(abs(r), ENERGY_FLOOR_FRACTION * emax) if kind == "energy" else r
+                    return d / abs(r) if r else 0.0, d / T.allowance(base, kind, tol)
+                rel = max(rs, key=lambda k: dev(k)[0])
+                share = max(rs, key=lambda k: dev(k)[1])
+                lines.append(f"  {attr:14s} worst {dev(rel)[0]:.2e} of the value ({' '.join(rel[:2])} "
+                             f"{getattr(rs[rel], attr):.6g} -> {getattr(gs[rel], attr):.6g}), worst "
+                             f"{100 * dev(share)[1]:.3f} % of the allowance ({' '.join(share[:2])})")
+            worst = max(abs(got.leakage_nw[k] - v) / abs(v) for k, v in ref.leakage_nw.items())
+            lines.append(f"  {'leakage_nw':14s} worst {worst:.2e} of the value")
+    return lines
+
+
 def main(argv=None):
     kit.check()
     ap = argparse.ArgumentParser(description="independent bench against the Liberty tables")
     ap.add_argument("cells", nargs="*", help="default: every core cell")
     ap.add_argument("--lib", help="Liberty file to check (default: the committed tt file)")
     ap.add_argument("--force", action="store_true")
+    ap.add_argument("--accuracy", action="store_true",
+                    help="the bench's figures at STEPS and FIXED_STEPS against REFERENCE_STEPS (combinational "
+                         "cells; build/bench_accuracy), no check")
     args = ap.parse_args(argv)
     names = args.cells or tools.fresh_cells("core")
     for name in names:
         tools.require_fresh_cell(name)
+    if args.accuracy:
+        from . import seqbench
+        print("\n".join(accuracy([n for n in names if not seqbench.kind_of(n)[0]])))
+        return 0
     cor = bench_corner()
     progress = tools.Progress("bench", len(names))
 
