@@ -59,7 +59,12 @@ criteria below are this bench's own code):
 Each boundary is bisected on a fixed grid (BISECT_STEPS halvings of its bracket, both
 ends checked first). The search starts at the committed Liberty's figure (guesses_of,
 bisect()): that only chooses which runs to make; where the verdict is monotone the
-boundary is the one the plain halvings find, and a stale guess falls back to them.
+boundary is the one the plain halvings find, and a stale guess falls back to them. On
+the committed library at tt (the bench forced, against the same bench with the plain
+halvings): pl_plat_2's 15 bisections ran 30 probes after their ends instead of 180
+(its min_pulse_width at index 2 and 4 lies on the pulse's floor: no probe), pl_pgen_1's
+6 ran 14 instead of 72, every boundary on the halvings' grid point (within the 6
+digits they printed); CPU seconds of the cell's two sessions 88 -> 52 and 62 -> 36.
 
 Run through plankstack.bench (make bench), which sends a sequential cell here.
 """
