@@ -119,9 +119,16 @@ def hd_leak(hd):
 
 @pytest.fixture(scope="session")
 def cells_built():
-    """The generator built and every cell drawn into build/cells (idempotent)."""
-    r = subprocess.run(["make", "-s", "cells"], cwd=ROOT, capture_output=True, text=True)
-    assert r.returncode == 0, r.stdout + r.stderr
+    """Every cell drawn into build/cells (make test drew them first): drawn again only
+    where a view is missing or older than its sources, by one pytest worker at a time."""
+    from plankstack import paths, tools
+    with tools.locked(paths.BUILD / "cells"):
+        try:
+            for c in tools.cells():
+                tools.require_fresh_cell(c)
+        except tools.StaleView:
+            r = subprocess.run(["make", "-s", "cells"], cwd=ROOT, capture_output=True, text=True)
+            assert r.returncode == 0, r.stdout + r.stderr
     return ROOT / "build" / "cells"
 
 
