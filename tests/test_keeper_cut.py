@@ -27,7 +27,8 @@ def test_keeper_cut_fails_lvs(cut):
 
 
 def test_keeper_cut_loses_the_value(cut):
-    r = margin.retention({"intact": pair.our_netlist(pair.LATCH), "cut": cut.netlist})
+    r = margin.retention({"intact": pair.our_netlist(pair.LATCH), "cut": cut.netlist},
+                         into=pair.worker_folder("margin", "keeper_cut"))
     for tag, per in r.items():
         for value, ret in per.items():
             print(f"{tag}: {value} written, held {margin.RETENTION_US / 1e3:g} ms at {margin.RETENTION_CORNER} "

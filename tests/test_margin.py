@@ -3,7 +3,7 @@ each figure printed, its gate, a case just past the gate's limit on each side, a
 physical case that must fail (plankstack.margin says how each is measured)."""
 import pytest
 
-from plankstack import margin
+from plankstack import margin, pair
 
 CHAIN_L_NARROWED = 0.30     # um: the pulser's delay chain drawn at 0.30 um instead of 0.50
 
@@ -32,7 +32,8 @@ def test_pulse_gate_limit(sign):
 def test_narrowed_pulse_fails(pulse, cells_built):
     """The pulser with its delay chain at 0.30 um (not 0.50): a narrower pulse at the
     farthest latch, which the gate refuses."""
-    narrow = margin.pulse_vs_write(pulser_netlist=margin.narrowed_pulser(CHAIN_L_NARROWED), tag="narrowed")
+    narrow = margin.pulse_vs_write(pulser_netlist=margin.narrowed_pulser(CHAIN_L_NARROWED), tag="narrowed",
+                                   into=pair.worker_folder("margin", margin.PULSE_CORNER))
     print(f"ss, chain at l = {CHAIN_L_NARROWED} um: pulse {narrow.width_ns:.4f} ns (peak {narrow.peak_v:.3f} V), "
           f"{narrow.ratio:.3f} x the write time (gate {1 + margin.PULSE_MARGIN:.2f} x)")
     assert narrow.width_ns < pulse.width_ns
@@ -50,7 +51,7 @@ def test_keeper_overpowered(cells_built, corner):
 
 @pytest.mark.parametrize("corner", margin.KEEPER_CORNERS)
 def test_stronger_keeper_fails(cells_built, corner):
-    k = margin.keeper_overpowered(corner, factor=margin.KEEPER_FACTOR)
+    k = margin.keeper_overpowered(corner, factor=margin.KEEPER_FACTOR, into=pair.worker_folder("margin", corner))
     print(f"{corner}, keeper x {margin.KEEPER_FACTOR}: margins {k.margin0:.3f} (writing 0) and "
           f"{k.margin1:.3f} (writing 1) VDD; gate {margin.KEEPER_MARGIN}")
     assert not (margin.keeper_gate(k.margin0) and margin.keeper_gate(k.margin1))
@@ -64,7 +65,7 @@ def test_keeper_gate_limit(sign):
 def test_storage_nodes_found_from_devices(cells_built):
     """x, xb and the keeper found in the extracted netlist agree with the stick source's
     names (plgen's cell summary)."""
-    from plankstack import pair, tools
+    from plankstack import tools
     sn = margin.storage_nodes(pair.our_netlist(pair.LATCH))
     x, xb, keeper = margin.summary_storage(tools.cell_summary(pair.LATCH))
     print(sn, x, xb, keeper)

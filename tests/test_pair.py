@@ -13,12 +13,11 @@ dfxtp_1, all through plankstack.pair's one bench:
   gives the pair bench's STA-read setup and hold (seqchar's criterion against CLK) and CLK
   to Q within pair.STA_TOLERANCE.
 """
-import concurrent.futures
 import copy
 
 import pytest
 
-from plankstack import pair, pairbench, signoff, tools
+from plankstack import pair, pairbench, signoff
 
 CORNERS = signoff.corners()["liberty_corners"]
 ELEMENTS = pair.ELEMENTS
@@ -36,15 +35,9 @@ def point(figs, name, corner):
 
 @pytest.fixture(scope="module")
 def independent(figs):
-    """{(element, corner): the independent bench's outcomes for its figures}."""
-    jobs = [(n, c) for n in ELEMENTS for c in CORNERS]
-
-    def one(job):
-        name, corner = job
-        el = next(e for e in pairbench.elements(corner) if e.name == name)
-        return pairbench.check_trials(el, corner, point(figs, name, corner))
-    with concurrent.futures.ThreadPoolExecutor(max_workers=tools.jobs()) as pool:
-        return dict(zip(jobs, pool.map(one, jobs)))
+    """{(element, corner): the independent bench's outcomes for its figures} (`make pair`
+    computes them: pair.build())."""
+    return pairbench.check_all(figs)
 
 
 # ------------------------------------------------------------------ 1. the figures
@@ -80,8 +73,9 @@ def test_pair_boundary_setup_rises_towards_the_hold_alone(figs, corner):
 
 
 def test_resolution_is_the_stated_count(figs):
-    """Every bisection ran BISECTION_STEPS halvings: its last bracket is the first one over
-    2^steps (the first bracket is at most a few ns)."""
+    """Every bisection ended on a cell of its bracket over 2^BISECTION_STEPS (the first
+    bracket is at most a few ns): the cell its halvings end on, whether they ran or the
+    warm start from the committed report found that cell (pair.bisection_lines)."""
     for name in ELEMENTS:
         for corner in CORNERS:
             fig = point(figs, name, corner)
@@ -295,28 +289,19 @@ def test_sta_reads_the_pair_as_the_bench_does(figs, corner):
 
 
 # ------------------------------------------------------------------ 6. at the index slews
-INDEX_ENDS = [(pair.datasheet_slew(), max(pair.index_slews()))]
-
-
 @pytest.fixture(scope="module")
 def index_ends(cells_built):
     """The pair at tt at the far end of the index slews of CLK (the largest, D at the
-    datasheet's: the pulser at its slowest clock): `make pair` runs every index slew of both
-    axes at every corner (build/pair/pair_index.md); CI runs this one (time)."""
-    el = pair.element("pair", "tt")
-
-    def one(ds):
-        d, c = ds
-        p = pair.Point(d, c)
-        return pair.characterise(el, "tt", [p], name=f"index_{pair.point_tag(p)}")[pair.point_tag(p)]
-    with concurrent.futures.ThreadPoolExecutor(max_workers=tools.jobs()) as pool:
-        return list(pool.map(one, INDEX_ENDS))
+    datasheet's: the pulser at its slowest clock; pair.index_end_points()), a session per D
+    edge: `make pair` runs them (pair.build()); `python3 -m plankstack.pair --index` every
+    index slew of both axes at every corner (build/pair/pair_index.md)."""
+    return pair.index_ends()
 
 
 def test_index_slew_ends_agree(index_ends):
-    ind_el = next(e for e in pairbench.elements("tt") if e.name == "pair")
+    assert [(f["d_slew"], f["clk_slew"]) for f in index_ends] == [(pair.datasheet_slew(), max(pair.index_slews()))]
     for fig in index_ends:
         for key, kind, edge, v, h in pairbench.figure_rows(fig):
             print(f"pair tt D slew {fig['d_slew']} CLK slew {fig['clk_slew']} {key}: {v:.4f} ns")
-        ind = pairbench.check_trials(ind_el, "tt", fig)
+        ind = pairbench.check("pair", "tt", fig, split=True)
         assert pairbench.problems(fig, ind) == [], (fig["d_slew"], fig["clk_slew"])

@@ -142,25 +142,23 @@ def _deck_head(corner, title):
 
 
 def run(text, folder, name, netlists=()):
-    """Run a deck; its MARGIN lines {tag: [words]} (cached on the deck's bytes, which name
-    every netlist it includes by path, and those netlists' bytes)."""
-    import json
+    """Run a deck in its own run folder; its MARGIN lines {tag: [words]} (pair.cached():
+    keyed on the deck's bytes, which name every netlist it includes by path, and those
+    netlists' bytes; computed under the folder's lock, written atomically)."""
     netlists = list(netlists) or [Path(p) for p in re.findall(r'^\.include "([^"]+)"', text, re.M)]
-    fp = pair.fingerprint(text, netlists)
-    cache = Path(folder) / f"{name}.results.json"
-    if cache.is_file():
-        data = json.loads(cache.read_text())
-        if data.get("inputs") == fp:
-            return data["results"]
-    log = tools.ngspice(text, folder, name)
-    res = {m.group(1): m.group(2).split() for m in MARGIN_RE.finditer(log)}
-    if not res:
-        raise RuntimeError(f"margin: ngspice printed no results; see {Path(folder) / (name + '.log')}:\n{log[-2000:]}")
-    cache.write_text(json.dumps({"inputs": fp, "results": res}, sort_keys=True, indent=0))
-    return res
+
+    def compute():
+        log = tools.ngspice(text, folder, name)
+        res = {m.group(1): m.group(2).split() for m in MARGIN_RE.finditer(log)}
+        if not res:
+            raise RuntimeError(f"margin: ngspice printed no results; see {Path(folder) / (name + '.log')}:\n"
+                               f"{log[-2000:]}")
+        return res
+    return pair.cached(folder, name, pair.fingerprint(text, netlists), compute)
 
 
 def folder(*parts):
+    """build/pair/margin/<parts>: the flow's margin benches, a run folder per deck."""
     return pair.run_folder("margin", *parts)
 
 
@@ -173,9 +171,10 @@ def rails():
 
 
 # ------------------------------------------------------------------ pulse against write
-def narrowed_pulser(length_um, src=None):
+def narrowed_pulser(length_um, src=None, into=None):
     """A copy of the pulser's R+C netlist with its delay chain (the devices of the longest
-    gate length) at gate length length_um: a narrower pulse."""
+    gate length) at gate length length_um: a narrower pulse (a damaged copy: written into
+    `into`, default the test process's own folder pair.worker_folder("margin", "netlists"))."""
     src = Path(src or pair.our_netlist(pair.PULSER))
     text = src.read_text()
     ls = [float(m.group(1)) for m in re.finditer(r"\bl=([0-9.]+)", text)]
@@ -183,10 +182,8 @@ def narrowed_pulser(length_um, src=None):
     out = re.sub(rf"\bl={re.escape(f'{longest:g}')}(?![0-9.])", f"l={length_um:g}", text)
     if out == text:
         raise ValueError(f"{src}: no device of l={longest:g}")
-    path = folder("netlists") / f"{pair.PULSER}_chain_l{length_um:g}.pex.spice"
-    if not path.is_file() or path.read_text() != out:
-        path.write_text(out)
-    return path
+    into = Path(into) if into else pair.worker_folder("margin", "netlists")
+    return pair.write_if_changed(into / f"{pair.PULSER}_chain_l{length_um:g}.pex.spice", out)
 
 
 def pulse_width_deck(corner, pulser_netlist=None):
@@ -252,11 +249,14 @@ def pulse_gate(width_ns, write_ns):
     return width_ns >= (1 + PULSE_MARGIN) * write_ns
 
 
-def pulse_vs_write(corner=PULSE_CORNER, pulser_netlist=None, tag="pulse"):
+def pulse_vs_write(corner=PULSE_CORNER, pulser_netlist=None, tag="pulse", into=None):
+    """The pulse at the farthest latch against the latch's write time; the width deck in
+    <into>/<tag>_width (default the flow's folder(corner): a damaged pulser's own folder
+    is the caller's), the write time (the intact latch) in folder(corner, "write")."""
     nl, text = pulse_width_deck(corner, pulser_netlist)
-    w = run(text, folder(corner), f"{tag}_width")
+    w = run(text, Path(into or folder(corner)) / f"{tag}_width", f"{tag}_width")
     nl2, text2 = write_time_deck(corner)
-    t = run(text2, folder(corner), "write")
+    t = run(text2, folder(corner, "write"), "write")
     return PulseMargin(corner, float(w["width"][0]) * 1e9, float(w["width"][1]),
                        float(t["write_rise"][0]) * 1e9, float(t["write_fall"][0]) * 1e9)
 
@@ -313,9 +313,11 @@ def keeper_gate(margin):
     return margin >= KEEPER_MARGIN
 
 
-def keeper_overpowered(corner, factor=1, netlist=None):
+def keeper_overpowered(corner, factor=1, netlist=None, into=None):
+    """The keeper against the write (keeper_deck), in <into>/keeper_x<factor> (default the
+    flow's folder(corner); a stronger keeper, a damaged copy, in the caller's)."""
     nl, text = keeper_deck(corner, netlist, factor)
-    r = run(text, folder(corner), f"keeper_x{factor}")
+    r = run(text, Path(into or folder(corner)) / f"keeper_x{factor}", f"keeper_x{factor}")
     vdd = float(pair.corner_settings(corner)["vdd"])
     return KeeperMargin(corner, factor, vdd, float(r["fight0"][0]), float(r["fight1"][0]), float(r["switch"][0]))
 
@@ -442,16 +444,14 @@ def retention_deck(corner, netlists, value):
     return "\n".join(lines)
 
 
-def tagged_copy(netlist, tag):
-    """The latch netlist with its subcircuit renamed <cell>_<tag> (two copies of one cell in a deck)."""
+def tagged_copy(netlist, tag, into):
+    """The latch netlist with its subcircuit renamed <cell>_<tag> (two copies of one cell in
+    a deck), written into the folder `into`."""
     cell = pair.LATCH
     text = Path(netlist).read_text()
     out = re.sub(rf"^(\.subckt\s+){cell}(\s)", rf"\g<1>{cell}_{tag}\g<2>", text, flags=re.M | re.I)
     out = re.sub(rf"^(\.ends\s+){cell}\s*$", rf"\g<1>{cell}_{tag}", out, flags=re.M | re.I)
-    path = folder("netlists") / f"{cell}_{tag}.pex.spice"
-    if not path.is_file() or path.read_text() != out:
-        path.write_text(out)
-    return path
+    return pair.write_if_changed(Path(into) / f"{cell}_{tag}.pex.spice", out)
 
 
 @dataclass
@@ -468,13 +468,16 @@ class Retention:
         return on_side and abs(self.end - rail) <= pair.SETTLED * self.vdd
 
 
-def retention(netlists, corner=RETENTION_CORNER, name="retention"):
-    """{tag: {value: Retention}} for each latch netlist {tag: path}."""
-    copies = {tag: tagged_copy(nl, tag) for tag, nl in netlists.items()}
+def retention(netlists, corner=RETENTION_CORNER, name="retention", into=None):
+    """{tag: {value: Retention}} for each latch netlist {tag: path}: a deck per value, each
+    in its run folder <into>/<name><value> (default the flow's folder(corner); a deck with
+    a damaged copy in the caller's), the tagged copies in <into>/netlists."""
+    into = Path(into or folder(corner))
+    copies = {tag: tagged_copy(nl, tag, into / "netlists") for tag, nl in netlists.items()}
     vdd = float(pair.corner_settings(corner)["vdd"])
     out = {tag: {} for tag in netlists}
     for value in (0, 1):
-        r = run(retention_deck(corner, copies, value), folder(corner), f"{name}{value}")
+        r = run(retention_deck(corner, copies, value), into / f"{name}{value}", f"{name}{value}")
         for tag in netlists:
             out[tag][value] = Retention(value, vdd, float(r[tag][0]), float(r[tag][1]))
     return out

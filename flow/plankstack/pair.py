@@ -42,7 +42,11 @@ error): setup between -(1.1 tcq0 + D ramp) (D arrives after Q should have switch
 S_HI (D settled CLK_SETTLED_NS before CLK starts to rise); hold between -S_HI (D back
 where it started: never new) and H_HI ((CLK ramp + D ramp) / 2 + 2 tcq0). BISECTION_STEPS
 halvings: the resolution is the bracket / 2^steps, reported with each figure; the figure
-is the passing end. Setup and hold each alone (the other side far away); the boundary:
+is the passing end. The datasheet point's bisections start from the committed report's
+figures (bisection_lines(), report_guesses()): the cell of the bracket's grid next to the
+figure is simulated first and, where it holds the boundary, it is the halvings' own last
+bracket (same lo and hi to the last digit where the verdict is monotone); a stale figure
+costs two or three transients, then the halvings run. Setup and hold each alone (the other side far away); the boundary:
 setup at holds BOUNDARY_HOLDS_NS past the hold alone, the D edge whose hold is larger.
 (A setup with Q captured however late was run before the STA-read one: it is not what STA
 reads, and CI's time went to the STA-read figures.)
@@ -73,12 +77,19 @@ Leakage per state (the latch, the kit's latch and flop, with the value held; the
 plankstack.seqleak. The margins the datasheet prints: plankstack.margin. How STA reads the
 pair (the latch's Liberty against P plus the pulser's CLK -> P arcs): sta_figures below.
 
-Runs: one ngspice session per element and corner (`set num_threads=1`), tools.jobs() at a
-time; results cached in build/pair/<element>/<corner>/ keyed on the deck's, the netlists'
-and ngspice's start-up file's bytes (the deck names everything a run does).
+Runs: `make pair` (main(), build()) computes everything the tests read: the datasheet
+point of each element and corner (one ngspice session each, `set num_threads=1`, its
+bisections warm-started from the committed report: bisection_lines(), report_guesses()),
+the independent bench's check of each (plankstack.pairbench), the index points CI checks
+(a session per D edge), the leakage per state (plankstack.seqleak) and the margins
+(plankstack.margin); schedule() runs them longest first, tools.jobs() at once. Each
+session has its own run folder under build/pair/ (run_folder()) and its results are
+cached there (cached(): keyed on the deck's, the netlists', the model library's and
+ngspice's start-up file's bytes, computed under the folder's lock, written atomically),
+so a test fixture calling the same function reads them.
 
-Run: PYTHONPATH=flow python3 -m plankstack.pair [--corner tt ...] [--index]
-     prints every figure; --index adds the pair at the Liberty's index slews.
+Run: PYTHONPATH=flow python3 -m plankstack.pair [--index] [--update]
+     prints every check; --index adds the pair at every index slew of the Liberty.
 """
 import argparse
 import concurrent.futures
@@ -325,9 +336,9 @@ def pulsed(name, label, latch, latch_netlist, kit_side, corner, pulser_netlist=N
     """pl_pgen_1 on CLK driving LINE_SLICES latches on the line; the farthest is under test
     (latch_netlist, R+C), the others loads (load_netlist: the latch's C netlist, a
     subcircuit renamed <latch>_load, unless given)."""
-    pulser_netlist = pulser_netlist or our_netlist(PULSER)
+    pulser_netlist = shared_netlist(pulser_netlist or our_netlist(PULSER))
     load_netlist = load_netlist or load_copy(latch, Path(latch_netlist).with_suffix("").with_suffix(".c.spice"))
-    pulser_netlist = Path(pulser_netlist)
+    latch_netlist = shared_netlist(latch_netlist)
     pclk, pout = pin_of(PULSER, False, "clock"), pin_of(PULSER, False, "q")
     en, d, q = (pin_of(latch, kit_side, r) for r in ("clock", "d", "q"))
     lines = [f".subckt dut_{name} clk d q vdd vss",
@@ -342,6 +353,19 @@ def pulsed(name, label, latch, latch_netlist, kit_side, corner, pulser_netlist=N
                    "\n".join(lines), LINE_SLICES, ((PULSER, 1), (latch, LINE_SLICES)))
 
 
+def shared_netlist(netlist):
+    """The netlist as the benches include it: a netlist from outside build/pair (an
+    extraction) is copied into build/pair/netlists (write_if_changed()), so that a deck
+    names the same path whichever process extracted it (the kit's cells are extracted
+    into a folder per pytest-xdist worker, plankstack.leakbench.run_folder) and `make
+    pair`'s caches serve every test process; the cache keys hold the bytes. A copy made
+    under build/pair (a load copy, a test's damaged copy) is included where it is."""
+    netlist = Path(netlist)
+    if netlist.resolve().is_relative_to(run_folder().resolve()):
+        return netlist
+    return write_if_changed(run_folder("netlists") / netlist.name, netlist.read_text())
+
+
 def load_copy(cell, netlist):
     """A copy of the cell's netlist as subcircuit <cell>_load, for the latches on the line
     that are only its load (written into build/pair/netlists when its text changes)."""
@@ -350,14 +374,12 @@ def load_copy(cell, netlist):
     out = re.sub(rf"^(\.ends\s+){re.escape(cell)}\s*$", rf"\g<1>{cell}_load", out, flags=re.M | re.I)
     if out == text:
         raise ValueError(f"{netlist}: no .subckt {cell}")
-    path = run_folder("netlists") / f"{cell}_load.{Path(netlist).name.split('.', 1)[1]}"
-    if not path.is_file() or path.read_text() != out:
-        path.write_text(out)
-    return path
+    return write_if_changed(run_folder("netlists") / f"{cell}_load.{Path(netlist).name.split('.', 1)[1]}", out)
 
 
 def flop(name, label, cell, netlist):
     clk, d, q = (pin_of(cell, True, r) for r in ("clock", "d", "q"))
+    netlist = shared_netlist(netlist)
     lines = [f".subckt dut_{name} clk d q vdd vss",
              _instance("xff", cell, netlist, {clk: "clk", d: "d", q: "q"}),
              f".ends dut_{name}"]
@@ -432,10 +454,11 @@ def point_tag(p):
     return f"d{p.d_slew:g}_c{p.clk_slew:g}"
 
 
-def trial_lines(p, vdd, new, setup_var, hold_var, tend_var, tobs_var="$tobs"):
+def trial_lines(p, vdd, new, setup_var, hold_var, tend_var, tobs_var="$tobs", ok="ok", run=True):
     """Control lines of one trial: D's PWL from setup (and hold, None: D stays) given in
-    control variables (seconds), the transient, the pass flag in variable `ok`. tobs_var:
-    where Q's window starts."""
+    control variables (seconds), the transient, the pass flag in variable `ok` (or the
+    variable named). tobs_var: where Q's window starts. run False: the measurements only,
+    on the transient just run (shared_trial_lines()); the caller destroys the vectors."""
     v0, v1 = (0.0, vdd) if new else (vdd, 0.0)
     rd = p.rd * 1e-9
     t2 = p.t2 * 1e-9
@@ -448,8 +471,9 @@ def trial_lines(p, vdd, new, setup_var, hold_var, tend_var, tobs_var="$tobs"):
                   "let tcx = tc", "if tcx lt tb", "let tcx = tb", "end",
                   "let td = tcx + " + n(rd), "set tc = $&tcx", "set td = $&td"]
         pwl += f" $tc {n(v1)} $td {n(v0)}"
-    lines += [f"alter @vd[pwl] = [ {pwl} ]",
-              f"tran {n(TSTEP_NS * 1e-9)} $tstop 0 {n(TMAX_NS * 1e-9)}"]
+    if run:
+        lines += [f"alter @vd[pwl] = [ {pwl} ]",
+                  f"tran {n(TSTEP_NS * 1e-9)} $tstop 0 {n(TMAX_NS * 1e-9)}"]
     ext = "min" if new else "max"
     # the window's extreme over its samples and Q at its start, interpolated (ngspice's
     # min/max looks at the samples inside the window only)
@@ -460,18 +484,17 @@ def trial_lines(p, vdd, new, setup_var, hold_var, tend_var, tobs_var="$tobs"):
         lines.append(f"let okv = (qx gt {n(vdd / 2)}) and (q0 gt {n(vdd / 2)}) and (qe gt {n(vdd * (1 - SETTLED))})")
     else:
         lines.append(f"let okv = (qx lt {n(vdd / 2)}) and (q0 lt {n(vdd / 2)}) and (qe lt {n(vdd * SETTLED)})")
-    lines += ["set ok = $&okv", "destroy all"]
-    return lines
+    return lines + [f"set {ok} = $&okv"] + (["destroy all"] if run else [])
 
 
-def sta_setup_lines(p, vdd, new, setup_var, dq_s):
+def sta_setup_lines(p, vdd, new, setup_var, dq_s, ok="ok", run=True):
     """One trial of the STA-read setup (seqchar's setup_falling criterion against CLK): D
     moves to the new value with its 50 % at t_clk - setup and stays; passes when Q is on
     the new side of VDD/2 at LATCH_PUSHOUT x the latch's D -> Q delay (dq_s, seconds: the
     latch held transparent, D well ahead) after D's 50 %, but no earlier than LATCH_PUSHOUT
     x tcq0 after t_clk (a D that arrives before the latch opens is carried by the opening
     edge, as STA's latch model carries it), and within LATCH_SETTLED_PCT of VDD of the new
-    value at t_end."""
+    value at t_end. ok, run: as trial_lines()."""
     v0, v1 = (0.0, vdd) if new else (vdd, 0.0)
     rd = p.rd * 1e-9
     t2 = p.t2 * 1e-9
@@ -479,46 +502,88 @@ def sta_setup_lines(p, vdd, new, setup_var, dq_s):
              "set ta = $&ta", "set tb = $&tb",
              f"let tcd = {n(t2)} - ({setup_var}) + {n(LATCH_PUSHOUT * dq_s)}",
              f"let tcc = {n(t2)} + {n(LATCH_PUSHOUT)} * $tcq0",
-             "if tcd lt tcc", "let tcd = tcc", "end", "set tcd = $&tcd",
-             f"alter @vd[pwl] = [ 0 {n(v0)} $ta {n(v0)} $tb {n(v1)} ]",
-             f"tran {n(TSTEP_NS * 1e-9)} $tstop 0 {n(TMAX_NS * 1e-9)}",
-             "meas tran qc find v(q) at=$tcd", "meas tran qe find v(q) at=$tend"]
+             "if tcd lt tcc", "let tcd = tcc", "end", "set tcd = $&tcd"]
+    if run:
+        lines += [f"alter @vd[pwl] = [ 0 {n(v0)} $ta {n(v0)} $tb {n(v1)} ]",
+                  f"tran {n(TSTEP_NS * 1e-9)} $tstop 0 {n(TMAX_NS * 1e-9)}"]
+    lines += ["meas tran qc find v(q) at=$tcd", "meas tran qe find v(q) at=$tend"]
     band = vdd * LATCH_SETTLED_PCT / 100
     if new:
         lines.append(f"let okv = (qc gt {n(vdd / 2)}) and (qe gt {n(vdd - band)})")
     else:
         lines.append(f"let okv = (qc lt {n(vdd / 2)}) and (qe lt {n(band)})")
-    return lines + ["set ok = $&okv", "destroy all"]
+    return lines + [f"set {ok} = $&okv"] + (["destroy all"] if run else [])
 
 
-def sta_hold_lines(p, vdd, new, hold_var):
+def sta_hold_lines(p, vdd, new, hold_var, ok="ok", run=True):
     """One trial of the STA-read hold (seqchar's hold_falling criterion against CLK): D
     stays at the value edge 1 wrote (old) through edge 2 and moves to the new value with
     its 50 % at t_clk + hold; passes when Q never leaves the old value by more than
     LATCH_SETTLED_PCT of VDD from the start of CLK's edge 2 to t_end (and is there at
-    t_end)."""
+    t_end). ok, run: as trial_lines()."""
     v0, v1 = (0.0, vdd) if new else (vdd, 0.0)
     rd = p.rd * 1e-9
     t2 = p.t2 * 1e-9
     lines = [f"let ta = {n(t2)} + ({hold_var}) - {n(rd / 2)}", "let tb = ta + " + n(rd),
-             "set ta = $&ta", "set tb = $&tb",
-             f"alter @vd[pwl] = [ 0 {n(v0)} $ta {n(v0)} $tb {n(v1)} ]",
-             f"tran {n(TSTEP_NS * 1e-9)} $tstop 0 {n(TMAX_NS * 1e-9)}",
-             f"meas tran qx max v(q) from={n(t2 - p.rc * 1e-9 / 2)} to=$tend",
-             f"meas tran qn min v(q) from={n(t2 - p.rc * 1e-9 / 2)} to=$tend",
-             "meas tran qe find v(q) at=$tend"]
+             "set ta = $&ta", "set tb = $&tb"]
+    if run:
+        lines += [f"alter @vd[pwl] = [ 0 {n(v0)} $ta {n(v0)} $tb {n(v1)} ]",
+                  f"tran {n(TSTEP_NS * 1e-9)} $tstop 0 {n(TMAX_NS * 1e-9)}"]
+    lines += [f"meas tran qx max v(q) from={n(t2 - p.rc * 1e-9 / 2)} to=$tend",
+              f"meas tran qn min v(q) from={n(t2 - p.rc * 1e-9 / 2)} to=$tend",
+              "meas tran qe find v(q) at=$tend"]
     band = vdd * LATCH_SETTLED_PCT / 100
     if new:      # old value 0
         lines.append(f"let okv = (qx lt {n(band)}) and (qe lt {n(band)})")
     else:        # old value VDD
         lines.append(f"let okv = (qn gt {n(vdd - band)}) and (qe gt {n(vdd - band)})")
-    return lines + ["set ok = $&okv", "destroy all"]
+    return lines + [f"set {ok} = $&okv"] + (["destroy all"] if run else [])
 
 
-def bisection_lines(tag, p, vdd, new, what, lo, hi, hold_fixed=None, dq_s=None):
+def shared_trial_lines(p, vdd, new, dq_s):
+    """One transient for three bisection ends of a D edge whose stimulus is the same: D at
+    the new value S_HI before t_clk and staying, the passing end of the setup and of the
+    STA-read setup bisections and the failing end of the STA-read hold bisection (D new
+    from -S_HI after CLK). Their control lines give D the same PWL to the last digit (the
+    same variable strings; t2 + (-x) and t2 - x are one double) and the same transient
+    command, so the waveform is one; each criterion is measured on it (each measurement's
+    vectors replaced by the next; the flag kept in ok_su_hi, ok_ss_hi, ok_sh_lo). Run
+    against the three separate transients (both D edges at tt, ss and ff): Q, D and CLK
+    written with 16 digits (wrdata) byte-identical, every measurement equal; and every
+    result line of make pair's decks equal to the code's before it (c9bac42)."""
+    sx = [f"let sx = {n(p.s_hi * 1e-9)}", "set sx = $&sx", f"let shx = {n(-p.s_hi * 1e-9)}", "set shx = $&shx"]
+    return (["* one transient: the setup's and STA-read setup's passing ends, the STA-read hold's failing end"]
+            + sx + trial_lines(p, vdd, new, "$sx", None, "$tend", ok="ok_su_hi")[:-1]
+            + ["unlet qx q0 qe okv"]
+            + sta_setup_lines(p, vdd, new, "$sx", dq_s, ok="ok_ss_hi", run=False)
+            + ["unlet qc qe okv"]
+            + sta_hold_lines(p, vdd, new, "$shx", ok="ok_sh_lo", run=False)
+            + ["destroy all"])
+
+
+def bisection_lines(tag, p, vdd, new, what, lo, hi, hold_fixed=None, dq_s=None, guess=None, known=None):
     """Bisection of setup (what='setup', hold fixed or None) or hold (what='hold', setup at
     S_HI). lo, hi: control expressions (seconds) of the failing and the passing end.
-    Prints `PAIR <tag> lo hi okhi oklo` (okhi must be 1, oklo 0)."""
+    Prints `PAIR <tag> lo hi okhi oklo` (okhi must be 1, oklo 0) and `PAIR <tag>_w w`.
+
+    guess (ns, or None): where this bisection ended before (the committed report's figure,
+    report_guesses()). Both ends are simulated first either way. The halvings can only end
+    on a cell of the bracket's grid, and which one follows from the verdicts alone; so
+    the control script first walks the halvings' own steps (the same expressions and the
+    same rounding through control variables, no transient) with the verdict `mid >= x`, x
+    half a cell below the guess: that is the cell whose passing end is nearest the guess.
+    Its two ends are simulated: passing end passes and failing end fails, it is the cell
+    the halvings end on (the verdict is monotone in the figure: what the bracket checks
+    assume; every mid the halvings would try lies at or below the failing end or at or
+    above the passing end), so lo and hi are the halvings' own, to the last digit. Where
+    the passing end fails (or the failing end passes), the adjacent cell above (below) is
+    walked the same way and its other end simulated. Where neither holds the boundary (a
+    stale guess), the halvings run as without a guess. w: 1 the guessed cell, 2 its
+    neighbour, 0 the halvings (no guess, or a stale one).
+
+    known: {"hi" or "lo": the control variable that holds that end's verdict already}
+    (shared_trial_lines()): that end is not simulated again."""
+    known = known or {}
     out = [f"* {tag}: {what} bisection, D {'rising' if new else 'falling'}",
            f"let lo = {lo}", f"let hi = {hi}", "set lo = $&lo", "set hi = $&hi"]
 
@@ -530,13 +595,39 @@ def bisection_lines(tag, p, vdd, new, what, lo, hi, hold_fixed=None, dq_s=None):
         if what == "sta_hold":
             return sta_hold_lines(p, vdd, new, var)
         return trial_lines(p, vdd, new, n(p.s_hi * 1e-9), var, "$tend")
-    out += trial("$hi") + ["set okhi = $ok"]
-    out += trial("$lo") + ["set oklo = $ok"]
-    out.append(f"repeat {BISECTION_STEPS}")
-    out += ["let mid = ($lo + $hi) / 2", "set mid = $&mid"]
-    out += trial("$mid")
-    out += ["if $ok", "set hi = $mid", "else", "set lo = $mid", "end", "end"]
+    out += [f"set okhi = ${known['hi']}"] if "hi" in known else trial("$hi") + ["set okhi = $ok"]
+    out += [f"set oklo = ${known['lo']}"] if "lo" in known else trial("$lo") + ["set oklo = $ok"]
+    halvings = [f"repeat {BISECTION_STEPS}", "let mid = ($lo + $hi) / 2", "set mid = $&mid"]
+    halvings += trial("$mid")
+    halvings += ["if $ok", "set hi = $mid", "else", "set lo = $mid", "end", "end"]
+    if guess is None:
+        out += halvings + ["set gw = 0"]
+    else:
+        def walk(x, a, b):
+            """the halvings' steps from (lo, hi) with the verdict mid >= x (a control
+            expression), no transient: the cell (variables a, b) they end on"""
+            return ([f"let gx = {x}", "set gx = $&gx", f"set {a} = $lo", f"set {b} = $hi",
+                     f"repeat {BISECTION_STEPS}", f"let gmid = (${a} + ${b}) / 2", "set gmid = $&gmid",
+                     "let gp = ($gmid) ge ($gx)", "set gp = $&gp",
+                     "if $gp", f"set {b} = $gmid", "else", f"set {a} = $gmid", "end", "end"])
+        cell = f"($hi - $lo) / {2 ** BISECTION_STEPS}"
+        out += walk(f"{n(guess * 1e-9)} - ({cell}) / 2", "glo", "ghi")
+        out += trial("$ghi") + ["set gup = $ok"]
+        out += trial("$glo") + ["set gdn = $ok"]
+        out += ["set gw = 0", "if ($gup > 0.5) and ($gdn < 0.5)", "set gw = 1", "end"]
+        # the cell above: its failing end is the guessed cell's passing end, which failed
+        out += ["if $gup < 0.5"] + walk(f"$ghi + ({cell}) / 2", "nlo", "nhi")
+        out += ["let gsame = ($nlo) eq ($ghi)", "set gsame = $&gsame", "if $gsame"]
+        out += trial("$nhi")
+        out += ["if $ok", "set gw = 2", "set glo = $nlo", "set ghi = $nhi", "end", "end", "end"]
+        # the cell below: its passing end is the guessed cell's failing end, which passed
+        out += ["if $gdn > 0.5"] + walk(f"$glo - ({cell}) / 2", "nlo", "nhi")
+        out += ["let gsame = ($nhi) eq ($glo)", "set gsame = $&gsame", "if $gsame"]
+        out += trial("$nlo")
+        out += ["if $ok < 0.5", "set gw = 2", "set glo = $nlo", "set ghi = $nhi", "end", "end", "end"]
+        out += ["if $gw > 0.5", "set lo = $glo", "set hi = $ghi", "else"] + halvings + ["end"]
     out.append(f"echo PAIR {tag} $lo $hi $okhi $oklo")
+    out.append(f"echo PAIR {tag}_w $gw")
     return out
 
 
@@ -596,11 +687,17 @@ class Plan:
 EDGES = (("rise", True), ("fall", False))
 
 
-def build_deck(el, corner, points, boundary=False, energy=False, dq=None):
-    """One ngspice session: every point's references, setup and hold for both D edges, the
-    boundary (if asked) and the clock energy (if asked, at the first point). dq: {point
-    tag: {rise, fall: the latch's transparent D -> Q, ns}} (transparent()): the STA-read
-    setup and hold for both D edges too."""
+def build_deck(el, corner, points, boundary=False, energy=False, dq=None, guesses=None, edges=None):
+    """One ngspice session: every point's references, setup and hold for both D edges (or
+    the edges named: ("rise",) or ("fall",), a session per edge), the boundary (if asked:
+    both edges) and the clock energy (if asked, at the first point). dq: {point tag:
+    {rise, fall: the latch's transparent D -> Q, ns}} (transparent()): the STA-read setup
+    and hold for both D edges too. guesses: {bisection tag: ns} (report_guesses()), each
+    bisection's warm start."""
+    guesses = guesses or {}
+    edges = EDGES if edges is None else [(e, new) for e, new in EDGES if e in edges]
+    if boundary and len(edges) != len(EDGES):
+        raise ValueError("the boundary needs both D edges' holds in its session")
     s = corner_settings(corner)
     vdd = float(s["vdd"])
     incl = [f'.include "{Path(x).resolve()}"' for x in el.netlists]
@@ -615,20 +712,27 @@ def build_deck(el, corner, points, boundary=False, energy=False, dq=None):
     for p in points:
         pt = point_tag(p)
         lines.append(f"alter @vclk[pwl] = [ {p.clk_pwl(vdd)} ]")
-        for edge, new in EDGES:
+        for edge, new in edges:
             base = f"{pt}_{edge}"
             lines += reference_lines(f"{base}_ref", p, vdd, new)
+            if dq is not None:
+                lines += shared_trial_lines(p, vdd, new, dq[pt][edge] * 1e-9)
             lines += bisection_lines(f"{base}_setup", p, vdd, new, "setup",
-                                     f"-(1.1 * $tcq0 + {n(p.rd * 1e-9)})", n(p.s_hi * 1e-9))
-            lines += bisection_lines(f"{base}_hold", p, vdd, new, "hold", n(-p.s_hi * 1e-9), "$hhi")
+                                     f"-(1.1 * $tcq0 + {n(p.rd * 1e-9)})", n(p.s_hi * 1e-9),
+                                     guess=guesses.get(f"{base}_setup"),
+                                     known={"hi": "ok_su_hi"} if dq is not None else None)
+            lines += bisection_lines(f"{base}_hold", p, vdd, new, "hold", n(-p.s_hi * 1e-9), "$hhi",
+                                     guess=guesses.get(f"{base}_hold"))
             lines += ["set hold_" + edge + " = $hi", "set tcq0_" + edge + " = $tcq0",
                       "set tobs_" + edge + " = $tobs", "set tend_" + edge + " = $tend"]
             if dq is not None:
                 # the STA-read setup and hold (seqchar's criterion against CLK): failing ends D
                 # after the hold bracket's top (setup) and D new S_HI before CLK (hold)
                 lines += bisection_lines(f"{base}_sta_setup", p, vdd, new, "sta_setup", "-($hhi)",
-                                         n(p.s_hi * 1e-9), dq_s=dq[pt][edge] * 1e-9)
-                lines += bisection_lines(f"{base}_sta_hold", p, vdd, new, "sta_hold", n(-p.s_hi * 1e-9), "$hhi")
+                                         n(p.s_hi * 1e-9), dq_s=dq[pt][edge] * 1e-9,
+                                         guess=guesses.get(f"{base}_sta_setup"), known={"hi": "ok_ss_hi"})
+                lines += bisection_lines(f"{base}_sta_hold", p, vdd, new, "sta_hold", n(-p.s_hi * 1e-9), "$hhi",
+                                         guess=guesses.get(f"{base}_sta_hold"), known={"lo": "ok_sh_lo"})
                 tags += [f"{base}_sta_setup", f"{base}_sta_hold"]
             tags += [f"{base}_ref", f"{base}_setup", f"{base}_hold"]
         if boundary:
@@ -645,7 +749,7 @@ def build_deck(el, corner, points, boundary=False, energy=False, dq=None):
                              f"let hb = $hold_{edge} + {n(dh * 1e-9)}", "set hb = $&hb",
                              f"echo PAIR {tag}_hold $hb"]
                             + bisection_lines(tag, p, vdd, new, "setup", "-($hb)", n(p.s_hi * 1e-9),
-                                              hold_fixed="$hb"))
+                                              hold_fixed="$hb", guess=guesses.get(tag)))
                     lines += [f"if $bedge eq {flag}"] + body + ["end"]
         if energy:
             for level in (0, 1):
@@ -658,10 +762,17 @@ def build_deck(el, corner, points, boundary=False, energy=False, dq=None):
 
 # ------------------------------------------------------------------ running
 def run_folder(*parts):
-    """build/pair/[<pytest-xdist worker>/]<parts>."""
-    worker = os.environ.get("PYTEST_XDIST_WORKER")
-    parts = ((worker,) if worker else ()) + parts
+    """build/pair/<parts>: the flow's run folders, one per ngspice session (task), shared by
+    `make pair` and every test process (pytest-xdist workers): what runs in one is
+    computed under tools.locked(folder) and cached (cached()), so the second asker reads
+    the first's result."""
     return paths.run_dir("pair", "/".join(parts))
+
+
+def worker_folder(*parts):
+    """build/pair/tests/<pytest-xdist worker or main>/<parts>: a damaged copy's own folder
+    (a planted fault a test simulates), written by one test process only."""
+    return run_folder("tests", os.environ.get("PYTEST_XDIST_WORKER", "main"), *parts)
 
 
 def fingerprint(text, netlists):
@@ -678,25 +789,58 @@ def fingerprint(text, netlists):
     return h.hexdigest()
 
 
+def cached(folder, name, fp, compute):
+    """compute()'s results (JSON), kept in <folder>/<name>.results.json keyed on fp (a
+    fingerprint of everything the run reads). A miss is computed under
+    tools.locked(folder): a second process (make, a pytest-xdist worker) asking for the
+    same result waits and then reads it; the file is written atomically (a reader sees
+    the old file or the whole new one)."""
+    cache = Path(folder) / f"{name}.results.json"
+
+    def read():
+        if cache.is_file():
+            data = json.loads(cache.read_text())
+            if data.get("inputs") == fp:
+                return data["results"]
+        return None
+    out = read()
+    if out is not None:
+        return out
+    with tools.locked(folder):
+        out = read()
+        if out is None:
+            out = compute()
+            tools.write_atomic(cache, json.dumps({"inputs": fp, "results": out}, sort_keys=True, indent=0))
+    return out
+
+
+def write_if_changed(path, text):
+    """A derived netlist (a renamed or edited copy): written atomically, under the lock of
+    its folder, only when its text changed (readers in other threads and processes see
+    the old file or the whole new one). Returns path."""
+    path = Path(path)
+    with tools.locked(path.parent):
+        if not path.is_file() or path.read_text() != text:
+            tools.write_atomic(path, text)
+    return path
+
+
 def run_deck(text, netlists, folder, name):
-    """Run a deck (cached: its results are kept beside it, keyed on the deck's and the
-    netlists' bytes and this module's); returns {tag: [words]} of its PAIR lines."""
+    """Run a deck in folder (cached(): its results are kept beside it, keyed on the deck's
+    and the netlists' bytes, the model library's and ngspice's start-up file's; the deck
+    names everything the run does, the warm starts of its bisections too); returns {tag:
+    [words]} of its PAIR lines."""
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    fp = fingerprint(text, netlists)
-    cache = folder / f"{name}.results.json"
-    if cache.is_file():
-        data = json.loads(cache.read_text())
-        if data.get("inputs") == fp:
-            return data["results"]
-    log = tools.ngspice(text, folder, name)
-    results = {}
-    for m in RESULT.finditer(log):
-        results[m.group(1)] = m.group(2).split()
-    if not results:
-        raise RuntimeError(f"pair: ngspice printed no results; see {folder / (name + '.log')}:\n{log[-2000:]}")
-    cache.write_text(json.dumps({"inputs": fp, "results": results}, sort_keys=True, indent=0))
-    return results
+
+    def compute():
+        log = tools.ngspice(text, folder, name)
+        results = {}
+        for m in RESULT.finditer(log):
+            results[m.group(1)] = m.group(2).split()
+        if not results:
+            raise RuntimeError(f"pair: ngspice printed no results; see {folder / (name + '.log')}:\n{log[-2000:]}")
+        return results
+    return cached(folder, name, fingerprint(text, netlists), compute)
 
 
 # ------------------------------------------------------------------ figures
@@ -785,24 +929,132 @@ def transparent_deck(el, corner, points):
     return "\n".join(lines), (Path(netlist),)
 
 
-def transparent(el, corner, points, folder=None):
+def transparent(el, corner, points, folder):
     """{point tag: {rise, fall}} of the latch's transparent D -> Q (ns) (transparent_deck)."""
     text, nl = transparent_deck(el, corner, points)
-    res = run_deck(text, nl, folder or run_folder(el.name, corner), "transparent")
+    res = run_deck(text, nl, folder, "transparent")
     return {point_tag(p): {"rise": _f(res[f"{point_tag(p)}_dq"], 0) * 1e9,
                            "fall": _f(res[f"{point_tag(p)}_dq"], 1) * 1e9} for p in points}
 
 
-def characterise(el, corner, points, boundary=False, energy=False, folder=None, name="pair", sta=False):
-    """Figures of el at the points (figures()); sta: the STA-read setup and hold too, and
-    each point's transparent D -> Q ("dq")."""
-    folder = folder or run_folder(el.name, corner)
-    dq = transparent(el, corner, points, folder) if sta else None
-    plan = build_deck(el, corner, points, boundary, energy, dq)
-    out = figures(plan, run_deck(plan.deck, el.netlists, folder, name))
-    for pt, v in (dq or {}).items():
-        out[pt]["dq"] = v
+# CPU seconds of one transient of this bench per element (the code at c9bac42, cores 5-6:
+# the pair's deck 124 transients in 82-128 s, the kit latch's 52 in 70-97 s, the flop's 52
+# in 6-12 s): schedule()'s weights, the longest sessions first
+TRANSIENT_S = {"pair": 0.8, "pulsed_dlxtp": 1.6, "dfxtp": 0.2}
+
+
+@dataclass
+class Task:
+    """One run folder's work: the sessions of one element at one corner (the transparent
+    D -> Q reference first where sta, then the bench's deck), in run_folder(el, corner,
+    name). edges: both D edges in one session, or one (a session per edge)."""
+    el: Element
+    corner: str
+    points: list
+    name: str
+    boundary: bool = False
+    energy: bool = False
+    sta: bool = False
+    guesses: dict = None
+    edges: tuple = ("rise", "fall")
+
+    @property
+    def folder(self):
+        return run_folder(self.el.name, self.corner, self.name)
+
+    @property
+    def label(self):
+        return f"{self.el.name} {self.corner} {self.name}"
+
+    def weight(self):
+        """Seconds this task's sessions take, about: its transients (a warm-started bisection
+        4, a cold one 2 + BISECTION_STEPS) times TRANSIENT_S of its element; the order of
+        longest first."""
+        def bis(tag):
+            return 4 if tag in (self.guesses or {}) else 2 + BISECTION_STEPS
+        tr = 0
+        for p in self.points:
+            pt = point_tag(p)
+            for e in self.edges:
+                tr += 1 + bis(f"{pt}_{e}_setup") + bis(f"{pt}_{e}_hold")
+                if self.sta:
+                    tr += bis(f"{pt}_{e}_sta_setup") + bis(f"{pt}_{e}_sta_hold")
+            if self.boundary:
+                # one D edge's boundary runs (the one whose hold is larger)
+                tr += sum(min(bis(f"{pt}_{e}_boundary{k}") for e in self.edges)
+                          for k in range(len(BOUNDARY_HOLDS_NS)))
+            tr += 2 if self.energy else 0
+        return tr * TRANSIENT_S[self.el.name]
+
+    def results(self):
+        """{tag: [words]} of this task's sessions (cached)."""
+        folder = self.folder
+        dq = transparent(self.el, self.corner, self.points, folder) if self.sta else None
+        plan = build_deck(self.el, self.corner, self.points, self.boundary, self.energy, dq, self.guesses,
+                          self.edges)
+        res = dict(run_deck(plan.deck, self.el.netlists, folder, "pair"))
+        for pt, v in (dq or {}).items():
+            res[f"{pt}_dq"] = [str(v["rise"]), str(v["fall"])]
+        return res
+
+
+def figures_of(tasks, results):
+    """figures() of one element at one corner from the results of its tasks (one task, or
+    one per D edge), and each point's transparent D -> Q ("dq") where run."""
+    t = tasks[0]
+    merged = {}
+    for r in results:
+        merged.update(r)
+    out = figures(Plan(t.el, t.corner, t.points, t.boundary, t.energy), merged)
+    for pt in out:
+        if f"{pt}_dq" in merged:
+            out[pt]["dq"] = {"rise": float(merged[f"{pt}_dq"][0]), "fall": float(merged[f"{pt}_dq"][1])}
     return out
+
+
+def schedule(jobs, view, width=None):
+    """{key: result} of jobs {key: (weight, fn, deps[, label])}: fn(*the results of deps)
+    once every dep is done, `width` (tools.jobs()) at a time, the heaviest ready job first
+    (so that the longest sessions start first and the short ones fill in at the end; a
+    session waits for one of the machine's ngspice slots besides). A progress line for
+    each job of weight > 0 (a simulation, or the cache read standing for it)."""
+    import heapq
+    width = width or tools.jobs()
+    progress = tools.Progress(view, sum(1 for j in jobs.values() if j[0] > 0))
+    done, running, order = {}, {}, {k: i for i, k in enumerate(jobs)}
+    waiting = set(jobs)
+
+    def call(key):
+        w, fn, deps = jobs[key][:3]
+        args = [done[d] for d in deps]
+        if w <= 0:
+            return fn(*args)
+        label = jobs[key][3] if len(jobs[key]) > 3 else " ".join(map(str, key if isinstance(key, tuple) else (key,)))
+        with progress.step(label):
+            return fn(*args)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=width) as pool:
+        while waiting or running:
+            ready = [k for k in waiting if all(d in done for d in jobs[k][2])]
+            instant = [k for k in ready if jobs[k][0] <= 0]
+            if instant:
+                # a merge of results already in (no simulation): at once, so that what
+                # waits on it is ready with its own weight
+                for k in instant:
+                    waiting.discard(k)
+                    done[k] = call(k)
+                continue
+            heap = [(-jobs[k][0], order[k], k) for k in ready]
+            heapq.heapify(heap)
+            while heap and len(running) < width:
+                _, _, k = heapq.heappop(heap)
+                waiting.discard(k)
+                running[pool.submit(call, k)] = k
+            if not running:
+                raise ValueError(f"{view}: jobs wait on jobs that never run: {sorted(map(str, waiting))}")
+            finished, _ = concurrent.futures.wait(running, return_when=concurrent.futures.FIRST_COMPLETED)
+            for f in finished:
+                done[running.pop(f)] = f.result()
+    return done
 
 
 def datasheet_point():
@@ -818,33 +1070,131 @@ def index_points():
     return [Point(d, c) for d, c in pts]
 
 
-def run(corners=None, names=None, index=False):
-    """{element name: {corner: figures}} of the datasheet point (pair with its boundary,
-    every element with its clock energy), and with index the pair at index_points();
-    one ngspice session per element and corner (and per index corner), tools.jobs() at once."""
-    kit.check()
-    corners = list(corners or conventions()["liberty_corners"])
-    tasks = []
-    for corner in corners:
+def index_end_points():
+    """The index points CI checks (tests/test_pair.py): the far end of the index slews of
+    CLK, D at the datasheet's slew (the pulser at its slowest clock)."""
+    return [Point(datasheet_slew(), max(index_slews()))]
+
+
+def datasheet_tasks(corners=None, names=None):
+    """{(element name, corner): [Task]} of the datasheet point (the pair with its boundary
+    and STA-read figures, every element with its clock energy), each bisection warm-started
+    from the committed report (report_guesses())."""
+    out = {}
+    for corner in list(corners or conventions()["liberty_corners"]):
+        guesses = report_guesses(corner)
         for el in elements(corner):
             if names and el.name not in names:
                 continue
-            tasks.append((el, corner, [datasheet_point()], el.name == "pair", True, "pair"))
-            if index and el.name == "pair":
-                tasks.append((el, corner, index_points(), False, False, "index"))
-    progress = tools.Progress("pair", len(tasks))
-
-    def one(task):
-        el, corner, pts, bnd, en, name = task
-        with progress.step(f"{el.name} {corner} {name}"):
-            return characterise(el, corner, pts, bnd, en, name=name, sta=bnd)
-    with concurrent.futures.ThreadPoolExecutor(max_workers=tools.jobs()) as pool:
-        futs = [(t, pool.submit(one, t)) for t in tasks]
-        out = {}
-        for (el, corner, _, _, _, name), f in futs:
-            key = el.name if name == "pair" else f"{el.name}_index"
-            out.setdefault(key, {})[corner] = f.result()
+            pair_ = el.name == "pair"
+            out[(el.name, corner)] = [Task(el, corner, [datasheet_point()], "pair", pair_, True, pair_,
+                                           guesses.get(el.name))]
     return out
+
+
+def index_point_tasks(corner, p):
+    """[Task per D edge] of the pair at one index point: a session per D edge, side by side
+    (no committed figures to start their bisections from: build/pair/pair_index.md is
+    not committed)."""
+    el = element("pair", corner)
+    return [Task(el, corner, [p], f"index_{point_tag(p)}_{e}", edges=(e,)) for e, _ in EDGES]
+
+
+def index_tasks(corners=None):
+    """{("pair_index", corner, point tag): [Task per D edge]}: the pair at index_points()."""
+    return {("pair_index", c, point_tag(p)): index_point_tasks(c, p)
+            for c in list(corners or conventions()["liberty_corners"]) for p in index_points()}
+
+
+def index_end_tasks():
+    """{("pair_index", "tt", point tag): [Task per D edge]} of index_end_points(), the points
+    CI checks: the same tasks (run folders, decks, caches) as index_tasks()' at tt."""
+    return {("pair_index", "tt", point_tag(p)): index_point_tasks("tt", p) for p in index_end_points()}
+
+
+def task_jobs(groups):
+    """schedule() jobs of task groups {key: [Task]}: a job per task ((key, k)) and the
+    figures of each group (key, weight 0) on its tasks' results."""
+    jobs = {}
+    for key, tasks in groups.items():
+        for k, t in enumerate(tasks):
+            jobs[(*key, k)] = (t.weight(), t.results, (), t.label)
+        jobs[key] = (0, lambda *r, tasks=tasks: figures_of(tasks, r), tuple((*key, k) for k in range(len(tasks))))
+    return jobs
+
+
+def run(corners=None, names=None, index=False):
+    """{element name: {corner: figures}} of the datasheet point (datasheet_tasks()), and
+    with index the pair at index_points() ("pair_index": {corner: {point tag: figures}});
+    a run folder and session per task, the longest first, tools.jobs() at once."""
+    kit.check()
+    groups = datasheet_tasks(corners, names)
+    if index:
+        groups.update(index_tasks(corners))
+    return _collect(groups, schedule(task_jobs(groups), "pair"))
+
+
+def _collect(groups, res):
+    out = {}
+    for key in groups:
+        if key[0] == "pair_index":
+            out.setdefault("pair_index", {}).setdefault(key[1], {}).update(res[key])
+        else:
+            out.setdefault(key[0], {})[key[1]] = res[key]
+    return out
+
+
+def index_ends():
+    """[figures of each of index_end_points()] (tt), a session per D edge side by side."""
+    groups = index_end_tasks()
+    res = schedule(task_jobs(groups), "pair")
+    return [res[key][key[2]] for key in groups]
+
+
+# weights of the other jobs of build() (seconds, as Task.weight()): seqleak's two sessions
+# of a corner took 6-12 s, the pulse and write decks 9 s, each keeper deck 7 s (make pair,
+# cores 5-6)
+LEAK_WEIGHT = 9
+MARGIN_WEIGHT = 9
+
+
+def build(index=False):
+    """Everything `make pair` computes, in one schedule (schedule(): the longest sessions
+    first, tools.jobs() at once), each into its own run folder and cache: the datasheet
+    point of every element and corner (run()), the independent bench's check of each
+    (plankstack.pairbench, a deck and measurement of its own, started as each element's
+    figures are in), the index points CI checks (index_ends()) and their check, the
+    leakage per state at each leakage corner (plankstack.seqleak) and the margins the
+    report prints (plankstack.margin); with index the pair at every index point. The
+    tests read these: each fixture calls the same function and finds its cache.
+    Returns {"figs", "independent", "index_ends", "index_checks", "leak"}."""
+    from . import margin, pairbench, seqleak
+    kit.check()
+    conv = conventions()
+    sheet = datasheet_tasks()
+    groups = dict(sheet)
+    ends = index_end_tasks()
+    groups.update(ends)
+    if index:
+        groups.update(index_tasks())
+    jobs = task_jobs(groups)
+    for name, corner in sheet:
+        jobs.update(pairbench.check_jobs(("ind", name, corner), name, corner, fig_key=(name, corner)))
+    for key in ends:
+        jobs.update(pairbench.check_jobs(("ind_end", key[2]), "pair", "tt", split=True, fig_key=key))
+    leak_corners = [c for c in conv["liberty_corners"] if c in conv["leakage_corners"]]
+    for c in leak_corners:
+        jobs[("leak", c)] = (LEAK_WEIGHT, lambda c=c: seqleak.run(c), ())
+    jobs[("margin", margin.PULSE_CORNER, "pulse")] = (MARGIN_WEIGHT, margin.pulse_vs_write, ())
+    for c in margin.KEEPER_CORNERS:
+        jobs[("margin", c, "keeper")] = (MARGIN_WEIGHT - 2, lambda c=c: margin.keeper_overpowered(c), ())
+    res = schedule(jobs, "pair")
+    out = _collect(groups, res)
+    return {"figs": {k: v for k, v in out.items() if k != "pair_index" or index},
+            "independent": {(name, corner): res[("ind", name, corner)] for name, corner in sheet},
+            "index_ends": [res[key][key[2]] for key in ends],
+            "index_checks": [res[("ind_end", key[2])] for key in ends],
+            "leak": {c: res[("leak", c)] for c in leak_corners}}
 
 
 # ------------------------------------------------------------------ Liberty: STA's view
@@ -1035,8 +1385,8 @@ def sleep_leakage(leak):
 def leakage(corners):
     """{corner: plankstack.seqleak.run(corner)}, the corners at once (tools.jobs())."""
     from . import seqleak
-    with concurrent.futures.ThreadPoolExecutor(max_workers=tools.jobs()) as pool:
-        return dict(zip(corners, pool.map(seqleak.run, corners)))
+    res = schedule({c: (LEAK_WEIGHT, lambda c=c: seqleak.run(c), ()) for c in corners}, "seqleak")
+    return {c: res[c] for c in corners}
 
 
 def build_report(figs, margins=None, leak=None):
@@ -1137,7 +1487,7 @@ def render(data):
              f"Magic C netlist; per bit in sleep: the latch's states with its enable low (mean over D and Q) plus "
              f"1/{LINE_SLICES} of {PULSER} at CLK = 0, the flop's states with CLK low.",
              "- Every figure is checked by an independent bench (plankstack.pairbench) in tests/test_pair.py.",
-             "- `make pair` also writes the pair at the Liberty's index slews (D at each with CLK at the datasheet's "
+             "- `python3 -m plankstack.pair --index` also writes the pair at the Liberty's index slews (D at each with CLK at the datasheet's "
              "slew, and CLK at each with D at it) into build/pair/pair_index.md.", "",
              "How the macro's timing reads the pair: OpenSTA sees the pulser's arcs CLK -> P (positive_unate "
              "combinational_rise: the pulse's start; negative_unate combinational_fall: its end) into the line's "
@@ -1220,7 +1570,7 @@ def report_differences(committed, regenerated, rel=None, abs_ns=None):
 def render_index(index_figs):
     """The pair at the Liberty's index slews (index_points()), each corner a table."""
     lines = [f"# {LATCH} + {PULSER}: setup, hold and CLK to Q against CLK at the Liberty's index slews", "",
-             f"Written by `make pair` (plankstack.pair, the datasheet's bench and criterion): D at each index "
+             f"Written by `python3 -m plankstack.pair --index` (plankstack.pair, the datasheet's bench and criterion): D at each index "
              f"slew with CLK at {datasheet_slew()} ns, and CLK at each index slew with D at {datasheet_slew()} ns.", ""]
     for corner, pts in index_figs.items():
         lines += [f"## {corner}", "",
@@ -1233,6 +1583,52 @@ def render_index(index_figs):
                 + f" | {f['rise']['tcq']:.4g} | {f['fall']['tcq']:.4g} | {res:.2g} |")
         lines.append("")
     return "\n".join(lines)
+
+
+def report_guesses(corner, report=None):
+    """{element name: {bisection tag: ns}} at the datasheet point from the committed report
+    (reports/pl_plat_2.md, or report): each figure the report prints (4 significant
+    figures) is where that bisection ended when the report was made, bisection_lines()'
+    warm start. A hold is named by D's edge after CLK: the report's hold_rise is the
+    bisection whose D falls first and rises back (tag ..._fall_hold). {} where the report
+    is missing or prints no such figure (every bisection then runs its halvings). The
+    guesses are written into the deck, so the report's figures are in its cache key."""
+    path = Path(report or REPORT)
+    if not path.is_file():
+        return {}
+    pt = point_tag(datasheet_point())
+    cols = [c for c, _ in COLUMNS if c in ELEMENTS]
+    tags = {}
+    for e, other in (("rise", "fall"), ("fall", "rise")):
+        tags[f"setup_{e}"] = f"{pt}_{e}_setup"
+        tags[f"hold_{e}"] = f"{pt}_{other}_hold"
+        tags[f"sta_setup_{e}"] = f"{pt}_{e}_sta_setup"
+        tags[f"sta_hold_{e}"] = f"{pt}_{e}_sta_hold"
+    out = {c: {} for c in cols}
+    section, boundary = None, None
+    for line in path.read_text().splitlines():
+        head = re.match(r"^## (\S+): ", line)
+        if head:
+            section, boundary = head.group(1), None
+            continue
+        if section != corner:
+            continue
+        b = re.match(r"^Boundary of .* D (rising|falling) and back", line)
+        if b:
+            boundary = ("rise" if b.group(1) == "rising" else "fall", [])
+            continue
+        cells = [c.strip() for c in line.strip().strip("|").split("|")] if line.startswith("|") else []
+        row = re.fullmatch(r"`(\w+)`", cells[1]) if len(cells) > 2 + len(cols) else None
+        if row and row.group(1) in tags:
+            for c, v in zip(cols, cells[3:3 + len(cols)]):
+                if _NUM.fullmatch(v):
+                    out[c][tags[row.group(1)]] = float(v)
+        elif boundary is not None and len(cells) == 3 and all(_NUM.fullmatch(v) for v in cells):
+            k = len(boundary[1])
+            boundary[1].append(k)
+            if k < len(BOUNDARY_HOLDS_NS):
+                out["pair"][f"{pt}_{boundary[0]}_boundary{k}"] = float(cells[1])
+    return {c: g for c, g in out.items() if g}
 
 
 def margins():
@@ -1248,29 +1644,41 @@ def margins():
     return out
 
 
-def report_text(figs=None):
+def report_text(figs=None, leak=None):
     figs = figs or run()
-    return render(build_report(figs, margins()))
+    return render(build_report(figs, margins(), leak))
 
 
 def main(argv=None):
     kit.check()
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    ap.add_argument("--no-index", action="store_true",
-                    help="leave out the pair at the Liberty's index slews (build/pair/pair_index.md)")
+    ap.add_argument("--index", action="store_true",
+                    help="also the pair at every index slew of the Liberty (build/pair/pair_index.md)")
+    ap.add_argument("--no-index", action="store_true", help="(the default; kept for make update-pair)")
     ap.add_argument("--update", action="store_true", help=f"also write the committed {REPORT.relative_to(paths.ROOT)}")
     args = ap.parse_args(argv)
-    figs = run(index=not args.no_index)
-    text = report_text(figs)
+    from . import pairbench
+    res = build(index=args.index and not args.no_index)
+    figs = res["figs"]
+    text = report_text(figs, res["leak"])
     out = run_folder() / REPORT.name
-    out.write_text(text)
+    tools.write_atomic(out, text)
     print(f"pair: wrote {out.relative_to(paths.ROOT) if out.is_relative_to(paths.ROOT) else out}")
     if "pair_index" in figs:
         idx = run_folder() / "pair_index.md"
-        idx.write_text(render_index(figs["pair_index"]))
+        tools.write_atomic(idx, render_index(figs["pair_index"]))
         print(f"pair: wrote {idx.relative_to(paths.ROOT) if idx.is_relative_to(paths.ROOT) else idx}")
+    # the independent bench's verdicts (tests/test_pair.py holds them)
+    checked = [((n, c), next(iter(figs[n][c].values())), ind) for (n, c), ind in res["independent"].items()]
+    checked += [(("pair", "tt", "index"), f, ind) for f, ind in zip(res["index_ends"], res["index_checks"])]
+    for key, fig, ind in checked:
+        bad = pairbench.problems(fig, ind)
+        print(f"pairbench {' '.join(key)} d{fig['d_slew']:g} c{fig['clk_slew']:g}: "
+              f"{'agrees' if not bad else 'DISAGREES'}")
+        for b in bad:
+            print(f"    {b}")
     if args.update:
-        REPORT.write_text(text)
+        tools.write_atomic(REPORT, text)
         print(f"pair: wrote {REPORT.relative_to(paths.ROOT)}")
     elif REPORT.is_file():
         bad = report_differences(REPORT.read_text(), text)

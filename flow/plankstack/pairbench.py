@@ -45,8 +45,6 @@ the tolerance (tests/test_pair.py counts those).
 Run: PYTHONPATH=flow python3 -m plankstack.pairbench [--corner tt ...]
 """
 import argparse
-import concurrent.futures
-import json
 import re
 import sys
 from dataclasses import dataclass
@@ -189,12 +187,12 @@ class Outcome:
     qlo: float = None
 
 
-def outcomes(el, corner, d_slew, clk_slew, trials, folder=None, name=None):
-    """Run the trials (one session; cached on the deck and netlists) and decide each."""
+def outcomes(el, corner, d_slew, clk_slew, trials, folder, name=None):
+    """Run the trials (one session in folder; cached on the deck and netlists) and decide
+    each."""
     vdd = float(pair.corner_settings(corner)["vdd"])
     text = deck(el, corner, d_slew, clk_slew, trials)
     name = name or f"ind_{pair.point_tag(pair.Point(d_slew, clk_slew))}"
-    folder = folder or pair.run_folder("independent", el.name, corner)
     raw = run_deck(text, el.netlists, folder, name)
     dq_ref = transparent(el, corner, d_slew, folder) if any(t.sta for t in trials) else {}
     out, ref = {}, {}
@@ -276,20 +274,17 @@ def transparent(el, corner, d_slew, folder):
 
 
 def run_deck(text, netlists, folder, name):
+    """{tag: [words]} of the deck's IND lines, cached beside it (pair.cached(): keyed on
+    the deck's and netlists' bytes, computed under the folder's lock, written atomically)."""
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    fp = pair.fingerprint(text, netlists)
-    cache = folder / f"{name}.results.json"
-    if cache.is_file():
-        data = json.loads(cache.read_text())
-        if data.get("inputs") == fp:
-            return data["results"]
-    log = tools.ngspice(text, folder, name)
-    results = {m.group(1): m.group(2).split() for m in RESULT.finditer(log)}
-    if not results:
-        raise RuntimeError(f"pairbench: ngspice printed no results; see {folder / (name + '.log')}:\n{log[-2000:]}")
-    cache.write_text(json.dumps({"inputs": fp, "results": results}, sort_keys=True, indent=0))
-    return results
+
+    def compute():
+        log = tools.ngspice(text, folder, name)
+        results = {m.group(1): m.group(2).split() for m in RESULT.finditer(log)}
+        if not results:
+            raise RuntimeError(f"pairbench: ngspice printed no results; see {folder / (name + '.log')}:\n{log[-2000:]}")
+        return results
+    return pair.cached(folder, name, pair.fingerprint(text, netlists), compute)
 
 
 # ------------------------------------------------------------------ the checks
@@ -387,10 +382,75 @@ def decided(known, at):
     return None
 
 
-def check_trials(el, corner, fig, extra_rows=()):
-    """The outcomes of every trial that checks fig (and extra rows, e.g. damaged copies')."""
+def check_trials(el, corner, fig, extra_rows=(), new=None, folder=None):
+    """The outcomes of every trial that checks fig (and extra rows, e.g. damaged copies'),
+    or of those whose D moves to 1 first (new True: the reference of D rising, the setup
+    of D rising and the hold of D falling, named by D's return) or to 0 first (new False),
+    one session in folder (default: check_folder())."""
     rows = figure_rows(fig) + list(extra_rows)
-    return outcomes(el, corner, fig["d_slew"], fig["clk_slew"], trials_for(rows))
+    trials = [t for t in trials_for(rows) if new is None or t.new == new]
+    return outcomes(el, corner, fig["d_slew"], fig["clk_slew"], trials,
+                    folder or check_folder(el.name, corner, fig, new))
+
+
+def check_folder(name, corner, fig, new=None):
+    """build/pair/independent/<element>/<corner>/<point>[_rise|_fall]: one run folder per
+    session of this bench (a session per point, or per D edge)."""
+    part = pair.point_tag(pair.Point(fig["d_slew"], fig["clk_slew"]))
+    if new is not None:
+        part += "_rise" if new else "_fall"
+    return pair.run_folder("independent", name, corner, part)
+
+
+# seconds of this bench's session at the datasheet point, about (pair.schedule()'s weights,
+# the longest first): 55-59 s for the pair (the STA-read and boundary trials too), 40-47 s
+# for the kit latch on the line, 8-9 s for the flop (make pair, cores 5-6)
+SESSION_S = {"pair": 57, "pulsed_dlxtp": 43, "dfxtp": 8}
+
+
+def check_jobs(key, name, corner, split=False, fig_key=None):
+    """pair.schedule() jobs of the check of one point of element name at corner (its
+    figures the result of job fig_key, default key[1:]): a session per D edge (split) or
+    one, and key: their outcomes merged."""
+    fig_key = fig_key or key[1:]
+    news = (True, False) if split else (None,)
+    weight = SESSION_S[name]
+
+    def one(figs, new):
+        fig = next(iter(figs.values()))
+        el = next(e for e in elements(corner) if e.name == name)
+        return check_trials(el, corner, fig, new=new)
+    jobs = {(*key, str(new)): (weight // len(news), lambda figs, new=new: one(figs, new), (fig_key,),
+                               f"independent {name} {corner}" + ("" if new is None else f" D to {int(new)} first"))
+            for new in news}
+
+    def merge(*parts):
+        out = {}
+        for p in parts:
+            out.update(p)
+        return out
+    jobs[key] = (0, merge, tuple((*key, str(new)) for new in news))
+    return jobs
+
+
+def check(name, corner, fig, split=False):
+    """The outcomes of every trial that checks fig (one point of element name at corner):
+    one session, or one per D edge side by side (split)."""
+    jobs = check_jobs(("ind", name, corner), name, corner, split, fig_key="fig")
+    jobs["fig"] = (0, lambda: {"pt": fig}, ())
+    return pair.schedule(jobs, "pairbench")[("ind", name, corner)]
+
+
+def check_all(figs):
+    """{(element, corner): the outcomes of the trials that check its datasheet point} for
+    pair.run()'s figures, a session per element and corner, the heaviest first."""
+    jobs = {}
+    for name in figs:
+        for corner in figs[name]:
+            jobs[("fig", name, corner)] = (0, lambda f=figs[name][corner]: f, ())
+            jobs.update(check_jobs(("ind", name, corner), name, corner, fig_key=("fig", name, corner)))
+    res = pair.schedule(jobs, "pairbench")
+    return {(name, corner): res[("ind", name, corner)] for name in figs for corner in figs[name]}
 
 
 def main(argv=None):
@@ -401,19 +461,12 @@ def main(argv=None):
     corners = args.corner or pair.conventions()["liberty_corners"]
     figs = pair.run(corners)
     ok = True
-    jobs = [(name, corner) for name in figs for corner in figs[name]]
-
-    def one(job):
-        name, corner = job
-        el = next(e for e in elements(corner) if e.name == name)
-        fig = next(iter(figs[name][corner].values()))
-        return problems(fig, check_trials(el, corner, fig))
-    with concurrent.futures.ThreadPoolExecutor(max_workers=tools.jobs()) as pool:
-        for job, bad in zip(jobs, pool.map(one, jobs)):
-            print(f"pairbench {job[0]} {job[1]}: {'agrees' if not bad else 'DISAGREES'}")
-            for b in bad:
-                print(f"    {b}")
-            ok &= not bad
+    for (name, corner), ind in check_all(figs).items():
+        bad = problems(next(iter(figs[name][corner].values())), ind)
+        print(f"pairbench {name} {corner}: {'agrees' if not bad else 'DISAGREES'}")
+        for b in bad:
+            print(f"    {b}")
+        ok &= not bad
     return 0 if ok else 1
 
 

@@ -156,7 +156,6 @@ def run(corner):
     """{column: {state label: nW}} at a corner: our latch (latch), the pulser (pulser), the
     kit's latch (kit_latch) and flop (kit_flop), each cell's C netlist of leakbench's
     extraction folder; two ngspice sessions for all (the write, the operating point)."""
-    import json
     cells = [("latch", pair.LATCH, leakbench.extraction(pair.LATCH, leakbench.our_mag(pair.LATCH)).c, False, "latch"),
              ("pulser", pair.PULSER, leakbench.extraction(pair.PULSER, leakbench.our_mag(pair.PULSER)).c, False, "comb"),
              ("kit_latch", pair.KIT_LATCH,
@@ -165,31 +164,31 @@ def run(corner):
               leakbench.extraction(pair.KIT_FLOP, kitchar.kit_mag(pair.KIT_FLOP)).c, True, "flop")]
     folder = pair.run_folder("leak", corner)
     text_a, labels, vdd = deck(cells, corner)
-    fp = pair.fingerprint(text_a, [])
-    cache = folder / "results.json"
-    if cache.is_file() and json.loads(cache.read_text()).get("inputs") == fp:
-        return json.loads(cache.read_text())["results"]
-    (folder / "final.raw").unlink(missing_ok=True)
-    tools.ngspice(text_a, folder, "write")
-    if not (folder / "final.raw").is_file():
-        raise RuntimeError(f"seqleak {corner}: the write wrote no final.raw; see {folder / 'write.log'}")
-    final = read_raw_last(folder / "final.raw")
-    text, labels, vdd = deck(cells, corner, final=final)
-    log = tools.ngspice(text, folder, "leak")
-    gave_up = tools.op_gave_up(log)
-    if gave_up:
-        raise RuntimeError(f"seqleak {corner}: operating point not converged ('{gave_up}'); see {folder / 'leak.log'}")
-    vals = {m.group(1).lower(): float(m.group(2)) for m in _PRINTED.finditer(log)}
-    out = {tag: {} for tag, *_ in cells}
-    for tag, label, k, st, kind in labels:
-        for key in (f"r{k}", f"s{k}", f"q{k}"):
-            if key not in vals:
-                raise RuntimeError(f"seqleak {corner}: no {key} printed; see {folder / 'leak.log'}")
-        r, s_, q = vals[f"r{k}"], vals[f"s{k}"], vals[f"q{k}"]
-        if kind != "comb" and abs(q - vdd * st["q"]) > pair.SETTLED * vdd:
-            raise RuntimeError(f"seqleak {corner} {tag} {label}: Q settled at {q:.3g} V, not the value held")
-        if abs(s_ - r) > max(leakbench.KCL_RELATIVE * abs(r), leakbench.KCL_FLOOR_A):
-            raise RuntimeError(f"seqleak {corner} {tag} {label}: sources deliver {s_} A, ground pins return {r} A")
-        out[tag][label] = r * vdd * 1e9
-    cache.write_text(json.dumps({"inputs": fp, "results": out}, sort_keys=True, indent=0))
-    return out
+
+    def compute():
+        (folder / "final.raw").unlink(missing_ok=True)
+        tools.ngspice(text_a, folder, "write")
+        if not (folder / "final.raw").is_file():
+            raise RuntimeError(f"seqleak {corner}: the write wrote no final.raw; see {folder / 'write.log'}")
+        final = read_raw_last(folder / "final.raw")
+        text, labels, vdd = deck(cells, corner, final=final)
+        log = tools.ngspice(text, folder, "leak")
+        gave_up = tools.op_gave_up(log)
+        if gave_up:
+            raise RuntimeError(f"seqleak {corner}: operating point not converged ('{gave_up}'); see {folder / 'leak.log'}")
+        vals = {m.group(1).lower(): float(m.group(2)) for m in _PRINTED.finditer(log)}
+        out = {tag: {} for tag, *_ in cells}
+        for tag, label, k, st, kind in labels:
+            for key in (f"r{k}", f"s{k}", f"q{k}"):
+                if key not in vals:
+                    raise RuntimeError(f"seqleak {corner}: no {key} printed; see {folder / 'leak.log'}")
+            r, s_, q = vals[f"r{k}"], vals[f"s{k}"], vals[f"q{k}"]
+            if kind != "comb" and abs(q - vdd * st["q"]) > pair.SETTLED * vdd:
+                raise RuntimeError(f"seqleak {corner} {tag} {label}: Q settled at {q:.3g} V, not the value held")
+            if abs(s_ - r) > max(leakbench.KCL_RELATIVE * abs(r), leakbench.KCL_FLOOR_A):
+                raise RuntimeError(f"seqleak {corner} {tag} {label}: sources deliver {s_} A, ground pins return {r} A")
+            out[tag][label] = r * vdd * 1e9
+        return out
+    # both sessions in this corner's run folder, one after the other; the write's deck names
+    # everything the operating point's is made from (its nodesets are the write's output)
+    return pair.cached(folder, "results", pair.fingerprint(text_a, []), compute)

@@ -18,7 +18,7 @@ What is measured (plankstack.pair; every element through the same bench, from Ma
 - Area per bit: the latch's area plus 1/8 of pl_pgen_1's (plgen's summary; the kit's cells from the kit's LEF).
 - Leakage (nW): plankstack.seqleak, the project's one leakage convention (VDD x the current returned through VGND and VNB, gmin 1e-21 S), per state of inputs and value held, on each cell's Magic C netlist; per bit in sleep: the latch's states with its enable low (mean over D and Q) plus 1/8 of pl_pgen_1 at CLK = 0, the flop's states with CLK low.
 - Every figure is checked by an independent bench (plankstack.pairbench) in tests/test_pair.py.
-- `make pair` also writes the pair at the Liberty's index slews (D at each with CLK at the datasheet's slew, and CLK at each with D at it) into build/pair/pair_index.md.
+- `python3 -m plankstack.pair --index` also writes the pair at the Liberty's index slews (D at each with CLK at the datasheet's slew, and CLK at each with D at it) into build/pair/pair_index.md.
 
 How the macro's timing reads the pair: OpenSTA sees the pulser's arcs CLK -> P (positive_unate combinational_rise: the pulse's start; negative_unate combinational_fall: its end) into the line's load (8 x the latch's P pin capacitance and the wire's), and the latch's checks of D against P falling (setup_falling, hold_falling) and its P -> Q arc. So D against CLK is setup = setup_falling(D slew, P's fall transition) - CLK->P fall delay, hold = hold_falling + CLK->P fall delay, CLK to Q = CLK->P rise delay + P->Q delay; tests/test_pair.py holds that composition from the committed Liberty files (the latch's checks at the D slew and at the P fall transition the pulser's Liberty gives into the line's load) to this bench's STA-read setup and hold and its CLK to Q within 10% or 20 ps (plankstack.pair.sta_figures).
 
