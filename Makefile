@@ -32,7 +32,7 @@ module_pair     := pair         # the pulser and latch pair against CLK beside t
 VIEWS := gds drc xor ext lvs func lefcheck lib specify bench block sta reports pair
 CI_STAGES := central sequential more
 
-.PHONY: all deps kit rulecheck plgen cells $(VIEWS) views-central views-sequential views-more hd-ci-leak test test-plgen route-bench update-lef update-lib update-reports update-pair update-vectors rtl update-rtl-vectors hd sleepleak hd-report update-hd-report clean
+.PHONY: all deps kit rulecheck plgen cells pair-index $(VIEWS) views-central views-sequential views-more hd-ci-leak test test-plgen route-bench update-lef update-lib update-reports update-pair update-vectors rtl update-rtl-vectors hd sleepleak hd-report update-hd-report clean
 
 # every cell, view and report, JOBS at once (the views' ngspice sessions share JOBS slots)
 all: cells
@@ -105,7 +105,11 @@ update-reports: cells
 
 # reports/pl_plat_2.md: the pulsed latch and its pulser against CLK (plankstack.pair)
 update-pair: ext
-	@$(PYTHON) -m plankstack.pair --update --no-index
+	@$(PYTHON) -m plankstack.pair --update
+
+# the pair at every index slew (about 1350 transients no check reads; build/pair/pair_index.md)
+pair-index: ext
+	@$(PYTHON) -m plankstack.pair --index
 
 # reports/pl_bshift8_hd.md, the hd baseline (plankstack.hdreport)
 update-hd-report: sleepleak
