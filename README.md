@@ -81,7 +81,7 @@ rule table, plgen binary), naming the target that rebuilds it; make rebuilds fir
 | `make block` | OpenROAD places and routes `pl_block` (netlist generated from the cells' LEFs): a chain through every combinational core cell, and on a clock port CLK the pulse generators (USE CLOCK outputs), each clocking one latch that captures the chain's end; DRC and LVS of the merged GDS | build/block |
 | `make sta` | OpenSTA on the routed block at tt and ss with the spec's SDC (the clock propagated through the pulse generators): worst paths, and the worst setup and hold checks at the latches, each held to an independent figure from the Liberty tables | build/block |
 | `make xor` | KLayout XOR of diff, poly and met1 against every hd cell | build/gds |
-| `make pair` | `plankstack.pair`: pl_pgen_1 driving pl_plat_2 and seven more latches on a met2 line (8 x 5.44 um), from the extracted netlists, beside the kit's dlxtp_1 on the same pulser and dfxtp_1 clocked directly (their own layouts extracted the same way): setup and hold of D against CLK by bisection (a stated count of steps), with the criterion STA reads (seqchar's, against the D -> Q delay) and the flop-like one (CLK -> Q pushed out 10 %), the boundary pairs, CLK -> Q, clock energy, leakage per state (`plankstack.seqleak`), area per bit with an eighth of the pulser, at tt, ss and ff; an independent deck (`plankstack.pairbench`); STA's composition of the latch's and pulser's Liberty held to the bench; the margins (`plankstack.margin`: pulse against write time at ss, keeper overpowered at ss and ff, the keeper-cut copy's retention); `make update-pair` writes `reports/pl_plat_2.md` | build/pair |
+| `make pair` | `plankstack.pair`: pl_pgen_1 driving pl_plat_2 and seven more latches on a met2 line (8 x 5.44 um), from the extracted netlists, beside the kit's dlxtp_1 on the same pulser and dfxtp_1 clocked directly (their own layouts extracted the same way): setup and hold of D against CLK by bisection (a stated count of steps), with the criterion STA reads (seqchar's, against the D -> Q delay) and the flop-like one (CLK -> Q pushed out 10 %), the boundary pairs, CLK -> Q, clock energy, leakage per state (`plankstack.seqleak`), area per bit with an eighth of the pulser, at tt, ss and ff; an independent deck (`plankstack.pairbench`); STA's composition of the latch's and pulser's Liberty held to the bench; the margins (`plankstack.margin`: pulse against write time at ss, keeper overpowered at ss and ff, the keeper-cut copy's retention); each bisection started at the committed report's figure's grid cell (the full halvings where the guess is stale), each session in a run folder of its own, the longest first; `make update-pair` writes `reports/pl_plat_2.md`; `make pair-index` adds the pair at every index slew (build/pair/pair_index.md) | build/pair |
 | `make reports` | `reports/<cell>.md` of every core cell beside its nearest hd cell (the latch's and pulse generator's: the pair's report): ours, the hd cell's own layout extracted and characterised through the same flow (`plankstack.kitchar`), and the kit's Liberty for reference; every arc, pin and input state; a "What changed" section from `reports/changes/<cell>.yaml` | build/reports, build/kitchar, build/leakbench |
 | `make rtl` | `rtl/pl_bshift8.v` (the macro of `../shared/spec/macro.md`, PARK a parameter) in Icarus (`plankstack.rtlsim`, `tests/cases/bshift8/tb_pl_bshift8.v`) on the committed vectors `tests/cases/bshift8/*.hex`: directed (every SH and DIR for 21 values of D), random (seed 8, 511) and the sleep protocol with CLK held low, written by the bit-by-bit reference model `plankstack.bshift_model` | build/rtl |
 | `make hd` | the same RTL on the kit's sky130_fd_sc_hd: Yosys and OpenROAD (OpenROAD-flow-scripts, platform sky130hd, `flow/hd/config.mk`: the settings changed from its defaults each say why) with the project's SDC and derates, then the project's sign-off (`plankstack.hdbuild`): OpenRCX and OpenSTA at tt, ss, ff (setup, hold, max transition, capacitance, fanout), Magic drc(full) and the KLayout deck on the final GDS, Magic extraction and netgen, Icarus on the routed netlist on the same vectors | build/hd |
