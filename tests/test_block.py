@@ -17,7 +17,9 @@ from plankstack import block, paths, tools
 
 @pytest.fixture(scope="module")
 def result():
-    # The whole flow runs every time (about 7 s): nothing stale can pass.
+    # What `make block` computed, kept while every input is byte-identical
+    # (plankstack.runcache); one changed byte of an input runs the flow again here, so
+    # nothing stale can pass.
     return block.build()
 
 

@@ -31,13 +31,16 @@ WORKER = os.environ.get("PYTEST_XDIST_WORKER", "main")
 
 @pytest.fixture(scope="module")
 def built():
-    """GDS of every cell and structure, rebuilt from build/cells on every session."""
+    """GDS of every cell and structure from build/cells: what `make gds` wrote, kept
+    while every input is byte-identical (plankstack.runcache), else written again."""
     return gds.build()
 
 
 @pytest.fixture(scope="module")
 def checked(built):
-    return drc.check_structures(built, paths.run_dir("drc", f"test_structures_{WORKER}"))
+    """Both checkers on the structures: what `make drc` found (its run folder, kept
+    while every input is byte-identical), else checked again."""
+    return drc.check_structures(built)
 
 
 @pytest.fixture(scope="module")
@@ -132,7 +135,8 @@ def test_cell_widths_come_from_plgen(built):
 
 
 def test_gds_is_deterministic(built):
-    again = gds.build(out_dir=paths.run_dir("drc", f"test_gds_repeat_{WORKER}"))
+    # a second Magic session (force: never the outputs kept there by an earlier run)
+    again = gds.build(out_dir=paths.run_dir("drc", f"test_gds_repeat_{WORKER}"), force=True)
     for name, p in list(built["cells"].items()) + [(n, s["gds"]) for n, s in built["structures"].items()]:
         assert p.read_bytes() == (again["out_dir"] / p.name).read_bytes(), name
     assert built["library"].read_bytes() == again["library"].read_bytes()

@@ -37,7 +37,9 @@ def work(name):
 
 @pytest.fixture(scope="module")
 def reports(cells_built):
-    return {c: lefcheck.check(c, folder=work(c)) for c in CELLS}
+    # the library's own check: what `make lefcheck` found in build/lefcheck/<cell>, kept
+    # while every input is byte-identical (plankstack.runcache), else checked again
+    return {c: lefcheck.check(c) for c in CELLS}
 
 
 @pytest.mark.parametrize("cell", CELLS)

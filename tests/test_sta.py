@@ -23,7 +23,9 @@ from plankstack import liberty as L
 
 @pytest.fixture(scope="module")
 def result():
-    # P&R, extraction and STA run every time (a few seconds): nothing stale can pass.
+    # What `make sta` computed on the block `make block` routed, kept while every input
+    # is byte-identical (plankstack.runcache); one changed byte of an input runs the
+    # flow again here, so nothing stale can pass.
     return sta.build()
 
 

@@ -72,13 +72,21 @@ def _grid_square(library, layer, inside):
 
 
 @pytest.fixture(scope="module")
-def compared(built, library):
-    return xor.compare_gds(built["library"], library=library)
+def kept():
+    """What `make xor` found (xor.library_matches on gds.build()'s library GDS), kept
+    while the bytes of both GDS files and of plankstack.xor are the same."""
+    return xor.library_matches()
 
 
-def test_every_pl_cell_compared_with_the_whole_kit_library(built, library, compared):
+@pytest.fixture(scope="module")
+def compared(kept):
+    return kept["matches"]
+
+
+def test_every_pl_cell_compared_with_the_whole_kit_library(built, library, kept, compared):
     assert sorted(compared) == sorted(built["cells"]) == tools.cells(), "every pl cell was compared"
     assert len(library.cells) > 400, "the whole hd library was read"
+    assert kept["kit_cells"] == len(library.cells) and kept["kit_gds"] == xor.kit_gds().name
 
 
 @pytest.mark.parametrize("cell", tools.cells())

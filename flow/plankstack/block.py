@@ -24,7 +24,9 @@ Steps of build() (all outputs under build/block/):
   klayout   the kit's sky130A_mr.drc with feol, beol and offgrid on
   lvs       netgen: extracted block against the generated pl_block.v with each cell's
             hand-written CDL, verdict read from netgen's report and JSON
-Results: build/block/results.json and build/block/reports/*.
+Results: build/block/results.json and build/block/reports/*. The P&R and the sign-off
+are each kept while the bytes of their inputs stay the same (plankstack.runcache):
+`make block` computes them, plankstack.sta and the tests read them.
 
     PYTHONPATH=flow python3 -m plankstack.block          # exits 1 unless every check passes
 """
@@ -39,7 +41,7 @@ from pathlib import Path
 
 import yaml
 
-from . import kit, paths, tools
+from . import kit, paths, runcache, tools
 
 BLOCK_DIR = paths.ROOT / "flow" / "block"
 TOP = "pl_block"
@@ -128,20 +130,21 @@ def by_class(views, cls):
     return sorted(c for c, v in views.items() if v.cls == cls)
 
 
-def _newest(candidates):
-    existing = [Path(p) for p in candidates if Path(p).is_file()]
-    return max(existing, key=lambda p: p.stat().st_mtime) if existing else None
-
-
 def liberty_file(cell, libcorner):
     """The cell's Liberty at one corner: the committed cells/<cell>/<cell>__<lc>.lib,
-    or a regenerated one under build/lib/ when that is newer."""
-    name = f"{cell}__{libcorner}.lib"
-    cands = [paths.cell_src(cell) / name]
-    lib_build = paths.BUILD / "lib"
-    if lib_build.is_dir():
-        cands += sorted(lib_build.rglob(name))
-    return _newest(cands)
+    None when there is none.
+
+    Always the committed file, never the one `make lib` regenerates under build/lib
+    (the two agree within the spec's tolerance: tests/test_liberty.py holds each
+    committed file to its regenerated one). The committed Liberty is the library's as
+    it is delivered, the one a design is timed with; and it is a tracked file, which
+    make and the tests only read, so the block's results (kept while the bytes of
+    their inputs stay the same, plankstack.runcache) are what `make block sta` made,
+    whatever `make lib` or a test later writes into build/lib, and the block needs no
+    characterisation before it. (The newer of the two by mtime, as taken before, made
+    the block's inputs depend on which was written last.)"""
+    lib = paths.cell_src(cell) / f"{cell}__{libcorner}.lib"
+    return lib if lib.is_file() else None
 
 
 def all_liberty_files():
@@ -464,8 +467,7 @@ def place_and_route(views, out, rule_table=None):
     netlist = write_netlist(views, out, des)
     plat = platform(views, out, r)
     fp = floorplan(plat, des, r)
-    headline = corners()["corners"][corners()["headline_corner"]]["liberty"]
-    libs = [v.libs[headline] for v in views.values() if headline in v.libs]
+    libs = headline_libs(views)
     env = {
         "BLOCK_TECH_LEF": str(plat["lefs"][0]),
         "BLOCK_CELL_LEFS": " ".join(str(p) for p in plat["lefs"][1:]),
@@ -501,6 +503,66 @@ def place_and_route(views, out, rule_table=None):
             raise SystemExit(f"block: openroad wrote no {res[k]}")
     res.update(read_def(res["def"]))
     return res
+
+
+def headline_libs(views):
+    """The Liberty files the P&R reads: each cell's at the headline corner."""
+    headline = corners()["corners"][corners()["headline_corner"]]["liberty"]
+    return [v.libs[headline] for v in views.values() if headline in v.libs]
+
+
+def route_inputs(views, out, rule_table=None):
+    """The fingerprint (plankstack.runcache) of what place_and_route reads: the
+    platform's LEFs (the kit's technology LEF, the site LEF, the cells'), the netlist
+    it writes from them, the headline Liberty files, the rule table, corners.yaml,
+    flow/block/flow.tcl and the kit's make_tracks.tcl it sources, and the modules
+    (this one, plankstack.tools)."""
+    r = rule_table or rules()
+    h = runcache.Inputs("block place and route")
+    h.modules(sys.modules[__name__], tools)
+    h.file("flow.tcl", BLOCK_DIR / "flow.tcl")
+    h.file("kit make_tracks.tcl", tech_lef().parents[1] / "make_tracks.tcl")
+    h.file("corners.yaml", paths.SIGNOFF / "corners.yaml")
+    h.data("rule table", r)
+    h.data("cells", sorted(views))
+    h.files("lef", platform(views, out, r)["lefs"])
+    h.text("netlist", netlist_text(views))
+    h.files("liberty", headline_libs(views))
+    return h.hexdigest()
+
+
+# Paths in place_and_route's result (JSON keeps them as strings).
+_PNR_PATHS = ("def", "odb", "routed_v", "netlist")
+
+
+def _pnr_of(data):
+    pnr = dict(data)
+    for k in _PNR_PATHS:
+        pnr[k] = Path(pnr[k])
+    pnr["lefs"] = [Path(p) for p in pnr["lefs"]]
+    return pnr
+
+
+def route(views, out, rule_table=None, progress=None):
+    """The block placed and routed (place_and_route into out/pnr), kept there while
+    every input is byte-identical (route_inputs): `make block` routes, plankstack.sta
+    and the tests read the same routed block. Returns place_and_route's result (paths
+    as Path, tuples as lists, computed or kept alike)."""
+    folder = Path(out) / "pnr"
+    what = f"place and route {TOP} (openroad)"
+    with tools.locked(folder):
+        fp = route_inputs(views, folder, rule_table)
+        kept = runcache.kept(folder, "pnr", fp)
+        if kept is not None:
+            print(f"block: {what}: kept, its inputs are byte-identical", flush=True)
+            return _pnr_of(kept)
+        runcache.forget(folder, "pnr")
+        progress = progress or tools.Progress("block", 1)
+        with progress.step(what):
+            pnr = place_and_route(views, folder, rule_table)
+        data = runcache.as_json(pnr)
+        outputs = [pnr[k] for k in _PNR_PATHS] + [p for p in pnr["lefs"] if Path(p).parent == folder]
+        return _pnr_of(runcache.keep(folder, "pnr", fp, data, outputs))
 
 
 def read_def(def_path):
@@ -753,53 +815,94 @@ def signoff(def_path, lefs, views, out, netlist, with_klayout=True):
     return res
 
 
+def signoff_inputs(views, pnr):
+    """The fingerprint (plankstack.runcache) of what the sign-off of a routed block
+    reads besides the P&R's outputs: each cell's .mag (cell_gds writes its GDS) or
+    given GDS, its CDL, the DEF, LEFs and netlist of the P&R, the Tcl scripts, the
+    kit's Magic set-up, KLayout deck, layer map and netgen set-up, and the modules."""
+    from . import gds
+    h = runcache.Inputs("block sign-off")
+    h.modules(sys.modules[__name__], tools, gds)
+    h.files("script", [BLOCK_DIR / n for n in ("cell_gds.tcl", "magic_signoff.tcl", "lvs.tcl")])
+    h.kit_magic()
+    h.file("kit klayout deck", kit.klayout_deck())
+    h.file("kit netgen setup", kit.netgen_setup())
+    h.file("kit layer map", tech_lef().parents[1] / "sky130hd.lyt")
+    for c, v in sorted(views.items()):
+        if v.gds is not None:
+            h.file(f"{c} gds", v.gds)
+        else:
+            h.file(f"{c} mag", v.mag_dir / f"{c}.mag")
+        h.file(f"{c} cdl", v.cdl)
+    h.file("def", pnr["def"])
+    h.file("netlist", pnr["netlist"])
+    h.files("lef", pnr["lefs"])
+    return h.hexdigest()
+
+
 def build(views_folder=None, out=None, rule_table=None):
     """The whole block flow. views_folder: stand-in or damaged cell views (see
     folder_views); default the project's own cells. rule_table: a (damaged) copy of
-    the rule table's contents for the P&R numbers. Returns the results dict."""
+    the rule table's contents for the P&R numbers. Returns the results dict.
+
+    The P&R (route) and the sign-off are each kept while their inputs are
+    byte-identical (route_inputs, signoff_inputs; plankstack.runcache): `make block`
+    computes, a later call (plankstack.sta, the tests, in any process) reads, and one
+    changed byte of an input computes again. The results are the JSON of
+    results.json, computed or kept alike."""
     kit.check()
     out = run_folder(out)
     views = folder_views(views_folder) if views_folder else project_views()
     progress = tools.Progress("block", 3)
-    with progress.step("cell GDS (magic)"):
-        cell_gds(views, out / "cells")
-    with progress.step(f"place and route {TOP} (openroad)"):
-        pnr = place_and_route(views, out / "pnr", rule_table)
-    summary = placement_summary(pnr)
-    des = pnr["design"]
-    results = {
-        "top": TOP,
-        "netlist": str(pnr["netlist"]),
-        "design": {"core": des["core"], "tap": des["tap"], "fill": des["fill"],
-                   "stages_per_cell": STAGES_PER_CELL},
-        "site": pnr["site"],
-        "lefs": [str(p) for p in pnr["lefs"]],
-        "def": str(pnr["def"]),
-        "cell_gds": {c: str(v.gds) for c, v in views.items()},
-        "tap_distance_um": pnr["tap_distance_um"],
-        "floorplan": pnr["floorplan"],
-        "drt_violations": pnr["drt_violations"],
-        "masters": summary["masters"],
-        "rows": summary["rows"],
-        "taps_per_row": summary["taps_per_row"],
-    }
-    with progress.step("sign-off: merged GDS, magic drc(full), klayout deck, netgen lvs"):
-        results.update(signoff(pnr["def"], pnr["lefs"], views, out, pnr["netlist"]))
-    results["passed"] = (results["drt_violations"] == 0 and results["magic_drc_total"] == 0
-                         and results["klayout_items"] == 0 and results["lvs_match"]
-                         and all(results["masters"].get(c) == STAGES_PER_CELL for c in des["core"])
-                         and all(n >= 1 for n in results["taps_per_row"].values())
-                         and sum(results["masters"].get(f, 0) for f in des["fill"]) > 0)
-    (out / "results.json").write_text(json.dumps(results, indent=1, sort_keys=True) + "\n")
-    write_report(results, out / "reports" / "block.txt")
-    return results
+    pnr = route(views, out, rule_table, progress)
+    with tools.locked(out):
+        fp = signoff_inputs(views, pnr)
+        kept = runcache.kept(out, "block", fp)
+        if kept is not None:
+            print("block: cell GDS and sign-off: kept, their inputs are byte-identical", flush=True)
+            return kept
+        runcache.forget(out, "block")
+        with progress.step("cell GDS (magic)"):
+            cell_gds(views, out / "cells")
+        summary = placement_summary(pnr)
+        des = pnr["design"]
+        results = {
+            "top": TOP,
+            "netlist": str(pnr["netlist"]),
+            "design": {"core": des["core"], "tap": des["tap"], "fill": des["fill"],
+                       "stages_per_cell": STAGES_PER_CELL},
+            "site": pnr["site"],
+            "lefs": [str(p) for p in pnr["lefs"]],
+            "def": str(pnr["def"]),
+            "cell_gds": {c: str(v.gds) for c, v in views.items()},
+            "tap_distance_um": pnr["tap_distance_um"],
+            "floorplan": pnr["floorplan"],
+            "drt_violations": pnr["drt_violations"],
+            "masters": summary["masters"],
+            "rows": summary["rows"],
+            "taps_per_row": summary["taps_per_row"],
+        }
+        with progress.step("sign-off: merged GDS, magic drc(full), klayout deck, netgen lvs"):
+            results.update(signoff(pnr["def"], pnr["lefs"], views, out, pnr["netlist"]))
+        results["passed"] = (results["drt_violations"] == 0 and results["magic_drc_total"] == 0
+                             and results["klayout_items"] == 0 and results["lvs_match"]
+                             and all(results["masters"].get(c) == STAGES_PER_CELL for c in des["core"])
+                             and all(n >= 1 for n in results["taps_per_row"].values())
+                             and sum(results["masters"].get(f, 0) for f in des["fill"]) > 0)
+        results = runcache.as_json(results)
+        tools.write_atomic(out / "results.json", json.dumps(results, indent=1, sort_keys=True) + "\n")
+        write_report(results, out / "reports" / "block.txt")
+        outputs = [out / "results.json", out / "reports" / "block.txt", results["gds"], results["lvs_spice"],
+                   out / "lvs" / "lvs.out", out / "lvs" / "lvs.json", out / "klayout" / f"{TOP}.lyrdb"]
+        outputs += [v.gds for v in views.values() if Path(v.gds).parent == out / "cells"]
+        return runcache.keep(out, "block", fp, results, outputs)
 
 
 def write_report(res, path):
     path.parent.mkdir(parents=True, exist_ok=True)
     fp = res["floorplan"]
     lines = [f"{res['top']}: " + ", ".join(f"{n} x {c}" for c, n in sorted(res["masters"].items())),
-             f"site {res['site']}, {res['rows']} rows, core {fp['core']} um, die {fp['die']} um",
+             f"site {res['site']}, {res['rows']} rows, core {tuple(fp['core'])} um, die {tuple(fp['die'])} um",
              f"tap distance {res['tap_distance_um']} um; taps per row {res['taps_per_row']}",
              f"detailed route violations: {res['drt_violations']}",
              f"Magic drc(full): {res['magic_drc_total']}"]
@@ -809,7 +912,7 @@ def write_report(res, path):
     lines.append(f"netgen LVS: {'match' if res['lvs_match'] else 'MISMATCH'}")
     lines += [f"  {r}" for r in res["lvs_reasons"]]
     lines.append(f"all passed: {res['passed']}")
-    path.write_text("\n".join(lines) + "\n")
+    tools.write_atomic(path, "\n".join(lines) + "\n")
 
 
 def run_folder(out=None):

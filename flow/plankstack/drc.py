@@ -21,7 +21,7 @@ import re
 import sys
 from pathlib import Path
 
-from . import gds, kit, paths, tools
+from . import gds, kit, paths, runcache, tools
 
 # The deck's rule groups: which this flow turns on, and why the others stay off.
 KLAYOUT_GROUPS_ON = {"feol": "1", "beol": "1", "offgrid": "1"}
@@ -148,22 +148,69 @@ def klayout_drc(gds_path, top, report, regions=None):
             "by_structure": by_structure, "items": items, "report": report}
 
 
-def check_structures(built, run_dir):
-    """Magic on every structure, KLayout once on the combined GDS. Returns
-    {'magic': {structure: ...}, 'klayout': {...}} (see magic_drc and klayout_drc)."""
-    run_dir = Path(run_dir)
+def structures_inputs(built, names, regions):
+    """The fingerprint (plankstack.runcache) of what check_structures reads: the GDS
+    build's own fingerprint (every cell's .mag and summary, the plan; gds.build_inputs),
+    the bytes of the structures and of the combined GDS it wrote, the structures and
+    their regions, the Magic script, the kit's Magic set-up and KLayout deck, and the
+    modules (this one holds the deck's rule groups and threads)."""
+    h = runcache.Inputs("drc structures")
+    h.modules(sys.modules[__name__], gds, tools)
+    h.file("drc_magic.tcl", gds.MAGIC_DIR / "drc_magic.tcl")
+    h.kit_magic()
+    h.file("kit klayout deck", kit.klayout_deck())
+    h.text("gds inputs", built.get("inputs") or "")
+    for n in names:
+        st = built["structures"][n]
+        h.file(f"{n} mag", st["mag"])
+        h.file(f"{n} gds", st["gds"])
+    h.file("combined gds", built["combined"]["gds"])
+    h.data("structures", [names, built["combined"]["top"], regions])
+    return h.hexdigest()
+
+
+def _result_of(data):
+    """check_structures' result from its JSON: the types the checks compute (Counters,
+    tuples, the report's Path), so a kept result reads like a computed one."""
+    C = collections.Counter
+    mag = {t: {"total": r["total"], "rules": C(r["rules"]), "messages": r["messages"],
+               "boxes": {k: [tuple(b) for b in v] for k, v in r["boxes"].items()}}
+           for t, r in data["magic"].items()}
+    k = data["klayout"]
+    kl = {"groups_ran": k["groups_ran"], "categories": k["categories"], "rules": C(k["rules"]),
+          "by_structure": {s: C(c) for s, c in k["by_structure"].items()},
+          "items": [(rule, cell, None if bb is None else tuple(bb), hit) for rule, cell, bb, hit in k["items"]],
+          "report": Path(k["report"])}
+    return {"magic": mag, "klayout": kl}
+
+
+def check_structures(built, run_dir=None):
+    """Magic on every structure, KLayout once on the combined GDS, in run_dir (default
+    build/drc/structures, `make drc`'s). Returns {'magic': {structure: ...}, 'klayout':
+    {...}} (see magic_drc and klayout_drc). Kept while the inputs are byte-identical
+    (structures_inputs; plankstack.runcache): `make drc` checks, the tests read."""
+    run_dir = Path(run_dir or paths.run_dir("drc", "structures")).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
     names = list(built["structures"])
     child_dirs = [built["out_dir"]]
-    mag = magic_drc(names, run_dir, child_dirs)
     comb = built["combined"]
     regions = {}
     for n, s in built["structures"].items():
         ox, oy = comb["offsets_um"][n]
         x0, y0, x1, y1 = s["bbox_um"]
         regions[n] = (x0 + ox, y0 + oy, x1 + ox, y1 + oy)
-    kl = klayout_drc(comb["gds"], comb["top"], run_dir / f"{comb['top']}.lyrdb", regions)
-    return {"magic": mag, "klayout": kl}
+    with tools.locked(run_dir):
+        fp = structures_inputs(built, names, regions)
+        kept = runcache.kept(run_dir, "drc", fp)
+        if kept is not None:
+            print(f"drc: {len(names)} structures: kept, their inputs are byte-identical", flush=True)
+            return _result_of(kept)
+        runcache.forget(run_dir, "drc")
+        mag = magic_drc(names, run_dir, child_dirs)
+        kl = klayout_drc(comb["gds"], comb["top"], run_dir / f"{comb['top']}.lyrdb", regions)
+        data = runcache.as_json({"magic": mag, "klayout": kl})
+        outputs = [run_dir / "drc_magic.log", kl["report"], kl["report"].with_suffix(".log")]
+        return _result_of(runcache.keep(run_dir, "drc", fp, data, outputs))
 
 
 def errors(result):
@@ -390,7 +437,7 @@ def main(argv=None):
     with progress.step("GDS of every cell and structure (magic)"):
         built = gds.build(a.cells, a.out)
     with progress.step(f"magic drc(full) and the KLayout deck on {len(built['structures'])} structures"):
-        result = check_structures(built, paths.run_dir("drc", "structures"))
+        result = check_structures(built)
     print(summary(result))
     n = errors(result)
     print(f"DRC errors: {n}")

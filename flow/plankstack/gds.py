@@ -11,12 +11,18 @@ Outputs, in build/gds/:
                            (library_structures(): from the cells found in cells/*/)
   pl_drc_all.mag/.gds      every structure side by side, so the KLayout deck runs once
 
-Every output is rebuilt on each call (one Magic session, about 1.5 s), so nothing here
-can be stale. GDS dates are zeroed after writing, so two builds are byte-identical.
+Every output is written by one Magic session (about 1.5 s) and kept while the bytes
+of its inputs stay the same (build_inputs; plankstack.runcache): `make gds` writes,
+plankstack.drc, plankstack.xor and the tests read; one changed byte of an input (a
+.mag, a cell summary, a script, this module, the kit's Magic set-up) writes again, so
+nothing here can be stale. GDS dates are zeroed after writing, so two builds are
+byte-identical.
 
     PYTHONPATH=flow python3 -m plankstack.gds            # build/cells -> build/gds
 """
 import argparse
+import copy
+import functools
 import os
 import shutil
 import struct
@@ -27,7 +33,7 @@ from pathlib import Path
 
 import yaml
 
-from . import kit, paths, tools
+from . import kit, paths, runcache, tools
 
 MAGIC_DIR = paths.ROOT / "flow" / "magic"
 LIBRARY_GDS = "plankstack_cells"
@@ -142,12 +148,18 @@ def library_structures(cells_dir=None):
 
 
 def rules():
-    with open(paths.RULES) as f:
-        return yaml.safe_load(f)
+    return copy.deepcopy(_rules_of(paths.RULES.read_bytes()))
+
+
+@functools.lru_cache(maxsize=4)
+def _rules_of(data):
+    # grid_um() is asked once per coordinate (hundreds of times a build): the table is
+    # parsed once per content
+    return yaml.safe_load(data)
 
 
 def grid_um():
-    return float(rules()["grid_um"])
+    return float(_rules_of(paths.RULES.read_bytes())["grid_um"])
 
 
 def to_grid(value_um, what):
@@ -306,11 +318,33 @@ def normalise_mag(path, generated):
     Path(path).write_text("\n".join(out) + "\n")
 
 
+def build_inputs(cells_dir, out_dir, needed, cells, library, placed, combined):
+    """The fingerprint (plankstack.runcache) of what build() reads and writes by: each
+    needed cell's .mag and cell summary, the plan (structures, placements, labels, the
+    combined top), the folder of the cells as Magic's saved tops name it (relative to
+    the output folder), the rule table, the Magic scripts, the kit's Magic set-up and
+    the modules."""
+    h = runcache.Inputs("gds")
+    h.modules(sys.modules[__name__], tools)
+    h.files("script", [MAGIC_DIR / "gds_write.tcl", MAGIC_DIR / "array_build.tcl"])
+    h.kit_magic()
+    h.file("rule table", paths.RULES)
+    h.text("cells folder", os.path.relpath(cells_dir, out_dir))
+    for c in needed:
+        h.file(f"{c} mag", cells_dir / c / f"{c}.mag")
+        h.file(f"{c} summary", tools.cell_summary_path(c, cells_dir))
+    plan = {n: ([(p.cell, p.x, p.y, p.flipped) for p in pl], labels) for n, (pl, labels) in placed.items()}
+    h.data("plan", [cells, library, plan, combined])
+    return h.hexdigest()
+
+
 def build(cells_dir=None, out_dir=None, structures=None, cells=None, library=LIBRARY_GDS,
-          combined_top=COMBINED_TOP):
+          combined_top=COMBINED_TOP, force=False):
     """Write every cell's GDS, the library GDS and the structures. Returns a dict:
     {'out_dir', 'cells': {cell: gds}, 'library': gds|None, 'structures': {name: {'mag','gds',
-    'bbox_um', 'cells'}}, 'combined': {'top', 'gds', 'offsets_um': {name: (x, y)}}|None}."""
+    'bbox_um', 'cells'}}, 'combined': {'top', 'gds', 'offsets_um': {name: (x, y)}}|None,
+    'inputs': the fingerprint}. The outputs of an earlier call with byte-identical
+    inputs (build_inputs) are kept, Magic not run again, unless force."""
     kit.check()
     cells_dir = Path(cells_dir or default_cells_dir()).resolve()
     out_dir = Path(out_dir or default_out_dir()).resolve()
@@ -349,15 +383,33 @@ def build(cells_dir=None, out_dir=None, structures=None, cells=None, library=LIB
             x += round(result_st[name]["bbox_um"][2] / grid_um()) + gap
         combined = (combined_top, spots)
 
-    # Magic writes into a fresh sibling folder (same depth, so the relative child paths in
-    # the saved tops are the same), and each output then replaces the old one atomically:
-    # a stale top is never loaded instead of recreated, and a reader of out_dir (another
-    # flow, another worker) never sees a half-written file.
     names = [f"{c}.gds" for c in cells]
     names += [f"{n}.{e}" for n in list(structures) + ([combined_top] if combined else [])
               for e in ("mag", "gds")]
     if library:
         names.append(f"{library}.gds")
+    with tools.locked(out_dir):
+        fp = build_inputs(cells_dir, out_dir, needed, cells, library, placed, combined)
+        if force or runcache.kept(out_dir, "gds", fp) is None:
+            runcache.forget(out_dir, "gds")
+            _write(cells_dir, out_dir, needed, cells, library, structures, placed, combined, names, widths, height)
+            runcache.keep(out_dir, "gds", fp, names, names)
+
+    res = {"out_dir": out_dir, "cells": {c: out_dir / f"{c}.gds" for c in cells},
+           "library": out_dir / f"{library}.gds" if library else None,
+           "structures": result_st, "combined": None, "height_um": height * grid_um(), "inputs": fp}
+    if combined:
+        res["combined"] = {"top": combined_top, "gds": out_dir / f"{combined_top}.gds",
+                           "offsets_um": {n: (x * grid_um(), y * grid_um()) for n, x, y in combined[1]}}
+    return res
+
+
+def _write(cells_dir, out_dir, needed, cells, library, structures, placed, combined, names, widths, height):
+    """One Magic session writes every output of build() (named names) into out_dir."""
+    # Magic writes into a fresh sibling folder (same depth, so the relative child paths in
+    # the saved tops are the same), and each output then replaces the old one atomically:
+    # a stale top is never loaded instead of recreated, and a reader of out_dir (another
+    # flow, another worker) never sees a half-written file.
     work = Path(tempfile.mkdtemp(prefix=f".{out_dir.name}.", dir=out_dir.parent))
     try:
         cell_dirs = [os.path.relpath(cells_dir / c, work) for c in needed]
@@ -386,14 +438,6 @@ def build(cells_dir=None, out_dir=None, structures=None, cells=None, library=LIB
             os.replace(work / n, out_dir / n)
     finally:
         shutil.rmtree(work, ignore_errors=True)
-
-    res = {"out_dir": out_dir, "cells": {c: out_dir / f"{c}.gds" for c in cells},
-           "library": out_dir / f"{library}.gds" if library else None,
-           "structures": result_st, "combined": None, "height_um": height * grid_um()}
-    if combined:
-        res["combined"] = {"top": combined_top, "gds": out_dir / f"{combined_top}.gds",
-                           "offsets_um": {n: (x * grid_um(), y * grid_um()) for n, x, y in combined[1]}}
-    return res
 
 
 def verify(out_dir, cells, library, structures, combined, widths, height):

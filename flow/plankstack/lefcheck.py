@@ -28,7 +28,7 @@ from pathlib import Path
 
 import yaml
 
-from . import kit, paths, tools
+from . import kit, paths, runcache, tools
 
 # GDS (layer, datatype) of the sky130 drawing and label layers used here.
 GDS = {
@@ -336,11 +336,34 @@ def _lef_checks(cell, lef, nets):
             "obs_covers": check_obs_covers(macro, nets)}
 
 
+def check_inputs(cell, lef, mag, committed):
+    """The fingerprint (plankstack.runcache) of what check() reads: the cell's name, its
+    regenerated and committed LEF (or that the latter is missing), its .mag, the rule
+    table, the kit's Magic set-up (Magic writes the GDS), and the modules."""
+    from . import gds
+    h = runcache.Inputs("lefcheck")
+    h.modules(sys.modules[__name__], gds, tools)
+    h.kit_magic()
+    h.file("rule table", paths.RULES)
+    h.text("cell", cell)
+    h.file("lef", lef)
+    h.file("mag", mag)
+    if committed.is_file():
+        h.file("committed lef", committed)
+    else:
+        h.text("committed lef", "missing")
+    return h.hexdigest()
+
+
 def check(cell, lef=None, mag=None, committed=None, folder=None):
     """(i), and (ii)-(iv) on the regenerated LEF and on the committed one. lef: the
     regenerated LEF (default build/cells/<cell>/<cell>.lef, which must be fresh);
-    committed: default cells/<cell>/<cell>.lef."""
+    committed: default cells/<cell>/<cell>.lef. The check of the library's own files
+    (lef, mag and committed not given: `make lefcheck`'s) is kept while they and the
+    other inputs are byte-identical (check_inputs; plankstack.runcache), so the tests
+    read it; a check of other files (a damaged copy) runs every time."""
     kit.check()
+    own = lef is None and mag is None and committed is None
     if lef is None or mag is None:
         tools.require_fresh_cell(cell)
     lef = Path(lef) if lef else paths.BUILD / "cells" / cell / f"{cell}.lef"
@@ -348,6 +371,19 @@ def check(cell, lef=None, mag=None, committed=None, folder=None):
     committed = Path(committed) if committed else paths.CELLS / cell / f"{cell}.lef"
     folder = Path(folder) if folder else paths.run_dir("lefcheck", cell)
     folder.mkdir(parents=True, exist_ok=True)
+    if not own:
+        return LefReport(cell, _check(cell, lef, mag, committed, folder))
+    with tools.locked(folder):
+        fp = check_inputs(cell, lef, mag, committed)
+        kept = runcache.kept(folder, "lefcheck", fp)
+        if kept is None:
+            runcache.forget(folder, "lefcheck")
+            kept = runcache.keep(folder, "lefcheck", fp, _check(cell, lef, mag, committed, folder),
+                                 [folder / f"{cell}.gds"])
+        return LefReport(cell, kept)
+
+
+def _check(cell, lef, mag, committed, folder):
     failures = {"identical": check_identical(committed, lef)}
     nets = LayoutNets(write_gds(mag, cell, folder), mag.read_text())
     failures.update(_lef_checks(cell, lef, nets))
@@ -355,7 +391,7 @@ def check(cell, lef=None, mag=None, committed=None, folder=None):
         failures.update({f"committed_{k}": v for k, v in _lef_checks(cell, committed, nets).items()})
     else:
         failures.update({f"committed_{k}": [f"committed LEF {committed} missing"] for k in LEF_CHECKS})
-    return LefReport(cell, failures)
+    return failures
 
 
 def main(argv=None):

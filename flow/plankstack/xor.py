@@ -14,7 +14,7 @@ two files' units differ.
 import sys
 from pathlib import Path
 
-from . import gds, kit, tools
+from . import gds, kit, paths, runcache, tools
 
 LAYERS = {"diff": (65, 20), "poly": (66, 20), "met1": (68, 20)}
 KIT_LIBRARY = "sky130_fd_sc_hd"
@@ -105,6 +105,32 @@ def compare_gds(path, cells=None, library=None):
     return {n: library.matches(cell_layers(ly, n, library.dbu)) for n in names}
 
 
+def library_matches(built=None, folder=None):
+    """compare_gds() of the library GDS of a gds.build() result (default gds.build()'s,
+    kept) against the whole kit library, in folder (default build/xor):
+    {'kit_gds': its name, 'kit_cells': the number of kit cells compared with,
+    'matches': {cell: matches}}. Kept while the bytes of both GDS files and of this
+    module are the same (plankstack.runcache): `make xor` compares, the tests read."""
+    kit.check()
+    built = built or gds.build()
+    folder = Path(folder or paths.run_dir("xor")).resolve()
+    with tools.locked(folder):
+        h = runcache.Inputs("xor")
+        h.modules(sys.modules[__name__])
+        h.file("library gds", built["library"])
+        h.file("kit gds", kit_gds())
+        fp = h.hexdigest()
+        kept = runcache.kept(folder, "xor", fp)
+        if kept is not None:
+            print("xor: kept, its inputs are byte-identical", flush=True)
+            return kept
+        runcache.forget(folder, "xor")
+        lib = KitLibrary()
+        res = {"kit_gds": lib.path.name, "kit_cells": len(lib.cells),
+               "matches": compare_gds(built["library"], library=lib)}
+        return runcache.keep(folder, "xor", fp, runcache.as_json(res), [])
+
+
 def any_equal(result):
     return {c: m for c, m in result.items() if m["in_place"] or m["aligned"]}
 
@@ -116,13 +142,12 @@ def main(argv=None):
     with progress.step("GDS of every cell (magic)"):
         built = gds.build(a.cells, a.out)
     with progress.step(f"XOR of {len(built['cells'])} cells against the kit's hd library"):
-        lib = KitLibrary()
-        result = compare_gds(built["library"], library=lib)
-    print(f"xor of {', '.join(LAYERS)} against {len(lib.cells)} cells of {lib.path.name}")
-    for c, m in result.items():
+        res = library_matches(built)
+    print(f"xor of {', '.join(LAYERS)} against {res['kit_cells']} cells of {res['kit_gds']}")
+    for c, m in res["matches"].items():
         eq = sorted(set(m["in_place"]) | set(m["aligned"]))
         print(f"  {c:14s} {'EQUAL to ' + ', '.join(eq) if eq else 'equals no kit cell'}")
-    bad = any_equal(result)
+    bad = any_equal(res["matches"])
     return 1 if bad else 0
 
 
