@@ -12,6 +12,7 @@ import pytest
 
 import conftest
 from conftest import ROOT
+from sidebyside import side_by_side
 from plankstack import tools
 
 
@@ -22,13 +23,28 @@ def collected(*args):
     return {ln.strip() for ln in r.stdout.splitlines() if "::" in ln}
 
 
+EVERY = "every"        # the collection without --ci-stage
+
+
 @pytest.fixture(scope="module")
-def stages():
-    return {s: collected("--ci-stage", s) for s in conftest.CI_STAGES}
+def collections(request, tmp_path_factory):
+    """The four collections (every test; each stage's), made side by side
+    (tests/sidebyside.py): results() gives {EVERY or stage: [test ids]}."""
+    pool = side_by_side(request, tmp_path_factory, "test_ci_order",
+                        lambda s: sorted(collected() if s == EVERY else collected("--ci-stage", s)),
+                        [EVERY, *conftest.CI_STAGES])
+    yield pool
+    pool.close()
 
 
-def test_stages_partition_the_tests(stages):
-    every = collected()
+def _sets(collections, names):
+    return {k: set(v) for k, v in collections.results(names).items()}
+
+
+def test_stages_partition_the_tests(collections):
+    got = _sets(collections, [EVERY, *conftest.CI_STAGES])
+    every = got.pop(EVERY)
+    stages = got
     union = set().union(*stages.values())
     assert union == every, sorted(every ^ union)[:10]
     names = list(stages)
@@ -37,7 +53,8 @@ def test_stages_partition_the_tests(stages):
             assert not stages[a] & stages[b], (a, b, sorted(stages[a] & stages[b])[:5])
 
 
-def test_each_stage_holds_its_cells(stages):
+def test_each_stage_holds_its_cells(collections):
+    stages = _sets(collections, conftest.CI_STAGES)
     central = conftest.central_cells()
     for cell in tools.cells():
         want = conftest.ci_stage("any", cell, central)

@@ -9,6 +9,7 @@ import re
 import pytest
 
 from plankstack import extract, kit, signoff, tools
+from sidebyside import selected_params, side_by_side
 
 CELL = "pl_inv_4"
 
@@ -47,26 +48,65 @@ def _printed(log):
     return re.findall(r"^(\S+)\s*=\s*(\S+)", log, re.M)
 
 
+def _left_out_deck(lib):
+    return "\n".join(["* a device the model library leaves out", lib, "v1 a 0 1",
+                      "x1 a 0 0 sky130_fd_pr__res_high_po w=0.35 l=2", ".control", "op",
+                      "print i(v1)", ".endc", ".end", ""])
+
+
+@pytest.fixture(scope="module")
+def logs(request, tmp_path_factory):
+    """{(case, library): ngspice's log}, every session the selected tests compare made
+    side by side (tests/sidebyside.py; ngspice's slots bound them machine-wide), each
+    in a folder of its own: case a corner key (the cell's deck) or 'left_out' (a
+    device the model library leaves out); library 'ours' (tools.lib_line) or 'whole'
+    (the kit's combined library)."""
+    wanted = set()
+    for name, params in selected_params(request):
+        if name == "test_same_figures_as_the_kits_whole_library":
+            wanted.add(params["key"])
+    if any(item.module is request.module and item.originalname == "test_a_device_left_out_fails_loudly"
+           for item in request.session.items):
+        wanted.add("left_out")
+    netlist = None
+    if wanted - {"left_out"}:
+        request.getfixturevalue("cells_built")
+        netlist = extract.extract(CELL).pex
+    base = tmp_path_factory.mktemp("models")
+
+    def run(case):
+        key, which = case
+        if key == "left_out":
+            lib = tools.lib_line("tt") if which == "ours" else f'.lib "{kit.spice_lib()}" tt'
+            deck = _left_out_deck(lib)
+        else:
+            corner = _corners()[key]
+            lib = (tools.lib_line(corner["process"]) if which == "ours"
+                   else f'.lib "{kit.spice_lib()}" {corner["process"]}')
+            deck = _deck(lib, corner, netlist)
+        return tools.ngspice(deck, base / key / which, "deck")
+
+    pool = side_by_side(request, tmp_path_factory, "test_models", run,
+                        [(k, w) for k in sorted(wanted) for w in ("ours", "whole")])
+    yield pool
+    pool.close()
+
+
 @pytest.mark.parametrize("key", list(_corners()))
-def test_same_figures_as_the_kits_whole_library(cells_built, key, tmp_path):
-    corner = _corners()[key]
+def test_same_figures_as_the_kits_whole_library(cells_built, key, logs):
     netlist = extract.extract(CELL).pex
     assert extract.parse_subckt(netlist.read_text(), CELL).pins == ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
-    ours = tools.ngspice(_deck(tools.lib_line(corner["process"]), corner, netlist), tmp_path / "ours", "deck")
-    whole = tools.ngspice(_deck(f'.lib "{kit.spice_lib()}" {corner["process"]}', corner, netlist),
-                          tmp_path / "whole", "deck")
+    got = logs.results([(key, "ours"), (key, "whole")])
+    ours, whole = got[(key, "ours")], got[(key, "whole")]
     got, ref = _printed(ours), _printed(whole)
     assert len(ref) >= 4 and {k for k, _ in ref} >= {"tf", "tr"}, whole[-1500:]
     assert got == ref
 
 
-def test_a_device_left_out_fails_loudly(tmp_path):
+def test_a_device_left_out_fails_loudly(logs):
     """A resistor of the kit's (models_resistors.spice, not in the library): the deck
     fails to load with it, and loads with the kit's whole library."""
-    deck = lambda lib: "\n".join(["* a device the model library leaves out", lib, "v1 a 0 1",  # noqa: E731
-                                  "x1 a 0 0 sky130_fd_pr__res_high_po w=0.35 l=2", ".control", "op",
-                                  "print i(v1)", ".endc", ".end", ""])
-    bad = tools.ngspice(deck(tools.lib_line("tt")), tmp_path / "ours", "deck")
-    good = tools.ngspice(deck(f'.lib "{kit.spice_lib()}" tt'), tmp_path / "whole", "deck")
+    got = logs.results([("left_out", "ours"), ("left_out", "whole")])
+    bad, good = got[("left_out", "ours")], got[("left_out", "whole")]
     assert re.search(r"^i\(v1\)\s*=", good, re.M), good[-1500:]
     assert not re.search(r"^i\(v1\)\s*=", bad, re.M) and re.search(r"unknown subckt|error", bad, re.I), bad[-1500:]

@@ -6,6 +6,7 @@ every view and check the scope asks of a cell. Damaged copies of the two lists (
 dropped, a key in both, a test that does not exist, a cell's check left out) fail."""
 import ast
 import copy
+import functools
 import re
 from pathlib import Path
 
@@ -38,8 +39,16 @@ def unmet_keys(text):
 
 def functions_of(path):
     """Names of the test functions of a test file (module level)."""
-    tree = ast.parse(Path(path).read_text())
-    return {n.name for n in tree.body if isinstance(n, ast.FunctionDef) and n.name.startswith("test_")}
+    return _test_functions(Path(path).read_text())
+
+
+@functools.lru_cache(maxsize=None)
+def _test_functions(text):
+    # problems() asks once per mapped test, a few hundred times a call, mostly of the
+    # same few files: each text is parsed once (keyed on the text, so a changed file
+    # is parsed again)
+    tree = ast.parse(text)
+    return frozenset(n.name for n in tree.body if isinstance(n, ast.FunctionDef) and n.name.startswith("test_"))
 
 
 def problems(scope, status, unmet_text, root=ROOT):
