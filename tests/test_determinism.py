@@ -16,6 +16,10 @@ when nothing changed, and two builds can be compared file by file.
     one written by Magic (never canonicalised), each also shuffled with a fixed seed
     (card order, node order within R/C cards, Magic's node numbers, card names), every
     shuffle giving the same bytes.
+  - A flow's result is kept while the bytes of its inputs stay the same
+    (plankstack.runcache: block, sta, gds, drc, xor, lefcheck), and computed again on
+    one changed byte of an input, on an output changed since, or in another folder:
+    shown on plankstack.gds, whose outputs are the GDS it writes.
   - Two GDS writes of a cell by plankstack.lefcheck.write_gds, and by
     plankstack.block.cell_gds, are byte-identical, with the zero date in every
     BGNLIB and BGNSTR.
@@ -356,6 +360,54 @@ def test_block_cell_gds_is_byte_identical_and_dateless(cells_built):
         one, two = runs[0][cell].gds, runs[1][cell].gds
         assert one.read_bytes() == two.read_bytes(), cell
         assert_dateless(one)
+
+
+def test_gds_is_kept_only_while_its_inputs_are_byte_identical(cells_built):
+    """plankstack.runcache on gds.build (copies of a tap and a core cell, one row): a
+    second call with byte-identical inputs keeps the outputs (Magic does not run);
+    a newer input with the same bytes keeps them too; an output changed since, one
+    byte more in a cell's .mag, the outputs moved to another folder, or force runs
+    Magic again."""
+    tap, cell = tools.cells("welltap")[0], tools.core_cells()[0]
+    cells = work("gdskept/cells")
+    for c in (tap, cell):
+        (cells / c).mkdir()
+        for ext in (".mag", ".cell.yaml"):
+            shutil.copy(cells_built / c / f"{c}{ext}", cells / c / f"{c}{ext}")
+    out = work("gdskept/out")
+    rows = {f"row_{cell}": [[tap, cell, tap]]}
+
+    def build(folder=out, **kw):
+        return gds.build(cells, folder, structures=rows, cells=[cell], library=None, combined_top=None, **kw)
+
+    def magic_ran(folder=out):
+        # each Magic session's log replaces the last one (os.replace): a new inode
+        log = (folder / "magic_gds.log").stat()
+        return (log.st_ino, log.st_mtime_ns)
+    first = build()
+    ran = magic_ran()
+    assert build()["inputs"] == first["inputs"] and magic_ran() == ran, "Magic ran on byte-identical inputs"
+    mag = cells / cell / f"{cell}.mag"
+    later = mag.stat().st_mtime_ns + 10**9
+    os.utime(mag, ns=(later, later))
+    assert build()["inputs"] == first["inputs"] and magic_ran() == ran, "a newer file of the same bytes ran Magic"
+    row_gds = out / f"row_{cell}.gds"
+    good = row_gds.read_bytes()
+    row_gds.write_bytes(good + b"\0")                 # an output changed since
+    build()
+    assert magic_ran() != ran and row_gds.read_bytes() == good
+    ran = magic_ran()
+    mag.write_text(mag.read_text() + "\n")            # one byte more
+    changed = build()
+    assert changed["inputs"] != first["inputs"] and magic_ran() != ran
+    ran = magic_ran()
+    build(force=True)
+    assert magic_ran() != ran, "force did not run Magic"
+    moved = work("gdskept/moved")
+    shutil.copytree(out, moved, dirs_exist_ok=True)    # the record names its own folder
+    ran = magic_ran(moved)
+    build(moved)
+    assert magic_ran(moved) != ran, "outputs copied into another folder were taken as its own"
 
 
 # ------------------------------------------------------------------ stamps and paths
