@@ -12,7 +12,8 @@
   (iv)  OBS covers the rest of li1 and met1: every li1/met1 layout shape not
         inside a pin rect of its own net is inside an OBS rect of that layer.
 
-Layout geometry: Magic writes the cell's GDS (build/lefcheck/<cell>/<cell>.gds);
+Layout geometry: Magic writes the cell's GDS (kept by the .mag's bytes in
+build/lefcheck/gds/<fingerprint>/<cell>.gds, layout_gds);
 KLayout's LayoutToNetlist joins li1/met1/poly/diffusion/contacts/nwell into nets
 (source and drain split at the gate), and each pin name is tied to the net under
 its Magic label (GDS label layers li1 67/5, met1 68/5, nwell 64/5). Magic writes
@@ -21,6 +22,7 @@ no drawn pwell to GDS, so pwell shapes and the pwell label are read from the .ma
 Run: PYTHONPATH=flow python3 -m plankstack.lefcheck [cell ...]; exit 1 on a failure.
 """
 import difflib
+import functools
 import re
 import sys
 from dataclasses import dataclass, field
@@ -379,13 +381,51 @@ def check(cell, lef=None, mag=None, committed=None, folder=None):
         if kept is None:
             runcache.forget(folder, "lefcheck")
             kept = runcache.keep(folder, "lefcheck", fp, _check(cell, lef, mag, committed, folder),
-                                 [folder / f"{cell}.gds"])
+                                 [layout_gds(mag, cell, folder)])
         return LefReport(cell, kept)
+
+
+def layout_gds(mag, cell, folder):
+    """The cell's GDS, written by Magic from mag (write_gds). A flat .mag's GDS is kept
+    in build/lefcheck/gds/<fingerprint>/ by the bytes of the .mag and of what writes it
+    (plankstack.runcache): every check of one layout, the library's (`make lefcheck`)
+    and those of damaged LEF copies against it, reads the one GDS (two writes of a .mag
+    are byte-identical: tests/test_determinism.py). A .mag that places other cells is
+    written into folder every time (the children's .mag would be inputs too)."""
+    from . import gds
+    text = Path(mag).read_bytes()
+    if re.search(rb"^use ", text, re.M):
+        return write_gds(mag, cell, folder)
+    h = runcache.Inputs("lefcheck gds")
+    h.modules(sys.modules[__name__], gds, tools)
+    h.kit_magic()
+    h.text("cell", cell)
+    h.add("mag", text)
+    fp = h.hexdigest()
+    store = paths.run_dir("lefcheck", f"gds/{fp[:20]}")
+    with tools.locked(store):
+        if runcache.kept(store, "gds", fp) is None:
+            runcache.forget(store, "gds")
+            write_gds(mag, cell, store)
+            runcache.keep(store, "gds", fp, cell, [store / f"{cell}.gds"])
+    return store / f"{cell}.gds"
+
+
+@functools.lru_cache(maxsize=16)
+def _layout_nets(gds_sha256, gds, mag_text):
+    # the nets of one layout, read once a process (keyed on the GDS's bytes)
+    return LayoutNets(gds, mag_text)
+
+
+def layout_nets(mag, cell, folder):
+    """(GDS, LayoutNets) of the layout of mag (layout_gds)."""
+    gds = layout_gds(mag, cell, folder)
+    return gds, _layout_nets(runcache.file_sha256(gds), gds, Path(mag).read_text())
 
 
 def _check(cell, lef, mag, committed, folder):
     failures = {"identical": check_identical(committed, lef)}
-    nets = LayoutNets(write_gds(mag, cell, folder), mag.read_text())
+    _, nets = layout_nets(mag, cell, folder)
     failures.update(_lef_checks(cell, lef, nets))
     if committed.is_file():
         failures.update({f"committed_{k}": v for k, v in _lef_checks(cell, committed, nets).items()})
