@@ -389,10 +389,15 @@ def spacing_damage(cell="pl_inv_4", layer="li1", tap="pl_tap_1", cells_dir=None,
     if run_dir.exists():
         shutil.rmtree(run_dir)
     run_dir.mkdir(parents=True)
-    # the cell's own GDS, fresh from its .mag
-    orig = gds.build(cells_dir, run_dir / "orig", structures={}, cells=[cell], library=None, combined_top=None)
+    # the cell's own GDS from its .mag: the library's is `make gds`'s (kept while its
+    # inputs are byte-identical, plankstack.runcache), another folder's written here
+    if gds.is_library_dir(cells_dir):
+        orig = gds.build()["cells"][cell]
+    else:
+        orig = gds.build(cells_dir, run_dir / "orig", structures={}, cells=[cell], library=None,
+                         combined_top=None)["cells"][cell]
     info = gds.cell_info(cell, cells_dir)
-    cut = find_spacing_cut(orig["cells"][cell], cell, layer, float(info["width_um"]), float(info["height_um"]))
+    cut = find_spacing_cut(orig, cell, layer, float(info["width_um"]), float(info["height_um"]))
 
     copies = run_dir / "cells"
     tap_dir = copies / tap
