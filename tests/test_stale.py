@@ -15,10 +15,12 @@ in the real one.
 """
 import os
 import time
+from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
 from conftest import NEW_CELL
+from plankstack.tools import jobs
 
 # The entry points that use a cell's views (plankstack.kit, .signoff and .kitrules read
 # none). Each runs with no arguments: every cell.
@@ -45,13 +47,13 @@ def fresh_after(scratch_tree):
 
 
 def _tools_not_refusing(scratch):
-    """Every tool of TOOLS that does not refuse, with the end of what it said."""
-    out = []
-    for tool in TOOLS:
-        res = scratch.run(["python3", "-m", f"plankstack.{tool}"])
-        if not _refuses(res):
-            out.append(f"{tool}: rc {res.returncode}: {(res.stdout + res.stderr)[-300:]}")
-    return out
+    """Every tool of TOOLS that does not refuse, with the end of what it said. The
+    tools run side by side, plankstack.tools.jobs() at a time: one that refuses stops
+    before it writes anything but the folders it runs in."""
+    with ThreadPoolExecutor(max_workers=jobs()) as pool:
+        runs = list(pool.map(lambda tool: scratch.run(["python3", "-m", f"plankstack.{tool}"]), TOOLS))
+    return [f"{tool}: rc {res.returncode}: {(res.stdout + res.stderr)[-300:]}"
+            for tool, res in zip(TOOLS, runs) if not _refuses(res)]
 
 
 def _newer_than_views(scratch, rel):
