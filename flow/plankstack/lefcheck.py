@@ -363,7 +363,8 @@ def check(cell, lef=None, mag=None, committed=None, folder=None):
     committed: default cells/<cell>/<cell>.lef. The check of the library's own files
     (lef, mag and committed not given: `make lefcheck`'s) is kept while they and the
     other inputs are byte-identical (check_inputs; plankstack.runcache), so the tests
-    read it; a check of other files (a damaged copy) runs every time."""
+    read it; the checks of other files (a damaged copy) run every time, on the GDS of
+    their .mag (layout_gds)."""
     kit.check()
     own = lef is None and mag is None and committed is None
     if lef is None or mag is None:

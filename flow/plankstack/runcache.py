@@ -8,7 +8,7 @@ gds, drc, xor, lefcheck) keeps, beside its outputs, a record <name>.inputs.json:
     it calls, the kit files its tools read) and of the settings it passes, each
     under a label that names no machine path; never a path's spelling or a time;
   - the sha256 of every output it left, so that an output changed or removed since
-    (by hand, by a stopped run) is never read as the result;
+    (an edit, a stopped run) is never read as the result;
   - the result itself (JSON), and the run folder it was computed in (the result
     names files there by absolute path).
 kept() returns the result only when all of that holds; otherwise the caller computes
