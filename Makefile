@@ -38,8 +38,12 @@ CI_STAGES := central sequential more
 all: cells
 	@$(MAKE) -s --no-print-directory -j$(JOBS) $(VIEWS) rtl hd-report
 
-deps:
+# What the project builds with, installed when missing (flow/install_deps.sh), once per
+# build folder: its stamp is newer than the script (.ci/run runs the script itself first).
+deps: $(BUILD)/.deps
+$(BUILD)/.deps: flow/install_deps.sh
 	@bash flow/install_deps.sh
+	@mkdir -p $(@D) && touch $@
 
 kit: deps
 	@$(KIT)
@@ -171,7 +175,7 @@ test: kit test-plgen cells
 	  PLANKSTACK_TIME_LOG=$(abspath $(CI_TIME))/runs.jsonl $(MAKE) -s --no-print-directory views-$$stage || exit 1; \
 	  t1=$$(date +%s.%N); echo "=== tests, stage $$stage ==="; \
 	  PLANKSTACK_TIME_LOG=$(abspath $(CI_TIME))/runs.jsonl PLANKSTACK_CI_STAGE=$$stage \
-	    $(PYTHON) -m pytest tests -v --tb=short -p no:cacheprovider -n $(JOBS) --ci-stage $$stage; rc=$$?; \
+	    $(PYTHON) -m pytest tests -v --tb=short -p no:cacheprovider -n $(JOBS) --dist loadgroup --ci-stage $$stage; rc=$$?; \
 	  echo "$$stage $$t0 $$t1 $$(date +%s.%N)" >> $(CI_TIME)/stages.tsv; \
 	  [ $$rc -eq 0 ] || exit 1; done
 

@@ -27,7 +27,8 @@ everything of the request not yet built.
 
 On a fresh machine of the `chip` kind (Magic, netgen, KLayout, ngspice, OpenROAD,
 OpenSTA, Yosys, Icarus and the sky130A kit under `$PDK_ROOT`), two commands do
-everything; both install what is missing first, idempotently (`flow/install_deps.sh`:
+everything; both install what is missing first, once per build folder (`flow/install_deps.sh`,
+its stamp `build/.deps`; `.ci/run` runs it itself first:
 Debian `cmake g++ make libboost-dev libboost-graph-dev libyaml-cpp-dev` after one
 `apt-get update`; pip `pytest pytest-xdist PyYAML klayout numpy`; it checks that `magic
 netgen klayout ngspice openroad sta iverilog vvp yosys cmake` are on PATH and stops if one
