@@ -83,9 +83,9 @@ library ("pl_inv_4__ff_n40C_1v95") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0084228042;
-            rise_capacitance : 0.0087840000;
-            fall_capacitance : 0.0080616084;
+            capacitance : 0.0084228718;
+            rise_capacitance : 0.0087824056;
+            fall_capacitance : 0.0080633380;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -93,7 +93,7 @@ library ("pl_inv_4__ff_n40C_1v95") {
         pin ("Y") {
             direction : "output";
             function : "(!A)";
-            max_capacitance : 0.5450540000;
+            max_capacitance : 0.5450570000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             timing () {
@@ -103,38 +103,38 @@ library ("pl_inv_4__ff_n40C_1v95") {
                 cell_rise ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0198804600, 0.0232587000, 0.0358107500, 0.0822729500, 0.2623226000",  \
-                        "0.0319864000, 0.0355520100, 0.0474841700, 0.0936592300, 0.2744580000",  \
-                        "0.0599033100, 0.0669605300, 0.0884083200, 0.1414099000, 0.3214761000",  \
-                        "0.1222528000, 0.1336404000, 0.1705989000, 0.2664748000, 0.4765082000",  \
-                        "0.2741675000, 0.2906990000, 0.3456839000, 0.4998855000, 0.8571728000");
+                    values ("0.0198759500, 0.0232578500, 0.0358115000, 0.0822782400, 0.2623310000",  \
+                        "0.0319886200, 0.0355536800, 0.0474840600, 0.0936645000, 0.2744864000",  \
+                        "0.0598972100, 0.0669559400, 0.0884087000, 0.1414097000, 0.3214943000",  \
+                        "0.1222357000, 0.1336220000, 0.1705878000, 0.2664750000, 0.4765096000",  \
+                        "0.2741603000, 0.2906917000, 0.3456713000, 0.4998799000, 0.8571759000");
                 }
                 cell_fall ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0110861100, 0.0123712100, 0.0168355500, 0.0329999900, 0.0962608600",  \
-                        "0.0148016700, 0.0171814500, 0.0243868900, 0.0424943100, 0.1058043000",  \
-                        "0.0116046800, 0.0162631500, 0.0306019200, 0.0659514300, 0.1422133000",  \
-                        "-0.0208874600, -0.0124180900, 0.0136714400, 0.0790446600, 0.2194010000",  \
-                        "-0.1429754000, -0.1287854000, -0.0842842700, 0.0281476100, 0.2733198000");
+                    values ("0.0110786700, 0.0123648800, 0.0168346800, 0.0330018400, 0.0962631500",  \
+                        "0.0147977600, 0.0171765500, 0.0243807600, 0.0424946000, 0.1058217000",  \
+                        "0.0115877600, 0.0162538900, 0.0306002100, 0.0659536900, 0.1422175000",  \
+                        "-0.0209248000, -0.0124562600, 0.0136535300, 0.0790444300, 0.2194049000",  \
+                        "-0.1429922000, -0.1288043000, -0.0843093000, 0.0281244500, 0.2733196000");
                 }
                 rise_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0121155500, 0.0161090600, 0.0322694000, 0.0969959800, 0.3556105000",  \
-                        "0.0157921100, 0.0187334500, 0.0326939200, 0.0969998300, 0.3556307000",  \
-                        "0.0323283600, 0.0374573100, 0.0532183100, 0.1034726000, 0.3556366000",  \
-                        "0.0618547600, 0.0708381100, 0.0997536400, 0.1703810000, 0.3746199000",  \
-                        "0.1275649000, 0.1391106000, 0.1808288000, 0.3025539000, 0.5651569000");
+                    values ("0.0121147400, 0.0161078600, 0.0322676900, 0.0969985400, 0.3556269000",  \
+                        "0.0157889400, 0.0187306400, 0.0326933700, 0.0969986400, 0.3556285000",  \
+                        "0.0323300600, 0.0374561700, 0.0532309600, 0.1034666000, 0.3556266000",  \
+                        "0.0618876100, 0.0708706400, 0.0997848600, 0.1703831000, 0.3745966000",  \
+                        "0.1275907000, 0.1391366000, 0.1808557000, 0.3025798000, 0.5651521000");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0043916360, 0.0056418050, 0.0107976900, 0.0317129800, 0.1153392000",  \
-                        "0.0093811790, 0.0108938500, 0.0158740300, 0.0330256000, 0.1153588000",  \
-                        "0.0218505500, 0.0248715400, 0.0340437000, 0.0571955600, 0.1229803000",  \
-                        "0.0496921000, 0.0549718000, 0.0714232400, 0.1130083000, 0.2041963000",  \
-                        "0.1155216000, 0.1236632000, 0.1502002000, 0.2193115000, 0.3745574000");
+                    values ("0.0043876410, 0.0056398680, 0.0107903100, 0.0317078400, 0.1153426000",  \
+                        "0.0093820080, 0.0108945700, 0.0158709300, 0.0329980100, 0.1153424000",  \
+                        "0.0218574100, 0.0248698400, 0.0340439400, 0.0571832300, 0.1229005000",  \
+                        "0.0497437800, 0.0550215200, 0.0714420900, 0.1130095000, 0.2041325000",  \
+                        "0.1155648000, 0.1237055000, 0.1502439000, 0.2193412000, 0.3745495000");
                 }
             }
             internal_power () {
@@ -142,20 +142,20 @@ library ("pl_inv_4__ff_n40C_1v95") {
                 rise_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0268651500, 0.0301941900, 0.0428533950, 0.0901650750, 0.2735850000",  \
-                        "0.0263080350, 0.0293190300, 0.0412955400, 0.0884149500, 0.2727270000",  \
-                        "0.0272725050, 0.0300448200, 0.0413548200, 0.0872570400, 0.2711221500",  \
-                        "0.0324187500, 0.0347998950, 0.0452013900, 0.0894310950, 0.2710149000",  \
-                        "0.0505422450, 0.0521572350, 0.0603618600, 0.1010501700, 0.2779744500");
+                    values ("0.0268538400, 0.0301863900, 0.0428637300, 0.0901785300, 0.2735967000",  \
+                        "0.0263228550, 0.0293289750, 0.0412967100, 0.0884247000, 0.2727640500",  \
+                        "0.0272717250, 0.0300514500, 0.0413671050, 0.0872607450, 0.2711475000",  \
+                        "0.0324197250, 0.0348067200, 0.0452015850, 0.0894338250, 0.2710207500",  \
+                        "0.0505457550, 0.0521615250, 0.0603681000, 0.1010488050, 0.2779744500");
                 }
                 fall_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("-0.0079133535, -0.0102941670, -0.0207795315, -0.0656967480, -0.2479518405",  \
-                        "-0.0093101970, -0.0118321710, -0.0222380340, -0.0664291875, -0.2481771630",  \
-                        "-0.0092174355, -0.0120876795, -0.0232864905, -0.0677801085, -0.2488101915",  \
-                        "-0.0044497245, -0.0078328380, -0.0204698520, -0.0672576645, -0.2493818340",  \
-                        "0.0137122245, 0.0096204030, -0.0053800110, -0.0575071770, -0.2454996375");
+                    values ("-0.0079040325, -0.0102892725, -0.0207784785, -0.0656942325, -0.2479541025",  \
+                        "-0.0093121665, -0.0118333020, -0.0222340170, -0.0664264185, -0.2481744330",  \
+                        "-0.0092272440, -0.0120964740, -0.0232896495, -0.0677808495, -0.2488136430",  \
+                        "-0.0044551260, -0.0078395460, -0.0204765210, -0.0672599460, -0.2493818730",  \
+                        "0.0137117370, 0.0096194865, -0.0053826825, -0.0575129490, -0.2455012170");
                 }
             }
         }

@@ -83,9 +83,9 @@ library ("pl_inv_4__ss_100C_1v60") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0077810852;
-            rise_capacitance : 0.0081531250;
-            fall_capacitance : 0.0074090455;
+            capacitance : 0.0077812415;
+            rise_capacitance : 0.0081520852;
+            fall_capacitance : 0.0074103977;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -103,38 +103,38 @@ library ("pl_inv_4__ss_100C_1v60") {
                 cell_rise ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0291854400, 0.0341830500, 0.0523476300, 0.1196752000, 0.3837671000",  \
-                        "0.0423052800, 0.0469775100, 0.0648563700, 0.1329030000, 0.3978167000",  \
-                        "0.0843682800, 0.0926820000, 0.1172597000, 0.1856085000, 0.4512336000",  \
-                        "0.1639496000, 0.1814327000, 0.2329824000, 0.3504126000, 0.6240500000",  \
-                        "0.3116616000, 0.3439546000, 0.4423535000, 0.6722222000, 1.1113820000");
+                    values ("0.0291831900, 0.0341755700, 0.0523486000, 0.1196829000, 0.3837766000",  \
+                        "0.0422998200, 0.0469728700, 0.0648595600, 0.1329103000, 0.3978580000",  \
+                        "0.0843533100, 0.0926758200, 0.1172598000, 0.1856115000, 0.4512629000",  \
+                        "0.1639264000, 0.1814098000, 0.2329737000, 0.3504112000, 0.6240572000",  \
+                        "0.3116439000, 0.3439384000, 0.4423311000, 0.6722027000, 1.1113810000");
                 }
                 cell_fall ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0175096400, 0.0197363600, 0.0277439500, 0.0576999500, 0.1758147000",  \
-                        "0.0277396000, 0.0306693600, 0.0394385600, 0.0697677000, 0.1880603000",  \
-                        "0.0453795800, 0.0516270000, 0.0703931000, 0.1148103000, 0.2341605000",  \
-                        "0.0606788900, 0.0737418100, 0.1124036000, 0.2019102000, 0.3802326000",  \
-                        "0.0386286400, 0.0641461700, 0.1401358000, 0.3143219000, 0.6503879000");
+                    values ("0.0174952900, 0.0197190500, 0.0277412700, 0.0577008200, 0.1758168000",  \
+                        "0.0277301300, 0.0306619400, 0.0394384300, 0.0697717500, 0.1880882000",  \
+                        "0.0453444000, 0.0516110300, 0.0703866500, 0.1148126000, 0.2341762000",  \
+                        "0.0606366400, 0.0736991100, 0.1123899000, 0.2019018000, 0.3802378000",  \
+                        "0.0385972000, 0.0641140200, 0.1401013000, 0.3143020000, 0.6503804000");
                 }
                 rise_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0192243100, 0.0250254000, 0.0483783500, 0.1418813000, 0.5157702000",  \
-                        "0.0194442500, 0.0250763300, 0.0483681800, 0.1418874000, 0.5157808000",  \
-                        "0.0391885000, 0.0443613100, 0.0604383000, 0.1421648000, 0.5157932000",  \
-                        "0.0860206900, 0.0960515500, 0.1252668000, 0.1962049000, 0.5169319000",  \
-                        "0.1739715000, 0.1945199000, 0.2539687000, 0.3830179000, 0.6549730000");
+                    values ("0.0192238300, 0.0250256100, 0.0483780700, 0.1418880000, 0.5157899000",  \
+                        "0.0194443500, 0.0250763500, 0.0483679300, 0.1418876000, 0.5157901000",  \
+                        "0.0391988100, 0.0443876300, 0.0604397000, 0.1421630000, 0.5157886000",  \
+                        "0.0860616700, 0.0960975400, 0.1253169000, 0.1962120000, 0.5169276000",  \
+                        "0.1739997000, 0.1945531000, 0.2540104000, 0.3830604000, 0.6549960000");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0082423240, 0.0107056100, 0.0206220900, 0.0601586800, 0.2179660000",  \
-                        "0.0118205000, 0.0135578500, 0.0215953100, 0.0601610900, 0.2179854000",  \
-                        "0.0278795200, 0.0314536000, 0.0424852100, 0.0724964200, 0.2179913000",  \
-                        "0.0654193600, 0.0724878200, 0.0931426300, 0.1427568000, 0.2612369000",  \
-                        "0.1446811000, 0.1589535000, 0.1994387000, 0.2887380000, 0.4732671000");
+                    values ("0.0082403670, 0.0107044100, 0.0206183700, 0.0601587300, 0.2179756000",  \
+                        "0.0118256600, 0.0135627300, 0.0215944200, 0.0601533900, 0.2179756000",  \
+                        "0.0279054600, 0.0314646500, 0.0424894700, 0.0724874600, 0.2179748000",  \
+                        "0.0654674200, 0.0725374300, 0.0931637000, 0.1427624000, 0.2612006000",  \
+                        "0.1447257000, 0.1589977000, 0.1994874000, 0.2887667000, 0.4732786000");
                 }
             }
             internal_power () {
@@ -142,20 +142,20 @@ library ("pl_inv_4__ss_100C_1v60") {
                 rise_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0192420800, 0.0215272000, 0.0299305600, 0.0612697600, 0.1843968000",  \
-                        "0.0184588800, 0.0205846400, 0.0288692800, 0.0605992000, 0.1841520000",  \
-                        "0.0182257600, 0.0202009600, 0.0281273600, 0.0595424000, 0.1835056000",  \
-                        "0.0188224000, 0.0207033600, 0.0283163200, 0.0591240000, 0.1826272000",  \
-                        "0.0215444800, 0.0232646400, 0.0304572800, 0.0604284800, 0.1827392000");
+                    values ("0.0192502400, 0.0215324800, 0.0299361600, 0.0612766400, 0.1844032000",  \
+                        "0.0184688000, 0.0205952000, 0.0288740800, 0.0606054400, 0.1841744000",  \
+                        "0.0182236800, 0.0202110400, 0.0281353600, 0.0595444800, 0.1835216000",  \
+                        "0.0188262400, 0.0207080000, 0.0283267200, 0.0591292800, 0.1826320000",  \
+                        "0.0215464000, 0.0232668800, 0.0304609600, 0.0604297600, 0.1827408000");
                 }
                 fall_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("-0.0042093280, -0.0058397120, -0.0130335840, -0.0434411360, -0.1662136640",  \
-                        "-0.0052997920, -0.0069198880, -0.0138504640, -0.0437750080, -0.1663103040",  \
-                        "-0.0060049440, -0.0077908320, -0.0149897760, -0.0446326880, -0.1666285280",  \
-                        "-0.0056324960, -0.0075716160, -0.0152199040, -0.0454964640, -0.1672937440",  \
-                        "-0.0029569760, -0.0050875680, -0.0132922720, -0.0446987040, -0.1676191200");
+                    values ("-0.0042057440, -0.0058368800, -0.0130333440, -0.0434406880, -0.1662166560",  \
+                        "-0.0052945280, -0.0069163200, -0.0138509280, -0.0437745280, -0.1663094720",  \
+                        "-0.0060111520, -0.0077955360, -0.0149875680, -0.0446321440, -0.1666289280",  \
+                        "-0.0056360960, -0.0075757280, -0.0152229760, -0.0454950240, -0.1672937440",  \
+                        "-0.0029583040, -0.0050890880, -0.0132945120, -0.0447012000, -0.1676184640");
                 }
             }
         }

@@ -83,9 +83,9 @@ library ("pl_inv_4__tt_025C_1v80") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0081243207;
-            rise_capacitance : 0.0084699646;
-            fall_capacitance : 0.0077786768;
+            capacitance : 0.0081249091;
+            rise_capacitance : 0.0084695152;
+            fall_capacitance : 0.0077803030;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -93,7 +93,7 @@ library ("pl_inv_4__tt_025C_1v80") {
         pin ("Y") {
             direction : "output";
             function : "(!A)";
-            max_capacitance : 0.4928080000;
+            max_capacitance : 0.4928110000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             timing () {
@@ -103,38 +103,38 @@ library ("pl_inv_4__tt_025C_1v80") {
                 cell_rise ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0225529100, 0.0263499000, 0.0402860800, 0.0916503200, 0.2916885000",  \
-                        "0.0354772700, 0.0390305100, 0.0524149600, 0.1039553000, 0.3047875000",  \
-                        "0.0684164300, 0.0759369500, 0.0983422600, 0.1540946000, 0.3549069000",  \
-                        "0.1339430000, 0.1480970000, 0.1914941000, 0.2952455000, 0.5183221000",  \
-                        "0.2751723000, 0.2979172000, 0.3706477000, 0.5570918000, 0.9435907000");
+                    values ("0.0225422600, 0.0263410400, 0.0402876800, 0.0916559800, 0.2916990000",  \
+                        "0.0354790600, 0.0390329600, 0.0524161000, 0.1039612000, 0.3048231000",  \
+                        "0.0684058200, 0.0759299000, 0.0983434800, 0.1540949000, 0.3549283000",  \
+                        "0.1339223000, 0.1480754000, 0.1914835000, 0.2952460000, 0.5183265000",  \
+                        "0.2751597000, 0.2979031000, 0.3706308000, 0.5570784000, 0.9435924000");
                 }
                 cell_fall ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0134252100, 0.0150379300, 0.0207394100, 0.0417143700, 0.1240634000",  \
-                        "0.0201982200, 0.0228253200, 0.0307312700, 0.0524017900, 0.1348793000",  \
-                        "0.0256644100, 0.0310746900, 0.0474434100, 0.0868211600, 0.1758220000",  \
-                        "0.0123674400, 0.0229094600, 0.0548044500, 0.1313282000, 0.2883598000",  \
-                        "-0.0684472900, -0.0496721500, 0.0078998520, 0.1477857000, 0.4345197000");
+                    values ("0.0134150400, 0.0150268300, 0.0207375300, 0.0417174600, 0.1240669000",  \
+                        "0.0201898300, 0.0228215000, 0.0307316900, 0.0524053200, 0.1349025000",  \
+                        "0.0256384400, 0.0310607400, 0.0474379700, 0.0868221400, 0.1758344000",  \
+                        "0.0123259100, 0.0228681000, 0.0547880800, 0.1313249000, 0.2883680000",  \
+                        "-0.0684707500, -0.0496979000, 0.0078700620, 0.1477604000, 0.4345184000");
                 }
                 rise_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0141351600, 0.0185846400, 0.0365321600, 0.1083659000, 0.3954657000",  \
-                        "0.0163272500, 0.0199100300, 0.0366104300, 0.1083699000, 0.3954840000",  \
-                        "0.0348854600, 0.0397890900, 0.0552659300, 0.1120465000, 0.3954883000",  \
-                        "0.0711762000, 0.0809025300, 0.1096120000, 0.1775974000, 0.4065773000",  \
-                        "0.1391565000, 0.1553342000, 0.2072885000, 0.3329841000, 0.5866874000");
+                    values ("0.0141351800, 0.0185836600, 0.0365308500, 0.1083690000, 0.3954831000",  \
+                        "0.0163248400, 0.0199072200, 0.0366107400, 0.1083698000, 0.3954838000",  \
+                        "0.0348908800, 0.0397915000, 0.0552754300, 0.1120463000, 0.3954849000",  \
+                        "0.0712106100, 0.0809387900, 0.1096481000, 0.1776004000, 0.4065628000",  \
+                        "0.1391824000, 0.1553610000, 0.2073171000, 0.3330172000, 0.5866935000");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0056523390, 0.0073343620, 0.0141732900, 0.0416087700, 0.1510569000",  \
-                        "0.0103704100, 0.0120608000, 0.0174986000, 0.0417953400, 0.1510809000",  \
-                        "0.0245916700, 0.0278517000, 0.0377128200, 0.0630694100, 0.1533980000",  \
-                        "0.0556531600, 0.0620141100, 0.0809344800, 0.1259853000, 0.2251395000",  \
-                        "0.1221754000, 0.1335178000, 0.1678297000, 0.2491128000, 0.4169357000");
+                    values ("0.0056496740, 0.0073325120, 0.0141696200, 0.0416049500, 0.1510624000",  \
+                        "0.0103700400, 0.0120602000, 0.0174910500, 0.0417816600, 0.1510624000",  \
+                        "0.0246072700, 0.0278559200, 0.0377158500, 0.0630522100, 0.1533421000",  \
+                        "0.0557011500, 0.0620607100, 0.0809517000, 0.1259860000, 0.2250751000",  \
+                        "0.1222186000, 0.1335611000, 0.1678747000, 0.2491478000, 0.4169354000");
                 }
             }
             internal_power () {
@@ -142,20 +142,20 @@ library ("pl_inv_4__tt_025C_1v80") {
                 rise_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0235978200, 0.0264776400, 0.0372461400, 0.0772628400, 0.2333070000",  \
-                        "0.0228344400, 0.0254570400, 0.0358176600, 0.0760514400, 0.2327976000",  \
-                        "0.0230128200, 0.0254475000, 0.0352825200, 0.0747529200, 0.2316456000",  \
-                        "0.0250990200, 0.0273490200, 0.0366762600, 0.0751138200, 0.2307798000",  \
-                        "0.0330168600, 0.0348604200, 0.0431494200, 0.0798269400, 0.2329722000");
+                    values ("0.0235911600, 0.0264729600, 0.0372533400, 0.0772738200, 0.2333160000",  \
+                        "0.0228472200, 0.0254725200, 0.0358198200, 0.0760599000, 0.2328300000",  \
+                        "0.0230121000, 0.0254566800, 0.0352983600, 0.0747559800, 0.2316672000",  \
+                        "0.0251011800, 0.0273547800, 0.0366883200, 0.0751206600, 0.2307852000",  \
+                        "0.0330195600, 0.0348636600, 0.0431542800, 0.0798246000, 0.2329722000");
                 }
                 fall_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("-0.0061739280, -0.0082006380, -0.0171720540, -0.0555188400, -0.2108468340",  \
-                        "-0.0074934540, -0.0095970420, -0.0183845340, -0.0560781180, -0.2110128480",  \
-                        "-0.0079504740, -0.0102959640, -0.0196192440, -0.0572934240, -0.2115307440",  \
-                        "-0.0061782840, -0.0087943320, -0.0188786340, -0.0578198160, -0.2123475840",  \
-                        "0.0017207640, -0.0013245480, -0.0126834138, -0.0541325880, -0.2114247240");
+                    values ("-0.0061663140, -0.0081950220, -0.0171720720, -0.0555167880, -0.2108498220",  \
+                        "-0.0074939220, -0.0095939100, -0.0183847500, -0.0560766240, -0.2110124880",  \
+                        "-0.0079586280, -0.0103028760, -0.0196192980, -0.0572936940, -0.2115315360",  \
+                        "-0.0061833960, -0.0088003080, -0.0188836560, -0.0578204640, -0.2123476560",  \
+                        "0.0017193960, -0.0013262400, -0.0126863316, -0.0541371060, -0.2114261280");
                 }
             }
         }

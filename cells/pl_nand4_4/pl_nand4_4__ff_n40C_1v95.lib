@@ -139,36 +139,36 @@ library ("pl_nand4_4__ff_n40C_1v95") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0056331538;
-            rise_capacitance : 0.0059803543;
-            fall_capacitance : 0.0052859534;
+            capacitance : 0.0056332424;
+            rise_capacitance : 0.0059802797;
+            fall_capacitance : 0.0052862051;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("B") {
             direction : "input";
-            capacitance : 0.0051784974;
-            rise_capacitance : 0.0054426760;
-            fall_capacitance : 0.0049143189;
+            capacitance : 0.0051782862;
+            rise_capacitance : 0.0054425828;
+            fall_capacitance : 0.0049139897;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("C") {
             direction : "input";
-            capacitance : 0.0048036359;
-            rise_capacitance : 0.0050014406;
-            fall_capacitance : 0.0046058312;
+            capacitance : 0.0048033727;
+            rise_capacitance : 0.0050013823;
+            fall_capacitance : 0.0046053632;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("D") {
             direction : "input";
-            capacitance : 0.0045040555;
-            rise_capacitance : 0.0046502695;
-            fall_capacitance : 0.0043578415;
+            capacitance : 0.0045033333;
+            rise_capacitance : 0.0046492779;
+            fall_capacitance : 0.0043573888;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -176,7 +176,7 @@ library ("pl_nand4_4__ff_n40C_1v95") {
         pin ("Y") {
             direction : "output";
             function : "(!(A&B&C&D))";
-            max_capacitance : 0.2135250000;
+            max_capacitance : 0.2135290000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             timing () {
@@ -187,38 +187,38 @@ library ("pl_nand4_4__ff_n40C_1v95") {
                 cell_rise ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0862199700, 0.0949702100, 0.1280071000, 0.2504004000, 0.7214319000",  \
-                        "0.0994949000, 0.1083200000, 0.1416033000, 0.2643867000, 0.7356242000",  \
-                        "0.1548601000, 0.1635617000, 0.1967417000, 0.3199278000, 0.7918153000",  \
-                        "0.3239150000, 0.3355638000, 0.3759646000, 0.5004858000, 0.9725046000",  \
-                        "0.6691844000, 0.6901139000, 0.7636673000, 0.9764863000, 1.4920060000");
+                    values ("0.0862026500, 0.0949486400, 0.1279784000, 0.2503779000, 0.7214275000",  \
+                        "0.0994839400, 0.1083047000, 0.1415734000, 0.2643443000, 0.7356210000",  \
+                        "0.1548462000, 0.1635473000, 0.1967208000, 0.3198873000, 0.7917784000",  \
+                        "0.3238959000, 0.3355426000, 0.3759393000, 0.5004537000, 0.9724644000",  \
+                        "0.6691635000, 0.6900908000, 0.7636371000, 0.9764438000, 1.4919630000");
                 }
                 cell_fall ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0556188200, 0.0618174400, 0.0851124000, 0.1736495000, 0.5238203000",  \
-                        "0.0610875900, 0.0674757700, 0.0912531900, 0.1802953000, 0.5307314000",  \
-                        "0.0714339700, 0.0784178700, 0.1039303000, 0.1947225000, 0.5458427000",  \
-                        "0.0722956900, 0.0822616300, 0.1157742000, 0.2201799000, 0.5794579000",  \
-                        "-0.0114955200, 0.0071069140, 0.0683427800, 0.2316668000, 0.6504613000");
+                    values ("0.0555993700, 0.0617892500, 0.0850900800, 0.1736477000, 0.5238258000",  \
+                        "0.0610779100, 0.0674542800, 0.0912276300, 0.1802917000, 0.5307026000",  \
+                        "0.0714422500, 0.0784105100, 0.1039119000, 0.1947182000, 0.5458319000",  \
+                        "0.0722798600, 0.0822540800, 0.1157561000, 0.2201807000, 0.5794562000",  \
+                        "-0.0114991100, 0.0071012490, 0.0683165200, 0.2316498000, 0.6504651000");
                 }
                 rise_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0841486600, 0.0943206700, 0.1343038000, 0.2927278000, 0.9303266000",  \
-                        "0.0838500100, 0.0940891500, 0.1342006000, 0.2927384000, 0.9303533000",  \
-                        "0.0826313800, 0.0925105400, 0.1327279000, 0.2926366000, 0.9303633000",  \
-                        "0.1297054000, 0.1385861000, 0.1686727000, 0.3006673000, 0.9303665000",  \
-                        "0.2435351000, 0.2595196000, 0.3125756000, 0.4570640000, 0.9603530000");
+                    values ("0.0841445800, 0.0943082000, 0.1342756000, 0.2927110000, 0.9303359000",  \
+                        "0.0838477200, 0.0940779600, 0.1341730000, 0.2926973000, 0.9303360000",  \
+                        "0.0826386600, 0.0925085800, 0.1327086000, 0.2925981000, 0.9303362000",  \
+                        "0.1297514000, 0.1386351000, 0.1686875000, 0.3006486000, 0.9303360000",  \
+                        "0.2435537000, 0.2595418000, 0.3125971000, 0.4570850000, 0.9603443000");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0358171200, 0.0431742300, 0.0724486200, 0.1897743000, 0.6605894000",  \
-                        "0.0359158800, 0.0432551100, 0.0724839500, 0.1897749000, 0.6605942000",  \
-                        "0.0405134200, 0.0476525400, 0.0757141100, 0.1904553000, 0.6606024000",  \
-                        "0.0642272300, 0.0711022500, 0.0982670000, 0.2083765000, 0.6638892000",  \
-                        "0.1382351000, 0.1475613000, 0.1813774000, 0.2918375000, 0.7192406000");
+                    values ("0.0358110500, 0.0431675900, 0.0724427300, 0.1897732000, 0.6606048000",  \
+                        "0.0359096900, 0.0432466100, 0.0724767300, 0.1897750000, 0.6606047000",  \
+                        "0.0405103700, 0.0476509600, 0.0757089500, 0.1904543000, 0.6606033000",  \
+                        "0.0642499900, 0.0711111200, 0.0982782400, 0.2083813000, 0.6638897000",  \
+                        "0.1382505000, 0.1475794000, 0.1814052000, 0.2918551000, 0.7192256000");
                 }
             }
             internal_power () {
@@ -227,20 +227,20 @@ library ("pl_nand4_4__ff_n40C_1v95") {
                 rise_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0469737450, 0.0498948450, 0.0614946150, 0.1075044750, 0.2905636500",  \
-                        "0.0461370000, 0.0490943700, 0.0607926150, 0.1069672500, 0.2901054000",  \
-                        "0.0453765000, 0.0483141750, 0.0600159300, 0.1063545600, 0.2897622000",  \
-                        "0.0452368800, 0.0481238550, 0.0596779950, 0.1058077800, 0.2893117500",  \
-                        "0.0465539100, 0.0493683450, 0.0606752250, 0.1062299550, 0.2891109000");
+                    values ("0.0469575600, 0.0498800250, 0.0614807700, 0.1074958950, 0.2905617000",  \
+                        "0.0461253000, 0.0490779900, 0.0607772100, 0.1069463850, 0.2901054000",  \
+                        "0.0453683100, 0.0483054000, 0.0600048150, 0.1063340850, 0.2897427000",  \
+                        "0.0452345400, 0.0481211250, 0.0596711700, 0.1057910100, 0.2892903000",  \
+                        "0.0465519600, 0.0493662000, 0.0606724950, 0.1062190350, 0.2890894500");
                 }
                 fall_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0050404770, 0.0022746555, -0.0089850735, -0.0545135955, -0.2369998215",  \
-                        "0.0042618615, 0.0015878265, -0.0094304340, -0.0546936585, -0.2370480840",  \
-                        "0.0031536180, 0.0004744155, -0.0104233935, -0.0552424275, -0.2372278350",  \
-                        "0.0024752520, -0.0002899845, -0.0113937915, -0.0562286400, -0.2377218480",  \
-                        "0.0026355810, -0.0002073630, -0.0115506885, -0.0568572810, -0.2384834985");
+                    values ("0.0050111685, 0.0022467510, -0.0090079665, -0.0545237745, -0.2370008550",  \
+                        "0.0042380130, 0.0015640170, -0.0094517865, -0.0546966615, -0.2370466605",  \
+                        "0.0031346250, 0.0004546620, -0.0104419770, -0.0552481410, -0.2372310330",  \
+                        "0.0024629280, -0.0003017040, -0.0114067005, -0.0562320525, -0.2377227645",  \
+                        "0.0026287755, -0.0002147535, -0.0115589175, -0.0568662510, -0.2384838495");
                 }
             }
             timing () {
@@ -251,38 +251,38 @@ library ("pl_nand4_4__ff_n40C_1v95") {
                 cell_rise ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0733200800, 0.0816906900, 0.1134918000, 0.2334842000, 0.7023643000",  \
-                        "0.0865940700, 0.0950604400, 0.1272340000, 0.2478675000, 0.7171194000",  \
-                        "0.1419418000, 0.1501522000, 0.1820245000, 0.3031338000, 0.7733418000",  \
-                        "0.2992600000, 0.3121954000, 0.3562168000, 0.4832726000, 0.9536340000",  \
-                        "0.6160541000, 0.6397402000, 0.7213156000, 0.9482245000, 1.4726000000");
+                    values ("0.0733108800, 0.0816771200, 0.1134727000, 0.2334728000, 0.7023671000",  \
+                        "0.0865823400, 0.0950455900, 0.1272128000, 0.2478464000, 0.7171336000",  \
+                        "0.1419339000, 0.1501441000, 0.1820080000, 0.3031096000, 0.7733357000",  \
+                        "0.2992436000, 0.3121775000, 0.3561990000, 0.4832545000, 0.9536149000",  \
+                        "0.6160368000, 0.6397214000, 0.7212920000, 0.9482031000, 1.4725790000");
                 }
                 cell_fall ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0505219400, 0.0566544700, 0.0798344400, 0.1683280000, 0.5185021000",  \
-                        "0.0566758500, 0.0629839300, 0.0866241700, 0.1756222000, 0.5260598000",  \
-                        "0.0705731400, 0.0778646100, 0.1040918000, 0.1952839000, 0.5464395000",  \
-                        "0.0776106800, 0.0896873600, 0.1295617000, 0.2430426000, 0.6045814000",  \
-                        "0.0042928080, 0.0269352800, 0.1008576000, 0.2947675000, 0.7483178000");
+                    values ("0.0504920300, 0.0566195700, 0.0798030800, 0.1683160000, 0.5185040000",  \
+                        "0.0566561900, 0.0629561800, 0.0865977200, 0.1756189000, 0.5260426000",  \
+                        "0.0705760600, 0.0778549100, 0.1040805000, 0.1952782000, 0.5464380000",  \
+                        "0.0775866800, 0.0896648400, 0.1295505000, 0.2430434000, 0.6045817000",  \
+                        "0.0042769710, 0.0269173200, 0.1008274000, 0.2947662000, 0.7483209000");
                 }
                 rise_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0682587000, 0.0783220700, 0.1181751000, 0.2770770000, 0.9152926000",  \
-                        "0.0680283500, 0.0781475900, 0.1181024000, 0.2770831000, 0.9153100000",  \
-                        "0.0700036100, 0.0791161700, 0.1172541000, 0.2770180000, 0.9153177000",  \
-                        "0.1219412000, 0.1311985000, 0.1623482000, 0.2884805000, 0.9153179000",  \
-                        "0.2322206000, 0.2492898000, 0.3049758000, 0.4523340000, 0.9485849000");
+                    values ("0.0682500000, 0.0783103200, 0.1181537000, 0.2770709000, 0.9152994000",  \
+                        "0.0680202000, 0.0781368300, 0.1180826000, 0.2770627000, 0.9153147000",  \
+                        "0.0700038800, 0.0791147000, 0.1172418000, 0.2769933000, 0.9153078000",  \
+                        "0.1219830000, 0.1312414000, 0.1623758000, 0.2884673000, 0.9153192000",  \
+                        "0.2322309000, 0.2493067000, 0.3050034000, 0.4523544000, 0.9486158000");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0352332600, 0.0426499900, 0.0721147000, 0.1897151000, 0.6605895000",  \
-                        "0.0352748400, 0.0426789300, 0.0721277500, 0.1897154000, 0.6605963000",  \
-                        "0.0427021700, 0.0496979100, 0.0770629500, 0.1906507000, 0.6606003000",  \
-                        "0.0767792900, 0.0843798400, 0.1125250000, 0.2174931000, 0.6642027000",  \
-                        "0.1611822000, 0.1727226000, 0.2129456000, 0.3337486000, 0.7422773000");
+                    values ("0.0352251600, 0.0426409500, 0.0721060900, 0.1897140000, 0.6606036000",  \
+                        "0.0352664500, 0.0426679700, 0.0721181600, 0.1897156000, 0.6606043000",  \
+                        "0.0427027200, 0.0497018800, 0.0770580300, 0.1906448000, 0.6606043000",  \
+                        "0.0768085500, 0.0844044300, 0.1125371000, 0.2174977000, 0.6642090000",  \
+                        "0.1612074000, 0.1727525000, 0.2129816000, 0.3337634000, 0.7422816000");
                 }
             }
             internal_power () {
@@ -291,20 +291,20 @@ library ("pl_nand4_4__ff_n40C_1v95") {
                 rise_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0378668550, 0.0407982900, 0.0523970850, 0.0982983300, 0.2811159000",  \
-                        "0.0369731700, 0.0399574500, 0.0517169250, 0.0978933150, 0.2808643500",  \
-                        "0.0360882600, 0.0390302250, 0.0507594750, 0.0971491950, 0.2805231000",  \
-                        "0.0359139300, 0.0387903750, 0.0503103900, 0.0963906450, 0.2798991000",  \
-                        "0.0371367750, 0.0399338550, 0.0511929600, 0.0966587700, 0.2794545000");
+                    values ("0.0378399450, 0.0407801550, 0.0523859700, 0.0982936500, 0.2811178500",  \
+                        "0.0369550350, 0.0399381450, 0.0517044450, 0.0978806400, 0.2808702000",  \
+                        "0.0360812400, 0.0390239850, 0.0507469950, 0.0971347650, 0.2805153000",  \
+                        "0.0359131500, 0.0387895950, 0.0503088300, 0.0963787500, 0.2798874000",  \
+                        "0.0371354100, 0.0399324900, 0.0511914000, 0.0966511650, 0.2794408500");
                 }
                 fall_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0050461905, 0.0022842495, -0.0089688690, -0.0544931400, -0.2369771820",  \
-                        "0.0042638700, 0.0015864030, -0.0094222830, -0.0546775905, -0.2370206670",  \
-                        "0.0031468515, 0.0004692675, -0.0104259090, -0.0552298305, -0.2372113185",  \
-                        "0.0024824865, -0.0002823600, -0.0113903010, -0.0562194165, -0.2377057410",  \
-                        "0.0027326130, -0.0001192035, -0.0114834720, -0.0568256325, -0.2384645835");
+                    values ("0.0050150490, 0.0022548435, -0.0089926005, -0.0545029680, -0.2369780400",  \
+                        "0.0042346785, 0.0015644460, -0.0094430700, -0.0546796575, -0.2370259320",  \
+                        "0.0031290285, 0.0004508595, -0.0104401440, -0.0552363240, -0.2372123715",  \
+                        "0.0024724440, -0.0002932020, -0.0113998170, -0.0562232775, -0.2377071450",  \
+                        "0.0027270555, -0.0001253070, -0.0114902385, -0.0568272705, -0.2384651880");
                 }
             }
             timing () {
@@ -315,38 +315,38 @@ library ("pl_nand4_4__ff_n40C_1v95") {
                 cell_rise ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0601319100, 0.0682261700, 0.0991264700, 0.2175835000, 0.6852894000",  \
-                        "0.0735286600, 0.0817129800, 0.1130763000, 0.2324225000, 0.7006653000",  \
-                        "0.1291576000, 0.1369269000, 0.1677652000, 0.2875569000, 0.7569770000",  \
-                        "0.2714515000, 0.2863616000, 0.3354826000, 0.4674523000, 0.9370014000",  \
-                        "0.5584002000, 0.5860957000, 0.6783916000, 0.9215587000, 1.4555580000");
+                    values ("0.0601304200, 0.0682249600, 0.0991224500, 0.2175870000, 0.6852992000",  \
+                        "0.0735280500, 0.0817073400, 0.1130693000, 0.2324261000, 0.7006979000",  \
+                        "0.1291533000, 0.1369239000, 0.1677609000, 0.2875553000, 0.7570022000",  \
+                        "0.2714401000, 0.2863495000, 0.3354691000, 0.4674475000, 0.9370043000",  \
+                        "0.5583886000, 0.5860832000, 0.6783770000, 0.9215485000, 1.4555530000");
                 }
                 cell_fall ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0428950900, 0.0488542200, 0.0717154700, 0.1600648000, 0.5102530000",  \
-                        "0.0500255000, 0.0561202600, 0.0793905000, 0.1682292000, 0.5186606000",  \
-                        "0.0691178300, 0.0770435200, 0.1043426000, 0.1956724000, 0.5469406000",  \
-                        "0.0816782100, 0.0962061800, 0.1436658000, 0.2710982000, 0.6352612000",  \
-                        "0.0211271200, 0.0479631100, 0.1349551000, 0.3609254000, 0.8634102000");
+                    values ("0.0428517300, 0.0488142300, 0.0716778400, 0.1600496000, 0.5102505000",  \
+                        "0.0500014500, 0.0560986000, 0.0793656900, 0.1682277000, 0.5186617000",  \
+                        "0.0691045400, 0.0770406500, 0.1043410000, 0.1956667000, 0.5469442000",  \
+                        "0.0816341600, 0.0961873500, 0.1436634000, 0.2710985000, 0.6352627000",  \
+                        "0.0210958700, 0.0479288600, 0.1349393000, 0.3609245000, 0.8634130000");
                 }
                 rise_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0543688600, 0.0643932700, 0.1043404000, 0.2638135000, 0.9022219000",  \
-                        "0.0542118000, 0.0642838700, 0.1043012000, 0.2638071000, 0.9022323000",  \
-                        "0.0603531600, 0.0686004800, 0.1046938000, 0.2637740000, 0.9022374000",  \
-                        "0.1150621000, 0.1248243000, 0.1572958000, 0.2786305000, 0.9022377000",  \
-                        "0.2219018000, 0.2402979000, 0.2987949000, 0.4485188000, 0.9384255000");
+                    values ("0.0543744700, 0.0643976500, 0.1043334000, 0.2638115000, 0.9022340000",  \
+                        "0.0542186800, 0.0642887900, 0.1042939000, 0.2638088000, 0.9022405000",  \
+                        "0.0603627700, 0.0686059300, 0.1046929000, 0.2637722000, 0.9022344000",  \
+                        "0.1150936000, 0.1248725000, 0.1573106000, 0.2786307000, 0.9022383000",  \
+                        "0.2219080000, 0.2403118000, 0.2988254000, 0.4485334000, 0.9384519000");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0339042800, 0.0414357100, 0.0713115700, 0.1895673000, 0.6605892000",  \
-                        "0.0338201200, 0.0413198400, 0.0712426500, 0.1895602000, 0.6605956000",  \
-                        "0.0459560200, 0.0527641800, 0.0786198000, 0.1903853000, 0.6605973000",  \
-                        "0.0875974000, 0.0965142000, 0.1276648000, 0.2305410000, 0.6637251000",  \
-                        "0.1761932000, 0.1907747000, 0.2396687000, 0.3767197000, 0.7764747000");
+                    values ("0.0338904600, 0.0414232900, 0.0712991700, 0.1895636000, 0.6606012000",  \
+                        "0.0338085800, 0.0413077900, 0.0712309200, 0.1895612000, 0.6606036000",  \
+                        "0.0459755700, 0.0527755300, 0.0786244800, 0.1903817000, 0.6606001000",  \
+                        "0.0876424400, 0.0965440500, 0.1276788000, 0.2305458000, 0.6637242000",  \
+                        "0.1762359000, 0.1908225000, 0.2396862000, 0.3767320000, 0.7764839000");
                 }
             }
             internal_power () {
@@ -355,20 +355,20 @@ library ("pl_nand4_4__ff_n40C_1v95") {
                 rise_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0296569650, 0.0326385150, 0.0443114100, 0.0902025150, 0.2728927500",  \
-                        "0.0287601600, 0.0317996250, 0.0436811700, 0.0899476500, 0.2728674000",  \
-                        "0.0279282900, 0.0308823450, 0.0426504000, 0.0891346950, 0.2725515000",  \
-                        "0.0278073900, 0.0306756450, 0.0421882500, 0.0882501750, 0.2718105000",  \
-                        "0.0289910400, 0.0317695950, 0.0429871650, 0.0884001300, 0.2711787000");
+                    values ("0.0296312250, 0.0326242800, 0.0443080950, 0.0902034900, 0.2728966500",  \
+                        "0.0287552850, 0.0317879250, 0.0436747350, 0.0899497950, 0.2728791000",  \
+                        "0.0279263400, 0.0308805900, 0.0426453300, 0.0891337200, 0.2725573500",  \
+                        "0.0278083650, 0.0306783750, 0.0421831800, 0.0882443250, 0.2718085500",  \
+                        "0.0289910400, 0.0317695950, 0.0429867750, 0.0883954500, 0.2711728500");
                 }
                 fall_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0050275875, 0.0022681620, -0.0089816805, -0.0545016810, -0.2369836560",  \
-                        "0.0042323190, 0.0015663960, -0.0094367715, -0.0546864630, -0.2370324060",  \
-                        "0.0031303155, 0.0004465695, -0.0104427960, -0.0552398925, -0.2372141070",  \
-                        "0.0025159095, -0.0002556840, -0.0113789130, -0.0562186560, -0.2377095825",  \
-                        "0.0029506815, 0.0000795210, -0.0113342385, -0.0567506355, -0.2384458635");
+                    values ("0.0049926630, 0.0022355970, -0.0090058020, -0.0545110995, -0.2369841630",  \
+                        "0.0042173625, 0.0015486900, -0.0094551600, -0.0546873990, -0.2370314115",  \
+                        "0.0031150470, 0.0004368390, -0.0104529360, -0.0552453135, -0.2372182800",  \
+                        "0.0025075830, -0.0002636010, -0.0113830470, -0.0562211520, -0.2377109085",  \
+                        "0.0029462745, 0.0000746850, -0.0113392305, -0.0567516690, -0.2384468190");
                 }
             }
             timing () {
@@ -379,38 +379,38 @@ library ("pl_nand4_4__ff_n40C_1v95") {
                 cell_rise ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0463631500, 0.0546288100, 0.0855749600, 0.2037337000, 0.6713291000",  \
-                        "0.0597455900, 0.0679494100, 0.0993114000, 0.2185890000, 0.6868690000",  \
-                        "0.1141376000, 0.1232762000, 0.1539483000, 0.2735111000, 0.7431412000",  \
-                        "0.2388620000, 0.2571342000, 0.3138021000, 0.4531994000, 0.9229181000",  \
-                        "0.4936264000, 0.5277262000, 0.6349981000, 0.8968900000, 1.4410910000");
+                    values ("0.0463792300, 0.0546395700, 0.0855920200, 0.2037528000, 0.6713504000",  \
+                        "0.0597640500, 0.0679632300, 0.0993249800, 0.2186062000, 0.6869246000",  \
+                        "0.1141332000, 0.1232736000, 0.1539581000, 0.2735266000, 0.7431872000",  \
+                        "0.2388606000, 0.2571335000, 0.3138052000, 0.4532102000, 0.9229411000",  \
+                        "0.4936267000, 0.5277279000, 0.6349962000, 0.8968817000, 1.4411010000");
                 }
                 cell_fall ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0332676300, 0.0389104300, 0.0610883400, 0.1491211000, 0.4993445000",  \
-                        "0.0419594400, 0.0475799800, 0.0699992300, 0.1585073000, 0.5089901000",  \
-                        "0.0655145300, 0.0745386400, 0.1039396000, 0.1934615000, 0.5445200000",  \
-                        "0.0791832800, 0.0960022200, 0.1504679000, 0.2933708000, 0.6575684000",  \
-                        "0.0247732900, 0.0546123900, 0.1515208000, 0.4041457000, 0.9593844000");
+                    values ("0.0332242500, 0.0388711200, 0.0610604100, 0.1491117000, 0.4993503000",  \
+                        "0.0419356700, 0.0475685800, 0.0699846000, 0.1585085000, 0.5090082000",  \
+                        "0.0654870000, 0.0745233600, 0.1039356000, 0.1934600000, 0.5445329000",  \
+                        "0.0791513100, 0.0959697100, 0.1504342000, 0.2933707000, 0.6575715000",  \
+                        "0.0247290800, 0.0545718900, 0.1514803000, 0.4041439000, 0.9593866000");
                 }
                 rise_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0425482500, 0.0525976200, 0.0926570300, 0.2523967000, 0.8909965000",  \
-                        "0.0424282400, 0.0525277200, 0.0926377400, 0.2524067000, 0.8910031000",  \
-                        "0.0542409500, 0.0612748000, 0.0947382200, 0.2523922000, 0.8910066000",  \
-                        "0.1094735000, 0.1197136000, 0.1531357000, 0.2704561000, 0.8910076000",  \
-                        "0.2126949000, 0.2324586000, 0.2935641000, 0.4451069000, 0.9297233000");
+                    values ("0.0425813900, 0.0526259200, 0.0926709900, 0.2524222000, 0.8910349000",  \
+                        "0.0424613200, 0.0525564800, 0.0926573100, 0.2524205000, 0.8910374000",  \
+                        "0.0542655200, 0.0612969900, 0.0947590200, 0.2524059000, 0.8910366000",  \
+                        "0.1095311000, 0.1197778000, 0.1531945000, 0.2704788000, 0.8910358000",  \
+                        "0.2127320000, 0.2324989000, 0.2936192000, 0.4451615000, 0.9297470000");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0313437300, 0.0390098000, 0.0695557400, 0.1892067000, 0.6605887000",  \
-                        "0.0310796400, 0.0383747300, 0.0691622400, 0.1891595000, 0.6605954000",  \
-                        "0.0497741800, 0.0569505300, 0.0817836100, 0.1890051000, 0.6606006000",  \
-                        "0.0974445100, 0.1084646000, 0.1445546000, 0.2501703000, 0.6631602000",  \
-                        "0.1880147000, 0.2078058000, 0.2702516000, 0.4304807000, 0.8329401000");
+                    values ("0.0313263300, 0.0389950800, 0.0695448100, 0.1892060000, 0.6606036000",  \
+                        "0.0310744600, 0.0383665600, 0.0691534700, 0.1891610000, 0.6605971000",  \
+                        "0.0497769100, 0.0569556700, 0.0817875400, 0.1890063000, 0.6605981000",  \
+                        "0.0974450200, 0.1084642000, 0.1445699000, 0.2501712000, 0.6631652000",  \
+                        "0.1880267000, 0.2078170000, 0.2702641000, 0.4304838000, 0.8329371000");
                 }
             }
             internal_power () {
@@ -419,20 +419,20 @@ library ("pl_nand4_4__ff_n40C_1v95") {
                 rise_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0223684500, 0.0254917650, 0.0373935900, 0.0833956500, 0.2660580000",  \
-                        "0.0214264050, 0.0245499150, 0.0366389400, 0.0831210900, 0.2660716500",  \
-                        "0.0207602850, 0.0237350100, 0.0355699500, 0.0822131700, 0.2657362500",  \
-                        "0.0207577500, 0.0236213250, 0.0351234000, 0.0812243250, 0.2648919000",  \
-                        "0.0219394500, 0.0246953850, 0.0358741500, 0.0812728800, 0.2640943500");
+                    values ("0.0223514850, 0.0254859150, 0.0373953450, 0.0834034500, 0.2660658000",  \
+                        "0.0214293300, 0.0245452350, 0.0366389400, 0.0831249900, 0.2660911500",  \
+                        "0.0207651600, 0.0237387150, 0.0355699500, 0.0822125850, 0.2657460000",  \
+                        "0.0207643800, 0.0236295150, 0.0351310050, 0.0812231550, 0.2648919000",  \
+                        "0.0219427650, 0.0246990900, 0.0358801950, 0.0812711250, 0.2640943500");
                 }
                 fall_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0049169055, 0.0021782475, -0.0090410775, -0.0545309700, -0.2370028635",  \
-                        "0.0040398930, 0.0013904085, -0.0095568720, -0.0547395810, -0.2370576780",  \
-                        "0.0029187405, 0.0002348580, -0.0106382835, -0.0553525830, -0.2372627010",  \
-                        "0.0025226175, -0.0002802735, -0.0114697635, -0.0563497740, -0.2377882845",  \
-                        "0.0035870055, 0.0006538545, -0.0109356585, -0.0566351565, -0.2384911425");
+                    values ("0.0048812205, 0.0021448440, -0.0090606555, -0.0545406420, -0.2370048135",  \
+                        "0.0040268085, 0.0013788450, -0.0095690595, -0.0547404195, -0.2370584775",  \
+                        "0.0029085420, 0.0002295345, -0.0106392585, -0.0553556640, -0.2372659185",  \
+                        "0.0025162020, -0.0002867670, -0.0114750870, -0.0563509830, -0.2377899225",  \
+                        "0.0035833200, 0.0006497790, -0.0109400265, -0.0566373210, -0.2384919420");
                 }
             }
         }

@@ -139,36 +139,36 @@ library ("pl_nand4_4__ss_100C_1v60") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0052853699;
-            rise_capacitance : 0.0055649409;
-            fall_capacitance : 0.0050057989;
+            capacitance : 0.0052851963;
+            rise_capacitance : 0.0055646045;
+            fall_capacitance : 0.0050057881;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("B") {
             direction : "input";
-            capacitance : 0.0048390088;
-            rise_capacitance : 0.0050318028;
-            fall_capacitance : 0.0046462148;
+            capacitance : 0.0048384114;
+            rise_capacitance : 0.0050314659;
+            fall_capacitance : 0.0046453568;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("C") {
             direction : "input";
-            capacitance : 0.0044981222;
-            rise_capacitance : 0.0046455574;
-            fall_capacitance : 0.0043506869;
+            capacitance : 0.0044972503;
+            rise_capacitance : 0.0046446227;
+            fall_capacitance : 0.0043498778;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("D") {
             direction : "input";
-            capacitance : 0.0041822000;
-            rise_capacitance : 0.0042518455;
-            fall_capacitance : 0.0041125545;
+            capacitance : 0.0041813517;
+            rise_capacitance : 0.0042507790;
+            fall_capacitance : 0.0041119244;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -176,7 +176,7 @@ library ("pl_nand4_4__ss_100C_1v60") {
         pin ("Y") {
             direction : "output";
             function : "(!(A&B&C&D))";
-            max_capacitance : 0.1058290000;
+            max_capacitance : 0.1058340000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             timing () {
@@ -187,38 +187,38 @@ library ("pl_nand4_4__ss_100C_1v60") {
                 cell_rise ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.1716048000, 0.1888617000, 0.2540618000, 0.4948941000, 1.4151750000",  \
-                        "0.1847343000, 0.2020548000, 0.2674837000, 0.5085841000, 1.4290370000",  \
-                        "0.2419716000, 0.2594079000, 0.3251726000, 0.5670425000, 1.4883280000",  \
-                        "0.4349847000, 0.4513639000, 0.5158555000, 0.7580454000, 1.6810680000",  \
-                        "0.9212283000, 0.9484808000, 1.0427470000, 1.3101470000, 2.2331550000");
+                    values ("0.1715676000, 0.1888176000, 0.2540155000, 0.4948549000, 1.4151590000",  \
+                        "0.1847170000, 0.2020498000, 0.2674455000, 0.5085257000, 1.4290210000",  \
+                        "0.2419370000, 0.2593712000, 0.3251392000, 0.5669795000, 1.4882750000",  \
+                        "0.4349595000, 0.4513350000, 0.5158210000, 0.7579857000, 1.6809910000",  \
+                        "0.9211969000, 0.9484476000, 1.0427080000, 1.3101030000, 2.2330720000");
                 }
                 cell_fall ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.1441309000, 0.1584944000, 0.2140206000, 0.4305515000, 1.2917150000",  \
-                        "0.1542039000, 0.1688184000, 0.2249439000, 0.4420892000, 1.3035120000",  \
-                        "0.1815875000, 0.1965491000, 0.2537036000, 0.4723175000, 1.3346190000",  \
-                        "0.2371974000, 0.2538065000, 0.3158740000, 0.5399881000, 1.4041870000",  \
-                        "0.3073805000, 0.3296728000, 0.4085018000, 0.6703892000, 1.5631870000");
+                    values ("0.1441120000, 0.1584758000, 0.2140075000, 0.4305466000, 1.2917280000",  \
+                        "0.1541558000, 0.1687954000, 0.2249303000, 0.4420562000, 1.3034980000",  \
+                        "0.1816036000, 0.1965676000, 0.2536852000, 0.4722829000, 1.3346000000",  \
+                        "0.2372207000, 0.2538294000, 0.3158554000, 0.5399603000, 1.4041740000",  \
+                        "0.3073987000, 0.3296916000, 0.4084960000, 0.6703707000, 1.5631890000");
                 }
                 rise_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.1693293000, 0.1886664000, 0.2649327000, 0.5672124000, 1.7804980000",  \
-                        "0.1691275000, 0.1884947000, 0.2648294000, 0.5672276000, 1.7805300000",  \
-                        "0.1673309000, 0.1871553000, 0.2643147000, 0.5671864000, 1.7805450000",  \
-                        "0.1736557000, 0.1910582000, 0.2627403000, 0.5666787000, 1.7805430000",  \
-                        "0.3114799000, 0.3306048000, 0.3944214000, 0.6182983000, 1.7805220000");
+                    values ("0.1693373000, 0.1886724000, 0.2649114000, 0.5672027000, 1.7805120000",  \
+                        "0.1691354000, 0.1885014000, 0.2648082000, 0.5671820000, 1.7805120000",  \
+                        "0.1673418000, 0.1871626000, 0.2642957000, 0.5671411000, 1.7805120000",  \
+                        "0.1736857000, 0.1910883000, 0.2627364000, 0.5666371000, 1.7805080000",  \
+                        "0.3115161000, 0.3306411000, 0.3944695000, 0.6182957000, 1.7804910000");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0949762500, 0.1127479000, 0.1840058000, 0.4700665000, 1.6140120000",  \
-                        "0.0951085900, 0.1128420000, 0.1840321000, 0.4700795000, 1.6140170000",  \
-                        "0.0956173000, 0.1132414000, 0.1841910000, 0.4700869000, 1.6140250000",  \
-                        "0.1094242000, 0.1270849000, 0.1965518000, 0.4736697000, 1.6140250000",  \
-                        "0.1576802000, 0.1763309000, 0.2492922000, 0.5298836000, 1.6279950000");
+                    values ("0.0949790500, 0.1127508000, 0.1840040000, 0.4700754000, 1.6140380000",  \
+                        "0.0951159800, 0.1128470000, 0.1840316000, 0.4700719000, 1.6140200000",  \
+                        "0.0956206600, 0.1132464000, 0.1841894000, 0.4700831000, 1.6140200000",  \
+                        "0.1094266000, 0.1270871000, 0.1965551000, 0.4736673000, 1.6140280000",  \
+                        "0.1576823000, 0.1763333000, 0.2493061000, 0.5298905000, 1.6280240000");
                 }
             }
             internal_power () {
@@ -227,20 +227,20 @@ library ("pl_nand4_4__ss_100C_1v60") {
                 rise_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0324532800, 0.0344267200, 0.0422862400, 0.0734219200, 0.1965632000",  \
-                        "0.0320124800, 0.0339982400, 0.0418955200, 0.0730638400, 0.1962272000",  \
-                        "0.0315636800, 0.0335611200, 0.0414899200, 0.0727569600, 0.1960352000",  \
-                        "0.0312497600, 0.0332320000, 0.0411334400, 0.0724353600, 0.1959504000",  \
-                        "0.0314635200, 0.0334060800, 0.0411822400, 0.0722688000, 0.1958528000");
+                    values ("0.0324440000, 0.0344195200, 0.0422796800, 0.0734182400, 0.1965616000",  \
+                        "0.0320137600, 0.0340000000, 0.0418864000, 0.0730560000, 0.1962272000",  \
+                        "0.0315604800, 0.0335577600, 0.0414865600, 0.0727473600, 0.1960272000",  \
+                        "0.0312470400, 0.0332286400, 0.0411284800, 0.0724264000, 0.1959392000",  \
+                        "0.0314625600, 0.0334049600, 0.0411804800, 0.0722625600, 0.1958416000");
                 }
                 fall_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0055473280, 0.0036512640, -0.0039890560, -0.0346830560, -0.1575590400",  \
-                        "0.0052799360, 0.0034241280, -0.0041268800, -0.0347312960, -0.1575675040",  \
-                        "0.0047133760, 0.0028939840, -0.0045247680, -0.0349147200, -0.1576237120",  \
-                        "0.0041059840, 0.0022664320, -0.0051537920, -0.0353492960, -0.1577900320",  \
-                        "0.0037654400, 0.0018905440, -0.0056358560, -0.0359375360, -0.1581583200");
+                    values ("0.0055390080, 0.0036426240, -0.0039958720, -0.0346852640, -0.1575580960",  \
+                        "0.0052748480, 0.0034167520, -0.0041348160, -0.0347370720, -0.1575711040",  \
+                        "0.0047065120, 0.0028871200, -0.0045326720, -0.0349220160, -0.1576276160",  \
+                        "0.0041002560, 0.0022604480, -0.0051605760, -0.0353562560, -0.1577939200",  \
+                        "0.0037614560, 0.0018862080, -0.0056411840, -0.0359432640, -0.1581601120");
                 }
             }
             timing () {
@@ -251,38 +251,38 @@ library ("pl_nand4_4__ss_100C_1v60") {
                 cell_rise ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.1480970000, 0.1643148000, 0.2262775000, 0.4608671000, 1.3751750000",  \
-                        "0.1619508000, 0.1783305000, 0.2406876000, 0.4757528000, 1.3903320000",  \
-                        "0.2187477000, 0.2352388000, 0.2981440000, 0.5344638000, 1.4502480000",  \
-                        "0.4110637000, 0.4266775000, 0.4880178000, 0.7247532000, 1.6427810000",  \
-                        "0.8609370000, 0.8912762000, 0.9944904000, 1.2758830000, 2.1940690000");
+                    values ("0.1480684000, 0.1642786000, 0.2262338000, 0.4608338000, 1.3751650000",  \
+                        "0.1619355000, 0.1783057000, 0.2406529000, 0.4757106000, 1.3903370000",  \
+                        "0.2187197000, 0.2352100000, 0.2981088000, 0.5344164000, 1.4502240000",  \
+                        "0.4110414000, 0.4266547000, 0.4879922000, 0.7247121000, 1.6427370000",  \
+                        "0.8609087000, 0.8912467000, 0.9944606000, 1.2758550000, 2.1940200000");
                 }
                 cell_fall ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.1321756000, 0.1465280000, 0.2020544000, 0.4186099000, 1.2797940000",  \
-                        "0.1422667000, 0.1568797000, 0.2130038000, 0.4301807000, 1.2916170000",  \
-                        "0.1718759000, 0.1868121000, 0.2439769000, 0.4626158000, 1.3249390000",  \
-                        "0.2358109000, 0.2534385000, 0.3181580000, 0.5442299000, 1.4085550000",  \
-                        "0.3220398000, 0.3501766000, 0.4454732000, 0.7303449000, 1.6302630000");
+                    values ("0.1321421000, 0.1464997000, 0.2020334000, 0.4186037000, 1.2798030000",  \
+                        "0.1422348000, 0.1568612000, 0.2129914000, 0.4301504000, 1.2916130000",  \
+                        "0.1718950000, 0.1868373000, 0.2439442000, 0.4625813000, 1.3249260000",  \
+                        "0.2358235000, 0.2534515000, 0.3181427000, 0.5442188000, 1.4085440000",  \
+                        "0.3220472000, 0.3501859000, 0.4454787000, 0.7303387000, 1.6302670000");
                 }
                 rise_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.1404237000, 0.1594556000, 0.2351236000, 0.5375731000, 1.7513550000",  \
-                        "0.1403575000, 0.1594037000, 0.2350954000, 0.5375954000, 1.7513770000",  \
-                        "0.1391755000, 0.1585428000, 0.2347971000, 0.5375812000, 1.7513850000",  \
-                        "0.1578088000, 0.1732120000, 0.2394141000, 0.5373465000, 1.7513850000",  \
-                        "0.3033975000, 0.3231368000, 0.3884165000, 0.6026157000, 1.7513800000");
+                    values ("0.1404349000, 0.1594673000, 0.2351036000, 0.5375793000, 1.7513720000",  \
+                        "0.1403707000, 0.1594143000, 0.2350761000, 0.5375748000, 1.7513960000",  \
+                        "0.1391899000, 0.1585563000, 0.2347790000, 0.5375588000, 1.7513770000",  \
+                        "0.1578451000, 0.1732473000, 0.2394114000, 0.5373287000, 1.7514010000",  \
+                        "0.3034306000, 0.3231664000, 0.3884710000, 0.6026199000, 1.7513760000");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0946643700, 0.1124884000, 0.1838793000, 0.4700578000, 1.6140120000",  \
-                        "0.0947572100, 0.1125509000, 0.1838929000, 0.4700697000, 1.6140170000",  \
-                        "0.0952036500, 0.1128989000, 0.1840441000, 0.4700779000, 1.6140240000",  \
-                        "0.1166857000, 0.1342833000, 0.2027290000, 0.4751711000, 1.6140240000",  \
-                        "0.1973100000, 0.2169491000, 0.2894868000, 0.5554423000, 1.6296670000");
+                    values ("0.0946680700, 0.1124925000, 0.1838793000, 0.4700635000, 1.6140370000",  \
+                        "0.0947612600, 0.1125536000, 0.1838918000, 0.4700621000, 1.6140380000",  \
+                        "0.0952071900, 0.1129008000, 0.1840421000, 0.4700717000, 1.6140170000",  \
+                        "0.1166862000, 0.1342848000, 0.2027365000, 0.4751743000, 1.6140310000",  \
+                        "0.1973132000, 0.2169515000, 0.2894993000, 0.5554563000, 1.6296930000");
                 }
             }
             internal_power () {
@@ -291,20 +291,20 @@ library ("pl_nand4_4__ss_100C_1v60") {
                 rise_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0263315200, 0.0282873600, 0.0360646400, 0.0669833600, 0.1898064000",  \
-                        "0.0259692800, 0.0279512000, 0.0357923200, 0.0667771200, 0.1896400000",  \
-                        "0.0254225600, 0.0274184000, 0.0353337600, 0.0664916800, 0.1895296000",  \
-                        "0.0249760000, 0.0269481600, 0.0348164800, 0.0660400000, 0.1894048000",  \
-                        "0.0250350400, 0.0269689600, 0.0347126400, 0.0657067200, 0.1891680000");
+                    values ("0.0263211200, 0.0282769600, 0.0360579200, 0.0669804800, 0.1898064000",  \
+                        "0.0259665600, 0.0279451200, 0.0357827200, 0.0667716800, 0.1896432000",  \
+                        "0.0254192000, 0.0274145600, 0.0353264000, 0.0664843200, 0.1895248000",  \
+                        "0.0249740800, 0.0269457600, 0.0348124800, 0.0660336000, 0.1893968000",  \
+                        "0.0250344000, 0.0269681600, 0.0347120000, 0.0657025600, 0.1891616000");
                 }
                 fall_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0055554880, 0.0036608960, -0.0039760160, -0.0346686400, -0.1575438080",  \
-                        "0.0052855680, 0.0034300000, -0.0041176480, -0.0347189120, -0.1575539040",  \
-                        "0.0047117600, 0.0028937280, -0.0045209280, -0.0349046080, -0.1576096480",  \
-                        "0.0041028160, 0.0022640480, -0.0051539040, -0.0353460320, -0.1577779840",  \
-                        "0.0037686240, 0.0018933920, -0.0056337600, -0.0359346240, -0.1581492000");
+                    values ("0.0055469280, 0.0036521440, -0.0039835680, -0.0346708960, -0.1575428960",  \
+                        "0.0052780320, 0.0034218560, -0.0041257760, -0.0347243680, -0.1575568320",  \
+                        "0.0047054080, 0.0028876320, -0.0045278720, -0.0349116320, -0.1576141920",  \
+                        "0.0040975040, 0.0022585280, -0.0051598080, -0.0353496960, -0.1577821920",  \
+                        "0.0037654400, 0.0018899200, -0.0056378560, -0.0359385760, -0.1581509920");
                 }
             }
             timing () {
@@ -315,38 +315,38 @@ library ("pl_nand4_4__ss_100C_1v60") {
                 cell_rise ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.1220099000, 0.1373680000, 0.1968291000, 0.4272949000, 1.3381360000",  \
-                        "0.1365618000, 0.1521851000, 0.2123388000, 0.4435962000, 1.3548430000",  \
-                        "0.1934183000, 0.2091235000, 0.2698830000, 0.5028029000, 1.4155730000",  \
-                        "0.3810645000, 0.3987974000, 0.4595460000, 0.6927537000, 1.6080790000",  \
-                        "0.7907764000, 0.8259802000, 0.9421669000, 1.2431280000, 2.1588320000");
+                    values ("0.1219961000, 0.1373488000, 0.1968008000, 0.4272801000, 1.3381360000",  \
+                        "0.1365595000, 0.1521846000, 0.2123198000, 0.4435794000, 1.3548740000",  \
+                        "0.1933958000, 0.2091016000, 0.2698591000, 0.5027806000, 1.4155930000",  \
+                        "0.3810461000, 0.3987786000, 0.4595270000, 0.6927327000, 1.6080730000",  \
+                        "0.7907556000, 0.8259585000, 0.9421438000, 1.2431120000, 2.1588150000");
                 }
                 cell_fall ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.1111154000, 0.1253536000, 0.1807331000, 0.3972998000, 1.2584990000",  \
-                        "0.1211350000, 0.1356272000, 0.1915577000, 0.4087260000, 1.2701810000",  \
-                        "0.1538511000, 0.1685701000, 0.2253943000, 0.4440083000, 1.3063440000",  \
-                        "0.2320893000, 0.2516803000, 0.3205394000, 0.5481827000, 1.4127830000",  \
-                        "0.3326550000, 0.3684852000, 0.4867920000, 0.8084549000, 1.7151090000");
+                    values ("0.1110615000, 0.1253143000, 0.1807066000, 0.3972838000, 1.2585050000",  \
+                        "0.1210727000, 0.1355727000, 0.1915351000, 0.4086980000, 1.2701840000",  \
+                        "0.1538326000, 0.1685498000, 0.2253663000, 0.4439745000, 1.3063370000",  \
+                        "0.2320912000, 0.2516774000, 0.3205290000, 0.5481761000, 1.4127720000",  \
+                        "0.3326263000, 0.3684701000, 0.4867835000, 0.8084550000, 1.7151100000");
                 }
                 rise_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.1145471000, 0.1334855000, 0.2092123000, 0.5123163000, 1.7259030000",  \
-                        "0.1145099000, 0.1334565000, 0.2091950000, 0.5123320000, 1.7259150000",  \
-                        "0.1137758000, 0.1329715000, 0.2090472000, 0.5123247000, 1.7259180000",  \
-                        "0.1478264000, 0.1609826000, 0.2211583000, 0.5122236000, 1.7259190000",  \
-                        "0.2984597000, 0.3187776000, 0.3851195000, 0.5908063000, 1.7259160000");
+                    values ("0.1145668000, 0.1335053000, 0.2092047000, 0.5123239000, 1.7259250000",  \
+                        "0.1145293000, 0.1334782000, 0.2091880000, 0.5123217000, 1.7259220000",  \
+                        "0.1137982000, 0.1329934000, 0.2090402000, 0.5123137000, 1.7259200000",  \
+                        "0.1478675000, 0.1610210000, 0.2211679000, 0.5122124000, 1.7259150000",  \
+                        "0.2984777000, 0.3188098000, 0.3851724000, 0.5908226000, 1.7259180000");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0933144000, 0.1113597000, 0.1833229000, 0.4700185000, 1.6140120000",  \
-                        "0.0932634800, 0.1113141000, 0.1832946000, 0.4700282000, 1.6140170000",  \
-                        "0.0940430900, 0.1114660000, 0.1831162000, 0.4700199000, 1.6140260000",  \
-                        "0.1293947000, 0.1463361000, 0.2109341000, 0.4757461000, 1.6140260000",  \
-                        "0.2416782000, 0.2636860000, 0.3403425000, 0.5922020000, 1.6285410000");
+                    values ("0.0933162400, 0.1113619000, 0.1833205000, 0.4700277000, 1.6140360000",  \
+                        "0.0932660500, 0.1113180000, 0.1832925000, 0.4700224000, 1.6140210000",  \
+                        "0.0940477800, 0.1114703000, 0.1831144000, 0.4700163000, 1.6140320000",  \
+                        "0.1294051000, 0.1463489000, 0.2109541000, 0.4757496000, 1.6140310000",  \
+                        "0.2417081000, 0.2637129000, 0.3403581000, 0.5922428000, 1.6285640000");
                 }
             }
             internal_power () {
@@ -355,20 +355,20 @@ library ("pl_nand4_4__ss_100C_1v60") {
                 rise_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0206172800, 0.0225755200, 0.0303273600, 0.0611376000, 0.1837792000",  \
-                        "0.0203292800, 0.0223264000, 0.0301915200, 0.0611147200, 0.1838160000",  \
-                        "0.0197692800, 0.0217795200, 0.0297281600, 0.0608891200, 0.1838128000",  \
-                        "0.0193120000, 0.0212840000, 0.0291516800, 0.0603702400, 0.1836768000",  \
-                        "0.0193155200, 0.0212449600, 0.0289742400, 0.0599312000, 0.1833472000");
+                    values ("0.0206081600, 0.0225652800, 0.0303230400, 0.0611377600, 0.1837808000",  \
+                        "0.0203297600, 0.0223262400, 0.0301835200, 0.0611124800, 0.1838224000",  \
+                        "0.0197664000, 0.0217763200, 0.0297228800, 0.0608849600, 0.1838160000",  \
+                        "0.0193115200, 0.0212828800, 0.0291484800, 0.0603665600, 0.1836752000",  \
+                        "0.0193153600, 0.0212448000, 0.0289748800, 0.0599289600, 0.1833440000");
                 }
                 fall_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0055451040, 0.0036522720, -0.0039825760, -0.0346730560, -0.1575472960",  \
-                        "0.0052729280, 0.0034185120, -0.0041254240, -0.0347246400, -0.1575577920",  \
-                        "0.0047004160, 0.0028823840, -0.0045309920, -0.0349109600, -0.1576132000",  \
-                        "0.0040929920, 0.0022542240, -0.0051629120, -0.0353534080, -0.1577827680",  \
-                        "0.0037847680, 0.0019070880, -0.0056262240, -0.0359349760, -0.1581516800");
+                    values ("0.0055354720, 0.0036421440, -0.0039908640, -0.0346759680, -0.1575470400",  \
+                        "0.0052673600, 0.0034121600, -0.0041332800, -0.0347295040, -0.1575607520",  \
+                        "0.0046950240, 0.0028779360, -0.0045357920, -0.0349171360, -0.1576182400",  \
+                        "0.0040892320, 0.0022502880, -0.0051676320, -0.0353560160, -0.1577868320",  \
+                        "0.0037823520, 0.0019045760, -0.0056288320, -0.0359371360, -0.1581538880");
                 }
             }
             timing () {
@@ -379,38 +379,38 @@ library ("pl_nand4_4__ss_100C_1v60") {
                 cell_rise ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0941449100, 0.1093447000, 0.1679519000, 0.3969213000, 1.3068140000",  \
-                        "0.1081949000, 0.1237659000, 0.1834857000, 0.4136820000, 1.3241830000",  \
-                        "0.1650617000, 0.1805193000, 0.2406567000, 0.4727907000, 1.3850590000",  \
-                        "0.3415214000, 0.3630744000, 0.4303164000, 0.6624143000, 1.5774080000",  \
-                        "0.7046623000, 0.7485051000, 0.8848099000, 1.2107730000, 2.1277180000");
+                    values ("0.0941607600, 0.1093567000, 0.1679703000, 0.3969432000, 1.3068320000",  \
+                        "0.1082228000, 0.1238028000, 0.1835016000, 0.4137096000, 1.3242550000",  \
+                        "0.1650684000, 0.1805278000, 0.2406685000, 0.4728101000, 1.3851240000",  \
+                        "0.3415223000, 0.3630753000, 0.4303222000, 0.6624296000, 1.5774440000",  \
+                        "0.7046594000, 0.7484997000, 0.8848040000, 1.2107740000, 2.1277470000");
                 }
                 cell_fall ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0825546000, 0.0962934800, 0.1509016000, 0.3673771000, 1.2286350000",  \
-                        "0.0919896300, 0.1059648000, 0.1611574000, 0.3783006000, 1.2398550000",  \
-                        "0.1321731000, 0.1455908000, 0.2007206000, 0.4192254000, 1.2817480000",  \
-                        "0.2232426000, 0.2466325000, 0.3236852000, 0.5489698000, 1.4130780000",  \
-                        "0.3242559000, 0.3678113000, 0.5094159000, 0.8790645000, 1.7886470000");
+                    values ("0.0824842500, 0.0962348300, 0.1508691000, 0.3673611000, 1.2286360000",  \
+                        "0.0919028200, 0.1058868000, 0.1611204000, 0.3782844000, 1.2398680000",  \
+                        "0.1321342000, 0.1455506000, 0.2006909000, 0.4192063000, 1.2817520000",  \
+                        "0.2232010000, 0.2465846000, 0.3236589000, 0.5489605000, 1.4130660000",  \
+                        "0.3242152000, 0.3677611000, 0.5093655000, 0.8790510000, 1.7886400000");
                 }
                 rise_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0919015700, 0.1107898000, 0.1865554000, 0.4898255000, 1.7031080000",  \
-                        "0.0918827900, 0.1107764000, 0.1865453000, 0.4898479000, 1.7031080000",  \
-                        "0.0913645300, 0.1104443000, 0.1864946000, 0.4898447000, 1.7031070000",  \
-                        "0.1441467000, 0.1550306000, 0.2074289000, 0.4898164000, 1.7031080000",  \
-                        "0.2971636000, 0.3174279000, 0.3834101000, 0.5809749000, 1.7031040000");
+                    values ("0.0919670800, 0.1108585000, 0.1866049000, 0.4898847000, 1.7031520000",  \
+                        "0.0919495800, 0.1108452000, 0.1865907000, 0.4898847000, 1.7031770000",  \
+                        "0.0914329900, 0.1105136000, 0.1865444000, 0.4898814000, 1.7031750000",  \
+                        "0.1442242000, 0.1551025000, 0.2074848000, 0.4898516000, 1.7031750000",  \
+                        "0.2972128000, 0.3174944000, 0.3834827000, 0.5810361000, 1.7031830000");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0880945900, 0.1068417000, 0.1808941000, 0.4698327000, 1.6140120000",  \
-                        "0.0876425900, 0.1064970000, 0.1807508000, 0.4698373000, 1.6140170000",  \
-                        "0.0893218300, 0.1063383000, 0.1783015000, 0.4696882000, 1.6140240000",  \
-                        "0.1490714000, 0.1660748000, 0.2261052000, 0.4740943000, 1.6140250000",  \
-                        "0.2894785000, 0.3155868000, 0.4017381000, 0.6520624000, 1.6272660000");
+                    values ("0.0880870700, 0.1068382000, 0.1808898000, 0.4698388000, 1.6140400000",  \
+                        "0.0876314200, 0.1064885000, 0.1807467000, 0.4698293000, 1.6140320000",  \
+                        "0.0893374500, 0.1063478000, 0.1782993000, 0.4696812000, 1.6140230000",  \
+                        "0.1490992000, 0.1661057000, 0.2261355000, 0.4740941000, 1.6140260000",  \
+                        "0.2895005000, 0.3156185000, 0.4017742000, 0.6520808000, 1.6272930000");
                 }
             }
             internal_power () {
@@ -419,20 +419,20 @@ library ("pl_nand4_4__ss_100C_1v60") {
                 rise_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0155115200, 0.0175121600, 0.0253225600, 0.0561217600, 0.1786880000",  \
-                        "0.0151315840, 0.0171902400, 0.0251718400, 0.0561494400, 0.1788032000",  \
-                        "0.0145619520, 0.0166065600, 0.0246459200, 0.0559035200, 0.1788160000",  \
-                        "0.0141824320, 0.0161616000, 0.0240547200, 0.0553280000, 0.1786528000",  \
-                        "0.0142099200, 0.0161352000, 0.0238576000, 0.0548153600, 0.1782496000");
+                    values ("0.0155091200, 0.0175124800, 0.0253252800, 0.0561275200, 0.1786928000",  \
+                        "0.0151383040, 0.0171980800, 0.0251699200, 0.0561520000, 0.1788112000",  \
+                        "0.0145651520, 0.0166094400, 0.0246464000, 0.0559040000, 0.1788208000",  \
+                        "0.0141861280, 0.0161656000, 0.0240561600, 0.0553284800, 0.1786528000",  \
+                        "0.0142116960, 0.0161372800, 0.0238609600, 0.0548160000, 0.1782496000");
                 }
                 fall_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0055071040, 0.0036201440, -0.0040062080, -0.0346880320, -0.1575590560",  \
-                        "0.0051901440, 0.0033480000, -0.0041697440, -0.0347490400, -0.1575728160",  \
-                        "0.0045480000, 0.0027446080, -0.0046320160, -0.0349614240, -0.1576360640",  \
-                        "0.0039299840, 0.0020921280, -0.0053138400, -0.0354494400, -0.1578246720",  \
-                        "0.0038014080, 0.0019028800, -0.0056800640, -0.0360307040, -0.1582173760");
+                    values ("0.0054965760, 0.0036094240, -0.0040132640, -0.0346910240, -0.1575594400",  \
+                        "0.0051853920, 0.0033426880, -0.0041774560, -0.0347523040, -0.1575752160",  \
+                        "0.0045429600, 0.0027397280, -0.0046352320, -0.0349656160, -0.1576404320",  \
+                        "0.0039266560, 0.0020885120, -0.0053157440, -0.0354518240, -0.1578288800",  \
+                        "0.0037996160, 0.0019008320, -0.0056824800, -0.0360317760, -0.1582199680");
                 }
             }
         }

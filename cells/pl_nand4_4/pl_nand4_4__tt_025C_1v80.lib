@@ -139,36 +139,36 @@ library ("pl_nand4_4__tt_025C_1v80") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0054716927;
-            rise_capacitance : 0.0057861818;
-            fall_capacitance : 0.0051572035;
+            capacitance : 0.0054719220;
+            rise_capacitance : 0.0057861010;
+            fall_capacitance : 0.0051577429;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("B") {
             direction : "input";
-            capacitance : 0.0050182556;
-            rise_capacitance : 0.0052460040;
-            fall_capacitance : 0.0047905071;
+            capacitance : 0.0050180528;
+            rise_capacitance : 0.0052461758;
+            fall_capacitance : 0.0047899298;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("C") {
             direction : "input";
-            capacitance : 0.0046548543;
-            rise_capacitance : 0.0048218909;
-            fall_capacitance : 0.0044878177;
+            capacitance : 0.0046539790;
+            rise_capacitance : 0.0048211616;
+            fall_capacitance : 0.0044867965;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("D") {
             direction : "input";
-            capacitance : 0.0043365174;
-            rise_capacitance : 0.0044292146;
-            fall_capacitance : 0.0042438202;
+            capacitance : 0.0043354412;
+            rise_capacitance : 0.0044281586;
+            fall_capacitance : 0.0042427237;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -176,7 +176,7 @@ library ("pl_nand4_4__tt_025C_1v80") {
         pin ("Y") {
             direction : "output";
             function : "(!(A&B&C&D))";
-            max_capacitance : 0.1583800000;
+            max_capacitance : 0.1583860000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             timing () {
@@ -187,38 +187,38 @@ library ("pl_nand4_4__tt_025C_1v80") {
                 cell_rise ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.1168123000, 0.1286215000, 0.1731848000, 0.3378181000, 0.9690349000",  \
-                        "0.1301356000, 0.1420409000, 0.1868539000, 0.3518212000, 0.9831926000",  \
-                        "0.1865173000, 0.1984124000, 0.2433752000, 0.4089875000, 1.0410170000",  \
-                        "0.3731414000, 0.3860408000, 0.4305222000, 0.5948754000, 1.2276030000",  \
-                        "0.7796751000, 0.8033105000, 0.8857361000, 1.1211030000, 1.7634200000");
+                    values ("0.1167871000, 0.1285911000, 0.1731470000, 0.3377876000, 0.9690251000",  \
+                        "0.1301290000, 0.1420219000, 0.1868185000, 0.3517711000, 0.9831832000",  \
+                        "0.1864943000, 0.1983891000, 0.2433524000, 0.4089359000, 1.0409690000",  \
+                        "0.3731204000, 0.3860186000, 0.4304962000, 0.5948303000, 1.2275470000",  \
+                        "0.7796506000, 0.8032845000, 0.8857031000, 1.1210610000, 1.7633580000");
                 }
                 cell_fall ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0861502000, 0.0952238800, 0.1297702000, 0.2625635000, 0.7892171000",  \
-                        "0.0938734800, 0.1031895000, 0.1382828000, 0.2716312000, 0.7985658000",  \
-                        "0.1126580000, 0.1224717000, 0.1585044000, 0.2930904000, 0.8207980000",  \
-                        "0.1386196000, 0.1502563000, 0.1922848000, 0.3379449000, 0.8690222000",  \
-                        "0.1261303000, 0.1460732000, 0.2126847000, 0.4021684000, 0.9830160000");
+                    values ("0.0861213300, 0.0952008700, 0.1297510000, 0.2625572000, 0.7892202000",  \
+                        "0.0938509500, 0.1031701000, 0.1382704000, 0.2716296000, 0.7985421000",  \
+                        "0.1126621000, 0.1224859000, 0.1584768000, 0.2930769000, 0.8207817000",  \
+                        "0.1386278000, 0.1502705000, 0.1922691000, 0.3379401000, 0.8690193000",  \
+                        "0.1261392000, 0.1460774000, 0.2126658000, 0.4021576000, 0.9830219000");
                 }
                 rise_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.1152528000, 0.1287038000, 0.1816184000, 0.3911160000, 1.2332040000",  \
-                        "0.1150173000, 0.1285181000, 0.1815247000, 0.3911257000, 1.2332320000",  \
-                        "0.1116588000, 0.1260188000, 0.1806032000, 0.3910610000, 1.2332480000",  \
-                        "0.1443888000, 0.1541456000, 0.1963309000, 0.3904233000, 1.2332430000",  \
-                        "0.2743779000, 0.2915247000, 0.3485852000, 0.5068625000, 1.2365160000");
+                    values ("0.1152652000, 0.1287039000, 0.1815880000, 0.3910956000, 1.2332140000",  \
+                        "0.1150324000, 0.1285204000, 0.1814948000, 0.3910804000, 1.2332140000",  \
+                        "0.1116769000, 0.1260257000, 0.1805789000, 0.3910158000, 1.2332150000",  \
+                        "0.1444351000, 0.1541817000, 0.1963312000, 0.3903956000, 1.2332130000",  \
+                        "0.2744077000, 0.2915571000, 0.3486362000, 0.5068690000, 1.2365020000");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0565597000, 0.0675002400, 0.1112725000, 0.2872850000, 0.9927194000",  \
-                        "0.0566826800, 0.0675925600, 0.1113010000, 0.2872896000, 0.9927265000",  \
-                        "0.0592444900, 0.0697609900, 0.1123894000, 0.2873626000, 0.9927305000",  \
-                        "0.0757524100, 0.0865737800, 0.1296980000, 0.2987630000, 0.9928407000",  \
-                        "0.1424565000, 0.1544743000, 0.1993293000, 0.3653113000, 1.0305310000");
+                    values ("0.0565608200, 0.0674988400, 0.1112682000, 0.2872867000, 0.9927377000",  \
+                        "0.0566853300, 0.0675914300, 0.1112963000, 0.2872836000, 0.9927373000",  \
+                        "0.0592486600, 0.0697605900, 0.1123848000, 0.2873596000, 0.9927364000",  \
+                        "0.0757597900, 0.0865786700, 0.1297029000, 0.2987648000, 0.9928412000",  \
+                        "0.1424590000, 0.1544827000, 0.1993531000, 0.3653296000, 1.0305450000");
                 }
             }
             internal_power () {
@@ -227,20 +227,20 @@ library ("pl_nand4_4__tt_025C_1v80") {
                 rise_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0409764600, 0.0434651400, 0.0533682000, 0.0926514000, 0.2487600000",  \
-                        "0.0403284600, 0.0428508000, 0.0528190200, 0.0921870000, 0.2483316000",  \
-                        "0.0396835200, 0.0422013600, 0.0522073800, 0.0917344800, 0.2480454000",  \
-                        "0.0393757200, 0.0418609800, 0.0517831200, 0.0912483000, 0.2477250000",  \
-                        "0.0399645000, 0.0423954000, 0.0521391600, 0.0912268800, 0.2474316000");
+                    values ("0.0409640400, 0.0434545200, 0.0533568600, 0.0926442000, 0.2487582000",  \
+                        "0.0403284600, 0.0428412600, 0.0528049800, 0.0921726000, 0.2483316000",  \
+                        "0.0396783000, 0.0421954200, 0.0522018000, 0.0917190000, 0.2480310000",  \
+                        "0.0393735600, 0.0418570200, 0.0517759200, 0.0912348000, 0.2477088000",  \
+                        "0.0399630600, 0.0423937800, 0.0521373600, 0.0912173400, 0.2474136000");
                 }
                 fall_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0056357820, 0.0032553000, -0.0063799200, -0.0452022840, -0.2007032940",  \
-                        "0.0051319620, 0.0028206900, -0.0066519540, -0.0453069000, -0.2007251640",  \
-                        "0.0042555600, 0.0019703520, -0.0073443960, -0.0456563340, -0.2008402740",  \
-                        "0.0035518140, 0.0012118140, -0.0082069920, -0.0463817340, -0.2011553280",  \
-                        "0.0032989320, 0.0009095760, -0.0086647320, -0.0471091680, -0.2017627560");
+                    values ("0.0056185380, 0.0032387580, -0.0063934560, -0.0452076120, -0.2007028440",  \
+                        "0.0051181740, 0.0028049580, -0.0066665880, -0.0453114540, -0.2007297180",  \
+                        "0.0042420420, 0.0019569960, -0.0073597500, -0.0456629220, -0.2008422000",  \
+                        "0.0035422740, 0.0012016980, -0.0082175580, -0.0463861800, -0.2011587300",  \
+                        "0.0032934960, 0.0009036180, -0.0086720580, -0.0471170340, -0.2017634940");
                 }
             }
             timing () {
@@ -251,38 +251,38 @@ library ("pl_nand4_4__tt_025C_1v80") {
                 cell_rise ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.1000859000, 0.1112718000, 0.1538591000, 0.3146667000, 0.9423361000",  \
-                        "0.1136285000, 0.1249724000, 0.1679921000, 0.3293889000, 0.9573497000",  \
-                        "0.1696943000, 0.1809540000, 0.2240976000, 0.3864270000, 1.0154140000",  \
-                        "0.3483342000, 0.3624706000, 0.4104302000, 0.5716985000, 1.2016500000",  \
-                        "0.7222332000, 0.7488499000, 0.8399127000, 1.0904340000, 1.7367680000");
+                    values ("0.1000691000, 0.1112493000, 0.1538303000, 0.3146474000, 0.9423337000",  \
+                        "0.1136208000, 0.1249510000, 0.1679623000, 0.3293562000, 0.9573597000",  \
+                        "0.1696806000, 0.1809391000, 0.2240719000, 0.3863924000, 1.0154010000",  \
+                        "0.3483157000, 0.3624512000, 0.4104118000, 0.5716700000, 1.2016190000",  \
+                        "0.7222120000, 0.7488273000, 0.8398856000, 1.0904090000, 1.7367330000");
                 }
                 cell_fall ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0783215200, 0.0873533400, 0.1218270000, 0.2546086000, 0.7812683000",  \
-                        "0.0864404300, 0.0957055300, 0.1307387000, 0.2640714000, 0.7910054000",  \
-                        "0.1080550000, 0.1180842000, 0.1543183000, 0.2889395000, 0.8166622000",  \
-                        "0.1423831000, 0.1558664000, 0.2024074000, 0.3533412000, 0.8849646000",  \
-                        "0.1380005000, 0.1632984000, 0.2466863000, 0.4704062000, 1.0711460000");
+                    values ("0.0782850300, 0.0873221600, 0.1218021000, 0.2546013000, 0.7812768000",  \
+                        "0.0864275600, 0.0956928000, 0.1307100000, 0.2640635000, 0.7909924000",  \
+                        "0.1080590000, 0.1180761000, 0.1542963000, 0.2889248000, 0.8166564000",  \
+                        "0.1423708000, 0.1558626000, 0.2023982000, 0.3533386000, 0.8849649000",  \
+                        "0.1380000000, 0.1632883000, 0.2466681000, 0.4704039000, 1.0711520000");
                 }
                 rise_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0944018400, 0.1076814000, 0.1602784000, 0.3701358000, 1.2128030000",  \
-                        "0.0942572100, 0.1075734000, 0.1602316000, 0.3701491000, 1.2128230000",  \
-                        "0.0923198800, 0.1057658000, 0.1596048000, 0.3701131000, 1.2128300000",  \
-                        "0.1365913000, 0.1465068000, 0.1843301000, 0.3711387000, 1.2128320000",  \
-                        "0.2646640000, 0.2826575000, 0.3417437000, 0.5009831000, 1.2176020000");
+                    values ("0.0944070000, 0.1076716000, 0.1602558000, 0.3701333000, 1.2128350000",  \
+                        "0.0942640400, 0.1075646000, 0.1602078000, 0.3701224000, 1.2128110000",  \
+                        "0.0923332000, 0.1057639000, 0.1595862000, 0.3700921000, 1.2128090000",  \
+                        "0.1366369000, 0.1465534000, 0.1843311000, 0.3711166000, 1.2128260000",  \
+                        "0.2646904000, 0.2826741000, 0.3417928000, 0.5010013000, 1.2176050000");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0560268400, 0.0670371700, 0.1110095000, 0.2872523000, 0.9927193000",  \
-                        "0.0560712900, 0.0670699500, 0.1110140000, 0.2872546000, 0.9927272000",  \
-                        "0.0602659100, 0.0705738500, 0.1128093000, 0.2873431000, 0.9927267000",  \
-                        "0.0879418400, 0.0986629300, 0.1403657000, 0.3032823000, 0.9928018000",  \
-                        "0.1771551000, 0.1914491000, 0.2417289000, 0.4059426000, 1.0395190000");
+                    values ("0.0560251700, 0.0670324900, 0.1110037000, 0.2872545000, 0.9927364000",  \
+                        "0.0560713600, 0.0670666200, 0.1110078000, 0.2872521000, 0.9927305000",  \
+                        "0.0602690400, 0.0705761600, 0.1128048000, 0.2873382000, 0.9927363000",  \
+                        "0.0879583200, 0.0986747300, 0.1403738000, 0.3032884000, 0.9928144000",  \
+                        "0.1771614000, 0.1914669000, 0.2417618000, 0.4059698000, 1.0395360000");
                 }
             }
             internal_power () {
@@ -291,20 +291,20 @@ library ("pl_nand4_4__tt_025C_1v80") {
                 rise_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0330492600, 0.0355302000, 0.0453796200, 0.0844898400, 0.2403108000",  \
-                        "0.0324178200, 0.0349527600, 0.0449213400, 0.0841896000, 0.2400858000",  \
-                        "0.0316328400, 0.0341562600, 0.0441801000, 0.0836884800, 0.2398536000",  \
-                        "0.0312377400, 0.0337114800, 0.0436019400, 0.0830109600, 0.2394342000",  \
-                        "0.0317057400, 0.0341253000, 0.0438319800, 0.0828293400, 0.2389374000");
+                    values ("0.0330283800, 0.0355140000, 0.0453704400, 0.0844855200, 0.2403108000",  \
+                        "0.0324126000, 0.0349381800, 0.0449098200, 0.0841797000, 0.2400894000",  \
+                        "0.0316283400, 0.0341497800, 0.0441691200, 0.0836773200, 0.2398482000",  \
+                        "0.0312368400, 0.0337102200, 0.0435970800, 0.0830016000, 0.2394234000",  \
+                        "0.0317048400, 0.0341242200, 0.0438314400, 0.0828235800, 0.2389266000");
                 }
                 fall_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0056429820, 0.0032652540, -0.0063655380, -0.0451843560, -0.2006841240",  \
-                        "0.0051364800, 0.0028257120, -0.0066426300, -0.0452925900, -0.2007075780",  \
-                        "0.0042511500, 0.0019684620, -0.0073421640, -0.0456447420, -0.2008203300",  \
-                        "0.0035495280, 0.0012096180, -0.0082087380, -0.0463754160, -0.2011419180",  \
-                        "0.0033336180, 0.0009412920, -0.0086403960, -0.0470961180, -0.2017488600");
+                    values ("0.0056250000, 0.0032480640, -0.0063791820, -0.0451896840, -0.2006835480",  \
+                        "0.0051181200, 0.0028078380, -0.0066574080, -0.0452962980, -0.2007119700",  \
+                        "0.0042382080, 0.0019549800, -0.0073564740, -0.0456515280, -0.2008258740",  \
+                        "0.0035410680, 0.0012008700, -0.0082166580, -0.0463795920, -0.2011449960",  \
+                        "0.0033292260, 0.0009364860, -0.0086462100, -0.0471001860, -0.2017496700");
                 }
             }
             timing () {
@@ -315,38 +315,38 @@ library ("pl_nand4_4__tt_025C_1v80") {
                 cell_rise ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0822970600, 0.0929812600, 0.1340486000, 0.2923361000, 0.9179912000",  \
-                        "0.0961309200, 0.1070285000, 0.1487361000, 0.3079186000, 0.9340249000",  \
-                        "0.1523074000, 0.1630230000, 0.2047200000, 0.3650015000, 0.9924179000",  \
-                        "0.3190335000, 0.3351641000, 0.3883453000, 0.5499276000, 1.1784570000",  \
-                        "0.6578832000, 0.6890082000, 0.7920595000, 1.0607050000, 1.7130710000");
+                    values ("0.0822892100, 0.0929726200, 0.1340341000, 0.2923328000, 0.9179982000",  \
+                        "0.0961334700, 0.1070180000, 0.1487198000, 0.3079088000, 0.9340562000",  \
+                        "0.1522976000, 0.1630142000, 0.2047061000, 0.3649881000, 0.9924410000",  \
+                        "0.3190197000, 0.3351498000, 0.3883326000, 0.5499153000, 1.1784570000",  \
+                        "0.6578681000, 0.6889929000, 0.7920417000, 1.0606920000, 1.7130610000");
                 }
                 cell_fall ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0658418300, 0.0747081400, 0.1088956000, 0.2415953000, 0.7682705000",  \
-                        "0.0743336600, 0.0834047700, 0.1180849000, 0.2513183000, 0.7782598000",  \
-                        "0.1007642000, 0.1109149000, 0.1471826000, 0.2816683000, 0.8094273000",  \
-                        "0.1440727000, 0.1605593000, 0.2152044000, 0.3739024000, 0.9056888000",  \
-                        "0.1489090000, 0.1801295000, 0.2816747000, 0.5466039000, 1.1770900000");
+                    values ("0.0657938300, 0.0746661000, 0.1088592000, 0.2415784000, 0.7682716000",  \
+                        "0.0742900600, 0.0833605400, 0.1180494000, 0.2513093000, 0.7782536000",  \
+                        "0.1007466000, 0.1108983000, 0.1471747000, 0.2816552000, 0.8094292000",  \
+                        "0.1440543000, 0.1605455000, 0.2151991000, 0.3739025000, 0.9056873000",  \
+                        "0.1488785000, 0.1801048000, 0.2816576000, 0.5466030000, 1.1770950000");
                 }
                 rise_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0759557700, 0.0891496800, 0.1417999000, 0.3522767000, 1.1950360000",  \
-                        "0.0758685000, 0.0890894200, 0.1417749000, 0.3522852000, 1.1950480000",  \
-                        "0.0764574500, 0.0888396800, 0.1414281000, 0.3522663000, 1.1950500000",  \
-                        "0.1296617000, 0.1400807000, 0.1759005000, 0.3552120000, 1.1950510000",  \
-                        "0.2565810000, 0.2755724000, 0.3366782000, 0.4970564000, 1.2012870000");
+                    values ("0.0759560400, 0.0891490900, 0.1417907000, 0.3522788000, 1.1950480000",  \
+                        "0.0758698700, 0.0890888600, 0.1417663000, 0.3522771000, 1.1950480000",  \
+                        "0.0764695700, 0.0888480500, 0.1414211000, 0.3522591000, 1.1950470000",  \
+                        "0.1297045000, 0.1401314000, 0.1759106000, 0.3552163000, 1.1950500000",  \
+                        "0.2566046000, 0.2755985000, 0.3367323000, 0.4970812000, 1.2013060000");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0544540900, 0.0656552900, 0.1102013000, 0.2871489000, 0.9927194000",  \
-                        "0.0543103200, 0.0655467300, 0.1101511000, 0.2871451000, 0.9927269000",  \
-                        "0.0612751500, 0.0710196900, 0.1125766000, 0.2871367000, 0.9927315000",  \
-                        "0.1029871000, 0.1144024000, 0.1559746000, 0.3085166000, 0.9927421000",  \
-                        "0.2064992000, 0.2237524000, 0.2820129000, 0.4552552000, 1.0514050000");
+                    values ("0.0544480900, 0.0656471300, 0.1101919000, 0.2871488000, 0.9927392000",  \
+                        "0.0543037300, 0.0655373900, 0.1101398000, 0.2871414000, 0.9927368000",  \
+                        "0.0612898900, 0.0710292500, 0.1125819000, 0.2871330000, 0.9927357000",  \
+                        "0.1030094000, 0.1144229000, 0.1559993000, 0.3085232000, 0.9927533000",  \
+                        "0.2065304000, 0.2237879000, 0.2820439000, 0.4552875000, 1.0514220000");
                 }
             }
             internal_power () {
@@ -355,20 +355,20 @@ library ("pl_nand4_4__tt_025C_1v80") {
                 rise_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0258170400, 0.0283278600, 0.0381871800, 0.0772259400, 0.2328822000",  \
-                        "0.0252271800, 0.0277995600, 0.0378491400, 0.0771271200, 0.2329020000",  \
-                        "0.0244440000, 0.0269803800, 0.0370503000, 0.0766261800, 0.2327454000",  \
-                        "0.0240744600, 0.0265449600, 0.0364285800, 0.0758370600, 0.2322702000",  \
-                        "0.0245007000, 0.0269105400, 0.0365916600, 0.0755461800, 0.2316258000");
+                    values ("0.0257965200, 0.0283059000, 0.0381810600, 0.0772266600, 0.2328858000",  \
+                        "0.0252253800, 0.0277891200, 0.0378372600, 0.0771222600, 0.2329110000",  \
+                        "0.0244402200, 0.0269767800, 0.0370436400, 0.0766195200, 0.2327490000",  \
+                        "0.0240750000, 0.0265455000, 0.0364255200, 0.0758311200, 0.2322666000",  \
+                        "0.0245005200, 0.0269105400, 0.0365929200, 0.0755425800, 0.2316240000");
                 }
                 fall_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0056276100, 0.0032519880, -0.0063752400, -0.0451913040, -0.2006896680",  \
-                        "0.0051172740, 0.0028087560, -0.0066538980, -0.0452996100, -0.2007134820",  \
-                        "0.0042358860, 0.0019528920, -0.0073630260, -0.0456531300, -0.2008260720",  \
-                        "0.0035477640, 0.0012061800, -0.0082160100, -0.0463817160, -0.2011471020",  \
-                        "0.0034263360, 0.0010255320, -0.0085785840, -0.0470679300, -0.2017427580");
+                    values ("0.0056075760, 0.0032330340, -0.0063897120, -0.0451965420, -0.2006890020",  \
+                        "0.0051035760, 0.0027946260, -0.0066675780, -0.0453030300, -0.2007169740",  \
+                        "0.0042244020, 0.0019419120, -0.0073674000, -0.0456589980, -0.2008310940",  \
+                        "0.0035418960, 0.0012001680, -0.0082204920, -0.0463856040, -0.2011503420",  \
+                        "0.0034228080, 0.0010216800, -0.0085828320, -0.0470698740, -0.2017436220");
                 }
             }
             timing () {
@@ -379,38 +379,38 @@ library ("pl_nand4_4__tt_025C_1v80") {
                 cell_rise ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0634545100, 0.0742122700, 0.1150061000, 0.2725560000, 0.8978033000",  \
-                        "0.0769918500, 0.0879077000, 0.1295054000, 0.2882802000, 0.9141567000",  \
-                        "0.1336044000, 0.1440646000, 0.1852948000, 0.3451815000, 0.9725835000",  \
-                        "0.2828379000, 0.3025952000, 0.3640555000, 0.5298295000, 1.1584210000",  \
-                        "0.5825156000, 0.6212205000, 0.7418773000, 1.0323360000, 1.6925990000");
+                    values ("0.0634685100, 0.0742230900, 0.1150236000, 0.2725749000, 0.8978213000",  \
+                        "0.0770160300, 0.0879249400, 0.1295176000, 0.2883047000, 0.9142180000",  \
+                        "0.1336104000, 0.1440740000, 0.1853058000, 0.3451986000, 0.9726399000",  \
+                        "0.2828396000, 0.3025948000, 0.3640573000, 0.5298416000, 1.1584440000",  \
+                        "0.5825136000, 0.6212195000, 0.7418707000, 1.0323390000, 1.6926130000");
                 }
                 cell_fall ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0498310700, 0.0582509600, 0.0915870800, 0.2240136000, 0.7507356000",  \
-                        "0.0587935400, 0.0673351100, 0.1011260000, 0.2341398000, 0.7611448000",  \
-                        "0.0932717400, 0.1037201000, 0.1383855000, 0.2716879000, 0.7995042000",  \
-                        "0.1385973000, 0.1582764000, 0.2223762000, 0.3924820000, 0.9205604000",  \
-                        "0.1456205000, 0.1817518000, 0.2986901000, 0.6015405000, 1.2692980000");
+                    values ("0.0497788200, 0.0582063100, 0.0915523600, 0.2240013000, 0.7507391000",  \
+                        "0.0587466800, 0.0673084600, 0.1010980000, 0.2341351000, 0.7611607000",  \
+                        "0.0932442100, 0.1036956000, 0.1383773000, 0.2716800000, 0.7995157000",  \
+                        "0.1385575000, 0.1582347000, 0.2223541000, 0.3924824000, 0.9205604000",  \
+                        "0.1455835000, 0.1817062000, 0.2986492000, 0.6015306000, 1.2693000000");
                 }
                 rise_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0600498200, 0.0732259500, 0.1259427000, 0.3366866000, 1.1795170000",  \
-                        "0.0599907300, 0.0731946700, 0.1259345000, 0.3366946000, 1.1795220000",  \
-                        "0.0648427500, 0.0759138900, 0.1257477000, 0.3366889000, 1.1795230000",  \
-                        "0.1245577000, 0.1352889000, 0.1704834000, 0.3416939000, 1.1795210000",  \
-                        "0.2504328000, 0.2702326000, 0.3327114000, 0.4940533000, 1.1871170000");
+                    values ("0.0600936500, 0.0732650400, 0.1259722000, 0.3367148000, 1.1795440000",  \
+                        "0.0600356400, 0.0732340800, 0.1259633000, 0.3367196000, 1.1795540000",  \
+                        "0.0648886500, 0.0759514600, 0.1257763000, 0.3367128000, 1.1795550000",  \
+                        "0.1246227000, 0.1353658000, 0.1705431000, 0.3417256000, 1.1795630000",  \
+                        "0.2504812000, 0.2702775000, 0.3327776000, 0.4940949000, 1.1871780000");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0505366300, 0.0620789800, 0.1079099000, 0.2868220000, 0.9927192000",  \
-                        "0.0497658300, 0.0615029200, 0.1076739000, 0.2868009000, 0.9927270000",  \
-                        "0.0642100700, 0.0725424300, 0.1108904000, 0.2862404000, 0.9927297000",  \
-                        "0.1184668000, 0.1315178000, 0.1760473000, 0.3193054000, 0.9926706000",  \
-                        "0.2330113000, 0.2552735000, 0.3263952000, 0.5183766000, 1.0811260000");
+                    values ("0.0505236800, 0.0620673300, 0.1078998000, 0.2868227000, 0.9927243000",  \
+                        "0.0497504900, 0.0614909100, 0.1076626000, 0.2867980000, 0.9927331000",  \
+                        "0.0642200100, 0.0725540700, 0.1108982000, 0.2862385000, 0.9927391000",  \
+                        "0.1184822000, 0.1315352000, 0.1760702000, 0.3193155000, 0.9926753000",  \
+                        "0.2330281000, 0.2552886000, 0.3264125000, 0.5183820000, 1.0811470000");
                 }
             }
             internal_power () {
@@ -419,20 +419,20 @@ library ("pl_nand4_4__tt_025C_1v80") {
                 rise_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0194171400, 0.0220154400, 0.0320193000, 0.0711009000, 0.2266920000",  \
-                        "0.0187196400, 0.0213744600, 0.0316060200, 0.0710177400, 0.2267748000",  \
-                        "0.0180212400, 0.0205866000, 0.0307440000, 0.0704615400, 0.2266236000",  \
-                        "0.0177642000, 0.0202359600, 0.0301300200, 0.0695885400, 0.2260926000",  \
-                        "0.0182124000, 0.0206101800, 0.0302693400, 0.0692132400, 0.2253312000");
+                    values ("0.0194074200, 0.0220114800, 0.0320212800, 0.0711082800, 0.2266992000",  \
+                        "0.0187277400, 0.0213750000, 0.0316011600, 0.0710199000, 0.2267874000",  \
+                        "0.0180248400, 0.0205902000, 0.0307436400, 0.0704611800, 0.2266308000",  \
+                        "0.0177696000, 0.0202422600, 0.0301343400, 0.0695878200, 0.2260944000",  \
+                        "0.0182149200, 0.0206132400, 0.0302740200, 0.0692134200, 0.2253312000");
                 }
                 fall_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0055581300, 0.0031948560, -0.0064123200, -0.0452133720, -0.2007060840",  \
-                        "0.0049735800, 0.0026862660, -0.0067325940, -0.0453370320, -0.2007353520",  \
-                        "0.0040266540, 0.0017535420, -0.0075184560, -0.0457346160, -0.2008611360",  \
-                        "0.0034362540, 0.0010801260, -0.0083661660, -0.0465111000, -0.2012102100",  \
-                        "0.0037295820, 0.0012845700, -0.0084375900, -0.0470873160, -0.2018099160");
+                    values ("0.0055366560, 0.0031749120, -0.0064264320, -0.0452184660, -0.2007057240",  \
+                        "0.0049634280, 0.0026740620, -0.0067443840, -0.0453396600, -0.2007376560",  \
+                        "0.0040210200, 0.0017489880, -0.0075200220, -0.0457386660, -0.2008656000",  \
+                        "0.0034311960, 0.0010749060, -0.0083686860, -0.0465122880, -0.2012132700",  \
+                        "0.0037269180, 0.0012816000, -0.0084412440, -0.0470888460, -0.2018106900");
                 }
             }
         }

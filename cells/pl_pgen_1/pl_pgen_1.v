@@ -29,10 +29,10 @@ module pl_pgen_1 (
     // From pl_pgen_1__<corner>.lib by plankstack.specify at input transition 0.1 ns, load 0.01 pF (plankstack.sdc): paths cell_rise, cell_fall;
     // $setuphold the larger of rise_constraint and fall_constraint; $width min_pulse_width;
     // min:typ:max = ff:tt:ss, in units of 1 ns.
-    specparam PW = 0.5340:0.7746:1.1962;
-    (posedge CLK => (P +: 1'b1)) = (0.1541:0.2079:0.2981, 0.6881:0.9825:1.4943);
-    $width(posedge CLK, 0.5112:0.7499:1.1692);
-    $width(negedge CLK, 0.6887:0.9541:1.4155);
+    specparam PW = 0.5338:0.7744:1.1959;
+    (posedge CLK => (P +: 1'b1)) = (0.1541:0.2079:0.2981, 0.6879:0.9823:1.4940);
+    $width(posedge CLK, 0.5112:0.7489:1.1687);
+    $width(negedge CLK, 0.6887:0.9537:1.4150);
   endspecify
 endmodule
 `endcelldefine

@@ -98,16 +98,16 @@ library ("pl_pgen_1__ff_n40C_1v95") {
         pin ("CLK") {
             direction : "input";
             clock : "true";
-            capacitance : 0.0069301608;
-            rise_capacitance : 0.0074746760;
-            fall_capacitance : 0.0063856457;
+            capacitance : 0.0069321538;
+            rise_capacitance : 0.0074744988;
+            fall_capacitance : 0.0063898089;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             internal_power () {
                 fall_power ("power_inputs_1_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
-                    values ("0.0523050450, 0.0514057050, 0.0504777000, 0.0498819750, 0.0495688050");
+                    values ("0.0523144050, 0.0514119450, 0.0504837450, 0.0498849000, 0.0495701700");
                 }
             }
             timing () {
@@ -115,11 +115,11 @@ library ("pl_pgen_1__ff_n40C_1v95") {
                 timing_type : "min_pulse_width";
                 rise_constraint ("mpw_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
-                    values ("0.5203460000, 0.5166610000, 0.5067310000, 0.8353090000, 2.5019700000");
+                    values ("0.5203460000, 0.5166620000, 0.5067310000, 0.8353090000, 2.5019800000");
                 }
                 fall_constraint ("mpw_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
-                    values ("0.6960390000, 0.6845470000, 0.6921850000, 0.8938730000, 2.5019700000");
+                    values ("0.6950630000, 0.6845470000, 0.6921850000, 0.8928970000, 2.5019800000");
                 }
             }
         }
@@ -136,20 +136,20 @@ library ("pl_pgen_1__ff_n40C_1v95") {
                 cell_rise ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0926913200, 0.0984753500, 0.1187968000, 0.1898593000, 0.4741093000",  \
-                        "0.1028269000, 0.1086130000, 0.1289169000, 0.1998886000, 0.4837754000",  \
-                        "0.1386219000, 0.1443107000, 0.1643394000, 0.2346799000, 0.5160419000",  \
-                        "0.1915103000, 0.1977722000, 0.2188849000, 0.2897451000, 0.5731859000",  \
-                        "0.2092104000, 0.2179075000, 0.2444470000, 0.3184232000, 0.6143280000");
+                    values ("0.0927162200, 0.0984682000, 0.1187911000, 0.1898622000, 0.4741466000",  \
+                        "0.1028538000, 0.1086054000, 0.1289161000, 0.1998913000, 0.4837921000",  \
+                        "0.1386351000, 0.1443221000, 0.1643355000, 0.2346787000, 0.5160515000",  \
+                        "0.1915207000, 0.1977918000, 0.2188982000, 0.2897349000, 0.5730817000",  \
+                        "0.2091825000, 0.2178899000, 0.2444868000, 0.3184025000, 0.6140653000");
                 }
                 rise_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0311372800, 0.0368394100, 0.0593765700, 0.1507937000, 0.5164622200",  \
-                        "0.0311372500, 0.0368367900, 0.0593774600, 0.1508130000, 0.5165551600",  \
-                        "0.0318602800, 0.0374241500, 0.0595838800, 0.1508375000, 0.5158519800",  \
-                        "0.0383678000, 0.0434674700, 0.0640833800, 0.1529848000, 0.5085904800",  \
-                        "0.0564774400, 0.0617744100, 0.0799003800, 0.1584362000, 0.4725794800");
+                    values ("0.0311489000, 0.0368454800, 0.0593758700, 0.1507949000, 0.5164710200",  \
+                        "0.0311477200, 0.0368428500, 0.0593772200, 0.1508124000, 0.5165531200",  \
+                        "0.0318927400, 0.0374280000, 0.0595836700, 0.1508365000, 0.5158478200",  \
+                        "0.0384240400, 0.0434938900, 0.0641003300, 0.1529842000, 0.5085196800",  \
+                        "0.0565332000, 0.0618096100, 0.0798978900, 0.1584337000, 0.4725769400");
                 }
             }
             timing () {
@@ -159,20 +159,20 @@ library ("pl_pgen_1__ff_n40C_1v95") {
                 cell_fall ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.6374038000, 0.6419588000, 0.6560279000, 0.6870085000, 0.8109309000",  \
-                        "0.6477488000, 0.6523116000, 0.6663667000, 0.6971609000, 0.8203377000",  \
-                        "0.6829323000, 0.6874930000, 0.7015902000, 0.7324131000, 0.8557047000",  \
-                        "0.7559218000, 0.7605131000, 0.7746893000, 0.8063958000, 0.9332218000",  \
-                        "0.7946800000, 0.7991101000, 0.8128556000, 0.8446472000, 0.9718136000");
+                    values ("0.6372811000, 0.6418115000, 0.6557819000, 0.6867896000, 0.8108204000",  \
+                        "0.6476299000, 0.6521621000, 0.6661361000, 0.6971553000, 0.8212321000",  \
+                        "0.6828180000, 0.6873585000, 0.7013508000, 0.7324009000, 0.8566013000",  \
+                        "0.7557875000, 0.7603585000, 0.7744429000, 0.8061962000, 0.9332094000",  \
+                        "0.7945792000, 0.7989860000, 0.8126733000, 0.8444475000, 0.9715443000");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0322664600, 0.0345872900, 0.0417338000, 0.0628987800, 0.1475587000",  \
-                        "0.0322669900, 0.0345868000, 0.0417347400, 0.0628937100, 0.1475295900",  \
-                        "0.0322665700, 0.0345868700, 0.0417348500, 0.0628954700, 0.1475379500",  \
-                        "0.0322659700, 0.0345862200, 0.0417341700, 0.0628511500, 0.1473190700",  \
-                        "0.0302315500, 0.0324881200, 0.0397163400, 0.0615326800, 0.1487980400");
+                    values ("0.0322684900, 0.0345802100, 0.0417207200, 0.0628821500, 0.1475278700",  \
+                        "0.0322682300, 0.0345808700, 0.0417208200, 0.0628819300, 0.1475263700",  \
+                        "0.0322684900, 0.0345806800, 0.0417209400, 0.0628806600, 0.1475195400",  \
+                        "0.0322677800, 0.0345797000, 0.0417203000, 0.0628321200, 0.1472794000",  \
+                        "0.0302318300, 0.0324843200, 0.0397165500, 0.0615235900, 0.1487517500");
                 }
             }
             internal_power () {
@@ -180,20 +180,20 @@ library ("pl_pgen_1__ff_n40C_1v95") {
                 rise_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0892413600, 0.0931294650, 0.1078028250, 0.1596250500, 0.3669139500",  \
-                        "0.0887255850, 0.0926166150, 0.1072796400, 0.1590225000, 0.3659939400",  \
-                        "0.0872155050, 0.0910281450, 0.1054920750, 0.1568034000, 0.3620487000",  \
-                        "0.0860591550, 0.0897698100, 0.1039554750, 0.1551088500, 0.3597223500",  \
-                        "0.0870552150, 0.0906170850, 0.1043932500, 0.1549684500, 0.3572692500");
+                    values ("0.0892302450, 0.0931009950, 0.1077716250, 0.1596094500, 0.3669607500",  \
+                        "0.0887218800, 0.0925928250, 0.1072552650, 0.1590205500, 0.3660816900",  \
+                        "0.0872233050, 0.0910260000, 0.1054673100, 0.1568014500, 0.3621380100",  \
+                        "0.0860587650, 0.0897700050, 0.1039474800, 0.1550952000, 0.3596860800",  \
+                        "0.0870544350, 0.0906153300, 0.1043905200, 0.1549548000, 0.3572119200");
                 }
                 fall_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0227888700, 0.0192139350, 0.0057316350, -0.0441433785, -0.2436434325",  \
-                        "0.0227898450, 0.0192149100, 0.0057322200, -0.0441452310, -0.2436550350",  \
-                        "0.0227927700, 0.0192178350, 0.0057349500, -0.0441431640, -0.2436556200",  \
-                        "0.0228021300, 0.0192273900, 0.0057423600, -0.0441449190, -0.2436940350",  \
-                        "0.0213489900, 0.0178627800, 0.0045762600, -0.0450498750, -0.2435544150");
+                    values ("0.0227851650, 0.0192123750, 0.0057302700, -0.0441431250, -0.2436367050",  \
+                        "0.0227861400, 0.0192131550, 0.0057310500, -0.0441427935, -0.2436381675",  \
+                        "0.0227892600, 0.0192160800, 0.0057335850, -0.0441412530, -0.2436406050",  \
+                        "0.0228003750, 0.0192242700, 0.0057417750, -0.0441428130, -0.2436811650",  \
+                        "0.0213445050, 0.0178569300, 0.0045756750, -0.0450487635, -0.2435465175");
                 }
             }
         }

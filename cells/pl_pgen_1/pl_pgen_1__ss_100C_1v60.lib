@@ -98,16 +98,16 @@ library ("pl_pgen_1__ss_100C_1v60") {
         pin ("CLK") {
             direction : "input";
             clock : "true";
-            capacitance : 0.0064857259;
-            rise_capacitance : 0.0067881648;
-            fall_capacitance : 0.0061832869;
+            capacitance : 0.0064875781;
+            rise_capacitance : 0.0067875455;
+            fall_capacitance : 0.0061876108;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             internal_power () {
                 fall_power ("power_inputs_1_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
-                    values ("0.0352824000, 0.0350315200, 0.0345584000, 0.0341275200, 0.0337921600");
+                    values ("0.0352912000, 0.0350337600, 0.0345598400, 0.0341267200, 0.0337928000");
                 }
             }
             timing () {
@@ -115,11 +115,11 @@ library ("pl_pgen_1__ss_100C_1v60") {
                 timing_type : "min_pulse_width";
                 rise_constraint ("mpw_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
-                    values ("1.1772400000, 1.1735600000, 1.1655800000, 1.1740200000, 2.5019700000");
+                    values ("1.1762700000, 1.1735600000, 1.1646100000, 1.1740100000, 2.5019800000");
                 }
                 fall_constraint ("mpw_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
-                    values ("1.4300500000, 1.4214900000, 1.4105800000, 1.4804900000, 2.5019700000");
+                    values ("1.4300500000, 1.4214800000, 1.4096000000, 1.4804900000, 2.5019800000");
                 }
             }
         }
@@ -136,20 +136,20 @@ library ("pl_pgen_1__ss_100C_1v60") {
                 cell_rise ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.2033664000, 0.2139737000, 0.2512395000, 0.3775421000, 0.8827525000",  \
-                        "0.2154985000, 0.2261028000, 0.2633626000, 0.3896826000, 0.8949626000",  \
-                        "0.2600219000, 0.2706186000, 0.3077770000, 0.4335353000, 0.9365685000",  \
-                        "0.3857885000, 0.3965768000, 0.4341506000, 0.5592810000, 1.0598026000",  \
-                        "0.5824001000, 0.5951488000, 0.6370573000, 0.7663785000, 1.2836633000");
+                    values ("0.2033633000, 0.2139812000, 0.2512826000, 0.3775556000, 0.8826476000",  \
+                        "0.2154816000, 0.2261009000, 0.2634018000, 0.3896876000, 0.8948308000",  \
+                        "0.2600205000, 0.2706255000, 0.3078099000, 0.4335369000, 0.9364449000",  \
+                        "0.3857716000, 0.3965646000, 0.4341656000, 0.5592824000, 1.0597496000",  \
+                        "0.5823594000, 0.5951055000, 0.6370120000, 0.7664324000, 1.2841140000");
                 }
                 rise_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0658875400, 0.0756460400, 0.1138033000, 0.2671190000, 0.8803818000",  \
-                        "0.0659481700, 0.0757070300, 0.1138599000, 0.2671539000, 0.8803299000",  \
-                        "0.0659256500, 0.0756894800, 0.1138761000, 0.2672203000, 0.8805971000",  \
-                        "0.0699088500, 0.0795493800, 0.1166651000, 0.2678172000, 0.8724256000",  \
-                        "0.0899722800, 0.0986740600, 0.1325156000, 0.2762074000, 0.8509746000");
+                    values ("0.0659526000, 0.0757158000, 0.1138199000, 0.2671271000, 0.8803559000",  \
+                        "0.0660134700, 0.0757762800, 0.1138777000, 0.2671573000, 0.8802757000",  \
+                        "0.0659905700, 0.0757585800, 0.1138926000, 0.2672237000, 0.8805481000",  \
+                        "0.0699750900, 0.0796199800, 0.1166960000, 0.2678236000, 0.8723340000",  \
+                        "0.0900408900, 0.0987534900, 0.1326125000, 0.2762173000, 0.8506365000");
                 }
             }
             timing () {
@@ -159,20 +159,20 @@ library ("pl_pgen_1__ss_100C_1v60") {
                 cell_fall ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("1.4211340000, 1.4289590000, 1.4536540000, 1.5150760000, 1.7607640000",  \
-                        "1.4332270000, 1.4410480000, 1.4657370000, 1.5268310000, 1.7712070000",  \
-                        "1.4762570000, 1.4840890000, 1.5088000000, 1.5698780000, 1.8141900000",  \
-                        "1.6078600000, 1.6156840000, 1.6404030000, 1.7016580000, 1.9466780000",  \
-                        "1.8673200000, 1.8751940000, 1.9001000000, 1.9626510000, 2.2128550000");
+                    values ("1.4208970000, 1.4287270000, 1.4533700000, 1.5147390000, 1.7602150000",  \
+                        "1.4329730000, 1.4408020000, 1.4654470000, 1.5268120000, 1.7722720000",  \
+                        "1.4760210000, 1.4838540000, 1.5085050000, 1.5698640000, 1.8153000000",  \
+                        "1.6076100000, 1.6154410000, 1.6401120000, 1.7016060000, 1.9475820000",  \
+                        "1.8670530000, 1.8749330000, 1.8997830000, 1.9622300000, 2.2120180000");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0597015100, 0.0635299700, 0.0766466800, 0.1190424000, 0.2886252800",  \
-                        "0.0597008700, 0.0635303100, 0.0766469300, 0.1190488000, 0.2886562800",  \
-                        "0.0597015600, 0.0635302100, 0.0766469200, 0.1190470000, 0.2886473200",  \
-                        "0.0597009600, 0.0635301800, 0.0766470800, 0.1190490000, 0.2886566800",  \
-                        "0.0597031500, 0.0635331100, 0.0766497300, 0.1190328000, 0.2885650800");
+                    values ("0.0597080600, 0.0635318500, 0.0766407700, 0.1190478000, 0.2886759200",  \
+                        "0.0597081400, 0.0635315800, 0.0766410100, 0.1190484000, 0.2886779600",  \
+                        "0.0597088900, 0.0635327600, 0.0766419800, 0.1190483000, 0.2886735800",  \
+                        "0.0597089500, 0.0635318600, 0.0766421200, 0.1190456000, 0.2886595200",  \
+                        "0.0597118000, 0.0635343700, 0.0766444700, 0.1190285000, 0.2885646200");
                 }
             }
             internal_power () {
@@ -180,20 +180,20 @@ library ("pl_pgen_1__ss_100C_1v60") {
                 rise_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0653558400, 0.0679078400, 0.0776180800, 0.1127806400, 0.2534308800",  \
-                        "0.0651369600, 0.0676870400, 0.0774024000, 0.1125540800, 0.2531608000",  \
-                        "0.0645752000, 0.0671216000, 0.0768028800, 0.1118016000, 0.2517964800",  \
-                        "0.0634187200, 0.0659092800, 0.0754264000, 0.1101566400, 0.2490776000",  \
-                        "0.0630902400, 0.0655259200, 0.0748795200, 0.1093763200, 0.2473635200");
+                    values ("0.0653446400, 0.0678982400, 0.0776057600, 0.1127726400, 0.2534401600",  \
+                        "0.0651331200, 0.0676854400, 0.0773886400, 0.1125531200, 0.2532110400",  \
+                        "0.0645676800, 0.0671172800, 0.0767923200, 0.1117982400, 0.2518219200",  \
+                        "0.0634094400, 0.0659036800, 0.0754160000, 0.1101507200, 0.2490896000",  \
+                        "0.0630776000, 0.0655163200, 0.0748689600, 0.1093729600, 0.2473889600");
                 }
                 fall_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0133038560, 0.0109892160, 0.0021456160, -0.0309693760, -0.1634293440",  \
-                        "0.0133062400, 0.0109909600, 0.0021471840, -0.0309679520, -0.1634284960",  \
-                        "0.0133129760, 0.0109970560, 0.0021521440, -0.0309658080, -0.1634376160",  \
-                        "0.0133329440, 0.0110159200, 0.0021668640, -0.0309580000, -0.1634574560",  \
-                        "0.0133855680, 0.0110660480, 0.0022088640, -0.0309327840, -0.1634993760");
+                    values ("0.0133048480, 0.0109892960, 0.0021460960, -0.0309688960, -0.1634288640",  \
+                        "0.0133063200, 0.0109906080, 0.0021469760, -0.0309687040, -0.1634314240",  \
+                        "0.0133141120, 0.0109980640, 0.0021525600, -0.0309653760, -0.1634371200",  \
+                        "0.0133335360, 0.0110158880, 0.0021665280, -0.0309574400, -0.1634533120",  \
+                        "0.0133866400, 0.0110663520, 0.0022089920, -0.0309328320, -0.1635001280");
                 }
             }
         }

@@ -98,16 +98,16 @@ library ("pl_pgen_1__tt_025C_1v80") {
         pin ("CLK") {
             direction : "input";
             clock : "true";
-            capacitance : 0.0066823005;
-            rise_capacitance : 0.0070727879;
-            fall_capacitance : 0.0062918131;
+            capacitance : 0.0066843813;
+            rise_capacitance : 0.0070726616;
+            fall_capacitance : 0.0062961010;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             internal_power () {
                 fall_power ("power_inputs_1_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
-                    values ("0.0448536600, 0.0442868400, 0.0434840400, 0.0428914800, 0.0424463400");
+                    values ("0.0448686000, 0.0442913400, 0.0434860200, 0.0428911200, 0.0424488600");
                 }
             }
             timing () {
@@ -115,11 +115,11 @@ library ("pl_pgen_1__tt_025C_1v80") {
                 timing_type : "min_pulse_width";
                 rise_constraint ("mpw_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
-                    values ("0.7585090000, 0.7558010000, 0.7448930000, 0.8353090000, 2.5019700000");
+                    values ("0.7585080000, 0.7548240000, 0.7439170000, 0.8353090000, 2.5019800000");
                 }
                 fall_constraint ("mpw_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
-                    values ("0.9673890000, 0.9568730000, 0.9518170000, 1.0930000000, 2.5019700000");
+                    values ("0.9664130000, 0.9558960000, 0.9518210000, 1.0920200000, 2.5019800000");
                 }
             }
         }
@@ -136,20 +136,20 @@ library ("pl_pgen_1__tt_025C_1v80") {
                 cell_rise ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.1324656000, 0.1401034000, 0.1671152000, 0.2603047000, 0.6330627000",  \
-                        "0.1435350000, 0.1511747000, 0.1781840000, 0.2713330000, 0.6439290000",  \
-                        "0.1842597000, 0.1918129000, 0.2184946000, 0.3109355000, 0.6806991000",  \
-                        "0.2712753000, 0.2792888000, 0.3068586000, 0.4000910000, 0.7730206000",  \
-                        "0.3637526000, 0.3740272000, 0.4063384000, 0.5023762000, 0.8865274000");
+                    values ("0.1324914000, 0.1401383000, 0.1671192000, 0.2603084000, 0.6330652000",  \
+                        "0.1435574000, 0.1512058000, 0.1781835000, 0.2713374000, 0.6439530000",  \
+                        "0.1842777000, 0.1918344000, 0.2184965000, 0.3109361000, 0.6806945000",  \
+                        "0.2712718000, 0.2792935000, 0.3068945000, 0.4000881000, 0.7728625000",  \
+                        "0.3637151000, 0.3739867000, 0.4063412000, 0.5023651000, 0.8864607000");
                 }
                 rise_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0441444200, 0.0514890700, 0.0803313000, 0.1970926000, 0.6641378000",  \
-                        "0.0441713400, 0.0515173300, 0.0803577900, 0.1971175000, 0.6641563400",  \
-                        "0.0440777700, 0.0514405800, 0.0803209500, 0.1971406000, 0.6644192000",  \
-                        "0.0500396000, 0.0569888000, 0.0846145200, 0.1994646000, 0.6588649200",  \
-                        "0.0696736400, 0.0760601300, 0.1000426000, 0.2052849000, 0.6262541000");
+                    values ("0.0441891100, 0.0515105500, 0.0803374500, 0.1970938000, 0.6641192000",  \
+                        "0.0442193500, 0.0515388900, 0.0803647900, 0.1971184000, 0.6641328400",  \
+                        "0.0441352200, 0.0514653400, 0.0803264400, 0.1971415000, 0.6644017400",  \
+                        "0.0501103900, 0.0570636000, 0.0846501300, 0.1994630000, 0.6587144800",  \
+                        "0.0697400100, 0.0761371300, 0.1000967000, 0.2052862000, 0.6260442000");
                 }
             }
             timing () {
@@ -159,20 +159,20 @@ library ("pl_pgen_1__tt_025C_1v80") {
                 cell_fall ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.9224055000, 0.9282326000, 0.9463428000, 0.9887177000, 1.1582173000",  \
-                        "0.9336709000, 0.9395013000, 0.9576078000, 0.9997258000, 1.1681978000",  \
-                        "0.9729627000, 0.9787910000, 0.9968956000, 1.0390220000, 1.2075276000",  \
-                        "1.0791710000, 1.0850330000, 1.1032110000, 1.1458310000, 1.3163110000",  \
-                        "1.2077820000, 1.2136570000, 1.2319360000, 1.2757480000, 1.4509960000");
+                    values ("0.9222509000, 0.9280758000, 0.9460936000, 0.9883753000, 1.1575021000",  \
+                        "0.9335075000, 0.9393336000, 0.9573535000, 0.9996421000, 1.1687965000",  \
+                        "0.9727920000, 0.9786236000, 0.9966550000, 1.0389420000, 1.2080900000",  \
+                        "1.0790020000, 1.0848490000, 1.1029360000, 1.1457290000, 1.3169010000",  \
+                        "1.2076630000, 1.2135230000, 1.2317310000, 1.2754300000, 1.4502260000");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0429947300, 0.0457588900, 0.0548352800, 0.0835181200, 0.1982494800",  \
-                        "0.0429948700, 0.0457586500, 0.0548357400, 0.0835186900, 0.1982504900",  \
-                        "0.0429950500, 0.0457588100, 0.0548354900, 0.0835179600, 0.1982478400",  \
-                        "0.0429946400, 0.0457582600, 0.0548357200, 0.0834959200, 0.1981367200",  \
-                        "0.0423383000, 0.0451259300, 0.0543363300, 0.0833356100, 0.1993327300");
+                    values ("0.0429959800, 0.0457518900, 0.0548175700, 0.0835063700, 0.1982615700",  \
+                        "0.0429961500, 0.0457522700, 0.0548174700, 0.0835067400, 0.1982638200",  \
+                        "0.0429954600, 0.0457526400, 0.0548186800, 0.0835075000, 0.1982627800",  \
+                        "0.0429954100, 0.0457519200, 0.0548175300, 0.0834849100, 0.1981544300",  \
+                        "0.0423379400, 0.0451207700, 0.0543217000, 0.0833239000, 0.1993327000");
                 }
             }
             internal_power () {
@@ -180,20 +180,20 @@ library ("pl_pgen_1__tt_025C_1v80") {
                 rise_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0793449000, 0.0826165800, 0.0950293800, 0.1394892000, 0.3173284800",  \
-                        "0.0789895800, 0.0822627000, 0.0946785600, 0.1390950000, 0.3167607600",  \
-                        "0.0780013800, 0.0812413800, 0.0935321400, 0.1376352000, 0.3140474400",  \
-                        "0.0765997200, 0.0797544000, 0.0918151200, 0.1356714000, 0.3110965200",  \
-                        "0.0761625000, 0.0792259200, 0.0910164600, 0.1345284000, 0.3085761600");
+                    values ("0.0793389600, 0.0826066800, 0.0950081400, 0.1394658000, 0.3172964400",  \
+                        "0.0789895800, 0.0822571200, 0.0946522800, 0.1390860000, 0.3168208800",  \
+                        "0.0780024600, 0.0812386800, 0.0935132400, 0.1376244000, 0.3140690400",  \
+                        "0.0765948600, 0.0797531400, 0.0918108000, 0.1356588000, 0.3110508000",  \
+                        "0.0761603400, 0.0792228600, 0.0910092600, 0.1345176000, 0.3085509600");
                 }
                 fall_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0182381400, 0.0152526600, 0.0039120300, -0.0383120460, -0.2072083500",  \
-                        "0.0182401200, 0.0152526600, 0.0039137400, -0.0383131800, -0.2072208600",  \
-                        "0.0182439000, 0.0152577000, 0.0039161700, -0.0383106240, -0.2072178000",  \
-                        "0.0182550600, 0.0152692200, 0.0039265920, -0.0383074380, -0.2072435580",  \
-                        "0.0182160000, 0.0152542800, 0.0039771900, -0.0382169340, -0.2069934300");
+                    values ("0.0182374200, 0.0152514000, 0.0039103020, -0.0383122800, -0.2072026080",  \
+                        "0.0182386800, 0.0152519400, 0.0039112560, -0.0383121720, -0.2072058840",  \
+                        "0.0182430000, 0.0152569800, 0.0039159360, -0.0383092200, -0.2072098440",  \
+                        "0.0182545200, 0.0152672400, 0.0039256560, -0.0383060700, -0.2072329740",  \
+                        "0.0182138400, 0.0152528400, 0.0039751020, -0.0382150800, -0.2069758080");
                 }
             }
         }

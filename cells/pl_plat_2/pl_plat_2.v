@@ -29,9 +29,9 @@ module pl_plat_2 (
     // From pl_plat_2__<corner>.lib by plankstack.specify at input transition 0.1 ns, load 0.01 pF (plankstack.sdc): paths cell_rise, cell_fall;
     // $setuphold the larger of rise_constraint and fall_constraint; $width min_pulse_width;
     // min:typ:max = ff:tt:ss, in units of 1 ns.
-    (D => Q) = (0.2641:0.3574:0.5204, 0.2996:0.4182:0.6328);
-    (posedge P => (Q +: D)) = (0.2750:0.3767:0.5566, 0.2932:0.4179:0.6404);
-    $setuphold(negedge P, D, 0.1573:0.2071:0.3028, -0.0982:-0.1088:-0.1298, notifier);
+    (D => Q) = (0.2640:0.3574:0.5204, 0.2995:0.4181:0.6327);
+    (posedge P => (Q +: D)) = (0.2750:0.3767:0.5565, 0.2932:0.4179:0.6403);
+    $setuphold(negedge P, D, 0.1574:0.2071:0.3029, -0.0982:-0.1088:-0.1298, notifier);
     $width(posedge P, 0.1757:0.1912:0.2241);
   endspecify
 endmodule

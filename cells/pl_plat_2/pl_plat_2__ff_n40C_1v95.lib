@@ -117,20 +117,20 @@ library ("pl_plat_2__ff_n40C_1v95") {
         }
         pin ("D") {
             direction : "input";
-            capacitance : 0.0154453380;
-            rise_capacitance : 0.0166877716;
-            fall_capacitance : 0.0142029044;
+            capacitance : 0.0154427296;
+            rise_capacitance : 0.0166892587;
+            fall_capacitance : 0.0141962005;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             internal_power () {
                 rise_power ("power_inputs_1_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
-                    values ("-0.0067254135, -0.0067155855, -0.0067278705, -0.0067313025, -0.0067322580");
+                    values ("-0.0067326480, -0.0067326480, -0.0067326285, -0.0067326090, -0.0067325700");
                 }
                 fall_power ("power_inputs_1_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
-                    values ("0.0068845530, 0.0069005820, 0.0068885115, 0.0068856450, 0.0068848650");
+                    values ("0.0068843775, 0.0068843775, 0.0068843580, 0.0068843580, 0.0068844360");
                 }
             }
             timing () {
@@ -139,20 +139,20 @@ library ("pl_plat_2__ff_n40C_1v95") {
                 rise_constraint ("vio_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
-                    values ("0.0634725000, 0.0647953000, 0.1304400000, 0.3740160000, 1.0585000000",  \
-                        "0.0716488000, 0.0736335000, 0.1377500000, 0.3794490000, 1.0586600000",  \
-                        "0.1323830000, 0.1357650000, 0.1936230000, 0.4274940000, 1.0880100000",  \
-                        "0.3458010000, 0.3480950000, 0.3931180000, 0.6376630000, 1.3340400000",  \
-                        "0.8540150000, 0.8588310000, 0.9097800000, 1.1612100000, 1.9095800000");
+                    values ("0.0634629000, 0.0647855000, 0.1304270000, 0.3739980000, 1.0584800000",  \
+                        "0.0716328000, 0.0736162000, 0.1384720000, 0.3794210000, 1.0593600000",  \
+                        "0.1323670000, 0.1357470000, 0.1936040000, 0.4274700000, 1.0880000000",  \
+                        "0.3457730000, 0.3480680000, 0.3930890000, 0.6382200000, 1.3349900000",  \
+                        "0.8539790000, 0.8587960000, 0.9097420000, 1.1617300000, 1.9095300000");
                 }
                 fall_constraint ("vio_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
-                    values ("0.1059620000, 0.1135160000, 0.1326920000, 0.2786660000, 0.7352990000",  \
-                        "0.1133960000, 0.1215020000, 0.1417090000, 0.2950120000, 0.7660650000",  \
-                        "0.1596840000, 0.1672490000, 0.1867960000, 0.3635840000, 0.8938330000",  \
-                        "0.3453340000, 0.3555880000, 0.3770760000, 0.5098490000, 1.0785500000",  \
-                        "0.7289430000, 0.7456600000, 0.7886390000, 0.9238610000, 1.4844600000");
+                    values ("0.1059470000, 0.1135010000, 0.1326760000, 0.2792980000, 0.7360050000",  \
+                        "0.1133770000, 0.1214820000, 0.1416880000, 0.2949860000, 0.7667840000",  \
+                        "0.1596710000, 0.1672360000, 0.1872940000, 0.3635660000, 0.8938130000",  \
+                        "0.3453240000, 0.3555780000, 0.3770640000, 0.5098310000, 1.0785200000",  \
+                        "0.7289320000, 0.7456490000, 0.7886380000, 0.9238510000, 1.4844400000");
                 }
             }
             timing () {
@@ -161,40 +161,40 @@ library ("pl_plat_2__ff_n40C_1v95") {
                 rise_constraint ("vio_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
-                    values ("-0.0506706000, -0.0541685000, -0.0530272000, -0.0226905000, 0.0641622000",  \
-                        "-0.0592827000, -0.0634800000, -0.0641815000, -0.0309056000, 0.0608938000",  \
-                        "-0.1225200000, -0.1260740000, -0.1275200000, -0.0882261000, 0.0215600000",  \
-                        "-0.3372320000, -0.3408650000, -0.3609760000, -0.3232280000, -0.1849600000",  \
-                        "-0.8474660000, -0.8531450000, -0.9038250000, -1.0278700000, -0.8866330000");
+                    values ("-0.0506619000, -0.0541590000, -0.0530165000, -0.0226800000, 0.0641748000",  \
+                        "-0.0597826000, -0.0634633000, -0.0641642000, -0.0308885000, 0.0609102000",  \
+                        "-0.1225030000, -0.1260570000, -0.1275040000, -0.0882098000, 0.0215737000",  \
+                        "-0.3372060000, -0.3408390000, -0.3609490000, -0.3232010000, -0.1849360000",  \
+                        "-0.8474300000, -0.8531100000, -0.9037890000, -1.0278200000, -0.8865980000");
                 }
                 fall_constraint ("vio_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
-                    values ("-0.0664057000, -0.0734877000, -0.1077020000, -0.1808160000, -0.2815340000",  \
-                        "-0.0744595000, -0.0816494000, -0.1171520000, -0.1915130000, -0.2907470000",  \
-                        "-0.1270650000, -0.1343170000, -0.1683740000, -0.2576420000, -0.3608060000",  \
-                        "-0.3062710000, -0.3185270000, -0.3511130000, -0.4768080000, -0.6169630000",  \
-                        "-0.6940790000, -0.7112620000, -0.7584310000, -0.9009660000, -1.3450300000");
+                    values ("-0.0663933000, -0.0734743000, -0.1076870000, -0.1807990000, -0.2815130000",  \
+                        "-0.0744429000, -0.0822451000, -0.1171320000, -0.1914900000, -0.2907260000",  \
+                        "-0.1270530000, -0.1343040000, -0.1683620000, -0.2576270000, -0.3607890000",  \
+                        "-0.3062600000, -0.3185160000, -0.3511030000, -0.4767930000, -0.6169520000",  \
+                        "-0.6940680000, -0.7112510000, -0.7584290000, -0.9009580000, -1.3450200000");
                 }
             }
         }
         pin ("P") {
             direction : "input";
             clock : "true";
-            capacitance : 0.0051574070;
-            rise_capacitance : 0.0054201538;
-            fall_capacitance : 0.0048946601;
+            capacitance : 0.0051572662;
+            rise_capacitance : 0.0054199207;
+            fall_capacitance : 0.0048946117;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             internal_power () {
                 rise_power ("power_inputs_1_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
-                    values ("0.0037099335, 0.0032689800, 0.0025909650, 0.0023498865, 0.0033706920");
+                    values ("0.0037058385, 0.0032681805, 0.0025896390, 0.0023378355, 0.0033644715");
                 }
                 fall_power ("power_inputs_1_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
-                    values ("0.0184261935, 0.0176619300, 0.0173219865, 0.0174489315, 0.0185026920");
+                    values ("0.0184284360, 0.0176627880, 0.0173236050, 0.0174506865, 0.0185053635");
                 }
             }
             timing () {
@@ -202,7 +202,7 @@ library ("pl_plat_2__ff_n40C_1v95") {
                 timing_type : "min_pulse_width";
                 rise_constraint ("mpw_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
-                    values ("0.0663972000, 0.0842351000, 0.2519740000, 0.8353080000, 2.5019700000");
+                    values ("0.0663972000, 0.0842351000, 0.2519750000, 0.8353080000, 2.5019700000");
                 }
             }
         }
@@ -219,38 +219,38 @@ library ("pl_plat_2__ff_n40C_1v95") {
                 cell_rise ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.1741702000, 0.1829891000, 0.2134966000, 0.3246121000, 0.7570418000",  \
-                        "0.1827762000, 0.1915866000, 0.2220806000, 0.3330998000, 0.7655205000",  \
-                        "0.2427846000, 0.2516074000, 0.2820841000, 0.3929645000, 0.8252996000",  \
-                        "0.4563822000, 0.4652035000, 0.4956130000, 0.6062484000, 1.0384930000",  \
-                        "0.9738359000, 0.9829029000, 1.0135930000, 1.1247140000, 1.5578380000");
+                    values ("0.1741345000, 0.1829611000, 0.2134736000, 0.3246028000, 0.7570351000",  \
+                        "0.1827298000, 0.1915518000, 0.2220435000, 0.3331115000, 0.7655749000",  \
+                        "0.2427528000, 0.2515740000, 0.2820512000, 0.3929637000, 0.8253658000",  \
+                        "0.4563499000, 0.4651655000, 0.4955678000, 0.6061986000, 1.0385290000",  \
+                        "0.9738393000, 0.9829012000, 1.0135330000, 1.1246380000, 1.5578800000");
                 }
                 cell_fall ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.2249737000, 0.2342058000, 0.2599681000, 0.3239162000, 0.5094435000",  \
-                        "0.2328914000, 0.2421158000, 0.2677351000, 0.3314494000, 0.5169070000",  \
-                        "0.2815572000, 0.2907666000, 0.3163724000, 0.3799968000, 0.5653871000",  \
-                        "0.4655989000, 0.4747001000, 0.5000383000, 0.5635168000, 0.7491447000",  \
-                        "0.9013940000, 0.9136944000, 0.9466755000, 1.0202200000, 1.2130120000");
+                    values ("0.2249261000, 0.2341484000, 0.2599362000, 0.3239137000, 0.5094553000",  \
+                        "0.2328437000, 0.2420526000, 0.2676950000, 0.3314530000, 0.5169284000",  \
+                        "0.2815418000, 0.2907466000, 0.3163463000, 0.3799712000, 0.5654088000",  \
+                        "0.4656009000, 0.4746975000, 0.5000192000, 0.5635124000, 0.7491448000",  \
+                        "0.9013649000, 0.9136746000, 0.9466632000, 1.0202050000, 1.2130340000");
                 }
                 rise_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0247420500, 0.0337941000, 0.0701723000, 0.2178442000, 0.8142545000",  \
-                        "0.0247405100, 0.0337922200, 0.0701704900, 0.2178447000, 0.8142572000",  \
-                        "0.0247450300, 0.0337967900, 0.0701763600, 0.2178491000, 0.8142630000",  \
-                        "0.0249689300, 0.0340083900, 0.0703362000, 0.2178904000, 0.8142632000",  \
-                        "0.0270948200, 0.0356181200, 0.0712750600, 0.2190032000, 0.8147580000");
+                    values ("0.0247417500, 0.0337938600, 0.0701740200, 0.2178488000, 0.8142723000",  \
+                        "0.0247400200, 0.0337919400, 0.0701728600, 0.2178470000, 0.8142640000",  \
+                        "0.0247445400, 0.0337968600, 0.0701775000, 0.2178521000, 0.8142620000",  \
+                        "0.0249690900, 0.0340078800, 0.0703384500, 0.2178930000, 0.8142727000",  \
+                        "0.0270931700, 0.0356169600, 0.0712800200, 0.2190094000, 0.8147667000");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0303583100, 0.0354512500, 0.0514264600, 0.1052748000, 0.3185980000",  \
-                        "0.0303555700, 0.0354485400, 0.0514297800, 0.1052950000, 0.3186114000",  \
-                        "0.0303470500, 0.0354414800, 0.0514421000, 0.1053230000, 0.3186336000",  \
-                        "0.0303499800, 0.0354693200, 0.0515778800, 0.1054129000, 0.3186236000",  \
-                        "0.0459060100, 0.0520993600, 0.0689034600, 0.1188329000, 0.3250349000");
+                    values ("0.0303579300, 0.0354514800, 0.0514266400, 0.1052825000, 0.3186083000",  \
+                        "0.0303557100, 0.0354488400, 0.0514296400, 0.1052926000, 0.3186092000",  \
+                        "0.0303471500, 0.0354419100, 0.0514429100, 0.1053194000, 0.3186130000",  \
+                        "0.0303496500, 0.0354692000, 0.0515784500, 0.1054114000, 0.3186028000",  \
+                        "0.0459051100, 0.0521015700, 0.0689061900, 0.1188317000, 0.3250450000");
                 }
             }
             timing () {
@@ -260,38 +260,38 @@ library ("pl_plat_2__ff_n40C_1v95") {
                 cell_rise ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.1892824000, 0.1980727000, 0.2285453000, 0.3395210000, 0.7718843000",  \
-                        "0.2001887000, 0.2089733000, 0.2394573000, 0.3504032000, 0.7826817000",  \
-                        "0.2484615000, 0.2572668000, 0.2877610000, 0.3986876000, 0.8309437000",  \
-                        "0.3045143000, 0.3133431000, 0.3439135000, 0.4549174000, 0.8872159000",  \
-                        "0.2769318000, 0.2857343000, 0.3161953000, 0.4272240000, 0.8597381000");
+                    values ("0.1892043000, 0.1980254000, 0.2285126000, 0.3395233000, 0.7718991000",  \
+                        "0.2001144000, 0.2089359000, 0.2394230000, 0.3504222000, 0.7827836000",  \
+                        "0.2484105000, 0.2572322000, 0.2877174000, 0.3986953000, 0.8310383000",  \
+                        "0.3044976000, 0.3133307000, 0.3438555000, 0.4549258000, 0.8872647000",  \
+                        "0.2769083000, 0.2857317000, 0.3162182000, 0.4272038000, 0.8597778000");
                 }
                 cell_fall ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.2242411000, 0.2336018000, 0.2595279000, 0.3233813000, 0.5088406000",  \
-                        "0.2338960000, 0.2431726000, 0.2689839000, 0.3328114000, 0.5182782000",  \
-                        "0.2688258000, 0.2780226000, 0.3036020000, 0.3672489000, 0.5527258000",  \
-                        "0.3385392000, 0.3477210000, 0.3732223000, 0.4366442000, 0.6221207000",  \
-                        "0.4447410000, 0.4539692000, 0.4795797000, 0.5432382000, 0.7287430000");
+                    values ("0.2242369000, 0.2335927000, 0.2595165000, 0.3233878000, 0.5088620000",  \
+                        "0.2338926000, 0.2431636000, 0.2689717000, 0.3328177000, 0.5183093000",  \
+                        "0.2688147000, 0.2780060000, 0.3035915000, 0.3672484000, 0.5527202000",  \
+                        "0.3384143000, 0.3476030000, 0.3731313000, 0.4366445000, 0.6221101000",  \
+                        "0.4446611000, 0.4538947000, 0.4795172000, 0.5432168000, 0.7287473000");
                 }
                 rise_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0247351000, 0.0337876100, 0.0701672400, 0.2178439000, 0.8142545000",  \
-                        "0.0247353300, 0.0337879000, 0.0701679900, 0.2178463000, 0.8142570000",  \
-                        "0.0247371100, 0.0337891800, 0.0701694300, 0.2178456000, 0.8142630000",  \
-                        "0.0247661000, 0.0338247700, 0.0702557000, 0.2179710000, 0.8142627000",  \
-                        "0.0247477100, 0.0338011300, 0.0701954200, 0.2179634000, 0.8146383000");
+                    values ("0.0247349300, 0.0337874500, 0.0701687800, 0.2178479000, 0.8142724000",  \
+                        "0.0247352800, 0.0337871600, 0.0701695100, 0.2178471000, 0.8142715000",  \
+                        "0.0247369800, 0.0337889800, 0.0701709400, 0.2178487000, 0.8142633000",  \
+                        "0.0247662300, 0.0338323300, 0.0702690800, 0.2179749000, 0.8142724000",  \
+                        "0.0247477000, 0.0338010800, 0.0702045800, 0.2179664000, 0.8146453000");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0303646200, 0.0354576700, 0.0514376800, 0.1053034000, 0.3186022000",  \
-                        "0.0303592300, 0.0354521900, 0.0514355600, 0.1053174000, 0.3186124000",  \
-                        "0.0303590900, 0.0354535600, 0.0514507200, 0.1053288000, 0.3186277000",  \
-                        "0.0303914400, 0.0354950400, 0.0514782300, 0.1053124000, 0.3186327000",  \
-                        "0.0306386700, 0.0357546700, 0.0517751800, 0.1055580000, 0.3184919000");
+                    values ("0.0303647100, 0.0354578300, 0.0514384500, 0.1053113000, 0.3186128000",  \
+                        "0.0303597000, 0.0354527600, 0.0514355500, 0.1053136000, 0.3186143000",  \
+                        "0.0303589000, 0.0354540900, 0.0514508800, 0.1053283000, 0.3186166000",  \
+                        "0.0303938900, 0.0354847400, 0.0514697200, 0.1053097000, 0.3186114000",  \
+                        "0.0306276600, 0.0357385900, 0.0517785100, 0.1055637000, 0.3184909000");
                 }
             }
             internal_power () {
@@ -299,20 +299,20 @@ library ("pl_plat_2__ff_n40C_1v95") {
                 rise_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0203472945, 0.0234140985, 0.0353562885, 0.0819183885, 0.2650731135",  \
-                        "0.0198870750, 0.0229485555, 0.0348940605, 0.0814378305, 0.2646011355",  \
-                        "0.0188503380, 0.0219133395, 0.0338517855, 0.0803413455, 0.2634902205",  \
-                        "0.0186768270, 0.0217183590, 0.0335880675, 0.0799344975, 0.2630627025",  \
-                        "0.0266442930, 0.0296435880, 0.0414410880, 0.0877272630, 0.2708909580");
+                    values ("0.0203386950, 0.0234030030, 0.0353492880, 0.0819226980, 0.2650764480",  \
+                        "0.0198930225, 0.0229568430, 0.0349002030, 0.0814537230, 0.2646201480",  \
+                        "0.0188522685, 0.0219148800, 0.0338510835, 0.0803423985, 0.2634930285",  \
+                        "0.0186765150, 0.0217169940, 0.0335837190, 0.0799280040, 0.2630464590",  \
+                        "0.0266504550, 0.0296495550, 0.0414386700, 0.0877223100, 0.2708873700");
                 }
                 fall_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0599774370, 0.0573447420, 0.0467266020, 0.0025579320, -0.1792865880",  \
-                        "0.0607104030, 0.0580673730, 0.0474129630, 0.0031323630, -0.1787394570",  \
-                        "0.0691339935, 0.0664835535, 0.0558080835, 0.0114789285, -0.1704088815",  \
-                        "0.1006451550, 0.0979459650, 0.0870852450, 0.0425973600, -0.1390416300",  \
-                        "0.1818320400, 0.1790152650, 0.1678673100, 0.1231007700, -0.0583225500");
+                    values ("0.0599337375, 0.0572938275, 0.0467094225, 0.0025620075, -0.1792815375",  \
+                        "0.0607022325, 0.0580537425, 0.0474024525, 0.0031526625, -0.1787105775",  \
+                        "0.0691315170, 0.0664806870, 0.0558001470, 0.0114598770, -0.1703940030",  \
+                        "0.1006446870, 0.0979439370, 0.0870785370, 0.0425892870, -0.1390555530",  \
+                        "0.1818273990, 0.1790125740, 0.1678652040, 0.1230941790, -0.0583303110");
                 }
             }
             internal_power () {
@@ -320,20 +320,20 @@ library ("pl_plat_2__ff_n40C_1v95") {
                 rise_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0188989515, 0.0219590865, 0.0338926965, 0.0804222315, 0.2635531665",  \
-                        "0.0188176950, 0.0218803650, 0.0338237250, 0.0803487750, 0.2634559200",  \
-                        "0.0185474250, 0.0216083400, 0.0335433150, 0.0800578350, 0.2631725850",  \
-                        "0.0183013935, 0.0213654285, 0.0333035235, 0.0797850885, 0.2629066635",  \
-                        "0.0182000130, 0.0212634630, 0.0332007780, 0.0796860480, 0.2628023580");
+                    values ("0.0188895915, 0.0219534315, 0.0338954265, 0.0804247665, 0.2635553115",  \
+                        "0.0188177145, 0.0218811645, 0.0338225745, 0.0803491845, 0.2634762195",  \
+                        "0.0185380260, 0.0216010860, 0.0335409360, 0.0800576010, 0.2631797610",  \
+                        "0.0183050595, 0.0213675345, 0.0333028995, 0.0797926545, 0.2629128645",  \
+                        "0.0181990185, 0.0212612985, 0.0331962735, 0.0796827135, 0.2628007785");
                 }
                 fall_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0589909515, 0.0564015465, 0.0458541915, 0.0016012815, -0.1802767785",  \
-                        "0.0587866500, 0.0561639000, 0.0455767650, 0.0013090350, -0.1805910600",  \
-                        "0.0607594650, 0.0581027850, 0.0474132750, 0.0030693000, -0.1787826300",  \
-                        "0.0688990185, 0.0662359035, 0.0554993985, 0.0110694285, -0.1707618315",  \
-                        "0.0885281280, 0.0858552630, 0.0750776130, 0.0306035730, -0.1511806920");
+                    values ("0.0589954365, 0.0564046665, 0.0458590665, 0.0016090815, -0.1802676135",  \
+                        "0.0587895945, 0.0561658695, 0.0455765895, 0.0013135395, -0.1805545755",  \
+                        "0.0607549410, 0.0580984560, 0.0474138210, 0.0030680910, -0.1787920290",  \
+                        "0.0688835745, 0.0662212395, 0.0554937045, 0.0110808945, -0.1707536805",  \
+                        "0.0885175785, 0.0858460785, 0.0750723285, 0.0306006285, -0.1511758365");
                 }
             }
         }

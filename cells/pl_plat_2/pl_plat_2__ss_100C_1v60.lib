@@ -117,20 +117,20 @@ library ("pl_plat_2__ss_100C_1v60") {
         }
         pin ("D") {
             direction : "input";
-            capacitance : 0.0105148466;
-            rise_capacitance : 0.0104405568;
-            fall_capacitance : 0.0105891364;
+            capacitance : 0.0105128750;
+            rise_capacitance : 0.0104431932;
+            fall_capacitance : 0.0105825568;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             internal_power () {
                 rise_power ("power_inputs_1_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
-                    values ("-0.0037210560, -0.0037124800, -0.0037221120, -0.0037249920, -0.0037257440");
+                    values ("-0.0037254560, -0.0037253600, -0.0037251520, -0.0037250240, -0.0037249120");
                 }
                 fall_power ("power_inputs_1_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
-                    values ("0.0052817600, 0.0052954240, 0.0052849440, 0.0052822560, 0.0052815360");
+                    values ("0.0052816320, 0.0052815040, 0.0052812640, 0.0052811040, 0.0052811520");
                 }
             }
             timing () {
@@ -139,20 +139,20 @@ library ("pl_plat_2__ss_100C_1v60") {
                 rise_constraint ("vio_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
-                    values ("0.1358740000, 0.1245960000, 0.1208590000, 0.2665320000, 0.7822060000",  \
-                        "0.1402160000, 0.1294080000, 0.1266270000, 0.2801340000, 0.8069060000",  \
-                        "0.1894330000, 0.1793580000, 0.1785490000, 0.3154890000, 0.8280700000",  \
-                        "0.4136160000, 0.4079980000, 0.3977660000, 0.4376720000, 0.7867420000",  \
-                        "1.0869100000, 1.0777000000, 1.0513600000, 1.0375500000, 1.0467800000");
+                    values ("0.1358320000, 0.1253350000, 0.1217720000, 0.2672310000, 0.7836970000",  \
+                        "0.1401890000, 0.1293820000, 0.1265990000, 0.2800930000, 0.8084660000",  \
+                        "0.1894080000, 0.1793340000, 0.1791460000, 0.3154590000, 0.8288890000",  \
+                        "0.4135960000, 0.4079790000, 0.3977530000, 0.4376590000, 0.7872560000",  \
+                        "1.0868800000, 1.0776700000, 1.0513400000, 1.0375200000, 1.0467600000");
                 }
                 fall_constraint ("vio_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
-                    values ("0.2431150000, 0.2594450000, 0.2852720000, 0.4031140000, 0.9201970000",  \
-                        "0.2500160000, 0.2661490000, 0.2923750000, 0.4115040000, 0.9294400000",  \
-                        "0.2912480000, 0.3071200000, 0.3331870000, 0.4570410000, 0.9949030000",  \
-                        "0.4740130000, 0.4891900000, 0.5156700000, 0.6302170000, 1.1968100000",  \
-                        "1.0355500000, 1.0518100000, 1.0895300000, 1.1885100000, 1.6713100000");
+                    values ("0.2430900000, 0.2594170000, 0.2852430000, 0.4030820000, 0.9209730000",  \
+                        "0.2499200000, 0.2660500000, 0.2922670000, 0.4113790000, 0.9301200000",  \
+                        "0.2911910000, 0.3070620000, 0.3338120000, 0.4569690000, 0.9957030000",  \
+                        "0.4739580000, 0.4891340000, 0.5156180000, 0.6301580000, 1.1967300000",  \
+                        "1.0355100000, 1.0517700000, 1.0894900000, 1.1884700000, 1.6712500000");
                 }
             }
             timing () {
@@ -161,40 +161,40 @@ library ("pl_plat_2__ss_100C_1v60") {
                 rise_constraint ("vio_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
-                    values ("-0.1000060000, -0.0933632000, -0.0949423000, -0.0944601000, -0.0726389000",  \
-                        "-0.1040970000, -0.0985499000, -0.1018070000, -0.1004950000, -0.0733492000",  \
-                        "-0.1568340000, -0.1532040000, -0.1554870000, -0.1465810000, -0.0979772000",  \
-                        "-0.3907230000, -0.3863750000, -0.3766590000, -0.3509160000, -0.2583930000",  \
-                        "-1.0659700000, -1.0575700000, -1.0342400000, -1.0057500000, -0.8739860000");
+                    values ("-0.0999694000, -0.0933261000, -0.0948996000, -0.0944089000, -0.0725822000",  \
+                        "-0.1040740000, -0.0985269000, -0.1017810000, -0.1004640000, -0.0733184000",  \
+                        "-0.1568100000, -0.1531800000, -0.1554630000, -0.1465550000, -0.0979458000",  \
+                        "-0.3907030000, -0.3863570000, -0.3766430000, -0.3515600000, -0.2583800000",  \
+                        "-1.0659400000, -1.0575400000, -1.0342200000, -1.0057300000, -0.8739690000");
                 }
                 fall_constraint ("vio_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
-                    values ("-0.1525230000, -0.1646370000, -0.1963850000, -0.3275700000, -0.6062010000",  \
-                        "-0.1599110000, -0.1722270000, -0.2046070000, -0.3368160000, -0.6133770000",  \
-                        "-0.2047710000, -0.2169590000, -0.2507940000, -0.3890390000, -0.6690900000",  \
-                        "-0.4068370000, -0.4183380000, -0.4501810000, -0.5840300000, -0.9051770000",  \
-                        "-0.9461370000, -0.9629230000, -1.0089300000, -1.1340000000, -1.5708800000");
+                    values ("-0.1525030000, -0.1646150000, -0.1963590000, -0.3275400000, -0.6061610000",  \
+                        "-0.1598370000, -0.1721490000, -0.2045140000, -0.3367000000, -0.6132450000",  \
+                        "-0.2047230000, -0.2169080000, -0.2507370000, -0.3889730000, -0.6690140000",  \
+                        "-0.4067860000, -0.4182840000, -0.4501320000, -0.5839720000, -0.9051130000",  \
+                        "-0.9466200000, -0.9628820000, -1.0088900000, -1.1339500000, -1.5708500000");
                 }
             }
         }
         pin ("P") {
             direction : "input";
             clock : "true";
-            capacitance : 0.0049095366;
-            rise_capacitance : 0.0051768568;
-            fall_capacitance : 0.0046422165;
+            capacitance : 0.0049094844;
+            rise_capacitance : 0.0051766858;
+            fall_capacitance : 0.0046422830;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             internal_power () {
                 rise_power ("power_inputs_1_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
-                    values ("0.0029395680, 0.0027768480, 0.0024107840, 0.0020178400, 0.0019465760");
+                    values ("0.0029365760, 0.0027757600, 0.0024108480, 0.0020130560, 0.0019438720");
                 }
                 fall_power ("power_inputs_1_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
-                    values ("0.0132194560, 0.0127060160, 0.0122884640, 0.0121086240, 0.0121843360");
+                    values ("0.0132187520, 0.0127024480, 0.0122890080, 0.0121091840, 0.0121855840");
                 }
             }
             timing () {
@@ -202,14 +202,14 @@ library ("pl_plat_2__ss_100C_1v60") {
                 timing_type : "min_pulse_width";
                 rise_constraint ("mpw_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
-                    values ("0.1580100000, 0.1836460000, 0.2578210000, 0.8353080000, 2.5019700000");
+                    values ("0.1580110000, 0.1836450000, 0.2578220000, 0.8353080000, 2.5019700000");
                 }
             }
         }
         pin ("Q") {
             direction : "output";
             function : "IQ";
-            max_capacitance : 0.1147160000;
+            max_capacitance : 0.1147140000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             timing () {
@@ -219,38 +219,38 @@ library ("pl_plat_2__ss_100C_1v60") {
                 cell_rise ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.3873697000, 0.4056540000, 0.4693080000, 0.7024342000, 1.6136890000",  \
-                        "0.3914942000, 0.4097417000, 0.4733616000, 0.7063891000, 1.6176210000",  \
-                        "0.4422567000, 0.4605127000, 0.5240872000, 0.7569195000, 1.6680880000",  \
-                        "0.6685654000, 0.6868198000, 0.7503610000, 0.9829994000, 1.8939510000",  \
-                        "1.3481070000, 1.3663350000, 1.4297330000, 1.6619900000, 2.5730700000");
+                    values ("0.3873212000, 0.4055749000, 0.4691921000, 0.7023548000, 1.6136100000",  \
+                        "0.3914556000, 0.4097023000, 0.4732936000, 0.7063965000, 1.6176730000",  \
+                        "0.4422239000, 0.4604675000, 0.5240297000, 0.7569039000, 1.6681510000",  \
+                        "0.6685537000, 0.6867950000, 0.7503302000, 0.9829669000, 1.8939820000",  \
+                        "1.3481000000, 1.3663180000, 1.4297040000, 1.6619480000, 2.5729810000");
                 }
                 cell_fall ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.5210808000, 0.5393052000, 0.5910578000, 0.7197280000, 1.0882470000",  \
-                        "0.5284514000, 0.5466384000, 0.5983434000, 0.7265976000, 1.0950580000",  \
-                        "0.5722904000, 0.5904668000, 0.6419963000, 0.7700321000, 1.1383540000",  \
-                        "0.7625749000, 0.7807238000, 0.8321794000, 0.9600738000, 1.3287490000",  \
-                        "1.3324940000, 1.3505570000, 1.4017180000, 1.5296420000, 1.8989960000");
+                    values ("0.5209182000, 0.5391356000, 0.5909976000, 0.7196869000, 1.0882140000",  \
+                        "0.5282900000, 0.5464595000, 0.5981326000, 0.7265898000, 1.0950880000",  \
+                        "0.5721833000, 0.5903556000, 0.6418785000, 0.7699249000, 1.1383790000",  \
+                        "0.7625080000, 0.7806496000, 0.8320823000, 0.9600321000, 1.3287630000",  \
+                        "1.3324370000, 1.3505040000, 1.4016600000, 1.5295970000, 1.8989930000");
                 }
                 rise_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0563544400, 0.0745859900, 0.1480057000, 0.4495349000, 1.6686960000",  \
-                        "0.0563556400, 0.0745872400, 0.1480070000, 0.4495365000, 1.6686970000",  \
-                        "0.0563618700, 0.0745936200, 0.1480124000, 0.4495385000, 1.6687000000",  \
-                        "0.0563829600, 0.0746135800, 0.1480283000, 0.4495446000, 1.6686980000",  \
-                        "0.0566808100, 0.0748944200, 0.1482208000, 0.4495790000, 1.6687000000");
+                    values ("0.0563577500, 0.0745888900, 0.1480088000, 0.4495391000, 1.6687060000",  \
+                        "0.0563583200, 0.0745902700, 0.1480093000, 0.4495382000, 1.6687240000",  \
+                        "0.0563655100, 0.0745964800, 0.1480153000, 0.4495398000, 1.6687240000",  \
+                        "0.0563863800, 0.0746158300, 0.1480310000, 0.4495497000, 1.6687250000",  \
+                        "0.0566850200, 0.0748969300, 0.1482231000, 0.4495797000, 1.6687250000");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0655023700, 0.0755131200, 0.1080052000, 0.2164524000, 0.6463492000",  \
-                        "0.0655015600, 0.0755120100, 0.1080070000, 0.2164714000, 0.6463459000",  \
-                        "0.0654981400, 0.0755085400, 0.1080147000, 0.2165001000, 0.6463415000",  \
-                        "0.0654834700, 0.0754970200, 0.1080415000, 0.2165577000, 0.6463243000",  \
-                        "0.0664684200, 0.0763962900, 0.1088522000, 0.2169876000, 0.6463471000");
+                    values ("0.0655034800, 0.0755146200, 0.1080144000, 0.2164697000, 0.6463660000",  \
+                        "0.0655032000, 0.0755133900, 0.1080153000, 0.2164769000, 0.6463633000",  \
+                        "0.0654999800, 0.0755087500, 0.1080235000, 0.2165062000, 0.6463538000",  \
+                        "0.0654838500, 0.0754986800, 0.1080486000, 0.2165635000, 0.6463303000",  \
+                        "0.0664723100, 0.0763989300, 0.1088596000, 0.2169947000, 0.6463503000");
                 }
             }
             timing () {
@@ -260,38 +260,38 @@ library ("pl_plat_2__ss_100C_1v60") {
                 cell_rise ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.4161813000, 0.4344661000, 0.4980544000, 0.7309217000, 1.6420230000",  \
-                        "0.4285308000, 0.4468156000, 0.5103909000, 0.7431999000, 1.6542350000",  \
-                        "0.4776672000, 0.4959500000, 0.5595453000, 0.7923351000, 1.7032760000",  \
-                        "0.6150928000, 0.6333523000, 0.6969401000, 0.9298424000, 1.8406860000",  \
-                        "0.7543549000, 0.7726151000, 0.8362162000, 1.0693240000, 1.9804190000");
+                    values ("0.4161664000, 0.4344122000, 0.4979842000, 0.7308895000, 1.6419970000",  \
+                        "0.4285090000, 0.4467533000, 0.5103216000, 0.7432103000, 1.6542980000",  \
+                        "0.4776447000, 0.4958913000, 0.5594662000, 0.7923392000, 1.7033560000",  \
+                        "0.6150933000, 0.6333387000, 0.6969097000, 0.9297541000, 1.8407040000",  \
+                        "0.7543956000, 0.7726524000, 0.8362663000, 1.0693000000, 1.9804350000");
                 }
                 cell_fall ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.5245142000, 0.5429246000, 0.5949826000, 0.7234982000, 1.0921500000",  \
-                        "0.5367221000, 0.5551096000, 0.6071755000, 0.7356967000, 1.1043860000",  \
-                        "0.5786262000, 0.5968364000, 0.6484747000, 0.7766825000, 1.1455090000",  \
-                        "0.7096578000, 0.7278010000, 0.7792283000, 0.9071382000, 1.2760050000",  \
-                        "0.9866344000, 1.0048090000, 1.0562580000, 1.1839020000, 1.5527160000");
+                    values ("0.5244562000, 0.5428676000, 0.5949269000, 0.7234587000, 1.0921190000",  \
+                        "0.5366650000, 0.5550538000, 0.6071205000, 0.7357004000, 1.1044310000",  \
+                        "0.5785043000, 0.5966980000, 0.6483635000, 0.7766848000, 1.1455230000",  \
+                        "0.7095603000, 0.7276893000, 0.7791109000, 0.9070988000, 1.2760050000",  \
+                        "0.9864506000, 1.0046050000, 1.0560170000, 1.1838910000, 1.5527570000");
                 }
                 rise_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0563578200, 0.0745895700, 0.1480094000, 0.4495374000, 1.6686960000",  \
-                        "0.0563582900, 0.0745898000, 0.1480097000, 0.4495384000, 1.6686970000",  \
-                        "0.0563591000, 0.0745905300, 0.1480103000, 0.4495388000, 1.6686950000",  \
-                        "0.0563616800, 0.0745933500, 0.1480117000, 0.4495398000, 1.6687000000",  \
-                        "0.0563631900, 0.0745913600, 0.1481110000, 0.4499031000, 1.6687500000");
+                    values ("0.0563608700, 0.0745923800, 0.1480123000, 0.4495405000, 1.6687200000",  \
+                        "0.0563616100, 0.0745931200, 0.1480127000, 0.4495440000, 1.6687190000",  \
+                        "0.0563622800, 0.0745938000, 0.1480130000, 0.4495431000, 1.6687230000",  \
+                        "0.0563639900, 0.0745953700, 0.1480150000, 0.4495434000, 1.6687110000",  \
+                        "0.0564041500, 0.0746495500, 0.1481341000, 0.4499126000, 1.6687750000");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0655050000, 0.0755162300, 0.1080130000, 0.2164747000, 0.6463220000",  \
-                        "0.0655044300, 0.0755155900, 0.1080125000, 0.2164853000, 0.6463197000",  \
-                        "0.0655008200, 0.0755117000, 0.1080151000, 0.2165065000, 0.6463223000",  \
-                        "0.0654945400, 0.0755090900, 0.1080426000, 0.2165453000, 0.6463135000",  \
-                        "0.0657018600, 0.0757176500, 0.1082473000, 0.2164898000, 0.6462388000");
+                    values ("0.0655069400, 0.0755180300, 0.1080224000, 0.2164898000, 0.6463385000",  \
+                        "0.0655066500, 0.0755174700, 0.1080198000, 0.2164934000, 0.6463355000",  \
+                        "0.0655026900, 0.0755122800, 0.1080240000, 0.2165142000, 0.6463260000",  \
+                        "0.0654968100, 0.0755110100, 0.1080497000, 0.2165537000, 0.6463173000",  \
+                        "0.0657292700, 0.0757390000, 0.1082637000, 0.2165360000, 0.6462607000");
                 }
             }
             internal_power () {
@@ -299,20 +299,20 @@ library ("pl_plat_2__ss_100C_1v60") {
                 rise_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0120342720, 0.0141019520, 0.0221290560, 0.0534029760, 0.1763306560",  \
-                        "0.0119253760, 0.0139939200, 0.0220233600, 0.0532886400, 0.1762260800",  \
-                        "0.0114642080, 0.0135311360, 0.0215621120, 0.0528128320, 0.1757637120",  \
-                        "0.0108080320, 0.0128734880, 0.0208989120, 0.0521197120, 0.1750689920",  \
-                        "0.0107148320, 0.0127690400, 0.0207587040, 0.0519209440, 0.1749257440");
+                    values ("0.0120309280, 0.0140968800, 0.0221281760, 0.0534032160, 0.1763302560",  \
+                        "0.0119323360, 0.0139981280, 0.0220285600, 0.0532999200, 0.1762389600",  \
+                        "0.0114669440, 0.0135322720, 0.0215603520, 0.0528110720, 0.1757683520",  \
+                        "0.0108094240, 0.0128739200, 0.0208973440, 0.0521171840, 0.1750690240",  \
+                        "0.0107150880, 0.0127682720, 0.0207567520, 0.0519185120, 0.1749249120");
                 }
                 fall_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0427566400, 0.0410550400, 0.0339692800, 0.0042172800, -0.1181140800",  \
-                        "0.0428354560, 0.0411208960, 0.0340303360, 0.0042106560, -0.1181291840",  \
-                        "0.0447659360, 0.0430328160, 0.0358928160, 0.0060416160, -0.1163127840",  \
-                        "0.0558583840, 0.0541020640, 0.0469206240, 0.0170201440, -0.1052313760",  \
-                        "0.0874778240, 0.0856736640, 0.0783600640, 0.0483671040, -0.0737399360");
+                    values ("0.0427274880, 0.0410255680, 0.0339681280, 0.0042196480, -0.1181113920",  \
+                        "0.0428226560, 0.0411060160, 0.0340109760, 0.0042248960, -0.1181088640",  \
+                        "0.0447569760, 0.0430228960, 0.0358817760, 0.0060222560, -0.1163019040",  \
+                        "0.0558536160, 0.0540964960, 0.0469123360, 0.0170108960, -0.1052391840",  \
+                        "0.0874740480, 0.0856697280, 0.0783551680, 0.0483586880, -0.0737467520");
                 }
             }
             internal_power () {
@@ -320,20 +320,20 @@ library ("pl_plat_2__ss_100C_1v60") {
                 rise_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0124881120, 0.0145508320, 0.0225741920, 0.0538180320, 0.1767180320",  \
-                        "0.0124567680, 0.0145205920, 0.0225471520, 0.0537906720, 0.1766919520",  \
-                        "0.0124108640, 0.0144760960, 0.0225034560, 0.0537472960, 0.1766660160",  \
-                        "0.0123096800, 0.0143770400, 0.0224092000, 0.0536533600, 0.1766125600",  \
-                        "0.0122809280, 0.0143463840, 0.0223827040, 0.0536323040, 0.1767414240");
+                    values ("0.0124821440, 0.0145477440, 0.0225765440, 0.0538215040, 0.1767210240",  \
+                        "0.0124535040, 0.0145189600, 0.0225472800, 0.0537919200, 0.1766962400",  \
+                        "0.0124067200, 0.0144720320, 0.0225005120, 0.0537461120, 0.1766595520",  \
+                        "0.0123136000, 0.0143789440, 0.0224071040, 0.0536554240, 0.1766189440",  \
+                        "0.0122886880, 0.0143537280, 0.0223807680, 0.0536289280, 0.1767441280");
                 }
                 fall_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0429077920, 0.0412306720, 0.0341873120, 0.0043740320, -0.1180250080",  \
-                        "0.0428581920, 0.0411713120, 0.0341239520, 0.0043140320, -0.1180880480",  \
-                        "0.0427295360, 0.0410026560, 0.0338693760, 0.0040058560, -0.1183957440",  \
-                        "0.0455079200, 0.0437444000, 0.0365463200, 0.0066263200, -0.1158000800",  \
-                        "0.0539201440, 0.0521423840, 0.0449060640, 0.0149350240, -0.1074859360");
+                    values ("0.0429059840, 0.0412287040, 0.0341885440, 0.0043770240, -0.1180215360",  \
+                        "0.0428564000, 0.0411704800, 0.0341229600, 0.0043164000, -0.1180781600",  \
+                        "0.0427131520, 0.0409837120, 0.0338581120, 0.0040059520, -0.1183913280",  \
+                        "0.0455031040, 0.0437378240, 0.0365379840, 0.0066218240, -0.1157960960",  \
+                        "0.0539132480, 0.0521337280, 0.0448953280, 0.0149318080, -0.1074829120");
                 }
             }
         }

@@ -117,20 +117,20 @@ library ("pl_plat_2__tt_025C_1v80") {
         }
         pin ("D") {
             direction : "input";
-            capacitance : 0.0128836641;
-            rise_capacitance : 0.0131432222;
-            fall_capacitance : 0.0126241061;
+            capacitance : 0.0128812374;
+            rise_capacitance : 0.0131451212;
+            fall_capacitance : 0.0126173535;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             internal_power () {
                 rise_power ("power_inputs_1_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
-                    values ("-0.0057723660, -0.0057626100, -0.0057738060, -0.0057770280, -0.0057779280");
+                    values ("-0.0057779460, -0.0057779460, -0.0057779280, -0.0057779100, -0.0057778560");
                 }
                 fall_power ("power_inputs_1_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
-                    values ("0.0062653500, 0.0062805960, 0.0062692380, 0.0062664480, 0.0062656920");
+                    values ("0.0062652420, 0.0062652240, 0.0062652240, 0.0062652240, 0.0062652780");
                 }
             }
             timing () {
@@ -139,20 +139,20 @@ library ("pl_plat_2__tt_025C_1v80") {
                 rise_constraint ("vio_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
-                    values ("0.0891204000, 0.0839575000, 0.1091680000, 0.3348840000, 0.9518590000",  \
-                        "0.0956932000, 0.0909142000, 0.1159990000, 0.3423680000, 0.9608410000",  \
-                        "0.1516100000, 0.1486300000, 0.1669080000, 0.3786890000, 0.9684200000",  \
-                        "0.3789660000, 0.3761690000, 0.3821310000, 0.5320250000, 1.0738100000",  \
-                        "0.9843060000, 0.9807020000, 0.9931230000, 1.1752900000, 1.8564400000");
+                    values ("0.0891029000, 0.0839398000, 0.1091480000, 0.3355300000, 0.9525660000",  \
+                        "0.0956735000, 0.0908942000, 0.1159770000, 0.3423370000, 0.9615610000",  \
+                        "0.1515940000, 0.1486150000, 0.1668900000, 0.3786650000, 0.9683950000",  \
+                        "0.3789510000, 0.3761530000, 0.3821150000, 0.5326280000, 1.0743000000",  \
+                        "0.9852620000, 0.9806680000, 0.9930850000, 1.1752600000, 1.8572000000");
                 }
                 fall_constraint ("vio_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
-                    values ("0.1540020000, 0.1662360000, 0.1837530000, 0.3231090000, 0.8128050000",  \
-                        "0.1615630000, 0.1735300000, 0.1908600000, 0.3340240000, 0.8297080000",  \
-                        "0.2064150000, 0.2173510000, 0.2353980000, 0.3914120000, 0.9251110000",  \
-                        "0.3995670000, 0.4090840000, 0.4275850000, 0.5521730000, 1.1270400000",  \
-                        "0.8639490000, 0.8806680000, 0.9204540000, 1.0388400000, 1.5634500000");
+                    values ("0.1546110000, 0.1662100000, 0.1837250000, 0.3230760000, 0.8135290000",  \
+                        "0.1615260000, 0.1734910000, 0.1908170000, 0.3347170000, 0.8304260000",  \
+                        "0.2063900000, 0.2173240000, 0.2353720000, 0.3922370000, 0.9250720000",  \
+                        "0.3995400000, 0.4090570000, 0.4275540000, 0.5521400000, 1.1274900000",  \
+                        "0.8639310000, 0.8806550000, 0.9204260000, 1.0388200000, 1.5634100000");
                 }
             }
             timing () {
@@ -161,40 +161,40 @@ library ("pl_plat_2__tt_025C_1v80") {
                 rise_constraint ("vio_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
-                    values ("-0.0684858000, -0.0675815000, -0.0683193000, -0.0502887000, 0.0130816000",  \
-                        "-0.0748398000, -0.0743600000, -0.0773047000, -0.0566694000, 0.0107068000",  \
-                        "-0.1345390000, -0.1350950000, -0.1371700000, -0.1087400000, -0.0208894000",  \
-                        "-0.3656360000, -0.3641620000, -0.3641360000, -0.3281440000, -0.2033560000",  \
-                        "-0.9734230000, -0.9706880000, -0.9847530000, -1.0088800000, -0.8663830000");
+                    values ("-0.0684697000, -0.0675649000, -0.0683012000, -0.0502690000, 0.0131038000",  \
+                        "-0.0748221000, -0.0743417000, -0.0772851000, -0.0566479000, 0.0107290000",  \
+                        "-0.1345240000, -0.1350800000, -0.1371530000, -0.1087230000, -0.0208712000",  \
+                        "-0.3656210000, -0.3641470000, -0.3641200000, -0.3281340000, -0.2033410000",  \
+                        "-0.9733910000, -0.9706530000, -0.9847180000, -1.0094400000, -0.8663500000");
                 }
                 fall_constraint ("vio_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
-                    values ("-0.0969525000, -0.1061580000, -0.1380800000, -0.2436670000, -0.4204860000",  \
-                        "-0.1042330000, -0.1143650000, -0.1467670000, -0.2529140000, -0.4285420000",  \
-                        "-0.1530570000, -0.1621290000, -0.1963720000, -0.3132660000, -0.4927590000",  \
-                        "-0.3513510000, -0.3629580000, -0.3930320000, -0.5198140000, -0.7410580000",  \
-                        "-0.8067440000, -0.8237250000, -0.8706650000, -1.0043500000, -1.4429000000");
+                    values ("-0.0969325000, -0.1061370000, -0.1380560000, -0.2436360000, -0.4204520000",  \
+                        "-0.1048930000, -0.1143320000, -0.1467290000, -0.2528680000, -0.4284910000",  \
+                        "-0.1530350000, -0.1621050000, -0.1963460000, -0.3132340000, -0.4927250000",  \
+                        "-0.3513260000, -0.3629320000, -0.3930010000, -0.5197780000, -0.7410230000",  \
+                        "-0.8067260000, -0.8237110000, -0.8706400000, -1.0043400000, -1.4428600000");
                 }
             }
         }
         pin ("P") {
             direction : "input";
             clock : "true";
-            capacitance : 0.0050370902;
-            rise_capacitance : 0.0053027409;
-            fall_capacitance : 0.0047714394;
+            capacitance : 0.0050371412;
+            rise_capacitance : 0.0053026051;
+            fall_capacitance : 0.0047716773;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             internal_power () {
                 rise_power ("power_inputs_1_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
-                    values ("0.0034359120, 0.0031417740, 0.0025927200, 0.0022045500, 0.0024991200");
+                    values ("0.0034320780, 0.0031407300, 0.0025927380, 0.0021961620, 0.0024948720");
                 }
                 fall_power ("power_inputs_1_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
-                    values ("0.0162295200, 0.0155281680, 0.0151150500, 0.0150376320, 0.0154639080");
+                    values ("0.0162312660, 0.0155281860, 0.0151181100, 0.0150392880, 0.0154657980");
                 }
             }
             timing () {
@@ -202,7 +202,7 @@ library ("pl_plat_2__tt_025C_1v80") {
                 timing_type : "min_pulse_width";
                 rise_constraint ("mpw_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
-                    values ("0.0985591000, 0.1183460000, 0.2519740000, 0.8353080000, 2.5019700000");
+                    values ("0.0985593000, 0.1183460000, 0.2519750000, 0.8353080000, 2.5019700000");
                 }
             }
         }
@@ -219,38 +219,38 @@ library ("pl_plat_2__tt_025C_1v80") {
                 cell_rise ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.2520483000, 0.2643636000, 0.3070374000, 0.4628630000, 1.0704640000",  \
-                        "0.2584114000, 0.2707189000, 0.3133824000, 0.4691033000, 1.0766550000",  \
-                        "0.3153657000, 0.3276743000, 0.3703189000, 0.5258608000, 1.1333650000",  \
-                        "0.5417155000, 0.5540249000, 0.5966261000, 0.7519312000, 1.3592350000",  \
-                        "1.1587070000, 1.1711690000, 1.2140610000, 1.3698110000, 1.9771990000");
+                    values ("0.2519778000, 0.2642967000, 0.3069917000, 0.4628091000, 1.0704150000",  \
+                        "0.2583532000, 0.2706660000, 0.3133352000, 0.4690855000, 1.0767140000",  \
+                        "0.3153263000, 0.3276367000, 0.3702849000, 0.5258483000, 1.1334280000",  \
+                        "0.5416922000, 0.5539998000, 0.5966044000, 0.7518970000, 1.3592740000",  \
+                        "1.1586920000, 1.1711460000, 1.2140100000, 1.3697060000, 1.9772130000");
                 }
                 cell_fall ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.3301794000, 0.3426852000, 0.3779669000, 0.4651884000, 0.7161337000",  \
-                        "0.3378457000, 0.3503432000, 0.3854322000, 0.4723810000, 0.7232391000",  \
-                        "0.3846422000, 0.3971270000, 0.4321723000, 0.5189649000, 0.7696731000",  \
-                        "0.5730617000, 0.5854978000, 0.6203678000, 0.7069932000, 0.9578820000",  \
-                        "1.0863820000, 1.1010340000, 1.1406700000, 1.2333710000, 1.4875940000");
+                    values ("0.3301108000, 0.3426305000, 0.3779129000, 0.4651860000, 0.7161441000",  \
+                        "0.3377516000, 0.3502434000, 0.3853507000, 0.4723841000, 0.7232695000",  \
+                        "0.3845921000, 0.3970833000, 0.4321219000, 0.5189151000, 0.7697068000",  \
+                        "0.5730279000, 0.5854663000, 0.6203142000, 0.7069754000, 0.9578970000",  \
+                        "1.0863360000, 1.1009910000, 1.1406400000, 1.2333510000, 1.4876140000");
                 }
                 rise_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0360484700, 0.0484958800, 0.0984717500, 0.3024273000, 1.1266240000",  \
-                        "0.0360485600, 0.0484959600, 0.0984721600, 0.3024292000, 1.1266260000",  \
-                        "0.0360530800, 0.0485007000, 0.0984764100, 0.3024315000, 1.1266260000",  \
-                        "0.0360979400, 0.0485446000, 0.0985118300, 0.3024409000, 1.1266300000",  \
-                        "0.0373299700, 0.0496860400, 0.0996183400, 0.3030652000, 1.1266320000");
+                    values ("0.0360498700, 0.0484984900, 0.0984732800, 0.3024319000, 1.1266450000",  \
+                        "0.0360500800, 0.0484986800, 0.0984738900, 0.3024324000, 1.1266450000",  \
+                        "0.0360551500, 0.0485035000, 0.0984782700, 0.3024352000, 1.1266420000",  \
+                        "0.0360994700, 0.0485461100, 0.0985146300, 0.3024440000, 1.1266420000",  \
+                        "0.0373350100, 0.0496909900, 0.0996240400, 0.3030679000, 1.1266390000");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0428948700, 0.0497312800, 0.0715435400, 0.1446715000, 0.4342324000",  \
-                        "0.0428922400, 0.0497293700, 0.0715458500, 0.1446909000, 0.4342301000",  \
-                        "0.0428878300, 0.0497253900, 0.0715559000, 0.1447170000, 0.4342415000",  \
-                        "0.0427991600, 0.0496609900, 0.0716055600, 0.1448018000, 0.4342510000",  \
-                        "0.0543105600, 0.0614281300, 0.0827022500, 0.1527287000, 0.4360923000");
+                    values ("0.0428862900, 0.0497269200, 0.0715460800, 0.1446833000, 0.4342451000",  \
+                        "0.0428844300, 0.0497246500, 0.0715489000, 0.1446921000, 0.4342475000",  \
+                        "0.0428802000, 0.0497214400, 0.0715584400, 0.1447196000, 0.4342491000",  \
+                        "0.0427911300, 0.0496574700, 0.0716077400, 0.1448037000, 0.4342531000",  \
+                        "0.0543103000, 0.0614221200, 0.0827090200, 0.1527370000, 0.4361066000");
                 }
             }
             timing () {
@@ -260,38 +260,38 @@ library ("pl_plat_2__tt_025C_1v80") {
                 cell_rise ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.2716712000, 0.2839803000, 0.3266234000, 0.4822578000, 1.0897520000",  \
-                        "0.2831206000, 0.2954232000, 0.3380657000, 0.4936266000, 1.1010500000",  \
-                        "0.3302017000, 0.3425130000, 0.3851792000, 0.5407302000, 1.1480830000",  \
-                        "0.4245178000, 0.4368416000, 0.4795401000, 0.6350643000, 1.2424280000",  \
-                        "0.4625613000, 0.4748841000, 0.5175330000, 0.6732524000, 1.2810290000");
+                    values ("0.2716006000, 0.2839124000, 0.3265717000, 0.4822137000, 1.0897160000",  \
+                        "0.2830451000, 0.2953565000, 0.3380141000, 0.4936415000, 1.1011260000",  \
+                        "0.3301456000, 0.3424584000, 0.3851204000, 0.5407363000, 1.1481730000",  \
+                        "0.4245290000, 0.4368447000, 0.4794895000, 0.6350462000, 1.2424630000",  \
+                        "0.4625711000, 0.4748870000, 0.5175581000, 0.6732217000, 1.2810480000");
                 }
                 cell_fall ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.3306265000, 0.3433020000, 0.3787497000, 0.4658560000, 0.7166982000",  \
-                        "0.3413673000, 0.3539811000, 0.3893657000, 0.4764776000, 0.7273061000",  \
-                        "0.3809524000, 0.3934259000, 0.4284628000, 0.5153262000, 0.7661825000",  \
-                        "0.4796714000, 0.4921128000, 0.5270524000, 0.6137211000, 0.8645602000",  \
-                        "0.6612393000, 0.6737539000, 0.7088002000, 0.7954975000, 1.0462670000");
+                    values ("0.3306038000, 0.3432853000, 0.3787278000, 0.4658626000, 0.7167174000",  \
+                        "0.3413436000, 0.3539636000, 0.3893416000, 0.4764837000, 0.7273618000",  \
+                        "0.3808924000, 0.3933744000, 0.4284294000, 0.5153280000, 0.7661940000",  \
+                        "0.4795935000, 0.4920580000, 0.5270014000, 0.6137198000, 0.8645602000",  \
+                        "0.6611240000, 0.6736372000, 0.7086685000, 0.7954880000, 1.0462740000");
                 }
                 rise_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0360460600, 0.0484939100, 0.0984706400, 0.3024284000, 1.1266240000",  \
-                        "0.0360460700, 0.0484937700, 0.0984706100, 0.3024301000, 1.1266260000",  \
-                        "0.0360472900, 0.0484950400, 0.0984716400, 0.3024305000, 1.1266290000",  \
-                        "0.0360978500, 0.0485304200, 0.0984686200, 0.3024300000, 1.1266270000",  \
-                        "0.0360629400, 0.0485134700, 0.0985177800, 0.3026212000, 1.1269680000");
+                    values ("0.0360478700, 0.0484956700, 0.0984731600, 0.3024328000, 1.1266450000",  \
+                        "0.0360485300, 0.0484964700, 0.0984737900, 0.3024327000, 1.1266400000",  \
+                        "0.0360497500, 0.0484969600, 0.0984743000, 0.3024334000, 1.1266420000",  \
+                        "0.0360987100, 0.0485335400, 0.0984712700, 0.3024317000, 1.1266460000",  \
+                        "0.0360704100, 0.0485234800, 0.0985341200, 0.3026265000, 1.1269860000");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0428990900, 0.0497367000, 0.0715546700, 0.1446997000, 0.4342363000",  \
-                        "0.0428964600, 0.0497339400, 0.0715525300, 0.1447092000, 0.4342342000",  \
-                        "0.0428927100, 0.0497304100, 0.0715599700, 0.1447292000, 0.4342572000",  \
-                        "0.0429386200, 0.0497689000, 0.0716102200, 0.1447669000, 0.4342599000",  \
-                        "0.0431845300, 0.0500456500, 0.0719152700, 0.1449205000, 0.4339047000");
+                    values ("0.0428911000, 0.0497320800, 0.0715567600, 0.1447103000, 0.4342500000",  \
+                        "0.0428889700, 0.0497297800, 0.0715559000, 0.1447127000, 0.4342509000",  \
+                        "0.0428851300, 0.0497260500, 0.0715628400, 0.1447300000, 0.4342529000",  \
+                        "0.0429314300, 0.0497651000, 0.0716135700, 0.1447693000, 0.4342539000",  \
+                        "0.0431881600, 0.0500429400, 0.0719174500, 0.1449512000, 0.4339165000");
                 }
             }
             internal_power () {
@@ -299,20 +299,20 @@ library ("pl_plat_2__tt_025C_1v80") {
                 rise_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0168671700, 0.0194870160, 0.0296594460, 0.0692995860, 0.2253165660",  \
-                        "0.0166181580, 0.0192359520, 0.0294115500, 0.0690389100, 0.2250620100",  \
-                        "0.0158323140, 0.0184494420, 0.0286228260, 0.0682179660, 0.2242308060",  \
-                        "0.0152257680, 0.0178397100, 0.0279965880, 0.0675179280, 0.2234816280",  \
-                        "0.0167804640, 0.0193660920, 0.0294563880, 0.0688895280, 0.2248865280");
+                    values ("0.0168591420, 0.0194767560, 0.0296554860, 0.0693022860, 0.2253203460",  \
+                        "0.0166233960, 0.0192406500, 0.0294175260, 0.0690529860, 0.2250773460",  \
+                        "0.0158334120, 0.0184497480, 0.0286219080, 0.0682168680, 0.2242385280",  \
+                        "0.0152251920, 0.0178385760, 0.0279951300, 0.0675153900, 0.2234843100",  \
+                        "0.0167806080, 0.0193651380, 0.0294537960, 0.0688856760, 0.2248882560");
                 }
                 fall_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0526954500, 0.0504603900, 0.0414252900, 0.0037806300, -0.1511579700",  \
-                        "0.0529959240, 0.0507538440, 0.0416870640, 0.0039599640, -0.1509989760",  \
-                        "0.0576206820, 0.0553730220, 0.0462848220, 0.0085163220, -0.1464773580",  \
-                        "0.0783434520, 0.0760855320, 0.0669289320, 0.0290574720, -0.1258235280",  \
-                        "0.1327994280, 0.1304610480, 0.1210879080, 0.0830639880, -0.0715815720");
+                    values ("0.0526631580, 0.0504279180, 0.0414108180, 0.0037836180, -0.1511542620",  \
+                        "0.0529824960, 0.0507382560, 0.0416732760, 0.0039780360, -0.1509747840",  \
+                        "0.0576122760, 0.0553662360, 0.0462765960, 0.0084980160, -0.1464650640",  \
+                        "0.0783380160, 0.0760802760, 0.0669197160, 0.0290487960, -0.1258343640",  \
+                        "0.1327944420, 0.1304558820, 0.1210847220, 0.0830561220, -0.0715888980");
                 }
             }
             internal_power () {
@@ -320,20 +320,20 @@ library ("pl_plat_2__tt_025C_1v80") {
                 rise_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0159477480, 0.0185636880, 0.0287363880, 0.0683446680, 0.2243396880",  \
-                        "0.0158872860, 0.0185035860, 0.0286780860, 0.0682852860, 0.2242756260",  \
-                        "0.0157730400, 0.0183889800, 0.0285580800, 0.0681622200, 0.2241478800",  \
-                        "0.0155807100, 0.0182013300, 0.0283787100, 0.0679587300, 0.2239330500",  \
-                        "0.0155086200, 0.0181274400, 0.0283028400, 0.0678898800, 0.2238670800");
+                    values ("0.0159443820, 0.0185612220, 0.0287364420, 0.0683467020, 0.2243417220",  \
+                        "0.0158867100, 0.0185035500, 0.0286780500, 0.0682861500, 0.2242784700",  \
+                        "0.0157640220, 0.0183808620, 0.0285551820, 0.0681602220, 0.2241424620",  \
+                        "0.0155838780, 0.0182001780, 0.0283721580, 0.0679627980, 0.2239414380",  \
+                        "0.0155107080, 0.0181268280, 0.0282980880, 0.0678853080, 0.2238659280");
                 }
                 fall_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0524000880, 0.0502015680, 0.0412076880, 0.0034969680, -0.1514700720",  \
-                        "0.0522355860, 0.0500215860, 0.0410163660, 0.0033029460, -0.1516754340",  \
-                        "0.0528678000, 0.0506161800, 0.0415204200, 0.0037382400, -0.1512122400",  \
-                        "0.0582497100, 0.0559907100, 0.0468598500, 0.0090038700, -0.1459368900",  \
-                        "0.0723673800, 0.0701053200, 0.0609444000, 0.0230416200, -0.1318645800");
+                    values ("0.0524012220, 0.0502027020, 0.0412122420, 0.0035031420, -0.1514628180",  \
+                        "0.0522350100, 0.0500215500, 0.0410163300, 0.0033068700, -0.1516535100",  \
+                        "0.0528508620, 0.0506028420, 0.0415162620, 0.0037376820, -0.1512183780",  \
+                        "0.0582440580, 0.0559879380, 0.0468586980, 0.0090115380, -0.1459310220",  \
+                        "0.0723590280, 0.0700964280, 0.0609347880, 0.0230392080, -0.1318633920");
                 }
             }
         }

@@ -107,27 +107,27 @@ library ("pl_tgmux2_2__ff_n40C_1v95") {
         }
         pin ("A0") {
             direction : "input";
-            capacitance : 0.0086550559;
-            rise_capacitance : 0.0086938322;
-            fall_capacitance : 0.0086162797;
+            capacitance : 0.0086544965;
+            rise_capacitance : 0.0086938228;
+            fall_capacitance : 0.0086151702;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("A1") {
             direction : "input";
-            capacitance : 0.0074058858;
-            rise_capacitance : 0.0071371096;
-            fall_capacitance : 0.0076746620;
+            capacitance : 0.0074054988;
+            rise_capacitance : 0.0071367040;
+            fall_capacitance : 0.0076742937;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("S") {
             direction : "input";
-            capacitance : 0.0064340606;
-            rise_capacitance : 0.0064706340;
-            fall_capacitance : 0.0063974872;
+            capacitance : 0.0064344662;
+            rise_capacitance : 0.0064706713;
+            fall_capacitance : 0.0063982611;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -146,38 +146,38 @@ library ("pl_tgmux2_2__ff_n40C_1v95") {
                 cell_rise ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0960086200, 0.1048075000, 0.1355692000, 0.2478236000, 0.6857091000",  \
-                        "0.1021646000, 0.1109662000, 0.1417004000, 0.2537426000, 0.6916819000",  \
-                        "0.1416175000, 0.1504705000, 0.1810913000, 0.2925431000, 0.7305754000",  \
-                        "0.2522699000, 0.2707106000, 0.3259969000, 0.4597418000, 0.8972425000",  \
-                        "0.4661752000, 0.5031502000, 0.6150582000, 0.8779626000, 1.4059730000");
+                    values ("0.0960017600, 0.1048037000, 0.1355702000, 0.2478241000, 0.6857157000",  \
+                        "0.1021660000, 0.1109665000, 0.1416997000, 0.2537429000, 0.6916916000",  \
+                        "0.1416199000, 0.1504723000, 0.1810921000, 0.2925434000, 0.7306004000",  \
+                        "0.2522697000, 0.2707092000, 0.3259965000, 0.4597421000, 0.8972512000",  \
+                        "0.4661649000, 0.5031403000, 0.6150499000, 0.8779569000, 1.4059730000");
                 }
                 cell_fall ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0691312200, 0.0756158200, 0.0950267000, 0.1491118000, 0.3272815000",  \
-                        "0.0729642000, 0.0794953100, 0.0990846100, 0.1534358000, 0.3316761000",  \
-                        "0.1035761000, 0.1134110000, 0.1382576000, 0.1961114000, 0.3752390000",  \
-                        "0.0989920100, 0.1221516000, 0.1918020000, 0.3137167000, 0.5181507000",  \
-                        "0.0037629520, 0.0345777300, 0.1313238000, 0.3985145000, 0.8189806000");
+                    values ("0.0691233100, 0.0756182500, 0.0950269000, 0.1491138000, 0.3272837000",  \
+                        "0.0729577800, 0.0794870200, 0.0990853600, 0.1534407000, 0.3317015000",  \
+                        "0.1035640000, 0.1134031000, 0.1382566000, 0.1961130000, 0.3752660000",  \
+                        "0.0989771400, 0.1221342000, 0.1917848000, 0.3137154000, 0.5181549000",  \
+                        "0.0037447580, 0.0345577200, 0.1313080000, 0.3984986000, 0.8189839000");
                 }
                 rise_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0323685200, 0.0415124600, 0.0782612700, 0.2303125000, 0.8461250000",  \
-                        "0.0323505900, 0.0414946300, 0.0782526700, 0.2303135000, 0.8461278000",  \
-                        "0.0335851700, 0.0424572800, 0.0787088600, 0.2303624000, 0.8461323000",  \
-                        "0.0717822300, 0.0846903600, 0.1248457000, 0.2474690000, 0.8461374000",  \
-                        "0.1560278000, 0.1810941000, 0.2534087000, 0.4190101000, 0.8936953000");
+                    values ("0.0323687100, 0.0415131100, 0.0782632300, 0.2303175000, 0.8461497000",  \
+                        "0.0323506200, 0.0414957200, 0.0782547100, 0.2303182000, 0.8461452000",  \
+                        "0.0335860700, 0.0424583000, 0.0787104700, 0.2303664000, 0.8461368000",  \
+                        "0.0717821400, 0.0846935000, 0.1248524000, 0.2474811000, 0.8461404000",  \
+                        "0.1560422000, 0.1811068000, 0.2534236000, 0.4190272000, 0.8937122000");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0246754800, 0.0288463100, 0.0436050200, 0.0969570700, 0.3149696000",  \
-                        "0.0250869100, 0.0292622600, 0.0439194200, 0.0970606300, 0.3149821000",  \
-                        "0.0463678100, 0.0484748900, 0.0559722100, 0.1009173000, 0.3154517000",  \
-                        "0.1119803000, 0.1282668000, 0.1610142000, 0.1798132000, 0.3310122000",  \
-                        "0.1654376000, 0.1880631000, 0.2654205000, 0.4411136000, 0.5522088000");
+                    values ("0.0246757600, 0.0288461200, 0.0436035700, 0.0969585100, 0.3149744000",  \
+                        "0.0250878900, 0.0292626500, 0.0439185200, 0.0970528000, 0.3149787000",  \
+                        "0.0463636300, 0.0484747300, 0.0559719500, 0.1009115000, 0.3154392000",  \
+                        "0.1119873000, 0.1282733000, 0.1610084000, 0.1798086000, 0.3309934000",  \
+                        "0.1654540000, 0.1880774000, 0.2654255000, 0.4411006000, 0.5521796000");
                 }
             }
             internal_power () {
@@ -186,20 +186,20 @@ library ("pl_tgmux2_2__ff_n40C_1v95") {
                 rise_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0343428150, 0.0373703850, 0.0492831300, 0.0959483850, 0.2793238500",  \
-                        "0.0343490550, 0.0373820850, 0.0492850800, 0.0958487400, 0.2792458500",  \
-                        "0.0343301400, 0.0373122750, 0.0490715550, 0.0953405700, 0.2787739500",  \
-                        "0.0344428500, 0.0373278750, 0.0488808450, 0.0948979200, 0.2780700000",  \
-                        "0.0357643650, 0.0384510750, 0.0495746550, 0.0950174550, 0.2777014500");
+                    values ("0.0343389150, 0.0373698000, 0.0492882000, 0.0959536500, 0.2793297000",  \
+                        "0.0343410600, 0.0373740900, 0.0492827400, 0.0958503000, 0.2792497500",  \
+                        "0.0343276050, 0.0373083750, 0.0490657050, 0.0953395950, 0.2787837000",  \
+                        "0.0344428500, 0.0373269000, 0.0488779200, 0.0948914850, 0.2780700000",  \
+                        "0.0357637800, 0.0384504900, 0.0495736800, 0.0950147250, 0.2776936500");
                 }
                 fall_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("-0.0198304860, -0.0222884610, -0.0328072485, -0.0776216220, -0.2598199695",  \
-                        "-0.0201623565, -0.0226876845, -0.0332163390, -0.0778335870, -0.2598881415",  \
-                        "-0.0202637760, -0.0229883745, -0.0338646360, -0.0783725865, -0.2600844870",  \
-                        "-0.0194648805, -0.0224408730, -0.0339291030, -0.0790094565, -0.2604831255",  \
-                        "-0.0168562095, -0.0199976010, -0.0321167925, -0.0785572515, -0.2608370310");
+                    values ("-0.0198305445, -0.0222910155, -0.0328079700, -0.0776217195, -0.2598196770",  \
+                        "-0.0201651645, -0.0226896735, -0.0332174505, -0.0778332555, -0.2598862500",  \
+                        "-0.0202679685, -0.0229919625, -0.0338664495, -0.0783720795, -0.2600835315",  \
+                        "-0.0194660115, -0.0224427645, -0.0339332760, -0.0790104510, -0.2604825210",  \
+                        "-0.0168559560, -0.0199980300, -0.0321175725, -0.0785597475, -0.2608374405");
                 }
             }
             timing () {
@@ -210,38 +210,38 @@ library ("pl_tgmux2_2__ff_n40C_1v95") {
                 cell_rise ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0868183700, 0.0955730300, 0.1263663000, 0.2386573000, 0.6763487000",  \
-                        "0.0946111800, 0.1033545000, 0.1340025000, 0.2460274000, 0.6839052000",  \
-                        "0.1369536000, 0.1458123000, 0.1763611000, 0.2877846000, 0.7259736000",  \
-                        "0.2486602000, 0.2673889000, 0.3233747000, 0.4579287000, 0.8954884000",  \
-                        "0.4645014000, 0.5015459000, 0.6136385000, 0.8768524000, 1.4051290000");
+                    values ("0.0868177600, 0.0955736100, 0.1263685000, 0.2386606000, 0.6763549000",  \
+                        "0.0946073500, 0.1033510000, 0.1340043000, 0.2460293000, 0.6839166000",  \
+                        "0.1369533000, 0.1458128000, 0.1763620000, 0.2877864000, 0.7259996000",  \
+                        "0.2486522000, 0.2673843000, 0.3233729000, 0.4579286000, 0.8955007000",  \
+                        "0.4644904000, 0.5015381000, 0.6136313000, 0.8768468000, 1.4051300000");
                 }
                 cell_fall ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0784232100, 0.0849659900, 0.1045052000, 0.1589075000, 0.3373471000",  \
-                        "0.0810272100, 0.0876034800, 0.1073364000, 0.1620000000, 0.3405286000",  \
-                        "0.1106966000, 0.1201235000, 0.1441672000, 0.2019482000, 0.3813633000",  \
-                        "0.1013392000, 0.1251026000, 0.1964358000, 0.3194170000, 0.5234386000",  \
-                        "0.0028965120, 0.0338520100, 0.1310016000, 0.4008885000, 0.8272711000");
+                    values ("0.0784225100, 0.0849649700, 0.1045044000, 0.1589066000, 0.3373519000",  \
+                        "0.0810243100, 0.0876024100, 0.1073341000, 0.1620035000, 0.3405461000",  \
+                        "0.1106970000, 0.1201240000, 0.1441670000, 0.2019499000, 0.3813886000",  \
+                        "0.1013368000, 0.1251005000, 0.1964285000, 0.3194173000, 0.5234425000",  \
+                        "0.0028799410, 0.0338390900, 0.1309965000, 0.4008808000, 0.8272700000");
                 }
                 rise_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0318764200, 0.0410361900, 0.0779126600, 0.2303031000, 0.8462175000",  \
-                        "0.0318818200, 0.0410455500, 0.0779368600, 0.2303089000, 0.8462216000",  \
-                        "0.0342714100, 0.0427991900, 0.0786823600, 0.2303721000, 0.8462275000",  \
-                        "0.0734317200, 0.0863690400, 0.1263905000, 0.2482259000, 0.8462295000",  \
-                        "0.1574549000, 0.1824177000, 0.2544853000, 0.4197050000, 0.8939759000");
+                    values ("0.0318813800, 0.0410401900, 0.0779161300, 0.2303090000, 0.8462275000",  \
+                        "0.0318876000, 0.0410495200, 0.0779404100, 0.2303132000, 0.8462324000",  \
+                        "0.0342774500, 0.0428030000, 0.0786850200, 0.2303769000, 0.8462432000",  \
+                        "0.0734395100, 0.0863753900, 0.1263965000, 0.2482309000, 0.8462488000",  \
+                        "0.1574724000, 0.1824290000, 0.2544996000, 0.4197181000, 0.8940103000");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0250886000, 0.0292535700, 0.0440204800, 0.0973922700, 0.3152088000",  \
-                        "0.0253930100, 0.0295681700, 0.0442602000, 0.0974666400, 0.3152241000",  \
-                        "0.0433224600, 0.0454347700, 0.0537842300, 0.1005943000, 0.3156305000",  \
-                        "0.1104056000, 0.1273249000, 0.1609584000, 0.1783547000, 0.3302811000",  \
-                        "0.1626330000, 0.1853229000, 0.2628934000, 0.4447380000, 0.5530082000");
+                    values ("0.0250880200, 0.0292530300, 0.0440181300, 0.0973906100, 0.3152133000",  \
+                        "0.0253939700, 0.0295685800, 0.0442587400, 0.0974581400, 0.3152173000",  \
+                        "0.0433229000, 0.0454349300, 0.0537829300, 0.1005885000, 0.3156104000",  \
+                        "0.1104074000, 0.1273220000, 0.1609510000, 0.1783524000, 0.3302592000",  \
+                        "0.1626433000, 0.1853293000, 0.2628986000, 0.4447382000, 0.5529879000");
                 }
             }
             internal_power () {
@@ -250,20 +250,20 @@ library ("pl_tgmux2_2__ff_n40C_1v95") {
                 rise_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0290893200, 0.0321560850, 0.0441909000, 0.0909140700, 0.2741797500",  \
-                        "0.0290906850, 0.0321510150, 0.0441146550, 0.0907145850, 0.2740666500",  \
-                        "0.0289495050, 0.0319304700, 0.0436946250, 0.0899979600, 0.2734992000",  \
-                        "0.0289976700, 0.0318789900, 0.0434266950, 0.0894484500, 0.2726626500",  \
-                        "0.0303269850, 0.0330092100, 0.0441220650, 0.0895494600, 0.2722317000");
+                    values ("0.0290883450, 0.0321549150, 0.0441909000, 0.0909150450, 0.2741797500",  \
+                        "0.0290844450, 0.0321449700, 0.0441136800, 0.0907136100, 0.2740666500",  \
+                        "0.0289467750, 0.0319271550, 0.0436897500, 0.0899960100, 0.2735050500",  \
+                        "0.0289957200, 0.0318772350, 0.0434245500, 0.0894435750, 0.2726646000",  \
+                        "0.0303262050, 0.0330082350, 0.0441207000, 0.0895475100, 0.2722258500");
                 }
                 fall_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("-0.0142905555, -0.0168135630, -0.0274333800, -0.0722884695, -0.2544835605",  \
-                        "-0.0146010345, -0.0171739620, -0.0278061810, -0.0724886175, -0.2545524540",  \
-                        "-0.0147239430, -0.0174689970, -0.0284088480, -0.0729976845, -0.2547441390",  \
-                        "-0.0139599915, -0.0169255320, -0.0284137035, -0.0735447180, -0.2550968355",  \
-                        "-0.0114074220, -0.0145439580, -0.0266432205, -0.0730734030, -0.2554067685");
+                    values ("-0.0142946505, -0.0168168585, -0.0274344525, -0.0722872215, -0.2544854715",  \
+                        "-0.0146054025, -0.0171785640, -0.0278078580, -0.0724869210, -0.2545498410",  \
+                        "-0.0147274725, -0.0174729750, -0.0284109735, -0.0729976065, -0.2547426960",  \
+                        "-0.0139618245, -0.0169275600, -0.0284173695, -0.0735447765, -0.2550962895",  \
+                        "-0.0114081240, -0.0145447965, -0.0266440785, -0.0730755285, -0.2554063785");
                 }
             }
             timing () {
@@ -274,38 +274,38 @@ library ("pl_tgmux2_2__ff_n40C_1v95") {
                 cell_rise ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.2008437000, 0.2096668000, 0.2402252000, 0.3512106000, 0.7883664000",  \
-                        "0.2123000000, 0.2211203000, 0.2516669000, 0.3626332000, 0.7997624000",  \
-                        "0.2672989000, 0.2761179000, 0.3066791000, 0.4176847000, 0.8546390000",  \
-                        "0.4401091000, 0.4489890000, 0.4796840000, 0.5909383000, 1.0277550000",  \
-                        "0.7901616000, 0.7993074000, 0.8304939000, 0.9422348000, 1.3792150000");
+                    values ("0.2008243000, 0.2096491000, 0.2402241000, 0.3512180000, 0.7883776000",  \
+                        "0.2122806000, 0.2211034000, 0.2516664000, 0.3626413000, 0.7997974000",  \
+                        "0.2672831000, 0.2761063000, 0.3066754000, 0.4176854000, 0.8546364000",  \
+                        "0.4400923000, 0.4489723000, 0.4796693000, 0.5909284000, 1.0277430000",  \
+                        "0.7901382000, 0.7992897000, 0.8304704000, 0.9422049000, 1.3792010000");
                 }
                 cell_fall ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0999792800, 0.1063560000, 0.1257093000, 0.1802575000, 0.3588075000",  \
-                        "0.1109530000, 0.1173117000, 0.1366186000, 0.1911771000, 0.3697412000",  \
-                        "0.1507283000, 0.1571596000, 0.1765081000, 0.2309930000, 0.4096350000",  \
-                        "0.1905859000, 0.1970469000, 0.2165968000, 0.2711647000, 0.4492113000",  \
-                        "0.1625591000, 0.1690582000, 0.1887622000, 0.2436570000, 0.4221250000");
+                    values ("0.0999771000, 0.1063551000, 0.1257113000, 0.1802628000, 0.3588178000",  \
+                        "0.1109474000, 0.1173063000, 0.1366193000, 0.1911831000, 0.3697784000",  \
+                        "0.1507129000, 0.1571381000, 0.1764958000, 0.2309917000, 0.4096158000",  \
+                        "0.1905708000, 0.1970233000, 0.2165777000, 0.2711583000, 0.4491686000",  \
+                        "0.1625542000, 0.1690521000, 0.1887481000, 0.2436309000, 0.4220934000");
                 }
                 rise_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0331840100, 0.0422573200, 0.0787766500, 0.2304343000, 0.8461258000",  \
-                        "0.0331800400, 0.0422538200, 0.0787747100, 0.2304337000, 0.8461268000",  \
-                        "0.0331694900, 0.0422437500, 0.0787676400, 0.2304323000, 0.8461338000",  \
-                        "0.0334071400, 0.0424656100, 0.0789110200, 0.2304639000, 0.8461337000",  \
-                        "0.0351498900, 0.0439969200, 0.0799336100, 0.2308579000, 0.8460692000");
+                    values ("0.0331843200, 0.0422571400, 0.0787775900, 0.2304357000, 0.8461337000",  \
+                        "0.0331804400, 0.0422545900, 0.0787759400, 0.2304375000, 0.8461499000",  \
+                        "0.0331699500, 0.0422447700, 0.0787697000, 0.2304328000, 0.8461485000",  \
+                        "0.0334083900, 0.0424664800, 0.0789118400, 0.2304629000, 0.8461498000",  \
+                        "0.0351505300, 0.0439974900, 0.0799347600, 0.2308619000, 0.8460818000");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0251426900, 0.0294361500, 0.0444141900, 0.0976754500, 0.3152520000",  \
-                        "0.0251209500, 0.0294104000, 0.0444088000, 0.0976915500, 0.3152641000",  \
-                        "0.0253215500, 0.0295526200, 0.0444603800, 0.0977392300, 0.3152899000",  \
-                        "0.0254236700, 0.0295824900, 0.0443542400, 0.0974320500, 0.3146401000",  \
-                        "0.0257240000, 0.0298841800, 0.0446309400, 0.0977800500, 0.3149420000");
+                    values ("0.0251424800, 0.0294355100, 0.0444134500, 0.0976749300, 0.3152560000",  \
+                        "0.0251205100, 0.0294103600, 0.0444065600, 0.0976822100, 0.3152560000",  \
+                        "0.0253219100, 0.0295532300, 0.0444589500, 0.0977306100, 0.3152640000",  \
+                        "0.0254254500, 0.0295833100, 0.0443535400, 0.0974255300, 0.3146217000",  \
+                        "0.0257259600, 0.0298856100, 0.0446303600, 0.0977743700, 0.3149178000");
                 }
             }
             internal_power () {
@@ -314,20 +314,20 @@ library ("pl_tgmux2_2__ff_n40C_1v95") {
                 rise_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0582718500, 0.0612489150, 0.0729639300, 0.1189956300, 0.3020355000",  \
-                        "0.0573522300, 0.0603341700, 0.0720458700, 0.1180719150, 0.3010956000",  \
-                        "0.0568713600, 0.0598521300, 0.0715798200, 0.1176255600, 0.3005671500",  \
-                        "0.0568645350, 0.0598486200, 0.0715942500, 0.1177435350, 0.3006276000",  \
-                        "0.0576546750, 0.0606180900, 0.0723453900, 0.1185562950, 0.3015831000");
+                    values ("0.0582644400, 0.0612454050, 0.0729707550, 0.1190065500, 0.3020472000",  \
+                        "0.0573413100, 0.0603218850, 0.0720448950, 0.1180779600, 0.3011190000",  \
+                        "0.0568678500, 0.0598492050, 0.0715759200, 0.1176257550, 0.3005769000",  \
+                        "0.0568620000, 0.0598455000, 0.0715911300, 0.1177372950, 0.3006334500",  \
+                        "0.0576537000, 0.0606175050, 0.0723430500, 0.1185531750, 0.3015831000");
                 }
                 fall_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("-0.0116749425, -0.0143613405, -0.0253859970, -0.0705113565, -0.2527433610",  \
-                        "-0.0120600285, -0.0147430725, -0.0257854155, -0.0709458360, -0.2531751105",  \
-                        "-0.0127342410, -0.0153769200, -0.0263660085, -0.0716227395, -0.2538730935",  \
-                        "-0.0130670475, -0.0157151085, -0.0266446830, -0.0718854045, -0.2542424820",  \
-                        "-0.0121933305, -0.0148582980, -0.0257771865, -0.0708983340, -0.2533451115");
+                    values ("-0.0116785500, -0.0143658645, -0.0253872255, -0.0705101670, -0.2527459935",  \
+                        "-0.0120606330, -0.0147436770, -0.0257876190, -0.0709453290, -0.2531648925",  \
+                        "-0.0127394475, -0.0153810930, -0.0263663205, -0.0716230515, -0.2538767595",  \
+                        "-0.0130727805, -0.0157202955, -0.0266499675, -0.0718876665, -0.2542418970",  \
+                        "-0.0121994925, -0.0148630170, -0.0257821980, -0.0709042230, -0.2533432980");
                 }
             }
             timing () {
@@ -338,38 +338,38 @@ library ("pl_tgmux2_2__ff_n40C_1v95") {
                 cell_rise ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0929658800, 0.1017643000, 0.1326092000, 0.2438382000, 0.6797997000",  \
-                        "0.1029593000, 0.1117503000, 0.1425118000, 0.2539122000, 0.6900048000",  \
-                        "0.1388880000, 0.1475875000, 0.1780696000, 0.2896750000, 0.7267438000",  \
-                        "0.1914140000, 0.2014217000, 0.2339867000, 0.3466036000, 0.7846267000",  \
-                        "0.2025270000, 0.2164781000, 0.2564898000, 0.3723519000, 0.8104017000");
+                    values ("0.0929624100, 0.1017624000, 0.1326125000, 0.2438439000, 0.6798117000",  \
+                        "0.1029521000, 0.1117462000, 0.1425134000, 0.2539171000, 0.6900370000",  \
+                        "0.1388817000, 0.1475835000, 0.1780674000, 0.2896787000, 0.7267454000",  \
+                        "0.1914117000, 0.2014157000, 0.2339657000, 0.3466060000, 0.7846235000",  \
+                        "0.2025362000, 0.2164952000, 0.2564874000, 0.3723143000, 0.8104051000");
                 }
                 cell_fall ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.1255385000, 0.1320101000, 0.1516380000, 0.2059678000, 0.3841728000",  \
-                        "0.1388174000, 0.1452605000, 0.1648865000, 0.2192976000, 0.3975167000",  \
-                        "0.1933364000, 0.1997080000, 0.2191920000, 0.2736423000, 0.4519458000",  \
-                        "0.3588400000, 0.3661548000, 0.3875781000, 0.4444732000, 0.6236147000",  \
-                        "0.6880834000, 0.6988059000, 0.7292469000, 0.7995453000, 0.9865125000");
+                    values ("0.1255294000, 0.1320078000, 0.1516412000, 0.2059772000, 0.3841900000",  \
+                        "0.1388166000, 0.1452603000, 0.1648872000, 0.2193040000, 0.3975499000",  \
+                        "0.1933320000, 0.1997091000, 0.2191913000, 0.2736429000, 0.4519587000",  \
+                        "0.3588316000, 0.3661458000, 0.3875665000, 0.4444718000, 0.6236083000",  \
+                        "0.6880477000, 0.6987688000, 0.7292315000, 0.7995266000, 0.9865062000");
                 }
                 rise_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0319711600, 0.0411085900, 0.0779452700, 0.2303153000, 0.8462175000",  \
-                        "0.0319545200, 0.0410958800, 0.0779501100, 0.2303140000, 0.8462206000",  \
-                        "0.0328590000, 0.0417512100, 0.0782217700, 0.2303333000, 0.8462264000",  \
-                        "0.0407171300, 0.0489313000, 0.0829490700, 0.2319836000, 0.8463640000",  \
-                        "0.0600254300, 0.0683542600, 0.0981774500, 0.2359799000, 0.8479486000");
+                    values ("0.0319758900, 0.0411129100, 0.0779495500, 0.2303172000, 0.8462277000",  \
+                        "0.0319593800, 0.0411003800, 0.0779538300, 0.2303208000, 0.8462384000",  \
+                        "0.0328654200, 0.0417559300, 0.0782258000, 0.2303377000, 0.8462315000",  \
+                        "0.0407313000, 0.0489436200, 0.0829561800, 0.2319893000, 0.8463710000",  \
+                        "0.0600346100, 0.0683592800, 0.0981926400, 0.2359900000, 0.8479586000");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0242981500, 0.0283336500, 0.0429262000, 0.0963460200, 0.3148263000",  \
-                        "0.0243317600, 0.0283692200, 0.0429532800, 0.0963685400, 0.3148420000",  \
-                        "0.0243444900, 0.0284118600, 0.0430355200, 0.0963766200, 0.3148551000",  \
-                        "0.0309081600, 0.0348256000, 0.0484490100, 0.0993050100, 0.3151815000",  \
-                        "0.0513210500, 0.0566318300, 0.0721045200, 0.1186225000, 0.3226504000");
+                    values ("0.0242961200, 0.0283337100, 0.0429241400, 0.0963473700, 0.3148297000",  \
+                        "0.0243294000, 0.0283685800, 0.0429523400, 0.0963596100, 0.3148365000",  \
+                        "0.0243424300, 0.0284108900, 0.0430339900, 0.0963688200, 0.3148327000",  \
+                        "0.0309092700, 0.0348256200, 0.0484496900, 0.0992952400, 0.3151717000",  \
+                        "0.0513164700, 0.0566224800, 0.0721048300, 0.1186187000, 0.3226253000");
                 }
             }
             internal_power () {
@@ -378,20 +378,20 @@ library ("pl_tgmux2_2__ff_n40C_1v95") {
                 rise_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0258256050, 0.0289042650, 0.0409457100, 0.0871792350, 0.2696694000",  \
-                        "0.0253934850, 0.0284692200, 0.0404761500, 0.0867865050, 0.2693184000",  \
-                        "0.0245267100, 0.0275269800, 0.0393658200, 0.0857668500, 0.2687392500",  \
-                        "0.0240647550, 0.0270055500, 0.0387125700, 0.0850332600, 0.2683395000",  \
-                        "0.0250812900, 0.0279618300, 0.0395204550, 0.0856636950, 0.2690122500");
+                    values ("0.0258205350, 0.0288978300, 0.0409455150, 0.0871809900, 0.2696733000",  \
+                        "0.0253876350, 0.0284633700, 0.0404743950, 0.0867884550, 0.2693476500",  \
+                        "0.0245202750, 0.0275217150, 0.0393617250, 0.0857649000, 0.2687509500",  \
+                        "0.0240598800, 0.0269991150, 0.0387034050, 0.0850299450, 0.2683375500",  \
+                        "0.0250781700, 0.0279579300, 0.0395140200, 0.0856518000, 0.2690103000");
                 }
                 fall_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0141957270, 0.0117112905, 0.0012371970, -0.0435454110, -0.2258165910",  \
-                        "0.0133428555, 0.0108449250, 0.0003570255, -0.0443927250, -0.2266746885",  \
-                        "0.0128908260, 0.0103446915, -0.0002313285, -0.0448849245, -0.2270592675",  \
-                        "0.0125684130, 0.0099064485, -0.0008852610, -0.0453653265, -0.2271057555",  \
-                        "0.0135484635, 0.0107678610, -0.0002964390, -0.0449597070, -0.2263770405");
+                    values ("0.0141896820, 0.0117093600, 0.0012432810, -0.0435367335, -0.2258092785",  \
+                        "0.0133314870, 0.0108350775, 0.0003576105, -0.0443859000, -0.2266570410",  \
+                        "0.0128840010, 0.0103395825, -0.0002377830, -0.0448831500, -0.2270519745",  \
+                        "0.0125636160, 0.0099010275, -0.0008881665, -0.0453690510, -0.2271064965",  \
+                        "0.0135445830, 0.0107635320, -0.0003028155, -0.0449650500, -0.2263778400");
                 }
             }
         }

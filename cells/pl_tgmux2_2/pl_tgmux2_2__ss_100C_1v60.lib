@@ -107,27 +107,27 @@ library ("pl_tgmux2_2__ss_100C_1v60") {
         }
         pin ("A0") {
             direction : "input";
-            capacitance : 0.0066020384;
-            rise_capacitance : 0.0069789375;
-            fall_capacitance : 0.0062251392;
+            capacitance : 0.0066020724;
+            rise_capacitance : 0.0069794886;
+            fall_capacitance : 0.0062246563;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("A1") {
             direction : "input";
-            capacitance : 0.0053716648;
-            rise_capacitance : 0.0054199574;
-            fall_capacitance : 0.0053233722;
+            capacitance : 0.0053717784;
+            rise_capacitance : 0.0054199375;
+            fall_capacitance : 0.0053236193;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("S") {
             direction : "input";
-            capacitance : 0.0061894267;
-            rise_capacitance : 0.0062371705;
-            fall_capacitance : 0.0061416830;
+            capacitance : 0.0061902185;
+            rise_capacitance : 0.0062371619;
+            fall_capacitance : 0.0061432750;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -146,38 +146,38 @@ library ("pl_tgmux2_2__ss_100C_1v60") {
                 cell_rise ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.2341928000, 0.2529151000, 0.3181925000, 0.5534023000, 1.4698770000",  \
-                        "0.2386990000, 0.2573951000, 0.3226253000, 0.5577224000, 1.4742290000",  \
-                        "0.2745143000, 0.2931630000, 0.3580722000, 0.5923047000, 1.5090870000",  \
-                        "0.4372085000, 0.4565383000, 0.5221582000, 0.7557618000, 1.6723710000",  \
-                        "0.8180455000, 0.8577394000, 0.9799770000, 1.2832980000, 2.2001700000");
+                    values ("0.2342152000, 0.2529248000, 0.3181799000, 0.5533882000, 1.4698690000",  \
+                        "0.2387160000, 0.2574156000, 0.3226409000, 0.5577251000, 1.4742500000",  \
+                        "0.2745173000, 0.2931663000, 0.3580769000, 0.5923079000, 1.5091120000",  \
+                        "0.4372001000, 0.4565338000, 0.5221610000, 0.7557641000, 1.6723880000",  \
+                        "0.8180202000, 0.8577143000, 0.9799676000, 1.2832980000, 2.2001800000");
                 }
                 cell_fall ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.1879256000, 0.2007041000, 0.2395778000, 0.3480630000, 0.7026719000",  \
-                        "0.1901066000, 0.2028906000, 0.2418746000, 0.3505353000, 0.7052050000",  \
-                        "0.2273619000, 0.2402393000, 0.2797807000, 0.3894559000, 0.7445871000",  \
-                        "0.3981586000, 0.4138385000, 0.4577463000, 0.5713909000, 0.9281275000",  \
-                        "0.7089197000, 0.7509004000, 0.8501851000, 1.0361000000, 1.4363470000");
+                    values ("0.1879241000, 0.2006975000, 0.2395768000, 0.3480681000, 0.7026852000",  \
+                        "0.1901070000, 0.2028884000, 0.2418709000, 0.3505394000, 0.7052296000",  \
+                        "0.2273563000, 0.2402299000, 0.2797693000, 0.3894584000, 0.7446171000",  \
+                        "0.3980984000, 0.4137868000, 0.4577120000, 0.5713846000, 0.9281366000",  \
+                        "0.7088562000, 0.7508380000, 0.8501038000, 1.0360850000, 1.4363520000");
                 }
                 rise_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0744603800, 0.0927329700, 0.1656846000, 0.4689904000, 1.7046570000",  \
-                        "0.0744316600, 0.0927058200, 0.1656694000, 0.4689904000, 1.7046580000",  \
-                        "0.0743518700, 0.0926424200, 0.1656749000, 0.4690032000, 1.7046600000",  \
-                        "0.0812410300, 0.0980517000, 0.1681682000, 0.4692873000, 1.7046600000",  \
-                        "0.1667336000, 0.1941223000, 0.2816049000, 0.5275998000, 1.7047330000");
+                    values ("0.0744636200, 0.0927350900, 0.1656878000, 0.4689988000, 1.7046870000",  \
+                        "0.0744350700, 0.0927082700, 0.1656725000, 0.4689959000, 1.7046850000",  \
+                        "0.0743544000, 0.0926442700, 0.1656772000, 0.4690089000, 1.7046890000",  \
+                        "0.0812473300, 0.0980595500, 0.1681739000, 0.4692949000, 1.7046750000",  \
+                        "0.1667549000, 0.1941424000, 0.2816202000, 0.5276211000, 1.7047560000");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0545026000, 0.0626684000, 0.0922034900, 0.1994308000, 0.6397481000",  \
-                        "0.0546580000, 0.0628485400, 0.0923642600, 0.1994846000, 0.6397542000",  \
-                        "0.0558765400, 0.0641181700, 0.0934115600, 0.1998061000, 0.6397787000",  \
-                        "0.0810754100, 0.0856937100, 0.1066956000, 0.2046010000, 0.6403319000",  \
-                        "0.2920607000, 0.2781384000, 0.2552811000, 0.3071420000, 0.6686932000");
+                    values ("0.0545036100, 0.0626689800, 0.0922044800, 0.1994422000, 0.6397589000",  \
+                        "0.0546589000, 0.0628500700, 0.0923664900, 0.1994846000, 0.6397565000",  \
+                        "0.0558776900, 0.0641204200, 0.0934141600, 0.1998078000, 0.6397770000",  \
+                        "0.0810929500, 0.0857023600, 0.1067032000, 0.2046039000, 0.6403317000",  \
+                        "0.2921251000, 0.2781966000, 0.2553193000, 0.3071726000, 0.6686973000");
                 }
             }
             internal_power () {
@@ -186,20 +186,20 @@ library ("pl_tgmux2_2__ss_100C_1v60") {
                 rise_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0241411200, 0.0261731200, 0.0341632000, 0.0654768000, 0.1884896000",  \
-                        "0.0241467200, 0.0261779200, 0.0341652800, 0.0654593600, 0.1884832000",  \
-                        "0.0241452800, 0.0261734400, 0.0341246400, 0.0652969600, 0.1883824000",  \
-                        "0.0240801600, 0.0260702400, 0.0339339200, 0.0649628800, 0.1880688000",  \
-                        "0.0241012800, 0.0260497600, 0.0338238400, 0.0647425600, 0.1877664000");
+                    values ("0.0241417600, 0.0261728000, 0.0341630400, 0.0654777600, 0.1884896000",  \
+                        "0.0241436800, 0.0261752000, 0.0341638400, 0.0654611200, 0.1884880000",  \
+                        "0.0241433600, 0.0261708800, 0.0341204800, 0.0652974400, 0.1883856000",  \
+                        "0.0240788800, 0.0260692800, 0.0339321600, 0.0649601600, 0.1880704000",  \
+                        "0.0241008000, 0.0260492800, 0.0338232000, 0.0647408000, 0.1877632000");
                 }
                 fall_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("-0.0132326880, -0.0149094240, -0.0220048000, -0.0521398240, -0.1747795360",  \
-                        "-0.0132872160, -0.0149807360, -0.0220912800, -0.0521912960, -0.1747963520",  \
-                        "-0.0135738080, -0.0153405120, -0.0225349920, -0.0524743360, -0.1748915520",  \
-                        "-0.0135750720, -0.0154634560, -0.0229490240, -0.0529875520, -0.1751239520",  \
-                        "-0.0126057280, -0.0146119040, -0.0224473120, -0.0531259200, -0.1754215520");
+                    values ("-0.0132342720, -0.0149120320, -0.0220046240, -0.0521408320, -0.1747806400",  \
+                        "-0.0132888480, -0.0149832000, -0.0220912160, -0.0521913600, -0.1747969760",  \
+                        "-0.0135740640, -0.0153416160, -0.0225352160, -0.0524747520, -0.1748920480",  \
+                        "-0.0135758720, -0.0154638400, -0.0229489760, -0.0529875520, -0.1751241760",  \
+                        "-0.0126060480, -0.0146124160, -0.0224479680, -0.0531269760, -0.1754223840");
                 }
             }
             timing () {
@@ -210,38 +210,38 @@ library ("pl_tgmux2_2__ss_100C_1v60") {
                 cell_rise ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.2085968000, 0.2271285000, 0.2921360000, 0.5268688000, 1.4426240000",  \
-                        "0.2160670000, 0.2345977000, 0.2995320000, 0.5341180000, 1.4499790000",  \
-                        "0.2584624000, 0.2768634000, 0.3412696000, 0.5751010000, 1.4915990000",  \
-                        "0.4275910000, 0.4470778000, 0.5126466000, 0.7459531000, 1.6624840000",  \
-                        "0.8086860000, 0.8489316000, 0.9727365000, 1.2785090000, 2.1952990000");
+                    values ("0.2085828000, 0.2271228000, 0.2921340000, 0.5268718000, 1.4426330000",  \
+                        "0.2160559000, 0.2345918000, 0.2995288000, 0.5341207000, 1.4500050000",  \
+                        "0.2584548000, 0.2768602000, 0.3412679000, 0.5751014000, 1.4916240000",  \
+                        "0.4275813000, 0.4470708000, 0.5126433000, 0.7459541000, 1.6625020000",  \
+                        "0.8086602000, 0.8489076000, 0.9727277000, 1.2785060000, 2.1953050000");
                 }
                 cell_fall ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.2070561000, 0.2198466000, 0.2589187000, 0.3679914000, 0.7231420000",  \
-                        "0.2080128000, 0.2208103000, 0.2599795000, 0.3692181000, 0.7244315000",  \
-                        "0.2399385000, 0.2527970000, 0.2924205000, 0.4025858000, 0.7582424000",  \
-                        "0.4062738000, 0.4215684000, 0.4650907000, 0.5789339000, 0.9361749000",  \
-                        "0.7186842000, 0.7601267000, 0.8585916000, 1.0440090000, 1.4435160000");
+                    values ("0.2070268000, 0.2198127000, 0.2588955000, 0.3679904000, 0.7231466000",  \
+                        "0.2079900000, 0.2207855000, 0.2599612000, 0.3692204000, 0.7244452000",  \
+                        "0.2399269000, 0.2527856000, 0.2924108000, 0.4025860000, 0.7582664000",  \
+                        "0.4062347000, 0.4215346000, 0.4650689000, 0.5789308000, 0.9361829000",  \
+                        "0.7186432000, 0.7600857000, 0.8585346000, 1.0439990000, 1.4435120000");
                 }
                 rise_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0731666500, 0.0914790000, 0.1647487000, 0.4688626000, 1.7047540000",  \
-                        "0.0731696500, 0.0914825300, 0.1647633000, 0.4688688000, 1.7047640000",  \
-                        "0.0732747300, 0.0916148000, 0.1649225000, 0.4688982000, 1.7047670000",  \
-                        "0.0829900500, 0.0994698300, 0.1683956000, 0.4692433000, 1.7047640000",  \
-                        "0.1701666000, 0.1977704000, 0.2855162000, 0.5301266000, 1.7048220000");
+                    values ("0.0731779300, 0.0914869900, 0.1647564000, 0.4688687000, 1.7047760000",  \
+                        "0.0731811300, 0.0914923500, 0.1647684000, 0.4688779000, 1.7047900000",  \
+                        "0.0732861500, 0.0916233000, 0.1649283000, 0.4689054000, 1.7047920000",  \
+                        "0.0830044300, 0.0994823700, 0.1684050000, 0.4692499000, 1.7047940000",  \
+                        "0.1701854000, 0.1977900000, 0.2855321000, 0.5301502000, 1.7048460000");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0543031600, 0.0626299900, 0.0924695800, 0.1999668000, 0.6400936000",  \
-                        "0.0544394400, 0.0627867400, 0.0926107800, 0.2000103000, 0.6401015000",  \
-                        "0.0554932000, 0.0638904800, 0.0935400400, 0.2003074000, 0.6401250000",  \
-                        "0.0773552400, 0.0826174200, 0.1050914000, 0.2045784000, 0.6406317000",  \
-                        "0.2805401000, 0.2681238000, 0.2493899000, 0.3047296000, 0.6678247000");
+                    values ("0.0543103500, 0.0626358800, 0.0924752900, 0.1999715000, 0.6401009000",  \
+                        "0.0544468500, 0.0627930700, 0.0926157600, 0.2000137000, 0.6401063000",  \
+                        "0.0555003600, 0.0638953700, 0.0935453200, 0.2003094000, 0.6401249000",  \
+                        "0.0773698500, 0.0826312600, 0.1051050000, 0.2045804000, 0.6406294000",  \
+                        "0.2805672000, 0.2681478000, 0.2494092000, 0.3047425000, 0.6678180000");
                 }
             }
             internal_power () {
@@ -250,20 +250,20 @@ library ("pl_tgmux2_2__ss_100C_1v60") {
                 rise_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0207486400, 0.0227969600, 0.0308337600, 0.0621238400, 0.1850352000",  \
-                        "0.0207492800, 0.0227974400, 0.0308236800, 0.0620916800, 0.1850272000",  \
-                        "0.0207174400, 0.0227465600, 0.0306931200, 0.0618512000, 0.1849008000",  \
-                        "0.0205769600, 0.0225662400, 0.0304267200, 0.0614486400, 0.1845504000",  \
-                        "0.0205672000, 0.0225152000, 0.0302875200, 0.0612019200, 0.1842192000");
+                    values ("0.0207464000, 0.0227953600, 0.0308331200, 0.0621243200, 0.1850352000",  \
+                        "0.0207456000, 0.0227940800, 0.0308209600, 0.0620912000, 0.1850288000",  \
+                        "0.0207152000, 0.0227444800, 0.0306913600, 0.0618502400, 0.1849008000",  \
+                        "0.0205761600, 0.0225651200, 0.0304246400, 0.0614464000, 0.1845504000",  \
+                        "0.0205665600, 0.0225144000, 0.0302870400, 0.0612004800, 0.1842160000");
                 }
                 fall_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("-0.0096210400, -0.0113334240, -0.0184973920, -0.0486686720, -0.1713091200",  \
-                        "-0.0096655520, -0.0113915840, -0.0185696960, -0.0487120640, -0.1713239840",  \
-                        "-0.0099291200, -0.0117162400, -0.0189696480, -0.0489777280, -0.1714165600",  \
-                        "-0.0099908160, -0.0118839200, -0.0193909760, -0.0494746880, -0.1716414240",  \
-                        "-0.0090194400, -0.0110261440, -0.0188708800, -0.0495807840, -0.1719176000");
+                    values ("-0.0096234080, -0.0113359200, -0.0184980320, -0.0486692160, -0.1713101440",  \
+                        "-0.0096684800, -0.0113941920, -0.0185701600, -0.0487130880, -0.1713247360",  \
+                        "-0.0099316800, -0.0117185760, -0.0189713920, -0.0489780000, -0.1714163840",  \
+                        "-0.0099922400, -0.0118853440, -0.0193914400, -0.0494747520, -0.1716417280",  \
+                        "-0.0090198720, -0.0110267200, -0.0188714720, -0.0495804480, -0.1719171200");
                 }
             }
             timing () {
@@ -274,38 +274,38 @@ library ("pl_tgmux2_2__ss_100C_1v60") {
                 cell_rise ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.4764533000, 0.4952090000, 0.5600573000, 0.7926456000, 1.7071530000",  \
-                        "0.4858157000, 0.5045387000, 0.5693055000, 0.8018487000, 1.7163290000",  \
-                        "0.5387430000, 0.5574629000, 0.6222540000, 0.8547766000, 1.7690940000",  \
-                        "0.7268301000, 0.7455462000, 0.8103529000, 1.0430570000, 1.9570820000",  \
-                        "1.2318680000, 1.2507250000, 1.3158160000, 1.5491600000, 2.4633100000");
+                    values ("0.4764059000, 0.4951559000, 0.5600053000, 0.7926022000, 1.7071140000",  \
+                        "0.4857380000, 0.5044560000, 0.5692568000, 0.8018373000, 1.7163730000",  \
+                        "0.5386929000, 0.5574074000, 0.6221957000, 0.8547590000, 1.7691230000",  \
+                        "0.7267962000, 0.7455116000, 0.8103154000, 1.0430180000, 1.9570870000",  \
+                        "1.2318380000, 1.2506920000, 1.3157870000, 1.5491130000, 2.4632520000");
                 }
                 cell_fall ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.2478432000, 0.2604308000, 0.2992529000, 0.4085769000, 0.7639128000",  \
-                        "0.2610873000, 0.2736570000, 0.3124656000, 0.4218572000, 0.7772382000",  \
-                        "0.3103933000, 0.3229362000, 0.3615745000, 0.4707954000, 0.8262347000",  \
-                        "0.4394735000, 0.4522088000, 0.4912714000, 0.6005151000, 0.9559701000",  \
-                        "0.5848115000, 0.5976512000, 0.6369934000, 0.7464416000, 1.1006000000");
+                    values ("0.2478137000, 0.2604055000, 0.2992371000, 0.4085849000, 0.7639253000",  \
+                        "0.2610464000, 0.2736224000, 0.3124463000, 0.4218642000, 0.7772714000",  \
+                        "0.3103684000, 0.3229093000, 0.3615530000, 0.4707969000, 0.8262556000",  \
+                        "0.4394407000, 0.4521675000, 0.4912071000, 0.6005077000, 0.9559570000",  \
+                        "0.5847963000, 0.5976339000, 0.6369823000, 0.7464351000, 1.1005890000");
                 }
                 rise_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0759800500, 0.0941521400, 0.1667179000, 0.4692308000, 1.7046580000",  \
-                        "0.0759766900, 0.0941490400, 0.1667152000, 0.4692318000, 1.7046600000",  \
-                        "0.0759684200, 0.0941410700, 0.1667094000, 0.4692296000, 1.7046610000",  \
-                        "0.0759396300, 0.0941139600, 0.1666886000, 0.4692233000, 1.7046610000",  \
-                        "0.0765860100, 0.0946860500, 0.1670772000, 0.4693519000, 1.7046610000");
+                    values ("0.0759834100, 0.0941545700, 0.1667207000, 0.4692357000, 1.7046870000",  \
+                        "0.0759801100, 0.0941523500, 0.1667183000, 0.4692376000, 1.7046800000",  \
+                        "0.0759718300, 0.0941443600, 0.1667118000, 0.4692363000, 1.7046910000",  \
+                        "0.0759413200, 0.0941168200, 0.1666918000, 0.4692246000, 1.7046800000",  \
+                        "0.0765912400, 0.0946939000, 0.1670809000, 0.4693562000, 1.7046870000");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0547452400, 0.0632883000, 0.0934853900, 0.2006680000, 0.6401969000",  \
-                        "0.0547282400, 0.0632773500, 0.0935061000, 0.2006911000, 0.6402041000",  \
-                        "0.0546207000, 0.0631391100, 0.0933954200, 0.2006943000, 0.6402054000",  \
-                        "0.0542644100, 0.0628245600, 0.0931397600, 0.2006048000, 0.6402099000",  \
-                        "0.0546766900, 0.0631213600, 0.0931274900, 0.2001935000, 0.6383905000");
+                    values ("0.0547524800, 0.0632948600, 0.0934914300, 0.2006717000, 0.6402096000",  \
+                        "0.0547351100, 0.0632840400, 0.0935105200, 0.2006913000, 0.6402096000",  \
+                        "0.0546277000, 0.0631452400, 0.0934008700, 0.2006938000, 0.6402052000",  \
+                        "0.0542718600, 0.0628296600, 0.0931461200, 0.2006058000, 0.6402051000",  \
+                        "0.0546832100, 0.0631270300, 0.0931303800, 0.2001932000, 0.6383871000");
                 }
             }
             internal_power () {
@@ -314,20 +314,20 @@ library ("pl_tgmux2_2__ss_100C_1v60") {
                 rise_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0405369600, 0.0425409600, 0.0503993600, 0.0812753600, 0.2038720000",  \
-                        "0.0400337600, 0.0420348800, 0.0498979200, 0.0807704000, 0.2033696000",  \
-                        "0.0395201600, 0.0415201600, 0.0493848000, 0.0802697600, 0.2028688000",  \
-                        "0.0392774400, 0.0412776000, 0.0491457600, 0.0800672000, 0.2026864000",  \
-                        "0.0392742400, 0.0412763200, 0.0491595200, 0.0801627200, 0.2029472000");
+                    values ("0.0405297600, 0.0425316800, 0.0503993600, 0.0812785600, 0.2038752000",  \
+                        "0.0400270400, 0.0420265600, 0.0498907200, 0.0807723200, 0.2033808000",  \
+                        "0.0395158400, 0.0415153600, 0.0493793600, 0.0802673600, 0.2028752000",  \
+                        "0.0392744000, 0.0412745600, 0.0491419200, 0.0800622400, 0.2026864000",  \
+                        "0.0392731200, 0.0412748800, 0.0491574400, 0.0801590400, 0.2029440000");
                 }
                 fall_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("-0.0069756480, -0.0087824800, -0.0162094880, -0.0466104320, -0.1693084000",  \
-                        "-0.0071222400, -0.0089288320, -0.0163637120, -0.0467740160, -0.1694595040",  \
-                        "-0.0074357760, -0.0092290240, -0.0166613760, -0.0471267840, -0.1698172480",  \
-                        "-0.0078518400, -0.0096271680, -0.0170022400, -0.0474922880, -0.1702509280",  \
-                        "-0.0079593280, -0.0097387360, -0.0170851200, -0.0475200960, -0.1703590240");
+                    values ("-0.0069833120, -0.0087881280, -0.0162095040, -0.0466100160, -0.1693081760",  \
+                        "-0.0071241760, -0.0089306080, -0.0163646560, -0.0467733760, -0.1694591840",  \
+                        "-0.0074382720, -0.0092312800, -0.0166629440, -0.0471268320, -0.1698184480",  \
+                        "-0.0078551840, -0.0096301600, -0.0170024320, -0.0474929600, -0.1702515680",  \
+                        "-0.0079617920, -0.0097401760, -0.0170862720, -0.0475205920, -0.1703594080");
                 }
             }
             timing () {
@@ -338,38 +338,38 @@ library ("pl_tgmux2_2__ss_100C_1v60") {
                 cell_rise ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.2212439000, 0.2400307000, 0.3059597000, 0.5408247000, 1.4551130000",  \
-                        "0.2339223000, 0.2526904000, 0.3186408000, 0.5538358000, 1.4681100000",  \
-                        "0.2806159000, 0.2992975000, 0.3647645000, 0.6000831000, 1.5151980000",  \
-                        "0.4224296000, 0.4413527000, 0.5066632000, 0.7419017000, 1.6591390000",  \
-                        "0.6698085000, 0.6923792000, 0.7649686000, 1.0044590000, 1.9231230000");
+                    values ("0.2212262000, 0.2400258000, 0.3059512000, 0.5408328000, 1.4551270000",  \
+                        "0.2338880000, 0.2526809000, 0.3186241000, 0.5538415000, 1.4681460000",  \
+                        "0.2805953000, 0.2992850000, 0.3647454000, 0.6000845000, 1.5152230000",  \
+                        "0.4224087000, 0.4413322000, 0.5066368000, 0.7418900000, 1.6591460000",  \
+                        "0.6697895000, 0.6923669000, 0.7649554000, 1.0044220000, 1.9231290000");
                 }
                 cell_fall ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.2820796000, 0.2948806000, 0.3340579000, 0.4425150000, 0.7960945000",  \
-                        "0.2959890000, 0.3088396000, 0.3481756000, 0.4568369000, 0.8105015000",  \
-                        "0.3518352000, 0.3646111000, 0.4038727000, 0.5127264000, 0.8666354000",  \
-                        "0.5380935000, 0.5507124000, 0.5896739000, 0.6987612000, 1.0534280000",  \
-                        "1.0184880000, 1.0339500000, 1.0793230000, 1.1971230000, 1.5561680000");
+                    values ("0.2820394000, 0.2948254000, 0.3340249000, 0.4425136000, 0.7960876000",  \
+                        "0.2959710000, 0.3087972000, 0.3481480000, 0.4568504000, 0.8105463000",  \
+                        "0.3517990000, 0.3645721000, 0.4038675000, 0.5127328000, 0.8666654000",  \
+                        "0.5380469000, 0.5506623000, 0.5896450000, 0.6987480000, 1.0534340000",  \
+                        "1.0184360000, 1.0338950000, 1.0792600000, 1.1970790000, 1.5561410000");
                 }
                 rise_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0731484100, 0.0913859600, 0.1645564000, 0.4688386000, 1.7047540000",  \
-                        "0.0731494700, 0.0913879800, 0.1645545000, 0.4688357000, 1.7047630000",  \
-                        "0.0731379700, 0.0914093200, 0.1646404000, 0.4688426000, 1.7047650000",  \
-                        "0.0769217000, 0.0946762800, 0.1662786000, 0.4689977000, 1.7047650000",  \
-                        "0.0982730400, 0.1152246000, 0.1825920000, 0.4751372000, 1.7055180000");
+                    values ("0.0731593500, 0.0913944200, 0.1645630000, 0.4688471000, 1.7047920000",  \
+                        "0.0731598700, 0.0913966600, 0.1645610000, 0.4688444000, 1.7047940000",  \
+                        "0.0731492800, 0.0914175300, 0.1646453000, 0.4688471000, 1.7047930000",  \
+                        "0.0769340400, 0.0946882200, 0.1662872000, 0.4690014000, 1.7047870000",  \
+                        "0.0983010700, 0.1152462000, 0.1826127000, 0.4751536000, 1.7055270000");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0518768700, 0.0601193400, 0.0898096000, 0.1976788000, 0.6394062000",  \
-                        "0.0519746400, 0.0602175200, 0.0898900800, 0.1977408000, 0.6394287000",  \
-                        "0.0520316600, 0.0602834900, 0.0899567700, 0.1977504000, 0.6394343000",  \
-                        "0.0522730200, 0.0606094300, 0.0903778700, 0.1978839000, 0.6394123000",  \
-                        "0.0714803500, 0.0794717500, 0.1072576000, 0.2095422000, 0.6415213000");
+                    values ("0.0518796400, 0.0601238400, 0.0898175500, 0.1976922000, 0.6394176000",  \
+                        "0.0519774900, 0.0602217100, 0.0898970800, 0.1977493000, 0.6394328000",  \
+                        "0.0520337700, 0.0602885100, 0.0899652700, 0.1977587000, 0.6394289000",  \
+                        "0.0522751400, 0.0606144300, 0.0903871300, 0.1978921000, 0.6394164000",  \
+                        "0.0714860200, 0.0794787000, 0.1072730000, 0.2095675000, 0.6415168000");
                 }
             }
             internal_power () {
@@ -378,20 +378,20 @@ library ("pl_tgmux2_2__ss_100C_1v60") {
                 rise_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0188078400, 0.0208881600, 0.0290497600, 0.0603536000, 0.1830480000",  \
-                        "0.0186448000, 0.0207246400, 0.0288923200, 0.0602435200, 0.1829440000",  \
-                        "0.0182729600, 0.0203401600, 0.0284393600, 0.0598091200, 0.1826496000",  \
-                        "0.0176595200, 0.0196756800, 0.0276465600, 0.0589801600, 0.1821776000",  \
-                        "0.0174196800, 0.0193982400, 0.0272678400, 0.0584712000, 0.1819392000");
+                    values ("0.0187974400, 0.0208796800, 0.0290457600, 0.0603556800, 0.1830512000",  \
+                        "0.0186366400, 0.0207177600, 0.0288859200, 0.0602443200, 0.1829472000",  \
+                        "0.0182667200, 0.0203348800, 0.0284345600, 0.0598088000, 0.1826496000",  \
+                        "0.0176555200, 0.0196710400, 0.0276404800, 0.0589764800, 0.1821760000",  \
+                        "0.0174187200, 0.0193972800, 0.0272659200, 0.0584660800, 0.1819360000");
                 }
                 fall_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0108561440, 0.0091820800, 0.0021281920, -0.0279980800, -0.1506479360",  \
-                        "0.0103013120, 0.0086304640, 0.0015878080, -0.0285161760, -0.1511580000",  \
-                        "0.0098147520, 0.0081348640, 0.0010867840, -0.0289713440, -0.1515622240",  \
-                        "0.0094928160, 0.0077658400, 0.0006126560, -0.0293707520, -0.1517397120",  \
-                        "0.0092379360, 0.0074457280, 0.0001623520, -0.0297919840, -0.1519195680");
+                    values ("0.0108489440, 0.0091792320, 0.0021288800, -0.0279947360, -0.1506436160",  \
+                        "0.0102974080, 0.0086246080, 0.0015834400, -0.0285145440, -0.1511492640",  \
+                        "0.0098127360, 0.0081325760, 0.0010820960, -0.0289739520, -0.1515580960",  \
+                        "0.0094914880, 0.0077645440, 0.0006096640, -0.0293759680, -0.1517397760",  \
+                        "0.0092364320, 0.0074442240, 0.0001603840, -0.0297953760, -0.1519220320");
                 }
             }
         }

@@ -107,27 +107,27 @@ library ("pl_tgmux2_2__tt_025C_1v80") {
         }
         pin ("A0") {
             direction : "input";
-            capacitance : 0.0076630909;
-            rise_capacitance : 0.0078763081;
-            fall_capacitance : 0.0074498737;
+            capacitance : 0.0076626806;
+            rise_capacitance : 0.0078764495;
+            fall_capacitance : 0.0074489116;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("A1") {
             direction : "input";
-            capacitance : 0.0064680379;
-            rise_capacitance : 0.0063182020;
-            fall_capacitance : 0.0066178737;
+            capacitance : 0.0064678813;
+            rise_capacitance : 0.0063178990;
+            fall_capacitance : 0.0066178636;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("S") {
             direction : "input";
-            capacitance : 0.0063332904;
-            rise_capacitance : 0.0063871061;
-            fall_capacitance : 0.0062794747;
+            capacitance : 0.0063336490;
+            rise_capacitance : 0.0063870000;
+            fall_capacitance : 0.0062802980;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -135,7 +135,7 @@ library ("pl_tgmux2_2__tt_025C_1v80") {
         pin ("Y") {
             direction : "output";
             function : "(!((A0&!S)|(A1&S)))";
-            max_capacitance : 0.1667870000;
+            max_capacitance : 0.1667860000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             timing () {
@@ -146,38 +146,38 @@ library ("pl_tgmux2_2__tt_025C_1v80") {
                 cell_rise ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.1428809000, 0.1552404000, 0.1984484000, 0.3555147000, 0.9682402000",  \
-                        "0.1484209000, 0.1607726000, 0.2039548000, 0.3608557000, 0.9736214000",  \
-                        "0.1873091000, 0.1995926000, 0.2424624000, 0.3986058000, 1.0115820000",  \
-                        "0.3283959000, 0.3470690000, 0.4038178000, 0.5640990000, 1.1765390000",  \
-                        "0.6010349000, 0.6409128000, 0.7616267000, 1.0481630000, 1.6957550000");
+                    values ("0.1428732000, 0.1552323000, 0.1984402000, 0.3555148000, 0.9682471000",  \
+                        "0.1484236000, 0.1607776000, 0.2039566000, 0.3608577000, 0.9736354000",  \
+                        "0.1873108000, 0.1995949000, 0.2424646000, 0.3986059000, 1.0116040000",  \
+                        "0.3283941000, 0.3470693000, 0.4038192000, 0.5640997000, 1.1765540000",  \
+                        "0.6010185000, 0.6408971000, 0.7616224000, 1.0481590000, 1.6957580000");
                 }
                 cell_fall ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.1096314000, 0.1183970000, 0.1447721000, 0.2182387000, 0.4590808000",  \
-                        "0.1124590000, 0.1212532000, 0.1477735000, 0.2214614000, 0.4623717000",  \
-                        "0.1532237000, 0.1624874000, 0.1901579000, 0.2653296000, 0.5067997000",  \
-                        "0.2473746000, 0.2708499000, 0.3259832000, 0.4262561000, 0.6729665000",  \
-                        "0.2086356000, 0.2641994000, 0.4357998000, 0.7180950000, 1.0937060000");
+                    values ("0.1096238000, 0.1183984000, 0.1447720000, 0.2182422000, 0.4590933000",  \
+                        "0.1124578000, 0.1212505000, 0.1477750000, 0.2214664000, 0.4623968000",  \
+                        "0.1532134000, 0.1624788000, 0.1901527000, 0.2653310000, 0.5068260000",  \
+                        "0.2473447000, 0.2708187000, 0.3259349000, 0.4262578000, 0.6729736000",  \
+                        "0.2085913000, 0.2641543000, 0.4357516000, 0.7180480000, 1.0937060000");
                 }
                 rise_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0471127800, 0.0595775300, 0.1095848000, 0.3170650000, 1.1592050000",  \
-                        "0.0470866600, 0.0595524500, 0.1095708000, 0.3170648000, 1.1592070000",  \
-                        "0.0471585800, 0.0596309000, 0.1096522000, 0.3170809000, 1.1592090000",  \
-                        "0.0750187100, 0.0886129000, 0.1326784000, 0.3197439000, 1.1592110000",  \
-                        "0.1639945000, 0.1908101000, 0.2705105000, 0.4599724000, 1.1674130000");
+                    values ("0.0471155200, 0.0595793800, 0.1095868000, 0.3170665000, 1.1592250000",  \
+                        "0.0470898200, 0.0595536600, 0.1095727000, 0.3170698000, 1.1592290000",  \
+                        "0.0471602200, 0.0596321700, 0.1096532000, 0.3170837000, 1.1592150000",  \
+                        "0.0750206500, 0.0886168500, 0.1326852000, 0.3197471000, 1.1592260000",  \
+                        "0.1640104000, 0.1908240000, 0.2705185000, 0.4599806000, 1.1674300000");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0355090000, 0.0410146300, 0.0608901700, 0.1331950000, 0.4294268000",  \
-                        "0.0357472800, 0.0412722500, 0.0610965800, 0.1332536000, 0.4294368000",  \
-                        "0.0405805200, 0.0454840100, 0.0639442500, 0.1343652000, 0.4295653000",  \
-                        "0.1350877000, 0.1341010000, 0.1298817000, 0.1629115000, 0.4325449000",  \
-                        "0.2994642000, 0.3408960000, 0.4193606000, 0.4083468000, 0.5501843000");
+                    values ("0.0355092000, 0.0410148000, 0.0608895400, 0.1332003000, 0.4294323000",  \
+                        "0.0357473000, 0.0412725100, 0.0610956500, 0.1332516000, 0.4294345000",  \
+                        "0.0405841200, 0.0454861400, 0.0639449100, 0.1343639000, 0.4295579000",  \
+                        "0.1351030000, 0.1341106000, 0.1298719000, 0.1629123000, 0.4325302000",  \
+                        "0.2994735000, 0.3409030000, 0.4193660000, 0.4083552000, 0.5501626000");
                 }
             }
             internal_power () {
@@ -186,20 +186,20 @@ library ("pl_tgmux2_2__tt_025C_1v80") {
                 rise_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0299219400, 0.0325000800, 0.0426346200, 0.0823383000, 0.2385270000",  \
-                        "0.0299273400, 0.0325069200, 0.0426385800, 0.0822931200, 0.2384892000",  \
-                        "0.0299077200, 0.0324684000, 0.0425169000, 0.0819594000, 0.2382084000",  \
-                        "0.0298715400, 0.0323674200, 0.0422857800, 0.0815455800, 0.2376540000",  \
-                        "0.0301665600, 0.0325814400, 0.0423149400, 0.0813520800, 0.2372058000");
+                    values ("0.0299172600, 0.0324961200, 0.0426342600, 0.0823429800, 0.2385306000",  \
+                        "0.0299201400, 0.0325002600, 0.0426348000, 0.0822949200, 0.2384946000",  \
+                        "0.0299043000, 0.0324642600, 0.0425111400, 0.0819586800, 0.2382120000",  \
+                        "0.0298717200, 0.0323672400, 0.0422834400, 0.0815405400, 0.2376540000",  \
+                        "0.0301660200, 0.0325809000, 0.0423142200, 0.0813493800, 0.2372004000");
                 }
                 fall_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("-0.0168519420, -0.0189570240, -0.0279184680, -0.0660770640, -0.2213066520",  \
-                        "-0.0170169660, -0.0191602620, -0.0281382660, -0.0661963320, -0.2213466660",  \
-                        "-0.0173392560, -0.0196202520, -0.0287932140, -0.0666493200, -0.2215022400",  \
-                        "-0.0168532560, -0.0193012380, -0.0289179360, -0.0671601600, -0.2217964140",  \
-                        "-0.0151310160, -0.0177877800, -0.0279781020, -0.0670938300, -0.2220858000");
+                    values ("-0.0168523020, -0.0189586800, -0.0279187560, -0.0660772980, -0.2213083620",  \
+                        "-0.0170185500, -0.0191611980, -0.0281383920, -0.0661957740, -0.2213459820",  \
+                        "-0.0173405700, -0.0196216920, -0.0287937900, -0.0666492300, -0.2215018620",  \
+                        "-0.0168545880, -0.0193029120, -0.0289188720, -0.0671618880, -0.2217960900",  \
+                        "-0.0151312320, -0.0177881040, -0.0279790380, -0.0670952160, -0.2220855300");
                 }
             }
             timing () {
@@ -210,38 +210,38 @@ library ("pl_tgmux2_2__tt_025C_1v80") {
                 cell_rise ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.1283113000, 0.1405796000, 0.1837272000, 0.3406682000, 0.9530027000",  \
-                        "0.1360294000, 0.1482928000, 0.1913338000, 0.3480638000, 0.9605449000",  \
-                        "0.1789060000, 0.1910342000, 0.2336278000, 0.3896506000, 1.0026530000",  \
-                        "0.3223569000, 0.3414223000, 0.3992187000, 0.5600691000, 1.1725380000",  \
-                        "0.5962347000, 0.6364888000, 0.7581220000, 1.0458380000, 1.6938870000");
+                    values ("0.1283060000, 0.1405769000, 0.1837286000, 0.3406714000, 0.9530121000",  \
+                        "0.1360233000, 0.1482880000, 0.1913346000, 0.3480669000, 0.9605626000",  \
+                        "0.1789022000, 0.1910327000, 0.2336275000, 0.3896510000, 1.0026820000",  \
+                        "0.3223487000, 0.3414177000, 0.3992164000, 0.5600714000, 1.1725530000",  \
+                        "0.5962214000, 0.6364779000, 0.7581154000, 1.0458330000, 1.6938910000");
                 }
                 cell_fall ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.1227361000, 0.1315126000, 0.1580184000, 0.2319149000, 0.4731456000",  \
-                        "0.1243218000, 0.1331190000, 0.1597755000, 0.2338887000, 0.4751943000",  \
-                        "0.1611580000, 0.1703194000, 0.1979154000, 0.2733295000, 0.5151765000",  \
-                        "0.2559189000, 0.2789518000, 0.3330628000, 0.4323565000, 0.6792723000",  \
-                        "0.2096148000, 0.2660284000, 0.4405293000, 0.7259582000, 1.1013980000");
+                    values ("0.1227291000, 0.1315061000, 0.1580164000, 0.2319136000, 0.4731491000",  \
+                        "0.1243216000, 0.1331198000, 0.1597753000, 0.2338919000, 0.4752127000",  \
+                        "0.1611434000, 0.1703080000, 0.1979076000, 0.2733305000, 0.5151996000",  \
+                        "0.2559049000, 0.2789397000, 0.3330595000, 0.4323564000, 0.6792784000",  \
+                        "0.2095903000, 0.2660113000, 0.4405106000, 0.7259445000, 1.1013970000");
                 }
                 rise_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0463455700, 0.0588341000, 0.1090394000, 0.3170212000, 1.1593030000",  \
-                        "0.0463502000, 0.0588396400, 0.1090580000, 0.3170268000, 1.1593080000",  \
-                        "0.0466509700, 0.0591331300, 0.1092698000, 0.3170540000, 1.1593100000",  \
-                        "0.0769343000, 0.0906634900, 0.1348533000, 0.3201492000, 1.1593120000",  \
-                        "0.1667973000, 0.1935932000, 0.2729833000, 0.4616049000, 1.1677090000");
+                    values ("0.0463526100, 0.0588399600, 0.1090436000, 0.3170286000, 1.1593150000",  \
+                        "0.0463574300, 0.0588461400, 0.1090620000, 0.3170337000, 1.1593280000",  \
+                        "0.0466582800, 0.0591399200, 0.1092738000, 0.3170612000, 1.1593230000",  \
+                        "0.0769429400, 0.0906712500, 0.1348594000, 0.3201543000, 1.1593230000",  \
+                        "0.1668137000, 0.1935998000, 0.2729945000, 0.4616104000, 1.1677570000");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0355483800, 0.0411425400, 0.0611879500, 0.1336491000, 0.4297141000",  \
-                        "0.0357536900, 0.0413669100, 0.0613719900, 0.1337048000, 0.4297252000",  \
-                        "0.0392376800, 0.0444707800, 0.0635354600, 0.1345494000, 0.4298320000",  \
-                        "0.1289903000, 0.1280157000, 0.1250506000, 0.1609275000, 0.4326382000",  \
-                        "0.2940368000, 0.3369358000, 0.4184960000, 0.4069681000, 0.5477449000");
+                    values ("0.0355508600, 0.0411440300, 0.0611883200, 0.1336507000, 0.4297240000",  \
+                        "0.0357564200, 0.0413687600, 0.0613733900, 0.1337019000, 0.4297265000",  \
+                        "0.0392443000, 0.0444742200, 0.0635369600, 0.1345457000, 0.4298173000",  \
+                        "0.1289838000, 0.1280041000, 0.1250546000, 0.1609294000, 0.4326191000",  \
+                        "0.2940427000, 0.3369372000, 0.4184865000, 0.4069772000, 0.5477402000");
                 }
             }
             internal_power () {
@@ -250,20 +250,20 @@ library ("pl_tgmux2_2__tt_025C_1v80") {
                 rise_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0255263400, 0.0281318400, 0.0383475600, 0.0780615000, 0.2341278000",  \
-                        "0.0255276000, 0.0281311200, 0.0383148000, 0.0779698800, 0.2340774000",  \
-                        "0.0254329200, 0.0279916200, 0.0380379600, 0.0774927000, 0.2337444000",  \
-                        "0.0253218600, 0.0278163000, 0.0377312400, 0.0769915800, 0.2331180000",  \
-                        "0.0255927600, 0.0280054800, 0.0377359200, 0.0767682000, 0.2326230000");
+                    values ("0.0255243600, 0.0281298600, 0.0383475600, 0.0780622200, 0.2341278000",  \
+                        "0.0255222000, 0.0281259000, 0.0383137200, 0.0779689800, 0.2340774000",  \
+                        "0.0254298600, 0.0279883800, 0.0380350800, 0.0774910800, 0.2337462000",  \
+                        "0.0253206000, 0.0278150400, 0.0377294400, 0.0769876200, 0.2331180000",  \
+                        "0.0255922200, 0.0280049400, 0.0377348400, 0.0767665800, 0.2326176000");
                 }
                 fall_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("-0.0122055480, -0.0143614800, -0.0234095040, -0.0616032360, -0.2168312220",  \
-                        "-0.0123440580, -0.0145298700, -0.0235981440, -0.0617101920, -0.2168684100",  \
-                        "-0.0127063980, -0.0150078600, -0.0242375040, -0.0621543240, -0.2170253520",  \
-                        "-0.0122050260, -0.0146570940, -0.0242978220, -0.0626039460, -0.2172939660",  \
-                        "-0.0105443460, -0.0131874660, -0.0233593740, -0.0624875040, -0.2175354720");
+                    values ("-0.0122095800, -0.0143649900, -0.0234108000, -0.0616032360, -0.2168325720",  \
+                        "-0.0123493140, -0.0145346760, -0.0236000340, -0.0617101560, -0.2168674380",  \
+                        "-0.0127092600, -0.0150100920, -0.0242383860, -0.0621545760, -0.2170237320",  \
+                        "-0.0122069880, -0.0146592900, -0.0242995140, -0.0626043420, -0.2172936600",  \
+                        "-0.0105447420, -0.0131879340, -0.0233603100, -0.0624885120, -0.2175351300");
                 }
             }
             timing () {
@@ -274,38 +274,38 @@ library ("pl_tgmux2_2__tt_025C_1v80") {
                 cell_rise ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.2971499000, 0.3095424000, 0.3524941000, 0.5077848000, 1.1193110000",  \
-                        "0.3074912000, 0.3198488000, 0.3627633000, 0.5180234000, 1.1295290000",  \
-                        "0.3620898000, 0.3744660000, 0.4173893000, 0.5726688000, 1.1840060000",  \
-                        "0.5471064000, 0.5594827000, 0.6024321000, 0.7579461000, 1.3690860000",  \
-                        "0.9694904000, 0.9821210000, 1.0255550000, 1.1815170000, 1.7927890000");
+                    values ("0.2971175000, 0.3095125000, 0.3524675000, 0.5077896000, 1.1193190000",  \
+                        "0.3074362000, 0.3198156000, 0.3627345000, 0.5180299000, 1.1295720000",  \
+                        "0.3620543000, 0.3744345000, 0.4173576000, 0.5726677000, 1.1840180000",  \
+                        "0.5470834000, 0.5594635000, 0.6024090000, 0.7579267000, 1.3690760000",  \
+                        "0.9694634000, 0.9820948000, 1.0255280000, 1.1814780000, 1.7927720000");
                 }
                 cell_fall ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.1508378000, 0.1594433000, 0.1857648000, 0.2598845000, 0.5012680000",  \
-                        "0.1628491000, 0.1714312000, 0.1977150000, 0.2718725000, 0.5132939000",  \
-                        "0.2072284000, 0.2158121000, 0.2419727000, 0.3159113000, 0.5573523000",  \
-                        "0.2887982000, 0.2975251000, 0.3240511000, 0.3979492000, 0.6391229000",  \
-                        "0.3293428000, 0.3381472000, 0.3649661000, 0.4394335000, 0.6804733000");
+                    values ("0.1508318000, 0.1594377000, 0.1857674000, 0.2598905000, 0.5012791000",  \
+                        "0.1628348000, 0.1714192000, 0.1977149000, 0.2718780000, 0.5133189000",  \
+                        "0.2072258000, 0.2158113000, 0.2419700000, 0.3159118000, 0.5573567000",  \
+                        "0.2887768000, 0.2974921000, 0.3240237000, 0.3979449000, 0.6390956000",  \
+                        "0.3293342000, 0.3381401000, 0.3649477000, 0.4394140000, 0.6804503000");
                 }
                 rise_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0481948600, 0.0605762300, 0.1102842000, 0.3172214000, 1.1592060000",  \
-                        "0.0481912700, 0.0605730100, 0.1102817000, 0.3172218000, 1.1592060000",  \
-                        "0.0481827100, 0.0605648300, 0.1102760000, 0.3172210000, 1.1592080000",  \
-                        "0.0481675700, 0.0605510400, 0.1102630000, 0.3172142000, 1.1592080000",  \
-                        "0.0495820100, 0.0618431000, 0.1111424000, 0.3173128000, 1.1592340000");
+                    values ("0.0481971400, 0.0605784200, 0.1102852000, 0.3172273000, 1.1592120000",  \
+                        "0.0481935100, 0.0605750600, 0.1102838000, 0.3172270000, 1.1592160000",  \
+                        "0.0481853500, 0.0605673000, 0.1102781000, 0.3172243000, 1.1592260000",  \
+                        "0.0481702500, 0.0605532300, 0.1102647000, 0.3172193000, 1.1592190000",  \
+                        "0.0495844600, 0.0618457800, 0.1111437000, 0.3173172000, 1.1592470000");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0357729800, 0.0415307000, 0.0618375900, 0.1340979000, 0.4297812000",  \
-                        "0.0357497200, 0.0415089100, 0.0618418600, 0.1341156000, 0.4297856000",  \
-                        "0.0356788500, 0.0413965700, 0.0617251000, 0.1341064000, 0.4298045000",  \
-                        "0.0356309700, 0.0412899000, 0.0614146200, 0.1334434000, 0.4296145000",  \
-                        "0.0359893700, 0.0416637000, 0.0618072800, 0.1340255000, 0.4290085000");
+                    values ("0.0357754000, 0.0415330300, 0.0618371900, 0.1341002000, 0.4297919000",  \
+                        "0.0357523300, 0.0415110700, 0.0618421400, 0.1341126000, 0.4297907000",  \
+                        "0.0356810500, 0.0413978900, 0.0617250900, 0.1341031000, 0.4297913000",  \
+                        "0.0356342100, 0.0412920100, 0.0614164000, 0.1334414000, 0.4296100000",  \
+                        "0.0359926700, 0.0416674400, 0.0618081000, 0.1340242000, 0.4290069000");
                 }
             }
             internal_power () {
@@ -314,20 +314,20 @@ library ("pl_tgmux2_2__tt_025C_1v80") {
                 rise_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0505375200, 0.0530704800, 0.0630459000, 0.1022212800, 0.2580714000",  \
-                        "0.0497698200, 0.0523056600, 0.0622783800, 0.1014478200, 0.2572902000",  \
-                        "0.0492238800, 0.0517611600, 0.0617405400, 0.1009206000, 0.2567178000",  \
-                        "0.0490595400, 0.0515975400, 0.0615832200, 0.1008298800, 0.2565810000",  \
-                        "0.0493250400, 0.0518592600, 0.0618525000, 0.1011733200, 0.2570058000");
+                    values ("0.0505258200, 0.0530654400, 0.0630466200, 0.1022302800, 0.2580786000",  \
+                        "0.0497572200, 0.0522946800, 0.0622710000, 0.1014521400, 0.2573064000",  \
+                        "0.0492168600, 0.0517548600, 0.0617329800, 0.1009202400, 0.2567268000",  \
+                        "0.0490550400, 0.0515935800, 0.0615783600, 0.1008235800, 0.2565828000",  \
+                        "0.0493236000, 0.0518576400, 0.0618501600, 0.1011686400, 0.2570040000");
                 }
                 fall_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("-0.0094267800, -0.0117112500, -0.0210999960, -0.0595547640, -0.2148330060",  \
-                        "-0.0096850800, -0.0119695680, -0.0213727860, -0.0598465980, -0.2151104040",  \
-                        "-0.0101666160, -0.0124211520, -0.0218018160, -0.0603693360, -0.2156576220",  \
-                        "-0.0106469280, -0.0128960460, -0.0222048180, -0.0607628160, -0.2161331460",  \
-                        "-0.0104230440, -0.0126816480, -0.0219741660, -0.0604422900, -0.2159011980");
+                    values ("-0.0094315860, -0.0117157680, -0.0211006440, -0.0595539720, -0.2148337080",  \
+                        "-0.0096853500, -0.0119700180, -0.0213741900, -0.0598458600, -0.2151093960",  \
+                        "-0.0101708640, -0.0124242480, -0.0218022660, -0.0603691020, -0.2156615100",  \
+                        "-0.0106490520, -0.0128973780, -0.0222074820, -0.0607624380, -0.2161341000",  \
+                        "-0.0104275800, -0.0126847980, -0.0219765960, -0.0604452960, -0.2159011440");
                 }
             }
             timing () {
@@ -338,38 +338,38 @@ library ("pl_tgmux2_2__tt_025C_1v80") {
                 cell_rise ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.1365691000, 0.1489629000, 0.1924848000, 0.3487821000, 0.9594434000",  \
-                        "0.1477843000, 0.1601692000, 0.2036616000, 0.3602067000, 0.9709308000",  \
-                        "0.1896545000, 0.2018556000, 0.2448109000, 0.4014718000, 1.0132450000",  \
-                        "0.2855998000, 0.2988465000, 0.3435259000, 0.5012123000, 1.1140820000",  \
-                        "0.3956219000, 0.4125997000, 0.4641011000, 0.6250909000, 1.2393950000");
+                    values ("0.1365642000, 0.1489584000, 0.1924877000, 0.3487876000, 0.9594556000",  \
+                        "0.1477749000, 0.1601642000, 0.2036597000, 0.3602113000, 0.9709614000",  \
+                        "0.1896443000, 0.2018433000, 0.2448029000, 0.4014719000, 1.0132620000",  \
+                        "0.2855902000, 0.2988347000, 0.3435031000, 0.5012023000, 1.1140830000",  \
+                        "0.3956117000, 0.4125953000, 0.4640919000, 0.6250485000, 1.2393970000");
                 }
                 cell_fall ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.1816920000, 0.1904680000, 0.2171389000, 0.2908687000, 0.5317068000",  \
-                        "0.1951633000, 0.2039376000, 0.2306903000, 0.3045674000, 0.5454350000",  \
-                        "0.2503071000, 0.2590048000, 0.2856258000, 0.3595584000, 0.6004900000",  \
-                        "0.4315630000, 0.4403159000, 0.4670329000, 0.5414585000, 0.7829035000",  \
-                        "0.8275919000, 0.8402849000, 0.8765435000, 0.9635050000, 1.2124600000");
+                    values ("0.1816607000, 0.1904348000, 0.2171413000, 0.2908818000, 0.5317268000",  \
+                        "0.1951452000, 0.2039157000, 0.2306897000, 0.3045756000, 0.5454728000",  \
+                        "0.2502841000, 0.2589872000, 0.2856247000, 0.3595600000, 0.6005125000",  \
+                        "0.4315366000, 0.4402882000, 0.4670057000, 0.5414541000, 0.7829041000",  \
+                        "0.8275419000, 0.8402393000, 0.8764960000, 0.9634982000, 1.2124550000");
                 }
                 rise_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0464141800, 0.0588602300, 0.1090027000, 0.3170238000, 1.1593030000",  \
-                        "0.0464093800, 0.0588565000, 0.1090048000, 0.3170227000, 1.1593090000",  \
-                        "0.0464557100, 0.0589491900, 0.1091234000, 0.3170311000, 1.1593110000",  \
-                        "0.0533516200, 0.0652379900, 0.1133790000, 0.3181941000, 1.1593120000",  \
-                        "0.0741401000, 0.0851297300, 0.1283067000, 0.3230609000, 1.1611910000");
+                    values ("0.0464213200, 0.0588657300, 0.1090067000, 0.3170320000, 1.1593300000",  \
+                        "0.0464166300, 0.0588617500, 0.1090084000, 0.3170291000, 1.1593290000",  \
+                        "0.0464624200, 0.0589550500, 0.1091277000, 0.3170378000, 1.1593290000",  \
+                        "0.0533700000, 0.0652537100, 0.1133951000, 0.3181969000, 1.1593280000",  \
+                        "0.0741574900, 0.0851431000, 0.1283249000, 0.3230766000, 1.1612130000");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0340871300, 0.0396049000, 0.0595173400, 0.1321382000, 0.4291945000",  \
-                        "0.0341507000, 0.0396694700, 0.0595697300, 0.1321798000, 0.4292137000",  \
-                        "0.0341705200, 0.0397078800, 0.0596324400, 0.1321837000, 0.4292244000",  \
-                        "0.0362924800, 0.0415706600, 0.0608979400, 0.1326624000, 0.4292601000",  \
-                        "0.0597830500, 0.0658824700, 0.0848908600, 0.1502948000, 0.4356106000");
+                    values ("0.0340844300, 0.0396045700, 0.0595190400, 0.1321460000, 0.4292047000",  \
+                        "0.0341485200, 0.0396695400, 0.0595713200, 0.1321778000, 0.4292117000",  \
+                        "0.0341683200, 0.0397077800, 0.0596339600, 0.1321822000, 0.4292088000",  \
+                        "0.0362919100, 0.0415709800, 0.0609012100, 0.1326605000, 0.4292540000",  \
+                        "0.0597830100, 0.0658810800, 0.0848866700, 0.1502978000, 0.4355958000");
                 }
             }
             internal_power () {
@@ -378,20 +378,20 @@ library ("pl_tgmux2_2__tt_025C_1v80") {
                 rise_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0229010400, 0.0255339000, 0.0358414200, 0.0753744600, 0.2309850000",  \
-                        "0.0226094400, 0.0252396000, 0.0355428000, 0.0751437000, 0.2307762000",  \
-                        "0.0219862800, 0.0245682000, 0.0347212800, 0.0743509800, 0.2302650000",  \
-                        "0.0213195600, 0.0238494600, 0.0338812200, 0.0734515200, 0.2296944000",  \
-                        "0.0215094600, 0.0239887800, 0.0338932800, 0.0732945600, 0.2296296000");
+                    values ("0.0228943800, 0.0255272400, 0.0358414200, 0.0753764400, 0.2309868000",  \
+                        "0.0226029600, 0.0252347400, 0.0355397400, 0.0751428000, 0.2307780000",  \
+                        "0.0219789000, 0.0245613600, 0.0347167800, 0.0743493600, 0.2302650000",  \
+                        "0.0213170400, 0.0238458600, 0.0338749200, 0.0734439600, 0.2296926000",  \
+                        "0.0215064000, 0.0239859000, 0.0338891400, 0.0732870000, 0.2296260000");
                 }
                 fall_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0128927700, 0.0107818380, 0.0018655200, -0.0362633040, -0.1915585020",  \
-                        "0.0121192920, 0.0100024740, 0.0010861560, -0.0370143720, -0.1923169320",  \
-                        "0.0116257860, 0.0094868460, 0.0005359140, -0.0375061140, -0.1927675260",  \
-                        "0.0112121820, 0.0089869320, -0.0001271520, -0.0380199600, -0.1929654540",  \
-                        "0.0113956380, 0.0090776340, -0.0002426220, -0.0382069440, -0.1928093940");
+                    values ("0.0128880000, 0.0107776080, 0.0018688500, -0.0362572740, -0.1915519320",  \
+                        "0.0121122900, 0.0099920880, 0.0010844100, -0.0370096020, -0.1923038460",  \
+                        "0.0116221140, 0.0094823640, 0.0005299740, -0.0375057900, -0.1927612080",  \
+                        "0.0112088160, 0.0089834940, -0.0001293660, -0.0380246400, -0.1929658500",  \
+                        "0.0113930280, 0.0090748260, -0.0002458620, -0.0382095900, -0.1928110860");
                 }
             }
         }
