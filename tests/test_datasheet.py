@@ -16,30 +16,31 @@ the same leakbench) and kit (the kit's own Liberty, reference only).
    simulation, one that shares no bench with the figure it checks, each on that
    column's own cell (ours: our R+C extraction; flow: the kit's .mag extracted):
      sense, delay, transition, energy,   <- the transient bench of this file on the
-     input capacitance                      R+C extraction (.pex), one instance per
-                                            arc and point, the side inputs set from
-                                            the arc's `when` in the report; the
+     input capacitance                      R+C extraction (.pex), one transient run
+                                            per arc and point, the side inputs set
+                                            from the arc's `when` in the report; the
                                             Liberty figures come from the characteriser
      leakage per state, min and max       <- the DC bench of this file on the R+C
-     (with their state), mean               extraction (.pex), one instance per state,
-                                            all in one operating point; the report's
+     (with their state), mean               extraction (.pex), one operating point per
+                                            state in Gray-code order; the report's
                                             come from plankstack.leakbench (C netlist,
-                                            one instance, the states one after another)
+                                            the states in counting order)
      area                                 <- SIZE of the committed LEF (ours) or of the
                                             kit's LEF (flow), read here, and the
                                             Liberty's area
    Each `when` must set every other input and sensitise its arc (the function then
    follows the pin).
-   The transient bench runs, in one ngspice session per cell and corner, for every
-   arc one instance at the report's point (the SDC's input transition and load), one
-   at each of the four index points of corners.yaml around it, and one at each of the
-   characteriser's two pin-capacitance points (characterise.pincap_points). Each
-   instance's input falls as long after it rose as the characteriser's edges are
-   apart (transient_spacing_ns): a cell with a floating inner node (the kit's
-   mux2i_2, its disabled tristate branch) has a rise transition that depends on the
-   time since the last edge (ss, 0.04 ns, 0.008 pF: 0.2564 ns 1.39 ns after it,
-   0.2584 ns after 3 ns, 0.2614 ns after 12 ns), so a figure is the same figure only
-   under the same stimulus:
+   Both benches of a column's cell at one corner run in one ngspice session (the
+   models loaded once) on one instance of the cell: for every arc a transient run at
+   the report's point (the SDC's input transition and load), one at each of the four
+   index points of corners.yaml around it, and one at each of the characteriser's two
+   pin-capacitance points (characterise.pincap_points), the sources altered between
+   runs; then the DC bench's operating points. Each run's input falls as long after
+   it rose as the characteriser's edges are apart (transient_spacing_ns): a cell with
+   a floating inner node (the kit's mux2i_2, its disabled tristate branch) has a rise
+   transition that depends on the time since the last edge (ss, 0.04 ns, 0.008 pF:
+   0.2564 ns 1.39 ns after it, 0.2584 ns after 3 ns, 0.2614 ns after 12 ns), so a
+   figure is the same figure only under the same stimulus:
      "point": the report's figure against the simulation AT the point. The Liberty
         figure is a bilinear interpolation on the 5 x 5 index, which itself is off the
         true value by up to 8.6 % there (measured: ff cell_fall 2.8 ps), so POINT
@@ -68,9 +69,11 @@ the same leakbench) and kit (the kit's own Liberty, reference only).
 """
 import concurrent.futures
 import copy
+import hashlib
 import itertools
 import json
 import math
+import os
 import re
 from pathlib import Path
 
@@ -201,8 +204,22 @@ def column_netlist(sh, column):
 # ------------------------------------------------------------------ transient bench
 TRANSIENT_SETTLED = 0.02            # checked: the output within 2 % of a rail before the next edge
 TRANSIENT_START_NS = 0.2
-# max time step: at 2 ps the figures moved by at most 0.05 % from those at 0.5 ps
-# (pl_nand4_4, tt, every arc and point), in a third of the time
+# Max time step 2 ps. Measured on this bench (pl_inv_4, pl_nand4_4, pl_tgmux2_2 and their
+# kit cells through this flow, tt, ss and ff, every arc and point) against the same
+# bench at 0.5 ps: times within 0.51 % or 0.09 ps (34 % of the grid check's limit, a
+# 17 ps fall transition of the kit's inv_4 at ff), energies within 6.7 % and pin
+# charges within 9.8 % of their checks' limits; 0.5 ps against 0.25 ps (pl_inv_4 and
+# its kit cell): within 12 % of the limits.
+# One instance, a transient run per arc and point in one session (transient_runs),
+# rather than a session per arc with an instance per point, as this bench had before:
+# the models load once per corner, and a run's steps are its own edges', not the
+# union of five instances' (every instance stepped finely wherever any one switched).
+# The same cells, corners, arcs and points: 100 CPU-s of ngspice in place of 214
+# (run on one core of this machine), the figures within 0.1 % (times; 12 % of the grid
+# check's limit), 1.5 % (small energies; 5 % of their limit) and 0.05 % (pin charge)
+# of the earlier layout's, the DC bench's figures the same to the last digit; against
+# 0.5 ps both layouts are as far off (the worst time 34 % of the limit in each, the
+# largest increase of any figure's error 9 % of its limit).
 TRANSIENT_STEP_PS = 2.0
 TRANSIENT_KEYS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
                   "rise_energy", "fall_energy")
@@ -252,95 +269,105 @@ def side_inputs(when, related, inputs):
     return bits
 
 
-def transient_deck(netlist, subckt, arcs, pins, corner, points):
-    """One instance per arc and point (slew ns, load pF), each with its own supply,
-    inputs and load: an input rise, then an input fall, each a linear ramp whose
-    Liberty-threshold (20-80 %) time is the point's slew; side inputs held. arcs:
-    [(k, related, output, side {pin: 0|1})] in the instance's pin names."""
+def _node_names(order, pins, output):
+    """The instance's pins on the bench's nodes: the supply on sup, VGND and VNB each on
+    its own 0 V source's node (the DC bench reads the current they return), each input
+    on in_<pin>, the arc's output on out_<pin>, other outputs open; distinct whatever
+    the pins are called (a pin S named like the supply's node was the supply itself)."""
+    node = {"VPWR": "sup", "VPB": "sup", "VGND": "ret_g", "VNB": "ret_b"}
+    node.update({p: f"in_{p.lower()}" for p in pins})
+    node[output] = f"out_{output.lower()}"
+    named = [node[p] for p in pins] + ["sup", "ret_g", "ret_b", node[output]]
+    assert len(set(named)) == len(named), node
+    return {p: node.get(p, f"open_{p.lower()}") for p in order}
+
+
+def _pwl(values):
+    """An ngspice vector of (time s, volts) pairs: `alter @v[pwl] = [ ... ]`."""
+    return "[ " + " ".join(f"{x:.9g}" for tv in values for x in tv) + " ]"
+
+
+def transient_runs(arcs, pins, corner, points):
+    """The control lines of one transient run per arc and point (slew ns, load pF) on
+    the bench's one instance, and {(k, point tag): measure suffix}. Each run: the arc's
+    pin an input rise, then an input fall, each a linear ramp whose Liberty-threshold
+    (20-80 %) time is the point's slew; side inputs held (their sources altered to a
+    level with the same breakpoints, so every run steps as one instance of it alone
+    would); the point's load on the output; the run as long as its two edges and their
+    settling. arcs: [(k, related, output, side {pin: 0|1})] in the instance's pin names.
+    Tags at the same (slew, load) (the pin-capacitance points are grid points) share a
+    run."""
     c = signoff.corners()
     s = c["corners"][corner]
     lib = c["liberty"]
     vdd = float(s["vdd"])
     frac = (lib["slew_upper_pct"] - lib["slew_lower_pct"]) / 100.0
     t0 = TRANSIENT_START_NS
-    t_stop = t0
     mid = vdd * lib["delay_threshold_pct"] / 100.0
     lo, hi = vdd * lib["slew_lower_pct"] / 100.0, vdd * lib["slew_upper_pct"] / 100.0
-    order = leakbench.subckt_pins(netlist, subckt)
-    lines = [f"* test_datasheet transient bench: {subckt} at {corner}",
-             tools.lib_line(s["process"]),
-             f'.include "{Path(netlist).resolve()}"',
-             f".temp {s['temp_c']}"]
-    meas = []
+    instance = {}
+    for tag, pt in points.items():
+        instance.setdefault(pt, tag)
+    lines, suffix = [], {}
     for k, related, output, side in arcs:
-        for tag, (slew, load) in points.items():
+        y = f"out_{output.lower()}"
+        a = f"in_{related.lower()}"
+        for (slew, load), tag in instance.items():
             t = f"{k}_{tag}"
             ramp = slew * lib["slew_derate_from_library"] / frac          # 0-100 % time, ns
             t1 = t0 + transient_spacing_ns(ramp, load)
             tend = t1 + transient_spacing_ns(ramp, load)
-            t_stop = max(t_stop, tend)
-            # pins on n_<pin>_<t>: apart from the supply's node whatever the pins are
-            # called (a pin S on s_<t> was the supply node itself)
-            node = {"VPWR": f"vdd_{t}", "VPB": f"vdd_{t}", "VGND": "0", "VNB": "0"}
-            node.update({p: f"n_{p.lower()}_{t}" for p in pins})
-            node[output] = f"y_{t}"
-            a, y = node[related], node[output]
-            assert len({node[p] for p in pins} | {f"vdd_{t}", node[output]}) == len(pins) + 2, node
-            lines += [f"vsup_{t} vdd_{t} 0 {vdd:g}",
-                      f"vin_{t} {a} 0 pwl(0 0 {t0:g}n 0 {t0 + ramp:.6g}n {vdd:g} {t1:g}n {vdd:g} "
-                      f"{t1 + ramp:.6g}n 0)",
-                      f"x_{t} {' '.join(node.get(p, f'open_{p.lower()}_{t}') for p in order)} {subckt}",
-                      f"c_{t} {y} 0 {load:g}p"]
-            lines += [f"vside_{p.lower()}_{t} {node[p]} 0 {vdd * b:g}" for p, b in side.items()]
-            meas += [
-                # the output level after the input rose and settled: the arc's sense
-                f".meas tran level_{t} find v({y}) at={t1 - 0.01:g}n",
-                f".meas tran level2_{t} find v({y}) at={tend - 0.01:g}n",
-                f".meas tran d_in_rise_{t} trig v({a}) val={mid:g} rise=1 targ v({y}) val={mid:g} cross=1",
-                f".meas tran d_in_fall_{t} trig v({a}) val={mid:g} fall=1 targ v({y}) val={mid:g} "
-                f"td={t1:g}n cross=1",
-                f".meas tran fall_slew_{t} trig v({y}) val={hi:g} fall=1 targ v({y}) val={lo:g} fall=1",
-                f".meas tran rise_slew_{t} trig v({y}) val={lo:g} rise=1 targ v({y}) val={hi:g} rise=1",
-                # supply charge from one input edge until the next (the output settled)
-                f".meas tran q_sup_1_{t} integ i(vsup_{t}) from={t0:g}n to={t1:g}n",
-                f".meas tran q_sup_2_{t} integ i(vsup_{t}) from={t1:g}n to={tend:g}n",
-                # input charge during each input ramp
-                f".meas tran q_in_rise_{t} integ i(vin_{t}) from={t0:g}n to={t0 + ramp:.6g}n",
-                f".meas tran q_in_fall_{t} integ i(vin_{t}) from={t1:g}n to={t1 + ramp:.6g}n"]
-    lines += [f".tran {TRANSIENT_STEP_PS:g}p {t_stop:g}n 0 {TRANSIENT_STEP_PS:g}p"] + meas + [".end", ""]
-    return "\n".join(lines), vdd
+            times = [0.0, t0, t0 + ramp, t1, t1 + ramp]
+            lines.append(f"* arc {k} ({related} -> {output}), {tag}: {slew:g} ns, {load:g} pF")
+            for p in pins:
+                level = [0, 0, vdd, vdd, 0] if p == related else [vdd * side[p]] * 5
+                lines.append(f"alter @vin_{p.lower()}[pwl] = {_pwl(zip([x * 1e-9 for x in times], level))}")
+            lines += [f"alter c_load = {load * 1e-12:.9g}",
+                      f"tran {TRANSIENT_STEP_PS:g}p {tend:.9g}n 0 {TRANSIENT_STEP_PS:g}p",
+                      # the output level after the input rose and settled: the arc's sense
+                      f"meas tran level_{t} find v({y}) at={t1 - 0.01:.9g}n",
+                      f"meas tran level2_{t} find v({y}) at={tend - 0.01:.9g}n",
+                      f"meas tran d_in_rise_{t} trig v({a}) val={mid:g} rise=1 targ v({y}) val={mid:g} cross=1",
+                      f"meas tran d_in_fall_{t} trig v({a}) val={mid:g} fall=1 targ v({y}) val={mid:g} "
+                      f"td={t1:.9g}n cross=1",
+                      f"meas tran fall_slew_{t} trig v({y}) val={hi:g} fall=1 targ v({y}) val={lo:g} fall=1",
+                      f"meas tran rise_slew_{t} trig v({y}) val={lo:g} rise=1 targ v({y}) val={hi:g} rise=1",
+                      # supply charge from one input edge until the next (the output settled)
+                      f"meas tran q_sup_1_{t} integ i(vsup) from={t0:g}n to={t1:.9g}n",
+                      f"meas tran q_sup_2_{t} integ i(vsup) from={t1:.9g}n to={tend:.9g}n",
+                      # input charge during each input ramp
+                      f"meas tran q_in_rise_{t} integ i(vin_{related.lower()}) from={t0:g}n to={t0 + ramp:.9g}n",
+                      f"meas tran q_in_fall_{t} integ i(vin_{related.lower()}) from={t1:.9g}n to={t1 + ramp:.9g}n",
+                      "destroy all"]
+            suffix[(k, tag)] = t
+        for tag, pt in points.items():
+            suffix[(k, tag)] = f"{k}_{instance[pt]}"
+    return lines, suffix
 
 
 _MEAS = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)", re.M)
 
 
-def run_transient(netlist, subckt, arcs, pins, corner, points, folder):
-    """{k: {tag: figures in the report's units (ns, fJ, pF) and "sense"}}, one session;
-    tags at the same (slew, load) (the pin-capacitance points are grid points) share
-    one instance."""
-    instance = {}
-    for tag, pt in points.items():
-        instance.setdefault(pt, tag)
-    text, vdd = transient_deck(netlist, subckt, arcs, pins, corner, {t: pt for pt, t in instance.items()})
-    log = tools.ngspice(text, folder, "tran")
-    m = {k.lower(): float(v) for k, v in _MEAS.findall(log)}
+def transient_figures(m, arcs, corner, points, suffix, vdd, where):
+    """{k: {tag: figures in the report's units (ns, fJ, pF) and "sense"}} of the
+    measures m ({name: value}) of transient_runs."""
     derate = signoff.corners()["liberty"]["slew_derate_from_library"]
     out = {}
     for k, *_ in arcs:
         out[k] = {}
         for tag, (slew, load) in points.items():
-            t = f"{k}_{instance[(slew, load)]}"
+            t = suffix[(k, tag)]
             need = [f"{n}_{t}" for n in ("level", "level2", "d_in_rise", "d_in_fall", "fall_slew", "rise_slew",
                                          "q_sup_1", "q_sup_2", "q_in_rise", "q_in_fall")]
             missing = [n for n in need if n not in m]
-            assert not missing, f"{corner}: transient bench measured no {missing}; see {folder / 'tran.log'}"
+            assert not missing, f"{corner}: transient bench measured no {missing}; see {where}"
             # both edges settled before the next one and the end (the energy windows hold
             # each edge whole), and to opposite rails
             lv1, lv2 = m[f"level_{t}"], m[f"level2_{t}"]
             for lv in (lv1, lv2):
                 assert min(lv, vdd - lv) <= TRANSIENT_SETTLED * vdd, \
-                    f"{corner} {subckt} arc {k} {tag}: output at {lv:.4g} V, not settled; see {folder / 'tran.log'}"
-            assert (lv1 < vdd / 2) != (lv2 < vdd / 2), f"{corner} {subckt} arc {k} {tag}: the output did not switch"
+                    f"{corner} arc {k} {tag}: output at {lv:.4g} V, not settled; see {where}"
+            assert (lv1 < vdd / 2) != (lv2 < vdd / 2), f"{corner} arc {k} {tag}: the output did not switch"
             # the output after the input rose: low means the output fell (negative unate)
             negative = lv1 < vdd / 2
             first, second = ("fall", "rise") if negative else ("rise", "fall")
@@ -379,8 +406,11 @@ def grid_interpolated(results, points, key):
 # resolves the currents), another bench: the R+C netlist instead of the C netlist, and
 # the states in Gray-code order (one input changes from one operating point to the
 # next) instead of counting order. (Every state as its own instance in one operating
-# point did not converge at ff: source stepping failed on pl_nand4_4.)
+# point did not converge at ff: source stepping failed on pl_nand4_4.) It runs after
+# the transient runs, in their session, on their instance: these options are set for
+# the operating points only.
 LEAK_OPTIONS = "gmin=1e-21 itl1=1000 gminsteps=100 srcsteps=100"
+LEAK_START = "leakage_bench_start"      # echoed where the operating points begin
 
 
 def gray_states(n):
@@ -388,39 +418,103 @@ def gray_states(n):
     return [tuple((g >> (n - 1 - i)) & 1 for i in range(n)) for g in (k ^ (k >> 1) for k in range(2 ** n))]
 
 
-def leakage_deck(netlist, subckt, pins, corner):
-    """One instance, its inputs (the instance's pin names, in OUR order) each on its own
-    source, VGND and VNB each through its own 0 V source; one operating point per state."""
-    s = signoff.corners()["corners"][corner]
-    vdd = float(s["vdd"])
-    order = leakbench.subckt_pins(netlist, subckt)
-    node = {"VPWR": "s", "VPB": "s", "VGND": "g", "VNB": "b"}
-    node.update({p: f"i_{p.lower()}" for p in pins})
-    lines = [f"* test_datasheet leakage bench: {subckt} at {corner}",
-             tools.lib_line(s["process"]),
-             f'.include "{Path(netlist).resolve()}"',
-             f".temp {s['temp_c']}", f".option {LEAK_OPTIONS}",
-             f"vs s 0 {vdd:g}", "vg g 0 0", "vb b 0 0"]
-    lines += [f"vi_{p.lower()} i_{p.lower()} 0 0" for p in pins]
-    lines.append(f"x1 {' '.join(node.get(p, f'o_{p.lower()}') for p in order)} {subckt}")
-    lines += [".control"]
+def leakage_runs(pins, corner):
+    """The control lines of the DC bench on the bench's instance (its inputs, the
+    instance's pin names in OUR order, each on its own source; VGND and VNB each through
+    its own 0 V source), one operating point per state, and {n: state bits}."""
+    vdd = float(signoff.corners()["corners"][corner]["vdd"])
+    lines = [f"echo {LEAK_START}", f"option {LEAK_OPTIONS}"]
     probes = {}
     for n, bits in enumerate(gray_states(len(pins))):
-        lines += [f"alter vi_{p.lower()} dc {vdd * b:g}" for p, b in zip(pins, bits)]
-        lines += ["op", f"let g{n} = i(vg) + i(vb)", f"print g{n}"]
+        # an operating point takes each source's dc value (its pwl is for the transients)
+        lines += [f"alter vin_{p.lower()} dc {vdd * b:g}" for p, b in zip(pins, bits)]
+        lines += ["op", f"let g{n} = i(vg) + i(vb)", f"print g{n}", "destroy all"]
         probes[n] = bits
-    lines += [".endc", ".end", ""]
-    return "\n".join(lines), probes, vdd
+    return lines, probes
 
 
-def run_leakage(netlist, subckt, pins, our_pins, corner, folder):
-    """{state label in our pin names: nW} of the DC bench."""
-    text, probes, vdd = leakage_deck(netlist, subckt, pins, corner)
-    log = tools.ngspice(text, folder, "leak")
-    assert not tools.op_gave_up(log), f"{corner}: the DC bench did not converge; see {folder / 'leak.log'}"
+def leakage_figures(log, probes, our_pins, corner, vdd, where):
+    """{state label in our pin names: nW} of the DC bench's part of a session log."""
+    assert LEAK_START in log, f"{corner}: the DC bench did not start; see {where}"
+    log = log[log.index(LEAK_START):]
+    assert not tools.op_gave_up(log), f"{corner}: the DC bench did not converge; see {where}"
     values = {int(n): float(v) for n, v in re.findall(r"^g(\d+)\s*=\s*([-+0-9.eE]+)", log, re.M)}
     assert sorted(values) == sorted(probes), f"{corner}: DC bench printed {len(values)} of {len(probes)} states"
     return {" ".join(f"{p}={b}" for p, b in zip(our_pins, probes[n])): values[n] * vdd * 1e9 for n in probes}
+
+
+# ------------------------------------------------------------------ one session per corner
+def bench_deck(netlist, subckt, arcs, pins, corner, points, leakage=True):
+    """One ngspice session, the models loaded once, on ONE instance of subckt at one
+    corner: every transient run of transient_runs (the arcs, one output), then with
+    leakage the DC bench's operating points (leakage_runs). Returns (text, vdd, suffix,
+    probes)."""
+    s = signoff.corners()["corners"][corner]
+    vdd = float(s["vdd"])
+    outputs = sorted({a[2] for a in arcs})
+    assert len(outputs) == 1, f"one output per session, not {outputs}"
+    order = leakbench.subckt_pins(netlist, subckt)
+    node = _node_names(order, pins, outputs[0])
+    y = node[outputs[0]]
+    lines = [f"* test_datasheet bench: {subckt} at {corner}",
+             tools.lib_line(s["process"]),
+             f'.include "{Path(netlist).resolve()}"',
+             f".temp {s['temp_c']}",
+             f"vsup sup 0 {vdd:g}", "vg ret_g 0 0", "vb ret_b 0 0"]
+    # every input on a source with a dc value (the operating points) and a pwl of five
+    # breakpoints (each transient run alters it)
+    lines += [f"vin_{p.lower()} in_{p.lower()} 0 dc 0 pwl(0 0 1n 0 2n 0 3n 0 4n 0)" for p in pins]
+    lines += [f"x1 {' '.join(node[p] for p in order)} {subckt}", f"c_load {y} 0 1f", ".control",
+              # the vectors the measures read, no other
+              "save " + " ".join([y] + [f"in_{p.lower()}" for p in pins]
+                                 + ["vsup#branch", "vg#branch", "vb#branch"]
+                                 + [f"vin_{p.lower()}#branch" for p in pins])]
+    tran, suffix = transient_runs(arcs, pins, corner, points)
+    lines += tran
+    probes = {}
+    if leakage:
+        leak, probes = leakage_runs(pins, corner)
+        lines += leak
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines), vdd, suffix, probes
+
+
+def run_bench(netlist, subckt, arcs, pins, our_pins, corner, points, folder, leakage=True):
+    """(transient {k: {tag: figures}}, leakage {state label: nW} or None) of one session."""
+    text, vdd, suffix, probes = bench_deck(netlist, subckt, arcs, pins, corner, points, leakage)
+    log = tools.ngspice(text, folder, "bench")
+    where = folder / "bench.log"
+    tran_log = log.split(LEAK_START)[0] if leakage else log
+    m = {k.lower(): float(v) for k, v in _MEAS.findall(tran_log)}
+    tran = transient_figures(m, arcs, corner, points, suffix, vdd, where)
+    return tran, (leakage_figures(log, probes, our_pins, corner, vdd, where) if leakage else None)
+
+
+# The test run's id under pytest-xdist (the same in every worker of one run).
+RUN_ID = os.environ.get("PYTEST_XDIST_TESTRUNUID")
+
+
+def run_bench_once(netlist, subckt, arcs, pins, our_pins, corner, points, folder, leakage=True):
+    """run_bench once per test run, however pytest-xdist spreads one cell's tests over
+    its workers: each session runs under its folder's lock (tools.locked), and under
+    xdist the workers of one run share the folder: the first to ask simulates and keeps
+    its figures there (bench.json, written atomically, keyed on the run's id, the deck
+    and the netlist's bytes), the others wait and read them. A later run simulates
+    again: these benches are never read from an earlier run's results."""
+    with tools.locked(folder):
+        if not RUN_ID:
+            return run_bench(netlist, subckt, arcs, pins, our_pins, corner, points, folder, leakage)
+        h = hashlib.sha256(RUN_ID.encode())
+        h.update(bench_deck(netlist, subckt, arcs, pins, corner, points, leakage)[0].encode())
+        h.update(Path(netlist).read_bytes())
+        cache = folder / "bench.json"
+        if cache.is_file():
+            kept = json.loads(cache.read_text())
+            if kept["key"] == h.hexdigest():
+                return {int(k): v for k, v in kept["transient"].items()}, kept["leakage"]
+        tran, leak = run_bench(netlist, subckt, arcs, pins, our_pins, corner, points, folder, leakage)
+        tools.write_atomic(cache, json.dumps({"key": h.hexdigest(), "transient": tran, "leakage": leak}))
+        return tran, leak
 
 
 # ------------------------------------------------------------------ fixtures
@@ -431,14 +525,17 @@ def sheets(cells_built):
 
 @pytest.fixture(scope="module")
 def leakage(sheets):
-    """One leakbench run for every sheet's cells."""
+    """The leakbench of every sheet's cells: what `make reports` ran, read from its
+    cache (plankstack.leakbench: keyed on the bytes of its inputs, locked per run folder;
+    run here only where an input changed since)."""
     kit.check()
     return leakbench.run(datasheet.bench_cells(list(sheets.values())), datasheet.leakage_corners())
 
 
 @pytest.fixture(scope="module")
 def flow_libs(sheets):
-    """The kit cells through this flow (plankstack.kitchar; cached by their inputs)."""
+    """The kit cells through this flow: what `make reports` characterised, read from
+    plankstack.kitchar's cache (keyed on the bytes of its inputs, locked per corner)."""
     return datasheet.flow_liberties(list(sheets.values()))
 
 
@@ -454,11 +551,10 @@ def sh(sheets, cell):
 
 @pytest.fixture(scope="module")
 def built(sh, leakage, flow_libs):
-    """Regenerated report (text) of the cell and what it was made from."""
-    data = datasheet.build(sh, leakage=leakage, flow_libs=flow_libs[sh.kit_cell])
-    text = datasheet.render(data)
-    path, _ = datasheet.report_paths(sh.cell)
-    path.write_text(text)
+    """Regenerated report (text) of the cell and what it was made from: the module's
+    own regeneration (datasheet.regenerate, as `make reports` runs it) on the cached
+    simulations; it leaves build/reports/<cell>.md as it is when the text is the same."""
+    data, text = datasheet.regenerate(sh, leakage=leakage, flow_libs=flow_libs[sh.kit_cell])
     return {"text": text, "data": data, "parsed": datasheet.parse_report(text), "sheet": sh}
 
 
@@ -477,7 +573,8 @@ def run_benches(sh, data):
     """{column: {corner: {"points", "transient": {k: {tag: figures}}, "leakage": {label:
     nW}}}} of this file's benches on each checked column's R+C extraction; the side
     inputs of arc k are the `when` the report (data: datasheet.build) states for that
-    column."""
+    column. One session per column, corner and output (run_bench), side by side
+    (tools.jobs() at a time; tools.ngspice's slots hold every process to the jobs)."""
     points = bench_points(*datasheet.operating_point())
     corners = signoff.corners()["liberty_corners"]
     jobs = {}
@@ -487,25 +584,24 @@ def run_benches(sh, data):
             netlist = column_netlist(sh, column)
             for corner in corners:
                 fig = data["corners"][corner][column]
-                arcs = []
+                by_output = {}
                 for k, x in enumerate(sh.arcs):
                     side = side_inputs(fig[f"when[{x.name}]"], x.related, sh.inputs)
-                    arcs.append((k, to_theirs[x.related], to_theirs[x.output],
-                                 {to_theirs[p]: b for p, b in side.items()}))
-                folder = leakbench.run_folder("independent", column, sh.cell, corner)
-                # one session per arc: the kit's pl_nand4_4 R+C netlist took 8.7 s for one
-                # arc's five instances and 44 s for two arcs' ten in one session
-                for arc in arcs:
-                    jobs[(column, corner, "transient", arc[0])] = pool.submit(
-                        run_transient, netlist, subckt, [arc], pins, corner, points, folder / f"tran{arc[0]}")
-                jobs[(column, corner, "leakage", None)] = pool.submit(run_leakage, netlist, subckt, pins, sh.inputs,
-                                                                       corner, folder / "leak")
+                    by_output.setdefault(x.output, []).append(
+                        (k, to_theirs[x.related], to_theirs[x.output], {to_theirs[p]: b for p, b in side.items()}))
+                # one folder for every worker of a run (run_bench_once)
+                folder = leakbench.cache_folder("independent", column, sh.cell, corner)
+                for n, (output, arcs) in enumerate(by_output.items()):
+                    # the DC bench in the first output's session
+                    jobs[(column, corner, output)] = pool.submit(
+                        run_bench_once, netlist, subckt, arcs, pins, sh.inputs, corner, points,
+                        folder / f"bench_{output}", leakage=n == 0)
         out = {col: {c: {"points": points, "transient": {}} for c in corners} for col in CHECKED}
-        for (column, corner, what, k), f in jobs.items():
-            if what == "transient":
-                out[column][corner][what].update(f.result())
-            else:
-                out[column][corner][what] = f.result()
+        for (column, corner, _), f in jobs.items():
+            tran, leak = f.result()
+            out[column][corner]["transient"].update(tran)
+            if leak is not None:
+                out[column][corner]["leakage"] = leak
     return out
 
 

@@ -940,6 +940,20 @@ def report_paths(cell):
     return paths.run_dir("reports") / f"{cell}.md", paths.ROOT / "reports" / f"{cell}.md"
 
 
+def regenerate(sh, leakage=None, flow_libs=None):
+    """(build(sh, ...)'s figures, the report's text), the text written to
+    build/reports/<cell>.md (atomically, and only when it changed: `make reports` and
+    every test worker write the same text). The simulations behind it are the
+    leakbench's and kitchar's, cached by their inputs; what is left (reading the
+    Liberty files, rendering) takes well under a second."""
+    data = build(sh, leakage=leakage, flow_libs=flow_libs)
+    text = render(data)
+    built, _ = report_paths(sh.cell)
+    if not built.is_file() or built.read_text() != text:
+        tools.write_atomic(built, text)
+    return data, text
+
+
 def main(argv=None):
     kit.check()
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
@@ -954,15 +968,25 @@ def main(argv=None):
     corners = leakage_corners()
     kit_cells = sorted({s.kit_cell for s in todo})
     progress = tools.Progress("reports", 2 + len(todo))
-    with progress.step(f"leakbench of {len(todo)} cell(s) and their kit cells at {', '.join(corners)}"):
-        leakage = leakbench.run(bench_cells(todo), corners)
-    with progress.step(f"{', '.join(kit_cells)} through this flow (plankstack.kitchar)"):
-        flow = flow_liberties(todo)
+    # the leakage bench and the kit cells through this flow side by side (the session
+    # slots of plankstack.tools keep ngspice to the jobs)
+    from concurrent.futures import ThreadPoolExecutor
+
+    def leak():
+        with progress.step(f"leakbench of {len(todo)} cell(s) and their kit cells at {', '.join(corners)}"):
+            return leakbench.run(bench_cells(todo), corners)
+
+    def flow_():
+        with progress.step(f"{', '.join(kit_cells)} through this flow (plankstack.kitchar)"):
+            return flow_liberties(todo)
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        leak_f, flow_f = pool.submit(leak), pool.submit(flow_)
+        leakage, flow = leak_f.result(), flow_f.result()
     for sh in todo:
         with progress.step(f"{sh.cell} beside {sh.kit_cell}"):
-            text = render(build(sh, leakage=leakage, flow_libs=flow[sh.kit_cell]))
+            _, text = regenerate(sh, leakage=leakage, flow_libs=flow[sh.kit_cell])
         built, committed = report_paths(sh.cell)
-        built.write_text(text)
         print(f"datasheet: {built.relative_to(paths.ROOT) if built.is_relative_to(paths.ROOT) else built}")
         if args.update:
             committed.parent.mkdir(parents=True, exist_ok=True)

@@ -14,7 +14,8 @@ through the same steps as ours:
      build/kitchar/<kit cell>/<kit cell>.cell.yaml from the kit's own files: area,
      pin directions and uses from the MACRO of the kit's LEF, the output function
      from the kit's Liberty at the headline corner. Nothing of it is committed. It is
-     rewritten only when its text changes, so the characteriser's cache stays valid.
+     rewritten (atomically, under the folder's lock) only when its text changes, so
+     the characteriser's cache stays valid.
   3. plankstack.characterise on that netlist and summary at every Liberty corner
      (the same decks, measurements and Liberty writer as our cells) in its operating
      window (characterise.operating_window): the four table points around the SDC's
@@ -23,6 +24,10 @@ through the same steps as ours:
      build/kitchar/<kit cell>/lib/<kit cell>__<libcorner>.lib; each corner is run
      again only when one of its inputs changed (characterise_corner's fingerprint of
      the netlist, the summary, the deck template and the characteriser's code).
+     Each corner runs in its own folder build/kitchar/<kit cell>/run/<kit cell>/<corner>/
+     and under that folder's lock (tools.locked): `make reports` characterises, and
+     two test workers asking for one corner at once get one run (the second waits,
+     then finds the first one's Liberty and fingerprint).
 
 Run: PYTHONPATH=flow python3 -m plankstack.kitchar [kit cell ...]
      (default: the kit cell of every datasheet, plankstack.datasheet.sheets())
@@ -30,11 +35,12 @@ Run: PYTHONPATH=flow python3 -m plankstack.kitchar [kit cell ...]
 import argparse
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import yaml
 
-from . import characterise, kit, leakbench, paths, signoff
+from . import characterise, kit, leakbench, paths, signoff, tools
 from . import liberty as L
 
 LEF_DIRECTIONS = {"INPUT": "input", "OUTPUT": "output", "INOUT": "inout"}
@@ -126,11 +132,13 @@ def summary_path(kit_cell):
 
 
 def write_summary(kit_cell):
-    """Write the summary (only when its text changes); returns its path."""
+    """Write the summary (only when its text changes, atomically, under the kit
+    cell's folder lock); returns its path."""
     path = summary_path(kit_cell)
     text = yaml.safe_dump(summary(kit_cell), sort_keys=False, width=1000)
-    if not path.is_file() or path.read_text() != text:
-        path.write_text(text)
+    with tools.locked(folder(kit_cell)):
+        if not path.is_file() or path.read_text() != text:
+            tools.write_atomic(path, text)
     return path
 
 
@@ -143,18 +151,34 @@ def lib_folder(kit_cell):
     return folder(kit_cell) / "lib"
 
 
+def run_root(kit_cell):
+    return folder(kit_cell) / "run"
+
+
+def corner_folder(kit_cell, key):
+    """The run folder of one corner (characterise_corner's run_root/<cell>/<corner>)."""
+    return run_root(kit_cell) / kit_cell / key
+
+
 def liberty(kit_cell, corners=None, jobs=None):
     """{corner: path of the kit cell's Liberty through this flow}, characterised where
-    an input changed since the last run."""
+    an input changed since the last run; the corners side by side (jobs at a time,
+    default tools.jobs()), each under its run folder's lock."""
     kit.check()
-    conv = signoff.corners()
-    corners = list(corners or conv["liberty_corners"])
+    corners = list(corners or signoff.corners()["liberty_corners"])
     netlist = extraction(kit_cell).pex
     yml = write_summary(kit_cell)
-    res = characterise.characterise([kit_cell], corners, jobs=jobs, netlist=netlist, cell_yaml=yml,
-                                    out_dir=lib_folder(kit_cell), run_root=folder(kit_cell) / "run",
-                                    window=True)
-    return {key: res[(kit_cell, key)] for key in corners}
+    conv = characterise.operating_window()
+    cell = characterise.load_cell(kit_cell, yml, netlist)
+    progress = tools.Progress("kitchar", len(corners))
+
+    def one(key):
+        with progress.step(f"{kit_cell} {key}"), tools.locked(corner_folder(kit_cell, key)):
+            return characterise.characterise_corner(cell, characterise.corner(key, conv), out_dir=lib_folder(kit_cell),
+                                                    run_root=run_root(kit_cell), conv=conv)
+
+    with ThreadPoolExecutor(max_workers=max(1, jobs or tools.jobs())) as pool:
+        return dict(zip(corners, pool.map(one, corners)))
 
 
 def main(argv=None):

@@ -3,10 +3,13 @@
 Every cell goes through the same steps, so their figures compare fairly
 (kit_liberty.md: the hd Liberty's per-state leakage does not track ngspice):
 
-  1. Magic extraction with capacitance (plankstack.extract, <cell>.c.spice) into
-     this bench's own run folder build/leakbench/ext/<cell>/. A kit cell's .mag is
-     copied there first with its GDS_FILE/GDS_START/GDS_END properties removed
-     (toolchain.md sec. 2); nothing of the kit is committed.
+  1. Magic extraction with capacitance (plankstack.extract, <cell>.c.spice): a
+     plankstack cell's is the library's own, build/ext/<cell>/ (`make ext`); a kit
+     cell's .mag is copied into this bench's run folder build/leakbench/ext/<cell>/
+     with its GDS_FILE/GDS_START/GDS_END properties removed (toolchain.md sec. 2)
+     and extracted there; nothing of the kit is committed. Both extractions are
+     cached by plankstack.extract (the bytes of their inputs) and locked, so `make
+     reports` extracts and the tests (every pytest-xdist worker) read.
   2. One ngspice session per cell and leakage corner of flow/signoff/corners.yaml
      (model corner, supply and temperature from there), one instance, each input
      driven by its own source, every state an operating point of its own (the
@@ -47,7 +50,6 @@ import concurrent.futures
 import hashlib
 import itertools
 import json
-import os
 import re
 import sys
 from dataclasses import dataclass
@@ -73,11 +75,13 @@ class BenchCell:
     inputs: tuple
 
 
-def run_folder(*parts):
-    """build/leakbench/[<pytest-xdist worker>/]<parts>: one run folder per worker."""
-    worker = os.environ.get("PYTEST_XDIST_WORKER")
-    parts = ((worker,) if worker else ()) + parts
-    return paths.run_dir("leakbench", "/".join(parts)) if parts else paths.run_dir("leakbench")
+def cache_folder(*parts):
+    """build/leakbench/<parts>: one folder for every process. This bench's results
+    (extractions, sessions): `make reports` fills them, the tests read them; each is
+    computed under tools.locked(folder), so a second process asking waits and reads the
+    first one's cache. (independent/: tests/test_datasheet.py's own benches, locked
+    likewise.)"""
+    return paths.run_dir("leakbench", "/".join(parts))
 
 
 # ------------------------------------------------------------------ netlists
@@ -90,15 +94,21 @@ def strip_gds_properties(mag_text):
 
 
 def extraction(name, mag):
-    """Extract mag (a plankstack cell's or a kit cell's) into this bench's run
-    folder; returns plankstack.extract's Extraction. plankstack.extract rebuilds
-    when the .mag (the copy, refreshed here only when its text changes) is newer."""
-    folder = run_folder("ext", name)
-    copy = folder / f"{name}.mag"
-    text = strip_gds_properties(Path(mag).read_text())
-    if not copy.is_file() or copy.read_text() != text:
-        copy.write_text(text)
-    return extract.extract(name, mag=copy, folder=folder)
+    """plankstack.extract's Extraction of mag: a plankstack cell's own .mag
+    (build/cells/<name>/<name>.mag) is the library's extraction, build/ext/<name>/
+    (`make ext`; the same netlists byte for byte as a copy extracted here); any other
+    .mag (a kit cell's) is copied without its GDS properties into build/leakbench/ext/
+    <name>/ (the copy rewritten, atomically, only when its text changes) and extracted
+    there. plankstack.extract keeps an extraction while its inputs' bytes are unchanged."""
+    if Path(mag).resolve() == our_mag(name).resolve():
+        return extract.extract(name)
+    folder = cache_folder("ext", name)
+    with tools.locked(folder):
+        copy = folder / f"{name}.mag"
+        text = strip_gds_properties(Path(mag).read_text())
+        if not copy.is_file() or copy.read_text() != text:
+            tools.write_atomic(copy, text)
+        return extract.extract(name, mag=copy, folder=folder)
 
 
 def extract_cell(name, mag):
@@ -212,15 +222,27 @@ def _fingerprint(cell, text):
 
 def run_cell_corner(cell, corner):
     """One ngspice session, every state of one cell: {(cell, state label): leakage nW};
-    kept in the run folder (leak.json) while its inputs (_fingerprint) are unchanged."""
-    folder = run_folder(corner, cell.name)
+    kept in the run folder build/leakbench/<corner>/<cell>/ (leak.json, written
+    atomically) while its inputs (_fingerprint) are unchanged, and computed under the
+    folder's lock (two processes asking at once: one simulates, the other reads)."""
+    folder = cache_folder(corner, cell.name)
     text, probes, vdd = deck(cell, corner)
     fp = _fingerprint(cell, text)
     cache = folder / "leak.json"
-    if cache.is_file():
-        kept = json.loads(cache.read_text())
-        if kept["fingerprint"] == fp:
-            return {(cell.name, label): nw for label, nw in kept["leakage_nw"]}
+    with tools.locked(folder):
+        if cache.is_file():
+            kept = json.loads(cache.read_text())
+            if kept["fingerprint"] == fp:
+                return {(cell.name, label): nw for label, nw in kept["leakage_nw"]}
+        out = _simulate(cell, corner, folder, text, probes, vdd)
+        tools.write_atomic(cache, json.dumps({"fingerprint": fp, "leakage_nw": [[label, nw] for (_, label), nw
+                                                                                in out.items()]},
+                                             indent=1, sort_keys=True))
+    return out
+
+
+def _simulate(cell, corner, folder, text, probes, vdd):
+    """The session of run_cell_corner, its log checked: {(cell, state label): nW}."""
     log = tools.ngspice(text, folder, "leak")
     gave_up = tools.op_gave_up(log)
     if gave_up:
@@ -240,8 +262,6 @@ def run_cell_corner(cell, corner):
             raise RuntimeError(f"leakbench {corner} {key[0]} {key[1]}: the sources deliver {delivered} A, "
                                f"the ground pins return {returned} A; see {folder / 'leak.log'}")
         out[key] = returned * vdd * 1e9
-    cache.write_text(json.dumps({"fingerprint": fp, "leakage_nw": [[label, nw] for (_, label), nw in out.items()]},
-                                indent=1, sort_keys=True))
     return out
 
 
