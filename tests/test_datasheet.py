@@ -242,7 +242,7 @@ def bench_points(slew, load):
     """The report's point, the four index points around it and the characteriser's two
     pin-capacitance points (characterise.pincap_points: the index transitions around
     the SDC's, at one index load), "c0" and "c1": {tag: (slew, load)}."""
-    lib = signoff.corners()["liberty"]
+    lib = characterise.conventions()["liberty"]
     s_idx, l_idx = lib["index_input_transition_ns"], lib["index_output_load_pf"]
     s0, s1 = bracket(s_idx, slew)
     l0, l1 = bracket(l_idx, load)
@@ -297,7 +297,7 @@ def transient_runs(arcs, pins, corner, points):
     settling. arcs: [(k, related, output, side {pin: 0|1})] in the instance's pin names.
     Tags at the same (slew, load) (the pin-capacitance points are grid points) share a
     run."""
-    c = signoff.corners()
+    c = characterise.conventions()
     s = c["corners"][corner]
     lib = c["liberty"]
     vdd = float(s["vdd"])
@@ -351,7 +351,7 @@ _MEAS = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)", re.M)
 def transient_figures(m, arcs, corner, points, suffix, vdd, where):
     """{k: {tag: figures in the report's units (ns, fJ, pF) and "sense"}} of the
     measures m ({name: value}) of transient_runs."""
-    derate = signoff.corners()["liberty"]["slew_derate_from_library"]
+    derate = characterise.conventions()["liberty"]["slew_derate_from_library"]
     out = {}
     for k, *_ in arcs:
         out[k] = {}
@@ -422,7 +422,7 @@ def leakage_runs(pins, corner):
     """The control lines of the DC bench on the bench's instance (its inputs, the
     instance's pin names in OUR order, each on its own source; VGND and VNB each through
     its own 0 V source), one operating point per state, and {n: state bits}."""
-    vdd = float(signoff.corners()["corners"][corner]["vdd"])
+    vdd = float(characterise.conventions()["corners"][corner]["vdd"])
     lines = [f"echo {LEAK_START}", f"option {LEAK_OPTIONS}"]
     probes = {}
     for n, bits in enumerate(gray_states(len(pins))):
@@ -449,7 +449,7 @@ def bench_deck(netlist, subckt, arcs, pins, corner, points, leakage=True):
     corner: every transient run of transient_runs (the arcs, one output), then with
     leakage the DC bench's operating points (leakage_runs). Returns (text, vdd, suffix,
     probes)."""
-    s = signoff.corners()["corners"][corner]
+    s = characterise.conventions()["corners"][corner]
     vdd = float(s["vdd"])
     outputs = sorted({a[2] for a in arcs})
     assert len(outputs) == 1, f"one output per session, not {outputs}"
@@ -576,7 +576,7 @@ def run_benches(sh, data):
     column. One session per column, corner and output (run_bench), side by side
     (tools.jobs() at a time; tools.ngspice's slots hold every process to the jobs)."""
     points = bench_points(*datasheet.operating_point())
-    corners = signoff.corners()["liberty_corners"]
+    corners = characterise.conventions()["liberty_corners"]
     jobs = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=tools.jobs()) as pool:
         for column in CHECKED:
@@ -653,7 +653,7 @@ def independent_figures(benches, sh, column):
     """{corner: {report key: [(value, note or None, check)]}} of one column, from benches
     that did not make the report's figure."""
     out = {}
-    c = signoff.corners()
+    c = characterise.conventions()
     cell = sh.cell if column == "ours" else sh.kit_cell
     for corner in c["liberty_corners"]:
         b = benches[column][corner]
@@ -813,7 +813,7 @@ def write_kit_fixtures(kit_cell):
     """Used once per kit cell to copy the kit's numbers into tests/fixtures/<kit cell>/
     (see the README there)."""
     (FIXTURES / kit_cell).mkdir(parents=True, exist_ok=True)
-    for corner, s in signoff.corners()["corners"].items():
+    for corner, s in characterise.conventions()["corners"].items():
         if datasheet.kit_liberty_path(s["liberty"]).is_file():
             text = json.dumps(kit_numbers(s["liberty"], kit_cell), indent=1)
             # one line per list of numbers (a table row, an index)
@@ -912,8 +912,8 @@ def kit_problems(report, slew, load, sh):
     KIT_TOLERANCE, the report's 4 significant digits), and for each row of the kit
     column the fixtures do not give."""
     bad = []
-    for corner, s in signoff.corners()["corners"].items():
-        if corner not in signoff.corners()["liberty_corners"]:
+    for corner, s in characterise.conventions()["corners"].items():
+        if corner not in characterise.conventions()["liberty_corners"]:
             continue
         fx = fixture_path(s["liberty"], sh.kit_cell)
         if not fx.is_file():
@@ -933,15 +933,26 @@ def kit_problems(report, slew, load, sh):
 
 
 # ------------------------------------------------------------------ damage helpers
+def with_rows(report, section, keys):
+    """A copy of a parsed report in which the rows keys of section are copies (a damage
+    changes those); every other row is the report's own, which no check changes. A whole
+    deep copy per damaged figure took most of the damage tests' time."""
+    out = dict(report)
+    out[section] = dict(report[section])
+    for key in keys:
+        out[section][key] = dict(report[section][key])
+    return out
+
+
 def damaged(report, section, key, column="ours", factor=None, value=None):
-    out = copy.deepcopy(report)
+    out = with_rows(report, section, [key])
     v, note = out[section][key][column]
     out[section][key][column] = (v * factor if factor is not None else value, note)
     return out
 
 
 def swapped(report, section, key_a, key_b, column="ours", keep_notes=False):
-    out = copy.deepcopy(report)
+    out = with_rows(report, section, [key_a, key_b])
     a, b = out[section][key_a][column], out[section][key_b][column]
     if keep_notes:
         out[section][key_a][column], out[section][key_b][column] = (b[0], a[1]), (a[0], b[1])
@@ -974,14 +985,15 @@ def pin_pairs(sh, p, q):
 
 def pin_swapped(report, section, sh, p, q, column):
     """Every row of input pin p swapped with the same row of pin q, in one column."""
-    out = copy.deepcopy(report)
-    for kp, kq in pin_pairs(sh, p, q):
+    pairs = pin_pairs(sh, p, q)
+    out = with_rows(report, section, [k for pair in pairs for k in pair])
+    for kp, kq in pairs:
         out[section][kp][column], out[section][kq][column] = report[section][kq][column], report[section][kp][column]
     return out
 
 
 def flipped_sense(report, section, key, column):
-    out = copy.deepcopy(report)
+    out = with_rows(report, section, [key])
     v, note = out[section][key][column]
     out[section][key][column] = ({"negative_unate": "positive_unate"}.get(v, "negative_unate"), note)
     return out
@@ -995,7 +1007,7 @@ def numeric_keys(report, section, column):
 def test_report_has_every_section_and_figure(built):
     parsed = built["parsed"]
     sh = built["sheet"]
-    c = signoff.corners()
+    c = characterise.conventions()
     assert list(parsed) == [datasheet.HEADLINE] + list(c["liberty_corners"])
     assert list(parsed[datasheet.HEADLINE]) == [k for k, _ in datasheet.HEADLINE_ROWS]
     want = [k for k, _ in datasheet.rows(sh)]
@@ -1056,7 +1068,7 @@ def test_swap_damages_cover_the_swaps(committed, built):
     pair, leakage min/max and at least half of the rise/fall pairs of each corner
     matter."""
     sh = built["sheet"]
-    for corner in signoff.corners()["liberty_corners"]:
+    for corner in characterise.conventions()["liberty_corners"]:
         for column, limit in [(c, independent_limit) for c in CHECKED] + [("kit", kit_limit)]:
             names = swap_damages(committed, sh, corner, column, limit)
             pins = [n for n in names if n.startswith("pins ")]
@@ -1185,7 +1197,7 @@ def test_swaps_are_caught(committed, benches, built, column):
 @pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
 @pytest.mark.parametrize("kit_cell", KIT_CELLS)
 def test_kit_fixtures_are_the_kit_numbers(cells_built, corner, kit_cell):
-    libcorner = signoff.corners()["corners"][corner]["liberty"]
+    libcorner = characterise.conventions()["corners"][corner]["liberty"]
     if not datasheet.kit_liberty_path(libcorner).is_file():
         assert not fixture_path(libcorner, kit_cell).is_file()
         return
@@ -1216,7 +1228,7 @@ def test_damaged_kit_column_is_caught(committed, built):
 # ------------------------------------------------------------------ 4. headline
 def headline_problems(report, sh):
     """The headline section against the headline corner's own rows, in every column."""
-    head = signoff.corners()["headline_corner"]
+    head = characterise.conventions()["headline_corner"]
     h, t = report[datasheet.HEADLINE], report[head]
     bad = []
     delays = [f"cell_{e}[{x.name}]" for x in sh.arcs for e in ("rise", "fall")]
@@ -1287,7 +1299,7 @@ def change_problems(report_text, changes, sh):
                 now = report[corner][key]["ours"][0]
             if not datasheet.within(datasheet.kind_of(key), rows[key]["after"], now, tol):
                 bad.append(f"changes {corner} {key}: now {rows[key]['after']}, the {corner} table says {now}")
-    head = signoff.corners()["headline_corner"]
+    head = characterise.conventions()["headline_corner"]
     for x in sh.arcs:
         arc = x.name
         before = changes["before"].get(head, {})
@@ -1331,7 +1343,7 @@ def test_slower_worst_edge_or_wrong_history_is_caught(changed, sheets):
     sh = sheets[changed]
     _, path = datasheet.report_paths(changed)
     text = datasheet.load_report(path)
-    head = signoff.corners()["headline_corner"]
+    head = characterise.conventions()["headline_corner"]
     before = CHANGES[changed]["before"][head]
     missed = []
     for x in sh.arcs:
@@ -1355,7 +1367,7 @@ def test_changes_history_names_report_figures(sheets):
     """Each history file records figures the report has, at its corners."""
     for cell, changes in CHANGES.items():
         keys = {k for k, _ in datasheet.rows(sheets[cell])}
-        assert set(changes["before"]) <= set(signoff.corners()["liberty_corners"]), cell
+        assert set(changes["before"]) <= set(characterise.conventions()["liberty_corners"]), cell
         for corner, before in changes["before"].items():
             assert set(before) <= keys, (cell, corner, set(before) - keys)
             assert before, (cell, corner)

@@ -225,7 +225,7 @@ def read_liberty(path, cell):
     m = re.search(r"\bcell\s*\(", text)
     head = text[:m.start()]
     units = _header_units(head)
-    want = signoff.corners()["liberty"]["units"]
+    want = characterise.conventions()["liberty"]["units"]
     for key, value in want.items():
         if (units.get(key) or "").replace(" ", "").lower() != str(value).replace(" ", "").lower():
             raise ValueError(f"{path.name}: {key} unit {units.get(key)!r}, corners.yaml says {value!r}")
@@ -540,7 +540,7 @@ def lef_size(lef_text, macro):
 
 def check_corner(lib, corner):
     """A Liberty's operating point must be the corner's supply and temperature."""
-    s = signoff.corners()["corners"][corner]
+    s = characterise.conventions()["corners"][corner]
     if not math.isnan(lib.voltage) and abs(lib.voltage - float(s["vdd"])) > 1e-6:
         raise ValueError(f"{lib.file_name}: voltage {lib.voltage} V, corner {corner} is {s['vdd']} V")
     if not math.isnan(lib.temperature) and abs(lib.temperature - float(s["temp_c"])) > 1e-6:
@@ -561,7 +561,7 @@ def bench_cells(sheets_):
 
 
 def leakage_corners():
-    c = signoff.corners()
+    c = characterise.conventions()
     return [k for k in c["liberty_corners"] if k in c["leakage_corners"]]
 
 
@@ -599,7 +599,7 @@ def build(sh, our_lib_folder=None, leakage=None, flow_libs=None):
     leakbench.run() result holding both cells, run here if None; flow_libs: {corner:
     the kit cell's Liberty through this flow}, from plankstack.kitchar if None."""
     kit.check()
-    c = signoff.corners()
+    c = characterise.conventions()
     slew, load = operating_point()
     if leakage is None:
         leakage = leakbench.run(bench_cells([sh]), leakage_corners())
@@ -699,7 +699,7 @@ def change_rows(changes, data):
 def render(data):
     sh = data["sheet"]
     slew, load = data["operating_point"]
-    c = signoff.corners()
+    c = characterise.conventions()
     lib_units = c["liberty"]
     pairing = ", ".join(f"{o} = {k}" for o, k in sh.pin_map if o != k)
     (i0, i1), _, cj = characterise.pincap_points()
@@ -866,7 +866,7 @@ def parse_changes(text):
 
 def liberty_tolerance():
     """The spec's committed-vs-regenerated Liberty tolerance, from corners.yaml."""
-    return signoff.corners()["tolerances"]["committed_vs_regenerated_liberty"]
+    return characterise.conventions()["tolerances"]["committed_vs_regenerated_liberty"]
 
 
 def within(kind, value, reference, tol):
