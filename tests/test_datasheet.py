@@ -214,12 +214,12 @@ TRANSIENT_START_NS = 0.2
 # rather than a session per arc with an instance per point, as this bench had before:
 # the models load once per corner, and a run's steps are its own edges', not the
 # union of five instances' (every instance stepped finely wherever any one switched).
-# The same cells, corners, arcs and points: 100 CPU-s of ngspice in place of 214
-# (run on one core of this machine), the figures within 0.1 % (times; 12 % of the grid
-# check's limit), 1.5 % (small energies; 5 % of their limit) and 0.05 % (pin charge)
-# of the earlier layout's, the DC bench's figures the same to the last digit; against
-# 0.5 ps both layouts are as far off (the worst time 34 % of the limit in each, the
-# largest increase of any figure's error 9 % of its limit).
+# The same cells, corners, arcs and points: 100 CPU-s of ngspice in place of 214 (run
+# on one core of this machine; 72 with KLU, bench_deck), the figures within 0.1 %
+# (times; 12 % of the grid check's limit), 1.5 % (small energies; 5 % of their limit)
+# and 0.05 % (pin charge) of the earlier layout's, the DC bench's figures the same to
+# the last digit; against 0.5 ps both layouts are as far off (the worst time 34 % of
+# the limit in each, the largest increase of any figure's error 9 % of its limit).
 TRANSIENT_STEP_PS = 2.0
 TRANSIENT_KEYS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
                   "rise_energy", "fall_energy")
@@ -423,7 +423,10 @@ def leakage_runs(pins, corner):
     instance's pin names in OUR order, each on its own source; VGND and VNB each through
     its own 0 V source), one operating point per state, and {n: state bits}."""
     vdd = float(characterise.conventions()["corners"][corner]["vdd"])
-    lines = [f"echo {LEAK_START}", f"option {LEAK_OPTIONS}"]
+    # Sparse 1.3, ngspice's default solver: the transient runs' KLU (bench_deck) moved
+    # the attoamp states at ff by up to 0.07 %; with Sparse the figures are the separate
+    # DC bench's to the last printed digit (the run that measured KLU's speed)
+    lines = [f"echo {LEAK_START}", "option sparse", f"option {LEAK_OPTIONS}"]
     probes = {}
     for n, bits in enumerate(gray_states(len(pins))):
         # an operating point takes each source's dc value (its pwl is for the transients)
@@ -465,6 +468,11 @@ def bench_deck(netlist, subckt, arcs, pins, corner, points, leakage=True):
     # breakpoints (each transient run alters it)
     lines += [f"vin_{p.lower()} in_{p.lower()} 0 dc 0 pwl(0 0 1n 0 2n 0 3n 0 4n 0)" for p in pins]
     lines += [f"x1 {' '.join(node[p] for p in order)} {subckt}", f"c_load {y} 0 1f", ".control",
+              # KLU for the transient runs: the same figures as ngspice's default Sparse
+              # 1.3 to 7 significant digits, and the 18 sessions of the three cells took
+              # 72 CPU-s in place of 100 (the kit's nand4_4 R+C netlist: 28 for 45);
+              # measured on this bench, every cell, column, corner, arc and point
+              "option klu",
               # the vectors the measures read, no other
               "save " + " ".join([y] + [f"in_{p.lower()}" for p in pins]
                                  + ["vsup#branch", "vg#branch", "vb#branch"]
