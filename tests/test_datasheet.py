@@ -291,12 +291,11 @@ def transient_runs(arcs, pins, corner, points):
     """The control lines of one transient run per arc and point (slew ns, load pF) on
     the bench's one instance, and {(k, point tag): measure suffix}. Each run: the arc's
     pin an input rise, then an input fall, each a linear ramp whose Liberty-threshold
-    (20-80 %) time is the point's slew; side inputs held (their sources altered to a
-    level with the same breakpoints, so every run steps as one instance of it alone
-    would); the point's load on the output; the run as long as its two edges and their
-    settling. arcs: [(k, related, output, side {pin: 0|1})] in the instance's pin names.
-    Tags at the same (slew, load) (the pin-capacitance points are grid points) share a
-    run."""
+    (20-80 %) time is the point's slew; side inputs held at their level (a pwl with the
+    arc pin's breakpoints, so they add no time point); the point's load on the output;
+    the run as long as its two edges and their settling. arcs: [(k, related, output,
+    side {pin: 0|1})] in the instance's pin names. Tags at the same (slew, load) (the
+    pin-capacitance points are grid points) share a run."""
     c = characterise.conventions()
     s = c["corners"][corner]
     lib = c["liberty"]
@@ -339,7 +338,6 @@ def transient_runs(arcs, pins, corner, points):
                       f"meas tran q_in_rise_{t} integ i(vin_{related.lower()}) from={t0:g}n to={t0 + ramp:.9g}n",
                       f"meas tran q_in_fall_{t} integ i(vin_{related.lower()}) from={t1:.9g}n to={t1 + ramp:.9g}n",
                       "destroy all"]
-            suffix[(k, tag)] = t
         for tag, pt in points.items():
             suffix[(k, tag)] = f"{k}_{instance[pt]}"
     return lines, suffix
