@@ -225,7 +225,7 @@ def read_liberty(path, cell):
     m = re.search(r"\bcell\s*\(", text)
     head = text[:m.start()]
     units = _header_units(head)
-    want = signoff.corners()["liberty"]["units"]
+    want = characterise.conventions()["liberty"]["units"]
     for key, value in want.items():
         if (units.get(key) or "").replace(" ", "").lower() != str(value).replace(" ", "").lower():
             raise ValueError(f"{path.name}: {key} unit {units.get(key)!r}, corners.yaml says {value!r}")
@@ -540,7 +540,7 @@ def lef_size(lef_text, macro):
 
 def check_corner(lib, corner):
     """A Liberty's operating point must be the corner's supply and temperature."""
-    s = signoff.corners()["corners"][corner]
+    s = characterise.conventions()["corners"][corner]
     if not math.isnan(lib.voltage) and abs(lib.voltage - float(s["vdd"])) > 1e-6:
         raise ValueError(f"{lib.file_name}: voltage {lib.voltage} V, corner {corner} is {s['vdd']} V")
     if not math.isnan(lib.temperature) and abs(lib.temperature - float(s["temp_c"])) > 1e-6:
@@ -561,7 +561,7 @@ def bench_cells(sheets_):
 
 
 def leakage_corners():
-    c = signoff.corners()
+    c = characterise.conventions()
     return [k for k in c["liberty_corners"] if k in c["leakage_corners"]]
 
 
@@ -599,7 +599,7 @@ def build(sh, our_lib_folder=None, leakage=None, flow_libs=None):
     leakbench.run() result holding both cells, run here if None; flow_libs: {corner:
     the kit cell's Liberty through this flow}, from plankstack.kitchar if None."""
     kit.check()
-    c = signoff.corners()
+    c = characterise.conventions()
     slew, load = operating_point()
     if leakage is None:
         leakage = leakbench.run(bench_cells([sh]), leakage_corners())
@@ -699,7 +699,7 @@ def change_rows(changes, data):
 def render(data):
     sh = data["sheet"]
     slew, load = data["operating_point"]
-    c = signoff.corners()
+    c = characterise.conventions()
     lib_units = c["liberty"]
     pairing = ", ".join(f"{o} = {k}" for o, k in sh.pin_map if o != k)
     (i0, i1), _, cj = characterise.pincap_points()
@@ -866,7 +866,7 @@ def parse_changes(text):
 
 def liberty_tolerance():
     """The spec's committed-vs-regenerated Liberty tolerance, from corners.yaml."""
-    return signoff.corners()["tolerances"]["committed_vs_regenerated_liberty"]
+    return characterise.conventions()["tolerances"]["committed_vs_regenerated_liberty"]
 
 
 def within(kind, value, reference, tol):
@@ -940,6 +940,20 @@ def report_paths(cell):
     return paths.run_dir("reports") / f"{cell}.md", paths.ROOT / "reports" / f"{cell}.md"
 
 
+def regenerate(sh, leakage=None, flow_libs=None):
+    """(build(sh, ...)'s figures, the report's text), the text written to
+    build/reports/<cell>.md (atomically, and only when it changed: `make reports` and
+    every test worker write the same text). The simulations behind it are the
+    leakbench's and kitchar's, cached by their inputs; what is left (reading the
+    Liberty files, rendering) takes well under a second."""
+    data = build(sh, leakage=leakage, flow_libs=flow_libs)
+    text = render(data)
+    built, _ = report_paths(sh.cell)
+    if not built.is_file() or built.read_text() != text:
+        tools.write_atomic(built, text)
+    return data, text
+
+
 def main(argv=None):
     kit.check()
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
@@ -954,15 +968,25 @@ def main(argv=None):
     corners = leakage_corners()
     kit_cells = sorted({s.kit_cell for s in todo})
     progress = tools.Progress("reports", 2 + len(todo))
-    with progress.step(f"leakbench of {len(todo)} cell(s) and their kit cells at {', '.join(corners)}"):
-        leakage = leakbench.run(bench_cells(todo), corners)
-    with progress.step(f"{', '.join(kit_cells)} through this flow (plankstack.kitchar)"):
-        flow = flow_liberties(todo)
+    # the leakage bench and the kit cells through this flow side by side (the session
+    # slots of plankstack.tools keep ngspice to the jobs)
+    from concurrent.futures import ThreadPoolExecutor
+
+    def leak():
+        with progress.step(f"leakbench of {len(todo)} cell(s) and their kit cells at {', '.join(corners)}"):
+            return leakbench.run(bench_cells(todo), corners)
+
+    def flow_():
+        with progress.step(f"{', '.join(kit_cells)} through this flow (plankstack.kitchar)"):
+            return flow_liberties(todo)
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        leak_f, flow_f = pool.submit(leak), pool.submit(flow_)
+        leakage, flow = leak_f.result(), flow_f.result()
     for sh in todo:
         with progress.step(f"{sh.cell} beside {sh.kit_cell}"):
-            text = render(build(sh, leakage=leakage, flow_libs=flow[sh.kit_cell]))
+            _, text = regenerate(sh, leakage=leakage, flow_libs=flow[sh.kit_cell])
         built, committed = report_paths(sh.cell)
-        built.write_text(text)
         print(f"datasheet: {built.relative_to(paths.ROOT) if built.is_relative_to(paths.ROOT) else built}")
         if args.update:
             committed.parent.mkdir(parents=True, exist_ok=True)
