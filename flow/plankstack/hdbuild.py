@@ -248,7 +248,10 @@ def run_orfs(out, park=None):
         shutil.rmtree(out / d, ignore_errors=True)
     sdc = out / f"{TOP}.sdc"
     sdc.write_bytes(sdc_text())
-    res = tools.run(orfs_cmd(out, park), out, out / "orfs.log", {"TMPDIR": os.environ.get("TMPDIR", "/tmp")})
+    # ORFS's own make, not a job of the make that runs this (make -j's jobserver and
+    # flags would reach it through the environment, and its stages would run at once)
+    res = tools.run(orfs_cmd(out, park), out, out / "orfs.log", {"TMPDIR": os.environ.get("TMPDIR", "/tmp"),
+                                                                 "MAKEFLAGS": None, "MFLAGS": None, "MAKELEVEL": None})
     results = out / "results" / PLATFORM / TOP / "base"
     if res.returncode != 0 or not (results / "6_final.odb").is_file():
         tail = "\n".join((res.stdout + res.stderr).splitlines()[-15:])

@@ -9,8 +9,10 @@ from . import paths
 
 
 def corners():
-    with open(paths.SIGNOFF / "corners.yaml") as f:
-        return yaml.safe_load(f)
+    """flow/signoff/corners.yaml (characterise.conventions: parsed once per content, a
+    fresh copy each call)."""
+    from . import characterise
+    return characterise.conventions()
 
 
 def rules():

@@ -183,9 +183,15 @@ def _log_time(cmd, cwd, seconds):
 
 def run(cmd, cwd, log=None, env=None):
     """Run cmd (a list; Paths allowed) in the folder cwd with a fresh temporary HOME and
-    env's variables added to this process's environment. log: file (relative to cwd
-    unless absolute) that gets stdout + stderr. Returns the CompletedProcess (text)."""
-    full = dict(os.environ, **(env or {}))
+    env's variables added to this process's environment (a variable given as None is
+    left out). log: file (relative to cwd unless absolute) that gets stdout + stderr.
+    Returns the CompletedProcess (text)."""
+    full = dict(os.environ)
+    for k, v in (env or {}).items():
+        if v is None:
+            full.pop(k, None)
+        else:
+            full[k] = v
     t0 = time.monotonic()
     with tempfile.TemporaryDirectory(prefix="plk_home_") as home:
         full["HOME"] = home
