@@ -47,6 +47,12 @@ copies: the latch without the poly contact of its storage node, the pulser witho
 of its delay chain's end (levels fail at every corner and load), and planted fault
 plat_2_keeper_cut (the keeper's feedback contacts removed: its rising delays fail).
 
+The library cells' checks are made in their run folders (funcsim.run_folder,
+build/func/<cell>), shared with `make func`: a test reads the result kept there while
+its inputs are unchanged. The latch's and the pulser's checks are parametrized by their
+cell, so that they run in the sequential stage of CI (conftest.item_cell) and nowhere
+else. Damaged copies are checked in folders of their own, per pytest-xdist worker.
+
 Every threshold has just-past cases on each side that fail and just-inside cases
 that pass (comparator units on synthetic numbers, and end-to-end through ngspice
 for the isolation limit).
@@ -76,14 +82,16 @@ def work(name):
 
 @pytest.fixture(scope="module")
 def results(cells_built):
-    """check_logic of each core cell, run when a test first asks for it (a run of the
-    tests selected for one cell, -k <cell>, checks that cell only), each cell's corners
-    spread over tools.jobs()."""
+    """check_logic of each core cell, asked for when a test first needs it (a run of the
+    tests selected for one cell, -k <cell>, checks that cell only), in the cell's own run
+    folder (funcsim.run_folder, build/func/<cell>): the result `make func` or an earlier
+    stage or worker computed is read there while its inputs are unchanged, else
+    computed once (under the folder's lock) and kept for the others."""
     class Lazy(dict):
         def __missing__(self, cell):
             if cell not in CORE:
                 raise KeyError(cell)
-            self[cell] = funcsim.check_logic(cell, folder=work(cell))
+            self[cell] = funcsim.check_logic(cell)
             return self[cell]
     return Lazy()
 
@@ -267,7 +275,7 @@ def test_timed_instance_is_at_the_sdc_point(results):
     assert funcsim.sdc_point() == (0.1, 0.01)
     assert funcsim.ramp_ns() == pytest.approx(0.1 / 0.6)
     assert results[STACK_CELL].details["delays"]["tt"]          # the check ran (its deck is there)
-    deck = (work(STACK_CELL) / "tt" / f"{STACK_CELL}_tt.spice").read_text()
+    deck = (funcsim.run_folder(STACK_CELL) / "tt" / f"{STACK_CELL}_tt.spice").read_text()
     assert re.search(r"^CXtimed_Y outt_Y 0 10f$", deck, re.M)
     ramp = re.search(r"^Vin_A in_A 0 PWL\(\S+ \S+ (\S+)n \S+ (\S+)n ", deck, re.M)
     assert float(ramp.group(2)) - float(ramp.group(1)) == pytest.approx(0.1 / 0.6, abs=1e-4)
@@ -427,8 +435,9 @@ def _stated_pulse_width(results, corner):
     return mean("fall") - mean("rise")
 
 
+@pytest.mark.parametrize("cell", [PULSER])     # its stage: the sequential cells' (conftest.item_cell)
 @pytest.mark.parametrize("corner", ["tt", "ss"])
-def test_latch_pulse_is_narrower_than_the_pulsers(results, corner):
+def test_latch_pulse_is_narrower_than_the_pulsers(results, corner, cell):
     """The pulse the latch's function check writes with (funcsim.PULSE_NS) is narrower
     than pl_pgen_1's own pulse at that corner (measured by the pulser's function check,
     50 % to 50 %), so a write that passes here passes behind the pulser."""
@@ -452,14 +461,15 @@ def test_latch_pulse_is_no_narrower_than_its_min_pulse_width(corner):
     assert mpw < funcsim.PULSE_NS[corner], (corner, mpw, funcsim.PULSE_NS[corner])
 
 
-def test_latch_writes_hold_and_follow(results, cells_built):
+@pytest.mark.parametrize("cell", [LATCH])      # its stage: the sequential cells' (conftest.item_cell)
+def test_latch_writes_hold_and_follow(results, cells_built, cell):
     """Brief checks function_tt and function_ss of the latch, by what it does: at every
     corner and load, after each pulse write Q is the value written; D moving while P is
     low leaves Q inside its level's window for the whole period (never passes); D moving
     while P is high brings Q to D (passes)."""
-    res = results[LATCH]
+    res = results[cell]
     assert res.ok, res.summary()
-    _, roles, inputs, vectors, exp, quiet = _seq_model_run(LATCH)
+    _, roles, inputs, vectors, exp, quiet = _seq_model_run(cell)
     col = {p: i for i, p in enumerate(inputs)}
     d, e = col[roles["data"]], col[roles["enable"]]
     for key, ends in res.details["spice"].items():
@@ -476,13 +486,14 @@ def test_latch_writes_hold_and_follow(results, cells_built):
                 assert funcsim.classify(ends[k], vdd) == v[d], (key, k)
 
 
-def test_pulser_pulses_after_each_rise_only(results, cells_built):
+@pytest.mark.parametrize("cell", [PULSER])     # its stage: the sequential cells' (conftest.item_cell)
+def test_pulser_pulses_after_each_rise_only(results, cells_built, cell):
     """Brief checks function_tt and function_ss of the pulser: at every corner and load,
     after each CLK rise P reaches 0.9 VDD and is back below 0.1 VDD by the sample; after
     each CLK fall and while CLK holds, P stays below 0.1 VDD the whole period."""
-    res = results[PULSER]
+    res = results[cell]
     assert res.ok, res.summary()
-    _, roles, inputs, vectors, exp, _ = _seq_model_run(PULSER)
+    _, roles, inputs, vectors, exp, _ = _seq_model_run(cell)
     for key, ends in res.details["spice"].items():
         vdd = funcsim.corners()[key.split("/")[0]]["vdd"]
         highs, _ = res.details["windows"][key]
@@ -513,7 +524,7 @@ def test_decks_use_pex_netlist_and_corner(results, cell):
     """Each corner's deck includes the .pex netlist, the corner's model section,
     temperature and supply, and ngspice ran single-threaded."""
     for cname, corner in funcsim.corners().items():
-        folder = work(cell) / cname
+        folder = funcsim.run_folder(cell) / cname
         deck = (folder / f"{cell}_{cname}.spice").read_text()
         assert re.search(rf'\.include ".*/{cell}\.pex\.spice"', deck)
         assert tools.lib_line(corner["process"]) in deck
@@ -667,7 +678,8 @@ def test_sequential_damaged_netlist_is_caught(results, cells_built, cell, net):
     assert results[cell].ok, results[cell].summary()
 
 
-def test_plat_2_keeper_cut_caught(results, cells_built):
+@pytest.mark.parametrize("cell", [LATCH])      # its stage: the sequential cells' (conftest.item_cell)
+def test_plat_2_keeper_cut_caught(results, cells_built, cell):
     """Planted fault plat_2_keeper_cut: the keeper's feedback node cut, i.e. a copy of
     pl_plat_2's .mag without the diffusion contacts of the keeper's output terminals on
     the storage node x (the `connect x` anchors n@L p@L of the keeper's strip). Every

@@ -50,10 +50,17 @@ instead (ngspice operating point, one session per deck):
            held at 0 V), and VPWR to VGND above ISOLATION_MIN_OHMS. The same row with
            a filler in place of the tap fails (tests/test_funcsim.py).
 
+A logic cell's check runs in its run folder build/func/<cell> (run_folder), which `make
+func` and tests/test_funcsim.py share: its result is kept there (result.json) under the
+fingerprint of every input it reads (fingerprint()), computed under the folder's lock,
+and read again while they are unchanged. A damaged copy's check runs in a folder of its
+own.
+
 Run: PYTHONPATH=flow python3 -m plankstack.funcsim [cell ...]; exit 1 on a failure.
      PYTHONPATH=flow python3 -m plankstack.funcsim --write-vectors [cell ...]  rewrite the
      cells' tests/cases/funcsim/<cell>.vec from generate_vectors()
 """
+import hashlib
 import itertools
 import json
 import re
@@ -66,7 +73,7 @@ from pathlib import Path
 
 import yaml
 
-from . import characterise, extract, kit, paths, specify, tolerance, tools
+from . import characterise, extract, kit, paths, signoff, specify, tolerance, tools
 
 VECTORS = paths.ROOT / "tests" / "cases" / "funcsim"
 
@@ -80,6 +87,37 @@ LOADS_F = (2e-15, 32e-15)          # output loads: one instance per load in each
 # specify delays within this (plankstack.tolerance's form: max(relative x specify,
 # absolute_ps)); why 10 %, see the module doc.
 DELAY_TOLERANCE = {"relative": 0.10, "absolute_ps": 2.0}
+
+# Time steps of the decks' transient (logic_deck): the print step, and the largest
+# internal step ngspice may take (without one it takes min(print step, run / 50), so
+# every deck crawled at 2 ps). ngspice's own error control (its default reltol and
+# trtol) sets the step below TRAN_MAX_PS, and every PWL corner of the inputs is a
+# breakpoint it lands on. The print step matters little here (the .measure lines read
+# the computed points): 10 ps in its place, in the run below, moved no delay by more than
+# 0.001 ps and no level by 0.01 mV, in the same time.
+# The run behind 10 ps (a survey made with this change, on the library as it stood): the
+# function check of each of the library's five logic cells and
+# of each damaged copy tests/test_funcsim.py checks (pl_inv_4 without its poly contact
+# and with the cell.yaml function wrong, pl_plat_2 without x's poly contact and with the
+# keeper cut, pl_pgen_1 without c3's poly contact, pl_nand4_4 with A and D swapped and
+# with n2 cut, pl_tgmux2_2 with A0 and S swapped), 13 checks at tt and ss, once with
+# `.tran 2p T 0 10p` and once with a 0.5 ps reference (`.tran 0.5p T 0 0.5p`):
+#  - every verdict the same, and every failure the same (vector, corner, load, arc);
+#  - each timed delay within 0.50 ps of the reference, at most 5.4 % of the check's
+#    tolerance (max(10 % x specify, 2 ps); pl_inv_4 tt A -> Y fall, 0.23 ps), where the
+#    library's delays sit at least 25.6 % of that tolerance from its edge; the one
+#    exception, pl_pgen_1 with c3 floating, has delays of 0.76 to 6.3 ns against
+#    specify delays of 0.21 to 1.49 ns (every one fails) and differs by up to 4.7 ps
+#    (the 2 ps run differed from the reference by 11.7 ps there);
+#  - every level the check judges (each sample; a latch's or pulser's highest and lowest
+#    voltage where the model holds the output quiet, a pulse's peak) within 0.35 mV, and
+#    7.3 mV on the floating c3, never more than 1.5 % of the reference level's distance
+#    to its window's edge;
+#  - CPU time of the 13 checks (both corners, one session at a time): 102 s at 10 ps,
+#    362 s at 2 ps, 1209 s at 0.5 ps. A 20 ps cap (68 s) put pl_inv_4's delay 0.81 ps,
+#    13.6 % of its tolerance, off the reference.
+TRAN_STEP_PS = 2
+TRAN_MAX_PS = 10
 
 # Generated vectors (generate_vectors): the Gray sweep holds each state this many
 # periods; each input then starts at 1 in its arc's side state and takes these levels,
@@ -647,7 +685,7 @@ def logic_deck(cell, netlist_path, pins, corner, inputs, outputs, vectors, pin_u
         lines.append(instance_line(inst, pins, node) + f" {cell}")
         for p in outputs:
             lines.append(f"C{inst}_{p} {prefix}_{p} 0 {load * 1e15:g}f")
-    lines.append(f".tran 2p {t_end:.4f}n")
+    lines.append(f".tran {TRAN_STEP_PS:g}p {t_end:.4f}n 0 {TRAN_MAX_PS:g}p")
     for li in range(len(LOADS_F)):
         for oi, p in enumerate(outputs):
             for k, t in enumerate(sample_times_ns(len(vectors))):
@@ -690,25 +728,146 @@ def compare_samples(expected, measured, vdd, vectors, inputs, label):
     return bad
 
 
+# ------------------------------------------------------------------ the result cache
+# A check's result is kept in its run folder (RESULT_FILE) with the fingerprint of
+# everything the verdict is made of; the next check with the same fingerprint reads it
+# instead of simulating again. `make func` and the tests share build/func/<cell>
+# (run_folder), so the tests read what make computed, and a stage of the tests reads
+# what an earlier one did.
+RESULT_FILE = "result.json"
+# What the verdict is computed by, besides this module: the arcs, ramps and `when`s
+# (characterise), the netlist's pins (extract), the SDC point and the specify reader
+# (specify, signoff), the tolerance (tolerance), the sessions (tools, kit, paths).
+VERDICT_MODULES = (characterise, extract, kit, paths, signoff, specify, tolerance, tools)
+# their sources as this process loaded them (read at import: a file changed later is not
+# the code that runs here)
+_SOURCES = [(m.__name__, Path(m.__file__).read_bytes()) for m in VERDICT_MODULES] \
+    + [(__name__, Path(__file__).read_bytes())]
+_model_bytes = {}
+
+
+def run_folder(cell):
+    """The run folder of a library cell's function check: build/func/<cell>."""
+    return paths.run_dir("func", cell)
+
+
+def _models_digest():
+    """sha256 of the model library every deck loads (tools.model_lib_text) and of each
+    file it includes, once per process for a given library text."""
+    text = tools.model_lib_text()
+    if text not in _model_bytes:
+        h = hashlib.sha256(text.encode())
+        for inc in re.findall(r'^\.include "([^"]+)"', text, re.M):
+            data = Path(inc).read_bytes()
+            h.update(f"{Path(inc).name} {len(data)}\n".encode())
+            h.update(data)
+        _model_bytes.clear()
+        _model_bytes[text] = h.hexdigest()
+    return _model_bytes[text]
+
+
+def fingerprint(cell, summary, vec_file, netlist, vfile):
+    """sha256 over the bytes of everything a function check reads: the cell summary,
+    the vectors, the netlist, the Verilog model, the committed settings (corners.yaml,
+    the SDC), the model library and its files, ngspice's start-up file, this module and
+    the modules it judges with, and this module's settings as they stand (a caller may
+    change one). Paths are not in it: a copy of the tree with the same bytes finds the
+    same results."""
+    h = hashlib.sha256()
+    settings = (PERIOD_NS, SAMPLE_AT, LOADS_F, DELAY_TOLERANCE, GRAY_HOLD, EDGE_LEVELS, MIN_EDGES, PULSE,
+                PULSE_AT_NS, PULSE_NS, WRITES, LEVEL_WINDOWS, TRAN_STEP_PS, TRAN_MAX_PS)
+    parts = [("cell", cell.encode()), ("settings", repr(settings).encode()),
+             ("spiceinit", tools.SPICEINIT.encode()), ("models", _models_digest().encode())] + _SOURCES
+    files = [("summary", summary), ("vectors", vec_file), ("netlist", netlist), ("verilog", vfile),
+             ("corners", paths.SIGNOFF / "corners.yaml"), ("sdc", characterise.SDC)]
+    parts += [(label, Path(f).read_bytes()) for label, f in files]
+    for label, data in parts:
+        h.update(f"{label} {len(data)}\n".encode())
+        h.update(data)
+    return h.hexdigest()
+
+
+def _result_json(res, fp):
+    # the details' keys in their own order (corners as corners.yaml lists them)
+    return json.dumps({"fingerprint": fp, "cell": res.cell, "ok": res.ok, "failures": res.failures,
+                       "details": res.details, "kind": res.kind}, indent=1) + "\n"
+
+
+def _result_of(text):
+    data = json.loads(text)
+    return FuncResult(data["cell"], data["ok"], data["failures"], data["details"], data["kind"])
+
+
+def kept_result(folder, fp):
+    """The FuncResult kept in folder for fingerprint fp, or None."""
+    path = Path(folder) / RESULT_FILE
+    if not path.is_file():
+        return None
+    try:
+        text = path.read_text()
+        if json.loads(text).get("fingerprint") != fp:
+            return None
+    except (ValueError, OSError):
+        return None
+    return _result_of(text)
+
+
+def _inputs(cell, vec_file, netlist, vfile, folder, build_cells):
+    """(vec_file, netlist, vfile, folder, fingerprint) of a check, defaults filled in."""
+    vec_file = Path(vec_file) if vec_file else VECTORS / f"{cell}.vec"
+    netlist = Path(netlist) if netlist else extract.extract(cell).pex
+    vfile = Path(vfile) if vfile else paths.CELLS / cell / f"{cell}.v"
+    folder = Path(folder) if folder else run_folder(cell)
+    fp = fingerprint(cell, tools.cell_summary_path(cell, build_cells), vec_file, netlist, vfile)
+    return vec_file, netlist, vfile, folder, fp
+
+
+def cached_logic(cell, build_cells=None):
+    """The kept result of a library cell's check in its run folder, if its inputs are
+    unchanged (no simulation), else None."""
+    tools.cell_summary(cell, build_cells)
+    *_, folder, fp = _inputs(cell, None, None, None, None, build_cells)
+    return kept_result(folder, fp)
+
+
 def check_logic(cell, vec_file=None, netlist=None, vfile=None, folder=None, build_cells=None,
                 progress=None):
     """The function check of a logic cell (module doc): levels at every load and corner
     against the Verilog model, the vectors' coverage, and the timed edges against the
-    model's specify delays."""
+    model's specify delays. Defaults: the committed vectors and model, the library's
+    R+C netlist, run_folder(cell). The result is kept in folder (RESULT_FILE, written
+    whole or not at all) under the fingerprint of its inputs and read from there while
+    they are unchanged; the check is made under the folder's lock, so that of two
+    processes asking for one result the second reads what the first computed."""
     kit.check()
     info = tools.cell_summary(cell, build_cells)
-    kind, roles = sequential_kind(info)
-    if kind:
-        return check_sequential(cell, info, kind, roles, vec_file, netlist, vfile, folder, progress)
+    vec_file, netlist, vfile, folder, fp = _inputs(cell, vec_file, netlist, vfile, folder, build_cells)
+    with tools.locked(folder):
+        res = kept_result(folder, fp)
+        if res is None:
+            # an earlier run's result goes first: a run stopped half-way leaves its decks
+            # and logs beside no result, never beside another run's
+            (folder / RESULT_FILE).unlink(missing_ok=True)
+            kind, roles = sequential_kind(info)
+            if kind:
+                res = check_sequential(cell, info, kind, roles, vec_file, netlist, vfile, folder, progress)
+            else:
+                res = _check_combinational(cell, info, vec_file, netlist, vfile, folder, progress)
+            text = _result_json(res, fp)
+            tools.write_atomic(folder / RESULT_FILE, text)
+            # what a later check reads back, so that both give one and the same result
+            res = _result_of(text)
+    return res
+
+
+def _check_combinational(cell, info, vec_file, netlist, vfile, folder, progress):
+    """check_logic's work on a combinational cell (its inputs resolved)."""
     pin_use = {p["name"]: p["use"] for p in info["pins"]}
     declared, functions = cell_io(info)
     outputs = list(functions)
-    inputs, vectors = read_vectors(vec_file or VECTORS / f"{cell}.vec")
+    inputs, vectors = read_vectors(vec_file)
     if sorted(inputs) != sorted(declared):
         raise ValueError(f"{cell}.vec inputs {inputs} are not the cell's inputs {sorted(declared)}")
-    netlist = Path(netlist) if netlist else extract.extract(cell).pex
-    vfile = Path(vfile) if vfile else paths.CELLS / cell / f"{cell}.v"
-    folder = Path(folder) if folder else paths.run_dir("func", cell)
     folder.mkdir(parents=True, exist_ok=True)
     pins = extract.parse_subckt(netlist.read_text(), cell).pins
     (folder / "icarus").mkdir(exist_ok=True)
@@ -759,7 +918,6 @@ def check_logic(cell, vec_file=None, netlist=None, vfile=None, folder=None, buil
              if specify_arc(spec, e) is not None else None}
             for e, m in zip(edges, measured)]
         failures += compare_delays(edges, measured, spec, cname)
-    (folder / "result.json").write_text(json.dumps(details, indent=1, sort_keys=True) + "\n")
     return FuncResult(cell, not failures, failures, details)
 
 
@@ -992,20 +1150,18 @@ def compare_windows(expected, quiet, pulse_output, ends, highs, lows, vdd, vecto
     return bad
 
 
-def check_sequential(cell, info, kind, roles, vec_file=None, netlist=None, vfile=None, folder=None,
-                     progress=None):
-    """The function check of a latch or a pulser (module doc): per corner and load, the
-    levels, pulses and quiet periods against the Verilog model, which must also be what
-    cell.yaml states; the vectors' coverage; the timed edges against the specify block."""
+def check_sequential(cell, info, kind, roles, vec_file, netlist, vfile, folder, progress=None):
+    """The function check of a latch or a pulser (module doc; check_logic's work on one,
+    its inputs resolved): per corner and load, the levels, pulses and quiet periods
+    against the Verilog model, which must also be what cell.yaml states; the vectors'
+    coverage; the timed edges against the specify block."""
     pin_use = {p["name"]: p["use"] for p in info["pins"]}
     declared, functions = cell_io(info)
     outputs = list(functions)
-    inputs, vectors = read_vectors(vec_file or VECTORS / f"{cell}.vec")
+    inputs, vectors = read_vectors(vec_file)
     if sorted(inputs) != sorted(declared):
         raise ValueError(f"{cell}.vec inputs {inputs} are not the cell's inputs {sorted(declared)}")
-    netlist = Path(netlist) if netlist else extract.extract(cell).pex
-    vfile = Path(vfile) if vfile else paths.CELLS / cell / f"{cell}.v"
-    folder = Path(folder) if folder else paths.run_dir("func", cell)
+    netlist, vfile, folder = Path(netlist), Path(vfile), Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     pins = extract.parse_subckt(netlist.read_text(), cell).pins
     failures = []
@@ -1062,7 +1218,6 @@ def check_sequential(cell, info, kind, roles, vec_file=None, netlist=None, vfile
              if specify_arc(spec, e) is not None else None}
             for e, m in zip(edges, measured)]
         failures += compare_delays(edges, measured, spec, cname)
-    (folder / "result.json").write_text(json.dumps(details, indent=1, sort_keys=True) + "\n")
     return FuncResult(cell, not failures, failures, details)
 
 
@@ -1300,7 +1455,14 @@ def main(argv=None):
     names = args.cells or tools.fresh_cells()
     for n in names:
         tools.require_fresh_cell(n)
-    progress = tools.Progress("func", sum(sessions(c) for c in names))
+    # a logic cell whose inputs are unchanged is read from its run folder (check_logic),
+    # and its sessions are not counted as work to do
+    kept = {c for c in names if tools.cell_class(c) not in ("welltap", "spacer") and cached_logic(c)}
+    for c in sorted(kept):
+        where = run_folder(c)
+        where = where.relative_to(paths.ROOT) if where.is_relative_to(paths.ROOT) else where
+        print(f"func: {c} kept (inputs unchanged, {where})", flush=True)
+    progress = tools.Progress("func", sum(sessions(c) for c in names if c not in kept))
 
     def one(cell):
         if tools.cell_class(cell) in ("welltap", "spacer"):
