@@ -58,8 +58,11 @@ that pass (comparator units on synthetic numbers, and end-to-end through ngspice
 for the isolation limit).
 """
 import itertools
+import json
 import os
 import re
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -281,6 +284,38 @@ def test_timed_instance_is_at_the_sdc_point(results):
     assert float(ramp.group(2)) - float(ramp.group(1)) == pytest.approx(0.1 / 0.6, abs=1e-4)
     assert len(re.findall(r"^\.measure tran t_\d+ trig v\(in_\w+\) .* targ v\(outt_Y\)", deck, re.M)) == \
         len(results[STACK_CELL].details["delays"]["tt"])
+
+
+def test_result_is_kept_until_an_input_changes(results, cells_built, tmp_path, monkeypatch):
+    """The check's result in its run folder is read back, not simulated again, while its
+    inputs are unchanged, also by `make func`'s entry point (python -m plankstack.funcsim,
+    where the module runs as __main__); a change to any input it reads (netlist, vectors,
+    Verilog model, cell summary, a step setting) is a new fingerprint, so never the
+    kept result."""
+    res = results[LOGIC]
+    folder = funcsim.run_folder(LOGIC)
+    kept = (folder / funcsim.RESULT_FILE).read_text()
+    logs = {p: p.stat().st_mtime_ns for p in folder.glob("*/*.log")}
+    assert len(logs) == len(funcsim.corners())
+    again = funcsim.check_logic(LOGIC)
+    assert again == res and funcsim.cached_logic(LOGIC) == res
+    r = subprocess.run([sys.executable, "-m", "plankstack.funcsim", LOGIC], cwd=paths.ROOT,
+                       capture_output=True, text=True, env=dict(os.environ, PYTHONPATH=str(paths.ROOT / "flow")))
+    assert r.returncode == 0 and f"func: {LOGIC} kept" in r.stdout, r.stdout + r.stderr
+    assert (folder / funcsim.RESULT_FILE).read_text() == kept
+    assert {p: p.stat().st_mtime_ns for p in folder.glob("*/*.log")} == logs     # nothing ran again
+    # each input changed in a copy: another fingerprint
+    ext = extract.extract(LOGIC)
+    base = dict(cell=LOGIC, summary=tools.cell_summary_path(LOGIC), vec_file=funcsim.VECTORS / f"{LOGIC}.vec",
+                netlist=ext.pex, vfile=paths.CELLS / LOGIC / f"{LOGIC}.v")
+    fp = funcsim.fingerprint(**base)
+    assert json.loads(kept)["fingerprint"] == fp
+    for key in ("summary", "vec_file", "netlist", "vfile"):
+        copy = tmp_path / f"{key}_{Path(base[key]).name}"
+        copy.write_bytes(Path(base[key]).read_bytes() + b"\n")
+        assert funcsim.fingerprint(**dict(base, **{key: copy})) != fp, key
+    monkeypatch.setattr(funcsim, "TRAN_MAX_PS", funcsim.TRAN_MAX_PS / 2)
+    assert funcsim.fingerprint(**base) != fp
 
 
 # ------------------------------------------------------------------ sequential cells
@@ -522,11 +557,14 @@ def test_pl_inv_4_verilog_is_an_inverter(inv_result):
 @pytest.mark.parametrize("cell", CORE)
 def test_decks_use_pex_netlist_and_corner(results, cell):
     """Each corner's deck includes the .pex netlist, the corner's model section,
-    temperature and supply, and ngspice ran single-threaded."""
+    temperature and supply, and ngspice ran single-threaded, with the transient's steps
+    of funcsim (TRAN_STEP_PS, capped at TRAN_MAX_PS)."""
+    assert results[cell].details["spice"]       # the check ran (or was kept): its decks are there
     for cname, corner in funcsim.corners().items():
         folder = funcsim.run_folder(cell) / cname
         deck = (folder / f"{cell}_{cname}.spice").read_text()
         assert re.search(rf'\.include ".*/{cell}\.pex\.spice"', deck)
+        assert re.search(rf"^\.tran {funcsim.TRAN_STEP_PS:g}p \S+n 0 {funcsim.TRAN_MAX_PS:g}p$", deck, re.M)
         assert tools.lib_line(corner["process"]) in deck
         assert (folder / tools.MODEL_LIB).read_text() == tools.model_lib_text()
         assert f".temp {corner['temp_c']}" in deck and f"Vsupply vdd 0 {corner['vdd']}" in deck

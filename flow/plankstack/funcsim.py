@@ -740,9 +740,9 @@ RESULT_FILE = "result.json"
 # (specify, signoff), the tolerance (tolerance), the sessions (tools, kit, paths).
 VERDICT_MODULES = (characterise, extract, kit, paths, signoff, specify, tolerance, tools)
 # their sources as this process loaded them (read at import: a file changed later is not
-# the code that runs here)
-_SOURCES = [(m.__name__, Path(m.__file__).read_bytes()) for m in VERDICT_MODULES] \
-    + [(__name__, Path(__file__).read_bytes())]
+# the code that runs here), each under its file's name (this module's own __name__ is
+# __main__ under `python -m`)
+_SOURCES = [(Path(f).name, Path(f).read_bytes()) for f in [m.__file__ for m in VERDICT_MODULES] + [__file__]]
 _model_bytes = {}
 
 
