@@ -47,13 +47,22 @@ copies: the latch without the poly contact of its storage node, the pulser witho
 of its delay chain's end (levels fail at every corner and load), and planted fault
 plat_2_keeper_cut (the keeper's feedback contacts removed: its rising delays fail).
 
+The library cells' checks are made in their run folders (funcsim.run_folder,
+build/func/<cell>), shared with `make func`: a test reads the result kept there while
+its inputs are unchanged. The latch's and the pulser's checks are parametrized by their
+cell, so that they run in the sequential stage of CI (conftest.item_cell) and nowhere
+else. Damaged copies are checked in folders of their own, per pytest-xdist worker.
+
 Every threshold has just-past cases on each side that fail and just-inside cases
 that pass (comparator units on synthetic numbers, and end-to-end through ngspice
 for the isolation limit).
 """
 import itertools
+import json
 import os
 import re
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -76,14 +85,16 @@ def work(name):
 
 @pytest.fixture(scope="module")
 def results(cells_built):
-    """check_logic of each core cell, run when a test first asks for it (a run of the
-    tests selected for one cell, -k <cell>, checks that cell only), each cell's corners
-    spread over tools.jobs()."""
+    """check_logic of each core cell, asked for when a test first needs it (a run of the
+    tests selected for one cell, -k <cell>, checks that cell only), in the cell's own run
+    folder (funcsim.run_folder, build/func/<cell>): the result `make func` or an earlier
+    stage or worker computed is read there while its inputs are unchanged, else
+    computed once (under the folder's lock) and kept for the others."""
     class Lazy(dict):
         def __missing__(self, cell):
             if cell not in CORE:
                 raise KeyError(cell)
-            self[cell] = funcsim.check_logic(cell, folder=work(cell))
+            self[cell] = funcsim.check_logic(cell)
             return self[cell]
     return Lazy()
 
@@ -267,12 +278,44 @@ def test_timed_instance_is_at_the_sdc_point(results):
     assert funcsim.sdc_point() == (0.1, 0.01)
     assert funcsim.ramp_ns() == pytest.approx(0.1 / 0.6)
     assert results[STACK_CELL].details["delays"]["tt"]          # the check ran (its deck is there)
-    deck = (work(STACK_CELL) / "tt" / f"{STACK_CELL}_tt.spice").read_text()
+    deck = (funcsim.run_folder(STACK_CELL) / "tt" / f"{STACK_CELL}_tt.spice").read_text()
     assert re.search(r"^CXtimed_Y outt_Y 0 10f$", deck, re.M)
     ramp = re.search(r"^Vin_A in_A 0 PWL\(\S+ \S+ (\S+)n \S+ (\S+)n ", deck, re.M)
     assert float(ramp.group(2)) - float(ramp.group(1)) == pytest.approx(0.1 / 0.6, abs=1e-4)
     assert len(re.findall(r"^\.measure tran t_\d+ trig v\(in_\w+\) .* targ v\(outt_Y\)", deck, re.M)) == \
         len(results[STACK_CELL].details["delays"]["tt"])
+
+
+def test_result_is_kept_until_an_input_changes(results, cells_built, tmp_path, monkeypatch):
+    """The check's result in its run folder is read back, not simulated again, while its
+    inputs are unchanged, also by `make func`'s entry point (python -m plankstack.funcsim,
+    where the module runs as __main__); a change to any input it reads (netlist, vectors,
+    Verilog model, cell summary, a step setting) is a new fingerprint, so never the
+    kept result."""
+    res = results[LOGIC]
+    folder = funcsim.run_folder(LOGIC)
+    kept = (folder / funcsim.RESULT_FILE).read_text()
+    logs = {p: p.stat().st_mtime_ns for p in folder.glob("*/*.log")}
+    assert len(logs) == len(funcsim.corners())
+    again = funcsim.check_logic(LOGIC)
+    assert again == res and funcsim.cached_logic(LOGIC) == res
+    r = subprocess.run([sys.executable, "-m", "plankstack.funcsim", LOGIC], cwd=paths.ROOT,
+                       capture_output=True, text=True, env=dict(os.environ, PYTHONPATH=str(paths.ROOT / "flow")))
+    assert r.returncode == 0 and f"func: {LOGIC} kept" in r.stdout, r.stdout + r.stderr
+    assert (folder / funcsim.RESULT_FILE).read_text() == kept
+    assert {p: p.stat().st_mtime_ns for p in folder.glob("*/*.log")} == logs     # nothing ran again
+    # each input changed in a copy: another fingerprint
+    ext = extract.extract(LOGIC)
+    base = dict(cell=LOGIC, summary=tools.cell_summary_path(LOGIC), vec_file=funcsim.VECTORS / f"{LOGIC}.vec",
+                netlist=ext.pex, vfile=paths.CELLS / LOGIC / f"{LOGIC}.v")
+    fp = funcsim.fingerprint(**base)
+    assert json.loads(kept)["fingerprint"] == fp
+    for key in ("summary", "vec_file", "netlist", "vfile"):
+        copy = tmp_path / f"{key}_{Path(base[key]).name}"
+        copy.write_bytes(Path(base[key]).read_bytes() + b"\n")
+        assert funcsim.fingerprint(**dict(base, **{key: copy})) != fp, key
+    monkeypatch.setattr(funcsim, "TRAN_MAX_PS", funcsim.TRAN_MAX_PS / 2)
+    assert funcsim.fingerprint(**base) != fp
 
 
 # ------------------------------------------------------------------ sequential cells
@@ -427,8 +470,9 @@ def _stated_pulse_width(results, corner):
     return mean("fall") - mean("rise")
 
 
+@pytest.mark.parametrize("cell", [PULSER])     # its stage: the sequential cells' (conftest.item_cell)
 @pytest.mark.parametrize("corner", ["tt", "ss"])
-def test_latch_pulse_is_narrower_than_the_pulsers(results, corner):
+def test_latch_pulse_is_narrower_than_the_pulsers(results, corner, cell):
     """The pulse the latch's function check writes with (funcsim.PULSE_NS) is narrower
     than pl_pgen_1's own pulse at that corner (measured by the pulser's function check,
     50 % to 50 %), so a write that passes here passes behind the pulser."""
@@ -452,14 +496,15 @@ def test_latch_pulse_is_no_narrower_than_its_min_pulse_width(corner):
     assert mpw < funcsim.PULSE_NS[corner], (corner, mpw, funcsim.PULSE_NS[corner])
 
 
-def test_latch_writes_hold_and_follow(results, cells_built):
+@pytest.mark.parametrize("cell", [LATCH])      # its stage: the sequential cells' (conftest.item_cell)
+def test_latch_writes_hold_and_follow(results, cells_built, cell):
     """Brief checks function_tt and function_ss of the latch, by what it does: at every
     corner and load, after each pulse write Q is the value written; D moving while P is
     low leaves Q inside its level's window for the whole period (never passes); D moving
     while P is high brings Q to D (passes)."""
-    res = results[LATCH]
+    res = results[cell]
     assert res.ok, res.summary()
-    _, roles, inputs, vectors, exp, quiet = _seq_model_run(LATCH)
+    _, roles, inputs, vectors, exp, quiet = _seq_model_run(cell)
     col = {p: i for i, p in enumerate(inputs)}
     d, e = col[roles["data"]], col[roles["enable"]]
     for key, ends in res.details["spice"].items():
@@ -476,13 +521,14 @@ def test_latch_writes_hold_and_follow(results, cells_built):
                 assert funcsim.classify(ends[k], vdd) == v[d], (key, k)
 
 
-def test_pulser_pulses_after_each_rise_only(results, cells_built):
+@pytest.mark.parametrize("cell", [PULSER])     # its stage: the sequential cells' (conftest.item_cell)
+def test_pulser_pulses_after_each_rise_only(results, cells_built, cell):
     """Brief checks function_tt and function_ss of the pulser: at every corner and load,
     after each CLK rise P reaches 0.9 VDD and is back below 0.1 VDD by the sample; after
     each CLK fall and while CLK holds, P stays below 0.1 VDD the whole period."""
-    res = results[PULSER]
+    res = results[cell]
     assert res.ok, res.summary()
-    _, roles, inputs, vectors, exp, _ = _seq_model_run(PULSER)
+    _, roles, inputs, vectors, exp, _ = _seq_model_run(cell)
     for key, ends in res.details["spice"].items():
         vdd = funcsim.corners()[key.split("/")[0]]["vdd"]
         highs, _ = res.details["windows"][key]
@@ -511,11 +557,14 @@ def test_pl_inv_4_verilog_is_an_inverter(inv_result):
 @pytest.mark.parametrize("cell", CORE)
 def test_decks_use_pex_netlist_and_corner(results, cell):
     """Each corner's deck includes the .pex netlist, the corner's model section,
-    temperature and supply, and ngspice ran single-threaded."""
+    temperature and supply, and ngspice ran single-threaded, with the transient's steps
+    of funcsim (TRAN_STEP_PS, capped at TRAN_MAX_PS)."""
+    assert results[cell].details["spice"]       # the check ran (or was kept): its decks are there
     for cname, corner in funcsim.corners().items():
-        folder = work(cell) / cname
+        folder = funcsim.run_folder(cell) / cname
         deck = (folder / f"{cell}_{cname}.spice").read_text()
         assert re.search(rf'\.include ".*/{cell}\.pex\.spice"', deck)
+        assert re.search(rf"^\.tran {funcsim.TRAN_STEP_PS:g}p \S+n 0 {funcsim.TRAN_MAX_PS:g}p$", deck, re.M)
         assert tools.lib_line(corner["process"]) in deck
         assert (folder / tools.MODEL_LIB).read_text() == tools.model_lib_text()
         assert f".temp {corner['temp_c']}" in deck and f"Vsupply vdd 0 {corner['vdd']}" in deck
@@ -667,7 +716,8 @@ def test_sequential_damaged_netlist_is_caught(results, cells_built, cell, net):
     assert results[cell].ok, results[cell].summary()
 
 
-def test_plat_2_keeper_cut_caught(results, cells_built):
+@pytest.mark.parametrize("cell", [LATCH])      # its stage: the sequential cells' (conftest.item_cell)
+def test_plat_2_keeper_cut_caught(results, cells_built, cell):
     """Planted fault plat_2_keeper_cut: the keeper's feedback node cut, i.e. a copy of
     pl_plat_2's .mag without the diffusion contacts of the keeper's output terminals on
     the storage node x (the `connect x` anchors n@L p@L of the keeper's strip). Every
