@@ -3,23 +3,26 @@
 In a scratch copy of the tree (conftest.scratch_tree), pl_inv_4's folder is copied
 under a new name with every file renamed (stick source, CDL, Verilog, LEF, Liberty),
 with its vectors and its datasheet. Nothing else is written: no list names the cell.
-The scratch tree's own tests are then run for that cell (-k <new cell>), and each
-check must have taken it up and passed it: DRC structures, extraction, LVS,
-function, LEF, Liberty, specify, bench, XOR, the block and its STA, the datasheet.
-The flows' own discovery is shown too: each make target of a view names the new
-cell in its output.
+There, as CI does, make builds the views first (each target once: its output must name
+the new cell) and the scratch tree's own tests then read them for that cell (-k <new
+cell>, over the run's workers): each check must have taken it up and passed it: DRC
+structures, extraction, LVS, function, LEF, Liberty, specify, bench, the step law's
+reference, XOR, the block and its STA, the datasheet.
 
-The caches of this tree (build/lib, build/bench with the sequential cells' benches,
-build/kitchar for the kit cells through this flow and build/leakbench; keyed on the bytes
-of the canonical netlists) are copied into the scratch tree first, so only the new cell is simulated
-there; these tests run in the last CI stage (conftest.MORE_MODULES), when the stages
-before have filled them."""
+The caches of this tree (plankstack.scratch.SEEDED_CACHES: build/lib, build/bench with
+the sequential cells' benches, build/kitchar for the kit cells through this flow,
+build/leakbench, build/func, build/ext; keyed on the bytes of their inputs) are copied
+into the scratch tree first, so only the new cell is simulated there; these tests run in
+the last CI stage (conftest.MORE_MODULES), when the stages before have filled them.
+
+The new cell's Liberty, made there from its own drawing, extraction and decks, is the
+copied cell's as make made it here, renamed, byte for byte: two characterisations of one
+layout give the same text (the caches keyed on a netlist's bytes rely on it)."""
 import re
-import shutil
 
 import pytest
 
-from conftest import NEW_CELL, ROOT
+from conftest import COPIED_CELL, NEW_CELL, renamed
 
 # Every check, the test file that makes it, and the test (a function of that file,
 # parametrized by cell or structure) whose id must name the new cell and pass.
@@ -39,19 +42,28 @@ CHECKS = {
     "block STA": ("test_sta.py", "test_worst_path_passes_through_every_core_cell"),
     "datasheet": ("test_datasheet.py", "test_committed_report_equals_regenerated"),
 }
-SEEDED_CACHES = ("lib", "bench", "kitchar", "leakbench")
+CHECKS["step law"] = ("test_steps.py", "test_step_law_holds_to_the_reference")
+# The make targets CI's views are built by, each run once in the scratch tree before its
+# tests; each of NAMING must name the new cell in what it prints.
+NAMING = ["gds", "lvs", "func", "lefcheck", "lib", "specify", "bench", "xor", "reports"]
+BUILDS = NAMING + ["block", "sta"]
 
 
 @pytest.fixture(scope="module")
-def scratch_run(scratch_tree):
-    for view in SEEDED_CACHES:
-        src = ROOT / "build" / view
-        if src.is_dir():
-            shutil.copytree(src, scratch_tree.root / "build" / view, dirs_exist_ok=True)
+def scratch_views(scratch_tree):
+    from plankstack import scratch
+    scratch.seed(scratch_tree.root)
+    return {target: scratch_tree.run(["make", "-s", target]) for target in BUILDS}
+
+
+@pytest.fixture(scope="module")
+def scratch_run(scratch_tree, scratch_views):
+    from plankstack import tools
+    bad = {t: (r.stdout + r.stderr)[-1500:] for t, r in scratch_views.items() if r.returncode}
+    assert bad == {}, bad
     files = sorted({f"tests/{f}" for f, _ in CHECKS.values()})
-    r = scratch_tree.run(["python3", "-m", "pytest", *files, "-k", NEW_CELL, "-v", "--tb=short",
-                          "-p", "no:cacheprovider"])
-    return r
+    return scratch_tree.run(["python3", "-m", "pytest", *files, "-k", NEW_CELL, "-v", "--tb=short",
+                             "-p", "no:cacheprovider", "-n", str(tools.jobs()), "--dist", "loadgroup"])
 
 
 def _outcomes(text):
@@ -82,8 +94,22 @@ def test_every_check_takes_up_the_new_cell(scratch_run):
     assert scratch_run.returncode == 0, text[-3000:]
 
 
-@pytest.mark.parametrize("target", ["gds", "lvs", "func", "lefcheck", "lib", "specify", "bench", "xor", "reports"])
-def test_make_targets_name_the_new_cell(scratch_tree, scratch_run, target):
-    r = scratch_tree.run(["make", "-s", target])
+@pytest.mark.parametrize("target", NAMING)
+def test_make_targets_name_the_new_cell(scratch_views, target):
+    r = scratch_views[target]
     assert r.returncode == 0, (r.stdout + r.stderr)[-3000:]
     assert NEW_CELL in r.stdout, r.stdout[-3000:]
+
+
+def test_new_cells_liberty_is_the_copied_cells_renamed(scratch_tree, scratch_views):
+    """Two characterisations of one layout, each from its own drawing, extraction and
+    decks (this tree's make lib, and the scratch tree's of the renamed copy), give the
+    same text at every corner but for the names."""
+    from plankstack import characterise as C
+    conv = C.conventions()
+    for key in conv["liberty_corners"]:
+        lc = C.corner(key, conv).libcorner
+        ours = C.built(COPIED_CELL, key)
+        theirs = scratch_tree.root / "build" / "lib" / NEW_CELL / f"{NEW_CELL}__{lc}.lib"
+        assert theirs.is_file(), theirs
+        assert theirs.read_text() == renamed(ours.read_text()), key

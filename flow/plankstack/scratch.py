@@ -18,7 +18,7 @@ from . import paths
 
 # build/ folders whose results are kept by the bytes of their inputs, and hold nothing
 # that names this tree's place: a scratch tree seeded with them simulates only its new cell.
-SEEDED_CACHES = ("lib", "bench", "kitchar", "leakbench")
+SEEDED_CACHES = ("lib", "bench", "kitchar", "leakbench", "func", "ext")
 
 
 def renamed(text, old, new):
