@@ -70,17 +70,17 @@ def test_every_cell_has_a_committed_liberty_per_corner(every):
     assert missing == []
 
 
-def test_physical_cells_hold_area_and_power_pins_only(regenerated, root):
+@pytest.mark.parametrize("cell", C.physical_cells())
+def test_physical_cells_hold_area_and_power_pins_only(regenerated, root, cell):
     import re
-    for cell in C.physical_cells():
-        lef = (root / "cells" / cell / f"{cell}.lef").read_text()
-        w, h = map(float, re.search(r"SIZE\s+(\S+)\s+BY\s+(\S+)", lef).groups())
-        for key in CORNERS:
-            c = L.read(regenerated[(cell, key)]).group("cell", cell)
-            assert float(c.attr("area")) == pytest.approx(w * h, rel=1e-9)
-            assert c.attr("dont_use") == "true"
-            kinds = {g.kind for g in c.groups()}
-            assert kinds == {"pg_pin"}, kinds
+    lef = (root / "cells" / cell / f"{cell}.lef").read_text()
+    w, h = map(float, re.search(r"SIZE\s+(\S+)\s+BY\s+(\S+)", lef).groups())
+    for key in CORNERS:
+        c = L.read(regenerated[(cell, key)]).group("cell", cell)
+        assert float(c.attr("area")) == pytest.approx(w * h, rel=1e-9)
+        assert c.attr("dont_use") == "true"
+        kinds = {g.kind for g in c.groups()}
+        assert kinds == {"pg_pin"}, kinds
 
 
 @pytest.mark.parametrize("key", CORNERS)

@@ -72,6 +72,7 @@ def measure(cell, new, jobs, keep=None):
 
 
 def main(argv=None):
+    kit.check()
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("cell", help="the library cell to copy")
     ap.add_argument("--as", dest="new", help="the copy's name (default pl_cost<the cell's drive>)")

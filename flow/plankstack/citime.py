@@ -19,7 +19,7 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
-from . import paths
+from . import kit, paths
 
 # A tool run's flow, by its run folder under build/ (the first folder that matches, in
 # order); a run outside build/ (a test's scratch copy of the tree) is the scratch trees'.
@@ -116,6 +116,7 @@ def render(folder):
 
 
 def main(argv=None):
+    kit.check()
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--folder", default=str(paths.BUILD / "ci_time"))
     a = ap.parse_args(argv)
