@@ -14,10 +14,6 @@ XDUT {dut_nodes} {cell}
 
 .control
 set numdgt=12
-* the KLU sparse solver: 5 to 18 % less CPU than ngspice's default on these decks
-* (pl_nand4_4, pl_pgen_1, pl_plat_2 at tt), every delay, slew, charge and leakage within
-* 6e-5 of the default solver's (relative), every bisection verdict the same
-option klu
 {control}
 .endc
 .end

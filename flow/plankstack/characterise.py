@@ -130,6 +130,13 @@ STEP_LAW = StepLaw(tmax_ns=0.005, tmax_ns_per_pf=0.8, ramp_steps=1,
 # the accuracy test).
 REFERENCE_LAW = StepLaw(tmax_ns=0.0000625, tmax_ns_per_pf=0.01, ramp_steps=80, options=STEP_LAW.options,
                         constraint_scale=0.25)
+# The solver of every run after the DC leakage states: KLU took 5 to 18 % less CPU than
+# ngspice's default on these decks (pl_nand4_4, pl_pgen_1, pl_plat_2, pl_tgmux2_2 at tt),
+# every delay, slew and charge within 6e-5 of the default solver's (relative), every
+# bisection verdict the same. Not for the leakage states: at gmin 1e-21 S its operating
+# points moved pl_nand4_4's leakage in state 0000 at ff by 3 % and gave pl_tgmux2_2 a
+# negative one at tt, where the default solver's are within the independent bench's 5 %.
+TRANSIENT_SOLVER = "option klu"
 # ngspice's own tolerances, which the sequential cells' constraint runs keep (their fixed
 # 5 ps steps were set against a 1 ps reference under these; plankstack.seqchar)
 NGSPICE_DEFAULT_OPTIONS = "reltol=1e-3 trtol=7 chgtol=1e-14"
@@ -531,7 +538,7 @@ def build_deck(cell, cor, conv=None, law=STEP_LAW):
         ctl += ["op", f"let st{s}_p = {spice_num(vdd)} * i(vgnd)", f"print st{s}_p"]
         for o in cell.outputs:
             ctl += [f"let st{s}_{o.lower()} = v({node(o)})", f"print st{s}_{o.lower()}"]
-    ctl.append(f"option gmin=1e-12 {law.options}")
+    ctl += [TRANSIENT_SOLVER, f"option gmin=1e-12 {law.options}"]
 
     points = []
     maxcap = {}

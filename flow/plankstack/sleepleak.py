@@ -62,7 +62,6 @@ import argparse
 import concurrent.futures
 import hashlib
 import json
-import os
 import random
 import re
 import sys
@@ -121,10 +120,10 @@ BAD_POINT = {"model": "sky130_fd_pr__pfet_01v8_hvt", "w_um": 0.42, "l_um": (0.45
 
 
 def run_folder(*parts, out=None):
-    """<out or build/sleepleak>/[<pytest-xdist worker>/]<parts>."""
+    """<out or build/sleepleak>/<parts>: one folder for every process of a run (make and
+    each pytest worker), its sessions run under the folder's lock and kept by content."""
     base = Path(out) if out else paths.BUILD / "sleepleak"
-    worker = os.environ.get("PYTEST_XDIST_WORKER")
-    d = base.joinpath(*(((worker,) if worker else ()) + tuple(parts)))
+    d = base.joinpath(*parts)
     d.mkdir(parents=True, exist_ok=True)
     return d
 
@@ -928,6 +927,11 @@ def _state_figures(design, corner, label, where, printed, counted, returned, del
 def run_deck(design, copies, corner, folder, name, out=None, gmin=None):
     """Run one group deck (cached by content): {label: {"nw", "bad_nw", "dq_read", "q_v"}}."""
     text, meta, vdd = group_deck(design, copies, corner, gmin)
+    with tools.locked(folder):
+        return _run_deck(design, text, meta, vdd, corner, folder, name, out)
+
+
+def _run_deck(design, text, meta, vdd, corner, folder, name, out):
     log, cache = _session(text, corner, folder, name, out)
     if log is None:
         return _cached(cache)
@@ -941,7 +945,7 @@ def run_deck(design, copies, corner, folder, name, out=None, gmin=None):
         r = cur["vret"] + cur["vretx"]
         res[label] = _state_figures(design, corner, label, where, printed, r, r,
                                     -(cur["vsup"] + cur["vhi"] + cur["vlo"]), cur["vretx"], checked, val, vdd)
-    cache.write_text(json.dumps({"states": sorted(res.items())}, indent=0))
+    tools.write_atomic(cache, json.dumps({"states": sorted(res.items())}, indent=0))
     return res
 
 
@@ -1034,6 +1038,11 @@ def switched_deck(design, states, corner, gmin=None, choose=None):
 def run_switched(design, states, corner, folder, name, out=None, gmin=None, choose=None):
     """Run one switched deck (cached by content): {label: {"nw", "bad_nw", "dq_read", "q_v"}}."""
     text, meta, vdd, srcs = switched_deck(design, states, corner, gmin, choose)
+    with tools.locked(folder):
+        return _run_switched(design, text, meta, vdd, srcs, corner, folder, name, out)
+
+
+def _run_switched(design, text, meta, vdd, srcs, corner, folder, name, out):
     log, cache = _session(text, corner, folder, name, out)
     if log is None:
         return _cached(cache)
@@ -1055,7 +1064,7 @@ def run_switched(design, states, corner, folder, name, out=None, gmin=None, choo
         returned = cur["vret0"] + x + sum(cur[a] for a in srcs[5:])
         res[label] = _state_figures(design, corner, label, where, printed, counted, returned,
                                     -(cur["vsup0"] + cur["vhi0"] + cur["vlo0"]), x, checked, val, vdd)
-    cache.write_text(json.dumps({"states": sorted(res.items())}, indent=0))
+    tools.write_atomic(cache, json.dumps({"states": sorted(res.items())}, indent=0))
     return res
 
 
@@ -1175,11 +1184,16 @@ def _one_cell(design, cell, input_states, corner, folder, out):
     text = "\n".join(lines + ["", ".control", *ctl, ".endc", ".end", ""])
     fp = _fingerprint(text)
     cache = run_folder("cache", out=out) / f"{fp}.json"
+    name = re.sub(r"^sky130_fd_sc_hd__", "", cell)
+    folder = Path(folder) / name          # a folder per session (see bench)
+    with tools.locked(folder):
+        return _cell_session(text, cache, folder, name, corner, cell, input_states, vdd)
+
+
+def _cell_session(text, cache, folder, name, corner, cell, input_states, vdd):
     if cache.is_file():
         kept = json.loads(cache.read_text())["cells"]
         return {tuple(tuple(x) for x in st): nw for st, nw in kept}
-    name = re.sub(r"^sky130_fd_sc_hd__", "", cell)
-    folder = Path(folder) / name          # a folder per session (see bench)
     log = tools.ngspice(text, folder, name)
     gave_up = tools.op_gave_up(log)
     if gave_up:
@@ -1193,7 +1207,7 @@ def _one_cell(design, cell, input_states, corner, folder, out):
         if abs(s_ - r) > max(leakbench.KCL_RELATIVE * abs(r), leakbench.KCL_FLOOR_A):
             raise RuntimeError(f"sleepleak cell sum {corner} {cell} {st}: sources {s_} A, ground pins {r} A")
         res[st] = r * vdd * 1e9
-    cache.write_text(json.dumps({"cells": [[list(map(list, st)), nw] for st, nw in res.items()]}))
+    tools.write_atomic(cache, json.dumps({"cells": [[list(map(list, st)), nw] for st, nw in res.items()]}))
     return res
 
 
@@ -1273,8 +1287,8 @@ def sweep(netlist=None, corners=None, states=None, out=None, spice=None):
                                           "states": {hexv(v): per_x[v] for v in states}}
             summary["corners"][corner] = c
             folder = run_folder(corner, out=out)
-            (folder / "states.json").write_text(json.dumps(c, indent=1, sort_keys=True) + "\n")
-    (run_folder(out=out) / "summary.json").write_text(json.dumps(summary, indent=1, sort_keys=True) + "\n")
+            tools.write_atomic(folder / "states.json", json.dumps(c, indent=1, sort_keys=True) + "\n")
+    tools.write_atomic(run_folder(out=out) / "summary.json", json.dumps(summary, indent=1, sort_keys=True) + "\n")
     return summary
 
 
