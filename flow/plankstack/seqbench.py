@@ -98,6 +98,8 @@ MPW_POINTS = (0, 2, 4)          # enable / clock slew index nodes of the pulse-w
 PIN_POWER_POINTS = (0, 2, 4)    # slew index nodes of the pins' own energies (x NEAR_NODE)
 MAXCAP_MARGIN = 0.05            # the pulser's max_capacitance: full swing at 0.95 x, not at 1.05 x
 GAP_NS = 0.2                    # between one input's edge and the next one's
+PIN_POWER_OPTIONS = "reltol=1e-6 trtol=0.1 chgtol=1e-16"   # the pins' own energy runs (see there)
+PIN_POWER_DEFAULTS = "reltol=1e-3 trtol=7 chgtol=1e-14"    # ngspice's own, for every other run
 FAST_NS = 0.04                  # slew of the edges that only set a state (D while P is low)
 PULSE_WAIT_NS = 2.0             # the pulser: CLK high this long after rising (+ settle: the pulse is over)
 RESET_WAIT_NS = 1.5             # and low this long after falling (the chain has reset)
@@ -271,8 +273,13 @@ def latch_runs(dk, mc_pf):
             dk.meas(f"{tag}_{what}_lo min v({dk.node(Q)}) from={_n(w0 * 1e-9)} to={_n(w1 * 1e-9)}")
         dk.runs[tag] = {"what": "P->Q", "slew": s, "load": c, "edges": ["rise", "rise"]}
     dk.level(D, 0.0)
-    # the pins' own energies: D toggling while P = 0 (Q held at 0); P toggling with D = Q = 0
-    dk.ctl.append("* the pins' own energies")
+    # the pins' own energies: D toggling while P = 0 (Q held at 0); P toggling with D = Q = 0.
+    # Their runs under tight tolerances (PIN_POWER_OPTIONS): a pin's rise and fall energies
+    # nearly cancel (pl_plat_2's D: -5.8 and +6.3 fJ), and the per-cycle sum a near-zero
+    # entry is held by is a tenth of each; under ngspice's own tolerances that sum read 6 %
+    # above the characteriser's (123 % of its allowance at tt), under these 0.3 %
+    # (26 %; test_bench's cycle-sum case with every energy taken as near zero)
+    dk.ctl += ["* the pins' own energies", f"option {PIN_POWER_OPTIONS}"]
     c = l_idx[CONSTRAINT_LOAD]
     dk.load(c)
     for pin in (D, P):
@@ -302,6 +309,7 @@ def latch_runs(dk, mc_pf):
                                            f"vpin_i_{pin.lower()}", w0, w1, dk.vd, dk.vl, dk.vu)
                 dk.meas(f"{tag}_e{e}_qhi max v({dk.node(Q)}) from={_n(w0 * 1e-9)} to={_n(w1 * 1e-9)}")
             dk.runs[tag] = {"what": f"pin {pin}", "slew": s, "load": c, "pin": pin, "edges": [first, second]}
+    dk.ctl.append(f"option {PIN_POWER_DEFAULTS}")
     # setup and hold: the reference delay with D well ahead, then pass/fail runs
     dk.ctl.append("* setup / hold of D against P falling: the reference D -> Q delays (D well ahead); "
                   "from here the sources direct (ideal ramps, as the constraints are defined)")
