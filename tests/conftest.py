@@ -52,6 +52,14 @@ def item_cell(item, cells):
     return None
 
 
+# Modules whose tests start first: each holds long simulations (the step law's reference
+# runs, the hd design's leakage cases, the datasheets' benches, the damaged copies'
+# function checks, the scratch trees), so the workers end together rather than one of
+# them alone on a long test at the end.
+FIRST = ("test_steps", "test_sleepleak", "test_datasheet", "test_funcsim", "test_new_cell", "test_stale",
+         "test_nokit")
+
+
 @pytest.hookimpl(trylast=True)     # after -k and -m have deselected theirs
 def pytest_collection_modifyitems(config, items):
     from plankstack import tools
@@ -64,10 +72,15 @@ def pytest_collection_modifyitems(config, items):
         if stage and ci_stage(module, cell, central) != stage:
             drop.append(item)
             continue
-        item.add_marker(pytest.mark.xdist_group(f"{module}:{cell or ''}"))
+        # a module's tests of one cell on one worker (its module fixtures of that cell
+        # made once), but where a module says its tests share nothing (XDIST_SPREAD)
+        if not getattr(item.module, "XDIST_SPREAD", False):
+            item.add_marker(pytest.mark.xdist_group(f"{module}:{cell or ''}"))
         keep.append(item)
     if drop:
         config.hook.pytest_deselected(items=drop)
+    rank = {m: k for k, m in enumerate(FIRST)}
+    keep.sort(key=lambda it: rank.get(it.module.__name__.split(".")[-1], len(FIRST)))   # stable
     items[:] = keep
 
 

@@ -35,6 +35,8 @@ from plankstack import tools
 
 CORNERS = C.conventions()["liberty_corners"]
 CORE = tools.core_cells()
+# each (cell, corner) its own reference run, sharing no fixture: spread over the workers
+XDIST_SPREAD = True
 
 
 def problems(reference, production):

@@ -74,7 +74,8 @@ def _lines(path):
 
 def tables(folder):
     """(stages, modules, flows): [(stage, views s, tests s, total s)],
-    [(module, stage, tests, seconds)], [(flow, runs, seconds)], each sorted."""
+    [(module, stage, tests, seconds)] (a module's tests in each stage apart),
+    [(flow, runs, seconds)], each sorted."""
     folder = Path(folder)
     stages = []
     tsv = folder / "stages.tsv"
@@ -84,13 +85,12 @@ def tables(folder):
             raise SystemExit(f"citime: {tsv}:{n}: not 'stage start views_done end'")
         s, t0, t1, t2 = tok[0], *map(float, tok[1:])
         stages.append((s, t1 - t0, t2 - t1, t2 - t0))
-    mods = defaultdict(lambda: [set(), 0.0, ""])
+    mods = defaultdict(lambda: [set(), 0.0])
     for r in _lines(folder / "tests.jsonl"):
-        m = r["nodeid"].split("::")[0]
-        mods[m][0].add(r["nodeid"])
-        mods[m][1] += r["s"]
-        mods[m][2] = r.get("stage", "")
-    modules = sorted(((m, v[2], len(v[0]), v[1]) for m, v in mods.items()), key=lambda x: -x[3])
+        key = (r["nodeid"].split("::")[0], r.get("stage", ""))
+        mods[key][0].add(r["nodeid"])
+        mods[key][1] += r["s"]
+    modules = sorted(((m, s, len(v[0]), v[1]) for (m, s), v in mods.items()), key=lambda x: -x[3])
     fl = defaultdict(lambda: [0, 0.0])
     for r in _lines(folder / "runs.jsonl"):
         f = flow_of(r["folder"], folder.parent)
