@@ -34,7 +34,8 @@ from plankstack import liberty as L
 from plankstack import tools
 
 CORNERS = C.conventions()["liberty_corners"]
-CORE = tools.core_cells()
+# the clocked cells (the longest reference runs) first, so that the workers end together
+CORE = sorted(tools.core_cells(), key=lambda c: (tools.is_clocked(c), c), reverse=True)
 # each (cell, corner) its own reference run, sharing no fixture: spread over the workers
 XDIST_SPREAD = True
 
