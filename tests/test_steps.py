@@ -219,7 +219,7 @@ def test_a_missing_or_stale_production_liberty_is_refused(tmp_path):
     """characterise.built refuses a Liberty that is not there, and one whose stamp is not
     today's inputs (a copy with one character of the stamp changed), naming `make lib`;
     the unchanged copy passes."""
-    cell, key = CORE[0], CORNERS[0]
+    cell, key = sorted(c for c in CORE if not tools.is_clocked(c))[0], CORNERS[0]   # a central stage's cell
     real = C.built(cell, key)        # what make built, fresh
     with pytest.raises(tools.StaleView, match="make lib"):
         C.built(cell, key, tmp_path)
