@@ -19,7 +19,7 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
-from . import kit, paths
+from . import kit, paths, tools
 
 # A tool run's flow, by its run folder under build/ (the first folder that matches, in
 # order); a run outside build/ (a test's scratch copy of the tree) is the scratch trees'.
@@ -115,15 +115,39 @@ def render(folder):
     return "\n".join(out) + "\n"
 
 
+REPORT = paths.ROOT / "reports" / "ci_time.md"
+
+
+def report(folder, commit, seconds, how):
+    """reports/ci_time.md: the tables of a CI run, headed by what ran it."""
+    return "\n".join([
+        "# CI time", "",
+        f"`.ci/run` at commit {commit}, {how}: {seconds:.0f} s in all, set-up included",
+        "(`CI: ... s in all` as .ci/run printed it). Tables by `python3 -m plankstack.citime` from",
+        "that run's build/ci_time; written here by `python3 -m plankstack.citime --write "
+        f"--commit {commit} --seconds {seconds:.0f}`.", "", render(folder)])
+
+
 def main(argv=None):
     kit.check()
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--folder", default=str(paths.BUILD / "ci_time"))
+    ap.add_argument("--write", action="store_true", help=f"write {REPORT.relative_to(paths.ROOT)}")
+    ap.add_argument("--commit", help="the commit the run ran at (--write)")
+    ap.add_argument("--seconds", type=float, help="the run's whole time, as .ci/run printed it (--write)")
+    ap.add_argument("--how", default="on a clean clone with ../shared beside it and an empty HOME, "
+                                      "pinned to 2 cores (taskset -c 0,1)")
     a = ap.parse_args(argv)
     folder = Path(a.folder)
     if not (folder / "stages.tsv").is_file():
         print(f"citime: no {folder / 'stages.tsv'}: no stage of make test ended")
         return 1
+    if a.write:
+        if not a.commit or a.seconds is None:
+            ap.error("--write needs --commit and --seconds")
+        tools.write_atomic(REPORT, report(folder, a.commit, a.seconds, a.how))
+        print(f"citime: wrote {REPORT.relative_to(paths.ROOT)}")
+        return 0
     print(render(folder), end="")
     return 0
 
