@@ -66,11 +66,17 @@ def scratch_run(scratch_tree, scratch_views):
                              "-p", "no:cacheprovider", "-n", str(tools.jobs()), "--dist", "loadgroup"])
 
 
+OUTCOMES = "PASSED|FAILED|ERROR|SKIPPED|XFAIL|XPASS"
+
+
 def _outcomes(text):
-    """{(file, test id): outcome} from pytest -v lines."""
+    """{(file, test id): outcome} from pytest -v lines, one process's ("tests/x.py::id
+    PASSED") or pytest-xdist's ("[gw0] [ 12%] PASSED tests/x.py::id")."""
     out = {}
-    for m in re.finditer(r"^tests/(test_\w+\.py)::(\S+) (PASSED|FAILED|ERROR|SKIPPED|XFAIL|XPASS)", text, re.M):
+    for m in re.finditer(rf"^tests/(test_\w+\.py)::(\S+) ({OUTCOMES})", text, re.M):
         out[(m.group(1), m.group(2))] = m.group(3)
+    for m in re.finditer(rf"^\[gw\d+\] \[ *\d+%\] ({OUTCOMES}) tests/(test_\w+\.py)::(\S+)", text, re.M):
+        out[(m.group(2), m.group(3))] = m.group(1)
     return out
 
 

@@ -1,6 +1,6 @@
 """What one more cell costs CI: a benchmark, not a test (nothing of the project calls it).
 
-    taskset -c 0,1 python3 -m plankstack.cellcost pl_inv_4 [--as pl_newcell_4] [--jobs 2]
+    taskset -c 0,1 python3 -m plankstack.cellcost pl_inv_4 [--as pl_cost_4] [--jobs 2]
 
 In two scratch copies of the tree (plankstack.scratch), both seeded with this tree's
 caches (so run after `make test`, or at least the views, in this tree), the one
