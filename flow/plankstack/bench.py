@@ -408,7 +408,9 @@ def build_deck(cell, cor, conv, maxcap_loads, steps=STEPS):
         return [level(f"vramp_{p.lower()}", vdd * lvl) for p, lvl in side.items()]
 
     step_opts = f" {steps.options}" if steps.options else ""
-    ctls = {"r": [f"option {tools.LEAKAGE_OPTIONS}"], "i": [f"option gmin=1e-12{step_opts}"]}
+    # KLU (tools.TRANSIENT_SOLVER) for every run but the leakage operating points
+    ctls = {"r": [f"option {tools.LEAKAGE_OPTIONS}"],
+            "i": [f"option {tools.TRANSIENT_SOLVER}", f"option gmin=1e-12{step_opts}"]}
     ctl = ctls["r"]
     # leakage: every input state of dut_r, the real driver holding the related pin (it
     # inverts: src = !level), the other inputs from their sources
@@ -419,7 +421,7 @@ def build_deck(cell, cor, conv, maxcap_loads, steps=STEPS):
         ctl += [f"alter @vside_{p.lower()}_r[dc] = {n(vdd * st[p])}" for p in arc.side]
         ctl += ["op", f"let lk{s} = {n(vdd)} * i(vgdut_r)", f"print lk{s}"]
     ctl += [f"alter @vside_{p.lower()}_r[dc] = {n(vdd * lvl)}" for p, lvl in arc.side.items()]
-    ctl.append(f"option gmin=1e-12{step_opts}")
+    ctl += [f"option {tools.TRANSIENT_SOLVER}", f"option gmin=1e-12{step_opts}"]
     plan = []
 
     def counted(tag, e, y, w0):

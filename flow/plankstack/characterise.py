@@ -125,18 +125,19 @@ class StepLaw:
 # 3.4 times fewer time points than the fixed steps (tests/test_steps.py holds it).
 STEP_LAW = StepLaw(tmax_ns=0.005, tmax_ns_per_pf=0.8, ramp_steps=1,
                    options="reltol=1e-6 trtol=0.1 chgtol=1e-16")
+# The latch's and the pulse generator's table runs (plankstack.seqchar): the same steps
+# under reltol 1e-5. Against REFERENCE_LAW at tt, ss and ff on the points of
+# tests/test_steps.py every figure of pl_plat_2 and pl_pgen_1 stayed within 0.22 of the
+# allowance (time 0.22, energy 0.12) with 30 to 45 % less time than under 1e-6; the
+# combinational cells' near-zero energies did not (pl_tgmux2_2, S -> Y fall_power at
+# -0.13 fJ: 3.9 times the allowance at tt), so they keep STEP_LAW.
+SEQUENTIAL_STEP_LAW = StepLaw(tmax_ns=0.005, tmax_ns_per_pf=0.8, ramp_steps=1,
+                              options="reltol=1e-5 trtol=0.1 chgtol=1e-16")
 # The fine-step reference it is held to: a quarter of the fixed steps used before, the
 # same window and tolerances; a quarter of the constraint runs' steps (only ever run by
 # the accuracy test).
 REFERENCE_LAW = StepLaw(tmax_ns=0.0000625, tmax_ns_per_pf=0.01, ramp_steps=80, options=STEP_LAW.options,
                         constraint_scale=0.25)
-# The solver of every run after the DC leakage states: KLU took 5 to 18 % less CPU than
-# ngspice's default on these decks (pl_nand4_4, pl_pgen_1, pl_plat_2, pl_tgmux2_2 at tt),
-# every delay, slew and charge within 6e-5 of the default solver's (relative), every
-# bisection verdict the same. Not for the leakage states: at gmin 1e-21 S its operating
-# points moved pl_nand4_4's leakage in state 0000 at ff by 3 % and gave pl_tgmux2_2 a
-# negative one at tt, where the default solver's are within the independent bench's 5 %.
-TRANSIENT_SOLVER = "option klu"
 # ngspice's own tolerances, which the sequential cells' constraint runs keep (their fixed
 # 5 ps steps were set against a 1 ps reference under these; plankstack.seqchar)
 NGSPICE_DEFAULT_OPTIONS = "reltol=1e-3 trtol=7 chgtol=1e-14"
@@ -538,7 +539,7 @@ def build_deck(cell, cor, conv=None, law=STEP_LAW):
         ctl += ["op", f"let st{s}_p = {spice_num(vdd)} * i(vgnd)", f"print st{s}_p"]
         for o in cell.outputs:
             ctl += [f"let st{s}_{o.lower()} = v({node(o)})", f"print st{s}_{o.lower()}"]
-    ctl += [TRANSIENT_SOLVER, f"option gmin=1e-12 {law.options}"]
+    ctl += [f"option {tools.TRANSIENT_SOLVER}", f"option gmin=1e-12 {law.options}"]    # after the DC states
 
     points = []
     maxcap = {}
@@ -945,14 +946,15 @@ def _fingerprint(cell, cor, conv, guesses=None, law=STEP_LAW):
     return h.hexdigest()
 
 
-def characterise_corner(cell, cor, out_dir=None, run_root=None, force=False, conv=None, law=STEP_LAW):
-    """Characterise cell at one corner under the time steps of law; returns the .lib path
-    (skips the run only when the output exists and every input is byte-identical to the
-    last run's)."""
+def characterise_corner(cell, cor, out_dir=None, run_root=None, force=False, conv=None, law=None):
+    """Characterise cell at one corner under the time steps of law (default its kind's:
+    law_for); returns the .lib path (skips the run only when the output exists and every
+    input is byte-identical to the last run's)."""
     conv = conv or conventions()
     out = lib_path(cell.name, cor.libcorner, out_dir)
     stamp = out.with_suffix(".inputs")
     seq, guesses, fp = _inputs(cell, cor, conv, law)
+    law = law or law_for(seq)
     if not force and out.is_file() and stamp.is_file() and stamp.read_text().strip() == fp:
         return out
     folder = (Path(run_root) if run_root else paths.BUILD / "char") / cell.name / cor.key
@@ -983,14 +985,20 @@ def _physical_fingerprint(cell, cor, conv):
     return h.hexdigest()
 
 
-def _inputs(cell, cor, conv, law=STEP_LAW):
+def law_for(seq):
+    """The step law of a cell's table runs: SEQUENTIAL_STEP_LAW for a latch or pulse
+    generator (seq, its seqchar kind), else STEP_LAW."""
+    return SEQUENTIAL_STEP_LAW if seq else STEP_LAW
+
+
+def _inputs(cell, cor, conv, law=None):
     """(seqchar kind or None, the bisections' warm starts or None, the fingerprint) of a
-    characterisation of cell at corner cor: a sequential cell's bisections start from
-    its committed Liberty (seqchar.guesses_of)."""
+    characterisation of cell at corner cor under law (default law_for its kind): a
+    sequential cell's bisections start from its committed Liberty (seqchar.guesses_of)."""
     from . import seqchar       # a latch or pulse generator: its own measurements (seqchar)
     seq = seqchar.kind_of(cell)
     guesses = seqchar.guesses_of(committed_path(cell.name, cor.libcorner), cell, seq, conv) if seq else None
-    return seq, guesses, _fingerprint(cell, cor, conv, guesses, law)
+    return seq, guesses, _fingerprint(cell, cor, conv, guesses, law or law_for(seq))
 
 
 def built(name, key, folder=None):

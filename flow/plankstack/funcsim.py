@@ -685,7 +685,7 @@ def logic_deck(cell, netlist_path, pins, corner, inputs, outputs, vectors, pin_u
         lines.append(instance_line(inst, pins, node) + f" {cell}")
         for p in outputs:
             lines.append(f"C{inst}_{p} {prefix}_{p} 0 {load * 1e15:g}f")
-    lines.append(f".tran {TRAN_STEP_PS:g}p {t_end:.4f}n 0 {TRAN_MAX_PS:g}p")
+    lines += [f".option {tools.TRANSIENT_SOLVER}", f".tran {TRAN_STEP_PS:g}p {t_end:.4f}n 0 {TRAN_MAX_PS:g}p"]
     for li in range(len(LOADS_F)):
         for oi, p in enumerate(outputs):
             for k, t in enumerate(sample_times_ns(len(vectors))):

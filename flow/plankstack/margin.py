@@ -197,7 +197,7 @@ def pulse_width_deck(corner, pulser_netlist=None):
     lines += [el.body, f"vvdd vdd 0 {vdd:g}", "vgnd vss 0 0",
               f"vclk clk 0 pwl(0 0 0.1n 0 {0.1 + r:.6g}n {vdd:g})", "vd d 0 0",
               "xdut clk d q vdd vss dut_pair", f"cq q 0 {pair.q_load_pf() * 1e-12:.9g}",
-              ".control", "option noinit", f"save clk {far}", "tran 1p 4n 0 5p",
+              ".control", f"option noinit {tools.TRANSIENT_SOLVER}", f"save clk {far}", "tran 1p 4n 0 5p",
               f"meas tran w trig v({far}) val={vdd / 2:.9g} rise=1 targ v({far}) val={vdd / 2:.9g} fall=1",
               f"meas tran pk max v({far})",
               "echo MARGIN width $&w $&pk", ".endc", ".end", ""]
@@ -215,7 +215,7 @@ def write_time_deck(corner, netlist=None):
     nodes = dict(rails(), **{pins["d"]: "d", pins["en"]: "vdd", pins["q"]: "q"})
     lines += flatten(netlist, pair.LATCH, "l", nodes)
     lines += [f"vvdd vdd 0 {vdd:g}", "vd d 0 pwl(0 0 1n 0)", f"cq q 0 {pair.q_load_pf() * 1e-12:.9g}",
-              ".control", "option noinit", f"save d q {x}"]
+              ".control", f"option noinit {tools.TRANSIENT_SOLVER}", f"save d q {x}"]
     t0 = 0.5
     for edge, (v0, v1) in (("rise", (0, vdd)), ("fall", (vdd, 0))):
         settle = f"{0.9 * vdd:.9g} rise=last" if v1 > v0 else f"{0.1 * vdd:.9g} fall=last"

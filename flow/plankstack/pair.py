@@ -707,7 +707,7 @@ def build_deck(el, corner, points, boundary=False, energy=False, dq=None, guesse
              f"vclk clk 0 pwl(0 0 1e-9 0)", f"vd d 0 pwl(0 0 1e-9 0)",
              f"xdut clk d q vdd vss dut_{el.name}",
              f"cq q 0 {n(q_load_pf() * 1e-12)}", "",
-             ".control", "set numdgt=12", "option noinit", "save clk d q vvdd#branch vclk#branch"]
+             ".control", "set numdgt=12", f"option noinit {tools.TRANSIENT_SOLVER}", "save clk d q vvdd#branch vclk#branch"]
     tags = []
     for p in points:
         pt = point_tag(p)
@@ -915,7 +915,7 @@ def transparent_deck(el, corner, points):
              lib_line(corner), f'.include "{Path(netlist).resolve()}"', f".temp {s['temp_c']}",
              _instance("xl", cell, netlist, {en: "vdd", d: "d", q: "q"}),
              f"vvdd vdd 0 {n(vdd)}", "vgnd vss 0 0", "vd d 0 pwl(0 0 1e-9 0)",
-             f"cq q 0 {n(q_load_pf() * 1e-12)}", ".control", "set numdgt=12", "option noinit", "save d q"]
+             f"cq q 0 {n(q_load_pf() * 1e-12)}", ".control", "set numdgt=12", f"option noinit {tools.TRANSIENT_SOLVER}", "save d q"]
     for p in points:
         a, b = T_START_NS, T_START_NS + p.rd + DQ_SETTLE_NS
         end = b + p.rd + DQ_SETTLE_NS

@@ -132,7 +132,7 @@ def deck(el, corner, d_slew, clk_slew, trials):
              f"vclks clks 0 pwl({clk})", "eclk clk 0 clks 0 1",
              "vds ds 0 pwl(0 0 1e-9 0)", "ed d 0 ds 0 1",
              f"xdut clk d q vdd vss dut_{el.name}", f"cq q 0 {pair.q_load_pf() * 1e-12:.9g}", "",
-             ".control", "set numdgt=12", "option noinit", "save clk d q vvdd#branch eclk#branch"]
+             ".control", "set numdgt=12", f"option noinit {tools.TRANSIENT_SOLVER}", "save clk d q vvdd#branch eclk#branch"]
     vh = vdd / 2
     for t in trials:
         lv0, lv1 = (0, 1) if t.new else (1, 0)
@@ -264,7 +264,7 @@ def transparent(el, corner, d_slew, folder):
         f'.include "{Path(netlist).resolve()}"', f".temp {s['temp_c']}",
         pair._instance("xt", cell, netlist, {en: "vdd", d: "d", q: "q"}),
         f"vvdd vdd 0 {vdd:.9g}", "vgnd vss 0 0", f"vds ds 0 pwl({_ramp_pwl([(0, 0), (up, 1), (dn, 0)], rd, vdd)})",
-        "ed d 0 ds 0 1", f"cq q 0 {pair.q_load_pf() * 1e-12:.9g}", ".control", "set numdgt=12", "option noinit",
+        "ed d 0 ds 0 1", f"cq q 0 {pair.q_load_pf() * 1e-12:.9g}", ".control", "set numdgt=12", f"option noinit {tools.TRANSIENT_SOLVER}",
         f"tran 10p {end * 1e-9:.9g} 0 {TMAX_PS}p",
         *[f"meas tran {v} when v({w})={vdd / 2:.9g} cross={k}" for v, w, k in
           (("d1", "d", 1), ("d2", "d", 2), ("q1", "q", 1), ("q2", "q", 2))],

@@ -666,7 +666,7 @@ def build(name, cell, kind, roles, cor, conv, mc_pf, guesses=None):
     s_idx = lib["index_input_transition_ns"]
     if kind == "latch":
         latch_leakage(dk)
-        dk.ctl.append("option gmin=1e-12")
+        dk.ctl += [f"option {tools.TRANSIENT_SOLVER}", "option gmin=1e-12"]     # after the leakage states
         latch_runs(dk, mc_pf)
         # the constraints are defined with ideal ramps: the sources direct (a transmission-
         # gate input's setup and hold depend on its driver's impedance; R_DRIVER_OHM moves the
@@ -688,7 +688,7 @@ def build(name, cell, kind, roles, cor, conv, mc_pf, guesses=None):
             dk.ctl += ["op", f"let lk_c{k} = {_n(dk.vdd)} * i(vgdut_i)", f"print lk_c{k}"]
             states.append((f"lk_c{k}", {K: k}))
         dk.runs["leakage"] = {"states": states}
-        dk.ctl.append("option gmin=1e-12")
+        dk.ctl += [f"option {tools.TRANSIENT_SOLVER}", "option gmin=1e-12"]     # after the leakage states
         pulser_runs(dk, mc_pf)
         dk.ctl += [f"alter rdrv_{p.lower()} = {_n(DIRECT_OHM)}" for p in cell.inputs]
         for which in ("high", "low"):

@@ -447,7 +447,7 @@ def latch_deck(cell, cor, seq, conv, law=C.STEP_LAW, guesses=None):
                 f"print {tag}_p {tag}_p0 {tag}_q", "destroy all"]
     # the table runs under the step law's tolerances; the constraint runs below under
     # ngspice's own, as their fixed steps were set (CONSTRAINT_TMAX_PS)
-    ctl += [C.TRANSIENT_SOLVER, f"option gmin=1e-12 method=trap {law.options}",
+    ctl += [f"option {tools.TRANSIENT_SOLVER}", f"option gmin=1e-12 method=trap {law.options}",
             f"save v({node(D)}) v({node(P)}) v({node(Q)}) i(vvdd) i(vin_{D.lower()}) i(vin_{P.lower()})"]
 
     # D -> Q with P = 1: characterise's points and measures, and its max_capacitance secant
@@ -602,7 +602,7 @@ def pulser_deck(cell, cor, seq, conv, law=C.STEP_LAW, guesses=None):
         tag = f"lk_c{k}"
         plan.states.append((tag, {K: k}, 0, "op"))
         ctl += _op_state(tag, {K: k}, vdd, P)
-    ctl += [C.TRANSIENT_SOLVER, f"option gmin=1e-12 {law.options}",
+    ctl += [f"option {tools.TRANSIENT_SOLVER}", f"option gmin=1e-12 {law.options}",
             f"save v({node(K)}) v({node(P)}) i(vvdd) i(vin_{K.lower()})", "* CLK rise -> P pulse"]
     for i, s in enumerate(s_idx):
         for j, c in enumerate(l_idx):

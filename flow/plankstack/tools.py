@@ -48,6 +48,16 @@ LEAKAGE_OPTIONS = f"gmin={LEAKAGE_GMIN:g} itl1=1000 gminsteps=100 srcsteps=100"
 _OP_GAVE_UP = ("source stepping failed", "Transient op started")
 
 
+# The sparse solver of transient runs (`option klu`, ngspice's KLU): 5 to 21 % less CPU
+# than its default on the characteriser's decks (pl_nand4_4, pl_pgen_1, pl_plat_2 at tt)
+# and the pair's (pl_pgen_1 + 8 x pl_plat_2), every delay, slew and charge within 6e-5 of
+# the default solver's (relative), every bisection verdict the same. Not for the leakage
+# operating points (gmin LEAKAGE_GMIN): there its answers were off (pl_nand4_4's leakage
+# in state 0000 at ff by 3 %, a negative one for pl_tgmux2_2 at tt), where the default
+# solver's are within the independent bench's 5 %; a deck sets it after those.
+TRANSIENT_SOLVER = "klu"
+
+
 def op_gave_up(log):
     """The words of ngspice's log that show an operating point it did not converge by
     Newton iteration (and then took another way to), or None."""
