@@ -105,8 +105,8 @@ library ("pl_inv_4__ff_n40C_1v95") {
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
                     values ("0.0198759500, 0.0232578500, 0.0358115000, 0.0822782400, 0.2623310000",  \
                         "0.0319886200, 0.0355536800, 0.0474840600, 0.0936645000, 0.2744864000",  \
-                        "0.0598972100, 0.0669559400, 0.0884087000, 0.1414097000, 0.3214943000",  \
-                        "0.1222357000, 0.1336220000, 0.1705878000, 0.2664750000, 0.4765096000",  \
+                        "0.0598972100, 0.0669559400, 0.0884087000, 0.1414096000, 0.3214943000",  \
+                        "0.1222357000, 0.1336220000, 0.1705880000, 0.2664750000, 0.4765096000",  \
                         "0.2741603000, 0.2906917000, 0.3456713000, 0.4998799000, 0.8571759000");
                 }
                 cell_fall ("del_1_5_5") {
@@ -123,8 +123,8 @@ library ("pl_inv_4__ff_n40C_1v95") {
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
                     values ("0.0121147400, 0.0161078600, 0.0322676900, 0.0969985400, 0.3556269000",  \
                         "0.0157889400, 0.0187306400, 0.0326933700, 0.0969986400, 0.3556285000",  \
-                        "0.0323300600, 0.0374561700, 0.0532309600, 0.1034666000, 0.3556266000",  \
-                        "0.0618876100, 0.0708706400, 0.0997848600, 0.1703831000, 0.3745966000",  \
+                        "0.0323300600, 0.0374561700, 0.0532309600, 0.1034660000, 0.3556266000",  \
+                        "0.0618876400, 0.0708706400, 0.0997847000, 0.1703831000, 0.3745966000",  \
                         "0.1275907000, 0.1391366000, 0.1808557000, 0.3025798000, 0.5651521000");
                 }
                 fall_transition ("del_1_5_5") {
@@ -133,7 +133,7 @@ library ("pl_inv_4__ff_n40C_1v95") {
                     values ("0.0043876410, 0.0056398680, 0.0107903100, 0.0317078400, 0.1153426000",  \
                         "0.0093820080, 0.0108945700, 0.0158709300, 0.0329980100, 0.1153424000",  \
                         "0.0218574100, 0.0248698400, 0.0340439400, 0.0571832300, 0.1229005000",  \
-                        "0.0497437800, 0.0550215200, 0.0714420900, 0.1130095000, 0.2041325000",  \
+                        "0.0497437800, 0.0550215200, 0.0714421000, 0.1130095000, 0.2041325000",  \
                         "0.1155648000, 0.1237055000, 0.1502439000, 0.2193412000, 0.3745495000");
                 }
             }

@@ -125,7 +125,7 @@ library ("pl_inv_4__ss_100C_1v60") {
                         "0.0194443500, 0.0250763500, 0.0483679300, 0.1418876000, 0.5157901000",  \
                         "0.0391988100, 0.0443876300, 0.0604397000, 0.1421630000, 0.5157886000",  \
                         "0.0860616700, 0.0960975400, 0.1253169000, 0.1962120000, 0.5169276000",  \
-                        "0.1739997000, 0.1945531000, 0.2540104000, 0.3830604000, 0.6549960000");
+                        "0.1739996000, 0.1945531000, 0.2540104000, 0.3830604000, 0.6549960000");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");

@@ -104,7 +104,7 @@ library ("pl_inv_4__tt_025C_1v80") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
                     values ("0.0225422600, 0.0263410400, 0.0402876800, 0.0916559800, 0.2916990000",  \
-                        "0.0354790600, 0.0390329600, 0.0524161000, 0.1039612000, 0.3048231000",  \
+                        "0.0354790600, 0.0390329600, 0.0524161000, 0.1039609000, 0.3048231000",  \
                         "0.0684058200, 0.0759299000, 0.0983434800, 0.1540949000, 0.3549283000",  \
                         "0.1339223000, 0.1480754000, 0.1914835000, 0.2952460000, 0.5183265000",  \
                         "0.2751597000, 0.2979031000, 0.3706308000, 0.5570784000, 0.9435924000");
@@ -122,9 +122,9 @@ library ("pl_inv_4__tt_025C_1v80") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
                     values ("0.0141351800, 0.0185836600, 0.0365308500, 0.1083690000, 0.3954831000",  \
-                        "0.0163248400, 0.0199072200, 0.0366107400, 0.1083698000, 0.3954838000",  \
-                        "0.0348908800, 0.0397915000, 0.0552754300, 0.1120463000, 0.3954849000",  \
-                        "0.0712106100, 0.0809387900, 0.1096481000, 0.1776004000, 0.4065628000",  \
+                        "0.0163248400, 0.0199072200, 0.0366107400, 0.1083697000, 0.3954838000",  \
+                        "0.0348908800, 0.0397915500, 0.0552754300, 0.1120463000, 0.3954849000",  \
+                        "0.0712106100, 0.0809388500, 0.1096481000, 0.1776004000, 0.4065628000",  \
                         "0.1391824000, 0.1553610000, 0.2073171000, 0.3330172000, 0.5866935000");
                 }
                 fall_transition ("del_1_5_5") {

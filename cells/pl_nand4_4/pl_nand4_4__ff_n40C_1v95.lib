@@ -190,35 +190,35 @@ library ("pl_nand4_4__ff_n40C_1v95") {
                     values ("0.0862026500, 0.0949486400, 0.1279784000, 0.2503779000, 0.7214275000",  \
                         "0.0994839400, 0.1083047000, 0.1415734000, 0.2643443000, 0.7356210000",  \
                         "0.1548462000, 0.1635473000, 0.1967208000, 0.3198873000, 0.7917784000",  \
-                        "0.3238959000, 0.3355426000, 0.3759393000, 0.5004537000, 0.9724644000",  \
-                        "0.6691635000, 0.6900908000, 0.7636371000, 0.9764438000, 1.4919630000");
+                        "0.3238959000, 0.3355426000, 0.3759394000, 0.5004536000, 0.9724644000",  \
+                        "0.6691635000, 0.6900905000, 0.7636372000, 0.9764437000, 1.4919620000");
                 }
                 cell_fall ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0555993700, 0.0617892500, 0.0850900800, 0.1736477000, 0.5238258000",  \
-                        "0.0610779100, 0.0674542800, 0.0912276300, 0.1802917000, 0.5307026000",  \
-                        "0.0714422500, 0.0784105100, 0.1039119000, 0.1947182000, 0.5458319000",  \
+                    values ("0.0555993500, 0.0617892400, 0.0850900500, 0.1736476000, 0.5238259000",  \
+                        "0.0610779100, 0.0674542900, 0.0912276300, 0.1802916000, 0.5307026000",  \
+                        "0.0714422600, 0.0784105100, 0.1039119000, 0.1947182000, 0.5458319000",  \
                         "0.0722798600, 0.0822540800, 0.1157561000, 0.2201807000, 0.5794562000",  \
-                        "-0.0114991100, 0.0071012490, 0.0683165200, 0.2316498000, 0.6504651000");
+                        "-0.0114991100, 0.0071012510, 0.0683165300, 0.2316498000, 0.6504651000");
                 }
                 rise_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0841445800, 0.0943082000, 0.1342756000, 0.2927110000, 0.9303359000",  \
-                        "0.0838477200, 0.0940779600, 0.1341730000, 0.2926973000, 0.9303360000",  \
-                        "0.0826386600, 0.0925085800, 0.1327086000, 0.2925981000, 0.9303362000",  \
-                        "0.1297514000, 0.1386351000, 0.1686875000, 0.3006486000, 0.9303360000",  \
-                        "0.2435537000, 0.2595418000, 0.3125971000, 0.4570850000, 0.9603443000");
+                    values ("0.0841445800, 0.0943082000, 0.1342756000, 0.2927129000, 0.9303375000",  \
+                        "0.0838477200, 0.0940779600, 0.1341730000, 0.2926965000, 0.9303370000",  \
+                        "0.0826386600, 0.0925080900, 0.1327086000, 0.2925986000, 0.9303369000",  \
+                        "0.1297514000, 0.1386351000, 0.1686888000, 0.3006458000, 0.9303359000",  \
+                        "0.2435542000, 0.2595381000, 0.3126075000, 0.4570853000, 0.9603521000");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0358110500, 0.0431675900, 0.0724427300, 0.1897732000, 0.6606048000",  \
-                        "0.0359096900, 0.0432466100, 0.0724767300, 0.1897750000, 0.6606047000",  \
-                        "0.0405103700, 0.0476509600, 0.0757089500, 0.1904543000, 0.6606033000",  \
-                        "0.0642499900, 0.0711111200, 0.0982782400, 0.2083813000, 0.6638897000",  \
-                        "0.1382505000, 0.1475794000, 0.1814052000, 0.2918551000, 0.7192256000");
+                    values ("0.0358110000, 0.0431676000, 0.0724423700, 0.1897732000, 0.6606028000",  \
+                        "0.0359097500, 0.0432466100, 0.0724767600, 0.1897762000, 0.6606040000",  \
+                        "0.0405098300, 0.0476498000, 0.0757086200, 0.1904551000, 0.6606016000",  \
+                        "0.0642500000, 0.0711111300, 0.0982780300, 0.2083812000, 0.6638896000",  \
+                        "0.1382505000, 0.1475794000, 0.1814058000, 0.2918550000, 0.7192263000");
                 }
             }
             internal_power () {
@@ -231,7 +231,7 @@ library ("pl_nand4_4__ff_n40C_1v95") {
                         "0.0461253000, 0.0490779900, 0.0607772100, 0.1069463850, 0.2901054000",  \
                         "0.0453683100, 0.0483054000, 0.0600048150, 0.1063340850, 0.2897427000",  \
                         "0.0452345400, 0.0481211250, 0.0596711700, 0.1057910100, 0.2892903000",  \
-                        "0.0465519600, 0.0493662000, 0.0606724950, 0.1062190350, 0.2890894500");
+                        "0.0465519600, 0.0493662000, 0.0606724950, 0.1062190350, 0.2890914000");
                 }
                 fall_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
@@ -253,36 +253,36 @@ library ("pl_nand4_4__ff_n40C_1v95") {
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
                     values ("0.0733108800, 0.0816771200, 0.1134727000, 0.2334728000, 0.7023671000",  \
                         "0.0865823400, 0.0950455900, 0.1272128000, 0.2478464000, 0.7171336000",  \
-                        "0.1419339000, 0.1501441000, 0.1820080000, 0.3031096000, 0.7733357000",  \
-                        "0.2992436000, 0.3121775000, 0.3561990000, 0.4832545000, 0.9536149000",  \
-                        "0.6160368000, 0.6397214000, 0.7212920000, 0.9482031000, 1.4725790000");
+                        "0.1419339000, 0.1501441000, 0.1820080000, 0.3031097000, 0.7733357000",  \
+                        "0.2992436000, 0.3121775000, 0.3561989000, 0.4832545000, 0.9536149000",  \
+                        "0.6160367000, 0.6397213000, 0.7212922000, 0.9482031000, 1.4725790000");
                 }
                 cell_fall ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0504920300, 0.0566195700, 0.0798030800, 0.1683160000, 0.5185040000",  \
+                    values ("0.0504920300, 0.0566195700, 0.0798030700, 0.1683160000, 0.5185040000",  \
                         "0.0566561900, 0.0629561800, 0.0865977200, 0.1756189000, 0.5260426000",  \
-                        "0.0705760600, 0.0778549100, 0.1040805000, 0.1952782000, 0.5464380000",  \
-                        "0.0775866800, 0.0896648400, 0.1295505000, 0.2430434000, 0.6045817000",  \
-                        "0.0042769710, 0.0269173200, 0.1008274000, 0.2947662000, 0.7483209000");
+                        "0.0705760600, 0.0778549200, 0.1040805000, 0.1952782000, 0.5464380000",  \
+                        "0.0775866800, 0.0896648400, 0.1295505000, 0.2430434000, 0.6045818000",  \
+                        "0.0042769730, 0.0269173200, 0.1008274000, 0.2947662000, 0.7483209000");
                 }
                 rise_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0682500000, 0.0783103200, 0.1181537000, 0.2770709000, 0.9152994000",  \
-                        "0.0680202000, 0.0781368300, 0.1180826000, 0.2770627000, 0.9153147000",  \
-                        "0.0700038800, 0.0791147000, 0.1172418000, 0.2769933000, 0.9153078000",  \
-                        "0.1219830000, 0.1312414000, 0.1623758000, 0.2884673000, 0.9153192000",  \
-                        "0.2322309000, 0.2493067000, 0.3050034000, 0.4523544000, 0.9486158000");
+                    values ("0.0682500000, 0.0783103200, 0.1181537000, 0.2770709000, 0.9152986000",  \
+                        "0.0680202000, 0.0781368300, 0.1180826000, 0.2770627000, 0.9153193000",  \
+                        "0.0700043100, 0.0791137200, 0.1172407000, 0.2769985000, 0.9152984000",  \
+                        "0.1219817000, 0.1312406000, 0.1623801000, 0.2884778000, 0.9153160000",  \
+                        "0.2322270000, 0.2493065000, 0.3050020000, 0.4523553000, 0.9486029000");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0352251600, 0.0426409500, 0.0721060900, 0.1897140000, 0.6606036000",  \
-                        "0.0352664500, 0.0426679700, 0.0721181600, 0.1897156000, 0.6606043000",  \
-                        "0.0427027200, 0.0497018800, 0.0770580300, 0.1906448000, 0.6606043000",  \
-                        "0.0768085500, 0.0844044300, 0.1125371000, 0.2174977000, 0.6642090000",  \
-                        "0.1612074000, 0.1727525000, 0.2129816000, 0.3337634000, 0.7422816000");
+                    values ("0.0352251600, 0.0426409600, 0.0721061300, 0.1897140000, 0.6606036000",  \
+                        "0.0352664500, 0.0426679600, 0.0721181600, 0.1897156000, 0.6606042000",  \
+                        "0.0427027200, 0.0497018800, 0.0770582100, 0.1906449000, 0.6606043000",  \
+                        "0.0768085400, 0.0844045800, 0.1125367000, 0.2174977000, 0.6642098000",  \
+                        "0.1612074000, 0.1727525000, 0.2129803000, 0.3337634000, 0.7422818000");
                 }
             }
             internal_power () {
@@ -318,35 +318,35 @@ library ("pl_nand4_4__ff_n40C_1v95") {
                     values ("0.0601304200, 0.0682249600, 0.0991224500, 0.2175870000, 0.6852992000",  \
                         "0.0735280500, 0.0817073400, 0.1130693000, 0.2324261000, 0.7006979000",  \
                         "0.1291533000, 0.1369239000, 0.1677609000, 0.2875553000, 0.7570022000",  \
-                        "0.2714401000, 0.2863495000, 0.3354691000, 0.4674475000, 0.9370043000",  \
-                        "0.5583886000, 0.5860832000, 0.6783770000, 0.9215485000, 1.4555530000");
+                        "0.2714401000, 0.2863494000, 0.3354692000, 0.4674475000, 0.9370043000",  \
+                        "0.5583884000, 0.5860833000, 0.6783770000, 0.9215485000, 1.4555530000");
                 }
                 cell_fall ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
                     values ("0.0428517300, 0.0488142300, 0.0716778400, 0.1600496000, 0.5102505000",  \
                         "0.0500014500, 0.0560986000, 0.0793656900, 0.1682277000, 0.5186617000",  \
-                        "0.0691045400, 0.0770406500, 0.1043410000, 0.1956667000, 0.5469442000",  \
+                        "0.0691045400, 0.0770406500, 0.1043410000, 0.1956667000, 0.5469441000",  \
                         "0.0816341600, 0.0961873500, 0.1436634000, 0.2710985000, 0.6352627000",  \
                         "0.0210958700, 0.0479288600, 0.1349393000, 0.3609245000, 0.8634130000");
                 }
                 rise_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0543744700, 0.0643976500, 0.1043334000, 0.2638115000, 0.9022340000",  \
-                        "0.0542186800, 0.0642887900, 0.1042939000, 0.2638088000, 0.9022405000",  \
-                        "0.0603627700, 0.0686059300, 0.1046929000, 0.2637722000, 0.9022344000",  \
-                        "0.1150936000, 0.1248725000, 0.1573106000, 0.2786307000, 0.9022383000",  \
-                        "0.2219080000, 0.2403118000, 0.2988254000, 0.4485334000, 0.9384519000");
+                    values ("0.0543744700, 0.0643976500, 0.1043334000, 0.2638131000, 0.9022340000",  \
+                        "0.0542186800, 0.0642887800, 0.1042939000, 0.2638089000, 0.9022405000",  \
+                        "0.0603629500, 0.0686059400, 0.1046929000, 0.2637723000, 0.9022344000",  \
+                        "0.1150936000, 0.1248720000, 0.1573071000, 0.2786294000, 0.9022380000",  \
+                        "0.2219117000, 0.2403124000, 0.2988248000, 0.4485324000, 0.9384560000");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
                     values ("0.0338904600, 0.0414232900, 0.0712991700, 0.1895636000, 0.6606012000",  \
                         "0.0338085800, 0.0413077900, 0.0712309200, 0.1895612000, 0.6606036000",  \
-                        "0.0459755700, 0.0527755300, 0.0786244800, 0.1903817000, 0.6606001000",  \
-                        "0.0876424400, 0.0965440500, 0.1276788000, 0.2305458000, 0.6637242000",  \
-                        "0.1762359000, 0.1908225000, 0.2396862000, 0.3767320000, 0.7764839000");
+                        "0.0459755700, 0.0527755300, 0.0786244800, 0.1903816000, 0.6606001000",  \
+                        "0.0876424400, 0.0965440600, 0.1276788000, 0.2305458000, 0.6637242000",  \
+                        "0.1762359000, 0.1908225000, 0.2396862000, 0.3767320000, 0.7764840000");
                 }
             }
             internal_power () {
@@ -380,10 +380,10 @@ library ("pl_nand4_4__ff_n40C_1v95") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
                     values ("0.0463792300, 0.0546395700, 0.0855920200, 0.2037528000, 0.6713504000",  \
-                        "0.0597640500, 0.0679632300, 0.0993249800, 0.2186062000, 0.6869246000",  \
-                        "0.1141332000, 0.1232736000, 0.1539581000, 0.2735266000, 0.7431872000",  \
-                        "0.2388606000, 0.2571335000, 0.3138052000, 0.4532102000, 0.9229411000",  \
-                        "0.4936267000, 0.5277279000, 0.6349962000, 0.8968817000, 1.4411010000");
+                        "0.0597640500, 0.0679632300, 0.0993249800, 0.2186057000, 0.6869246000",  \
+                        "0.1141332000, 0.1232736000, 0.1539581000, 0.2735266000, 0.7431875000",  \
+                        "0.2388606000, 0.2571335000, 0.3138053000, 0.4532102000, 0.9229422000",  \
+                        "0.4936267000, 0.5277279000, 0.6349988000, 0.8968817000, 1.4411020000");
                 }
                 cell_fall ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
@@ -397,11 +397,11 @@ library ("pl_nand4_4__ff_n40C_1v95") {
                 rise_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0425813900, 0.0526259200, 0.0926709900, 0.2524222000, 0.8910349000",  \
-                        "0.0424613200, 0.0525564800, 0.0926573100, 0.2524205000, 0.8910374000",  \
-                        "0.0542655200, 0.0612969900, 0.0947590200, 0.2524059000, 0.8910366000",  \
-                        "0.1095311000, 0.1197778000, 0.1531945000, 0.2704788000, 0.8910358000",  \
-                        "0.2127320000, 0.2324989000, 0.2936192000, 0.4451615000, 0.9297470000");
+                    values ("0.0425810900, 0.0526259200, 0.0926709900, 0.2524222000, 0.8910349000",  \
+                        "0.0424613200, 0.0525564900, 0.0926573100, 0.2524206000, 0.8910374000",  \
+                        "0.0542655200, 0.0612966700, 0.0947590300, 0.2524059000, 0.8910322000",  \
+                        "0.1095311000, 0.1197778000, 0.1531945000, 0.2704788000, 0.8910334000",  \
+                        "0.2127320000, 0.2324989000, 0.2936221000, 0.4451615000, 0.9297477000");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");

@@ -187,38 +187,38 @@ library ("pl_nand4_4__ss_100C_1v60") {
                 cell_rise ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.1715676000, 0.1888176000, 0.2540155000, 0.4948549000, 1.4151590000",  \
-                        "0.1847170000, 0.2020498000, 0.2674455000, 0.5085257000, 1.4290210000",  \
-                        "0.2419370000, 0.2593712000, 0.3251392000, 0.5669795000, 1.4882750000",  \
-                        "0.4349595000, 0.4513350000, 0.5158210000, 0.7579857000, 1.6809910000",  \
-                        "0.9211969000, 0.9484476000, 1.0427080000, 1.3101030000, 2.2330720000");
+                    values ("0.1715676000, 0.1888176000, 0.2540158000, 0.4948554000, 1.4151590000",  \
+                        "0.1847171000, 0.2020498000, 0.2674455000, 0.5085262000, 1.4290210000",  \
+                        "0.2419370000, 0.2593708000, 0.3251393000, 0.5669796000, 1.4882750000",  \
+                        "0.4349596000, 0.4513347000, 0.5158211000, 0.7579856000, 1.6809910000",  \
+                        "0.9211969000, 0.9484490000, 1.0427080000, 1.3101030000, 2.2330720000");
                 }
                 cell_fall ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.1441120000, 0.1584758000, 0.2140075000, 0.4305466000, 1.2917280000",  \
-                        "0.1541558000, 0.1687954000, 0.2249303000, 0.4420562000, 1.3034980000",  \
-                        "0.1816036000, 0.1965676000, 0.2536852000, 0.4722829000, 1.3346000000",  \
-                        "0.2372207000, 0.2538294000, 0.3158554000, 0.5399603000, 1.4041740000",  \
+                    values ("0.1441120000, 0.1584758000, 0.2140075000, 0.4305464000, 1.2917280000",  \
+                        "0.1541558000, 0.1687953000, 0.2249304000, 0.4420565000, 1.3034980000",  \
+                        "0.1816036000, 0.1965674000, 0.2536851000, 0.4722827000, 1.3346000000",  \
+                        "0.2372207000, 0.2538294000, 0.3158554000, 0.5399599000, 1.4041740000",  \
                         "0.3073987000, 0.3296916000, 0.4084960000, 0.6703707000, 1.5631890000");
                 }
                 rise_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.1693373000, 0.1886724000, 0.2649114000, 0.5672027000, 1.7805120000",  \
-                        "0.1691354000, 0.1885014000, 0.2648082000, 0.5671820000, 1.7805120000",  \
-                        "0.1673418000, 0.1871626000, 0.2642957000, 0.5671411000, 1.7805120000",  \
-                        "0.1736857000, 0.1910883000, 0.2627364000, 0.5666371000, 1.7805080000",  \
-                        "0.3115161000, 0.3306411000, 0.3944695000, 0.6182957000, 1.7804910000");
+                    values ("0.1693373000, 0.1886724000, 0.2649106000, 0.5671994000, 1.7805110000",  \
+                        "0.1691362000, 0.1885014000, 0.2648082000, 0.5671791000, 1.7805070000",  \
+                        "0.1673418000, 0.1871624000, 0.2642955000, 0.5671413000, 1.7805090000",  \
+                        "0.1736825000, 0.1910870000, 0.2627377000, 0.5666367000, 1.7805090000",  \
+                        "0.3115160000, 0.3306456000, 0.3944757000, 0.6182966000, 1.7804910000");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0949790500, 0.1127508000, 0.1840040000, 0.4700754000, 1.6140380000",  \
-                        "0.0951159800, 0.1128470000, 0.1840316000, 0.4700719000, 1.6140200000",  \
-                        "0.0956206600, 0.1132464000, 0.1841894000, 0.4700831000, 1.6140200000",  \
-                        "0.1094266000, 0.1270871000, 0.1965551000, 0.4736673000, 1.6140280000",  \
-                        "0.1576823000, 0.1763333000, 0.2493061000, 0.5298905000, 1.6280240000");
+                    values ("0.0949793600, 0.1127505000, 0.1840039000, 0.4700757000, 1.6140360000",  \
+                        "0.0951154300, 0.1128466000, 0.1840300000, 0.4700734000, 1.6140250000",  \
+                        "0.0956218000, 0.1132458000, 0.1841909000, 0.4700793000, 1.6140190000",  \
+                        "0.1094265000, 0.1270859000, 0.1965550000, 0.4736648000, 1.6140290000",  \
+                        "0.1576822000, 0.1763336000, 0.2493058000, 0.5298879000, 1.6280240000");
                 }
             }
             internal_power () {
@@ -251,38 +251,38 @@ library ("pl_nand4_4__ss_100C_1v60") {
                 cell_rise ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.1480684000, 0.1642786000, 0.2262338000, 0.4608338000, 1.3751650000",  \
-                        "0.1619355000, 0.1783057000, 0.2406529000, 0.4757106000, 1.3903370000",  \
-                        "0.2187197000, 0.2352100000, 0.2981088000, 0.5344164000, 1.4502240000",  \
-                        "0.4110414000, 0.4266547000, 0.4879922000, 0.7247121000, 1.6427370000",  \
-                        "0.8609087000, 0.8912467000, 0.9944606000, 1.2758550000, 2.1940200000");
+                    values ("0.1480684000, 0.1642786000, 0.2262335000, 0.4608335000, 1.3751650000",  \
+                        "0.1619355000, 0.1783059000, 0.2406530000, 0.4757109000, 1.3903370000",  \
+                        "0.2187203000, 0.2352100000, 0.2981088000, 0.5344165000, 1.4502240000",  \
+                        "0.4110415000, 0.4266546000, 0.4879921000, 0.7247119000, 1.6427370000",  \
+                        "0.8609092000, 0.8912468000, 0.9944596000, 1.2758550000, 2.1940200000");
                 }
                 cell_fall ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.1321421000, 0.1464997000, 0.2020334000, 0.4186037000, 1.2798030000",  \
-                        "0.1422348000, 0.1568612000, 0.2129914000, 0.4301504000, 1.2916130000",  \
-                        "0.1718950000, 0.1868373000, 0.2439442000, 0.4625813000, 1.3249260000",  \
+                    values ("0.1321421000, 0.1464999000, 0.2020336000, 0.4186040000, 1.2798030000",  \
+                        "0.1422348000, 0.1568612000, 0.2129913000, 0.4301507000, 1.2916130000",  \
+                        "0.1718950000, 0.1868372000, 0.2439442000, 0.4625814000, 1.3249250000",  \
                         "0.2358235000, 0.2534515000, 0.3181427000, 0.5442188000, 1.4085440000",  \
                         "0.3220472000, 0.3501859000, 0.4454787000, 0.7303387000, 1.6302670000");
                 }
                 rise_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.1404349000, 0.1594673000, 0.2351036000, 0.5375793000, 1.7513720000",  \
-                        "0.1403707000, 0.1594143000, 0.2350761000, 0.5375748000, 1.7513960000",  \
-                        "0.1391899000, 0.1585563000, 0.2347790000, 0.5375588000, 1.7513770000",  \
-                        "0.1578451000, 0.1732473000, 0.2394114000, 0.5373287000, 1.7514010000",  \
-                        "0.3034306000, 0.3231664000, 0.3884710000, 0.6026199000, 1.7513760000");
+                    values ("0.1404349000, 0.1594673000, 0.2351070000, 0.5375787000, 1.7513730000",  \
+                        "0.1403707000, 0.1594162000, 0.2350792000, 0.5375753000, 1.7513720000",  \
+                        "0.1391902000, 0.1585574000, 0.2347790000, 0.5375511000, 1.7514010000",  \
+                        "0.1578459000, 0.1732441000, 0.2394117000, 0.5373288000, 1.7513680000",  \
+                        "0.3034318000, 0.3231645000, 0.3884772000, 0.6026295000, 1.7513990000");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0946680700, 0.1124925000, 0.1838793000, 0.4700635000, 1.6140370000",  \
-                        "0.0947612600, 0.1125536000, 0.1838918000, 0.4700621000, 1.6140380000",  \
-                        "0.0952071900, 0.1129008000, 0.1840421000, 0.4700717000, 1.6140170000",  \
-                        "0.1166862000, 0.1342848000, 0.2027365000, 0.4751743000, 1.6140310000",  \
-                        "0.1973132000, 0.2169515000, 0.2894993000, 0.5554563000, 1.6296930000");
+                    values ("0.0946676300, 0.1124914000, 0.1838798000, 0.4700666000, 1.6140370000",  \
+                        "0.0947613300, 0.1125536000, 0.1838928000, 0.4700651000, 1.6140270000",  \
+                        "0.0952071000, 0.1129022000, 0.1840421000, 0.4700728000, 1.6140160000",  \
+                        "0.1166861000, 0.1342858000, 0.2027364000, 0.4751743000, 1.6140310000",  \
+                        "0.1973133000, 0.2169526000, 0.2894990000, 0.5554567000, 1.6296930000");
                 }
             }
             internal_power () {
@@ -300,7 +300,7 @@ library ("pl_nand4_4__ss_100C_1v60") {
                 fall_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0055469280, 0.0036521440, -0.0039835680, -0.0346708960, -0.1575428960",  \
+                    values ("0.0055469280, 0.0036521440, -0.0039835680, -0.0346708800, -0.1575428960",  \
                         "0.0052780320, 0.0034218560, -0.0041257760, -0.0347243680, -0.1575568320",  \
                         "0.0047054080, 0.0028876320, -0.0045278720, -0.0349116320, -0.1576141920",  \
                         "0.0040975040, 0.0022585280, -0.0051598080, -0.0353496960, -0.1577821920",  \
@@ -316,37 +316,37 @@ library ("pl_nand4_4__ss_100C_1v60") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
                     values ("0.1219961000, 0.1373488000, 0.1968008000, 0.4272801000, 1.3381360000",  \
-                        "0.1365595000, 0.1521846000, 0.2123198000, 0.4435794000, 1.3548740000",  \
-                        "0.1933958000, 0.2091016000, 0.2698591000, 0.5027806000, 1.4155930000",  \
-                        "0.3810461000, 0.3987786000, 0.4595270000, 0.6927327000, 1.6080730000",  \
-                        "0.7907556000, 0.8259585000, 0.9421438000, 1.2431120000, 2.1588150000");
+                        "0.1365596000, 0.1521845000, 0.2123198000, 0.4435794000, 1.3548740000",  \
+                        "0.1933959000, 0.2091017000, 0.2698590000, 0.5027806000, 1.4155930000",  \
+                        "0.3810457000, 0.3987786000, 0.4595269000, 0.6927327000, 1.6080740000",  \
+                        "0.7907559000, 0.8259599000, 0.9421445000, 1.2431120000, 2.1588150000");
                 }
                 cell_fall ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
                     values ("0.1110615000, 0.1253143000, 0.1807066000, 0.3972838000, 1.2585050000",  \
                         "0.1210727000, 0.1355727000, 0.1915351000, 0.4086980000, 1.2701840000",  \
-                        "0.1538326000, 0.1685498000, 0.2253663000, 0.4439745000, 1.3063370000",  \
+                        "0.1538326000, 0.1685498000, 0.2253663000, 0.4439746000, 1.3063370000",  \
                         "0.2320912000, 0.2516774000, 0.3205290000, 0.5481761000, 1.4127720000",  \
-                        "0.3326263000, 0.3684701000, 0.4867835000, 0.8084550000, 1.7151100000");
+                        "0.3326263000, 0.3684701000, 0.4867835000, 0.8084547000, 1.7151100000");
                 }
                 rise_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.1145668000, 0.1335053000, 0.2092047000, 0.5123239000, 1.7259250000",  \
-                        "0.1145293000, 0.1334782000, 0.2091880000, 0.5123217000, 1.7259220000",  \
-                        "0.1137982000, 0.1329934000, 0.2090402000, 0.5123137000, 1.7259200000",  \
-                        "0.1478675000, 0.1610210000, 0.2211679000, 0.5122124000, 1.7259150000",  \
-                        "0.2984777000, 0.3188098000, 0.3851724000, 0.5908226000, 1.7259180000");
+                    values ("0.1145668000, 0.1335053000, 0.2092050000, 0.5123236000, 1.7259250000",  \
+                        "0.1145294000, 0.1334780000, 0.2091873000, 0.5123217000, 1.7259240000",  \
+                        "0.1137981000, 0.1329942000, 0.2090401000, 0.5123150000, 1.7259220000",  \
+                        "0.1478718000, 0.1610259000, 0.2211678000, 0.5122143000, 1.7259230000",  \
+                        "0.2984907000, 0.3188188000, 0.3851630000, 0.5908265000, 1.7259230000");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0933162400, 0.1113619000, 0.1833205000, 0.4700277000, 1.6140360000",  \
-                        "0.0932660500, 0.1113180000, 0.1832925000, 0.4700224000, 1.6140210000",  \
-                        "0.0940477800, 0.1114703000, 0.1831144000, 0.4700163000, 1.6140320000",  \
-                        "0.1294051000, 0.1463489000, 0.2109541000, 0.4757496000, 1.6140310000",  \
-                        "0.2417081000, 0.2637129000, 0.3403581000, 0.5922428000, 1.6285640000");
+                    values ("0.0933162400, 0.1113613000, 0.1833205000, 0.4700277000, 1.6140360000",  \
+                        "0.0932660500, 0.1113180000, 0.1832924000, 0.4700224000, 1.6140210000",  \
+                        "0.0940477800, 0.1114703000, 0.1831144000, 0.4700163000, 1.6140240000",  \
+                        "0.1294050000, 0.1463490000, 0.2109541000, 0.4757490000, 1.6140310000",  \
+                        "0.2417082000, 0.2637128000, 0.3403581000, 0.5922430000, 1.6285640000");
                 }
             }
             internal_power () {
@@ -379,11 +379,11 @@ library ("pl_nand4_4__ss_100C_1v60") {
                 cell_rise ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0941607600, 0.1093567000, 0.1679703000, 0.3969432000, 1.3068320000",  \
-                        "0.1082228000, 0.1238028000, 0.1835016000, 0.4137096000, 1.3242550000",  \
-                        "0.1650684000, 0.1805278000, 0.2406685000, 0.4728101000, 1.3851240000",  \
-                        "0.3415223000, 0.3630753000, 0.4303222000, 0.6624296000, 1.5774440000",  \
-                        "0.7046594000, 0.7484997000, 0.8848040000, 1.2107740000, 2.1277470000");
+                    values ("0.0941607600, 0.1093567000, 0.1679711000, 0.3969446000, 1.3068320000",  \
+                        "0.1082228000, 0.1238028000, 0.1835016000, 0.4137099000, 1.3242500000",  \
+                        "0.1650685000, 0.1805278000, 0.2406686000, 0.4728108000, 1.3851190000",  \
+                        "0.3415224000, 0.3630763000, 0.4303222000, 0.6624281000, 1.5774360000",  \
+                        "0.7046576000, 0.7485000000, 0.8848026000, 1.2107800000, 2.1277500000");
                 }
                 cell_fall ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
@@ -397,11 +397,11 @@ library ("pl_nand4_4__ss_100C_1v60") {
                 rise_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0919670800, 0.1108585000, 0.1866049000, 0.4898847000, 1.7031520000",  \
-                        "0.0919495800, 0.1108452000, 0.1865907000, 0.4898847000, 1.7031770000",  \
-                        "0.0914329900, 0.1105136000, 0.1865444000, 0.4898814000, 1.7031750000",  \
-                        "0.1442242000, 0.1551025000, 0.2074848000, 0.4898516000, 1.7031750000",  \
-                        "0.2972128000, 0.3174944000, 0.3834827000, 0.5810361000, 1.7031830000");
+                    values ("0.0919670100, 0.1108585000, 0.1866044000, 0.4898840000, 1.7031520000",  \
+                        "0.0919483900, 0.1108452000, 0.1865903000, 0.4898845000, 1.7031830000",  \
+                        "0.0914325500, 0.1105136000, 0.1865445000, 0.4898817000, 1.7031720000",  \
+                        "0.1442226000, 0.1551032000, 0.2074850000, 0.4898429000, 1.7031630000",  \
+                        "0.2972115000, 0.3174938000, 0.3834992000, 0.5810444000, 1.7031740000");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");

@@ -187,38 +187,38 @@ library ("pl_nand4_4__tt_025C_1v80") {
                 cell_rise ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.1167871000, 0.1285911000, 0.1731470000, 0.3377876000, 0.9690251000",  \
-                        "0.1301290000, 0.1420219000, 0.1868185000, 0.3517711000, 0.9831832000",  \
-                        "0.1864943000, 0.1983891000, 0.2433524000, 0.4089359000, 1.0409690000",  \
-                        "0.3731204000, 0.3860186000, 0.4304962000, 0.5948303000, 1.2275470000",  \
-                        "0.7796506000, 0.8032845000, 0.8857031000, 1.1210610000, 1.7633580000");
+                    values ("0.1167871000, 0.1285911000, 0.1731470000, 0.3377876000, 0.9690250000",  \
+                        "0.1301290000, 0.1420224000, 0.1868184000, 0.3517711000, 0.9831832000",  \
+                        "0.1864947000, 0.1983890000, 0.2433524000, 0.4089359000, 1.0409690000",  \
+                        "0.3731210000, 0.3860186000, 0.4304963000, 0.5948303000, 1.2275470000",  \
+                        "0.7796506000, 0.8032844000, 0.8857027000, 1.1210610000, 1.7633580000");
                 }
                 cell_fall ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0861213300, 0.0952008700, 0.1297510000, 0.2625572000, 0.7892202000",  \
-                        "0.0938509500, 0.1031701000, 0.1382704000, 0.2716296000, 0.7985421000",  \
-                        "0.1126621000, 0.1224859000, 0.1584768000, 0.2930769000, 0.8207817000",  \
-                        "0.1386278000, 0.1502705000, 0.1922691000, 0.3379401000, 0.8690193000",  \
+                    values ("0.0861213500, 0.0952008600, 0.1297509000, 0.2625573000, 0.7892202000",  \
+                        "0.0938510200, 0.1031701000, 0.1382704000, 0.2716298000, 0.7985416000",  \
+                        "0.1126622000, 0.1224859000, 0.1584768000, 0.2930769000, 0.8207815000",  \
+                        "0.1386278000, 0.1502705000, 0.1922691000, 0.3379401000, 0.8690192000",  \
                         "0.1261392000, 0.1460774000, 0.2126658000, 0.4021576000, 0.9830219000");
                 }
                 rise_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.1152652000, 0.1287039000, 0.1815880000, 0.3910956000, 1.2332140000",  \
-                        "0.1150324000, 0.1285204000, 0.1814948000, 0.3910804000, 1.2332140000",  \
-                        "0.1116769000, 0.1260257000, 0.1805789000, 0.3910158000, 1.2332150000",  \
-                        "0.1444351000, 0.1541817000, 0.1963312000, 0.3903956000, 1.2332130000",  \
-                        "0.2744077000, 0.2915571000, 0.3486362000, 0.5068690000, 1.2365020000");
+                    values ("0.1152652000, 0.1287039000, 0.1815880000, 0.3910984000, 1.2332150000",  \
+                        "0.1150324000, 0.1285195000, 0.1814939000, 0.3910805000, 1.2332160000",  \
+                        "0.1116780000, 0.1260259000, 0.1805789000, 0.3910157000, 1.2332140000",  \
+                        "0.1444350000, 0.1541815000, 0.1963330000, 0.3903946000, 1.2332140000",  \
+                        "0.2744089000, 0.2915576000, 0.3486341000, 0.5068823000, 1.2364890000");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0565608200, 0.0674988400, 0.1112682000, 0.2872867000, 0.9927377000",  \
-                        "0.0566853300, 0.0675914300, 0.1112963000, 0.2872836000, 0.9927373000",  \
-                        "0.0592486600, 0.0697605900, 0.1123848000, 0.2873596000, 0.9927364000",  \
-                        "0.0757597900, 0.0865786700, 0.1297029000, 0.2987648000, 0.9928412000",  \
-                        "0.1424590000, 0.1544827000, 0.1993531000, 0.3653296000, 1.0305450000");
+                    values ("0.0565606800, 0.0674987100, 0.1112684000, 0.2872874000, 0.9927377000",  \
+                        "0.0566848600, 0.0675913400, 0.1112963000, 0.2872868000, 0.9927373000",  \
+                        "0.0592489600, 0.0697606000, 0.1123849000, 0.2873601000, 0.9927389000",  \
+                        "0.0757585900, 0.0865786700, 0.1297030000, 0.2987647000, 0.9928387000",  \
+                        "0.1424590000, 0.1544828000, 0.1993528000, 0.3653294000, 1.0305450000");
                 }
             }
             internal_power () {
@@ -238,7 +238,7 @@ library ("pl_nand4_4__tt_025C_1v80") {
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
                     values ("0.0056185380, 0.0032387580, -0.0063934560, -0.0452076120, -0.2007028440",  \
                         "0.0051181740, 0.0028049580, -0.0066665880, -0.0453114540, -0.2007297180",  \
-                        "0.0042420420, 0.0019569960, -0.0073597500, -0.0456629220, -0.2008422000",  \
+                        "0.0042420420, 0.0019569960, -0.0073597680, -0.0456629220, -0.2008422000",  \
                         "0.0035422740, 0.0012016980, -0.0082175580, -0.0463861800, -0.2011587300",  \
                         "0.0032934960, 0.0009036180, -0.0086720580, -0.0471170340, -0.2017634940");
                 }
@@ -251,17 +251,17 @@ library ("pl_nand4_4__tt_025C_1v80") {
                 cell_rise ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.1000691000, 0.1112493000, 0.1538303000, 0.3146474000, 0.9423337000",  \
-                        "0.1136208000, 0.1249510000, 0.1679623000, 0.3293562000, 0.9573597000",  \
-                        "0.1696806000, 0.1809391000, 0.2240719000, 0.3863924000, 1.0154010000",  \
-                        "0.3483157000, 0.3624512000, 0.4104118000, 0.5716700000, 1.2016190000",  \
-                        "0.7222120000, 0.7488273000, 0.8398856000, 1.0904090000, 1.7367330000");
+                    values ("0.1000691000, 0.1112493000, 0.1538302000, 0.3146474000, 0.9423337000",  \
+                        "0.1136208000, 0.1249511000, 0.1679623000, 0.3293561000, 0.9573598000",  \
+                        "0.1696806000, 0.1809390000, 0.2240718000, 0.3863924000, 1.0154010000",  \
+                        "0.3483155000, 0.3624510000, 0.4104118000, 0.5716700000, 1.2016190000",  \
+                        "0.7222125000, 0.7488271000, 0.8398855000, 1.0904090000, 1.7367330000");
                 }
                 cell_fall ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0782850300, 0.0873221600, 0.1218021000, 0.2546013000, 0.7812768000",  \
-                        "0.0864275600, 0.0956928000, 0.1307100000, 0.2640635000, 0.7909924000",  \
+                    values ("0.0782850300, 0.0873222000, 0.1218020000, 0.2546014000, 0.7812768000",  \
+                        "0.0864275600, 0.0956928400, 0.1307100000, 0.2640635000, 0.7909919000",  \
                         "0.1080590000, 0.1180761000, 0.1542963000, 0.2889248000, 0.8166564000",  \
                         "0.1423708000, 0.1558626000, 0.2023982000, 0.3533386000, 0.8849649000",  \
                         "0.1380000000, 0.1632883000, 0.2466681000, 0.4704039000, 1.0711520000");
@@ -269,20 +269,20 @@ library ("pl_nand4_4__tt_025C_1v80") {
                 rise_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0944070000, 0.1076716000, 0.1602558000, 0.3701333000, 1.2128350000",  \
-                        "0.0942640400, 0.1075646000, 0.1602078000, 0.3701224000, 1.2128110000",  \
-                        "0.0923332000, 0.1057639000, 0.1595862000, 0.3700921000, 1.2128090000",  \
-                        "0.1366369000, 0.1465534000, 0.1843311000, 0.3711166000, 1.2128260000",  \
-                        "0.2646904000, 0.2826741000, 0.3417928000, 0.5010013000, 1.2176050000");
+                    values ("0.0944070200, 0.1076716000, 0.1602550000, 0.3701335000, 1.2128250000",  \
+                        "0.0942640400, 0.1075647000, 0.1602078000, 0.3701275000, 1.2128310000",  \
+                        "0.0923332000, 0.1057636000, 0.1595863000, 0.3700878000, 1.2128270000",  \
+                        "0.1366403000, 0.1465533000, 0.1843316000, 0.3711309000, 1.2128080000",  \
+                        "0.2646847000, 0.2826880000, 0.3417874000, 0.5010035000, 1.2175990000");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0560251700, 0.0670324900, 0.1110037000, 0.2872545000, 0.9927364000",  \
-                        "0.0560713600, 0.0670666200, 0.1110078000, 0.2872521000, 0.9927305000",  \
-                        "0.0602690400, 0.0705761600, 0.1128048000, 0.2873382000, 0.9927363000",  \
-                        "0.0879583200, 0.0986747300, 0.1403738000, 0.3032884000, 0.9928144000",  \
-                        "0.1771614000, 0.1914669000, 0.2417618000, 0.4059698000, 1.0395360000");
+                    values ("0.0560253600, 0.0670336200, 0.1110036000, 0.2872544000, 0.9927364000",  \
+                        "0.0560713200, 0.0670669000, 0.1110078000, 0.2872513000, 0.9927235000",  \
+                        "0.0602689900, 0.0705771900, 0.1128046000, 0.2873388000, 0.9927364000",  \
+                        "0.0879570900, 0.0986743600, 0.1403721000, 0.3032888000, 0.9928145000",  \
+                        "0.1771634000, 0.1914668000, 0.2417621000, 0.4059698000, 1.0395350000");
                 }
             }
             internal_power () {
@@ -293,7 +293,7 @@ library ("pl_nand4_4__tt_025C_1v80") {
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
                     values ("0.0330283800, 0.0355140000, 0.0453704400, 0.0844855200, 0.2403108000",  \
                         "0.0324126000, 0.0349381800, 0.0449098200, 0.0841797000, 0.2400894000",  \
-                        "0.0316283400, 0.0341497800, 0.0441691200, 0.0836773200, 0.2398482000",  \
+                        "0.0316283400, 0.0341497800, 0.0441691200, 0.0836771400, 0.2398482000",  \
                         "0.0312368400, 0.0337102200, 0.0435970800, 0.0830016000, 0.2394234000",  \
                         "0.0317048400, 0.0341242200, 0.0438314400, 0.0828235800, 0.2389266000");
                 }
@@ -315,11 +315,11 @@ library ("pl_nand4_4__tt_025C_1v80") {
                 cell_rise ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0822892100, 0.0929726200, 0.1340341000, 0.2923328000, 0.9179982000",  \
-                        "0.0961334700, 0.1070180000, 0.1487198000, 0.3079088000, 0.9340562000",  \
-                        "0.1522976000, 0.1630142000, 0.2047061000, 0.3649881000, 0.9924410000",  \
-                        "0.3190197000, 0.3351498000, 0.3883326000, 0.5499153000, 1.1784570000",  \
-                        "0.6578681000, 0.6889929000, 0.7920417000, 1.0606920000, 1.7130610000");
+                    values ("0.0822892100, 0.0929726200, 0.1340341000, 0.2923328000, 0.9179981000",  \
+                        "0.0961334700, 0.1070180000, 0.1487198000, 0.3079088000, 0.9340563000",  \
+                        "0.1522976000, 0.1630141000, 0.2047061000, 0.3649881000, 0.9924410000",  \
+                        "0.3190195000, 0.3351496000, 0.3883323000, 0.5499153000, 1.1784560000",  \
+                        "0.6578681000, 0.6889928000, 0.7920416000, 1.0606920000, 1.7130620000");
                 }
                 cell_fall ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
@@ -333,20 +333,20 @@ library ("pl_nand4_4__tt_025C_1v80") {
                 rise_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0759560400, 0.0891490900, 0.1417907000, 0.3522788000, 1.1950480000",  \
-                        "0.0758698700, 0.0890888600, 0.1417663000, 0.3522771000, 1.1950480000",  \
-                        "0.0764695700, 0.0888480500, 0.1414211000, 0.3522591000, 1.1950470000",  \
-                        "0.1297045000, 0.1401314000, 0.1759106000, 0.3552163000, 1.1950500000",  \
-                        "0.2566046000, 0.2755985000, 0.3367323000, 0.4970812000, 1.2013060000");
+                    values ("0.0759560200, 0.0891490900, 0.1417907000, 0.3522803000, 1.1950460000",  \
+                        "0.0758698700, 0.0890888600, 0.1417662000, 0.3522771000, 1.1950500000",  \
+                        "0.0764695900, 0.0888469900, 0.1414212000, 0.3522590000, 1.1950470000",  \
+                        "0.1297031000, 0.1401271000, 0.1759133000, 0.3552163000, 1.1950440000",  \
+                        "0.2566046000, 0.2755939000, 0.3367312000, 0.4970829000, 1.2013150000");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
                     values ("0.0544480900, 0.0656471300, 0.1101919000, 0.2871488000, 0.9927392000",  \
                         "0.0543037300, 0.0655373900, 0.1101398000, 0.2871414000, 0.9927368000",  \
-                        "0.0612898900, 0.0710292500, 0.1125819000, 0.2871330000, 0.9927357000",  \
-                        "0.1030094000, 0.1144229000, 0.1559993000, 0.3085232000, 0.9927533000",  \
-                        "0.2065304000, 0.2237879000, 0.2820439000, 0.4552875000, 1.0514220000");
+                        "0.0612898800, 0.0710292500, 0.1125819000, 0.2871330000, 0.9927357000",  \
+                        "0.1030094000, 0.1144230000, 0.1559993000, 0.3085232000, 0.9927533000",  \
+                        "0.2065304000, 0.2237879000, 0.2820440000, 0.4552875000, 1.0514220000");
                 }
             }
             internal_power () {
@@ -379,11 +379,11 @@ library ("pl_nand4_4__tt_025C_1v80") {
                 cell_rise ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0634685100, 0.0742230900, 0.1150236000, 0.2725749000, 0.8978213000",  \
-                        "0.0770160300, 0.0879249400, 0.1295176000, 0.2883047000, 0.9142180000",  \
-                        "0.1336104000, 0.1440740000, 0.1853058000, 0.3451986000, 0.9726399000",  \
-                        "0.2828396000, 0.3025948000, 0.3640573000, 0.5298416000, 1.1584440000",  \
-                        "0.5825136000, 0.6212195000, 0.7418707000, 1.0323390000, 1.6926130000");
+                    values ("0.0634685100, 0.0742230700, 0.1150236000, 0.2725749000, 0.8978213000",  \
+                        "0.0770160300, 0.0879249200, 0.1295179000, 0.2883043000, 0.9142180000",  \
+                        "0.1336103000, 0.1440739000, 0.1853058000, 0.3451984000, 0.9726397000",  \
+                        "0.2828395000, 0.3025967000, 0.3640573000, 0.5298416000, 1.1584520000",  \
+                        "0.5825158000, 0.6212166000, 0.7418715000, 1.0323390000, 1.6926130000");
                 }
                 cell_fall ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
@@ -397,11 +397,11 @@ library ("pl_nand4_4__tt_025C_1v80") {
                 rise_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0600936500, 0.0732650400, 0.1259722000, 0.3367148000, 1.1795440000",  \
-                        "0.0600356400, 0.0732340800, 0.1259633000, 0.3367196000, 1.1795540000",  \
-                        "0.0648886500, 0.0759514600, 0.1257763000, 0.3367128000, 1.1795550000",  \
-                        "0.1246227000, 0.1353658000, 0.1705431000, 0.3417256000, 1.1795630000",  \
-                        "0.2504812000, 0.2702775000, 0.3327776000, 0.4940949000, 1.1871780000");
+                    values ("0.0600936500, 0.0732641600, 0.1259722000, 0.3367149000, 1.1795440000",  \
+                        "0.0600355700, 0.0732340700, 0.1259635000, 0.3367176000, 1.1795540000",  \
+                        "0.0648894600, 0.0759521500, 0.1257758000, 0.3367123000, 1.1795480000",  \
+                        "0.1246229000, 0.1353674000, 0.1705431000, 0.3417256000, 1.1795520000",  \
+                        "0.2504770000, 0.2702889000, 0.3327753000, 0.4940954000, 1.1871780000");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");

@@ -107,7 +107,7 @@ library ("pl_pgen_1__ff_n40C_1v95") {
             internal_power () {
                 fall_power ("power_inputs_1_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
-                    values ("0.0523144050, 0.0514119450, 0.0504837450, 0.0498849000, 0.0495701700");
+                    values ("0.0523146000, 0.0514119450, 0.0504835500, 0.0498847050, 0.0495701700");
                 }
             }
             timing () {
@@ -136,20 +136,20 @@ library ("pl_pgen_1__ff_n40C_1v95") {
                 cell_rise ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0927162200, 0.0984682000, 0.1187911000, 0.1898622000, 0.4741466000",  \
-                        "0.1028538000, 0.1086054000, 0.1289161000, 0.1998913000, 0.4837921000",  \
-                        "0.1386351000, 0.1443221000, 0.1643355000, 0.2346787000, 0.5160515000",  \
-                        "0.1915207000, 0.1977918000, 0.2188982000, 0.2897349000, 0.5730817000",  \
-                        "0.2091825000, 0.2178899000, 0.2444868000, 0.3184025000, 0.6140653000");
+                    values ("0.0927169100, 0.0984688900, 0.1187921000, 0.1898636000, 0.4741496000",  \
+                        "0.1028544000, 0.1086062000, 0.1289168000, 0.1998924000, 0.4837948000",  \
+                        "0.1386351000, 0.1443224000, 0.1643360000, 0.2346795000, 0.5160535000",  \
+                        "0.1915193000, 0.1977909000, 0.2188986000, 0.2897353000, 0.5730821000",  \
+                        "0.2091823000, 0.2178892000, 0.2444858000, 0.3184023000, 0.6140683000");
                 }
                 rise_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0311489000, 0.0368454800, 0.0593758700, 0.1507949000, 0.5164710200",  \
-                        "0.0311477200, 0.0368428500, 0.0593772200, 0.1508124000, 0.5165531200",  \
-                        "0.0318927400, 0.0374280000, 0.0595836700, 0.1508365000, 0.5158478200",  \
-                        "0.0384240400, 0.0434938900, 0.0641003300, 0.1529842000, 0.5085196800",  \
-                        "0.0565332000, 0.0618096100, 0.0798978900, 0.1584337000, 0.4725769400");
+                    values ("0.0311518300, 0.0368500300, 0.0593779000, 0.1508026000, 0.5165014000",  \
+                        "0.0311517000, 0.0368472200, 0.0593827700, 0.1508169000, 0.5165534200",  \
+                        "0.0318965000, 0.0374291400, 0.0595890500, 0.1508414000, 0.5158508000",  \
+                        "0.0384317300, 0.0434975300, 0.0641057300, 0.1529884000, 0.5085190800",  \
+                        "0.0565419400, 0.0618214000, 0.0799034100, 0.1584418000, 0.4725953600");
                 }
             }
             timing () {
@@ -159,20 +159,20 @@ library ("pl_pgen_1__ff_n40C_1v95") {
                 cell_fall ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.6372811000, 0.6418115000, 0.6557819000, 0.6867896000, 0.8108204000",  \
-                        "0.6476299000, 0.6521621000, 0.6661361000, 0.6971553000, 0.8212321000",  \
-                        "0.6828180000, 0.6873585000, 0.7013508000, 0.7324009000, 0.8566013000",  \
-                        "0.7557875000, 0.7603585000, 0.7744429000, 0.8061962000, 0.9332094000",  \
-                        "0.7945792000, 0.7989860000, 0.8126733000, 0.8444475000, 0.9715443000");
+                    values ("0.6372818000, 0.6418118000, 0.6557831000, 0.6867887000, 0.8108111000",  \
+                        "0.6476310000, 0.6521617000, 0.6661373000, 0.6971540000, 0.8212208000",  \
+                        "0.6828189000, 0.6873588000, 0.7013509000, 0.7324001000, 0.8565969000",  \
+                        "0.7557876000, 0.7603582000, 0.7744419000, 0.8061950000, 0.9332074000",  \
+                        "0.7945780000, 0.7989841000, 0.8126697000, 0.8444465000, 0.9715537000");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0322684900, 0.0345802100, 0.0417207200, 0.0628821500, 0.1475278700",  \
-                        "0.0322682300, 0.0345808700, 0.0417208200, 0.0628819300, 0.1475263700",  \
-                        "0.0322684900, 0.0345806800, 0.0417209400, 0.0628806600, 0.1475195400",  \
-                        "0.0322677800, 0.0345797000, 0.0417203000, 0.0628321200, 0.1472794000",  \
-                        "0.0302318300, 0.0324843200, 0.0397165500, 0.0615235900, 0.1487517500");
+                    values ("0.0322707400, 0.0345818100, 0.0417261100, 0.0628891700, 0.1475414100",  \
+                        "0.0322712100, 0.0345839300, 0.0417264500, 0.0628870300, 0.1475293500",  \
+                        "0.0322713000, 0.0345841200, 0.0417269900, 0.0628859900, 0.1475219900",  \
+                        "0.0322705700, 0.0345829800, 0.0417249700, 0.0628384300, 0.1472922700",  \
+                        "0.0302340500, 0.0324856600, 0.0397197400, 0.0615289800, 0.1487659400");
                 }
             }
             internal_power () {
@@ -180,20 +180,20 @@ library ("pl_pgen_1__ff_n40C_1v95") {
                 rise_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0892302450, 0.0931009950, 0.1077716250, 0.1596094500, 0.3669607500",  \
-                        "0.0887218800, 0.0925928250, 0.1072552650, 0.1590205500, 0.3660816900",  \
-                        "0.0872233050, 0.0910260000, 0.1054673100, 0.1568014500, 0.3621380100",  \
-                        "0.0860587650, 0.0897700050, 0.1039474800, 0.1550952000, 0.3596860800",  \
-                        "0.0870544350, 0.0906153300, 0.1043905200, 0.1549548000, 0.3572119200");
+                    values ("0.0892308300, 0.0931011900, 0.1077722100, 0.1596094500, 0.3669584100",  \
+                        "0.0887226600, 0.0925930200, 0.1072562400, 0.1590205500, 0.3660777900",  \
+                        "0.0872244750, 0.0910267800, 0.1054680900, 0.1568014500, 0.3621348900",  \
+                        "0.0860597400, 0.0897709800, 0.1039482600, 0.1550952000, 0.3596829600",  \
+                        "0.0870554100, 0.0906135750, 0.1043918850, 0.1549567500, 0.3572162100");
                 }
                 fall_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0227851650, 0.0192123750, 0.0057302700, -0.0441431250, -0.2436367050",  \
-                        "0.0227861400, 0.0192131550, 0.0057310500, -0.0441427935, -0.2436381675",  \
-                        "0.0227892600, 0.0192160800, 0.0057335850, -0.0441412530, -0.2436406050",  \
-                        "0.0228003750, 0.0192242700, 0.0057417750, -0.0441428130, -0.2436811650",  \
-                        "0.0213445050, 0.0178569300, 0.0045756750, -0.0450487635, -0.2435465175");
+                    values ("0.0227849700, 0.0192125700, 0.0057300750, -0.0441426960, -0.2436337800",  \
+                        "0.0227859450, 0.0192135450, 0.0057306600, -0.0441422475, -0.2436338775",  \
+                        "0.0227888700, 0.0192162750, 0.0057337800, -0.0441407850, -0.2436390450",  \
+                        "0.0228003750, 0.0192244650, 0.0057419700, -0.0441425985, -0.2436808725",  \
+                        "0.0213443100, 0.0178594650, 0.0045752850, -0.0450489975, -0.2435461275");
                 }
             }
         }

@@ -98,8 +98,8 @@ library ("pl_pgen_1__ss_100C_1v60") {
         pin ("CLK") {
             direction : "input";
             clock : "true";
-            capacitance : 0.0064875781;
-            rise_capacitance : 0.0067875455;
+            capacitance : 0.0064875923;
+            rise_capacitance : 0.0067875739;
             fall_capacitance : 0.0061876108;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
@@ -107,7 +107,7 @@ library ("pl_pgen_1__ss_100C_1v60") {
             internal_power () {
                 fall_power ("power_inputs_1_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
-                    values ("0.0352912000, 0.0350337600, 0.0345598400, 0.0341267200, 0.0337928000");
+                    values ("0.0352912000, 0.0350336000, 0.0345598400, 0.0341264000, 0.0337926400");
                 }
             }
             timing () {
@@ -136,20 +136,20 @@ library ("pl_pgen_1__ss_100C_1v60") {
                 cell_rise ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.2033633000, 0.2139812000, 0.2512826000, 0.3775556000, 0.8826476000",  \
-                        "0.2154816000, 0.2261009000, 0.2634018000, 0.3896876000, 0.8948308000",  \
-                        "0.2600205000, 0.2706255000, 0.3078099000, 0.4335369000, 0.9364449000",  \
-                        "0.3857716000, 0.3965646000, 0.4341656000, 0.5592824000, 1.0597496000",  \
-                        "0.5823594000, 0.5951055000, 0.6370120000, 0.7664324000, 1.2841140000");
+                    values ("0.2033643000, 0.2139823000, 0.2512846000, 0.3775571000, 0.8826471000",  \
+                        "0.2154817000, 0.2261019000, 0.2634033000, 0.3896882000, 0.8948278000",  \
+                        "0.2600203000, 0.2706259000, 0.3078109000, 0.4335368000, 0.9364404000",  \
+                        "0.3857698000, 0.3965638000, 0.4341650000, 0.5592815000, 1.0597475000",  \
+                        "0.5823578000, 0.5951029000, 0.6370101000, 0.7664310000, 1.2841146000");
                 }
                 rise_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0659526000, 0.0757158000, 0.1138199000, 0.2671271000, 0.8803559000",  \
-                        "0.0660134700, 0.0757762800, 0.1138777000, 0.2671573000, 0.8802757000",  \
-                        "0.0659905700, 0.0757585800, 0.1138926000, 0.2672237000, 0.8805481000",  \
-                        "0.0699750900, 0.0796199800, 0.1166960000, 0.2678236000, 0.8723340000",  \
-                        "0.0900408900, 0.0987534900, 0.1326125000, 0.2762173000, 0.8506365000");
+                    values ("0.0659626600, 0.0757245400, 0.1138323000, 0.2671450000, 0.8803958000",  \
+                        "0.0660198800, 0.0757854900, 0.1138829000, 0.2671698000, 0.8803174000",  \
+                        "0.0659990400, 0.0757682400, 0.1138990000, 0.2672342000, 0.8805750000",  \
+                        "0.0699842700, 0.0796298500, 0.1167068000, 0.2678350000, 0.8723478000",  \
+                        "0.0900598200, 0.0987723800, 0.1326269000, 0.2762379000, 0.8506819000");
                 }
             }
             timing () {
@@ -159,20 +159,20 @@ library ("pl_pgen_1__ss_100C_1v60") {
                 cell_fall ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("1.4208970000, 1.4287270000, 1.4533700000, 1.5147390000, 1.7602150000",  \
-                        "1.4329730000, 1.4408020000, 1.4654470000, 1.5268120000, 1.7722720000",  \
-                        "1.4760210000, 1.4838540000, 1.5085050000, 1.5698640000, 1.8153000000",  \
-                        "1.6076100000, 1.6154410000, 1.6401120000, 1.7016060000, 1.9475820000",  \
-                        "1.8670530000, 1.8749330000, 1.8997830000, 1.9622300000, 2.2120180000");
+                    values ("1.4208980000, 1.4287270000, 1.4533740000, 1.5147420000, 1.7602140000",  \
+                        "1.4329740000, 1.4408020000, 1.4654470000, 1.5268110000, 1.7722670000",  \
+                        "1.4760210000, 1.4838530000, 1.5085080000, 1.5698670000, 1.8153030000",  \
+                        "1.6076130000, 1.6154440000, 1.6401130000, 1.7016080000, 1.9475880000",  \
+                        "1.8670540000, 1.8749340000, 1.8997810000, 1.9622340000, 2.2120460000");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0597080600, 0.0635318500, 0.0766407700, 0.1190478000, 0.2886759200",  \
-                        "0.0597081400, 0.0635315800, 0.0766410100, 0.1190484000, 0.2886779600",  \
-                        "0.0597088900, 0.0635327600, 0.0766419800, 0.1190483000, 0.2886735800",  \
-                        "0.0597089500, 0.0635318600, 0.0766421200, 0.1190456000, 0.2886595200",  \
-                        "0.0597118000, 0.0635343700, 0.0766444700, 0.1190285000, 0.2885646200");
+                    values ("0.0597107300, 0.0635375600, 0.0766559100, 0.1190657000, 0.2887048600",  \
+                        "0.0597105800, 0.0635424000, 0.0766561300, 0.1190614000, 0.2886824800",  \
+                        "0.0597156300, 0.0635366800, 0.0766561300, 0.1190647000, 0.2886989800",  \
+                        "0.0597104700, 0.0635424900, 0.0766526000, 0.1190635000, 0.2887071000",  \
+                        "0.0597194000, 0.0635400100, 0.0766584200, 0.1190467000, 0.2885998200");
                 }
             }
             internal_power () {
@@ -180,20 +180,20 @@ library ("pl_pgen_1__ss_100C_1v60") {
                 rise_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0653446400, 0.0678982400, 0.0776057600, 0.1127726400, 0.2534401600",  \
-                        "0.0651331200, 0.0676854400, 0.0773886400, 0.1125531200, 0.2532110400",  \
-                        "0.0645676800, 0.0671172800, 0.0767923200, 0.1117982400, 0.2518219200",  \
-                        "0.0634094400, 0.0659036800, 0.0754160000, 0.1101507200, 0.2490896000",  \
-                        "0.0630776000, 0.0655163200, 0.0748689600, 0.1093729600, 0.2473889600");
+                    values ("0.0653441600, 0.0678984000, 0.0776068800, 0.1127734400, 0.2534396800",  \
+                        "0.0651331200, 0.0676856000, 0.0773888000, 0.1125526400, 0.2532080000",  \
+                        "0.0645676800, 0.0671174400, 0.0767936000, 0.1117992000, 0.2518216000",  \
+                        "0.0634096000, 0.0659040000, 0.0754164800, 0.1101513600, 0.2490908800",  \
+                        "0.0630772800, 0.0655163200, 0.0748694400, 0.1093736000, 0.2473902400");
                 }
                 fall_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0133048480, 0.0109892960, 0.0021460960, -0.0309688960, -0.1634288640",  \
-                        "0.0133063200, 0.0109906080, 0.0021469760, -0.0309687040, -0.1634314240",  \
-                        "0.0133141120, 0.0109980640, 0.0021525600, -0.0309653760, -0.1634371200",  \
-                        "0.0133335360, 0.0110158880, 0.0021665280, -0.0309574400, -0.1634533120",  \
-                        "0.0133866400, 0.0110663520, 0.0022089920, -0.0309328320, -0.1635001280");
+                    values ("0.0133048640, 0.0109894400, 0.0021452640, -0.0309693280, -0.1634276960",  \
+                        "0.0133062880, 0.0109906720, 0.0021471040, -0.0309677280, -0.1634270560",  \
+                        "0.0133140480, 0.0109980480, 0.0021515520, -0.0309658400, -0.1634354080",  \
+                        "0.0133335200, 0.0110158880, 0.0021665760, -0.0309572960, -0.1634527840",  \
+                        "0.0133867520, 0.0110665440, 0.0022090400, -0.0309326400, -0.1634993600");
                 }
             }
         }

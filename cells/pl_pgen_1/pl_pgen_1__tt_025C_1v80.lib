@@ -107,7 +107,7 @@ library ("pl_pgen_1__tt_025C_1v80") {
             internal_power () {
                 fall_power ("power_inputs_1_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
-                    values ("0.0448686000, 0.0442913400, 0.0434860200, 0.0428911200, 0.0424488600");
+                    values ("0.0448686000, 0.0442911600, 0.0434858400, 0.0428909400, 0.0424488600");
                 }
             }
             timing () {
@@ -136,20 +136,20 @@ library ("pl_pgen_1__tt_025C_1v80") {
                 cell_rise ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.1324914000, 0.1401383000, 0.1671192000, 0.2603084000, 0.6330652000",  \
-                        "0.1435574000, 0.1512058000, 0.1781835000, 0.2713374000, 0.6439530000",  \
-                        "0.1842777000, 0.1918344000, 0.2184965000, 0.3109361000, 0.6806945000",  \
-                        "0.2712718000, 0.2792935000, 0.3068945000, 0.4000881000, 0.7728625000",  \
-                        "0.3637151000, 0.3739867000, 0.4063412000, 0.5023651000, 0.8864607000");
+                    values ("0.1324923000, 0.1401394000, 0.1671205000, 0.2603107000, 0.6330715000",  \
+                        "0.1435578000, 0.1512065000, 0.1781846000, 0.2713390000, 0.6439566000",  \
+                        "0.1842780000, 0.1918349000, 0.2184974000, 0.3109375000, 0.6806979000",  \
+                        "0.2712702000, 0.2792925000, 0.3068949000, 0.4000877000, 0.7728589000",  \
+                        "0.3637123000, 0.3739846000, 0.4063396000, 0.5023656000, 0.8864696000");
                 }
                 rise_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0441891100, 0.0515105500, 0.0803374500, 0.1970938000, 0.6641192000",  \
-                        "0.0442193500, 0.0515388900, 0.0803647900, 0.1971184000, 0.6641328400",  \
-                        "0.0441352200, 0.0514653400, 0.0803264400, 0.1971415000, 0.6644017400",  \
-                        "0.0501103900, 0.0570636000, 0.0846501300, 0.1994630000, 0.6587144800",  \
-                        "0.0697400100, 0.0761371300, 0.1000967000, 0.2052862000, 0.6260442000");
+                    values ("0.0441939900, 0.0515152700, 0.0803412600, 0.1971026000, 0.6641479600",  \
+                        "0.0442242200, 0.0515456300, 0.0803691400, 0.1971289000, 0.6641679400",  \
+                        "0.0441391700, 0.0514706800, 0.0803293700, 0.1971513000, 0.6644390200",  \
+                        "0.0501185200, 0.0570704700, 0.0846545900, 0.1994679000, 0.6587211400",  \
+                        "0.0697557300, 0.0761476300, 0.1001108000, 0.2052958000, 0.6260358000");
                 }
             }
             timing () {
@@ -159,20 +159,20 @@ library ("pl_pgen_1__tt_025C_1v80") {
                 cell_fall ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.9222509000, 0.9280758000, 0.9460936000, 0.9883753000, 1.1575021000",  \
-                        "0.9335075000, 0.9393336000, 0.9573535000, 0.9996421000, 1.1687965000",  \
-                        "0.9727920000, 0.9786236000, 0.9966550000, 1.0389420000, 1.2080900000",  \
-                        "1.0790020000, 1.0848490000, 1.1029360000, 1.1457290000, 1.3169010000",  \
-                        "1.2076630000, 1.2135230000, 1.2317310000, 1.2754300000, 1.4502260000");
+                    values ("0.9222506000, 0.9280762000, 0.9460949000, 0.9883761000, 1.1575009000",  \
+                        "0.9335086000, 0.9393330000, 0.9573562000, 0.9996416000, 1.1687832000",  \
+                        "0.9727909000, 0.9786225000, 0.9966570000, 1.0389410000, 1.2080770000",  \
+                        "1.0790020000, 1.0848480000, 1.1029360000, 1.1457280000, 1.3168960000",  \
+                        "1.2076650000, 1.2135210000, 1.2317290000, 1.2754270000, 1.4502190000");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0429959800, 0.0457518900, 0.0548175700, 0.0835063700, 0.1982615700",  \
-                        "0.0429961500, 0.0457522700, 0.0548174700, 0.0835067400, 0.1982638200",  \
-                        "0.0429954600, 0.0457526400, 0.0548186800, 0.0835075000, 0.1982627800",  \
-                        "0.0429954100, 0.0457519200, 0.0548175300, 0.0834849100, 0.1981544300",  \
-                        "0.0423379400, 0.0451207700, 0.0543217000, 0.0833239000, 0.1993327000");
+                    values ("0.0429987800, 0.0457582400, 0.0548262600, 0.0835178800, 0.1982843600",  \
+                        "0.0430009200, 0.0457590700, 0.0548287400, 0.0835171500, 0.1982707900",  \
+                        "0.0429967900, 0.0457551400, 0.0548252300, 0.0835175200, 0.1982866800",  \
+                        "0.0430001700, 0.0457585400, 0.0548200900, 0.0834936900, 0.1981880900",  \
+                        "0.0423437900, 0.0451273400, 0.0543285900, 0.0833326900, 0.1993490900");
                 }
             }
             internal_power () {
@@ -180,20 +180,20 @@ library ("pl_pgen_1__tt_025C_1v80") {
                 rise_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0793389600, 0.0826066800, 0.0950081400, 0.1394658000, 0.3172964400",  \
-                        "0.0789895800, 0.0822571200, 0.0946522800, 0.1390860000, 0.3168208800",  \
-                        "0.0780024600, 0.0812386800, 0.0935132400, 0.1376244000, 0.3140690400",  \
-                        "0.0765948600, 0.0797531400, 0.0918108000, 0.1356588000, 0.3110508000",  \
-                        "0.0761603400, 0.0792228600, 0.0910092600, 0.1345176000, 0.3085509600");
+                    values ("0.0793391400, 0.0826072200, 0.0950083200, 0.1394658000, 0.3172957200",  \
+                        "0.0789899400, 0.0822574800, 0.0946526400, 0.1390878000, 0.3168284400",  \
+                        "0.0780033600, 0.0812395800, 0.0935157600, 0.1376244000, 0.3140589600",  \
+                        "0.0765955800, 0.0797538600, 0.0918115200, 0.1356570000, 0.3110389200",  \
+                        "0.0761608800, 0.0792234000, 0.0910101600, 0.1345176000, 0.3085473600");
                 }
                 fall_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0182374200, 0.0152514000, 0.0039103020, -0.0383122800, -0.2072026080",  \
-                        "0.0182386800, 0.0152519400, 0.0039112560, -0.0383121720, -0.2072058840",  \
-                        "0.0182430000, 0.0152569800, 0.0039159360, -0.0383092200, -0.2072098440",  \
-                        "0.0182545200, 0.0152672400, 0.0039256560, -0.0383060700, -0.2072329740",  \
-                        "0.0182138400, 0.0152528400, 0.0039751020, -0.0382150800, -0.2069758080");
+                    values ("0.0182374200, 0.0152514000, 0.0039106080, -0.0383119920, -0.2072023920",  \
+                        "0.0182386800, 0.0152519400, 0.0039114540, -0.0383119020, -0.2072053260",  \
+                        "0.0182430000, 0.0152569800, 0.0039143340, -0.0383089500, -0.2072020860",  \
+                        "0.0182545200, 0.0152672400, 0.0039258360, -0.0383045580, -0.2072261340",  \
+                        "0.0182138400, 0.0152526600, 0.0039748860, -0.0382150080, -0.2069745840");
                 }
             }
         }

@@ -117,8 +117,8 @@ library ("pl_plat_2__ff_n40C_1v95") {
         }
         pin ("D") {
             direction : "input";
-            capacitance : 0.0154427296;
-            rise_capacitance : 0.0166892587;
+            capacitance : 0.0154426620;
+            rise_capacitance : 0.0166891235;
             fall_capacitance : 0.0141962005;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
@@ -126,11 +126,11 @@ library ("pl_plat_2__ff_n40C_1v95") {
             internal_power () {
                 rise_power ("power_inputs_1_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
-                    values ("-0.0067326480, -0.0067326480, -0.0067326285, -0.0067326090, -0.0067325700");
+                    values ("-0.0067326675, -0.0067326870, -0.0067326870, -0.0067326480, -0.0067326285");
                 }
                 fall_power ("power_inputs_1_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
-                    values ("0.0068843775, 0.0068843775, 0.0068843580, 0.0068843580, 0.0068844360");
+                    values ("0.0068844555, 0.0068843775, 0.0068843775, 0.0068843385, 0.0068844360");
                 }
             }
             timing () {
@@ -139,20 +139,20 @@ library ("pl_plat_2__ff_n40C_1v95") {
                 rise_constraint ("vio_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
-                    values ("0.0634629000, 0.0647855000, 0.1304270000, 0.3739980000, 1.0584800000",  \
-                        "0.0716328000, 0.0736162000, 0.1384720000, 0.3794210000, 1.0593600000",  \
-                        "0.1323670000, 0.1357470000, 0.1936040000, 0.4274700000, 1.0880000000",  \
-                        "0.3457730000, 0.3480680000, 0.3930890000, 0.6382200000, 1.3349900000",  \
-                        "0.8539790000, 0.8587960000, 0.9097420000, 1.1617300000, 1.9095300000");
+                    values ("0.0634625000, 0.0647851000, 0.1304260000, 0.3739980000, 1.0584800000",  \
+                        "0.0716324000, 0.0736157000, 0.1384720000, 0.3794210000, 1.0593600000",  \
+                        "0.1323660000, 0.1357460000, 0.1936030000, 0.4274690000, 1.0879900000",  \
+                        "0.3457730000, 0.3480680000, 0.3939760000, 0.6382120000, 1.3349800000",  \
+                        "0.8539620000, 0.8587790000, 0.9097300000, 1.1617200000, 1.9095100000");
                 }
                 fall_constraint ("vio_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
-                    values ("0.1059470000, 0.1135010000, 0.1326760000, 0.2792980000, 0.7360050000",  \
-                        "0.1133770000, 0.1214820000, 0.1416880000, 0.2949860000, 0.7667840000",  \
-                        "0.1596710000, 0.1672360000, 0.1872940000, 0.3635660000, 0.8938130000",  \
+                    values ("0.1059460000, 0.1135000000, 0.1326750000, 0.2792960000, 0.7360050000",  \
+                        "0.1133760000, 0.1214820000, 0.1416870000, 0.2949840000, 0.7667840000",  \
+                        "0.1596700000, 0.1672350000, 0.1872930000, 0.3635660000, 0.8938130000",  \
                         "0.3453240000, 0.3555780000, 0.3770640000, 0.5098310000, 1.0785200000",  \
-                        "0.7289320000, 0.7456490000, 0.7886380000, 0.9238510000, 1.4844400000");
+                        "0.7289320000, 0.7456490000, 0.7886310000, 0.9238460000, 1.4844400000");
                 }
             }
             timing () {
@@ -161,40 +161,40 @@ library ("pl_plat_2__ff_n40C_1v95") {
                 rise_constraint ("vio_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
-                    values ("-0.0506619000, -0.0541590000, -0.0530165000, -0.0226800000, 0.0641748000",  \
-                        "-0.0597826000, -0.0634633000, -0.0641642000, -0.0308885000, 0.0609102000",  \
-                        "-0.1225030000, -0.1260570000, -0.1275040000, -0.0882098000, 0.0215737000",  \
-                        "-0.3372060000, -0.3408390000, -0.3609490000, -0.3232010000, -0.1849360000",  \
-                        "-0.8474300000, -0.8531100000, -0.9037890000, -1.0278200000, -0.8865980000");
+                    values ("-0.0506616000, -0.0541586000, -0.0530161000, -0.0226791000, 0.0641748000",  \
+                        "-0.0597823000, -0.0634629000, -0.0641638000, -0.0308875000, 0.0609102000",  \
+                        "-0.1225020000, -0.1260560000, -0.1275030000, -0.0882089000, 0.0215769000",  \
+                        "-0.3372060000, -0.3408390000, -0.3609440000, -0.3231970000, -0.1849330000",  \
+                        "-0.8474130000, -0.8530920000, -0.9037770000, -1.0278100000, -0.8865860000");
                 }
                 fall_constraint ("vio_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
-                    values ("-0.0663933000, -0.0734743000, -0.1076870000, -0.1807990000, -0.2815130000",  \
-                        "-0.0744429000, -0.0822451000, -0.1171320000, -0.1914900000, -0.2907260000",  \
-                        "-0.1270530000, -0.1343040000, -0.1683620000, -0.2576270000, -0.3607890000",  \
+                    values ("-0.0663927000, -0.0734736000, -0.1076860000, -0.1807970000, -0.2815130000",  \
+                        "-0.0744425000, -0.0822447000, -0.1171320000, -0.1914890000, -0.2907260000",  \
+                        "-0.1270520000, -0.1343040000, -0.1683610000, -0.2576260000, -0.3607890000",  \
                         "-0.3062600000, -0.3185160000, -0.3511030000, -0.4767930000, -0.6169520000",  \
-                        "-0.6940680000, -0.7112510000, -0.7584290000, -0.9009580000, -1.3450200000");
+                        "-0.6940680000, -0.7112510000, -0.7584250000, -0.9009520000, -1.3450100000");
                 }
             }
         }
         pin ("P") {
             direction : "input";
             clock : "true";
-            capacitance : 0.0051572662;
+            capacitance : 0.0051572688;
             rise_capacitance : 0.0054199207;
-            fall_capacitance : 0.0048946117;
+            fall_capacitance : 0.0048946168;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             internal_power () {
                 rise_power ("power_inputs_1_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
-                    values ("0.0037058385, 0.0032681805, 0.0025896390, 0.0023378355, 0.0033644715");
+                    values ("0.0037058775, 0.0032682390, 0.0025897365, 0.0023380695, 0.0033647640");
                 }
                 fall_power ("power_inputs_1_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
-                    values ("0.0184284360, 0.0176627880, 0.0173236050, 0.0174506865, 0.0185053635");
+                    values ("0.0184284945, 0.0176628270, 0.0173236830, 0.0174509790, 0.0185054805");
                 }
             }
             timing () {
@@ -219,38 +219,38 @@ library ("pl_plat_2__ff_n40C_1v95") {
                 cell_rise ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.1741345000, 0.1829611000, 0.2134736000, 0.3246028000, 0.7570351000",  \
-                        "0.1827298000, 0.1915518000, 0.2220435000, 0.3331115000, 0.7655749000",  \
-                        "0.2427528000, 0.2515740000, 0.2820512000, 0.3929637000, 0.8253658000",  \
-                        "0.4563499000, 0.4651655000, 0.4955678000, 0.6061986000, 1.0385290000",  \
-                        "0.9738393000, 0.9829012000, 1.0135330000, 1.1246380000, 1.5578800000");
+                    values ("0.1741325000, 0.1829594000, 0.2134729000, 0.3246040000, 0.7570447000",  \
+                        "0.1827279000, 0.1915503000, 0.2220428000, 0.3331129000, 0.7655941000",  \
+                        "0.2427496000, 0.2515711000, 0.2820486000, 0.3929645000, 0.8253863000",  \
+                        "0.4563433000, 0.4651590000, 0.4955624000, 0.6061954000, 1.0385340000",  \
+                        "0.9738250000, 0.9828853000, 1.0135140000, 1.1246230000, 1.5578720000");
                 }
                 cell_fall ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.2249261000, 0.2341484000, 0.2599362000, 0.3239137000, 0.5094553000",  \
-                        "0.2328437000, 0.2420526000, 0.2676950000, 0.3314530000, 0.5169284000",  \
-                        "0.2815418000, 0.2907466000, 0.3163463000, 0.3799712000, 0.5654088000",  \
-                        "0.4656009000, 0.4746975000, 0.5000192000, 0.5635124000, 0.7491448000",  \
-                        "0.9013649000, 0.9136746000, 0.9466632000, 1.0202050000, 1.2130340000");
+                    values ("0.2249249000, 0.2341470000, 0.2599342000, 0.3239155000, 0.5094576000",  \
+                        "0.2328423000, 0.2420513000, 0.2676937000, 0.3314547000, 0.5169307000",  \
+                        "0.2815410000, 0.2907440000, 0.3163451000, 0.3799725000, 0.5654097000",  \
+                        "0.4655986000, 0.4746953000, 0.5000187000, 0.5635132000, 0.7491464000",  \
+                        "0.9013623000, 0.9136671000, 0.9466582000, 1.0202030000, 1.2130340000");
                 }
                 rise_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0247417500, 0.0337938600, 0.0701740200, 0.2178488000, 0.8142723000",  \
-                        "0.0247400200, 0.0337919400, 0.0701728600, 0.2178470000, 0.8142640000",  \
-                        "0.0247445400, 0.0337968600, 0.0701775000, 0.2178521000, 0.8142620000",  \
-                        "0.0249690900, 0.0340078800, 0.0703384500, 0.2178930000, 0.8142727000",  \
-                        "0.0270931700, 0.0356169600, 0.0712800200, 0.2190094000, 0.8147667000");
+                    values ("0.0247437800, 0.0337957700, 0.0701784000, 0.2178546000, 0.8142987000",  \
+                        "0.0247423400, 0.0337934100, 0.0701749100, 0.2178549000, 0.8143194000",  \
+                        "0.0247471200, 0.0337982800, 0.0701830300, 0.2178679000, 0.8143349000",  \
+                        "0.0249717300, 0.0340108100, 0.0703424200, 0.2178999000, 0.8143204000",  \
+                        "0.0270964700, 0.0356187600, 0.0712844200, 0.2190259000, 0.8147713000");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0303579300, 0.0354514800, 0.0514266400, 0.1052825000, 0.3186083000",  \
-                        "0.0303557100, 0.0354488400, 0.0514296400, 0.1052926000, 0.3186092000",  \
-                        "0.0303471500, 0.0354419100, 0.0514429100, 0.1053194000, 0.3186130000",  \
-                        "0.0303496500, 0.0354692000, 0.0515784500, 0.1054114000, 0.3186028000",  \
-                        "0.0459051100, 0.0521015700, 0.0689061900, 0.1188317000, 0.3250450000");
+                    values ("0.0303624200, 0.0354563100, 0.0514293500, 0.1052889000, 0.3186187000",  \
+                        "0.0303597500, 0.0354524500, 0.0514343300, 0.1052995000, 0.3186219000",  \
+                        "0.0303508300, 0.0354468500, 0.0514474800, 0.1053239000, 0.3186270000",  \
+                        "0.0303539000, 0.0354741200, 0.0515821800, 0.1054206000, 0.3186135000",  \
+                        "0.0459106100, 0.0521116300, 0.0689096500, 0.1188417000, 0.3250521000");
                 }
             }
             timing () {
@@ -260,38 +260,38 @@ library ("pl_plat_2__ff_n40C_1v95") {
                 cell_rise ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.1892043000, 0.1980254000, 0.2285126000, 0.3395233000, 0.7718991000",  \
-                        "0.2001144000, 0.2089359000, 0.2394230000, 0.3504222000, 0.7827836000",  \
-                        "0.2484105000, 0.2572322000, 0.2877174000, 0.3986953000, 0.8310383000",  \
-                        "0.3044976000, 0.3133307000, 0.3438555000, 0.4549258000, 0.8872647000",  \
-                        "0.2769083000, 0.2857317000, 0.3162182000, 0.4272038000, 0.8597778000");
+                    values ("0.1892024000, 0.1980237000, 0.2285117000, 0.3395226000, 0.7719056000",  \
+                        "0.2001123000, 0.2089341000, 0.2394212000, 0.3504204000, 0.7828008000",  \
+                        "0.2484083000, 0.2572302000, 0.2877160000, 0.3986950000, 0.8310452000",  \
+                        "0.3044935000, 0.3133270000, 0.3438522000, 0.4549239000, 0.8872741000",  \
+                        "0.2769055000, 0.2857290000, 0.3162162000, 0.4272011000, 0.8597962000");
                 }
                 cell_fall ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.2242369000, 0.2335927000, 0.2595165000, 0.3233878000, 0.5088620000",  \
-                        "0.2338926000, 0.2431636000, 0.2689717000, 0.3328177000, 0.5183093000",  \
-                        "0.2688147000, 0.2780060000, 0.3035915000, 0.3672484000, 0.5527202000",  \
-                        "0.3384143000, 0.3476030000, 0.3731313000, 0.4366445000, 0.6221101000",  \
-                        "0.4446611000, 0.4538947000, 0.4795172000, 0.5432168000, 0.7287473000");
+                    values ("0.2242365000, 0.2335930000, 0.2595142000, 0.3233893000, 0.5088638000",  \
+                        "0.2338911000, 0.2431641000, 0.2689697000, 0.3328197000, 0.5183112000",  \
+                        "0.2688135000, 0.2780062000, 0.3035895000, 0.3672504000, 0.5527223000",  \
+                        "0.3384139000, 0.3476010000, 0.3731300000, 0.4366444000, 0.6221115000",  \
+                        "0.4446592000, 0.4538908000, 0.4795147000, 0.5432156000, 0.7287471000");
                 }
                 rise_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0247349300, 0.0337874500, 0.0701687800, 0.2178479000, 0.8142724000",  \
-                        "0.0247352800, 0.0337871600, 0.0701695100, 0.2178471000, 0.8142715000",  \
-                        "0.0247369800, 0.0337889800, 0.0701709400, 0.2178487000, 0.8142633000",  \
-                        "0.0247662300, 0.0338323300, 0.0702690800, 0.2179749000, 0.8142724000",  \
-                        "0.0247477000, 0.0338010800, 0.0702045800, 0.2179664000, 0.8146453000");
+                    values ("0.0247380200, 0.0337906400, 0.0701733700, 0.2178532000, 0.8143221000",  \
+                        "0.0247385800, 0.0337904700, 0.0701722900, 0.2178616000, 0.8142878000",  \
+                        "0.0247392100, 0.0337917300, 0.0701708500, 0.2178652000, 0.8143337000",  \
+                        "0.0247688400, 0.0338338400, 0.0702700300, 0.2179887000, 0.8143126000",  \
+                        "0.0247498800, 0.0338045000, 0.0702052400, 0.2179824000, 0.8146599000");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0303647100, 0.0354578300, 0.0514384500, 0.1053113000, 0.3186128000",  \
-                        "0.0303597000, 0.0354527600, 0.0514355500, 0.1053136000, 0.3186143000",  \
-                        "0.0303589000, 0.0354540900, 0.0514508800, 0.1053283000, 0.3186166000",  \
-                        "0.0303938900, 0.0354847400, 0.0514697200, 0.1053097000, 0.3186114000",  \
-                        "0.0306276600, 0.0357385900, 0.0517785100, 0.1055637000, 0.3184909000");
+                    values ("0.0303683400, 0.0354600500, 0.0514418800, 0.1053217000, 0.3186268000",  \
+                        "0.0303609700, 0.0354553100, 0.0514389400, 0.1053226000, 0.3186273000",  \
+                        "0.0303632600, 0.0354552500, 0.0514534300, 0.1053372000, 0.3186207000",  \
+                        "0.0303978700, 0.0354885000, 0.0514747800, 0.1053160000, 0.3186245000",  \
+                        "0.0306315300, 0.0357440200, 0.0517828100, 0.1055753000, 0.3184968000");
                 }
             }
             internal_power () {
@@ -299,20 +299,20 @@ library ("pl_plat_2__ff_n40C_1v95") {
                 rise_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0203386950, 0.0234030030, 0.0353492880, 0.0819226980, 0.2650764480",  \
-                        "0.0198930225, 0.0229568430, 0.0349002030, 0.0814537230, 0.2646201480",  \
-                        "0.0188522685, 0.0219148800, 0.0338510835, 0.0803423985, 0.2634930285",  \
-                        "0.0186765150, 0.0217169940, 0.0335837190, 0.0799280040, 0.2630464590",  \
-                        "0.0266504550, 0.0296495550, 0.0414386700, 0.0877223100, 0.2708873700");
+                    values ("0.0203388120, 0.0234030225, 0.0353493075, 0.0819225225, 0.2650706175",  \
+                        "0.0198931980, 0.0229568820, 0.0349002420, 0.0814537620, 0.2646201870",  \
+                        "0.0188525610, 0.0219151335, 0.0338513370, 0.0803424570, 0.2634930870",  \
+                        "0.0186766515, 0.0217171305, 0.0335839530, 0.0799280430, 0.2630464980",  \
+                        "0.0266510985, 0.0296501985, 0.0414395085, 0.0877231485, 0.2708893785");
                 }
                 fall_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0599337375, 0.0572938275, 0.0467094225, 0.0025620075, -0.1792815375",  \
-                        "0.0607022325, 0.0580537425, 0.0474024525, 0.0031526625, -0.1787105775",  \
-                        "0.0691315170, 0.0664806870, 0.0558001470, 0.0114598770, -0.1703940030",  \
-                        "0.1006446870, 0.0979439370, 0.0870785370, 0.0425892870, -0.1390555530",  \
-                        "0.1818273990, 0.1790125740, 0.1678652040, 0.1230941790, -0.0583303110");
+                    values ("0.0599340495, 0.0572941395, 0.0467099295, 0.0025625145, -0.1792812255",  \
+                        "0.0607026225, 0.0580541325, 0.0474028425, 0.0031532475, -0.1787103825",  \
+                        "0.0691316925, 0.0664806675, 0.0558003225, 0.0114600525, -0.1703951925",  \
+                        "0.1006447065, 0.0979439565, 0.0870779715, 0.0425885265, -0.1390563135",  \
+                        "0.1818272040, 0.1790123790, 0.1678653990, 0.1230910590, -0.0583332360");
                 }
             }
             internal_power () {
@@ -320,20 +320,20 @@ library ("pl_plat_2__ff_n40C_1v95") {
                 rise_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0188895915, 0.0219534315, 0.0338954265, 0.0804247665, 0.2635553115",  \
-                        "0.0188177145, 0.0218811645, 0.0338225745, 0.0803491845, 0.2634762195",  \
-                        "0.0185380260, 0.0216010860, 0.0335409360, 0.0800576010, 0.2631797610",  \
-                        "0.0183050595, 0.0213675345, 0.0333028995, 0.0797926545, 0.2629128645",  \
-                        "0.0181990185, 0.0212612985, 0.0331962735, 0.0796827135, 0.2628007785");
+                    values ("0.0188897475, 0.0219533925, 0.0338953875, 0.0804245325, 0.2635494225",  \
+                        "0.0188178510, 0.0218813010, 0.0338227110, 0.0803491260, 0.2634761610",  \
+                        "0.0185381235, 0.0216011835, 0.0335410335, 0.0800575035, 0.2631796635",  \
+                        "0.0183052155, 0.0213676905, 0.0333028605, 0.0797924205, 0.2629106805",  \
+                        "0.0181987260, 0.0212612010, 0.0331961760, 0.0796828110, 0.2628004860");
                 }
                 fall_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0589954365, 0.0564046665, 0.0458590665, 0.0016090815, -0.1802676135",  \
-                        "0.0587895945, 0.0561658695, 0.0455765895, 0.0013135395, -0.1805545755",  \
-                        "0.0607549410, 0.0580984560, 0.0474138210, 0.0030680910, -0.1787920290",  \
-                        "0.0688835745, 0.0662212395, 0.0554937045, 0.0110808945, -0.1707536805",  \
-                        "0.0885175785, 0.0858460785, 0.0750723285, 0.0306006285, -0.1511758365");
+                    values ("0.0589955925, 0.0564050175, 0.0458594175, 0.0016094325, -0.1802672625",  \
+                        "0.0587899260, 0.0561662010, 0.0455771160, 0.0013140660, -0.1805540490",  \
+                        "0.0607554285, 0.0580989435, 0.0474143085, 0.0030685785, -0.1787917365",  \
+                        "0.0688839255, 0.0662217855, 0.0554942505, 0.0110814405, -0.1707531345",  \
+                        "0.0885174810, 0.0858461760, 0.0750728160, 0.0306013110, -0.1511755440");
                 }
             }
         }

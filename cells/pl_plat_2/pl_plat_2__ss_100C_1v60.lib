@@ -117,20 +117,20 @@ library ("pl_plat_2__ss_100C_1v60") {
         }
         pin ("D") {
             direction : "input";
-            capacitance : 0.0105128750;
+            capacitance : 0.0105129062;
             rise_capacitance : 0.0104431932;
-            fall_capacitance : 0.0105825568;
+            fall_capacitance : 0.0105826193;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             internal_power () {
                 rise_power ("power_inputs_1_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
-                    values ("-0.0037254560, -0.0037253600, -0.0037251520, -0.0037250240, -0.0037249120");
+                    values ("-0.0037254400, -0.0037253440, -0.0037251360, -0.0037249600, -0.0037248800");
                 }
                 fall_power ("power_inputs_1_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
-                    values ("0.0052816320, 0.0052815040, 0.0052812640, 0.0052811040, 0.0052811520");
+                    values ("0.0052817120, 0.0052815200, 0.0052812640, 0.0052810880, 0.0052811360");
                 }
             }
             timing () {
@@ -139,19 +139,19 @@ library ("pl_plat_2__ss_100C_1v60") {
                 rise_constraint ("vio_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
-                    values ("0.1358320000, 0.1253350000, 0.1217720000, 0.2672310000, 0.7836970000",  \
-                        "0.1401890000, 0.1293820000, 0.1265990000, 0.2800930000, 0.8084660000",  \
-                        "0.1894080000, 0.1793340000, 0.1791460000, 0.3154590000, 0.8288890000",  \
-                        "0.4135960000, 0.4079790000, 0.3977530000, 0.4376590000, 0.7872560000",  \
-                        "1.0868800000, 1.0776700000, 1.0513400000, 1.0375200000, 1.0467600000");
+                    values ("0.1358280000, 0.1253320000, 0.1217690000, 0.2672260000, 0.7836950000",  \
+                        "0.1401860000, 0.1293800000, 0.1265960000, 0.2800930000, 0.8084590000",  \
+                        "0.1894060000, 0.1793320000, 0.1791440000, 0.3154590000, 0.8288890000",  \
+                        "0.4135900000, 0.4079740000, 0.3977470000, 0.4383100000, 0.7872520000",  \
+                        "1.0868800000, 1.0776700000, 1.0513300000, 1.0375200000, 1.0467500000");
                 }
                 fall_constraint ("vio_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
-                    values ("0.2430900000, 0.2594170000, 0.2852430000, 0.4030820000, 0.9209730000",  \
-                        "0.2499200000, 0.2660500000, 0.2922670000, 0.4113790000, 0.9301200000",  \
-                        "0.2911910000, 0.3070620000, 0.3338120000, 0.4569690000, 0.9957030000",  \
-                        "0.4739580000, 0.4891340000, 0.5156180000, 0.6301580000, 1.1967300000",  \
+                    values ("0.2430880000, 0.2594150000, 0.2852400000, 0.4030760000, 0.9209730000",  \
+                        "0.2499170000, 0.2660470000, 0.2922630000, 0.4113730000, 0.9301140000",  \
+                        "0.2911880000, 0.3070590000, 0.3338070000, 0.4569690000, 0.9956970000",  \
+                        "0.4739530000, 0.4891280000, 0.5156130000, 0.6301580000, 1.1972600000",  \
                         "1.0355100000, 1.0517700000, 1.0894900000, 1.1884700000, 1.6712500000");
                 }
             }
@@ -161,19 +161,19 @@ library ("pl_plat_2__ss_100C_1v60") {
                 rise_constraint ("vio_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
-                    values ("-0.0999694000, -0.0933261000, -0.0948996000, -0.0944089000, -0.0725822000",  \
-                        "-0.1040740000, -0.0985269000, -0.1017810000, -0.1004640000, -0.0733184000",  \
-                        "-0.1568100000, -0.1531800000, -0.1554630000, -0.1465550000, -0.0979458000",  \
-                        "-0.3907030000, -0.3863570000, -0.3766430000, -0.3515600000, -0.2583800000",  \
-                        "-1.0659400000, -1.0575400000, -1.0342200000, -1.0057300000, -0.8739690000");
+                    values ("-0.0999669000, -0.0933236000, -0.0948967000, -0.0944051000, -0.0725822000",  \
+                        "-0.1040720000, -0.0985239000, -0.1017790000, -0.1004640000, -0.0733129000",  \
+                        "-0.1568090000, -0.1531790000, -0.1554610000, -0.1465550000, -0.0979458000",  \
+                        "-0.3906980000, -0.3863520000, -0.3766400000, -0.3515560000, -0.2583740000",  \
+                        "-1.0659300000, -1.0575400000, -1.0342100000, -1.0057300000, -0.8739630000");
                 }
                 fall_constraint ("vio_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
-                    values ("-0.1525030000, -0.1646150000, -0.1963590000, -0.3275400000, -0.6061610000",  \
-                        "-0.1598370000, -0.1721490000, -0.2045140000, -0.3367000000, -0.6132450000",  \
-                        "-0.2047230000, -0.2169080000, -0.2507370000, -0.3889730000, -0.6690140000",  \
-                        "-0.4067860000, -0.4182840000, -0.4501320000, -0.5839720000, -0.9051130000",  \
+                    values ("-0.1525020000, -0.1646130000, -0.1963580000, -0.3275350000, -0.6061610000",  \
+                        "-0.1598340000, -0.1721470000, -0.2045120000, -0.3366950000, -0.6132390000",  \
+                        "-0.2047210000, -0.2169060000, -0.2507330000, -0.3889730000, -0.6690070000",  \
+                        "-0.4067810000, -0.4182800000, -0.4501260000, -0.5839720000, -0.9051100000",  \
                         "-0.9466200000, -0.9628820000, -1.0088900000, -1.1339500000, -1.5708500000");
                 }
             }
@@ -181,20 +181,20 @@ library ("pl_plat_2__ss_100C_1v60") {
         pin ("P") {
             direction : "input";
             clock : "true";
-            capacitance : 0.0049094844;
-            rise_capacitance : 0.0051766858;
-            fall_capacitance : 0.0046422830;
+            capacitance : 0.0049094903;
+            rise_capacitance : 0.0051766915;
+            fall_capacitance : 0.0046422892;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             internal_power () {
                 rise_power ("power_inputs_1_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
-                    values ("0.0029365760, 0.0027757600, 0.0024108480, 0.0020130560, 0.0019438720");
+                    values ("0.0029366080, 0.0027757760, 0.0024109120, 0.0020131520, 0.0019439040");
                 }
                 fall_power ("power_inputs_1_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
-                    values ("0.0132187520, 0.0127024480, 0.0122890080, 0.0121091840, 0.0121855840");
+                    values ("0.0132186880, 0.0127024960, 0.0122890240, 0.0121092160, 0.0121856320");
                 }
             }
             timing () {
@@ -209,7 +209,7 @@ library ("pl_plat_2__ss_100C_1v60") {
         pin ("Q") {
             direction : "output";
             function : "IQ";
-            max_capacitance : 0.1147140000;
+            max_capacitance : 0.1147070000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             timing () {
@@ -219,38 +219,38 @@ library ("pl_plat_2__ss_100C_1v60") {
                 cell_rise ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.3873212000, 0.4055749000, 0.4691921000, 0.7023548000, 1.6136100000",  \
-                        "0.3914556000, 0.4097023000, 0.4732936000, 0.7063965000, 1.6176730000",  \
-                        "0.4422239000, 0.4604675000, 0.5240297000, 0.7569039000, 1.6681510000",  \
-                        "0.6685537000, 0.6867950000, 0.7503302000, 0.9829669000, 1.8939820000",  \
-                        "1.3481000000, 1.3663180000, 1.4297040000, 1.6619480000, 2.5729810000");
+                    values ("0.3873122000, 0.4055666000, 0.4691836000, 0.7023533000, 1.6136020000",  \
+                        "0.3914482000, 0.4096954000, 0.4732869000, 0.7063969000, 1.6176800000",  \
+                        "0.4422186000, 0.4604628000, 0.5240259000, 0.7569053000, 1.6681640000",  \
+                        "0.6685457000, 0.6867865000, 0.7503221000, 0.9829631000, 1.8940080000",  \
+                        "1.3480890000, 1.3663060000, 1.4296890000, 1.6619320000, 2.5729950000");
                 }
                 cell_fall ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.5209182000, 0.5391356000, 0.5909976000, 0.7196869000, 1.0882140000",  \
-                        "0.5282900000, 0.5464595000, 0.5981326000, 0.7265898000, 1.0950880000",  \
-                        "0.5721833000, 0.5903556000, 0.6418785000, 0.7699249000, 1.1383790000",  \
-                        "0.7625080000, 0.7806496000, 0.8320823000, 0.9600321000, 1.3287630000",  \
-                        "1.3324370000, 1.3505040000, 1.4016600000, 1.5295970000, 1.8989930000");
+                    values ("0.5209108000, 0.5391349000, 0.5909932000, 0.7196884000, 1.0882170000",  \
+                        "0.5282848000, 0.5464593000, 0.5981273000, 0.7265905000, 1.0950950000",  \
+                        "0.5721825000, 0.5903492000, 0.6418729000, 0.7699271000, 1.1383820000",  \
+                        "0.7625055000, 0.7806475000, 0.8320751000, 0.9600326000, 1.3287640000",  \
+                        "1.3324320000, 1.3504970000, 1.4016600000, 1.5295970000, 1.8989960000");
                 }
                 rise_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0563577500, 0.0745888900, 0.1480088000, 0.4495391000, 1.6687060000",  \
-                        "0.0563583200, 0.0745902700, 0.1480093000, 0.4495382000, 1.6687240000",  \
-                        "0.0563655100, 0.0745964800, 0.1480153000, 0.4495398000, 1.6687240000",  \
-                        "0.0563863800, 0.0746158300, 0.1480310000, 0.4495497000, 1.6687250000",  \
-                        "0.0566850200, 0.0748969300, 0.1482231000, 0.4495797000, 1.6687250000");
+                    values ("0.0563658000, 0.0745961900, 0.1480200000, 0.4495535000, 1.6687290000",  \
+                        "0.0563628300, 0.0745979200, 0.1480175000, 0.4495484000, 1.6687860000",  \
+                        "0.0563717900, 0.0746042700, 0.1480175000, 0.4495700000, 1.6687530000",  \
+                        "0.0563905000, 0.0746239300, 0.1480332000, 0.4495542000, 1.6688220000",  \
+                        "0.0566907200, 0.0749062500, 0.1482354000, 0.4496084000, 1.6688260000");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0655034800, 0.0755146200, 0.1080144000, 0.2164697000, 0.6463660000",  \
-                        "0.0655032000, 0.0755133900, 0.1080153000, 0.2164769000, 0.6463633000",  \
-                        "0.0654999800, 0.0755087500, 0.1080235000, 0.2165062000, 0.6463538000",  \
-                        "0.0654838500, 0.0754986800, 0.1080486000, 0.2165635000, 0.6463303000",  \
-                        "0.0664723100, 0.0763989300, 0.1088596000, 0.2169947000, 0.6463503000");
+                    values ("0.0655116500, 0.0755276500, 0.1080241000, 0.2164872000, 0.6463993000",  \
+                        "0.0655147200, 0.0755257100, 0.1080241000, 0.2164933000, 0.6463891000",  \
+                        "0.0655091200, 0.0755156100, 0.1080391000, 0.2165336000, 0.6463921000",  \
+                        "0.0654942800, 0.0755108100, 0.1080663000, 0.2165817000, 0.6463720000",  \
+                        "0.0664852900, 0.0764126800, 0.1088725000, 0.2170133000, 0.6463902000");
                 }
             }
             timing () {
@@ -260,38 +260,38 @@ library ("pl_plat_2__ss_100C_1v60") {
                 cell_rise ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.4161664000, 0.4344122000, 0.4979842000, 0.7308895000, 1.6419970000",  \
-                        "0.4285090000, 0.4467533000, 0.5103216000, 0.7432103000, 1.6542980000",  \
-                        "0.4776447000, 0.4958913000, 0.5594662000, 0.7923392000, 1.7033560000",  \
-                        "0.6150933000, 0.6333387000, 0.6969097000, 0.9297541000, 1.8407040000",  \
-                        "0.7543956000, 0.7726524000, 0.8362663000, 1.0693000000, 1.9804350000");
+                    values ("0.4161610000, 0.4344073000, 0.4979800000, 0.7308901000, 1.6419900000",  \
+                        "0.4285032000, 0.4467480000, 0.5103164000, 0.7432108000, 1.6543290000",  \
+                        "0.4776393000, 0.4958863000, 0.5594613000, 0.7923401000, 1.7033760000",  \
+                        "0.6150884000, 0.6333343000, 0.6969053000, 0.9297562000, 1.8407320000",  \
+                        "0.7543925000, 0.7726494000, 0.8362638000, 1.0692970000, 1.9804360000");
                 }
                 cell_fall ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.5244562000, 0.5428676000, 0.5949269000, 0.7234587000, 1.0921190000",  \
-                        "0.5366650000, 0.5550538000, 0.6071205000, 0.7357004000, 1.1044310000",  \
-                        "0.5785043000, 0.5966980000, 0.6483635000, 0.7766848000, 1.1455230000",  \
-                        "0.7095603000, 0.7276893000, 0.7791109000, 0.9070988000, 1.2760050000",  \
-                        "0.9864506000, 1.0046050000, 1.0560170000, 1.1838910000, 1.5527570000");
+                    values ("0.5244512000, 0.5428686000, 0.5949227000, 0.7234609000, 1.0921250000",  \
+                        "0.5366632000, 0.5550476000, 0.6071136000, 0.7357020000, 1.1044380000",  \
+                        "0.5785016000, 0.5966943000, 0.6483619000, 0.7766899000, 1.1455270000",  \
+                        "0.7095607000, 0.7276915000, 0.7791065000, 0.9071021000, 1.2760120000",  \
+                        "0.9864461000, 1.0045990000, 1.0560180000, 1.1838910000, 1.5527630000");
                 }
                 rise_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0563608700, 0.0745923800, 0.1480123000, 0.4495405000, 1.6687200000",  \
-                        "0.0563616100, 0.0745931200, 0.1480127000, 0.4495440000, 1.6687190000",  \
-                        "0.0563622800, 0.0745938000, 0.1480130000, 0.4495431000, 1.6687230000",  \
-                        "0.0563639900, 0.0745953700, 0.1480150000, 0.4495434000, 1.6687110000",  \
-                        "0.0564041500, 0.0746495500, 0.1481341000, 0.4499126000, 1.6687750000");
+                    values ("0.0563689000, 0.0745962200, 0.1480146000, 0.4495522000, 1.6687110000",  \
+                        "0.0563654500, 0.0746011700, 0.1480212000, 0.4495702000, 1.6688210000",  \
+                        "0.0563659800, 0.0746019500, 0.1480233000, 0.4495658000, 1.6687990000",  \
+                        "0.0563674800, 0.0746038700, 0.1480236000, 0.4495609000, 1.6688100000",  \
+                        "0.0564113400, 0.0746584800, 0.1481393000, 0.4499313000, 1.6687980000");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0655069400, 0.0755180300, 0.1080224000, 0.2164898000, 0.6463385000",  \
-                        "0.0655066500, 0.0755174700, 0.1080198000, 0.2164934000, 0.6463355000",  \
-                        "0.0655026900, 0.0755122800, 0.1080240000, 0.2165142000, 0.6463260000",  \
-                        "0.0654968100, 0.0755110100, 0.1080497000, 0.2165537000, 0.6463173000",  \
-                        "0.0657292700, 0.0757390000, 0.1082637000, 0.2165360000, 0.6462607000");
+                    values ("0.0655168300, 0.0755320700, 0.1080301000, 0.2165053000, 0.6463716000",  \
+                        "0.0655139300, 0.0755312300, 0.1080341000, 0.2165107000, 0.6463614000",  \
+                        "0.0655143800, 0.0755287500, 0.1080411000, 0.2165326000, 0.6463655000",  \
+                        "0.0655054800, 0.0755241900, 0.1080684000, 0.2165716000, 0.6463471000",  \
+                        "0.0657312400, 0.0757553800, 0.1082821000, 0.2165541000, 0.6462840000");
                 }
             }
             internal_power () {
@@ -299,20 +299,20 @@ library ("pl_plat_2__ss_100C_1v60") {
                 rise_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0120309280, 0.0140968800, 0.0221281760, 0.0534032160, 0.1763302560",  \
-                        "0.0119323360, 0.0139981280, 0.0220285600, 0.0532999200, 0.1762389600",  \
-                        "0.0114669440, 0.0135322720, 0.0215603520, 0.0528110720, 0.1757683520",  \
-                        "0.0108094240, 0.0128739200, 0.0208973440, 0.0521171840, 0.1750690240",  \
-                        "0.0107150880, 0.0127682720, 0.0207567520, 0.0519185120, 0.1749249120");
+                    values ("0.0120309600, 0.0140969280, 0.0221281600, 0.0534027200, 0.1763318400",  \
+                        "0.0119323520, 0.0139981120, 0.0220285440, 0.0532999040, 0.1762389440",  \
+                        "0.0114669920, 0.0135322880, 0.0215601760, 0.0528110560, 0.1757683360",  \
+                        "0.0108093440, 0.0128738400, 0.0208972800, 0.0521169600, 0.1750705600",  \
+                        "0.0107150400, 0.0127682560, 0.0207567200, 0.0519184800, 0.1749248800");
                 }
                 fall_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0427274880, 0.0410255680, 0.0339681280, 0.0042196480, -0.1181113920",  \
-                        "0.0428226560, 0.0411060160, 0.0340109760, 0.0042248960, -0.1181088640",  \
-                        "0.0447569760, 0.0430228960, 0.0358817760, 0.0060222560, -0.1163019040",  \
-                        "0.0558536160, 0.0540964960, 0.0469123360, 0.0170108960, -0.1052391840",  \
-                        "0.0874740480, 0.0856697280, 0.0783551680, 0.0483586880, -0.0737467520");
+                    values ("0.0427274080, 0.0410256480, 0.0339683680, 0.0042197280, -0.1181111520",  \
+                        "0.0428228000, 0.0411061600, 0.0340112800, 0.0042252000, -0.1181071200",  \
+                        "0.0447571360, 0.0430230560, 0.0358820960, 0.0060224160, -0.1163019040",  \
+                        "0.0558537920, 0.0540963520, 0.0469123520, 0.0170110720, -0.1052422080",  \
+                        "0.0874735840, 0.0856694240, 0.0783553440, 0.0483577440, -0.0737460960");
                 }
             }
             internal_power () {
@@ -320,20 +320,20 @@ library ("pl_plat_2__ss_100C_1v60") {
                 rise_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0124821440, 0.0145477440, 0.0225765440, 0.0538215040, 0.1767210240",  \
-                        "0.0124535040, 0.0145189600, 0.0225472800, 0.0537919200, 0.1766962400",  \
-                        "0.0124067200, 0.0144720320, 0.0225005120, 0.0537461120, 0.1766595520",  \
-                        "0.0123136000, 0.0143789440, 0.0224071040, 0.0536554240, 0.1766189440",  \
-                        "0.0122886880, 0.0143537280, 0.0223807680, 0.0536289280, 0.1767441280");
+                    values ("0.0124821120, 0.0145477120, 0.0225763520, 0.0538209920, 0.1767225920",  \
+                        "0.0124535200, 0.0145189440, 0.0225472640, 0.0537919040, 0.1766962240",  \
+                        "0.0124067200, 0.0144721280, 0.0225004480, 0.0537458880, 0.1766610880",  \
+                        "0.0123135040, 0.0143788480, 0.0224070080, 0.0536551680, 0.1766188480",  \
+                        "0.0122886240, 0.0143536960, 0.0223807360, 0.0536287360, 0.1767440960");
                 }
                 fall_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0429059840, 0.0412287040, 0.0341885440, 0.0043770240, -0.1180215360",  \
-                        "0.0428564000, 0.0411704800, 0.0341229600, 0.0043164000, -0.1180781600",  \
-                        "0.0427131520, 0.0409837120, 0.0338581120, 0.0040059520, -0.1183913280",  \
-                        "0.0455031040, 0.0437378240, 0.0365379840, 0.0066218240, -0.1157960960",  \
-                        "0.0539132480, 0.0521337280, 0.0448953280, 0.0149318080, -0.1074829120");
+                    values ("0.0429061120, 0.0412289920, 0.0341889920, 0.0043776320, -0.1180210880",  \
+                        "0.0428565440, 0.0411707840, 0.0341234240, 0.0043168640, -0.1180776960",  \
+                        "0.0427135680, 0.0409841280, 0.0338588480, 0.0040065280, -0.1183907520",  \
+                        "0.0455033280, 0.0437382080, 0.0365383680, 0.0066226880, -0.1157960320",  \
+                        "0.0539130560, 0.0521336960, 0.0448956160, 0.0149324160, -0.1074819840");
                 }
             }
         }

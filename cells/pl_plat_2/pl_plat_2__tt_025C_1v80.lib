@@ -117,20 +117,20 @@ library ("pl_plat_2__tt_025C_1v80") {
         }
         pin ("D") {
             direction : "input";
-            capacitance : 0.0128812374;
-            rise_capacitance : 0.0131451212;
-            fall_capacitance : 0.0126173535;
+            capacitance : 0.0128812348;
+            rise_capacitance : 0.0131450909;
+            fall_capacitance : 0.0126173788;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             internal_power () {
                 rise_power ("power_inputs_1_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
-                    values ("-0.0057779460, -0.0057779460, -0.0057779280, -0.0057779100, -0.0057778560");
+                    values ("-0.0057780180, -0.0057779640, -0.0057779640, -0.0057779100, -0.0057779280");
                 }
                 fall_power ("power_inputs_1_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
-                    values ("0.0062652420, 0.0062652240, 0.0062652240, 0.0062652240, 0.0062652780");
+                    values ("0.0062652600, 0.0062652780, 0.0062652240, 0.0062651880, 0.0062652600");
                 }
             }
             timing () {
@@ -139,20 +139,20 @@ library ("pl_plat_2__tt_025C_1v80") {
                 rise_constraint ("vio_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
-                    values ("0.0891029000, 0.0839398000, 0.1091480000, 0.3355300000, 0.9525660000",  \
-                        "0.0956735000, 0.0908942000, 0.1159770000, 0.3423370000, 0.9615610000",  \
-                        "0.1515940000, 0.1486150000, 0.1668900000, 0.3786650000, 0.9683950000",  \
-                        "0.3789510000, 0.3761530000, 0.3821150000, 0.5326280000, 1.0743000000",  \
-                        "0.9852620000, 0.9806680000, 0.9930850000, 1.1752600000, 1.8572000000");
+                    values ("0.0891011000, 0.0839380000, 0.1091450000, 0.3355290000, 0.9525660000",  \
+                        "0.0956727000, 0.0908934000, 0.1159770000, 0.3423350000, 0.9615610000",  \
+                        "0.1515930000, 0.1486140000, 0.1668890000, 0.3786650000, 0.9692140000",  \
+                        "0.3789510000, 0.3761530000, 0.3821090000, 0.5326230000, 1.0743000000",  \
+                        "0.9852510000, 0.9806590000, 0.9930750000, 1.1752500000, 1.8571800000");
                 }
                 fall_constraint ("vio_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     values ("0.1546110000, 0.1662100000, 0.1837250000, 0.3230760000, 0.8135290000",  \
-                        "0.1615260000, 0.1734910000, 0.1908170000, 0.3347170000, 0.8304260000",  \
-                        "0.2063900000, 0.2173240000, 0.2353720000, 0.3922370000, 0.9250720000",  \
-                        "0.3995400000, 0.4090570000, 0.4275540000, 0.5521400000, 1.1274900000",  \
-                        "0.8639310000, 0.8806550000, 0.9204260000, 1.0388200000, 1.5634100000");
+                        "0.1615250000, 0.1734900000, 0.1908160000, 0.3347160000, 0.8304260000",  \
+                        "0.2063890000, 0.2173220000, 0.2353710000, 0.3922370000, 0.9250720000",  \
+                        "0.3995350000, 0.4090520000, 0.4275540000, 0.5521330000, 1.1274900000",  \
+                        "0.8639240000, 0.8806480000, 0.9204220000, 1.0388100000, 1.5634000000");
                 }
             }
             timing () {
@@ -161,40 +161,40 @@ library ("pl_plat_2__tt_025C_1v80") {
                 rise_constraint ("vio_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
-                    values ("-0.0684697000, -0.0675649000, -0.0683012000, -0.0502690000, 0.0131038000",  \
-                        "-0.0748221000, -0.0743417000, -0.0772851000, -0.0566479000, 0.0107290000",  \
-                        "-0.1345240000, -0.1350800000, -0.1371530000, -0.1087230000, -0.0208712000",  \
-                        "-0.3656210000, -0.3641470000, -0.3641200000, -0.3281340000, -0.2033410000",  \
-                        "-0.9733910000, -0.9706530000, -0.9847180000, -1.0094400000, -0.8663500000");
+                    values ("-0.0684682000, -0.0675633000, -0.0682994000, -0.0502662000, 0.0131038000",  \
+                        "-0.0748214000, -0.0743411000, -0.0772837000, -0.0566472000, 0.0107290000",  \
+                        "-0.1345230000, -0.1350800000, -0.1371520000, -0.1087230000, -0.0208712000",  \
+                        "-0.3656210000, -0.3641470000, -0.3641150000, -0.3281280000, -0.2038470000",  \
+                        "-0.9733790000, -0.9706400000, -0.9847050000, -1.0094300000, -0.8663420000");
                 }
                 fall_constraint ("vio_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     values ("-0.0969325000, -0.1061370000, -0.1380560000, -0.2436360000, -0.4204520000",  \
-                        "-0.1048930000, -0.1143320000, -0.1467290000, -0.2528680000, -0.4284910000",  \
-                        "-0.1530350000, -0.1621050000, -0.1963460000, -0.3132340000, -0.4927250000",  \
-                        "-0.3513260000, -0.3629320000, -0.3930010000, -0.5197780000, -0.7410230000",  \
-                        "-0.8067260000, -0.8237110000, -0.8706400000, -1.0043400000, -1.4428600000");
+                        "-0.1048920000, -0.1143320000, -0.1467280000, -0.2528670000, -0.4284910000",  \
+                        "-0.1530330000, -0.1621040000, -0.1963450000, -0.3132340000, -0.4927250000",  \
+                        "-0.3513210000, -0.3629270000, -0.3930010000, -0.5197730000, -0.7410230000",  \
+                        "-0.8067210000, -0.8237060000, -0.8706330000, -1.0043300000, -1.4428500000");
                 }
             }
         }
         pin ("P") {
             direction : "input";
             clock : "true";
-            capacitance : 0.0050371412;
-            rise_capacitance : 0.0053026051;
-            fall_capacitance : 0.0047716773;
+            capacitance : 0.0050371465;
+            rise_capacitance : 0.0053026101;
+            fall_capacitance : 0.0047716828;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             internal_power () {
                 rise_power ("power_inputs_1_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
-                    values ("0.0034320780, 0.0031407300, 0.0025927380, 0.0021961620, 0.0024948720");
+                    values ("0.0034320960, 0.0031407660, 0.0025928280, 0.0021963060, 0.0024950340");
                 }
                 fall_power ("power_inputs_1_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
-                    values ("0.0162312660, 0.0155281860, 0.0151181100, 0.0150392880, 0.0154657980");
+                    values ("0.0162312840, 0.0155281860, 0.0151181640, 0.0150394680, 0.0154658880");
                 }
             }
             timing () {
@@ -219,38 +219,38 @@ library ("pl_plat_2__tt_025C_1v80") {
                 cell_rise ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.2519778000, 0.2642967000, 0.3069917000, 0.4628091000, 1.0704150000",  \
-                        "0.2583532000, 0.2706660000, 0.3133352000, 0.4690855000, 1.0767140000",  \
-                        "0.3153263000, 0.3276367000, 0.3702849000, 0.5258483000, 1.1334280000",  \
-                        "0.5416922000, 0.5539998000, 0.5966044000, 0.7518970000, 1.3592740000",  \
-                        "1.1586920000, 1.1711460000, 1.2140100000, 1.3697060000, 1.9772130000");
+                    values ("0.2519733000, 0.2642927000, 0.3069875000, 0.4628091000, 1.0704130000",  \
+                        "0.2583495000, 0.2706628000, 0.3133326000, 0.4690846000, 1.0767250000",  \
+                        "0.3153224000, 0.3276332000, 0.3702825000, 0.5258481000, 1.1334370000",  \
+                        "0.5416854000, 0.5539929000, 0.5965982000, 0.7518961000, 1.3592830000",  \
+                        "1.1586770000, 1.1711310000, 1.2139900000, 1.3696870000, 1.9772140000");
                 }
                 cell_fall ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.3301108000, 0.3426305000, 0.3779129000, 0.4651860000, 0.7161441000",  \
-                        "0.3377516000, 0.3502434000, 0.3853507000, 0.4723841000, 0.7232695000",  \
-                        "0.3845921000, 0.3970833000, 0.4321219000, 0.5189151000, 0.7697068000",  \
-                        "0.5730279000, 0.5854663000, 0.6203142000, 0.7069754000, 0.9578970000",  \
-                        "1.0863360000, 1.1009910000, 1.1406400000, 1.2333510000, 1.4876140000");
+                    values ("0.3301065000, 0.3426282000, 0.3779131000, 0.4651869000, 0.7161475000",  \
+                        "0.3377503000, 0.3502423000, 0.3853489000, 0.4723866000, 0.7232718000",  \
+                        "0.3845881000, 0.3970803000, 0.4321197000, 0.5189156000, 0.7697088000",  \
+                        "0.5730233000, 0.5854629000, 0.6203095000, 0.7069748000, 0.9578989000",  \
+                        "1.0863340000, 1.1009870000, 1.1406330000, 1.2333480000, 1.4876140000");
                 }
                 rise_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0360498700, 0.0484984900, 0.0984732800, 0.3024319000, 1.1266450000",  \
-                        "0.0360500800, 0.0484986800, 0.0984738900, 0.3024324000, 1.1266450000",  \
-                        "0.0360551500, 0.0485035000, 0.0984782700, 0.3024352000, 1.1266420000",  \
-                        "0.0360994700, 0.0485461100, 0.0985146300, 0.3024440000, 1.1266420000",  \
-                        "0.0373350100, 0.0496909900, 0.0996240400, 0.3030679000, 1.1266390000");
+                    values ("0.0360546400, 0.0484993800, 0.0984813400, 0.3024344000, 1.1266800000",  \
+                        "0.0360516900, 0.0485005800, 0.0984826900, 0.3024475000, 1.1266990000",  \
+                        "0.0360582900, 0.0485074300, 0.0984852600, 0.3024462000, 1.1266610000",  \
+                        "0.0361039300, 0.0485490700, 0.0985209600, 0.3024637000, 1.1267040000",  \
+                        "0.0373409100, 0.0496947800, 0.0996326700, 0.3030831000, 1.1267150000");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0428862900, 0.0497269200, 0.0715460800, 0.1446833000, 0.4342451000",  \
-                        "0.0428844300, 0.0497246500, 0.0715489000, 0.1446921000, 0.4342475000",  \
-                        "0.0428802000, 0.0497214400, 0.0715584400, 0.1447196000, 0.4342491000",  \
-                        "0.0427911300, 0.0496574700, 0.0716077400, 0.1448037000, 0.4342531000",  \
-                        "0.0543103000, 0.0614221200, 0.0827090200, 0.1527370000, 0.4361066000");
+                    values ("0.0428936100, 0.0497358300, 0.0715542300, 0.1446956000, 0.4342634000",  \
+                        "0.0428863400, 0.0497278400, 0.0715523400, 0.1447043000, 0.4342643000",  \
+                        "0.0428872500, 0.0497258900, 0.0715670100, 0.1447353000, 0.4342731000",  \
+                        "0.0427985600, 0.0496659100, 0.0716173300, 0.1448160000, 0.4342771000",  \
+                        "0.0543207300, 0.0614276200, 0.0827223700, 0.1527513000, 0.4361313000");
                 }
             }
             timing () {
@@ -260,38 +260,38 @@ library ("pl_plat_2__tt_025C_1v80") {
                 cell_rise ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.2716006000, 0.2839124000, 0.3265717000, 0.4822137000, 1.0897160000",  \
-                        "0.2830451000, 0.2953565000, 0.3380141000, 0.4936415000, 1.1011260000",  \
-                        "0.3301456000, 0.3424584000, 0.3851204000, 0.5407363000, 1.1481730000",  \
-                        "0.4245290000, 0.4368447000, 0.4794895000, 0.6350462000, 1.2424630000",  \
-                        "0.4625711000, 0.4748870000, 0.5175581000, 0.6732217000, 1.2810480000");
+                    values ("0.2715974000, 0.2839095000, 0.3265693000, 0.4822151000, 1.0897090000",  \
+                        "0.2830417000, 0.2953532000, 0.3380111000, 0.4936383000, 1.1011500000",  \
+                        "0.3301427000, 0.3424558000, 0.3851175000, 0.5407343000, 1.1481770000",  \
+                        "0.4245240000, 0.4368401000, 0.4794859000, 0.6350465000, 1.2424720000",  \
+                        "0.4625678000, 0.4748838000, 0.5175557000, 0.6732231000, 1.2810480000");
                 }
                 cell_fall ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.3306038000, 0.3432853000, 0.3787278000, 0.4658626000, 0.7167174000",  \
-                        "0.3413436000, 0.3539636000, 0.3893416000, 0.4764837000, 0.7273618000",  \
-                        "0.3808924000, 0.3933744000, 0.4284294000, 0.5153280000, 0.7661940000",  \
-                        "0.4795935000, 0.4920580000, 0.5270014000, 0.6137198000, 0.8645602000",  \
-                        "0.6611240000, 0.6736372000, 0.7086685000, 0.7954880000, 1.0462740000");
+                    values ("0.3306002000, 0.3432849000, 0.3787250000, 0.4658628000, 0.7167195000",  \
+                        "0.3413408000, 0.3539613000, 0.3893408000, 0.4764852000, 0.7273655000",  \
+                        "0.3808893000, 0.3933720000, 0.4284299000, 0.5153303000, 0.7661974000",  \
+                        "0.4795907000, 0.4920571000, 0.5269982000, 0.6137209000, 0.8645640000",  \
+                        "0.6611190000, 0.6736355000, 0.7086675000, 0.7954878000, 1.0462750000");
                 }
                 rise_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0360478700, 0.0484956700, 0.0984731600, 0.3024328000, 1.1266450000",  \
-                        "0.0360485300, 0.0484964700, 0.0984737900, 0.3024327000, 1.1266400000",  \
-                        "0.0360497500, 0.0484969600, 0.0984743000, 0.3024334000, 1.1266420000",  \
-                        "0.0360987100, 0.0485335400, 0.0984712700, 0.3024317000, 1.1266460000",  \
-                        "0.0360704100, 0.0485234800, 0.0985341200, 0.3026265000, 1.1269860000");
+                    values ("0.0360532600, 0.0484995700, 0.0984784400, 0.3024521000, 1.1266730000",  \
+                        "0.0360527500, 0.0485011900, 0.0984776000, 0.3024352000, 1.1267080000",  \
+                        "0.0360549400, 0.0484992000, 0.0984810800, 0.3024535000, 1.1266700000",  \
+                        "0.0361038100, 0.0485363500, 0.0984794900, 0.3024528000, 1.1267030000",  \
+                        "0.0360751700, 0.0485261300, 0.0985411400, 0.3026467000, 1.1270020000");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0428911000, 0.0497320800, 0.0715567600, 0.1447103000, 0.4342500000",  \
-                        "0.0428889700, 0.0497297800, 0.0715559000, 0.1447127000, 0.4342509000",  \
-                        "0.0428851300, 0.0497260500, 0.0715628400, 0.1447300000, 0.4342529000",  \
-                        "0.0429314300, 0.0497651000, 0.0716135700, 0.1447693000, 0.4342539000",  \
-                        "0.0431881600, 0.0500429400, 0.0719174500, 0.1449512000, 0.4339165000");
+                    values ("0.0428981000, 0.0497356600, 0.0715662000, 0.1447207000, 0.4342666000",  \
+                        "0.0428963000, 0.0497333900, 0.0715640400, 0.1447265000, 0.4342707000",  \
+                        "0.0428919600, 0.0497358500, 0.0715689300, 0.1447419000, 0.4342767000",  \
+                        "0.0429388800, 0.0497729600, 0.0716210100, 0.1447807000, 0.4342643000",  \
+                        "0.0431956600, 0.0500508200, 0.0719239200, 0.1449646000, 0.4339251000");
                 }
             }
             internal_power () {
@@ -299,20 +299,20 @@ library ("pl_plat_2__tt_025C_1v80") {
                 rise_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0168591420, 0.0194767560, 0.0296554860, 0.0693022860, 0.2253203460",  \
-                        "0.0166233960, 0.0192406500, 0.0294175260, 0.0690529860, 0.2250773460",  \
-                        "0.0158334120, 0.0184497480, 0.0286219080, 0.0682168680, 0.2242385280",  \
-                        "0.0152251920, 0.0178385760, 0.0279951300, 0.0675153900, 0.2234843100",  \
-                        "0.0167806080, 0.0193651380, 0.0294537960, 0.0688856760, 0.2248882560");
+                    values ("0.0168592680, 0.0194769180, 0.0296555580, 0.0693019980, 0.2253204180",  \
+                        "0.0166234860, 0.0192407220, 0.0294175440, 0.0690530040, 0.2250755640",  \
+                        "0.0158336100, 0.0184499100, 0.0286219440, 0.0682167240, 0.2242367640",  \
+                        "0.0152251920, 0.0178386120, 0.0279953100, 0.0675153900, 0.2234825100",  \
+                        "0.0167808420, 0.0193653540, 0.0294540480, 0.0688859280, 0.2248865280");
                 }
                 fall_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0526631580, 0.0504279180, 0.0414108180, 0.0037836180, -0.1511542620",  \
-                        "0.0529824960, 0.0507382560, 0.0416732760, 0.0039780360, -0.1509747840",  \
-                        "0.0576122760, 0.0553662360, 0.0462765960, 0.0084980160, -0.1464650640",  \
-                        "0.0783380160, 0.0760802760, 0.0669197160, 0.0290487960, -0.1258343640",  \
-                        "0.1327944420, 0.1304558820, 0.1210847220, 0.0830561220, -0.0715888980");
+                    values ("0.0526635000, 0.0504282600, 0.0414111600, 0.0037841400, -0.1511537400",  \
+                        "0.0529828020, 0.0507385620, 0.0416737620, 0.0039787020, -0.1509744780",  \
+                        "0.0576124560, 0.0553664160, 0.0462767760, 0.0084983760, -0.1464648840",  \
+                        "0.0783380520, 0.0760801320, 0.0669193920, 0.0290484720, -0.1258346880",  \
+                        "0.1327941000, 0.1304555400, 0.1210849200, 0.0830545200, -0.0715906800");
                 }
             }
             internal_power () {
@@ -320,20 +320,20 @@ library ("pl_plat_2__tt_025C_1v80") {
                 rise_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0159443820, 0.0185612220, 0.0287364420, 0.0683467020, 0.2243417220",  \
-                        "0.0158867100, 0.0185035500, 0.0286780500, 0.0682861500, 0.2242784700",  \
-                        "0.0157640220, 0.0183808620, 0.0285551820, 0.0681602220, 0.2241424620",  \
-                        "0.0155838780, 0.0182001780, 0.0283721580, 0.0679627980, 0.2239414380",  \
-                        "0.0155107080, 0.0181268280, 0.0282980880, 0.0678853080, 0.2238659280");
+                    values ("0.0159443640, 0.0185612040, 0.0287362440, 0.0683463240, 0.2243417040",  \
+                        "0.0158868540, 0.0185035140, 0.0286780140, 0.0682859340, 0.2242766340",  \
+                        "0.0157641120, 0.0183809520, 0.0285554520, 0.0681599520, 0.2241423720",  \
+                        "0.0155839140, 0.0182002140, 0.0283721940, 0.0679626540, 0.2239412940",  \
+                        "0.0155105460, 0.0181266660, 0.0282979260, 0.0678851460, 0.2238657660");
                 }
                 fall_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0524012220, 0.0502027020, 0.0412122420, 0.0035031420, -0.1514628180",  \
-                        "0.0522350100, 0.0500215500, 0.0410163300, 0.0033068700, -0.1516535100",  \
-                        "0.0528508620, 0.0506028420, 0.0415162620, 0.0037376820, -0.1512183780",  \
-                        "0.0582440580, 0.0559879380, 0.0468586980, 0.0090115380, -0.1459310220",  \
-                        "0.0723590280, 0.0700964280, 0.0609347880, 0.0230392080, -0.1318633920");
+                    values ("0.0524013840, 0.0502030440, 0.0412125840, 0.0035036640, -0.1514624760",  \
+                        "0.0522353340, 0.0500218740, 0.0410168340, 0.0033071940, -0.1516530060",  \
+                        "0.0528513120, 0.0506032920, 0.0415168920, 0.0037383120, -0.1512168480",  \
+                        "0.0582444540, 0.0559883340, 0.0468592740, 0.0090121140, -0.1459300860",  \
+                        "0.0723588660, 0.0700964460, 0.0609353460, 0.0230397660, -0.1318628340");
                 }
             }
         }

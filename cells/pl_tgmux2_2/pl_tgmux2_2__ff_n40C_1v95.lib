@@ -146,36 +146,36 @@ library ("pl_tgmux2_2__ff_n40C_1v95") {
                 cell_rise ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0960017600, 0.1048037000, 0.1355702000, 0.2478241000, 0.6857157000",  \
-                        "0.1021660000, 0.1109665000, 0.1416997000, 0.2537429000, 0.6916916000",  \
-                        "0.1416199000, 0.1504723000, 0.1810921000, 0.2925434000, 0.7306004000",  \
-                        "0.2522697000, 0.2707092000, 0.3259965000, 0.4597421000, 0.8972512000",  \
-                        "0.4661649000, 0.5031403000, 0.6150499000, 0.8779569000, 1.4059730000");
+                    values ("0.0960017600, 0.1048037000, 0.1355702000, 0.2478241000, 0.6857163000",  \
+                        "0.1021660000, 0.1109665000, 0.1416997000, 0.2537430000, 0.6916909000",  \
+                        "0.1416199000, 0.1504723000, 0.1810921000, 0.2925434000, 0.7306006000",  \
+                        "0.2522696000, 0.2707090000, 0.3259961000, 0.4597420000, 0.8972546000",  \
+                        "0.4661648000, 0.5031397000, 0.6150497000, 0.8779596000, 1.4059750000");
                 }
                 cell_fall ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
                     values ("0.0691233100, 0.0756182500, 0.0950269000, 0.1491138000, 0.3272837000",  \
-                        "0.0729577800, 0.0794870200, 0.0990853600, 0.1534407000, 0.3317015000",  \
+                        "0.0729577800, 0.0794870200, 0.0990853600, 0.1534408000, 0.3317015000",  \
                         "0.1035640000, 0.1134031000, 0.1382566000, 0.1961130000, 0.3752660000",  \
                         "0.0989771400, 0.1221342000, 0.1917848000, 0.3137154000, 0.5181549000",  \
-                        "0.0037447580, 0.0345577200, 0.1313080000, 0.3984986000, 0.8189839000");
+                        "0.0037447640, 0.0345577300, 0.1313080000, 0.3984986000, 0.8189839000");
                 }
                 rise_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0323687100, 0.0415131100, 0.0782632300, 0.2303175000, 0.8461497000",  \
-                        "0.0323506200, 0.0414957200, 0.0782547100, 0.2303182000, 0.8461452000",  \
-                        "0.0335860700, 0.0424583000, 0.0787104700, 0.2303664000, 0.8461368000",  \
-                        "0.0717821400, 0.0846935000, 0.1248524000, 0.2474811000, 0.8461404000",  \
-                        "0.1560422000, 0.1811068000, 0.2534236000, 0.4190272000, 0.8937122000");
+                    values ("0.0323687100, 0.0415131100, 0.0782632300, 0.2303175000, 0.8461493000",  \
+                        "0.0323506200, 0.0414957200, 0.0782547100, 0.2303179000, 0.8461361000",  \
+                        "0.0335860700, 0.0424583000, 0.0787104500, 0.2303664000, 0.8461405000",  \
+                        "0.0717824900, 0.0846934500, 0.1248500000, 0.2474813000, 0.8461575000",  \
+                        "0.1560436000, 0.1811057000, 0.2534194000, 0.4190374000, 0.8937294000");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
                     values ("0.0246757600, 0.0288461200, 0.0436035700, 0.0969585100, 0.3149744000",  \
-                        "0.0250878900, 0.0292626500, 0.0439185200, 0.0970528000, 0.3149787000",  \
-                        "0.0463636300, 0.0484747300, 0.0559719500, 0.1009115000, 0.3154392000",  \
+                        "0.0250878900, 0.0292626500, 0.0439185200, 0.0970527200, 0.3149785000",  \
+                        "0.0463636300, 0.0484747300, 0.0559720100, 0.1009115000, 0.3154392000",  \
                         "0.1119873000, 0.1282733000, 0.1610084000, 0.1798086000, 0.3309934000",  \
                         "0.1654540000, 0.1880774000, 0.2654255000, 0.4411006000, 0.5521796000");
                 }
@@ -210,11 +210,11 @@ library ("pl_tgmux2_2__ff_n40C_1v95") {
                 cell_rise ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0868177600, 0.0955736100, 0.1263685000, 0.2386606000, 0.6763549000",  \
+                    values ("0.0868177600, 0.0955736100, 0.1263685000, 0.2386607000, 0.6763549000",  \
                         "0.0946073500, 0.1033510000, 0.1340043000, 0.2460293000, 0.6839166000",  \
                         "0.1369533000, 0.1458128000, 0.1763620000, 0.2877864000, 0.7259996000",  \
-                        "0.2486522000, 0.2673843000, 0.3233729000, 0.4579286000, 0.8955007000",  \
-                        "0.4644904000, 0.5015381000, 0.6136313000, 0.8768468000, 1.4051300000");
+                        "0.2486522000, 0.2673843000, 0.3233729000, 0.4579286000, 0.8955006000",  \
+                        "0.4644904000, 0.5015381000, 0.6136312000, 0.8768468000, 1.4051300000");
                 }
                 cell_fall ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
@@ -228,11 +228,11 @@ library ("pl_tgmux2_2__ff_n40C_1v95") {
                 rise_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0318813800, 0.0410401900, 0.0779161300, 0.2303090000, 0.8462275000",  \
-                        "0.0318876000, 0.0410495200, 0.0779404100, 0.2303132000, 0.8462324000",  \
-                        "0.0342774500, 0.0428030000, 0.0786850200, 0.2303769000, 0.8462432000",  \
-                        "0.0734395100, 0.0863753900, 0.1263965000, 0.2482309000, 0.8462488000",  \
-                        "0.1574724000, 0.1824290000, 0.2544996000, 0.4197181000, 0.8940103000");
+                    values ("0.0318813800, 0.0410401900, 0.0779161300, 0.2303053000, 0.8462275000",  \
+                        "0.0318876000, 0.0410495200, 0.0779404100, 0.2303133000, 0.8462324000",  \
+                        "0.0342774500, 0.0428030000, 0.0786850200, 0.2303758000, 0.8462432000",  \
+                        "0.0734395100, 0.0863754000, 0.1263965000, 0.2482309000, 0.8462480000",  \
+                        "0.1574724000, 0.1824290000, 0.2544995000, 0.4197182000, 0.8940103000");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
@@ -274,38 +274,38 @@ library ("pl_tgmux2_2__ff_n40C_1v95") {
                 cell_rise ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.2008243000, 0.2096491000, 0.2402241000, 0.3512180000, 0.7883776000",  \
-                        "0.2122806000, 0.2211034000, 0.2516664000, 0.3626413000, 0.7997974000",  \
-                        "0.2672831000, 0.2761063000, 0.3066754000, 0.4176854000, 0.8546364000",  \
-                        "0.4400923000, 0.4489723000, 0.4796693000, 0.5909284000, 1.0277430000",  \
+                    values ("0.2008243000, 0.2096491000, 0.2402241000, 0.3512180000, 0.7883787000",  \
+                        "0.2122806000, 0.2211034000, 0.2516664000, 0.3626413000, 0.7997964000",  \
+                        "0.2672831000, 0.2761063000, 0.3066754000, 0.4176853000, 0.8546344000",  \
+                        "0.4400923000, 0.4489723000, 0.4796693000, 0.5909279000, 1.0277410000",  \
                         "0.7901382000, 0.7992897000, 0.8304704000, 0.9422049000, 1.3792010000");
                 }
                 cell_fall ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0999771000, 0.1063551000, 0.1257113000, 0.1802628000, 0.3588178000",  \
+                    values ("0.0999772700, 0.1063551000, 0.1257113000, 0.1802628000, 0.3588178000",  \
                         "0.1109474000, 0.1173063000, 0.1366193000, 0.1911831000, 0.3697784000",  \
-                        "0.1507129000, 0.1571381000, 0.1764958000, 0.2309917000, 0.4096158000",  \
-                        "0.1905708000, 0.1970233000, 0.2165777000, 0.2711583000, 0.4491686000",  \
-                        "0.1625542000, 0.1690521000, 0.1887481000, 0.2436309000, 0.4220934000");
+                        "0.1507127000, 0.1571381000, 0.1764959000, 0.2309917000, 0.4096158000",  \
+                        "0.1905708000, 0.1970233000, 0.2165777000, 0.2711583000, 0.4491687000",  \
+                        "0.1625542000, 0.1690520000, 0.1887479000, 0.2436309000, 0.4220934000");
                 }
                 rise_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0331843200, 0.0422571400, 0.0787775900, 0.2304357000, 0.8461337000",  \
-                        "0.0331804400, 0.0422545900, 0.0787759400, 0.2304375000, 0.8461499000",  \
-                        "0.0331699500, 0.0422447700, 0.0787697000, 0.2304328000, 0.8461485000",  \
-                        "0.0334083900, 0.0424664800, 0.0789118400, 0.2304629000, 0.8461498000",  \
-                        "0.0351505300, 0.0439974900, 0.0799347600, 0.2308619000, 0.8460818000");
+                    values ("0.0331843200, 0.0422571400, 0.0787775900, 0.2304357000, 0.8461447000",  \
+                        "0.0331804400, 0.0422546100, 0.0787758700, 0.2304375000, 0.8461411000",  \
+                        "0.0331699200, 0.0422447700, 0.0787697000, 0.2304360000, 0.8461368000",  \
+                        "0.0334083900, 0.0424664800, 0.0789119000, 0.2304680000, 0.8461353000",  \
+                        "0.0351507800, 0.0439973300, 0.0799346600, 0.2308570000, 0.8460716000");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0251424800, 0.0294355100, 0.0444134500, 0.0976749300, 0.3152560000",  \
-                        "0.0251205100, 0.0294103600, 0.0444065600, 0.0976822100, 0.3152560000",  \
-                        "0.0253219100, 0.0295532300, 0.0444589500, 0.0977306100, 0.3152640000",  \
-                        "0.0254254500, 0.0295833100, 0.0443535400, 0.0974255300, 0.3146217000",  \
-                        "0.0257259600, 0.0298856100, 0.0446303600, 0.0977743700, 0.3149178000");
+                    values ("0.0251424600, 0.0294355100, 0.0444134500, 0.0976749300, 0.3152560000",  \
+                        "0.0251210200, 0.0294103600, 0.0444065600, 0.0976822100, 0.3152560000",  \
+                        "0.0253222400, 0.0295534400, 0.0444588000, 0.0977305900, 0.3152636000",  \
+                        "0.0254255100, 0.0295833100, 0.0443534900, 0.0974254600, 0.3146235000",  \
+                        "0.0257260200, 0.0298854800, 0.0446300100, 0.0977740900, 0.3149172000");
                 }
             }
             internal_power () {
@@ -338,38 +338,38 @@ library ("pl_tgmux2_2__ff_n40C_1v95") {
                 cell_rise ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0929624100, 0.1017624000, 0.1326125000, 0.2438439000, 0.6798117000",  \
-                        "0.1029521000, 0.1117462000, 0.1425134000, 0.2539171000, 0.6900370000",  \
-                        "0.1388817000, 0.1475835000, 0.1780674000, 0.2896787000, 0.7267454000",  \
-                        "0.1914117000, 0.2014157000, 0.2339657000, 0.3466060000, 0.7846235000",  \
-                        "0.2025362000, 0.2164952000, 0.2564874000, 0.3723143000, 0.8104051000");
+                    values ("0.0929624100, 0.1017624000, 0.1326125000, 0.2438437000, 0.6798117000",  \
+                        "0.1029521000, 0.1117462000, 0.1425134000, 0.2539176000, 0.6900370000",  \
+                        "0.1388817000, 0.1475835000, 0.1780674000, 0.2896784000, 0.7267467000",  \
+                        "0.1914118000, 0.2014157000, 0.2339657000, 0.3466068000, 0.7846235000",  \
+                        "0.2025360000, 0.2164955000, 0.2564875000, 0.3723142000, 0.8104047000");
                 }
                 cell_fall ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.1255294000, 0.1320078000, 0.1516412000, 0.2059772000, 0.3841900000",  \
-                        "0.1388166000, 0.1452603000, 0.1648872000, 0.2193040000, 0.3975499000",  \
-                        "0.1933320000, 0.1997091000, 0.2191913000, 0.2736429000, 0.4519587000",  \
-                        "0.3588316000, 0.3661458000, 0.3875665000, 0.4444718000, 0.6236083000",  \
-                        "0.6880477000, 0.6987688000, 0.7292315000, 0.7995266000, 0.9865062000");
+                    values ("0.1255294000, 0.1320078000, 0.1516411000, 0.2059772000, 0.3841900000",  \
+                        "0.1388168000, 0.1452603000, 0.1648872000, 0.2193040000, 0.3975499000",  \
+                        "0.1933320000, 0.1997092000, 0.2191914000, 0.2736428000, 0.4519588000",  \
+                        "0.3588316000, 0.3661458000, 0.3875664000, 0.4444718000, 0.6236083000",  \
+                        "0.6880476000, 0.6987687000, 0.7292313000, 0.7995264000, 0.9865063000");
                 }
                 rise_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0319758900, 0.0411129100, 0.0779495500, 0.2303172000, 0.8462277000",  \
-                        "0.0319593800, 0.0411003800, 0.0779538300, 0.2303208000, 0.8462384000",  \
-                        "0.0328654200, 0.0417559300, 0.0782258000, 0.2303377000, 0.8462315000",  \
-                        "0.0407313000, 0.0489436200, 0.0829561800, 0.2319893000, 0.8463710000",  \
-                        "0.0600346100, 0.0683592800, 0.0981926400, 0.2359900000, 0.8479586000");
+                    values ("0.0319758900, 0.0411129100, 0.0779495500, 0.2303213000, 0.8462277000",  \
+                        "0.0319593900, 0.0411003800, 0.0779538500, 0.2303208000, 0.8462384000",  \
+                        "0.0328654800, 0.0417559400, 0.0782258200, 0.2303369000, 0.8462362000",  \
+                        "0.0407306100, 0.0489436200, 0.0829565000, 0.2319935000, 0.8463713000",  \
+                        "0.0600350700, 0.0683603500, 0.0981916400, 0.2359881000, 0.8479579000");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0242961200, 0.0283337100, 0.0429241400, 0.0963473700, 0.3148297000",  \
-                        "0.0243294000, 0.0283685800, 0.0429523400, 0.0963596100, 0.3148365000",  \
-                        "0.0243424300, 0.0284108900, 0.0430339900, 0.0963688200, 0.3148327000",  \
-                        "0.0309092700, 0.0348256200, 0.0484496900, 0.0992952400, 0.3151717000",  \
-                        "0.0513164700, 0.0566224800, 0.0721048300, 0.1186187000, 0.3226253000");
+                    values ("0.0242962700, 0.0283338300, 0.0429236600, 0.0963470400, 0.3148323000",  \
+                        "0.0243294500, 0.0283685800, 0.0429523400, 0.0963592500, 0.3148365000",  \
+                        "0.0243422700, 0.0284109900, 0.0430336700, 0.0963694500, 0.3148333000",  \
+                        "0.0309092400, 0.0348257100, 0.0484496400, 0.0992953700, 0.3151711000",  \
+                        "0.0513170900, 0.0566221000, 0.0721047300, 0.1186192000, 0.3226231000");
                 }
             }
             internal_power () {

@@ -146,38 +146,38 @@ library ("pl_tgmux2_2__ss_100C_1v60") {
                 cell_rise ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.2342152000, 0.2529248000, 0.3181799000, 0.5533882000, 1.4698690000",  \
-                        "0.2387160000, 0.2574156000, 0.3226409000, 0.5577251000, 1.4742500000",  \
-                        "0.2745173000, 0.2931663000, 0.3580769000, 0.5923079000, 1.5091120000",  \
-                        "0.4372001000, 0.4565338000, 0.5221610000, 0.7557641000, 1.6723880000",  \
-                        "0.8180202000, 0.8577143000, 0.9799676000, 1.2832980000, 2.2001800000");
+                    values ("0.2342152000, 0.2529248000, 0.3181799000, 0.5533883000, 1.4698670000",  \
+                        "0.2387160000, 0.2574156000, 0.3226410000, 0.5577239000, 1.4742500000",  \
+                        "0.2745173000, 0.2931663000, 0.3580769000, 0.5923085000, 1.5091100000",  \
+                        "0.4371999000, 0.4565338000, 0.5221610000, 0.7557644000, 1.6723890000",  \
+                        "0.8180188000, 0.8577178000, 0.9799675000, 1.2832980000, 2.2001780000");
                 }
                 cell_fall ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
                     values ("0.1879241000, 0.2006975000, 0.2395768000, 0.3480681000, 0.7026852000",  \
-                        "0.1901070000, 0.2028884000, 0.2418709000, 0.3505394000, 0.7052296000",  \
-                        "0.2273563000, 0.2402299000, 0.2797693000, 0.3894584000, 0.7446171000",  \
+                        "0.1901069000, 0.2028884000, 0.2418709000, 0.3505394000, 0.7052295000",  \
+                        "0.2273564000, 0.2402299000, 0.2797693000, 0.3894584000, 0.7446171000",  \
                         "0.3980984000, 0.4137868000, 0.4577120000, 0.5713846000, 0.9281366000",  \
-                        "0.7088562000, 0.7508380000, 0.8501038000, 1.0360850000, 1.4363520000");
+                        "0.7088561000, 0.7508380000, 0.8501038000, 1.0360850000, 1.4363520000");
                 }
                 rise_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0744636200, 0.0927350900, 0.1656878000, 0.4689988000, 1.7046870000",  \
-                        "0.0744350700, 0.0927082700, 0.1656725000, 0.4689959000, 1.7046850000",  \
-                        "0.0743544000, 0.0926442700, 0.1656772000, 0.4690089000, 1.7046890000",  \
-                        "0.0812473300, 0.0980595500, 0.1681739000, 0.4692949000, 1.7046750000",  \
-                        "0.1667549000, 0.1941424000, 0.2816202000, 0.5276211000, 1.7047560000");
+                    values ("0.0744636100, 0.0927350800, 0.1656878000, 0.4689986000, 1.7046860000",  \
+                        "0.0744350700, 0.0927082700, 0.1656722000, 0.4689984000, 1.7046850000",  \
+                        "0.0743545600, 0.0926449200, 0.1656772000, 0.4690084000, 1.7046860000",  \
+                        "0.0812500300, 0.0980596600, 0.1681739000, 0.4692938000, 1.7046880000",  \
+                        "0.1667538000, 0.1941414000, 0.2816210000, 0.5276223000, 1.7047440000");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
                     values ("0.0545036100, 0.0626689800, 0.0922044800, 0.1994422000, 0.6397589000",  \
-                        "0.0546589000, 0.0628500700, 0.0923664900, 0.1994846000, 0.6397565000",  \
-                        "0.0558776900, 0.0641204200, 0.0934141600, 0.1998078000, 0.6397770000",  \
-                        "0.0810929500, 0.0857023600, 0.1067032000, 0.2046039000, 0.6403317000",  \
-                        "0.2921251000, 0.2781966000, 0.2553193000, 0.3071726000, 0.6686973000");
+                        "0.0546590100, 0.0628500700, 0.0923664900, 0.1994846000, 0.6397565000",  \
+                        "0.0558778300, 0.0641204200, 0.0934141600, 0.1998078000, 0.6397770000",  \
+                        "0.0810929800, 0.0857023600, 0.1067032000, 0.2046039000, 0.6403317000",  \
+                        "0.2921251000, 0.2781966000, 0.2553193000, 0.3071726000, 0.6686972000");
                 }
             }
             internal_power () {
@@ -187,7 +187,7 @@ library ("pl_tgmux2_2__ss_100C_1v60") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
                     values ("0.0241417600, 0.0261728000, 0.0341630400, 0.0654777600, 0.1884896000",  \
-                        "0.0241436800, 0.0261752000, 0.0341638400, 0.0654611200, 0.1884880000",  \
+                        "0.0241436800, 0.0261752000, 0.0341640000, 0.0654611200, 0.1884880000",  \
                         "0.0241433600, 0.0261708800, 0.0341204800, 0.0652974400, 0.1883856000",  \
                         "0.0240788800, 0.0260692800, 0.0339321600, 0.0649601600, 0.1880704000",  \
                         "0.0241008000, 0.0260492800, 0.0338232000, 0.0647408000, 0.1877632000");
@@ -210,11 +210,11 @@ library ("pl_tgmux2_2__ss_100C_1v60") {
                 cell_rise ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.2085828000, 0.2271228000, 0.2921340000, 0.5268718000, 1.4426330000",  \
+                    values ("0.2085828000, 0.2271228000, 0.2921340000, 0.5268719000, 1.4426330000",  \
                         "0.2160559000, 0.2345918000, 0.2995288000, 0.5341207000, 1.4500050000",  \
-                        "0.2584548000, 0.2768602000, 0.3412679000, 0.5751014000, 1.4916240000",  \
-                        "0.4275813000, 0.4470708000, 0.5126433000, 0.7459541000, 1.6625020000",  \
-                        "0.8086602000, 0.8489076000, 0.9727277000, 1.2785060000, 2.1953050000");
+                        "0.2584548000, 0.2768602000, 0.3412679000, 0.5751020000, 1.4916240000",  \
+                        "0.4275811000, 0.4470705000, 0.5126433000, 0.7459543000, 1.6625020000",  \
+                        "0.8086609000, 0.8489104000, 0.9727271000, 1.2785060000, 2.1953080000");
                 }
                 cell_fall ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
@@ -228,11 +228,11 @@ library ("pl_tgmux2_2__ss_100C_1v60") {
                 rise_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0731779300, 0.0914869900, 0.1647564000, 0.4688687000, 1.7047760000",  \
+                    values ("0.0731779300, 0.0914869900, 0.1647564000, 0.4688676000, 1.7047760000",  \
                         "0.0731811300, 0.0914923500, 0.1647684000, 0.4688779000, 1.7047900000",  \
-                        "0.0732861500, 0.0916233000, 0.1649283000, 0.4689054000, 1.7047920000",  \
-                        "0.0830044300, 0.0994823700, 0.1684050000, 0.4692499000, 1.7047940000",  \
-                        "0.1701854000, 0.1977900000, 0.2855321000, 0.5301502000, 1.7048460000");
+                        "0.0732861500, 0.0916233200, 0.1649283000, 0.4689013000, 1.7047920000",  \
+                        "0.0830060800, 0.0994836900, 0.1684045000, 0.4692491000, 1.7047940000",  \
+                        "0.1701867000, 0.1977881000, 0.2855336000, 0.5301498000, 1.7048440000");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
@@ -241,7 +241,7 @@ library ("pl_tgmux2_2__ss_100C_1v60") {
                         "0.0544468500, 0.0627930700, 0.0926157600, 0.2000137000, 0.6401063000",  \
                         "0.0555003600, 0.0638953700, 0.0935453200, 0.2003094000, 0.6401249000",  \
                         "0.0773698500, 0.0826312600, 0.1051050000, 0.2045804000, 0.6406294000",  \
-                        "0.2805672000, 0.2681478000, 0.2494092000, 0.3047425000, 0.6678180000");
+                        "0.2805672000, 0.2681478000, 0.2494092000, 0.3047425000, 0.6678181000");
                 }
             }
             internal_power () {
@@ -274,38 +274,38 @@ library ("pl_tgmux2_2__ss_100C_1v60") {
                 cell_rise ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.4764059000, 0.4951559000, 0.5600053000, 0.7926022000, 1.7071140000",  \
-                        "0.4857380000, 0.5044560000, 0.5692568000, 0.8018373000, 1.7163730000",  \
-                        "0.5386929000, 0.5574074000, 0.6221957000, 0.8547590000, 1.7691230000",  \
-                        "0.7267962000, 0.7455116000, 0.8103154000, 1.0430180000, 1.9570870000",  \
-                        "1.2318380000, 1.2506920000, 1.3157870000, 1.5491130000, 2.4632520000");
+                    values ("0.4764059000, 0.4951559000, 0.5600054000, 0.7926022000, 1.7071120000",  \
+                        "0.4857381000, 0.5044560000, 0.5692569000, 0.8018377000, 1.7163700000",  \
+                        "0.5386929000, 0.5574074000, 0.6221957000, 0.8547597000, 1.7691230000",  \
+                        "0.7267962000, 0.7455117000, 0.8103153000, 1.0430170000, 1.9570860000",  \
+                        "1.2318380000, 1.2506920000, 1.3157870000, 1.5491130000, 2.4632590000");
                 }
                 cell_fall ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.2478137000, 0.2604055000, 0.2992371000, 0.4085849000, 0.7639253000",  \
-                        "0.2610464000, 0.2736224000, 0.3124463000, 0.4218642000, 0.7772714000",  \
-                        "0.3103684000, 0.3229093000, 0.3615530000, 0.4707969000, 0.8262556000",  \
-                        "0.4394407000, 0.4521675000, 0.4912071000, 0.6005077000, 0.9559570000",  \
-                        "0.5847963000, 0.5976339000, 0.6369823000, 0.7464351000, 1.1005890000");
+                    values ("0.2478137000, 0.2604046000, 0.2992372000, 0.4085849000, 0.7639254000",  \
+                        "0.2610465000, 0.2736224000, 0.3124462000, 0.4218641000, 0.7772714000",  \
+                        "0.3103684000, 0.3229096000, 0.3615530000, 0.4707970000, 0.8262555000",  \
+                        "0.4394409000, 0.4521674000, 0.4912071000, 0.6005077000, 0.9559570000",  \
+                        "0.5847963000, 0.5976343000, 0.6369823000, 0.7464350000, 1.1005890000");
                 }
                 rise_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0759834100, 0.0941545700, 0.1667207000, 0.4692357000, 1.7046870000",  \
-                        "0.0759801100, 0.0941523500, 0.1667183000, 0.4692376000, 1.7046800000",  \
-                        "0.0759718300, 0.0941443600, 0.1667118000, 0.4692363000, 1.7046910000",  \
-                        "0.0759413200, 0.0941168200, 0.1666918000, 0.4692246000, 1.7046800000",  \
-                        "0.0765912400, 0.0946939000, 0.1670809000, 0.4693562000, 1.7046870000");
+                    values ("0.0759832200, 0.0941546400, 0.1667214000, 0.4692344000, 1.7046870000",  \
+                        "0.0759801200, 0.0941524000, 0.1667187000, 0.4692338000, 1.7046720000",  \
+                        "0.0759706200, 0.0941443400, 0.1667123000, 0.4692320000, 1.7046840000",  \
+                        "0.0759413000, 0.0941170200, 0.1666914000, 0.4692299000, 1.7046780000",  \
+                        "0.0765921900, 0.0946930400, 0.1670808000, 0.4693573000, 1.7046920000");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0547524800, 0.0632948600, 0.0934914300, 0.2006717000, 0.6402096000",  \
-                        "0.0547351100, 0.0632840400, 0.0935105200, 0.2006913000, 0.6402096000",  \
-                        "0.0546277000, 0.0631452400, 0.0934008700, 0.2006938000, 0.6402052000",  \
-                        "0.0542718600, 0.0628296600, 0.0931461200, 0.2006058000, 0.6402051000",  \
-                        "0.0546832100, 0.0631270300, 0.0931303800, 0.2001932000, 0.6383871000");
+                    values ("0.0547524800, 0.0632950700, 0.0934914500, 0.2006717000, 0.6402096000",  \
+                        "0.0547349700, 0.0632837800, 0.0935109100, 0.2006906000, 0.6402096000",  \
+                        "0.0546276400, 0.0631455200, 0.0934006400, 0.2006941000, 0.6402105000",  \
+                        "0.0542713700, 0.0628298300, 0.0931461100, 0.2006053000, 0.6402051000",  \
+                        "0.0546832200, 0.0631279200, 0.0931301300, 0.2001951000, 0.6383858000");
                 }
             }
             internal_power () {
@@ -314,7 +314,7 @@ library ("pl_tgmux2_2__ss_100C_1v60") {
                 rise_power ("power_outputs_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0405297600, 0.0425316800, 0.0503993600, 0.0812785600, 0.2038752000",  \
+                    values ("0.0405297600, 0.0425316800, 0.0503993600, 0.0812787200, 0.2038752000",  \
                         "0.0400270400, 0.0420265600, 0.0498907200, 0.0807723200, 0.2033808000",  \
                         "0.0395158400, 0.0415153600, 0.0493793600, 0.0802673600, 0.2028752000",  \
                         "0.0392744000, 0.0412745600, 0.0491419200, 0.0800622400, 0.2026864000",  \
@@ -339,37 +339,37 @@ library ("pl_tgmux2_2__ss_100C_1v60") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
                     values ("0.2212262000, 0.2400258000, 0.3059512000, 0.5408328000, 1.4551270000",  \
-                        "0.2338880000, 0.2526809000, 0.3186241000, 0.5538415000, 1.4681460000",  \
-                        "0.2805953000, 0.2992850000, 0.3647454000, 0.6000845000, 1.5152230000",  \
-                        "0.4224087000, 0.4413322000, 0.5066368000, 0.7418900000, 1.6591460000",  \
-                        "0.6697895000, 0.6923669000, 0.7649554000, 1.0044220000, 1.9231290000");
+                        "0.2338881000, 0.2526809000, 0.3186244000, 0.5538418000, 1.4681460000",  \
+                        "0.2805952000, 0.2992850000, 0.3647454000, 0.6000847000, 1.5152230000",  \
+                        "0.4224087000, 0.4413322000, 0.5066366000, 0.7418900000, 1.6591450000",  \
+                        "0.6697891000, 0.6923662000, 0.7649554000, 1.0044230000, 1.9231260000");
                 }
                 cell_fall ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.2820394000, 0.2948254000, 0.3340249000, 0.4425136000, 0.7960876000",  \
-                        "0.2959710000, 0.3087972000, 0.3481480000, 0.4568504000, 0.8105463000",  \
-                        "0.3517990000, 0.3645721000, 0.4038675000, 0.5127328000, 0.8666654000",  \
-                        "0.5380469000, 0.5506623000, 0.5896450000, 0.6987480000, 1.0534340000",  \
-                        "1.0184360000, 1.0338950000, 1.0792600000, 1.1970790000, 1.5561410000");
+                    values ("0.2820393000, 0.2948255000, 0.3340252000, 0.4425136000, 0.7960860000",  \
+                        "0.2959712000, 0.3087979000, 0.3481481000, 0.4568504000, 0.8105452000",  \
+                        "0.3517990000, 0.3645719000, 0.4038670000, 0.5127329000, 0.8666631000",  \
+                        "0.5380469000, 0.5506622000, 0.5896448000, 0.6987480000, 1.0534340000",  \
+                        "1.0184350000, 1.0338940000, 1.0792610000, 1.1970800000, 1.5561410000");
                 }
                 rise_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0731593500, 0.0913944200, 0.1645630000, 0.4688471000, 1.7047920000",  \
-                        "0.0731598700, 0.0913966600, 0.1645610000, 0.4688444000, 1.7047940000",  \
-                        "0.0731492800, 0.0914175300, 0.1646453000, 0.4688471000, 1.7047930000",  \
-                        "0.0769340400, 0.0946882200, 0.1662872000, 0.4690014000, 1.7047870000",  \
-                        "0.0983010700, 0.1152462000, 0.1826127000, 0.4751536000, 1.7055270000");
+                    values ("0.0731595800, 0.0913948300, 0.1645624000, 0.4688467000, 1.7047920000",  \
+                        "0.0731603500, 0.0913966800, 0.1645611000, 0.4688439000, 1.7047910000",  \
+                        "0.0731487300, 0.0914175200, 0.1646453000, 0.4688470000, 1.7047930000",  \
+                        "0.0769339000, 0.0946881500, 0.1662878000, 0.4690014000, 1.7047950000",  \
+                        "0.0983000000, 0.1152477000, 0.1826131000, 0.4751540000, 1.7055340000");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0518796400, 0.0601238400, 0.0898175500, 0.1976922000, 0.6394176000",  \
-                        "0.0519774900, 0.0602217100, 0.0898970800, 0.1977493000, 0.6394328000",  \
-                        "0.0520337700, 0.0602885100, 0.0899652700, 0.1977587000, 0.6394289000",  \
-                        "0.0522751400, 0.0606144300, 0.0903871300, 0.1978921000, 0.6394164000",  \
-                        "0.0714860200, 0.0794787000, 0.1072730000, 0.2095675000, 0.6415168000");
+                    values ("0.0518795800, 0.0601241600, 0.0898189400, 0.1976923000, 0.6394133000",  \
+                        "0.0519775200, 0.0602226300, 0.0898977700, 0.1977493000, 0.6394281000",  \
+                        "0.0520339500, 0.0602884500, 0.0899639100, 0.1977583000, 0.6394304000",  \
+                        "0.0522753400, 0.0606136300, 0.0903870500, 0.1978914000, 0.6394126000",  \
+                        "0.0714851800, 0.0794772100, 0.1072736000, 0.2095676000, 0.6415195000");
                 }
             }
             internal_power () {
@@ -389,8 +389,8 @@ library ("pl_tgmux2_2__ss_100C_1v60") {
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
                     values ("0.0108489440, 0.0091792320, 0.0021288800, -0.0279947360, -0.1506436160",  \
                         "0.0102974080, 0.0086246080, 0.0015834400, -0.0285145440, -0.1511492640",  \
-                        "0.0098127360, 0.0081325760, 0.0010820960, -0.0289739520, -0.1515580960",  \
-                        "0.0094914880, 0.0077645440, 0.0006096640, -0.0293759680, -0.1517397760",  \
+                        "0.0098127360, 0.0081325760, 0.0010820960, -0.0289739520, -0.1515580800",  \
+                        "0.0094914880, 0.0077645440, 0.0006096640, -0.0293759680, -0.1517397920",  \
                         "0.0092364320, 0.0074442240, 0.0001603840, -0.0297953760, -0.1519220320");
                 }
             }

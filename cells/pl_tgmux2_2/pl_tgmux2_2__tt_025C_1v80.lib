@@ -146,38 +146,38 @@ library ("pl_tgmux2_2__tt_025C_1v80") {
                 cell_rise ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.1428732000, 0.1552323000, 0.1984402000, 0.3555148000, 0.9682471000",  \
-                        "0.1484236000, 0.1607776000, 0.2039566000, 0.3608577000, 0.9736354000",  \
-                        "0.1873108000, 0.1995949000, 0.2424646000, 0.3986059000, 1.0116040000",  \
-                        "0.3283941000, 0.3470693000, 0.4038192000, 0.5640997000, 1.1765540000",  \
-                        "0.6010185000, 0.6408971000, 0.7616224000, 1.0481590000, 1.6957580000");
+                    values ("0.1428732000, 0.1552323000, 0.1984402000, 0.3555148000, 0.9682483000",  \
+                        "0.1484236000, 0.1607776000, 0.2039566000, 0.3608571000, 0.9736365000",  \
+                        "0.1873108000, 0.1995949000, 0.2424646000, 0.3986055000, 1.0116020000",  \
+                        "0.3283941000, 0.3470692000, 0.4038191000, 0.5640992000, 1.1765530000",  \
+                        "0.6010197000, 0.6408979000, 0.7616226000, 1.0481590000, 1.6957590000");
                 }
                 cell_fall ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.1096238000, 0.1183984000, 0.1447720000, 0.2182422000, 0.4590933000",  \
+                    values ("0.1096238000, 0.1183984000, 0.1447720000, 0.2182421000, 0.4590933000",  \
                         "0.1124578000, 0.1212505000, 0.1477750000, 0.2214664000, 0.4623968000",  \
-                        "0.1532134000, 0.1624788000, 0.1901527000, 0.2653310000, 0.5068260000",  \
+                        "0.1532134000, 0.1624788000, 0.1901528000, 0.2653310000, 0.5068260000",  \
                         "0.2473447000, 0.2708187000, 0.3259349000, 0.4262578000, 0.6729736000",  \
                         "0.2085913000, 0.2641543000, 0.4357516000, 0.7180480000, 1.0937060000");
                 }
                 rise_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0471155200, 0.0595793800, 0.1095868000, 0.3170665000, 1.1592250000",  \
-                        "0.0470898200, 0.0595536600, 0.1095727000, 0.3170698000, 1.1592290000",  \
-                        "0.0471602200, 0.0596321700, 0.1096532000, 0.3170837000, 1.1592150000",  \
-                        "0.0750206500, 0.0886168500, 0.1326852000, 0.3197471000, 1.1592260000",  \
-                        "0.1640104000, 0.1908240000, 0.2705185000, 0.4599806000, 1.1674300000");
+                    values ("0.0471155200, 0.0595793800, 0.1095868000, 0.3170665000, 1.1592140000",  \
+                        "0.0470898200, 0.0595537300, 0.1095727000, 0.3170671000, 1.1592240000",  \
+                        "0.0471602200, 0.0596321700, 0.1096532000, 0.3170819000, 1.1592280000",  \
+                        "0.0750208100, 0.0886168300, 0.1326854000, 0.3197464000, 1.1592290000",  \
+                        "0.1640118000, 0.1908238000, 0.2705187000, 0.4599877000, 1.1674510000");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
                     values ("0.0355092000, 0.0410148000, 0.0608895400, 0.1332003000, 0.4294323000",  \
                         "0.0357473000, 0.0412725100, 0.0610956500, 0.1332516000, 0.4294345000",  \
-                        "0.0405841200, 0.0454861400, 0.0639449100, 0.1343639000, 0.4295579000",  \
-                        "0.1351030000, 0.1341106000, 0.1298719000, 0.1629123000, 0.4325302000",  \
-                        "0.2994735000, 0.3409030000, 0.4193660000, 0.4083552000, 0.5501626000");
+                        "0.0405841200, 0.0454861700, 0.0639450700, 0.1343639000, 0.4295579000",  \
+                        "0.1351030000, 0.1341106000, 0.1298719000, 0.1629123000, 0.4325301000",  \
+                        "0.2994735000, 0.3409029000, 0.4193660000, 0.4083550000, 0.5501626000");
                 }
             }
             internal_power () {
@@ -210,11 +210,11 @@ library ("pl_tgmux2_2__tt_025C_1v80") {
                 cell_rise ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.1283060000, 0.1405769000, 0.1837286000, 0.3406714000, 0.9530121000",  \
-                        "0.1360233000, 0.1482880000, 0.1913346000, 0.3480669000, 0.9605626000",  \
-                        "0.1789022000, 0.1910327000, 0.2336275000, 0.3896510000, 1.0026820000",  \
-                        "0.3223487000, 0.3414177000, 0.3992164000, 0.5600714000, 1.1725530000",  \
-                        "0.5962214000, 0.6364779000, 0.7581154000, 1.0458330000, 1.6938910000");
+                    values ("0.1283060000, 0.1405769000, 0.1837285000, 0.3406714000, 0.9530121000",  \
+                        "0.1360233000, 0.1482880000, 0.1913346000, 0.3480674000, 0.9605626000",  \
+                        "0.1789022000, 0.1910327000, 0.2336275000, 0.3896520000, 1.0026820000",  \
+                        "0.3223489000, 0.3414174000, 0.3992170000, 0.5600715000, 1.1725520000",  \
+                        "0.5962214000, 0.6364779000, 0.7581168000, 1.0458330000, 1.6938910000");
                 }
                 cell_fall ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
@@ -228,18 +228,18 @@ library ("pl_tgmux2_2__tt_025C_1v80") {
                 rise_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0463526100, 0.0588399600, 0.1090436000, 0.3170286000, 1.1593150000",  \
-                        "0.0463574300, 0.0588461400, 0.1090620000, 0.3170337000, 1.1593280000",  \
-                        "0.0466582800, 0.0591399200, 0.1092738000, 0.3170612000, 1.1593230000",  \
-                        "0.0769429400, 0.0906712500, 0.1348594000, 0.3201543000, 1.1593230000",  \
-                        "0.1668137000, 0.1935998000, 0.2729945000, 0.4616104000, 1.1677570000");
+                    values ("0.0463526100, 0.0588399600, 0.1090429000, 0.3170286000, 1.1593140000",  \
+                        "0.0463574300, 0.0588461400, 0.1090620000, 0.3170324000, 1.1593280000",  \
+                        "0.0466582800, 0.0591399200, 0.1092738000, 0.3170610000, 1.1593230000",  \
+                        "0.0769423900, 0.0906716700, 0.1348584000, 0.3201545000, 1.1593280000",  \
+                        "0.1668137000, 0.1935998000, 0.2730000000, 0.4616103000, 1.1677590000");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
                     values ("0.0355508600, 0.0411440300, 0.0611883200, 0.1336507000, 0.4297240000",  \
                         "0.0357564200, 0.0413687600, 0.0613733900, 0.1337019000, 0.4297265000",  \
-                        "0.0392443000, 0.0444742200, 0.0635369600, 0.1345457000, 0.4298173000",  \
+                        "0.0392443000, 0.0444742100, 0.0635369600, 0.1345457000, 0.4298173000",  \
                         "0.1289838000, 0.1280041000, 0.1250546000, 0.1609294000, 0.4326191000",  \
                         "0.2940427000, 0.3369372000, 0.4184865000, 0.4069772000, 0.5477402000");
                 }
@@ -274,38 +274,38 @@ library ("pl_tgmux2_2__tt_025C_1v80") {
                 cell_rise ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.2971175000, 0.3095125000, 0.3524675000, 0.5077896000, 1.1193190000",  \
-                        "0.3074362000, 0.3198156000, 0.3627345000, 0.5180299000, 1.1295720000",  \
-                        "0.3620543000, 0.3744345000, 0.4173576000, 0.5726677000, 1.1840180000",  \
-                        "0.5470834000, 0.5594635000, 0.6024090000, 0.7579267000, 1.3690760000",  \
-                        "0.9694634000, 0.9820948000, 1.0255280000, 1.1814780000, 1.7927720000");
+                    values ("0.2971176000, 0.3095125000, 0.3524674000, 0.5077895000, 1.1193160000",  \
+                        "0.3074362000, 0.3198156000, 0.3627345000, 0.5180301000, 1.1295720000",  \
+                        "0.3620543000, 0.3744345000, 0.4173576000, 0.5726671000, 1.1840180000",  \
+                        "0.5470834000, 0.5594635000, 0.6024090000, 0.7579269000, 1.3690760000",  \
+                        "0.9694633000, 0.9820948000, 1.0255280000, 1.1814780000, 1.7927690000");
                 }
                 cell_fall ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
                     values ("0.1508318000, 0.1594377000, 0.1857674000, 0.2598905000, 0.5012791000",  \
-                        "0.1628348000, 0.1714192000, 0.1977149000, 0.2718780000, 0.5133189000",  \
-                        "0.2072258000, 0.2158113000, 0.2419700000, 0.3159118000, 0.5573567000",  \
-                        "0.2887768000, 0.2974921000, 0.3240237000, 0.3979449000, 0.6390956000",  \
-                        "0.3293342000, 0.3381401000, 0.3649477000, 0.4394140000, 0.6804503000");
+                        "0.1628348000, 0.1714193000, 0.1977154000, 0.2718780000, 0.5133189000",  \
+                        "0.2072263000, 0.2158113000, 0.2419700000, 0.3159118000, 0.5573567000",  \
+                        "0.2887768000, 0.2974920000, 0.3240237000, 0.3979449000, 0.6390957000",  \
+                        "0.3293342000, 0.3381400000, 0.3649477000, 0.4394140000, 0.6804503000");
                 }
                 rise_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0481971400, 0.0605784200, 0.1102852000, 0.3172273000, 1.1592120000",  \
-                        "0.0481935100, 0.0605750600, 0.1102838000, 0.3172270000, 1.1592160000",  \
-                        "0.0481853500, 0.0605673000, 0.1102781000, 0.3172243000, 1.1592260000",  \
-                        "0.0481702500, 0.0605532300, 0.1102647000, 0.3172193000, 1.1592190000",  \
-                        "0.0495844600, 0.0618457800, 0.1111437000, 0.3173172000, 1.1592470000");
+                    values ("0.0481972000, 0.0605783800, 0.1102861000, 0.3172269000, 1.1592300000",  \
+                        "0.0481935000, 0.0605750200, 0.1102838000, 0.3172266000, 1.1592160000",  \
+                        "0.0481850400, 0.0605666000, 0.1102781000, 0.3172219000, 1.1592270000",  \
+                        "0.0481702500, 0.0605526500, 0.1102639000, 0.3172177000, 1.1592280000",  \
+                        "0.0495845800, 0.0618451700, 0.1111444000, 0.3173169000, 1.1592540000");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0357754000, 0.0415330300, 0.0618371900, 0.1341002000, 0.4297919000",  \
-                        "0.0357523300, 0.0415110700, 0.0618421400, 0.1341126000, 0.4297907000",  \
-                        "0.0356810500, 0.0413978900, 0.0617250900, 0.1341031000, 0.4297913000",  \
-                        "0.0356342100, 0.0412920100, 0.0614164000, 0.1334414000, 0.4296100000",  \
-                        "0.0359926700, 0.0416674400, 0.0618081000, 0.1340242000, 0.4290069000");
+                    values ("0.0357754000, 0.0415332400, 0.0618371900, 0.1341002000, 0.4297919000",  \
+                        "0.0357519600, 0.0415109400, 0.0618416900, 0.1341112000, 0.4297907000",  \
+                        "0.0356815900, 0.0413978800, 0.0617251000, 0.1341031000, 0.4297913000",  \
+                        "0.0356342300, 0.0412913300, 0.0614157800, 0.1334413000, 0.4296097000",  \
+                        "0.0359926600, 0.0416666200, 0.0618080900, 0.1340237000, 0.4290088000");
                 }
             }
             internal_power () {
@@ -338,38 +338,38 @@ library ("pl_tgmux2_2__tt_025C_1v80") {
                 cell_rise ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.1365642000, 0.1489584000, 0.1924877000, 0.3487876000, 0.9594556000",  \
-                        "0.1477749000, 0.1601642000, 0.2036597000, 0.3602113000, 0.9709614000",  \
-                        "0.1896443000, 0.2018433000, 0.2448029000, 0.4014719000, 1.0132620000",  \
-                        "0.2855902000, 0.2988347000, 0.3435031000, 0.5012023000, 1.1140830000",  \
-                        "0.3956117000, 0.4125953000, 0.4640919000, 0.6250485000, 1.2393970000");
+                    values ("0.1365642000, 0.1489584000, 0.1924877000, 0.3487875000, 0.9594548000",  \
+                        "0.1477749000, 0.1601642000, 0.2036597000, 0.3602115000, 0.9709612000",  \
+                        "0.1896443000, 0.2018433000, 0.2448029000, 0.4014734000, 1.0132610000",  \
+                        "0.2855902000, 0.2988346000, 0.3435031000, 0.5012017000, 1.1140830000",  \
+                        "0.3956117000, 0.4125956000, 0.4640919000, 0.6250486000, 1.2393970000");
                 }
                 cell_fall ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.1816607000, 0.1904348000, 0.2171413000, 0.2908818000, 0.5317268000",  \
-                        "0.1951452000, 0.2039157000, 0.2306897000, 0.3045756000, 0.5454728000",  \
-                        "0.2502841000, 0.2589872000, 0.2856247000, 0.3595600000, 0.6005125000",  \
-                        "0.4315366000, 0.4402882000, 0.4670057000, 0.5414541000, 0.7829041000",  \
-                        "0.8275419000, 0.8402393000, 0.8764960000, 0.9634982000, 1.2124550000");
+                    values ("0.1816608000, 0.1904347000, 0.2171416000, 0.2908819000, 0.5317267000",  \
+                        "0.1951452000, 0.2039161000, 0.2306897000, 0.3045757000, 0.5454730000",  \
+                        "0.2502839000, 0.2589872000, 0.2856250000, 0.3595599000, 0.6005128000",  \
+                        "0.4315363000, 0.4402881000, 0.4670060000, 0.5414541000, 0.7829039000",  \
+                        "0.8275421000, 0.8402386000, 0.8764961000, 0.9634981000, 1.2124560000");
                 }
                 rise_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0464213200, 0.0588657300, 0.1090067000, 0.3170320000, 1.1593300000",  \
-                        "0.0464166300, 0.0588617500, 0.1090084000, 0.3170291000, 1.1593290000",  \
-                        "0.0464624200, 0.0589550500, 0.1091277000, 0.3170378000, 1.1593290000",  \
-                        "0.0533700000, 0.0652537100, 0.1133951000, 0.3181969000, 1.1593280000",  \
-                        "0.0741574900, 0.0851431000, 0.1283249000, 0.3230766000, 1.1612130000");
+                    values ("0.0464213600, 0.0588657000, 0.1090067000, 0.3170284000, 1.1593310000",  \
+                        "0.0464166000, 0.0588617400, 0.1090085000, 0.3170289000, 1.1593280000",  \
+                        "0.0464628600, 0.0589550500, 0.1091277000, 0.3170369000, 1.1593310000",  \
+                        "0.0533699900, 0.0652538800, 0.1133940000, 0.3181996000, 1.1593290000",  \
+                        "0.0741551900, 0.0851458300, 0.1283250000, 0.3230764000, 1.1611960000");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1 ("0.0100000000, 0.0400000000, 0.1500000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0080000000, 0.0320000000, 0.1280000000");
-                    values ("0.0340844300, 0.0396045700, 0.0595190400, 0.1321460000, 0.4292047000",  \
-                        "0.0341485200, 0.0396695400, 0.0595713200, 0.1321778000, 0.4292117000",  \
-                        "0.0341683200, 0.0397077800, 0.0596339600, 0.1321822000, 0.4292088000",  \
-                        "0.0362919100, 0.0415709800, 0.0609012100, 0.1326605000, 0.4292540000",  \
-                        "0.0597830100, 0.0658810800, 0.0848866700, 0.1502978000, 0.4355958000");
+                    values ("0.0340847600, 0.0396050900, 0.0595187600, 0.1321460000, 0.4292028000",  \
+                        "0.0341482300, 0.0396690000, 0.0595713400, 0.1321783000, 0.4292154000",  \
+                        "0.0341684000, 0.0397077500, 0.0596343500, 0.1321815000, 0.4292078000",  \
+                        "0.0362914100, 0.0415709700, 0.0609010900, 0.1326608000, 0.4292474000",  \
+                        "0.0597831200, 0.0658798500, 0.0848865900, 0.1502987000, 0.4355958000");
                 }
             }
             internal_power () {
@@ -391,7 +391,7 @@ library ("pl_tgmux2_2__tt_025C_1v80") {
                         "0.0121122900, 0.0099920880, 0.0010844100, -0.0370096020, -0.1923038460",  \
                         "0.0116221140, 0.0094823640, 0.0005299740, -0.0375057900, -0.1927612080",  \
                         "0.0112088160, 0.0089834940, -0.0001293660, -0.0380246400, -0.1929658500",  \
-                        "0.0113930280, 0.0090748260, -0.0002458620, -0.0382095900, -0.1928110860");
+                        "0.0113930280, 0.0090748440, -0.0002458620, -0.0382095900, -0.1928110860");
                 }
             }
         }

@@ -1,7 +1,7 @@
 # What changed in the committed Liberty since 349068d
 
 Made by `python3 -m plankstack.libchanges 349068d --write` from the files at 349068d (`git show`) and
-the files now in cells/ (sha256 of them all, in name order: f29320658417f96b).
+the files now in cells/ (sha256 of them all, in name order: 74ae04ec824a8d4e).
 Per cell, each entry type's largest relative change over every corner, arc and table
 point, where it stands, and the largest absolute change (in the entry's unit).
 The time steps of every table run changed to error-controlled steps under tight
@@ -44,45 +44,45 @@ No measured figure changed.
 | max_capacitance | 0.00472 % | ss_100C_1v60/cell(pl_nand4_4)/pin(Y) | 0.105829 | 0.105834 | 6e-06 pF |
 | rise_capacitance | 0.0251 % | ss_100C_1v60/cell(pl_nand4_4)/pin(D) | 0.00425185 | 0.00425078 | 1.07e-06 pF |
 | rise_power | 0.0868 % | ff_n40C_1v95/cell(pl_nand4_4)/pin(Y)/internal_power[related_pin C, when A&B&D]/rise_power at 0.01 ns, 0.0005 pF | 0.029657 | 0.0296312 | 2.69e-05 pJ |
-| rise_transition | 0.078 % | ff_n40C_1v95/cell(pl_nand4_4)/pin(Y)/timing[related_pin D, when A&B&C, timing_type combinational]/rise_transition at 0.04 ns, 0.0005 pF | 0.0424282 | 0.0424613 | 7.9e-05 ns |
+| rise_transition | 0.078 % | ff_n40C_1v95/cell(pl_nand4_4)/pin(Y)/timing[related_pin D, when A&B&C, timing_type combinational]/rise_transition at 0.04 ns, 0.0005 pF | 0.0424282 | 0.0424613 | 8.91e-05 ns |
 
 ## pl_pgen_1
 
 | entry | largest change | where | before | now | largest absolute change |
 |---|---:|---|---:|---:|---:|
 | capacitance | 0.0311 % | tt_025C_1v80/cell(pl_pgen_1)/pin(CLK) | 0.0066823 | 0.00668438 | 2.08e-06 pF |
-| cell_fall | 0.109 % | ff_n40C_1v95/cell(pl_pgen_1)/pin(P)/timing[related_pin CLK, timing_type combinational_fall]/cell_fall at 0.04 ns, 0.128 pF | 0.820338 | 0.821232 | 0.00111 ns |
+| cell_fall | 0.108 % | ff_n40C_1v95/cell(pl_pgen_1)/pin(P)/timing[related_pin CLK, timing_type combinational_fall]/cell_fall at 0.04 ns, 0.128 pF | 0.820338 | 0.821221 | 0.00111 ns |
 | cell_leakage_power | 0 % | ff_n40C_1v95/cell(pl_pgen_1) | 0.00277224 | 0.00277224 | 0 nW |
-| cell_rise | 0.0428 % | ff_n40C_1v95/cell(pl_pgen_1)/pin(P)/timing[related_pin CLK, timing_type combinational_rise]/cell_rise at 1.5 ns, 0.128 pF | 0.614328 | 0.614065 | 0.000451 ns |
+| cell_rise | 0.0423 % | ff_n40C_1v95/cell(pl_pgen_1)/pin(P)/timing[related_pin CLK, timing_type combinational_rise]/cell_rise at 1.5 ns, 0.128 pF | 0.614328 | 0.614068 | 0.000451 ns |
 | fall_capacitance | 0.0699 % | ss_100C_1v60/cell(pl_pgen_1)/pin(CLK) | 0.00618329 | 0.00618761 | 4.32e-06 pF |
 | fall_constraint | 0.14 % | ff_n40C_1v95/cell(pl_pgen_1)/pin(CLK)/timing[related_pin CLK, timing_type min_pulse_width]/fall_constraint at 0.01 ns | 0.696039 | 0.695063 | 0.00098 ns |
-| fall_power | 0.0635 % | tt_025C_1v80/cell(pl_pgen_1)/pin(P)/internal_power[related_pin CLK]/fall_power at 0.04 ns, 0.008 pF | 0.00391374 | 0.00391126 | 1.76e-05 pJ |
-| fall_transition | 0.0334 % | ff_n40C_1v95/cell(pl_pgen_1)/pin(P)/timing[related_pin CLK, timing_type combinational_fall]/fall_transition at 0.04 ns, 0.008 pF | 0.0417347 | 0.0417208 | 5.06e-05 ns |
+| fall_power | 0.0584 % | tt_025C_1v80/cell(pl_pgen_1)/pin(P)/internal_power[related_pin CLK]/fall_power at 0.04 ns, 0.008 pF | 0.00391374 | 0.00391145 | 2.12e-05 pJ |
+| fall_transition | 0.0285 % | tt_025C_1v80/cell(pl_pgen_1)/pin(P)/timing[related_pin CLK, timing_type combinational_fall]/fall_transition at 0.5 ns, 0.008 pF | 0.0548357 | 0.0548201 | 7.96e-05 ns |
 | leakage_power | 0 % | ff_n40C_1v95/cell(pl_pgen_1)/leakage_power[when !CLK] | 0.00201812 | 0.00201812 | 0 nW |
 | max_capacitance | 0 % | ff_n40C_1v95/cell(pl_pgen_1)/pin(P) | 0.049625 | 0.049625 | 0 pF |
-| rise_capacitance | 0.00912 % | ss_100C_1v60/cell(pl_pgen_1)/pin(CLK) | 0.00678816 | 0.00678755 | 6.19e-07 pF |
+| rise_capacitance | 0.0087 % | ss_100C_1v60/cell(pl_pgen_1)/pin(CLK) | 0.00678816 | 0.00678757 | 5.91e-07 pF |
 | rise_constraint | 0.131 % | tt_025C_1v80/cell(pl_pgen_1)/pin(CLK)/timing[related_pin CLK, timing_type min_pulse_width]/rise_constraint at 0.15 ns | 0.744893 | 0.743917 | 0.000977 ns |
-| rise_power | 0.0306 % | ff_n40C_1v95/cell(pl_pgen_1)/pin(P)/internal_power[related_pin CLK]/rise_power at 0.01 ns, 0.002 pF | 0.0931295 | 0.093101 | 8.93e-05 pJ |
-| rise_transition | 0.147 % | ff_n40C_1v95/cell(pl_pgen_1)/pin(P)/timing[related_pin CLK, timing_type combinational_rise]/rise_transition at 0.5 ns, 0.0005 pF | 0.0383678 | 0.038424 | 0.000338 ns |
+| rise_power | 0.0304 % | ff_n40C_1v95/cell(pl_pgen_1)/pin(P)/internal_power[related_pin CLK]/rise_power at 0.01 ns, 0.002 pF | 0.0931295 | 0.0931012 | 8.62e-05 pJ |
+| rise_transition | 0.167 % | ff_n40C_1v95/cell(pl_pgen_1)/pin(P)/timing[related_pin CLK, timing_type combinational_rise]/rise_transition at 0.5 ns, 0.0005 pF | 0.0383678 | 0.0384317 | 0.000293 ns |
 
 ## pl_plat_2
 
 | entry | largest change | where | before | now | largest absolute change |
 |---|---:|---|---:|---:|---:|
-| capacitance | 0.0188 % | tt_025C_1v80/cell(pl_plat_2)/pin(D) | 0.0128837 | 0.0128812 | 2.61e-06 pF |
-| cell_fall | 0.0369 % | ff_n40C_1v95/cell(pl_plat_2)/pin(Q)/timing[related_pin P, timing_type rising_edge]/cell_fall at 0.5 ns, 0.0005 pF | 0.338539 | 0.338414 | 0.000241 ns |
+| capacitance | 0.0189 % | tt_025C_1v80/cell(pl_plat_2)/pin(D) | 0.0128837 | 0.0128812 | 2.68e-06 pF |
+| cell_fall | 0.037 % | ff_n40C_1v95/cell(pl_plat_2)/pin(Q)/timing[related_pin P, timing_type rising_edge]/cell_fall at 0.5 ns, 0.0005 pF | 0.338539 | 0.338414 | 0.00024 ns |
 | cell_leakage_power | 0 % | ff_n40C_1v95/cell(pl_plat_2) | 0.000689475 | 0.000689475 | 0 nW |
-| cell_rise | 0.0413 % | ff_n40C_1v95/cell(pl_plat_2)/pin(Q)/timing[related_pin P, timing_type rising_edge]/cell_rise at 0.01 ns, 0.0005 pF | 0.189282 | 0.189204 | 0.000116 ns |
-| fall_capacitance | 0.0621 % | ss_100C_1v60/cell(pl_plat_2)/pin(D) | 0.0105891 | 0.0105826 | 6.75e-06 pF |
-| fall_constraint | 0.73 % | ff_n40C_1v95/cell(pl_plat_2)/pin(D)/timing[related_pin P, timing_type hold_falling]/fall_constraint at 0.04 ns, 0.04 pF | -0.0816494 | -0.0822451 | 0.000825 ns |
-| fall_power | 0.648 % | ff_n40C_1v95/cell(pl_plat_2)/pin(Q)/internal_power[related_pin D]/fall_power at 0.04 ns, 0.032 pF | 0.00313236 | 0.00315266 | 5.09e-05 pJ |
-| fall_transition | 0.045 % | ff_n40C_1v95/cell(pl_plat_2)/pin(Q)/timing[related_pin P, timing_type rising_edge]/fall_transition at 1.5 ns, 0.002 pF | 0.0357547 | 0.0357386 | 4.62e-05 ns |
+| cell_rise | 0.0423 % | ff_n40C_1v95/cell(pl_plat_2)/pin(Q)/timing[related_pin P, timing_type rising_edge]/cell_rise at 0.01 ns, 0.0005 pF | 0.189282 | 0.189202 | 0.000124 ns |
+| fall_capacitance | 0.0615 % | ss_100C_1v60/cell(pl_plat_2)/pin(D) | 0.0105891 | 0.0105826 | 6.73e-06 pF |
+| fall_constraint | 0.729 % | ff_n40C_1v95/cell(pl_plat_2)/pin(D)/timing[related_pin P, timing_type hold_falling]/fall_constraint at 0.04 ns, 0.04 pF | -0.0816494 | -0.0822447 | 0.000825 ns |
+| fall_power | 0.667 % | ff_n40C_1v95/cell(pl_plat_2)/pin(Q)/internal_power[related_pin D]/fall_power at 0.04 ns, 0.032 pF | 0.00313236 | 0.00315325 | 5.06e-05 pJ |
+| fall_transition | 0.0498 % | ss_100C_1v60/cell(pl_plat_2)/pin(Q)/timing[related_pin P, timing_type rising_edge]/fall_transition at 1.5 ns, 0.002 pF | 0.0757176 | 0.0757554 | 6.43e-05 ns |
 | leakage_power | 0 % | ff_n40C_1v95/cell(pl_plat_2)/leakage_power[when !D&!P&!Q] | 0.00157295 | 0.00157295 | 0 nW |
-| max_capacitance | 0.00174 % | ss_100C_1v60/cell(pl_plat_2)/pin(Q) | 0.114716 | 0.114714 | 2e-06 pF |
+| max_capacitance | 0.00785 % | ss_100C_1v60/cell(pl_plat_2)/pin(Q) | 0.114716 | 0.114707 | 9e-06 pF |
 | rise_capacitance | 0.0253 % | ss_100C_1v60/cell(pl_plat_2)/pin(D) | 0.0104406 | 0.0104432 | 2.64e-06 pF |
-| rise_constraint | 0.843 % | ff_n40C_1v95/cell(pl_plat_2)/pin(D)/timing[related_pin P, timing_type hold_falling]/rise_constraint at 0.04 ns, 0.01 pF | -0.0592827 | -0.0597826 | 0.00156 ns |
-| rise_power | 0.513 % | ff_n40C_1v95/cell(pl_plat_2)/pin(P)/internal_power/rise_power at 0.5 ns | 0.00234989 | 0.00233784 | 2.03e-05 pJ |
-| rise_transition | 0.078 % | ss_100C_1v60/cell(pl_plat_2)/pin(Q)/timing[related_pin P, timing_type rising_edge]/rise_transition at 1.5 ns, 0.002 pF | 0.0745914 | 0.0746495 | 5.82e-05 ns |
+| rise_constraint | 0.843 % | ff_n40C_1v95/cell(pl_plat_2)/pin(D)/timing[related_pin P, timing_type hold_falling]/rise_constraint at 0.04 ns, 0.01 pF | -0.0592827 | -0.0597823 | 0.00155 ns |
+| rise_power | 0.503 % | ff_n40C_1v95/cell(pl_plat_2)/pin(P)/internal_power/rise_power at 0.5 ns | 0.00234989 | 0.00233807 | 2.02e-05 pJ |
+| rise_transition | 0.09 % | ss_100C_1v60/cell(pl_plat_2)/pin(Q)/timing[related_pin P, timing_type rising_edge]/rise_transition at 1.5 ns, 0.002 pF | 0.0745914 | 0.0746585 | 0.000126 ns |
 
 ## pl_tap_1
 
@@ -103,5 +103,5 @@ No measured figure changed.
 | max_capacitance | 0.0006 % | tt_025C_1v80/cell(pl_tgmux2_2)/pin(Y) | 0.166787 | 0.166786 | 1e-06 pF |
 | rise_capacitance | 0.0079 % | ss_100C_1v60/cell(pl_tgmux2_2)/pin(A0) | 0.00697894 | 0.00697949 | 5.51e-07 pF |
 | rise_power | 0.0553 % | ss_100C_1v60/cell(pl_tgmux2_2)/pin(Y)/internal_power[related_pin S, when A0&!A1]/rise_power at 0.01 ns, 0.0005 pF | 0.0188078 | 0.0187974 | 2.92e-05 pJ |
-| rise_transition | 0.0348 % | ff_n40C_1v95/cell(pl_tgmux2_2)/pin(Y)/timing[related_pin S, when A0&!A1, timing_type combinational]/rise_transition at 0.5 ns, 0.0005 pF | 0.0407171 | 0.0407313 | 4.8e-05 ns |
+| rise_transition | 0.0344 % | tt_025C_1v80/cell(pl_tgmux2_2)/pin(Y)/timing[related_pin S, when A0&!A1, timing_type combinational]/rise_transition at 0.5 ns, 0.0005 pF | 0.0533516 | 0.05337 | 5e-05 ns |
 

@@ -36,21 +36,21 @@ The maze router redrew the connection of output Y between the NMOS and the PMOS 
 |---|---|---|---|---:|---:|---:|
 | tt | A to Y: delay, Y rising | `cell_rise[A>Y]` | ns | 0.08234 | 0.08195 | -0.39 ps (-0.47 %) |
 | tt | A to Y: delay, Y falling | `cell_fall[A>Y]` | ns | 0.04235 | 0.04246 | +0.11 ps (+0.25 %) |
-| tt | A to Y: transition of Y rising, 20-80 % | `rise_transition[A>Y]` | ns | 0.0531 | 0.05209 | -1.01 ps (-1.91 %) |
-| tt | A to Y: transition of Y falling, 20-80 % | `fall_transition[A>Y]` | ns | 0.03051 | 0.0306 | +0.09 ps (+0.29 %) |
-| tt | input capacitance of A | `input_capacitance[A]` | pF | 0.007612 | 0.008124 | +0.5123 fF (+6.73 %) |
+| tt | A to Y: transition of Y rising, 20-80 % | `rise_transition[A>Y]` | ns | 0.0531 | 0.05209 | -1.01 ps (-1.90 %) |
+| tt | A to Y: transition of Y falling, 20-80 % | `fall_transition[A>Y]` | ns | 0.03051 | 0.03059 | +0.08 ps (+0.28 %) |
+| tt | input capacitance of A | `input_capacitance[A]` | pF | 0.007612 | 0.008125 | +0.5129 fF (+6.74 %) |
 | tt | A to Y: worst delay (the larger of rise and fall) | `worst_delay[A>Y]` | ns | 0.08234 | 0.08195 | -0.39 ps (-0.47 %) |
-| ss | A to Y: delay, Y rising | `cell_rise[A>Y]` | ns | 0.09945 | 0.09912 | -0.33 ps (-0.33 %) |
-| ss | A to Y: delay, Y falling | `cell_fall[A>Y]` | ns | 0.05935 | 0.05949 | +0.14 ps (+0.24 %) |
+| ss | A to Y: delay, Y rising | `cell_rise[A>Y]` | ns | 0.09945 | 0.09913 | -0.32 ps (-0.33 %) |
+| ss | A to Y: delay, Y falling | `cell_fall[A>Y]` | ns | 0.05935 | 0.05949 | +0.14 ps (+0.23 %) |
 | ss | A to Y: transition of Y rising, 20-80 % | `rise_transition[A>Y]` | ns | 0.06307 | 0.06221 | -0.86 ps (-1.36 %) |
-| ss | A to Y: transition of Y falling, 20-80 % | `fall_transition[A>Y]` | ns | 0.03567 | 0.03581 | +0.14 ps (+0.41 %) |
-| ss | input capacitance of A | `input_capacitance[A]` | pF | 0.007278 | 0.007781 | +0.5031 fF (+6.91 %) |
-| ss | A to Y: worst delay (the larger of rise and fall) | `worst_delay[A>Y]` | ns | 0.09945 | 0.09912 | -0.33 ps (-0.33 %) |
+| ss | A to Y: transition of Y falling, 20-80 % | `fall_transition[A>Y]` | ns | 0.03567 | 0.03582 | +0.15 ps (+0.41 %) |
+| ss | input capacitance of A | `input_capacitance[A]` | pF | 0.007278 | 0.007781 | +0.5032 fF (+6.91 %) |
+| ss | A to Y: worst delay (the larger of rise and fall) | `worst_delay[A>Y]` | ns | 0.09945 | 0.09913 | -0.32 ps (-0.33 %) |
 | ff | A to Y: delay, Y rising | `cell_rise[A>Y]` | ns | 0.07439 | 0.07396 | -0.43 ps (-0.57 %) |
-| ff | A to Y: delay, Y falling | `cell_fall[A>Y]` | ns | 0.02999 | 0.03007 | +0.08 ps (+0.27 %) |
-| ff | A to Y: transition of Y rising, 20-80 % | `rise_transition[A>Y]` | ns | 0.04964 | 0.04861 | -1.03 ps (-2.08 %) |
-| ff | A to Y: transition of Y falling, 20-80 % | `fall_transition[A>Y]` | ns | 0.02741 | 0.02749 | +0.08 ps (+0.28 %) |
-| ff | input capacitance of A | `input_capacitance[A]` | pF | 0.007955 | 0.008423 | +0.4678 fF (+5.88 %) |
+| ff | A to Y: delay, Y falling | `cell_fall[A>Y]` | ns | 0.02999 | 0.03007 | +0.08 ps (+0.25 %) |
+| ff | A to Y: transition of Y rising, 20-80 % | `rise_transition[A>Y]` | ns | 0.04964 | 0.04861 | -1.03 ps (-2.07 %) |
+| ff | A to Y: transition of Y falling, 20-80 % | `fall_transition[A>Y]` | ns | 0.02741 | 0.02748 | +0.07 ps (+0.27 %) |
+| ff | input capacitance of A | `input_capacitance[A]` | pF | 0.007955 | 0.008423 | +0.4679 fF (+5.88 %) |
 | ff | A to Y: worst delay (the larger of rise and fall) | `worst_delay[A>Y]` | ns | 0.07439 | 0.07396 | -0.43 ps (-0.57 %) |
 
 ## tt: tt_025C_1v80 (models tt, 1.80 V, 25 C)
@@ -61,12 +61,12 @@ The maze router redrew the connection of output Y between the NMOS and the PMOS 
 | A to Y: timing sense | `sense[A>Y]` | - | negative_unate | negative_unate | negative_unate |
 | A to Y: side inputs (the arc's Liberty when) | `when[A>Y]` | - | any | any | any |
 | A to Y: delay, Y rising | `cell_rise[A>Y]` | ns | 0.08195 | 0.08076 | 0.07509 |
-| A to Y: delay, Y falling | `cell_fall[A>Y]` | ns | 0.04246 | 0.04394 | 0.042 |
+| A to Y: delay, Y falling | `cell_fall[A>Y]` | ns | 0.04246 | 0.04393 | 0.042 |
 | A to Y: transition of Y rising, 20-80 % | `rise_transition[A>Y]` | ns | 0.05209 | 0.05329 | 0.04652 |
-| A to Y: transition of Y falling, 20-80 % | `fall_transition[A>Y]` | ns | 0.0306 | 0.03219 | 0.03045 |
-| A to Y: internal energy per Y rising edge | `rise_energy[A>Y]` | fJ | 38.84 | 40.13 | 40.68 |
+| A to Y: transition of Y falling, 20-80 % | `fall_transition[A>Y]` | ns | 0.03059 | 0.03219 | 0.03045 |
+| A to Y: internal energy per Y rising edge | `rise_energy[A>Y]` | fJ | 38.85 | 40.14 | 40.68 |
 | A to Y: internal energy per Y falling edge | `fall_energy[A>Y]` | fJ | -22.2 | -22.54 | -24.69 |
-| input capacitance of A | `input_capacitance[A]` | pF | 0.008124 | 0.008788 | 0.009004 |
+| input capacitance of A | `input_capacitance[A]` | pF | 0.008125 | 0.008788 | 0.009004 |
 | leakage, A=0 | `leakage[A=0]` | nW | 0.001397 | 0.0008165 | 0.001516 |
 | leakage, A=1 | `leakage[A=1]` | nW | 0.004486 | 0.01083 | 0.007409 |
 | leakage, min over the states | `leakage_min` | nW | 0.001397 (A=0) | 0.0008165 (A=0) | 0.001516 (A=0) |
@@ -80,13 +80,13 @@ The maze router redrew the connection of output Y between the NMOS and the PMOS 
 | area | `area` | um2 | 10.0096 | 6.2560 | 6.2560 |
 | A to Y: timing sense | `sense[A>Y]` | - | negative_unate | negative_unate | negative_unate |
 | A to Y: side inputs (the arc's Liberty when) | `when[A>Y]` | - | any | any | any |
-| A to Y: delay, Y rising | `cell_rise[A>Y]` | ns | 0.09912 | 0.1005 | 0.09958 |
+| A to Y: delay, Y rising | `cell_rise[A>Y]` | ns | 0.09913 | 0.1005 | 0.09958 |
 | A to Y: delay, Y falling | `cell_fall[A>Y]` | ns | 0.05949 | 0.0625 | 0.07292 |
 | A to Y: transition of Y rising, 20-80 % | `rise_transition[A>Y]` | ns | 0.06221 | 0.06442 | 0.06216 |
-| A to Y: transition of Y falling, 20-80 % | `fall_transition[A>Y]` | ns | 0.03581 | 0.03843 | 0.03766 |
-| A to Y: internal energy per Y rising edge | `rise_energy[A>Y]` | fJ | 31.09 | 32.18 | 33.57 |
-| A to Y: internal energy per Y falling edge | `fall_energy[A>Y]` | fJ | -16.95 | -17.2 | -19.47 |
-| input capacitance of A | `input_capacitance[A]` | pF | 0.007781 | 0.008361 | 0.008973 |
+| A to Y: transition of Y falling, 20-80 % | `fall_transition[A>Y]` | ns | 0.03582 | 0.03843 | 0.03766 |
+| A to Y: internal energy per Y rising edge | `rise_energy[A>Y]` | fJ | 31.1 | 32.18 | 33.57 |
+| A to Y: internal energy per Y falling edge | `fall_energy[A>Y]` | fJ | -16.95 | -17.21 | -19.47 |
+| input capacitance of A | `input_capacitance[A]` | pF | 0.007781 | 0.008362 | 0.008973 |
 | leakage, A=0 | `leakage[A=0]` | nW | 0.01775 | 0.02086 | 2.876 |
 | leakage, A=1 | `leakage[A=1]` | nW | 0.004124 | 0.006289 | 9.325 |
 | leakage, min over the states | `leakage_min` | nW | 0.004124 (A=1) | 0.006289 (A=1) | 2.876 (A=0) |
@@ -103,9 +103,9 @@ The maze router redrew the connection of output Y between the NMOS and the PMOS 
 | A to Y: delay, Y rising | `cell_rise[A>Y]` | ns | 0.07396 | 0.06917 | 0.06127 |
 | A to Y: delay, Y falling | `cell_fall[A>Y]` | ns | 0.03007 | 0.0291 | 0.02086 |
 | A to Y: transition of Y rising, 20-80 % | `rise_transition[A>Y]` | ns | 0.04861 | 0.04984 | 0.04013 |
-| A to Y: transition of Y falling, 20-80 % | `fall_transition[A>Y]` | ns | 0.02749 | 0.0288 | 0.02759 |
-| A to Y: internal energy per Y rising edge | `rise_energy[A>Y]` | fJ | 45.2 | 46.86 | 47.14 |
-| A to Y: internal energy per Y falling edge | `fall_energy[A>Y]` | fJ | -26.51 | -26.87 | -27.55 |
+| A to Y: transition of Y falling, 20-80 % | `fall_transition[A>Y]` | ns | 0.02748 | 0.0288 | 0.02759 |
+| A to Y: internal energy per Y rising edge | `rise_energy[A>Y]` | fJ | 45.21 | 46.86 | 47.14 |
+| A to Y: internal energy per Y falling edge | `fall_energy[A>Y]` | fJ | -26.51 | -26.88 | -27.55 |
 | input capacitance of A | `input_capacitance[A]` | pF | 0.008423 | 0.009181 | 0.009036 |
 | leakage, A=0 | `leakage[A=0]` | nW | 6.182e-05 | 2.446e-05 | 0.00011 |
 | leakage, A=1 | `leakage[A=1]` | nW | 0.01331 | 0.03778 | 0.02481 |

@@ -25,7 +25,7 @@ How each figure is taken:
 | figure | key | unit | pl_nand4_4: Liberty pl_nand4_4__tt_025C_1v80.lib, leakbench | sky130_fd_sc_hd__nand4_4 through this flow: Liberty sky130_fd_sc_hd__nand4_4__tt_025C_1v80.lib, leakbench | sky130_fd_sc_hd__nand4_4, kit Liberty sky130_fd_sc_hd__tt_025C_1v80.lib (reference) |
 |---|---|---|---:|---:|---:|
 | area | `area` | um2 | 25.0240 | 21.2704 | 21.2704 |
-| worst delay over every arc and edge | `worst_delay` | ns | 0.2315 (A>Y rise) | 0.1204 (D>Y rise) | 0.1219 (C>Y rise) |
+| worst delay over every arc and edge | `worst_delay` | ns | 0.2314 (A>Y rise) | 0.1204 (D>Y rise) | 0.1219 (C>Y rise) |
 | leakage, mean over the states | `leakage_mean` | nW | 8.763e-05 | 0.002911 | 0.003248 |
 
 ## tt: tt_025C_1v80 (models tt, 1.80 V, 25 C)
@@ -35,40 +35,40 @@ How each figure is taken:
 | area | `area` | um2 | 25.0240 | 21.2704 | 21.2704 |
 | A to Y: timing sense | `sense[A>Y]` | - | negative_unate | negative_unate | negative_unate |
 | A to Y: side inputs (the arc's Liberty when) | `when[A>Y]` | - | B&C&D | B&C&D | any |
-| A to Y: delay, Y rising | `cell_rise[A>Y]` | ns | 0.2315 | 0.094 | 0.09187 |
-| A to Y: delay, Y falling | `cell_fall[A>Y]` | ns | 0.1605 | 0.08586 | 0.09085 |
-| A to Y: transition of Y rising, 20-80 % | `rise_transition[A>Y]` | ns | 0.1985 | 0.06682 | 0.05884 |
+| A to Y: delay, Y rising | `cell_rise[A>Y]` | ns | 0.2314 | 0.09401 | 0.09187 |
+| A to Y: delay, Y falling | `cell_fall[A>Y]` | ns | 0.1605 | 0.08585 | 0.09085 |
+| A to Y: transition of Y rising, 20-80 % | `rise_transition[A>Y]` | ns | 0.1985 | 0.06683 | 0.05884 |
 | A to Y: transition of Y falling, 20-80 % | `fall_transition[A>Y]` | ns | 0.1265 | 0.08021 | 0.08763 |
-| A to Y: internal energy per Y rising edge | `rise_energy[A>Y]` | fJ | 55.77 | 45.77 | 46.57 |
-| A to Y: internal energy per Y falling edge | `fall_energy[A>Y]` | fJ | -10.24 | -7.394 | -11.41 |
+| A to Y: internal energy per Y rising edge | `rise_energy[A>Y]` | fJ | 55.76 | 45.77 | 46.57 |
+| A to Y: internal energy per Y falling edge | `fall_energy[A>Y]` | fJ | -10.25 | -7.409 | -11.41 |
 | B to Y: timing sense | `sense[B>Y]` | - | negative_unate | negative_unate | negative_unate |
 | B to Y: side inputs (the arc's Liberty when) | `when[B>Y]` | - | A&C&D | A&C&D | any |
 | B to Y: delay, Y rising | `cell_rise[B>Y]` | ns | 0.2121 | 0.1056 | 0.1112 |
-| B to Y: delay, Y falling | `cell_fall[B>Y]` | ns | 0.1548 | 0.1027 | 0.1074 |
+| B to Y: delay, Y falling | `cell_fall[B>Y]` | ns | 0.1547 | 0.1027 | 0.1074 |
 | B to Y: transition of Y rising, 20-80 % | `rise_transition[B>Y]` | ns | 0.1774 | 0.07541 | 0.07208 |
-| B to Y: transition of Y falling, 20-80 % | `fall_transition[B>Y]` | ns | 0.1266 | 0.08313 | 0.08739 |
-| B to Y: internal energy per Y rising edge | `rise_energy[B>Y]` | fJ | 47.8 | 58.79 | 59.02 |
-| B to Y: internal energy per Y falling edge | `fall_energy[B>Y]` | fJ | -10.23 | -6.95 | -10.74 |
+| B to Y: transition of Y falling, 20-80 % | `fall_transition[B>Y]` | ns | 0.1266 | 0.08312 | 0.08739 |
+| B to Y: internal energy per Y rising edge | `rise_energy[B>Y]` | fJ | 47.79 | 58.78 | 59.02 |
+| B to Y: internal energy per Y falling edge | `fall_energy[B>Y]` | fJ | -10.24 | -6.971 | -10.74 |
 | C to Y: timing sense | `sense[C>Y]` | - | negative_unate | negative_unate | negative_unate |
 | C to Y: side inputs (the arc's Liberty when) | `when[C>Y]` | - | A&B&D | A&B&D | any |
 | C to Y: delay, Y rising | `cell_rise[C>Y]` | ns | 0.1926 | 0.1136 | 0.1219 |
 | C to Y: delay, Y falling | `cell_fall[C>Y]` | ns | 0.1451 | 0.1118 | 0.1135 |
 | C to Y: transition of Y rising, 20-80 % | `rise_transition[C>Y]` | ns | 0.1591 | 0.08473 | 0.08235 |
-| C to Y: transition of Y falling, 20-80 % | `fall_transition[C>Y]` | ns | 0.1261 | 0.08536 | 0.08666 |
-| C to Y: internal energy per Y rising edge | `rise_energy[C>Y]` | fJ | 40.7 | 70.17 | 69.46 |
-| C to Y: internal energy per Y falling edge | `fall_energy[C>Y]` | fJ | -10.25 | -6.844 | -10.76 |
+| C to Y: transition of Y falling, 20-80 % | `fall_transition[C>Y]` | ns | 0.1261 | 0.08535 | 0.08666 |
+| C to Y: internal energy per Y rising edge | `rise_energy[C>Y]` | fJ | 40.69 | 70.15 | 69.46 |
+| C to Y: internal energy per Y falling edge | `fall_energy[C>Y]` | fJ | -10.25 | -6.865 | -10.76 |
 | D to Y: timing sense | `sense[D>Y]` | - | negative_unate | negative_unate | negative_unate |
 | D to Y: side inputs (the arc's Liberty when) | `when[D>Y]` | - | A&B&C | A&B&C | any |
 | D to Y: delay, Y rising | `cell_rise[D>Y]` | ns | 0.1732 | 0.1204 | 0.1211 |
-| D to Y: delay, Y falling | `cell_fall[D>Y]` | ns | 0.1325 | 0.1173 | 0.1167 |
-| D to Y: transition of Y rising, 20-80 % | `rise_transition[D>Y]` | ns | 0.1434 | 0.09527 | 0.08601 |
+| D to Y: delay, Y falling | `cell_fall[D>Y]` | ns | 0.1325 | 0.1172 | 0.1167 |
+| D to Y: transition of Y rising, 20-80 % | `rise_transition[D>Y]` | ns | 0.1434 | 0.09526 | 0.08601 |
 | D to Y: transition of Y falling, 20-80 % | `fall_transition[D>Y]` | ns | 0.1242 | 0.08625 | 0.08578 |
-| D to Y: internal energy per Y rising edge | `rise_energy[D>Y]` | fJ | 34.43 | 81.73 | 79.79 |
-| D to Y: internal energy per Y falling edge | `fall_energy[D>Y]` | fJ | -10.36 | -6.94 | -11.09 |
-| input capacitance of A | `input_capacitance[A]` | pF | 0.005472 | 0.008048 | 0.008459 |
+| D to Y: internal energy per Y rising edge | `rise_energy[D>Y]` | fJ | 34.43 | 81.71 | 79.79 |
+| D to Y: internal energy per Y falling edge | `fall_energy[D>Y]` | fJ | -10.37 | -6.965 | -11.09 |
+| input capacitance of A | `input_capacitance[A]` | pF | 0.005472 | 0.008047 | 0.008459 |
 | input capacitance of B | `input_capacitance[B]` | pF | 0.005018 | 0.008174 | 0.008472 |
-| input capacitance of C | `input_capacitance[C]` | pF | 0.004655 | 0.008195 | 0.008533 |
-| input capacitance of D | `input_capacitance[D]` | pF | 0.004337 | 0.008375 | 0.008739 |
+| input capacitance of C | `input_capacitance[C]` | pF | 0.004654 | 0.008195 | 0.008533 |
+| input capacitance of D | `input_capacitance[D]` | pF | 0.004335 | 0.008375 | 0.008739 |
 | leakage, A=0 B=0 C=0 D=0 | `leakage[A=0 B=0 C=0 D=0]` | nW | 6.802e-06 | 2.81e-05 | 0.0168 |
 | leakage, A=0 B=0 C=0 D=1 | `leakage[A=0 B=0 C=0 D=1]` | nW | 1.27e-05 | 3.772e-05 | 0.0168 |
 | leakage, A=0 B=0 C=1 D=0 | `leakage[A=0 B=0 C=1 D=0]` | nW | 9.286e-06 | 3.864e-05 | 0.0001012 |
@@ -96,40 +96,40 @@ How each figure is taken:
 | area | `area` | um2 | 25.0240 | 21.2704 | 21.2704 |
 | A to Y: timing sense | `sense[A>Y]` | - | negative_unate | negative_unate | negative_unate |
 | A to Y: side inputs (the arc's Liberty when) | `when[A>Y]` | - | B&C&D | B&C&D | any |
-| A to Y: delay, Y rising | `cell_rise[A>Y]` | ns | 0.3191 | 0.1175 | 0.125 |
+| A to Y: delay, Y rising | `cell_rise[A>Y]` | ns | 0.319 | 0.1175 | 0.125 |
 | A to Y: delay, Y falling | `cell_fall[A>Y]` | ns | 0.2588 | 0.1301 | 0.1744 |
-| A to Y: transition of Y rising, 20-80 % | `rise_transition[A>Y]` | ns | 0.2898 | 0.08586 | 0.08902 |
+| A to Y: transition of Y rising, 20-80 % | `rise_transition[A>Y]` | ns | 0.2897 | 0.08587 | 0.08902 |
 | A to Y: transition of Y falling, 20-80 % | `fall_transition[A>Y]` | ns | 0.2079 | 0.1253 | 0.1759 |
-| A to Y: internal energy per Y rising edge | `rise_energy[A>Y]` | fJ | 44.28 | 36.72 | 38.51 |
-| A to Y: internal energy per Y falling edge | `fall_energy[A>Y]` | fJ | -6.885 | -4.298 | -7.972 |
+| A to Y: internal energy per Y rising edge | `rise_energy[A>Y]` | fJ | 44.27 | 36.71 | 38.51 |
+| A to Y: internal energy per Y falling edge | `fall_energy[A>Y]` | fJ | -6.892 | -4.311 | -7.972 |
 | B to Y: timing sense | `sense[B>Y]` | - | negative_unate | negative_unate | negative_unate |
 | B to Y: side inputs (the arc's Liberty when) | `when[B>Y]` | - | A&C&D | A&C&D | any |
-| B to Y: delay, Y rising | `cell_rise[B>Y]` | ns | 0.2917 | 0.1318 | 0.1546 |
-| B to Y: delay, Y falling | `cell_fall[B>Y]` | ns | 0.2481 | 0.1637 | 0.216 |
-| B to Y: transition of Y rising, 20-80 % | `rise_transition[B>Y]` | ns | 0.2602 | 0.09783 | 0.1113 |
+| B to Y: delay, Y rising | `cell_rise[B>Y]` | ns | 0.2916 | 0.1318 | 0.1546 |
+| B to Y: delay, Y falling | `cell_fall[B>Y]` | ns | 0.248 | 0.1637 | 0.216 |
+| B to Y: transition of Y rising, 20-80 % | `rise_transition[B>Y]` | ns | 0.2601 | 0.09783 | 0.1113 |
 | B to Y: transition of Y falling, 20-80 % | `fall_transition[B>Y]` | ns | 0.2078 | 0.1369 | 0.1768 |
-| B to Y: internal energy per Y rising edge | `rise_energy[B>Y]` | fJ | 38.13 | 46.93 | 47.72 |
-| B to Y: internal energy per Y falling edge | `fall_energy[B>Y]` | fJ | -6.878 | -3.935 | -7.412 |
+| B to Y: internal energy per Y rising edge | `rise_energy[B>Y]` | fJ | 38.12 | 46.92 | 47.72 |
+| B to Y: internal energy per Y falling edge | `fall_energy[B>Y]` | fJ | -6.885 | -3.947 | -7.412 |
 | C to Y: timing sense | `sense[C>Y]` | - | negative_unate | negative_unate | negative_unate |
 | C to Y: side inputs (the arc's Liberty when) | `when[C>Y]` | - | A&B&D | A&B&D | any |
 | C to Y: delay, Y rising | `cell_rise[C>Y]` | ns | 0.2631 | 0.1414 | 0.1692 |
 | C to Y: delay, Y falling | `cell_fall[C>Y]` | ns | 0.2282 | 0.1845 | 0.2366 |
 | C to Y: transition of Y rising, 20-80 % | `rise_transition[C>Y]` | ns | 0.2344 | 0.1097 | 0.1259 |
 | C to Y: transition of Y falling, 20-80 % | `fall_transition[C>Y]` | ns | 0.2071 | 0.1426 | 0.1766 |
-| C to Y: internal energy per Y rising edge | `rise_energy[C>Y]` | fJ | 32.53 | 55.59 | 55.29 |
-| C to Y: internal energy per Y falling edge | `fall_energy[C>Y]` | fJ | -6.887 | -3.848 | -7.419 |
+| C to Y: internal energy per Y rising edge | `rise_energy[C>Y]` | fJ | 32.52 | 55.58 | 55.29 |
+| C to Y: internal energy per Y falling edge | `fall_energy[C>Y]` | fJ | -6.893 | -3.861 | -7.419 |
 | D to Y: timing sense | `sense[D>Y]` | - | negative_unate | negative_unate | negative_unate |
 | D to Y: side inputs (the arc's Liberty when) | `when[D>Y]` | - | A&B&C | A&B&C | any |
-| D to Y: delay, Y rising | `cell_rise[D>Y]` | ns | 0.2339 | 0.149 | 0.1649 |
-| D to Y: delay, Y falling | `cell_fall[D>Y]` | ns | 0.2009 | 0.1968 | 0.2462 |
-| D to Y: transition of Y rising, 20-80 % | `rise_transition[D>Y]` | ns | 0.2118 | 0.1229 | 0.1291 |
+| D to Y: delay, Y rising | `cell_rise[D>Y]` | ns | 0.234 | 0.149 | 0.1649 |
+| D to Y: delay, Y falling | `cell_fall[D>Y]` | ns | 0.2009 | 0.1967 | 0.2462 |
+| D to Y: transition of Y rising, 20-80 % | `rise_transition[D>Y]` | ns | 0.2118 | 0.1228 | 0.1291 |
 | D to Y: transition of Y falling, 20-80 % | `fall_transition[D>Y]` | ns | 0.2036 | 0.1453 | 0.1765 |
-| D to Y: internal energy per Y rising edge | `rise_energy[D>Y]` | fJ | 27.48 | 64.26 | 62.61 |
-| D to Y: internal energy per Y falling edge | `fall_energy[D>Y]` | fJ | -6.959 | -3.929 | -7.691 |
+| D to Y: internal energy per Y rising edge | `rise_energy[D>Y]` | fJ | 27.48 | 64.24 | 62.61 |
+| D to Y: internal energy per Y falling edge | `fall_energy[D>Y]` | fJ | -6.964 | -3.942 | -7.691 |
 | input capacitance of A | `input_capacitance[A]` | pF | 0.005285 | 0.007549 | 0.008561 |
-| input capacitance of B | `input_capacitance[B]` | pF | 0.004839 | 0.007801 | 0.008571 |
-| input capacitance of C | `input_capacitance[C]` | pF | 0.004498 | 0.007847 | 0.008594 |
-| input capacitance of D | `input_capacitance[D]` | pF | 0.004182 | 0.008069 | 0.00879 |
+| input capacitance of B | `input_capacitance[B]` | pF | 0.004838 | 0.007801 | 0.008571 |
+| input capacitance of C | `input_capacitance[C]` | pF | 0.004497 | 0.007847 | 0.008594 |
+| input capacitance of D | `input_capacitance[D]` | pF | 0.004181 | 0.008069 | 0.00879 |
 | leakage, A=0 B=0 C=0 D=0 | `leakage[A=0 B=0 C=0 D=0]` | nW | 0.005413 | 0.009172 | 0.08976 |
 | leakage, A=0 B=0 C=0 D=1 | `leakage[A=0 B=0 C=0 D=1]` | nW | 0.01145 | 0.009188 | 0.1292 |
 | leakage, A=0 B=0 C=1 D=0 | `leakage[A=0 B=0 C=1 D=0]` | nW | 0.005492 | 0.00931 | 0.1311 |
@@ -158,39 +158,39 @@ How each figure is taken:
 | A to Y: timing sense | `sense[A>Y]` | - | negative_unate | negative_unate | negative_unate |
 | A to Y: side inputs (the arc's Liberty when) | `when[A>Y]` | - | B&C&D | B&C&D | any |
 | A to Y: delay, Y rising | `cell_rise[A>Y]` | ns | 0.1819 | 0.0808 | 0.07456 |
-| A to Y: delay, Y falling | `cell_fall[A>Y]` | ns | 0.1057 | 0.05888 | 0.05749 |
-| A to Y: transition of Y rising, 20-80 % | `rise_transition[A>Y]` | ns | 0.1467 | 0.06167 | 0.04947 |
-| A to Y: transition of Y falling, 20-80 % | `fall_transition[A>Y]` | ns | 0.0839 | 0.0585 | 0.06309 |
-| A to Y: internal energy per Y rising edge | `rise_energy[A>Y]` | fJ | 64.22 | 53.24 | 53.37 |
-| A to Y: internal energy per Y falling edge | `fall_energy[A>Y]` | fJ | -13.72 | -10.53 | -13.92 |
+| A to Y: delay, Y falling | `cell_fall[A>Y]` | ns | 0.1056 | 0.05887 | 0.05749 |
+| A to Y: transition of Y rising, 20-80 % | `rise_transition[A>Y]` | ns | 0.1466 | 0.06168 | 0.04947 |
+| A to Y: transition of Y falling, 20-80 % | `fall_transition[A>Y]` | ns | 0.0839 | 0.05849 | 0.06309 |
+| A to Y: internal energy per Y rising edge | `rise_energy[A>Y]` | fJ | 64.21 | 53.24 | 53.37 |
+| A to Y: internal energy per Y falling edge | `fall_energy[A>Y]` | fJ | -13.74 | -10.55 | -13.92 |
 | B to Y: timing sense | `sense[B>Y]` | - | negative_unate | negative_unate | negative_unate |
 | B to Y: side inputs (the arc's Liberty when) | `when[B>Y]` | - | A&C&D | A&C&D | any |
 | B to Y: delay, Y rising | `cell_rise[B>Y]` | ns | 0.1672 | 0.09199 | 0.09031 |
 | B to Y: delay, Y falling | `cell_fall[B>Y]` | ns | 0.1037 | 0.06962 | 0.06639 |
-| B to Y: transition of Y rising, 20-80 % | `rise_transition[B>Y]` | ns | 0.1309 | 0.06929 | 0.05869 |
-| B to Y: transition of Y falling, 20-80 % | `fall_transition[B>Y]` | ns | 0.08444 | 0.0589 | 0.06246 |
-| B to Y: internal energy per Y rising edge | `rise_energy[B>Y]` | fJ | 55.05 | 68.25 | 67.91 |
-| B to Y: internal energy per Y falling edge | `fall_energy[B>Y]` | fJ | -13.72 | -10.18 | -13.7 |
+| B to Y: transition of Y rising, 20-80 % | `rise_transition[B>Y]` | ns | 0.1309 | 0.06928 | 0.05869 |
+| B to Y: transition of Y falling, 20-80 % | `fall_transition[B>Y]` | ns | 0.08443 | 0.05889 | 0.06246 |
+| B to Y: internal energy per Y rising edge | `rise_energy[B>Y]` | fJ | 55.04 | 68.24 | 67.91 |
+| B to Y: internal energy per Y falling edge | `fall_energy[B>Y]` | fJ | -13.74 | -10.2 | -13.7 |
 | C to Y: timing sense | `sense[C>Y]` | - | negative_unate | negative_unate | negative_unate |
 | C to Y: side inputs (the arc's Liberty when) | `when[C>Y]` | - | A&B&D | A&B&D | any |
 | C to Y: delay, Y rising | `cell_rise[C>Y]` | ns | 0.1529 | 0.1005 | 0.09896 |
-| C to Y: delay, Y falling | `cell_fall[C>Y]` | ns | 0.1005 | 0.0737 | 0.06651 |
+| C to Y: delay, Y falling | `cell_fall[C>Y]` | ns | 0.1005 | 0.07369 | 0.06651 |
 | C to Y: transition of Y rising, 20-80 % | `rise_transition[C>Y]` | ns | 0.1178 | 0.07789 | 0.06655 |
 | C to Y: transition of Y falling, 20-80 % | `fall_transition[C>Y]` | ns | 0.08483 | 0.05849 | 0.05997 |
-| C to Y: internal energy per Y rising edge | `rise_energy[C>Y]` | fJ | 46.98 | 81.64 | 80.61 |
-| C to Y: internal energy per Y falling edge | `fall_energy[C>Y]` | fJ | -13.74 | -10.08 | -13.74 |
+| C to Y: internal energy per Y rising edge | `rise_energy[C>Y]` | fJ | 46.98 | 81.62 | 80.61 |
+| C to Y: internal energy per Y falling edge | `fall_energy[C>Y]` | fJ | -13.75 | -10.1 | -13.74 |
 | D to Y: timing sense | `sense[D>Y]` | - | negative_unate | negative_unate | negative_unate |
 | D to Y: side inputs (the arc's Liberty when) | `when[D>Y]` | - | A&B&C | A&B&C | any |
 | D to Y: delay, Y rising | `cell_rise[D>Y]` | ns | 0.1391 | 0.108 | 0.09948 |
-| D to Y: delay, Y falling | `cell_fall[D>Y]` | ns | 0.09593 | 0.0757 | 0.06698 |
-| D to Y: transition of Y rising, 20-80 % | `rise_transition[D>Y]` | ns | 0.107 | 0.08757 | 0.07052 |
-| D to Y: transition of Y falling, 20-80 % | `fall_transition[D>Y]` | ns | 0.08547 | 0.05754 | 0.05779 |
-| D to Y: internal energy per Y rising edge | `rise_energy[D>Y]` | fJ | 39.94 | 95.35 | 93.56 |
-| D to Y: internal energy per Y falling edge | `fall_energy[D>Y]` | fJ | -13.89 | -10.2 | -14.12 |
-| input capacitance of A | `input_capacitance[A]` | pF | 0.005633 | 0.008534 | 0.008442 |
+| D to Y: delay, Y falling | `cell_fall[D>Y]` | ns | 0.09593 | 0.07568 | 0.06698 |
+| D to Y: transition of Y rising, 20-80 % | `rise_transition[D>Y]` | ns | 0.107 | 0.08756 | 0.07052 |
+| D to Y: transition of Y falling, 20-80 % | `fall_transition[D>Y]` | ns | 0.08546 | 0.05753 | 0.05779 |
+| D to Y: internal energy per Y rising edge | `rise_energy[D>Y]` | fJ | 39.94 | 95.33 | 93.56 |
+| D to Y: internal energy per Y falling edge | `fall_energy[D>Y]` | fJ | -13.9 | -10.22 | -14.12 |
+| input capacitance of A | `input_capacitance[A]` | pF | 0.005633 | 0.008533 | 0.008442 |
 | input capacitance of B | `input_capacitance[B]` | pF | 0.005178 | 0.008589 | 0.008456 |
-| input capacitance of C | `input_capacitance[C]` | pF | 0.004804 | 0.008565 | 0.008544 |
-| input capacitance of D | `input_capacitance[D]` | pF | 0.004504 | 0.008679 | 0.008756 |
+| input capacitance of C | `input_capacitance[C]` | pF | 0.004803 | 0.008565 | 0.008544 |
+| input capacitance of D | `input_capacitance[D]` | pF | 0.004503 | 0.008679 | 0.008756 |
 | leakage, A=0 B=0 C=0 D=0 | `leakage[A=0 B=0 C=0 D=0]` | nW | 3.603e-09 | 2.337e-07 | 0.01911 |
 | leakage, A=0 B=0 C=0 D=1 | `leakage[A=0 B=0 C=0 D=1]` | nW | 8.393e-09 | 3.686e-07 | 0.01911 |
 | leakage, A=0 B=0 C=1 D=0 | `leakage[A=0 B=0 C=1 D=0]` | nW | 7.482e-09 | 3.688e-07 | 2.27e-05 |

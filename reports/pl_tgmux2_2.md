@@ -36,38 +36,38 @@ How each figure is taken:
 | A0 to Y: timing sense | `sense[A0>Y]` | - | negative_unate | negative_unate | negative_unate |
 | A0 to Y: side inputs (the arc's Liberty when) | `when[A0>Y]` | - | !A1&!S | !A1&!S | any |
 | A0 to Y: delay, Y rising | `cell_rise[A0>Y]` | ns | 0.238 | 0.175 | 0.2183 |
-| A0 to Y: delay, Y falling | `cell_fall[A0>Y]` | ns | 0.1771 | 0.09275 | 0.09885 |
+| A0 to Y: delay, Y falling | `cell_fall[A0>Y]` | ns | 0.1771 | 0.09273 | 0.09885 |
 | A0 to Y: transition of Y rising, 20-80 % | `rise_transition[A0>Y]` | ns | 0.1269 | 0.2044 | 0.2149 |
-| A0 to Y: transition of Y falling, 20-80 % | `fall_transition[A0>Y]` | ns | 0.06858 | 0.07523 | 0.07479 |
-| A0 to Y: internal energy per Y rising edge | `rise_energy[A0>Y]` | fJ | 45.87 | 37.5 | 40.29 |
-| A0 to Y: internal energy per Y falling edge | `fall_energy[A0>Y]` | fJ | -31.66 | -10.56 | -10.96 |
+| A0 to Y: transition of Y falling, 20-80 % | `fall_transition[A0>Y]` | ns | 0.06858 | 0.07521 | 0.07479 |
+| A0 to Y: internal energy per Y rising edge | `rise_energy[A0>Y]` | fJ | 45.86 | 37.5 | 40.29 |
+| A0 to Y: internal energy per Y falling edge | `fall_energy[A0>Y]` | fJ | -31.66 | -10.57 | -10.96 |
 | A1 to Y: timing sense | `sense[A1>Y]` | - | negative_unate | negative_unate | negative_unate |
 | A1 to Y: side inputs (the arc's Liberty when) | `when[A1>Y]` | - | !A0&S | !A0&S | any |
 | A1 to Y: delay, Y rising | `cell_rise[A1>Y]` | ns | 0.2274 | 0.1768 | 0.2189 |
-| A1 to Y: delay, Y falling | `cell_fall[A1>Y]` | ns | 0.1868 | 0.09366 | 0.09639 |
-| A1 to Y: transition of Y rising, 20-80 % | `rise_transition[A1>Y]` | ns | 0.1265 | 0.2083 | 0.2134 |
-| A1 to Y: transition of Y falling, 20-80 % | `fall_transition[A1>Y]` | ns | 0.06852 | 0.07455 | 0.07159 |
+| A1 to Y: delay, Y falling | `cell_fall[A1>Y]` | ns | 0.1868 | 0.09364 | 0.09639 |
+| A1 to Y: transition of Y rising, 20-80 % | `rise_transition[A1>Y]` | ns | 0.1265 | 0.2084 | 0.2134 |
+| A1 to Y: transition of Y falling, 20-80 % | `fall_transition[A1>Y]` | ns | 0.06852 | 0.07454 | 0.07159 |
 | A1 to Y: internal energy per Y rising edge | `rise_energy[A1>Y]` | fJ | 41.46 | 37.87 | 39.57 |
-| A1 to Y: internal energy per Y falling edge | `fall_energy[A1>Y]` | fJ | -27.11 | -10.09 | -10.62 |
+| A1 to Y: internal energy per Y falling edge | `fall_energy[A1>Y]` | fJ | -27.12 | -10.1 | -10.62 |
 | S to Y at !A0&A1: timing sense | `sense[S>Y@!A0&A1]` | - | negative_unate | negative_unate | negative_unate |
 | S to Y at !A0&A1: side inputs (the arc's Liberty when) | `when[S>Y@!A0&A1]` | - | !A0&A1 | !A0&A1 | any |
-| S to Y at !A0&A1: delay, Y rising | `cell_rise[S>Y@!A0&A1]` | ns | 0.4055 | 0.2211 | 0.2418 |
-| S to Y at !A0&A1: delay, Y falling | `cell_fall[S>Y@!A0&A1]` | ns | 0.228 | 0.09676 | 0.09469 |
+| S to Y at !A0&A1: delay, Y rising | `cell_rise[S>Y@!A0&A1]` | ns | 0.4055 | 0.221 | 0.2418 |
+| S to Y at !A0&A1: delay, Y falling | `cell_fall[S>Y@!A0&A1]` | ns | 0.228 | 0.09675 | 0.09469 |
 | S to Y at !A0&A1: transition of Y rising, 20-80 % | `rise_transition[S>Y@!A0&A1]` | ns | 0.1275 | 0.203 | 0.2161 |
 | S to Y at !A0&A1: transition of Y falling, 20-80 % | `fall_transition[S>Y@!A0&A1]` | ns | 0.06781 | 0.07417 | 0.07078 |
-| S to Y at !A0&A1: internal energy per Y rising edge | `rise_energy[S>Y@!A0&A1]` | fJ | 65.25 | 56.96 | 57.5 |
-| S to Y at !A0&A1: internal energy per Y falling edge | `fall_energy[S>Y@!A0&A1]` | fJ | -24.82 | -4.314 | -4.235 |
+| S to Y at !A0&A1: internal energy per Y rising edge | `rise_energy[S>Y@!A0&A1]` | fJ | 65.24 | 56.96 | 57.5 |
+| S to Y at !A0&A1: internal energy per Y falling edge | `fall_energy[S>Y@!A0&A1]` | fJ | -24.82 | -4.315 | -4.235 |
 | S to Y at A0&!A1: timing sense | `sense[S>Y@A0&!A1]` | - | positive_unate | positive_unate | positive_unate |
 | S to Y at A0&!A1: side inputs (the arc's Liberty when) | `when[S>Y@A0&!A1]` | - | A0&!A1 | A0&!A1 | any |
 | S to Y at A0&!A1: delay, Y rising | `cell_rise[S>Y@A0&!A1]` | ns | 0.2392 | 0.2515 | 0.266 |
 | S to Y at A0&!A1: delay, Y falling | `cell_fall[S>Y@A0&!A1]` | ns | 0.2668 | 0.194 | 0.1865 |
 | S to Y at A0&!A1: transition of Y rising, 20-80 % | `rise_transition[S>Y@A0&!A1]` | ns | 0.1264 | 0.1998 | 0.2134 |
-| S to Y at A0&!A1: transition of Y falling, 20-80 % | `fall_transition[S>Y@A0&!A1]` | ns | 0.06565 | 0.07355 | 0.07373 |
-| S to Y at A0&!A1: internal energy per Y rising edge | `rise_energy[S>Y@A0&!A1]` | fJ | 38.4 | 37.09 | 35.6 |
-| S to Y at A0&!A1: internal energy per Y falling edge | `fall_energy[S>Y@A0&!A1]` | fJ | -2.386 | 17.01 | 17.66 |
+| S to Y at A0&!A1: transition of Y falling, 20-80 % | `fall_transition[S>Y@A0&!A1]` | ns | 0.06565 | 0.07353 | 0.07373 |
+| S to Y at A0&!A1: internal energy per Y rising edge | `rise_energy[S>Y@A0&!A1]` | fJ | 38.39 | 37.09 | 35.6 |
+| S to Y at A0&!A1: internal energy per Y falling edge | `fall_energy[S>Y@A0&!A1]` | fJ | -2.39 | 17 | 17.66 |
 | input capacitance of A0 | `input_capacitance[A0]` | pF | 0.007663 | 0.004026 | 0.004332 |
 | input capacitance of A1 | `input_capacitance[A1]` | pF | 0.006468 | 0.003887 | 0.004186 |
-| input capacitance of S | `input_capacitance[S]` | pF | 0.006333 | 0.00617 | 0.006411 |
+| input capacitance of S | `input_capacitance[S]` | pF | 0.006334 | 0.006169 | 0.006411 |
 | leakage, A0=0 A1=0 S=0 | `leakage[A0=0 A1=0 S=0]` | nW | 3.832e-05 | 0.000649 | 0.001194 |
 | leakage, A0=0 A1=0 S=1 | `leakage[A0=0 A1=0 S=1]` | nW | 5.855e-05 | 0.003152 | 0.003367 |
 | leakage, A0=0 A1=1 S=0 | `leakage[A0=0 A1=1 S=0]` | nW | 3.974e-05 | 0.000928 | 0.001843 |
@@ -88,38 +88,38 @@ How each figure is taken:
 | A0 to Y: timing sense | `sense[A0>Y]` | - | negative_unate | negative_unate | negative_unate |
 | A0 to Y: side inputs (the arc's Liberty when) | `when[A0>Y]` | - | !A1&!S | !A1&!S | any |
 | A0 to Y: delay, Y rising | `cell_rise[A0>Y]` | ns | 0.3615 | 0.2406 | 0.3318 |
-| A0 to Y: delay, Y falling | `cell_fall[A0>Y]` | ns | 0.2717 | 0.1349 | 0.1767 |
-| A0 to Y: transition of Y rising, 20-80 % | `rise_transition[A0>Y]` | ns | 0.1909 | 0.2882 | 0.3334 |
+| A0 to Y: delay, Y falling | `cell_fall[A0>Y]` | ns | 0.2716 | 0.1349 | 0.1767 |
+| A0 to Y: transition of Y rising, 20-80 % | `rise_transition[A0>Y]` | ns | 0.191 | 0.2883 | 0.3334 |
 | A0 to Y: transition of Y falling, 20-80 % | `fall_transition[A0>Y]` | ns | 0.1018 | 0.1133 | 0.1456 |
-| A0 to Y: internal energy per Y rising edge | `rise_energy[A0>Y]` | fJ | 36.75 | 30.14 | 32.8 |
-| A0 to Y: internal energy per Y falling edge | `fall_energy[A0>Y]` | fJ | -24.83 | -7.649 | -8.178 |
+| A0 to Y: internal energy per Y rising edge | `rise_energy[A0>Y]` | fJ | 36.74 | 30.14 | 32.8 |
+| A0 to Y: internal energy per Y falling edge | `fall_energy[A0>Y]` | fJ | -24.83 | -7.656 | -8.178 |
 | A1 to Y: timing sense | `sense[A1>Y]` | - | negative_unate | negative_unate | negative_unate |
 | A1 to Y: side inputs (the arc's Liberty when) | `when[A1>Y]` | - | !A0&S | !A0&S | any |
 | A1 to Y: delay, Y rising | `cell_rise[A1>Y]` | ns | 0.3418 | 0.2427 | 0.3329 |
-| A1 to Y: delay, Y falling | `cell_fall[A1>Y]` | ns | 0.2868 | 0.1364 | 0.1724 |
-| A1 to Y: transition of Y rising, 20-80 % | `rise_transition[A1>Y]` | ns | 0.1902 | 0.2938 | 0.3315 |
+| A1 to Y: delay, Y falling | `cell_fall[A1>Y]` | ns | 0.2868 | 0.1363 | 0.1724 |
+| A1 to Y: transition of Y rising, 20-80 % | `rise_transition[A1>Y]` | ns | 0.1902 | 0.2939 | 0.3315 |
 | A1 to Y: transition of Y falling, 20-80 % | `fall_transition[A1>Y]` | ns | 0.102 | 0.1129 | 0.1395 |
 | A1 to Y: internal energy per Y rising edge | `rise_energy[A1>Y]` | fJ | 33.35 | 30.43 | 32.32 |
-| A1 to Y: internal energy per Y falling edge | `fall_energy[A1>Y]` | fJ | -21.29 | -7.265 | -7.918 |
+| A1 to Y: internal energy per Y falling edge | `fall_energy[A1>Y]` | fJ | -21.29 | -7.272 | -7.918 |
 | S to Y at !A0&A1: timing sense | `sense[S>Y@!A0&A1]` | - | negative_unate | negative_unate | negative_unate |
 | S to Y at !A0&A1: side inputs (the arc's Liberty when) | `when[S>Y@!A0&A1]` | - | !A0&A1 | !A0&A1 | any |
-| S to Y at !A0&A1: delay, Y rising | `cell_rise[S>Y@!A0&A1]` | ns | 0.6176 | 0.3045 | 0.3686 |
-| S to Y at !A0&A1: delay, Y falling | `cell_fall[S>Y@!A0&A1]` | ns | 0.3484 | 0.1451 | 0.1789 |
+| S to Y at !A0&A1: delay, Y rising | `cell_rise[S>Y@!A0&A1]` | ns | 0.6175 | 0.3045 | 0.3686 |
+| S to Y at !A0&A1: delay, Y falling | `cell_fall[S>Y@!A0&A1]` | ns | 0.3483 | 0.1451 | 0.1789 |
 | S to Y at !A0&A1: transition of Y rising, 20-80 % | `rise_transition[S>Y@!A0&A1]` | ns | 0.1919 | 0.2856 | 0.3348 |
 | S to Y at !A0&A1: transition of Y falling, 20-80 % | `fall_transition[S>Y@!A0&A1]` | ns | 0.1024 | 0.1158 | 0.1401 |
 | S to Y at !A0&A1: internal energy per Y rising edge | `rise_energy[S>Y@!A0&A1]` | fJ | 52.19 | 45.41 | 46.8 |
-| S to Y at !A0&A1: internal energy per Y falling edge | `fall_energy[S>Y@!A0&A1]` | fJ | -19.06 | -2.561 | -2.126 |
+| S to Y at !A0&A1: internal energy per Y falling edge | `fall_energy[S>Y@!A0&A1]` | fJ | -19.06 | -2.562 | -2.126 |
 | S to Y at A0&!A1: timing sense | `sense[S>Y@A0&!A1]` | - | positive_unate | positive_unate | positive_unate |
 | S to Y at A0&!A1: side inputs (the arc's Liberty when) | `when[S>Y@A0&!A1]` | - | A0&!A1 | A0&!A1 | any |
 | S to Y at A0&!A1: delay, Y rising | `cell_rise[S>Y@A0&!A1]` | ns | 0.3634 | 0.3629 | 0.4339 |
 | S to Y at A0&!A1: delay, Y falling | `cell_fall[S>Y@A0&!A1]` | ns | 0.3876 | 0.2738 | 0.3236 |
 | S to Y at A0&!A1: transition of Y rising, 20-80 % | `rise_transition[S>Y@A0&!A1]` | ns | 0.19 | 0.2821 | 0.332 |
-| S to Y at A0&!A1: transition of Y falling, 20-80 % | `fall_transition[S>Y@A0&!A1]` | ns | 0.09891 | 0.1175 | 0.148 |
-| S to Y at A0&!A1: internal energy per Y rising edge | `rise_energy[S>Y@A0&!A1]` | fJ | 31.26 | 29.99 | 28.89 |
-| S to Y at A0&!A1: internal energy per Y falling edge | `fall_energy[S>Y@A0&!A1]` | fJ | -1.192 | 13.99 | 15.78 |
+| S to Y at A0&!A1: transition of Y falling, 20-80 % | `fall_transition[S>Y@A0&!A1]` | ns | 0.09892 | 0.1175 | 0.148 |
+| S to Y at A0&!A1: internal energy per Y rising edge | `rise_energy[S>Y@A0&!A1]` | fJ | 31.25 | 29.99 | 28.89 |
+| S to Y at A0&!A1: internal energy per Y falling edge | `fall_energy[S>Y@A0&!A1]` | fJ | -1.196 | 13.98 | 15.78 |
 | input capacitance of A0 | `input_capacitance[A0]` | pF | 0.006602 | 0.003853 | 0.004385 |
 | input capacitance of A1 | `input_capacitance[A1]` | pF | 0.005372 | 0.003706 | 0.004231 |
-| input capacitance of S | `input_capacitance[S]` | pF | 0.006189 | 0.005947 | 0.006457 |
+| input capacitance of S | `input_capacitance[S]` | pF | 0.00619 | 0.005947 | 0.006457 |
 | leakage, A0=0 A1=0 S=0 | `leakage[A0=0 A1=0 S=0]` | nW | 0.01116 | 0.02505 | 2.241 |
 | leakage, A0=0 A1=0 S=1 | `leakage[A0=0 A1=0 S=1]` | nW | 0.009107 | 0.02228 | 4.605 |
 | leakage, A0=0 A1=1 S=0 | `leakage[A0=0 A1=1 S=0]` | nW | 0.01373 | 0.0319 | 3.471 |
@@ -140,37 +140,37 @@ How each figure is taken:
 | A0 to Y: timing sense | `sense[A0>Y]` | - | negative_unate | negative_unate | negative_unate |
 | A0 to Y: side inputs (the arc's Liberty when) | `when[A0>Y]` | - | !A1&!S | !A1&!S | any |
 | A0 to Y: delay, Y rising | `cell_rise[A0>Y]` | ns | 0.1725 | 0.1444 | 0.1452 |
-| A0 to Y: delay, Y falling | `cell_fall[A0>Y]` | ns | 0.1251 | 0.06584 | 0.05855 |
-| A0 to Y: transition of Y rising, 20-80 % | `rise_transition[A0>Y]` | ns | 0.09115 | 0.1698 | 0.173 |
+| A0 to Y: delay, Y falling | `cell_fall[A0>Y]` | ns | 0.1251 | 0.06583 | 0.05855 |
+| A0 to Y: transition of Y rising, 20-80 % | `rise_transition[A0>Y]` | ns | 0.09116 | 0.1699 | 0.173 |
 | A0 to Y: transition of Y falling, 20-80 % | `fall_transition[A0>Y]` | ns | 0.05455 | 0.05733 | 0.06181 |
-| A0 to Y: internal energy per Y rising edge | `rise_energy[A0>Y]` | fJ | 53.04 | 43.27 | 42.81 |
-| A0 to Y: internal energy per Y falling edge | `fall_energy[A0>Y]` | fJ | -37.28 | -13.3 | -17.27 |
+| A0 to Y: internal energy per Y rising edge | `rise_energy[A0>Y]` | fJ | 53.03 | 43.28 | 42.81 |
+| A0 to Y: internal energy per Y falling edge | `fall_energy[A0>Y]` | fJ | -37.28 | -13.31 | -17.27 |
 | A1 to Y: timing sense | `sense[A1>Y]` | - | negative_unate | negative_unate | negative_unate |
 | A1 to Y: side inputs (the arc's Liberty when) | `when[A1>Y]` | - | !A0&S | !A0&S | any |
 | A1 to Y: delay, Y rising | `cell_rise[A1>Y]` | ns | 0.1664 | 0.1458 | 0.1478 |
-| A1 to Y: delay, Y falling | `cell_fall[A1>Y]` | ns | 0.1321 | 0.06644 | 0.05599 |
+| A1 to Y: delay, Y falling | `cell_fall[A1>Y]` | ns | 0.1321 | 0.06643 | 0.05599 |
 | A1 to Y: transition of Y rising, 20-80 % | `rise_transition[A1>Y]` | ns | 0.09101 | 0.1728 | 0.1754 |
 | A1 to Y: transition of Y falling, 20-80 % | `fall_transition[A1>Y]` | ns | 0.0536 | 0.05661 | 0.05843 |
-| A1 to Y: internal energy per Y rising edge | `rise_energy[A1>Y]` | fJ | 47.76 | 43.72 | 43.45 |
-| A1 to Y: internal energy per Y falling edge | `fall_energy[A1>Y]` | fJ | -31.85 | -12.76 | -16.98 |
+| A1 to Y: internal energy per Y rising edge | `rise_energy[A1>Y]` | fJ | 47.75 | 43.72 | 43.45 |
+| A1 to Y: internal energy per Y falling edge | `fall_energy[A1>Y]` | fJ | -31.86 | -12.78 | -16.98 |
 | S to Y at !A0&A1: timing sense | `sense[S>Y@!A0&A1]` | - | negative_unate | negative_unate | negative_unate |
 | S to Y at !A0&A1: side inputs (the arc's Liberty when) | `when[S>Y@!A0&A1]` | - | !A0&A1 | !A0&A1 | any |
 | S to Y at !A0&A1: delay, Y rising | `cell_rise[S>Y@!A0&A1]` | ns | 0.2909 | 0.1821 | 0.1812 |
 | S to Y at !A0&A1: delay, Y falling | `cell_fall[S>Y@!A0&A1]` | ns | 0.1629 | 0.06889 | 0.06039 |
 | S to Y at !A0&A1: transition of Y rising, 20-80 % | `rise_transition[S>Y@!A0&A1]` | ns | 0.09141 | 0.1673 | 0.1636 |
-| S to Y at !A0&A1: transition of Y falling, 20-80 % | `fall_transition[S>Y@!A0&A1]` | ns | 0.04888 | 0.05465 | 0.05175 |
-| S to Y at !A0&A1: internal energy per Y rising edge | `rise_energy[S>Y@!A0&A1]` | fJ | 75.63 | 66.09 | 65.6 |
-| S to Y at !A0&A1: internal energy per Y falling edge | `fall_energy[S>Y@!A0&A1]` | fJ | -29.87 | -6.2 | -4.863 |
+| S to Y at !A0&A1: transition of Y falling, 20-80 % | `fall_transition[S>Y@!A0&A1]` | ns | 0.04887 | 0.05466 | 0.05175 |
+| S to Y at !A0&A1: internal energy per Y rising edge | `rise_energy[S>Y@!A0&A1]` | fJ | 75.63 | 66.08 | 65.6 |
+| S to Y at !A0&A1: internal energy per Y falling edge | `fall_energy[S>Y@!A0&A1]` | fJ | -29.87 | -6.204 | -4.863 |
 | S to Y at A0&!A1: timing sense | `sense[S>Y@A0&!A1]` | - | positive_unate | positive_unate | positive_unate |
 | S to Y at A0&!A1: side inputs (the arc's Liberty when) | `when[S>Y@A0&!A1]` | - | A0&!A1 | A0&!A1 | any |
 | S to Y at A0&!A1: delay, Y rising | `cell_rise[S>Y@A0&!A1]` | ns | 0.1712 | 0.1946 | 0.1839 |
 | S to Y at A0&!A1: delay, Y falling | `cell_fall[S>Y@A0&!A1]` | ns | 0.199 | 0.1543 | 0.1348 |
-| S to Y at A0&!A1: transition of Y rising, 20-80 % | `rise_transition[S>Y@A0&!A1]` | ns | 0.09078 | 0.1639 | 0.1609 |
-| S to Y at A0&!A1: transition of Y falling, 20-80 % | `fall_transition[S>Y@A0&!A1]` | ns | 0.04745 | 0.05154 | 0.04894 |
-| S to Y at A0&!A1: internal energy per Y rising edge | `rise_energy[S>Y@A0&!A1]` | fJ | 43.73 | 42.49 | 40.96 |
-| S to Y at A0&!A1: internal energy per Y falling edge | `fall_energy[S>Y@A0&!A1]` | fJ | -3.689 | 19.09 | 19.77 |
-| input capacitance of A0 | `input_capacitance[A0]` | pF | 0.008655 | 0.004215 | 0.004331 |
-| input capacitance of A1 | `input_capacitance[A1]` | pF | 0.007406 | 0.004087 | 0.004198 |
+| S to Y at A0&!A1: transition of Y rising, 20-80 % | `rise_transition[S>Y@A0&!A1]` | ns | 0.09079 | 0.1639 | 0.1609 |
+| S to Y at A0&!A1: transition of Y falling, 20-80 % | `fall_transition[S>Y@A0&!A1]` | ns | 0.04744 | 0.05154 | 0.04894 |
+| S to Y at A0&!A1: internal energy per Y rising edge | `rise_energy[S>Y@A0&!A1]` | fJ | 43.73 | 42.48 | 40.96 |
+| S to Y at A0&!A1: internal energy per Y falling edge | `fall_energy[S>Y@A0&!A1]` | fJ | -3.691 | 19.09 | 19.77 |
+| input capacitance of A0 | `input_capacitance[A0]` | pF | 0.008654 | 0.004215 | 0.004331 |
+| input capacitance of A1 | `input_capacitance[A1]` | pF | 0.007405 | 0.004087 | 0.004198 |
 | input capacitance of S | `input_capacitance[S]` | pF | 0.006434 | 0.006361 | 0.006445 |
 | leakage, A0=0 A1=0 S=0 | `leakage[A0=0 A1=0 S=0]` | nW | 1.062e-07 | 1.875e-05 | 0.02292 |
 | leakage, A0=0 A1=0 S=1 | `leakage[A0=0 A1=0 S=1]` | nW | 0.000107 | 0.009456 | 0.02911 |
