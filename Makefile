@@ -29,7 +29,8 @@ module_block    := block        # OpenROAD place and route, DRC and LVS of the m
 module_sta      := sta          # OpenSTA of the routed block at tt and ss
 module_reports  := datasheet    # reports/<cell>.md beside the kit's cell
 module_pair     := pair         # the pulser and latch pair against CLK beside the kit's latch and flop
-VIEWS := gds drc xor ext lvs func lefcheck lib specify bench block sta reports pair
+module_steps    := steps        # the step law's fine-step reference (tests/test_steps.py)
+VIEWS := gds drc xor ext lvs func lefcheck lib specify bench block sta reports pair steps
 CI_STAGES := central sequential more
 
 .PHONY: all deps kit rulecheck plgen cells pair-index $(VIEWS) views-central views-sequential views-more hd-ci-leak test test-plgen route-bench update-lef update-lib update-reports update-pair update-vectors rtl update-rtl-vectors hd sleepleak hd-report update-hd-report clean
@@ -81,10 +82,11 @@ $(VIEWS): cells
 lvs func pair: ext
 lefcheck: gds
 sta: block
+steps: lib
 
 # A view of one CI stage's cells: `make lib@central` characterises the central stage's
 # cells (plankstack.stages lists them; nothing to do when the stage has none for it).
-STAGED_VIEWS := lib bench func specify reports lvs lefcheck
+STAGED_VIEWS := lib bench func specify reports lvs lefcheck steps
 STAGED := $(foreach s,$(CI_STAGES),$(addsuffix @$(s),$(STAGED_VIEWS)))
 .PHONY: $(STAGED)
 view_of = $(firstword $(subst @, ,$(1)))
@@ -94,6 +96,7 @@ $(STAGED): cells
 	  [ -z "$$names" ] || $(PYTHON) -m plankstack.$(strip $(module_$(call view_of,$@))) $$names
 $(addprefix lvs@,$(CI_STAGES)) $(addprefix func@,$(CI_STAGES)): ext
 $(addprefix lefcheck@,$(CI_STAGES)): gds
+$(foreach s,$(CI_STAGES),$(eval steps@$(s): lib@$(s)))
 
 # --- committed views change only through these targets, never silently --------------
 update-lef: cells

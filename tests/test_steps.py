@@ -1,10 +1,11 @@
 """The characteriser's time steps against a fine-step reference.
 
 The table runs (every delay, transition and energy of the Liberty) take ngspice's own
-error-controlled steps under tight tolerances (characterise.STEP_LAW). Here the Liberty
-`make lib` built (characterise.built) is held, point by point, to the same decks run
-under characterise.REFERENCE_LAW (a quarter of the fixed steps used before, the same
-window and tolerances) on a fixed list: every core cell at every Liberty corner, the
+error-controlled steps under tight tolerances (characterise.STEP_LAW,
+SEQUENTIAL_STEP_LAW). Here the Liberty `make lib` built (characterise.built) is held,
+point by point, to the same decks run under characterise.REFERENCE_LAW (a quarter of
+the fixed steps used before, the same window, the tighter tolerances; `make steps`
+runs them, plankstack.steps, and the test reads what it kept) on a fixed list: every core cell at every Liberty corner, the
 fastest and slowest index slew at the smallest and largest index load (a pulse
 generator's largest simulated load: characterise.reference_load), the first arc of each
 sense of every output, both output edges, delay, transition and energy; a sequential

@@ -68,6 +68,7 @@ VIEW_CELLS = {
     "reports": _datasheet_here,
     "lvs": lambda c: c in _with_devices(),           # a tap or fill cell's CDL holds none
     "lefcheck": None,
+    "steps": lambda c: tools.cell_class(c) == "core",
 }
 
 

@@ -77,6 +77,7 @@ rule table, plgen binary), naming the target that rebuilds it; make rebuilds fir
 | `make func` | ngspice on the R+C netlist at tt and ss against Icarus on the Verilog model, every input state and three sensitised edges of each input (a non-unate input's edges held to their own state-dependent specify paths), each edge's delay at the SDC point against the specify block within 10 % or 2 ps (the Liberty's bilinear interpolation between its index points is up to 7.5 % off a simulation at that point); the latch: pulse writes of 0 and 1, holds with D moving behind the closed latch, transparency, D -> Q and P -> Q timed; the pulse generator: a pulse after each CLK rise and none after a fall, CLK -> P timed; DC tests of tap and fill | build/func |
 | `make lefcheck` | committed LEF equals regenerated; SIZE, pins on shapes and OBS on both | build/lefcheck |
 | `make lib` | Liberty at tt, ss, ff, one ngspice session per cell and corner; every table run under error-controlled time steps with tight tolerances (`characterise.STEP_LAW`: largest step 20 times the fixed steps used before, `reltol=1e-6 trtol=0.1 chgtol=1e-16`; the latch's and pulse generator's `SEQUENTIAL_STEP_LAW`, reltol 1e-5; each measured transition at least 10 accepted time points; the KLU solver after the DC leakage states), held by `tests/test_steps.py` to a fine-step reference (a quarter of those fixed steps) within 0.1 % or 0.1 ps; the latch and the pulse generator by `plankstack.seqchar` (a `latch` group; D -> Q, P -> Q; setup and hold of D against P falling by bisection to 1 ps, each bisection started at the committed figure's grid cell and ending where the full halvings would; min pulse widths; the pulse generator's P a `pulse_clock` with CLK -> P `combinational_rise` and `combinational_fall` arcs; leakage per state, held states reached by a transient) | build/lib (Liberty), build/char (decks, logs), build/steps (the reference) |
+| `make steps` | the step law's fine-step reference (`plankstack.steps`): every core cell at every corner, the fastest and slowest index slew at the smallest and largest load, the first arc of each sense, under a quarter of the fixed steps used before; `tests/test_steps.py` holds the Liberty to it within 0.1 % or 0.1 ps | build/steps |
 | `make specify` | the Verilog specify delays agree with the committed Liberty | (reads only) |
 | `make bench` | an independent bench against the Liberty tables (the sequential cells' by `plankstack.seqbench`: its own bisections, real drivers, every entry type) | build/bench |
 | `make block` | OpenROAD places and routes `pl_block` (netlist generated from the cells' LEFs): a chain through every combinational core cell, and on a clock port CLK the pulse generators (USE CLOCK outputs), each clocking one latch that captures the chain's end; DRC and LVS of the merged GDS | build/block |
