@@ -51,9 +51,15 @@ BUILDS = NAMING + ["block", "sta"]
 
 @pytest.fixture(scope="module")
 def scratch_views(scratch_tree):
-    from plankstack import scratch
+    """{target: its make run} in the scratch tree, its caches seeded, the targets side by
+    side over the run's jobs (the cells, drawn by scratch_tree, taken as made: -o; the
+    views' own kept results are computed under their folders' locks)."""
+    from concurrent.futures import ThreadPoolExecutor
+    from plankstack import scratch, tools
     scratch.seed(scratch_tree.root)
-    return {target: scratch_tree.run(["make", "-s", target]) for target in BUILDS}
+    with ThreadPoolExecutor(max_workers=tools.jobs()) as pool:
+        runs = {t: pool.submit(scratch_tree.run, ["make", "-s", "-o", "cells", "-o", "rulecheck", t]) for t in BUILDS}
+        return {t: f.result() for t, f in runs.items()}
 
 
 @pytest.fixture(scope="module")
