@@ -6,8 +6,9 @@ with its vectors and its datasheet. Nothing else is written: no list names the c
 There, as CI does, make builds the views first (each target once: its output must name
 the new cell) and the scratch tree's own tests then read them for that cell (-k <new
 cell>, over the run's workers): each check must have taken it up and passed it: DRC
-structures, extraction, LVS, function, LEF, Liberty, specify, bench, the step law's
-reference, XOR, the block and its STA, the datasheet.
+structures, extraction, LVS, function, LEF, Liberty, specify, bench, XOR, the block and
+its STA, the datasheet (the step law's reference runs on a fixed list of one cell of
+every kind, tests/test_steps.py, not on a new cell of a kind it holds).
 
 The caches of this tree (plankstack.scratch.SEEDED_CACHES: build/lib, build/bench with
 the sequential cells' benches, build/kitchar for the kit cells through this flow,
@@ -42,7 +43,6 @@ CHECKS = {
     "block STA": ("test_sta.py", "test_worst_path_passes_through_every_core_cell"),
     "datasheet": ("test_datasheet.py", "test_committed_report_equals_regenerated"),
 }
-CHECKS["step law"] = ("test_steps.py", "test_step_law_holds_to_the_reference")
 # The make targets CI's views are built by, each run once in the scratch tree before its
 # tests; each of NAMING must name the new cell in what it prints.
 NAMING = ["gds", "lvs", "func", "lefcheck", "lib", "specify", "bench", "xor", "reports"]

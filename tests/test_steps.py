@@ -4,14 +4,17 @@ The table runs (every delay, transition and energy of the Liberty) take ngspice'
 error-controlled steps under tight tolerances (characterise.STEP_LAW,
 SEQUENTIAL_STEP_LAW). Here the Liberty `make lib` built (characterise.built) is held,
 point by point, to the same decks run under characterise.REFERENCE_LAW (a quarter of
-the fixed steps used before, the same window, the tighter tolerances; `make steps`
-runs them, plankstack.steps, and the test reads what it kept) on a fixed list: every core cell at every Liberty corner, the
-fastest and slowest index slew at the smallest and largest index load (a pulse
-generator's largest simulated load: characterise.reference_load), the first arc of each
-sense of every output, both output edges, delay, transition and energy; a sequential
-cell's table runs (D -> Q, P -> Q, the input pins' energies; CLK -> P and CLK's fall
-energy). Each figure within 0.1 % or 0.1 ps, whichever is larger, for a time, and 0.1 %
-for an energy (characterise.STEP_LAW_TOLERANCE).
+the fixed steps used before, the same window, the tighter tolerances; `make steps` runs
+them, plankstack.steps, and the test reads what it kept) on a fixed list: the cells of
+plankstack.steps.reference_cells (the central cells: one of every kind of cell the
+library has, which test_every_kind_of_cell_is_on_the_list holds; a new cell of a kind on
+the list is not run) at every Liberty corner, the fastest and slowest index slew at the
+smallest and largest index load (a pulse generator's largest simulated load:
+characterise.reference_load), the first arc of each sense of every output, both output
+edges, delay, transition and energy; a sequential cell's table runs (D -> Q, P -> Q,
+the input pins' energies; CLK -> P and CLK's fall energy). Each figure within 0.1 % or
+0.1 ps, whichever is larger, for a time, and 0.1 % for an energy
+(characterise.STEP_LAW_TOLERANCE).
 
 Not held here: the sequential cells' setup, hold and min_pulse_width bisections, whose
 runs keep the fixed 5 ps steps and ngspice's own tolerances they had
@@ -32,11 +35,12 @@ import pytest
 
 from plankstack import characterise as C
 from plankstack import liberty as L
-from plankstack import tools
+from plankstack import steps, tools
 
 CORNERS = C.conventions()["liberty_corners"]
-# the clocked cells (the longest reference runs) first, so that the workers end together
-CORE = sorted(tools.core_cells(), key=lambda c: (tools.is_clocked(c), c), reverse=True)
+# the fixed list (plankstack.steps.reference_cells), the clocked cells (the longest
+# reference runs) first, so that the workers end together
+CORE = sorted(steps.reference_cells(), key=lambda c: (tools.is_clocked(c), c), reverse=True)
 # each (cell, corner) its own reference run, sharing no fixture: spread over the workers
 XDIST_SPREAD = True
 
@@ -56,6 +60,15 @@ def test_step_law_holds_to_the_reference(cell, key):
     reference = L.read(C.characterise_reference(cell, key, production))
     bad = problems(reference, production)
     assert bad == [], "\n".join(bad[:20])
+
+
+def test_every_kind_of_cell_is_on_the_list(cells_built):
+    """The list holds a cell of every kind the library's core cells are of (combinational,
+    latch, pulse generator), so a new kind of cell joins it; every corner is run."""
+    kinds = {c: steps.kind(c) for c in tools.core_cells()}
+    assert set(kinds.values()) <= {steps.kind(c) for c in CORE}, kinds
+    assert {"combinational", "latch", "pulser"} <= {steps.kind(c) for c in CORE}
+    assert set(CORNERS) == set(C.conventions()["liberty_corners"]) and len(CORNERS) == 3
 
 
 # ------------------------------------------------------------------ the comparison

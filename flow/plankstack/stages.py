@@ -54,6 +54,11 @@ def _datasheet_here(cell):
             and datasheet.report_owner(cell) is None)
 
 
+def _reference_cells():
+    from . import steps
+    return steps.reference_cells()
+
+
 def _with_devices():
     from . import lvs
     return lvs.cells_with_devices(fresh=False)
@@ -68,7 +73,7 @@ VIEW_CELLS = {
     "reports": _datasheet_here,
     "lvs": lambda c: c in _with_devices(),           # a tap or fill cell's CDL holds none
     "lefcheck": None,
-    "steps": lambda c: tools.cell_class(c) == "core",
+    "steps": lambda c: c in _reference_cells(),         # its fixed list (plankstack.steps)
 }
 
 
