@@ -9,15 +9,13 @@ pl_pgen_1). Everything else of the flow is characterise's: the extracted R+C net
 (corners.yaml liberty:), the library header, and the leakage convention of
 plankstack.tools (VDD x the current returned through the ground pins, gmin 1e-21 S).
 
-Time per corner (one ngspice session, one thread, on an 8-core machine shared with
-other work): pl_plat_2 181 s at tt alone (load ~2), 207 s at ss beside pl_pgen_1's ss
-session (two at once, as CI's JOBS=2), 190-242 s with six sessions at once and other
-simulations running (1.5 M time points); pl_pgen_1 75 s at ss beside it, 63-114 s
-loaded (0.4 M points); before the constraint
-runs got windows of their own (below), 5 ps steps and a bisection count set by
-RESOLUTION_PS, 800-880 s (7.9 M points) and ~240 s (1.4 M). Most of the latch's time
-is now its delay tables (characterise's time steps, 0.27 ps at the smallest load) and
-its 100 setup / hold bisections (about 1300 runs of 0.5 to 6 ns).
+Time per corner (one ngspice session, one thread): pl_plat_2 50 to 52 s and pl_pgen_1
+25 to 26 s (characterise.characterise_corner, forced, under SEQUENTIAL_STEP_LAW, six
+sessions side by side on six cores of an 8-core machine); the table runs take the step
+law's error-controlled steps, and each setup, hold and min_pulse_width bisection starts
+at its committed figure (bisect), 4 runs where it ends on the committed cell instead of
+12 to 15. Before those two changes the same sessions took 175 to 242 s (1.5 M time
+points, 1326 of the 1496 transients in the bisections) and 63 to 191 s.
 
 Stimuli are linear ramps whose 20-80 % time is the index value; delays are 50 % to
 50 %, transitions the output's 20-80 % time, as for the combinational cells. Times of
