@@ -120,9 +120,12 @@ class StepLaw:
 # (pl_inv_4, tt); chgtol 1e-16 C because the default 1e-14 C leaves the truncation error
 # of a charge below 1e-14 C unchecked, which held near-zero energies (0.1 fJ) of
 # pl_tgmux2_2 and pl_nand4_4 only to about 0.3 %. Against REFERENCE_LAW on every table
-# point of pl_inv_4, pl_nand4_4 (tt, ss, ff) and pl_tgmux2_2 (tt) this law kept every
-# time within 0.1 % or 0.1 ps and every energy and capacitance within 0.1 % with 3.1 to
-# 3.4 times fewer time points than the fixed steps (tests/test_steps.py holds it).
+# point of pl_tgmux2_2 at tt and of pl_nand4_4 at ff (the cells with those near-zero
+# energies), this law kept every time within 0.1 % or 0.1 ps and every energy within
+# 0.1 % (at most 0.83 and 0.18 of the allowance) with 3.09 and 3.43 times fewer time
+# points than the fixed steps (ngspice's rusage); the fixed steps themselves were up to
+# 18 and 65 times the allowance off the reference on near-zero energies.
+# tests/test_steps.py holds the law on its fixed list at every corner.
 STEP_LAW = StepLaw(tmax_ns=0.005, tmax_ns_per_pf=0.8, ramp_steps=1,
                    options="reltol=1e-6 trtol=0.1 chgtol=1e-16")
 # The latch's and the pulse generator's table runs (plankstack.seqchar): the same steps
