@@ -104,12 +104,9 @@ def runs(design, states, tmp_path_factory):
         "alone_ss": lambda: sleepleak.sweep(design.path, ["ss"], [DEFAULT_PARK], out=t["alone"] / "out"),
     }
     pool = concurrent.futures.ThreadPoolExecutor(max_workers=len(todo), thread_name_prefix="sleepleak")
-    futs = {"cellsum": pool.submit(todo.pop("cellsum"))}
-    # the dropped case's single-cell decks are the cell sum's (one folder, one deck per
-    # cell): it starts once the cell sum has written them
-    dropped = todo.pop("dropped")
-    futs["dropped"] = pool.submit(lambda: (futs["cellsum"].result(), dropped())[1])
-    futs.update({n: pool.submit(f) for n, f in todo.items()})
+    # (the cell sum's and the dropped case's single-cell decks share a run folder; each
+    # session holds its lock, sleepleak._single_cells)
+    futs = {n: pool.submit(f) for n, f in todo.items()}
     yield futs
     pool.shutdown(wait=True)
 
