@@ -142,13 +142,18 @@ specify block and datasheet, and `make test` checks them. Nothing else names a c
 - `flow/`: the sign-off flows: Magic Tcl, KLayout and Python (`flow/plankstack`),
   SPICE benches, OpenROAD Tcl (`flow/block`), and the sign-off values the flows
   use (`flow/signoff`: corners, RC pairs, Liberty conventions, SDC, derates),
-  which a test compares with the customer's `signoff.yaml`.
+  which a test compares with the spec's `signoff.yaml`. `plankstack.stages` holds the CI
+  order, `plankstack.citime` tabulates a run's time, and `plankstack.cellcost` (a
+  benchmark, not a test) times what one more cell adds to CI in two scratch copies of
+  the tree (`taskset -c 0,1 python3 -m plankstack.cellcost pl_inv_4`).
 - `tests/`: pytest; inputs the project writes itself in `tests/cases/`, files
   taken from elsewhere in `tests/fixtures/`. `tests/scope_status.yaml` maps each key of
   the request's scope (`../shared/spec/scope.yaml`) that is built to the tests that
   prove it.
 - `rtl/`: the macro's RTL. `flow/hd/`: the hd build's ORFS design configuration.
-- `reports/`: datasheets, and the hd baseline `pl_bshift8_hd.md`. `UNMET.md`: the one list: every key of the scope not yet
+- `reports/`: datasheets, the hd baseline `pl_bshift8_hd.md`, `liberty_changes.md` (what
+  the step laws changed in the committed Liberty) and `ci_time.md` (the pinned two-core CI
+  run this tree landed with). `UNMET.md`: the one list: every key of the scope not yet
   built and proven, and every figure not yet met (`tests/test_scope_status.py` holds
   the two lists to the scope).
 
