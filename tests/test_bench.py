@@ -1,4 +1,4 @@
-"""Issue 2h: an independent bench (plankstack.bench: another netlist and stimulus, one
+"""An independent bench (plankstack.bench: another netlist and stimulus, one
 ngspice session per cell, at tt) against the committed Liberty.
 
 - Every core cell's bench passes on its committed Liberty, with exactly one comparison

@@ -1,4 +1,4 @@
-"""Issue 2i: the routed block pl_block (a chain through every core cell of the library,
+"""The routed block pl_block (a chain through every core cell of the library,
 block.STAGES_PER_CELL instances of each, with taps and fillers) placed and routed by
 OpenROAD on our platform, and its merged GDS signed off: Magic drc(full), the kit's
 KLayout deck (feol, beol, offgrid), netgen LVS against the generated netlist with the

@@ -1,4 +1,4 @@
-"""Determinism (issue 5, part 7): the same inputs give the same bytes, so that the
+"""Determinism: the same inputs give the same bytes, so that the
 caches keyed on a netlist's bytes (plankstack.characterise, plankstack.bench) hit
 when nothing changed, and two builds can be compared file by file.
 

@@ -48,7 +48,7 @@ def li_cut():
     return drc.spacing_damage(cell="pl_inv_4", layer="li1", run_dir=paths.run_dir("drc", f"test_damage_li3_{WORKER}"))
 
 
-# ---- the structures are what the issue asks for ----------------------------------------
+# ---- the structures are what the request asks for ----------------------------------------
 
 def test_structures_are_the_library_cells(built):
     assert sorted(built["structures"]) == sorted(STRUCTURES)

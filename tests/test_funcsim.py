@@ -243,7 +243,7 @@ def test_follows_verilog(results, cell, cells_built):
 
 @pytest.mark.parametrize("cell", CORE)
 def test_edges_meet_the_specify_delays(results, cell, cells_built):
-    """Brief checks function_tt and function_ss, timing part: at each function corner
+    """Scope checks function_tt and function_ss, timing part: at each function corner
     every arc of the specify block (the Liberty's arcs) is timed on both output edges,
     and every timed delay is the specify delay of its arc (typ at tt, max at ss)
     within 10 % or 2 ps, recomputed here from the committed Verilog model."""
@@ -498,7 +498,7 @@ def test_latch_pulse_is_no_narrower_than_its_min_pulse_width(corner):
 
 @pytest.mark.parametrize("cell", [LATCH])      # its stage: the sequential cells' (conftest.item_cell)
 def test_latch_writes_hold_and_follow(results, cells_built, cell):
-    """Brief checks function_tt and function_ss of the latch, by what it does: at every
+    """Scope checks function_tt and function_ss of the latch, by what it does: at every
     corner and load, after each pulse write Q is the value written; D moving while P is
     low leaves Q inside its level's window for the whole period (never passes); D moving
     while P is high brings Q to D (passes)."""
@@ -523,7 +523,7 @@ def test_latch_writes_hold_and_follow(results, cells_built, cell):
 
 @pytest.mark.parametrize("cell", [PULSER])     # its stage: the sequential cells' (conftest.item_cell)
 def test_pulser_pulses_after_each_rise_only(results, cells_built, cell):
-    """Brief checks function_tt and function_ss of the pulser: at every corner and load,
+    """Scope checks function_tt and function_ss of the pulser: at every corner and load,
     after each CLK rise P reaches 0.9 VDD and is back below 0.1 VDD by the sample; after
     each CLK fall and while CLK holds, P stays below 0.1 VDD the whole period."""
     res = results[cell]

@@ -1,4 +1,4 @@
-"""Issue 8 part 2: pl_bshift8 (rtl/pl_bshift8.v) built on sky130_fd_sc_hd by
+"""The hd baseline: pl_bshift8 (rtl/pl_bshift8.v) built on sky130_fd_sc_hd by
 OpenROAD-flow-scripts (plankstack.hdbuild, flow/hd/config.mk) and signed off by the
 project's own code, once per session (about 4 min on 2-3 cores):
 

@@ -1,5 +1,5 @@
 """reports/pl_bshift8_hd.md and its per-state table reports/pl_bshift8_hd_leakage.csv
-(issue 8 part 4) against a rebuild in this session: the hd build (conftest's hd
+against a rebuild in this session: the hd build (conftest's hd
 fixture, the whole ORFS flow and sign-off) and the sleep-leakage bench on its routed
 netlist at hdreport.CI_CORNERS for hdreport.ci_states() (conftest's hd_leak, a count of
 states drawn with a fixed seed, the committed minimum's and maximum's among them).

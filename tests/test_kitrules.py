@@ -73,7 +73,7 @@ def test_entry_point_passes_on_committed_table():
 
 
 def test_li3_lowered_fails_naming_li3(tmp_path):
-    """Issue 5: li.3 lowered to 0.165 um passed; it must fail, naming li.3."""
+    """li.3 lowered to 0.165 um (less strict than the kit) fails, naming li.3."""
     r = _run(_copy(tmp_path, li__3="0.165"))
     assert r.returncode == 1, r.stdout + r.stderr
     row = [line for line in r.stdout.splitlines() if line.split()[:1] == ["li.3"]]

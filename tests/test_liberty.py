@@ -149,7 +149,7 @@ def test_arcs_of_one_per_input_and_sense(inputs, function, want):
 
 
 def test_regenerated_has_every_entry(regenerated, combinational):
-    """The entry types of issue 2f are all there, with the spec's units and index, for
+    """The entry types the spec asks of a cell are all there, with the spec's units and index, for
     a cell of any number of inputs: a leakage state per input state (2^n, each state
     named once) and their mean; capacitances of every input; for every output
     max_capacitance and one arc per input its function depends on and per sense it

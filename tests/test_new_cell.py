@@ -1,4 +1,4 @@
-"""A new cell folder gets every check by being there (issue 5, scope 1).
+"""A new cell folder gets every check by being there.
 
 In a scratch copy of the tree (conftest.scratch_tree), pl_inv_4's folder is copied
 under a new name with every file renamed (stick source, CDL, Verilog, LEF, Liberty),

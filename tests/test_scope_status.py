@@ -1,4 +1,4 @@
-"""The one list (issue 5, scope 10): every key of ../shared/spec/scope.yaml (each row,
+"""The one list: every key of ../shared/spec/scope.yaml (each row,
 cell and fault of the request) is either built and proven, mapped in
 tests/scope_status.yaml to the tests that prove it, or stands as a row of UNMET.md
 naming it; never both, never neither. A mapped test must exist, and a cell must map

@@ -1,5 +1,5 @@
 """The SDC, derates, limits, corners, corner-RC pairs, Liberty conventions and
-tolerances that the flows use equal the customer's signoff.yaml."""
+tolerances that the flows use equal the spec's signoff.yaml."""
 import copy
 
 import pytest

@@ -1,4 +1,4 @@
-"""Issue 2g: the specify delays of each cell's Verilog model are read from its committed
+"""The specify delays of each cell's Verilog model are read from its committed
 Liberty: one path per arc, (A => Y) = (rise, fall) (a four-input cell has four: A, B, C
 and D => Y), each min:typ:max = ff:tt:ss, cell_rise and cell_fall interpolated at the
 SDC's input transition and load (0.10 ns, 0.010 pF). The test recomputes them from the

@@ -1,4 +1,4 @@
-"""Issue 2i/2k (STA part): OpenSTA reads every Liberty file of the library, and times
+"""OpenSTA reads every Liberty file of the library, and times
 the routed block at the function corners with the project SDC, derates and a SPEF per
 corner extracted with the corner's RC rule set. The worst max path must agree, within
 sta.PATH_DELAY_TOLERANCE, with an independent figure computed in Python (not by

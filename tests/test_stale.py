@@ -1,4 +1,4 @@
-"""Stale views are refused (issue 5, scope 3). Every tool stops, naming the make target
+"""Stale views are refused. Every tool stops, naming the make target
 that rebuilds it, when a view it would use is older than a source it was made from;
 make itself rebuilds first. Works in the scratch tree (conftest.scratch_tree), never
 in the real one.

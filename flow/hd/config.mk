@@ -1,8 +1,9 @@
-# ORFS design configuration of pl_bshift8 on sky130_fd_sc_hd (the hd baseline of
-# issue 8). Run by plankstack.hdbuild, never by hand: it passes WORK_HOME (build/hd,
-# where it writes pl_bshift8.sdc, the project's SDC and derates concatenated byte for
-# byte), PDK_ROOT, NUM_CORES and LIB_FILES on make's command line. No absolute path
-# here: the RTL is found from this file, the kit under $(PDK_ROOT).
+# ORFS design configuration of pl_bshift8 on sky130_fd_sc_hd (the hd baseline the
+# tiled macro is measured against). Run by plankstack.hdbuild only: it passes
+# WORK_HOME (build/hd, where it writes pl_bshift8.sdc, the project's SDC and derates
+# concatenated byte for byte), PDK_ROOT, NUM_CORES and LIB_FILES on make's command
+# line. No absolute path here: the RTL is found from this file, the kit under
+# $(PDK_ROOT).
 # Every setting below that differs from ORFS's sky130hd defaults says why.
 HD_CONFIG_DIR := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
 HD_KIT_LIB    := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
@@ -26,13 +27,13 @@ export FF_LIB_FILES  = $(HD_KIT_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # Area: a small design; 40 % utilisation (the ORFS sky130hd examples' figure) leaves
 # the router room; ABC's area script, since the 5 ns clock is met with it and the
-# customer compares area.
+# request compares area.
 export CORE_UTILIZATION = 40
 export ABC_AREA         = 1
 
 # The kit's delay cells are kept out: dlygate4sd3_1 holds sky130_fd_pr__pfet_01v8_hvt
-# W = 0.42 um, L = 0.5 um, the kit model's bad point (it leaks microamps at ss, 100 C;
-# issue 8 part 3), and hold repair would otherwise reach for them. The platform's own
+# W = 0.42 um, L = 0.5 um, the kit model's bad point (it leaks microamps at ss, 100 C:
+# plankstack.sleepleak's bad-point detector), and hold repair would otherwise reach for them. The platform's own
 # dont-use list is kept (+=).
 export DONT_USE_CELLS += sky130_fd_sc_hd__dlygate* sky130_fd_sc_hd__dlymetal*
 

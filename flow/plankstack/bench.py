@@ -1,4 +1,4 @@
-"""An independent bench for the Liberty of each core cell (issue 2h), at the headline
+"""An independent bench for the Liberty of each core cell, at the headline
 corner (tt). One corner is enough for the bench: the characteriser is the same code at
 every corner, and every corner is held to its regeneration by tests/test_liberty.py.
 

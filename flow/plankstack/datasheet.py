@@ -353,7 +353,7 @@ def sheet(cell):
 # the pulse generator with the latches it drives (its share of each bit: its pulse at
 # the farthest latch, its clock energy, its leakage per state, its area), as the
 # pulsed-latch pair beside the kit's latch and flip-flop, by plankstack.pair (the
-# issue: pl_plat_2 with pl_pgen_1's share beside dlxtp_1 and dfxtp_1); this module
+# request: pl_plat_2 with pl_pgen_1's share beside dlxtp_1 and dfxtp_1); this module
 # writes no report of such a cell, whatever its `nearest` line says.
 REPORT_OWNERS = {"latch": "plankstack.pair", "pulse": "plankstack.pair"}
 _OUTPUT_KIND = re.compile(r"^pin\s+\S+\s+output\s+(latch|pulse)\b", re.M)

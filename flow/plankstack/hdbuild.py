@@ -1,7 +1,7 @@
 """The hd build: rtl/pl_bshift8.v synthesised, placed and routed on the kit's
 sky130_fd_sc_hd by OpenROAD-flow-scripts (Yosys and OpenROAD, platform sky130hd, as
 installed under $FLOW_HOME), then signed off by the project's own code: the baseline
-the tiled macro is measured against (issue 8, part 2).
+the tiled macro is measured against.
 
 Steps of build() (everything under build/hd, the run folder):
   sdc       build/hd/pl_bshift8.sdc: flow/signoff/plankstack.sdc followed by
@@ -75,7 +75,7 @@ FLOW_SETTINGS = [
     {"setting": "CORE_UTILIZATION = 40", "default": "none (required by ORFS)",
      "why": "a small design; leaves the router room (the ORFS sky130hd examples' figure)"},
     {"setting": "ABC_AREA = 1", "default": "0 (ABC's speed script)",
-     "why": "the customer compares area; the 5 ns clock is met at tt and ss with the area script"},
+     "why": "the request compares area; the 5 ns clock is met at tt and ss with the area script"},
     {"setting": "DONT_USE_CELLS += " + " ".join(KIT_DELAY_CELL_PATTERNS), "default": "the platform's list",
      "why": "dlygate4sd3_1 holds sky130_fd_pr__pfet_01v8_hvt W = 0.42 um L = 0.5 um, the kit model's "
             "bad point (it leaks microamps at ss, 100 C); hold repair would reach for the delay cells"},

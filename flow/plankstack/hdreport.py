@@ -1,5 +1,5 @@
-"""reports/pl_bshift8_hd.md: the hd baseline of pl_bshift8 in one short report (issue 8
-part 4), the figures the tiled macro will stand beside; every state's leakage beside it
+"""reports/pl_bshift8_hd.md: the hd baseline of pl_bshift8 in one short report,
+the figures the tiled macro will stand beside; every state's leakage beside it
 in reports/pl_bshift8_hd_leakage.csv.
 
 From the hd build (plankstack.hdbuild: ORFS on sky130hd, then the project's sign-off)
@@ -15,7 +15,7 @@ The committed files change only through `make update-hd-report`. `make hd-report
 rebuilds everything and holds the committed figures to it (compare()); CI
 (tests/test_hd_report.py) rebuilds the hd build and CI_STATES states at CI_CORNERS
 (ci_states()). The limits: areas exactly (to the report's 0.01 um2); start, end and RC
-of each path by name; arrival and delay within RELATIVE (1 %, the issue's figure);
+of each path by name; arrival and delay within RELATIVE (1 %);
 leakage min, mean and max within RELATIVE where all 256 states are rebuilt, else each
 rebuilt state within RELATIVE of its committed figure; the committed PARK's state within
 RELATIVE of the rebuilt minimum; and the report's summary rows are what its per-state

@@ -23,8 +23,9 @@ applies to plankstack's cells is kept, with its file and line.
 Names. Magic writes diff/tap.N where the manual writes difftap.N, metN.x for mN.x and
 mcon.N for ct.N; a name that sums rules ("via.1a + 2 * via.4a") is no single rule's
 value and is skipped. The two decks number some rules differently from the manual and
-from each other; DECK_NAMES below translates them, each entry checked by hand against
-the deck's own message and the SkyWater SKY130 periodic rule manual.
+from each other; DECK_NAMES below translates them; each entry's comment quotes the deck's own message
+for the rule, and names the rule of that description in the SkyWater SKY130 periodic
+rule manual.
 
 Kinds. From the kit's statement, never typed per rule:
   width       Magic width/cifwidth, an edge4way that requires its own layer beyond the
@@ -89,7 +90,8 @@ LY_DECK = "lydrc"
 SOURCE_ORDER = (MAGIC, MR_DECK, LY_DECK)     # ties go to the first
 
 # Deck rule names that differ from the manual's, per deck: deck name -> manual names.
-# Checked against each deck's message and the manual (periphery rules, n/psd.x, licon.x).
+# Each comment quotes the deck's message; the manual's rule is the one it describes
+# (periphery rules, n/psd.x, licon.x).
 DECK_NAMES = {
     MR_DECK: {
         "nsdm.1": ("nsd.2",),     # _mr: "nsdm.1 : min. nsdm spacing in periphery"; manual nsd.2 = spacing

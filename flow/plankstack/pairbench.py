@@ -1,4 +1,4 @@
-"""An independent bench for the sequential figures of plankstack.pair (issue 4).
+"""An independent bench for the sequential figures of plankstack.pair.
 
 Not plankstack.pair re-run: another deck around the same extractions, another sequence,
 another way to decide.

@@ -1,5 +1,5 @@
 """The sign-off values the flows use (flow/signoff/) and their comparison with the
-customer's signoff.yaml. compare() lists every difference; the tests require none."""
+spec's signoff.yaml. compare() lists every difference; the tests require none."""
 import re
 import sys
 

@@ -111,7 +111,7 @@ CHECK_RELATIVE = 1e-3
 # as it is (plain): the same cells in the same states, so the same figure to the solver's
 # tolerance (measured 3e-7 at PARK 00, tt).
 RESYNTH_RELATIVE = 1e-4
-# gmin 1e-18 S (kit_liberty.md's, the issue's) against the project's 1e-21 S at tt: the
+# gmin 1e-18 S (kit_liberty.md's) against the project's 1e-21 S at tt: the
 # gmin current, VDD x gmin across each junction, is about 1e-18 A per node at 1e-18 S,
 # against picoamps per cell here. Measured 3.6e-6 at most on 4 states; held within this.
 GMIN_RELATIVE = 1e-4

@@ -55,7 +55,7 @@ the kit's delay cells, where it is, are kept out of the build. nW.
 | CORNERS = tt ss ff, TT_LIB_FILES, SS_LIB_FILES, FF_LIB_FILES = the kit's Liberty of each corner | one corner, the platform's edited copy of the tt Liberty | repair_design and repair_timing fix setup, hold and the design rules over the sign-off corners of flow/signoff/corners.yaml, so ss (the slow corner of the 5 ns clock) and ff (hold) are met by construction; the sign-off STA reads the same kit files |
 | LIB_FILES = the kit's tt Liberty (command line) | the platform's copy of the tt Liberty | synthesis (ABC) maps onto the kit's own library, the one the sign-off reads |
 | CORE_UTILIZATION = 40 | none (required by ORFS) | a small design; leaves the router room (the ORFS sky130hd examples' figure) |
-| ABC_AREA = 1 | 0 (ABC's speed script) | the customer compares area; the 5 ns clock is met at tt and ss with the area script |
+| ABC_AREA = 1 | 0 (ABC's speed script) | the request compares area; the 5 ns clock is met at tt and ss with the area script |
 | DONT_USE_CELLS += sky130_fd_sc_hd__dlygate* sky130_fd_sc_hd__dlymetal* | the platform's list | dlygate4sd3_1 holds sky130_fd_pr__pfet_01v8_hvt W = 0.42 um L = 0.5 um, the kit model's bad point (it leaks microamps at ss, 100 C); hold repair would reach for the delay cells |
 | PDN_TCL = flow/hd/pdn.tcl, PWR_NETS_VOLTAGES = VPWR 1.8, GND_NETS_VOLTAGES = VGND 0.0 | the platform's pdn.tcl with nets VDD, VSS | the supply nets carry the macro's power pin names (VPWR, VGND) as the spec, the gate-level bench and LVS expect; the grid is the platform's, unchanged |
 | SDC_FILE = build/hd/pl_bshift8.sdc | none (required by ORFS) | the project's plankstack.sdc and derate.tcl concatenated byte for byte: one source |
