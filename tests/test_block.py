@@ -312,7 +312,7 @@ def test_verdict_fails_mismatch_pins_and_bad_nets(tmp_path):
 # ----------------------------------------------------------------------------- kit
 
 def test_unknown_kit_stops_the_block_flow(monkeypatch):
-    monkeypatch.setenv("PDK", "gf180mcuC")
+    monkeypatch.setenv("PDK", "nokit")
     with pytest.raises(SystemExit, match="nokit"):
         block.main([])
     with pytest.raises(SystemExit, match="nokit"):

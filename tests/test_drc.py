@@ -224,7 +224,7 @@ def test_rule_names_map_between_magic_and_the_deck():
 @pytest.mark.parametrize("module", ["gds", "drc", "xor"])
 def test_unknown_kit_is_nokit(module, tmp_path):
     env = {"PATH": "/usr/bin:/bin", "PYTHONPATH": str(paths.ROOT / "flow"), "HOME": str(tmp_path),
-           "PDK_ROOT": str(tmp_path), "PDK": "gf180mcuD"}
+           "PDK_ROOT": str(tmp_path), "PDK": "nokit"}
     res = subprocess.run([sys.executable, "-m", f"plankstack.{module}"], env=env,
                          capture_output=True, text=True, cwd=paths.ROOT)
     assert res.returncode != 0 and "nokit" in res.stderr + res.stdout

@@ -322,7 +322,7 @@ def test_gate_level_simulation_fails_with_one_gate_swapped(fin, tmp_path):
 # ----------------------------------------------------------------------------- kit
 
 def test_unknown_kit_stops_every_entry_point(monkeypatch):
-    monkeypatch.setenv("PDK", "gf180mcuC")
+    monkeypatch.setenv("PDK", "nokit")
     for call in (lambda: hdbuild.build(), lambda: hdbuild.results(), lambda: hdbuild.main([])):
         with pytest.raises(SystemExit, match="nokit"):
             call()

@@ -54,7 +54,7 @@ def test_each_numeric_value_is_compared_on_both_sides(path):
 
 def test_textual_values_are_compared():
     spec = signoff.load_spec()
-    for path, new in [(("kit",), "sky130B"), (("corners", "ss", "rc"), "nom"),
+    for path, new in [(("kit",), "nokit"), (("corners", "ss", "rc"), "nom"),
                       (("rc_rules", "max"), "rules.openrcx.sky130A.nom.calibre"),
                       (("liberty_corners",), ["tt", "ss"]), (("timing", "clock", "port"), "clk"),
                       (("devices", "logic_pmos"), "sky130_fd_pr__pfet_01v8"),

@@ -567,7 +567,7 @@ def test_independent_figure_by_hand(tmp_path):
 # ----------------------------------------------------------------------------- kit
 
 def test_unknown_kit_stops_sta(monkeypatch):
-    monkeypatch.setenv("PDK", "gf180mcuC")
+    monkeypatch.setenv("PDK", "nokit")
     with pytest.raises(SystemExit, match="nokit"):
         sta.main([])
     with pytest.raises(SystemExit, match="nokit"):

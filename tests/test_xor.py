@@ -131,6 +131,6 @@ def test_one_grid_square_off_is_not_equal(library, layer, op):
 
 
 def test_kit_is_checked(monkeypatch):
-    monkeypatch.setenv("PDK", "sky130B")
+    monkeypatch.setenv("PDK", "nokit")
     with pytest.raises(SystemExit, match="nokit"):
         xor.compare_gds(xor.kit_gds())
