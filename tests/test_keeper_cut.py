@@ -23,7 +23,7 @@ def test_keeper_cut_source(cut):
 def test_keeper_cut_fails_lvs(cut):
     print(cut.lvs.summary())
     assert not cut.lvs.match
-    assert all(v.result == "Netlists do not match." for v in cut.lvs.verdicts)
+    assert all(v.result == "Netlists do not match." for v in cut.lvs.netgen)
 
 
 def test_keeper_cut_loses_the_value(cut):

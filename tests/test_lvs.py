@@ -1,18 +1,26 @@
 """Sign-off 2c and 2d (extraction): Magic extraction of every cell into .lvs/.c/.pex
 netlists, the double-counted coupling capacitance of the R+C netlist corrected and
-checked against the C netlist, and netgen LVS of every cell with devices (every core
-cell, found in cells/*/) against its hand-written CDL (kit setup, and again with
-parallel fingers kept apart). The damaged copies are of pl_inv_4.
+checked against the C netlist, and LVS of every cell against its hand-written CDL:
+netgen where the CDL holds devices (every core cell, found in cells/*/; the kit setup,
+and again with parallel fingers kept apart) and the pin order on every cell, the tap and
+fill cells included (plankstack.lvs). The damaged copies are of pl_inv_4 unless named.
 
-Pass is read from netgen's report and JSON (plankstack.lvs), never its exit code.
-Damage on copies, each of which must fail LVS:
+Pass is read from the LVS step's reports (netgen's text and JSON, the pin-order report),
+never an exit code. Damage on copies, each of which must fail LVS:
   - the only contact of a node removed from the .mag: the poly contact of input A;
     the source contacts of one nfet finger;
-  - the reference W off by just past netgen's 1 % (both sides), L off (just past on
-    both sides, and 0.15 -> 0.18), pfet_01v8_hvt swapped for pfet_01v8, and the
-    fingers merged into one wide device;
-and W or L just inside netgen's 1 % must pass. pl_inv_4's poly contact is removed as a cut
-(extract.remove_contacts: the poly and A's li1 pad, which carries the pin label, stay).
+  - lvs_device_size_past_tolerance: one device's W, and one device's L, of an nfet and
+    of an hvt pfet, just past the tolerance the kit's sky130A_setup.tcl states for its
+    type (read from that file, lvs.kit_tolerances), larger and smaller: LVS fails on a
+    property error of that parameter; just inside it, it passes. Also L 0.15 -> 0.18 on
+    every device, pfet_01v8_hvt swapped for pfet_01v8, and the fingers merged into one
+    wide device;
+  - lvs_subckt_ports_swapped: two ports swapped on the CDL's .subckt line, its body
+    unchanged, on several cells (two signals, a signal and a supply, two supplies; the tap
+    and fill cells too): the pin-order verdict fails naming both positions, while netgen,
+    which pairs a top cell's pins by name, still matches where it runs.
+pl_inv_4's poly contact is removed as a cut (extract.remove_contacts: the poly and A's li1
+pad, which carries the pin label, stay).
 
 pl_nand4_4 (its tapered NMOS stack VGND-A-B-C-D-Y), each fault on a copy, each with its
 unfaulted twin passing:
@@ -30,7 +38,8 @@ matching on exactly that data input and S; its unfaulted twin is the library's l
 and matches.
 
 netgen does not compare cells without devices ("has no elements and/or nodes. Not
-checked."), so the tap and fill cells get the DC tests of tests/test_funcsim.py.
+checked."): the tap and fill cells get the pin-order and no-devices verdicts here, and
+the DC tests of tests/test_funcsim.py for what they do.
 """
 import json
 import os
@@ -44,9 +53,9 @@ from plankstack import extract, lvs, paths, tools
 
 CELL = "pl_inv_4"               # the damaged copies' cell (their rects are its own)
 CELLS = tools.cells()
-LVS_CELLS = lvs.cells_with_devices(fresh=False)   # known before anything is built
+LVS_CELLS = lvs.cells_with_devices(fresh=False)   # netgen's cells, known before anything is built
+ALL_LVS_CELLS = lvs.lvs_cells(fresh=False)
 WORKER = os.environ.get("PYTEST_XDIST_WORKER", "main")
-NETGEN_TOLERANCE = 0.01     # the kit setup's `tolerance {w 0.01} {l 0.01}`
 
 
 def work(name):
@@ -70,21 +79,6 @@ def run_ref(text, name, layout):
     ref = folder / f"{CELL}.cdl"
     ref.write_text(text)
     return lvs.lvs(CELL, layout=layout, cdl=ref, folder=folder)
-
-
-def scale_param(text, model, param, factor):
-    """Reference copy with param (w or l) of every device of model multiplied."""
-    out, hits = [], 0
-    for line in text.splitlines():
-        tok = line.split()
-        if tok and tok[0][0] in "xX" and model in tok:
-            def repl(m):
-                return f"{param}={float(m.group(1)) * factor:.6g}"
-            line, n = re.subn(rf"\b{param}=([0-9.eE+-]+)", repl, line)
-            hits += n
-        out.append(line)
-    assert hits, f"no {param}= on a {model} card of the reference"
-    return "\n".join(out) + "\n"
 
 
 # ------------------------------------------------------------------ extraction
@@ -357,11 +351,17 @@ def test_extraction_is_repeatable(extracted, cells_built):
 
 
 # ------------------------------------------------------------------ LVS
-@pytest.mark.parametrize("cell", LVS_CELLS)
+@pytest.mark.parametrize("cell", ALL_LVS_CELLS)
 def test_lvs_matches(extracted, cell):
     res = lvs.lvs(cell, layout=extracted[cell].lvs, folder=work(f"clean_{cell}"))
-    assert [v.setup for v in res.verdicts] == ["kit", "fingers"]
+    want = ["kit", "fingers", "pins"] if cell in LVS_CELLS else ["devices", "pins"]
+    assert [v.setup for v in res.verdicts] == want
     assert res.match, res.summary()
+
+
+def test_every_cell_gets_the_pin_order_and_the_tap_and_fill_cells_no_netgen():
+    assert ALL_LVS_CELLS == CELLS
+    assert {"pl_tap_1", "pl_fill_1"} <= set(CELLS) - set(LVS_CELLS)
 
 
 def test_every_core_cell_gets_lvs():
@@ -440,7 +440,7 @@ def test_damage_input_poly_contact_removed(cells_built, damaged):
         assert res.match, res.summary()
         return
     assert not res.match, res.summary()
-    for v in res.verdicts:
+    for v in res.netgen:
         assert v.result == "Top level cell failed pin matching.", res.summary()
         assert _unpaired(v) == ["A"], res.summary()
     # A's label is still on its pad: the pin is there, its gates are not on it
@@ -460,20 +460,81 @@ def test_damage_source_contacts_of_one_finger_removed(cells_built):
     assert not res.match, res.summary()
 
 
-@pytest.mark.parametrize("model", ["sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt"])
+TOLERANCE_MODELS = ["sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt"]
+
+
+def scale_one(text, model, param, factor):
+    """Reference copy with param (w or l) of the first device of model multiplied; the
+    copy and that device's name."""
+    out, hit = [], None
+    for line in text.splitlines():
+        tok = line.split()
+        if hit is None and tok and tok[0][0] in "xX" and model in tok:
+            line, n = re.subn(rf"\b{param}=([0-9.eE+-]+)",
+                              lambda m: f"{param}={float(m.group(1)) * factor:.9g}", line)
+            assert n == 1, line
+            hit = tok[0]
+        out.append(line)
+    assert hit, f"no {model} in the reference"
+    return "\n".join(out) + "\n", hit
+
+
+@pytest.mark.parametrize("model", TOLERANCE_MODELS)
 @pytest.mark.parametrize("param", ["w", "l"])
-@pytest.mark.parametrize("factor,ok", [
-    (1 + NETGEN_TOLERANCE * 1.2, False),   # just past netgen's 1 %, too high
-    (1 - NETGEN_TOLERANCE * 1.2, False),   # just past, too low
-    (1 + NETGEN_TOLERANCE * 0.8, True),    # just inside
-    (1 - NETGEN_TOLERANCE * 0.8, True),
-])
-def test_reference_w_l_tolerance(extracted, cdl_text, model, param, factor, ok):
-    ref = scale_param(cdl_text, model, param, factor)
-    res = run_ref(ref, f"{param}_{model[-8:]}_{factor:.4f}", extracted[CELL].lvs)
-    assert res.match is ok, res.summary()
-    if not ok:
-        assert any("Property errors were found." in r for v in res.verdicts for r in v.reasons)
+@pytest.mark.parametrize("side,past", [(+1, 1.2), (-1, 1.2), (+1, 0.8), (-1, 0.8)],
+                         ids=["larger-past", "smaller-past", "larger-inside", "smaller-inside"])
+def test_device_size_past_the_kit_tolerance(extracted, cdl_text, model, param, side, past):
+    """lvs_device_size_past_tolerance: one device's param off by 1.2 (fails) or 0.8 (passes)
+    times the kit setup's tolerance for its type, each way; a failure is a property error
+    of that parameter, in the verdict read from netgen's report."""
+    tol = lvs.kit_tolerance(model, param)      # the kit's sky130A_setup.tcl, read now
+    factor = 1 + side * past * tol
+    ref, dev = scale_one(cdl_text, model, param, factor)
+    res = run_ref(ref, f"size_{param}_{model[-8:]}_{factor:.6f}", extracted[CELL].lvs)
+    if past < 1:
+        assert res.match, res.summary()
+        return
+    assert not res.match, res.summary()
+    kit_run = res.netgen[0]
+    assert kit_run.setup == "kit" and kit_run.result == "Circuits match uniquely.", res.summary()
+    assert "Property errors were found." in kit_run.reasons, res.summary()
+    assert {e.param for e in kit_run.properties} == {param}, kit_run.properties
+    assert all(e.reference_device.split(":")[0] == model for e in kit_run.properties), kit_run.properties
+
+
+def test_kit_tolerances_are_read_from_the_setup(tmp_path):
+    """The reader on the kit's file gives a W and L tolerance for each MOS type the cells
+    use, and on planted texts each list of devices its own block's figures; a garbled
+    tolerance line, the two circuits stating different figures, a device or parameter
+    with none stated, or no file, stops it."""
+    got = lvs.kit_tolerances()
+    for model in lvs.MOS_TYPES:
+        assert set(got[model]) >= {"w", "l"} and all(0 < v < 1 for v in got[model].values()), got[model]
+        assert lvs.kit_tolerance(model, "w") == got[model]["w"]
+    text = ("set devices {}\nlappend devices dev_a\nlappend devices dev_b\n"
+            "foreach dev $devices {\n  if {1} {\n property \"-circuit1 $dev\" tolerance {w 0.02} {l 0.03}\n"
+            " property \"-circuit2 $dev\" tolerance {w 0.02} {l 0.03}\n }\n}\n"
+            "set devices {dev_c}\n"
+            "foreach dev $devices {\n property \"-circuit1 $dev\" tolerance {l 0.5} {w 0.25}\n}\n"
+            "set devices {}\nlappend devices dev_d\nforeach dev $devices {\n property \"-circuit1 $dev\" delete mult\n}\n")
+    planted = tmp_path / "setup.tcl"
+    planted.write_text(text)
+    assert lvs.kit_tolerances(planted) == {"dev_a": {"w": 0.02, "l": 0.03}, "dev_b": {"w": 0.02, "l": 0.03},
+                                           "dev_c": {"l": 0.5, "w": 0.25}}
+    assert lvs.kit_tolerance("dev_c", "w", planted) == 0.25 and lvs.kit_tolerance("dev_b", "l", planted) == 0.03
+    for model, param in (("dev_d", "w"), ("dev_c", "area"), ("dev_x", "l")):
+        with pytest.raises(ValueError, match=model):
+            lvs.kit_tolerance(model, param, planted)
+    for bad in (text.replace("{l 0.5} {w 0.25}", "{l 0.5} {w}"), text.replace("{l 0.5} {w 0.25}", "{l 0.5} w 0.25"),
+                text.replace("tolerance {l 0.5} {w 0.25}", "tolerance")):
+        planted.write_text(bad)
+        with pytest.raises(ValueError, match=r"setup.tcl:\d+: a tolerance line"):
+            lvs.kit_tolerances(planted)
+    planted.write_text(text.replace("\" tolerance {w 0.02} {l 0.03}\n }", "\" tolerance {w 0.02} {l 0.04}\n }"))
+    with pytest.raises(ValueError, match=r"setup.tcl:\d+: dev_a l tolerance"):
+        lvs.kit_tolerances(planted)
+    with pytest.raises(FileNotFoundError):
+        lvs.kit_tolerances(tmp_path / "none.tcl")
 
 
 def test_reference_l_changed(extracted, cdl_text):
@@ -502,9 +563,103 @@ def test_reference_fingers_merged(extracted, cdl_text):
     ref = "\n".join(lines) + "\n"
     assert ref != cdl_text, "the reference nfet is not written as m=2"
     res = run_ref(ref, "merged", extracted[CELL].lvs)
-    by = {v.setup: v for v in res.verdicts}
+    by = {v.setup: v for v in res.netgen}
     assert by["kit"].match and not by["fingers"].match, res.summary()
     assert not res.match
+
+
+# ------------------------------------------------------------------ pin order
+# lvs_subckt_ports_swapped: two ports swapped on a CDL's .subckt line, its body unchanged,
+# one case for each pin kind on several cells, the cells without devices included.
+PORT_SWAPS = [
+    ("pl_inv_4", "A", "Y"),            # two signals
+    ("pl_inv_4", "A", "VGND"),         # a signal and a supply
+    ("pl_inv_4", "VGND", "VPWR"),      # two supplies
+    ("pl_nand4_4", "A", "D"),          # two inputs of the stack
+    ("pl_plat_2", "D", "Q"),
+    ("pl_plat_2", "P", "VNB"),
+    ("pl_fill_1", "VGND", "VPWR"),     # no devices: netgen does not run on it
+    ("pl_fill_1", "VNB", "VPB"),
+    ("pl_tap_1", "VGND", "VPWR"),
+]
+
+
+def swapped_header(text, cell, a, b):
+    """The netlist text with pins a and b exchanged on the .subckt line of cell only."""
+    out, hit = [], False
+    for line in text.splitlines():
+        tok = line.split()
+        if tok[:2] == [".subckt", cell]:
+            pins = tok[2:]
+            i, j = pins.index(a), pins.index(b)
+            pins[i], pins[j] = pins[j], pins[i]
+            line, hit = " ".join([".subckt", cell] + pins), True
+        out.append(line)
+    assert hit, f"no .subckt {cell}"
+    return "\n".join(out) + "\n"
+
+
+@pytest.mark.parametrize("cell,a,b", PORT_SWAPS, ids=[f"{c}-{a}-{b}" for c, a, b in PORT_SWAPS])
+@pytest.mark.parametrize("swapped", [True, False], ids=["swapped", "twin"])
+def test_subckt_ports_swapped_fail_lvs(extracted, cell, a, b, swapped):
+    """The LVS step alone, on a CDL copy with a and b swapped on its .subckt line: the
+    pin-order verdict, read from its report, fails naming both positions, while netgen
+    (where it runs) still matches by name; the unswapped copy passes."""
+    text = (paths.CELLS / cell / f"{cell}.cdl").read_text()
+    folder = work(f"ports_{cell}_{a}_{b}_{'swapped' if swapped else 'twin'}")
+    cdl = folder / f"{cell}.cdl"
+    cdl.write_text(swapped_header(text, cell, a, b) if swapped else text)
+    res = lvs.lvs(cell, layout=extracted[cell].lvs, cdl=cdl, folder=folder)
+    if not swapped:
+        assert res.match, res.summary()
+        return
+    assert not res.match, res.summary()
+    pins = res.pins
+    assert pins.setup == "pins" and not pins.match and pins.report.is_file(), res.summary()
+    assert [v.setup for v in res.verdicts if not v.match] == ["pins"], res.summary()
+    order = lvs.lef_pin_order(cell)
+    i, j = sorted((order.index(a), order.index(b)))
+    assert pins.reasons == ["Pin order: DIFFERS", f"CDL position {i + 1}: {order[j]}, LEF {order[i]}",
+                            f"CDL position {j + 1}: {order[i]}, LEF {order[j]}"], pins.reasons
+
+
+def test_layout_ports_swapped_fail_lvs(extracted):
+    """The extracted netlist's .subckt line with two ports swapped (what a cell drawn with
+    its port numbers exchanged would extract): the pin-order verdict fails on the layout."""
+    folder = work("ports_layout_swapped")
+    layout = folder / f"{CELL}.lvs.spice"
+    layout.write_text(swapped_header(extracted[CELL].lvs.read_text(), CELL, "A", "Y"))
+    res = lvs.lvs(CELL, layout=layout, folder=folder)
+    assert [v.setup for v in res.verdicts if not v.match] == ["pins"], res.summary()
+    assert res.pins.reasons[1:] == ["layout position 1: Y, LEF A", "layout position 6: A, LEF Y"]
+
+
+def test_pin_order_needs_the_lef(extracted, tmp_path):
+    """No LEF, or a LEF without the cell's MACRO: the step stops, it does not pass."""
+    with pytest.raises(FileNotFoundError):
+        lvs.lvs(CELL, layout=extracted[CELL].lvs, folder=work("ports_no_lef"), lef=tmp_path / "none.lef")
+    other = tmp_path / "other.lef"
+    other.write_text((paths.CELLS / "pl_fill_1" / "pl_fill_1.lef").read_text())
+    with pytest.raises(ValueError, match="no MACRO pl_inv_4"):
+        lvs.lvs(CELL, layout=extracted[CELL].lvs, folder=work("ports_other_lef"), lef=other)
+
+
+def test_pin_report_reader():
+    """The report reader on planted reports: the three orders equal and the match line
+    pass; a side's line missing, no verdict line, a match line over orders that differ, a
+    DIFFERS line, an empty or truncated report fail."""
+    good = ("pin order of x (plankstack.lvs): ...\nLEF: A B VGND\nCDL: A B VGND\nlayout: A B VGND\n"
+            "Pin order: match\n")
+    assert lvs.read_pin_report(good) == []
+    for bad, why in [(good.replace("CDL: A B VGND\n", ""), "no CDL line"),
+                     (good.replace("layout: A B VGND", "layout:"), "no layout line"),
+                     (good.replace("Pin order: match\n", ""), "no 'Pin order:' line"),
+                     (good.replace("CDL: A B VGND", "CDL: B A VGND"), "its orders differ"),
+                     (good.replace("Pin order: match", "Pin order: DIFFERS\n  CDL position 1: B, LEF A"),
+                      "Pin order: DIFFERS"),
+                     ("", "no LEF line"), (good[:40], "no LEF line")]:
+        got = lvs.read_pin_report(bad)
+        assert got and any(why in r for r in got), (bad, got)
 
 
 # ------------------------------------------------------------------ the verdict readers
@@ -575,7 +730,7 @@ def test_stack_twin_is_the_library_layout_and_matches(stack_variants, cells_buil
         assert getattr(twin.ext, kind).read_bytes() == getattr(lib, kind).read_bytes(), kind
     res = lvs.lvs(STACK_CELL, layout=twin.ext.lvs, folder=work("stack_twin"))
     assert res.match, res.summary()
-    assert all(v.result == "Circuits match uniquely." and v.properties == [] for v in res.verdicts)
+    assert all(v.result == "Circuits match uniquely." and v.properties == [] for v in res.netgen)
 
 
 def test_nand4_4_stack_reversed_fails_on_widths(stack_variants):
@@ -596,7 +751,7 @@ def test_nand4_4_stack_reversed_fails_on_widths(stack_variants):
     # the reference is the taper from Y; the fault is the same taper from VGND
     assert [w for _, _, w in stack] == pytest.approx(list(reversed(_taper(rev.stick, n))))
     reversed_w = _taper(rev.stick, n)
-    for v in res.verdicts:
+    for v in res.netgen:
         assert v.result == "Circuits match uniquely.", res.summary()
         assert "Property errors were found." in v.reasons, res.summary()
         assert not any(r.startswith(("JSON badnets", "JSON badelements", "JSON pins")) for r in v.reasons)
@@ -623,7 +778,7 @@ def test_nand4_4_inputs_swapped_fail_pin_matching(stack_variants):
     sw = stack_variants["swapped"]
     res = lvs.lvs(STACK_CELL, layout=sw.ext.lvs, folder=work("stack_swapped"))
     assert not res.match, res.summary()
-    for v in res.verdicts:
+    for v in res.netgen:
         assert v.result == "Top level cell failed pin matching.", res.summary()
         assert sorted(_unpaired(v)) == sorted(SWAPPED), res.summary()
 
@@ -648,7 +803,7 @@ def test_nand4_4_inner_node_cut(cells_built, cut):
         assert res.match, res.summary()
         return
     assert not res.match, res.summary()
-    assert all(v.result == "Netlists do not match." for v in res.verdicts), res.summary()
+    assert all(v.result == "Netlists do not match." for v in res.netgen), res.summary()
     # n2 is gone: no layout net joins B's device to C's any more
     devs = {d[1][1]: d[1] for d in extract.parse_subckt(ext.lvs.read_text(), STACK_CELL).devices
             if "nfet" in d[2]}
@@ -668,7 +823,7 @@ def test_mux_twin_is_the_library_layout_and_matches(mux_variants, cells_built):
         assert getattr(twin.ext, kind).read_bytes() == getattr(lib, kind).read_bytes(), kind
     res = lvs.lvs(MUX_CELL, layout=twin.ext.lvs, folder=work("mux_twin"))
     assert res.match, res.summary()
-    assert all(v.result == "Circuits match uniquely." and v.properties == [] for v in res.verdicts)
+    assert all(v.result == "Circuits match uniquely." and v.properties == [] for v in res.netgen)
 
 
 @pytest.mark.parametrize("data", MUX_DATA)
@@ -685,8 +840,8 @@ def test_tgmux2_2_data_select_swap_fails_pin_matching(mux_variants, data):
         [l for l in mux_variants["twin"].stick.splitlines() if l.startswith("pin ")]
     res = lvs.lvs(MUX_CELL, layout=sw.ext.lvs, folder=work(f"mux_swap_{data}"))
     assert not res.match, res.summary()
-    assert len(res.verdicts) == 2
-    for v in res.verdicts:
+    assert len(res.netgen) == 2 and res.pins.match
+    for v in res.netgen:
         assert v.result == "Top level cell failed pin matching.", res.summary()
         assert sorted(_unpaired(v)) == sorted((data, MUX_SELECT)), res.summary()
 

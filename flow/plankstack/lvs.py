@@ -21,8 +21,22 @@ layout and reference device netgen paired, the parameter and both values), so a
 fault can be shown to fail for the reason it should (a reversed taper: topology
 matched, w wrong on exactly the stack's devices).
 
+A third verdict holds the pin order, which netgen does not: it pairs a top cell's pins
+by name ("Cell pin lists are equivalent"), so a CDL whose .subckt line lists two ports
+swapped, the body unchanged, matches there, while every netlist that instantiates the
+cell by position (the block's, a slice's, a user's) would be wired wrong. The step
+writes <cell>.pins.lvs.txt: the pin order of the cell's committed LEF (the kit's
+order, that of its LEF, Liberty and CDL: sorted by name), of the CDL's .subckt line and
+of the extracted netlist's, and `Pin order: match` only where the three are the same
+list; the verdict is read back from that report (read_pin_report).
+
+A cell whose CDL holds no devices (a tap or fill cell) gets the pin-order verdict and a
+`devices` verdict (the extracted netlist holds none either); netgen is not run on it: it
+refuses a cell without elements ("has no elements and/or nodes. Not checked"). What such
+a cell does is tested by its DC check (plankstack.funcsim).
+
 Run: PYTHONPATH=flow python3 -m plankstack.lvs [cell ...]   (default: every cell
-with a CDL and devices); exit status 1 on any mismatch.
+with a CDL); exit status 1 on any mismatch.
 """
 import json
 import re
@@ -30,7 +44,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import extract, kit, paths, tools
+from . import extract, kit, lefcheck, paths, tools
 
 MOS_TYPES = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt", "sky130_fd_pr__pfet_01v8")
 
@@ -65,6 +79,16 @@ class LvsResult:
     @property
     def match(self):
         return bool(self.verdicts) and all(v.match for v in self.verdicts)
+
+    @property
+    def netgen(self):
+        """The verdicts of netgen's two runs (kit, fingers); none on a cell without devices."""
+        return [v for v in self.verdicts if v.setup in ("kit", "fingers")]
+
+    @property
+    def pins(self):
+        """The pin-order verdict."""
+        return next(v for v in self.verdicts if v.setup == "pins")
 
     def summary(self):
         lines = []
@@ -165,6 +189,58 @@ def read_json_verdict(data):
     return reasons
 
 
+_SET_DEVICES = re.compile(r"^set\s+devices\s+\{([^}]*)\}\s*$")
+_LAPPEND = re.compile(r"^lappend\s+devices\s+(.+)$")
+_TOLERANCE = re.compile(r'^property\s+"-(circuit[12])\s+\$dev"\s+tolerance\b\s*(.*)$')
+_TOL_PAIR = re.compile(r"\{(\w+)\s+([0-9.eE+-]+)\}")
+
+
+def kit_tolerances(setup=None):
+    """{device: {parameter: relative tolerance}} as a netgen setup (default: the kit's
+    sky130A_setup.tcl) states them: each `set devices` list, grown by `lappend devices`,
+    takes the `property "-circuitN $dev" tolerance {p v} ...` lines of the foreach that
+    follows it. A tolerance line that does not parse, or circuit1 and circuit2 stating
+    different figures for a device, stops it (file:line)."""
+    setup = Path(setup) if setup else Path(kit.netgen_setup())
+    if not setup.is_file():
+        raise FileNotFoundError(f"{setup} missing: the LVS tolerances are read from it")
+    out, devices = {}, []
+    for no, raw in enumerate(setup.read_text().splitlines(), 1):
+        line = raw.strip()
+        m = _SET_DEVICES.match(line)
+        if m:
+            devices = m.group(1).split()
+            continue
+        m = _LAPPEND.match(line)
+        if m:
+            devices += m.group(1).split()
+            continue
+        m = _TOLERANCE.match(line)
+        if not m:
+            continue
+        body = m.group(2).strip()
+        pairs = _TOL_PAIR.findall(body)
+        if not pairs or _TOL_PAIR.sub("", body).strip():
+            raise ValueError(f"{setup}:{no}: a tolerance line that does not parse: {line}")
+        stated = {k: float(v) for k, v in pairs}
+        for dev in devices:
+            have = out.setdefault(dev, {})
+            for k, v in stated.items():
+                if k in have and have[k] != v:
+                    raise ValueError(f"{setup}:{no}: {dev} {k} tolerance {v:g} against {have[k]:g} "
+                                     "stated before for the other circuit")
+                have[k] = v
+    return out
+
+
+def kit_tolerance(model, param, setup=None):
+    """The relative tolerance the setup (default: the kit's) states for param of model."""
+    got = kit_tolerances(setup).get(model, {})
+    if param not in got:
+        raise ValueError(f"{setup or kit.netgen_setup()}: no {param} tolerance stated for {model}")
+    return got[param]
+
+
 def fingers_setup(folder):
     """A setup file that sources the kit's and keeps MOS fingers apart."""
     path = Path(folder) / "fingers_setup.tcl"
@@ -229,9 +305,87 @@ def reference_copy(cdl, cell, folder, expand_m=False):
     return dst
 
 
-def lvs(cell, layout=None, cdl=None, folder=None):
+def lef_pin_order(cell, lef=None):
+    """The PIN names of the cell's MACRO in its LEF (default: the committed
+    cells/<cell>/<cell>.lef), in the file's order."""
+    lef = Path(lef) if lef else paths.CELLS / cell / f"{cell}.lef"
+    if not lef.is_file():
+        raise FileNotFoundError(f"{lef} missing: the pin order is read from the cell's LEF")
+    macros = lefcheck.parse_lef(lef.read_text())
+    if cell not in macros or not macros[cell].pins:
+        raise ValueError(f"{lef}: no MACRO {cell} with pins")
+    return list(macros[cell].pins)
+
+
+PIN_ORDER_MATCH = "Pin order: match"
+PIN_ORDER_SIDES = ("LEF", "CDL", "layout")
+
+
+def pin_order_report(cell, layout, cdl, folder, lef=None):
+    """Write <cell>.pins.lvs.txt: each side's pin order and the verdict line; its path."""
+    orders = {"LEF": lef_pin_order(cell, lef),
+              "CDL": extract.parse_subckt(Path(cdl).read_text(), cell).pins,
+              "layout": extract.parse_subckt(Path(layout).read_text(), cell).pins}
+    lines = [f"pin order of {cell} (plankstack.lvs): the LEF's, the CDL's .subckt line's and the "
+             "extracted netlist's .subckt line's"]
+    lines += [f"{side}: {' '.join(orders[side])}" for side in PIN_ORDER_SIDES]
+    ref = orders["LEF"]
+    differ = []
+    for side in ("CDL", "layout"):
+        got = orders[side]
+        if got == ref:
+            continue
+        if sorted(got) != sorted(ref):
+            differ.append(f"{side} has pins {' '.join(sorted(set(got) ^ set(ref)))} that the other "
+                          f"{'lacks' if len(set(got) ^ set(ref)) == 1 else 'lack'}")
+        else:
+            differ += [f"{side} position {i + 1}: {g}, LEF {r}" for i, (g, r) in enumerate(zip(got, ref)) if g != r]
+    lines += [PIN_ORDER_MATCH] if not differ else ["Pin order: DIFFERS"] + [f"  {d}" for d in differ]
+    report = Path(folder) / f"{cell}.pins.lvs.txt"
+    tools.write_atomic(report, "\n".join(lines) + "\n")
+    return report
+
+
+def read_pin_report(text):
+    """Reasons a pin-order report is not a match (empty list: it is): every side's line
+    present, and the last line exactly PIN_ORDER_MATCH with the three orders equal."""
+    lines = text.splitlines()
+    orders = {}
+    for line in lines[1:]:
+        side, sep, rest = line.partition(": ")
+        if sep and side in PIN_ORDER_SIDES:
+            orders[side] = rest.split()
+    reasons = [f"pin-order report: no {side} line" for side in PIN_ORDER_SIDES if not orders.get(side)]
+    verdict = [l for l in lines if l.startswith("Pin order:")]
+    if not verdict:
+        reasons.append("pin-order report: no 'Pin order:' line")
+    elif verdict[-1] != PIN_ORDER_MATCH:
+        reasons.append(verdict[-1])
+        reasons += [l.strip() for l in lines[lines.index(verdict[-1]) + 1:]]
+    elif not reasons and not orders["LEF"] == orders["CDL"] == orders["layout"]:
+        reasons.append("pin-order report: says match, but its orders differ")
+    return reasons
+
+
+def pin_order(cell, layout, cdl, folder, lef=None):
+    """The pin-order verdict, read from the report pin_order_report writes."""
+    report = pin_order_report(cell, layout, cdl, folder, lef)
+    reasons = read_pin_report(report.read_text())
+    return Verdict("pins", not reasons, reasons, report)
+
+
+def no_devices(cell, layout):
+    """The verdict of a cell whose CDL holds no devices: its extracted netlist holds none."""
+    devices = extract.parse_subckt(Path(layout).read_text(), cell).devices
+    return Verdict("devices", not devices,
+                   [f"the CDL holds no devices, the layout {len(devices)}: {' '.join(d[0] for d in devices[:8])}"]
+                   if devices else [])
+
+
+def lvs(cell, layout=None, cdl=None, folder=None, lef=None):
     """Compare layout (default: build/ext/<cell>/<cell>.lvs.spice, extracted now
-    if stale) with cdl (default: cells/<cell>/<cell>.cdl)."""
+    if stale) with cdl (default: cells/<cell>/<cell>.cdl): netgen on both setups where
+    the CDL holds devices, and the pin order against lef (default: the committed LEF)."""
     kit.check()
     if layout is None:
         layout = extract.extract(cell).lvs
@@ -240,11 +394,14 @@ def lvs(cell, layout=None, cdl=None, folder=None):
         raise FileNotFoundError(f"{cdl} missing")
     folder = Path(folder) if folder else paths.run_dir("lvs", cell)
     folder.mkdir(parents=True, exist_ok=True)
-    verdicts = [run_netgen(layout, reference_copy(cdl, cell, folder), cell, kit.netgen_setup(),
-                           folder, "kit"),
-                run_netgen(layout, reference_copy(cdl, cell, folder, expand_m=True), cell,
-                           fingers_setup(folder), folder, "fingers")]
-    return LvsResult(cell, verdicts)
+    if extract.parse_subckt(cdl.read_text(), cell).devices:
+        verdicts = [run_netgen(layout, reference_copy(cdl, cell, folder), cell, kit.netgen_setup(),
+                               folder, "kit"),
+                    run_netgen(layout, reference_copy(cdl, cell, folder, expand_m=True), cell,
+                               fingers_setup(folder), folder, "fingers")]
+    else:
+        verdicts = [no_devices(cell, layout)]
+    return LvsResult(cell, verdicts + [pin_order(cell, layout, cdl, folder, lef)])
 
 
 RAILS = ("VPWR", "VGND", "VPB", "VNB")
@@ -277,22 +434,28 @@ def clock_pmos_off_the_clock_path(netlist_text, cell, clock_pins, clock_model):
             if model == clock_model and nodes[1] not in cone]
 
 
-def cells_with_devices(fresh=True):
-    """Every core cell, and any other cell whose hand-written CDL holds devices (a tap or
-    fill cell has none: its DC tests are in plankstack.funcsim). A cell without a CDL
-    stops the flow rather than go unchecked."""
+def lvs_cells(fresh=True):
+    """Every cell of the library: each has a hand-written CDL (a cell without one stops
+    the flow rather than go unchecked)."""
     out = []
     for cell in (tools.fresh_cells() if fresh else tools.cells()):
         cdl = paths.CELLS / cell / f"{cell}.cdl"
         if not cdl.is_file():
             raise SystemExit(f"lvs: {cdl.relative_to(paths.ROOT)} is missing: every cell has a hand-written CDL")
-        if tools.cell_class(cell) == "core" or extract.parse_subckt(cdl.read_text(), cell).devices:
-            out.append(cell)
+        out.append(cell)
     return out
 
 
+def cells_with_devices(fresh=True):
+    """The cells whose hand-written CDL holds devices: netgen compares those (every core
+    cell; a tap or fill cell holds none)."""
+    return [c for c in lvs_cells(fresh)
+            if tools.cell_class(c) == "core"
+            or extract.parse_subckt((paths.CELLS / c / f"{c}.cdl").read_text(), c).devices]
+
+
 def main(argv=None):
-    return tools.check_cells_main(argv, __doc__.split("\n")[0], lvs, cells_with_devices,
+    return tools.check_cells_main(argv, __doc__.split("\n")[0], lvs, lvs_cells,
                                   passed=lambda res: res.match, view="lvs")
 
 

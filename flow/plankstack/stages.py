@@ -59,11 +59,6 @@ def _reference_cells():
     return steps.reference_cells()
 
 
-def _with_devices():
-    from . import lvs
-    return lvs.cells_with_devices(fresh=False)
-
-
 # The cells each staged view works on, of a stage's cells (None: every one).
 VIEW_CELLS = {
     "lib": None,                                    # core cells characterised, tap and fill physical
@@ -71,7 +66,7 @@ VIEW_CELLS = {
     "func": None,                                   # logic checked; tap and fill by their DC test
     "specify": lambda c: tools.cell_class(c) == "core",
     "reports": _datasheet_here,
-    "lvs": lambda c: c in _with_devices(),           # a tap or fill cell's CDL holds none
+    "lvs": None,                                    # netgen where the CDL holds devices, pin order on every cell
     "lefcheck": None,
     "steps": lambda c: c in _reference_cells(),         # its fixed list (plankstack.steps)
 }

@@ -37,8 +37,6 @@ tests/test_scope_status.py holds the two lists to the scope. Nothing else is ski
 | `sleep_vector_search` | macro | ngspice leakage for each of the 256 states; minimum parked in the static latches | the 256-state bench exists and runs on the hd build (`plankstack.sleepleak`); no tiled macro to search | tiler |
 | `extracted_vs_icarus` | macro | extracted macro in ngspice against Icarus on the RTL, generated vectors in tests/cases, tt and ss | the RTL, its reference model and the vectors exist (`make rtl`, tests/cases/bshift8); no tiled macro to extract | tiler |
 | `side_by_side` | macro | area, worst path and sleep leakage of both builds side by side | the hd side is built and reported (reports/pl_bshift8_hd.md); the tiled macro is not | tiler |
-| `lvs_device_size_past_tolerance` | ci_damage | one device's W or L just past the LVS setup's property tolerance, caught by LVS alone (just inside it passes) | a W and L damage is tested against a 1 % typed in tests/test_lvs.py, not read from the kit's sky130A_setup.tcl; not each way on an nfet and an hvt pfet | not yet built |
-| `lvs_subckt_ports_swapped` | ci_damage | two ports swapped in the schematic's subcircuit line, caught by LVS alone | netgen matches a top cell's pins by name: a CDL with two ports swapped on its .subckt line still matches; the CDL pin-order check outside LVS covers only cells with devices | not yet built |
 | `tspc_retention` | margin | TSPC dynamic-node retention with the clock stopped, reported | not built | not yet filed |
 | `width_16` | next_release | 16-bit width | not built | next release |
 | `width_32` | next_release | 32-bit width | not built | next release |
