@@ -21,6 +21,7 @@ import sys
 
 import pytest
 
+import damage
 from plankstack import drc, gds, paths, tools
 
 BETWEEN_TAPS = tools.cells("core", "spacer")
@@ -45,7 +46,7 @@ def checked(built):
 
 @pytest.fixture(scope="module")
 def li_cut():
-    return drc.spacing_damage(cell="pl_inv_4", layer="li1", run_dir=paths.run_dir("drc", f"test_damage_li3_{WORKER}"))
+    return damage.spacing_damage(cell="pl_inv_4", layer="li1", run_dir=paths.run_dir("drc", f"test_damage_li3_{WORKER}"))
 
 
 # ---- the structures are what the request asks for ----------------------------------------

@@ -68,6 +68,7 @@ from pathlib import Path
 import pytest
 
 
+import damage
 from conftest import CUT_NET, MUX_CELL, STACK_CELL, SWAPPED, inner_node_rects
 from plankstack import extract, funcsim, paths, specify, tools
 
@@ -641,12 +642,12 @@ def _wrong_sequential_model_is_caught(results, cell, tmp_path):
 
 
 def test_damaged_netlist_is_caught(results, cells_built):
-    """pl_inv_4 without its only poly contact (the cut only, extract.remove_contacts:
+    """pl_inv_4 without its only poly contact (the cut only, damage.remove_contacts:
     the poly and A's li1 pad stay drawn): A drives no gate, and Y does not follow A. The
     failures are the levels (ngspice ran and sampled every vector), at every corner and
     load. The unfaulted twin is the library's pl_inv_4, which passes."""
     text = (cells_built / LOGIC / f"{LOGIC}.mag").read_text()
-    damaged, removed = extract.remove_contacts(text, "polycont", lambda r: True)
+    damaged, removed = damage.remove_contacts(text, "polycont", lambda r: True)
     assert len(removed) == 1
     folder = work("no_polycont")
     mag = folder / f"{LOGIC}.mag"
@@ -668,7 +669,7 @@ def _contact_rects(mag_text, stick, contact, line):
     `line` of its stick source (the .mag's width over the source's columns)."""
     cols = int(re.search(r"^columns\s+(\d+)", stick, re.M).group(1))
     unit = funcsim.mag_width(mag_text) / cols
-    _, rects = extract.remove_rects(mag_text, contact, lambda r: (r[0] + r[2]) / 2 == line * unit)
+    _, rects = damage.remove_rects(mag_text, contact, lambda r: (r[0] + r[2]) / 2 == line * unit)
     return rects
 
 
@@ -679,14 +680,14 @@ def _stick_line(stick, pattern):
 
 def _damaged_check(cell, name, contacts):
     """The function check on a copy of cell's .mag without the given contact cuts
-    ({contact type: column line}; extract.remove_contacts: the layers stay drawn)."""
+    ({contact type: column line}; damage.remove_contacts: the layers stay drawn)."""
     text = (paths.BUILD / "cells" / cell / f"{cell}.mag").read_text()
     stick = (paths.CELLS / cell / f"{cell}.stk").read_text()
     removed = []
     for contact, line in contacts:
         doomed = set(_contact_rects(text, stick, contact, line))
         assert doomed, (contact, line)
-        text, gone = extract.remove_contacts(text, contact, lambda r: r in doomed)
+        text, gone = damage.remove_contacts(text, contact, lambda r: r in doomed)
         removed += gone
     folder = work(name)
     mag = folder / f"{cell}.mag"
@@ -779,7 +780,7 @@ def test_nand4_4_inner_node_cut_caught(results, cells_built):
     text = (cells_built / STACK_CELL / f"{STACK_CELL}.mag").read_text()
     stick = (paths.CELLS / STACK_CELL / f"{STACK_CELL}.stk").read_text()
     doomed = set(inner_node_rects(text, stick, CUT_NET))
-    damaged, removed = extract.remove_rects(text, "ndiff", lambda r: r in doomed)
+    damaged, removed = damage.remove_rects(text, "ndiff", lambda r: r in doomed)
     assert removed and len(removed) == len(doomed)
     folder = work("inner_cut")
     mag = folder / f"{STACK_CELL}.mag"

@@ -1,23 +1,58 @@
-"""Planted fault plat_2_keeper_cut: a copy of pl_plat_2 whose keeper's feedback node (the
-keeper's drains, on x) is cut from x, made from the stick source and drawn by plgen into
-a temporary folder, extracted and LVSed by the project's own extract and lvs: LVS fails,
-and the retention bench (ss, a value written by one pulse, P low, D toggling every
-margin.TOGGLE_NS for margin.RETENTION_US) loses a value the intact cell keeps."""
-import pytest
+"""Planted fault plat_2_keeper_cut: tests/patches/plat_2_keeper_cut.patch applied to a
+scratch copy of pl_plat_2's stick source takes the keeper's drains off the storage node x
+onto a net of their own; the copy is drawn by plgen, extracted and LVSed by the project's
+own extract and lvs: LVS fails, and the retention bench (ss, a value written by one pulse,
+P low, D toggling every margin.TOGGLE_NS for margin.RETENTION_US) loses a value the
+library's cell keeps."""
+from dataclasses import dataclass
+from pathlib import Path
 
-from plankstack import margin, pair
+import pytest
+import yaml
+
+import planted
+from plankstack import extract, lvs, margin, pair, tools
+
+PATCH = "plat_2_keeper_cut"
+
+
+@dataclass
+class KeeperCut:
+    folder: Path
+    summary: dict            # plgen's cell summary of the cut copy
+    netlist: Path            # its R+C netlist
+    lvs: object              # plankstack.lvs LvsResult
 
 
 @pytest.fixture(scope="module")
 def cut(cells_built, tmp_path_factory):
-    return margin.keeper_cut(tmp_path_factory.mktemp("keeper_cut"))
+    """The patched copy of pl_plat_2 drawn, extracted and compared."""
+    cell = pair.LATCH
+    work = tmp_path_factory.mktemp("keeper_cut")
+    src = planted.patched_copy(PATCH, [f"cells/{cell}"], work / "src")
+    views = tools.draw_stick((src / "cells" / cell / f"{cell}.stk").read_text(), cell, work / "cells")
+    ext = extract.extract(cell, mag=views / f"{cell}.mag", folder=work / "ext")
+    res = lvs.lvs(cell, layout=ext.lvs, folder=work / "lvs")
+    return KeeperCut(work, yaml.safe_load((views / f"{cell}.cell.yaml").read_text()), ext.pex, res)
 
 
-def test_keeper_cut_source(cut):
-    """Only the keeper's drains moved: two anchors (its n and p strips), now on their own net."""
-    print(cut.moved)
-    assert sorted(a[0] for a in cut.moved) == ["n", "p"]
-    assert "xk" in cut.stick
+def _devices(summary):
+    return sorted((v["model"], v["g"], tuple(sorted((v["d"], v["s"])))) for v in summary["devices"])
+
+
+def test_the_patch_moves_only_the_keepers_drains(cut, cells_built):
+    """The patch changes pl_plat_2's stick source only; in the drawn copy the keeper (the
+    devices gated by xb with a terminal on x in the library's cell) has that terminal on
+    a net of its own, and every other device is as the library's."""
+    assert planted.files_of(PATCH) == [f"cells/{pair.LATCH}/{pair.LATCH}.stk"]
+    lib = tools.cell_summary(pair.LATCH)
+    keeper = [v for v in lib["devices"] if v["g"] == "xb" and "x" in (v["d"], v["s"])]
+    assert len(keeper) == 2, keeper
+    others = [v for v in lib["devices"] if v not in keeper]
+    cut_keeper = [v for v in cut.summary["devices"] if v["g"] == "xb" and "xk" in (v["d"], v["s"])]
+    assert len(cut_keeper) == 2 and all("x" not in (v["d"], v["s"]) for v in cut_keeper), cut.summary["devices"]
+    assert _devices({"devices": [v for v in cut.summary["devices"] if v not in cut_keeper]}) == \
+        _devices({"devices": others})
 
 
 def test_keeper_cut_fails_lvs(cut):

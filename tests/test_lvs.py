@@ -19,7 +19,7 @@ never an exit code. Damage on copies, each of which must fail LVS:
     unchanged, on several cells (two signals, a signal and a supply, two supplies; the tap
     and fill cells too): the pin-order verdict fails naming both positions, while netgen,
     which pairs a top cell's pins by name, still matches where it runs.
-pl_inv_4's poly contact is removed as a cut (extract.remove_contacts: the poly and A's li1
+pl_inv_4's poly contact is removed as a cut (damage.remove_contacts: the poly and A's li1
 pad, which carries the pin label, stay).
 
 pl_nand4_4 (its tapered NMOS stack VGND-A-B-C-D-Y), each fault on a copy, each with its
@@ -48,6 +48,7 @@ import re
 import pytest
 import yaml
 
+import damage
 from conftest import CUT_NET, MUX_CELL, MUX_DATA, MUX_SELECT, STACK_CELL, SWAPPED, inner_node_rects
 from plankstack import extract, lvs, paths, tools
 
@@ -385,7 +386,7 @@ def damaged_layout(cells_built, name, layer, pick):
     rects = [tuple(int(v) for v in line.split()[1:5]) for line in _section(text, layer)]
     doomed = set(pick(rects))
     assert doomed, f"nothing to remove on {layer}"
-    damaged, removed = extract.remove_rects(text, layer, lambda r: r in doomed)
+    damaged, removed = damage.remove_rects(text, layer, lambda r: r in doomed)
     assert len(removed) == len(doomed)
     folder = work(name)
     mag = folder / f"{CELL}.mag"
@@ -415,12 +416,12 @@ def _unpaired(verdict):
 
 def contact_removed_layout(cells_built, name, chosen):
     """Extract a copy of the cell's .mag without the poly contacts chosen picks: the cut
-    only (extract.remove_contacts), the poly and the li1 pad it joined stay drawn. (A
+    only (damage.remove_contacts), the poly and the li1 pad it joined stay drawn. (A
     polycont rect in a .mag is the cut and both layers: deleting the rect also cut a hole
     through input A's li1 pad, which carries the pin label, and split it into two
     floating islands.)"""
     text = (cells_built / CELL / f"{CELL}.mag").read_text()
-    damaged, removed = extract.remove_contacts(text, "polycont", chosen)
+    damaged, removed = damage.remove_contacts(text, "polycont", chosen)
     folder = work(name)
     mag = folder / f"{CELL}.mag"
     mag.write_text(damaged)
@@ -792,7 +793,7 @@ def test_nand4_4_inner_node_cut(cells_built, cut):
     text = (cells_built / STACK_CELL / f"{STACK_CELL}.mag").read_text()
     stick = (paths.CELLS / STACK_CELL / f"{STACK_CELL}.stk").read_text()
     doomed = set(inner_node_rects(text, stick, CUT_NET)) if cut else set()
-    damaged, removed = extract.remove_rects(text, "ndiff", lambda r: r in doomed)
+    damaged, removed = damage.remove_rects(text, "ndiff", lambda r: r in doomed)
     assert len(removed) == len(doomed) and (removed if cut else not removed)
     folder = work(f"inner_cut_{cut}")
     mag = folder / f"{STACK_CELL}.mag"

@@ -6,16 +6,23 @@ Liberty's reference beside, held to the independent cell sum within CHECK_RELATI
 the project's 1e-21 S; the switched substitution against a real re-synthesis at PARK 00
 and ff; the bad-point detector; and damaged cases that must fail (the bench's
 figure doubled, one instance dropped, a Dq flop switched the wrong way, a netlist in the
-wrong state)."""
+wrong state). The wrong flop is tests/patches/sleepleak_dq0_flop_switched_wrong.patch,
+applied to a scratch copy of the flow's Python and run from there on this tree's build."""
 import collections
 import json
+import os
 import re
+import subprocess
+import sys
 
 import pytest
 
-from plankstack import bshift_model, hdbuild, hdreport, sleepleak, tools
+import planted
+from plankstack import bshift_model, hdbuild, hdreport, paths, sleepleak, tools
 
 from conftest import HD_LEAK_OUT
+
+WRONG_FLOP = "sleepleak_dq0_flop_switched_wrong"
 
 DEFAULT_PARK = bshift_model.rtl_park()
 GMIN_STATES = (0x00, 0xFF, DEFAULT_PARK)      # of the CI sample: the 1e-21 S figures are hd_leak's
@@ -43,9 +50,19 @@ def summary(hd_leak):
     return hd_leak
 
 
-def _wrong_flop(v, bit):
-    """Dq[0]'s flop switched the other way (set), every other bit as v says."""
-    return ("set" if (v >> bit) & 1 else "reset") if bit else "set"
+def _wrong_flop(design, v, folder):
+    """The bench at v run by a scratch copy of the flow's Python with the patch applied
+    (Dq[0]'s flop switched the wrong way), on this tree's build and kit: the process's
+    exit code and words."""
+    root = planted.patched_copy(WRONG_FLOP, ["flow", "rtl", "rules"], folder / "src")
+    env = dict(os.environ, PYTHONPATH=str(root / "flow"), PLANKSTACK_BUILD=str(paths.BUILD),
+               PLANKSTACK_SPEC=str(paths.SPEC))
+    code = ("import sys; from pathlib import Path; from plankstack import sleepleak; "
+            "d = sleepleak.Design(Path(sys.argv[1])); "
+            "sleepleak.bench(d, sys.argv[2], [int(sys.argv[3])], out=Path(sys.argv[4]))")
+    r = subprocess.run([sys.executable, "-c", code, str(design.path), CORNER, str(v), str(folder / "out")],
+                       cwd=root, env=env, capture_output=True, text=True)
+    return r.returncode, r.stdout + r.stderr
 
 
 def _dropped(design, v, folder):
@@ -92,11 +109,11 @@ def runs(design, states, tmp_path_factory):
     """Every simulation of this module, started side by side (tools' session slots
     keep the ngspice sessions to JOBS at once): {name: future}."""
     import concurrent.futures
-    t = {n: tmp_path_factory.mktemp(n) for n in ("dropped", "with", "alone")}
+    t = {n: tmp_path_factory.mktemp(n) for n in ("dropped", "with", "alone", "wrong_flop")}
     todo = {
         "cellsum": lambda: sleepleak.cell_sum(design, CORNER, states),
         "dropped": lambda: _dropped(design, DEFAULT_PARK, t["dropped"]),
-        "wrong_flop": lambda: sleepleak.bench(design, CORNER, [DEFAULT_PARK], choose=_wrong_flop),
+        "wrong_flop": lambda: _wrong_flop(design, DEFAULT_PARK, t["wrong_flop"]),
         "wrong_state": lambda: sleepleak.plain(design, {"00": design.net}, CORNER, tag="damaged")["00"],
         "gmin": lambda: sleepleak.bench(design, CORNER, GMIN_STATES, gmin=1e-18),
         "resynth": _resynth,
@@ -168,9 +185,15 @@ def test_damaged_instance_dropped_fails(design, cellsum, runs):
 
 
 def test_damaged_dq_flop_switched_wrong_fails(runs):
-    """State b2 with Dq[0]'s flop switched the other way: the circuit holds b3, refused."""
-    with pytest.raises(RuntimeError, match=r"logic value|read Dq"):
-        runs["wrong_flop"].result()
+    """The default PARK with Dq[0]'s flop switched the wrong way (the patch): the circuit
+    holds PARK with bit 0 flipped, and the bench refuses the state: a net of the circuit
+    away from its logic value in that state, or the Dq it read."""
+    assert planted.files_of(WRONG_FLOP) == ["flow/plankstack/sleepleak.py"]
+    rc, words = runs["wrong_flop"].result()
+    park = sleepleak.hexv(DEFAULT_PARK)
+    assert rc != 0, words
+    assert re.search(rf"RuntimeError: sleepleak {CORNER} {park}: net \S+ at \S+ V, its logic value is [01]$", words, re.M) \
+        or f"state {park} read Dq = {sleepleak.hexv(DEFAULT_PARK ^ 1)} from the circuit" in words, words
 
 
 def test_damaged_wrong_state_fails(design, cellsum, runs):

@@ -701,65 +701,6 @@ def _extract_into(cell, mag, out):
     out.pex.write_text(pex_text)
 
 
-def remove_rects(mag_text, layer, chosen):
-    """Damage for tests: a copy of a .mag's text without the rects of one layer for
-    which chosen((x1, y1, x2, y2)) is true. Returns (text, removed rects)."""
-    out, removed, current = [], [], None
-    for line in mag_text.splitlines():
-        m = re.match(r"<< (\S+) >>", line)
-        if m:
-            current = m.group(1)
-        elif current == layer and line.startswith("rect "):
-            rect = tuple(int(v) for v in line.split()[1:5])
-            if chosen(rect):
-                removed.append(rect)
-                continue
-        out.append(line)
-    return "\n".join(out) + "\n", removed
-
-
-# Magic's sky130A contact types and the two layers each joins. In a .mag a contact
-# rect is the cut *and* both layers under it: deleting the rect also cuts a hole into
-# both (a pad split in two, a gate with a gap), which is more damage than a missing cut.
-CONTACT_LAYERS = {
-    "polycont": ("poly", "locali"),
-    "ndiffc": ("ndiff", "locali"),
-    "pdiffc": ("pdiff", "locali"),
-    "nsubdiffcont": ("nsubdiff", "locali"),
-    "psubdiffcont": ("psubdiff", "locali"),
-    "viali": ("locali", "metal1"),
-}
-
-
-def add_rects(mag_text, layer, rects):
-    """A copy of a .mag's text with rects added to layer's section (a new section
-    before the labels, or before the end, when the layer has none)."""
-    if not rects:
-        return mag_text
-    new = [f"rect {x1} {y1} {x2} {y2}" for x1, y1, x2, y2 in rects]
-    lines = mag_text.splitlines()
-    for i, line in enumerate(lines):
-        if line.strip() == f"<< {layer} >>":
-            return "\n".join(lines[:i + 1] + new + lines[i + 1:]) + "\n"
-    for i, line in enumerate(lines):
-        if line.strip() in ("<< labels >>", "<< properties >>", "<< end >>"):
-            return "\n".join(lines[:i] + [f"<< {layer} >>"] + new + lines[i:]) + "\n"
-    raise ValueError("no '<< labels >>', '<< properties >>' or '<< end >>' line in the .mag")
-
-
-def remove_contacts(mag_text, contact, chosen):
-    """Damage for tests: a copy of a .mag's text without the contact cuts of type
-    contact (a key of CONTACT_LAYERS) for which chosen(rect) is true; the two layers
-    the contact joined stay drawn where it was, now unconnected. Returns (text,
-    removed rects)."""
-    if contact not in CONTACT_LAYERS:
-        raise ValueError(f"{contact} is not a contact type of {sorted(CONTACT_LAYERS)}")
-    text, removed = remove_rects(mag_text, contact, chosen)
-    for layer in CONTACT_LAYERS[contact]:
-        text = add_rects(text, layer, removed)
-    return text, removed
-
-
 def main(argv=None):
     kit.check()
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])

@@ -1,5 +1,8 @@
 """Margin benches of the pulsed latch (scope keys pulse_vs_write_ss, keeper_overpowered)
-and its planted fault (plat_2_keeper_cut): each figure and its gate.
+and its retention: each figure and its gate. The failing cases (a narrower pulse, a
+stronger keeper, the keeper cut: scope key plat_2_keeper_cut) are the tests': patches or
+copies of the cells' sources and netlists that tests/test_margin.py and
+tests/test_keeper_cut.py make and run through these same benches.
 
 Nothing here names a net of the layout: the latch's storage node x and its inverse xb
 are found in each extracted netlist from its devices (storage_nodes): x is the terminal
@@ -13,22 +16,17 @@ one terminal x.
   against the latch's write time: P held high, D a ramp at the datasheet's slew, from
   D's 50 % until x is within 10 % of VDD of its new rail (the keeper fighting, xb
   following), the slower D edge. Gate: width >= (1 + PULSE_MARGIN) x write time.
-  The narrowed pulse: the pulser's netlist with its delay chain (its devices of the
-  longest gate length) drawn at the rule table's minimum length, measured the same way.
 - keeper_overpowered (ss and ff): the latch flattened (its nets as they are), P at VDD,
   D at the new value, the keeper's gate xb held at the rail that turns the keeper fully
   against the write (the keeper at its strongest: its loop broken at xb, which the write
   would otherwise turn off); x settles where the write path and the keeper balance. The
   keeper's switching point: the x at which the inverter x -> xb gives xb = x (a DC
   sweep of x). Margin = how far x lies past the switching point, towards the new value,
-  as a fraction of VDD, for writing 0 and 1; gate: each >= KEEPER_MARGIN. The stronger
-  keeper: every keeper device given m = KEEPER_FACTOR.
-- keeper cut (plat_2_keeper_cut): a copy of the stick source in which the keeper's
-  drains (the term lines the keeper's strips put x on) are a net of their own, drawn by
-  plgen into a temporary folder, extracted and compared by the project's own extract
-  and lvs; and a retention bench at ss (the leakiest corner): write a value with one
-  pulse, P low, then RETENTION_US with D toggling every TOGGLE_NS; the value is kept if
-  Q is within 10 % of VDD of it at the end and never crossed VDD/2 on the way.
+  as a fraction of VDD, for writing 0 and 1; gate: each >= KEEPER_MARGIN.
+- retention (ss, the leakiest corner): each latch netlist given (the library's; the
+  tests add the keeper-cut copy) written with one pulse, then P low for RETENTION_US with
+  D toggling every TOGGLE_NS; the value is kept if Q is within 10 % of VDD of it at the
+  end and never crossed VDD/2 on the way.
 
 Run: PYTHONPATH=flow python3 -m plankstack.margin
 """
@@ -42,7 +40,6 @@ from . import extract, kit, pair, paths, tools
 
 PULSE_MARGIN = 0.5        # the pulse at the farthest latch at least 1.5 x the write time (ss)
 KEEPER_MARGIN = 0.2       # x at least 0.2 VDD past the keeper's switching point
-KEEPER_FACTOR = 4         # the stronger keeper of the failing case: m = 4
 RETENTION_US = 10000.0    # hold time of the retention bench (10 ms)
 TOGGLE_NS = 100000.0      # D toggles every 100 us while held
 TMAX_RETENTION_NS = 10000.0  # largest time step of the hold, a tenth of D's toggle period (each D ramp is a
@@ -93,12 +90,10 @@ def storage_nodes(netlist, cell=pair.LATCH):
     return StorageNodes(root(x), root(xb), keeper, inst)
 
 
-def flatten(netlist, cell, prefix, pins, copies=None):
+def flatten(netlist, cell, prefix, pins):
     """The .subckt body of cell as top-level cards: each pin's node on the node pins[pin]
     maps it to (a pin's R network's inner nodes prefixed), every other node prefixed
-    `<prefix>_`, instance names prefixed; copies: {instance: k} draws those devices k
-    times in parallel (a stronger device, by a whole factor)."""
-    copies = copies or {}
+    `<prefix>_`, instance names prefixed."""
     out, inside = [], False
     for line in extract.join_continuations(Path(netlist).read_text()):
         tok = line.split()
@@ -122,9 +117,7 @@ def flatten(netlist, cell, prefix, pins, copies=None):
 
         def ren(node):
             return pins[node] if node in pins else node_name(prefix, node)
-        for k in range(copies.get(name, 1)):
-            out.append(" ".join([f"{key[0]}{prefix}_{name}" + (f"_k{k}" if k else "")]
-                                + [ren(n) for n in nodes] + tail + rest))
+        out.append(" ".join([f"{key[0]}{prefix}_{name}"] + [ren(n) for n in nodes] + tail + rest))
     if not out:
         raise ValueError(f"no .subckt {cell} in {netlist}")
     return out
@@ -171,25 +164,9 @@ def rails():
 
 
 # ------------------------------------------------------------------ pulse against write
-def narrowed_pulser(length_um, src=None, into=None):
-    """A copy of the pulser's R+C netlist with its delay chain (the devices of the longest
-    gate length) at gate length length_um: a narrower pulse (a damaged copy: written into
-    `into`, default the test process's own folder pair.worker_folder("margin", "netlists"))."""
-    src = Path(src or pair.our_netlist(pair.PULSER))
-    text = src.read_text()
-    ls = [float(m.group(1)) for m in re.finditer(r"\bl=([0-9.]+)", text)]
-    longest = max(ls)
-    out = re.sub(rf"\bl={re.escape(f'{longest:g}')}(?![0-9.])", f"l={length_um:g}", text)
-    if out == text:
-        raise ValueError(f"{src}: no device of l={longest:g}")
-    into = Path(into) if into else pair.worker_folder("margin", "netlists")
-    return pair.write_if_changed(into / f"{pair.PULSER}_chain_l{length_um:g}.pex.spice", out)
-
-
-def pulse_width_deck(corner, pulser_netlist=None):
+def pulse_width_deck(corner):
     """The pulse at the farthest latch of the pair, CLK at the datasheet's slew."""
-    el = pair.pulsed("pair", "pair", pair.LATCH, pair.our_netlist(pair.LATCH), False, corner,
-                     pulser_netlist=pulser_netlist)
+    el = pair.pulsed("pair", "pair", pair.LATCH, pair.our_netlist(pair.LATCH), False, corner)
     vdd, lines = _deck_head(corner, "pulse width at the farthest latch")
     r = pair.ramp_ns(pair.datasheet_slew())
     far = f"xdut.p{pair.LINE_SLICES}"
@@ -249,12 +226,11 @@ def pulse_gate(width_ns, write_ns):
     return width_ns >= (1 + PULSE_MARGIN) * write_ns
 
 
-def pulse_vs_write(corner=PULSE_CORNER, pulser_netlist=None, tag="pulse", into=None):
-    """The pulse at the farthest latch against the latch's write time; the width deck in
-    <into>/<tag>_width (default the flow's folder(corner): a damaged pulser's own folder
-    is the caller's), the write time (the intact latch) in folder(corner, "write")."""
-    nl, text = pulse_width_deck(corner, pulser_netlist)
-    w = run(text, Path(into or folder(corner)) / f"{tag}_width", f"{tag}_width")
+def pulse_vs_write(corner=PULSE_CORNER):
+    """The pulse at the farthest latch against the latch's write time: the width deck in
+    folder(corner, "pulse_width"), the write time in folder(corner, "write")."""
+    nl, text = pulse_width_deck(corner)
+    w = run(text, folder(corner, "pulse_width"), "pulse_width")
     nl2, text2 = write_time_deck(corner)
     t = run(text2, folder(corner, "write"), "write")
     return PulseMargin(corner, float(w["width"][0]) * 1e9, float(w["width"][1]),
@@ -262,18 +238,17 @@ def pulse_vs_write(corner=PULSE_CORNER, pulser_netlist=None, tag="pulse", into=N
 
 
 # ------------------------------------------------------------------ keeper overpowered
-def keeper_deck(corner, netlist=None, factor=1):
+def keeper_deck(corner, netlist=None):
     """Two flattened copies: f (the fight: P high, D the new value, xb forced against the
     write) and s (x swept: the switching point of x -> xb)."""
     netlist = netlist or pair.our_netlist(pair.LATCH)
     sn = storage_nodes(netlist)
     pins = latch_pins()
-    vdd, lines = _deck_head(corner, f"keeper against the write (keeper x {factor})")
+    vdd, lines = _deck_head(corner, "keeper against the write")
     fx, fxb = node_name("f", sn.x), node_name("f", sn.xb)
     sx, sxb = node_name("s", sn.x), node_name("s", sn.xb)
     lines += flatten(netlist, pair.LATCH, "f", dict(rails(), **{pins["d"]: "fd", pins["en"]: "vdd",
-                                                                  pins["q"]: "fq", sn.xb: "fxbf"}),
-                     copies={k: factor for k in sn.keeper})
+                                                                  pins["q"]: "fq", sn.xb: "fxbf"}))
     lines += flatten(netlist, pair.LATCH, "s", dict(rails(), **{pins["d"]: "0", pins["en"]: "0",
                                                                   pins["q"]: "sq", sn.x: "sxf"}))
     lines += [f"vvdd vdd 0 {vdd:g}", "vfd fd 0 0", "vfxb fxbf 0 0", "vsx sxf 0 0",
@@ -290,7 +265,6 @@ def keeper_deck(corner, netlist=None, factor=1):
 @dataclass
 class KeeperMargin:
     corner: str
-    factor: int
     vdd: float
     x_write0: float          # x where the write of 0 and the keeper balance
     x_write1: float
@@ -313,101 +287,16 @@ def keeper_gate(margin):
     return margin >= KEEPER_MARGIN
 
 
-def keeper_overpowered(corner, factor=1, netlist=None, into=None):
-    """The keeper against the write (keeper_deck), in <into>/keeper_x<factor> (default the
-    flow's folder(corner); a stronger keeper, a damaged copy, in the caller's)."""
-    nl, text = keeper_deck(corner, netlist, factor)
-    r = run(text, Path(into or folder(corner)) / f"keeper_x{factor}", f"keeper_x{factor}")
+def keeper_overpowered(corner, netlist=None, into=None):
+    """The keeper against the write (keeper_deck) of the latch netlist (default the
+    library's), in <into>/keeper (default the flow's folder(corner))."""
+    nl, text = keeper_deck(corner, netlist)
+    r = run(text, Path(into or folder(corner)) / "keeper", "keeper")
     vdd = float(pair.corner_settings(corner)["vdd"])
-    return KeeperMargin(corner, factor, vdd, float(r["fight0"][0]), float(r["fight1"][0]), float(r["switch"][0]))
+    return KeeperMargin(corner, vdd, float(r["fight0"][0]), float(r["fight1"][0]), float(r["switch"][0]))
 
 
-# ------------------------------------------------------------------ the keeper cut
-def summary_storage(summary):
-    """(x, xb, keeper devices) of a latch from plgen's cell summary (stick net names)."""
-    pins = summary["pins"]
-    en = next(p["name"] for p in pins if p["direction"] == "input" and p.get("clock"))
-    d = next(p["name"] for p in pins if p["direction"] == "input" and not p.get("clock"))
-    devs = summary["devices"]
-    writes = [v for v in devs if "nfet" in v["model"] and v["g"] == en and d in (v["d"], v["s"])]
-    if len(writes) != 1:
-        raise ValueError(f"{summary['name']}: {len(writes)} write nfets")
-    x = writes[0]["s"] if writes[0]["d"] == d else writes[0]["d"]
-    inv = {}
-    for v in devs:
-        if v["g"] == x and (v["d"] in ("VGND", "VPWR")) != (v["s"] in ("VGND", "VPWR")):
-            inv.setdefault(v["s"] if v["d"] in ("VGND", "VPWR") else v["d"], set()).add("n" if "nfet" in v["model"] else "p")
-    xbs = [k for k, kinds in inv.items() if kinds == {"n", "p"}]
-    if len(xbs) != 1:
-        raise ValueError(f"{summary['name']}: {len(xbs)} inverters from {x}")
-    keeper = [v for v in devs if v["g"] == xbs[0] and x in (v["d"], v["s"])]
-    return x, xbs[0], keeper
-
-
-def keeper_cut_source(text, x, xb, cut="xk"):
-    """The stick source with the keeper's drains (the terms named x of every strip that has
-    a gate xb and a term x) on a net of their own, cut: declared, connected among
-    themselves, taken out of x's connections. Returns (text, the anchors moved)."""
-    out, moved = [], []
-    lines = text.splitlines()
-    for line in lines:
-        body, _, comment = line.partition("#")
-        tok = body.split()
-        if tok[:1] == ["strip"] and ":" in tok:
-            head, seq = body.split(":", 1)
-            terms = seq.split()
-            gates = terms[1::2]
-            if xb in gates and x in terms[0::2]:
-                side = tok[1]
-                kv = dict(t.split("=", 1) for t in head.split() if "=" in t)
-                first, pitch = int(kv["line"]), int(kv.get("pitch", 1))
-                for k in range(0, len(terms), 2):
-                    if terms[k] == x:
-                        terms[k] = cut
-                        moved.append(f"{side}@{first + (k // 2) * pitch}")
-                line = f"{head}: {' '.join(terms)}" + (f"  #{comment}" if comment else "")
-        out.append(line)
-    if not moved:
-        raise ValueError(f"no strip with a gate {xb} and a term {x}")
-    final = []
-    for line in out:
-        body, _, comment = line.partition("#")
-        tok = body.split()
-        if tok[:1] == ["net"]:
-            line = body.rstrip() + f" {cut}" + (f"  #{comment}" if comment else "")
-        elif tok[:2] == ["connect", x]:
-            head, anchors = body.split(":", 1)
-            kept = [a for a in anchors.split() if a not in moved]
-            line = f"{head}: {' '.join(kept)}"
-            final.append(line)
-            line = f"connect {cut} : {' '.join(moved)}   # the keeper's drains, cut from {x}"
-        final.append(line)
-    return "\n".join(final) + "\n", moved
-
-
-@dataclass
-class KeeperCut:
-    folder: Path
-    stick: str
-    moved: list
-    netlist: Path            # the cut copy's R+C netlist
-    lvs: object              # plankstack.lvs LvsResult
-
-
-def keeper_cut(workdir):
-    """Draw, extract and LVS the keeper-cut copy of pl_plat_2 in workdir."""
-    from . import lvs
-    cell = pair.LATCH
-    summary = tools.cell_summary(cell)
-    x, xb, _ = summary_storage(summary)
-    text, moved = keeper_cut_source((paths.cell_src(cell) / f"{cell}.stk").read_text(), x, xb)
-    workdir = Path(workdir)
-    views = tools.draw_stick(text, cell, workdir / "cells")
-    ext = extract.extract(cell, mag=views / f"{cell}.mag", folder=workdir / "ext")
-    res = lvs.lvs(cell, layout=ext.lvs, folder=workdir / "lvs")
-    return KeeperCut(workdir, text, moved, ext.pex, res)
-
-
+# ------------------------------------------------------------------ retention
 def retention_deck(corner, netlists, value):
     """Each latch netlist {tag: path} as its own instance on shared D and P: one pulse
     writes value, then P low and D toggling every TOGGLE_NS for RETENTION_US."""
@@ -484,8 +373,7 @@ def retention(netlists, corner=RETENTION_CORNER, name="retention", into=None):
 
 
 def main(argv=None):
-    """Print every margin figure and its gate, the failing cases beside them."""
-    import tempfile
+    """Print every margin figure and its gate, and the latch's retention."""
     kit.check()
     argparse.ArgumentParser(description=__doc__.split("\n")[0]).parse_args(argv)
     ok = True
@@ -495,19 +383,16 @@ def main(argv=None):
           f"{'ok' if pulse_gate(p.width_ns, p.write_ns) else 'FAILS'}")
     ok &= pulse_gate(p.width_ns, p.write_ns)
     for c in KEEPER_CORNERS:
-        for f in (1, KEEPER_FACTOR):
-            k = keeper_overpowered(c, f)
-            good = keeper_gate(k.margin)
-            print(f"keeper_overpowered {c} (keeper x {f}): {k.margin0:.3f} / {k.margin1:.3f} VDD past "
-                  f"{k.switch:.4f} V (gate {KEEPER_MARGIN}) {'ok' if good else 'FAILS'}")
-            if f == 1:
-                ok &= good
-    with tempfile.TemporaryDirectory(prefix="plk_keeper_cut_") as tmp:
-        cut = keeper_cut(tmp)
-        print(f"keeper cut: LVS {'matches' if cut.lvs.match else 'fails'}")
-        r = retention({"intact": pair.our_netlist(pair.LATCH), "cut": cut.netlist})
-        for tag, per in r.items():
-            print(f"retention {tag}: " + ", ".join(f"{v} {'kept' if x.kept else 'LOST'}" for v, x in per.items()))
+        k = keeper_overpowered(c)
+        good = keeper_gate(k.margin)
+        print(f"keeper_overpowered {c}: {k.margin0:.3f} / {k.margin1:.3f} VDD past "
+              f"{k.switch:.4f} V (gate {KEEPER_MARGIN}) {'ok' if good else 'FAILS'}")
+        ok &= good
+    r = retention({"intact": pair.our_netlist(pair.LATCH)})
+    for tag, per in r.items():
+        kept = all(x.kept for x in per.values())
+        print(f"retention {tag}: " + ", ".join(f"{v} {'kept' if x.kept else 'LOST'}" for v, x in per.items()))
+        ok &= kept
     return 0 if ok else 1
 
 

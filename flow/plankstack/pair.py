@@ -331,12 +331,11 @@ def _pin_of(cell, kit_side, role):
     return pick[0]
 
 
-def pulsed(name, label, latch, latch_netlist, kit_side, corner, pulser_netlist=None, load_netlist=None,
-           wire=None):
+def pulsed(name, label, latch, latch_netlist, kit_side, corner, load_netlist=None, wire=None):
     """pl_pgen_1 on CLK driving LINE_SLICES latches on the line; the farthest is under test
     (latch_netlist, R+C), the others loads (load_netlist: the latch's C netlist, a
     subcircuit renamed <latch>_load, unless given)."""
-    pulser_netlist = shared_netlist(pulser_netlist or our_netlist(PULSER))
+    pulser_netlist = shared_netlist(our_netlist(PULSER))
     load_netlist = load_netlist or load_copy(latch, Path(latch_netlist).with_suffix("").with_suffix(".c.spice"))
     latch_netlist = shared_netlist(latch_netlist)
     pclk, pout = pin_of(PULSER, False, "clock"), pin_of(PULSER, False, "q")

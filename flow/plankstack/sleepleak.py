@@ -964,19 +964,17 @@ def _variants(design, inst):
     return {"set": mine, "reset": swapped} if old == "SET_B" else {"set": swapped, "reset": mine}
 
 
-def switched_deck(design, states, corner, gmin=None, choose=None):
+def switched_deck(design, states, corner, gmin=None):
     """One deck, one copy of the circuit, every state an operating point of its own: each
     Dq flop is there as both its set and its reset flop (PARK_SWAP), each returning through
     a 0 V source of its own, each output joined to the Dq net by a switch (a resistor
     altered between R_ON and R_OFF); state v closes the set flop's switches of the bits of v
     that are 1 and the reset flop's of the others, and counts the return of the flops it
     closes (the other flop hangs on its open switch, its outputs floating, not counted):
-    the build with PARK = v. choose(v, bit) -> "set" | "reset" (default by bit of v; a test
-    damages it). Returns (text, [(label, v, {net: node}, values, active sources)], vdd)."""
+    the build with PARK = v. Returns (text, [(label, v, {net: node}, values, active sources)], vdd)."""
     s = corner_settings(corner)
     vdd = float(s["vdd"])
     options = deck_options(gmin)
-    choose = choose or (lambda v, bit: "set" if (v >> bit) & 1 else "reset")
     base = design.net
     dq = {name: b for b, name in enumerate(design.dq)}
     rest = base.copy([i for i in base.insts if i.name not in dq])
@@ -1018,7 +1016,7 @@ def switched_deck(design, states, corner, gmin=None, choose=None):
     srcs = ["vret0", "vretx0", "vsup0", "vhi0", "vlo0"] + sorted(returns.values())
     meta, ctl, saves = [], [], {f"i({x})" for x in srcs}
     for k, v in enumerate(states):
-        sides = {b: choose(v, b) for b in variants}
+        sides = {b: "set" if (v >> b) & 1 else "reset" for b in variants}
         for (b, side), sws in sorted(switches.items()):
             ctl += [f"alter {sw} = {R_ON if sides[b] == side else R_OFF:g}" for sw in sws]
         active = [returns[(b, sides[b])] for b in sorted(variants)]
@@ -1035,9 +1033,9 @@ def switched_deck(design, states, corner, gmin=None, choose=None):
     return "\n".join(lines), meta, vdd, srcs
 
 
-def run_switched(design, states, corner, folder, name, out=None, gmin=None, choose=None):
+def run_switched(design, states, corner, folder, name, out=None, gmin=None):
     """Run one switched deck (cached by content): {label: {"nw", "bad_nw", "dq_read", "q_v"}}."""
-    text, meta, vdd, srcs = switched_deck(design, states, corner, gmin, choose)
+    text, meta, vdd, srcs = switched_deck(design, states, corner, gmin)
     with tools.locked(folder):
         return _run_switched(design, text, meta, vdd, srcs, corner, folder, name, out)
 
@@ -1068,11 +1066,11 @@ def _run_switched(design, text, meta, vdd, srcs, corner, folder, name, out):
     return res
 
 
-def bench(design, corner, states, out=None, gmin=None, tag=None, choose=None):
+def bench(design, corner, states, out=None, gmin=None, tag=None):
     """{state v: {"nw", "bad_nw", "dq_read", "q_v"}}: the bench at one corner (switched_deck),
     STATES_PER_DECK states per deck, the decks over tools.jobs() sessions; bad_nw is the
-    part returned by the instances at the bad point (0 when there are none). choose: a
-    test's damaged switching. A state whose Dq read from the circuit is not v is refused."""
+    part returned by the instances at the bad point (0 when there are none). A state whose
+    Dq read from the circuit is not v is refused."""
     states = list(states)
     tag = tag or design_tag(design)
     folder = run_folder(corner, tag, out=out)
@@ -1084,7 +1082,7 @@ def bench(design, corner, states, out=None, gmin=None, tag=None, choose=None):
     with concurrent.futures.ThreadPoolExecutor(max_workers=tools.jobs()) as pool:
         # a folder per session: tools.ngspice writes the model library and .spiceinit beside
         # each deck, and a session must not read them while another rewrites them
-        futs = [pool.submit(run_switched, design, g, corner, folder / f"deck{gi}{suffix}", "deck", out, gmin, choose)
+        futs = [pool.submit(run_switched, design, g, corner, folder / f"deck{gi}{suffix}", "deck", out, gmin)
                 for gi, g in enumerate(groups)]
         for f in futs:
             results.update(f.result())

@@ -772,11 +772,10 @@ class Session {
 // --- the router's geometry, all from the rule table -----------------------------------
 
 Router::Router(const RuleTable& rt, RouterOptions opt) : rt_(rt), opt_(opt) {
-  if (opt_.met1_spacing_fault_steps < 0) throw RuleError("router: a fault moves met1 closer, never apart");
   px_ = static_cast<Coord>(std::llround(rt.length("slice.column_grid_um") * rt.value("routing.grid_x_columns")));
   if (std::fabs(px_ - rt.length("slice.column_grid_um") * rt.value("routing.grid_x_columns")) > 1e-9)
     throw RuleError("rule table: routing.grid_x_columns puts the router's x pitch off the grid");
-  const Coord m1space = rt.rule("m1.2") - opt_.met1_spacing_fault_steps;
+  const Coord m1space = rt.rule("m1.2");
   // Rows at the densest met1 pitch the rules allow: neighbouring met1 wires stand at m1.2.
   py_ = rt.rule("m1.1") + m1space;
   const char* width_rule[kRouteLayers] = {"poly.1a", "li.1", "m1.1", "m2.1"};

@@ -1,7 +1,8 @@
 // route_case: the router's congested case written as a Magic cell, for the tests that
-// run Magic's drc(full) and the kit's KLayout deck on what the router drew (and on what
-// its planted fault draws). A test tool, not part of plgen.
-//   route_case RULES OUTDIR [--fault-met1-spacing-minus-step]
+// run Magic's drc(full) and the kit's KLayout deck on what the router drew (the
+// library's router, and tests/test_router.py's copy built with a patched router). A
+// test tool, not part of plgen.
+//   route_case RULES OUTDIR
 // writes OUTDIR/route_congested.mag and prints, one per line: the router's rows pitch,
 // the smallest met1 gap between two nets (um), and every violation plgen's rule check
 // finds ("violation RULE: WHERE"). Exit 0 when the check is clean, 1 when it is not
@@ -14,8 +15,8 @@
 using namespace plgen;
 
 int main(int argc, char** argv) {
-  if (argc < 3 || argc > 4 || (argc == 4 && std::string(argv[3]) != "--fault-met1-spacing-minus-step")) {
-    std::cerr << "usage: route_case RULES OUTDIR [--fault-met1-spacing-minus-step]\n";
+  if (argc != 3) {
+    std::cerr << "usage: route_case RULES OUTDIR\n";
     return 2;
   }
   try {
@@ -24,9 +25,7 @@ int main(int argc, char** argv) {
       std::cerr << "route_case: nokit: " << why << "; plgen knows sky130A only\n";
       return 3;
     }
-    RouterOptions opt;
-    if (argc == 4) opt.met1_spacing_fault_steps = 1;
-    const Router r(rt, opt);
+    const Router r(rt);
     const RouteProblem p = test::congested(r);
     const RouteResult res = r.route(p);
     const Layout l = test::layout_of("route_congested", p, res);

@@ -25,8 +25,8 @@ inline RouteNet net(const std::string& name, std::vector<RouteTerminal> terms, s
 
 // The congested case: four nets on met1 cross a wall through a channel exactly four met1
 // rows high, so that their wires stand on neighbouring rows, m1.2 apart (the router's
-// spacing: under its planted fault, one grid step closer). Built on the router's own
-// rows, so that the faulted router meets the same case.
+// spacing). Built on the router's own rows, so that a router with another met1 spacing
+// (tests/test_router.py's patched copy) meets the same case.
 inline RouteProblem congested(const Router& r) {
   const Coord px = r.pitch_x(), py = r.pitch_y();
   const Coord w = r.wire_width(RouteLayer::met1), s = r.spacing(RouteLayer::met1);

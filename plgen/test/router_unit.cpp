@@ -1,8 +1,8 @@
 // Unit tests of the maze router (plgen/router.hpp): shortest paths on small grids, a
 // detour around a blockage, a layer change, a poly strap, a net that cannot be routed,
 // rip-up and reroute and its bound, determinism, and the congested case in which met1
-// wires stand exactly at m1.2 (and, under the router's planted fault, one step closer,
-// which the rule check names).
+// wires stand exactly at m1.2. (The router with its met1 spacing one step below m1.2,
+// a patch tests/test_router.py applies to a copy of the source, is caught there.)
 #include <cmath>
 #include <iostream>
 #include <sstream>
@@ -191,7 +191,7 @@ static void test_determinism(const RuleTable& rt) {
 }
 
 // The congested case: the channel's wires on neighbouring rows, exactly m1.2 apart and
-// m1.2 from the wall; the faulted router one grid step closer, caught by the rule check.
+// m1.2 from the wall, and nothing for the rule check to name.
 static void test_congested(const RuleTable& rt) {
   const Router r(rt);
   const RouteProblem p = congested(r);
@@ -200,22 +200,8 @@ static void test_congested(const RuleTable& rt) {
   const Layout l = layout_of("route_congested", p, res);
   CHECK(min_met1_gap(l) == rt.rule("m1.2"));
   for (const auto& v : res.violations) std::cerr << "congested: " << v.rule << " " << v.where << "\n";
-
-  RouterOptions fault;
-  fault.met1_spacing_fault_steps = 1;
-  const Router f(rt, fault);
-  CHECK(f.spacing(RouteLayer::met1) == rt.rule("m1.2") - 1);
-  const RouteProblem pf = congested(f);
-  const RouteResult rf = f.route(pf);
-  const Layout lf = layout_of("route_congested", pf, rf);
-  CHECK(min_met1_gap(lf) == rt.rule("m1.2") - 1);
-  bool named = false;
-  for (const auto& v : rf.violations) named |= v.rule == "m1.2" && v.where.find(" at (") != std::string::npos;
-  CHECK(named);
-  // plgen's own rule check of the whole layout names it as well
-  bool checked = false;
-  for (const auto& v : check_rules(lf, rt)) checked |= v.rule == "m1.2";
-  CHECK(checked);
+  CHECK(r.spacing(RouteLayer::met1) == rt.rule("m1.2"));
+  CHECK(check_rules(l, rt).empty());
 }
 
 int main(int argc, char** argv) {

@@ -58,9 +58,6 @@ struct RouteProblem {
 
 struct RouterOptions {
   int max_ripups = -1;                    // -1: the rule table's routing.max_ripups
-  // Planted fault for the router's test only: the router's met1 spacing this many grid
-  // steps below m1.2 (its wires then stand that much closer). Never set by plgen.
-  int met1_spacing_fault_steps = 0;
 };
 
 struct RouteStats {
@@ -73,7 +70,7 @@ struct RouteResult {
   std::vector<Shape> shapes;              // what the router adds, each with its net
   RouteStats stats;
   // check_route_layers on the obstacles and the shapes added: empty unless the router
-  // drew something the rule table forbids (its planted fault does).
+  // drew something the rule table forbids.
   std::vector<Violation> violations;
 };
 

@@ -261,8 +261,14 @@ obstacles and nets, not a cell), used by the cell builder now and by the tiler l
 - Tests: `plgen/test/router_unit.cpp` (shortest paths, detour, layer change, poly
   strap, an unroutable net, rip-up and its bound, determinism, the congested case at
   exactly m1.2) and `tests/test_router.py` (the planted fault: the router's met1
-  spacing one grid step below m1.2, a switch of the test tool `route_case` only,
-  caught by plgen's rule check, Magic drc(full) and the KLayout deck).
+  spacing one grid step below m1.2, a patch in `tests/patches/` that the test applies
+  to a scratch copy of plgen's source and builds there, caught by plgen's rule check,
+  Magic drc(full) and the KLayout deck).
+- Planted faults are patches (`tests/patches/*.patch`, each headed by lines saying it
+  is a deliberate test bug and what it plants) that a test applies with `git apply` to
+  a scratch copy of the source; the damage generators that edit copies of data (a
+  `.mag`, a row of cells) are the tests' own (`tests/damage.py`). No product file has a
+  fault switch (`tests/test_router.py` holds that).
 - `make route-bench` routes generated cases of growing size (fixed seed) and prints
   nets routed, rip-ups and time per case.
 
