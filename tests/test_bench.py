@@ -35,6 +35,7 @@ import pytest
 
 from plankstack import bench as B
 from plankstack import characterise as C
+from plankstack import datasheet
 from plankstack import liberty as L
 from plankstack import paths
 from plankstack import seqbench as S
@@ -549,9 +550,18 @@ def test_arc_keys_name_a_non_unate_pins_arcs_apart():
 
 @pytest.mark.parametrize("when, state, ok", [
     (None, {"B": 0}, True), ("B&C&D", {"B": 1, "C": 1, "D": 1}, True), ("B&C&D", {"B": 1, "C": 0, "D": 1}, False),
-    ("!B&C", {"B": 0, "C": 1}, True), ("B&E", {"B": 1}, False)])
+    ("!B&C", {"B": 0, "C": 1}, True)])
 def test_when_holds(when, state, ok):
     assert B.holds(when, state) is ok
+
+
+@pytest.mark.parametrize("holds", [B.holds, datasheet.when_holds], ids=["bench", "datasheet"])
+def test_a_when_naming_a_pin_the_state_lacks_stops_the_check(holds):
+    """A `when` that names a pin the state does not set (a Liberty of another cell, a
+    garbled one) is no answer of true or false: it stops the check, naming the pin."""
+    with pytest.raises(ValueError, match=r"names E\b"):
+        holds("B&E", {"B": 1})
+    assert holds("B", {"B": 1}) is True
 
 
 def test_a_when_that_names_no_bench_state_fails_and_one_that_does_passes(committed, result):

@@ -820,12 +820,11 @@ def write_kit_fixtures(kit_cell):
     (see the README there)."""
     (FIXTURES / kit_cell).mkdir(parents=True, exist_ok=True)
     for corner, s in characterise.conventions()["corners"].items():
-        if datasheet.kit_liberty_path(s["liberty"]).is_file():
-            text = json.dumps(kit_numbers(s["liberty"], kit_cell), indent=1)
-            # one line per list of numbers (a table row, an index)
-            text = re.sub(r"\[\s*([-+0-9.eE,\s]+?)\s*\]",
-                          lambda m: "[" + ", ".join(m.group(1).replace(",", " ").split()) + "]", text)
-            fixture_path(s["liberty"], kit_cell).write_text(text + "\n")
+        text = json.dumps(kit_numbers(s["liberty"], kit_cell), indent=1)
+        # one line per list of numbers (a table row, an index)
+        text = re.sub(r"\[\s*([-+0-9.eE,\s]+?)\s*\]",
+                      lambda m: "[" + ", ".join(m.group(1).replace(",", " ").split()) + "]", text)
+        fixture_path(s["liberty"], kit_cell).write_text(text + "\n")
 
 
 def _segment(index, v):
@@ -1022,12 +1021,10 @@ def test_report_has_every_section_and_figure(built):
     for corner in c["liberty_corners"]:
         rows = parsed[corner]
         assert list(rows) == want, corner
-        has_kit = datasheet.kit_liberty_path(c["corners"][corner]["liberty"]).is_file()
+        assert datasheet.kit_liberty_path(c["corners"][corner]["liberty"]).is_file(), corner
         for key, row in rows.items():
             assert row["unit"] == datasheet.UNIT[datasheet.kind_of(key)]
             for col in datasheet.COLUMNS:
-                if col == "kit" and not has_kit:
-                    continue
                 v = row[col][0]
                 assert v is not None, f"{corner} {key}: the {col} column is n/a"
                 assert isinstance(v, str) or math.isfinite(v), f"{corner} {key} {col}"
@@ -1204,9 +1201,7 @@ def test_swaps_are_caught(committed, benches, built, column):
 @pytest.mark.parametrize("kit_cell", KIT_CELLS)
 def test_kit_fixtures_are_the_kit_numbers(cells_built, corner, kit_cell):
     libcorner = characterise.conventions()["corners"][corner]["liberty"]
-    if not datasheet.kit_liberty_path(libcorner).is_file():
-        assert not fixture_path(libcorner, kit_cell).is_file()
-        return
+    assert datasheet.kit_liberty_path(libcorner).is_file(), f"the kit's Liberty at {libcorner} is missing"
     assert json.loads(fixture_path(libcorner, kit_cell).read_text()) == kit_numbers(libcorner, kit_cell)
 
 

@@ -305,3 +305,11 @@ def test_index_slew_ends_agree(index_ends):
             print(f"pair tt D slew {fig['d_slew']} CLK slew {fig['clk_slew']} {key}: {v:.4f} ns")
         ind = pairbench.check("pair", "tt", fig, split=True)
         assert pairbench.problems(fig, ind) == [], (fig["d_slew"], fig["clk_slew"])
+
+
+def test_kit_column_without_the_kits_liberty_stops(monkeypatch, tmp_path):
+    """No kit Liberty at a corner: the kit column is not left empty, the report stops."""
+    from plankstack import kitchar
+    monkeypatch.setattr(kitchar, "kit_liberty_path", lambda libcorner: tmp_path / f"none_{libcorner}.lib")
+    with pytest.raises(FileNotFoundError, match="kit's Liberty at tt is missing"):
+        pair.kit_liberty_figures("tt")

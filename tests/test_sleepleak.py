@@ -258,3 +258,25 @@ def test_bad_point_figure_with_and_without(runs):
           f"build alone {plain['states'][k]['nw']:.4g} nW")
     assert c["states"][k]["nw"] > 10 * w["states"][k]
     assert abs(w["states"][k] / plain["states"][k]["nw"] - 1) <= sleepleak.CHECK_RELATIVE
+
+
+def test_kit_reference_without_a_figure_stops():
+    """The kit Liberty's reference of a state: the leakage group whose `when` holds, else
+    the cell's cell_leakage_power; a cell with neither stops it (no silent zero)."""
+    from types import SimpleNamespace
+
+    class Stub:
+        def __init__(self, default):
+            self.cells = {"c1": {"leakage": [("A", 5.0), (None, 9.0)], "cell_leakage": default}}
+
+        def liberty(self, corner):
+            return SimpleNamespace(cells=self.cells)
+
+        def pin_values(self, inst, val):
+            return {"A": val["n1"]}
+
+    net = SimpleNamespace(insts=[sleepleak.Inst("u1", "c1", {"A": "n1"})])
+    assert sleepleak.Design.liberty_leakage(Stub(3.0), net, {"n1": 1}, "tt") == (5.0, [])
+    assert sleepleak.Design.liberty_leakage(Stub(3.0), net, {"n1": 0}, "tt") == (3.0, [])
+    with pytest.raises(ValueError, match=r"u1 \(c1\): no leakage `when`"):
+        sleepleak.Design.liberty_leakage(Stub(None), net, {"n1": 0}, "tt")

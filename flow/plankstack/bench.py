@@ -598,7 +598,7 @@ TABLES = {"delay": ("cell_rise", "cell_fall"), "transition": ("rise_transition",
 
 def holds(when, state):
     """Whether a Liberty `when` text (None: no condition) is true at state {pin: 0/1};
-    a `when` that names a pin the state does not hold is not true there."""
+    a `when` that names a pin the state does not hold stops it."""
     if when is None:
         return True
     return _holds(when, tuple(sorted(state.items())))
@@ -610,8 +610,8 @@ def _holds(when, state):
     questions of every damaged copy."""
     try:
         return bool(C.evaluate(when, dict(state)))
-    except KeyError:
-        return False
+    except KeyError as e:
+        raise ValueError(f"when {when!r} names {e.args[0]}, which the state {dict(state)} does not set") from None
 
 
 def arc_groups(cell_group, output, related, side):

@@ -388,13 +388,13 @@ operating_point = characterise.sdc_point
 
 def when_holds(when, side):
     """Whether a Liberty `when` (None: none) holds at side ({pin: 0|1}); a `when` that
-    names a pin side does not set does not hold."""
+    names a pin side does not set stops it (a Liberty of another cell, or garbled)."""
     if not when:
         return True
     try:
         return bool(characterise.evaluate(when, side))
-    except KeyError:
-        return False
+    except KeyError as e:
+        raise ValueError(f"when {when!r} names {e.args[0]}, which {sorted(side)} does not set") from None
 
 
 def arc_groups(out_pin, kind, related, side, sense=None):
@@ -624,14 +624,14 @@ def build(sh, our_lib_folder=None, leakage=None, flow_libs=None):
         flow["area"] = area_flow
         files = {"ours": ours_path.name, "flow": Path(flow_libs[corner]).name, "kit": None}
         kit_path = kit_liberty_path(libcorner)
-        kitf = {}
-        if kit_path.is_file():
-            klib = read_liberty(kit_path, sh.kit_cell)
-            check_corner(klib, corner)
-            kitf = liberty_figures(klib, slew, load, sh, kit_side=True)
-            kitf.update(leak_figures(liberty_leakage(klib, sh, kit_side=True), sh.states))
-            kitf["leakage_mean"] = klib.cell.number("cell_leakage_power")
-            files["kit"] = kit_path.name
+        if not kit_path.is_file():
+            raise FileNotFoundError(f"{kit_path}: the kit's Liberty at {libcorner} is missing (the kit column)")
+        klib = read_liberty(kit_path, sh.kit_cell)
+        check_corner(klib, corner)
+        kitf = liberty_figures(klib, slew, load, sh, kit_side=True)
+        kitf.update(leak_figures(liberty_leakage(klib, sh, kit_side=True), sh.states))
+        kitf["leakage_mean"] = klib.cell.number("cell_leakage_power")
+        files["kit"] = kit_path.name
         if corner in leakage:
             ours.update(leak_figures(leakage[corner][sh.cell], sh.states))
             flow.update(leak_figures(kit_states(leakage[corner][sh.kit_cell], sh), sh.states))

@@ -1293,13 +1293,13 @@ def kit_liberty_figures(corner, d_slew=None, clk_slew=None):
     """The kit Liberty's own figures for reference: dfxtp_1 D against CLK rising
     (setup_rising, hold_rising, CLK -> Q), dlxtp_1 D against GATE falling (its own enable,
     not against CLK: the kit has no pulser), each at the datasheet's slews and Q load.
-    {cell: {rise|fall: {setup, hold, tcq}}} or {} where the kit has no Liberty file."""
+    {cell: {rise|fall: {setup, hold, tcq}}}; no kit Liberty at the corner stops it."""
     from . import datasheet
     d_slew = datasheet_slew() if d_slew is None else d_slew
     clk_slew = datasheet_slew() if clk_slew is None else clk_slew
     path = kitchar.kit_liberty_path(corner_settings(corner)["liberty"])
     if not path.is_file():
-        return {}
+        raise FileNotFoundError(f"{path}: the kit's Liberty at {corner} is missing (the kit column)")
     out = {}
     for cell, check in ((KIT_FLOP, "rising"), (KIT_LATCH, "falling")):
         lc = datasheet.read_liberty(path, cell)
@@ -1670,21 +1670,29 @@ def main(argv=None):
     # the independent bench's verdicts (tests/test_pair.py holds them)
     checked = [((n, c), next(iter(figs[n][c].values())), ind) for (n, c), ind in res["independent"].items()]
     checked += [(("pair", "tt", "index"), f, ind) for f, ind in zip(res["index_ends"], res["index_checks"])]
+    ok = bool(checked)
+    if not checked:
+        print("pair: no figure was held to the independent bench")
     for key, fig, ind in checked:
         bad = pairbench.problems(fig, ind)
         print(f"pairbench {' '.join(key)} d{fig['d_slew']:g} c{fig['clk_slew']:g}: "
               f"{'agrees' if not bad else 'DISAGREES'}")
         for b in bad:
             print(f"    {b}")
+        ok &= not bad
     if args.update:
         tools.write_atomic(REPORT, text)
         print(f"pair: wrote {REPORT.relative_to(paths.ROOT)}")
-    elif REPORT.is_file():
+    elif not REPORT.is_file():
+        print(f"pair: {REPORT.relative_to(paths.ROOT)} is missing (make update-pair writes it)")
+        ok = False
+    else:
         bad = report_differences(REPORT.read_text(), text)
         print(f"pair: {REPORT.relative_to(paths.ROOT)} {'agrees with' if not bad else 'DIFFERS from'} the regenerated copy")
         for b in bad[:20]:
             print(f"    {b}")
-    return 0
+        ok &= not bad
+    return 0 if ok else 1
 
 
 if __name__ == "__main__":

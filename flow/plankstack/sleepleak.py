@@ -792,7 +792,10 @@ class Design:
                 except KeyError:
                     continue
             if got is None:
-                got = c["cell_leakage"] or 0.0
+                got = c["cell_leakage"]
+            if got is None:
+                raise ValueError(f"{i.name} ({i.cell}): no leakage `when` of the kit's Liberty holds at {pv} "
+                                 "and the cell has no cell_leakage_power")
             total += got
         return total, sorted(absent)
 
