@@ -1397,7 +1397,7 @@ def check_dc(cell, netlist=None, lvs_netlist=None, folder=None, build_cells=None
         details.update(ties)
     elif kind != "spacer":
         raise ValueError(f"{cell}: class {kind} has logic; use check_logic")
-    (folder / "dc_result.json").write_text(json.dumps(details, indent=1, sort_keys=True) + "\n")
+    tools.write_atomic(folder / "dc_result.json", json.dumps(details, indent=1, sort_keys=True) + "\n")
     return FuncResult(cell, not failures, failures, details, "dc")
 
 

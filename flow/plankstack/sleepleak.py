@@ -1139,30 +1139,34 @@ def cell_sum(design, corner, states, out=None, nets=None):
         per_state[v] = keys
         for cell, ins in keys:
             need.setdefault(cell, set()).add(ins)
-    single = _single_cells(design, need, corner, out)
+    single = _single_cells(design, need, corner, out, "cellsum")
     return {v: sum(single[c][ins] for c, ins in keys) for v, keys in per_state.items()}
 
 
 def instance_leakage(design, corner, net, out=None):
     """{instance: nW} of net in its sleep state, each from its cell's single-cell deck (the
-    cell sum's, cached)."""
+    cell sum's deck where the states are the same, read from its cache; run in a folder of
+    its own, run_folder(corner, "instances"))."""
     val = design.evaluate(net)
     keys = {i.name: cell_state_key(design, i, val) for i in net.insts}
     need = {}
     for c, ins in keys.values():
         need.setdefault(c, set()).add(ins)
-    single = _single_cells(design, need, corner, out)
+    single = _single_cells(design, need, corner, out, "instances")
     return {n: single[c][ins] for n, (c, ins) in keys.items()}
 
 
-def _single_cells(design, need, corner, out):
+def _single_cells(design, need, corner, out, name):
     """{cell: {input state: nW}} of each cell of need ({cell: input states}) alone: one
     instance of every cell in one deck of the corner, each on supply, ground and input
     sources of its own (the instances share no node but ground, so each one's operating
     point is its alone); state n of every cell at once in the n-th operating point (a
     cell with fewer states keeps its last). Against one deck per cell, as this bench ran
     before, on the hd build's 30 cells in CI's 32 sample states at tt: every figure within
-    2e-5 (relative), 2 s against 40 s of ngspice (the models loaded once, not per cell)."""
+    2e-5 (relative), 2 s against 40 s of ngspice (the models loaded once, not per cell).
+    The deck runs in run_folder(corner, name), a folder per caller (the cell sum, the
+    instance leakage), under that folder's lock; its result is kept in the shared cache by
+    the deck's bytes, written atomically."""
     s = corner_settings(corner)
     vdd = float(s["vdd"])
     order = sorted(need)
@@ -1193,7 +1197,7 @@ def _single_cells(design, need, corner, out):
                         f"print r{k}_{n} s{k}_{n}"]
     text = "\n".join(lines + ["", ".control", *ctl, ".endc", ".end", ""])
     cache = run_folder("cache", out=out) / f"{_fingerprint(text)}.json"
-    folder = run_folder(corner, "cellsum", out=out)
+    folder = run_folder(corner, name, out=out)
     with tools.locked(folder):
         if cache.is_file():
             kept = json.loads(cache.read_text())["cells"]
