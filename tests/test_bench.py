@@ -23,9 +23,10 @@ ngspice session per cell, at tt) against the committed Liberty.
   levels, rise and fall capacitance swapped (where they differ by more than the
   tolerance) and two pins' capacitances swapped (likewise), leakage states reversed
   and two states' `when` swapped or made the same, max_capacitance replaced by the
-  smallest load index, tables replaced by their min or max. One corner (tt) is enough
-  for the bench: the characteriser is the same code at every corner, and
-  tests/test_liberty.py holds all three to their regeneration."""
+  smallest load index, tables replaced by their min or max. The bench runs at tt only:
+  the ss and ff files are held to their regeneration (tests/test_liberty.py), to the
+  step law's fine-step reference (tests/test_steps.py) and, at ss, to the function
+  check's transients (tests/test_funcsim.py), not re-simulated here."""
 import copy
 import re
 from concurrent.futures import ThreadPoolExecutor

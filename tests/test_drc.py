@@ -229,3 +229,69 @@ def test_unknown_kit_is_nokit(module, tmp_path):
     res = subprocess.run([sys.executable, "-m", f"plankstack.{module}"], env=env,
                          capture_output=True, text=True, cwd=paths.ROOT)
     assert res.returncode != 0 and "nokit" in res.stderr + res.stdout
+
+
+# ---- the tools' reports, removed or garbled, stop the check ---------------------------
+MAGIC_OK = ("Magic's own words\nPLK_DRC_WHY\tcellA\t2\tLocal interconnect spacing < 0.17um (li.3)\n"
+            "PLK_DRC_BOX\tcellA\tLocal interconnect spacing < 0.17um (li.3)\t0 0 1 1\n"
+            "PLK_DRC_TOTAL\tcellA\t2\nPLK_DRC_TOTAL\tcellB\t0\n")
+
+
+def test_magic_output_read_as_planted():
+    got = drc.read_magic_output(MAGIC_OK, ["cellA", "cellB"])
+    assert got["cellA"]["total"] == 2 and got["cellA"]["rules"] == {"li.3": 2}
+    assert got["cellA"]["boxes"] == {"li.3": [(0.0, 0.0, 1.0, 1.0)]}
+    assert got["cellB"]["total"] == 0 and not got["cellB"]["rules"]
+
+
+@pytest.mark.parametrize("damage", ["no_total", "empty", "count_not_a_number", "short_line", "box_of_three",
+                                    "total_off_by_one", "other_top", "unknown_tag"])
+def test_magic_output_removed_or_garbled_fails(damage):
+    text = {"no_total": MAGIC_OK.replace("PLK_DRC_TOTAL\tcellB\t0\n", ""),
+            "empty": "",
+            "count_not_a_number": MAGIC_OK.replace("\tcellA\t2\tLocal", "\tcellA\ttwo\tLocal"),
+            "short_line": MAGIC_OK.replace("PLK_DRC_TOTAL\tcellB\t0", "PLK_DRC_TOTAL\tcellB"),
+            "box_of_three": MAGIC_OK.replace("\t0 0 1 1", "\t0 0 1"),
+            "total_off_by_one": MAGIC_OK.replace("PLK_DRC_TOTAL\tcellA\t2", "PLK_DRC_TOTAL\tcellA\t3"),
+            "other_top": MAGIC_OK.replace("PLK_DRC_TOTAL\tcellB\t0", "PLK_DRC_TOTAL\tcellC\t0"),
+            "unknown_tag": MAGIC_OK + "PLK_DRC_WHAT\tcellA\t1\n"}[damage]
+    with pytest.raises(SystemExit, match="drc: Magic"):
+        drc.read_magic_output(text, ["cellA", "cellB"])
+
+
+def _planted_lyrdb(path):
+    """A report database as the deck writes one: two categories, one item on cellA."""
+    import klayout.db as db
+    import klayout.rdb as rdb
+    r = rdb.ReportDatabase("planted")
+    cat = r.create_category("m1.2")
+    r.create_category("li.3")
+    cell = r.create_cell("cellA")
+    item = r.create_item(cell.rdb_id(), cat.rdb_id())
+    item.add_value(db.DBox(0, 0, 1, 1))
+    r.save(str(path))
+    return path
+
+
+def _planted_gds(path):
+    import klayout.db as db
+    ly = db.Layout()
+    ly.create_cell("cellA")
+    ly.write(str(path))
+    return path
+
+
+def test_klayout_report_read_as_planted(tmp_path):
+    got = drc.read_lyrdb(_planted_lyrdb(tmp_path / "r.lyrdb"), _planted_gds(tmp_path / "a.gds"), "cellA")
+    assert got["rules"] == {"m1.2": 1} and got["categories"] == 2
+    assert got["by_structure"] == {"cellA": {"m1.2": 1}}
+
+
+@pytest.mark.parametrize("damage", ["missing", "empty", "truncated", "not_xml"])
+def test_klayout_report_removed_or_garbled_fails(tmp_path, damage):
+    good = _planted_lyrdb(tmp_path / "good.lyrdb").read_text()
+    bad = tmp_path / "bad.lyrdb"
+    if damage != "missing":
+        bad.write_text({"empty": "", "truncated": good[:len(good) // 2], "not_xml": "m1.2 1\n"}[damage])
+    with pytest.raises(SystemExit, match="drc: "):
+        drc.read_lyrdb(bad, _planted_gds(tmp_path / "a.gds"), "cellA")

@@ -211,3 +211,27 @@ END m
     assert m.size == ("0.920", "5.440") and m.site == "plsite"
     assert m.pins == {"A": [("li1", (0.1, 0.2, 0.3, 0.4))]}
     assert m.obs == [("met1", (0.0, 0.0, 1.0, 1.0))]
+
+
+@pytest.mark.parametrize("damage", ["missing", "empty", "truncated", "rect_not_numbers", "no_macro"])
+def test_committed_lef_removed_or_garbled_fails(cells_built, inv_lef, damage):
+    """The committed LEF missing, empty, cut off half way, with a RECT that is not four
+    numbers, or naming another macro: the check fails (or stops), never passes."""
+    folder = work(f"committed_{damage}")
+    committed = folder / f"{DAMAGED}.lef"
+    committed.unlink(missing_ok=True)
+    if damage != "missing":
+        committed.write_text({"empty": "",
+                              "truncated": inv_lef[:len(inv_lef) // 2],
+                              "rect_not_numbers": re.sub(r"RECT [-0-9.]+ ", "RECT x ", inv_lef, count=1),
+                              "no_macro": inv_lef.replace(f"MACRO {DAMAGED}", "MACRO pl_other_1")
+                                                 .replace(f"END {DAMAGED}", "END pl_other_1")}[damage])
+    try:
+        rep = lefcheck.check(DAMAGED, committed=committed, folder=folder)
+    except (ValueError, IndexError) as e:
+        assert damage == "rect_not_numbers", e
+        return
+    assert not rep.ok, rep.summary()
+    assert rep.failures["identical"], rep.summary()
+    if damage in ("missing", "empty", "no_macro"):
+        assert rep.failures["committed_size"], rep.summary()

@@ -412,3 +412,23 @@ def test_operating_window_has_no_max_capacitance_search(regenerated, combination
     assert not win.maxcap and "max_capacitance" not in win.deck
     assert full.maxcap and "max_capacitance" in full.deck
     assert len(full.points) == len(full.arcs) * len(f["index_input_transition_ns"]) * len(f["index_output_load_pf"])
+
+
+def test_internal_energy_unit_is_pj_by_the_kits_inv_4():
+    """The internal energy unit (characterise's docstring): the kit's inv_4 fall_power at
+    tt, read now, falls with load by C V^2 / 2 at 1.8 V per unit of load (1.62 per pF, within
+    2 %) between the index's two largest loads: pF x V^2 = pJ, as our Liberty writes it."""
+    from plankstack import datasheet, kitchar
+    lc = datasheet.read_liberty(kitchar.kit_liberty_path("tt_025C_1v80"), "sky130_fd_sc_hd__inv_4")
+    pw = [g for g in lc.cell.group("pin", "Y").groups("internal_power") if g.attr("related_pin", None) == '"A"'
+          or L.unquote(g.attr("related_pin", "")) == "A"]
+    assert len(pw) == 1, pw
+    fall = pw[0].group("fall_power")
+    tab = L.Table.of(fall, lc.templates)
+    var_1 = lc.templates[L.unquote(fall.args[0])].attr("variable_1")
+    loads = sorted(tab.index_1 if var_1.endswith("capacitance") else tab.index_2)
+    assert max(loads) < 1, loads                  # pF, the load axis
+    slew = 0.1
+    a, b = loads[-2], loads[-1]
+    slope = (lc.at(fall, slew, b) - lc.at(fall, slew, a)) / (b - a)
+    assert slope == pytest.approx(-1.8 ** 2 / 2, rel=0.02), slope

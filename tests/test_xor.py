@@ -134,3 +134,32 @@ def test_kit_is_checked(monkeypatch):
     monkeypatch.setenv("PDK", "nokit")
     with pytest.raises(SystemExit, match="nokit"):
         xor.compare_gds(xor.kit_gds())
+
+
+@pytest.mark.parametrize("damage", ["missing", "empty_file", "truncated", "no_cell", "nothing_on_the_layers"])
+def test_gds_removed_or_garbled_fails(library, tmp_path, damage):
+    """The GDS compared missing, empty, cut off half way, holding no cell, or holding a
+    cell with nothing on the three layers: the check stops, it does not find 'no equal'."""
+    import klayout.db as db
+    good = _kit_cell_copy(tmp_path / "good.gds")
+    bad = tmp_path / "bad.gds"
+    if damage in ("empty_file", "truncated"):
+        data = good.read_bytes()
+        bad.write_bytes(b"" if damage == "empty_file" else data[:len(data) // 2])
+    elif damage in ("no_cell", "nothing_on_the_layers"):
+        ly = db.Layout()
+        if damage == "nothing_on_the_layers":
+            c = ly.create_cell("pl_blank_1")
+            c.shapes(ly.layer(67, 20)).insert(db.Box(0, 0, 100, 100))     # li1 only
+        ly.write(str(bad))
+    with pytest.raises(SystemExit, match="xor: "):
+        xor.compare_gds(bad, library=library)
+    assert xor.compare_gds(good, library=library)[CONTROL]["in_place"] == [CONTROL]
+
+
+def test_kit_library_removed_or_garbled_fails(tmp_path):
+    with pytest.raises(SystemExit, match="is missing"):
+        xor.KitLibrary(tmp_path / "none.gds")
+    (tmp_path / "garbled.gds").write_bytes(b"not a GDS file\n")
+    with pytest.raises(SystemExit, match="does not read as a layout"):
+        xor.KitLibrary(tmp_path / "garbled.gds")

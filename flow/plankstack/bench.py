@@ -1,6 +1,8 @@
 """An independent bench for the Liberty of each core cell, at the headline
-corner (tt). One corner is enough for the bench: the characteriser is the same code at
-every corner, and every corner is held to its regeneration by tests/test_liberty.py.
+corner (tt) only. The ss and ff files are not re-simulated by this bench: they are
+held to their regeneration by the same characteriser (tests/test_liberty.py), its step
+law to the fine-step reference at every corner (tests/test_steps.py), and their delays
+at ss to the function check's transients (tests/test_funcsim.py).
 
 Not the characteriser re-run: another deck (flow/char/bench_deck.spice), another
 netlist and another stimulus, in two ngspice sessions per cell, side by side, one per

@@ -18,8 +18,9 @@ What each Liberty figure is, and how it is measured (all in one ngspice session,
   input edge until the next one, the output settled) minus C V^2/2 of the external
   load, as the kit counts (shared/notes/kit_liberty.md). Units: Liberty's internal
   energy unit is the capacitance unit times the voltage unit squared, 1 pF x 1 V^2 =
-  1 pJ; verified on the kit's sky130_fd_sc_hd__tt_025C_1v80.lib inv_4 fall_power,
-  which falls by 1.615 per pF of load = V^2/2 at 1.8 V, i.e. pJ. The leakage energy
+  1 pJ; the kit's sky130_fd_sc_hd__tt_025C_1v80.lib inv_4 fall_power falls with load
+  by V^2/2 at 1.8 V per pF, i.e. its unit is pJ (tests/test_liberty.py reads the kit's
+  file and holds the slope within 2 %). The leakage energy
   in the window (1e-7 pJ) is not taken out.
 - Input pin rise_capacitance / fall_capacitance: charge the input source delivers
   during its 0-100 % ramp, divided by the supply voltage, at load index_2[2]

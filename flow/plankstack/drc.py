@@ -59,23 +59,42 @@ def magic_drc(tops, run_dir, child_dirs):
         f"source {{{gds.MAGIC_DIR / 'drc_magic.tcl'}}}\n"
         "quit -noprompt\n")
     res = tools.magic(plan.name, run_dir, "drc_magic.log")
+    return read_magic_output(res.stdout, tops, f"rc {res.returncode}; see {run_dir / 'drc_magic.log'}")
+
+
+def read_magic_output(text, tops, where=""):
+    """The per-top results of drc_magic.tcl's PLK_DRC_* lines (Magic's other output is
+    its own chatter). A PLK_DRC line that does not parse, or names another top, a top
+    without its PLK_DRC_TOTAL line, or a total other than the sum of its rules' counts
+    stops the check."""
     out = {t: {"total": None, "rules": collections.Counter(), "messages": {}, "boxes": {}} for t in tops}
-    for ln in res.stdout.splitlines():
+    for no, ln in enumerate(text.splitlines(), 1):
         f = ln.split("\t")
-        if f[0] == "PLK_DRC_WHY":
-            r = rule_of(f[3])
-            out[f[1]]["rules"][r] += int(f[2])
-            out[f[1]]["messages"][r] = f[3]
-        elif f[0] == "PLK_DRC_BOX":
-            out[f[1]]["boxes"].setdefault(rule_of(f[2]), []).append(tuple(float(v) for v in f[3].split()))
-        elif f[0] == "PLK_DRC_TOTAL":
-            out[f[1]]["total"] = int(f[2])
+        if not f[0].startswith("PLK_DRC"):
+            continue
+        try:
+            if f[1] not in out:
+                raise ValueError(f"top {f[1]!r} was not checked")
+            if f[0] == "PLK_DRC_WHY" and len(f) == 4:
+                r = rule_of(f[3])
+                out[f[1]]["rules"][r] += int(f[2])
+                out[f[1]]["messages"][r] = f[3]
+            elif f[0] == "PLK_DRC_BOX" and len(f) == 4:
+                box = tuple(float(v) for v in f[3].split())
+                if len(box) != 4:
+                    raise ValueError("a box is four numbers")
+                out[f[1]]["boxes"].setdefault(rule_of(f[2]), []).append(box)
+            elif f[0] == "PLK_DRC_TOTAL" and len(f) == 3:
+                out[f[1]]["total"] = int(f[2])
+            else:
+                raise ValueError("not a PLK_DRC line of drc_magic.tcl")
+        except (IndexError, ValueError) as e:
+            raise SystemExit(f"drc: Magic's output line {no} does not parse ({e}): {ln!r}; {where}") from None
     for t, r in out.items():
         if r["total"] is None:
-            raise SystemExit(f"drc: Magic gave no result for {t} (rc {res.returncode}); "
-                             f"see {run_dir / 'drc_magic.log'}")
+            raise SystemExit(f"drc: Magic gave no result for {t}; {where}")
         if r["total"] != sum(r["rules"].values()):
-            raise SystemExit(f"drc: Magic total for {t} disagrees with its per-rule counts")
+            raise SystemExit(f"drc: Magic total for {t} disagrees with its per-rule counts; {where}")
     return out
 
 
@@ -97,7 +116,6 @@ def klayout_drc(gds_path, top, report, regions=None):
     Returns {'groups_ran': [...], 'rules': Counter(category -> items), 'by_structure':
     {structure: Counter}, 'items': [(rule, cell, bbox um, [structures])], 'report': path}."""
     kit.check()
-    import klayout.rdb as rdb
     gds_path, report = Path(gds_path).resolve(), Path(report).resolve()
     report.unlink(missing_ok=True)
     cmd = ["klayout", "-b", "-r", str(kit.klayout_deck()),
@@ -113,9 +131,24 @@ def klayout_drc(gds_path, top, report, regions=None):
     missing = sorted(set(KLAYOUT_GROUPS_ON) - set(groups))
     if missing:
         raise SystemExit(f"drc: the KLayout deck did not run the groups {missing}; see {log}")
+    return dict(read_lyrdb(report, gds_path, top, regions), groups_ran=groups)
 
+
+def read_lyrdb(report, gds_path, top, regions=None):
+    """klayout_drc's figures from the deck's report database: one that is missing, does
+    not load, or holds no rule category (the deck writes every one it checks) stops the
+    check."""
+    import klayout.rdb as rdb
+    report = Path(report)
+    if not report.is_file():
+        raise SystemExit(f"drc: no KLayout report {report}")
     db_ = rdb.ReportDatabase("")
-    db_.load(str(report))
+    try:
+        db_.load(str(report))
+    except Exception as e:          # KLayout's own error type: the file is not a report database
+        raise SystemExit(f"drc: the KLayout report {report} does not load: {e}") from None
+    if not any(True for _ in db_.each_category()):
+        raise SystemExit(f"drc: the KLayout report {report} holds no rule category: not the deck's report")
     regions = regions or {top: None}
     under = structure_cells(gds_path)
     rules = collections.Counter()
@@ -144,7 +177,7 @@ def klayout_drc(gds_path, top, report, regions=None):
             by_structure.setdefault(s, collections.Counter())[rule] += 1
         items.append((rule, cell, None if bbox is None else (bbox.left, bbox.bottom, bbox.right, bbox.top), hit))
     categories = sum(1 for _ in db_.each_category())
-    return {"groups_ran": groups, "categories": categories, "rules": rules,
+    return {"categories": categories, "rules": rules,
             "by_structure": by_structure, "items": items, "report": report}
 
 

@@ -1485,7 +1485,10 @@ def render(data):
              "returned through VGND and VNB, gmin 1e-21 S), per state of inputs and value held, on each cell's "
              f"Magic C netlist; per bit in sleep: the latch's states with its enable low (mean over D and Q) plus "
              f"1/{LINE_SLICES} of {PULSER} at CLK = 0, the flop's states with CLK low.",
-             "- Every figure is checked by an independent bench (plankstack.pairbench) in tests/test_pair.py.",
+             "- The independent bench (plankstack.pairbench, held by tests/test_pair.py) checks CLK to Q, setup, "
+             "hold (and the capture and STA-read setup and hold where a figure has them) and the clock energy of "
+             "each element at each corner; the area per bit, the leakage per bit and the D to Q rows it does not "
+             "check.",
              "- `python3 -m plankstack.pair --index` also writes the pair at the Liberty's index slews (D at each with CLK at the datasheet's "
              "slew, and CLK at each with D at it) into build/pair/pair_index.md.", "",
              "How the macro's timing reads the pair: OpenSTA sees the pulser's arcs CLK -> P (positive_unate "

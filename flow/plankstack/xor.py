@@ -25,9 +25,19 @@ def kit_gds():
 
 
 def read_layout(path):
+    """A GDS read by KLayout; a file that is missing or does not read, or that holds no
+    cell, stops the check."""
     import klayout.db as db
+    path = Path(path)
+    if not path.is_file():
+        raise SystemExit(f"xor: {path} is missing")
     ly = db.Layout()
-    ly.read(str(path))
+    try:
+        ly.read(str(path))
+    except Exception as e:          # KLayout's own error type: not a layout it can read
+        raise SystemExit(f"xor: {path} does not read as a layout: {e}") from None
+    if ly.cells() == 0:
+        raise SystemExit(f"xor: {path} holds no cell")
     return ly
 
 
@@ -102,7 +112,13 @@ def compare_gds(path, cells=None, library=None):
     library = library or KitLibrary()
     ly = read_layout(path)
     names = cells or sorted(c.name for c in ly.top_cells())
-    return {n: library.matches(cell_layers(ly, n, library.dbu)) for n in names}
+    out = {}
+    for n in names:
+        layers = cell_layers(ly, n, library.dbu)
+        if all(r.is_empty() for r in layers.values()):
+            raise SystemExit(f"xor: {n} in {Path(path).name} has nothing on {', '.join(LAYERS)}: nothing to compare")
+        out[n] = library.matches(layers)
+    return out
 
 
 def library_matches(built=None, folder=None):

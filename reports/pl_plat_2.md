@@ -17,7 +17,7 @@ What is measured (plankstack.pair; every element through the same bench, from Ma
 - Clock energy per bit: the energy the supply and the CLK source deliver over one clock cycle with D held (mean of D = 0 and 1), over the bits the clock serves (8 for a pulser's line, 1 for the flop).
 - Area per bit: the latch's area plus 1/8 of pl_pgen_1's (plgen's summary; the kit's cells from the kit's LEF).
 - Leakage (nW): plankstack.seqleak, the project's one leakage convention (VDD x the current returned through VGND and VNB, gmin 1e-21 S), per state of inputs and value held, on each cell's Magic C netlist; per bit in sleep: the latch's states with its enable low (mean over D and Q) plus 1/8 of pl_pgen_1 at CLK = 0, the flop's states with CLK low.
-- Every figure is checked by an independent bench (plankstack.pairbench) in tests/test_pair.py.
+- The independent bench (plankstack.pairbench, held by tests/test_pair.py) checks CLK to Q, setup, hold (and the capture and STA-read setup and hold where a figure has them) and the clock energy of each element at each corner; the area per bit, the leakage per bit and the D to Q rows it does not check.
 - `python3 -m plankstack.pair --index` also writes the pair at the Liberty's index slews (D at each with CLK at the datasheet's slew, and CLK at each with D at it) into build/pair/pair_index.md.
 
 How the macro's timing reads the pair: OpenSTA sees the pulser's arcs CLK -> P (positive_unate combinational_rise: the pulse's start; negative_unate combinational_fall: its end) into the line's load (8 x the latch's P pin capacitance and the wire's), and the latch's checks of D against P falling (setup_falling, hold_falling) and its P -> Q arc. So D against CLK is setup = setup_falling(D slew, P's fall transition) - CLK->P fall delay, hold = hold_falling + CLK->P fall delay, CLK to Q = CLK->P rise delay + P->Q delay; tests/test_pair.py holds that composition from the committed Liberty files (the latch's checks at the D slew and at the P fall transition the pulser's Liberty gives into the line's load) to this bench's STA-read setup and hold and its CLK to Q within 10% or 20 ps (plankstack.pair.sta_figures).
