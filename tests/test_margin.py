@@ -148,3 +148,39 @@ def test_storage_nodes_found_from_devices(cells_built):
     print(sn, x, xb, keeper)
     assert len(sn.keeper) == len(keeper) == 2
     assert sn.x != sn.xb
+
+
+LOG_OK = "ngspice's own words\nMARGIN fight0 0.41\nMARGIN fight1 1.22\nMARGIN switch 0.79\n"
+
+
+def test_margin_lines_read_as_planted():
+    assert margin.read_margins(LOG_OK, ("fight0", "fight1", "switch")) == \
+        {"fight0": [0.41], "fight1": [1.22], "switch": [0.79]}
+
+
+@pytest.mark.parametrize("damage", ["empty", "a_tag_missing", "not_a_number", "printed_twice", "nothing_printed"])
+def test_margin_lines_removed_or_garbled_fail(damage):
+    """A bench's output without one of its figures, with a word that is not a number
+    (what ngspice echoes when a `meas` failed), a figure twice, or nothing: it stops."""
+    log = {"empty": "",
+           "a_tag_missing": LOG_OK.replace("MARGIN switch 0.79\n", ""),
+           "not_a_number": LOG_OK.replace("0.79", "$&vm"),
+           "printed_twice": LOG_OK + "MARGIN switch 0.80\n",
+           "nothing_printed": LOG_OK.replace("MARGIN switch 0.79", "MARGIN switch ")}[damage]
+    with pytest.raises(RuntimeError, match="margin: "):
+        margin.read_margins(log, ("fight0", "fight1", "switch"))
+
+
+@pytest.mark.parametrize("damage", ["missing", "no_write_device"])
+def test_latch_netlist_removed_or_garbled_fails(cells_built, tmp_path, damage):
+    """The keeper bench on a latch netlist that is missing, or in which the write nfet
+    (gate P, a terminal on D) cannot be found: it stops, naming why."""
+    nl = pair.our_netlist(pair.LATCH)
+    bad = tmp_path / "latch.pex.spice"
+    if damage == "no_write_device":
+        text = Path(nl).read_text()
+        en = pair.pin_of(pair.LATCH, False, "clock")
+        bad.write_text(re.sub(rf"^(X\S*\s+\S+\s+){en}(\.t\d+)?(\s)", r"\g<1>VGND\g<3>", text, flags=re.M | re.I))
+        assert bad.read_text() != text
+    with pytest.raises((FileNotFoundError, ValueError)):
+        margin.keeper_overpowered("ss", netlist=bad, into=tmp_path / "run")

@@ -14,6 +14,7 @@ dfxtp_1, all through plankstack.pair's one bench:
   to Q within pair.STA_TOLERANCE.
 """
 import copy
+import re
 
 import pytest
 
@@ -238,6 +239,23 @@ def test_report_difference_just_past_the_limit_is_caught():
             assert pair.report_differences(base, past), (v, sign)
             assert pair.report_differences(base, inside) == [], (v, sign)
     assert pair.report_differences(base, base.replace("setup_rise", "setup_fall"))
+
+
+@pytest.mark.parametrize("damage", ["empty", "truncated", "a_line_dropped", "a_number_garbled", "a_line_doubled"])
+def test_committed_report_removed_or_garbled_fails(damage):
+    """The committed report empty, cut off half way, a line dropped or doubled, a figure
+    turned into words: each differs from the report it was (so from any regeneration)."""
+    text = pair.REPORT.read_text()
+    lines = text.splitlines()
+    k = next(i for i, ln in enumerate(lines) if re.search(r"\| -?\d+\.\d+ \|", ln))
+    bad = {"empty": "",
+           "truncated": text[:len(text) // 2],
+           "a_line_dropped": "\n".join(lines[:k] + lines[k + 1:]) + "\n",
+           "a_number_garbled": "\n".join(lines[:k] + [re.sub(r"\| (-?\d+\.\d+) \|", "| n/a |", lines[k], count=1)]
+                                        + lines[k + 1:]) + "\n",
+           "a_line_doubled": "\n".join(lines[:k + 1] + lines[k:]) + "\n"}[damage]
+    assert bad != text
+    assert pair.report_differences(bad, text), damage
 
 
 # ------------------------------------------------------------------ 5. STA's view

@@ -280,3 +280,32 @@ def test_kit_reference_without_a_figure_stops():
     assert sleepleak.Design.liberty_leakage(Stub(3.0), net, {"n1": 0}, "tt") == (3.0, [])
     with pytest.raises(ValueError, match=r"u1 \(c1\): no leakage `when`"):
         sleepleak.Design.liberty_leakage(Stub(None), net, {"n1": 0}, "tt")
+
+
+@pytest.mark.parametrize("damage", ["missing", "empty", "truncated", "garbled_instance", "liberty_lacks_a_cell"])
+def test_netlist_or_liberty_removed_or_garbled_fails(netlist, tmp_path, monkeypatch, damage):
+    """The bench's inputs removed or garbled: the routed netlist missing, empty, cut off
+    before its endmodule, with an instance line it cannot read; the kit's Liberty
+    without one of the logic cells the netlist uses. Each stops the bench's design."""
+    text = netlist.read_text()
+    bad = tmp_path / "bad.v"
+    if damage == "empty":
+        bad.write_text("")
+    elif damage == "truncated":
+        bad.write_text(text[:text.rindex("endmodule")])
+    elif damage == "garbled_instance":
+        m = re.search(r"^\s*(sky130_fd_sc_hd__\w+)\s+(\S+)\s*\(", text, re.M)
+        bad.write_text(text[:m.start()] + f" {m.group(1)} {m.group(2)} (.A(, ;\n" + text[m.end():])
+    elif damage == "liberty_lacks_a_cell":
+        bad = netlist
+        design = sleepleak.Design(netlist)
+        logic = sorted({i.cell for i in design.net.insts} & set(design.lib.cells))[0]
+        lib_text = sleepleak.liberty_path("tt").read_text()
+        planted = tmp_path / "lib_without.lib"
+        planted.write_text(lib_text.replace(f'cell ("{logic}")', 'cell ("not_this_cell")')
+                           .replace(f"cell({logic})", "cell(not_this_cell)"))
+        assert planted.read_text() != lib_text
+        real = sleepleak.liberty_path
+        monkeypatch.setattr(sleepleak, "liberty_path", lambda c: planted if c == "tt" else real(c))
+    with pytest.raises((ValueError, FileNotFoundError)):
+        sleepleak.Design(bad)

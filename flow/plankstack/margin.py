@@ -134,19 +134,39 @@ def _deck_head(corner, title):
                              f".temp {s['temp_c']}"]
 
 
-def run(text, folder, name, netlists=()):
-    """Run a deck in its own run folder; its MARGIN lines {tag: [words]} (pair.cached():
-    keyed on the deck's bytes, which name every netlist it includes by path, and those
-    netlists' bytes; computed under the folder's lock, written atomically)."""
+def read_margins(log, expect, where=""):
+    """{tag: [numbers]} of a deck's MARGIN lines: every tag of expect there, each with
+    numbers only; a tag missing, printed twice, or a word that is not a number (ngspice's
+    failed `meas` prints none) stops the bench."""
+    found = [(m.group(1), m.group(2).split()) for m in MARGIN_RE.finditer(log)]
+    tags = [t for t, _ in found]
+    missing = [t for t in expect if t not in tags]
+    twice = sorted({t for t in tags if tags.count(t) > 1})
+    if missing or twice:
+        raise RuntimeError(f"margin: ngspice printed {'no ' + ', '.join(missing) if missing else ''}"
+                           f"{' and ' if missing and twice else ''}{'twice: ' + ', '.join(twice) if twice else ''}; "
+                           f"{where}\n{log[-2000:]}")
+    out = {}
+    for tag, words in found:
+        try:
+            out[tag] = [float(w) for w in words]
+        except ValueError:
+            raise RuntimeError(f"margin: {tag} printed {' '.join(words)!r}, not numbers; {where}") from None
+        if not words:
+            raise RuntimeError(f"margin: {tag} printed nothing; {where}")
+    return out
+
+
+def run(text, folder, name, expect, netlists=()):
+    """Run a deck in its own run folder; its MARGIN lines {tag: [numbers]}, every tag of
+    expect among them (read_margins; pair.cached(): keyed on the deck's bytes, which name
+    every netlist it includes by path, and those netlists' bytes; computed under the
+    folder's lock, written atomically)."""
     netlists = list(netlists) or [Path(p) for p in re.findall(r'^\.include "([^"]+)"', text, re.M)]
 
     def compute():
         log = tools.ngspice(text, folder, name)
-        res = {m.group(1): m.group(2).split() for m in MARGIN_RE.finditer(log)}
-        if not res:
-            raise RuntimeError(f"margin: ngspice printed no results; see {Path(folder) / (name + '.log')}:\n"
-                               f"{log[-2000:]}")
-        return res
+        return read_margins(log, expect, f"see {Path(folder) / (name + '.log')}")
     return pair.cached(folder, name, pair.fingerprint(text, netlists), compute)
 
 
@@ -230,9 +250,9 @@ def pulse_vs_write(corner=PULSE_CORNER):
     """The pulse at the farthest latch against the latch's write time: the width deck in
     folder(corner, "pulse_width"), the write time in folder(corner, "write")."""
     nl, text = pulse_width_deck(corner)
-    w = run(text, folder(corner, "pulse_width"), "pulse_width")
+    w = run(text, folder(corner, "pulse_width"), "pulse_width", ("width",))
     nl2, text2 = write_time_deck(corner)
-    t = run(text2, folder(corner, "write"), "write")
+    t = run(text2, folder(corner, "write"), "write", ("write_rise", "write_fall"))
     return PulseMargin(corner, float(w["width"][0]) * 1e9, float(w["width"][1]),
                        float(t["write_rise"][0]) * 1e9, float(t["write_fall"][0]) * 1e9)
 
@@ -291,7 +311,7 @@ def keeper_overpowered(corner, netlist=None, into=None):
     """The keeper against the write (keeper_deck) of the latch netlist (default the
     library's), in <into>/keeper (default the flow's folder(corner))."""
     nl, text = keeper_deck(corner, netlist)
-    r = run(text, Path(into or folder(corner)) / "keeper", "keeper")
+    r = run(text, Path(into or folder(corner)) / "keeper", "keeper", ("fight0", "fight1", "switch"))
     vdd = float(pair.corner_settings(corner)["vdd"])
     return KeeperMargin(corner, vdd, float(r["fight0"][0]), float(r["fight1"][0]), float(r["switch"][0]))
 
@@ -366,7 +386,7 @@ def retention(netlists, corner=RETENTION_CORNER, name="retention", into=None):
     vdd = float(pair.corner_settings(corner)["vdd"])
     out = {tag: {} for tag in netlists}
     for value in (0, 1):
-        r = run(retention_deck(corner, copies, value), into / f"{name}{value}", f"{name}{value}")
+        r = run(retention_deck(corner, copies, value), into / f"{name}{value}", f"{name}{value}", tuple(netlists))
         for tag in netlists:
             out[tag][value] = Retention(value, vdd, float(r[tag][0]), float(r[tag][1]))
     return out

@@ -250,7 +250,10 @@ def read_netlist(path, top=None):
         elif s and s[0] in ("parameter", "localparam", "specify"):
             continue
         elif s:
-            insts.append(_instance(s, path))
+            try:
+                insts.append(_instance(s, path))
+            except (IndexError, KeyError) as e:
+                raise ValueError(f"{path}: a statement that does not parse ({e!r}): {' '.join(s)[:200]}") from None
     for d in decls:
         kind = d[0]
         rest = [t for t in d[1:] if t not in ("wire", "reg", "signed", "tri")]
@@ -598,6 +601,15 @@ class Design:
             raise ValueError(f"{self.path}: no subcircuit in {self.spice_path.name} for {', '.join(missing)}")
         self._libs = {}
         self.lib = self.liberty("tt")
+        # a cell the kit's Liberty does not hold is counted 0 in its reference (cells
+        # counted 0): only a physical cell (a filler, a tap) may be one, one whose
+        # subcircuit holds no device; any other is a Liberty that lacks it, or a garbled one
+        for c in sorted(cells - set(self.lib.cells)):
+            devices = [ln.split()[0] for ln in self.subckts[c].lines[1:] if ln.split()[:1]
+                       and ln.split()[0][0] in "xXmM"]
+            if devices:
+                raise ValueError(f"{self.spice_path.name}: {c} holds devices ({', '.join(devices[:4])}) "
+                                 f"but the kit's Liberty {liberty_path('tt').name} has no cell {c}")
         self.check_powered(self.net)
         self.dq = self.find_dq(self.net)
         self.bad = bad_point_devices({c: self.subckts[c] for c in cells})
