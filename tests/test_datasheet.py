@@ -1043,6 +1043,20 @@ def test_committed_report_equals_regenerated(committed_text, committed, built):
                                      datasheet.parse_changes(built["text"])) == []
 
 
+def test_committed_report_names_todays_run(committed_text, built):
+    """The committed report's run line names `make update-reports` and the digest of the
+    inputs its figures are made from as they are today (provenance.stale), the same
+    digest the regenerated report names; without the line, or with one input changed,
+    it is stale."""
+    from plankstack import provenance
+    files = datasheet.report_inputs(built["sheet"])
+    assert provenance.stale(committed_text, datasheet.UPDATE, files) == []
+    assert provenance.read(built["text"])["digest"] == provenance.read(committed_text)["digest"]
+    assert provenance.stale(provenance.without(committed_text), datasheet.UPDATE, files)
+    assert provenance.stale(committed_text, datasheet.UPDATE, files[:-1])
+    assert provenance.stale(committed_text, "make reports", files)
+
+
 def test_missing_report_fails(tmp_path, cell):
     with pytest.raises(FileNotFoundError, match="missing"):
         datasheet.load_report(tmp_path / f"{cell}.md")

@@ -76,6 +76,15 @@ def test_committed_figures_agree_with_the_rebuild(committed, rebuilt):
     assert miss == [], "\n".join(miss) + "\n(make update-hd-report rewrites the report)"
 
 
+def test_committed_report_names_todays_run():
+    """The committed report's run line names `make update-hd-report` and the digest of
+    its inputs as they are today (plankstack.provenance); without it, it is stale."""
+    from plankstack import provenance
+    text = hdreport.REPORT.read_text()
+    assert provenance.stale(text, hdreport.UPDATE, hdreport.report_inputs()) == []
+    assert provenance.stale(provenance.without(text), hdreport.UPDATE, hdreport.report_inputs())
+
+
 def test_committed_prose_and_settings_are_the_rebuilds(rebuilt):
     _, text = rebuilt
     assert hdreport.frame(hdreport.REPORT.read_text()) == hdreport.frame(text)

@@ -228,6 +228,15 @@ def test_report_is_the_regenerated_one(figs):
     assert pair.report_differences(pair.REPORT.read_text(), text) == []
 
 
+def test_committed_report_names_todays_run():
+    """The committed report's run line names `make update-pair` and the digest of its
+    inputs as they are today (plankstack.provenance); without it, it is stale."""
+    from plankstack import provenance
+    text = pair.REPORT.read_text()
+    assert provenance.stale(text, pair.UPDATE, pair.report_inputs()) == []
+    assert provenance.stale(provenance.without(text), pair.UPDATE, pair.report_inputs())
+
+
 def test_report_difference_just_past_the_limit_is_caught():
     tol = signoff.corners()["tolerances"]["committed_vs_regenerated_liberty"]
     base = "| setup | `setup_rise` | ns | 0.5 | -0.3 |\n"

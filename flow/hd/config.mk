@@ -38,8 +38,9 @@ export ABC_AREA         = 1
 export DONT_USE_CELLS += sky130_fd_sc_hd__dlygate* sky130_fd_sc_hd__dlymetal*
 
 # Timing at ss (5 ns, 1.6 V, 100 C; the worst path runs from the DIR register through the
-# shifter and the parity tree to P) is met only with these three, measured (sign-off
-# slack at ss: -0.245 ns with ORFS's defaults, +0.021 ns with them):
+# shifter and the parity tree to P) is met with these three (the slack of this build is in
+# reports/pl_bshift8_hd.md; the earlier run with ORFS's defaults, which missed setup at ss,
+# is not recorded):
 # - no port buffers (ORFS puts a buffer behind every input and before every output; the
 #   outputs' 10 fF load needs none, and each cost 0.2 ns at ss on the path to P);
 # - one clock buffer level of clkbuf_16 for the 12 registers (ORFS's default tree has

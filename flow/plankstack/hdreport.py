@@ -28,7 +28,7 @@ import csv
 import io
 import sys
 
-from . import hdbuild, kit, paths
+from . import hdbuild, kit, paths, provenance
 
 REPORT = paths.ROOT / "reports" / f"{hdbuild.TOP}_hd.md"
 LEAKAGE_CSV = REPORT.with_name(f"{hdbuild.TOP}_hd_leakage.csv")   # every state's figure, per corner
@@ -97,6 +97,22 @@ def _nw(x):
     return f"{x:.5g}"
 
 
+UPDATE = "make update-hd-report"
+
+
+def report_inputs():
+    """The files the report's figures are made from (its run line's digest,
+    plankstack.provenance): the RTL, the ORFS design configuration (flow/hd), the sign-off
+    folder (SDC, derates, conventions), the spec, and the kit's Liberty of each corner,
+    LEF and SPICE (the sleep bench's). The ORFS platform's own files are the machine's,
+    not named here."""
+    from . import kitchar, sleepleak
+    files = sorted((paths.ROOT / "rtl").glob("*.v")) + sorted((paths.ROOT / "flow" / "hd").glob("*"))
+    files += sorted(p for p in paths.SIGNOFF.iterdir() if p.is_file()) + [paths.SPEC]
+    files += [sleepleak.liberty_path(c) for c in ("tt", "ss", "ff")]
+    return files + [kitchar.kit_lef_path(), sleepleak.default_spice()]
+
+
 def text(fig):
     top = hdbuild.TOP
     out = [f"# {top} on sky130_fd_sc_hd: the baseline", "",
@@ -108,6 +124,9 @@ def text(fig):
            "`make update-hd-report` (`plankstack.hdreport`) with every state's leakage in",
            f"{LEAKAGE_CSV.name}; `make hd-report` rebuilds both and holds these figures to the rebuild:",
            f"areas exactly, path times and leakage within {RELATIVE:.0%}.", "",
+           provenance.run_line(UPDATE, report_inputs(), "the RTL, the ORFS design configuration, the "
+                               "project's SDC, derates and sign-off conventions, the spec, and the kit's "
+                               "Liberty, LEF and SPICE of sky130_fd_sc_hd"), "",
            "## Area", "",
            "| | um2 |", "|---|---|"]
     out += [f"| {name} | {fig['area'][name]:.2f} |" for name in AREAS]
@@ -203,10 +222,11 @@ def committed():
 
 
 def frame(text_):
-    """The report's text without the rows of its figure tables: the prose and the flow
-    settings, which a rebuild must give word for word."""
+    """The report's text without the rows of its figure tables and its run line
+    (plankstack.provenance): the prose and the flow settings, which a rebuild must give
+    word for word."""
     out, skip = [], False
-    for line in text_.splitlines():
+    for line in provenance.without(text_).splitlines():
         if any(line.startswith(h) for h in FIGURE_TABLES):
             skip = True
         elif skip and line.startswith("|") and not line.startswith("|---"):

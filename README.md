@@ -74,7 +74,7 @@ rule table, plgen binary), naming the target that rebuilds it; make rebuilds fir
 | `make drc` | Magic `drc(full)` and the kit's KLayout deck on each core and spacer cell between taps and on the abutment array (every ordered pair of cells side by side) | build/drc, build/gds |
 | `make ext` | Magic extraction: devices, C, and R+C, written in a canonical order | build/ext |
 | `make lvs` | netgen with the kit's `sky130A_setup.tcl`, against the hand-written CDL | build/lvs |
-| `make func` | ngspice on the R+C netlist at tt and ss against Icarus on the Verilog model, every input state and three sensitised edges of each input (a non-unate input's edges held to their own state-dependent specify paths), each edge's delay at the SDC point against the specify block within 10 % or 2 ps (the Liberty's bilinear interpolation between its index points is up to 7.5 % off a simulation at that point); the latch: pulse writes of 0 and 1, holds with D moving behind the closed latch, transparency, D -> Q and P -> Q timed; the pulse generator: a pulse after each CLK rise and none after a fall, CLK -> P timed; DC tests of tap and fill | build/func |
+| `make func` | ngspice on the R+C netlist at tt and ss against Icarus on the Verilog model, every input state and three sensitised edges of each input (a non-unate input's edges held to their own state-dependent specify paths), each edge's delay at the SDC point against the specify block within 10 % or 2 ps (a bound that also covers the Liberty's bilinear interpolation between its index points); the latch: pulse writes of 0 and 1, holds with D moving behind the closed latch, transparency, D -> Q and P -> Q timed; the pulse generator: a pulse after each CLK rise and none after a fall, CLK -> P timed; DC tests of tap and fill | build/func |
 | `make lefcheck` | committed LEF equals regenerated; SIZE, pins on shapes and OBS on both | build/lefcheck |
 | `make lib` | Liberty at tt, ss, ff, one ngspice session per cell and corner; every table run under error-controlled time steps with tight tolerances (`characterise.STEP_LAW`: largest step 20 times the fixed steps used before, `reltol=1e-6 trtol=0.1 chgtol=1e-16`; the latch's and pulse generator's `SEQUENTIAL_STEP_LAW`, reltol 1e-5; each measured transition at least 10 accepted time points; the KLU solver after the DC leakage states), held by `tests/test_steps.py` to a fine-step reference (a quarter of those fixed steps) within 0.1 % or 0.1 ps; the latch and the pulse generator by `plankstack.seqchar` (a `latch` group; D -> Q, P -> Q; setup and hold of D against P falling by bisection to 1 ps, each bisection started at the committed figure's grid cell and ending where the full halvings would; min pulse widths; the pulse generator's P a `pulse_clock` with CLK -> P `combinational_rise` and `combinational_fall` arcs; leakage per state, held states reached by a transient) | build/lib (Liberty), build/char (decks, logs), build/steps (the reference) |
 | `make steps` | the step law's fine-step reference (`plankstack.steps`): every core cell at every corner, the fastest and slowest index slew at the smallest and largest load, the first arc of each sense, under a quarter of the fixed steps used before; `tests/test_steps.py` holds the Liberty to it within 0.1 % or 0.1 ps | build/steps |
@@ -94,7 +94,7 @@ Leakage, wherever it is measured (the characteriser, the independent bench, the
 leakage bench of the datasheets), is VDD times the current the cell returns through
 its ground pins at an operating point with gmin 1e-21 S (`plankstack.tools`, which
 says why: the supply side of a stack that leaks femtoamps is below what ngspice
-resolves, and 1e-18 S still doubled a stack's leakage at ff); a run whose operating
+resolves, and a larger gmin adds its own current across every junction); a run whose operating
 point did not converge is refused.
 
 Committed views change only through explicit targets: `make update-vectors` (the
