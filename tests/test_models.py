@@ -110,3 +110,25 @@ def test_a_device_left_out_fails_loudly(logs):
     bad, good = got[("left_out", "ours")], got[("left_out", "whole")]
     assert re.search(r"^i\(v1\)\s*=", good, re.M), good[-1500:]
     assert not re.search(r"^i\(v1\)\s*=", bad, re.M) and re.search(r"unknown subckt|error", bad, re.I), bad[-1500:]
+
+
+def test_leakage_gmin_1e21_is_converged_where_1e18_doubles_a_stack(cells_built, tmp_path):
+    """plankstack.tools' and leakbench's reason for gmin 1e-21 S, run here: pl_nand4_4 at
+    ff with every input at 0 (its NMOS stack all off, the state that leaks least) leaks
+    at least 1.5 times as much at 1e-18 S as at 1e-21 S, and 1e-21 S and 1e-24 S agree
+    within 1 %. One leakbench deck per gmin, the project's deck with only gmin changed."""
+    from plankstack import leakbench
+    cell = leakbench.our_cell("pl_nand4_4")
+    text, probes, vdd = leakbench.deck(cell, "ff")
+    ours = f"gmin={tools.LEAKAGE_GMIN:g}"
+    assert text.count(ours) == 1, "the deck names the project's gmin once"
+    zeros = leakbench.state_label(next(st for st in leakbench.states(cell.inputs) if not any(b for _, b in st)))
+    got = {}
+    for g in ("1e-18", "1e-21", "1e-24"):
+        folder = tmp_path / g
+        folder.mkdir()
+        got[g] = leakbench._simulate(cell, "ff", folder, text.replace(ours, f"gmin={g}"), probes, vdd)[
+            (cell.name, zeros)]
+    print({g: f"{nw:.4g} nW" for g, nw in got.items()})
+    assert got["1e-18"] >= 1.5 * got["1e-21"], got
+    assert abs(got["1e-24"] / got["1e-21"] - 1) < 0.01, got

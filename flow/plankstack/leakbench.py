@@ -33,9 +33,8 @@ Why the ground side and why gmin GMIN_S (1e-21 S), both measured on pl_nand4_4:
     0 V, where the device currents are resolved: the C and the R+C netlist then
     agree to 4 digits in every state.
   - gmin is put across every junction: at 1e-18 S (kit_liberty.md's value) the gmin
-    current of the drain junctions doubled pl_nand4_4's ff leakage in state 0000
-    (3.9e-18 A against 1.85e-18 A at 1e-21 S and 1e-24 S, which agree within 0.4 %).
-    At tt and ss the states leak 1000x more and the two gmin values agree.
+    current of the drain junctions about doubles pl_nand4_4's ff leakage in state 0000,
+    while 1e-21 S and 1e-24 S agree within 1 % (tests/test_models.py runs the three).
   - The supply side is kept as a check: the current delivered by the supply and the
     input sources must equal the current returned within KCL_RELATIVE or KCL_FLOOR_A
     (the supply side's resolution), else the run is refused (a pin not returned
