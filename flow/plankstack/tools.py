@@ -38,7 +38,7 @@ SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 #    across every junction (kit_liberty.md, which used 1e-18 S); at 1e-18 S the gmin
 #    current of the drain junctions still about doubles pl_nand4_4's ff leakage in state
 #    0000, while 1e-21 S and 1e-24 S agree within 1 % (tests/test_models.py runs the
-#    three; on this tree: 7.57e-9, 3.60e-9 and 3.62e-9 nW).
+#    three and prints their figures).
 #  - At such a gmin the inner nodes of a stack whose devices are all off hang on
 #    attoamps, and with ngspice's default iteration limits pl_nand4_4 in state 0000 at
 #    ff (-40 C) did not converge: gmin and source stepping failed, ngspice fell back to a
