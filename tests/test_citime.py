@@ -61,3 +61,18 @@ def test_flow_of_a_folder():
     assert citime.flow_of(b / "leakbench" / "tt", b) == "datasheets' leakage bench"
     assert citime.flow_of(b / "func_test" / "gw0", b) == "function check"
     assert citime.flow_of(b / "nothing_known", b) == "other (nothing_known)"
+
+
+def test_report_names_its_run_machine_and_the_run_beside_it(tmp_path):
+    build = tmp_path / "build"
+    folder = _plant(build / "ci_time", TESTS, _runs(build))
+    text = citime.report(folder, "abc1234", 1200.4, "pinned", host="a 2-core box",
+                         against=("def5678", 2400.0, "the same way"))
+    lines = text.splitlines()
+    assert lines[0] == "# CI time"
+    assert "`.ci/run` at commit abc1234, pinned: 1200 s in all, set-up included" in text
+    assert "Machine: a 2-core box." in text
+    assert "at commit def5678 on the same machine, the same way: 2400 s in all (0.50 of it)." in text
+    assert citime.render(folder) in text
+    plain = citime.report(folder, "abc1234", 1200.4, "pinned")
+    assert "Machine:" not in plain and "same machine" not in plain

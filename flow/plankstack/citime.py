@@ -118,14 +118,26 @@ def render(folder):
 REPORT = paths.ROOT / "reports" / "ci_time.md"
 
 
-def report(folder, commit, seconds, how):
-    """reports/ci_time.md: the tables of a CI run, headed by what ran it."""
-    return "\n".join([
-        "# CI time", "",
-        f"`.ci/run` at commit {commit}, {how}: {seconds:.0f} s in all, set-up included",
-        "(`CI: ... s in all` as .ci/run printed it). Tables by `python3 -m plankstack.citime` from",
-        "that run's build/ci_time; written here by `python3 -m plankstack.citime --write "
-        f"--commit {commit} --seconds {seconds:.0f}`.", "", render(folder)])
+def report(folder, commit, seconds, how, host=None, against=None):
+    """reports/ci_time.md: the tables of a CI run, headed by what ran it; host names the
+    machine, against = (commit, seconds, how) a run of another tree the same way on the
+    same machine, to set the figure beside."""
+    head = ["# CI time", "",
+            f"`.ci/run` at commit {commit}, {how}: {seconds:.0f} s in all, set-up included",
+            "(`CI: ... s in all` as .ci/run printed it)."]
+    if host:
+        head += [f"Machine: {host}."]
+    if against:
+        c, s, h = against
+        head += [f"Beside it, `.ci/run` at commit {c} on the same machine, {h}: {s:.0f} s in all "
+                 f"({seconds / s:.2f} of it)."]
+    cmd = f"python3 -m plankstack.citime --write --commit {commit} --seconds {seconds:.0f}"
+    if host:
+        cmd += ' --host "..."'
+    if against:
+        cmd += f' --against {against[0]} {against[1]:.0f} "..."'
+    head += [f"Tables by `python3 -m plankstack.citime` from that run's build/ci_time; written here by `{cmd}`.", ""]
+    return "\n".join(head + [render(folder)])
 
 
 def main(argv=None):
@@ -137,6 +149,9 @@ def main(argv=None):
     ap.add_argument("--seconds", type=float, help="the run's whole time, as .ci/run printed it (--write)")
     ap.add_argument("--how", default="on a clean clone with ../shared beside it and an empty HOME, "
                                       "pinned to 2 cores (taskset -c 0,1)")
+    ap.add_argument("--host", help="the machine the run ran on (--write)")
+    ap.add_argument("--against", nargs=3, metavar=("COMMIT", "SECONDS", "HOW"),
+                    help="a run of another tree on the same machine, set beside it (--write)")
     a = ap.parse_args(argv)
     folder = Path(a.folder)
     if not (folder / "stages.tsv").is_file():
@@ -145,7 +160,8 @@ def main(argv=None):
     if a.write:
         if not a.commit or a.seconds is None:
             ap.error("--write needs --commit and --seconds")
-        tools.write_atomic(REPORT, report(folder, a.commit, a.seconds, a.how))
+        against = (a.against[0], float(a.against[1]), a.against[2]) if a.against else None
+        tools.write_atomic(REPORT, report(folder, a.commit, a.seconds, a.how, a.host, against))
         print(f"citime: wrote {REPORT.relative_to(paths.ROOT)}")
         return 0
     print(render(folder), end="")
