@@ -87,8 +87,8 @@ FLOW_SETTINGS = [
      "why": "the project's plankstack.sdc and derate.tcl concatenated byte for byte: one source"},
     {"setting": "DONT_BUFFER_PORTS = 1", "default": "0 (a buffer behind every input, before every output)",
      "why": "the outputs' 10 fF load needs no buffer, and each cost 0.2 ns at ss on the path to P; "
-            "setup at ss is met with it and the three settings below (the report's worst paths give the "
-            "slack of this build; the run with ORFS's defaults that missed it is not recorded)"},
+            "setup at ss is met with it, CTS_BUF_LIST and SETUP_SLACK_MARGIN (the report's worst paths give "
+            "the slack of this build; the run with ORFS's defaults that missed it is not recorded)"},
     {"setting": "CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_16, CTS_CLUSTER_SIZE = 20",
      "default": "every clock buffer of the platform, clusters chosen by CTS",
      "why": "one buffer level for the 12 registers: ORFS's default tree had two levels of clkbuf_4, 0.5 ns "
