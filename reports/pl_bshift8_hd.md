@@ -9,7 +9,7 @@ deck, Magic extraction and netgen, Icarus on the routed netlist). Written by
 pl_bshift8_hd_leakage.csv; `make hd-report` rebuilds both and holds these figures to the rebuild:
 areas exactly, path times and leakage within 1%.
 
-Run: `make update-hd-report` at commit 7a2b9f47d9f1; inputs sha256 56586594362073c4 (13 files: the RTL, the ORFS design configuration, the project's SDC, derates and sign-off conventions, the spec, and the kit's Liberty, LEF and SPICE of sky130_fd_sc_hd).
+Run: `make update-hd-report` at commit 76850492e161; inputs sha256 56586594362073c4 (13 files: the RTL, the ORFS design configuration, the project's SDC, derates and sign-off conventions, the spec, and the kit's Liberty, LEF and SPICE of sky130_fd_sc_hd).
 
 ## Area
 
@@ -61,7 +61,7 @@ the kit's delay cells, where it is, are kept out of the build. nW.
 | DONT_USE_CELLS += sky130_fd_sc_hd__dlygate* sky130_fd_sc_hd__dlymetal* | the platform's list | dlygate4sd3_1 holds sky130_fd_pr__pfet_01v8_hvt W = 0.42 um L = 0.5 um, the kit model's bad point (it leaks microamps at ss, 100 C); hold repair would reach for the delay cells |
 | PDN_TCL = flow/hd/pdn.tcl, PWR_NETS_VOLTAGES = VPWR 1.8, GND_NETS_VOLTAGES = VGND 0.0 | the platform's pdn.tcl with nets VDD, VSS | the supply nets carry the macro's power pin names (VPWR, VGND) as the spec, the gate-level bench and LVS expect; the grid is the platform's, unchanged |
 | SDC_FILE = build/hd/pl_bshift8.sdc | none (required by ORFS) | the project's plankstack.sdc and derate.tcl concatenated byte for byte: one source |
-| DONT_BUFFER_PORTS = 1 | 0 (a buffer behind every input, before every output) | the outputs' 10 fF load needs no buffer, and each cost 0.2 ns at ss on the path to P; setup at ss is met with it and the three settings below (the report's worst paths give the slack of this build; the run with ORFS's defaults that missed it is not recorded) |
+| DONT_BUFFER_PORTS = 1 | 0 (a buffer behind every input, before every output) | the outputs' 10 fF load needs no buffer, and each cost 0.2 ns at ss on the path to P; setup at ss is met with it, CTS_BUF_LIST and SETUP_SLACK_MARGIN (the report's worst paths give the slack of this build; the run with ORFS's defaults that missed it is not recorded) |
 | CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_16, CTS_CLUSTER_SIZE = 20 | every clock buffer of the platform, clusters chosen by CTS | one buffer level for the 12 registers: ORFS's default tree had two levels of clkbuf_4, 0.5 ns of clock insertion at ss, all of it lost on the register-to-output paths |
 | SETUP_SLACK_MARGIN = 0.3 | 0 | repair_timing aims 0.3 ns past zero (a stricter target, no check relaxed) so the placement-stage repair leaves room for the routed parasitics at ss |
 | OR_SEED = 1, SYNTH_REPEATABLE_BUILD = 1, NUM_CORES = PLANKSTACK_JOBS (2) | no seed, 1, every core | a repeatable build on a bounded number of cores |
