@@ -7,7 +7,8 @@ There, as CI does, make builds the views first (each target once: its output mus
 the new cell) and the scratch tree's own tests then read them for that cell (-k <new
 cell>, over the run's workers): each check must have taken it up and passed it: DRC
 structures, extraction, LVS, function, LEF, Liberty, specify, bench, XOR, the block and
-its STA, the datasheet (the step law's reference runs on a fixed list of one cell of
+its STA, the datasheet, which the update target writes for the new cell as for any new
+cell, its run line naming the new cell's own inputs (the step law's reference runs on a fixed list of one cell of
 every kind, tests/test_steps.py, not on a new cell of a kind it holds).
 
 The caches of this tree (plankstack.scratch.SEEDED_CACHES: build/lib, build/bench with
@@ -42,11 +43,13 @@ CHECKS = {
     "block": ("test_block.py", "test_block_places_every_core_cell"),
     "block STA": ("test_sta.py", "test_worst_path_passes_through_every_core_cell"),
     "datasheet": ("test_datasheet.py", "test_committed_report_equals_regenerated"),
+    "datasheet's run line": ("test_datasheet.py", "test_committed_report_names_todays_run"),
 }
 # The make targets CI's views are built by, each run once in the scratch tree before its
 # tests; each of NAMING must name the new cell in what it prints.
 NAMING = ["gds", "lvs", "func", "lefcheck", "lib", "specify", "bench", "xor", "reports"]
 BUILDS = NAMING + ["block", "sta"]
+UPDATE_REPORT = "update-reports (the new cell's)"
 
 
 @pytest.fixture(scope="module")
@@ -59,7 +62,11 @@ def scratch_views(scratch_tree):
     scratch.seed(scratch_tree.root)
     with ThreadPoolExecutor(max_workers=tools.jobs()) as pool:
         runs = {t: pool.submit(scratch_tree.run, ["make", "-s", "-o", "cells", "-o", "rulecheck", t]) for t in BUILDS}
-        return {t: f.result() for t, f in runs.items()}
+        runs = {t: f.result() for t, f in runs.items()}
+    # the new cell's committed report written by the update target, as for any new cell:
+    # its run line names the new cell's own inputs (plankstack.provenance)
+    runs[UPDATE_REPORT] = scratch_tree.run(["python3", "-m", "plankstack.datasheet", "--update", NEW_CELL])
+    return runs
 
 
 @pytest.fixture(scope="module")

@@ -11,6 +11,9 @@ caches (so run after `make test`, or at least the views, in this tree), the one
           lefcheck`): in A every view is found kept (the caches) but the library-wide
           ones (DRC structures, XOR, the block) run again, in B the same plus the new
           cell's own work;
+  report  in B, the copy's committed report written by `python3 -m plankstack.datasheet
+          --update <copy>` where plankstack.datasheet writes the copied cell's (counted
+          with the views);
   tests   in B, pytest over JOBS workers on every test parametrized by the new cell
           (-k <new cell>), as its CI stage runs them.
 
@@ -26,7 +29,7 @@ import tempfile
 import time
 from pathlib import Path
 
-from . import kit, paths, scratch, tools
+from . import datasheet, kit, paths, scratch, tools
 
 VIEWS = ["ext", "gds", "drc", "xor", "block", "sta", "lib", "bench", "func", "specify", "reports", "lvs",
          "lefcheck"]
@@ -61,6 +64,13 @@ def measure(cell, new, jobs, keep=None):
         if r.returncode:
             raise SystemExit(f"cellcost: the views failed in {root}:\n{r.stdout[-3000:]}{r.stderr[-2000:]}")
         out[f"views_{tag}"] = s
+        if tag == "b" and cell in datasheet.datasheet_cells():
+            # the copy's report written by the update target, as for any new cell (its run
+            # line names the copy's own inputs, plankstack.provenance)
+            s, r = _run([sys.executable, "-m", "plankstack.datasheet", "--update", new], root, env)
+            if r.returncode:
+                raise SystemExit(f"cellcost: the report update failed in {root}:\n{r.stdout[-2000:]}{r.stderr[-2000:]}")
+            out["views_b"] += s
         if tag == "b":
             s, r = _run([sys.executable, "-m", "pytest", "tests", "-q", "-p", "no:cacheprovider", "-n", str(jobs),
                          "-k", new], root, env)
