@@ -172,15 +172,13 @@ class Scratch:
 
 @pytest.fixture(scope="session")
 def scratch_tree(tmp_path_factory):
-    from plankstack import paths, scratch
+    from plankstack import scratch
     base = tmp_path_factory.mktemp("scratch")
     root = scratch.copy_tree(base / "main", ROOT)
     scratch.add_cell(root, COPIED_CELL, NEW_CELL)
     home = base / "home"
     home.mkdir()
-    env = dict(os.environ, PLANKSTACK_SPEC=str(paths.SPEC), HOME=str(home), PYTHONPATH=str(root / "flow"))
-    env.pop("PLANKSTACK_BUILD", None)
-    s = Scratch(root, env)
+    s = Scratch(root, scratch.env(root, home))
     r = s.run(["make", "-s", "cells"])
     assert r.returncode == 0, r.stdout + r.stderr
     assert NEW_CELL in r.stdout

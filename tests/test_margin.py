@@ -7,7 +7,6 @@ tests/patches/pgen_1_chain_narrowed.patch applied (the delay chain's gates at 0.
 stronger keeper is a copy of the latch's extracted netlist with each keeper device drawn
 KEEPER_FACTOR times in parallel, through the same keeper bench."""
 import json
-import os
 import re
 import subprocess
 import sys
@@ -17,7 +16,7 @@ import pytest
 
 import planted
 from conftest import ROOT
-from plankstack import extract, margin, pair, paths, scratch, tools
+from plankstack import extract, margin, pair, scratch, tools
 
 NARROWED = "pgen_1_chain_narrowed"
 KEEPER_FACTOR = 4           # the stronger keeper of the failing case: each keeper device 4 times
@@ -51,8 +50,7 @@ def narrowed_pulse(tmp):
     root = scratch.copy_tree(Path(tmp) / "main", ROOT)
     planted.apply(NARROWED, root)
     scratch.seed(root, views=("ext",))
-    env = dict(os.environ, PLANKSTACK_SPEC=str(paths.SPEC), HOME=str(tmp), PYTHONPATH=str(root / "flow"))
-    env.pop("PLANKSTACK_BUILD", None)
+    env = scratch.env(root, tmp)
     r = subprocess.run(["make", "-s", "cells"], cwd=root, env=env, capture_output=True, text=True)
     assert r.returncode == 0, r.stdout + r.stderr
     code = ("import dataclasses, json; from plankstack import margin; "

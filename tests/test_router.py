@@ -125,9 +125,14 @@ REMOVED_SWITCHES = ["met1_spacing_fault_steps", "fault-met1-spacing", "narrowed_
 PRODUCT = ["plgen/src", "plgen/include", "plgen/tools", "flow"]
 
 
+def switches_named(repo):
+    """git grep of the repository at repo: the product files' lines that name a removed switch."""
+    return subprocess.run(["git", "grep", "-n", "-F", *sum((["-e", s] for s in REMOVED_SWITCHES), []), "--",
+                           *PRODUCT], cwd=repo, capture_output=True, text=True)
+
+
 def test_no_product_file_names_a_fault_switch():
-    r = subprocess.run(["git", "grep", "-n", "-F", *sum((["-e", s] for s in REMOVED_SWITCHES), []), "--", *PRODUCT],
-                       cwd=paths.ROOT, capture_output=True, text=True)
+    r = switches_named(paths.ROOT)
     assert r.returncode in (0, 1) and not r.stderr, r.stderr
     assert r.stdout == "", r.stdout
 
@@ -151,6 +156,5 @@ def test_the_fault_switch_check_sees_a_planted_switch(tmp_path):
     (repo / "flow" / "x.py").write_text("def bench(choose(v)):\n    pass\n")
     subprocess.run(["git", "init", "-q"], cwd=repo, check=True)
     subprocess.run(["git", "add", "."], cwd=repo, check=True)
-    r = subprocess.run(["git", "grep", "-n", "-F", *sum((["-e", s] for s in REMOVED_SWITCHES), []), "--", *PRODUCT],
-                       cwd=repo, capture_output=True, text=True)
+    r = switches_named(repo)
     assert r.returncode == 0 and "flow/x.py:1:" in r.stdout, r.stdout + r.stderr

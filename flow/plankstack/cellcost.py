@@ -22,14 +22,13 @@ adds to a CI on this machine's cores (give it two with taskset for CI's). The wo
 every cell shares (the hd build, the pair, the tests without a cell) is not in it.
 """
 import argparse
-import os
 import subprocess
 import sys
 import tempfile
 import time
 from pathlib import Path
 
-from . import datasheet, kit, paths, scratch, tools
+from . import datasheet, kit, scratch, tools
 
 VIEWS = ["ext", "gds", "drc", "xor", "block", "sta", "lib", "bench", "func", "specify", "reports", "lvs",
          "lefcheck"]
@@ -53,9 +52,7 @@ def measure(cell, new, jobs, keep=None):
         scratch.seed(root)
         home = base / tag / "home"
         home.mkdir(parents=True, exist_ok=True)
-        env = dict(os.environ, PLANKSTACK_SPEC=str(paths.SPEC), HOME=str(home), PYTHONPATH=str(root / "flow"),
-                   PLANKSTACK_JOBS=str(jobs))
-        env.pop("PLANKSTACK_BUILD", None)
+        env = dict(scratch.env(root, home), PLANKSTACK_JOBS=str(jobs))
         env.pop(tools.TIME_LOG, None)
         s, r = _run(["make", "-s", "cells"], root, env)
         if r.returncode:

@@ -12,13 +12,12 @@ or a kit path from $PDK_ROOT) and its bytes; never of a build output, which CI m
 again. The regeneration tests compare figures without this line; stale() fails a report
 whose line is missing or whose inputs differ from today's.
 """
-import hashlib
 import os
 import re
 import subprocess
 from pathlib import Path
 
-from . import paths
+from . import paths, runcache
 
 LINE = re.compile(r"^Run: `(?P<cmd>[^`]+)` (?P<where>at commit (?P<commit>[0-9a-f]{12})|on a tree with "
                   r"uncommitted changes|on a tree without git history); inputs sha256 (?P<digest>[0-9a-f]{16}) "
@@ -40,15 +39,13 @@ def name_of(path):
 
 
 def digest(files):
-    """sha256 (16 hex digits) of the files, each by name_of() and its bytes, in name order;
-    a missing file stops it."""
-    h = hashlib.sha256()
+    """sha256 (16 hex digits) of the files, each labelled by name_of() (plankstack.runcache's
+    Inputs: label, length and bytes), in name order; a missing file stops it."""
+    h = runcache.Inputs("report inputs")
     for name, path in sorted((name_of(f), Path(f)) for f in files):
         if not path.is_file():
             raise FileNotFoundError(f"{path}: an input of a report is missing")
-        data = path.read_bytes()
-        h.update(f"{name}\0{len(data)}\0".encode())
-        h.update(data)
+        h.file(name, path)
     return h.hexdigest()[:16]
 
 

@@ -69,6 +69,15 @@ def add_cell(dest, copied, new):
             (dest / d / f"{new}{ext}").write_text(renamed(f.read_text(), copied, new))
 
 
+def env(dest, home):
+    """The environment a process in the tree at dest runs with: this tree's spec, its own
+    HOME, the tree's flow on PYTHONPATH, and its own build folder (PLANKSTACK_BUILD left out)."""
+    import os
+    out = dict(os.environ, PLANKSTACK_SPEC=str(paths.SPEC), HOME=str(home), PYTHONPATH=str(Path(dest) / "flow"))
+    out.pop("PLANKSTACK_BUILD", None)
+    return out
+
+
 def seed(dest, views=SEEDED_CACHES, build=None):
     """This tree's caches of views (build/<view>) copied into the tree at dest."""
     build = Path(build or paths.BUILD)
