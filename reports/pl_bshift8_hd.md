@@ -9,7 +9,7 @@ deck, Magic extraction and netgen, Icarus on the routed netlist). Written by
 pl_bshift8_hd_leakage.csv; `make hd-report` rebuilds both and holds these figures to the rebuild:
 areas exactly, path times and leakage within 1%.
 
-Run: `make update-hd-report` at commit 76850492e161; inputs sha256 56586594362073c4 (13 files: the RTL, the ORFS design configuration, the project's SDC, derates and sign-off conventions, the spec, and the kit's Liberty, LEF and SPICE of sky130_fd_sc_hd).
+Run: `make update-hd-report` at commit 7389fc848c8b; inputs sha256 6e1354732bc59a83 (13 files: the RTL, the ORFS design configuration, the project's SDC, derates and sign-off conventions, the spec, and the kit's Liberty, LEF and SPICE of sky130_fd_sc_hd).
 
 ## Area
 
